@@ -1,0 +1,82 @@
+"""Command line: python -m agwire {corners,netlist,lib,wire} ..."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .kit import Kit, KitError
+
+TARGET = "tt_085C_1v60"          # the corner Agwire exists for
+VALIDATION = "tt_025C_1v80"      # a kit corner, to compare with the kit's tables
+
+
+def _kit(args) -> Kit:
+    return Kit(args.kit)
+
+
+def cmd_corners(args) -> int:
+    kit = _kit(args)
+    shipped = kit.corners()
+    for c in shipped:
+        print(c)
+    print(f"# {TARGET}: {'shipped' if TARGET in shipped else 'absent from the kit'}")
+    return 0
+
+
+def cmd_netlist(args) -> int:
+    from . import netlist
+    print(netlist.get(_kit(args), args.cell, "plain" if args.plain else "extracted"), end="")
+    return 0
+
+
+def cmd_lib(args) -> int:
+    from . import arcs, liberty, tables
+    kit = _kit(args)
+    out = Path(args.out)
+    for corner in args.corner:
+        files = []
+        for name in arcs.CELLS:
+            cell = arcs.cell(name)
+            grid, cap = tables.characterise(kit, name, corner, args.netlist)
+            f = liberty.write(out / corner / f"{name}.lib", cell, kit, corner, grid, cap,
+                              tables.SLEWS, tables.LOADS)
+            print(f"wrote {f}")
+            files.append(f)
+        merged = liberty.merge(files, f"sky130_fd_sc_hd__{corner}",
+                               out / f"sky130_fd_sc_hd__{corner}.lib")
+        print(f"wrote {merged}")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and argv[0] == "wire":
+        from .wire.cli import main as wire_main
+        return wire_main(argv[1:])
+    ap = argparse.ArgumentParser(prog="python -m agwire")
+    ap.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("corners", help="list the kit's shipped corners")
+    p = sub.add_parser("netlist", help="print the subcircuit used for characterisation")
+    p.add_argument("cell")
+    g = p.add_mutually_exclusive_group()
+    g.add_argument("--extracted", action="store_true", help="Magic C-only extraction (default)")
+    g.add_argument("--plain", action="store_true", help="the kit's plain netlist")
+    p = sub.add_parser("lib", help="characterise every cell and write Liberty")
+    p.add_argument("--corner", action="append", default=None)
+    p.add_argument("--netlist", choices=("extracted", "plain"), default="extracted")
+    p.add_argument("--out", default="lib")
+    sub.add_parser("wire", help="three-moment wire delay of a SPEF (see wire --help)")
+    args = ap.parse_args(argv)
+    if args.cmd == "lib" and not args.corner:
+        args.corner = [TARGET, VALIDATION]
+    try:
+        return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib}[args.cmd](args)
+    except KitError as e:
+        print(f"agwire: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
