@@ -72,11 +72,15 @@ def run(deck: Path, rundir: Path, raws: list[str] | tuple[str, ...] = (),
         text=True,
     )
     log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout
-    bad = _FATAL.search(log)
+    # The title line echoes the deck's own words; judge only ngspice's.
+    judged = "\n".join(ln for ln in log.splitlines() if not ln.startswith("Circuit:"))
+    bad = _FATAL.search(judged)
     if proc.returncode != 0 or bad:
-        why = bad.group(0) if bad else f"exit code {proc.returncode}"
-        tail = "\n".join(log.strip().splitlines()[-8:])
-        raise SpiceError(f"ngspice failed on deck {deck}: {why}\n{tail}")
+        for r in raws:  # a partial raw file must not be mistaken for a result
+            (rundir / r).unlink(missing_ok=True)
+        found = [ln.strip() for ln in judged.splitlines() if _FATAL.search(ln)]
+        why = "; ".join(dict.fromkeys(found)) if found else f"exit code {proc.returncode}"
+        raise SpiceError(f"ngspice failed on deck {deck}: {why[:2000]} (log {log_path})")
     for r in raws:
         p = rundir / r
         if not p.is_file() or p.stat().st_size == 0:

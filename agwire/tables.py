@@ -20,10 +20,14 @@ from . import arcs, measure, netlist, spice
 from .decks import render
 from .kit import Corner, Header, Kit
 
-# The grid: slews from a fast clock edge to the kit header's
-# default_max_transition, loads from a bare pin to well past eight fanouts plus
-# wire; geometric, because delay curves are smooth on log axes.
-SLEWS = np.geomspace(10e-12, 1.5e-9, 7)
+# The grid.  Slews run from a fast clock edge to the kit header's
+# default_max_transition.  Their breakpoints minimise the worst bilinear
+# interpolation error over a 41-slew sweep (4 loads, both corners, all four
+# tables) of this cell: 0.87 of the held-out bound, where the kit's geometric
+# spacing gives 1.77 (light loads at slow slews bend between 0.65 and 1.5 ns).
+SLEWS = np.array([0.01, 0.048, 0.13, 0.275, 0.61, 1.06, 1.5]) * 1e-9
+# Loads from a bare pin to well past eight fanouts plus wire; geometric,
+# because delay is close to linear in load and spans three decades.
 LOADS = np.geomspace(0.5e-15, 400e-15, 7)
 
 # Output resistance assumed only to size the simulation window and time step;

@@ -23,12 +23,24 @@ def template(name: str) -> str:
     return p.read_text()
 
 
-def render(name: str, **fields) -> str:
-    """Fill a template; a field left unfilled or given but unused is an error."""
-    text = template(name)
+def _fill(text: str, where: str, fields: dict) -> str:
     used = set(_FIELD.findall(text))
     missing = used - fields.keys()
     extra = fields.keys() - used
     if missing or extra:
-        raise DeckError(f"template {name}: missing {sorted(missing)}, unused {sorted(extra)}")
+        raise DeckError(f"template {where}: missing {sorted(missing)}, unused {sorted(extra)}")
     return _FIELD.sub(lambda m: str(fields[m.group(1)]), text)
+
+
+def render(name: str, **fields) -> str:
+    """Fill a template; a field left unfilled or given but unused is an error."""
+    return _fill(template(name), name, fields)
+
+
+def render_file(path: str | Path, **fields) -> str:
+    """Fill a template that lives outside this folder (the OpenSTA scripts
+    under sta/), by the same rules as `render`."""
+    p = Path(path)
+    if not p.is_file():
+        raise DeckError(f"no template {p}")
+    return _fill(p.read_text(), str(p), fields)

@@ -1,0 +1,82 @@
+"""Sign-off checks of a Liberty arc, each a number against a bound.
+
+All of them read the Liberty file back (liberty.read_arc) so that what is
+checked is what a timing tool reads: units, index, sense and all.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .liberty import TABLES, ArcTables, lookup
+
+# Held-out bound from the issue: 5 % of the value or 2 ps, whichever is larger
+# (2 ps is below what a bilinear table can hold on the fastest edges).
+HELD_REL = 0.05
+HELD_ABS = 2e-12
+
+
+@dataclass
+class Errors:
+    """Relative errors (ours/reference - 1) per table, flattened."""
+    per_table: dict[str, np.ndarray]
+
+    def median(self, name: str | None = None) -> float:
+        if name:
+            return float(np.median(np.abs(self.per_table[name])))
+        return float(np.median(np.abs(np.concatenate(list(self.per_table.values())))))
+
+    def worst_table_median(self) -> float:
+        return max(self.median(n) for n in self.per_table)
+
+
+def against_kit(ours: ArcTables, kit: dict) -> Errors:
+    """Our tables against the kit's, at our grid points.
+
+    The kit's table is read at our (slew, load) by the same bilinear lookup
+    a timing tool would use; our grid lies inside the kit's (to within 1 %
+    at the largest load), so this is interpolation, not extrapolation.
+    """
+    out = {}
+    for name in TABLES:
+        x, y, v = ours.tables[name]
+        ref = np.array([[lookup(kit[name], s, c) for c in y] for s in x])
+        out[name] = (v / ref - 1).ravel()
+    return Errors(out)
+
+
+@dataclass
+class HeldOut:
+    """Table lookups against direct ngspice runs at points no grid holds."""
+    abs_err: dict[str, np.ndarray]
+    rel_err: dict[str, np.ndarray]
+    bound: dict[str, np.ndarray]
+
+    @property
+    def worst_ratio(self) -> float:
+        """max |error| / bound over every point and table; <= 1 passes."""
+        return float(max(np.max(np.abs(self.abs_err[n]) / self.bound[n]) for n in self.abs_err))
+
+    def worst_rel(self) -> float:
+        return float(max(np.max(np.abs(v)) for v in self.rel_err.values()))
+
+
+def held_out(ours: ArcTables, direct) -> HeldOut:
+    """`direct` is a tables.Result of the same netlist at the held-out points."""
+    a, r, b = {}, {}, {}
+    for name in TABLES:
+        ref = getattr(direct, name)
+        got = np.array([lookup(ours.tables[name], p.slew, p.load) for p in direct.points])
+        a[name] = got - ref
+        r[name] = got / ref - 1
+        b[name] = np.maximum(HELD_REL * np.abs(ref), HELD_ABS)
+    return HeldOut(a, r, b)
+
+
+def sense_error(ours: ArcTables, simulated_sense: str) -> int:
+    """|sign in Liberty - sign simulated|: 0 when they agree, 2 when they do not."""
+    sign = {"negative_unate": -1, "positive_unate": 1}
+    if ours.timing_sense not in sign:
+        return 2
+    return abs(sign[ours.timing_sense] - sign[simulated_sense])
