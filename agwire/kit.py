@@ -10,14 +10,12 @@ from __future__ import annotations
 import os
 import re
 from dataclasses import dataclass, field
-from functools import cached_property
 from pathlib import Path
 
 LIBRARY = "sky130_fd_sc_hd"
 KNOWN_KITS = ("sky130A",)
 # Corner name as the kit spells it: process, temperature (n = negative), supply.
 _CORNER = re.compile(r"^(tt|ff|ss|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$")
-_PROCESS_LIB = {"tt": "tt", "ff": "ff", "ss": "ss", "sf": "sf", "fs": "fs"}
 
 
 class KitError(RuntimeError):
@@ -37,7 +35,7 @@ class Corner:
         if not m:
             raise KitError(f"corner {name!r} is not of the form tt_085C_1v60")
         proc, neg, temp, vi, vf = m.groups()
-        return cls(name, _PROCESS_LIB[proc], (-1 if neg else 1) * float(temp),
+        return cls(name, proc, (-1 if neg else 1) * float(temp),
                    float(f"{vi}.{vf}"))
 
 
@@ -252,6 +250,15 @@ class Kit:
                          ("pg_type", "related_bias_pin", "physical_connection")
                          if g[k] is not None}
         return out
+
+
+def kit_pin_caps(kit: Kit, cell: str, corner: str, pin: str) -> tuple[float, float]:
+    """The kit's (rise, fall) capacitance of an input pin [F], for comparison only."""
+    cs = kit.header(corner).cap_scale
+    for p in kit.cell_group(cell, corner).get_groups("pin"):
+        if str(p.args[0]).strip('"') == pin:
+            return float(p["rise_capacitance"]) * cs, float(p["fall_capacitance"]) * cs
+    raise KitError(f"no pin {pin} of {cell} in {kit.liberty(corner)}")
 
 
 def kit_tables(kit: Kit, cell: str, corner: str, related: str, pin: str):

@@ -68,16 +68,3 @@ def instance(name: str, subckt: str, conn: dict[str, str]) -> str:
     if missing:
         raise NetlistError(f"{cell}: no connection for pins {missing}")
     return f"X{name} " + " ".join(conn[p] for p in ps) + f" {cell}"
-
-
-def with_length_scaled(subckt: str, device_index: int, factor: float) -> str:
-    """The same netlist with one transistor's l scaled (for planted faults)."""
-    lines = subckt.splitlines()
-    xs = [i for i, ln in enumerate(lines) if re.match(r"X", ln)]
-    i = xs[device_index]
-    m = re.search(r"\bl=([0-9.eE+-]+)(u?)", lines[i])
-    if not m:
-        raise NetlistError(f"no l= on {lines[i]}")
-    new = f"l={float(m.group(1)) * factor:g}{m.group(2)}"
-    lines[i] = lines[i][:m.start()] + new + lines[i][m.end():]
-    return "\n".join(lines) + "\n"

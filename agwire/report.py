@@ -46,6 +46,13 @@ def spine(fig: dict, out: Path) -> None:
               {"extracted": 100 * np.concatenate(list(kx.per_table.values())),
                "plain": 100 * np.concatenate(list(kp.per_table.values()))},
               "error vs kit table [%]", "tt_025C_1v80, four tables, 7x7 each")
+    if "pin_caps" in fig:
+        (gr, gf), (kr, kf) = fig["pin_caps"]
+        lines += ["## Input capacitance of A at tt_025C_1v80", "",
+                  "| | ours (extracted) | kit | error |", "|---|---|---|---|",
+                  f"| rise_capacitance | {gr * 1e15:.3f} fF | {kr * 1e15:.3f} fF | {gr / kr - 1:+.1%} |",
+                  f"| fall_capacitance | {gf * 1e15:.3f} fF | {kf * 1e15:.3f} fF | {gf / kf - 1:+.1%} |",
+                  "", "Bound: 15 % (test_tables.PIN_CAP_REL).", ""]
     held = {k[5:]: v for k, v in fig.items() if k.startswith("held_")}
     if held:
         lines += ["## Held-out points (table lookup vs direct ngspice)", "",

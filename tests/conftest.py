@@ -20,6 +20,7 @@ TARGET = "tt_085C_1v60"
 VALIDATION = "tt_025C_1v80"
 CORNERS = (TARGET, VALIDATION)
 REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
 HELD_OUT_SEED = 20261216
 HELD_OUT_N = 6
 
@@ -43,6 +44,12 @@ def lib_dir(kit, tmp_path_factory) -> Path:
         f = _write(kit, out, corner, grid, cap)
         liberty.merge([f], f"sky130_fd_sc_hd__{corner}", out / f"sky130_fd_sc_hd__{corner}.lib")
     return out
+
+
+@pytest.fixture(scope="session")
+def merged(lib_dir) -> dict[str, Path]:
+    """{corner: merged library}, as `make lib` writes it."""
+    return {c: lib_dir / f"sky130_fd_sc_hd__{c}.lib" for c in CORNERS}
 
 
 @pytest.fixture(scope="session")

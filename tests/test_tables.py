@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from agwire import checks, liberty
-from agwire.kit import kit_tables
+from agwire.kit import kit_pin_caps, kit_tables
 from conftest import CELL, CORNERS, TARGET, VALIDATION
 
 # Extracted netlist vs the kit at its own corner: the bound is a median
@@ -20,6 +20,21 @@ def test_extracted_against_kit(kit, lib_dir, figures):
     figures["kit_extracted"] = e
     assert e.worst_table_median() <= KIT_MEDIAN_EXTRACTED, \
         {n: e.median(n) for n in liberty.TABLES}
+
+
+# Input capacitance: ours is the charge over the input ramp at one point
+# (tables.CAP_SLEW, CAP_LOAD); across the grid it moves by +-10 % with slew and
+# load (Miller), and the kit does not say where it measured, so 15 %.
+PIN_CAP_REL = 0.15
+
+
+def test_input_capacitance_against_kit(kit, lib_dir, figures):
+    ours = liberty.read_arc(lib_dir / VALIDATION / f"{CELL}.lib", CELL, "A", "Y")
+    ref = kit_pin_caps(kit, CELL, VALIDATION, "A")
+    got = (ours.rise_capacitance, ours.fall_capacitance)
+    figures["pin_caps"] = (got, ref)
+    for g, r in zip(got, ref):
+        assert abs(g / r - 1) <= PIN_CAP_REL, (got, ref)
 
 
 def test_plain_against_kit(kit, plain_lib, figures):
