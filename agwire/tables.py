@@ -68,8 +68,11 @@ class Result:
 
 
 def workers() -> int:
-    n = int(os.environ.get("AGWIRE_WORKERS", os.cpu_count() or 1))
-    return max(1, min(n, os.cpu_count() or 1))
+    """Worker pool size: the cores this process may run on, or fewer if
+    AGWIRE_WORKERS says so; never more ngspice processes than cores."""
+    cores = len(os.sched_getaffinity(0))
+    n = int(os.environ.get("AGWIRE_WORKERS", cores))
+    return max(1, min(n, cores))
 
 
 def _window(slew: float, load: float, hdr: Header):

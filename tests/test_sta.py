@@ -51,7 +51,7 @@ def _spef_cases() -> list[tuple[Path, Path]]:
 def test_every_spef_with_a_netlist_reads_without_warning(tmp_path, merged):
     cases = _spef_cases()
     assert (chain.SPEF, chain.VERILOG) in cases
-    libs = list(merged.values())[:1] + sorted(CASES.glob("*.lib"))
+    libs = list(merged.values())[:1]
     failed = []
     for spef, v in cases:
         top = re.search(r'^\*DESIGN\s+"([^"]+)"', spef.read_text(), re.M).group(1)

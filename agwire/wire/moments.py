@@ -52,7 +52,8 @@ class RCTree:
             if a == b:
                 raise TreeError(f"{where}: resistor {k} connects node {a!r} to itself (a loop)")
             if not (np.isfinite(r) and r >= 0.0):
-                raise TreeError(f"{where}: resistor {k} {a!r}-{b!r} has value {r!r}, not finite >= 0")
+                raise TreeError(
+                    f"{where}: resistor {k} {a!r}-{b!r} has value {r!r}, not finite >= 0")
             adj.setdefault(a, []).append((b, r, k))
             adj.setdefault(b, []).append((a, r, k))
         for n, c in self.caps.items():
@@ -72,7 +73,8 @@ class RCTree:
                 used_edge.add(k)
                 if m in parent:
                     raise TreeError(
-                        f"{where}: resistor {k} {n!r}-{m!r} closes a loop; only RC trees are supported")
+                        f"{where}: resistor {k} {n!r}-{m!r} closes a loop; "
+                        f"only RC trees are supported")
                 parent[m] = n
                 r_up[m] = r
                 order.append(m)

@@ -1,0 +1,1 @@
+C{{id}} {{a}} 0 {{value}}

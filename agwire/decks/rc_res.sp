@@ -1,0 +1,1 @@
+R{{id}} {{a}} {{b}} {{value}}

@@ -1,0 +1,216 @@
+"""Measurements behind the wire tests and reports/wire.md.
+
+Each function runs its ngspice decks under `rundir` (a temp dir) and returns
+plain numbers; the tests assert bounds on them, report.py writes them down.
+Relative errors are (estimate - reference) / reference; crossing times are
+from the start of the input edge.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from agwire import spef
+from . import sim
+from .cli import analyse
+from .exact import exact
+from .moments import RCTree
+from .trees import random_tree
+from . import moments
+from .twopole import exact_crossing, explicit_crossing, node_delay, two_pole
+
+ALPHAS = (0.1, 0.5, 0.9)
+PCT = (10, 50, 90)
+# Stage-net input: a saturated ramp of this 0-100 % time (sky130 hd cells
+# switch in tens of ps), and the cell-like driver resistances tried.
+STAGE_RAMP = 40e-12
+STAGE_RDRV = (300.0, 2000.0)
+
+
+def bound(t_ref: float) -> float:
+    """The accuracy asked of a delay estimate: 5 % or 2 ps, whichever is larger."""
+    return max(0.05 * abs(t_ref), 2e-12)
+
+
+def probes(tree: RCTree) -> list[str]:
+    """All nodes except one tied to the ideal source."""
+    return [n for n in tree.order if not (n == tree.driver and tree.rdrv == 0.0)]
+
+
+# ------------------------------------------------------------ (a) self-check
+def selfcheck_trees() -> list[RCTree]:
+    """Random trees (seed 7) with and without driver resistance, plus the
+    stiff tree and the stage net: the reference set for ngspice's accuracy."""
+    here = Path(__file__).resolve().parents[2] / "tests" / "cases"
+    rng = np.random.default_rng(7)
+    trees = [random_tree(rng, 15, rd, f"self{k}") for k, rd in enumerate((0.0, 0.0, 100.0, 1000.0))]
+    trees.append(spef.read(here / "stiff10.spef").net("stiff").tree(0.0))
+    trees.append(spef.read(here / "stage_net.spef").net("n_stage").tree(500.0))
+    return trees
+
+
+def spice_selfcheck(rundir: Path, settings: str, trees: list[RCTree] | None = None) -> dict:
+    """Worst |ngspice - eigen exact| / exact per input and percent point.
+
+    Returns {("step"|"ramp", pct): (worst relative error, tree, node)}.
+    """
+    trees = trees or selfcheck_trees()
+    out = {}
+    for inp, tt in (("step", None), ("ramp", 50e-12)):
+        cases = [sim.Case(t, tt, probes(t)) for t in trees]
+        half = (len(cases) + 1) // 2
+        res = sim.simulate([cases[:half], cases[half:]], Path(rundir) / f"{settings}_{inp}",
+                           settings)
+        waves = res[0] + res[1]
+        for t, w in zip(trees, waves):
+            ex = exact(t)
+            cr = sim.crossings(w, ALPHAS)
+            for n in w:
+                i = ex.index(n)
+                for a, pct, ts in zip(ALPHAS, PCT, cr[n]):
+                    te = ex.crossing(i, a, sim.STEP_TT if tt is None else tt)
+                    e = abs(ts - te) / te
+                    if e > out.get((inp, pct), (-1.0,))[0]:
+                        out[(inp, pct)] = (e, t.name, n)
+    return out
+
+
+# ------------------------------------------------------- (b, d) stage net
+@dataclass
+class StageRow:
+    rdrv: float
+    inp: str                 # "step" or "ramp"
+    pin: str
+    explicit: list[float]    # t10, t50, t90 from the CLI path
+    fallback: str
+    spice: list[float]       # the tree in ngspice
+    playback: float          # 50 % of the two-pole model played back in ngspice
+    model_exact: float       # 50 % of the same model by brentq
+
+    def err(self, k: int) -> float:
+        return (self.explicit[k] - self.spice[k]) / self.spice[k]
+
+
+def stage_check(rundir: Path, spef_path: Path, rdrvs=STAGE_RDRV, ramp=STAGE_RAMP) -> list[StageRow]:
+    net = spef.read(spef_path).nets[0]
+    todo = []
+    for rd in rdrvs:
+        for inp, tt in (("step", None), ("ramp", ramp)):
+            rows = [r for r in analyse(str(spef_path), rd, tt) if r["net"] == net.name]
+            tree = net.tree(rd)
+            models = {}
+            for r in rows:
+                d = node_delay(tree.moments()[r["pin"]], ALPHAS, tt)
+                if d.model is None:
+                    raise ValueError(f"{spef_path}: pin {r['pin']} has no two-pole model "
+                                     f"({r['fallback']}): nothing to play back")
+                models[f"pb:{r['pin']}"] = d.model
+            todo.append((rd, inp, tt, rows, sim.Case(tree, tt, [r["pin"] for r in rows] +
+                                                     list(models), models)))
+    res = sim.simulate([[c for *_, c in todo]], Path(rundir) / "stage")[0]
+    out = []
+    for (rd, inp, tt, rows, case), w in zip(todo, res):
+        cr = sim.crossings(w, ALPHAS)
+        for r in rows:
+            m = case.models[f"pb:{r['pin']}"]
+            # the deck's "step" is an edge of STEP_TT: compare like with like
+            out.append(StageRow(rd, inp, r["pin"], [r["t10"], r["t50"], r["t90"]], r["fallback"],
+                                cr[r["pin"]], cr[f"pb:{r['pin']}"][1],
+                                exact_crossing(m, 0.5, sim.STEP_TT if tt is None else tt)))
+    return out
+
+
+# ------------------------------------------------------------ (c) stiff tree
+@dataclass
+class StiffRow:
+    node: str
+    explicit: list[float]
+    fallback: list[str]
+    model_exact: list[float | None]   # brentq on the two-pole model (None: no model)
+    eigen: list[float]                # ideal step
+    eigen_edge: list[float]           # the STEP_TT edge ngspice is given
+    spice: list[float]
+
+
+def stiff_check(rundir: Path, spef_path: Path) -> list[StiffRow]:
+    tree = spef.read(spef_path).net("stiff").tree(0.0)
+    ex = exact(tree)
+    mom = tree.moments()
+    nodes = probes(tree)
+    w = sim.simulate([[sim.Case(tree, None, nodes)]], Path(rundir) / "stiff")[0][0]
+    cr = sim.crossings(w, ALPHAS)
+    rows = []
+    for n in nodes:
+        d = node_delay(mom[n], ALPHAS)
+        i = ex.index(n)
+        rows.append(StiffRow(
+            n, [c.t for c in d.crossings], [c.fallback for c in d.crossings],
+            [exact_crossing(d.model, a) if d.model else None for a in ALPHAS],
+            [ex.crossing(i, a) for a in ALPHAS],
+            [ex.crossing(i, a, sim.STEP_TT) for a in ALPHAS], cr[n]))
+    return rows
+
+
+# ------------------------------------------------- histogram over many trees
+def population_errors(rundir: Path, seed: int = 1, ntrees: int = 24) -> dict[str, np.ndarray]:
+    """50 % step errors (explicit vs ngspice) over every node of random trees
+    (numpy default_rng(seed); driver 0-2 kohm, 5-40 nodes).  Returns the
+    relative errors, the absolute errors (s), the fallback, the driver
+    resistance and the ngspice reference time of each node."""
+    rng = np.random.default_rng(seed)
+    trees = []
+    for k in range(ntrees):
+        rd = float(rng.choice([0.0, 100.0, 300.0, 1000.0, 2000.0]))
+        trees.append(random_tree(rng, int(rng.integers(5, 41)), rd, f"pop{k}"))
+    batches = [[sim.Case(t, None, probes(t)) for t in trees[i::2]] for i in range(2)]
+    res = sim.simulate(batches, Path(rundir) / "population")
+    rel, ab, fb, rd, ref = [], [], [], [], []
+    for b, waves in zip(batches, res):
+        for c, w in zip(b, waves):
+            mom = c.tree.moments()
+            cr = sim.crossings(w, (0.5,))
+            for n in w:
+                x = node_delay(mom[n], (0.5,)).crossings[0]
+                rel.append((x.t - cr[n][0]) / cr[n][0])
+                ab.append(x.t - cr[n][0])
+                fb.append(x.fallback)
+                rd.append(c.tree.rdrv)
+                ref.append(cr[n][0])
+    return {"rel": np.array(rel), "abs": np.array(ab), "fallback": np.array(fb),
+            "rdrv": np.array(rd), "ref": np.array(ref)}
+
+
+# ------------------------------------------------------- (e) planted fault
+FAULT_SEED, FAULT_NODES, FAULT_RDRV = 3, 12, 300.0
+
+
+def fault_tree() -> RCTree:
+    """A random wire-dominated tree (default_rng(3), 12 nodes, 300 ohm) on
+    which the correct method meets the 50 % check at every node."""
+    return random_tree(np.random.default_rng(FAULT_SEED), FAULT_NODES, FAULT_RDRV, "fault")
+
+
+def fault_check(rundir: Path) -> dict:
+    """50 % errors vs ngspice of the correct method and of the eqs. 26-28 +
+    explicit formulas fed moments whose m2 has the wrong sign (injected at
+    moments._M2_SIGN, so it propagates into m3 like a slip in the recursion).
+    Ratios are |error| / bound."""
+    tree = fault_tree()
+    nodes = probes(tree)
+    w = sim.simulate([[sim.Case(tree, None, nodes)]], Path(rundir) / "fault")[0][0]
+    ref = {n: v[0] for n, v in sim.crossings(w, (0.5,)).items()}
+    good = tree.moments()
+    saved = moments._M2_SIGN
+    moments._M2_SIGN = -1.0
+    try:
+        bad = tree.moments()
+    finally:
+        moments._M2_SIGN = saved
+    ok = {n: node_delay(good[n], (0.5,)).crossings[0].t - ref[n] for n in nodes}
+    ko = {n: explicit_crossing(two_pole(*bad[n]), 0.5).t - ref[n] for n in nodes}
+    worst = max(nodes, key=lambda n: abs(ko[n]) / bound(ref[n]))
+    return {"ok_ratio": max(abs(ok[n]) / bound(ref[n]) for n in nodes),
+            "fault_node": worst, "fault_rel": ko[worst] / ref[worst], "fault_abs": ko[worst],
+            "fault_ratio": abs(ko[worst]) / bound(ref[worst]), "bad_moments": bad, "nodes": nodes}

@@ -1,0 +1,32 @@
+*SPEF "IEEE 1481-1998"
+*DESIGN "bad"
+*DATE "fixture"
+*VENDOR "agwire"
+*PROGRAM "hand-made"
+*VERSION "1"
+*DESIGN_FLOW "EXTERNAL_LOADS"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n1 0.001
+*CONN
+*I u0:Y O
+*I u1:A I
+*CAP
+1 n1:1 0.001
+*RES
+1 u0:Y n1:1 10
+2 n1:1 u1:A 10
+
+*D_NET n2 0.001
+*CONN
+*I u1:Y O
+*I u2:A I
+*RES
+1 u1:Y u2:A 10
+*END
