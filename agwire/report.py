@@ -33,6 +33,7 @@ def spine(fig: dict, out: Path) -> None:
              "",
              "Figures measured by `make test` (written with AGWIRE_REPORT=reports).",
              "Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md).",
+             "Figures not yet met are listed in [UNMET.md](../UNMET.md).",
              ""]
     kx, kp = fig.get("kit_extracted"), fig.get("kit_plain")
     if kx and kp:
