@@ -273,31 +273,31 @@ def _cross(t, v, vdd, rising, hdr, after, what):
 def sta_paths(liberty: Path, rundir: Path, spef_path: Path = SPEF, verilog: Path = VERILOG,
               slew: float = SLEW, load: float = LOAD, sdf_out: Path | None = None
               ) -> dict[str, Edge]:
-    """OpenSTA's in->out paths for a rising and a falling input, per pin."""
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    sdf_out = Path(sdf_out or rundir / f"{TOP}.sdf")
-    script = rundir / "chain.tcl"
-    script.write_text(render_file(
-        STA_DIR / "chain.tcl", liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
-        top=TOP, spef=Path(spef_path).resolve(), slew_ns=f"{slew * 1e9:.6g}",
-        load_pf=f"{load * 1e12:.6g}", sdf=sdf_out.resolve()))
-    log = sta.run(script, rundir)
-    return _paths(log, script)
+    """OpenSTA's in->out paths for a rising and a falling input, per pin;
+    writes SDF (to `sdf_out`, or beside the script)."""
+    sdf_out = Path(sdf_out or Path(rundir) / f"{TOP}.sdf")
+    return _sta(liberty, rundir, verilog, slew, load,
+                annotate=f"read_spef {Path(spef_path).resolve()}",
+                write=f'puts "agwire-sdf"\nwrite_sdf -digits 6 -no_timestamp -no_version '
+                      f'{sdf_out.resolve()}')
 
 
 def sta_paths_sdf(liberty: Path, sdf: Path, rundir: Path, verilog: Path = VERILOG,
                   slew: float = SLEW, load: float = LOAD) -> dict[str, Edge]:
     """The same paths in a fresh OpenSTA that reads the SDF instead of SPEF."""
+    return _sta(liberty, rundir, verilog, slew, load,
+                annotate=f"read_sdf {Path(sdf).resolve()}", write="")
+
+
+def _sta(liberty, rundir, verilog, slew, load, annotate: str, write: str) -> dict[str, Edge]:
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    script = rundir / "chain_sdf.tcl"
+    script = rundir / "chain.tcl"
     script.write_text(render_file(
-        STA_DIR / "chain_sdf.tcl", liberty=Path(liberty).resolve(),
-        verilog=Path(verilog).resolve(), top=TOP, sdf=Path(sdf).resolve(),
-        slew_ns=f"{slew * 1e9:.6g}", load_pf=f"{load * 1e12:.6g}"))
-    log = sta.run(script, rundir)
-    return _paths(log, script)
+        STA_DIR / "chain.tcl", liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
+        top=TOP, slew_ns=f"{slew * 1e9:.6g}", load_pf=f"{load * 1e12:.6g}",
+        annotate=annotate, write=write))
+    return _paths(sta.run(script, rundir), script)
 
 
 def _paths(log: str, script: Path) -> dict[str, Edge]:
