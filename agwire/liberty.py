@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .arcs import Cell
-from .kit import Corner, Header, Kit
+from .kit import Corner, Header, Kit, KitError, _si
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TEMPLATE = "del_1_7_7"
@@ -185,9 +185,6 @@ class ArcTables:
     fall_capacitance: float
 
 
-_UNIT = {"1ns": 1e-9, "1ps": 1e-12, "100ps": 1e-10, "10ps": 1e-11, "1us": 1e-6}
-
-
 def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
     from liberty.parser import parse_liberty
 
@@ -197,11 +194,12 @@ def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
     except Exception as e:  # the parser's own errors vary in type
         raise LibertyError(f"{path}: cannot parse: {e}") from None
     tu = str(lib["time_unit"]).strip('"')
-    if tu not in _UNIT:
-        raise LibertyError(f"{path}: time_unit {tu!r} not understood")
-    ts = _UNIT[tu]
     cv, cu = lib.get_attributes("capacitive_load_unit")[0]
-    cs = float(cv) * {"ff": 1e-15, "pf": 1e-12}[str(cu).strip('"').lower()]
+    try:
+        ts = _si(tu, "s")
+        cs = float(cv) * _si("1" + str(cu).strip('"'), "f")
+    except KitError as e:
+        raise LibertyError(f"{path}: {e}") from None
     for c in lib.get_groups("cell"):
         if str(c.args[0]).strip('"') != cell:
             continue
