@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kit import Kit, KitError
+from .kit import Corner, Kit, KitError
 
 TARGET = "tt_085C_1v60"          # the corner Agwire exists for
 VALIDATION = "tt_025C_1v80"      # a kit corner, to compare with the kit's tables
@@ -26,7 +26,8 @@ def cmd_corners(args) -> int:
 
 def cmd_netlist(args) -> int:
     from . import netlist
-    print(netlist.get(_kit(args), args.cell, "plain" if args.plain else "extracted"), end="")
+    kind = "plain" if args.plain else args.extraction or "extracted"
+    print(netlist.get(_kit(args), args.cell, kind), end="")
     return 0
 
 
@@ -34,15 +35,20 @@ def cmd_lib(args) -> int:
     from . import arcs, liberty, tables
     kit = _kit(args)
     out = Path(args.out)
+    names = [arcs.cell(c).name for c in (args.cell or arcs.CELLS)]
     for corner in args.corner:
-        files = []
-        for name in arcs.CELLS:
-            cell = arcs.cell(name)
-            grid, cap = tables.characterise(kit, name, corner, args.netlist)
-            f = liberty.write(out / corner / f"{name}.lib", cell, kit, corner, grid, cap,
-                              tables.SLEWS, tables.LOADS)
-            print(f"wrote {f}")
-            files.append(f)
+        Corner.parse(corner)
+    todo = [(c, corner) for corner in args.corner for c in names]
+    chars = tables.characterise_many(kit, todo, args.netlist,
+                                     progress=lambda s: print(f"char {s}", flush=True))
+    for char in chars:
+        f = liberty.write(out / char.corner / f"{char.cell.name}.lib", char, kit)
+        print(f"wrote {f}")
+    # The merged library holds every cell whose file is in lib/<corner>/, so
+    # that a subset run (--cell) refreshes its cells and keeps the others.
+    for corner in args.corner:
+        files = [out / corner / f"{c}.lib" for c in arcs.CELLS
+                 if (out / corner / f"{c}.lib").is_file()]
         merged = liberty.merge(files, f"sky130_fd_sc_hd__{corner}",
                                out / f"sky130_fd_sc_hd__{corner}.lib")
         print(f"wrote {merged}")
@@ -61,10 +67,14 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("netlist", help="print the subcircuit used for characterisation")
     p.add_argument("cell")
     g = p.add_mutually_exclusive_group()
-    g.add_argument("--extracted", action="store_true", help="Magic C-only extraction (default)")
+    g.add_argument("--extracted", action="store_true",
+                   help="the cell's own Magic extraction, as characterised (default)")
     g.add_argument("--plain", action="store_true", help="the kit's plain netlist")
+    g.add_argument("--extraction", choices=("c", "rc"), help="a Magic extraction by name")
     p = sub.add_parser("lib", help="characterise every cell and write Liberty")
     p.add_argument("--corner", action="append", default=None)
+    p.add_argument("--cell", action="append", default=None,
+                   help="a cell to characterise (repeatable; default: every cell)")
     p.add_argument("--netlist", choices=("extracted", "plain"), default="extracted")
     p.add_argument("--out", default="lib")
     sub.add_parser("wire", help="three-moment wire delay of a SPEF (see wire --help)")
@@ -73,8 +83,8 @@ def main(argv: list[str] | None = None) -> int:
         args.corner = [TARGET, VALIDATION]
     try:
         return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib}[args.cmd](args)
-    except KitError as e:
-        print(f"agwire: {e}", file=sys.stderr)
+    except (KitError, KeyError) as e:
+        print(f"agwire: {e.args[0] if isinstance(e, KeyError) else e}", file=sys.stderr)
         return 2
 
 

@@ -1,56 +1,225 @@
 """The cells Agwire models and their timing arcs.
 
-What a cell does (function, which arcs, their sense) is stated here once; the
-characterisation measures each arc and checks the stated sense against the
-simulated one, so a wrong entry here fails rather than lands in a Liberty file.
+What a cell does is stated here once, as its Liberty `function`.  Everything
+else about its logic is derived from that one string: the arcs (each input to
+the output, with the other inputs held at the state that lets it control the
+output), their `timing_sense`, `when` and `sdf_cond`, and the input states
+whose leakage is reported.  Characterisation checks the function against a DC
+truth table of the netlist and each derived sense against the simulated one,
+so a wrong entry fails rather than lands in a Liberty file.
 """
 from __future__ import annotations
 
+import itertools
+import re
 from dataclasses import dataclass, field
 
+LIBRARY = "sky130_fd_sc_hd"
+
+
+class FunctionError(ValueError):
+    """A Liberty function string that cannot be read."""
+
+
+# -- Liberty boolean functions -------------------------------------------------
+
+_TOKEN = re.compile(r"\s*(?:(\w+)|(.))")
+
+
+def _tokens(text: str) -> list[str]:
+    out = []
+    for m in _TOKEN.finditer(text):
+        if m.group(1) or (m.group(2) and not m.group(2).isspace()):
+            out.append(m.group(1) or m.group(2))
+    return out
+
+
+def evaluate(function: str, state: dict[str, int]) -> int:
+    """Value of a Liberty function (! ' & * | + and parentheses) at `state`."""
+    toks = _tokens(function)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def expr():            # or-terms
+        v = term()
+        while peek() in ("|", "+"):
+            take()
+            v = term() | v
+        return v
+
+    def term():            # and-factors
+        v = factor()
+        while peek() in ("&", "*"):
+            take()
+            v = factor() & v
+        return v
+
+    def factor():
+        t = take() if peek() is not None else None
+        if t == "!":
+            return 1 - factor()
+        if t == "(":
+            v = expr()
+            if take() != ")":
+                raise FunctionError(f"unbalanced parentheses in {function!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t is not None and re.fullmatch(r"[A-Za-z_]\w*", t):
+            if t not in state:
+                raise FunctionError(f"{function!r} names {t}, which is not an input")
+            v = int(state[t])
+        else:
+            raise FunctionError(f"cannot read {function!r} at {t!r}")
+        while peek() == "'":       # postfix negation, as Liberty allows
+            take()
+            v = 1 - v
+        return v
+
+    v = expr()
+    if pos != len(toks):
+        raise FunctionError(f"trailing text in {function!r}")
+    return v
+
+
+def states(inputs: tuple[str, ...]) -> list[dict[str, int]]:
+    """Every input state, in a fixed order (first input slowest)."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def condition(state: dict[str, int]) -> str:
+    """A Liberty `when` for a state: "A&!SLEEP"."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def sdf_condition(state: dict[str, int]) -> str:
+    """The same state as an SDF condition: "A == 1'b1 && SLEEP == 1'b0"."""
+    return " && ".join(f"{p} == 1'b{v}" for p, v in state.items())
+
+
+# -- cells and arcs ------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Arc:
     related: str            # input pin
     pin: str                # output pin
     timing_sense: str       # Liberty's: positive_unate / negative_unate
-    when: str | None = None  # Liberty boolean of the side inputs, if any
     side: tuple[tuple[str, int], ...] = ()  # static side inputs as (pin, 0/1)
 
     @property
     def inverting(self) -> bool:
         return self.timing_sense == "negative_unate"
 
+    @property
+    def name(self) -> str:
+        return f"{self.related}->{self.pin}"
+
+    @property
+    def when(self) -> str | None:
+        """The side-input state the arc was simulated at, as Liberty writes it."""
+        return condition(dict(self.side)) if self.side else None
+
+    @property
+    def sdf_cond(self) -> str | None:
+        return sdf_condition(dict(self.side)) if self.side else None
+
 
 @dataclass(frozen=True)
 class Cell:
     name: str
     inputs: tuple[str, ...]
-    outputs: dict[str, str]              # output pin -> Liberty function
-    arcs: tuple[Arc, ...]
+    output: str
+    function: str                        # Liberty function of the output: stated once
     power: tuple[str, ...]               # pins tied to the supply
     ground: tuple[str, ...]              # pins tied to 0 V
     related_power_pin: str               # of the signal pins
+    max_load: float                      # last load index [F]; see CELLS
     related_ground_pin: str = "VGND"
+    isolation: tuple[str, str] | None = None   # (data pin, enable pin) of an isolation cell
+    extraction: str = "c"                # Magic extraction: "c" (C-only) or "rc"; see CELLS
     extra: dict[str, str] = field(default_factory=dict)  # more cell attributes
 
+    @property
+    def short(self) -> str:
+        return self.name[len(LIBRARY) + 2:]
 
-CELLS = {
+    def value(self, state: dict[str, int]) -> int:
+        return evaluate(self.function, state)
+
+    @property
+    def arcs(self) -> tuple[Arc, ...]:
+        """One arc per input, at the first side state that lets it control
+        the output; its sense from the function's values on both sides."""
+        out = []
+        for rel in self.inputs:
+            others = tuple(p for p in self.inputs if p != rel)
+            for side in states(others):
+                lo = self.value({**side, rel: 0})
+                hi = self.value({**side, rel: 1})
+                if lo != hi:
+                    sense = "positive_unate" if hi > lo else "negative_unate"
+                    out.append(Arc(rel, self.output, sense, tuple(side.items())))
+                    break
+            else:
+                raise FunctionError(f"{self.name}: {rel} never controls {self.output} "
+                                    f"in {self.function!r}")
+        return tuple(out)
+
+    def arc(self, related: str) -> Arc:
+        for a in self.arcs:
+            if a.related == related:
+                return a
+        raise KeyError(f"{self.name} has no arc from {related}")
+
+
+_SUPPLY = dict(power=("VPWR", "VPB"), ground=("VGND", "VNB"), related_power_pin="VPWR")
+_KAPWR = dict(power=("KAPWR", "VPWR", "VPB"), ground=("VGND", "VNB"),
+              related_power_pin="KAPWR", extra={"always_on": "true"})
+
+
+def _cell(short: str, inputs, output, function, max_load, **kw) -> Cell:
+    return Cell(name=f"{LIBRARY}__{short}", inputs=tuple(inputs), output=output,
+                function=function, max_load=max_load, **kw)
+
+
+# max_load: the last load index, and so the output's max_capacitance.  Each is
+# the load at which this cell's slower output edge, driven by the slowest
+# input slew, reaches the kit header's default_max_transition (1.5 ns), from
+# our own ngspice runs at the target corner tt_085C_1v60 (the slower one),
+# rounded up to 5 fF: past it the cell is not meant to be used.  Measured:
+# inputiso0p_1 123.2, inputiso1p_1 123.1, isobufsrc_1 58.5, isobufsrc_8
+# 469.1, clkbufkapwr_4 494.0, clkinvkapwr_2 345.3 fF.
+CELLS = {c.name: c for c in (
+    _cell("lpflow_inputiso0p_1", ("A", "SLEEP"), "X", "(!SLEEP&A)", 125e-15,
+          isolation=("A", "SLEEP"), **_SUPPLY),
+    _cell("lpflow_inputiso1p_1", ("A", "SLEEP"), "X", "(A|SLEEP)", 125e-15,
+          isolation=("A", "SLEEP"), **_SUPPLY),
+    _cell("lpflow_isobufsrc_1", ("A", "SLEEP"), "X", "(A&!SLEEP)", 60e-15,
+          isolation=("A", "SLEEP"), **_SUPPLY),
+    # RC extraction: C-only leaves out the resistance of its wide output stage
+    # (16 fingers on one long X strap), and its drive came out 14-39 % too
+    # strong against the kit (6 of 8 tables past 10 %, worst median 22.8 %);
+    # with the wiring resistance 7 of 8 are within 10 %.  On the 1x, 2x and
+    # 4x cells RC extraction moved every arc further from the kit (isobufsrc_1
+    # rise_transition 18.9 -> 25.0 %, clkinvkapwr_2 cell_rise 4.8 -> 14.6 %),
+    # so they stay C-only.  Measured at tt_025C_1v80 on this project's grid.
+    _cell("lpflow_isobufsrc_8", ("A", "SLEEP"), "X", "(A&!SLEEP)", 470e-15,
+          isolation=("A", "SLEEP"), extraction="rc", **_SUPPLY),
+    _cell("lpflow_clkbufkapwr_4", ("A",), "X", "(A)", 495e-15, **_KAPWR),
     # An inverter whose output stage runs on KAPWR (keep-alive power).
-    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": Cell(
-        name="sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
-        inputs=("A",),
-        outputs={"Y": "(!A)"},
-        arcs=(Arc("A", "Y", "negative_unate"),),
-        power=("KAPWR", "VPWR", "VPB"),
-        ground=("VGND", "VNB"),
-        related_power_pin="KAPWR",
-    ),
-}
+    _cell("lpflow_clkinvkapwr_2", ("A",), "Y", "(!A)", 350e-15, **_KAPWR),
+)}
 
 
 def cell(name: str) -> Cell:
-    full = name if name.startswith("sky130_fd_sc_hd__") else f"sky130_fd_sc_hd__{name}"
+    full = name if name.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{name}"
     if full not in CELLS:
-        raise KeyError(f"cell {full} is not modelled (modelled: {', '.join(CELLS)})")
+        raise KeyError(f"cell {full} is not modelled (modelled: "
+                       f"{', '.join(c.short for c in CELLS.values())})")
     return CELLS[full]

@@ -228,7 +228,7 @@ def simulate(kit: Kit, spef_path: Path = SPEF, slew: float | tuple[float, float]
     """ngspice on the chain; returns {"rise": Edge, "fall": Edge} by the edge
     of the driven input (`in`, or X2/A when first=1)."""
     nets = read_nets(spef_path)
-    sub = subckt or netlist.extracted(kit, CELL)
+    sub = subckt or netlist.get(kit, CELL, "extracted")
     hdr = kit.header()
     vdd = Corner.parse(CORNER).voltage
     with tempfile.TemporaryDirectory(prefix="agwire-chain-", dir=workdir) as tmp:
@@ -335,7 +335,7 @@ def report(liberty: Path, kit: Kit, workdir: Path | None = None) -> str:
     """reports/chain.md: OpenSTA against ngspice, whole path and per stage."""
     with tempfile.TemporaryDirectory(prefix="agwire-chain-sta-", dir=workdir) as tmp:
         s = sta_paths(liberty, Path(tmp))
-    sub = netlist.extracted(kit, CELL)
+    sub = netlist.get(kit, CELL, "extracted")
     n = simulate(kit, workdir=workdir, subckt=sub)
     fine = simulate(kit, workdir=workdir, subckt=sub, tmax=TMAX / 4, reltol=RELTOL / 10)
     nets = {k: build(v) for k, v in ((x.name, x) for x in NETS)}

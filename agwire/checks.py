@@ -31,18 +31,28 @@ class Errors:
         return max(self.median(n) for n in self.per_table)
 
 
+# A grid point more than this far outside the kit's index is not compared:
+# the kit's value there would be an extrapolation, not its data.
+KIT_RANGE_SLACK = 0.01
+
+
 def against_kit(ours: ArcTables, kit: dict) -> Errors:
-    """Our tables against the kit's, at our grid points.
+    """Our tables against the kit's, at our grid points inside the kit's grid.
 
     The kit's table is read at our (slew, load) by the same bilinear lookup
-    a timing tool would use; our grid lies inside the kit's (to within 1 %
-    at the largest load), so this is interpolation, not extrapolation.
+    a timing tool would use.
     """
     out = {}
     for name in TABLES:
         x, y, v = ours.tables[name]
-        ref = np.array([[lookup(kit[name], s, c) for c in y] for s in x])
-        out[name] = (v / ref - 1).ravel()
+        kx, ky, _ = kit[name]
+        inside = lambda q, ax: ax[0] * (1 - KIT_RANGE_SLACK) <= q <= ax[-1] * (1 + KIT_RANGE_SLACK)
+        errs = [v[i, j] / lookup(kit[name], s, c) - 1
+                for i, s in enumerate(x) for j, c in enumerate(y)
+                if inside(s, kx) and inside(c, ky)]
+        if not errs:
+            raise ValueError(f"{name}: no grid point inside the kit's grid")
+        out[name] = np.asarray(errs)
     return Errors(out)
 
 

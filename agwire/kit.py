@@ -65,6 +65,11 @@ class Header:
         return _si(self.time_unit, "s")
 
     @property
+    def leakage_scale(self) -> float:
+        """Watts per Liberty leakage power unit."""
+        return _si(self.leakage_power_unit, "w")
+
+    @property
     def cap_scale(self) -> float:
         """Farads per Liberty capacitance unit."""
         val, unit = self.capacitive_load_unit

@@ -13,11 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .arcs import Cell
 from .kit import Corner, Header, Kit, KitError, _si
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TEMPLATE = "del_1_7_7"
 
 
 class LibertyError(RuntimeError):
@@ -32,18 +30,25 @@ def _row(v) -> str:
     return ", ".join(_fmt(x) for x in v)
 
 
-def _table(name: str, slews, loads, vals, ts: float, ind: str) -> str:
+def template_name(slews, loads) -> str:
+    return f"del_1_{len(slews)}_{len(loads)}"
+
+
+def _table(name: str, tmpl: str, slews, loads, vals, ts: float, ind: str) -> str:
     rows = ", \\\n".join(f'{ind}    "{_row(r / ts)}"' for r in vals)
-    return (f"{ind}{name} (\"{TEMPLATE}\") {{\n"
+    return (f"{ind}{name} (\"{tmpl}\") {{\n"
             f"{ind}  index_1 (\"{_row(slews / ts)}\");\n"
             f"{ind}  index_2 (\"{_row(loads)}\");\n"
             f"{ind}  values ( \\\n{rows});\n"
             f"{ind}}}\n")
 
 
-def header_text(name: str, corner: Corner, hdr: Header, slews, loads) -> str:
+def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int) -> str:
+    """The library header: the kit's units and thresholds, the corner, and
+    the one table template (each table carries its own index_2, since loads
+    run to each cell's own max_capacitance; the template's is a placeholder
+    of the right length, never used for a lookup)."""
     ts = hdr.time_scale
-    cs = hdr.cap_scale
     cv, cu = hdr.capacitive_load_unit
     vm = "".join(f"  voltage_map ({k}, {_fmt(corner.voltage if v > 0 else 0.0)});\n"
                  for k, v in hdr.voltage_map.items())
@@ -76,73 +81,99 @@ def header_text(name: str, corner: Corner, hdr: Header, slews, loads) -> str:
         f"  }}\n"
         f"  default_operating_conditions : \"{corner.name}\";\n"
         f"{vm}"
-        f"  lu_table_template (\"{TEMPLATE}\") {{\n"
+        f"  lu_table_template (\"{template_name(slews, range(n_loads))}\") {{\n"
         f"    variable_1 : input_net_transition;\n"
         f"    variable_2 : total_output_net_capacitance;\n"
         f"    index_1 (\"{_row(slews / ts)}\");\n"
-        f"    index_2 (\"{_row(loads / cs)}\");\n"
+        f"    index_2 (\"{_row(range(1, n_loads + 1))}\");\n"
         f"  }}\n")
 
 
-def cell_text(cell: Cell, kit: Kit, hdr: Header, res, cap, slews, loads) -> str:
-    """The cell group.  `res` holds the grid, `cap` the input-capacitance point."""
+def _attrs(d: dict[str, str], ind: str) -> list[str]:
+    return [f'{ind}{k} : "{v}";\n' for k, v in d.items()]
+
+
+def cell_text(char, kit: Kit, hdr: Header) -> str:
+    """The cell group of a tables.CellChar: pg_pins, leakage per state, input
+    pins with their capacitance, the output with every arc."""
+    cell = char.cell
     ts, cs = hdr.time_scale, hdr.cap_scale
+    ps = hdr.leakage_scale
+    slews, loads = char.slews, char.loads
+    tmpl = template_name(slews, loads)
     pg = kit.pg_pins(cell.name)
     out = [f"  cell (\"{cell.name}\") {{\n",
            f"    area : {_fmt(kit.area(cell.name))};\n"]
+    out += _attrs(cell.extra, "    ")
+    if cell.isolation:
+        out.append('    is_isolation_cell : "true";\n')
+    for st in char.dc.states:
+        out.append(f"    leakage_power () {{\n"
+                   f"      when : \"{st.when}\";\n"
+                   f"      value : {_fmt(st.leakage / ps)};\n"
+                   f"    }}\n")
+    out.append(f"    cell_leakage_power : {_fmt(char.dc.cell_leakage / ps)};\n")
     for name in sorted(pg):
-        attrs = pg[name]
         out.append(f"    pg_pin (\"{name}\") {{\n      voltage_name : \"{name}\";\n")
-        out += [f"      {k} : \"{v}\";\n" for k, v in sorted(attrs.items())]
+        out += _attrs(dict(sorted(pg[name].items())), "      ")
         out.append("    }\n")
+    related = {"related_power_pin": cell.related_power_pin,
+               "related_ground_pin": cell.related_ground_pin}
     for pin in cell.inputs:
+        cap = char.arcs[pin].cap
         cr, cf = float(cap.cap_rise[0]) / cs, float(cap.cap_fall[0]) / cs
-        out.append(
-            f"    pin (\"{pin}\") {{\n"
-            f"      direction : input;\n"
-            f"      capacitance : {_fmt((cr + cf) / 2)};\n"
-            f"      rise_capacitance : {_fmt(cr)};\n"
-            f"      fall_capacitance : {_fmt(cf)};\n"
-            f"      max_transition : {_fmt(slews[-1] / ts)};\n"
-            f"      related_power_pin : \"{cell.related_power_pin}\";\n"
-            f"      related_ground_pin : \"{cell.related_ground_pin}\";\n"
-            f"    }}\n")
-    for pin, func in cell.outputs.items():
-        out.append(
-            f"    pin (\"{pin}\") {{\n"
-            f"      direction : output;\n"
-            f"      function : \"{func}\";\n"
-            f"      max_capacitance : {_fmt(loads[-1] / cs)};\n"
-            f"      related_power_pin : \"{cell.related_power_pin}\";\n"
-            f"      related_ground_pin : \"{cell.related_ground_pin}\";\n"
-            f"      power_down_function : \"(!{cell.related_power_pin}+{cell.related_ground_pin})\";\n")
-        for arc in cell.arcs:
-            if arc.pin != pin:
-                continue
-            out.append(f"      timing () {{\n"
-                       f"        related_pin : \"{arc.related}\";\n"
-                       f"        timing_sense : {arc.timing_sense};\n"
-                       f"        timing_type : combinational;\n")
-            if arc.when:
-                out.append(f"        when : \"{arc.when}\";\n")
-            for t in TABLES:
-                out.append(_table(t, slews, loads / cs, res.grid(t, slews, loads), ts, "        "))
-            out.append("      }\n")
+        out.append(f"    pin (\"{pin}\") {{\n"
+                   f"      direction : input;\n"
+                   f"      capacitance : {_fmt((cr + cf) / 2)};\n"
+                   f"      rise_capacitance : {_fmt(cr)};\n"
+                   f"      fall_capacitance : {_fmt(cf)};\n"
+                   f"      max_transition : {_fmt(slews[-1] / ts)};\n")
+        out += _attrs(related, "      ")
+        if cell.isolation:
+            role = {cell.isolation[0]: "isolation_cell_data_pin",
+                    cell.isolation[1]: "isolation_cell_enable_pin"}[pin]
+            out.append(f'      {role} : "true";\n')
         out.append("    }\n")
-    out.append("  }\n")
+    out.append(f"    pin (\"{cell.output}\") {{\n"
+               f"      direction : output;\n"
+               f"      function : \"{cell.function}\";\n"
+               f"      max_capacitance : {_fmt(loads[-1] / cs)};\n")
+    out += _attrs(related, "      ")
+    out.append(f"      power_down_function : \"(!{cell.related_power_pin}+"
+               f"{cell.related_ground_pin})\";\n")
+    for arc in cell.arcs:
+        res = char.arcs[arc.related].grid
+        out.append(f"      timing () {{\n"
+                   f"        related_pin : \"{arc.related}\";\n"
+                   f"        timing_sense : {arc.timing_sense};\n"
+                   f"        timing_type : combinational;\n")
+        if arc.when:
+            out.append(f"        when : \"{arc.when}\";\n"
+                       f"        sdf_cond : \"{arc.sdf_cond}\";\n")
+        for t in TABLES:
+            out.append(_table(t, tmpl, slews, loads / cs, res.grid(t, slews, loads), ts,
+                              "        "))
+        out.append("      }\n")
+    out.append("    }\n  }\n")
     return "".join(out)
 
 
-def write(path: Path, cell: Cell, kit: Kit, corner: str, res, cap, slews, loads) -> Path:
-    """Write one cell's Liberty file atomically (no half file on error)."""
+def text(char, kit: Kit) -> str:
+    """One cell's Liberty file."""
     hdr = kit.header()
-    cor = Corner.parse(corner)
-    text = (header_text(f"{cell.name}__{corner}", cor, hdr, slews, loads)
-            + cell_text(cell, kit, hdr, res, cap, slews, loads) + "}\n")
+    cor = Corner.parse(char.corner)
+    return (header_text(f"{char.cell.name}__{char.corner}", cor, hdr, char.slews,
+                        len(char.loads))
+            + cell_text(char, kit, hdr) + "}\n")
+
+
+def write(path: Path, char, kit: Kit) -> Path:
+    """Write one cell's Liberty file atomically (no half file on error)."""
+    body = text(char, kit)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".lib.tmp")
-    tmp.write_text(text)
+    tmp.write_text(body)
     tmp.replace(path)
     return path
 
@@ -181,11 +212,39 @@ class ArcTables:
     """One arc as a timing tool reads it, SI units."""
     timing_sense: str
     tables: dict  # name -> (index_1 [s], index_2 [F], values [s])
-    rise_capacitance: float
+    rise_capacitance: float      # of the related (input) pin
     fall_capacitance: float
+    when: str | None = None
+    sdf_cond: str | None = None
 
 
-def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
+@dataclass
+class Pin:
+    direction: str
+    attrs: dict[str, str]                  # every simple attribute, as written
+    rise_capacitance: float | None = None  # F
+    fall_capacitance: float | None = None
+    max_transition: float | None = None    # s
+    max_capacitance: float | None = None   # F
+
+
+@dataclass
+class CellView:
+    """One cell of a Liberty file as a tool reads it, SI units."""
+    name: str
+    attrs: dict[str, str]
+    pins: dict[str, Pin]
+    arcs: dict[tuple[str, str], ArcTables]   # (related, pin) -> arc
+    leakage: dict[str, float]                # when -> W
+    cell_leakage: float | None               # W
+
+
+def _s(v) -> str:
+    return str(v).strip('"')
+
+
+def read_cell(path: Path, cell: str) -> CellView:
+    """Read one cell of a Liberty file in the file's own units."""
     from liberty.parser import parse_liberty
 
     path = Path(path)
@@ -193,36 +252,56 @@ def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
         lib = parse_liberty(path.read_text())
     except Exception as e:  # the parser's own errors vary in type
         raise LibertyError(f"{path}: cannot parse: {e}") from None
-    tu = str(lib["time_unit"]).strip('"')
-    cv, cu = lib.get_attributes("capacitive_load_unit")[0]
     try:
-        ts = _si(tu, "s")
-        cs = float(cv) * _si("1" + str(cu).strip('"'), "f")
-    except KitError as e:
-        raise LibertyError(f"{path}: {e}") from None
+        ts = _si(_s(lib["time_unit"]), "s")
+        cv, cu = lib.get_attributes("capacitive_load_unit")[0]
+        cs = float(cv) * _si("1" + _s(cu), "f")
+        ps = _si(_s(lib["leakage_power_unit"]), "w")
+    except (KitError, TypeError, IndexError) as e:
+        raise LibertyError(f"{path}: units: {e}") from None
     for c in lib.get_groups("cell"):
-        if str(c.args[0]).strip('"') != cell:
+        if _s(c.args[0]) != cell:
             continue
-        pins = {str(p.args[0]).strip('"'): p for p in c.get_groups("pin")}
-        if related not in pins or pin not in pins:
-            break
-        ip = pins[related]
-        for t in pins[pin].get_groups("timing"):
-            if str(t["related_pin"]).strip('"') != related:
-                continue
-            tabs = {}
-            for name in TABLES:
-                g = t.get_groups(name)
-                if not g:
-                    raise LibertyError(f"{path}: {cell} {related}->{pin} has no {name}")
-                g = g[0]
-                tabs[name] = (np.asarray(g.get_array("index_1")).ravel() * ts,
-                              np.asarray(g.get_array("index_2")).ravel() * cs,
-                              np.asarray(g.get_array("values")) * ts)
-            return ArcTables(str(t["timing_sense"]).strip('"'), tabs,
-                             float(ip["rise_capacitance"]) * cs,
-                             float(ip["fall_capacitance"]) * cs)
-    raise LibertyError(f"{path}: no arc {related}->{pin} in cell {cell}")
+        simple = lambda g: {a.name: _s(a.value) for a in g.attributes}
+        num = lambda g, k, scale: float(g[k]) * scale if g[k] is not None else None
+        pins = {}
+        for p in c.get_groups("pin"):
+            pins[_s(p.args[0])] = Pin(_s(p["direction"]), simple(p),
+                                      num(p, "rise_capacitance", cs),
+                                      num(p, "fall_capacitance", cs),
+                                      num(p, "max_transition", ts),
+                                      num(p, "max_capacitance", cs))
+        arcs = {}
+        for pname, p in ((_s(p.args[0]), p) for p in c.get_groups("pin")):
+            for t in p.get_groups("timing"):
+                rel = _s(t["related_pin"])
+                tabs = {}
+                for name in TABLES:
+                    g = t.get_groups(name)
+                    if not g:
+                        raise LibertyError(f"{path}: {cell} {rel}->{pname} has no {name}")
+                    g = g[0]
+                    tabs[name] = (np.asarray(g.get_array("index_1")).ravel() * ts,
+                                  np.asarray(g.get_array("index_2")).ravel() * cs,
+                                  np.asarray(g.get_array("values")) * ts)
+                ip = pins.get(rel)
+                if ip is None:
+                    raise LibertyError(f"{path}: {cell} arc from {rel}, which is not a pin")
+                arcs[(rel, pname)] = ArcTables(
+                    _s(t["timing_sense"]), tabs, ip.rise_capacitance, ip.fall_capacitance,
+                    _s(t["when"]) if t["when"] is not None else None,
+                    _s(t["sdf_cond"]) if t["sdf_cond"] is not None else None)
+        leak = {_s(g["when"]): float(g["value"]) * ps for g in c.get_groups("leakage_power")}
+        return CellView(cell, simple(c), pins, arcs, leak,
+                        num(c, "cell_leakage_power", ps))
+    raise LibertyError(f"{path}: no cell {cell}")
+
+
+def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
+    view = read_cell(path, cell)
+    if (related, pin) not in view.arcs:
+        raise LibertyError(f"{path}: no arc {related}->{pin} in cell {cell}")
+    return view.arcs[(related, pin)]
 
 
 def lookup(table, slew: float, load: float) -> float:

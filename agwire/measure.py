@@ -18,7 +18,9 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool,
 
     Linear interpolation between the two samples either side.
     """
-    i0 = int(np.searchsorted(t, after))
+    # Start at the sample interval that holds `after`: a crossing inside it,
+    # past `after`, counts (two thresholds can fall in one interval).
+    i0 = max(int(np.searchsorted(t, after, side="right")) - 1, 0)
     tt, vv = t[i0:], v[i0:]
     if len(tt) < 2:
         raise MeasureError(f"{what}: no samples after t={after:g}")
@@ -27,11 +29,12 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool,
         idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
     else:
         idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
-    if len(idx) == 0:
-        raise MeasureError(f"{what}: no {'rising' if rising else 'falling'} crossing of "
-                           f"{level:g} after t={after:g}")
-    k = idx[0]
-    return float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+    for k in idx:
+        tc = float(tt[k] + (level - vv[k]) * (tt[k + 1] - tt[k]) / (vv[k + 1] - vv[k]))
+        if tc >= after:
+            return tc
+    raise MeasureError(f"{what}: no {'rising' if rising else 'falling'} crossing of "
+                       f"{level:g} after t={after:g}")
 
 
 def edge(t, vin, vout, vdd, in_rising: bool, out_rising: bool, hdr, after: float,

@@ -1,11 +1,15 @@
-"""reports/spine.md and its histograms, from the figures a test run measured."""
+"""reports/cells.md and its histograms, from the figures a test run measured
+(`make report`)."""
 from __future__ import annotations
 
 from pathlib import Path
 
 import numpy as np
 
+from . import arcs, gates
 from .liberty import TABLES
+
+TARGET, VALIDATION = "tt_085C_1v60", "tt_025C_1v80"
 
 
 def _hist(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str) -> None:
@@ -15,7 +19,7 @@ def _hist(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str) ->
 
     fig, ax = plt.subplots(figsize=(5, 3), dpi=80)
     allv = np.concatenate(list(series.values()))
-    bins = np.linspace(allv.min(), allv.max(), 25)
+    bins = np.linspace(allv.min(), allv.max(), 30)
     for label, v in series.items():
         ax.hist(v, bins=bins, alpha=0.6, label=label)
     ax.set_xlabel(xlabel)
@@ -27,55 +31,125 @@ def _hist(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str) ->
     plt.close(fig)
 
 
-def spine(fig: dict, out: Path) -> None:
+def _pct(x) -> str:
+    return f"{100 * x:.1f}"
+
+
+def _arc_rows(fig: dict) -> list[str]:
+    kx, kp = fig.get("kit_extracted", {}), fig.get("kit_plain", {})
+    held, dense = fig.get("held", {}), fig.get("dense", {})
+    out = ["## Timing arcs", "",
+           "Kit medians: median |error| per table against the kit's tt_025C_1v80 tables "
+           "(cell_rise / cell_fall / rise_transition / fall_transition, %), extracted "
+           "netlist (gate "
+           f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} %) and plain netlist (gate "
+           f"{_pct(gates.KIT_MEDIAN_PLAIN.hi)} %).  Held-out and dense: worst "
+           "|table lookup - reference deck| / max(5 %, 2 ps), per corner "
+           f"({TARGET} / {VALIDATION}); at most 1 passes.", "",
+           "| cell | arc | kit medians, extracted | kit medians, plain | held-out worst / bound "
+           "| dense-sweep worst / bound | dense-sweep worst error |",
+           "|---|---|---|---|---|---|---|"]
+    for cell in arcs.CELLS.values():
+        for a in cell.arcs:
+            k = (cell.name, a.related)
+            med = lambda e: " / ".join(_pct(e.median(n)) for n in TABLES) if e else "-"
+            h = " / ".join(f"{held[k + (c,)].worst_ratio:.2f}" if k + (c,) in held else "-"
+                           for c in (TARGET, VALIDATION))
+            d = " / ".join(f"{dense[k + (c,)].worst_ratio:.2f}" if k + (c,) in dense else "-"
+                           for c in (TARGET, VALIDATION))
+            dr = " / ".join(f"{100 * dense[k + (c,)].worst_rel():.2f} %" if k + (c,) in dense
+                            else "-" for c in (TARGET, VALIDATION))
+            out.append(f"| {cell.short} | {a.name} | {med(kx.get(k))} | {med(kp.get(k))} "
+                       f"| {h} | {d} | {dr} |")
+    return out + [""]
+
+
+def _pin_rows(fig: dict) -> list[str]:
+    caps, ref = fig.get("pin_caps", {}), fig.get("cap_ref", {})
+    if not caps:
+        return []
+    out = ["## Input pin capacitance", "",
+           f"Ours against the kit at {VALIDATION} (gate +-{_pct(gates.PIN_CAP_KIT.hi)} %), "
+           f"and against the reference deck's .meas charge integral at both corners "
+           f"(gate +-{_pct(gates.CAP_REF.hi)} %).", "",
+           "| cell | pin | rise ours / kit [fF] | fall ours / kit [fF] | vs kit (rise, fall) "
+           "| vs reference, worst |",
+           "|---|---|---|---|---|---|"]
+    for (cell, pin), ((gr, gf), (kr, kf)) in caps.items():
+        worst = max((abs(o / r - 1) for c in (TARGET, VALIDATION)
+                     for o, r in zip(*ref.get((cell, pin, c), ((), ())))), default=None)
+        out.append(f"| {arcs.cell(cell).short} | {pin} | {gr * 1e15:.3f} / {kr * 1e15:.3f} "
+                   f"| {gf * 1e15:.3f} / {kf * 1e15:.3f} | {gr / kr - 1:+.1%}, {gf / kf - 1:+.1%} "
+                   f"| {'-' if worst is None else f'{100 * worst:.3f} %'} |")
+    return out + [""]
+
+
+def _leak_rows(fig: dict) -> list[str]:
+    kit, ref = fig.get("leak_kit", {}), fig.get("leak_ref", {})
+    if not kit:
+        return []
+    g = gates.LEAK_KIT
+    out = ["## Leakage", "",
+           f"cell_leakage_power (mean over the input states) against the kit at {VALIDATION}: "
+           f"ratio ours / kit, gate [{g.lo}, {g.hi}]; per state, ours / kit.  Against the "
+           f"second deck (.meas AVG of the supply currents) at both corners, gate "
+           f"+-{_pct(gates.LEAK_REF.hi)} %.", "",
+           "| cell | ours / kit [nW] | ratio | per state: ours / kit | vs second deck, worst |",
+           "|---|---|---|---|---|"]
+    for cell, (ours, kd, oc, kc) in kit.items():
+        states = ", ".join(f"{w} {ours[w] / kd[w]:.2f}" for w in ours if w in kd)
+        worst = max((abs(o[w] / r[w] - 1) for c in (TARGET, VALIDATION)
+                     if (cell, c) in ref for o, r in [ref[(cell, c)]] for w in r), default=None)
+        out.append(f"| {arcs.cell(cell).short} | {oc * 1e9:.5f} / {kc * 1e9:.5f} | "
+                   f"{oc / kc:.2f} | {states} | "
+                   f"{'-' if worst is None else f'{100 * worst:.3f} %'} |")
+    return out + [""]
+
+
+def _fault_rows(fig: dict) -> list[str]:
+    rows = [("fault_swap", "clkinvkapwr_2 A->Y rise/fall swapped: held-out worst / bound", 1),
+            ("fault_unit", "time unit off by 1000: held-out worst / bound", 1),
+            ("fault_sense", "clkinvkapwr_2 wrong timing_sense: sense error", 0),
+            ("fault_sleep_swap", "isobufsrc_1 SLEEP->X rise/fall swapped: held-out worst / bound", 1),
+            ("fault_sleep_sense", "isobufsrc_1 SLEEP->X wrong timing_sense: sense error", 0),
+            ("fault_iso8_nfet", "isobufsrc_8 output pull-down nfet length doubled: A->X held-out "
+                                "worst / bound", 1),
+            ("fault_when", "isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst "
+                           "|error| vs second deck", gates.LEAK_REF.hi)]
+    have = [r for r in rows if r[0] in fig]
+    if not have and "fault_nfet" not in fig:
+        return []
+    out = ["## Planted faults (each must fail)", "", "| fault | measured | gate |", "|---|---|---|"]
+    out += [f"| {label} | {fig[k]:.3g} | {b:g} |" for k, label, b in have]
+    if "fault_nfet" in fig:
+        e = fig["fault_nfet"]
+        out.append(f"| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition | "
+                   f"{_pct(e.median('cell_fall'))} % / {_pct(e.median('fall_transition'))} % | "
+                   f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} % |")
+    return out + [""]
+
+
+def write(fig: dict, out: Path) -> None:
     out.mkdir(parents=True, exist_ok=True)
-    lines = ["# Spine: sky130_fd_sc_hd__lpflow_clkinvkapwr_2, A->Y",
-             "",
-             "Figures measured by `make test` (written with AGWIRE_REPORT=reports).",
+    lines = ["# The six lpflow cells", "",
+             "Figures measured by `make report` (the test run, written with AGWIRE_REPORT=reports).",
              "Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md).",
-             "Figures not yet met are listed in [UNMET.md](../UNMET.md).",
-             ""]
-    kx, kp = fig.get("kit_extracted"), fig.get("kit_plain")
-    if kx and kp:
-        lines += ["## Against the kit's tt_025C_1v80 tables (median |error|)", "",
-                  "| table | extracted | plain |", "|---|---|---|"]
-        lines += [f"| {n} | {kx.median(n):.1%} | {kp.median(n):.1%} |" for n in TABLES]
-        lines += [f"| all four | {kx.median():.1%} | {kp.median():.1%} |", "",
-                  "Bounds: every table <= 10 % (extracted), <= 25 % (plain).", "",
-                  "![kit errors](kit_errors.png)", ""]
-        _hist(out / "kit_errors.png",
-              {"extracted": 100 * np.concatenate(list(kx.per_table.values())),
-               "plain": 100 * np.concatenate(list(kp.per_table.values()))},
-              "error vs kit table [%]", "tt_025C_1v80, four tables, 7x7 each")
-    if "pin_caps" in fig:
-        (gr, gf), (kr, kf) = fig["pin_caps"]
-        lines += ["## Input capacitance of A at tt_025C_1v80", "",
-                  "| | ours (extracted) | kit | error |", "|---|---|---|---|",
-                  f"| rise_capacitance | {gr * 1e15:.3f} fF | {kr * 1e15:.3f} fF | {gr / kr - 1:+.1%} |",
-                  f"| fall_capacitance | {gf * 1e15:.3f} fF | {kf * 1e15:.3f} fF | {gf / kf - 1:+.1%} |",
-                  "", "Bound: 15 % (test_tables.PIN_CAP_REL).", ""]
-    held = {k[5:]: v for k, v in fig.items() if k.startswith("held_")}
+             "Figures not yet met are listed in [UNMET.md](../UNMET.md).", ""]
+    lines += _arc_rows(fig) + _pin_rows(fig) + _leak_rows(fig) + _fault_rows(fig)
+    held = fig.get("held", {})
     if held:
-        lines += ["## Held-out points (table lookup vs direct ngspice)", "",
-                  "| corner | worst error / bound | worst relative error |", "|---|---|---|"]
-        lines += [f"| {c} | {h.worst_ratio:.2f} | {h.worst_rel():.2%} |" for c, h in held.items()]
-        lines += ["", "Bound: max(5 %, 2 ps) per value; a ratio <= 1 passes.", "",
-                  "![held-out errors](heldout_errors.png)", ""]
+        lines += ["## Held-out errors, all arcs", "", "![held-out errors](heldout_errors.png)", ""]
         _hist(out / "heldout_errors.png",
-              {c: 100 * np.concatenate(list(h.rel_err.values())) for c, h in held.items()},
-              "table lookup vs ngspice [%]", "6 held-out points x 4 tables")
-    faults = [("fault_swap", "rise/fall swapped: held-out worst error / bound"),
-              ("fault_unit", "time unit off by 1000: held-out worst error / bound"),
-              ("fault_sense", "wrong timing_sense: sense error (bound 0)")]
-    if any(k in fig for k, _ in faults) or "fault_nfet" in fig:
-        lines += ["## Planted faults (each must fail)", "", "| fault | measured | bound |",
-                  "|---|---|---|"]
-        for k, label in faults:
-            if k in fig:
-                lines.append(f"| {label} | {fig[k]:.3g} | {'0' if k == 'fault_sense' else '1'} |")
-        if "fault_nfet" in fig:
-            e = fig["fault_nfet"]
-            lines.append(f"| nfet length doubled: kit median cell_fall / fall_transition | "
-                         f"{e.median('cell_fall'):.1%} / {e.median('fall_transition'):.1%} | 10 % |")
-        lines.append("")
-    (out / "spine.md").write_text("\n".join(lines) + "\n")
+              {c: 100 * np.concatenate([np.concatenate(list(h.rel_err.values()))
+                                        for k, h in held.items() if k[2] == c])
+               for c in (TARGET, VALIDATION)},
+              "table lookup vs reference deck [%]",
+              f"{len(held)} arc-corners x held-out points x 4 tables")
+    if fig.get("kit_extracted"):
+        lines += ["## Errors against the kit, all arcs", "", "![kit errors](kit_errors.png)", ""]
+        _hist(out / "kit_errors.png",
+              {k: 100 * np.concatenate([np.concatenate(list(e.per_table.values()))
+                                        for e in fig[f"kit_{k}"].values()])
+               for k in ("extracted", "plain") if fig.get(f"kit_{k}")},
+              "error vs kit table [%]", f"{VALIDATION}, every arc, four tables")
+    (out / "cells.md").write_text("\n".join(lines) + "\n")

@@ -1,17 +1,22 @@
-"""NLDM tables of one arc from ngspice: cell_rise, cell_fall, the two
-transitions, and the input pin's rise and fall capacitance.
+"""NLDM tables of a cell's arcs from ngspice: cell_rise, cell_fall, the two
+transitions, and each input pin's rise and fall capacitance.
 
-Each (slew, load) point is one `tran` of a linear input ramp up, then down:
-the rising input edge gives one output edge, the falling input the other.
-Points are split over a worker pool no larger than the cores; each worker has
-its own run folder and one ngspice process that loops over its points.
+Each (slew, load) point is one `tran` of a linear input ramp up, then down on
+the arc's input, its side inputs held at the arc's state: the rising input
+edge gives one output edge, the falling input the other.  Points are cut into
+chunks of a fixed size (so that results do not depend on the pool size), and
+the chunks of every arc, cell and corner asked for share one worker pool no
+larger than the cores; each chunk has its own run folder and one ngspice
+process that loops over its points.
 """
 from __future__ import annotations
 
 import os
 import tempfile
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -21,22 +26,43 @@ from .decks import render
 from .kit import Corner, Header, Kit
 
 # The grid.  Slews run from a fast clock edge to the kit header's
-# default_max_transition.  Their breakpoints minimise the worst bilinear
-# interpolation error over a 41-slew sweep (4 loads, both corners, all four
-# tables) of this cell: 0.87 of the held-out bound, where the kit's geometric
-# spacing gives 1.77 (light loads at slow slews bend between 0.65 and 1.5 ns).
-SLEWS = np.array([0.01, 0.048, 0.13, 0.275, 0.61, 1.06, 1.5]) * 1e-9
-# Loads from a bare pin to well past eight fanouts plus wire; geometric,
-# because delay is close to linear in load and spans three decades.
-LOADS = np.geomspace(0.5e-15, 400e-15, 7)
+# default_max_transition; loads from a bare pin to the cell's max_load
+# (arcs.CELLS), placed by LOAD_STEPS on a log scale between the two.  The
+# breakpoints are those of a 17 x 17 log-spaced sweep of every arc at both
+# corners that minimise the worst bilinear error against the held-out bound
+# max(5 %, 2 ps), common to all cells: 0.59 of the bound on the sweep, where
+# 7 x 7 breakpoints gave 1.48 and 9 x 9 gave 0.84.  The hardest table is
+# isobufsrc_8 SLEEP->X cell_fall, whose light-load delay turns with slew.
+SLEWS = np.array([0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802,
+                  1.1, 1.5]) * 1e-9
+MIN_LOAD = 0.5e-15
+LOAD_STEPS = np.array([0, 0.25, 0.375, 0.5, 0.5625, 0.625, 0.6875, 0.75, 0.8125,
+                       0.875, 1.0])
+N_LOADS = len(LOAD_STEPS)
 
-# Output resistance assumed only to size the simulation window and time step;
-# the settle check below turns a wrong guess into an error, not a number.
-R_GUESS = 5e3
+# The window and the time step.  Past its ramp the input waits SETTLE_TAUS
+# times the slowest output edge's time scale: at a cell's max_load that edge's
+# transition is the last slew index (arcs.CELLS), and it scales with the load.
+# The settle check below turns a window too short into an error, not a number.
+SETTLE_TAUS = 10
+# The time step follows the fastest output edge, that of an R_FAST driver
+# (isobufsrc_8 falling: 354 ps at 470 fF, about 540 ohm); the input's PWL
+# corners are breakpoints, so a fast ramp needs no step of its own.  Measured
+# on 27 points of isobufsrc_8, clkbufkapwr_4 and inputiso1p_1 (fast/slow
+# slews, light/heavy loads): within 0.12 % of a 4x finer step everywhere,
+# where a step from the slower of ramp and output erred by up to 9 % on a
+# light load's transition.
+R_FAST = 500.0
 SETTLE = 0.02         # output within 2 % of its rail before the next edge
 RELTOL = 1e-4         # tighter than the default 1e-3: delays to ~0.1 %
 CAP_SLEW = 50e-12     # input capacitance: charge over the input ramp, at this slew
 CAP_LOAD = 4e-15      # and this load (about one fanout)
+CHUNK = 64            # points per ngspice process at most: a count fixed by the
+                      # points alone, so the same points run together on 2 cores or 8
+
+
+def loads(cell: "arcs.Cell") -> np.ndarray:
+    return MIN_LOAD * (cell.max_load / MIN_LOAD) ** LOAD_STEPS
 
 
 @dataclass
@@ -63,8 +89,27 @@ class Result:
                       f(self.rise_transition), f(self.fall_transition),
                       f(self.cap_rise), f(self.cap_fall), self.sense)
 
-    def grid(self, name: str, slews=SLEWS, loads=LOADS) -> np.ndarray:
+    def grid(self, name: str, slews, loads) -> np.ndarray:
         return getattr(self, name).reshape(len(slews), len(loads))
+
+
+@dataclass
+class ArcChar:
+    """One arc's grid and its input pin's capacitance point."""
+    arc: arcs.Arc
+    grid: Result
+    cap: Result
+
+
+@dataclass
+class CellChar:
+    """Everything measured of one cell at one corner, SI units."""
+    cell: arcs.Cell
+    corner: str
+    slews: np.ndarray
+    loads: np.ndarray
+    arcs: dict[str, ArcChar] = field(default_factory=dict)   # by related pin
+    dc: "object | None" = None                                # dc.States
 
 
 def workers() -> int:
@@ -75,11 +120,11 @@ def workers() -> int:
     return max(1, min(n, cores))
 
 
-def _window(slew: float, load: float, hdr: Header):
+def _window(slew: float, load: float, hdr: Header, max_load: float):
     ramp = max(measure.ramp_time(slew, hdr, True), measure.ramp_time(slew, hdr, False))
-    out = 10e-12 + R_GUESS * load
-    half = ramp + 0.3e-9 + 12 * out
-    tmax = max(ramp, out) / 25
+    slow = 10e-12 + SLEWS[-1] * load / max_load
+    half = ramp + 0.3e-9 + SETTLE_TAUS * slow
+    tmax = (10e-12 + R_FAST * load) / 25
     return ramp, half, tmax
 
 
@@ -93,7 +138,7 @@ def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, hdr):
     blocks, raws = [], []
     td = 20e-12
     for n, pt in enumerate(pts):
-        ramp, half, tmax = _window(pt.slew, pt.load, hdr)
+        ramp, half, tmax = _window(pt.slew, pt.load, hdr, cellm.max_load)
         raw = f"p{n}.raw"
         raws.append(raw)
         blocks.append(render(
@@ -114,11 +159,11 @@ def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, hdr):
 
 
 def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
-             arc: arcs.Arc):
+             arc: arcs.Arc, max_load: float):
     w = spice.read_raw(raw)
     t = w["time"]
     vin, vout, iin = w[f"v({arc.related.lower()})"], w[f"v({arc.pin.lower()})"], w["i(vin)"]
-    ramp, half, _ = _window(pt.slew, pt.load, hdr)
+    ramp, half, _ = _window(pt.slew, pt.load, hdr, max_load)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     # Sense from the waveform itself: where does the output go on a rising input?
     v0 = float(np.interp(td, t, vout))
@@ -145,56 +190,135 @@ def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Heade
     return rise, fall, rtr, ftr, q_r / vdd, q_f / vdd, sense
 
 
+class _Job:
+    """One arc's points at one corner, run as chunks of at most CHUNK points."""
+
+    def __init__(self, cell: arcs.Cell, arc: arcs.Arc, corner: str, kind: str,
+                 subckt: str, pts: list[Point]):
+        self.cell, self.arc, self.corner, self.kind = cell, arc, corner, kind
+        self.subckt, self.pts = subckt, pts
+        self.rows: dict[int, tuple] = {}
+
+    def chunks(self) -> list[list[int]]:
+        """Consecutive runs of equal size, at most CHUNK points each."""
+        n = -(-len(self.pts) // CHUNK)
+        return [a.tolist() for a in np.array_split(np.arange(len(self.pts)), n)]
+
+    @property
+    def label(self) -> str:
+        return f"{self.cell.short} {self.arc.name} {self.corner}"
+
+    def result(self) -> Result:
+        rows = [self.rows[i] for i in range(len(self.pts))]
+        senses = {r[6] for r in rows}
+        if len(senses) != 1:
+            raise measure.MeasureError(f"{self.label}: sense differs between points: {senses}")
+        col = lambda j: np.array([r[j] for r in rows])
+        return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop())
+
+
+def pool(tasks: list) -> list:
+    """Run callables on a pool of `workers()` threads (each one ngspice at a
+    time); results in the order given; the first failure is raised."""
+    if not tasks:
+        return []
+    with ThreadPoolExecutor(min(workers(), len(tasks))) as ex:
+        futs = [ex.submit(t) for t in tasks]
+        return [f.result() for f in futs]
+
+
+def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Result]:
+    hdr = kit.header()
+    t0 = time.monotonic()
+    lock = threading.Lock()
+    with tempfile.TemporaryDirectory(prefix="agwire-char-", dir=workdir) as tmp:
+        def task(j: int, c: int, idx: list[int]):
+            def run():
+                job = jobs[j]
+                cor = Corner.parse(job.corner)
+                rundir = Path(tmp) / f"j{j}c{c}"
+                deck, raws, td = _deck(kit, job.cell, job.arc, cor, job.kind, job.subckt,
+                                       [job.pts[i] for i in idx], rundir, hdr)
+                spice.run(deck, rundir, raws, kit.combined)
+                rows = {i: _measure(deck, rundir / r, job.pts[i], td, cor.voltage, hdr, job.arc,
+                                    job.cell.max_load)
+                        for i, r in zip(idx, raws)}
+                with lock:
+                    job.rows.update(rows)
+                    if progress:
+                        progress(f"{job.label}: {len(job.rows)}/{len(job.pts)} points, "
+                                 f"{time.monotonic() - t0:.1f} s")
+            return run
+
+        pool([task(j, c, idx) for j, job in enumerate(jobs)
+              for c, idx in enumerate(job.chunks())])
+    return [job.result() for job in jobs]
+
+
+def _subckt(kit: Kit, cell: arcs.Cell, kind: str, subckt: str | None) -> str:
+    return subckt or netlist.get(kit, cell.name, kind)
+
+
 def simulate(kit: Kit, cell: str, corner: str, kind: str, pts: list[Point],
-             subckt: str | None = None, arc_index: int = 0,
-             workdir: Path | None = None) -> Result:
-    """Run every point through ngspice and measure it.
+             subckt: str | None = None, related: str | None = None,
+             workdir: Path | None = None, progress=None) -> Result:
+    """Run every point of one arc (the first, or the one from `related`)
+    through ngspice and measure it.
 
     `subckt` overrides the netlist (planted faults); otherwise it is the kit
     cell's `kind` netlist ('extracted' or 'plain').
     """
     cellm = arcs.cell(cell)
-    arc = cellm.arcs[arc_index]
-    cor = Corner.parse(corner)
-    hdr = kit.header()
-    sub = subckt or netlist.get(kit, cellm.name, kind)
-    nw = min(workers(), len(pts))
-    chunks = [list(range(k, len(pts), nw)) for k in range(nw)]
+    arc = cellm.arc(related) if related else cellm.arcs[0]
+    job = _Job(cellm, arc, corner, kind, _subckt(kit, cellm, kind, subckt), pts)
+    return _run(kit, [job], workdir, progress)[0]
 
-    with tempfile.TemporaryDirectory(prefix="agwire-char-", dir=workdir) as tmp:
-        def job(k):
-            idx = chunks[k]
-            rundir = Path(tmp) / f"w{k}"
-            deck, raws, td = _deck(kit, cellm, arc, cor, kind, sub, [pts[i] for i in idx],
-                                   rundir, hdr)
-            spice.run(deck, rundir, raws, kit.combined)
-            return [(i, _measure(deck, rundir / r, pts[i], td, cor.voltage, hdr, arc))
-                    for i, r in zip(idx, raws)]
 
-        with ThreadPoolExecutor(nw) as pool:
-            done = dict(kv for part in pool.map(job, range(nw)) for kv in part)
+def grid_points(slews, loads_) -> list[Point]:
+    return [Point(s, c) for s in slews for c in loads_]
 
-    rows = [done[i] for i in range(len(pts))]
-    senses = {r[6] for r in rows}
-    if len(senses) != 1:
-        raise measure.MeasureError(f"{cellm.name} {arc.related}->{arc.pin}: sense differs "
-                                   f"between points: {senses}")
-    col = lambda j: np.array([r[j] for r in rows])
-    return Result(pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop())
+
+def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extracted",
+                      subckt: dict[str, str] | None = None, workdir: Path | None = None,
+                      progress=None) -> list[CellChar]:
+    """Every arc of every (cell, corner) in `todo`, in one worker pool, and
+    each cell's DC states (truth table and leakage).
+
+    `subckt` maps a cell name to a netlist that overrides the kit's (planted
+    faults).  Each arc's stated timing_sense must be the one simulated, and
+    the stated function the DC truth table; otherwise nothing is returned.
+    """
+    from . import dc
+
+    subckt = subckt or {}
+    cells = [arcs.cell(c) for c, _ in todo]
+    subs = {c.name: _subckt(kit, c, kind, subckt.get(c.name)) for c in cells}
+    out, jobs = [], []
+    for cellm, (_, corner) in zip(cells, todo):
+        cc = CellChar(cellm, corner, SLEWS, loads(cellm))
+        pts = grid_points(cc.slews, cc.loads) + [Point(CAP_SLEW, CAP_LOAD)]
+        jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts) for arc in cellm.arcs]
+        out.append(cc)
+    states = pool([(lambda c=c, cor=cor: dc.operating_points(kit, c, cor, subs[c.name], workdir))
+                   for c, (_, cor) in zip(cells, todo)])
+    results = iter(_run(kit, jobs, workdir, progress))
+    n = len(SLEWS) * N_LOADS
+    for cc, st in zip(out, states):
+        dc.check_function(cc.cell, st)
+        cc.dc = st
+        for arc in cc.cell.arcs:
+            res = next(results)
+            if res.sense != arc.timing_sense:
+                raise measure.MeasureError(
+                    f"{cc.cell.short} {arc.name} at {cc.corner}: the function "
+                    f"{cc.cell.function!r} gives {arc.timing_sense}, simulated {res.sense}")
+            cc.arcs[arc.related] = ArcChar(arc, res.take(slice(0, n)), res.take(slice(n, None)))
+    return out
 
 
 def characterise(kit: Kit, cell: str, corner: str, kind: str = "extracted",
-                 subckt: str | None = None, workdir: Path | None = None):
-    """The 7x7 grid plus the input-capacitance point.
-
-    Returns (grid Result, input-capacitance Result).  The arc's stated timing_sense must be
-    the one simulated.
-    """
-    pts = [Point(s, c) for s in SLEWS for c in LOADS] + [Point(CAP_SLEW, CAP_LOAD)]
-    res = simulate(kit, cell, corner, kind, pts, subckt=subckt, workdir=workdir)
-    arc = arcs.cell(cell).arcs[0]
-    if res.sense != arc.timing_sense:
-        raise measure.MeasureError(
-            f"{cell} {arc.related}->{arc.pin}: stated {arc.timing_sense}, simulated {res.sense}")
-    n = len(SLEWS) * len(LOADS)
-    return res.take(slice(0, n)), res.take(slice(n, None))
+                 subckt: str | None = None, workdir: Path | None = None,
+                 progress=None) -> CellChar:
+    """One cell at one corner (see characterise_many)."""
+    sub = {arcs.cell(cell).name: subckt} if subckt else None
+    return characterise_many(kit, [(cell, corner)], kind, sub, workdir, progress)[0]

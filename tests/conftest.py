@@ -1,8 +1,10 @@
-"""Session fixtures: one characterisation per (corner, netlist) for all tests.
+"""Session fixtures.
 
-Everything is simulated afresh into a temporary folder; nothing is read from a
-previous run.  The committed samples in lib/ are compared with these fresh
-files (test_liberty.py), so a stale sample fails.
+Most checks read the committed Liberty files in lib/<corner>/ (what users
+get).  A fixed sample (SAMPLE at TARGET) is characterised afresh and must be
+byte-for-byte the committed files, so no committed file is a stale run.  The
+independent references (agwire.reference: its own decks, measured by
+ngspice's .meas) are simulated afresh from the extracted netlists.
 """
 from __future__ import annotations
 
@@ -12,17 +14,33 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agwire import arcs, liberty, netlist, tables
+from agwire import arcs, liberty, netlist, reference, tables
 from agwire.kit import Kit
 
-CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 TARGET = "tt_085C_1v60"
 VALIDATION = "tt_025C_1v80"
 CORNERS = (TARGET, VALIDATION)
 REPO = Path(__file__).resolve().parents[1]
+LIB = REPO / "lib"
 CASES = REPO / "tests" / "cases"
+CELLS = tuple(arcs.CELLS)
+# Characterised afresh in CI: an isolation cell with two arcs and the spine's inverter.
+SAMPLE = ("sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2")
+# (cell, related pin) of every arc
+ARCS = tuple((c, a.related) for c in CELLS for a in arcs.CELLS[c].arcs)
 HELD_OUT_SEED = 20261216
-HELD_OUT_N = 6
+HELD_OUT_N = 8
+
+# The spine's cell, on which its planted faults stay.
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+def lib_file(corner: str, cell: str, root: Path = LIB) -> Path:
+    return root / corner / f"{cell}.lib"
+
+
+def short(cell: str) -> str:
+    return arcs.CELLS[cell].short
 
 
 @pytest.fixture(scope="session")
@@ -30,73 +48,54 @@ def kit() -> Kit:
     return Kit("sky130A")
 
 
-def _write(kit, out: Path, corner: str, grid, cap) -> Path:
-    return liberty.write(out / corner / f"{CELL}.lib", arcs.cell(CELL), kit, corner,
-                         grid, cap, tables.SLEWS, tables.LOADS)
+@pytest.fixture(scope="session")
+def subckts(kit) -> dict[str, str]:
+    """Every cell's extracted netlist (what the committed files were made from)."""
+    got = tables.pool([(lambda c=c: netlist.get(kit, c, "extracted")) for c in CELLS])
+    return dict(zip(CELLS, got))
 
 
 @pytest.fixture(scope="session")
-def lib_dir(kit, tmp_path_factory) -> Path:
-    """Fresh Liberty files laid out as `make lib` lays them out."""
-    out = tmp_path_factory.mktemp("lib")
-    for corner in CORNERS:
-        grid, cap = tables.characterise(kit, CELL, corner, "extracted")
-        f = _write(kit, out, corner, grid, cap)
-        liberty.merge([f], f"sky130_fd_sc_hd__{corner}", out / f"sky130_fd_sc_hd__{corner}.lib")
+def merged(tmp_path_factory) -> dict[str, Path]:
+    """{corner: merged library of the committed files}, as `make lib` merges them."""
+    out = tmp_path_factory.mktemp("merged")
+    return {c: liberty.merge([lib_file(c, n) for n in CELLS], f"sky130_fd_sc_hd__{c}",
+                             out / f"sky130_fd_sc_hd__{c}.lib") for c in CORNERS}
+
+
+@pytest.fixture(scope="session")
+def fresh_sample(kit, tmp_path_factory) -> Path:
+    """SAMPLE characterised now at TARGET, written as `make lib` writes it."""
+    out = tmp_path_factory.mktemp("fresh")
+    for ch in tables.characterise_many(kit, [(c, TARGET) for c in SAMPLE]):
+        liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit)
     return out
 
 
-@pytest.fixture(scope="session")
-def merged(lib_dir) -> dict[str, Path]:
-    """{corner: merged library}, as `make lib` writes it."""
-    return {c: lib_dir / f"sky130_fd_sc_hd__{c}.lib" for c in CORNERS}
-
-
-@pytest.fixture(scope="session")
-def plain_lib(kit, tmp_path_factory) -> Path:
-    """The kit's plain netlist at the validation corner."""
-    grid, cap = tables.characterise(kit, CELL, VALIDATION, "plain")
-    return _write(kit, tmp_path_factory.mktemp("plain"), VALIDATION, grid, cap)
-
-
-def double_nfet_length(subckt: str) -> str:
-    """Planted fault: the cell's nfet (drawn as two fingers) at twice its length."""
-    out, n = [], 0
-    for ln in subckt.splitlines():
-        if re.match(r"X\S*\s.*\bsky130_fd_pr__nfet_01v8\b", ln):
-            ln, k = re.subn(r"\bl=([0-9.]+)", lambda m: f"l={2 * float(m.group(1)):g}", ln)
-            n += k
-        out.append(ln)
-    assert n >= 1, "no nfet found to plant the fault in"
-    return "\n".join(out) + "\n"
-
-
-@pytest.fixture(scope="session")
-def nfet_fault_lib(kit, tmp_path_factory) -> Path:
-    sub = double_nfet_length(netlist.extracted(kit, CELL))
-    grid, cap = tables.characterise(kit, CELL, VALIDATION, "extracted", subckt=sub)
-    return _write(kit, tmp_path_factory.mktemp("nfet_fault"), VALIDATION, grid, cap)
-
-
-def held_out_points() -> list[tables.Point]:
-    """Log-uniform points inside the grid, none on a grid line (fixed seed)."""
+def held_out_points(cell: str) -> list[tables.Point]:
+    """Log-uniform points inside the cell's grid, none on a grid line (fixed seed)."""
     rng = np.random.default_rng(HELD_OUT_SEED)
+    slews, loads = tables.SLEWS, tables.loads(arcs.cell(cell))
     pts = []
     while len(pts) < HELD_OUT_N:
-        s = float(np.exp(rng.uniform(*np.log(tables.SLEWS[[0, -1]]))))
-        c = float(np.exp(rng.uniform(*np.log(tables.LOADS[[0, -1]]))))
-        near = (np.min(np.abs(np.log(tables.SLEWS / s))) < 0.1
-                or np.min(np.abs(np.log(tables.LOADS / c))) < 0.1)
+        s = float(np.exp(rng.uniform(*np.log(slews[[0, -1]]))))
+        c = float(np.exp(rng.uniform(*np.log(loads[[0, -1]]))))
+        near = (np.min(np.abs(np.log(slews / s))) < 0.1
+                or np.min(np.abs(np.log(loads / c))) < 0.1)
         if not near:
             pts.append(tables.Point(s, c))
     return pts
 
 
 @pytest.fixture(scope="session")
-def held_out(kit):
-    """Direct ngspice runs at the held-out points, per corner."""
-    pts = held_out_points()
-    return {c: tables.simulate(kit, CELL, c, "extracted", pts) for c in CORNERS}
+def held_out(kit, subckts):
+    """{(cell, related, corner): reference.RefPoints} at the held-out points."""
+    keys = [(c, r, cor) for c, r in ARCS for cor in CORNERS]
+    got = tables.pool([
+        (lambda c=c, r=r, cor=cor: reference.transient(
+            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c)))
+        for c, r, cor in keys])
+    return dict(zip(keys, got))
 
 
 _FIGURES: dict = {}
@@ -104,7 +103,7 @@ _FIGURES: dict = {}
 
 @pytest.fixture(scope="session")
 def figures() -> dict:
-    """Measured figures, for reports/spine.md (written when AGWIRE_REPORT is set)."""
+    """Measured figures, for reports/ (written when AGWIRE_REPORT is set)."""
     return _FIGURES
 
 
@@ -113,4 +112,20 @@ def pytest_sessionfinish(session, exitstatus):
     out = os.environ.get("AGWIRE_REPORT")
     if out and _FIGURES:
         from agwire import report
-        report.spine(_FIGURES, Path(out))
+        report.write(_FIGURES, Path(out))
+
+
+def double_nfet_length(subckt: str, gate_net: str | None = None, drain_net: str | None = None) -> str:
+    """Planted fault: nfets at twice their length; only those whose gate and
+    one of drain/source are the named nets, when given (an output pull-down)."""
+    out, n = [], 0
+    for ln in subckt.splitlines():
+        f = ln.split()
+        if re.match(r"X\S*\s.*\bsky130_fd_pr__nfet_01v8\b", ln) and \
+                (gate_net is None or f[2] == gate_net) and \
+                (drain_net is None or drain_net in (f[1], f[3])):
+            ln, k = re.subn(r"\bl=([0-9.]+)", lambda m: f"l={2 * float(m.group(1)):g}", ln)
+            n += k
+        out.append(ln)
+    assert n >= 1, "no nfet found to plant the fault in"
+    return "\n".join(out) + "\n"

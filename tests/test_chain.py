@@ -5,16 +5,12 @@ from __future__ import annotations
 
 import pytest
 
-from agwire import chain, netlist, spef
-
-
-# The issue's bound on OpenSTA's in->out path delay against ngspice.
-PATH_BOUND = 0.10
+from agwire import chain, gates, netlist, spef
 
 
 @pytest.fixture(scope="module")
 def subckt(kit) -> str:
-    return netlist.extracted(kit, chain.CELL)
+    return netlist.get(kit, chain.CELL, "extracted")
 
 
 @pytest.fixture(scope="module")
@@ -59,8 +55,8 @@ def test_stage_nets_are_sky130_sized():
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_path_delay_within_the_issue_bound(edge, spice, opensta):
     s, n = opensta[edge].delay, spice[edge].delay
-    assert abs(s / n - 1) <= PATH_BOUND, (f"input {edge}: OpenSTA {s * 1e12:.2f} ps, "
-                                          f"ngspice {n * 1e12:.2f} ps")
+    gates.CHAIN_PATH.check(s / n - 1, f"input {edge}: OpenSTA {s * 1e12:.2f} ps, "
+                                      f"ngspice {n * 1e12:.2f} ps")
 
 
 def test_ngspice_reference_is_converged(kit, subckt, spice, tmp_path):
@@ -69,7 +65,7 @@ def test_ngspice_reference_is_converged(kit, subckt, spice, tmp_path):
     for k in ("rise", "fall"):
         # The reference must be at least 20x tighter than the 10 % being
         # tested: 0.5 % between the run and a 4x finer step at 10x tighter reltol.
-        assert fine[k].delay == pytest.approx(spice[k].delay, rel=0.005), k
+        gates.CHAIN_CONVERGED.check(fine[k].delay / spice[k].delay - 1, k)
 
 
 def test_input_ramp_has_the_sta_input_transition(spice):
@@ -77,7 +73,7 @@ def test_input_ramp_has_the_sta_input_transition(spice):
         # The ramp is linear and built from measure.ramp_time: its measured
         # 20-80 % time is the set_input_transition up to the sampling of the
         # crossings (tmax 0.5 ps on a 100 ps slew: 1 %).
-        assert spice[k].slew["in"] == pytest.approx(chain.SLEW, rel=0.01), k
+        gates.RAMP_SLEW.check(spice[k].slew["in"] / chain.SLEW - 1, k)
 
 
 def test_bad_spef_is_refused_naming_the_file(tmp_path):

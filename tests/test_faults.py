@@ -1,59 +1,142 @@
-"""Planted faults: each must be caught by a value outside its bound on the
-A->Y arc, by the same check that passes the good model, never by a crash."""
+"""Planted faults: each must be caught by a value outside its gate on its own
+arc (or pin, or state), by the same check that passes the good model, never
+by a crash."""
 import re
 
 import pytest
 
-from agwire import checks, liberty
+from agwire import arcs, checks, gates, liberty, reference, tables
+from agwire.gates import GateFailure
 from agwire.kit import kit_tables
-from conftest import CELL, TARGET, VALIDATION
-from test_tables import KIT_MEDIAN_EXTRACTED
+from conftest import CELL, TARGET, VALIDATION, double_nfet_length, lib_file
+
+ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+ISO8 = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 
 
-def _planted(lib_dir, tmp_path, edit):
-    text = (lib_dir / TARGET / f"{CELL}.lib").read_text()
+def _plant(tmp_path, cell, edit, corner=TARGET):
+    text = lib_file(corner, cell).read_text()
     new = edit(text)
     assert new != text, "the fault was not planted"
-    p = tmp_path / "fault.lib"
+    p = tmp_path / f"{arcs.cell(cell).short}.lib"
     p.write_text(new)
-    return liberty.read_arc(p, CELL, "A", "Y")
+    return p
+
+
+def _in_arc(related: str, edit):
+    """Apply `edit` only to the timing group whose related_pin is `related`."""
+    def run(text):
+        m = re.search(rf'timing \(\) {{\n\s*related_pin : "{related}";', text)
+        end = text.index("\n      }\n", m.start())
+        return text[:m.start()] + edit(text[m.start():end]) + text[end:]
+    return run
 
 
 def _swap(a, b):
     return lambda t: re.sub(rf"\b({a}|{b}) \(", lambda m: (b if m.group(1) == a else a) + " (", t)
 
 
-def test_rise_fall_swapped_is_caught(lib_dir, held_out, tmp_path, figures):
-    bad = _planted(lib_dir, tmp_path, lambda t: _swap("rise_transition", "fall_transition")(
-        _swap("cell_rise", "cell_fall")(t)))
-    h = checks.held_out(bad, held_out[TARGET])
+def _swap_rise_fall(t):
+    return _swap("rise_transition", "fall_transition")(_swap("cell_rise", "cell_fall")(t))
+
+
+def _fails(g, value) -> bool:
+    return not g.passes(value)
+
+
+# -- the spine's faults, on clkinvkapwr_2 A->Y ---------------------------------
+
+def test_rise_fall_swapped_is_caught(held_out, tmp_path, figures):
+    bad = liberty.read_arc(_plant(tmp_path, CELL, _swap_rise_fall), CELL, "A", "Y")
+    h = checks.held_out(bad, held_out[(CELL, "A", TARGET)])
     figures["fault_swap"] = h.worst_ratio
-    # Rise and fall of this inverter differ by more than the held-out bound
-    # at some held-out point, so the swap shows there.
-    assert h.worst_ratio > 1.0
+    assert _fails(gates.HELD_OUT, h.worst_ratio)
 
 
-def test_unit_off_by_1000_is_caught(lib_dir, held_out, tmp_path, figures):
-    bad = _planted(lib_dir, tmp_path, lambda t: t.replace('time_unit : "1ns"', 'time_unit : "1ps"'))
-    h = checks.held_out(bad, held_out[TARGET])
+def test_unit_off_by_1000_is_caught(held_out, tmp_path, figures):
+    bad = liberty.read_arc(_plant(tmp_path, CELL, lambda t: t.replace(
+        'time_unit : "1ns"', 'time_unit : "1ps"')), CELL, "A", "Y")
+    h = checks.held_out(bad, held_out[(CELL, "A", TARGET)])
     figures["fault_unit"] = h.worst_ratio
-    assert h.worst_ratio > 1.0
+    assert _fails(gates.HELD_OUT, h.worst_ratio)
 
 
-def test_wrong_timing_sense_is_caught(lib_dir, held_out, tmp_path, figures):
-    bad = _planted(lib_dir, tmp_path,
-                   lambda t: t.replace("timing_sense : negative_unate", "timing_sense : positive_unate"))
-    err = checks.sense_error(bad, held_out[TARGET].sense)
+def test_wrong_timing_sense_is_caught(held_out, tmp_path, figures):
+    bad = liberty.read_arc(_plant(tmp_path, CELL, lambda t: t.replace(
+        "timing_sense : negative_unate", "timing_sense : positive_unate")), CELL, "A", "Y")
+    err = checks.sense_error(bad, held_out[(CELL, "A", TARGET)].sense)
     figures["fault_sense"] = err
-    assert err > 0     # the bound is 0: the sense is a sign, it agrees or not
+    assert _fails(gates.SENSE, err)
 
 
-def test_doubled_nfet_length_is_caught(kit, nfet_fault_lib, figures):
-    """The nfet at twice its length slows the falling edge: the kit check, at
-    the same per-table bound the good model passes, fails on cell_fall and
+def _fault_lib(kit, tmp_path, cell, corner, sub):
+    ch = tables.characterise(kit, cell, corner, subckt=sub)
+    return liberty.write(lib_file(corner, cell, tmp_path), ch, kit)
+
+
+def test_doubled_nfet_length_is_caught(kit, subckts, tmp_path, figures):
+    """The inverter's nfet at twice its length slows the falling edge: the
+    kit check, at the gate the good model passes, fails on cell_fall and
     fall_transition."""
-    e = checks.against_kit(liberty.read_arc(nfet_fault_lib, CELL, "A", "Y"),
+    f = _fault_lib(kit, tmp_path, CELL, VALIDATION, double_nfet_length(subckts[CELL]))
+    e = checks.against_kit(liberty.read_arc(f, CELL, "A", "Y"),
                            kit_tables(kit, CELL, VALIDATION, "A", "Y"))
     figures["fault_nfet"] = e
-    assert e.median("cell_fall") > KIT_MEDIAN_EXTRACTED
-    assert e.median("fall_transition") > KIT_MEDIAN_EXTRACTED
+    assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("cell_fall"))
+    assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("fall_transition"))
+
+
+# -- the isolation cells' faults ------------------------------------------------
+
+def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, tmp_path, figures):
+    """The output pull-down of isobufsrc_8 (the nfets that the inverted A
+    drives, drain on X) at twice its length: the A->X arc's tables, made from
+    that netlist, miss the reference runs of the real one."""
+    c = arcs.cell(ISO8)
+    inner = {ln.split()[2] for ln in subckts[ISO8].splitlines()
+             if re.match(r"X\S*\s.*\bnfet_01v8\b", ln) and ln.split()[1] == "X"} - set(c.inputs)
+    assert len(inner) == 1, inner          # one internal net drives the pull-down
+    sub = double_nfet_length(subckts[ISO8], gate_net=inner.pop(), drain_net="X")
+    f = _fault_lib(kit, tmp_path, ISO8, TARGET, sub)
+    h = checks.held_out(liberty.read_arc(f, ISO8, "A", "X"), held_out[(ISO8, "A", TARGET)])
+    figures["fault_iso8_nfet"] = h.worst_ratio
+    assert _fails(gates.HELD_OUT, h.worst_ratio)
+    # the fall tables carry it: the pull-down is on the falling output
+    assert max(abs(h.rel_err["cell_fall"]).max(), abs(h.rel_err["fall_transition"]).max()) \
+        > max(abs(h.rel_err["cell_rise"]).max(), abs(h.rel_err["rise_transition"]).max())
+
+
+def test_rise_fall_swapped_on_a_sleep_arc_is_caught(held_out, tmp_path, figures):
+    bad = liberty.read_arc(_plant(tmp_path, ISO, _in_arc("SLEEP", _swap_rise_fall)),
+                           ISO, "SLEEP", "X")
+    h = checks.held_out(bad, held_out[(ISO, "SLEEP", TARGET)])
+    figures["fault_sleep_swap"] = h.worst_ratio
+    assert _fails(gates.HELD_OUT, h.worst_ratio)
+    # and the A arc of the same file is untouched and still passes
+    good = liberty.read_arc(tmp_path / f"{arcs.cell(ISO).short}.lib", ISO, "A", "X")
+    gates.HELD_OUT.check(checks.held_out(good, held_out[(ISO, "A", TARGET)]).worst_ratio)
+
+
+def test_wrong_timing_sense_on_a_sleep_arc_is_caught(held_out, tmp_path, figures):
+    bad = liberty.read_arc(_plant(tmp_path, ISO, _in_arc("SLEEP", lambda t: t.replace(
+        "timing_sense : negative_unate", "timing_sense : positive_unate"))), ISO, "SLEEP", "X")
+    err = checks.sense_error(bad, held_out[(ISO, "SLEEP", TARGET)].sense)
+    figures["fault_sleep_sense"] = err
+    assert _fails(gates.SENSE, err)
+
+
+@pytest.fixture(scope="module")
+def iso_leak(kit, subckts):
+    return reference.leakage(kit, arcs.cell(ISO), TARGET, subckts[ISO])
+
+
+def test_swapped_leakage_state_is_caught(iso_leak, tmp_path, figures):
+    """Two `when` states' values exchanged: the reference deck, run at the
+    state each `when` names, disagrees."""
+    a, b = "A&!SLEEP", "!A&SLEEP"
+    swap = lambda t: re.sub(rf'when : "({re.escape(a)}|{re.escape(b)})";',
+                            lambda m: f'when : "{b if m.group(1) == a else a}";', t)
+    view = liberty.read_cell(_plant(tmp_path, ISO, swap), ISO, )
+    worst = max(abs(view.leakage[w] / iso_leak[w] - 1) for w in (a, b))
+    figures["fault_when"] = worst
+    assert _fails(gates.LEAK_REF, worst)

@@ -37,7 +37,7 @@ def test_truncated_raw_is_an_error(tmp_path):
 def test_too_short_window_is_an_error_not_a_value(kit, monkeypatch):
     """If the output has not settled, the point fails; it gets no value."""
     from agwire.measure import MeasureError
-    monkeypatch.setattr(tables, "R_GUESS", 1.0)      # window far too short at 400 fF
-    with pytest.raises(MeasureError):
+    monkeypatch.setattr(tables, "SETTLE_TAUS", 0.01)   # window far too short
+    with pytest.raises(MeasureError, match="not within"):
         tables.simulate(kit, "lpflow_clkinvkapwr_2", "tt_025C_1v80", "extracted",
-                        [tables.Point(1.5e-9, 400e-15)])
+                        [tables.Point(1.5e-9, 300e-15)])

@@ -11,14 +11,16 @@ its last line.
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from agwire import chain, sta
+from agwire import arcs, chain, liberty, sta
 from agwire.decks import render_file
 
-from conftest import CASES, REPO
+from conftest import CASES, REPO, TARGET
 
 
 def _read(tmp: Path, name: str, commands: list[str]) -> str:
@@ -28,8 +30,8 @@ def _read(tmp: Path, name: str, commands: list[str]) -> str:
     return sta.run(script, tmp)
 
 
-def test_every_liberty_reads_without_warning(tmp_path, lib_dir, merged):
-    files = sorted(lib_dir.glob("*/*.lib"))                       # fresh per-cell files
+def test_every_liberty_reads_without_warning(tmp_path, fresh_sample, merged):
+    files = sorted(fresh_sample.glob("*/*.lib"))                  # fresh per-cell files
     files += sorted((REPO / "lib").glob("*/*.lib"))               # committed samples
     files += sorted((REPO / "lib").glob("sky130_fd_sc_hd__*.lib"))  # from `make lib`, if made
     files += list(merged.values())
@@ -110,3 +112,265 @@ def test_a_script_that_stops_early_fails(tmp_path):
     script.write_text("puts hello\nexit\n")
     with pytest.raises(sta.StaError, match="did not reach its end"):
         sta.run(script, tmp_path)
+
+
+# -- conditional arcs: `when` and `sdf_cond` ----------------------------------
+# Each two-input cell has one arc per input, conditioned on the side-input
+# state it was simulated at, and no unconditioned arc.  These tests time every
+# arc of tests/cases/lpflow6.v (one instance per cell, every pin on a port
+# <instance>_<pin>) with sta/arcs.tcl at TARGET.
+
+ARC_DESIGN = CASES / "lpflow6.v"
+ARC_TOP = "lpflow6"
+INSTANCE = {
+    "sky130_fd_sc_hd__lpflow_inputiso0p_1": "iso0p",
+    "sky130_fd_sc_hd__lpflow_inputiso1p_1": "iso1p",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_1": "src1",
+    "sky130_fd_sc_hd__lpflow_isobufsrc_8": "src8",
+    "sky130_fd_sc_hd__lpflow_clkbufkapwr_4": "clkbuf",
+    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2": "clkinv",
+}
+# Input slew and output load of every report: inside every cell's grid and on
+# no grid line (slews 0.13 / 0.275 ns either side; checked below for loads),
+# so the delay check exercises the bilinear interpolation.
+SLEW_NS, LOAD_PF = 0.2, 0.007
+# Reports print 5 decimals of ns: a printed delay is within half a unit of the
+# last digit of OpenSTA's value; 1e-7 ns more covers its float32 tables.
+PRINT_NS = 0.5e-5 + 1e-7
+EDGES = ("rise", "fall")
+
+
+@dataclass(frozen=True)
+class ArcCase:
+    cell: str
+    inst: str
+    related: str
+    pin: str
+    view: liberty.ArcTables
+
+    @property
+    def marker(self) -> str:
+        return f"{self.inst}.{self.related}"
+
+    @property
+    def side(self) -> tuple[str, int] | None:
+        """(side pin, value) that the Liberty `when` names, e.g. "!SLEEP" -> (SLEEP, 0)."""
+        if self.view.when is None:
+            return None
+        m = re.fullmatch(r"(!?)(\w+)", self.view.when)
+        assert m, f"{self.cell}: `when` {self.view.when!r} is not one literal"
+        return m.group(2), 0 if m.group(1) else 1
+
+    def port(self, pin: str) -> str:
+        return f"{self.inst}_{pin}"
+
+
+@pytest.fixture(scope="module")
+def arc_cases(merged) -> list[ArcCase]:
+    """Every arc of the merged TARGET library, as OpenSTA's reader sees it."""
+    lib = merged[TARGET]
+    text = lib.read_text()
+    out = []
+    for cell, inst in INSTANCE.items():
+        view = liberty.read_cell(lib, cell)
+        model = arcs.CELLS[cell]
+        # one arc per input of the cell as modelled, conditioned when it has a
+        # side input; counted in the text too, since the reader keys arcs by
+        # (related, pin) and would hide a second, default arc
+        assert sorted(view.arcs) == sorted((a.related, a.pin) for a in model.arcs), \
+            (cell, sorted(view.arcs))
+        block = text[text.index(f'cell ("{cell}")'):]
+        end = block.find("\n  cell (")
+        block = block if end < 0 else block[:end]
+        assert block.count("timing ()") == len(model.arcs), cell
+        assert all((t.when is None) == (len(model.inputs) == 1) for t in view.arcs.values()), cell
+        out += [ArcCase(cell, inst, r, p, t) for (r, p), t in view.arcs.items()]
+    assert len(out) == 10                      # 4 cells x 2 arcs + 2 cells x 1 arc
+    for c in out:
+        for name, (slews, loads, _) in c.view.tables.items():
+            assert np.min(np.abs(slews - SLEW_NS * 1e-9)) > 1e-14, (c.cell, name)
+            assert np.min(np.abs(loads - LOAD_PF * 1e-12)) > 1e-16, (c.cell, name)
+    return out
+
+
+def _entries(cases: list[ArcCase], mode: str) -> str:
+    """The arc list of sta/arcs.tcl.  mode: "unknown" (no case analysis),
+    "when" (side input at the value `when` names), "against" (the other value)."""
+    out = []
+    for c in cases:
+        side, value = "-", "-"
+        if mode != "unknown" and c.side:
+            side, value = c.port(c.side[0]), c.side[1] if mode == "when" else 1 - c.side[1]
+        out.append(f"{c.marker} {c.port(c.related)} {c.port(c.pin)} {side} {value}")
+    return " ".join(out)
+
+
+def _arc_run(tmp: Path, lib: Path, entries: str, write: str = "") -> str:
+    tmp.mkdir(parents=True, exist_ok=True)
+    script = tmp / "arcs.tcl"
+    script.write_text(render_file(REPO / "sta" / "arcs.tcl", liberty=lib, verilog=ARC_DESIGN,
+                                  top=ARC_TOP, slew_ns=SLEW_NS, load_pf=LOAD_PF,
+                                  arcs=entries, write=write))
+    return sta.run(script, tmp)
+
+
+def _section(log: str, marker: str) -> str:
+    """What OpenSTA printed after `puts <marker>`, up to the next marker."""
+    lines = log.splitlines()
+    assert marker in lines, f"no section {marker!r}"
+    i = lines.index(marker)
+    j = next((k for k in range(i + 1, len(lines)) if lines[k].startswith("agwire-")), len(lines))
+    return "\n".join(lines[i + 1:j])
+
+
+def _cell_row(c: ArcCase, log: str, rf: str) -> sta.PathRow:
+    """The one row of the report for `rf` at the arc's output pin, after
+    checking the path starts at the arc's input port with that edge."""
+    rows = sta.path_rows(_section(log, f"agwire-{c.marker}-{rf}"))
+    start = [r for r in rows if r.pin == c.port(c.related)]
+    cell = [r for r in rows if r.pin == f"{c.inst}/{c.pin}"]
+    assert len(start) == 1 and start[0].rising == (rf == "rise"), (c.marker, rf, rows)
+    assert len(cell) == 1, (c.marker, rf, rows)
+    return cell[0]
+
+
+def _table_delay_ns(c: ArcCase, out_rising: bool) -> float:
+    table = c.view.tables["cell_rise" if out_rising else "cell_fall"]
+    return liberty.lookup(table, SLEW_NS * 1e-9, LOAD_PF * 1e-12) * 1e9
+
+
+@pytest.fixture(scope="module")
+def arc_logs(arc_cases, merged, tmp_path_factory) -> dict[str, str]:
+    """{mode: OpenSTA log}; the "unknown" run also writes lpflow6.sdf."""
+    tmp = tmp_path_factory.mktemp("arcs")
+    lib = merged[TARGET]
+    return {m: _arc_run(tmp / m, lib, _entries(arc_cases, m),
+                        f"write_sdf -digits 6 {tmp / 'lpflow6.sdf'}" if m == "unknown" else "")
+            for m in ("unknown", "when", "against")} | {"sdf": str(tmp / "lpflow6.sdf")}
+
+
+def test_every_conditional_arc_is_timed_with_the_side_input_unknown(arc_cases, arc_logs):
+    """With no case analysis OpenSTA times every arc, both input edges, with
+    the output edge the arc's sense gives and the cell delay the Liberty table
+    gives at the script's slew and load."""
+    log = arc_logs["unknown"]
+    bad, n = [], 0
+    for c in arc_cases:
+        for rf in EDGES:
+            row = _cell_row(c, log, rf)
+            n += 1
+            out_rising = (rf == "rise") != (c.view.timing_sense == "negative_unate")
+            want = _table_delay_ns(c, out_rising)
+            if row.rising != out_rising or abs(row.delay - want) > PRINT_NS:
+                bad.append(f"{c.marker} {rf}: {'^' if row.rising else 'v'} {row.delay} ns, "
+                           f"table {want:.6f} ns")
+    assert n == 20 and not bad, "\n".join(bad)
+
+
+def test_case_analysis_at_the_when_state_keeps_every_arc_and_its_delay(arc_cases, arc_logs):
+    """Side input set to the value the arc's `when` names: the arc is still
+    timed, with the delay printed without case analysis (same table, same
+    slew and load), and OpenSTA lists the arc as enabled -- only the arc from
+    the now constant side input is disabled."""
+    bad = []
+    for c in arc_cases:
+        if c.side is None:
+            continue
+        for rf in EDGES:
+            a, b = (_cell_row(c, arc_logs[m], rf) for m in ("unknown", "when"))
+            if (a.rising, a.delay) != (b.rising, b.delay):
+                bad.append(f"{c.marker} {rf}: {a} without case analysis, {b} with")
+        disabled = _section(arc_logs["when"], f"agwire-{c.marker}-disabled").splitlines()
+        if any(ln.startswith(f"{c.inst} {c.related} {c.pin} ") for ln in disabled):
+            bad.append(f"{c.marker}: disabled at its own `when` state: {disabled}")
+        other = f"{c.inst} {c.side[0]} {c.pin} when: "
+        if not any(ln.startswith(other) for ln in disabled):
+            bad.append(f"{c.marker}: the side input's arc is not disabled: {disabled}")
+    assert not bad, "\n".join(bad)
+
+
+def test_case_analysis_against_the_when_state_removes_the_arc(arc_cases, arc_logs, merged,
+                                                              tmp_path):
+    """Side input at the value that makes the arc's `when` false: OpenSTA
+    finds no path, for both edges, and report_disabled_edges names the arc
+    with its `when` and the constant, e.g.
+        src1 A X when: !SLEEP constant SLEEP=1
+        src1/X src1_X constant X=0
+    In these cells a false `when` always makes the output constant (the side
+    input is then controlling), so two reasons hold at once.  To tell them
+    apart, isobufsrc_1 is re-read with its function changed to "(A)" (the
+    output no longer depends on SLEEP, so SLEEP=1 leaves it live): the A->X
+    path is still gone at SLEEP=1 and present at SLEEP=0 with its delay.  So
+    OpenSTA evaluates `when` under case analysis and disables an arc whose
+    condition is false, whether or not the output is constant.
+    """
+    bad = []
+    for c in arc_cases:
+        if c.side is None:
+            continue
+        side, v = c.side[0], 1 - c.side[1]
+        for rf in EDGES:
+            text = _section(arc_logs["against"], f"agwire-{c.marker}-{rf}")
+            if text.strip() != "No paths found.":
+                bad.append(f"{c.marker} {rf}: path kept against `when`:\n{text}")
+        disabled = _section(arc_logs["against"], f"agwire-{c.marker}-disabled").splitlines()
+        arc_line = f"{c.inst} {c.related} {c.pin} when: {c.view.when} constant {side}={v}"
+        out_line = re.compile(rf"{c.inst}/{c.pin} {c.port(c.pin)} constant {c.pin}=[01] ")
+        if arc_line not in disabled or not any(out_line.match(ln) for ln in disabled):
+            bad.append(f"{c.marker}: disabled edges {disabled}")
+    assert not bad, "\n".join(bad)
+
+    # The `when` alone: isobufsrc_1 with a function that ignores SLEEP.
+    cell = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+    text = merged[TARGET].read_text()
+    at = text.index(f'cell ("{cell}")')
+    head, rest = text[:at], text[at:]
+    assert rest.count('function : "(A&!SLEEP)"') >= 1
+    variant = tmp_path / "variant.lib"
+    variant.write_text(head + rest.replace('function : "(A&!SLEEP)"', 'function : "(A)"', 1))
+    log = _arc_run(tmp_path / "variant", variant, "off src1_A src1_X src1_SLEEP 1 "
+                                                  "on src1_A src1_X src1_SLEEP 0")
+    c = next(c for c in arc_cases if c.cell == cell and c.related == "A")
+    for rf in EDGES:
+        assert _section(log, f"agwire-off-{rf}").strip() == "No paths found.", log
+        row = sta.path_rows(_section(log, f"agwire-on-{rf}"))
+        assert [r.delay for r in row if r.pin == "src1/X"] == \
+            [_cell_row(c, arc_logs["unknown"], rf).delay], log
+    off = _section(log, "agwire-off-disabled").splitlines()
+    assert any(ln.startswith("src1 A X when: !SLEEP constant") for ln in off), off
+    assert not any(ln.startswith("src1/X src1_X constant") for ln in off), off  # output live
+
+
+def test_written_sdf_carries_each_arcs_sdf_cond_and_reads_back(arc_cases, arc_logs, tmp_path,
+                                                               merged):
+    """OpenSTA's write_sdf puts each conditional arc's IOPATH under
+    (COND <the Liberty sdf_cond>), e.g. for isobufsrc_1
+        (COND SLEEP == 1'b0
+         (IOPATH A X (<rise>::<rise>) (<fall>::<fall>)))
+    with the delays it reported (output rise first); the one-input
+    cells get a bare IOPATH.  A fresh OpenSTA reads the file back and matches
+    every COND to its arc: all 10 cell arcs annotated, no warning."""
+    sdf = Path(arc_logs["sdf"]).read_text()
+    bad = []
+    for c in arc_cases:
+        block = re.search(rf"\(INSTANCE {c.inst}\)(.*?)\n \)", sdf, re.S)
+        assert block, f"no CELL for {c.inst} in\n{sdf}"
+        # (rise::rise) (fall::fall): min and max of one corner, the same value
+        iop = rf"\(IOPATH {c.related} {c.pin} \(([0-9.]+)::\1\) \(([0-9.]+)::\2\)\)"
+        cond = rf"\(COND {re.escape(c.view.sdf_cond)}\s+{iop}\)" if c.view.sdf_cond else iop
+        m = re.search(cond, block.group(1))
+        if not m or (c.view.sdf_cond is None and "COND" in block.group(1)):
+            bad.append(f"{c.marker}: {block.group(1)}")
+            continue
+        # the written delays are the reported ones: output rise, then fall
+        rep = {_cell_row(c, arc_logs["unknown"], rf).rising: _cell_row(c, arc_logs["unknown"], rf)
+               for rf in EDGES}
+        for rising, got in ((True, float(m.group(1))), (False, float(m.group(2)))):
+            if abs(got - rep[rising].delay) > PRINT_NS + 0.5e-6:   # 6 decimals in the SDF
+                bad.append(f"{c.marker}: SDF {got} vs report {rep[rising].delay}")
+    assert not bad, "\n".join(bad)
+
+    log = _read(tmp_path, "sdf", [f"read_liberty {merged[TARGET]}", f"read_verilog {ARC_DESIGN}",
+                                  f"link_design {ARC_TOP}", f"read_sdf {arc_logs['sdf']}",
+                                  "report_annotated_delay -cell -report_unannotated"])
+    assert re.search(r"^cell arcs\s+10\s+10\s+0\s*$", log, re.M), log

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from agwire import spef
+from agwire import gates, spef
 from agwire.wire import checks, moments
 from agwire.wire.twopole import ModelError, node_delay
 
@@ -25,10 +25,10 @@ def test_m2_sign_fault_fails_the_50pct_check(tmp_path):
           f"{100 * f['fault_rel']:+.2f} % ({f['fault_abs'] * 1e12:+.2f} ps), "
           f"|err|/bound {f['fault_ratio']:.2f}")
     # un-faulted, every node is inside max(5 %, 2 ps) ...
-    assert f["ok_ratio"] <= 1.0
+    gates.WIRE_DELAY.check(f["ok_ratio"], "m2 fault tree, no fault")
     # ... with the fault, the formulas (eqs. 26-28 + explicit delay) miss
     # the ngspice 50 % point of at least one node by more than that bound
-    assert f["fault_ratio"] > 1.0
+    assert not gates.WIRE_DELAY.passes(f["fault_ratio"])
     # and the public path refuses the faulty moments outright (they no
     # longer alternate in sign): the tool itself never prints those numbers
     for n in f["nodes"]:

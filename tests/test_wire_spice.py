@@ -1,6 +1,7 @@
 """(a) ngspice itself on RC trees, against the eigen-exact solution."""
 from __future__ import annotations
 
+from agwire import gates
 from agwire.wire import checks
 
 
@@ -10,7 +11,7 @@ def test_ngspice_tight_settings_within_0p1_percent(tmp_path):
         print(f"tight   {inp} {pct}%: worst {e:.2e} at {tree}/{node}")
     # The brief's requirement for our settings: < 0.1 % at 10/50/90 % on
     # step and ramp, every node of every reference tree (incl. the stiff one).
-    assert max(e for e, *_ in tight.values()) < 1e-3
+    gates.NGSPICE_RC.check(max(e for e, *_ in tight.values()), "tight settings")
 
 
 def test_ngspice_default_settings_are_not_enough(tmp_path):
@@ -20,4 +21,4 @@ def test_ngspice_default_settings_are_not_enough(tmp_path):
     # The same comparison must be able to tell bad settings from good ones:
     # with ngspice's defaults it has to exceed the 0.1 % the tight run meets,
     # or the check above would prove nothing.
-    assert max(e for e, *_ in default.values()) > 1e-3
+    assert not gates.NGSPICE_RC.passes(max(e for e, *_ in default.values()))

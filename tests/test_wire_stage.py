@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from agwire import gates
 from agwire.wire import checks
 
 CASES = Path(__file__).parent / "cases"
@@ -30,7 +31,8 @@ def test_stage_net_explicit_vs_ngspice(rows):
             # The asked accuracy, max(5 %, 2 ps), at 50 % and (this being a
             # driver-dominated net where the two-pole model is at its best)
             # also at the reported 10 % and 90 % points.
-            assert abs(r.explicit[k] - r.spice[k]) <= checks.bound(r.spice[k]), (r, k)
+            gates.WIRE_DELAY.check(abs(r.explicit[k] - r.spice[k]) / checks.bound(r.spice[k]),
+                                   f"{r.inp} rdrv {r.rdrv:g} {r.pin} t{checks.PCT[k]}")
 
 
 def test_two_pole_playback_in_ngspice(rows):
@@ -41,7 +43,7 @@ def test_two_pole_playback_in_ngspice(rows):
     for r in rows:
         # The played-back model is the model: its distance to the full tree is
         # the model's own error, held to the same max(5 %, 2 ps) as (b).
-        assert abs(r.playback - r.spice[1]) <= checks.bound(r.spice[1])
+        gates.WIRE_DELAY.check(abs(r.playback - r.spice[1]) / checks.bound(r.spice[1]), r.pin)
         # and the circuit realises the model: ngspice with our settings is
         # within 0.1 % of exact (test_wire_spice), so the two must agree to it.
-        assert abs(r.playback - r.model_exact) <= 1e-3 * r.model_exact
+        gates.PLAYBACK.check(abs(r.playback - r.model_exact) / r.model_exact, r.pin)

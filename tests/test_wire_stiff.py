@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from agwire import gates
 from agwire.wire import checks
 
 CASES = Path(__file__).parent / "cases"
@@ -26,18 +27,19 @@ def test_stiff_tree_report_and_bounds(rows):
             # ngspice (tight) on this stiff tree agrees with the eigen
             # solution to the 0.1 % of test_wire_spice: both references hold.
             # (both driven by the same 1 fs edge)
-            assert abs(r.spice[k] - r.eigen_edge[k]) <= 1e-3 * r.eigen_edge[k]
+            gates.NGSPICE_RC.check(abs(r.spice[k] - r.eigen_edge[k]) / r.eigen_edge[k], r.node)
             if r.fallback[k] == "none":
                 # explicit vs the exact root of the same two-pole model: the
                 # paper's "within a fraction of 1 percent"
-                assert abs(r.explicit[k] - r.model_exact[k]) <= 1e-2 * r.model_exact[k]
+                gates.TWOPOLE_ROOT.check(abs(r.explicit[k] - r.model_exact[k]) / r.model_exact[k],
+                                         r.node)
     c4 = next(r for r in rows if r.node == "l4:A")
     # At C4, the node the paper studies, the 50 % point must meet the
     # max(5 %, 2 ps) asked of the method.
-    assert abs(c4.explicit[1] - c4.eigen[1]) <= checks.bound(c4.eigen[1])
+    gates.WIRE_DELAY.check(abs(c4.explicit[1] - c4.eigen[1]) / checks.bound(c4.eigen[1]), "C4")
     for r in rows:
         # Where three moments cannot describe the node (near the source, with
         # slow distant tails) the 50 % result may be far off -- but never
         # silently: any 50 % value outside max(5 %, 2 ps) must carry a fallback.
-        if abs(r.explicit[1] - r.eigen[1]) > checks.bound(r.eigen[1]):
+        if not gates.WIRE_DELAY.passes(abs(r.explicit[1] - r.eigen[1]) / checks.bound(r.eigen[1])):
             assert r.fallback[1] != "none", r

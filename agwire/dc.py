@@ -1,0 +1,119 @@
+"""DC operating points of a cell at every input state: its truth table and
+its leakage per state.
+
+One ngspice process steps the inputs through every state (`alter`, `op`,
+`write`).  The output's level at each state must be the one the cell's stated
+function gives, within gates.TRUTH of its rail, or characterisation stops.
+Leakage per state is the power the cell's power pins draw: the sum of V*I
+over its supply sources (inputs are driven by other cells, whose own supply
+pays for the gate current they feed in).
+"""
+from __future__ import annotations
+
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import arcs, gates, netlist, spice
+from .arcs import FunctionError
+from .decks import render
+from .kit import Corner, Kit
+
+# Leakage currents are picoamperes.  The default abstol (1 pA) would be their
+# size, and the default gmin (1e-12 S across every junction) alone draws
+# 0.01 nW per cell, more than the transistors: measured on clkinvkapwr_2 at
+# tt_025C_1v80, 0.0066 nW at gmin 1e-12 against 0.00012 nW at 1e-15, which is
+# within 5 % of 1e-18 and 1e-21.  Below 1e-15 one state of isobufsrc_8 lands
+# on a false operating point (-534 nW), so 1e-15.
+ABSTOL = 1e-18
+GMIN = 1e-15
+RELTOL = 1e-6
+
+
+@dataclass
+class State:
+    inputs: dict[str, int]
+    output: float            # V
+    leakage: float           # W, drawn through the power pins
+    input_current: float     # A, the largest drawn by an input pin (gate leakage)
+
+    @property
+    def when(self) -> str:
+        return arcs.condition(self.inputs)
+
+
+@dataclass
+class States:
+    cell: arcs.Cell
+    corner: str
+    vdd: float
+    states: list[State]
+
+    @property
+    def cell_leakage(self) -> float:
+        """Liberty's cell_leakage_power: the mean over the input states."""
+        return sum(s.leakage for s in self.states) / len(self.states)
+
+
+def _deck(kit: Kit, cell: arcs.Cell, cor: Corner, subckt: str, rundir: Path):
+    vdd = cor.voltage
+    conn = {p: p for p in netlist.pins(subckt)}
+    for p in cell.ground:
+        conn[p] = "0"
+    blocks, raws = [], []
+    todo = arcs.states(cell.inputs)
+    for n, st in enumerate(todo):
+        raw = f"s{n}.raw"
+        raws.append(raw)
+        blocks.append("\n".join(
+            [f"* state {n}: {arcs.condition(st)}"]
+            + [f"alter @vin_{p.lower()}[dc] = {vdd if v else 0}" for p, v in st.items()]
+            + ["op", f"write {raw} all", "destroy all"]))
+    text = render(
+        "dc_states.sp", cell=cell.name, corner=cor.name, n=len(todo), models=kit.models,
+        process=cor.process, temperature=f"{cor.temperature:g}", reltol=RELTOL,
+        abstol=ABSTOL, gmin=GMIN, subckt=subckt.strip(),
+        supplies="\n".join(f"V{p} {p} 0 {vdd}" for p in cell.power),
+        inputs="\n".join(f"Vin_{p} {p} 0 0" for p in cell.inputs),
+        dut=netlist.instance("dut", subckt, conn), states="\n\n".join(blocks))
+    rundir.mkdir(parents=True, exist_ok=True)
+    deck = rundir / "dc_states.sp"
+    deck.write_text(text)
+    return deck, raws, todo
+
+
+def operating_points(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
+                     workdir: Path | None = None) -> States:
+    cor = Corner.parse(corner)
+    with tempfile.TemporaryDirectory(prefix="agwire-dc-", dir=workdir) as tmp:
+        deck, raws, todo = _deck(kit, cell, cor, subckt, Path(tmp))
+        log = spice.run(deck, Path(tmp), raws, kit.combined)
+        # ngspice's last resort when gmin and source stepping fail; at these
+        # tolerances it has landed on a false operating point (measured:
+        # isobufsrc_8 !A&SLEEP, -612 nW), so a state that needed it is an error.
+        if "transient op started" in log.lower():
+            raise spice.SpiceError(f"{deck}: an operating point of {cell.short} needed "
+                                   f"ngspice's transient op fallback; not trusted")
+        out = []
+        for st, raw in zip(todo, raws):
+            w = {k: float(v[0]) for k, v in spice.read_raw(Path(tmp) / raw).items()}
+            # i(vX) is the current into the source's + terminal: a supply
+            # delivering power has it negative.
+            leak = -sum(cor.voltage * w[f"i(v{p.lower()})"] for p in cell.power)
+            gate = max(abs(w[f"i(vin_{p.lower()})"]) for p in cell.inputs)
+            if leak <= 0:   # the supplies cannot take power back from a static cell
+                raise spice.SpiceError(f"{deck}: state {arcs.condition(st)} of {cell.short} "
+                                       f"draws {leak:.3g} W: not a valid operating point")
+            out.append(State(st, w[f"v({cell.output.lower()})"], leak, gate))
+    return States(cell, corner, cor.voltage, out)
+
+
+def check_function(cell: arcs.Cell, st: States) -> None:
+    """The DC output at every state is the function's value, or an error."""
+    for s in st.states:
+        want = cell.value(s.inputs)
+        level = st.vdd if want else 0.0
+        if not gates.TRUTH.passes(abs(s.output - level) / st.vdd):
+            raise FunctionError(
+                f"{cell.short} at {st.corner}: the function {cell.function!r} gives "
+                f"{cell.output}={want} at {s.when}, the netlist gives {s.output:.3g} V")

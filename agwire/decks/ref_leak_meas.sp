@@ -1,0 +1,1 @@
+meas dc s{{n}}_{{sup}} FIND i({{src}}) AT={{vdd}}

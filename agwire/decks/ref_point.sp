@@ -1,0 +1,25 @@
+* point {{n}}: slew {{slew}} s, load {{load}} F
+echo "@@ref point {{n}}"
+alter cref_load = {{load}}
+alter @vref_in[pulse] = [ 0 {{vdd}} {{t_rise}} {{tr}} {{tf}} {{hold}} {{period}} ]
+tran {{tmax}} {{tstop}} 0 {{tmax}}
+* Output level before each input edge and at the end: sense and settling.
+meas tran p{{n}}_v_start FIND v({{pin}}) AT={{t_rise}}
+meas tran p{{n}}_v_mid FIND v({{pin}}) AT={{t_fall}}
+meas tran p{{n}}_v_end FIND v({{pin}}) AT={{t_end}}
+* Each input edge (a: rising, b: falling): delay to the output's rise and fall
+* thresholds (CROSS: either direction), and the output transition once
+* between the rise and once between the fall slew thresholds, each positive
+* only for an output going that way.
+meas tran p{{n}}_a_dr TRIG v({{related}}) VAL={{in_rise}} RISE=1 TD={{t_rise}} TARG v({{pin}}) VAL={{out_rise}} CROSS=1 TD={{t_rise}}
+meas tran p{{n}}_a_df TRIG v({{related}}) VAL={{in_rise}} RISE=1 TD={{t_rise}} TARG v({{pin}}) VAL={{out_fall}} CROSS=1 TD={{t_rise}}
+meas tran p{{n}}_a_sr TRIG v({{pin}}) VAL={{lo_rise}} CROSS=1 TD={{t_rise}} TARG v({{pin}}) VAL={{hi_rise}} CROSS=1 TD={{t_rise}}
+meas tran p{{n}}_a_sf TRIG v({{pin}}) VAL={{hi_fall}} CROSS=1 TD={{t_rise}} TARG v({{pin}}) VAL={{lo_fall}} CROSS=1 TD={{t_rise}}
+meas tran p{{n}}_b_dr TRIG v({{related}}) VAL={{in_fall}} FALL=1 TD={{t_fall}} TARG v({{pin}}) VAL={{out_rise}} CROSS=1 TD={{t_fall}}
+meas tran p{{n}}_b_df TRIG v({{related}}) VAL={{in_fall}} FALL=1 TD={{t_fall}} TARG v({{pin}}) VAL={{out_fall}} CROSS=1 TD={{t_fall}}
+meas tran p{{n}}_b_sr TRIG v({{pin}}) VAL={{lo_rise}} CROSS=1 TD={{t_fall}} TARG v({{pin}}) VAL={{hi_rise}} CROSS=1 TD={{t_fall}}
+meas tran p{{n}}_b_sf TRIG v({{pin}}) VAL={{hi_fall}} CROSS=1 TD={{t_fall}} TARG v({{pin}}) VAL={{lo_fall}} CROSS=1 TD={{t_fall}}
+* Charge through the input source over each ramp (into its + terminal).
+meas tran p{{n}}_q_a INTEG i(vref_in) FROM={{t_rise}} TO={{t_rise_end}}
+meas tran p{{n}}_q_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_end}}
+destroy all

@@ -1,0 +1,163 @@
+"""Every pass/fail bound of the sign-off checks, each with its reason.
+
+A gate holds one measured number between its limits.  Tests assert through
+gates (Gate.check), and tests/test_teeth.py drives every registered gate just
+past each of its limits, where it must fail, and just inside, where it must
+pass: a bound that cannot fail is not a check.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+GATES: dict[str, "Gate"] = {}
+
+# How far "just past" is: 1 % of the limit (of 1 where the limit is 0).
+STEP = 0.01
+
+
+class GateFailure(AssertionError):
+    """A measured figure outside its gate."""
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    lo: float | None
+    hi: float | None
+    why: str
+
+    def passes(self, value: float) -> bool:
+        return ((self.lo is None or value >= self.lo)
+                and (self.hi is None or value <= self.hi))
+
+    def check(self, value: float, what: str = "") -> float:
+        if not self.passes(value):
+            raise GateFailure(f"{self.name}: {what + ': ' if what else ''}measured "
+                              f"{value:.6g}, outside [{self.lo}, {self.hi}] ({self.why})")
+        return value
+
+    def _step(self, limit: float) -> float:
+        return STEP * (abs(limit) if limit else 1.0)
+
+    def just_past(self) -> list[float]:
+        out = []
+        if self.lo is not None:
+            out.append(self.lo - self._step(self.lo))
+        if self.hi is not None:
+            out.append(self.hi + self._step(self.hi))
+        return out
+
+    def just_inside(self) -> list[float]:
+        out = []
+        for lim, sign in ((self.lo, 1), (self.hi, -1)):
+            if lim is None:
+                continue
+            v = lim + sign * self._step(lim)
+            other = self.hi if sign > 0 else self.lo
+            # a gate as narrow as its step (an equality) is tested at its limit
+            if other is not None and (v - other) * sign > 0:
+                v = lim
+            out.append(v)
+        return out
+
+
+def gate(name: str, lo: float | None = None, hi: float | None = None, *, why: str) -> Gate:
+    if name in GATES:
+        raise ValueError(f"gate {name} defined twice")
+    if lo is None and hi is None:
+        raise ValueError(f"gate {name} has no limit")
+    GATES[name] = g = Gate(name, lo, hi, why)
+    return g
+
+
+def symmetric(name: str, half: float, *, why: str) -> Gate:
+    """A relative error (ours / reference - 1) within +-half."""
+    return gate(name, -half, half, why=why)
+
+
+# -- characterisation against the kit (tt_025C_1v80) ----------------------------
+KIT_MEDIAN_EXTRACTED = gate(
+    "kit_median_extracted", hi=0.10,
+    why="median |error| of each table of each arc against the kit's, extracted netlist: "
+        "the issue's 10 %, held per table so that one edge's error cannot hide in the "
+        "other's")
+KIT_MEDIAN_PLAIN = gate(
+    "kit_median_plain", hi=0.25,
+    why="the plain netlist has no junction or wiring capacitance; the issue's 25 %")
+PIN_CAP_KIT = symmetric(
+    "pin_cap_kit", 0.15,
+    why="our pin capacitance is the charge at one point (50 ps, 4 fF); across the grid "
+        "it moves by +-10 % (Miller) and the kit does not say where it measured")
+
+# -- characterisation against independent ngspice runs (.meas reference deck) --
+HELD_OUT = gate(
+    "held_out", hi=1.0,
+    why="worst |table lookup - reference| / max(5 %, 2 ps) over the held-out points: "
+        "the issue's bound; 2 ps is below what a bilinear table can hold on the "
+        "fastest edges")
+DENSE_SWEEP = gate(
+    "dense_sweep", hi=1.0,
+    why="the same bound as the held-out points, at every point of a dense sweep "
+        "between the grid lines: the grid must hold it everywhere in its range")
+SENSE = gate(
+    "sense", hi=0.0,
+    why="|Liberty sign - simulated sign|: the sense agrees or not")
+TRUTH = gate(
+    "truth_table", hi=0.10,
+    why="|DC output - the function's rail| / VDD: a CMOS output at DC sits within "
+        "microvolts of its rail; anything in between is floating or fighting")
+LIMIT_AT_GRID_END = symmetric(
+    "limit_at_grid_end", 1e-6,
+    why="max_transition and max_capacitance are the grid's own last index, the "
+        "characterised range, to the 7 digits written")
+FILE_SIZE = gate(
+    "liberty_file_size", hi=50 * 1024,
+    why="one file per cell and corner stays under 50 KB: readable and diffable")
+
+CAP_REF = symmetric(
+    "pin_cap_reference", 2e-3,
+    why="the same charge, integrated by ngspice's .meas on the reference deck's own "
+        "time grid: measured worst 9.1e-4 over every pin at both corners; a swapped "
+        "rise/fall moves a pin by 3.6-7 %, a factor of 2 by 50 %")
+LEAK_REF = symmetric(
+    "leakage_reference", 1e-4,
+    why="the same DC equations solved by another analysis (a DC sweep's first point) "
+        "and read by ngspice's meas: measured worst 3e-7 (meas prints 7 digits); a "
+        "swapped state moves a value 2x or more")
+LEAK_KIT = gate(
+    "leakage_kit", 0.85, 2.0,
+    why="cell_leakage_power ours / kit's: measured 1.05-1.63 (per state 0.2-12x, the "
+        "subthreshold currents of today's sky130 models against the kit's); the gate "
+        "holds that spread and still fails a factor of 2 either way "
+        "(2 x 1.05 > 2.0, 0.5 x 1.63 < 0.85)")
+
+# -- wires: the three-moment model and its references ---------------------------
+WIRE_DELAY = gate(
+    "wire_delay", hi=1.0,
+    why="|estimate - reference| / max(5 %, 2 ps): the accuracy asked of a wire "
+        "delay at 10/50/90 % (agwire.wire.checks.bound)")
+NGSPICE_RC = gate(
+    "ngspice_rc_exact", hi=1e-3,
+    why="ngspice at our settings against the exact eigen solution of an RC tree: "
+        "the 0.1 % asked of the reference, 50x tighter than the 5 % it judges")
+TWOPOLE_ROOT = gate(
+    "twopole_explicit_vs_root", hi=1e-2,
+    why="the explicit delay against the exact root of the same two-pole model: the "
+        "paper's 'within a fraction of 1 percent'")
+PLAYBACK = gate(
+    "twopole_playback", hi=1e-3,
+    why="the two-pole model played back in ngspice against its exact root: ngspice "
+        "at our settings is within 0.1 % of exact")
+
+# -- the three-cell chain: OpenSTA against ngspice -------------------------------
+CHAIN_PATH = symmetric(
+    "chain_path", 0.10,
+    why="OpenSTA's in->out path delay against ngspice: the users' 10 %")
+CHAIN_CONVERGED = symmetric(
+    "chain_reference_converged", 0.005,
+    why="the chain's ngspice run against a 4x finer step at 10x tighter reltol: "
+        "20x tighter than the 10 % being tested")
+RAMP_SLEW = symmetric(
+    "chain_ramp_slew", 0.01,
+    why="the linear input ramp's measured 20-80 % time against set_input_transition: "
+        "crossings sampled at 0.5 ps on a 100 ps slew")

@@ -1,0 +1,408 @@
+"""Independent reference simulations: what every Liberty value is checked against.
+
+Nothing here shares the characterisation's code path: the decks are
+ref_*.sp (not char.sp, char_point.sp or dc_states.sp), the window and time
+step are sized here (not tables._window), and every number is measured by
+ngspice's own `meas` in the control loop and read from its log (not by
+measure.py, tables._measure or dc.operating_points).  Python never reads a
+waveform: it picks, by the measured direction of each output edge, which of
+ngspice's numbers is which Liberty value, and sums supply currents.
+
+A measurement that fails or is missing is an error naming the deck and the
+point; there are no defaults.
+"""
+from __future__ import annotations
+
+import math
+import re
+import tempfile
+import threading
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs, dc, netlist, spice, tables
+from .decks import render
+from .kit import Corner, Header, Kit
+
+RELTOL = 1e-4         # delays to well under 1 % (ngspice's default 1e-3 is not)
+SETTLE = 0.02         # output within 2 % of its rail before the next edge
+CHUNK = 60            # points per ngspice process at most
+MIN_PER_PROC = 4      # a point costs 0.5-4 s here (long windows, fine steps),
+                      # model loading ~5 s: a process pays from a few points on
+
+# Window and step, sized from the cell's own max_load (arcs.CELLS): there its
+# slowest 20-80 % output transition is MAX_TRANSITION, and an RC edge takes
+# ln(4) time constants between 20 and 80 %, so tau(load) scales from it.
+MAX_TRANSITION = 1.5e-9
+LEAD = 0.1e-9         # quiet time before the first input edge
+HOLD_MIN = 0.3e-9     # after each ramp: covers a two-stage cell's internal delay
+HOLD_TAUS = 10        # and this many estimated output time constants, so that
+                      # the next edge starts from the rail (e^-10), not merely
+                      # within the 2 % the settle check asks; a corner 2.5x
+                      # slower than the estimate still passes that check
+EDGE_MIN = 10e-12     # the fastest output edge any of these cells makes
+FAST = 0.25           # a cell's strong edge can be 4x faster than its slowest
+                      # (isobufsrc_1 falls in 0.35 ns where it rises in 1.5 ns)
+STEPS_PER_EDGE = 20   # max time step: this fraction of the fastest output
+                      # edge.  ngspice's own step control at reltol 1e-4 is
+                      # not enough: against a run at 200 steps and reltol 1e-5
+                      # (isobufsrc_1/_8, clkinvkapwr_2, 10 points), 20 steps
+                      # are off by up to 1.1e-3, and leaving the input ramp out
+                      # of the step (its corners are breakpoints) costs 1e-3 on
+                      # delays at fast slews: 2e-3 in all, 25x inside the 5 %
+                      # the reference judges, at a fifth of the time of 50
+                      # steps on the ramp (whose 0.3 ps steps at 10 ps slews
+                      # ran through whole heavy-load windows).
+
+# Leakage: the first point of a DC sweep of one supply, down from the corner's
+# voltage, which ngspice solves from scratch; the second point is there only
+# because meas cannot FIND at a sweep's last point.  Not the alternatives,
+# which fail at dc.py's numerics (measured):
+# - a static .tran: "timestep too small" on an input source's branch current
+#   (isobufsrc_8, !A&SLEEP, tt_085C_1v60, at 10 ns and 1 ns steps);
+# - a sweep up from 0 V: each point's Newton starts within reltol of its
+#   answer and stops there, leaving 1.5e-14 A of KCL error on the output
+#   (clkinvkapwr_2, !A, tt_025C_1v80: +50 % leakage);
+# - supplies fed from one master source through 0 V ammeters: gmin and source
+#   stepping fail, ngspice falls back to its "transient op" and lands on a
+#   false solution (isobufsrc_8, !A&SLEEP, tt_025C_1v80: -612 nW).  So a
+#   state that needed that fallback is an error here.
+LEAK_STEP = 1e-3       # of the corner's voltage
+_FALLBACK = re.compile(r"Transient op started", re.I)
+
+
+# Every reference run in this Python process takes a slot first, so that callers
+# who run many references in their own pools (tables.pool of transient calls)
+# still never have more ngspice processes at once than tables.workers().
+_SLOTS = threading.BoundedSemaphore(tables.workers())
+
+
+class ReferenceError(RuntimeError):
+    """A reference run or measurement that cannot be used."""
+
+
+@dataclass
+class RefPoints:
+    """One arc at many (slew, load) points, SI units, in the order given."""
+    points: list
+    cell_rise: np.ndarray
+    cell_fall: np.ndarray
+    rise_transition: np.ndarray
+    fall_transition: np.ndarray
+    sense: str            # of the output's direction on a rising input, measured
+
+
+# -- decks ---------------------------------------------------------------------
+
+def _conn(cell: arcs.Cell, subckt: str) -> dict[str, str]:
+    conn = {p: p for p in netlist.pins(subckt)}
+    for p in cell.ground:
+        conn[p] = "0"
+    return conn
+
+
+def _supplies(cell: arcs.Cell, vdd: float) -> str:
+    return "\n".join(f"Vref_sup_{p} {p} 0 {vdd}" for p in cell.power)
+
+
+def _ramps(slew: float, hdr: Header) -> tuple[float, float]:
+    """0-100 % times of the rising and falling input ramps for a Liberty slew."""
+    def full(lo, hi):
+        return slew / hdr.slew_derate_from_library / ((hi - lo) / 100)
+    return (full(hdr.slew_lower_threshold_pct_rise, hdr.slew_upper_threshold_pct_rise),
+            full(hdr.slew_lower_threshold_pct_fall, hdr.slew_upper_threshold_pct_fall))
+
+
+def _timing(cell: arcs.Cell, slew: float, load: float, hdr: Header) -> dict[str, float]:
+    tr, tf = _ramps(slew, hdr)
+    tau = MAX_TRANSITION / math.log(4) * load / cell.max_load
+    hold = HOLD_MIN + HOLD_TAUS * tau
+    edge = EDGE_MIN + FAST * math.log(4) * tau
+    t_rise = LEAD
+    t_fall = t_rise + tr + hold
+    t_end = t_fall + tf + hold
+    # ngspice's meas cannot FIND at the run's very last time point ("out of
+    # interval", measured), so the run goes a little past t_end.
+    tstop = t_end + 0.01 * hold
+    return dict(tr=tr, tf=tf, hold=hold, t_rise=t_rise, t_rise_end=t_rise + tr,
+                t_fall=t_fall, t_fall_end=t_fall + tf, t_end=t_end, tstop=tstop,
+                period=2 * tstop, tmax=edge / STEPS_PER_EDGE)
+
+
+def _levels(hdr: Header, vdd: float) -> dict[str, float]:
+    pct = lambda k: vdd * getattr(hdr, k) / 100
+    return dict(in_rise=pct("input_threshold_pct_rise"), in_fall=pct("input_threshold_pct_fall"),
+                out_rise=pct("output_threshold_pct_rise"),
+                out_fall=pct("output_threshold_pct_fall"),
+                lo_rise=pct("slew_lower_threshold_pct_rise"),
+                hi_rise=pct("slew_upper_threshold_pct_rise"),
+                lo_fall=pct("slew_lower_threshold_pct_fall"),
+                hi_fall=pct("slew_upper_threshold_pct_fall"))
+
+
+def _g(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
+               pts: list, hdr: Header) -> str:
+    vdd = cor.voltage
+    lv = {k: _g(v) for k, v in _levels(hdr, vdd).items()}
+    blocks = []
+    for n, pt in enumerate(pts):
+        tm = {k: _g(v) for k, v in _timing(cell, pt.slew, pt.load, hdr).items()}
+        blocks.append(render("ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
+                             vdd=vdd, related=arc.related.lower(), pin=arc.pin.lower(),
+                             **tm, **lv))
+    side = "\n".join(f"Vref_side_{p} {p} 0 {vdd if v else 0}" for p, v in arc.side)
+    return render(
+        "ref_tran.sp", cell=cell.name, related=arc.related, pin=arc.pin, corner=cor.name,
+        models=kit.models, process=cor.process, temperature=f"{cor.temperature:g}",
+        reltol=RELTOL, subckt=subckt.strip(), supplies=_supplies(cell, vdd), vdd=vdd,
+        side=side, dut=netlist.instance("ref", subckt, _conn(cell, subckt)),
+        points="\n".join(blocks))
+
+
+# -- running and reading meas results -----------------------------------------
+
+_RESULT = re.compile(r"^\s*([a-z]\d+_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+_FAILED = re.compile(r"^\s*meas\s+(?:tran|dc)\s+([a-z]\d+_\w+)\b.*failed", re.M | re.I)
+_MARK = re.compile(r"^@@ref (point|state) (\d+)", re.M)
+
+
+def _run(deck_text: str, rundir: Path, name: str, kit: Kit, what) -> str:
+    """Run one deck; a failed run names the point it was at (`what(n)`)."""
+    rundir.mkdir(parents=True, exist_ok=True)
+    deck = rundir / name
+    deck.write_text(deck_text)
+    try:
+        with _SLOTS:
+            return spice.run(deck, rundir, [], kit.combined)
+    except spice.SpiceError as e:
+        log = rundir / (deck.stem + ".log")
+        marks = _MARK.findall(log.read_text(errors="replace")) if log.exists() else []
+        at = f" at {what(int(marks[-1][1]))}" if marks else ""
+        raise ReferenceError(f"{e}{at}") from None
+
+
+def _results(log: str, want: list[str], deck: Path, what) -> dict[str, float]:
+    """The meas values `want` from a log; any failed or absent one is an error
+    naming the deck and the point (`what(name)`)."""
+    failed = [m.lower() for m in _FAILED.findall(log)]
+    got: dict[str, float] = {}
+    for k, v in _RESULT.findall(log):
+        k = k.lower()
+        if k in got:
+            raise ReferenceError(f"deck {deck}: measurement {k} printed twice")
+        got[k] = float(v)
+    bad = [k for k in want if k in failed or k not in got]
+    if bad:
+        why = "failed" if bad[0] in failed else "missing from the log"
+        raise ReferenceError(f"deck {deck}: measurement {bad[0]} {why} at {what(bad[0])}"
+                             + (f" (and {len(bad) - 1} more)" if len(bad) > 1 else ""))
+    return {k: got[k] for k in want}
+
+
+_POINT_MEAS = ("v_start", "v_mid", "v_end", "a_dr", "a_df", "a_sr", "a_sf",
+               "b_dr", "b_df", "b_sr", "b_sf", "q_a", "q_b")
+
+
+def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, where: str):
+    """Liberty's four values, the sense and the two input charges of point n."""
+    g = lambda k: m[f"p{n}_{k}"]
+    v0, v1, v2 = g("v_start"), g("v_mid"), g("v_end")
+    if abs(v1 - v0) < 0.5 * vdd:
+        raise ReferenceError(f"{where}: output does not switch on the rising input "
+                             f"({v0:.4g} V -> {v1:.4g} V)")
+    sense = "positive_unate" if v1 > v0 else "negative_unate"
+    neg = sense == "negative_unate"
+    for t, v, rail in (("before the rising input", v0, vdd if neg else 0.0),
+                       ("before the falling input", v1, 0.0 if neg else vdd),
+                       ("at the end", v2, vdd if neg else 0.0)):
+        if abs(v - rail) > SETTLE * vdd:
+            raise ReferenceError(f"{where}: output at {v:.4g} V {t}, not within "
+                                 f"{SETTLE:.0%} of {rail:g} V: the window is too short")
+    derate = hdr.slew_derate_from_library
+    out = {}
+    for e, out_rising in (("a", not neg), ("b", neg)):
+        d = g(f"{e}_dr") if out_rising else g(f"{e}_df")
+        s = g(f"{e}_sr") if out_rising else g(f"{e}_sf")
+        # The transition measured for the other direction must be negative:
+        # otherwise the edge is not monotonic through the slew thresholds.
+        other = g(f"{e}_sf") if out_rising else g(f"{e}_sr")
+        if s <= 0 or other >= 0:
+            raise ReferenceError(f"{where}: input edge {e} gives output transitions "
+                                 f"{s:g} / {other:g} s, not one clean "
+                                 f"{'rising' if out_rising else 'falling'} edge")
+        out["rise" if out_rising else "fall"] = (d, s * derate)
+    # i(vref_in) is the current into the source's + terminal: charge into the
+    # pin is its negative on the rising ramp, itself on the falling one.
+    q_rise, q_fall = -g("q_a"), g("q_b")
+    if q_rise <= 0 or q_fall <= 0:
+        raise ReferenceError(f"{where}: input charge of the wrong sign "
+                             f"({q_rise:g}, {q_fall:g} C)")
+    return out["rise"], out["fall"], sense, q_rise / vdd, q_fall / vdd
+
+
+def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
+           pts: list, rundir: Path, hdr: Header) -> list[tuple]:
+    text = _tran_deck(kit, cell, arc, cor, subckt, pts, hdr)
+    label = f"{cell.short} {arc.name} {cor.name}"
+
+    def what(n):
+        if isinstance(n, str):
+            n = int(re.match(r"p(\d+)_", n).group(1))
+        return f"point {n} (slew {pts[n].slew:.4g} s, load {pts[n].load:.4g} F) of {label}"
+
+    log = _run(text, rundir, "ref_tran.sp", kit, what)
+    deck = rundir / "ref_tran.sp"
+    want = [f"p{n}_{k}" for n in range(len(pts)) for k in _POINT_MEAS]
+    m = _results(log, want, deck, what)
+    return [_point_values(m, n, cor.voltage, hdr, f"deck {deck}: {what(n)}")
+            for n in range(len(pts))]
+
+
+def _split(cell: arcs.Cell, points: list, hdr: Header) -> list[list[int]]:
+    """Point indices cut into chunks of at most CHUNK, at least MIN_PER_PROC
+    each when there are several, balanced by each point's step count (a fast
+    edge into a big load costs 100x a light one): longest first, each to the
+    chunk with the least work so far."""
+    n = len(points)
+    k = max(math.ceil(n / CHUNK), min(tables.workers(), n // MIN_PER_PROC), 1)
+    cost = []
+    for i, pt in enumerate(points):
+        tm = _timing(cell, pt.slew, pt.load, hdr)
+        cost.append((tm["tstop"] / tm["tmax"], i))
+    chunks: list[list[int]] = [[] for _ in range(k)]
+    work = [0.0] * k
+    for c, i in sorted(cost, reverse=True):
+        j = min((j for j in range(k) if len(chunks[j]) < CHUNK), key=lambda j: work[j])
+        chunks[j].append(i)
+        work[j] += c
+    return [sorted(ch) for ch in chunks if ch]
+
+
+def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
+              points: list, workdir) -> list[tuple]:
+    if not points:
+        raise ReferenceError("no points to simulate")
+    cor = Corner.parse(corner)
+    hdr = kit.header()
+    chunks = _split(cell, points, hdr)
+    procs = min(tables.workers(), len(chunks))
+    rows: dict[int, tuple] = {}
+    with tempfile.TemporaryDirectory(prefix="agwire-ref-", dir=workdir) as tmp:
+        def task(g: int):
+            # Worker g runs chunks g, g+procs, ... one after the other, so that
+            # no more than `procs` ngspice processes run at once.
+            def run():
+                for c in range(g, len(chunks), procs):
+                    idx = chunks[c]
+                    res = _chunk(kit, cell, arc, cor, subckt, [points[i] for i in idx],
+                                 Path(tmp) / f"c{c}", hdr)
+                    rows.update(zip(idx, res))
+            return run
+        tables.pool([task(g) for g in range(procs)])
+    return [rows[i] for i in range(len(points))]
+
+
+# -- the API -------------------------------------------------------------------
+
+def transient(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
+              points, workdir=None) -> RefPoints:
+    """cell_rise, cell_fall and the transitions of one arc at every point.
+
+    Liberty's rise values belong to the output rising: on a negative_unate arc
+    that is the falling input edge.  The sense is measured, and must be the
+    same at every point.
+    """
+    points = list(points)
+    rows = _simulate(kit, cell, arc, corner, subckt, points, workdir)
+    senses = {r[2] for r in rows}
+    if len(senses) != 1:
+        raise ReferenceError(f"{cell.short} {arc.name} at {corner}: sense differs "
+                             f"between points: {sorted(senses)}")
+    col = lambda f: np.array([f(r) for r in rows])
+    return RefPoints(points, col(lambda r: r[0][0]), col(lambda r: r[1][0]),
+                     col(lambda r: r[0][1]), col(lambda r: r[1][1]), senses.pop())
+
+
+def pin_caps(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
+             slew: float, load: float, workdir=None) -> tuple[float, float]:
+    """(rise, fall) capacitance of arc.related [F]: the charge into the pin
+    over the rising / falling input ramp, over the supply voltage, with the
+    side inputs at the arc's state and `load` on the output."""
+    row = _simulate(kit, cell, arc, corner, subckt, [tables.Point(slew, load)], workdir)[0]
+    return row[3], row[4]
+
+
+def leakage(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
+            workdir=None) -> dict[str, float]:
+    """{Liberty when: W} for every input state: the power the cell's power
+    pins draw at the corner's voltage, read by ngspice's meas from a DC
+    sweep's first point.  The inputs' own current is excluded, as their
+    drivers pay for it (as in dc.py)."""
+    cor = Corner.parse(corner)
+    vdd = cor.voltage
+    todo = arcs.states(cell.inputs)
+    step = vdd * LEAK_STEP
+    blocks = []
+    for n, st in enumerate(todo):
+        meas = "\n".join(render("ref_leak_meas.sp", n=n, sup=p.lower(),
+                                src=f"vref_sup_{p.lower()}", vdd=_g(vdd)).strip()
+                         for p in cell.power)
+        blocks.append(render(
+            "ref_leak_state.sp", n=n, when=arcs.condition(st),
+            alters="\n".join(f"alter vref_in_{p.lower()} dc = {vdd if v else 0}"
+                             for p, v in st.items()),
+            sweep=f"vref_sup_{cell.power[0].lower()}", vdd=_g(vdd), vstop=_g(vdd - step),
+            vstep=_g(-step), out=cell.output.lower(), meas=meas))
+    # The same numerics as dc.operating_points (its gmin, abstol, reltol):
+    # leakage is picoamperes, so the defaults would be as large as the answer,
+    # and the two methods must differ only in method, not in tolerance.
+    text = render(
+        "ref_leak.sp", cell=cell.name, corner=cor.name, n=len(todo), models=kit.models,
+        process=cor.process, temperature=f"{cor.temperature:g}", reltol=dc.RELTOL,
+        abstol=dc.ABSTOL, gmin=dc.GMIN, subckt=subckt.strip(),
+        supplies=_supplies(cell, vdd),
+        inputs="\n".join(f"Vref_in_{p} {p} 0 0" for p in cell.inputs),
+        dut=netlist.instance("ref", subckt, _conn(cell, subckt)),
+        states="\n\n".join(blocks))
+
+    def what(n):
+        if isinstance(n, str):
+            n = int(re.match(r"s(\d+)_", n).group(1))
+        return f"state {n} ({arcs.condition(todo[n])}) of {cell.short} at {corner}"
+
+    with tempfile.TemporaryDirectory(prefix="agwire-refleak-", dir=workdir) as tmp:
+        rundir = Path(tmp)
+        log = _run(text, rundir, "ref_leak.sp", kit, what)
+        deck = rundir / "ref_leak.sp"
+        want = [f"s{n}_{k}" for n in range(len(todo))
+                for k in ["out"] + [p.lower() for p in cell.power]]
+        m = _results(log, want, deck, what)
+    # The log cut at each state's marker: what ngspice said while solving it.
+    parts = re.split(r"^@@ref state (\d+)\s*$", log, flags=re.M)
+    said = {int(k): v for k, v in zip(parts[1::2], parts[2::2])}
+    out = {}
+    for n, st in enumerate(todo):
+        where = f"deck {deck}: {what(n)}"
+        if n not in said:
+            raise ReferenceError(f"{where}: no marker for it in the log")
+        if _FALLBACK.search(said[n]):
+            raise ReferenceError(f"{where}: ngspice reached it only by its transient-op "
+                                 f"fallback, which lands on false solutions here")
+        level = vdd if cell.value(st) else 0.0
+        v = m[f"s{n}_out"]
+        if abs(v - level) > SETTLE * vdd:
+            raise ReferenceError(f"{where}: output at {v:.4g} V, the function "
+                                 f"{cell.function!r} gives {level:g} V")
+        # i(Vref_sup) flows into the source's + terminal: a supply delivering
+        # power has it negative.
+        p = -sum(vdd * m[f"s{n}_{q.lower()}"] for q in cell.power)
+        if p <= 0:
+            raise ReferenceError(f"{where}: the supplies draw {p:.4g} W, not a leakage")
+        out[arcs.condition(st)] = p
+    return out

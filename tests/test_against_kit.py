@@ -1,0 +1,94 @@
+"""Every arc of every cell against the kit's own tables at tt_025C_1v80."""
+import pytest
+
+from agwire import arcs, checks, gates, liberty, tables
+from agwire.kit import kit_pin_caps, kit_tables
+from conftest import ARCS, CELLS, VALIDATION, lib_file, short
+
+
+def _errors(kit, path, cell, related):
+    c = arcs.cell(cell)
+    ours = liberty.read_arc(path, cell, related, c.output)
+    return checks.against_kit(ours, kit_tables(kit, cell, VALIDATION, related, c.output))
+
+
+# Tables whose median is past the gate, each a row of UNMET.md with its
+# measured value: (cell, related pin, table) -> median |error| measured.
+UNMET_EXTRACTED: dict[tuple[str, str, str], float] = {}
+UNMET_PLAIN: dict[tuple[str, str, str], float] = {}
+
+TABLE_PARAMS = [(c, r, n) for c, r in ARCS for n in liberty.TABLES]
+
+
+def _marks(unmet):
+    return [pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}", marks=pytest.mark.xfail(
+        strict=True, reason=f"UNMET.md: kit median {100 * unmet[(short(c), r, n)]:.1f} %"))
+        if (short(c), r, n) in unmet else pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}")
+        for c, r, n in TABLE_PARAMS]
+
+
+@pytest.mark.parametrize("cell,related,table", _marks(UNMET_EXTRACTED))
+def test_extracted_against_kit(kit, cell, related, table, figures):
+    e = _errors(kit, lib_file(VALIDATION, cell), cell, related)
+    figures.setdefault("kit_extracted", {})[(cell, related)] = e
+    gates.KIT_MEDIAN_EXTRACTED.check(e.median(table), f"{short(cell)} {related} {table}")
+
+
+@pytest.fixture(scope="module")
+def plain_libs(kit, tmp_path_factory):
+    """The kit's plain netlists, characterised now at the validation corner."""
+    out = tmp_path_factory.mktemp("plain")
+    for ch in tables.characterise_many(kit, [(c, VALIDATION) for c in CELLS], "plain"):
+        liberty.write(lib_file(VALIDATION, ch.cell.name, out), ch, kit)
+    return out
+
+
+@pytest.mark.parametrize("cell,related,table", _marks(UNMET_PLAIN))
+def test_plain_against_kit(kit, plain_libs, cell, related, table, figures):
+    e = _errors(kit, lib_file(VALIDATION, cell, plain_libs), cell, related)
+    figures.setdefault("kit_plain", {})[(cell, related)] = e
+    gates.KIT_MEDIAN_PLAIN.check(e.median(table), f"{short(cell)} {related} {table}")
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=short)
+def test_pin_capacitance_against_kit(kit, cell, figures):
+    view = liberty.read_cell(lib_file(VALIDATION, cell), cell)
+    for pin in arcs.cell(cell).inputs:
+        p = view.pins[pin]
+        ref = kit_pin_caps(kit, cell, VALIDATION, pin)
+        figures.setdefault("pin_caps", {})[(cell, pin)] = ((p.rise_capacitance, p.fall_capacitance), ref)
+        for edge, g, r in zip(("rise", "fall"), (p.rise_capacitance, p.fall_capacitance), ref):
+            gates.PIN_CAP_KIT.check(g / r - 1, f"{short(cell)} {pin} {edge}_capacitance")
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=short)
+def test_function_and_sense_are_the_kits(kit, cell):
+    """The stated function and every derived sense equal the kit's (same
+    truth table; the kit writes the same functions in other spellings)."""
+    c = arcs.cell(cell)
+    grp = kit.cell_group(cell, VALIDATION)
+    pins = {str(p.args[0]).strip('"'): p for p in grp.get_groups("pin")}
+    kf = str(pins[c.output]["function"]).strip('"')
+    for st in arcs.states(c.inputs):
+        assert arcs.evaluate(kf, st) == c.value(st), (cell, st, kf, c.function)
+    ks = {str(t["related_pin"]).strip('"'): str(t["timing_sense"]).strip('"')
+          for t in pins[c.output].get_groups("timing")}
+    assert ks == {a.related: a.timing_sense for a in c.arcs}
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=short)
+def test_leakage_against_kit(kit, cell, figures):
+    """cell_leakage_power against the kit's; per state is reported only."""
+    view = liberty.read_cell(lib_file(VALIDATION, cell), cell)
+    grp = kit.cell_group(cell, VALIDATION)
+    ps = kit.header(VALIDATION).leakage_scale
+    # the kit spells a state's factors in other orders: compare as sets
+    kd = {}
+    for g in grp.get_groups("leakage_power"):
+        factors = set(str(g["when"]).strip('"').split("&"))
+        kd.update({w: float(g["value"]) * ps for w in view.leakage
+                   if set(w.split("&")) == factors})
+    assert set(kd) == set(view.leakage)
+    kc = float(grp["cell_leakage_power"]) * ps
+    figures.setdefault("leak_kit", {})[cell] = (view.leakage, kd, view.cell_leakage, kc)
+    gates.LEAK_KIT.check(view.cell_leakage / kc, short(cell))

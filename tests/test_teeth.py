@@ -1,0 +1,113 @@
+"""Every gate has teeth: just past each of its limits it fails, just inside it
+passes.  First every registered gate on its own; then, for each kind of
+value (delay, transition, capacitance, leakage), a Liberty file or reference
+moved just past the bound, through the whole check that reads it."""
+import re
+
+import numpy as np
+import pytest
+
+from agwire import arcs, checks, gates, liberty
+from agwire.gates import GATES
+from conftest import TARGET, lib_file
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_every_gate_fails_just_past_each_limit(name):
+    g = GATES[name]
+    past = g.just_past()
+    assert past, f"{name} has no limit"
+    for v in past:
+        assert not g.passes(v), (name, v)
+        with pytest.raises(gates.GateFailure):
+            g.check(v)
+
+
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_every_gate_passes_just_inside(name):
+    g = GATES[name]
+    for v in g.just_inside():
+        assert g.passes(v), (name, v)
+        g.check(v)
+
+
+# -- through the whole check, one kind of value at a time --------------------------
+
+CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
+
+
+class _Ref:
+    """A reference at given points with given values (the held-out shape)."""
+    def __init__(self, points, **vals):
+        self.points = points
+        for k, v in vals.items():
+            setattr(self, k, np.asarray(v))
+
+
+def _held_ratio(arc, table, factor):
+    """The held-out check with a reference that the table lookup misses by
+    `factor` times the bound at one point (above when factor > 0, below when
+    < 0); the other tables agree exactly."""
+    from agwire.tables import Point
+    pt = Point(0.3e-9, 20e-15)            # inside the grid, values > 40 ps
+    got = {n: liberty.lookup(arc.tables[n], pt.slew, pt.load) for n in liberty.TABLES}
+    assert got[table] * checks.HELD_REL > checks.HELD_ABS   # the 5 % side of the bound
+    ref = dict(got)
+    # lookup - ref = factor * HELD_REL * ref
+    ref[table] = got[table] / (1 + factor * checks.HELD_REL)
+    return checks.held_out(arc, _Ref([pt], **{n: [v] for n, v in ref.items()})).worst_ratio
+
+
+@pytest.mark.parametrize("table", liberty.TABLES)
+@pytest.mark.parametrize("side", [1, -1])
+def test_delay_and_transition_teeth(table, side):
+    arc = liberty.read_arc(lib_file(TARGET, CELL), CELL, "A", "X")
+    assert not gates.HELD_OUT.passes(_held_ratio(arc, table, side * 1.01))
+    assert gates.HELD_OUT.passes(_held_ratio(arc, table, side * 0.99))
+
+
+def _scaled(tmp_path, attr, factor, when=None):
+    """The committed file with one value multiplied by `factor`."""
+    text = lib_file(TARGET, CELL).read_text()
+    if when:
+        pat = rf'(when : "{re.escape(when)}";\n\s*value : )([0-9.eE+-]+)'
+    else:
+        pat = rf"(pin \(\"A\"\) {{.*?{attr} : )([0-9.eE+-]+)"
+    new, n = re.subn(pat, lambda m: m.group(1) + repr(float(m.group(2)) * factor), text,
+                     count=1, flags=re.S)
+    assert n == 1
+    p = tmp_path / "scaled.lib"
+    p.write_text(new)
+    return liberty.read_cell(p, CELL)
+
+
+@pytest.mark.parametrize("attr", ["rise_capacitance", "fall_capacitance"])
+@pytest.mark.parametrize("side", [1, -1])
+def test_capacitance_teeth(tmp_path, attr, side):
+    """A pin capacitance moved 1.01x / 0.99x the reference gate from its
+    committed value: the relative error the gate sees is that move."""
+    good = liberty.read_cell(lib_file(TARGET, CELL), CELL).pins["A"]
+    ref = getattr(good, attr)            # stand-in reference: the committed value
+    for k, want in ((1.01, False), (0.99, True)):
+        f = 1 + side * k * gates.CAP_REF.hi
+        got = getattr(_scaled(tmp_path, attr, f).pins["A"], attr)
+        assert gates.CAP_REF.passes(got / ref - 1) is want, (attr, side, k)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_leakage_teeth(tmp_path, side):
+    when = arcs.condition(arcs.states(arcs.cell(CELL).inputs)[0])
+    ref = liberty.read_cell(lib_file(TARGET, CELL), CELL).leakage[when]
+    for k, want in ((1.01, False), (0.99, True)):
+        f = 1 + side * k * gates.LEAK_REF.hi
+        got = _scaled(tmp_path, None, f, when=when).leakage[when]
+        assert gates.LEAK_REF.passes(got / ref - 1) is want, (side, k)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_kit_median_teeth(side):
+    """A median |error| of 10.1 % fails and 9.9 % passes, either sign."""
+    for k, want in ((1.01, False), (0.99, True)):
+        e = checks.Errors({n: np.full(5, side * k * gates.KIT_MEDIAN_EXTRACTED.hi)
+                           for n in liberty.TABLES})
+        assert gates.KIT_MEDIAN_EXTRACTED.passes(e.median("cell_rise")) is want

@@ -6,8 +6,22 @@ three-moment RC delay for the wires between them (Tutuianu, Dartu, Pileggi).
 Every number comes from this project's own ngspice runs; the kit's shipped
 Liberty is read at run time only as a reference to compare with.
 
-Now: one cell, `sky130_fd_sc_hd__lpflow_clkinvkapwr_2` (A->Y), at
-`tt_085C_1v60` and at the kit corner `tt_025C_1v80` for validation.
+Now: six cells, every arc, at `tt_085C_1v60` and at the kit corner
+`tt_025C_1v80` for validation:
+
+| cell | function | arcs (side input held at) |
+|---|---|---|
+| `lpflow_inputiso0p_1` | X = !SLEEP&A | A->X (SLEEP=0), SLEEP->X (A=1) |
+| `lpflow_inputiso1p_1` | X = A\|SLEEP | A->X (SLEEP=0), SLEEP->X (A=0) |
+| `lpflow_isobufsrc_1`, `lpflow_isobufsrc_8` | X = A&!SLEEP | A->X (SLEEP=0), SLEEP->X (A=1) |
+| `lpflow_clkbufkapwr_4` | X = A | A->X |
+| `lpflow_clkinvkapwr_2` | Y = !A | A->Y |
+
+Each file carries pg_pins (KAPWR as `backup_power` on the two kapwr cells),
+related power and ground pins, the isolation attributes, `when` and
+`sdf_cond` on every conditional arc, `power_down_function`, `max_transition`
+and `max_capacitance` (the grid's own ends), rise and fall pin capacitance,
+and leakage per input state.
 
 ## Set-up on a fresh machine
 
@@ -20,6 +34,9 @@ make lib     # installs, characterises, writes lib/<corner>/<cell>.lib and the m
 make test    # installs, runs every check (pytest)
 ```
 
+`make lib CELLS="lpflow_isobufsrc_1 lpflow_clkinvkapwr_2"` characterises a
+subset (the merged library keeps the other cells' files); a progress line is
+printed per arc (cell, arc, corner, points done / total, seconds so far).
 `make report` runs the same tests and also rewrites `reports/`.
 
 ## Commands
@@ -28,32 +45,42 @@ make test    # installs, runs every check (pytest)
 python -m agwire corners                          # the kit's shipped corners; says tt_085C_1v60 is absent
 python -m agwire netlist lpflow_clkinvkapwr_2 --extracted   # Magic C-only extraction (what characterisation uses)
 python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain netlist
-python -m agwire lib [--corner C ...] [--netlist extracted|plain] [--out DIR]
+python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 ```
 
 ## How the models are made
 
-kit -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
+kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 
 - `agwire/kit.py`: finds the kit; units, thresholds, slew derate and pg_pin
   types from its Liberty header and conventions; the cell's netlist, layout, area.
+- `agwire/arcs.py`: the cells as data. A cell's logic is its Liberty
+  `function`, stated once; its arcs, their sense, `when`/`sdf_cond` and its
+  leakage states are derived from it.
 - `agwire/netlist.py`: the kit's plain subcircuit, or Magic's C-only extraction
   (`ext2spice cthresh 0`, no resistance), connected by pin name.
 - `agwire/decks/`: deck templates (SPICE, Magic, OpenSTA).
 - `agwire/spice.py`: ngspice in batch mode, one thread, raw files read by NumPy;
   a failed or non-converged run is an error naming the deck.
+- `agwire/dc.py`: one operating point per input state: the truth table (must be
+  the stated function) and leakage per state.
 - `agwire/measure.py`, `agwire/tables.py`: crossings at the header's thresholds;
-  a 7x7 (slew, load) grid per arc, many points per ngspice process
-  (`alter`, `tran`, `write`, `destroy all`), a worker pool no larger than the cores.
+  an 11x11 (slew, load) grid per arc, loads up to each cell's max_load; points
+  run in fixed chunks of 60 per ngspice process (`alter`, `tran`, `write`,
+  `destroy all`), the chunks of every arc sharing a pool no larger than the cores.
 - `agwire/liberty.py`: one Liberty file per cell and corner, merged by `make lib`.
-- `agwire/checks.py`: the sign-off checks (kit comparison, held-out points, sense).
+- `agwire/reference.py`: the independent reference: its own decks, measured by
+  ngspice's `.meas`, for delay, transition, sense, pin capacitance and leakage.
+- `agwire/checks.py`, `agwire/gates.py`: the sign-off checks; every bound is a
+  gate with its reason, and every gate is driven just past its limits by
+  `tests/test_teeth.py`.
 - `agwire/wire/`, `agwire/spef.py`: RC-tree moments, Elmore, two-pole Padé and the
   stable two-pole model with explicit delay; SPEF read and write.
 - `agwire/sta.py`, `sta/`: OpenSTA scripts; the chain test times three cells
   with Liberty + SPEF and compares with an ngspice transient.
 
-Figures: `reports/spine.md`, `reports/wire.md`, `reports/chain.md`.
+Figures: `reports/cells.md`, `reports/wire.md`, `reports/chain.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores).

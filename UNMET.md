@@ -5,5 +5,4 @@ and the reason. No release while a row stands.
 
 | figure | bound | measured | reason |
 |---|---|---|---|
-| Yosys `abc -liberty` on the merged library maps a design onto the cell | ABC accepts the library | refused: "Library with only 1 cell classes cannot be used." (tests/test_yosys.py asserts the refusal) | ABC's `read_lib` needs at least 3 cell functions; the library holds one cell until the other five lpflow cells land. Until then the mapping is checked with Yosys `techmap` from the Liberty `function` (tests/test_yosys.py). |
 | Wire: explicit 50 % point within max(5 %, 2 ps) of ngspice at every node of random RC trees (reports/wire.md, wire_hist.png) | max(5 %, 2 ps) | 453 of 493 nodes within; worst 14.0 % where no fallback was taken (3 of 368 nodes), 447 % where one was (flagged by name) | Two-pole model error, not the explicit formula: near-source nodes of wire-dominated trees, mostly with no driver resistance, have moments dominated by slow distant poles (the paper's own caveat). The realistic stage net and the paper's C4 meet the bound. Needs a higher-order or per-node model; not built here. |
