@@ -55,6 +55,9 @@ STEPS_PER_EDGE = 20   # max time step: this fraction of the fastest output
                       # the reference judges, at a fifth of the time of 50
                       # steps on the ramp (whose 0.3 ps steps at 10 ps slews
                       # ran through whole heavy-load windows).
+CHARGE_STEPS_PER_EDGE = 160   # pin capacitance integrates the input current
+                      # over the ramp: at 20 steps per ramp isobufsrc_1's fall
+                      # charge was 0.24 % off a 8x finer run, at 160 6e-5
 
 # Leakage: the first point of a DC sweep of one supply, down from the corner's
 # voltage, which ngspice solves from scratch; the second point is there only
@@ -115,11 +118,15 @@ def _ramps(slew: float, hdr: Header) -> tuple[float, float]:
             full(hdr.slew_lower_threshold_pct_fall, hdr.slew_upper_threshold_pct_fall))
 
 
-def _timing(cell: arcs.Cell, slew: float, load: float, hdr: Header) -> dict[str, float]:
+def _timing(cell: arcs.Cell, slew: float, load: float, hdr: Header,
+            on_ramp: bool = False) -> dict[str, float]:
     tr, tf = _ramps(slew, hdr)
     tau = MAX_TRANSITION / math.log(4) * load / cell.max_load
     hold = HOLD_MIN + HOLD_TAUS * tau
     edge = EDGE_MIN + FAST * math.log(4) * tau
+    steps = STEPS_PER_EDGE
+    if on_ramp:     # a charge integral over the input ramp: resolve the ramp too
+        edge, steps = min(edge, tr, tf), CHARGE_STEPS_PER_EDGE
     t_rise = LEAD
     t_fall = t_rise + tr + hold
     t_end = t_fall + tf + hold
@@ -128,7 +135,7 @@ def _timing(cell: arcs.Cell, slew: float, load: float, hdr: Header) -> dict[str,
     tstop = t_end + 0.01 * hold
     return dict(tr=tr, tf=tf, hold=hold, t_rise=t_rise, t_rise_end=t_rise + tr,
                 t_fall=t_fall, t_fall_end=t_fall + tf, t_end=t_end, tstop=tstop,
-                period=2 * tstop, tmax=edge / STEPS_PER_EDGE)
+                period=2 * tstop, tmax=edge / steps)
 
 
 def _levels(hdr: Header, vdd: float) -> dict[str, float]:
@@ -147,12 +154,12 @@ def _g(x: float) -> str:
 
 
 def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
-               pts: list, hdr: Header) -> str:
+               pts: list, hdr: Header, on_ramp: bool) -> str:
     vdd = cor.voltage
     lv = {k: _g(v) for k, v in _levels(hdr, vdd).items()}
     blocks = []
     for n, pt in enumerate(pts):
-        tm = {k: _g(v) for k, v in _timing(cell, pt.slew, pt.load, hdr).items()}
+        tm = {k: _g(v) for k, v in _timing(cell, pt.slew, pt.load, hdr, on_ramp).items()}
         blocks.append(render("ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
                              vdd=vdd, related=arc.related.lower(), pin=arc.pin.lower(),
                              **tm, **lv))
@@ -247,8 +254,8 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, where: s
 
 
 def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
-           pts: list, rundir: Path, hdr: Header) -> list[tuple]:
-    text = _tran_deck(kit, cell, arc, cor, subckt, pts, hdr)
+           pts: list, rundir: Path, hdr: Header, on_ramp: bool) -> list[tuple]:
+    text = _tran_deck(kit, cell, arc, cor, subckt, pts, hdr, on_ramp)
     label = f"{cell.short} {arc.name} {cor.name}"
 
     def what(n):
@@ -264,7 +271,8 @@ def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
             for n in range(len(pts))]
 
 
-def _split(cell: arcs.Cell, points: list, hdr: Header) -> list[list[int]]:
+def _split(cell: arcs.Cell, points: list, hdr: Header,
+           on_ramp: bool = False) -> list[list[int]]:
     """Point indices cut into chunks of at most CHUNK, at least MIN_PER_PROC
     each when there are several, balanced by each point's step count (a fast
     edge into a big load costs 100x a light one): longest first, each to the
@@ -273,7 +281,7 @@ def _split(cell: arcs.Cell, points: list, hdr: Header) -> list[list[int]]:
     k = max(math.ceil(n / CHUNK), min(tables.workers(), n // MIN_PER_PROC), 1)
     cost = []
     for i, pt in enumerate(points):
-        tm = _timing(cell, pt.slew, pt.load, hdr)
+        tm = _timing(cell, pt.slew, pt.load, hdr, on_ramp)
         cost.append((tm["tstop"] / tm["tmax"], i))
     chunks: list[list[int]] = [[] for _ in range(k)]
     work = [0.0] * k
@@ -285,12 +293,12 @@ def _split(cell: arcs.Cell, points: list, hdr: Header) -> list[list[int]]:
 
 
 def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
-              points: list, workdir) -> list[tuple]:
+              points: list, workdir, on_ramp: bool = False) -> list[tuple]:
     if not points:
         raise ReferenceError("no points to simulate")
     cor = Corner.parse(corner)
     hdr = kit.header()
-    chunks = _split(cell, points, hdr)
+    chunks = _split(cell, points, hdr, on_ramp)
     procs = min(tables.workers(), len(chunks))
     rows: dict[int, tuple] = {}
     with tempfile.TemporaryDirectory(prefix="agwire-ref-", dir=workdir) as tmp:
@@ -301,7 +309,7 @@ def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
                 for c in range(g, len(chunks), procs):
                     idx = chunks[c]
                     res = _chunk(kit, cell, arc, cor, subckt, [points[i] for i in idx],
-                                 Path(tmp) / f"c{c}", hdr)
+                                 Path(tmp) / f"c{c}", hdr, on_ramp)
                     rows.update(zip(idx, res))
             return run
         tables.pool([task(g) for g in range(procs)])
@@ -334,7 +342,8 @@ def pin_caps(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
     """(rise, fall) capacitance of arc.related [F]: the charge into the pin
     over the rising / falling input ramp, over the supply voltage, with the
     side inputs at the arc's state and `load` on the output."""
-    row = _simulate(kit, cell, arc, corner, subckt, [tables.Point(slew, load)], workdir)[0]
+    row = _simulate(kit, cell, arc, corner, subckt, [tables.Point(slew, load)], workdir,
+                    on_ramp=True)[0]
     return row[3], row[4]
 
 

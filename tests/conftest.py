@@ -115,15 +115,21 @@ def pytest_sessionfinish(session, exitstatus):
         report.write(_FIGURES, Path(out))
 
 
+def net_of(node: str) -> str:
+    """The net a node belongs to: RC extraction names a net's resistor nodes
+    NET.nK / NET.tK, C-only extraction writes internal nets as NET#."""
+    return re.sub(r"(\.[nt]\d+|#)$", "", node)
+
+
 def double_nfet_length(subckt: str, gate_net: str | None = None, drain_net: str | None = None) -> str:
     """Planted fault: nfets at twice their length; only those whose gate and
-    one of drain/source are the named nets, when given (an output pull-down)."""
+    one of drain/source are on the named nets, when given (an output pull-down)."""
     out, n = [], 0
     for ln in subckt.splitlines():
         f = ln.split()
         if re.match(r"X\S*\s.*\bsky130_fd_pr__nfet_01v8\b", ln) and \
-                (gate_net is None or f[2] == gate_net) and \
-                (drain_net is None or drain_net in (f[1], f[3])):
+                (gate_net is None or net_of(f[2]) == gate_net) and \
+                (drain_net is None or drain_net in (net_of(f[1]), net_of(f[3]))):
             ln, k = re.subn(r"\bl=([0-9.]+)", lambda m: f"l={2 * float(m.group(1)):g}", ln)
             n += k
         out.append(ln)

@@ -12,17 +12,39 @@ def _errors(kit, path, cell, related):
     return checks.against_kit(ours, kit_tables(kit, cell, VALIDATION, related, c.output))
 
 
-# Tables whose median is past the gate, each a row of UNMET.md with its
-# measured value: (cell, related pin, table) -> median |error| measured.
-UNMET_EXTRACTED: dict[tuple[str, str, str], float] = {}
-UNMET_PLAIN: dict[tuple[str, str, str], float] = {}
+# Tables whose median is past the gate: the rows of UNMET.md, with the value
+# measured there.  Each runs as a strict xfail that must fail by its gate and
+# by nothing else, at the recorded value (to RECORDED_TO), so that a table that
+# comes inside the gate, or moves, fails the run until UNMET.md is brought up
+# to date.  (cell, related pin, table) -> median |error|.
+UNMET_EXTRACTED = {
+    ("lpflow_inputiso0p_1", "A", "rise_transition"): 0.191,
+    ("lpflow_inputiso0p_1", "SLEEP", "cell_rise"): 0.131,
+    ("lpflow_inputiso0p_1", "SLEEP", "rise_transition"): 0.193,
+    ("lpflow_inputiso1p_1", "A", "rise_transition"): 0.162,
+    ("lpflow_inputiso1p_1", "SLEEP", "rise_transition"): 0.165,
+    ("lpflow_isobufsrc_1", "A", "cell_rise"): 0.104,
+    ("lpflow_isobufsrc_1", "A", "rise_transition"): 0.189,
+    ("lpflow_isobufsrc_1", "SLEEP", "cell_rise"): 0.130,
+    ("lpflow_isobufsrc_1", "SLEEP", "rise_transition"): 0.169,
+    ("lpflow_isobufsrc_8", "A", "cell_fall"): 0.126,
+    ("lpflow_isobufsrc_8", "SLEEP", "cell_fall"): 0.113,
+}
+UNMET_PLAIN = {
+    ("lpflow_inputiso0p_1", "SLEEP", "cell_fall"): 0.311,
+    ("lpflow_isobufsrc_8", "A", "rise_transition"): 0.303,
+    ("lpflow_isobufsrc_8", "A", "fall_transition"): 0.305,
+    ("lpflow_isobufsrc_8", "SLEEP", "rise_transition"): 0.257,
+}
+RECORDED_TO = 0.0015    # the recorded values are rounded to 0.1 %
 
 TABLE_PARAMS = [(c, r, n) for c, r in ARCS for n in liberty.TABLES]
 
 
 def _marks(unmet):
     return [pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}", marks=pytest.mark.xfail(
-        strict=True, reason=f"UNMET.md: kit median {100 * unmet[(short(c), r, n)]:.1f} %"))
+        strict=True, raises=gates.GateFailure,
+        reason=f"UNMET.md: kit median {100 * unmet[(short(c), r, n)]:.1f} %"))
         if (short(c), r, n) in unmet else pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}")
         for c, r, n in TABLE_PARAMS]
 
@@ -31,7 +53,16 @@ def _marks(unmet):
 def test_extracted_against_kit(kit, cell, related, table, figures):
     e = _errors(kit, lib_file(VALIDATION, cell), cell, related)
     figures.setdefault("kit_extracted", {})[(cell, related)] = e
-    gates.KIT_MEDIAN_EXTRACTED.check(e.median(table), f"{short(cell)} {related} {table}")
+    _check(gates.KIT_MEDIAN_EXTRACTED, UNMET_EXTRACTED, e, cell, related, table)
+
+
+def _check(g, unmet, e, cell, related, table):
+    m = e.median(table)
+    rec = unmet.get((short(cell), related, table))
+    if rec is not None:
+        assert abs(m - rec) <= RECORDED_TO, \
+            f"UNMET.md is stale: {short(cell)} {related} {table} measured {m:.4f}, recorded {rec}"
+    g.check(m, f"{short(cell)} {related} {table}")
 
 
 @pytest.fixture(scope="module")
@@ -47,7 +78,7 @@ def plain_libs(kit, tmp_path_factory):
 def test_plain_against_kit(kit, plain_libs, cell, related, table, figures):
     e = _errors(kit, lib_file(VALIDATION, cell, plain_libs), cell, related)
     figures.setdefault("kit_plain", {})[(cell, related)] = e
-    gates.KIT_MEDIAN_PLAIN.check(e.median(table), f"{short(cell)} {related} {table}")
+    _check(gates.KIT_MEDIAN_PLAIN, UNMET_PLAIN, e, cell, related, table)
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=short)

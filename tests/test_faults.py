@@ -1,14 +1,16 @@
 """Planted faults: each must be caught by a value outside its gate on its own
 arc (or pin, or state), by the same check that passes the good model, never
 by a crash."""
+import dataclasses
 import re
 
+import numpy as np
 import pytest
 
 from agwire import arcs, checks, gates, liberty, reference, tables
 from agwire.gates import GateFailure
 from agwire.kit import kit_tables
-from conftest import CELL, TARGET, VALIDATION, double_nfet_length, lib_file
+from conftest import CELL, TARGET, VALIDATION, double_nfet_length, lib_file, net_of
 
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 ISO8 = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
@@ -88,17 +90,43 @@ def test_doubled_nfet_length_is_caught(kit, subckts, tmp_path, figures):
 
 # -- the isolation cells' faults ------------------------------------------------
 
-def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, tmp_path, figures):
+def _corners_read(arc, points):
+    """Grid indices (i, j) that the bilinear lookups at `points` read."""
+    x, y, _ = arc.tables["cell_rise"]
+    seg = lambda ax, q: int(np.clip(np.searchsorted(ax, q) - 1, 0, len(ax) - 2))
+    return sorted({(seg(x, p.slew) + di, seg(y, p.load) + dj)
+                   for p in points for di in (0, 1) for dj in (0, 1)})
+
+
+def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, figures):
     """The output pull-down of isobufsrc_8 (the nfets that the inverted A
-    drives, drain on X) at twice its length: the A->X arc's tables, made from
-    that netlist, miss the reference runs of the real one."""
+    drives, drain on X) at twice its length: the A->X tables of that netlist
+    miss the reference runs of the real one.  The faulty netlist is simulated
+    only at the grid points the held-out lookups read (every other entry is
+    NaN, so a lookup that read one would fail the check by itself): the rest
+    of a table never enters the check, and this cell's points are the
+    slowest of the library."""
     c = arcs.cell(ISO8)
-    inner = {ln.split()[2] for ln in subckts[ISO8].splitlines()
-             if re.match(r"X\S*\s.*\bnfet_01v8\b", ln) and ln.split()[1] == "X"} - set(c.inputs)
+    inner = {net_of(ln.split()[2]) for ln in subckts[ISO8].splitlines()
+             if re.match(r"X\S*\s.*\bsky130_fd_pr__nfet_01v8\b", ln)
+             and "X" in (net_of(ln.split()[1]), net_of(ln.split()[3]))} - set(c.inputs)
     assert len(inner) == 1, inner          # one internal net drives the pull-down
     sub = double_nfet_length(subckts[ISO8], gate_net=inner.pop(), drain_net="X")
-    f = _fault_lib(kit, tmp_path, ISO8, TARGET, sub)
-    h = checks.held_out(liberty.read_arc(f, ISO8, "A", "X"), held_out[(ISO8, "A", TARGET)])
+    good = liberty.read_arc(lib_file(TARGET, ISO8), ISO8, "A", "X")
+    ref = held_out[(ISO8, "A", TARGET)]
+    need = _corners_read(good, ref.points)
+    x, y, _ = good.tables["cell_rise"]
+    got = tables.simulate(kit, ISO8, TARGET, "extracted",
+                          [tables.Point(x[i], y[j]) for i, j in need], subckt=sub, related="A")
+    bad_tables = {}
+    for name, (xi, yi, _v) in good.tables.items():
+        v = np.full((len(xi), len(yi)), np.nan)
+        for k, (i, j) in enumerate(need):
+            v[i, j] = getattr(got, name)[k]
+        bad_tables[name] = (xi, yi, v)
+    bad = dataclasses.replace(good, tables=bad_tables)
+    h = checks.held_out(bad, ref)
+    assert np.isfinite(h.worst_ratio)
     figures["fault_iso8_nfet"] = h.worst_ratio
     assert _fails(gates.HELD_OUT, h.worst_ratio)
     # the fall tables carry it: the pull-down is on the falling output

@@ -64,7 +64,8 @@ def test_split_respects_chunk_and_process_limits(kit, monkeypatch):
            for c in np.geomspace(1e-15, 4e-13, 25)]
     chunks = reference._split(INV, pts, kit.header())
     assert sorted(i for ch in chunks for i in ch) == list(range(len(pts)))
-    assert len(chunks) == 4 and all(len(ch) <= reference.CHUNK for ch in chunks)
+    # one process per worker (200 points are enough for 8), none over CHUNK
+    assert len(chunks) == 8 and all(len(ch) <= reference.CHUNK for ch in chunks)
 
 
 def test_too_short_window_raises_naming_deck_and_point(kit, monkeypatch, tmp_path):
