@@ -92,8 +92,8 @@ def _leak_rows(fig: dict) -> list[str]:
     out = ["## Leakage", "",
            f"cell_leakage_power (mean over the input states) against the kit at {VALIDATION}: "
            f"ratio ours / kit, gate [{g.lo}, {g.hi}]; per state, ours / kit.  Against the "
-           f"second deck (.meas AVG of the supply currents) at both corners, gate "
-           f"+-{_pct(gates.LEAK_REF.hi)} %.", "",
+           f"second deck (a DC sweep's first point, read by ngspice's meas) at both "
+           f"corners, every state, gate +-{gates.LEAK_REF.hi:.0e}.", "",
            "| cell | ours / kit [nW] | ratio | per state: ours / kit | vs second deck, worst |",
            "|---|---|---|---|---|"]
     for cell, (ours, kd, oc, kc) in kit.items():
@@ -102,7 +102,7 @@ def _leak_rows(fig: dict) -> list[str]:
                      if (cell, c) in ref for o, r in [ref[(cell, c)]] for w in r), default=None)
         out.append(f"| {arcs.cell(cell).short} | {oc * 1e9:.5f} / {kc * 1e9:.5f} | "
                    f"{oc / kc:.2f} | {states} | "
-                   f"{'-' if worst is None else f'{100 * worst:.3f} %'} |")
+                   f"{'-' if worst is None else f'{worst:.1e}'} |")
     return out + [""]
 
 
@@ -115,12 +115,15 @@ def _fault_rows(fig: dict) -> list[str]:
             ("fault_iso8_nfet", "isobufsrc_8 output pull-down nfet length doubled: A->X held-out "
                                 "worst / bound", 1),
             ("fault_when", "isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst "
-                           "|error| vs second deck", gates.LEAK_REF.hi)]
+                           "|error| vs second deck", gates.LEAK_REF.hi),
+            ("fault_min_for_max", "isobufsrc_1 max_capacitance / max_transition at the "
+                                  "grid's first index: error vs the last", gates.LIMIT_AT_GRID_END.hi)]
     have = [r for r in rows if r[0] in fig]
     if not have and "fault_nfet" not in fig:
         return []
     out = ["## Planted faults (each must fail)", "", "| fault | measured | gate |", "|---|---|---|"]
-    out += [f"| {label} | {fig[k]:.3g} | {b:g} |" for k, label, b in have]
+    fmt = lambda v: ", ".join(f"{x:.3g}" for x in v) if isinstance(v, tuple) else f"{v:.3g}"
+    out += [f"| {label} | {fmt(fig[k])} | {b:g} |" for k, label, b in have]
     if "fault_nfet" in fig:
         e = fig["fault_nfet"]
         out.append(f"| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition | "

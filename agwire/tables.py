@@ -45,14 +45,15 @@ N_LOADS = len(LOAD_STEPS)
 # transition is the last slew index (arcs.CELLS), and it scales with the load.
 # The settle check below turns a window too short into an error, not a number.
 SETTLE_TAUS = 10
-# The time step follows the fastest output edge, that of an R_FAST driver
-# (isobufsrc_8 falling: 354 ps at 470 fF, about 540 ohm); the input's PWL
-# corners are breakpoints, so a fast ramp needs no step of its own.  Measured
-# on 27 points of isobufsrc_8, clkbufkapwr_4 and inputiso1p_1 (fast/slow
-# slews, light/heavy loads): within 0.12 % of a 4x finer step everywhere,
-# where a step from the slower of ramp and output erred by up to 9 % on a
-# light load's transition.
-R_FAST = 500.0
+# The time step follows the cell's fastest output edge: its strong edge is
+# down to a fifth of the slowest one's transition (isobufsrc_8 falls in 354 ps
+# at 470 fF where it rises in 1.47 ns), and scales with the load like it.  The
+# input's PWL corners are breakpoints, so a fast ramp needs no step of its
+# own.  Measured on 96 points of 8 arcs of five cells (fast and slow slews,
+# light to max loads): within 0.25 % (1.1 ps) of a run with steps 10x finer
+# on the weak cells.  A step from the slower of ramp and output instead erred
+# by 9 % on a light load's transition.
+EDGE_FRACTION = 0.2
 SETTLE = 0.02         # output within 2 % of its rail before the next edge
 RELTOL = 1e-4         # tighter than the default 1e-3: delays to ~0.1 %
 CAP_SLEW = 50e-12     # input capacitance: charge over the input ramp, at this slew
@@ -124,7 +125,7 @@ def _window(slew: float, load: float, hdr: Header, max_load: float):
     ramp = max(measure.ramp_time(slew, hdr, True), measure.ramp_time(slew, hdr, False))
     slow = 10e-12 + SLEWS[-1] * load / max_load
     half = ramp + 0.3e-9 + SETTLE_TAUS * slow
-    tmax = (10e-12 + R_FAST * load) / 25
+    tmax = (10e-12 + EDGE_FRACTION * SLEWS[-1] * load / max_load) / 25
     return ramp, half, tmax
 
 

@@ -168,3 +168,20 @@ def test_swapped_leakage_state_is_caught(iso_leak, tmp_path, figures):
     worst = max(abs(view.leakage[w] / iso_leak[w] - 1) for w in (a, b))
     figures["fault_when"] = worst
     assert _fails(gates.LEAK_REF, worst)
+
+
+def test_min_written_where_a_max_belongs_is_caught(tmp_path, figures):
+    """max_capacitance set to the first load index and max_transition to the
+    first slew index: the limit check against the grid's ends fails on both."""
+    view = liberty.read_cell(lib_file(TARGET, ISO), ISO)
+    x, y, _ = view.arcs[("A", "X")].tables["cell_rise"]
+    ts, cs = 1e-9, 1e-12        # the file's units (checked in test_liberty)
+
+    def edit(t):
+        t = re.sub(r"max_capacitance : [0-9.eE+-]+;", f"max_capacitance : {y[0] / cs:.7g};", t)
+        return re.sub(r"max_transition : [0-9.eE+-]+;", f"max_transition : {x[0] / ts:.7g};", t)
+    bad = liberty.read_cell(_plant(tmp_path, ISO, edit), ISO)
+    cap = bad.pins["X"].max_capacitance / y[-1] - 1
+    tran = bad.pins["A"].max_transition / x[-1] - 1
+    figures["fault_min_for_max"] = (cap, tran)
+    assert _fails(gates.LIMIT_AT_GRID_END, cap) and _fails(gates.LIMIT_AT_GRID_END, tran)

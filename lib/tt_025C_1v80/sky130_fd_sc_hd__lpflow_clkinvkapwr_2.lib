@@ -79,9 +79,9 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004910541;
-      rise_capacitance : 0.005064679;
-      fall_capacitance : 0.004756402;
+      capacitance : 0.004910417;
+      rise_capacitance : 0.005064547;
+      fall_capacitance : 0.004756287;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -101,65 +101,65 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01689233, 0.02259946, 0.03104058, 0.04954004, 0.06608281, 0.09089834, 0.1281943, 0.1843022, 0.2687505, 0.3958805, 0.8756501", \
-            "0.02381483, 0.02934085, 0.0377961, 0.0564424, 0.07307507, 0.09797273, 0.135338, 0.1915049, 0.2760115, 0.4032083, 0.8830305", \
-            "0.03262708, 0.0395413, 0.0479005, 0.06651944, 0.08319295, 0.1081494, 0.1455763, 0.2017987, 0.2863524, 0.4135955, 0.8935526", \
-            "0.0448288, 0.05463069, 0.06618574, 0.08570402, 0.102335, 0.1272999, 0.164769, 0.2210474, 0.3056577, 0.4329525, 0.9130201", \
-            "0.06218445, 0.07640712, 0.09301318, 0.1200933, 0.1389342, 0.1638287, 0.2012452, 0.2575263, 0.3421716, 0.4695137, 0.9496851", \
-            "0.08627085, 0.106777, 0.1307955, 0.1696611, 0.1963071, 0.2290061, 0.2691758, 0.3253078, 0.4098779, 0.537203, 1.017426", \
-            "0.102124, 0.1266188, 0.1555102, 0.2023436, 0.2343526, 0.2734286, 0.3210362, 0.3797832, 0.4642323, 0.5914823, 1.07166", \
-            "0.1210708, 0.1500631, 0.1845834, 0.2408632, 0.2793329, 0.326154, 0.3828769, 0.4516814, 0.5379965, 0.6650983, 1.145132", \
-            "0.1443312, 0.1784311, 0.2194576, 0.28696, 0.3332611, 0.3895718, 0.4575585, 0.5395153, 0.6387058, 0.7666089, 1.246331", \
-            "0.173246, 0.2131296, 0.2616021, 0.3422512, 0.3979407, 0.4657889, 0.5476182, 0.6458766, 0.7639829, 0.9068227, 1.386146", \
-            "0.2086049, 0.2548555, 0.311576, 0.4070216, 0.4735068, 0.5548469, 0.6530921, 0.7708854, 0.9118504, 1.081079, 1.574142");
+            "0.01689137, 0.02259956, 0.03103984, 0.0495373, 0.06607726, 0.0908873, 0.1281703, 0.1842495, 0.2686424, 0.395662, 0.8757153", \
+            "0.02381487, 0.02934083, 0.03779549, 0.05644162, 0.07307322, 0.09796859, 0.1353287, 0.1914863, 0.2759696, 0.4031189, 0.8830286", \
+            "0.03262708, 0.03954132, 0.04790044, 0.06651914, 0.08319237, 0.1081476, 0.1455721, 0.2017892, 0.2863321, 0.4135464, 0.8933723", \
+            "0.0448288, 0.0546307, 0.0661856, 0.08570428, 0.1023346, 0.1272995, 0.1647674, 0.2210424, 0.305648, 0.432929, 0.9128893", \
+            "0.06218453, 0.07640702, 0.09301325, 0.1200931, 0.1389342, 0.1638285, 0.2012441, 0.2575251, 0.3421672, 0.4695037, 0.9496214", \
+            "0.08627074, 0.1067769, 0.1307955, 0.169661, 0.1963065, 0.2290056, 0.2691763, 0.3253072, 0.4098768, 0.5371968, 1.017396", \
+            "0.102124, 0.1266187, 0.1555102, 0.2023433, 0.2343527, 0.2734285, 0.3210352, 0.3797839, 0.4642321, 0.5914802, 1.071638", \
+            "0.1210708, 0.1500631, 0.1845833, 0.2408632, 0.2793325, 0.3261534, 0.3828761, 0.4516804, 0.5379966, 0.6650982, 1.14512", \
+            "0.1443312, 0.1784311, 0.2194576, 0.2869598, 0.3332608, 0.3895719, 0.4575581, 0.5395143, 0.638704, 0.7666088, 1.24632", \
+            "0.173246, 0.2131296, 0.261602, 0.342251, 0.3979404, 0.4657887, 0.5476178, 0.6458757, 0.7639829, 0.9068223, 1.386144", \
+            "0.2086048, 0.2548555, 0.311576, 0.4070215, 0.4735066, 0.5548467, 0.6530919, 0.7708852, 0.9118498, 1.081078, 1.574142");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01846946, 0.0245248, 0.03345795, 0.052909, 0.07024695, 0.09622752, 0.135253, 0.1939495, 0.2822874, 0.415263, 0.9171694", \
-            "0.02334284, 0.02937287, 0.03846006, 0.0582109, 0.07570161, 0.1018116, 0.1409406, 0.199718, 0.2881252, 0.4211782, 0.9230859", \
-            "0.0294461, 0.03696113, 0.04622914, 0.06605814, 0.08365137, 0.1098745, 0.1491067, 0.2079695, 0.2964444, 0.4295534, 0.931578", \
-            "0.03662812, 0.04701139, 0.05970535, 0.08127039, 0.09885667, 0.125141, 0.1644683, 0.2234301, 0.3119928, 0.4451741, 0.9473233", \
-            "0.04451018, 0.05901785, 0.07668599, 0.1065425, 0.1276829, 0.1545638, 0.1938435, 0.2528364, 0.3414645, 0.4747186, 0.9769962", \
-            "0.05122103, 0.0714832, 0.09612502, 0.13763, 0.1669253, 0.2034511, 0.2487144, 0.3078261, 0.3963267, 0.5295478, 1.031872", \
-            "0.05320066, 0.07714282, 0.1063033, 0.1554201, 0.190047, 0.2331618, 0.2864954, 0.3522509, 0.4405665, 0.5736378, 1.075859", \
-            "0.0533575, 0.08150813, 0.1158874, 0.1738956, 0.2147867, 0.2656514, 0.3284787, 0.4057791, 0.5008703, 0.6336062, 1.135514", \
-            "0.05073774, 0.08374256, 0.1241933, 0.1926776, 0.2410187, 0.3011379, 0.3753189, 0.4664362, 0.578152, 0.7166148, 1.217817", \
-            "0.04391225, 0.08249418, 0.1299663, 0.2107073, 0.2678627, 0.3390048, 0.4267679, 0.5344444, 0.6662156, 0.8274258, 1.331775", \
-            "0.03125318, 0.07605446, 0.1313988, 0.225999, 0.2932283, 0.3770748, 0.4805994, 0.6075744, 0.7627643, 0.9522352, 1.485452");
+            "0.01846943, 0.02452468, 0.03345766, 0.05290705, 0.07024315, 0.09621878, 0.1352353, 0.1939099, 0.2821917, 0.4151779, 0.9172138", \
+            "0.0233428, 0.02937262, 0.03845974, 0.05821044, 0.07570024, 0.1018087, 0.1409338, 0.1997037, 0.2880932, 0.4211071, 0.9228636", \
+            "0.02944619, 0.03696128, 0.04622905, 0.06605792, 0.08365062, 0.1098731, 0.1491036, 0.2079618, 0.2964273, 0.4295153, 0.9313892", \
+            "0.03662827, 0.04701103, 0.05970523, 0.08127035, 0.09885637, 0.1251403, 0.1644667, 0.2234262, 0.3119842, 0.4451555, 0.9472227", \
+            "0.04451029, 0.05901793, 0.0766857, 0.1065423, 0.1276823, 0.1545638, 0.1938428, 0.2528347, 0.3414598, 0.4747092, 0.9769427", \
+            "0.05122102, 0.07148319, 0.09612493, 0.1376296, 0.1669248, 0.2034503, 0.2487142, 0.3078258, 0.3963249, 0.5295435, 1.031847", \
+            "0.05320074, 0.07714287, 0.1063032, 0.1554198, 0.190047, 0.2331617, 0.2864952, 0.3522494, 0.4405656, 0.5736354, 1.075841", \
+            "0.05335758, 0.08150808, 0.1158872, 0.1738953, 0.2147864, 0.2656511, 0.3284776, 0.4057791, 0.50087, 0.6336038, 1.135503", \
+            "0.05073774, 0.08374263, 0.1241932, 0.1926775, 0.2410187, 0.3011377, 0.3753187, 0.4664356, 0.5781521, 0.716613, 1.217809", \
+            "0.04391226, 0.08249416, 0.1299664, 0.2107072, 0.2678625, 0.3390043, 0.4267672, 0.5344439, 0.6662155, 0.8274252, 1.331767", \
+            "0.03125325, 0.07605442, 0.1313988, 0.225999, 0.2932281, 0.3770746, 0.4805987, 0.6075735, 0.7627633, 0.952232, 1.48545");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01119658, 0.01844768, 0.02986132, 0.05573021, 0.07913553, 0.1143805, 0.167456, 0.2473855, 0.3677565, 0.549028, 1.233135", \
-            "0.01199608, 0.01845533, 0.0298615, 0.05572969, 0.07913602, 0.1143802, 0.1674575, 0.2473865, 0.3677557, 0.5490258, 1.233134", \
-            "0.01685973, 0.0215686, 0.03099917, 0.05573026, 0.0791348, 0.1143815, 0.1674567, 0.2473855, 0.3677554, 0.549028, 1.233136", \
-            "0.02425589, 0.03054412, 0.03815262, 0.05868571, 0.07998025, 0.1143799, 0.1674573, 0.2473839, 0.3677565, 0.5490244, 1.233137", \
-            "0.03612802, 0.04441859, 0.05460035, 0.07260483, 0.08988484, 0.1195111, 0.1685246, 0.2473863, 0.3677558, 0.549026, 1.233134", \
-            "0.05400349, 0.06589763, 0.07979278, 0.1031587, 0.1202858, 0.1437651, 0.1845614, 0.2540657, 0.3682669, 0.5490278, 1.233137", \
-            "0.0660456, 0.08055489, 0.09730117, 0.1246634, 0.1441591, 0.1693292, 0.2052058, 0.2681554, 0.3747763, 0.5491485, 1.233132", \
-            "0.08049987, 0.09812699, 0.1184804, 0.1510836, 0.1737191, 0.2023129, 0.2390603, 0.2945527, 0.3919262, 0.555666, 1.233132", \
-            "0.09828355, 0.119526, 0.1443352, 0.1837774, 0.2106039, 0.2438003, 0.2855514, 0.3393758, 0.4258228, 0.576343, 1.233137", \
-            "0.1204765, 0.1457734, 0.1758671, 0.2239794, 0.2563297, 0.295673, 0.3440842, 0.4049053, 0.484953, 0.61953, 1.237002", \
-            "0.1478147, 0.1774325, 0.2134094, 0.271826, 0.3110921, 0.3583159, 0.415373, 0.4854657, 0.5737236, 0.6947036, 1.263437");
+            "0.01119456, 0.01844938, 0.02986012, 0.05573, 0.07913729, 0.114383, 0.1674595, 0.2473845, 0.3677581, 0.549035, 1.233157", \
+            "0.01199678, 0.01845515, 0.02986226, 0.05573014, 0.07913668, 0.1143833, 0.1674599, 0.2473867, 0.3677616, 0.5490252, 1.233152", \
+            "0.01686068, 0.02156966, 0.03099993, 0.0557316, 0.07913535, 0.1143831, 0.1674592, 0.2473872, 0.3677617, 0.5490361, 1.233156", \
+            "0.02425392, 0.0305448, 0.0381518, 0.05868833, 0.07998345, 0.1143825, 0.1674565, 0.247388, 0.3677616, 0.5490295, 1.233141", \
+            "0.03612787, 0.04441743, 0.05460256, 0.07260784, 0.08988694, 0.1195145, 0.1685309, 0.24739, 0.3677593, 0.5490315, 1.233144", \
+            "0.0540037, 0.06589777, 0.07979371, 0.103161, 0.1202894, 0.1437679, 0.184567, 0.254069, 0.3682779, 0.5490366, 1.233156", \
+            "0.06604568, 0.08055445, 0.09730152, 0.1246641, 0.1441614, 0.1693319, 0.2052102, 0.2681612, 0.374785, 0.5491526, 1.23314", \
+            "0.08049999, 0.0981273, 0.1184807, 0.1510847, 0.1737203, 0.2023141, 0.2390656, 0.2945571, 0.3919355, 0.555671, 1.233156", \
+            "0.09828351, 0.1195261, 0.1443355, 0.1837782, 0.2106044, 0.2438032, 0.2855549, 0.3393796, 0.4258268, 0.5763522, 1.233142", \
+            "0.1204763, 0.1457734, 0.1758673, 0.2239797, 0.2563307, 0.2956746, 0.3440868, 0.4049132, 0.4849619, 0.6195421, 1.237041", \
+            "0.1478147, 0.1774327, 0.2134093, 0.2718262, 0.3110929, 0.3583167, 0.415374, 0.4854707, 0.5737293, 0.6947158, 1.263474");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.0103619, 0.01735637, 0.02838216, 0.05339508, 0.07603346, 0.1101313, 0.1614801, 0.2388139, 0.3552746, 0.5306634, 1.192572", \
-            "0.01100666, 0.01736221, 0.02838076, 0.05339367, 0.07603489, 0.1101306, 0.1614815, 0.2388136, 0.3552739, 0.5306635, 1.192572", \
-            "0.01545159, 0.02059127, 0.02968265, 0.05339442, 0.07603445, 0.1101314, 0.1614815, 0.2388139, 0.3552755, 0.5306633, 1.192568", \
-            "0.02246365, 0.0293865, 0.0378884, 0.05725347, 0.07744573, 0.110158, 0.1614813, 0.238814, 0.3552738, 0.5306619, 1.192571", \
-            "0.0333653, 0.04282984, 0.05425496, 0.07399415, 0.0900064, 0.1176498, 0.1638004, 0.2388123, 0.3552759, 0.5306612, 1.192569", \
-            "0.04957451, 0.06283968, 0.07852202, 0.1048302, 0.1237289, 0.1479325, 0.1853865, 0.2500322, 0.3574599, 0.5306602, 1.192568", \
-            "0.06064274, 0.07643431, 0.09502591, 0.1258641, 0.1477446, 0.1754998, 0.2112051, 0.2689333, 0.3681375, 0.5322947, 1.19257", \
-            "0.07413315, 0.09284874, 0.1149081, 0.151243, 0.1767619, 0.2088237, 0.2493007, 0.3024515, 0.3918271, 0.5443871, 1.192567", \
-            "0.09097331, 0.1130678, 0.1392559, 0.1823114, 0.2123248, 0.2497238, 0.2964631, 0.3553427, 0.4355645, 0.5739976, 1.192618", \
-            "0.1122222, 0.1381748, 0.1692006, 0.2203761, 0.2559194, 0.2999247, 0.3544405, 0.4223778, 0.5079284, 0.6307213, 1.205184", \
-            "0.138582, 0.1687722, 0.205235, 0.26581, 0.3079083, 0.3598301, 0.4237174, 0.5026113, 0.600857, 0.7247736, 1.247524");
+            "0.01036119, 0.01735842, 0.02838267, 0.05339448, 0.07603601, 0.1101332, 0.1614823, 0.2388154, 0.3552757, 0.5306663, 1.192584", \
+            "0.01100983, 0.01736197, 0.02838301, 0.05339536, 0.07603619, 0.1101315, 0.1614829, 0.2388191, 0.3552804, 0.5306733, 1.192592", \
+            "0.01544912, 0.02059266, 0.02968315, 0.05339573, 0.07603675, 0.1101335, 0.1614834, 0.2388177, 0.3552833, 0.5306692, 1.192584", \
+            "0.02246363, 0.02938718, 0.03789066, 0.05725526, 0.07744935, 0.1101622, 0.1614849, 0.238818, 0.3552825, 0.5306739, 1.192591", \
+            "0.03336515, 0.04282947, 0.05425552, 0.07399538, 0.09000852, 0.1176531, 0.1638056, 0.2388192, 0.3552834, 0.530669, 1.192594", \
+            "0.04957439, 0.06283978, 0.07852253, 0.104831, 0.1237307, 0.1479353, 0.1853909, 0.2500402, 0.3574714, 0.5306735, 1.192579", \
+            "0.06064305, 0.0764346, 0.09502594, 0.1258648, 0.147747, 0.1755009, 0.2112103, 0.2689402, 0.3681464, 0.5323144, 1.192582", \
+            "0.07413327, 0.09284893, 0.1149083, 0.1512432, 0.1767634, 0.2088243, 0.2493055, 0.302459, 0.3918388, 0.5443942, 1.19258", \
+            "0.09097329, 0.1130679, 0.1392559, 0.1823115, 0.2123247, 0.2497244, 0.2964651, 0.3553447, 0.4355744, 0.5740067, 1.192645", \
+            "0.112222, 0.138175, 0.1692009, 0.2203762, 0.2559198, 0.2999257, 0.3544435, 0.4223826, 0.5079321, 0.6307359, 1.205206", \
+            "0.1385821, 0.1687723, 0.2052351, 0.26581, 0.3079085, 0.359831, 0.4237184, 0.5026148, 0.6008646, 0.7247822, 1.247535");
         }
       }
     }

@@ -83,9 +83,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001600429;
-      rise_capacitance : 0.001666739;
-      fall_capacitance : 0.00153412;
+      capacitance : 0.001600195;
+      rise_capacitance : 0.001666502;
+      fall_capacitance : 0.001533888;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +93,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001553734;
-      rise_capacitance : 0.001662967;
-      fall_capacitance : 0.0014445;
+      capacitance : 0.001553515;
+      rise_capacitance : 0.001662743;
+      fall_capacitance : 0.001444286;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +118,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.08769365, 0.1017744, 0.1183486, 0.149109, 0.1737349, 0.2080746, 0.2562239, 0.3239661, 0.419452, 0.5541694, 1.012767", \
-            "0.09272685, 0.1068056, 0.1233746, 0.154135, 0.1787701, 0.2131246, 0.2612895, 0.3290445, 0.4245408, 0.5592691, 1.017931", \
-            "0.09891282, 0.1129748, 0.1295143, 0.1602403, 0.1848716, 0.2192363, 0.2674211, 0.3351979, 0.4307118, 0.5654516, 1.024119", \
-            "0.1098514, 0.1238474, 0.1403286, 0.1710028, 0.1956292, 0.2300112, 0.2782336, 0.3460583, 0.441619, 0.5763964, 1.035108", \
-            "0.1279232, 0.1422841, 0.1589553, 0.1896509, 0.2142642, 0.2486475, 0.2968959, 0.364769, 0.4603893, 0.5952247, 1.05402", \
-            "0.1526982, 0.1676194, 0.1846659, 0.2157849, 0.2406022, 0.2752178, 0.3235151, 0.3914061, 0.4870679, 0.6219596, 1.080862", \
-            "0.1672887, 0.1827141, 0.2000625, 0.2313682, 0.2561974, 0.2907779, 0.3392739, 0.4073613, 0.5030286, 0.6379349, 1.096885", \
-            "0.1820778, 0.1982494, 0.2160451, 0.2476577, 0.2725375, 0.3071009, 0.3555372, 0.4236847, 0.5196632, 0.6545802, 1.113559", \
-            "0.1960244, 0.2133445, 0.2318269, 0.2639362, 0.2889247, 0.3235003, 0.3718856, 0.4399567, 0.5358917, 0.671175, 1.13021", \
-            "0.2071764, 0.2262027, 0.2457734, 0.2786982, 0.3038946, 0.3385345, 0.3868818, 0.4548723, 0.5507197, 0.6859105, 1.1454", \
-            "0.2126752, 0.2339081, 0.2551362, 0.289393, 0.3149667, 0.3497685, 0.3981123, 0.4660198, 0.5617698, 0.6968676, 1.156543");
+            "0.08769351, 0.1017739, 0.1183471, 0.1491021, 0.1737211, 0.2080415, 0.2561556, 0.3238505, 0.4192348, 0.5538154, 1.012447", \
+            "0.09272692, 0.106806, 0.1233756, 0.154137, 0.1787736, 0.2131294, 0.2612959, 0.3290581, 0.4245563, 0.5593058, 1.018503", \
+            "0.09891289, 0.1129752, 0.129515, 0.160242, 0.1848734, 0.2192397, 0.267426, 0.3352049, 0.4307246, 0.5654746, 1.02426", \
+            "0.1098515, 0.1238477, 0.1403294, 0.1710044, 0.1956314, 0.2300148, 0.2782389, 0.3460658, 0.4416343, 0.5764213, 1.035164", \
+            "0.1279233, 0.1422845, 0.1589561, 0.1896523, 0.2142657, 0.2486505, 0.2969007, 0.3647764, 0.4604015, 0.5952471, 1.054094", \
+            "0.1526982, 0.1676197, 0.1846665, 0.2157861, 0.240604, 0.2752197, 0.3235188, 0.3914123, 0.4870765, 0.6219764, 1.080917", \
+            "0.1672888, 0.1827142, 0.2000631, 0.2313695, 0.2561993, 0.2907805, 0.3392772, 0.4073663, 0.5030378, 0.6379501, 1.096931", \
+            "0.1820779, 0.1982495, 0.2160455, 0.247659, 0.2725393, 0.3071032, 0.3555403, 0.4236904, 0.5196717, 0.6545951, 1.1136", \
+            "0.1960245, 0.2133446, 0.2318272, 0.2639371, 0.2889259, 0.3235024, 0.3718892, 0.4399617, 0.535898, 0.6711862, 1.130249", \
+            "0.2071765, 0.2262027, 0.2457736, 0.278699, 0.303896, 0.3385369, 0.3868851, 0.4548769, 0.5507277, 0.6859223, 1.145433", \
+            "0.212675, 0.2339081, 0.2551362, 0.2893937, 0.3149679, 0.3497708, 0.3981149, 0.4660247, 0.5617771, 0.6968781, 1.156577");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1245776, 0.1357282, 0.1471955, 0.165614, 0.1788227, 0.1960004, 0.2187529, 0.2494978, 0.291824, 0.3509096, 0.5512317", \
-            "0.1305008, 0.1416519, 0.1531257, 0.1715573, 0.1847726, 0.201956, 0.2247131, 0.2554621, 0.2977936, 0.3568879, 0.5572554", \
-            "0.1399033, 0.1510368, 0.1624999, 0.1809293, 0.1941473, 0.2113342, 0.2340945, 0.2648461, 0.3071798, 0.3662766, 0.5666561", \
-            "0.1586098, 0.1697175, 0.1811565, 0.1995725, 0.2127922, 0.2299846, 0.2527518, 0.2835098, 0.3258489, 0.3849499, 0.5853395", \
-            "0.1952847, 0.2063391, 0.2177423, 0.2361444, 0.2493716, 0.2665794, 0.2893657, 0.3201428, 0.3624986, 0.4216134, 0.6220235", \
-            "0.2624171, 0.2737649, 0.2853122, 0.3038509, 0.3171463, 0.3344202, 0.3572664, 0.388093, 0.4304861, 0.4896277, 0.6900714", \
-            "0.3095166, 0.3218835, 0.334216, 0.3535831, 0.3672619, 0.3848137, 0.4078429, 0.4387751, 0.4812155, 0.5403687, 0.7408066", \
-            "0.3655136, 0.3791509, 0.3925227, 0.413024, 0.4272661, 0.4454135, 0.4690147, 0.5004429, 0.5431169, 0.6023186, 0.8027117", \
-            "0.4330402, 0.4482323, 0.4629729, 0.4850705, 0.5000846, 0.518949, 0.5431703, 0.5750676, 0.6182036, 0.6778627, 0.8783361", \
-            "0.5146514, 0.5316721, 0.5480906, 0.5723277, 0.588427, 0.6082909, 0.633388, 0.665975, 0.7095373, 0.7693323, 0.9705135", \
-            "0.6110248, 0.6300759, 0.6484072, 0.6752303, 0.6927657, 0.7139913, 0.74028, 0.7738336, 0.8180578, 0.8781545, 1.079288");
+            "0.1245773, 0.1357267, 0.1471912, 0.1656029, 0.1788024, 0.1959649, 0.218683, 0.249353, 0.2915822, 0.35039, 0.5501142", \
+            "0.1305007, 0.1416512, 0.153124, 0.1715534, 0.1847655, 0.2019439, 0.2246908, 0.2554191, 0.2977094, 0.3567149, 0.5564945", \
+            "0.1399032, 0.1510363, 0.1624988, 0.1809274, 0.194144, 0.2113287, 0.2340843, 0.2648267, 0.3071397, 0.3661983, 0.5663054", \
+            "0.15861, 0.1697171, 0.1811563, 0.1995717, 0.2127909, 0.2299827, 0.2527484, 0.283503, 0.3258336, 0.3849154, 0.5851934", \
+            "0.1952848, 0.206339, 0.2177423, 0.2361441, 0.2493717, 0.2665797, 0.2893666, 0.3201435, 0.3624984, 0.4216121, 0.6220249", \
+            "0.2624173, 0.2737645, 0.2853122, 0.303851, 0.3171469, 0.3344217, 0.357269, 0.3880969, 0.4304896, 0.4896305, 0.6900455", \
+            "0.3095164, 0.3218833, 0.3342157, 0.3535836, 0.3672625, 0.3848152, 0.4078461, 0.4387807, 0.481223, 0.5403797, 0.7408423", \
+            "0.3655132, 0.3791504, 0.3925227, 0.4130239, 0.4272661, 0.4454143, 0.4690175, 0.500448, 0.5431265, 0.6023339, 0.8027536", \
+            "0.4330402, 0.4482321, 0.4629725, 0.4850699, 0.5000841, 0.5189503, 0.5431728, 0.5750724, 0.6182127, 0.6778751, 0.8783802", \
+            "0.5146513, 0.5316716, 0.5480905, 0.5723271, 0.5884266, 0.6082905, 0.6333891, 0.6659788, 0.7095454, 0.7693459, 0.9705512", \
+            "0.6110247, 0.6300756, 0.6484067, 0.6752293, 0.6927646, 0.7139914, 0.7402813, 0.7738362, 0.8180647, 0.8781664, 1.079326");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02716027, 0.0418747, 0.06141139, 0.1012213, 0.1347075, 0.1824327, 0.2502279, 0.3462636, 0.4820644, 0.6739191, 1.327489", \
-            "0.0271615, 0.04187753, 0.06141523, 0.1012233, 0.1347085, 0.1824326, 0.2502275, 0.346264, 0.4820644, 0.6739195, 1.327488", \
-            "0.02715209, 0.04187421, 0.06141838, 0.1012267, 0.1347104, 0.1824332, 0.2502275, 0.3462637, 0.4820639, 0.673919, 1.327489", \
-            "0.02718798, 0.04191114, 0.06144691, 0.1012399, 0.1347158, 0.1824339, 0.2502263, 0.3462626, 0.482064, 0.6739195, 1.327489", \
-            "0.02846541, 0.04304224, 0.0622685, 0.1016222, 0.1349079, 0.1825122, 0.2502502, 0.3462679, 0.4820645, 0.6739194, 1.327489", \
-            "0.03067447, 0.04503295, 0.0640613, 0.1032056, 0.136249, 0.1835045, 0.2509106, 0.3466263, 0.4821296, 0.6739226, 1.327488", \
-            "0.03262542, 0.04671744, 0.06540656, 0.103986, 0.1368871, 0.1841721, 0.2514572, 0.3470967, 0.4825797, 0.674116, 1.327488", \
-            "0.03543461, 0.04914207, 0.06735416, 0.1052217, 0.1377285, 0.1846612, 0.2519777, 0.34758, 0.4830182, 0.6745646, 1.327493", \
-            "0.03938445, 0.05270097, 0.07025172, 0.1071109, 0.1390652, 0.1854887, 0.2523711, 0.3479371, 0.48346, 0.6749968, 1.327904", \
-            "0.04461227, 0.05779881, 0.07459576, 0.1100423, 0.1411886, 0.1868647, 0.2531385, 0.3482714, 0.48371, 0.6754188, 1.328364", \
-            "0.05095695, 0.06455555, 0.08076997, 0.114506, 0.1445105, 0.1890868, 0.2544493, 0.3489314, 0.4839731, 0.6756046, 1.328805");
+            "0.02716069, 0.04187688, 0.06141397, 0.1012238, 0.1347096, 0.1824364, 0.2502316, 0.3462662, 0.482067, 0.6739254, 1.327509", \
+            "0.02716249, 0.04187803, 0.06141665, 0.1012254, 0.1347107, 0.1824362, 0.2502323, 0.3462699, 0.4820718, 0.6739311, 1.327506", \
+            "0.02715319, 0.04187526, 0.06141999, 0.1012275, 0.134713, 0.1824351, 0.2502313, 0.3462642, 0.4820728, 0.6739309, 1.327505", \
+            "0.02718808, 0.04191152, 0.06144799, 0.101242, 0.1347165, 0.1824371, 0.2502305, 0.3462636, 0.4820732, 0.6739263, 1.327508", \
+            "0.02846606, 0.04304242, 0.0622689, 0.1016226, 0.1349106, 0.1825136, 0.2502521, 0.3462742, 0.4820739, 0.6739307, 1.327511", \
+            "0.0306741, 0.04503423, 0.0640621, 0.1032082, 0.1362519, 0.1835083, 0.2509141, 0.3466313, 0.4821379, 0.6739271, 1.327497", \
+            "0.03262509, 0.04671888, 0.06540861, 0.103988, 0.1368893, 0.1841762, 0.2514587, 0.3471008, 0.4825811, 0.6741273, 1.327511", \
+            "0.03543387, 0.04914349, 0.06735611, 0.1052234, 0.1377318, 0.1846637, 0.2519799, 0.3475848, 0.4830269, 0.6745763, 1.327511", \
+            "0.03938581, 0.05270298, 0.07025464, 0.1071151, 0.1390691, 0.1854922, 0.2523756, 0.3479385, 0.4834691, 0.6750028, 1.32791", \
+            "0.04461332, 0.05780031, 0.07459812, 0.1100449, 0.1411908, 0.1868701, 0.2531418, 0.3482738, 0.4837144, 0.6754278, 1.328385", \
+            "0.05095793, 0.06455764, 0.08077241, 0.1145087, 0.1445152, 0.1890918, 0.2544532, 0.3489361, 0.4839801, 0.6756106, 1.328824");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02448857, 0.03165227, 0.04010794, 0.0558674, 0.06853278, 0.08634631, 0.111727, 0.1482256, 0.2008629, 0.2765296, 0.5382711", \
-            "0.02448998, 0.03165419, 0.04010795, 0.05586458, 0.06853037, 0.0863438, 0.1117245, 0.1482238, 0.2008613, 0.2765282, 0.5382708", \
-            "0.02449013, 0.03165807, 0.04011484, 0.05586854, 0.06853163, 0.08634411, 0.1117241, 0.1482229, 0.2008599, 0.2765294, 0.5382701", \
-            "0.02448623, 0.03166876, 0.04013654, 0.05588959, 0.06854578, 0.08635305, 0.1117286, 0.1482248, 0.2008625, 0.2765289, 0.5382716", \
-            "0.02449393, 0.0317203, 0.04020467, 0.05594924, 0.06859315, 0.08638358, 0.111746, 0.1482335, 0.2008661, 0.2765318, 0.5382722", \
-            "0.0263858, 0.0331792, 0.04129266, 0.05666565, 0.06914857, 0.08679608, 0.1120335, 0.1484203, 0.2009773, 0.276592, 0.5382868", \
-            "0.02990176, 0.03673296, 0.04464983, 0.05949155, 0.07154708, 0.08870739, 0.1134308, 0.1493183, 0.2014976, 0.2768597, 0.5383359", \
-            "0.03426437, 0.04130837, 0.0491156, 0.06358789, 0.07540612, 0.09227808, 0.1165659, 0.151823, 0.2032652, 0.2779171, 0.5384989", \
-            "0.03962842, 0.04711924, 0.05501683, 0.06911571, 0.08052656, 0.09683695, 0.1205188, 0.1552375, 0.2060844, 0.2799642, 0.5393094", \
-            "0.0460819, 0.05423654, 0.06249045, 0.076459, 0.08747867, 0.1031552, 0.125961, 0.1596009, 0.2093878, 0.2826213, 0.5406694", \
-            "0.05349319, 0.06248628, 0.07132901, 0.08557961, 0.09634902, 0.1114314, 0.1332822, 0.1656337, 0.2139319, 0.2856565, 0.5423906");
+            "0.02448806, 0.03165331, 0.04011108, 0.05587465, 0.06854166, 0.08635378, 0.1117416, 0.1482476, 0.2008774, 0.276557, 0.5383149", \
+            "0.02449072, 0.03165536, 0.04011127, 0.05587117, 0.06854062, 0.08635871, 0.1117318, 0.1482456, 0.200892, 0.2765653, 0.5383155", \
+            "0.02449031, 0.03166007, 0.04011854, 0.05587577, 0.06853941, 0.08635964, 0.1117442, 0.1482437, 0.200892, 0.2765529, 0.5383027", \
+            "0.0244867, 0.03167173, 0.04013971, 0.0558977, 0.06855651, 0.08636384, 0.1117395, 0.1482398, 0.2008715, 0.2765618, 0.5383129", \
+            "0.02449401, 0.03172184, 0.04020901, 0.055958, 0.06860186, 0.0863923, 0.1117618, 0.1482562, 0.2008832, 0.2765583, 0.5383382", \
+            "0.02638707, 0.03318173, 0.04129693, 0.05666947, 0.06916098, 0.08681037, 0.1120453, 0.1484405, 0.201009, 0.276599, 0.5383424", \
+            "0.02990146, 0.03673401, 0.04465428, 0.05949827, 0.07156017, 0.08872298, 0.1134429, 0.1493378, 0.2015286, 0.2768858, 0.5384026", \
+            "0.03426464, 0.04130984, 0.0491169, 0.06359764, 0.07541675, 0.0922927, 0.1165861, 0.1518443, 0.2032811, 0.2779387, 0.5385174", \
+            "0.03962854, 0.04712019, 0.05501943, 0.06912219, 0.08053485, 0.09684978, 0.1205403, 0.1552628, 0.20612, 0.2799958, 0.5393789", \
+            "0.04608204, 0.05423781, 0.06249321, 0.07646654, 0.08748548, 0.1031719, 0.1259857, 0.1596253, 0.2094316, 0.2826444, 0.540691", \
+            "0.05349322, 0.06248725, 0.07133059, 0.08558258, 0.09635665, 0.1114459, 0.1333021, 0.1656628, 0.2139785, 0.2857046, 0.5424197");
         }
       }
       timing () {
@@ -189,65 +189,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1659448, 0.1800446, 0.196593, 0.2273327, 0.251991, 0.286405, 0.3346602, 0.4025199, 0.4981174, 0.6329295, 1.091666", \
-            "0.1711298, 0.1852287, 0.2017766, 0.2325161, 0.2571742, 0.2915885, 0.3398442, 0.4077051, 0.5033052, 0.6381226, 1.096895", \
-            "0.18046, 0.1945585, 0.2111063, 0.2418451, 0.2665026, 0.3009165, 0.3491724, 0.4170342, 0.5126361, 0.6474561, 1.106241", \
-            "0.1993539, 0.2134522, 0.2299995, 0.2607363, 0.2853924, 0.3198049, 0.3680607, 0.4359239, 0.5315283, 0.6663516, 1.125147", \
-            "0.2359047, 0.2500031, 0.2665483, 0.2972785, 0.3219303, 0.3563401, 0.4045969, 0.4724645, 0.5680751, 0.702905, 1.161712", \
-            "0.2970362, 0.3111635, 0.3277158, 0.3584371, 0.3830823, 0.4174906, 0.4657547, 0.5336399, 0.6292743, 0.7641286, 1.222976", \
-            "0.3382126, 0.3523866, 0.3689707, 0.3997458, 0.4244115, 0.4588315, 0.5071031, 0.5749973, 0.6706445, 0.8055136, 1.264385", \
-            "0.3875104, 0.4017423, 0.4183589, 0.4491416, 0.4738149, 0.5082541, 0.5565659, 0.6244796, 0.7201414, 0.8550266, 1.313927", \
-            "0.4474172, 0.4617372, 0.4784056, 0.5092406, 0.5339436, 0.5684039, 0.6167081, 0.6846327, 0.7803388, 0.9152426, 1.374175", \
-            "0.5204005, 0.5348586, 0.5516043, 0.5825095, 0.6072521, 0.6417542, 0.6900915, 0.7580311, 0.8537221, 0.9886627, 1.447634", \
-            "0.607341, 0.6220023, 0.6388565, 0.6698487, 0.6946381, 0.7291949, 0.7775813, 0.845549, 0.9412529, 1.076186, 1.535205");
+            "0.1659447, 0.1800439, 0.1965911, 0.2273267, 0.2519787, 0.2863818, 0.3346127, 0.4024216, 0.4978848, 0.6323856, 1.090656", \
+            "0.1711298, 0.1852284, 0.2017761, 0.2325138, 0.2571696, 0.2915795, 0.3398258, 0.4076719, 0.5032354, 0.6379836, 1.096263", \
+            "0.18046, 0.1945586, 0.2111064, 0.2418448, 0.2665019, 0.3009136, 0.3491673, 0.4170227, 0.5126117, 0.6474092, 1.106029", \
+            "0.199354, 0.2134526, 0.2300002, 0.2607373, 0.2853938, 0.3198069, 0.3680629, 0.4359274, 0.5315337, 0.6663612, 1.125209", \
+            "0.2359048, 0.2500036, 0.2665492, 0.2972803, 0.3219329, 0.3563448, 0.4046036, 0.4724758, 0.5680948, 0.702938, 1.161778", \
+            "0.2970363, 0.311164, 0.3277168, 0.3584394, 0.3830859, 0.4174962, 0.465764, 0.5336562, 0.6293046, 0.7641782, 1.22313", \
+            "0.3382127, 0.3523869, 0.3689716, 0.3997475, 0.4244142, 0.4588366, 0.5071114, 0.5750103, 0.6706685, 0.8055578, 1.264555", \
+            "0.3875105, 0.4017427, 0.4183596, 0.4491436, 0.4738178, 0.5082582, 0.5565735, 0.6244922, 0.720163, 0.8550668, 1.314055", \
+            "0.4474173, 0.4617375, 0.4784065, 0.5092424, 0.5339463, 0.5684076, 0.6167137, 0.6846437, 0.7803584, 0.9152753, 1.374307", \
+            "0.5204006, 0.5348589, 0.5516052, 0.5825108, 0.607254, 0.6417572, 0.6900971, 0.758041, 0.8537388, 0.9886927, 1.447744", \
+            "0.607341, 0.6220026, 0.6388572, 0.6698498, 0.69464, 0.7291978, 0.7775866, 0.8455579, 0.9412678, 1.07621, 1.535297");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1376386, 0.1485114, 0.15978, 0.1779588, 0.1910338, 0.2080737, 0.2306907, 0.2613107, 0.3035315, 0.3625348, 0.5627482", \
-            "0.1430774, 0.1539424, 0.1652079, 0.1833864, 0.196462, 0.213503, 0.2361215, 0.2667436, 0.3089678, 0.3679767, 0.5682175", \
-            "0.1505182, 0.161367, 0.1726226, 0.190796, 0.2038711, 0.2209125, 0.2435319, 0.2741553, 0.3163818, 0.375394, 0.5756434", \
-            "0.1625464, 0.1733779, 0.1846207, 0.202786, 0.2158601, 0.2329016, 0.2555216, 0.2861457, 0.3283726, 0.3873855, 0.5876455", \
-            "0.1781791, 0.1889984, 0.2002307, 0.218391, 0.2314658, 0.2485094, 0.2711316, 0.3017575, 0.3439855, 0.4029994, 0.6032599", \
-            "0.1957524, 0.2065963, 0.2178473, 0.2360372, 0.249132, 0.2661972, 0.28885, 0.3194954, 0.3617316, 0.4207469, 0.6210044", \
-            "0.2049565, 0.2157977, 0.2270462, 0.2452385, 0.2583377, 0.275408, 0.2980552, 0.3287007, 0.3709444, 0.4299765, 0.630237", \
-            "0.2134454, 0.2242869, 0.235536, 0.2537358, 0.2668423, 0.2839215, 0.3065779, 0.337231, 0.3794765, 0.4384986, 0.638776", \
-            "0.220278, 0.2311259, 0.2423807, 0.2605947, 0.2737126, 0.2908051, 0.3134746, 0.3441388, 0.3863919, 0.4454181, 0.6456859", \
-            "0.2237597, 0.2346284, 0.2458999, 0.2641404, 0.2772762, 0.2943882, 0.3170767, 0.3477567, 0.3900203, 0.4490528, 0.6493248", \
-            "0.2214366, 0.2323601, 0.2436724, 0.2619644, 0.2751298, 0.2922718, 0.314988, 0.3456904, 0.387969, 0.4470092, 0.6472866");
+            "0.1376384, 0.1485104, 0.1597775, 0.1779526, 0.1910228, 0.2080544, 0.2306537, 0.2612277, 0.303401, 0.3622601, 0.5627506", \
+            "0.1430775, 0.1539423, 0.1652075, 0.1833851, 0.1964599, 0.2134994, 0.2361136, 0.266726, 0.3089111, 0.3679557, 0.5681217", \
+            "0.1505181, 0.1613672, 0.1726229, 0.1907972, 0.203874, 0.2209164, 0.2435355, 0.2741602, 0.3163817, 0.3753756, 0.5754957", \
+            "0.1625463, 0.173378, 0.1846211, 0.2027879, 0.2158633, 0.2329077, 0.2555325, 0.286166, 0.3284037, 0.3874544, 0.5876187", \
+            "0.1781792, 0.1889984, 0.2002311, 0.2183927, 0.231469, 0.2485154, 0.2711423, 0.3017774, 0.3440228, 0.4030662, 0.6035464", \
+            "0.1957523, 0.2065964, 0.2178476, 0.2360386, 0.2491349, 0.2662021, 0.288859, 0.3195116, 0.3617597, 0.4207991, 0.6211898", \
+            "0.2049568, 0.2157978, 0.2270464, 0.2452398, 0.2583404, 0.2754127, 0.2980636, 0.3287159, 0.3709717, 0.4300243, 0.6304051", \
+            "0.2134455, 0.2242868, 0.2355363, 0.253737, 0.2668445, 0.283926, 0.3065859, 0.3372446, 0.3795011, 0.4385424, 0.6389357", \
+            "0.2202782, 0.231126, 0.2423811, 0.2605961, 0.2737147, 0.2908093, 0.3134822, 0.3441524, 0.3864141, 0.4454588, 0.6458332", \
+            "0.2237597, 0.2346288, 0.2459002, 0.2641413, 0.2772783, 0.2943921, 0.3170838, 0.3477697, 0.3900411, 0.4490931, 0.6494627", \
+            "0.2214369, 0.2323601, 0.2436728, 0.2619656, 0.2751317, 0.2922755, 0.3149949, 0.3457026, 0.387989, 0.4470447, 0.6474161");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02758937, 0.04225645, 0.06172655, 0.1014194, 0.1348416, 0.182511, 0.2502665, 0.3462793, 0.4820686, 0.67392, 1.327488", \
-            "0.02759005, 0.04225737, 0.06172649, 0.1014196, 0.1348413, 0.182511, 0.2502662, 0.3462792, 0.4820686, 0.6739197, 1.327488", \
-            "0.02759092, 0.04225807, 0.06172713, 0.1014207, 0.1348419, 0.1825112, 0.2502664, 0.3462793, 0.4820688, 0.6739203, 1.327489", \
-            "0.02759445, 0.0422612, 0.06172934, 0.101422, 0.1348431, 0.1825118, 0.250267, 0.3462796, 0.4820687, 0.6739196, 1.327489", \
-            "0.02760807, 0.04227255, 0.06173983, 0.1014292, 0.1348482, 0.182515, 0.2502684, 0.3462801, 0.4820686, 0.6739203, 1.327489", \
-            "0.02784723, 0.04247605, 0.06190171, 0.1015314, 0.1349183, 0.1825568, 0.2502896, 0.3462885, 0.4820714, 0.6739207, 1.327488", \
-            "0.02810395, 0.04271258, 0.06213687, 0.1017344, 0.1350879, 0.1826778, 0.2503589, 0.3463188, 0.4820804, 0.6739216, 1.327488", \
-            "0.02844124, 0.04300107, 0.06236335, 0.1018957, 0.1352409, 0.1828137, 0.2504709, 0.3464045, 0.482134, 0.673934, 1.327488", \
-            "0.0289354, 0.04341483, 0.0627139, 0.1021802, 0.1354566, 0.1829653, 0.2505918, 0.3464768, 0.4821713, 0.6739741, 1.32749", \
-            "0.02967075, 0.04400799, 0.06319728, 0.1025625, 0.1357879, 0.1832375, 0.2507685, 0.3465819, 0.4822276, 0.6739885, 1.327517", \
-            "0.03070049, 0.04481654, 0.06383489, 0.1030478, 0.1362135, 0.1835972, 0.2510505, 0.346772, 0.4823141, 0.6740221, 1.327514");
+            "0.02759044, 0.04225792, 0.06172804, 0.1014212, 0.1348443, 0.1825145, 0.2502708, 0.3462816, 0.4820743, 0.673923, 1.32751", \
+            "0.02759012, 0.04225714, 0.06172839, 0.1014224, 0.1348423, 0.1825144, 0.2502712, 0.3462851, 0.4820734, 0.6739295, 1.327511", \
+            "0.02759167, 0.04225942, 0.06172827, 0.101423, 0.1348442, 0.1825149, 0.2502674, 0.346281, 0.482074, 0.6739307, 1.327505", \
+            "0.02759366, 0.04226212, 0.06173181, 0.1014241, 0.1348438, 0.182515, 0.2502707, 0.3462856, 0.4820743, 0.6739267, 1.327511", \
+            "0.02760851, 0.04227384, 0.06174181, 0.1014304, 0.1348511, 0.1825172, 0.2502726, 0.3462828, 0.4820774, 0.6739313, 1.327506", \
+            "0.02784955, 0.04247587, 0.06190316, 0.1015339, 0.1349197, 0.1825571, 0.2502923, 0.3462949, 0.4820764, 0.6739262, 1.327511", \
+            "0.02810387, 0.04271302, 0.06213943, 0.1017366, 0.1350911, 0.182679, 0.2503594, 0.3463236, 0.4820819, 0.6739338, 1.327497", \
+            "0.02844152, 0.0430028, 0.06236568, 0.1018985, 0.135241, 0.1828176, 0.2504721, 0.3464109, 0.4821433, 0.6739424, 1.32751", \
+            "0.02893526, 0.04341589, 0.06271484, 0.1021832, 0.1354588, 0.1829662, 0.2505958, 0.3464836, 0.4821772, 0.67398, 1.327508", \
+            "0.02967178, 0.04400866, 0.06319868, 0.1025632, 0.1357915, 0.183241, 0.2507731, 0.3465867, 0.4822352, 0.6739936, 1.327538", \
+            "0.03070209, 0.04481749, 0.06383651, 0.1030493, 0.1362168, 0.1836011, 0.2510545, 0.3467774, 0.4823181, 0.6740299, 1.327529");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02310141, 0.03040034, 0.03896717, 0.05485517, 0.06759083, 0.08547965, 0.1109436, 0.1475362, 0.2002755, 0.2760386, 0.5379134", \
-            "0.02310224, 0.03040018, 0.03896747, 0.0548563, 0.06759155, 0.08547918, 0.1109437, 0.1475368, 0.2002755, 0.2760386, 0.5379107", \
-            "0.02310213, 0.03040149, 0.03896977, 0.05485773, 0.06759237, 0.0854805, 0.1109438, 0.147537, 0.2002746, 0.2760373, 0.5379117", \
-            "0.02310334, 0.03040599, 0.03897582, 0.05486208, 0.06759531, 0.08548134, 0.1109447, 0.1475372, 0.2002757, 0.2760386, 0.5379133", \
-            "0.0231404, 0.03043966, 0.03900685, 0.05488438, 0.06761185, 0.08549244, 0.1109515, 0.1475407, 0.2002775, 0.2760388, 0.5379124", \
-            "0.02326492, 0.03057986, 0.03915171, 0.05502347, 0.06775127, 0.08562562, 0.1110665, 0.1476308, 0.2003425, 0.2760712, 0.5379165", \
-            "0.02329416, 0.03061454, 0.0391886, 0.05505793, 0.06777254, 0.08563645, 0.1110708, 0.1476452, 0.2003587, 0.2760941, 0.5379318", \
-            "0.02334725, 0.03067281, 0.03924791, 0.05511127, 0.06782208, 0.08567771, 0.1111046, 0.1476592, 0.2003595, 0.2761012, 0.5379381", \
-            "0.02343867, 0.03076782, 0.03934006, 0.05519376, 0.06789581, 0.08574229, 0.111157, 0.1476981, 0.2003857, 0.2761051, 0.5379394", \
-            "0.02360782, 0.03093232, 0.03949362, 0.05532404, 0.06801212, 0.08584175, 0.1112378, 0.147758, 0.2004245, 0.276126, 0.5379346", \
-            "0.02392768, 0.03123211, 0.03976335, 0.05554828, 0.06820645, 0.08600599, 0.1113689, 0.1478552, 0.2004899, 0.276164, 0.5379387");
+            "0.02310193, 0.03040171, 0.03896976, 0.05486331, 0.06760079, 0.0854936, 0.1109631, 0.1475508, 0.2003061, 0.2760665, 0.5379744", \
+            "0.02310243, 0.03040126, 0.03897241, 0.05486221, 0.06759762, 0.08549442, 0.1109631, 0.1475594, 0.2002963, 0.2760735, 0.5379683", \
+            "0.02310286, 0.03040231, 0.03897198, 0.05486572, 0.06760456, 0.08549517, 0.1109556, 0.1475613, 0.2003063, 0.2760755, 0.5379564", \
+            "0.02310382, 0.03040753, 0.03897728, 0.05486635, 0.06760146, 0.08549451, 0.1109589, 0.1475558, 0.2003063, 0.276054, 0.5379303", \
+            "0.02314029, 0.03044176, 0.03901044, 0.05488894, 0.06762158, 0.08550623, 0.1109704, 0.1475589, 0.2002924, 0.2760731, 0.537932", \
+            "0.02326489, 0.03058109, 0.03915613, 0.0550282, 0.06776076, 0.08564051, 0.1110798, 0.1476474, 0.200366, 0.2761031, 0.5379755", \
+            "0.02329365, 0.03061508, 0.0391903, 0.05506467, 0.0677852, 0.08564878, 0.1110884, 0.1476719, 0.2003705, 0.2761274, 0.537995", \
+            "0.02334619, 0.03067403, 0.03925169, 0.05511828, 0.06783109, 0.08569378, 0.1111202, 0.1476838, 0.200391, 0.2761392, 0.5379888", \
+            "0.02343877, 0.03076725, 0.03934233, 0.05519825, 0.06790404, 0.08575455, 0.1111686, 0.1477129, 0.2004164, 0.2761248, 0.5379839", \
+            "0.02360877, 0.03093385, 0.03949675, 0.05533342, 0.06802266, 0.08584941, 0.1112514, 0.1477749, 0.2004554, 0.2761486, 0.5379669", \
+            "0.0239283, 0.03123341, 0.0397651, 0.055555, 0.0682175, 0.08601061, 0.1113865, 0.1478756, 0.2005178, 0.2761941, 0.5380008");
         }
       }
     }

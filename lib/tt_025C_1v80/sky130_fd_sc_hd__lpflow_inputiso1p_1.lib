@@ -83,9 +83,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001365463;
-      rise_capacitance : 0.001463146;
-      fall_capacitance : 0.00126778;
+      capacitance : 0.001365261;
+      rise_capacitance : 0.001462949;
+      fall_capacitance : 0.001267573;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +93,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001373059;
-      rise_capacitance : 0.001439323;
-      fall_capacitance : 0.001306796;
+      capacitance : 0.001372863;
+      rise_capacitance : 0.001439131;
+      fall_capacitance : 0.001306595;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +118,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.05882626, 0.07119617, 0.08669657, 0.1166007, 0.1409455, 0.1750985, 0.2231336, 0.2908097, 0.3862596, 0.5209599, 0.979572", \
-            "0.06469344, 0.07701845, 0.09248926, 0.1224061, 0.1467752, 0.1809554, 0.2290136, 0.2967062, 0.3921673, 0.5268762, 0.9855148", \
-            "0.07301844, 0.08524197, 0.1006468, 0.1305567, 0.1549602, 0.1891927, 0.2373084, 0.3050533, 0.4005562, 0.5352967, 0.9939832", \
-            "0.08743867, 0.09959031, 0.1149266, 0.1448034, 0.1692293, 0.2035137, 0.251702, 0.3195249, 0.415098, 0.5498949, 1.00865", \
-            "0.1066395, 0.1190479, 0.1344913, 0.1644052, 0.1887942, 0.2230724, 0.2712909, 0.339172, 0.4348169, 0.5696839, 1.028544", \
-            "0.1289988, 0.1419059, 0.1574532, 0.1873162, 0.2117584, 0.2461419, 0.2944416, 0.3623108, 0.4579805, 0.5928959, 1.051865", \
-            "0.1407702, 0.154212, 0.169953, 0.1997931, 0.2241648, 0.2584702, 0.3067906, 0.3748488, 0.4705021, 0.6054174, 1.064422", \
-            "0.1516673, 0.165979, 0.1820919, 0.2119979, 0.2363007, 0.2705188, 0.3187548, 0.3867544, 0.4826296, 0.6175675, 1.076576", \
-            "0.1604919, 0.1761486, 0.1929476, 0.2230998, 0.2473484, 0.2814653, 0.3295991, 0.3975073, 0.4932991, 0.62843, 1.087498", \
-            "0.1651412, 0.182635, 0.2006434, 0.2314084, 0.2556607, 0.2896693, 0.3376735, 0.4054661, 0.5011586, 0.6362005, 1.095527", \
-            "0.1626262, 0.1823417, 0.2021846, 0.2342298, 0.2586433, 0.2925788, 0.3404281, 0.4080732, 0.503641, 0.6385774, 1.097928");
+            "0.05882605, 0.07119509, 0.08669408, 0.1165927, 0.140932, 0.1750738, 0.2230868, 0.2907174, 0.3860941, 0.5207405, 0.9795457", \
+            "0.06469351, 0.07701856, 0.09248919, 0.1224045, 0.1467719, 0.1809483, 0.229001, 0.2966819, 0.3921211, 0.5268042, 0.9853719", \
+            "0.07301862, 0.08524243, 0.1006474, 0.1305578, 0.1549621, 0.1891959, 0.2373139, 0.3050653, 0.4005804, 0.5353217, 0.9938664", \
+            "0.08743884, 0.09959069, 0.1149274, 0.1448046, 0.1692314, 0.2035165, 0.2517069, 0.3195321, 0.415108, 0.5499009, 1.008616", \
+            "0.1066396, 0.1190482, 0.1344921, 0.1644071, 0.1887968, 0.2230757, 0.2712968, 0.339182, 0.4348341, 0.5697163, 1.028658", \
+            "0.1289988, 0.1419062, 0.1574541, 0.1873175, 0.2117607, 0.2461454, 0.2944467, 0.362319, 0.4579943, 0.5929209, 1.051955", \
+            "0.1407702, 0.1542122, 0.1699538, 0.1997947, 0.2241669, 0.2584734, 0.3067954, 0.3748568, 0.4705149, 0.6054389, 1.064499", \
+            "0.1516674, 0.1659792, 0.1820925, 0.2119992, 0.2363024, 0.2705212, 0.3187594, 0.3867618, 0.4826395, 0.6175881, 1.076641", \
+            "0.1604917, 0.1761486, 0.192948, 0.2231011, 0.2473503, 0.2814675, 0.3296028, 0.3975139, 0.4933087, 0.6284487, 1.087557", \
+            "0.1651411, 0.1826352, 0.2006436, 0.2314094, 0.255662, 0.2896712, 0.3376766, 0.4054722, 0.5011675, 0.6362173, 1.095576", \
+            "0.1626261, 0.1823416, 0.2021847, 0.2342306, 0.258645, 0.2925813, 0.3404319, 0.4080789, 0.5036489, 0.6385916, 1.097971");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1961147, 0.2108224, 0.2260398, 0.2500555, 0.2667636, 0.287808, 0.3146117, 0.3492879, 0.3950128, 0.4565692, 0.6588783", \
-            "0.1986928, 0.2133691, 0.2285748, 0.2525875, 0.2692968, 0.2903436, 0.3171502, 0.3518295, 0.3975568, 0.4591151, 0.6614322", \
-            "0.2055401, 0.2201833, 0.235363, 0.2593518, 0.2760529, 0.2970946, 0.3238984, 0.3585766, 0.404304, 0.4658632, 0.6681879", \
-            "0.2213689, 0.2359996, 0.2511617, 0.2751256, 0.2918165, 0.3128516, 0.3396525, 0.3743301, 0.4200584, 0.4816198, 0.6839524", \
-            "0.254119, 0.2687351, 0.2838755, 0.3078116, 0.3244931, 0.3455248, 0.3723283, 0.4070122, 0.4527481, 0.514317, 0.7166642", \
-            "0.3169297, 0.3315016, 0.3466046, 0.3705109, 0.3871894, 0.4082294, 0.43505, 0.4697561, 0.515515, 0.5771049, 0.7794853", \
-            "0.3664193, 0.381208, 0.396436, 0.4204607, 0.4371961, 0.458291, 0.4851632, 0.5199143, 0.5657088, 0.6273234, 0.8297259", \
-            "0.4259902, 0.4419366, 0.4580848, 0.483149, 0.5004265, 0.5219573, 0.5491616, 0.5841546, 0.6301089, 0.6918102, 0.8942366", \
-            "0.4975382, 0.514911, 0.5323384, 0.5588046, 0.5767536, 0.5990557, 0.6271224, 0.6630458, 0.7098203, 0.7719533, 0.9745342", \
-            "0.5836836, 0.6027321, 0.6218142, 0.6504295, 0.6694339, 0.6926886, 0.7216014, 0.758234, 0.8056998, 0.8687708, 1.072764", \
-            "0.6851874, 0.7060476, 0.7269859, 0.7582763, 0.7788043, 0.8034936, 0.8336545, 0.8713404, 0.91962, 0.9831838, 1.188241");
+            "0.1961148, 0.2108225, 0.2260391, 0.2500534, 0.2667579, 0.2877978, 0.3145755, 0.3491818, 0.3948683, 0.4561618, 0.6586632", \
+            "0.1986928, 0.213369, 0.2285743, 0.2525849, 0.2692916, 0.2903336, 0.3171316, 0.3517947, 0.397486, 0.4589527, 0.6605554", \
+            "0.2055403, 0.2201835, 0.2353628, 0.25935, 0.2760495, 0.2970881, 0.3238863, 0.3585548, 0.4042625, 0.465783, 0.6678126", \
+            "0.2213691, 0.2360001, 0.2511617, 0.2751247, 0.2918149, 0.3128488, 0.3396475, 0.3743206, 0.4200405, 0.4815835, 0.6838029", \
+            "0.2541192, 0.2687355, 0.2838757, 0.3078112, 0.3244923, 0.345524, 0.372327, 0.4070096, 0.4527437, 0.5143073, 0.7166113", \
+            "0.3169299, 0.3315018, 0.3466046, 0.3705109, 0.3871892, 0.4082292, 0.4350506, 0.4697573, 0.515518, 0.5771103, 0.7795036", \
+            "0.3664192, 0.3812081, 0.3964359, 0.4204608, 0.437196, 0.4582914, 0.485164, 0.5199165, 0.5657125, 0.6273296, 0.8297313", \
+            "0.42599, 0.4419363, 0.458085, 0.483149, 0.5004263, 0.5219579, 0.5491622, 0.584157, 0.6301144, 0.6918197, 0.8942588", \
+            "0.497538, 0.5149111, 0.5323383, 0.5588043, 0.5767529, 0.5990559, 0.6271234, 0.6630487, 0.7098254, 0.7719642, 0.9745633", \
+            "0.5836833, 0.6027319, 0.6218141, 0.6504291, 0.6694333, 0.6926878, 0.7216014, 0.7582352, 0.8057048, 0.8687808, 1.072791", \
+            "0.6851873, 0.7060471, 0.7269861, 0.7582759, 0.7788046, 0.8034928, 0.8336539, 0.8713413, 0.9196243, 0.9831928, 1.188268");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02429683, 0.0392699, 0.05960797, 0.1007032, 0.1348285, 0.183068, 0.2512085, 0.3474333, 0.4833141, 0.6751935, 1.328766", \
-            "0.02430021, 0.03927616, 0.05961192, 0.1007039, 0.1348282, 0.183068, 0.2512082, 0.3474332, 0.4833135, 0.6751934, 1.328765", \
-            "0.02433184, 0.03930152, 0.05962588, 0.1007065, 0.1348295, 0.1830683, 0.2512084, 0.3474332, 0.4833137, 0.6751931, 1.328766", \
-            "0.02475468, 0.03950539, 0.05971298, 0.1007258, 0.1348351, 0.1830694, 0.2512085, 0.3474328, 0.4833141, 0.6751928, 1.328766", \
-            "0.02643833, 0.04079903, 0.0606178, 0.1011613, 0.1350869, 0.1831517, 0.2512165, 0.3474336, 0.4833136, 0.6751935, 1.328765", \
-            "0.02961938, 0.04298275, 0.06202265, 0.1020437, 0.1358638, 0.1838045, 0.2517322, 0.3477698, 0.4834438, 0.675194, 1.328766", \
-            "0.03233599, 0.04501035, 0.06334572, 0.1026301, 0.1361978, 0.1841754, 0.2520732, 0.3480858, 0.4837609, 0.6754141, 1.328766", \
-            "0.0359996, 0.04800033, 0.06541274, 0.1036322, 0.1367731, 0.1844375, 0.2523514, 0.3484255, 0.4840849, 0.6757351, 1.328778", \
-            "0.04079695, 0.0523195, 0.06866187, 0.105338, 0.1378104, 0.1849826, 0.252598, 0.3486564, 0.4844355, 0.6760741, 1.329124", \
-            "0.04681969, 0.05831741, 0.07361891, 0.1082459, 0.1396661, 0.1860152, 0.2531018, 0.3488928, 0.4846476, 0.6764411, 1.329468", \
-            "0.05401023, 0.06605621, 0.08065623, 0.112967, 0.1428872, 0.1879128, 0.2540717, 0.3493574, 0.4848965, 0.6766533, 1.32983");
+            "0.02429674, 0.03927032, 0.05960764, 0.1007031, 0.134831, 0.1830719, 0.2512094, 0.3474398, 0.4833153, 0.6751968, 1.328773", \
+            "0.0243013, 0.03927613, 0.05961291, 0.1007049, 0.1348315, 0.183069, 0.2512119, 0.3474394, 0.4833231, 0.6752053, 1.328777", \
+            "0.02433302, 0.03930286, 0.05962715, 0.1007079, 0.1348322, 0.1830721, 0.2512115, 0.3474395, 0.4833216, 0.6751957, 1.328769", \
+            "0.0247562, 0.03950584, 0.05971464, 0.100727, 0.1348379, 0.1830706, 0.2512117, 0.34744, 0.4833149, 0.6752, 1.328783", \
+            "0.02643951, 0.04079913, 0.06061859, 0.1011632, 0.1350901, 0.1831531, 0.2512188, 0.3474359, 0.4833195, 0.6752026, 1.328788", \
+            "0.02962075, 0.04298297, 0.06202394, 0.1020466, 0.1358653, 0.1838055, 0.2517377, 0.3477762, 0.4834506, 0.6752058, 1.328786", \
+            "0.0323364, 0.0450111, 0.06334724, 0.1026322, 0.1362002, 0.1841761, 0.2520783, 0.3480886, 0.4837677, 0.6754256, 1.328777", \
+            "0.03600007, 0.04800117, 0.06541403, 0.103635, 0.1367741, 0.1844409, 0.2523557, 0.3484304, 0.4840918, 0.6757398, 1.3288", \
+            "0.04079741, 0.05232073, 0.06866462, 0.1053429, 0.1378134, 0.184986, 0.2526, 0.3486605, 0.4844441, 0.6760855, 1.329145", \
+            "0.04682014, 0.05831877, 0.07362139, 0.1082496, 0.1396722, 0.1860197, 0.2531029, 0.3488969, 0.4846557, 0.676448, 1.329489", \
+            "0.05401029, 0.0660582, 0.08065901, 0.1129706, 0.142891, 0.187917, 0.2540787, 0.349361, 0.4849051, 0.6766601, 1.329855");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03965536, 0.04871853, 0.05885183, 0.07663282, 0.09024958, 0.1087155, 0.1341155, 0.1696262, 0.2200562, 0.2925012, 0.5474924", \
-            "0.03965557, 0.04871842, 0.05885299, 0.07663451, 0.09025136, 0.1087169, 0.1341171, 0.1696272, 0.2200561, 0.292503, 0.5474932", \
-            "0.03965538, 0.0487195, 0.05885508, 0.07663901, 0.09025579, 0.1087211, 0.1341197, 0.1696274, 0.2200561, 0.2925034, 0.5474922", \
-            "0.03965555, 0.04872189, 0.05886328, 0.07665301, 0.0902701, 0.1087338, 0.1341293, 0.1696349, 0.2200611, 0.2925033, 0.547494", \
-            "0.03965876, 0.04873625, 0.05889456, 0.07669873, 0.09031562, 0.1087733, 0.1341595, 0.1696543, 0.2200719, 0.2925105, 0.5474952", \
-            "0.03977554, 0.04888902, 0.05906548, 0.07686436, 0.09046435, 0.1088952, 0.1342515, 0.1697185, 0.2201117, 0.2925315, 0.5474995", \
-            "0.04184732, 0.0504984, 0.06029067, 0.07773478, 0.09117842, 0.1094679, 0.1346952, 0.170046, 0.2203404, 0.2926765, 0.5475401", \
-            "0.04694983, 0.05563363, 0.06521713, 0.08204635, 0.09500114, 0.1127261, 0.1373214, 0.171982, 0.2216713, 0.2935264, 0.5477788", \
-            "0.05325752, 0.06228374, 0.07177702, 0.08811669, 0.100802, 0.1183048, 0.1427278, 0.1769587, 0.2258644, 0.2966764, 0.5487271", \
-            "0.06084069, 0.07052719, 0.08040953, 0.09648933, 0.1086541, 0.1253991, 0.1489418, 0.1825815, 0.23123, 0.301589, 0.5517546", \
-            "0.06947164, 0.07996285, 0.0905736, 0.1071006, 0.119006, 0.13509, 0.157601, 0.1899056, 0.2370236, 0.3062765, 0.5555163");
+            "0.0396557, 0.04871924, 0.05885323, 0.07663668, 0.0902546, 0.1087262, 0.1341257, 0.1696457, 0.2200864, 0.292533, 0.5475669", \
+            "0.03965568, 0.0487195, 0.05885491, 0.07663881, 0.09025802, 0.1087288, 0.1341305, 0.1696469, 0.2200768, 0.2925425, 0.5475654", \
+            "0.03965573, 0.04872006, 0.05885701, 0.07664452, 0.09026285, 0.1087282, 0.1341333, 0.1696542, 0.2200941, 0.2925467, 0.5475671", \
+            "0.0396559, 0.04872233, 0.05886463, 0.07665781, 0.09027507, 0.108744, 0.1341462, 0.1696546, 0.2200973, 0.2925477, 0.5475146", \
+            "0.03965876, 0.0487373, 0.05889616, 0.07670168, 0.09032349, 0.1087805, 0.1341734, 0.169679, 0.2201089, 0.2925546, 0.5475641", \
+            "0.03977601, 0.04888962, 0.05906741, 0.07686795, 0.09047139, 0.1089071, 0.1342624, 0.1697427, 0.22013, 0.2925753, 0.547562", \
+            "0.04184758, 0.05049935, 0.0602933, 0.07773879, 0.09118677, 0.1094802, 0.1347153, 0.1700692, 0.2203618, 0.2927088, 0.5475642", \
+            "0.04695015, 0.05563451, 0.06521941, 0.08205119, 0.09501062, 0.1127379, 0.1373404, 0.1720037, 0.2217, 0.2935607, 0.5478518", \
+            "0.05325755, 0.06228452, 0.07177836, 0.08812246, 0.1008095, 0.1183174, 0.1427408, 0.176983, 0.2259017, 0.2967231, 0.5488095", \
+            "0.06084111, 0.07052789, 0.08041141, 0.09649233, 0.1086611, 0.1254091, 0.1489561, 0.1826068, 0.2312486, 0.3016282, 0.5518345", \
+            "0.06947172, 0.07996358, 0.0905745, 0.1071037, 0.1190123, 0.1351011, 0.1576175, 0.1899319, 0.2370489, 0.3063324, 0.5555572");
         }
       }
       timing () {
@@ -189,65 +189,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.06265015, 0.07502716, 0.09054129, 0.1204927, 0.1448763, 0.1790742, 0.2271565, 0.2948788, 0.3903724, 0.5251126, 0.9837935", \
-            "0.06840971, 0.08076109, 0.09625155, 0.1262037, 0.1506012, 0.1848166, 0.2329148, 0.300649, 0.396151, 0.530899, 0.9896063", \
-            "0.07678402, 0.08904953, 0.1044732, 0.1343986, 0.1588146, 0.1930659, 0.2412074, 0.308983, 0.4045196, 0.5392946, 0.9980459", \
-            "0.09187039, 0.1040454, 0.1194, 0.1492911, 0.1737247, 0.208021, 0.256227, 0.3240737, 0.4196762, 0.5545048, 1.013324", \
-            "0.1129703, 0.1253632, 0.1408185, 0.1707089, 0.1951116, 0.2294056, 0.2776418, 0.3455443, 0.4412146, 0.5761103, 1.035032", \
-            "0.1380857, 0.1509028, 0.1664332, 0.1963221, 0.2207839, 0.2551867, 0.3034752, 0.3713749, 0.4670748, 0.6020204, 1.06105", \
-            "0.151731, 0.1649999, 0.1806882, 0.2105475, 0.2349452, 0.2692777, 0.3176247, 0.3856822, 0.4813712, 0.6163223, 1.075392", \
-            "0.1649122, 0.1789147, 0.194907, 0.2248067, 0.2491408, 0.2833953, 0.3316666, 0.3997009, 0.4956133, 0.630565, 1.089651", \
-            "0.1765664, 0.1917319, 0.2082853, 0.2383664, 0.2626455, 0.2968092, 0.3449902, 0.4129432, 0.5087786, 0.6439521, 1.10309", \
-            "0.1847143, 0.2015303, 0.2190839, 0.2496336, 0.2738973, 0.3079605, 0.3560277, 0.4238797, 0.5196279, 0.6547234, 1.114133", \
-            "0.1864314, 0.2052815, 0.224415, 0.2559612, 0.2803229, 0.3143032, 0.3622323, 0.429957, 0.5255983, 0.6606033, 1.120077");
+            "0.0626502, 0.0750265, 0.09053912, 0.1204857, 0.1448636, 0.1790506, 0.2271113, 0.2947865, 0.3902064, 0.5248735, 0.983499", \
+            "0.0684098, 0.08076091, 0.09625147, 0.1262017, 0.1505983, 0.1848098, 0.2329017, 0.3006247, 0.3961014, 0.5308002, 0.989427", \
+            "0.07678404, 0.08904985, 0.1044735, 0.1343987, 0.1588154, 0.1930673, 0.2412094, 0.30899, 0.4045397, 0.5393466, 0.998139", \
+            "0.09187039, 0.1040459, 0.1194007, 0.1492921, 0.1737263, 0.2080233, 0.2562297, 0.3240789, 0.4196761, 0.5544948, 1.01306", \
+            "0.1129704, 0.1253638, 0.1408193, 0.1707101, 0.1951138, 0.2294095, 0.2776481, 0.3455553, 0.4412327, 0.576146, 1.035134", \
+            "0.1380857, 0.1509033, 0.166434, 0.1963233, 0.2207863, 0.2551902, 0.3034811, 0.3713837, 0.4670906, 0.6020488, 1.061146", \
+            "0.1517311, 0.1650002, 0.1806888, 0.2105491, 0.2349471, 0.2692805, 0.3176301, 0.3856908, 0.4813844, 0.6163474, 1.075485", \
+            "0.1649122, 0.1789149, 0.1949077, 0.224808, 0.249143, 0.2833981, 0.3316714, 0.3997089, 0.4956252, 0.6305883, 1.089725", \
+            "0.1765664, 0.1917321, 0.2082858, 0.2383677, 0.2626471, 0.2968116, 0.344994, 0.4129497, 0.50879, 0.6439706, 1.10316", \
+            "0.1847143, 0.2015305, 0.2190842, 0.2496347, 0.2738993, 0.3079634, 0.3560314, 0.4238863, 0.5196383, 0.6547423, 1.114194", \
+            "0.1864313, 0.2052813, 0.224415, 0.2559621, 0.2803247, 0.3143051, 0.3622353, 0.4299618, 0.5256084, 0.6606194, 1.12013");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2106923, 0.2256031, 0.2410014, 0.265245, 0.2820751, 0.3032403, 0.3301604, 0.364947, 0.4107751, 0.4724277, 0.6749093", \
-            "0.2143299, 0.2292059, 0.2445924, 0.2688351, 0.285668, 0.306838, 0.3337635, 0.3685563, 0.4143914, 0.4760527, 0.6785613", \
-            "0.2214798, 0.2363349, 0.2517104, 0.2759523, 0.2927916, 0.3139723, 0.3409121, 0.3757214, 0.4215742, 0.4832537, 0.685805", \
-            "0.2360115, 0.2508642, 0.2662359, 0.2904764, 0.3073207, 0.3285118, 0.3554671, 0.3902952, 0.4361687, 0.4978694, 0.7004635", \
-            "0.2643555, 0.2791858, 0.2945373, 0.31876, 0.3356033, 0.3568015, 0.3837706, 0.4186166, 0.4645099, 0.5262301, 0.7288611", \
-            "0.3172412, 0.3320057, 0.3473086, 0.3714962, 0.3883372, 0.4095451, 0.436534, 0.4714052, 0.5173242, 0.5790685, 0.7817389", \
-            "0.3574302, 0.3726719, 0.388233, 0.412634, 0.4295656, 0.4508554, 0.4779161, 0.5128468, 0.5588111, 0.6205854, 0.8232807", \
-            "0.4063106, 0.4221883, 0.4384717, 0.4638993, 0.4814274, 0.5033205, 0.5308517, 0.5661188, 0.6123052, 0.6742049, 0.8769583", \
-            "0.4678158, 0.4844709, 0.501494, 0.5279358, 0.5460625, 0.5686161, 0.5969567, 0.6331223, 0.6802186, 0.7427163, 0.9457519", \
-            "0.5448469, 0.5625262, 0.580525, 0.6083022, 0.627217, 0.6506164, 0.6798269, 0.7168301, 0.764657, 0.8279755, 1.032468", \
-            "0.638413, 0.6574002, 0.67666, 0.7061625, 0.726087, 0.7505621, 0.7808784, 0.8189613, 0.8677571, 0.9318213, 1.137227");
+            "0.2106924, 0.2256031, 0.2409997, 0.265241, 0.2820656, 0.3032244, 0.3301161, 0.364819, 0.4105998, 0.472022, 0.6737448", \
+            "0.2143299, 0.229206, 0.2445919, 0.2688333, 0.2856642, 0.3068305, 0.3337491, 0.3685341, 0.4143398, 0.4759094, 0.6777938", \
+            "0.22148, 0.2363354, 0.2517105, 0.2759516, 0.2927897, 0.3139693, 0.340908, 0.3757128, 0.4215549, 0.4832206, 0.68564", \
+            "0.2360118, 0.2508648, 0.2662365, 0.2904764, 0.3073199, 0.3285107, 0.3554657, 0.3902936, 0.4361657, 0.4978633, 0.7004186", \
+            "0.2643559, 0.2791866, 0.2945376, 0.3187603, 0.3356031, 0.3568013, 0.3837703, 0.4186175, 0.4645114, 0.5262329, 0.7288545", \
+            "0.317241, 0.3320058, 0.3473084, 0.3714965, 0.3883373, 0.4095455, 0.4365352, 0.4714081, 0.5173301, 0.5790792, 0.7817801", \
+            "0.3574303, 0.3726717, 0.388233, 0.4126342, 0.4295654, 0.4508556, 0.4779177, 0.5128499, 0.5588164, 0.6205948, 0.8232947", \
+            "0.4063106, 0.422188, 0.4384715, 0.4638993, 0.4814272, 0.5033206, 0.5308527, 0.5661217, 0.6123114, 0.6742163, 0.8769859", \
+            "0.4678159, 0.4844711, 0.5014942, 0.5279356, 0.5460621, 0.5686167, 0.5969576, 0.6331248, 0.6802244, 0.7427273, 0.9457832", \
+            "0.544847, 0.5625261, 0.5805254, 0.6083025, 0.6272171, 0.6506165, 0.6798273, 0.7168316, 0.7646618, 0.8279856, 1.032497", \
+            "0.6384126, 0.6573989, 0.6766596, 0.7061626, 0.7260872, 0.7505632, 0.7808794, 0.8189625, 0.8677607, 0.9318295, 1.13725");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02458235, 0.03953744, 0.05984445, 0.1009004, 0.1350078, 0.1832328, 0.2513608, 0.3475759, 0.4834483, 0.6753204, 1.328881", \
-            "0.02457962, 0.03953624, 0.05984455, 0.1008998, 0.1350073, 0.1832324, 0.2513607, 0.3475756, 0.483448, 0.6753206, 1.328882", \
-            "0.02457949, 0.03954146, 0.05984739, 0.1008979, 0.1350055, 0.1832305, 0.2513595, 0.3475747, 0.4834475, 0.6753203, 1.328881", \
-            "0.02479245, 0.03964065, 0.05988333, 0.1008989, 0.1350005, 0.1832253, 0.2513553, 0.3475721, 0.4834453, 0.6753188, 1.328881", \
-            "0.02629058, 0.04078875, 0.06063629, 0.101249, 0.1351909, 0.1832716, 0.251363, 0.3475746, 0.483447, 0.6753201, 1.328881", \
-            "0.02908131, 0.04266577, 0.06188898, 0.1020712, 0.1359219, 0.1838961, 0.2518389, 0.3478795, 0.4835525, 0.6753324, 1.328887", \
-            "0.03147481, 0.04442249, 0.06302697, 0.1025734, 0.1362305, 0.1842615, 0.2521714, 0.3481967, 0.4838747, 0.6755261, 1.328893", \
-            "0.03473936, 0.04701705, 0.06479529, 0.1034246, 0.1367209, 0.1844862, 0.2524485, 0.3485308, 0.4842015, 0.6758548, 1.328909", \
-            "0.03906839, 0.05080128, 0.0675714, 0.1048603, 0.1375924, 0.184949, 0.2526684, 0.3487669, 0.4845493, 0.6761984, 1.329247", \
-            "0.04455803, 0.05610953, 0.07184072, 0.1072865, 0.1391301, 0.1858068, 0.2531, 0.348987, 0.4847716, 0.6765657, 1.329603", \
-            "0.05110721, 0.06302803, 0.07795101, 0.1112277, 0.1417687, 0.187349, 0.2538976, 0.3493932, 0.4850138, 0.6767944, 1.32998");
+            "0.02458232, 0.03953737, 0.05984406, 0.1009023, 0.1350085, 0.1832358, 0.2513654, 0.3475823, 0.4834529, 0.675332, 1.328885", \
+            "0.02457847, 0.03953829, 0.05984579, 0.1009008, 0.1350085, 0.1832326, 0.251364, 0.3475822, 0.4834559, 0.6753289, 1.328901", \
+            "0.0245787, 0.03954237, 0.05984872, 0.1008995, 0.135006, 0.1832342, 0.2513631, 0.3475813, 0.4834525, 0.6753313, 1.328902", \
+            "0.02479348, 0.03964133, 0.05988369, 0.1008997, 0.1350033, 0.1832284, 0.2513564, 0.3475761, 0.483447, 0.6753306, 1.328903", \
+            "0.02629133, 0.04078984, 0.06063658, 0.1012502, 0.135193, 0.1832748, 0.2513676, 0.3475756, 0.4834565, 0.6753289, 1.328889", \
+            "0.02908257, 0.04266594, 0.06189156, 0.1020738, 0.1359247, 0.1838995, 0.2518418, 0.3478842, 0.4835582, 0.6753356, 1.328909", \
+            "0.03147517, 0.04442305, 0.06302822, 0.1025756, 0.1362322, 0.1842651, 0.2521751, 0.3481988, 0.4838836, 0.6755322, 1.32891", \
+            "0.03474003, 0.04701856, 0.0647973, 0.103428, 0.1367239, 0.1844876, 0.2524523, 0.3485319, 0.4842103, 0.6758581, 1.328932", \
+            "0.03906952, 0.05080334, 0.0675744, 0.1048637, 0.1375959, 0.1849526, 0.252669, 0.3487725, 0.4845553, 0.6762012, 1.329254", \
+            "0.044558, 0.05611133, 0.07184219, 0.1072903, 0.1391347, 0.1858099, 0.2531041, 0.3489916, 0.4847797, 0.6765686, 1.329619", \
+            "0.05110736, 0.06302936, 0.0779522, 0.1112331, 0.141774, 0.1873559, 0.2539006, 0.3493997, 0.4850195, 0.6768069, 1.330003");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03965559, 0.04871815, 0.058849, 0.07662457, 0.09024014, 0.1087094, 0.134114, 0.1696272, 0.2200614, 0.2925083, 0.5474965", \
-            "0.03965534, 0.04871799, 0.05884995, 0.07662747, 0.09024372, 0.1087123, 0.1341165, 0.1696297, 0.220062, 0.2925078, 0.5474952", \
-            "0.03965528, 0.04871881, 0.05885168, 0.07663161, 0.09024877, 0.1087161, 0.1341188, 0.1696318, 0.2200633, 0.2925075, 0.5474945", \
-            "0.03965545, 0.04872004, 0.05885733, 0.07664215, 0.09025921, 0.1087259, 0.1341255, 0.1696357, 0.2200648, 0.2925094, 0.5474967", \
-            "0.03965827, 0.04873243, 0.05888384, 0.07667949, 0.09029571, 0.1087556, 0.1341474, 0.1696494, 0.2200717, 0.2925141, 0.5474975", \
-            "0.03984386, 0.04892594, 0.05907624, 0.07684954, 0.09044282, 0.1088734, 0.1342354, 0.1697076, 0.2201091, 0.292534, 0.5475002", \
-            "0.04225507, 0.05100551, 0.06077237, 0.07803012, 0.09139235, 0.1096216, 0.134807, 0.1701282, 0.2203998, 0.2927178, 0.5475517", \
-            "0.04497596, 0.05414934, 0.06425987, 0.08179494, 0.09504575, 0.1129536, 0.1376482, 0.1723541, 0.2219459, 0.293698, 0.5478257", \
-            "0.0485434, 0.05796232, 0.06825056, 0.08592889, 0.09931071, 0.1173784, 0.1422047, 0.1768484, 0.2259697, 0.2968764, 0.5489249", \
-            "0.05338115, 0.06310684, 0.07362076, 0.09147803, 0.1048802, 0.1228771, 0.1474882, 0.181844, 0.230782, 0.301431, 0.5517355", \
-            "0.05967296, 0.06980228, 0.08061499, 0.09869196, 0.1121098, 0.1300155, 0.1543778, 0.1882604, 0.2364228, 0.3060888, 0.5552436");
+            "0.0396557, 0.04871873, 0.05885047, 0.07662707, 0.09024715, 0.1087181, 0.134123, 0.169654, 0.2200957, 0.2925516, 0.54753", \
+            "0.03965564, 0.04871884, 0.05885175, 0.07663176, 0.09024908, 0.1087196, 0.1341353, 0.1696506, 0.2200963, 0.2925405, 0.5475467", \
+            "0.03965555, 0.04871951, 0.05885367, 0.07663454, 0.09025462, 0.1087234, 0.1341306, 0.1696575, 0.2200902, 0.2925412, 0.5475223", \
+            "0.03965554, 0.04872095, 0.05885975, 0.07664816, 0.09026743, 0.1087388, 0.1341355, 0.1696609, 0.2200839, 0.2925326, 0.5475636", \
+            "0.03965828, 0.04873332, 0.0588853, 0.07668517, 0.0903018, 0.1087622, 0.134166, 0.1696706, 0.22009, 0.2925534, 0.5475655", \
+            "0.03984381, 0.04892654, 0.05907737, 0.07685456, 0.09044832, 0.1088872, 0.1342549, 0.1697288, 0.2201434, 0.2925712, 0.5475384", \
+            "0.04225541, 0.05100632, 0.06077447, 0.07803457, 0.09140173, 0.1096346, 0.1348254, 0.1701538, 0.2204359, 0.2927443, 0.5476255", \
+            "0.04497591, 0.05414968, 0.06426103, 0.0817989, 0.09505365, 0.1129628, 0.1376625, 0.1723699, 0.2219718, 0.2937216, 0.5478789", \
+            "0.04854354, 0.05796343, 0.06825174, 0.08593441, 0.09931792, 0.1173903, 0.1422152, 0.1768763, 0.2260054, 0.2969235, 0.5489855", \
+            "0.05338136, 0.06310743, 0.07362246, 0.09147991, 0.1048848, 0.1228871, 0.1475006, 0.1818622, 0.2308164, 0.301483, 0.5518077", \
+            "0.05967322, 0.06980227, 0.08061622, 0.09869563, 0.1121172, 0.1300231, 0.1543962, 0.1882786, 0.2364522, 0.3061424, 0.5552956");
         }
       }
     }

@@ -83,9 +83,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001405799;
-      rise_capacitance : 0.00146909;
-      fall_capacitance : 0.001342507;
+      capacitance : 0.001405302;
+      rise_capacitance : 0.001468594;
+      fall_capacitance : 0.00134201;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +93,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002148432;
-      rise_capacitance : 0.002196012;
-      fall_capacitance : 0.002100851;
+      capacitance : 0.002147691;
+      rise_capacitance : 0.002195275;
+      fall_capacitance : 0.002100107;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +118,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.080455, 0.09957112, 0.1213912, 0.1601545, 0.1897338, 0.2293139, 0.2823898, 0.3537013, 0.4496473, 0.5788673, 0.9877841", \
-            "0.08610754, 0.1051235, 0.1268768, 0.1656255, 0.1952318, 0.2348577, 0.287988, 0.3593521, 0.4553419, 0.5845947, 0.9935517", \
-            "0.09395695, 0.112798, 0.1344436, 0.1731489, 0.2027844, 0.2424779, 0.2957055, 0.3671817, 0.4632824, 0.5926335, 1.001735", \
-            "0.1070546, 0.1257288, 0.1472664, 0.1859004, 0.21554, 0.2552772, 0.3085907, 0.3801868, 0.4764261, 0.6059166, 1.01525", \
-            "0.1244886, 0.1431129, 0.1645332, 0.2030002, 0.2325809, 0.272291, 0.325619, 0.3972752, 0.4936156, 0.6232348, 1.032839", \
-            "0.1449493, 0.1633257, 0.1846167, 0.2230279, 0.2526118, 0.2923013, 0.3455546, 0.4171818, 0.5135428, 0.6432289, 1.053057", \
-            "0.1559238, 0.1742215, 0.1953888, 0.2336369, 0.2631323, 0.302797, 0.3561431, 0.4277587, 0.5240901, 0.6537748, 1.06367", \
-            "0.1663325, 0.1846278, 0.2056729, 0.243736, 0.2731322, 0.3126978, 0.3659471, 0.4376185, 0.5340299, 0.6636825, 1.073598", \
-            "0.1751756, 0.1936452, 0.2145975, 0.2524447, 0.2817206, 0.3211683, 0.3743046, 0.4458699, 0.5422466, 0.6720511, 1.081938", \
-            "0.1805024, 0.1995331, 0.2205095, 0.2581262, 0.287251, 0.3265504, 0.379547, 0.4509831, 0.547243, 0.6769396, 1.087013", \
-            "0.1793358, 0.1995948, 0.2209047, 0.2583668, 0.2873119, 0.3264259, 0.3792487, 0.4505257, 0.5466422, 0.6762126, 1.086244");
+            "0.08045444, 0.09956894, 0.1213859, 0.1601395, 0.1897087, 0.2292695, 0.2823178, 0.3535592, 0.4494864, 0.5785693, 0.9877042", \
+            "0.08610728, 0.1051229, 0.1268755, 0.1656218, 0.1952242, 0.2348444, 0.2879635, 0.3593106, 0.455268, 0.5845167, 0.9934179", \
+            "0.09395709, 0.1127984, 0.1344447, 0.1731523, 0.2027899, 0.2424872, 0.2957235, 0.3672062, 0.4633181, 0.5926287, 1.001497", \
+            "0.1070548, 0.1257294, 0.1472671, 0.1859022, 0.2155432, 0.2552809, 0.3085972, 0.3801965, 0.4764374, 0.6059315, 1.015288", \
+            "0.1244888, 0.1431134, 0.164534, 0.2030024, 0.232584, 0.2722958, 0.3256266, 0.3972874, 0.4936356, 0.6232656, 1.032954", \
+            "0.1449494, 0.1633263, 0.1846173, 0.2230296, 0.2526142, 0.2923058, 0.3455606, 0.4171922, 0.513559, 0.643255, 1.053125", \
+            "0.155924, 0.1742219, 0.1953897, 0.2336388, 0.2631346, 0.3028013, 0.3561495, 0.4277674, 0.5241039, 0.6537992, 1.063734", \
+            "0.1663326, 0.1846282, 0.2056735, 0.2437374, 0.2731344, 0.3127016, 0.3659526, 0.4376277, 0.5340435, 0.6637061, 1.073663", \
+            "0.1751757, 0.1936457, 0.2145985, 0.2524463, 0.2817233, 0.3211712, 0.3743097, 0.4458783, 0.5422599, 0.6720704, 1.081996", \
+            "0.1805024, 0.1995335, 0.2205103, 0.2581276, 0.2872533, 0.3265532, 0.379552, 0.4509907, 0.5472547, 0.6769588, 1.087066", \
+            "0.1793358, 0.1995949, 0.2209054, 0.2583681, 0.2873142, 0.3264291, 0.3792528, 0.450532, 0.5466525, 0.6762295, 1.086289");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.1069455, 0.114783, 0.1224688, 0.1343457, 0.1425245, 0.1527595, 0.165688, 0.1822155, 0.2036295, 0.2317466, 0.3191232", \
-            "0.1126082, 0.1204427, 0.1281306, 0.1400141, 0.1481973, 0.1584366, 0.171369, 0.1879001, 0.2093175, 0.2374381, 0.3248238", \
-            "0.1221123, 0.1299243, 0.1376002, 0.1494757, 0.1576574, 0.1678965, 0.1808295, 0.1973614, 0.2187798, 0.2469015, 0.3342909", \
-            "0.141095, 0.1488833, 0.156547, 0.16842, 0.1766046, 0.1868483, 0.1997869, 0.2163248, 0.2377485, 0.2658748, 0.3532724", \
-            "0.1779192, 0.1856866, 0.1933525, 0.2052525, 0.2134601, 0.2237308, 0.2366967, 0.253259, 0.2747035, 0.3028481, 0.390273", \
-            "0.2414243, 0.2497865, 0.2579015, 0.270302, 0.2787294, 0.289192, 0.3023178, 0.3190038, 0.3405322, 0.3687268, 0.4561873", \
-            "0.2842944, 0.2933834, 0.3020886, 0.3152007, 0.324045, 0.334946, 0.3485087, 0.3656006, 0.38739, 0.4157071, 0.5031848", \
-            "0.3351697, 0.3451653, 0.3546636, 0.3687442, 0.378092, 0.3894904, 0.4035282, 0.421052, 0.4432944, 0.4720527, 0.5599652", \
-            "0.3965148, 0.407582, 0.4180677, 0.4334554, 0.4435131, 0.455607, 0.4703029, 0.4884252, 0.5111683, 0.5402807, 0.6287476", \
-            "0.470818, 0.483102, 0.4947396, 0.5117443, 0.5227532, 0.5358205, 0.5514403, 0.5703981, 0.5938576, 0.6235188, 0.7124151", \
-            "0.5590065, 0.5725976, 0.5854931, 0.6043178, 0.6164552, 0.6307568, 0.6476238, 0.6677267, 0.6921704, 0.7226151, 0.8122852");
+            "0.1069447, 0.1147804, 0.1224621, 0.1343287, 0.1424974, 0.1527138, 0.1656141, 0.1820745, 0.203217, 0.2315012, 0.3181472", \
+            "0.112608, 0.1204414, 0.1281278, 0.1400061, 0.1481855, 0.1584163, 0.171335, 0.1878406, 0.2092019, 0.2372291, 0.3240186", \
+            "0.1221121, 0.1299234, 0.1375989, 0.1494718, 0.157651, 0.1678872, 0.1808133, 0.1973329, 0.2187285, 0.2468044, 0.3339425", \
+            "0.1410949, 0.1488829, 0.1565463, 0.1684186, 0.1766026, 0.186845, 0.1997822, 0.2163159, 0.2377324, 0.2658407, 0.3531372", \
+            "0.1779191, 0.1856868, 0.1933523, 0.2052527, 0.2134604, 0.2237319, 0.2366993, 0.2532638, 0.2747106, 0.3028613, 0.3902905", \
+            "0.2414246, 0.2497868, 0.2579015, 0.2703021, 0.2787309, 0.2891937, 0.3023226, 0.3190118, 0.3405462, 0.3687442, 0.4562118", \
+            "0.2842946, 0.2933835, 0.3020879, 0.3152, 0.3240444, 0.3349476, 0.3485129, 0.3656073, 0.3874043, 0.4157304, 0.5032414", \
+            "0.3351695, 0.3451648, 0.3546628, 0.3687428, 0.3780925, 0.3894899, 0.4035298, 0.4210576, 0.4433071, 0.4720756, 0.5600245", \
+            "0.3965148, 0.4075817, 0.4180667, 0.433454, 0.4435111, 0.4556059, 0.4703031, 0.4884292, 0.5111779, 0.5403012, 0.6287984", \
+            "0.4708178, 0.4831017, 0.4947393, 0.5117424, 0.5227517, 0.535817, 0.5514402, 0.5704003, 0.593866, 0.6235351, 0.7124631", \
+            "0.5590062, 0.5725974, 0.5854928, 0.604316, 0.6164524, 0.6307528, 0.6476236, 0.6677262, 0.6921717, 0.7226264, 0.8123316");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.05379745, 0.07799801, 0.1063184, 0.1577061, 0.1974516, 0.2510244, 0.323248, 0.4206354, 0.551963, 0.7290745, 1.290126", \
-            "0.05379761, 0.07799762, 0.106318, 0.1577059, 0.1974517, 0.2510242, 0.323248, 0.4206356, 0.5519629, 0.7290745, 1.290126", \
-            "0.05379943, 0.07799705, 0.1063176, 0.157706, 0.1974515, 0.2510244, 0.323248, 0.4206356, 0.5519629, 0.7290746, 1.290126", \
-            "0.0538342, 0.07799954, 0.1063163, 0.1577057, 0.1974514, 0.2510243, 0.3232479, 0.4206353, 0.5519628, 0.7290745, 1.290126", \
-            "0.05455714, 0.0784551, 0.1066101, 0.1578394, 0.1974757, 0.2510245, 0.323248, 0.4206356, 0.5519628, 0.7290744, 1.290126", \
-            "0.05548707, 0.07903563, 0.1070941, 0.1583785, 0.1980067, 0.2514596, 0.3235576, 0.4208075, 0.5519722, 0.7290745, 1.290126", \
-            "0.05662785, 0.07965645, 0.1074235, 0.1585336, 0.1982934, 0.2517466, 0.3238323, 0.4210737, 0.5522474, 0.7291907, 1.290126", \
-            "0.05854214, 0.08076221, 0.1080397, 0.1587973, 0.1984086, 0.2519243, 0.3241244, 0.4213617, 0.5525219, 0.7294614, 1.290129", \
-            "0.06167421, 0.0827414, 0.1091959, 0.1593026, 0.1987229, 0.2521302, 0.3242755, 0.4216523, 0.552826, 0.7297513, 1.290415", \
-            "0.06642147, 0.08617802, 0.1113677, 0.1602927, 0.1993237, 0.2524996, 0.3245294, 0.4218112, 0.5530669, 0.7300702, 1.290706", \
-            "0.07289622, 0.09154612, 0.1151914, 0.1622151, 0.2005007, 0.2531863, 0.3249586, 0.4221229, 0.553306, 0.7303041, 1.291024");
+            "0.0537977, 0.0779982, 0.1063188, 0.1577085, 0.1974555, 0.2510287, 0.3232532, 0.4206449, 0.5519665, 0.7290817, 1.290151", \
+            "0.0537983, 0.07799787, 0.1063199, 0.1577087, 0.1974555, 0.2510292, 0.3232546, 0.4206428, 0.5519744, 0.729082, 1.290145", \
+            "0.05379911, 0.07799702, 0.1063194, 0.1577088, 0.1974545, 0.2510261, 0.3232512, 0.4206397, 0.5519744, 0.7290905, 1.290148", \
+            "0.05383427, 0.0780005, 0.1063175, 0.1577084, 0.1974538, 0.2510269, 0.3232523, 0.4206433, 0.551975, 0.7290899, 1.290137", \
+            "0.05455752, 0.078456, 0.1066116, 0.1578424, 0.1974774, 0.2510291, 0.3232523, 0.4206434, 0.5519752, 0.7290905, 1.290147", \
+            "0.05548691, 0.07903612, 0.1070943, 0.15838, 0.1980108, 0.2514647, 0.3235643, 0.420816, 0.5519836, 0.7290815, 1.29014", \
+            "0.05662889, 0.07965706, 0.1074248, 0.1585361, 0.1982972, 0.2517516, 0.323834, 0.421081, 0.5522526, 0.7292033, 1.290144", \
+            "0.05854258, 0.08076346, 0.108041, 0.1587979, 0.1984124, 0.2519289, 0.3241314, 0.421369, 0.5525307, 0.7294777, 1.290158", \
+            "0.06167504, 0.08274317, 0.1091981, 0.1593054, 0.1987239, 0.2521321, 0.3242799, 0.4216615, 0.5528357, 0.7297574, 1.290444", \
+            "0.0664228, 0.0861786, 0.1113711, 0.160295, 0.1993275, 0.252503, 0.3245313, 0.4218198, 0.5530785, 0.7300821, 1.29072", \
+            "0.07289735, 0.09154821, 0.1151941, 0.1622195, 0.2005032, 0.2531924, 0.3249626, 0.4221313, 0.5533161, 0.7303156, 1.291032");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.02478496, 0.03007817, 0.03590389, 0.04600048, 0.05359682, 0.06370997, 0.07728874, 0.09568416, 0.1207943, 0.1552123, 0.266854", \
-            "0.0247872, 0.03007982, 0.03590427, 0.04599875, 0.05359432, 0.06370872, 0.07728713, 0.09568285, 0.1207926, 0.1552118, 0.2668532", \
-            "0.02479866, 0.03009387, 0.03591639, 0.0460084, 0.05360238, 0.06371397, 0.07728999, 0.09568443, 0.1207933, 0.1552129, 0.2668527", \
-            "0.02484208, 0.03014505, 0.03596732, 0.04604772, 0.0536337, 0.06373665, 0.07730572, 0.09569406, 0.1207991, 0.1552156, 0.2668541", \
-            "0.02503818, 0.03034377, 0.03614671, 0.04618501, 0.05374392, 0.06381935, 0.07736323, 0.09573185, 0.1208222, 0.1552281, 0.266857", \
-            "0.02895664, 0.0339197, 0.03930414, 0.04871576, 0.05590611, 0.06559334, 0.07873986, 0.09673903, 0.1215205, 0.1556748, 0.2669879", \
-            "0.03285515, 0.03784627, 0.04316684, 0.05240308, 0.05945058, 0.06895031, 0.08178447, 0.09933744, 0.1235716, 0.1571448, 0.2674384", \
-            "0.03766552, 0.04286164, 0.0481882, 0.05718436, 0.06399254, 0.07317782, 0.0857063, 0.1029575, 0.1268561, 0.1598757, 0.2689255", \
-            "0.04349701, 0.04906673, 0.05459308, 0.06352979, 0.07013117, 0.07897478, 0.09102026, 0.1076534, 0.1308293, 0.1632681, 0.2711878", \
-            "0.05041885, 0.05648911, 0.06240186, 0.07159481, 0.07812262, 0.08669284, 0.09825208, 0.1141767, 0.1364412, 0.1678146, 0.2738919", \
-            "0.05827688, 0.06492253, 0.0713457, 0.08110057, 0.08778607, 0.09628538, 0.1074792, 0.1227243, 0.1439899, 0.1740951, 0.2773597");
+            "0.02478567, 0.03008272, 0.03591299, 0.04601542, 0.05361365, 0.06372919, 0.07730682, 0.09572632, 0.1208489, 0.1552483, 0.2669712", \
+            "0.02478808, 0.03008454, 0.03591158, 0.04601691, 0.05360945, 0.06372938, 0.07733402, 0.09571342, 0.1208427, 0.1552558, 0.2669904", \
+            "0.02479991, 0.03009572, 0.03592276, 0.04602377, 0.05362511, 0.06374168, 0.07733497, 0.09573299, 0.120842, 0.1553048, 0.266984", \
+            "0.02484189, 0.03014994, 0.03597688, 0.04606177, 0.0536531, 0.06376587, 0.0773536, 0.09573312, 0.1208542, 0.1553106, 0.2669937", \
+            "0.0250382, 0.03034711, 0.03615165, 0.04619464, 0.05376376, 0.06384516, 0.07740964, 0.09577706, 0.1208789, 0.1553169, 0.2669441", \
+            "0.02895819, 0.03392344, 0.03931063, 0.04873234, 0.05593143, 0.06562866, 0.07878301, 0.0967761, 0.121607, 0.15578, 0.2671193", \
+            "0.03285583, 0.03784972, 0.04317313, 0.05242115, 0.05947651, 0.06897539, 0.08182555, 0.09939776, 0.1236188, 0.1572521, 0.2675824", \
+            "0.03766554, 0.04286335, 0.04819332, 0.05719321, 0.0640161, 0.07320745, 0.08575116, 0.1030047, 0.1269177, 0.1599627, 0.269078", \
+            "0.04349742, 0.04906833, 0.05459785, 0.06354183, 0.07015205, 0.07900955, 0.0910619, 0.1077035, 0.130904, 0.1633629, 0.2713413", \
+            "0.05041905, 0.05649103, 0.06240508, 0.07160205, 0.07813658, 0.08671936, 0.09829959, 0.1142346, 0.1365414, 0.1679511, 0.2741053", \
+            "0.05827707, 0.06492393, 0.07134904, 0.08110649, 0.0877995, 0.09630552, 0.1075159, 0.1227742, 0.1440933, 0.174225, 0.2775491");
         }
       }
       timing () {
@@ -189,65 +189,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.0639871, 0.08270788, 0.1040939, 0.1423012, 0.1716101, 0.2109564, 0.2638489, 0.3350306, 0.4308956, 0.560074, 0.9689868", \
-            "0.06969182, 0.08831791, 0.1097715, 0.1482109, 0.177691, 0.2172281, 0.2703149, 0.341681, 0.4377115, 0.5670327, 0.9761658", \
-            "0.07854658, 0.09699391, 0.1183317, 0.1567274, 0.1862442, 0.2258631, 0.2790699, 0.3505805, 0.4467643, 0.5762343, 0.9856219", \
-            "0.0946663, 0.1130066, 0.1342099, 0.172437, 0.2018852, 0.2414709, 0.2946951, 0.3662771, 0.4625779, 0.5921936, 1.001889", \
-            "0.1219521, 0.1425722, 0.1640478, 0.2021939, 0.2315674, 0.2710677, 0.3242147, 0.395752, 0.4920602, 0.6217419, 1.0317", \
-            "0.1625159, 0.1880131, 0.214211, 0.2566527, 0.2865581, 0.3261051, 0.3792512, 0.4507549, 0.5470192, 0.6766764, 1.08673", \
-            "0.1900422, 0.2194907, 0.2490471, 0.295875, 0.3287064, 0.3700388, 0.4233277, 0.4949022, 0.5911993, 0.7208634, 1.130927", \
-            "0.2228592, 0.2574317, 0.2915158, 0.3442551, 0.3805404, 0.4257867, 0.4825416, 0.5546093, 0.6510416, 0.7807834, 1.190905", \
-            "0.2629447, 0.3037471, 0.3436906, 0.4043972, 0.445354, 0.4956928, 0.5579282, 0.6354817, 0.7332697, 0.8632364, 1.273573", \
-            "0.31304, 0.3609149, 0.4078818, 0.4787976, 0.5259851, 0.5831582, 0.6527696, 0.7382043, 0.8440661, 0.9768, 1.387702", \
-            "0.375461, 0.4308328, 0.4855229, 0.5683107, 0.6231757, 0.6890649, 0.7682199, 0.8638924, 0.9806349, 1.124674, 1.540803");
+            "0.06398657, 0.0827055, 0.1040888, 0.1422862, 0.1715854, 0.2109094, 0.2637737, 0.3348909, 0.4306093, 0.5598261, 0.9685839", \
+            "0.0696916, 0.08831716, 0.1097703, 0.148208, 0.1776855, 0.2172174, 0.2702935, 0.3416456, 0.4376383, 0.5668996, 0.9756332", \
+            "0.0785466, 0.09699394, 0.1183316, 0.1567273, 0.1862441, 0.2258627, 0.2790684, 0.3505783, 0.4467566, 0.5762221, 0.9855939", \
+            "0.09466638, 0.1130066, 0.1342098, 0.1724368, 0.2018854, 0.2414708, 0.2946948, 0.3662755, 0.4625762, 0.5921917, 1.00187", \
+            "0.1219521, 0.1425724, 0.1640483, 0.202194, 0.2315677, 0.2710679, 0.3242142, 0.3957502, 0.492057, 0.6217376, 1.031685", \
+            "0.1625159, 0.1880131, 0.214211, 0.2566529, 0.2865587, 0.3261057, 0.3792515, 0.4507554, 0.5470194, 0.6766735, 1.086718", \
+            "0.1900421, 0.2194907, 0.2490471, 0.295875, 0.3287066, 0.3700398, 0.4233285, 0.4949034, 0.5912001, 0.7208638, 1.130919", \
+            "0.2228592, 0.2574316, 0.2915155, 0.344255, 0.3805403, 0.4257868, 0.4825421, 0.5546097, 0.651043, 0.7807847, 1.190901", \
+            "0.2629447, 0.3037469, 0.3436903, 0.404397, 0.4453536, 0.4956928, 0.5579282, 0.6354822, 0.7332717, 0.8632388, 1.273574", \
+            "0.31304, 0.3609148, 0.4078816, 0.4787971, 0.5259847, 0.5831576, 0.6527692, 0.7382042, 0.8440666, 0.9768018, 1.387705", \
+            "0.3754609, 0.4308328, 0.4855226, 0.5683097, 0.6231745, 0.6890636, 0.7682191, 0.8638916, 0.9806349, 1.124675, 1.540805");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.0179006, 0.02220914, 0.02700855, 0.03541574, 0.04178701, 0.05028279, 0.06164402, 0.07687544, 0.09733395, 0.1248527, 0.2118215", \
-            "0.02385606, 0.02802416, 0.03278195, 0.04118015, 0.04755462, 0.05605567, 0.06742274, 0.08265974, 0.1031235, 0.1306472, 0.2176283", \
-            "0.0317094, 0.03655193, 0.04137696, 0.04964228, 0.05599331, 0.06448617, 0.07585197, 0.09109019, 0.1115557, 0.1390813, 0.2260668", \
-            "0.04139336, 0.04807633, 0.05477282, 0.06506899, 0.07197768, 0.0804467, 0.091754, 0.1069645, 0.1274138, 0.1549281, 0.2418993", \
-            "0.05247669, 0.06182401, 0.07120754, 0.08561644, 0.09525552, 0.1068599, 0.1207326, 0.1372247, 0.1575987, 0.1850359, 0.2719084", \
-            "0.062937, 0.07602071, 0.08919916, 0.1094528, 0.1229836, 0.1392392, 0.1586104, 0.1815481, 0.2085773, 0.2403223, 0.3276791", \
-            "0.0667727, 0.08231057, 0.09798228, 0.1220885, 0.1381943, 0.1575325, 0.1805526, 0.2077685, 0.2397763, 0.2772825, 0.3725834", \
-            "0.06835914, 0.08679271, 0.1054089, 0.1340667, 0.1532177, 0.1762074, 0.2035568, 0.2358535, 0.2737755, 0.3181236, 0.4301023", \
-            "0.06624292, 0.08814513, 0.1102916, 0.1444123, 0.1672226, 0.1946042, 0.2271673, 0.2655921, 0.3106538, 0.3632642, 0.4956725", \
-            "0.0581695, 0.08421859, 0.1105939, 0.1512709, 0.1784793, 0.2111462, 0.2499915, 0.2958103, 0.3494991, 0.4121009, 0.5692171", \
-            "0.04143903, 0.07229462, 0.1035825, 0.1518961, 0.1842387, 0.2230854, 0.2692885, 0.3237817, 0.3876071, 0.4619659, 0.6481828");
+            "0.01789968, 0.02220584, 0.02700165, 0.03539811, 0.04175846, 0.05023444, 0.06156406, 0.07672717, 0.09713716, 0.1245138, 0.2116206", \
+            "0.0238558, 0.02802276, 0.03277928, 0.04117312, 0.04754336, 0.05603765, 0.06739158, 0.08260558, 0.1030273, 0.1304794, 0.2171939", \
+            "0.03170873, 0.03655063, 0.04137588, 0.04963914, 0.05598764, 0.06447691, 0.07583667, 0.0910633, 0.1115068, 0.1389955, 0.2257846", \
+            "0.04139278, 0.04807484, 0.05476971, 0.06506584, 0.07196888, 0.0804427, 0.09174705, 0.1069522, 0.1273918, 0.1548844, 0.2417504", \
+            "0.05247574, 0.06182278, 0.07120573, 0.08561209, 0.09525049, 0.1068515, 0.1207268, 0.1372067, 0.1575894, 0.1850165, 0.2718402", \
+            "0.06293715, 0.07601981, 0.08919774, 0.1094512, 0.1229817, 0.1392331, 0.1586017, 0.1815346, 0.2085613, 0.2403037, 0.3276493", \
+            "0.06677295, 0.08230983, 0.09798217, 0.1220866, 0.1381904, 0.1575277, 0.1805456, 0.2077628, 0.2397591, 0.2772617, 0.3725679", \
+            "0.0683592, 0.0867922, 0.1054089, 0.1340645, 0.1532155, 0.1762041, 0.2035499, 0.2358437, 0.2737606, 0.3181057, 0.4300508", \
+            "0.06624264, 0.08814451, 0.1102906, 0.1444121, 0.1672198, 0.1946023, 0.2271617, 0.2655838, 0.3106414, 0.3632565, 0.4956298", \
+            "0.05816939, 0.08421829, 0.1105931, 0.1512695, 0.1784777, 0.2111441, 0.2499874, 0.2958042, 0.3494923, 0.4120853, 0.5691826", \
+            "0.04143891, 0.07229426, 0.1035821, 0.1518958, 0.1842369, 0.2230843, 0.2692847, 0.3237762, 0.3876042, 0.4619562, 0.6481514");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.0538383, 0.07801445, 0.1063229, 0.1577065, 0.1974517, 0.2510243, 0.3232478, 0.4206356, 0.5519629, 0.7290746, 1.290126", \
-            "0.05385607, 0.07801869, 0.1063235, 0.1577064, 0.1974517, 0.2510244, 0.3232479, 0.4206355, 0.5519629, 0.7290744, 1.290126", \
-            "0.0539186, 0.07803647, 0.1063274, 0.1577064, 0.1974517, 0.2510242, 0.323248, 0.4206356, 0.5519629, 0.7290743, 1.290126", \
-            "0.05520071, 0.0783734, 0.1064067, 0.1577118, 0.1974521, 0.2510242, 0.3232478, 0.4206355, 0.551963, 0.7290745, 1.290126", \
-            "0.06361075, 0.08444183, 0.1101995, 0.1588616, 0.1976505, 0.2510384, 0.3232483, 0.4206356, 0.5519628, 0.7290746, 1.290126", \
-            "0.08201751, 0.1030187, 0.1263137, 0.1702271, 0.2061441, 0.2561042, 0.3252922, 0.4207687, 0.5519628, 0.7290745, 1.290126", \
-            "0.09618096, 0.1177701, 0.142014, 0.1841806, 0.2178052, 0.2653272, 0.3318831, 0.4244857, 0.5525953, 0.7290747, 1.290126", \
-            "0.1145939, 0.1373391, 0.1624, 0.2058442, 0.2383705, 0.2825059, 0.3455103, 0.4343157, 0.558387, 0.7304972, 1.290126", \
-            "0.1379995, 0.1627323, 0.1893757, 0.2344818, 0.267922, 0.3120343, 0.3706978, 0.4543722, 0.5729775, 0.7393069, 1.290127", \
-            "0.1667524, 0.1945081, 0.223826, 0.2721078, 0.3070779, 0.3525012, 0.412069, 0.4908487, 0.6021756, 0.7607326, 1.294688", \
-            "0.2002561, 0.2319741, 0.2651526, 0.3185389, 0.3562447, 0.4042693, 0.4660896, 0.5466722, 0.6528411, 0.8015093, 1.313609");
+            "0.05383848, 0.07801433, 0.1063241, 0.1577085, 0.1974549, 0.2510262, 0.3232533, 0.4206395, 0.5519749, 0.7290902, 1.290151", \
+            "0.05385655, 0.07801893, 0.1063255, 0.1577093, 0.1974532, 0.2510284, 0.3232545, 0.4206442, 0.5519735, 0.7290901, 1.290151", \
+            "0.05391897, 0.07803733, 0.1063291, 0.1577095, 0.1974528, 0.2510268, 0.3232549, 0.4206381, 0.5519753, 0.7290814, 1.290154", \
+            "0.0552013, 0.07837387, 0.1064079, 0.1577145, 0.197456, 0.2510273, 0.3232542, 0.4206429, 0.5519681, 0.7290902, 1.290138", \
+            "0.0636108, 0.08444323, 0.1102021, 0.1588645, 0.1976556, 0.2510413, 0.3232542, 0.4206438, 0.5519697, 0.7290886, 1.290141", \
+            "0.0820171, 0.1030198, 0.1263166, 0.1702315, 0.2061507, 0.2561118, 0.3253, 0.4207744, 0.5519737, 0.7290843, 1.290148", \
+            "0.09618138, 0.1177712, 0.1420164, 0.1841853, 0.2178111, 0.2653361, 0.3318932, 0.4244922, 0.5526103, 0.7290898, 1.290154", \
+            "0.1145941, 0.13734, 0.1624026, 0.2058473, 0.2383758, 0.2825138, 0.3455214, 0.4343259, 0.5584056, 0.7305167, 1.290146", \
+            "0.1379997, 0.162733, 0.1893764, 0.2344845, 0.2679273, 0.3120424, 0.3707088, 0.4543809, 0.5729922, 0.7393305, 1.290136", \
+            "0.1667526, 0.1945086, 0.2238273, 0.2721112, 0.3070821, 0.3525067, 0.4120783, 0.4908616, 0.6021919, 0.7607483, 1.294722", \
+            "0.2002562, 0.2319748, 0.2651538, 0.3185426, 0.3562479, 0.4042735, 0.4660957, 0.5466868, 0.6528571, 0.8015263, 1.313655");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01386291, 0.01886323, 0.02461168, 0.0349867, 0.0430074, 0.05383185, 0.06844818, 0.08819072, 0.1148491, 0.1508393, 0.2649509", \
-            "0.01424244, 0.01883761, 0.02440175, 0.03486852, 0.04293659, 0.0537924, 0.06842881, 0.08818104, 0.1148454, 0.1508389, 0.2649513", \
-            "0.01829371, 0.02190767, 0.0265821, 0.03576824, 0.04326593, 0.05374815, 0.06836572, 0.0881561, 0.1148379, 0.150836, 0.2649514", \
-            "0.02574219, 0.03042271, 0.0351397, 0.04266441, 0.04887692, 0.05785218, 0.07071019, 0.08899987, 0.1148436, 0.1508204, 0.2649513", \
-            "0.0373013, 0.04368331, 0.05002674, 0.05977576, 0.06634554, 0.07433314, 0.08458769, 0.0997608, 0.122009, 0.1541618, 0.2649433", \
-            "0.0548094, 0.06374345, 0.07249253, 0.08572997, 0.09453522, 0.1051348, 0.1178455, 0.133063, 0.1514259, 0.177538, 0.2735954", \
-            "0.06695441, 0.07764122, 0.0880381, 0.1036478, 0.1139617, 0.1263176, 0.1410613, 0.1586164, 0.1795141, 0.2044514, 0.2905833", \
-            "0.0818549, 0.09466625, 0.1070589, 0.1255375, 0.1376708, 0.1521376, 0.169317, 0.1896708, 0.2137709, 0.2423368, 0.3218407", \
-            "0.1004646, 0.1158967, 0.1307444, 0.1527461, 0.1671108, 0.1841621, 0.2043146, 0.2280768, 0.2560726, 0.2890785, 0.3743179", \
-            "0.1237779, 0.1424555, 0.1603355, 0.1866753, 0.2037817, 0.2240042, 0.2477994, 0.2757266, 0.3084725, 0.3468881, 0.4452355", \
-            "0.1522375, 0.1748327, 0.1963666, 0.2279197, 0.2483119, 0.2723277, 0.3004723, 0.3333632, 0.3717578, 0.4165929, 0.5305002");
+            "0.01386685, 0.01886879, 0.02462382, 0.03500465, 0.04301506, 0.05386199, 0.06848025, 0.0882211, 0.1149138, 0.1509076, 0.2650802", \
+            "0.0142421, 0.01884478, 0.02441689, 0.03488214, 0.04295123, 0.05382161, 0.06845047, 0.08821304, 0.1149056, 0.1509272, 0.2651023", \
+            "0.01829435, 0.02191302, 0.02659305, 0.03578707, 0.04328239, 0.05378635, 0.06840254, 0.08820393, 0.1149021, 0.1508637, 0.265066", \
+            "0.02574394, 0.03042861, 0.03514807, 0.04268874, 0.048902, 0.05789672, 0.07075857, 0.08903978, 0.114912, 0.150901, 0.2650909", \
+            "0.0373015, 0.04368607, 0.05003447, 0.05978392, 0.06637027, 0.07436073, 0.08463421, 0.09981003, 0.1220715, 0.1542838, 0.2651023", \
+            "0.05480978, 0.06374471, 0.07249593, 0.08573765, 0.09454909, 0.1051458, 0.1178834, 0.1331274, 0.1514578, 0.177607, 0.2737847", \
+            "0.06695489, 0.0776424, 0.08804088, 0.1036525, 0.1139722, 0.1263331, 0.1410814, 0.1586599, 0.1795558, 0.2045612, 0.2907135", \
+            "0.08185524, 0.09466691, 0.1070602, 0.1255428, 0.1376768, 0.1521487, 0.1693385, 0.189697, 0.2138259, 0.2424156, 0.3220605", \
+            "0.1004648, 0.1158973, 0.1307459, 0.152749, 0.1671164, 0.18417, 0.2043254, 0.2281014, 0.256104, 0.2891506, 0.3745298", \
+            "0.1237781, 0.142456, 0.1603368, 0.1866781, 0.2037851, 0.2240107, 0.2478096, 0.275743, 0.3084956, 0.3469377, 0.4453698", \
+            "0.1522376, 0.1748328, 0.1963671, 0.2279217, 0.2483153, 0.2723322, 0.3004805, 0.3333717, 0.3717796, 0.4166297, 0.5305809");
         }
       }
     }

@@ -79,9 +79,9 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00190532;
-      rise_capacitance : 0.001958199;
-      fall_capacitance : 0.00185244;
+      capacitance : 0.001905304;
+      rise_capacitance : 0.001958182;
+      fall_capacitance : 0.001852426;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -101,65 +101,65 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1073141, 0.1164338, 0.1287631, 0.1526895, 0.17248, 0.2012528, 0.244165, 0.3093387, 0.4091516, 0.5624586, 1.161018", \
-            "0.1132917, 0.1224104, 0.1347389, 0.158667, 0.178464, 0.2072479, 0.2501738, 0.3153638, 0.4152046, 0.5685586, 1.166987", \
-            "0.1219814, 0.1310984, 0.1434213, 0.1673327, 0.1871239, 0.2159109, 0.2588469, 0.3240512, 0.4239083, 0.577286, 1.175901", \
-            "0.1385321, 0.1476399, 0.1599372, 0.1837921, 0.2035569, 0.232335, 0.2752847, 0.3405169, 0.4404057, 0.5938166, 1.192549", \
-            "0.170332, 0.17939, 0.1916284, 0.2154076, 0.235142, 0.2639095, 0.3068784, 0.3721581, 0.4721088, 0.6255818, 1.224416", \
-            "0.2213954, 0.2314322, 0.2444953, 0.2690444, 0.2889753, 0.3177999, 0.3607556, 0.4260241, 0.5259982, 0.6795153, 1.278468", \
-            "0.2531495, 0.2642026, 0.2782317, 0.3038381, 0.3242625, 0.3534678, 0.3965799, 0.4617917, 0.5617033, 0.7151964, 1.314151", \
-            "0.2885776, 0.3009152, 0.3162825, 0.3433747, 0.3644238, 0.3940576, 0.4374276, 0.5028648, 0.6027047, 0.7561014, 1.354984", \
-            "0.3282855, 0.3421602, 0.3592966, 0.3885286, 0.4104962, 0.4407977, 0.4844914, 0.5499415, 0.6499687, 0.8033461, 1.402031", \
-            "0.3721986, 0.3878483, 0.4071593, 0.4393958, 0.4627387, 0.4940804, 0.5383511, 0.6039139, 0.7038013, 0.8572999, 1.455844", \
-            "0.4186484, 0.436244, 0.458049, 0.494117, 0.5194626, 0.5523955, 0.5976398, 0.6635138, 0.7632837, 0.9165641, 1.515202");
+            "0.107314, 0.1164337, 0.1287629, 0.1526887, 0.1724785, 0.2012501, 0.2441584, 0.3093212, 0.4091083, 0.5624121, 1.161141", \
+            "0.1132917, 0.1224104, 0.1347388, 0.1586668, 0.1784636, 0.2072469, 0.2501715, 0.3153585, 0.4151924, 0.5685304, 1.16688", \
+            "0.1219814, 0.1310984, 0.1434212, 0.1673328, 0.187124, 0.2159108, 0.2588463, 0.3240492, 0.4239031, 0.5772727, 1.175819", \
+            "0.1385321, 0.1476399, 0.1599372, 0.1837921, 0.2035569, 0.2323351, 0.2752847, 0.340516, 0.4404047, 0.5938131, 1.192531", \
+            "0.170332, 0.17939, 0.1916284, 0.2154076, 0.2351421, 0.2639098, 0.3068786, 0.3721578, 0.4721099, 0.6255814, 1.224389", \
+            "0.2213954, 0.2314321, 0.2444953, 0.2690445, 0.2889752, 0.3178003, 0.3607565, 0.4260254, 0.5259996, 0.679518, 1.278477", \
+            "0.2531495, 0.2642028, 0.2782317, 0.3038382, 0.3242626, 0.3534678, 0.3965806, 0.4617928, 0.5617055, 0.715198, 1.314164", \
+            "0.2885776, 0.3009152, 0.3162825, 0.3433747, 0.364424, 0.3940582, 0.4374287, 0.5028657, 0.602706, 0.7561062, 1.354996", \
+            "0.3282855, 0.3421601, 0.3592965, 0.3885287, 0.4104963, 0.4407982, 0.4844921, 0.5499425, 0.6499703, 0.8033506, 1.402043", \
+            "0.3721986, 0.3878484, 0.4071593, 0.4393958, 0.4627388, 0.4940805, 0.5383518, 0.6039151, 0.7038028, 0.857301, 1.455852", \
+            "0.4186484, 0.4362439, 0.458049, 0.4941167, 0.5194626, 0.5523957, 0.5976404, 0.663514, 0.7632847, 0.9165658, 1.51521");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1318877, 0.140861, 0.1527713, 0.1748535, 0.1921455, 0.2161237, 0.250319, 0.3006269, 0.3765255, 0.4925654, 0.9455342", \
-            "0.1387323, 0.1477045, 0.1596172, 0.1817091, 0.1990101, 0.2229988, 0.2572063, 0.307533, 0.3834687, 0.4996134, 0.9523738", \
-            "0.1487223, 0.1576882, 0.1695926, 0.1916759, 0.2089782, 0.2329728, 0.267189, 0.3175255, 0.3934749, 0.5096462, 0.9625836", \
-            "0.167731, 0.1766872, 0.1885706, 0.210617, 0.2279086, 0.2519056, 0.2861346, 0.3364885, 0.4124571, 0.5286527, 0.9817094", \
-            "0.2042841, 0.2132102, 0.2250434, 0.2470179, 0.2642886, 0.2882888, 0.3225437, 0.3729361, 0.4489474, 0.5651836, 1.018352", \
-            "0.2715951, 0.280585, 0.2924485, 0.3144487, 0.3317437, 0.3557838, 0.390093, 0.4405484, 0.5166237, 0.6329205, 1.086185", \
-            "0.3193837, 0.3292067, 0.3418952, 0.3648044, 0.3824221, 0.4066647, 0.4410799, 0.4915703, 0.5676462, 0.6839435, 1.13724", \
-            "0.375339, 0.3861937, 0.4000641, 0.4245367, 0.4430391, 0.4681337, 0.5032178, 0.5539394, 0.6299869, 0.7462064, 1.199427", \
-            "0.4415857, 0.4536808, 0.4690593, 0.4956825, 0.5153161, 0.5414742, 0.5774564, 0.6289573, 0.7054699, 0.8215731, 1.274527", \
-            "0.519762, 0.5332952, 0.5504875, 0.579938, 0.6011622, 0.6288058, 0.666049, 0.7184067, 0.7953073, 0.9118887, 1.364519", \
-            "0.6092709, 0.6243842, 0.643623, 0.6764534, 0.6997843, 0.7294863, 0.7684852, 0.8221213, 0.8996254, 1.016186, 1.469155");
+            "0.1318876, 0.1408608, 0.1527712, 0.1748523, 0.1921433, 0.2161194, 0.2503101, 0.3006046, 0.376475, 0.4924913, 0.9452529", \
+            "0.1387324, 0.1477044, 0.159617, 0.1817086, 0.1990092, 0.2229972, 0.2572031, 0.3075254, 0.3834517, 0.4995722, 0.952091", \
+            "0.1487222, 0.1576883, 0.1695925, 0.1916757, 0.2089778, 0.2329721, 0.2671874, 0.3175217, 0.3934671, 0.5096273, 0.9624728", \
+            "0.167731, 0.1766872, 0.1885705, 0.2106169, 0.2279084, 0.2519053, 0.286134, 0.3364871, 0.412453, 0.5286437, 0.9816516", \
+            "0.204284, 0.2132102, 0.2250434, 0.2470179, 0.2642885, 0.2882888, 0.3225437, 0.372936, 0.4489463, 0.5651811, 1.018348", \
+            "0.2715951, 0.2805849, 0.2924486, 0.3144489, 0.3317437, 0.3557839, 0.3900934, 0.4405487, 0.5166237, 0.6329212, 1.086167", \
+            "0.3193839, 0.3292066, 0.3418951, 0.3648044, 0.3824222, 0.4066649, 0.4410802, 0.491571, 0.567648, 0.6839451, 1.137245", \
+            "0.375339, 0.3861936, 0.4000643, 0.4245366, 0.4430391, 0.4681338, 0.5032181, 0.5539403, 0.6299891, 0.7462094, 1.199436", \
+            "0.4415857, 0.453681, 0.4690592, 0.4956826, 0.515316, 0.5414742, 0.5774567, 0.6289581, 0.7054714, 0.8215764, 1.274537", \
+            "0.519762, 0.5332951, 0.5504874, 0.5799381, 0.6011618, 0.6288055, 0.6660491, 0.7184073, 0.7953086, 0.9118899, 1.364531", \
+            "0.6092709, 0.6243841, 0.643623, 0.6764535, 0.6997845, 0.7294858, 0.7684855, 0.8221218, 0.8996265, 1.016188, 1.469163");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02752001, 0.03450626, 0.04537408, 0.07041623, 0.09407958, 0.1313287, 0.1899423, 0.2815603, 0.4236705, 0.6429543, 1.500164", \
-            "0.02751972, 0.03450774, 0.04537404, 0.07041712, 0.09407901, 0.1313274, 0.189943, 0.2815618, 0.4236731, 0.6429578, 1.50016", \
-            "0.0275191, 0.03450764, 0.04537773, 0.07042521, 0.09408534, 0.1313304, 0.1899418, 0.2815615, 0.423674, 0.6429558, 1.500163", \
-            "0.02751985, 0.03451545, 0.04539993, 0.07045966, 0.0941172, 0.1313493, 0.1899516, 0.281564, 0.4236734, 0.6429564, 1.50017", \
-            "0.02778564, 0.03477183, 0.04563476, 0.07063489, 0.09424275, 0.1314249, 0.1899856, 0.2815739, 0.4236733, 0.6429538, 1.500163", \
-            "0.03331524, 0.03969381, 0.0497279, 0.07331806, 0.09610357, 0.1325148, 0.1904769, 0.2817394, 0.4237104, 0.6429604, 1.500172", \
-            "0.03796854, 0.04431356, 0.05399993, 0.07684519, 0.09905423, 0.1346538, 0.191794, 0.2823557, 0.4238525, 0.642969, 1.50017", \
-            "0.04364748, 0.05021394, 0.05969168, 0.08156333, 0.102941, 0.1376907, 0.1939419, 0.2836119, 0.424533, 0.6431976, 1.50016", \
-            "0.0505213, 0.05760534, 0.06718329, 0.08811997, 0.1084659, 0.1418929, 0.1968228, 0.2855421, 0.4256004, 0.6438425, 1.500164", \
-            "0.05877052, 0.06662778, 0.07675536, 0.09711018, 0.1163187, 0.1480532, 0.2010643, 0.2880745, 0.4272182, 0.6447551, 1.500569", \
-            "0.06836723, 0.07720585, 0.0882891, 0.108797, 0.126999, 0.1568277, 0.2073335, 0.2919258, 0.4292292, 0.6460758, 1.501228");
+            "0.02751853, 0.03450696, 0.04537285, 0.07041735, 0.09408062, 0.1313299, 0.1899438, 0.281564, 0.423672, 0.6429598, 1.500176", \
+            "0.0275193, 0.03450704, 0.04537497, 0.07041787, 0.0940802, 0.1313265, 0.1899416, 0.2815611, 0.4236712, 0.6429547, 1.500174", \
+            "0.02751817, 0.03450807, 0.04537759, 0.07042587, 0.09408735, 0.1313322, 0.189945, 0.2815598, 0.4236756, 0.642959, 1.500177", \
+            "0.02752038, 0.03451561, 0.04540026, 0.07046132, 0.09411723, 0.1313515, 0.189952, 0.2815642, 0.4236763, 0.6429524, 1.500164", \
+            "0.02778594, 0.03477157, 0.0456345, 0.07063515, 0.09424312, 0.1314259, 0.1899861, 0.2815764, 0.4236774, 0.6429572, 1.500175", \
+            "0.03331438, 0.03969389, 0.04972917, 0.0733179, 0.09610472, 0.1325162, 0.1904781, 0.2817397, 0.4237101, 0.6429645, 1.500165", \
+            "0.03796867, 0.04431377, 0.05399929, 0.07684576, 0.09905362, 0.1346554, 0.1917937, 0.2823576, 0.4238564, 0.6429774, 1.500163", \
+            "0.04364742, 0.05021479, 0.05969132, 0.08156306, 0.1029426, 0.1376919, 0.1939428, 0.2836117, 0.4245326, 0.6431938, 1.500173", \
+            "0.05052192, 0.05760448, 0.06718399, 0.08812015, 0.1084678, 0.141893, 0.1968233, 0.2855434, 0.4256025, 0.6438406, 1.500168", \
+            "0.05877084, 0.06662876, 0.07675554, 0.09711134, 0.1163192, 0.1480548, 0.2010631, 0.2880767, 0.4272194, 0.6447599, 1.500581", \
+            "0.06836761, 0.0772062, 0.08828921, 0.1087985, 0.1269992, 0.1568282, 0.2073359, 0.2919288, 0.4292291, 0.6460765, 1.501232");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02759077, 0.03349049, 0.04201797, 0.06034692, 0.07684155, 0.1021824, 0.1417935, 0.2042542, 0.302527, 0.45586, 1.059157", \
-            "0.02759076, 0.03349047, 0.0420198, 0.06034445, 0.07683869, 0.102179, 0.1417906, 0.2042529, 0.3025259, 0.4558675, 1.05917", \
-            "0.02759087, 0.03349138, 0.04202316, 0.06035167, 0.07684303, 0.1021832, 0.1417903, 0.2042528, 0.3025214, 0.455867, 1.059173", \
-            "0.02759127, 0.03349591, 0.04203798, 0.06038246, 0.07687202, 0.1022053, 0.1418021, 0.2042574, 0.3025235, 0.4558645, 1.059157", \
-            "0.02761033, 0.03353952, 0.04211607, 0.06048691, 0.0769682, 0.1022742, 0.1418433, 0.2042721, 0.3025332, 0.4558636, 1.059166", \
-            "0.02914795, 0.0348087, 0.0431225, 0.06119981, 0.07752109, 0.1026637, 0.1420806, 0.2043936, 0.3025795, 0.4558795, 1.059158", \
-            "0.03344881, 0.03911506, 0.04713726, 0.06426527, 0.07991436, 0.1043303, 0.1430743, 0.2048998, 0.3027782, 0.4559364, 1.059173", \
-            "0.03884644, 0.04479434, 0.05289016, 0.06975996, 0.08502036, 0.1087409, 0.1463746, 0.2069278, 0.3036891, 0.4561835, 1.059162", \
-            "0.04558406, 0.05198013, 0.06040108, 0.07706533, 0.09183624, 0.114828, 0.1515821, 0.2108946, 0.3061769, 0.4574244, 1.059188", \
-            "0.05389502, 0.06087018, 0.06989105, 0.0867678, 0.1010997, 0.123178, 0.1585292, 0.2162223, 0.3100932, 0.4597203, 1.059678", \
-            "0.06377701, 0.07141344, 0.08124036, 0.09891231, 0.1130793, 0.1343031, 0.1680568, 0.2235297, 0.3149904, 0.4631209, 1.060904");
+            "0.02759032, 0.0334908, 0.04201979, 0.06034655, 0.07684259, 0.1021846, 0.1417944, 0.2042558, 0.3025263, 0.4558631, 1.059185", \
+            "0.02759095, 0.03349073, 0.04202008, 0.06034598, 0.07683863, 0.1021795, 0.1417933, 0.2042538, 0.3025305, 0.4558661, 1.059185", \
+            "0.02758983, 0.03349141, 0.04202297, 0.06035275, 0.07684563, 0.1021841, 0.1417947, 0.2042546, 0.3025255, 0.45587, 1.059165", \
+            "0.02759061, 0.0334964, 0.04203888, 0.06038317, 0.07687548, 0.1022057, 0.1418045, 0.2042588, 0.3025255, 0.4558722, 1.059182", \
+            "0.02760972, 0.03353968, 0.04211622, 0.06048641, 0.07696797, 0.1022751, 0.1418466, 0.2042756, 0.3025298, 0.4558673, 1.059185", \
+            "0.02914735, 0.03480886, 0.04312186, 0.06120015, 0.07752281, 0.1026657, 0.1420815, 0.2043938, 0.302582, 0.4558854, 1.059166", \
+            "0.03344885, 0.03911559, 0.04713757, 0.06426681, 0.07991362, 0.1043329, 0.1430778, 0.2048985, 0.3027852, 0.4559336, 1.059187", \
+            "0.03884656, 0.04479489, 0.05289039, 0.06976002, 0.08502003, 0.1087381, 0.1463787, 0.2069262, 0.3036975, 0.4561886, 1.059172", \
+            "0.04558424, 0.05198014, 0.06040094, 0.07706475, 0.09183613, 0.1148303, 0.1515864, 0.210895, 0.3061823, 0.4574289, 1.059205", \
+            "0.0538952, 0.06087026, 0.06989126, 0.08676863, 0.1011004, 0.1231789, 0.1585324, 0.216224, 0.3101037, 0.4597332, 1.05969", \
+            "0.06377712, 0.07141342, 0.08124061, 0.09891266, 0.1130801, 0.1343054, 0.1680585, 0.2235321, 0.3149977, 0.4631242, 1.060913");
         }
       }
     }

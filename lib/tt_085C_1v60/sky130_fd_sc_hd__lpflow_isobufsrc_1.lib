@@ -83,9 +83,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001377068;
-      rise_capacitance : 0.001426088;
-      fall_capacitance : 0.001328047;
+      capacitance : 0.001376575;
+      rise_capacitance : 0.001425597;
+      fall_capacitance : 0.001327553;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +93,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002129796;
-      rise_capacitance : 0.002167407;
-      fall_capacitance : 0.002092185;
+      capacitance : 0.002129059;
+      rise_capacitance : 0.002166673;
+      fall_capacitance : 0.002091445;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +118,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.09726715, 0.1195841, 0.1450047, 0.190133, 0.2245794, 0.2706956, 0.3325696, 0.4157404, 0.5276806, 0.6784756, 1.155757", \
-            "0.1033872, 0.125637, 0.1510297, 0.1961848, 0.2306691, 0.2768308, 0.3387486, 0.4219543, 0.5339179, 0.6847261, 1.162017", \
-            "0.112013, 0.1340903, 0.1593828, 0.2045168, 0.239043, 0.2852795, 0.3472923, 0.4305973, 0.5426512, 0.6935335, 1.170923", \
-            "0.1274484, 0.1493415, 0.1745318, 0.2196367, 0.254205, 0.3005299, 0.3626718, 0.446131, 0.558344, 0.709373, 1.186984", \
-            "0.1510952, 0.1727739, 0.1978017, 0.2427753, 0.2773173, 0.3236582, 0.3858652, 0.4694366, 0.5817965, 0.7329879, 1.210898", \
-            "0.1816898, 0.2032808, 0.2282415, 0.2732012, 0.3076363, 0.3538902, 0.4160576, 0.4996433, 0.6120711, 0.7633744, 1.241572", \
-            "0.2001999, 0.2217061, 0.2465329, 0.2913067, 0.3257952, 0.3721458, 0.4342508, 0.5177946, 0.6302122, 0.7815356, 1.259839", \
-            "0.220261, 0.2417615, 0.2664598, 0.3110333, 0.3454138, 0.391657, 0.4538612, 0.5374708, 0.6498391, 0.8011479, 1.279509", \
-            "0.241644, 0.2633102, 0.2879139, 0.3322586, 0.3665086, 0.4126237, 0.4747061, 0.558286, 0.6708152, 0.82209, 1.300441", \
-            "0.2632647, 0.2854609, 0.3100884, 0.354195, 0.388283, 0.4342371, 0.4961673, 0.5796076, 0.692008, 0.8434212, 1.321807", \
-            "0.2826219, 0.3060224, 0.3309726, 0.3749231, 0.4088217, 0.4545756, 0.5163161, 0.5995822, 0.7118265, 0.8631037, 1.341669");
+            "0.09726654, 0.1195814, 0.1449983, 0.1901155, 0.2245503, 0.2706451, 0.3324856, 0.4155772, 0.5274765, 0.6781407, 1.155415", \
+            "0.1033871, 0.1256363, 0.1510278, 0.1961795, 0.2306594, 0.276814, 0.3387189, 0.4219005, 0.5338235, 0.6845616, 1.161709", \
+            "0.112013, 0.1340903, 0.1593824, 0.2045155, 0.2390404, 0.2852751, 0.347286, 0.430593, 0.5426525, 0.693552, 1.170985", \
+            "0.1274485, 0.1493418, 0.1745322, 0.2196375, 0.2542056, 0.3005294, 0.3626693, 0.4461218, 0.5583207, 0.7093224, 1.186648", \
+            "0.1510954, 0.1727745, 0.1978026, 0.2427771, 0.2773201, 0.3236622, 0.385871, 0.4694462, 0.5818105, 0.7330138, 1.210987", \
+            "0.1816901, 0.2032814, 0.2282424, 0.2732029, 0.3076389, 0.353894, 0.4160629, 0.4996515, 0.6120839, 0.7633966, 1.241634", \
+            "0.2002, 0.2217065, 0.2465338, 0.2913084, 0.3257977, 0.3721494, 0.4342559, 0.5178025, 0.6302236, 0.7815551, 1.259896", \
+            "0.2202611, 0.241762, 0.2664606, 0.3110345, 0.3454161, 0.3916602, 0.4538661, 0.5374782, 0.6498495, 0.8011662, 1.279561", \
+            "0.2416441, 0.2633105, 0.2879147, 0.3322601, 0.3665107, 0.4126266, 0.4747106, 0.5582926, 0.6708245, 0.8221074, 1.300488", \
+            "0.2632647, 0.2854611, 0.3100891, 0.3541964, 0.388285, 0.4342393, 0.4961707, 0.5796137, 0.6920181, 0.8434357, 1.321848", \
+            "0.2826218, 0.3060225, 0.3309731, 0.3749241, 0.408823, 0.454578, 0.5163201, 0.5995872, 0.7118356, 0.8631184, 1.341706");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.1314275, 0.140992, 0.1504162, 0.1650294, 0.17512, 0.1877755, 0.203802, 0.224347, 0.251042, 0.2861859, 0.3956745", \
-            "0.1371303, 0.1467031, 0.1561373, 0.1707643, 0.180862, 0.1935239, 0.2095558, 0.2301054, 0.2568044, 0.2919522, 0.4014516", \
-            "0.1465515, 0.1561059, 0.1655316, 0.1801553, 0.1902536, 0.2029169, 0.2189506, 0.2395019, 0.2662024, 0.301352, 0.4108555", \
-            "0.1654993, 0.1750237, 0.1844344, 0.1990532, 0.2091534, 0.2218206, 0.2378594, 0.258416, 0.2851216, 0.3202753, 0.4297861", \
-            "0.2025699, 0.2120625, 0.2214667, 0.2361046, 0.2462249, 0.2589165, 0.2749802, 0.2955598, 0.3222859, 0.3574568, 0.466994", \
-            "0.2701768, 0.2798393, 0.2893742, 0.3041824, 0.3143994, 0.3271882, 0.3433429, 0.3640007, 0.3907859, 0.4260004, 0.5355937", \
-            "0.3175068, 0.3279362, 0.3380911, 0.3536441, 0.364248, 0.3773551, 0.3937514, 0.4145789, 0.441468, 0.4767308, 0.5863311", \
-            "0.3733037, 0.3846766, 0.3956085, 0.4121159, 0.4232502, 0.4369595, 0.4539925, 0.4754375, 0.5028603, 0.5383863, 0.6480217", \
-            "0.4399087, 0.4524832, 0.4644533, 0.4822454, 0.4940726, 0.5084872, 0.5262137, 0.5482992, 0.5762754, 0.6123855, 0.7228738", \
-            "0.5194152, 0.5334293, 0.5467034, 0.566205, 0.5789695, 0.5943248, 0.6129688, 0.6359149, 0.6646385, 0.7013099, 0.8123988", \
-            "0.6119681, 0.6275946, 0.6423671, 0.6639449, 0.6779192, 0.6945165, 0.7143644, 0.738433, 0.7681525, 0.8056225, 0.9174488");
+            "0.1314267, 0.1409892, 0.1504091, 0.1650112, 0.1750899, 0.1877229, 0.2037106, 0.2242007, 0.2506417, 0.2858537, 0.3947092", \
+            "0.13713, 0.146702, 0.1561344, 0.1707567, 0.1808488, 0.1935021, 0.209519, 0.2300405, 0.2566852, 0.2917416, 0.4005721", \
+            "0.1465514, 0.156105, 0.1655299, 0.1801509, 0.1902468, 0.2029055, 0.2189317, 0.2394681, 0.2661433, 0.3012416, 0.4104804", \
+            "0.1654992, 0.1750235, 0.1844338, 0.1990513, 0.2091508, 0.2218164, 0.237852, 0.2584026, 0.2850974, 0.3202295, 0.4296106", \
+            "0.2025698, 0.2120626, 0.2214665, 0.2361043, 0.246225, 0.2589165, 0.2749804, 0.2955598, 0.3222839, 0.3574556, 0.4669821", \
+            "0.2701769, 0.279839, 0.2893744, 0.3041826, 0.3144007, 0.3271901, 0.3433464, 0.3640061, 0.3907925, 0.4260084, 0.5355854", \
+            "0.3175066, 0.327936, 0.3380905, 0.3536447, 0.3642489, 0.377357, 0.3937555, 0.4145865, 0.441481, 0.4767506, 0.5863617", \
+            "0.3733035, 0.3846763, 0.3956078, 0.4121151, 0.423251, 0.4369607, 0.4539953, 0.4754444, 0.5028722, 0.5384077, 0.6480729", \
+            "0.4399087, 0.4524829, 0.4644527, 0.482245, 0.4940715, 0.5084869, 0.526215, 0.548304, 0.5762859, 0.6124053, 0.7229175", \
+            "0.5194149, 0.5334289, 0.5467026, 0.5662043, 0.5789686, 0.5943248, 0.6129692, 0.6359181, 0.6646464, 0.7013263, 0.8124381", \
+            "0.6119678, 0.6275943, 0.6423663, 0.6639432, 0.677917, 0.6945152, 0.7143623, 0.7384328, 0.7681593, 0.805636, 0.917492");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06419364, 0.09248008, 0.125606, 0.1857287, 0.2322313, 0.2949112, 0.3794119, 0.4933531, 0.6470022, 0.8542167, 1.510626", \
-            "0.06419465, 0.0924799, 0.1256059, 0.1857287, 0.2322314, 0.2949112, 0.3794119, 0.4933531, 0.647002, 0.8542168, 1.510626", \
-            "0.0641976, 0.09248059, 0.125606, 0.1857287, 0.2322314, 0.2949112, 0.3794119, 0.4933531, 0.6470021, 0.8542168, 1.510626", \
-            "0.0642154, 0.09248399, 0.1256062, 0.1857284, 0.2322312, 0.2949113, 0.3794119, 0.4933531, 0.6470022, 0.8542168, 1.510626", \
-            "0.06476762, 0.09275728, 0.1256911, 0.1857319, 0.2322313, 0.2949111, 0.3794119, 0.493353, 0.6470022, 0.8542166, 1.510626", \
-            "0.06597421, 0.09364158, 0.1265262, 0.1863029, 0.2326633, 0.2952024, 0.3795508, 0.4933554, 0.6470022, 0.8542168, 1.510626", \
-            "0.06715951, 0.09431268, 0.1268818, 0.1867382, 0.2330496, 0.2955556, 0.3798863, 0.4936512, 0.6471089, 0.8542168, 1.510626", \
-            "0.06912968, 0.09549027, 0.1275648, 0.1870226, 0.2333768, 0.2959636, 0.3802662, 0.4940053, 0.6474502, 0.8544523, 1.510626", \
-            "0.07241948, 0.09757607, 0.1288251, 0.1876078, 0.2337521, 0.2962415, 0.3806917, 0.4944168, 0.6478329, 0.8548122, 1.510736", \
-            "0.07764345, 0.1012441, 0.1311612, 0.1887305, 0.2344605, 0.2966912, 0.3809606, 0.4947751, 0.6482764, 0.8552273, 1.511105", \
-            "0.08508727, 0.1071857, 0.1353099, 0.19086, 0.2358105, 0.2975122, 0.3814873, 0.4951561, 0.6486304, 0.8556976, 1.511503");
+            "0.06419424, 0.09248045, 0.1256068, 0.1857311, 0.2322347, 0.2949156, 0.3794172, 0.4933581, 0.6470081, 0.8542276, 1.510635", \
+            "0.06419502, 0.0924809, 0.1256066, 0.1857311, 0.232233, 0.2949153, 0.3794156, 0.493361, 0.6470119, 0.8542285, 1.51064", \
+            "0.06419823, 0.09248127, 0.1256073, 0.1857297, 0.2322344, 0.2949155, 0.3794143, 0.493356, 0.6470101, 0.8542233, 1.510649", \
+            "0.06421573, 0.09248472, 0.1256071, 0.185729, 0.2322325, 0.2949151, 0.379417, 0.4933598, 0.6470088, 0.8542271, 1.510643", \
+            "0.06476788, 0.09275757, 0.125692, 0.1857337, 0.2322347, 0.2949153, 0.3794134, 0.4933574, 0.6470105, 0.8542279, 1.51065", \
+            "0.06597424, 0.0936424, 0.1265272, 0.1863051, 0.2326662, 0.2952058, 0.3795559, 0.4933624, 0.6470077, 0.854229, 1.510646", \
+            "0.06715973, 0.09431325, 0.1268832, 0.1867386, 0.2330526, 0.2955567, 0.3798917, 0.493656, 0.6471178, 0.8542241, 1.510637", \
+            "0.06912979, 0.09549154, 0.1275656, 0.1870243, 0.2333798, 0.2959679, 0.380271, 0.4940113, 0.6474583, 0.8544618, 1.510635", \
+            "0.07242024, 0.09757732, 0.1288269, 0.1876104, 0.2337541, 0.2962448, 0.3806952, 0.4944233, 0.64784, 0.8548255, 1.510752", \
+            "0.07764415, 0.1012454, 0.1311641, 0.1887335, 0.234463, 0.2966952, 0.3809633, 0.4947803, 0.6482865, 0.8552319, 1.511121", \
+            "0.08508737, 0.107187, 0.135313, 0.190864, 0.2358148, 0.297517, 0.3814927, 0.495163, 0.6486401, 0.8557088, 1.511527");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.03052631, 0.03724858, 0.04464563, 0.05745784, 0.06710518, 0.07996861, 0.09726847, 0.1207416, 0.1528092, 0.1967571, 0.3390889", \
-            "0.03052648, 0.0372482, 0.04464352, 0.05745287, 0.06710085, 0.07996469, 0.09726505, 0.1207389, 0.1528074, 0.1967568, 0.3390879", \
-            "0.03053503, 0.03725736, 0.04465251, 0.05745875, 0.06710469, 0.07996675, 0.09726566, 0.1207393, 0.1528066, 0.1967569, 0.3390878", \
-            "0.03057056, 0.03730213, 0.04469425, 0.05749166, 0.06713062, 0.07998516, 0.09727856, 0.1207467, 0.1528112, 0.1967585, 0.3390886", \
-            "0.03070473, 0.03745091, 0.04483626, 0.05760314, 0.06721881, 0.08005091, 0.09732303, 0.1207745, 0.1528272, 0.1967658, 0.33909", \
-            "0.03279561, 0.03916006, 0.0462179, 0.05862527, 0.06806248, 0.08072301, 0.09783526, 0.121146, 0.1530794, 0.1969242, 0.3391314", \
-            "0.03695772, 0.0432677, 0.05017788, 0.06212325, 0.07118698, 0.08339687, 0.1000024, 0.1227745, 0.1541844, 0.1976159, 0.3393228", \
-            "0.04218881, 0.04852208, 0.05532381, 0.06710197, 0.07605301, 0.08810009, 0.1044499, 0.1267242, 0.1574503, 0.2000649, 0.3401846", \
-            "0.04877853, 0.05531438, 0.06210768, 0.07362953, 0.08232829, 0.09402712, 0.1099368, 0.1318021, 0.1620994, 0.2041208, 0.3425053", \
-            "0.05684215, 0.06378266, 0.07077067, 0.08219611, 0.09065704, 0.1019679, 0.1173268, 0.1384649, 0.1678509, 0.2089289, 0.3459149", \
-            "0.06623238, 0.0737278, 0.08112772, 0.09278794, 0.1011386, 0.1121222, 0.1269161, 0.1472326, 0.1755452, 0.2153337, 0.3496796");
+            "0.03052689, 0.0372536, 0.044652, 0.05746751, 0.06711463, 0.07999055, 0.09729854, 0.1207896, 0.1528697, 0.1967865, 0.3391908", \
+            "0.03052724, 0.0372525, 0.04464943, 0.05746535, 0.06711641, 0.0799861, 0.09729641, 0.120774, 0.1528415, 0.1967835, 0.3391745", \
+            "0.03053533, 0.03726001, 0.04465926, 0.05746915, 0.06712443, 0.07998957, 0.09729663, 0.1207884, 0.1528667, 0.1968196, 0.3391362", \
+            "0.03057202, 0.03730568, 0.0447007, 0.05750527, 0.06714311, 0.08000914, 0.09731104, 0.1207936, 0.1528717, 0.1968329, 0.3391656", \
+            "0.03070547, 0.03745496, 0.04484384, 0.05761528, 0.06723261, 0.08006829, 0.09735372, 0.1208219, 0.1528557, 0.1968392, 0.3391955", \
+            "0.03279666, 0.03916444, 0.04622307, 0.0586405, 0.0680802, 0.08073921, 0.09787054, 0.1211953, 0.1531249, 0.1969479, 0.3392299", \
+            "0.03695933, 0.04327161, 0.05018482, 0.06213771, 0.07120664, 0.08341897, 0.1000389, 0.12282, 0.1542556, 0.1976943, 0.339432", \
+            "0.04218896, 0.04852509, 0.05532996, 0.06711665, 0.07607119, 0.0881164, 0.1044766, 0.1267631, 0.1575238, 0.2001557, 0.3402364", \
+            "0.04877945, 0.05531591, 0.06211229, 0.07364193, 0.08233812, 0.09404952, 0.1099724, 0.1318374, 0.1621723, 0.204217, 0.342639", \
+            "0.05684235, 0.06378395, 0.07077474, 0.08220562, 0.09066868, 0.1019891, 0.1173569, 0.1385118, 0.1679245, 0.2089875, 0.3460067", \
+            "0.06623266, 0.07372877, 0.08113183, 0.09279512, 0.1011552, 0.1121481, 0.1269544, 0.1472784, 0.1756013, 0.215403, 0.349782");
         }
       }
       timing () {
@@ -189,65 +189,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.07605074, 0.09782957, 0.1226944, 0.167163, 0.2013092, 0.2471776, 0.3088676, 0.3919174, 0.5037914, 0.6545631, 1.131882", \
-            "0.08164586, 0.1034909, 0.1285446, 0.1733385, 0.2076774, 0.2537405, 0.3156144, 0.3988291, 0.5108449, 0.6617354, 1.139234", \
-            "0.09054658, 0.1122428, 0.1372563, 0.1821341, 0.216576, 0.2627758, 0.324807, 0.4081848, 0.5203571, 0.6713894, 1.149115", \
-            "0.1067708, 0.1283074, 0.1531823, 0.1979505, 0.2323878, 0.278634, 0.3407642, 0.4242832, 0.5366219, 0.6878276, 1.16587", \
-            "0.1354826, 0.1580392, 0.182889, 0.2275162, 0.2618725, 0.3080548, 0.3701608, 0.4537121, 0.5661423, 0.7174873, 1.195873", \
-            "0.1767214, 0.2053204, 0.2348085, 0.2820916, 0.3164941, 0.3626656, 0.4247365, 0.5082519, 0.6206747, 0.7720631, 1.250697", \
-            "0.204229, 0.2370469, 0.2702452, 0.3229928, 0.3598951, 0.4063682, 0.4685078, 0.5520567, 0.6644905, 0.8158865, 1.294591", \
-            "0.2363393, 0.274771, 0.3128725, 0.3722184, 0.4131368, 0.4641084, 0.5276769, 0.6113695, 0.723889, 0.8753322, 1.354108", \
-            "0.2742244, 0.3198454, 0.3644657, 0.4325585, 0.4787139, 0.5355334, 0.6057382, 0.6928217, 0.8055969, 0.9571974, 1.436132", \
-            "0.319523, 0.3737109, 0.4265395, 0.5061033, 0.5591472, 0.6236087, 0.7022479, 0.7987345, 0.9179848, 1.070073, 1.549419", \
-            "0.3736152, 0.4371791, 0.499398, 0.5928742, 0.6546069, 0.7287725, 0.8180785, 0.9262371, 1.058201, 1.220624, 1.701507");
+            "0.07604987, 0.09782686, 0.1226881, 0.1671449, 0.2012767, 0.2471188, 0.3087662, 0.3917402, 0.5034805, 0.6540337, 1.131506", \
+            "0.08164561, 0.10349, 0.128543, 0.1733344, 0.20767, 0.2537272, 0.3155902, 0.3987869, 0.510762, 0.6615801, 1.138727", \
+            "0.09054666, 0.1122426, 0.137256, 0.1821333, 0.2165746, 0.2627734, 0.3248019, 0.4081737, 0.5203339, 0.6713484, 1.149026", \
+            "0.1067709, 0.1283073, 0.1531821, 0.19795, 0.2323877, 0.2786335, 0.3407632, 0.4242816, 0.5366178, 0.6878198, 1.165839", \
+            "0.1354826, 0.1580394, 0.1828892, 0.2275159, 0.2618727, 0.3080545, 0.3701593, 0.4537107, 0.5661377, 0.7174788, 1.19585", \
+            "0.1767214, 0.2053204, 0.2348085, 0.2820921, 0.3164943, 0.3626654, 0.4247367, 0.5082507, 0.6206736, 0.7720601, 1.250681", \
+            "0.2042291, 0.2370468, 0.2702452, 0.3229928, 0.3598949, 0.4063684, 0.4685081, 0.5520566, 0.6644904, 0.8158829, 1.294579", \
+            "0.2363393, 0.2747709, 0.3128725, 0.3722183, 0.4131367, 0.4641085, 0.5276778, 0.6113696, 0.7238882, 0.8753313, 1.354102", \
+            "0.2742243, 0.3198452, 0.3644656, 0.4325577, 0.4787135, 0.5355332, 0.6057383, 0.6928233, 0.8055984, 0.9571979, 1.43613", \
+            "0.319523, 0.3737108, 0.4265393, 0.5061023, 0.559146, 0.6236081, 0.7022476, 0.7987343, 0.917985, 1.070075, 1.549419", \
+            "0.3736151, 0.437179, 0.4993978, 0.5928725, 0.6546053, 0.7287709, 0.8180775, 0.9262367, 1.0582, 1.220624, 1.701507");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.02227976, 0.0276232, 0.03360177, 0.04411068, 0.05208896, 0.06273609, 0.07698117, 0.09608369, 0.1217446, 0.156262, 0.2653463", \
-            "0.02852056, 0.03382274, 0.0397993, 0.05032052, 0.05830759, 0.06896361, 0.08321706, 0.1023271, 0.1279949, 0.1625186, 0.2716174", \
-            "0.03790157, 0.04307215, 0.04893575, 0.0594185, 0.06740525, 0.07806639, 0.09232674, 0.1114437, 0.1371175, 0.1716465, 0.2807544", \
-            "0.05141028, 0.05857045, 0.06573719, 0.07673144, 0.08462175, 0.09524041, 0.1094852, 0.1285969, 0.154269, 0.1887976, 0.2979064", \
-            "0.06892293, 0.07901001, 0.08911454, 0.1046004, 0.1149431, 0.1273812, 0.1422278, 0.161228, 0.1868428, 0.221333, 0.3303922", \
-            "0.08998879, 0.1042416, 0.118555, 0.1404817, 0.1550926, 0.1726147, 0.1934597, 0.2181022, 0.2470965, 0.2818508, 0.3906521", \
-            "0.101653, 0.1186791, 0.1357926, 0.1620155, 0.1794792, 0.2004011, 0.2252542, 0.2545784, 0.2890009, 0.3292668, 0.4390686", \
-            "0.1132437, 0.1335815, 0.154038, 0.1853856, 0.206254, 0.2312367, 0.2608775, 0.2957944, 0.3366992, 0.3844355, 0.504871", \
-            "0.1241114, 0.1484683, 0.1729846, 0.2105562, 0.2355584, 0.2654715, 0.3009287, 0.3426396, 0.3914177, 0.4482222, 0.5906968", \
-            "0.1329255, 0.1621489, 0.1915946, 0.2367366, 0.2667702, 0.3026853, 0.345223, 0.3952065, 0.4535702, 0.5214105, 0.6909741", \
-            "0.1375984, 0.1725235, 0.2077677, 0.2618481, 0.2978366, 0.3408635, 0.3917963, 0.4515911, 0.5213247, 0.6022519, 0.8039074");
+            "0.02227892, 0.02761991, 0.03359415, 0.04409171, 0.05205783, 0.06268354, 0.0768924, 0.09591588, 0.1215099, 0.1558991, 0.2650497", \
+            "0.02852012, 0.03382112, 0.03979639, 0.05031285, 0.05829548, 0.06894327, 0.0831824, 0.1022667, 0.1278877, 0.1623262, 0.2710462", \
+            "0.03790157, 0.04307152, 0.04893399, 0.05941446, 0.06739893, 0.07805607, 0.09230925, 0.1114132, 0.1370623, 0.1715491, 0.2804276", \
+            "0.05140954, 0.05856861, 0.06573433, 0.07672999, 0.08461897, 0.0952356, 0.1094769, 0.1285819, 0.154243, 0.1887487, 0.2977457", \
+            "0.0689222, 0.07900955, 0.08911351, 0.1045989, 0.1149379, 0.1273747, 0.1422243, 0.161222, 0.1868318, 0.2213103, 0.3303119", \
+            "0.08998866, 0.1042415, 0.1185543, 0.1404797, 0.1550913, 0.1726087, 0.1934509, 0.2180892, 0.2470772, 0.2818441, 0.3906128", \
+            "0.1016529, 0.1186788, 0.1357915, 0.1620141, 0.1794753, 0.2003961, 0.2252484, 0.2545671, 0.2889862, 0.3292439, 0.4390448", \
+            "0.1132434, 0.133581, 0.1540368, 0.1853853, 0.2062508, 0.2312334, 0.260874, 0.2957861, 0.3366851, 0.384418, 0.5048582", \
+            "0.1241112, 0.1484682, 0.1729845, 0.2105549, 0.2355574, 0.2654684, 0.3009235, 0.3426318, 0.3914093, 0.4482126, 0.5906807", \
+            "0.1329254, 0.1621485, 0.1915937, 0.2367353, 0.2667686, 0.3026841, 0.3452203, 0.3952, 0.45356, 0.5214042, 0.6909512", \
+            "0.1375982, 0.172523, 0.2077672, 0.2618468, 0.2978357, 0.3408611, 0.3917939, 0.4515871, 0.5213169, 0.6022415, 0.8038886");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06420388, 0.09248937, 0.1256098, 0.1857291, 0.2322315, 0.2949111, 0.3794117, 0.493353, 0.6470022, 0.8542168, 1.510626", \
-            "0.06422193, 0.09249404, 0.1256106, 0.1857291, 0.2322315, 0.2949112, 0.3794119, 0.493353, 0.6470021, 0.8542168, 1.510626", \
-            "0.06425931, 0.09250516, 0.1256132, 0.1857293, 0.2322315, 0.2949113, 0.3794119, 0.493353, 0.6470021, 0.8542168, 1.510626", \
-            "0.06474092, 0.09264165, 0.1256458, 0.1857316, 0.2322317, 0.2949111, 0.3794119, 0.493353, 0.6470021, 0.8542167, 1.510626", \
-            "0.07222621, 0.09727298, 0.1279558, 0.1859861, 0.2322694, 0.2949137, 0.3794119, 0.4933531, 0.6470022, 0.8542168, 1.510626", \
-            "0.09289726, 0.1166111, 0.1432879, 0.1959431, 0.2386652, 0.2979472, 0.3799482, 0.4933586, 0.6470022, 0.8542167, 1.510626", \
-            "0.1086054, 0.1333024, 0.1609531, 0.209517, 0.2497999, 0.3063716, 0.3853498, 0.4950628, 0.6470171, 0.8542166, 1.510626", \
-            "0.1293963, 0.1552487, 0.1838441, 0.2332659, 0.2701329, 0.3230808, 0.3981252, 0.5035118, 0.650472, 0.8542785, 1.510626", \
-            "0.1565085, 0.1842502, 0.2143999, 0.2657041, 0.3037154, 0.3532667, 0.422978, 0.5226643, 0.6634184, 0.8603974, 1.510626", \
-            "0.190721, 0.2214397, 0.2541648, 0.3085964, 0.3482511, 0.3998073, 0.4670519, 0.5590856, 0.691694, 0.8798553, 1.51181", \
-            "0.2313476, 0.2662769, 0.3029141, 0.3623721, 0.4047353, 0.4589825, 0.5290049, 0.6201782, 0.7427647, 0.9197518, 1.526612");
+            "0.06420378, 0.09249031, 0.1256112, 0.1857311, 0.2322334, 0.2949152, 0.379417, 0.4933592, 0.6470115, 0.8542294, 1.51065", \
+            "0.06422179, 0.09249498, 0.1256122, 0.1857312, 0.2322347, 0.2949123, 0.379417, 0.4933586, 0.6470105, 0.85422, 1.510646", \
+            "0.06425944, 0.09250504, 0.1256146, 0.1857306, 0.2322342, 0.2949121, 0.3794172, 0.4933609, 0.6470123, 0.8542277, 1.51065", \
+            "0.06474098, 0.09264243, 0.1256465, 0.185734, 0.232235, 0.2949137, 0.3794174, 0.4933568, 0.647006, 0.8542254, 1.510642", \
+            "0.07222683, 0.09727391, 0.127957, 0.1859888, 0.232272, 0.2949157, 0.3794144, 0.4933556, 0.6470112, 0.8542213, 1.510647", \
+            "0.09289787, 0.116612, 0.1432893, 0.1959459, 0.2386678, 0.2979527, 0.3799565, 0.493366, 0.6470103, 0.8542299, 1.510633", \
+            "0.1086061, 0.1333034, 0.1609552, 0.2095212, 0.2498049, 0.3063768, 0.3853566, 0.4950709, 0.6470247, 0.8542203, 1.510647", \
+            "0.1293965, 0.1552496, 0.183846, 0.2332693, 0.2701388, 0.3230879, 0.3981329, 0.5035225, 0.6504831, 0.8542915, 1.510634", \
+            "0.1565086, 0.1842508, 0.2144005, 0.2657071, 0.303721, 0.3532735, 0.4229829, 0.5226738, 0.6634316, 0.8604135, 1.510637", \
+            "0.1907213, 0.22144, 0.2541656, 0.3085995, 0.3482558, 0.3998147, 0.4670607, 0.5590971, 0.6917062, 0.8798783, 1.511834", \
+            "0.2313477, 0.2662777, 0.3029148, 0.3623751, 0.4047396, 0.4589884, 0.5290139, 0.6201919, 0.7427839, 0.9197747, 1.526645");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01791859, 0.02421116, 0.03150443, 0.04470349, 0.05491669, 0.06869954, 0.08730701, 0.1124294, 0.1463446, 0.1921207, 0.3372233", \
-            "0.0176334, 0.02394335, 0.03135612, 0.04463748, 0.05487635, 0.06867692, 0.08729475, 0.1124243, 0.1463433, 0.1921192, 0.3372235", \
-            "0.02011742, 0.02540975, 0.0319909, 0.04457826, 0.05474135, 0.06860573, 0.08726063, 0.1124101, 0.1463381, 0.1921181, 0.3372234", \
-            "0.02805016, 0.03314521, 0.03837068, 0.04885578, 0.05763698, 0.07008135, 0.08764255, 0.1123347, 0.1463129, 0.1921127, 0.3372233", \
-            "0.04065938, 0.04752959, 0.0543937, 0.06499801, 0.07216002, 0.08214427, 0.09682874, 0.1181756, 0.1488492, 0.1924922, 0.3372206", \
-            "0.06014351, 0.06964973, 0.07899796, 0.09321816, 0.1027252, 0.1142142, 0.1280522, 0.1451337, 0.1701057, 0.2072123, 0.3391476", \
-            "0.07388307, 0.08520693, 0.09625232, 0.1129117, 0.1239735, 0.1372791, 0.1532262, 0.1723036, 0.1953007, 0.2280202, 0.3491314", \
-            "0.09092389, 0.1044738, 0.1175875, 0.1371966, 0.1501249, 0.1655988, 0.1840561, 0.2060299, 0.2321812, 0.2633723, 0.3715953", \
-            "0.1124086, 0.1287453, 0.1444331, 0.1676881, 0.1829066, 0.2010274, 0.2225311, 0.2480088, 0.2781818, 0.3139485, 0.4134477", \
-            "0.1395207, 0.1593725, 0.1782938, 0.2060963, 0.2241518, 0.2455302, 0.2707608, 0.3004975, 0.3355428, 0.3768832, 0.4836689", \
-            "0.1727606, 0.196943, 0.2198429, 0.2532135, 0.2747189, 0.3000348, 0.3297387, 0.3645515, 0.4053657, 0.45328, 0.5761127");
+            "0.01792016, 0.0242152, 0.03151139, 0.04471416, 0.05492593, 0.06871366, 0.08733708, 0.1124483, 0.1463974, 0.1921722, 0.3373404", \
+            "0.0176358, 0.02394739, 0.03135887, 0.04464723, 0.0548922, 0.068697, 0.08732298, 0.1124585, 0.1463857, 0.1921738, 0.3373084", \
+            "0.02011836, 0.02541521, 0.03200058, 0.04459449, 0.05475903, 0.06862626, 0.08728664, 0.112428, 0.1463899, 0.1921545, 0.3373408", \
+            "0.02805057, 0.03315134, 0.03837633, 0.04887023, 0.05765391, 0.07009557, 0.08769252, 0.1123736, 0.1463481, 0.1921802, 0.3372641", \
+            "0.04066032, 0.04753187, 0.05440037, 0.06501252, 0.07218498, 0.08217261, 0.09685413, 0.1182386, 0.1488952, 0.1925864, 0.337337", \
+            "0.06014386, 0.06965149, 0.07900278, 0.09322751, 0.1027366, 0.1142317, 0.1280859, 0.1451835, 0.1701684, 0.2072595, 0.3393329", \
+            "0.07388342, 0.085208, 0.09625599, 0.1129182, 0.1239859, 0.1372978, 0.1532528, 0.172334, 0.1953731, 0.2281027, 0.3492916", \
+            "0.09092387, 0.1044751, 0.1175891, 0.1372006, 0.1501302, 0.165612, 0.1840741, 0.2060554, 0.2322391, 0.2634186, 0.3717604", \
+            "0.112409, 0.1287459, 0.1444343, 0.1676903, 0.1829116, 0.2010364, 0.2225478, 0.2480349, 0.2782237, 0.3140302, 0.4136033", \
+            "0.1395208, 0.1593731, 0.1782943, 0.2060994, 0.2241562, 0.2455365, 0.2707739, 0.3005173, 0.3355747, 0.3769169, 0.4837674", \
+            "0.1727608, 0.1969435, 0.2198437, 0.2532148, 0.2747219, 0.3000396, 0.329745, 0.3645652, 0.4053922, 0.4533225, 0.5762237");
         }
       }
     }
