@@ -68,12 +68,10 @@ class HeldOut:
         """max |error| / bound over every point and table; <= 1 passes."""
         return float(max(np.max(np.abs(self.abs_err[n]) / self.bound[n]) for n in self.abs_err))
 
-    def worst_rel(self) -> float:
-        return float(max(np.max(np.abs(v)) for v in self.rel_err.values()))
-
 
 def held_out(ours: ArcTables, direct) -> HeldOut:
-    """`direct` is a tables.Result of the same netlist at the held-out points."""
+    """`direct` holds the same netlist's values at points no grid holds: a
+    reference.RefPoints (or anything with .points and the four tables)."""
     a, r, b = {}, {}, {}
     for name in TABLES:
         ref = getattr(direct, name)

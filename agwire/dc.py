@@ -35,7 +35,6 @@ class State:
     inputs: dict[str, int]
     output: float            # V
     leakage: float           # W, drawn through the power pins
-    input_current: float     # A, the largest drawn by an input pin (gate leakage)
 
     @property
     def when(self) -> str:
@@ -100,11 +99,10 @@ def operating_points(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
             # i(vX) is the current into the source's + terminal: a supply
             # delivering power has it negative.
             leak = -sum(cor.voltage * w[f"i(v{p.lower()})"] for p in cell.power)
-            gate = max(abs(w[f"i(vin_{p.lower()})"]) for p in cell.inputs)
             if leak <= 0:   # the supplies cannot take power back from a static cell
                 raise spice.SpiceError(f"{deck}: state {arcs.condition(st)} of {cell.short} "
                                        f"draws {leak:.3g} W: not a valid operating point")
-            out.append(State(st, w[f"v({cell.output.lower()})"], leak, gate))
+            out.append(State(st, w[f"v({cell.output.lower()})"], leak))
     return States(cell, corner, cor.voltage, out)
 
 

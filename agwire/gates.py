@@ -117,12 +117,12 @@ FILE_SIZE = gate(
 CAP_REF = symmetric(
     "pin_cap_reference", 2e-3,
     why="the same charge, integrated by ngspice's .meas on the reference deck's own "
-        "time grid: measured worst 9.1e-4 over every pin at both corners; a swapped "
+        "time grid: measured worst 4.6e-4 over every pin at both corners; a swapped "
         "rise/fall moves a pin by 3.6-7 %, a factor of 2 by 50 %")
 LEAK_REF = symmetric(
     "leakage_reference", 1e-4,
     why="the same DC equations solved by another analysis (a DC sweep's first point) "
-        "and read by ngspice's meas: measured worst 3e-7 (meas prints 7 digits); a "
+        "and read by ngspice's meas: measured worst 3.6e-7 (meas prints 7 digits); a "
         "swapped state moves a value 2x or more")
 LEAK_KIT = gate(
     "leakage_kit", 0.85, 2.0,

@@ -47,8 +47,8 @@ def _arc_rows(fig: dict) -> list[str]:
            "|table lookup - reference deck| / max(5 %, 2 ps), per corner "
            f"({TARGET} / {VALIDATION}); at most 1 passes.", "",
            "| cell | arc | kit medians, extracted | kit medians, plain | held-out worst / bound "
-           "| dense-sweep worst / bound | dense-sweep worst error |",
-           "|---|---|---|---|---|---|---|"]
+           "| dense-sweep worst / bound |",
+           "|---|---|---|---|---|---|"]
     for cell in arcs.CELLS.values():
         for a in cell.arcs:
             k = (cell.name, a.related)
@@ -57,10 +57,14 @@ def _arc_rows(fig: dict) -> list[str]:
                            for c in (TARGET, VALIDATION))
             d = " / ".join(f"{dense[k + (c,)].worst_ratio:.2f}" if k + (c,) in dense else "-"
                            for c in (TARGET, VALIDATION))
-            dr = " / ".join(f"{100 * dense[k + (c,)].worst_rel():.2f} %" if k + (c,) in dense
-                            else "-" for c in (TARGET, VALIDATION))
             out.append(f"| {cell.short} | {a.name} | {med(kx.get(k))} | {med(kp.get(k))} "
-                       f"| {h} | {d} | {dr} |")
+                       f"| {h} | {d} |")
+    if dense:
+        (c, r, cor), w = max(dense.items(), key=lambda kv: kv[1].worst_ratio)
+        out += ["", f"Dense sweep: the reference deck at the centre of every grid cell "
+                    f"(100 points per arc and corner).  Worst bilinear error over every arc: "
+                    f"{w.worst_ratio:.2f} of max(5 %, 2 ps), {arcs.cell(c).short} {r}->"
+                    f"{arcs.cell(c).output} at {cor}."]
     return out + [""]
 
 
@@ -115,7 +119,7 @@ def _fault_rows(fig: dict) -> list[str]:
             ("fault_iso8_nfet", "isobufsrc_8 output pull-down nfet length doubled: A->X held-out "
                                 "worst / bound", 1),
             ("fault_when", "isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst "
-                           "|error| vs second deck", gates.LEAK_REF.hi),
+                           "relative error vs second deck", gates.LEAK_REF.hi),
             ("fault_min_for_max", "isobufsrc_1 max_capacitance / max_transition at the "
                                   "grid's first index: error vs the last", gates.LIMIT_AT_GRID_END.hi)]
     have = [r for r in rows if r[0] in fig]

@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 from agwire import arcs, checks, gates, liberty, reference, tables
-from agwire.gates import GateFailure
 from agwire.kit import kit_tables
 from conftest import CELL, TARGET, VALIDATION, double_nfet_length, lib_file, net_of
 

@@ -7,7 +7,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from agwire import arcs, gates, liberty, tables
-from conftest import CELLS, CORNERS, LIB, SAMPLE, TARGET, lib_file, short
+from conftest import CELLS, CORNERS, SAMPLE, TARGET, lib_file, short
 
 FILES = [(c, n) for c in CORNERS for n in CELLS]
 

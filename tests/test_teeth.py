@@ -44,26 +44,33 @@ class _Ref:
             setattr(self, k, np.asarray(v))
 
 
-def _held_ratio(arc, table, factor):
+def _held_ratio(arc, table, factor, regime):
     """The held-out check with a reference that the table lookup misses by
     `factor` times the bound at one point (above when factor > 0, below when
-    < 0); the other tables agree exactly."""
+    < 0); the other tables agree exactly.  `regime`: a point where the bound
+    is 5 % of the value ("rel") or where it is 2 ps ("abs")."""
     from agwire.tables import Point
-    pt = Point(0.3e-9, 20e-15)            # inside the grid, values > 40 ps
+    pt = Point(0.3e-9, 20e-15) if regime == "rel" else Point(0.01e-9, 0.5e-15)
     got = {n: liberty.lookup(arc.tables[n], pt.slew, pt.load) for n in liberty.TABLES}
-    assert got[table] * checks.HELD_REL > checks.HELD_ABS   # the 5 % side of the bound
     ref = dict(got)
-    # lookup - ref = factor * HELD_REL * ref
-    ref[table] = got[table] / (1 + factor * checks.HELD_REL)
+    if regime == "rel":
+        assert got[table] * checks.HELD_REL > 1.05 * checks.HELD_ABS
+        ref[table] = got[table] / (1 + factor * checks.HELD_REL)   # lookup - ref = f 5 % ref
+    else:
+        assert got[table] * checks.HELD_REL < 0.95 * checks.HELD_ABS
+        ref[table] = got[table] - factor * checks.HELD_ABS          # lookup - ref = f 2 ps
     return checks.held_out(arc, _Ref([pt], **{n: [v] for n, v in ref.items()})).worst_ratio
 
 
+@pytest.mark.parametrize("regime", ["rel", "abs"])
 @pytest.mark.parametrize("table", liberty.TABLES)
 @pytest.mark.parametrize("side", [1, -1])
-def test_delay_and_transition_teeth(table, side):
-    arc = liberty.read_arc(lib_file(TARGET, CELL), CELL, "A", "X")
-    assert not gates.HELD_OUT.passes(_held_ratio(arc, table, side * 1.01))
-    assert gates.HELD_OUT.passes(_held_ratio(arc, table, side * 0.99))
+def test_delay_and_transition_teeth(table, side, regime):
+    # the inverter's fastest corner is under 40 ps in every table: the 2 ps side
+    cell = CELL if regime == "rel" else "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+    arc = liberty.read_arc(lib_file(TARGET, cell), cell, "A", arcs.cell(cell).output)
+    assert not gates.HELD_OUT.passes(_held_ratio(arc, table, side * 1.01, regime))
+    assert gates.HELD_OUT.passes(_held_ratio(arc, table, side * 0.99, regime))
 
 
 def _scaled(tmp_path, attr, factor, when=None):

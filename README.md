@@ -43,7 +43,8 @@ printed per arc (cell, arc, corner, points done / total, seconds so far).
 
 ```sh
 python -m agwire corners                          # the kit's shipped corners; says tt_085C_1v60 is absent
-python -m agwire netlist lpflow_clkinvkapwr_2 --extracted   # Magic C-only extraction (what characterisation uses)
+python -m agwire netlist lpflow_clkinvkapwr_2 --extracted   # the cell's Magic extraction (what characterisation uses)
+python -m agwire netlist lpflow_isobufsrc_8 --extraction c  # a Magic extraction by name: c (C-only) or rc
 python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain netlist
 python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
@@ -59,8 +60,11 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/arcs.py`: the cells as data. A cell's logic is its Liberty
   `function`, stated once; its arcs, their sense, `when`/`sdf_cond` and its
   leakage states are derived from it.
-- `agwire/netlist.py`: the kit's plain subcircuit, or Magic's C-only extraction
-  (`ext2spice cthresh 0`, no resistance), connected by pin name.
+- `agwire/netlist.py`: the kit's plain subcircuit, or Magic's extraction,
+  connected by pin name: C-only (`ext2spice cthresh 0`) for five cells, RC
+  (`decks/extract_rc.tcl`: every net's resistor network but the wells', with
+  the C-only capacitance) for the wide `lpflow_isobufsrc_8`; the measured
+  reason is beside each cell in `agwire/arcs.py`.
 - `agwire/decks/`: deck templates (SPICE, Magic, OpenSTA).
 - `agwire/spice.py`: ngspice in batch mode, one thread, raw files read by NumPy;
   a failed or non-converged run is an error naming the deck.

@@ -15,36 +15,36 @@ Stage nets (met1/met2 at min width 0.14 um, R and C from the kit's Magic tech fi
 
 | input edge | OpenSTA | ngspice | STA - ngspice | (%) | ngspice, tmax/4 reltol/10 |
 |---|---|---|---|---|---|
-| rise | 376.07 | 400.77 | -24.70 | -6.16 | 400.77 |
-| fall | 381.61 | 405.90 | -24.29 | -5.98 | 405.90 |
+| rise | 375.20 | 400.77 | -25.57 | -6.38 | 400.77 |
+| fall | 381.13 | 405.90 | -24.77 | -6.10 | 405.90 |
 
 ## Per stage, input rise
 
 | stage | OpenSTA | ngspice | (%) | slew at end OpenSTA | ngspice |
 |---|---|---|---|---|---|
-| cell X1 | 119.64 | 117.63 | +1.7 | 95.33 | 94.36 |
-| wire X1/Y->X2/A | 1.02 | 1.03 | -0.5 | 95.38 | 94.49 |
-| cell X2 | 141.67 | 156.47 | -9.5 | 130.87 | 141.65 |
-| wire X2/Y->X3/A | 2.38 | 2.43 | -2.1 | 130.93 | 141.65 |
-| cell X3 | 110.93 | 122.78 | -9.7 | 73.72 | 88.52 |
-| wire X3/Y->out | 0.43 | 0.43 | +0.5 | 73.72 | 88.52 |
+| cell X1 | 119.71 | 117.63 | +1.8 | 93.81 | 94.36 |
+| wire X1/Y->X2/A | 1.01 | 1.03 | -1.5 | 93.85 | 94.49 |
+| cell X2 | 141.06 | 156.47 | -9.8 | 129.44 | 141.65 |
+| wire X2/Y->X3/A | 2.38 | 2.43 | -2.1 | 129.50 | 141.65 |
+| cell X3 | 110.61 | 122.78 | -9.9 | 72.29 | 88.52 |
+| wire X3/Y->out | 0.43 | 0.43 | +0.5 | 72.29 | 88.52 |
 
 ## Per stage, input fall
 
 | stage | OpenSTA | ngspice | (%) | slew at end OpenSTA | ngspice |
 |---|---|---|---|---|---|
-| cell X1 | 115.56 | 116.48 | -0.8 | 91.40 | 91.30 |
-| wire X1/Y->X2/A | 1.04 | 1.06 | -1.8 | 91.42 | 91.21 |
-| cell X2 | 148.56 | 160.33 | -7.3 | 138.20 | 146.11 |
-| wire X2/Y->X3/A | 2.35 | 2.37 | -0.7 | 138.26 | 146.43 |
-| cell X3 | 113.68 | 125.25 | -9.2 | 72.41 | 87.96 |
-| wire X3/Y->out | 0.42 | 0.43 | -1.8 | 72.41 | 87.97 |
+| cell X1 | 115.60 | 116.48 | -0.8 | 89.52 | 91.30 |
+| wire X1/Y->X2/A | 1.04 | 1.06 | -1.8 | 89.54 | 91.21 |
+| cell X2 | 147.96 | 160.33 | -7.7 | 136.88 | 146.11 |
+| wire X2/Y->X3/A | 2.34 | 2.37 | -1.1 | 136.94 | 146.43 |
+| cell X3 | 113.76 | 125.25 | -9.2 | 70.99 | 87.96 |
+| wire X3/Y->out | 0.43 | 0.43 | +0.5 | 70.99 | 87.97 |
 
 ## Where the per-stage error comes from
 
-X1 is driven by a linear ramp: OpenSTA's X1 delay is within 1.7 % of ngspice.  X2 and X3 are driven by real edges of nearly the same 20-80 % slew and OpenSTA's delays are 7.3 to 9.7 % off.  The same X2, its RC load and X3 driven in ngspice by a *linear* ramp with the slew ngspice measured at X2/A:
+X1 is driven by a linear ramp: OpenSTA's X1 delay is within 1.8 % of ngspice.  X2 and X3 are driven by real edges of nearly the same 20-80 % slew and OpenSTA's delays are 7.7 to 9.9 % off.  The same X2, its RC load and X3 driven in ngspice by a *linear* ramp with the slew ngspice measured at X2/A:
 
 | chain input | X2/A edge | X2 in chain (real edge) | X2 from linear ramp | OpenSTA X2 |
 |---|---|---|---|---|
-| rise | fall | 156.47 | 142.12 | 141.67 |
-| fall | rise | 160.33 | 146.55 | 148.56 |
+| rise | fall | 156.47 | 142.12 | 141.06 |
+| fall | rise | 160.33 | 146.55 | 147.96 |
