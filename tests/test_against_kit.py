@@ -122,4 +122,6 @@ def test_leakage_against_kit(kit, cell, figures):
     assert set(kd) == set(view.leakage)
     kc = float(grp["cell_leakage_power"]) * ps
     figures.setdefault("leak_kit", {})[cell] = (view.leakage, kd, view.cell_leakage, kc)
-    gates.LEAK_KIT.check(view.cell_leakage / kc, short(cell))
+    ratio = gates.LEAK_KIT.check(view.cell_leakage / kc, short(cell))
+    # the gate is set to catch a factor of 2 either way on every cell
+    assert not gates.LEAK_KIT.passes(2 * ratio) and not gates.LEAK_KIT.passes(ratio / 2)

@@ -121,3 +121,16 @@ def test_truth_table(dc_states, cell):
     for s in st.states:
         rail = st.vdd if c.value(s.inputs) else 0.0
         gates.TRUTH.check(abs(s.output - rail) / st.vdd, f"{short(cell)} {s.when}")
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if len(arcs.cell(c).inputs) == 2], ids=short)
+def test_a_wrong_function_fails_the_truth_table(dc_states, cell):
+    """The function stated with AND and OR exchanged (or an input's polarity
+    flipped, for the OR cell's dual) never passes the DC truth table."""
+    import dataclasses
+    c = arcs.cell(cell)
+    wrong = c.function.replace("&", "@").replace("|", "&").replace("@", "|")
+    bad = dataclasses.replace(c, function=wrong)
+    assert any(bad.value(s) != c.value(s) for s in arcs.states(c.inputs))
+    with pytest.raises(arcs.FunctionError, match=r"the netlist gives"):
+        dc.check_function(bad, dc_states[cell])

@@ -8,18 +8,20 @@ Figures not yet met are listed in [UNMET.md](../UNMET.md).
 
 Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %), extracted netlist (gate 10.0 %) and plain netlist (gate 25.0 %).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80); at most 1 passes.
 
-| cell | arc | kit medians, extracted | kit medians, plain | held-out worst / bound | dense-sweep worst / bound | dense-sweep worst error |
-|---|---|---|---|---|---|---|
-| lpflow_inputiso0p_1 | A->X | 9.3 / 1.7 / 19.1 / 3.6 | 10.6 / 12.0 / 15.5 / 13.6 | 0.09 / 0.26 | 0.17 / 0.23 | 0.84 % / 1.70 % |
-| lpflow_inputiso0p_1 | SLEEP->X | 13.1 / 4.3 / 19.3 / 3.6 | 11.2 / 31.0 / 15.6 / 13.9 | 0.11 / 0.12 | 0.16 / 0.16 | 0.79 % / 0.86 % |
-| lpflow_inputiso1p_1 | A->X | 6.9 / 9.6 / 16.2 / 2.9 | 10.3 / 8.6 / 12.7 / 13.5 | 0.14 / 0.16 | 0.24 / 0.26 | 1.18 % / 1.30 % |
-| lpflow_inputiso1p_1 | SLEEP->X | 8.5 / 5.7 / 16.5 / 2.9 | 9.3 / 11.7 / 13.0 / 13.5 | 0.14 / 0.16 | 0.23 / 0.26 | 1.17 % / 1.28 % |
-| lpflow_isobufsrc_1 | A->X | 10.4 / 7.6 / 18.9 / 1.9 | 10.6 / 8.5 / 12.4 / 14.6 | 0.28 / 0.13 | 0.25 / 0.36 | 1.49 % / 2.54 % |
-| lpflow_isobufsrc_1 | SLEEP->X | 13.0 / 3.8 / 16.9 / 2.0 | 8.1 / 3.5 / 9.2 / 3.2 | 0.34 / 0.37 | 0.36 / 0.43 | 1.91 % / 2.13 % |
-| lpflow_isobufsrc_8 | A->X | 1.9 / 12.6 / 2.3 / 2.8 | 21.3 / 4.8 / 30.3 / 30.5 | 0.10 / 0.20 | 0.16 / 0.19 | 0.81 % / 1.18 % |
-| lpflow_isobufsrc_8 | SLEEP->X | 2.2 / 11.3 / 2.6 / 4.1 | 22.1 / 14.7 / 25.7 / 13.6 | 0.38 / 0.43 | 0.58 / 0.79 | 2.88 % / 51.85 % |
-| lpflow_clkbufkapwr_4 | A->X | 5.3 / 4.8 / 7.7 / 5.5 | 17.0 / 6.1 / 13.1 / 12.7 | 0.27 / 0.23 | 0.30 / 0.41 | 1.49 % / 3.24 % |
-| lpflow_clkinvkapwr_2 | A->Y | 4.8 / 5.7 / 2.3 / 6.3 | 4.2 / 8.7 / 3.1 / 9.3 | 0.39 / 0.49 | 0.50 / 0.60 | 3.43 % / 3.01 % |
+| cell | arc | kit medians, extracted | kit medians, plain | held-out worst / bound | dense-sweep worst / bound |
+|---|---|---|---|---|---|
+| lpflow_inputiso0p_1 | A->X | 9.3 / 1.7 / 19.1 / 3.6 | 10.6 / 12.0 / 15.5 / 13.6 | 0.09 / 0.26 | 0.17 / 0.23 |
+| lpflow_inputiso0p_1 | SLEEP->X | 13.1 / 4.3 / 19.3 / 3.6 | 11.2 / 31.0 / 15.6 / 13.9 | 0.11 / 0.12 | 0.16 / 0.16 |
+| lpflow_inputiso1p_1 | A->X | 6.9 / 9.6 / 16.2 / 2.9 | 10.3 / 8.6 / 12.7 / 13.5 | 0.14 / 0.16 | 0.24 / 0.26 |
+| lpflow_inputiso1p_1 | SLEEP->X | 8.5 / 5.7 / 16.5 / 2.9 | 9.3 / 11.7 / 13.0 / 13.5 | 0.14 / 0.16 | 0.23 / 0.26 |
+| lpflow_isobufsrc_1 | A->X | 10.4 / 7.6 / 18.9 / 1.9 | 10.6 / 8.5 / 12.4 / 14.6 | 0.28 / 0.13 | 0.25 / 0.36 |
+| lpflow_isobufsrc_1 | SLEEP->X | 13.0 / 3.8 / 16.9 / 2.0 | 8.1 / 3.5 / 9.2 / 3.2 | 0.34 / 0.37 | 0.36 / 0.43 |
+| lpflow_isobufsrc_8 | A->X | 1.9 / 12.6 / 2.3 / 2.8 | 21.3 / 4.8 / 30.3 / 30.5 | 0.10 / 0.20 | 0.16 / 0.19 |
+| lpflow_isobufsrc_8 | SLEEP->X | 2.2 / 11.3 / 2.6 / 4.1 | 22.1 / 14.7 / 25.7 / 13.6 | 0.38 / 0.43 | 0.58 / 0.79 |
+| lpflow_clkbufkapwr_4 | A->X | 5.3 / 4.8 / 7.7 / 5.5 | 17.0 / 6.1 / 13.1 / 12.7 | 0.27 / 0.23 | 0.30 / 0.41 |
+| lpflow_clkinvkapwr_2 | A->Y | 4.8 / 5.7 / 2.3 / 6.3 | 4.2 / 8.7 / 3.1 / 9.3 | 0.39 / 0.49 | 0.50 / 0.60 |
+
+Dense sweep: the reference deck at the centre of every grid cell (100 points per arc and corner).  Worst bilinear error over every arc: 0.79 of max(5 %, 2 ps), lpflow_isobufsrc_8 SLEEP->X at tt_025C_1v80.
 
 ## Input pin capacitance
 
@@ -61,7 +63,7 @@ cell_leakage_power (mean over the input states) against the kit at tt_025C_1v80:
 | isobufsrc_1 SLEEP->X rise/fall swapped: held-out worst / bound | 68.6 | 1 |
 | isobufsrc_1 SLEEP->X wrong timing_sense: sense error | 2 | 0 |
 | isobufsrc_8 output pull-down nfet length doubled: A->X held-out worst / bound | 6.91 | 1 |
-| isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst |error| vs second deck | 2.32 | 0.0001 |
+| isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst relative error vs second deck | 2.32 | 0.0001 |
 | isobufsrc_1 max_capacitance / max_transition at the grid's first index: error vs the last | -0.992, -0.993 | 1e-06 |
 | clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition | 15.1 % / 15.8 % | 10.0 % |
 
