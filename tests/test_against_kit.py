@@ -41,12 +41,14 @@ RECORDED_TO = 0.0015    # the recorded values are rounded to 0.1 %
 TABLE_PARAMS = [(c, r, n) for c, r in ARCS for n in liberty.TABLES]
 
 
+def _unmet(median: float):
+    return pytest.mark.xfail(strict=True, raises=gates.GateFailure, reason=f"UNMET.md row: kit median {100 * median:.1f} %")  # noqa: E501
+
+
 def _marks(unmet):
-    return [pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}", marks=pytest.mark.xfail(
-        strict=True, raises=gates.GateFailure,
-        reason=f"UNMET.md: kit median {100 * unmet[(short(c), r, n)]:.1f} %"))
-        if (short(c), r, n) in unmet else pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}")
-        for c, r, n in TABLE_PARAMS]
+    return [pytest.param(c, r, n, id=f"{short(c)}-{r}-{n}",
+                         marks=[_unmet(unmet[(short(c), r, n)])] if (short(c), r, n) in unmet else [])
+            for c, r, n in TABLE_PARAMS]
 
 
 @pytest.mark.parametrize("cell,related,table", _marks(UNMET_EXTRACTED))

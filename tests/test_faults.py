@@ -47,18 +47,14 @@ def _fails(g, value) -> bool:
 
 # -- the spine's faults, on clkinvkapwr_2 A->Y ---------------------------------
 
-def test_rise_fall_swapped_is_caught(held_out, tmp_path, figures):
-    bad = liberty.read_arc(_plant(tmp_path, CELL, _swap_rise_fall), CELL, "A", "Y")
+@pytest.mark.parametrize("fault,edit", [
+    ("fault_swap", _swap_rise_fall),
+    ("fault_unit", lambda t: t.replace('time_unit : "1ns"', 'time_unit : "1ps"')),
+], ids=["rise_fall_swapped", "unit_off_by_1000"])
+def test_table_fault_is_caught_by_the_held_out_points(held_out, tmp_path, figures, fault, edit):
+    bad = liberty.read_arc(_plant(tmp_path, CELL, edit), CELL, "A", "Y")
     h = checks.held_out(bad, held_out[(CELL, "A", TARGET)])
-    figures["fault_swap"] = h.worst_ratio
-    assert _fails(gates.HELD_OUT, h.worst_ratio)
-
-
-def test_unit_off_by_1000_is_caught(held_out, tmp_path, figures):
-    bad = liberty.read_arc(_plant(tmp_path, CELL, lambda t: t.replace(
-        'time_unit : "1ns"', 'time_unit : "1ps"')), CELL, "A", "Y")
-    h = checks.held_out(bad, held_out[(CELL, "A", TARGET)])
-    figures["fault_unit"] = h.worst_ratio
+    figures[fault] = h.worst_ratio
     assert _fails(gates.HELD_OUT, h.worst_ratio)
 
 
