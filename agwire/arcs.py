@@ -205,7 +205,8 @@ CELLS = {c.name: c for c in (
     # RC extraction: C-only leaves out the resistance of its wide output stage
     # (16 fingers on one long X strap), and its drive came out 14-39 % too
     # strong against the kit (6 of 8 tables past 10 %, worst median 22.8 %);
-    # with the wiring resistance 7 of 8 are within 10 %.  On the 1x, 2x and
+    # with the wiring resistance 6 of 8 are within 10 % (cell_fall
+    # stays at 12.6 / 11.3 %, UNMET.md).  On the 1x, 2x and
     # 4x cells RC extraction moved every arc further from the kit (isobufsrc_1
     # rise_transition 18.9 -> 25.0 %, clkinvkapwr_2 cell_rise 4.8 -> 14.6 %),
     # so they stay C-only.  Measured at tt_025C_1v80 on this project's grid.
