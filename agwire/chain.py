@@ -174,9 +174,7 @@ def deck_text(kit: Kit, subckt: str, nets: dict[str, spef.Net], slew: float | tu
     supplies = "\n".join(f"V{p} {p} 0 {vdd}" for p in cellm.power)
     cells = []
     for inst, _a, _y in kept:
-        conn = {p: p for p in netlist.pins(subckt)}
-        for g in cellm.ground:
-            conn[g] = "0"
+        conn = netlist.connections(subckt, cellm.ground)
         conn["A"], conn["Y"] = nodes[f"{inst}/A"], nodes[f"{inst}/Y"]
         cells.append(netlist.instance(inst, subckt, conn))
     wires = []

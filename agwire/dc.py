@@ -56,9 +56,7 @@ class States:
 
 def _deck(kit: Kit, cell: arcs.Cell, cor: Corner, subckt: str, rundir: Path):
     vdd = cor.voltage
-    conn = {p: p for p in netlist.pins(subckt)}
-    for p in cell.ground:
-        conn[p] = "0"
+    conn = netlist.connections(subckt, cell.ground)
     blocks, raws = [], []
     todo = arcs.states(cell.inputs)
     for n, st in enumerate(todo):

@@ -80,6 +80,12 @@ def pins(subckt: str) -> list[str]:
     return [p for p in m.group(1).split() if "=" not in p]
 
 
+def connections(subckt: str, ground: tuple[str, ...] = ()) -> dict[str, str]:
+    """Every pin of the subcircuit on the node of its own name, the `ground`
+    pins on node 0; callers change the entries they drive otherwise."""
+    return {p: "0" if p in ground else p for p in pins(subckt)}
+
+
 def instance(name: str, subckt: str, conn: dict[str, str]) -> str:
     """An X line that connects the subcircuit by pin name."""
     cell = re.match(r"\s*\.subckt\s+(\S+)", subckt, re.I).group(1)

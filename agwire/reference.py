@@ -99,13 +99,6 @@ class RefPoints:
 
 # -- decks ---------------------------------------------------------------------
 
-def _conn(cell: arcs.Cell, subckt: str) -> dict[str, str]:
-    conn = {p: p for p in netlist.pins(subckt)}
-    for p in cell.ground:
-        conn[p] = "0"
-    return conn
-
-
 def _supplies(cell: arcs.Cell, vdd: float) -> str:
     return "\n".join(f"Vref_sup_{p} {p} 0 {vdd}" for p in cell.power)
 
@@ -168,7 +161,8 @@ def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: st
         "ref_tran.sp", cell=cell.name, related=arc.related, pin=arc.pin, corner=cor.name,
         models=kit.models, process=cor.process, temperature=f"{cor.temperature:g}",
         reltol=RELTOL, subckt=subckt.strip(), supplies=_supplies(cell, vdd), vdd=vdd,
-        side=side, dut=netlist.instance("ref", subckt, _conn(cell, subckt)),
+        side=side,
+        dut=netlist.instance("ref", subckt, netlist.connections(subckt, cell.ground)),
         points="\n".join(blocks))
 
 
@@ -377,7 +371,7 @@ def leakage(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
         abstol=dc.ABSTOL, gmin=dc.GMIN, subckt=subckt.strip(),
         supplies=_supplies(cell, vdd),
         inputs="\n".join(f"Vref_in_{p} {p} 0 0" for p in cell.inputs),
-        dut=netlist.instance("ref", subckt, _conn(cell, subckt)),
+        dut=netlist.instance("ref", subckt, netlist.connections(subckt, cell.ground)),
         states="\n\n".join(blocks))
 
     def what(n):

@@ -131,9 +131,7 @@ def _window(slew: float, load: float, hdr: Header, max_load: float):
 
 def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, hdr):
     vdd = corner.voltage
-    conn = {p: p for p in netlist.pins(subckt)}
-    for p in cellm.ground:
-        conn[p] = "0"
+    conn = netlist.connections(subckt, cellm.ground)
     supplies = "\n".join(f"V{p} {p} 0 {vdd}" for p in cellm.power)
     side = "\n".join(f"Vside_{p} {p} 0 {vdd if v else 0}" for p, v in arc.side)
     blocks, raws = [], []
@@ -293,7 +291,10 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
 
     subckt = subckt or {}
     cells = [arcs.cell(c) for c, _ in todo]
-    subs = {c.name: _subckt(kit, c, kind, subckt.get(c.name)) for c in cells}
+    # one netlist per cell, however many corners ask for it
+    names = list(dict.fromkeys(c.name for c in cells))
+    subs = dict(zip(names, pool([
+        (lambda n=n: _subckt(kit, arcs.cell(n), kind, subckt.get(n))) for n in names])))
     out, jobs = [], []
     for cellm, (_, corner) in zip(cells, todo):
         cc = CellChar(cellm, corner, SLEWS, loads(cellm))
