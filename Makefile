@@ -3,15 +3,19 @@ PYTHON ?= python3
 CORNERS ?= tt_085C_1v60 tt_025C_1v80
 # A subset of cells, e.g. make lib CELLS="lpflow_isobufsrc_1 lpflow_clkinvkapwr_2"
 CELLS ?=
+# Input edges: driver (the default, a real cell's edge) or ramp (linear), and
+# where the files go: make lib INPUT=ramp LIBDIR=lib/ramp
+INPUT ?= driver
+LIBDIR ?= lib
 
 .PHONY: install lib test report
 install:
 	$(PYTHON) -m pip install -q -e .
 
-# Characterise every cell at every corner; per-cell files in lib/<corner>/,
-# merged into lib/sky130_fd_sc_hd__<corner>.lib.
+# Characterise every cell at every corner; per-cell files in $(LIBDIR)/<corner>/,
+# merged into $(LIBDIR)/sky130_fd_sc_hd__<corner>.lib.
 lib: install
-	$(PYTHON) -m agwire lib $(foreach c,$(CORNERS),--corner $(c)) $(foreach c,$(CELLS),--cell $(c)) --out lib
+	$(PYTHON) -m agwire lib $(foreach c,$(CORNERS),--corner $(c)) $(foreach c,$(CELLS),--cell $(c)) --input $(INPUT) --out $(LIBDIR)
 
 test: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider

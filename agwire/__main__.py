@@ -39,7 +39,7 @@ def cmd_lib(args) -> int:
     for corner in args.corner:
         Corner.parse(corner)
     todo = [(c, corner) for corner in args.corner for c in names]
-    chars = tables.characterise_many(kit, todo, args.netlist,
+    chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
                                      progress=lambda s: print(f"char {s}", flush=True))
     for char in chars:
         f = liberty.write(out / char.corner / f"{char.cell.name}.lib", char, kit)
@@ -76,6 +76,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--cell", action="append", default=None,
                    help="a cell to characterise (repeatable; default: every cell)")
     p.add_argument("--netlist", choices=("extracted", "plain"), default="extracted")
+    p.add_argument("--input", choices=("driver", "ramp"), default="driver",
+                   help="input edges: a real driver's waveform (default) or a linear ramp")
     p.add_argument("--out", default="lib")
     sub.add_parser("wire", help="three-moment wire delay of a SPEF (see wire --help)")
     args = ap.parse_args(argv)

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, measure, netlist, spef, spice, sta
+from . import arcs, driver, measure, netlist, spef, spice, sta
 from .decks import render, render_file
 from .kit import Corner, Kit
 
@@ -156,7 +156,7 @@ def pin_nodes(nets: dict[str, spef.Net]) -> dict[str, str]:
 
 
 def deck_text(kit: Kit, subckt: str, nets: dict[str, spef.Net], slew: float | tuple[float, float],
-              load: float, raw: str, corner: str = CORNER, tmax: float = TMAX,
+              load: float, raw: str, drive: driver.Drive, corner: str = CORNER, tmax: float = TMAX,
               reltol: float = RELTOL, first: int = 0) -> tuple[str, dict[str, str]]:
     """The chain deck from stage `first` on (0: the whole chain, driven at
     `in`; 1: X2 driven directly at X2:A, X1 and n1 left out).  `slew` is the
@@ -189,14 +189,12 @@ def deck_text(kit: Kit, subckt: str, nets: dict[str, spef.Net], slew: float | tu
             if c > 0:
                 wires.append(f"C{net.name}_{i} {_node(n)} 0 {c:.6g}")
     s_r, s_f = slew if isinstance(slew, tuple) else (slew, slew)
-    tr = measure.ramp_time(s_r, hdr, True)
-    tf = measure.ramp_time(s_f, hdr, False)
     tstop = TD + 2 * HALF
     text = render(
         "chain.sp", cell=CELL, corner=cor.name, models=kit.models, process=cor.process,
         temperature=f"{cor.temperature:g}", reltol=reltol, subckt=subckt.strip(),
-        supplies=supplies, vdd=vdd, inp=inp, td=f"{TD:.6g}", tr=f"{tr:.6g}",
-        tf=f"{tf:.6g}", pw=f"{HALF - tr:.6g}", period=f"{4 * HALF:.6g}",
+        supplies=supplies, inp=inp,
+        pwl=driver.pwl_text(drive.points(s_r, TD, TD + HALF, vdd, s_f)),
         cells="\n".join(cells), wires="\n".join(wires),
         load=f"Cload {nodes['out']} 0 {load:.6g}", tstep=f"{tmax:.6g}",
         tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}", raw=raw,
@@ -220,7 +218,8 @@ class Edge:
         return self.arrival["out"] - self.arrival[next(iter(self.arrival))]
 
 
-def simulate(kit: Kit, spef_path: Path = SPEF, slew: float | tuple[float, float] = SLEW,
+def simulate(kit: Kit, drive: driver.Drive, spef_path: Path = SPEF,
+             slew: float | tuple[float, float] = SLEW,
              load: float = LOAD, workdir: Path | None = None, subckt: str | None = None,
              tmax: float = TMAX, reltol: float = RELTOL, first: int = 0) -> dict[str, Edge]:
     """ngspice on the chain; returns {"rise": Edge, "fall": Edge} by the edge
@@ -231,7 +230,7 @@ def simulate(kit: Kit, spef_path: Path = SPEF, slew: float | tuple[float, float]
     vdd = Corner.parse(CORNER).voltage
     with tempfile.TemporaryDirectory(prefix="agwire-chain-", dir=workdir) as tmp:
         rundir = Path(tmp)
-        text, nodes = deck_text(kit, sub, nets, slew, load, "chain.raw",
+        text, nodes = deck_text(kit, sub, nets, slew, load, "chain.raw", drive,
                                 tmax=tmax, reltol=reltol, first=first)
         deck = rundir / "chain.sp"
         deck.write_text(text)

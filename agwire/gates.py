@@ -151,13 +151,30 @@ PLAYBACK = gate(
 
 # -- the three-cell chain: OpenSTA against ngspice -------------------------------
 CHAIN_PATH = symmetric(
-    "chain_path", 0.10,
-    why="OpenSTA's in->out path delay against ngspice: the users' 10 %")
+    "chain_path", 0.03,
+    why="OpenSTA's in->out path delay against ngspice, the chain driven by the "
+        "library's own input waveform: issue 6's 3 % (the users' bound is 10 %, "
+        "their goal 3 %)")
+CHAIN_STAGE_DELAY = symmetric(
+    "chain_stage_delay", 0.03,
+    why="each cell's delay (A to Y, 50 %-50 %) in OpenSTA against ngspice in the "
+        "chain: issue 6's 3 %; a wire's few-ps delay is reported, not held to it")
+CHAIN_STAGE_SLEW = symmetric(
+    "chain_stage_slew", 0.05,
+    why="each stage's output slew (at the cell's output pin and at the net's far "
+        "end) in OpenSTA against ngspice: issue 6's 5 %")
 CHAIN_CONVERGED = symmetric(
     "chain_reference_converged", 0.005,
     why="the chain's ngspice run against a 4x finer step at 10x tighter reltol: "
-        "20x tighter than the 10 % being tested")
-RAMP_SLEW = symmetric(
-    "chain_ramp_slew", 0.01,
-    why="the linear input ramp's measured 20-80 % time against set_input_transition: "
-        "crossings sampled at 0.5 ps on a 100 ps slew")
+        "6x tighter than the 3 % being tested")
+INPUT_SLEW = symmetric(
+    "chain_input_slew", 0.01,
+    why="the chain input's measured 20-80 % time against set_input_transition: "
+        "the waveform check's 1 % (crossings sampled at 0.5 ps on a 100 ps slew)")
+
+# -- input waveforms (agwire.driver) --------------------------------------------
+WAVEFORM_SLEW = symmetric(
+    "waveform_slew", 0.01,
+    why="a normalized_driver_waveform row applied as a PWL and measured by ngspice's "
+        ".meas at the header's slew thresholds, against its index_1 slew: issue 6's "
+        "1 %; the table holds both thresholds, so only printing and sampling remain")

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import driver
 from .kit import Corner, Header, Kit, KitError, _si
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -43,11 +44,54 @@ def _table(name: str, tmpl: str, slews, loads, vals, ts: float, ind: str) -> str
             f"{ind}}}\n")
 
 
-def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int) -> str:
-    """The library header: the kit's units and thresholds, the corner, and
-    the one table template (each table carries its own index_2, since loads
-    run to each cell's own max_capacitance; the template's is a placeholder
-    of the right length, never used for a lookup)."""
+def waveform_template(w: driver.Waveform) -> str:
+    return f"driver_waveform_{len(w.slews)}_{len(w.fractions)}"
+
+
+def _waveforms(drive: driver.Drive, ts: float) -> list[driver.Waveform]:
+    """The drive's distinct waveforms (a ramp is one table for both edges)."""
+    out = [drive.rise]
+    if drive.fall.name != drive.rise.name:
+        out.append(drive.fall)
+    elif not (np.array_equal(drive.fall.times, drive.rise.times)
+              and np.array_equal(drive.fall.fractions, drive.rise.fractions)):
+        raise LibertyError(f"two different waveforms named {drive.rise.name}")
+    return out
+
+
+def drive_text(drive: driver.Drive, ts: float) -> str:
+    """The input edges the tables were made with: Liberty's own
+    normalized_driver_waveform, on an lu_table_template whose variables are
+    input_net_transition and normalized_voltage (the Liberty reference
+    manual's form; OpenSTA 3.1 does not know a normalized_driver_waveform_template
+    group and warns "table template ... not found" on a waveform that names one)."""
+    out = []
+    waves = _waveforms(drive, ts)
+    for tmpl in dict.fromkeys(waveform_template(w) for w in waves):
+        w = next(x for x in waves if waveform_template(x) == tmpl)
+        out.append(f"  lu_table_template (\"{tmpl}\") {{\n"
+                   f"    variable_1 : input_net_transition;\n"
+                   f"    variable_2 : normalized_voltage;\n"
+                   f"    index_1 (\"{_row(range(1, len(w.slews) + 1))}\");\n"
+                   f"    index_2 (\"{_row(range(1, len(w.fractions) + 1))}\");\n"
+                   f"  }}\n")
+    for w in waves:
+        rows = ", \\\n".join(f'      "{_row(r / ts)}"' for r in w.times)
+        out.append(f"  normalized_driver_waveform (\"{waveform_template(w)}\") {{\n"
+                   f"    driver_waveform_name : \"{w.name}\";\n"
+                   f"    index_1 (\"{_row(w.slews / ts)}\");\n"
+                   f"    index_2 (\"{_row(w.fractions)}\");\n"
+                   f"    values ( \\\n{rows});\n"
+                   f"  }}\n")
+    return "".join(out)
+
+
+def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int,
+                drive: driver.Drive) -> str:
+    """The library header: the kit's units and thresholds, the corner, the
+    input edges (drive_text), and the one table template (each table carries
+    its own index_2, since loads run to each cell's own max_capacitance; the
+    template's is a placeholder of the right length, never used for a lookup)."""
     ts = hdr.time_scale
     cv, cu = hdr.capacitive_load_unit
     vm = "".join(f"  voltage_map ({k}, {_fmt(corner.voltage if v > 0 else 0.0)});\n"
@@ -86,7 +130,8 @@ def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int) -> 
         f"    variable_2 : total_output_net_capacitance;\n"
         f"    index_1 (\"{_row(slews / ts)}\");\n"
         f"    index_2 (\"{_row(range(1, n_loads + 1))}\");\n"
-        f"  }}\n")
+        f"  }}\n"
+        f"{drive_text(drive, ts)}")
 
 
 def _attrs(d: dict[str, str], ind: str) -> list[str]:
@@ -107,6 +152,8 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
     out += _attrs(cell.extra, "    ")
     if cell.isolation:
         out.append('    is_isolation_cell : "true";\n')
+    out.append(f'    driver_waveform_rise : "{char.drive.rise.name}";\n'
+               f'    driver_waveform_fall : "{char.drive.fall.name}";\n')
     for st in char.dc.states:
         out.append(f"    leakage_power () {{\n"
                    f"      when : \"{st.when}\";\n"
@@ -163,7 +210,7 @@ def text(char, kit: Kit) -> str:
     hdr = kit.header()
     cor = Corner.parse(char.corner)
     return (header_text(f"{char.cell.name}__{char.corner}", cor, hdr, char.slews,
-                        len(char.loads))
+                        len(char.loads), char.drive)
             + cell_text(char, kit, hdr) + "}\n")
 
 
@@ -294,6 +341,54 @@ def read_cell(path: Path, cell: str) -> CellView:
         leak = {_s(g["when"]): float(g["value"]) * ps for g in c.get_groups("leakage_power")}
         return CellView(cell, simple(c), pins, arcs, leak,
                         num(c, "cell_leakage_power", ps))
+    raise LibertyError(f"{path}: no cell {cell}")
+
+
+def read_drive(path: Path, cell: str) -> driver.Drive:
+    """The input edges a cell's tables were made with: the library's
+    normalized_driver_waveform groups that the cell's driver_waveform_rise
+    and driver_waveform_fall name (on the cell, or on each input pin, where
+    they must then agree), in SI units.  A cell that names none, or a name
+    with no group, is an error: its tables cannot be reproduced."""
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    try:
+        lib = parse_liberty(path.read_text())
+        ts = _si(_s(lib["time_unit"]), "s")
+    except Exception as e:  # the parser's own errors vary in type
+        raise LibertyError(f"{path}: cannot parse: {e}") from None
+    waves = {}
+    for g in lib.get_groups("normalized_driver_waveform"):
+        name = _s(g["driver_waveform_name"]) if g["driver_waveform_name"] is not None else ""
+        try:
+            w = driver.Waveform(name, np.asarray(g.get_array("index_1")).ravel() * ts,
+                                np.asarray(g.get_array("index_2")).ravel(),
+                                np.asarray(g.get_array("values")) * ts)
+        except Exception as e:
+            raise LibertyError(f"{path}: normalized_driver_waveform {name!r}: {e}") from None
+        if w.times.shape != (len(w.slews), len(w.fractions)):
+            raise LibertyError(f"{path}: normalized_driver_waveform {name!r}: values "
+                               f"{w.times.shape} for indices {len(w.slews)} x {len(w.fractions)}")
+        waves[name] = w
+    for c in lib.get_groups("cell"):
+        if _s(c.args[0]) != cell:
+            continue
+        got = {}
+        for key in ("driver_waveform_rise", "driver_waveform_fall"):
+            names = {_s(g[key]) for g in [c] + [p for p in c.get_groups("pin")
+                                               if _s(p["direction"]) == "input"]
+                     if g[key] is not None}
+            if len(names) != 1:
+                raise LibertyError(f"{path}: {cell} names {len(names)} {key} "
+                                   f"({sorted(names)}), not one")
+            name = names.pop()
+            if name not in waves:
+                raise LibertyError(f"{path}: {cell} {key} {name!r} has no "
+                                   f"normalized_driver_waveform")
+            got[key] = waves[name]
+        kind = "ramp" if got["driver_waveform_rise"].name.startswith("ramp") else "driver"
+        return driver.Drive(kind, got["driver_waveform_rise"], got["driver_waveform_fall"])
     raise LibertyError(f"{path}: no cell {cell}")
 
 

@@ -1,8 +1,9 @@
 """NLDM tables of a cell's arcs from ngspice: cell_rise, cell_fall, the two
 transitions, and each input pin's rise and fall capacitance.
 
-Each (slew, load) point is one `tran` of a linear input ramp up, then down on
-the arc's input, its side inputs held at the arc's state: the rising input
+Each (slew, load) point is one `tran` of an input edge up, then down on the
+arc's input (the library's driver waveform or a linear ramp, agwire.driver,
+as a PWL source), its side inputs held at the arc's state: the rising input
 edge gives one output edge, the falling input the other.  Points are cut into
 chunks of a fixed size (so that results do not depend on the pool size), and
 the chunks of every arc, cell and corner asked for share one worker pool no
@@ -21,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, measure, netlist, spice
+from . import arcs, driver, measure, netlist, spice
 from .decks import render
 from .kit import Corner, Header, Kit
 
@@ -40,7 +41,7 @@ LOAD_STEPS = np.array([0, 0.25, 0.375, 0.5, 0.5625, 0.625, 0.6875, 0.75, 0.8125,
                        0.875, 1.0])
 N_LOADS = len(LOAD_STEPS)
 
-# The window and the time step.  Past its ramp the input waits SETTLE_TAUS
+# The window and the time step.  Past its edge the input waits SETTLE_TAUS
 # times the slowest output edge's time scale: at a cell's max_load that edge's
 # transition is the last slew index (arcs.CELLS), and it scales with the load.
 # The settle check below turns a window too short into an error, not a number.
@@ -56,7 +57,18 @@ SETTLE_TAUS = 10
 EDGE_FRACTION = 0.2
 SETTLE = 0.02         # output within 2 % of its rail before the next edge
 RELTOL = 1e-4         # tighter than the default 1e-3: delays to ~0.1 %
-CAP_SLEW = 50e-12     # input capacitance: charge over the input ramp, at this slew
+# Input capacitance: the charge into the pin from the start of the input edge
+# until the input crosses the header's input threshold, over the voltage it
+# has swung by then.  The pin's driver is timed to that same threshold, and
+# the charge it must deliver by then is what sets its delay (the criterion
+# Ceff matches on an RC net).  Measured in the chain's context (X1 of
+# agwire.chain driving clkinvkapwr_2's A beside 14.85 fF at tt_085C_1v60,
+# driver edges): the lumped capacitance that gives X1 the delay of the real
+# pin is 4.1 fF (A falling) and 5.33 fF (A rising); this integral gives 4.09
+# and 5.33, where the charge over the whole edge gives 5.4-5.5 for both
+# (it takes in the Miller charge of the pin's own output switching, after
+# the driver's delay is over), 3.7 % slow on X1.
+CAP_SLEW = 50e-12     # at this slew
 CAP_LOAD = 4e-15      # and this load (about one fanout)
 CHUNK = 64            # points per ngspice process at most: a count fixed by the
                       # points alone, so the same points run together on 2 cores or 8
@@ -80,7 +92,7 @@ class Result:
     cell_fall: np.ndarray
     rise_transition: np.ndarray
     fall_transition: np.ndarray
-    cap_rise: np.ndarray     # input pin, from charge on the rising input ramp
+    cap_rise: np.ndarray     # input pin, from charge on the rising input edge (CAP_SLEW)
     cap_fall: np.ndarray
     sense: str               # measured: negative_unate or positive_unate
 
@@ -109,6 +121,7 @@ class CellChar:
     corner: str
     slews: np.ndarray
     loads: np.ndarray
+    drive: driver.Drive                                       # the input edges
     arcs: dict[str, ArcChar] = field(default_factory=dict)   # by related pin
     dc: "object | None" = None                                # dc.States
 
@@ -121,15 +134,15 @@ def workers() -> int:
     return max(1, min(n, cores))
 
 
-def _window(slew: float, load: float, hdr: Header, max_load: float):
-    ramp = max(measure.ramp_time(slew, hdr, True), measure.ramp_time(slew, hdr, False))
+def _window(slew: float, load: float, max_load: float, drive: driver.Drive):
+    ramp = drive.duration(slew)
     slow = 10e-12 + SLEWS[-1] * load / max_load
     half = ramp + 0.3e-9 + SETTLE_TAUS * slow
     tmax = (10e-12 + EDGE_FRACTION * SLEWS[-1] * load / max_load) / 25
     return ramp, half, tmax
 
 
-def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, hdr):
+def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, drive):
     vdd = corner.voltage
     conn = netlist.connections(subckt, cellm.ground)
     supplies = "\n".join(f"V{p} {p} 0 {vdd}" for p in cellm.power)
@@ -137,17 +150,17 @@ def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, hdr):
     blocks, raws = [], []
     td = 20e-12
     for n, pt in enumerate(pts):
-        ramp, half, tmax = _window(pt.slew, pt.load, hdr, cellm.max_load)
+        ramp, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive)
         raw = f"p{n}.raw"
         raws.append(raw)
         blocks.append(render(
-            "char_point.sp", n=n, slew=f"{pt.slew:.6g}", load=f"{pt.load:.6g}", vdd=vdd,
-            td=f"{td:.6g}", ramp=f"{ramp:.6g}", pw=f"{half - ramp:.6g}",
-            period=f"{4 * half:.6g}", tstep=f"{tmax:.6g}", tstop=f"{td + 2 * half:.6g}",
+            "char_point.sp", n=n, slew=f"{pt.slew:.6g}", load=f"{pt.load:.6g}",
+            pwl=driver.pwl_text(drive.points(pt.slew, td, td + half, vdd)),
+            tstep=f"{tmax:.6g}", tstop=f"{td + 2 * half:.6g}",
             tmax=f"{tmax:.6g}", raw=raw, related=arc.related.lower(), pin=arc.pin.lower()))
     deck = render(
         "char.sp", cell=cellm.name, related=arc.related, pin=arc.pin, corner=corner.name,
-        kind=kind, models=kit.models, process=corner.process,
+        kind=kind, input=drive.kind, models=kit.models, process=corner.process,
         temperature=f"{corner.temperature:g}", reltol=RELTOL, subckt=subckt.strip(),
         supplies=supplies, vdd=vdd, side=side,
         dut=netlist.instance("dut", subckt, conn), points="\n".join(blocks))
@@ -158,11 +171,11 @@ def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, hdr):
 
 
 def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
-             arc: arcs.Arc, max_load: float):
+             arc: arcs.Arc, max_load: float, drive: driver.Drive):
     w = spice.read_raw(raw)
     t = w["time"]
     vin, vout, iin = w[f"v({arc.related.lower()})"], w[f"v({arc.pin.lower()})"], w["i(vin)"]
-    ramp, half, _ = _window(pt.slew, pt.load, hdr, max_load)
+    ramp, half, _ = _window(pt.slew, pt.load, max_load, drive)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     # Sense from the waveform itself: where does the output go on a rising input?
     v0 = float(np.interp(td, t, vout))
@@ -176,26 +189,30 @@ def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Heade
     # Rising input edge, then falling input edge.
     d_a, s_a = measure.edge(t, vin, vout, vdd, True, not neg, hdr, td * 0.5, what)
     d_b, s_b = measure.edge(t, vin, vout, vdd, False, neg, hdr, td + half - ramp * 0.01, what)
-    # Charge drawn from the input source over each input ramp; i(vin) flows
-    # into the source's + terminal, so charge into the pin is its negative.
-    q_r = -measure.charge(t, iin, td, td + ramp)
-    q_f = measure.charge(t, iin, td + half, td + half + ramp)
+    # Charge drawn from the input source from each edge's start to the input
+    # threshold (CAP_SLEW); i(vin) flows into the source's + terminal, so
+    # charge into the pin is its negative.
+    f_r, f_f = hdr.input_threshold_pct_rise / 100, hdr.input_threshold_pct_fall / 100
+    t_r = measure.crossing(t, vin, vdd * f_r, True, td * 0.5, what + " input")
+    t_f = measure.crossing(t, vin, vdd * f_f, False, td + half - ramp * 0.01, what + " input")
+    q_r = -measure.charge(t, iin, td, t_r)
+    q_f = measure.charge(t, iin, td + half, t_f)
     if q_r <= 0 or q_f <= 0:
         raise measure.MeasureError(f"{what}: input charge of the wrong sign ({q_r:g}, {q_f:g})")
     if neg:   # rising input -> output falls
         rise, rtr, fall, ftr = d_b, s_b, d_a, s_a
     else:
         rise, rtr, fall, ftr = d_a, s_a, d_b, s_b
-    return rise, fall, rtr, ftr, q_r / vdd, q_f / vdd, sense
+    return rise, fall, rtr, ftr, q_r / (vdd * f_r), q_f / (vdd * (1 - f_f)), sense
 
 
 class _Job:
     """One arc's points at one corner, run as chunks of at most CHUNK points."""
 
     def __init__(self, cell: arcs.Cell, arc: arcs.Arc, corner: str, kind: str,
-                 subckt: str, pts: list[Point]):
+                 subckt: str, pts: list[Point], drive: driver.Drive):
         self.cell, self.arc, self.corner, self.kind = cell, arc, corner, kind
-        self.subckt, self.pts = subckt, pts
+        self.subckt, self.pts, self.drive = subckt, pts, drive
         self.rows: dict[int, tuple] = {}
 
     def chunks(self) -> list[list[int]]:
@@ -237,10 +254,10 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
                 cor = Corner.parse(job.corner)
                 rundir = Path(tmp) / f"j{j}c{c}"
                 deck, raws, td = _deck(kit, job.cell, job.arc, cor, job.kind, job.subckt,
-                                       [job.pts[i] for i in idx], rundir, hdr)
+                                       [job.pts[i] for i in idx], rundir, job.drive)
                 spice.run(deck, rundir, raws, kit.combined)
                 rows = {i: _measure(deck, rundir / r, job.pts[i], td, cor.voltage, hdr, job.arc,
-                                    job.cell.max_load)
+                                    job.cell.max_load, job.drive)
                         for i, r in zip(idx, raws)}
                 with lock:
                     job.rows.update(rows)
@@ -259,17 +276,17 @@ def _subckt(kit: Kit, cell: arcs.Cell, kind: str, subckt: str | None) -> str:
 
 
 def simulate(kit: Kit, cell: str, corner: str, kind: str, pts: list[Point],
-             subckt: str | None = None, related: str | None = None,
+             drive: driver.Drive, subckt: str | None = None, related: str | None = None,
              workdir: Path | None = None, progress=None) -> Result:
     """Run every point of one arc (the first, or the one from `related`)
-    through ngspice and measure it.
+    through ngspice and measure it, with the input edges of `drive`.
 
     `subckt` overrides the netlist (planted faults); otherwise it is the kit
     cell's `kind` netlist ('extracted' or 'plain').
     """
     cellm = arcs.cell(cell)
     arc = cellm.arc(related) if related else cellm.arcs[0]
-    job = _Job(cellm, arc, corner, kind, _subckt(kit, cellm, kind, subckt), pts)
+    job = _Job(cellm, arc, corner, kind, _subckt(kit, cellm, kind, subckt), pts, drive)
     return _run(kit, [job], workdir, progress)[0]
 
 
@@ -277,19 +294,31 @@ def grid_points(slews, loads_) -> list[Point]:
     return [Point(s, c) for s in slews for c in loads_]
 
 
+def drives(kit: Kit, corners, input: str = "driver", workdir: Path | None = None
+           ) -> dict[str, driver.Drive]:
+    """The input edges of `input` kind at each corner (one pool task each)."""
+    corners = list(dict.fromkeys(corners))
+    got = pool([(lambda c=c: driver.make(input, kit, c, SLEWS, workdir)) for c in corners])
+    return dict(zip(corners, got))
+
+
 def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extracted",
                       subckt: dict[str, str] | None = None, workdir: Path | None = None,
-                      progress=None) -> list[CellChar]:
+                      progress=None, input: str = "driver",
+                      drive: dict[str, driver.Drive] | None = None) -> list[CellChar]:
     """Every arc of every (cell, corner) in `todo`, in one worker pool, and
     each cell's DC states (truth table and leakage).
 
-    `subckt` maps a cell name to a netlist that overrides the kit's (planted
-    faults).  Each arc's stated timing_sense must be the one simulated, and
-    the stated function the DC truth table; otherwise nothing is returned.
+    The input edges are `input`'s ("driver" or "ramp"), made at each corner
+    first, unless `drive` gives them by corner.  `subckt` maps a cell name
+    to a netlist that overrides the kit's (planted faults).  Each arc's
+    stated timing_sense must be the one simulated, and the stated function
+    the DC truth table; otherwise nothing is returned.
     """
     from . import dc
 
     subckt = subckt or {}
+    drive = drive or drives(kit, [c for _, c in todo], input, workdir)
     cells = [arcs.cell(c) for c, _ in todo]
     # one netlist per cell, however many corners ask for it
     names = list(dict.fromkeys(c.name for c in cells))
@@ -297,9 +326,10 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
         (lambda n=n: _subckt(kit, arcs.cell(n), kind, subckt.get(n))) for n in names])))
     out, jobs = [], []
     for cellm, (_, corner) in zip(cells, todo):
-        cc = CellChar(cellm, corner, SLEWS, loads(cellm))
+        cc = CellChar(cellm, corner, SLEWS, loads(cellm), drive[corner])
         pts = grid_points(cc.slews, cc.loads) + [Point(CAP_SLEW, CAP_LOAD)]
-        jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts) for arc in cellm.arcs]
+        jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts, cc.drive)
+                 for arc in cellm.arcs]
         out.append(cc)
     states = pool([(lambda c=c, cor=cor: dc.operating_points(kit, c, cor, subs[c.name], workdir))
                    for c, (_, cor) in zip(cells, todo)])
@@ -320,7 +350,9 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
 
 def characterise(kit: Kit, cell: str, corner: str, kind: str = "extracted",
                  subckt: str | None = None, workdir: Path | None = None,
-                 progress=None) -> CellChar:
+                 progress=None, input: str = "driver",
+                 drive: dict[str, driver.Drive] | None = None) -> CellChar:
     """One cell at one corner (see characterise_many)."""
     sub = {arcs.cell(cell).name: subckt} if subckt else None
-    return characterise_many(kit, [(cell, corner)], kind, sub, workdir, progress)[0]
+    return characterise_many(kit, [(cell, corner)], kind, sub, workdir, progress,
+                             input, drive)[0]

@@ -21,7 +21,8 @@ TARGET = "tt_085C_1v60"
 VALIDATION = "tt_025C_1v80"
 CORNERS = (TARGET, VALIDATION)
 REPO = Path(__file__).resolve().parents[1]
-LIB = REPO / "lib"
+LIB = REPO / "lib"                 # made with the driver waveform (what users get)
+RAMP_LIB = LIB / "ramp"            # the same cells made with a linear ramp, to compare
 CASES = REPO / "tests" / "cases"
 CELLS = tuple(arcs.CELLS)
 # Characterised afresh in CI: an isolation cell with two arcs and the spine's inverter.
@@ -37,6 +38,11 @@ CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 def lib_file(corner: str, cell: str, root: Path = LIB) -> Path:
     return root / corner / f"{cell}.lib"
+
+
+def lib_drive(corner: str, cell: str, root: Path = LIB):
+    """The input edges a committed file says its tables were made with."""
+    return liberty.read_drive(lib_file(corner, cell, root), cell)
 
 
 def short(cell: str) -> str:
@@ -55,12 +61,21 @@ def subckts(kit) -> dict[str, str]:
     return dict(zip(CELLS, got))
 
 
+def _merge(out: Path, root: Path) -> dict[str, Path]:
+    return {c: liberty.merge([lib_file(c, n, root) for n in CELLS], f"sky130_fd_sc_hd__{c}",
+                             out / f"sky130_fd_sc_hd__{c}.lib") for c in CORNERS}
+
+
 @pytest.fixture(scope="session")
 def merged(tmp_path_factory) -> dict[str, Path]:
     """{corner: merged library of the committed files}, as `make lib` merges them."""
-    out = tmp_path_factory.mktemp("merged")
-    return {c: liberty.merge([lib_file(c, n) for n in CELLS], f"sky130_fd_sc_hd__{c}",
-                             out / f"sky130_fd_sc_hd__{c}.lib") for c in CORNERS}
+    return _merge(tmp_path_factory.mktemp("merged"), LIB)
+
+
+@pytest.fixture(scope="session")
+def merged_ramp(tmp_path_factory) -> dict[str, Path]:
+    """{corner: merged library of the committed ramp files (lib/ramp)}."""
+    return _merge(tmp_path_factory.mktemp("merged_ramp"), RAMP_LIB)
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,6 @@
 * Agwire chain: three {{cell}} with RC stage nets at {{corner}}
-* Input ramp up, then down; each half-period settles before the next edge.
+* Input edge up, then down (the library's input waveform as a PWL); each half
+* settles before the next edge.
 .lib {{models}} {{process}}
 .temp {{temperature}}
 .option num_threads=1 reltol={{reltol}}
@@ -8,7 +9,7 @@
 
 * Supplies: every power pin at the corner's voltage, grounds at 0.
 {{supplies}}
-Vin {{inp}} 0 pulse(0 {{vdd}} {{td}} {{tr}} {{tf}} {{pw}} {{period}})
+Vin {{inp}} 0 pwl({{pwl}})
 
 {{cells}}
 

@@ -1,4 +1,5 @@
-* Agwire characterisation: {{cell}} {{related}}->{{pin}} at {{corner}} ({{kind}} netlist)
+* Agwire characterisation: {{cell}} {{related}}->{{pin}} at {{corner}} ({{kind}} netlist,
+* {{input}} input edges)
 * One ngspice process runs many (slew, load) points through the .control loop:
 * loading the models takes most of a run, so it is paid once.
 .lib {{models}} {{process}}
@@ -9,8 +10,9 @@
 
 * Supplies: every power pin at the corner's voltage, grounds at 0.
 {{supplies}}
-* Input: a linear ramp up then down (0-100 % times set per point by alter).
-Vin {{related}} 0 pulse(0 {{vdd}} 50p 10p 10p 1n 3n)
+* Input: an edge up then down, a PWL of the library's input waveform (set per
+* point by alter).
+Vin {{related}} 0 pwl(0 0 50p 0 60p {{vdd}})
 {{side}}
 {{dut}}
 Cload {{pin}} 0 1f

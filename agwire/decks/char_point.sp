@@ -1,6 +1,6 @@
 * point {{n}}: slew {{slew}} s, load {{load}} F
 alter cload = {{load}}
-alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{ramp}} {{ramp}} {{pw}} {{period}} ]
+alter @vin[pwl] = [ {{pwl}} ]
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 write {{raw}} v({{related}}) v({{pin}}) i(vin)
 destroy all
