@@ -37,18 +37,22 @@ def _pct(x) -> str:
 
 def _arc_rows(fig: dict) -> list[str]:
     kx, kp = fig.get("kit_extracted", {}), fig.get("kit_plain", {})
+    kr = fig.get("kit_ramp", {})
     held, dense = fig.get("held", {}), fig.get("dense", {})
     out = ["## Timing arcs", "",
            "Kit medians: median |error| per table against the kit's tt_025C_1v80 tables "
-           "(cell_rise / cell_fall / rise_transition / fall_transition, %), extracted "
-           "netlist (gate "
-           f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} %) and plain netlist (gate "
-           f"{_pct(gates.KIT_MEDIAN_PLAIN.hi)} %).  Held-out and dense: worst "
-           "|table lookup - reference deck| / max(5 %, 2 ps), per corner "
-           f"({TARGET} / {VALIDATION}); at most 1 passes.", "",
-           "| cell | arc | kit medians, extracted | kit medians, plain | held-out worst / bound "
-           "| dense-sweep worst / bound |",
-           "|---|---|---|---|---|---|"]
+           "(cell_rise / cell_fall / rise_transition / fall_transition, %): the library "
+           "we ship (extracted netlist, driver-waveform input edges; gate "
+           f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} %), the same made with a linear ramp "
+           "(lib/ramp, reported only), and the plain netlist (driver edges; gate "
+           f"{_pct(gates.KIT_MEDIAN_PLAIN.hi)} %).  The kit's header declares a linear "
+           "\"ramp\" driver waveform; it does not say its tables were made with it.  "
+           "Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), "
+           f"per corner ({TARGET} / {VALIDATION}), the reference driven by the waveform "
+           "read from the file under test; at most 1 passes.", "",
+           "| cell | arc | kit medians, driver | kit medians, ramp | kit medians, plain "
+           "| held-out worst / bound | dense-sweep worst / bound |",
+           "|---|---|---|---|---|---|---|"]
     for cell in arcs.CELLS.values():
         for a in cell.arcs:
             k = (cell.name, a.related)
@@ -57,8 +61,8 @@ def _arc_rows(fig: dict) -> list[str]:
                            for c in (TARGET, VALIDATION))
             d = " / ".join(f"{dense[k + (c,)].worst_ratio:.2f}" if k + (c,) in dense else "-"
                            for c in (TARGET, VALIDATION))
-            out.append(f"| {cell.short} | {a.name} | {med(kx.get(k))} | {med(kp.get(k))} "
-                       f"| {h} | {d} |")
+            out.append(f"| {cell.short} | {a.name} | {med(kx.get(k))} | {med(kr.get(k))} "
+                       f"| {med(kp.get(k))} | {h} | {d} |")
     if dense:
         (c, r, cor), w = max(dense.items(), key=lambda kv: kv[1].worst_ratio)
         out += ["", f"Dense sweep: the reference deck at the centre of every grid cell "
@@ -155,8 +159,9 @@ def write(fig: dict, out: Path) -> None:
     if fig.get("kit_extracted"):
         lines += ["## Errors against the kit, all arcs", "", "![kit errors](kit_errors.png)", ""]
         _hist(out / "kit_errors.png",
-              {k: 100 * np.concatenate([np.concatenate(list(e.per_table.values()))
-                                        for e in fig[f"kit_{k}"].values()])
-               for k in ("extracted", "plain") if fig.get(f"kit_{k}")},
+              {label: 100 * np.concatenate([np.concatenate(list(e.per_table.values()))
+                                            for e in fig[f"kit_{k}"].values()])
+               for k, label in (("extracted", "driver"), ("ramp", "ramp"), ("plain", "plain"))
+               if fig.get(f"kit_{k}")},
               "error vs kit table [%]", f"{VALIDATION}, every arc, four tables")
     (out / "cells.md").write_text("\n".join(lines) + "\n")

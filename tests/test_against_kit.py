@@ -3,7 +3,7 @@ import pytest
 
 from agwire import arcs, checks, gates, liberty, tables
 from agwire.kit import kit_pin_caps, kit_tables
-from conftest import ARCS, CELLS, VALIDATION, lib_file, short
+from conftest import ARCS, CELLS, RAMP_LIB, VALIDATION, lib_file, short
 
 
 def _errors(kit, path, cell, related):
@@ -53,8 +53,14 @@ def _marks(unmet):
 
 @pytest.mark.parametrize("cell,related,table", _marks(UNMET_EXTRACTED))
 def test_extracted_against_kit(kit, cell, related, table, figures):
+    """The library we ship (driver waveform) is held to the gate.  The same
+    cells made with a linear ramp (lib/ramp) are reported beside it: the kit
+    declares a "ramp" normalized_driver_waveform but does not say its tables
+    were made with it, so neither is the kit's like for like."""
     e = _errors(kit, lib_file(VALIDATION, cell), cell, related)
     figures.setdefault("kit_extracted", {})[(cell, related)] = e
+    figures.setdefault("kit_ramp", {})[(cell, related)] = _errors(
+        kit, lib_file(VALIDATION, cell, RAMP_LIB), cell, related)
     _check(gates.KIT_MEDIAN_EXTRACTED, UNMET_EXTRACTED, e, cell, related, table)
 
 

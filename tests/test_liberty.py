@@ -7,14 +7,44 @@ import pytest
 from liberty.parser import parse_liberty
 
 from agwire import arcs, gates, liberty, tables
-from conftest import CELLS, CORNERS, SAMPLE, TARGET, lib_file, short
+from conftest import CELLS, CORNERS, LIB, RAMP_LIB, SAMPLE, TARGET, lib_file, short
 
 FILES = [(c, n) for c in CORNERS for n in CELLS]
+ROOTS = {"driver": LIB, "ramp": RAMP_LIB}
 
 
-def test_all_twelve_files_are_committed():
-    missing = [str(lib_file(c, n)) for c, n in FILES if not lib_file(c, n).is_file()]
+@pytest.mark.parametrize("kind", ROOTS)
+def test_all_twelve_files_are_committed(kind):
+    missing = [str(lib_file(c, n, ROOTS[kind])) for c, n in FILES
+               if not lib_file(c, n, ROOTS[kind]).is_file()]
     assert not missing, missing
+
+
+@pytest.mark.parametrize("kind", ROOTS)
+@pytest.mark.parametrize("corner,cell", FILES, ids=[f"{c}-{short(n)}" for c, n in FILES])
+def test_file_names_the_waveform_its_tables_were_made_with(kind, corner, cell):
+    """Each file carries its input edges as normalized_driver_waveform, named
+    by the cell's driver_waveform_rise/fall, on the tables' own slew index:
+    the driver library its real-driver edges, the ramp library the kit's
+    "ramp" (a linear 0-100 % edge in slew / 0.6)."""
+    path = lib_file(corner, cell, ROOTS[kind])
+    d = liberty.read_drive(path, cell)
+    assert d.kind == kind
+    view = liberty.read_cell(path, cell)
+    for w in (d.rise, d.fall):
+        for arc in view.arcs.values():
+            # the same 7 digits as the tables' index_1
+            np.testing.assert_allclose(w.slews, arc.tables["cell_rise"][0], rtol=1e-6)
+        assert w.fractions[0] == 0 and w.fractions[-1] == 1
+        assert np.all(np.diff(w.fractions) > 0) and np.all(np.diff(w.times, axis=1) > 0)
+    if kind == "ramp":
+        assert d.rise.name == d.fall.name == "ramp"
+        # 0-100 % in slew / 0.6 (20-80 % thresholds, derate 1), to the 7 digits written
+        np.testing.assert_allclose(d.rise.times[:, -1], d.rise.slews / 0.6, rtol=1e-6)
+    else:
+        assert (d.rise.name, d.fall.name) == ("agwire_driver_rise", "agwire_driver_fall")
+        # a real edge's tails: 0-100 % (0.1 % to 99.9 %) takes over 3 slews, not 1.67
+        assert np.all(d.rise.times[:, -1] > 3 * d.rise.slews)
 
 
 @pytest.mark.parametrize("cell", SAMPLE, ids=short)

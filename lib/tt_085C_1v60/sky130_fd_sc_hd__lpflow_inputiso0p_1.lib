@@ -41,9 +41,51 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  lu_table_template ("driver_waveform_11_19") {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
+  }
+  normalized_driver_waveform ("driver_waveform_11_19") {
+    driver_waveform_name : "agwire_driver_rise";
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
+    values ( \
+      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
+      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
+      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
+      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
+      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
+      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
+      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
+      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
+      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
+      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
+      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+  }
+  normalized_driver_waveform ("driver_waveform_11_19") {
+    driver_waveform_name : "agwire_driver_fall";
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
+    values ( \
+      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
+      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
+      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
+      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
+      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
+      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
+      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
+      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
+      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
+      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
+      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+  }
   cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
     area : 7.5072;
     is_isolation_cell : "true";
+    driver_waveform_rise : "agwire_driver_rise";
+    driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
       value : 0.008174066;
@@ -83,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001575042;
-      rise_capacitance : 0.001631923;
-      fall_capacitance : 0.001518161;
+      capacitance : 0.001492289;
+      rise_capacitance : 0.001487432;
+      fall_capacitance : 0.001497147;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00150564;
-      rise_capacitance : 0.001589062;
-      fall_capacitance : 0.001422218;
+      capacitance : 0.001374799;
+      rise_capacitance : 0.001366032;
+      fall_capacitance : 0.001383567;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1109599, 0.1276738, 0.1470175, 0.182393, 0.2105009, 0.2495974, 0.3043513, 0.3813632, 0.489865, 0.6430669, 1.164785", \
-            "0.1168979, 0.1336114, 0.1529554, 0.188345, 0.2164708, 0.2555897, 0.3103798, 0.3874417, 0.4960427, 0.6493661, 1.170986", \
-            "0.1240475, 0.1407522, 0.1600785, 0.1954506, 0.2235803, 0.2627124, 0.3175206, 0.3945979, 0.5032272, 0.6564931, 1.178314", \
-            "0.1364598, 0.1531052, 0.1723706, 0.2076899, 0.2358159, 0.2749674, 0.3298104, 0.4069283, 0.5155938, 0.668883, 1.190753", \
-            "0.1588032, 0.1754817, 0.1947287, 0.2300125, 0.2581359, 0.2973068, 0.3521936, 0.4293705, 0.5380967, 0.6914356, 1.213272", \
-            "0.1924724, 0.2099795, 0.2298104, 0.2656788, 0.2939775, 0.3331856, 0.3880908, 0.4653074, 0.5740944, 0.727499, 1.249469", \
-            "0.2144405, 0.2324915, 0.2526766, 0.288781, 0.317233, 0.3567343, 0.4118236, 0.4890472, 0.5978454, 0.7512733, 1.273293", \
-            "0.239218, 0.2580345, 0.2787239, 0.3152171, 0.3437537, 0.3832553, 0.4384928, 0.5160914, 0.6249167, 0.77835, 1.300398", \
-            "0.2665408, 0.2864908, 0.3079201, 0.3450124, 0.3737083, 0.4132563, 0.4684546, 0.5460079, 0.6552466, 0.8088278, 1.330883", \
-            "0.2952535, 0.3169297, 0.3394826, 0.3775085, 0.4064826, 0.4461495, 0.5013373, 0.5788129, 0.6879526, 0.8418457, 1.364173", \
-            "0.3227408, 0.3468671, 0.3711253, 0.4106004, 0.4400407, 0.4799504, 0.5351833, 0.6125937, 0.7216321, 0.8754157, 1.398311");
+            "0.112599, 0.1293109, 0.1486523, 0.1840274, 0.2121409, 0.2512452, 0.3060252, 0.383078, 0.4916939, 0.6449474, 1.166718", \
+            "0.1195734, 0.1362667, 0.1555877, 0.1909574, 0.2190801, 0.2582035, 0.3129978, 0.3900654, 0.4986848, 0.6519423, 1.173721", \
+            "0.1274024, 0.1441248, 0.1634641, 0.1988453, 0.2269831, 0.2661277, 0.3209495, 0.3980397, 0.5066794, 0.6599469, 1.181697", \
+            "0.1393764, 0.1562039, 0.1756016, 0.2110396, 0.2392073, 0.2783956, 0.3332588, 0.4103835, 0.5190493, 0.6723362, 1.194123", \
+            "0.1599298, 0.1770059, 0.1965726, 0.2321421, 0.2603738, 0.2996266, 0.3545583, 0.4317545, 0.5405, 0.6938308, 1.215686", \
+            "0.1914271, 0.2090893, 0.2290245, 0.2649205, 0.2932664, 0.3326162, 0.3876755, 0.4649963, 0.5738482, 0.7272562, 1.249158", \
+            "0.2121489, 0.2303251, 0.250595, 0.2867538, 0.31518, 0.3545898, 0.4096884, 0.4870941, 0.5960149, 0.7495258, 1.271583", \
+            "0.2357097, 0.2545559, 0.2752884, 0.3118371, 0.3403766, 0.3798414, 0.4349769, 0.5124246, 0.6214223, 0.7750138, 1.297171", \
+            "0.2621406, 0.2819856, 0.3033584, 0.3404256, 0.3691191, 0.4086636, 0.4638296, 0.5412907, 0.6503373, 0.803995, 1.326332", \
+            "0.2901913, 0.3116381, 0.3340531, 0.3719763, 0.400914, 0.4405572, 0.495727, 0.5731789, 0.682235, 0.8359467, 1.358476", \
+            "0.3175844, 0.3412498, 0.3651956, 0.404425, 0.4337938, 0.4736691, 0.5288904, 0.6062784, 0.7152904, 0.8690123, 1.391658");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1520424, 0.1655111, 0.1795152, 0.2021525, 0.2184555, 0.239725, 0.2679867, 0.3062884, 0.3591918, 0.4330006, 0.6834547", \
-            "0.1580939, 0.1715704, 0.1855876, 0.2082464, 0.2245631, 0.2458509, 0.2741447, 0.3125044, 0.3654505, 0.4394413, 0.6901345", \
-            "0.1675478, 0.1810106, 0.1950224, 0.2176868, 0.23401, 0.2553059, 0.2836099, 0.3219836, 0.3749541, 0.4490024, 0.7000882", \
-            "0.1862646, 0.1997006, 0.2136886, 0.2363431, 0.2526706, 0.2739752, 0.30229, 0.3406772, 0.3936621, 0.4677396, 0.7189864", \
-            "0.2230631, 0.2364476, 0.2503948, 0.2730302, 0.2893656, 0.3106868, 0.3390229, 0.3774324, 0.4304426, 0.5045466, 0.7558943", \
-            "0.2921454, 0.3054918, 0.3194259, 0.3420846, 0.3584508, 0.3798134, 0.4081968, 0.4466533, 0.4997072, 0.5738512, 0.8252841", \
-            "0.3441159, 0.3581678, 0.3725311, 0.3955188, 0.4120127, 0.4334791, 0.4619409, 0.5004519, 0.5535393, 0.6277031, 0.8791665", \
-            "0.4057247, 0.4210356, 0.4364344, 0.4606867, 0.4778224, 0.4998713, 0.5287117, 0.5674201, 0.6205829, 0.6947613, 0.946224", \
-            "0.4794551, 0.4964025, 0.5131547, 0.5389649, 0.5569016, 0.5797287, 0.6093743, 0.6488191, 0.7025205, 0.7768171, 1.028202", \
-            "0.5675742, 0.5865324, 0.6050516, 0.6329597, 0.6519583, 0.6758074, 0.7063693, 0.7465273, 0.8007285, 0.8756023, 1.127373", \
-            "0.6700548, 0.691323, 0.7119577, 0.7425619, 0.7629529, 0.7881277, 0.8198936, 0.8610416, 0.9159022, 0.9910426, 1.243595");
+            "0.1549455, 0.168414, 0.18242, 0.2050652, 0.221379, 0.2426683, 0.2709723, 0.3093564, 0.3623505, 0.4364512, 0.6878488", \
+            "0.1654156, 0.1788836, 0.1928964, 0.2155583, 0.2318811, 0.2531772, 0.2814838, 0.3198704, 0.3728659, 0.4469665, 0.6983651", \
+            "0.1790755, 0.1925199, 0.2065253, 0.2292029, 0.2455397, 0.2668511, 0.2951715, 0.3335637, 0.3865611, 0.4606639, 0.7120647", \
+            "0.2004623, 0.2140361, 0.2281442, 0.2509609, 0.2673779, 0.2887677, 0.3171454, 0.3555747, 0.4085896, 0.4826923, 0.7340856", \
+            "0.2395464, 0.2533339, 0.2675958, 0.2906098, 0.3071421, 0.3286471, 0.3571355, 0.39566, 0.4487537, 0.52292, 0.7743086", \
+            "0.3052432, 0.3198262, 0.3347074, 0.358421, 0.3753172, 0.3971765, 0.4259919, 0.4647652, 0.518006, 0.5922325, 0.843731", \
+            "0.351438, 0.3666874, 0.3821223, 0.4065225, 0.4237844, 0.4459971, 0.4750954, 0.5140871, 0.5675025, 0.6418471, 0.8933836", \
+            "0.4075573, 0.4238242, 0.4400767, 0.4653924, 0.4831034, 0.5057417, 0.5352463, 0.5745867, 0.6282384, 0.7026895, 0.9544191", \
+            "0.4761848, 0.493778, 0.5111381, 0.5377243, 0.5560977, 0.5793829, 0.6094719, 0.6492633, 0.7031788, 0.7778153, 1.0297", \
+            "0.5594738, 0.5787644, 0.597629, 0.6260472, 0.6453444, 0.6695091, 0.7003866, 0.7408079, 0.795173, 0.8700428, 1.122072", \
+            "0.6567004, 0.6781888, 0.6990527, 0.7299952, 0.7505829, 0.7759542, 0.8079057, 0.8492275, 0.9042264, 0.9794076, 1.231556");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03346276, 0.05030468, 0.0724831, 0.1176133, 0.1556531, 0.2099821, 0.2872985, 0.3969664, 0.5521432, 0.7714337, 1.518508", \
-            "0.03346748, 0.05030957, 0.07248786, 0.1176144, 0.1556542, 0.2099806, 0.2873, 0.3969662, 0.552145, 0.7714339, 1.518519", \
-            "0.03346194, 0.05030844, 0.07248876, 0.1176179, 0.1556553, 0.2099805, 0.287297, 0.3969624, 0.5521413, 0.7714343, 1.518519", \
-            "0.03344874, 0.05031468, 0.0725063, 0.1176295, 0.1556611, 0.2099806, 0.2872961, 0.3969657, 0.5521401, 0.7714276, 1.518513", \
-            "0.03411507, 0.05071552, 0.07275006, 0.1177362, 0.1557157, 0.2100063, 0.2873032, 0.3969642, 0.5521406, 0.7714342, 1.518514", \
-            "0.03669325, 0.05331016, 0.07515523, 0.1194525, 0.1569578, 0.2107896, 0.2876715, 0.3970496, 0.5521583, 0.7714331, 1.518519", \
-            "0.03864213, 0.05510487, 0.07662338, 0.1207061, 0.1581625, 0.2117613, 0.2884539, 0.3976269, 0.5523695, 0.7714452, 1.518518", \
-            "0.04141597, 0.05762043, 0.07874719, 0.1221357, 0.1592398, 0.212819, 0.2893384, 0.3983388, 0.5530178, 0.7718682, 1.518511", \
-            "0.04546293, 0.06127968, 0.08184021, 0.1242817, 0.1608091, 0.2137944, 0.2901426, 0.3991336, 0.5536876, 0.7725038, 1.51861", \
-            "0.05118579, 0.06665876, 0.08644315, 0.1275409, 0.1632542, 0.2154426, 0.2910921, 0.3997206, 0.5544029, 0.7731542, 1.519296", \
-            "0.058586, 0.07413769, 0.09312697, 0.1324373, 0.1670097, 0.2180552, 0.2927029, 0.4005644, 0.5548136, 0.7738124, 1.519947");
+            "0.03345828, 0.05030277, 0.07248234, 0.117612, 0.1556523, 0.2099798, 0.2873001, 0.3969641, 0.5521401, 0.7714267, 1.518505", \
+            "0.03346824, 0.05031492, 0.07249327, 0.1176192, 0.1556546, 0.2099815, 0.2872996, 0.3969655, 0.5521422, 0.7714329, 1.518512", \
+            "0.03365995, 0.05048504, 0.07262508, 0.1176902, 0.155692, 0.2099967, 0.2873033, 0.3969666, 0.552145, 0.7714331, 1.51851", \
+            "0.03404693, 0.05086742, 0.07297328, 0.1179468, 0.1558986, 0.210138, 0.2873863, 0.3970111, 0.5521549, 0.771435, 1.518502", \
+            "0.03502333, 0.05179164, 0.07377118, 0.1185482, 0.1563679, 0.2104773, 0.2876379, 0.3971759, 0.5522566, 0.7714873, 1.518499", \
+            "0.03711085, 0.05373629, 0.07547273, 0.1197837, 0.1573768, 0.2112741, 0.288239, 0.3976224, 0.5525978, 0.7717062, 1.51857", \
+            "0.03894211, 0.05542128, 0.07690439, 0.120801, 0.1581552, 0.2118578, 0.2886776, 0.3979861, 0.552882, 0.7719539, 1.51868", \
+            "0.04136724, 0.05766602, 0.07885285, 0.1222074, 0.1592323, 0.2126373, 0.2892138, 0.3983893, 0.5532432, 0.772265, 1.518872", \
+            "0.04504411, 0.06092834, 0.08157784, 0.1241321, 0.1607009, 0.2136678, 0.2899143, 0.3988715, 0.5536344, 0.7726397, 1.519166", \
+            "0.05036002, 0.06591209, 0.08583121, 0.1271154, 0.1629277, 0.2151948, 0.2908761, 0.3994576, 0.5540456, 0.7730346, 1.519536", \
+            "0.05709502, 0.07268511, 0.09187003, 0.1315611, 0.1663566, 0.2175877, 0.2923804, 0.4003322, 0.5545508, 0.773406, 1.519983");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02956195, 0.03871812, 0.04952305, 0.06960871, 0.08576416, 0.1085145, 0.1409674, 0.1876435, 0.2548726, 0.3513655, 0.6844851", \
-            "0.02956449, 0.03871969, 0.04952202, 0.06960469, 0.08576215, 0.108513, 0.1409627, 0.1876414, 0.2548798, 0.3513576, 0.6844739", \
-            "0.02956405, 0.03872269, 0.04952771, 0.06960839, 0.08575932, 0.1085083, 0.1409621, 0.1876311, 0.2548792, 0.3513777, 0.6844909", \
-            "0.02956499, 0.03873443, 0.04954797, 0.06962873, 0.08577373, 0.1085191, 0.1409622, 0.1876353, 0.254866, 0.3513659, 0.6844778", \
-            "0.02957307, 0.03878137, 0.04961455, 0.06969073, 0.08581946, 0.1085509, 0.1409831, 0.1876441, 0.2548741, 0.3513782, 0.6844653", \
-            "0.02997969, 0.03914982, 0.04993738, 0.06992912, 0.0860114, 0.1086898, 0.1410773, 0.1877057, 0.2549104, 0.3513991, 0.6844885", \
-            "0.03304395, 0.04173757, 0.05200099, 0.07133244, 0.08708533, 0.1094721, 0.1416288, 0.1880559, 0.2551246, 0.3514935, 0.6845189", \
-            "0.03761436, 0.04640284, 0.05660024, 0.07562462, 0.09097521, 0.1127469, 0.1441378, 0.1897743, 0.256085, 0.351971, 0.6845895", \
-            "0.04344391, 0.0524623, 0.06257951, 0.08120996, 0.09629868, 0.1177558, 0.1487179, 0.1935708, 0.2589283, 0.3538235, 0.6849072", \
-            "0.05067323, 0.06017484, 0.0703998, 0.08866033, 0.1033238, 0.1241647, 0.1542982, 0.1983618, 0.2630077, 0.3568966, 0.6863247", \
-            "0.05921569, 0.06941671, 0.08003002, 0.09815677, 0.1124045, 0.132554, 0.1616988, 0.2044797, 0.2676503, 0.3605102, 0.6883156");
+            "0.029562, 0.03871892, 0.04952388, 0.06960869, 0.08576213, 0.1085146, 0.1409669, 0.1876426, 0.2548805, 0.3513682, 0.6844593", \
+            "0.02956621, 0.0387296, 0.0495353, 0.06961847, 0.08576479, 0.1085171, 0.1409653, 0.187636, 0.2548707, 0.3513765, 0.6844642", \
+            "0.02963604, 0.03879867, 0.04959888, 0.0696613, 0.08579642, 0.1085363, 0.1409766, 0.1876407, 0.2548815, 0.3513746, 0.6844876", \
+            "0.03026296, 0.03940415, 0.05017281, 0.07016673, 0.08624786, 0.1089022, 0.1412661, 0.1878401, 0.2549985, 0.3514344, 0.68447", \
+            "0.03129129, 0.04038033, 0.05107293, 0.07095533, 0.08696159, 0.1095401, 0.1418121, 0.1882966, 0.2553577, 0.351685, 0.6845832", \
+            "0.03437367, 0.04342115, 0.05395404, 0.07352407, 0.08931137, 0.1116278, 0.1435476, 0.1896499, 0.2563004, 0.3523104, 0.6848216", \
+            "0.03690844, 0.04599475, 0.05650831, 0.07595727, 0.09159254, 0.113664, 0.1453006, 0.1910681, 0.2573817, 0.3530565, 0.6851029", \
+            "0.04056311, 0.04975815, 0.06015651, 0.07924975, 0.09464304, 0.11643, 0.1477084, 0.1930381, 0.2589076, 0.3541788, 0.6856262", \
+            "0.0454171, 0.05478422, 0.06511752, 0.08389405, 0.09900529, 0.1204148, 0.1511621, 0.1958443, 0.2610664, 0.3557072, 0.6864022", \
+            "0.05177035, 0.06148531, 0.07191182, 0.09038747, 0.105127, 0.1259819, 0.1560302, 0.1998765, 0.2641102, 0.3578768, 0.687434", \
+            "0.05987143, 0.07024228, 0.08100685, 0.09927261, 0.1135518, 0.1337027, 0.1627996, 0.2054927, 0.2684226, 0.3609503, 0.6887902");
         }
       }
       timing () {
@@ -189,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2052973, 0.222047, 0.2413697, 0.2767489, 0.3049091, 0.3440948, 0.3989643, 0.4760821, 0.5847246, 0.7375391, 1.259058", \
-            "0.2104092, 0.2271528, 0.2464759, 0.2818577, 0.3100216, 0.3492149, 0.4041035, 0.4812602, 0.5899503, 0.7431996, 1.26445", \
-            "0.219554, 0.2362931, 0.2556163, 0.2909983, 0.3191632, 0.3583589, 0.4132531, 0.490422, 0.5991325, 0.7524405, 1.274066", \
-            "0.2383363, 0.2550722, 0.2743953, 0.3097763, 0.3379406, 0.3771374, 0.4320345, 0.5092118, 0.6179351, 0.7712707, 1.293088", \
-            "0.2752665, 0.2920016, 0.311323, 0.3466998, 0.3748614, 0.414058, 0.4689583, 0.5461449, 0.6548845, 0.8082486, 1.330204", \
-            "0.3405258, 0.3572648, 0.3765788, 0.4119371, 0.4400914, 0.4792867, 0.5341958, 0.6113983, 0.7201601, 0.8735442, 1.395527", \
-            "0.3857805, 0.4025949, 0.421952, 0.457339, 0.4855005, 0.5247012, 0.5796178, 0.656832, 0.7656079, 0.919002, 1.440973", \
-            "0.4389751, 0.4558576, 0.4752624, 0.5107127, 0.538925, 0.5781644, 0.6331019, 0.710331, 0.8191238, 0.9725383, 1.494592", \
-            "0.502944, 0.5199305, 0.5394018, 0.5749093, 0.6031329, 0.6423898, 0.6973614, 0.7746453, 0.8834594, 1.03689, 1.558965", \
-            "0.5798508, 0.5969908, 0.6165563, 0.6521548, 0.6804275, 0.7197349, 0.7747347, 0.8520066, 0.9608533, 1.114328, 1.636425", \
-            "0.6699274, 0.6872949, 0.7069945, 0.7427097, 0.7710411, 0.8104128, 0.8654707, 0.9427781, 1.051625, 1.205091, 1.72724");
+            "0.2082883, 0.2250324, 0.2443562, 0.2797399, 0.3079075, 0.3471076, 0.4020092, 0.4791922, 0.5879292, 0.7412867, 1.263252", \
+            "0.2177662, 0.234503, 0.2538261, 0.2892076, 0.3173733, 0.3565713, 0.4114694, 0.488653, 0.5973894, 0.7507563, 1.272767", \
+            "0.2304808, 0.2472163, 0.2665381, 0.3019174, 0.3300816, 0.3692795, 0.424179, 0.5013601, 0.6100961, 0.7634569, 1.285422", \
+            "0.2503887, 0.2671334, 0.2864603, 0.3218459, 0.350013, 0.3892136, 0.4441166, 0.5213038, 0.6300417, 0.7834054, 1.305406", \
+            "0.2870684, 0.3038286, 0.3231629, 0.3585505, 0.3867182, 0.4259218, 0.4808327, 0.558032, 0.6667864, 0.8201574, 1.342152", \
+            "0.3462683, 0.3630824, 0.3824477, 0.4178572, 0.4460362, 0.4852571, 0.5401835, 0.617399, 0.7261688, 0.8795488, 1.401467", \
+            "0.387339, 0.4041902, 0.4235782, 0.4590133, 0.4872093, 0.5264417, 0.5813776, 0.6586104, 0.767402, 0.9208136, 1.44287", \
+            "0.4369285, 0.4538437, 0.4732742, 0.5087514, 0.5369622, 0.5762082, 0.6311637, 0.7084097, 0.8172096, 0.9706334, 1.492683", \
+            "0.4972982, 0.5143091, 0.5337977, 0.5693264, 0.5975643, 0.6368388, 0.691821, 0.7690784, 0.8778964, 1.031331, 1.553379", \
+            "0.5703094, 0.5874683, 0.6070453, 0.6426549, 0.6709348, 0.7102538, 0.7652684, 0.8425476, 0.9513833, 1.104831, 1.626889", \
+            "0.656034, 0.673405, 0.6931073, 0.7288268, 0.757161, 0.7965407, 0.851607, 0.9289193, 1.037771, 1.191239, 1.713371");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1702502, 0.1835237, 0.1973655, 0.2197796, 0.2359471, 0.257071, 0.2851894, 0.3233696, 0.3761024, 0.4500303, 0.7010241", \
-            "0.1762842, 0.1895543, 0.2033975, 0.2258172, 0.2419902, 0.263124, 0.2912601, 0.3294704, 0.3822797, 0.456187, 0.7069421", \
-            "0.1845624, 0.1978184, 0.2116536, 0.2340706, 0.2502447, 0.2713816, 0.2995244, 0.3377489, 0.3905957, 0.4645663, 0.7156858", \
-            "0.1993811, 0.2126192, 0.2264418, 0.248852, 0.2650269, 0.2861659, 0.3143124, 0.3525414, 0.405389, 0.4793507, 0.7303559", \
-            "0.2212625, 0.2344795, 0.248286, 0.270688, 0.2868636, 0.3080055, 0.3361561, 0.3743889, 0.4272467, 0.5012351, 0.7524871", \
-            "0.2493761, 0.2626285, 0.2764734, 0.2989223, 0.3151191, 0.3362788, 0.3644424, 0.4026818, 0.4555424, 0.529528, 0.780772", \
-            "0.2660748, 0.2793237, 0.2931555, 0.3156046, 0.3318136, 0.3529907, 0.3811831, 0.4194499, 0.4723198, 0.5463077, 0.7975522", \
-            "0.2841704, 0.2974192, 0.3112516, 0.3337102, 0.3499284, 0.3711165, 0.3993095, 0.4375748, 0.4904492, 0.5644636, 0.8157081", \
-            "0.3034744, 0.3167293, 0.3305681, 0.3530442, 0.3692766, 0.3904812, 0.4186899, 0.4569678, 0.5098523, 0.58385, 0.835111", \
-            "0.3231317, 0.3364055, 0.3502611, 0.3727686, 0.3890228, 0.4102513, 0.4384831, 0.476779, 0.5296737, 0.6036788, 0.8549295", \
-            "0.3411953, 0.3545169, 0.3684112, 0.3909738, 0.407262, 0.4285257, 0.4567898, 0.4951113, 0.5480247, 0.6220351, 0.873288");
+            "0.172333, 0.1856041, 0.199447, 0.2218663, 0.2380421, 0.2591807, 0.2873284, 0.3255605, 0.3784184, 0.452404, 0.7036279", \
+            "0.1807664, 0.1940272, 0.2078658, 0.2302852, 0.2464594, 0.2675979, 0.2957418, 0.3339715, 0.3868186, 0.460804, 0.7119461", \
+            "0.189278, 0.2025271, 0.2163596, 0.2387778, 0.2549543, 0.2760934, 0.3042398, 0.3424723, 0.3953322, 0.4693309, 0.7206654", \
+            "0.2018719, 0.215113, 0.2289387, 0.2513558, 0.2675353, 0.2886785, 0.3168313, 0.3550639, 0.4079252, 0.4819206, 0.7331112", \
+            "0.2213604, 0.2345962, 0.2484177, 0.2708377, 0.2870232, 0.3081727, 0.3363269, 0.3745572, 0.4273999, 0.5013518, 0.7523065", \
+            "0.247563, 0.2608034, 0.2746303, 0.2970663, 0.3132633, 0.3344267, 0.3625976, 0.4008479, 0.4537177, 0.5277216, 0.7790386", \
+            "0.2635983, 0.276842, 0.2906697, 0.3131148, 0.3293203, 0.3504933, 0.3786725, 0.4169238, 0.4697874, 0.5437603, 0.7948649", \
+            "0.2811217, 0.2943692, 0.3082007, 0.3306593, 0.3468768, 0.3680633, 0.3962544, 0.4345193, 0.4873914, 0.561384, 0.8126046", \
+            "0.2999837, 0.3132352, 0.3270714, 0.3495429, 0.3657724, 0.386974, 0.41518, 0.4534577, 0.5063415, 0.5803466, 0.8316462", \
+            "0.3194802, 0.3327511, 0.3466043, 0.369107, 0.385358, 0.4065826, 0.4348098, 0.4731015, 0.5259926, 0.5999945, 0.8512456", \
+            "0.3379878, 0.3512965, 0.3651808, 0.3877298, 0.4040099, 0.4252654, 0.453522, 0.4918377, 0.5447457, 0.6187506, 0.8699524");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03395545, 0.05074534, 0.0728493, 0.1178455, 0.1558095, 0.2100716, 0.2873456, 0.3969807, 0.5521469, 0.7714295, 1.518505", \
-            "0.03395481, 0.05074627, 0.07284959, 0.117845, 0.1558073, 0.2100725, 0.2873454, 0.3969839, 0.5521517, 0.771428, 1.5185", \
-            "0.03395614, 0.0507472, 0.07285025, 0.1178461, 0.1558103, 0.2100723, 0.2873455, 0.3969804, 0.5521517, 0.7714355, 1.518512", \
-            "0.03395952, 0.05074999, 0.07285177, 0.1178467, 0.1558107, 0.2100744, 0.287346, 0.396985, 0.5521448, 0.7714269, 1.518499", \
-            "0.03396822, 0.0507577, 0.07285955, 0.1178531, 0.1558151, 0.2100764, 0.2873452, 0.3969808, 0.5521454, 0.771435, 1.518514", \
-            "0.03408181, 0.05085767, 0.07294212, 0.1179076, 0.1558527, 0.2100992, 0.2873575, 0.396989, 0.5521455, 0.7714285, 1.518512", \
-            "0.03445457, 0.05117809, 0.07320027, 0.1180741, 0.1559694, 0.2101711, 0.2873932, 0.3970049, 0.5521507, 0.7714288, 1.518504", \
-            "0.03481678, 0.05151339, 0.07351824, 0.1183778, 0.1562354, 0.2103849, 0.2875472, 0.3970797, 0.5521835, 0.7714352, 1.518506", \
-            "0.03535249, 0.0519813, 0.07391718, 0.1186618, 0.1564659, 0.2105893, 0.2877036, 0.3972066, 0.5522754, 0.7714864, 1.518518", \
-            "0.03612212, 0.052634, 0.07447012, 0.119107, 0.1568482, 0.2108637, 0.2878896, 0.3973425, 0.552336, 0.7715248, 1.518529", \
-            "0.03722246, 0.05353901, 0.07521072, 0.1196822, 0.1573468, 0.2112766, 0.2882061, 0.3975258, 0.5524458, 0.7715659, 1.51855");
+            "0.03395449, 0.05074597, 0.07284832, 0.1178455, 0.1558084, 0.2100707, 0.2873446, 0.3969809, 0.5521498, 0.7714278, 1.518508", \
+            "0.03395631, 0.0507477, 0.07285073, 0.1178468, 0.1558105, 0.2100734, 0.2873441, 0.3969807, 0.552145, 0.7714349, 1.518514", \
+            "0.03397225, 0.05076061, 0.072862, 0.1178541, 0.1558131, 0.2100762, 0.2873468, 0.3969817, 0.5521518, 0.7714352, 1.5185", \
+            "0.03402998, 0.05081222, 0.07290947, 0.1178903, 0.1558439, 0.2100982, 0.2873569, 0.3969915, 0.5521472, 0.7714346, 1.518517", \
+            "0.03412944, 0.05090137, 0.07298339, 0.1179449, 0.1558835, 0.2101247, 0.2873784, 0.3970042, 0.5521594, 0.7714357, 1.518499", \
+            "0.03441947, 0.05116087, 0.07320669, 0.1181139, 0.156022, 0.2102277, 0.287449, 0.3970454, 0.5521782, 0.7714421, 1.518505", \
+            "0.03463823, 0.05135677, 0.07338063, 0.1182608, 0.1561418, 0.2103221, 0.2875153, 0.3970816, 0.5521966, 0.7714599, 1.518514", \
+            "0.0349709, 0.0516557, 0.07364681, 0.1184653, 0.1563102, 0.2104505, 0.2875972, 0.3971378, 0.552227, 0.7714715, 1.51852", \
+            "0.03546137, 0.05207908, 0.07400643, 0.1187494, 0.1565552, 0.2106372, 0.2877302, 0.3972226, 0.5522733, 0.7714857, 1.51852", \
+            "0.03620205, 0.05270254, 0.07452692, 0.119157, 0.1569002, 0.2109154, 0.2879376, 0.3973523, 0.5523362, 0.7715099, 1.518532", \
+            "0.03722637, 0.05354295, 0.07521596, 0.1196911, 0.1573631, 0.2112998, 0.2882328, 0.3975504, 0.5524527, 0.7715542, 1.518529");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02839877, 0.03760436, 0.04845702, 0.06860161, 0.0847896, 0.1075746, 0.1400743, 0.1868147, 0.2541252, 0.3506915, 0.6839264", \
-            "0.02839799, 0.03760561, 0.04845725, 0.06860155, 0.08478971, 0.1075801, 0.14008, 0.1868147, 0.2541142, 0.3506997, 0.6839282", \
-            "0.02839819, 0.03760617, 0.04845737, 0.06860206, 0.08479055, 0.1075752, 0.1400794, 0.1868148, 0.2541226, 0.3506813, 0.6839204", \
-            "0.02839974, 0.03760917, 0.04846278, 0.06860716, 0.0847931, 0.1075829, 0.1400814, 0.1868132, 0.2541245, 0.3506882, 0.6839032", \
-            "0.02840773, 0.03762469, 0.04847878, 0.06862049, 0.08479997, 0.1075859, 0.1400822, 0.1868105, 0.2541206, 0.3506882, 0.683926", \
-            "0.02859891, 0.03783782, 0.04869449, 0.06880625, 0.08495376, 0.1077012, 0.1401565, 0.1868593, 0.2541511, 0.350709, 0.6839107", \
-            "0.028632, 0.03786416, 0.04872407, 0.06885091, 0.08501834, 0.1077882, 0.1402541, 0.1869474, 0.2542134, 0.3507468, 0.6839256", \
-            "0.02868998, 0.03792896, 0.04879181, 0.06891358, 0.08506925, 0.1078199, 0.1402702, 0.1869746, 0.2542295, 0.3507761, 0.6839565", \
-            "0.02878904, 0.03803257, 0.04889565, 0.06900974, 0.08516039, 0.1078965, 0.1403365, 0.1870059, 0.2542539, 0.35079, 0.6839569", \
-            "0.02896097, 0.03820678, 0.04906569, 0.06916092, 0.08529581, 0.1080129, 0.1404262, 0.1870644, 0.2542852, 0.3507969, 0.6839541", \
-            "0.0292694, 0.03850375, 0.04934089, 0.0693999, 0.08550755, 0.1081942, 0.1405725, 0.1871735, 0.254368, 0.3508401, 0.6839579");
+            "0.02839839, 0.03760606, 0.04845793, 0.06860278, 0.08479009, 0.1075811, 0.1400806, 0.1868084, 0.2541207, 0.3506986, 0.683893", \
+            "0.02839883, 0.03760657, 0.04845729, 0.06860404, 0.08479056, 0.1075771, 0.1400747, 0.1868069, 0.2541184, 0.3506924, 0.6838877", \
+            "0.02840661, 0.03761429, 0.04846357, 0.06861033, 0.08479567, 0.1075778, 0.1400758, 0.186808, 0.2541212, 0.350699, 0.6839038", \
+            "0.0284332, 0.037641, 0.04849154, 0.06863024, 0.08481013, 0.1075985, 0.140087, 0.1868123, 0.2541315, 0.3506998, 0.6839203", \
+            "0.02848198, 0.03769292, 0.0485451, 0.06867948, 0.08485773, 0.107635, 0.1401234, 0.186841, 0.2541456, 0.350703, 0.6839109", \
+            "0.02855918, 0.03778551, 0.04864188, 0.06877229, 0.0849381, 0.1077038, 0.1401757, 0.186888, 0.2541805, 0.3507322, 0.6839384", \
+            "0.02861315, 0.03784292, 0.04870295, 0.06883053, 0.08499625, 0.1077529, 0.1402211, 0.1869224, 0.254201, 0.3507489, 0.6839468", \
+            "0.0286762, 0.03791411, 0.04878063, 0.06890485, 0.08506285, 0.107817, 0.1402695, 0.1869514, 0.2542265, 0.3507524, 0.6839395", \
+            "0.02876563, 0.03800864, 0.04887066, 0.06898888, 0.0851411, 0.1078829, 0.1403175, 0.1869976, 0.2542438, 0.3507788, 0.6839536", \
+            "0.02892672, 0.03817265, 0.04903307, 0.06913244, 0.08527071, 0.1079943, 0.1404102, 0.1870609, 0.2542916, 0.3507993, 0.6839406", \
+            "0.02918668, 0.0384264, 0.0492704, 0.06933773, 0.08545405, 0.1081514, 0.1405438, 0.1871541, 0.2543539, 0.3508283, 0.6839259");
         }
       }
     }

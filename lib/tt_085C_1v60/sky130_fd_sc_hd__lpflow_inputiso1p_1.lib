@@ -41,9 +41,51 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  lu_table_template ("driver_waveform_11_19") {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
+  }
+  normalized_driver_waveform ("driver_waveform_11_19") {
+    driver_waveform_name : "agwire_driver_rise";
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
+    values ( \
+      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
+      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
+      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
+      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
+      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
+      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
+      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
+      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
+      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
+      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
+      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+  }
+  normalized_driver_waveform ("driver_waveform_11_19") {
+    driver_waveform_name : "agwire_driver_fall";
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
+    values ( \
+      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
+      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
+      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
+      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
+      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
+      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
+      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
+      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
+      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
+      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
+      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+  }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
     area : 6.256;
     is_isolation_cell : "true";
+    driver_waveform_rise : "agwire_driver_rise";
+    driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
       value : 0.007881702;
@@ -83,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001339986;
-      rise_capacitance : 0.001421849;
-      fall_capacitance : 0.001258122;
+      capacitance : 0.001295672;
+      rise_capacitance : 0.001290346;
+      fall_capacitance : 0.001300998;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00134365;
-      rise_capacitance : 0.001394744;
-      fall_capacitance : 0.001292557;
+      capacitance : 0.001283869;
+      rise_capacitance : 0.001288715;
+      fall_capacitance : 0.001279023;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.07133561, 0.08559299, 0.1032735, 0.1372434, 0.1648905, 0.2036901, 0.258274, 0.3351898, 0.443643, 0.5968238, 1.118567", \
-            "0.07767638, 0.0919054, 0.1095811, 0.1435854, 0.1712617, 0.2100895, 0.2647045, 0.341655, 0.4501893, 0.6033511, 1.124937", \
-            "0.0866763, 0.1008157, 0.1184383, 0.1524564, 0.1801711, 0.2190498, 0.2737171, 0.3507175, 0.459306, 0.6125477, 1.1343", \
-            "0.103199, 0.117231, 0.1347915, 0.168813, 0.1965758, 0.2355284, 0.2902806, 0.3673613, 0.4760039, 0.6292646, 1.150835", \
-            "0.1289271, 0.1432308, 0.160836, 0.1947926, 0.2225498, 0.2615338, 0.3163523, 0.3935226, 0.502269, 0.6556396, 1.177576", \
-            "0.1619664, 0.1768174, 0.1946792, 0.2288307, 0.2567089, 0.2957518, 0.3505439, 0.4277294, 0.5365241, 0.6899576, 1.212017", \
-            "0.1816223, 0.1970321, 0.2151258, 0.2492846, 0.2770954, 0.3161894, 0.3712008, 0.4483663, 0.5571495, 0.7105913, 1.232688", \
-            "0.2026101, 0.2188985, 0.2374053, 0.2716789, 0.299431, 0.3384393, 0.3933744, 0.4707808, 0.5796369, 0.7330586, 1.255163", \
-            "0.2244937, 0.2421798, 0.2614079, 0.2959957, 0.3237163, 0.3626308, 0.417464, 0.4947727, 0.6037908, 0.7573749, 1.279436", \
-            "0.2459376, 0.2656985, 0.2861735, 0.3214535, 0.3492175, 0.3880438, 0.442751, 0.5199409, 0.628851, 0.7825153, 1.304769", \
-            "0.2643672, 0.2867953, 0.3092649, 0.3459025, 0.373884, 0.4126762, 0.4672417, 0.5442847, 0.6530625, 0.8066085, 1.329161");
+            "0.07352918, 0.08775912, 0.1054288, 0.1394097, 0.1670747, 0.2058998, 0.2605247, 0.3375018, 0.4460967, 0.5993643, 1.121261", \
+            "0.08285249, 0.09703282, 0.1146905, 0.1487255, 0.1764346, 0.2153033, 0.2699621, 0.3469605, 0.4555555, 0.6087937, 1.130561", \
+            "0.09269929, 0.10692, 0.1245912, 0.1586715, 0.1864179, 0.225327, 0.2800247, 0.3570566, 0.4656661, 0.6189446, 1.140846", \
+            "0.1071193, 0.1213639, 0.1390235, 0.1731295, 0.2009238, 0.2398955, 0.2946691, 0.3717528, 0.4804108, 0.6337055, 1.155508", \
+            "0.1297723, 0.1442028, 0.161916, 0.1960359, 0.2238498, 0.262884, 0.3177282, 0.394901, 0.5036467, 0.6570005, 1.178822", \
+            "0.1604631, 0.1754212, 0.1933256, 0.227449, 0.2552586, 0.2943087, 0.3492215, 0.4264821, 0.5353238, 0.6887618, 1.210842", \
+            "0.1790351, 0.194498, 0.2126352, 0.2468106, 0.2745918, 0.3136234, 0.3685385, 0.4458276, 0.5547125, 0.7082141, 1.230315", \
+            "0.199286, 0.2155045, 0.2339951, 0.2682774, 0.2960323, 0.3350255, 0.3899104, 0.4672044, 0.5761128, 0.7296524, 1.251746", \
+            "0.2206713, 0.2381826, 0.257328, 0.2918797, 0.3195978, 0.3585129, 0.413342, 0.4906078, 0.5995253, 0.7530979, 1.275399", \
+            "0.2420262, 0.2614209, 0.2816784, 0.3168477, 0.3446087, 0.3834471, 0.4381559, 0.5153439, 0.6242302, 0.7778016, 1.300178", \
+            "0.2612387, 0.2830364, 0.3050312, 0.3413488, 0.3692816, 0.408083, 0.4626819, 0.5397463, 0.6485237, 0.8020579, 1.324422");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2462499, 0.2643409, 0.2831464, 0.312896, 0.3336033, 0.3596916, 0.3929239, 0.4359413, 0.492889, 0.5690405, 0.8220931", \
-            "0.2485363, 0.2666128, 0.2854188, 0.3151767, 0.3358905, 0.3619852, 0.3952386, 0.4383062, 0.4951972, 0.5719318, 0.8245113", \
-            "0.2547536, 0.2727916, 0.2915723, 0.3213099, 0.3420185, 0.3681119, 0.4013664, 0.4444392, 0.5013423, 0.5781257, 0.8312114", \
-            "0.2696773, 0.287693, 0.3064477, 0.3361547, 0.3568518, 0.3829382, 0.4161918, 0.4592689, 0.516182, 0.5929856, 0.846217", \
-            "0.3013779, 0.3193809, 0.3381132, 0.3677875, 0.3884721, 0.414554, 0.4478092, 0.4908942, 0.5478199, 0.6246419, 0.8779593", \
-            "0.3630092, 0.3809682, 0.3996558, 0.429287, 0.4499634, 0.4760485, 0.5093184, 0.5524256, 0.6093771, 0.6862271, 0.9396219", \
-            "0.4129997, 0.430935, 0.4496089, 0.4792387, 0.4999234, 0.5260238, 0.5593154, 0.6024458, 0.6594204, 0.736292, 0.9897264", \
-            "0.4774622, 0.4960954, 0.5151808, 0.5451625, 0.5659983, 0.5922326, 0.6256379, 0.6688603, 0.7259017, 0.8028141, 1.056274", \
-            "0.554704, 0.5747101, 0.5949891, 0.6264811, 0.6481799, 0.6753353, 0.7095078, 0.7532591, 0.8106311, 0.8877121, 1.141211", \
-            "0.6467549, 0.6686611, 0.6905862, 0.7239316, 0.7465491, 0.7746036, 0.8098261, 0.8548074, 0.9135257, 0.9916468, 1.245531", \
-            "0.753499, 0.7776277, 0.8016673, 0.8376884, 0.8616511, 0.8909795, 0.9273859, 0.9734089, 1.032923, 1.111914, 1.368254");
+            "0.2488118, 0.2669012, 0.2857048, 0.3154543, 0.336165, 0.3622577, 0.3955127, 0.4385921, 0.4955127, 0.5723365, 0.8257045", \
+            "0.2547798, 0.2728602, 0.2916669, 0.3214246, 0.3421413, 0.3682387, 0.4014974, 0.4445828, 0.5015073, 0.5783328, 0.8317011", \
+            "0.264268, 0.2823042, 0.3010792, 0.3308126, 0.3515222, 0.3776191, 0.4108807, 0.4539633, 0.5108868, 0.5877147, 0.8410857", \
+            "0.2824574, 0.3004997, 0.319265, 0.3489868, 0.3696963, 0.3957976, 0.4290674, 0.4721606, 0.5290908, 0.6059162, 0.8592754", \
+            "0.3177743, 0.335927, 0.354782, 0.3846263, 0.405417, 0.4316156, 0.4649945, 0.5082047, 0.5652244, 0.6421018, 0.8954833", \
+            "0.3815464, 0.400121, 0.4193166, 0.4495717, 0.470577, 0.4969949, 0.5305932, 0.5739812, 0.6311559, 0.7081771, 0.9618032", \
+            "0.4279404, 0.4470316, 0.4665937, 0.497273, 0.5185356, 0.5452374, 0.5791391, 0.6228262, 0.680263, 0.757472, 1.011189", \
+            "0.4848446, 0.5046617, 0.5248513, 0.5562867, 0.5779665, 0.6051037, 0.6393934, 0.6834378, 0.7412226, 0.8187796, 1.072873", \
+            "0.5550068, 0.5759862, 0.5971529, 0.6296848, 0.6518975, 0.6795472, 0.7143724, 0.7589625, 0.8172643, 0.8951791, 1.149862", \
+            "0.6406653, 0.6631851, 0.6857402, 0.7198982, 0.7429378, 0.7714106, 0.8070383, 0.8523726, 0.9112459, 0.989599, 1.244882", \
+            "0.7415922, 0.7660248, 0.7903768, 0.8268906, 0.851153, 0.8807863, 0.9174946, 0.9637877, 1.02347, 1.102461, 1.358272");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02898913, 0.04600964, 0.06914591, 0.1160041, 0.1549742, 0.2100961, 0.2879806, 0.3979685, 0.5532905, 0.7726324, 1.519722", \
-            "0.02899361, 0.04601639, 0.06914898, 0.1160038, 0.1549726, 0.2100968, 0.2879806, 0.3979702, 0.5532971, 0.7726302, 1.519716", \
-            "0.02901513, 0.04603924, 0.06916236, 0.1160077, 0.1549753, 0.2100969, 0.287978, 0.3979732, 0.5532972, 0.7726277, 1.519707", \
-            "0.02917899, 0.04613879, 0.0692121, 0.1160203, 0.1549778, 0.210097, 0.2879798, 0.3979691, 0.5532957, 0.7726221, 1.519723", \
-            "0.03093529, 0.04733082, 0.06990746, 0.1162348, 0.155051, 0.2101134, 0.2879827, 0.3979737, 0.5532963, 0.7726243, 1.519722", \
-            "0.03425323, 0.04986504, 0.07179707, 0.1175475, 0.1560068, 0.2107599, 0.2883764, 0.3981193, 0.5532983, 0.7726325, 1.519723", \
-            "0.03712737, 0.05203599, 0.0732691, 0.1183137, 0.1567158, 0.211322, 0.288834, 0.3985422, 0.5535957, 0.7726451, 1.51972", \
-            "0.04113389, 0.05523303, 0.07552589, 0.119472, 0.1573901, 0.2118743, 0.289377, 0.3990123, 0.5540332, 0.7730596, 1.519722", \
-            "0.04659624, 0.05995757, 0.07905273, 0.1214037, 0.1586122, 0.2125474, 0.2898158, 0.3995547, 0.5545223, 0.7735234, 1.519884", \
-            "0.05373441, 0.06672055, 0.08451469, 0.124637, 0.160745, 0.2137941, 0.290461, 0.3999193, 0.5550809, 0.7740442, 1.520363", \
-            "0.06244844, 0.07573943, 0.09245599, 0.1298787, 0.1643675, 0.2160167, 0.2916637, 0.4005314, 0.5554171, 0.7745991, 1.520868");
+            "0.02899643, 0.04601835, 0.06915024, 0.1160039, 0.1549727, 0.2100972, 0.2879796, 0.397972, 0.553297, 0.7726229, 1.519718", \
+            "0.02913984, 0.04611099, 0.06919608, 0.1160155, 0.1549776, 0.2100972, 0.2879799, 0.3979704, 0.5532961, 0.7726311, 1.519719", \
+            "0.02958348, 0.04643003, 0.06940792, 0.1161116, 0.1550315, 0.2101264, 0.2879899, 0.3979744, 0.55329, 0.7726326, 1.519723", \
+            "0.03012858, 0.04683419, 0.06969866, 0.1162962, 0.1551844, 0.2102339, 0.2880584, 0.3980111, 0.5533113, 0.7726312, 1.51971", \
+            "0.03153456, 0.04787475, 0.07042949, 0.1167144, 0.1554867, 0.2104654, 0.2882371, 0.3981458, 0.5533883, 0.7726744, 1.519709", \
+            "0.03462163, 0.05016102, 0.07197331, 0.1175632, 0.1560977, 0.2109347, 0.288643, 0.3984795, 0.5536613, 0.7728532, 1.519763", \
+            "0.03716558, 0.05214072, 0.07337053, 0.1183168, 0.1566092, 0.2112813, 0.288917, 0.3987431, 0.5538862, 0.7730463, 1.519849", \
+            "0.04074995, 0.05495985, 0.07536237, 0.1193976, 0.1573128, 0.2117404, 0.2892495, 0.399038, 0.5541754, 0.7733032, 1.520001", \
+            "0.04584431, 0.05933117, 0.07858989, 0.1211435, 0.1584377, 0.2124127, 0.2896643, 0.3993569, 0.5545049, 0.7736224, 1.520233", \
+            "0.05236809, 0.06547316, 0.08353201, 0.124071, 0.1603683, 0.2135612, 0.2903158, 0.3997676, 0.5548369, 0.7739793, 1.520546", \
+            "0.06031395, 0.07356519, 0.09055953, 0.1286437, 0.1635303, 0.2155092, 0.2913844, 0.4003677, 0.555258, 0.7743426, 1.520932");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.04914045, 0.06051075, 0.07332708, 0.09581498, 0.1130199, 0.1363755, 0.1685542, 0.2136509, 0.2778605, 0.3702493, 0.6953748", \
-            "0.04914059, 0.06051108, 0.07332924, 0.09581573, 0.113023, 0.1363733, 0.1685542, 0.2136546, 0.2778689, 0.3702674, 0.6953669", \
-            "0.04914056, 0.06051156, 0.07333141, 0.09581995, 0.1130282, 0.1363784, 0.168557, 0.2136578, 0.2778637, 0.3702665, 0.6953699", \
-            "0.04914075, 0.06051323, 0.07333626, 0.09583154, 0.1130389, 0.1363863, 0.1685645, 0.2136636, 0.2778717, 0.3702693, 0.695364", \
-            "0.04914222, 0.06052354, 0.07336309, 0.09587269, 0.1130801, 0.1364257, 0.1685915, 0.2136807, 0.2778852, 0.3702677, 0.6953357", \
-            "0.04918205, 0.0606042, 0.07347659, 0.09600261, 0.1132045, 0.136527, 0.1686669, 0.2137325, 0.2779119, 0.3702735, 0.6953673", \
-            "0.0495182, 0.0609189, 0.07376466, 0.09624391, 0.1134093, 0.1366939, 0.1687985, 0.2138243, 0.2779718, 0.3703175, 0.6953867", \
-            "0.0536177, 0.0643516, 0.07656777, 0.09825071, 0.1150283, 0.13798, 0.1697847, 0.2145446, 0.2784647, 0.3706343, 0.6954646", \
-            "0.06033291, 0.07109917, 0.08317068, 0.104646, 0.1211424, 0.1435401, 0.1745535, 0.2183405, 0.2811518, 0.3722886, 0.6959035", \
-            "0.06894635, 0.08000446, 0.09189003, 0.1126154, 0.1287026, 0.1508374, 0.1817418, 0.2254066, 0.2875393, 0.3774938, 0.6978225", \
-            "0.07909448, 0.0908652, 0.1030689, 0.123393, 0.1388959, 0.1602069, 0.1900839, 0.2326781, 0.2942757, 0.38404, 0.7022728");
+            "0.04914061, 0.06051081, 0.07332681, 0.0958135, 0.1130222, 0.1363725, 0.1685516, 0.213655, 0.277872, 0.3702557, 0.6953704", \
+            "0.04914039, 0.06051178, 0.07332975, 0.09581956, 0.1130272, 0.1363745, 0.1685528, 0.2136557, 0.2778628, 0.3702517, 0.695338", \
+            "0.04914346, 0.06052046, 0.07334699, 0.09583944, 0.1130436, 0.1363899, 0.1685664, 0.2136617, 0.2778719, 0.3702691, 0.6953296", \
+            "0.04943051, 0.06076263, 0.07354808, 0.09599271, 0.1131762, 0.136497, 0.1686443, 0.2137199, 0.277903, 0.3702815, 0.6953797", \
+            "0.05013061, 0.0614665, 0.07425479, 0.09669817, 0.1138668, 0.1371708, 0.1692799, 0.2142758, 0.2783507, 0.3706056, 0.695453", \
+            "0.0525025, 0.06376343, 0.07642837, 0.0986533, 0.1156764, 0.1387772, 0.1706568, 0.2154397, 0.2793303, 0.3714176, 0.6959149", \
+            "0.05521269, 0.06628821, 0.07875781, 0.1007687, 0.117708, 0.1407438, 0.1725223, 0.2171398, 0.2807368, 0.3724552, 0.6963986", \
+            "0.05881028, 0.06990776, 0.08229471, 0.1041228, 0.12089, 0.143691, 0.1752192, 0.219581, 0.2828862, 0.3742627, 0.6973987", \
+            "0.06415103, 0.07536129, 0.08756471, 0.1088544, 0.1252878, 0.1477701, 0.1789742, 0.2229606, 0.2858428, 0.3768118, 0.6989055", \
+            "0.07126442, 0.08276353, 0.09493168, 0.1157601, 0.1317905, 0.1537899, 0.1844295, 0.2277345, 0.2899086, 0.3801327, 0.7010451", \
+            "0.08033148, 0.09231096, 0.1047429, 0.1253028, 0.1408712, 0.1621984, 0.1919786, 0.2343321, 0.2954733, 0.3845046, 0.7035225");
         }
       }
       timing () {
@@ -189,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.07618017, 0.09047871, 0.1082132, 0.1422837, 0.1699979, 0.2088686, 0.2635247, 0.3405087, 0.4490225, 0.6022456, 1.124098", \
-            "0.0823722, 0.09665545, 0.1143854, 0.1484782, 0.176212, 0.2151047, 0.269787, 0.3468046, 0.4554023, 0.6086177, 1.130183", \
-            "0.09137243, 0.1055877, 0.1232667, 0.1573532, 0.1851108, 0.2240391, 0.2787603, 0.3558153, 0.4644566, 0.6177424, 1.139556", \
-            "0.108188, 0.1222846, 0.1398914, 0.1739645, 0.2017571, 0.2407465, 0.2955414, 0.3726697, 0.4813696, 0.6346888, 1.156437", \
-            "0.1357935, 0.1500805, 0.1676702, 0.2016802, 0.2294708, 0.2684915, 0.3233495, 0.4005627, 0.509357, 0.6627765, 1.184852", \
-            "0.1719253, 0.1866972, 0.2045515, 0.2387496, 0.2666711, 0.3056957, 0.3605394, 0.4377763, 0.546622, 0.7001057, 1.222273", \
-            "0.1937089, 0.2089615, 0.2270096, 0.261204, 0.2890554, 0.3281954, 0.3832182, 0.4604348, 0.5692759, 0.7227759, 1.244979", \
-            "0.2173056, 0.2333062, 0.2517002, 0.2859784, 0.313775, 0.3528374, 0.4078313, 0.4852966, 0.5941762, 0.7476635, 1.26989", \
-            "0.2424688, 0.2596584, 0.2786524, 0.3131752, 0.3409356, 0.3799142, 0.4348167, 0.5121948, 0.6212833, 0.774901, 1.297106", \
-            "0.2680372, 0.2870402, 0.3070668, 0.3421358, 0.3699152, 0.4088092, 0.4636015, 0.5408763, 0.6498711, 0.8036183, 1.326005", \
-            "0.2914998, 0.312912, 0.3346171, 0.3707612, 0.3986897, 0.4375329, 0.4921965, 0.5693454, 0.6782292, 0.8318753, 1.354583");
+            "0.0784044, 0.09268215, 0.1104049, 0.1444801, 0.1722065, 0.2110977, 0.2657909, 0.3428348, 0.4514867, 0.6048122, 1.1269", \
+            "0.0877709, 0.1019927, 0.1196903, 0.1537943, 0.1815523, 0.2204805, 0.275203, 0.3522696, 0.4609274, 0.6142367, 1.13613", \
+            "0.09809161, 0.1123471, 0.1300489, 0.1641863, 0.1919732, 0.2309335, 0.2856889, 0.3627783, 0.4714414, 0.6247545, 1.146593", \
+            "0.1131709, 0.1274404, 0.145136, 0.1792904, 0.207116, 0.2461298, 0.3009522, 0.3780942, 0.486813, 0.6401687, 1.162119", \
+            "0.137352, 0.1517915, 0.1695261, 0.2036925, 0.2315334, 0.2706058, 0.3254901, 0.4027093, 0.5115052, 0.6649114, 1.186844", \
+            "0.1707696, 0.1856513, 0.2035541, 0.2377201, 0.2655698, 0.3046524, 0.3596127, 0.4369167, 0.5458058, 0.69929, 1.221414", \
+            "0.1912302, 0.2065695, 0.2246729, 0.2588757, 0.2866998, 0.3257706, 0.3807309, 0.4580751, 0.5670142, 0.7205738, 1.242822", \
+            "0.2137927, 0.2297749, 0.2481809, 0.2824798, 0.3102799, 0.3493181, 0.4042571, 0.481612, 0.5905788, 0.7441762, 1.266403", \
+            "0.2382608, 0.2553254, 0.2742619, 0.3087613, 0.3365235, 0.3755034, 0.4304019, 0.5077296, 0.6167135, 0.7703518, 1.292759", \
+            "0.2634096, 0.2821389, 0.3020133, 0.3370103, 0.3647915, 0.4036897, 0.4584815, 0.5357535, 0.6447142, 0.798364, 1.320886", \
+            "0.2871789, 0.3080835, 0.3294319, 0.3653544, 0.3932546, 0.4321109, 0.4868021, 0.5639604, 0.6728391, 0.8264677, 1.349014");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2637652, 0.2821632, 0.3012375, 0.3313217, 0.3522057, 0.3784633, 0.4118527, 0.4550063, 0.5120494, 0.5883195, 0.8416284", \
-            "0.2675047, 0.2858794, 0.3049501, 0.3350397, 0.355931, 0.3822011, 0.4156225, 0.4588519, 0.5158953, 0.5927924, 0.8457332", \
-            "0.2746814, 0.2930337, 0.3120981, 0.3421961, 0.3630991, 0.3893852, 0.4228273, 0.4660788, 0.5231503, 0.6001039, 0.8536037", \
-            "0.2892359, 0.307584, 0.3266479, 0.3567562, 0.3776724, 0.4039797, 0.4374492, 0.4807354, 0.5378501, 0.6148512, 0.8684992", \
-            "0.3176376, 0.3359632, 0.3550094, 0.3851039, 0.4060232, 0.4323437, 0.4658355, 0.509149, 0.5662954, 0.6433307, 0.8970735", \
-            "0.370872, 0.3891075, 0.4080813, 0.4381152, 0.4590239, 0.4853496, 0.5188601, 0.5622014, 0.6193791, 0.6964467, 0.9502512", \
-            "0.4132908, 0.4314944, 0.4504438, 0.4804625, 0.5013736, 0.5277103, 0.5612391, 0.6046022, 0.6618017, 0.7388883, 0.9927354", \
-            "0.4663713, 0.4854259, 0.5050377, 0.5356058, 0.5567352, 0.5832563, 0.6169368, 0.6604186, 0.717702, 0.79484, 1.048713", \
-            "0.5313317, 0.5513059, 0.5718299, 0.6038757, 0.625921, 0.6534229, 0.6880708, 0.7322576, 0.7899844, 0.8673588, 1.121321", \
-            "0.6117941, 0.6329351, 0.6545655, 0.6881462, 0.7111115, 0.7396111, 0.7753169, 0.8207545, 0.8798048, 0.9583682, 1.212927", \
-            "0.7084697, 0.7310593, 0.7540601, 0.7895258, 0.8136151, 0.8433327, 0.8803096, 0.9269947, 0.9871573, 1.066635, 1.3234");
+            "0.2666628, 0.28506, 0.3041376, 0.3342321, 0.3551276, 0.3814033, 0.414833, 0.4580778, 0.5151528, 0.5921211, 0.8457502", \
+            "0.2728761, 0.2912567, 0.3103397, 0.3404539, 0.3613645, 0.3876563, 0.4211041, 0.4643695, 0.521466, 0.5984538, 0.8521199", \
+            "0.2812698, 0.2995814, 0.318622, 0.3487078, 0.3696127, 0.3959073, 0.4293627, 0.4726338, 0.5297354, 0.6067337, 0.8604232", \
+            "0.2969987, 0.3152735, 0.3342796, 0.3643366, 0.3852377, 0.4115371, 0.4450043, 0.4882915, 0.5454082, 0.6224114, 0.8760937", \
+            "0.3269956, 0.3453164, 0.3643709, 0.394515, 0.4154833, 0.4418673, 0.4754327, 0.5188221, 0.5760206, 0.6530817, 0.9068482", \
+            "0.3801422, 0.3987657, 0.4180998, 0.4486135, 0.4697813, 0.4963741, 0.5301511, 0.5737263, 0.6310912, 0.7082987, 0.9622631", \
+            "0.4190244, 0.4380536, 0.4577341, 0.4886669, 0.5100956, 0.5369791, 0.5710655, 0.6149514, 0.6725809, 0.7499805, 1.004064", \
+            "0.4676242, 0.4871349, 0.5072661, 0.5388738, 0.5607203, 0.5880603, 0.6226066, 0.6669077, 0.7249259, 0.8026798, 1.057135", \
+            "0.52859, 0.5488487, 0.569691, 0.6022695, 0.6246862, 0.6526136, 0.6877494, 0.7326647, 0.7912677, 0.8694871, 1.124525", \
+            "0.6047006, 0.6259831, 0.6477843, 0.6816663, 0.7048428, 0.7335911, 0.7695944, 0.8153669, 0.8747394, 0.9535264, 1.209271", \
+            "0.6962657, 0.7189626, 0.7420752, 0.7777076, 0.8018962, 0.8317377, 0.8688738, 0.9157562, 0.976121, 1.055727, 1.312262");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02939871, 0.04640863, 0.06951306, 0.1163258, 0.1552746, 0.2103791, 0.2882459, 0.3982233, 0.5535305, 0.7728554, 1.519908", \
-            "0.02939531, 0.04640771, 0.06951164, 0.1163252, 0.1552754, 0.2103762, 0.2882449, 0.3982227, 0.5535318, 0.7728494, 1.519916", \
-            "0.02939615, 0.04641541, 0.06951817, 0.1163262, 0.155272, 0.2103744, 0.2882412, 0.3982195, 0.553532, 0.7728549, 1.519924", \
-            "0.02945396, 0.04645014, 0.06953017, 0.1163206, 0.1552666, 0.2103706, 0.2882371, 0.3982187, 0.5535254, 0.7728483, 1.519905", \
-            "0.03084587, 0.04733373, 0.07001204, 0.116438, 0.1552992, 0.2103719, 0.2882332, 0.3982152, 0.5535238, 0.772844, 1.519905", \
-            "0.03378565, 0.04961511, 0.0717335, 0.1176219, 0.1561443, 0.2109395, 0.288569, 0.3983075, 0.5535364, 0.7728526, 1.519923", \
-            "0.03630993, 0.05151161, 0.07301244, 0.118328, 0.1568173, 0.2114714, 0.2890185, 0.398746, 0.5537893, 0.7728819, 1.519931", \
-            "0.03985092, 0.05428995, 0.07496284, 0.119323, 0.1574092, 0.2120047, 0.2895418, 0.3992097, 0.5542402, 0.773256, 1.519938", \
-            "0.04472543, 0.05840464, 0.07798734, 0.1209701, 0.1584519, 0.2125844, 0.2899729, 0.3997358, 0.5547341, 0.7737365, 1.520099", \
-            "0.05117305, 0.06434385, 0.08267446, 0.1236957, 0.1602445, 0.2136395, 0.2905343, 0.4001054, 0.5552895, 0.7742633, 1.520593", \
-            "0.05910595, 0.07234573, 0.08953743, 0.1280819, 0.1632475, 0.2154779, 0.2915448, 0.4006453, 0.5556348, 0.7748488, 1.521117");
+            "0.02939785, 0.04640914, 0.0695132, 0.1163272, 0.1552758, 0.2103783, 0.2882428, 0.3982226, 0.5535332, 0.7728512, 1.519919", \
+            "0.02948593, 0.04646317, 0.06953561, 0.116327, 0.155272, 0.2103731, 0.2882408, 0.3982217, 0.5535277, 0.7728559, 1.519917", \
+            "0.02986373, 0.04672615, 0.06971093, 0.1164031, 0.1553165, 0.2103975, 0.2882477, 0.398219, 0.5535299, 0.772854, 1.519905", \
+            "0.03032996, 0.0470785, 0.06996281, 0.1165736, 0.1554541, 0.2104976, 0.2883172, 0.3982572, 0.5535507, 0.7728555, 1.519924", \
+            "0.03154989, 0.04798354, 0.07060446, 0.1169437, 0.1557278, 0.2107094, 0.2884768, 0.3983853, 0.553626, 0.7729042, 1.519923", \
+            "0.0342334, 0.04997162, 0.07194313, 0.1176953, 0.1562899, 0.2111498, 0.2888723, 0.3987081, 0.5538959, 0.7730729, 1.519982", \
+            "0.03653869, 0.0517488, 0.07318812, 0.1183616, 0.1567415, 0.2114661, 0.2891345, 0.398967, 0.5541222, 0.7732787, 1.520066", \
+            "0.03961999, 0.05417281, 0.07492607, 0.1193176, 0.1573763, 0.2118977, 0.2894481, 0.3992538, 0.5544073, 0.7735343, 1.520211", \
+            "0.04416386, 0.05794154, 0.07765146, 0.1207909, 0.1583321, 0.2124861, 0.2898416, 0.3995763, 0.5547318, 0.7738571, 1.520454", \
+            "0.05012515, 0.06340475, 0.0819471, 0.1232813, 0.1599645, 0.2134642, 0.2904148, 0.3999637, 0.5550706, 0.7742264, 1.520775", \
+            "0.05732468, 0.07060153, 0.08806736, 0.1271587, 0.1626287, 0.2151038, 0.2913299, 0.4005144, 0.5554879, 0.7745895, 1.521186");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.04914059, 0.06050996, 0.0733244, 0.09580281, 0.1130102, 0.1363629, 0.1685473, 0.2136564, 0.2778713, 0.3702554, 0.6953565", \
-            "0.04914062, 0.06051027, 0.07332591, 0.0958054, 0.1130142, 0.1363677, 0.168551, 0.2136559, 0.2778737, 0.3702641, 0.6953337", \
-            "0.04914038, 0.06051046, 0.07332751, 0.09581043, 0.1130176, 0.1363712, 0.1685498, 0.2136591, 0.2778746, 0.370257, 0.6953529", \
-            "0.04914063, 0.06051169, 0.07333076, 0.09581909, 0.1130243, 0.1363751, 0.1685576, 0.2136635, 0.2778806, 0.3702626, 0.6953781", \
-            "0.04914163, 0.06051904, 0.07335115, 0.09584993, 0.113057, 0.1364064, 0.168579, 0.2136733, 0.2778862, 0.3702646, 0.6953778", \
-            "0.04918265, 0.06059465, 0.07345337, 0.09596363, 0.1131606, 0.1364874, 0.168638, 0.2137095, 0.2778982, 0.3702869, 0.6953517", \
-            "0.04967841, 0.06100436, 0.07379997, 0.09623561, 0.1133885, 0.1366711, 0.1687771, 0.2138113, 0.2779733, 0.3703129, 0.6953772", \
-            "0.05352368, 0.06466341, 0.07702189, 0.09871334, 0.1153984, 0.1382412, 0.1699588, 0.2146773, 0.2785638, 0.3706979, 0.6954789", \
-            "0.05759723, 0.06914987, 0.08198263, 0.1042068, 0.1210754, 0.1437559, 0.1749189, 0.2187533, 0.2815831, 0.3725998, 0.6959442", \
-            "0.06292548, 0.07483342, 0.08795199, 0.110455, 0.1274084, 0.1502339, 0.1815608, 0.2254636, 0.2878156, 0.3777735, 0.698135", \
-            "0.06975896, 0.0820665, 0.09549683, 0.1183037, 0.1353464, 0.1581553, 0.189281, 0.2326985, 0.2945555, 0.3841835, 0.7022366");
+            "0.0491407, 0.06051021, 0.07332472, 0.09580184, 0.1130093, 0.1363616, 0.1685427, 0.2136547, 0.2778719, 0.3702578, 0.6953378", \
+            "0.04914049, 0.06051061, 0.07332586, 0.09580733, 0.1130151, 0.1363668, 0.1685508, 0.2136576, 0.2778759, 0.3702578, 0.6953767", \
+            "0.04914227, 0.0605164, 0.0733377, 0.09582277, 0.1130271, 0.1363804, 0.1685547, 0.2136644, 0.277875, 0.3702739, 0.6953779", \
+            "0.0493334, 0.06067033, 0.07346358, 0.09592025, 0.1131087, 0.1364447, 0.1686058, 0.2136979, 0.277903, 0.3702882, 0.6953674", \
+            "0.04977679, 0.06116005, 0.0739874, 0.09647174, 0.1136602, 0.1369793, 0.1691082, 0.2141229, 0.2782378, 0.370516, 0.6954362", \
+            "0.05141356, 0.06287719, 0.07572583, 0.09812819, 0.115226, 0.1384048, 0.1703518, 0.215195, 0.2791299, 0.3712429, 0.695805", \
+            "0.05326574, 0.0647698, 0.07761243, 0.09999586, 0.1170658, 0.140217, 0.1720932, 0.2167926, 0.2804713, 0.3722307, 0.6962365", \
+            "0.05563873, 0.06723728, 0.08019286, 0.1027336, 0.1198576, 0.1429593, 0.1747164, 0.2192103, 0.2826146, 0.3740226, 0.6971202", \
+            "0.05899474, 0.07082238, 0.08396566, 0.1066257, 0.1237188, 0.1467614, 0.1783869, 0.222647, 0.285658, 0.3766017, 0.6985915", \
+            "0.06366943, 0.07578177, 0.089126, 0.1119356, 0.129065, 0.1520706, 0.1835508, 0.2274512, 0.2899314, 0.3802105, 0.7007254", \
+            "0.07026559, 0.08268446, 0.09621253, 0.1191436, 0.1362724, 0.1591927, 0.1904323, 0.233891, 0.2957131, 0.3850025, 0.7034402");
         }
       }
     }

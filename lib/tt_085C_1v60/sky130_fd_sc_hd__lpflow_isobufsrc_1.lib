@@ -41,9 +41,51 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  lu_table_template ("driver_waveform_11_19") {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19");
+  }
+  normalized_driver_waveform ("driver_waveform_11_19") {
+    driver_waveform_name : "agwire_driver_rise";
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
+    values ( \
+      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
+      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
+      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
+      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
+      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
+      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
+      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
+      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
+      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
+      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
+      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+  }
+  normalized_driver_waveform ("driver_waveform_11_19") {
+    driver_waveform_name : "agwire_driver_fall";
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
+    values ( \
+      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
+      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
+      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
+      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
+      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
+      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
+      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
+      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
+      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
+      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
+      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+  }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
     area : 6.256;
     is_isolation_cell : "true";
+    driver_waveform_rise : "agwire_driver_rise";
+    driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
       value : 0.005993469;
@@ -83,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001376575;
-      rise_capacitance : 0.001425597;
-      fall_capacitance : 0.001327553;
+      capacitance : 0.001312609;
+      rise_capacitance : 0.001314979;
+      fall_capacitance : 0.001310238;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -93,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002129059;
-      rise_capacitance : 0.002166673;
-      fall_capacitance : 0.002091445;
+      capacitance : 0.002080791;
+      rise_capacitance : 0.002192457;
+      fall_capacitance : 0.001969126;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.09726654, 0.1195814, 0.1449983, 0.1901155, 0.2245503, 0.2706451, 0.3324856, 0.4155772, 0.5274765, 0.6781407, 1.155415", \
-            "0.1033871, 0.1256363, 0.1510278, 0.1961795, 0.2306594, 0.276814, 0.3387189, 0.4219005, 0.5338235, 0.6845616, 1.161709", \
-            "0.112013, 0.1340903, 0.1593824, 0.2045155, 0.2390404, 0.2852751, 0.347286, 0.430593, 0.5426525, 0.693552, 1.170985", \
-            "0.1274485, 0.1493418, 0.1745322, 0.2196375, 0.2542056, 0.3005294, 0.3626693, 0.4461218, 0.5583207, 0.7093224, 1.186648", \
-            "0.1510954, 0.1727745, 0.1978026, 0.2427771, 0.2773201, 0.3236622, 0.385871, 0.4694462, 0.5818105, 0.7330138, 1.210987", \
-            "0.1816901, 0.2032814, 0.2282424, 0.2732029, 0.3076389, 0.353894, 0.4160629, 0.4996515, 0.6120839, 0.7633966, 1.241634", \
-            "0.2002, 0.2217065, 0.2465338, 0.2913084, 0.3257977, 0.3721494, 0.4342559, 0.5178025, 0.6302236, 0.7815551, 1.259896", \
-            "0.2202611, 0.241762, 0.2664606, 0.3110345, 0.3454161, 0.3916602, 0.4538661, 0.5374782, 0.6498495, 0.8011662, 1.279561", \
-            "0.2416441, 0.2633105, 0.2879147, 0.3322601, 0.3665107, 0.4126266, 0.4747106, 0.5582926, 0.6708245, 0.8221074, 1.300488", \
-            "0.2632647, 0.2854611, 0.3100891, 0.3541964, 0.388285, 0.4342393, 0.4961707, 0.5796137, 0.6920181, 0.8434357, 1.321848", \
-            "0.2826218, 0.3060225, 0.3309731, 0.3749241, 0.408823, 0.454578, 0.5163201, 0.5995872, 0.7118356, 0.8631184, 1.341706");
+            "0.09938622, 0.1216505, 0.1470469, 0.1921809, 0.2266431, 0.2727833, 0.3346905, 0.4178955, 0.5298845, 0.6807429, 1.158195", \
+            "0.1079907, 0.1301323, 0.1554945, 0.2006902, 0.2352284, 0.2814569, 0.3434508, 0.4267288, 0.538765, 0.6896391, 1.167024", \
+            "0.116999, 0.1390466, 0.1643594, 0.2095501, 0.2441242, 0.2904191, 0.3524919, 0.4358627, 0.5479793, 0.698943, 1.176625", \
+            "0.1304114, 0.1523273, 0.1775494, 0.2226906, 0.2572806, 0.3036284, 0.3657881, 0.4492597, 0.561485, 0.7125616, 1.190183", \
+            "0.1514358, 0.1731906, 0.1983025, 0.2433372, 0.2779152, 0.3242746, 0.3864869, 0.4700636, 0.5824141, 0.7335815, 1.211382", \
+            "0.1801038, 0.2016926, 0.2266302, 0.2715157, 0.3060202, 0.3523638, 0.4145845, 0.4982157, 0.610659, 0.76197, 1.240242", \
+            "0.197683, 0.219215, 0.2440526, 0.2888067, 0.3232597, 0.3695589, 0.4317583, 0.5153916, 0.6278614, 0.7792038, 1.257456", \
+            "0.2170329, 0.2385447, 0.2632627, 0.3078602, 0.3422403, 0.3884682, 0.450624, 0.5342299, 0.6467119, 0.7980794, 1.27645", \
+            "0.2378765, 0.2595297, 0.2841531, 0.3285275, 0.3627945, 0.4089244, 0.471005, 0.5545568, 0.6670138, 0.818397, 1.296927", \
+            "0.2592889, 0.2813826, 0.3060101, 0.3501709, 0.3842917, 0.4302681, 0.4922194, 0.575677, 0.6880628, 0.8394186, 1.31798", \
+            "0.2792155, 0.3022913, 0.3271497, 0.3711363, 0.4050832, 0.45089, 0.5126777, 0.5959711, 0.7082394, 0.8595193, 1.338006");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.1314267, 0.1409892, 0.1504091, 0.1650112, 0.1750899, 0.1877229, 0.2037106, 0.2242007, 0.2506417, 0.2858537, 0.3947092", \
-            "0.13713, 0.146702, 0.1561344, 0.1707567, 0.1808488, 0.1935021, 0.209519, 0.2300405, 0.2566852, 0.2917416, 0.4005721", \
-            "0.1465514, 0.156105, 0.1655299, 0.1801509, 0.1902468, 0.2029055, 0.2189317, 0.2394681, 0.2661433, 0.3012416, 0.4104804", \
-            "0.1654992, 0.1750235, 0.1844338, 0.1990513, 0.2091508, 0.2218164, 0.237852, 0.2584026, 0.2850974, 0.3202295, 0.4296106", \
-            "0.2025698, 0.2120626, 0.2214665, 0.2361043, 0.246225, 0.2589165, 0.2749804, 0.2955598, 0.3222839, 0.3574556, 0.4669821", \
-            "0.2701769, 0.279839, 0.2893744, 0.3041826, 0.3144007, 0.3271901, 0.3433464, 0.3640061, 0.3907925, 0.4260084, 0.5355854", \
-            "0.3175066, 0.327936, 0.3380905, 0.3536447, 0.3642489, 0.377357, 0.3937555, 0.4145865, 0.441481, 0.4767506, 0.5863617", \
-            "0.3733035, 0.3846763, 0.3956078, 0.4121151, 0.423251, 0.4369607, 0.4539953, 0.4754444, 0.5028722, 0.5384077, 0.6480729", \
-            "0.4399087, 0.4524829, 0.4644527, 0.482245, 0.4940715, 0.5084869, 0.526215, 0.548304, 0.5762859, 0.6124053, 0.7229175", \
-            "0.5194149, 0.5334289, 0.5467026, 0.5662043, 0.5789686, 0.5943248, 0.6129692, 0.6359181, 0.6646464, 0.7013263, 0.8124381", \
-            "0.6119678, 0.6275943, 0.6423663, 0.6639432, 0.677917, 0.6945152, 0.7143623, 0.7384328, 0.7681593, 0.805636, 0.917492");
+            "0.134363, 0.1439252, 0.1533476, 0.16796, 0.1780509, 0.1907069, 0.206735, 0.2272826, 0.2539842, 0.2891353, 0.3986458", \
+            "0.1444514, 0.1540244, 0.1634618, 0.1780948, 0.1881967, 0.2008626, 0.2168982, 0.2374542, 0.2641625, 0.2993246, 0.4088783", \
+            "0.1577395, 0.1673279, 0.1767871, 0.1914567, 0.2015792, 0.2142652, 0.2303166, 0.2508873, 0.2775987, 0.3127694, 0.4223315", \
+            "0.1783441, 0.1880412, 0.1976045, 0.2124178, 0.222624, 0.235396, 0.2515327, 0.2721752, 0.2989461, 0.3341339, 0.4436307", \
+            "0.2160796, 0.2259844, 0.2357351, 0.2507988, 0.261141, 0.2740481, 0.2903136, 0.3110698, 0.3379308, 0.3731928, 0.4828221", \
+            "0.2776395, 0.2881737, 0.2984491, 0.3141924, 0.3249278, 0.3382336, 0.3548742, 0.3759667, 0.4031127, 0.4386029, 0.5484091", \
+            "0.3204294, 0.3315257, 0.3422529, 0.3585323, 0.3695613, 0.3831823, 0.4001528, 0.4215618, 0.4489831, 0.4846414, 0.5946714", \
+            "0.372019, 0.3838566, 0.3952154, 0.4122923, 0.423759, 0.4378286, 0.4552403, 0.4770399, 0.5047717, 0.5406864, 0.6510048", \
+            "0.434651, 0.4475001, 0.4597479, 0.4779387, 0.4900026, 0.5046701, 0.5226566, 0.5450026, 0.5732225, 0.6095221, 0.7201542", \
+            "0.5100521, 0.5242393, 0.5376833, 0.5574308, 0.5703385, 0.5858433, 0.6046456, 0.6277593, 0.6566541, 0.6934779, 0.8046175", \
+            "0.598, 0.6136801, 0.6285196, 0.650216, 0.6642762, 0.6809741, 0.7009351, 0.725119, 0.7549586, 0.7925293, 0.9044524");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06419424, 0.09248045, 0.1256068, 0.1857311, 0.2322347, 0.2949156, 0.3794172, 0.4933581, 0.6470081, 0.8542276, 1.510635", \
-            "0.06419502, 0.0924809, 0.1256066, 0.1857311, 0.232233, 0.2949153, 0.3794156, 0.493361, 0.6470119, 0.8542285, 1.51064", \
-            "0.06419823, 0.09248127, 0.1256073, 0.1857297, 0.2322344, 0.2949155, 0.3794143, 0.493356, 0.6470101, 0.8542233, 1.510649", \
-            "0.06421573, 0.09248472, 0.1256071, 0.185729, 0.2322325, 0.2949151, 0.379417, 0.4933598, 0.6470088, 0.8542271, 1.510643", \
-            "0.06476788, 0.09275757, 0.125692, 0.1857337, 0.2322347, 0.2949153, 0.3794134, 0.4933574, 0.6470105, 0.8542279, 1.51065", \
-            "0.06597424, 0.0936424, 0.1265272, 0.1863051, 0.2326662, 0.2952058, 0.3795559, 0.4933624, 0.6470077, 0.854229, 1.510646", \
-            "0.06715973, 0.09431325, 0.1268832, 0.1867386, 0.2330526, 0.2955567, 0.3798917, 0.493656, 0.6471178, 0.8542241, 1.510637", \
-            "0.06912979, 0.09549154, 0.1275656, 0.1870243, 0.2333798, 0.2959679, 0.380271, 0.4940113, 0.6474583, 0.8544618, 1.510635", \
-            "0.07242024, 0.09757732, 0.1288269, 0.1876104, 0.2337541, 0.2962448, 0.3806952, 0.4944233, 0.64784, 0.8548255, 1.510752", \
-            "0.07764415, 0.1012454, 0.1311641, 0.1887335, 0.234463, 0.2966952, 0.3809633, 0.4947803, 0.6482865, 0.8552319, 1.511121", \
-            "0.08508737, 0.107187, 0.135313, 0.190864, 0.2358148, 0.297517, 0.3814927, 0.495163, 0.6486401, 0.8557088, 1.511527");
+            "0.06419455, 0.09248112, 0.1256069, 0.1857295, 0.232234, 0.2949156, 0.3794173, 0.4933575, 0.647009, 0.8542269, 1.510649", \
+            "0.06422104, 0.09248651, 0.1256081, 0.1857307, 0.2322328, 0.2949137, 0.3794131, 0.4933607, 0.6470049, 0.8542289, 1.510649", \
+            "0.06435426, 0.09257023, 0.1256531, 0.1857518, 0.2322478, 0.2949155, 0.3794175, 0.4933605, 0.6470116, 0.8542281, 1.510644", \
+            "0.06452468, 0.09269255, 0.1257596, 0.1858433, 0.2323156, 0.2949681, 0.3794458, 0.4933782, 0.6470113, 0.8542269, 1.510636", \
+            "0.0649573, 0.09300345, 0.126001, 0.1860244, 0.2324726, 0.2950933, 0.3795474, 0.4934476, 0.6470587, 0.8542483, 1.510639", \
+            "0.0660929, 0.09366166, 0.1264523, 0.1863789, 0.2327976, 0.2954037, 0.3798205, 0.4936633, 0.6472322, 0.8543577, 1.510682", \
+            "0.0671792, 0.09432199, 0.1268673, 0.1866305, 0.2330169, 0.2956164, 0.3800313, 0.4938595, 0.6473914, 0.854493, 1.510732", \
+            "0.06890841, 0.0953596, 0.1274982, 0.1869697, 0.2332937, 0.2958667, 0.3802758, 0.4940864, 0.6476131, 0.8546834, 1.510841", \
+            "0.07192345, 0.0972556, 0.1286261, 0.1875165, 0.2336731, 0.2961601, 0.3805452, 0.4943562, 0.6478776, 0.8549337, 1.51102", \
+            "0.07657573, 0.1004968, 0.1307009, 0.1885085, 0.2343189, 0.2966055, 0.3808793, 0.4946621, 0.6481638, 0.8552332, 1.511266", \
+            "0.08319414, 0.1056555, 0.1342329, 0.1903243, 0.2354861, 0.2973213, 0.3813706, 0.4950657, 0.6485268, 0.8555521, 1.511562");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.03052689, 0.0372536, 0.044652, 0.05746751, 0.06711463, 0.07999055, 0.09729854, 0.1207896, 0.1528697, 0.1967865, 0.3391908", \
-            "0.03052724, 0.0372525, 0.04464943, 0.05746535, 0.06711641, 0.0799861, 0.09729641, 0.120774, 0.1528415, 0.1967835, 0.3391745", \
-            "0.03053533, 0.03726001, 0.04465926, 0.05746915, 0.06712443, 0.07998957, 0.09729663, 0.1207884, 0.1528667, 0.1968196, 0.3391362", \
-            "0.03057202, 0.03730568, 0.0447007, 0.05750527, 0.06714311, 0.08000914, 0.09731104, 0.1207936, 0.1528717, 0.1968329, 0.3391656", \
-            "0.03070547, 0.03745496, 0.04484384, 0.05761528, 0.06723261, 0.08006829, 0.09735372, 0.1208219, 0.1528557, 0.1968392, 0.3391955", \
-            "0.03279666, 0.03916444, 0.04622307, 0.0586405, 0.0680802, 0.08073921, 0.09787054, 0.1211953, 0.1531249, 0.1969479, 0.3392299", \
-            "0.03695933, 0.04327161, 0.05018482, 0.06213771, 0.07120664, 0.08341897, 0.1000389, 0.12282, 0.1542556, 0.1976943, 0.339432", \
-            "0.04218896, 0.04852509, 0.05532996, 0.06711665, 0.07607119, 0.0881164, 0.1044766, 0.1267631, 0.1575238, 0.2001557, 0.3402364", \
-            "0.04877945, 0.05531591, 0.06211229, 0.07364193, 0.08233812, 0.09404952, 0.1099724, 0.1318374, 0.1621723, 0.204217, 0.342639", \
-            "0.05684235, 0.06378395, 0.07077474, 0.08220562, 0.09066868, 0.1019891, 0.1173569, 0.1385118, 0.1679245, 0.2089875, 0.3460067", \
-            "0.06623266, 0.07372877, 0.08113183, 0.09279512, 0.1011552, 0.1121481, 0.1269544, 0.1472784, 0.1756013, 0.215403, 0.349782");
+            "0.03052623, 0.03725181, 0.04464988, 0.05746737, 0.06711609, 0.07999052, 0.09728709, 0.120789, 0.1528688, 0.1968036, 0.3391953", \
+            "0.03055205, 0.03727584, 0.04467105, 0.05748159, 0.06713246, 0.07999718, 0.09729185, 0.1207909, 0.1528304, 0.1968264, 0.3391941", \
+            "0.03083921, 0.03752344, 0.04487734, 0.05762864, 0.06724422, 0.08009174, 0.09737342, 0.1208325, 0.1528817, 0.1968406, 0.3391526", \
+            "0.03161797, 0.03829284, 0.04562199, 0.05832272, 0.06790014, 0.08069703, 0.09790919, 0.1212972, 0.1532567, 0.1971102, 0.3392886", \
+            "0.033045, 0.0396871, 0.04694315, 0.05950937, 0.06898426, 0.08166792, 0.09876269, 0.1220062, 0.1538527, 0.1975956, 0.3395312", \
+            "0.03685585, 0.04342539, 0.05056467, 0.06290102, 0.07219794, 0.08464981, 0.1014663, 0.1243882, 0.1558187, 0.1991263, 0.3402892", \
+            "0.04011981, 0.04662722, 0.05363532, 0.0657587, 0.07493283, 0.08723107, 0.1038603, 0.1265188, 0.1576381, 0.2006604, 0.3411632", \
+            "0.04437972, 0.0509452, 0.05789841, 0.06982351, 0.07882799, 0.09089415, 0.1072011, 0.1295083, 0.1602279, 0.2027313, 0.3423641", \
+            "0.05003999, 0.05679262, 0.06376632, 0.07546928, 0.08423702, 0.09597805, 0.1118953, 0.1337313, 0.1638606, 0.2057051, 0.3441207", \
+            "0.05763752, 0.06470154, 0.0717909, 0.08332174, 0.09182208, 0.1031794, 0.118565, 0.1396938, 0.1690599, 0.2100186, 0.3465643", \
+            "0.0663051, 0.07392724, 0.08145051, 0.09328265, 0.101722, 0.1127895, 0.1276554, 0.1480228, 0.1763509, 0.2160775, 0.3501349");
         }
       }
       timing () {
@@ -189,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.07604987, 0.09782686, 0.1226881, 0.1671449, 0.2012767, 0.2471188, 0.3087662, 0.3917402, 0.5034805, 0.6540337, 1.131506", \
-            "0.08164561, 0.10349, 0.128543, 0.1733344, 0.20767, 0.2537272, 0.3155902, 0.3987869, 0.510762, 0.6615801, 1.138727", \
-            "0.09054666, 0.1122426, 0.137256, 0.1821333, 0.2165746, 0.2627734, 0.3248019, 0.4081737, 0.5203339, 0.6713484, 1.149026", \
-            "0.1067709, 0.1283073, 0.1531821, 0.19795, 0.2323877, 0.2786335, 0.3407632, 0.4242816, 0.5366178, 0.6878198, 1.165839", \
-            "0.1354826, 0.1580394, 0.1828892, 0.2275159, 0.2618727, 0.3080545, 0.3701593, 0.4537107, 0.5661377, 0.7174788, 1.19585", \
-            "0.1767214, 0.2053204, 0.2348085, 0.2820921, 0.3164943, 0.3626654, 0.4247367, 0.5082507, 0.6206736, 0.7720601, 1.250681", \
-            "0.2042291, 0.2370468, 0.2702452, 0.3229928, 0.3598949, 0.4063684, 0.4685081, 0.5520566, 0.6644904, 0.8158829, 1.294579", \
-            "0.2363393, 0.2747709, 0.3128725, 0.3722183, 0.4131367, 0.4641085, 0.5276778, 0.6113696, 0.7238882, 0.8753313, 1.354102", \
-            "0.2742243, 0.3198452, 0.3644656, 0.4325577, 0.4787135, 0.5355332, 0.6057383, 0.6928233, 0.8055984, 0.9571979, 1.43613", \
-            "0.319523, 0.3737108, 0.4265393, 0.5061023, 0.559146, 0.6236081, 0.7022476, 0.7987343, 0.917985, 1.070075, 1.549419", \
-            "0.3736151, 0.437179, 0.4993978, 0.5928725, 0.6546053, 0.7287709, 0.8180775, 0.9262367, 1.0582, 1.220624, 1.701507");
+            "0.07871588, 0.1004763, 0.1253207, 0.1697652, 0.2039003, 0.2497597, 0.3114434, 0.39449, 0.5063622, 0.6571361, 1.134474", \
+            "0.08646422, 0.108371, 0.1334326, 0.1782182, 0.2125489, 0.2586013, 0.320467, 0.4036762, 0.5156918, 0.6665801, 1.144089", \
+            "0.09568611, 0.1180211, 0.1433449, 0.1883389, 0.2227804, 0.2689747, 0.3309967, 0.414371, 0.5265319, 0.6775594, 1.15529", \
+            "0.1107416, 0.1335567, 0.1594042, 0.2050282, 0.2397983, 0.2862631, 0.3484036, 0.4319221, 0.5442567, 0.6954657, 1.173495", \
+            "0.1365666, 0.1613593, 0.1885923, 0.2356021, 0.2708733, 0.3178491, 0.3805828, 0.4646196, 0.5771588, 0.7285245, 1.206936", \
+            "0.1758072, 0.2050938, 0.236036, 0.2875253, 0.325251, 0.3742129, 0.4386381, 0.5237536, 0.6373264, 0.7896003, 1.268524", \
+            "0.2021361, 0.2352307, 0.2693425, 0.324896, 0.3647144, 0.4161532, 0.4826501, 0.5697928, 0.684595, 0.8376032, 1.31784", \
+            "0.2327787, 0.2712059, 0.3097671, 0.3709192, 0.4139628, 0.4686596, 0.5386445, 0.6289383, 0.7467146, 0.901655, 1.384342", \
+            "0.2691613, 0.3140862, 0.358847, 0.4279549, 0.475502, 0.5349068, 0.6098867, 0.7050959, 0.8276778, 0.9868728, 1.474151", \
+            "0.3125641, 0.365619, 0.4178181, 0.4978627, 0.5517643, 0.6177662, 0.6996495, 0.8021537, 0.9317077, 1.098024, 1.595826", \
+            "0.3639294, 0.4263521, 0.4874784, 0.5801888, 0.6423526, 0.717618, 0.8088024, 0.9210864, 1.060723, 1.236636, 1.752753");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.02227892, 0.02761991, 0.03359415, 0.04409171, 0.05205783, 0.06268354, 0.0768924, 0.09591588, 0.1215099, 0.1558991, 0.2650497", \
-            "0.02852012, 0.03382112, 0.03979639, 0.05031285, 0.05829548, 0.06894327, 0.0831824, 0.1022667, 0.1278877, 0.1623262, 0.2710462", \
-            "0.03790157, 0.04307152, 0.04893399, 0.05941446, 0.06739893, 0.07805607, 0.09230925, 0.1114132, 0.1370623, 0.1715491, 0.2804276", \
-            "0.05140954, 0.05856861, 0.06573433, 0.07672999, 0.08461897, 0.0952356, 0.1094769, 0.1285819, 0.154243, 0.1887487, 0.2977457", \
-            "0.0689222, 0.07900955, 0.08911351, 0.1045989, 0.1149379, 0.1273747, 0.1422243, 0.161222, 0.1868318, 0.2213103, 0.3303119", \
-            "0.08998866, 0.1042415, 0.1185543, 0.1404797, 0.1550913, 0.1726087, 0.1934509, 0.2180892, 0.2470772, 0.2818441, 0.3906128", \
-            "0.1016529, 0.1186788, 0.1357915, 0.1620141, 0.1794753, 0.2003961, 0.2252484, 0.2545671, 0.2889862, 0.3292439, 0.4390448", \
-            "0.1132434, 0.133581, 0.1540368, 0.1853853, 0.2062508, 0.2312334, 0.260874, 0.2957861, 0.3366851, 0.384418, 0.5048582", \
-            "0.1241112, 0.1484682, 0.1729845, 0.2105549, 0.2355574, 0.2654684, 0.3009235, 0.3426318, 0.3914093, 0.4482126, 0.5906807", \
-            "0.1329254, 0.1621485, 0.1915937, 0.2367353, 0.2667686, 0.3026841, 0.3452203, 0.3952, 0.45356, 0.5214042, 0.6909512", \
-            "0.1375982, 0.172523, 0.2077672, 0.2618468, 0.2978357, 0.3408611, 0.3917939, 0.4515871, 0.5213169, 0.6022415, 0.8038886");
+            "0.02462302, 0.02995228, 0.03589734, 0.04638125, 0.05435292, 0.06499682, 0.07924017, 0.09834193, 0.1240043, 0.1585264, 0.2676254", \
+            "0.03272092, 0.0386914, 0.0451014, 0.05593154, 0.06401889, 0.07475875, 0.08901287, 0.1081028, 0.1337582, 0.1682732, 0.2773673", \
+            "0.04037066, 0.04704117, 0.05426008, 0.06641177, 0.07521776, 0.08663834, 0.1014205, 0.1208616, 0.1467155, 0.181219, 0.2902861", \
+            "0.05188733, 0.05983895, 0.06813128, 0.08163157, 0.09131605, 0.1036802, 0.1194933, 0.140139, 0.1669953, 0.2023328, 0.3119716", \
+            "0.06808006, 0.07854444, 0.08917225, 0.1059613, 0.117587, 0.1321399, 0.1502758, 0.1732421, 0.2022419, 0.2396746, 0.3522466", \
+            "0.08825706, 0.1023388, 0.1166853, 0.1392062, 0.1544639, 0.1729849, 0.1956635, 0.2234013, 0.2576159, 0.3001741, 0.4219566", \
+            "0.09962106, 0.1163543, 0.1332409, 0.1594243, 0.177264, 0.1989416, 0.225027, 0.2565189, 0.2947803, 0.3417159, 0.4724201", \
+            "0.1110592, 0.1308957, 0.1509636, 0.1818711, 0.2025806, 0.2278403, 0.2583445, 0.2948157, 0.3383541, 0.3909578, 0.5339627", \
+            "0.1221801, 0.1456569, 0.1695024, 0.2063155, 0.230939, 0.2604973, 0.2960044, 0.3386587, 0.3894009, 0.4494815, 0.6092523", \
+            "0.1317624, 0.1598045, 0.1881037, 0.2319298, 0.2613061, 0.2966, 0.3385688, 0.3882741, 0.4476128, 0.5179105, 0.6996659", \
+            "0.1377582, 0.1712606, 0.2050701, 0.2570181, 0.2918776, 0.3338306, 0.3837779, 0.4426964, 0.5117921, 0.5936955, 0.8038988");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06420378, 0.09249031, 0.1256112, 0.1857311, 0.2322334, 0.2949152, 0.379417, 0.4933592, 0.6470115, 0.8542294, 1.51065", \
-            "0.06422179, 0.09249498, 0.1256122, 0.1857312, 0.2322347, 0.2949123, 0.379417, 0.4933586, 0.6470105, 0.85422, 1.510646", \
-            "0.06425944, 0.09250504, 0.1256146, 0.1857306, 0.2322342, 0.2949121, 0.3794172, 0.4933609, 0.6470123, 0.8542277, 1.51065", \
-            "0.06474098, 0.09264243, 0.1256465, 0.185734, 0.232235, 0.2949137, 0.3794174, 0.4933568, 0.647006, 0.8542254, 1.510642", \
-            "0.07222683, 0.09727391, 0.127957, 0.1859888, 0.232272, 0.2949157, 0.3794144, 0.4933556, 0.6470112, 0.8542213, 1.510647", \
-            "0.09289787, 0.116612, 0.1432893, 0.1959459, 0.2386678, 0.2979527, 0.3799565, 0.493366, 0.6470103, 0.8542299, 1.510633", \
-            "0.1086061, 0.1333034, 0.1609552, 0.2095212, 0.2498049, 0.3063768, 0.3853566, 0.4950709, 0.6470247, 0.8542203, 1.510647", \
-            "0.1293965, 0.1552496, 0.183846, 0.2332693, 0.2701388, 0.3230879, 0.3981329, 0.5035225, 0.6504831, 0.8542915, 1.510634", \
-            "0.1565086, 0.1842508, 0.2144005, 0.2657071, 0.303721, 0.3532735, 0.4229829, 0.5226738, 0.6634316, 0.8604135, 1.510637", \
-            "0.1907213, 0.22144, 0.2541656, 0.3085995, 0.3482558, 0.3998147, 0.4670607, 0.5590971, 0.6917062, 0.8798783, 1.511834", \
-            "0.2313477, 0.2662777, 0.3029148, 0.3623751, 0.4047396, 0.4589884, 0.5290139, 0.6201919, 0.7427839, 0.9197747, 1.526645");
+            "0.06421083, 0.09249224, 0.1256118, 0.1857302, 0.2322334, 0.2949144, 0.3794159, 0.4933548, 0.647012, 0.8542242, 1.51064", \
+            "0.06478478, 0.0927791, 0.1257187, 0.1857391, 0.2322358, 0.2949157, 0.3794175, 0.4933581, 0.6470118, 0.8542209, 1.510646", \
+            "0.06700051, 0.09459302, 0.1270158, 0.1863703, 0.2325924, 0.2950542, 0.3794222, 0.4933566, 0.6470115, 0.8542208, 1.510634", \
+            "0.06998803, 0.09743576, 0.1296914, 0.1887048, 0.2344616, 0.2964219, 0.3803359, 0.4938123, 0.6471098, 0.8542268, 1.510649", \
+            "0.07792272, 0.1047831, 0.1362442, 0.1939438, 0.2390444, 0.3002699, 0.3832686, 0.4958684, 0.6485797, 0.8550469, 1.51065", \
+            "0.09481613, 0.1216289, 0.1528794, 0.2091663, 0.2529029, 0.3122698, 0.3933396, 0.5039035, 0.6541889, 0.8586305, 1.511943", \
+            "0.1089648, 0.136205, 0.1672434, 0.223256, 0.2664788, 0.3251366, 0.4047263, 0.5133762, 0.6620704, 0.8642681, 1.513992", \
+            "0.1280228, 0.1559573, 0.187499, 0.2432786, 0.2862782, 0.3441264, 0.4228638, 0.529631, 0.6755428, 0.875504, 1.518981", \
+            "0.1532023, 0.1827703, 0.2151225, 0.2718049, 0.3146943, 0.3721343, 0.4497473, 0.555294, 0.6986798, 0.8948135, 1.530289", \
+            "0.1854696, 0.2175664, 0.2521812, 0.3105354, 0.3541498, 0.4120754, 0.4890983, 0.593392, 0.7348699, 0.9276597, 1.553206", \
+            "0.22475, 0.2600695, 0.2980311, 0.3606269, 0.4057379, 0.4648842, 0.5430362, 0.6467459, 0.7869041, 0.9769359, 1.591238");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01792016, 0.0242152, 0.03151139, 0.04471416, 0.05492593, 0.06871366, 0.08733708, 0.1124483, 0.1463974, 0.1921722, 0.3373404", \
-            "0.0176358, 0.02394739, 0.03135887, 0.04464723, 0.0548922, 0.068697, 0.08732298, 0.1124585, 0.1463857, 0.1921738, 0.3373084", \
-            "0.02011836, 0.02541521, 0.03200058, 0.04459449, 0.05475903, 0.06862626, 0.08728664, 0.112428, 0.1463899, 0.1921545, 0.3373408", \
-            "0.02805057, 0.03315134, 0.03837633, 0.04887023, 0.05765391, 0.07009557, 0.08769252, 0.1123736, 0.1463481, 0.1921802, 0.3372641", \
-            "0.04066032, 0.04753187, 0.05440037, 0.06501252, 0.07218498, 0.08217261, 0.09685413, 0.1182386, 0.1488952, 0.1925864, 0.337337", \
-            "0.06014386, 0.06965149, 0.07900278, 0.09322751, 0.1027366, 0.1142317, 0.1280859, 0.1451835, 0.1701684, 0.2072595, 0.3393329", \
-            "0.07388342, 0.085208, 0.09625599, 0.1129182, 0.1239859, 0.1372978, 0.1532528, 0.172334, 0.1953731, 0.2281027, 0.3492916", \
-            "0.09092387, 0.1044751, 0.1175891, 0.1372006, 0.1501302, 0.165612, 0.1840741, 0.2060554, 0.2322391, 0.2634186, 0.3717604", \
-            "0.112409, 0.1287459, 0.1444343, 0.1676903, 0.1829116, 0.2010364, 0.2225478, 0.2480349, 0.2782237, 0.3140302, 0.4136033", \
-            "0.1395208, 0.1593731, 0.1782943, 0.2060994, 0.2241562, 0.2455365, 0.2707739, 0.3005173, 0.3355747, 0.3769169, 0.4837674", \
-            "0.1727608, 0.1969435, 0.2198437, 0.2532148, 0.2747219, 0.3000396, 0.329745, 0.3645652, 0.4053922, 0.4533225, 0.5762237");
+            "0.01827264, 0.0243813, 0.0315874, 0.04473575, 0.05492441, 0.06869206, 0.08732432, 0.1124611, 0.1463951, 0.1921632, 0.3373271", \
+            "0.02142701, 0.02742336, 0.0342392, 0.04671077, 0.05641071, 0.06972414, 0.08792002, 0.1127722, 0.1465035, 0.1921933, 0.3373144", \
+            "0.02432999, 0.03093322, 0.03829874, 0.05120196, 0.06090852, 0.07399352, 0.09164223, 0.1155627, 0.1483473, 0.1931998, 0.3374089", \
+            "0.03020683, 0.03694327, 0.04432103, 0.05731732, 0.06708895, 0.08028587, 0.09789144, 0.1216632, 0.1539452, 0.1977568, 0.3393908", \
+            "0.04125276, 0.04907961, 0.05740595, 0.07125295, 0.08129303, 0.09456408, 0.1119854, 0.1353363, 0.1666402, 0.2091469, 0.3470158", \
+            "0.0588818, 0.06906287, 0.07939854, 0.09559244, 0.1070336, 0.121556, 0.1401085, 0.1640098, 0.1953875, 0.2371441, 0.36966", \
+            "0.07159929, 0.08320354, 0.09502161, 0.1134839, 0.126015, 0.141674, 0.1614189, 0.1866465, 0.2188325, 0.2610808, 0.3924005", \
+            "0.08737342, 0.1010832, 0.1145041, 0.1355079, 0.1498341, 0.1672864, 0.1886556, 0.2154699, 0.249619, 0.2930516, 0.4249583", \
+            "0.1072754, 0.1235765, 0.1394604, 0.1633285, 0.1795587, 0.1995036, 0.2236705, 0.2528882, 0.2893434, 0.3354255, 0.4706869", \
+            "0.132587, 0.1519916, 0.1708618, 0.1990522, 0.2175639, 0.239946, 0.2674782, 0.3007815, 0.3407528, 0.3902346, 0.5318529", \
+            "0.1638807, 0.1871124, 0.2094624, 0.2427807, 0.2645879, 0.2904942, 0.3212662, 0.3589009, 0.4045068, 0.4590485, 0.6101072");
         }
       }
     }

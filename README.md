@@ -17,6 +17,14 @@ Now: six cells, every arc, at `tt_085C_1v60` and at the kit corner
 | `lpflow_clkbufkapwr_4` | X = A | A->X |
 | `lpflow_clkinvkapwr_2` | Y = !A | A->Y |
 
+The tables are made with the input edge a real cell makes, not a linear ramp:
+for every slew index, the edge of the project's own inverter (a chain of
+`lpflow_clkinvkapwr_2` in ngspice at the corner, loaded to give that slew),
+scaled to the index's 20-80 % time.  Each file says so in Liberty's own terms,
+a `normalized_driver_waveform` per edge named by the cell's
+`driver_waveform_rise` / `driver_waveform_fall`; the same cells made with a
+linear ramp are kept in `lib/ramp/` for comparison.
+
 Each file carries pg_pins (KAPWR as `backup_power` on the two kapwr cells),
 related power and ground pins, the isolation attributes, `when` and
 `sdf_cond` on every conditional arc, `power_down_function`, `max_transition`
@@ -37,6 +45,7 @@ make test    # installs, runs every check (pytest)
 `make lib CELLS="lpflow_isobufsrc_1 lpflow_clkinvkapwr_2"` characterises a
 subset (the merged library keeps the other cells' files); a progress line is
 printed per arc (cell, arc, corner, points done / total, seconds so far).
+`make lib INPUT=ramp LIBDIR=lib/ramp` makes the linear-ramp library.
 `make report` runs the same tests and also rewrites `reports/`.
 
 ## Commands
@@ -46,7 +55,7 @@ python -m agwire corners                          # the kit's shipped corners; s
 python -m agwire netlist lpflow_clkinvkapwr_2 --extracted   # the cell's Magic extraction (what characterisation uses)
 python -m agwire netlist lpflow_isobufsrc_8 --extraction c  # a Magic extraction by name: c (C-only) or rc
 python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain netlist
-python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--out DIR]
+python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--input driver|ramp] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 ```
@@ -70,13 +79,20 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
   a failed or non-converged run is an error naming the deck.
 - `agwire/dc.py`: one operating point per input state: the truth table (must be
   the stated function) and leakage per state.
+- `agwire/driver.py`: the input edges: the driver waveform (made in ngspice at
+  the corner, one row per slew index, since the shape moves with slew) or the
+  linear ramp, as `normalized_driver_waveform` tables and PWL sources.
 - `agwire/measure.py`, `agwire/tables.py`: crossings at the header's thresholds;
-  an 11x11 (slew, load) grid per arc, loads up to each cell's max_load; points
-  run in fixed chunks of 60 per ngspice process (`alter`, `tran`, `write`,
+  an 11x11 (slew, load) grid per arc, loads up to each cell's max_load, each
+  point driven by the library's input edges; pin capacitance is the charge
+  into the pin up to the input threshold (what its driver's delay sees); points
+  run in fixed chunks of at most 64 per ngspice process (`alter`, `tran`, `write`,
   `destroy all`), the chunks of every arc sharing a pool no larger than the cores.
 - `agwire/liberty.py`: one Liberty file per cell and corner, merged by `make lib`.
 - `agwire/reference.py`: the independent reference: its own decks, measured by
-  ngspice's `.meas`, for delay, transition, sense, pin capacitance and leakage.
+  ngspice's `.meas`, for delay, transition, sense, pin capacitance and leakage;
+  its input edges are built from the `normalized_driver_waveform` read back
+  from the file under test.
 - `agwire/checks.py`, `agwire/gates.py`: the sign-off checks; every bound is a
   gate with its reason, and every gate is driven just past its limits by
   `tests/test_teeth.py`.
@@ -85,6 +101,6 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/sta.py`, `sta/`: OpenSTA scripts; the chain test times three cells
   with Liberty + SPEF and compares with an ngspice transient.
 
-Figures: `reports/cells.md`, `reports/wire.md`, `reports/chain.md`.
+Figures: `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores).
