@@ -8,6 +8,10 @@ written once as SPEF (tests/cases/chain3.spef); OpenSTA reads that file, and
 the ngspice deck realises the very R and C elements read back from it, so both
 tools see one circuit.  Wire R and C per micron come from the kit's Magic
 technology file (nominal `ngspice` extraction style), see WIRE below.
+
+ngspice drives `in` with the input waveform of the library under test (its
+normalized_driver_waveform) at SLEW; OpenSTA gets set_input_transition SLEW
+and times with DELAY_CALC.
 """
 from __future__ import annotations
 
@@ -18,7 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, driver, measure, netlist, spef, spice, sta
+from . import arcs, driver, gates, liberty, measure, netlist, spef, spice, sta
+from .tables import pool
 from .decks import render, render_file
 from .kit import Corner, Kit
 
@@ -159,10 +164,10 @@ def deck_text(kit: Kit, subckt: str, nets: dict[str, spef.Net], slew: float | tu
               load: float, raw: str, drive: driver.Drive, corner: str = CORNER, tmax: float = TMAX,
               reltol: float = RELTOL, first: int = 0) -> tuple[str, dict[str, str]]:
     """The chain deck from stage `first` on (0: the whole chain, driven at
-    `in`; 1: X2 driven directly at X2:A, X1 and n1 left out).  `slew` is the
-    Liberty transition of the ramp, or (rising, falling) transitions."""
+    `in`; 1: X2 driven directly at X2:A, X1 and n1 left out), its input
+    driven by `drive`'s edges.  `slew` is their Liberty transition, or
+    (rising, falling) transitions."""
     cor = Corner.parse(corner)
-    hdr = kit.header()
     cellm = arcs.cell(CELL)
     vdd = cor.voltage
     nodes = pin_nodes(nets)
@@ -266,34 +271,52 @@ def _cross(t, v, vdd, rising, hdr, after, what):
 
 
 # -- OpenSTA ------------------------------------------------------------------
+# OpenSTA 3.1's calculators that time a wire's RC network (lumped_cap and unit
+# do not); reports/chain.md compares them all.  prima and ccs_ceff need CCS
+# output-current tables; on our NLDM tables they fall back to dmp_ceff_elmore
+# (the same figures, measured).
+CALCULATORS = ("dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "ccs_ceff")
+# sta/chain.tcl's calculator, chosen by measurement on the driver library
+# (reports/chain.md): arnoldi puts every stage's slew within 2.0 % of ngspice,
+# cell delays within 1.6 %, the path within 0.55 %.  dmp_ceff_elmore
+# (OpenSTA's default) and dmp_ceff_two_pole put X3/Y's slew 4.4-5.5 % low,
+# past the 5 % bound (cell delays within 2.7 %, path 1.1 %): on the lightly
+# resistive `out` net their driver-pin slew is ~3 % below the table's at the
+# lumped load, where ngspice's is ~1.5 % above it and arnoldi's ~0.7 % above.
+DELAY_CALC = "arnoldi"
+
 
 def sta_paths(liberty: Path, rundir: Path, spef_path: Path = SPEF, verilog: Path = VERILOG,
-              slew: float = SLEW, load: float = LOAD, sdf_out: Path | None = None
-              ) -> dict[str, Edge]:
+              slew: float = SLEW, load: float = LOAD, sdf_out: Path | None = None,
+              calculator: str = DELAY_CALC) -> dict[str, Edge]:
     """OpenSTA's in->out paths for a rising and a falling input, per pin;
     writes SDF (to `sdf_out`, or beside the script)."""
     sdf_out = Path(sdf_out or Path(rundir) / f"{TOP}.sdf")
-    return _sta(liberty, rundir, verilog, slew, load,
+    return _sta(liberty, rundir, verilog, slew, load, calculator,
                 annotate=f"read_spef {Path(spef_path).resolve()}",
                 write=f'puts "agwire-sdf"\nwrite_sdf -digits 6 -no_timestamp -no_version '
                       f'{sdf_out.resolve()}')
 
 
 def sta_paths_sdf(liberty: Path, sdf: Path, rundir: Path, verilog: Path = VERILOG,
-                  slew: float = SLEW, load: float = LOAD) -> dict[str, Edge]:
+                  slew: float = SLEW, load: float = LOAD,
+                  calculator: str = DELAY_CALC) -> dict[str, Edge]:
     """The same paths in a fresh OpenSTA that reads the SDF instead of SPEF."""
-    return _sta(liberty, rundir, verilog, slew, load,
+    return _sta(liberty, rundir, verilog, slew, load, calculator,
                 annotate=f"read_sdf {Path(sdf).resolve()}", write="")
 
 
-def _sta(liberty, rundir, verilog, slew, load, annotate: str, write: str) -> dict[str, Edge]:
+def _sta(liberty, rundir, verilog, slew, load, calculator, annotate: str,
+         write: str) -> dict[str, Edge]:
+    if calculator not in CALCULATORS:
+        raise ChainError(f"delay calculator {calculator!r} is not one of {CALCULATORS}")
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     script = rundir / "chain.tcl"
     script.write_text(render_file(
         STA_DIR / "chain.tcl", liberty=Path(liberty).resolve(), verilog=Path(verilog).resolve(),
         top=TOP, slew_ns=f"{slew * 1e9:.6g}", load_pf=f"{load * 1e12:.6g}",
-        annotate=annotate, write=write))
+        calculator=calculator, annotate=annotate, write=write))
     return _paths(sta.run(script, rundir), script)
 
 
@@ -311,6 +334,9 @@ def _paths(log: str, script: Path) -> dict[str, Edge]:
 
 
 # -- comparison -------------------------------------------------------------
+# Each stage's output edge at its cell's output pin and at its net's far end.
+ENDS = {inst: (f"{inst}/Y", PATH[PATH.index(f"{inst}/Y") + 1]) for inst, _a, _y in STAGES}
+
 
 def stages(e: Edge) -> list[tuple[str, float]]:
     """(label, delay s) per cell and per wire along the path."""
@@ -323,32 +349,93 @@ def stages(e: Edge) -> list[tuple[str, float]]:
     return rows
 
 
+def figures(e: Edge) -> dict[str, float]:
+    """The figures held to issue 6's bounds, for one input edge [s]: the
+    path, each cell's delay, each stage's slew at its output pin and far end."""
+    out = {"path": e.delay}
+    for inst, _a, _y in STAGES:
+        out[f"cell {inst}"] = e.arrival[f"{inst}/Y"] - e.arrival[f"{inst}/A"]
+    for inst, pins in ENDS.items():
+        for pin in pins:
+            out[f"slew {pin}"] = e.slew[pin]
+    return out
+
+
+def drive_of(liberty_path: Path) -> driver.Drive:
+    """The input edges the library under test was made with (its
+    normalized_driver_waveform for CELL): what drives the chain in ngspice."""
+    return liberty.read_drive(liberty_path, CELL)
+
+
+def merged(root: Path, out: Path) -> Path:
+    """The committed per-cell files of `root`/CORNER as one library (as `make lib`
+    merges them); a missing file is an error naming it."""
+    files = [Path(root) / CORNER / f"{c}.lib" for c in arcs.CELLS]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise ChainError(f"no Liberty files {missing}")
+    Path(out).mkdir(parents=True, exist_ok=True)
+    return liberty.merge(files, f"sky130_fd_sc_hd__{CORNER}",
+                         Path(out) / f"sky130_fd_sc_hd__{CORNER}.lib")
+
+
 def _rel(p: Path) -> str:
     p = Path(p).resolve()
     return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
-def report(liberty: Path, kit: Kit, workdir: Path | None = None) -> str:
-    """reports/chain.md: OpenSTA against ngspice, whole path and per stage."""
-    with tempfile.TemporaryDirectory(prefix="agwire-chain-sta-", dir=workdir) as tmp:
-        s = sta_paths(liberty, Path(tmp))
+def _pct(a: float, b: float) -> str:
+    return f"{100 * (a / b - 1):+.2f}"
+
+
+def report(driver_lib: Path, ramp_lib: Path, kit: Kit, workdir: Path | None = None,
+           made_by: str = "python -m agwire.chain") -> str:
+    """reports/chain.md: OpenSTA against ngspice on the ramp library and the
+    driver library, each with ngspice driven by that library's own waveform;
+    path and per stage; the delay calculators compared."""
+    libs = {"ramp": Path(ramp_lib), "driver": Path(driver_lib)}
+    drives = {k: drive_of(v) for k, v in libs.items()}
+    for k, d in drives.items():
+        if d.kind != k:
+            raise ChainError(f"{libs[k]}: its waveform is a {d.kind}, given as the {k} library")
     sub = netlist.get(kit, CELL, "extracted")
-    n = simulate(kit, workdir=workdir, subckt=sub)
-    fine = simulate(kit, workdir=workdir, subckt=sub, tmax=TMAX / 4, reltol=RELTOL / 10)
-    nets = {k: build(v) for k, v in ((x.name, x) for x in NETS)}
+    sim = lambda **kw: (lambda: simulate(kit, workdir=workdir, subckt=sub, **kw))
+    n, fine = {}, {}
+    n["ramp"], n["driver"], fine["ramp"], fine["driver"] = pool([
+        sim(drive=drives["ramp"]), sim(drive=drives["driver"]),
+        sim(drive=drives["ramp"], tmax=TMAX / 4, reltol=RELTOL / 10),
+        sim(drive=drives["driver"], tmax=TMAX / 4, reltol=RELTOL / 10)])
+    # X2 alone (its RC load and X3 kept), driven at X2/A by each waveform at
+    # the slew ngspice finds at X2/A in each library's chain run: which edge
+    # each library's tables hold.  X2/A rises on the chain's falling input.
+    x2_slew = {lib: (n[lib]["fall"].slew["X2/A"], n[lib]["rise"].slew["X2/A"]) for lib in libs}
+    keys = [(lib, wave) for lib in libs for wave in libs]
+    x2 = dict(zip(keys, pool([sim(drive=drives[wave], first=1, slew=x2_slew[lib])
+                              for lib, wave in keys])))
+    s = {}
+    with tempfile.TemporaryDirectory(prefix="agwire-chain-sta-", dir=workdir) as tmp:
+        for lib, path in libs.items():
+            for calc in CALCULATORS:
+                s[lib, calc] = sta_paths(path, Path(tmp) / f"{lib}-{calc}", calculator=calc)
+    edges = ("rise", "fall")
     ps = lambda x: f"{x * 1e12:.2f}"
+    nets = {x.name: build(x) for x in NETS}
     out = [
         "# Three-stage chain: OpenSTA against ngspice",
         "",
-        f"Made by `python -m agwire.chain {_rel(liberty)}`.  Cell {CELL}, corner {CORNER} "
-        f"(tt models, 85 C, 1.60 V on KAPWR/VPWR/VPB), extracted (Magic, C-only) "
-        f"netlist in ngspice; OpenSTA reads `{Path(liberty).name}`, "
-        f"`tests/cases/chain3.v` and `tests/cases/chain3.spef`.",
-        f"Input transition {SLEW * 1e12:g} ps (20-80 %, linear ramp in ngspice), "
-        f"load {LOAD * 1e15:g} fF on `out`. Delays 50 %-50 %, in ps.",
-        "",
-        "Stage nets (met1/met2 at min width 0.14 um, R and C from the kit's Magic tech "
-        "file, see agwire/chain.py):",
+        f"Made by `{made_by}` (libraries: the committed lib/{CORNER}/ and "
+        f"lib/ramp/{CORNER}/, merged, unless given).  Cell {CELL}, corner {CORNER} "
+        f"(tt models, 85 C, 1.60 V on KAPWR/VPWR/VPB), extracted (Magic, C-only) netlist in "
+        f"ngspice; OpenSTA reads the library, `tests/cases/chain3.v` and "
+        f"`tests/cases/chain3.spef`, delay calculator `{DELAY_CALC}` unless said.",
+        f"Two libraries: *ramp* (tables made with a linear input ramp) and *driver* (made "
+        f"with a real inverter's edge, written as its normalized_driver_waveform).  Each is "
+        f"checked against ngspice driving the chain's input with that library's own "
+        f"waveform at {SLEW * 1e12:g} ps (20-80 %), the set_input_transition; load "
+        f"{LOAD * 1e15:g} fF on `out`.  Delays 50 %-50 %, slews 20-80 %, in ps; (%) is "
+        f"OpenSTA / ngspice - 1.  Bounds (agwire/gates.py): cell delay "
+        f"{gates.CHAIN_STAGE_DELAY.hi:.0%}, stage slew {gates.CHAIN_STAGE_SLEW.hi:.0%}, "
+        f"path {gates.CHAIN_PATH.hi:.0%}.",
         "",
         "| net | route | R total (ohm) | C total (fF) |",
         "|---|---|---|---|",
@@ -358,49 +445,119 @@ def report(liberty: Path, kit: Kit, workdir: Path | None = None) -> str:
         route = " / ".join(f"{l} {g:g} um" if l != "via1" else "via1" for l, g in x.route)
         out.append(f"| {x.name} | {route} | {sum(r for _, _, r in rc.res):.1f} | "
                    f"{rc.total_cap * 1e15:.2f} |")
-    out += ["", "## Path in -> out", "",
-            "| input edge | OpenSTA | ngspice | STA - ngspice | (%) | ngspice, tmax/4 reltol/10 |",
-            "|---|---|---|---|---|---|"]
-    for k in ("rise", "fall"):
-        a, b = s[k].delay, n[k].delay
-        out.append(f"| {k} | {ps(a)} | {ps(b)} | {ps(a - b)} | {100 * (a / b - 1):+.2f} | "
-                   f"{ps(fine[k].delay)} |")
-    # X2 alone, driven by a linear ramp with the 20-80 % slew ngspice finds
-    # at X2/A in the chain: separates the NLDM table from the input shape.
-    x2 = simulate(kit, workdir=workdir, subckt=sub, first=1,
-                  slew=(n["fall"].slew["X2/A"], n["rise"].slew["X2/A"]))
-    x2d = {k: dict(stages(x2[k]))["cell X2"] for k in x2}
-    for k in ("rise", "fall"):
-        out += ["", f"## Per stage, input {k}", "",
-                "| stage | OpenSTA | ngspice | (%) | slew at end OpenSTA | ngspice |",
-                "|---|---|---|---|---|---|"]
-        ends = PATH[2:]
-        for (lab, a), (_, b), pin in zip(stages(s[k]), stages(n[k]), ends):
-            out.append(f"| {lab} | {ps(a)} | {ps(b)} | {100 * (a / b - 1):+.1f} | "
-                       f"{ps(s[k].slew[pin])} | {ps(n[k].slew[pin])} |")
+    head = ("| input | {w} | ngspice, ramp in | OpenSTA, ramp lib | (%) | "
+            "ngspice, driver in | OpenSTA, driver lib | (%) |")
+    sep = "|---|---|---|---|---|---|---|---|"
+
+    def row(k, label, get):
+        cells = []
+        for lib in ("ramp", "driver"):
+            a, b = get(s[lib, DELAY_CALC][k]), get(n[lib][k])
+            cells += [ps(b), ps(a), _pct(a, b)]
+        return f"| {k} | {label} | " + " | ".join(cells) + " |"
+
+    out += ["", "## Path in -> out", "", head.format(w="path"), sep]
+    out += [row(k, "in -> out", lambda e: e.delay) for k in edges]
+    conv = max(abs(a / b - 1) for lib in fine for k in edges
+               for a, b in zip(figures(fine[lib][k]).values(), figures(n[lib][k]).values()))
+    out += ["", f"ngspice at tmax/4 and reltol/10 moves no path, cell delay or slew by more "
+                f"than {100 * conv:.1g} %."]
+    out += ["", "## Per stage: delay", "", head.format(w="stage"), sep]
+    for k in edges:
+        for label, _ in stages(n["driver"][k]):
+            out.append(row(k, label, lambda e, label=label: dict(stages(e))[label]))
+    out += ["", "## Per stage: output slew (cell output pin, and the net's far end)", "",
+            head.format(w="pin"), sep]
+    for k in edges:
+        for inst, pins in ENDS.items():
+            for pin in pins:
+                out.append(row(k, pin, lambda e, pin=pin: e.slew[pin]))
+
     inv = {"rise": "fall", "fall": "rise"}
+    err = lambda lib, insts: [abs(figures(s[lib, DELAY_CALC][k])[f"cell {i}"]
+                                  / figures(n[lib][k])[f"cell {i}"] - 1) * 100
+                              for k in edges for i in insts]
+    cell = lambda e, inst="X2": dict(stages(e))[f"cell {inst}"]
+    out += ["", "## Where the per-stage error came from", "",
+            f"With the ramp library, X1 (driven by the ramp the tables were made with) is "
+            f"within {max(err('ramp', ['X1'])):.1f} % of ngspice, but X2 and X3, driven by "
+            f"real edges of nearly the same 20-80 % slew, are "
+            f"{min(err('ramp', ['X2', 'X3'])):.1f} to {max(err('ramp', ['X2', 'X3'])):.1f} % "
+            f"off.  X2 alone in ngspice (its RC load and X3 kept), driven at X2/A by a linear "
+            f"ramp and by the driver waveform, each at the slew ngspice measures at X2/A in "
+            f"that library's chain: the ramp gives the ramp library's delay, the driver "
+            f"waveform the real edge's.  A real edge's slow approach to the rail, outside "
+            f"the 20-80 % that the slew states, delays the cell; the driver library's tables "
+            f"hold it, and every cell is within {max(err('driver', ['X1', 'X2', 'X3'])):.1f} %.",
+            "", "| library | chain input | X2/A edge | X2/A slew | X2 in chain | X2 alone, ramp "
+            "| X2 alone, driver waveform | OpenSTA X2 |", "|---|---|---|---|---|---|---|---|"]
+    for lib in libs:
+        for k in edges:
+            e = inv[k]
+            out.append(f"| {lib} | {k} | {e} | {ps(n[lib][k].slew['X2/A'])} | "
+                       f"{ps(cell(n[lib][k]))} | {ps(cell(x2[lib, 'ramp'][e]))} | "
+                       f"{ps(cell(x2[lib, 'driver'][e]))} | {ps(cell(s[lib, DELAY_CALC][k]))} |")
+    # -- the delay calculators
+    same = [c for c in CALCULATORS if c != "dmp_ceff_elmore"
+            and all(s[lib, c][k].arrival == s[lib, "dmp_ceff_elmore"][k].arrival
+                    and s[lib, c][k].slew == s[lib, "dmp_ceff_elmore"][k].slew
+                    for lib in libs for k in edges)]
+    shown = [c for c in CALCULATORS if c not in same]
 
-    def err(label):
-        return [abs(100 * (dict(stages(s[k]))[label] / dict(stages(n[k]))[label] - 1))
-                for k in ("rise", "fall")]
+    def worst(lib, calc, prefix):
+        got = [(abs(a / b - 1), name, k, a / b - 1)
+               for k in edges
+               for (name, a), b in zip(figures(s[lib, calc][k]).items(),
+                                       figures(n[lib][k]).values())
+               if name.startswith(prefix)]
+        _, name, k, v = max(got)
+        return f"{100 * v:+.2f} ({name.split()[1]}, {k})"
 
-    out += ["", "## Where the per-stage error comes from", "",
-            f"X1 is driven by a linear ramp: OpenSTA's X1 delay is within "
-            f"{max(err('cell X1')):.1f} % of ngspice.  X2 and X3 are driven by real edges "
-            f"of nearly the same 20-80 % slew and OpenSTA's delays are "
-            f"{min(err('cell X2') + err('cell X3')):.1f} to "
-            f"{max(err('cell X2') + err('cell X3')):.1f} % off.  The same X2, its RC load "
-            f"and X3 driven in ngspice by a *linear* ramp with the slew ngspice measured "
-            f"at X2/A:", "",
-            "| chain input | X2/A edge | X2 in chain (real edge) | X2 from linear ramp | "
-            "OpenSTA X2 |", "|---|---|---|---|---|"]
-    for k in ("rise", "fall"):
-        out.append(f"| {k} | {inv[k]} | {ps(dict(stages(n[k]))['cell X2'])} | "
-                   f"{ps(x2d[inv[k]])} | {ps(dict(stages(s[k]))['cell X2'])} |")
+    out += ["", "## Delay calculator", "",
+            f"OpenSTA's calculators that time the RC nets, on both libraries (sta/chain.tcl "
+            f"`set_delay_calculator`; the choice, `{DELAY_CALC}`, is DELAY_CALC in "
+            f"agwire/chain.py).  "
+            + (f"{', '.join(f'`{c}`' for c in same)} gave `dmp_ceff_elmore`'s figures to the "
+               f"last printed digit: they need CCS output-current tables, which ours (NLDM) "
+               f"do not have, and then fall back to it." if same else ""),
+            "", "| library | calculator | path rise (%) | path fall (%) | worst cell delay (%) "
+            "| worst slew (%) |", "|---|---|---|---|---|---|"]
+    for lib in libs:
+        for c in shown:
+            out.append(f"| {lib} | {c} | {_pct(s[lib, c]['rise'].delay, n[lib]['rise'].delay)} "
+                       f"| {_pct(s[lib, c]['fall'].delay, n[lib]['fall'].delay)} | "
+                       f"{worst(lib, c, 'cell')} | {worst(lib, c, 'slew')} |")
+    out += ["", "Driver library, per figure (%):", "",
+            "| input | figure | ngspice (ps) | " + " | ".join(shown) + " |",
+            "|---|---|---|" + "---|" * len(shown)]
+    for k in edges:
+        ref = figures(n["driver"][k])
+        got = {c: figures(s["driver", c][k]) for c in shown}
+        for name, b in ref.items():
+            out.append(f"| {k} | {name} | {ps(b)} | "
+                       + " | ".join(_pct(got[c][name], b) for c in shown) + " |")
     return "\n".join(out) + "\n"
+
+
+def main(argv: list[str]) -> Path:
+    """python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]: writes reports/chain.md.
+    Without arguments, the committed per-cell files, merged."""
+    if len(argv) > 2:
+        raise SystemExit("usage: python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]")
+    with tempfile.TemporaryDirectory(prefix="agwire-chain-libs-") as tmp:
+        given = [Path(p) for p in argv]
+        defaults = [lambda: merged(ROOT / "lib", Path(tmp) / "driver"),
+                    lambda: merged(ROOT / "lib" / "ramp", Path(tmp) / "ramp")]
+        libs = given + [f() for f in defaults[len(given):]]
+        text = report(libs[0], libs[1], Kit(),
+                      made_by=" ".join(["python -m agwire.chain"] + [_rel(p) for p in given]))
+    path = ROOT / "reports" / "chain.md"
+    tmp_path = path.with_name(path.name + ".tmp")
+    tmp_path.write_text(text)
+    tmp_path.replace(path)
+    return path
 
 
 if __name__ == "__main__":
     import sys
-    print(report(Path(sys.argv[1] if len(sys.argv) > 1 else
-                      ROOT / "lib" / f"sky130_fd_sc_hd__{CORNER}.lib"), Kit()), end="")
+    print(main(sys.argv[1:]))

@@ -1,11 +1,23 @@
 """Three lpflow_clkinvkapwr_2 with RC stage nets at tt_085C_1v60: OpenSTA on
-our Liberty + SPEF against ngspice on the extracted cells + the same R and C.
+our Liberty + SPEF against ngspice on the extracted cells + the same R and C,
+the chain's input driven in ngspice by the library's own input waveform
+(its normalized_driver_waveform) at the set_input_transition.
 """
 from __future__ import annotations
 
+import re
+
 import pytest
 
-from agwire import chain, gates, netlist, spef
+from agwire import chain, driver, gates, netlist, spef
+from agwire.kit import Corner
+
+EDGES = ("rise", "fall")
+INSTS = tuple(inst for inst, _a, _y in chain.STAGES)
+# (stage, where, pin): each stage's output slew at its cell's output pin and
+# at its net's far end
+SLEW_PINS = tuple((inst, where, pin) for inst, pins in chain.ENDS.items()
+                  for where, pin in zip(("output_pin", "far_end"), pins))
 
 
 @pytest.fixture(scope="module")
@@ -14,15 +26,29 @@ def subckt(kit) -> str:
 
 
 @pytest.fixture(scope="module")
-def spice(kit, subckt, tmp_path_factory):
-    return chain.simulate(kit, subckt=subckt, workdir=tmp_path_factory.mktemp("chain"))
+def lib(merged):
+    return merged[chain.CORNER]
 
 
 @pytest.fixture(scope="module")
-def opensta(tmp_path_factory, merged):
-    tmp = tmp_path_factory.mktemp("chain_sta")
-    lib = merged[chain.CORNER]
-    return chain.sta_paths(lib, tmp / "run")
+def drive(lib) -> driver.Drive:
+    return chain.drive_of(lib)
+
+
+@pytest.fixture(scope="module")
+def spice(kit, subckt, drive, tmp_path_factory):
+    return chain.simulate(kit, drive, subckt=subckt, workdir=tmp_path_factory.mktemp("chain"))
+
+
+@pytest.fixture(scope="module")
+def spice_fine(kit, subckt, drive, tmp_path_factory):
+    return chain.simulate(kit, drive, subckt=subckt, workdir=tmp_path_factory.mktemp("fine"),
+                          tmax=chain.TMAX / 4, reltol=chain.RELTOL / 10)
+
+
+@pytest.fixture(scope="module")
+def opensta(tmp_path_factory, lib):
+    return chain.sta_paths(lib, tmp_path_factory.mktemp("chain_sta") / "run")
 
 
 def test_committed_spef_is_what_the_chain_writes(tmp_path):
@@ -52,28 +78,69 @@ def test_stage_nets_are_sky130_sized():
         assert {layer for layer, _ in n.route} >= {"met1", "met2", "via1"}
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_path_delay_within_the_issue_bound(edge, spice, opensta):
+def test_the_committed_library_is_made_with_the_driver_waveform(drive):
+    # the chain proves the library users get: its input edges are a real
+    # driver's, and that is what drives the chain below
+    assert drive.kind == "driver", drive.kind
+
+
+def test_the_chain_input_is_the_librarys_waveform(kit, subckt, drive):
+    # ngspice's source is the library's own edge at SLEW (both directions),
+    # point for point, not a ramp of the same slew
+    text, nodes = chain.deck_text(kit, subckt, chain.read_nets(chain.SPEF), chain.SLEW,
+                                  chain.LOAD, "x.raw", drive)
+    m = re.search(rf"^Vin {nodes['in']} 0 pwl\((.*)\)$", text, re.M)
+    assert m, "no Vin pwl source on the chain input"
+    got = [float(x) for x in m.group(1).split()]
+    want = drive.points(chain.SLEW, chain.TD, chain.TD + chain.HALF,
+                        Corner.parse(chain.CORNER).voltage)
+    assert got == pytest.approx([x for p in want for x in p], rel=1e-8)   # 9 digits written
+
+
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
+def test_path_delay(edge, spice, opensta):
     s, n = opensta[edge].delay, spice[edge].delay
     gates.CHAIN_PATH.check(s / n - 1, f"input {edge}: OpenSTA {s * 1e12:.2f} ps, "
                                       f"ngspice {n * 1e12:.2f} ps")
 
 
-def test_ngspice_reference_is_converged(kit, subckt, spice, tmp_path):
-    fine = chain.simulate(kit, subckt=subckt, workdir=tmp_path,
-                          tmax=chain.TMAX / 4, reltol=chain.RELTOL / 10)
-    for k in ("rise", "fall"):
-        # The reference must be at least 20x tighter than the 10 % being
-        # tested: 0.5 % between the run and a 4x finer step at 10x tighter reltol.
-        gates.CHAIN_CONVERGED.check(fine[k].delay / spice[k].delay - 1, k)
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
+@pytest.mark.parametrize("inst", INSTS)
+def test_stage_cell_delay(inst, edge, spice, opensta):
+    s = chain.figures(opensta[edge])[f"cell {inst}"]
+    n = chain.figures(spice[edge])[f"cell {inst}"]
+    gates.CHAIN_STAGE_DELAY.check(s / n - 1, f"{inst} A->Y, input {edge}: OpenSTA "
+                                             f"{s * 1e12:.2f} ps, ngspice {n * 1e12:.2f} ps")
 
 
-def test_input_ramp_has_the_sta_input_transition(spice):
-    for k in ("rise", "fall"):
-        # The ramp is linear and built from measure.ramp_time: its measured
-        # 20-80 % time is the set_input_transition up to the sampling of the
-        # crossings (tmax 0.5 ps on a 100 ps slew: 1 %).
-        gates.RAMP_SLEW.check(spice[k].slew["in"] / chain.SLEW - 1, k)
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
+@pytest.mark.parametrize("inst,where,pin", SLEW_PINS, ids=lambda x: x.replace("/", "_"))
+def test_stage_output_slew(inst, where, pin, edge, spice, opensta):
+    s, n = opensta[edge].slew[pin], spice[edge].slew[pin]
+    gates.CHAIN_STAGE_SLEW.check(s / n - 1, f"{inst} output slew at {pin} ({where}), input "
+                                            f"{edge}: OpenSTA {s * 1e12:.2f} ps, ngspice "
+                                            f"{n * 1e12:.2f} ps")
+
+
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
+def test_input_slew_is_the_sta_input_transition(edge, spice):
+    # The waveform's rows hold the slew thresholds, so its 20-80 % time is the
+    # index slew up to the sampling of the crossings (tmax 0.5 ps on 100 ps).
+    gates.INPUT_SLEW.check(spice[edge].slew["in"] / chain.SLEW - 1,
+                           f"input {edge}: {spice[edge].slew['in'] * 1e12:.3f} ps")
+
+
+# every figure held to a bound above, converged
+FIGURES = ("path",) + tuple(f"cell {i}" for i in INSTS) + tuple(f"slew {p}" for *_, p in SLEW_PINS)
+
+
+@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
+@pytest.mark.parametrize("figure", FIGURES, ids=lambda f: f.replace(" ", "_").replace("/", "_"))
+def test_ngspice_reference_is_converged(figure, edge, spice, spice_fine):
+    # A 4x finer step at 10x tighter reltol moves no tested figure by more
+    # than CHAIN_CONVERGED, 6x tighter than the 3 % bound.
+    a, b = chain.figures(spice_fine[edge])[figure], chain.figures(spice[edge])[figure]
+    gates.CHAIN_CONVERGED.check(a / b - 1, f"{figure}, input {edge}")
 
 
 def test_bad_spef_is_refused_naming_the_file(tmp_path):

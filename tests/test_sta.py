@@ -20,7 +20,7 @@ import pytest
 from agwire import arcs, chain, liberty, sta
 from agwire.decks import render_file
 
-from conftest import CASES, REPO, TARGET
+from conftest import CASES, LIB, RAMP_LIB, REPO, TARGET
 
 
 def _read(tmp: Path, name: str, commands: list[str]) -> str:
@@ -30,11 +30,13 @@ def _read(tmp: Path, name: str, commands: list[str]) -> str:
     return sta.run(script, tmp)
 
 
-def test_every_liberty_reads_without_warning(tmp_path, fresh_sample, merged):
+def test_every_liberty_reads_without_warning(tmp_path, fresh_sample, merged, merged_ramp):
     files = sorted(fresh_sample.glob("*/*.lib"))                  # fresh per-cell files
-    files += sorted((REPO / "lib").glob("*/*.lib"))               # committed samples
-    files += sorted((REPO / "lib").glob("sky130_fd_sc_hd__*.lib"))  # from `make lib`, if made
-    files += list(merged.values())
+    files += sorted(LIB.glob("tt_*/*.lib"))                       # committed, driver waveform
+    files += sorted(RAMP_LIB.glob("tt_*/*.lib"))                  # committed, linear ramp
+    files += sorted(LIB.glob("sky130_fd_sc_hd__*.lib"))           # from `make lib`, if made
+    files += list(merged.values()) + list(merged_ramp.values())
+    assert len(files) >= 2 + 24 + 4
     failed = []
     for i, f in enumerate(files):
         try:
@@ -84,6 +86,8 @@ def test_chain_spef_annotates_every_stage_net(tmp_path, merged):
 def test_sdf_written_reads_back_in_a_fresh_sta(tmp_path, merged):
     lib = merged[chain.CORNER]
     sdf = tmp_path / "chain3.sdf"
+    # both runs with the chain's delay calculator (chain.DELAY_CALC): the SDF
+    # holds what it computed from the SPEF, cell and wire delays
     first = chain.sta_paths(lib, tmp_path / "write", sdf_out=sdf)
     assert sdf.is_file() and "(DELAYFILE" in sdf.read_text()
     again = chain.sta_paths_sdf(lib, sdf, tmp_path / "read")

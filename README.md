@@ -57,6 +57,7 @@ python -m agwire netlist lpflow_isobufsrc_8 --extraction c  # a Magic extraction
 python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain netlist
 python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--input driver|ramp] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
+python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]    # reports/chain.md: OpenSTA against ngspice on the chain
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 ```
 
