@@ -8,6 +8,13 @@ measure.py, tables._measure or dc.operating_points).  Python never reads a
 waveform: it picks, by the measured direction of each output edge, which of
 ngspice's numbers is which Liberty value, and sums supply currents.
 
+The input edges are the ones the Liberty file under test says its tables
+were made with (its normalized_driver_waveform, read by liberty.read_drive):
+the reference builds its PWL source from the waveform's raw table with its
+own lookup (_edge), not with driver.Drive.points, so that a fault in the
+characterisation's builder cannot hide; a file whose waveform is not the one
+its tables were made with fails the held-out check.
+
 A measurement that fails or is missing is an error naming the deck and the
 point; there are no defaults.
 """
@@ -24,6 +31,7 @@ import numpy as np
 
 from . import arcs, dc, netlist, spice, tables
 from .decks import render
+from .driver import Drive, Waveform
 from .kit import Corner, Header, Kit
 
 RELTOL = 1e-4         # delays to well under 1 % (ngspice's default 1e-3 is not)
@@ -37,7 +45,7 @@ MIN_PER_PROC = 4      # a point costs 0.5-4 s here (long windows, fine steps),
 # ln(4) time constants between 20 and 80 %, so tau(load) scales from it.
 MAX_TRANSITION = 1.5e-9
 LEAD = 0.1e-9         # quiet time before the first input edge
-HOLD_MIN = 0.3e-9     # after each ramp: covers a two-stage cell's internal delay
+HOLD_MIN = 0.3e-9     # after each edge: covers a two-stage cell's internal delay
 HOLD_TAUS = 10        # and this many estimated output time constants, so that
                       # the next edge starts from the rail (e^-10), not merely
                       # within the 2 % the settle check asks; a corner 2.5x
@@ -54,10 +62,25 @@ STEPS_PER_EDGE = 20   # max time step: this fraction of the fastest output
                       # delays at fast slews: 2e-3 in all, 25x inside the 5 %
                       # the reference judges, at a fifth of the time of 50
                       # steps on the ramp (whose 0.3 ps steps at 10 ps slews
-                      # ran through whole heavy-load windows).
+                      # ran through whole heavy-load windows).  With driver
+                      # edges (PWL corners, all breakpoints): worst 2.1e-3 over
+                      # 10 seeded points of every arc at both corners (99th
+                      # percentile 1.2e-3), against the same finer run.
 CHARGE_STEPS_PER_EDGE = 160   # pin capacitance integrates the input current
-                      # over the ramp: at 20 steps per ramp isobufsrc_1's fall
-                      # charge was 0.24 % off a 8x finer run, at 160 6e-5
+                      # from the edge's start to the input threshold: the step
+                      # is this fraction of that time.  At 20 steps (over a
+                      # whole ramp) isobufsrc_1's fall charge was 0.24 % off a
+                      # 8x finer run.  At 160, driver edges: worst 2.7e-4 over
+                      # every pin at both corners against 8x finer steps at
+                      # reltol 1e-5 (plain netlists, CAP_SLEW, CAP_LOAD)
+# The PWL as applied: ngspice's own time from an edge's start to the input
+# threshold (meas TRIG AT= .. TARG) must be the reference's PWL's, to this
+# fraction.  The PWL is linear between its corners, which are breakpoints,
+# so only ngspice's time grid near a corner remains: measured worst 9.4e-5
+# (4e-16 s on a 5 ps falling edge 11 ns into its run).  Otherwise the source
+# is not the waveform (an alter that did not take), and the charge integral,
+# which ends there, would be over the wrong interval.
+PWL_MATCH = 1e-3
 
 # Leakage: the first point of a DC sweep of one supply, down from the corner's
 # voltage, which ngspice solves from scratch; the second point is there only
@@ -103,32 +126,72 @@ def _supplies(cell: arcs.Cell, vdd: float) -> str:
     return "\n".join(f"Vref_sup_{p} {p} 0 {vdd}" for p in cell.power)
 
 
-def _ramps(slew: float, hdr: Header) -> tuple[float, float]:
-    """0-100 % times of the rising and falling input ramps for a Liberty slew."""
-    def full(lo, hi):
-        return slew / hdr.slew_derate_from_library / ((hi - lo) / 100)
-    return (full(hdr.slew_lower_threshold_pct_rise, hdr.slew_upper_threshold_pct_rise),
-            full(hdr.slew_lower_threshold_pct_fall, hdr.slew_upper_threshold_pct_fall))
+def _edge(w: Waveform, slew: float) -> np.ndarray:
+    """Times [s] from the edge's start at which w's fractions are reached, for
+    a Liberty slew: Liberty's lookup in index_1, linear in slew between two
+    rows (column by column); outside the index the end row is stretched in
+    proportion to the slew (a shape, not a trend)."""
+    s = np.asarray(w.slews, dtype=float)
+    rows = np.asarray(w.times, dtype=float)
+    if slew < s[0]:
+        return rows[0] * (slew / s[0])
+    if slew > s[-1]:
+        return rows[-1] * (slew / s[-1])
+    return np.array([np.interp(slew, s, col) for col in rows.T])
 
 
-def _timing(cell: arcs.Cell, slew: float, load: float, hdr: Header,
-            on_ramp: bool = False) -> dict[str, float]:
-    tr, tf = _ramps(slew, hdr)
+def _edges(drive: Drive, slew: float) -> dict:
+    """The rising and falling input edges at `slew`: each (times from the
+    edge's start, fractions of the swing completed).  A table that does not
+    run from rail to rail, or whose times do not start at 0 and grow, makes
+    no PWL: an error naming the waveform."""
+    out = {}
+    for key, w in (("rise", drive.rise), ("fall", drive.fall)):
+        fr = np.asarray(w.fractions, dtype=float)
+        t = _edge(w, slew)
+        bad = ("fractions do not run from 0 to 1" if fr[0] != 0 or fr[-1] != 1
+               else "fractions do not grow" if np.any(np.diff(fr) <= 0)
+               else "times do not start at 0" if t[0] != 0
+               else "times do not grow" if np.any(np.diff(t) <= 0) else "")
+        if bad:
+            raise ReferenceError(f"{key} waveform {w.name!r} at slew {slew:.4g} s: {bad}")
+        out[key] = (t, fr)
+    return out
+
+
+def _timing(cell: arcs.Cell, slew: float, load: float, edges: dict, lv: dict,
+            vdd: float, on_edge: bool = False) -> dict[str, float]:
+    (rt, rfr), (ft, ffr) = edges["rise"], edges["fall"]
+    tr, tf = rt[-1], ft[-1]
+    # time from each edge's start to the input threshold, on the PWL itself
+    # (linear between its corners): where the pin-capacitance charge ends
+    xr = float(np.interp(lv["in_rise"] / vdd, rfr, rt))
+    xf = float(np.interp(1 - lv["in_fall"] / vdd, ffr, ft))
     tau = MAX_TRANSITION / math.log(4) * load / cell.max_load
     hold = HOLD_MIN + HOLD_TAUS * tau
     edge = EDGE_MIN + FAST * math.log(4) * tau
     steps = STEPS_PER_EDGE
-    if on_ramp:     # a charge integral over the input ramp: resolve the ramp too
-        edge, steps = min(edge, tr, tf), CHARGE_STEPS_PER_EDGE
+    if on_edge:     # a charge integral over the input edge: resolve it too
+        edge, steps = min(edge, xr, xf), CHARGE_STEPS_PER_EDGE
     t_rise = LEAD
     t_fall = t_rise + tr + hold
     t_end = t_fall + tf + hold
     # ngspice's meas cannot FIND at the run's very last time point ("out of
     # interval", measured), so the run goes a little past t_end.
     tstop = t_end + 0.01 * hold
-    return dict(tr=tr, tf=tf, hold=hold, t_rise=t_rise, t_rise_end=t_rise + tr,
-                t_fall=t_fall, t_fall_end=t_fall + tf, t_end=t_end, tstop=tstop,
-                period=2 * tstop, tmax=edge / steps)
+    return dict(tr=tr, tf=tf, hold=hold, t_rise=t_rise, t_rise_x=t_rise + xr,
+                t_fall=t_fall, t_fall_x=t_fall + xf, t_end=t_end, tstop=tstop,
+                tmax=edge / steps)
+
+
+def _pwl(edges: dict, tm: dict, vdd: float) -> str:
+    """The input source's PWL: low, the rising edge from t_rise, high, the
+    falling edge from t_fall (v = vdd (1 - fraction)), low."""
+    (rt, rfr), (ft, ffr) = edges["rise"], edges["fall"]
+    pts = [(0.0, 0.0)]
+    pts += [(tm["t_rise"] + t, vdd * x) for t, x in zip(rt, rfr)]
+    pts += [(tm["t_fall"] + t, vdd * (1 - x)) for t, x in zip(ft, ffr)]
+    return " ".join(f"{_g(t)} {_g(v)}" for t, v in pts)
 
 
 def _levels(hdr: Header, vdd: float) -> dict[str, float]:
@@ -147,23 +210,30 @@ def _g(x: float) -> str:
 
 
 def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
-               pts: list, hdr: Header, on_ramp: bool) -> str:
+               pts: list, hdr: Header, drive: Drive, on_edge: bool) -> tuple[str, list]:
+    """The deck's text and each point's timing (the PWL's threshold times)."""
     vdd = cor.voltage
-    lv = {k: _g(v) for k, v in _levels(hdr, vdd).items()}
-    blocks = []
+    levels = _levels(hdr, vdd)
+    lv = {k: _g(v) for k, v in levels.items()}
+    blocks, timings = [], []
     for n, pt in enumerate(pts):
-        tm = {k: _g(v) for k, v in _timing(cell, pt.slew, pt.load, hdr, on_ramp).items()}
-        blocks.append(render("ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
-                             vdd=vdd, related=arc.related.lower(), pin=arc.pin.lower(),
-                             **tm, **lv))
+        edges = _edges(drive, pt.slew)
+        tm = _timing(cell, pt.slew, pt.load, edges, levels, vdd, on_edge)
+        timings.append(tm)
+        blocks.append(render(
+            "ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
+            related=arc.related.lower(), pin=arc.pin.lower(), pwl=_pwl(edges, tm, vdd),
+            **{k: _g(tm[k]) for k in ("t_rise", "t_rise_x", "t_fall", "t_fall_x", "t_end",
+                                      "tstop", "tmax")},
+            **lv))
     side = "\n".join(f"Vref_side_{p} {p} 0 {vdd if v else 0}" for p, v in arc.side)
     return render(
         "ref_tran.sp", cell=cell.name, related=arc.related, pin=arc.pin, corner=cor.name,
         models=kit.models, process=cor.process, temperature=f"{cor.temperature:g}",
         reltol=RELTOL, subckt=subckt.strip(), supplies=_supplies(cell, vdd), vdd=vdd,
-        side=side,
+        side=side, input=drive.kind,
         dut=netlist.instance("ref", subckt, netlist.connections(subckt, cell.ground)),
-        points="\n".join(blocks))
+        points="\n".join(blocks)), timings
 
 
 # -- running and reading meas results -----------------------------------------
@@ -207,12 +277,20 @@ def _results(log: str, want: list[str], deck: Path, what) -> dict[str, float]:
 
 
 _POINT_MEAS = ("v_start", "v_mid", "v_end", "a_dr", "a_df", "a_sr", "a_sf",
-               "b_dr", "b_df", "b_sr", "b_sf", "q_a", "q_b")
+               "b_dr", "b_df", "b_sr", "b_sf", "x_a", "x_b", "q_a", "q_b")
 
 
-def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, where: str):
-    """Liberty's four values, the sense and the two input charges of point n."""
+def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict,
+                  where: str):
+    """Liberty's four values, the sense and the two pin capacitances of point n."""
     g = lambda k: m[f"p{n}_{k}"]
+    # the source is the PWL built here: it crosses the input threshold where
+    # the PWL says (the charge integrals end there)
+    for e, t0, tx in (("a", tm["t_rise"], tm["t_rise_x"]), ("b", tm["t_fall"], tm["t_fall_x"])):
+        if abs(g(f"x_{e}") / (tx - t0) - 1) > PWL_MATCH:
+            raise ReferenceError(f"{where}: the input crosses its threshold "
+                                 f"{g(f'x_{e}'):.6g} s into edge {e}, its PWL "
+                                 f"{tx - t0:.6g} s: the source is not the waveform")
     v0, v1, v2 = g("v_start"), g("v_mid"), g("v_end")
     if abs(v1 - v0) < 0.5 * vdd:
         raise ReferenceError(f"{where}: output does not switch on the rising input "
@@ -239,18 +317,21 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, where: s
                                  f"{'rising' if out_rising else 'falling'} edge")
         out["rise" if out_rising else "fall"] = (d, s * derate)
     # i(vref_in) is the current into the source's + terminal: charge into the
-    # pin is its negative on the rising ramp, itself on the falling one.
+    # pin is its negative on the rising edge, itself on the falling one.  Each
+    # is over the edge's start to the input threshold, so over the swing to it.
     q_rise, q_fall = -g("q_a"), g("q_b")
     if q_rise <= 0 or q_fall <= 0:
         raise ReferenceError(f"{where}: input charge of the wrong sign "
                              f"({q_rise:g}, {q_fall:g} C)")
-    return out["rise"], out["fall"], sense, q_rise / vdd, q_fall / vdd
+    lv = _levels(hdr, vdd)
+    return (out["rise"], out["fall"], sense, q_rise / lv["in_rise"],
+            q_fall / (vdd - lv["in_fall"]))
 
 
 def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
-           pts: list, rundir: Path, hdr: Header, on_ramp: bool) -> list[tuple]:
-    text = _tran_deck(kit, cell, arc, cor, subckt, pts, hdr, on_ramp)
-    label = f"{cell.short} {arc.name} {cor.name}"
+           pts: list, rundir: Path, hdr: Header, drive: Drive, on_edge: bool) -> list[tuple]:
+    text, timings = _tran_deck(kit, cell, arc, cor, subckt, pts, hdr, drive, on_edge)
+    label = f"{cell.short} {arc.name} {cor.name} ({drive.kind} input)"
 
     def what(n):
         if isinstance(n, str):
@@ -261,12 +342,12 @@ def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
     deck = rundir / "ref_tran.sp"
     want = [f"p{n}_{k}" for n in range(len(pts)) for k in _POINT_MEAS]
     m = _results(log, want, deck, what)
-    return [_point_values(m, n, cor.voltage, hdr, f"deck {deck}: {what(n)}")
+    return [_point_values(m, n, cor.voltage, hdr, timings[n], f"deck {deck}: {what(n)}")
             for n in range(len(pts))]
 
 
-def _split(cell: arcs.Cell, points: list, hdr: Header,
-           on_ramp: bool = False) -> list[list[int]]:
+def _split(cell: arcs.Cell, points: list, hdr: Header, vdd: float, drive: Drive,
+           on_edge: bool = False) -> list[list[int]]:
     """Point indices cut into chunks of at most CHUNK, at least MIN_PER_PROC
     each when there are several, balanced by each point's step count (a fast
     edge into a big load costs 100x a light one): longest first, each to the
@@ -275,7 +356,8 @@ def _split(cell: arcs.Cell, points: list, hdr: Header,
     k = max(math.ceil(n / CHUNK), min(tables.workers(), n // MIN_PER_PROC), 1)
     cost = []
     for i, pt in enumerate(points):
-        tm = _timing(cell, pt.slew, pt.load, hdr, on_ramp)
+        tm = _timing(cell, pt.slew, pt.load, _edges(drive, pt.slew), _levels(hdr, vdd),
+                     vdd, on_edge)
         cost.append((tm["tstop"] / tm["tmax"], i))
     chunks: list[list[int]] = [[] for _ in range(k)]
     work = [0.0] * k
@@ -287,12 +369,12 @@ def _split(cell: arcs.Cell, points: list, hdr: Header,
 
 
 def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
-              points: list, workdir, on_ramp: bool = False) -> list[tuple]:
+              points: list, drive: Drive, workdir, on_edge: bool = False) -> list[tuple]:
     if not points:
         raise ReferenceError("no points to simulate")
     cor = Corner.parse(corner)
     hdr = kit.header()
-    chunks = _split(cell, points, hdr, on_ramp)
+    chunks = _split(cell, points, hdr, cor.voltage, drive, on_edge)
     procs = min(tables.workers(), len(chunks))
     rows: dict[int, tuple] = {}
     with tempfile.TemporaryDirectory(prefix="agwire-ref-", dir=workdir) as tmp:
@@ -303,7 +385,7 @@ def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
                 for c in range(g, len(chunks), procs):
                     idx = chunks[c]
                     res = _chunk(kit, cell, arc, cor, subckt, [points[i] for i in idx],
-                                 Path(tmp) / f"c{c}", hdr, on_ramp)
+                                 Path(tmp) / f"c{c}", hdr, drive, on_edge)
                     rows.update(zip(idx, res))
             return run
         tables.pool([task(g) for g in range(procs)])
@@ -313,15 +395,17 @@ def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
 # -- the API -------------------------------------------------------------------
 
 def transient(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
-              points, workdir=None) -> RefPoints:
-    """cell_rise, cell_fall and the transitions of one arc at every point.
+              points, drive: Drive, workdir=None) -> RefPoints:
+    """cell_rise, cell_fall and the transitions of one arc at every point,
+    the input driven by `drive`'s edges (the file under test's waveform,
+    liberty.read_drive).
 
     Liberty's rise values belong to the output rising: on a negative_unate arc
     that is the falling input edge.  The sense is measured, and must be the
     same at every point.
     """
     points = list(points)
-    rows = _simulate(kit, cell, arc, corner, subckt, points, workdir)
+    rows = _simulate(kit, cell, arc, corner, subckt, points, drive, workdir)
     senses = {r[2] for r in rows}
     if len(senses) != 1:
         raise ReferenceError(f"{cell.short} {arc.name} at {corner}: sense differs "
@@ -332,12 +416,14 @@ def transient(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
 
 
 def pin_caps(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
-             slew: float, load: float, workdir=None) -> tuple[float, float]:
+             slew: float, load: float, drive: Drive, workdir=None) -> tuple[float, float]:
     """(rise, fall) capacitance of arc.related [F]: the charge into the pin
-    over the rising / falling input ramp, over the supply voltage, with the
-    side inputs at the arc's state and `load` on the output."""
-    row = _simulate(kit, cell, arc, corner, subckt, [tables.Point(slew, load)], workdir,
-                    on_ramp=True)[0]
+    from the start of the rising / falling input edge (`drive`'s, at `slew`)
+    to its crossing of the header's input threshold, over the swing to that
+    threshold, with the side inputs at the arc's state and `load` on the
+    output."""
+    row = _simulate(kit, cell, arc, corner, subckt, [tables.Point(slew, load)], drive,
+                    workdir, on_edge=True)[0]
     return row[3], row[4]
 
 

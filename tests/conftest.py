@@ -104,11 +104,13 @@ def held_out_points(cell: str) -> list[tables.Point]:
 
 @pytest.fixture(scope="session")
 def held_out(kit, subckts):
-    """{(cell, related, corner): reference.RefPoints} at the held-out points."""
+    """{(cell, related, corner): reference.RefPoints} at the held-out points,
+    the input driven by the waveform the committed file under test names."""
     keys = [(c, r, cor) for c, r in ARCS for cor in CORNERS]
     got = tables.pool([
         (lambda c=c, r=r, cor=cor: reference.transient(
-            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c)))
+            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c),
+            lib_drive(cor, c)))
         for c, r, cor in keys])
     return dict(zip(keys, got))
 

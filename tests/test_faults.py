@@ -9,14 +9,15 @@ import pytest
 
 from agwire import arcs, checks, gates, liberty, reference, tables
 from agwire.kit import kit_tables
-from conftest import CELL, TARGET, VALIDATION, double_nfet_length, lib_file, net_of
+from conftest import (CELL, LIB, RAMP_LIB, TARGET, VALIDATION, double_nfet_length,
+                      held_out_points, lib_drive, lib_file, net_of)
 
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 ISO8 = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 
 
-def _plant(tmp_path, cell, edit, corner=TARGET):
-    text = lib_file(corner, cell).read_text()
+def _plant(tmp_path, cell, edit, corner=TARGET, root=LIB):
+    text = lib_file(corner, cell, root).read_text()
     new = edit(text)
     assert new != text, "the fault was not planted"
     p = tmp_path / f"{arcs.cell(cell).short}.lib"
@@ -67,7 +68,9 @@ def test_wrong_timing_sense_is_caught(held_out, tmp_path, figures):
 
 
 def _fault_lib(kit, tmp_path, cell, corner, sub):
-    ch = tables.characterise(kit, cell, corner, subckt=sub)
+    # the committed file's input edges, so that only the netlist differs
+    ch = tables.characterise(kit, cell, corner, subckt=sub,
+                             drive={corner: lib_drive(corner, cell)})
     return liberty.write(lib_file(corner, cell, tmp_path), ch, kit)
 
 
@@ -81,6 +84,72 @@ def test_doubled_nfet_length_is_caught(kit, subckts, tmp_path, figures):
     figures["fault_nfet"] = e
     assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("cell_fall"))
     assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("fall_transition"))
+
+
+# -- the input waveform: tables made with one, checked with another -------------
+
+# A waveform's groups in the header (its table template and the waveform) and
+# the names the cell gives its input edges.
+_WAVE_GROUP = re.compile(r'^  (?:lu_table_template \("driver_waveform_[^"]*"\)'
+                         r'|normalized_driver_waveform \("[^"]*"\)) \{\n.*?^  \}\n',
+                         re.M | re.S)
+_WAVE_NAME = re.compile(r'^(\s*driver_waveform_(rise|fall) : )("[^"]*";)', re.M)
+
+
+def _waveform_of(donor):
+    """Planted fault: a file's input waveform (its header groups and the
+    cell's driver_waveform_rise/fall) replaced by the donor file's; its
+    tables are kept."""
+    d = donor.read_text()
+    groups = "".join(m.group(0) for m in _WAVE_GROUP.finditer(d))
+    names = {m.group(2): m.group(3) for m in _WAVE_NAME.finditer(d)}
+    assert groups and set(names) == {"rise", "fall"}, f"{donor} names no waveform"
+
+    def edit(text):
+        spans = [m.span() for m in _WAVE_GROUP.finditer(text)]
+        block = text[spans[0][0]:spans[-1][1]]
+        assert block == "".join(text[a:b] for a, b in spans), "waveform groups not together"
+        text = text[:spans[0][0]] + groups + text[spans[-1][1]:]
+        return _WAVE_NAME.sub(lambda m: m.group(1) + names[m.group(2)], text)
+    return edit
+
+
+# The arc and corner where the waveform matters most, measured over every arc
+# at both corners at its held-out points: driver tables against a ramp-driven
+# reference 0.62-3.0 of the bound, ramp tables against a driver-driven one
+# 0.66-2.8 (the isolation cells' SLEEP arcs of inputiso0p/1p stay under 1).
+# Here 3.0 and 2.28, where the good pairs give 0.30 and 0.39: not at the
+# slowest slew (at 0.93 ns into 0.6 fF the output follows the input's shape
+# and its 20-80 % time, -4 %), but where a light load makes the output as
+# fast as the driver edge's slow tail (124 ps into 7.8 fF: rise_transition
+# +15 % / -11 %; 18 ps into 3.4 fF: cell_rise +13 % / -12 %).
+WAVE_CELL, WAVE_RELATED, WAVE_CORNER = CELL, "A", TARGET
+
+
+@pytest.mark.parametrize("fault,tables_root,label_root", [
+    ("fault_wave_ramp_label", LIB, RAMP_LIB),
+    ("fault_wave_driver_label", RAMP_LIB, LIB),
+], ids=["driver_tables_ramp_waveform", "ramp_tables_driver_waveform"])
+def test_tables_checked_with_another_waveform_are_caught(kit, subckts, tmp_path, figures,
+                                                         fault, tables_root, label_root):
+    """A file's tables (`tables_root`'s) under another library's waveform
+    (`label_root`'s): the reference reads the waveform from the planted file,
+    drives the held-out points with it, and the tables miss.  The same
+    reference against the tables that were made with that waveform passes:
+    the failure is the mismatch, not the reference."""
+    cell, arc = arcs.cell(WAVE_CELL), arcs.cell(WAVE_CELL).arc(WAVE_RELATED)
+    donor = lib_file(WAVE_CORNER, WAVE_CELL, label_root)
+    f = _plant(tmp_path, WAVE_CELL, _waveform_of(donor), WAVE_CORNER, tables_root)
+    drive = liberty.read_drive(f, WAVE_CELL)
+    assert drive.kind == lib_drive(WAVE_CORNER, WAVE_CELL, label_root).kind \
+        != lib_drive(WAVE_CORNER, WAVE_CELL, tables_root).kind
+    ref = reference.transient(kit, cell, arc, WAVE_CORNER, subckts[WAVE_CELL],
+                              held_out_points(WAVE_CELL), drive)
+    h = checks.held_out(liberty.read_arc(f, WAVE_CELL, WAVE_RELATED, cell.output), ref)
+    figures[fault] = h.worst_ratio
+    assert _fails(gates.HELD_OUT, h.worst_ratio)
+    own = liberty.read_arc(donor, WAVE_CELL, WAVE_RELATED, cell.output)
+    gates.HELD_OUT.check(checks.held_out(own, ref).worst_ratio, f"{donor} against {fault}")
 
 
 # -- the isolation cells' faults ------------------------------------------------
@@ -112,7 +181,8 @@ def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, fig
     need = _corners_read(good, ref.points)
     x, y, _ = good.tables["cell_rise"]
     got = tables.simulate(kit, ISO8, TARGET, "extracted",
-                          [tables.Point(x[i], y[j]) for i, j in need], subckt=sub, related="A")
+                          [tables.Point(x[i], y[j]) for i, j in need], lib_drive(TARGET, ISO8),
+                          subckt=sub, related="A")
     bad_tables = {}
     for name, (xi, yi, _v) in good.tables.items():
         v = np.full((len(xi), len(yi)), np.nan)

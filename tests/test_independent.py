@@ -4,13 +4,14 @@ ngspice's .meas), never the characterisation's deck or measurement code.
 
 Delay and transition at seeded held-out points and at the centre of every
 grid cell; timing_sense; pin capacitance; leakage per `when` state; the
-truth table by DC operating points.
+truth table by DC operating points.  The reference's input edges are the
+normalized_driver_waveform that the file under test names (lib_drive).
 """
 import numpy as np
 import pytest
 
 from agwire import arcs, checks, dc, gates, liberty, reference, tables
-from conftest import ARCS, CELLS, CORNERS, TARGET, lib_file, short
+from conftest import ARCS, CELLS, CORNERS, TARGET, lib_drive, lib_file, short
 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]
 IDS = [f"{short(c)}-{r}-{k}" for c, r, k in ARC_CORNERS]
@@ -51,7 +52,7 @@ def dense(kit, subckts):
     got = tables.pool([
         (lambda c=c, r=r, k=k: reference.transient(
             kit, arcs.cell(c), arcs.cell(c).arc(r), k, subckts[c],
-            dense_points(tables.SLEWS, tables.loads(arcs.cell(c)))))
+            dense_points(tables.SLEWS, tables.loads(arcs.cell(c))), lib_drive(k, c)))
         for c, r, k in ARC_CORNERS])
     return dict(zip(ARC_CORNERS, got))
 
@@ -72,7 +73,7 @@ def ref_caps(kit, subckts):
     got = tables.pool([
         (lambda c=c, r=r, k=k: reference.pin_caps(
             kit, arcs.cell(c), arcs.cell(c).arc(r), k, subckts[c],
-            tables.CAP_SLEW, tables.CAP_LOAD))
+            tables.CAP_SLEW, tables.CAP_LOAD, lib_drive(k, c)))
         for c, r, k in PINS])
     return dict(zip(PINS, got))
 

@@ -3,6 +3,7 @@ import pytest
 
 from agwire import spice, tables
 from agwire.spice import SpiceError
+from conftest import lib_drive
 
 
 def test_bad_deck_names_the_deck(tmp_path):
@@ -38,6 +39,10 @@ def test_too_short_window_is_an_error_not_a_value(kit, monkeypatch):
     """If the output has not settled, the point fails; it gets no value."""
     from agwire.measure import MeasureError
     monkeypatch.setattr(tables, "SETTLE_TAUS", 0.01)   # window far too short
+    cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+    # 0.3 ns into 300 fF: the output has switched but not settled (0.68 V of
+    # 1.8 at the window's end).  A 1.5 ns driver edge (5.7 ns long) outlasts
+    # the output's settling by itself; at 0.1 ns the output does not switch.
     with pytest.raises(MeasureError, match="not within"):
-        tables.simulate(kit, "lpflow_clkinvkapwr_2", "tt_025C_1v80", "extracted",
-                        [tables.Point(1.5e-9, 300e-15)])
+        tables.simulate(kit, cell, "tt_025C_1v80", "extracted",
+                        [tables.Point(0.3e-9, 300e-15)], lib_drive("tt_025C_1v80", cell))

@@ -1,7 +1,7 @@
 * point {{n}}: slew {{slew}} s, load {{load}} F
 echo "@@ref point {{n}}"
 alter cref_load = {{load}}
-alter @vref_in[pulse] = [ 0 {{vdd}} {{t_rise}} {{tr}} {{tf}} {{hold}} {{period}} ]
+alter @vref_in[pwl] = [ {{pwl}} ]
 tran {{tmax}} {{tstop}} 0 {{tmax}}
 * Output level before each input edge and at the end: sense and settling.
 meas tran p{{n}}_v_start FIND v({{pin}}) AT={{t_rise}}
@@ -19,7 +19,12 @@ meas tran p{{n}}_b_dr TRIG v({{related}}) VAL={{in_fall}} FALL=1 TD={{t_fall}} T
 meas tran p{{n}}_b_df TRIG v({{related}}) VAL={{in_fall}} FALL=1 TD={{t_fall}} TARG v({{pin}}) VAL={{out_fall}} CROSS=1 TD={{t_fall}}
 meas tran p{{n}}_b_sr TRIG v({{pin}}) VAL={{lo_rise}} CROSS=1 TD={{t_fall}} TARG v({{pin}}) VAL={{hi_rise}} CROSS=1 TD={{t_fall}}
 meas tran p{{n}}_b_sf TRIG v({{pin}}) VAL={{hi_fall}} CROSS=1 TD={{t_fall}} TARG v({{pin}}) VAL={{lo_fall}} CROSS=1 TD={{t_fall}}
-* Charge through the input source over each ramp (into its + terminal).
-meas tran p{{n}}_q_a INTEG i(vref_in) FROM={{t_rise}} TO={{t_rise_end}}
-meas tran p{{n}}_q_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_end}}
+* The input's own threshold crossings, from each edge's start: where the PWL
+* puts them (checked).
+meas tran p{{n}}_x_a TRIG AT={{t_rise}} TARG v({{related}}) VAL={{in_rise}} RISE=1 TD={{t_rise}}
+meas tran p{{n}}_x_b TRIG AT={{t_fall}} TARG v({{related}}) VAL={{in_fall}} FALL=1 TD={{t_fall}}
+* Charge through the input source (into its + terminal) from each edge's start
+* to its input threshold, at the time the PWL crosses it.
+meas tran p{{n}}_q_a INTEG i(vref_in) FROM={{t_rise}} TO={{t_rise_x}}
+meas tran p{{n}}_q_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_x}}
 destroy all

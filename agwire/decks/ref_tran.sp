@@ -1,4 +1,5 @@
 * Agwire reference transient: {{cell}} {{related}}->{{pin}} at {{corner}}
+* ({{input}} input edges, from the Liberty file under test)
 * Independent of char.sp: its own window and time step per point, and every
 * number is measured by ngspice's own meas (results printed to the log).
 .lib {{models}} {{process}}
@@ -9,8 +10,9 @@
 
 * Supplies: every power pin at the corner's voltage, grounds at 0.
 {{supplies}}
-* Input: a linear ramp up then down; corners and hold times set per point.
-Vref_in {{related}} 0 pulse(0 {{vdd}} 100p 10p 10p 1n 3n)
+* Input: an edge up then down, a PWL of the file's normalized_driver_waveform
+* (set per point by alter).
+Vref_in {{related}} 0 pwl(0 0 100p 0 110p {{vdd}})
 {{side}}
 {{dut}}
 Cref_load {{pin}} 0 1f
