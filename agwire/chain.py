@@ -267,7 +267,7 @@ def _cross(t, v, vdd, rising, hdr, after, what):
     a, b = (lo, hi) if rising else (hi, lo)
     ta = measure.crossing(t, v, vdd * a / 100, rising, after, what)
     tb = measure.crossing(t, v, vdd * b / 100, rising, ta, what)
-    return tc, (tb - ta) * hdr.slew_derate_from_library
+    return tc, (tb - ta) / hdr.slew_derate_from_library
 
 
 # -- OpenSTA ------------------------------------------------------------------

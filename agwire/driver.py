@@ -10,7 +10,7 @@ times are interpolated linearly, as Liberty defines it; the fractions hold
 the slew thresholds, so an interpolated row has exactly its own slew.
 
 Two kinds:
-- "ramp": the linear ramp, 0-100 % in slew / derate / (upper - lower).
+- "ramp": the linear ramp, 0-100 % in slew * derate / (upper - lower).
 - "driver": the edge a real cell makes.  A chain of the project's inverter
   (DRIVER_CELL), every stage loaded by the same capacitor, is run in ngspice
   at the corner; the edge at the fourth stage's output, driven by an edge
@@ -224,7 +224,7 @@ def _shape(t, v, vdd, rising: bool, t0: float, t1: float, fr: np.ndarray, hdr: H
         raise DriverError(f"{what}: the edge is not monotonic between its ends")
     a, b = _thresholds(hdr, rising)
     ia, ib = int(np.searchsorted(fr, a)), int(np.searchsorted(fr, b))
-    slew = (times[ib] - times[ia]) * hdr.slew_derate_from_library
+    slew = (times[ib] - times[ia]) / hdr.slew_derate_from_library
     return times, slew
 
 

@@ -86,8 +86,10 @@ KIT_MEDIAN_PLAIN = gate(
     why="the plain netlist has no junction or wiring capacitance; the issue's 25 %")
 PIN_CAP_KIT = symmetric(
     "pin_cap_kit", 0.15,
-    why="our pin capacitance is the charge at one point (50 ps, 4 fF); across the grid "
-        "it moves by +-10 % (Miller) and the kit does not say where it measured")
+    why="the netlist's whole-edge input charge over VDD with the kit's declared ramp "
+        "at one point (50 ps, 4 fF), against the kit's pin capacitance: across the "
+        "grid that charge moves by +-10 % (Miller) and the kit does not say where it "
+        "measured")
 
 # -- characterisation against independent ngspice runs (.meas reference deck) --
 HELD_OUT = gate(
@@ -117,8 +119,9 @@ FILE_SIZE = gate(
 CAP_REF = symmetric(
     "pin_cap_reference", 2e-3,
     why="the same charge, integrated by ngspice's .meas on the reference deck's own "
-        "time grid: measured worst 4.6e-4 over every pin at both corners; a swapped "
-        "rise/fall moves a pin by 3.6-7 %, a factor of 2 by 50 %")
+        "time grid: measured worst 1.2e-3 over every pin at both corners (driver edges, "
+        "charge to the input threshold); a swapped rise/fall moves a pin by 3.6-7 %, a "
+        "factor of 2 by 50 %")
 LEAK_REF = symmetric(
     "leakage_reference", 1e-4,
     why="the same DC equations solved by another analysis (a DC sweep's first point) "

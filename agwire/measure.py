@@ -42,8 +42,9 @@ def edge(t, vin, vout, vdd, in_rising: bool, out_rising: bool, hdr, after: float
     """(delay, transition) of one arc edge at the header's thresholds.
 
     Delay: input at input_threshold to output at output_threshold.
-    Transition: between the slew thresholds, times slew_derate_from_library,
-    as the Liberty index and values are defined.
+    Transition: the time between the slew thresholds over
+    slew_derate_from_library: Liberty's values times the derate are the
+    times between the thresholds (the reference manual's definition).
     """
     in_pct = hdr.input_threshold_pct_rise if in_rising else hdr.input_threshold_pct_fall
     out_pct = hdr.output_threshold_pct_rise if out_rising else hdr.output_threshold_pct_fall
@@ -55,14 +56,14 @@ def edge(t, vin, vout, vdd, in_rising: bool, out_rising: bool, hdr, after: float
     first, second = (lo_pct, hi_pct) if out_rising else (hi_pct, lo_pct)
     t_a = crossing(t, vout, vdd * first / 100, out_rising, after, what + " output slew")
     t_b = crossing(t, vout, vdd * second / 100, out_rising, t_a, what + " output slew")
-    return t_out - t_in, (t_b - t_a) * hdr.slew_derate_from_library
+    return t_out - t_in, (t_b - t_a) / hdr.slew_derate_from_library
 
 
 def ramp_time(slew: float, hdr, rising: bool) -> float:
     """0-100 % time of a linear ramp whose Liberty transition is `slew`."""
     lo = hdr.slew_lower_threshold_pct_rise if rising else hdr.slew_lower_threshold_pct_fall
     hi = hdr.slew_upper_threshold_pct_rise if rising else hdr.slew_upper_threshold_pct_fall
-    return slew / hdr.slew_derate_from_library / ((hi - lo) / 100)
+    return slew * hdr.slew_derate_from_library / ((hi - lo) / 100)
 
 
 def charge(t: np.ndarray, i: np.ndarray, t0: float, t1: float) -> float:

@@ -180,8 +180,8 @@ def _timing(cell: arcs.Cell, slew: float, load: float, edges: dict, lv: dict,
     # interval", measured), so the run goes a little past t_end.
     tstop = t_end + 0.01 * hold
     return dict(tr=tr, tf=tf, hold=hold, t_rise=t_rise, t_rise_x=t_rise + xr,
-                t_fall=t_fall, t_fall_x=t_fall + xf, t_end=t_end, tstop=tstop,
-                tmax=edge / steps)
+                t_rise_end=t_rise + tr, t_fall=t_fall, t_fall_x=t_fall + xf,
+                t_fall_end=t_fall + tf, t_end=t_end, tstop=tstop, tmax=edge / steps)
 
 
 def _pwl(edges: dict, tm: dict, vdd: float) -> str:
@@ -223,8 +223,8 @@ def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: st
         blocks.append(render(
             "ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
             related=arc.related.lower(), pin=arc.pin.lower(), pwl=_pwl(edges, tm, vdd),
-            **{k: _g(tm[k]) for k in ("t_rise", "t_rise_x", "t_fall", "t_fall_x", "t_end",
-                                      "tstop", "tmax")},
+            **{k: _g(tm[k]) for k in ("t_rise", "t_rise_x", "t_rise_end", "t_fall",
+                                      "t_fall_x", "t_fall_end", "t_end", "tstop", "tmax")},
             **lv))
     side = "\n".join(f"Vref_side_{p} {p} 0 {vdd if v else 0}" for p, v in arc.side)
     return render(
@@ -277,12 +277,13 @@ def _results(log: str, want: list[str], deck: Path, what) -> dict[str, float]:
 
 
 _POINT_MEAS = ("v_start", "v_mid", "v_end", "a_dr", "a_df", "a_sr", "a_sf",
-               "b_dr", "b_df", "b_sr", "b_sf", "x_a", "x_b", "q_a", "q_b")
+               "b_dr", "b_df", "b_sr", "b_sf", "x_a", "x_b", "q_a", "q_b", "qe_a", "qe_b")
 
 
 def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict,
                   where: str):
-    """Liberty's four values, the sense and the two pin capacitances of point n."""
+    """Liberty's four values, the sense, the two pin capacitances of point n,
+    and the two whole-edge charges over VDD."""
     g = lambda k: m[f"p{n}_{k}"]
     # the source is the PWL built here: it crosses the input threshold where
     # the PWL says (the charge integrals end there)
@@ -315,7 +316,9 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict
             raise ReferenceError(f"{where}: input edge {e} gives output transitions "
                                  f"{s:g} / {other:g} s, not one clean "
                                  f"{'rising' if out_rising else 'falling'} edge")
-        out["rise" if out_rising else "fall"] = (d, s * derate)
+        # Liberty's transition times the derate is the time between the
+        # thresholds (the reference manual's slew_derate_from_library)
+        out["rise" if out_rising else "fall"] = (d, s / derate)
     # i(vref_in) is the current into the source's + terminal: charge into the
     # pin is its negative on the rising edge, itself on the falling one.  Each
     # is over the edge's start to the input threshold, so over the swing to it.
@@ -325,7 +328,7 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict
                              f"({q_rise:g}, {q_fall:g} C)")
     lv = _levels(hdr, vdd)
     return (out["rise"], out["fall"], sense, q_rise / lv["in_rise"],
-            q_fall / (vdd - lv["in_fall"]))
+            q_fall / (vdd - lv["in_fall"]), -g("qe_a") / vdd, g("qe_b") / vdd)
 
 
 def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
@@ -416,15 +419,18 @@ def transient(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
 
 
 def pin_caps(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
-             slew: float, load: float, drive: Drive, workdir=None) -> tuple[float, float]:
+             slew: float, load: float, drive: Drive, workdir=None,
+             whole_edge: bool = False) -> tuple[float, float]:
     """(rise, fall) capacitance of arc.related [F]: the charge into the pin
     from the start of the rising / falling input edge (`drive`'s, at `slew`)
     to its crossing of the header's input threshold, over the swing to that
     threshold, with the side inputs at the arc's state and `load` on the
-    output."""
+    output.  With `whole_edge`, the charge over the whole edge over VDD (the
+    Miller charge of the cell's own output switching included): the kit's
+    definition, for comparing with it like for like."""
     row = _simulate(kit, cell, arc, corner, subckt, [tables.Point(slew, load)], drive,
                     workdir, on_edge=True)[0]
-    return row[3], row[4]
+    return (row[5], row[6]) if whole_edge else (row[3], row[4])
 
 
 def leakage(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,

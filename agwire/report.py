@@ -77,17 +77,21 @@ def _pin_rows(fig: dict) -> list[str]:
     if not caps:
         return []
     out = ["## Input pin capacitance", "",
-           f"Ours against the kit at {VALIDATION} (gate +-{_pct(gates.PIN_CAP_KIT.hi)} %), "
-           f"and against the reference deck's .meas charge integral at both corners "
-           f"(gate +-{_pct(gates.CAP_REF.hi)} %).", "",
-           "| cell | pin | rise ours / kit [fF] | fall ours / kit [fF] | vs kit (rise, fall) "
-           "| vs reference, worst |",
+           "Ours (Liberty): the charge into the pin up to the input threshold, over the "
+           "swing to it, with the driver edge at 50 ps and 4 fF (what its driver's delay "
+           "sees), against the reference deck's .meas charge integral at both corners "
+           f"(gate +-{_pct(gates.CAP_REF.hi)} %).  Against the kit at {VALIDATION}, like "
+           "for like: the whole-edge charge over VDD with the kit's declared ramp (gate "
+           f"+-{_pct(gates.PIN_CAP_KIT.hi)} %).", "",
+           "| cell | pin | rise: Liberty / whole edge / kit [fF] | fall: Liberty / whole edge "
+           "/ kit [fF] | whole edge vs kit (rise, fall) | Liberty vs reference, worst |",
            "|---|---|---|---|---|---|"]
-    for (cell, pin), ((gr, gf), (kr, kf)) in caps.items():
+    for (cell, pin), ((gr, gf), (kr, kf), (er, ef)) in caps.items():
         worst = max((abs(o / r - 1) for c in (TARGET, VALIDATION)
                      for o, r in zip(*ref.get((cell, pin, c), ((), ())))), default=None)
-        out.append(f"| {arcs.cell(cell).short} | {pin} | {gr * 1e15:.3f} / {kr * 1e15:.3f} "
-                   f"| {gf * 1e15:.3f} / {kf * 1e15:.3f} | {gr / kr - 1:+.1%}, {gf / kf - 1:+.1%} "
+        out.append(f"| {arcs.cell(cell).short} | {pin} | {gr * 1e15:.3f} / {er * 1e15:.3f} / "
+                   f"{kr * 1e15:.3f} | {gf * 1e15:.3f} / {ef * 1e15:.3f} / {kf * 1e15:.3f} | "
+                   f"{er / kr - 1:+.1%}, {ef / kf - 1:+.1%} "
                    f"| {'-' if worst is None else f'{100 * worst:.3f} %'} |")
     return out + [""]
 
@@ -125,7 +129,11 @@ def _fault_rows(fig: dict) -> list[str]:
             ("fault_when", "isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst "
                            "relative error vs second deck", gates.LEAK_REF.hi),
             ("fault_min_for_max", "isobufsrc_1 max_capacitance / max_transition at the "
-                                  "grid's first index: error vs the last", gates.LIMIT_AT_GRID_END.hi)]
+                                  "grid's first index: error vs the last", gates.LIMIT_AT_GRID_END.hi),
+            ("fault_wave_ramp_label", "clkinvkapwr_2 A->Y driver-waveform tables labelled "
+                                      "with the ramp: held-out worst / bound", 1),
+            ("fault_wave_driver_label", "clkinvkapwr_2 A->Y ramp tables labelled with the "
+                                        "driver waveform: held-out worst / bound", 1)]
     have = [r for r in rows if r[0] in fig]
     if not have and "fault_nfet" not in fig:
         return []

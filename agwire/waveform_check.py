@@ -143,7 +143,7 @@ def measure(todo: list[Row], rundir: Path, what: str = "waveform check") -> list
         missing = [k for k in (f"w{n}_r", f"w{n}_f") if k not in got]
         if missing:
             raise WaveformCheckError(f"deck {deck}: {missing[0]} ({r.label}) not in its log")
-        out.append(Measured(r, got[f"w{n}_r"] * r.th.derate, got[f"w{n}_f"] * r.th.derate))
+        out.append(Measured(r, got[f"w{n}_r"] / r.th.derate, got[f"w{n}_f"] / r.th.derate))
     return out
 
 

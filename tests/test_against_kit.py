@@ -1,7 +1,7 @@
 """Every arc of every cell against the kit's own tables at tt_025C_1v80."""
 import pytest
 
-from agwire import arcs, checks, gates, liberty, tables
+from agwire import arcs, checks, driver, gates, liberty, reference, tables
 from agwire.kit import kit_pin_caps, kit_tables
 from conftest import ARCS, CELLS, RAMP_LIB, VALIDATION, lib_file, short
 
@@ -32,18 +32,19 @@ UNMET_EXTRACTED = {
     ("lpflow_isobufsrc_8", "SLEEP", "cell_fall"): 0.117,
 }
 UNMET_PLAIN = {
-    ("lpflow_inputiso0p_1", "SLEEP", "cell_fall"): 0.311,
-    ("lpflow_isobufsrc_8", "A", "rise_transition"): 0.303,
-    ("lpflow_isobufsrc_8", "A", "fall_transition"): 0.305,
-    ("lpflow_isobufsrc_8", "SLEEP", "rise_transition"): 0.257,
+    ("lpflow_inputiso0p_1", "SLEEP", "cell_fall"): 0.309,
+    ("lpflow_isobufsrc_8", "A", "rise_transition"): 0.307,
+    ("lpflow_isobufsrc_8", "A", "fall_transition"): 0.290,
+    ("lpflow_isobufsrc_8", "SLEEP", "rise_transition"): 0.2504,
 }
-RECORDED_TO = 0.0015    # the recorded values are rounded to 0.1 %
+RECORDED_TO = 0.0015    # the recorded values are rounded to 0.1 % (0.01 % where that
+                        # rounding would land on the gate itself)
 
 TABLE_PARAMS = [(c, r, n) for c, r in ARCS for n in liberty.TABLES]
 
 
 def _unmet(median: float):
-    return pytest.mark.xfail(strict=True, raises=gates.GateFailure, reason=f"UNMET.md row: kit median {100 * median:.1f} %")  # noqa: E501
+    return pytest.mark.xfail(strict=True, raises=gates.GateFailure, reason=f"UNMET.md row: kit median {100 * median:.4g} %")  # noqa: E501
 
 
 def _marks(unmet):
@@ -90,15 +91,38 @@ def test_plain_against_kit(kit, plain_libs, cell, related, table, figures):
     _check(gates.KIT_MEDIAN_PLAIN, UNMET_PLAIN, e, cell, related, table)
 
 
+@pytest.fixture(scope="module")
+def whole_edge_caps(kit, subckts):
+    """{(cell, pin): (rise, fall)}: the charge into the pin over the whole
+    edge of the kit's declared waveform (a linear ramp), over VDD, at our
+    capacitance point, by the reference deck's .meas."""
+    ramp = driver.ramp(kit.header(), tables.SLEWS)
+    pins = [(c, a.related) for c in CELLS for a in arcs.cell(c).arcs]
+    got = tables.pool([(lambda c=c, r=r: reference.pin_caps(
+        kit, arcs.cell(c), arcs.cell(c).arc(r), VALIDATION, subckts[c], tables.CAP_SLEW,
+        tables.CAP_LOAD, ramp, whole_edge=True)) for c, r in pins])
+    return dict(zip(pins, got))
+
+
 @pytest.mark.parametrize("cell", CELLS, ids=short)
-def test_pin_capacitance_against_kit(kit, cell, figures):
+def test_pin_capacitance_against_kit(kit, cell, whole_edge_caps, figures):
+    """Like for like: the kit's pin capacitance matches the charge over its
+    declared ramp's whole edge (our Liberty's, before issue 6, was that
+    charge and sat at -11.5 % to +2.7 % of the kit's).  Our Liberty's value
+    is the charge to the input threshold, what its driver's delay sees
+    (tables.CAP_SLEW): 6-18 % below the kit's, since it leaves out the Miller
+    charge of the cell's own output switching after the threshold.  That
+    value is checked against the reference deck (test_independent); here the
+    netlist is checked against the kit's."""
     view = liberty.read_cell(lib_file(VALIDATION, cell), cell)
     for pin in arcs.cell(cell).inputs:
         p = view.pins[pin]
         ref = kit_pin_caps(kit, cell, VALIDATION, pin)
-        figures.setdefault("pin_caps", {})[(cell, pin)] = ((p.rise_capacitance, p.fall_capacitance), ref)
-        for edge, g, r in zip(("rise", "fall"), (p.rise_capacitance, p.fall_capacitance), ref):
-            gates.PIN_CAP_KIT.check(g / r - 1, f"{short(cell)} {pin} {edge}_capacitance")
+        edge = whole_edge_caps[(cell, pin)]
+        figures.setdefault("pin_caps", {})[(cell, pin)] = (
+            (p.rise_capacitance, p.fall_capacitance), ref, edge)
+        for e, g, r in zip(("rise", "fall"), edge, ref):
+            gates.PIN_CAP_KIT.check(g / r - 1, f"{short(cell)} {pin} {e}: whole-edge charge")
 
 
 @pytest.mark.parametrize("cell", CELLS, ids=short)

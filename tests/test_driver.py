@@ -75,7 +75,7 @@ def test_each_corner_and_kind_carries_one_waveform_pair(waveforms):
 
 def test_every_index_slew_is_the_pwl_slew_within_one_percent(waveforms):
     """The issue's check: each row of both waveforms, as the PWL the deck is
-    given, measured by ngspice's meas at the file's thresholds (times its
+    given, measured by ngspice's meas at the file's thresholds (over its
     derate), is its index_1 slew within gates.WAVEFORM_SLEW (1 %); so are
     the interpolated rows between index values."""
     groups, by = waveforms

@@ -27,4 +27,7 @@ meas tran p{{n}}_x_b TRIG AT={{t_fall}} TARG v({{related}}) VAL={{in_fall}} FALL
 * to its input threshold, at the time the PWL crosses it.
 meas tran p{{n}}_q_a INTEG i(vref_in) FROM={{t_rise}} TO={{t_rise_x}}
 meas tran p{{n}}_q_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_x}}
+* and over each whole edge (the kit's like-for-like pin capacitance)
+meas tran p{{n}}_qe_a INTEG i(vref_in) FROM={{t_rise}} TO={{t_rise_end}}
+meas tran p{{n}}_qe_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_end}}
 destroy all

@@ -8,7 +8,7 @@ Tests: `tests/test_driver.py`.  Check code: `agwire/waveform_check.py`, decks
 Every committed file (lib/<corner>/ and lib/ramp/<corner>/, both corners, 24
 files) is read back with `liberty.read_drive`.  Each row goes into one deck
 as the PWL the characterisation applies (`Drive.points`).  ngspice's `.meas`
-times it at the file's own slew thresholds (20/80 %), times its
+times it at the file's own slew thresholds (20/80 %), over its
 `slew_derate_from_library` (1).  The 24 files hold 4 distinct waveform pairs,
 one per kind and corner (asserted), so one ngspice process measures them all,
 in under a second.
@@ -107,8 +107,7 @@ drive the cells: the chain (tests/test_chain.py).
 OpenSTA 3.1 reads our form with no warning.  Our form puts the template in an
 `lu_table_template` with `variable_1 : input_net_transition; variable_2 :
 normalized_voltage`, as in the Liberty reference manual.  OpenSTA also reads
-every lib/ramp/<corner>/*.lib with no warning (checked by hand for this
-report).  The same file with that template written as a
+every lib/ramp/<corner>/*.lib with no warning (tests/test_sta.py).  The same file with that template written as a
 `normalized_driver_waveform_template` group gives one warning per waveform
 (tests/test_driver.py asserts these exact lines):
 
