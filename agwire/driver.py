@@ -22,7 +22,6 @@ Two kinds:
 """
 from __future__ import annotations
 
-import math
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
