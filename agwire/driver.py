@@ -99,9 +99,6 @@ class Drive:
     fall: Waveform
     notes: dict = field(default_factory=dict, compare=False)   # how it was made
 
-    def edge(self, rising: bool) -> Waveform:
-        return self.rise if rising else self.fall
-
     def duration(self, slew: float) -> float:
         """The longer of the two edges at `slew` [s]."""
         return max(self.rise.duration(slew), self.fall.duration(slew))
@@ -124,19 +121,17 @@ def pwl_text(pts: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.9g} {v:.9g}" for t, v in pts)
 
 
+def _thresholds(hdr: Header, rising: bool) -> tuple[float, float]:
+    """The slew thresholds as fractions completed, first-reached first
+    (rounded, so that 1 - 0.8 is the table's 0.2)."""
+    lo = (hdr.slew_lower_threshold_pct_rise if rising else hdr.slew_lower_threshold_pct_fall) / 100
+    hi = (hdr.slew_upper_threshold_pct_rise if rising else hdr.slew_upper_threshold_pct_fall) / 100
+    return tuple(round(x, 12) for x in ((lo, hi) if rising else (1 - hi, 1 - lo)))
+
+
 def fractions(hdr: Header, rising: bool) -> np.ndarray:
     """FRACTIONS and the header's slew thresholds, as fractions completed."""
-    lo = (hdr.slew_lower_threshold_pct_rise if rising else hdr.slew_lower_threshold_pct_fall) / 100
-    hi = (hdr.slew_upper_threshold_pct_rise if rising else hdr.slew_upper_threshold_pct_fall) / 100
-    extra = (lo, hi) if rising else (1 - hi, 1 - lo)
-    return np.array(sorted(set(FRACTIONS) | {round(x, 12) for x in extra}))
-
-
-def _thresholds(hdr: Header, rising: bool) -> tuple[float, float]:
-    """The slew thresholds as fractions completed, first-reached first."""
-    lo = (hdr.slew_lower_threshold_pct_rise if rising else hdr.slew_lower_threshold_pct_fall) / 100
-    hi = (hdr.slew_upper_threshold_pct_rise if rising else hdr.slew_upper_threshold_pct_fall) / 100
-    return (lo, hi) if rising else (1 - hi, 1 - lo)
+    return np.array(sorted(set(FRACTIONS) | set(_thresholds(hdr, rising))))
 
 
 def ramp(hdr: Header, slews) -> Drive:

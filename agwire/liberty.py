@@ -48,7 +48,7 @@ def waveform_template(w: driver.Waveform) -> str:
     return f"driver_waveform_{len(w.slews)}_{len(w.fractions)}"
 
 
-def _waveforms(drive: driver.Drive, ts: float) -> list[driver.Waveform]:
+def _waveforms(drive: driver.Drive) -> list[driver.Waveform]:
     """The drive's distinct waveforms (a ramp is one table for both edges)."""
     out = [drive.rise]
     if drive.fall.name != drive.rise.name:
@@ -66,7 +66,7 @@ def drive_text(drive: driver.Drive, ts: float) -> str:
     manual's form; OpenSTA 3.1 does not know a normalized_driver_waveform_template
     group and warns "table template ... not found" on a waveform that names one)."""
     out = []
-    waves = _waveforms(drive, ts)
+    waves = _waveforms(drive)
     for tmpl in dict.fromkeys(waveform_template(w) for w in waves):
         w = next(x for x in waves if waveform_template(x) == tmpl)
         out.append(f"  lu_table_template (\"{tmpl}\") {{\n"

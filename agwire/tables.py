@@ -150,7 +150,7 @@ def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, drive):
     blocks, raws = [], []
     td = 20e-12
     for n, pt in enumerate(pts):
-        ramp, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive)
+        _, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive)
         raw = f"p{n}.raw"
         raws.append(raw)
         blocks.append(render(
