@@ -110,7 +110,7 @@ def test_pin_capacitance_against_kit(kit, cell, whole_edge_caps, figures):
     declared ramp's whole edge (our Liberty's, before issue 6, was that
     charge and sat at -11.5 % to +2.7 % of the kit's).  Our Liberty's value
     is the charge to the input threshold, what its driver's delay sees
-    (tables.CAP_SLEW): 6-18 % below the kit's, since it leaves out the Miller
+    (tables.CAP_SLEW): 4-18 % below the kit's, since it leaves out the Miller
     charge of the cell's own output switching after the threshold.  That
     value is checked against the reference deck (test_independent); here the
     netlist is checked against the kit's."""
