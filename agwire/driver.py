@@ -14,7 +14,7 @@ Two kinds:
 - "driver": the edge a real cell makes.  A chain of the project's inverter
   (DRIVER_CELL), every stage loaded by the same capacitor, is run in ngspice
   at the corner; the edge at the fourth stage's output, driven by an edge
-  two real stages deep and loaded by the fifth stage's input and the
+  three real stages deep and loaded by the fifth stage's input and the
   capacitor, is the shape.  For each index slew the capacitor that gives
   that slew is found (a sweep, then one run at the interpolated loads), and
   the measured edge is scaled in time by (index slew / its measured slew),
