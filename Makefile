@@ -8,7 +8,7 @@ CELLS ?=
 INPUT ?= driver
 LIBDIR ?= lib
 
-.PHONY: install lib test report
+.PHONY: install lib test report ro
 install:
 	$(PYTHON) -m pip install -q -e .
 
@@ -23,3 +23,7 @@ test: install
 # The same test run, also writing reports/ (cells.md and histograms).
 report: install
 	AGWIRE_REPORT=reports $(PYTHON) -m pytest -q -p no:cacheprovider
+
+# The reference ring oscillator through OpenROAD-flow-scripts into build/ro/.
+ro: install
+	$(PYTHON) -m agwire.ro.flow build/ro

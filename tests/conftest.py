@@ -152,3 +152,11 @@ def double_nfet_length(subckt: str, gate_net: str | None = None, drain_net: str 
         out.append(ln)
     assert n >= 1, "no nfet found to plant the fault in"
     return "\n".join(out) + "\n"
+
+
+@pytest.fixture(scope="session")
+def ro_layout():
+    """The ring oscillator, placed and routed by the flow (`make ro`); made
+    once per session, or reused when ro/ has not changed since."""
+    from agwire.ro import flow
+    return flow.run()

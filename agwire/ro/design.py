@@ -1,0 +1,97 @@
+"""The ring oscillator's netlist and SDC, written from the spec.
+
+`python -m agwire.ro.design [DIR]` writes `agwire_ro.v` (structural Verilog
+with the kit's cells) and `agwire_ro.sdc` into DIR (default `ro/`).  Both are
+committed; a test regenerates them and compares.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from agwire import arcs
+from . import spec as ro_spec
+
+# Which side inputs the `sleep` port drives and which a tie cell holds: the
+# spec says so in words only ([design] comment), so it is stated here once.
+# Every other side input of a stage, and the tap's, comes from the port.
+TIED = {"lpflow_inputiso1p_1"}
+TIE_CELL = f"{arcs.LIBRARY}__conb_1"      # the kit's tie cell: HI and LO outputs
+TIE_PIN = {0: "LO", 1: "HI"}
+TIE_INST = "tie"
+TAP_INST = "tap"
+
+
+def _inst(cell: arcs.Cell, name: str, conns: dict[str, str]) -> str:
+    pins = ", ".join(f".{p}({n})" for p, n in conns.items())
+    return f"  {cell.name} {name} ({pins});"
+
+
+def verilog(spec: dict) -> str:
+    d = spec["design"]
+    stages = ro_spec.stages(spec)
+    port = d["enable_port"]
+    lines, tie_nets = [], []
+    for st in stages:
+        feed = stages[st.index - 1].net           # the previous stage's net
+        conns = {st.pin: feed}
+        for pin, level in st.cell.arc(st.pin).side:
+            if st.cell.short in TIED:
+                net = f"tie_{TIE_PIN[level].lower()}"
+                tie_nets.append((net, level))
+            else:
+                net = port
+            conns[pin] = net
+        conns[st.cell.output] = st.net
+        lines.append(_inst(st.cell, st.inst, conns))
+    tap = arcs.cell(d["tap"])
+    src = stages[d["tap_from_stage"]].net
+    conns = {"A": src, **{p: port for p, _ in tap.arc("A").side}}
+    conns[tap.output] = d["out_port"]
+    lines.append(_inst(tap, TAP_INST, conns))
+    if tie_nets:
+        ties = {TIE_PIN[lvl]: net for net, lvl in tie_nets}
+        pins = ", ".join(f".{p}({ties.get(p, '')})" for p in ("HI", "LO"))
+        lines.append(f"  {TIE_CELL} {TIE_INST} ({pins});")
+    wires = [st.net for st in stages] + sorted({n for n, _ in tie_nets})
+    return "\n".join([
+        f"// {d['top']}: the reference ring oscillator, written by agwire.ro.design",
+        f"// from {ro_spec.path().name}.  Stage k drives net n<k>; n{len(stages) - 1} closes the ring.",
+        f"module {d['top']} ({port}, {d['out_port']});",
+        f"  input {port};",
+        f"  output {d['out_port']};",
+        *(f"  wire {w};" for w in wires),
+        *lines,
+        "endmodule",
+        "",
+    ])
+
+
+def sdc(spec: dict) -> str:
+    d, s, lim, der = spec["design"], spec["sdc"], spec["limits"], spec["derates"]
+    return "\n".join([
+        f"# {d['top']}: SDC written by agwire.ro.design from {ro_spec.path().name}.",
+        f"# No clock (clocks = {s['clocks']}): the ring runs free; its lap is timed",
+        "# as an open chain by the STA scripts.",
+        f"set_case_analysis {s['sleep_case']} [get_ports {d['enable_port']}]",
+        f"set_load {s['out_load_pf']} [get_ports {d['out_port']}]",
+        f"set_max_transition {lim['max_transition_ns']} [current_design]",
+        f"set_timing_derate -early {der['timing_derate_early']}",
+        f"set_timing_derate -late {der['timing_derate_late']}",
+        "",
+    ])
+
+
+def write(out: Path, spec: dict | None = None) -> list[Path]:
+    spec = spec or ro_spec.load()
+    top = spec["design"]["top"]
+    out.mkdir(parents=True, exist_ok=True)
+    files = {out / f"{top}.v": verilog(spec), out / f"{top}.sdc": sdc(spec)}
+    for p, text in files.items():
+        p.write_text(text)
+    return list(files)
+
+
+if __name__ == "__main__":
+    for p in write(Path(sys.argv[1] if len(sys.argv) > 1 else ro_spec.REPO / "ro")):
+        print(p)
