@@ -6,6 +6,7 @@ committed; a test regenerates them and compares.
 """
 from __future__ import annotations
 
+import re
 import sys
 from pathlib import Path
 
@@ -95,3 +96,13 @@ def write(out: Path, spec: dict | None = None) -> list[Path]:
 if __name__ == "__main__":
     for p in write(Path(sys.argv[1] if len(sys.argv) > 1 else ro_spec.REPO / "ro")):
         print(p)
+
+
+_INST = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\(\s*\w*\s*\)\s*,?)*)\s*\)\s*;", re.M)
+
+
+def instances(text: str, skip=re.compile(r"__(fill|tap|decap)")) -> dict[str, tuple[str, dict[str, str]]]:
+    """{instance: (cell, {pin: net})} of a structural Verilog module; physical-only
+    cells (fill, tap, decap) left out; an unconnected pin has net ''."""
+    return {m[2]: (m[1], dict(re.findall(r"\.(\w+)\(\s*(\w*)\s*\)", m[3])))
+            for m in _INST.finditer(text) if not skip.search(m[1]) and m[1] != "module"}
