@@ -181,3 +181,20 @@ WAVEFORM_SLEW = symmetric(
     why="a normalized_driver_waveform row applied as a PWL and measured by ngspice's "
         ".meas at the header's slew thresholds, against its index_1 slew: issue 6's "
         "1 %; the table holds both thresholds, so only printing and sampling remain")
+
+# -- the reference ring oscillator's layout (issue 7) ---------------------------
+RO_DRC = gate(
+    "ro_drc_violations", hi=0,
+    why="sign-off: Magic drc(full) and KLayout's sky130A_mr.drc (FEOL, BEOL, off-grid, "
+        "floating metal) each count no violation on the routed GDS")
+RO_FLOW = gate(
+    "ro_flow_violations", hi=0,
+    why="the flow's own antenna, detailed-route, power-grid, floating-net and "
+        "placement reports: no violation")
+RO_CAP_EXTRACTORS = symmetric(
+    "ro_cap_extractors", 0.15,
+    why="each stage net's wire capacitance, OpenRCX (kit nom calibre rules) / Magic - 1: "
+        "measured +1.6 to +3.3 % on nets mostly on met1 and -3.0 to -11.9 % on nets "
+        "mostly on met2 (n1: 155 um of met2 over 57 met1 rails, where the two models of "
+        "crossing and fringe capacitance part most); short nets would differ more (pin "
+        "access is a fixed part), ours are 118-200 um.  A factor of 2 or a swapped net fails")

@@ -422,8 +422,15 @@ def _v(x: float) -> str:
     return format(x, ".9g")
 
 
-def write(sp: Spef, path: str | Path, date: str = "agwire") -> None:
-    """Write SPEF with units 1 NS / 1 PF / 1 OHM / 1 HENRY and no name map."""
+_FLOW = ("EXTERNAL_LOADS", "EXTERNAL_SLEWS", "MISSING_NETS")
+
+
+def write(sp: Spef, path: str | Path, date: str = "agwire",
+          design_flow: tuple[str, ...] = _FLOW) -> None:
+    """Write SPEF with units 1 NS / 1 PF / 1 OHM / 1 HENRY and no name map.
+    `design_flow`: the *DESIGN_FLOW strings (free text, each written quoted)."""
+    if any('"' in f or "\n" in f for f in design_flow):
+        raise ValueError(f"*DESIGN_FLOW strings may not hold quotes or newlines: {design_flow}")
     C = 1e12
     out = [
         '*SPEF "IEEE 1481-1998"',
@@ -432,7 +439,7 @@ def write(sp: Spef, path: str | Path, date: str = "agwire") -> None:
         '*VENDOR "agwire"',
         '*PROGRAM "agwire.spef"',
         '*VERSION "0.1"',
-        '*DESIGN_FLOW "EXTERNAL_LOADS" "EXTERNAL_SLEWS" "MISSING_NETS"',
+        "*DESIGN_FLOW " + " ".join(f'"{f}"' for f in design_flow),
         f"*DIVIDER {sp.divider}",
         "*DELIMITER :",
         f"*BUS_DELIMITER {sp.bus}",

@@ -84,7 +84,9 @@ PLANTED = [
     ("port", "verilog", r"\(sleep, out\)", "(sleep, out2)"),
     ("operating conditions", "lib", r'operating_conditions \("tt_085C_1v60"\)',
      'operating_conditions ("tt_085C_1v80")'),
-    ("temperature", "lib", r"temperature : 85;", "temperature : 84;"),
+    ("temperature", "lib", r"(?<=\n    )temperature : 85;", "temperature : 84;"),
+    ("nom_temperature", "lib", r"nom_temperature : 85;", "nom_temperature : 84;"),
+    ("nom_voltage", "lib", r"nom_voltage : 1.6;", "nom_voltage : 1.8;"),
     ("voltage", "lib", r"    voltage : 1.6;", "    voltage : 1.65;"),
     ("slew derate", "lib", r"slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"),
     ("pin max_transition", "lib", r"max_transition : 1.5;", "max_transition : 1.4;"),
@@ -132,3 +134,52 @@ def test_planted_spec_corner_mismatch_fails(spec, kit):
                                    if c["name"] == "tt_085C_1v60" else c for c in spec["corners"]]}
     bad = spec_check.compare(changed, **_files(spec), kit_header=_kit_header(kit))
     assert len(bad) == 1 and "RC_TEMPERATURE" in bad[0], bad
+
+
+def _net_loads(spec, corner: str, spef_path: Path) -> dict[str, tuple[float, float]]:
+    """{stage net: (wire C + every sink pin's larger capacitance, the driver's
+    max_capacitance)}, F, from the SPEF and our Liberty at that corner."""
+    from agwire import liberty, spef
+    insts = design.instances((RO / f"{spec['design']['top']}.v").read_text())
+    sp = spef.read(spef_path)
+    out = {}
+    for st in ro_spec.stages(spec):
+        net = sp.net(st.net)
+        pins = 0.0
+        for c in net.sinks():
+            inst, pin = c.name.split(":")
+            cell = insts[inst][0]
+            p = liberty.read_cell(lib_file(corner, cell), cell).pins[pin]
+            pins += max(p.rise_capacitance, p.fall_capacitance)
+        drv = liberty.read_cell(lib_file(corner, st.cell.name), st.cell.name).pins[st.cell.output]
+        out[st.net] = (net.total_cap + pins, drv.max_capacitance)
+    return out
+
+
+def _over(spec, corner: str, spef_path: Path) -> dict:
+    """Stage nets whose load exceeds their driver's max_capacitance (exact:
+    a limit, not a measurement)."""
+    return {n: v for n, v in _net_loads(spec, corner, spef_path).items() if v[0] > v[1]}
+
+
+def test_stage_nets_within_their_drivers_max_capacitance(spec):
+    """The spec's limit: no stage net's load exceeds its driver's
+    max_capacitance in our Liberty (measured: at most 27 fF; n0's driver,
+    isobufsrc_1, may drive 60 fF)."""
+    for c in spec["corners"]:
+        assert _over(spec, c["name"], _files(spec)["spefs"][c["name"]]) == {}
+
+
+def test_a_net_past_its_drivers_max_capacitance_fails(spec, tmp_path):
+    """Planted: n0's wire C raised to 1 % past what isobufsrc_1 may drive."""
+    from agwire import spef
+    corner = spec["corners"][0]["name"]
+    src = _files(spec)["spefs"][corner]
+    load, limit = _net_loads(spec, corner, src)["n0"]
+    sp = spef.read(src)
+    net = sp.net("n0")
+    k = 1 + (1.01 * limit - load) / net.total_cap
+    net.caps = [(n, v * k) for n, v in net.caps]
+    net.total_cap *= k
+    spef.write(sp, tmp_path / src.name)
+    assert set(_over(spec, corner, tmp_path / src.name)) == {"n0"}

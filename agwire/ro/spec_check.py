@@ -61,7 +61,9 @@ def liberty_values(path: Path, cell: str) -> dict:
     max_transition (ns), of one Liberty file."""
     from liberty.parser import parse_liberty
     lib = parse_liberty(Path(path).read_text())
-    out = {"slew_derate_from_library": float(lib["slew_derate_from_library"])}
+    out = {"slew_derate_from_library": float(lib["slew_derate_from_library"]),
+           "nom_temperature": float(lib["nom_temperature"]),
+           "nom_voltage": float(lib["nom_voltage"])}
     ocs = lib.get_groups("operating_conditions")
     if len(ocs) != 1:
         raise ValueError(f"{path}: {len(ocs)} operating_conditions groups, want 1")
@@ -130,8 +132,9 @@ def compare(spec: dict, *, sdc: Path, verilog: Path, libs: dict[str, list[tuple[
         for f, cell in files:
             lv = liberty_values(f, cell)
             want(f, "operating_conditions", lv["operating_conditions"], name)
-            want(f, "temperature", lv["temperature"], c["temperature"])
-            want(f, "voltage", lv["voltage"], c["voltage"])
+            for k in ("temperature", "voltage"):
+                want(f, k, lv[k], c[k])
+                want(f, f"nom_{k}", lv[f"nom_{k}"], c[k])
             want(f, "slew_derate_from_library", lv["slew_derate_from_library"],
                  der["slew_derate_from_library"])
             for k, v in lv.items():

@@ -1,0 +1,248 @@
+"""Extraction of the ring's stage nets (issue 7): routed lengths against the
+spec, OpenRCX's per-corner SPEF (R scaled to each corner's temperature by
+the kit's tc1/tc2), OpenSTA reading it, the committed fixtures regenerated,
+and Magic's capacitance against OpenRCX's."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from agwire import gates, spef, sta
+from agwire.ro import kit_res, lengths, magic_cap, rcx
+from agwire.ro import spec as ro_spec
+
+from conftest import REPO
+
+SPEC = ro_spec.load()
+NETS = [st.net for st in ro_spec.stages(SPEC)]
+CORNERS = [c["name"] for c in ro_spec.corners(SPEC)]
+FIXTURES = REPO / "tests" / "fixtures" / "ro"
+RC = {c["name"]: c["rc"] for c in ro_spec.corners(SPEC)}
+
+
+
+def _fixture(corner: str) -> Path:
+    return FIXTURES / rcx.file_name(corner, SPEC)
+
+
+# ---------------------------------------------------------------- lengths
+@pytest.fixture(scope="module")
+def lens(ro_layout):
+    return lengths.stage_lengths(ro_layout, SPEC)
+
+
+def test_stage_net_lengths_within_spec(lens):
+    assert set(lens) == set(NETS)
+    for net, ln in lens.items():
+        assert lengths.out_of_spec(net, ln.routed_um, SPEC) is None, ln
+        # every pin is landed on by a via: the pin shape holds a wire point
+        assert ln.attach_um == 0.0, (net, ln)
+        # a driver-to-sink path is part of the net's wire (1 nm: DEF grid)
+        assert ln.routed_um <= ln.total_um + 1e-3, (net, ln)
+
+
+def test_length_window_has_teeth():
+    lo = SPEC["layout"]["stage_net_min_um"]
+    hi = SPEC["layout"]["stage_net_max_um"]
+    # 1 nm (the database grid) past either edge fails, the edges pass
+    assert lengths.out_of_spec("n0", lo - 0.001, SPEC)
+    assert lengths.out_of_spec("n0", hi + 0.001, SPEC)
+    assert lengths.out_of_spec("n0", lo, SPEC) is None
+    assert lengths.out_of_spec("n0", hi, SPEC) is None
+
+
+# A synthetic route in 1 nm units: the driver's via at (0,0), met1 east to
+# x=100 um; at x=30 um (inside that segment, where it must be split) a via
+# up to met2, north to y=50 um, via down onto sink b's pin; sink a's pin
+# under the east end.  Paths: a 100 um, b 30+50 = 80 um; wire 150 um.
+SYNTH = """DBU 1000
+SEG t met1 0 0 100000 0
+SEG t met2 30000 0 30000 50000
+VIA t 0 0 li1 met1
+VIA t 100000 0 li1 met1
+VIA t 30000 0 met1 met2
+VIA t 30000 50000 met1 met2
+VIA t 30000 50000 li1 met1
+PIN t d:X OUTPUT li1 -100 -100 100 100
+PIN t a:A INPUT li1 99900 -100 100100 100
+PIN t b:A INPUT li1 29900 49900 30100 50100
+"""
+
+
+def test_routed_length_of_a_synthetic_route():
+    dbu, nets = lengths.parse(SYNTH, "synthetic")
+    got = lengths.measure(nets["t"], dbu, "synthetic")
+    # exact: integer coordinates, sums of a few doubles (1e-9 um is rounding)
+    assert got.routed_um == pytest.approx(100.0, abs=1e-9)
+    assert got.farthest == "a:A"
+    assert got.total_um == pytest.approx(150.0, abs=1e-9)
+    # the met2 branch made longer (to y=80 um) becomes the farthest: 30+80
+    dbu, nets = lengths.parse(SYNTH.replace("50000", "80000").replace("49900", "79900")
+                              .replace("50100", "80100"), "synthetic")
+    got = lengths.measure(nets["t"], dbu, "synthetic")
+    assert (got.farthest, got.routed_um) == ("b:A", pytest.approx(110.0, abs=1e-9))
+
+
+def test_unreached_pin_is_an_error():
+    # sink a's pin moved 2 um off the wire's end: more than ATTACH_MAX_UM
+    dbu, nets = lengths.parse(SYNTH.replace("99900 -100 100100 100", "102000 -100 102200 100"),
+                              "synthetic")
+    with pytest.raises(lengths.LengthError, match=r"synthetic: net t: a pin is 2\.000 um"):
+        lengths.measure(nets["t"], dbu, "synthetic")
+
+
+# ---------------------------------------------------------------- OpenRCX
+def test_fixtures_regenerate_exactly(ro_layout, tmp_path):
+    # OpenRCX gave byte-identical SPEF on repeated runs (measured), so the
+    # committed files must be what the layout gives now, text for text.
+    made = rcx.write_all(ro_layout, tmp_path, SPEC)
+    assert [p.name for p in made] == [_fixture(c).name for c in CORNERS]
+    for p in made:
+        assert p.read_text() == (FIXTURES / p.name).read_text(), p.name
+
+
+def test_fixture_header_names_the_corners():
+    for c in ro_spec.corners(SPEC):
+        sp = spef.read(_fixture(c["name"]))
+        assert sp.design == SPEC["design"]["top"]
+        assert sp.header["DATE"] == f'"{rcx.DATE}"'       # fixed: files regenerate
+        flow = sp.header["DESIGN_FLOW"]
+        for fact in (f"PVT_CORNER {c['name']}", f"RC_CORNER {c['rc']}",
+                     f"RC_TEMPERATURE {c['rc_temperature']:g}"):
+            assert f'"{fact}"' in flow
+        assert [n.name for n in sp.nets] == NETS        # the stage nets, no other
+
+
+def test_every_resistor_has_a_kit_layer_and_vias_the_kit_value(ro_layout):
+    via = kit_res.via_ohms(RC[CORNERS[0]])
+    raw = rcx.raw(ro_layout, RC[CORNERS[0]], NETS)
+    seen = set()
+    for net in raw.spef.nets:
+        for a, b, r in net.res:
+            layer = raw.layers[net.name][frozenset((a, b))]
+            assert layer in kit_res.MODEL, (net.name, a, b, layer)
+            seen.add(layer)
+            if layer in via:
+                # one cut each (single-cut vias here); 6 digits in OpenRCX's SPEF
+                assert r == pytest.approx(via[layer], rel=1e-5), (net.name, layer)
+    # the ring is routed on met1/met2 with mcon and via: each of them shows
+    assert {"mcon", "met1", "via", "met2"} <= seen
+
+
+def test_met1_resistance_is_the_rules_file_at_its_width(ro_layout):
+    # n0's long met1 run: R = rules ohm/nm at 0.14 um x (length + width),
+    # the width for the two half-width ends; the rules value is the kit's
+    # met1 sheet over its electrical width, the R OpenRCX is taken to give
+    # at the kit's tref.  rel 1e-4: the rules' 6 digits and OpenRCX's
+    # float32 (a LEF-only R, 0.125/0.14 ohm/um, would be 28 % off).
+    text = kit_res.rules_file(RC[CORNERS[0]]).read_text()
+    per_nm = float(re.search(r"^Metal 2 RESOVER 0\nDIST count \d+ width 0\.14\n\S+ \S+ \S+ (\S+)",
+                             text, re.M).group(1))
+    raw = rcx.raw(ro_layout, RC[CORNERS[0]], NETS)
+    n0 = raw.spef.net("n0")
+    long_met1 = max((r for a, b, r in n0.res if raw.layers["n0"][frozenset((a, b))] == "met1"))
+    assert long_met1 == pytest.approx(per_nm * (118220 + 140), rel=1e-4)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_r_scaled_to_the_corner_temperature(ro_layout, corner):
+    c = rcx.corner_of(SPEC, corner)
+    tcs = kit_res.tempcos()
+    raw = rcx.raw(ro_layout, c["rc"], NETS)
+    got = spef.read(_fixture(corner))
+    for name in NETS:
+        src, out = raw.spef.net(name), got.net(name)
+        assert [(a, b) for a, b, _ in out.res] == [(a, b) for a, b, _ in src.res]
+        for (a, b, r0), (_, _, r) in zip(src.res, out.res):
+            f = tcs[raw.layers[name][frozenset((a, b))]].factor(c["rc_temperature"])
+            # 9 significant digits written: 1e-8 relative
+            assert r == pytest.approx(r0 * f, rel=1e-8), (corner, name, a, b)
+        # C does not move with temperature: OpenRCX's total, couplings grounded
+        # (its SPEF prints 6 digits, ours 9: rel 1e-5)
+        assert out.total_cap == pytest.approx(src.total_cap, rel=1e-5)
+
+
+def test_hot_wire_is_more_resistive_by_the_kit_tc():
+    # met1 from 25 C to 85 C: (1 + tc1*55 + tc2*55^2)/(1 + tc1*(-5) + tc2*25)
+    # = 1.195 with the kit's tc1 3.179e-3; every net's path R must rise by
+    # between the vias' (mcon 1.048) and the metals' (met2 1.190 - met1 1.195)
+    # ratios, as the net mixes them.
+    tc = kit_res.tempcos()
+    hot = {c["name"]: c["rc_temperature"] for c in ro_spec.corners(SPEC)}
+    (th, ch), (tl, cl) = sorted(((t, n) for n, t in hot.items()), reverse=True)
+    ratios = [tc[l].factor(th) / tc[l].factor(tl) for l in ("mcon", "via", "met1", "met2")]
+    a, b = spef.read(_fixture(ch)), spef.read(_fixture(cl))
+    for name in NETS:
+        k = rcx.net_rc(a.net(name)).r_path / rcx.net_rc(b.net(name)).r_path
+        assert min(ratios) <= k <= max(ratios), (name, k, ratios)
+
+
+# ---------------------------------------------------------------- OpenSTA
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_each_fixture_without_warning(corner, merged, tmp_path):
+    log = rcx.sta_read(_fixture(corner), merged[corner], tmp_path, SPEC)   # raises on a warning
+    sec = log.split("agwire-annotation", 1)[1].split("agwire-net", 1)[0]
+    assert "Found 0 partially unannotated drivers." in sec
+    unannotated = set(re.findall(r"^ (\S+)$", sec, re.M))
+    drivers = {f"{st.inst}/{st.cell.output}" for st in ro_spec.stages(SPEC)}
+    assert not drivers & unannotated, drivers & unannotated
+    sp = spef.read(_fixture(corner))
+    for name in NETS:
+        part = log.split(f"agwire-net {name}\n", 1)[1]
+        m = re.search(r"Wire capacitance: ([0-9.]+)", part)
+        # OpenSTA prints pF with 6 decimals: half a unit of the last digit
+        assert float(m.group(1)) == pytest.approx(sp.net(name).total_cap * 1e12, abs=5e-7)
+
+
+def test_opensta_check_has_teeth(merged, tmp_path):
+    # the same read on a file naming a pin the ring lacks must fail
+    sp = spef.read(_fixture(CORNERS[0]))
+    net = sp.net("n0")
+    for c in net.conns:
+        c.name = c.name.replace("s1:A", "s1:B")
+    net.caps = [(n.replace("s1:A", "s1:B"), v) for n, v in net.caps]
+    net.res = [(a.replace("s1:A", "s1:B"), b.replace("s1:A", "s1:B"), r) for a, b, r in net.res]
+    bad = tmp_path / "bad.spef"
+    spef.write(sp, bad)
+    with pytest.raises(sta.StaError):
+        rcx.sta_read(bad, merged[CORNERS[0]], tmp_path / "run", SPEC)
+
+
+# ---------------------------------------------------------------- Magic
+@pytest.fixture(scope="module")
+def magic(ro_layout):
+    return magic_cap.net_caps(ro_layout, SPEC)
+
+
+def _rcx_caps(lay, **kw) -> dict[str, float]:
+    raw = rcx.raw(lay, RC[CORNERS[0]], NETS, **kw)
+    return {n.name: n.total_cap for n in raw.spef.nets}
+
+
+def _off(rcx_c: dict, magic: dict) -> dict[str, float]:
+    """{net: OpenRCX / Magic wire capacitance - 1} outside the gate (its why
+    gives the measured spread; the bridge artefact that ro_rcx.tcl works
+    round moved n6 by -39 %)."""
+    rel = {n: rcx_c[n] / magic[n]["wire"] - 1 for n in NETS}
+    return {n: r for n, r in rel.items() if not gates.RO_CAP_EXTRACTORS.passes(r)}
+
+
+def test_magic_and_openrcx_capacitance_agree(ro_layout, magic):
+    got = _rcx_caps(ro_layout)
+    for n in NETS:
+        # the pins' own shapes are a small part (measured 1.1-2.1 fF of ~20)
+        assert 0 < magic[n]["pins"] < 0.15 * magic[n]["total"], (n, magic[n])
+    assert _off(got, magic) == {}, {n: (got[n], magic[n]["wire"]) for n in NETS}
+
+
+def test_magic_check_has_teeth(ro_layout, magic):
+    got = _rcx_caps(ro_layout)
+    # one net's OpenRCX C doubled fails that net
+    assert set(_off({**got, "n3": 2 * got["n3"]}, magic)) == {"n3"}
+    # two nets swapped (n0 19.4 fF, n1 23.2 fF by OpenRCX) fail
+    assert _off({**got, "n0": got["n1"], "n1": got["n0"]}, magic)
+    # the deck's cut of boxes overlapping the rails off: the KAPWR bridge
+    # beside s6 hides a rail from OpenRCX and n6 falls out of the bound
+    assert "n6" in _off(_rcx_caps(ro_layout, rail_min_dbu=10**12), magic)

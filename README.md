@@ -59,6 +59,11 @@ python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|pla
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
 python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]    # reports/chain.md: OpenSTA against ngspice on the chain
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
+make ro                                           # the reference ring oscillator through OpenROAD-flow-scripts into build/ro/
+python -m agwire.ro.design                        # ro/agwire_ro.v and .sdc, written from ../shared/spec/ro.toml
+python -m agwire.ro.rcx OUT_DIR                   # the ring's stage nets as SPEF, one file per corner
+python -m agwire.ro.signoff                       # DRC (Magic, KLayout), LVS (Magic + Netgen), power grid, the flow's checks
+python -m agwire.ro.report                        # reports/ro_layout.md: picture, lengths, R and C, extractors, sign-off, wire model
 ```
 
 ## How the models are made
@@ -102,6 +107,25 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/sta.py`, `sta/`: OpenSTA scripts; the chain test times three cells
   with Liberty + SPEF and compares with an ngspice transient.
 
-Figures: `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
+### The reference ring oscillator (layout -> extraction -> SPEF -> wire model)
+
+The spec is `../shared/spec/ro.toml` (or `$AGWIRE_SPEC`); nothing in the code
+copies its values.
+
+- `agwire/ro/spec.py`, `design.py`: the spec, and the netlist and SDC written from it.
+- `ro/`: the flow's `config.mk` and hooks: fixed placement on a square
+  (`place.tcl`), dont-touch on the ring (lifted around the PDN step, where
+  `global_connect` skips dont-touch instances), our PDN with VPWR/VGND and
+  KAPWR joined to VPWR (`pdn.tcl`), and the met1 KAPWR bridges that neither
+  pdngen nor the router draws (`kapwr_bridge.tcl`).
+- `agwire/ro/flow.py`: `make ro`; the flow runs once per change of `ro/`.
+- `agwire/ro/drc.py`, `lvs.py`, `signoff.py`: the sign-off gates.
+- `agwire/ro/lengths.py`, `rcx.py`, `kit_res.py`, `magic_cap.py`: routed
+  lengths; OpenRCX with the kit's rules, wire and via R scaled from 30 C with
+  the kit's tc1/tc2 per layer; Magic's capacitance as a cross-check.
+- `agwire/ro/wire_check.py`: the wire model on the extracted nets against ngspice.
+- `agwire/ro/spec_check.py`: every file's values against the spec.
+
+Figures: `reports/ro_layout.md`, `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores).
