@@ -1,7 +1,7 @@
 # KAPWR bridges.  A kapwr cell's KAPWR pin is a met1 strip 0.14 um below the
 # VPWR rail; pdn.tcl joins them logically, but neither pdngen nor the router
 # draws the metal.  Close the gap with a met1 special wire on VPWR over each
-# strip, from the strip to the rail (without it LVS sees KAPWR open).
+# strip and the gap, abutting the rail (without it LVS sees KAPWR open).
 
 # A master box placed with the instance: row orientations only (R0, MX, MY, R180).
 proc placed_box {inst box} {
@@ -44,7 +44,13 @@ foreach inst [$block getInsts] {
   set rail [lindex [met1_boxes [[$inst getMaster] findMTerm VPWR]] 0]
   lassign [placed_box $inst $strip] sx0 sy0 sx1 sy1
   lassign [placed_box $inst $rail] rx0 ry0 rx1 ry1
-  odb::dbSBox_create $swire $met1 $sx0 [expr {min($sy0, $ry0)}] $sx1 [expr {max($sy1, $ry1)}] "FOLLOWPIN"
+  # Strip and gap only, abutting the rail: a box overlapping the rail makes
+  # OpenRCX lose that rail as a neighbour of a signal wire beside it.
+  if {$sy1 <= $ry0} {
+    odb::dbSBox_create $swire $met1 $sx0 $sy0 $sx1 $ry0 "FOLLOWPIN"
+  } else {
+    odb::dbSBox_create $swire $met1 $sx0 $ry1 $sx1 $sy1 "FOLLOWPIN"
+  }
   incr n
 }
 puts "kapwr_bridge: $n KAPWR strips joined to VPWR"

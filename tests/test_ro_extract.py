@@ -216,15 +216,14 @@ def magic(ro_layout):
     return magic_cap.net_caps(ro_layout, SPEC)
 
 
-def _rcx_caps(lay, **kw) -> dict[str, float]:
-    raw = rcx.raw(lay, RC[CORNERS[0]], NETS, **kw)
+def _rcx_caps(lay) -> dict[str, float]:
+    raw = rcx.raw(lay, RC[CORNERS[0]], NETS)
     return {n.name: n.total_cap for n in raw.spef.nets}
 
 
 def _off(rcx_c: dict, magic: dict) -> dict[str, float]:
     """{net: OpenRCX / Magic wire capacitance - 1} outside the gate (its why
-    gives the measured spread; the bridge artefact that ro_rcx.tcl works
-    round moved n6 by -39 %)."""
+    gives the measured spread)."""
     rel = {n: rcx_c[n] / magic[n]["wire"] - 1 for n in NETS}
     return {n: r for n, r in rel.items() if not gates.RO_CAP_EXTRACTORS.passes(r)}
 
@@ -243,6 +242,3 @@ def test_magic_check_has_teeth(ro_layout, magic):
     assert set(_off({**got, "n3": 2 * got["n3"]}, magic)) == {"n3"}
     # two nets swapped (n0 19.4 fF, n1 23.2 fF by OpenRCX) fail
     assert _off({**got, "n0": got["n1"], "n1": got["n0"]}, magic)
-    # the deck's cut of boxes overlapping the rails off: the KAPWR bridge
-    # beside s6 hides a rail from OpenRCX and n6 falls out of the bound
-    assert "n6" in _off(_rcx_caps(ro_layout, rail_min_dbu=10**12), magic)

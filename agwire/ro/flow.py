@@ -89,6 +89,7 @@ def _run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> None:
 def run(build: Path = BUILD) -> Layout:
     """The routed layout in `build`, made or remade as needed (one maker at a
     time: concurrent test sessions wait on a lock beside the build)."""
+    build = Path(build).resolve()          # the tools run inside it
     build.parent.mkdir(parents=True, exist_ok=True)
     with open(build.parent / f".{build.name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)

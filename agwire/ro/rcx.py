@@ -6,9 +6,6 @@ wire shape and every via is its own resistor, and the deck lists each one's
 layer (the dbRSeg's wire shape: a routing layer, or a via's cut layer).
 Via cuts get the kit's nominal resistance (parameters_res_<rc>.spice).
 
-Power boxes overlapping a rail are cut to the part outside it first (in
-memory): OpenRCX otherwise misses the rail beside a signal wire (ro_rcx.tcl).
-
 Resistance temperature.  The rules file's met1-met5 R is the tech LEF sheet
 resistance over the kit model's electrical width (met1: 0.125 ohm/sq /
 (0.14 - 0.039) um = 1.2376 ohm/um, as in the file); it names no temperature.
@@ -46,9 +43,6 @@ from . import spec as ro_spec
 # the database's float: they agree within that rounding.
 _SPEF_REL = 1e-5
 DATE = "agwire"          # fixed *DATE: the files regenerate byte for byte
-# A special box this long (10 um in 1 nm units) is a rail or strap to
-# ro_rcx.tcl: shorter boxes overlapping it are cut (see the deck).
-RAIL_MIN_DBU = 10000
 # The tie cell is not ours: its timing-free Liberty comes from the kit.
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
 TIE_LIB_CORNER = "tt_025C_1v80"
@@ -71,7 +65,7 @@ def _key(odb: Path) -> tuple:
 
 
 @functools.lru_cache(maxsize=8)
-def _raw(odb_key: tuple, rc: str, nets: tuple[str, ...], rail_min_dbu: int) -> Raw:
+def _raw(odb_key: tuple, rc: str, nets: tuple[str, ...]) -> Raw:
     odb = Path(odb_key[0])
     kit = Kit()
     vias = kit_res.via_ohms(rc, kit)
@@ -81,8 +75,7 @@ def _raw(odb_key: tuple, rc: str, nets: tuple[str, ...], rail_min_dbu: int) -> R
         script.write_text(render(
             "ro_rcx.tcl", odb=odb, rc=rc, rules=kit_res.rules_file(rc, kit),
             via_ohms=" ".join(f"{k} {v!r}" for k, v in vias.items()),
-            nets=" ".join(nets), spef=tmp / "rcx.spef", layers=tmp / "layers.txt",
-            rail_min_dbu=rail_min_dbu))
+            nets=" ".join(nets), spef=tmp / "rcx.spef", layers=tmp / "layers.txt"))
         p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
                            cwd=tmp, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                            text=True, stdin=subprocess.DEVNULL)
@@ -109,12 +102,9 @@ def _raw(odb_key: tuple, rc: str, nets: tuple[str, ...], rail_min_dbu: int) -> R
     return Raw(sp, layers)
 
 
-def raw(lay, rc: str, nets: list[str], rail_min_dbu: int = None) -> Raw:
-    """OpenRCX's own SPEF (R as extracted) and the layer of each resistor.
-    `rail_min_dbu` only for tests: a huge value turns the deck's cut of
-    boxes overlapping the rails off."""
-    return _raw(_key(lay.odb), rc, tuple(nets),
-                RAIL_MIN_DBU if rail_min_dbu is None else int(rail_min_dbu))
+def raw(lay, rc: str, nets: list[str]) -> Raw:
+    """OpenRCX's own SPEF (R as extracted) and the layer of each resistor."""
+    return _raw(_key(lay.odb), rc, tuple(nets))
 
 
 def corner_of(spec: dict, name: str) -> dict:

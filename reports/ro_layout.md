@@ -50,7 +50,7 @@ Magic extracts the routed GDS (kit magicrc); its wire C is the net's total less 
 
 | tool | violations | planted 0.1 um met1 square | seconds |
 |---|---|---|---|
-| magic | 0 | Metal1 minimum area < 0.083um^2 (met1.6) x1, Metal1 width < 0.14um (met1.1) x2 | 41 |
+| magic | 0 | Metal1 minimum area < 0.083um^2 (met1.6) x1, Metal1 width < 0.14um (met1.1) x2 | 36 |
 | klayout | 0 | m1.1 x2, m1.6 x1, m1.x x1 | 38 |
 
 Magic runs `drc(full)`; KLayout runs the kit's `sky130A_mr.drc` with FEOL, BEOL, off-grid and floating-metal checks (no seal ring: this is a block).
