@@ -233,17 +233,10 @@ class Kit:
         corner = corner or self.reference_corner
         full = self.cell_name(cell)
         text = self._liberty_text(corner)
-        m = re.search(rf'^(\s*)cell\s*\(\s*"?{re.escape(full)}"?\s*\)\s*{{', text, re.M)
-        if not m:
+        span = cell_span(text, full)
+        if span is None:
             raise KitError(f"no cell {full} in {self.liberty(corner)}")
-        depth, i = 0, m.end() - 1
-        while True:
-            c = text[i]
-            depth += (c == "{") - (c == "}")
-            i += 1
-            if depth == 0:
-                break
-        lib = parse_liberty("library (x) {\n" + text[m.start():i] + "\n}\n")
+        lib = parse_liberty("library (x) {\n" + text[span[0]:span[1]] + "\n}\n")
         return lib.get_groups("cell")[0]
 
     def pg_pins(self, cell: str) -> dict[str, dict[str, str]]:
@@ -255,6 +248,20 @@ class Kit:
                          ("pg_type", "related_bias_pin", "physical_connection")
                          if g[k] is not None}
         return out
+
+
+def cell_span(text: str, cell: str) -> tuple[int, int] | None:
+    """Where the `cell (...) { ... }` group of a Liberty text starts and ends
+    (braces counted), or None when the text has no closed group of that cell."""
+    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+    if not m:
+        return None
+    depth = 0
+    for i in range(m.end() - 1, len(text)):
+        depth += (text[i] == "{") - (text[i] == "}")
+        if depth == 0:
+            return m.start(), i + 1
+    return None
 
 
 def kit_pin_caps(kit: Kit, cell: str, corner: str, pin: str) -> tuple[float, float]:

@@ -35,7 +35,7 @@ from pathlib import Path
 
 from agwire import spef
 from agwire.decks import render
-from agwire.kit import Kit, KitError
+from agwire.kit import Kit, KitError, cell_span
 from . import kit_res, lengths
 from . import spec as ro_spec
 
@@ -208,23 +208,14 @@ def one_cell_lib(src: Path, cell: str, out: Path) -> Path:
     kit library beside ours makes OpenSTA compare the two lpflow cell sets)."""
     text = Path(src).read_text()
     first = re.search(r'^\s*cell\s*\(', text, re.M)
-    m = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text, re.M)
-    if not first or not m:
-        raise RcxError(f"{src}: no cell {cell}")
-    depth, i = 0, m.end() - 1
-    while True:
-        ch = text[i]
-        depth += (ch == "{") - (ch == "}")
-        i += 1
-        if depth == 0:
-            break
-        if i >= len(text):
-            raise RcxError(f"{src}: cell {cell} is not closed")
+    span = cell_span(text, cell)
+    if not first or span is None:
+        raise RcxError(f"{src}: no closed cell {cell}")
     # renamed: our merged library of the same corner has the kit's name
     head = re.sub(r'^library\s*\(\s*"?([^")]*)"?\s*\)', r'library ("\1_tie_only")',
                   text[:first.start()], count=1, flags=re.M)
     out = Path(out)
-    out.write_text(head + text[m.start():i] + "\n}\n")
+    out.write_text(head + text[span[0]:span[1]] + "\n}\n")
     return out
 
 
