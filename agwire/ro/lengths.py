@@ -12,13 +12,12 @@ from __future__ import annotations
 
 import heapq
 import re
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from agwire.decks import render
-from . import spec as ro_spec
+from . import signoff, spec as ro_spec
 
 # A pin further than this from every wire point of its net is not reached by
 # the route (a via lands on the pin shape: distance 0 on a good layout).
@@ -171,9 +170,7 @@ def wires(odb: Path, nets: list[str]) -> tuple[float, dict[str, NetWires]]:
     with tempfile.TemporaryDirectory(prefix="agwire-wires-") as tmp:
         script = Path(tmp) / "wires.tcl"
         script.write_text(render("ro_rcx_wires.tcl", odb=odb, nets=" ".join(nets)))
-        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                           cwd=tmp, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, stdin=subprocess.DEVNULL)
+        p = signoff.openroad(script, tmp)
     if p.returncode or "agwire-wires-done" not in p.stdout:
         raise LengthError(f"{odb}: OpenROAD wire listing failed (exit {p.returncode}): "
                           f"{why(p.stdout)}")

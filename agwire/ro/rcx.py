@@ -27,7 +27,6 @@ from __future__ import annotations
 
 import functools
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -36,7 +35,7 @@ from pathlib import Path
 from agwire import spef
 from agwire.decks import render
 from agwire.kit import Kit, KitError, cell_span
-from . import kit_res, lengths
+from . import kit_res, lengths, signoff
 from . import spec as ro_spec
 
 # Values in OpenRCX's SPEF carry 6 significant digits; the layer list prints
@@ -76,9 +75,7 @@ def _raw(odb_key: tuple, rc: str, nets: tuple[str, ...]) -> Raw:
             "ro_rcx.tcl", odb=odb, rc=rc, rules=kit_res.rules_file(rc, kit),
             via_ohms=" ".join(f"{k} {v!r}" for k, v in vias.items()),
             nets=" ".join(nets), spef=tmp / "rcx.spef", layers=tmp / "layers.txt"))
-        p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
-                           cwd=tmp, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, stdin=subprocess.DEVNULL)
+        p = signoff.openroad(script, tmp)
         if p.returncode or "agwire-rcx-done" not in p.stdout:
             raise RcxError(f"{odb}: OpenRCX failed (exit {p.returncode}): "
                            f"{lengths.why(p.stdout)}")

@@ -42,6 +42,14 @@ def run(cmd: list[str], cwd: Path, log: Path) -> float:
     return dt
 
 
+def openroad(script: Path, cwd: Path) -> subprocess.CompletedProcess:
+    """`openroad` in batch on `script`, its output captured as text; callers
+    check the exit and their script's own done line."""
+    return subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)],
+                          cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
 def klayout_script(deck: str, work: Path, **fields) -> str:
     """Render a KLayout Ruby deck into `work` and run it in batch; its output."""
     work = work.resolve()
