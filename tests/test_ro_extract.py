@@ -13,18 +13,16 @@ from agwire import gates, spef, sta
 from agwire.ro import kit_res, lengths, magic_cap, rcx
 from agwire.ro import spec as ro_spec
 
-from conftest import REPO
 
 SPEC = ro_spec.load()
 NETS = [st.net for st in ro_spec.stages(SPEC)]
 CORNERS = [c["name"] for c in ro_spec.corners(SPEC)]
-FIXTURES = REPO / "tests" / "fixtures" / "ro"
 RC = {c["name"]: c["rc"] for c in ro_spec.corners(SPEC)}
 
 
 
 def _fixture(corner: str) -> Path:
-    return FIXTURES / rcx.file_name(corner, SPEC)
+    return rcx.fixture(corner, SPEC)
 
 
 # ---------------------------------------------------------------- lengths
@@ -100,7 +98,7 @@ def test_fixtures_regenerate_exactly(ro_layout, tmp_path):
     made = rcx.write_all(ro_layout, tmp_path, SPEC)
     assert [p.name for p in made] == [_fixture(c).name for c in CORNERS]
     for p in made:
-        assert p.read_text() == (FIXTURES / p.name).read_text(), p.name
+        assert p.read_text() == (rcx.FIXTURES / p.name).read_text(), p.name
 
 
 def test_fixture_header_names_the_corners():

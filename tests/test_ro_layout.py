@@ -9,7 +9,6 @@ from __future__ import annotations
 import struct
 
 from agwire.ro import design, picture, spec as ro_spec
-from conftest import REPO
 
 
 def _connected(insts):
@@ -17,7 +16,7 @@ def _connected(insts):
 
 
 def test_flow_keeps_the_netlist(ro_layout):
-    want = design.instances((REPO / "ro" / "agwire_ro.v").read_text())
+    want = design.instances(design.netlist_path(ro_spec.load()).read_text())
     got = design.instances((ro_layout.results / "6_final.v").read_text())
     assert _connected(got) == _connected(want)
 
@@ -38,4 +37,4 @@ def test_picture_is_drawn(ro_layout, tmp_path):
     assert head[:8] == b"\x89PNG\r\n\x1a\n"
     assert struct.unpack(">II", head[16:24]) == (1000, 1000)
     assert set(picture.placements(ro_layout.def_)) == set(design.instances(
-        (REPO / "ro" / "agwire_ro.v").read_text()))
+        design.netlist_path(ro_spec.load()).read_text()))

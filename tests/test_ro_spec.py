@@ -11,11 +11,10 @@ from pathlib import Path
 
 import pytest
 
-from agwire.ro import design, spec as ro_spec, spec_check
-from conftest import CELLS, REPO, lib_file
+from agwire.ro import design, rcx, spec as ro_spec, spec_check
+from conftest import CELLS, lib_file
 
-RO = REPO / "ro"
-FIXTURES = REPO / "tests" / "fixtures" / "ro"
+RO = design.RO
 
 
 def _kit_header(kit) -> dict:
@@ -25,14 +24,13 @@ def _kit_header(kit) -> dict:
             "default_max_transition": float(m[1])}
 
 
-def _files(spec, root: Path = REPO) -> dict:
-    top = spec["design"]["top"]
+def _files(spec) -> dict:
     corners = [c["name"] for c in spec["corners"]]
     return dict(
-        sdc=root / "ro" / f"{top}.sdc",
-        verilog=root / "ro" / f"{top}.v",
-        libs={c: [(lib_file(c, cell, root / "lib"), cell) for cell in CELLS] for c in corners},
-        spefs={c: root / "tests" / "fixtures" / "ro" / f"{top}_{c}.spef" for c in corners},
+        sdc=RO / f"{spec['design']['top']}.sdc",
+        verilog=design.netlist_path(spec),
+        libs={c: [(lib_file(c, cell), cell) for cell in CELLS] for c in corners},
+        spefs={c: rcx.fixture(c, spec) for c in corners},
     )
 
 

@@ -8,12 +8,12 @@ import pytest
 
 from agwire import arcs, gates, liberty
 from agwire.ro import spec as ro_spec
-from agwire.ro import wire_check
+from agwire.ro import rcx, wire_check
 
 SPEC = ro_spec.load()
 CORNERS = [c["name"] for c in ro_spec.corners(SPEC)]
 # The per-corner extractions of the ring's stage nets (issue 7, part 4).
-SPEFS = {c: wire_check.fixture(c) for c in CORNERS}
+SPEFS = {c: rcx.fixture(c, SPEC) for c in CORNERS}
 STAGES = ro_spec.stages(SPEC)
 
 

@@ -21,6 +21,12 @@ TIE_CELL = f"{arcs.LIBRARY}__conb_1"      # the kit's tie cell: HI and LO output
 TIE_PIN = {0: "LO", 1: "HI"}
 TIE_INST = "tie"
 TAP_INST = "tap"
+RO = ro_spec.REPO / "ro"
+
+
+def netlist_path(spec: dict) -> Path:
+    """The committed ring netlist (ro/<top>.v)."""
+    return RO / f"{spec['design']['top']}.v"
 
 
 def _inst(cell: arcs.Cell, name: str, conns: dict[str, str]) -> str:
@@ -93,11 +99,6 @@ def write(out: Path, spec: dict | None = None) -> list[Path]:
     return list(files)
 
 
-if __name__ == "__main__":
-    for p in write(Path(sys.argv[1] if len(sys.argv) > 1 else ro_spec.REPO / "ro")):
-        print(p)
-
-
 _INST = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\(\s*\w*\s*\)\s*,?)*)\s*\)\s*;", re.M)
 
 
@@ -106,3 +107,9 @@ def instances(text: str, skip=re.compile(r"__(fill|tap|decap)")) -> dict[str, tu
     cells (fill, tap, decap) left out; an unconnected pin has net ''."""
     return {m[2]: (m[1], dict(re.findall(r"\.(\w+)\(\s*(\w*)\s*\)", m[3])))
             for m in _INST.finditer(text) if not skip.search(m[1]) and m[1] != "module"}
+
+
+if __name__ == "__main__":
+    for p in write(Path(sys.argv[1] if len(sys.argv) > 1 else RO)):
+        print(p)
+

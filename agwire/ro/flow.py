@@ -20,8 +20,8 @@ from pathlib import Path
 
 from agwire.tables import workers
 from . import spec as ro_spec
+from .design import RO
 
-RO = ro_spec.REPO / "ro"
 BUILD = ro_spec.REPO / "build" / "ro"
 
 

@@ -59,7 +59,7 @@ def _labels(lay, nets: list[str]) -> list[tuple[str, float, float, str]]:
 
 def pins_of(spec: dict) -> dict[str, list[tuple[str, str, str]]]:
     """{stage net: [(instance, pin, cell)]} from the ring netlist."""
-    insts = design.instances((ro_spec.REPO / "ro" / f"{spec['design']['top']}.v").read_text())
+    insts = design.instances(design.netlist_path(spec).read_text())
     nets = [st.net for st in ro_spec.stages(spec)]
     return {n: [(i, p, cell) for i, (cell, pins) in sorted(insts.items())
                 for p, pn in sorted(pins.items()) if pn == n] for n in nets}

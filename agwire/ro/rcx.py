@@ -35,7 +35,7 @@ from pathlib import Path
 from agwire import spef
 from agwire.decks import render
 from agwire.kit import Kit, KitError, cell_span
-from . import kit_res, lengths, signoff
+from . import design, kit_res, lengths, signoff
 from . import spec as ro_spec
 
 # Values in OpenRCX's SPEF carry 6 significant digits; the layer list prints
@@ -152,6 +152,14 @@ def file_name(corner: str, spec: dict) -> str:
     return f"{spec['design']['top']}_{corner}.spef"
 
 
+FIXTURES = ro_spec.REPO / "tests" / "fixtures" / "ro"
+
+
+def fixture(corner: str, spec: dict | None = None) -> Path:
+    """The committed extraction of the ring's stage nets at `corner`."""
+    return FIXTURES / file_name(corner, spec or ro_spec.load())
+
+
 def write_all(lay, out_dir: Path, spec: dict | None = None) -> list[Path]:
     """One SPEF per corner of the spec in `out_dir`; all are made before any
     is written, so a failure leaves no partial set."""
@@ -227,7 +235,7 @@ def sta_read(spef_path: Path, lib: Path, rundir: Path, spec: dict | None = None)
     tie = one_cell_lib(Kit().liberty(TIE_LIB_CORNER), TIE_CELL, rundir / "tie.lib")
     script = rundir / "read_ro_spef.tcl"
     script.write_text(render(
-        "ro_rcx_sta.tcl", lib=lib, kit_lib=tie, verilog=ro_spec.REPO / "ro" / "agwire_ro.v",
+        "ro_rcx_sta.tcl", lib=lib, kit_lib=tie, verilog=design.netlist_path(spec),
         top=spec["design"]["top"], spef=Path(spef_path).resolve(),
         nets=" ".join(st.net for st in ro_spec.stages(spec))))
     return sta.run(script, rundir)

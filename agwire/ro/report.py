@@ -47,7 +47,7 @@ def write(out: Path, build: Path = flow.BUILD) -> Path:
         unbridged = lvs.run(bare, lay.pwr_verilog, tmp / "lvs_bare")
         psm = [signoff.psm(lay.odb, tmp / "psm", cut) for cut in (False, True)]
         checks = signoff.flow_checks(lay.logs, lay.reports)
-        spefs = {c: wire_check.fixture(c) for c in corners}
+        spefs = {c: rcx.fixture(c, spec) for c in corners}
         _, rows = wire_check.run(spefs, tmp / "wire", spec)
     picture.render(lay, out / "ro_layout.png")
     wire_check.histogram(rows, out / "ro_wire_hist.png")

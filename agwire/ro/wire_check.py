@@ -37,8 +37,6 @@ from agwire.wire import checks, sim
 from agwire.wire.cli import ALPHAS, analyse
 from . import design, spec as ro_spec
 
-REPO = Path(__file__).resolve().parents[2]
-FIXTURES = REPO / "tests" / "fixtures" / "ro"
 EDGES = ("rise", "fall")
 INPUTS = ("step", "ramp")
 PCT = (10, 50, 90)
@@ -47,13 +45,8 @@ SLEW_TOL = 1e-16
 SLEW_ITER_MAX = 100
 
 
-def fixture(corner: str) -> Path:
-    """The committed per-corner extraction of the ring's stage nets."""
-    return FIXTURES / f"agwire_ro_{corner}.spef"
-
-
 def lib_path(corner: str, cell: arcs.Cell) -> Path:
-    return REPO / "lib" / corner / f"{cell.name}.lib"
+    return ro_spec.REPO / "lib" / corner / f"{cell.name}.lib"
 
 
 @dataclass
