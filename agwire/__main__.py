@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .kit import Corner, Kit, KitError
+from .char.kit import Corner, Kit, KitError
 
 TARGET = "tt_085C_1v60"          # the corner Agwire exists for
 VALIDATION = "tt_025C_1v80"      # a kit corner, to compare with the kit's tables
@@ -25,14 +25,15 @@ def cmd_corners(args) -> int:
 
 
 def cmd_netlist(args) -> int:
-    from . import netlist
+    from .char import netlist
     kind = "plain" if args.plain else args.extraction or "extracted"
     print(netlist.get(_kit(args), args.cell, kind), end="")
     return 0
 
 
 def cmd_lib(args) -> int:
-    from . import arcs, liberty, tables
+    from . import arcs, liberty
+    from .char import tables
     kit = _kit(args)
     out = Path(args.out)
     names = [arcs.cell(c).name for c in (args.cell or arcs.CELLS)]

@@ -22,10 +22,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, driver, gates, liberty, measure, netlist, spef, spice, sta
-from .tables import pool
+from . import arcs, gates, liberty, spef, sta
+from .char import driver, measure, netlist, spice
+from .char.tables import pool
 from .decks import render, render_file
-from .kit import Corner, Kit
+from .char.kit import Corner, Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 STA_DIR = ROOT / "sta"

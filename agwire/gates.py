@@ -175,7 +175,7 @@ INPUT_SLEW = symmetric(
     why="the chain input's measured 20-80 % time against set_input_transition: "
         "the waveform check's 1 % (crossings sampled at 0.5 ps on a 100 ps slew)")
 
-# -- input waveforms (agwire.driver) --------------------------------------------
+# -- input waveforms (agwire.char.driver) --------------------------------------------
 WAVEFORM_SLEW = symmetric(
     "waveform_slew", 0.01,
     why="a normalized_driver_waveform row applied as a PWL and measured by ngspice's "

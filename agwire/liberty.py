@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import driver
-from .kit import Corner, Header, Kit, KitError, _si
+from .char import driver
+from .char.kit import Corner, Header, Kit, KitError, _si
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

@@ -3,7 +3,7 @@ normalized_driver_waveform, applied as the characterisation applies it (the
 PWL of Drive.points, as liberty.read_drive reads the file back), measured by
 ngspice's own .meas at the file's slew thresholds, gives its index slew.
 
-Kept apart from agwire.driver (how a waveform is made): the thresholds, the
+Kept apart from agwire.char.driver (how a waveform is made): the thresholds, the
 derate and the voltage come from the file under test, the crossings from
 ngspice's meas, and the only thing taken from the project is the PWL that the
 characterisation deck is given.  All rows of all files go into one deck, one
@@ -15,7 +15,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import driver, liberty, spice
+from . import liberty
+from .char import driver, spice
 from .decks import render
 
 

@@ -3,7 +3,7 @@
 Most checks read the committed Liberty files in lib/<corner>/ (what users
 get).  A fixed sample (SAMPLE at TARGET) is characterised afresh and must be
 byte-for-byte the committed files, so no committed file is a stale run.  The
-independent references (agwire.reference: its own decks, measured by
+independent references (agwire.char.reference: its own decks, measured by
 ngspice's .meas) are simulated afresh from the extracted netlists.
 """
 from __future__ import annotations
@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agwire import arcs, liberty, netlist, reference, tables
-from agwire.kit import Kit
+from agwire import arcs, liberty
+from agwire.char import netlist, reference, tables
+from agwire.char.kit import Kit
 
 TARGET = "tt_085C_1v60"
 VALIDATION = "tt_025C_1v80"

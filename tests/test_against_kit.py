@@ -1,8 +1,9 @@
 """Every arc of every cell against the kit's own tables at tt_025C_1v80."""
 import pytest
 
-from agwire import arcs, checks, driver, gates, liberty, reference, tables
-from agwire.kit import kit_pin_caps, kit_tables
+from agwire import arcs, checks, gates, liberty
+from agwire.char import driver, reference, tables
+from agwire.char.kit import kit_pin_caps, kit_tables
 from conftest import ARCS, CELLS, RAMP_LIB, VALIDATION, lib_file, short
 
 

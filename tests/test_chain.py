@@ -9,8 +9,9 @@ import re
 
 import pytest
 
-from agwire import chain, driver, gates, netlist, spef
-from agwire.kit import Corner
+from agwire import chain, gates, spef
+from agwire.char import driver, netlist
+from agwire.char.kit import Corner
 
 EDGES = ("rise", "fall")
 INSTS = tuple(inst for inst, _a, _y in chain.STAGES)

@@ -13,7 +13,8 @@ import re
 import numpy as np
 import pytest
 
-from agwire import driver, gates, liberty, sta, tables
+from agwire import gates, liberty, sta
+from agwire.char import driver, tables
 from agwire import waveform_check as wc
 from agwire.decks import render_file
 

@@ -7,8 +7,9 @@ import re
 import numpy as np
 import pytest
 
-from agwire import arcs, checks, gates, liberty, reference, tables
-from agwire.kit import kit_tables
+from agwire import arcs, checks, gates, liberty
+from agwire.char import reference, tables
+from agwire.char.kit import kit_tables
 from conftest import (CELL, LIB, RAMP_LIB, TARGET, VALIDATION, double_nfet_length,
                       held_out_points, lib_drive, lib_file, net_of)
 

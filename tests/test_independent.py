@@ -1,5 +1,5 @@
 """Every Liberty entry type against an independent simulation: the reference
-decks of agwire.reference (their own decks and windows, measured by
+decks of agwire.char.reference (their own decks and windows, measured by
 ngspice's .meas), never the characterisation's deck or measurement code.
 
 Delay and transition at seeded held-out points and at the centre of every
@@ -10,7 +10,8 @@ normalized_driver_waveform that the file under test names (lib_drive).
 import numpy as np
 import pytest
 
-from agwire import arcs, checks, dc, gates, liberty, reference, tables
+from agwire import arcs, checks, gates, liberty
+from agwire.char import dc, reference, tables
 from conftest import ARCS, CELLS, CORNERS, TARGET, lib_drive, lib_file, short
 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]

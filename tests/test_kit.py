@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from agwire import netlist, spice
-from agwire.kit import Kit, KitError
+from agwire.char import netlist, spice
+from agwire.char.kit import Kit, KitError
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from agwire import arcs, gates, liberty, tables
+from agwire import arcs, gates, liberty
+from agwire.char import tables
 from conftest import CELLS, CORNERS, LIB, RAMP_LIB, SAMPLE, TARGET, lib_file, short
 
 FILES = [(c, n) for c in CORNERS for n in CELLS]

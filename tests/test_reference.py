@@ -12,8 +12,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from agwire import arcs, dc, driver, reference, tables
-from agwire.reference import ReferenceError
+from agwire import arcs
+from agwire.char import dc, driver, reference, tables
+from agwire.char.reference import ReferenceError
 from conftest import lib_drive
 
 INV = arcs.cell("lpflow_clkinvkapwr_2")

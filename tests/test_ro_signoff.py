@@ -8,7 +8,8 @@ import shutil
 
 import pytest
 
-from agwire import gates, tables
+from agwire import gates
+from agwire.char import tables
 from agwire.ro import drc, lvs, signoff
 
 # Planted DRC squares, 0.1 um a side (database units of 1 nm): one in the top

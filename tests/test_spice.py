@@ -1,8 +1,8 @@
 """A failed or non-converged run is an error naming the deck, never a value."""
 import pytest
 
-from agwire import spice, tables
-from agwire.spice import SpiceError
+from agwire.char import spice, tables
+from agwire.char.spice import SpiceError
 from conftest import lib_drive
 
 
@@ -37,7 +37,7 @@ def test_truncated_raw_is_an_error(tmp_path):
 
 def test_too_short_window_is_an_error_not_a_value(kit, monkeypatch):
     """If the output has not settled, the point fails; it gets no value."""
-    from agwire.measure import MeasureError
+    from agwire.char.measure import MeasureError
     monkeypatch.setattr(tables, "SETTLE_TAUS", 0.01)   # window far too short
     cell = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
     # 0.3 ns into 300 fF: the output has switched but not settled (0.68 V of

@@ -49,7 +49,7 @@ def _held_ratio(arc, table, factor, regime):
     `factor` times the bound at one point (above when factor > 0, below when
     < 0); the other tables agree exactly.  `regime`: a point where the bound
     is 5 % of the value ("rel") or where it is 2 ps ("abs")."""
-    from agwire.tables import Point
+    from agwire.char.tables import Point
     pt = Point(0.3e-9, 20e-15) if regime == "rel" else Point(0.01e-9, 0.5e-15)
     got = {n: liberty.lookup(arc.tables[n], pt.slew, pt.load) for n in liberty.TABLES}
     ref = dict(got)

@@ -15,8 +15,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from agwire.decks import render
-from agwire.kit import Kit
-from agwire.tables import workers
+from agwire.char.kit import Kit
+from agwire.char.tables import workers
 from .signoff import SignoffError, klayout_script, need, run
 
 TOP = "agwire_ro"

@@ -18,7 +18,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from agwire.tables import workers
+from agwire.char.tables import workers
 from . import spec as ro_spec
 from .design import RO
 

@@ -12,7 +12,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from agwire.kit import Kit, KitError
+from agwire.char.kit import Kit, KitError
 
 # Routing / cut layer (tech LEF name) -> the kit's resistor model.  mrcl1 is the
 # li1-met1 contact (mcon: its rcl1 is 9.3 ohm in the kit's typical rescap

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agwire.decks import render
-from agwire.kit import Kit
+from agwire.char.kit import Kit
 from .signoff import SignoffError, klayout_script, need
 from .signoff import run as tool
 

@@ -16,7 +16,7 @@ import tempfile
 from pathlib import Path
 
 from agwire.decks import render
-from agwire.kit import Kit
+from agwire.char.kit import Kit
 from . import design, lengths
 from . import spec as ro_spec
 

@@ -34,7 +34,7 @@ from pathlib import Path
 
 from agwire import spef
 from agwire.decks import render
-from agwire.kit import Kit, KitError, cell_span
+from agwire.char.kit import Kit, KitError, cell_span
 from . import design, kit_res, lengths, signoff
 from . import spec as ro_spec
 

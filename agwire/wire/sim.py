@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from agwire import decks, spice
-from agwire.tables import workers
+from agwire import decks
+from agwire.char import spice
+from agwire.char.tables import workers
 from .moments import RCTree
 from .twopole import TwoPole
 

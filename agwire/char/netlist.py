@@ -14,7 +14,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .decks import render
+from ..decks import render
 from .kit import Kit, KitError
 
 
@@ -65,7 +65,7 @@ def get(kit: Kit, cell: str, kind: str) -> str:
     """`kind`: "extracted" (the cell's own extraction, arcs.CELLS), "plain",
     or an extraction by name ("c", "rc") for comparisons."""
     if kind == "extracted":
-        from .arcs import cell as cell_of
+        from ..arcs import cell as cell_of
         kind = cell_of(cell).extraction
     if kind not in KINDS:
         raise KitError(f"netlist kind {kind!r} is not one of extracted, {', '.join(KINDS)}")

@@ -28,8 +28,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, measure, netlist, spice
-from .decks import render
+from . import measure, netlist, spice
+from .. import arcs
+from ..decks import render
 from .kit import Corner, Header, Kit
 
 KINDS = ("driver", "ramp")

@@ -14,9 +14,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import arcs, gates, netlist, spice
-from .arcs import FunctionError
-from .decks import render
+from . import netlist, spice
+from .. import arcs, gates
+from ..arcs import FunctionError
+from ..decks import render
 from .kit import Corner, Kit
 
 # Leakage currents are picoamperes.  The default abstol (1 pA) would be their

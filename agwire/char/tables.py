@@ -2,7 +2,7 @@
 transitions, and each input pin's rise and fall capacitance.
 
 Each (slew, load) point is one `tran` of an input edge up, then down on the
-arc's input (the library's driver waveform or a linear ramp, agwire.driver,
+arc's input (the library's driver waveform or a linear ramp, agwire.char.driver,
 as a PWL source), its side inputs held at the arc's state: the rising input
 edge gives one output edge, the falling input the other.  Points are cut into
 chunks of a fixed size (so that results do not depend on the pool size), and
@@ -22,8 +22,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, driver, measure, netlist, spice
-from .decks import render
+from . import driver, measure, netlist, spice
+from .. import arcs
+from ..decks import render
 from .kit import Corner, Header, Kit
 
 # The grid.  Slews run from a fast clock edge to the kit header's

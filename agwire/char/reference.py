@@ -29,8 +29,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, dc, netlist, spice, tables
-from .decks import render
+from . import dc, netlist, spice, tables
+from .. import arcs
+from ..decks import render
 from .driver import Drive, Waveform
 from .kit import Corner, Header, Kit
 

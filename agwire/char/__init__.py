@@ -1,0 +1,1 @@
+"""Characterisation: kit -> netlist -> decks -> ngspice -> measure -> tables."""
