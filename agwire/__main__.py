@@ -37,6 +37,9 @@ def cmd_lib(args) -> int:
     kit = _kit(args)
     out = Path(args.out)
     names = [arcs.cell(c).name for c in (args.cell or arcs.CELLS)]
+    for n in names:
+        if n not in arcs.CELLS:
+            raise KeyError(f"{n} is a control cell, not part of the library")
     for corner in args.corner:
         Corner.parse(corner)
     todo = [(c, corner) for corner in args.corner for c in names]

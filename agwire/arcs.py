@@ -192,9 +192,11 @@ def _cell(short: str, inputs, output, function, max_load, **kw) -> Cell:
 # the load at which this cell's slower output edge, driven by the slowest
 # input slew, reaches the kit header's default_max_transition (1.5 ns), from
 # our own ngspice runs at the target corner tt_085C_1v60 (the slower one),
-# rounded up to 5 fF: past it the cell is not meant to be used.  Measured:
-# inputiso0p_1 123.2, inputiso1p_1 123.1, isobufsrc_1 58.5, isobufsrc_8
-# 469.1, clkbufkapwr_4 494.0, clkinvkapwr_2 345.3 fF.
+# rounded up to 5 fF: past it the cell is not meant to be used.  Measured
+# before the netlists carried sa/sb: inputiso0p_1 123.2, inputiso1p_1 123.1,
+# isobufsrc_1 58.5, isobufsrc_8 469.1, clkbufkapwr_4 494.0, clkinvkapwr_2
+# 345.3 fF.  Length of diffusion speeds the rising edges up, so these stand
+# on the safe side until the limits are measured again (issue 16).
 CELLS = {c.name: c for c in (
     _cell("lpflow_inputiso0p_1", ("A", "SLEEP"), "X", "(!SLEEP&A)", 125e-15,
           isolation=("A", "SLEEP"), **_SUPPLY),
@@ -203,13 +205,14 @@ CELLS = {c.name: c for c in (
     _cell("lpflow_isobufsrc_1", ("A", "SLEEP"), "X", "(A&!SLEEP)", 60e-15,
           isolation=("A", "SLEEP"), **_SUPPLY),
     # RC extraction: C-only leaves out the resistance of its wide output stage
-    # (16 fingers on one long X strap), and its drive came out 14-39 % too
-    # strong against the kit (6 of 8 tables past 10 %, worst median 22.8 %);
-    # with the wiring resistance 6 of 8 are within 10 % (cell_fall
-    # stays at 12.6 / 11.3 %, UNMET.md).  On the 1x, 2x and
-    # 4x cells RC extraction moved every arc further from the kit (isobufsrc_1
-    # rise_transition 18.9 -> 25.0 %, clkinvkapwr_2 cell_rise 4.8 -> 14.6 %),
-    # so they stay C-only.  Measured at tt_025C_1v80 on this project's grid.
+    # (16 fingers on one long X strap).  With sa/sb from the layout, C-only
+    # leaves 3 of its 8 tables past 10 % against the kit (A rise_transition
+    # 21.3 %, A fall_transition 17.4 %, SLEEP rise_transition 19.2 %: drive
+    # too strong), RC only SLEEP cell_fall (11.1 %, UNMET.md).  On the five
+    # small cells RC moves every arc further from the kit (isobufsrc_1 A
+    # rise_transition 10.3 -> 16.4 %, inputiso0p_1 A rise_transition 7.3 ->
+    # 19.4 %), so they stay C-only.  Measured at tt_025C_1v80 with the kit's
+    # declared ramp on this project's grid.
     _cell("lpflow_isobufsrc_8", ("A", "SLEEP"), "X", "(A&!SLEEP)", 470e-15,
           isolation=("A", "SLEEP"), extraction="rc", **_SUPPLY),
     _cell("lpflow_clkbufkapwr_4", ("A",), "X", "(A)", 495e-15, **_KAPWR),
@@ -218,9 +221,30 @@ CELLS = {c.name: c for c in (
 )}
 
 
+# Control cells: ordinary hd cells outside the product, never written into a
+# library.  They measure what a class of structures does against the kit
+# (length of diffusion, tests/test_lod_class.py): pull-ups of hvt pfets in a
+# diffusion strip of one or two gates (inv_1, nor2_1, nand2_1, and2_1's output
+# inverter) against strips of three or more (clkinv_2, buf_4's output).  Their
+# max_load only sizes the simulation window (tables._window; the settle check
+# makes a window too short an error): that of the product cell with the same
+# output stage.
+CONTROLS = {c.name: c for c in (
+    _cell("inv_1", ("A",), "Y", "(!A)", 125e-15, **_SUPPLY),
+    _cell("nor2_1", ("A", "B"), "Y", "(!A&!B)", 60e-15, **_SUPPLY),
+    _cell("nand2_1", ("A", "B"), "Y", "(!A|!B)", 125e-15, **_SUPPLY),
+    _cell("and2_1", ("A", "B"), "X", "(A&B)", 125e-15, **_SUPPLY),
+    _cell("clkinv_2", ("A",), "Y", "(!A)", 350e-15, **_SUPPLY),
+    _cell("buf_4", ("A",), "X", "(A)", 495e-15, **_SUPPLY),
+)}
+
+
 def cell(name: str) -> Cell:
+    """A product cell, or a control cell (CONTROLS)."""
     full = name if name.startswith(f"{LIBRARY}__") else f"{LIBRARY}__{name}"
-    if full not in CELLS:
-        raise KeyError(f"cell {full} is not modelled (modelled: "
-                       f"{', '.join(c.short for c in CELLS.values())})")
-    return CELLS[full]
+    if full in CELLS:
+        return CELLS[full]
+    if full in CONTROLS:
+        return CONTROLS[full]
+    raise KeyError(f"cell {full} is not modelled (modelled: "
+                   f"{', '.join(c.short for c in CELLS.values())})")

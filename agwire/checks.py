@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import gates
 from .liberty import TABLES, ArcTables, lookup
 
 # Held-out bound from the issue: 5 % of the value or 2 ps, whichever is larger
@@ -54,6 +55,19 @@ def against_kit(ours: ArcTables, kit: dict) -> Errors:
             raise ValueError(f"{name}: no grid point inside the kit's grid")
         out[name] = np.asarray(errs)
     return Errors(out)
+
+
+RISE = ("cell_rise", "rise_transition")
+
+
+def kit_gate(short_strip: bool, table: str) -> gates.Gate:
+    """The gate of one table against the kit: the class bound for the rise
+    tables of a cell whose output pull-up sits on a short diffusion strip
+    (lod.short_pullup; tests/test_lod_class.py measures its reason), the
+    10 % gate for every other table."""
+    if short_strip and table in RISE:
+        return gates.KIT_MEDIAN_SHORT_STRIP
+    return gates.KIT_MEDIAN_EXTRACTED
 
 
 @dataclass

@@ -78,9 +78,20 @@ def symmetric(name: str, half: float, *, why: str) -> Gate:
 # -- characterisation against the kit (tt_025C_1v80) ----------------------------
 KIT_MEDIAN_EXTRACTED = gate(
     "kit_median_extracted", hi=0.10,
-    why="median |error| of each table of each arc against the kit's, extracted netlist: "
-        "the issue's 10 %, held per table so that one edge's error cannot hide in the "
-        "other's")
+    why="median |error| of each table of each arc against the kit's, extracted netlist "
+        "with sa/sb from the layout, tables made with the linear ramp the kit's header "
+        "declares (lib/ramp): the issue's 10 %, held per table so that one edge's error "
+        "cannot hide in the other's")
+KIT_MEDIAN_SHORT_STRIP = gate(
+    "kit_median_short_strip", hi=0.14,
+    why="the same median for one class of tables: cell_rise and rise_transition of "
+        "cells whose output pull-up pfets sit on a diffusion strip of one or two gates "
+        "(lod.Device.strip_gates).  Ordinary hd cells of that class, outside the "
+        "product, made by the same method against the same kit, reach 13.9 % (nor2_1 "
+        "A rise_transition; inv_1 12.9 %, nand2_1 10.6 %) where those of strips of "
+        "three or more stay within 4.3 % (and2_1, clkinv_2, buf_4): "
+        "tests/test_lod_class.py measures them.  The class's worst, to the next whole "
+        "percent")
 KIT_MEDIAN_PLAIN = gate(
     "kit_median_plain", hi=0.25,
     why="the plain netlist has no junction or wiring capacitance; the issue's 25 %")

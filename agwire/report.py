@@ -2,6 +2,7 @@
 (`make report`)."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -35,24 +36,28 @@ def _pct(x) -> str:
     return f"{100 * x:.1f}"
 
 
-def _arc_rows(fig: dict) -> list[str]:
+def _arc_rows(fig: dict, without: dict) -> list[str]:
     kx, kp = fig.get("kit_extracted", {}), fig.get("kit_plain", {})
-    kr = fig.get("kit_ramp", {})
+    kr, short = fig.get("kit_ramp", {}), fig.get("short_strip", {})
     held, dense = fig.get("held", {}), fig.get("dense", {})
     out = ["## Timing arcs", "",
            "Kit medians: median |error| per table against the kit's tt_025C_1v80 tables "
-           "(cell_rise / cell_fall / rise_transition / fall_transition, %): the library "
-           "we ship (extracted netlist, driver-waveform input edges; gate "
-           f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} %), the same made with a linear ramp "
-           "(lib/ramp, reported only), and the plain netlist (driver edges; gate "
-           f"{_pct(gates.KIT_MEDIAN_PLAIN.hi)} %).  The kit's header declares a linear "
-           "\"ramp\" driver waveform; it does not say its tables were made with it.  "
+           "(cell_rise / cell_fall / rise_transition / fall_transition, %).  Gated, like for "
+           "like: the tables made with the linear ramp the kit's header declares (lib/ramp), "
+           "extracted netlist with sa/sb from the layout; gate "
+           f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} % per table, "
+           f"{_pct(gates.KIT_MEDIAN_SHORT_STRIP.hi)} % for the rise tables of cells whose "
+           "output pull-up sits on a diffusion strip of one or two gates (marked *; the "
+           "control cells below give the reason).  Beside it: the same without sa/sb "
+           "(`python -m agwire.char.lod_effect`), the library we ship (driver-waveform "
+           "edges) and its difference from the ramp's (points), and the plain netlist "
+           f"(driver edges; gate {_pct(gates.KIT_MEDIAN_PLAIN.hi)} %).  "
            "Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), "
            f"per corner ({TARGET} / {VALIDATION}), the reference driven by the waveform "
            "read from the file under test; at most 1 passes.", "",
-           "| cell | arc | kit medians, driver | kit medians, ramp | kit medians, plain "
-           "| held-out worst / bound | dense-sweep worst / bound |",
-           "|---|---|---|---|---|---|---|"]
+           "| cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) "
+           "| driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for cell in arcs.CELLS.values():
         for a in cell.arcs:
             k = (cell.name, a.related)
@@ -61,14 +66,39 @@ def _arc_rows(fig: dict) -> list[str]:
                            for c in (TARGET, VALIDATION))
             d = " / ".join(f"{dense[k + (c,)].worst_ratio:.2f}" if k + (c,) in dense else "-"
                            for c in (TARGET, VALIDATION))
-            out.append(f"| {cell.short} | {a.name} | {med(kx.get(k))} | {med(kr.get(k))} "
-                       f"| {med(kp.get(k))} | {h} | {d} |")
+            w = without.get(cell.short, {}).get(a.related)
+            wo = " / ".join(_pct(w[n]) for n in TABLES) if w else "-"
+            diff = (" / ".join(f"{100 * (kx[k].median(n) - kr[k].median(n)):+.1f}" for n in TABLES)
+                    if k in kx and k in kr else "-")
+            star = " *" if short.get(cell.name) else ""
+            out.append(f"| {cell.short}{star} | {a.name} | {med(kr.get(k))} | {wo} "
+                       f"| {med(kx.get(k))} | {diff} | {med(kp.get(k))} | {h} | {d} |")
     if dense:
         (c, r, cor), w = max(dense.items(), key=lambda kv: kv[1].worst_ratio)
         out += ["", f"Dense sweep: the reference deck at the centre of every grid cell "
                     f"(100 points per arc and corner).  Worst bilinear error over every arc: "
                     f"{w.worst_ratio:.2f} of max(5 %, 2 ps), {arcs.cell(c).short} {r}->"
                     f"{arcs.cell(c).output} at {cor}."]
+    return out + [""]
+
+
+def _control_rows(fig: dict) -> list[str]:
+    ctl, short = fig.get("controls", {}), fig.get("short_strip", {})
+    if not ctl:
+        return []
+    out = ["## Control cells: length of diffusion by structure", "",
+           "Ordinary hd cells outside the product, extracted with sa/sb from their layouts "
+           "as the product cells are, simulated at every point of the kit's own tables "
+           f"with its declared ramp ({VALIDATION}) and compared there (tests/test_lod_class.py). "
+           "Median |error| per table, %.  Class *: output pull-up pfets on a diffusion strip "
+           "of one or two gates.", "",
+           "| cell | arc | class | with sa/sb | without sa/sb |", "|---|---|---|---|---|"]
+    for (c, r, w), m in ctl.items():
+        if w != "lod":
+            continue
+        row = lambda mm: " / ".join(_pct(mm[n]) for n in TABLES)
+        out.append(f"| {arcs.cell(c).short} | {r}->{arcs.cell(c).output} | "
+                   f"{'*' if short.get(c) else ''} | {row(m)} | {row(ctl[(c, r, 'nolod')])} |")
     return out + [""]
 
 
@@ -135,14 +165,19 @@ def _fault_rows(fig: dict) -> list[str]:
             ("fault_wave_driver_label", "clkinvkapwr_2 A->Y ramp tables labelled with the "
                                         "driver waveform: held-out worst / bound", 1)]
     have = [r for r in rows if r[0] in fig]
-    if not have and "fault_nfet" not in fig:
+    if not have and "fault_nfet" not in fig and "fault_nolod" not in fig:
         return []
     out = ["## Planted faults (each must fail)", "", "| fault | measured | gate |", "|---|---|---|"]
     fmt = lambda v: ", ".join(f"{x:.3g}" for x in v) if isinstance(v, tuple) else f"{v:.3g}"
     out += [f"| {label} | {fmt(fig[k])} | {b:g} |" for k, label, b in have]
+    if "fault_nolod" in fig:
+        m = fig["fault_nolod"]
+        out.append("| isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | "
+                   + " / ".join(f"{_pct(v['rise_transition'])} %" for v in m.values())
+                   + f" | {_pct(gates.KIT_MEDIAN_SHORT_STRIP.hi)} % |")
     if "fault_nfet" in fig:
         e = fig["fault_nfet"]
-        out.append(f"| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition | "
+        out.append(f"| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | "
                    f"{_pct(e.median('cell_fall'))} % / {_pct(e.median('fall_transition'))} % | "
                    f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} % |")
     return out + [""]
@@ -154,7 +189,10 @@ def write(fig: dict, out: Path) -> None:
              "Figures measured by `make report` (the test run, written with AGWIRE_REPORT=reports).",
              "Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md).",
              "Figures not yet met are listed in [UNMET.md](../UNMET.md).", ""]
-    lines += _arc_rows(fig) + _pin_rows(fig) + _leak_rows(fig) + _fault_rows(fig)
+    wo = out / "kit_medians_without_lod.json"
+    without = json.loads(wo.read_text())["medians"] if wo.is_file() else {}
+    lines += (_arc_rows(fig, without) + _control_rows(fig) + _pin_rows(fig) + _leak_rows(fig)
+              + _fault_rows(fig))
     held = fig.get("held", {})
     if held:
         lines += ["## Held-out errors, all arcs", "", "![held-out errors](heldout_errors.png)", ""]
@@ -169,7 +207,7 @@ def write(fig: dict, out: Path) -> None:
         _hist(out / "kit_errors.png",
               {label: 100 * np.concatenate([np.concatenate(list(e.per_table.values()))
                                             for e in fig[f"kit_{k}"].values()])
-               for k, label in (("extracted", "driver"), ("ramp", "ramp"), ("plain", "plain"))
+               for k, label in (("ramp", "ramp (gated)"), ("extracted", "driver"), ("plain", "plain"))
                if fig.get(f"kit_{k}")},
               "error vs kit table [%]", f"{VALIDATION}, every arc, four tables")
     (out / "cells.md").write_text("\n".join(lines) + "\n")

@@ -15,7 +15,7 @@ import numpy as np
 import pytest
 
 from agwire import arcs, liberty
-from agwire.char import netlist, reference, tables
+from agwire.char import lod, netlist, reference, tables
 from agwire.char.kit import Kit
 
 TARGET = "tt_085C_1v60"
@@ -37,6 +37,9 @@ HELD_OUT_N = 8
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 
+CONTROLS = tuple(arcs.CONTROLS)
+
+
 def lib_file(corner: str, cell: str, root: Path = LIB) -> Path:
     return root / corner / f"{cell}.lib"
 
@@ -47,7 +50,7 @@ def lib_drive(corner: str, cell: str, root: Path = LIB):
 
 
 def short(cell: str) -> str:
-    return arcs.CELLS[cell].short
+    return arcs.cell(cell).short
 
 
 @pytest.fixture(scope="session")
@@ -86,6 +89,16 @@ def fresh_sample(kit, tmp_path_factory) -> Path:
     for ch in tables.characterise_many(kit, [(c, TARGET) for c in SAMPLE]):
         liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit)
     return out
+
+
+@pytest.fixture(scope="session")
+def short_strip(kit) -> dict[str, bool]:
+    """{cell: its output's pull-up pfets sit on a strip of one or two gates},
+    product and control cells, from each layout (lod.short_pullup)."""
+    names = CELLS + CONTROLS
+    got = tables.pool([(lambda c=c: lod.short_pullup(netlist.devices(kit, c), arcs.cell(c).output))
+                       for c in names])
+    return dict(zip(names, got))
 
 
 def held_out_points(cell: str) -> list[tables.Point]:

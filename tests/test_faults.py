@@ -2,6 +2,7 @@
 arc (or pin, or state), by the same check that passes the good model, never
 by a crash."""
 import dataclasses
+import json
 import re
 
 import numpy as np
@@ -9,9 +10,12 @@ import pytest
 
 from agwire import arcs, checks, gates, liberty
 from agwire.char import reference, tables
+from agwire.char import lod, lod_effect
 from agwire.char.kit import kit_tables
-from conftest import (CELL, LIB, RAMP_LIB, TARGET, VALIDATION, double_nfet_length,
+from conftest import (CELL, LIB, RAMP_LIB, REPO, TARGET, VALIDATION, double_nfet_length,
                       held_out_points, lib_drive, lib_file, net_of)
+
+LOD_EFFECT = REPO / lod_effect.OUT
 
 ISO = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
 ISO8 = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
@@ -68,23 +72,42 @@ def test_wrong_timing_sense_is_caught(held_out, tmp_path, figures):
     assert _fails(gates.SENSE, err)
 
 
-def _fault_lib(kit, tmp_path, cell, corner, sub):
+def _fault_lib(kit, tmp_path, cell, corner, sub, root=LIB):
     # the committed file's input edges, so that only the netlist differs
     ch = tables.characterise(kit, cell, corner, subckt=sub,
-                             drive={corner: lib_drive(corner, cell)})
+                             drive={corner: lib_drive(corner, cell, root)})
     return liberty.write(lib_file(corner, cell, tmp_path), ch, kit)
 
 
 def test_doubled_nfet_length_is_caught(kit, subckts, tmp_path, figures):
     """The inverter's nfet at twice its length slows the falling edge: the
-    kit check, at the gate the good model passes, fails on cell_fall and
-    fall_transition."""
-    f = _fault_lib(kit, tmp_path, CELL, VALIDATION, double_nfet_length(subckts[CELL]))
+    kit check, on the gated (ramp) tables at the gate the good model passes,
+    fails on cell_fall and fall_transition."""
+    f = _fault_lib(kit, tmp_path, CELL, VALIDATION, double_nfet_length(subckts[CELL]), RAMP_LIB)
     e = checks.against_kit(liberty.read_arc(f, CELL, "A", "Y"),
                            kit_tables(kit, CELL, VALIDATION, "A", "Y"))
     figures["fault_nfet"] = e
     assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("cell_fall"))
     assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("fall_transition"))
+
+
+def test_dropped_sa_sb_is_caught(kit, subckts, short_strip, tmp_path, figures):
+    """isobufsrc_1 with the sa/sb of its netlist dropped (what Magic alone
+    writes), made as the gated library is: its rise_transition tables fail
+    their gate against the kit, the class bound, by value.  The same run is
+    the CI sample of reports/kit_medians_without_lod.json (lod_effect), which
+    must hold this run's medians."""
+    f = _fault_lib(kit, tmp_path, ISO, VALIDATION, lod.drop(subckts[ISO]), RAMP_LIB)
+    got = lod_effect.medians(kit, f, ISO)
+    figures["fault_nolod"] = got
+    for related, m in got.items():
+        g = checks.kit_gate(short_strip[ISO], "rise_transition")
+        assert _fails(g, m["rise_transition"]), (related, m)
+    committed = json.loads(LOD_EFFECT.read_text())["medians"][arcs.cell(ISO).short]
+    for related, m in got.items():
+        for table, v in m.items():
+            # the file's ramp is the one read back from lib/ramp (printed digits)
+            assert v == pytest.approx(committed[related][table], abs=1e-4), (related, table)
 
 
 # -- the input waveform: tables made with one, checked with another -------------

@@ -120,6 +120,11 @@ class Kit:
         return self._need(self.path / "libs.tech" / "magic" / f"{self.name}.magicrc", "magicrc")
 
     @property
+    def magic_tech(self) -> Path:
+        """Magic's tech file: layer types and devices (agwire.char.lod)."""
+        return self._need(self.magicrc.parent / f"{self.name}.tech", "Magic tech file")
+
+    @property
     def spice(self) -> Path:
         return self._need(self.ref / "spice" / f"{LIBRARY}.spice", "cell netlists")
 

@@ -3,17 +3,22 @@
 Extraction is Magic's: C-only (`ext2spice cthresh 0`, no resistance) or RC
 (every net's resistor network but the wells', with the C-only capacitance);
 which one a cell uses is its `extraction` in arcs.CELLS, with the measured
-reason there.  Extracted widths carry no unit and rely on the model deck's
-`.option scale`; every form runs unchanged with
+reason there.  Every extracted transistor carries BSIM4's sa/sb measured on
+the layout (agwire.char.lod), written onto Magic's .ext between extraction
+and ext2spice.  Extracted widths and sa/sb carry no unit and rely on the model
+deck's `.option scale` (1 um; ngspice scales sa/sb with it, as it does w and
+l); every form runs unchanged with
 `.lib .../combined/sky130.lib.spice tt`.
 """
 from __future__ import annotations
 
 import re
+import shutil
 import subprocess
 import tempfile
 from pathlib import Path
 
+from . import lod
 from ..decks import render
 from .kit import Kit, KitError
 
@@ -22,36 +27,72 @@ class NetlistError(RuntimeError):
     pass
 
 
-def _magic(kit: Kit, cell: str, deck: str) -> str:
-    """Run a Magic extraction deck on the kit cell; return its subcircuit."""
-    full = kit.cell_name(cell)
+def _run_magic(kit: Kit, deck: str, tmp: Path, full: str, **fields) -> str:
+    script = tmp / deck
+    script.write_text(render(deck, cell=full, **fields))
+    proc = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
+        cwd=tmp, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        stdin=subprocess.DEVNULL)
+    if proc.returncode != 0:
+        raise NetlistError(f"Magic ({deck}) on {full} from {kit.gds} failed "
+                           f"(exit {proc.returncode}): {proc.stdout[-500:]}")
+    return proc.stdout
+
+
+def _magic(kit: Kit, cell: str, extract: str, netlist: str, layout: Path | None = None
+           ) -> tuple[str, list[lod.Device]]:
+    """Extract the kit cell, or a flat Magic `layout` of our own, with Magic
+    (`extract` deck), write every transistor's sa/sb from the layout (lod),
+    make the netlist (`netlist` deck); return its subcircuit and its devices
+    as the layout has them."""
     with tempfile.TemporaryDirectory(prefix="agwire-ext-") as tmp:
         tmp = Path(tmp)
-        out = tmp / f"{full}.spice"
-        script = tmp / "extract.tcl"
-        script.write_text(render(deck, gds=kit.gds, cell=full, out=out))
-        proc = subprocess.run(
-            ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
-            cwd=tmp, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-            stdin=subprocess.DEVNULL)
-        if proc.returncode != 0 or not out.is_file():
-            raise NetlistError(f"Magic extraction ({deck}) of {full} from {kit.gds} failed "
-                               f"(exit {proc.returncode}): {proc.stdout[-500:]}")
+        if layout is None:
+            full = kit.cell_name(cell)
+            read = f"gds read {kit.gds}"
+        else:
+            full = Path(layout).stem
+            shutil.copy(layout, tmp / f"{full}.mag")
+            read = f"# {full}.mag is in the run folder"
+        out, scale = tmp / f"{full}.spice", tmp / "scale"
+        log = _run_magic(kit, extract, tmp, full, read=read, scale=scale)
+        if not (tmp / f"{full}.ext").is_file() or not scale.is_file():
+            raise NetlistError(f"Magic ({extract}) left no extraction of {full}: {log[-500:]}")
+        # Magic reports its scale in single precision (0.004999999888 um)
+        devs = lod.annotate_files(tmp, full, kit.magic_tech,
+                                  float(f"{float(scale.read_text()):.7g}"))
+        log = _run_magic(kit, netlist, tmp, full, out=out)
+        if not out.is_file():
+            raise NetlistError(f"Magic ({netlist}) wrote no netlist of {full}: {log[-500:]}")
         text = out.read_text()
     body = re.search(rf"^\.subckt\s+{re.escape(full)}\s.*?^\.ends\b", text, re.M | re.S)
     if not body or not re.search(r"^X\S*\s", body.group(0), re.M):
         raise NetlistError(f"Magic's netlist of {full} holds no transistor")
-    return body.group(0) + "\n"
+    return body.group(0) + "\n", devs
 
 
 def extracted(kit: Kit, cell: str) -> str:
-    """C-only extraction (extract.tcl)."""
-    return _magic(kit, cell, "extract.tcl")
+    """C-only extraction (extract.tcl, ext2spice.tcl), sa/sb from the layout."""
+    return _magic(kit, cell, "extract.tcl", "ext2spice.tcl")[0]
+
+
+def devices(kit: Kit, cell: str) -> list[lod.Device]:
+    """The cell's transistors as its layout has them: nodes, sa/sb, strip."""
+    return _magic(kit, cell, "extract.tcl", "ext2spice.tcl")[1]
 
 
 def extracted_rc(kit: Kit, cell: str) -> str:
-    """RC extraction (extract_rc.tcl): every net's resistor network but the wells'."""
-    return _magic(kit, cell, "extract_rc.tcl")
+    """RC extraction (extract_rc.tcl, ext2spice_rc.tcl): every net's resistor
+    network but the wells', sa/sb from the layout."""
+    return _magic(kit, cell, "extract_rc.tcl", "ext2spice_rc.tcl")[0]
+
+
+def from_layout(kit: Kit, layout: Path, kind: str = "c") -> str:
+    """A flat Magic layout of our own (a test's drawing), extracted as the
+    kit's cells are: `kind` "c" or "rc"."""
+    decks = {"c": ("extract.tcl", "ext2spice.tcl"), "rc": ("extract_rc.tcl", "ext2spice_rc.tcl")}
+    return _magic(kit, "", *decks[kind], layout=Path(layout))[0]
 
 
 def plain(kit: Kit, cell: str) -> str:

@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002299591, 0.0004679974, 0.00111132, 0.002043901, 0.002880053, 0.003661018, 0.005134198, 0.006555471, 0.007989555, 0.009557564, 0.01141247, 0.01366102, 0.01547495, 0.01862348, 0.02224921, 0.02624862, 0.02929078, 0.03967892", \
-      "0, 0.0005886952, 0.001198073, 0.00284498, 0.005232387, 0.007372935, 0.009372207, 0.01314355, 0.01678201, 0.02045326, 0.02446736, 0.02921592, 0.03497221, 0.03961586, 0.04767611, 0.05695798, 0.06719648, 0.0749844, 0.101578", \
-      "0, 0.001513437, 0.003002433, 0.006777596, 0.01189844, 0.01631334, 0.02035872, 0.02789642, 0.03514626, 0.04242605, 0.05006152, 0.05829913, 0.06825872, 0.07528707, 0.08557797, 0.1063778, 0.1298573, 0.1443754, 0.190671", \
-      "0, 0.004286832, 0.008080305, 0.01674589, 0.02747203, 0.0362897, 0.04419207, 0.05867502, 0.07245797, 0.08621042, 0.1003658, 0.1154075, 0.1336921, 0.1459003, 0.1626688, 0.1916945, 0.2360622, 0.2667574, 0.3528212", \
-      "0, 0.01160723, 0.02055894, 0.039166, 0.06067114, 0.0777982, 0.09292755, 0.1203709, 0.1462876, 0.1720289, 0.1984544, 0.2267497, 0.2609276, 0.2832143, 0.3131626, 0.3628696, 0.4321347, 0.488278, 0.6524401", \
-      "0, 0.02905909, 0.04846253, 0.08602556, 0.1275857, 0.1600644, 0.1885315, 0.239861, 0.2881258, 0.3359542, 0.3851135, 0.4379732, 0.5015315, 0.5425229, 0.5970803, 0.6860777, 0.8036921, 0.8978646, 1.196764", \
-      "0, 0.04510432, 0.07312151, 0.1260195, 0.1836704, 0.2284381, 0.2675737, 0.3380041, 0.4041349, 0.4696263, 0.5369702, 0.6095079, 0.6965737, 0.7525351, 0.8267984, 0.9473748, 1.104498, 1.228136, 1.629567", \
-      "0, 0.06839724, 0.1082442, 0.1819173, 0.2613425, 0.322746, 0.3763191, 0.4725958, 0.5629065, 0.6523077, 0.7442609, 0.8434374, 0.9623191, 1.03855, 1.139523, 1.302923, 1.51386, 1.677419, 2.214743", \
-      "0, 0.1024254, 0.1586064, 0.2609533, 0.3703388, 0.4546492, 0.5280826, 0.6599149, 0.7834939, 0.9057918, 1.031604, 1.167439, 1.330083, 1.434204, 1.57193, 1.794268, 2.079446, 2.297974, 3.019664", \
-      "0, 0.1512927, 0.2301426, 0.3721074, 0.5228238, 0.6387075, 0.7395379, 0.9204316, 1.089896, 1.257572, 1.430093, 1.616489, 1.839538, 1.982132, 2.170564, 2.474209, 2.861937, 3.156399, 4.130436", \
-      "0, 0.2190884, 0.3283642, 0.523529, 0.7298251, 0.888074, 1.025698, 1.272434, 1.503495, 1.73208, 1.967317, 2.221604, 2.525698, 2.719948, 2.976433, 3.389298, 3.914785, 4.311271, 5.622488");
+      "0, 0.0002414322, 0.0004900139, 0.001156979, 0.002114316, 0.002965673, 0.00375622, 0.005238318, 0.006660823, 0.008087825, 0.009632841, 0.01147891, 0.01375622, 0.01551947, 0.01862183, 0.02262856, 0.02667175, 0.0297325, 0.04025349", \
+      "0, 0.0006180665, 0.001254435, 0.002961865, 0.005412648, 0.007592122, 0.009615924, 0.01341009, 0.01705171, 0.02070483, 0.02466007, 0.02938601, 0.03521592, 0.03972985, 0.04767189, 0.05792912, 0.06827967, 0.07611521, 0.1030489", \
+      "0, 0.001652653, 0.003257467, 0.007262201, 0.01259523, 0.01713128, 0.0212518, 0.02886294, 0.03612819, 0.04338748, 0.05096348, 0.05921061, 0.0691518, 0.07607231, 0.08608966, 0.1056955, 0.1320202, 0.1471325, 0.1937836", \
+      "0, 0.004710478, 0.008805101, 0.01800373, 0.02919131, 0.03826332, 0.04632003, 0.06095206, 0.07475832, 0.08846078, 0.1025482, 0.1175793, 0.13582, 0.1479682, 0.1646068, 0.1932237, 0.2373701, 0.2707972, 0.3601545", \
+      "0, 0.01270797, 0.02234133, 0.04206687, 0.06450247, 0.08214261, 0.09758973, 0.1253478, 0.1513351, 0.177002, 0.2032932, 0.2314976, 0.2655897, 0.2878346, 0.3177227, 0.3672537, 0.4353855, 0.4935973, 0.6660153", \
+      "0, 0.03172116, 0.0524975, 0.09223716, 0.1356205, 0.1691096, 0.198196, 0.250163, 0.2985918, 0.3463044, 0.3952055, 0.447808, 0.511196, 0.5521523, 0.6067179, 0.6957555, 0.8127778, 0.9076137, 1.219049", \
+      "0, 0.04906716, 0.07900381, 0.1349274, 0.1951046, 0.2412786, 0.2812749, 0.3525997, 0.4189727, 0.4843145, 0.5512954, 0.6234458, 0.7102749, 0.7662075, 0.8405369, 0.9613105, 1.11819, 1.242247, 1.6579", \
+      "0, 0.07431628, 0.1167619, 0.1946243, 0.2775401, 0.3408739, 0.3956462, 0.4931627, 0.5838231, 0.6730241, 0.7644752, 0.8630969, 0.9816462, 1.057854, 1.158946, 1.322735, 1.533829, 1.697806, 2.250874", \
+      "0, 0.1108205, 0.1706749, 0.2787601, 0.3929767, 0.4799263, 0.5550231, 0.6885754, 0.8126463, 0.9346786, 1.05979, 1.194834, 1.357023, 1.461129, 1.599059, 1.822057, 2.107891, 2.327034, 3.06611", \
+      "0, 0.163364, 0.2472426, 0.3971301, 0.5544926, 0.6740396, 0.7771444, 0.9604259, 1.130579, 1.297898, 1.469449, 1.654734, 1.877144, 2.019735, 2.208498, 2.513165, 2.902199, 3.197677, 4.191011", \
+      "0, 0.2358398, 0.3520181, 0.5579759, 0.7733138, 0.9365979, 1.077352, 1.32736, 1.559385, 1.787493, 2.021385, 2.274128, 2.577352, 2.771612, 3.028591, 3.442972, 3.970601, 4.368698, 5.701726");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001952819, 0.0004023154, 0.0009792898, 0.001856205, 0.002666376, 0.003433994, 0.004904873, 0.006377036, 0.007917285, 0.009536689, 0.01129872, 0.01343399, 0.01494403, 0.01731104, 0.02244567, 0.02719398, 0.03028994, 0.04014816", \
-      "0, 0.0004999218, 0.001029928, 0.002506982, 0.004751884, 0.006825922, 0.008791025, 0.01255648, 0.01632521, 0.02026825, 0.02441392, 0.02892472, 0.03439102, 0.03825671, 0.04431626, 0.05746093, 0.06961659, 0.07754224, 0.1027793", \
-      "0, 0.001248952, 0.002521079, 0.005923674, 0.01084725, 0.01524614, 0.01933329, 0.02700579, 0.03446886, 0.042048, 0.0498311, 0.05797085, 0.06723329, 0.07320618, 0.08148714, 0.09667929, 0.1299347, 0.1479781, 0.194737", \
-      "0, 0.003329614, 0.006506627, 0.0143954, 0.0250053, 0.03407842, 0.04231534, 0.05744863, 0.07180219, 0.08602867, 0.1003977, 0.1152139, 0.1318153, 0.142249, 0.1561899, 0.1796115, 0.2150234, 0.2632537, 0.3619786", \
-      "0, 0.008700341, 0.01633469, 0.03378476, 0.05571056, 0.07381613, 0.0899733, 0.1192269, 0.1465521, 0.1732573, 0.1999856, 0.2274155, 0.2579733, 0.2770019, 0.3020979, 0.3430272, 0.3981397, 0.4524224, 0.6612642", \
-      "0, 0.0216409, 0.03865595, 0.07492333, 0.1182169, 0.1531541, 0.1839957, 0.2393632, 0.2906333, 0.3403612, 0.3899017, 0.4406245, 0.4969957, 0.5319426, 0.57778, 0.6516412, 0.7475074, 0.825689, 1.183469", \
-      "0, 0.03377054, 0.058771, 0.1104328, 0.1709612, 0.2194049, 0.2620143, 0.3382801, 0.4087078, 0.4768502, 0.5446361, 0.6139931, 0.6910143, 0.7386994, 0.8011752, 0.901433, 1.030299, 1.131828, 1.586804", \
-      "0, 0.05179376, 0.08785142, 0.1605232, 0.2443856, 0.3111085, 0.3696441, 0.4741976, 0.5705479, 0.6636085, 0.756085, 0.850667, 0.9556441, 1.020585, 1.105538, 1.241602, 1.415286, 1.549353, 2.124349", \
-      "0, 0.0786366, 0.1301884, 0.2318505, 0.347925, 0.4398074, 0.520262, 0.6637366, 0.7957532, 0.923097, 1.049542, 1.178826, 1.322262, 1.410938, 1.526855, 1.712159, 1.947588, 2.126896, 2.857204", \
-      "0, 0.1180964, 0.1911214, 0.332996, 0.4935006, 0.6201136, 0.7308101, 0.9279816, 1.109204, 1.283845, 1.457152, 1.634315, 1.83081, 1.952233, 2.110877, 2.364161, 2.684773, 2.926821, 3.865542", \
-      "0, 0.1737307, 0.2758961, 0.4717858, 0.69195, 0.8652022, 1.016497, 1.285745, 1.533014, 1.771144, 2.007353, 2.248779, 2.516497, 2.681876, 2.897875, 3.242403, 3.677474, 4.003946, 5.219555");
+      "0, 0.0001881265, 0.0003879433, 0.000945797, 0.0017974, 0.002587824, 0.003340038, 0.004792682, 0.006261911, 0.007802817, 0.009423092, 0.0111934, 0.01334004, 0.01487818, 0.01728311, 0.02213431, 0.02656742, 0.02954512, 0.03910967", \
+      "0, 0.000481604, 0.000993135, 0.00242124, 0.004601345, 0.006624829, 0.008550497, 0.01226927, 0.01603049, 0.01997521, 0.02412312, 0.02865511, 0.0341505, 0.03808815, 0.04424476, 0.05666384, 0.0680126, 0.07563551, 0.1001208", \
+      "0, 0.001184071, 0.002394768, 0.005653772, 0.01041324, 0.01469733, 0.01870034, 0.02627464, 0.03371632, 0.04130637, 0.04910964, 0.05727932, 0.06660034, 0.07264006, 0.08106105, 0.09679911, 0.1283036, 0.1446172, 0.1894857", \
+      "0, 0.003156536, 0.006182129, 0.01374716, 0.02402146, 0.03287713, 0.04096134, 0.05591926, 0.07022474, 0.08446816, 0.09888318, 0.1137677, 0.1304613, 0.1409596, 0.1550031, 0.1787008, 0.2180147, 0.2605163, 0.3520443", \
+      "0, 0.008265372, 0.01555972, 0.03234399, 0.05360295, 0.07128644, 0.08715192, 0.1160712, 0.1432839, 0.1700071, 0.1968303, 0.2244098, 0.2551519, 0.2742734, 0.2995069, 0.3407177, 0.3968727, 0.4564708, 0.644307", \
+      "0, 0.02057259, 0.03687873, 0.07180783, 0.1138318, 0.1479675, 0.1782637, 0.2329936, 0.2840314, 0.3337784, 0.3835084, 0.4345389, 0.4912637, 0.5263905, 0.5724548, 0.6466906, 0.7433988, 0.8260582, 1.15829", \
+      "0, 0.032139, 0.05610209, 0.1059091, 0.1646726, 0.2120084, 0.2538587, 0.3292446, 0.3993388, 0.4674993, 0.5355465, 0.6053407, 0.6828587, 0.7307852, 0.7935444, 0.8942643, 1.024012, 1.129289, 1.557911", \
+      "0, 0.04925733, 0.08385175, 0.1539356, 0.2353868, 0.3005982, 0.3581003, 0.4614453, 0.5573284, 0.6504096, 0.7432483, 0.8384403, 0.9441003, 1.009374, 1.094726, 1.23137, 1.406037, 1.543468, 2.092621", \
+      "0, 0.0748668, 0.1243555, 0.2224669, 0.3351873, 0.4250025, 0.5040379, 0.6458509, 0.7772147, 0.9045796, 1.031523, 1.161658, 1.306038, 1.395168, 1.511611, 1.697682, 1.934262, 2.116718, 2.823109", \
+      "0, 0.1123742, 0.1825523, 0.3195624, 0.4754335, 0.5991967, 0.7079427, 0.9028267, 1.083142, 1.257806, 1.431803, 1.610145, 1.807943, 1.929989, 2.089352, 2.343643, 2.665669, 2.910859, 3.828516", \
+      "0, 0.1655616, 0.2636866, 0.4528795, 0.6667329, 0.8360931, 0.9847144, 1.25083, 1.496856, 1.735004, 1.972158, 2.215207, 2.484714, 2.650937, 2.867871, 3.213751, 3.650582, 3.980232, 5.177906");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
@@ -88,13 +88,13 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A";
-      value : 0.01089858;
+      value : 0.01089613;
     }
     leakage_power () {
       when : "A";
-      value : 0.002942798;
+      value : 0.002942538;
     }
-    cell_leakage_power : 0.006920687;
+    cell_leakage_power : 0.006919335;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -121,9 +121,9 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001873172;
-      rise_capacitance : 0.002050617;
-      fall_capacitance : 0.001695727;
+      capacitance : 0.001882808;
+      rise_capacitance : 0.002055225;
+      fall_capacitance : 0.001710392;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.08963506, 0.09711709, 0.1073518, 0.1275966, 0.1446278, 0.169655, 0.2072424, 0.264504, 0.352277, 0.4871227, 1.013488", \
-            "0.09838094, 0.1058569, 0.1160788, 0.1362978, 0.1533218, 0.178351, 0.2159504, 0.2732238, 0.3610066, 0.4958566, 1.022256", \
-            "0.1084481, 0.1159762, 0.1262352, 0.1464824, 0.163516, 0.1885544, 0.2261663, 0.2834591, 0.3712569, 0.5061161, 1.032486", \
-            "0.1241382, 0.1318241, 0.1422191, 0.1625927, 0.1796647, 0.2047302, 0.2423658, 0.2996898, 0.3875094, 0.5223897, 1.0488", \
-            "0.1496583, 0.157763, 0.1685113, 0.18923, 0.2064251, 0.2315541, 0.2692286, 0.3265773, 0.414432, 0.5493549, 1.075813", \
-            "0.1849486, 0.1940566, 0.2057182, 0.2273261, 0.2448427, 0.2701698, 0.3078962, 0.3652656, 0.4531471, 0.588101, 1.114561", \
-            "0.2061887, 0.2161387, 0.228658, 0.251133, 0.2689704, 0.2944867, 0.3322716, 0.3896197, 0.477495, 0.6124544, 1.138951", \
-            "0.2289125, 0.239826, 0.2534596, 0.2772472, 0.2955962, 0.3214348, 0.3593302, 0.4166491, 0.5044801, 0.6394288, 1.165966", \
-            "0.2531485, 0.2652034, 0.2801839, 0.3057417, 0.3248321, 0.351173, 0.3892912, 0.4465995, 0.5343402, 0.6692329, 1.195725", \
-            "0.2775068, 0.2909313, 0.3076545, 0.3357655, 0.3560492, 0.3832126, 0.4217114, 0.4790309, 0.5666502, 0.701434, 1.227866", \
-            "0.3000197, 0.3148717, 0.3335001, 0.3646813, 0.3867092, 0.4152487, 0.4545034, 0.5119766, 0.5994164, 0.7340195, 1.260277");
+            "0.09077269, 0.09825051, 0.1084435, 0.1285265, 0.14537, 0.1700743, 0.207131, 0.2635559, 0.350034, 0.4828863, 1.001482", \
+            "0.09962461, 0.1070964, 0.117277, 0.137335, 0.1541711, 0.1788774, 0.2159448, 0.2723808, 0.3588702, 0.4917298, 1.010349", \
+            "0.1095942, 0.1171249, 0.1273481, 0.1474396, 0.1642874, 0.1890019, 0.2260818, 0.2825343, 0.3690359, 0.5019006, 1.020482", \
+            "0.1256286, 0.1333159, 0.1436734, 0.1638878, 0.1807717, 0.205514, 0.2426166, 0.2991009, 0.3856255, 0.5185132, 1.037155", \
+            "0.1517606, 0.1598783, 0.1706006, 0.1911734, 0.2081842, 0.2329937, 0.270136, 0.3266419, 0.4131987, 0.5461269, 1.064787", \
+            "0.1883023, 0.1974331, 0.209087, 0.230566, 0.2479128, 0.2729307, 0.3101317, 0.3666598, 0.4532404, 0.5861946, 1.10488", \
+            "0.2106699, 0.2206346, 0.2331473, 0.2555083, 0.2731847, 0.2984006, 0.3356689, 0.3921762, 0.4787498, 0.6117078, 1.130394", \
+            "0.2349448, 0.2458812, 0.2595278, 0.2832404, 0.3014424, 0.3269922, 0.3643807, 0.4208639, 0.5073924, 0.6403393, 1.159087", \
+            "0.2614732, 0.2735115, 0.2884843, 0.3139892, 0.332958, 0.3590368, 0.3966675, 0.4531492, 0.539588, 0.6724786, 1.191187", \
+            "0.2892322, 0.3026311, 0.3193275, 0.3473581, 0.3675221, 0.3944347, 0.4324689, 0.488985, 0.57531, 0.7080871, 1.226709", \
+            "0.3164758, 0.3312862, 0.349879, 0.3809814, 0.4029122, 0.4312361, 0.4700531, 0.5267368, 0.6128936, 0.745499, 1.263956");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1132191, 0.1207489, 0.1306424, 0.1488558, 0.1630732, 0.1827306, 0.2106571, 0.2515857, 0.3131854, 0.407323, 0.7743982", \
-            "0.1238109, 0.131333, 0.1412166, 0.1594235, 0.1736455, 0.1933121, 0.2212475, 0.2621836, 0.3237879, 0.4179355, 0.7850667", \
-            "0.1356873, 0.143251, 0.15317, 0.1714095, 0.1856498, 0.2053376, 0.2332934, 0.2742437, 0.3358556, 0.4299986, 0.7971273", \
-            "0.1555635, 0.1632088, 0.1732102, 0.1915551, 0.20586, 0.2256215, 0.2536513, 0.2946622, 0.3562962, 0.4504391, 0.8175172", \
-            "0.1919491, 0.1998566, 0.2101233, 0.2287737, 0.2432242, 0.2631188, 0.2912623, 0.3323426, 0.3940292, 0.488223, 0.8553183", \
-            "0.2500599, 0.2586661, 0.2697127, 0.2893352, 0.3042744, 0.3246261, 0.3531284, 0.3944621, 0.4562836, 0.5505005, 0.9176256", \
-            "0.2903753, 0.2995719, 0.3113112, 0.3318443, 0.3472086, 0.3679436, 0.3967854, 0.438357, 0.5002629, 0.5945402, 0.9616254", \
-            "0.3391137, 0.3490405, 0.3616726, 0.3834906, 0.3995294, 0.4208689, 0.4501988, 0.4920564, 0.5541074, 0.648412, 1.015518", \
-            "0.3984257, 0.4092473, 0.4230177, 0.4466397, 0.4636923, 0.4859332, 0.5159733, 0.5583152, 0.6205758, 0.7148715, 1.082006", \
-            "0.4698555, 0.4817967, 0.4970541, 0.5231049, 0.5416334, 0.5652669, 0.5964237, 0.6395312, 0.7021222, 0.7964372, 1.163446", \
-            "0.5537257, 0.5668198, 0.5836601, 0.6124803, 0.6328659, 0.6585041, 0.6914111, 0.7357444, 0.7989303, 0.8933103, 1.260055");
+            "0.10819, 0.1155384, 0.1252401, 0.1432075, 0.1572963, 0.1768492, 0.2047351, 0.2457435, 0.3075945, 0.4021907, 0.7710965", \
+            "0.1185104, 0.1258508, 0.1355417, 0.1535024, 0.1675971, 0.1871595, 0.2150552, 0.25607, 0.3179258, 0.4125313, 0.7815149", \
+            "0.1302677, 0.1376473, 0.1473714, 0.1653657, 0.1794798, 0.1990649, 0.2269825, 0.2680142, 0.3298784, 0.4244797, 0.793441", \
+            "0.1498234, 0.1572938, 0.1671053, 0.1852114, 0.1993949, 0.2190576, 0.2470518, 0.288146, 0.3500324, 0.4446333, 0.8135413", \
+            "0.18483, 0.1925669, 0.2026446, 0.2210626, 0.2354109, 0.2552212, 0.2833371, 0.3245116, 0.386455, 0.4811136, 0.8500452", \
+            "0.2401189, 0.2485883, 0.2594558, 0.278838, 0.2936673, 0.3139436, 0.342436, 0.3838556, 0.4459385, 0.5406225, 0.9095806", \
+            "0.278004, 0.2870605, 0.2986353, 0.3189498, 0.3342259, 0.3548864, 0.3837019, 0.4253571, 0.4875282, 0.5822724, 0.9512176", \
+            "0.3232812, 0.3330919, 0.3455936, 0.3672277, 0.3831626, 0.4044236, 0.4337333, 0.4756906, 0.5379831, 0.6327588, 1.001729", \
+            "0.3775828, 0.3883417, 0.4020429, 0.4255125, 0.4424648, 0.4646339, 0.4946716, 0.5371003, 0.5995972, 0.694362, 1.063345", \
+            "0.4420526, 0.4539018, 0.4690661, 0.4949943, 0.513456, 0.5370474, 0.5682177, 0.611412, 0.6742421, 0.7690126, 1.1379", \
+            "0.5169452, 0.529905, 0.5466027, 0.5752276, 0.5955002, 0.6210289, 0.6538856, 0.698293, 0.7617306, 0.8565611, 1.22518");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02199273, 0.02790848, 0.03727322, 0.05919086, 0.0800437, 0.1128918, 0.1644764, 0.2448923, 0.3693662, 0.5612526, 1.311181", \
-            "0.02202936, 0.02794095, 0.03730445, 0.05921803, 0.08006139, 0.1129015, 0.1644822, 0.2448932, 0.3693666, 0.5612486, 1.31117", \
-            "0.02247262, 0.02832411, 0.03762265, 0.05943566, 0.08021647, 0.1129921, 0.1645222, 0.2449009, 0.3693689, 0.5612492, 1.311179", \
-            "0.02338934, 0.02917644, 0.03837639, 0.0600023, 0.08064818, 0.1132831, 0.1646961, 0.2449855, 0.3694031, 0.5612526, 1.311169", \
-            "0.02571524, 0.03130772, 0.04021293, 0.06135779, 0.08169443, 0.1140144, 0.1651348, 0.2452276, 0.3695204, 0.5613098, 1.311167", \
-            "0.03045487, 0.03594416, 0.04437479, 0.06449021, 0.08414194, 0.1157283, 0.1662286, 0.2458615, 0.3698801, 0.5615391, 1.311234", \
-            "0.0342048, 0.03980333, 0.04800549, 0.06732415, 0.08636924, 0.1173104, 0.1672152, 0.2464202, 0.3702077, 0.5617453, 1.31132", \
-            "0.03846963, 0.04443376, 0.05271211, 0.07133157, 0.08963164, 0.1196752, 0.1687111, 0.247247, 0.3706553, 0.5620469, 1.311467", \
-            "0.04383731, 0.05019339, 0.05867561, 0.07666526, 0.09412626, 0.123044, 0.1709141, 0.248498, 0.3713034, 0.5624389, 1.311707", \
-            "0.05041361, 0.05746704, 0.06653637, 0.08426085, 0.1007415, 0.128126, 0.174264, 0.250401, 0.3722571, 0.5629592, 1.312025", \
-            "0.05780069, 0.06567677, 0.07563317, 0.09388334, 0.1096874, 0.1354997, 0.179422, 0.2534046, 0.3737485, 0.5636703, 1.312437");
+            "0.02214056, 0.02797495, 0.03720125, 0.05876503, 0.07927445, 0.1115953, 0.1623952, 0.2416406, 0.364363, 0.5535786, 1.293138", \
+            "0.02217896, 0.02801015, 0.03723191, 0.05879295, 0.07929476, 0.1116064, 0.1623979, 0.2416388, 0.3643593, 0.5535866, 1.293138", \
+            "0.02263981, 0.02841123, 0.03756172, 0.05902109, 0.07945737, 0.1117033, 0.1624438, 0.2416538, 0.364367, 0.5535868, 1.293138", \
+            "0.02353639, 0.02925117, 0.03830772, 0.05957889, 0.07988225, 0.1119927, 0.1626176, 0.241738, 0.3643963, 0.5535921, 1.293117", \
+            "0.02588426, 0.03141035, 0.04018038, 0.06096509, 0.08095513, 0.1127431, 0.1630661, 0.2419832, 0.3645258, 0.5536532, 1.293137", \
+            "0.03061468, 0.03607727, 0.0443873, 0.06415121, 0.08345098, 0.1145015, 0.1641933, 0.2426305, 0.3648809, 0.5538703, 1.29317", \
+            "0.03435135, 0.03992325, 0.04802507, 0.06700992, 0.08570859, 0.1161188, 0.1652033, 0.2432058, 0.3652153, 0.554076, 1.293261", \
+            "0.03862797, 0.04459168, 0.05279973, 0.07109839, 0.08904454, 0.1185349, 0.1667379, 0.2440567, 0.3656723, 0.5543817, 1.293436", \
+            "0.04385042, 0.05023001, 0.05869914, 0.0764721, 0.09361455, 0.1219859, 0.169011, 0.245354, 0.3663387, 0.5547733, 1.29365", \
+            "0.05039299, 0.05745272, 0.06649306, 0.08401389, 0.100211, 0.1270902, 0.1724066, 0.2472964, 0.3673218, 0.5553043, 1.293977", \
+            "0.05773176, 0.06561679, 0.07555886, 0.09366141, 0.1092185, 0.1345483, 0.1776493, 0.2503642, 0.3688503, 0.55603, 1.294395");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.0231699, 0.02793495, 0.03473224, 0.04934919, 0.06252262, 0.08274381, 0.1143137, 0.1641036, 0.2425687, 0.3652052, 0.8483809", \
-            "0.02317492, 0.02794505, 0.03475178, 0.04937337, 0.06254123, 0.08275633, 0.1143174, 0.1641049, 0.2425661, 0.3652098, 0.8484058", \
-            "0.02351176, 0.02827048, 0.03504206, 0.04958511, 0.06270074, 0.08286519, 0.1143869, 0.1641413, 0.2425739, 0.365205, 0.8483838", \
-            "0.02399462, 0.0287825, 0.03556644, 0.05008704, 0.06316712, 0.08327109, 0.1147033, 0.1643548, 0.2426945, 0.365245, 0.8484052", \
-            "0.02552538, 0.03032747, 0.03704596, 0.0513369, 0.06423672, 0.08412011, 0.115306, 0.1647481, 0.2429303, 0.3653807, 0.8484347", \
-            "0.02927438, 0.03421685, 0.04091952, 0.05483533, 0.06736054, 0.08675803, 0.1173832, 0.1661874, 0.2437847, 0.3658114, 0.8484946", \
-            "0.03232465, 0.03747981, 0.04427178, 0.05790296, 0.07011695, 0.08911556, 0.1192633, 0.167541, 0.2446731, 0.3663058, 0.8486373", \
-            "0.03632236, 0.04173742, 0.04873497, 0.06226017, 0.07413411, 0.09259014, 0.1220142, 0.169535, 0.2459251, 0.3670715, 0.8488866", \
-            "0.04156483, 0.0473294, 0.05471296, 0.06837236, 0.07990649, 0.0976725, 0.1261325, 0.1725201, 0.2478329, 0.3681599, 0.8493164", \
-            "0.04837314, 0.05466231, 0.06266536, 0.0768385, 0.08814379, 0.1051495, 0.1323327, 0.1770786, 0.2507878, 0.3698082, 0.8498884", \
-            "0.05612169, 0.06297428, 0.07178219, 0.08706157, 0.09866694, 0.1152716, 0.1411901, 0.1839085, 0.2553073, 0.3723602, 0.850629");
+            "0.02227215, 0.026998, 0.03380249, 0.04850511, 0.06177408, 0.08216711, 0.1140283, 0.1642499, 0.2432993, 0.3666833, 0.8523405", \
+            "0.0222778, 0.0270091, 0.03382337, 0.04852875, 0.06179335, 0.0821824, 0.1140333, 0.1642544, 0.2432927, 0.3666813, 0.8523392", \
+            "0.02260881, 0.02732933, 0.03411012, 0.04874197, 0.06195472, 0.08229109, 0.1141009, 0.1642886, 0.2433121, 0.366688, 0.8523421", \
+            "0.02318547, 0.027913, 0.03468841, 0.04927677, 0.06244425, 0.08271123, 0.1144239, 0.1645046, 0.2434238, 0.3667331, 0.852342", \
+            "0.02475998, 0.02948757, 0.03619087, 0.050571, 0.06356549, 0.08361466, 0.1150744, 0.164924, 0.2436841, 0.3668712, 0.8523725", \
+            "0.0286166, 0.03348587, 0.04012583, 0.05407141, 0.06670458, 0.08626635, 0.1171558, 0.1663809, 0.2445252, 0.3673099, 0.8524383", \
+            "0.03169014, 0.03677468, 0.04352406, 0.05720942, 0.0695017, 0.08864666, 0.1190459, 0.1677195, 0.2454197, 0.3678151, 0.8525784", \
+            "0.03575078, 0.04114008, 0.04811057, 0.06162244, 0.07355193, 0.09214121, 0.1218159, 0.1697166, 0.246679, 0.36856, 0.8528624", \
+            "0.04122126, 0.04696762, 0.05429271, 0.06786438, 0.079411, 0.09728477, 0.1259684, 0.1727387, 0.2485849, 0.3696588, 0.8532869", \
+            "0.04787065, 0.05416407, 0.06218122, 0.07638618, 0.08774742, 0.1048616, 0.1322407, 0.1773518, 0.2515639, 0.3713074, 0.8539094", \
+            "0.05542965, 0.06226616, 0.07107141, 0.08636123, 0.09799541, 0.1147148, 0.140892, 0.1840422, 0.2560305, 0.3738686, 0.8546508");
         }
       }
     }

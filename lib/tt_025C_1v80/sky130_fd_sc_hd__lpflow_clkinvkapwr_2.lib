@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002299591, 0.0004679974, 0.00111132, 0.002043901, 0.002880053, 0.003661018, 0.005134198, 0.006555471, 0.007989555, 0.009557564, 0.01141247, 0.01366102, 0.01547495, 0.01862348, 0.02224921, 0.02624862, 0.02929078, 0.03967892", \
-      "0, 0.0005886952, 0.001198073, 0.00284498, 0.005232387, 0.007372935, 0.009372207, 0.01314355, 0.01678201, 0.02045326, 0.02446736, 0.02921592, 0.03497221, 0.03961586, 0.04767611, 0.05695798, 0.06719648, 0.0749844, 0.101578", \
-      "0, 0.001513437, 0.003002433, 0.006777596, 0.01189844, 0.01631334, 0.02035872, 0.02789642, 0.03514626, 0.04242605, 0.05006152, 0.05829913, 0.06825872, 0.07528707, 0.08557797, 0.1063778, 0.1298573, 0.1443754, 0.190671", \
-      "0, 0.004286832, 0.008080305, 0.01674589, 0.02747203, 0.0362897, 0.04419207, 0.05867502, 0.07245797, 0.08621042, 0.1003658, 0.1154075, 0.1336921, 0.1459003, 0.1626688, 0.1916945, 0.2360622, 0.2667574, 0.3528212", \
-      "0, 0.01160723, 0.02055894, 0.039166, 0.06067114, 0.0777982, 0.09292755, 0.1203709, 0.1462876, 0.1720289, 0.1984544, 0.2267497, 0.2609276, 0.2832143, 0.3131626, 0.3628696, 0.4321347, 0.488278, 0.6524401", \
-      "0, 0.02905909, 0.04846253, 0.08602556, 0.1275857, 0.1600644, 0.1885315, 0.239861, 0.2881258, 0.3359542, 0.3851135, 0.4379732, 0.5015315, 0.5425229, 0.5970803, 0.6860777, 0.8036921, 0.8978646, 1.196764", \
-      "0, 0.04510432, 0.07312151, 0.1260195, 0.1836704, 0.2284381, 0.2675737, 0.3380041, 0.4041349, 0.4696263, 0.5369702, 0.6095079, 0.6965737, 0.7525351, 0.8267984, 0.9473748, 1.104498, 1.228136, 1.629567", \
-      "0, 0.06839724, 0.1082442, 0.1819173, 0.2613425, 0.322746, 0.3763191, 0.4725958, 0.5629065, 0.6523077, 0.7442609, 0.8434374, 0.9623191, 1.03855, 1.139523, 1.302923, 1.51386, 1.677419, 2.214743", \
-      "0, 0.1024254, 0.1586064, 0.2609533, 0.3703388, 0.4546492, 0.5280826, 0.6599149, 0.7834939, 0.9057918, 1.031604, 1.167439, 1.330083, 1.434204, 1.57193, 1.794268, 2.079446, 2.297974, 3.019664", \
-      "0, 0.1512927, 0.2301426, 0.3721074, 0.5228238, 0.6387075, 0.7395379, 0.9204316, 1.089896, 1.257572, 1.430093, 1.616489, 1.839538, 1.982132, 2.170564, 2.474209, 2.861937, 3.156399, 4.130436", \
-      "0, 0.2190884, 0.3283642, 0.523529, 0.7298251, 0.888074, 1.025698, 1.272434, 1.503495, 1.73208, 1.967317, 2.221604, 2.525698, 2.719948, 2.976433, 3.389298, 3.914785, 4.311271, 5.622488");
+      "0, 0.0002414322, 0.0004900139, 0.001156979, 0.002114316, 0.002965673, 0.00375622, 0.005238318, 0.006660823, 0.008087825, 0.009632841, 0.01147891, 0.01375622, 0.01551947, 0.01862183, 0.02262856, 0.02667175, 0.0297325, 0.04025349", \
+      "0, 0.0006180665, 0.001254435, 0.002961865, 0.005412648, 0.007592122, 0.009615924, 0.01341009, 0.01705171, 0.02070483, 0.02466007, 0.02938601, 0.03521592, 0.03972985, 0.04767189, 0.05792912, 0.06827967, 0.07611521, 0.1030489", \
+      "0, 0.001652653, 0.003257467, 0.007262201, 0.01259523, 0.01713128, 0.0212518, 0.02886294, 0.03612819, 0.04338748, 0.05096348, 0.05921061, 0.0691518, 0.07607231, 0.08608966, 0.1056955, 0.1320202, 0.1471325, 0.1937836", \
+      "0, 0.004710478, 0.008805101, 0.01800373, 0.02919131, 0.03826332, 0.04632003, 0.06095206, 0.07475832, 0.08846078, 0.1025482, 0.1175793, 0.13582, 0.1479682, 0.1646068, 0.1932237, 0.2373701, 0.2707972, 0.3601545", \
+      "0, 0.01270797, 0.02234133, 0.04206687, 0.06450247, 0.08214261, 0.09758973, 0.1253478, 0.1513351, 0.177002, 0.2032932, 0.2314976, 0.2655897, 0.2878346, 0.3177227, 0.3672537, 0.4353855, 0.4935973, 0.6660153", \
+      "0, 0.03172116, 0.0524975, 0.09223716, 0.1356205, 0.1691096, 0.198196, 0.250163, 0.2985918, 0.3463044, 0.3952055, 0.447808, 0.511196, 0.5521523, 0.6067179, 0.6957555, 0.8127778, 0.9076137, 1.219049", \
+      "0, 0.04906716, 0.07900381, 0.1349274, 0.1951046, 0.2412786, 0.2812749, 0.3525997, 0.4189727, 0.4843145, 0.5512954, 0.6234458, 0.7102749, 0.7662075, 0.8405369, 0.9613105, 1.11819, 1.242247, 1.6579", \
+      "0, 0.07431628, 0.1167619, 0.1946243, 0.2775401, 0.3408739, 0.3956462, 0.4931627, 0.5838231, 0.6730241, 0.7644752, 0.8630969, 0.9816462, 1.057854, 1.158946, 1.322735, 1.533829, 1.697806, 2.250874", \
+      "0, 0.1108205, 0.1706749, 0.2787601, 0.3929767, 0.4799263, 0.5550231, 0.6885754, 0.8126463, 0.9346786, 1.05979, 1.194834, 1.357023, 1.461129, 1.599059, 1.822057, 2.107891, 2.327034, 3.06611", \
+      "0, 0.163364, 0.2472426, 0.3971301, 0.5544926, 0.6740396, 0.7771444, 0.9604259, 1.130579, 1.297898, 1.469449, 1.654734, 1.877144, 2.019735, 2.208498, 2.513165, 2.902199, 3.197677, 4.191011", \
+      "0, 0.2358398, 0.3520181, 0.5579759, 0.7733138, 0.9365979, 1.077352, 1.32736, 1.559385, 1.787493, 2.021385, 2.274128, 2.577352, 2.771612, 3.028591, 3.442972, 3.970601, 4.368698, 5.701726");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001952819, 0.0004023154, 0.0009792898, 0.001856205, 0.002666376, 0.003433994, 0.004904873, 0.006377036, 0.007917285, 0.009536689, 0.01129872, 0.01343399, 0.01494403, 0.01731104, 0.02244567, 0.02719398, 0.03028994, 0.04014816", \
-      "0, 0.0004999218, 0.001029928, 0.002506982, 0.004751884, 0.006825922, 0.008791025, 0.01255648, 0.01632521, 0.02026825, 0.02441392, 0.02892472, 0.03439102, 0.03825671, 0.04431626, 0.05746093, 0.06961659, 0.07754224, 0.1027793", \
-      "0, 0.001248952, 0.002521079, 0.005923674, 0.01084725, 0.01524614, 0.01933329, 0.02700579, 0.03446886, 0.042048, 0.0498311, 0.05797085, 0.06723329, 0.07320618, 0.08148714, 0.09667929, 0.1299347, 0.1479781, 0.194737", \
-      "0, 0.003329614, 0.006506627, 0.0143954, 0.0250053, 0.03407842, 0.04231534, 0.05744863, 0.07180219, 0.08602867, 0.1003977, 0.1152139, 0.1318153, 0.142249, 0.1561899, 0.1796115, 0.2150234, 0.2632537, 0.3619786", \
-      "0, 0.008700341, 0.01633469, 0.03378476, 0.05571056, 0.07381613, 0.0899733, 0.1192269, 0.1465521, 0.1732573, 0.1999856, 0.2274155, 0.2579733, 0.2770019, 0.3020979, 0.3430272, 0.3981397, 0.4524224, 0.6612642", \
-      "0, 0.0216409, 0.03865595, 0.07492333, 0.1182169, 0.1531541, 0.1839957, 0.2393632, 0.2906333, 0.3403612, 0.3899017, 0.4406245, 0.4969957, 0.5319426, 0.57778, 0.6516412, 0.7475074, 0.825689, 1.183469", \
-      "0, 0.03377054, 0.058771, 0.1104328, 0.1709612, 0.2194049, 0.2620143, 0.3382801, 0.4087078, 0.4768502, 0.5446361, 0.6139931, 0.6910143, 0.7386994, 0.8011752, 0.901433, 1.030299, 1.131828, 1.586804", \
-      "0, 0.05179376, 0.08785142, 0.1605232, 0.2443856, 0.3111085, 0.3696441, 0.4741976, 0.5705479, 0.6636085, 0.756085, 0.850667, 0.9556441, 1.020585, 1.105538, 1.241602, 1.415286, 1.549353, 2.124349", \
-      "0, 0.0786366, 0.1301884, 0.2318505, 0.347925, 0.4398074, 0.520262, 0.6637366, 0.7957532, 0.923097, 1.049542, 1.178826, 1.322262, 1.410938, 1.526855, 1.712159, 1.947588, 2.126896, 2.857204", \
-      "0, 0.1180964, 0.1911214, 0.332996, 0.4935006, 0.6201136, 0.7308101, 0.9279816, 1.109204, 1.283845, 1.457152, 1.634315, 1.83081, 1.952233, 2.110877, 2.364161, 2.684773, 2.926821, 3.865542", \
-      "0, 0.1737307, 0.2758961, 0.4717858, 0.69195, 0.8652022, 1.016497, 1.285745, 1.533014, 1.771144, 2.007353, 2.248779, 2.516497, 2.681876, 2.897875, 3.242403, 3.677474, 4.003946, 5.219555");
+      "0, 0.0001881265, 0.0003879433, 0.000945797, 0.0017974, 0.002587824, 0.003340038, 0.004792682, 0.006261911, 0.007802817, 0.009423092, 0.0111934, 0.01334004, 0.01487818, 0.01728311, 0.02213431, 0.02656742, 0.02954512, 0.03910967", \
+      "0, 0.000481604, 0.000993135, 0.00242124, 0.004601345, 0.006624829, 0.008550497, 0.01226927, 0.01603049, 0.01997521, 0.02412312, 0.02865511, 0.0341505, 0.03808815, 0.04424476, 0.05666384, 0.0680126, 0.07563551, 0.1001208", \
+      "0, 0.001184071, 0.002394768, 0.005653772, 0.01041324, 0.01469733, 0.01870034, 0.02627464, 0.03371632, 0.04130637, 0.04910964, 0.05727932, 0.06660034, 0.07264006, 0.08106105, 0.09679911, 0.1283036, 0.1446172, 0.1894857", \
+      "0, 0.003156536, 0.006182129, 0.01374716, 0.02402146, 0.03287713, 0.04096134, 0.05591926, 0.07022474, 0.08446816, 0.09888318, 0.1137677, 0.1304613, 0.1409596, 0.1550031, 0.1787008, 0.2180147, 0.2605163, 0.3520443", \
+      "0, 0.008265372, 0.01555972, 0.03234399, 0.05360295, 0.07128644, 0.08715192, 0.1160712, 0.1432839, 0.1700071, 0.1968303, 0.2244098, 0.2551519, 0.2742734, 0.2995069, 0.3407177, 0.3968727, 0.4564708, 0.644307", \
+      "0, 0.02057259, 0.03687873, 0.07180783, 0.1138318, 0.1479675, 0.1782637, 0.2329936, 0.2840314, 0.3337784, 0.3835084, 0.4345389, 0.4912637, 0.5263905, 0.5724548, 0.6466906, 0.7433988, 0.8260582, 1.15829", \
+      "0, 0.032139, 0.05610209, 0.1059091, 0.1646726, 0.2120084, 0.2538587, 0.3292446, 0.3993388, 0.4674993, 0.5355465, 0.6053407, 0.6828587, 0.7307852, 0.7935444, 0.8942643, 1.024012, 1.129289, 1.557911", \
+      "0, 0.04925733, 0.08385175, 0.1539356, 0.2353868, 0.3005982, 0.3581003, 0.4614453, 0.5573284, 0.6504096, 0.7432483, 0.8384403, 0.9441003, 1.009374, 1.094726, 1.23137, 1.406037, 1.543468, 2.092621", \
+      "0, 0.0748668, 0.1243555, 0.2224669, 0.3351873, 0.4250025, 0.5040379, 0.6458509, 0.7772147, 0.9045796, 1.031523, 1.161658, 1.306038, 1.395168, 1.511611, 1.697682, 1.934262, 2.116718, 2.823109", \
+      "0, 0.1123742, 0.1825523, 0.3195624, 0.4754335, 0.5991967, 0.7079427, 0.9028267, 1.083142, 1.257806, 1.431803, 1.610145, 1.807943, 1.929989, 2.089352, 2.343643, 2.665669, 2.910859, 3.828516", \
+      "0, 0.1655616, 0.2636866, 0.4528795, 0.6667329, 0.8360931, 0.9847144, 1.25083, 1.496856, 1.735004, 1.972158, 2.215207, 2.484714, 2.650937, 2.867871, 3.213751, 3.650582, 3.980232, 5.177906");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
     area : 5.0048;
@@ -88,13 +88,13 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A";
-      value : 0.0001159588;
+      value : 7.527572e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.008131074;
+      value : 0.008177398;
     }
-    cell_leakage_power : 0.004123516;
+    cell_leakage_power : 0.004126337;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -121,9 +121,9 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004580882;
-      rise_capacitance : 0.005181682;
-      fall_capacitance : 0.003980082;
+      capacitance : 0.004610856;
+      rise_capacitance : 0.005199058;
+      fall_capacitance : 0.004022653;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01904396, 0.02503093, 0.03357109, 0.0520367, 0.06856646, 0.09337607, 0.1306712, 0.18679, 0.2712719, 0.3984703, 0.8784674", \
-            "0.0257915, 0.03298825, 0.04289338, 0.06258533, 0.07943204, 0.1043169, 0.1416592, 0.1978121, 0.2823162, 0.4095327, 0.8895541", \
-            "0.03314172, 0.04115727, 0.05181725, 0.07289213, 0.09079742, 0.1165761, 0.1543871, 0.2105851, 0.2951217, 0.422355, 0.9024008", \
-            "0.04452694, 0.05476513, 0.06755425, 0.09119094, 0.1100263, 0.1367909, 0.1756618, 0.2329777, 0.3178329, 0.4451023, 0.9251752", \
-            "0.06094042, 0.07526285, 0.09228302, 0.1216521, 0.1437019, 0.1735521, 0.2148615, 0.2736362, 0.3600127, 0.4883295, 0.9684443", \
-            "0.08410688, 0.104211, 0.1281145, 0.1676699, 0.1958154, 0.2321738, 0.2800743, 0.3448127, 0.4353401, 0.5660376, 1.04883", \
-            "0.0993385, 0.1233307, 0.1516875, 0.1987322, 0.2314663, 0.2728733, 0.3262098, 0.3967128, 0.4923028, 0.626676, 1.113143", \
-            "0.1175299, 0.1458884, 0.1796819, 0.2353835, 0.2742312, 0.3222366, 0.3827445, 0.4606601, 0.5642023, 0.70547, 1.198704", \
-            "0.1398581, 0.173157, 0.2132817, 0.2794261, 0.3255804, 0.3824762, 0.4524934, 0.5407091, 0.6545975, 0.8064829, 1.313527", \
-            "0.1676258, 0.2064854, 0.2538398, 0.3327063, 0.3873711, 0.4550955, 0.5378663, 0.6396815, 0.7681932, 0.9348788, 1.46809", \
-            "0.2015289, 0.2465574, 0.3018781, 0.3951514, 0.460155, 0.5401331, 0.6384209, 0.7577716, 0.9050702, 1.09171, 1.663971");
+            "0.01820846, 0.02385888, 0.03189572, 0.04925501, 0.06479916, 0.08813025, 0.1232076, 0.1759905, 0.2554499, 0.37509, 0.826571", \
+            "0.02469326, 0.03151979, 0.04091776, 0.05950805, 0.07536619, 0.0987799, 0.1338978, 0.1867098, 0.2661874, 0.3858448, 0.8373426", \
+            "0.03160505, 0.03937985, 0.04958108, 0.06964413, 0.08658568, 0.1108974, 0.1465043, 0.1993618, 0.2788701, 0.3985421, 0.8500613", \
+            "0.04197324, 0.05205079, 0.06449505, 0.08725335, 0.105245, 0.1308047, 0.1675275, 0.2215211, 0.301395, 0.4210993, 0.8726339", \
+            "0.05650584, 0.07064761, 0.08749088, 0.1161162, 0.1374279, 0.1661333, 0.2054651, 0.2612176, 0.3427116, 0.4635906, 0.915173", \
+            "0.07609283, 0.09611052, 0.1197389, 0.1588982, 0.1864614, 0.2217658, 0.2679138, 0.3299686, 0.4161398, 0.5396196, 0.9941664", \
+            "0.0885375, 0.1123437, 0.1405376, 0.1870729, 0.2194328, 0.2599785, 0.3117587, 0.3795674, 0.4709919, 0.5987295, 1.057364", \
+            "0.1030521, 0.1310862, 0.1646687, 0.2198455, 0.2583286, 0.3056947, 0.3648532, 0.4404718, 0.5399771, 0.6748012, 1.14104", \
+            "0.1204325, 0.1532214, 0.1929675, 0.258715, 0.3043214, 0.360702, 0.4296448, 0.5157294, 0.6259947, 0.7720833, 1.253429", \
+            "0.1414184, 0.1796388, 0.2263604, 0.3046677, 0.3589416, 0.425897, 0.5079443, 0.6079928, 0.7331769, 0.8941716, 1.40373", \
+            "0.166329, 0.2105805, 0.264998, 0.3573051, 0.4219439, 0.5012456, 0.5984803, 0.716817, 0.861261, 1.042741, 1.5922");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.02042259, 0.02658399, 0.0355333, 0.05494949, 0.07227473, 0.09824763, 0.1372714, 0.1959756, 0.2843372, 0.4173754, 0.9193858", \
-            "0.02529804, 0.03284623, 0.04300814, 0.06334187, 0.0809351, 0.107007, 0.1461082, 0.2048669, 0.2932673, 0.4263303, 0.9283738", \
-            "0.02987131, 0.03833899, 0.04973356, 0.07229657, 0.09094336, 0.1177105, 0.1571173, 0.2159379, 0.3043859, 0.437479, 0.9395622", \
-            "0.03636272, 0.0471127, 0.06076789, 0.08621042, 0.1065211, 0.1350293, 0.1758836, 0.2356303, 0.324247, 0.4573737, 0.9594876", \
-            "0.04401668, 0.05836761, 0.07634361, 0.1080223, 0.1319424, 0.1641395, 0.2083777, 0.2708999, 0.3614339, 0.4954326, 0.9975342", \
-            "0.05088885, 0.07063189, 0.09495297, 0.1368385, 0.167399, 0.206867, 0.2588177, 0.3288128, 0.425527, 0.5634588, 1.068247", \
-            "0.0532251, 0.07638815, 0.1049412, 0.1536686, 0.1890233, 0.2340944, 0.292106, 0.3684269, 0.4716342, 0.6150343, 1.125016", \
-            "0.05393032, 0.08115803, 0.1145062, 0.1716456, 0.2123922, 0.2644831, 0.330438, 0.415344, 0.5272978, 0.6792541, 1.199781", \
-            "0.05214942, 0.08406965, 0.1232048, 0.1900727, 0.2378637, 0.2979231, 0.3742012, 0.4704258, 0.5945797, 0.7589596, 1.299436", \
-            "0.04658668, 0.08388803, 0.1298179, 0.2080818, 0.2641674, 0.3345569, 0.4225566, 0.5337834, 0.6739976, 0.8555296, 1.428839", \
-            "0.0357579, 0.07903853, 0.1325768, 0.2241199, 0.2894336, 0.3718174, 0.4743723, 0.6023882, 0.7635283, 0.9671324, 1.587151");
+            "0.02102397, 0.02740461, 0.03666124, 0.05671642, 0.0745948, 0.1013865, 0.1416336, 0.2021713, 0.2932887, 0.4304725, 0.9481196", \
+            "0.02604617, 0.03377432, 0.04426107, 0.06525095, 0.08340229, 0.110305, 0.1506403, 0.2112405, 0.302404, 0.4396182, 0.9573022", \
+            "0.03089634, 0.03951036, 0.05114201, 0.07420694, 0.09339849, 0.1210133, 0.1616534, 0.2223268, 0.3135456, 0.4507956, 0.9685274", \
+            "0.0380438, 0.04888159, 0.06274372, 0.08871393, 0.1094686, 0.138765, 0.1807777, 0.2423809, 0.3337659, 0.4710604, 0.9888441", \
+            "0.04694791, 0.06135028, 0.07950855, 0.1115773, 0.1359372, 0.1688375, 0.2141382, 0.2783099, 0.3715588, 0.5096879, 1.027473", \
+            "0.05624549, 0.07600809, 0.100367, 0.1426116, 0.1734478, 0.2134966, 0.2663998, 0.3379843, 0.437173, 0.5789498, 1.099309", \
+            "0.06065314, 0.08371661, 0.1122935, 0.1612303, 0.1969167, 0.2424276, 0.3013279, 0.3791078, 0.4846103, 0.6317722, 1.157007", \
+            "0.06425042, 0.0912209, 0.1245073, 0.1817054, 0.2227265, 0.2752935, 0.3419553, 0.4282213, 0.5424216, 0.6978903, 1.233221", \
+            "0.06655051, 0.09807576, 0.1368802, 0.2037609, 0.2516082, 0.3121114, 0.3890653, 0.4864204, 0.6126448, 0.7804693, 1.33491", \
+            "0.06673331, 0.1034802, 0.1488751, 0.2268201, 0.282927, 0.3533985, 0.4421274, 0.5543099, 0.6963052, 0.8809767, 1.467829", \
+            "0.06372576, 0.1062861, 0.1590599, 0.2497043, 0.3149705, 0.397384, 0.5000779, 0.6292824, 0.7917615, 0.9981703, 1.630924");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01232991, 0.01917211, 0.03017493, 0.05578794, 0.07913745, 0.114383, 0.1674599, 0.2473874, 0.3677615, 0.5490332, 1.233141", \
-            "0.01512613, 0.02253375, 0.03350806, 0.05787139, 0.08036029, 0.1148951, 0.1675968, 0.2473878, 0.3677616, 0.549035, 1.233154", \
-            "0.01812352, 0.0253309, 0.03615677, 0.06123834, 0.08370064, 0.1177542, 0.1693932, 0.248162, 0.3678734, 0.5490334, 1.233132", \
-            "0.02472049, 0.03217112, 0.04295493, 0.06684038, 0.08849914, 0.1219666, 0.1731761, 0.250956, 0.3697287, 0.5497161, 1.23314", \
-            "0.03579453, 0.04470011, 0.0565912, 0.08076255, 0.1018912, 0.133785, 0.1826018, 0.2583755, 0.374712, 0.5527931, 1.233371", \
-            "0.05265569, 0.06485587, 0.07959619, 0.1066166, 0.1284934, 0.1604453, 0.2078919, 0.2798131, 0.3914921, 0.5643845, 1.237072", \
-            "0.06422268, 0.07867609, 0.09608655, 0.1259663, 0.1492738, 0.181874, 0.2295169, 0.3008671, 0.4093255, 0.5785498, 1.241953", \
-            "0.07807672, 0.09547199, 0.1160227, 0.1503991, 0.1757695, 0.210367, 0.2589541, 0.330215, 0.4374522, 0.6016977, 1.253247", \
-            "0.09509207, 0.1160258, 0.1405467, 0.1812241, 0.2097806, 0.2472936, 0.2985842, 0.3711186, 0.4780209, 0.639527, 1.275877", \
-            "0.1162874, 0.1411856, 0.1708355, 0.2191249, 0.2528925, 0.2949683, 0.3503105, 0.4261972, 0.5347141, 0.6954079, 1.316967", \
-            "0.1423636, 0.1714687, 0.2068792, 0.2645425, 0.3045295, 0.353951, 0.4155096, 0.4969934, 0.6091989, 0.7714435, 1.381438");
+            "0.01178944, 0.01823716, 0.02860325, 0.05278018, 0.07481909, 0.1081049, 0.1582285, 0.2337088, 0.3473805, 0.5185757, 1.164632", \
+            "0.01457333, 0.02159835, 0.03191923, 0.05488544, 0.07607532, 0.10864, 0.1583817, 0.2337077, 0.3473861, 0.5185728, 1.164632", \
+            "0.01782568, 0.02454555, 0.03479525, 0.0583917, 0.07951312, 0.1115463, 0.160242, 0.2345233, 0.3475276, 0.518567, 1.164624", \
+            "0.02442242, 0.03159459, 0.0417865, 0.06429845, 0.08483208, 0.1162847, 0.1643761, 0.2376277, 0.3494675, 0.5193085, 1.164631", \
+            "0.03560059, 0.04434151, 0.05573119, 0.07863256, 0.09854692, 0.1285864, 0.1744668, 0.2456585, 0.3550793, 0.5227278, 1.164924", \
+            "0.05248276, 0.06452096, 0.0791178, 0.1050189, 0.1259121, 0.1560116, 0.2006111, 0.2682881, 0.372956, 0.5353788, 1.168876", \
+            "0.06390665, 0.07832539, 0.09554762, 0.1246982, 0.1469736, 0.1780056, 0.2229881, 0.2899846, 0.3919151, 0.5505445, 1.174419", \
+            "0.07760203, 0.0950523, 0.1154331, 0.1494691, 0.1739281, 0.2069747, 0.2530645, 0.3202085, 0.421085, 0.5751234, 1.187133", \
+            "0.09445659, 0.1153597, 0.1399534, 0.1801946, 0.2084222, 0.2445793, 0.2935248, 0.3621175, 0.4626336, 0.6145052, 1.211888", \
+            "0.1155367, 0.1402441, 0.1699333, 0.2179721, 0.2514366, 0.2928718, 0.3461676, 0.4186244, 0.5209616, 0.6719327, 1.255059", \
+            "0.1416029, 0.1702812, 0.2055562, 0.2633573, 0.3028908, 0.351881, 0.4121675, 0.4903702, 0.5974615, 0.7504334, 1.323397");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01087539, 0.0176434, 0.02850957, 0.05340553, 0.07603677, 0.1101336, 0.1614812, 0.2388185, 0.3552833, 0.5306675, 1.192594", \
-            "0.01366764, 0.02072194, 0.03105012, 0.05472816, 0.07672324, 0.1104167, 0.1615388, 0.238819, 0.3552812, 0.5306625, 1.192589", \
-            "0.01653318, 0.02376007, 0.03478291, 0.05878115, 0.08027227, 0.1128346, 0.1628079, 0.2392585, 0.3553049, 0.5306694, 1.192588", \
-            "0.0226084, 0.03061094, 0.04177675, 0.06552091, 0.08680486, 0.1187909, 0.1676524, 0.2423856, 0.3568101, 0.5310565, 1.192585", \
-            "0.03252767, 0.04264781, 0.0555382, 0.08065993, 0.1018394, 0.133087, 0.1802671, 0.2525553, 0.3636753, 0.5347126, 1.19269", \
-            "0.04770341, 0.06110399, 0.07754174, 0.1071084, 0.1301743, 0.1626467, 0.2095196, 0.2795067, 0.385959, 0.550948, 1.196856", \
-            "0.05807582, 0.07382546, 0.09274015, 0.1262182, 0.1512464, 0.1854746, 0.2337141, 0.3036095, 0.4086459, 0.5694942, 1.204242", \
-            "0.07082186, 0.08918038, 0.1113892, 0.1492627, 0.1775775, 0.2145626, 0.2652559, 0.3369674, 0.4415245, 0.5995162, 1.220437", \
-            "0.08664595, 0.1082091, 0.1341662, 0.1779423, 0.2098791, 0.2515613, 0.3060822, 0.3811784, 0.4879442, 0.6448419, 1.252224", \
-            "0.1064995, 0.1319103, 0.162242, 0.2136364, 0.2500122, 0.2971778, 0.3582454, 0.4385603, 0.5498464, 0.709078, 1.304699", \
-            "0.1310349, 0.1606087, 0.1962829, 0.2561537, 0.2987738, 0.3521256, 0.4212988, 0.5102527, 0.6284872, 0.793449, 1.38645");
+            "0.01118156, 0.01815484, 0.02935676, 0.05501244, 0.07833381, 0.1134662, 0.1663747, 0.2460543, 0.3660525, 0.5467648, 1.22876", \
+            "0.01394349, 0.02122681, 0.03189388, 0.0563336, 0.07900503, 0.1137427, 0.1664214, 0.2460548, 0.3660546, 0.5467683, 1.228756", \
+            "0.01677434, 0.0241985, 0.03543631, 0.06019957, 0.08239846, 0.1160969, 0.1676736, 0.2464883, 0.3660717, 0.5467683, 1.228777", \
+            "0.02280497, 0.03100102, 0.04242997, 0.06686604, 0.08878465, 0.1218352, 0.1723003, 0.2494682, 0.3675401, 0.5471341, 1.228773", \
+            "0.03267867, 0.04298109, 0.0561193, 0.08186724, 0.1036773, 0.1359096, 0.1845511, 0.25927, 0.3740768, 0.5506065, 1.228843", \
+            "0.04770626, 0.06123901, 0.07803865, 0.1081383, 0.1318242, 0.1651681, 0.2134352, 0.2856629, 0.3956788, 0.5661402, 1.232808", \
+            "0.05794474, 0.07386976, 0.09303353, 0.1271411, 0.1526979, 0.1878694, 0.2374501, 0.3095229, 0.4179541, 0.584262, 1.239741", \
+            "0.07052221, 0.08905556, 0.1115087, 0.1501325, 0.1788639, 0.2166693, 0.2687964, 0.3425536, 0.4504994, 0.6136436, 1.255281", \
+            "0.0863004, 0.107809, 0.1340651, 0.1784022, 0.2111062, 0.2533807, 0.3091761, 0.3863927, 0.4963116, 0.6584276, 1.286143", \
+            "0.1061368, 0.1313155, 0.1617856, 0.213761, 0.2507089, 0.2989645, 0.360922, 0.4432337, 0.557663, 0.7216182, 1.337285", \
+            "0.1306629, 0.159945, 0.1953529, 0.2558547, 0.2989538, 0.3532711, 0.423925, 0.5143866, 0.6357248, 0.8054082, 1.417528");
         }
       }
     }

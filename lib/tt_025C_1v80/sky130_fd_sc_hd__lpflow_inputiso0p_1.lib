@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002299591, 0.0004679974, 0.00111132, 0.002043901, 0.002880053, 0.003661018, 0.005134198, 0.006555471, 0.007989555, 0.009557564, 0.01141247, 0.01366102, 0.01547495, 0.01862348, 0.02224921, 0.02624862, 0.02929078, 0.03967892", \
-      "0, 0.0005886952, 0.001198073, 0.00284498, 0.005232387, 0.007372935, 0.009372207, 0.01314355, 0.01678201, 0.02045326, 0.02446736, 0.02921592, 0.03497221, 0.03961586, 0.04767611, 0.05695798, 0.06719648, 0.0749844, 0.101578", \
-      "0, 0.001513437, 0.003002433, 0.006777596, 0.01189844, 0.01631334, 0.02035872, 0.02789642, 0.03514626, 0.04242605, 0.05006152, 0.05829913, 0.06825872, 0.07528707, 0.08557797, 0.1063778, 0.1298573, 0.1443754, 0.190671", \
-      "0, 0.004286832, 0.008080305, 0.01674589, 0.02747203, 0.0362897, 0.04419207, 0.05867502, 0.07245797, 0.08621042, 0.1003658, 0.1154075, 0.1336921, 0.1459003, 0.1626688, 0.1916945, 0.2360622, 0.2667574, 0.3528212", \
-      "0, 0.01160723, 0.02055894, 0.039166, 0.06067114, 0.0777982, 0.09292755, 0.1203709, 0.1462876, 0.1720289, 0.1984544, 0.2267497, 0.2609276, 0.2832143, 0.3131626, 0.3628696, 0.4321347, 0.488278, 0.6524401", \
-      "0, 0.02905909, 0.04846253, 0.08602556, 0.1275857, 0.1600644, 0.1885315, 0.239861, 0.2881258, 0.3359542, 0.3851135, 0.4379732, 0.5015315, 0.5425229, 0.5970803, 0.6860777, 0.8036921, 0.8978646, 1.196764", \
-      "0, 0.04510432, 0.07312151, 0.1260195, 0.1836704, 0.2284381, 0.2675737, 0.3380041, 0.4041349, 0.4696263, 0.5369702, 0.6095079, 0.6965737, 0.7525351, 0.8267984, 0.9473748, 1.104498, 1.228136, 1.629567", \
-      "0, 0.06839724, 0.1082442, 0.1819173, 0.2613425, 0.322746, 0.3763191, 0.4725958, 0.5629065, 0.6523077, 0.7442609, 0.8434374, 0.9623191, 1.03855, 1.139523, 1.302923, 1.51386, 1.677419, 2.214743", \
-      "0, 0.1024254, 0.1586064, 0.2609533, 0.3703388, 0.4546492, 0.5280826, 0.6599149, 0.7834939, 0.9057918, 1.031604, 1.167439, 1.330083, 1.434204, 1.57193, 1.794268, 2.079446, 2.297974, 3.019664", \
-      "0, 0.1512927, 0.2301426, 0.3721074, 0.5228238, 0.6387075, 0.7395379, 0.9204316, 1.089896, 1.257572, 1.430093, 1.616489, 1.839538, 1.982132, 2.170564, 2.474209, 2.861937, 3.156399, 4.130436", \
-      "0, 0.2190884, 0.3283642, 0.523529, 0.7298251, 0.888074, 1.025698, 1.272434, 1.503495, 1.73208, 1.967317, 2.221604, 2.525698, 2.719948, 2.976433, 3.389298, 3.914785, 4.311271, 5.622488");
+      "0, 0.0002414322, 0.0004900139, 0.001156979, 0.002114316, 0.002965673, 0.00375622, 0.005238318, 0.006660823, 0.008087825, 0.009632841, 0.01147891, 0.01375622, 0.01551947, 0.01862183, 0.02262856, 0.02667175, 0.0297325, 0.04025349", \
+      "0, 0.0006180665, 0.001254435, 0.002961865, 0.005412648, 0.007592122, 0.009615924, 0.01341009, 0.01705171, 0.02070483, 0.02466007, 0.02938601, 0.03521592, 0.03972985, 0.04767189, 0.05792912, 0.06827967, 0.07611521, 0.1030489", \
+      "0, 0.001652653, 0.003257467, 0.007262201, 0.01259523, 0.01713128, 0.0212518, 0.02886294, 0.03612819, 0.04338748, 0.05096348, 0.05921061, 0.0691518, 0.07607231, 0.08608966, 0.1056955, 0.1320202, 0.1471325, 0.1937836", \
+      "0, 0.004710478, 0.008805101, 0.01800373, 0.02919131, 0.03826332, 0.04632003, 0.06095206, 0.07475832, 0.08846078, 0.1025482, 0.1175793, 0.13582, 0.1479682, 0.1646068, 0.1932237, 0.2373701, 0.2707972, 0.3601545", \
+      "0, 0.01270797, 0.02234133, 0.04206687, 0.06450247, 0.08214261, 0.09758973, 0.1253478, 0.1513351, 0.177002, 0.2032932, 0.2314976, 0.2655897, 0.2878346, 0.3177227, 0.3672537, 0.4353855, 0.4935973, 0.6660153", \
+      "0, 0.03172116, 0.0524975, 0.09223716, 0.1356205, 0.1691096, 0.198196, 0.250163, 0.2985918, 0.3463044, 0.3952055, 0.447808, 0.511196, 0.5521523, 0.6067179, 0.6957555, 0.8127778, 0.9076137, 1.219049", \
+      "0, 0.04906716, 0.07900381, 0.1349274, 0.1951046, 0.2412786, 0.2812749, 0.3525997, 0.4189727, 0.4843145, 0.5512954, 0.6234458, 0.7102749, 0.7662075, 0.8405369, 0.9613105, 1.11819, 1.242247, 1.6579", \
+      "0, 0.07431628, 0.1167619, 0.1946243, 0.2775401, 0.3408739, 0.3956462, 0.4931627, 0.5838231, 0.6730241, 0.7644752, 0.8630969, 0.9816462, 1.057854, 1.158946, 1.322735, 1.533829, 1.697806, 2.250874", \
+      "0, 0.1108205, 0.1706749, 0.2787601, 0.3929767, 0.4799263, 0.5550231, 0.6885754, 0.8126463, 0.9346786, 1.05979, 1.194834, 1.357023, 1.461129, 1.599059, 1.822057, 2.107891, 2.327034, 3.06611", \
+      "0, 0.163364, 0.2472426, 0.3971301, 0.5544926, 0.6740396, 0.7771444, 0.9604259, 1.130579, 1.297898, 1.469449, 1.654734, 1.877144, 2.019735, 2.208498, 2.513165, 2.902199, 3.197677, 4.191011", \
+      "0, 0.2358398, 0.3520181, 0.5579759, 0.7733138, 0.9365979, 1.077352, 1.32736, 1.559385, 1.787493, 2.021385, 2.274128, 2.577352, 2.771612, 3.028591, 3.442972, 3.970601, 4.368698, 5.701726");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001952819, 0.0004023154, 0.0009792898, 0.001856205, 0.002666376, 0.003433994, 0.004904873, 0.006377036, 0.007917285, 0.009536689, 0.01129872, 0.01343399, 0.01494403, 0.01731104, 0.02244567, 0.02719398, 0.03028994, 0.04014816", \
-      "0, 0.0004999218, 0.001029928, 0.002506982, 0.004751884, 0.006825922, 0.008791025, 0.01255648, 0.01632521, 0.02026825, 0.02441392, 0.02892472, 0.03439102, 0.03825671, 0.04431626, 0.05746093, 0.06961659, 0.07754224, 0.1027793", \
-      "0, 0.001248952, 0.002521079, 0.005923674, 0.01084725, 0.01524614, 0.01933329, 0.02700579, 0.03446886, 0.042048, 0.0498311, 0.05797085, 0.06723329, 0.07320618, 0.08148714, 0.09667929, 0.1299347, 0.1479781, 0.194737", \
-      "0, 0.003329614, 0.006506627, 0.0143954, 0.0250053, 0.03407842, 0.04231534, 0.05744863, 0.07180219, 0.08602867, 0.1003977, 0.1152139, 0.1318153, 0.142249, 0.1561899, 0.1796115, 0.2150234, 0.2632537, 0.3619786", \
-      "0, 0.008700341, 0.01633469, 0.03378476, 0.05571056, 0.07381613, 0.0899733, 0.1192269, 0.1465521, 0.1732573, 0.1999856, 0.2274155, 0.2579733, 0.2770019, 0.3020979, 0.3430272, 0.3981397, 0.4524224, 0.6612642", \
-      "0, 0.0216409, 0.03865595, 0.07492333, 0.1182169, 0.1531541, 0.1839957, 0.2393632, 0.2906333, 0.3403612, 0.3899017, 0.4406245, 0.4969957, 0.5319426, 0.57778, 0.6516412, 0.7475074, 0.825689, 1.183469", \
-      "0, 0.03377054, 0.058771, 0.1104328, 0.1709612, 0.2194049, 0.2620143, 0.3382801, 0.4087078, 0.4768502, 0.5446361, 0.6139931, 0.6910143, 0.7386994, 0.8011752, 0.901433, 1.030299, 1.131828, 1.586804", \
-      "0, 0.05179376, 0.08785142, 0.1605232, 0.2443856, 0.3111085, 0.3696441, 0.4741976, 0.5705479, 0.6636085, 0.756085, 0.850667, 0.9556441, 1.020585, 1.105538, 1.241602, 1.415286, 1.549353, 2.124349", \
-      "0, 0.0786366, 0.1301884, 0.2318505, 0.347925, 0.4398074, 0.520262, 0.6637366, 0.7957532, 0.923097, 1.049542, 1.178826, 1.322262, 1.410938, 1.526855, 1.712159, 1.947588, 2.126896, 2.857204", \
-      "0, 0.1180964, 0.1911214, 0.332996, 0.4935006, 0.6201136, 0.7308101, 0.9279816, 1.109204, 1.283845, 1.457152, 1.634315, 1.83081, 1.952233, 2.110877, 2.364161, 2.684773, 2.926821, 3.865542", \
-      "0, 0.1737307, 0.2758961, 0.4717858, 0.69195, 0.8652022, 1.016497, 1.285745, 1.533014, 1.771144, 2.007353, 2.248779, 2.516497, 2.681876, 2.897875, 3.242403, 3.677474, 4.003946, 5.219555");
+      "0, 0.0001881265, 0.0003879433, 0.000945797, 0.0017974, 0.002587824, 0.003340038, 0.004792682, 0.006261911, 0.007802817, 0.009423092, 0.0111934, 0.01334004, 0.01487818, 0.01728311, 0.02213431, 0.02656742, 0.02954512, 0.03910967", \
+      "0, 0.000481604, 0.000993135, 0.00242124, 0.004601345, 0.006624829, 0.008550497, 0.01226927, 0.01603049, 0.01997521, 0.02412312, 0.02865511, 0.0341505, 0.03808815, 0.04424476, 0.05666384, 0.0680126, 0.07563551, 0.1001208", \
+      "0, 0.001184071, 0.002394768, 0.005653772, 0.01041324, 0.01469733, 0.01870034, 0.02627464, 0.03371632, 0.04130637, 0.04910964, 0.05727932, 0.06660034, 0.07264006, 0.08106105, 0.09679911, 0.1283036, 0.1446172, 0.1894857", \
+      "0, 0.003156536, 0.006182129, 0.01374716, 0.02402146, 0.03287713, 0.04096134, 0.05591926, 0.07022474, 0.08446816, 0.09888318, 0.1137677, 0.1304613, 0.1409596, 0.1550031, 0.1787008, 0.2180147, 0.2605163, 0.3520443", \
+      "0, 0.008265372, 0.01555972, 0.03234399, 0.05360295, 0.07128644, 0.08715192, 0.1160712, 0.1432839, 0.1700071, 0.1968303, 0.2244098, 0.2551519, 0.2742734, 0.2995069, 0.3407177, 0.3968727, 0.4564708, 0.644307", \
+      "0, 0.02057259, 0.03687873, 0.07180783, 0.1138318, 0.1479675, 0.1782637, 0.2329936, 0.2840314, 0.3337784, 0.3835084, 0.4345389, 0.4912637, 0.5263905, 0.5724548, 0.6466906, 0.7433988, 0.8260582, 1.15829", \
+      "0, 0.032139, 0.05610209, 0.1059091, 0.1646726, 0.2120084, 0.2538587, 0.3292446, 0.3993388, 0.4674993, 0.5355465, 0.6053407, 0.6828587, 0.7307852, 0.7935444, 0.8942643, 1.024012, 1.129289, 1.557911", \
+      "0, 0.04925733, 0.08385175, 0.1539356, 0.2353868, 0.3005982, 0.3581003, 0.4614453, 0.5573284, 0.6504096, 0.7432483, 0.8384403, 0.9441003, 1.009374, 1.094726, 1.23137, 1.406037, 1.543468, 2.092621", \
+      "0, 0.0748668, 0.1243555, 0.2224669, 0.3351873, 0.4250025, 0.5040379, 0.6458509, 0.7772147, 0.9045796, 1.031523, 1.161658, 1.306038, 1.395168, 1.511611, 1.697682, 1.934262, 2.116718, 2.823109", \
+      "0, 0.1123742, 0.1825523, 0.3195624, 0.4754335, 0.5991967, 0.7079427, 0.9028267, 1.083142, 1.257806, 1.431803, 1.610145, 1.807943, 1.929989, 2.089352, 2.343643, 2.665669, 2.910859, 3.828516", \
+      "0, 0.1655616, 0.2636866, 0.4528795, 0.6667329, 0.8360931, 0.9847144, 1.25083, 1.496856, 1.735004, 1.972158, 2.215207, 2.484714, 2.650937, 2.867871, 3.213751, 3.650582, 3.980232, 5.177906");
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
     area : 7.5072;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.002820086;
+      value : 0.002833915;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.006775361;
+      value : 0.006829716;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.008376983;
+      value : 0.008246819;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.006825166;
+      value : 0.006862895;
     }
-    cell_leakage_power : 0.006199399;
+    cell_leakage_power : 0.006193336;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001506953;
-      rise_capacitance : 0.001509457;
-      fall_capacitance : 0.001504448;
+      capacitance : 0.001505462;
+      rise_capacitance : 0.001507244;
+      fall_capacitance : 0.00150368;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001391953;
-      rise_capacitance : 0.001390095;
-      fall_capacitance : 0.001393811;
+      capacitance : 0.001390117;
+      rise_capacitance : 0.00138405;
+      fall_capacitance : 0.001396184;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.08894839, 0.1030267, 0.1195967, 0.1503522, 0.1749804, 0.2093204, 0.2574753, 0.3252244, 0.4207198, 0.5554569, 1.014217", \
-            "0.09491605, 0.1089771, 0.1255239, 0.156266, 0.1808996, 0.2152623, 0.2634389, 0.3312103, 0.426726, 0.561492, 1.020254", \
-            "0.1011556, 0.1152742, 0.1318429, 0.1626044, 0.1872483, 0.2216244, 0.2698219, 0.3376105, 0.4331299, 0.5678878, 1.026536", \
-            "0.1113867, 0.1255869, 0.1421994, 0.1729973, 0.1976666, 0.2320738, 0.2803169, 0.3481479, 0.4437076, 0.5784868, 1.03722", \
-            "0.1280628, 0.1425099, 0.1592753, 0.1901725, 0.2148922, 0.2493492, 0.297659, 0.3655598, 0.4611937, 0.5960325, 1.054768", \
-            "0.1515671, 0.1665539, 0.1836443, 0.2147696, 0.2395428, 0.2740694, 0.322444, 0.3904606, 0.4862111, 0.6211494, 1.080142", \
-            "0.165644, 0.1810648, 0.198425, 0.2297486, 0.254569, 0.2891088, 0.3375049, 0.4055522, 0.5013655, 0.6363578, 1.095315", \
-            "0.1801947, 0.1963005, 0.214058, 0.245646, 0.2705192, 0.3050727, 0.3534751, 0.4215351, 0.5173838, 0.6524572, 1.111606", \
-            "0.1942099, 0.2113617, 0.2297532, 0.2618061, 0.286782, 0.3213441, 0.3697149, 0.4377656, 0.5336233, 0.6687428, 1.128086", \
-            "0.2061254, 0.2247926, 0.2441407, 0.2769131, 0.3020752, 0.3367066, 0.3850581, 0.4530358, 0.5488614, 0.6839901, 1.14342", \
-            "0.2133382, 0.2340522, 0.2548662, 0.2887845, 0.3142653, 0.3490277, 0.3973721, 0.4652954, 0.5610472, 0.6961209, 1.15556");
+            "0.08674322, 0.09972588, 0.1147994, 0.1424518, 0.1644603, 0.1950785, 0.2379716, 0.298299, 0.3833287, 0.5032976, 0.9117801", \
+            "0.09272494, 0.105694, 0.1207486, 0.1483919, 0.1704055, 0.2010446, 0.243957, 0.3043075, 0.3893548, 0.5093501, 0.9178198", \
+            "0.09890262, 0.1119345, 0.1270187, 0.1546882, 0.1767186, 0.207371, 0.2503007, 0.3106643, 0.3957146, 0.5157005, 0.9241438", \
+            "0.1091981, 0.1223198, 0.1374541, 0.1651723, 0.1872284, 0.2179153, 0.2608892, 0.3212956, 0.4063824, 0.52639, 0.9348737", \
+            "0.1259191, 0.1393063, 0.1546211, 0.1824677, 0.2045897, 0.2353315, 0.2783774, 0.3388475, 0.4239962, 0.5440587, 0.9525108", \
+            "0.149636, 0.1636204, 0.1793091, 0.2074454, 0.2296454, 0.2604606, 0.3035754, 0.3641563, 0.4494122, 0.5695778, 0.9782659", \
+            "0.1639366, 0.1784117, 0.194413, 0.2228013, 0.2450706, 0.2759155, 0.3190505, 0.3796586, 0.4649672, 0.5851809, 0.9938544", \
+            "0.178797, 0.1940567, 0.2105258, 0.2392576, 0.26161, 0.2924928, 0.3356396, 0.3962528, 0.4815974, 0.601868, 1.010718", \
+            "0.1931894, 0.2096485, 0.2268703, 0.2561894, 0.2786993, 0.3096311, 0.3527575, 0.413355, 0.4987042, 0.6190121, 1.028034", \
+            "0.2056028, 0.2237206, 0.242085, 0.2723166, 0.2950948, 0.3261557, 0.3692998, 0.4298365, 0.5151417, 0.6354512, 1.044531", \
+            "0.2135009, 0.2337318, 0.2537787, 0.2854566, 0.308683, 0.339973, 0.3831626, 0.44366, 0.5288995, 0.6491356, 1.058201");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.127246, 0.1383953, 0.1498614, 0.1682801, 0.1814899, 0.1986694, 0.2214253, 0.2521757, 0.2945118, 0.3536143, 0.5540251", \
-            "0.1372259, 0.1483672, 0.1598347, 0.178267, 0.1914851, 0.2086713, 0.2314319, 0.2621851, 0.3045241, 0.3636321, 0.5640787", \
-            "0.1488484, 0.1600117, 0.1714927, 0.1899499, 0.2031844, 0.2203867, 0.2431593, 0.2739182, 0.3162594, 0.3753672, 0.575802", \
-            "0.1688491, 0.1801099, 0.1916714, 0.2102381, 0.2235384, 0.2408086, 0.263646, 0.2944598, 0.3368263, 0.3959329, 0.5963496", \
-            "0.2063994, 0.2179433, 0.2297134, 0.2485052, 0.2619202, 0.2793022, 0.3022331, 0.3331118, 0.3755307, 0.4346865, 0.6351431", \
-            "0.2674418, 0.2798458, 0.2922788, 0.3118237, 0.3256193, 0.3433507, 0.3665905, 0.3977286, 0.4403355, 0.4995888, 0.7000782", \
-            "0.3102297, 0.3233852, 0.3364033, 0.3565672, 0.3706781, 0.3887253, 0.4122558, 0.4436233, 0.4863599, 0.5457054, 0.7462918", \
-            "0.3622418, 0.3763727, 0.3902304, 0.4113614, 0.4259423, 0.4444299, 0.4683293, 0.4999698, 0.5429124, 0.6023884, 0.8031166", \
-            "0.4259857, 0.4414226, 0.4564383, 0.4789443, 0.4941884, 0.5132787, 0.5377156, 0.5697948, 0.6130318, 0.672613, 0.873448", \
-            "0.5036589, 0.5207945, 0.5373352, 0.5617521, 0.577959, 0.5979401, 0.6231603, 0.6558681, 0.6995134, 0.7593, 0.9601784", \
-            "0.5954566, 0.6145028, 0.6328503, 0.6597279, 0.6773122, 0.698598, 0.7249507, 0.7585654, 0.8028303, 0.8629388, 1.063894");
+            "0.1303583, 0.1417118, 0.1534732, 0.1724536, 0.1861091, 0.2039082, 0.2275439, 0.2595654, 0.3037428, 0.365499, 0.575016", \
+            "0.1402922, 0.1516385, 0.1634, 0.1823925, 0.1960551, 0.2138604, 0.2374999, 0.2695234, 0.3137054, 0.3754626, 0.5850021", \
+            "0.1521804, 0.1635265, 0.1752869, 0.1942928, 0.2079677, 0.2257869, 0.2494386, 0.2814689, 0.325652, 0.3874089, 0.5969464", \
+            "0.1726222, 0.1840786, 0.1959216, 0.2150351, 0.2287743, 0.2466603, 0.2703762, 0.3024535, 0.3466571, 0.4084183, 0.6179359", \
+            "0.2103881, 0.2221011, 0.2341367, 0.253455, 0.2673013, 0.2852922, 0.3090982, 0.3412469, 0.3855107, 0.4473233, 0.6568844", \
+            "0.2722741, 0.2847818, 0.2974354, 0.3174661, 0.3316671, 0.3499855, 0.3740805, 0.4064724, 0.4509061, 0.5128036, 0.7224063", \
+            "0.3157405, 0.3289402, 0.3421329, 0.362746, 0.3772516, 0.3958745, 0.420246, 0.4528459, 0.4973994, 0.5593901, 0.7690812", \
+            "0.3686147, 0.3827212, 0.3967153, 0.4182435, 0.4331962, 0.4522331, 0.4769446, 0.5097999, 0.5545471, 0.6166511, 0.826491", \
+            "0.4334722, 0.4487947, 0.4638903, 0.486719, 0.5022942, 0.5219012, 0.5471227, 0.580386, 0.6253951, 0.6875847, 0.8975279", \
+            "0.5125866, 0.5294621, 0.546, 0.5706461, 0.5871305, 0.6075788, 0.6335383, 0.6673828, 0.7127534, 0.7751233, 0.9851004", \
+            "0.6060072, 0.6246407, 0.6429011, 0.6699401, 0.6877435, 0.7094219, 0.7364429, 0.7711269, 0.8170549, 0.8796972, 1.089731");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02715582, 0.04187393, 0.06141206, 0.1012237, 0.1347093, 0.1824331, 0.2502284, 0.3462705, 0.4820723, 0.6739308, 1.327499", \
-            "0.02719494, 0.04190266, 0.06143331, 0.1012303, 0.1347141, 0.1824358, 0.2502288, 0.3462682, 0.4820671, 0.673931, 1.327511", \
-            "0.02743276, 0.04210353, 0.06159706, 0.1013268, 0.1347755, 0.1824711, 0.2502388, 0.346269, 0.4820679, 0.6739237, 1.32751", \
-            "0.02780955, 0.04246299, 0.06190697, 0.101564, 0.1349653, 0.1826084, 0.2503346, 0.3463226, 0.4820967, 0.6739321, 1.327497", \
-            "0.02875271, 0.04334913, 0.0626674, 0.1021096, 0.1353982, 0.1829418, 0.2505787, 0.3464886, 0.4822086, 0.6739974, 1.327508", \
-            "0.03081697, 0.04518933, 0.06418433, 0.1031505, 0.1361931, 0.1835563, 0.2510558, 0.3468921, 0.4825133, 0.6742344, 1.327588", \
-            "0.03252052, 0.04667589, 0.06540849, 0.1039706, 0.1368064, 0.183987, 0.2513691, 0.3471415, 0.482756, 0.6744378, 1.327697", \
-            "0.03513382, 0.04889565, 0.06716496, 0.1050953, 0.1376233, 0.1845312, 0.2517437, 0.3474171, 0.4830033, 0.6746898, 1.327889", \
-            "0.03875205, 0.05215979, 0.06983491, 0.1068466, 0.1388647, 0.1853315, 0.2522174, 0.3477095, 0.483247, 0.6749505, 1.328135", \
-            "0.04347638, 0.05671687, 0.07370067, 0.1094687, 0.1407851, 0.186593, 0.252957, 0.3481198, 0.4834988, 0.6751623, 1.328437", \
-            "0.04946525, 0.06292997, 0.07925588, 0.1134005, 0.1436905, 0.188544, 0.2541253, 0.348739, 0.4838291, 0.6754098, 1.328712");
+            "0.02560163, 0.03882516, 0.05626172, 0.09174515, 0.1216418, 0.1643257, 0.2250513, 0.3111662, 0.4330193, 0.6052036, 1.191807", \
+            "0.02565018, 0.03886142, 0.05628754, 0.09175787, 0.1216476, 0.1643258, 0.2250543, 0.3111676, 0.4330119, 0.6052035, 1.191806", \
+            "0.02588277, 0.0390726, 0.05646352, 0.09187034, 0.1217233, 0.1643727, 0.2250723, 0.311171, 0.4330173, 0.6051955, 1.191807", \
+            "0.02627474, 0.03944406, 0.05678935, 0.09211636, 0.1219244, 0.1645242, 0.2251761, 0.3112389, 0.4330469, 0.6052144, 1.191808", \
+            "0.02725938, 0.04038533, 0.05760596, 0.09272473, 0.1224087, 0.1648932, 0.2254453, 0.3114247, 0.4331761, 0.6052843, 1.191823", \
+            "0.0294632, 0.04238197, 0.05928748, 0.09389128, 0.1233101, 0.1655679, 0.225959, 0.3118377, 0.4334985, 0.6055429, 1.191909", \
+            "0.03131898, 0.04402265, 0.06066292, 0.09485013, 0.1240305, 0.1660792, 0.2263088, 0.3121003, 0.4337305, 0.6057379, 1.192032", \
+            "0.03415326, 0.04650348, 0.0626717, 0.09617903, 0.1250128, 0.1667376, 0.2267444, 0.312393, 0.4339808, 0.6059858, 1.192223", \
+            "0.03799132, 0.05013138, 0.06572993, 0.09826785, 0.1265291, 0.1677472, 0.2273525, 0.3127463, 0.4342261, 0.6062266, 1.192475", \
+            "0.04284255, 0.05509791, 0.07013958, 0.101404, 0.1288862, 0.1693459, 0.2283061, 0.3132796, 0.4345139, 0.6064386, 1.192751", \
+            "0.0488394, 0.06166079, 0.07632047, 0.106076, 0.1324553, 0.1718097, 0.22984, 0.314098, 0.4349316, 0.6066883, 1.192998");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02448906, 0.03165418, 0.04011151, 0.05587038, 0.06854189, 0.08635227, 0.1117469, 0.1482442, 0.2008921, 0.2765653, 0.5383128", \
-            "0.0244913, 0.03166633, 0.04012677, 0.05588203, 0.06854805, 0.08635626, 0.1117468, 0.1482477, 0.2008861, 0.2765499, 0.5383375", \
-            "0.02472358, 0.03186467, 0.04028416, 0.05598626, 0.06862497, 0.08641956, 0.1117863, 0.1482713, 0.2009002, 0.2765489, 0.5383228", \
-            "0.02516041, 0.03232734, 0.04074348, 0.05641435, 0.06901852, 0.08677469, 0.1120809, 0.1485073, 0.2010635, 0.2766491, 0.5383597", \
-            "0.02637235, 0.03349333, 0.04180363, 0.05729296, 0.06978143, 0.08740051, 0.1125744, 0.1488819, 0.2013425, 0.2768786, 0.5384567", \
-            "0.02954693, 0.03667656, 0.04484241, 0.05999029, 0.07223522, 0.08956727, 0.1144139, 0.1503436, 0.2024194, 0.2775821, 0.5386824", \
-            "0.03224906, 0.03940695, 0.04743159, 0.06230159, 0.07436563, 0.09149416, 0.1160656, 0.1516813, 0.2034471, 0.2783336, 0.5389882", \
-            "0.03572956, 0.04308461, 0.05109548, 0.06568521, 0.07748573, 0.09424402, 0.1183882, 0.1535495, 0.2048379, 0.2793103, 0.5394721", \
-            "0.04029578, 0.04803635, 0.05615486, 0.07043013, 0.08187916, 0.09817263, 0.1217682, 0.1562735, 0.2068706, 0.280765, 0.5401969", \
-            "0.04640012, 0.05465407, 0.06299406, 0.07706487, 0.08812952, 0.1038407, 0.1266583, 0.1602234, 0.2098618, 0.2827883, 0.5410088", \
-            "0.05334008, 0.06241402, 0.07134733, 0.08573059, 0.09657168, 0.1117132, 0.1335951, 0.1659348, 0.214187, 0.2857832, 0.5421923");
+            "0.0248587, 0.03234696, 0.04113677, 0.05751966, 0.07072212, 0.0893334, 0.1159085, 0.1541608, 0.2093119, 0.2885223, 0.5621648", \
+            "0.02485965, 0.03235493, 0.04114861, 0.05752657, 0.0707262, 0.08933735, 0.1159078, 0.1541592, 0.2093057, 0.2885206, 0.562164", \
+            "0.02502656, 0.03249602, 0.04125945, 0.05760399, 0.07078589, 0.08938254, 0.1159359, 0.1541695, 0.2093145, 0.2885275, 0.5621433", \
+            "0.02550233, 0.0329892, 0.0417429, 0.05804042, 0.07118373, 0.08972981, 0.1162229, 0.154387, 0.2094512, 0.2886005, 0.5621494", \
+            "0.02661776, 0.03407922, 0.04274689, 0.05888344, 0.07191853, 0.09034708, 0.1167201, 0.1547673, 0.2097481, 0.2888111, 0.5622736", \
+            "0.0296105, 0.03710495, 0.04565395, 0.06147292, 0.07427411, 0.09241614, 0.1184545, 0.1561361, 0.2107433, 0.2894772, 0.5625174", \
+            "0.03216523, 0.03969115, 0.04811891, 0.06369226, 0.07632889, 0.09428053, 0.1200474, 0.1574222, 0.211734, 0.2901784, 0.5628298", \
+            "0.03546839, 0.04321801, 0.05165242, 0.06696365, 0.07932994, 0.09690353, 0.1222739, 0.1592158, 0.2130444, 0.291127, 0.5632874", \
+            "0.03983907, 0.04798529, 0.05653219, 0.07153079, 0.08355704, 0.10068, 0.1254937, 0.1617833, 0.2149531, 0.2924546, 0.5639073", \
+            "0.04569062, 0.05433083, 0.06312436, 0.07792883, 0.08957481, 0.1061196, 0.1301565, 0.1655428, 0.2177708, 0.2943762, 0.5647592", \
+            "0.05244854, 0.06186186, 0.07128241, 0.08639482, 0.09778599, 0.1137304, 0.1368089, 0.1709605, 0.2218499, 0.2971482, 0.565838");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1686807, 0.18278, 0.1993278, 0.2300679, 0.2547273, 0.2891438, 0.3374038, 0.4052729, 0.5008851, 0.6357297, 1.094643", \
-            "0.1778108, 0.1919091, 0.2084563, 0.2391938, 0.2638511, 0.2982642, 0.3465223, 0.4143901, 0.510004, 0.6448489, 1.103772", \
-            "0.1885643, 0.2026656, 0.2192135, 0.2499497, 0.2746056, 0.3090188, 0.3572758, 0.4251415, 0.5207527, 0.6555867, 1.114412", \
-            "0.2077787, 0.2218845, 0.2384343, 0.2691704, 0.2938271, 0.3282432, 0.3765035, 0.4443731, 0.5399847, 0.6748117, 1.133608", \
-            "0.2426698, 0.2567932, 0.2733507, 0.3040895, 0.3287474, 0.3631646, 0.4114301, 0.4793081, 0.5749354, 0.7097871, 1.168606", \
-            "0.2978323, 0.3119897, 0.3285675, 0.3593251, 0.3839893, 0.4184141, 0.4666943, 0.5345946, 0.6302442, 0.7651178, 1.224097", \
-            "0.3361708, 0.3503675, 0.3669653, 0.3977354, 0.4224058, 0.4568417, 0.5051302, 0.5730351, 0.6686972, 0.803581, 1.26246", \
-            "0.3826873, 0.3969329, 0.4135585, 0.4443553, 0.4690427, 0.5034922, 0.5517874, 0.6197035, 0.7153705, 0.8502553, 1.309104", \
-            "0.4396369, 0.4539629, 0.4706348, 0.5014757, 0.5261877, 0.5606588, 0.608973, 0.6769083, 0.7725982, 0.9075272, 1.366552", \
-            "0.5091574, 0.523617, 0.5403642, 0.5712737, 0.5960209, 0.6305281, 0.6788718, 0.7468211, 0.8425187, 0.9774544, 1.436511", \
-            "0.5922408, 0.606886, 0.6237323, 0.6547197, 0.6795081, 0.7140646, 0.7624542, 0.8304285, 0.9261373, 1.061081, 1.520136");
+            "0.1633183, 0.1763295, 0.1913931, 0.2190458, 0.2410892, 0.2717803, 0.3147672, 0.3751975, 0.4603289, 0.5803859, 0.9889971", \
+            "0.1723516, 0.185362, 0.2004249, 0.228076, 0.2501168, 0.2808054, 0.3237895, 0.3842184, 0.4693468, 0.5894095, 0.9980392", \
+            "0.1830919, 0.1961056, 0.2111694, 0.2388201, 0.2608598, 0.2915489, 0.3345329, 0.3949624, 0.4800889, 0.6001448, 1.008712", \
+            "0.2019786, 0.2149986, 0.2300653, 0.2577165, 0.2797579, 0.310449, 0.3534387, 0.4138706, 0.4989947, 0.6190365, 1.027544", \
+            "0.2357211, 0.2487613, 0.2638384, 0.2914957, 0.3135396, 0.3442349, 0.3872297, 0.4476721, 0.5328122, 0.6528817, 1.061489", \
+            "0.2885417, 0.3016225, 0.3167208, 0.3444009, 0.3664557, 0.3971615, 0.4401718, 0.5006328, 0.5858035, 0.7059, 1.114638", \
+            "0.3248097, 0.3379335, 0.3530591, 0.3807573, 0.4028197, 0.4335324, 0.4765558, 0.5370254, 0.6222004, 0.7422991, 1.150945", \
+            "0.3683354, 0.3815218, 0.396681, 0.4244076, 0.446485, 0.4772193, 0.520254, 0.58073, 0.6659177, 0.7860219, 1.194637", \
+            "0.4209306, 0.4342145, 0.4494288, 0.4772043, 0.4993073, 0.5300656, 0.5731192, 0.6336145, 0.718808, 0.838928, 1.247507", \
+            "0.4842826, 0.4977206, 0.513021, 0.5408679, 0.5630066, 0.5938039, 0.636894, 0.6974116, 0.7826234, 0.9027658, 1.311498", \
+            "0.5589657, 0.5726281, 0.5880485, 0.6159841, 0.6381612, 0.669002, 0.7121379, 0.7726899, 0.8579166, 0.9780642, 1.386804");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1394745, 0.1503427, 0.1616099, 0.1797876, 0.1928635, 0.2099044, 0.232524, 0.2631448, 0.3053852, 0.3644077, 0.5646876", \
-            "0.1466874, 0.1575436, 0.1688051, 0.1869824, 0.2000575, 0.2171006, 0.2397164, 0.2703357, 0.3125757, 0.3715568, 0.5718203", \
-            "0.1532322, 0.16408, 0.1753361, 0.1935117, 0.2065891, 0.2236319, 0.2462526, 0.2768772, 0.3190853, 0.3781391, 0.5784276", \
-            "0.1634139, 0.1742535, 0.1855028, 0.2036777, 0.2167566, 0.233803, 0.2564277, 0.287063, 0.329304, 0.3882986, 0.5885176", \
-            "0.1776277, 0.1884637, 0.1997114, 0.2178912, 0.2309756, 0.2480286, 0.2706611, 0.3013, 0.3435465, 0.4025986, 0.6030919", \
-            "0.1946555, 0.2054946, 0.2167418, 0.2349285, 0.2480205, 0.2650833, 0.287726, 0.3183693, 0.3606105, 0.4196271, 0.6198222", \
-            "0.2037723, 0.2146116, 0.2258586, 0.2440512, 0.257151, 0.2742218, 0.296871, 0.3275232, 0.3697735, 0.4288156, 0.6292255", \
-            "0.2123859, 0.2232261, 0.2344743, 0.2526715, 0.265777, 0.2828561, 0.305514, 0.3361727, 0.3784301, 0.4374765, 0.6378623", \
-            "0.2197286, 0.2305752, 0.2418292, 0.2600408, 0.2731577, 0.29025, 0.3129198, 0.343586, 0.3858415, 0.4448762, 0.6451263", \
-            "0.2243154, 0.2351773, 0.2464439, 0.2646782, 0.2778104, 0.2949193, 0.3176067, 0.3482883, 0.3905612, 0.4496128, 0.6500035", \
-            "0.223828, 0.2347348, 0.2460349, 0.2643131, 0.2774715, 0.2946069, 0.3173185, 0.34802, 0.3903025, 0.4493534, 0.6496894");
+            "0.1434669, 0.1545814, 0.1661617, 0.1849121, 0.1984333, 0.2160927, 0.2395878, 0.271477, 0.3155523, 0.3772262, 0.5866116", \
+            "0.1510389, 0.1621415, 0.173716, 0.1924655, 0.2059868, 0.2236485, 0.247147, 0.2790466, 0.3231071, 0.3847949, 0.5941427", \
+            "0.1579983, 0.169094, 0.1806627, 0.1994109, 0.2129346, 0.2305977, 0.2541029, 0.2860077, 0.3300735, 0.3917807, 0.601165", \
+            "0.1691744, 0.1802615, 0.1918231, 0.2105677, 0.2240904, 0.2417517, 0.2652491, 0.2971414, 0.3412065, 0.4028526, 0.6121913", \
+            "0.1853378, 0.1964249, 0.2079862, 0.2267339, 0.2402613, 0.2579302, 0.2814396, 0.3133428, 0.357422, 0.4191008, 0.6286386", \
+            "0.2059684, 0.2170578, 0.2286174, 0.2473696, 0.260905, 0.2785847, 0.3021022, 0.3340091, 0.3780879, 0.4397515, 0.6490342", \
+            "0.2180078, 0.2290984, 0.2406588, 0.2594174, 0.2729588, 0.2906449, 0.3141708, 0.346088, 0.3901787, 0.451864, 0.661286", \
+            "0.230535, 0.2416245, 0.2531825, 0.271945, 0.2854924, 0.3031869, 0.3267221, 0.3586494, 0.4027504, 0.4644517, 0.6740409", \
+            "0.2431958, 0.2542924, 0.2658556, 0.2846307, 0.2981884, 0.3158943, 0.3394393, 0.3713729, 0.4154737, 0.4771651, 0.6866268", \
+            "0.2551375, 0.2662476, 0.2778208, 0.2966139, 0.3101858, 0.3279082, 0.3514698, 0.3834174, 0.4275261, 0.4892146, 0.6985997", \
+            "0.2645728, 0.2757198, 0.2873207, 0.3061507, 0.3197455, 0.3374923, 0.3610777, 0.3930447, 0.437169, 0.4988765, 0.708356");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02758952, 0.04225811, 0.0617285, 0.1014216, 0.1348418, 0.1825144, 0.2502706, 0.346284, 0.4820767, 0.6739263, 1.327511", \
-            "0.02759294, 0.04226024, 0.06172884, 0.1014235, 0.1348428, 0.182513, 0.2502685, 0.3462846, 0.4820781, 0.6739301, 1.327504", \
-            "0.0276189, 0.04228252, 0.06174765, 0.1014337, 0.1348529, 0.1825184, 0.2502732, 0.3462863, 0.4820758, 0.6739235, 1.32751", \
-            "0.02765035, 0.04231154, 0.0617717, 0.1014563, 0.1348698, 0.1825347, 0.250284, 0.34629, 0.4820809, 0.6739287, 1.327495", \
-            "0.02776022, 0.04240771, 0.06185813, 0.1015168, 0.1349169, 0.1825612, 0.2502991, 0.3462965, 0.4820842, 0.6739355, 1.327509", \
-            "0.02799081, 0.0426145, 0.06204172, 0.1016597, 0.135035, 0.1826529, 0.2503616, 0.3463313, 0.4821001, 0.6739433, 1.327513", \
-            "0.02820855, 0.04280434, 0.06220067, 0.1017808, 0.1351337, 0.1827254, 0.2504086, 0.3463717, 0.4821177, 0.6739429, 1.327502", \
-            "0.02851023, 0.04305974, 0.06241722, 0.1019584, 0.1352783, 0.182836, 0.2504899, 0.3464076, 0.4821383, 0.6739556, 1.327521", \
-            "0.02896786, 0.04343999, 0.06273635, 0.1022096, 0.1354887, 0.1830062, 0.2506043, 0.3464813, 0.482166, 0.6739764, 1.327511", \
-            "0.0296702, 0.04400869, 0.06320152, 0.1025724, 0.1358008, 0.1832567, 0.250788, 0.3465966, 0.482227, 0.6739914, 1.327529", \
-            "0.0306131, 0.04474879, 0.06378434, 0.1030149, 0.1361894, 0.183583, 0.2510433, 0.3467756, 0.4823283, 0.6740283, 1.32753");
+            "0.02603896, 0.03921026, 0.05657786, 0.09195002, 0.1217836, 0.1644103, 0.2250977, 0.3111889, 0.433022, 0.6052046, 1.191796", \
+            "0.0260423, 0.03921254, 0.05658, 0.09195129, 0.1217848, 0.1644086, 0.2250962, 0.3111867, 0.4330243, 0.6052043, 1.191787", \
+            "0.02606949, 0.03923525, 0.05659966, 0.09196207, 0.1217932, 0.1644131, 0.2250991, 0.3111911, 0.4330247, 0.6052048, 1.191807", \
+            "0.02611081, 0.03927287, 0.05663118, 0.09198861, 0.1218148, 0.1644343, 0.2251129, 0.3111954, 0.4330259, 0.6052022, 1.191804", \
+            "0.02622615, 0.03937722, 0.05672099, 0.09205438, 0.1218655, 0.1644676, 0.2251345, 0.3112107, 0.433033, 0.6052044, 1.191806", \
+            "0.02648804, 0.03960102, 0.05691612, 0.09220827, 0.1219915, 0.1645673, 0.2252026, 0.3112534, 0.4330498, 0.6052205, 1.191811", \
+            "0.02672641, 0.03981051, 0.05709367, 0.09233926, 0.1220991, 0.1646478, 0.2252574, 0.31129, 0.4330792, 0.6052281, 1.191803", \
+            "0.02707382, 0.04010127, 0.05733461, 0.09252872, 0.1222575, 0.1647678, 0.2253434, 0.3113377, 0.4331043, 0.6052388, 1.191795", \
+            "0.02760645, 0.04053352, 0.05768844, 0.09280126, 0.1224833, 0.1649469, 0.2254777, 0.3114253, 0.4331443, 0.6052551, 1.191801", \
+            "0.02839055, 0.04115888, 0.05819039, 0.09317739, 0.1228058, 0.1652122, 0.2256744, 0.3115573, 0.4332189, 0.6052851, 1.191826", \
+            "0.02947751, 0.04200987, 0.05884987, 0.09365478, 0.1232112, 0.1655477, 0.2259396, 0.3117518, 0.4333359, 0.6053317, 1.191827");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02310181, 0.03040182, 0.03897245, 0.05486217, 0.06760307, 0.08548737, 0.1109526, 0.1475611, 0.2002891, 0.2760718, 0.5379752", \
-            "0.02310288, 0.03040324, 0.03897419, 0.05486484, 0.06759762, 0.08548882, 0.1109627, 0.1475561, 0.2002988, 0.2760758, 0.5379647", \
-            "0.02311634, 0.03041716, 0.038985, 0.05487355, 0.0676085, 0.08549907, 0.1109664, 0.1475619, 0.2002999, 0.2760614, 0.5379771", \
-            "0.02314112, 0.03044281, 0.03901242, 0.05489772, 0.06762891, 0.08551177, 0.1109721, 0.147561, 0.2003102, 0.2760769, 0.5379804", \
-            "0.02318102, 0.03049088, 0.03906404, 0.05494416, 0.06767272, 0.08555126, 0.1110039, 0.1475954, 0.2003086, 0.2760834, 0.5379858", \
-            "0.02324708, 0.03056164, 0.03913469, 0.05500619, 0.06773372, 0.08560674, 0.1110468, 0.1476332, 0.2003471, 0.2760841, 0.5379762", \
-            "0.02328114, 0.03060274, 0.03917972, 0.05505484, 0.06777534, 0.08564518, 0.1110858, 0.1476509, 0.2003631, 0.2761133, 0.5379809", \
-            "0.02333462, 0.03065777, 0.03923537, 0.05510284, 0.06781583, 0.0856782, 0.111107, 0.1476751, 0.200382, 0.2761295, 0.5379982", \
-            "0.0234174, 0.03074533, 0.03932231, 0.05518164, 0.06788639, 0.08573884, 0.1111668, 0.1477071, 0.2004007, 0.2761369, 0.537951", \
-            "0.02356108, 0.03088879, 0.03945403, 0.05529501, 0.06799261, 0.08582385, 0.1112367, 0.1477641, 0.2004317, 0.2761562, 0.5380021", \
-            "0.02383718, 0.03114869, 0.03969169, 0.05549207, 0.06816097, 0.08596569, 0.1113493, 0.147843, 0.2004917, 0.2761732, 0.5379596");
+            "0.02361598, 0.03118026, 0.04004377, 0.05651948, 0.06978175, 0.08846207, 0.1151143, 0.1534471, 0.2086962, 0.2879968, 0.5617412", \
+            "0.02361639, 0.03118099, 0.0400448, 0.05652277, 0.06978176, 0.08846512, 0.1151156, 0.1534588, 0.2087019, 0.2880166, 0.5617551", \
+            "0.02362806, 0.03119316, 0.04005754, 0.05653291, 0.06978863, 0.08846948, 0.1151185, 0.1534607, 0.2087075, 0.2879953, 0.5617412", \
+            "0.02365099, 0.03121663, 0.04007879, 0.05655384, 0.06980674, 0.08847827, 0.1151231, 0.1534677, 0.2086985, 0.2880137, 0.5617607", \
+            "0.0236893, 0.03126543, 0.04013233, 0.05659921, 0.0698498, 0.08851832, 0.1151542, 0.1534776, 0.2087181, 0.2880299, 0.5617608", \
+            "0.02375006, 0.03132931, 0.04019692, 0.05666043, 0.06990862, 0.08857293, 0.1151934, 0.1535206, 0.2087452, 0.2880436, 0.5617964", \
+            "0.02378655, 0.03137323, 0.04024594, 0.05670752, 0.06995001, 0.08860706, 0.1152243, 0.1535359, 0.2087722, 0.2880537, 0.5617819", \
+            "0.02383054, 0.03141952, 0.04029271, 0.05675293, 0.06999156, 0.08864292, 0.1152534, 0.1535657, 0.2087795, 0.2880428, 0.5618054", \
+            "0.02391353, 0.03150743, 0.04038159, 0.05683514, 0.07006359, 0.08870339, 0.1153033, 0.1535932, 0.2087996, 0.2880741, 0.5618117", \
+            "0.0240456, 0.03163895, 0.0405058, 0.05694227, 0.07016219, 0.08878948, 0.1153809, 0.1536536, 0.208836, 0.288088, 0.5618107", \
+            "0.0242953, 0.03187757, 0.04072533, 0.057128, 0.07032406, 0.08892186, 0.1154828, 0.153734, 0.2088905, 0.2881143, 0.5618116");
         }
       }
     }

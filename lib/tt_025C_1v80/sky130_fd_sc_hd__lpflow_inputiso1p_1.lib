@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002299591, 0.0004679974, 0.00111132, 0.002043901, 0.002880053, 0.003661018, 0.005134198, 0.006555471, 0.007989555, 0.009557564, 0.01141247, 0.01366102, 0.01547495, 0.01862348, 0.02224921, 0.02624862, 0.02929078, 0.03967892", \
-      "0, 0.0005886952, 0.001198073, 0.00284498, 0.005232387, 0.007372935, 0.009372207, 0.01314355, 0.01678201, 0.02045326, 0.02446736, 0.02921592, 0.03497221, 0.03961586, 0.04767611, 0.05695798, 0.06719648, 0.0749844, 0.101578", \
-      "0, 0.001513437, 0.003002433, 0.006777596, 0.01189844, 0.01631334, 0.02035872, 0.02789642, 0.03514626, 0.04242605, 0.05006152, 0.05829913, 0.06825872, 0.07528707, 0.08557797, 0.1063778, 0.1298573, 0.1443754, 0.190671", \
-      "0, 0.004286832, 0.008080305, 0.01674589, 0.02747203, 0.0362897, 0.04419207, 0.05867502, 0.07245797, 0.08621042, 0.1003658, 0.1154075, 0.1336921, 0.1459003, 0.1626688, 0.1916945, 0.2360622, 0.2667574, 0.3528212", \
-      "0, 0.01160723, 0.02055894, 0.039166, 0.06067114, 0.0777982, 0.09292755, 0.1203709, 0.1462876, 0.1720289, 0.1984544, 0.2267497, 0.2609276, 0.2832143, 0.3131626, 0.3628696, 0.4321347, 0.488278, 0.6524401", \
-      "0, 0.02905909, 0.04846253, 0.08602556, 0.1275857, 0.1600644, 0.1885315, 0.239861, 0.2881258, 0.3359542, 0.3851135, 0.4379732, 0.5015315, 0.5425229, 0.5970803, 0.6860777, 0.8036921, 0.8978646, 1.196764", \
-      "0, 0.04510432, 0.07312151, 0.1260195, 0.1836704, 0.2284381, 0.2675737, 0.3380041, 0.4041349, 0.4696263, 0.5369702, 0.6095079, 0.6965737, 0.7525351, 0.8267984, 0.9473748, 1.104498, 1.228136, 1.629567", \
-      "0, 0.06839724, 0.1082442, 0.1819173, 0.2613425, 0.322746, 0.3763191, 0.4725958, 0.5629065, 0.6523077, 0.7442609, 0.8434374, 0.9623191, 1.03855, 1.139523, 1.302923, 1.51386, 1.677419, 2.214743", \
-      "0, 0.1024254, 0.1586064, 0.2609533, 0.3703388, 0.4546492, 0.5280826, 0.6599149, 0.7834939, 0.9057918, 1.031604, 1.167439, 1.330083, 1.434204, 1.57193, 1.794268, 2.079446, 2.297974, 3.019664", \
-      "0, 0.1512927, 0.2301426, 0.3721074, 0.5228238, 0.6387075, 0.7395379, 0.9204316, 1.089896, 1.257572, 1.430093, 1.616489, 1.839538, 1.982132, 2.170564, 2.474209, 2.861937, 3.156399, 4.130436", \
-      "0, 0.2190884, 0.3283642, 0.523529, 0.7298251, 0.888074, 1.025698, 1.272434, 1.503495, 1.73208, 1.967317, 2.221604, 2.525698, 2.719948, 2.976433, 3.389298, 3.914785, 4.311271, 5.622488");
+      "0, 0.0002414322, 0.0004900139, 0.001156979, 0.002114316, 0.002965673, 0.00375622, 0.005238318, 0.006660823, 0.008087825, 0.009632841, 0.01147891, 0.01375622, 0.01551947, 0.01862183, 0.02262856, 0.02667175, 0.0297325, 0.04025349", \
+      "0, 0.0006180665, 0.001254435, 0.002961865, 0.005412648, 0.007592122, 0.009615924, 0.01341009, 0.01705171, 0.02070483, 0.02466007, 0.02938601, 0.03521592, 0.03972985, 0.04767189, 0.05792912, 0.06827967, 0.07611521, 0.1030489", \
+      "0, 0.001652653, 0.003257467, 0.007262201, 0.01259523, 0.01713128, 0.0212518, 0.02886294, 0.03612819, 0.04338748, 0.05096348, 0.05921061, 0.0691518, 0.07607231, 0.08608966, 0.1056955, 0.1320202, 0.1471325, 0.1937836", \
+      "0, 0.004710478, 0.008805101, 0.01800373, 0.02919131, 0.03826332, 0.04632003, 0.06095206, 0.07475832, 0.08846078, 0.1025482, 0.1175793, 0.13582, 0.1479682, 0.1646068, 0.1932237, 0.2373701, 0.2707972, 0.3601545", \
+      "0, 0.01270797, 0.02234133, 0.04206687, 0.06450247, 0.08214261, 0.09758973, 0.1253478, 0.1513351, 0.177002, 0.2032932, 0.2314976, 0.2655897, 0.2878346, 0.3177227, 0.3672537, 0.4353855, 0.4935973, 0.6660153", \
+      "0, 0.03172116, 0.0524975, 0.09223716, 0.1356205, 0.1691096, 0.198196, 0.250163, 0.2985918, 0.3463044, 0.3952055, 0.447808, 0.511196, 0.5521523, 0.6067179, 0.6957555, 0.8127778, 0.9076137, 1.219049", \
+      "0, 0.04906716, 0.07900381, 0.1349274, 0.1951046, 0.2412786, 0.2812749, 0.3525997, 0.4189727, 0.4843145, 0.5512954, 0.6234458, 0.7102749, 0.7662075, 0.8405369, 0.9613105, 1.11819, 1.242247, 1.6579", \
+      "0, 0.07431628, 0.1167619, 0.1946243, 0.2775401, 0.3408739, 0.3956462, 0.4931627, 0.5838231, 0.6730241, 0.7644752, 0.8630969, 0.9816462, 1.057854, 1.158946, 1.322735, 1.533829, 1.697806, 2.250874", \
+      "0, 0.1108205, 0.1706749, 0.2787601, 0.3929767, 0.4799263, 0.5550231, 0.6885754, 0.8126463, 0.9346786, 1.05979, 1.194834, 1.357023, 1.461129, 1.599059, 1.822057, 2.107891, 2.327034, 3.06611", \
+      "0, 0.163364, 0.2472426, 0.3971301, 0.5544926, 0.6740396, 0.7771444, 0.9604259, 1.130579, 1.297898, 1.469449, 1.654734, 1.877144, 2.019735, 2.208498, 2.513165, 2.902199, 3.197677, 4.191011", \
+      "0, 0.2358398, 0.3520181, 0.5579759, 0.7733138, 0.9365979, 1.077352, 1.32736, 1.559385, 1.787493, 2.021385, 2.274128, 2.577352, 2.771612, 3.028591, 3.442972, 3.970601, 4.368698, 5.701726");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001952819, 0.0004023154, 0.0009792898, 0.001856205, 0.002666376, 0.003433994, 0.004904873, 0.006377036, 0.007917285, 0.009536689, 0.01129872, 0.01343399, 0.01494403, 0.01731104, 0.02244567, 0.02719398, 0.03028994, 0.04014816", \
-      "0, 0.0004999218, 0.001029928, 0.002506982, 0.004751884, 0.006825922, 0.008791025, 0.01255648, 0.01632521, 0.02026825, 0.02441392, 0.02892472, 0.03439102, 0.03825671, 0.04431626, 0.05746093, 0.06961659, 0.07754224, 0.1027793", \
-      "0, 0.001248952, 0.002521079, 0.005923674, 0.01084725, 0.01524614, 0.01933329, 0.02700579, 0.03446886, 0.042048, 0.0498311, 0.05797085, 0.06723329, 0.07320618, 0.08148714, 0.09667929, 0.1299347, 0.1479781, 0.194737", \
-      "0, 0.003329614, 0.006506627, 0.0143954, 0.0250053, 0.03407842, 0.04231534, 0.05744863, 0.07180219, 0.08602867, 0.1003977, 0.1152139, 0.1318153, 0.142249, 0.1561899, 0.1796115, 0.2150234, 0.2632537, 0.3619786", \
-      "0, 0.008700341, 0.01633469, 0.03378476, 0.05571056, 0.07381613, 0.0899733, 0.1192269, 0.1465521, 0.1732573, 0.1999856, 0.2274155, 0.2579733, 0.2770019, 0.3020979, 0.3430272, 0.3981397, 0.4524224, 0.6612642", \
-      "0, 0.0216409, 0.03865595, 0.07492333, 0.1182169, 0.1531541, 0.1839957, 0.2393632, 0.2906333, 0.3403612, 0.3899017, 0.4406245, 0.4969957, 0.5319426, 0.57778, 0.6516412, 0.7475074, 0.825689, 1.183469", \
-      "0, 0.03377054, 0.058771, 0.1104328, 0.1709612, 0.2194049, 0.2620143, 0.3382801, 0.4087078, 0.4768502, 0.5446361, 0.6139931, 0.6910143, 0.7386994, 0.8011752, 0.901433, 1.030299, 1.131828, 1.586804", \
-      "0, 0.05179376, 0.08785142, 0.1605232, 0.2443856, 0.3111085, 0.3696441, 0.4741976, 0.5705479, 0.6636085, 0.756085, 0.850667, 0.9556441, 1.020585, 1.105538, 1.241602, 1.415286, 1.549353, 2.124349", \
-      "0, 0.0786366, 0.1301884, 0.2318505, 0.347925, 0.4398074, 0.520262, 0.6637366, 0.7957532, 0.923097, 1.049542, 1.178826, 1.322262, 1.410938, 1.526855, 1.712159, 1.947588, 2.126896, 2.857204", \
-      "0, 0.1180964, 0.1911214, 0.332996, 0.4935006, 0.6201136, 0.7308101, 0.9279816, 1.109204, 1.283845, 1.457152, 1.634315, 1.83081, 1.952233, 2.110877, 2.364161, 2.684773, 2.926821, 3.865542", \
-      "0, 0.1737307, 0.2758961, 0.4717858, 0.69195, 0.8652022, 1.016497, 1.285745, 1.533014, 1.771144, 2.007353, 2.248779, 2.516497, 2.681876, 2.897875, 3.242403, 3.677474, 4.003946, 5.219555");
+      "0, 0.0001881265, 0.0003879433, 0.000945797, 0.0017974, 0.002587824, 0.003340038, 0.004792682, 0.006261911, 0.007802817, 0.009423092, 0.0111934, 0.01334004, 0.01487818, 0.01728311, 0.02213431, 0.02656742, 0.02954512, 0.03910967", \
+      "0, 0.000481604, 0.000993135, 0.00242124, 0.004601345, 0.006624829, 0.008550497, 0.01226927, 0.01603049, 0.01997521, 0.02412312, 0.02865511, 0.0341505, 0.03808815, 0.04424476, 0.05666384, 0.0680126, 0.07563551, 0.1001208", \
+      "0, 0.001184071, 0.002394768, 0.005653772, 0.01041324, 0.01469733, 0.01870034, 0.02627464, 0.03371632, 0.04130637, 0.04910964, 0.05727932, 0.06660034, 0.07264006, 0.08106105, 0.09679911, 0.1283036, 0.1446172, 0.1894857", \
+      "0, 0.003156536, 0.006182129, 0.01374716, 0.02402146, 0.03287713, 0.04096134, 0.05591926, 0.07022474, 0.08446816, 0.09888318, 0.1137677, 0.1304613, 0.1409596, 0.1550031, 0.1787008, 0.2180147, 0.2605163, 0.3520443", \
+      "0, 0.008265372, 0.01555972, 0.03234399, 0.05360295, 0.07128644, 0.08715192, 0.1160712, 0.1432839, 0.1700071, 0.1968303, 0.2244098, 0.2551519, 0.2742734, 0.2995069, 0.3407177, 0.3968727, 0.4564708, 0.644307", \
+      "0, 0.02057259, 0.03687873, 0.07180783, 0.1138318, 0.1479675, 0.1782637, 0.2329936, 0.2840314, 0.3337784, 0.3835084, 0.4345389, 0.4912637, 0.5263905, 0.5724548, 0.6466906, 0.7433988, 0.8260582, 1.15829", \
+      "0, 0.032139, 0.05610209, 0.1059091, 0.1646726, 0.2120084, 0.2538587, 0.3292446, 0.3993388, 0.4674993, 0.5355465, 0.6053407, 0.6828587, 0.7307852, 0.7935444, 0.8942643, 1.024012, 1.129289, 1.557911", \
+      "0, 0.04925733, 0.08385175, 0.1539356, 0.2353868, 0.3005982, 0.3581003, 0.4614453, 0.5573284, 0.6504096, 0.7432483, 0.8384403, 0.9441003, 1.009374, 1.094726, 1.23137, 1.406037, 1.543468, 2.092621", \
+      "0, 0.0748668, 0.1243555, 0.2224669, 0.3351873, 0.4250025, 0.5040379, 0.6458509, 0.7772147, 0.9045796, 1.031523, 1.161658, 1.306038, 1.395168, 1.511611, 1.697682, 1.934262, 2.116718, 2.823109", \
+      "0, 0.1123742, 0.1825523, 0.3195624, 0.4754335, 0.5991967, 0.7079427, 0.9028267, 1.083142, 1.257806, 1.431803, 1.610145, 1.807943, 1.929989, 2.089352, 2.343643, 2.665669, 2.910859, 3.828516", \
+      "0, 0.1655616, 0.2636866, 0.4528795, 0.6667329, 0.8360931, 0.9847144, 1.25083, 1.496856, 1.735004, 1.972158, 2.215207, 2.484714, 2.650937, 2.867871, 3.213751, 3.650582, 3.980232, 5.177906");
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
     area : 6.256;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.002827037;
+      value : 0.002837654;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.0003639448;
+      value : 0.0003032262;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.004263891;
+      value : 0.004170336;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.004260915;
+      value : 0.004161032;
     }
-    cell_leakage_power : 0.002928947;
+    cell_leakage_power : 0.002868062;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001308831;
-      rise_capacitance : 0.001309134;
-      fall_capacitance : 0.001308529;
+      capacitance : 0.00130969;
+      rise_capacitance : 0.001306693;
+      fall_capacitance : 0.001312687;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001295295;
-      rise_capacitance : 0.001305216;
-      fall_capacitance : 0.001285375;
+      capacitance : 0.001296291;
+      rise_capacitance : 0.001305071;
+      fall_capacitance : 0.001287511;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.06082308, 0.07316052, 0.08864257, 0.1185477, 0.1429019, 0.1770683, 0.2251187, 0.2928123, 0.388275, 0.5230187, 0.9817453", \
-            "0.06909184, 0.08137529, 0.09683357, 0.1267709, 0.1511665, 0.1853819, 0.2334738, 0.3011997, 0.3966926, 0.5314308, 0.9901198", \
-            "0.07689382, 0.08919616, 0.1046513, 0.134604, 0.1590334, 0.1932835, 0.2414196, 0.3091882, 0.4047177, 0.5395115, 0.9983032", \
-            "0.08910047, 0.1014117, 0.1168427, 0.1467799, 0.1712354, 0.2055387, 0.2537383, 0.3215664, 0.4171432, 0.5519581, 1.010716", \
-            "0.1065615, 0.1190285, 0.1344618, 0.1643738, 0.1888307, 0.2231664, 0.2714268, 0.3393203, 0.4349601, 0.569815, 1.028577", \
-            "0.1277617, 0.1406882, 0.1562533, 0.1861132, 0.2105276, 0.2448483, 0.2931349, 0.3611077, 0.4568355, 0.5917767, 1.050691", \
-            "0.1393206, 0.1527191, 0.168447, 0.1982886, 0.2226597, 0.256946, 0.3052167, 0.3731938, 0.4689597, 0.603946, 1.062994", \
-            "0.1502453, 0.1644393, 0.1805084, 0.2104094, 0.234713, 0.2689307, 0.3171627, 0.3851189, 0.4809001, 0.6159337, 1.075147", \
-            "0.1595941, 0.1749832, 0.1916486, 0.2217585, 0.2460191, 0.2801536, 0.3282889, 0.3961938, 0.491954, 0.6269975, 1.086264", \
-            "0.1655665, 0.1826332, 0.2003367, 0.2309417, 0.2551907, 0.2892241, 0.3372581, 0.4050667, 0.5007519, 0.6357673, 1.094986", \
-            "0.1652518, 0.1844343, 0.2038156, 0.2355024, 0.2598608, 0.2938061, 0.341693, 0.4093756, 0.5049736, 0.6399083, 1.09918");
+            "0.05939934, 0.07068871, 0.08474455, 0.1118112, 0.1338433, 0.1647495, 0.2082175, 0.2694548, 0.3558383, 0.4777444, 0.8927555", \
+            "0.06780915, 0.07905821, 0.09309968, 0.1201981, 0.1422658, 0.1732148, 0.2167184, 0.2779856, 0.3643695, 0.4862726, 0.9012243", \
+            "0.07569542, 0.08696884, 0.1010133, 0.1281344, 0.1502323, 0.1812185, 0.2247589, 0.2860618, 0.3724716, 0.4944233, 0.9094363", \
+            "0.08831367, 0.09962758, 0.1136652, 0.1407722, 0.1628971, 0.1939292, 0.2375277, 0.2988898, 0.3853541, 0.507321, 0.9223185", \
+            "0.1064807, 0.1180059, 0.1320793, 0.1591776, 0.1812994, 0.212364, 0.2560171, 0.317435, 0.4039506, 0.525941, 0.9409149", \
+            "0.1290409, 0.1411544, 0.1554422, 0.1825337, 0.204616, 0.2356559, 0.2793353, 0.3408144, 0.4274205, 0.5495106, 0.9647368", \
+            "0.1417083, 0.154402, 0.168926, 0.1960529, 0.2180994, 0.2491052, 0.2927592, 0.3542413, 0.4408674, 0.5629773, 0.9782179", \
+            "0.1541482, 0.1678099, 0.1827921, 0.210065, 0.2320617, 0.2629976, 0.3066068, 0.3680662, 0.4547026, 0.5768564, 0.992294", \
+            "0.1656155, 0.1806319, 0.196396, 0.2240328, 0.2460229, 0.2768836, 0.3203962, 0.3817956, 0.468409, 0.590563, 1.006051", \
+            "0.1746852, 0.1914476, 0.2084798, 0.2368681, 0.258921, 0.2897081, 0.3331186, 0.3944218, 0.4809508, 0.6030773, 1.018526", \
+            "0.178763, 0.197681, 0.2165698, 0.2464263, 0.2687292, 0.2994969, 0.3427736, 0.403944, 0.4903787, 0.6124113, 1.027844");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1985832, 0.2132912, 0.2285067, 0.2525211, 0.2692288, 0.2902733, 0.3170781, 0.351757, 0.3974858, 0.4590494, 0.6613984", \
-            "0.2046504, 0.2193312, 0.2345371, 0.2585482, 0.2752576, 0.2963032, 0.3231099, 0.3577928, 0.4035244, 0.4650899, 0.6674435", \
-            "0.2134416, 0.2280798, 0.2432531, 0.2672366, 0.2839372, 0.3049806, 0.3317864, 0.3664652, 0.4121948, 0.4737616, 0.6761326", \
-            "0.2314155, 0.2461205, 0.2613393, 0.2853777, 0.3021057, 0.3231743, 0.3500034, 0.384703, 0.4304458, 0.4920135, 0.6943653", \
-            "0.2668074, 0.2816134, 0.2968989, 0.3210058, 0.3377837, 0.3589176, 0.3858245, 0.4206103, 0.4664433, 0.5280953, 0.7304767", \
-            "0.3282135, 0.3435519, 0.359258, 0.3838551, 0.4009071, 0.4223298, 0.4495076, 0.4845391, 0.530563, 0.5923304, 0.7948953", \
-            "0.3720189, 0.3879752, 0.404191, 0.4293455, 0.4466607, 0.4683291, 0.4957631, 0.5310518, 0.5773457, 0.639344, 0.8420951", \
-            "0.4258638, 0.4426367, 0.459548, 0.4854539, 0.5031472, 0.5252084, 0.5530394, 0.588715, 0.6353003, 0.6975428, 0.900747", \
-            "0.4922225, 0.5100696, 0.5280139, 0.5552019, 0.573517, 0.5961621, 0.6245279, 0.660642, 0.7076222, 0.7702224, 0.9738324", \
-            "0.5735834, 0.5928201, 0.6121462, 0.6411854, 0.6604519, 0.6839583, 0.7130868, 0.7498934, 0.7974638, 0.8604908, 1.064515", \
-            "0.6701294, 0.6910686, 0.7121046, 0.7435625, 0.7642013, 0.7890093, 0.8192859, 0.8570786, 0.9054469, 0.9690201, 1.173528");
+            "0.1957367, 0.2104569, 0.2258168, 0.2501963, 0.267222, 0.288727, 0.3162085, 0.3519034, 0.3991763, 0.4630889, 0.6741688", \
+            "0.2017273, 0.2164228, 0.2317739, 0.2561515, 0.2731779, 0.2946836, 0.3221677, 0.3578635, 0.4051394, 0.4690535, 0.6801345", \
+            "0.2104615, 0.2251174, 0.2404369, 0.2647873, 0.2818045, 0.3033073, 0.3307909, 0.3664868, 0.4137607, 0.4776751, 0.6887795", \
+            "0.2282512, 0.2429602, 0.2583187, 0.2827171, 0.2997574, 0.3212823, 0.3487871, 0.3845023, 0.4317889, 0.4957045, 0.7067775", \
+            "0.2626363, 0.277438, 0.2928671, 0.3173461, 0.3344439, 0.356041, 0.3836304, 0.4194385, 0.4668236, 0.5308247, 0.7419341", \
+            "0.3219686, 0.337249, 0.3530462, 0.377979, 0.395343, 0.417231, 0.4450974, 0.4811515, 0.5287335, 0.5928577, 0.8041704", \
+            "0.3640077, 0.3798327, 0.3960799, 0.4215301, 0.4391669, 0.4613008, 0.4894153, 0.525723, 0.5735684, 0.6379238, 0.8494174", \
+            "0.4153522, 0.4319588, 0.4488664, 0.4750105, 0.4929838, 0.5154819, 0.5439758, 0.5806608, 0.6288049, 0.6933968, 0.9053424", \
+            "0.4781518, 0.4958051, 0.5136758, 0.5409721, 0.5595159, 0.5825668, 0.6115877, 0.6487104, 0.6972146, 0.7621406, 0.97449", \
+            "0.5544186, 0.573393, 0.592593, 0.6216364, 0.6410538, 0.6649101, 0.6946563, 0.7324243, 0.78148, 0.8468166, 1.059549", \
+            "0.6438253, 0.664417, 0.6852884, 0.7167099, 0.7374399, 0.7625111, 0.7933152, 0.832004, 0.8818049, 0.9476467, 1.160809");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02430481, 0.03927609, 0.05961314, 0.1007059, 0.1348301, 0.183072, 0.251213, 0.3474377, 0.4833232, 0.6752056, 1.328786", \
-            "0.02446069, 0.03937963, 0.05966784, 0.1007197, 0.1348345, 0.1830691, 0.2512131, 0.3474375, 0.4833232, 0.6751967, 1.328783", \
-            "0.02481081, 0.03963929, 0.0598434, 0.1008161, 0.1348962, 0.1831018, 0.2512266, 0.3474367, 0.483316, 0.6752024, 1.328789", \
-            "0.02534981, 0.04001475, 0.06009622, 0.1009758, 0.135013, 0.1832058, 0.2513015, 0.3474831, 0.483344, 0.6752087, 1.328777", \
-            "0.02671221, 0.04094932, 0.06071137, 0.1013172, 0.1352892, 0.183419, 0.2514736, 0.3476249, 0.4834318, 0.6752573, 1.328782", \
-            "0.02958061, 0.0429927, 0.06203625, 0.1019835, 0.1357522, 0.1837783, 0.251792, 0.3479189, 0.4836837, 0.6754443, 1.328842", \
-            "0.03206887, 0.04481811, 0.06321991, 0.1025549, 0.1361127, 0.184023, 0.2519918, 0.3481114, 0.4838766, 0.6756126, 1.328918", \
-            "0.03545127, 0.04756967, 0.0651239, 0.103479, 0.1366675, 0.1843381, 0.2522058, 0.3483076, 0.4840862, 0.6758245, 1.329082", \
-            "0.03979443, 0.05144354, 0.06801365, 0.1050113, 0.1376023, 0.1848575, 0.2525033, 0.3485211, 0.4842843, 0.6760456, 1.329278", \
-            "0.04542074, 0.05689302, 0.07241796, 0.1075266, 0.1392102, 0.1857648, 0.2529615, 0.3488009, 0.4845143, 0.6762743, 1.329533", \
-            "0.05225434, 0.06414813, 0.07887166, 0.1117185, 0.1420146, 0.187393, 0.2538053, 0.3492184, 0.4847994, 0.6765275, 1.329767");
+            "0.02270638, 0.036238, 0.05465651, 0.09198935, 0.1230419, 0.1669703, 0.2290305, 0.3166811, 0.4404514, 0.6152224, 1.210525", \
+            "0.02288888, 0.03636189, 0.05472576, 0.09201285, 0.1230518, 0.1669722, 0.2290328, 0.3166795, 0.4404509, 0.6152239, 1.210531", \
+            "0.02323729, 0.0366264, 0.05491188, 0.09212105, 0.1231212, 0.1670105, 0.2290507, 0.3166868, 0.4404492, 0.6152253, 1.210517", \
+            "0.02386846, 0.03707301, 0.05520471, 0.09228842, 0.1232433, 0.1671135, 0.2291298, 0.3167292, 0.4404777, 0.6152378, 1.210534", \
+            "0.02541206, 0.03815183, 0.05592518, 0.09267764, 0.1235352, 0.1673346, 0.2293028, 0.3168787, 0.4405696, 0.6152927, 1.210545", \
+            "0.02866949, 0.04054832, 0.05751552, 0.09347775, 0.1240761, 0.1677141, 0.2296218, 0.3171692, 0.4408269, 0.6154868, 1.210611", \
+            "0.03138669, 0.04265368, 0.05893539, 0.09419042, 0.1245179, 0.1679906, 0.2298265, 0.3173533, 0.4410108, 0.615653, 1.210709", \
+            "0.0350298, 0.04579625, 0.06121455, 0.09534907, 0.1252252, 0.168391, 0.2300598, 0.3175469, 0.4412121, 0.615859, 1.210865", \
+            "0.0395549, 0.05010228, 0.06462769, 0.09727158, 0.1264369, 0.1690646, 0.2304277, 0.3177709, 0.4414015, 0.6160751, 1.21106", \
+            "0.04521571, 0.05591462, 0.06961617, 0.1003777, 0.1284924, 0.1702625, 0.2310338, 0.3180947, 0.4416468, 0.6162827, 1.211305", \
+            "0.0520925, 0.06345501, 0.07670621, 0.1053668, 0.1320017, 0.1723826, 0.2321488, 0.3186291, 0.4419459, 0.6165413, 1.211532");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03965544, 0.0487193, 0.05885368, 0.07663649, 0.09025526, 0.1087275, 0.1341346, 0.169647, 0.2200881, 0.2925395, 0.5475567", \
-            "0.03965589, 0.04872105, 0.05885802, 0.07664224, 0.0902612, 0.1087333, 0.1341283, 0.1696483, 0.2200839, 0.292541, 0.5475213", \
-            "0.03966508, 0.04873641, 0.05887915, 0.07666493, 0.0902843, 0.1087489, 0.1341446, 0.1696562, 0.2200807, 0.2925327, 0.5475263", \
-            "0.04009603, 0.04915024, 0.0592717, 0.07700662, 0.09058185, 0.1089967, 0.1343456, 0.1697947, 0.2201966, 0.2926056, 0.5475818", \
-            "0.04076445, 0.0497892, 0.05986347, 0.07754163, 0.09109317, 0.1094879, 0.134817, 0.1702662, 0.2206069, 0.2929518, 0.5477253", \
-            "0.04361455, 0.05253134, 0.06244005, 0.0798808, 0.09327573, 0.1114798, 0.1365921, 0.171735, 0.2217672, 0.2938235, 0.5481343", \
-            "0.04634224, 0.0553586, 0.06517192, 0.08228538, 0.09547478, 0.1134855, 0.1384036, 0.1733857, 0.2232317, 0.2950375, 0.5487769", \
-            "0.05011039, 0.05919569, 0.06888324, 0.08564652, 0.09860339, 0.1163856, 0.1410533, 0.1757333, 0.2252614, 0.2967709, 0.5497478", \
-            "0.05507782, 0.06449272, 0.07429634, 0.09077107, 0.1033925, 0.1206945, 0.144834, 0.179015, 0.2280601, 0.2990054, 0.5512866", \
-            "0.06154897, 0.07147709, 0.08164261, 0.0980273, 0.1102533, 0.1269741, 0.1504038, 0.1838048, 0.2319728, 0.3021124, 0.553024", \
-            "0.06972713, 0.08031986, 0.09104153, 0.1077163, 0.1196868, 0.1358074, 0.1583328, 0.1905793, 0.2375207, 0.3064357, 0.555188");
+            "0.0391721, 0.04858741, 0.05910722, 0.07751515, 0.09161573, 0.1107872, 0.1372454, 0.1743691, 0.2272248, 0.3032516, 0.5706187", \
+            "0.03917214, 0.04858851, 0.05911084, 0.07752167, 0.09162174, 0.1107966, 0.1372525, 0.174365, 0.2272138, 0.3032663, 0.5706094", \
+            "0.0391792, 0.0486016, 0.05913014, 0.07754444, 0.0916455, 0.1108132, 0.1372615, 0.1743768, 0.227233, 0.3032586, 0.5706207", \
+            "0.03956789, 0.04897898, 0.05949244, 0.0778583, 0.09192221, 0.1110417, 0.1374367, 0.1744976, 0.227323, 0.3033224, 0.570627", \
+            "0.04023894, 0.0496296, 0.06011016, 0.07844317, 0.09248437, 0.1115801, 0.1379595, 0.1749994, 0.2277546, 0.3036599, 0.5707611", \
+            "0.04299798, 0.05224132, 0.06255283, 0.08069188, 0.09461282, 0.1135477, 0.1397308, 0.1764898, 0.2289257, 0.3045586, 0.5712091", \
+            "0.04554433, 0.05485361, 0.06509903, 0.082996, 0.09674945, 0.1155143, 0.1415158, 0.178111, 0.2303867, 0.3057456, 0.571842", \
+            "0.04924475, 0.05860959, 0.06868418, 0.08619772, 0.0997275, 0.1182771, 0.1440633, 0.1803854, 0.2323575, 0.3074538, 0.5727723", \
+            "0.05416652, 0.06378222, 0.07388525, 0.09104903, 0.1042571, 0.1224054, 0.147698, 0.1835432, 0.2350541, 0.309606, 0.574282", \
+            "0.06059647, 0.07068286, 0.0810712, 0.09803372, 0.1108406, 0.1283973, 0.1530144, 0.1881279, 0.2388075, 0.3125602, 0.5760079", \
+            "0.06848435, 0.07929101, 0.09030095, 0.1075146, 0.1199896, 0.1368978, 0.1605786, 0.194571, 0.2440427, 0.3166245, 0.5780754");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.0646812, 0.07703401, 0.09253013, 0.1224759, 0.1468657, 0.1810741, 0.229172, 0.2969177, 0.3924362, 0.5272318, 0.9860865", \
-            "0.07308129, 0.08538249, 0.1008432, 0.1307994, 0.1552162, 0.1894615, 0.2375886, 0.3053524, 0.4008836, 0.5356433, 0.9944096", \
-            "0.08130863, 0.09363043, 0.1090914, 0.1390542, 0.1634974, 0.1977709, 0.2459345, 0.3137358, 0.4093046, 0.5441238, 1.003041", \
-            "0.094234, 0.1065651, 0.1220007, 0.1519506, 0.1764129, 0.210729, 0.2589515, 0.3268055, 0.4224191, 0.5572827, 1.016117", \
-            "0.1132184, 0.1256718, 0.1411147, 0.1710402, 0.1955123, 0.2298533, 0.2781323, 0.3460487, 0.4417171, 0.5765933, 1.03534", \
-            "0.136873, 0.1497308, 0.1652849, 0.1951624, 0.219595, 0.2539329, 0.3022372, 0.3702347, 0.4659954, 0.6009848, 1.060084", \
-            "0.150139, 0.1633829, 0.179071, 0.2089358, 0.233333, 0.2676396, 0.3159324, 0.383933, 0.479728, 0.6147346, 1.073745", \
-            "0.163199, 0.1771214, 0.1930864, 0.2229807, 0.2473161, 0.2815694, 0.3298318, 0.3978208, 0.4936346, 0.6287022, 1.08798", \
-            "0.1751284, 0.1900952, 0.2065569, 0.2366143, 0.2609046, 0.2950775, 0.3432583, 0.411208, 0.5070089, 0.6420947, 1.101466", \
-            "0.1843373, 0.2007785, 0.218096, 0.2485362, 0.2728035, 0.306889, 0.3549816, 0.4228418, 0.5185856, 0.653655, 1.113008", \
-            "0.1880277, 0.206397, 0.2251318, 0.2564001, 0.2807267, 0.3147222, 0.3626855, 0.4304423, 0.5261061, 0.6611085, 1.120489");
+            "0.06284576, 0.0741492, 0.08822136, 0.1153294, 0.1373936, 0.1683403, 0.2118521, 0.2731361, 0.3595676, 0.481527, 0.8966951", \
+            "0.07129556, 0.08255602, 0.09660488, 0.1237255, 0.1458155, 0.1767941, 0.2203309, 0.2816349, 0.3680588, 0.4899763, 0.905019", \
+            "0.07944658, 0.09073305, 0.1047845, 0.1319198, 0.154035, 0.1850421, 0.2286117, 0.2899458, 0.3763844, 0.4983493, 0.9134213", \
+            "0.09256051, 0.1038791, 0.1179216, 0.1450425, 0.1671783, 0.1982257, 0.2418462, 0.3032346, 0.3897312, 0.5117382, 0.9267983", \
+            "0.111738, 0.1232282, 0.1373005, 0.1644128, 0.186551, 0.2176288, 0.2613041, 0.3227513, 0.4092968, 0.5313194, 0.9463485", \
+            "0.1357765, 0.147773, 0.1620224, 0.1891227, 0.211226, 0.2422866, 0.2859872, 0.3474964, 0.4341338, 0.5562624, 0.9716354", \
+            "0.1493494, 0.1618249, 0.1762682, 0.2033937, 0.2254644, 0.2564953, 0.3001778, 0.3616906, 0.4483463, 0.5704835, 0.9857298", \
+            "0.1628312, 0.1761308, 0.1909457, 0.2181716, 0.2401939, 0.2711654, 0.3148118, 0.3763079, 0.4629803, 0.5851693, 1.000681", \
+            "0.1753476, 0.1898518, 0.2053151, 0.232824, 0.2548277, 0.2857267, 0.3292876, 0.3907348, 0.4773915, 0.5995904, 1.015184", \
+            "0.1854547, 0.2015366, 0.2180672, 0.2461623, 0.2681976, 0.2990239, 0.3424931, 0.4038529, 0.4904411, 0.6126233, 1.028196", \
+            "0.1905027, 0.2085558, 0.2267049, 0.2559515, 0.2781534, 0.308936, 0.3522795, 0.4135241, 0.5000318, 0.6221335, 1.03769");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2132045, 0.2281205, 0.243523, 0.2677759, 0.2846131, 0.3057852, 0.3327138, 0.367512, 0.4133544, 0.4750257, 0.6775723", \
-            "0.2187255, 0.2336065, 0.2490005, 0.2732575, 0.2901018, 0.311285, 0.3382264, 0.3730387, 0.4188967, 0.4805843, 0.683152", \
-            "0.2260933, 0.2409147, 0.2562671, 0.2804917, 0.2973274, 0.3185083, 0.3454507, 0.3802644, 0.4261228, 0.4878162, 0.6904126", \
-            "0.241165, 0.2560094, 0.2713827, 0.2956375, 0.31249, 0.3336903, 0.3606548, 0.3954895, 0.4413682, 0.503071, 0.7056697", \
-            "0.2702466, 0.2851317, 0.300535, 0.3248361, 0.3417327, 0.362992, 0.3900292, 0.424945, 0.4709061, 0.5326816, 0.7353427", \
-            "0.3204437, 0.3356795, 0.3513888, 0.376106, 0.3932538, 0.414788, 0.4420922, 0.4772504, 0.523409, 0.5853163, 0.7881373", \
-            "0.3571309, 0.3726945, 0.3887311, 0.4139027, 0.4313198, 0.45312, 0.4806934, 0.5161214, 0.5625498, 0.6246909, 0.8277211", \
-            "0.4032034, 0.4192685, 0.4357682, 0.4615444, 0.4792926, 0.5014613, 0.529437, 0.5652731, 0.6120664, 0.6744891, 0.8779543", \
-            "0.4614885, 0.478234, 0.4953682, 0.5219861, 0.5402405, 0.5629577, 0.5914985, 0.6278762, 0.6751263, 0.7379532, 0.9418874", \
-            "0.5347191, 0.552426, 0.5704468, 0.5982659, 0.617225, 0.6406921, 0.670001, 0.707113, 0.7550396, 0.8184183, 1.022895", \
-            "0.6234988, 0.6424671, 0.6617217, 0.6912349, 0.7111753, 0.7356758, 0.766025, 0.804138, 0.8529722, 0.9170773, 1.122284");
+            "0.2102321, 0.2251536, 0.2406947, 0.2653054, 0.2824571, 0.3040869, 0.33169, 0.3675006, 0.4148825, 0.4788987, 0.690171", \
+            "0.2158785, 0.2307673, 0.2463002, 0.2709166, 0.2880746, 0.3097139, 0.3373286, 0.373152, 0.4205503, 0.4845809, 0.6958735", \
+            "0.2233754, 0.2382092, 0.2537025, 0.2782875, 0.2954366, 0.3170741, 0.3446913, 0.3805163, 0.4279153, 0.4919499, 0.7032788", \
+            "0.2385572, 0.2534131, 0.2689276, 0.2935381, 0.3107012, 0.3323552, 0.3599921, 0.3958384, 0.4432568, 0.5073033, 0.7186251", \
+            "0.2675142, 0.2824127, 0.2979687, 0.3226438, 0.3398596, 0.3615812, 0.3892976, 0.4252301, 0.4727348, 0.5368504, 0.7482239", \
+            "0.3174339, 0.3326955, 0.3485589, 0.3736531, 0.391122, 0.4131213, 0.4411108, 0.4772861, 0.5249898, 0.5892427, 0.8007933", \
+            "0.3538182, 0.3693923, 0.3855809, 0.4111361, 0.4288807, 0.4511569, 0.4794168, 0.5158641, 0.5638326, 0.628313, 0.8400444", \
+            "0.3993387, 0.4154077, 0.4320653, 0.4582468, 0.4763335, 0.4989791, 0.5276399, 0.5644938, 0.6128246, 0.6775778, 0.8897234", \
+            "0.4567071, 0.4734479, 0.4907466, 0.5177887, 0.5363869, 0.5595852, 0.5888151, 0.6262107, 0.6749865, 0.7401242, 0.9527182", \
+            "0.5284328, 0.5461258, 0.564327, 0.5925866, 0.6118999, 0.6358569, 0.6658563, 0.7039813, 0.753415, 0.8190784, 1.032162", \
+            "0.6150244, 0.6339392, 0.6533522, 0.6833084, 0.7036111, 0.7286068, 0.7596499, 0.7987654, 0.849082, 0.9154329, 1.12917");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02458301, 0.03953907, 0.05984609, 0.1008997, 0.1350102, 0.183236, 0.2513642, 0.3475819, 0.4834566, 0.6753275, 1.32889", \
-            "0.02468385, 0.03960512, 0.05987905, 0.1009078, 0.1350097, 0.1832324, 0.2513607, 0.3475808, 0.4834565, 0.6753313, 1.328904", \
-            "0.02499217, 0.03983077, 0.06003262, 0.1009901, 0.1350602, 0.1832629, 0.2513764, 0.3475826, 0.4834501, 0.6753325, 1.328896", \
-            "0.02544857, 0.04014738, 0.06025311, 0.101126, 0.1351705, 0.183357, 0.2514463, 0.3476274, 0.4834796, 0.6753319, 1.328903", \
-            "0.02661906, 0.04096397, 0.0607775, 0.1014377, 0.1354229, 0.1835545, 0.2516115, 0.3477556, 0.4835694, 0.6753866, 1.328913", \
-            "0.02916358, 0.04276303, 0.06194687, 0.1020285, 0.1358406, 0.1838956, 0.2519206, 0.3480432, 0.4838113, 0.6755803, 1.328957", \
-            "0.03129196, 0.04430505, 0.06296149, 0.1025308, 0.136164, 0.1841214, 0.2521115, 0.3482328, 0.4840017, 0.6757447, 1.329047", \
-            "0.03433816, 0.04671039, 0.06458782, 0.1033139, 0.1366411, 0.1843987, 0.2523159, 0.3484268, 0.4842114, 0.675954, 1.329211", \
-            "0.0382819, 0.05013602, 0.06709274, 0.104622, 0.1374382, 0.1848519, 0.2525852, 0.3486377, 0.4844106, 0.6761855, 1.329416", \
-            "0.04330981, 0.05489189, 0.07085816, 0.1067306, 0.1387853, 0.1856156, 0.2529872, 0.3489058, 0.4846459, 0.6764119, 1.329669", \
-            "0.04954259, 0.0613454, 0.0764214, 0.1102005, 0.141069, 0.1869394, 0.253689, 0.3492768, 0.484923, 0.6766631, 1.329933");
+            "0.02294833, 0.03647482, 0.05487235, 0.0921757, 0.123214, 0.1671244, 0.2291751, 0.3168121, 0.4405707, 0.6153365, 1.210633", \
+            "0.0230703, 0.03655852, 0.05491789, 0.09218784, 0.1232144, 0.167124, 0.2291708, 0.3168101, 0.440571, 0.6153385, 1.210629", \
+            "0.02338137, 0.03679247, 0.05508222, 0.09228154, 0.1232787, 0.1671579, 0.2291933, 0.3168137, 0.4405732, 0.6153305, 1.21064", \
+            "0.02390937, 0.03716444, 0.05532832, 0.09242948, 0.1233857, 0.1672538, 0.2292602, 0.3168625, 0.4405999, 0.6153497, 1.210646", \
+            "0.02524048, 0.03809841, 0.05594636, 0.09277471, 0.1236532, 0.1674566, 0.2294279, 0.3170034, 0.4406877, 0.6154074, 1.210659", \
+            "0.02811761, 0.04018953, 0.05733074, 0.09347215, 0.1241313, 0.1678047, 0.2297356, 0.3172835, 0.440942, 0.6156069, 1.210723", \
+            "0.03046874, 0.04197763, 0.05854184, 0.09408587, 0.1245186, 0.1680589, 0.2299284, 0.3174666, 0.4411281, 0.6157726, 1.210817", \
+            "0.03376192, 0.04472744, 0.06048016, 0.09505739, 0.1251134, 0.1684024, 0.2301466, 0.3176512, 0.4413224, 0.6159687, 1.210976", \
+            "0.0379071, 0.04855062, 0.06343502, 0.09667996, 0.1261292, 0.168974, 0.2304634, 0.3178689, 0.4415156, 0.6161847, 1.211186", \
+            "0.04303532, 0.05370308, 0.06775259, 0.09928139, 0.1278354, 0.169961, 0.2309736, 0.3181584, 0.4417554, 0.6164126, 1.211433", \
+            "0.04931315, 0.06047169, 0.07391805, 0.1034505, 0.1306955, 0.1716693, 0.2318764, 0.3186109, 0.4420323, 0.6166622, 1.211657");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03965573, 0.0487189, 0.0588506, 0.07662917, 0.09024592, 0.1087194, 0.1341299, 0.1696504, 0.2200822, 0.2925471, 0.5475187", \
-            "0.03965586, 0.04871991, 0.05885393, 0.07663457, 0.09025405, 0.1087255, 0.1341257, 0.1696505, 0.2200988, 0.2925363, 0.5475605", \
-            "0.0396617, 0.04872968, 0.0588683, 0.07665304, 0.09027043, 0.1087397, 0.1341419, 0.169657, 0.2200843, 0.2925511, 0.5475513", \
-            "0.03990745, 0.04898625, 0.05912193, 0.07687536, 0.09046425, 0.1088947, 0.134268, 0.1697446, 0.220152, 0.2925925, 0.5475803", \
-            "0.04032073, 0.04939545, 0.05952461, 0.0772704, 0.0908538, 0.1092882, 0.1346404, 0.1701136, 0.2204851, 0.2928462, 0.5476627", \
-            "0.04214207, 0.05124058, 0.06136381, 0.07908638, 0.0926248, 0.1109505, 0.1361724, 0.1714162, 0.2215266, 0.2936385, 0.5480636", \
-            "0.04362271, 0.05286659, 0.06311272, 0.08089591, 0.0944035, 0.1126804, 0.1378003, 0.1729398, 0.2228779, 0.2947599, 0.5485605", \
-            "0.0458709, 0.05527046, 0.06558569, 0.08336885, 0.09686429, 0.1150947, 0.1401392, 0.1751116, 0.2248128, 0.2964245, 0.5495102", \
-            "0.04901678, 0.05859109, 0.06901726, 0.0868964, 0.1004, 0.1185834, 0.1434733, 0.1781906, 0.2275631, 0.2987156, 0.550921", \
-            "0.05359034, 0.06335673, 0.07392286, 0.09188768, 0.1053739, 0.1234688, 0.1481664, 0.1825727, 0.2314431, 0.3018738, 0.5527343", \
-            "0.05953872, 0.06973052, 0.08061177, 0.09879015, 0.1122687, 0.1302261, 0.154636, 0.1885564, 0.2367177, 0.3062975, 0.5551187");
+            "0.03917201, 0.0485867, 0.05910438, 0.07750718, 0.09160999, 0.1107793, 0.1372454, 0.1743686, 0.2272325, 0.3032676, 0.5705867", \
+            "0.03917218, 0.04858735, 0.05910835, 0.07751442, 0.091614, 0.1107888, 0.1372495, 0.1743751, 0.2272348, 0.3032474, 0.5706238", \
+            "0.03917661, 0.04859637, 0.05912046, 0.07752681, 0.09162857, 0.1108032, 0.1372609, 0.1743717, 0.2272377, 0.3032725, 0.5706184", \
+            "0.03941825, 0.04884856, 0.0593661, 0.07774028, 0.09181264, 0.1109456, 0.1373714, 0.1744622, 0.2272771, 0.303298, 0.5706191", \
+            "0.03984276, 0.04928503, 0.05981269, 0.07819355, 0.09226385, 0.1113905, 0.1377987, 0.1748629, 0.227624, 0.3035671, 0.5706767", \
+            "0.0416672, 0.05114612, 0.06167763, 0.08002963, 0.09405298, 0.113081, 0.1393322, 0.1761794, 0.2286853, 0.3043558, 0.5710604", \
+            "0.04314496, 0.05276284, 0.06342437, 0.08186932, 0.09587025, 0.1148379, 0.1409916, 0.1777044, 0.2300387, 0.3054442, 0.5716246", \
+            "0.0453651, 0.05516486, 0.06592972, 0.08438739, 0.09837216, 0.1172876, 0.1433498, 0.1798776, 0.2319634, 0.3070926, 0.5725028", \
+            "0.04849458, 0.05850186, 0.06940039, 0.08796924, 0.1019561, 0.1208152, 0.1466964, 0.1829563, 0.2346667, 0.3093182, 0.5738294", \
+            "0.05307324, 0.06330461, 0.07436644, 0.09303729, 0.1070012, 0.1257525, 0.1514261, 0.1873204, 0.2384975, 0.3124461, 0.5756036", \
+            "0.05892068, 0.0695951, 0.08101301, 0.09994239, 0.1139123, 0.132528, 0.1578932, 0.1932664, 0.2436878, 0.3166926, 0.5778427");
         }
       }
     }

@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002299591, 0.0004679974, 0.00111132, 0.002043901, 0.002880053, 0.003661018, 0.005134198, 0.006555471, 0.007989555, 0.009557564, 0.01141247, 0.01366102, 0.01547495, 0.01862348, 0.02224921, 0.02624862, 0.02929078, 0.03967892", \
-      "0, 0.0005886952, 0.001198073, 0.00284498, 0.005232387, 0.007372935, 0.009372207, 0.01314355, 0.01678201, 0.02045326, 0.02446736, 0.02921592, 0.03497221, 0.03961586, 0.04767611, 0.05695798, 0.06719648, 0.0749844, 0.101578", \
-      "0, 0.001513437, 0.003002433, 0.006777596, 0.01189844, 0.01631334, 0.02035872, 0.02789642, 0.03514626, 0.04242605, 0.05006152, 0.05829913, 0.06825872, 0.07528707, 0.08557797, 0.1063778, 0.1298573, 0.1443754, 0.190671", \
-      "0, 0.004286832, 0.008080305, 0.01674589, 0.02747203, 0.0362897, 0.04419207, 0.05867502, 0.07245797, 0.08621042, 0.1003658, 0.1154075, 0.1336921, 0.1459003, 0.1626688, 0.1916945, 0.2360622, 0.2667574, 0.3528212", \
-      "0, 0.01160723, 0.02055894, 0.039166, 0.06067114, 0.0777982, 0.09292755, 0.1203709, 0.1462876, 0.1720289, 0.1984544, 0.2267497, 0.2609276, 0.2832143, 0.3131626, 0.3628696, 0.4321347, 0.488278, 0.6524401", \
-      "0, 0.02905909, 0.04846253, 0.08602556, 0.1275857, 0.1600644, 0.1885315, 0.239861, 0.2881258, 0.3359542, 0.3851135, 0.4379732, 0.5015315, 0.5425229, 0.5970803, 0.6860777, 0.8036921, 0.8978646, 1.196764", \
-      "0, 0.04510432, 0.07312151, 0.1260195, 0.1836704, 0.2284381, 0.2675737, 0.3380041, 0.4041349, 0.4696263, 0.5369702, 0.6095079, 0.6965737, 0.7525351, 0.8267984, 0.9473748, 1.104498, 1.228136, 1.629567", \
-      "0, 0.06839724, 0.1082442, 0.1819173, 0.2613425, 0.322746, 0.3763191, 0.4725958, 0.5629065, 0.6523077, 0.7442609, 0.8434374, 0.9623191, 1.03855, 1.139523, 1.302923, 1.51386, 1.677419, 2.214743", \
-      "0, 0.1024254, 0.1586064, 0.2609533, 0.3703388, 0.4546492, 0.5280826, 0.6599149, 0.7834939, 0.9057918, 1.031604, 1.167439, 1.330083, 1.434204, 1.57193, 1.794268, 2.079446, 2.297974, 3.019664", \
-      "0, 0.1512927, 0.2301426, 0.3721074, 0.5228238, 0.6387075, 0.7395379, 0.9204316, 1.089896, 1.257572, 1.430093, 1.616489, 1.839538, 1.982132, 2.170564, 2.474209, 2.861937, 3.156399, 4.130436", \
-      "0, 0.2190884, 0.3283642, 0.523529, 0.7298251, 0.888074, 1.025698, 1.272434, 1.503495, 1.73208, 1.967317, 2.221604, 2.525698, 2.719948, 2.976433, 3.389298, 3.914785, 4.311271, 5.622488");
+      "0, 0.0002414322, 0.0004900139, 0.001156979, 0.002114316, 0.002965673, 0.00375622, 0.005238318, 0.006660823, 0.008087825, 0.009632841, 0.01147891, 0.01375622, 0.01551947, 0.01862183, 0.02262856, 0.02667175, 0.0297325, 0.04025349", \
+      "0, 0.0006180665, 0.001254435, 0.002961865, 0.005412648, 0.007592122, 0.009615924, 0.01341009, 0.01705171, 0.02070483, 0.02466007, 0.02938601, 0.03521592, 0.03972985, 0.04767189, 0.05792912, 0.06827967, 0.07611521, 0.1030489", \
+      "0, 0.001652653, 0.003257467, 0.007262201, 0.01259523, 0.01713128, 0.0212518, 0.02886294, 0.03612819, 0.04338748, 0.05096348, 0.05921061, 0.0691518, 0.07607231, 0.08608966, 0.1056955, 0.1320202, 0.1471325, 0.1937836", \
+      "0, 0.004710478, 0.008805101, 0.01800373, 0.02919131, 0.03826332, 0.04632003, 0.06095206, 0.07475832, 0.08846078, 0.1025482, 0.1175793, 0.13582, 0.1479682, 0.1646068, 0.1932237, 0.2373701, 0.2707972, 0.3601545", \
+      "0, 0.01270797, 0.02234133, 0.04206687, 0.06450247, 0.08214261, 0.09758973, 0.1253478, 0.1513351, 0.177002, 0.2032932, 0.2314976, 0.2655897, 0.2878346, 0.3177227, 0.3672537, 0.4353855, 0.4935973, 0.6660153", \
+      "0, 0.03172116, 0.0524975, 0.09223716, 0.1356205, 0.1691096, 0.198196, 0.250163, 0.2985918, 0.3463044, 0.3952055, 0.447808, 0.511196, 0.5521523, 0.6067179, 0.6957555, 0.8127778, 0.9076137, 1.219049", \
+      "0, 0.04906716, 0.07900381, 0.1349274, 0.1951046, 0.2412786, 0.2812749, 0.3525997, 0.4189727, 0.4843145, 0.5512954, 0.6234458, 0.7102749, 0.7662075, 0.8405369, 0.9613105, 1.11819, 1.242247, 1.6579", \
+      "0, 0.07431628, 0.1167619, 0.1946243, 0.2775401, 0.3408739, 0.3956462, 0.4931627, 0.5838231, 0.6730241, 0.7644752, 0.8630969, 0.9816462, 1.057854, 1.158946, 1.322735, 1.533829, 1.697806, 2.250874", \
+      "0, 0.1108205, 0.1706749, 0.2787601, 0.3929767, 0.4799263, 0.5550231, 0.6885754, 0.8126463, 0.9346786, 1.05979, 1.194834, 1.357023, 1.461129, 1.599059, 1.822057, 2.107891, 2.327034, 3.06611", \
+      "0, 0.163364, 0.2472426, 0.3971301, 0.5544926, 0.6740396, 0.7771444, 0.9604259, 1.130579, 1.297898, 1.469449, 1.654734, 1.877144, 2.019735, 2.208498, 2.513165, 2.902199, 3.197677, 4.191011", \
+      "0, 0.2358398, 0.3520181, 0.5579759, 0.7733138, 0.9365979, 1.077352, 1.32736, 1.559385, 1.787493, 2.021385, 2.274128, 2.577352, 2.771612, 3.028591, 3.442972, 3.970601, 4.368698, 5.701726");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001952819, 0.0004023154, 0.0009792898, 0.001856205, 0.002666376, 0.003433994, 0.004904873, 0.006377036, 0.007917285, 0.009536689, 0.01129872, 0.01343399, 0.01494403, 0.01731104, 0.02244567, 0.02719398, 0.03028994, 0.04014816", \
-      "0, 0.0004999218, 0.001029928, 0.002506982, 0.004751884, 0.006825922, 0.008791025, 0.01255648, 0.01632521, 0.02026825, 0.02441392, 0.02892472, 0.03439102, 0.03825671, 0.04431626, 0.05746093, 0.06961659, 0.07754224, 0.1027793", \
-      "0, 0.001248952, 0.002521079, 0.005923674, 0.01084725, 0.01524614, 0.01933329, 0.02700579, 0.03446886, 0.042048, 0.0498311, 0.05797085, 0.06723329, 0.07320618, 0.08148714, 0.09667929, 0.1299347, 0.1479781, 0.194737", \
-      "0, 0.003329614, 0.006506627, 0.0143954, 0.0250053, 0.03407842, 0.04231534, 0.05744863, 0.07180219, 0.08602867, 0.1003977, 0.1152139, 0.1318153, 0.142249, 0.1561899, 0.1796115, 0.2150234, 0.2632537, 0.3619786", \
-      "0, 0.008700341, 0.01633469, 0.03378476, 0.05571056, 0.07381613, 0.0899733, 0.1192269, 0.1465521, 0.1732573, 0.1999856, 0.2274155, 0.2579733, 0.2770019, 0.3020979, 0.3430272, 0.3981397, 0.4524224, 0.6612642", \
-      "0, 0.0216409, 0.03865595, 0.07492333, 0.1182169, 0.1531541, 0.1839957, 0.2393632, 0.2906333, 0.3403612, 0.3899017, 0.4406245, 0.4969957, 0.5319426, 0.57778, 0.6516412, 0.7475074, 0.825689, 1.183469", \
-      "0, 0.03377054, 0.058771, 0.1104328, 0.1709612, 0.2194049, 0.2620143, 0.3382801, 0.4087078, 0.4768502, 0.5446361, 0.6139931, 0.6910143, 0.7386994, 0.8011752, 0.901433, 1.030299, 1.131828, 1.586804", \
-      "0, 0.05179376, 0.08785142, 0.1605232, 0.2443856, 0.3111085, 0.3696441, 0.4741976, 0.5705479, 0.6636085, 0.756085, 0.850667, 0.9556441, 1.020585, 1.105538, 1.241602, 1.415286, 1.549353, 2.124349", \
-      "0, 0.0786366, 0.1301884, 0.2318505, 0.347925, 0.4398074, 0.520262, 0.6637366, 0.7957532, 0.923097, 1.049542, 1.178826, 1.322262, 1.410938, 1.526855, 1.712159, 1.947588, 2.126896, 2.857204", \
-      "0, 0.1180964, 0.1911214, 0.332996, 0.4935006, 0.6201136, 0.7308101, 0.9279816, 1.109204, 1.283845, 1.457152, 1.634315, 1.83081, 1.952233, 2.110877, 2.364161, 2.684773, 2.926821, 3.865542", \
-      "0, 0.1737307, 0.2758961, 0.4717858, 0.69195, 0.8652022, 1.016497, 1.285745, 1.533014, 1.771144, 2.007353, 2.248779, 2.516497, 2.681876, 2.897875, 3.242403, 3.677474, 4.003946, 5.219555");
+      "0, 0.0001881265, 0.0003879433, 0.000945797, 0.0017974, 0.002587824, 0.003340038, 0.004792682, 0.006261911, 0.007802817, 0.009423092, 0.0111934, 0.01334004, 0.01487818, 0.01728311, 0.02213431, 0.02656742, 0.02954512, 0.03910967", \
+      "0, 0.000481604, 0.000993135, 0.00242124, 0.004601345, 0.006624829, 0.008550497, 0.01226927, 0.01603049, 0.01997521, 0.02412312, 0.02865511, 0.0341505, 0.03808815, 0.04424476, 0.05666384, 0.0680126, 0.07563551, 0.1001208", \
+      "0, 0.001184071, 0.002394768, 0.005653772, 0.01041324, 0.01469733, 0.01870034, 0.02627464, 0.03371632, 0.04130637, 0.04910964, 0.05727932, 0.06660034, 0.07264006, 0.08106105, 0.09679911, 0.1283036, 0.1446172, 0.1894857", \
+      "0, 0.003156536, 0.006182129, 0.01374716, 0.02402146, 0.03287713, 0.04096134, 0.05591926, 0.07022474, 0.08446816, 0.09888318, 0.1137677, 0.1304613, 0.1409596, 0.1550031, 0.1787008, 0.2180147, 0.2605163, 0.3520443", \
+      "0, 0.008265372, 0.01555972, 0.03234399, 0.05360295, 0.07128644, 0.08715192, 0.1160712, 0.1432839, 0.1700071, 0.1968303, 0.2244098, 0.2551519, 0.2742734, 0.2995069, 0.3407177, 0.3968727, 0.4564708, 0.644307", \
+      "0, 0.02057259, 0.03687873, 0.07180783, 0.1138318, 0.1479675, 0.1782637, 0.2329936, 0.2840314, 0.3337784, 0.3835084, 0.4345389, 0.4912637, 0.5263905, 0.5724548, 0.6466906, 0.7433988, 0.8260582, 1.15829", \
+      "0, 0.032139, 0.05610209, 0.1059091, 0.1646726, 0.2120084, 0.2538587, 0.3292446, 0.3993388, 0.4674993, 0.5355465, 0.6053407, 0.6828587, 0.7307852, 0.7935444, 0.8942643, 1.024012, 1.129289, 1.557911", \
+      "0, 0.04925733, 0.08385175, 0.1539356, 0.2353868, 0.3005982, 0.3581003, 0.4614453, 0.5573284, 0.6504096, 0.7432483, 0.8384403, 0.9441003, 1.009374, 1.094726, 1.23137, 1.406037, 1.543468, 2.092621", \
+      "0, 0.0748668, 0.1243555, 0.2224669, 0.3351873, 0.4250025, 0.5040379, 0.6458509, 0.7772147, 0.9045796, 1.031523, 1.161658, 1.306038, 1.395168, 1.511611, 1.697682, 1.934262, 2.116718, 2.823109", \
+      "0, 0.1123742, 0.1825523, 0.3195624, 0.4754335, 0.5991967, 0.7079427, 0.9028267, 1.083142, 1.257806, 1.431803, 1.610145, 1.807943, 1.929989, 2.089352, 2.343643, 2.665669, 2.910859, 3.828516", \
+      "0, 0.1655616, 0.2636866, 0.4528795, 0.6667329, 0.8360931, 0.9847144, 1.25083, 1.496856, 1.735004, 1.972158, 2.215207, 2.484714, 2.650937, 2.867871, 3.213751, 3.650582, 3.980232, 5.177906");
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
     area : 23.7728;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.001470624;
+      value : 0.001328637;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.02202918;
+      value : 0.02195256;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.00873179;
+      value : 0.008987598;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.02709737;
+      value : 0.02714855;
     }
-    cell_leakage_power : 0.01483224;
+    cell_leakage_power : 0.01485434;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004062251;
-      rise_capacitance : 0.004310791;
-      fall_capacitance : 0.003813711;
+      capacitance : 0.004086643;
+      rise_capacitance : 0.004319745;
+      fall_capacitance : 0.003853541;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.014487;
-      rise_capacitance : 0.01489121;
-      fall_capacitance : 0.0140828;
+      capacitance : 0.0144698;
+      rise_capacitance : 0.01488177;
+      fall_capacitance : 0.01405784;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1241264, 0.1302209, 0.1400087, 0.1622663, 0.1824173, 0.2128661, 0.2590653, 0.329446, 0.4369802, 0.6015872, 1.240655", \
-            "0.1328182, 0.1388955, 0.1486576, 0.1708781, 0.1910211, 0.2214772, 0.2677007, 0.3381119, 0.4456841, 0.6103304, 1.249405", \
-            "0.1421929, 0.1482632, 0.1580144, 0.1802166, 0.2003548, 0.2308194, 0.2770681, 0.347515, 0.455115, 0.6197738, 1.258762", \
-            "0.1567579, 0.162825, 0.172565, 0.1947378, 0.2148596, 0.2453206, 0.2915928, 0.3620888, 0.4697503, 0.6344764, 1.273616", \
-            "0.1795314, 0.1856145, 0.195368, 0.217543, 0.2376525, 0.2681036, 0.3143882, 0.3849297, 0.4926633, 0.6574584, 1.296608", \
-            "0.2099694, 0.2161304, 0.2259727, 0.248242, 0.2683786, 0.2988359, 0.3451159, 0.4156859, 0.5234852, 0.6883703, 1.327731", \
-            "0.2278283, 0.2340675, 0.2440049, 0.2663953, 0.286576, 0.3170515, 0.3633299, 0.4339001, 0.5417244, 0.7066621, 1.346124", \
-            "0.2466485, 0.2529963, 0.2630698, 0.2856486, 0.3059107, 0.3364305, 0.3827139, 0.4532741, 0.5611036, 0.7260696, 1.365622", \
-            "0.2658394, 0.2723574, 0.2826447, 0.3055219, 0.3259186, 0.3565193, 0.4028228, 0.4733683, 0.5811871, 0.7461644, 1.385832", \
-            "0.2838915, 0.29066, 0.3012718, 0.3246298, 0.3452624, 0.3760277, 0.4223879, 0.4929102, 0.6007002, 0.7656723, 1.405461", \
-            "0.2985092, 0.3056186, 0.3166841, 0.3407476, 0.3617526, 0.3928048, 0.4393014, 0.5098272, 0.6175655, 0.7825065, 1.422323");
+            "0.1264167, 0.1326336, 0.1426226, 0.1653525, 0.185942, 0.2170611, 0.2642837, 0.3362223, 0.4461387, 0.6143878, 1.267484", \
+            "0.1352043, 0.1414038, 0.151367, 0.1740593, 0.1946392, 0.2257644, 0.2730109, 0.3449813, 0.4549368, 0.6232277, 1.276394", \
+            "0.1445027, 0.1506958, 0.1606483, 0.1833213, 0.2038952, 0.2350282, 0.2822977, 0.3543009, 0.4642843, 0.632587, 1.285776", \
+            "0.1594276, 0.1656162, 0.1755555, 0.1981959, 0.2187515, 0.2498784, 0.2971704, 0.3692237, 0.4792683, 0.647639, 1.300941", \
+            "0.1827706, 0.1889738, 0.1989257, 0.2215641, 0.2421055, 0.2732215, 0.3205232, 0.3926215, 0.5027368, 0.6711782, 1.324491", \
+            "0.2144326, 0.2207091, 0.2307428, 0.2534671, 0.2740325, 0.3051497, 0.352446, 0.424573, 0.5347549, 0.7032865, 1.356783", \
+            "0.2333709, 0.2397226, 0.2498464, 0.2726839, 0.2932886, 0.3244205, 0.3717145, 0.4438395, 0.5540455, 0.7226295, 1.37625", \
+            "0.2537362, 0.2601916, 0.2704458, 0.2934618, 0.3141414, 0.3453128, 0.3926077, 0.4647237, 0.574935, 0.743549, 1.397259", \
+            "0.2752757, 0.2818901, 0.2923431, 0.3156359, 0.3364384, 0.3676824, 0.4149935, 0.4870947, 0.5972962, 0.7659198, 1.419723", \
+            "0.2968087, 0.3036621, 0.3144234, 0.3381671, 0.3591871, 0.3905783, 0.4379352, 0.5100119, 0.6201881, 0.7888093, 1.442743", \
+            "0.3164469, 0.3236251, 0.3348157, 0.3592186, 0.3805816, 0.4122327, 0.4597087, 0.5317829, 0.6419086, 0.8105033, 1.464478");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1404438, 0.1429953, 0.1469007, 0.1550824, 0.1618662, 0.1713237, 0.1844615, 0.2027941, 0.2287156, 0.2660999, 0.4042419", \
-            "0.150818, 0.1533679, 0.157273, 0.1654593, 0.1722448, 0.1817045, 0.1948429, 0.2131753, 0.2390979, 0.276491, 0.4146631", \
-            "0.1627303, 0.1652861, 0.1692009, 0.1774046, 0.1842031, 0.1936759, 0.2068288, 0.2251721, 0.2510987, 0.2884949, 0.4266637", \
-            "0.1828219, 0.1853986, 0.1893451, 0.1976096, 0.2044529, 0.2139838, 0.2272029, 0.2456126, 0.2716015, 0.3090393, 0.4471998", \
-            "0.2200119, 0.2226369, 0.2266535, 0.2350479, 0.2419814, 0.2516186, 0.2649519, 0.2834794, 0.3095709, 0.347082, 0.4853107", \
-            "0.2806474, 0.2834171, 0.2876466, 0.2964454, 0.3036714, 0.3136588, 0.3273785, 0.3462928, 0.3727406, 0.4105519, 0.549092", \
-            "0.3232181, 0.3261132, 0.3305276, 0.3396761, 0.3471519, 0.3574367, 0.3714958, 0.3907744, 0.4175741, 0.4556677, 0.5944724", \
-            "0.3749469, 0.3780152, 0.3826936, 0.3923655, 0.4002309, 0.4109793, 0.4255491, 0.4453473, 0.4726161, 0.5110891, 0.6503301", \
-            "0.4383027, 0.4416074, 0.446641, 0.4570312, 0.4654439, 0.476861, 0.4921755, 0.5127206, 0.5406944, 0.5797617, 0.7195546", \
-            "0.5153517, 0.5189613, 0.5244579, 0.5357924, 0.5449442, 0.5572967, 0.5736992, 0.5953815, 0.6244152, 0.6643586, 0.8050632", \
-            "0.6060408, 0.6099978, 0.6160312, 0.62848, 0.6385324, 0.6520819, 0.6699759, 0.6933247, 0.7239464, 0.7652001, 0.9072904");
+            "0.1310729, 0.1335564, 0.1373579, 0.1453297, 0.1519486, 0.1611932, 0.1740684, 0.19209, 0.2176615, 0.2546624, 0.3918604", \
+            "0.1410661, 0.1435483, 0.1473511, 0.1553268, 0.1619476, 0.1711959, 0.1840712, 0.2020934, 0.2276627, 0.2646669, 0.4019207", \
+            "0.1526781, 0.1551686, 0.1589827, 0.1669801, 0.1736156, 0.1828788, 0.1957713, 0.2138063, 0.2393843, 0.2763921, 0.4136066", \
+            "0.1721483, 0.1746601, 0.1785077, 0.1865701, 0.1932535, 0.2025769, 0.2155372, 0.2336419, 0.2592845, 0.2963386, 0.433536", \
+            "0.207288, 0.2098519, 0.2137758, 0.2219849, 0.2287754, 0.2382261, 0.2513221, 0.2695588, 0.2953192, 0.3324648, 0.4697817", \
+            "0.2636572, 0.2663673, 0.2705052, 0.2791178, 0.2862029, 0.2960077, 0.3095072, 0.3281655, 0.3543051, 0.3917584, 0.5294003", \
+            "0.3025882, 0.305434, 0.3097701, 0.3187581, 0.3261101, 0.3362265, 0.3500679, 0.3690789, 0.3955655, 0.4333156, 0.5712361", \
+            "0.3492758, 0.3523041, 0.3569145, 0.366433, 0.3741659, 0.384742, 0.3990945, 0.4186391, 0.4456267, 0.4837699, 0.6221029", \
+            "0.4054829, 0.4087548, 0.41373, 0.423983, 0.4322751, 0.4435312, 0.4586469, 0.4789636, 0.5066726, 0.5454176, 0.6843488", \
+            "0.4724486, 0.4760335, 0.4814865, 0.4927213, 0.5017837, 0.5140157, 0.5302585, 0.5517444, 0.5805261, 0.6201683, 0.7600412", \
+            "0.5503344, 0.554255, 0.5602245, 0.5725288, 0.5824554, 0.5958322, 0.6135001, 0.6365755, 0.6669078, 0.707864, 0.8491718");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.05163062, 0.05891191, 0.07101517, 0.09970384, 0.1264864, 0.1677073, 0.2310915, 0.3284551, 0.4778696, 0.7070715, 1.597892", \
-            "0.05164698, 0.05892713, 0.07102938, 0.0997148, 0.1264944, 0.1677116, 0.2310942, 0.3284554, 0.4778709, 0.7070718, 1.597884", \
-            "0.05173898, 0.05901138, 0.07110225, 0.09976542, 0.1265308, 0.1677331, 0.2311015, 0.3284552, 0.4778736, 0.7070693, 1.597896", \
-            "0.05191355, 0.05917722, 0.0712506, 0.09987784, 0.1266182, 0.1677904, 0.2311359, 0.3284724, 0.477878, 0.7070655, 1.597885", \
-            "0.052345, 0.05958015, 0.07160901, 0.1001503, 0.1268274, 0.1679358, 0.2312198, 0.328518, 0.4779006, 0.7070813, 1.597893", \
-            "0.05331077, 0.06048756, 0.07242536, 0.1007715, 0.1273083, 0.1682731, 0.2314265, 0.3286339, 0.4779619, 0.7071202, 1.597903", \
-            "0.0541906, 0.06131927, 0.07317592, 0.1013514, 0.1277612, 0.1685847, 0.2316168, 0.3287325, 0.478021, 0.7071603, 1.597904", \
-            "0.05541098, 0.06247933, 0.07423513, 0.1021879, 0.1284269, 0.1690551, 0.2319008, 0.3288783, 0.478098, 0.7072139, 1.597926", \
-            "0.05732339, 0.06428911, 0.07588288, 0.1034884, 0.1294639, 0.1697893, 0.2323452, 0.3291002, 0.4782056, 0.7072808, 1.597978", \
-            "0.06019708, 0.06703535, 0.07842061, 0.1055573, 0.1311487, 0.1710118, 0.2331013, 0.3294832, 0.4783579, 0.7073633, 1.59803", \
-            "0.06419151, 0.07088907, 0.08203451, 0.1086001, 0.1336992, 0.1729313, 0.2343441, 0.3301359, 0.4786295, 0.7074725, 1.598115");
+            "0.052274, 0.059702, 0.0720465, 0.1012995, 0.128605, 0.1706223, 0.2352275, 0.334454, 0.486732, 0.7203035, 1.628135", \
+            "0.0522898, 0.05971707, 0.07206068, 0.1013103, 0.1286119, 0.1706274, 0.2352277, 0.3344552, 0.486732, 0.720307, 1.628135", \
+            "0.0523783, 0.05979841, 0.07212998, 0.1013592, 0.128646, 0.1706468, 0.2352384, 0.3344563, 0.4867323, 0.7203016, 1.628134", \
+            "0.05254326, 0.05995441, 0.07227015, 0.1014637, 0.1287283, 0.1707022, 0.2352675, 0.3344738, 0.4867352, 0.7203073, 1.628125", \
+            "0.05295971, 0.0603432, 0.07261602, 0.1017284, 0.1289299, 0.1708405, 0.2353465, 0.3345147, 0.4867533, 0.7203168, 1.628136", \
+            "0.05388177, 0.06121001, 0.07339711, 0.1023188, 0.1293862, 0.1711609, 0.235547, 0.3346266, 0.4868201, 0.7203539, 1.628134", \
+            "0.05472316, 0.06200375, 0.07411235, 0.1028686, 0.1298173, 0.1714536, 0.2357263, 0.3347177, 0.4868779, 0.7203889, 1.628152", \
+            "0.05588275, 0.06310807, 0.07511979, 0.1036642, 0.1304462, 0.1718987, 0.2359942, 0.3348601, 0.4869501, 0.7204422, 1.628179", \
+            "0.05766322, 0.06479263, 0.07665192, 0.1048712, 0.1314085, 0.1725799, 0.2364058, 0.3350706, 0.4870521, 0.7205068, 1.628217", \
+            "0.06037696, 0.06738297, 0.0790407, 0.1068073, 0.1329772, 0.1737096, 0.2371008, 0.3354179, 0.4871967, 0.720591, 1.628274", \
+            "0.06413214, 0.07100277, 0.08243004, 0.1096488, 0.1353496, 0.1754888, 0.2382416, 0.3360151, 0.4874495, 0.7207003, 1.628341");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.03153884, 0.03367709, 0.03702263, 0.04438735, 0.05089513, 0.06058824, 0.07515864, 0.09728172, 0.1312961, 0.1839909, 0.3940018", \
-            "0.03154948, 0.03368829, 0.03703504, 0.0443932, 0.05090366, 0.06059722, 0.07516322, 0.09729925, 0.131282, 0.1839928, 0.3939823", \
-            "0.03171142, 0.03384444, 0.03718379, 0.04452706, 0.05101832, 0.06069565, 0.07524139, 0.09735686, 0.1313312, 0.1840288, 0.3940068", \
-            "0.0321115, 0.03425116, 0.03759527, 0.04493693, 0.05142056, 0.0610859, 0.0756038, 0.09768418, 0.1316104, 0.1842349, 0.3940574", \
-            "0.0331209, 0.03526277, 0.0385984, 0.04589842, 0.05233306, 0.06192344, 0.07635409, 0.09830483, 0.1321003, 0.1845898, 0.3942201", \
-            "0.03594202, 0.03812327, 0.04148826, 0.04877403, 0.05514349, 0.06459536, 0.07881917, 0.1004897, 0.1339249, 0.1859944, 0.3948021", \
-            "0.03839322, 0.04060911, 0.04400749, 0.05128783, 0.05761269, 0.06697512, 0.08103417, 0.1025018, 0.1356588, 0.1873841, 0.3954059", \
-            "0.04170646, 0.04400993, 0.04750831, 0.05489005, 0.06121139, 0.07048027, 0.08434663, 0.1054655, 0.1381678, 0.1893829, 0.396272", \
-            "0.04616918, 0.04861167, 0.05228352, 0.05988656, 0.06626518, 0.07547267, 0.08910824, 0.1097894, 0.1418873, 0.1923317, 0.3976394", \
-            "0.05212513, 0.05476348, 0.05869144, 0.06666923, 0.07320991, 0.0824742, 0.0959257, 0.1161297, 0.1473851, 0.1967706, 0.3997193", \
-            "0.05902307, 0.06193591, 0.06624413, 0.07486995, 0.08180447, 0.09141451, 0.1049943, 0.1249033, 0.1553292, 0.2033008, 0.4028341");
+            "0.0301318, 0.03224337, 0.03555522, 0.04287015, 0.04934794, 0.05901901, 0.0735625, 0.09567393, 0.1296504, 0.1823246, 0.3920182", \
+            "0.03014329, 0.03225449, 0.0355684, 0.04288041, 0.04935528, 0.05902577, 0.0735664, 0.0956752, 0.1296699, 0.1823217, 0.3920144", \
+            "0.03032157, 0.03242835, 0.03573076, 0.04302723, 0.0494888, 0.05913803, 0.07366036, 0.09574858, 0.1297146, 0.1823718, 0.3920005", \
+            "0.03073241, 0.03284507, 0.03615517, 0.04344419, 0.04990383, 0.05953535, 0.07402598, 0.09608043, 0.1299982, 0.1825876, 0.3920693", \
+            "0.0317821, 0.03390197, 0.03721026, 0.04447399, 0.05089182, 0.06045744, 0.07486059, 0.09679133, 0.1305516, 0.1830017, 0.3922048", \
+            "0.03463039, 0.03677809, 0.04010341, 0.04733868, 0.05369178, 0.06314096, 0.077361, 0.0990278, 0.1324355, 0.1844503, 0.3928632", \
+            "0.03716384, 0.03935364, 0.04271869, 0.04995164, 0.05624582, 0.06558062, 0.079612, 0.1010518, 0.1341776, 0.1858471, 0.3934577", \
+            "0.04058805, 0.0428573, 0.04630512, 0.05360184, 0.05987176, 0.06910262, 0.0829306, 0.1040244, 0.1367258, 0.1878501, 0.3944065", \
+            "0.04519593, 0.04759516, 0.05120512, 0.05869864, 0.06501116, 0.07416309, 0.08775526, 0.1084231, 0.1404904, 0.1908899, 0.3957883", \
+            "0.05107089, 0.05368646, 0.05758366, 0.06551254, 0.0720249, 0.0812596, 0.09468374, 0.1148693, 0.1461029, 0.195387, 0.397896", \
+            "0.05761259, 0.06048996, 0.06474817, 0.07328867, 0.08017431, 0.08974156, 0.1032956, 0.123236, 0.1537171, 0.2017662, 0.4009665");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.04800292, 0.0542008, 0.06409877, 0.08641671, 0.1065386, 0.1369116, 0.1830047, 0.2532613, 0.3606724, 0.5251655, 1.163949", \
-            "0.05485873, 0.06100454, 0.07089632, 0.09339226, 0.113744, 0.1444724, 0.1909639, 0.2615946, 0.3693154, 0.534046, 1.173121", \
-            "0.06239746, 0.06875701, 0.07903926, 0.1021959, 0.1228688, 0.1538926, 0.2005412, 0.2714537, 0.3794849, 0.544492, 1.183972", \
-            "0.07737284, 0.08424147, 0.09502794, 0.1186944, 0.1397094, 0.171224, 0.2186343, 0.2900079, 0.398237, 0.5635257, 1.20353", \
-            "0.1016847, 0.1098634, 0.1224743, 0.1491848, 0.1720578, 0.2050669, 0.2534605, 0.3257127, 0.435057, 0.6005945, 1.241057", \
-            "0.1372304, 0.1479185, 0.1638926, 0.1967648, 0.2238152, 0.2615769, 0.3149451, 0.3911708, 0.5024886, 0.6700592, 1.311412", \
-            "0.1609619, 0.1732625, 0.1917749, 0.2292476, 0.2596186, 0.3014001, 0.3590794, 0.4398819, 0.5553657, 0.7245865, 1.368109", \
-            "0.1898429, 0.2038127, 0.2249997, 0.2682394, 0.3027541, 0.3497376, 0.4135005, 0.5008253, 0.6226808, 0.797293, 1.445214", \
-            "0.2259178, 0.2418657, 0.2659409, 0.3154386, 0.3553221, 0.4089124, 0.4806354, 0.5770439, 0.7086043, 0.8921928, 1.549681", \
-            "0.2716644, 0.2897274, 0.3171673, 0.3735085, 0.4192093, 0.4811207, 0.5630155, 0.6713459, 0.8161467, 1.013797, 1.690862", \
-            "0.328951, 0.3492281, 0.3801534, 0.4441326, 0.4959739, 0.5666462, 0.6609726, 0.7841712, 0.9460297, 1.16198, 1.874796");
+            "0.04891216, 0.05524901, 0.06536548, 0.08817161, 0.1087319, 0.1397703, 0.1868757, 0.2586791, 0.3684607, 0.5365907, 1.189502", \
+            "0.05582402, 0.06205432, 0.07215666, 0.09510708, 0.1159126, 0.1473176, 0.1948316, 0.2670173, 0.3771116, 0.5454789, 1.198685", \
+            "0.0636772, 0.07017995, 0.08067271, 0.1042486, 0.1253081, 0.1569153, 0.2046028, 0.277079, 0.3874946, 0.5561457, 1.209762", \
+            "0.07891096, 0.08591344, 0.09687204, 0.1210774, 0.142625, 0.1748328, 0.2232217, 0.2960309, 0.4066534, 0.5755943, 1.229739", \
+            "0.1039085, 0.1121962, 0.1250149, 0.152179, 0.1754268, 0.209118, 0.2585234, 0.3324024, 0.4440579, 0.6131555, 1.267783", \
+            "0.1406794, 0.1515046, 0.1676752, 0.201018, 0.2285094, 0.266903, 0.3211715, 0.3989076, 0.5125729, 0.6837666, 1.339046", \
+            "0.1652838, 0.1777713, 0.1965407, 0.2345141, 0.2653172, 0.3077629, 0.3664069, 0.4486127, 0.5663252, 0.7391788, 1.396517", \
+            "0.1952055, 0.2094334, 0.2309702, 0.2748243, 0.3097928, 0.3574675, 0.4222306, 0.5110363, 0.6350708, 0.8131005, 1.474732", \
+            "0.2326539, 0.2488925, 0.2733822, 0.3237133, 0.3641696, 0.4184677, 0.4912473, 0.5891711, 0.7229946, 0.9099496, 1.581135", \
+            "0.2801004, 0.2985411, 0.3265148, 0.3838647, 0.4303396, 0.4931643, 0.5761665, 0.6860731, 0.8331553, 1.034256, 1.724631", \
+            "0.3394911, 0.3602341, 0.3918343, 0.4570692, 0.5098389, 0.5817352, 0.6774579, 0.8023716, 0.966649, 1.186048, 1.911934");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.01663962, 0.01807472, 0.02025508, 0.02495234, 0.0291079, 0.03531647, 0.04469749, 0.05899996, 0.08087351, 0.1143725, 0.2444568", \
-            "0.02133347, 0.02315251, 0.02593065, 0.0317489, 0.03661464, 0.04348767, 0.05337536, 0.06796147, 0.08994119, 0.1234437, 0.2535403", \
-            "0.02542492, 0.02762919, 0.03091547, 0.03762179, 0.04314374, 0.05087112, 0.0619242, 0.0777154, 0.1006354, 0.1346329, 0.2647732", \
-            "0.03009675, 0.03302734, 0.03739613, 0.04613436, 0.05300974, 0.06234166, 0.07505216, 0.09257416, 0.1172377, 0.1529474, 0.2847152", \
-            "0.034147, 0.03822952, 0.04426022, 0.05614948, 0.0654379, 0.07786175, 0.09412654, 0.1155618, 0.1443222, 0.1838935, 0.3212224", \
-            "0.03495126, 0.04061907, 0.04896978, 0.06546328, 0.07835494, 0.09530405, 0.117209, 0.1456275, 0.1820989, 0.2298142, 0.3826303", \
-            "0.0325596, 0.03928381, 0.04919785, 0.06872125, 0.08390345, 0.1039405, 0.1298027, 0.1627684, 0.2051357, 0.2592499, 0.4258505", \
-            "0.02695318, 0.03491496, 0.04666163, 0.06981345, 0.08776925, 0.1113252, 0.141833, 0.1806172, 0.2296408, 0.2922151, 0.4772125", \
-            "0.01645792, 0.0258857, 0.03980864, 0.06728006, 0.08860348, 0.116526, 0.1524336, 0.1982288, 0.2557718, 0.3282307, 0.5380357", \
-            "-0.001285741, 0.009864519, 0.02635609, 0.05895516, 0.08429014, 0.1174929, 0.160109, 0.2140738, 0.2821061, 0.3668537, 0.6085091", \
-            "-0.02885952, -0.01568013, 0.003774419, 0.04225647, 0.07222683, 0.1115499, 0.1620703, 0.2258676, 0.3058039, 0.4057074, 0.685778");
+            "0.01659863, 0.0180386, 0.02022983, 0.02493432, 0.02908954, 0.03530194, 0.04468351, 0.0589838, 0.08085918, 0.114358, 0.2444464", \
+            "0.02125874, 0.02307475, 0.02584628, 0.03164845, 0.03652502, 0.04343726, 0.05336423, 0.06796587, 0.08996189, 0.1234571, 0.253559", \
+            "0.02534486, 0.02754988, 0.03083471, 0.03752951, 0.04303482, 0.05073623, 0.06173284, 0.07746932, 0.1004325, 0.1344621, 0.2646338", \
+            "0.02999952, 0.03293092, 0.03729923, 0.04603379, 0.05290466, 0.06222813, 0.07492479, 0.09242443, 0.1170521, 0.1527299, 0.2846", \
+            "0.03399124, 0.03807419, 0.04410286, 0.05598213, 0.0652615, 0.07767182, 0.09391877, 0.1153347, 0.1440753, 0.1836252, 0.3208926", \
+            "0.03466637, 0.04034631, 0.04870721, 0.06520245, 0.0780837, 0.09500977, 0.116881, 0.1452573, 0.1816815, 0.2293566, 0.3821302", \
+            "0.03213511, 0.03888371, 0.04882478, 0.06837239, 0.08355487, 0.1035758, 0.1293993, 0.1623091, 0.2046092, 0.2586538, 0.4251756", \
+            "0.02630539, 0.03430931, 0.04610587, 0.06932047, 0.08729796, 0.1108571, 0.1413394, 0.180062, 0.2290018, 0.2914747, 0.4763083", \
+            "0.01545263, 0.02494662, 0.03895218, 0.06654113, 0.08792136, 0.1158827, 0.1517946, 0.1975467, 0.2549898, 0.3273233, 0.5368456", \
+            "-0.002854192, 0.008398537, 0.02501828, 0.05781355, 0.0832577, 0.1165563, 0.1592314, 0.2131988, 0.2811576, 0.3657472, 0.6070047", \
+            "-0.03127126, -0.01794876, 0.001700202, 0.04048447, 0.07063484, 0.1101338, 0.160798, 0.2246759, 0.3045972, 0.4043739, 0.6839243");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.04851847, 0.0561701, 0.06881304, 0.0983313, 0.1255725, 0.1672001, 0.2308782, 0.3283971, 0.4778657, 0.707071, 1.597892", \
-            "0.05019018, 0.0574477, 0.06961025, 0.0985267, 0.1256097, 0.1671346, 0.2308297, 0.3283842, 0.4778631, 0.7070693, 1.597888", \
-            "0.05207383, 0.05977626, 0.07211029, 0.1011413, 0.1276977, 0.168461, 0.2313998, 0.3284767, 0.4778487, 0.7070702, 1.597883", \
-            "0.05678595, 0.06425661, 0.07637431, 0.104529, 0.1308472, 0.1715617, 0.2339071, 0.3302368, 0.4786433, 0.7071095, 1.597893", \
-            "0.06736528, 0.07508004, 0.0877264, 0.1155943, 0.141036, 0.1799437, 0.2406068, 0.3351829, 0.481714, 0.7090253, 1.597894", \
-            "0.08539767, 0.09434324, 0.1080102, 0.1376349, 0.1638396, 0.2024032, 0.2611195, 0.3515604, 0.4938978, 0.7163788, 1.599499", \
-            "0.09840962, 0.1081401, 0.1230567, 0.1547507, 0.1816972, 0.2212978, 0.2799506, 0.3693975, 0.5081288, 0.7267991, 1.602465", \
-            "0.11379, 0.124905, 0.141686, 0.1761729, 0.2049573, 0.2460786, 0.3060263, 0.3952582, 0.5318673, 0.7454944, 1.608867", \
-            "0.1323587, 0.1449663, 0.1640545, 0.2029362, 0.2344475, 0.2784839, 0.340806, 0.4316406, 0.567675, 0.7768896, 1.624566", \
-            "0.1550605, 0.1692592, 0.1908944, 0.2353959, 0.2711075, 0.3195187, 0.3863859, 0.480539, 0.6180895, 0.8260534, 1.655785", \
-            "0.1821369, 0.1982091, 0.2226467, 0.2730385, 0.3139016, 0.368941, 0.4424343, 0.5432106, 0.6851931, 0.894069, 1.708767");
+            "0.04918655, 0.0570086, 0.06988874, 0.09996236, 0.1277176, 0.170135, 0.2350269, 0.3344019, 0.4867205, 0.7203034, 1.628136", \
+            "0.05061587, 0.05806021, 0.07048041, 0.1000602, 0.1277109, 0.1700458, 0.2349834, 0.3343924, 0.4867205, 0.7203028, 1.628135", \
+            "0.05285678, 0.06065748, 0.07315621, 0.1025821, 0.1296255, 0.1711864, 0.2354034, 0.3344181, 0.4867138, 0.7203066, 1.628132", \
+            "0.05734274, 0.06497052, 0.07746011, 0.1062863, 0.1331155, 0.1745832, 0.237987, 0.3360646, 0.4873421, 0.7202958, 1.628133", \
+            "0.06799815, 0.07587283, 0.0887472, 0.117125, 0.1430503, 0.1827979, 0.2447449, 0.3411072, 0.4904681, 0.7220877, 1.628124", \
+            "0.08633834, 0.09533205, 0.109218, 0.1392405, 0.1659275, 0.2051872, 0.2650264, 0.3573339, 0.5025106, 0.7292623, 1.62945", \
+            "0.0996265, 0.1093896, 0.1244871, 0.1565698, 0.1838468, 0.2241626, 0.2838847, 0.3750496, 0.5166364, 0.7395225, 1.632341", \
+            "0.1153764, 0.1265757, 0.143445, 0.1782851, 0.2074241, 0.2490584, 0.310066, 0.400942, 0.5401583, 0.7581862, 1.638553", \
+            "0.1343589, 0.1471086, 0.1663639, 0.2054693, 0.237336, 0.2819104, 0.3450387, 0.4373642, 0.5760202, 0.7893033, 1.653902", \
+            "0.1575154, 0.1718939, 0.1938142, 0.2387142, 0.2746386, 0.3235342, 0.3912155, 0.4866556, 0.626532, 0.838408, 1.684654", \
+            "0.1850742, 0.2014226, 0.2261654, 0.2772239, 0.3184487, 0.3738494, 0.4480562, 0.5500748, 0.6941189, 0.9066791, 1.737413");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.008956344, 0.01037528, 0.01275621, 0.01850104, 0.02389055, 0.03226349, 0.04525077, 0.06526324, 0.09605442, 0.1433307, 0.3271541", \
-            "0.01120286, 0.01286179, 0.0155511, 0.02156658, 0.02692988, 0.03494776, 0.04730976, 0.06653391, 0.09664584, 0.1435134, 0.327146", \
-            "0.01402265, 0.01567747, 0.01834973, 0.02442477, 0.03002655, 0.03846387, 0.05118833, 0.07036276, 0.09983705, 0.1454898, 0.3273065", \
-            "0.01956213, 0.02152189, 0.02454229, 0.03106183, 0.03678714, 0.0451879, 0.05776818, 0.07675151, 0.105886, 0.1508371, 0.3294403", \
-            "0.02898296, 0.03147365, 0.03519684, 0.04307796, 0.04962865, 0.05880891, 0.07203111, 0.09132504, 0.1200565, 0.1638721, 0.3375942", \
-            "0.04372401, 0.04710956, 0.05215548, 0.06227012, 0.07029276, 0.08144488, 0.09682585, 0.1179361, 0.1481298, 0.1922779, 0.3609975", \
-            "0.05419363, 0.05818794, 0.06405385, 0.07581162, 0.08511236, 0.09754585, 0.1145365, 0.1377504, 0.1695293, 0.2151063, 0.3835339", \
-            "0.06716976, 0.07190021, 0.07884688, 0.09249792, 0.1032763, 0.1176624, 0.1365997, 0.1622489, 0.1969596, 0.2447059, 0.415318", \
-            "0.08363161, 0.08923203, 0.09745169, 0.1135609, 0.1260441, 0.1427063, 0.1646009, 0.1931158, 0.2316148, 0.283385, 0.4593649", \
-            "0.1046482, 0.1112795, 0.121017, 0.1400872, 0.154829, 0.1741619, 0.199523, 0.2324394, 0.2750936, 0.3326244, 0.5180633", \
-            "0.1308851, 0.1386959, 0.1501904, 0.1727193, 0.1901164, 0.2128729, 0.2421989, 0.2802133, 0.329093, 0.3925181, 0.5929833");
+            "0.008995373, 0.01041891, 0.01280941, 0.01854936, 0.02392691, 0.03229919, 0.04527769, 0.06528775, 0.0960831, 0.1433809, 0.327253", \
+            "0.01119593, 0.01284417, 0.01552211, 0.02158949, 0.02699665, 0.03505271, 0.04744981, 0.06665858, 0.09671617, 0.1436094, 0.3272623", \
+            "0.01402106, 0.01567204, 0.01834369, 0.02439735, 0.02997428, 0.03834276, 0.05105455, 0.07029983, 0.0998568, 0.1456358, 0.3274962", \
+            "0.01955047, 0.02151022, 0.02453239, 0.03105306, 0.03677459, 0.04516641, 0.05773274, 0.07671268, 0.105831, 0.150811, 0.3296917", \
+            "0.028951, 0.03143445, 0.03515104, 0.0430259, 0.04957395, 0.05875285, 0.07198091, 0.0912771, 0.1200247, 0.1638517, 0.3376384", \
+            "0.04372335, 0.04709149, 0.05211375, 0.06218417, 0.07018165, 0.08131242, 0.09667562, 0.1177815, 0.1479908, 0.1921845, 0.3610411", \
+            "0.05423211, 0.05820666, 0.06404164, 0.07574004, 0.08499818, 0.09738371, 0.1143344, 0.1375157, 0.169294, 0.2149135, 0.3835391", \
+            "0.06726504, 0.07197646, 0.0788889, 0.09246803, 0.1031885, 0.1175052, 0.1363611, 0.1619507, 0.1966122, 0.2443789, 0.4151882", \
+            "0.08379557, 0.08938172, 0.09757227, 0.1136026, 0.126018, 0.1425893, 0.1643714, 0.1927645, 0.2311707, 0.282886, 0.4590372", \
+            "0.1048913, 0.1115174, 0.1212363, 0.1402399, 0.1549101, 0.174134, 0.1993545, 0.2321025, 0.2745819, 0.331981, 0.5174142", \
+            "0.1312111, 0.1390309, 0.1505235, 0.1730085, 0.190343, 0.2129883, 0.2421503, 0.2799485, 0.3285736, 0.3917441, 0.5919713");
         }
       }
     }

@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
-      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
-      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
-      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
-      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
-      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
-      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
-      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
-      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
-      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
-      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+      "0, 0.00025348, 0.0005129894, 0.001204785, 0.00219092, 0.003061615, 0.003865108, 0.00535949, 0.006779271, 0.008183874, 0.009674374, 0.01146498, 0.01386511, 0.01557039, 0.0184884, 0.02308405, 0.02718513, 0.03021827, 0.04072698", \
+      "0, 0.0006489087, 0.001313253, 0.00308425, 0.005608755, 0.007837733, 0.009894677, 0.01372029, 0.01735493, 0.02095072, 0.0247664, 0.02935035, 0.03549468, 0.0398602, 0.04733031, 0.05909516, 0.06959394, 0.07735877, 0.1042611", \
+      "0, 0.001540492, 0.003065302, 0.006950557, 0.01222538, 0.01674557, 0.02085382, 0.02841332, 0.03556602, 0.04263941, 0.05000147, 0.05833088, 0.06875382, 0.07586, 0.08639368, 0.1082586, 0.1340935, 0.1489939, 0.1962962", \
+      "0, 0.004547023, 0.008613937, 0.01791868, 0.02934954, 0.03862212, 0.04682401, 0.0616073, 0.07540832, 0.08897651, 0.1028928, 0.117934, 0.136324, 0.1485091, 0.1652756, 0.1944406, 0.2408775, 0.2769189, 0.3683725", \
+      "0, 0.01289646, 0.02290822, 0.04353472, 0.06695839, 0.08524436, 0.1011317, 0.1293825, 0.1554978, 0.1810364, 0.2070883, 0.2352032, 0.2691317, 0.2912557, 0.3210072, 0.3704376, 0.4387479, 0.4999679, 0.6835816", \
+      "0, 0.03358727, 0.05585644, 0.09827954, 0.14408, 0.1790409, 0.2091176, 0.2621814, 0.3109672, 0.3585373, 0.4070057, 0.4592698, 0.5221176, 0.5627005, 0.6167569, 0.7050022, 0.8212101, 0.9163217, 1.248066", \
+      "0, 0.05304751, 0.08553988, 0.1456395, 0.2094098, 0.2577266, 0.2991523, 0.3720645, 0.4389743, 0.5041605, 0.5705786, 0.6421603, 0.7281523, 0.7835142, 0.8570569, 0.9765171, 1.131859, 1.255166, 1.693463", \
+      "0, 0.08183236, 0.1283968, 0.2125317, 0.3006294, 0.3670208, 0.4238067, 0.5235734, 0.6150088, 0.7040356, 0.7947352, 0.892479, 1.009807, 1.085172, 1.18509, 1.346875, 1.555467, 1.717671, 2.293767", \
+      "0, 0.1243103, 0.1903868, 0.3076732, 0.4292933, 0.5205657, 0.598483, 0.7352021, 0.8603825, 0.982207, 1.10631, 1.240047, 1.400483, 1.50338, 1.639586, 1.85964, 2.141665, 2.357859, 3.118319", \
+      "0, 0.1857536, 0.278928, 0.4420081, 0.6098607, 0.7354532, 0.8425267, 1.030223, 1.201951, 1.369023, 1.539201, 1.722631, 1.942527, 2.083406, 2.269727, 2.570156, 2.953647, 3.244775, 4.256176", \
+      "0, 0.2714686, 0.4011132, 0.6257449, 0.8556537, 1.0273, 1.17351, 1.429621, 1.663829, 1.891636, 2.123657, 2.373759, 2.67351, 2.865348, 3.118887, 3.527283, 4.047015, 4.438888, 5.784342");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
-      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
-      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
-      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
-      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
-      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
-      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
-      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
-      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
-      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
-      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+      "0, 0.0001885557, 0.0003877048, 0.0009330155, 0.001764506, 0.002542141, 0.003288616, 0.004744809, 0.006213525, 0.007730574, 0.009322412, 0.01108355, 0.01328862, 0.01490879, 0.01747462, 0.02221128, 0.02653522, 0.02948586, 0.03898989", \
+      "0, 0.0004827025, 0.0009925243, 0.00238852, 0.004517135, 0.00650788, 0.008418858, 0.01214671, 0.01590662, 0.01979027, 0.02386538, 0.02837388, 0.03401886, 0.0381665, 0.04473502, 0.05686088, 0.06793017, 0.07548379, 0.09981412", \
+      "0, 0.001034904, 0.002107428, 0.005012028, 0.009353949, 0.01335166, 0.01714971, 0.02447144, 0.03175452, 0.0391943, 0.04690601, 0.05518, 0.06504971, 0.07175654, 0.08155995, 0.1044191, 0.1291341, 0.1437288, 0.1881251", \
+      "0, 0.002718193, 0.005397708, 0.01223952, 0.02178886, 0.03019059, 0.03796319, 0.0525466, 0.06664302, 0.08073537, 0.09509184, 0.1101276, 0.1274632, 0.1385952, 0.1536877, 0.1799065, 0.231079, 0.2650782, 0.3502793", \
+      "0, 0.007151094, 0.01370384, 0.02916591, 0.04921202, 0.06614993, 0.08149673, 0.1097626, 0.1366025, 0.1630952, 0.1898589, 0.2177093, 0.2494967, 0.2695705, 0.2962113, 0.3402086, 0.4054716, 0.4732303, 0.644624", \
+      "0, 0.01825587, 0.03332703, 0.06621286, 0.1063199, 0.139238, 0.1686556, 0.2222276, 0.2725788, 0.3219306, 0.3715898, 0.4231022, 0.4816556, 0.5183687, 0.5666763, 0.6448865, 0.7492747, 0.846368, 1.165955", \
+      "0, 0.02891362, 0.05135514, 0.09863964, 0.1549533, 0.200694, 0.2413796, 0.3151969, 0.3843501, 0.4519825, 0.5199496, 0.5903997, 0.6703796, 0.7204307, 0.7861272, 0.8919188, 1.030241, 1.150264, 1.573591", \
+      "0, 0.04517546, 0.07800734, 0.1450677, 0.2234143, 0.2865344, 0.3424891, 0.4437186, 0.5383192, 0.6306925, 0.7234328, 0.8195141, 0.9284891, 0.9965996, 1.085842, 1.229013, 1.413767, 1.566315, 2.118853", \
+      "0, 0.06989893, 0.1173995, 0.2118972, 0.3206162, 0.4076674, 0.4846274, 0.6235663, 0.7531763, 0.8795844, 1.006404, 1.137749, 1.286627, 1.379568, 1.501223, 1.695885, 1.9449, 2.143588, 2.864244", \
+      "0, 0.1069942, 0.1750927, 0.3075785, 0.4582638, 0.5783644, 0.6843071, 0.8752762, 1.053184, 1.22655, 1.400389, 1.580392, 1.784307, 1.91154, 2.077916, 2.343636, 2.681526, 2.944935, 3.889621", \
+      "0, 0.1602029, 0.2562373, 0.4399441, 0.6470027, 0.8114539, 0.9563105, 1.217114, 1.459854, 1.696244, 1.933194, 2.178495, 2.45631, 2.629552, 2.855958, 3.217042, 3.674359, 4.025346, 5.264855");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
@@ -88,13 +88,13 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A";
-      value : 0.0145955;
+      value : 0.01679413;
     }
     leakage_power () {
       when : "A";
-      value : 0.01198769;
+      value : 0.01465478;
     }
-    cell_leakage_power : 0.01329159;
+    cell_leakage_power : 0.01572445;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -121,9 +121,9 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001866234;
-      rise_capacitance : 0.002022724;
-      fall_capacitance : 0.001709744;
+      capacitance : 0.001877271;
+      rise_capacitance : 0.002028536;
+      fall_capacitance : 0.001726006;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1095386, 0.1186584, 0.1309865, 0.1549106, 0.1747013, 0.2034784, 0.2464013, 0.3115972, 0.4114569, 0.5648535, 1.163631", \
-            "0.1190371, 0.1281491, 0.1404636, 0.1643661, 0.1841547, 0.212939, 0.2558747, 0.3210799, 0.4209494, 0.5743562, 1.173193", \
-            "0.1309997, 0.1401486, 0.1524884, 0.1764032, 0.1961977, 0.2249952, 0.2679509, 0.3331774, 0.4330638, 0.586474, 1.185295", \
-            "0.1485947, 0.1579177, 0.1704035, 0.1944649, 0.2143159, 0.2431591, 0.2861567, 0.3514101, 0.4513146, 0.6047383, 1.203562", \
-            "0.178828, 0.1885377, 0.2013714, 0.2257798, 0.2457725, 0.2747211, 0.317772, 0.3830702, 0.4830242, 0.6364836, 1.235338", \
-            "0.223793, 0.2344628, 0.2481941, 0.2735888, 0.2939731, 0.3231836, 0.3663818, 0.4317342, 0.5317292, 0.685214, 1.284078", \
-            "0.2529244, 0.2644352, 0.2789899, 0.3052676, 0.326026, 0.3554979, 0.3988019, 0.464192, 0.5641911, 0.7177088, 1.316571", \
-            "0.2859385, 0.2985964, 0.3143556, 0.3419582, 0.3632716, 0.3931341, 0.4366246, 0.5020485, 0.6020292, 0.7555475, 1.354408", \
-            "0.3232553, 0.3372702, 0.3546295, 0.384244, 0.4064231, 0.4369124, 0.4807229, 0.5461991, 0.6461388, 0.7996173, 1.398508", \
-            "0.3653733, 0.3809094, 0.4001305, 0.4323647, 0.4557726, 0.4872126, 0.5315853, 0.5972106, 0.6970741, 0.8504747, 1.449292", \
-            "0.4102939, 0.4276996, 0.449272, 0.4850051, 0.5101819, 0.5430054, 0.588224, 0.6541296, 0.7539376, 0.9072025, 1.505854");
+            "0.1111478, 0.1202866, 0.132597, 0.1563856, 0.1759946, 0.2044399, 0.2467927, 0.3110699, 0.4095012, 0.5606952, 1.150863", \
+            "0.1207519, 0.129883, 0.1421802, 0.1659477, 0.1855541, 0.2140058, 0.2563709, 0.320657, 0.4190986, 0.5703023, 1.160529", \
+            "0.1326323, 0.141806, 0.1541336, 0.1779183, 0.1975311, 0.2259952, 0.2683799, 0.3326861, 0.431142, 0.5823472, 1.172554", \
+            "0.1505385, 0.1598807, 0.1723469, 0.1962727, 0.2159419, 0.2444519, 0.2868786, 0.3512132, 0.449686, 0.6009066, 1.191112", \
+            "0.1814212, 0.1911619, 0.2039792, 0.2282594, 0.2480741, 0.2766903, 0.3191686, 0.3835433, 0.4820637, 0.6333202, 1.223556", \
+            "0.2276831, 0.2384046, 0.2521495, 0.2774339, 0.297651, 0.3265437, 0.369179, 0.4336101, 0.5321694, 0.6834456, 1.273703", \
+            "0.2579687, 0.2695313, 0.2841101, 0.3102938, 0.3308958, 0.3600597, 0.4028069, 0.4672827, 0.5658439, 0.7171503, 1.307395", \
+            "0.292696, 0.3053871, 0.3211615, 0.3486908, 0.3698589, 0.3994236, 0.4423726, 0.5068867, 0.6054311, 0.7567366, 1.346965", \
+            "0.3324159, 0.3464767, 0.3638796, 0.3934626, 0.4155116, 0.4457157, 0.4890015, 0.5535788, 0.6520856, 0.8033514, 1.393612", \
+            "0.3780039, 0.3935569, 0.4128173, 0.4450649, 0.468384, 0.4995818, 0.5434612, 0.6082031, 0.7066409, 0.8578263, 1.448018", \
+            "0.4280818, 0.4454523, 0.4669946, 0.5026512, 0.5277315, 0.5603388, 0.6051042, 0.6701692, 0.7685671, 0.9196192, 1.509637");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1346048, 0.1435772, 0.1554867, 0.1775686, 0.1948622, 0.2188464, 0.2530546, 0.3033902, 0.3793497, 0.4955478, 0.9486946", \
-            "0.1456779, 0.1546449, 0.1665467, 0.188625, 0.2059255, 0.2299196, 0.2641371, 0.3144778, 0.3904416, 0.5066443, 0.9598218", \
-            "0.1596548, 0.1686226, 0.1805165, 0.2025909, 0.2199024, 0.2439169, 0.2781569, 0.3285173, 0.4044922, 0.5206972, 0.9738805", \
-            "0.1807117, 0.1898098, 0.2018314, 0.2240637, 0.2414677, 0.2655794, 0.2999051, 0.3503095, 0.4262998, 0.5425039, 0.9956396", \
-            "0.2185127, 0.2278321, 0.2400753, 0.2625595, 0.2800954, 0.3043437, 0.3387949, 0.3893056, 0.4653771, 0.5816342, 1.034782", \
-            "0.2803133, 0.2903192, 0.3033002, 0.3267417, 0.3447676, 0.3694666, 0.4042971, 0.4550729, 0.5312495, 0.6475206, 1.100726", \
-            "0.3231886, 0.3337846, 0.347407, 0.371675, 0.3901599, 0.415315, 0.4505311, 0.5015258, 0.5778321, 0.6941645, 1.147337", \
-            "0.3746766, 0.386039, 0.400588, 0.4261488, 0.4452988, 0.4710633, 0.5067603, 0.5581111, 0.6345901, 0.7509648, 1.204133", \
-            "0.4368334, 0.4492158, 0.4650087, 0.4923768, 0.5124746, 0.5391145, 0.5755738, 0.6274504, 0.7041171, 0.8205701, 1.273766", \
-            "0.5109949, 0.5246902, 0.5421079, 0.5719602, 0.5934564, 0.6214056, 0.658972, 0.7116147, 0.7886417, 0.9051199, 1.358264", \
-            "0.5961094, 0.6112664, 0.6305866, 0.6636116, 0.6871066, 0.7170084, 0.756214, 0.8100232, 0.8876393, 1.004186, 1.457172");
+            "0.1288602, 0.1376567, 0.1493833, 0.1712263, 0.1884009, 0.2123027, 0.2465175, 0.2970153, 0.373355, 0.4902056, 0.9459361", \
+            "0.1396157, 0.1484058, 0.160124, 0.1819634, 0.199145, 0.2230573, 0.2572824, 0.3077853, 0.38413, 0.5009853, 0.9567553", \
+            "0.153606, 0.1623973, 0.1741063, 0.1959417, 0.2131362, 0.2370707, 0.2713202, 0.3218452, 0.3982013, 0.5150612, 0.9708431", \
+            "0.1740141, 0.182938, 0.1947794, 0.2167769, 0.2340661, 0.2581003, 0.2924362, 0.3430057, 0.4193777, 0.5362366, 0.9919498", \
+            "0.2104417, 0.2195931, 0.2316683, 0.2539722, 0.2714195, 0.2956091, 0.3300868, 0.3807699, 0.4572271, 0.574136, 1.029878", \
+            "0.2691593, 0.278995, 0.2917984, 0.3150433, 0.3330052, 0.3576634, 0.3925213, 0.4434779, 0.5200445, 0.6369798, 1.092778", \
+            "0.3093474, 0.319802, 0.333284, 0.3573757, 0.3757763, 0.4008826, 0.4361332, 0.4873225, 0.5640087, 0.6810097, 1.136791", \
+            "0.3570817, 0.368335, 0.3827382, 0.4080988, 0.4271737, 0.4529155, 0.4886709, 0.5401909, 0.6170633, 0.7340983, 1.189875", \
+            "0.4138604, 0.4261324, 0.4417904, 0.4689796, 0.489018, 0.5156523, 0.552161, 0.6042093, 0.6812767, 0.7983754, 1.254194", \
+            "0.4801578, 0.4937708, 0.5111112, 0.5408838, 0.5623571, 0.5903069, 0.6279359, 0.6807695, 0.7581842, 0.8753295, 1.331089", \
+            "0.5551059, 0.5701266, 0.5893068, 0.6221546, 0.6455666, 0.675434, 0.7147106, 0.7687469, 0.8467544, 0.9639703, 1.419578");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02751886, 0.0345072, 0.0453752, 0.07041874, 0.09408154, 0.1313288, 0.1899444, 0.2815626, 0.4236726, 0.6429608, 1.500172", \
-            "0.02753144, 0.03452157, 0.04539431, 0.07044029, 0.09409766, 0.1313376, 0.1899459, 0.2815633, 0.4236728, 0.6429527, 1.500169", \
-            "0.02789069, 0.03484953, 0.04566972, 0.07062291, 0.09422057, 0.1314059, 0.1899757, 0.2815746, 0.4236781, 0.6429613, 1.500173", \
-            "0.02888472, 0.03575976, 0.04647321, 0.07123028, 0.09469809, 0.1317381, 0.190166, 0.2816642, 0.4237076, 0.6429642, 1.500169", \
-            "0.0310578, 0.03777848, 0.04825154, 0.07260083, 0.09578052, 0.1325074, 0.1906499, 0.2819264, 0.4238298, 0.6430189, 1.500173", \
-            "0.03581369, 0.04238049, 0.0524538, 0.07592188, 0.09847137, 0.1344784, 0.1919412, 0.2826794, 0.424229, 0.6432309, 1.500218", \
-            "0.03967409, 0.04627025, 0.05607975, 0.07884852, 0.1008628, 0.1362481, 0.1931265, 0.2833786, 0.4246305, 0.6434807, 1.500286", \
-            "0.04482681, 0.05159592, 0.06120374, 0.08307153, 0.104333, 0.1388583, 0.1948548, 0.2844136, 0.4252178, 0.6438403, 1.500436", \
-            "0.0508543, 0.05817299, 0.06800606, 0.08914524, 0.1094794, 0.1427869, 0.1975043, 0.285979, 0.4260795, 0.6443546, 1.500715", \
-            "0.05816205, 0.06607563, 0.07635842, 0.0970645, 0.1164746, 0.1483654, 0.201417, 0.2883675, 0.4273757, 0.6450849, 1.501107", \
-            "0.06729086, 0.07608041, 0.0871329, 0.1077138, 0.1260832, 0.1561773, 0.2069871, 0.2918311, 0.4292543, 0.646086, 1.501639");
+            "0.02777914, 0.03468907, 0.04541124, 0.07007167, 0.09335572, 0.1300137, 0.1877445, 0.278059, 0.4182369, 0.6345961, 1.480447", \
+            "0.02778999, 0.03470419, 0.04543015, 0.07009329, 0.09337112, 0.1300215, 0.1877473, 0.278061, 0.418238, 0.6345979, 1.480448", \
+            "0.02817113, 0.03504686, 0.04571802, 0.07028349, 0.09350097, 0.1300953, 0.1877824, 0.2780715, 0.4182387, 0.6345989, 1.480456", \
+            "0.02913632, 0.0359305, 0.04649688, 0.07088053, 0.09397294, 0.1304296, 0.1879787, 0.2781682, 0.4182723, 0.6345956, 1.480462", \
+            "0.03133774, 0.03797629, 0.04829967, 0.07226866, 0.09507091, 0.1312084, 0.1884634, 0.2784311, 0.4183907, 0.634656, 1.480455", \
+            "0.03610737, 0.04263866, 0.05257145, 0.07565164, 0.09782136, 0.1332263, 0.1897947, 0.2792058, 0.4187968, 0.6348773, 1.480491", \
+            "0.0399491, 0.0465275, 0.056222, 0.07861656, 0.1002459, 0.1350367, 0.191005, 0.2799233, 0.4192159, 0.6351126, 1.480574", \
+            "0.04505217, 0.05180954, 0.06133705, 0.08286964, 0.1037613, 0.1376922, 0.1927751, 0.2809829, 0.4198142, 0.6354813, 1.480729", \
+            "0.0511209, 0.05845292, 0.06822796, 0.08903177, 0.1089855, 0.1416887, 0.195477, 0.2825847, 0.420692, 0.6359998, 1.480997", \
+            "0.05822811, 0.06621746, 0.0765456, 0.09705419, 0.1161254, 0.1474103, 0.1995069, 0.2850508, 0.4220206, 0.6367387, 1.481388", \
+            "0.06722244, 0.07603478, 0.08707712, 0.1075293, 0.125648, 0.1552316, 0.205158, 0.2886086, 0.4239734, 0.637766, 1.481903");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.027591, 0.03349074, 0.04202005, 0.06034944, 0.07684118, 0.1021848, 0.1417923, 0.2042539, 0.3025307, 0.4558654, 1.05918", \
-            "0.02759371, 0.03349835, 0.04203422, 0.0603672, 0.07685871, 0.1021945, 0.1417977, 0.2042577, 0.3025276, 0.4558617, 1.059181", \
-            "0.02779638, 0.03367727, 0.04218802, 0.06048316, 0.07694633, 0.102252, 0.1418323, 0.2042719, 0.3025373, 0.4558734, 1.05918", \
-            "0.02855722, 0.03445202, 0.04294578, 0.06116073, 0.07754874, 0.1027423, 0.1421776, 0.204479, 0.3026253, 0.455894, 1.059187", \
-            "0.0299194, 0.0358234, 0.04425457, 0.0622926, 0.07853343, 0.1035537, 0.142802, 0.2049223, 0.3029029, 0.4560402, 1.059167", \
-            "0.03372001, 0.03971978, 0.04810344, 0.06576401, 0.0816532, 0.1061951, 0.1448365, 0.2062911, 0.3036946, 0.4564395, 1.059286", \
-            "0.036968, 0.0430387, 0.05138636, 0.06881721, 0.08448516, 0.1086939, 0.1468524, 0.207762, 0.3046134, 0.4569242, 1.059383", \
-            "0.04122447, 0.04754106, 0.05603233, 0.07325096, 0.0885477, 0.1122159, 0.1497191, 0.2098417, 0.3059948, 0.457764, 1.059658", \
-            "0.04691746, 0.05359818, 0.06237882, 0.07943423, 0.09431625, 0.1173225, 0.1539101, 0.2129331, 0.3080334, 0.4589651, 1.060087", \
-            "0.05469666, 0.06180348, 0.0709899, 0.08811894, 0.1025684, 0.1247213, 0.1600548, 0.2175638, 0.3110678, 0.4607707, 1.06078", \
-            "0.06381068, 0.07156324, 0.08155511, 0.09951326, 0.1138367, 0.135173, 0.168953, 0.2243645, 0.3156213, 0.4634288, 1.061742");
+            "0.02664353, 0.03252816, 0.04107763, 0.0595108, 0.07613102, 0.101701, 0.1416846, 0.2047031, 0.3037328, 0.4580801, 1.064827", \
+            "0.02664687, 0.03253637, 0.0410938, 0.05952996, 0.07614877, 0.101708, 0.1416925, 0.2047039, 0.3037295, 0.4580798, 1.06483", \
+            "0.02685307, 0.03272045, 0.04125365, 0.05965005, 0.0762373, 0.1017704, 0.141724, 0.2047241, 0.3037363, 0.4580815, 1.064809", \
+            "0.02766231, 0.03353177, 0.04203841, 0.06034424, 0.07684893, 0.1022641, 0.1420705, 0.2049209, 0.303822, 0.4581032, 1.064806", \
+            "0.02905208, 0.03495434, 0.04344118, 0.06159627, 0.07795206, 0.1031695, 0.14275, 0.2054047, 0.3041103, 0.4582527, 1.064811", \
+            "0.03289989, 0.03886491, 0.04727212, 0.065088, 0.08110393, 0.1058487, 0.1448334, 0.2067995, 0.3049327, 0.4586731, 1.064922", \
+            "0.03623533, 0.04230742, 0.0506622, 0.06817467, 0.08394397, 0.1083484, 0.1468447, 0.2082732, 0.3058654, 0.4591595, 1.065025", \
+            "0.04062383, 0.04689331, 0.05534625, 0.0726166, 0.08804914, 0.1119213, 0.1497462, 0.210385, 0.307232, 0.4600051, 1.065328", \
+            "0.04648527, 0.05308437, 0.06179501, 0.07889678, 0.09389158, 0.117087, 0.1539978, 0.2134947, 0.3093011, 0.461227, 1.065775", \
+            "0.05424895, 0.06137494, 0.07060102, 0.08779476, 0.1023197, 0.1246274, 0.1602408, 0.2181836, 0.3123866, 0.4630552, 1.066513", \
+            "0.06307336, 0.07083776, 0.08085692, 0.09889539, 0.1133411, 0.1349174, 0.1690866, 0.2250095, 0.3169886, 0.4657599, 1.0675");
         }
       }
     }

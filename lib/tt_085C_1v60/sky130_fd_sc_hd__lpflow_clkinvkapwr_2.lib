@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
-      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
-      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
-      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
-      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
-      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
-      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
-      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
-      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
-      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
-      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+      "0, 0.00025348, 0.0005129894, 0.001204785, 0.00219092, 0.003061615, 0.003865108, 0.00535949, 0.006779271, 0.008183874, 0.009674374, 0.01146498, 0.01386511, 0.01557039, 0.0184884, 0.02308405, 0.02718513, 0.03021827, 0.04072698", \
+      "0, 0.0006489087, 0.001313253, 0.00308425, 0.005608755, 0.007837733, 0.009894677, 0.01372029, 0.01735493, 0.02095072, 0.0247664, 0.02935035, 0.03549468, 0.0398602, 0.04733031, 0.05909516, 0.06959394, 0.07735877, 0.1042611", \
+      "0, 0.001540492, 0.003065302, 0.006950557, 0.01222538, 0.01674557, 0.02085382, 0.02841332, 0.03556602, 0.04263941, 0.05000147, 0.05833088, 0.06875382, 0.07586, 0.08639368, 0.1082586, 0.1340935, 0.1489939, 0.1962962", \
+      "0, 0.004547023, 0.008613937, 0.01791868, 0.02934954, 0.03862212, 0.04682401, 0.0616073, 0.07540832, 0.08897651, 0.1028928, 0.117934, 0.136324, 0.1485091, 0.1652756, 0.1944406, 0.2408775, 0.2769189, 0.3683725", \
+      "0, 0.01289646, 0.02290822, 0.04353472, 0.06695839, 0.08524436, 0.1011317, 0.1293825, 0.1554978, 0.1810364, 0.2070883, 0.2352032, 0.2691317, 0.2912557, 0.3210072, 0.3704376, 0.4387479, 0.4999679, 0.6835816", \
+      "0, 0.03358727, 0.05585644, 0.09827954, 0.14408, 0.1790409, 0.2091176, 0.2621814, 0.3109672, 0.3585373, 0.4070057, 0.4592698, 0.5221176, 0.5627005, 0.6167569, 0.7050022, 0.8212101, 0.9163217, 1.248066", \
+      "0, 0.05304751, 0.08553988, 0.1456395, 0.2094098, 0.2577266, 0.2991523, 0.3720645, 0.4389743, 0.5041605, 0.5705786, 0.6421603, 0.7281523, 0.7835142, 0.8570569, 0.9765171, 1.131859, 1.255166, 1.693463", \
+      "0, 0.08183236, 0.1283968, 0.2125317, 0.3006294, 0.3670208, 0.4238067, 0.5235734, 0.6150088, 0.7040356, 0.7947352, 0.892479, 1.009807, 1.085172, 1.18509, 1.346875, 1.555467, 1.717671, 2.293767", \
+      "0, 0.1243103, 0.1903868, 0.3076732, 0.4292933, 0.5205657, 0.598483, 0.7352021, 0.8603825, 0.982207, 1.10631, 1.240047, 1.400483, 1.50338, 1.639586, 1.85964, 2.141665, 2.357859, 3.118319", \
+      "0, 0.1857536, 0.278928, 0.4420081, 0.6098607, 0.7354532, 0.8425267, 1.030223, 1.201951, 1.369023, 1.539201, 1.722631, 1.942527, 2.083406, 2.269727, 2.570156, 2.953647, 3.244775, 4.256176", \
+      "0, 0.2714686, 0.4011132, 0.6257449, 0.8556537, 1.0273, 1.17351, 1.429621, 1.663829, 1.891636, 2.123657, 2.373759, 2.67351, 2.865348, 3.118887, 3.527283, 4.047015, 4.438888, 5.784342");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
-      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
-      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
-      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
-      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
-      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
-      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
-      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
-      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
-      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
-      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+      "0, 0.0001885557, 0.0003877048, 0.0009330155, 0.001764506, 0.002542141, 0.003288616, 0.004744809, 0.006213525, 0.007730574, 0.009322412, 0.01108355, 0.01328862, 0.01490879, 0.01747462, 0.02221128, 0.02653522, 0.02948586, 0.03898989", \
+      "0, 0.0004827025, 0.0009925243, 0.00238852, 0.004517135, 0.00650788, 0.008418858, 0.01214671, 0.01590662, 0.01979027, 0.02386538, 0.02837388, 0.03401886, 0.0381665, 0.04473502, 0.05686088, 0.06793017, 0.07548379, 0.09981412", \
+      "0, 0.001034904, 0.002107428, 0.005012028, 0.009353949, 0.01335166, 0.01714971, 0.02447144, 0.03175452, 0.0391943, 0.04690601, 0.05518, 0.06504971, 0.07175654, 0.08155995, 0.1044191, 0.1291341, 0.1437288, 0.1881251", \
+      "0, 0.002718193, 0.005397708, 0.01223952, 0.02178886, 0.03019059, 0.03796319, 0.0525466, 0.06664302, 0.08073537, 0.09509184, 0.1101276, 0.1274632, 0.1385952, 0.1536877, 0.1799065, 0.231079, 0.2650782, 0.3502793", \
+      "0, 0.007151094, 0.01370384, 0.02916591, 0.04921202, 0.06614993, 0.08149673, 0.1097626, 0.1366025, 0.1630952, 0.1898589, 0.2177093, 0.2494967, 0.2695705, 0.2962113, 0.3402086, 0.4054716, 0.4732303, 0.644624", \
+      "0, 0.01825587, 0.03332703, 0.06621286, 0.1063199, 0.139238, 0.1686556, 0.2222276, 0.2725788, 0.3219306, 0.3715898, 0.4231022, 0.4816556, 0.5183687, 0.5666763, 0.6448865, 0.7492747, 0.846368, 1.165955", \
+      "0, 0.02891362, 0.05135514, 0.09863964, 0.1549533, 0.200694, 0.2413796, 0.3151969, 0.3843501, 0.4519825, 0.5199496, 0.5903997, 0.6703796, 0.7204307, 0.7861272, 0.8919188, 1.030241, 1.150264, 1.573591", \
+      "0, 0.04517546, 0.07800734, 0.1450677, 0.2234143, 0.2865344, 0.3424891, 0.4437186, 0.5383192, 0.6306925, 0.7234328, 0.8195141, 0.9284891, 0.9965996, 1.085842, 1.229013, 1.413767, 1.566315, 2.118853", \
+      "0, 0.06989893, 0.1173995, 0.2118972, 0.3206162, 0.4076674, 0.4846274, 0.6235663, 0.7531763, 0.8795844, 1.006404, 1.137749, 1.286627, 1.379568, 1.501223, 1.695885, 1.9449, 2.143588, 2.864244", \
+      "0, 0.1069942, 0.1750927, 0.3075785, 0.4582638, 0.5783644, 0.6843071, 0.8752762, 1.053184, 1.22655, 1.400389, 1.580392, 1.784307, 1.91154, 2.077916, 2.343636, 2.681526, 2.944935, 3.889621", \
+      "0, 0.1602029, 0.2562373, 0.4399441, 0.6470027, 0.8114539, 0.9563105, 1.217114, 1.459854, 1.696244, 1.933194, 2.178495, 2.45631, 2.629552, 2.855958, 3.217042, 3.674359, 4.025346, 5.264855");
   }
   cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
     area : 5.0048;
@@ -88,13 +88,13 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A";
-      value : 0.00416662;
+      value : 0.002918904;
     }
     leakage_power () {
       when : "A";
-      value : 0.009777573;
+      value : 0.0194837;
     }
-    cell_leakage_power : 0.006972097;
+    cell_leakage_power : 0.0112013;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -121,9 +121,9 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004555976;
-      rise_capacitance : 0.005085095;
-      fall_capacitance : 0.004026858;
+      capacitance : 0.004590597;
+      rise_capacitance : 0.005107083;
+      fall_capacitance : 0.00407411;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.02157328, 0.0282274, 0.03779656, 0.05873609, 0.07751434, 0.1057152, 0.1481265, 0.2119554, 0.3080488, 0.4527445, 0.9987698", \
-            "0.02879238, 0.03693869, 0.04793294, 0.06986902, 0.08884996, 0.1171024, 0.1595528, 0.2234066, 0.3195202, 0.4642287, 1.01027", \
-            "0.0365925, 0.04565986, 0.05795534, 0.08218616, 0.1023777, 0.1314081, 0.1740953, 0.2379841, 0.3341197, 0.4788367, 1.024894", \
-            "0.04832316, 0.05966543, 0.07396065, 0.1005528, 0.1220073, 0.1527116, 0.1969506, 0.2619047, 0.358139, 0.5028825, 1.048954", \
-            "0.06487361, 0.0807564, 0.09961067, 0.1323615, 0.1571062, 0.1905744, 0.2372885, 0.3040885, 0.4023612, 0.5478196, 1.093917", \
-            "0.08693408, 0.1094168, 0.1361103, 0.180069, 0.2114278, 0.2520004, 0.3058012, 0.3785906, 0.4807638, 0.6292729, 1.177581", \
-            "0.1005338, 0.1276451, 0.1594315, 0.2118754, 0.2483252, 0.2945224, 0.3540811, 0.4331503, 0.5407652, 0.6925006, 1.244666", \
-            "0.1159118, 0.1482892, 0.1864391, 0.2488759, 0.2921108, 0.3456314, 0.4132094, 0.500369, 0.6162357, 0.7753852, 1.334712", \
-            "0.1336952, 0.1720665, 0.2178201, 0.2923373, 0.344038, 0.407352, 0.485489, 0.5840761, 0.7116541, 0.8818045, 1.45495", \
-            "0.1543918, 0.1995707, 0.254081, 0.3436105, 0.4051364, 0.4810009, 0.5731036, 0.6867471, 0.8304138, 1.017331, 1.616965", \
-            "0.1779112, 0.2307337, 0.2949211, 0.4018013, 0.4753435, 0.5653951, 0.6754254, 0.8083793, 0.9727597, 1.181259, 1.823983");
+            "0.02063336, 0.0269028, 0.03592003, 0.05563847, 0.07332786, 0.09989625, 0.1398537, 0.1999908, 0.29053, 0.4268572, 0.9413228", \
+            "0.02755802, 0.03530159, 0.0457198, 0.06642996, 0.08433207, 0.1109452, 0.1509368, 0.2110969, 0.3016508, 0.4379923, 0.9524662", \
+            "0.03487396, 0.04369401, 0.05546024, 0.07873333, 0.09785618, 0.1252375, 0.1654888, 0.2256788, 0.3162536, 0.4525988, 0.9670912", \
+            "0.04556377, 0.05670035, 0.0705966, 0.09621978, 0.1166198, 0.1458618, 0.1877377, 0.2490074, 0.3397109, 0.4760809, 0.9905785", \
+            "0.05996448, 0.07567852, 0.09430438, 0.1262473, 0.1501178, 0.1823191, 0.2269177, 0.2903147, 0.3831151, 0.520322, 1.034838", \
+            "0.07802147, 0.1004743, 0.1268596, 0.1703507, 0.2010638, 0.2405429, 0.2923336, 0.3620485, 0.4593823, 0.5998548, 1.116901", \
+            "0.08847476, 0.1154509, 0.1470718, 0.1990543, 0.2350016, 0.2801933, 0.3380683, 0.4142338, 0.5171041, 0.6614579, 1.182696", \
+            "0.09971427, 0.1317877, 0.1698105, 0.2317011, 0.2746301, 0.3273394, 0.3933473, 0.4778405, 0.5895413, 0.7414601, 1.270608", \
+            "0.1119069, 0.1497823, 0.195211, 0.2693665, 0.3205432, 0.3834383, 0.4602635, 0.5564181, 0.6798132, 0.8434731, 1.387894", \
+            "0.1249439, 0.1695305, 0.2233991, 0.3125334, 0.3736132, 0.4487511, 0.540234, 0.6518315, 0.7917555, 0.9721722, 1.545299", \
+            "0.1383521, 0.1903543, 0.2536793, 0.359668, 0.4330074, 0.5222868, 0.6313455, 0.7631518, 0.9243837, 1.127306, 1.744252");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.02491909, 0.03243506, 0.04338487, 0.06730951, 0.08868022, 0.1207305, 0.1688956, 0.2413578, 0.3504344, 0.5146638, 1.134382", \
-            "0.03100411, 0.03983674, 0.05185499, 0.07653946, 0.09807872, 0.1302443, 0.1784981, 0.2510223, 0.3601437, 0.5244019, 1.144155", \
-            "0.03694943, 0.04687187, 0.06052264, 0.08759448, 0.1100005, 0.1426952, 0.1910697, 0.2636665, 0.3728395, 0.537132, 1.156933", \
-            "0.04611897, 0.05807237, 0.07369161, 0.1034463, 0.1275329, 0.1619276, 0.2116127, 0.2848152, 0.3940562, 0.5584008, 1.178248", \
-            "0.05864644, 0.07456459, 0.0944949, 0.1302695, 0.1577975, 0.1954814, 0.2481769, 0.3235596, 0.4344455, 0.5990545, 1.218944", \
-            "0.07403599, 0.09578509, 0.1224983, 0.1690539, 0.2031875, 0.2480444, 0.308015, 0.3900006, 0.5055878, 0.6734288, 1.294626", \
-            "0.08257797, 0.1082865, 0.1396835, 0.193752, 0.2328734, 0.2832861, 0.3493242, 0.4377316, 0.5589721, 0.730739, 1.355388", \
-            "0.09134761, 0.1215501, 0.1586208, 0.2214757, 0.2669783, 0.3245905, 0.3985475, 0.4953551, 0.6255001, 0.8049354, 1.437471", \
-            "0.1000477, 0.1356289, 0.1792717, 0.2532596, 0.3059234, 0.3729806, 0.45735, 0.5655852, 0.7074906, 0.8989221, 1.546821", \
-            "0.1081243, 0.1502067, 0.2014838, 0.2888519, 0.3506444, 0.4283816, 0.5265661, 0.6497296, 0.8079722, 1.016188, 1.693155", \
-            "0.1146743, 0.1640822, 0.2243911, 0.3267919, 0.3996205, 0.4903093, 0.6039478, 0.7465193, 0.9254496, 1.156105, 1.877288");
+            "0.02575921, 0.03357921, 0.04496378, 0.06978385, 0.09193293, 0.125139, 0.1750322, 0.2500878, 0.3630627, 0.5331595, 1.175011", \
+            "0.03196954, 0.04110023, 0.05356058, 0.07915908, 0.1014852, 0.1348223, 0.184817, 0.2599433, 0.3729706, 0.543101, 1.184993", \
+            "0.03819195, 0.0483183, 0.06234264, 0.09020842, 0.1134184, 0.1472937, 0.1974123, 0.272625, 0.3857154, 0.555887, 1.197831", \
+            "0.04803786, 0.06018091, 0.0761274, 0.1066177, 0.1314503, 0.1669071, 0.2183328, 0.2941402, 0.4073116, 0.5775467, 1.219559", \
+            "0.06192151, 0.07801009, 0.09815746, 0.134602, 0.1627869, 0.201423, 0.255683, 0.3335192, 0.4483136, 0.6187891, 1.260868", \
+            "0.07998931, 0.1017248, 0.1286707, 0.1756737, 0.2103411, 0.2561075, 0.3175595, 0.4017941, 0.520899, 0.6944904, 1.33776", \
+            "0.09073619, 0.1164112, 0.1478123, 0.2024123, 0.2419316, 0.293149, 0.3604987, 0.4511336, 0.5758128, 0.7529062, 1.399476", \
+            "0.1025143, 0.132662, 0.1696812, 0.2328835, 0.27879, 0.3370362, 0.4122305, 0.5110476, 0.6443909, 0.8290822, 1.482997", \
+            "0.115625, 0.1508972, 0.1944409, 0.2683567, 0.3215332, 0.389164, 0.474547, 0.584677, 0.7296927, 0.9259325, 1.5945", \
+            "0.1299474, 0.1713953, 0.2223883, 0.3095694, 0.3713545, 0.4498494, 0.5488451, 0.6736229, 0.8347551, 1.04776, 1.744047", \
+            "0.1450589, 0.1935857, 0.2530774, 0.3551608, 0.4278483, 0.5186509, 0.6333739, 0.7770778, 0.9585658, 1.193612, 1.933602");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01407353, 0.02189347, 0.03463614, 0.06401346, 0.09075572, 0.1310432, 0.191713, 0.2830747, 0.4206689, 0.6278752, 1.409873", \
-            "0.01738151, 0.02565233, 0.03790965, 0.06577454, 0.09164448, 0.1313895, 0.1917529, 0.2830779, 0.4206668, 0.6278703, 1.409873", \
-            "0.02053309, 0.0290857, 0.04193503, 0.07038487, 0.0957369, 0.1342914, 0.1932928, 0.2835874, 0.4206772, 0.6278751, 1.409857", \
-            "0.02756373, 0.03596936, 0.04852531, 0.07623559, 0.1015224, 0.1398862, 0.198247, 0.2869327, 0.4224358, 0.6282706, 1.409854", \
-            "0.04003784, 0.04988384, 0.06329025, 0.09080397, 0.1150205, 0.1516381, 0.2080398, 0.2949505, 0.4279736, 0.6317687, 1.40988", \
-            "0.05945603, 0.07276087, 0.08889894, 0.1192271, 0.1439816, 0.1802233, 0.2344973, 0.316936, 0.4453563, 0.6433789, 1.413468", \
-            "0.07302768, 0.08870464, 0.1076834, 0.1406986, 0.1669598, 0.2038928, 0.2580226, 0.3393555, 0.4638715, 0.6580417, 1.418356", \
-            "0.0893252, 0.1082121, 0.1306212, 0.1681834, 0.1963922, 0.235294, 0.2904229, 0.3714912, 0.4937611, 0.6823931, 1.429157", \
-            "0.1092413, 0.1323581, 0.1590044, 0.2033383, 0.2346713, 0.2764504, 0.3339696, 0.4163413, 0.5380439, 0.7221695, 1.452018", \
-            "0.1338126, 0.1618258, 0.1943817, 0.2469845, 0.283743, 0.3300238, 0.3918271, 0.4770158, 0.5999245, 0.783008, 1.494997", \
-            "0.163697, 0.197047, 0.2365994, 0.2995481, 0.3431803, 0.3969518, 0.4648732, 0.5560544, 0.6824186, 0.8660112, 1.562776");
+            "0.01346751, 0.02086992, 0.03291273, 0.06071898, 0.08603196, 0.1241748, 0.1816144, 0.2681104, 0.3983788, 0.5945503, 1.33489", \
+            "0.01681522, 0.02461315, 0.03616, 0.06248565, 0.08694416, 0.1245335, 0.1816662, 0.268113, 0.3983723, 0.5945485, 1.334879", \
+            "0.02013676, 0.02822056, 0.04060482, 0.06743833, 0.09131404, 0.1275264, 0.1832294, 0.2686461, 0.3983915, 0.5945469, 1.334897", \
+            "0.02732597, 0.03542403, 0.04720031, 0.07338092, 0.09729568, 0.1334879, 0.1884784, 0.2722542, 0.4002341, 0.5949923, 1.334893", \
+            "0.03988388, 0.04949843, 0.06235818, 0.08847782, 0.1113273, 0.1460108, 0.1990815, 0.280963, 0.4064341, 0.5987542, 1.334947", \
+            "0.05935203, 0.07248686, 0.08841794, 0.1175042, 0.1410766, 0.1753902, 0.2265571, 0.3042998, 0.4250494, 0.6115498, 1.338854", \
+            "0.07280427, 0.08841325, 0.1072402, 0.1394181, 0.1644973, 0.1995804, 0.2506821, 0.3274801, 0.4446191, 0.6273465, 1.344359", \
+            "0.08888814, 0.107964, 0.1301115, 0.1672742, 0.1945035, 0.2317106, 0.2839268, 0.3603227, 0.4756597, 0.6529409, 1.356591", \
+            "0.1085602, 0.131775, 0.1585412, 0.2024729, 0.2332812, 0.2735184, 0.3286434, 0.4064989, 0.5211361, 0.6947637, 1.38136", \
+            "0.1329281, 0.1608556, 0.1936482, 0.2459543, 0.282518, 0.3278451, 0.387174, 0.4686956, 0.5850322, 0.7573906, 1.427108", \
+            "0.1626414, 0.1956896, 0.2352982, 0.2985752, 0.3417048, 0.3952108, 0.4614146, 0.548731, 0.669289, 0.8428842, 1.498546");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01342951, 0.02198917, 0.0356507, 0.06681634, 0.0950773, 0.1376418, 0.2017414, 0.2982714, 0.4436475, 0.6625783, 1.488831", \
-            "0.016315, 0.02476541, 0.03769071, 0.06767054, 0.09547601, 0.1377701, 0.2017407, 0.2982715, 0.4436524, 0.6625785, 1.488827", \
-            "0.01914936, 0.02827611, 0.04200741, 0.07175407, 0.09857415, 0.1395899, 0.2025213, 0.2984535, 0.4436493, 0.6625773, 1.488834", \
-            "0.02517248, 0.03462977, 0.04826037, 0.07801863, 0.104706, 0.1451425, 0.2067028, 0.3008134, 0.444585, 0.6626516, 1.488829", \
-            "0.03577044, 0.04706654, 0.06212103, 0.09240316, 0.1186138, 0.1579027, 0.2175128, 0.3091652, 0.4497411, 0.6652705, 1.488831", \
-            "0.05235904, 0.06704364, 0.08555498, 0.1195092, 0.1470413, 0.1866066, 0.2449203, 0.3328363, 0.468391, 0.6772677, 1.491325", \
-            "0.06400231, 0.08100166, 0.1021109, 0.1395721, 0.1688575, 0.2097427, 0.2686151, 0.3559741, 0.4881691, 0.6931127, 1.496088", \
-            "0.07829453, 0.09833076, 0.1223189, 0.1648505, 0.1965258, 0.2399295, 0.3005917, 0.3882829, 0.5193249, 0.7190099, 1.507566", \
-            "0.09626863, 0.1197836, 0.1479064, 0.1961882, 0.2319109, 0.2787381, 0.3430051, 0.4331311, 0.5641915, 0.7611142, 1.531976", \
-            "0.1191124, 0.1465692, 0.1796925, 0.2350893, 0.2759349, 0.3284839, 0.3975704, 0.4927019, 0.6268661, 0.8233562, 1.577957", \
-            "0.1471913, 0.1794124, 0.2181041, 0.283006, 0.3289881, 0.3890148, 0.4657279, 0.5673781, 0.707967, 0.9079533, 1.650352");
+            "0.01385903, 0.02272469, 0.03686125, 0.06911866, 0.0983589, 0.1423944, 0.2087167, 0.3085926, 0.4590072, 0.6855292, 1.540405", \
+            "0.01671863, 0.02550413, 0.03890213, 0.06994119, 0.09873461, 0.1425116, 0.2087165, 0.3085922, 0.4590101, 0.6855255, 1.540405", \
+            "0.01950756, 0.02891335, 0.04299951, 0.07387093, 0.1017163, 0.1442949, 0.2094749, 0.3087518, 0.4590058, 0.6855221, 1.540408", \
+            "0.02552243, 0.03521287, 0.0493042, 0.08002012, 0.1076564, 0.1495909, 0.2134654, 0.3110184, 0.4599201, 0.6855807, 1.540404", \
+            "0.03604964, 0.04756651, 0.06303269, 0.09425823, 0.1213533, 0.1619775, 0.2238456, 0.3189258, 0.4647124, 0.6880799, 1.540409", \
+            "0.05244619, 0.06744542, 0.08623949, 0.1211816, 0.1494679, 0.1903569, 0.2507864, 0.341864, 0.4826505, 0.6994131, 1.542751", \
+            "0.06399148, 0.08122448, 0.1027755, 0.141043, 0.1712179, 0.2132851, 0.2741257, 0.3646566, 0.5018287, 0.7145846, 1.547188", \
+            "0.078117, 0.09835312, 0.1228349, 0.1660796, 0.1985985, 0.2433281, 0.3058466, 0.3966178, 0.532408, 0.7397719, 1.557834", \
+            "0.09582042, 0.1195861, 0.1479867, 0.1973486, 0.2336053, 0.2817269, 0.3479475, 0.4409856, 0.5768356, 0.7809358, 1.581084", \
+            "0.1182725, 0.1460177, 0.1794893, 0.2359039, 0.2775648, 0.3309463, 0.4019666, 0.4999416, 0.6386502, 0.8424122, 1.625704", \
+            "0.1461777, 0.1783042, 0.2174513, 0.2830312, 0.3301997, 0.3913644, 0.4695117, 0.574135, 0.7188705, 0.925638, 1.695987");
         }
       }
     }

@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
-      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
-      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
-      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
-      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
-      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
-      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
-      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
-      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
-      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
-      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+      "0, 0.00025348, 0.0005129894, 0.001204785, 0.00219092, 0.003061615, 0.003865108, 0.00535949, 0.006779271, 0.008183874, 0.009674374, 0.01146498, 0.01386511, 0.01557039, 0.0184884, 0.02308405, 0.02718513, 0.03021827, 0.04072698", \
+      "0, 0.0006489087, 0.001313253, 0.00308425, 0.005608755, 0.007837733, 0.009894677, 0.01372029, 0.01735493, 0.02095072, 0.0247664, 0.02935035, 0.03549468, 0.0398602, 0.04733031, 0.05909516, 0.06959394, 0.07735877, 0.1042611", \
+      "0, 0.001540492, 0.003065302, 0.006950557, 0.01222538, 0.01674557, 0.02085382, 0.02841332, 0.03556602, 0.04263941, 0.05000147, 0.05833088, 0.06875382, 0.07586, 0.08639368, 0.1082586, 0.1340935, 0.1489939, 0.1962962", \
+      "0, 0.004547023, 0.008613937, 0.01791868, 0.02934954, 0.03862212, 0.04682401, 0.0616073, 0.07540832, 0.08897651, 0.1028928, 0.117934, 0.136324, 0.1485091, 0.1652756, 0.1944406, 0.2408775, 0.2769189, 0.3683725", \
+      "0, 0.01289646, 0.02290822, 0.04353472, 0.06695839, 0.08524436, 0.1011317, 0.1293825, 0.1554978, 0.1810364, 0.2070883, 0.2352032, 0.2691317, 0.2912557, 0.3210072, 0.3704376, 0.4387479, 0.4999679, 0.6835816", \
+      "0, 0.03358727, 0.05585644, 0.09827954, 0.14408, 0.1790409, 0.2091176, 0.2621814, 0.3109672, 0.3585373, 0.4070057, 0.4592698, 0.5221176, 0.5627005, 0.6167569, 0.7050022, 0.8212101, 0.9163217, 1.248066", \
+      "0, 0.05304751, 0.08553988, 0.1456395, 0.2094098, 0.2577266, 0.2991523, 0.3720645, 0.4389743, 0.5041605, 0.5705786, 0.6421603, 0.7281523, 0.7835142, 0.8570569, 0.9765171, 1.131859, 1.255166, 1.693463", \
+      "0, 0.08183236, 0.1283968, 0.2125317, 0.3006294, 0.3670208, 0.4238067, 0.5235734, 0.6150088, 0.7040356, 0.7947352, 0.892479, 1.009807, 1.085172, 1.18509, 1.346875, 1.555467, 1.717671, 2.293767", \
+      "0, 0.1243103, 0.1903868, 0.3076732, 0.4292933, 0.5205657, 0.598483, 0.7352021, 0.8603825, 0.982207, 1.10631, 1.240047, 1.400483, 1.50338, 1.639586, 1.85964, 2.141665, 2.357859, 3.118319", \
+      "0, 0.1857536, 0.278928, 0.4420081, 0.6098607, 0.7354532, 0.8425267, 1.030223, 1.201951, 1.369023, 1.539201, 1.722631, 1.942527, 2.083406, 2.269727, 2.570156, 2.953647, 3.244775, 4.256176", \
+      "0, 0.2714686, 0.4011132, 0.6257449, 0.8556537, 1.0273, 1.17351, 1.429621, 1.663829, 1.891636, 2.123657, 2.373759, 2.67351, 2.865348, 3.118887, 3.527283, 4.047015, 4.438888, 5.784342");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
-      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
-      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
-      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
-      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
-      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
-      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
-      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
-      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
-      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
-      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+      "0, 0.0001885557, 0.0003877048, 0.0009330155, 0.001764506, 0.002542141, 0.003288616, 0.004744809, 0.006213525, 0.007730574, 0.009322412, 0.01108355, 0.01328862, 0.01490879, 0.01747462, 0.02221128, 0.02653522, 0.02948586, 0.03898989", \
+      "0, 0.0004827025, 0.0009925243, 0.00238852, 0.004517135, 0.00650788, 0.008418858, 0.01214671, 0.01590662, 0.01979027, 0.02386538, 0.02837388, 0.03401886, 0.0381665, 0.04473502, 0.05686088, 0.06793017, 0.07548379, 0.09981412", \
+      "0, 0.001034904, 0.002107428, 0.005012028, 0.009353949, 0.01335166, 0.01714971, 0.02447144, 0.03175452, 0.0391943, 0.04690601, 0.05518, 0.06504971, 0.07175654, 0.08155995, 0.1044191, 0.1291341, 0.1437288, 0.1881251", \
+      "0, 0.002718193, 0.005397708, 0.01223952, 0.02178886, 0.03019059, 0.03796319, 0.0525466, 0.06664302, 0.08073537, 0.09509184, 0.1101276, 0.1274632, 0.1385952, 0.1536877, 0.1799065, 0.231079, 0.2650782, 0.3502793", \
+      "0, 0.007151094, 0.01370384, 0.02916591, 0.04921202, 0.06614993, 0.08149673, 0.1097626, 0.1366025, 0.1630952, 0.1898589, 0.2177093, 0.2494967, 0.2695705, 0.2962113, 0.3402086, 0.4054716, 0.4732303, 0.644624", \
+      "0, 0.01825587, 0.03332703, 0.06621286, 0.1063199, 0.139238, 0.1686556, 0.2222276, 0.2725788, 0.3219306, 0.3715898, 0.4231022, 0.4816556, 0.5183687, 0.5666763, 0.6448865, 0.7492747, 0.846368, 1.165955", \
+      "0, 0.02891362, 0.05135514, 0.09863964, 0.1549533, 0.200694, 0.2413796, 0.3151969, 0.3843501, 0.4519825, 0.5199496, 0.5903997, 0.6703796, 0.7204307, 0.7861272, 0.8919188, 1.030241, 1.150264, 1.573591", \
+      "0, 0.04517546, 0.07800734, 0.1450677, 0.2234143, 0.2865344, 0.3424891, 0.4437186, 0.5383192, 0.6306925, 0.7234328, 0.8195141, 0.9284891, 0.9965996, 1.085842, 1.229013, 1.413767, 1.566315, 2.118853", \
+      "0, 0.06989893, 0.1173995, 0.2118972, 0.3206162, 0.4076674, 0.4846274, 0.6235663, 0.7531763, 0.8795844, 1.006404, 1.137749, 1.286627, 1.379568, 1.501223, 1.695885, 1.9449, 2.143588, 2.864244", \
+      "0, 0.1069942, 0.1750927, 0.3075785, 0.4582638, 0.5783644, 0.6843071, 0.8752762, 1.053184, 1.22655, 1.400389, 1.580392, 1.784307, 1.91154, 2.077916, 2.343636, 2.681526, 2.944935, 3.889621", \
+      "0, 0.1602029, 0.2562373, 0.4399441, 0.6470027, 0.8114539, 0.9563105, 1.217114, 1.459854, 1.696244, 1.933194, 2.178495, 2.45631, 2.629552, 2.855958, 3.217042, 3.674359, 4.025346, 5.264855");
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
     area : 7.5072;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.008174066;
+      value : 0.01644262;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.00650868;
+      value : 0.01658235;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.0119897;
+      value : 0.008631864;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.008034844;
+      value : 0.01762736;
     }
-    cell_leakage_power : 0.008676823;
+    cell_leakage_power : 0.01482105;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001492289;
-      rise_capacitance : 0.001487432;
-      fall_capacitance : 0.001497147;
+      capacitance : 0.001490979;
+      rise_capacitance : 0.00148584;
+      fall_capacitance : 0.001496118;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001374799;
-      rise_capacitance : 0.001366032;
-      fall_capacitance : 0.001383567;
+      capacitance : 0.001373752;
+      rise_capacitance : 0.001362517;
+      fall_capacitance : 0.001384987;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.112599, 0.1293109, 0.1486523, 0.1840274, 0.2121409, 0.2512452, 0.3060252, 0.383078, 0.4916939, 0.6449474, 1.166718", \
-            "0.1195734, 0.1362667, 0.1555877, 0.1909574, 0.2190801, 0.2582035, 0.3129978, 0.3900654, 0.4986848, 0.6519423, 1.173721", \
-            "0.1274024, 0.1441248, 0.1634641, 0.1988453, 0.2269831, 0.2661277, 0.3209495, 0.3980397, 0.5066794, 0.6599469, 1.181697", \
-            "0.1393764, 0.1562039, 0.1756016, 0.2110396, 0.2392073, 0.2783956, 0.3332588, 0.4103835, 0.5190493, 0.6723362, 1.194123", \
-            "0.1599298, 0.1770059, 0.1965726, 0.2321421, 0.2603738, 0.2996266, 0.3545583, 0.4317545, 0.5405, 0.6938308, 1.215686", \
-            "0.1914271, 0.2090893, 0.2290245, 0.2649205, 0.2932664, 0.3326162, 0.3876755, 0.4649963, 0.5738482, 0.7272562, 1.249158", \
-            "0.2121489, 0.2303251, 0.250595, 0.2867538, 0.31518, 0.3545898, 0.4096884, 0.4870941, 0.5960149, 0.7495258, 1.271583", \
-            "0.2357097, 0.2545559, 0.2752884, 0.3118371, 0.3403766, 0.3798414, 0.4349769, 0.5124246, 0.6214223, 0.7750138, 1.297171", \
-            "0.2621406, 0.2819856, 0.3033584, 0.3404256, 0.3691191, 0.4086636, 0.4638296, 0.5412907, 0.6503373, 0.803995, 1.326332", \
-            "0.2901913, 0.3116381, 0.3340531, 0.3719763, 0.400914, 0.4405572, 0.495727, 0.5731789, 0.682235, 0.8359467, 1.358476", \
-            "0.3175844, 0.3412498, 0.3651956, 0.404425, 0.4337938, 0.4736691, 0.5288904, 0.6062784, 0.7152904, 0.8690123, 1.391658");
+            "0.1100853, 0.1256393, 0.14338, 0.1753983, 0.2006524, 0.2356716, 0.2846493, 0.3535084, 0.4505603, 0.5874955, 1.053715", \
+            "0.1170896, 0.1326262, 0.1503493, 0.1823657, 0.2076277, 0.2426623, 0.2916542, 0.3605256, 0.4575796, 0.5945183, 1.06075", \
+            "0.1248331, 0.1404081, 0.1581565, 0.1901961, 0.2154753, 0.2505288, 0.2995442, 0.3684351, 0.4655077, 0.6024471, 1.068631", \
+            "0.1368783, 0.1525575, 0.1703721, 0.2024741, 0.2277878, 0.2628838, 0.3119494, 0.3808704, 0.4779623, 0.6149246, 1.08116", \
+            "0.1574663, 0.1734176, 0.1914181, 0.2236908, 0.2490778, 0.2842529, 0.3333812, 0.4023674, 0.4995344, 0.6365452, 1.102832", \
+            "0.1891032, 0.2056851, 0.2241082, 0.2567567, 0.2822952, 0.3175755, 0.3668372, 0.4359432, 0.5332191, 0.6702939, 1.136617", \
+            "0.2100218, 0.2271655, 0.245965, 0.2789341, 0.3045759, 0.3399307, 0.3892376, 0.4584133, 0.5557619, 0.6929399, 1.159405", \
+            "0.2338944, 0.2517834, 0.2711053, 0.3045434, 0.3303365, 0.3657759, 0.415127, 0.484352, 0.5817509, 0.7190112, 1.185594", \
+            "0.2607634, 0.2797752, 0.2998324, 0.3339037, 0.3599027, 0.3954657, 0.4448671, 0.5141065, 0.6115455, 0.7488544, 1.21559", \
+            "0.2893745, 0.3101838, 0.3314518, 0.3665597, 0.3928895, 0.4286237, 0.4780657, 0.5473044, 0.6447518, 0.782092, 1.249009", \
+            "0.3174878, 0.3406769, 0.3637278, 0.4004303, 0.4273226, 0.4633985, 0.5129658, 0.5821731, 0.6795622, 0.816901, 1.283892");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1549455, 0.168414, 0.18242, 0.2050652, 0.221379, 0.2426683, 0.2709723, 0.3093564, 0.3623505, 0.4364512, 0.6878488", \
-            "0.1654156, 0.1788836, 0.1928964, 0.2155583, 0.2318811, 0.2531772, 0.2814838, 0.3198704, 0.3728659, 0.4469665, 0.6983651", \
-            "0.1790755, 0.1925199, 0.2065253, 0.2292029, 0.2455397, 0.2668511, 0.2951715, 0.3335637, 0.3865611, 0.4606639, 0.7120647", \
-            "0.2004623, 0.2140361, 0.2281442, 0.2509609, 0.2673779, 0.2887677, 0.3171454, 0.3555747, 0.4085896, 0.4826923, 0.7340856", \
-            "0.2395464, 0.2533339, 0.2675958, 0.2906098, 0.3071421, 0.3286471, 0.3571355, 0.39566, 0.4487537, 0.52292, 0.7743086", \
-            "0.3052432, 0.3198262, 0.3347074, 0.358421, 0.3753172, 0.3971765, 0.4259919, 0.4647652, 0.518006, 0.5922325, 0.843731", \
-            "0.351438, 0.3666874, 0.3821223, 0.4065225, 0.4237844, 0.4459971, 0.4750954, 0.5140871, 0.5675025, 0.6418471, 0.8933836", \
-            "0.4075573, 0.4238242, 0.4400767, 0.4653924, 0.4831034, 0.5057417, 0.5352463, 0.5745867, 0.6282384, 0.7026895, 0.9544191", \
-            "0.4761848, 0.493778, 0.5111381, 0.5377243, 0.5560977, 0.5793829, 0.6094719, 0.6492633, 0.7031788, 0.7778153, 1.0297", \
-            "0.5594738, 0.5787644, 0.597629, 0.6260472, 0.6453444, 0.6695091, 0.7003866, 0.7408079, 0.795173, 0.8700428, 1.122072", \
-            "0.6567004, 0.6781888, 0.6990527, 0.7299952, 0.7505829, 0.7759542, 0.8079057, 0.8492275, 0.9042264, 0.9794076, 1.231556");
+            "0.1590071, 0.1728104, 0.1872634, 0.2107459, 0.2277178, 0.2499214, 0.2795224, 0.3197727, 0.3754632, 0.4534259, 0.7180522", \
+            "0.1694194, 0.1832234, 0.1976815, 0.2211783, 0.2381586, 0.2603693, 0.2899729, 0.3302272, 0.3859166, 0.4638802, 0.7285025", \
+            "0.1835006, 0.1972764, 0.2117211, 0.2352263, 0.2522187, 0.2744441, 0.3040615, 0.3443217, 0.4000156, 0.4779821, 0.7426158", \
+            "0.2051672, 0.2190541, 0.2335876, 0.2572143, 0.2742787, 0.296567, 0.3262307, 0.3665216, 0.4222314, 0.5001994, 0.7648255", \
+            "0.2446036, 0.2587075, 0.2733988, 0.2972267, 0.3144086, 0.33682, 0.3666018, 0.4069936, 0.4627857, 0.5408077, 0.8054289", \
+            "0.3111061, 0.3259258, 0.341173, 0.3656434, 0.383163, 0.4059084, 0.4359979, 0.4766127, 0.5325392, 0.610622, 0.8753654", \
+            "0.3580014, 0.3734413, 0.3892213, 0.4143532, 0.4322237, 0.4552995, 0.4856452, 0.5264685, 0.582562, 0.6607536, 0.9255251", \
+            "0.4150855, 0.4314708, 0.4480115, 0.4739999, 0.4922939, 0.515778, 0.5465166, 0.5876705, 0.643966, 0.7222623, 0.9872152", \
+            "0.4849605, 0.5025782, 0.5201496, 0.5473435, 0.5662738, 0.5903761, 0.6216657, 0.6632226, 0.7197614, 0.7982332, 1.063353", \
+            "0.5698405, 0.5890357, 0.6080361, 0.6369564, 0.6567613, 0.6816989, 0.7137259, 0.7558722, 0.8128174, 0.8914828, 1.156749", \
+            "0.6690277, 0.6902778, 0.7111763, 0.7424807, 0.7634951, 0.7895638, 0.8226052, 0.86559, 0.9231041, 1.002024, 1.267376");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03345828, 0.05030277, 0.07248234, 0.117612, 0.1556523, 0.2099798, 0.2873001, 0.3969641, 0.5521401, 0.7714267, 1.518505", \
-            "0.03346824, 0.05031492, 0.07249327, 0.1176192, 0.1556546, 0.2099815, 0.2872996, 0.3969655, 0.5521422, 0.7714329, 1.518512", \
-            "0.03365995, 0.05048504, 0.07262508, 0.1176902, 0.155692, 0.2099967, 0.2873033, 0.3969666, 0.552145, 0.7714331, 1.51851", \
-            "0.03404693, 0.05086742, 0.07297328, 0.1179468, 0.1558986, 0.210138, 0.2873863, 0.3970111, 0.5521549, 0.771435, 1.518502", \
-            "0.03502333, 0.05179164, 0.07377118, 0.1185482, 0.1563679, 0.2104773, 0.2876379, 0.3971759, 0.5522566, 0.7714873, 1.518499", \
-            "0.03711085, 0.05373629, 0.07547273, 0.1197837, 0.1573768, 0.2112741, 0.288239, 0.3976224, 0.5525978, 0.7717062, 1.51857", \
-            "0.03894211, 0.05542128, 0.07690439, 0.120801, 0.1581552, 0.2118578, 0.2886776, 0.3979861, 0.552882, 0.7719539, 1.51868", \
-            "0.04136724, 0.05766602, 0.07885285, 0.1222074, 0.1592323, 0.2126373, 0.2892138, 0.3983893, 0.5532432, 0.772265, 1.518872", \
-            "0.04504411, 0.06092834, 0.08157784, 0.1241321, 0.1607009, 0.2136678, 0.2899143, 0.3988715, 0.5536344, 0.7726397, 1.519166", \
-            "0.05036002, 0.06591209, 0.08583121, 0.1271154, 0.1629277, 0.2151948, 0.2908761, 0.3994576, 0.5540456, 0.7730346, 1.519536", \
-            "0.05709502, 0.07268511, 0.09187003, 0.1315611, 0.1663566, 0.2175877, 0.2923804, 0.4003322, 0.5545508, 0.773406, 1.519983");
+            "0.03188728, 0.04712101, 0.06701856, 0.1074173, 0.1415107, 0.1902931, 0.2598481, 0.3586414, 0.4985486, 0.6963364, 1.370258", \
+            "0.031899, 0.04713459, 0.06703273, 0.107424, 0.1415132, 0.1902948, 0.2598477, 0.358643, 0.498552, 0.6963304, 1.37025", \
+            "0.03211179, 0.04732468, 0.06718347, 0.1075128, 0.1415698, 0.1903217, 0.2598583, 0.3586422, 0.4985525, 0.6963362, 1.370248", \
+            "0.03248962, 0.04770887, 0.06753693, 0.1077772, 0.141785, 0.1904794, 0.25996, 0.3587002, 0.4985736, 0.6963432, 1.37024", \
+            "0.03351466, 0.04868544, 0.06839981, 0.108441, 0.1423085, 0.1908564, 0.2602296, 0.3588826, 0.4986829, 0.6964015, 1.370254", \
+            "0.03570174, 0.05076511, 0.07023957, 0.1098144, 0.1434269, 0.191733, 0.260894, 0.359368, 0.4990454, 0.696643, 1.370331", \
+            "0.03765393, 0.05258677, 0.07182138, 0.1109665, 0.1443219, 0.1923965, 0.2613789, 0.3597471, 0.4993511, 0.6968946, 1.370438", \
+            "0.04027067, 0.05504778, 0.07399116, 0.1125793, 0.1455762, 0.1933053, 0.2619942, 0.3601825, 0.4997089, 0.6972151, 1.370662", \
+            "0.04421574, 0.05864841, 0.07706129, 0.114815, 0.147314, 0.1945539, 0.2628311, 0.3607369, 0.5001143, 0.6975683, 1.370966", \
+            "0.04980902, 0.06413243, 0.08187987, 0.1183086, 0.1499834, 0.1964282, 0.2640358, 0.3614533, 0.5005694, 0.6979466, 1.37133", \
+            "0.0566799, 0.07143415, 0.0886712, 0.1235366, 0.1541066, 0.1993859, 0.265937, 0.362554, 0.5011651, 0.6983258, 1.37173");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.029562, 0.03871892, 0.04952388, 0.06960869, 0.08576213, 0.1085146, 0.1409669, 0.1876426, 0.2548805, 0.3513682, 0.6844593", \
-            "0.02956621, 0.0387296, 0.0495353, 0.06961847, 0.08576479, 0.1085171, 0.1409653, 0.187636, 0.2548707, 0.3513765, 0.6844642", \
-            "0.02963604, 0.03879867, 0.04959888, 0.0696613, 0.08579642, 0.1085363, 0.1409766, 0.1876407, 0.2548815, 0.3513746, 0.6844876", \
-            "0.03026296, 0.03940415, 0.05017281, 0.07016673, 0.08624786, 0.1089022, 0.1412661, 0.1878401, 0.2549985, 0.3514344, 0.68447", \
-            "0.03129129, 0.04038033, 0.05107293, 0.07095533, 0.08696159, 0.1095401, 0.1418121, 0.1882966, 0.2553577, 0.351685, 0.6845832", \
-            "0.03437367, 0.04342115, 0.05395404, 0.07352407, 0.08931137, 0.1116278, 0.1435476, 0.1896499, 0.2563004, 0.3523104, 0.6848216", \
-            "0.03690844, 0.04599475, 0.05650831, 0.07595727, 0.09159254, 0.113664, 0.1453006, 0.1910681, 0.2573817, 0.3530565, 0.6851029", \
-            "0.04056311, 0.04975815, 0.06015651, 0.07924975, 0.09464304, 0.11643, 0.1477084, 0.1930381, 0.2589076, 0.3541788, 0.6856262", \
-            "0.0454171, 0.05478422, 0.06511752, 0.08389405, 0.09900529, 0.1204148, 0.1511621, 0.1958443, 0.2610664, 0.3557072, 0.6864022", \
-            "0.05177035, 0.06148531, 0.07191182, 0.09038747, 0.105127, 0.1259819, 0.1560302, 0.1998765, 0.2641102, 0.3578768, 0.687434", \
-            "0.05987143, 0.07024228, 0.08100685, 0.09927261, 0.1135518, 0.1337027, 0.1627996, 0.2054927, 0.2684226, 0.3609503, 0.6887902");
+            "0.03020646, 0.03979593, 0.05107782, 0.07208342, 0.08902897, 0.1129634, 0.1471656, 0.1963871, 0.2672792, 0.3689163, 0.7193214", \
+            "0.03020827, 0.03980321, 0.05108732, 0.07208936, 0.0890332, 0.112964, 0.1471628, 0.1963866, 0.2672842, 0.3689183, 0.7193074", \
+            "0.03024436, 0.03984872, 0.05113482, 0.07212422, 0.08905885, 0.1129732, 0.147176, 0.1963937, 0.2672806, 0.3689318, 0.7193443", \
+            "0.03082145, 0.04040789, 0.05166361, 0.07258318, 0.08945226, 0.1132974, 0.1474072, 0.1965434, 0.2673734, 0.3689735, 0.719353", \
+            "0.03185618, 0.04140119, 0.05259512, 0.07341409, 0.09021837, 0.1139783, 0.1479897, 0.1970278, 0.2677235, 0.3692223, 0.7194098", \
+            "0.03471399, 0.04422623, 0.05528958, 0.07583555, 0.09244161, 0.1159474, 0.1496233, 0.198287, 0.2686217, 0.3698024, 0.7196454", \
+            "0.03709775, 0.04669768, 0.05776898, 0.07820788, 0.09464877, 0.1179027, 0.1512879, 0.1996276, 0.2696189, 0.3704896, 0.7199213", \
+            "0.04060281, 0.05029733, 0.0612514, 0.0813622, 0.09758412, 0.1205717, 0.1536194, 0.2015002, 0.2710797, 0.3715573, 0.7204026", \
+            "0.04522257, 0.05509733, 0.06601074, 0.08584108, 0.1018033, 0.1244111, 0.1569164, 0.2041874, 0.2731209, 0.3729877, 0.7211814", \
+            "0.05124564, 0.06152306, 0.07255079, 0.09209667, 0.1076918, 0.1297586, 0.1615781, 0.2080199, 0.2759706, 0.3750348, 0.7221865", \
+            "0.05904946, 0.06999246, 0.08134852, 0.1006481, 0.115777, 0.1371554, 0.1680476, 0.2133251, 0.2800488, 0.377898, 0.723451");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2082883, 0.2250324, 0.2443562, 0.2797399, 0.3079075, 0.3471076, 0.4020092, 0.4791922, 0.5879292, 0.7412867, 1.263252", \
-            "0.2177662, 0.234503, 0.2538261, 0.2892076, 0.3173733, 0.3565713, 0.4114694, 0.488653, 0.5973894, 0.7507563, 1.272767", \
-            "0.2304808, 0.2472163, 0.2665381, 0.3019174, 0.3300816, 0.3692795, 0.424179, 0.5013601, 0.6100961, 0.7634569, 1.285422", \
-            "0.2503887, 0.2671334, 0.2864603, 0.3218459, 0.350013, 0.3892136, 0.4441166, 0.5213038, 0.6300417, 0.7834054, 1.305406", \
-            "0.2870684, 0.3038286, 0.3231629, 0.3585505, 0.3867182, 0.4259218, 0.4808327, 0.558032, 0.6667864, 0.8201574, 1.342152", \
-            "0.3462683, 0.3630824, 0.3824477, 0.4178572, 0.4460362, 0.4852571, 0.5401835, 0.617399, 0.7261688, 0.8795488, 1.401467", \
-            "0.387339, 0.4041902, 0.4235782, 0.4590133, 0.4872093, 0.5264417, 0.5813776, 0.6586104, 0.767402, 0.9208136, 1.44287", \
-            "0.4369285, 0.4538437, 0.4732742, 0.5087514, 0.5369622, 0.5762082, 0.6311637, 0.7084097, 0.8172096, 0.9706334, 1.492683", \
-            "0.4972982, 0.5143091, 0.5337977, 0.5693264, 0.5975643, 0.6368388, 0.691821, 0.7690784, 0.8778964, 1.031331, 1.553379", \
-            "0.5703094, 0.5874683, 0.6070453, 0.6426549, 0.6709348, 0.7102538, 0.7652684, 0.8425476, 0.9513833, 1.104831, 1.626889", \
-            "0.656034, 0.673405, 0.6931073, 0.7288268, 0.757161, 0.7965407, 0.851607, 0.9289193, 1.037771, 1.191239, 1.713371");
+            "0.2019881, 0.2175837, 0.2353204, 0.2673658, 0.2926752, 0.3277826, 0.3768702, 0.4458401, 0.5429954, 0.6800221, 1.146405", \
+            "0.2113761, 0.2269642, 0.2447003, 0.2767432, 0.3020512, 0.3371558, 0.3862404, 0.4552117, 0.5523671, 0.6893992, 1.155834", \
+            "0.224263, 0.2398498, 0.2575849, 0.2896261, 0.3149333, 0.3500386, 0.3991241, 0.4680922, 0.5652457, 0.7022762, 1.168685", \
+            "0.2435845, 0.2591821, 0.2769231, 0.3089714, 0.3342828, 0.3693918, 0.4184823, 0.4874569, 0.5846138, 0.7216429, 1.188087", \
+            "0.2790776, 0.2946962, 0.3124483, 0.3445023, 0.3698155, 0.4049289, 0.4540275, 0.5230124, 0.6201795, 0.7572098, 1.223556", \
+            "0.3356594, 0.3513395, 0.3691289, 0.4012122, 0.4265385, 0.46167, 0.510789, 0.5797926, 0.6769773, 0.814026, 1.280393", \
+            "0.3744649, 0.3901899, 0.4080057, 0.4401141, 0.4654576, 0.5006066, 0.5497375, 0.6187543, 0.7159563, 0.853023, 1.319416", \
+            "0.4207822, 0.4365806, 0.4544421, 0.4865984, 0.5119633, 0.5471294, 0.5962755, 0.6653118, 0.7625272, 0.8996132, 1.366091", \
+            "0.4763582, 0.4922683, 0.5101984, 0.5424163, 0.5678103, 0.6030057, 0.6521831, 0.7212374, 0.8184616, 0.9555634, 1.422058", \
+            "0.54243, 0.5585163, 0.5765536, 0.6088648, 0.634302, 0.6695415, 0.7187594, 0.7878399, 0.8850845, 1.022193, 1.488689", \
+            "0.6187823, 0.6351162, 0.6532977, 0.6857254, 0.7112141, 0.7465106, 0.7957839, 0.8649041, 0.9621696, 1.09929, 1.565804");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.172333, 0.1856041, 0.199447, 0.2218663, 0.2380421, 0.2591807, 0.2873284, 0.3255605, 0.3784184, 0.452404, 0.7036279", \
-            "0.1807664, 0.1940272, 0.2078658, 0.2302852, 0.2464594, 0.2675979, 0.2957418, 0.3339715, 0.3868186, 0.460804, 0.7119461", \
-            "0.189278, 0.2025271, 0.2163596, 0.2387778, 0.2549543, 0.2760934, 0.3042398, 0.3424723, 0.3953322, 0.4693309, 0.7206654", \
-            "0.2018719, 0.215113, 0.2289387, 0.2513558, 0.2675353, 0.2886785, 0.3168313, 0.3550639, 0.4079252, 0.4819206, 0.7331112", \
-            "0.2213604, 0.2345962, 0.2484177, 0.2708377, 0.2870232, 0.3081727, 0.3363269, 0.3745572, 0.4273999, 0.5013518, 0.7523065", \
-            "0.247563, 0.2608034, 0.2746303, 0.2970663, 0.3132633, 0.3344267, 0.3625976, 0.4008479, 0.4537177, 0.5277216, 0.7790386", \
-            "0.2635983, 0.276842, 0.2906697, 0.3131148, 0.3293203, 0.3504933, 0.3786725, 0.4169238, 0.4697874, 0.5437603, 0.7948649", \
-            "0.2811217, 0.2943692, 0.3082007, 0.3306593, 0.3468768, 0.3680633, 0.3962544, 0.4345193, 0.4873914, 0.561384, 0.8126046", \
-            "0.2999837, 0.3132352, 0.3270714, 0.3495429, 0.3657724, 0.386974, 0.41518, 0.4534577, 0.5063415, 0.5803466, 0.8316462", \
-            "0.3194802, 0.3327511, 0.3466043, 0.369107, 0.385358, 0.4065826, 0.4348098, 0.4731015, 0.5259926, 0.5999945, 0.8512456", \
-            "0.3379878, 0.3512965, 0.3651808, 0.3877298, 0.4040099, 0.4252654, 0.453522, 0.4918377, 0.5447457, 0.6187506, 0.8699524");
+            "0.177891, 0.1915187, 0.2058172, 0.229075, 0.2459061, 0.2679547, 0.2973947, 0.3374928, 0.3930469, 0.4709021, 0.7353602", \
+            "0.1867214, 0.200339, 0.2146329, 0.2378897, 0.2547183, 0.2767659, 0.3061979, 0.3462865, 0.4018302, 0.4796531, 0.7440354", \
+            "0.1956797, 0.2092865, 0.2235741, 0.2468289, 0.2636595, 0.2857072, 0.3151424, 0.355231, 0.4107762, 0.4886249, 0.7530533", \
+            "0.2093299, 0.222929, 0.2372092, 0.2604616, 0.2772942, 0.2993457, 0.3287858, 0.3688774, 0.4244269, 0.5022784, 0.7666499", \
+            "0.2309156, 0.2445103, 0.2587859, 0.2820421, 0.2988809, 0.3209387, 0.3503856, 0.3904836, 0.446029, 0.5238663, 0.7881906", \
+            "0.2611632, 0.2747665, 0.2890465, 0.3123111, 0.3291593, 0.3512295, 0.3806916, 0.4208017, 0.4763609, 0.5542178, 0.8187788", \
+            "0.2803695, 0.2939744, 0.3082554, 0.3315285, 0.3483847, 0.3704659, 0.3999358, 0.440051, 0.495612, 0.5734639, 0.8379089", \
+            "0.3022566, 0.3158659, 0.3301514, 0.3534364, 0.3703029, 0.3923946, 0.4218755, 0.4619973, 0.5175613, 0.5954028, 0.859775", \
+            "0.3271371, 0.3407482, 0.3550349, 0.3783321, 0.3952112, 0.4173181, 0.4468146, 0.4869522, 0.542526, 0.6203835, 0.8848631", \
+            "0.3548504, 0.3684785, 0.3827792, 0.4061014, 0.4229983, 0.4451254, 0.4746394, 0.5147916, 0.5703742, 0.6482384, 0.9127073", \
+            "0.3842663, 0.3979276, 0.4122555, 0.435621, 0.4525463, 0.4747039, 0.5042475, 0.5444238, 0.6000231, 0.67789, 0.9423665");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03395449, 0.05074597, 0.07284832, 0.1178455, 0.1558084, 0.2100707, 0.2873446, 0.3969809, 0.5521498, 0.7714278, 1.518508", \
-            "0.03395631, 0.0507477, 0.07285073, 0.1178468, 0.1558105, 0.2100734, 0.2873441, 0.3969807, 0.552145, 0.7714349, 1.518514", \
-            "0.03397225, 0.05076061, 0.072862, 0.1178541, 0.1558131, 0.2100762, 0.2873468, 0.3969817, 0.5521518, 0.7714352, 1.5185", \
-            "0.03402998, 0.05081222, 0.07290947, 0.1178903, 0.1558439, 0.2100982, 0.2873569, 0.3969915, 0.5521472, 0.7714346, 1.518517", \
-            "0.03412944, 0.05090137, 0.07298339, 0.1179449, 0.1558835, 0.2101247, 0.2873784, 0.3970042, 0.5521594, 0.7714357, 1.518499", \
-            "0.03441947, 0.05116087, 0.07320669, 0.1181139, 0.156022, 0.2102277, 0.287449, 0.3970454, 0.5521782, 0.7714421, 1.518505", \
-            "0.03463823, 0.05135677, 0.07338063, 0.1182608, 0.1561418, 0.2103221, 0.2875153, 0.3970816, 0.5521966, 0.7714599, 1.518514", \
-            "0.0349709, 0.0516557, 0.07364681, 0.1184653, 0.1563102, 0.2104505, 0.2875972, 0.3971378, 0.552227, 0.7714715, 1.51852", \
-            "0.03546137, 0.05207908, 0.07400643, 0.1187494, 0.1565552, 0.2106372, 0.2877302, 0.3972226, 0.5522733, 0.7714857, 1.51852", \
-            "0.03620205, 0.05270254, 0.07452692, 0.119157, 0.1569002, 0.2109154, 0.2879376, 0.3973523, 0.5523362, 0.7715099, 1.518532", \
-            "0.03722637, 0.05354295, 0.07521596, 0.1196911, 0.1573631, 0.2112998, 0.2882328, 0.3975504, 0.5524527, 0.7715542, 1.518529");
+            "0.03238985, 0.04756751, 0.06739031, 0.1076535, 0.1416742, 0.190392, 0.259897, 0.3586653, 0.4985576, 0.6963411, 1.370245", \
+            "0.0323917, 0.04756922, 0.06739139, 0.1076546, 0.1416738, 0.1903934, 0.2599013, 0.3586606, 0.4985587, 0.6963382, 1.370247", \
+            "0.03240747, 0.04758257, 0.06740378, 0.1076649, 0.1416816, 0.1903945, 0.2599028, 0.3586658, 0.498559, 0.6963423, 1.370255", \
+            "0.03247501, 0.0476431, 0.06745677, 0.107706, 0.1417153, 0.1904207, 0.2599177, 0.358668, 0.4985562, 0.6963392, 1.370259", \
+            "0.03259623, 0.04774736, 0.06754566, 0.107769, 0.1417628, 0.1904551, 0.2599396, 0.3586887, 0.4985685, 0.6963442, 1.370251", \
+            "0.03291008, 0.0480323, 0.06778992, 0.107954, 0.1419134, 0.1905682, 0.2600207, 0.3587383, 0.4985997, 0.6963578, 1.370259", \
+            "0.03317033, 0.04825286, 0.06797695, 0.1081091, 0.1420411, 0.1906691, 0.2600932, 0.3587811, 0.4986196, 0.6963714, 1.370263", \
+            "0.03354483, 0.04857853, 0.06826352, 0.1083314, 0.1422262, 0.1908134, 0.2601898, 0.3588446, 0.498658, 0.6963904, 1.370271", \
+            "0.03410381, 0.04905605, 0.06866488, 0.1086407, 0.1424865, 0.1910201, 0.2603394, 0.3589454, 0.4987119, 0.6964095, 1.370261", \
+            "0.03495171, 0.04976305, 0.06924863, 0.1090867, 0.1428628, 0.1913196, 0.2605651, 0.3590947, 0.4987958, 0.6964455, 1.370268", \
+            "0.0361063, 0.05070122, 0.07000495, 0.109647, 0.1433382, 0.1917134, 0.2608748, 0.3593149, 0.4989266, 0.6965003, 1.370275");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02839839, 0.03760606, 0.04845793, 0.06860278, 0.08479009, 0.1075811, 0.1400806, 0.1868084, 0.2541207, 0.3506986, 0.683893", \
-            "0.02839883, 0.03760657, 0.04845729, 0.06860404, 0.08479056, 0.1075771, 0.1400747, 0.1868069, 0.2541184, 0.3506924, 0.6838877", \
-            "0.02840661, 0.03761429, 0.04846357, 0.06861033, 0.08479567, 0.1075778, 0.1400758, 0.186808, 0.2541212, 0.350699, 0.6839038", \
-            "0.0284332, 0.037641, 0.04849154, 0.06863024, 0.08481013, 0.1075985, 0.140087, 0.1868123, 0.2541315, 0.3506998, 0.6839203", \
-            "0.02848198, 0.03769292, 0.0485451, 0.06867948, 0.08485773, 0.107635, 0.1401234, 0.186841, 0.2541456, 0.350703, 0.6839109", \
-            "0.02855918, 0.03778551, 0.04864188, 0.06877229, 0.0849381, 0.1077038, 0.1401757, 0.186888, 0.2541805, 0.3507322, 0.6839384", \
-            "0.02861315, 0.03784292, 0.04870295, 0.06883053, 0.08499625, 0.1077529, 0.1402211, 0.1869224, 0.254201, 0.3507489, 0.6839468", \
-            "0.0286762, 0.03791411, 0.04878063, 0.06890485, 0.08506285, 0.107817, 0.1402695, 0.1869514, 0.2542265, 0.3507524, 0.6839395", \
-            "0.02876563, 0.03800864, 0.04887066, 0.06898888, 0.0851411, 0.1078829, 0.1403175, 0.1869976, 0.2542438, 0.3507788, 0.6839536", \
-            "0.02892672, 0.03817265, 0.04903307, 0.06913244, 0.08527071, 0.1079943, 0.1404102, 0.1870609, 0.2542916, 0.3507993, 0.6839406", \
-            "0.02918668, 0.0384264, 0.0492704, 0.06933773, 0.08545405, 0.1081514, 0.1405438, 0.1871541, 0.2543539, 0.3508283, 0.6839259");
+            "0.02913526, 0.03872827, 0.05002517, 0.07106259, 0.08803598, 0.1119981, 0.1462428, 0.195531, 0.2664986, 0.3682246, 0.7187234", \
+            "0.02913515, 0.03872896, 0.05002823, 0.07106232, 0.08803259, 0.1119983, 0.146244, 0.1955359, 0.2664983, 0.3682059, 0.718719", \
+            "0.02914143, 0.03873543, 0.05003381, 0.07106631, 0.08803615, 0.1119999, 0.1462393, 0.1955363, 0.2664914, 0.3682241, 0.7187161", \
+            "0.0291642, 0.03875847, 0.05005652, 0.0710885, 0.08805399, 0.1120143, 0.1462556, 0.1955418, 0.2664956, 0.3682091, 0.7187176", \
+            "0.02920581, 0.03880393, 0.05010695, 0.07113764, 0.08809825, 0.1120514, 0.1462831, 0.1955622, 0.2665123, 0.3682342, 0.7187455", \
+            "0.02928678, 0.03889796, 0.05020238, 0.07121812, 0.08817653, 0.112117, 0.1463342, 0.1956038, 0.2665528, 0.3682513, 0.7187235", \
+            "0.02933494, 0.03895135, 0.05025921, 0.07127861, 0.08823051, 0.1121648, 0.1463722, 0.1956313, 0.2665702, 0.3682662, 0.7187617", \
+            "0.0294, 0.03902391, 0.05033724, 0.07135294, 0.08829363, 0.1122185, 0.1464177, 0.195658, 0.2665797, 0.3682697, 0.7187614", \
+            "0.02947713, 0.03910558, 0.0504224, 0.07143717, 0.08837539, 0.1122892, 0.146474, 0.1957115, 0.2666171, 0.368297, 0.718775", \
+            "0.02963052, 0.03926227, 0.05057475, 0.07157086, 0.08849629, 0.1123893, 0.1465538, 0.1957661, 0.2666462, 0.3682972, 0.7187788", \
+            "0.02987569, 0.03950391, 0.05080622, 0.07177948, 0.08867917, 0.1125526, 0.1466821, 0.1958523, 0.2667086, 0.3683288, 0.7187729");
         }
       }
     }

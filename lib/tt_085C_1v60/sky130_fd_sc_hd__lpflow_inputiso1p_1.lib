@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
-      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
-      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
-      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
-      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
-      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
-      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
-      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
-      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
-      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
-      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+      "0, 0.00025348, 0.0005129894, 0.001204785, 0.00219092, 0.003061615, 0.003865108, 0.00535949, 0.006779271, 0.008183874, 0.009674374, 0.01146498, 0.01386511, 0.01557039, 0.0184884, 0.02308405, 0.02718513, 0.03021827, 0.04072698", \
+      "0, 0.0006489087, 0.001313253, 0.00308425, 0.005608755, 0.007837733, 0.009894677, 0.01372029, 0.01735493, 0.02095072, 0.0247664, 0.02935035, 0.03549468, 0.0398602, 0.04733031, 0.05909516, 0.06959394, 0.07735877, 0.1042611", \
+      "0, 0.001540492, 0.003065302, 0.006950557, 0.01222538, 0.01674557, 0.02085382, 0.02841332, 0.03556602, 0.04263941, 0.05000147, 0.05833088, 0.06875382, 0.07586, 0.08639368, 0.1082586, 0.1340935, 0.1489939, 0.1962962", \
+      "0, 0.004547023, 0.008613937, 0.01791868, 0.02934954, 0.03862212, 0.04682401, 0.0616073, 0.07540832, 0.08897651, 0.1028928, 0.117934, 0.136324, 0.1485091, 0.1652756, 0.1944406, 0.2408775, 0.2769189, 0.3683725", \
+      "0, 0.01289646, 0.02290822, 0.04353472, 0.06695839, 0.08524436, 0.1011317, 0.1293825, 0.1554978, 0.1810364, 0.2070883, 0.2352032, 0.2691317, 0.2912557, 0.3210072, 0.3704376, 0.4387479, 0.4999679, 0.6835816", \
+      "0, 0.03358727, 0.05585644, 0.09827954, 0.14408, 0.1790409, 0.2091176, 0.2621814, 0.3109672, 0.3585373, 0.4070057, 0.4592698, 0.5221176, 0.5627005, 0.6167569, 0.7050022, 0.8212101, 0.9163217, 1.248066", \
+      "0, 0.05304751, 0.08553988, 0.1456395, 0.2094098, 0.2577266, 0.2991523, 0.3720645, 0.4389743, 0.5041605, 0.5705786, 0.6421603, 0.7281523, 0.7835142, 0.8570569, 0.9765171, 1.131859, 1.255166, 1.693463", \
+      "0, 0.08183236, 0.1283968, 0.2125317, 0.3006294, 0.3670208, 0.4238067, 0.5235734, 0.6150088, 0.7040356, 0.7947352, 0.892479, 1.009807, 1.085172, 1.18509, 1.346875, 1.555467, 1.717671, 2.293767", \
+      "0, 0.1243103, 0.1903868, 0.3076732, 0.4292933, 0.5205657, 0.598483, 0.7352021, 0.8603825, 0.982207, 1.10631, 1.240047, 1.400483, 1.50338, 1.639586, 1.85964, 2.141665, 2.357859, 3.118319", \
+      "0, 0.1857536, 0.278928, 0.4420081, 0.6098607, 0.7354532, 0.8425267, 1.030223, 1.201951, 1.369023, 1.539201, 1.722631, 1.942527, 2.083406, 2.269727, 2.570156, 2.953647, 3.244775, 4.256176", \
+      "0, 0.2714686, 0.4011132, 0.6257449, 0.8556537, 1.0273, 1.17351, 1.429621, 1.663829, 1.891636, 2.123657, 2.373759, 2.67351, 2.865348, 3.118887, 3.527283, 4.047015, 4.438888, 5.784342");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
-      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
-      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
-      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
-      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
-      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
-      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
-      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
-      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
-      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
-      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+      "0, 0.0001885557, 0.0003877048, 0.0009330155, 0.001764506, 0.002542141, 0.003288616, 0.004744809, 0.006213525, 0.007730574, 0.009322412, 0.01108355, 0.01328862, 0.01490879, 0.01747462, 0.02221128, 0.02653522, 0.02948586, 0.03898989", \
+      "0, 0.0004827025, 0.0009925243, 0.00238852, 0.004517135, 0.00650788, 0.008418858, 0.01214671, 0.01590662, 0.01979027, 0.02386538, 0.02837388, 0.03401886, 0.0381665, 0.04473502, 0.05686088, 0.06793017, 0.07548379, 0.09981412", \
+      "0, 0.001034904, 0.002107428, 0.005012028, 0.009353949, 0.01335166, 0.01714971, 0.02447144, 0.03175452, 0.0391943, 0.04690601, 0.05518, 0.06504971, 0.07175654, 0.08155995, 0.1044191, 0.1291341, 0.1437288, 0.1881251", \
+      "0, 0.002718193, 0.005397708, 0.01223952, 0.02178886, 0.03019059, 0.03796319, 0.0525466, 0.06664302, 0.08073537, 0.09509184, 0.1101276, 0.1274632, 0.1385952, 0.1536877, 0.1799065, 0.231079, 0.2650782, 0.3502793", \
+      "0, 0.007151094, 0.01370384, 0.02916591, 0.04921202, 0.06614993, 0.08149673, 0.1097626, 0.1366025, 0.1630952, 0.1898589, 0.2177093, 0.2494967, 0.2695705, 0.2962113, 0.3402086, 0.4054716, 0.4732303, 0.644624", \
+      "0, 0.01825587, 0.03332703, 0.06621286, 0.1063199, 0.139238, 0.1686556, 0.2222276, 0.2725788, 0.3219306, 0.3715898, 0.4231022, 0.4816556, 0.5183687, 0.5666763, 0.6448865, 0.7492747, 0.846368, 1.165955", \
+      "0, 0.02891362, 0.05135514, 0.09863964, 0.1549533, 0.200694, 0.2413796, 0.3151969, 0.3843501, 0.4519825, 0.5199496, 0.5903997, 0.6703796, 0.7204307, 0.7861272, 0.8919188, 1.030241, 1.150264, 1.573591", \
+      "0, 0.04517546, 0.07800734, 0.1450677, 0.2234143, 0.2865344, 0.3424891, 0.4437186, 0.5383192, 0.6306925, 0.7234328, 0.8195141, 0.9284891, 0.9965996, 1.085842, 1.229013, 1.413767, 1.566315, 2.118853", \
+      "0, 0.06989893, 0.1173995, 0.2118972, 0.3206162, 0.4076674, 0.4846274, 0.6235663, 0.7531763, 0.8795844, 1.006404, 1.137749, 1.286627, 1.379568, 1.501223, 1.695885, 1.9449, 2.143588, 2.864244", \
+      "0, 0.1069942, 0.1750927, 0.3075785, 0.4582638, 0.5783644, 0.6843071, 0.8752762, 1.053184, 1.22655, 1.400389, 1.580392, 1.784307, 1.91154, 2.077916, 2.343636, 2.681526, 2.944935, 3.889621", \
+      "0, 0.1602029, 0.2562373, 0.4399441, 0.6470027, 0.8114539, 0.9563105, 1.217114, 1.459854, 1.696244, 1.933194, 2.178495, 2.45631, 2.629552, 2.855958, 3.217042, 3.674359, 4.025346, 5.264855");
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
     area : 6.256;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.007881702;
+      value : 0.01410853;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.007525931;
+      value : 0.005362705;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.008221006;
+      value : 0.006718895;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.007738536;
+      value : 0.005442057;
     }
-    cell_leakage_power : 0.007841794;
+    cell_leakage_power : 0.007908046;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001295672;
-      rise_capacitance : 0.001290346;
-      fall_capacitance : 0.001300998;
+      capacitance : 0.001297059;
+      rise_capacitance : 0.001289099;
+      fall_capacitance : 0.001305019;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001283869;
-      rise_capacitance : 0.001288715;
-      fall_capacitance : 0.001279023;
+      capacitance : 0.00128508;
+      rise_capacitance : 0.001289004;
+      fall_capacitance : 0.001281155;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.07352918, 0.08775912, 0.1054288, 0.1394097, 0.1670747, 0.2058998, 0.2605247, 0.3375018, 0.4460967, 0.5993643, 1.121261", \
-            "0.08285249, 0.09703282, 0.1146905, 0.1487255, 0.1764346, 0.2153033, 0.2699621, 0.3469605, 0.4555555, 0.6087937, 1.130561", \
-            "0.09269929, 0.10692, 0.1245912, 0.1586715, 0.1864179, 0.225327, 0.2800247, 0.3570566, 0.4656661, 0.6189446, 1.140846", \
-            "0.1071193, 0.1213639, 0.1390235, 0.1731295, 0.2009238, 0.2398955, 0.2946691, 0.3717528, 0.4804108, 0.6337055, 1.155508", \
-            "0.1297723, 0.1442028, 0.161916, 0.1960359, 0.2238498, 0.262884, 0.3177282, 0.394901, 0.5036467, 0.6570005, 1.178822", \
-            "0.1604631, 0.1754212, 0.1933256, 0.227449, 0.2552586, 0.2943087, 0.3492215, 0.4264821, 0.5353238, 0.6887618, 1.210842", \
-            "0.1790351, 0.194498, 0.2126352, 0.2468106, 0.2745918, 0.3136234, 0.3685385, 0.4458276, 0.5547125, 0.7082141, 1.230315", \
-            "0.199286, 0.2155045, 0.2339951, 0.2682774, 0.2960323, 0.3350255, 0.3899104, 0.4672044, 0.5761128, 0.7296524, 1.251746", \
-            "0.2206713, 0.2381826, 0.257328, 0.2918797, 0.3195978, 0.3585129, 0.413342, 0.4906078, 0.5995253, 0.7530979, 1.275399", \
-            "0.2420262, 0.2614209, 0.2816784, 0.3168477, 0.3446087, 0.3834471, 0.4381559, 0.5153439, 0.6242302, 0.7778016, 1.300178", \
-            "0.2612387, 0.2830364, 0.3050312, 0.3413488, 0.3692816, 0.408083, 0.4626819, 0.5397463, 0.6485237, 0.8020579, 1.324422");
+            "0.07201144, 0.08510888, 0.1012233, 0.1320821, 0.1571828, 0.1924071, 0.2419678, 0.3118128, 0.4103465, 0.5494207, 1.023002", \
+            "0.08149646, 0.09455947, 0.1106705, 0.1415806, 0.1667203, 0.2019846, 0.2515726, 0.3214344, 0.4199654, 0.5590087, 1.032442", \
+            "0.09136716, 0.104484, 0.1206229, 0.1515795, 0.1767591, 0.212057, 0.2616791, 0.3315657, 0.4301072, 0.569165, 1.042622", \
+            "0.1062611, 0.1194252, 0.1355628, 0.1665529, 0.1917718, 0.2271294, 0.2768226, 0.3467636, 0.4453468, 0.5844347, 1.057927", \
+            "0.1296602, 0.1430652, 0.159295, 0.1903133, 0.2155606, 0.250971, 0.3007319, 0.3707471, 0.4694042, 0.6085465, 1.081999", \
+            "0.161821, 0.1758718, 0.1923752, 0.2234578, 0.2486948, 0.2841235, 0.3339338, 0.4040349, 0.502787, 0.642001, 1.115669", \
+            "0.1815698, 0.1962467, 0.2130622, 0.2442554, 0.2694755, 0.3048814, 0.3546919, 0.4248076, 0.5236057, 0.6628789, 1.136622", \
+            "0.203418, 0.2190119, 0.2362933, 0.2676925, 0.292908, 0.3282787, 0.3780537, 0.4481684, 0.5469766, 0.6862871, 1.159999", \
+            "0.2270908, 0.2441999, 0.2623077, 0.2941236, 0.319346, 0.3546513, 0.404371, 0.4744511, 0.5732557, 0.7125859, 1.186476", \
+            "0.2516647, 0.2708604, 0.2903622, 0.3230643, 0.3484109, 0.3836726, 0.4332765, 0.5032702, 0.6020366, 0.7413547, 1.215308", \
+            "0.275376, 0.297078, 0.3186228, 0.3528909, 0.3785623, 0.4138698, 0.4633824, 0.5332493, 0.6318964, 0.7711654, 1.245096");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2488118, 0.2669012, 0.2857048, 0.3154543, 0.336165, 0.3622577, 0.3955127, 0.4385921, 0.4955127, 0.5723365, 0.8257045", \
-            "0.2547798, 0.2728602, 0.2916669, 0.3214246, 0.3421413, 0.3682387, 0.4014974, 0.4445828, 0.5015073, 0.5783328, 0.8317011", \
-            "0.264268, 0.2823042, 0.3010792, 0.3308126, 0.3515222, 0.3776191, 0.4108807, 0.4539633, 0.5108868, 0.5877147, 0.8410857", \
-            "0.2824574, 0.3004997, 0.319265, 0.3489868, 0.3696963, 0.3957976, 0.4290674, 0.4721606, 0.5290908, 0.6059162, 0.8592754", \
-            "0.3177743, 0.335927, 0.354782, 0.3846263, 0.405417, 0.4316156, 0.4649945, 0.5082047, 0.5652244, 0.6421018, 0.8954833", \
-            "0.3815464, 0.400121, 0.4193166, 0.4495717, 0.470577, 0.4969949, 0.5305932, 0.5739812, 0.6311559, 0.7081771, 0.9618032", \
-            "0.4279404, 0.4470316, 0.4665937, 0.497273, 0.5185356, 0.5452374, 0.5791391, 0.6228262, 0.680263, 0.757472, 1.011189", \
-            "0.4848446, 0.5046617, 0.5248513, 0.5562867, 0.5779665, 0.6051037, 0.6393934, 0.6834378, 0.7412226, 0.8187796, 1.072873", \
-            "0.5550068, 0.5759862, 0.5971529, 0.6296848, 0.6518975, 0.6795472, 0.7143724, 0.7589625, 0.8172643, 0.8951791, 1.149862", \
-            "0.6406653, 0.6631851, 0.6857402, 0.7198982, 0.7429378, 0.7714106, 0.8070383, 0.8523726, 0.9112459, 0.989599, 1.244882", \
-            "0.7415922, 0.7660248, 0.7903768, 0.8268906, 0.851153, 0.8807863, 0.9174946, 0.9637877, 1.02347, 1.102461, 1.358272");
+            "0.2457289, 0.2639359, 0.2830024, 0.3133346, 0.3345389, 0.3613433, 0.3956374, 0.4402591, 0.4994985, 0.5798142, 0.8459779", \
+            "0.2516252, 0.2698247, 0.2888944, 0.3192346, 0.3404448, 0.3672534, 0.4015507, 0.4461786, 0.5054213, 0.5857404, 0.8519099", \
+            "0.2612025, 0.279361, 0.2984007, 0.3287171, 0.3499208, 0.3767285, 0.4110286, 0.4556546, 0.5148964, 0.5952173, 0.8613892", \
+            "0.2788622, 0.2970176, 0.3160424, 0.346342, 0.3675434, 0.3943548, 0.4286629, 0.4732993, 0.532549, 0.6128677, 0.8790307", \
+            "0.3132653, 0.3315291, 0.3506433, 0.3810681, 0.4023526, 0.4292634, 0.4636857, 0.5084399, 0.5677727, 0.6481414, 0.9143235", \
+            "0.3745567, 0.3931825, 0.4126136, 0.4434596, 0.4649686, 0.4921053, 0.5267515, 0.5717017, 0.6312087, 0.7117332, 0.9781597", \
+            "0.4188641, 0.4379584, 0.4577522, 0.4889985, 0.5107517, 0.5381656, 0.5731108, 0.6183631, 0.6781291, 0.7588448, 1.025382", \
+            "0.4729931, 0.4927088, 0.5130181, 0.5449481, 0.5671014, 0.5949442, 0.6302999, 0.6759007, 0.7360092, 0.8170695, 1.083971", \
+            "0.5391254, 0.5598937, 0.5810799, 0.6140246, 0.6367125, 0.6650629, 0.7009137, 0.7470321, 0.8076395, 0.8890656, 1.156561", \
+            "0.6190612, 0.6412854, 0.6637552, 0.6981931, 0.7216291, 0.7507471, 0.7873621, 0.8341958, 0.8953814, 0.9772009, 1.245297", \
+            "0.7119641, 0.7360572, 0.7602823, 0.7968901, 0.8214329, 0.8516257, 0.8892648, 0.9370252, 0.9989608, 1.081363, 1.349948");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02899643, 0.04601835, 0.06915024, 0.1160039, 0.1549727, 0.2100972, 0.2879796, 0.397972, 0.553297, 0.7726229, 1.519718", \
-            "0.02913984, 0.04611099, 0.06919608, 0.1160155, 0.1549776, 0.2100972, 0.2879799, 0.3979704, 0.5532961, 0.7726311, 1.519719", \
-            "0.02958348, 0.04643003, 0.06940792, 0.1161116, 0.1550315, 0.2101264, 0.2879899, 0.3979744, 0.55329, 0.7726326, 1.519723", \
-            "0.03012858, 0.04683419, 0.06969866, 0.1162962, 0.1551844, 0.2102339, 0.2880584, 0.3980111, 0.5533113, 0.7726312, 1.51971", \
-            "0.03153456, 0.04787475, 0.07042949, 0.1167144, 0.1554867, 0.2104654, 0.2882371, 0.3981458, 0.5533883, 0.7726744, 1.519709", \
-            "0.03462163, 0.05016102, 0.07197331, 0.1175632, 0.1560977, 0.2109347, 0.288643, 0.3984795, 0.5536613, 0.7728532, 1.519763", \
-            "0.03716558, 0.05214072, 0.07337053, 0.1183168, 0.1566092, 0.2112813, 0.288917, 0.3987431, 0.5538862, 0.7730463, 1.519849", \
-            "0.04074995, 0.05495985, 0.07536237, 0.1193976, 0.1573128, 0.2117404, 0.2892495, 0.399038, 0.5541754, 0.7733032, 1.520001", \
-            "0.04584431, 0.05933117, 0.07858989, 0.1211435, 0.1584377, 0.2124127, 0.2896643, 0.3993569, 0.5545049, 0.7736224, 1.520233", \
-            "0.05236809, 0.06547316, 0.08353201, 0.124071, 0.1603683, 0.2135612, 0.2903158, 0.3997676, 0.5548369, 0.7739793, 1.520546", \
-            "0.06031395, 0.07356519, 0.09055953, 0.1286437, 0.1635303, 0.2155092, 0.2913844, 0.4003677, 0.555258, 0.7743426, 1.520932");
+            "0.0273075, 0.04275344, 0.06377532, 0.1064932, 0.1420921, 0.1924888, 0.2637224, 0.3643326, 0.5064187, 0.7070525, 1.390442", \
+            "0.02747407, 0.04286452, 0.06383538, 0.1065097, 0.1420978, 0.1924878, 0.2637204, 0.3643334, 0.5064197, 0.7070542, 1.390444", \
+            "0.02793007, 0.04321238, 0.0640751, 0.1066286, 0.1421669, 0.1925275, 0.2637397, 0.3643371, 0.5064195, 0.7070473, 1.390436", \
+            "0.02855577, 0.04367061, 0.06439672, 0.1068213, 0.1423183, 0.1926423, 0.2638139, 0.3643846, 0.5064402, 0.7070599, 1.390439", \
+            "0.03013546, 0.04486002, 0.06523719, 0.1072934, 0.1426572, 0.1928875, 0.2639993, 0.3645221, 0.5065294, 0.7071088, 1.390439", \
+            "0.03362851, 0.04748958, 0.06705273, 0.1082942, 0.1433486, 0.1933895, 0.2644043, 0.3648636, 0.5068004, 0.7073061, 1.390512", \
+            "0.03651124, 0.04980399, 0.06872093, 0.1092059, 0.1439553, 0.1937736, 0.2646923, 0.365113, 0.5070331, 0.7074931, 1.390587", \
+            "0.04039629, 0.0530269, 0.07108749, 0.1105386, 0.1448359, 0.1943314, 0.2650538, 0.3654109, 0.5072998, 0.70775, 1.39077", \
+            "0.04584141, 0.0579378, 0.07486751, 0.1126729, 0.1462348, 0.1951665, 0.2655406, 0.3657485, 0.5076192, 0.7080572, 1.390984", \
+            "0.05263512, 0.0647164, 0.08060819, 0.1162715, 0.1486695, 0.1966346, 0.2663557, 0.3662022, 0.5079587, 0.7083948, 1.391293", \
+            "0.06065887, 0.07333493, 0.08852276, 0.1218251, 0.1526402, 0.1991531, 0.2677538, 0.3669496, 0.5084189, 0.7087633, 1.391667");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.04914061, 0.06051081, 0.07332681, 0.0958135, 0.1130222, 0.1363725, 0.1685516, 0.213655, 0.277872, 0.3702557, 0.6953704", \
-            "0.04914039, 0.06051178, 0.07332975, 0.09581956, 0.1130272, 0.1363745, 0.1685528, 0.2136557, 0.2778628, 0.3702517, 0.695338", \
-            "0.04914346, 0.06052046, 0.07334699, 0.09583944, 0.1130436, 0.1363899, 0.1685664, 0.2136617, 0.2778719, 0.3702691, 0.6953296", \
-            "0.04943051, 0.06076263, 0.07354808, 0.09599271, 0.1131762, 0.136497, 0.1686443, 0.2137199, 0.277903, 0.3702815, 0.6953797", \
-            "0.05013061, 0.0614665, 0.07425479, 0.09669817, 0.1138668, 0.1371708, 0.1692799, 0.2142758, 0.2783507, 0.3706056, 0.695453", \
-            "0.0525025, 0.06376343, 0.07642837, 0.0986533, 0.1156764, 0.1387772, 0.1706568, 0.2154397, 0.2793303, 0.3714176, 0.6959149", \
-            "0.05521269, 0.06628821, 0.07875781, 0.1007687, 0.117708, 0.1407438, 0.1725223, 0.2171398, 0.2807368, 0.3724552, 0.6963986", \
-            "0.05881028, 0.06990776, 0.08229471, 0.1041228, 0.12089, 0.143691, 0.1752192, 0.219581, 0.2828862, 0.3742627, 0.6973987", \
-            "0.06415103, 0.07536129, 0.08756471, 0.1088544, 0.1252878, 0.1477701, 0.1789742, 0.2229606, 0.2858428, 0.3768118, 0.6989055", \
-            "0.07126442, 0.08276353, 0.09493168, 0.1157601, 0.1317905, 0.1537899, 0.1844295, 0.2277345, 0.2899086, 0.3801327, 0.7010451", \
-            "0.08033148, 0.09231096, 0.1047429, 0.1253028, 0.1408712, 0.1621984, 0.1919786, 0.2343321, 0.2954733, 0.3845046, 0.7035225");
+            "0.04884013, 0.06068378, 0.07401289, 0.09738714, 0.1153096, 0.1397146, 0.1734657, 0.2209451, 0.2887195, 0.3863474, 0.7293576", \
+            "0.0488397, 0.06068497, 0.07401606, 0.09739165, 0.1153145, 0.1397114, 0.1734653, 0.2209484, 0.2887278, 0.3863386, 0.7293473", \
+            "0.04884242, 0.0606921, 0.07402965, 0.09740994, 0.1153339, 0.1397286, 0.1734813, 0.220953, 0.2887195, 0.3863496, 0.7293576", \
+            "0.04908629, 0.06089971, 0.07420448, 0.09754727, 0.1154508, 0.1398251, 0.1735478, 0.2210033, 0.2887583, 0.386369, 0.7293417", \
+            "0.04978403, 0.06160843, 0.07492496, 0.09826962, 0.1161627, 0.1405201, 0.1741924, 0.2215477, 0.2891815, 0.3866454, 0.7294088", \
+            "0.05197797, 0.06376162, 0.07702923, 0.1002286, 0.117996, 0.1421825, 0.1756357, 0.2227739, 0.2902198, 0.3875185, 0.7298681", \
+            "0.05455656, 0.06618734, 0.0792783, 0.1022987, 0.1199837, 0.1440994, 0.1774538, 0.2244446, 0.2916129, 0.3885637, 0.7303794", \
+            "0.05798886, 0.06953376, 0.0825186, 0.1054266, 0.1230339, 0.1469724, 0.1801137, 0.2268664, 0.2937541, 0.3903446, 0.7313521", \
+            "0.0630719, 0.07466812, 0.08749343, 0.1099689, 0.1272679, 0.150919, 0.183765, 0.2301629, 0.2965942, 0.3928226, 0.7328811", \
+            "0.06999294, 0.08182734, 0.09453936, 0.1165011, 0.1334281, 0.1566484, 0.1889927, 0.2347489, 0.3005272, 0.3960523, 0.7349819", \
+            "0.07900471, 0.09129148, 0.1041192, 0.1256403, 0.1420701, 0.1646276, 0.1961862, 0.2410489, 0.305843, 0.4002184, 0.7374119");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.0784044, 0.09268215, 0.1104049, 0.1444801, 0.1722065, 0.2110977, 0.2657909, 0.3428348, 0.4514867, 0.6048122, 1.1269", \
-            "0.0877709, 0.1019927, 0.1196903, 0.1537943, 0.1815523, 0.2204805, 0.275203, 0.3522696, 0.4609274, 0.6142367, 1.13613", \
-            "0.09809161, 0.1123471, 0.1300489, 0.1641863, 0.1919732, 0.2309335, 0.2856889, 0.3627783, 0.4714414, 0.6247545, 1.146593", \
-            "0.1131709, 0.1274404, 0.145136, 0.1792904, 0.207116, 0.2461298, 0.3009522, 0.3780942, 0.486813, 0.6401687, 1.162119", \
-            "0.137352, 0.1517915, 0.1695261, 0.2036925, 0.2315334, 0.2706058, 0.3254901, 0.4027093, 0.5115052, 0.6649114, 1.186844", \
-            "0.1707696, 0.1856513, 0.2035541, 0.2377201, 0.2655698, 0.3046524, 0.3596127, 0.4369167, 0.5458058, 0.69929, 1.221414", \
-            "0.1912302, 0.2065695, 0.2246729, 0.2588757, 0.2866998, 0.3257706, 0.3807309, 0.4580751, 0.5670142, 0.7205738, 1.242822", \
-            "0.2137927, 0.2297749, 0.2481809, 0.2824798, 0.3102799, 0.3493181, 0.4042571, 0.481612, 0.5905788, 0.7441762, 1.266403", \
-            "0.2382608, 0.2553254, 0.2742619, 0.3087613, 0.3365235, 0.3755034, 0.4304019, 0.5077296, 0.6167135, 0.7703518, 1.292759", \
-            "0.2634096, 0.2821389, 0.3020133, 0.3370103, 0.3647915, 0.4036897, 0.4584815, 0.5357535, 0.6447142, 0.798364, 1.320886", \
-            "0.2871789, 0.3080835, 0.3294319, 0.3653544, 0.3932546, 0.4321109, 0.4868021, 0.5639604, 0.6728391, 0.8264677, 1.349014");
+            "0.07630194, 0.08943965, 0.1056041, 0.1365532, 0.1617128, 0.1970013, 0.2466256, 0.3165336, 0.415123, 0.5542505, 1.028002", \
+            "0.0857259, 0.0988211, 0.1149684, 0.1459481, 0.1711364, 0.2064562, 0.2561067, 0.3260327, 0.4246244, 0.5637342, 1.037289", \
+            "0.09588319, 0.1090236, 0.1251896, 0.1562047, 0.181424, 0.2167727, 0.2664496, 0.3363938, 0.434993, 0.5740955, 1.047641", \
+            "0.1111989, 0.1243705, 0.1405366, 0.171576, 0.1968296, 0.2322288, 0.2819703, 0.351967, 0.4506104, 0.5897607, 1.063399", \
+            "0.1355773, 0.1489634, 0.1652002, 0.1962676, 0.2215401, 0.2569904, 0.3067922, 0.3768559, 0.4755628, 0.6147547, 1.088333", \
+            "0.1693644, 0.1832903, 0.1997612, 0.2308721, 0.2561469, 0.2916144, 0.3414744, 0.4116222, 0.5104258, 0.6496868, 1.123423", \
+            "0.1901339, 0.2046125, 0.2213478, 0.2525425, 0.2777998, 0.3132512, 0.3631169, 0.4332856, 0.5321365, 0.6714711, 1.145339", \
+            "0.2131, 0.2283593, 0.245489, 0.2768541, 0.3021038, 0.3375225, 0.3873597, 0.4575345, 0.5564053, 0.6957822, 1.169648", \
+            "0.2381404, 0.2546839, 0.2724852, 0.3041732, 0.3294181, 0.3647823, 0.4145708, 0.4847182, 0.5835915, 0.7229928, 1.197004", \
+            "0.2641203, 0.2825396, 0.3015141, 0.333909, 0.3592355, 0.3945425, 0.4442281, 0.5143069, 0.613151, 0.7525535, 1.226663", \
+            "0.2891245, 0.3098464, 0.3305864, 0.3642422, 0.3898039, 0.4251238, 0.4747163, 0.5446793, 0.6434273, 0.7827931, 1.256912");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2666628, 0.28506, 0.3041376, 0.3342321, 0.3551276, 0.3814033, 0.414833, 0.4580778, 0.5151528, 0.5921211, 0.8457502", \
-            "0.2728761, 0.2912567, 0.3103397, 0.3404539, 0.3613645, 0.3876563, 0.4211041, 0.4643695, 0.521466, 0.5984538, 0.8521199", \
-            "0.2812698, 0.2995814, 0.318622, 0.3487078, 0.3696127, 0.3959073, 0.4293627, 0.4726338, 0.5297354, 0.6067337, 0.8604232", \
-            "0.2969987, 0.3152735, 0.3342796, 0.3643366, 0.3852377, 0.4115371, 0.4450043, 0.4882915, 0.5454082, 0.6224114, 0.8760937", \
-            "0.3269956, 0.3453164, 0.3643709, 0.394515, 0.4154833, 0.4418673, 0.4754327, 0.5188221, 0.5760206, 0.6530817, 0.9068482", \
-            "0.3801422, 0.3987657, 0.4180998, 0.4486135, 0.4697813, 0.4963741, 0.5301511, 0.5737263, 0.6310912, 0.7082987, 0.9622631", \
-            "0.4190244, 0.4380536, 0.4577341, 0.4886669, 0.5100956, 0.5369791, 0.5710655, 0.6149514, 0.6725809, 0.7499805, 1.004064", \
-            "0.4676242, 0.4871349, 0.5072661, 0.5388738, 0.5607203, 0.5880603, 0.6226066, 0.6669077, 0.7249259, 0.8026798, 1.057135", \
-            "0.52859, 0.5488487, 0.569691, 0.6022695, 0.6246862, 0.6526136, 0.6877494, 0.7326647, 0.7912677, 0.8694871, 1.124525", \
-            "0.6047006, 0.6259831, 0.6477843, 0.6816663, 0.7048428, 0.7335911, 0.7695944, 0.8153669, 0.8747394, 0.9535264, 1.209271", \
-            "0.6962657, 0.7189626, 0.7420752, 0.7777076, 0.8018962, 0.8317377, 0.8688738, 0.9157562, 0.976121, 1.055727, 1.312262");
+            "0.263436, 0.2819415, 0.3012729, 0.3319406, 0.353325, 0.3803069, 0.4147717, 0.4595538, 0.5189425, 0.5993973, 0.8658209", \
+            "0.2697805, 0.2882703, 0.3076075, 0.3382937, 0.3596934, 0.3866916, 0.4211728, 0.4659762, 0.5253848, 0.605859, 0.8723118", \
+            "0.2784488, 0.2968739, 0.3161705, 0.34683, 0.3682239, 0.3952255, 0.4297144, 0.4745227, 0.5339385, 0.6144233, 0.8809038", \
+            "0.2941213, 0.3125032, 0.3317617, 0.3623883, 0.3837764, 0.4107808, 0.4452802, 0.4901035, 0.5495345, 0.6300256, 0.8964957", \
+            "0.3240784, 0.3425204, 0.3618369, 0.3925586, 0.4140175, 0.4411089, 0.4757093, 0.5206314, 0.5801362, 0.6606806, 0.9272274", \
+            "0.3768128, 0.3955536, 0.415153, 0.4462609, 0.4679294, 0.4952374, 0.5300555, 0.5751786, 0.6348616, 0.7155571, 0.9822955", \
+            "0.4153105, 0.4344585, 0.4544211, 0.485959, 0.5078894, 0.5354897, 0.570619, 0.6160506, 0.6759918, 0.7568732, 1.023736", \
+            "0.4633031, 0.4829469, 0.5033593, 0.5355736, 0.5579248, 0.5859858, 0.6215817, 0.6674269, 0.7277503, 0.8089748, 1.076174", \
+            "0.523292, 0.5436699, 0.5647951, 0.5979925, 0.6209224, 0.6495849, 0.6857693, 0.7322191, 0.7931139, 0.8747842, 1.142536", \
+            "0.5978368, 0.6192237, 0.6413106, 0.6758238, 0.6995261, 0.7290096, 0.7660573, 0.8133543, 0.8749985, 0.9572034, 1.225608", \
+            "0.6869874, 0.7097694, 0.7331715, 0.7694561, 0.7941789, 0.8247562, 0.8629321, 0.9113231, 0.9739321, 1.056909, 1.326018");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02939785, 0.04640914, 0.0695132, 0.1163272, 0.1552758, 0.2103783, 0.2882428, 0.3982226, 0.5535332, 0.7728512, 1.519919", \
-            "0.02948593, 0.04646317, 0.06953561, 0.116327, 0.155272, 0.2103731, 0.2882408, 0.3982217, 0.5535277, 0.7728559, 1.519917", \
-            "0.02986373, 0.04672615, 0.06971093, 0.1164031, 0.1553165, 0.2103975, 0.2882477, 0.398219, 0.5535299, 0.772854, 1.519905", \
-            "0.03032996, 0.0470785, 0.06996281, 0.1165736, 0.1554541, 0.2104976, 0.2883172, 0.3982572, 0.5535507, 0.7728555, 1.519924", \
-            "0.03154989, 0.04798354, 0.07060446, 0.1169437, 0.1557278, 0.2107094, 0.2884768, 0.3983853, 0.553626, 0.7729042, 1.519923", \
-            "0.0342334, 0.04997162, 0.07194313, 0.1176953, 0.1562899, 0.2111498, 0.2888723, 0.3987081, 0.5538959, 0.7730729, 1.519982", \
-            "0.03653869, 0.0517488, 0.07318812, 0.1183616, 0.1567415, 0.2114661, 0.2891345, 0.398967, 0.5541222, 0.7732787, 1.520066", \
-            "0.03961999, 0.05417281, 0.07492607, 0.1193176, 0.1573763, 0.2118977, 0.2894481, 0.3992538, 0.5544073, 0.7735343, 1.520211", \
-            "0.04416386, 0.05794154, 0.07765146, 0.1207909, 0.1583321, 0.2124861, 0.2898416, 0.3995763, 0.5547318, 0.7738571, 1.520454", \
-            "0.05012515, 0.06340475, 0.0819471, 0.1232813, 0.1599645, 0.2134642, 0.2904148, 0.3999637, 0.5550706, 0.7742264, 1.520775", \
-            "0.05732468, 0.07060153, 0.08806736, 0.1271587, 0.1626287, 0.2151038, 0.2913299, 0.4005144, 0.5554879, 0.7745895, 1.521186");
+            "0.02765128, 0.04310048, 0.06410836, 0.1067948, 0.1423752, 0.1927507, 0.2639673, 0.3645657, 0.5066342, 0.7072576, 1.390629", \
+            "0.02775842, 0.04317079, 0.06414097, 0.106798, 0.1423736, 0.192749, 0.2639642, 0.3645632, 0.5066336, 0.7072493, 1.390628", \
+            "0.02815946, 0.04346431, 0.06434238, 0.1068954, 0.1424304, 0.1927784, 0.2639777, 0.3645652, 0.5066327, 0.7072546, 1.390632", \
+            "0.02868267, 0.04385204, 0.06461581, 0.1070677, 0.1425683, 0.1928846, 0.2640485, 0.3646124, 0.5066552, 0.7072627, 1.390633", \
+            "0.03005465, 0.04488358, 0.06535072, 0.1074811, 0.1428723, 0.1931113, 0.2642155, 0.3647447, 0.5067445, 0.7073142, 1.390643", \
+            "0.03308716, 0.04715959, 0.06691182, 0.1083588, 0.1434889, 0.1935718, 0.264612, 0.3650759, 0.5070114, 0.7075083, 1.390692", \
+            "0.03568625, 0.04921224, 0.06837694, 0.1091534, 0.1440232, 0.1939215, 0.2648822, 0.3653255, 0.5072446, 0.7076971, 1.390798", \
+            "0.03908749, 0.05200589, 0.07042816, 0.1103091, 0.1447911, 0.1944185, 0.2652151, 0.3656066, 0.5075111, 0.7079621, 1.390971", \
+            "0.04398194, 0.05626613, 0.07363429, 0.1121005, 0.145968, 0.1951366, 0.2656561, 0.3659336, 0.5078279, 0.7082671, 1.391201", \
+            "0.05023828, 0.06232161, 0.07862534, 0.1151399, 0.1480045, 0.1963623, 0.2663501, 0.3663481, 0.5081584, 0.7086127, 1.391517", \
+            "0.0576138, 0.0700808, 0.08556244, 0.119835, 0.1513103, 0.1984397, 0.2675089, 0.3669906, 0.5085907, 0.7089842, 1.391906");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.0491407, 0.06051021, 0.07332472, 0.09580184, 0.1130093, 0.1363616, 0.1685427, 0.2136547, 0.2778719, 0.3702578, 0.6953378", \
-            "0.04914049, 0.06051061, 0.07332586, 0.09580733, 0.1130151, 0.1363668, 0.1685508, 0.2136576, 0.2778759, 0.3702578, 0.6953767", \
-            "0.04914227, 0.0605164, 0.0733377, 0.09582277, 0.1130271, 0.1363804, 0.1685547, 0.2136644, 0.277875, 0.3702739, 0.6953779", \
-            "0.0493334, 0.06067033, 0.07346358, 0.09592025, 0.1131087, 0.1364447, 0.1686058, 0.2136979, 0.277903, 0.3702882, 0.6953674", \
-            "0.04977679, 0.06116005, 0.0739874, 0.09647174, 0.1136602, 0.1369793, 0.1691082, 0.2141229, 0.2782378, 0.370516, 0.6954362", \
-            "0.05141356, 0.06287719, 0.07572583, 0.09812819, 0.115226, 0.1384048, 0.1703518, 0.215195, 0.2791299, 0.3712429, 0.695805", \
-            "0.05326574, 0.0647698, 0.07761243, 0.09999586, 0.1170658, 0.140217, 0.1720932, 0.2167926, 0.2804713, 0.3722307, 0.6962365", \
-            "0.05563873, 0.06723728, 0.08019286, 0.1027336, 0.1198576, 0.1429593, 0.1747164, 0.2192103, 0.2826146, 0.3740226, 0.6971202", \
-            "0.05899474, 0.07082238, 0.08396566, 0.1066257, 0.1237188, 0.1467614, 0.1783869, 0.222647, 0.285658, 0.3766017, 0.6985915", \
-            "0.06366943, 0.07578177, 0.089126, 0.1119356, 0.129065, 0.1520706, 0.1835508, 0.2274512, 0.2899314, 0.3802105, 0.7007254", \
-            "0.07026559, 0.08268446, 0.09621253, 0.1191436, 0.1362724, 0.1591927, 0.1904323, 0.233891, 0.2957131, 0.3850025, 0.7034402");
+            "0.04883957, 0.06068384, 0.07401108, 0.0973767, 0.1152991, 0.1397027, 0.1734596, 0.2209484, 0.2887133, 0.3863522, 0.7293334", \
+            "0.04884014, 0.06068461, 0.07401237, 0.0973786, 0.1153037, 0.1397045, 0.1734649, 0.2209418, 0.2887182, 0.3863329, 0.7293334", \
+            "0.04884085, 0.06068929, 0.07402222, 0.09739472, 0.1153181, 0.1397213, 0.1734711, 0.2209565, 0.2887181, 0.3863543, 0.7293223", \
+            "0.0490027, 0.06081719, 0.07413011, 0.09748195, 0.115392, 0.1397798, 0.1735177, 0.2209841, 0.2887558, 0.3863531, 0.7293618", \
+            "0.04949903, 0.06135988, 0.07469994, 0.0980684, 0.1159736, 0.1403363, 0.1740154, 0.2214079, 0.2890759, 0.386561, 0.7293831", \
+            "0.05111655, 0.06307184, 0.07646036, 0.09976942, 0.1175856, 0.141816, 0.1753289, 0.2225227, 0.2900025, 0.3873142, 0.7297429", \
+            "0.05295134, 0.06498806, 0.0783796, 0.1016731, 0.1194564, 0.1436471, 0.1770694, 0.2241144, 0.2913254, 0.3882947, 0.7301684", \
+            "0.05535221, 0.06748348, 0.08099041, 0.104433, 0.1222731, 0.1464152, 0.1797072, 0.2265379, 0.2934516, 0.3900344, 0.7310621", \
+            "0.05869681, 0.07107307, 0.08478146, 0.1083741, 0.1261829, 0.1502518, 0.1833971, 0.2299681, 0.2964444, 0.3925777, 0.7324454", \
+            "0.06336083, 0.07603739, 0.08997512, 0.1137357, 0.1315772, 0.1555923, 0.188562, 0.2347273, 0.3006478, 0.3960695, 0.7344846", \
+            "0.06988615, 0.0829283, 0.0971005, 0.1210009, 0.1388388, 0.162745, 0.1954435, 0.2411306, 0.3063194, 0.4007206, 0.7370787");
         }
       }
     }

@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
-      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
-      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
-      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
-      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
-      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
-      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
-      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
-      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
-      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
-      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+      "0, 0.00025348, 0.0005129894, 0.001204785, 0.00219092, 0.003061615, 0.003865108, 0.00535949, 0.006779271, 0.008183874, 0.009674374, 0.01146498, 0.01386511, 0.01557039, 0.0184884, 0.02308405, 0.02718513, 0.03021827, 0.04072698", \
+      "0, 0.0006489087, 0.001313253, 0.00308425, 0.005608755, 0.007837733, 0.009894677, 0.01372029, 0.01735493, 0.02095072, 0.0247664, 0.02935035, 0.03549468, 0.0398602, 0.04733031, 0.05909516, 0.06959394, 0.07735877, 0.1042611", \
+      "0, 0.001540492, 0.003065302, 0.006950557, 0.01222538, 0.01674557, 0.02085382, 0.02841332, 0.03556602, 0.04263941, 0.05000147, 0.05833088, 0.06875382, 0.07586, 0.08639368, 0.1082586, 0.1340935, 0.1489939, 0.1962962", \
+      "0, 0.004547023, 0.008613937, 0.01791868, 0.02934954, 0.03862212, 0.04682401, 0.0616073, 0.07540832, 0.08897651, 0.1028928, 0.117934, 0.136324, 0.1485091, 0.1652756, 0.1944406, 0.2408775, 0.2769189, 0.3683725", \
+      "0, 0.01289646, 0.02290822, 0.04353472, 0.06695839, 0.08524436, 0.1011317, 0.1293825, 0.1554978, 0.1810364, 0.2070883, 0.2352032, 0.2691317, 0.2912557, 0.3210072, 0.3704376, 0.4387479, 0.4999679, 0.6835816", \
+      "0, 0.03358727, 0.05585644, 0.09827954, 0.14408, 0.1790409, 0.2091176, 0.2621814, 0.3109672, 0.3585373, 0.4070057, 0.4592698, 0.5221176, 0.5627005, 0.6167569, 0.7050022, 0.8212101, 0.9163217, 1.248066", \
+      "0, 0.05304751, 0.08553988, 0.1456395, 0.2094098, 0.2577266, 0.2991523, 0.3720645, 0.4389743, 0.5041605, 0.5705786, 0.6421603, 0.7281523, 0.7835142, 0.8570569, 0.9765171, 1.131859, 1.255166, 1.693463", \
+      "0, 0.08183236, 0.1283968, 0.2125317, 0.3006294, 0.3670208, 0.4238067, 0.5235734, 0.6150088, 0.7040356, 0.7947352, 0.892479, 1.009807, 1.085172, 1.18509, 1.346875, 1.555467, 1.717671, 2.293767", \
+      "0, 0.1243103, 0.1903868, 0.3076732, 0.4292933, 0.5205657, 0.598483, 0.7352021, 0.8603825, 0.982207, 1.10631, 1.240047, 1.400483, 1.50338, 1.639586, 1.85964, 2.141665, 2.357859, 3.118319", \
+      "0, 0.1857536, 0.278928, 0.4420081, 0.6098607, 0.7354532, 0.8425267, 1.030223, 1.201951, 1.369023, 1.539201, 1.722631, 1.942527, 2.083406, 2.269727, 2.570156, 2.953647, 3.244775, 4.256176", \
+      "0, 0.2714686, 0.4011132, 0.6257449, 0.8556537, 1.0273, 1.17351, 1.429621, 1.663829, 1.891636, 2.123657, 2.373759, 2.67351, 2.865348, 3.118887, 3.527283, 4.047015, 4.438888, 5.784342");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
-      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
-      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
-      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
-      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
-      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
-      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
-      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
-      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
-      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
-      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+      "0, 0.0001885557, 0.0003877048, 0.0009330155, 0.001764506, 0.002542141, 0.003288616, 0.004744809, 0.006213525, 0.007730574, 0.009322412, 0.01108355, 0.01328862, 0.01490879, 0.01747462, 0.02221128, 0.02653522, 0.02948586, 0.03898989", \
+      "0, 0.0004827025, 0.0009925243, 0.00238852, 0.004517135, 0.00650788, 0.008418858, 0.01214671, 0.01590662, 0.01979027, 0.02386538, 0.02837388, 0.03401886, 0.0381665, 0.04473502, 0.05686088, 0.06793017, 0.07548379, 0.09981412", \
+      "0, 0.001034904, 0.002107428, 0.005012028, 0.009353949, 0.01335166, 0.01714971, 0.02447144, 0.03175452, 0.0391943, 0.04690601, 0.05518, 0.06504971, 0.07175654, 0.08155995, 0.1044191, 0.1291341, 0.1437288, 0.1881251", \
+      "0, 0.002718193, 0.005397708, 0.01223952, 0.02178886, 0.03019059, 0.03796319, 0.0525466, 0.06664302, 0.08073537, 0.09509184, 0.1101276, 0.1274632, 0.1385952, 0.1536877, 0.1799065, 0.231079, 0.2650782, 0.3502793", \
+      "0, 0.007151094, 0.01370384, 0.02916591, 0.04921202, 0.06614993, 0.08149673, 0.1097626, 0.1366025, 0.1630952, 0.1898589, 0.2177093, 0.2494967, 0.2695705, 0.2962113, 0.3402086, 0.4054716, 0.4732303, 0.644624", \
+      "0, 0.01825587, 0.03332703, 0.06621286, 0.1063199, 0.139238, 0.1686556, 0.2222276, 0.2725788, 0.3219306, 0.3715898, 0.4231022, 0.4816556, 0.5183687, 0.5666763, 0.6448865, 0.7492747, 0.846368, 1.165955", \
+      "0, 0.02891362, 0.05135514, 0.09863964, 0.1549533, 0.200694, 0.2413796, 0.3151969, 0.3843501, 0.4519825, 0.5199496, 0.5903997, 0.6703796, 0.7204307, 0.7861272, 0.8919188, 1.030241, 1.150264, 1.573591", \
+      "0, 0.04517546, 0.07800734, 0.1450677, 0.2234143, 0.2865344, 0.3424891, 0.4437186, 0.5383192, 0.6306925, 0.7234328, 0.8195141, 0.9284891, 0.9965996, 1.085842, 1.229013, 1.413767, 1.566315, 2.118853", \
+      "0, 0.06989893, 0.1173995, 0.2118972, 0.3206162, 0.4076674, 0.4846274, 0.6235663, 0.7531763, 0.8795844, 1.006404, 1.137749, 1.286627, 1.379568, 1.501223, 1.695885, 1.9449, 2.143588, 2.864244", \
+      "0, 0.1069942, 0.1750927, 0.3075785, 0.4582638, 0.5783644, 0.6843071, 0.8752762, 1.053184, 1.22655, 1.400389, 1.580392, 1.784307, 1.91154, 2.077916, 2.343636, 2.681526, 2.944935, 3.889621", \
+      "0, 0.1602029, 0.2562373, 0.4399441, 0.6470027, 0.8114539, 0.9563105, 1.217114, 1.459854, 1.696244, 1.933194, 2.178495, 2.45631, 2.629552, 2.855958, 3.217042, 3.674359, 4.025346, 5.264855");
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
     area : 6.256;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.005993469;
+      value : 0.01102844;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.004108786;
+      value : 0.004229361;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.01365706;
+      value : 0.01086961;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.00486536;
+      value : 0.008865202;
     }
-    cell_leakage_power : 0.00715617;
+    cell_leakage_power : 0.008748154;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001312609;
-      rise_capacitance : 0.001314979;
-      fall_capacitance : 0.001310238;
+      capacitance : 0.001315475;
+      rise_capacitance : 0.00131499;
+      fall_capacitance : 0.001315961;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002080791;
-      rise_capacitance : 0.002192457;
-      fall_capacitance : 0.001969126;
+      capacitance : 0.002092189;
+      rise_capacitance : 0.002197532;
+      fall_capacitance : 0.001986847;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.09938622, 0.1216505, 0.1470469, 0.1921809, 0.2266431, 0.2727833, 0.3346905, 0.4178955, 0.5298845, 0.6807429, 1.158195", \
-            "0.1079907, 0.1301323, 0.1554945, 0.2006902, 0.2352284, 0.2814569, 0.3434508, 0.4267288, 0.538765, 0.6896391, 1.167024", \
-            "0.116999, 0.1390466, 0.1643594, 0.2095501, 0.2441242, 0.2904191, 0.3524919, 0.4358627, 0.5479793, 0.698943, 1.176625", \
-            "0.1304114, 0.1523273, 0.1775494, 0.2226906, 0.2572806, 0.3036284, 0.3657881, 0.4492597, 0.561485, 0.7125616, 1.190183", \
-            "0.1514358, 0.1731906, 0.1983025, 0.2433372, 0.2779152, 0.3242746, 0.3864869, 0.4700636, 0.5824141, 0.7335815, 1.211382", \
-            "0.1801038, 0.2016926, 0.2266302, 0.2715157, 0.3060202, 0.3523638, 0.4145845, 0.4982157, 0.610659, 0.76197, 1.240242", \
-            "0.197683, 0.219215, 0.2440526, 0.2888067, 0.3232597, 0.3695589, 0.4317583, 0.5153916, 0.6278614, 0.7792038, 1.257456", \
-            "0.2170329, 0.2385447, 0.2632627, 0.3078602, 0.3422403, 0.3884682, 0.450624, 0.5342299, 0.6467119, 0.7980794, 1.27645", \
-            "0.2378765, 0.2595297, 0.2841531, 0.3285275, 0.3627945, 0.4089244, 0.471005, 0.5545568, 0.6670138, 0.818397, 1.296927", \
-            "0.2592889, 0.2813826, 0.3060101, 0.3501709, 0.3842917, 0.4302681, 0.4922194, 0.575677, 0.6880628, 0.8394186, 1.31798", \
-            "0.2792155, 0.3022913, 0.3271497, 0.3711363, 0.4050832, 0.45089, 0.5126777, 0.5959711, 0.7082394, 0.8595193, 1.338006");
+            "0.09572483, 0.1162156, 0.1395778, 0.1810881, 0.2127829, 0.2552177, 0.3121528, 0.3886798, 0.4916877, 0.6304486, 1.069631", \
+            "0.1045158, 0.1248975, 0.1482309, 0.1898002, 0.2215632, 0.2640764, 0.3210934, 0.3976836, 0.5007277, 0.6394895, 1.078596", \
+            "0.1136247, 0.1339232, 0.1572112, 0.1987788, 0.2305739, 0.2731452, 0.3302284, 0.4069013, 0.5100073, 0.6488379, 1.088072", \
+            "0.1275561, 0.1477291, 0.1709355, 0.2124571, 0.2442675, 0.2868941, 0.3440578, 0.4208213, 0.5240315, 0.6629718, 1.102285", \
+            "0.1494703, 0.1694974, 0.1925936, 0.2340196, 0.265822, 0.3084558, 0.3656724, 0.4425307, 0.5458619, 0.6848985, 1.12438", \
+            "0.1798772, 0.1997731, 0.222706, 0.2639748, 0.2957057, 0.3383157, 0.3955459, 0.4724579, 0.5758706, 0.7150219, 1.154911", \
+            "0.1988617, 0.2187432, 0.2415849, 0.2827208, 0.3143974, 0.3569684, 0.4141672, 0.4910849, 0.5945168, 0.733716, 1.173628", \
+            "0.2201489, 0.2400841, 0.2628328, 0.3038145, 0.3354151, 0.37791, 0.4350615, 0.511946, 0.6153793, 0.7545877, 1.194514", \
+            "0.2437379, 0.2639426, 0.286646, 0.3274194, 0.3589029, 0.4012992, 0.4583718, 0.535194, 0.6386015, 0.7778226, 1.217931", \
+            "0.2688975, 0.2897774, 0.3126046, 0.353208, 0.3845414, 0.4267791, 0.4837155, 0.5604372, 0.6637737, 0.8029594, 1.243091", \
+            "0.2938254, 0.3160343, 0.3393094, 0.3798598, 0.4110322, 0.4530942, 0.5098596, 0.5864128, 0.6896239, 0.8287302, 1.268784");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.134363, 0.1439252, 0.1533476, 0.16796, 0.1780509, 0.1907069, 0.206735, 0.2272826, 0.2539842, 0.2891353, 0.3986458", \
-            "0.1444514, 0.1540244, 0.1634618, 0.1780948, 0.1881967, 0.2008626, 0.2168982, 0.2374542, 0.2641625, 0.2993246, 0.4088783", \
-            "0.1577395, 0.1673279, 0.1767871, 0.1914567, 0.2015792, 0.2142652, 0.2303166, 0.2508873, 0.2775987, 0.3127694, 0.4223315", \
-            "0.1783441, 0.1880412, 0.1976045, 0.2124178, 0.222624, 0.235396, 0.2515327, 0.2721752, 0.2989461, 0.3341339, 0.4436307", \
-            "0.2160796, 0.2259844, 0.2357351, 0.2507988, 0.261141, 0.2740481, 0.2903136, 0.3110698, 0.3379308, 0.3731928, 0.4828221", \
-            "0.2776395, 0.2881737, 0.2984491, 0.3141924, 0.3249278, 0.3382336, 0.3548742, 0.3759667, 0.4031127, 0.4386029, 0.5484091", \
-            "0.3204294, 0.3315257, 0.3422529, 0.3585323, 0.3695613, 0.3831823, 0.4001528, 0.4215618, 0.4489831, 0.4846414, 0.5946714", \
-            "0.372019, 0.3838566, 0.3952154, 0.4122923, 0.423759, 0.4378286, 0.4552403, 0.4770399, 0.5047717, 0.5406864, 0.6510048", \
-            "0.434651, 0.4475001, 0.4597479, 0.4779387, 0.4900026, 0.5046701, 0.5226566, 0.5450026, 0.5732225, 0.6095221, 0.7201542", \
-            "0.5100521, 0.5242393, 0.5376833, 0.5574308, 0.5703385, 0.5858433, 0.6046456, 0.6277593, 0.6566541, 0.6934779, 0.8046175", \
-            "0.598, 0.6136801, 0.6285196, 0.650216, 0.6642762, 0.6809741, 0.7009351, 0.725119, 0.7549586, 0.7925293, 0.9044524");
+            "0.1316026, 0.1412431, 0.1507847, 0.1656456, 0.1759476, 0.1889105, 0.2053874, 0.2265925, 0.2542528, 0.2907835, 0.4049232", \
+            "0.1414813, 0.151132, 0.160689, 0.1755702, 0.1858833, 0.1988557, 0.2153406, 0.2365555, 0.2642221, 0.3007578, 0.4149467", \
+            "0.1548742, 0.1645366, 0.1741135, 0.1890322, 0.1993671, 0.2123617, 0.2288635, 0.2500935, 0.277766, 0.314312, 0.428505", \
+            "0.1749061, 0.1846817, 0.1943677, 0.209435, 0.2198556, 0.2329382, 0.2495263, 0.2708274, 0.2985512, 0.3351148, 0.4492346", \
+            "0.2114346, 0.2214082, 0.2312818, 0.2466207, 0.2571941, 0.2704265, 0.2871547, 0.3085785, 0.3364078, 0.3730506, 0.4872991", \
+            "0.2704079, 0.280973, 0.2913491, 0.307343, 0.318299, 0.3319336, 0.3490398, 0.3707953, 0.3988971, 0.4357611, 0.5502028", \
+            "0.3109742, 0.3220834, 0.3329038, 0.34944, 0.3606872, 0.3746214, 0.3920426, 0.414105, 0.4424764, 0.4795129, 0.5941615", \
+            "0.359459, 0.3712976, 0.3827164, 0.3999982, 0.4116688, 0.4260423, 0.4438992, 0.4663605, 0.495036, 0.5323048, 0.6472312", \
+            "0.4176431, 0.430453, 0.4427214, 0.461065, 0.4733111, 0.4882706, 0.5067026, 0.5296889, 0.558827, 0.5964528, 0.7116573", \
+            "0.4865687, 0.5006904, 0.5141384, 0.534004, 0.5470709, 0.5628517, 0.5820723, 0.6057992, 0.6355882, 0.673713, 0.7893793", \
+            "0.5660729, 0.5816014, 0.5963707, 0.6180697, 0.6321998, 0.6490696, 0.669362, 0.6941021, 0.7247926, 0.7636406, 0.8800132");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06419455, 0.09248112, 0.1256069, 0.1857295, 0.232234, 0.2949156, 0.3794173, 0.4933575, 0.647009, 0.8542269, 1.510649", \
-            "0.06422104, 0.09248651, 0.1256081, 0.1857307, 0.2322328, 0.2949137, 0.3794131, 0.4933607, 0.6470049, 0.8542289, 1.510649", \
-            "0.06435426, 0.09257023, 0.1256531, 0.1857518, 0.2322478, 0.2949155, 0.3794175, 0.4933605, 0.6470116, 0.8542281, 1.510644", \
-            "0.06452468, 0.09269255, 0.1257596, 0.1858433, 0.2323156, 0.2949681, 0.3794458, 0.4933782, 0.6470113, 0.8542269, 1.510636", \
-            "0.0649573, 0.09300345, 0.126001, 0.1860244, 0.2324726, 0.2950933, 0.3795474, 0.4934476, 0.6470587, 0.8542483, 1.510639", \
-            "0.0660929, 0.09366166, 0.1264523, 0.1863789, 0.2327976, 0.2954037, 0.3798205, 0.4936633, 0.6472322, 0.8543577, 1.510682", \
-            "0.0671792, 0.09432199, 0.1268673, 0.1866305, 0.2330169, 0.2956164, 0.3800313, 0.4938595, 0.6473914, 0.854493, 1.510732", \
-            "0.06890841, 0.0953596, 0.1274982, 0.1869697, 0.2332937, 0.2958667, 0.3802758, 0.4940864, 0.6476131, 0.8546834, 1.510841", \
-            "0.07192345, 0.0972556, 0.1286261, 0.1875165, 0.2336731, 0.2961601, 0.3805452, 0.4943562, 0.6478776, 0.8549337, 1.51102", \
-            "0.07657573, 0.1004968, 0.1307009, 0.1885085, 0.2343189, 0.2966055, 0.3808793, 0.4946621, 0.6481638, 0.8552332, 1.511266", \
-            "0.08319414, 0.1056555, 0.1342329, 0.1903243, 0.2354861, 0.2973213, 0.3813706, 0.4950657, 0.6485268, 0.8555521, 1.511562");
+            "0.06058361, 0.08681509, 0.1175609, 0.1733734, 0.2165415, 0.2747241, 0.3531592, 0.4589187, 0.6015334, 0.7938692, 1.403127", \
+            "0.06062106, 0.0868262, 0.1175632, 0.173373, 0.2165398, 0.2747234, 0.353158, 0.4589177, 0.6015353, 0.7938687, 1.403121", \
+            "0.0607657, 0.08692517, 0.1176215, 0.1734001, 0.216559, 0.2747321, 0.3531602, 0.4589199, 0.6015341, 0.7938604, 1.403127", \
+            "0.06096727, 0.08705178, 0.1177233, 0.1734923, 0.2166314, 0.2747818, 0.353194, 0.4589385, 0.601545, 0.7938584, 1.403128", \
+            "0.06148527, 0.08740923, 0.1179778, 0.1736766, 0.216788, 0.2749161, 0.3532985, 0.459014, 0.6015888, 0.7938948, 1.403121", \
+            "0.06285471, 0.08820158, 0.1185032, 0.1740392, 0.2171111, 0.275221, 0.353576, 0.4592347, 0.6017682, 0.7940095, 1.403166", \
+            "0.0641854, 0.08902418, 0.1190091, 0.1743205, 0.2173356, 0.2754297, 0.3537688, 0.4594244, 0.6019286, 0.7941522, 1.403239", \
+            "0.06625748, 0.09031395, 0.1198024, 0.1747254, 0.2176402, 0.2756827, 0.3540036, 0.4596492, 0.6021451, 0.7943368, 1.403343", \
+            "0.06981573, 0.09264428, 0.1212218, 0.1754031, 0.2180884, 0.276003, 0.3542751, 0.4599174, 0.6024054, 0.7945854, 1.403521", \
+            "0.07510636, 0.09658756, 0.1238388, 0.1766841, 0.2189034, 0.2765236, 0.3546467, 0.460225, 0.6026944, 0.7948795, 1.403769", \
+            "0.08223295, 0.1025625, 0.1281922, 0.1790308, 0.2204173, 0.277429, 0.3552212, 0.4606593, 0.6030601, 0.7951998, 1.404069");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.03052623, 0.03725181, 0.04464988, 0.05746737, 0.06711609, 0.07999052, 0.09728709, 0.120789, 0.1528688, 0.1968036, 0.3391953", \
-            "0.03055205, 0.03727584, 0.04467105, 0.05748159, 0.06713246, 0.07999718, 0.09729185, 0.1207909, 0.1528304, 0.1968264, 0.3391941", \
-            "0.03083921, 0.03752344, 0.04487734, 0.05762864, 0.06724422, 0.08009174, 0.09737342, 0.1208325, 0.1528817, 0.1968406, 0.3391526", \
-            "0.03161797, 0.03829284, 0.04562199, 0.05832272, 0.06790014, 0.08069703, 0.09790919, 0.1212972, 0.1532567, 0.1971102, 0.3392886", \
-            "0.033045, 0.0396871, 0.04694315, 0.05950937, 0.06898426, 0.08166792, 0.09876269, 0.1220062, 0.1538527, 0.1975956, 0.3395312", \
-            "0.03685585, 0.04342539, 0.05056467, 0.06290102, 0.07219794, 0.08464981, 0.1014663, 0.1243882, 0.1558187, 0.1991263, 0.3402892", \
-            "0.04011981, 0.04662722, 0.05363532, 0.0657587, 0.07493283, 0.08723107, 0.1038603, 0.1265188, 0.1576381, 0.2006604, 0.3411632", \
-            "0.04437972, 0.0509452, 0.05789841, 0.06982351, 0.07882799, 0.09089415, 0.1072011, 0.1295083, 0.1602279, 0.2027313, 0.3423641", \
-            "0.05003999, 0.05679262, 0.06376632, 0.07546928, 0.08423702, 0.09597805, 0.1118953, 0.1337313, 0.1638606, 0.2057051, 0.3441207", \
-            "0.05763752, 0.06470154, 0.0717909, 0.08332174, 0.09182208, 0.1031794, 0.118565, 0.1396938, 0.1690599, 0.2100186, 0.3465643", \
-            "0.0663051, 0.07392724, 0.08145051, 0.09328265, 0.101722, 0.1127895, 0.1276554, 0.1480228, 0.1763509, 0.2160775, 0.3501349");
+            "0.03038128, 0.03731707, 0.04495686, 0.0582319, 0.06826232, 0.08167772, 0.09975757, 0.1243196, 0.1579558, 0.2039664, 0.3528146", \
+            "0.03040436, 0.03734059, 0.04497508, 0.05824482, 0.06826459, 0.08168016, 0.09976095, 0.1243497, 0.157923, 0.2040022, 0.3528019", \
+            "0.03066825, 0.03757002, 0.04516834, 0.05838475, 0.06838211, 0.08176082, 0.09982278, 0.1243942, 0.15799, 0.2040198, 0.3528215", \
+            "0.03148076, 0.03836521, 0.04593755, 0.05909069, 0.06904269, 0.08237639, 0.1003657, 0.1248187, 0.1583241, 0.2042577, 0.3528919", \
+            "0.03286684, 0.03974893, 0.04728003, 0.06032599, 0.07019612, 0.08340644, 0.101274, 0.1255974, 0.1589428, 0.2047338, 0.3531595", \
+            "0.03658145, 0.04338485, 0.05080193, 0.06365214, 0.07334438, 0.08633509, 0.1039221, 0.1279309, 0.1608529, 0.2062496, 0.3538773", \
+            "0.03978438, 0.04655505, 0.05385314, 0.06648058, 0.07604486, 0.08888576, 0.1062594, 0.1300204, 0.1626415, 0.2076843, 0.3547302", \
+            "0.0440257, 0.05080074, 0.05802063, 0.07044745, 0.07984551, 0.09246441, 0.1095578, 0.1329102, 0.1651391, 0.209742, 0.355894", \
+            "0.04969293, 0.05659505, 0.06378199, 0.07596804, 0.0851563, 0.0974524, 0.1141662, 0.1370588, 0.1687143, 0.2126149, 0.357591", \
+            "0.05710373, 0.06436934, 0.07169973, 0.08372006, 0.09263193, 0.1045337, 0.1206899, 0.1429269, 0.1737823, 0.2167629, 0.3599225", \
+            "0.06539225, 0.07319995, 0.08092843, 0.09316599, 0.1019882, 0.1136172, 0.1292991, 0.1507937, 0.1806858, 0.2225372, 0.3633278");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.07871588, 0.1004763, 0.1253207, 0.1697652, 0.2039003, 0.2497597, 0.3114434, 0.39449, 0.5063622, 0.6571361, 1.134474", \
-            "0.08646422, 0.108371, 0.1334326, 0.1782182, 0.2125489, 0.2586013, 0.320467, 0.4036762, 0.5156918, 0.6665801, 1.144089", \
-            "0.09568611, 0.1180211, 0.1433449, 0.1883389, 0.2227804, 0.2689747, 0.3309967, 0.414371, 0.5265319, 0.6775594, 1.15529", \
-            "0.1107416, 0.1335567, 0.1594042, 0.2050282, 0.2397983, 0.2862631, 0.3484036, 0.4319221, 0.5442567, 0.6954657, 1.173495", \
-            "0.1365666, 0.1613593, 0.1885923, 0.2356021, 0.2708733, 0.3178491, 0.3805828, 0.4646196, 0.5771588, 0.7285245, 1.206936", \
-            "0.1758072, 0.2050938, 0.236036, 0.2875253, 0.325251, 0.3742129, 0.4386381, 0.5237536, 0.6373264, 0.7896003, 1.268524", \
-            "0.2021361, 0.2352307, 0.2693425, 0.324896, 0.3647144, 0.4161532, 0.4826501, 0.5697928, 0.684595, 0.8376032, 1.31784", \
-            "0.2327787, 0.2712059, 0.3097671, 0.3709192, 0.4139628, 0.4686596, 0.5386445, 0.6289383, 0.7467146, 0.901655, 1.384342", \
-            "0.2691613, 0.3140862, 0.358847, 0.4279549, 0.475502, 0.5349068, 0.6098867, 0.7050959, 0.8276778, 0.9868728, 1.474151", \
-            "0.3125641, 0.365619, 0.4178181, 0.4978627, 0.5517643, 0.6177662, 0.6996495, 0.8021537, 0.9317077, 1.098024, 1.595826", \
-            "0.3639294, 0.4263521, 0.4874784, 0.5801888, 0.6423526, 0.717618, 0.8088024, 0.9210864, 1.060723, 1.236636, 1.752753");
+            "0.07368599, 0.09370826, 0.1165595, 0.1574374, 0.1888347, 0.2310151, 0.2877537, 0.3641402, 0.4670433, 0.6057303, 1.044794", \
+            "0.08119409, 0.1013857, 0.1244453, 0.1656365, 0.1972094, 0.2395626, 0.2964618, 0.372992, 0.4760191, 0.6148052, 1.054021", \
+            "0.09013798, 0.1108252, 0.1341715, 0.1756175, 0.2072981, 0.2497856, 0.3068279, 0.3835069, 0.4866669, 0.6255762, 1.064988", \
+            "0.1041722, 0.1253445, 0.1493172, 0.1915038, 0.2235369, 0.2663414, 0.3235264, 0.4003476, 0.5036718, 0.6427498, 1.082436", \
+            "0.1277929, 0.1511522, 0.1766952, 0.220369, 0.2531601, 0.2965413, 0.3543855, 0.4317924, 0.5354028, 0.6746338, 1.114678", \
+            "0.1626827, 0.1907506, 0.2201132, 0.2686371, 0.3039306, 0.3496291, 0.4094514, 0.4882174, 0.5929766, 0.7332477, 1.17397", \
+            "0.1851325, 0.2173325, 0.2500123, 0.3027685, 0.3404089, 0.3885334, 0.4507565, 0.5316377, 0.6379889, 0.7791511, 1.221418", \
+            "0.210714, 0.2481184, 0.2856104, 0.34425, 0.3851785, 0.4368932, 0.502558, 0.587104, 0.6965072, 0.8401265, 1.285117", \
+            "0.2402491, 0.2841488, 0.3276648, 0.3947717, 0.4403467, 0.4970389, 0.5679239, 0.6575185, 0.7722529, 0.9203308, 1.370982", \
+            "0.2744871, 0.3264959, 0.3774044, 0.4551127, 0.5074176, 0.5710758, 0.6492531, 0.7463588, 0.8685101, 1.024123, 1.486723", \
+            "0.3145456, 0.3751942, 0.4349394, 0.5251248, 0.585401, 0.6584123, 0.7466214, 0.8538692, 0.9863882, 1.152428, 1.634241");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.02462302, 0.02995228, 0.03589734, 0.04638125, 0.05435292, 0.06499682, 0.07924017, 0.09834193, 0.1240043, 0.1585264, 0.2676254", \
-            "0.03272092, 0.0386914, 0.0451014, 0.05593154, 0.06401889, 0.07475875, 0.08901287, 0.1081028, 0.1337582, 0.1682732, 0.2773673", \
-            "0.04037066, 0.04704117, 0.05426008, 0.06641177, 0.07521776, 0.08663834, 0.1014205, 0.1208616, 0.1467155, 0.181219, 0.2902861", \
-            "0.05188733, 0.05983895, 0.06813128, 0.08163157, 0.09131605, 0.1036802, 0.1194933, 0.140139, 0.1669953, 0.2023328, 0.3119716", \
-            "0.06808006, 0.07854444, 0.08917225, 0.1059613, 0.117587, 0.1321399, 0.1502758, 0.1732421, 0.2022419, 0.2396746, 0.3522466", \
-            "0.08825706, 0.1023388, 0.1166853, 0.1392062, 0.1544639, 0.1729849, 0.1956635, 0.2234013, 0.2576159, 0.3001741, 0.4219566", \
-            "0.09962106, 0.1163543, 0.1332409, 0.1594243, 0.177264, 0.1989416, 0.225027, 0.2565189, 0.2947803, 0.3417159, 0.4724201", \
-            "0.1110592, 0.1308957, 0.1509636, 0.1818711, 0.2025806, 0.2278403, 0.2583445, 0.2948157, 0.3383541, 0.3909578, 0.5339627", \
-            "0.1221801, 0.1456569, 0.1695024, 0.2063155, 0.230939, 0.2604973, 0.2960044, 0.3386587, 0.3894009, 0.4494815, 0.6092523", \
-            "0.1317624, 0.1598045, 0.1881037, 0.2319298, 0.2613061, 0.2966, 0.3385688, 0.3882741, 0.4476128, 0.5179105, 0.6996659", \
-            "0.1377582, 0.1712606, 0.2050701, 0.2570181, 0.2918776, 0.3338306, 0.3837779, 0.4426964, 0.5117921, 0.5936955, 0.8038988");
+            "0.02570222, 0.03117308, 0.0372844, 0.04808251, 0.0562971, 0.06726687, 0.08194765, 0.1016377, 0.12809, 0.1636723, 0.2761266", \
+            "0.03399224, 0.04010081, 0.04668772, 0.05781786, 0.06615167, 0.07721419, 0.09189956, 0.1115795, 0.1380247, 0.1736043, 0.2860513", \
+            "0.04190596, 0.04866695, 0.0560386, 0.06838332, 0.07740182, 0.08912677, 0.1043495, 0.1243866, 0.1510211, 0.1865806, 0.2990051", \
+            "0.05406623, 0.06208633, 0.07051888, 0.08425466, 0.09414578, 0.106734, 0.1229553, 0.1441215, 0.1716871, 0.2080757, 0.3210592", \
+            "0.07157347, 0.08204518, 0.0927048, 0.1096925, 0.1214908, 0.1362747, 0.1547601, 0.1782027, 0.2078478, 0.2462027, 0.3619167", \
+            "0.09417572, 0.1081727, 0.122587, 0.1451957, 0.1605116, 0.1792046, 0.2021518, 0.2303192, 0.2650712, 0.308549, 0.433174", \
+            "0.1076237, 0.1241928, 0.1409624, 0.1672661, 0.1851879, 0.2069663, 0.2331889, 0.2650772, 0.3038797, 0.3515606, 0.4849442", \
+            "0.1218931, 0.1415115, 0.1614146, 0.1921495, 0.212957, 0.238362, 0.269023, 0.3056762, 0.3497072, 0.4029931, 0.548644", \
+            "0.1369078, 0.1601144, 0.1837383, 0.2202971, 0.2447983, 0.2743206, 0.3100635, 0.3529641, 0.4039681, 0.464644, 0.6267674", \
+            "0.1521629, 0.1796008, 0.2075932, 0.2510712, 0.2802695, 0.3153916, 0.3572119, 0.4071925, 0.4669043, 0.5375956, 0.7212575", \
+            "0.1660237, 0.1986682, 0.2317745, 0.2831432, 0.3177562, 0.3594619, 0.4091773, 0.4678964, 0.5372138, 0.6196615, 0.8312937");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06421083, 0.09249224, 0.1256118, 0.1857302, 0.2322334, 0.2949144, 0.3794159, 0.4933548, 0.647012, 0.8542242, 1.51064", \
-            "0.06478478, 0.0927791, 0.1257187, 0.1857391, 0.2322358, 0.2949157, 0.3794175, 0.4933581, 0.6470118, 0.8542209, 1.510646", \
-            "0.06700051, 0.09459302, 0.1270158, 0.1863703, 0.2325924, 0.2950542, 0.3794222, 0.4933566, 0.6470115, 0.8542208, 1.510634", \
-            "0.06998803, 0.09743576, 0.1296914, 0.1887048, 0.2344616, 0.2964219, 0.3803359, 0.4938123, 0.6471098, 0.8542268, 1.510649", \
-            "0.07792272, 0.1047831, 0.1362442, 0.1939438, 0.2390444, 0.3002699, 0.3832686, 0.4958684, 0.6485797, 0.8550469, 1.51065", \
-            "0.09481613, 0.1216289, 0.1528794, 0.2091663, 0.2529029, 0.3122698, 0.3933396, 0.5039035, 0.6541889, 0.8586305, 1.511943", \
-            "0.1089648, 0.136205, 0.1672434, 0.223256, 0.2664788, 0.3251366, 0.4047263, 0.5133762, 0.6620704, 0.8642681, 1.513992", \
-            "0.1280228, 0.1559573, 0.187499, 0.2432786, 0.2862782, 0.3441264, 0.4228638, 0.529631, 0.6755428, 0.875504, 1.518981", \
-            "0.1532023, 0.1827703, 0.2151225, 0.2718049, 0.3146943, 0.3721343, 0.4497473, 0.555294, 0.6986798, 0.8948135, 1.530289", \
-            "0.1854696, 0.2175664, 0.2521812, 0.3105354, 0.3541498, 0.4120754, 0.4890983, 0.593392, 0.7348699, 0.9276597, 1.553206", \
-            "0.22475, 0.2600695, 0.2980311, 0.3606269, 0.4057379, 0.4648842, 0.5430362, 0.6467459, 0.7869041, 0.9769359, 1.591238");
+            "0.06056232, 0.08681645, 0.117563, 0.1733741, 0.2165411, 0.2747228, 0.3531588, 0.4589205, 0.6015338, 0.7938685, 1.403133", \
+            "0.06116641, 0.08712887, 0.1176957, 0.1733875, 0.2165439, 0.2747245, 0.3531592, 0.4589205, 0.6015345, 0.7938696, 1.403134", \
+            "0.06362518, 0.0891127, 0.1191032, 0.1740884, 0.2169437, 0.274902, 0.3531794, 0.4589154, 0.6015343, 0.793868, 1.403132", \
+            "0.06673505, 0.09222866, 0.1220358, 0.1766522, 0.2190559, 0.2764556, 0.3542074, 0.4594434, 0.6016941, 0.7938709, 1.403134", \
+            "0.07532816, 0.1000889, 0.1293306, 0.1825488, 0.2242435, 0.2808374, 0.3576368, 0.4618974, 0.6033615, 0.7948346, 1.403126", \
+            "0.09345653, 0.1183131, 0.1469678, 0.1988941, 0.2393485, 0.2941407, 0.3688307, 0.4710418, 0.6099145, 0.799204, 1.404703", \
+            "0.1083918, 0.13365, 0.1625144, 0.214006, 0.2537851, 0.307945, 0.3813199, 0.481541, 0.6187994, 0.8057086, 1.40717", \
+            "0.1284129, 0.1544176, 0.1836758, 0.235444, 0.2749436, 0.3283486, 0.4007055, 0.4992073, 0.6337532, 0.8181937, 1.413296", \
+            "0.1542305, 0.1821873, 0.2125602, 0.2651433, 0.3050411, 0.3580357, 0.4296839, 0.5265431, 0.6589203, 0.8396322, 1.426498", \
+            "0.1869452, 0.2174193, 0.250419, 0.3054239, 0.3460997, 0.3997799, 0.4712649, 0.5673894, 0.6974091, 0.8753184, 1.451736", \
+            "0.2259245, 0.2599521, 0.2963454, 0.356405, 0.3992695, 0.4546001, 0.5271678, 0.6237665, 0.7529241, 0.9277578, 1.493718");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01827264, 0.0243813, 0.0315874, 0.04473575, 0.05492441, 0.06869206, 0.08732432, 0.1124611, 0.1463951, 0.1921632, 0.3373271", \
-            "0.02142701, 0.02742336, 0.0342392, 0.04671077, 0.05641071, 0.06972414, 0.08792002, 0.1127722, 0.1465035, 0.1921933, 0.3373144", \
-            "0.02432999, 0.03093322, 0.03829874, 0.05120196, 0.06090852, 0.07399352, 0.09164223, 0.1155627, 0.1483473, 0.1931998, 0.3374089", \
-            "0.03020683, 0.03694327, 0.04432103, 0.05731732, 0.06708895, 0.08028587, 0.09789144, 0.1216632, 0.1539452, 0.1977568, 0.3393908", \
-            "0.04125276, 0.04907961, 0.05740595, 0.07125295, 0.08129303, 0.09456408, 0.1119854, 0.1353363, 0.1666402, 0.2091469, 0.3470158", \
-            "0.0588818, 0.06906287, 0.07939854, 0.09559244, 0.1070336, 0.121556, 0.1401085, 0.1640098, 0.1953875, 0.2371441, 0.36966", \
-            "0.07159929, 0.08320354, 0.09502161, 0.1134839, 0.126015, 0.141674, 0.1614189, 0.1866465, 0.2188325, 0.2610808, 0.3924005", \
-            "0.08737342, 0.1010832, 0.1145041, 0.1355079, 0.1498341, 0.1672864, 0.1886556, 0.2154699, 0.249619, 0.2930516, 0.4249583", \
-            "0.1072754, 0.1235765, 0.1394604, 0.1633285, 0.1795587, 0.1995036, 0.2236705, 0.2528882, 0.2893434, 0.3354255, 0.4706869", \
-            "0.132587, 0.1519916, 0.1708618, 0.1990522, 0.2175639, 0.239946, 0.2674782, 0.3007815, 0.3407528, 0.3902346, 0.5318529", \
-            "0.1638807, 0.1871124, 0.2094624, 0.2427807, 0.2645879, 0.2904942, 0.3212662, 0.3589009, 0.4045068, 0.4590485, 0.6101072");
+            "0.01912063, 0.02542167, 0.03286552, 0.04642649, 0.0569328, 0.07113757, 0.09032471, 0.1162228, 0.1511875, 0.1983545, 0.3478428", \
+            "0.0222794, 0.02845608, 0.03552865, 0.04841543, 0.0584227, 0.07215462, 0.09091259, 0.1165302, 0.1512834, 0.1983654, 0.3478438", \
+            "0.02516101, 0.03188601, 0.03940776, 0.05268771, 0.06275851, 0.07626166, 0.09449167, 0.1192496, 0.1531096, 0.1993674, 0.347929", \
+            "0.03106962, 0.03790707, 0.0455, 0.05878944, 0.0688716, 0.08245223, 0.1005713, 0.1251276, 0.158467, 0.2037935, 0.3499009", \
+            "0.04219498, 0.05013264, 0.05858804, 0.07267478, 0.08299133, 0.09662193, 0.1145348, 0.1385661, 0.1707984, 0.2147291, 0.3571243", \
+            "0.06002628, 0.07024993, 0.08062219, 0.09702694, 0.1086597, 0.1235292, 0.1424217, 0.1670251, 0.1992611, 0.2423668, 0.3790278", \
+            "0.07278621, 0.08444465, 0.0963397, 0.1149005, 0.1275668, 0.1435454, 0.1637432, 0.1894726, 0.2225604, 0.265922, 0.4013745", \
+            "0.08868449, 0.1022951, 0.1157771, 0.1370054, 0.1514358, 0.1690034, 0.1908101, 0.2182136, 0.2531476, 0.2976896, 0.4337256", \
+            "0.1086577, 0.1248482, 0.1406673, 0.1646956, 0.1811786, 0.2013053, 0.2256648, 0.2553827, 0.2925962, 0.3399019, 0.4787899", \
+            "0.1339145, 0.1532192, 0.1720337, 0.2002027, 0.2187741, 0.2416209, 0.2695142, 0.3031289, 0.3436826, 0.3942254, 0.5394192", \
+            "0.1651889, 0.1881096, 0.2104329, 0.243768, 0.265616, 0.2915862, 0.3229052, 0.3612197, 0.4072966, 0.462521, 0.6173913");
         }
       }
     }

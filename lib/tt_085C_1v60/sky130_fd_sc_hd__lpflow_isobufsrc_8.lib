@@ -52,34 +52,34 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0002413647, 0.0004897875, 0.001157342, 0.002118733, 0.002974736, 0.0037694, 0.005256551, 0.006676722, 0.008087875, 0.00959871, 0.01141679, 0.0137694, 0.01551909, 0.01854637, 0.02273623, 0.02677277, 0.02979429, 0.04019913", \
-      "0, 0.0006178935, 0.001253856, 0.002962796, 0.005423956, 0.007615324, 0.009649663, 0.01345677, 0.01709241, 0.02070496, 0.0245727, 0.02922699, 0.03524966, 0.03972886, 0.04747872, 0.05820474, 0.0685383, 0.07627337, 0.1029098", \
-      "0, 0.001415035, 0.00283157, 0.006496898, 0.0115633, 0.01596218, 0.01999421, 0.02747646, 0.03460641, 0.04168874, 0.04910943, 0.0575171, 0.06789421, 0.07514333, 0.0860737, 0.1088549, 0.1317013, 0.1461513, 0.1933226", \
-      "0, 0.004153291, 0.007922597, 0.01668465, 0.02764837, 0.03666162, 0.04470446, 0.05933359, 0.07310702, 0.08672195, 0.1007257, 0.115826, 0.1342045, 0.1464605, 0.1633866, 0.1930532, 0.2399949, 0.2726451, 0.360519", \
-      "0, 0.01173774, 0.02101867, 0.04044383, 0.06286489, 0.08060294, 0.09615391, 0.1240634, 0.1500969, 0.1757071, 0.201905, 0.2301409, 0.2641539, 0.2863539, 0.316226, 0.3659767, 0.4356356, 0.4956795, 0.6685969", \
-      "0, 0.03070711, 0.05145864, 0.09151118, 0.1353565, 0.1692402, 0.1986478, 0.251023, 0.299618, 0.3472997, 0.3960613, 0.4485915, 0.5116478, 0.5523307, 0.6064881, 0.6949124, 0.8118233, 0.9077776, 1.223504", \
-      "0, 0.04859544, 0.07897272, 0.1357679, 0.1968032, 0.2436195, 0.2841029, 0.3560429, 0.4226742, 0.4880039, 0.5548241, 0.6268048, 0.7131029, 0.7685845, 0.8422148, 0.9617912, 1.117634, 1.24199, 1.662805", \
-      "0, 0.07519391, 0.1188015, 0.1983691, 0.2827204, 0.3470374, 0.4025223, 0.5009394, 0.5919787, 0.6811921, 0.7724449, 0.8707619, 0.9885223, 1.064038, 1.164039, 1.325841, 1.534719, 1.697926, 2.25551", \
-      "0, 0.1146071, 0.1765891, 0.2875875, 0.4040269, 0.4924274, 0.5685466, 0.7033814, 0.8279989, 0.9500692, 1.074928, 1.209499, 1.370547, 1.473623, 1.609911, 1.829863, 2.111901, 2.328917, 3.070159", \
-      "0, 0.1718396, 0.2594092, 0.4138329, 0.5745143, 0.6961502, 0.8007512, 0.9858377, 1.156779, 1.324186, 1.495404, 1.680001, 1.900751, 2.041872, 2.228242, 2.528455, 2.911622, 3.203265, 4.194633", \
-      "0, 0.2518558, 0.3738943, 0.5866417, 0.8067474, 0.9729811, 1.115803, 1.368331, 1.601448, 1.829704, 2.063137, 2.314871, 2.615803, 2.80794, 3.06155, 3.469498, 3.98844, 4.380498, 5.704921");
+      "0, 0.00025348, 0.0005129894, 0.001204785, 0.00219092, 0.003061615, 0.003865108, 0.00535949, 0.006779271, 0.008183874, 0.009674374, 0.01146498, 0.01386511, 0.01557039, 0.0184884, 0.02308405, 0.02718513, 0.03021827, 0.04072698", \
+      "0, 0.0006489087, 0.001313253, 0.00308425, 0.005608755, 0.007837733, 0.009894677, 0.01372029, 0.01735493, 0.02095072, 0.0247664, 0.02935035, 0.03549468, 0.0398602, 0.04733031, 0.05909516, 0.06959394, 0.07735877, 0.1042611", \
+      "0, 0.001540492, 0.003065302, 0.006950557, 0.01222538, 0.01674557, 0.02085382, 0.02841332, 0.03556602, 0.04263941, 0.05000147, 0.05833088, 0.06875382, 0.07586, 0.08639368, 0.1082586, 0.1340935, 0.1489939, 0.1962962", \
+      "0, 0.004547023, 0.008613937, 0.01791868, 0.02934954, 0.03862212, 0.04682401, 0.0616073, 0.07540832, 0.08897651, 0.1028928, 0.117934, 0.136324, 0.1485091, 0.1652756, 0.1944406, 0.2408775, 0.2769189, 0.3683725", \
+      "0, 0.01289646, 0.02290822, 0.04353472, 0.06695839, 0.08524436, 0.1011317, 0.1293825, 0.1554978, 0.1810364, 0.2070883, 0.2352032, 0.2691317, 0.2912557, 0.3210072, 0.3704376, 0.4387479, 0.4999679, 0.6835816", \
+      "0, 0.03358727, 0.05585644, 0.09827954, 0.14408, 0.1790409, 0.2091176, 0.2621814, 0.3109672, 0.3585373, 0.4070057, 0.4592698, 0.5221176, 0.5627005, 0.6167569, 0.7050022, 0.8212101, 0.9163217, 1.248066", \
+      "0, 0.05304751, 0.08553988, 0.1456395, 0.2094098, 0.2577266, 0.2991523, 0.3720645, 0.4389743, 0.5041605, 0.5705786, 0.6421603, 0.7281523, 0.7835142, 0.8570569, 0.9765171, 1.131859, 1.255166, 1.693463", \
+      "0, 0.08183236, 0.1283968, 0.2125317, 0.3006294, 0.3670208, 0.4238067, 0.5235734, 0.6150088, 0.7040356, 0.7947352, 0.892479, 1.009807, 1.085172, 1.18509, 1.346875, 1.555467, 1.717671, 2.293767", \
+      "0, 0.1243103, 0.1903868, 0.3076732, 0.4292933, 0.5205657, 0.598483, 0.7352021, 0.8603825, 0.982207, 1.10631, 1.240047, 1.400483, 1.50338, 1.639586, 1.85964, 2.141665, 2.357859, 3.118319", \
+      "0, 0.1857536, 0.278928, 0.4420081, 0.6098607, 0.7354532, 0.8425267, 1.030223, 1.201951, 1.369023, 1.539201, 1.722631, 1.942527, 2.083406, 2.269727, 2.570156, 2.953647, 3.244775, 4.256176", \
+      "0, 0.2714686, 0.4011132, 0.6257449, 0.8556537, 1.0273, 1.17351, 1.429621, 1.663829, 1.891636, 2.123657, 2.373759, 2.67351, 2.865348, 3.118887, 3.527283, 4.047015, 4.438888, 5.784342");
   }
   normalized_driver_waveform ("driver_waveform_11_19") {
     driver_waveform_name : "agwire_driver_fall";
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85, 0.9, 0.95, 0.98, 0.99, 1");
     values ( \
-      "0, 0.0001943849, 0.0003993871, 0.000961106, 0.001815083, 0.002610147, 0.003369897, 0.004842055, 0.006317213, 0.007837605, 0.009428301, 0.01117978, 0.0133699, 0.01496016, 0.01746836, 0.02258708, 0.02718869, 0.03025201, 0.04004332", \
-      "0, 0.0004976254, 0.001022431, 0.002460431, 0.004646612, 0.006681977, 0.008626937, 0.01239566, 0.01617206, 0.02006427, 0.02413645, 0.02862023, 0.03422694, 0.03829802, 0.04471899, 0.05782293, 0.06960305, 0.07744515, 0.1025109", \
-      "0, 0.001086665, 0.002208089, 0.005235027, 0.009728116, 0.01383539, 0.01771439, 0.02513341, 0.03245408, 0.03990411, 0.04760245, 0.05583482, 0.06561439, 0.07218688, 0.08168961, 0.1024086, 0.1319009, 0.1473918, 0.1930888", \
-      "0, 0.002867568, 0.005677319, 0.01280411, 0.02265845, 0.03126059, 0.03917289, 0.05391445, 0.06806112, 0.08214512, 0.09645704, 0.1114211, 0.1286729, 0.1397322, 0.1546879, 0.1804675, 0.23011, 0.2699763, 0.3598774", \
-      "0, 0.007577577, 0.01446277, 0.03058383, 0.05126765, 0.06860743, 0.08422725, 0.1128046, 0.1397522, 0.1662298, 0.1928956, 0.2205989, 0.2522272, 0.2722086, 0.298709, 0.3423663, 0.4038732, 0.4746666, 0.6614857", \
-      "0, 0.01934788, 0.03516253, 0.06938986, 0.1107466, 0.1444288, 0.1743687, 0.2285385, 0.2791088, 0.3284383, 0.3779025, 0.4291185, 0.4873687, 0.523934, 0.5720569, 0.6499134, 0.7525033, 0.8450177, 1.192427", \
-      "0, 0.03064579, 0.05418948, 0.1033592, 0.1614155, 0.2082144, 0.2496257, 0.3242718, 0.3937346, 0.4613392, 0.5290347, 0.5990656, 0.6786257, 0.7284723, 0.7939384, 0.8993437, 1.03614, 1.150926, 1.605247", \
-      "0, 0.04785848, 0.08224884, 0.151957, 0.232696, 0.2972833, 0.3542278, 0.4566005, 0.5516338, 0.64397, 0.7363362, 0.8318294, 0.9402278, 1.008069, 1.097005, 1.239725, 1.4231, 1.570427, 2.155626", \
-      "0, 0.07405285, 0.1237391, 0.2218891, 0.3339136, 0.4229834, 0.5013076, 0.6418259, 0.7720374, 0.8983989, 1.024704, 1.155233, 1.303308, 1.395889, 1.517151, 1.711265, 1.95892, 2.152537, 2.906214", \
-      "0, 0.1131552, 0.1843139, 0.3219135, 0.4771664, 0.6000424, 0.7078629, 0.9010029, 1.079745, 1.253046, 1.426172, 1.605039, 1.807863, 1.934597, 2.100452, 2.365472, 2.701926, 2.960446, 3.9375", \
-      "0, 0.1693963, 0.2696425, 0.4603406, 0.6736498, 0.8419038, 0.9893271, 1.253106, 1.496995, 1.733303, 1.969276, 2.213029, 2.489327, 2.661904, 2.887625, 3.247852, 3.703642, 4.049736, 5.320331");
+      "0, 0.0001885557, 0.0003877048, 0.0009330155, 0.001764506, 0.002542141, 0.003288616, 0.004744809, 0.006213525, 0.007730574, 0.009322412, 0.01108355, 0.01328862, 0.01490879, 0.01747462, 0.02221128, 0.02653522, 0.02948586, 0.03898989", \
+      "0, 0.0004827025, 0.0009925243, 0.00238852, 0.004517135, 0.00650788, 0.008418858, 0.01214671, 0.01590662, 0.01979027, 0.02386538, 0.02837388, 0.03401886, 0.0381665, 0.04473502, 0.05686088, 0.06793017, 0.07548379, 0.09981412", \
+      "0, 0.001034904, 0.002107428, 0.005012028, 0.009353949, 0.01335166, 0.01714971, 0.02447144, 0.03175452, 0.0391943, 0.04690601, 0.05518, 0.06504971, 0.07175654, 0.08155995, 0.1044191, 0.1291341, 0.1437288, 0.1881251", \
+      "0, 0.002718193, 0.005397708, 0.01223952, 0.02178886, 0.03019059, 0.03796319, 0.0525466, 0.06664302, 0.08073537, 0.09509184, 0.1101276, 0.1274632, 0.1385952, 0.1536877, 0.1799065, 0.231079, 0.2650782, 0.3502793", \
+      "0, 0.007151094, 0.01370384, 0.02916591, 0.04921202, 0.06614993, 0.08149673, 0.1097626, 0.1366025, 0.1630952, 0.1898589, 0.2177093, 0.2494967, 0.2695705, 0.2962113, 0.3402086, 0.4054716, 0.4732303, 0.644624", \
+      "0, 0.01825587, 0.03332703, 0.06621286, 0.1063199, 0.139238, 0.1686556, 0.2222276, 0.2725788, 0.3219306, 0.3715898, 0.4231022, 0.4816556, 0.5183687, 0.5666763, 0.6448865, 0.7492747, 0.846368, 1.165955", \
+      "0, 0.02891362, 0.05135514, 0.09863964, 0.1549533, 0.200694, 0.2413796, 0.3151969, 0.3843501, 0.4519825, 0.5199496, 0.5903997, 0.6703796, 0.7204307, 0.7861272, 0.8919188, 1.030241, 1.150264, 1.573591", \
+      "0, 0.04517546, 0.07800734, 0.1450677, 0.2234143, 0.2865344, 0.3424891, 0.4437186, 0.5383192, 0.6306925, 0.7234328, 0.8195141, 0.9284891, 0.9965996, 1.085842, 1.229013, 1.413767, 1.566315, 2.118853", \
+      "0, 0.06989893, 0.1173995, 0.2118972, 0.3206162, 0.4076674, 0.4846274, 0.6235663, 0.7531763, 0.8795844, 1.006404, 1.137749, 1.286627, 1.379568, 1.501223, 1.695885, 1.9449, 2.143588, 2.864244", \
+      "0, 0.1069942, 0.1750927, 0.3075785, 0.4582638, 0.5783644, 0.6843071, 0.8752762, 1.053184, 1.22655, 1.400389, 1.580392, 1.784307, 1.91154, 2.077916, 2.343636, 2.681526, 2.944935, 3.889621", \
+      "0, 0.1602029, 0.2562373, 0.4399441, 0.6470027, 0.8114539, 0.9563105, 1.217114, 1.459854, 1.696244, 1.933194, 2.178495, 2.45631, 2.629552, 2.855958, 3.217042, 3.674359, 4.025346, 5.264855");
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
     area : 23.7728;
@@ -88,21 +88,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.03109369;
+      value : 0.02626945;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.02186554;
+      value : 0.01935027;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.09902443;
+      value : 0.115077;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.03055955;
+      value : 0.03858607;
     }
-    cell_leakage_power : 0.04563581;
+    cell_leakage_power : 0.0498207;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -125,9 +125,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004044804;
-      rise_capacitance : 0.00425649;
-      fall_capacitance : 0.003833118;
+      capacitance : 0.004073762;
+      rise_capacitance : 0.004269296;
+      fall_capacitance : 0.003878229;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -135,9 +135,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.01435357;
-      rise_capacitance : 0.01462481;
-      fall_capacitance : 0.01408233;
+      capacitance : 0.01433251;
+      rise_capacitance : 0.01461594;
+      fall_capacitance : 0.01404908;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -160,65 +160,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1509252, 0.1579184, 0.1691382, 0.1946053, 0.217625, 0.252372, 0.3050578, 0.3852916, 0.5078617, 0.6954685, 1.423707", \
-            "0.1605155, 0.1674924, 0.1786878, 0.2041207, 0.2271327, 0.261887, 0.3145942, 0.3948536, 0.5174499, 0.7050761, 1.433327", \
-            "0.1720295, 0.178996, 0.1901749, 0.2155826, 0.2385899, 0.2733565, 0.3260958, 0.406399, 0.5290357, 0.7166949, 1.444938", \
-            "0.1887494, 0.1957158, 0.2068891, 0.2322747, 0.2552691, 0.2900361, 0.3428007, 0.4231521, 0.5458452, 0.7335534, 1.461885", \
-            "0.2168284, 0.2238114, 0.2349974, 0.2603824, 0.2833701, 0.3181311, 0.3709123, 0.4513194, 0.5741028, 0.7619109, 1.490415", \
-            "0.2576172, 0.2646803, 0.2759629, 0.3014615, 0.3244819, 0.3592583, 0.4120525, 0.4925001, 0.6153588, 0.8032654, 1.531933", \
-            "0.2837117, 0.2908588, 0.3022438, 0.3278788, 0.3509552, 0.3857633, 0.4385605, 0.5190198, 0.6419075, 0.8298671, 1.558645", \
-            "0.3130364, 0.3203114, 0.3318573, 0.3577161, 0.3808918, 0.4157584, 0.4685728, 0.5490313, 0.67194, 0.8599445, 1.588893", \
-            "0.3460794, 0.3535316, 0.3653082, 0.391511, 0.4148553, 0.4498369, 0.5026933, 0.5831474, 0.7060562, 0.8940865, 1.623144", \
-            "0.3826671, 0.3903814, 0.4024986, 0.4292141, 0.452821, 0.4879975, 0.5409452, 0.6214029, 0.7442938, 0.9323308, 1.661452", \
-            "0.4205272, 0.4286362, 0.4412769, 0.4688071, 0.4928511, 0.5283754, 0.5815016, 0.6619798, 0.7848356, 0.9728535, 1.702054");
+            "0.1538743, 0.1610072, 0.1724563, 0.1984613, 0.2219794, 0.2574885, 0.3113366, 0.3933413, 0.5186147, 0.7103576, 1.454648", \
+            "0.1635609, 0.1706776, 0.182102, 0.2080715, 0.2315809, 0.267096, 0.3209655, 0.402996, 0.5282957, 0.7200586, 1.464359", \
+            "0.1749844, 0.1820914, 0.1935003, 0.2194448, 0.2429483, 0.2784737, 0.3323727, 0.4144459, 0.5397852, 0.7315782, 1.475873", \
+            "0.1920452, 0.1991501, 0.2105506, 0.2364686, 0.2599569, 0.2954814, 0.3494037, 0.431525, 0.5569224, 0.7487661, 1.493123", \
+            "0.220732, 0.2278518, 0.2392628, 0.2651772, 0.2886563, 0.3241705, 0.3781069, 0.4602825, 0.5857692, 0.7777133, 1.522252", \
+            "0.2627754, 0.2699726, 0.2814742, 0.3074908, 0.330997, 0.3665251, 0.4204712, 0.5026868, 0.6282493, 0.8202974, 1.565024", \
+            "0.2900036, 0.2972793, 0.3088777, 0.3350225, 0.3585808, 0.3941351, 0.4480832, 0.5303101, 0.6559035, 0.8480036, 1.592857", \
+            "0.3209873, 0.328385, 0.3401361, 0.3664919, 0.3901425, 0.4257481, 0.4797102, 0.5619332, 0.6875475, 0.8796895, 1.624691", \
+            "0.3564084, 0.3639774, 0.3759512, 0.4026354, 0.4264433, 0.4621538, 0.516151, 0.5983691, 0.7239823, 0.9161534, 1.661259", \
+            "0.3966065, 0.4044201, 0.416712, 0.443875, 0.4679264, 0.5038169, 0.5578965, 0.6401165, 0.7657115, 0.9578859, 1.703039", \
+            "0.43979, 0.4479767, 0.4607596, 0.4886783, 0.5131293, 0.549331, 0.6035678, 0.6858037, 0.8113725, 1.003531, 1.748785");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.166719, 0.1697441, 0.1743685, 0.1840852, 0.1921659, 0.2034655, 0.2191998, 0.2412116, 0.2724186, 0.3175787, 0.4852585", \
-            "0.1775417, 0.1805517, 0.1851709, 0.1948887, 0.2029728, 0.2142722, 0.2300077, 0.2520168, 0.2832259, 0.3283833, 0.496076", \
-            "0.1913273, 0.1943353, 0.1989576, 0.2086867, 0.2167792, 0.2280895, 0.2438345, 0.2658539, 0.2970656, 0.3422203, 0.5099333", \
-            "0.2126833, 0.2157163, 0.2203776, 0.2301829, 0.2383315, 0.2497098, 0.2655322, 0.2876274, 0.3188968, 0.3640832, 0.5317638", \
-            "0.2510343, 0.2541063, 0.2588264, 0.2687454, 0.27698, 0.2884666, 0.3044103, 0.3266335, 0.3580263, 0.403322, 0.5711313", \
-            "0.3151698, 0.3183801, 0.3233033, 0.333608, 0.3421207, 0.3539424, 0.3702657, 0.3928861, 0.4246545, 0.4702399, 0.6382746", \
-            "0.3601338, 0.3634625, 0.3685621, 0.3792142, 0.3879924, 0.4001419, 0.4168487, 0.4398708, 0.4720016, 0.5178709, 0.6862103", \
-            "0.4146746, 0.4181792, 0.4235428, 0.4347041, 0.4438519, 0.4564481, 0.4736505, 0.4971889, 0.5298316, 0.5761526, 0.7449175", \
-            "0.4810556, 0.4848008, 0.490523, 0.5023883, 0.5120554, 0.5252777, 0.5432033, 0.5675216, 0.600921, 0.6478683, 0.8172337", \
-            "0.5610495, 0.5651124, 0.5713101, 0.5841362, 0.5945416, 0.6086812, 0.6276552, 0.653079, 0.6875456, 0.735394, 0.9056941", \
-            "0.653635, 0.6581037, 0.6649223, 0.6790131, 0.6904138, 0.7058239, 0.7262907, 0.7532992, 0.7892744, 0.8384282, 1.010111");
+            "0.1558506, 0.1588034, 0.1633156, 0.1727983, 0.1806924, 0.1917491, 0.2071777, 0.2288246, 0.2596118, 0.3042921, 0.4707172", \
+            "0.1662327, 0.16917, 0.1736766, 0.1831611, 0.1910576, 0.2021152, 0.2175446, 0.23919, 0.2699769, 0.3146592, 0.4810964", \
+            "0.1798343, 0.1827702, 0.1872815, 0.19678, 0.2046867, 0.2157567, 0.2311994, 0.2528553, 0.2836482, 0.3283275, 0.4947884", \
+            "0.2001493, 0.2031118, 0.2076636, 0.2172425, 0.2252092, 0.2363512, 0.2518743, 0.2736109, 0.3044665, 0.349177, 0.5156076", \
+            "0.236444, 0.2394588, 0.2440871, 0.2538133, 0.2618863, 0.2731533, 0.2888194, 0.3107027, 0.3416969, 0.3865321, 0.5530853", \
+            "0.2958057, 0.29896, 0.3037965, 0.3139257, 0.3223024, 0.3339402, 0.3500156, 0.3723194, 0.4037077, 0.448864, 0.6156673", \
+            "0.3368018, 0.34008, 0.3450959, 0.3555677, 0.3641975, 0.3761519, 0.3926079, 0.4153268, 0.4471138, 0.4925675, 0.6596868", \
+            "0.3856866, 0.3891422, 0.3944251, 0.4054155, 0.414429, 0.4268477, 0.4438367, 0.4671181, 0.4994222, 0.5453194, 0.7128925", \
+            "0.4440926, 0.4477982, 0.4534552, 0.4651785, 0.4747303, 0.4878025, 0.5055331, 0.529598, 0.5626727, 0.6092317, 0.7774223", \
+            "0.5127747, 0.5168217, 0.5229903, 0.5357355, 0.54606, 0.5600777, 0.5788758, 0.6040652, 0.6382451, 0.6857455, 0.854901", \
+            "0.5905001, 0.5949386, 0.6017026, 0.6156696, 0.6269601, 0.6422183, 0.6624954, 0.6892783, 0.7250114, 0.7738687, 0.9444932");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.06035177, 0.068645, 0.08241915, 0.1150532, 0.1455221, 0.1924377, 0.2646134, 0.3755321, 0.545799, 0.8070009, 1.822265", \
-            "0.06036245, 0.0686557, 0.08243026, 0.1150617, 0.1455292, 0.1924403, 0.2646163, 0.3755318, 0.5457997, 0.8070073, 1.822251", \
-            "0.06044808, 0.06873449, 0.08249788, 0.1151074, 0.145561, 0.1924574, 0.2646238, 0.3755331, 0.5457962, 0.807003, 1.822264", \
-            "0.0606459, 0.06892058, 0.08266477, 0.1152382, 0.1456607, 0.1925252, 0.2646602, 0.3755488, 0.5458032, 0.8070017, 1.822256", \
-            "0.06109672, 0.06934707, 0.0830516, 0.1155304, 0.1458886, 0.1926835, 0.2647561, 0.3755965, 0.5458247, 0.8070166, 1.822265", \
-            "0.06214751, 0.0703426, 0.0839546, 0.1162482, 0.1464607, 0.1930874, 0.2650081, 0.3757373, 0.545899, 0.8070514, 1.822258", \
-            "0.06309243, 0.071243, 0.08477904, 0.1169004, 0.1469795, 0.193467, 0.265242, 0.3758702, 0.5459712, 0.8070998, 1.822268", \
-            "0.0645042, 0.07259212, 0.08602082, 0.117895, 0.1477802, 0.1940445, 0.2656044, 0.3760673, 0.5460782, 0.8071649, 1.822305", \
-            "0.06650021, 0.0745151, 0.08781543, 0.1193763, 0.1490001, 0.1949428, 0.2661763, 0.3763723, 0.5462289, 0.8072665, 1.822343", \
-            "0.06952018, 0.07740992, 0.09050698, 0.1216069, 0.1508538, 0.1963315, 0.2670802, 0.3768668, 0.5464654, 0.8073909, 1.822425", \
-            "0.07409551, 0.08183073, 0.09466616, 0.1251329, 0.1538268, 0.1985919, 0.2685767, 0.3776884, 0.5468337, 0.807566, 1.822532");
+            "0.06107872, 0.06953805, 0.08358379, 0.1168527, 0.1479114, 0.1957258, 0.2692797, 0.3823022, 0.5557933, 0.8219344, 1.856382", \
+            "0.06108858, 0.06954779, 0.08359449, 0.116861, 0.1479169, 0.1957286, 0.2692809, 0.3823026, 0.5557933, 0.8219402, 1.856383", \
+            "0.06117239, 0.06962467, 0.08366056, 0.1169066, 0.1479474, 0.1957465, 0.2692873, 0.3823042, 0.5557935, 0.8219377, 1.856382", \
+            "0.06135454, 0.06979673, 0.08381446, 0.1170278, 0.148042, 0.1958082, 0.2693219, 0.3823208, 0.5557971, 0.8219337, 1.856383", \
+            "0.06178916, 0.07020891, 0.08418663, 0.1173084, 0.1482596, 0.1959572, 0.2694126, 0.3823621, 0.5558156, 0.8219481, 1.856385", \
+            "0.06279882, 0.07116392, 0.08505409, 0.1179976, 0.1488051, 0.1963471, 0.2696538, 0.3824975, 0.5558867, 0.8219819, 1.856383", \
+            "0.06369753, 0.07202065, 0.08584046, 0.118615, 0.1492975, 0.1967048, 0.2698772, 0.382625, 0.5559587, 0.8220305, 1.856386", \
+            "0.06503847, 0.07330141, 0.08701793, 0.1195542, 0.1500535, 0.1972484, 0.270216, 0.3828107, 0.5560616, 0.8220945, 1.856424", \
+            "0.06694474, 0.07513838, 0.08873075, 0.1209646, 0.1512116, 0.1980969, 0.2707578, 0.3830988, 0.5562097, 0.8221869, 1.856466", \
+            "0.06973574, 0.07781839, 0.09122721, 0.1230427, 0.15294, 0.1993929, 0.2715985, 0.3835617, 0.5564321, 0.8223185, 1.856547", \
+            "0.07402729, 0.08195717, 0.09510751, 0.1263094, 0.1556826, 0.2014694, 0.2729696, 0.3843143, 0.5567766, 0.8224847, 1.856633");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.03764183, 0.04022181, 0.04426226, 0.05312858, 0.06093281, 0.07250127, 0.08980835, 0.1160269, 0.1562484, 0.2186602, 0.4675624", \
-            "0.03764994, 0.04023102, 0.04427144, 0.0531383, 0.06093497, 0.07250673, 0.08981156, 0.1160191, 0.1562573, 0.2186728, 0.4675645", \
-            "0.0377239, 0.04030278, 0.04433952, 0.05319996, 0.06098996, 0.07255344, 0.08984935, 0.1160435, 0.1562573, 0.2186869, 0.4676251", \
-            "0.03825402, 0.04083483, 0.0448723, 0.05372176, 0.06150221, 0.07303818, 0.09029308, 0.1164214, 0.1565724, 0.2188806, 0.4676398", \
-            "0.03914964, 0.04173229, 0.04576703, 0.05458832, 0.06233896, 0.07382757, 0.09101772, 0.1170838, 0.157126, 0.2193179, 0.46785", \
-            "0.04195224, 0.04456224, 0.04861385, 0.05740923, 0.06509745, 0.07646482, 0.09347277, 0.1192699, 0.1589571, 0.2207223, 0.4683837", \
-            "0.04435786, 0.04700947, 0.0511053, 0.05994966, 0.06763513, 0.07896421, 0.09586784, 0.1214574, 0.1608323, 0.2222073, 0.4690185", \
-            "0.04788941, 0.0506072, 0.05477211, 0.06365531, 0.07130139, 0.08251665, 0.09920738, 0.1244995, 0.1634705, 0.2243537, 0.4699722", \
-            "0.05268491, 0.05550826, 0.05979031, 0.06878819, 0.07644021, 0.08756712, 0.1040485, 0.1289709, 0.1673817, 0.2275088, 0.4714342", \
-            "0.05913047, 0.06212155, 0.06661967, 0.07590139, 0.08364004, 0.09473436, 0.1109851, 0.135409, 0.1730456, 0.232114, 0.47366", \
-            "0.06728059, 0.07054574, 0.07540957, 0.08526016, 0.09328113, 0.104522, 0.1206382, 0.1445096, 0.1811432, 0.2387979, 0.4769258");
+            "0.03607526, 0.03862073, 0.04261557, 0.05140746, 0.05915665, 0.07067112, 0.08791783, 0.1140769, 0.154242, 0.2165493, 0.4647726", \
+            "0.03608486, 0.03863098, 0.04262464, 0.05141306, 0.05916398, 0.07067737, 0.08792597, 0.1140785, 0.1542459, 0.216551, 0.4647556", \
+            "0.03617196, 0.0387156, 0.04270615, 0.05148457, 0.0592316, 0.07073055, 0.08797087, 0.1141128, 0.1542643, 0.2165618, 0.4647884", \
+            "0.03671868, 0.03926604, 0.04325556, 0.05202683, 0.05975141, 0.07122527, 0.08842556, 0.1145025, 0.1545692, 0.2167722, 0.4648386", \
+            "0.03772863, 0.04028273, 0.04427845, 0.05303141, 0.06072963, 0.07215219, 0.0892722, 0.115247, 0.1551985, 0.2172752, 0.4650442", \
+            "0.04052373, 0.04311373, 0.04714038, 0.05590181, 0.06355686, 0.07488165, 0.0918275, 0.1175404, 0.1571077, 0.2187151, 0.465582", \
+            "0.04303803, 0.04565351, 0.04970202, 0.05845783, 0.06609046, 0.07735759, 0.09419169, 0.1197395, 0.1590331, 0.2202743, 0.4662619", \
+            "0.04655946, 0.04923961, 0.05335689, 0.06217026, 0.06978621, 0.08097358, 0.09763792, 0.1228851, 0.1617666, 0.2224605, 0.4673071", \
+            "0.05144294, 0.05423553, 0.05847975, 0.06741941, 0.07503256, 0.08612774, 0.1025575, 0.1274219, 0.1657323, 0.2256796, 0.4688098", \
+            "0.05812038, 0.06109461, 0.06556376, 0.07478211, 0.08246475, 0.0934925, 0.1096626, 0.1339929, 0.1715355, 0.2304402, 0.4710744", \
+            "0.06583813, 0.0690812, 0.07391234, 0.08370979, 0.09170411, 0.1029332, 0.1190484, 0.1429668, 0.1796065, 0.2371783, 0.4744331");
         }
       }
       timing () {
@@ -231,65 +231,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.05564977, 0.06265104, 0.07381569, 0.09903188, 0.1218331, 0.1563305, 0.2087649, 0.2887635, 0.4111278, 0.5985677, 1.326564", \
-            "0.06217617, 0.06914584, 0.08040059, 0.1058834, 0.1290046, 0.1639029, 0.2167435, 0.2970962, 0.4197433, 0.6073906, 1.335639", \
-            "0.07049549, 0.07781055, 0.08954738, 0.1156973, 0.1391353, 0.1742355, 0.2273371, 0.3080195, 0.4309815, 0.6188901, 1.347489", \
-            "0.08481591, 0.09255297, 0.1045932, 0.1316521, 0.1558125, 0.1917772, 0.2456764, 0.3266899, 0.4499477, 0.6381816, 1.367304", \
-            "0.1090569, 0.1181038, 0.1321173, 0.1619534, 0.187522, 0.2249287, 0.2798912, 0.3622946, 0.486636, 0.6750744, 1.404759", \
-            "0.1438425, 0.1555848, 0.1731379, 0.209475, 0.2395599, 0.2817262, 0.3414353, 0.4274859, 0.5538965, 0.7446165, 1.474959", \
-            "0.1662495, 0.1798286, 0.2002456, 0.2415834, 0.2751623, 0.3216405, 0.3860513, 0.4765864, 0.6068459, 0.7991778, 1.531594", \
-            "0.1927452, 0.2082479, 0.2317265, 0.2795326, 0.3176494, 0.369681, 0.4406002, 0.5381818, 0.674923, 0.8720563, 1.608624", \
-            "0.2247814, 0.242641, 0.2694748, 0.3244505, 0.3686189, 0.4278673, 0.5073561, 0.6146168, 0.7617418, 0.9680547, 1.713894", \
-            "0.2639389, 0.2843825, 0.31529, 0.3782614, 0.429096, 0.4977641, 0.5884149, 0.7085674, 0.8696822, 1.090851, 1.855509", \
-            "0.3113261, 0.3344897, 0.3696675, 0.4418695, 0.4998783, 0.5785969, 0.6832952, 0.8198034, 0.9995414, 1.240179, 2.040868");
+            "0.05672339, 0.06387893, 0.07528738, 0.1010503, 0.1243465, 0.1595953, 0.213176, 0.2949287, 0.4199821, 0.6115447, 1.355569", \
+            "0.06324923, 0.07036932, 0.081842, 0.1078741, 0.1315038, 0.1671648, 0.2211593, 0.3032723, 0.4286123, 0.6203862, 1.364662", \
+            "0.07218119, 0.07967669, 0.09162343, 0.1181574, 0.1420557, 0.1778691, 0.232138, 0.3145884, 0.4402498, 0.6322885, 1.376923", \
+            "0.08656401, 0.0944516, 0.1067079, 0.1343737, 0.1590639, 0.19574, 0.2507139, 0.33341, 0.4593781, 0.6517508, 1.39692", \
+            "0.1114955, 0.120699, 0.1349134, 0.1652875, 0.1913046, 0.2295222, 0.2857088, 0.3698696, 0.4967108, 0.6892882, 1.435036", \
+            "0.1476529, 0.1595329, 0.1773106, 0.2141654, 0.2447095, 0.287598, 0.3483468, 0.4360815, 0.565244, 0.760008, 1.506224", \
+            "0.1710432, 0.1848141, 0.2054924, 0.2473702, 0.2814072, 0.3286075, 0.3941084, 0.4862466, 0.6190637, 0.8155474, 1.56366", \
+            "0.1987059, 0.21448, 0.2383226, 0.286758, 0.3253761, 0.3781213, 0.4501378, 0.5493774, 0.6885932, 0.8896333, 1.641794", \
+            "0.2323039, 0.2504565, 0.2777128, 0.3335617, 0.37832, 0.4383411, 0.5189472, 0.6278235, 0.7774813, 0.9876086, 1.749004", \
+            "0.2733984, 0.2942329, 0.3256872, 0.3896974, 0.4413464, 0.5109593, 0.6028083, 0.7246893, 0.8882844, 1.113178, 1.893108", \
+            "0.3231629, 0.3468239, 0.3827117, 0.4562069, 0.5151701, 0.5951819, 0.7013288, 0.8396876, 1.022064, 1.266529, 2.081834");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.0198607, 0.0215287, 0.02409885, 0.02975904, 0.03480016, 0.04237784, 0.0538927, 0.07145921, 0.09833104, 0.1394859, 0.2993482", \
-            "0.02577332, 0.02789452, 0.0311101, 0.03787842, 0.04354939, 0.05168948, 0.06355204, 0.0813322, 0.108229, 0.1493983, 0.3092651", \
-            "0.03137346, 0.03388112, 0.03762631, 0.04541219, 0.05185817, 0.06111033, 0.07428614, 0.09322432, 0.1208368, 0.1622819, 0.3221504", \
-            "0.03877829, 0.04205006, 0.04689366, 0.05653918, 0.06427999, 0.07492883, 0.08958628, 0.1101557, 0.1396084, 0.182604, 0.3435455", \
-            "0.04780448, 0.05225995, 0.05880642, 0.0719033, 0.08222415, 0.09588551, 0.1140466, 0.1383952, 0.1716015, 0.2179401, 0.3835578", \
-            "0.05682179, 0.06305369, 0.07226444, 0.09042431, 0.104482, 0.1230763, 0.1474131, 0.1786998, 0.2195174, 0.2738455, 0.4531239", \
-            "0.06062568, 0.06802912, 0.07893158, 0.100508, 0.1172619, 0.1391715, 0.167531, 0.2041465, 0.2508196, 0.3115791, 0.5038528", \
-            "0.06291548, 0.07177291, 0.08478774, 0.1103303, 0.13021, 0.1562644, 0.1896566, 0.2322649, 0.286669, 0.3557485, 0.566388", \
-            "0.06265892, 0.07326193, 0.08884992, 0.1193803, 0.142935, 0.1738789, 0.2136307, 0.2637499, 0.3271644, 0.4074363, 0.6426923", \
-            "0.05824757, 0.07093339, 0.08960456, 0.1262163, 0.154432, 0.1911776, 0.23845, 0.2981944, 0.3726116, 0.4663648, 0.7345111", \
-            "0.04774341, 0.06282255, 0.08505623, 0.1287456, 0.1624651, 0.2063605, 0.2623374, 0.3331755, 0.4215589, 0.5308521, 0.8404902");
+            "0.01981757, 0.02148929, 0.02406346, 0.02972367, 0.03476674, 0.0423424, 0.05385577, 0.07142251, 0.09829087, 0.1394474, 0.2993077", \
+            "0.0256726, 0.02778085, 0.03098187, 0.03775632, 0.04345772, 0.05163666, 0.06352073, 0.08130994, 0.1082073, 0.1493784, 0.3092449", \
+            "0.03124756, 0.03375104, 0.03748783, 0.04523792, 0.05165774, 0.06086504, 0.07397126, 0.09293145, 0.120604, 0.1620745, 0.3219374", \
+            "0.03863185, 0.04190256, 0.04674445, 0.05638528, 0.06411829, 0.07475267, 0.08938706, 0.1099128, 0.1393274, 0.1822987, 0.3433468", \
+            "0.04759139, 0.05204469, 0.05858526, 0.07166747, 0.08197472, 0.09561836, 0.1137577, 0.1380795, 0.1712541, 0.2175478, 0.3830864", \
+            "0.05644489, 0.06268242, 0.07189518, 0.09004298, 0.1040801, 0.1226469, 0.1469445, 0.1781818, 0.2189495, 0.2732295, 0.4524117", \
+            "0.06009624, 0.06751642, 0.07843286, 0.1000128, 0.1167526, 0.1386293, 0.1669427, 0.2034945, 0.2500922, 0.3107793, 0.5029392", \
+            "0.06214155, 0.07103259, 0.084084, 0.1096613, 0.129543, 0.1555764, 0.1889169, 0.2314523, 0.2857579, 0.3547281, 0.565193", \
+            "0.06149727, 0.07215903, 0.08781704, 0.1184364, 0.1420233, 0.1729734, 0.2126929, 0.2627263, 0.3260297, 0.4061478, 0.641115", \
+            "0.05647818, 0.06925779, 0.08804665, 0.1248271, 0.1531256, 0.1899297, 0.2372134, 0.2969028, 0.3711893, 0.4647744, 0.7324828", \
+            "0.04506165, 0.06028149, 0.08269721, 0.1266669, 0.1605432, 0.2045779, 0.2606455, 0.3314931, 0.4197798, 0.5288787, 0.8379419");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.05638884, 0.0651511, 0.07955051, 0.1131885, 0.1442403, 0.1916963, 0.2642844, 0.3754318, 0.5457833, 0.8070057, 1.822262", \
-            "0.05743641, 0.06584886, 0.07983895, 0.1131707, 0.1441573, 0.1915695, 0.2642404, 0.3754214, 0.5457796, 0.8070039, 1.822257", \
-            "0.06068765, 0.06915328, 0.0831126, 0.1156552, 0.1458923, 0.1924668, 0.2645103, 0.3753723, 0.5457698, 0.8069998, 1.822264", \
-            "0.06450344, 0.07314063, 0.08723981, 0.1198493, 0.1499992, 0.1963925, 0.267327, 0.3769749, 0.5462524, 0.8069827, 1.822254", \
-            "0.07603689, 0.08484601, 0.09883141, 0.1307002, 0.1596551, 0.2044053, 0.2740893, 0.3821337, 0.5495477, 0.8086841, 1.822264", \
-            "0.09625182, 0.1059754, 0.121351, 0.1544255, 0.1838236, 0.2277484, 0.2946228, 0.3983495, 0.5613179, 0.8156003, 1.823345", \
-            "0.1110132, 0.1215903, 0.1381302, 0.1733647, 0.2033812, 0.248029, 0.3146373, 0.4165218, 0.5756387, 0.8256864, 1.826224", \
-            "0.1286664, 0.1408343, 0.15912, 0.197126, 0.2291809, 0.2750508, 0.342572, 0.4439956, 0.5996202, 0.8445664, 1.832121", \
-            "0.15022, 0.1640174, 0.184891, 0.2273408, 0.2621294, 0.310992, 0.3806267, 0.4828221, 0.6374734, 0.8763777, 1.846734", \
-            "0.1766715, 0.1922738, 0.2159899, 0.2646418, 0.3035989, 0.3569055, 0.431102, 0.5364959, 0.6915841, 0.9279246, 1.877068", \
-            "0.2080116, 0.2259307, 0.2529309, 0.3081828, 0.3528399, 0.4129064, 0.4937589, 0.6057087, 0.7649755, 1.00104, 1.931231");
+            "0.05717007, 0.06609513, 0.08076156, 0.1150264, 0.1466608, 0.1950078, 0.2689621, 0.3822083, 0.5557783, 0.8219364, 1.856371", \
+            "0.05796698, 0.06656527, 0.08089828, 0.1149662, 0.1465426, 0.1948961, 0.268925, 0.3821981, 0.5557731, 0.8219333, 1.856371", \
+            "0.0616122, 0.07018585, 0.08435284, 0.1172394, 0.1480064, 0.1955576, 0.2690945, 0.3821314, 0.5557668, 0.8219385, 1.856385", \
+            "0.06522535, 0.07405574, 0.08846153, 0.1217329, 0.1524286, 0.1995548, 0.2717858, 0.3835035, 0.5560923, 0.821925, 1.856384", \
+            "0.07672999, 0.08571844, 0.09989155, 0.1323962, 0.1620382, 0.2077606, 0.2787894, 0.3887886, 0.5593169, 0.8233821, 1.856383", \
+            "0.09722074, 0.1070342, 0.1226304, 0.156169, 0.1859969, 0.230824, 0.2990178, 0.4049494, 0.5709841, 0.8301963, 1.857179", \
+            "0.1121697, 0.1228753, 0.1395775, 0.1752905, 0.2057066, 0.2510322, 0.3189786, 0.4228409, 0.5852636, 0.8401307, 1.859936", \
+            "0.1302996, 0.1425455, 0.1608843, 0.199259, 0.2317984, 0.2782665, 0.3468556, 0.4502544, 0.6089328, 0.8588387, 1.86571", \
+            "0.1523254, 0.1662534, 0.1872806, 0.2299725, 0.2651388, 0.3146292, 0.3851932, 0.4890733, 0.6466081, 0.8903266, 1.879841", \
+            "0.1793149, 0.1950899, 0.2190714, 0.2680872, 0.3072184, 0.3610958, 0.4362314, 0.5430902, 0.7008399, 0.9416207, 1.909586", \
+            "0.2112782, 0.2294365, 0.2567, 0.3125954, 0.3575823, 0.4179369, 0.4996344, 0.6129973, 0.7746057, 1.014892, 1.963461");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.01078073, 0.01254992, 0.01552894, 0.02260708, 0.02929522, 0.03964861, 0.05561424, 0.08019892, 0.1179504, 0.1758771, 0.4011013", \
-            "0.0133202, 0.01530526, 0.01848219, 0.02563368, 0.03206957, 0.04194923, 0.05722007, 0.08106473, 0.1183058, 0.1759669, 0.4010891", \
-            "0.01604831, 0.01806586, 0.02129879, 0.02887803, 0.03578162, 0.0461171, 0.06153595, 0.0849764, 0.1210524, 0.177392, 0.4011793", \
-            "0.02169536, 0.02389178, 0.02741562, 0.03512352, 0.04191437, 0.05217191, 0.06753289, 0.09100873, 0.1268743, 0.1823159, 0.4027306", \
-            "0.03170081, 0.03447383, 0.03872221, 0.04756922, 0.05505087, 0.06587645, 0.08157295, 0.1048908, 0.1400571, 0.1939657, 0.4091592", \
-            "0.04803386, 0.05169627, 0.05713003, 0.06815808, 0.07728447, 0.08984147, 0.1072113, 0.1320475, 0.1679111, 0.2213446, 0.429514", \
-            "0.05973437, 0.06403462, 0.07040187, 0.08306447, 0.09315897, 0.1072365, 0.1263553, 0.1526181, 0.1900927, 0.2443925, 0.4503842", \
-            "0.0744802, 0.07949906, 0.08694132, 0.1017223, 0.1133171, 0.128867, 0.1502674, 0.1790304, 0.2185403, 0.2749798, 0.4813337", \
-            "0.09331159, 0.09929952, 0.1080109, 0.1252769, 0.1388093, 0.1567398, 0.1804063, 0.2126519, 0.2556643, 0.315023, 0.5250006", \
-            "0.1172414, 0.1244607, 0.1349626, 0.1552449, 0.1710605, 0.1919979, 0.2192709, 0.2549573, 0.3032392, 0.3674271, 0.5851866", \
-            "0.1469576, 0.1556107, 0.1682086, 0.1925225, 0.2110042, 0.2353882, 0.2671296, 0.307944, 0.3612938, 0.4330428, 0.6628967");
+            "0.01082605, 0.01259156, 0.01556736, 0.02263512, 0.02931915, 0.03966903, 0.05563821, 0.08021988, 0.1179794, 0.1759366, 0.4012321", \
+            "0.0132801, 0.01526805, 0.0184717, 0.02569321, 0.03216984, 0.04206977, 0.05734365, 0.08116403, 0.1183534, 0.176042, 0.4012331", \
+            "0.01603797, 0.01804483, 0.02125455, 0.0287953, 0.03564796, 0.04596195, 0.06146423, 0.08499863, 0.1211789, 0.1775393, 0.4013121", \
+            "0.0216734, 0.02387373, 0.02740151, 0.03511079, 0.0418926, 0.05213854, 0.06746499, 0.09091269, 0.1268102, 0.1823591, 0.4029332", \
+            "0.03165219, 0.03442028, 0.03866319, 0.04750509, 0.05498876, 0.06581653, 0.08150751, 0.1048232, 0.1399677, 0.1938674, 0.4093066", \
+            "0.04798314, 0.05162844, 0.05703825, 0.06803301, 0.07714338, 0.0896825, 0.1070474, 0.1318854, 0.167784, 0.2212282, 0.4294986", \
+            "0.05970965, 0.06398585, 0.07031934, 0.08292161, 0.09298111, 0.1070261, 0.1261113, 0.1523623, 0.1898479, 0.2441872, 0.4503073", \
+            "0.07450531, 0.07949443, 0.08689294, 0.1015909, 0.1131267, 0.1286143, 0.1499587, 0.1786646, 0.2181614, 0.2746283, 0.4811628", \
+            "0.09341487, 0.09937204, 0.1080341, 0.1251947, 0.1386477, 0.1564779, 0.1800369, 0.2121949, 0.2551332, 0.3144724, 0.5246464", \
+            "0.1174587, 0.1246458, 0.1350933, 0.1552575, 0.1709734, 0.1917829, 0.2188986, 0.254429, 0.3025782, 0.3666594, 0.5845315", \
+            "0.1473205, 0.1559515, 0.1685008, 0.1926863, 0.2110579, 0.2352867, 0.2668296, 0.307403, 0.360526, 0.4320718, 0.661871");
         }
       }
     }

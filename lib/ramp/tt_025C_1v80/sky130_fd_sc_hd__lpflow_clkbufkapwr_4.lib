@@ -71,13 +71,13 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A";
-      value : 0.01089858;
+      value : 0.01089613;
     }
     leakage_power () {
       when : "A";
-      value : 0.002942798;
+      value : 0.002942538;
     }
-    cell_leakage_power : 0.006920687;
+    cell_leakage_power : 0.006919335;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -104,9 +104,9 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001874267;
-      rise_capacitance : 0.002052353;
-      fall_capacitance : 0.001696182;
+      capacitance : 0.001883884;
+      rise_capacitance : 0.002056826;
+      fall_capacitance : 0.001710943;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -126,65 +126,65 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.08760568, 0.09508776, 0.1053237, 0.1255719, 0.1426045, 0.1676292, 0.2052093, 0.2624634, 0.3501834, 0.4850122, 1.011387", \
-            "0.09315011, 0.1006312, 0.1108657, 0.131111, 0.1481456, 0.1731772, 0.2107692, 0.268028, 0.3557868, 0.4906146, 1.016923", \
-            "0.1012372, 0.1087167, 0.118945, 0.1391684, 0.1561908, 0.1812187, 0.2188182, 0.2760918, 0.3638673, 0.4987054, 1.025021", \
-            "0.1166957, 0.1241586, 0.1343534, 0.1545117, 0.1715014, 0.196513, 0.2341216, 0.2914254, 0.3792416, 0.5141232, 1.040591", \
-            "0.1454671, 0.1530155, 0.1632397, 0.1833858, 0.2003548, 0.2253478, 0.2629577, 0.3202937, 0.4081611, 0.5430953, 1.069514", \
-            "0.1846077, 0.1934025, 0.2047174, 0.2259168, 0.2432523, 0.2684642, 0.3060761, 0.36334, 0.4511782, 0.5861252, 1.112697", \
-            "0.2073542, 0.2170904, 0.2293504, 0.2515116, 0.2692037, 0.2946116, 0.3323729, 0.3897409, 0.4775016, 0.6123983, 1.138941", \
-            "0.2313222, 0.2421727, 0.2556879, 0.2792628, 0.2974968, 0.3232399, 0.361094, 0.4184349, 0.5063544, 0.6411678, 1.167604", \
-            "0.2562146, 0.2683487, 0.2834175, 0.3090355, 0.328113, 0.3544153, 0.3924896, 0.4497777, 0.5375537, 0.6725544, 1.198827", \
-            "0.2809325, 0.2945038, 0.3114035, 0.3397579, 0.3601523, 0.3873869, 0.425908, 0.4832134, 0.5708154, 0.7056287, 1.231998", \
-            "0.3031836, 0.3182796, 0.3372219, 0.3688716, 0.3911548, 0.4198908, 0.4592417, 0.5167238, 0.604146, 0.7387283, 1.265118");
+            "0.08870012, 0.09617788, 0.106372, 0.1264584, 0.143303, 0.1680043, 0.205054, 0.26147, 0.3479015, 0.4807384, 0.9993288", \
+            "0.09428101, 0.1017576, 0.1119502, 0.1320342, 0.1488811, 0.1735899, 0.21065, 0.2670711, 0.3535375, 0.4863737, 1.004911", \
+            "0.1024374, 0.1099125, 0.1200995, 0.1401629, 0.1569979, 0.1817031, 0.2187705, 0.2752052, 0.3616868, 0.4945322, 1.013067", \
+            "0.1180575, 0.1255183, 0.1356749, 0.1556765, 0.1724794, 0.1971676, 0.2342421, 0.290706, 0.3772262, 0.5101118, 1.028795", \
+            "0.1473764, 0.1548996, 0.1650725, 0.1850536, 0.2018341, 0.2265034, 0.2635795, 0.3200733, 0.4066426, 0.5395807, 1.058207", \
+            "0.1881314, 0.196921, 0.2081948, 0.2292283, 0.2463744, 0.2712571, 0.3083277, 0.3647529, 0.4512928, 0.5842465, 1.103034", \
+            "0.2121851, 0.2219233, 0.2341612, 0.2561823, 0.2736973, 0.2987924, 0.336027, 0.392543, 0.4790055, 0.6119037, 1.130656", \
+            "0.2379691, 0.2488214, 0.2623259, 0.2857944, 0.3038687, 0.3293152, 0.3666558, 0.4231589, 0.5097689, 0.6425813, 1.161229", \
+            "0.2654508, 0.2775788, 0.2926373, 0.3181787, 0.3371202, 0.3631485, 0.4007285, 0.4571897, 0.5436648, 0.6766601, 1.195131", \
+            "0.293907, 0.3074538, 0.3243314, 0.3526177, 0.3729029, 0.3998937, 0.4379473, 0.4944441, 0.5807502, 0.7135581, 1.232124", \
+            "0.3214413, 0.3364836, 0.3553793, 0.3869407, 0.409127, 0.4376528, 0.4765731, 0.5332758, 0.6194131, 0.7519935, 1.270579");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1107233, 0.1182532, 0.1281475, 0.1463617, 0.1605776, 0.1802312, 0.2081504, 0.2490678, 0.310656, 0.4047754, 0.7718603", \
-            "0.1174346, 0.1249615, 0.1348546, 0.1530743, 0.1672968, 0.1869583, 0.2148843, 0.2558051, 0.3173891, 0.4115024, 0.7785237", \
-            "0.1273064, 0.134827, 0.1447109, 0.1629179, 0.1771385, 0.1968034, 0.2247362, 0.2656662, 0.3272574, 0.4213753, 0.7883604", \
-            "0.1461841, 0.1536961, 0.1635609, 0.1817317, 0.19594, 0.2156043, 0.2435472, 0.2844929, 0.3461016, 0.4402403, 0.8072599", \
-            "0.1825442, 0.1900265, 0.1998478, 0.2179604, 0.2321522, 0.2518197, 0.279786, 0.3207674, 0.3824169, 0.4765967, 0.8437568", \
-            "0.2471349, 0.255101, 0.2653445, 0.2837783, 0.298079, 0.317834, 0.3458692, 0.3869023, 0.4485918, 0.5428044, 0.9099618", \
-            "0.2911659, 0.2999156, 0.3110545, 0.3306614, 0.3455296, 0.3657742, 0.3940806, 0.4351982, 0.4968756, 0.5910591, 0.958224", \
-            "0.3432454, 0.3529178, 0.3651906, 0.3863871, 0.4020403, 0.4229888, 0.4519575, 0.4935994, 0.5554119, 0.6495058, 1.01654", \
-            "0.4057174, 0.4164472, 0.4300803, 0.4533941, 0.4702076, 0.4921869, 0.5219812, 0.5641328, 0.6263301, 0.7206754, 1.087431", \
-            "0.4807232, 0.4926305, 0.5078299, 0.5337513, 0.5521768, 0.5756906, 0.6067271, 0.6497166, 0.7122378, 0.8066143, 1.173512", \
-            "0.5685102, 0.5816617, 0.5985661, 0.6274555, 0.6478584, 0.6734856, 0.7063531, 0.7506321, 0.8137803, 0.9081686, 1.275248");
+            "0.1057989, 0.1131474, 0.1228499, 0.1408184, 0.1549065, 0.1744552, 0.202334, 0.2433313, 0.3051687, 0.3997467, 0.7686646", \
+            "0.1124068, 0.1197526, 0.1294542, 0.1474278, 0.1615223, 0.181079, 0.2089649, 0.2499662, 0.3118009, 0.4063729, 0.7752304", \
+            "0.1221086, 0.129448, 0.1391394, 0.1570992, 0.1711922, 0.1907527, 0.2186461, 0.2596563, 0.3215, 0.4160774, 0.7849029", \
+            "0.1406349, 0.1479638, 0.1576324, 0.1755528, 0.1896335, 0.2091949, 0.2371008, 0.2781299, 0.3399939, 0.4345919, 0.8034561", \
+            "0.1762578, 0.1835511, 0.1931724, 0.2110345, 0.2251013, 0.2446704, 0.2726043, 0.3136732, 0.375582, 0.4702246, 0.8392267", \
+            "0.2378828, 0.2458013, 0.2559943, 0.2744024, 0.2886483, 0.3083466, 0.3363684, 0.3774918, 0.4394336, 0.5341078, 0.9031192", \
+            "0.2789365, 0.28764, 0.2987295, 0.3182812, 0.333133, 0.3533865, 0.3817969, 0.4230402, 0.4849669, 0.5796003, 0.9485989", \
+            "0.3269785, 0.336603, 0.348827, 0.3699631, 0.3855991, 0.406555, 0.4355755, 0.4773504, 0.539518, 0.6340652, 1.002911", \
+            "0.3839158, 0.3945911, 0.408172, 0.4314186, 0.4482043, 0.4701853, 0.5000307, 0.542315, 0.6047775, 0.6996584, 1.068239", \
+            "0.4513659, 0.4632041, 0.4783391, 0.5041806, 0.5225637, 0.5460554, 0.5771286, 0.6202436, 0.6830267, 0.7778596, 1.146672", \
+            "0.5291935, 0.542252, 0.5590668, 0.5878463, 0.6081875, 0.633758, 0.6666188, 0.7109981, 0.7743975, 0.8692416, 1.238175");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.021993, 0.0279072, 0.03727249, 0.05918982, 0.08004127, 0.1128894, 0.1644748, 0.2448892, 0.3693671, 0.5612518, 1.311172", \
-            "0.0219927, 0.02790773, 0.03727315, 0.05919162, 0.08004386, 0.1128897, 0.1644756, 0.2448879, 0.3693671, 0.5612481, 1.311181", \
-            "0.02199148, 0.02790847, 0.03727673, 0.05920071, 0.08005271, 0.1128941, 0.1644763, 0.2448904, 0.3693669, 0.5612499, 1.311173", \
-            "0.02200054, 0.02792795, 0.03731073, 0.05924341, 0.08008486, 0.112916, 0.1644868, 0.2448927, 0.3693671, 0.5612507, 1.311172", \
-            "0.02334637, 0.02895501, 0.0380278, 0.05964571, 0.08034656, 0.1130588, 0.164549, 0.2449108, 0.3693705, 0.5612453, 1.311167", \
-            "0.02928486, 0.03462316, 0.04301179, 0.06326808, 0.08308733, 0.1148293, 0.1654937, 0.2452783, 0.3694345, 0.5612525, 1.311178", \
-            "0.03344919, 0.03890372, 0.0470361, 0.06640991, 0.08557325, 0.1167084, 0.1667503, 0.2460003, 0.3698136, 0.5613199, 1.311165", \
-            "0.0383902, 0.04419567, 0.05230047, 0.07078574, 0.08909754, 0.1192253, 0.1684089, 0.2470635, 0.3704045, 0.5617408, 1.311173", \
-            "0.04427506, 0.05062995, 0.05905022, 0.07685523, 0.09418323, 0.1229867, 0.1708099, 0.2484258, 0.3712676, 0.5622612, 1.311342", \
-            "0.0512459, 0.05833017, 0.06740865, 0.08504796, 0.1014038, 0.1286026, 0.17454, 0.2505175, 0.3723096, 0.5629856, 1.311793", \
-            "0.0592744, 0.06721983, 0.07723188, 0.09543716, 0.1110783, 0.1366027, 0.1801684, 0.2538121, 0.3739138, 0.5637633, 1.312307");
+            "0.02214105, 0.02797652, 0.03720053, 0.0587628, 0.07927294, 0.1115955, 0.1623961, 0.2416399, 0.3643608, 0.553581, 1.293124", \
+            "0.02214104, 0.02797647, 0.03720023, 0.05876629, 0.07927509, 0.1115941, 0.1623946, 0.2416385, 0.3643609, 0.5535851, 1.293124", \
+            "0.02213931, 0.02797668, 0.03720429, 0.05877336, 0.07928157, 0.1115996, 0.1623978, 0.2416404, 0.3643638, 0.5535835, 1.293122", \
+            "0.02214643, 0.02799352, 0.03723504, 0.05881509, 0.07931699, 0.1116204, 0.1624066, 0.2416428, 0.3643611, 0.5535857, 1.293138", \
+            "0.02335851, 0.02891051, 0.03787961, 0.05918586, 0.0795594, 0.1117575, 0.162466, 0.2416578, 0.3643679, 0.553585, 1.293138", \
+            "0.02935908, 0.0346444, 0.04290321, 0.06281302, 0.08228651, 0.1135097, 0.1633934, 0.2420132, 0.3644308, 0.5535884, 1.293132", \
+            "0.03353354, 0.03896146, 0.04698348, 0.06601825, 0.08483867, 0.1154524, 0.1646817, 0.2427458, 0.3647959, 0.5536501, 1.293136", \
+            "0.03846887, 0.04426524, 0.05229584, 0.07046973, 0.08844015, 0.1180285, 0.1664002, 0.2438385, 0.365396, 0.5540586, 1.293138", \
+            "0.04432109, 0.05068115, 0.05906219, 0.07660874, 0.093613, 0.1218768, 0.1688676, 0.2452556, 0.3662821, 0.5545845, 1.293288", \
+            "0.05122349, 0.058323, 0.06738387, 0.08483744, 0.1009044, 0.1275881, 0.1726855, 0.2474095, 0.3673659, 0.5553209, 1.293731", \
+            "0.05914367, 0.06710346, 0.07711108, 0.09519403, 0.1106042, 0.1356621, 0.1784149, 0.2507907, 0.3690304, 0.5561222, 1.294234");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02316958, 0.02793425, 0.03473149, 0.04934929, 0.06252147, 0.08274299, 0.114309, 0.1641034, 0.2425664, 0.3652058, 0.8483943", \
-            "0.02316968, 0.02793399, 0.03473201, 0.04934924, 0.06252069, 0.08274097, 0.1143128, 0.1641026, 0.2425677, 0.3652097, 0.8484134", \
-            "0.02317021, 0.02793492, 0.03473725, 0.04935671, 0.06252881, 0.08274617, 0.1143148, 0.1641046, 0.2425648, 0.3651981, 0.848415", \
-            "0.0231715, 0.02794127, 0.03475386, 0.04938857, 0.06256138, 0.08277076, 0.1143276, 0.1641057, 0.2425631, 0.3651965, 0.8483973", \
-            "0.02320974, 0.02800717, 0.0348508, 0.04950428, 0.06266103, 0.08284577, 0.1143736, 0.1641307, 0.2425673, 0.3652082, 0.8483981", \
-            "0.02644523, 0.03098506, 0.0373401, 0.05119503, 0.0639111, 0.08369968, 0.1148993, 0.1644035, 0.2426905, 0.3652423, 0.8484154", \
-            "0.03038742, 0.03517843, 0.04161001, 0.05505989, 0.06730175, 0.08637404, 0.1167377, 0.1654342, 0.2431137, 0.3653626, 0.8484165", \
-            "0.03520728, 0.04038193, 0.04708742, 0.06029481, 0.07210592, 0.09061337, 0.1202579, 0.1679393, 0.2445889, 0.3659733, 0.8484181", \
-            "0.04111068, 0.04677421, 0.05398702, 0.06734044, 0.07873998, 0.09644134, 0.1249605, 0.1715655, 0.2470838, 0.367403, 0.8485113", \
-            "0.0482879, 0.05451298, 0.06242465, 0.07644211, 0.08766916, 0.1046068, 0.1317575, 0.176561, 0.2504316, 0.3696085, 0.8493267", \
-            "0.05672028, 0.0635266, 0.07226719, 0.08739726, 0.09888055, 0.1153479, 0.1411353, 0.1837824, 0.2551769, 0.3723418, 0.8503587");
+            "0.02227196, 0.02699761, 0.03380046, 0.04850002, 0.06177316, 0.08216879, 0.1140266, 0.1642479, 0.2432923, 0.3666792, 0.8523417", \
+            "0.02227186, 0.02699703, 0.03380283, 0.04850193, 0.06177346, 0.08216583, 0.114025, 0.1642538, 0.2432952, 0.3666879, 0.8523424", \
+            "0.02227188, 0.02699821, 0.03380763, 0.04851341, 0.06178244, 0.08216871, 0.1140283, 0.1642477, 0.2432965, 0.3666816, 0.8523445", \
+            "0.02227287, 0.02700699, 0.03382921, 0.04855159, 0.06181756, 0.08220102, 0.1140425, 0.1642598, 0.2433018, 0.3666841, 0.8523173", \
+            "0.02234149, 0.02710436, 0.03395454, 0.048684, 0.06193384, 0.08228403, 0.1140938, 0.1642785, 0.2433077, 0.3666906, 0.8523487", \
+            "0.02620324, 0.03074834, 0.03712917, 0.05094195, 0.06364399, 0.08344378, 0.1147983, 0.1646472, 0.2434506, 0.3667326, 0.8523199", \
+            "0.0301472, 0.03493642, 0.04137314, 0.05486634, 0.06719757, 0.08638903, 0.1169121, 0.1658959, 0.2439709, 0.3668714, 0.8523297", \
+            "0.0349593, 0.04013569, 0.04684532, 0.06009286, 0.07196324, 0.09057797, 0.1204387, 0.1684748, 0.245566, 0.3675977, 0.8523541", \
+            "0.04083541, 0.04650501, 0.05372585, 0.06710826, 0.0785646, 0.09638269, 0.1250934, 0.1720137, 0.2480863, 0.3690523, 0.852548", \
+            "0.04795133, 0.05418185, 0.06210722, 0.07614729, 0.08741762, 0.1044687, 0.1318271, 0.1769633, 0.2513202, 0.371261, 0.8533906", \
+            "0.05626684, 0.06307311, 0.07182982, 0.08698493, 0.09849436, 0.1150536, 0.1410532, 0.1840638, 0.2559935, 0.3738953, 0.8544626");
         }
       }
     }

@@ -71,13 +71,13 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A";
-      value : 0.0001159588;
+      value : 7.527572e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.008131074;
+      value : 0.008177398;
     }
-    cell_leakage_power : 0.004123516;
+    cell_leakage_power : 0.004126337;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -104,9 +104,9 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004589229;
-      rise_capacitance : 0.005195795;
-      fall_capacitance : 0.003982664;
+      capacitance : 0.004618854;
+      rise_capacitance : 0.00521208;
+      fall_capacitance : 0.004025628;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -126,65 +126,65 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01689142, 0.0225997, 0.03104019, 0.04953843, 0.06608016, 0.09089494, 0.1281881, 0.1843007, 0.2687675, 0.3959416, 0.8759613", \
-            "0.02381487, 0.02934084, 0.03779553, 0.05644181, 0.0730736, 0.09796972, 0.1353318, 0.1914946, 0.2759916, 0.4031897, 0.8831936", \
-            "0.03262712, 0.03954127, 0.04790046, 0.06651922, 0.08319249, 0.1081479, 0.1455728, 0.2017913, 0.2863393, 0.41357, 0.8935356", \
-            "0.04482895, 0.05463051, 0.06618545, 0.08570419, 0.1023345, 0.1272995, 0.1647672, 0.2210429, 0.30565, 0.4329354, 0.9129591", \
-            "0.06218443, 0.0764072, 0.09301306, 0.1200931, 0.1389339, 0.1638285, 0.2012441, 0.2575252, 0.3421676, 0.4695051, 0.9496392", \
-            "0.08627072, 0.1067769, 0.1307954, 0.1696608, 0.1963066, 0.2290057, 0.2691762, 0.3253071, 0.4098768, 0.537197, 1.017402", \
-            "0.102124, 0.1266188, 0.1555102, 0.2023433, 0.2343525, 0.2734286, 0.3210354, 0.3797839, 0.4642322, 0.5914803, 1.07164", \
-            "0.1210708, 0.1500631, 0.1845833, 0.240863, 0.2793324, 0.3261535, 0.3828762, 0.4516807, 0.5379965, 0.6650981, 1.145121", \
-            "0.144331, 0.1784309, 0.2194573, 0.2869594, 0.3332604, 0.3895711, 0.4575572, 0.5395144, 0.6387034, 0.7666079, 1.24632", \
-            "0.1732462, 0.2131299, 0.2616022, 0.3422514, 0.397941, 0.465789, 0.5476182, 0.6458766, 0.7639826, 0.9068227, 1.386145", \
-            "0.2086048, 0.2548555, 0.311576, 0.4070215, 0.4735066, 0.5548467, 0.6530915, 0.7708844, 0.9118487, 1.081076, 1.574142");
+            "0.01617513, 0.0215379, 0.02946987, 0.0468613, 0.06241683, 0.08575403, 0.1208295, 0.173605, 0.25305, 0.37266, 0.8241662", \
+            "0.02299525, 0.02818255, 0.03612655, 0.05365335, 0.06929061, 0.09270239, 0.1278397, 0.1806608, 0.2601334, 0.3797694, 0.8312455", \
+            "0.03115702, 0.03798002, 0.04605568, 0.06355313, 0.07922764, 0.1026928, 0.1378863, 0.1907585, 0.2702776, 0.3899424, 0.8413756", \
+            "0.04225481, 0.05197882, 0.06340774, 0.08237876, 0.09801036, 0.1214812, 0.1567126, 0.2096346, 0.2892066, 0.4089219, 0.8604124", \
+            "0.05750505, 0.07165054, 0.08814513, 0.1149604, 0.1335491, 0.1572982, 0.1924772, 0.245398, 0.3249996, 0.4447573, 0.896351", \
+            "0.07777849, 0.09814408, 0.1220308, 0.1606493, 0.1870674, 0.2194084, 0.2590029, 0.3118324, 0.3913563, 0.5110958, 0.9627318", \
+            "0.09066208, 0.1149346, 0.1436433, 0.1902114, 0.2220005, 0.2607355, 0.307803, 0.3652055, 0.4446224, 0.5642847, 1.015879", \
+            "0.1056706, 0.1343206, 0.1685611, 0.2245125, 0.2627569, 0.3092479, 0.3654551, 0.4334467, 0.516892, 0.6364214, 1.087863", \
+            "0.1236112, 0.1572121, 0.1978053, 0.264838, 0.3108789, 0.3668534, 0.4343424, 0.5155204, 0.6134792, 0.7358743, 1.187019", \
+            "0.1453008, 0.1844965, 0.2323238, 0.312254, 0.3675931, 0.4350588, 0.5163863, 0.6138944, 0.7308195, 0.8717954, 1.32401", \
+            "0.1710832, 0.216433, 0.2722498, 0.3666113, 0.4325746, 0.513411, 0.6110993, 0.7281445, 0.8679719, 1.035406, 1.508194");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01846949, 0.02452481, 0.03345797, 0.05290807, 0.07024532, 0.09622438, 0.1352494, 0.1939283, 0.2822943, 0.4153284, 0.9172872", \
-            "0.0233428, 0.02937262, 0.03845974, 0.0582106, 0.07570051, 0.1018095, 0.1409362, 0.1997102, 0.2881045, 0.4211452, 0.9231238", \
-            "0.02944638, 0.03696096, 0.04622906, 0.06605786, 0.08365069, 0.1098733, 0.149104, 0.2079636, 0.2964325, 0.4295312, 0.9315334", \
-            "0.03662802, 0.04701114, 0.05970561, 0.08127026, 0.0988563, 0.1251403, 0.1644668, 0.2234264, 0.3119855, 0.4451598, 0.9472679", \
-            "0.04451026, 0.05901779, 0.07668571, 0.1065423, 0.1276823, 0.1545638, 0.1938428, 0.2528347, 0.3414601, 0.4747098, 0.9769542", \
-            "0.05122104, 0.07148327, 0.09612495, 0.1376296, 0.1669248, 0.2034508, 0.248714, 0.3078257, 0.3963248, 0.5295435, 1.03185", \
-            "0.05320074, 0.07714277, 0.1063032, 0.1554198, 0.1900471, 0.2331612, 0.2864945, 0.3522494, 0.4405656, 0.5736354, 1.075843", \
-            "0.05335748, 0.08150802, 0.1158872, 0.1738953, 0.2147864, 0.2656509, 0.3284776, 0.4057789, 0.5008699, 0.6336037, 1.135503", \
-            "0.05073782, 0.08374265, 0.1241932, 0.1926773, 0.2410185, 0.3011371, 0.3753183, 0.4664346, 0.5781499, 0.7166121, 1.217808", \
-            "0.04391221, 0.0824941, 0.1299664, 0.2107073, 0.2678627, 0.3390047, 0.4267674, 0.5344448, 0.6662146, 0.827425, 1.331768", \
-            "0.03125319, 0.07605438, 0.1313987, 0.225999, 0.2932282, 0.3770745, 0.4805991, 0.6075739, 0.7627626, 0.9522331, 1.48545");
+            "0.01901066, 0.02528526, 0.03452954, 0.05461978, 0.07251037, 0.09930941, 0.1395573, 0.2000717, 0.2911922, 0.4283737, 0.9459756", \
+            "0.02392286, 0.03015791, 0.03955646, 0.05996792, 0.07802572, 0.1049679, 0.1453293, 0.2059458, 0.2971022, 0.434297, 0.9519314", \
+            "0.03042814, 0.03798406, 0.04742791, 0.06791498, 0.0860825, 0.1131485, 0.1536245, 0.2143373, 0.3055767, 0.4428329, 0.9604876", \
+            "0.03835476, 0.04877492, 0.06153305, 0.08336726, 0.101526, 0.1286579, 0.1692389, 0.2300634, 0.3214033, 0.4587414, 0.976518", \
+            "0.04764791, 0.0621806, 0.07990812, 0.1099112, 0.1311779, 0.1585862, 0.1991221, 0.2599866, 0.3514056, 0.4888318, 1.006762", \
+            "0.05706041, 0.07727714, 0.1019376, 0.1435729, 0.1730024, 0.2097252, 0.2552625, 0.3159661, 0.4072656, 0.5446746, 1.062687", \
+            "0.0612918, 0.08510868, 0.1142263, 0.16343, 0.1981837, 0.2415, 0.2951273, 0.3612778, 0.4523162, 0.5895806, 1.107507", \
+            "0.0645886, 0.09249809, 0.1267293, 0.1847298, 0.2257212, 0.2767786, 0.3399082, 0.4176411, 0.5137267, 0.6506587, 1.168295", \
+            "0.0664035, 0.09901443, 0.1391589, 0.2074616, 0.2558388, 0.3161126, 0.3905868, 0.4821565, 0.5945084, 0.735203, 1.252151", \
+            "0.06582861, 0.1038303, 0.1507826, 0.2310641, 0.2881305, 0.3593361, 0.4473426, 0.5554648, 0.68791, 0.8500567, 1.368252", \
+            "0.06170124, 0.1057093, 0.1602759, 0.2540313, 0.3209676, 0.4047035, 0.50835, 0.6357123, 0.7915789, 0.9820511, 1.524808");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01119456, 0.01844938, 0.02986012, 0.0557291, 0.07913729, 0.114383, 0.1674599, 0.2473843, 0.3677598, 0.5490294, 1.233149", \
-            "0.01199736, 0.01845515, 0.02986226, 0.05573014, 0.07913668, 0.1143833, 0.1674599, 0.2473866, 0.3677615, 0.5490247, 1.233156", \
-            "0.01686081, 0.02156784, 0.03099941, 0.05572989, 0.07913535, 0.1143831, 0.1674592, 0.2473872, 0.3677617, 0.5490361, 1.233154", \
-            "0.02425559, 0.03054605, 0.03815211, 0.05868873, 0.0799832, 0.1143825, 0.1674596, 0.247388, 0.3677616, 0.5490295, 1.233142", \
-            "0.0361274, 0.04441895, 0.05460203, 0.07260777, 0.08988559, 0.1195144, 0.1685292, 0.24739, 0.367759, 0.5490315, 1.233144", \
-            "0.05400366, 0.06589681, 0.07979413, 0.1031603, 0.1202895, 0.1437689, 0.1845674, 0.2540712, 0.3682767, 0.5490366, 1.233156", \
-            "0.0660457, 0.08055516, 0.09730117, 0.1246649, 0.1441616, 0.1693303, 0.2052088, 0.2681621, 0.374786, 0.5491573, 1.23314", \
-            "0.08050009, 0.09812738, 0.1184808, 0.1510846, 0.1737201, 0.2023152, 0.2390663, 0.2945553, 0.3919328, 0.5556724, 1.233156", \
-            "0.0982834, 0.1195259, 0.1443352, 0.1837779, 0.2106043, 0.2438024, 0.285554, 0.3393828, 0.4258285, 0.5763533, 1.233142", \
-            "0.1204766, 0.1457735, 0.1758675, 0.22398, 0.2563304, 0.2956737, 0.3440873, 0.404912, 0.4849627, 0.619542, 1.237041", \
-            "0.1478147, 0.1774327, 0.2134095, 0.2718263, 0.3110927, 0.3583167, 0.4153758, 0.4854699, 0.5737314, 0.6947195, 1.263475");
+            "0.0106565, 0.01750649, 0.02828284, 0.05271336, 0.0748189, 0.1081051, 0.158229, 0.2337129, 0.3473871, 0.5185706, 1.164631", \
+            "0.01172036, 0.01762701, 0.02828482, 0.05271569, 0.07481926, 0.1081056, 0.1582285, 0.2337112, 0.3473867, 0.5185664, 1.164631", \
+            "0.0169854, 0.0211823, 0.0298171, 0.05271626, 0.07481936, 0.1081056, 0.1582274, 0.2337095, 0.3473879, 0.5185755, 1.164626", \
+            "0.02414088, 0.03030276, 0.03770844, 0.05646555, 0.07616738, 0.1081093, 0.1582286, 0.2337125, 0.3473879, 0.518572, 1.164617", \
+            "0.03602447, 0.04424285, 0.0542535, 0.07173698, 0.08744461, 0.1146746, 0.1600884, 0.2337133, 0.3473805, 0.5185752, 1.164633", \
+            "0.05376108, 0.06566578, 0.07949104, 0.1025186, 0.119264, 0.1413972, 0.1786446, 0.2427267, 0.3487837, 0.5185662, 1.164624", \
+            "0.06565696, 0.08020283, 0.09694439, 0.1240727, 0.143241, 0.1678386, 0.2012478, 0.2588293, 0.3572836, 0.5194098, 1.164631", \
+            "0.07992951, 0.0975786, 0.1179795, 0.1504792, 0.1728654, 0.2009638, 0.2369087, 0.2879054, 0.3771635, 0.5286176, 1.164619", \
+            "0.09751243, 0.1187099, 0.1435751, 0.1830493, 0.209734, 0.2425479, 0.2835424, 0.3359851, 0.4147727, 0.5530374, 1.164634", \
+            "0.1195086, 0.144641, 0.1747275, 0.2229605, 0.2552957, 0.2944101, 0.3422233, 0.4018807, 0.4785611, 0.6013729, 1.172569", \
+            "0.1466783, 0.1759748, 0.2118042, 0.2703188, 0.309676, 0.3568552, 0.4135298, 0.4826694, 0.5691257, 0.6830432, 1.20589");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01036119, 0.01735842, 0.02838267, 0.05339548, 0.07603602, 0.1101333, 0.1614822, 0.2388155, 0.3552765, 0.5306675, 1.192593", \
-            "0.01100976, 0.01736177, 0.02838301, 0.05339536, 0.07603619, 0.1101315, 0.1614829, 0.2388191, 0.3552804, 0.5306732, 1.192592", \
-            "0.01545213, 0.02059096, 0.02968314, 0.05339655, 0.07603675, 0.1101335, 0.1614834, 0.2388177, 0.3552833, 0.5306691, 1.192584", \
-            "0.0224638, 0.02938587, 0.03789097, 0.05725424, 0.07744876, 0.1101609, 0.1614821, 0.238818, 0.3552825, 0.5306739, 1.192591", \
-            "0.03336579, 0.04282972, 0.05425526, 0.07399529, 0.09001112, 0.1176531, 0.1638075, 0.2388192, 0.3552834, 0.530669, 1.192594", \
-            "0.04957462, 0.06283976, 0.0785219, 0.1048317, 0.1237298, 0.147936, 0.1853913, 0.2500418, 0.3574654, 0.5306735, 1.192579", \
-            "0.06064305, 0.07643452, 0.09502616, 0.1258649, 0.1477468, 0.1755028, 0.2112099, 0.2689418, 0.3681503, 0.5323141, 1.192582", \
-            "0.07413342, 0.09284874, 0.1149083, 0.1512432, 0.1767633, 0.2088241, 0.2493063, 0.3024592, 0.3918361, 0.5443898, 1.19258", \
-            "0.09097315, 0.1130677, 0.1392558, 0.1823113, 0.2123248, 0.2497244, 0.2964658, 0.3553463, 0.4355734, 0.5740099, 1.192637", \
-            "0.1122222, 0.138175, 0.1692011, 0.2203764, 0.2559204, 0.2999266, 0.3544435, 0.4223841, 0.5079358, 0.6307373, 1.205212", \
-            "0.1385821, 0.1687723, 0.2052349, 0.2658102, 0.3079087, 0.3598312, 0.4237185, 0.502616, 0.6008654, 0.7247859, 1.247536");
+            "0.01066493, 0.01787368, 0.02923294, 0.05500542, 0.07833399, 0.113466, 0.1663756, 0.2460549, 0.3660539, 0.546768, 1.228768", \
+            "0.01118337, 0.01787352, 0.02923206, 0.05500566, 0.07833404, 0.1134663, 0.1663747, 0.2460537, 0.3660496, 0.5467683, 1.228778", \
+            "0.01553442, 0.02079093, 0.03030872, 0.05500594, 0.07833308, 0.1134649, 0.1663757, 0.2460561, 0.3660551, 0.5467681, 1.228775", \
+            "0.02256234, 0.02953789, 0.03807429, 0.05837759, 0.07942666, 0.1134652, 0.166375, 0.2460563, 0.3660561, 0.5467676, 1.228769", \
+            "0.03345062, 0.04299715, 0.05451545, 0.07434845, 0.09115632, 0.1200685, 0.1681494, 0.2460563, 0.3660561, 0.5467629, 1.228775", \
+            "0.04954723, 0.06293359, 0.07877071, 0.105319, 0.1243763, 0.1488996, 0.1882105, 0.2557347, 0.3675219, 0.5467671, 1.228764", \
+            "0.06051239, 0.07642334, 0.0952023, 0.1263507, 0.1484329, 0.1764266, 0.2128758, 0.2734246, 0.3769675, 0.5476943, 1.228762", \
+            "0.07388344, 0.09268234, 0.1149428, 0.1516664, 0.1774435, 0.2098052, 0.2506354, 0.3053594, 0.3990161, 0.5581035, 1.228773", \
+            "0.09060193, 0.1127048, 0.1390667, 0.1825739, 0.2129175, 0.2507016, 0.2978829, 0.3572775, 0.440551, 0.5854627, 1.228779", \
+            "0.1117476, 0.1375957, 0.1687117, 0.2203448, 0.2562893, 0.3007876, 0.3558687, 0.4244468, 0.510746, 0.6391331, 1.238183", \
+            "0.1380466, 0.1679905, 0.2044037, 0.2653459, 0.3078812, 0.3604016, 0.4250092, 0.5047173, 0.6038798, 0.7294452, 1.276344");
         }
       }
     }

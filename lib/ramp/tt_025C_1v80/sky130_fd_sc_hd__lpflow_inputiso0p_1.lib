@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.002820086;
+      value : 0.002833915;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.006775361;
+      value : 0.006829716;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.008376983;
+      value : 0.008246819;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.006825166;
+      value : 0.006862895;
     }
-    cell_leakage_power : 0.006199399;
+    cell_leakage_power : 0.006193336;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001508724;
-      rise_capacitance : 0.001512179;
-      fall_capacitance : 0.001505269;
+      capacitance : 0.001507138;
+      rise_capacitance : 0.001509692;
+      fall_capacitance : 0.001504584;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001394192;
-      rise_capacitance : 0.001393279;
-      fall_capacitance : 0.001395106;
+      capacitance : 0.001392055;
+      rise_capacitance : 0.001386532;
+      fall_capacitance : 0.001397578;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.08769375, 0.1017743, 0.118348, 0.1491049, 0.1737249, 0.2080608, 0.2562017, 0.3238696, 0.4194227, 0.5540479, 1.012779", \
-            "0.09272691, 0.106806, 0.1233757, 0.1541373, 0.1787742, 0.2131315, 0.2613002, 0.329067, 0.4245828, 0.559353, 1.018293", \
-            "0.09891289, 0.1129751, 0.129515, 0.1602421, 0.1848736, 0.2192399, 0.2674265, 0.3352066, 0.4307314, 0.5654928, 1.024389", \
-            "0.1098514, 0.1238477, 0.1403293, 0.1710043, 0.1956313, 0.2300147, 0.2782387, 0.3460661, 0.4416347, 0.5764169, 1.035218", \
-            "0.1279233, 0.1422845, 0.1589561, 0.1896523, 0.2142657, 0.2486504, 0.2969006, 0.3647763, 0.4604016, 0.5952487, 1.05411", \
-            "0.1526981, 0.1676197, 0.1846664, 0.2157861, 0.2406035, 0.2752197, 0.3235188, 0.3914124, 0.4870769, 0.6219777, 1.080931", \
-            "0.1672888, 0.1827142, 0.200063, 0.2313692, 0.2561993, 0.2907806, 0.3392775, 0.4073663, 0.5030381, 0.6379508, 1.09694", \
-            "0.1820779, 0.1982496, 0.2160455, 0.2476587, 0.2725391, 0.3071025, 0.3555409, 0.4236905, 0.5196718, 0.6545957, 1.113605", \
-            "0.1960244, 0.2133445, 0.2318271, 0.2639371, 0.288926, 0.3235027, 0.3718881, 0.439962, 0.5358999, 0.6711862, 1.130252", \
-            "0.2071766, 0.2262028, 0.2457736, 0.2786991, 0.3038958, 0.3385369, 0.3868841, 0.4548774, 0.5507274, 0.6859229, 1.145433", \
-            "0.2126751, 0.2339079, 0.2551362, 0.2893937, 0.3149681, 0.3497707, 0.3981155, 0.4660238, 0.5617749, 0.6968771, 1.156574");
+            "0.08548628, 0.09847102, 0.1135478, 0.141201, 0.1632006, 0.193815, 0.2366944, 0.29694, 0.3820309, 0.501892, 0.9103614", \
+            "0.09056343, 0.103547, 0.1186204, 0.1462797, 0.1682957, 0.1989301, 0.2418371, 0.3021805, 0.387231, 0.5072325, 0.9159087", \
+            "0.09678796, 0.1097558, 0.1248027, 0.1524324, 0.1744451, 0.2050876, 0.2480102, 0.308364, 0.3934204, 0.5134141, 0.9220602", \
+            "0.1077966, 0.1207047, 0.1357004, 0.1632858, 0.1852963, 0.2159553, 0.2589102, 0.3193073, 0.4044009, 0.5244116, 0.932942", \
+            "0.1259485, 0.1392262, 0.1544606, 0.1821119, 0.2041202, 0.2347831, 0.2777626, 0.3382014, 0.4233421, 0.5434054, 0.9519761", \
+            "0.1510419, 0.16496, 0.1805982, 0.208714, 0.2309374, 0.2618281, 0.3049384, 0.3653957, 0.4505696, 0.5706759, 0.9793196", \
+            "0.1659197, 0.1804098, 0.1964039, 0.2247741, 0.2470421, 0.2779176, 0.3211264, 0.3818456, 0.4670377, 0.5871546, 0.9958181", \
+            "0.1810606, 0.1964132, 0.2129367, 0.2417058, 0.264067, 0.2949581, 0.3381263, 0.398807, 0.4842941, 0.6045019, 1.013179", \
+            "0.1954151, 0.2120864, 0.2294326, 0.2588375, 0.2813693, 0.3123179, 0.3554604, 0.4160754, 0.5014811, 0.6219228, 1.030775", \
+            "0.2070836, 0.2256095, 0.2442583, 0.2747038, 0.2975391, 0.3286233, 0.3717657, 0.4323125, 0.5176385, 0.6379896, 1.047237", \
+            "0.2132777, 0.2340694, 0.2546059, 0.2867392, 0.3101055, 0.3414673, 0.3846733, 0.4451602, 0.5303889, 0.6506481, 1.0599");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1245773, 0.1357268, 0.1471915, 0.1656043, 0.1788073, 0.1959775, 0.2187207, 0.2494683, 0.2917865, 0.3508921, 0.5513268", \
-            "0.1305007, 0.1416512, 0.1531241, 0.1715536, 0.184766, 0.201945, 0.2246937, 0.2554283, 0.297743, 0.3568108, 0.5571861", \
-            "0.1399032, 0.1510363, 0.1624988, 0.1809275, 0.1941441, 0.211329, 0.234085, 0.2648288, 0.3071465, 0.3662187, 0.5665146", \
-            "0.1586099, 0.169717, 0.1811563, 0.1995716, 0.2127909, 0.2299827, 0.2527485, 0.2835035, 0.3258353, 0.3849202, 0.585243", \
-            "0.1952848, 0.206339, 0.2177423, 0.2361441, 0.2493717, 0.2665798, 0.2893666, 0.3201437, 0.3624989, 0.4216131, 0.6220328", \
-            "0.2624173, 0.2737644, 0.2853122, 0.3038509, 0.3171468, 0.3344216, 0.3572688, 0.3880966, 0.4304896, 0.4896318, 0.690048", \
-            "0.3095164, 0.3218833, 0.3342157, 0.353583, 0.3672625, 0.3848152, 0.4078461, 0.4387808, 0.481223, 0.5403798, 0.7408419", \
-            "0.3655132, 0.3791505, 0.3925222, 0.413024, 0.4272663, 0.4454144, 0.4690174, 0.5004479, 0.5431265, 0.6023339, 0.8027543", \
-            "0.4330395, 0.4482316, 0.4629717, 0.4850699, 0.5000836, 0.5189489, 0.5431716, 0.5750716, 0.6182113, 0.6778745, 0.8783799", \
-            "0.5146518, 0.5316721, 0.5480906, 0.5723275, 0.5884268, 0.6082911, 0.6333901, 0.6659794, 0.7095458, 0.7693473, 0.9705519", \
-            "0.6110247, 0.6300758, 0.648407, 0.6752297, 0.692765, 0.7139904, 0.7402803, 0.7738367, 0.8180643, 0.8781676, 1.079327");
+            "0.1277325, 0.1390861, 0.1508463, 0.1698222, 0.1834704, 0.2012603, 0.2248837, 0.256904, 0.3010641, 0.3628233, 0.5723617", \
+            "0.1336829, 0.145037, 0.1568041, 0.1757957, 0.1894536, 0.2072519, 0.230881, 0.2628875, 0.307045, 0.3687666, 0.5782501", \
+            "0.1431033, 0.1544414, 0.1661977, 0.1851875, 0.1988489, 0.2166534, 0.2402901, 0.2723051, 0.3164658, 0.3781893, 0.5876009", \
+            "0.1618224, 0.173139, 0.1848722, 0.2038464, 0.2175085, 0.235319, 0.2589651, 0.2909912, 0.3351668, 0.3969051, 0.6063346", \
+            "0.1985148, 0.2097831, 0.2214783, 0.2404308, 0.2540974, 0.2719214, 0.2955875, 0.3276368, 0.3718357, 0.4336017, 0.6431198", \
+            "0.2660175, 0.2774703, 0.2892593, 0.3083073, 0.322027, 0.3399062, 0.363626, 0.3957229, 0.4399618, 0.5017593, 0.7112954", \
+            "0.3137636, 0.3261717, 0.3386836, 0.3584971, 0.372546, 0.3906583, 0.4145317, 0.4467179, 0.4909975, 0.5528094, 0.7623872", \
+            "0.3705913, 0.3841817, 0.3976657, 0.4185436, 0.433148, 0.451841, 0.4762638, 0.5088978, 0.5533608, 0.6152049, 0.8247509", \
+            "0.4391698, 0.4542066, 0.4689866, 0.4913653, 0.5066974, 0.5260655, 0.5510634, 0.5841475, 0.6290775, 0.6913542, 0.9009188", \
+            "0.5220719, 0.5387959, 0.555175, 0.5795914, 0.5959422, 0.6162498, 0.6420658, 0.675779, 0.7210738, 0.7834732, 0.9937399", \
+            "0.6199107, 0.6384938, 0.6566868, 0.6836018, 0.7013204, 0.7229044, 0.7498351, 0.7844388, 0.8303194, 0.8929543, 1.103224");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02716069, 0.04187688, 0.06141398, 0.1012238, 0.1347097, 0.1824364, 0.2502314, 0.3462661, 0.4820659, 0.6739262, 1.327511", \
-            "0.02716249, 0.04187803, 0.06141665, 0.1012254, 0.1347107, 0.1824362, 0.2502323, 0.3462699, 0.4820719, 0.6739311, 1.32751", \
-            "0.02715319, 0.04187526, 0.06141999, 0.1012275, 0.134713, 0.1824351, 0.2502313, 0.3462642, 0.4820728, 0.6739309, 1.327505", \
-            "0.02718808, 0.04191152, 0.06144799, 0.101242, 0.1347165, 0.1824371, 0.2502305, 0.3462636, 0.4820732, 0.6739263, 1.327508", \
-            "0.028466, 0.04304226, 0.06226928, 0.1016226, 0.1349106, 0.1825136, 0.2502521, 0.3462742, 0.4820739, 0.6739307, 1.327511", \
-            "0.03067516, 0.04503491, 0.06406144, 0.1032083, 0.1362517, 0.1835081, 0.2509141, 0.3466307, 0.4821379, 0.6739271, 1.327497", \
-            "0.03262508, 0.04671862, 0.06540874, 0.1039893, 0.1368902, 0.1841762, 0.2514587, 0.3471007, 0.4825806, 0.6741286, 1.327511", \
-            "0.03543378, 0.04914403, 0.06735577, 0.1052254, 0.1377323, 0.1846636, 0.2519796, 0.3475849, 0.4830269, 0.6745761, 1.327511", \
-            "0.03938611, 0.05270225, 0.07025501, 0.107114, 0.1390693, 0.1854941, 0.2523745, 0.3479431, 0.4834695, 0.6750035, 1.327911", \
-            "0.04461287, 0.05779929, 0.07459758, 0.1100455, 0.141191, 0.1868705, 0.2531424, 0.3482756, 0.4837119, 0.6754274, 1.328384", \
-            "0.050958, 0.06455719, 0.08077235, 0.1145102, 0.1445139, 0.1890941, 0.2544548, 0.3489356, 0.4839819, 0.6756164, 1.328826");
+            "0.02560697, 0.03882862, 0.05626284, 0.09174633, 0.1216433, 0.1643233, 0.2250531, 0.3111723, 0.4330184, 0.6052031, 1.191807", \
+            "0.02560805, 0.03883075, 0.05626646, 0.09174875, 0.121643, 0.1643249, 0.2250539, 0.3111714, 0.4330186, 0.6052014, 1.191807", \
+            "0.0255991, 0.03882796, 0.05626986, 0.09175215, 0.121647, 0.1643276, 0.2250525, 0.3111713, 0.4330111, 0.6051998, 1.191797", \
+            "0.0256404, 0.03886995, 0.05630251, 0.09176874, 0.1216543, 0.1643263, 0.2250532, 0.3111697, 0.433013, 0.6051935, 1.191802", \
+            "0.02693189, 0.04006739, 0.0572111, 0.09224454, 0.1219103, 0.164444, 0.2250894, 0.3111777, 0.4330137, 0.6051977, 1.191808", \
+            "0.02932996, 0.0422227, 0.05914971, 0.09386963, 0.12337, 0.1655555, 0.2258507, 0.3116283, 0.4331664, 0.6052107, 1.191793", \
+            "0.03146656, 0.04409847, 0.0606851, 0.09486057, 0.1240808, 0.1662475, 0.2264373, 0.3121057, 0.4336171, 0.6054967, 1.191808", \
+            "0.03452778, 0.04682383, 0.06292293, 0.09634531, 0.1251364, 0.1668688, 0.2269275, 0.3126, 0.434051, 0.6059142, 1.191856", \
+            "0.03871638, 0.05079286, 0.06626907, 0.0986205, 0.1267972, 0.1679452, 0.2275111, 0.3129451, 0.4344821, 0.6063348, 1.192319", \
+            "0.04407479, 0.0563432, 0.07122619, 0.1021526, 0.1294283, 0.169712, 0.2285512, 0.3134415, 0.434702, 0.6067273, 1.192758", \
+            "0.05042136, 0.06346571, 0.07809629, 0.107475, 0.1335372, 0.1725505, 0.2302885, 0.314361, 0.4350901, 0.6068663, 1.193171");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02448806, 0.03165331, 0.04011108, 0.05587466, 0.06854171, 0.08635385, 0.111741, 0.1482481, 0.2008735, 0.2765508, 0.5383023", \
-            "0.02449072, 0.03165536, 0.04011127, 0.05587118, 0.06854062, 0.08635871, 0.1117319, 0.1482456, 0.2008921, 0.2765649, 0.5383074", \
-            "0.02449031, 0.03166007, 0.04011854, 0.05587577, 0.06853941, 0.08635964, 0.1117442, 0.1482437, 0.2008921, 0.2765532, 0.5383056", \
-            "0.02448671, 0.03167173, 0.04013971, 0.0558977, 0.06855651, 0.08636384, 0.1117395, 0.1482398, 0.2008715, 0.2765617, 0.5383123", \
-            "0.02449401, 0.03172184, 0.04020901, 0.05595799, 0.06860186, 0.0863923, 0.1117618, 0.1482562, 0.2008832, 0.2765583, 0.5383382", \
-            "0.02638739, 0.03318043, 0.04129692, 0.05666947, 0.06916095, 0.08681038, 0.1120453, 0.1484405, 0.201009, 0.2765991, 0.5383425", \
-            "0.02990146, 0.0367343, 0.04465431, 0.05949857, 0.07155981, 0.08872041, 0.113443, 0.1493377, 0.2015286, 0.2768859, 0.5384026", \
-            "0.03426459, 0.04130868, 0.0491193, 0.06359505, 0.07541275, 0.09229275, 0.1165863, 0.1518473, 0.203281, 0.2779413, 0.5385174", \
-            "0.03962842, 0.04712001, 0.055019, 0.06912144, 0.080537, 0.0968502, 0.1205373, 0.1552595, 0.2061209, 0.2799953, 0.5393783", \
-            "0.04608221, 0.05423747, 0.06249295, 0.0764667, 0.08748725, 0.1031724, 0.1259786, 0.1596307, 0.2094239, 0.2826476, 0.5406916", \
-            "0.05349329, 0.06248674, 0.07133038, 0.08558489, 0.09635709, 0.111442, 0.1332973, 0.1656629, 0.2139698, 0.2857052, 0.542416");
+            "0.02485836, 0.03234595, 0.04113619, 0.0575188, 0.07071791, 0.08933644, 0.1159092, 0.1541623, 0.2092948, 0.2885178, 0.562151", \
+            "0.02486014, 0.03234806, 0.04113683, 0.05751672, 0.07072058, 0.08932957, 0.115911, 0.1541615, 0.2093115, 0.2885229, 0.5621648", \
+            "0.02486001, 0.0323509, 0.04114148, 0.05752047, 0.07071639, 0.08933549, 0.1159053, 0.1541504, 0.2093114, 0.2884978, 0.562144", \
+            "0.02485592, 0.03235918, 0.04116236, 0.05753885, 0.07073512, 0.08934199, 0.1159152, 0.1541559, 0.2092909, 0.2885227, 0.5621658", \
+            "0.02485631, 0.03239768, 0.04122374, 0.05759976, 0.07078705, 0.08937526, 0.1159298, 0.1541672, 0.2093036, 0.2885046, 0.562153", \
+            "0.02639673, 0.03358571, 0.042109, 0.05820558, 0.0712579, 0.08972883, 0.1161799, 0.1543288, 0.2094102, 0.2885583, 0.5621332", \
+            "0.02973312, 0.03695385, 0.04528891, 0.06081067, 0.0734474, 0.09144927, 0.1174006, 0.1550931, 0.209849, 0.2887943, 0.5622164", \
+            "0.0338854, 0.04131793, 0.04955327, 0.06477289, 0.07718502, 0.09491237, 0.1204001, 0.1574345, 0.2114564, 0.2897083, 0.5623428", \
+            "0.03901193, 0.04689164, 0.05522058, 0.07007076, 0.08208152, 0.0992582, 0.1241952, 0.1607588, 0.2141408, 0.2916452, 0.5630728", \
+            "0.04521109, 0.05374085, 0.06244253, 0.07714877, 0.08876096, 0.1052961, 0.1293634, 0.1648486, 0.2172889, 0.2942421, 0.5643658", \
+            "0.05238034, 0.0617014, 0.07102159, 0.08600327, 0.09734151, 0.113253, 0.1363424, 0.1705455, 0.2215213, 0.2970317, 0.5660145");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1659447, 0.1800438, 0.196591, 0.2273265, 0.2519805, 0.286389, 0.3346384, 0.4025074, 0.4981021, 0.6329609, 1.091865", \
-            "0.1711298, 0.1852285, 0.2017761, 0.2325139, 0.2571699, 0.2915799, 0.3398276, 0.4076782, 0.5032654, 0.6380712, 1.096949", \
-            "0.18046, 0.1945586, 0.2111064, 0.2418449, 0.266502, 0.3009138, 0.3491678, 0.4170241, 0.5126173, 0.6474251, 1.106233", \
-            "0.1993539, 0.2134525, 0.2300001, 0.2607372, 0.2853938, 0.3198069, 0.368063, 0.4359275, 0.5315348, 0.6663658, 1.125253", \
-            "0.2359048, 0.2500036, 0.2665492, 0.2972803, 0.3219329, 0.3563448, 0.4046036, 0.4724759, 0.5680951, 0.7029382, 1.16179", \
-            "0.2970363, 0.311164, 0.3277168, 0.3584393, 0.3830859, 0.4174963, 0.4657643, 0.5336566, 0.6293046, 0.7641749, 1.223131", \
-            "0.3382127, 0.352387, 0.3689716, 0.3997475, 0.4244142, 0.4588367, 0.5071114, 0.5750103, 0.6706686, 0.8055578, 1.264553", \
-            "0.3875104, 0.4017427, 0.4183598, 0.4491431, 0.4738179, 0.5082581, 0.5565735, 0.6244922, 0.7201629, 0.8550669, 1.314074", \
-            "0.4474167, 0.461737, 0.478406, 0.5092416, 0.5339457, 0.5684076, 0.6167144, 0.6846431, 0.780358, 0.915275, 1.374305", \
-            "0.520401, 0.5348594, 0.5516055, 0.5825114, 0.6072547, 0.6417579, 0.690098, 0.7580412, 0.8537394, 0.9886931, 1.447742", \
-            "0.6073411, 0.6220026, 0.6388571, 0.6698503, 0.6946404, 0.7291984, 0.7775855, 0.8455569, 0.9412679, 1.076211, 1.53529");
+            "0.1606735, 0.1736849, 0.1887476, 0.216397, 0.2384364, 0.2691207, 0.3121003, 0.3725346, 0.4576487, 0.5777285, 0.9863419", \
+            "0.1659157, 0.1789266, 0.1939897, 0.2216415, 0.2436816, 0.2743659, 0.3173424, 0.3777562, 0.4628649, 0.582892, 0.9914789", \
+            "0.1751412, 0.1881519, 0.2032152, 0.2308674, 0.2529082, 0.2835947, 0.3265763, 0.3869946, 0.4721071, 0.5921381, 1.000659", \
+            "0.1937385, 0.2067492, 0.2218122, 0.2494636, 0.2715039, 0.3021915, 0.3451748, 0.4056031, 0.4907267, 0.6107772, 1.019382", \
+            "0.2295168, 0.242528, 0.2575891, 0.285234, 0.3072709, 0.3379566, 0.380945, 0.4413796, 0.5265145, 0.6465753, 1.055147", \
+            "0.2879175, 0.3009762, 0.3160573, 0.3437065, 0.3657431, 0.3964319, 0.4394269, 0.4998789, 0.5850306, 0.7051084, 1.113674", \
+            "0.3266248, 0.3397301, 0.3548405, 0.3825339, 0.404601, 0.4353111, 0.4783201, 0.5387831, 0.6239529, 0.7440547, 1.152734", \
+            "0.3725137, 0.3856866, 0.4008371, 0.4285542, 0.4506242, 0.4813436, 0.5243857, 0.5848801, 0.670065, 0.7901789, 1.198875", \
+            "0.4276154, 0.4408917, 0.4561019, 0.4838731, 0.5059731, 0.5367234, 0.5797712, 0.6402626, 0.7254821, 0.8456165, 1.254333", \
+            "0.4938234, 0.5072637, 0.5225648, 0.5504116, 0.5725488, 0.6033414, 0.6464278, 0.7069433, 0.7921525, 0.9122915, 1.321032", \
+            "0.5714702, 0.5851583, 0.6005922, 0.6285374, 0.6507185, 0.6815621, 0.7246999, 0.7852517, 0.8704762, 0.9906231, 1.399386");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1376385, 0.1485108, 0.1597782, 0.1779557, 0.1910271, 0.208066, 0.2306832, 0.2612696, 0.3035706, 0.3624811, 0.5632898", \
-            "0.1430775, 0.1539423, 0.1652075, 0.1833854, 0.1964605, 0.2135015, 0.2361179, 0.2667376, 0.3089391, 0.3680291, 0.5684079", \
-            "0.1505181, 0.1613671, 0.1726229, 0.190797, 0.2038743, 0.2209176, 0.2435393, 0.2741653, 0.3163892, 0.3754104, 0.5756742", \
-            "0.1625462, 0.1733779, 0.184621, 0.2027879, 0.2158633, 0.2329078, 0.2555328, 0.2861666, 0.3284096, 0.3874432, 0.5876736", \
-            "0.1781792, 0.1889984, 0.2002311, 0.2183927, 0.231469, 0.2485154, 0.2711426, 0.3017777, 0.3440248, 0.4030687, 0.6035565", \
-            "0.1957522, 0.2065966, 0.2178475, 0.2360386, 0.2491346, 0.266202, 0.2888589, 0.3195114, 0.3617595, 0.4207996, 0.6211884", \
-            "0.2049568, 0.2157977, 0.2270464, 0.24524, 0.2583404, 0.2754125, 0.2980633, 0.3287156, 0.370971, 0.4300237, 0.6304078", \
-            "0.2134455, 0.224287, 0.2355362, 0.2537368, 0.2668446, 0.2839259, 0.3065858, 0.3372447, 0.3795002, 0.4385423, 0.6389293", \
-            "0.220278, 0.2311259, 0.2423813, 0.2605957, 0.2737146, 0.2908091, 0.313482, 0.3441523, 0.3864156, 0.4454582, 0.6458294", \
-            "0.2237598, 0.2346284, 0.2459, 0.2641413, 0.2772784, 0.2943921, 0.3170839, 0.3477692, 0.3900419, 0.4490926, 0.6494575", \
-            "0.2214367, 0.2323604, 0.2436724, 0.2619652, 0.2751316, 0.2922755, 0.3149948, 0.3457024, 0.3879898, 0.4470452, 0.6474118");
+            "0.14154, 0.1526584, 0.1642395, 0.18299, 0.1965074, 0.2141638, 0.2376578, 0.2695208, 0.3136254, 0.3752502, 0.5850167", \
+            "0.1471748, 0.1582864, 0.1698652, 0.1886162, 0.2021369, 0.2197958, 0.2432889, 0.2751782, 0.3192525, 0.3809053, 0.5903586", \
+            "0.1549383, 0.1660356, 0.1776051, 0.1963517, 0.209875, 0.227538, 0.2510421, 0.2829472, 0.3270334, 0.3887226, 0.598151", \
+            "0.1680353, 0.1791171, 0.1906743, 0.2094123, 0.2229328, 0.2405942, 0.2640958, 0.2959969, 0.3400806, 0.4017785, 0.6113539", \
+            "0.185898, 0.1969659, 0.2085105, 0.227241, 0.2407616, 0.2584243, 0.2819284, 0.3138318, 0.357919, 0.419615, 0.6292075", \
+            "0.2075501, 0.2186447, 0.230208, 0.2489665, 0.2625054, 0.2801972, 0.3037253, 0.3356408, 0.3797266, 0.4414169, 0.6508791", \
+            "0.2199333, 0.2310251, 0.2425854, 0.2613451, 0.2748876, 0.2925753, 0.316102, 0.3480214, 0.3921243, 0.4538236, 0.6633096", \
+            "0.232695, 0.2437871, 0.2553465, 0.2741116, 0.2876608, 0.3053568, 0.328892, 0.3608178, 0.4049152, 0.4666072, 0.6760995", \
+            "0.2453698, 0.2564669, 0.2680307, 0.2868069, 0.300366, 0.3180745, 0.3416224, 0.3735585, 0.4176618, 0.4793578, 0.6888317", \
+            "0.2568681, 0.2679834, 0.27956, 0.298359, 0.3119343, 0.329661, 0.353227, 0.3851787, 0.4292927, 0.49099, 0.7004588", \
+            "0.265258, 0.2764209, 0.2880331, 0.3068773, 0.3204799, 0.3382346, 0.3618266, 0.3937998, 0.4379278, 0.4996348, 0.7091066");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02759044, 0.04225792, 0.06172804, 0.1014212, 0.1348443, 0.1825145, 0.2502708, 0.3462811, 0.4820733, 0.6739259, 1.32751", \
-            "0.02759012, 0.04225714, 0.06172839, 0.1014224, 0.1348423, 0.1825144, 0.2502712, 0.3462851, 0.4820736, 0.6739293, 1.327511", \
-            "0.02759167, 0.04225942, 0.06172827, 0.101423, 0.1348442, 0.1825149, 0.2502674, 0.346281, 0.4820741, 0.6739307, 1.327505", \
-            "0.02759366, 0.04226212, 0.06173181, 0.1014241, 0.1348438, 0.182515, 0.2502707, 0.3462856, 0.4820743, 0.6739267, 1.327511", \
-            "0.02760851, 0.04227384, 0.06174181, 0.1014304, 0.1348511, 0.1825172, 0.2502726, 0.3462828, 0.4820774, 0.6739313, 1.327506", \
-            "0.02784955, 0.04247587, 0.06190316, 0.1015339, 0.1349196, 0.1825571, 0.2502923, 0.3462949, 0.4820764, 0.6739262, 1.327511", \
-            "0.02810385, 0.04271305, 0.0621394, 0.1017369, 0.1350911, 0.1826791, 0.2503594, 0.3463236, 0.4820819, 0.6739338, 1.327497", \
-            "0.02844137, 0.04300116, 0.06236484, 0.1018983, 0.1352408, 0.1828176, 0.250472, 0.3464112, 0.4821433, 0.6739424, 1.32751", \
-            "0.0289363, 0.04341612, 0.06271599, 0.1021828, 0.1354596, 0.1829663, 0.2505957, 0.3464833, 0.4821769, 0.6739804, 1.327508", \
-            "0.02967211, 0.04400908, 0.06319957, 0.1025637, 0.1357917, 0.1832414, 0.25077, 0.346587, 0.4822347, 0.6739939, 1.327538", \
-            "0.03070221, 0.04481666, 0.06383626, 0.1030511, 0.1362146, 0.1836009, 0.2510554, 0.3467725, 0.4823222, 0.6740344, 1.327529");
+            "0.02603934, 0.03921086, 0.0565781, 0.09194943, 0.1217836, 0.1644109, 0.2250977, 0.3111896, 0.4330249, 0.6051996, 1.191788", \
+            "0.0260396, 0.0392112, 0.05657874, 0.09195055, 0.1217818, 0.1644107, 0.2250977, 0.3111904, 0.4330205, 0.6052048, 1.191802", \
+            "0.02604119, 0.03921231, 0.05657976, 0.09195117, 0.1217832, 0.1644116, 0.2250967, 0.3111897, 0.4330206, 0.6051924, 1.191808", \
+            "0.02604494, 0.03921553, 0.05658297, 0.09195321, 0.1217842, 0.1644085, 0.2250983, 0.311185, 0.4330249, 0.6052046, 1.1918", \
+            "0.0260629, 0.03923092, 0.05659631, 0.09196046, 0.1217919, 0.1644168, 0.2250994, 0.3111908, 0.4330196, 0.6051962, 1.191801", \
+            "0.02637496, 0.03949244, 0.05680587, 0.0920982, 0.1218882, 0.164473, 0.2251295, 0.3112007, 0.4330282, 0.6052015, 1.191802", \
+            "0.02663507, 0.03972374, 0.05702816, 0.09230423, 0.1220645, 0.1646204, 0.225228, 0.3112504, 0.433045, 0.6052051, 1.191797", \
+            "0.02701291, 0.0400469, 0.05728856, 0.09248167, 0.1222145, 0.1647505, 0.2253305, 0.3113396, 0.433109, 0.6052249, 1.191805", \
+            "0.0275707, 0.04050649, 0.05766797, 0.09278054, 0.122459, 0.1649234, 0.2254544, 0.3114207, 0.4331531, 0.6052673, 1.19181", \
+            "0.02840997, 0.04117437, 0.05819986, 0.09318133, 0.1228056, 0.1652076, 0.225665, 0.3115404, 0.4332243, 0.6052911, 1.191836", \
+            "0.02960505, 0.04210709, 0.0589257, 0.09370623, 0.1232515, 0.1655803, 0.2259614, 0.311757, 0.4333317, 0.6053428, 1.191813");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02310193, 0.03040171, 0.03896977, 0.05486328, 0.06760084, 0.08549368, 0.110963, 0.14755, 0.2003066, 0.2760631, 0.5379807", \
-            "0.02310243, 0.03040126, 0.03897241, 0.05486221, 0.06759763, 0.08549443, 0.1109631, 0.1475593, 0.2002959, 0.2760739, 0.5379658", \
-            "0.02310286, 0.03040231, 0.03897198, 0.05486572, 0.06760456, 0.08549516, 0.1109556, 0.1475613, 0.2003063, 0.2760753, 0.5379543", \
-            "0.02310382, 0.03040753, 0.03897728, 0.05486635, 0.06760146, 0.0854945, 0.1109589, 0.1475558, 0.2003063, 0.2760538, 0.5379313", \
-            "0.02314029, 0.03044176, 0.03901044, 0.05488894, 0.06762158, 0.08550622, 0.1109704, 0.1475589, 0.2002923, 0.276073, 0.5379321", \
-            "0.02326546, 0.030582, 0.03915498, 0.05502839, 0.06776062, 0.08563967, 0.1110775, 0.1476454, 0.200366, 0.276103, 0.5379755", \
-            "0.02329371, 0.03061514, 0.03919041, 0.05506346, 0.06778455, 0.08564581, 0.1110904, 0.1476684, 0.2003698, 0.2761307, 0.5379951", \
-            "0.02334617, 0.03067438, 0.03924961, 0.05511919, 0.06783359, 0.08569305, 0.1111221, 0.1476842, 0.200391, 0.2761397, 0.5379888", \
-            "0.02343901, 0.03076835, 0.03934359, 0.05520162, 0.06790107, 0.08575002, 0.1111775, 0.1477165, 0.2003924, 0.2761357, 0.5379835", \
-            "0.02360879, 0.03093386, 0.03949774, 0.05533336, 0.06802342, 0.08585213, 0.1112495, 0.1477821, 0.200448, 0.2761609, 0.537967", \
-            "0.02392798, 0.03123473, 0.03976831, 0.05555658, 0.06821498, 0.08601968, 0.1113762, 0.1478688, 0.2005193, 0.2761723, 0.5379792");
+            "0.02361591, 0.03118013, 0.04004368, 0.05651967, 0.06978252, 0.0884605, 0.1151092, 0.1534558, 0.2087081, 0.2880049, 0.5617864", \
+            "0.02361508, 0.0311786, 0.04004202, 0.05652331, 0.06978275, 0.08846378, 0.1151115, 0.1534493, 0.20869, 0.2880144, 0.5617907", \
+            "0.02361521, 0.03118087, 0.04004419, 0.05652249, 0.06978273, 0.088464, 0.1151105, 0.1534436, 0.2087048, 0.288013, 0.5617847", \
+            "0.02361658, 0.03118272, 0.04005036, 0.05652872, 0.06978657, 0.0884663, 0.1151139, 0.1534576, 0.2086922, 0.2880126, 0.5617528", \
+            "0.02363658, 0.03120607, 0.0400725, 0.05654566, 0.06979783, 0.08847488, 0.1151211, 0.1534574, 0.2086987, 0.287998, 0.5617579", \
+            "0.02377028, 0.03134982, 0.0402195, 0.05668748, 0.06993932, 0.08860125, 0.1152274, 0.1535382, 0.2087604, 0.2880412, 0.5617612", \
+            "0.02379594, 0.03138135, 0.04025376, 0.05671793, 0.06995819, 0.08861521, 0.11524, 0.1535551, 0.2087885, 0.2880645, 0.5617971", \
+            "0.02384603, 0.03143507, 0.04030819, 0.05676985, 0.07000644, 0.08865265, 0.1152681, 0.1535742, 0.2087828, 0.2880557, 0.5617991", \
+            "0.02393041, 0.03152405, 0.04039838, 0.05684975, 0.07007373, 0.08871196, 0.1153184, 0.1536105, 0.2088066, 0.2880489, 0.5618087", \
+            "0.02408707, 0.0316783, 0.04054274, 0.05697644, 0.07018725, 0.08880787, 0.1153907, 0.1536679, 0.2088408, 0.2880841, 0.5617973", \
+            "0.02438483, 0.03196118, 0.04079851, 0.05718768, 0.07037556, 0.08896878, 0.1155212, 0.1537459, 0.2088895, 0.288118, 0.5617905");
         }
       }
     }

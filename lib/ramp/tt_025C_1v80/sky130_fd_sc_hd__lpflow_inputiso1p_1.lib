@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.002827037;
+      value : 0.002837654;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.0003639448;
+      value : 0.0003032262;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.004263891;
+      value : 0.004170336;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.004260915;
+      value : 0.004161032;
     }
-    cell_leakage_power : 0.002928947;
+    cell_leakage_power : 0.002868062;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001310616;
-      rise_capacitance : 0.001311734;
-      fall_capacitance : 0.001309498;
+      capacitance : 0.001311398;
+      rise_capacitance : 0.001309044;
+      fall_capacitance : 0.001313752;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001296562;
-      rise_capacitance : 0.001307;
-      fall_capacitance : 0.001286124;
+      capacitance : 0.001297524;
+      rise_capacitance : 0.001306721;
+      fall_capacitance : 0.001288326;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.05882612, 0.07119543, 0.08669468, 0.1165956, 0.1409359, 0.175084, 0.2231123, 0.29075, 0.3862439, 0.5208994, 0.9797079", \
-            "0.0646935, 0.07701857, 0.09248923, 0.1224048, 0.1467724, 0.1809502, 0.2290045, 0.2966914, 0.3921424, 0.5268581, 0.985564", \
-            "0.07301862, 0.08524242, 0.1006475, 0.1305577, 0.1549623, 0.1891965, 0.2373157, 0.3050673, 0.4005814, 0.5353582, 0.9940516", \
-            "0.08743877, 0.09959062, 0.1149273, 0.1448045, 0.1692313, 0.2035166, 0.2517071, 0.3195321, 0.4151096, 0.5499236, 1.008666", \
-            "0.1066397, 0.1190481, 0.1344922, 0.1644071, 0.1887968, 0.2230757, 0.2712969, 0.3391822, 0.4348349, 0.5697172, 1.028692", \
-            "0.1289988, 0.1419063, 0.1574539, 0.1873174, 0.2117606, 0.2461448, 0.2944466, 0.3623189, 0.4579944, 0.5929209, 1.051962", \
-            "0.1407702, 0.1542122, 0.1699538, 0.1997944, 0.2241667, 0.2584733, 0.3067954, 0.3748566, 0.4705146, 0.6054385, 1.064494", \
-            "0.1516674, 0.1659791, 0.1820924, 0.2119994, 0.2363022, 0.2705212, 0.3187586, 0.3867615, 0.4826393, 0.617587, 1.076635", \
-            "0.1604917, 0.1761485, 0.1929479, 0.2231005, 0.2473503, 0.281468, 0.3296032, 0.3975123, 0.4933094, 0.6284479, 1.087555", \
-            "0.1651412, 0.182635, 0.2006436, 0.2314094, 0.2556623, 0.2896715, 0.3376773, 0.4054713, 0.5011661, 0.6362165, 1.095573", \
-            "0.162626, 0.1823416, 0.2021846, 0.2342307, 0.2586449, 0.2925813, 0.3404317, 0.4080778, 0.50365, 0.638589, 1.097967");
+            "0.05735341, 0.06867162, 0.08274237, 0.1098037, 0.1318214, 0.1627108, 0.2061587, 0.2673457, 0.3537379, 0.4755553, 0.8906583", \
+            "0.06330284, 0.07458304, 0.08863115, 0.115708, 0.1377513, 0.1686679, 0.2121366, 0.2733695, 0.3597212, 0.4815988, 0.8966241", \
+            "0.07175744, 0.08294871, 0.09694004, 0.124014, 0.1460906, 0.1770563, 0.2205835, 0.2818731, 0.3682821, 0.4902139, 0.9052264", \
+            "0.08655397, 0.0976884, 0.1116207, 0.1386667, 0.1607628, 0.191776, 0.2353661, 0.2967208, 0.3831812, 0.5051378, 0.9200719", \
+            "0.1066454, 0.1180899, 0.1321527, 0.159265, 0.1813292, 0.2123332, 0.2559484, 0.317355, 0.4038816, 0.5259045, 0.9411259", \
+            "0.1305957, 0.1426824, 0.156946, 0.1840317, 0.2061379, 0.2372305, 0.2809612, 0.3423512, 0.4288926, 0.5509466, 0.9662127", \
+            "0.143605, 0.1563608, 0.1709038, 0.1980286, 0.220074, 0.2510924, 0.2947882, 0.3563602, 0.442922, 0.5649692, 0.9802602", \
+            "0.1561639, 0.1699697, 0.1850165, 0.2123092, 0.2343065, 0.2652411, 0.3088536, 0.3703482, 0.457066, 0.5791941, 0.9944609", \
+            "0.167339, 0.1826467, 0.198584, 0.2262972, 0.2482829, 0.2791282, 0.3226374, 0.3840392, 0.4706752, 0.5929034, 1.008277", \
+            "0.1753771, 0.1926021, 0.2099992, 0.2386227, 0.2607011, 0.291471, 0.3348527, 0.3961363, 0.4826677, 0.6048104, 1.020406", \
+            "0.1776171, 0.1970988, 0.2165015, 0.2468514, 0.2692639, 0.3000467, 0.3432904, 0.4044221, 0.4908264, 0.6128569, 1.028383");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1961147, 0.210822, 0.2260383, 0.2500511, 0.2667592, 0.2878033, 0.3146083, 0.3493316, 0.3950619, 0.4566455, 0.6589521", \
-            "0.1986928, 0.213369, 0.2285743, 0.2525849, 0.2692917, 0.2903333, 0.3171329, 0.3518012, 0.3975243, 0.4590747, 0.6614561", \
-            "0.2055403, 0.2201835, 0.2353628, 0.2593501, 0.2760496, 0.2970882, 0.3238868, 0.3585564, 0.4042689, 0.4658046, 0.6680775", \
-            "0.2213691, 0.236, 0.2511616, 0.2751246, 0.2918149, 0.3128488, 0.3396476, 0.374321, 0.420042, 0.4815883, 0.6838608", \
-            "0.2541192, 0.2687355, 0.2838757, 0.3078112, 0.3244923, 0.345524, 0.372327, 0.4070097, 0.4527441, 0.5143084, 0.7166215", \
-            "0.3169299, 0.3315018, 0.3466045, 0.3705109, 0.3871891, 0.4082291, 0.4350505, 0.4697573, 0.515518, 0.5771101, 0.7795062", \
-            "0.3664192, 0.381208, 0.3964359, 0.4204608, 0.437196, 0.4582914, 0.485164, 0.5199165, 0.5657125, 0.6273296, 0.8297308", \
-            "0.4259899, 0.441936, 0.4580846, 0.4831488, 0.5004263, 0.5219578, 0.5491622, 0.5841569, 0.6301142, 0.6918197, 0.8942595", \
-            "0.4975374, 0.5149105, 0.5323376, 0.5588036, 0.5767523, 0.5990546, 0.6271221, 0.6630474, 0.7098248, 0.7719635, 0.9745627", \
-            "0.5836838, 0.6027322, 0.621815, 0.6504297, 0.6694336, 0.6926883, 0.7216026, 0.7582359, 0.805705, 0.8687811, 1.072792", \
-            "0.6851873, 0.7060469, 0.7269861, 0.7582761, 0.7788037, 0.8034926, 0.8336546, 0.8713406, 0.9196235, 0.9831927, 1.18827");
+            "0.1933601, 0.2080798, 0.2234406, 0.2478198, 0.2648462, 0.2863517, 0.3138369, 0.3495777, 0.3968507, 0.4607826, 0.6719135", \
+            "0.1960213, 0.2107126, 0.2260622, 0.2504396, 0.2674635, 0.2889656, 0.3164441, 0.3521315, 0.3994013, 0.4633082, 0.6744285", \
+            "0.202761, 0.2174217, 0.2327472, 0.2571026, 0.2741191, 0.2956184, 0.3230957, 0.3587824, 0.4060405, 0.4699313, 0.6809535", \
+            "0.2182255, 0.2328748, 0.2481838, 0.2725142, 0.289521, 0.3110152, 0.3384914, 0.3741829, 0.4214487, 0.4853478, 0.6963619", \
+            "0.2501866, 0.2648212, 0.2801078, 0.3044075, 0.3214041, 0.3428942, 0.3703751, 0.406076, 0.453356, 0.5172724, 0.728326", \
+            "0.3114319, 0.3260191, 0.3412658, 0.3655344, 0.3825275, 0.4040261, 0.4315259, 0.4672526, 0.5145612, 0.5785061, 0.7896398", \
+            "0.3590081, 0.3739283, 0.3893574, 0.4137928, 0.4308614, 0.4524309, 0.4799937, 0.515774, 0.5631239, 0.6270976, 0.8382412", \
+            "0.4154395, 0.4313651, 0.4476562, 0.4731469, 0.49082, 0.5129363, 0.5409056, 0.5769722, 0.624505, 0.6885731, 0.8997487", \
+            "0.4827425, 0.4999937, 0.5174478, 0.5442035, 0.5624777, 0.5852718, 0.6140614, 0.6510556, 0.6995137, 0.7640809, 0.9754201", \
+            "0.5630595, 0.5818878, 0.6009067, 0.6296367, 0.6488664, 0.6725405, 0.7021203, 0.7397735, 0.7887922, 0.854231, 1.067124", \
+            "0.6568054, 0.6773318, 0.6981196, 0.7293911, 0.750019, 0.7749849, 0.805706, 0.844327, 0.894085, 0.9599438, 1.173738");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02429674, 0.03927032, 0.05960764, 0.1007031, 0.134831, 0.1830718, 0.2512096, 0.3474398, 0.483315, 0.6751956, 1.328781", \
-            "0.0243013, 0.03927613, 0.05961291, 0.1007049, 0.1348315, 0.183069, 0.251212, 0.3474394, 0.4833231, 0.6752053, 1.328779", \
-            "0.02433302, 0.03930286, 0.05962715, 0.1007079, 0.1348322, 0.1830721, 0.2512115, 0.3474395, 0.4833216, 0.6751955, 1.328772", \
-            "0.02475619, 0.03950584, 0.05971464, 0.100727, 0.1348379, 0.1830706, 0.2512117, 0.34744, 0.4833149, 0.6751999, 1.328783", \
-            "0.02643703, 0.04079901, 0.06061886, 0.1011633, 0.13509, 0.1831531, 0.2512188, 0.3474359, 0.4833195, 0.6752026, 1.328788", \
-            "0.0296194, 0.04298441, 0.06202373, 0.1020467, 0.1358652, 0.1838057, 0.2517373, 0.3477769, 0.4834505, 0.6752058, 1.328786", \
-            "0.03233644, 0.04501099, 0.06334738, 0.1026331, 0.1361997, 0.1841761, 0.2520784, 0.3480885, 0.4837673, 0.6754266, 1.328777", \
-            "0.03600005, 0.04800177, 0.06541585, 0.1036338, 0.1367755, 0.1844394, 0.2523541, 0.34843, 0.4840919, 0.6757394, 1.3288", \
-            "0.04079777, 0.05232107, 0.06866321, 0.1053412, 0.1378138, 0.1849848, 0.252603, 0.3486626, 0.4844451, 0.6760856, 1.329145", \
-            "0.04682023, 0.05831959, 0.07362181, 0.1082495, 0.1396723, 0.1860189, 0.2531067, 0.3488989, 0.484656, 0.6764479, 1.32949", \
-            "0.05401044, 0.06605736, 0.08065822, 0.1129712, 0.142893, 0.1879181, 0.2540765, 0.3493639, 0.484901, 0.6766662, 1.329854");
+            "0.02269601, 0.03622932, 0.05465178, 0.09198726, 0.1230414, 0.1669693, 0.2290324, 0.3166784, 0.4404455, 0.6152179, 1.210542", \
+            "0.0227018, 0.03623664, 0.05465647, 0.09198718, 0.123042, 0.1669672, 0.2290295, 0.3166792, 0.4404499, 0.6152259, 1.210526", \
+            "0.02273462, 0.03626575, 0.05467265, 0.09199252, 0.1230436, 0.1669697, 0.2290295, 0.3166782, 0.4404514, 0.615216, 1.210539", \
+            "0.02319289, 0.0364992, 0.05478104, 0.09201847, 0.1230544, 0.1669723, 0.2290304, 0.3166748, 0.440448, 0.6152198, 1.21052", \
+            "0.02507312, 0.0379224, 0.05579445, 0.09251261, 0.123343, 0.1670944, 0.2290489, 0.3166768, 0.4404496, 0.6152177, 1.21054", \
+            "0.02869767, 0.04051884, 0.0574777, 0.09350743, 0.1241795, 0.1677558, 0.2295836, 0.3170418, 0.4406177, 0.6152181, 1.21054", \
+            "0.03169839, 0.04288738, 0.05908718, 0.09426813, 0.1245949, 0.168113, 0.2299242, 0.3173529, 0.4409254, 0.615486, 1.210517", \
+            "0.03562163, 0.04629307, 0.06157014, 0.09554255, 0.1253576, 0.1684923, 0.2301917, 0.3176857, 0.44124, 0.6157892, 1.210618", \
+            "0.04059662, 0.05106669, 0.06538408, 0.09768826, 0.1267024, 0.1692273, 0.2305283, 0.3178921, 0.441576, 0.6161203, 1.210938", \
+            "0.0467023, 0.0574848, 0.07100728, 0.1012771, 0.1290871, 0.1706027, 0.2312111, 0.3181995, 0.4417606, 0.6164806, 1.211267", \
+            "0.05392606, 0.06550025, 0.07873655, 0.1069082, 0.1331377, 0.1731015, 0.232533, 0.3188222, 0.4420671, 0.6166659, 1.211621");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.0396557, 0.04871924, 0.05885323, 0.07663671, 0.09025458, 0.1087262, 0.1341255, 0.1696446, 0.2200883, 0.2925263, 0.5475536", \
-            "0.03965568, 0.0487195, 0.05885491, 0.07663881, 0.09025802, 0.1087288, 0.1341305, 0.1696469, 0.220077, 0.2925433, 0.547567", \
-            "0.03965573, 0.04872006, 0.05885701, 0.07664452, 0.09026285, 0.1087282, 0.1341333, 0.1696542, 0.2200941, 0.2925466, 0.5475669", \
-            "0.0396559, 0.04872233, 0.05886462, 0.07665781, 0.09027507, 0.108744, 0.1341462, 0.1696546, 0.2200973, 0.2925476, 0.5475155", \
-            "0.03965876, 0.0487373, 0.05889616, 0.07670168, 0.09032349, 0.1087805, 0.1341734, 0.169679, 0.2201089, 0.2925546, 0.5475642", \
-            "0.03977601, 0.04888962, 0.05906741, 0.07686795, 0.09047138, 0.1089071, 0.1342624, 0.1697427, 0.22013, 0.2925754, 0.547562", \
-            "0.04184756, 0.05049941, 0.0602933, 0.0777388, 0.09118678, 0.1094802, 0.1347153, 0.1700692, 0.2203617, 0.2927087, 0.5475641", \
-            "0.04695014, 0.05563421, 0.06521902, 0.0820515, 0.09501011, 0.1127352, 0.1373401, 0.1720036, 0.2217, 0.2935607, 0.5478517", \
-            "0.05325766, 0.06228425, 0.07177726, 0.08812177, 0.100809, 0.1183183, 0.1427383, 0.1769784, 0.225907, 0.2967193, 0.5488096", \
-            "0.06084115, 0.0705277, 0.08041079, 0.09649282, 0.1086622, 0.1254101, 0.1489624, 0.1826033, 0.2312579, 0.3016251, 0.5518311", \
-            "0.06947186, 0.07996326, 0.09057515, 0.1071031, 0.1190115, 0.1350976, 0.1576209, 0.189931, 0.2370637, 0.3063175, 0.5555505");
+            "0.03917211, 0.048587, 0.05910666, 0.07751639, 0.09161679, 0.1107923, 0.1372502, 0.1743685, 0.2272269, 0.3032659, 0.5705679", \
+            "0.0391721, 0.04858766, 0.05910769, 0.07751797, 0.09161829, 0.1107898, 0.1372482, 0.1743709, 0.2272313, 0.3032563, 0.5706211", \
+            "0.03917198, 0.04858826, 0.05911078, 0.07752066, 0.09162225, 0.1107906, 0.1372565, 0.1743677, 0.2272204, 0.3032443, 0.5706203", \
+            "0.03917191, 0.04858964, 0.05911717, 0.0775366, 0.09163769, 0.1108063, 0.1372587, 0.1743817, 0.2272289, 0.3032462, 0.5705697", \
+            "0.03917499, 0.04860468, 0.05914865, 0.077584, 0.09168659, 0.1108527, 0.1372977, 0.1743992, 0.2272486, 0.3032704, 0.5706163", \
+            "0.03932405, 0.04878533, 0.05934672, 0.07777002, 0.0918578, 0.1109888, 0.1373986, 0.1744738, 0.2272864, 0.3032985, 0.5706269", \
+            "0.04179055, 0.05078878, 0.06093703, 0.07889079, 0.09276738, 0.1117168, 0.137962, 0.1748807, 0.2275788, 0.303456, 0.5706699", \
+            "0.04657934, 0.0556341, 0.06567998, 0.08335202, 0.09686756, 0.1153167, 0.1409347, 0.1771223, 0.2291028, 0.3044187, 0.5708797", \
+            "0.05264754, 0.0619599, 0.07185708, 0.08897995, 0.1022599, 0.1205681, 0.1461681, 0.182088, 0.2334047, 0.3077185, 0.5719382", \
+            "0.05997596, 0.06990518, 0.08010786, 0.09688092, 0.1096439, 0.1272275, 0.1519628, 0.1873013, 0.238416, 0.3125036, 0.5749829", \
+            "0.06830354, 0.07901076, 0.08991015, 0.1069824, 0.1194177, 0.1363206, 0.1600333, 0.1941071, 0.2437694, 0.3167228, 0.5786302");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.06265028, 0.07502687, 0.09053976, 0.1204888, 0.1448678, 0.1790617, 0.227139, 0.2948255, 0.3903646, 0.5250667, 0.9837864", \
-            "0.06840979, 0.08076093, 0.09625153, 0.126202, 0.1505988, 0.1848118, 0.2329053, 0.3006352, 0.396124, 0.5308593, 0.9896136", \
-            "0.07678404, 0.08904984, 0.1044735, 0.1343988, 0.1588155, 0.1930677, 0.2412106, 0.3089926, 0.4045459, 0.5393682, 0.9982746", \
-            "0.09187032, 0.1040458, 0.1194007, 0.149292, 0.1737263, 0.2080233, 0.25623, 0.3240785, 0.4196778, 0.5545077, 1.013105", \
-            "0.1129704, 0.1253638, 0.1408193, 0.1707101, 0.1951138, 0.2294095, 0.2776481, 0.3455555, 0.441233, 0.5761462, 1.035138", \
-            "0.1380857, 0.1509031, 0.1664341, 0.1963234, 0.2207864, 0.2551899, 0.303481, 0.3713836, 0.4670906, 0.6020493, 1.06115", \
-            "0.1517311, 0.1650002, 0.1806887, 0.2105488, 0.2349472, 0.2692809, 0.3176299, 0.3856906, 0.4813843, 0.6163471, 1.075485", \
-            "0.1649121, 0.1789149, 0.1949077, 0.2248082, 0.2491427, 0.2833984, 0.3316712, 0.3997089, 0.495625, 0.630588, 1.089719", \
-            "0.1765663, 0.191732, 0.2082857, 0.2383676, 0.2626468, 0.2968121, 0.3449947, 0.4129504, 0.5087903, 0.6439713, 1.103158", \
-            "0.1847143, 0.2015303, 0.2190842, 0.2496347, 0.2738993, 0.3079634, 0.3560315, 0.4238865, 0.5196369, 0.654742, 1.114191", \
-            "0.1864312, 0.2052814, 0.2244152, 0.2559622, 0.2803241, 0.3143056, 0.3622361, 0.4299629, 0.5256077, 0.6606199, 1.120126");
+            "0.06078422, 0.07210961, 0.0861968, 0.1133056, 0.1353599, 0.1662915, 0.2097839, 0.2710157, 0.357451, 0.4793141, 0.8943299", \
+            "0.06657459, 0.07787683, 0.09194479, 0.1190587, 0.1411289, 0.1720797, 0.2155856, 0.2768586, 0.363246, 0.4851408, 0.9002655", \
+            "0.07499783, 0.08622325, 0.1002339, 0.1273281, 0.1494184, 0.180404, 0.2239556, 0.2852754, 0.3717198, 0.4936979, 0.9088883", \
+            "0.09021624, 0.1013637, 0.1153131, 0.1423765, 0.1644844, 0.1955108, 0.2391202, 0.300497, 0.3869801, 0.5089568, 0.9237924", \
+            "0.1116206, 0.1230299, 0.1370916, 0.1641964, 0.1862744, 0.2172971, 0.2609331, 0.3223621, 0.4089168, 0.5309664, 0.9462097", \
+            "0.1372552, 0.1492078, 0.1634287, 0.1905283, 0.2126549, 0.2437703, 0.2875036, 0.3489265, 0.4354987, 0.5575874, 0.9729352", \
+            "0.1512743, 0.16379, 0.1782391, 0.2053584, 0.2274284, 0.2584767, 0.3022028, 0.3638092, 0.4503887, 0.5724722, 0.9878313", \
+            "0.164922, 0.1783335, 0.1931951, 0.2204357, 0.2424571, 0.2734294, 0.3170805, 0.3786138, 0.4653698, 0.5875244, 1.00288", \
+            "0.1772248, 0.1919677, 0.2075621, 0.2351233, 0.2571206, 0.2880079, 0.3315674, 0.3930191, 0.4797018, 0.601979, 1.017444", \
+            "0.1863483, 0.2028433, 0.2196747, 0.2479441, 0.2699921, 0.3008016, 0.3442448, 0.4055908, 0.4921831, 0.6143832, 1.030086", \
+            "0.1895099, 0.2080807, 0.2266903, 0.2563343, 0.2786117, 0.3093959, 0.3527086, 0.4139204, 0.5004, 0.6225072, 1.038164");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2106924, 0.2256029, 0.2409995, 0.2652403, 0.282071, 0.3032371, 0.3301604, 0.3650052, 0.4108274, 0.4725333, 0.6750073", \
-            "0.21433, 0.2292061, 0.2445919, 0.2688335, 0.2856652, 0.3068311, 0.3337541, 0.3685421, 0.4143824, 0.4760589, 0.6787336", \
-            "0.22148, 0.2363355, 0.2517106, 0.2759518, 0.29279, 0.3139697, 0.3409091, 0.3757167, 0.4215697, 0.4832436, 0.6857501", \
-            "0.2360117, 0.2508647, 0.2662364, 0.2904763, 0.3073199, 0.3285109, 0.3554662, 0.3902948, 0.4361693, 0.4978729, 0.7005018", \
-            "0.2643559, 0.2791866, 0.2945376, 0.3187603, 0.3356032, 0.3568013, 0.3837704, 0.4186179, 0.4645125, 0.5262355, 0.728874", \
-            "0.317241, 0.3320057, 0.3473083, 0.3714965, 0.3883373, 0.4095455, 0.4365352, 0.4714082, 0.5173303, 0.5790795, 0.781787", \
-            "0.3574303, 0.3726717, 0.388233, 0.4126342, 0.4295654, 0.4508555, 0.4779177, 0.5128499, 0.5588164, 0.620595, 0.8232965", \
-            "0.4063105, 0.4221883, 0.4384715, 0.4638991, 0.4814271, 0.5033205, 0.5308527, 0.5661217, 0.6123113, 0.6742164, 0.8769874", \
-            "0.4678154, 0.4844706, 0.5014938, 0.5279355, 0.5460615, 0.5686154, 0.596957, 0.6331248, 0.6802238, 0.7427267, 0.9457833", \
-            "0.5448474, 0.5625264, 0.5805261, 0.6083029, 0.6272177, 0.6506169, 0.6798274, 0.7168325, 0.764662, 0.8279863, 1.032498", \
-            "0.6384126, 0.6573989, 0.6766596, 0.7061628, 0.7260874, 0.7505625, 0.7808784, 0.8189627, 0.8677603, 0.9318294, 1.137253");
+            "0.2077611, 0.2226778, 0.2382135, 0.2628141, 0.2799594, 0.3015824, 0.3291816, 0.3650377, 0.4124006, 0.4764517, 0.6876542", \
+            "0.2115409, 0.2264252, 0.2419506, 0.2665524, 0.2836984, 0.3053221, 0.3329197, 0.3687204, 0.4161023, 0.4801243, 0.6915118", \
+            "0.2187039, 0.2335704, 0.2490862, 0.2736883, 0.2908413, 0.3124778, 0.3400909, 0.3759119, 0.4233052, 0.4873271, 0.6985566", \
+            "0.2331592, 0.2480241, 0.2635362, 0.2881362, 0.3052929, 0.326939, 0.3545678, 0.3904081, 0.4378219, 0.501868, 0.7132213", \
+            "0.2613356, 0.2761778, 0.2916688, 0.316248, 0.3334025, 0.3550544, 0.3826957, 0.4185539, 0.4659875, 0.5300541, 0.7414132", \
+            "0.3138714, 0.3286459, 0.3440867, 0.3686278, 0.3857783, 0.4074401, 0.4351019, 0.470987, 0.5184492, 0.5825449, 0.7939744", \
+            "0.3535081, 0.3687966, 0.384538, 0.4093275, 0.4265814, 0.448335, 0.4760754, 0.5120246, 0.5595342, 0.6236577, 0.8350841", \
+            "0.4016598, 0.4175464, 0.4339891, 0.4598163, 0.4776826, 0.5000683, 0.528312, 0.5646143, 0.6123511, 0.6765989, 0.8880868", \
+            "0.461996, 0.4786456, 0.4958288, 0.5226807, 0.5411504, 0.5641873, 0.5932251, 0.6304215, 0.6790731, 0.7439174, 0.9556534", \
+            "0.537235, 0.5548825, 0.5730366, 0.6012311, 0.620493, 0.6443749, 0.6742731, 0.7122867, 0.7616318, 0.8272625, 1.04041", \
+            "0.6282068, 0.6471219, 0.666523, 0.6964438, 0.7167153, 0.7416698, 0.7726611, 0.8117288, 0.8620012, 0.9283193, 1.142313");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02458232, 0.03953736, 0.05984406, 0.1009023, 0.1350085, 0.1832358, 0.2513653, 0.3475823, 0.4834519, 0.6753315, 1.328897", \
-            "0.02457847, 0.03953829, 0.05984579, 0.1009008, 0.1350085, 0.1832325, 0.251364, 0.3475822, 0.483456, 0.6753292, 1.328903", \
-            "0.0245787, 0.03954237, 0.05984872, 0.1008995, 0.135006, 0.1832342, 0.2513631, 0.3475813, 0.4834525, 0.6753313, 1.328903", \
-            "0.02479348, 0.03964133, 0.05988369, 0.1008997, 0.1350033, 0.1832284, 0.2513564, 0.3475761, 0.483447, 0.6753305, 1.328903", \
-            "0.02629046, 0.04078979, 0.06063695, 0.1012502, 0.1351931, 0.1832748, 0.2513676, 0.3475756, 0.4834565, 0.6753289, 1.328889", \
-            "0.02908099, 0.04266775, 0.06189138, 0.1020736, 0.1359247, 0.1838995, 0.251842, 0.3478835, 0.4835582, 0.6753356, 1.328909", \
-            "0.03147518, 0.04442269, 0.06302813, 0.1025762, 0.1362329, 0.184265, 0.252175, 0.3481992, 0.4838834, 0.6755318, 1.32891", \
-            "0.03473991, 0.04701785, 0.06479828, 0.1034262, 0.1367222, 0.1844879, 0.2524526, 0.3485322, 0.4842102, 0.6758577, 1.328932", \
-            "0.0390689, 0.0508033, 0.06757445, 0.1048627, 0.1375952, 0.1849509, 0.2526733, 0.348768, 0.4845553, 0.6762005, 1.329254", \
-            "0.04455764, 0.05610919, 0.0718442, 0.10729, 0.1391339, 0.1858109, 0.2531016, 0.3489878, 0.4847802, 0.6765683, 1.329619", \
-            "0.05110658, 0.06302818, 0.07795402, 0.1112297, 0.1417742, 0.1873548, 0.2539039, 0.3493972, 0.4850192, 0.676802, 1.330005");
+            "0.02294736, 0.03647215, 0.05487068, 0.09217524, 0.1232141, 0.1671254, 0.2291729, 0.3168077, 0.4405646, 0.6153404, 1.210644", \
+            "0.02294489, 0.03647298, 0.05487302, 0.09217289, 0.1232139, 0.167123, 0.2291749, 0.3168096, 0.4405724, 0.6153324, 1.210621", \
+            "0.02294696, 0.03648225, 0.05487841, 0.09217323, 0.1232122, 0.1671237, 0.2291734, 0.3168083, 0.440569, 0.61534, 1.210623", \
+            "0.02319897, 0.03660643, 0.05492908, 0.09217916, 0.1232074, 0.1671182, 0.2291698, 0.3168047, 0.4405629, 0.6153388, 1.210637", \
+            "0.02486417, 0.03786306, 0.05578547, 0.09258901, 0.1234436, 0.167196, 0.2291828, 0.3168112, 0.4405695, 0.6153382, 1.210635", \
+            "0.02804549, 0.04009001, 0.05725839, 0.09348682, 0.1242199, 0.1678381, 0.2296854, 0.3171515, 0.4407317, 0.6153461, 1.21064", \
+            "0.03070959, 0.04214306, 0.05863691, 0.09413123, 0.1245756, 0.1681681, 0.2300128, 0.3174576, 0.4410306, 0.6156013, 1.210658", \
+            "0.03424161, 0.04512022, 0.06076062, 0.09520718, 0.125214, 0.16849, 0.2302604, 0.3177785, 0.4413501, 0.6159138, 1.210729", \
+            "0.03878081, 0.0493393, 0.06404023, 0.09700485, 0.1263382, 0.1691017, 0.2305539, 0.3179811, 0.4416809, 0.616249, 1.211052", \
+            "0.04438089, 0.05507986, 0.0689284, 0.1000078, 0.1283024, 0.1702298, 0.2311202, 0.3182506, 0.4418626, 0.6165894, 1.211397", \
+            "0.05097819, 0.0623161, 0.07570096, 0.1047468, 0.1316277, 0.1722414, 0.2321734, 0.3187657, 0.4421422, 0.6167762, 1.211776");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.0396557, 0.04871873, 0.05885047, 0.07662709, 0.09024719, 0.108718, 0.1341238, 0.1696532, 0.2200939, 0.29255, 0.5475209", \
-            "0.03965564, 0.04871884, 0.05885175, 0.07663176, 0.09024907, 0.1087197, 0.1341353, 0.1696506, 0.220096, 0.292539, 0.5475339", \
-            "0.03965555, 0.04871951, 0.05885367, 0.07663453, 0.09025462, 0.1087234, 0.1341306, 0.1696575, 0.2200904, 0.2925415, 0.5475204", \
-            "0.03965554, 0.04872095, 0.05885975, 0.07664816, 0.09026743, 0.1087388, 0.1341355, 0.1696609, 0.2200839, 0.2925324, 0.5475641", \
-            "0.03965828, 0.04873332, 0.0588853, 0.07668517, 0.0903018, 0.1087622, 0.134166, 0.1696706, 0.22009, 0.2925534, 0.5475656", \
-            "0.03984381, 0.04892654, 0.05907737, 0.07685456, 0.09044832, 0.1088872, 0.1342549, 0.1697288, 0.2201434, 0.2925712, 0.5475383", \
-            "0.0422554, 0.05100638, 0.06077452, 0.07803458, 0.09140173, 0.1096346, 0.1348254, 0.1701538, 0.2204359, 0.2927443, 0.5476255", \
-            "0.04497595, 0.05415014, 0.06426137, 0.0818001, 0.09505221, 0.1129618, 0.1376669, 0.1723707, 0.2219719, 0.2937217, 0.5478789", \
-            "0.04854363, 0.05796331, 0.06825209, 0.08593407, 0.09931753, 0.1173872, 0.1422246, 0.1768781, 0.2259995, 0.2969256, 0.5489856", \
-            "0.05338128, 0.06310755, 0.07362169, 0.09147969, 0.1048854, 0.1228854, 0.1475021, 0.1818635, 0.2308114, 0.301486, 0.5518066", \
-            "0.05967311, 0.06980286, 0.08061586, 0.09869507, 0.1121142, 0.1300228, 0.1543943, 0.1882896, 0.2364624, 0.3061298, 0.5552859");
+            "0.03917201, 0.04858642, 0.05910423, 0.07750865, 0.09161102, 0.1107858, 0.1372484, 0.1743698, 0.2272189, 0.303246, 0.5705689", \
+            "0.03917187, 0.04858701, 0.05910532, 0.07751143, 0.09161143, 0.1107871, 0.1372506, 0.1743758, 0.2272196, 0.3032694, 0.5705821", \
+            "0.03917209, 0.04858698, 0.05910809, 0.07751554, 0.09161788, 0.1107903, 0.1372495, 0.1743707, 0.2272362, 0.30327, 0.5705676", \
+            "0.03917219, 0.04858897, 0.05911309, 0.07752238, 0.09162963, 0.1107987, 0.1372581, 0.174379, 0.2272342, 0.3032728, 0.5706213", \
+            "0.03917429, 0.04860025, 0.05913707, 0.0775607, 0.09166473, 0.1108326, 0.1372855, 0.1743961, 0.2272429, 0.3032726, 0.5706218", \
+            "0.03937918, 0.04880897, 0.05934344, 0.07774594, 0.09182569, 0.1109575, 0.1373815, 0.174461, 0.2272865, 0.3032794, 0.5705957", \
+            "0.04183574, 0.050993, 0.06117503, 0.07905179, 0.09287256, 0.111786, 0.1380079, 0.1749071, 0.2275978, 0.3034915, 0.5706783", \
+            "0.04448664, 0.05406694, 0.06461904, 0.08284531, 0.09660945, 0.1152167, 0.140945, 0.1772318, 0.2291859, 0.3044807, 0.570906", \
+            "0.04801643, 0.0578665, 0.06862328, 0.08700143, 0.1008806, 0.1196431, 0.1455006, 0.1817122, 0.2331936, 0.3076217, 0.5719532", \
+            "0.0527958, 0.06297522, 0.07398679, 0.09256779, 0.1064643, 0.1251411, 0.1507473, 0.1866337, 0.2379202, 0.3120931, 0.5746853", \
+            "0.05898924, 0.06959593, 0.08094111, 0.099765, 0.1136781, 0.1322429, 0.1575632, 0.1929274, 0.2433769, 0.3165389, 0.5780706");
         }
       }
     }

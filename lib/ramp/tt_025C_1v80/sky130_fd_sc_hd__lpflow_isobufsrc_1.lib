@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.002769485;
+      value : 0.002779811;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.002762582;
+      value : 0.002747384;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.004470632;
+      value : 0.004321656;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.004188611;
+      value : 0.004255324;
     }
-    cell_leakage_power : 0.003547827;
+    cell_leakage_power : 0.003526044;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001326439;
-      rise_capacitance : 0.001335708;
-      fall_capacitance : 0.001317171;
+      capacitance : 0.001328602;
+      rise_capacitance : 0.001334353;
+      fall_capacitance : 0.001322851;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002094026;
-      rise_capacitance : 0.002225457;
-      fall_capacitance : 0.001962594;
+      capacitance : 0.002103835;
+      rise_capacitance : 0.002229103;
+      fall_capacitance : 0.001978566;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.08045457, 0.09956947, 0.1213877, 0.1601435, 0.1897177, 0.2292835, 0.2823548, 0.3536831, 0.4495822, 0.578822, 0.9879887", \
-            "0.08610728, 0.1051229, 0.1268757, 0.1656219, 0.195226, 0.2348487, 0.2879728, 0.3593293, 0.4553174, 0.5846207, 0.9936543", \
-            "0.0939571, 0.1127984, 0.1344448, 0.1731526, 0.2027909, 0.2424884, 0.2957268, 0.3672138, 0.4633188, 0.5926804, 1.001739", \
-            "0.1070548, 0.1257293, 0.1472671, 0.1859021, 0.2155432, 0.2552811, 0.3085978, 0.3801994, 0.4764425, 0.6059487, 1.015345", \
-            "0.1244888, 0.1431134, 0.164534, 0.2030024, 0.232584, 0.272296, 0.3256267, 0.3972877, 0.4936358, 0.6232696, 1.032917", \
-            "0.1449495, 0.1633261, 0.1846176, 0.22303, 0.2526141, 0.2923057, 0.3455605, 0.4171921, 0.5135594, 0.6432561, 1.053129", \
-            "0.155924, 0.174222, 0.1953899, 0.2336388, 0.2631351, 0.3028004, 0.3561488, 0.4277671, 0.5241035, 0.6537988, 1.06374", \
-            "0.1663326, 0.1846282, 0.2056738, 0.2437378, 0.2731342, 0.3127014, 0.3659518, 0.4376268, 0.5340429, 0.6637052, 1.073662", \
-            "0.1751756, 0.1936456, 0.2145984, 0.2524463, 0.2817231, 0.3211717, 0.3743098, 0.4458779, 0.5422576, 0.6720699, 1.081992", \
-            "0.1805024, 0.1995335, 0.2205104, 0.2581276, 0.2872534, 0.3265531, 0.3795521, 0.4509909, 0.5472534, 0.6769578, 1.087063", \
-            "0.1793358, 0.1995949, 0.2209053, 0.2583683, 0.2873142, 0.3264286, 0.3792533, 0.4505325, 0.5466524, 0.6762288, 1.086287");
+            "0.07718399, 0.09474407, 0.1147799, 0.1503621, 0.177512, 0.2138342, 0.2625586, 0.3280431, 0.4160933, 0.534761, 0.9104149", \
+            "0.08292298, 0.1003966, 0.1203764, 0.1559536, 0.1831317, 0.2195064, 0.2682766, 0.3337853, 0.4219145, 0.54062, 0.9161591", \
+            "0.0909506, 0.1082648, 0.1281481, 0.1636899, 0.1908995, 0.227343, 0.276216, 0.3418476, 0.4300798, 0.5488585, 0.924445", \
+            "0.1045221, 0.1216767, 0.1414576, 0.1769329, 0.2041467, 0.2406281, 0.2895733, 0.3553049, 0.4436624, 0.5625656, 0.9384283", \
+            "0.1229604, 0.1400427, 0.1597498, 0.1950647, 0.2222214, 0.2586772, 0.3076358, 0.3734231, 0.4618755, 0.5808925, 0.9570346", \
+            "0.1452888, 0.1621812, 0.1817157, 0.2169632, 0.2441158, 0.2805838, 0.3294687, 0.3952224, 0.4836894, 0.6027581, 0.9790822", \
+            "0.1577536, 0.1746121, 0.1940332, 0.2291184, 0.2561832, 0.2925871, 0.3415521, 0.4073349, 0.4957695, 0.6148308, 0.9911913", \
+            "0.1701802, 0.1871195, 0.2064442, 0.2413448, 0.2683106, 0.3046147, 0.3534845, 0.4192721, 0.5078207, 0.6268475, 1.003204", \
+            "0.1817926, 0.1990605, 0.2183539, 0.253052, 0.2798933, 0.3160768, 0.3648332, 0.4305145, 0.5189797, 0.6381365, 1.014511", \
+            "0.1909189, 0.2090119, 0.2284642, 0.2629831, 0.2896709, 0.3257005, 0.3743125, 0.4398619, 0.52821, 0.6472609, 1.023791", \
+            "0.1949151, 0.2145261, 0.2345683, 0.2690764, 0.2955973, 0.3314362, 0.3798684, 0.4452537, 0.5334545, 0.6523796, 1.0288");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.1069447, 0.1147805, 0.1224626, 0.1343337, 0.1425092, 0.152741, 0.1656694, 0.1821924, 0.2036373, 0.2317285, 0.3191418", \
-            "0.112608, 0.1204414, 0.1281279, 0.1400071, 0.1481865, 0.1584189, 0.1713418, 0.1878596, 0.2092576, 0.2373636, 0.3247389", \
-            "0.1221121, 0.1299235, 0.137599, 0.149472, 0.1576517, 0.1678879, 0.1808149, 0.1973371, 0.2187391, 0.2468356, 0.3341546", \
-            "0.1410948, 0.1488829, 0.1565462, 0.1684185, 0.1766026, 0.1868451, 0.1997825, 0.2163169, 0.2377348, 0.2658473, 0.3531881", \
-            "0.1779191, 0.1856868, 0.1933523, 0.2052527, 0.2134603, 0.2237319, 0.2366994, 0.2532644, 0.2747101, 0.3028629, 0.3903141", \
-            "0.2414242, 0.2497863, 0.2579013, 0.270302, 0.2787309, 0.2891937, 0.3023227, 0.3190116, 0.3405458, 0.368743, 0.4562147", \
-            "0.2842946, 0.2933833, 0.3020886, 0.3152002, 0.3240457, 0.3349466, 0.348512, 0.3656072, 0.3874046, 0.4157307, 0.5032424", \
-            "0.3351696, 0.3451647, 0.3546626, 0.3687434, 0.3780917, 0.3894901, 0.4035305, 0.4210586, 0.4433074, 0.4720737, 0.5600251", \
-            "0.3965142, 0.4075815, 0.4180663, 0.4334532, 0.4435107, 0.4556061, 0.4703026, 0.4884284, 0.5111781, 0.5403009, 0.6288015", \
-            "0.4708184, 0.4831022, 0.4947396, 0.511743, 0.5227528, 0.5358176, 0.5514409, 0.5704, 0.5938644, 0.6235356, 0.7124611", \
-            "0.5590062, 0.5725973, 0.5854925, 0.6043161, 0.6164533, 0.6307552, 0.6476206, 0.6677245, 0.6921721, 0.722627, 0.812327");
+            "0.104528, 0.1123823, 0.1201199, 0.1321257, 0.1404243, 0.150843, 0.1640547, 0.1810018, 0.203075, 0.2320919, 0.3226568", \
+            "0.1101844, 0.1180371, 0.1257784, 0.1377928, 0.146096, 0.1565155, 0.1697201, 0.1866633, 0.2086955, 0.2377305, 0.3282749", \
+            "0.1195619, 0.1273937, 0.1351242, 0.1471342, 0.1554383, 0.1658609, 0.1790705, 0.196018, 0.2180527, 0.2470779, 0.3375697", \
+            "0.1382241, 0.146031, 0.15375, 0.1657599, 0.1740694, 0.184501, 0.1977221, 0.2146834, 0.2367344, 0.2657765, 0.3563007", \
+            "0.1743298, 0.1821149, 0.1898374, 0.2018795, 0.2102167, 0.2206808, 0.2339366, 0.2509313, 0.273017, 0.3020967, 0.3926966", \
+            "0.2352204, 0.2436434, 0.2518589, 0.2644876, 0.2731007, 0.2837984, 0.2972433, 0.3143812, 0.3365613, 0.3656972, 0.456342", \
+            "0.2757154, 0.2848356, 0.2936137, 0.3069089, 0.3159135, 0.3270436, 0.3409324, 0.3584991, 0.3809945, 0.4102691, 0.5009404", \
+            "0.3233524, 0.3333517, 0.3428934, 0.3571106, 0.366598, 0.3782076, 0.3925558, 0.4105302, 0.4334259, 0.4631264, 0.5542938", \
+            "0.3802297, 0.3912695, 0.4017718, 0.4172437, 0.4274034, 0.4396718, 0.4546475, 0.4731946, 0.4965611, 0.5265872, 0.6182257", \
+            "0.4483977, 0.4606113, 0.4722355, 0.4892798, 0.5003499, 0.5135335, 0.5293748, 0.5487044, 0.5727442, 0.6032761, 0.695277", \
+            "0.5284531, 0.541915, 0.5547554, 0.5735736, 0.5857357, 0.6000995, 0.6171029, 0.6374917, 0.6624409, 0.6936925, 0.7863615");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.0537977, 0.0779982, 0.1063188, 0.1577085, 0.1974555, 0.2510287, 0.323253, 0.4206447, 0.5519738, 0.729091, 1.290153", \
-            "0.0537983, 0.07799787, 0.1063199, 0.1577086, 0.1974556, 0.2510292, 0.3232546, 0.4206427, 0.5519743, 0.7290814, 1.290144", \
-            "0.05379911, 0.07799702, 0.1063194, 0.1577088, 0.1974556, 0.2510261, 0.3232512, 0.4206398, 0.5519744, 0.7290905, 1.290147", \
-            "0.05383427, 0.0780005, 0.1063175, 0.1577084, 0.1974538, 0.2510269, 0.3232523, 0.4206433, 0.551975, 0.72909, 1.290138", \
-            "0.05455752, 0.078456, 0.1066117, 0.1578422, 0.1974774, 0.2510291, 0.3232523, 0.4206434, 0.5519752, 0.7290905, 1.290147", \
-            "0.05548786, 0.07903562, 0.1070957, 0.1583799, 0.1980108, 0.2514647, 0.3235645, 0.4208164, 0.5519836, 0.7290815, 1.29014", \
-            "0.05662889, 0.07965662, 0.1074255, 0.1585363, 0.198297, 0.2517516, 0.3238388, 0.4210808, 0.5522524, 0.7292032, 1.290144", \
-            "0.05854165, 0.0807635, 0.1080407, 0.1588005, 0.1984124, 0.2519282, 0.3241313, 0.4213691, 0.5525313, 0.7294784, 1.290158", \
-            "0.06167433, 0.08274202, 0.1091975, 0.1593057, 0.1987244, 0.2521339, 0.3242819, 0.4216615, 0.552835, 0.7297577, 1.290444", \
-            "0.06642199, 0.08617886, 0.1113691, 0.1602954, 0.1993255, 0.252502, 0.3245332, 0.421815, 0.5530726, 0.730082, 1.29072", \
-            "0.07289735, 0.09154806, 0.1151936, 0.1622193, 0.2005054, 0.2531894, 0.3249616, 0.4221298, 0.5533083, 0.7303133, 1.291032");
+            "0.05057042, 0.072962, 0.09917966, 0.1467567, 0.1835495, 0.2331432, 0.2999978, 0.3901444, 0.5117003, 0.6756456, 1.194972", \
+            "0.05057069, 0.07296195, 0.09918105, 0.1467566, 0.18355, 0.2331433, 0.2999969, 0.3901447, 0.5117064, 0.6756433, 1.194967", \
+            "0.05057473, 0.07296327, 0.09918031, 0.1467564, 0.1835509, 0.2331389, 0.2999961, 0.3901384, 0.5117067, 0.6756443, 1.194968", \
+            "0.05063029, 0.07297278, 0.0991811, 0.1467539, 0.1835484, 0.2331389, 0.2999945, 0.3901437, 0.5117067, 0.6756444, 1.194952", \
+            "0.05142706, 0.07347024, 0.09949702, 0.146908, 0.1835978, 0.2331437, 0.2999979, 0.390139, 0.5117067, 0.6756476, 1.194961", \
+            "0.05261213, 0.07417854, 0.1000223, 0.147446, 0.1841166, 0.2335892, 0.3003268, 0.3903434, 0.5117546, 0.6756467, 1.194963", \
+            "0.05401804, 0.07497278, 0.1004545, 0.1476067, 0.184351, 0.2338695, 0.3005918, 0.3906013, 0.5120113, 0.6757972, 1.194972", \
+            "0.0563237, 0.07636851, 0.1012524, 0.1479498, 0.1845336, 0.2340276, 0.3008743, 0.3908771, 0.5122846, 0.6760577, 1.195014", \
+            "0.05992322, 0.07881661, 0.1027403, 0.1486087, 0.1849336, 0.2342732, 0.3010162, 0.3911001, 0.5125768, 0.676339, 1.195286", \
+            "0.06512031, 0.08287604, 0.1054753, 0.1499136, 0.1857207, 0.2347317, 0.3013071, 0.391316, 0.5127919, 0.6766386, 1.195561", \
+            "0.07187357, 0.08892024, 0.110067, 0.152414, 0.1872835, 0.235634, 0.30183, 0.3916624, 0.5130566, 0.6768636, 1.195889");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.02478567, 0.03008272, 0.03591298, 0.04601532, 0.05361341, 0.06373004, 0.07730439, 0.09572364, 0.1208708, 0.1553103, 0.2669575", \
-            "0.02478808, 0.03008454, 0.03591158, 0.04601119, 0.05360948, 0.06372931, 0.07733393, 0.095713, 0.1208407, 0.1552508, 0.2669937", \
-            "0.02479991, 0.03009572, 0.03592276, 0.04602377, 0.05362267, 0.0637417, 0.07733494, 0.09573287, 0.1208424, 0.1553044, 0.2669821", \
-            "0.02484189, 0.03014994, 0.03597688, 0.04606177, 0.0536531, 0.06376586, 0.07735359, 0.09573311, 0.1208543, 0.1553107, 0.2669938", \
-            "0.0250382, 0.03034712, 0.03615165, 0.04619466, 0.05376381, 0.06384523, 0.0774096, 0.09577687, 0.1208793, 0.1553169, 0.2669439", \
-            "0.02895752, 0.03392293, 0.03931252, 0.04872744, 0.05593203, 0.06562861, 0.07878289, 0.09677615, 0.121607, 0.1557801, 0.2671193", \
-            "0.03285583, 0.03784939, 0.04317491, 0.05242143, 0.05946621, 0.06898039, 0.08183521, 0.09938913, 0.1236197, 0.157245, 0.267583", \
-            "0.03766596, 0.04286347, 0.0481918, 0.05720023, 0.0640177, 0.07320691, 0.08575826, 0.1030168, 0.1269182, 0.1599514, 0.2690846", \
-            "0.04349751, 0.04906805, 0.05459762, 0.06354165, 0.07015222, 0.07899482, 0.09106699, 0.1077045, 0.1309328, 0.1633699, 0.2713328", \
-            "0.05041963, 0.0564911, 0.06240607, 0.0716013, 0.07814037, 0.08672163, 0.09829125, 0.114245, 0.1365443, 0.167954, 0.274111", \
-            "0.05827707, 0.06492389, 0.07134751, 0.08110843, 0.08780173, 0.0963048, 0.1075053, 0.1227814, 0.1440691, 0.1741697, 0.277578");
+            "0.0245097, 0.0299497, 0.0359412, 0.04635239, 0.05419722, 0.06470044, 0.07880913, 0.09797034, 0.1241584, 0.1599897, 0.2761773", \
+            "0.02451337, 0.02995134, 0.03593771, 0.04635254, 0.0542014, 0.06469831, 0.0788113, 0.09795043, 0.124137, 0.1600514, 0.2761572", \
+            "0.02452349, 0.02996627, 0.03595536, 0.04636053, 0.05421289, 0.0647042, 0.07881466, 0.09797812, 0.1241571, 0.1600118, 0.2762122", \
+            "0.02456975, 0.03002115, 0.03600991, 0.04640598, 0.05424853, 0.06471722, 0.07883054, 0.09798744, 0.1241627, 0.1600182, 0.2761454", \
+            "0.02480267, 0.03025103, 0.03621836, 0.0465549, 0.05436922, 0.06482505, 0.07889641, 0.098034, 0.124184, 0.1600583, 0.2762102", \
+            "0.0289596, 0.03409309, 0.03969862, 0.04943445, 0.05686831, 0.06689465, 0.08053547, 0.09922513, 0.124976, 0.1605861, 0.2763111", \
+            "0.03276874, 0.03792115, 0.04342845, 0.05300723, 0.06031793, 0.0701976, 0.08360084, 0.1018965, 0.1271472, 0.1620877, 0.276805", \
+            "0.03748155, 0.04282462, 0.04832178, 0.05765023, 0.0647347, 0.07429912, 0.0873571, 0.1053723, 0.130339, 0.1647791, 0.2783727", \
+            "0.04319075, 0.04890496, 0.05457954, 0.06381133, 0.0706771, 0.07989787, 0.09246575, 0.1098653, 0.1340958, 0.1680327, 0.2805764", \
+            "0.04993926, 0.0561584, 0.0622153, 0.0716514, 0.07840771, 0.08732659, 0.09940845, 0.116106, 0.139454, 0.1723049, 0.2831063", \
+            "0.05756139, 0.06435748, 0.0709355, 0.08091249, 0.08777186, 0.09656067, 0.1082288, 0.1242191, 0.1465387, 0.1782016, 0.2862498");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06398672, 0.08270605, 0.1040903, 0.1422967, 0.1716051, 0.210953, 0.263847, 0.335015, 0.4309011, 0.5600728, 0.9689917", \
-            "0.06969164, 0.08831723, 0.1097704, 0.1482088, 0.177688, 0.217223, 0.2703064, 0.3416743, 0.4377039, 0.5670336, 0.9761828", \
-            "0.07854661, 0.09699399, 0.1183317, 0.1567276, 0.1862449, 0.2258645, 0.2790724, 0.3505875, 0.446779, 0.5762694, 0.9856322", \
-            "0.0946663, 0.1130065, 0.1342098, 0.1724368, 0.2018855, 0.2414713, 0.2946958, 0.366278, 0.4625827, 0.5922057, 1.001955", \
-            "0.1219521, 0.1425724, 0.1640483, 0.202194, 0.2315677, 0.2710681, 0.3242145, 0.3957508, 0.4920585, 0.6217419, 1.031705", \
-            "0.1625158, 0.188013, 0.214211, 0.2566528, 0.2865587, 0.3261056, 0.3792515, 0.4507555, 0.5470196, 0.6766742, 1.086724", \
-            "0.1900421, 0.2194906, 0.2490471, 0.295875, 0.3287066, 0.3700398, 0.4233285, 0.4949034, 0.5912002, 0.7208642, 1.130922", \
-            "0.2228591, 0.2574315, 0.2915155, 0.3442549, 0.3805403, 0.4257867, 0.482542, 0.5546097, 0.6510429, 0.7807847, 1.190902", \
-            "0.2629443, 0.3037467, 0.3436898, 0.4043966, 0.4453531, 0.4956919, 0.5579276, 0.6354815, 0.7332709, 0.8632381, 1.273574", \
-            "0.3130402, 0.3609152, 0.4078819, 0.4787975, 0.525985, 0.5831582, 0.65277, 0.7382051, 0.8440674, 0.9768025, 1.387706", \
-            "0.3754609, 0.4308327, 0.4855228, 0.5683096, 0.6231743, 0.6890633, 0.7682186, 0.8638916, 0.9806348, 1.124675, 1.540805");
+            "0.05979099, 0.0769858, 0.09661941, 0.131694, 0.1586014, 0.1947265, 0.243292, 0.3086335, 0.3966681, 0.5152722, 0.8907306", \
+            "0.06540327, 0.08252918, 0.1022373, 0.1375329, 0.1645978, 0.2008941, 0.2496295, 0.3151509, 0.4033103, 0.5220526, 0.8976909", \
+            "0.07389631, 0.09086444, 0.1104733, 0.1457406, 0.1728453, 0.2092226, 0.2580736, 0.3237297, 0.4120446, 0.5309353, 0.9067875", \
+            "0.08928731, 0.1061959, 0.1256897, 0.1608101, 0.1878575, 0.2242096, 0.273082, 0.3388053, 0.4272238, 0.5462296, 0.9224315", \
+            "0.1142152, 0.133866, 0.154264, 0.1893694, 0.2163604, 0.2526474, 0.3014599, 0.3671532, 0.4555863, 0.5746577, 0.9510565", \
+            "0.1503875, 0.175074, 0.2002077, 0.2405781, 0.2690538, 0.3054797, 0.3543252, 0.4200154, 0.5084334, 0.6275006, 1.004019", \
+            "0.174221, 0.2029739, 0.2315978, 0.2765241, 0.3077899, 0.3470891, 0.3966232, 0.4624135, 0.5508841, 0.66998, 1.046533", \
+            "0.2021344, 0.2359924, 0.2692427, 0.320277, 0.3551141, 0.3983085, 0.4521708, 0.5197129, 0.6083587, 0.7275612, 1.104216", \
+            "0.2358549, 0.2757073, 0.3147494, 0.3738774, 0.4135184, 0.4619569, 0.5214823, 0.5952031, 0.6872734, 0.8067593, 1.183694", \
+            "0.2778029, 0.324263, 0.3700251, 0.4392077, 0.4851419, 0.5405637, 0.6076575, 0.6894912, 0.79025, 0.9156864, 1.293392", \
+            "0.3298715, 0.3832561, 0.4362544, 0.5168119, 0.5702782, 0.6344202, 0.711212, 0.8035197, 0.9154497, 1.052664, 1.440483");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01789982, 0.0222064, 0.02700338, 0.03540237, 0.04176766, 0.05025025, 0.0616021, 0.07684253, 0.09725188, 0.1247786, 0.2117942", \
-            "0.02385579, 0.02802283, 0.03277947, 0.04117404, 0.04754495, 0.05604156, 0.0674001, 0.08262378, 0.1030718, 0.1305785, 0.2174963", \
-            "0.03170943, 0.0365491, 0.04137592, 0.04963927, 0.05598837, 0.06447766, 0.07583892, 0.0910685, 0.1115148, 0.1390167, 0.2259308", \
-            "0.04139296, 0.04807491, 0.05477103, 0.0650677, 0.07197168, 0.0804428, 0.09174747, 0.1069534, 0.127395, 0.15489, 0.2417951", \
-            "0.05247573, 0.06182416, 0.07120515, 0.0856127, 0.0952502, 0.1068558, 0.1207198, 0.137206, 0.1575898, 0.1850184, 0.271851", \
-            "0.06293653, 0.07601963, 0.08919712, 0.1094497, 0.1229827, 0.139233, 0.1586045, 0.1815342, 0.2085675, 0.2403022, 0.3276521", \
-            "0.06677294, 0.08231004, 0.09798103, 0.122087, 0.1381925, 0.1575272, 0.1805498, 0.2077621, 0.2397638, 0.2772667, 0.3725687", \
-            "0.06835904, 0.08679228, 0.1054079, 0.1340646, 0.1532161, 0.1762048, 0.2035499, 0.2358486, 0.2737633, 0.3181155, 0.4300656", \
-            "0.06624309, 0.08814499, 0.1102906, 0.1444116, 0.1672197, 0.1946016, 0.227165, 0.2655834, 0.3106439, 0.3632562, 0.495627", \
-            "0.05816932, 0.0842182, 0.1105935, 0.1512695, 0.1784771, 0.2111437, 0.2499868, 0.2958086, 0.3494889, 0.4120856, 0.5691806", \
-            "0.04143891, 0.07229426, 0.1035822, 0.1518957, 0.1842369, 0.2230832, 0.2692851, 0.3237768, 0.3876003, 0.4619524, 0.6481572");
+            "0.01865337, 0.02305368, 0.02796388, 0.03657371, 0.04310523, 0.05181095, 0.0634678, 0.07911248, 0.1000746, 0.1283328, 0.2176737", \
+            "0.02462643, 0.02892527, 0.03381286, 0.04242959, 0.04897006, 0.0576927, 0.0693564, 0.08498822, 0.1059868, 0.134231, 0.2234765", \
+            "0.03282307, 0.03765482, 0.04249993, 0.05101359, 0.0575399, 0.06626056, 0.07792906, 0.09356934, 0.1145667, 0.1428058, 0.2320405", \
+            "0.0432414, 0.04990328, 0.05659734, 0.06690141, 0.07382399, 0.08246303, 0.09408594, 0.1097082, 0.1307028, 0.1589421, 0.2481848", \
+            "0.05568661, 0.06498636, 0.07435006, 0.08876001, 0.09841278, 0.1100373, 0.1239464, 0.1404988, 0.1613807, 0.1895586, 0.2787301", \
+            "0.06869149, 0.08166041, 0.0947711, 0.1149775, 0.1285073, 0.1447781, 0.164178, 0.1871826, 0.2142986, 0.2461418, 0.3354451", \
+            "0.0746042, 0.08996556, 0.105522, 0.1295316, 0.1456112, 0.1649409, 0.1879822, 0.2152575, 0.2473441, 0.284973, 0.3810855", \
+            "0.07905976, 0.09722846, 0.1156578, 0.1441366, 0.163218, 0.1861675, 0.2135095, 0.2458382, 0.2838418, 0.328307, 0.4407161", \
+            "0.08098458, 0.1024954, 0.1243473, 0.1581594, 0.1808367, 0.2081145, 0.2406169, 0.279035, 0.3241453, 0.3768776, 0.5096925", \
+            "0.07862731, 0.1041109, 0.1300389, 0.1702135, 0.1971836, 0.2296451, 0.2683354, 0.3140646, 0.3677485, 0.4304241, 0.5879549", \
+            "0.06976077, 0.09982428, 0.1304614, 0.1780028, 0.209955, 0.24844, 0.2943375, 0.3486024, 0.4122996, 0.4866497, 0.6731919");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.05383849, 0.07801433, 0.1063241, 0.1577084, 0.1974548, 0.2510265, 0.323253, 0.4206387, 0.5519753, 0.7290826, 1.290154", \
-            "0.05385655, 0.07801893, 0.1063255, 0.1577075, 0.1974532, 0.2510284, 0.3232544, 0.4206443, 0.5519738, 0.7290903, 1.290155", \
-            "0.05391897, 0.07803733, 0.1063291, 0.1577095, 0.197455, 0.2510268, 0.3232549, 0.4206381, 0.5519753, 0.7290817, 1.290154", \
-            "0.05520119, 0.07837386, 0.1064079, 0.1577145, 0.197456, 0.2510273, 0.3232542, 0.4206429, 0.551968, 0.7290902, 1.290137", \
-            "0.0636108, 0.0844432, 0.1102014, 0.1588646, 0.1976556, 0.2510413, 0.3232542, 0.4206438, 0.5519697, 0.7290886, 1.290141", \
-            "0.08201789, 0.1030189, 0.126317, 0.1702316, 0.2061506, 0.2561118, 0.3253026, 0.4207744, 0.5519737, 0.7290843, 1.290148", \
-            "0.09618138, 0.1177709, 0.1420158, 0.1841851, 0.2178117, 0.265335, 0.331894, 0.424494, 0.552608, 0.7290898, 1.290154", \
-            "0.1145939, 0.1373397, 0.1624016, 0.2058485, 0.2383755, 0.2825142, 0.3455217, 0.4343294, 0.5584022, 0.7305168, 1.290146", \
-            "0.1379996, 0.162733, 0.1893761, 0.2344839, 0.2679267, 0.3120414, 0.3707092, 0.4543804, 0.5729908, 0.7393293, 1.290135", \
-            "0.1667528, 0.1945087, 0.2238278, 0.2721116, 0.3070831, 0.3525071, 0.4120785, 0.4908592, 0.6021958, 0.7607481, 1.294721", \
-            "0.2002562, 0.2319748, 0.2651534, 0.3185423, 0.3562497, 0.4042771, 0.4660965, 0.5466875, 0.6528612, 0.8015262, 1.313657");
+            "0.05059308, 0.0729757, 0.09918541, 0.1467554, 0.1835489, 0.2331432, 0.2999977, 0.3901448, 0.5117027, 0.67564, 1.19497", \
+            "0.05061467, 0.07298254, 0.09918749, 0.1467569, 0.1835508, 0.2331425, 0.2999964, 0.390139, 0.511699, 0.6756382, 1.19497", \
+            "0.05070389, 0.07300959, 0.09919316, 0.1467576, 0.1835491, 0.2331432, 0.2999941, 0.3901448, 0.5116989, 0.6756444, 1.194962", \
+            "0.05262617, 0.07363124, 0.09934952, 0.14677, 0.1835526, 0.2331411, 0.299998, 0.3901445, 0.511706, 0.6756354, 1.194969", \
+            "0.06223674, 0.08091053, 0.1043245, 0.148807, 0.1842403, 0.2332031, 0.2999997, 0.3901445, 0.511706, 0.6756459, 1.194968", \
+            "0.08139395, 0.1008523, 0.1228472, 0.1622186, 0.1947904, 0.2402984, 0.3035424, 0.3910097, 0.5117106, 0.6756356, 1.194964", \
+            "0.09617495, 0.1163316, 0.1388772, 0.1782058, 0.2082974, 0.2512417, 0.3117412, 0.3962713, 0.5135942, 0.6756556, 1.194959", \
+            "0.1150534, 0.1365308, 0.1600629, 0.2005761, 0.2309711, 0.270997, 0.3277704, 0.4083701, 0.521502, 0.6790018, 1.194952", \
+            "0.1386083, 0.1622659, 0.1876252, 0.2301639, 0.2614542, 0.3025109, 0.3565185, 0.4317908, 0.5392802, 0.6908011, 1.195316", \
+            "0.1670771, 0.1938858, 0.2221795, 0.2683945, 0.3015422, 0.3442745, 0.3999171, 0.4731144, 0.5731405, 0.7166818, 1.203894", \
+            "0.1999878, 0.2306961, 0.2629823, 0.3147681, 0.351047, 0.3968706, 0.455315, 0.5308431, 0.6298087, 0.7637165, 1.228525");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01386688, 0.01886884, 0.02462393, 0.03500473, 0.04301551, 0.05386201, 0.06848114, 0.08821813, 0.1149164, 0.150867, 0.2651072", \
-            "0.01424384, 0.01884396, 0.0244137, 0.03488328, 0.04295132, 0.05382164, 0.06845032, 0.08821358, 0.1149062, 0.1509278, 0.2650993", \
-            "0.01829529, 0.02191522, 0.02659389, 0.03578766, 0.04328709, 0.05379385, 0.06840256, 0.08820393, 0.1149021, 0.150863, 0.2650629", \
-            "0.02574408, 0.03042831, 0.03515106, 0.04268771, 0.04890521, 0.05789764, 0.07076666, 0.08904405, 0.1149052, 0.1509011, 0.2650917", \
-            "0.03730151, 0.04368651, 0.05003294, 0.05979224, 0.06636276, 0.07436795, 0.08462577, 0.09982162, 0.1220986, 0.1542822, 0.2651024", \
-            "0.05480981, 0.0637446, 0.07249558, 0.08573584, 0.0945487, 0.1051456, 0.117869, 0.1331216, 0.1514756, 0.177594, 0.2737757", \
-            "0.0669549, 0.07764254, 0.08803939, 0.1036527, 0.1139688, 0.1263337, 0.1410844, 0.1586586, 0.1795921, 0.204563, 0.2907316", \
-            "0.08185498, 0.0946669, 0.1070612, 0.1255402, 0.1376767, 0.1521494, 0.1693373, 0.1896959, 0.2138167, 0.2424132, 0.3220607", \
-            "0.1004647, 0.1158972, 0.1307455, 0.1527481, 0.167116, 0.1841715, 0.2043297, 0.2281008, 0.2561129, 0.2891518, 0.3745366", \
-            "0.1237783, 0.1424561, 0.1603363, 0.1866783, 0.2037846, 0.2240107, 0.2478109, 0.2757404, 0.3084969, 0.3469394, 0.4453481", \
-            "0.1522376, 0.1748328, 0.1963672, 0.2279219, 0.2483146, 0.272333, 0.3004805, 0.333371, 0.3717726, 0.4166252, 0.5305924");
+            "0.01448656, 0.01959888, 0.02550076, 0.03616327, 0.04439596, 0.05552964, 0.07053468, 0.09081268, 0.1182024, 0.1551353, 0.2722818", \
+            "0.01472425, 0.01950583, 0.02527538, 0.03605714, 0.04434395, 0.0554955, 0.07051905, 0.09078704, 0.1181832, 0.155152, 0.2723273", \
+            "0.01854994, 0.02232883, 0.02722283, 0.0367769, 0.04455452, 0.0554125, 0.07047419, 0.09079772, 0.1181882, 0.1551307, 0.2723269", \
+            "0.02616927, 0.03083427, 0.03555128, 0.04326558, 0.04975705, 0.05911082, 0.07247686, 0.09141849, 0.1181442, 0.1551285, 0.2722665", \
+            "0.03792214, 0.04427356, 0.05060005, 0.0603531, 0.06693123, 0.07492155, 0.08560931, 0.1014437, 0.1245765, 0.1579509, 0.2723119", \
+            "0.05564868, 0.06453188, 0.07325623, 0.08648495, 0.09529983, 0.1059283, 0.1186805, 0.133962, 0.1526934, 0.1799596, 0.2798046", \
+            "0.06790069, 0.07851549, 0.08888099, 0.104487, 0.1148107, 0.1272012, 0.1419961, 0.1596181, 0.180627, 0.2058825, 0.2956036", \
+            "0.08290221, 0.09560565, 0.1079499, 0.1264218, 0.1385777, 0.1530856, 0.1703291, 0.1907685, 0.2149987, 0.2437434, 0.3256018", \
+            "0.1016131, 0.1168783, 0.1316445, 0.1536234, 0.1680128, 0.1851176, 0.2053547, 0.2292359, 0.2573843, 0.290577, 0.376351", \
+            "0.125042, 0.1434617, 0.1612012, 0.187472, 0.2045979, 0.2248803, 0.2487842, 0.2768673, 0.3098024, 0.348459, 0.4474962", \
+            "0.153652, 0.1758611, 0.197162, 0.2285601, 0.2489412, 0.2730094, 0.3012751, 0.3343493, 0.3730007, 0.4181508, 0.532839");
         }
       }
     }

@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.001470624;
+      value : 0.001328637;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.02202918;
+      value : 0.02195256;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.00873179;
+      value : 0.008987598;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.02709737;
+      value : 0.02714855;
     }
-    cell_leakage_power : 0.01483224;
+    cell_leakage_power : 0.01485434;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004073517;
-      rise_capacitance : 0.004326595;
-      fall_capacitance : 0.003820438;
+      capacitance : 0.00409832;
+      rise_capacitance : 0.004336143;
+      fall_capacitance : 0.003860497;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.01455932;
-      rise_capacitance : 0.0150001;
-      fall_capacitance : 0.01411854;
+      capacitance : 0.01453988;
+      rise_capacitance : 0.01498663;
+      fall_capacitance : 0.01409313;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1220842, 0.1281814, 0.1379744, 0.1602398, 0.1803942, 0.2108418, 0.2570345, 0.3274052, 0.4349237, 0.5995372, 1.238411", \
-            "0.1277787, 0.1338737, 0.1436619, 0.1659207, 0.1860752, 0.2165288, 0.2627321, 0.3331089, 0.4406305, 0.6052202, 1.244208", \
-            "0.1360724, 0.1421556, 0.1519225, 0.1741399, 0.1942756, 0.2247235, 0.2709382, 0.3413397, 0.4488912, 0.6135018, 1.2525", \
-            "0.1515979, 0.1576433, 0.167356, 0.1894872, 0.2095841, 0.2400184, 0.2862599, 0.3567247, 0.4643585, 0.6290528, 1.268117", \
-            "0.1774856, 0.1835259, 0.1932231, 0.2153117, 0.23538, 0.2657979, 0.3120561, 0.3825808, 0.4903099, 0.6551087, 1.294351", \
-            "0.2104371, 0.2165737, 0.2263833, 0.2486042, 0.2687213, 0.2991715, 0.3454233, 0.4159625, 0.5237484, 0.6886416, 1.32802", \
-            "0.2293323, 0.2355553, 0.2454698, 0.2678246, 0.2879865, 0.3184463, 0.364727, 0.4352974, 0.5430907, 0.7080122, 1.34748", \
-            "0.2488243, 0.2551736, 0.2652459, 0.287815, 0.3080667, 0.3385725, 0.3848491, 0.4554131, 0.5632591, 0.7281939, 1.367735", \
-            "0.2682778, 0.2748132, 0.2851219, 0.3080277, 0.3284339, 0.3590363, 0.4053338, 0.4758726, 0.5836985, 0.7487001, 1.388339", \
-            "0.2861373, 0.2929483, 0.3036137, 0.3270471, 0.3477141, 0.3785001, 0.4248656, 0.495384, 0.6031676, 0.7681486, 1.407923", \
-            "0.2996556, 0.3068489, 0.318025, 0.3422597, 0.3633536, 0.3944714, 0.440997, 0.5115185, 0.6192463, 0.7841798, 1.424022");
+            "0.1243365, 0.130556, 0.1405499, 0.1632881, 0.1838806, 0.2149986, 0.262214, 0.3341446, 0.444044, 0.6122994, 1.265311", \
+            "0.130066, 0.1362838, 0.1462735, 0.1690052, 0.1895984, 0.2207223, 0.267948, 0.3398851, 0.4497877, 0.6180193, 1.271144", \
+            "0.1384228, 0.1446295, 0.154599, 0.1772906, 0.1978645, 0.2289817, 0.2762181, 0.3481786, 0.4581096, 0.6263627, 1.279495", \
+            "0.1541096, 0.1602789, 0.1701935, 0.1927958, 0.2133283, 0.244429, 0.2916895, 0.3637106, 0.4737258, 0.6420648, 1.295311", \
+            "0.1806613, 0.186821, 0.1967151, 0.2192686, 0.2397699, 0.2708524, 0.3181282, 0.3902098, 0.5003189, 0.668762, 1.322176", \
+            "0.2151177, 0.2213691, 0.2313692, 0.2540445, 0.274594, 0.3056969, 0.3529621, 0.4250582, 0.5352261, 0.703764, 1.357299", \
+            "0.235272, 0.2416061, 0.2517063, 0.2745075, 0.2950921, 0.3262091, 0.3735105, 0.4456256, 0.5558007, 0.7243693, 1.37797", \
+            "0.2565501, 0.2630054, 0.273256, 0.2962593, 0.3169268, 0.3480838, 0.3953732, 0.4674947, 0.5777162, 0.7462986, 1.400002", \
+            "0.278614, 0.2852463, 0.2957216, 0.3190417, 0.3398523, 0.3710964, 0.4184009, 0.4904959, 0.6007058, 0.7693483, 1.423138", \
+            "0.3003489, 0.3072422, 0.3180531, 0.3418668, 0.3629182, 0.3943278, 0.4416894, 0.5137613, 0.6239296, 0.7925625, 1.446481", \
+            "0.3194943, 0.3267515, 0.3380456, 0.3626056, 0.3840481, 0.415757, 0.4632572, 0.5353258, 0.6454426, 0.8140303, 1.468013");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1379725, 0.1405267, 0.1444324, 0.1526135, 0.1593931, 0.1688477, 0.1819726, 0.2002881, 0.226185, 0.2635782, 0.4016898", \
-            "0.1445306, 0.1470825, 0.1509885, 0.1591728, 0.1659568, 0.1754139, 0.188547, 0.2068682, 0.2327704, 0.2701291, 0.408203", \
-            "0.1542828, 0.1568341, 0.1607401, 0.1689257, 0.175711, 0.1851707, 0.1983095, 0.2166363, 0.242545, 0.2799105, 0.4179199", \
-            "0.1729951, 0.1755445, 0.1794492, 0.1876372, 0.1944249, 0.2038892, 0.2170341, 0.2353683, 0.2612879, 0.2986681, 0.4367302", \
-            "0.20905, 0.2115997, 0.2155078, 0.223703, 0.2304993, 0.2399745, 0.2531328, 0.2714832, 0.2974205, 0.3348177, 0.4729835", \
-            "0.2748892, 0.277479, 0.2814425, 0.2897367, 0.2965988, 0.3061535, 0.3193957, 0.3378281, 0.3638346, 0.4012822, 0.5394364", \
-            "0.3219702, 0.3247254, 0.3289295, 0.3376641, 0.3448311, 0.3547335, 0.3683302, 0.3870546, 0.4132693, 0.4508528, 0.5891119", \
-            "0.3778799, 0.380856, 0.3853915, 0.3947598, 0.4023846, 0.4128289, 0.4270343, 0.4464235, 0.4732848, 0.5113896, 0.649958", \
-            "0.4451379, 0.4483955, 0.4533535, 0.4635733, 0.4718413, 0.4830615, 0.498129, 0.5184012, 0.5460851, 0.5848683, 0.7243723", \
-            "0.5261252, 0.5297162, 0.5351808, 0.5464475, 0.5555387, 0.5678103, 0.5841048, 0.6056488, 0.6345199, 0.6742882, 0.814798", \
-            "0.6212993, 0.6252591, 0.6312956, 0.6437441, 0.6537911, 0.6673241, 0.6851856, 0.7084791, 0.7390295, 0.7802026, 0.9221735");
+            "0.1287313, 0.1312177, 0.1350202, 0.1429907, 0.1496064, 0.1588461, 0.1717103, 0.1897169, 0.2152661, 0.2522729, 0.3894429", \
+            "0.135121, 0.1376057, 0.1414082, 0.1493821, 0.1560009, 0.1652443, 0.1781165, 0.196127, 0.2216803, 0.2586575, 0.3957891", \
+            "0.1446052, 0.1470884, 0.1508908, 0.1588672, 0.1654884, 0.1747342, 0.1876106, 0.2056273, 0.2311867, 0.2681634, 0.4052457", \
+            "0.1627724, 0.1652542, 0.169057, 0.1770374, 0.1836601, 0.1929144, 0.2057959, 0.2238215, 0.2493934, 0.2863824, 0.4235234", \
+            "0.1977167, 0.200201, 0.2040087, 0.2120002, 0.2186362, 0.2279047, 0.2408047, 0.2588499, 0.2844424, 0.3214654, 0.4586905", \
+            "0.2598866, 0.2624616, 0.2663942, 0.2745884, 0.2813509, 0.290756, 0.3037953, 0.3219692, 0.3476635, 0.3847505, 0.5220194", \
+            "0.3024809, 0.3052218, 0.3093978, 0.3180669, 0.3251772, 0.3349994, 0.3484927, 0.3671142, 0.3931376, 0.4304232, 0.567804", \
+            "0.3524063, 0.3553692, 0.35988, 0.3691898, 0.376761, 0.3871276, 0.4012328, 0.4204873, 0.4471669, 0.4850474, 0.6228948", \
+            "0.4115785, 0.4148235, 0.4197574, 0.4299174, 0.4381293, 0.4492719, 0.4642373, 0.4843796, 0.5118913, 0.5504497, 0.6892473", \
+            "0.4817257, 0.4853017, 0.4907405, 0.5019369, 0.5109648, 0.5231447, 0.5393207, 0.5607159, 0.5894064, 0.6289513, 0.7687165", \
+            "0.56292, 0.5668613, 0.5728617, 0.5852209, 0.5951837, 0.6085981, 0.6262994, 0.6493927, 0.6797212, 0.720646, 0.8618625");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.05163083, 0.05891135, 0.07101404, 0.09970312, 0.1264867, 0.1677075, 0.2310909, 0.3284543, 0.4778715, 0.7070695, 1.597879", \
-            "0.05163059, 0.05891136, 0.07101444, 0.09970436, 0.1264863, 0.1677073, 0.2310912, 0.3284529, 0.4778712, 0.707071, 1.597883", \
-            "0.05163205, 0.05891391, 0.07101834, 0.09970824, 0.1264902, 0.1677084, 0.2310922, 0.3284534, 0.4778694, 0.7070726, 1.597885", \
-            "0.05165367, 0.05893576, 0.0710395, 0.09972445, 0.1265029, 0.1677166, 0.2310964, 0.3284556, 0.4778701, 0.7070672, 1.597889", \
-            "0.05194671, 0.05919495, 0.07125166, 0.09985935, 0.1265926, 0.167766, 0.2311165, 0.3284585, 0.4778741, 0.7070709, 1.597886", \
-            "0.05310695, 0.06028929, 0.07224889, 0.1006322, 0.1271793, 0.1681545, 0.2313332, 0.3285433, 0.4778836, 0.7070686, 1.59788", \
-            "0.05406128, 0.06118998, 0.07305035, 0.1012433, 0.1276818, 0.1685413, 0.2315655, 0.3286828, 0.4779672, 0.7070805, 1.597892", \
-            "0.05545168, 0.06250806, 0.07424797, 0.1021773, 0.1284103, 0.1690391, 0.231914, 0.3288692, 0.4780729, 0.7071718, 1.597889", \
-            "0.05754795, 0.06449781, 0.07606822, 0.1036262, 0.129568, 0.169856, 0.2323846, 0.3291312, 0.4782139, 0.7072615, 1.597907", \
-            "0.06071281, 0.06752038, 0.07885931, 0.1059008, 0.1314234, 0.1712065, 0.2332209, 0.3295447, 0.4784004, 0.7073724, 1.598005", \
-            "0.06520783, 0.0718631, 0.08293783, 0.1093443, 0.1343153, 0.1733874, 0.2346323, 0.3302826, 0.4786928, 0.7075105, 1.598081");
+            "0.05227395, 0.05970168, 0.0720459, 0.1012994, 0.1286035, 0.1706234, 0.2352273, 0.3344573, 0.4867318, 0.7203065, 1.628136", \
+            "0.05227399, 0.05970139, 0.07204667, 0.1013001, 0.1286048, 0.1706219, 0.2352274, 0.3344568, 0.4867319, 0.7203054, 1.628124", \
+            "0.0522756, 0.05970386, 0.07204951, 0.1013036, 0.1286075, 0.1706247, 0.2352282, 0.3344569, 0.4867315, 0.7203027, 1.628132", \
+            "0.05229399, 0.05972286, 0.07206877, 0.1013189, 0.1286185, 0.1706318, 0.235232, 0.334457, 0.4867321, 0.7203074, 1.628134", \
+            "0.05255405, 0.05995295, 0.07225632, 0.1014374, 0.128698, 0.1706743, 0.2352477, 0.3344596, 0.4867299, 0.7203073, 1.628135", \
+            "0.05367271, 0.06100631, 0.07322152, 0.1021711, 0.1292507, 0.1710375, 0.2354488, 0.3345319, 0.486738, 0.7203051, 1.628136", \
+            "0.05458547, 0.06186814, 0.07397952, 0.1027581, 0.1297443, 0.1714056, 0.23567, 0.3346669, 0.4868199, 0.7203081, 1.628136", \
+            "0.05590724, 0.06312055, 0.07511662, 0.1036412, 0.1304226, 0.171879, 0.2360043, 0.334846, 0.4869203, 0.7203972, 1.628135", \
+            "0.05788416, 0.06499845, 0.07683315, 0.1050043, 0.1315073, 0.1726424, 0.2364403, 0.3351051, 0.4870548, 0.7204898, 1.628126", \
+            "0.06085711, 0.06783449, 0.07944968, 0.1071281, 0.1332344, 0.1738927, 0.2372116, 0.3354744, 0.4872342, 0.7206014, 1.628229", \
+            "0.06508206, 0.07191013, 0.0832682, 0.1103352, 0.1359122, 0.1759021, 0.2385035, 0.3361485, 0.4875043, 0.7207401, 1.628325");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.03153788, 0.03367513, 0.03702195, 0.0443869, 0.05089247, 0.06058292, 0.0751548, 0.09729187, 0.1312944, 0.1839981, 0.3939838", \
-            "0.03153669, 0.03367567, 0.03702235, 0.04438496, 0.05089312, 0.06058272, 0.07515771, 0.09729097, 0.1312953, 0.183995, 0.3939538", \
-            "0.03154117, 0.03367942, 0.03702475, 0.04438627, 0.05089651, 0.06059117, 0.07515996, 0.09729473, 0.1312861, 0.1839975, 0.3939436", \
-            "0.03155913, 0.0336981, 0.0370447, 0.04440172, 0.0509117, 0.060603, 0.07516626, 0.09729027, 0.131279, 0.1840008, 0.3939918", \
-            "0.03162725, 0.0337668, 0.03711056, 0.04446515, 0.05096525, 0.06064443, 0.07520313, 0.09732318, 0.131298, 0.1839892, 0.393993", \
-            "0.03293682, 0.03503432, 0.03831055, 0.0455073, 0.05188862, 0.06143183, 0.07583904, 0.0978106, 0.1316536, 0.1842209, 0.3940027", \
-            "0.03610314, 0.03823495, 0.04152429, 0.04865582, 0.05491322, 0.06421429, 0.0782573, 0.09974612, 0.1330526, 0.1851195, 0.3942408", \
-            "0.04023701, 0.04246038, 0.04584707, 0.05304323, 0.05925352, 0.06843949, 0.08224815, 0.1033977, 0.1361789, 0.1875491, 0.3950519", \
-            "0.04546328, 0.04784846, 0.05143558, 0.05887406, 0.06514033, 0.07424728, 0.08778285, 0.1084139, 0.1405176, 0.191128, 0.396773", \
-            "0.05183695, 0.05445166, 0.05834434, 0.06625494, 0.07274886, 0.081952, 0.09533242, 0.1154602, 0.1466822, 0.1960661, 0.3992678", \
-            "0.0592174, 0.06211901, 0.0664075, 0.07498408, 0.08187569, 0.09141898, 0.1049151, 0.1247285, 0.1550784, 0.2029786, 0.4026401");
+            "0.03013076, 0.0322424, 0.03555552, 0.04286876, 0.04934936, 0.05901227, 0.07356259, 0.09567218, 0.1296683, 0.1823374, 0.3919978", \
+            "0.03013019, 0.03224194, 0.03555306, 0.04286807, 0.04934592, 0.05901155, 0.0735624, 0.09567687, 0.1296662, 0.1823522, 0.3919904", \
+            "0.03013498, 0.03224581, 0.03555829, 0.04287048, 0.049351, 0.05901754, 0.07356475, 0.09567831, 0.1296564, 0.1823181, 0.3919851", \
+            "0.03015784, 0.03226883, 0.03558211, 0.0428896, 0.0493683, 0.05903227, 0.07357687, 0.09568686, 0.1296635, 0.182321, 0.3920186", \
+            "0.03024623, 0.0323571, 0.03566499, 0.04296985, 0.04943577, 0.05908965, 0.07361654, 0.0957184, 0.1296885, 0.1823653, 0.3919758", \
+            "0.03235772, 0.03442568, 0.03765179, 0.04474641, 0.05103401, 0.06045651, 0.07471327, 0.09653738, 0.1302508, 0.1827036, 0.3921139", \
+            "0.03550784, 0.03762637, 0.0408991, 0.04799673, 0.05423537, 0.06352956, 0.07754353, 0.09895972, 0.132141, 0.1839872, 0.3924124", \
+            "0.03961393, 0.04182404, 0.04519326, 0.05235895, 0.05855576, 0.06771614, 0.08149315, 0.1025865, 0.1353125, 0.1865342, 0.3934117", \
+            "0.0447731, 0.0471447, 0.05071185, 0.05811847, 0.06436661, 0.07345032, 0.08696672, 0.1075661, 0.1396276, 0.1900713, 0.3951817", \
+            "0.05101092, 0.05360785, 0.05747618, 0.06534408, 0.07181241, 0.08099213, 0.09436237, 0.1144927, 0.1456908, 0.1949827, 0.3976862", \
+            "0.05815283, 0.06102993, 0.06528355, 0.07379545, 0.08064805, 0.0901575, 0.103624, 0.123453, 0.1538256, 0.2017386, 0.4009137");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.04565689, 0.05184346, 0.06173301, 0.08406413, 0.1042025, 0.1345952, 0.1807013, 0.2509634, 0.3583717, 0.5228946, 1.161708", \
-            "0.04941395, 0.0554099, 0.06516733, 0.08760519, 0.1079902, 0.1387501, 0.185276, 0.2559377, 0.3636771, 0.5284068, 1.167514", \
-            "0.05771046, 0.06348251, 0.07297196, 0.09508338, 0.11538, 0.1461774, 0.1928829, 0.2638227, 0.3718715, 0.5368821, 1.176339", \
-            "0.07538005, 0.08077698, 0.08982552, 0.1113796, 0.1313921, 0.1619624, 0.2085704, 0.2795849, 0.3878573, 0.5531702, 1.193125", \
-            "0.1022163, 0.1099502, 0.1214846, 0.1445613, 0.1639872, 0.1941017, 0.2403245, 0.3110693, 0.4192586, 0.5846884, 1.225201", \
-            "0.1398616, 0.1504141, 0.1661427, 0.1976562, 0.2225569, 0.2557954, 0.3014177, 0.3715738, 0.4792714, 0.6443933, 1.284984", \
-            "0.1648482, 0.1771394, 0.1955123, 0.2323967, 0.2615252, 0.3002904, 0.351097, 0.4208915, 0.5281864, 0.6929526, 1.333199", \
-            "0.1950257, 0.2091971, 0.2304865, 0.2734558, 0.3074793, 0.3527527, 0.4119208, 0.4883591, 0.5950571, 0.759328, 1.398877", \
-            "0.2326995, 0.2488834, 0.2733439, 0.3231237, 0.3627776, 0.4156797, 0.4848355, 0.5739077, 0.6878206, 0.8514248, 1.489843", \
-            "0.2806105, 0.2989353, 0.3267825, 0.383982, 0.4299442, 0.4915989, 0.5724655, 0.6766595, 0.8093901, 0.9793952, 1.616163", \
-            "0.3407362, 0.3613088, 0.3926866, 0.457631, 0.5102933, 0.58147, 0.6754176, 0.7968982, 0.9516673, 1.147293, 1.786786");
+            "0.04658307, 0.05290407, 0.0630081, 0.08582592, 0.1064044, 0.1374638, 0.1845836, 0.2563952, 0.366175, 0.5343358, 1.187279", \
+            "0.05033092, 0.05646074, 0.06643406, 0.08936498, 0.1101969, 0.1416311, 0.1891797, 0.2613982, 0.3715162, 0.5398875, 1.193129", \
+            "0.05866582, 0.06457246, 0.07427833, 0.09688339, 0.1176284, 0.1491036, 0.1968366, 0.2693398, 0.3797738, 0.5484318, 1.202034", \
+            "0.07643517, 0.08195444, 0.09123315, 0.1132911, 0.1337541, 0.165004, 0.212643, 0.2852262, 0.3958903, 0.5648575, 1.218965", \
+            "0.1041021, 0.1118865, 0.123496, 0.1466779, 0.166586, 0.1973909, 0.2446502, 0.3169682, 0.4275548, 0.5966471, 1.251333", \
+            "0.1429674, 0.1536057, 0.1694529, 0.2011853, 0.226252, 0.2597149, 0.3062262, 0.3779652, 0.4880701, 0.6568635, 1.311649", \
+            "0.1688212, 0.1812364, 0.1997752, 0.2369487, 0.2662831, 0.3053108, 0.3564622, 0.4276799, 0.5373872, 0.7058318, 1.360291", \
+            "0.2000545, 0.2144067, 0.2359361, 0.2793078, 0.3136035, 0.3592049, 0.4187774, 0.4956757, 0.6048036, 0.7727612, 1.426544", \
+            "0.239028, 0.2554666, 0.280272, 0.3306303, 0.3706624, 0.4240009, 0.4936638, 0.583347, 0.6983144, 0.8656158, 1.518292", \
+            "0.2885578, 0.3072219, 0.3355427, 0.3935654, 0.4400691, 0.5023342, 0.5838762, 0.6888337, 0.8224755, 0.9946362, 1.64569", \
+            "0.3506865, 0.3716825, 0.4036699, 0.4697281, 0.5231524, 0.5951943, 0.6900775, 0.8125644, 0.9684546, 1.165422, 1.817738");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.01501384, 0.01633948, 0.018408, 0.02299076, 0.02709891, 0.0332883, 0.04267232, 0.05697797, 0.07883815, 0.11231, 0.2424274", \
-            "0.02035037, 0.02185574, 0.02401095, 0.02868054, 0.0328391, 0.03908414, 0.04852478, 0.06287133, 0.08476538, 0.1182626, 0.2483382", \
-            "0.02525967, 0.0273651, 0.03043928, 0.03643662, 0.04107005, 0.04737489, 0.05684257, 0.07122402, 0.09315131, 0.1266799, 0.2566954", \
-            "0.03033796, 0.03330217, 0.03764413, 0.04612231, 0.05266017, 0.06121603, 0.07225965, 0.08684384, 0.1087831, 0.1423257, 0.2724156", \
-            "0.03431878, 0.03850886, 0.04466712, 0.05673505, 0.06604325, 0.07818772, 0.09375359, 0.1134806, 0.1383498, 0.1719526, 0.3020095", \
-            "0.03437067, 0.04025445, 0.04892037, 0.06596112, 0.07914329, 0.09635521, 0.1183759, 0.1461324, 0.180826, 0.2240315, 0.3568313", \
-            "0.03123898, 0.03822859, 0.04852676, 0.06879367, 0.08449043, 0.105005, 0.1312621, 0.164332, 0.2055591, 0.2567063, 0.4008509", \
-            "0.02451393, 0.03280761, 0.04502882, 0.06908371, 0.08772426, 0.1121045, 0.143334, 0.182672, 0.2316469, 0.2922303, 0.4595572", \
-            "0.01231551, 0.02216712, 0.03668763, 0.06527537, 0.08743178, 0.116422, 0.1535805, 0.2004088, 0.2586914, 0.3306562, 0.5283334", \
-            "-0.008014316, 0.003688717, 0.02095048, 0.05495719, 0.08132331, 0.1158303, 0.1600763, 0.2158658, 0.2853122, 0.370998, 0.6053818", \
-            "-0.03925833, -0.02543127, -0.005010422, 0.03527532, 0.06653716, 0.1074688, 0.1599724, 0.2262012, 0.3086715, 0.4104125, 0.6880083");
+            "0.01498922, 0.01631337, 0.01837969, 0.02295925, 0.02706557, 0.03325352, 0.04263649, 0.05694148, 0.07880167, 0.1122738, 0.2423966", \
+            "0.02032522, 0.02183238, 0.02398777, 0.02865431, 0.03281044, 0.03905293, 0.04849108, 0.06283602, 0.08472904, 0.1182258, 0.2483049", \
+            "0.02522573, 0.02733345, 0.03041012, 0.0364097, 0.04104446, 0.04734735, 0.05681234, 0.07119121, 0.09311676, 0.1266443, 0.2566625", \
+            "0.03028523, 0.03325443, 0.03760141, 0.04608599, 0.05262658, 0.06118406, 0.07222974, 0.08681325, 0.1087502, 0.1422913, 0.2723822", \
+            "0.03420839, 0.03841094, 0.0445835, 0.05667021, 0.06598698, 0.07813837, 0.0937096, 0.1134408, 0.1383143, 0.1719168, 0.301974", \
+            "0.03408243, 0.03999693, 0.0487014, 0.06579749, 0.07900901, 0.096247, 0.1182879, 0.1460597, 0.1807646, 0.2239793, 0.3567885", \
+            "0.03076244, 0.03779874, 0.04815682, 0.06851494, 0.08426146, 0.1048233, 0.1311202, 0.1642205, 0.2054687, 0.2566322, 0.4008006", \
+            "0.02374112, 0.03210219, 0.04441178, 0.06860697, 0.0873304, 0.1117928, 0.1430941, 0.1824891, 0.2315056, 0.2921185, 0.4594875", \
+            "0.01108132, 0.02102729, 0.03567385, 0.06446947, 0.08675464, 0.1158785, 0.1531621, 0.2000941, 0.2584555, 0.3304775, 0.5282259", \
+            "-0.009955066, 0.001877137, 0.0193142, 0.05361833, 0.08017635, 0.1148903, 0.15934, 0.2153114, 0.2849048, 0.3706957, 0.60521", \
+            "-0.04223326, -0.02823361, -0.007575895, 0.03312067, 0.06465607, 0.1058921, 0.15871, 0.2252352, 0.3079579, 0.4098946, 0.687725");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.04861045, 0.05627073, 0.06887712, 0.0983589, 0.1255871, 0.1672087, 0.2308822, 0.3283979, 0.4778656, 0.7070644, 1.597891", \
-            "0.04826829, 0.05598823, 0.06866924, 0.09824997, 0.1255219, 0.1671756, 0.2308702, 0.3283937, 0.4778655, 0.7070665, 1.597895", \
-            "0.04763998, 0.05544849, 0.06828288, 0.09806103, 0.1254127, 0.1671221, 0.2308486, 0.3283896, 0.4778647, 0.7070715, 1.597896", \
-            "0.05236488, 0.05878075, 0.069907, 0.0977057, 0.1249966, 0.1669507, 0.2307883, 0.3283736, 0.4778626, 0.7070673, 1.59789", \
-            "0.0682868, 0.07375256, 0.08267606, 0.1060811, 0.129693, 0.1681134, 0.2303591, 0.3282924, 0.477851, 0.707065, 1.597895", \
-            "0.08580272, 0.09436508, 0.1073954, 0.1342601, 0.1537573, 0.18625, 0.2405507, 0.3305634, 0.4776933, 0.7070616, 1.597896", \
-            "0.09927409, 0.1088143, 0.1232065, 0.1527502, 0.1768952, 0.2078125, 0.2574287, 0.3410011, 0.4801017, 0.7070146, 1.597895", \
-            "0.1155276, 0.1264093, 0.1427175, 0.1757773, 0.2023642, 0.2387124, 0.286406, 0.3630247, 0.4927146, 0.7087152, 1.597894", \
-            "0.1350255, 0.1475667, 0.1663521, 0.2041838, 0.2342578, 0.2747627, 0.3291879, 0.401972, 0.5211127, 0.7232373, 1.597887", \
-            "0.1585448, 0.1729198, 0.1945972, 0.238403, 0.2730831, 0.319345, 0.3804438, 0.4615453, 0.5728633, 0.7590401, 1.597809", \
-            "0.1867364, 0.202932, 0.227599, 0.2780709, 0.3182608, 0.371753, 0.4417051, 0.53278, 0.6528443, 0.8247459, 1.611324");
+            "0.04929109, 0.05709787, 0.06994442, 0.09998548, 0.127731, 0.1701422, 0.2350276, 0.3344038, 0.4867222, 0.7203055, 1.62812", \
+            "0.04895386, 0.05681982, 0.06973966, 0.09987859, 0.1276672, 0.1701111, 0.2350185, 0.3343994, 0.4867242, 0.7203042, 1.628134", \
+            "0.04832833, 0.05629967, 0.06936941, 0.09969706, 0.1275605, 0.1700594, 0.2349985, 0.3343935, 0.4867237, 0.7203006, 1.628134", \
+            "0.05268637, 0.05928484, 0.0707142, 0.09922443, 0.1271779, 0.1699007, 0.2349385, 0.334382, 0.4867218, 0.7203068, 1.628136", \
+            "0.06870061, 0.07383276, 0.08303186, 0.1070937, 0.1313413, 0.1707464, 0.2345657, 0.3343113, 0.4867131, 0.7203055, 1.628132", \
+            "0.08639176, 0.09498537, 0.1080785, 0.134661, 0.1546488, 0.1880103, 0.2437668, 0.3360593, 0.4865886, 0.7203, 1.628127", \
+            "0.1000955, 0.1096496, 0.124071, 0.1537244, 0.1780122, 0.2090647, 0.2599843, 0.3457782, 0.4883801, 0.7202666, 1.62812", \
+            "0.1166858, 0.1275852, 0.143909, 0.1770166, 0.203684, 0.2402084, 0.28829, 0.3669094, 0.5000142, 0.7213649, 1.628131", \
+            "0.1365883, 0.1491872, 0.1680191, 0.2058843, 0.2359854, 0.2765821, 0.3312431, 0.4048963, 0.5271686, 0.7345356, 1.628134", \
+            "0.1605277, 0.1750358, 0.1968494, 0.2407723, 0.2754739, 0.3217616, 0.3829718, 0.4644148, 0.5775062, 0.7686053, 1.62808", \
+            "0.1890946, 0.2055202, 0.2304615, 0.2812572, 0.3215485, 0.3750771, 0.4450532, 0.5362843, 0.6564527, 0.8322827, 1.639089");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.008071065, 0.009561742, 0.01206449, 0.01800553, 0.02355612, 0.03207144, 0.0451636, 0.06523961, 0.09603581, 0.1433392, 0.3271518", \
-            "0.00956311, 0.01074898, 0.01286594, 0.01827957, 0.02361658, 0.03208219, 0.04516166, 0.06522526, 0.09604, 0.1433212, 0.3271129", \
-            "0.0135435, 0.0149572, 0.01716271, 0.02168397, 0.02613353, 0.03352578, 0.04562421, 0.06523641, 0.09605514, 0.1433018, 0.3271005", \
-            "0.01978777, 0.02159156, 0.0243333, 0.03006593, 0.03482328, 0.04135067, 0.05145635, 0.06852762, 0.09693836, 0.1433394, 0.327154", \
-            "0.02999462, 0.03244118, 0.03607906, 0.04342966, 0.04936271, 0.05749197, 0.06859812, 0.08374419, 0.1077181, 0.1484999, 0.3271606", \
-            "0.0458606, 0.0492892, 0.05433106, 0.06427696, 0.07208141, 0.08252238, 0.09643524, 0.1149851, 0.1399025, 0.1748395, 0.3327854", \
-            "0.05706355, 0.06114085, 0.06712399, 0.07886581, 0.08799968, 0.100097, 0.1160012, 0.1369325, 0.1646478, 0.2017347, 0.3472585", \
-            "0.07100871, 0.07584811, 0.08293972, 0.09681881, 0.1075645, 0.1217021, 0.1400976, 0.1639921, 0.1951706, 0.2362699, 0.3754077", \
-            "0.08873183, 0.09447946, 0.1028961, 0.1193388, 0.1320346, 0.1486718, 0.1701718, 0.1977924, 0.2333768, 0.2796084, 0.4229775", \
-            "0.1113864, 0.1182215, 0.12823, 0.1477573, 0.162802, 0.182468, 0.2077785, 0.2400542, 0.2811596, 0.3338484, 0.4924829", \
-            "0.1396643, 0.1477624, 0.1596349, 0.1827929, 0.2006026, 0.2238304, 0.253634, 0.2914685, 0.3392825, 0.3998557, 0.578078");
+            "0.008071963, 0.009561538, 0.01206587, 0.0180102, 0.02356234, 0.0320804, 0.04517886, 0.06526374, 0.09607291, 0.1433963, 0.327287", \
+            "0.00957446, 0.01075949, 0.01287555, 0.01828911, 0.02362448, 0.03209238, 0.04517702, 0.0652487, 0.09607695, 0.1433778, 0.3272459", \
+            "0.01355265, 0.01496732, 0.01717622, 0.02170252, 0.02615346, 0.03354617, 0.04564601, 0.06526034, 0.09609204, 0.1433582, 0.3272332", \
+            "0.01979739, 0.02160269, 0.02434722, 0.03008418, 0.03484617, 0.04137853, 0.05148785, 0.06856488, 0.09698096, 0.1433963, 0.3272895", \
+            "0.03003503, 0.03247611, 0.03610903, 0.04345664, 0.04939002, 0.05752345, 0.06863675, 0.08379144, 0.107775, 0.1485706, 0.3272958", \
+            "0.04598372, 0.04940522, 0.05443381, 0.06435855, 0.07214993, 0.08258144, 0.09649138, 0.1150466, 0.1399735, 0.1749269, 0.3329338", \
+            "0.05725098, 0.06132392, 0.06729599, 0.07901031, 0.08812463, 0.1002004, 0.1160891, 0.1370146, 0.1647331, 0.2018318, 0.3474172", \
+            "0.07127354, 0.07611369, 0.08320067, 0.0970575, 0.107779, 0.1218849, 0.1402506, 0.164121, 0.1952879, 0.236388, 0.3755834", \
+            "0.0890849, 0.09484253, 0.103266, 0.1197003, 0.132378, 0.148981, 0.1704375, 0.1980099, 0.2335562, 0.2797691, 0.4231719", \
+            "0.1118375, 0.1186952, 0.1287271, 0.1482729, 0.1633124, 0.1829528, 0.2082118, 0.2404215, 0.2814577, 0.334098, 0.4927161", \
+            "0.1402178, 0.1483554, 0.1602737, 0.1834869, 0.2013138, 0.2245377, 0.2543058, 0.2920675, 0.3397804, 0.4002628, 0.5783835");
         }
       }
     }

@@ -71,13 +71,13 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A";
-      value : 0.0145955;
+      value : 0.01679413;
     }
     leakage_power () {
       when : "A";
-      value : 0.01198769;
+      value : 0.01465478;
     }
-    cell_leakage_power : 0.01329159;
+    cell_leakage_power : 0.01572445;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -104,9 +104,9 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001867419;
-      rise_capacitance : 0.002024384;
-      fall_capacitance : 0.001710455;
+      capacitance : 0.0018785;
+      rise_capacitance : 0.002030085;
+      fall_capacitance : 0.001726914;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -126,65 +126,65 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1073142, 0.1164339, 0.1287633, 0.1526898, 0.1724805, 0.201255, 0.2441704, 0.3093562, 0.4091877, 0.5625687, 1.161364", \
-            "0.1132917, 0.1224104, 0.1347389, 0.1586669, 0.1784639, 0.2072477, 0.2501739, 0.3153642, 0.4152111, 0.5685916, 1.167317", \
-            "0.1219814, 0.1310985, 0.1434213, 0.1673328, 0.1871241, 0.215911, 0.2588469, 0.3240508, 0.4239086, 0.5772904, 1.175996", \
-            "0.138532, 0.1476398, 0.1599371, 0.1837921, 0.2035568, 0.2323351, 0.2752848, 0.3405164, 0.4404062, 0.5938175, 1.192594", \
-            "0.170332, 0.17939, 0.1916284, 0.2154076, 0.2351421, 0.2639098, 0.3068786, 0.3721579, 0.4721103, 0.6255819, 1.224416", \
-            "0.2213953, 0.2314322, 0.2444952, 0.2690445, 0.2889752, 0.3178002, 0.3607564, 0.4260253, 0.5259996, 0.6795182, 1.278484", \
-            "0.2531495, 0.2642028, 0.2782317, 0.3038382, 0.3242625, 0.3534681, 0.3965806, 0.4617928, 0.5617055, 0.7151982, 1.314168", \
-            "0.2885776, 0.300915, 0.3162825, 0.3433747, 0.3644239, 0.3940579, 0.4374283, 0.5028656, 0.6027068, 0.7561061, 1.354998", \
-            "0.3282852, 0.3421597, 0.3592962, 0.3885282, 0.4104959, 0.4407977, 0.4844914, 0.5499415, 0.6499699, 0.8033495, 1.402044", \
-            "0.3721988, 0.3878486, 0.4071595, 0.439396, 0.4627391, 0.4940809, 0.538352, 0.6039155, 0.7038022, 0.8573034, 1.455853", \
-            "0.4186484, 0.436244, 0.4580489, 0.4941169, 0.5194628, 0.5523957, 0.5976404, 0.6635143, 0.7632852, 0.9165656, 1.51521");
+            "0.1088803, 0.1180191, 0.1303307, 0.1541216, 0.1737305, 0.2021724, 0.2445188, 0.3087865, 0.4071912, 0.5583695, 1.148553", \
+            "0.1148943, 0.1240318, 0.1363425, 0.160135, 0.1797498, 0.2082011, 0.2505579, 0.3148293, 0.4132483, 0.564425, 1.154544", \
+            "0.123654, 0.1327899, 0.1450953, 0.1688726, 0.1884818, 0.2169359, 0.2593015, 0.3235866, 0.4220136, 0.5731926, 1.163287", \
+            "0.1403693, 0.1494974, 0.1617802, 0.1855044, 0.205088, 0.2335325, 0.2759097, 0.3402209, 0.4386787, 0.5898856, 1.180048", \
+            "0.1725882, 0.1816664, 0.1938895, 0.2175361, 0.2370881, 0.2655203, 0.3079155, 0.3722712, 0.4707893, 0.6220566, 1.21229", \
+            "0.2252968, 0.2353257, 0.2483393, 0.2727008, 0.2924246, 0.3209085, 0.3632929, 0.4276405, 0.5261822, 0.6774952, 1.26784", \
+            "0.258487, 0.2695486, 0.2835496, 0.3089998, 0.3292319, 0.3580975, 0.4006173, 0.4649081, 0.5633902, 0.7146775, 1.305028", \
+            "0.2959003, 0.3082535, 0.3236154, 0.3505847, 0.3714587, 0.4007701, 0.4435795, 0.5080865, 0.606485, 0.7576789, 1.347955", \
+            "0.3384251, 0.3523127, 0.3694556, 0.3986059, 0.4204214, 0.4504236, 0.4935774, 0.5581205, 0.6567121, 0.8078634, 1.397946", \
+            "0.386383, 0.4020315, 0.4213451, 0.4535321, 0.4767529, 0.5078258, 0.5515864, 0.6162629, 0.7147208, 0.8660079, 1.455924", \
+            "0.4385154, 0.4560829, 0.4778708, 0.5138905, 0.5391434, 0.5718453, 0.6166182, 0.681638, 0.7799944, 0.9310673, 1.521074");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.1318877, 0.140861, 0.1527715, 0.1748532, 0.1921451, 0.216124, 0.2503225, 0.3006434, 0.376584, 0.4927475, 0.9459147", \
-            "0.1387322, 0.1477044, 0.1596171, 0.1817087, 0.1990095, 0.2229978, 0.2572051, 0.3075306, 0.3834699, 0.4996332, 0.952685", \
-            "0.1487222, 0.1576883, 0.1695925, 0.1916757, 0.2089779, 0.2329723, 0.2671879, 0.317523, 0.3934718, 0.5096434, 0.9626613", \
-            "0.1677309, 0.1766871, 0.1885704, 0.2106168, 0.2279083, 0.2519053, 0.286134, 0.3364873, 0.4124541, 0.5286476, 0.9817099", \
-            "0.204284, 0.2132102, 0.2250434, 0.2470179, 0.2642885, 0.2882888, 0.3225438, 0.3729361, 0.4489466, 0.5651821, 1.01836", \
-            "0.271595, 0.2805848, 0.2924485, 0.3144488, 0.3317436, 0.3557838, 0.3900933, 0.4405486, 0.5166237, 0.6329212, 1.086171", \
-            "0.3193837, 0.3292067, 0.3418951, 0.3648044, 0.3824222, 0.4066649, 0.4410802, 0.4915709, 0.5676479, 0.6839455, 1.137245", \
-            "0.3753389, 0.3861935, 0.400064, 0.4245366, 0.4430389, 0.4681337, 0.5032181, 0.5539403, 0.6299884, 0.7462092, 1.199437", \
-            "0.4415853, 0.4536804, 0.4690585, 0.495682, 0.5153153, 0.5414738, 0.5774561, 0.6289573, 0.7054707, 0.8215761, 1.274537", \
-            "0.5197624, 0.5332957, 0.5504879, 0.5799385, 0.6011624, 0.6288064, 0.6660497, 0.7184079, 0.7953089, 0.9118918, 1.364532", \
-            "0.6092709, 0.6243841, 0.643623, 0.6764534, 0.6997842, 0.7294859, 0.7684854, 0.8221218, 0.8996266, 1.016189, 1.469163");
+            "0.1262673, 0.1350646, 0.1467924, 0.1686356, 0.1858085, 0.2097051, 0.2439101, 0.2943935, 0.3707139, 0.4875308, 0.9432813", \
+            "0.1329916, 0.141788, 0.1535177, 0.1753704, 0.1925521, 0.216458, 0.2506717, 0.30116, 0.377479, 0.4942954, 0.9499345", \
+            "0.1427923, 0.1515823, 0.163303, 0.1851463, 0.2023293, 0.2262417, 0.2604644, 0.3109629, 0.3872929, 0.5041174, 0.9597288", \
+            "0.1614194, 0.1701976, 0.1818936, 0.2036962, 0.2208689, 0.2447854, 0.2790236, 0.3295421, 0.4058935, 0.5227406, 0.978399", \
+            "0.1971929, 0.2059336, 0.2175732, 0.2393018, 0.2564561, 0.2803806, 0.3146504, 0.3652141, 0.4416131, 0.5585069, 1.014296", \
+            "0.2620715, 0.2710371, 0.2828063, 0.3046416, 0.3218489, 0.3458327, 0.3801671, 0.4307966, 0.5072597, 0.6242134, 1.080069", \
+            "0.3065579, 0.3163626, 0.3290461, 0.3519855, 0.3696893, 0.3939797, 0.4284629, 0.4791335, 0.5555885, 0.6725346, 1.128428", \
+            "0.3580432, 0.3688767, 0.3827377, 0.4072374, 0.4257867, 0.4509646, 0.4862116, 0.5372538, 0.6136925, 0.7305461, 1.186344", \
+            "0.418129, 0.4301961, 0.445558, 0.4721947, 0.4918728, 0.5181196, 0.5542547, 0.6060107, 0.6830141, 0.7998163, 1.255317", \
+            "0.4878479, 0.5013387, 0.5185015, 0.5479418, 0.569192, 0.5969142, 0.634311, 0.6869288, 0.7642525, 0.8814967, 1.336815", \
+            "0.5661431, 0.5811882, 0.6003721, 0.6331572, 0.6564836, 0.6862278, 0.7253587, 0.7792491, 0.8571781, 0.9744104, 1.430104");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02751854, 0.03450696, 0.04537285, 0.07041736, 0.09408061, 0.1313299, 0.1899437, 0.2815639, 0.4236715, 0.6429579, 1.50017", \
-            "0.02751821, 0.03450704, 0.04537497, 0.07041787, 0.0940802, 0.1313265, 0.1899416, 0.2815611, 0.4236713, 0.642955, 1.500174", \
-            "0.02751817, 0.03450807, 0.04537759, 0.07042587, 0.09408735, 0.1313322, 0.189945, 0.2815598, 0.4236756, 0.642959, 1.500177", \
-            "0.02752038, 0.03451561, 0.04540026, 0.07046132, 0.09411723, 0.1313515, 0.189952, 0.2815642, 0.4236763, 0.6429524, 1.500164", \
-            "0.02778594, 0.03477157, 0.0456345, 0.07063515, 0.09424312, 0.1314259, 0.1899861, 0.2815764, 0.4236774, 0.6429572, 1.500175", \
-            "0.03331507, 0.03969293, 0.04972911, 0.07331746, 0.09610422, 0.1325165, 0.1904781, 0.2817397, 0.4237101, 0.6429645, 1.500165", \
-            "0.03796822, 0.04431348, 0.05399885, 0.07684606, 0.09905446, 0.1346565, 0.191794, 0.2823575, 0.4238564, 0.6429774, 1.500163", \
-            "0.04364714, 0.05021394, 0.05969152, 0.08156321, 0.1029417, 0.1376909, 0.1939432, 0.283612, 0.4245374, 0.6431928, 1.500173", \
-            "0.05052174, 0.05760488, 0.06718357, 0.08812134, 0.1084666, 0.1418942, 0.1968247, 0.2855436, 0.4256025, 0.6438448, 1.500168", \
-            "0.05877077, 0.06662853, 0.07675571, 0.09711124, 0.1163202, 0.1480557, 0.201064, 0.2880767, 0.4272163, 0.6447603, 1.50058", \
-            "0.06836768, 0.07720622, 0.08828929, 0.1087975, 0.1270002, 0.1568292, 0.207337, 0.2919252, 0.4292341, 0.6460765, 1.501234");
+            "0.02777866, 0.03468845, 0.04541026, 0.07006959, 0.0933537, 0.1300137, 0.1877462, 0.2780615, 0.4182375, 0.6345982, 1.48046", \
+            "0.0277789, 0.03468883, 0.04540989, 0.07006971, 0.09335315, 0.1300115, 0.1877452, 0.2780582, 0.4182363, 0.634599, 1.480464", \
+            "0.02777935, 0.03468925, 0.04541352, 0.07007874, 0.09335991, 0.1300154, 0.1877432, 0.2780589, 0.4182339, 0.6345971, 1.480461", \
+            "0.02778093, 0.03469493, 0.04543339, 0.07011217, 0.09338991, 0.1300336, 0.1877522, 0.2780602, 0.4182366, 0.6345991, 1.480455", \
+            "0.02799881, 0.03491595, 0.04564342, 0.0702754, 0.09351014, 0.1301058, 0.1877863, 0.2780724, 0.4182382, 0.634599, 1.480463", \
+            "0.0334119, 0.03971746, 0.04960038, 0.07282722, 0.09526789, 0.1311262, 0.1882553, 0.2782322, 0.4182749, 0.6346026, 1.480458", \
+            "0.03809722, 0.04439349, 0.05394784, 0.07642134, 0.09825381, 0.1332797, 0.1895583, 0.2788299, 0.4184114, 0.6346163, 1.480464", \
+            "0.04378616, 0.05033547, 0.05970838, 0.08122052, 0.1022301, 0.1363973, 0.1917488, 0.2801039, 0.4190822, 0.6348172, 1.480463", \
+            "0.05064108, 0.05773329, 0.06725115, 0.08787118, 0.1078547, 0.1406909, 0.1947159, 0.2820818, 0.420164, 0.6354607, 1.480454", \
+            "0.0588324, 0.06671693, 0.07682536, 0.09693832, 0.1158109, 0.1469683, 0.199061, 0.2847033, 0.4218198, 0.6363791, 1.480845", \
+            "0.06832429, 0.07719941, 0.08829182, 0.108647, 0.1265669, 0.1558574, 0.2054552, 0.2886535, 0.4239115, 0.6377228, 1.48148");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
           values ( \
-            "0.02759031, 0.0334908, 0.04201979, 0.06034655, 0.07684259, 0.1021846, 0.1417943, 0.2042551, 0.3025256, 0.4558683, 1.059183", \
-            "0.02759006, 0.03349073, 0.04202008, 0.06034598, 0.07683863, 0.1021795, 0.1417933, 0.2042538, 0.3025305, 0.4558658, 1.059183", \
-            "0.02758983, 0.03349141, 0.04202297, 0.06035275, 0.07684563, 0.1021841, 0.1417946, 0.2042546, 0.3025256, 0.4558701, 1.059163", \
-            "0.02759061, 0.0334964, 0.04203888, 0.06038317, 0.07687548, 0.1022057, 0.1418045, 0.2042588, 0.3025255, 0.4558722, 1.059181", \
-            "0.02760972, 0.03353968, 0.04211622, 0.06048641, 0.07696797, 0.1022751, 0.1418466, 0.2042756, 0.3025298, 0.4558673, 1.059185", \
-            "0.02914747, 0.03480885, 0.04312185, 0.06120015, 0.07752277, 0.1026657, 0.1420815, 0.2043938, 0.302582, 0.4558854, 1.059166", \
-            "0.03344928, 0.03911558, 0.04713744, 0.06426622, 0.07991336, 0.1043339, 0.1430778, 0.2048985, 0.3027852, 0.4559336, 1.059187", \
-            "0.03884644, 0.04479447, 0.05288962, 0.06976004, 0.08502137, 0.1087396, 0.1463794, 0.2069264, 0.3036955, 0.4561887, 1.059172", \
-            "0.04558431, 0.05198013, 0.06040122, 0.07706509, 0.09183427, 0.1148312, 0.1515885, 0.2108938, 0.3061823, 0.4574279, 1.059205", \
-            "0.053895, 0.06086984, 0.06989137, 0.08676816, 0.101101, 0.1231792, 0.1585317, 0.2162238, 0.3100981, 0.4597328, 1.059689", \
-            "0.06377709, 0.07141343, 0.08124068, 0.0989123, 0.1130797, 0.1343062, 0.1680563, 0.2235344, 0.3149987, 0.4631228, 1.060912");
+            "0.02664374, 0.03252743, 0.04107631, 0.05950877, 0.07613122, 0.1017011, 0.1416881, 0.204703, 0.3037342, 0.4580802, 1.064827", \
+            "0.02664336, 0.03252801, 0.04107651, 0.05950792, 0.07612924, 0.1016953, 0.1416844, 0.2047055, 0.3037282, 0.4580724, 1.064828", \
+            "0.02664368, 0.03252882, 0.04108185, 0.05951732, 0.07613638, 0.1017018, 0.1416843, 0.2047005, 0.3037346, 0.4580801, 1.064811", \
+            "0.02664488, 0.03253567, 0.04110227, 0.05955117, 0.07616779, 0.1017252, 0.1416971, 0.2047096, 0.3037351, 0.4580801, 1.064828", \
+            "0.02667565, 0.03259568, 0.04119706, 0.05966905, 0.0762719, 0.1017985, 0.1417419, 0.2047243, 0.3037397, 0.4580751, 1.064824", \
+            "0.02900156, 0.03457052, 0.042759, 0.06070197, 0.07705149, 0.1023389, 0.1420659, 0.2048886, 0.3038024, 0.4580877, 1.06482", \
+            "0.03333129, 0.03902286, 0.04708692, 0.06434828, 0.08001865, 0.104497, 0.1433883, 0.2055417, 0.3040559, 0.4581609, 1.064812", \
+            "0.03872686, 0.04469908, 0.05283821, 0.06981896, 0.08517592, 0.1091031, 0.1469876, 0.2078795, 0.3052044, 0.4584688, 1.064812", \
+            "0.04544885, 0.05186861, 0.06032905, 0.07710603, 0.09198876, 0.1151494, 0.152157, 0.2119423, 0.3077966, 0.4598868, 1.064839", \
+            "0.05371082, 0.06071032, 0.06977012, 0.08674585, 0.1011927, 0.1234575, 0.1590895, 0.2171886, 0.3117088, 0.462263, 1.065504", \
+            "0.06348677, 0.07114478, 0.08101122, 0.0987657, 0.1130344, 0.1344539, 0.1685137, 0.2244423, 0.3165466, 0.465572, 1.066783");
         }
       }
     }

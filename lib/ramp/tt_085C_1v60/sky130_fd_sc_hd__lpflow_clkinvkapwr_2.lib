@@ -71,13 +71,13 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A";
-      value : 0.00416662;
+      value : 0.002918904;
     }
     leakage_power () {
       when : "A";
-      value : 0.009777573;
+      value : 0.0194837;
     }
-    cell_leakage_power : 0.006972097;
+    cell_leakage_power : 0.0112013;
     pg_pin ("KAPWR") {
       voltage_name : "KAPWR";
       pg_type : "backup_power";
@@ -104,9 +104,9 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004565026;
-      rise_capacitance : 0.005099197;
-      fall_capacitance : 0.004030855;
+      capacitance : 0.004599425;
+      rise_capacitance : 0.005120059;
+      fall_capacitance : 0.004078791;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -126,65 +126,65 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01904001, 0.02550566, 0.03504539, 0.05601768, 0.07480552, 0.1030106, 0.1454169, 0.2092326, 0.3053099, 0.4499671, 0.9960125", \
-            "0.02590703, 0.03226146, 0.0418811, 0.06303082, 0.08190838, 0.1101894, 0.1526575, 0.2165181, 0.3126165, 0.4572901, 1.003283", \
-            "0.03548781, 0.04251326, 0.05202235, 0.07320735, 0.09214388, 0.1204903, 0.1630206, 0.2269336, 0.3230811, 0.4677916, 1.013713", \
-            "0.04837834, 0.05887597, 0.07112652, 0.09250839, 0.1114416, 0.1398257, 0.1824134, 0.2463893, 0.3425918, 0.4873524, 1.033362", \
-            "0.06598282, 0.08151736, 0.09949226, 0.1284319, 0.1483158, 0.176626, 0.2192026, 0.2832082, 0.3794622, 0.5242753, 1.0704", \
-            "0.08887837, 0.1117518, 0.1382533, 0.1806008, 0.2092971, 0.2441641, 0.2876314, 0.351537, 0.4477564, 0.5925815, 1.138786", \
-            "0.1029658, 0.1306122, 0.1628198, 0.2143297, 0.2491297, 0.2912184, 0.3419489, 0.4064212, 0.5025485, 0.6473251, 1.193513", \
-            "0.118872, 0.1519817, 0.1908827, 0.2533731, 0.2955768, 0.3464776, 0.4075249, 0.4807339, 0.576881, 0.7215427, 1.267638", \
-            "0.137206, 0.1765812, 0.223336, 0.2990431, 0.3503056, 0.4120754, 0.4859279, 0.5740118, 0.6793825, 0.8238515, 1.369701", \
-            "0.1584883, 0.2049896, 0.2608388, 0.3522562, 0.4145072, 0.4896111, 0.5793033, 0.6859021, 0.8126137, 0.9652867, 1.510689", \
-            "0.1827058, 0.2370586, 0.3030495, 0.4123873, 0.4874508, 0.5783246, 0.6869604, 0.8158814, 0.9685244, 1.149659, 1.700203");
+            "0.01822939, 0.02431277, 0.03329306, 0.05304418, 0.07074293, 0.09731485, 0.137268, 0.1973937, 0.2879121, 0.4242029, 0.9386927", \
+            "0.02498967, 0.03096582, 0.04001847, 0.05993114, 0.07771068, 0.1043511, 0.14436, 0.2045257, 0.2950657, 0.4313724, 0.9457976", \
+            "0.03395891, 0.04102918, 0.04997136, 0.06991308, 0.08774528, 0.1144444, 0.1545079, 0.2147213, 0.3053057, 0.4416445, 0.9560018", \
+            "0.04562404, 0.05608396, 0.06825881, 0.0888259, 0.1066512, 0.1333823, 0.173496, 0.2337631, 0.3243983, 0.4607851, 0.9752174", \
+            "0.06087383, 0.07638757, 0.09431879, 0.1231099, 0.1427501, 0.1694094, 0.2095081, 0.269797, 0.360473, 0.496906, 1.011442", \
+            "0.0794729, 0.102282, 0.1287439, 0.1710018, 0.1995836, 0.234236, 0.2764658, 0.336659, 0.4272932, 0.5637284, 1.078331", \
+            "0.09020504, 0.1177094, 0.1498405, 0.2012682, 0.2359794, 0.2778934, 0.3282956, 0.3903515, 0.4808989, 0.6172814, 1.131856", \
+            "0.1016663, 0.1345044, 0.1732408, 0.2356122, 0.2777425, 0.3285045, 0.3892796, 0.461984, 0.5536145, 0.6898849, 1.204358", \
+            "0.114012, 0.1529288, 0.1993597, 0.2748312, 0.3260078, 0.3876636, 0.4612995, 0.5489579, 0.6535117, 0.7899626, 1.304191", \
+            "0.1271873, 0.1729893, 0.2282711, 0.3192114, 0.3813096, 0.4562862, 0.5458007, 0.6520579, 0.7781016, 0.928271, 1.44209", \
+            "0.1406937, 0.1940652, 0.2591686, 0.3676349, 0.4423904, 0.5330492, 0.6414988, 0.7701412, 0.9222386, 1.102326, 1.627457");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.02269071, 0.03013601, 0.04111651, 0.06507339, 0.08645515, 0.1185112, 0.1666759, 0.2391162, 0.3481958, 0.5124288, 1.132136", \
-            "0.02772378, 0.03523362, 0.04645784, 0.07079131, 0.09234833, 0.1245486, 0.1728248, 0.2453625, 0.3544753, 0.5187176, 1.138418", \
-            "0.03564979, 0.04351447, 0.05469725, 0.07920754, 0.1009068, 0.1332478, 0.1816457, 0.2542802, 0.3634738, 0.5277716, 1.14749", \
-            "0.04616823, 0.0572746, 0.07080634, 0.09544859, 0.1172117, 0.1496724, 0.1982079, 0.2709706, 0.3802712, 0.5446523, 1.164493", \
-            "0.05963765, 0.07526914, 0.09425351, 0.1261913, 0.1488179, 0.1812155, 0.2297942, 0.302655, 0.4120684, 0.5765552, 1.196557", \
-            "0.07556894, 0.09761938, 0.1243132, 0.1690423, 0.2004769, 0.23955, 0.2890229, 0.361748, 0.471147, 0.6356822, 1.255828", \
-            "0.08431654, 0.1105735, 0.1423423, 0.1955002, 0.2327919, 0.2790679, 0.3361323, 0.409459, 0.518697, 0.6831627, 1.303303", \
-            "0.09308332, 0.124248, 0.1619751, 0.225079, 0.2692932, 0.3240799, 0.3915099, 0.474214, 0.5834092, 0.747661, 1.36765", \
-            "0.1016227, 0.1385535, 0.183342, 0.2583265, 0.310846, 0.3758579, 0.4557462, 0.5535164, 0.6730157, 0.8368059, 1.456348", \
-            "0.1093714, 0.1530207, 0.206121, 0.2952372, 0.3577049, 0.4350038, 0.5298871, 0.6458061, 0.7871453, 0.9604799, 1.57904", \
-            "0.1153662, 0.1665752, 0.2291256, 0.3344956, 0.4085063, 0.5001338, 0.6125656, 0.7497633, 0.9167328, 1.119857, 1.74428");
+            "0.02346913, 0.03122195, 0.042636, 0.06748908, 0.0896496, 0.122862, 0.1727551, 0.2477911, 0.3607688, 0.5308684, 1.172706", \
+            "0.02851716, 0.03632237, 0.04798827, 0.0732497, 0.0956045, 0.1289778, 0.1789961, 0.2541373, 0.3671564, 0.5372737, 1.179116", \
+            "0.0367562, 0.04470916, 0.05632037, 0.08176296, 0.1042715, 0.1377998, 0.1879539, 0.2632037, 0.3763128, 0.5464897, 1.188355", \
+            "0.04809746, 0.05924997, 0.07285828, 0.09824751, 0.1208213, 0.1544793, 0.2047851, 0.2801778, 0.3934063, 0.5636784, 1.205678", \
+            "0.06313024, 0.07879515, 0.09785128, 0.1299594, 0.1529658, 0.1865568, 0.2369122, 0.3124178, 0.4257762, 0.5961669, 1.238348", \
+            "0.08202863, 0.104051, 0.1307807, 0.175668, 0.2072573, 0.2465533, 0.2972054, 0.3725775, 0.4859329, 0.6563883, 1.298747", \
+            "0.09323055, 0.1193876, 0.1511386, 0.2044178, 0.2418592, 0.2883652, 0.345758, 0.4211652, 0.5343625, 0.7047562, 1.347126", \
+            "0.10541, 0.1363642, 0.1739791, 0.2371213, 0.281463, 0.3364759, 0.4042485, 0.4874338, 0.6002779, 0.7704623, 1.412697", \
+            "0.1187703, 0.1553319, 0.1998573, 0.2747247, 0.3273165, 0.392523, 0.4727515, 0.5710291, 0.6915591, 0.8612814, 1.503089", \
+            "0.1333292, 0.1763986, 0.2290167, 0.3177558, 0.3801843, 0.4575983, 0.5527823, 0.6692126, 0.8113067, 0.9872782, 1.628118", \
+            "0.1486453, 0.1990188, 0.2608012, 0.3654115, 0.4391955, 0.5307836, 0.6434109, 0.7810753, 0.9488163, 1.153054, 1.796503");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01310085, 0.02139113, 0.03443408, 0.06400266, 0.09075683, 0.1310425, 0.1917141, 0.2830787, 0.420671, 0.6278777, 1.409871", \
-            "0.01334374, 0.02139114, 0.03443225, 0.06400262, 0.09075626, 0.1310433, 0.1917138, 0.2830796, 0.4206699, 0.6278797, 1.409872", \
-            "0.01770407, 0.02358916, 0.03492099, 0.06400289, 0.090757, 0.1310427, 0.1917148, 0.2830794, 0.4206711, 0.6278739, 1.409869", \
-            "0.02661012, 0.03311969, 0.04134482, 0.06585509, 0.0909608, 0.1310445, 0.1917142, 0.2830757, 0.4206689, 0.62788, 1.409859", \
-            "0.04009641, 0.04883229, 0.05947673, 0.07883563, 0.09939848, 0.1343913, 0.1919217, 0.2830797, 0.4206729, 0.6278799, 1.409865", \
-            "0.06092491, 0.07348911, 0.08811155, 0.1125107, 0.1299503, 0.15707, 0.2053012, 0.2870094, 0.4206689, 0.6278772, 1.409873", \
-            "0.07513045, 0.09057309, 0.1082381, 0.1369285, 0.1571966, 0.182977, 0.2249723, 0.29923, 0.4243699, 0.6278745, 1.409864", \
-            "0.09218972, 0.111213, 0.1328133, 0.1671029, 0.1907642, 0.2204313, 0.2587808, 0.3241573, 0.4388102, 0.6307195, 1.409872", \
-            "0.1130464, 0.1364192, 0.1630565, 0.2047358, 0.2328825, 0.2675334, 0.3107568, 0.368581, 0.4704112, 0.6473774, 1.409869", \
-            "0.1387816, 0.167244, 0.2001135, 0.2514016, 0.285485, 0.3267233, 0.3771759, 0.4400005, 0.5284807, 0.6869854, 1.410245", \
-            "0.170041, 0.2041194, 0.2442219, 0.3073363, 0.34899, 0.3987038, 0.4584376, 0.5313541, 0.6222628, 0.7600125, 1.427927");
+            "0.01251238, 0.02035823, 0.03270788, 0.06070295, 0.08603325, 0.1241757, 0.1816136, 0.2681136, 0.3983769, 0.5945516, 1.334897", \
+            "0.01298169, 0.02035833, 0.03270918, 0.06070358, 0.08603155, 0.1241752, 0.1816138, 0.2681134, 0.3983776, 0.5945445, 1.334897", \
+            "0.01782116, 0.02309568, 0.03352782, 0.06070374, 0.08603244, 0.1241754, 0.1816146, 0.268113, 0.3983758, 0.5945514, 1.334896", \
+            "0.02661878, 0.03306847, 0.04078521, 0.06327596, 0.08658775, 0.1241754, 0.1816146, 0.2681135, 0.3983761, 0.5945493, 1.334888", \
+            "0.04014677, 0.04885475, 0.05938394, 0.07779864, 0.09655662, 0.1288342, 0.1823148, 0.2681117, 0.3983784, 0.5945514, 1.334885", \
+            "0.0608546, 0.07350604, 0.08813606, 0.1123305, 0.1297069, 0.1543233, 0.1984886, 0.2740705, 0.3985602, 0.5945425, 1.334897", \
+            "0.07489, 0.09047961, 0.1082455, 0.1368597, 0.1569181, 0.1823043, 0.2203965, 0.2885346, 0.4044634, 0.5945517, 1.334877", \
+            "0.0917018, 0.1109017, 0.1327001, 0.1670879, 0.1906358, 0.2199839, 0.2570348, 0.3164861, 0.421922, 0.6000147, 1.334893", \
+            "0.1122455, 0.1357671, 0.1626716, 0.204658, 0.2328264, 0.2672952, 0.3100256, 0.3648702, 0.4577036, 0.6207974, 1.334885", \
+            "0.1376252, 0.1661349, 0.1992719, 0.2510638, 0.2853483, 0.3266054, 0.3767569, 0.4388036, 0.5213378, 0.6661415, 1.337236", \
+            "0.1685236, 0.2024777, 0.2427489, 0.306475, 0.3485188, 0.3985031, 0.4582134, 0.5306145, 0.6202927, 0.7467498, 1.362487");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
           values ( \
-            "0.01309621, 0.02183169, 0.03559301, 0.06681721, 0.09507725, 0.1376417, 0.2017414, 0.2982728, 0.4436531, 0.6625769, 1.48883", \
-            "0.01309681, 0.02183069, 0.03559401, 0.06681777, 0.09507902, 0.1376413, 0.2017377, 0.2982736, 0.4436513, 0.6625855, 1.488834", \
-            "0.01636895, 0.02325136, 0.03577181, 0.06681748, 0.0950779, 0.1376409, 0.2017376, 0.2982729, 0.4436519, 0.6625778, 1.488836", \
-            "0.02413114, 0.03157826, 0.04139244, 0.06817692, 0.09514269, 0.1376389, 0.2017406, 0.2982726, 0.4436515, 0.6625816, 1.488826", \
-            "0.03597723, 0.04607119, 0.05835425, 0.08062608, 0.1030164, 0.1405774, 0.2018569, 0.298272, 0.4436492, 0.6625782, 1.488836", \
-            "0.05399136, 0.06803917, 0.08472591, 0.1129684, 0.1334501, 0.1632309, 0.2150745, 0.3020398, 0.4436526, 0.6625807, 1.488837", \
-            "0.06649609, 0.08321323, 0.1029058, 0.1358038, 0.1593498, 0.1894001, 0.2350581, 0.3144964, 0.4473096, 0.6625867, 1.488837", \
-            "0.0818494, 0.1017362, 0.1250497, 0.1635912, 0.1908654, 0.2253803, 0.2694916, 0.3400411, 0.4622267, 0.6654894, 1.488827", \
-            "0.1010634, 0.1247407, 0.1524612, 0.1979384, 0.2298091, 0.2697857, 0.3201406, 0.385564, 0.4948575, 0.6828949, 1.488831", \
-            "0.1252468, 0.1534217, 0.1864747, 0.240467, 0.2780075, 0.3247292, 0.3830367, 0.4563089, 0.5546484, 0.7240828, 1.48928", \
-            "0.1550332, 0.188343, 0.2276205, 0.2917348, 0.3360739, 0.3908993, 0.4587655, 0.5432449, 0.6493778, 0.7995912, 1.508269");
+            "0.01353566, 0.02257362, 0.03681269, 0.069119, 0.09835954, 0.1423966, 0.2087173, 0.3085924, 0.4590097, 0.6855299, 1.540408", \
+            "0.01353533, 0.02257269, 0.03681139, 0.06911773, 0.09835757, 0.142397, 0.2087147, 0.3085951, 0.4590051, 0.6855214, 1.540404", \
+            "0.01644245, 0.02372987, 0.03687081, 0.06911804, 0.09835878, 0.1423967, 0.2087155, 0.3085909, 0.4590105, 0.6855298, 1.540391", \
+            "0.02424145, 0.03174585, 0.04196873, 0.07012404, 0.0983582, 0.142395, 0.2087147, 0.3085951, 0.4590074, 0.6855288, 1.540408", \
+            "0.0360789, 0.04625928, 0.05864588, 0.0816324, 0.1052455, 0.1446474, 0.2087156, 0.3085948, 0.45901, 0.6855306, 1.540393", \
+            "0.05399506, 0.0681728, 0.08501898, 0.1135142, 0.1341058, 0.1655921, 0.2201831, 0.3113056, 0.4590084, 0.6855253, 1.540397", \
+            "0.06639591, 0.08325524, 0.1031438, 0.1363619, 0.1601206, 0.1905277, 0.2388165, 0.3223908, 0.4614554, 0.6855299, 1.540403", \
+            "0.08160802, 0.1016274, 0.1251664, 0.1641078, 0.1916502, 0.2264817, 0.2715295, 0.3461004, 0.4745151, 0.6871803, 1.540395", \
+            "0.1006461, 0.1244142, 0.1523667, 0.1983264, 0.230534, 0.2709097, 0.3217347, 0.3891993, 0.5046357, 0.7020417, 1.540406", \
+            "0.1246286, 0.1528121, 0.1860627, 0.2405946, 0.2785525, 0.3257789, 0.3846714, 0.4586296, 0.5610288, 0.7397602, 1.540406", \
+            "0.1542132, 0.1874066, 0.2267923, 0.2914425, 0.3362673, 0.391714, 0.4603188, 0.5456453, 0.6527677, 0.8106683, 1.554667");
         }
       }
     }

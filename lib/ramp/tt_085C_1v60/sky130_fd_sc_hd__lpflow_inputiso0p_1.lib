@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.008174066;
+      value : 0.01644262;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.00650868;
+      value : 0.01658235;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.0119897;
+      value : 0.008631864;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.008034844;
+      value : 0.01762736;
     }
-    cell_leakage_power : 0.008676823;
+    cell_leakage_power : 0.01482105;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001494086;
-      rise_capacitance : 0.001489798;
-      fall_capacitance : 0.001498375;
+      capacitance : 0.001492684;
+      rise_capacitance : 0.001487901;
+      fall_capacitance : 0.001497467;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001377166;
-      rise_capacitance : 0.001368857;
-      fall_capacitance : 0.001385475;
+      capacitance : 0.001375903;
+      rise_capacitance : 0.001364713;
+      fall_capacitance : 0.001387093;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.11096, 0.1276744, 0.1470187, 0.1823981, 0.2105088, 0.2496115, 0.3043875, 0.381413, 0.4900639, 0.6432716, 1.165066", \
-            "0.116898, 0.1336115, 0.1529555, 0.1883458, 0.2164722, 0.2555931, 0.3103868, 0.3874556, 0.4960971, 0.6493146, 1.170889", \
-            "0.1240475, 0.1407522, 0.1600785, 0.1954508, 0.2235807, 0.2627132, 0.3175223, 0.3946026, 0.5032413, 0.656526, 1.178609", \
-            "0.1364598, 0.1531051, 0.1723705, 0.2076899, 0.2358158, 0.2749675, 0.3298106, 0.4069293, 0.515597, 0.6688894, 1.190813", \
-            "0.1588032, 0.1754817, 0.1947287, 0.2300125, 0.2581359, 0.2973068, 0.3521936, 0.4293706, 0.538097, 0.6914355, 1.213269", \
-            "0.1924724, 0.2099794, 0.2298103, 0.2656787, 0.2939774, 0.3331855, 0.3880907, 0.4653073, 0.5740943, 0.7274989, 1.249473", \
-            "0.2144405, 0.2324915, 0.2526766, 0.2887812, 0.317233, 0.3567338, 0.4118235, 0.4890472, 0.5978454, 0.7512733, 1.273296", \
-            "0.239218, 0.2580345, 0.2787239, 0.3152173, 0.3437535, 0.3832557, 0.4384931, 0.5160914, 0.6249168, 0.7783504, 1.300402", \
-            "0.2665406, 0.2864905, 0.3079198, 0.3450122, 0.373708, 0.4132562, 0.4684538, 0.5460081, 0.6552448, 0.8088279, 1.330886", \
-            "0.2952536, 0.3169299, 0.3394828, 0.3775087, 0.4064827, 0.4461498, 0.5013368, 0.5788136, 0.6879527, 0.8418457, 1.364175", \
-            "0.3227408, 0.346867, 0.3711253, 0.4106003, 0.4400408, 0.4799503, 0.5351838, 0.6125933, 0.7216319, 0.8754142, 1.398312");
+            "0.1084396, 0.123996, 0.1417397, 0.1737625, 0.1990132, 0.2340296, 0.2830071, 0.3518387, 0.4489239, 0.585818, 1.052059", \
+            "0.1144345, 0.1299902, 0.1477343, 0.1797678, 0.2050337, 0.2400654, 0.2890567, 0.357929, 0.455009, 0.5919121, 1.057918", \
+            "0.1216434, 0.1371905, 0.1549184, 0.186938, 0.2122076, 0.2472503, 0.2962573, 0.3651391, 0.4622124, 0.5991809, 1.065733", \
+            "0.1341397, 0.1496323, 0.1673064, 0.1992812, 0.2245497, 0.25961, 0.3086468, 0.3775615, 0.4746602, 0.6116303, 1.077998", \
+            "0.1566034, 0.1721499, 0.1898211, 0.2217763, 0.2470458, 0.2821258, 0.3312014, 0.4001685, 0.4973146, 0.6343218, 1.100583", \
+            "0.1905342, 0.206953, 0.2252521, 0.2578244, 0.283351, 0.3185109, 0.3676135, 0.4366128, 0.53381, 0.670875, 1.137258", \
+            "0.2127985, 0.2298146, 0.2485195, 0.2814148, 0.3070552, 0.3424738, 0.3918426, 0.460873, 0.5580785, 0.6951558, 1.161579", \
+            "0.2380017, 0.2558715, 0.2751538, 0.3085337, 0.3343097, 0.3697711, 0.4191929, 0.4885698, 0.5859078, 0.7229854, 1.189424", \
+            "0.2658667, 0.285023, 0.3051612, 0.339276, 0.3652798, 0.4008438, 0.4502622, 0.5195762, 0.6171683, 0.7545363, 1.220968", \
+            "0.295223, 0.3163215, 0.3377773, 0.3730347, 0.3994167, 0.4351836, 0.4846455, 0.5539046, 0.651408, 0.7888891, 1.255723", \
+            "0.3235071, 0.3472186, 0.3706634, 0.4077021, 0.4347026, 0.4708389, 0.520429, 0.5896552, 0.687067, 0.8244424, 1.29178");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1520425, 0.1655113, 0.1795158, 0.2021552, 0.2184621, 0.2397419, 0.268034, 0.3064093, 0.3593782, 0.4335001, 0.6848846", \
-            "0.1580939, 0.1715704, 0.1855877, 0.2082467, 0.2245636, 0.2458526, 0.2741489, 0.3125175, 0.3654853, 0.4395494, 0.6908883", \
-            "0.1675478, 0.1810107, 0.1950224, 0.2176869, 0.2340102, 0.2553064, 0.283611, 0.3219864, 0.3749619, 0.4490277, 0.700302", \
-            "0.1862645, 0.1997005, 0.2136885, 0.236343, 0.2526706, 0.2739752, 0.3022902, 0.3406778, 0.3936641, 0.4677451, 0.7190405", \
-            "0.2230631, 0.2364476, 0.2503948, 0.2730302, 0.2893656, 0.3106868, 0.339023, 0.3774326, 0.4304431, 0.5045478, 0.7559044", \
-            "0.2921453, 0.3054917, 0.3194258, 0.3420845, 0.3584507, 0.3798133, 0.4081967, 0.4466532, 0.4997072, 0.5738511, 0.8252869", \
-            "0.3441159, 0.3581678, 0.3725311, 0.3955188, 0.4120127, 0.4334791, 0.4619409, 0.500452, 0.5535392, 0.6277032, 0.879165", \
-            "0.4057246, 0.4210358, 0.4364341, 0.4606871, 0.4778221, 0.4998712, 0.5287116, 0.56742, 0.6205828, 0.6947613, 0.9462248", \
-            "0.4794545, 0.4964018, 0.513154, 0.538964, 0.5569007, 0.5797279, 0.6093735, 0.6488188, 0.7025198, 0.7768164, 1.028202", \
-            "0.5675747, 0.5865331, 0.6050518, 0.6329603, 0.6519588, 0.6758079, 0.7063701, 0.7465278, 0.8007301, 0.8756016, 1.127374", \
-            "0.6700549, 0.6913228, 0.7119574, 0.7425619, 0.7629533, 0.7881276, 0.8198936, 0.8610415, 0.9159017, 0.9910412, 1.243593");
+            "0.1561565, 0.1699606, 0.1844123, 0.2078887, 0.224854, 0.2470485, 0.2766381, 0.3168808, 0.372546, 0.4505426, 0.7151429", \
+            "0.1622387, 0.176049, 0.1905123, 0.2140081, 0.2309837, 0.2531873, 0.2827811, 0.3230169, 0.3786802, 0.4566082, 0.7211703", \
+            "0.1717187, 0.1855167, 0.1999738, 0.2234738, 0.2404555, 0.2626666, 0.2922685, 0.3325119, 0.3881825, 0.4661109, 0.7306137", \
+            "0.1904582, 0.2042333, 0.2186674, 0.2421539, 0.2591385, 0.2813573, 0.3109699, 0.3512253, 0.4069088, 0.4848526, 0.7493698", \
+            "0.2272823, 0.2410122, 0.2554036, 0.278863, 0.2958507, 0.3180836, 0.3477168, 0.3879944, 0.4437026, 0.5216686, 0.7862561", \
+            "0.2964905, 0.310162, 0.3245233, 0.3479857, 0.364996, 0.3872647, 0.4169422, 0.4572679, 0.5130229, 0.5910328, 0.8557161", \
+            "0.3490681, 0.3633258, 0.3780071, 0.4017242, 0.4188362, 0.4411891, 0.4709326, 0.5113065, 0.5670924, 0.645126, 0.9098241", \
+            "0.4116043, 0.4270261, 0.4427102, 0.4676278, 0.4853388, 0.5082003, 0.538252, 0.5787822, 0.6346265, 0.7126719, 0.9773799", \
+            "0.4865394, 0.5034846, 0.5204334, 0.5468269, 0.565303, 0.5889334, 0.6197764, 0.6610147, 0.7172974, 0.7954115, 1.060042", \
+            "0.5761741, 0.595002, 0.6136138, 0.641979, 0.6614636, 0.6860633, 0.717764, 0.7596472, 0.8164467, 0.895154, 1.160042", \
+            "0.6804396, 0.7014248, 0.7220489, 0.7529603, 0.7737534, 0.7996056, 0.8324393, 0.8752329, 0.9326056, 1.011508, 1.277312");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03346276, 0.05030468, 0.0724831, 0.1176133, 0.1556531, 0.2099821, 0.2872987, 0.3969665, 0.5521424, 0.7714338, 1.518514", \
-            "0.03346748, 0.05030957, 0.07248786, 0.1176144, 0.1556542, 0.2099806, 0.2873, 0.3969662, 0.5521451, 0.7714338, 1.518518", \
-            "0.03346194, 0.05030844, 0.07248876, 0.1176179, 0.1556553, 0.2099805, 0.287297, 0.3969624, 0.5521412, 0.7714343, 1.518518", \
-            "0.03344874, 0.05031467, 0.0725063, 0.1176295, 0.1556611, 0.2099806, 0.2872961, 0.3969657, 0.5521401, 0.7714277, 1.518513", \
-            "0.03411506, 0.05071552, 0.07275007, 0.1177362, 0.1557157, 0.2100063, 0.2873032, 0.3969642, 0.5521406, 0.7714342, 1.518514", \
-            "0.03669398, 0.05331011, 0.075155, 0.1194525, 0.1569575, 0.2107896, 0.2876715, 0.3970496, 0.5521583, 0.7714331, 1.518519", \
-            "0.03864214, 0.05510515, 0.0766235, 0.1207062, 0.1581626, 0.2117616, 0.288454, 0.3976271, 0.5523695, 0.7714452, 1.518518", \
-            "0.04141601, 0.05762093, 0.07874919, 0.1221357, 0.1592383, 0.2128194, 0.2893387, 0.3983388, 0.5530179, 0.7718682, 1.518511", \
-            "0.04546233, 0.06127974, 0.08183951, 0.1242799, 0.1608089, 0.2137953, 0.290144, 0.3991336, 0.5536872, 0.7725043, 1.51861", \
-            "0.0511862, 0.06665899, 0.08644209, 0.1275408, 0.1632536, 0.2154418, 0.2910937, 0.399724, 0.5544027, 0.7731535, 1.519295", \
-            "0.05858532, 0.07413805, 0.09312615, 0.1324359, 0.1670096, 0.2180528, 0.2927018, 0.4005642, 0.5548164, 0.7738095, 1.519949");
+            "0.03188947, 0.04712285, 0.06701916, 0.1074161, 0.1415116, 0.1902951, 0.2598467, 0.3586426, 0.4985483, 0.6963407, 1.370252", \
+            "0.03189598, 0.04712787, 0.06702416, 0.1074178, 0.1415129, 0.1902946, 0.2598497, 0.3586427, 0.4985532, 0.6963355, 1.370235", \
+            "0.03188944, 0.04712678, 0.0670278, 0.1074208, 0.1415138, 0.1902948, 0.2598485, 0.3586433, 0.4985465, 0.6963403, 1.370245", \
+            "0.03187605, 0.04713268, 0.06704323, 0.1074346, 0.1415211, 0.1902974, 0.259845, 0.3586391, 0.4985509, 0.6963292, 1.370254", \
+            "0.03261481, 0.04759062, 0.06733147, 0.1075691, 0.1415967, 0.1903311, 0.2598589, 0.3586449, 0.4985478, 0.6963383, 1.370244", \
+            "0.03527651, 0.05030682, 0.06983894, 0.1094668, 0.1430065, 0.1912624, 0.2603586, 0.3587931, 0.4985752, 0.6963387, 1.370242", \
+            "0.03736215, 0.05226442, 0.07151722, 0.110802, 0.1443026, 0.1923254, 0.2611904, 0.3594402, 0.4989101, 0.6963709, 1.370251", \
+            "0.04037223, 0.05503861, 0.07390906, 0.1124927, 0.1455426, 0.1934014, 0.2621509, 0.3601858, 0.4995443, 0.6968871, 1.37024", \
+            "0.04474498, 0.05911015, 0.0774182, 0.1150204, 0.1474521, 0.1946788, 0.2630178, 0.3610226, 0.5002231, 0.6975027, 1.370499", \
+            "0.05076794, 0.06505253, 0.08266604, 0.118873, 0.1504185, 0.1967462, 0.2642734, 0.3616923, 0.5009298, 0.6981426, 1.371153", \
+            "0.05830151, 0.07310833, 0.09019554, 0.1246703, 0.1549763, 0.2000108, 0.2663606, 0.362832, 0.5014098, 0.6986902, 1.371769");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02956195, 0.03871813, 0.04952304, 0.06960872, 0.08576417, 0.1085147, 0.1409671, 0.1876432, 0.254871, 0.3513655, 0.6844564", \
-            "0.0295645, 0.03871969, 0.04952202, 0.06960469, 0.08576215, 0.108513, 0.1409627, 0.1876414, 0.2548799, 0.351358, 0.6844802", \
-            "0.02956405, 0.03872269, 0.04952771, 0.06960839, 0.08575932, 0.1085083, 0.1409621, 0.1876311, 0.2548792, 0.3513776, 0.6844909", \
-            "0.02956499, 0.03873443, 0.04954797, 0.06962873, 0.08577373, 0.1085191, 0.1409622, 0.1876354, 0.254866, 0.351366, 0.6844783", \
-            "0.02957307, 0.03878137, 0.04961455, 0.06969073, 0.08581946, 0.1085509, 0.1409831, 0.1876441, 0.2548741, 0.3513782, 0.6844652", \
-            "0.02997969, 0.03914983, 0.04993738, 0.06992912, 0.08601139, 0.1086898, 0.1410773, 0.1877057, 0.2549104, 0.3513991, 0.6844885", \
-            "0.03304397, 0.04173745, 0.05200109, 0.07133242, 0.08708534, 0.1094721, 0.1416288, 0.1880559, 0.2551246, 0.3514935, 0.684519", \
-            "0.03761437, 0.04640302, 0.05660013, 0.07562646, 0.09097685, 0.112745, 0.1441345, 0.1897726, 0.2560851, 0.351971, 0.6845895", \
-            "0.04344388, 0.05246234, 0.06258073, 0.0812063, 0.09629706, 0.1177555, 0.1487214, 0.1935666, 0.2589274, 0.3538257, 0.6849073", \
-            "0.05067296, 0.06017475, 0.07039972, 0.08866013, 0.1033244, 0.124167, 0.1542903, 0.1983631, 0.2630137, 0.3568944, 0.6863246", \
-            "0.05921545, 0.06941672, 0.08003031, 0.09815497, 0.1124069, 0.1325552, 0.1616986, 0.2044864, 0.2676529, 0.3605165, 0.6883142");
+            "0.03020653, 0.03979541, 0.05107761, 0.07208183, 0.08903228, 0.1129619, 0.1471642, 0.1963851, 0.2672769, 0.3689237, 0.7193237", \
+            "0.03020765, 0.0397957, 0.05107701, 0.07207825, 0.08902498, 0.1129614, 0.1471648, 0.1963835, 0.2672834, 0.3689189, 0.7193242", \
+            "0.03020776, 0.03979906, 0.05108152, 0.07208128, 0.08902655, 0.1129562, 0.1471541, 0.1963883, 0.2672818, 0.3689269, 0.7193421", \
+            "0.03020705, 0.03980728, 0.05109833, 0.07210008, 0.08903711, 0.1129675, 0.1471656, 0.1963906, 0.2672796, 0.3689243, 0.7193221", \
+            "0.03021023, 0.03984208, 0.05115654, 0.07215868, 0.08908718, 0.1130002, 0.1471845, 0.1963989, 0.267281, 0.3689272, 0.7193296", \
+            "0.0304981, 0.04013364, 0.05142903, 0.07237179, 0.08926026, 0.1131264, 0.147259, 0.1964496, 0.2673095, 0.3689454, 0.7193468", \
+            "0.03320235, 0.04236433, 0.05318552, 0.07354135, 0.09015837, 0.1137862, 0.1477236, 0.1967459, 0.2674793, 0.3690289, 0.7193629", \
+            "0.03753541, 0.04683901, 0.05760983, 0.07764134, 0.09380146, 0.1167835, 0.1499751, 0.1982225, 0.268306, 0.3694336, 0.7194233", \
+            "0.04309076, 0.05262855, 0.06333819, 0.08303025, 0.09897809, 0.1216672, 0.1543982, 0.201826, 0.2709343, 0.3710663, 0.7196828", \
+            "0.05000151, 0.06003307, 0.07084361, 0.09018366, 0.1057229, 0.1278084, 0.1597451, 0.2064521, 0.2748575, 0.373951, 0.7209789", \
+            "0.05818205, 0.06894416, 0.08014457, 0.09932537, 0.1144404, 0.1358332, 0.1667908, 0.2122221, 0.2792203, 0.377471, 0.7228687");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2052973, 0.222047, 0.2413698, 0.2767499, 0.3049128, 0.3441062, 0.3989996, 0.4761825, 0.5848815, 0.7383287, 1.260235", \
-            "0.2104092, 0.2271528, 0.2464759, 0.2818579, 0.310022, 0.349216, 0.4041067, 0.4812709, 0.5899826, 0.7433043, 1.265217", \
-            "0.2195541, 0.2362931, 0.2556164, 0.2909984, 0.3191634, 0.3583592, 0.413254, 0.4904243, 0.5991396, 0.7524629, 1.274281", \
-            "0.2383362, 0.2550721, 0.2743952, 0.3097762, 0.3379405, 0.3771374, 0.4320347, 0.5092122, 0.6179368, 0.771276, 1.293137", \
-            "0.2752665, 0.2920016, 0.311323, 0.3466998, 0.3748614, 0.4140581, 0.4689584, 0.5461451, 0.654885, 0.8082509, 1.330226", \
-            "0.3405257, 0.3572647, 0.3765787, 0.411937, 0.4400913, 0.4792867, 0.5341957, 0.6113984, 0.7201601, 0.8735449, 1.39553", \
-            "0.3857805, 0.4025949, 0.421952, 0.457339, 0.4855005, 0.5247011, 0.5796177, 0.6568326, 0.7656077, 0.9190015, 1.440959", \
-            "0.438975, 0.4558575, 0.4752625, 0.5107126, 0.5389249, 0.5781644, 0.633102, 0.7103309, 0.8191238, 0.9725383, 1.494589", \
-            "0.5029434, 0.51993, 0.5394013, 0.5749089, 0.6031322, 0.642389, 0.6973608, 0.7746447, 0.8834587, 1.03689, 1.558966", \
-            "0.5798513, 0.5969912, 0.6165568, 0.6521553, 0.6804277, 0.7197355, 0.7747351, 0.852008, 0.9608538, 1.114329, 1.636425", \
-            "0.6699274, 0.6872948, 0.7069945, 0.7427099, 0.7710413, 0.8104122, 0.8654708, 0.9427792, 1.051624, 1.205093, 1.727242");
+            "0.1991124, 0.2147143, 0.2324504, 0.2644928, 0.2897991, 0.3249002, 0.3739828, 0.4429553, 0.5400773, 0.6771859, 1.143517", \
+            "0.2043201, 0.2199155, 0.2376517, 0.2696951, 0.295002, 0.3301031, 0.3791818, 0.4481369, 0.5452681, 0.6822678, 1.14862", \
+            "0.2133778, 0.2289682, 0.2467044, 0.2787481, 0.3040549, 0.3391581, 0.3882397, 0.457199, 0.5543324, 0.6913238, 1.15759", \
+            "0.2318446, 0.2474317, 0.2651676, 0.2972101, 0.3225163, 0.3576207, 0.406705, 0.4756695, 0.5728156, 0.7098237, 1.176124", \
+            "0.2680457, 0.2836321, 0.3013665, 0.3334048, 0.3587091, 0.3938128, 0.4429006, 0.5118751, 0.6090334, 0.7460613, 1.212443", \
+            "0.330796, 0.346393, 0.3641252, 0.3961523, 0.4214532, 0.4565589, 0.5056566, 0.5746493, 0.6718303, 0.8088814, 1.275326", \
+            "0.3732616, 0.3889601, 0.4067557, 0.4388318, 0.4641472, 0.4992642, 0.5483714, 0.6173733, 0.7145634, 0.8516247, 1.318019", \
+            "0.4226811, 0.438449, 0.4562898, 0.4884162, 0.5137739, 0.5489443, 0.5980865, 0.6671056, 0.7643119, 0.9013866, 1.367851", \
+            "0.4813021, 0.4971918, 0.5151088, 0.5473091, 0.5726912, 0.6078721, 0.6570328, 0.7261033, 0.8233435, 0.9604314, 1.426911", \
+            "0.5506574, 0.5667281, 0.5847546, 0.6170532, 0.6424837, 0.6777168, 0.7269229, 0.7959942, 0.8932343, 1.030376, 1.496875", \
+            "0.6303843, 0.6467253, 0.6649104, 0.6973402, 0.7228288, 0.7581229, 0.8073913, 0.8765044, 0.9737686, 1.110888, 1.577432");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.1702504, 0.1835243, 0.1973667, 0.2197841, 0.2359542, 0.2570867, 0.2852262, 0.3234266, 0.3763124, 0.4502852, 0.7014084", \
-            "0.1762842, 0.1895544, 0.2033976, 0.2258177, 0.2419912, 0.2631271, 0.2912662, 0.3294876, 0.3823195, 0.4562795, 0.7074393", \
-            "0.1845624, 0.1978184, 0.2116536, 0.2340707, 0.2502451, 0.2713824, 0.299526, 0.3377539, 0.3906097, 0.4645939, 0.7158536", \
-            "0.199381, 0.2126191, 0.2264417, 0.2488519, 0.2650269, 0.286166, 0.3143129, 0.352542, 0.4053934, 0.4793814, 0.7304445", \
-            "0.2212625, 0.2344795, 0.248286, 0.270688, 0.2868636, 0.3080056, 0.3361562, 0.3743894, 0.4272482, 0.5012402, 0.7525531", \
-            "0.2493762, 0.2626285, 0.2764734, 0.2989222, 0.3151191, 0.3362788, 0.3644423, 0.4026818, 0.4555428, 0.5295297, 0.7807816", \
-            "0.2660748, 0.2793237, 0.2931555, 0.3156046, 0.3318136, 0.3529907, 0.3811831, 0.4194499, 0.47232, 0.5463081, 0.7975553", \
-            "0.2841704, 0.2974192, 0.3112515, 0.33371, 0.3499283, 0.3711165, 0.3993093, 0.4375747, 0.4904492, 0.564464, 0.8157103", \
-            "0.3034744, 0.3167291, 0.3305681, 0.3530441, 0.3692765, 0.3904811, 0.4186899, 0.4569679, 0.5098508, 0.5838499, 0.8351107", \
-            "0.3231317, 0.3364056, 0.3502613, 0.3727687, 0.389023, 0.4102514, 0.4384831, 0.4767782, 0.5296741, 0.6036785, 0.8549288", \
-            "0.3411954, 0.3545166, 0.3684111, 0.3909739, 0.407262, 0.4285256, 0.4567899, 0.4951118, 0.548023, 0.6220358, 0.8732831");
+            "0.1757071, 0.1893376, 0.2036362, 0.2268923, 0.2437178, 0.2657597, 0.2951907, 0.3352571, 0.3908244, 0.4686393, 0.7329636", \
+            "0.1819364, 0.1955631, 0.2098626, 0.2331208, 0.2499498, 0.271995, 0.3014252, 0.341508, 0.3970415, 0.4748674, 0.7393648", \
+            "0.1905437, 0.2041581, 0.2184496, 0.2417042, 0.2585337, 0.2805796, 0.3100132, 0.3500984, 0.4056449, 0.4834833, 0.7480229", \
+            "0.2062459, 0.2198443, 0.2341233, 0.2573704, 0.2741996, 0.2962471, 0.3256843, 0.365773, 0.4213095, 0.4991422, 0.763262", \
+            "0.2305576, 0.2441372, 0.2583997, 0.2816368, 0.2984661, 0.3205164, 0.3499577, 0.3900532, 0.4456027, 0.5234539, 0.7879464", \
+            "0.2632885, 0.2769128, 0.2912024, 0.314465, 0.3313073, 0.3533698, 0.3828207, 0.4229209, 0.478473, 0.5563198, 0.8207743", \
+            "0.2835604, 0.2971696, 0.3114542, 0.334733, 0.3515927, 0.3736825, 0.4031654, 0.4432846, 0.4988432, 0.576692, 0.8411605", \
+            "0.3064619, 0.3200707, 0.3343548, 0.3576406, 0.3745085, 0.3966019, 0.4260833, 0.4662083, 0.5217882, 0.5996508, 0.8641178", \
+            "0.332341, 0.3459548, 0.3602431, 0.3835429, 0.4004238, 0.4225327, 0.4520292, 0.4921669, 0.547741, 0.6255982, 0.8900875", \
+            "0.3610246, 0.3746541, 0.3889559, 0.4122825, 0.4291832, 0.4513145, 0.4808325, 0.5209877, 0.5765751, 0.6544395, 0.9189068", \
+            "0.3911525, 0.4048228, 0.4191574, 0.4425326, 0.4594642, 0.4816284, 0.5111773, 0.5513578, 0.6069611, 0.6848326, 0.9493046");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.03395545, 0.05074534, 0.0728493, 0.1178455, 0.1558095, 0.2100715, 0.2873456, 0.3969814, 0.5521477, 0.7714339, 1.518508", \
-            "0.03395481, 0.05074627, 0.07284959, 0.117845, 0.1558073, 0.2100725, 0.2873454, 0.3969838, 0.5521517, 0.7714275, 1.5185", \
-            "0.03395614, 0.0507472, 0.07285025, 0.1178461, 0.1558103, 0.2100723, 0.2873455, 0.3969804, 0.5521517, 0.7714355, 1.518513", \
-            "0.03395952, 0.05074999, 0.07285177, 0.1178467, 0.1558107, 0.2100744, 0.287346, 0.396985, 0.5521448, 0.7714269, 1.518499", \
-            "0.03396822, 0.0507577, 0.07285955, 0.1178531, 0.1558151, 0.2100764, 0.2873452, 0.3969808, 0.5521454, 0.771435, 1.518514", \
-            "0.03408181, 0.05085767, 0.07294212, 0.1179076, 0.1558527, 0.2100992, 0.2873575, 0.396989, 0.5521455, 0.7714285, 1.518512", \
-            "0.03445457, 0.05117809, 0.07320027, 0.1180741, 0.1559694, 0.2101711, 0.2873932, 0.3970049, 0.5521507, 0.7714288, 1.518504", \
-            "0.0348167, 0.05151196, 0.07351775, 0.1183784, 0.1562352, 0.210385, 0.2875472, 0.3970797, 0.5521835, 0.7714352, 1.518506", \
-            "0.03535288, 0.05198176, 0.07391776, 0.1186622, 0.1564659, 0.2105891, 0.2877036, 0.3972066, 0.5522746, 0.7714864, 1.518518", \
-            "0.03612221, 0.05263471, 0.07447097, 0.1191066, 0.1568489, 0.2108639, 0.2878896, 0.3973426, 0.5523362, 0.7715254, 1.518529", \
-            "0.03722276, 0.05353811, 0.07521167, 0.1196821, 0.1573441, 0.2112743, 0.2882062, 0.3975224, 0.5524456, 0.771569, 1.518549");
+            "0.03239097, 0.04756769, 0.06739036, 0.1076555, 0.1416734, 0.1903932, 0.2598986, 0.3586652, 0.4985602, 0.6963422, 1.370244", \
+            "0.03239057, 0.0475679, 0.06739061, 0.1076562, 0.1416753, 0.1903929, 0.2598995, 0.3586624, 0.4985576, 0.6963391, 1.370254", \
+            "0.03239116, 0.04756854, 0.06739097, 0.1076566, 0.1416742, 0.1903934, 0.2598975, 0.3586649, 0.4985583, 0.6963371, 1.370258", \
+            "0.03239539, 0.04757236, 0.06739451, 0.1076589, 0.1416758, 0.190394, 0.2599014, 0.3586654, 0.4985592, 0.696339, 1.370251", \
+            "0.03240702, 0.04758209, 0.06740177, 0.1076636, 0.141681, 0.1903977, 0.259901, 0.358662, 0.4985545, 0.6963389, 1.370242", \
+            "0.03256319, 0.04771725, 0.06751505, 0.1077366, 0.1417336, 0.1904289, 0.2599191, 0.3586694, 0.4985626, 0.6963403, 1.37025", \
+            "0.03299552, 0.0481094, 0.06784198, 0.1079612, 0.141894, 0.1905312, 0.2599736, 0.3586985, 0.498565, 0.6963417, 1.370244", \
+            "0.03340115, 0.04845538, 0.06814535, 0.108252, 0.1421617, 0.1907602, 0.260149, 0.3588136, 0.4986181, 0.6963542, 1.370255", \
+            "0.0340096, 0.04897593, 0.0685929, 0.1085709, 0.1424138, 0.1909641, 0.2603173, 0.35893, 0.498712, 0.6964213, 1.370258", \
+            "0.03488695, 0.04970854, 0.06920135, 0.1090428, 0.1428221, 0.191277, 0.2605253, 0.3590762, 0.4987985, 0.6964455, 1.370292", \
+            "0.03615195, 0.05073662, 0.07003116, 0.1096629, 0.1433448, 0.191711, 0.2608598, 0.3592969, 0.4989079, 0.6965142, 1.370291");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02839877, 0.03760437, 0.04845703, 0.06860154, 0.08478955, 0.1075747, 0.1400744, 0.1868146, 0.2541248, 0.3506893, 0.6839212", \
-            "0.02839799, 0.03760561, 0.04845725, 0.06860154, 0.08478972, 0.1075801, 0.14008, 0.1868147, 0.2541137, 0.3506994, 0.6839278", \
-            "0.02839819, 0.03760617, 0.04845738, 0.06860206, 0.08479056, 0.1075752, 0.1400794, 0.1868149, 0.2541226, 0.3506809, 0.6839194", \
-            "0.02839974, 0.03760917, 0.04846278, 0.06860716, 0.0847931, 0.1075829, 0.1400814, 0.1868132, 0.2541245, 0.3506879, 0.6839043", \
-            "0.02840773, 0.03762469, 0.04847878, 0.06862049, 0.08479997, 0.1075859, 0.1400822, 0.1868105, 0.2541206, 0.3506883, 0.6839258", \
-            "0.02859858, 0.03783724, 0.04869397, 0.06880625, 0.08495378, 0.1077011, 0.1401565, 0.1868593, 0.254151, 0.3507089, 0.6839108", \
-            "0.02863202, 0.03786406, 0.04872397, 0.06885046, 0.08501764, 0.1077896, 0.1402536, 0.1869487, 0.2542143, 0.3507469, 0.6839256", \
-            "0.02869008, 0.03792724, 0.04879076, 0.06891446, 0.08506802, 0.1078168, 0.1402753, 0.1869745, 0.2542301, 0.3507755, 0.6839564", \
-            "0.02878853, 0.03803312, 0.04889627, 0.06901113, 0.08515884, 0.1078949, 0.1403308, 0.1870021, 0.2542456, 0.350789, 0.6839566", \
-            "0.02896115, 0.038207, 0.04906429, 0.06916124, 0.08529519, 0.1080123, 0.1404251, 0.1870687, 0.2542935, 0.3507894, 0.6839547", \
-            "0.02926921, 0.03850276, 0.04934192, 0.06939688, 0.08550202, 0.1081909, 0.1405707, 0.1871751, 0.2543601, 0.3508341, 0.6839545");
+            "0.02913533, 0.03872803, 0.0500265, 0.07106223, 0.08803539, 0.1119969, 0.1462456, 0.1955311, 0.2664867, 0.3682161, 0.7187439", \
+            "0.02913531, 0.0387283, 0.05002624, 0.07106237, 0.08803404, 0.1119975, 0.1462425, 0.1955319, 0.2665031, 0.3682107, 0.7187494", \
+            "0.02913462, 0.03872899, 0.05002612, 0.07106508, 0.08803241, 0.1119946, 0.1462424, 0.1955341, 0.266502, 0.3682225, 0.7187385", \
+            "0.02913513, 0.03873111, 0.05003153, 0.0710664, 0.08803333, 0.111997, 0.1462461, 0.1955321, 0.2665001, 0.3682235, 0.718739", \
+            "0.02913925, 0.03874163, 0.05004448, 0.07107936, 0.08804228, 0.1120039, 0.1462449, 0.1955342, 0.2665035, 0.3682054, 0.7187231", \
+            "0.02933559, 0.03894386, 0.05023353, 0.0712187, 0.08815538, 0.1120826, 0.1463017, 0.1955583, 0.2665194, 0.3682286, 0.7187345", \
+            "0.02935289, 0.03897036, 0.05027925, 0.07129985, 0.08826526, 0.1121977, 0.146409, 0.195652, 0.2665742, 0.3682575, 0.7187482", \
+            "0.02940686, 0.03903023, 0.05034348, 0.07136213, 0.08830184, 0.1122278, 0.1464288, 0.1956842, 0.2666048, 0.3682957, 0.7187317", \
+            "0.02949753, 0.03912705, 0.05044276, 0.07145456, 0.08839074, 0.1122991, 0.1464874, 0.1957081, 0.2666125, 0.3683096, 0.7187812", \
+            "0.02965709, 0.03929015, 0.05060263, 0.07160047, 0.08851547, 0.1124115, 0.1465699, 0.1957675, 0.2666596, 0.3683093, 0.7187639", \
+            "0.02994148, 0.03956777, 0.05086547, 0.07182896, 0.08872369, 0.1125808, 0.146707, 0.1958672, 0.2667141, 0.3683315, 0.7187838");
         }
       }
     }

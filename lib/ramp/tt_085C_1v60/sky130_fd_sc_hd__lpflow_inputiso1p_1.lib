@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.007881702;
+      value : 0.01410853;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.007525931;
+      value : 0.005362705;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.008221006;
+      value : 0.006718895;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.007738536;
+      value : 0.005442057;
     }
-    cell_leakage_power : 0.007841794;
+    cell_leakage_power : 0.007908046;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001297682;
-      rise_capacitance : 0.001292965;
-      fall_capacitance : 0.001302399;
+      capacitance : 0.001299028;
+      rise_capacitance : 0.001291471;
+      fall_capacitance : 0.001306584;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00128528;
-      rise_capacitance : 0.001290486;
-      fall_capacitance : 0.001280074;
+      capacitance : 0.001286469;
+      rise_capacitance : 0.001290618;
+      fall_capacitance : 0.001282319;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.07133577, 0.08559355, 0.1032745, 0.1372476, 0.1648971, 0.2037045, 0.2583066, 0.3352385, 0.4438277, 0.5970178, 1.118778", \
-            "0.07767638, 0.09190545, 0.1095813, 0.1435859, 0.1712626, 0.2100924, 0.2647099, 0.3416695, 0.4502225, 0.6034233, 1.12529", \
-            "0.0866763, 0.1008157, 0.1184384, 0.1524565, 0.1801714, 0.2190505, 0.2737186, 0.3507214, 0.4593166, 0.612574, 1.134446", \
-            "0.103199, 0.1172309, 0.1347915, 0.1688129, 0.1965759, 0.2355285, 0.2902813, 0.3673605, 0.4760062, 0.6292824, 1.150891", \
-            "0.1289271, 0.1432308, 0.160836, 0.1947926, 0.2225498, 0.2615339, 0.3163524, 0.3935229, 0.50227, 0.6556428, 1.177622", \
-            "0.1619663, 0.1768174, 0.1946792, 0.2288308, 0.2567086, 0.2957518, 0.3505438, 0.4277293, 0.5365244, 0.6899585, 1.212027", \
-            "0.1816223, 0.1970321, 0.2151258, 0.249285, 0.2770952, 0.3161891, 0.3712008, 0.4483663, 0.5571496, 0.7105916, 1.232693", \
-            "0.2026101, 0.2188984, 0.2374054, 0.2716786, 0.2994306, 0.3384392, 0.3933754, 0.4707812, 0.5796369, 0.7330588, 1.255167", \
-            "0.2244935, 0.2421796, 0.2614077, 0.2959952, 0.3237161, 0.3626299, 0.4174628, 0.4947731, 0.6037887, 0.7573747, 1.279436", \
-            "0.2459377, 0.2656987, 0.2861736, 0.3214536, 0.3492175, 0.3880439, 0.4427501, 0.5199415, 0.6288515, 0.7825158, 1.304769", \
-            "0.2643672, 0.2867954, 0.3092647, 0.3459023, 0.3738843, 0.4126758, 0.4672416, 0.5442842, 0.6530638, 0.8066094, 1.32916");
+            "0.06976792, 0.08289006, 0.09901395, 0.1298643, 0.1549506, 0.1901593, 0.2397001, 0.3095019, 0.4080307, 0.5470262, 1.0205", \
+            "0.07619793, 0.08929694, 0.1054187, 0.1363003, 0.1614108, 0.1966389, 0.2461912, 0.3160181, 0.4145111, 0.5535205, 1.027044", \
+            "0.0853306, 0.09835182, 0.1144296, 0.1453258, 0.1704713, 0.205743, 0.25534, 0.3252015, 0.4237319, 0.5627882, 1.036318", \
+            "0.1021572, 0.1150828, 0.1311067, 0.1620077, 0.1871966, 0.2225346, 0.2722069, 0.3421358, 0.4407059, 0.5797692, 1.053063", \
+            "0.1288233, 0.1420515, 0.1581568, 0.1890113, 0.2141941, 0.2495599, 0.2992906, 0.3693011, 0.4679636, 0.6071222, 1.080719", \
+            "0.1636317, 0.1775512, 0.1939897, 0.2250734, 0.2503663, 0.2858255, 0.335528, 0.4055448, 0.5042453, 0.6434507, 1.117142", \
+            "0.1846735, 0.1992783, 0.2160356, 0.2471968, 0.2724374, 0.3078939, 0.3577986, 0.4278448, 0.5265271, 0.6657356, 1.139448", \
+            "0.2075017, 0.2231792, 0.2404785, 0.2718637, 0.2970724, 0.332451, 0.3822712, 0.4524787, 0.5512953, 0.6904741, 1.164177", \
+            "0.2319104, 0.2492322, 0.2674552, 0.299333, 0.3245592, 0.3598626, 0.4095811, 0.479693, 0.5785792, 0.717985, 1.191629", \
+            "0.2569477, 0.2765359, 0.2963079, 0.3291742, 0.3545404, 0.389797, 0.4393974, 0.5093894, 0.6081647, 0.7475537, 1.221445", \
+            "0.2804166, 0.3027671, 0.3248406, 0.3595329, 0.3852928, 0.4206119, 0.4700963, 0.5399401, 0.6385845, 0.7778557, 1.25199");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2462499, 0.2643408, 0.2831466, 0.3128972, 0.33361, 0.3597074, 0.3929726, 0.4360974, 0.4929743, 0.5698684, 0.8231684", \
-            "0.2485363, 0.2666128, 0.2854189, 0.315177, 0.3358912, 0.3619867, 0.3952437, 0.438321, 0.495247, 0.5720744, 0.8255097", \
-            "0.2547536, 0.2727917, 0.2915723, 0.32131, 0.3420188, 0.3681124, 0.4013678, 0.4444431, 0.5013539, 0.5781586, 0.8314829", \
-            "0.2696772, 0.2876929, 0.3064477, 0.3361547, 0.3568518, 0.3829383, 0.4161921, 0.4592698, 0.5161847, 0.5929932, 0.8462898", \
-            "0.3013779, 0.3193809, 0.3381132, 0.3677875, 0.3884721, 0.414554, 0.4478093, 0.4908945, 0.5478206, 0.6246436, 0.8779742", \
-            "0.3630092, 0.3809681, 0.3996557, 0.4292869, 0.4499633, 0.4760484, 0.5093183, 0.5524256, 0.6093772, 0.6862274, 0.9396259", \
-            "0.4129997, 0.430935, 0.4496089, 0.4792387, 0.4999234, 0.5260238, 0.5593155, 0.6024457, 0.6594205, 0.7362922, 0.9897289", \
-            "0.4774621, 0.4960954, 0.5151808, 0.5451624, 0.5659982, 0.5922325, 0.6256379, 0.6688602, 0.7259016, 0.8028141, 1.056275", \
-            "0.5547033, 0.5747095, 0.5949883, 0.6264807, 0.6481791, 0.6753345, 0.709507, 0.7532584, 0.8106304, 0.8877114, 1.14121", \
-            "0.6467555, 0.6686618, 0.690587, 0.7239321, 0.7465499, 0.7746043, 0.809826, 0.8548079, 0.9135263, 0.9916475, 1.245532", \
-            "0.753499, 0.7776277, 0.8016671, 0.8376882, 0.8616518, 0.89098, 0.9273866, 0.9734082, 1.032923, 1.111913, 1.368254");
+            "0.2432742, 0.2614829, 0.2805513, 0.3108856, 0.3320932, 0.358903, 0.3932083, 0.4378749, 0.497073, 0.5774593, 0.8435553", \
+            "0.24567, 0.2638655, 0.282934, 0.313275, 0.3344836, 0.3612912, 0.3955877, 0.4402095, 0.4994567, 0.5797828, 0.8460204", \
+            "0.2518022, 0.2699626, 0.2890076, 0.3193295, 0.3405328, 0.3673376, 0.4016326, 0.4462517, 0.5054836, 0.585786, 0.8519194", \
+            "0.2663467, 0.2844862, 0.3035068, 0.3337981, 0.3549896, 0.3817876, 0.4160804, 0.4607015, 0.5199366, 0.6002415, 0.8663491", \
+            "0.2971707, 0.3152974, 0.3342945, 0.36455, 0.3857272, 0.4125194, 0.4468137, 0.491443, 0.5506907, 0.6310091, 0.8971527", \
+            "0.3570764, 0.3751565, 0.3941052, 0.4243125, 0.4454792, 0.4722735, 0.5065827, 0.5512355, 0.6105111, 0.6908606, 0.9570728", \
+            "0.4055069, 0.4235671, 0.4425065, 0.4727184, 0.493896, 0.5207086, 0.5550422, 0.5997216, 0.6590227, 0.7393936, 1.005641", \
+            "0.4665815, 0.4854102, 0.504941, 0.5356478, 0.5570291, 0.5840154, 0.618493, 0.6632833, 0.7226614, 0.8030786, 1.069353", \
+            "0.5389387, 0.5589591, 0.5794804, 0.6116299, 0.6338949, 0.6618556, 0.6972787, 0.7427127, 0.8024773, 0.8830775, 1.149377", \
+            "0.6243572, 0.6461119, 0.6681008, 0.7019202, 0.7250427, 0.7538509, 0.7901738, 0.8367703, 0.8978874, 0.9797046, 1.24644", \
+            "0.7222642, 0.7460952, 0.7700432, 0.8062722, 0.8306085, 0.860592, 0.8980212, 0.9455867, 1.007423, 1.089917, 1.359272");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02898913, 0.04600964, 0.06914591, 0.1160041, 0.1549742, 0.210096, 0.2879807, 0.3979688, 0.5532914, 0.772632, 1.519724", \
-            "0.02899361, 0.04601639, 0.06914898, 0.1160038, 0.1549726, 0.2100968, 0.2879806, 0.3979703, 0.5532971, 0.7726305, 1.519715", \
-            "0.02901513, 0.04603924, 0.06916236, 0.1160077, 0.1549753, 0.2100969, 0.287978, 0.3979732, 0.5532972, 0.7726276, 1.519708", \
-            "0.02917899, 0.04613879, 0.0692121, 0.1160203, 0.1549778, 0.210097, 0.2879798, 0.3979691, 0.5532957, 0.7726222, 1.519723", \
-            "0.0309359, 0.0473307, 0.06990728, 0.1162349, 0.155051, 0.2101134, 0.2879827, 0.3979737, 0.5532963, 0.7726243, 1.519722", \
-            "0.03425334, 0.04986442, 0.07179805, 0.1175475, 0.1560069, 0.21076, 0.2883761, 0.3981199, 0.5532983, 0.7726325, 1.519723", \
-            "0.03712736, 0.05203584, 0.07326916, 0.118313, 0.1567159, 0.211322, 0.2888339, 0.398543, 0.5535956, 0.7726451, 1.51972", \
-            "0.04113388, 0.05523295, 0.07552718, 0.1194717, 0.1573901, 0.211874, 0.2893773, 0.3990122, 0.554033, 0.7730597, 1.519722", \
-            "0.04659572, 0.05995741, 0.07905188, 0.121404, 0.1586129, 0.2125496, 0.2898197, 0.3995541, 0.5545221, 0.7735241, 1.519884", \
-            "0.05373384, 0.06671941, 0.08451623, 0.1246368, 0.1607453, 0.2137934, 0.2904632, 0.399922, 0.555081, 0.774045, 1.520362", \
-            "0.06244831, 0.07574043, 0.09245595, 0.129878, 0.164369, 0.2160131, 0.2916678, 0.4005283, 0.5554138, 0.7746035, 1.520867");
+            "0.02729931, 0.0427454, 0.06377058, 0.106492, 0.1420913, 0.1924862, 0.2637204, 0.3643363, 0.5064134, 0.7070546, 1.390439", \
+            "0.02730225, 0.04275105, 0.06377453, 0.1064921, 0.1420911, 0.1924888, 0.2637228, 0.3643371, 0.5064188, 0.7070499, 1.390451", \
+            "0.0273257, 0.04277592, 0.0637908, 0.106496, 0.1420931, 0.1924891, 0.2637228, 0.3643366, 0.5064189, 0.7070536, 1.39045", \
+            "0.0275006, 0.0428889, 0.06385115, 0.1065147, 0.1420981, 0.1924891, 0.2637231, 0.3643374, 0.5064145, 0.7070481, 1.390447", \
+            "0.02939766, 0.04419978, 0.06463307, 0.1067821, 0.1421971, 0.1925149, 0.2637275, 0.3643363, 0.5064186, 0.7070458, 1.390445", \
+            "0.03318365, 0.0471145, 0.06679812, 0.1082404, 0.1432478, 0.1932137, 0.2641566, 0.3645294, 0.5064285, 0.7070508, 1.390451", \
+            "0.03642631, 0.0496458, 0.06856347, 0.1091515, 0.1439963, 0.1938191, 0.2646199, 0.3649401, 0.5067619, 0.7071055, 1.390451", \
+            "0.04083564, 0.05334008, 0.07126328, 0.1106003, 0.1448936, 0.1944272, 0.2651889, 0.3654039, 0.5071835, 0.7075299, 1.390446", \
+            "0.04666252, 0.05867052, 0.07543714, 0.1129983, 0.1464524, 0.1953158, 0.2656799, 0.3659511, 0.5076651, 0.7079722, 1.390704", \
+            "0.05404099, 0.06607567, 0.08174155, 0.1169796, 0.1491502, 0.1969342, 0.2665298, 0.3663546, 0.508167, 0.7084846, 1.39115", \
+            "0.06287126, 0.07563478, 0.09061939, 0.1232941, 0.1536841, 0.1998023, 0.2681211, 0.367146, 0.5085725, 0.7089871, 1.391653");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.04914045, 0.06051075, 0.07332708, 0.09581499, 0.1130199, 0.1363756, 0.1685539, 0.2136504, 0.2778616, 0.3702592, 0.6953732", \
-            "0.04914059, 0.06051108, 0.07332924, 0.09581573, 0.113023, 0.1363733, 0.1685542, 0.2136545, 0.2778688, 0.3702671, 0.6953721", \
-            "0.04914056, 0.06051156, 0.07333141, 0.09581995, 0.1130282, 0.1363784, 0.168557, 0.2136578, 0.2778638, 0.3702663, 0.6953712", \
-            "0.04914075, 0.06051323, 0.07333626, 0.09583154, 0.1130389, 0.1363863, 0.1685645, 0.2136636, 0.2778717, 0.3702693, 0.6953634", \
-            "0.04914222, 0.06052354, 0.07336309, 0.09587269, 0.1130801, 0.1364257, 0.1685915, 0.2136807, 0.2778852, 0.3702677, 0.6953359", \
-            "0.04918205, 0.0606042, 0.07347659, 0.09600261, 0.1132045, 0.136527, 0.1686669, 0.2137325, 0.2779119, 0.3702736, 0.6953674", \
-            "0.0495182, 0.0609189, 0.07376466, 0.09624391, 0.1134093, 0.1366939, 0.1687985, 0.2138243, 0.2779718, 0.3703175, 0.6953866", \
-            "0.05361768, 0.0643512, 0.07656713, 0.09825069, 0.1150283, 0.13798, 0.1697847, 0.2145446, 0.2784647, 0.3706343, 0.6954646", \
-            "0.06033292, 0.07109917, 0.08317041, 0.1046457, 0.1211432, 0.1435403, 0.174557, 0.2183405, 0.2811517, 0.3722885, 0.6959035", \
-            "0.06894657, 0.08000469, 0.09189008, 0.112615, 0.1287023, 0.1508364, 0.1817367, 0.225403, 0.2875359, 0.377495, 0.6978226", \
-            "0.07909445, 0.09086555, 0.1030687, 0.1233933, 0.1388946, 0.1602091, 0.1900922, 0.232689, 0.2942822, 0.3840551, 0.7022786");
+            "0.04883996, 0.06068447, 0.07401432, 0.09738619, 0.1153119, 0.1397111, 0.1734652, 0.220946, 0.2887231, 0.3863446, 0.7293574", \
+            "0.04884011, 0.06068458, 0.07401461, 0.0973853, 0.1153139, 0.1397171, 0.173469, 0.2209466, 0.2887123, 0.3863292, 0.7293576", \
+            "0.04883984, 0.06068492, 0.0740165, 0.09739111, 0.1153158, 0.1397129, 0.1734704, 0.2209439, 0.2887251, 0.3863314, 0.7293577", \
+            "0.04883973, 0.06068644, 0.0740221, 0.09740458, 0.1153301, 0.1397321, 0.1734789, 0.2209501, 0.2887184, 0.3863324, 0.7293353", \
+            "0.04884146, 0.06069619, 0.07404865, 0.09744614, 0.1153742, 0.1397701, 0.1735081, 0.2209713, 0.2887449, 0.3863555, 0.7293257", \
+            "0.04888495, 0.0607817, 0.0741674, 0.09758195, 0.1155031, 0.13988, 0.1735902, 0.2210254, 0.2887765, 0.3863529, 0.72934", \
+            "0.0493521, 0.0611969, 0.07453715, 0.09788667, 0.115763, 0.1400891, 0.1737543, 0.2211416, 0.2888376, 0.3864169, 0.7293624", \
+            "0.05372377, 0.06510203, 0.07788639, 0.1004446, 0.1178353, 0.1417131, 0.1749917, 0.2220443, 0.2894594, 0.3867763, 0.7294409", \
+            "0.05996793, 0.07128397, 0.08402989, 0.1066245, 0.1240417, 0.1475937, 0.1801923, 0.2262829, 0.2925305, 0.3886617, 0.7299031", \
+            "0.06818982, 0.07967206, 0.09217546, 0.1140863, 0.1310687, 0.1544092, 0.1869883, 0.2331628, 0.2989036, 0.3939896, 0.7320845", \
+            "0.07794719, 0.09005254, 0.10274, 0.1241612, 0.1405858, 0.1631741, 0.1948147, 0.2399157, 0.3051345, 0.4002744, 0.7364763");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.07618033, 0.09047928, 0.1082143, 0.142288, 0.1700048, 0.2088837, 0.2635593, 0.3405631, 0.4492169, 0.6024723, 1.124414", \
-            "0.08237221, 0.09665551, 0.1143856, 0.1484787, 0.1762129, 0.2151077, 0.2697927, 0.3468201, 0.4554374, 0.6086955, 1.130566", \
-            "0.09137244, 0.1055877, 0.1232668, 0.1573533, 0.1851111, 0.2240398, 0.2787618, 0.3558191, 0.4644675, 0.6177696, 1.139715", \
-            "0.108188, 0.1222846, 0.1398914, 0.1739644, 0.201757, 0.2407466, 0.295542, 0.3726706, 0.4813718, 0.6346883, 1.156496", \
-            "0.1357936, 0.1500805, 0.1676702, 0.2016802, 0.2294708, 0.2684915, 0.3233496, 0.400563, 0.5093581, 0.6627793, 1.184839", \
-            "0.1719253, 0.1866973, 0.2045515, 0.2387496, 0.266671, 0.3056956, 0.3605394, 0.4377763, 0.5466222, 0.7001064, 1.222281", \
-            "0.1937089, 0.2089615, 0.2270096, 0.2612037, 0.2890552, 0.3281951, 0.3832181, 0.4604348, 0.569276, 0.7227761, 1.244986", \
-            "0.2173056, 0.2333061, 0.2516999, 0.2859783, 0.3137748, 0.3528373, 0.4078311, 0.4852966, 0.5941761, 0.7476636, 1.269894", \
-            "0.2424687, 0.2596582, 0.2786521, 0.3131749, 0.3409352, 0.3799133, 0.4348158, 0.5121955, 0.6212826, 0.7749009, 1.297108", \
-            "0.2680373, 0.2870404, 0.3070669, 0.342136, 0.3699152, 0.4088091, 0.4636013, 0.5408772, 0.6498703, 0.8036178, 1.326006", \
-            "0.2914998, 0.312912, 0.3346171, 0.3707614, 0.3986898, 0.4375325, 0.4921969, 0.5693449, 0.6782272, 0.8318751, 1.354582");
+            "0.0740514, 0.0872082, 0.1033837, 0.1343306, 0.1594801, 0.1947551, 0.2443653, 0.3142313, 0.4128242, 0.5518829, 1.025475", \
+            "0.08027655, 0.0934203, 0.1095927, 0.140559, 0.165725, 0.201015, 0.2506308, 0.3205207, 0.4190758, 0.5581401, 1.031673", \
+            "0.08932685, 0.1024089, 0.1185385, 0.1495029, 0.1746917, 0.2100131, 0.2596624, 0.3295807, 0.4281623, 0.5672653, 1.040899", \
+            "0.1062529, 0.1192284, 0.1352951, 0.1662512, 0.1914728, 0.2268491, 0.2765651, 0.3465452, 0.445174, 0.5842863, 1.057753", \
+            "0.1341636, 0.1473672, 0.1634507, 0.194355, 0.2195736, 0.2549771, 0.3047487, 0.3748029, 0.4735126, 0.6127207, 1.08643", \
+            "0.1708713, 0.1846693, 0.2010734, 0.2321887, 0.257518, 0.2929868, 0.3427408, 0.4128095, 0.5115627, 0.6508206, 1.124615", \
+            "0.1930787, 0.2074624, 0.2241331, 0.2553018, 0.2805802, 0.3160845, 0.3660427, 0.4361171, 0.5348606, 0.6741244, 1.147944", \
+            "0.217202, 0.2324974, 0.2496206, 0.2809617, 0.3062052, 0.3416372, 0.3915173, 0.4617869, 0.5606429, 0.699895, 1.173717", \
+            "0.2430364, 0.2597529, 0.2776441, 0.3093741, 0.3346186, 0.3699784, 0.4197676, 0.4899514, 0.5889087, 0.7283665, 1.202159", \
+            "0.269554, 0.2883027, 0.3074892, 0.3400051, 0.3653423, 0.4006464, 0.4503272, 0.5204067, 0.6192703, 0.758744, 1.232782", \
+            "0.2944097, 0.3156919, 0.3368713, 0.3708501, 0.3964719, 0.4317934, 0.48136, 0.5513065, 0.6500539, 0.7894298, 1.263753");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.2637653, 0.2821634, 0.3012382, 0.3313244, 0.3522153, 0.3784855, 0.411913, 0.45519, 0.5121935, 0.5892178, 0.8427746", \
-            "0.2675048, 0.2858794, 0.3049503, 0.3350402, 0.3559323, 0.3822033, 0.4156293, 0.4588689, 0.5159545, 0.5929369, 0.8466832", \
-            "0.2746814, 0.2930337, 0.3120982, 0.3421963, 0.3630994, 0.3893859, 0.4228287, 0.4660838, 0.5231684, 0.6001318, 0.8537951", \
-            "0.2892358, 0.3075839, 0.3266478, 0.3567561, 0.3776724, 0.4039799, 0.4374496, 0.4807368, 0.5378538, 0.6148614, 0.8685834", \
-            "0.3176376, 0.3359632, 0.3550094, 0.3851039, 0.4060232, 0.4323437, 0.4658356, 0.5091494, 0.5662964, 0.6433331, 0.8970913", \
-            "0.370872, 0.3891074, 0.4080813, 0.4381151, 0.4590239, 0.4853495, 0.51886, 0.5622014, 0.6193792, 0.6964472, 0.9502568", \
-            "0.4132908, 0.4314944, 0.4504438, 0.4804625, 0.5013736, 0.5277103, 0.5612391, 0.6046022, 0.6618017, 0.7388886, 0.9927389", \
-            "0.4663712, 0.4854261, 0.5050376, 0.5356058, 0.5567351, 0.5832562, 0.6169368, 0.6604185, 0.7177019, 0.79484, 1.048714", \
-            "0.5313311, 0.5513053, 0.5718295, 0.603875, 0.6259202, 0.6534229, 0.6880701, 0.732257, 0.7899837, 0.867358, 1.121321", \
-            "0.6117947, 0.6329355, 0.6545663, 0.6881467, 0.7111121, 0.7396118, 0.775318, 0.8207548, 0.8798054, 0.9583687, 1.212927", \
-            "0.7084697, 0.7310595, 0.75406, 0.7895259, 0.8136151, 0.8433329, 0.8803091, 0.9269948, 0.9871574, 1.066635, 1.323399");
+            "0.2606011, 0.279108, 0.2984375, 0.3290975, 0.3504786, 0.3774553, 0.4119183, 0.4567307, 0.5160519, 0.5965643, 0.8629212", \
+            "0.2645039, 0.2829888, 0.3023146, 0.3329789, 0.3543609, 0.3813392, 0.4158003, 0.4605784, 0.5199755, 0.6004449, 0.8669847", \
+            "0.2717156, 0.2901814, 0.3095027, 0.340176, 0.3615695, 0.3885634, 0.4230412, 0.4678354, 0.5272351, 0.6076884, 0.8741334", \
+            "0.2861832, 0.3046459, 0.3239672, 0.3546491, 0.3760545, 0.4030682, 0.4375714, 0.4823956, 0.5418264, 0.6223208, 0.8888283", \
+            "0.3143691, 0.3328088, 0.3521106, 0.3827756, 0.4041818, 0.4312055, 0.4657289, 0.5105785, 0.570038, 0.6505604, 0.9171007", \
+            "0.367193, 0.3855408, 0.4047677, 0.4353668, 0.4567585, 0.4837861, 0.5183273, 0.5632045, 0.622695, 0.703251, 0.9698515", \
+            "0.4092056, 0.4275256, 0.4467307, 0.4773168, 0.498712, 0.5257514, 0.5603121, 0.6052129, 0.6647273, 0.7453026, 1.01194", \
+            "0.461394, 0.4805817, 0.5005064, 0.5317208, 0.5533614, 0.5806055, 0.6153319, 0.6603594, 0.7199608, 0.8005874, 1.067249", \
+            "0.5251132, 0.5452129, 0.5660283, 0.5987069, 0.6212753, 0.6495212, 0.6852506, 0.7310121, 0.7910605, 0.8719127, 1.138646", \
+            "0.6036726, 0.6249194, 0.6468379, 0.6810537, 0.7045426, 0.7337801, 0.7705437, 0.8175299, 0.8788921, 0.9609272, 1.228174", \
+            "0.6975804, 0.7202433, 0.7435172, 0.7796092, 0.8042167, 0.8346616, 0.8726762, 0.9208767, 0.9832944, 1.066176, 1.335583");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.02939871, 0.04640862, 0.06951305, 0.1163257, 0.1552746, 0.2103791, 0.288246, 0.3982232, 0.5535311, 0.7728565, 1.519907", \
-            "0.02939531, 0.04640771, 0.06951164, 0.1163252, 0.1552754, 0.2103762, 0.2882449, 0.3982227, 0.5535316, 0.7728498, 1.519917", \
-            "0.02939615, 0.04641541, 0.06951817, 0.1163262, 0.155272, 0.2103744, 0.2882412, 0.3982195, 0.553532, 0.7728548, 1.519924", \
-            "0.02945396, 0.04645014, 0.06953017, 0.1163206, 0.1552666, 0.2103706, 0.2882371, 0.3982187, 0.5535254, 0.7728483, 1.519905", \
-            "0.03084534, 0.04733372, 0.07001188, 0.116438, 0.1552992, 0.2103719, 0.2882332, 0.3982152, 0.5535238, 0.7728441, 1.519905", \
-            "0.03378558, 0.0496147, 0.07173366, 0.1176218, 0.1561443, 0.2109395, 0.2885687, 0.3983075, 0.5535364, 0.7728526, 1.519923", \
-            "0.03630986, 0.05151144, 0.07301243, 0.1183268, 0.1568173, 0.2114715, 0.2890186, 0.3987454, 0.5537898, 0.7728819, 1.519931", \
-            "0.03985081, 0.05428894, 0.0749631, 0.1193251, 0.1574078, 0.2120052, 0.2895415, 0.3992098, 0.55424, 0.7732559, 1.519938", \
-            "0.0447259, 0.05840468, 0.07798612, 0.1209708, 0.1584522, 0.212587, 0.2899751, 0.3997353, 0.5547351, 0.7737359, 1.5201", \
-            "0.05117291, 0.06434245, 0.08267287, 0.1236952, 0.1602457, 0.2136401, 0.2905344, 0.4001058, 0.5552895, 0.7742625, 1.520593", \
-            "0.05910666, 0.07234637, 0.08953818, 0.1280814, 0.1632454, 0.2154755, 0.2915462, 0.4006492, 0.5556352, 0.7748528, 1.521116");
+            "0.02765079, 0.04309656, 0.06410581, 0.1067948, 0.1423754, 0.1927526, 0.2639678, 0.364566, 0.5066299, 0.7072529, 1.390632", \
+            "0.02764873, 0.04309919, 0.06410594, 0.1067931, 0.142374, 0.192751, 0.2639672, 0.3645652, 0.5066344, 0.7072524, 1.390626", \
+            "0.02764983, 0.04310817, 0.06411343, 0.1067954, 0.1423733, 0.1927501, 0.2639679, 0.3645603, 0.5066342, 0.7072571, 1.390613", \
+            "0.0277235, 0.0431534, 0.06413313, 0.1067925, 0.1423663, 0.1927452, 0.263963, 0.3645606, 0.506628, 0.707255, 1.390631", \
+            "0.02925978, 0.04416158, 0.0647066, 0.1069551, 0.1424231, 0.1927516, 0.26396, 0.3645547, 0.5066243, 0.7072486, 1.390629", \
+            "0.03259677, 0.04675443, 0.06664188, 0.1082722, 0.1433601, 0.1933809, 0.264342, 0.3647188, 0.5066439, 0.7072549, 1.39062", \
+            "0.03546105, 0.04895959, 0.06817262, 0.1090778, 0.1440641, 0.1939444, 0.2647961, 0.3651346, 0.506956, 0.7073055, 1.390626", \
+            "0.03939548, 0.05217998, 0.07049852, 0.1103154, 0.1448129, 0.1944956, 0.2653308, 0.3655932, 0.5073834, 0.7077283, 1.390657", \
+            "0.04466693, 0.05686667, 0.07408719, 0.1123491, 0.146132, 0.1952494, 0.2657755, 0.3661145, 0.507869, 0.7081896, 1.390901", \
+            "0.05142505, 0.06344847, 0.0795472, 0.1156991, 0.1483862, 0.1965994, 0.266496, 0.3664834, 0.5083637, 0.7087062, 1.391373", \
+            "0.05954419, 0.07205049, 0.08731192, 0.1210202, 0.1521372, 0.198949, 0.2677979, 0.3671544, 0.5087287, 0.7091971, 1.391893");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
           values ( \
-            "0.04914059, 0.06050996, 0.0733244, 0.09580284, 0.1130101, 0.1363631, 0.1685475, 0.2136568, 0.2778726, 0.3702657, 0.6953368", \
-            "0.04914062, 0.06051027, 0.07332591, 0.0958054, 0.1130142, 0.1363677, 0.168551, 0.2136558, 0.2778742, 0.3702639, 0.6953438", \
-            "0.04914038, 0.06051046, 0.07332751, 0.09581043, 0.1130176, 0.1363712, 0.1685498, 0.2136591, 0.2778746, 0.3702567, 0.695355", \
-            "0.04914063, 0.06051169, 0.07333076, 0.09581909, 0.1130243, 0.1363751, 0.1685576, 0.2136635, 0.2778806, 0.3702625, 0.6953779", \
-            "0.04914163, 0.06051904, 0.07335115, 0.09584993, 0.113057, 0.1364064, 0.168579, 0.2136733, 0.2778862, 0.3702647, 0.6953778", \
-            "0.04918265, 0.06059465, 0.07345337, 0.09596363, 0.1131606, 0.1364874, 0.1686379, 0.2137095, 0.2778982, 0.3702869, 0.6953518", \
-            "0.04967841, 0.06100436, 0.07379997, 0.09623561, 0.1133885, 0.1366711, 0.1687771, 0.2138114, 0.2779733, 0.3703129, 0.6953771", \
-            "0.05352365, 0.06466301, 0.0770222, 0.09871273, 0.1153984, 0.1382412, 0.1699588, 0.2146774, 0.2785638, 0.3706978, 0.6954789", \
-            "0.05759722, 0.06914971, 0.08198329, 0.104204, 0.1210762, 0.1437563, 0.174915, 0.2187575, 0.2815816, 0.3725998, 0.6959442", \
-            "0.06292544, 0.07483356, 0.08795178, 0.1104548, 0.1274085, 0.150235, 0.1815622, 0.2254604, 0.2878173, 0.3777775, 0.6981357", \
-            "0.06975887, 0.08206588, 0.09549647, 0.1183018, 0.1353474, 0.1581561, 0.1892797, 0.232694, 0.2945672, 0.384197, 0.7022356");
+            "0.04883948, 0.06068387, 0.07401078, 0.09737588, 0.1152994, 0.1397038, 0.1734613, 0.2209491, 0.2887297, 0.3863504, 0.7293357", \
+            "0.04884008, 0.06068357, 0.07401221, 0.09737641, 0.1153019, 0.1397012, 0.1734653, 0.2209487, 0.2887319, 0.386345, 0.7293449", \
+            "0.04883994, 0.06068439, 0.07401225, 0.09738188, 0.1153064, 0.1397061, 0.1734653, 0.2209517, 0.2887193, 0.3863532, 0.729352", \
+            "0.0488398, 0.06068535, 0.07401608, 0.09739157, 0.1153168, 0.1397203, 0.1734715, 0.2209563, 0.2887352, 0.3863514, 0.7293547", \
+            "0.04884034, 0.06069184, 0.07403542, 0.09742349, 0.1153475, 0.1397419, 0.1734946, 0.2209686, 0.2887419, 0.3863573, 0.7293548", \
+            "0.04888099, 0.06076536, 0.07413589, 0.09753754, 0.1154523, 0.1398352, 0.1735579, 0.2210091, 0.2887472, 0.3863487, 0.7293448", \
+            "0.04944109, 0.06122493, 0.07452452, 0.09784161, 0.1157097, 0.1400393, 0.1737126, 0.2211191, 0.2888336, 0.3864093, 0.7293561", \
+            "0.05327415, 0.06499581, 0.07792378, 0.1005208, 0.1179125, 0.1417525, 0.175004, 0.2220482, 0.2894446, 0.3867908, 0.7294586", \
+            "0.05732112, 0.06943423, 0.08285109, 0.1060217, 0.1236312, 0.1473674, 0.1800644, 0.2262238, 0.2925341, 0.3886969, 0.7298943", \
+            "0.06259106, 0.07509086, 0.08881856, 0.1122816, 0.1299589, 0.1538159, 0.1866658, 0.2328778, 0.2986919, 0.3937748, 0.7319671", \
+            "0.06933619, 0.08226165, 0.09632488, 0.1201037, 0.1378637, 0.1616832, 0.1942914, 0.2399537, 0.3052681, 0.4000363, 0.7358931");
         }
       }
     }

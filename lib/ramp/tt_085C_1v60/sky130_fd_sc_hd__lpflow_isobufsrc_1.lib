@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.005993469;
+      value : 0.01102844;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.004108786;
+      value : 0.004229361;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.01365706;
+      value : 0.01086961;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.00486536;
+      value : 0.008865202;
     }
-    cell_leakage_power : 0.00715617;
+    cell_leakage_power : 0.008748154;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.001313914;
-      rise_capacitance : 0.001316575;
-      fall_capacitance : 0.001311254;
+      capacitance : 0.001316716;
+      rise_capacitance : 0.001316452;
+      fall_capacitance : 0.00131698;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00208317;
-      rise_capacitance : 0.002196241;
-      fall_capacitance : 0.001970099;
+      capacitance : 0.002094535;
+      rise_capacitance : 0.002201286;
+      fall_capacitance : 0.001987784;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.09726679, 0.1195823, 0.1450009, 0.1901223, 0.2245636, 0.2706675, 0.3325427, 0.4157201, 0.527633, 0.678444, 1.155723", \
-            "0.1033871, 0.1256364, 0.1510282, 0.1961812, 0.2306621, 0.2768203, 0.3387324, 0.421927, 0.5338874, 0.6846937, 1.162134", \
-            "0.112013, 0.1340903, 0.1593824, 0.2045158, 0.2390414, 0.2852766, 0.3472899, 0.4306018, 0.5426691, 0.6935905, 1.171164", \
-            "0.1274484, 0.1493418, 0.1745322, 0.2196374, 0.2542055, 0.3005294, 0.3626698, 0.4461262, 0.5583271, 0.7093541, 1.186721", \
-            "0.1510954, 0.1727745, 0.1978026, 0.2427771, 0.2773201, 0.3236624, 0.3858713, 0.4694469, 0.5818117, 0.7330193, 1.211007", \
-            "0.1816899, 0.2032814, 0.2282423, 0.2732028, 0.3076388, 0.3538939, 0.4160629, 0.4996516, 0.6120842, 0.7633982, 1.241644", \
-            "0.2002, 0.2217066, 0.2465339, 0.2913083, 0.325797, 0.3721494, 0.4342561, 0.5178026, 0.6302237, 0.7815561, 1.259899", \
-            "0.220261, 0.2417619, 0.2664606, 0.3110349, 0.345416, 0.39166, 0.4538661, 0.5374781, 0.6498494, 0.8011666, 1.279563", \
-            "0.2416439, 0.2633104, 0.2879145, 0.3322599, 0.3665105, 0.412626, 0.4747102, 0.5582923, 0.6708243, 0.8221074, 1.300489", \
-            "0.2632648, 0.2854612, 0.3100891, 0.3541965, 0.388285, 0.4342394, 0.4961713, 0.5796142, 0.6920178, 0.8434352, 1.321847", \
-            "0.2826218, 0.3060225, 0.3309731, 0.3749243, 0.4088234, 0.4545783, 0.5163198, 0.5995877, 0.7118342, 0.8631167, 1.341704");
+            "0.0935482, 0.1140856, 0.1374674, 0.178965, 0.2106385, 0.2530394, 0.3099469, 0.3864473, 0.4893864, 0.6281008, 1.067118", \
+            "0.09975613, 0.1202373, 0.1435986, 0.1851275, 0.2168393, 0.2592879, 0.3162264, 0.3927442, 0.4957175, 0.6344243, 1.073623", \
+            "0.1085511, 0.1288791, 0.152152, 0.1936657, 0.2254172, 0.2679365, 0.3249658, 0.4015839, 0.5046525, 0.6434705, 1.082753", \
+            "0.1244045, 0.1445582, 0.1677354, 0.2092235, 0.2410148, 0.2836156, 0.3407608, 0.4175097, 0.5206925, 0.6595892, 1.098648", \
+            "0.1491263, 0.1690854, 0.1921056, 0.2334676, 0.2652356, 0.307854, 0.3650638, 0.4419237, 0.5452638, 0.6843305, 1.123978", \
+            "0.1817646, 0.2016525, 0.2246011, 0.2659437, 0.2976332, 0.3401648, 0.3973323, 0.4742009, 0.5775994, 0.7167599, 1.15663", \
+            "0.2019055, 0.2217552, 0.2445831, 0.2857346, 0.3174399, 0.3600625, 0.4172041, 0.4940286, 0.5974118, 0.736587, 1.176538", \
+            "0.2241719, 0.2440988, 0.2668261, 0.3077819, 0.3393786, 0.3818874, 0.439079, 0.5160075, 0.6193396, 0.7584915, 1.198478", \
+            "0.2485817, 0.2688227, 0.2915191, 0.3322622, 0.3637262, 0.406105, 0.4631741, 0.5400187, 0.643488, 0.7826602, 1.222616", \
+            "0.2743511, 0.2953847, 0.318238, 0.3587991, 0.3901009, 0.4323134, 0.4892255, 0.5659283, 0.6692728, 0.8085068, 1.248532", \
+            "0.2992625, 0.3218766, 0.3453059, 0.385858, 0.416986, 0.4589948, 0.5157107, 0.5922331, 0.6954188, 0.8345151, 1.274688");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.1314269, 0.1409896, 0.1504105, 0.1650178, 0.1751042, 0.1877563, 0.2037835, 0.2243223, 0.2510351, 0.2861449, 0.3956722", \
-            "0.13713, 0.146702, 0.1561346, 0.1707568, 0.1808505, 0.1935061, 0.2095289, 0.2300644, 0.2567439, 0.291874, 0.4013513", \
-            "0.1465514, 0.156105, 0.1655299, 0.1801511, 0.190247, 0.2029065, 0.2189341, 0.2394738, 0.2661561, 0.3012766, 0.4106957", \
-            "0.1654991, 0.1750234, 0.1844337, 0.1990513, 0.2091508, 0.2218166, 0.2378525, 0.2584038, 0.2851007, 0.3202373, 0.4296661", \
-            "0.2025698, 0.2120626, 0.2214665, 0.2361043, 0.2462251, 0.2589166, 0.2749805, 0.2955602, 0.3222845, 0.3574576, 0.4669928", \
-            "0.2701768, 0.2798389, 0.2893743, 0.3041825, 0.3144006, 0.32719, 0.3433464, 0.3640059, 0.3907921, 0.4260072, 0.5355889", \
-            "0.3175066, 0.3279361, 0.3380909, 0.3536447, 0.3642489, 0.3773569, 0.3937556, 0.4145865, 0.4414814, 0.4767508, 0.5863618", \
-            "0.3733035, 0.3846762, 0.3956079, 0.4121155, 0.4232506, 0.4369609, 0.4539952, 0.4754441, 0.502872, 0.5384078, 0.6480739", \
-            "0.4399079, 0.4524821, 0.4644524, 0.4822448, 0.4940709, 0.5084878, 0.5262153, 0.5483034, 0.5762856, 0.6124044, 0.7229174", \
-            "0.5194154, 0.5334294, 0.5467036, 0.5662047, 0.5789689, 0.5943247, 0.6129711, 0.6359177, 0.6646475, 0.701327, 0.8124376", \
-            "0.6119678, 0.6275943, 0.642366, 0.6639431, 0.6779168, 0.6945143, 0.7143634, 0.7384332, 0.7681574, 0.8056358, 0.9174936");
+            "0.1287946, 0.1384352, 0.1479762, 0.1628324, 0.1731304, 0.1860894, 0.2025662, 0.2237628, 0.251432, 0.2879184, 0.4020818", \
+            "0.1344914, 0.1441413, 0.1536933, 0.168565, 0.1788694, 0.1918323, 0.2083042, 0.2294986, 0.2571398, 0.2936532, 0.4077575", \
+            "0.1437833, 0.1534162, 0.1629614, 0.1778323, 0.1881401, 0.2011072, 0.2175841, 0.2387831, 0.2664261, 0.3029271, 0.416971", \
+            "0.1623821, 0.1719847, 0.1815156, 0.196385, 0.2066976, 0.2196725, 0.2361599, 0.2573712, 0.28503, 0.321547, 0.4356161", \
+            "0.198692, 0.2082599, 0.2177843, 0.2326764, 0.2430135, 0.2560189, 0.272539, 0.293784, 0.321475, 0.3580336, 0.472218", \
+            "0.2639777, 0.2738109, 0.2835177, 0.2986271, 0.3090817, 0.322203, 0.3388302, 0.3601665, 0.3879287, 0.4245319, 0.5387553", \
+            "0.3085859, 0.3191432, 0.3294806, 0.345387, 0.3562743, 0.3698003, 0.3867261, 0.408263, 0.4361432, 0.4727986, 0.5870494", \
+            "0.3607123, 0.3721625, 0.3832388, 0.4000674, 0.4114681, 0.4255478, 0.4430954, 0.4652584, 0.4937159, 0.5307031, 0.6449972", \
+            "0.4222454, 0.4348438, 0.4469028, 0.4649484, 0.477014, 0.4917772, 0.5099948, 0.5327763, 0.5617372, 0.5992431, 0.7144677", \
+            "0.4947538, 0.5087363, 0.5220441, 0.5417045, 0.5546517, 0.5703036, 0.5893981, 0.6130025, 0.6426727, 0.680698, 0.7964039", \
+            "0.5779707, 0.5934992, 0.6082498, 0.629894, 0.6439766, 0.6607852, 0.6810071, 0.7056661, 0.7362721, 0.77504, 0.8913877");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06419424, 0.09248046, 0.1256068, 0.1857311, 0.2322347, 0.2949156, 0.3794173, 0.4933587, 0.6470064, 0.8542262, 1.510643", \
-            "0.06419502, 0.0924809, 0.1256066, 0.1857294, 0.232233, 0.2949153, 0.3794157, 0.493361, 0.6470118, 0.8542288, 1.510642", \
-            "0.06419823, 0.09248127, 0.1256073, 0.1857297, 0.2322347, 0.2949155, 0.3794143, 0.493356, 0.64701, 0.8542231, 1.510649", \
-            "0.06421573, 0.09248472, 0.1256071, 0.185729, 0.2322325, 0.2949151, 0.379417, 0.4933598, 0.6470088, 0.8542273, 1.510643", \
-            "0.06476788, 0.09275759, 0.125692, 0.1857337, 0.2322347, 0.2949153, 0.3794134, 0.4933574, 0.6470105, 0.8542279, 1.51065", \
-            "0.0659748, 0.09364264, 0.1265272, 0.1863051, 0.2326662, 0.2952058, 0.379556, 0.4933624, 0.6470077, 0.854229, 1.510646", \
-            "0.06715973, 0.09431353, 0.1268827, 0.1867386, 0.2330527, 0.2955568, 0.3798912, 0.4936563, 0.6471173, 0.8542241, 1.510637", \
-            "0.06913028, 0.09549161, 0.1275662, 0.1870252, 0.2333801, 0.295968, 0.3802711, 0.4940113, 0.6474586, 0.8544622, 1.510635", \
-            "0.07242002, 0.09757733, 0.128827, 0.1876105, 0.2337538, 0.2962459, 0.3806956, 0.4944232, 0.6478406, 0.8548255, 1.510751", \
-            "0.07764368, 0.1012455, 0.1311631, 0.1887337, 0.2344642, 0.2966955, 0.3809653, 0.4947795, 0.6482862, 0.8552318, 1.511122", \
-            "0.08508737, 0.1071868, 0.1353116, 0.1908641, 0.2358141, 0.2975154, 0.3814909, 0.4951634, 0.6486402, 0.8557087, 1.511527");
+            "0.06058185, 0.08681372, 0.1175608, 0.1733722, 0.2165392, 0.2747219, 0.3531577, 0.4589197, 0.6015366, 0.7938679, 1.403133", \
+            "0.06058236, 0.08681527, 0.1175608, 0.1733738, 0.216542, 0.2747224, 0.3531596, 0.458915, 0.6015306, 0.7938655, 1.403132", \
+            "0.06058845, 0.08681623, 0.1175613, 0.1733731, 0.2165398, 0.2747215, 0.3531603, 0.4589203, 0.6015344, 0.7938701, 1.403122", \
+            "0.06061784, 0.0868245, 0.1175629, 0.1733717, 0.2165397, 0.2747213, 0.3531602, 0.458916, 0.6015348, 0.7938659, 1.403134", \
+            "0.06124541, 0.08713839, 0.1176798, 0.1733818, 0.2165399, 0.2747234, 0.353156, 0.458919, 0.6015287, 0.7938594, 1.403127", \
+            "0.06269081, 0.08814351, 0.118565, 0.1739741, 0.2169897, 0.2750343, 0.3533271, 0.4589292, 0.6015349, 0.7938688, 1.403119", \
+            "0.06414113, 0.08899252, 0.1189999, 0.1744273, 0.2173767, 0.2753825, 0.3536527, 0.4592442, 0.6016781, 0.7938693, 1.403124", \
+            "0.06653095, 0.09046695, 0.1198761, 0.174768, 0.2177066, 0.2757889, 0.354023, 0.4595902, 0.6020067, 0.7941384, 1.403121", \
+            "0.07041106, 0.09305349, 0.1214803, 0.1755216, 0.2181767, 0.2760763, 0.3543758, 0.4599839, 0.6023829, 0.7944916, 1.403294", \
+            "0.07628235, 0.09747651, 0.124424, 0.1769771, 0.2190889, 0.2766284, 0.3547305, 0.4603261, 0.6028157, 0.7948955, 1.403649", \
+            "0.08426055, 0.1043012, 0.1294922, 0.1797284, 0.2208514, 0.2776802, 0.3553648, 0.4607532, 0.6031527, 0.7953579, 1.404034");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.03052688, 0.0372536, 0.04465199, 0.05746757, 0.06711499, 0.07999072, 0.09729772, 0.1207885, 0.1528692, 0.1968289, 0.3391945", \
-            "0.03052724, 0.0372525, 0.04464942, 0.05746542, 0.06711643, 0.07998612, 0.09729631, 0.1207734, 0.1528431, 0.1967858, 0.3391621", \
-            "0.03053533, 0.03726001, 0.04465926, 0.05746915, 0.06712324, 0.07998956, 0.0972966, 0.1207883, 0.1528668, 0.1968191, 0.3391411", \
-            "0.03057202, 0.03730568, 0.0447007, 0.05750527, 0.06714311, 0.08000913, 0.09731104, 0.1207935, 0.1528717, 0.1968329, 0.3391647", \
-            "0.03070547, 0.03745496, 0.04484384, 0.05761528, 0.06723262, 0.08006831, 0.09735371, 0.1208218, 0.1528558, 0.1968392, 0.3391954", \
-            "0.03279676, 0.03916392, 0.0462231, 0.05864051, 0.06808019, 0.0807392, 0.09787059, 0.1211952, 0.1531248, 0.1969478, 0.3392299", \
-            "0.03695933, 0.04327125, 0.05018448, 0.06213709, 0.07120639, 0.08342099, 0.1000411, 0.1228216, 0.1542554, 0.1976943, 0.3394321", \
-            "0.04218904, 0.04852537, 0.05533103, 0.06711335, 0.07606953, 0.08811758, 0.1044752, 0.1267575, 0.1575104, 0.2001498, 0.3402362", \
-            "0.04877951, 0.05531687, 0.06211122, 0.07364269, 0.08233887, 0.09405565, 0.1099709, 0.1318382, 0.1621463, 0.2042166, 0.3426326", \
-            "0.05684265, 0.06378397, 0.07077508, 0.08220502, 0.09067257, 0.1019888, 0.1173428, 0.1385119, 0.1678986, 0.2089811, 0.3459993", \
-            "0.06623266, 0.07372898, 0.08113138, 0.09279225, 0.1011536, 0.1121356, 0.1269451, 0.1472796, 0.1756, 0.2154237, 0.3498238");
+            "0.03038104, 0.03731405, 0.04495727, 0.05822361, 0.06826016, 0.08166527, 0.09975483, 0.12432, 0.1579439, 0.2040025, 0.3528163", \
+            "0.03038022, 0.03731344, 0.04495508, 0.05822324, 0.0682587, 0.0816635, 0.09976006, 0.1243378, 0.1579454, 0.203974, 0.3527695", \
+            "0.03039072, 0.03732698, 0.04496104, 0.05822888, 0.06826387, 0.08166241, 0.09976134, 0.1243245, 0.1579224, 0.2040024, 0.3527974", \
+            "0.03042784, 0.0373734, 0.04500613, 0.05826614, 0.06828672, 0.0816947, 0.09976742, 0.1243325, 0.1579298, 0.2039886, 0.3527819", \
+            "0.03057152, 0.03753405, 0.04515993, 0.05839157, 0.06838682, 0.08175829, 0.09981369, 0.1243802, 0.1579797, 0.2039777, 0.3528254", \
+            "0.0331146, 0.03967159, 0.04693423, 0.05968849, 0.0694581, 0.08261202, 0.100462, 0.1248326, 0.1582746, 0.204196, 0.3528494", \
+            "0.03714256, 0.04372321, 0.05092, 0.06342428, 0.07287013, 0.08558881, 0.102918, 0.1267198, 0.1595432, 0.2049859, 0.3530681", \
+            "0.04222476, 0.0488204, 0.05592845, 0.06823902, 0.07759359, 0.09019657, 0.1073261, 0.1307001, 0.1629177, 0.2075178, 0.3540466", \
+            "0.04864825, 0.05541553, 0.06249496, 0.07455904, 0.08367842, 0.09593765, 0.1126412, 0.1355883, 0.1673811, 0.2115204, 0.3563605", \
+            "0.05650839, 0.06365472, 0.07088556, 0.08281353, 0.0916924, 0.1035749, 0.1197355, 0.1419739, 0.1729061, 0.2160686, 0.3596333", \
+            "0.0656315, 0.07332519, 0.08093832, 0.09301688, 0.1017462, 0.1132872, 0.1288874, 0.1503151, 0.1802122, 0.2221344, 0.3631563");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.07605007, 0.09782766, 0.1226906, 0.1671551, 0.2012961, 0.2471571, 0.30884, 0.391872, 0.5037284, 0.654494, 1.131835", \
-            "0.08164564, 0.1034901, 0.1285433, 0.1733353, 0.2076727, 0.253733, 0.315603, 0.398812, 0.510821, 0.6617023, 1.13919", \
-            "0.09054668, 0.1122427, 0.1372561, 0.1821337, 0.2165754, 0.262775, 0.3248054, 0.4081815, 0.5203544, 0.6713911, 1.149092", \
-            "0.1067708, 0.1283072, 0.1531821, 0.19795, 0.2323878, 0.2786338, 0.3407641, 0.4242837, 0.5366233, 0.6878318, 1.16591", \
-            "0.1354826, 0.1580394, 0.1828892, 0.2275159, 0.2618727, 0.3080547, 0.3701595, 0.4537111, 0.566139, 0.7174823, 1.195866", \
-            "0.1767214, 0.2053203, 0.2348084, 0.282092, 0.3164942, 0.3626653, 0.4247367, 0.5082507, 0.6206737, 0.7720606, 1.250686", \
-            "0.2042291, 0.2370468, 0.2702452, 0.3229928, 0.3598949, 0.4063684, 0.4685085, 0.5520566, 0.6644905, 0.8158832, 1.294581", \
-            "0.2363392, 0.2747709, 0.3128723, 0.3722182, 0.4131366, 0.4641084, 0.5276777, 0.6113695, 0.7238882, 0.8753313, 1.354103", \
-            "0.2742241, 0.3198449, 0.3644651, 0.4325572, 0.4787129, 0.5355326, 0.6057375, 0.6928225, 0.8055976, 0.9571972, 1.43613", \
-            "0.3195233, 0.3737111, 0.4265397, 0.5061028, 0.5591466, 0.6236088, 0.7022484, 0.7987352, 0.9179857, 1.070076, 1.54942", \
-            "0.3736151, 0.437179, 0.4993978, 0.5928727, 0.6546052, 0.7287714, 0.8180773, 0.9262368, 1.0582, 1.220624, 1.701507");
+            "0.07117477, 0.09121488, 0.1140849, 0.1549829, 0.1863854, 0.2285681, 0.2853047, 0.3616801, 0.4645696, 0.6032451, 1.042319", \
+            "0.07671955, 0.0968398, 0.1198927, 0.1610928, 0.1926741, 0.235036, 0.291939, 0.368472, 0.4714955, 0.6102749, 1.049462", \
+            "0.08525449, 0.1052516, 0.1282808, 0.1695723, 0.2012538, 0.2437468, 0.3007983, 0.3774858, 0.480657, 0.6195796, 1.058947", \
+            "0.1006902, 0.1205597, 0.14347, 0.1846738, 0.2163578, 0.2589008, 0.3160484, 0.3928661, 0.49619, 0.6352651, 1.074988", \
+            "0.126962, 0.1487852, 0.1718097, 0.2129139, 0.2445366, 0.2870331, 0.3441722, 0.42103, 0.524444, 0.6636479, 1.103649", \
+            "0.1633905, 0.1910699, 0.2194062, 0.2648423, 0.296713, 0.3392367, 0.3963742, 0.4732271, 0.5766597, 0.7159246, 1.156178", \
+            "0.1868316, 0.2188694, 0.2510209, 0.3017214, 0.3369976, 0.3809581, 0.4382052, 0.5151185, 0.618585, 0.7578771, 1.198228", \
+            "0.2133976, 0.2511377, 0.2883261, 0.3457871, 0.3851507, 0.4339526, 0.4946247, 0.5718031, 0.6753913, 0.814759, 1.255225", \
+            "0.2439107, 0.2887204, 0.3324798, 0.3988728, 0.4435839, 0.4983563, 0.5656907, 0.648928, 0.7534858, 0.8930601, 1.333748", \
+            "0.2796781, 0.3326404, 0.3844092, 0.4622991, 0.5140111, 0.5765628, 0.6524846, 0.7451501, 0.8590557, 1.000956, 1.44217", \
+            "0.3217992, 0.3834838, 0.4441637, 0.5356007, 0.5959786, 0.6683309, 0.7550779, 0.8595997, 0.9864483, 1.141709, 1.587674");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.02227918, 0.02762078, 0.03359668, 0.04409827, 0.05207069, 0.06270597, 0.07694838, 0.09605163, 0.121684, 0.1561992, 0.2653274", \
-            "0.02852015, 0.03382124, 0.03979673, 0.05031447, 0.05829791, 0.06894903, 0.08319467, 0.1022914, 0.1279471, 0.1624527, 0.2715042", \
-            "0.03790109, 0.04307154, 0.04893407, 0.05941474, 0.06739982, 0.07805737, 0.09231273, 0.111421, 0.1370753, 0.1715827, 0.2806122", \
-            "0.05140964, 0.05856848, 0.06573603, 0.07672996, 0.084619, 0.09523588, 0.1094777, 0.1285836, 0.154248, 0.188758, 0.2978103", \
-            "0.06892219, 0.07900868, 0.08911233, 0.1045962, 0.1149378, 0.1273736, 0.1422244, 0.1612223, 0.1868326, 0.2213134, 0.3303289", \
-            "0.08998828, 0.1042414, 0.1185537, 0.1404783, 0.1550903, 0.1726086, 0.193454, 0.2180902, 0.2470823, 0.2818446, 0.3906176", \
-            "0.1016529, 0.1186786, 0.1357925, 0.1620137, 0.1794774, 0.2003968, 0.2252465, 0.2545689, 0.2889911, 0.3292427, 0.4390468", \
-            "0.1132439, 0.133581, 0.1540372, 0.1853833, 0.206251, 0.231234, 0.2608756, 0.2957913, 0.3366903, 0.3844142, 0.504859", \
-            "0.1241112, 0.1484676, 0.1729841, 0.2105544, 0.2355574, 0.2654675, 0.3009263, 0.3426313, 0.3914051, 0.4482086, 0.5906708", \
-            "0.1329254, 0.1621486, 0.1915939, 0.2367356, 0.266768, 0.3026848, 0.3452192, 0.3952005, 0.4535625, 0.5214057, 0.6909472", \
-            "0.1375982, 0.1725229, 0.2077672, 0.2618468, 0.2978356, 0.3408626, 0.3917926, 0.4515889, 0.5213215, 0.6022393, 0.8038797");
+            "0.02331051, 0.02879053, 0.03493542, 0.04574766, 0.05396199, 0.06492351, 0.07960418, 0.09929262, 0.1257192, 0.1612934, 0.27377", \
+            "0.0295945, 0.03506075, 0.04121623, 0.05205412, 0.06028205, 0.07126126, 0.08594643, 0.1056324, 0.1320796, 0.1676483, 0.280061", \
+            "0.03914137, 0.04439553, 0.05046936, 0.0612886, 0.0695236, 0.08051297, 0.09521079, 0.1149104, 0.1413588, 0.1769287, 0.2893251", \
+            "0.05346862, 0.06060893, 0.06777372, 0.07883638, 0.08699665, 0.09795794, 0.1126491, 0.1323514, 0.158812, 0.1943906, 0.3068033", \
+            "0.07249506, 0.08253571, 0.09262297, 0.1081103, 0.1184657, 0.1309327, 0.1458987, 0.1655108, 0.1919263, 0.227479, 0.3398703", \
+            "0.09636996, 0.1105067, 0.1247544, 0.146638, 0.161248, 0.1787888, 0.1996739, 0.2243789, 0.2534612, 0.2889939, 0.4011599", \
+            "0.1103144, 0.1271612, 0.1441604, 0.1702914, 0.1877327, 0.2086558, 0.2335397, 0.2629233, 0.2974391, 0.3378415, 0.4503802", \
+            "0.1250411, 0.1451099, 0.1653793, 0.1965567, 0.2173636, 0.2423148, 0.2719582, 0.306921, 0.3479159, 0.3957992, 0.5172709", \
+            "0.1403138, 0.1642669, 0.1884885, 0.2257621, 0.2506433, 0.280465, 0.3158779, 0.3575961, 0.4064419, 0.4633777, 0.6063252", \
+            "0.1553516, 0.1839798, 0.2129709, 0.2576199, 0.2874289, 0.3231576, 0.3655654, 0.4154838, 0.473867, 0.5418103, 0.7118551", \
+            "0.1685922, 0.2026633, 0.2372281, 0.2905334, 0.3261448, 0.3688332, 0.4194917, 0.4790996, 0.5487446, 0.6296955, 0.8317661");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.06420378, 0.09249031, 0.1256112, 0.1857311, 0.2322335, 0.2949151, 0.3794168, 0.4933596, 0.6470107, 0.8542299, 1.510647", \
-            "0.06422179, 0.09249498, 0.1256122, 0.1857313, 0.2322347, 0.2949123, 0.379417, 0.4933585, 0.6470108, 0.8542207, 1.510648", \
-            "0.06425944, 0.09250504, 0.1256146, 0.1857306, 0.2322348, 0.2949121, 0.3794172, 0.4933609, 0.6470123, 0.8542276, 1.51065", \
-            "0.06474098, 0.09264243, 0.1256465, 0.185734, 0.232235, 0.2949137, 0.3794174, 0.4933568, 0.647006, 0.8542254, 1.510642", \
-            "0.07222683, 0.0972738, 0.1279575, 0.1859888, 0.232272, 0.2949157, 0.3794144, 0.4933555, 0.6470112, 0.8542214, 1.510647", \
-            "0.09289781, 0.1166121, 0.1432893, 0.1959467, 0.2386675, 0.2979527, 0.3799551, 0.493366, 0.6470103, 0.8542299, 1.510633", \
-            "0.1086061, 0.1333034, 0.1609553, 0.2095213, 0.2498041, 0.3063784, 0.3853584, 0.4950727, 0.6470247, 0.8542203, 1.510647", \
-            "0.1293968, 0.1552494, 0.1838459, 0.2332683, 0.270139, 0.3230876, 0.3981327, 0.5035232, 0.650486, 0.8542915, 1.510634", \
-            "0.1565086, 0.1842506, 0.2144004, 0.2657068, 0.3037205, 0.3532736, 0.4229856, 0.5226735, 0.663435, 0.8604115, 1.510637", \
-            "0.1907215, 0.2214403, 0.2541665, 0.3085998, 0.3482554, 0.3998149, 0.467062, 0.5590948, 0.6917057, 0.8798787, 1.511836", \
-            "0.2313477, 0.2662776, 0.3029154, 0.3623756, 0.4047393, 0.4589869, 0.5290138, 0.6201904, 0.7427826, 0.9197766, 1.526651");
+            "0.06055563, 0.08681428, 0.1175618, 0.1733724, 0.2165402, 0.2747242, 0.3531574, 0.4589205, 0.6015364, 0.7938647, 1.403132", \
+            "0.06057692, 0.08682074, 0.1175628, 0.1733743, 0.2165421, 0.2747212, 0.3531582, 0.458915, 0.6015365, 0.7938691, 1.40313", \
+            "0.06062837, 0.08683702, 0.1175679, 0.1733744, 0.2165412, 0.274723, 0.3531597, 0.4589202, 0.6015351, 0.7938588, 1.403116", \
+            "0.0614419, 0.08707363, 0.1176309, 0.1733803, 0.2165419, 0.2747243, 0.3531602, 0.4589181, 0.6015312, 0.7938683, 1.403135", \
+            "0.07041087, 0.09311329, 0.1211396, 0.1741369, 0.216663, 0.2747334, 0.3531598, 0.4589204, 0.6015306, 0.7938585, 1.403135", \
+            "0.09234794, 0.1146403, 0.1389928, 0.1865769, 0.2255035, 0.2797033, 0.3548776, 0.4589815, 0.6015314, 0.7938659, 1.403116", \
+            "0.1088696, 0.1319459, 0.1577508, 0.2022803, 0.2386185, 0.2900236, 0.3621017, 0.4625645, 0.6018658, 0.7938698, 1.403134", \
+            "0.1304238, 0.1547806, 0.1816368, 0.227896, 0.2619593, 0.3095051, 0.3775223, 0.4735597, 0.6079993, 0.7949411, 1.403133", \
+            "0.1580489, 0.1844983, 0.2131216, 0.261506, 0.2971638, 0.3438139, 0.4062582, 0.4964178, 0.6245182, 0.8045653, 1.403135", \
+            "0.1922774, 0.2219265, 0.2534326, 0.3054205, 0.3429936, 0.3915675, 0.4547888, 0.5382251, 0.6579582, 0.8290095, 1.407414", \
+            "0.232336, 0.2663062, 0.3020057, 0.3596199, 0.4003165, 0.4520338, 0.5182965, 0.604011, 0.7162176, 0.8758668, 1.428703");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
           values ( \
-            "0.01792019, 0.02421525, 0.03151145, 0.04471417, 0.05492577, 0.06871423, 0.08733716, 0.1124447, 0.1463792, 0.1921746, 0.3372792", \
-            "0.01763626, 0.02394743, 0.03135889, 0.04464739, 0.05489225, 0.06869712, 0.08732314, 0.1124588, 0.1463866, 0.1921758, 0.3373176", \
-            "0.0201185, 0.02541426, 0.03200217, 0.0445926, 0.05475543, 0.06862633, 0.08728673, 0.1124278, 0.1463899, 0.1921538, 0.3373411", \
-            "0.0280493, 0.03315118, 0.03837496, 0.04887128, 0.05764818, 0.07009514, 0.08769062, 0.1123736, 0.1463482, 0.1921803, 0.337266", \
-            "0.04066033, 0.04753448, 0.05440157, 0.06501275, 0.0721859, 0.08217913, 0.09684514, 0.1182289, 0.148898, 0.1925849, 0.3373371", \
-            "0.06014416, 0.06965134, 0.07900231, 0.09322464, 0.1027363, 0.1142317, 0.1280832, 0.1451904, 0.1701803, 0.2072828, 0.3393251", \
-            "0.07388343, 0.08520786, 0.09625457, 0.1129181, 0.1239847, 0.1372948, 0.1532556, 0.1723342, 0.1953746, 0.2281091, 0.3493205", \
-            "0.09092403, 0.1044752, 0.1175893, 0.1372024, 0.1501285, 0.1656132, 0.1840738, 0.2060694, 0.232213, 0.2634218, 0.371773", \
-            "0.1124087, 0.1287457, 0.1444337, 0.16769, 0.1829111, 0.2010337, 0.2225442, 0.2480351, 0.2782212, 0.3140317, 0.413595", \
-            "0.1395209, 0.1593734, 0.1782953, 0.2060996, 0.2241565, 0.2455368, 0.2707735, 0.300515, 0.3355716, 0.376918, 0.4837938", \
-            "0.1727608, 0.1969434, 0.219844, 0.2532154, 0.2747225, 0.3000405, 0.3297478, 0.3645635, 0.4053905, 0.4533097, 0.5762324");
+            "0.01879094, 0.02527009, 0.0327957, 0.04641183, 0.05694679, 0.07115912, 0.09033153, 0.1162313, 0.1511893, 0.1983262, 0.3478116", \
+            "0.01845936, 0.02504749, 0.03266902, 0.04635208, 0.05690716, 0.07113658, 0.09032901, 0.1162319, 0.1511905, 0.198363, 0.3478682", \
+            "0.02064068, 0.02622121, 0.03311172, 0.0462374, 0.05679018, 0.0710706, 0.09030039, 0.1162163, 0.1511758, 0.1983331, 0.3478733", \
+            "0.0285355, 0.03361144, 0.03901617, 0.05004408, 0.05923165, 0.07222423, 0.0904914, 0.116133, 0.1511658, 0.1983506, 0.3478488", \
+            "0.0413719, 0.04820444, 0.05504889, 0.0656498, 0.07294026, 0.08344654, 0.09884724, 0.1211521, 0.153138, 0.198517, 0.3478719", \
+            "0.06113842, 0.07057707, 0.07988723, 0.09408931, 0.1035988, 0.115114, 0.1289802, 0.1466412, 0.1728751, 0.211749, 0.3491899", \
+            "0.07502664, 0.08626195, 0.09726033, 0.1138933, 0.1249601, 0.1382849, 0.15428, 0.1734315, 0.1969446, 0.2313254, 0.3578691", \
+            "0.09220951, 0.1056367, 0.1186878, 0.1382687, 0.1512047, 0.1667085, 0.1852217, 0.2072763, 0.2335407, 0.265206, 0.3787869", \
+            "0.1138233, 0.1299842, 0.1455836, 0.168802, 0.1840351, 0.2021959, 0.2237706, 0.2493572, 0.2796671, 0.3156443, 0.4184115", \
+            "0.1410491, 0.1606429, 0.1794292, 0.2071695, 0.2252418, 0.2466785, 0.2720031, 0.3018712, 0.3371027, 0.3786686, 0.4861245", \
+            "0.1743918, 0.1981917, 0.2208793, 0.254133, 0.2756466, 0.3010293, 0.330858, 0.3658578, 0.4069153, 0.4551029, 0.5787482");
         }
       }
     }

@@ -71,21 +71,21 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.03109369;
+      value : 0.02626945;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.02186554;
+      value : 0.01935027;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.09902443;
+      value : 0.115077;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.03055955;
+      value : 0.03858607;
     }
-    cell_leakage_power : 0.04563581;
+    cell_leakage_power : 0.0498207;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -108,9 +108,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00405843;
-      rise_capacitance : 0.004274897;
-      fall_capacitance : 0.003841963;
+      capacitance : 0.004087964;
+      rise_capacitance : 0.004288211;
+      fall_capacitance : 0.003887718;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -118,9 +118,9 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.01443732;
-      rise_capacitance : 0.01474231;
-      fall_capacitance : 0.01413233;
+      capacitance : 0.01441417;
+      rise_capacitance : 0.01472761;
+      fall_capacitance : 0.01410072;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -143,65 +143,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1486786, 0.155674, 0.1668978, 0.1923707, 0.2153927, 0.2501375, 0.3028151, 0.3830393, 0.505593, 0.6932036, 1.421409", \
-            "0.154841, 0.161835, 0.1730567, 0.1985295, 0.2215557, 0.2563101, 0.3090002, 0.3892306, 0.5117859, 0.6993749, 1.427564", \
-            "0.1637985, 0.1707847, 0.181991, 0.2074337, 0.2304467, 0.2651992, 0.3179023, 0.3981533, 0.5207327, 0.7083336, 1.436503", \
-            "0.1806584, 0.187612, 0.1987675, 0.2241225, 0.2470925, 0.2818261, 0.3345468, 0.4148506, 0.5374994, 0.7251735, 1.45358", \
-            "0.2115591, 0.218479, 0.2295867, 0.254862, 0.2777921, 0.3125065, 0.3652521, 0.4456328, 0.5683938, 0.7561866, 1.484634", \
-            "0.2568676, 0.2638768, 0.2750942, 0.3004794, 0.3234252, 0.3581297, 0.4108693, 0.4912826, 0.6141266, 0.8020399, 1.530776", \
-            "0.2849277, 0.2920319, 0.3033583, 0.3289013, 0.3519297, 0.386713, 0.4394703, 0.5198781, 0.6427377, 0.830694, 1.559524", \
-            "0.316181, 0.3234243, 0.3349268, 0.360716, 0.383852, 0.4186834, 0.471486, 0.5519533, 0.6748142, 0.8627917, 1.591738", \
-            "0.3509615, 0.3584071, 0.3701709, 0.3963419, 0.4196607, 0.4546141, 0.5074539, 0.5879069, 0.7108446, 0.8988325, 1.627857", \
-            "0.3888156, 0.3965577, 0.4087094, 0.4354683, 0.4590891, 0.4942666, 0.5472038, 0.6276488, 0.7505435, 0.9386172, 1.667702", \
-            "0.4276445, 0.435812, 0.4485279, 0.4761718, 0.5002738, 0.5358419, 0.5889887, 0.6694638, 0.7923107, 0.9803327, 1.709524");
+            "0.1515911, 0.158726, 0.1701791, 0.1961901, 0.2197104, 0.2552171, 0.3090571, 0.3910516, 0.5163092, 0.708053, 1.452313", \
+            "0.1577885, 0.1649225, 0.1763735, 0.2023844, 0.2259089, 0.2614255, 0.315278, 0.3972793, 0.5225384, 0.7142627, 1.458491", \
+            "0.1668093, 0.1739362, 0.1853731, 0.2113549, 0.2348666, 0.2703803, 0.324245, 0.4062669, 0.5315488, 0.7232852, 1.467494", \
+            "0.18382, 0.1909158, 0.202303, 0.2281969, 0.2516639, 0.2871556, 0.3410349, 0.4231068, 0.5484563, 0.7402633, 1.48468", \
+            "0.2152315, 0.2222902, 0.2336251, 0.2594325, 0.2828556, 0.3183253, 0.3722265, 0.4543735, 0.5798371, 0.7717634, 1.516238", \
+            "0.2621551, 0.2692998, 0.2807329, 0.3066261, 0.3300552, 0.3655093, 0.4194022, 0.5015833, 0.6271299, 0.8191807, 1.563961", \
+            "0.291581, 0.2988123, 0.3103509, 0.3364017, 0.3599107, 0.3954385, 0.4493392, 0.5315134, 0.6570767, 0.84917, 1.594057", \
+            "0.3247618, 0.3321266, 0.3438335, 0.3701171, 0.3937256, 0.4292967, 0.4832477, 0.5654728, 0.6910344, 0.8831514, 1.628145", \
+            "0.3623354, 0.369894, 0.3818498, 0.4084948, 0.4322741, 0.4679554, 0.5219371, 0.6041553, 0.729792, 0.921914, 1.667006", \
+            "0.4042943, 0.4121347, 0.4244582, 0.4516573, 0.4757175, 0.5116046, 0.5656713, 0.6478786, 0.7734804, 0.9656946, 1.710829", \
+            "0.4490442, 0.4572867, 0.470142, 0.4981686, 0.5226749, 0.5589192, 0.613172, 0.6954022, 0.8209577, 1.013126, 1.758368");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.1640296, 0.1670707, 0.1717018, 0.1814181, 0.1894963, 0.20079, 0.2165126, 0.2385068, 0.2696941, 0.3148711, 0.4825126", \
-            "0.1707029, 0.1737316, 0.1783583, 0.1880769, 0.1961579, 0.2074547, 0.223185, 0.2451844, 0.2763698, 0.3214906, 0.4891248", \
-            "0.1805434, 0.1835607, 0.1881836, 0.1979036, 0.2059862, 0.2172864, 0.2330211, 0.2550258, 0.2862207, 0.3313526, 0.4989207", \
-            "0.1993254, 0.2023334, 0.2069521, 0.216674, 0.2247594, 0.2360644, 0.2518042, 0.2738183, 0.3050231, 0.3501682, 0.5177665", \
-            "0.2354777, 0.2384816, 0.2431002, 0.2528286, 0.2609219, 0.2722382, 0.2879941, 0.3100241, 0.3412473, 0.3864128, 0.5540724", \
-            "0.3025993, 0.3056165, 0.3102568, 0.3200271, 0.3281563, 0.3395176, 0.3553236, 0.3774087, 0.4086809, 0.4538887, 0.6216258", \
-            "0.3530903, 0.3562178, 0.3610141, 0.3710415, 0.3793255, 0.39085, 0.4068168, 0.4290434, 0.4604261, 0.5057049, 0.6734709", \
-            "0.4130281, 0.4163733, 0.4214916, 0.4321594, 0.4409278, 0.4530404, 0.4696628, 0.4925432, 0.5244247, 0.5699751, 0.7378673", \
-            "0.4844206, 0.4880579, 0.4936138, 0.5051324, 0.5145286, 0.5274052, 0.5449057, 0.5687223, 0.6015693, 0.6479993, 0.8165621", \
-            "0.5691209, 0.5731289, 0.5792415, 0.5918824, 0.6021304, 0.6160557, 0.6347509, 0.6598395, 0.6939289, 0.7414066, 0.9113079", \
-            "0.666675, 0.6711136, 0.6778828, 0.6918643, 0.7031698, 0.7184469, 0.7387403, 0.765536, 0.8012908, 0.8502187, 1.021585");
+            "0.1533122, 0.1562821, 0.1608006, 0.1702841, 0.1781762, 0.1892258, 0.2046452, 0.2262752, 0.257044, 0.3017371, 0.468127", \
+            "0.1597935, 0.1627502, 0.1672641, 0.1767488, 0.1846431, 0.1956962, 0.2111219, 0.2327575, 0.2635247, 0.3081738, 0.4745338", \
+            "0.1693349, 0.1722795, 0.1767899, 0.1862753, 0.1941722, 0.2052285, 0.2206583, 0.2422995, 0.2730742, 0.3177266, 0.4840413", \
+            "0.1875204, 0.1904552, 0.1949627, 0.2044509, 0.2123524, 0.223415, 0.2388517, 0.2605019, 0.291288, 0.3359538, 0.5022846", \
+            "0.222476, 0.2254095, 0.2299182, 0.2394185, 0.2473306, 0.2584091, 0.2738643, 0.2955357, 0.3263427, 0.3710374, 0.5374719", \
+            "0.2865165, 0.2894789, 0.2940322, 0.3036138, 0.3115875, 0.3227388, 0.3382756, 0.360026, 0.3909017, 0.4356478, 0.602109", \
+            "0.3323646, 0.3354854, 0.3402666, 0.3502713, 0.3585369, 0.3700094, 0.3858335, 0.4078212, 0.4388708, 0.4837222, 0.6502567", \
+            "0.3855823, 0.388925, 0.3940347, 0.404674, 0.4134105, 0.4254731, 0.4420181, 0.4647789, 0.4965451, 0.5418438, 0.7085549", \
+            "0.4478214, 0.4514583, 0.4570086, 0.468504, 0.4778738, 0.4907085, 0.5081406, 0.5318552, 0.5645467, 0.6107252, 0.7783977", \
+            "0.5201417, 0.5241493, 0.5302566, 0.5428706, 0.553088, 0.5669644, 0.5855906, 0.6105818, 0.6445269, 0.6917792, 0.8606896", \
+            "0.6015783, 0.6060131, 0.6127695, 0.6267095, 0.6379705, 0.6531786, 0.6733734, 0.7000454, 0.7356448, 0.7843505, 0.9547932");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.06035159, 0.0686449, 0.08241853, 0.115052, 0.1455224, 0.1924363, 0.264614, 0.37553, 0.5457965, 0.8070024, 1.822263", \
-            "0.06035207, 0.068645, 0.08241883, 0.1150524, 0.1455225, 0.192437, 0.2646126, 0.3755311, 0.5457986, 0.8070071, 1.822262", \
-            "0.06035282, 0.06864669, 0.08242128, 0.115055, 0.1455241, 0.1924388, 0.2646149, 0.3755321, 0.5457988, 0.807003, 1.822257", \
-            "0.06036252, 0.06865816, 0.0824351, 0.1150686, 0.1455346, 0.1924449, 0.2646175, 0.3755328, 0.5457965, 0.8070071, 1.822265", \
-            "0.0604848, 0.06877017, 0.08253131, 0.1151355, 0.1455822, 0.1924726, 0.2646297, 0.3755331, 0.5457999, 0.8070072, 1.822264", \
-            "0.06164958, 0.06984319, 0.08346196, 0.1157959, 0.1460625, 0.192758, 0.2647533, 0.3755719, 0.5458059, 0.8070062, 1.822265", \
-            "0.06270535, 0.07086097, 0.08441102, 0.1165983, 0.1467021, 0.1932185, 0.2650462, 0.3757137, 0.5458296, 0.807009, 1.822251", \
-            "0.06422359, 0.07231257, 0.08574779, 0.1176492, 0.1475772, 0.1939106, 0.2654805, 0.3759546, 0.5459775, 0.807047, 1.822253", \
-            "0.06646615, 0.0744639, 0.08774262, 0.1192767, 0.1489, 0.1948536, 0.2661234, 0.3763335, 0.5461658, 0.8071869, 1.822265", \
-            "0.06985526, 0.07772117, 0.09078163, 0.1218049, 0.1509973, 0.1964138, 0.2671194, 0.3768844, 0.5464677, 0.8073511, 1.82233", \
-            "0.07481239, 0.08251414, 0.09529781, 0.1256555, 0.1542607, 0.1989136, 0.2687806, 0.3777909, 0.5468837, 0.8075855, 1.82246");
+            "0.06107826, 0.06953717, 0.08358352, 0.1168527, 0.14791, 0.1957244, 0.2692797, 0.3823022, 0.5557928, 0.8219354, 1.85638", \
+            "0.06107872, 0.06953788, 0.08358393, 0.1168526, 0.1479103, 0.195725, 0.2692792, 0.3823025, 0.5557934, 0.8219389, 1.856386", \
+            "0.06107936, 0.06953894, 0.08358588, 0.1168551, 0.1479133, 0.195727, 0.2692801, 0.382301, 0.5557902, 0.8219341, 1.856375", \
+            "0.0610879, 0.06954923, 0.08359801, 0.1168678, 0.1479229, 0.1957316, 0.2692827, 0.3823009, 0.5557912, 0.8219383, 1.856384", \
+            "0.06119303, 0.06964631, 0.08368217, 0.1169264, 0.1479645, 0.1957556, 0.2692928, 0.3823061, 0.5557892, 0.82194, 1.856375", \
+            "0.06227758, 0.07064138, 0.0845407, 0.1175292, 0.1483947, 0.1960051, 0.2693982, 0.3823341, 0.5557976, 0.8219377, 1.856386", \
+            "0.06329818, 0.0716259, 0.08546198, 0.1182983, 0.1490067, 0.1964467, 0.2696719, 0.3824572, 0.555818, 0.8219363, 1.856377", \
+            "0.06474622, 0.07301076, 0.0867328, 0.1193042, 0.1498473, 0.1971064, 0.270084, 0.3826927, 0.5559547, 0.8219663, 1.856384", \
+            "0.06687043, 0.07504907, 0.08862259, 0.1208411, 0.1510941, 0.1979978, 0.2707004, 0.3830493, 0.5561412, 0.8221054, 1.856372", \
+            "0.07005739, 0.07811352, 0.09148074, 0.1232154, 0.1530579, 0.1994529, 0.2716225, 0.3835736, 0.5564273, 0.8222693, 1.856437", \
+            "0.07470521, 0.08260515, 0.095708, 0.1268079, 0.1560934, 0.2017709, 0.2731591, 0.3844103, 0.5568242, 0.8224974, 1.856574");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.03764065, 0.04022159, 0.04426146, 0.05312769, 0.06093243, 0.07250104, 0.08980501, 0.1160238, 0.1562615, 0.2186531, 0.4675934", \
-            "0.03763979, 0.04021887, 0.04426032, 0.05312595, 0.06092918, 0.07249838, 0.08980573, 0.1160208, 0.1562493, 0.2186776, 0.4676237", \
-            "0.03764251, 0.04022239, 0.04426129, 0.05312911, 0.06093257, 0.07249377, 0.08980652, 0.1160184, 0.1562616, 0.2186562, 0.4676151", \
-            "0.03765791, 0.04023978, 0.04427853, 0.05314596, 0.06094641, 0.07250515, 0.08981071, 0.1160303, 0.1562566, 0.2186528, 0.467623", \
-            "0.0377218, 0.0403035, 0.0443434, 0.05320464, 0.06099925, 0.07255149, 0.08984618, 0.11605, 0.1562764, 0.2186733, 0.4675694", \
-            "0.03820979, 0.04078312, 0.04480707, 0.05362665, 0.06138193, 0.07288694, 0.09012001, 0.1162547, 0.1563923, 0.2187422, 0.4676243", \
-            "0.0408089, 0.04333899, 0.04727173, 0.05585351, 0.06340533, 0.07463344, 0.09152659, 0.1173008, 0.1571288, 0.2192059, 0.4677146", \
-            "0.04515553, 0.04776267, 0.05178113, 0.06043726, 0.06795496, 0.07905764, 0.09567724, 0.1209082, 0.1599598, 0.2211254, 0.4681475", \
-            "0.05088762, 0.0536197, 0.05777994, 0.06656921, 0.07409312, 0.08509518, 0.101473, 0.1263401, 0.164806, 0.2250756, 0.4697469", \
-            "0.0581581, 0.0610982, 0.06551862, 0.07464837, 0.08228014, 0.0932533, 0.1093731, 0.1337016, 0.1713157, 0.23047, 0.4725082", \
-            "0.0668365, 0.07006256, 0.07486474, 0.084595, 0.09252603, 0.1036668, 0.1196805, 0.1434756, 0.180081, 0.2377526, 0.476329");
+            "0.03607451, 0.03862087, 0.04261485, 0.05140539, 0.05915872, 0.07067084, 0.08792136, 0.1140781, 0.1542328, 0.2165495, 0.4647871", \
+            "0.03607268, 0.03861867, 0.04261174, 0.0514013, 0.0591538, 0.07066969, 0.08792099, 0.1140757, 0.1542386, 0.2165371, 0.4647787", \
+            "0.03607654, 0.03862317, 0.04261574, 0.05140858, 0.059156, 0.07067141, 0.0879225, 0.1140792, 0.1542426, 0.2165464, 0.4647855", \
+            "0.03609792, 0.03864487, 0.04263672, 0.05142749, 0.05917735, 0.07068246, 0.08793185, 0.1140839, 0.1542442, 0.2165484, 0.4647398", \
+            "0.03617595, 0.03872215, 0.04271459, 0.0514961, 0.0592365, 0.07073427, 0.08797022, 0.1141085, 0.1542581, 0.2165583, 0.4647872", \
+            "0.03712689, 0.0396433, 0.04358967, 0.05227518, 0.05994066, 0.07134357, 0.08846374, 0.1144843, 0.1545153, 0.2167234, 0.4647827", \
+            "0.04032312, 0.04285347, 0.04678924, 0.05535232, 0.06283867, 0.07395134, 0.09066898, 0.1162034, 0.155691, 0.2174425, 0.4649589", \
+            "0.04465932, 0.04726118, 0.05127076, 0.05990253, 0.06740325, 0.07847424, 0.09504066, 0.1202233, 0.1590878, 0.2199245, 0.4655821", \
+            "0.05034899, 0.0530763, 0.05722942, 0.06600542, 0.0735135, 0.08449717, 0.1008258, 0.1256075, 0.1639424, 0.22401, 0.4674833", \
+            "0.0575085, 0.06044432, 0.06485591, 0.07397017, 0.08158877, 0.09254365, 0.1086461, 0.1329349, 0.1704262, 0.2293596, 0.4702704", \
+            "0.06596878, 0.06918633, 0.07397503, 0.08367603, 0.09159047, 0.1027149, 0.1187167, 0.1425122, 0.1790467, 0.2365592, 0.4740864");
         }
       }
       timing () {
@@ -214,65 +214,65 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.05319987, 0.06019112, 0.07135577, 0.09660052, 0.1194277, 0.1539501, 0.2064045, 0.2864099, 0.4087701, 0.5962321, 1.324254", \
-            "0.05631879, 0.06319375, 0.07434745, 0.09989663, 0.1230596, 0.1580024, 0.2108889, 0.291282, 0.413951, 0.6015959, 1.32986", \
-            "0.0639829, 0.07063064, 0.08153167, 0.1068474, 0.1300167, 0.1651047, 0.218258, 0.298978, 0.4219683, 0.6098914, 1.338442", \
-            "0.08083468, 0.08709615, 0.0975682, 0.1223244, 0.145238, 0.1801777, 0.2333527, 0.3142664, 0.4375623, 0.625822, 1.354898", \
-            "0.1087684, 0.1170718, 0.1294576, 0.1542703, 0.1766373, 0.2111189, 0.2639508, 0.3447019, 0.468052, 0.6565421, 1.386264", \
-            "0.1459192, 0.1573834, 0.1744419, 0.2085359, 0.235421, 0.2711258, 0.3231529, 0.4033149, 0.5262461, 0.7145595, 1.44459", \
-            "0.1696121, 0.1830766, 0.2031469, 0.2432828, 0.2748705, 0.3168103, 0.3716127, 0.45123, 0.5737455, 0.761733, 1.491562", \
-            "0.1972914, 0.2129687, 0.2364257, 0.2835078, 0.3206097, 0.3698072, 0.4339035, 0.5168508, 0.6387794, 0.8262636, 1.555513", \
-            "0.2306342, 0.2487387, 0.2759648, 0.3309664, 0.3744989, 0.4323072, 0.5075486, 0.6041036, 0.7291182, 0.9158972, 1.644061", \
-            "0.2715294, 0.2922661, 0.3236095, 0.3874351, 0.438304, 0.5061319, 0.5945969, 0.708016, 0.8519228, 1.040595, 1.767056", \
-            "0.3211247, 0.3446459, 0.3803443, 0.4535808, 0.5124162, 0.5913451, 0.6947865, 0.8277047, 0.9961489, 1.208197, 1.933271");
+            "0.05428549, 0.0614275, 0.07283332, 0.09862583, 0.1219495, 0.1572261, 0.2108293, 0.2925916, 0.4176419, 0.6092288, 1.353282", \
+            "0.05739176, 0.06441858, 0.07581759, 0.1019247, 0.1255929, 0.1612987, 0.2153426, 0.2974983, 0.4228646, 0.6146364, 1.358935", \
+            "0.065095, 0.07189522, 0.08304203, 0.1089185, 0.1325962, 0.1684524, 0.22277, 0.30526, 0.4309542, 0.6230107, 1.367603", \
+            "0.08203754, 0.08846266, 0.09919039, 0.1245151, 0.1479405, 0.183652, 0.2379971, 0.3206887, 0.446696, 0.6390964, 1.384227", \
+            "0.1108184, 0.1191668, 0.1316204, 0.1567038, 0.1796021, 0.2148649, 0.2688729, 0.351408, 0.477477, 0.6701188, 1.415916", \
+            "0.1493562, 0.1608978, 0.1780632, 0.2123555, 0.2393935, 0.2753665, 0.3286073, 0.4105656, 0.536226, 0.728705, 1.474834", \
+            "0.1740501, 0.1876283, 0.2078504, 0.2482506, 0.2800272, 0.3222099, 0.3774782, 0.458918, 0.5841702, 0.7763316, 1.522278", \
+            "0.20296, 0.2188077, 0.2424891, 0.289946, 0.3272992, 0.3768006, 0.4412738, 0.5251256, 0.6498059, 0.841473, 1.58686", \
+            "0.2378318, 0.2561836, 0.2837403, 0.3392908, 0.3831792, 0.4413959, 0.5171103, 0.6142383, 0.7409728, 0.9319422, 1.676279", \
+            "0.2806366, 0.3017144, 0.3335268, 0.3981515, 0.4495395, 0.5179472, 0.6070489, 0.7211839, 0.8659508, 1.057795, 1.800462", \
+            "0.3325853, 0.356549, 0.3928731, 0.4672223, 0.5268026, 0.6065667, 0.7109026, 0.8447725, 1.014273, 1.227594, 1.968252");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.01785981, 0.01945777, 0.02196365, 0.02754619, 0.03256868, 0.04015323, 0.0516692, 0.06923482, 0.09609353, 0.137237, 0.2971137", \
-            "0.02379214, 0.0254254, 0.02799187, 0.03369452, 0.03878821, 0.04644528, 0.05802763, 0.07564636, 0.102545, 0.1437131, 0.3035502", \
-            "0.03077918, 0.03300952, 0.03626122, 0.04255307, 0.04769183, 0.0553952, 0.06702931, 0.08469513, 0.1116416, 0.1528394, 0.3126744", \
-            "0.03912932, 0.04229774, 0.04693072, 0.05595298, 0.0628922, 0.07196545, 0.0838685, 0.1015638, 0.1285444, 0.1697858, 0.3296771", \
-            "0.04858183, 0.05310656, 0.05974436, 0.07270654, 0.08267075, 0.09563543, 0.1122132, 0.1331949, 0.1605616, 0.2017965, 0.3617219", \
-            "0.05760447, 0.0640482, 0.07351359, 0.09203906, 0.1063004, 0.1248482, 0.1484823, 0.1781769, 0.215187, 0.261217, 0.4209944", \
-            "0.06106851, 0.06878791, 0.08012825, 0.1023266, 0.1194217, 0.1416579, 0.1699829, 0.2055025, 0.2496227, 0.3042135, 0.4685515", \
-            "0.06277925, 0.0720168, 0.08558735, 0.1121495, 0.1326046, 0.1592123, 0.1930993, 0.2355513, 0.2881608, 0.3530002, 0.5330908", \
-            "0.0615836, 0.07264739, 0.08890754, 0.1207432, 0.1452562, 0.177138, 0.2177327, 0.2685603, 0.331447, 0.4087424, 0.6199508", \
-            "0.05569928, 0.06894479, 0.08843089, 0.1266209, 0.1560418, 0.1943075, 0.2430196, 0.3039812, 0.3793285, 0.4717445, 0.7228788", \
-            "0.04300561, 0.05876324, 0.08198272, 0.1275766, 0.1627482, 0.2085192, 0.2667964, 0.3397067, 0.4297599, 0.540049, 0.8384636");
+            "0.01782594, 0.01942149, 0.02192448, 0.02750272, 0.03252287, 0.04010521, 0.05161918, 0.06918326, 0.09604102, 0.1371834, 0.2970594", \
+            "0.02376379, 0.02539575, 0.0279597, 0.03365688, 0.03874738, 0.04640064, 0.05797976, 0.07559567, 0.1024919, 0.1436585, 0.3034922", \
+            "0.03074228, 0.03297427, 0.03622757, 0.04252113, 0.04765643, 0.05535542, 0.06698525, 0.08464731, 0.1115904, 0.1527852, 0.3126168", \
+            "0.03907496, 0.04224762, 0.04688508, 0.05591189, 0.06285248, 0.07192658, 0.08382868, 0.101519, 0.1284954, 0.169733, 0.3296187", \
+            "0.04847119, 0.05300791, 0.05965902, 0.07263845, 0.08260996, 0.09557942, 0.112161, 0.133146, 0.1605119, 0.2017426, 0.361661", \
+            "0.05731912, 0.0637936, 0.07329645, 0.09187478, 0.1061635, 0.1247348, 0.1483872, 0.1780939, 0.215114, 0.2611535, 0.4209252", \
+            "0.06059624, 0.0683626, 0.07976209, 0.1020488, 0.1191921, 0.1414731, 0.1698351, 0.2053809, 0.2495199, 0.3041251, 0.4684735", \
+            "0.06200712, 0.07131471, 0.0849752, 0.1116769, 0.1322124, 0.1588983, 0.1928534, 0.2353594, 0.2880059, 0.3528724, 0.5329978", \
+            "0.06033457, 0.07149966, 0.08789314, 0.1199424, 0.1445843, 0.1765965, 0.2173106, 0.268238, 0.3311983, 0.4085454, 0.6198226", \
+            "0.05370577, 0.06709475, 0.08677275, 0.12528, 0.1548988, 0.1933729, 0.242285, 0.3034198, 0.3789072, 0.4714246, 0.7226799", \
+            "0.03990459, 0.05585903, 0.07934568, 0.1253931, 0.1608569, 0.2069451, 0.2655387, 0.338738, 0.4290329, 0.5395085, 0.8381511");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.05648813, 0.06522334, 0.0795957, 0.1132099, 0.1442546, 0.1917032, 0.2642882, 0.3754346, 0.5457817, 0.8070051, 1.822258", \
-            "0.0561478, 0.06494137, 0.07938795, 0.1130987, 0.1441867, 0.1916701, 0.2642735, 0.3754287, 0.5457817, 0.8070063, 1.822252", \
-            "0.05554665, 0.06444864, 0.07902966, 0.1129131, 0.1440744, 0.1916113, 0.2642506, 0.375423, 0.5457804, 0.8070035, 1.822265", \
-            "0.0586738, 0.06630012, 0.0794466, 0.112244, 0.143721, 0.1914477, 0.2641842, 0.375406, 0.5457759, 0.8070062, 1.822265", \
-            "0.07467078, 0.08054149, 0.09117382, 0.1188081, 0.1465402, 0.1914529, 0.2638698, 0.3753296, 0.5457677, 0.8070042, 1.822265", \
-            "0.09631112, 0.1056024, 0.119729, 0.1466161, 0.1693896, 0.2074824, 0.2710397, 0.37592, 0.5456576, 0.8069959, 1.822265", \
-            "0.1115833, 0.1218995, 0.1374511, 0.1693578, 0.1943739, 0.2287075, 0.2867142, 0.3843692, 0.5462042, 0.806967, 1.822265", \
-            "0.1303648, 0.1421058, 0.159685, 0.1952891, 0.2239212, 0.2626937, 0.3153334, 0.4047756, 0.5560807, 0.8070209, 1.822257", \
-            "0.1531669, 0.1667394, 0.1870027, 0.2276999, 0.2600084, 0.3035394, 0.3616859, 0.4431232, 0.5821323, 0.81761, 1.822261", \
-            "0.1807111, 0.1964373, 0.2199807, 0.2672162, 0.3044635, 0.3540885, 0.4196643, 0.5059819, 0.6327188, 0.8498801, 1.822249", \
-            "0.2134269, 0.2314446, 0.2586003, 0.3134537, 0.3567585, 0.4141715, 0.4891286, 0.5868053, 0.7149081, 0.9134175, 1.828616");
+            "0.05725593, 0.06615601, 0.08080011, 0.1150441, 0.1466718, 0.1950149, 0.2689665, 0.3822099, 0.5557765, 0.8219326, 1.856386", \
+            "0.05692042, 0.06587865, 0.08059459, 0.1149358, 0.1466071, 0.1949806, 0.268954, 0.382207, 0.5557754, 0.8219351, 1.856384", \
+            "0.05633956, 0.06540348, 0.08025007, 0.1147559, 0.1464972, 0.1949253, 0.2689313, 0.3822016, 0.5557747, 0.8219343, 1.856376", \
+            "0.05909123, 0.06693282, 0.08043265, 0.1141289, 0.1461678, 0.1947715, 0.2688696, 0.3821826, 0.5557734, 0.8219382, 1.856381", \
+            "0.0745898, 0.08066814, 0.09162379, 0.1200397, 0.1485102, 0.1945587, 0.268587, 0.3821158, 0.5557651, 0.8219331, 1.856383", \
+            "0.09683605, 0.1061589, 0.1203511, 0.1470479, 0.1704518, 0.2095982, 0.2748473, 0.3823566, 0.5556711, 0.8219312, 1.856383", \
+            "0.1123323, 0.1226565, 0.1382332, 0.1702491, 0.1949347, 0.2301794, 0.2897719, 0.3900037, 0.5558611, 0.8219067, 1.856384", \
+            "0.13147, 0.1432117, 0.1607902, 0.1964231, 0.2251287, 0.2635715, 0.3175302, 0.4093991, 0.5646558, 0.8217449, 1.85637", \
+            "0.1547375, 0.1683356, 0.188608, 0.2292902, 0.2616062, 0.305212, 0.3631074, 0.4465468, 0.5893095, 0.8308431, 1.856384", \
+            "0.1828141, 0.1986288, 0.2222479, 0.2695088, 0.306731, 0.3563403, 0.4219953, 0.5083276, 0.6381887, 0.8611779, 1.856376", \
+            "0.2160654, 0.2342645, 0.2616181, 0.3166569, 0.3599789, 0.4173476, 0.4922644, 0.5900481, 0.7188318, 0.9223423, 1.860918");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
           values ( \
-            "0.01008143, 0.01192047, 0.01499414, 0.02229031, 0.02909058, 0.03954352, 0.0555843, 0.08019292, 0.1179512, 0.1758921, 0.4010943", \
-            "0.01068331, 0.01230893, 0.01514766, 0.0223017, 0.02909522, 0.03954182, 0.05557111, 0.08019394, 0.1179503, 0.1758949, 0.4011579", \
-            "0.01472185, 0.0162079, 0.01839195, 0.02423336, 0.03019892, 0.03989701, 0.05558663, 0.08019385, 0.1179618, 0.1758761, 0.4011435", \
-            "0.02135678, 0.02329544, 0.02626012, 0.03248765, 0.03750791, 0.0454479, 0.05889274, 0.08128986, 0.1179616, 0.1758893, 0.4011488", \
-            "0.03245484, 0.03504101, 0.03891159, 0.04680176, 0.05321747, 0.06205296, 0.07406143, 0.09251839, 0.1241686, 0.177401, 0.4011557", \
-            "0.05015789, 0.05375647, 0.05905204, 0.06954864, 0.07784687, 0.08903387, 0.1040464, 0.1241789, 0.1515501, 0.1961988, 0.4019675", \
-            "0.06281061, 0.06710765, 0.07339741, 0.08573816, 0.09537518, 0.10822, 0.1252492, 0.1478304, 0.177903, 0.2195205, 0.4097883", \
-            "0.07862536, 0.08376624, 0.09126353, 0.1058671, 0.1171597, 0.1320609, 0.151581, 0.1771547, 0.2107978, 0.255438, 0.4296262", \
-            "0.0987378, 0.1049107, 0.1138932, 0.1312943, 0.1446528, 0.1621343, 0.184789, 0.2140983, 0.2521953, 0.3021151, 0.4681338", \
-            "0.1244071, 0.1318424, 0.1426503, 0.1635125, 0.1794364, 0.200139, 0.2267259, 0.2607332, 0.3043734, 0.3608397, 0.5332669", \
-            "0.1563391, 0.1652691, 0.1782567, 0.2032865, 0.222314, 0.2469208, 0.2782911, 0.3180265, 0.368432, 0.4328272, 0.6249715");
+            "0.01008023, 0.01192, 0.01499489, 0.02229382, 0.02909542, 0.03955269, 0.0555996, 0.08021702, 0.1179886, 0.1759495, 0.4012277", \
+            "0.01069037, 0.01231631, 0.01515341, 0.02230566, 0.02910081, 0.03955102, 0.05558636, 0.0802173, 0.117987, 0.1759519, 0.4012934", \
+            "0.01473204, 0.01622238, 0.01840659, 0.02424999, 0.03021519, 0.03991151, 0.05560236, 0.08021765, 0.1179986, 0.1759334, 0.4012784", \
+            "0.02136889, 0.02330798, 0.02627438, 0.03250843, 0.03753435, 0.04547656, 0.05892371, 0.08132379, 0.1179994, 0.1759463, 0.4012851", \
+            "0.03249307, 0.03507533, 0.03894089, 0.04682819, 0.05324618, 0.06208747, 0.07410411, 0.09256795, 0.1242238, 0.1774685, 0.4012911", \
+            "0.0502807, 0.05387003, 0.05915138, 0.06962691, 0.07791302, 0.08909571, 0.1041063, 0.124246, 0.151627, 0.1962889, 0.4021077", \
+            "0.06300888, 0.06729604, 0.0735699, 0.08587901, 0.09549531, 0.108323, 0.1253403, 0.1479169, 0.1779951, 0.2196273, 0.4099442", \
+            "0.07892718, 0.08405975, 0.09154095, 0.1061069, 0.1173706, 0.1322377, 0.151731, 0.1772845, 0.210919, 0.2555671, 0.4298018", \
+            "0.09917184, 0.1053427, 0.1143148, 0.1316799, 0.1450046, 0.1624393, 0.1850459, 0.2143115, 0.2523759, 0.3022856, 0.4683387", \
+            "0.1250053, 0.1324501, 0.1432601, 0.1640999, 0.1799918, 0.200641, 0.2271612, 0.2610952, 0.3046704, 0.3610894, 0.5335161", \
+            "0.1571302, 0.1660866, 0.1790981, 0.2041336, 0.2231396, 0.2476987, 0.2789893, 0.3186253, 0.3689188, 0.4332252, 0.6252962");
         }
       }
     }

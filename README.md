@@ -23,7 +23,15 @@ for every slew index, the edge of the project's own inverter (a chain of
 scaled to the index's 20-80 % time.  Each file says so in Liberty's own terms,
 a `normalized_driver_waveform` per edge named by the cell's
 `driver_waveform_rise` / `driver_waveform_fall`; the same cells made with a
-linear ramp are kept in `lib/ramp/` for comparison.
+linear ramp are kept in `lib/ramp/`.  The kit's header declares that ramp as
+its driver waveform, so `lib/ramp/` is what is held against the kit's tables,
+like for like (10 % median per table; 14 % for the rise tables of cells whose
+output pull-up sits on a diffusion strip of one or two gates, a class bound
+measured on ordinary hd cells: `reports/cells.md`).
+
+The netlists are Magic extractions of the kit's layouts, C-only for the five
+small cells and RC for `lpflow_isobufsrc_8`, with every transistor's BSIM4
+length of diffusion (`sa`, `sb`) measured on the layout.
 
 Each file carries pg_pins (KAPWR as `backup_power` on the two kapwr cells),
 related power and ground pins, the isolation attributes, `when` and
@@ -70,32 +78,48 @@ python -m agwire.ro.report                        # reports/ro_layout.md: pictur
 
 kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 
-- `agwire/kit.py`: finds the kit; units, thresholds, slew derate and pg_pin
+- `agwire/char/kit.py`: finds the kit; units, thresholds, slew derate and pg_pin
   types from its Liberty header and conventions; the cell's netlist, layout, area.
 - `agwire/arcs.py`: the cells as data. A cell's logic is its Liberty
   `function`, stated once; its arcs, their sense, `when`/`sdf_cond` and its
   leakage states are derived from it.
-- `agwire/netlist.py`: the kit's plain subcircuit, or Magic's extraction,
-  connected by pin name: C-only (`ext2spice cthresh 0`) for five cells, RC
-  (`decks/extract_rc.tcl`: every net's resistor network but the wells', with
-  the C-only capacitance) for the wide `lpflow_isobufsrc_8`; the measured
-  reason is beside each cell in `agwire/arcs.py`.
+- `agwire/char/netlist.py`: the kit's plain subcircuit, or Magic's extraction,
+  connected by pin name.  How the extracted netlists are made:
+  - C-only (`ext2spice cthresh 0`) for the five small cells, RC
+    (`decks/extract_rc.tcl`: every net's resistor network but the wells', with
+    the C-only capacitance) for the wide `lpflow_isobufsrc_8`; decided again
+    with sa/sb, the measured reason beside each cell in `agwire/arcs.py`;
+  - every transistor carries BSIM4's length of diffusion, `sa` and `sb`,
+    measured on the cell's layout (`agwire/char/lod.py`): Magic extracts and
+    writes the layout (`decks/extract.tcl` or `extract_rc.tcl`), lod walks
+    each gate's diffusion strip row by row to its ends and writes the
+    width-averaged sa/sb onto the `.ext` device lines, and ext2spice makes the
+    netlist (`decks/ext2spice.tcl` or `ext2spice_rc.tcl`).  The layer types
+    come from the kit's Magic tech file, never from a cell name; `sd` is not
+    written (Magic writes each finger as its own device, and the kit's BSIM4
+    4.5 models read `sd` only for nf > 1).  Without sa/sb the rising outputs
+    were 16-19 % slower than the kit's.
 - `agwire/decks/`: deck templates (SPICE, Magic, OpenSTA).
-- `agwire/spice.py`: ngspice in batch mode, one thread, raw files read by NumPy;
+- `agwire/char/spice.py`: ngspice in batch mode, one thread, raw files read by NumPy;
   a failed or non-converged run is an error naming the deck.
-- `agwire/dc.py`: one operating point per input state: the truth table (must be
+- `agwire/char/dc.py`: one operating point per input state: the truth table (must be
   the stated function) and leakage per state.
-- `agwire/driver.py`: the input edges: the driver waveform (made in ngspice at
+- `agwire/char/driver.py`: the input edges: the driver waveform (made in ngspice at
   the corner, one row per slew index, since the shape moves with slew) or the
   linear ramp, as `normalized_driver_waveform` tables and PWL sources.
-- `agwire/measure.py`, `agwire/tables.py`: crossings at the header's thresholds;
+- `agwire/char/measure.py`, `agwire/char/tables.py`: crossings at the header's thresholds;
   an 11x11 (slew, load) grid per arc, loads up to each cell's max_load, each
   point driven by the library's input edges; pin capacitance is the charge
   into the pin up to the input threshold (what its driver's delay sees); points
   run in fixed chunks of at most 64 per ngspice process (`alter`, `tran`, `write`,
   `destroy all`), the chunks of every arc sharing a pool no larger than the cores.
 - `agwire/liberty.py`: one Liberty file per cell and corner, merged by `make lib`.
-- `agwire/reference.py`: the independent reference: its own decks, measured by
+- `agwire/char/kit_grid.py`: a netlist simulated at the kit's own index points
+  with its declared ramp, for the control cells (`arcs.CONTROLS`: ordinary hd
+  cells outside the product) that measure the short-strip class bound.
+- `agwire/char/lod_effect.py`: the kit medians with sa/sb dropped,
+  `reports/kit_medians_without_lod.json` (`python -m agwire.char.lod_effect`).
+- `agwire/char/reference.py`: the independent reference: its own decks, measured by
   ngspice's `.meas`, for delay, transition, sense, pin capacitance and leakage;
   its input edges are built from the `normalized_driver_waveform` read back
   from the file under test.

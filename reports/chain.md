@@ -13,8 +13,8 @@ Two libraries: *ramp* (tables made with a linear input ramp) and *driver* (made 
 
 | input | path | ngspice, ramp in | OpenSTA, ramp lib | (%) | ngspice, driver in | OpenSTA, driver lib | (%) |
 |---|---|---|---|---|---|---|---|
-| rise | in -> out | 400.77 | 374.16 | -6.64 | 413.73 | 411.49 | -0.54 |
-| fall | in -> out | 405.90 | 379.83 | -6.42 | 419.20 | 416.88 | -0.55 |
+| rise | in -> out | 401.11 | 373.53 | -6.87 | 414.24 | 411.87 | -0.57 |
+| fall | in -> out | 400.12 | 375.60 | -6.13 | 413.01 | 410.62 | -0.58 |
 
 ngspice at tmax/4 and reltol/10 moves no path, cell delay or slew by more than 0.002 %.
 
@@ -22,46 +22,46 @@ ngspice at tmax/4 and reltol/10 moves no path, cell delay or slew by more than 0
 
 | input | stage | ngspice, ramp in | OpenSTA, ramp lib | (%) | ngspice, driver in | OpenSTA, driver lib | (%) |
 |---|---|---|---|---|---|---|---|
-| rise | cell X1 | 117.63 | 117.43 | -0.17 | 127.79 | 127.09 | -0.55 |
-| rise | wire X1/Y->X2/A | 1.03 | 0.97 | -5.42 | 1.03 | 0.97 | -5.38 |
-| rise | cell X2 | 156.47 | 140.75 | -10.05 | 159.24 | 158.85 | -0.25 |
-| rise | wire X2/Y->X3/A | 2.43 | 2.43 | -0.02 | 2.43 | 2.42 | -0.43 |
-| rise | cell X3 | 122.78 | 112.15 | -8.66 | 122.81 | 121.73 | -0.88 |
-| rise | wire X3/Y->out | 0.43 | 0.43 | +0.52 | 0.43 | 0.43 | +0.52 |
-| fall | cell X1 | 116.48 | 115.85 | -0.54 | 127.15 | 126.14 | -0.79 |
-| fall | wire X1/Y->X2/A | 1.06 | 1.05 | -0.84 | 1.06 | 1.05 | -0.79 |
-| fall | cell X2 | 160.33 | 146.84 | -8.41 | 162.88 | 163.67 | +0.49 |
-| fall | wire X2/Y->X3/A | 2.37 | 2.28 | -3.63 | 2.37 | 2.28 | -3.63 |
-| fall | cell X3 | 125.25 | 113.39 | -9.47 | 125.32 | 123.31 | -1.61 |
-| fall | wire X3/Y->out | 0.43 | 0.42 | -1.84 | 0.43 | 0.43 | +0.50 |
+| rise | cell X1 | 121.36 | 121.15 | -0.17 | 131.90 | 131.21 | -0.52 |
+| rise | wire X1/Y->X2/A | 1.03 | 0.97 | -5.91 | 1.03 | 0.97 | -5.88 |
+| rise | cell X2 | 150.97 | 135.71 | -10.11 | 153.53 | 153.16 | -0.24 |
+| rise | wire X2/Y->X3/A | 2.43 | 2.43 | -0.18 | 2.43 | 2.42 | -0.59 |
+| rise | cell X3 | 124.89 | 112.84 | -9.65 | 124.92 | 123.68 | -1.00 |
+| rise | wire X3/Y->out | 0.43 | 0.43 | +0.51 | 0.43 | 0.43 | +0.51 |
+| fall | cell X1 | 111.58 | 111.01 | -0.51 | 121.60 | 120.61 | -0.82 |
+| fall | wire X1/Y->X2/A | 1.06 | 1.06 | -0.36 | 1.06 | 1.06 | -0.30 |
+| fall | cell X2 | 163.67 | 150.04 | -8.33 | 166.48 | 167.13 | +0.39 |
+| fall | wire X2/Y->X3/A | 2.38 | 2.28 | -4.09 | 2.38 | 2.28 | -4.08 |
+| fall | cell X3 | 121.00 | 110.78 | -8.44 | 121.06 | 119.11 | -1.61 |
+| fall | wire X3/Y->out | 0.43 | 0.43 | +0.50 | 0.43 | 0.43 | +0.51 |
 
 ## Per stage: output slew (cell output pin, and the net's far end)
 
 | input | pin | ngspice, ramp in | OpenSTA, ramp lib | (%) | ngspice, driver in | OpenSTA, driver lib | (%) |
 |---|---|---|---|---|---|---|---|
-| rise | X1/Y | 94.36 | 92.96 | -1.49 | 105.44 | 103.63 | -1.72 |
-| rise | X2/A | 94.49 | 92.97 | -1.61 | 105.56 | 103.64 | -1.82 |
-| rise | X2/Y | 141.65 | 133.59 | -5.69 | 142.01 | 144.83 | +1.98 |
-| rise | X3/A | 141.65 | 133.63 | -5.66 | 142.01 | 144.87 | +2.02 |
-| rise | X3/Y | 88.52 | 75.52 | -14.68 | 88.53 | 88.45 | -0.09 |
-| rise | out | 88.52 | 75.52 | -14.68 | 88.54 | 88.45 | -0.10 |
-| fall | X1/Y | 91.30 | 92.89 | +1.74 | 102.75 | 104.29 | +1.50 |
-| fall | X2/A | 91.21 | 92.90 | +1.85 | 102.67 | 104.30 | +1.59 |
-| fall | X2/Y | 146.11 | 136.22 | -6.77 | 146.62 | 147.06 | +0.30 |
-| fall | X3/A | 146.43 | 136.26 | -6.95 | 146.94 | 147.10 | +0.11 |
-| fall | X3/Y | 87.96 | 73.83 | -16.07 | 87.98 | 87.11 | -0.99 |
-| fall | out | 87.97 | 73.83 | -16.07 | 87.99 | 87.11 | -1.00 |
+| rise | X1/Y | 97.54 | 96.03 | -1.55 | 108.50 | 106.60 | -1.75 |
+| rise | X2/A | 97.67 | 96.04 | -1.67 | 108.62 | 106.61 | -1.85 |
+| rise | X2/Y | 135.91 | 126.99 | -6.56 | 136.30 | 139.11 | +2.06 |
+| rise | X3/A | 135.89 | 127.03 | -6.52 | 136.29 | 139.15 | +2.10 |
+| rise | X3/Y | 89.39 | 75.91 | -15.08 | 89.41 | 89.29 | -0.13 |
+| rise | out | 89.39 | 75.91 | -15.08 | 89.41 | 89.29 | -0.13 |
+| fall | X1/Y | 87.38 | 88.81 | +1.64 | 98.94 | 100.22 | +1.30 |
+| fall | X2/A | 87.30 | 88.83 | +1.75 | 98.85 | 100.23 | +1.39 |
+| fall | X2/Y | 150.35 | 140.93 | -6.26 | 150.84 | 150.81 | -0.02 |
+| fall | X3/A | 150.68 | 140.97 | -6.45 | 151.17 | 150.85 | -0.21 |
+| fall | X3/Y | 86.32 | 73.09 | -15.32 | 86.34 | 85.39 | -1.10 |
+| fall | out | 86.32 | 73.09 | -15.33 | 86.34 | 85.39 | -1.10 |
 
 ## Where the per-stage error came from
 
-With the ramp library, X1 (driven by the ramp the tables were made with) is within 0.5 % of ngspice, but X2 and X3, driven by real edges of nearly the same 20-80 % slew, are 8.4 to 10.0 % off.  X2 alone in ngspice (its RC load and X3 kept), driven at X2/A by a linear ramp and by the driver waveform, each at the slew ngspice measures at X2/A in that library's chain: the ramp gives the ramp library's delay, the driver waveform the real edge's.  A real edge's slow approach to the rail, outside the 20-80 % that the slew states, delays the cell; the driver library's tables hold it, and every cell is within 1.6 %.
+With the ramp library, X1 (driven by the ramp the tables were made with) is within 0.5 % of ngspice, but X2 and X3, driven by real edges of nearly the same 20-80 % slew, are 8.3 to 10.1 % off.  X2 alone in ngspice (its RC load and X3 kept), driven at X2/A by a linear ramp and by the driver waveform, each at the slew ngspice measures at X2/A in that library's chain: the ramp gives the ramp library's delay, the driver waveform the real edge's.  A real edge's slow approach to the rail, outside the 20-80 % that the slew states, delays the cell; the driver library's tables hold it, and every cell is within 1.6 %.
 
 | library | chain input | X2/A edge | X2/A slew | X2 in chain | X2 alone, ramp | X2 alone, driver waveform | OpenSTA X2 |
 |---|---|---|---|---|---|---|---|
-| ramp | rise | fall | 94.49 | 156.47 | 142.12 | 155.26 | 140.75 |
-| ramp | fall | rise | 91.21 | 160.33 | 146.55 | 158.81 | 146.84 |
-| driver | rise | fall | 105.56 | 159.24 | 147.29 | 160.80 | 158.85 |
-| driver | fall | rise | 102.67 | 162.88 | 151.12 | 163.94 | 163.67 |
+| ramp | rise | fall | 97.67 | 150.97 | 137.04 | 149.83 | 135.71 |
+| ramp | fall | rise | 87.30 | 163.67 | 149.87 | 162.11 | 150.04 |
+| driver | rise | fall | 108.62 | 153.53 | 142.05 | 155.07 | 153.16 |
+| driver | fall | rise | 98.85 | 166.48 | 154.54 | 167.41 | 167.13 |
 
 ## Delay calculator
 
@@ -69,34 +69,34 @@ OpenSTA's calculators that time the RC nets, on both libraries (sta/chain.tcl `s
 
 | library | calculator | path rise (%) | path fall (%) | worst cell delay (%) | worst slew (%) |
 |---|---|---|---|---|---|
-| ramp | dmp_ceff_elmore | -7.13 | -6.83 | -10.37 (X2, rise) | -19.79 (out, fall) |
-| ramp | dmp_ceff_two_pole | -7.14 | -6.83 | -10.38 (X2, rise) | -19.80 (out, fall) |
-| ramp | arnoldi | -6.64 | -6.42 | -10.05 (X2, rise) | -16.07 (out, fall) |
-| driver | dmp_ceff_elmore | -1.10 | -1.10 | -2.67 (X3, fall) | -5.45 (out, fall) |
-| driver | dmp_ceff_two_pole | -1.11 | -1.11 | -2.68 (X3, fall) | -5.46 (out, fall) |
-| driver | arnoldi | -0.54 | -0.55 | -1.61 (X3, fall) | +2.02 (X3/A, rise) |
+| ramp | dmp_ceff_elmore | -7.38 | -6.50 | -10.94 (X3, rise) | -19.16 (out, fall) |
+| ramp | dmp_ceff_two_pole | -7.39 | -6.51 | -10.96 (X3, rise) | -19.17 (out, fall) |
+| ramp | arnoldi | -6.87 | -6.13 | -10.11 (X2, rise) | -15.33 (out, fall) |
+| driver | dmp_ceff_elmore | -1.14 | -1.12 | -2.64 (X3, fall) | -5.65 (out, fall) |
+| driver | dmp_ceff_two_pole | -1.15 | -1.12 | -2.65 (X3, fall) | -5.66 (out, fall) |
+| driver | arnoldi | -0.57 | -0.58 | -1.61 (X3, fall) | +2.10 (X3/A, rise) |
 
 Driver library, per figure (%):
 
 | input | figure | ngspice (ps) | dmp_ceff_elmore | dmp_ceff_two_pole | arnoldi |
 |---|---|---|---|---|---|
-| rise | path | 413.73 | -1.10 | -1.11 | -0.54 |
-| rise | cell X1 | 127.79 | -0.44 | -0.44 | -0.55 |
-| rise | cell X2 | 159.24 | -0.69 | -0.70 | -0.25 |
-| rise | cell X3 | 122.81 | -2.26 | -2.28 | -0.88 |
-| rise | slew X1/Y | 105.44 | -3.62 | -3.62 | -1.72 |
-| rise | slew X2/A | 105.56 | -3.70 | -3.74 | -1.82 |
-| rise | slew X2/Y | 142.01 | -1.67 | -1.68 | +1.98 |
-| rise | slew X3/A | 142.01 | -1.62 | -1.67 | +2.02 |
-| rise | slew X3/Y | 88.53 | -4.35 | -4.36 | -0.09 |
-| rise | slew out | 88.54 | -4.36 | -4.37 | -0.10 |
-| fall | path | 419.20 | -1.10 | -1.11 | -0.55 |
-| fall | cell X1 | 127.15 | -0.71 | -0.71 | -0.79 |
-| fall | cell X2 | 162.88 | -0.15 | -0.15 | +0.49 |
-| fall | cell X3 | 125.32 | -2.67 | -2.68 | -1.61 |
-| fall | slew X1/Y | 102.75 | -2.06 | -2.06 | +1.50 |
-| fall | slew X2/A | 102.67 | -1.95 | -1.97 | +1.59 |
-| fall | slew X2/Y | 146.62 | -2.07 | -2.07 | +0.30 |
-| fall | slew X3/A | 146.94 | -2.25 | -2.29 | +0.11 |
-| fall | slew X3/Y | 87.98 | -5.45 | -5.46 | -0.99 |
-| fall | slew out | 87.99 | -5.45 | -5.46 | -1.00 |
+| rise | path | 414.24 | -1.14 | -1.15 | -0.57 |
+| rise | cell X1 | 131.90 | -0.41 | -0.41 | -0.52 |
+| rise | cell X2 | 153.53 | -0.66 | -0.67 | -0.24 |
+| rise | cell X3 | 124.92 | -2.44 | -2.45 | -1.00 |
+| rise | slew X1/Y | 108.50 | -3.57 | -3.57 | -1.75 |
+| rise | slew X2/A | 108.62 | -3.64 | -3.67 | -1.85 |
+| rise | slew X2/Y | 136.30 | -1.80 | -1.81 | +2.06 |
+| rise | slew X3/A | 136.29 | -1.74 | -1.80 | +2.10 |
+| rise | slew X3/Y | 89.41 | -4.30 | -4.31 | -0.13 |
+| rise | slew out | 89.41 | -4.30 | -4.32 | -0.13 |
+| fall | path | 413.01 | -1.12 | -1.12 | -0.58 |
+| fall | cell X1 | 121.60 | -0.73 | -0.73 | -0.82 |
+| fall | cell X2 | 166.48 | -0.24 | -0.25 | +0.39 |
+| fall | cell X3 | 121.06 | -2.64 | -2.65 | -1.61 |
+| fall | slew X1/Y | 98.94 | -2.34 | -2.34 | +1.30 |
+| fall | slew X2/A | 98.85 | -2.24 | -2.26 | +1.39 |
+| fall | slew X2/Y | 150.84 | -2.30 | -2.30 | -0.02 |
+| fall | slew X3/A | 151.17 | -2.48 | -2.52 | -0.21 |
+| fall | slew X3/Y | 86.34 | -5.65 | -5.66 | -1.10 |
+| fall | slew out | 86.34 | -5.65 | -5.66 | -1.10 |

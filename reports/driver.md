@@ -1,6 +1,9 @@
 # Input waveforms: the check, and why one row per slew
 
-Tests: `tests/test_driver.py`.  Check code: `agwire/waveform_check.py`, decks
+Tests: `tests/test_driver.py`, which measure every row again on each run.  The
+figures below were written before the netlists carried sa/sb (issue 15): the
+driver inverter's edges have moved a little with them since, and the tests
+hold the new rows to the same gates.  Check code: `agwire/waveform_check.py`, decks
 `agwire/decks/wave_check.sp` and `wave_source.sp`.
 
 ## The waveform's own check
