@@ -59,6 +59,19 @@ def cmd_lib(args) -> int:
     return 0
 
 
+def cmd_ro(args) -> int:
+    import json
+    from .ro import predict
+    for corner in args.corner:
+        Corner.parse(corner)
+    preds = [predict.predict(c, closed=not args.no_closed, kit=_kit(args)) for c in args.corner]
+    if args.json:
+        print(json.dumps([p.figures() for p in preds], indent=1))
+    else:
+        print("\n".join(predict.text(p) for p in preds))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv and argv[0] == "wire":
@@ -84,11 +97,17 @@ def main(argv: list[str] | None = None) -> int:
                    help="input edges: a real driver's waveform (default) or a linear ramp")
     p.add_argument("--out", default="lib")
     sub.add_parser("wire", help="three-moment wire delay of a SPEF (see wire --help)")
+    p = sub.add_parser("ro", help="the ring's lap, period and frequency, predicted and checked")
+    p.add_argument("--corner", action="append", default=None)
+    p.add_argument("--json", action="store_true")
+    p.add_argument("--no-closed", action="store_true",
+                   help="skip the closed ring (extraction of the routed layout)")
     args = ap.parse_args(argv)
-    if args.cmd == "lib" and not args.corner:
+    if args.cmd in ("lib", "ro") and not args.corner:
         args.corner = [TARGET, VALIDATION]
     try:
-        return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib}[args.cmd](args)
+        return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib,
+                "ro": cmd_ro}[args.cmd](args)
     except (KitError, KeyError) as e:
         print(f"agwire: {e.args[0] if isinstance(e, KeyError) else e}", file=sys.stderr)
         return 2

@@ -324,13 +324,7 @@ def _sta(liberty, rundir, verilog, slew, load, calculator, annotate: str,
 def _paths(log: str, script: Path) -> dict[str, Edge]:
     out = {}
     for key, rising in (("rise", True), ("fall", False)):
-        rows = sta.path_section(log, f"agwire-path-{key}", script)
-        arr = {r.pin: r.time * 1e-9 for r in rows}
-        sl = {r.pin: r.slew * 1e-9 for r in rows}
-        missing = [p for p in PATH if p not in arr]
-        if missing:
-            raise sta.StaError(f"OpenSTA report of {script} lacks pins {missing}")
-        out[key] = Edge(rising, arr, sl)
+        out[key] = Edge(rising, *sta.path_times(log, f"agwire-path-{key}", PATH, script))
     return out
 
 

@@ -209,3 +209,24 @@ RO_CAP_EXTRACTORS = symmetric(
         "mostly on met2 (n1: 155 um of met2 over 57 met1 rails, where the two models of "
         "crossing and fringe capacitance part most); short nets would differ more (pin "
         "access is a fixed part), ours are 118-200 um.  A factor of 2 or a swapped net fails")
+
+# -- the ring's lap and period (issue 8) ----------------------------------------
+RO_LAP_BRIEF = symmetric(
+    "ro_lap_brief", 0.10,
+    why="OpenSTA's rise lap, fall lap and period (our Liberty + the stage-net SPEF) "
+        "against ngspice on the same open chain (extracted cells, the same R and C): "
+        "the users' brief")
+RO_LAP_GOAL = symmetric(
+    "ro_lap_goal", 0.02,
+    why="the same figures held to the project's goal, 2 %: measured -0.47 / -0.17 / "
+        "-0.33 % at tt_085C_1v60 and -0.22 / -0.08 / -0.16 % at tt_025C_1v80; a ring "
+        "cell's table taken from the other corner moves a lap by 3.5-5.0 %, rise and "
+        "fall swapped on one ring arc by 10-20 %")
+RO_PERIOD_CLOSED = symmetric(
+    "ro_period_closed", 0.05,
+    why="OpenSTA's period against the closed ring in ngspice (Magic's flat RC extraction "
+        "of the routed layout, sa/sb from it): measured -3.0 % (tt_085C_1v60) and "
+        "-3.3 % (tt_025C_1v80).  2.4 points of the -3.0 % are the two extractors' wire "
+        "capacitance (Magic's is 3-14 % above OpenRCX's on five of the seven nets): "
+        "OpenSTA on the SPEF with each net's C scaled to Magic's gives 4.235 ns against "
+        "the ring's 4.262.  5 % holds that, half the brief's 10 %")

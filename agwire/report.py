@@ -13,18 +13,19 @@ from .liberty import TABLES
 TARGET, VALIDATION = "tt_085C_1v60", "tt_025C_1v80"
 
 
-def _hist(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str) -> None:
+def histogram(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str,
+              ylabel: str = "points", bins: int = 30) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(5, 3), dpi=80)
     allv = np.concatenate(list(series.values()))
-    bins = np.linspace(allv.min(), allv.max(), 30)
+    edges = np.linspace(allv.min(), allv.max(), bins)
     for label, v in series.items():
-        ax.hist(v, bins=bins, alpha=0.6, label=label)
+        ax.hist(v, bins=edges, alpha=0.6, label=label)
     ax.set_xlabel(xlabel)
-    ax.set_ylabel("points")
+    ax.set_ylabel(ylabel)
     ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -196,7 +197,7 @@ def write(fig: dict, out: Path) -> None:
     held = fig.get("held", {})
     if held:
         lines += ["## Held-out errors, all arcs", "", "![held-out errors](heldout_errors.png)", ""]
-        _hist(out / "heldout_errors.png",
+        histogram(out / "heldout_errors.png",
               {c: 100 * np.concatenate([np.concatenate(list(h.rel_err.values()))
                                         for k, h in held.items() if k[2] == c])
                for c in (TARGET, VALIDATION)},
@@ -204,10 +205,12 @@ def write(fig: dict, out: Path) -> None:
               f"{len(held)} arc-corners x held-out points x 4 tables")
     if fig.get("kit_extracted"):
         lines += ["## Errors against the kit, all arcs", "", "![kit errors](kit_errors.png)", ""]
-        _hist(out / "kit_errors.png",
+        histogram(out / "kit_errors.png",
               {label: 100 * np.concatenate([np.concatenate(list(e.per_table.values()))
                                             for e in fig[f"kit_{k}"].values()])
                for k, label in (("ramp", "ramp (gated)"), ("extracted", "driver"), ("plain", "plain"))
                if fig.get(f"kit_{k}")},
               "error vs kit table [%]", f"{VALIDATION}, every arc, four tables")
     (out / "cells.md").write_text("\n".join(lines) + "\n")
+    from .ro import lap_report
+    lap_report.write(fig, out)

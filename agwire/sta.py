@@ -94,3 +94,15 @@ def path_section(log: str, marker: str, script: Path | str = "") -> list[PathRow
     if not rows:
         raise StaError(f"OpenSTA output of {script}: no path under {marker!r}")
     return rows
+
+
+def path_times(log: str, marker: str, pins, script: Path | str = "") -> tuple[dict, dict]:
+    """(arrival, slew) [s] of every pin of the path printed under `marker`,
+    in the order of `pins`; a pin missing from the report is an error."""
+    rows = path_section(log, marker, script)
+    arr = {r.pin: r.time * 1e-9 for r in rows}
+    sl = {r.pin: r.slew * 1e-9 for r in rows}
+    missing = [p for p in pins if p not in arr]
+    if missing:
+        raise StaError(f"OpenSTA report of {script} lacks pins {missing}")
+    return {p: arr[p] for p in pins}, {p: sl[p] for p in pins}

@@ -34,13 +34,23 @@ def _inst(cell: arcs.Cell, name: str, conns: dict[str, str]) -> str:
     return f"  {cell.name} {name} ({pins});"
 
 
-def verilog(spec: dict) -> str:
-    d = spec["design"]
+def lap_top(spec: dict) -> str:
+    """The open chain's module: the ring cut at stage 0's input."""
+    return f"{spec['design']['top']}_lap"
+
+
+def verilog(spec: dict, lap: bool = False) -> str:
+    """The ring; with `lap`, the open chain the lap is timed on: stage 0's
+    input on the port lap_in, and the last stage's net (which still feeds
+    the tap) on the port lap_out, where stage 0's input was."""
+    d, s = spec["design"], spec["sdc"]
     stages = ro_spec.stages(spec)
     port = d["enable_port"]
+    last = stages[-1].net
+    rename = (lambda n: s["lap_out"] if n == last else n) if lap else (lambda n: n)
     lines, tie_nets = [], []
     for st in stages:
-        feed = stages[st.index - 1].net           # the previous stage's net
+        feed = s["lap_in"] if lap and st.index == 0 else rename(stages[st.index - 1].net)
         conns = {st.pin: feed}
         for pin, level in st.cell.arc(st.pin).side:
             if st.cell.short in TIED:
@@ -49,10 +59,10 @@ def verilog(spec: dict) -> str:
             else:
                 net = port
             conns[pin] = net
-        conns[st.cell.output] = st.net
+        conns[st.cell.output] = rename(st.net)
         lines.append(_inst(st.cell, st.inst, conns))
     tap = arcs.cell(d["tap"])
-    src = stages[d["tap_from_stage"]].net
+    src = rename(stages[d["tap_from_stage"]].net)
     conns = {"A": src, **{p: port for p, _ in tap.arc("A").side}}
     conns[tap.output] = d["out_port"]
     lines.append(_inst(tap, TAP_INST, conns))
@@ -60,13 +70,26 @@ def verilog(spec: dict) -> str:
         ties = {TIE_PIN[lvl]: net for net, lvl in tie_nets}
         pins = ", ".join(f".{p}({ties.get(p, '')})" for p in ("HI", "LO"))
         lines.append(f"  {TIE_CELL} {TIE_INST} ({pins});")
-    wires = [st.net for st in stages] + sorted({n for n, _ in tie_nets})
+    wires = [st.net for st in stages if not (lap and st.net == last)]
+    wires += sorted({n for n, _ in tie_nets})
+    if lap:
+        head = [f"// {lap_top(spec)}: the reference ring oscillator cut open at stage 0's input,",
+                f"// written by agwire.ro.design from {ro_spec.path().name}.  {s['lap_in']} drives "
+                f"stage 0; {s['lap_out']} is the",
+                f"// net {last} that closed the ring.  The lap is timed from {s['lap_in']} to "
+                f"{s['lap_out']}.",
+                f"module {lap_top(spec)} ({port}, {d['out_port']}, {s['lap_in']}, {s['lap_out']});",
+                f"  input {port};", f"  input {s['lap_in']};",
+                f"  output {d['out_port']};", f"  output {s['lap_out']};"]
+    else:
+        head = [f"// {d['top']}: the reference ring oscillator, written by agwire.ro.design",
+                f"// from {ro_spec.path().name}.  Stage k drives net n<k>; n{len(stages) - 1} "
+                "closes the ring.",
+                f"module {d['top']} ({port}, {d['out_port']});",
+                f"  input {port};",
+                f"  output {d['out_port']};"]
     return "\n".join([
-        f"// {d['top']}: the reference ring oscillator, written by agwire.ro.design",
-        f"// from {ro_spec.path().name}.  Stage k drives net n<k>; n{len(stages) - 1} closes the ring.",
-        f"module {d['top']} ({port}, {d['out_port']});",
-        f"  input {port};",
-        f"  output {d['out_port']};",
+        *head,
         *(f"  wire {w};" for w in wires),
         *lines,
         "endmodule",
@@ -93,7 +116,8 @@ def write(out: Path, spec: dict | None = None) -> list[Path]:
     spec = spec or ro_spec.load()
     top = spec["design"]["top"]
     out.mkdir(parents=True, exist_ok=True)
-    files = {out / f"{top}.v": verilog(spec), out / f"{top}.sdc": sdc(spec)}
+    files = {out / f"{top}.v": verilog(spec), out / f"{top}.sdc": sdc(spec),
+             out / f"{lap_top(spec)}.v": verilog(spec, lap=True)}
     for p, text in files.items():
         p.write_text(text)
     return list(files)

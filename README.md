@@ -72,6 +72,7 @@ python -m agwire.ro.design                        # ro/agwire_ro.v and .sdc, wri
 python -m agwire.ro.rcx OUT_DIR                   # the ring's stage nets as SPEF, one file per corner
 python -m agwire.ro.signoff                       # DRC (Magic, KLayout), LVS (Magic + Netgen), power grid, the flow's checks
 python -m agwire.ro.report                        # reports/ro_layout.md: picture, lengths, R and C, extractors, sign-off, wire model
+python -m agwire ro [--corner C] [--json] [--no-closed]   # the ring's lap, period and frequency: OpenSTA, and ngspice on the open chain and the closed ring
 ```
 
 ## How the models are made
@@ -150,6 +151,25 @@ copies its values.
 - `agwire/ro/wire_check.py`: the wire model on the extracted nets against ngspice.
 - `agwire/ro/spec_check.py`: every file's values against the spec.
 
-Figures: `reports/ro_layout.md`, `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
+### The ring's lap and period (the headline figure)
+
+- `agwire/ro/lap.py`, `sta/lap.tcl`: the ring cut open at stage 0's input
+  (`ro/agwire_ro_lap.v`, written from the spec); OpenSTA on our merged
+  Liberty and the corner's stage-net SPEF, the input transition iterated to
+  the slew at `lap_out` (the spec's count), a rising and a falling lap, the
+  period their sum; the same open chain in ngspice (`decks/ro_lap.sp`: the
+  extracted cells, the SPEF's own R and C, the library's driver waveform).
+- `agwire/ro/ring.py`: the closed ring in ngspice (`decks/ro_ring.sp`) from
+  Magic's flat RC extraction of the routed layout (`decks/ro_ring_extract.tcl`,
+  one label per net, supplies and wells without R, extresist's double count
+  repaired, sa/sb by `agwire.char.lod`), sleep released, the period by
+  ngspice's meas over 10 periods.
+- `agwire/ro/predict.py`: `python -m agwire ro`; `agwire/ro/lap_report.py`:
+  `reports/ro.md` (both corners, per stage, a period at the tap, the faults).
+- At tt_085C_1v60 OpenSTA predicts 4133 ps (241.95 MHz); the open chain in
+  ngspice gives 4147 ps, the closed ring 4262 ps (234.61 MHz).  All of it
+  runs in CI (about 2 minutes of one core).
+
+Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores).

@@ -1,0 +1,94 @@
+# The ring oscillator: lap, period and frequency
+
+Measured by `make report` (tests/test_ro_lap.py); the same figures for one corner: `python -m agwire ro --corner C [--json]`.  The lap is the ring cut open at stage 0's input (`lap_in` -> ... -> `lap_out`, ro/agwire_ro_lap.v), timed by OpenSTA (sta/lap.tcl, delay calculator arnoldi) on our merged Liberty and the stage-net SPEF (tests/fixtures/ro/), the input transition iterated to the slew at `lap_out`.  ngspice runs the same open chain (extracted cells with sa/sb, the SPEF's own R and C, the library's driver waveform at the converged slews), and the closed ring from Magic's flat RC extraction of the routed layout (agwire/ro/ring.py): sleep held high, released, the period measured by ngspice's meas over 10 periods after 5, at the tap's output.
+
+Bounds (agwire/gates.py): OpenSTA against the open chain 10% (the users' brief) and 2% (our goal); against the closed ring 5%.  Times in ps, (%) is OpenSTA / ngspice - 1.
+
+| corner | OpenSTA rise / fall / period | frequency | open chain rise / fall / period | (%) | closed ring period | frequency | (%) |
+|---|---|---|---|---|---|---|---|
+| tt_085C_1v60 | 2223.9 / 1909.1 / 4133.1 | 241.95 MHz | 2234.4 / 1912.3 / 4146.8 | -0.47 / -0.17 / -0.33 | 4262.3 | 234.61 MHz | -3.03 |
+| tt_025C_1v80 | 1809.4 / 1541.5 / 3350.9 | 298.43 MHz | 1813.4 / 1542.8 / 3356.1 | -0.22 / -0.08 / -0.16 | 3464.3 | 288.66 MHz | -3.28 |
+
+Input transition at `lap_in` (rise / fall, ps) and OpenSTA iterations: tt_085C_1v60 104.1 / 86.4, 2; tt_025C_1v80 88.6 / 70.3, 2.
+
+## Where the closed ring differs
+
+The open chain in ngspice agrees with OpenSTA to a few tenths of a percent; the closed ring runs about 3 % slower.  Measured at tt_085C_1v60: with each stage net's capacitance in the SPEF scaled to Magic's wire capacitance of the same net (agwire.ro.magic_cap; Magic's is 3-14 % above OpenRCX's on five of the seven nets), OpenSTA's period goes from 4133 to 4235 ps and the open chain's to 4250 ps, against the ring's 4262 ps: 2.4 of the 3.0 points are the two extractors' wire capacitance, the rest the cells' parasitics in place and the cut.  The ring's run moves by 0.002 % at a quarter of the step and a tenth of reltol (measured once: 4262.24 against 4262.31 ps).
+
+Capacitance of each stage net in the closed ring's RC netlist (after the repair of extresist's double count) against a C-only extraction of the same layout, fF: n0 20.42 / 20.42, n1 27.78 / 27.77, n2 23.08 / 23.08, n3 22.48 / 22.47, n4 23.62 / 23.59, n5 22.36 / 22.35, n6 23.72 / 23.72.
+
+## Per stage (OpenSTA against the open chain)
+
+| corner | edge | stage | OpenSTA | ngspice | (%) |
+|---|---|---|---|---|---|
+| tt_085C_1v60 | rise | cell s0 | 526.82 | 532.45 | -1.06 |
+| tt_085C_1v60 | rise | wire s0/X->s1/A | 3.70 | 3.79 | -2.27 |
+| tt_085C_1v60 | rise | cell s1 | 309.86 | 319.93 | -3.15 |
+| tt_085C_1v60 | rise | wire s1/Y->s2/A | 4.35 | 4.32 | +0.56 |
+| tt_085C_1v60 | rise | cell s2 | 399.86 | 388.06 | +3.04 |
+| tt_085C_1v60 | rise | wire s2/X->s3/A | 4.56 | 4.74 | -3.90 |
+| tt_085C_1v60 | rise | cell s3 | 156.56 | 158.87 | -1.46 |
+| tt_085C_1v60 | rise | wire s3/Y->s4/A | 3.95 | 3.94 | +0.46 |
+| tt_085C_1v60 | rise | cell s4 | 319.16 | 321.71 | -0.79 |
+| tt_085C_1v60 | rise | wire s4/X->s5/A | 5.08 | 5.16 | -1.45 |
+| tt_085C_1v60 | rise | cell s5 | 214.56 | 221.76 | -3.25 |
+| tt_085C_1v60 | rise | wire s5/Y->s6/A | 3.61 | 3.63 | -0.47 |
+| tt_085C_1v60 | rise | cell s6 | 266.90 | 261.10 | +2.22 |
+| tt_085C_1v60 | rise | wire s6/X->lap_out | 4.98 | 4.96 | +0.48 |
+| tt_085C_1v60 | fall | cell s0 | 290.32 | 291.01 | -0.24 |
+| tt_085C_1v60 | fall | wire s0/X->s1/A | 3.55 | 3.65 | -2.79 |
+| tt_085C_1v60 | fall | cell s1 | 158.35 | 162.03 | -2.27 |
+| tt_085C_1v60 | fall | wire s1/Y->s2/A | 4.38 | 4.37 | +0.32 |
+| tt_085C_1v60 | fall | cell s2 | 341.14 | 341.99 | -0.25 |
+| tt_085C_1v60 | fall | wire s2/X->s3/A | 4.86 | 4.92 | -1.21 |
+| tt_085C_1v60 | fall | cell s3 | 217.64 | 225.53 | -3.50 |
+| tt_085C_1v60 | fall | wire s3/Y->s4/A | 3.94 | 3.89 | +1.26 |
+| tt_085C_1v60 | fall | cell s4 | 475.31 | 468.18 | +1.52 |
+| tt_085C_1v60 | fall | wire s4/X->s5/A | 4.76 | 4.97 | -4.11 |
+| tt_085C_1v60 | fall | cell s5 | 163.17 | 163.18 | -0.01 |
+| tt_085C_1v60 | fall | wire s5/Y->s6/A | 3.73 | 3.67 | +1.52 |
+| tt_085C_1v60 | fall | cell s6 | 233.07 | 229.87 | +1.39 |
+| tt_085C_1v60 | fall | wire s6/X->lap_out | 4.89 | 5.10 | -3.98 |
+| tt_025C_1v80 | rise | cell s0 | 445.00 | 449.54 | -1.01 |
+| tt_025C_1v80 | rise | wire s0/X->s1/A | 3.15 | 3.28 | -4.06 |
+| tt_025C_1v80 | rise | cell s1 | 234.15 | 239.57 | -2.26 |
+| tt_025C_1v80 | rise | wire s1/Y->s2/A | 3.69 | 3.67 | +0.41 |
+| tt_025C_1v80 | rise | cell s2 | 321.61 | 311.46 | +3.26 |
+| tt_025C_1v80 | rise | wire s2/X->s3/A | 3.86 | 4.05 | -4.55 |
+| tt_025C_1v80 | rise | cell s3 | 128.62 | 130.57 | -1.49 |
+| tt_025C_1v80 | rise | wire s3/Y->s4/A | 3.34 | 3.35 | -0.15 |
+| tt_025C_1v80 | rise | cell s4 | 269.30 | 271.40 | -0.77 |
+| tt_025C_1v80 | rise | wire s4/X->s5/A | 4.34 | 4.45 | -2.50 |
+| tt_025C_1v80 | rise | cell s5 | 166.48 | 171.16 | -2.74 |
+| tt_025C_1v80 | rise | wire s5/Y->s6/A | 3.06 | 3.09 | -0.81 |
+| tt_025C_1v80 | rise | cell s6 | 218.55 | 213.56 | +2.34 |
+| tt_025C_1v80 | rise | wire s6/X->lap_out | 4.21 | 4.21 | +0.05 |
+| tt_025C_1v80 | fall | cell s0 | 231.67 | 232.25 | -0.25 |
+| tt_025C_1v80 | fall | wire s0/X->s1/A | 2.99 | 3.10 | -3.32 |
+| tt_025C_1v80 | fall | cell s1 | 130.24 | 133.26 | -2.27 |
+| tt_025C_1v80 | fall | wire s1/Y->s2/A | 3.72 | 3.74 | -0.41 |
+| tt_025C_1v80 | fall | cell s2 | 281.71 | 282.83 | -0.40 |
+| tt_025C_1v80 | fall | wire s2/X->s3/A | 4.16 | 4.25 | -2.20 |
+| tt_025C_1v80 | fall | cell s3 | 169.93 | 175.11 | -2.96 |
+| tt_025C_1v80 | fall | wire s3/Y->s4/A | 3.33 | 3.29 | +1.08 |
+| tt_025C_1v80 | fall | cell s4 | 379.47 | 373.26 | +1.66 |
+| tt_025C_1v80 | fall | wire s4/X->s5/A | 4.03 | 4.23 | -4.73 |
+| tt_025C_1v80 | fall | cell s5 | 135.08 | 134.25 | +0.62 |
+| tt_025C_1v80 | fall | wire s5/Y->s6/A | 3.18 | 3.14 | +1.01 |
+| tt_025C_1v80 | fall | cell s6 | 187.82 | 185.66 | +1.16 |
+| tt_025C_1v80 | fall | wire s6/X->lap_out | 4.18 | 4.38 | -4.69 |
+
+![per-stage errors](ro_stage_errors.png)
+
+## One period of the closed ring
+
+![one period](ro_period.png)
+
+## Planted faults (tt_085C_1v60, OpenSTA against the good open chain)
+
+| fault | worst lap | (%) | goal |
+|---|---|---|---|
+| stage 0's cell with its tt_025C_1v80 tables | rise | -5.40 | 2% |
+| stage 0's ring arc with rise and fall swapped | fall | +19.45 | 2% |
+| every stage net's R at 25 C (UNMET.md) | rise | -0.65 | 2% |
+
