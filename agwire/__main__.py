@@ -53,7 +53,7 @@ def cmd_lib(args) -> int:
     for corner in args.corner:
         files = [out / corner / f"{c}.lib" for c in arcs.CELLS
                  if (out / corner / f"{c}.lib").is_file()]
-        merged = liberty.merge(files, f"sky130_fd_sc_hd__{corner}",
+        merged = liberty.merge(files,
                                out / f"sky130_fd_sc_hd__{corner}.lib")
         print(f"wrote {merged}")
     return 0

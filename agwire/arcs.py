@@ -111,6 +111,10 @@ class Arc:
     pin: str                # output pin
     timing_sense: str       # Liberty's: positive_unate / negative_unate
     side: tuple[tuple[str, int], ...] = ()  # static side inputs as (pin, 0/1)
+    # More than one side state sensitises this pin pair: the arc then needs a
+    # `when` per state and an unconditional twin (the kit's form); otherwise it
+    # is written unconditional, as the kit writes it.
+    conditional: bool = False
 
     @property
     def inverting(self) -> bool:
@@ -121,13 +125,18 @@ class Arc:
         return f"{self.related}->{self.pin}"
 
     @property
+    def simulated_at(self) -> str:
+        """The side-input state the arc was simulated at: "SLEEP=0"."""
+        return ", ".join(f"{p}={v}" for p, v in self.side) or "no side input"
+
+    @property
     def when(self) -> str | None:
-        """The side-input state the arc was simulated at, as Liberty writes it."""
-        return condition(dict(self.side)) if self.side else None
+        """Liberty's `when`, on a conditional arc only."""
+        return condition(dict(self.side)) if self.conditional else None
 
     @property
     def sdf_cond(self) -> str | None:
-        return sdf_condition(dict(self.side)) if self.side else None
+        return sdf_condition(dict(self.side)) if self.conditional else None
 
 
 @dataclass(frozen=True)
@@ -139,11 +148,12 @@ class Cell:
     power: tuple[str, ...]               # pins tied to the supply
     ground: tuple[str, ...]              # pins tied to 0 V
     related_power_pin: str               # of the signal pins
-    max_load: float                      # last load index [F]; see CELLS
+    max_load: float                      # sizes the simulation windows [F]; see CELLS
     related_ground_pin: str = "VGND"
     isolation: tuple[str, str] | None = None   # (data pin, enable pin) of an isolation cell
     extraction: str = "c"                # Magic extraction: "c" (C-only) or "rc"; see CELLS
     extra: dict[str, str] = field(default_factory=dict)  # more cell attributes
+    max_capacitance: dict[str, float] = field(default_factory=dict)  # per corner [F]; see CELLS
 
     @property
     def short(self) -> str:
@@ -152,23 +162,33 @@ class Cell:
     def value(self, state: dict[str, int]) -> int:
         return evaluate(self.function, state)
 
+    def sensitising(self, rel: str) -> list[dict[str, int]]:
+        """Every state of the other inputs in which `rel` controls the output."""
+        others = tuple(p for p in self.inputs if p != rel)
+        return [side for side in states(others)
+                if self.value({**side, rel: 0}) != self.value({**side, rel: 1})]
+
     @property
     def arcs(self) -> tuple[Arc, ...]:
-        """One arc per input, at the first side state that lets it control
-        the output; its sense from the function's values on both sides."""
+        """One arc per input, at the side state that lets it control the
+        output; its sense from the function's values on both sides.  Every
+        pin pair of our cells has one such state, so every arc is
+        unconditional, as the kit's are; a pin with more would need a
+        conditional arc per state and an unconditional twin, not built."""
         out = []
         for rel in self.inputs:
-            others = tuple(p for p in self.inputs if p != rel)
-            for side in states(others):
-                lo = self.value({**side, rel: 0})
-                hi = self.value({**side, rel: 1})
-                if lo != hi:
-                    sense = "positive_unate" if hi > lo else "negative_unate"
-                    out.append(Arc(rel, self.output, sense, tuple(side.items())))
-                    break
-            else:
+            sides = self.sensitising(rel)
+            if not sides:
                 raise FunctionError(f"{self.name}: {rel} never controls {self.output} "
                                     f"in {self.function!r}")
+            if len(sides) > 1:
+                raise FunctionError(f"{self.name}: {rel} controls {self.output} in "
+                                    f"{len(sides)} side states; conditional arcs with an "
+                                    f"unconditional twin are not built")
+            side = sides[0]
+            lo, hi = self.value({**side, rel: 0}), self.value({**side, rel: 1})
+            sense = "positive_unate" if hi > lo else "negative_unate"
+            out.append(Arc(rel, self.output, sense, tuple(side.items())))
         return tuple(out)
 
     def arc(self, related: str) -> Arc:
@@ -184,19 +204,31 @@ _KAPWR = dict(power=("KAPWR", "VPWR", "VPB"), ground=("VGND", "VNB"),
 
 
 def _cell(short: str, inputs, output, function, max_load, **kw) -> Cell:
+    if short in _CAP:
+        kw["max_capacitance"] = dict(zip(("tt_085C_1v60", "tt_025C_1v80"),
+                                         (v * 1e-15 for v in _CAP[short])))
     return Cell(name=f"{LIBRARY}__{short}", inputs=tuple(inputs), output=output,
                 function=function, max_load=max_load, **kw)
 
 
-# max_load: the last load index, and so the output's max_capacitance.  Each is
-# the load at which this cell's slower output edge, driven by the slowest
-# input slew, reaches the kit header's default_max_transition (1.5 ns), from
-# our own ngspice runs at the target corner tt_085C_1v60 (the slower one),
-# rounded up to 5 fF: past it the cell is not meant to be used.  Measured
-# before the netlists carried sa/sb: inputiso0p_1 123.2, inputiso1p_1 123.1,
-# isobufsrc_1 58.5, isobufsrc_8 469.1, clkbufkapwr_4 494.0, clkinvkapwr_2
-# 345.3 fF.  Length of diffusion speeds the rising edges up, so these stand
-# on the safe side until the limits are measured again (issue 16).
+# max_capacitance: the output's limit at each corner, and the grid's last load
+# there: the load at which the cell's slowest arc's output transition, driven
+# at the largest input slew, reaches the kit header's default_max_transition
+# (1.5 ns), measured by `python -m agwire.char.limits` (rounded down to
+# 0.1 fF; tests/test_limits.py measures the CI sample again).  max_load only
+# sizes the simulation windows (tables._window, reference, driver; the settle
+# checks make a window too short an error): the limit measured before the
+# netlists carried sa/sb, rounded up to 5 fF.
+_CAP = {  # fF: tt_085C_1v60, tt_025C_1v80
+    "lpflow_inputiso0p_1": (136.8, 157.6),
+    "lpflow_inputiso1p_1": (134.8, 155.1),
+    "lpflow_isobufsrc_1": (60.2, 72.1),
+    "lpflow_isobufsrc_8": (339.6, 393.8),
+    "lpflow_clkbufkapwr_4": (501.1, 574.5),
+    "lpflow_clkinvkapwr_2": (300.6, 376.2),
+}
+
+
 CELLS = {c.name: c for c in (
     _cell("lpflow_inputiso0p_1", ("A", "SLEEP"), "X", "(!SLEEP&A)", 125e-15,
           isolation=("A", "SLEEP"), **_SUPPLY),
@@ -208,7 +240,8 @@ CELLS = {c.name: c for c in (
     # (16 fingers on one long X strap).  With sa/sb from the layout, C-only
     # leaves 3 of its 8 tables past 10 % against the kit (A rise_transition
     # 21.3 %, A fall_transition 17.4 %, SLEEP rise_transition 19.2 %: drive
-    # too strong), RC only SLEEP cell_fall (11.1 %, UNMET.md).  On the five
+    # too strong), RC only SLEEP cell_fall (11.1 %; 10.01 % on the grid of its
+    # measured max_capacitance, UNMET.md).  On the five
     # small cells RC moves every arc further from the kit (isobufsrc_1 A
     # rise_transition 10.3 -> 16.4 %, inputiso0p_1 A rise_transition 7.3 ->
     # 19.4 %), so they stay C-only.  Measured at tt_025C_1v80 with the kit's

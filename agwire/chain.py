@@ -370,8 +370,7 @@ def merged(root: Path, out: Path) -> Path:
     if missing:
         raise ChainError(f"no Liberty files {missing}")
     Path(out).mkdir(parents=True, exist_ok=True)
-    return liberty.merge(files, f"sky130_fd_sc_hd__{CORNER}",
-                         Path(out) / f"sky130_fd_sc_hd__{CORNER}.lib")
+    return liberty.merge(files, Path(out) / f"sky130_fd_sc_hd__{CORNER}.lib")
 
 
 def _rel(p: Path) -> str:

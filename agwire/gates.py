@@ -123,6 +123,11 @@ LIMIT_AT_GRID_END = symmetric(
     "limit_at_grid_end", 1e-6,
     why="max_transition and max_capacitance are the grid's own last index, the "
         "characterised range, to the 7 digits written")
+MAX_CAP_MEASURED = symmetric(
+    "max_capacitance_measured", 0.005,
+    why="max_capacitance as written / the limit measured again (agwire.char.limits) - 1: "
+        "both are rounded down to 0.1 fF, at most 0.17 % of the smallest limit (60.2 fF); "
+        "a limit 5 % over, or the grid's first load written for it, fails")
 FILE_SIZE = gate(
     "liberty_file_size", hi=50 * 1024,
     why="one file per cell and corner stays under 50 KB: readable and diffable")
@@ -219,14 +224,14 @@ RO_LAP_BRIEF = symmetric(
 RO_LAP_GOAL = symmetric(
     "ro_lap_goal", 0.02,
     why="the same figures held to the project's goal, 2 %: measured -0.47 / -0.17 / "
-        "-0.33 % at tt_085C_1v60 and -0.22 / -0.08 / -0.16 % at tt_025C_1v80; a ring "
-        "cell's table taken from the other corner moves a lap by 3.5-5.0 %, rise and "
-        "fall swapped on one ring arc by 10-20 %")
+        "-0.33 % at tt_085C_1v60 and -0.22 / -0.02 / -0.13 % at tt_025C_1v80; a ring "
+        "cell's table taken from the other corner misses the open chain by 5.4 %, rise "
+        "and fall swapped on one ring arc by 19 %")
 RO_PERIOD_CLOSED = symmetric(
     "ro_period_closed", 0.05,
     why="OpenSTA's period against the closed ring in ngspice (Magic's flat RC extraction "
         "of the routed layout, sa/sb from it): measured -3.0 % (tt_085C_1v60) and "
-        "-3.3 % (tt_025C_1v80).  2.4 points of the -3.0 % are the two extractors' wire "
+        "-3.2 % (tt_025C_1v80).  2.4 points of the -3.0 % are the two extractors' wire "
         "capacitance (Magic's is 3-14 % above OpenRCX's on five of the seven nets): "
         "OpenSTA on the SPEF with each net's C scaled to Magic's gives 4.235 ns against "
         "the ring's 4.262.  5 % holds that, half the brief's 10 %")

@@ -66,7 +66,7 @@ def subckts(kit) -> dict[str, str]:
 
 
 def _merge(out: Path, root: Path) -> dict[str, Path]:
-    return {c: liberty.merge([lib_file(c, n, root) for n in CELLS], f"sky130_fd_sc_hd__{c}",
+    return {c: liberty.merge([lib_file(c, n, root) for n in CELLS],
                              out / f"sky130_fd_sc_hd__{c}.lib") for c in CORNERS}
 
 
@@ -101,10 +101,10 @@ def short_strip(kit) -> dict[str, bool]:
     return dict(zip(names, got))
 
 
-def held_out_points(cell: str) -> list[tables.Point]:
+def held_out_points(cell: str, corner: str) -> list[tables.Point]:
     """Log-uniform points inside the cell's grid, none on a grid line (fixed seed)."""
     rng = np.random.default_rng(HELD_OUT_SEED)
-    slews, loads = tables.SLEWS, tables.loads(arcs.cell(cell))
+    slews, loads = tables.SLEWS, tables.loads(arcs.cell(cell), corner)
     pts = []
     while len(pts) < HELD_OUT_N:
         s = float(np.exp(rng.uniform(*np.log(slews[[0, -1]]))))
@@ -123,7 +123,7 @@ def held_out(kit, subckts):
     keys = [(c, r, cor) for c, r in ARCS for cor in CORNERS]
     got = tables.pool([
         (lambda c=c, r=r, cor=cor: reference.transient(
-            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c),
+            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c, cor),
             lib_drive(cor, c)))
         for c, r, cor in keys])
     return dict(zip(keys, got))

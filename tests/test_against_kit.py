@@ -19,12 +19,12 @@ def _errors(kit, path, cell, related):
 # that comes inside the gate, or moves, fails the run until UNMET.md is
 # brought up to date.  (cell, related pin, table) -> median |error|.
 UNMET_EXTRACTED = {
-    ("lpflow_isobufsrc_8", "SLEEP", "cell_fall"): 0.111,
+    ("lpflow_isobufsrc_8", "SLEEP", "cell_fall"): 0.1001,
 }
 UNMET_PLAIN = {
-    ("lpflow_inputiso0p_1", "SLEEP", "cell_fall"): 0.309,
-    ("lpflow_isobufsrc_8", "A", "rise_transition"): 0.307,
-    ("lpflow_isobufsrc_8", "A", "fall_transition"): 0.289,
+    ("lpflow_inputiso0p_1", "SLEEP", "cell_fall"): 0.300,
+    ("lpflow_isobufsrc_8", "A", "rise_transition"): 0.297,
+    ("lpflow_isobufsrc_8", "A", "fall_transition"): 0.295,
 }
 RECORDED_TO = 0.0015    # the recorded values are rounded to 0.1 % (0.01 % where that
                         # rounding would land on the gate itself)

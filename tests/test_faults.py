@@ -33,7 +33,7 @@ def _plant(tmp_path, cell, edit, corner=TARGET, root=LIB):
 def _in_arc(related: str, edit):
     """Apply `edit` only to the timing group whose related_pin is `related`."""
     def run(text):
-        m = re.search(rf'timing \(\) {{\n\s*related_pin : "{related}";', text)
+        m = re.search(rf'timing \(\) {{\n(?:\s*/\*[^\n]*\*/\n)?\s*related_pin : "{related}";', text)
         end = text.index("\n      }\n", m.start())
         return text[:m.start()] + edit(text[m.start():end]) + text[end:]
     return run
@@ -168,7 +168,7 @@ def test_tables_checked_with_another_waveform_are_caught(kit, subckts, tmp_path,
     assert drive.kind == lib_drive(WAVE_CORNER, WAVE_CELL, label_root).kind \
         != lib_drive(WAVE_CORNER, WAVE_CELL, tables_root).kind
     ref = reference.transient(kit, cell, arc, WAVE_CORNER, subckts[WAVE_CELL],
-                              held_out_points(WAVE_CELL), drive)
+                              held_out_points(WAVE_CELL, WAVE_CORNER), drive)
     h = checks.held_out(liberty.read_arc(f, WAVE_CELL, WAVE_RELATED, cell.output), ref)
     figures[fault] = h.worst_ratio
     assert _fails(gates.HELD_OUT, h.worst_ratio)

@@ -53,7 +53,7 @@ def dense(kit, subckts):
     got = tables.pool([
         (lambda c=c, r=r, k=k: reference.transient(
             kit, arcs.cell(c), arcs.cell(c).arc(r), k, subckts[c],
-            dense_points(tables.SLEWS, tables.loads(arcs.cell(c))), lib_drive(k, c)))
+            dense_points(tables.SLEWS, tables.loads(arcs.cell(c), k)), lib_drive(k, c)))
         for c, r, k in ARC_CORNERS])
     return dict(zip(ARC_CORNERS, got))
 

@@ -165,14 +165,14 @@ def test_leakage_for_every_state(cell):
 def test_merge_refuses_mismatched_headers(tmp_path):
     a, b = lib_file(CORNERS[0], CELLS[0]), lib_file(CORNERS[1], CELLS[0])
     with pytest.raises(liberty.LibertyError, match="header differs"):
-        liberty.merge([a, b], "x", tmp_path / "x.lib")
+        liberty.merge([a, b], tmp_path / "x.lib")
     assert not (tmp_path / "x.lib").exists()
 
 
 def test_merged_library_holds_every_cell(merged):
     for corner, m in merged.items():
         text = m.read_text()
-        assert f'library ("sky130_fd_sc_hd__{corner}")' in text
+        assert f'library ("{liberty.library_name(corner, "driver")}")' in text
         for cell in CELLS:
             assert len(re.findall(rf'cell \("{cell}"\)', text)) == 1
 
@@ -188,4 +188,8 @@ def test_target_corner_is_slower_than_kit_corner():
             a = liberty.read_arc(lib_file(TARGET, cell), cell, arc.related, c.output)
             b = liberty.read_arc(lib_file(CORNERS[1], cell), cell, arc.related, c.output)
             for name in ("cell_rise", "cell_fall"):
-                assert np.all(a.tables[name][2][0] > b.tables[name][2][0]), (cell, arc.name)
+                # each corner has its own loads (its max_capacitance): the
+                # kit corner's table is read at the target's loads
+                s0, loads = a.tables[name][0][0], a.tables[name][1]
+                other = np.array([liberty.lookup(b.tables[name], s0, ld) for ld in loads])
+                assert np.all(a.tables[name][2][0] > other), (cell, arc.name)

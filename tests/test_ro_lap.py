@@ -121,7 +121,7 @@ def test_ring_netlist_capacitance_is_the_c_only_total(ring_netlist, ro_layout, s
 def _swap_arc(text: str, cell: str, related: str) -> str:
     a, b = cell_span(text, cell)
     seg = text[a:b]
-    m = re.search(rf'timing \(\) {{\n\s*related_pin : "{related}";', seg)
+    m = re.search(rf'timing \(\) {{\n(?:\s*/\*[^\n]*\*/\n)?\s*related_pin : "{related}";', seg)
     end = seg.index("\n      }\n", m.start())
     names = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
              "rise_transition": "fall_transition", "fall_transition": "rise_transition"}

@@ -118,11 +118,13 @@ def test_a_script_that_stops_early_fails(tmp_path):
         sta.run(script, tmp_path)
 
 
-# -- conditional arcs: `when` and `sdf_cond` ----------------------------------
-# Each two-input cell has one arc per input, conditioned on the side-input
-# state it was simulated at, and no unconditioned arc.  These tests time every
-# arc of tests/cases/lpflow6.v (one instance per cell, every pin on a port
-# <instance>_<pin>) with sta/arcs.tcl at TARGET.
+# -- arcs in the kit's form: unconditional --------------------------------------
+# Each pin pair of our cells has one sensitising side state, so each arc is
+# unconditional, as the kit writes it (a `when` there breaks a user's override
+# of the kit's library: tests/test_flow.py).  These tests time every arc of
+# tests/cases/lpflow6.v (one instance per cell, every pin on a port
+# <instance>_<pin>) with sta/arcs.tcl at TARGET, with the side input unknown,
+# at the state the arc was simulated at, and against it.
 
 ARC_DESIGN = CASES / "lpflow6.v"
 ARC_TOP = "lpflow6"
@@ -158,12 +160,9 @@ class ArcCase:
 
     @property
     def side(self) -> tuple[str, int] | None:
-        """(side pin, value) that the Liberty `when` names, e.g. "!SLEEP" -> (SLEEP, 0)."""
-        if self.view.when is None:
-            return None
-        m = re.fullmatch(r"(!?)(\w+)", self.view.when)
-        assert m, f"{self.cell}: `when` {self.view.when!r} is not one literal"
-        return m.group(2), 0 if m.group(1) else 1
+        """(side pin, value) the arc was simulated at, e.g. (SLEEP, 0)."""
+        side = arcs.CELLS[self.cell].arc(self.related).side
+        return side[0] if side else None
 
     def port(self, pin: str) -> str:
         return f"{self.inst}_{pin}"
@@ -187,7 +186,7 @@ def arc_cases(merged) -> list[ArcCase]:
         end = block.find("\n  cell (")
         block = block if end < 0 else block[:end]
         assert block.count("timing ()") == len(model.arcs), cell
-        assert all((t.when is None) == (len(model.inputs) == 1) for t in view.arcs.values()), cell
+        assert all(t.when is None and t.sdf_cond is None for t in view.arcs.values()), cell
         out += [ArcCase(cell, inst, r, p, t) for (r, p), t in view.arcs.items()]
     assert len(out) == 10                      # 4 cells x 2 arcs + 2 cells x 1 arc
     for c in out:
@@ -199,7 +198,7 @@ def arc_cases(merged) -> list[ArcCase]:
 
 def _entries(cases: list[ArcCase], mode: str) -> str:
     """The arc list of sta/arcs.tcl.  mode: "unknown" (no case analysis),
-    "when" (side input at the value `when` names), "against" (the other value)."""
+    "when" (side input at the state the arc was simulated at), "against" (the other value)."""
     out = []
     for c in cases:
         side, value = "-", "-"
@@ -253,7 +252,7 @@ def arc_logs(arc_cases, merged, tmp_path_factory) -> dict[str, str]:
             for m in ("unknown", "when", "against")} | {"sdf": str(tmp / "lpflow6.sdf")}
 
 
-def test_every_conditional_arc_is_timed_with_the_side_input_unknown(arc_cases, arc_logs):
+def test_every_arc_is_timed_with_the_side_input_unknown(arc_cases, arc_logs):
     """With no case analysis OpenSTA times every arc, both input edges, with
     the output edge the arc's sense gives and the cell delay the Liberty table
     gives at the script's slew and load."""
@@ -271,8 +270,8 @@ def test_every_conditional_arc_is_timed_with_the_side_input_unknown(arc_cases, a
     assert n == 20 and not bad, "\n".join(bad)
 
 
-def test_case_analysis_at_the_when_state_keeps_every_arc_and_its_delay(arc_cases, arc_logs):
-    """Side input set to the value the arc's `when` names: the arc is still
+def test_case_analysis_at_the_simulated_state_keeps_every_arc_and_its_delay(arc_cases, arc_logs):
+    """Side input set to the state the arc was simulated at: the arc is still
     timed, with the delay printed without case analysis (same table, same
     slew and load), and OpenSTA lists the arc as enabled -- only the arc from
     the now constant side input is disabled."""
@@ -286,74 +285,39 @@ def test_case_analysis_at_the_when_state_keeps_every_arc_and_its_delay(arc_cases
                 bad.append(f"{c.marker} {rf}: {a} without case analysis, {b} with")
         disabled = _section(arc_logs["when"], f"agwire-{c.marker}-disabled").splitlines()
         if any(ln.startswith(f"{c.inst} {c.related} {c.pin} ") for ln in disabled):
-            bad.append(f"{c.marker}: disabled at its own `when` state: {disabled}")
-        other = f"{c.inst} {c.side[0]} {c.pin} when: "
+            bad.append(f"{c.marker}: disabled at its own state: {disabled}")
+        other = f"{c.inst} {c.side[0]} {c.pin} constant"
         if not any(ln.startswith(other) for ln in disabled):
             bad.append(f"{c.marker}: the side input's arc is not disabled: {disabled}")
     assert not bad, "\n".join(bad)
 
 
-def test_case_analysis_against_the_when_state_removes_the_arc(arc_cases, arc_logs, merged,
-                                                              tmp_path):
-    """Side input at the value that makes the arc's `when` false: OpenSTA
-    finds no path, for both edges, and report_disabled_edges names the arc
-    with its `when` and the constant, e.g.
-        src1 A X when: !SLEEP constant SLEEP=1
-        src1/X src1_X constant X=0
-    In these cells a false `when` always makes the output constant (the side
-    input is then controlling), so two reasons hold at once.  To tell them
-    apart, isobufsrc_1 is re-read with its function changed to "(A)" (the
-    output no longer depends on SLEEP, so SLEEP=1 leaves it live): the A->X
-    path is still gone at SLEEP=1 and present at SLEEP=0 with its delay.  So
-    OpenSTA evaluates `when` under case analysis and disables an arc whose
-    condition is false, whether or not the output is constant.
-    """
+def test_case_analysis_against_the_simulated_state_removes_the_path(arc_cases, arc_logs):
+    """Side input at the other value: the side input controls the output,
+    which is constant, so OpenSTA finds no path for either edge and lists
+    the output as constant, e.g. `src1/X src1_X constant X=0`."""
     bad = []
     for c in arc_cases:
         if c.side is None:
             continue
-        side, v = c.side[0], 1 - c.side[1]
         for rf in EDGES:
             text = _section(arc_logs["against"], f"agwire-{c.marker}-{rf}")
             if text.strip() != "No paths found.":
-                bad.append(f"{c.marker} {rf}: path kept against `when`:\n{text}")
+                bad.append(f"{c.marker} {rf}: path kept against its state:\n{text}")
         disabled = _section(arc_logs["against"], f"agwire-{c.marker}-disabled").splitlines()
-        arc_line = f"{c.inst} {c.related} {c.pin} when: {c.view.when} constant {side}={v}"
         out_line = re.compile(rf"{c.inst}/{c.pin} {c.port(c.pin)} constant {c.pin}=[01] ")
-        if arc_line not in disabled or not any(out_line.match(ln) for ln in disabled):
+        if not any(out_line.match(ln) for ln in disabled):
             bad.append(f"{c.marker}: disabled edges {disabled}")
     assert not bad, "\n".join(bad)
 
-    # The `when` alone: isobufsrc_1 with a function that ignores SLEEP.
-    cell = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
-    text = merged[TARGET].read_text()
-    at = text.index(f'cell ("{cell}")')
-    head, rest = text[:at], text[at:]
-    assert rest.count('function : "(A&!SLEEP)"') >= 1
-    variant = tmp_path / "variant.lib"
-    variant.write_text(head + rest.replace('function : "(A&!SLEEP)"', 'function : "(A)"', 1))
-    log = _arc_run(tmp_path / "variant", variant, "off src1_A src1_X src1_SLEEP 1 "
-                                                  "on src1_A src1_X src1_SLEEP 0")
-    c = next(c for c in arc_cases if c.cell == cell and c.related == "A")
-    for rf in EDGES:
-        assert _section(log, f"agwire-off-{rf}").strip() == "No paths found.", log
-        row = sta.path_rows(_section(log, f"agwire-on-{rf}"))
-        assert [r.delay for r in row if r.pin == "src1/X"] == \
-            [_cell_row(c, arc_logs["unknown"], rf).delay], log
-    off = _section(log, "agwire-off-disabled").splitlines()
-    assert any(ln.startswith("src1 A X when: !SLEEP constant") for ln in off), off
-    assert not any(ln.startswith("src1/X src1_X constant") for ln in off), off  # output live
 
-
-def test_written_sdf_carries_each_arcs_sdf_cond_and_reads_back(arc_cases, arc_logs, tmp_path,
-                                                               merged):
-    """OpenSTA's write_sdf puts each conditional arc's IOPATH under
-    (COND <the Liberty sdf_cond>), e.g. for isobufsrc_1
-        (COND SLEEP == 1'b0
-         (IOPATH A X (<rise>::<rise>) (<fall>::<fall>)))
-    with the delays it reported (output rise first); the one-input
-    cells get a bare IOPATH.  A fresh OpenSTA reads the file back and matches
-    every COND to its arc: all 10 cell arcs annotated, no warning."""
+def test_written_sdf_has_a_bare_iopath_per_arc_and_reads_back(arc_cases, arc_logs, tmp_path,
+                                                             merged):
+    """OpenSTA's write_sdf gives every arc a bare IOPATH, as the kit's
+    Verilog models' specify paths are (no COND),
+        (IOPATH A X (<rise>::<rise>) (<fall>::<fall>))
+    with the delays it reported (output rise first).  A fresh OpenSTA reads
+    the file back: all 10 cell arcs annotated, no warning."""
     sdf = Path(arc_logs["sdf"]).read_text()
     bad = []
     for c in arc_cases:

@@ -18,6 +18,12 @@ KNOWN_KITS = ("sky130A",)
 _CORNER = re.compile(r"^(tt|ff|ss|sf|fs)_(n?)(\d+)C_(\d)v(\d\d)$")
 
 
+# The kit header's conventions that our libraries carry too (Kit.conventions).
+CONVENTIONS = ("default_cell_leakage_power", "default_fanout_load", "default_inout_pin_cap",
+               "default_input_pin_cap", "default_max_transition", "default_output_pin_cap",
+               "in_place_swap_mode")
+
+
 class KitError(RuntimeError):
     """The kit, or something expected in it, is not there."""
 
@@ -57,6 +63,7 @@ class Header:
     slew_upper_threshold_pct_rise: float
     slew_upper_threshold_pct_fall: float
     slew_derate_from_library: float
+    default_max_transition: float          # s
     voltage_map: dict[str, float] = field(default_factory=dict)
 
     @property
@@ -228,8 +235,32 @@ class Kit:
             slew_upper_threshold_pct_rise=num("slew_upper_threshold_pct_rise"),
             slew_upper_threshold_pct_fall=num("slew_upper_threshold_pct_fall"),
             slew_derate_from_library=num("slew_derate_from_library"),
+            default_max_transition=num("default_max_transition") * _si(s("time_unit"), "s"),
             voltage_map=vmap,
         )
+
+    def conventions(self, corner: str | None = None) -> dict[str, str]:
+        """The library-level conventions of the kit's header that a library
+        dropped beside it must share (CONVENTIONS), as written there: the
+        defaults a tool falls back to, and how cells may be swapped.  No
+        table value passes through here."""
+        corner = corner or self.reference_corner
+        text = self._liberty_text(corner)
+        head = text[:re.search(r"^\s*cell\s*\(", text, re.M).start()]
+        out = {}
+        for k in CONVENTIONS:
+            m = re.search(rf"^\s*{k}\s*:\s*([^;]+?)\s*;", head, re.M)
+            if not m:
+                raise KitError(f"no {k} in the header of {self.liberty(corner)}")
+            out[k] = m.group(1)
+        return out
+
+    def footprint(self, cell: str) -> str:
+        """The kit's cell_footprint of a cell (which cells a tool may swap)."""
+        v = self.cell_group(cell)["cell_footprint"]
+        if v is None:
+            raise KitError(f"no cell_footprint for {cell} in {self.liberty(self.reference_corner)}")
+        return str(v).strip('"')
 
     def cell_group(self, cell: str, corner: str | None = None):
         """The kit's Liberty group of one cell (parsed alone, for speed)."""

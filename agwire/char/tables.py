@@ -28,8 +28,8 @@ from ..decks import render
 from .kit import Corner, Header, Kit
 
 # The grid.  Slews run from a fast clock edge to the kit header's
-# default_max_transition; loads from a bare pin to the cell's max_load
-# (arcs.CELLS), placed by LOAD_STEPS on a log scale between the two.  The
+# default_max_transition; loads from a bare pin to the output's max_capacitance
+# at the corner (arcs.CELLS), placed by LOAD_STEPS on a log scale between the two.  The
 # breakpoints are those of a 17 x 17 log-spaced sweep of every arc at both
 # corners that minimise the worst bilinear error against the held-out bound
 # max(5 %, 2 ps), common to all cells: 0.59 of the bound on the sweep, where
@@ -75,8 +75,13 @@ CHUNK = 64            # points per ngspice process at most: a count fixed by the
                       # points alone, so the same points run together on 2 cores or 8
 
 
-def loads(cell: "arcs.Cell") -> np.ndarray:
-    return MIN_LOAD * (cell.max_load / MIN_LOAD) ** LOAD_STEPS
+def loads(cell: "arcs.Cell", corner: str) -> np.ndarray:
+    """The grid's loads at `corner`: up to the output's measured
+    max_capacitance there (arcs.CELLS, agwire.char.limits)."""
+    if corner not in cell.max_capacitance:
+        raise KeyError(f"{cell.short} has no max_capacitance at {corner}: measure it "
+                       f"(python -m agwire.char.limits --corner {corner})")
+    return MIN_LOAD * (cell.max_capacitance[corner] / MIN_LOAD) ** LOAD_STEPS
 
 
 @dataclass
@@ -327,7 +332,7 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
         (lambda n=n: _subckt(kit, arcs.cell(n), kind, subckt.get(n))) for n in names])))
     out, jobs = [], []
     for cellm, (_, corner) in zip(cells, todo):
-        cc = CellChar(cellm, corner, SLEWS, loads(cellm), drive[corner])
+        cc = CellChar(cellm, corner, SLEWS, loads(cellm, corner), drive[corner])
         pts = grid_points(cc.slews, cc.loads) + [Point(CAP_SLEW, CAP_LOAD)]
         jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts, cc.drive)
                  for arc in cellm.arcs]

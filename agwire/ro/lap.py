@@ -123,7 +123,7 @@ def merged(corner: str, out: Path, root: Path = ROOT / "lib") -> Path:
     if missing:
         raise LapError(f"no Liberty files {missing}")
     out.mkdir(parents=True, exist_ok=True)
-    return liberty.merge(files, f"sky130_fd_sc_hd__{corner}", out / f"sky130_fd_sc_hd__{corner}.lib")
+    return liberty.merge(files, out / f"sky130_fd_sc_hd__{corner}.lib")
 
 
 def stage0_pin_caps(lib: Path, spec: dict) -> tuple[float, float]:

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     always_on : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -131,77 +140,79 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(A)";
-      max_capacitance : 0.495;
+      max_capacitance : 0.5745;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.09077269, 0.09825051, 0.1084435, 0.1285265, 0.14537, 0.1700743, 0.207131, 0.2635559, 0.350034, 0.4828863, 1.001482", \
-            "0.09962461, 0.1070964, 0.117277, 0.137335, 0.1541711, 0.1788774, 0.2159448, 0.2723808, 0.3588702, 0.4917298, 1.010349", \
-            "0.1095942, 0.1171249, 0.1273481, 0.1474396, 0.1642874, 0.1890019, 0.2260818, 0.2825343, 0.3690359, 0.5019006, 1.020482", \
-            "0.1256286, 0.1333159, 0.1436734, 0.1638878, 0.1807717, 0.205514, 0.2426166, 0.2991009, 0.3856255, 0.5185132, 1.037155", \
-            "0.1517606, 0.1598783, 0.1706006, 0.1911734, 0.2081842, 0.2329937, 0.270136, 0.3266419, 0.4131987, 0.5461269, 1.064787", \
-            "0.1883023, 0.1974331, 0.209087, 0.230566, 0.2479128, 0.2729307, 0.3101317, 0.3666598, 0.4532404, 0.5861946, 1.10488", \
-            "0.2106699, 0.2206346, 0.2331473, 0.2555083, 0.2731847, 0.2984006, 0.3356689, 0.3921762, 0.4787498, 0.6117078, 1.130394", \
-            "0.2349448, 0.2458812, 0.2595278, 0.2832404, 0.3014424, 0.3269922, 0.3643807, 0.4208639, 0.5073924, 0.6403393, 1.159087", \
-            "0.2614732, 0.2735115, 0.2884843, 0.3139892, 0.332958, 0.3590368, 0.3966675, 0.4531492, 0.539588, 0.6724786, 1.191187", \
-            "0.2892322, 0.3026311, 0.3193275, 0.3473581, 0.3675221, 0.3944347, 0.4324689, 0.488985, 0.57531, 0.7080871, 1.226709", \
-            "0.3164758, 0.3312862, 0.349879, 0.3809814, 0.4029122, 0.4312361, 0.4700531, 0.5267368, 0.6128936, 0.745499, 1.263956");
+            "0.09077269, 0.09856206, 0.1093712, 0.1310122, 0.1494445, 0.1768347, 0.2184519, 0.28254, 0.3817606, 0.5356617, 1.145633", \
+            "0.09962461, 0.1074077, 0.1182034, 0.1398188, 0.158245, 0.1856386, 0.2272683, 0.2913687, 0.3905979, 0.5445068, 1.154466", \
+            "0.1095942, 0.1174379, 0.1282772, 0.1499255, 0.1683628, 0.1957661, 0.2374089, 0.3015247, 0.4007663, 0.5546744, 1.164594", \
+            "0.1256286, 0.1336343, 0.1446116, 0.1663809, 0.1848534, 0.2122822, 0.2539511, 0.3180985, 0.417362, 0.5712954, 1.181293", \
+            "0.1517606, 0.1602109, 0.1715636, 0.1936935, 0.2122827, 0.239772, 0.2814761, 0.3456464, 0.4449472, 0.5989141, 1.208888", \
+            "0.1883023, 0.1978015, 0.2101136, 0.2331509, 0.252063, 0.2797331, 0.3214748, 0.385669, 0.4849994, 0.6389902, 1.248983", \
+            "0.2106699, 0.2210345, 0.2342348, 0.2581577, 0.2773848, 0.3052273, 0.3470134, 0.4111783, 0.5105098, 0.6645158, 1.274503", \
+            "0.2349448, 0.2463198, 0.2607037, 0.2859918, 0.3057242, 0.3338623, 0.3757278, 0.4398538, 0.5391382, 0.693146, 1.30322", \
+            "0.2614732, 0.2739938, 0.2897681, 0.3168867, 0.3373635, 0.3659845, 0.4080316, 0.4721182, 0.5713164, 0.7252725, 1.33531", \
+            "0.2892322, 0.3031695, 0.320755, 0.3504803, 0.3721215, 0.4015064, 0.4438684, 0.5079305, 0.6070056, 0.7608605, 1.370821", \
+            "0.3164758, 0.3318845, 0.3514696, 0.3844131, 0.4078273, 0.4385333, 0.4815416, 0.5456548, 0.6445314, 0.7982346, 1.408059");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.10819, 0.1155384, 0.1252401, 0.1432075, 0.1572963, 0.1768492, 0.2047351, 0.2457435, 0.3075945, 0.4021907, 0.7710965", \
-            "0.1185104, 0.1258508, 0.1355417, 0.1535024, 0.1675971, 0.1871595, 0.2150552, 0.25607, 0.3179258, 0.4125313, 0.7815149", \
-            "0.1302677, 0.1376473, 0.1473714, 0.1653657, 0.1794798, 0.1990649, 0.2269825, 0.2680142, 0.3298784, 0.4244797, 0.793441", \
-            "0.1498234, 0.1572938, 0.1671053, 0.1852114, 0.1993949, 0.2190576, 0.2470518, 0.288146, 0.3500324, 0.4446333, 0.8135413", \
-            "0.18483, 0.1925669, 0.2026446, 0.2210626, 0.2354109, 0.2552212, 0.2833371, 0.3245116, 0.386455, 0.4811136, 0.8500452", \
-            "0.2401189, 0.2485883, 0.2594558, 0.278838, 0.2936673, 0.3139436, 0.342436, 0.3838556, 0.4459385, 0.5406225, 0.9095806", \
-            "0.278004, 0.2870605, 0.2986353, 0.3189498, 0.3342259, 0.3548864, 0.3837019, 0.4253571, 0.4875282, 0.5822724, 0.9512176", \
-            "0.3232812, 0.3330919, 0.3455936, 0.3672277, 0.3831626, 0.4044236, 0.4337333, 0.4756906, 0.5379831, 0.6327588, 1.001729", \
-            "0.3775828, 0.3883417, 0.4020429, 0.4255125, 0.4424648, 0.4646339, 0.4946716, 0.5371003, 0.5995972, 0.694362, 1.063345", \
-            "0.4420526, 0.4539018, 0.4690661, 0.4949943, 0.513456, 0.5370474, 0.5682177, 0.611412, 0.6742421, 0.7690126, 1.1379", \
-            "0.5169452, 0.529905, 0.5466027, 0.5752276, 0.5955002, 0.6210289, 0.6538856, 0.698293, 0.7617306, 0.8565611, 1.22518");
+            "0.10819, 0.115841, 0.1261028, 0.1453362, 0.1605997, 0.1820365, 0.2130558, 0.259375, 0.3302011, 0.4397427, 0.8736089", \
+            "0.1185104, 0.1261528, 0.1364039, 0.1556315, 0.1709017, 0.1923491, 0.2233783, 0.2697044, 0.3405356, 0.4500878, 0.8840672", \
+            "0.1302677, 0.1379507, 0.1482358, 0.1674978, 0.1827886, 0.2042593, 0.2353094, 0.2816491, 0.3524881, 0.4620365, 0.8959815", \
+            "0.1498234, 0.1576004, 0.1679761, 0.1873547, 0.2027183, 0.2242692, 0.2553954, 0.3017907, 0.3726422, 0.4821866, 0.9160411", \
+            "0.18483, 0.1928832, 0.203535, 0.2232342, 0.2387648, 0.2604615, 0.2917049, 0.3381714, 0.4090813, 0.5186748, 0.9525482", \
+            "0.2401189, 0.2489324, 0.2604058, 0.2810935, 0.2971139, 0.3192771, 0.3508719, 0.3975632, 0.4685797, 0.5781827, 1.012068", \
+            "0.278004, 0.2874284, 0.2996421, 0.3212857, 0.3377528, 0.3602938, 0.3922038, 0.4391041, 0.5101847, 0.6198443, 1.053736", \
+            "0.3232812, 0.3334901, 0.3466762, 0.3696809, 0.3868112, 0.4099492, 0.4423289, 0.4894772, 0.5606598, 0.6703318, 1.104211", \
+            "0.3775828, 0.3887785, 0.4032269, 0.4281436, 0.4463012, 0.4703336, 0.5034041, 0.5509651, 0.622288, 0.731934, 1.165825", \
+            "0.4420526, 0.4543846, 0.4703777, 0.4978803, 0.5175851, 0.5430198, 0.5771673, 0.6254057, 0.6969525, 0.806566, 1.240383", \
+            "0.5169452, 0.530435, 0.5480503, 0.578407, 0.6000062, 0.6273989, 0.6631718, 0.7125057, 0.7844987, 0.8940747, 1.327647");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.02214056, 0.02797495, 0.03720125, 0.05876503, 0.07927445, 0.1115953, 0.1623952, 0.2416406, 0.364363, 0.5535786, 1.293138", \
-            "0.02217896, 0.02801015, 0.03723191, 0.05879295, 0.07929476, 0.1116064, 0.1623979, 0.2416388, 0.3643593, 0.5535866, 1.293138", \
-            "0.02263981, 0.02841123, 0.03756172, 0.05902109, 0.07945737, 0.1117033, 0.1624438, 0.2416538, 0.364367, 0.5535868, 1.293138", \
-            "0.02353639, 0.02925117, 0.03830772, 0.05957889, 0.07988225, 0.1119927, 0.1626176, 0.241738, 0.3643963, 0.5535921, 1.293117", \
-            "0.02588426, 0.03141035, 0.04018038, 0.06096509, 0.08095513, 0.1127431, 0.1630661, 0.2419832, 0.3645258, 0.5536532, 1.293137", \
-            "0.03061468, 0.03607727, 0.0443873, 0.06415121, 0.08345098, 0.1145015, 0.1641933, 0.2426305, 0.3648809, 0.5538703, 1.29317", \
-            "0.03435135, 0.03992325, 0.04802507, 0.06700992, 0.08570859, 0.1161188, 0.1652033, 0.2432058, 0.3652153, 0.554076, 1.293261", \
-            "0.03862797, 0.04459168, 0.05279973, 0.07109839, 0.08904454, 0.1185349, 0.1667379, 0.2440567, 0.3656723, 0.5543817, 1.293436", \
-            "0.04385042, 0.05023001, 0.05869914, 0.0764721, 0.09361455, 0.1219859, 0.169011, 0.245354, 0.3663387, 0.5547733, 1.29365", \
-            "0.05039299, 0.05745272, 0.06649306, 0.08401389, 0.100211, 0.1270902, 0.1724066, 0.2472964, 0.3673218, 0.5553043, 1.293977", \
-            "0.05773176, 0.06561679, 0.07555886, 0.09366141, 0.1092185, 0.1345483, 0.1776493, 0.2503642, 0.3688503, 0.55603, 1.294395");
+            "0.02214056, 0.02823591, 0.03810627, 0.06168052, 0.08445971, 0.1207183, 0.1781803, 0.26851, 0.4095168, 0.6288152, 1.498692", \
+            "0.02217896, 0.0282694, 0.038136, 0.06170693, 0.08447857, 0.1207265, 0.1781836, 0.2685108, 0.4095172, 0.628812, 1.498699", \
+            "0.02263981, 0.02866964, 0.03846275, 0.06192402, 0.08462746, 0.1208107, 0.1782158, 0.2685175, 0.4095181, 0.628815, 1.498706", \
+            "0.02353639, 0.02950625, 0.03919782, 0.06245833, 0.08502746, 0.1210757, 0.1783664, 0.2685882, 0.4095369, 0.6288179, 1.498692", \
+            "0.02588426, 0.03165873, 0.04104652, 0.06379485, 0.08603649, 0.121755, 0.1787572, 0.2687981, 0.4096358, 0.6288629, 1.49871", \
+            "0.03061468, 0.03631321, 0.04520287, 0.06686906, 0.08838612, 0.1233661, 0.1797526, 0.2693455, 0.4099488, 0.6290413, 1.498745", \
+            "0.03435135, 0.0401587, 0.04881136, 0.06963127, 0.09052138, 0.1248454, 0.1806457, 0.2698386, 0.410243, 0.6292381, 1.498813", \
+            "0.03862797, 0.04483798, 0.05357192, 0.07360635, 0.0936857, 0.1270588, 0.1819957, 0.2705589, 0.4106312, 0.629516, 1.498937", \
+            "0.04385042, 0.05049047, 0.05947287, 0.07886932, 0.09805925, 0.1302559, 0.1840072, 0.2716595, 0.4111868, 0.6298681, 1.499134", \
+            "0.05039299, 0.05773766, 0.06729471, 0.08629083, 0.1044036, 0.1349842, 0.1870223, 0.2733045, 0.4119993, 0.6303378, 1.499449", \
+            "0.05773176, 0.0659345, 0.07642491, 0.09589261, 0.1131764, 0.1420034, 0.191714, 0.2758992, 0.4132321, 0.6309394, 1.499838");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.02227215, 0.026998, 0.03380249, 0.04850511, 0.06177408, 0.08216711, 0.1140283, 0.1642499, 0.2432993, 0.3666833, 0.8523405", \
-            "0.0222778, 0.0270091, 0.03382337, 0.04852875, 0.06179335, 0.0821824, 0.1140333, 0.1642544, 0.2432927, 0.3666813, 0.8523392", \
-            "0.02260881, 0.02732933, 0.03411012, 0.04874197, 0.06195472, 0.08229109, 0.1141009, 0.1642886, 0.2433121, 0.366688, 0.8523421", \
-            "0.02318547, 0.027913, 0.03468841, 0.04927677, 0.06244425, 0.08271123, 0.1144239, 0.1645046, 0.2434238, 0.3667331, 0.852342", \
-            "0.02475998, 0.02948757, 0.03619087, 0.050571, 0.06356549, 0.08361466, 0.1150744, 0.164924, 0.2436841, 0.3668712, 0.8523725", \
-            "0.0286166, 0.03348587, 0.04012583, 0.05407141, 0.06670458, 0.08626635, 0.1171558, 0.1663809, 0.2445252, 0.3673099, 0.8524383", \
-            "0.03169014, 0.03677468, 0.04352406, 0.05720942, 0.0695017, 0.08864666, 0.1190459, 0.1677195, 0.2454197, 0.3678151, 0.8525784", \
-            "0.03575078, 0.04114008, 0.04811057, 0.06162244, 0.07355193, 0.09214121, 0.1218159, 0.1697166, 0.246679, 0.36856, 0.8528624", \
-            "0.04122126, 0.04696762, 0.05429271, 0.06786438, 0.079411, 0.09728477, 0.1259684, 0.1727387, 0.2485849, 0.3696588, 0.8532869", \
-            "0.04787065, 0.05416407, 0.06218122, 0.07638618, 0.08774742, 0.1048616, 0.1322407, 0.1773518, 0.2515639, 0.3713074, 0.8539094", \
-            "0.05542965, 0.06226616, 0.07107141, 0.08636123, 0.09799541, 0.1147148, 0.140892, 0.1840422, 0.2560305, 0.3738686, 0.8546508");
+            "0.02227215, 0.02719842, 0.03444592, 0.05041893, 0.06507313, 0.0878868, 0.1239717, 0.181451, 0.272629, 0.4159724, 0.9874563", \
+            "0.0222778, 0.02721103, 0.03446695, 0.050443, 0.06509113, 0.08789488, 0.1239776, 0.1814519, 0.2726194, 0.4159742, 0.9874668", \
+            "0.02260881, 0.02752923, 0.03474949, 0.0506481, 0.0652422, 0.08799657, 0.1240344, 0.1814797, 0.2726395, 0.4159753, 0.9874673", \
+            "0.02318547, 0.02811438, 0.03532609, 0.05117504, 0.06572111, 0.08839826, 0.1243348, 0.181658, 0.2727294, 0.4159978, 0.9874663", \
+            "0.02475998, 0.02968791, 0.03682057, 0.05244426, 0.06680295, 0.08924475, 0.1249239, 0.1820372, 0.2729406, 0.4161119, 0.9874696", \
+            "0.0286166, 0.03368764, 0.04074091, 0.05588897, 0.06985509, 0.09178315, 0.1268637, 0.1833202, 0.2736497, 0.4164764, 0.9875509", \
+            "0.03169014, 0.03698322, 0.04413738, 0.05897691, 0.07257824, 0.09406519, 0.12862, 0.1845413, 0.2744386, 0.4168762, 0.9876449", \
+            "0.03575078, 0.04135832, 0.04873056, 0.06334096, 0.07653327, 0.09741493, 0.1312059, 0.1863435, 0.2755132, 0.4175115, 0.9878812", \
+            "0.04122126, 0.04719962, 0.05493559, 0.06954104, 0.08227662, 0.1023614, 0.1350958, 0.1890493, 0.2771667, 0.4184363, 0.9882389", \
+            "0.04787065, 0.05441984, 0.06287613, 0.07806867, 0.0905153, 0.1096993, 0.1409956, 0.19322, 0.2797343, 0.4198114, 0.9888077", \
+            "0.05542965, 0.06254615, 0.07183335, 0.08812161, 0.1007481, 0.1193651, 0.1492404, 0.1993372, 0.2836105, 0.4219034, 0.9894841");
         }
       }
     }

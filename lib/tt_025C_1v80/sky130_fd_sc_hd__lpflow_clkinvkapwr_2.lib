@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
     area : 5.0048;
+    cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     always_on : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -131,77 +140,79 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.35;
+      max_capacitance : 0.3762;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01820846, 0.02385888, 0.03189572, 0.04925501, 0.06479916, 0.08813025, 0.1232076, 0.1759905, 0.2554499, 0.37509, 0.826571", \
-            "0.02469326, 0.03151979, 0.04091776, 0.05950805, 0.07536619, 0.0987799, 0.1338978, 0.1867098, 0.2661874, 0.3858448, 0.8373426", \
-            "0.03160505, 0.03937985, 0.04958108, 0.06964413, 0.08658568, 0.1108974, 0.1465043, 0.1993618, 0.2788701, 0.3985421, 0.8500613", \
-            "0.04197324, 0.05205079, 0.06449505, 0.08725335, 0.105245, 0.1308047, 0.1675275, 0.2215211, 0.301395, 0.4210993, 0.8726339", \
-            "0.05650584, 0.07064761, 0.08749088, 0.1161162, 0.1374279, 0.1661333, 0.2054651, 0.2612176, 0.3427116, 0.4635906, 0.915173", \
-            "0.07609283, 0.09611052, 0.1197389, 0.1588982, 0.1864614, 0.2217658, 0.2679138, 0.3299686, 0.4161398, 0.5396196, 0.9941664", \
-            "0.0885375, 0.1123437, 0.1405376, 0.1870729, 0.2194328, 0.2599785, 0.3117587, 0.3795674, 0.4709919, 0.5987295, 1.057364", \
-            "0.1030521, 0.1310862, 0.1646687, 0.2198455, 0.2583286, 0.3056947, 0.3648532, 0.4404718, 0.5399771, 0.6748012, 1.14104", \
-            "0.1204325, 0.1532214, 0.1929675, 0.258715, 0.3043214, 0.360702, 0.4296448, 0.5157294, 0.6259947, 0.7720833, 1.253429", \
-            "0.1414184, 0.1796388, 0.2263604, 0.3046677, 0.3589416, 0.425897, 0.5079443, 0.6079928, 0.7331769, 0.8941716, 1.40373", \
-            "0.166329, 0.2105805, 0.264998, 0.3573051, 0.4219439, 0.5012456, 0.5984803, 0.716817, 0.861261, 1.042741, 1.5922");
+            "0.01820846, 0.02397831, 0.03227657, 0.05038665, 0.06671225, 0.09133124, 0.128517, 0.1847271, 0.2697344, 0.3983085, 0.8870162", \
+            "0.02469326, 0.0316652, 0.04135063, 0.06067277, 0.07729878, 0.101986, 0.1392121, 0.1954497, 0.2804754, 0.4090612, 0.8977854", \
+            "0.03160505, 0.03954052, 0.05005274, 0.07090342, 0.08861722, 0.1141779, 0.1518279, 0.2081069, 0.293161, 0.421761, 0.9105137", \
+            "0.04197324, 0.05225207, 0.06504958, 0.0886233, 0.107392, 0.1342091, 0.1730109, 0.2303777, 0.3156896, 0.4443202, 0.9330873", \
+            "0.05650584, 0.070927, 0.08821178, 0.1177711, 0.1398967, 0.1698564, 0.2112242, 0.2702739, 0.3572466, 0.4868338, 0.9756298", \
+            "0.07609283, 0.09650287, 0.1207567, 0.161062, 0.1895762, 0.2262561, 0.2744934, 0.3397439, 0.4310996, 0.5633135, 1.054616", \
+            "0.0885375, 0.1128128, 0.1417401, 0.1896576, 0.2230351, 0.265048, 0.3189949, 0.3901371, 0.4867286, 0.6228186, 1.117858", \
+            "0.1030521, 0.1316418, 0.1661082, 0.222913, 0.2626068, 0.3115643, 0.3730095, 0.4519826, 0.5567877, 0.6999422, 1.202202", \
+            "0.1204325, 0.1538751, 0.1946807, 0.2623376, 0.3094078, 0.3676387, 0.4390677, 0.5287513, 0.644359, 0.7986284, 1.315175", \
+            "0.1414184, 0.1804024, 0.2283864, 0.3090102, 0.3649617, 0.4341611, 0.519019, 0.6229466, 0.7537802, 0.9233005, 1.466988", \
+            "0.166329, 0.2114682, 0.2673682, 0.3624605, 0.4291222, 0.5110091, 0.6116417, 0.7342114, 0.8846864, 1.075003, 1.658933");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.02102397, 0.02740461, 0.03666124, 0.05671642, 0.0745948, 0.1013865, 0.1416336, 0.2021713, 0.2932887, 0.4304725, 0.9481196", \
-            "0.02604617, 0.03377432, 0.04426107, 0.06525095, 0.08340229, 0.110305, 0.1506403, 0.2112405, 0.302404, 0.4396182, 0.9573022", \
-            "0.03089634, 0.03951036, 0.05114201, 0.07420694, 0.09339849, 0.1210133, 0.1616534, 0.2223268, 0.3135456, 0.4507956, 0.9685274", \
-            "0.0380438, 0.04888159, 0.06274372, 0.08871393, 0.1094686, 0.138765, 0.1807777, 0.2423809, 0.3337659, 0.4710604, 0.9888441", \
-            "0.04694791, 0.06135028, 0.07950855, 0.1115773, 0.1359372, 0.1688375, 0.2141382, 0.2783099, 0.3715588, 0.5096879, 1.027473", \
-            "0.05624549, 0.07600809, 0.100367, 0.1426116, 0.1734478, 0.2134966, 0.2663998, 0.3379843, 0.437173, 0.5789498, 1.099309", \
-            "0.06065314, 0.08371661, 0.1122935, 0.1612303, 0.1969167, 0.2424276, 0.3013279, 0.3791078, 0.4846103, 0.6317722, 1.157007", \
-            "0.06425042, 0.0912209, 0.1245073, 0.1817054, 0.2227265, 0.2752935, 0.3419553, 0.4282213, 0.5424216, 0.6978903, 1.233221", \
-            "0.06655051, 0.09807576, 0.1368802, 0.2037609, 0.2516082, 0.3121114, 0.3890653, 0.4864204, 0.6126448, 0.7804693, 1.33491", \
-            "0.06673331, 0.1034802, 0.1488751, 0.2268201, 0.282927, 0.3533985, 0.4421274, 0.5543099, 0.6963052, 0.8809767, 1.467829", \
-            "0.06372576, 0.1062861, 0.1590599, 0.2497043, 0.3149705, 0.397384, 0.5000779, 0.6292824, 0.7917615, 0.9981703, 1.630924");
+            "0.02102397, 0.02754283, 0.03710342, 0.05801966, 0.07679322, 0.1050608, 0.1477234, 0.2121916, 0.3096678, 0.4570917, 1.01743", \
+            "0.02604617, 0.03393728, 0.04474534, 0.06658541, 0.08561292, 0.1139898, 0.1567388, 0.2212671, 0.3187886, 0.4662416, 1.026614", \
+            "0.03089634, 0.03969118, 0.05168158, 0.07564002, 0.09570062, 0.124757, 0.1677614, 0.232362, 0.3299342, 0.4774243, 1.037839", \
+            "0.0380438, 0.04910048, 0.06336702, 0.09028811, 0.1119245, 0.1426799, 0.1870224, 0.2524842, 0.3501636, 0.4976957, 1.058157", \
+            "0.04694791, 0.0616419, 0.08030954, 0.1134432, 0.1387637, 0.1731473, 0.2207665, 0.2886844, 0.3881708, 0.5363231, 1.096789", \
+            "0.05624549, 0.07640505, 0.1014275, 0.1450347, 0.1769581, 0.2186139, 0.2739164, 0.3492204, 0.4544356, 0.6060515, 1.168607", \
+            "0.06065314, 0.08418104, 0.1135402, 0.164027, 0.2009587, 0.2481846, 0.3096278, 0.3912444, 0.502649, 0.6594149, 1.226294", \
+            "0.06425042, 0.09176042, 0.1259652, 0.1849296, 0.2273884, 0.2818867, 0.3512462, 0.4415178, 0.561835, 0.7268123, 1.303243", \
+            "0.06655051, 0.09870833, 0.1385761, 0.2075457, 0.2569759, 0.319731, 0.3996572, 0.5012444, 0.6337584, 0.8113043, 1.405639", \
+            "0.06673331, 0.1042187, 0.1508562, 0.2312485, 0.2892344, 0.3621506, 0.454395, 0.5711266, 0.7197446, 0.9142631, 1.540938", \
+            "0.06372576, 0.107143, 0.1613677, 0.2548393, 0.322331, 0.4076424, 0.5141483, 0.6487335, 0.8181947, 1.035036, 1.707382");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01178944, 0.01823716, 0.02860325, 0.05278018, 0.07481909, 0.1081049, 0.1582285, 0.2337088, 0.3473805, 0.5185757, 1.164632", \
-            "0.01457333, 0.02159835, 0.03191923, 0.05488544, 0.07607532, 0.10864, 0.1583817, 0.2337077, 0.3473861, 0.5185728, 1.164632", \
-            "0.01782568, 0.02454555, 0.03479525, 0.0583917, 0.07951312, 0.1115463, 0.160242, 0.2345233, 0.3475276, 0.518567, 1.164624", \
-            "0.02442242, 0.03159459, 0.0417865, 0.06429845, 0.08483208, 0.1162847, 0.1643761, 0.2376277, 0.3494675, 0.5193085, 1.164631", \
-            "0.03560059, 0.04434151, 0.05573119, 0.07863256, 0.09854692, 0.1285864, 0.1744668, 0.2456585, 0.3550793, 0.5227278, 1.164924", \
-            "0.05248276, 0.06452096, 0.0791178, 0.1050189, 0.1259121, 0.1560116, 0.2006111, 0.2682881, 0.372956, 0.5353788, 1.168876", \
-            "0.06390665, 0.07832539, 0.09554762, 0.1246982, 0.1469736, 0.1780056, 0.2229881, 0.2899846, 0.3919151, 0.5505445, 1.174419", \
-            "0.07760203, 0.0950523, 0.1154331, 0.1494691, 0.1739281, 0.2069747, 0.2530645, 0.3202085, 0.421085, 0.5751234, 1.187133", \
-            "0.09445659, 0.1153597, 0.1399534, 0.1801946, 0.2084222, 0.2445793, 0.2935248, 0.3621175, 0.4626336, 0.6145052, 1.211888", \
-            "0.1155367, 0.1402441, 0.1699333, 0.2179721, 0.2514366, 0.2928718, 0.3461676, 0.4186244, 0.5209616, 0.6719327, 1.255059", \
-            "0.1416029, 0.1702812, 0.2055562, 0.2633573, 0.3028908, 0.351881, 0.4121675, 0.4903702, 0.5974615, 0.7504334, 1.323397");
+            "0.01178944, 0.01838262, 0.02912183, 0.05437783, 0.07754489, 0.1126773, 0.1658185, 0.246209, 0.3678228, 0.5517851, 1.251115", \
+            "0.01457333, 0.02175345, 0.03241316, 0.05640597, 0.07871477, 0.1131545, 0.1659363, 0.246211, 0.367825, 0.5517954, 1.251127", \
+            "0.01782568, 0.02469961, 0.03530473, 0.0599312, 0.08212461, 0.1159643, 0.1676632, 0.2469007, 0.3679039, 0.5517981, 1.251114", \
+            "0.02442242, 0.03174959, 0.0422839, 0.0657992, 0.08737759, 0.1206397, 0.1717251, 0.2498382, 0.3696833, 0.5523755, 1.251131", \
+            "0.03560059, 0.04451761, 0.05625987, 0.08010178, 0.1010011, 0.1327201, 0.1815184, 0.2575861, 0.3749294, 0.5555493, 1.251271", \
+            "0.05248276, 0.0647604, 0.0797501, 0.1065967, 0.1283897, 0.1600996, 0.2073986, 0.2796131, 0.392161, 0.5672732, 1.254789", \
+            "0.06390665, 0.07860857, 0.09629176, 0.1264012, 0.1496191, 0.1821449, 0.2296707, 0.301118, 0.4104748, 0.5818674, 1.259701", \
+            "0.07760203, 0.09539281, 0.1163118, 0.151371, 0.17677, 0.211338, 0.259904, 0.3312183, 0.4392209, 0.605573, 1.271083", \
+            "0.09445659, 0.1157712, 0.1409949, 0.1824387, 0.2115707, 0.2492427, 0.3006351, 0.3733073, 0.4807333, 0.644193, 1.293981", \
+            "0.1155367, 0.1407366, 0.1711994, 0.2206365, 0.2551642, 0.2980201, 0.353709, 0.4300937, 0.5391176, 0.7013941, 1.335753", \
+            "0.1416029, 0.1708597, 0.2070759, 0.266506, 0.3073064, 0.3579224, 0.4205095, 0.5025708, 0.615875, 0.7796594, 1.401507");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01118156, 0.01815484, 0.02935676, 0.05501244, 0.07833381, 0.1134662, 0.1663747, 0.2460543, 0.3660525, 0.5467648, 1.22876", \
-            "0.01394349, 0.02122681, 0.03189388, 0.0563336, 0.07900503, 0.1137427, 0.1664214, 0.2460548, 0.3660546, 0.5467683, 1.228756", \
-            "0.01677434, 0.0241985, 0.03543631, 0.06019957, 0.08239846, 0.1160969, 0.1676736, 0.2464883, 0.3660717, 0.5467683, 1.228777", \
-            "0.02280497, 0.03100102, 0.04242997, 0.06686604, 0.08878465, 0.1218352, 0.1723003, 0.2494682, 0.3675401, 0.5471341, 1.228773", \
-            "0.03267867, 0.04298109, 0.0561193, 0.08186724, 0.1036773, 0.1359096, 0.1845511, 0.25927, 0.3740768, 0.5506065, 1.228843", \
-            "0.04770626, 0.06123901, 0.07803865, 0.1081383, 0.1318242, 0.1651681, 0.2134352, 0.2856629, 0.3956788, 0.5661402, 1.232808", \
-            "0.05794474, 0.07386976, 0.09303353, 0.1271411, 0.1526979, 0.1878694, 0.2374501, 0.3095229, 0.4179541, 0.584262, 1.239741", \
-            "0.07052221, 0.08905556, 0.1115087, 0.1501325, 0.1788639, 0.2166693, 0.2687964, 0.3425536, 0.4504994, 0.6136436, 1.255281", \
-            "0.0863004, 0.107809, 0.1340651, 0.1784022, 0.2111062, 0.2533807, 0.3091761, 0.3863927, 0.4963116, 0.6584276, 1.286143", \
-            "0.1061368, 0.1313155, 0.1617856, 0.213761, 0.2507089, 0.2989645, 0.360922, 0.4432337, 0.557663, 0.7216182, 1.337285", \
-            "0.1306629, 0.159945, 0.1953529, 0.2558547, 0.2989538, 0.3532711, 0.423925, 0.5143866, 0.6357248, 0.8054082, 1.417528");
+            "0.01118156, 0.01831318, 0.02990836, 0.05670203, 0.08121086, 0.1182913, 0.1743864, 0.2592487, 0.3876239, 0.5818391, 1.320095", \
+            "0.01394349, 0.02138475, 0.03241599, 0.05796805, 0.08182977, 0.1185387, 0.1744153, 0.2592502, 0.3876283, 0.5818387, 1.320095", \
+            "0.01677434, 0.02436452, 0.0359782, 0.06180961, 0.08514272, 0.1207668, 0.1755452, 0.2596134, 0.3876293, 0.5818337, 1.320091", \
+            "0.02280497, 0.03117451, 0.04296974, 0.06845751, 0.09147456, 0.1264141, 0.179979, 0.2623558, 0.3889086, 0.5820884, 1.32007", \
+            "0.03267867, 0.04319028, 0.05672107, 0.08347012, 0.1063232, 0.1403427, 0.1919593, 0.2717906, 0.3949855, 0.5852048, 1.320094", \
+            "0.04770626, 0.06150475, 0.07878619, 0.1099307, 0.1346581, 0.1696443, 0.2206768, 0.2976246, 0.4157878, 0.5995563, 1.323427", \
+            "0.05794474, 0.07418487, 0.09387826, 0.1291048, 0.1556929, 0.1925438, 0.2448109, 0.321444, 0.4375641, 0.6171624, 1.329418", \
+            "0.07052221, 0.08942512, 0.1124787, 0.1523808, 0.182126, 0.221586, 0.2763931, 0.3545336, 0.4699841, 0.6455784, 1.343594", \
+            "0.0863004, 0.1082382, 0.1352042, 0.1809349, 0.2148479, 0.258718, 0.3171712, 0.3986524, 0.5156635, 0.6899464, 1.372334", \
+            "0.1061368, 0.1318139, 0.1631166, 0.2166763, 0.2549359, 0.3050778, 0.3696138, 0.4562282, 0.5775553, 0.7528516, 1.421656", \
+            "0.1306629, 0.1605275, 0.196887, 0.2592708, 0.3037788, 0.3601863, 0.4337362, 0.5283737, 0.6566551, 0.8374794, 1.499792");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__inputiso0p";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(!SLEEP&A)";
-      max_capacitance : 0.125;
+      max_capacitance : 0.1576;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.08674322, 0.09972588, 0.1147994, 0.1424518, 0.1644603, 0.1950785, 0.2379716, 0.298299, 0.3833287, 0.5032976, 0.9117801", \
-            "0.09272494, 0.105694, 0.1207486, 0.1483919, 0.1704055, 0.2010446, 0.243957, 0.3043075, 0.3893548, 0.5093501, 0.9178198", \
-            "0.09890262, 0.1119345, 0.1270187, 0.1546882, 0.1767186, 0.207371, 0.2503007, 0.3106643, 0.3957146, 0.5157005, 0.9241438", \
-            "0.1091981, 0.1223198, 0.1374541, 0.1651723, 0.1872284, 0.2179153, 0.2608892, 0.3212956, 0.4063824, 0.52639, 0.9348737", \
-            "0.1259191, 0.1393063, 0.1546211, 0.1824677, 0.2045897, 0.2353315, 0.2783774, 0.3388475, 0.4239962, 0.5440587, 0.9525108", \
-            "0.149636, 0.1636204, 0.1793091, 0.2074454, 0.2296454, 0.2604606, 0.3035754, 0.3641563, 0.4494122, 0.5695778, 0.9782659", \
-            "0.1639366, 0.1784117, 0.194413, 0.2228013, 0.2450706, 0.2759155, 0.3190505, 0.3796586, 0.4649672, 0.5851809, 0.9938544", \
-            "0.178797, 0.1940567, 0.2105258, 0.2392576, 0.26161, 0.2924928, 0.3356396, 0.3962528, 0.4815974, 0.601868, 1.010718", \
-            "0.1931894, 0.2096485, 0.2268703, 0.2561894, 0.2786993, 0.3096311, 0.3527575, 0.413355, 0.4987042, 0.6190121, 1.028034", \
-            "0.2056028, 0.2237206, 0.242085, 0.2723166, 0.2950948, 0.3261557, 0.3692998, 0.4298365, 0.5151417, 0.6354512, 1.044531", \
-            "0.2135009, 0.2337318, 0.2537787, 0.2854566, 0.308683, 0.339973, 0.3831626, 0.44366, 0.5288995, 0.6491356, 1.058201");
+            "0.08674322, 0.100678, 0.1174163, 0.1490584, 0.174844, 0.2113286, 0.2632737, 0.337477, 0.4436518, 0.5956779, 1.125532", \
+            "0.09272494, 0.1066449, 0.1233632, 0.1549999, 0.1807974, 0.2173027, 0.2692701, 0.3434949, 0.449688, 0.6017457, 1.131446", \
+            "0.09890262, 0.1128883, 0.1296365, 0.1613018, 0.1871134, 0.2236377, 0.2756204, 0.3498619, 0.4560444, 0.6080759, 1.137774", \
+            "0.1091981, 0.1232778, 0.1400777, 0.1717926, 0.1976365, 0.2341986, 0.2862342, 0.360506, 0.466722, 0.618792, 1.148489", \
+            "0.1259191, 0.1402793, 0.1572643, 0.1891093, 0.2150181, 0.2516423, 0.3037472, 0.3780876, 0.4843734, 0.6364593, 1.166138", \
+            "0.149636, 0.1646251, 0.1819966, 0.2141201, 0.2401003, 0.2768056, 0.3289892, 0.4034505, 0.5098504, 0.6620394, 1.191963", \
+            "0.1639366, 0.1794425, 0.1971382, 0.2295035, 0.2555404, 0.2922669, 0.344477, 0.4189751, 0.5254335, 0.6776732, 1.2075", \
+            "0.178797, 0.1951278, 0.2133044, 0.2459937, 0.2720992, 0.3088474, 0.3610678, 0.4355867, 0.5420888, 0.6944087, 1.224422", \
+            "0.1931894, 0.210783, 0.2297373, 0.2629907, 0.2892189, 0.3259816, 0.3781772, 0.4526932, 0.5592161, 0.7115901, 1.241833", \
+            "0.2056028, 0.2249502, 0.2450873, 0.2792237, 0.3056788, 0.3425235, 0.3946975, 0.4691447, 0.5756453, 0.7280325, 1.258358", \
+            "0.2135009, 0.2350928, 0.2569915, 0.2925384, 0.3193789, 0.3563798, 0.4085475, 0.4829374, 0.5893552, 0.7417016, 1.272009");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1303583, 0.1417118, 0.1534732, 0.1724536, 0.1861091, 0.2039082, 0.2275439, 0.2595654, 0.3037428, 0.365499, 0.575016", \
-            "0.1402922, 0.1516385, 0.1634, 0.1823925, 0.1960551, 0.2138604, 0.2374999, 0.2695234, 0.3137054, 0.3754626, 0.5850021", \
-            "0.1521804, 0.1635265, 0.1752869, 0.1942928, 0.2079677, 0.2257869, 0.2494386, 0.2814689, 0.325652, 0.3874089, 0.5969464", \
-            "0.1726222, 0.1840786, 0.1959216, 0.2150351, 0.2287743, 0.2466603, 0.2703762, 0.3024535, 0.3466571, 0.4084183, 0.6179359", \
-            "0.2103881, 0.2221011, 0.2341367, 0.253455, 0.2673013, 0.2852922, 0.3090982, 0.3412469, 0.3855107, 0.4473233, 0.6568844", \
-            "0.2722741, 0.2847818, 0.2974354, 0.3174661, 0.3316671, 0.3499855, 0.3740805, 0.4064724, 0.4509061, 0.5128036, 0.7224063", \
-            "0.3157405, 0.3289402, 0.3421329, 0.362746, 0.3772516, 0.3958745, 0.420246, 0.4528459, 0.4973994, 0.5593901, 0.7690812", \
-            "0.3686147, 0.3827212, 0.3967153, 0.4182435, 0.4331962, 0.4522331, 0.4769446, 0.5097999, 0.5545471, 0.6166511, 0.826491", \
-            "0.4334722, 0.4487947, 0.4638903, 0.486719, 0.5022942, 0.5219012, 0.5471227, 0.580386, 0.6253951, 0.6875847, 0.8975279", \
-            "0.5125866, 0.5294621, 0.546, 0.5706461, 0.5871305, 0.6075788, 0.6335383, 0.6673828, 0.7127534, 0.7751233, 0.9851004", \
-            "0.6060072, 0.6246407, 0.6429011, 0.6699401, 0.6877435, 0.7094219, 0.7364429, 0.7711269, 0.8170549, 0.8796972, 1.089731");
+            "0.1303583, 0.1424953, 0.1553927, 0.1766551, 0.1922693, 0.212994, 0.2410911, 0.2800014, 0.3348341, 0.4129219, 0.6845427", \
+            "0.1402922, 0.1524218, 0.1653208, 0.1865963, 0.2022171, 0.2229491, 0.2510474, 0.2899604, 0.3447963, 0.4228903, 0.6945542", \
+            "0.1521804, 0.1643096, 0.1772082, 0.1985006, 0.2141358, 0.2348797, 0.2629894, 0.3019099, 0.3567417, 0.4348414, 0.7064988", \
+            "0.1726222, 0.1848677, 0.1978543, 0.2192642, 0.2349678, 0.2557813, 0.2839531, 0.3229051, 0.3777494, 0.4558464, 0.7274387", \
+            "0.2103881, 0.2229054, 0.236095, 0.2577197, 0.2735346, 0.2944541, 0.3227091, 0.3617307, 0.4166325, 0.4947706, 0.7664006", \
+            "0.2722741, 0.2856332, 0.2994793, 0.3218521, 0.3380286, 0.3592733, 0.3878108, 0.4270551, 0.4820847, 0.5602683, 0.8319707", \
+            "0.3157405, 0.3298335, 0.344249, 0.3672327, 0.3837295, 0.405283, 0.4340863, 0.4734933, 0.528629, 0.6069031, 0.878619", \
+            "0.3686147, 0.3836727, 0.3989444, 0.4228824, 0.4398351, 0.4617958, 0.4909095, 0.5305535, 0.5858571, 0.6641918, 0.9360677", \
+            "0.4334722, 0.4498258, 0.4662795, 0.4915724, 0.5091564, 0.5316866, 0.5612919, 0.601293, 0.6567617, 0.7351673, 1.007153", \
+            "0.5125866, 0.5305951, 0.5486034, 0.5758108, 0.5943198, 0.6176903, 0.6479992, 0.6885026, 0.7442364, 0.8227476, 1.094752", \
+            "0.6060072, 0.6258922, 0.6457705, 0.6755484, 0.695414, 0.7200022, 0.7513246, 0.7925625, 0.848721, 0.9273681, 1.199373");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.02560163, 0.03882516, 0.05626172, 0.09174515, 0.1216418, 0.1643257, 0.2250513, 0.3111662, 0.4330193, 0.6052036, 1.191807", \
-            "0.02565018, 0.03886142, 0.05628754, 0.09175787, 0.1216476, 0.1643258, 0.2250543, 0.3111676, 0.4330119, 0.6052035, 1.191806", \
-            "0.02588277, 0.0390726, 0.05646352, 0.09187034, 0.1217233, 0.1643727, 0.2250723, 0.311171, 0.4330173, 0.6051955, 1.191807", \
-            "0.02627474, 0.03944406, 0.05678935, 0.09211636, 0.1219244, 0.1645242, 0.2251761, 0.3112389, 0.4330469, 0.6052144, 1.191808", \
-            "0.02725938, 0.04038533, 0.05760596, 0.09272473, 0.1224087, 0.1648932, 0.2254453, 0.3114247, 0.4331761, 0.6052843, 1.191823", \
-            "0.0294632, 0.04238197, 0.05928748, 0.09389128, 0.1233101, 0.1655679, 0.225959, 0.3118377, 0.4334985, 0.6055429, 1.191909", \
-            "0.03131898, 0.04402265, 0.06066292, 0.09485013, 0.1240305, 0.1660792, 0.2263088, 0.3121003, 0.4337305, 0.6057379, 1.192032", \
-            "0.03415326, 0.04650348, 0.0626717, 0.09617903, 0.1250128, 0.1667376, 0.2267444, 0.312393, 0.4339808, 0.6059858, 1.192223", \
-            "0.03799132, 0.05013138, 0.06572993, 0.09826785, 0.1265291, 0.1677472, 0.2273525, 0.3127463, 0.4342261, 0.6062266, 1.192475", \
-            "0.04284255, 0.05509791, 0.07013958, 0.101404, 0.1288862, 0.1693459, 0.2283061, 0.3132796, 0.4345139, 0.6064386, 1.192751", \
-            "0.0488394, 0.06166079, 0.07632047, 0.106076, 0.1324553, 0.1718097, 0.22984, 0.314098, 0.4349316, 0.6066883, 1.192998");
+            "0.02560163, 0.03986947, 0.05945973, 0.1006173, 0.1360168, 0.1872486, 0.2611109, 0.3672776, 0.5195711, 0.7378446, 1.498691", \
+            "0.02565018, 0.03990345, 0.05948463, 0.1006265, 0.1360223, 0.187249, 0.2611141, 0.3672761, 0.5195696, 0.7378473, 1.498689", \
+            "0.02588277, 0.04011238, 0.05965682, 0.1007262, 0.1360864, 0.1872832, 0.2611264, 0.3672807, 0.5195741, 0.7378491, 1.498687", \
+            "0.02627474, 0.04048158, 0.05997175, 0.100958, 0.1362665, 0.1874151, 0.2612099, 0.3673212, 0.5195942, 0.7378418, 1.498695", \
+            "0.02725938, 0.04141509, 0.06076638, 0.1015209, 0.1367034, 0.1877398, 0.2614341, 0.3674777, 0.5196871, 0.7379055, 1.498686", \
+            "0.0294632, 0.0433943, 0.06239585, 0.1026039, 0.1375114, 0.1883422, 0.2619004, 0.3678497, 0.5199716, 0.7381071, 1.498741", \
+            "0.03131898, 0.04501864, 0.0637275, 0.1034787, 0.138148, 0.1887745, 0.262204, 0.3680908, 0.520195, 0.7382843, 1.49884", \
+            "0.03415326, 0.04746755, 0.06565517, 0.1046883, 0.1390043, 0.1893318, 0.2625679, 0.3683541, 0.5204338, 0.7385315, 1.499001", \
+            "0.03799132, 0.05106448, 0.06861468, 0.1065863, 0.1403191, 0.1901545, 0.2630242, 0.3686354, 0.5206696, 0.738784, 1.499226", \
+            "0.04284255, 0.05601049, 0.07289864, 0.1094624, 0.1423828, 0.191461, 0.2637622, 0.3690184, 0.5209034, 0.739003, 1.499479", \
+            "0.0488394, 0.06257389, 0.07895751, 0.1137812, 0.1455253, 0.1935057, 0.2649315, 0.3695953, 0.5212076, 0.7392258, 1.499786");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.0248587, 0.03234696, 0.04113677, 0.05751966, 0.07072212, 0.0893334, 0.1159085, 0.1541608, 0.2093119, 0.2885223, 0.5621648", \
-            "0.02485965, 0.03235493, 0.04114861, 0.05752657, 0.0707262, 0.08933735, 0.1159078, 0.1541592, 0.2093057, 0.2885206, 0.562164", \
-            "0.02502656, 0.03249602, 0.04125945, 0.05760399, 0.07078589, 0.08938254, 0.1159359, 0.1541695, 0.2093145, 0.2885275, 0.5621433", \
-            "0.02550233, 0.0329892, 0.0417429, 0.05804042, 0.07118373, 0.08972981, 0.1162229, 0.154387, 0.2094512, 0.2886005, 0.5621494", \
-            "0.02661776, 0.03407922, 0.04274689, 0.05888344, 0.07191853, 0.09034708, 0.1167201, 0.1547673, 0.2097481, 0.2888111, 0.5622736", \
-            "0.0296105, 0.03710495, 0.04565395, 0.06147292, 0.07427411, 0.09241614, 0.1184545, 0.1561361, 0.2107433, 0.2894772, 0.5625174", \
-            "0.03216523, 0.03969115, 0.04811891, 0.06369226, 0.07632889, 0.09428053, 0.1200474, 0.1574222, 0.211734, 0.2901784, 0.5628298", \
-            "0.03546839, 0.04321801, 0.05165242, 0.06696365, 0.07932994, 0.09690353, 0.1222739, 0.1592158, 0.2130444, 0.291127, 0.5632874", \
-            "0.03983907, 0.04798529, 0.05653219, 0.07153079, 0.08355704, 0.10068, 0.1254937, 0.1617833, 0.2149531, 0.2924546, 0.5639073", \
-            "0.04569062, 0.05433083, 0.06312436, 0.07792883, 0.08957481, 0.1061196, 0.1301565, 0.1655428, 0.2177708, 0.2943762, 0.5647592", \
-            "0.05244854, 0.06186186, 0.07128241, 0.08639482, 0.09778599, 0.1137304, 0.1368089, 0.1709605, 0.2218499, 0.2971482, 0.565838");
+            "0.0248587, 0.03289898, 0.0426754, 0.06146933, 0.07700281, 0.09933714, 0.1318331, 0.1794284, 0.2489721, 0.3500828, 0.7058542", \
+            "0.02485965, 0.03290726, 0.04268866, 0.06147564, 0.07700653, 0.09933571, 0.1318435, 0.1794301, 0.2489729, 0.3500955, 0.7059076", \
+            "0.02502656, 0.03304684, 0.04279569, 0.06154658, 0.077057, 0.09936959, 0.1318626, 0.1794444, 0.2489892, 0.3500964, 0.7059119", \
+            "0.02550233, 0.03353928, 0.04327474, 0.06197026, 0.07744186, 0.09970619, 0.1321243, 0.1796118, 0.2491092, 0.3501464, 0.7059243", \
+            "0.02661776, 0.03462402, 0.04426011, 0.06277693, 0.07812906, 0.1002648, 0.1325546, 0.1799524, 0.2493523, 0.3503015, 0.7059906", \
+            "0.0296105, 0.03764643, 0.04714059, 0.06529487, 0.08037845, 0.1021964, 0.1341319, 0.1811295, 0.2501544, 0.3508134, 0.7061389", \
+            "0.03216523, 0.0402267, 0.04958266, 0.06746368, 0.0823751, 0.1039574, 0.1355819, 0.1822645, 0.2509683, 0.3513647, 0.7063598", \
+            "0.03546839, 0.04376151, 0.05309851, 0.07065466, 0.08523931, 0.1064149, 0.1376075, 0.1838093, 0.2520751, 0.3521659, 0.7067612", \
+            "0.03983907, 0.04854729, 0.05796758, 0.07512086, 0.08931077, 0.1099799, 0.1405351, 0.1860281, 0.253677, 0.3531969, 0.7073172", \
+            "0.04569062, 0.0549173, 0.06457041, 0.08141012, 0.0951302, 0.1151045, 0.1447989, 0.1893223, 0.2559795, 0.3546715, 0.7080196", \
+            "0.05244854, 0.06249807, 0.0728018, 0.08982985, 0.1031579, 0.1223573, 0.1508959, 0.1940573, 0.2593258, 0.3568215, 0.7088258");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1633183, 0.1763295, 0.1913931, 0.2190458, 0.2410892, 0.2717803, 0.3147672, 0.3751975, 0.4603289, 0.5803859, 0.9889971", \
-            "0.1723516, 0.185362, 0.2004249, 0.228076, 0.2501168, 0.2808054, 0.3237895, 0.3842184, 0.4693468, 0.5894095, 0.9980392", \
-            "0.1830919, 0.1961056, 0.2111694, 0.2388201, 0.2608598, 0.2915489, 0.3345329, 0.3949624, 0.4800889, 0.6001448, 1.008712", \
-            "0.2019786, 0.2149986, 0.2300653, 0.2577165, 0.2797579, 0.310449, 0.3534387, 0.4138706, 0.4989947, 0.6190365, 1.027544", \
-            "0.2357211, 0.2487613, 0.2638384, 0.2914957, 0.3135396, 0.3442349, 0.3872297, 0.4476721, 0.5328122, 0.6528817, 1.061489", \
-            "0.2885417, 0.3016225, 0.3167208, 0.3444009, 0.3664557, 0.3971615, 0.4401718, 0.5006328, 0.5858035, 0.7059, 1.114638", \
-            "0.3248097, 0.3379335, 0.3530591, 0.3807573, 0.4028197, 0.4335324, 0.4765558, 0.5370254, 0.6222004, 0.7422991, 1.150945", \
-            "0.3683354, 0.3815218, 0.396681, 0.4244076, 0.446485, 0.4772193, 0.520254, 0.58073, 0.6659177, 0.7860219, 1.194637", \
-            "0.4209306, 0.4342145, 0.4494288, 0.4772043, 0.4993073, 0.5300656, 0.5731192, 0.6336145, 0.718808, 0.838928, 1.247507", \
-            "0.4842826, 0.4977206, 0.513021, 0.5408679, 0.5630066, 0.5938039, 0.636894, 0.6974116, 0.7826234, 0.9027658, 1.311498", \
-            "0.5589657, 0.5726281, 0.5880485, 0.6159841, 0.6381612, 0.669002, 0.7121379, 0.7726899, 0.8579166, 0.9780642, 1.386804");
+            "0.1633183, 0.1772816, 0.194008, 0.225661, 0.2514971, 0.2880676, 0.3401185, 0.4144301, 0.5207002, 0.6728178, 1.202774", \
+            "0.1723516, 0.1863141, 0.2030397, 0.2346901, 0.2605227, 0.2970931, 0.3491374, 0.4234498, 0.5297223, 0.6818361, 1.21177", \
+            "0.1830919, 0.1970579, 0.213784, 0.245434, 0.2712669, 0.3078356, 0.3598831, 0.4341942, 0.5404589, 0.6925583, 1.222377", \
+            "0.2019786, 0.2159512, 0.2326801, 0.2643305, 0.2901656, 0.3267375, 0.3787909, 0.4530977, 0.559358, 0.7114558, 1.241227", \
+            "0.2357211, 0.2497148, 0.2664544, 0.2981107, 0.3239486, 0.3605247, 0.4125861, 0.4869093, 0.5931896, 0.7453028, 1.275193", \
+            "0.2885417, 0.302578, 0.3193394, 0.3510194, 0.3768678, 0.413457, 0.4655372, 0.5398852, 0.646195, 0.7983518, 1.328427", \
+            "0.3248097, 0.3388912, 0.3556807, 0.3873785, 0.413235, 0.4498349, 0.5019256, 0.576278, 0.6825955, 0.8347412, 1.364616", \
+            "0.3683354, 0.3824825, 0.3993062, 0.4310338, 0.4569077, 0.4935274, 0.5456269, 0.6199921, 0.7263163, 0.878471, 1.408205", \
+            "0.4209306, 0.43518, 0.4520609, 0.4838388, 0.5097394, 0.5463831, 0.5985009, 0.6728772, 0.7792088, 0.9313737, 1.461157", \
+            "0.4842826, 0.4986936, 0.5156626, 0.547514, 0.573453, 0.610137, 0.6622861, 0.7366858, 0.8430397, 0.995231, 1.525216", \
+            "0.5589657, 0.5736118, 0.5907031, 0.6226426, 0.6486239, 0.6853544, 0.7375485, 0.8119727, 0.9183348, 1.070541, 1.600565");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1434669, 0.1545814, 0.1661617, 0.1849121, 0.1984333, 0.2160927, 0.2395878, 0.271477, 0.3155523, 0.3772262, 0.5866116", \
-            "0.1510389, 0.1621415, 0.173716, 0.1924655, 0.2059868, 0.2236485, 0.247147, 0.2790466, 0.3231071, 0.3847949, 0.5941427", \
-            "0.1579983, 0.169094, 0.1806627, 0.1994109, 0.2129346, 0.2305977, 0.2541029, 0.2860077, 0.3300735, 0.3917807, 0.601165", \
-            "0.1691744, 0.1802615, 0.1918231, 0.2105677, 0.2240904, 0.2417517, 0.2652491, 0.2971414, 0.3412065, 0.4028526, 0.6121913", \
-            "0.1853378, 0.1964249, 0.2079862, 0.2267339, 0.2402613, 0.2579302, 0.2814396, 0.3133428, 0.357422, 0.4191008, 0.6286386", \
-            "0.2059684, 0.2170578, 0.2286174, 0.2473696, 0.260905, 0.2785847, 0.3021022, 0.3340091, 0.3780879, 0.4397515, 0.6490342", \
-            "0.2180078, 0.2290984, 0.2406588, 0.2594174, 0.2729588, 0.2906449, 0.3141708, 0.346088, 0.3901787, 0.451864, 0.661286", \
-            "0.230535, 0.2416245, 0.2531825, 0.271945, 0.2854924, 0.3031869, 0.3267221, 0.3586494, 0.4027504, 0.4644517, 0.6740409", \
-            "0.2431958, 0.2542924, 0.2658556, 0.2846307, 0.2981884, 0.3158943, 0.3394393, 0.3713729, 0.4154737, 0.4771651, 0.6866268", \
-            "0.2551375, 0.2662476, 0.2778208, 0.2966139, 0.3101858, 0.3279082, 0.3514698, 0.3834174, 0.4275261, 0.4892146, 0.6985997", \
-            "0.2645728, 0.2757198, 0.2873207, 0.3061507, 0.3197455, 0.3374923, 0.3610777, 0.3930447, 0.437169, 0.4988765, 0.708356");
+            "0.1434669, 0.1553516, 0.168055, 0.1890703, 0.204542, 0.2251176, 0.2530687, 0.2918583, 0.3465959, 0.4246082, 0.6960935", \
+            "0.1510389, 0.162911, 0.1756091, 0.1966238, 0.2120957, 0.2326748, 0.2606281, 0.2994079, 0.3541635, 0.4321681, 0.7036281", \
+            "0.1579983, 0.1698628, 0.1825556, 0.2035693, 0.2190432, 0.239626, 0.2675854, 0.3063841, 0.3611429, 0.4391846, 0.7106625", \
+            "0.1691744, 0.1810299, 0.193715, 0.2147254, 0.2301995, 0.2507796, 0.2787337, 0.3175132, 0.3722358, 0.4502145, 0.7216263", \
+            "0.1853378, 0.1971932, 0.209878, 0.2308931, 0.2463726, 0.2669618, 0.2949297, 0.3337273, 0.388464, 0.466504, 0.7379814", \
+            "0.2059684, 0.2178259, 0.2305094, 0.2515313, 0.2670197, 0.2876207, 0.3155952, 0.3543923, 0.4091304, 0.4871183, 0.7584645", \
+            "0.2180078, 0.2298667, 0.2425514, 0.2635806, 0.2790762, 0.2996842, 0.3276681, 0.3664757, 0.4212274, 0.499254, 0.7708302", \
+            "0.230535, 0.2423923, 0.2550749, 0.2761099, 0.2916129, 0.3122296, 0.3402246, 0.379043, 0.4338084, 0.5118651, 0.7836943", \
+            "0.2431958, 0.2550605, 0.267749, 0.2887988, 0.3043132, 0.3249418, 0.3529454, 0.3917691, 0.446528, 0.5245664, 0.7961517", \
+            "0.2551375, 0.2670168, 0.279716, 0.3007865, 0.3163166, 0.3369627, 0.3649821, 0.4038177, 0.4585786, 0.5366088, 0.8080568", \
+            "0.2645728, 0.2764909, 0.2892194, 0.3103305, 0.3258854, 0.3465571, 0.3745996, 0.4134542, 0.4682325, 0.5462794, 0.8179116");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.02603896, 0.03921026, 0.05657786, 0.09195002, 0.1217836, 0.1644103, 0.2250977, 0.3111889, 0.433022, 0.6052046, 1.191796", \
-            "0.0260423, 0.03921254, 0.05658, 0.09195129, 0.1217848, 0.1644086, 0.2250962, 0.3111867, 0.4330243, 0.6052043, 1.191787", \
-            "0.02606949, 0.03923525, 0.05659966, 0.09196207, 0.1217932, 0.1644131, 0.2250991, 0.3111911, 0.4330247, 0.6052048, 1.191807", \
-            "0.02611081, 0.03927287, 0.05663118, 0.09198861, 0.1218148, 0.1644343, 0.2251129, 0.3111954, 0.4330259, 0.6052022, 1.191804", \
-            "0.02622615, 0.03937722, 0.05672099, 0.09205438, 0.1218655, 0.1644676, 0.2251345, 0.3112107, 0.433033, 0.6052044, 1.191806", \
-            "0.02648804, 0.03960102, 0.05691612, 0.09220827, 0.1219915, 0.1645673, 0.2252026, 0.3112534, 0.4330498, 0.6052205, 1.191811", \
-            "0.02672641, 0.03981051, 0.05709367, 0.09233926, 0.1220991, 0.1646478, 0.2252574, 0.31129, 0.4330792, 0.6052281, 1.191803", \
-            "0.02707382, 0.04010127, 0.05733461, 0.09252872, 0.1222575, 0.1647678, 0.2253434, 0.3113377, 0.4331043, 0.6052388, 1.191795", \
-            "0.02760645, 0.04053352, 0.05768844, 0.09280126, 0.1224833, 0.1649469, 0.2254777, 0.3114253, 0.4331443, 0.6052551, 1.191801", \
-            "0.02839055, 0.04115888, 0.05819039, 0.09317739, 0.1228058, 0.1652122, 0.2256744, 0.3115573, 0.4332189, 0.6052851, 1.191826", \
-            "0.02947751, 0.04200987, 0.05884987, 0.09365478, 0.1232112, 0.1655477, 0.2259396, 0.3117518, 0.4333359, 0.6053317, 1.191827");
+            "0.02603896, 0.04024979, 0.059766, 0.1008, 0.1361356, 0.1873146, 0.2611448, 0.3672894, 0.5195717, 0.7378466, 1.498682", \
+            "0.0260423, 0.04025228, 0.05976836, 0.1007999, 0.1361344, 0.1873148, 0.2611401, 0.3672892, 0.5195777, 0.7378501, 1.498672", \
+            "0.02606949, 0.04027455, 0.05978547, 0.100812, 0.1361431, 0.1873171, 0.2611465, 0.3672908, 0.519578, 0.7378525, 1.498695", \
+            "0.02611081, 0.04031152, 0.05981643, 0.1008353, 0.1361632, 0.1873347, 0.2611571, 0.3672943, 0.5195783, 0.7378534, 1.498677", \
+            "0.02622615, 0.04041454, 0.059905, 0.1008975, 0.1362055, 0.1873623, 0.2611726, 0.3673013, 0.5195767, 0.7378511, 1.498688", \
+            "0.02648804, 0.04063564, 0.06009792, 0.1010412, 0.1363259, 0.1874484, 0.2612287, 0.3673353, 0.5196017, 0.7378496, 1.498694", \
+            "0.02672641, 0.04084337, 0.06026752, 0.1011646, 0.1364232, 0.1875171, 0.2612758, 0.3673639, 0.5196143, 0.7378701, 1.498687", \
+            "0.02707382, 0.0411302, 0.06050205, 0.1013429, 0.1365658, 0.1876218, 0.2613466, 0.3674025, 0.51963, 0.737878, 1.498679", \
+            "0.02760645, 0.04155729, 0.06084539, 0.1016033, 0.1367767, 0.1877864, 0.2614558, 0.3674649, 0.5196572, 0.7378848, 1.498703", \
+            "0.02839055, 0.04217173, 0.06133161, 0.1019628, 0.1370785, 0.18802, 0.2616205, 0.3675618, 0.5196971, 0.7378875, 1.498684", \
+            "0.02947751, 0.04300858, 0.06196564, 0.1024122, 0.137454, 0.188329, 0.261858, 0.3677218, 0.519775, 0.737915, 1.49871");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.02361598, 0.03118026, 0.04004377, 0.05651948, 0.06978175, 0.08846207, 0.1151143, 0.1534471, 0.2086962, 0.2879968, 0.5617412", \
-            "0.02361639, 0.03118099, 0.0400448, 0.05652277, 0.06978176, 0.08846512, 0.1151156, 0.1534588, 0.2087019, 0.2880166, 0.5617551", \
-            "0.02362806, 0.03119316, 0.04005754, 0.05653291, 0.06978863, 0.08846948, 0.1151185, 0.1534607, 0.2087075, 0.2879953, 0.5617412", \
-            "0.02365099, 0.03121663, 0.04007879, 0.05655384, 0.06980674, 0.08847827, 0.1151231, 0.1534677, 0.2086985, 0.2880137, 0.5617607", \
-            "0.0236893, 0.03126543, 0.04013233, 0.05659921, 0.0698498, 0.08851832, 0.1151542, 0.1534776, 0.2087181, 0.2880299, 0.5617608", \
-            "0.02375006, 0.03132931, 0.04019692, 0.05666043, 0.06990862, 0.08857293, 0.1151934, 0.1535206, 0.2087452, 0.2880436, 0.5617964", \
-            "0.02378655, 0.03137323, 0.04024594, 0.05670752, 0.06995001, 0.08860706, 0.1152243, 0.1535359, 0.2087722, 0.2880537, 0.5617819", \
-            "0.02383054, 0.03141952, 0.04029271, 0.05675293, 0.06999156, 0.08864292, 0.1152534, 0.1535657, 0.2087795, 0.2880428, 0.5618054", \
-            "0.02391353, 0.03150743, 0.04038159, 0.05683514, 0.07006359, 0.08870339, 0.1153033, 0.1535932, 0.2087996, 0.2880741, 0.5618117", \
-            "0.0240456, 0.03163895, 0.0405058, 0.05694227, 0.07016219, 0.08878948, 0.1153809, 0.1536536, 0.208836, 0.288088, 0.5618107", \
-            "0.0242953, 0.03187757, 0.04072533, 0.057128, 0.07032406, 0.08892186, 0.1154828, 0.153734, 0.2088905, 0.2881143, 0.5618116");
+            "0.02361598, 0.03173586, 0.04159392, 0.06048871, 0.07608336, 0.09849666, 0.1310862, 0.1787618, 0.2484292, 0.3496053, 0.7055675", \
+            "0.02361639, 0.03173678, 0.0415929, 0.06049152, 0.07608402, 0.09849294, 0.1310774, 0.1787765, 0.2484419, 0.3496382, 0.7055514", \
+            "0.02362806, 0.03175126, 0.04160484, 0.06049881, 0.0760895, 0.09849717, 0.1310792, 0.1787641, 0.2484416, 0.3496374, 0.7055417", \
+            "0.02365099, 0.03177333, 0.04162945, 0.06051565, 0.07610999, 0.09850673, 0.1310972, 0.1787822, 0.2484516, 0.3496414, 0.7055558", \
+            "0.0236893, 0.03182161, 0.04168016, 0.06055956, 0.0761495, 0.09853728, 0.1311252, 0.1787972, 0.2484464, 0.3496472, 0.7055498", \
+            "0.02375006, 0.03188555, 0.04174526, 0.06062262, 0.07620481, 0.09859314, 0.1311602, 0.1788285, 0.2484712, 0.3496423, 0.705565", \
+            "0.02378655, 0.03193002, 0.04179424, 0.06067238, 0.07624229, 0.09861903, 0.1311846, 0.1788487, 0.2484876, 0.3496483, 0.7055778", \
+            "0.02383054, 0.03197554, 0.04184297, 0.06071524, 0.07628844, 0.0986654, 0.1312207, 0.1788727, 0.2484981, 0.3496691, 0.7055559", \
+            "0.02391353, 0.0320642, 0.04192979, 0.06078964, 0.07634872, 0.09871273, 0.1312599, 0.1788939, 0.248512, 0.3496806, 0.705528", \
+            "0.0240456, 0.03219649, 0.04205353, 0.0609004, 0.07644392, 0.09879913, 0.1313224, 0.1789378, 0.2485462, 0.3496621, 0.7055398", \
+            "0.0242953, 0.03243393, 0.04226628, 0.06107483, 0.07659993, 0.0989151, 0.1314082, 0.1790003, 0.2485723, 0.34968, 0.7055223");
         }
       }
     }

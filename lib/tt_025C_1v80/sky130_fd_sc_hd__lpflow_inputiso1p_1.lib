@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
     area : 6.256;
+    cell_footprint : "sky130_fd_sc_hd__inputiso1p";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(A|SLEEP)";
-      max_capacitance : 0.125;
+      max_capacitance : 0.1551;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.05939934, 0.07068871, 0.08474455, 0.1118112, 0.1338433, 0.1647495, 0.2082175, 0.2694548, 0.3558383, 0.4777444, 0.8927555", \
-            "0.06780915, 0.07905821, 0.09309968, 0.1201981, 0.1422658, 0.1732148, 0.2167184, 0.2779856, 0.3643695, 0.4862726, 0.9012243", \
-            "0.07569542, 0.08696884, 0.1010133, 0.1281344, 0.1502323, 0.1812185, 0.2247589, 0.2860618, 0.3724716, 0.4944233, 0.9094363", \
-            "0.08831367, 0.09962758, 0.1136652, 0.1407722, 0.1628971, 0.1939292, 0.2375277, 0.2988898, 0.3853541, 0.507321, 0.9223185", \
-            "0.1064807, 0.1180059, 0.1320793, 0.1591776, 0.1812994, 0.212364, 0.2560171, 0.317435, 0.4039506, 0.525941, 0.9409149", \
-            "0.1290409, 0.1411544, 0.1554422, 0.1825337, 0.204616, 0.2356559, 0.2793353, 0.3408144, 0.4274205, 0.5495106, 0.9647368", \
-            "0.1417083, 0.154402, 0.168926, 0.1960529, 0.2180994, 0.2491052, 0.2927592, 0.3542413, 0.4408674, 0.5629773, 0.9782179", \
-            "0.1541482, 0.1678099, 0.1827921, 0.210065, 0.2320617, 0.2629976, 0.3066068, 0.3680662, 0.4547026, 0.5768564, 0.992294", \
-            "0.1656155, 0.1806319, 0.196396, 0.2240328, 0.2460229, 0.2768836, 0.3203962, 0.3817956, 0.468409, 0.590563, 1.006051", \
-            "0.1746852, 0.1914476, 0.2084798, 0.2368681, 0.258921, 0.2897081, 0.3331186, 0.3944218, 0.4809508, 0.6030773, 1.018526", \
-            "0.178763, 0.197681, 0.2165698, 0.2464263, 0.2687292, 0.2994969, 0.3427736, 0.403944, 0.4903787, 0.6124113, 1.027844");
+            "0.05939934, 0.07149057, 0.08707269, 0.1179197, 0.1435377, 0.1799924, 0.2319913, 0.3062796, 0.4125235, 0.5645083, 1.093168", \
+            "0.06780915, 0.07985808, 0.09542866, 0.1263172, 0.1519764, 0.1884721, 0.2405056, 0.3148173, 0.4210477, 0.573031, 1.101632", \
+            "0.07569542, 0.08776928, 0.1033432, 0.13426, 0.1599569, 0.1964883, 0.2485573, 0.3229054, 0.4291952, 0.5812192, 1.10985", \
+            "0.08831367, 0.1004283, 0.115992, 0.1469047, 0.1726332, 0.2092207, 0.2613555, 0.3357565, 0.4420638, 0.5940712, 1.122748", \
+            "0.1064807, 0.1188128, 0.1344062, 0.1653059, 0.1910466, 0.227673, 0.2798701, 0.3543299, 0.4606814, 0.6127299, 1.141371", \
+            "0.1290409, 0.141984, 0.1577796, 0.1886497, 0.2143503, 0.2509734, 0.3032059, 0.3777533, 0.4842074, 0.6363504, 1.165165", \
+            "0.1417083, 0.1552548, 0.1712788, 0.2021593, 0.2278198, 0.2644087, 0.3166288, 0.3911821, 0.4976683, 0.6498467, 1.178675", \
+            "0.1541482, 0.1687048, 0.1851818, 0.2161624, 0.2417561, 0.2782809, 0.3304671, 0.405012, 0.5115188, 0.6637576, 1.192862", \
+            "0.1656155, 0.1815943, 0.1988557, 0.2301388, 0.2556949, 0.2921295, 0.3442247, 0.4187267, 0.5252191, 0.6774707, 1.206624", \
+            "0.1746852, 0.192509, 0.2110675, 0.2430144, 0.2685769, 0.3049132, 0.356905, 0.4313055, 0.5377441, 0.6899649, 1.219052", \
+            "0.178763, 0.1988719, 0.2193792, 0.2526869, 0.2784014, 0.3146559, 0.3664988, 0.4407797, 0.5471204, 0.6992802, 1.228408");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.1957367, 0.2104569, 0.2258168, 0.2501963, 0.267222, 0.288727, 0.3162085, 0.3519034, 0.3991763, 0.4630889, 0.6741688", \
-            "0.2017273, 0.2164228, 0.2317739, 0.2561515, 0.2731779, 0.2946836, 0.3221677, 0.3578635, 0.4051394, 0.4690535, 0.6801345", \
-            "0.2104615, 0.2251174, 0.2404369, 0.2647873, 0.2818045, 0.3033073, 0.3307909, 0.3664868, 0.4137607, 0.4776751, 0.6887795", \
-            "0.2282512, 0.2429602, 0.2583187, 0.2827171, 0.2997574, 0.3212823, 0.3487871, 0.3845023, 0.4317889, 0.4957045, 0.7067775", \
-            "0.2626363, 0.277438, 0.2928671, 0.3173461, 0.3344439, 0.356041, 0.3836304, 0.4194385, 0.4668236, 0.5308247, 0.7419341", \
-            "0.3219686, 0.337249, 0.3530462, 0.377979, 0.395343, 0.417231, 0.4450974, 0.4811515, 0.5287335, 0.5928577, 0.8041704", \
-            "0.3640077, 0.3798327, 0.3960799, 0.4215301, 0.4391669, 0.4613008, 0.4894153, 0.525723, 0.5735684, 0.6379238, 0.8494174", \
-            "0.4153522, 0.4319588, 0.4488664, 0.4750105, 0.4929838, 0.5154819, 0.5439758, 0.5806608, 0.6288049, 0.6933968, 0.9053424", \
-            "0.4781518, 0.4958051, 0.5136758, 0.5409721, 0.5595159, 0.5825668, 0.6115877, 0.6487104, 0.6972146, 0.7621406, 0.97449", \
-            "0.5544186, 0.573393, 0.592593, 0.6216364, 0.6410538, 0.6649101, 0.6946563, 0.7324243, 0.78148, 0.8468166, 1.059549", \
-            "0.6438253, 0.664417, 0.6852884, 0.7167099, 0.7374399, 0.7625111, 0.7933152, 0.832004, 0.8818049, 0.9476467, 1.160809");
+            "0.1957367, 0.2114087, 0.2281365, 0.2551062, 0.2742092, 0.2986504, 0.3303796, 0.3723675, 0.4291587, 0.5076667, 0.7753652", \
+            "0.2017273, 0.2173736, 0.2340929, 0.2610615, 0.2801647, 0.3046094, 0.336339, 0.3783293, 0.4351235, 0.5136321, 0.781333", \
+            "0.2104615, 0.2260663, 0.242752, 0.2696942, 0.2887911, 0.3132314, 0.3449624, 0.386955, 0.443745, 0.5222583, 0.7899961", \
+            "0.2282512, 0.2439116, 0.2606387, 0.2876311, 0.3067518, 0.331215, 0.3629678, 0.4049729, 0.4617715, 0.5402855, 0.8079844", \
+            "0.2626363, 0.2783944, 0.2951961, 0.3222763, 0.3414613, 0.3660053, 0.3978501, 0.4399556, 0.4968592, 0.5754246, 0.8431079", \
+            "0.3219686, 0.3382315, 0.3554232, 0.3829899, 0.4024611, 0.4273074, 0.4594269, 0.5017721, 0.5588356, 0.6375179, 0.9053996", \
+            "0.3640077, 0.3808468, 0.3985147, 0.4266268, 0.446374, 0.4714722, 0.5038532, 0.5464631, 0.6037944, 0.6826877, 0.9506618", \
+            "0.4153522, 0.4330188, 0.4513845, 0.4802112, 0.5003164, 0.5258008, 0.5585775, 0.6015589, 0.6591547, 0.7382849, 1.006625", \
+            "0.4781518, 0.4969302, 0.5163236, 0.5463527, 0.5670458, 0.5930959, 0.6263938, 0.6697788, 0.7277386, 0.8071927, 1.075947", \
+            "0.5544186, 0.5746025, 0.5954303, 0.6272964, 0.6488745, 0.6757351, 0.7097474, 0.7537659, 0.8122332, 0.8919815, 1.161097", \
+            "0.6438253, 0.6657317, 0.6883703, 0.7227828, 0.7457042, 0.7737654, 0.8088219, 0.8537211, 0.9128502, 0.9929901, 1.262339");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.02270638, 0.036238, 0.05465651, 0.09198935, 0.1230419, 0.1669703, 0.2290305, 0.3166811, 0.4404514, 0.6152224, 1.210525", \
-            "0.02288888, 0.03636189, 0.05472576, 0.09201285, 0.1230518, 0.1669722, 0.2290328, 0.3166795, 0.4404509, 0.6152239, 1.210531", \
-            "0.02323729, 0.0366264, 0.05491188, 0.09212105, 0.1231212, 0.1670105, 0.2290507, 0.3166868, 0.4404492, 0.6152253, 1.210517", \
-            "0.02386846, 0.03707301, 0.05520471, 0.09228842, 0.1232433, 0.1671135, 0.2291298, 0.3167292, 0.4404777, 0.6152378, 1.210534", \
-            "0.02541206, 0.03815183, 0.05592518, 0.09267764, 0.1235352, 0.1673346, 0.2293028, 0.3168787, 0.4405696, 0.6152927, 1.210545", \
-            "0.02866949, 0.04054832, 0.05751552, 0.09347775, 0.1240761, 0.1677141, 0.2296218, 0.3171692, 0.4408269, 0.6154868, 1.210611", \
-            "0.03138669, 0.04265368, 0.05893539, 0.09419042, 0.1245179, 0.1679906, 0.2298265, 0.3173533, 0.4410108, 0.615653, 1.210709", \
-            "0.0350298, 0.04579625, 0.06121455, 0.09534907, 0.1252252, 0.168391, 0.2300598, 0.3175469, 0.4412121, 0.615859, 1.210865", \
-            "0.0395549, 0.05010228, 0.06462769, 0.09727158, 0.1264369, 0.1690646, 0.2304277, 0.3177709, 0.4414015, 0.6160751, 1.21106", \
-            "0.04521571, 0.05591462, 0.06961617, 0.1003777, 0.1284924, 0.1702625, 0.2310338, 0.3180947, 0.4416468, 0.6162827, 1.211305", \
-            "0.0520925, 0.06345501, 0.07670621, 0.1053668, 0.1320017, 0.1723826, 0.2321488, 0.3186291, 0.4419459, 0.6165413, 1.211532");
+            "0.02270638, 0.0372539, 0.05780003, 0.1005639, 0.1367921, 0.1887056, 0.2630378, 0.3694247, 0.5217015, 0.7396593, 1.498075", \
+            "0.02288888, 0.03737321, 0.05786105, 0.1005826, 0.1367945, 0.1887101, 0.2630385, 0.3694323, 0.5217076, 0.7396512, 1.498094", \
+            "0.02323729, 0.03763278, 0.05803939, 0.1006778, 0.1368569, 0.1887407, 0.2630547, 0.3694313, 0.5217023, 0.7396585, 1.498091", \
+            "0.02386846, 0.03806821, 0.05831383, 0.1008286, 0.1369669, 0.1888333, 0.2631168, 0.3694707, 0.5217272, 0.7396581, 1.498094", \
+            "0.02541206, 0.03912304, 0.05898938, 0.1011842, 0.1372373, 0.1890324, 0.2632793, 0.3695909, 0.5218012, 0.7396998, 1.498099", \
+            "0.02866949, 0.04146338, 0.06048041, 0.1018876, 0.137703, 0.1893871, 0.2635844, 0.3698637, 0.5220255, 0.7398638, 1.498121", \
+            "0.03138669, 0.0435217, 0.06181275, 0.1025079, 0.1380783, 0.189626, 0.2637773, 0.3700479, 0.522198, 0.7400031, 1.498206", \
+            "0.0350298, 0.04661678, 0.06396107, 0.1035128, 0.1386631, 0.189936, 0.2639841, 0.3702443, 0.5224061, 0.7402003, 1.498322", \
+            "0.0395549, 0.05087857, 0.06721918, 0.1051991, 0.1396584, 0.1904634, 0.2642669, 0.3704504, 0.5226032, 0.7404281, 1.498493", \
+            "0.04521571, 0.05666288, 0.07203857, 0.1079672, 0.1413846, 0.1913956, 0.2647191, 0.3707166, 0.5228251, 0.7406462, 1.498733", \
+            "0.0520925, 0.06421414, 0.07896928, 0.1125047, 0.1443725, 0.1930689, 0.2655391, 0.3711103, 0.5231047, 0.7408892, 1.498964");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.0391721, 0.04858741, 0.05910722, 0.07751515, 0.09161573, 0.1107872, 0.1372454, 0.1743691, 0.2272248, 0.3032516, 0.5706187", \
-            "0.03917214, 0.04858851, 0.05911084, 0.07752167, 0.09162174, 0.1107966, 0.1372525, 0.174365, 0.2272138, 0.3032663, 0.5706094", \
-            "0.0391792, 0.0486016, 0.05913014, 0.07754444, 0.0916455, 0.1108132, 0.1372615, 0.1743768, 0.227233, 0.3032586, 0.5706207", \
-            "0.03956789, 0.04897898, 0.05949244, 0.0778583, 0.09192221, 0.1110417, 0.1374367, 0.1744976, 0.227323, 0.3033224, 0.570627", \
-            "0.04023894, 0.0496296, 0.06011016, 0.07844317, 0.09248437, 0.1115801, 0.1379595, 0.1749994, 0.2277546, 0.3036599, 0.5707611", \
-            "0.04299798, 0.05224132, 0.06255283, 0.08069188, 0.09461282, 0.1135477, 0.1397308, 0.1764898, 0.2289257, 0.3045586, 0.5712091", \
-            "0.04554433, 0.05485361, 0.06509903, 0.082996, 0.09674945, 0.1155143, 0.1415158, 0.178111, 0.2303867, 0.3057456, 0.571842", \
-            "0.04924475, 0.05860959, 0.06868418, 0.08619772, 0.0997275, 0.1182771, 0.1440633, 0.1803854, 0.2323575, 0.3074538, 0.5727723", \
-            "0.05416652, 0.06378222, 0.07388525, 0.09104903, 0.1042571, 0.1224054, 0.147698, 0.1835432, 0.2350541, 0.309606, 0.574282", \
-            "0.06059647, 0.07068286, 0.0810712, 0.09803372, 0.1108406, 0.1283973, 0.1530144, 0.1881279, 0.2388075, 0.3125602, 0.5760079", \
-            "0.06848435, 0.07929101, 0.09030095, 0.1075146, 0.1199896, 0.1368978, 0.1605786, 0.194571, 0.2440427, 0.3166245, 0.5780754");
+            "0.0391721, 0.04921707, 0.06076644, 0.08147868, 0.09768726, 0.1201027, 0.1516486, 0.1967915, 0.262375, 0.3582811, 0.7019993", \
+            "0.03917214, 0.0492184, 0.06077111, 0.08148483, 0.09769366, 0.1201065, 0.1516501, 0.196798, 0.2623619, 0.3582865, 0.7019987", \
+            "0.0391792, 0.04923176, 0.06079081, 0.08150795, 0.09771194, 0.120123, 0.1516571, 0.1968006, 0.2623625, 0.3582766, 0.7019774", \
+            "0.03956789, 0.04960846, 0.06114819, 0.0818126, 0.09797577, 0.1203336, 0.1518157, 0.1969232, 0.2624552, 0.3583279, 0.7020095", \
+            "0.04023894, 0.05025651, 0.06176331, 0.08238836, 0.09852897, 0.1208636, 0.1523241, 0.1973891, 0.2628423, 0.3585943, 0.7020422", \
+            "0.04299798, 0.05285785, 0.06418232, 0.08460642, 0.1006064, 0.1227643, 0.1539801, 0.1987269, 0.2638687, 0.3593621, 0.7024295", \
+            "0.04554433, 0.05546822, 0.06671275, 0.08685891, 0.1026833, 0.1246602, 0.1557137, 0.200279, 0.2651964, 0.3603891, 0.7028894", \
+            "0.04924475, 0.05922009, 0.07026113, 0.08999142, 0.1055844, 0.127342, 0.1581323, 0.2024086, 0.2670512, 0.3619181, 0.7037131", \
+            "0.05416652, 0.06440284, 0.07544337, 0.09475132, 0.1099808, 0.131278, 0.1615661, 0.2053504, 0.2694746, 0.3638235, 0.7048736", \
+            "0.06059647, 0.07132969, 0.082642, 0.1016299, 0.1163748, 0.137012, 0.1665613, 0.2095635, 0.2727729, 0.3663868, 0.7064318", \
+            "0.06848435, 0.07998204, 0.09194005, 0.1110441, 0.1253295, 0.1451794, 0.1736736, 0.2154436, 0.2774242, 0.3698252, 0.7081243");
         }
       }
       timing () {
+        /* simulated at A=0 */
         related_pin : "SLEEP";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!A";
-        sdf_cond : "A == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.06284576, 0.0741492, 0.08822136, 0.1153294, 0.1373936, 0.1683403, 0.2118521, 0.2731361, 0.3595676, 0.481527, 0.8966951", \
-            "0.07129556, 0.08255602, 0.09660488, 0.1237255, 0.1458155, 0.1767941, 0.2203309, 0.2816349, 0.3680588, 0.4899763, 0.905019", \
-            "0.07944658, 0.09073305, 0.1047845, 0.1319198, 0.154035, 0.1850421, 0.2286117, 0.2899458, 0.3763844, 0.4983493, 0.9134213", \
-            "0.09256051, 0.1038791, 0.1179216, 0.1450425, 0.1671783, 0.1982257, 0.2418462, 0.3032346, 0.3897312, 0.5117382, 0.9267983", \
-            "0.111738, 0.1232282, 0.1373005, 0.1644128, 0.186551, 0.2176288, 0.2613041, 0.3227513, 0.4092968, 0.5313194, 0.9463485", \
-            "0.1357765, 0.147773, 0.1620224, 0.1891227, 0.211226, 0.2422866, 0.2859872, 0.3474964, 0.4341338, 0.5562624, 0.9716354", \
-            "0.1493494, 0.1618249, 0.1762682, 0.2033937, 0.2254644, 0.2564953, 0.3001778, 0.3616906, 0.4483463, 0.5704835, 0.9857298", \
-            "0.1628312, 0.1761308, 0.1909457, 0.2181716, 0.2401939, 0.2711654, 0.3148118, 0.3763079, 0.4629803, 0.5851693, 1.000681", \
-            "0.1753476, 0.1898518, 0.2053151, 0.232824, 0.2548277, 0.2857267, 0.3292876, 0.3907348, 0.4773915, 0.5995904, 1.015184", \
-            "0.1854547, 0.2015366, 0.2180672, 0.2461623, 0.2681976, 0.2990239, 0.3424931, 0.4038529, 0.4904411, 0.6126233, 1.028196", \
-            "0.1905027, 0.2085558, 0.2267049, 0.2559515, 0.2781534, 0.308936, 0.3522795, 0.4135241, 0.5000318, 0.6221335, 1.03769");
+            "0.06284576, 0.07495203, 0.0905529, 0.1214471, 0.1471024, 0.1836002, 0.2356456, 0.3099837, 0.416277, 0.5683298, 1.097122", \
+            "0.07129556, 0.0833572, 0.09893475, 0.1298509, 0.1555347, 0.1920631, 0.2441332, 0.318479, 0.4247529, 0.5767583, 1.105452", \
+            "0.07944658, 0.09153471, 0.1071166, 0.1380502, 0.1637649, 0.2003225, 0.2524223, 0.3268037, 0.4331204, 0.5851921, 1.113855", \
+            "0.09256051, 0.1046801, 0.1202488, 0.1511797, 0.1769188, 0.2135256, 0.2656871, 0.3401144, 0.4464535, 0.5984904, 1.12724", \
+            "0.111738, 0.1240343, 0.1396283, 0.1705462, 0.196305, 0.2329468, 0.2851677, 0.359658, 0.4660462, 0.6181129, 1.146788", \
+            "0.1357765, 0.1485983, 0.1643586, 0.1952439, 0.2209653, 0.257613, 0.3098701, 0.3844471, 0.4909357, 0.6431263, 1.172101", \
+            "0.1493494, 0.1626694, 0.1786166, 0.2095069, 0.2351946, 0.2718094, 0.324059, 0.3986431, 0.5051604, 0.6573664, 1.186152", \
+            "0.1628312, 0.17701, 0.193323, 0.2242737, 0.2498998, 0.2864642, 0.3386855, 0.4132684, 0.5198153, 0.6720923, 1.201246", \
+            "0.1753476, 0.190788, 0.2077485, 0.2389295, 0.2645125, 0.3009912, 0.3531363, 0.4276864, 0.5342265, 0.6865265, 1.215786", \
+            "0.1854547, 0.2025597, 0.2206039, 0.252295, 0.2778632, 0.3142526, 0.3663062, 0.4407642, 0.5472624, 0.6995443, 1.228778", \
+            "0.1905027, 0.2096957, 0.2294234, 0.2621649, 0.28782, 0.324118, 0.3760369, 0.4503957, 0.556806, 0.7090381, 1.238276");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.2102321, 0.2251536, 0.2406947, 0.2653054, 0.2824571, 0.3040869, 0.33169, 0.3675006, 0.4148825, 0.4788987, 0.690171", \
-            "0.2158785, 0.2307673, 0.2463002, 0.2709166, 0.2880746, 0.3097139, 0.3373286, 0.373152, 0.4205503, 0.4845809, 0.6958735", \
-            "0.2233754, 0.2382092, 0.2537025, 0.2782875, 0.2954366, 0.3170741, 0.3446913, 0.3805163, 0.4279153, 0.4919499, 0.7032788", \
-            "0.2385572, 0.2534131, 0.2689276, 0.2935381, 0.3107012, 0.3323552, 0.3599921, 0.3958384, 0.4432568, 0.5073033, 0.7186251", \
-            "0.2675142, 0.2824127, 0.2979687, 0.3226438, 0.3398596, 0.3615812, 0.3892976, 0.4252301, 0.4727348, 0.5368504, 0.7482239", \
-            "0.3174339, 0.3326955, 0.3485589, 0.3736531, 0.391122, 0.4131213, 0.4411108, 0.4772861, 0.5249898, 0.5892427, 0.8007933", \
-            "0.3538182, 0.3693923, 0.3855809, 0.4111361, 0.4288807, 0.4511569, 0.4794168, 0.5158641, 0.5638326, 0.628313, 0.8400444", \
-            "0.3993387, 0.4154077, 0.4320653, 0.4582468, 0.4763335, 0.4989791, 0.5276399, 0.5644938, 0.6128246, 0.6775778, 0.8897234", \
-            "0.4567071, 0.4734479, 0.4907466, 0.5177887, 0.5363869, 0.5595852, 0.5888151, 0.6262107, 0.6749865, 0.7401242, 0.9527182", \
-            "0.5284328, 0.5461258, 0.564327, 0.5925866, 0.6118999, 0.6358569, 0.6658563, 0.7039813, 0.753415, 0.8190784, 1.032162", \
-            "0.6150244, 0.6339392, 0.6533522, 0.6833084, 0.7036111, 0.7286068, 0.7596499, 0.7987654, 0.849082, 0.9154329, 1.12917");
+            "0.2102321, 0.2261173, 0.2430395, 0.2702544, 0.2894889, 0.3140581, 0.345912, 0.3880166, 0.4449177, 0.5235301, 0.7914213", \
+            "0.2158785, 0.2317301, 0.2486445, 0.275867, 0.2951087, 0.3196919, 0.3515565, 0.3936752, 0.4505934, 0.5292191, 0.797133", \
+            "0.2233754, 0.239169, 0.2560422, 0.2832352, 0.3024702, 0.3270495, 0.3589177, 0.401045, 0.4579589, 0.5365962, 0.8045562", \
+            "0.2385572, 0.2543744, 0.2712707, 0.2984893, 0.3177401, 0.342339, 0.374229, 0.4163707, 0.4733026, 0.5519518, 0.8199041", \
+            "0.2675142, 0.2833766, 0.3003169, 0.32761, 0.3469211, 0.3715948, 0.4035708, 0.4458042, 0.502828, 0.5815169, 0.8494489", \
+            "0.3174339, 0.3336801, 0.35095, 0.3786953, 0.3982783, 0.4232455, 0.4554923, 0.497962, 0.555156, 0.633969, 0.9020958", \
+            "0.3538182, 0.3703974, 0.3880194, 0.4162619, 0.4361366, 0.4613853, 0.4939163, 0.5366635, 0.5941243, 0.6731359, 0.9413572", \
+            "0.3993387, 0.4164433, 0.4345696, 0.4634785, 0.4837151, 0.5093621, 0.5423154, 0.5854764, 0.643262, 0.7225261, 0.9910854", \
+            "0.4567071, 0.4745257, 0.4933416, 0.5231742, 0.543959, 0.5701906, 0.6037309, 0.6474106, 0.7056289, 0.7852513, 1.054195", \
+            "0.5284328, 0.5472623, 0.5670481, 0.5981901, 0.6197354, 0.6467637, 0.6810939, 0.7255022, 0.7843443, 0.8644043, 1.13372", \
+            "0.6150244, 0.6351533, 0.6562485, 0.6892133, 0.7118081, 0.7399235, 0.775322, 0.8207178, 0.8803913, 0.9610233, 1.230751");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.02294833, 0.03647482, 0.05487235, 0.0921757, 0.123214, 0.1671244, 0.2291751, 0.3168121, 0.4405707, 0.6153365, 1.210633", \
-            "0.0230703, 0.03655852, 0.05491789, 0.09218784, 0.1232144, 0.167124, 0.2291708, 0.3168101, 0.440571, 0.6153385, 1.210629", \
-            "0.02338137, 0.03679247, 0.05508222, 0.09228154, 0.1232787, 0.1671579, 0.2291933, 0.3168137, 0.4405732, 0.6153305, 1.21064", \
-            "0.02390937, 0.03716444, 0.05532832, 0.09242948, 0.1233857, 0.1672538, 0.2292602, 0.3168625, 0.4405999, 0.6153497, 1.210646", \
-            "0.02524048, 0.03809841, 0.05594636, 0.09277471, 0.1236532, 0.1674566, 0.2294279, 0.3170034, 0.4406877, 0.6154074, 1.210659", \
-            "0.02811761, 0.04018953, 0.05733074, 0.09347215, 0.1241313, 0.1678047, 0.2297356, 0.3172835, 0.440942, 0.6156069, 1.210723", \
-            "0.03046874, 0.04197763, 0.05854184, 0.09408587, 0.1245186, 0.1680589, 0.2299284, 0.3174666, 0.4411281, 0.6157726, 1.210817", \
-            "0.03376192, 0.04472744, 0.06048016, 0.09505739, 0.1251134, 0.1684024, 0.2301466, 0.3176512, 0.4413224, 0.6159687, 1.210976", \
-            "0.0379071, 0.04855062, 0.06343502, 0.09667996, 0.1261292, 0.168974, 0.2304634, 0.3178689, 0.4415156, 0.6161847, 1.211186", \
-            "0.04303532, 0.05370308, 0.06775259, 0.09928139, 0.1278354, 0.169961, 0.2309736, 0.3181584, 0.4417554, 0.6164126, 1.211433", \
-            "0.04931315, 0.06047169, 0.07391805, 0.1034505, 0.1306955, 0.1716693, 0.2318764, 0.3186109, 0.4420323, 0.6166622, 1.211657");
+            "0.02294833, 0.0374901, 0.05801337, 0.1007441, 0.1369563, 0.1888566, 0.2631706, 0.3695528, 0.5218258, 0.7397616, 1.498187", \
+            "0.0230703, 0.0375703, 0.05805493, 0.1007536, 0.1369561, 0.1888552, 0.263175, 0.3695572, 0.5218163, 0.73977, 1.49818", \
+            "0.02338137, 0.03780051, 0.05820856, 0.1008375, 0.1370075, 0.1888833, 0.263187, 0.3695571, 0.5218258, 0.7397632, 1.498194", \
+            "0.02390937, 0.03816333, 0.05844698, 0.1009696, 0.1371105, 0.188972, 0.2632467, 0.3695935, 0.5218454, 0.7397713, 1.498178", \
+            "0.02524048, 0.03907569, 0.05902009, 0.1012864, 0.1373587, 0.1891598, 0.2634054, 0.36971, 0.5219203, 0.7398033, 1.498176", \
+            "0.02811761, 0.04111556, 0.0603188, 0.1019031, 0.1377746, 0.1894893, 0.2636999, 0.3699859, 0.5221411, 0.7399771, 1.498249", \
+            "0.03046874, 0.04286507, 0.06145584, 0.1024392, 0.1381029, 0.1897113, 0.2638848, 0.3701641, 0.5223242, 0.7401205, 1.49831", \
+            "0.03376192, 0.04556612, 0.06327781, 0.1032825, 0.1386, 0.1899869, 0.2640802, 0.3703597, 0.5225207, 0.7403252, 1.498447", \
+            "0.0379071, 0.04934316, 0.06609081, 0.1047023, 0.1394338, 0.1904332, 0.2643367, 0.3705572, 0.5227275, 0.7405407, 1.498632", \
+            "0.04303532, 0.05446372, 0.07024411, 0.1070108, 0.1408619, 0.1912016, 0.2647237, 0.3708108, 0.5229499, 0.7407716, 1.498848", \
+            "0.04931315, 0.06122824, 0.07625007, 0.1107754, 0.1432867, 0.1925522, 0.2653938, 0.3711586, 0.5232068, 0.7410237, 1.499118");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.03917201, 0.0485867, 0.05910438, 0.07750718, 0.09160999, 0.1107793, 0.1372454, 0.1743686, 0.2272325, 0.3032676, 0.5705867", \
-            "0.03917218, 0.04858735, 0.05910835, 0.07751442, 0.091614, 0.1107888, 0.1372495, 0.1743751, 0.2272348, 0.3032474, 0.5706238", \
-            "0.03917661, 0.04859637, 0.05912046, 0.07752681, 0.09162857, 0.1108032, 0.1372609, 0.1743717, 0.2272377, 0.3032725, 0.5706184", \
-            "0.03941825, 0.04884856, 0.0593661, 0.07774028, 0.09181264, 0.1109456, 0.1373714, 0.1744622, 0.2272771, 0.303298, 0.5706191", \
-            "0.03984276, 0.04928503, 0.05981269, 0.07819355, 0.09226385, 0.1113905, 0.1377987, 0.1748629, 0.227624, 0.3035671, 0.5706767", \
-            "0.0416672, 0.05114612, 0.06167763, 0.08002963, 0.09405298, 0.113081, 0.1393322, 0.1761794, 0.2286853, 0.3043558, 0.5710604", \
-            "0.04314496, 0.05276284, 0.06342437, 0.08186932, 0.09587025, 0.1148379, 0.1409916, 0.1777044, 0.2300387, 0.3054442, 0.5716246", \
-            "0.0453651, 0.05516486, 0.06592972, 0.08438739, 0.09837216, 0.1172876, 0.1433498, 0.1798776, 0.2319634, 0.3070926, 0.5725028", \
-            "0.04849458, 0.05850186, 0.06940039, 0.08796924, 0.1019561, 0.1208152, 0.1466964, 0.1829563, 0.2346667, 0.3093182, 0.5738294", \
-            "0.05307324, 0.06330461, 0.07436644, 0.09303729, 0.1070012, 0.1257525, 0.1514261, 0.1873204, 0.2384975, 0.3124461, 0.5756036", \
-            "0.05892068, 0.0695951, 0.08101301, 0.09994239, 0.1139123, 0.132528, 0.1578932, 0.1932664, 0.2436878, 0.3166926, 0.5778427");
+            "0.03917201, 0.04921569, 0.06076349, 0.08146928, 0.09767716, 0.1200979, 0.1516424, 0.196795, 0.262385, 0.3582886, 0.701993", \
+            "0.03917218, 0.04921716, 0.06076741, 0.08147723, 0.09768412, 0.1201021, 0.1516457, 0.1967958, 0.2623811, 0.3582909, 0.7019952", \
+            "0.03917661, 0.04922623, 0.06077928, 0.08149366, 0.09769961, 0.1201185, 0.151656, 0.1968155, 0.262387, 0.3582892, 0.7019883", \
+            "0.03941825, 0.0494782, 0.06102292, 0.0816944, 0.09787288, 0.12025, 0.151757, 0.1968817, 0.2624302, 0.3582878, 0.7019649", \
+            "0.03984276, 0.04991598, 0.06147053, 0.08215069, 0.09831272, 0.1206845, 0.152168, 0.1972558, 0.2627354, 0.358518, 0.7020782", \
+            "0.0416672, 0.05177773, 0.06333236, 0.08397582, 0.100081, 0.1223283, 0.1536227, 0.1984494, 0.2636577, 0.359203, 0.7023013", \
+            "0.04314496, 0.05340354, 0.06509725, 0.08580913, 0.1018759, 0.1240494, 0.1552281, 0.1998956, 0.2648761, 0.3601225, 0.7027038", \
+            "0.0453651, 0.05581451, 0.06760999, 0.08832649, 0.1043686, 0.1264677, 0.1575237, 0.2019641, 0.2666733, 0.3615833, 0.7034173", \
+            "0.04849458, 0.05916226, 0.0710968, 0.09191537, 0.1079398, 0.1299413, 0.1607643, 0.2048874, 0.2691705, 0.3635076, 0.7044975", \
+            "0.05307324, 0.06397697, 0.07607865, 0.09698509, 0.1129597, 0.1348106, 0.1653418, 0.2090112, 0.2726125, 0.3662658, 0.705891", \
+            "0.05892068, 0.07029391, 0.08276674, 0.1039034, 0.1198429, 0.1414882, 0.1716285, 0.2146557, 0.2773595, 0.3699502, 0.7077136");
         }
       }
     }

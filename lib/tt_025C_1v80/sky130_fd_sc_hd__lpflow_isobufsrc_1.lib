@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
     area : 6.256;
+    cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.06;
+      max_capacitance : 0.0721;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.07914999, 0.09665649, 0.1166633, 0.1522482, 0.1794132, 0.2157672, 0.2645145, 0.3300127, 0.4181435, 0.5368271, 0.9123508", \
-            "0.08686864, 0.1042602, 0.1242146, 0.1598225, 0.1870452, 0.223476, 0.2723155, 0.3378867, 0.4260858, 0.5448257, 0.9203469", \
-            "0.09413336, 0.1114517, 0.131345, 0.1669242, 0.1941549, 0.230624, 0.2795227, 0.3451777, 0.4334578, 0.5522805, 0.9279618", \
-            "0.105805, 0.1229978, 0.1428002, 0.17831, 0.2055364, 0.2420283, 0.2909834, 0.3567083, 0.4450668, 0.5639546, 0.9397446", \
-            "0.1226167, 0.1396644, 0.1593633, 0.1947705, 0.2219603, 0.2584447, 0.3074198, 0.3732077, 0.4616463, 0.5806229, 0.9566545", \
-            "0.1437931, 0.1607019, 0.180243, 0.2154711, 0.2425909, 0.279033, 0.3279883, 0.3938, 0.4822965, 0.6013568, 0.977499", \
-            "0.1559161, 0.1727819, 0.1922172, 0.2273186, 0.2543813, 0.2907694, 0.3396902, 0.4054848, 0.4939988, 0.6130931, 0.9894446", \
-            "0.1681734, 0.1851066, 0.2044513, 0.2393754, 0.266351, 0.302666, 0.3515309, 0.4172886, 0.505786, 0.6249067, 1.001398", \
-            "0.17995, 0.197145, 0.216446, 0.2511896, 0.2780566, 0.3142559, 0.363026, 0.4287172, 0.5171622, 0.6362616, 1.012758", \
-            "0.1899069, 0.2077635, 0.2271609, 0.2617189, 0.288445, 0.3245133, 0.3731601, 0.4387251, 0.5270829, 0.646122, 1.022521", \
-            "0.1955376, 0.2147327, 0.2345827, 0.269067, 0.2956284, 0.3315172, 0.3799969, 0.4454259, 0.5336617, 0.6526018, 1.028988");
+            "0.07914999, 0.09781707, 0.1197956, 0.1597662, 0.1907881, 0.2328001, 0.2898144, 0.3673578, 0.4729331, 0.6167992, 1.080426", \
+            "0.08686864, 0.1054156, 0.1273441, 0.1673545, 0.1984437, 0.2405411, 0.2976561, 0.3752673, 0.4809001, 0.6247836, 1.088439", \
+            "0.09413336, 0.1126031, 0.1344682, 0.1744561, 0.2055638, 0.2477111, 0.3048987, 0.3825897, 0.488321, 0.6323286, 1.096069", \
+            "0.105805, 0.1241419, 0.1459135, 0.1858393, 0.2169493, 0.2591327, 0.3163844, 0.3941677, 0.4999748, 0.6440018, 1.107889", \
+            "0.1226167, 0.1408015, 0.1624625, 0.2022869, 0.2333667, 0.2755554, 0.3328401, 0.4106936, 0.5165975, 0.6607311, 1.124931", \
+            "0.1437931, 0.1618286, 0.1833218, 0.2229626, 0.2539799, 0.2961268, 0.3534201, 0.4313097, 0.5372729, 0.6815148, 1.145674", \
+            "0.1559161, 0.1739023, 0.1952821, 0.2347937, 0.2657486, 0.3078501, 0.3651119, 0.4429966, 0.5489897, 0.6932986, 1.157752", \
+            "0.1681734, 0.1862242, 0.2074988, 0.2468203, 0.2776937, 0.3197271, 0.3769287, 0.4547893, 0.5607842, 0.7051334, 1.169789", \
+            "0.17995, 0.1982656, 0.219478, 0.2586021, 0.2893589, 0.331275, 0.3883917, 0.4661917, 0.5721487, 0.7164834, 1.18113", \
+            "0.1899069, 0.2089014, 0.2301845, 0.269089, 0.2997008, 0.3414825, 0.3984714, 0.4761573, 0.5820403, 0.7263197, 1.190882", \
+            "0.1955376, 0.2159202, 0.2376246, 0.2763904, 0.3068217, 0.3484207, 0.4052482, 0.4828011, 0.5885624, 0.732772, 1.197379");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.1071251, 0.11498, 0.1227197, 0.1347299, 0.143033, 0.1534546, 0.1666672, 0.1836227, 0.2056752, 0.2347256, 0.3252852", \
-            "0.1166026, 0.124458, 0.1322054, 0.1442325, 0.1525448, 0.1629761, 0.1761949, 0.1931585, 0.2152167, 0.2442748, 0.3348979", \
-            "0.1277923, 0.1356843, 0.1434718, 0.1555579, 0.1639004, 0.1743585, 0.1875988, 0.2045807, 0.226646, 0.2557056, 0.3462885", \
-            "0.1471532, 0.1551162, 0.1629699, 0.1751543, 0.1835597, 0.1940864, 0.2073943, 0.2244337, 0.2465512, 0.2756607, 0.3662602", \
-            "0.1819555, 0.1901599, 0.1982167, 0.2106657, 0.2192232, 0.2299097, 0.2433672, 0.2605292, 0.2827422, 0.3119078, 0.4025833", \
-            "0.2367179, 0.2455919, 0.2541789, 0.2672683, 0.2761778, 0.2872207, 0.3010365, 0.3185402, 0.3410262, 0.3703894, 0.4612875", \
-            "0.2742999, 0.283721, 0.2927807, 0.3064408, 0.3156527, 0.327002, 0.3411021, 0.3588487, 0.3815491, 0.4110895, 0.5021555", \
-            "0.3193151, 0.3294764, 0.3391886, 0.3536494, 0.363278, 0.3750317, 0.3895241, 0.4076393, 0.4306553, 0.4604193, 0.5516723", \
-            "0.3735502, 0.3846737, 0.3952608, 0.4108574, 0.4210878, 0.4334322, 0.4484885, 0.4671199, 0.4905712, 0.5206483, 0.6121822", \
-            "0.438683, 0.450904, 0.4625451, 0.4796297, 0.4907311, 0.5039549, 0.5198419, 0.5392224, 0.5633077, 0.5938662, 0.6858551", \
-            "0.5156221, 0.5289786, 0.5417299, 0.5604414, 0.5725498, 0.5868672, 0.6038321, 0.6241998, 0.6491422, 0.6804009, 0.7730927");
+            "0.1071251, 0.1154582, 0.1238509, 0.1370845, 0.1463634, 0.1581499, 0.1733, 0.1930422, 0.2191472, 0.2541052, 0.3656741", \
+            "0.1166026, 0.1249363, 0.1333382, 0.1465903, 0.1558788, 0.1676745, 0.1828316, 0.202583, 0.228692, 0.2636563, 0.375337", \
+            "0.1277923, 0.1361652, 0.1446112, 0.157925, 0.1672437, 0.1790665, 0.1942432, 0.2140057, 0.2401239, 0.2751017, 0.3866791", \
+            "0.1471532, 0.1556013, 0.164118, 0.1775405, 0.1869268, 0.1988192, 0.2140648, 0.2338874, 0.2600519, 0.2950545, 0.4066526", \
+            "0.1819555, 0.1906583, 0.1993923, 0.2130977, 0.2226457, 0.2347025, 0.2500927, 0.2700298, 0.2962774, 0.3313215, 0.442978", \
+            "0.2367179, 0.2461261, 0.2554224, 0.2698069, 0.2797217, 0.2921519, 0.3079097, 0.3281771, 0.3546688, 0.3898897, 0.50168", \
+            "0.2742999, 0.2842873, 0.294087, 0.3090716, 0.3193046, 0.3320456, 0.3480837, 0.3685893, 0.3952843, 0.4306666, 0.5426122", \
+            "0.3193151, 0.3300859, 0.3405809, 0.3564074, 0.3670697, 0.3802272, 0.3966657, 0.4175325, 0.4445168, 0.4800637, 0.5921568", \
+            "0.3735502, 0.3853392, 0.3967734, 0.4137997, 0.4250862, 0.438848, 0.4558554, 0.477226, 0.5046055, 0.5404159, 0.652676", \
+            "0.438683, 0.4516362, 0.4642069, 0.4828364, 0.4950353, 0.5096991, 0.5275357, 0.5496371, 0.5776025, 0.613824, 0.726379", \
+            "0.5156221, 0.5297804, 0.5435516, 0.5639429, 0.5772276, 0.59303, 0.6119577, 0.635026, 0.6638097, 0.7006436, 0.8136465");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.05057096, 0.07296217, 0.09917975, 0.1467551, 0.183551, 0.233143, 0.2999981, 0.3901389, 0.5117059, 0.6756457, 1.194957", \
-            "0.05061085, 0.07298057, 0.09919007, 0.1467569, 0.1835494, 0.2331428, 0.2999961, 0.3901447, 0.5117056, 0.6756464, 1.194958", \
-            "0.05072755, 0.07306717, 0.09925536, 0.1467951, 0.1835734, 0.2331555, 0.3000003, 0.3901442, 0.5117036, 0.6756339, 1.194948", \
-            "0.05089998, 0.07318984, 0.09935588, 0.1468678, 0.1836476, 0.2332156, 0.300043, 0.3901654, 0.511721, 0.6756485, 1.19496", \
-            "0.0513906, 0.07347172, 0.09957009, 0.1470636, 0.1838144, 0.2333564, 0.3001649, 0.3902542, 0.5117813, 0.6756845, 1.194956", \
-            "0.05260283, 0.07416594, 0.09999302, 0.147348, 0.1840757, 0.2336163, 0.3004179, 0.3904866, 0.5119618, 0.6758274, 1.195024", \
-            "0.05384211, 0.07486642, 0.1003949, 0.1475557, 0.1842496, 0.23378, 0.3005789, 0.3906395, 0.5121171, 0.675954, 1.195104", \
-            "0.05594442, 0.07613373, 0.1011106, 0.1478844, 0.1844727, 0.2339575, 0.3007464, 0.3908133, 0.5122952, 0.6761223, 1.195219", \
-            "0.05912571, 0.0782707, 0.1024183, 0.1484612, 0.1848383, 0.2342157, 0.3009519, 0.3910048, 0.5124721, 0.6763224, 1.195391", \
-            "0.06380052, 0.08180929, 0.1047344, 0.1495626, 0.1855151, 0.2346165, 0.3012284, 0.3912448, 0.5126928, 0.6765236, 1.195602", \
-            "0.07013748, 0.08729116, 0.1087818, 0.1516771, 0.1868192, 0.2353697, 0.3016804, 0.3915659, 0.5129801, 0.6767755, 1.195809");
+            "0.05057096, 0.07446801, 0.1033278, 0.156907, 0.1990317, 0.2564657, 0.3347911, 0.4416302, 0.5873631, 0.7861913, 1.427519", \
+            "0.05061085, 0.07448625, 0.1033345, 0.1569085, 0.1990302, 0.2564661, 0.3347936, 0.4416248, 0.5873648, 0.7861785, 1.427508", \
+            "0.05072755, 0.07457217, 0.1033971, 0.1569402, 0.1990484, 0.2564773, 0.3347895, 0.4416294, 0.5873655, 0.786192, 1.4275", \
+            "0.05089998, 0.07469058, 0.1034952, 0.1570172, 0.1991198, 0.2565282, 0.334826, 0.441649, 0.5873745, 0.7861845, 1.427523", \
+            "0.0513906, 0.07496496, 0.1037035, 0.1572033, 0.1992755, 0.2566587, 0.3349376, 0.441725, 0.5874187, 0.7862188, 1.427512", \
+            "0.05260283, 0.07563595, 0.1041025, 0.1574749, 0.1995483, 0.2569168, 0.3351799, 0.4419353, 0.5875846, 0.7863198, 1.427557", \
+            "0.05384211, 0.07631306, 0.1044757, 0.1576685, 0.1997165, 0.257078, 0.3353395, 0.4420862, 0.587728, 0.7864528, 1.427603", \
+            "0.05594442, 0.07753865, 0.1051359, 0.1579581, 0.1999136, 0.2572472, 0.3355117, 0.4422711, 0.5879084, 0.7866095, 1.427718", \
+            "0.05912571, 0.07961372, 0.1063478, 0.158461, 0.2002266, 0.2574821, 0.3357065, 0.4424567, 0.5880995, 0.7868077, 1.427842", \
+            "0.06380052, 0.08307462, 0.1085121, 0.1594137, 0.2007908, 0.2578225, 0.3359646, 0.4426779, 0.5882973, 0.7869983, 1.428063", \
+            "0.07013748, 0.08847377, 0.1123462, 0.1612576, 0.2018711, 0.2584398, 0.3363461, 0.4429739, 0.5885695, 0.7872461, 1.428274");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.02451222, 0.02995106, 0.035939, 0.04635033, 0.05420498, 0.06467864, 0.07880909, 0.09797389, 0.1241583, 0.1600382, 0.2761521", \
-            "0.02454752, 0.02998647, 0.03597267, 0.04637461, 0.05422306, 0.06471103, 0.07881819, 0.09795553, 0.1241518, 0.1599935, 0.2761655", \
-            "0.02493031, 0.03034353, 0.03629765, 0.04664311, 0.05444494, 0.064893, 0.07895815, 0.09807332, 0.1242324, 0.160056, 0.2762227", \
-            "0.02554948, 0.03093014, 0.03685351, 0.04715108, 0.05494022, 0.06535244, 0.07939702, 0.09845659, 0.1245635, 0.1603415, 0.2763405", \
-            "0.02719668, 0.03250248, 0.03832717, 0.04848956, 0.05616904, 0.0664697, 0.08034992, 0.09928799, 0.1251609, 0.1608245, 0.2765917", \
-            "0.0310387, 0.0362994, 0.04196672, 0.05180422, 0.05929354, 0.06936421, 0.08297411, 0.1015838, 0.1271132, 0.1623461, 0.2773349", \
-            "0.03411812, 0.039443, 0.04505688, 0.05471118, 0.06203263, 0.07187995, 0.08524066, 0.1035746, 0.1288209, 0.1637233, 0.2781081", \
-            "0.03816543, 0.04366656, 0.04928671, 0.05872282, 0.06583283, 0.07541039, 0.08846618, 0.1064093, 0.1312028, 0.1656121, 0.2791889", \
-            "0.0435391, 0.04932376, 0.055056, 0.06435478, 0.07124297, 0.08049051, 0.09308122, 0.1104613, 0.134658, 0.1684069, 0.2807652", \
-            "0.04983072, 0.05611515, 0.06223723, 0.07177013, 0.07857185, 0.08754405, 0.09967299, 0.1163783, 0.1396925, 0.1725414, 0.2829413", \
-            "0.05680387, 0.06362153, 0.0702334, 0.08028562, 0.08721133, 0.09607478, 0.1078562, 0.1239387, 0.1463784, 0.1781189, 0.2861472");
+            "0.02451222, 0.0303019, 0.03686332, 0.04852747, 0.05748526, 0.06961354, 0.08618866, 0.1090155, 0.1406556, 0.1844893, 0.3287333", \
+            "0.02454752, 0.03033689, 0.03689626, 0.0485484, 0.05750589, 0.06961893, 0.086171, 0.1090223, 0.1406013, 0.1844731, 0.3288061", \
+            "0.02493031, 0.03069407, 0.0372174, 0.04880565, 0.05772097, 0.06979967, 0.08632769, 0.1091103, 0.1407128, 0.1845603, 0.3288513", \
+            "0.02554948, 0.03127874, 0.03777142, 0.04931423, 0.05819357, 0.07024607, 0.08672848, 0.1094726, 0.1409984, 0.1847543, 0.328916", \
+            "0.02719668, 0.03284519, 0.03923111, 0.05061797, 0.05939208, 0.07129879, 0.08763103, 0.1102018, 0.1415301, 0.1851324, 0.3290787", \
+            "0.0310387, 0.03663446, 0.04284068, 0.05387881, 0.06244595, 0.07411484, 0.09013665, 0.1123292, 0.143315, 0.1864721, 0.3296442", \
+            "0.03411812, 0.03977797, 0.0459109, 0.0567367, 0.06510171, 0.07652545, 0.09226464, 0.1141713, 0.1448273, 0.187649, 0.3303856", \
+            "0.03816543, 0.04400593, 0.05013556, 0.06069256, 0.06882587, 0.0799404, 0.09533141, 0.1168114, 0.1469576, 0.1893368, 0.3312133", \
+            "0.0435391, 0.04967674, 0.0559059, 0.0662659, 0.07412821, 0.08486361, 0.09973444, 0.1206178, 0.1500997, 0.1918123, 0.3324434", \
+            "0.04983072, 0.05649542, 0.06313081, 0.07368012, 0.0813917, 0.09174978, 0.1060529, 0.1261508, 0.1546951, 0.1953951, 0.3342895", \
+            "0.05680387, 0.06403377, 0.07118815, 0.0822462, 0.09001839, 0.1001932, 0.1140062, 0.1333143, 0.1608422, 0.2003078, 0.336855");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.06195707, 0.07915392, 0.09877852, 0.1338354, 0.1607341, 0.196849, 0.2454039, 0.3107534, 0.3987695, 0.5173772, 0.8928412", \
-            "0.06901946, 0.08633232, 0.1060744, 0.1413749, 0.1684358, 0.2047244, 0.2534504, 0.3189587, 0.4071189, 0.5258467, 0.9014919", \
-            "0.07684578, 0.09448664, 0.1144978, 0.1500529, 0.1771785, 0.2135556, 0.2623979, 0.3280502, 0.416344, 0.5352081, 0.9110813", \
-            "0.09097805, 0.1091556, 0.1295737, 0.1655229, 0.192916, 0.2295515, 0.2785957, 0.3443282, 0.4327447, 0.5517544, 0.9279043", \
-            "0.1140738, 0.1343963, 0.1563755, 0.193999, 0.2221152, 0.2592322, 0.3086859, 0.3748826, 0.4636627, 0.5827803, 0.9592125", \
-            "0.1488045, 0.1736005, 0.1992637, 0.2413734, 0.2717655, 0.3112692, 0.3626253, 0.4302997, 0.5199832, 0.6399773, 1.017215", \
-            "0.1716519, 0.2003298, 0.2291572, 0.2751443, 0.3077492, 0.3493505, 0.4030224, 0.4726197, 0.5640619, 0.6849908, 1.063645", \
-            "0.1985456, 0.2319009, 0.2651562, 0.3166856, 0.3523637, 0.3971539, 0.4540178, 0.526844, 0.6211084, 0.7446128, 1.125688", \
-            "0.2309651, 0.270031, 0.3086154, 0.3678956, 0.4079438, 0.457289, 0.5187913, 0.5963719, 0.6951905, 0.8228577, 1.209809", \
-            "0.2709675, 0.3166577, 0.3616484, 0.4302249, 0.4763052, 0.5322438, 0.6003578, 0.6846752, 0.7903338, 0.9244322, 1.322665", \
-            "0.3205043, 0.3730643, 0.4252491, 0.5045577, 0.5575807, 0.6217874, 0.699207, 0.7927574, 0.9078381, 1.051348, 1.466871");
+            "0.06195707, 0.08029203, 0.1018549, 0.1412695, 0.1720214, 0.2138006, 0.2706398, 0.3480424, 0.4535188, 0.5973241, 1.060923", \
+            "0.06901946, 0.0874765, 0.1091717, 0.1488557, 0.1797831, 0.2217426, 0.2787543, 0.3563155, 0.4619315, 0.6058461, 1.069615", \
+            "0.07684578, 0.0956508, 0.1176226, 0.1575578, 0.1885513, 0.2306162, 0.2877614, 0.3654679, 0.4712255, 0.6152792, 1.079265", \
+            "0.09097805, 0.1103439, 0.1327603, 0.1731097, 0.2043785, 0.2467051, 0.3039907, 0.3818025, 0.4876929, 0.631892, 1.09616", \
+            "0.1140738, 0.1356951, 0.1597581, 0.2018083, 0.2337814, 0.2765459, 0.334278, 0.4125471, 0.5186763, 0.6629927, 1.127548", \
+            "0.1488045, 0.1751494, 0.203107, 0.2498826, 0.2842534, 0.3293423, 0.3889384, 0.4684196, 0.5754353, 0.720587, 1.185659", \
+            "0.1716519, 0.2020984, 0.2334168, 0.2843181, 0.3209972, 0.3683104, 0.4302064, 0.5116106, 0.6200656, 0.7659314, 1.232187", \
+            "0.1985456, 0.2339504, 0.270023, 0.3267907, 0.3666735, 0.4173811, 0.4824786, 0.5672535, 0.6784694, 0.8264537, 1.294948", \
+            "0.2309651, 0.2724123, 0.3142481, 0.3793419, 0.4237789, 0.4792988, 0.5493073, 0.6387734, 0.7547992, 0.9067505, 1.379883", \
+            "0.2709675, 0.3194496, 0.3681707, 0.443426, 0.4944143, 0.5567546, 0.6337409, 0.7302538, 0.8530842, 1.011819, 1.495051", \
+            "0.3205043, 0.3762915, 0.4328383, 0.5197464, 0.5784003, 0.6497997, 0.7365058, 0.8427117, 0.9752585, 1.143453, 1.643667");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.02080669, 0.02519519, 0.03011046, 0.03870053, 0.04522744, 0.05394221, 0.06560322, 0.08124024, 0.1022465, 0.1305043, 0.2198113", \
-            "0.02763873, 0.03277228, 0.03825024, 0.04741721, 0.05413298, 0.06297781, 0.07474573, 0.09039304, 0.111387, 0.1396372, 0.2289341", \
-            "0.03386603, 0.03957309, 0.0456104, 0.05575997, 0.06311786, 0.0726328, 0.08505324, 0.1012334, 0.1225656, 0.1509694, 0.2402317", \
-            "0.04317539, 0.05018969, 0.05747406, 0.06921704, 0.07750656, 0.0880377, 0.1014894, 0.1186947, 0.1411384, 0.1704298, 0.2607937", \
-            "0.05487512, 0.06419936, 0.07380032, 0.08884473, 0.09914355, 0.1119189, 0.1277858, 0.1475325, 0.1724748, 0.2040342, 0.2978998", \
-            "0.06766339, 0.08039301, 0.09331797, 0.1134043, 0.1271488, 0.1439333, 0.1642272, 0.1888305, 0.2188852, 0.255927, 0.3600977", \
-            "0.07368662, 0.08863385, 0.1038699, 0.1275212, 0.1434278, 0.1628536, 0.1864517, 0.2148242, 0.2488554, 0.2901695, 0.4035305", \
-            "0.07861628, 0.0961192, 0.1139941, 0.1418496, 0.1606258, 0.1832912, 0.2105258, 0.2434184, 0.2827996, 0.3296737, 0.4553632", \
-            "0.08137865, 0.1020849, 0.1231208, 0.1558509, 0.1779898, 0.2047636, 0.2368099, 0.2748911, 0.3205203, 0.3749489, 0.5169046", \
-            "0.08038618, 0.1048983, 0.1298454, 0.1685079, 0.1945413, 0.2261138, 0.2639915, 0.3090098, 0.3621001, 0.4251516, 0.5887413", \
-            "0.07359623, 0.1024854, 0.1319438, 0.1776759, 0.2084194, 0.2454674, 0.2899537, 0.3429675, 0.4055991, 0.4790611, 0.6683961");
+            "0.02080669, 0.02548259, 0.03087174, 0.0405083, 0.04795653, 0.05801927, 0.07164778, 0.09014558, 0.1152952, 0.1495301, 0.2597593", \
+            "0.02763873, 0.03310081, 0.03907746, 0.04928615, 0.0569093, 0.06710204, 0.0808072, 0.09929204, 0.1244326, 0.1586606, 0.2688768", \
+            "0.03386603, 0.03993579, 0.04652887, 0.05782946, 0.06611588, 0.07701668, 0.09135636, 0.1102995, 0.1357241, 0.1699821, 0.2801724", \
+            "0.04317539, 0.05063061, 0.0585611, 0.07156414, 0.08084901, 0.09282328, 0.1082038, 0.1282968, 0.1547466, 0.1898526, 0.3007328", \
+            "0.05487512, 0.06478445, 0.07521822, 0.09176348, 0.1032536, 0.1175903, 0.1355974, 0.1582837, 0.1872819, 0.2246274, 0.3386086", \
+            "0.06766339, 0.081186, 0.0952157, 0.1173257, 0.1325782, 0.151277, 0.1740075, 0.2019223, 0.2363914, 0.2793465, 0.4034973", \
+            "0.07368662, 0.0895656, 0.1061118, 0.1320802, 0.1497, 0.1713841, 0.1978054, 0.2296889, 0.2684688, 0.3160716, 0.4498198", \
+            "0.07861628, 0.09721023, 0.1166273, 0.1472304, 0.1679893, 0.1931321, 0.2236721, 0.2606979, 0.3051322, 0.3587584, 0.505363", \
+            "0.08137865, 0.1033744, 0.1262097, 0.16219, 0.1866811, 0.216401, 0.2520887, 0.2948824, 0.3464974, 0.4082251, 0.5723516", \
+            "0.08038618, 0.1064257, 0.1335112, 0.1759558, 0.2047815, 0.2398586, 0.2820718, 0.3323922, 0.3921497, 0.4638591, 0.651379", \
+            "0.07359623, 0.1042879, 0.1362771, 0.1864942, 0.2204571, 0.2615967, 0.3112334, 0.3705403, 0.4408031, 0.5236964, 0.7404043");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.05061133, 0.07298179, 0.09918711, 0.1467562, 0.1835477, 0.233141, 0.2999978, 0.3901444, 0.5117025, 0.6756392, 1.194969", \
-            "0.05151741, 0.07347135, 0.09944529, 0.1468184, 0.183559, 0.233143, 0.299998, 0.3901435, 0.5117068, 0.6756432, 1.194972", \
-            "0.05322967, 0.07513337, 0.1008417, 0.1477133, 0.184161, 0.2334652, 0.3001222, 0.3901499, 0.5117063, 0.6756397, 1.194962", \
-            "0.05639262, 0.07788362, 0.1032609, 0.1497253, 0.1859026, 0.2348204, 0.3011098, 0.3908072, 0.5120135, 0.6756914, 1.194972", \
-            "0.0644634, 0.08559613, 0.1102901, 0.1554317, 0.190763, 0.2389203, 0.3042885, 0.3930682, 0.513505, 0.6766889, 1.195067", \
-            "0.08149287, 0.1024831, 0.1266276, 0.1706276, 0.2049425, 0.2514926, 0.3149414, 0.4017104, 0.5200773, 0.6810403, 1.196651", \
-            "0.09515045, 0.1165726, 0.1409119, 0.1844359, 0.2182846, 0.2640401, 0.3265245, 0.4116394, 0.5281599, 0.687473, 1.199203", \
-            "0.1128683, 0.1353627, 0.1602356, 0.2040898, 0.2375031, 0.2827347, 0.3440111, 0.4279159, 0.5422116, 0.6988779, 1.205298", \
-            "0.1352272, 0.1596564, 0.1860802, 0.2309838, 0.2647416, 0.3098268, 0.3703572, 0.4525986, 0.56516, 0.7187917, 1.218236", \
-            "0.1628454, 0.1898091, 0.2188124, 0.266751, 0.3015598, 0.3472912, 0.4081406, 0.4894725, 0.6000222, 0.7510673, 1.241295", \
-            "0.1949404, 0.2254927, 0.2578175, 0.310756, 0.3482893, 0.396018, 0.4581998, 0.5403379, 0.649908, 0.7986429, 1.279897");
+            "0.05061133, 0.0744866, 0.103332, 0.1569072, 0.1990293, 0.2564648, 0.3347937, 0.4416296, 0.5873613, 0.7861882, 1.427511", \
+            "0.05151741, 0.0749574, 0.1035665, 0.1569459, 0.1990358, 0.2564649, 0.3347926, 0.4416307, 0.5873692, 0.7861769, 1.427498", \
+            "0.05322967, 0.07661383, 0.104913, 0.1577546, 0.1995298, 0.2567091, 0.3348532, 0.4416316, 0.5873657, 0.78619, 1.427501", \
+            "0.05639262, 0.07933426, 0.1072842, 0.1597125, 0.2011475, 0.2578966, 0.3357148, 0.4421196, 0.5875313, 0.786186, 1.42751", \
+            "0.0644634, 0.08700005, 0.1142304, 0.1651378, 0.2057526, 0.2616742, 0.3384835, 0.4439849, 0.5887711, 0.7869444, 1.427523", \
+            "0.08149287, 0.1038873, 0.1304551, 0.1800463, 0.219474, 0.2735624, 0.3482589, 0.4517352, 0.5941188, 0.7902811, 1.428641", \
+            "0.09515045, 0.1179942, 0.1447393, 0.1937556, 0.2324829, 0.2858016, 0.3592165, 0.4607653, 0.6015233, 0.7955165, 1.430395", \
+            "0.1128683, 0.1368098, 0.1641126, 0.2133651, 0.2515726, 0.3041151, 0.3762758, 0.4760803, 0.6141831, 0.8058189, 1.434934", \
+            "0.1352272, 0.1612282, 0.1900865, 0.2403416, 0.2788748, 0.3308539, 0.4020761, 0.5000017, 0.6357624, 0.8237089, 1.445058", \
+            "0.1628454, 0.1915427, 0.2231987, 0.2764446, 0.3159712, 0.3685894, 0.439506, 0.5362178, 0.6693025, 0.8540342, 1.465355", \
+            "0.1949404, 0.2274273, 0.2626936, 0.321349, 0.3634633, 0.4179234, 0.4899718, 0.5868409, 0.7184107, 0.8995347, 1.499757");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.015121, 0.0199926, 0.02572296, 0.03624157, 0.0444529, 0.05554065, 0.07051932, 0.0908181, 0.1182024, 0.1551429, 0.2722745", \
-            "0.01819569, 0.02321252, 0.02880858, 0.03876241, 0.04653344, 0.05709881, 0.0715608, 0.0913951, 0.1184901, 0.1552667, 0.2722633", \
-            "0.02090354, 0.02609048, 0.03204882, 0.04246369, 0.05043467, 0.06102486, 0.07531616, 0.09464066, 0.1208795, 0.1568559, 0.2726721", \
-            "0.02703097, 0.03269525, 0.03883946, 0.04933397, 0.05724998, 0.0677485, 0.08191009, 0.1009458, 0.1267276, 0.161939, 0.2753368", \
-            "0.03756738, 0.04452141, 0.05162958, 0.06331229, 0.07179822, 0.08266481, 0.09693055, 0.1156742, 0.1408748, 0.1747483, 0.2846526", \
-            "0.05388468, 0.06290127, 0.07208729, 0.08660896, 0.09650415, 0.1088843, 0.1245162, 0.1446041, 0.1703851, 0.2042156, 0.3103723", \
-            "0.06524667, 0.07591273, 0.08644512, 0.1028546, 0.1141833, 0.1280225, 0.144972, 0.1662423, 0.1934235, 0.2282012, 0.3344364", \
-            "0.07919678, 0.09177457, 0.1041835, 0.1229838, 0.1356922, 0.1514326, 0.170624, 0.1938355, 0.2227703, 0.2594388, 0.3678461", \
-            "0.09676812, 0.1115759, 0.1261848, 0.1483065, 0.1629569, 0.1805831, 0.2022768, 0.2287377, 0.2605645, 0.2998698, 0.4128552", \
-            "0.1187463, 0.1365474, 0.1537417, 0.1797492, 0.1969765, 0.2175803, 0.2420615, 0.2718051, 0.3081236, 0.3517187, 0.472049", \
-            "0.1454621, 0.1669166, 0.1875414, 0.2180405, 0.2381966, 0.2623198, 0.2909658, 0.3247921, 0.3653598, 0.414877, 0.5466162");
+            "0.015121, 0.02031752, 0.0266297, 0.03849867, 0.04790712, 0.06075537, 0.07835459, 0.1023862, 0.1352324, 0.1800857, 0.3248106", \
+            "0.01819569, 0.02354753, 0.02967824, 0.0408966, 0.04982374, 0.06210944, 0.07918085, 0.1028185, 0.1354161, 0.1801351, 0.3248001", \
+            "0.02090354, 0.026439, 0.03297504, 0.0446694, 0.05374924, 0.065999, 0.08275781, 0.1057093, 0.1374523, 0.1813093, 0.3248912", \
+            "0.02703097, 0.03305814, 0.03977233, 0.0515397, 0.06052496, 0.07268395, 0.08924788, 0.1117996, 0.1429531, 0.1857634, 0.3268056", \
+            "0.03756738, 0.04495525, 0.05270195, 0.06568794, 0.07525432, 0.0876755, 0.1042091, 0.1263445, 0.1565001, 0.1978046, 0.3345886", \
+            "0.05388468, 0.06345862, 0.07345374, 0.08943527, 0.1004523, 0.1144528, 0.132385, 0.1555831, 0.1861475, 0.2267585, 0.3582782", \
+            "0.06524667, 0.07656562, 0.08797429, 0.1060905, 0.1186592, 0.1340832, 0.153382, 0.1779184, 0.2096387, 0.2511959, 0.3817273", \
+            "0.07919678, 0.09254365, 0.1059846, 0.1265898, 0.140763, 0.1583651, 0.1798764, 0.2063629, 0.2399065, 0.283203, 0.4147667", \
+            "0.09676812, 0.1124814, 0.1283049, 0.1525214, 0.1686675, 0.1883784, 0.2128369, 0.2426676, 0.2790429, 0.32491, 0.4610499", \
+            "0.1187463, 0.1376208, 0.1562326, 0.1847057, 0.2036864, 0.2264832, 0.2538716, 0.2876551, 0.3288971, 0.3788841, 0.5222708", \
+            "0.1454621, 0.1682101, 0.1904934, 0.2238379, 0.246052, 0.2727408, 0.3045717, 0.342442, 0.3888594, 0.4455331, 0.5995625");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
     area : 23.7728;
+    cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.47;
+      max_capacitance : 0.3938;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.1264167, 0.1326336, 0.1426226, 0.1653525, 0.185942, 0.2170611, 0.2642837, 0.3362223, 0.4461387, 0.6143878, 1.267484", \
-            "0.1352043, 0.1414038, 0.151367, 0.1740593, 0.1946392, 0.2257644, 0.2730109, 0.3449813, 0.4549368, 0.6232277, 1.276394", \
-            "0.1445027, 0.1506958, 0.1606483, 0.1833213, 0.2038952, 0.2350282, 0.2822977, 0.3543009, 0.4642843, 0.632587, 1.285776", \
-            "0.1594276, 0.1656162, 0.1755555, 0.1981959, 0.2187515, 0.2498784, 0.2971704, 0.3692237, 0.4792683, 0.647639, 1.300941", \
-            "0.1827706, 0.1889738, 0.1989257, 0.2215641, 0.2421055, 0.2732215, 0.3205232, 0.3926215, 0.5027368, 0.6711782, 1.324491", \
-            "0.2144326, 0.2207091, 0.2307428, 0.2534671, 0.2740325, 0.3051497, 0.352446, 0.424573, 0.5347549, 0.7032865, 1.356783", \
-            "0.2333709, 0.2397226, 0.2498464, 0.2726839, 0.2932886, 0.3244205, 0.3717145, 0.4438395, 0.5540455, 0.7226295, 1.37625", \
-            "0.2537362, 0.2601916, 0.2704458, 0.2934618, 0.3141414, 0.3453128, 0.3926077, 0.4647237, 0.574935, 0.743549, 1.397259", \
-            "0.2752757, 0.2818901, 0.2923431, 0.3156359, 0.3364384, 0.3676824, 0.4149935, 0.4870947, 0.5972962, 0.7659198, 1.419723", \
-            "0.2968087, 0.3036621, 0.3144234, 0.3381671, 0.3591871, 0.3905783, 0.4379352, 0.5100119, 0.6201881, 0.7888093, 1.442743", \
-            "0.3164469, 0.3236251, 0.3348157, 0.3592186, 0.3805816, 0.4122327, 0.4597087, 0.5317829, 0.6419086, 0.8105033, 1.464478");
+            "0.1264167, 0.1323093, 0.1415209, 0.1620527, 0.1803719, 0.2077444, 0.2487931, 0.310588, 0.4039017, 0.5451069, 1.083419", \
+            "0.1352043, 0.1410803, 0.1502679, 0.1707627, 0.1890703, 0.2164445, 0.2575121, 0.3193356, 0.4126864, 0.553933, 1.092324", \
+            "0.1445027, 0.1503726, 0.1595502, 0.180027, 0.1983271, 0.2257043, 0.2667898, 0.328645, 0.4220276, 0.563294, 1.101722", \
+            "0.1594276, 0.1652935, 0.1744592, 0.1949053, 0.2131869, 0.240554, 0.2816538, 0.3435507, 0.436989, 0.5783171, 1.116825", \
+            "0.1827706, 0.1886503, 0.1978285, 0.218276, 0.2365446, 0.2638979, 0.3050011, 0.3669306, 0.4604313, 0.6018315, 1.140374", \
+            "0.2144326, 0.2203824, 0.2296384, 0.2501714, 0.2684672, 0.295829, 0.336923, 0.3988699, 0.4924242, 0.633908, 1.172645", \
+            "0.2333709, 0.2393922, 0.2487337, 0.2693775, 0.2877167, 0.3150983, 0.356192, 0.4181347, 0.5117041, 0.6532287, 1.192102", \
+            "0.2537362, 0.2598563, 0.2693205, 0.2901376, 0.3085546, 0.3359842, 0.3770884, 0.4390202, 0.5325892, 0.6741356, 1.213098", \
+            "0.2752757, 0.2815472, 0.2911989, 0.3122825, 0.3308269, 0.3583409, 0.3994752, 0.4613973, 0.55495, 0.6965009, 1.235536", \
+            "0.2968087, 0.3033077, 0.3132492, 0.334765, 0.3535295, 0.3812084, 0.4224135, 0.4843239, 0.577847, 0.719385, 1.258499", \
+            "0.3164469, 0.323255, 0.333599, 0.3557424, 0.3748485, 0.4028073, 0.4441682, 0.5061047, 0.5995854, 0.7410848, 1.280209");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.1310729, 0.1335564, 0.1373579, 0.1453297, 0.1519486, 0.1611932, 0.1740684, 0.19209, 0.2176615, 0.2546624, 0.3918604", \
-            "0.1410661, 0.1435483, 0.1473511, 0.1553268, 0.1619476, 0.1711959, 0.1840712, 0.2020934, 0.2276627, 0.2646669, 0.4019207", \
-            "0.1526781, 0.1551686, 0.1589827, 0.1669801, 0.1736156, 0.1828788, 0.1957713, 0.2138063, 0.2393843, 0.2763921, 0.4136066", \
-            "0.1721483, 0.1746601, 0.1785077, 0.1865701, 0.1932535, 0.2025769, 0.2155372, 0.2336419, 0.2592845, 0.2963386, 0.433536", \
-            "0.207288, 0.2098519, 0.2137758, 0.2219849, 0.2287754, 0.2382261, 0.2513221, 0.2695588, 0.2953192, 0.3324648, 0.4697817", \
-            "0.2636572, 0.2663673, 0.2705052, 0.2791178, 0.2862029, 0.2960077, 0.3095072, 0.3281655, 0.3543051, 0.3917584, 0.5294003", \
-            "0.3025882, 0.305434, 0.3097701, 0.3187581, 0.3261101, 0.3362265, 0.3500679, 0.3690789, 0.3955655, 0.4333156, 0.5712361", \
-            "0.3492758, 0.3523041, 0.3569145, 0.366433, 0.3741659, 0.384742, 0.3990945, 0.4186391, 0.4456267, 0.4837699, 0.6221029", \
-            "0.4054829, 0.4087548, 0.41373, 0.423983, 0.4322751, 0.4435312, 0.4586469, 0.4789636, 0.5066726, 0.5454176, 0.6843488", \
-            "0.4724486, 0.4760335, 0.4814865, 0.4927213, 0.5017837, 0.5140157, 0.5302585, 0.5517444, 0.5805261, 0.6201683, 0.7600412", \
-            "0.5503344, 0.554255, 0.5602245, 0.5725288, 0.5824554, 0.5958322, 0.6135001, 0.6365755, 0.6669078, 0.707864, 0.8491718");
+            "0.1310729, 0.1334295, 0.1369487, 0.1442212, 0.1502033, 0.1585027, 0.1699635, 0.1858291, 0.208028, 0.2396269, 0.3535447", \
+            "0.1410661, 0.1434211, 0.1469416, 0.1542184, 0.1602027, 0.1685048, 0.1799677, 0.1958328, 0.2180317, 0.2496286, 0.3635988", \
+            "0.1526781, 0.1550412, 0.1585727, 0.1658687, 0.1718663, 0.1801842, 0.1916624, 0.2075416, 0.2297491, 0.2613527, 0.3753154", \
+            "0.1721483, 0.1745314, 0.1780937, 0.1854501, 0.1914936, 0.1998676, 0.2114093, 0.2273566, 0.2496283, 0.2812906, 0.3952494", \
+            "0.207288, 0.2097211, 0.2133541, 0.2208452, 0.2269894, 0.2354815, 0.2471538, 0.2632327, 0.2856269, 0.3173801, 0.4314705", \
+            "0.2636572, 0.2662285, 0.2700617, 0.2779259, 0.2843411, 0.2931663, 0.3052218, 0.3217119, 0.3444921, 0.376573, 0.4910348", \
+            "0.3025882, 0.3052878, 0.309305, 0.3175187, 0.324182, 0.3333001, 0.3456827, 0.3625142, 0.3856389, 0.4180332, 0.5328693", \
+            "0.3492758, 0.3521485, 0.3564199, 0.3651221, 0.3721416, 0.3816909, 0.3945596, 0.4119097, 0.4355402, 0.468366, 0.5836691", \
+            "0.4054829, 0.4085868, 0.4131965, 0.4225732, 0.4301098, 0.4402952, 0.4538905, 0.4719977, 0.4963544, 0.5298079, 0.6458813", \
+            "0.4724486, 0.4758502, 0.4809029, 0.4911784, 0.4994193, 0.5105076, 0.5251739, 0.5444206, 0.5698623, 0.6042613, 0.7214728", \
+            "0.5503344, 0.5540542, 0.5595845, 0.5708385, 0.5798678, 0.5920005, 0.6079839, 0.6287539, 0.6557456, 0.6915192, 0.8104575");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.052274, 0.059702, 0.0720465, 0.1012995, 0.128605, 0.1706223, 0.2352275, 0.334454, 0.486732, 0.7203035, 1.628135", \
-            "0.0522898, 0.05971707, 0.07206068, 0.1013103, 0.1286119, 0.1706274, 0.2352277, 0.3344552, 0.486732, 0.720307, 1.628135", \
-            "0.0523783, 0.05979841, 0.07212998, 0.1013592, 0.128646, 0.1706468, 0.2352384, 0.3344563, 0.4867323, 0.7203016, 1.628134", \
-            "0.05254326, 0.05995441, 0.07227015, 0.1014637, 0.1287283, 0.1707022, 0.2352675, 0.3344738, 0.4867352, 0.7203073, 1.628125", \
-            "0.05295971, 0.0603432, 0.07261602, 0.1017284, 0.1289299, 0.1708405, 0.2353465, 0.3345147, 0.4867533, 0.7203168, 1.628136", \
-            "0.05388177, 0.06121001, 0.07339711, 0.1023188, 0.1293862, 0.1711609, 0.235547, 0.3346266, 0.4868201, 0.7203539, 1.628134", \
-            "0.05472316, 0.06200375, 0.07411235, 0.1028686, 0.1298173, 0.1714536, 0.2357263, 0.3347177, 0.4868779, 0.7203889, 1.628152", \
-            "0.05588275, 0.06310807, 0.07511979, 0.1036642, 0.1304462, 0.1718987, 0.2359942, 0.3348601, 0.4869501, 0.7204422, 1.628179", \
-            "0.05766322, 0.06479263, 0.07665192, 0.1048712, 0.1314085, 0.1725799, 0.2364058, 0.3350706, 0.4870521, 0.7205068, 1.628217", \
-            "0.06037696, 0.06738297, 0.0790407, 0.1068073, 0.1329772, 0.1737096, 0.2371008, 0.3354179, 0.4871967, 0.720591, 1.628274", \
-            "0.06413214, 0.07100277, 0.08243004, 0.1096488, 0.1353496, 0.1754888, 0.2382416, 0.3360151, 0.4874495, 0.7207003, 1.628341");
+            "0.052274, 0.05930838, 0.07066541, 0.09698148, 0.1211669, 0.1579782, 0.2139636, 0.2990315, 0.4281649, 0.6240886, 1.37218", \
+            "0.0522898, 0.059324, 0.07067908, 0.09699232, 0.1211744, 0.1579826, 0.2139648, 0.2990323, 0.4281652, 0.6240901, 1.372174", \
+            "0.0523783, 0.05940528, 0.07075061, 0.09704319, 0.1212127, 0.1580065, 0.213978, 0.299036, 0.4281668, 0.6240882, 1.372176", \
+            "0.05254326, 0.05956202, 0.07089228, 0.09715409, 0.1212999, 0.1580676, 0.2140133, 0.2990525, 0.4281729, 0.6240934, 1.372172", \
+            "0.05295971, 0.05995183, 0.07124193, 0.09742781, 0.1215181, 0.1582238, 0.2141081, 0.2991089, 0.4282001, 0.6240999, 1.372185", \
+            "0.05388177, 0.06082175, 0.07203303, 0.09804444, 0.1220059, 0.1585793, 0.2143387, 0.2992383, 0.4282756, 0.6241522, 1.37219", \
+            "0.05472316, 0.06161888, 0.07275681, 0.09861542, 0.1224646, 0.1589071, 0.2145448, 0.2993541, 0.4283416, 0.6241944, 1.372204", \
+            "0.05588275, 0.06272501, 0.07377473, 0.09944138, 0.1231361, 0.1593998, 0.2148606, 0.2995267, 0.4284295, 0.6242485, 1.372242", \
+            "0.05766322, 0.06441502, 0.07532328, 0.1006919, 0.1241602, 0.1601548, 0.2153446, 0.2997901, 0.4285556, 0.6243287, 1.372283", \
+            "0.06037696, 0.06701167, 0.07773477, 0.1026912, 0.1258226, 0.1614011, 0.2161601, 0.3002346, 0.4287554, 0.6244211, 1.372349", \
+            "0.06413214, 0.07063858, 0.08114963, 0.1056123, 0.1283165, 0.1633405, 0.2174801, 0.3009811, 0.4290999, 0.6245633, 1.372424");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.0301318, 0.03224337, 0.03555522, 0.04287015, 0.04934794, 0.05901901, 0.0735625, 0.09567393, 0.1296504, 0.1823246, 0.3920182", \
-            "0.03014329, 0.03225449, 0.0355684, 0.04288041, 0.04935528, 0.05902577, 0.0735664, 0.0956752, 0.1296699, 0.1823217, 0.3920144", \
-            "0.03032157, 0.03242835, 0.03573076, 0.04302723, 0.0494888, 0.05913803, 0.07366036, 0.09574858, 0.1297146, 0.1823718, 0.3920005", \
-            "0.03073241, 0.03284507, 0.03615517, 0.04344419, 0.04990383, 0.05953535, 0.07402598, 0.09608043, 0.1299982, 0.1825876, 0.3920693", \
-            "0.0317821, 0.03390197, 0.03721026, 0.04447399, 0.05089182, 0.06045744, 0.07486059, 0.09679133, 0.1305516, 0.1830017, 0.3922048", \
-            "0.03463039, 0.03677809, 0.04010341, 0.04733868, 0.05369178, 0.06314096, 0.077361, 0.0990278, 0.1324355, 0.1844503, 0.3928632", \
-            "0.03716384, 0.03935364, 0.04271869, 0.04995164, 0.05624582, 0.06558062, 0.079612, 0.1010518, 0.1341776, 0.1858471, 0.3934577", \
-            "0.04058805, 0.0428573, 0.04630512, 0.05360184, 0.05987176, 0.06910262, 0.0829306, 0.1040244, 0.1367258, 0.1878501, 0.3944065", \
-            "0.04519593, 0.04759516, 0.05120512, 0.05869864, 0.06501116, 0.07416309, 0.08775526, 0.1084231, 0.1404904, 0.1908899, 0.3957883", \
-            "0.05107089, 0.05368646, 0.05758366, 0.06551254, 0.0720249, 0.0812596, 0.09468374, 0.1148693, 0.1461029, 0.195387, 0.397896", \
-            "0.05761259, 0.06048996, 0.06474817, 0.07328867, 0.08017431, 0.08974156, 0.1032956, 0.123236, 0.1537171, 0.2017662, 0.4009665");
+            "0.0301318, 0.03213365, 0.03519364, 0.04182089, 0.0476055, 0.05613405, 0.06880207, 0.08779524, 0.116556, 0.1605598, 0.3323499", \
+            "0.03014329, 0.0321462, 0.03520587, 0.04183208, 0.04761362, 0.05614274, 0.0688038, 0.0877958, 0.1165573, 0.1605509, 0.3323826", \
+            "0.03032157, 0.03231816, 0.03537213, 0.04197923, 0.04775023, 0.05626057, 0.06890125, 0.0878658, 0.1166189, 0.1605993, 0.3323581", \
+            "0.03073241, 0.0327365, 0.03579149, 0.04240312, 0.04816268, 0.0566591, 0.06927998, 0.08821343, 0.1169289, 0.1608329, 0.3324897", \
+            "0.0317821, 0.03379267, 0.03685012, 0.04343648, 0.04916641, 0.05760525, 0.07014296, 0.08897093, 0.1175322, 0.161293, 0.3326995", \
+            "0.03463039, 0.03666735, 0.03974309, 0.04630595, 0.0519836, 0.06032501, 0.07270067, 0.09129396, 0.1195452, 0.1629315, 0.3334561", \
+            "0.03716384, 0.03924247, 0.04235387, 0.04892375, 0.05455568, 0.06280101, 0.07501347, 0.09339071, 0.121381, 0.1644296, 0.3342015", \
+            "0.04058805, 0.04274107, 0.04593464, 0.0525736, 0.05819398, 0.06635027, 0.07840006, 0.09649066, 0.1240844, 0.1666515, 0.3352967", \
+            "0.04519593, 0.04747302, 0.05081948, 0.05765432, 0.06333262, 0.07145449, 0.08330928, 0.1010444, 0.1280901, 0.1699574, 0.3370418", \
+            "0.05107089, 0.05355449, 0.05717008, 0.06441931, 0.07030657, 0.07855046, 0.09032796, 0.1076644, 0.1340017, 0.1748822, 0.3396023", \
+            "0.05761259, 0.06034405, 0.06429784, 0.07212325, 0.07836715, 0.08694753, 0.09893037, 0.1161625, 0.1419353, 0.1817738, 0.3434385");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.04891216, 0.05524901, 0.06536548, 0.08817161, 0.1087319, 0.1397703, 0.1868757, 0.2586791, 0.3684607, 0.5365907, 1.189502", \
-            "0.05582402, 0.06205432, 0.07215666, 0.09510708, 0.1159126, 0.1473176, 0.1948316, 0.2670173, 0.3771116, 0.5454789, 1.198685", \
-            "0.0636772, 0.07017995, 0.08067271, 0.1042486, 0.1253081, 0.1569153, 0.2046028, 0.277079, 0.3874946, 0.5561457, 1.209762", \
-            "0.07891096, 0.08591344, 0.09687204, 0.1210774, 0.142625, 0.1748328, 0.2232217, 0.2960309, 0.4066534, 0.5755943, 1.229739", \
-            "0.1039085, 0.1121962, 0.1250149, 0.152179, 0.1754268, 0.209118, 0.2585234, 0.3324024, 0.4440579, 0.6131555, 1.267783", \
-            "0.1406794, 0.1515046, 0.1676752, 0.201018, 0.2285094, 0.266903, 0.3211715, 0.3989076, 0.5125729, 0.6837666, 1.339046", \
-            "0.1652838, 0.1777713, 0.1965407, 0.2345141, 0.2653172, 0.3077629, 0.3664069, 0.4486127, 0.5663252, 0.7391788, 1.396517", \
-            "0.1952055, 0.2094334, 0.2309702, 0.2748243, 0.3097928, 0.3574675, 0.4222306, 0.5110363, 0.6350708, 0.8131005, 1.474732", \
-            "0.2326539, 0.2488925, 0.2733822, 0.3237133, 0.3641696, 0.4184677, 0.4912473, 0.5891711, 0.7229946, 0.9099496, 1.581135", \
-            "0.2801004, 0.2985411, 0.3265148, 0.3838647, 0.4303396, 0.4931643, 0.5761665, 0.6860731, 0.8331553, 1.034256, 1.724631", \
-            "0.3394911, 0.3602341, 0.3918343, 0.4570692, 0.5098389, 0.5817352, 0.6774579, 0.8023716, 0.966649, 1.186048, 1.911934");
+            "0.04891216, 0.05491881, 0.06425343, 0.08487105, 0.1031741, 0.1304782, 0.1714213, 0.233087, 0.3262685, 0.4673524, 1.005451", \
+            "0.05582402, 0.06172799, 0.07103988, 0.09177582, 0.1102842, 0.137924, 0.1792615, 0.2413128, 0.3348224, 0.4761645, 1.014588", \
+            "0.0636772, 0.06983935, 0.07951682, 0.1008508, 0.1196134, 0.1475048, 0.188966, 0.2512766, 0.3450956, 0.4867318, 1.025602", \
+            "0.07891096, 0.0855505, 0.0957, 0.1175757, 0.1368532, 0.1652157, 0.2073932, 0.2702011, 0.3641734, 0.5060775, 1.045481", \
+            "0.1039085, 0.1117699, 0.1236311, 0.1483329, 0.169285, 0.1991251, 0.242445, 0.3061716, 0.4013187, 0.5435827, 1.083407", \
+            "0.1406794, 0.1509547, 0.1659484, 0.1964322, 0.221262, 0.255662, 0.3038614, 0.3716337, 0.4692633, 0.6134869, 1.154631", \
+            "0.1652838, 0.1771357, 0.1945425, 0.2293055, 0.2572603, 0.2954329, 0.3476679, 0.4201491, 0.5218871, 0.6684707, 1.212136", \
+            "0.1952055, 0.2087069, 0.2286706, 0.2688405, 0.3006792, 0.3437322, 0.4017062, 0.4802519, 0.5885845, 0.7410224, 1.289964", \
+            "0.2326539, 0.2480648, 0.2707625, 0.3168125, 0.3536353, 0.4029343, 0.4683746, 0.5555608, 0.672988, 0.8345183, 1.394639", \
+            "0.2801004, 0.297599, 0.323523, 0.3759793, 0.4182028, 0.4751623, 0.5502501, 0.6486704, 0.7788333, 0.9537792, 1.536294", \
+            "0.3394911, 0.3591728, 0.3884466, 0.4481016, 0.4960392, 0.5610658, 0.6475439, 0.7600161, 0.9063439, 1.099175, 1.717386");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.01659863, 0.0180386, 0.02022983, 0.02493432, 0.02908954, 0.03530194, 0.04468351, 0.0589838, 0.08085918, 0.114358, 0.2444464", \
-            "0.02125874, 0.02307475, 0.02584628, 0.03164845, 0.03652502, 0.04343726, 0.05336423, 0.06796587, 0.08996189, 0.1234571, 0.253559", \
-            "0.02534486, 0.02754988, 0.03083471, 0.03752951, 0.04303482, 0.05073623, 0.06173284, 0.07746932, 0.1004325, 0.1344621, 0.2646338", \
-            "0.02999952, 0.03293092, 0.03729923, 0.04603379, 0.05290466, 0.06222813, 0.07492479, 0.09242443, 0.1170521, 0.1527299, 0.2846", \
-            "0.03399124, 0.03807419, 0.04410286, 0.05598213, 0.0652615, 0.07767182, 0.09391877, 0.1153347, 0.1440753, 0.1836252, 0.3208926", \
-            "0.03466637, 0.04034631, 0.04870721, 0.06520245, 0.0780837, 0.09500977, 0.116881, 0.1452573, 0.1816815, 0.2293566, 0.3821302", \
-            "0.03213511, 0.03888371, 0.04882478, 0.06837239, 0.08355487, 0.1035758, 0.1293993, 0.1623091, 0.2046092, 0.2586538, 0.4251756", \
-            "0.02630539, 0.03430931, 0.04610587, 0.06932047, 0.08729796, 0.1108571, 0.1413394, 0.180062, 0.2290018, 0.2914747, 0.4763083", \
-            "0.01545263, 0.02494662, 0.03895218, 0.06654113, 0.08792136, 0.1158827, 0.1517946, 0.1975467, 0.2549898, 0.3273233, 0.5368456", \
-            "-0.002854192, 0.008398537, 0.02501828, 0.05781355, 0.0832577, 0.1165563, 0.1592314, 0.2131988, 0.2811576, 0.3657472, 0.6070047", \
-            "-0.03127126, -0.01794876, 0.001700202, 0.04048447, 0.07063484, 0.1101338, 0.160798, 0.2246759, 0.3045972, 0.4043739, 0.6839243");
+            "0.01659863, 0.01796503, 0.0199937, 0.02426236, 0.02796992, 0.0334511, 0.04160496, 0.05388548, 0.07245112, 0.1005592, 0.207774", \
+            "0.02125874, 0.02298183, 0.02554841, 0.03083848, 0.03523372, 0.04140782, 0.05016217, 0.06278811, 0.08154482, 0.1096666, 0.2168875", \
+            "0.02534486, 0.02743877, 0.03048473, 0.03660636, 0.04158588, 0.04847644, 0.05820341, 0.07193904, 0.09172964, 0.120512, 0.2279551", \
+            "0.02999952, 0.03278237, 0.03683569, 0.04485151, 0.05111467, 0.05954801, 0.07089998, 0.08634515, 0.1078022, 0.1382572, 0.2478509", \
+            "0.03399124, 0.03786795, 0.04346614, 0.05438812, 0.06284833, 0.0741269, 0.08886409, 0.1080421, 0.1334435, 0.1677736, 0.2833188", \
+            "0.03466637, 0.04005968, 0.04782561, 0.06297635, 0.07475516, 0.09020602, 0.1100686, 0.1356778, 0.1683965, 0.2105364, 0.341832", \
+            "0.03213511, 0.03854316, 0.04777635, 0.0657485, 0.0796259, 0.09788693, 0.1214078, 0.1512007, 0.1892301, 0.2374649, 0.3818446", \
+            "0.02630539, 0.03390537, 0.0448614, 0.06620205, 0.0826614, 0.1041579, 0.1318977, 0.1670849, 0.2111891, 0.2671392, 0.429142", \
+            "0.01545263, 0.02446719, 0.03747428, 0.06283386, 0.08240642, 0.1079587, 0.1406652, 0.1822013, 0.2342621, 0.2990929, 0.4843953", \
+            "-0.002854192, 0.007830091, 0.02326317, 0.05340391, 0.07669269, 0.1071182, 0.1460534, 0.1950847, 0.2566138, 0.3330313, 0.5475032", \
+            "-0.03127126, -0.01862164, -0.0003727658, 0.0352634, 0.06285211, 0.09893387, 0.1451481, 0.2033204, 0.2757021, 0.3657694, 0.6150003");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.04918655, 0.0570086, 0.06988874, 0.09996236, 0.1277176, 0.170135, 0.2350269, 0.3344019, 0.4867205, 0.7203034, 1.628136", \
-            "0.05061587, 0.05806021, 0.07048041, 0.1000602, 0.1277109, 0.1700458, 0.2349834, 0.3343924, 0.4867205, 0.7203028, 1.628135", \
-            "0.05285678, 0.06065748, 0.07315621, 0.1025821, 0.1296255, 0.1711864, 0.2354034, 0.3344181, 0.4867138, 0.7203066, 1.628132", \
-            "0.05734274, 0.06497052, 0.07746011, 0.1062863, 0.1331155, 0.1745832, 0.237987, 0.3360646, 0.4873421, 0.7202958, 1.628133", \
-            "0.06799815, 0.07587283, 0.0887472, 0.117125, 0.1430503, 0.1827979, 0.2447449, 0.3411072, 0.4904681, 0.7220877, 1.628124", \
-            "0.08633834, 0.09533205, 0.109218, 0.1392405, 0.1659275, 0.2051872, 0.2650264, 0.3573339, 0.5025106, 0.7292623, 1.62945", \
-            "0.0996265, 0.1093896, 0.1244871, 0.1565698, 0.1838468, 0.2241626, 0.2838847, 0.3750496, 0.5166364, 0.7395225, 1.632341", \
-            "0.1153764, 0.1265757, 0.143445, 0.1782851, 0.2074241, 0.2490584, 0.310066, 0.400942, 0.5401583, 0.7581862, 1.638553", \
-            "0.1343589, 0.1471086, 0.1663639, 0.2054693, 0.237336, 0.2819104, 0.3450387, 0.4373642, 0.5760202, 0.7893033, 1.653902", \
-            "0.1575154, 0.1718939, 0.1938142, 0.2387142, 0.2746386, 0.3235342, 0.3912155, 0.4866556, 0.626532, 0.838408, 1.684654", \
-            "0.1850742, 0.2014226, 0.2261654, 0.2772239, 0.3184487, 0.3738494, 0.4480562, 0.5500748, 0.6941189, 0.9066791, 1.737413");
+            "0.04918655, 0.05659578, 0.06845543, 0.09555027, 0.1201769, 0.1573947, 0.2136953, 0.2989467, 0.4281516, 0.6240895, 1.372175", \
+            "0.05061587, 0.05766466, 0.06909005, 0.0956857, 0.1201901, 0.1573229, 0.2136326, 0.2989292, 0.4281457, 0.6240904, 1.372185", \
+            "0.05285678, 0.06025779, 0.07175961, 0.09828907, 0.1222695, 0.1586675, 0.2142381, 0.2990597, 0.4281262, 0.6240885, 1.372173", \
+            "0.05734274, 0.06456307, 0.07611236, 0.1020247, 0.1258025, 0.1620689, 0.2171003, 0.3009622, 0.4290707, 0.62422, 1.372184", \
+            "0.06799815, 0.07545791, 0.08733808, 0.1129379, 0.1360302, 0.1708558, 0.2242764, 0.306598, 0.4327778, 0.626499, 1.372178", \
+            "0.08633834, 0.09487914, 0.1076973, 0.1349598, 0.1587224, 0.1933472, 0.2453866, 0.3241587, 0.4463667, 0.6354226, 1.374595", \
+            "0.0996265, 0.1088904, 0.1228502, 0.1520217, 0.1765972, 0.2121411, 0.2642103, 0.34246, 0.4616613, 0.6472352, 1.378276", \
+            "0.1153764, 0.1260049, 0.1416626, 0.1734051, 0.1996503, 0.2369024, 0.2901779, 0.3684504, 0.4864358, 0.6674574, 1.387036", \
+            "0.1343589, 0.1464582, 0.1643098, 0.2001587, 0.2289227, 0.2688378, 0.3248383, 0.4047901, 0.5226455, 0.7010878, 1.40595", \
+            "0.1575154, 0.1711577, 0.1914673, 0.2325761, 0.2652992, 0.3093232, 0.3695511, 0.453352, 0.5734159, 0.7512457, 1.441898", \
+            "0.1850742, 0.2005875, 0.2235259, 0.2702001, 0.3077089, 0.3579965, 0.4245324, 0.5146356, 0.639623, 0.8198094, 1.499722");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.008995373, 0.01041891, 0.01280941, 0.01854936, 0.02392691, 0.03229919, 0.04527769, 0.06528775, 0.0960831, 0.1433809, 0.327253", \
-            "0.01119593, 0.01284417, 0.01552211, 0.02158949, 0.02699665, 0.03505271, 0.04744981, 0.06665858, 0.09671617, 0.1436094, 0.3272623", \
-            "0.01402106, 0.01567204, 0.01834369, 0.02439735, 0.02997428, 0.03834276, 0.05105455, 0.07029983, 0.0998568, 0.1456358, 0.3274962", \
-            "0.01955047, 0.02151022, 0.02453239, 0.03105306, 0.03677459, 0.04516641, 0.05773274, 0.07671268, 0.105831, 0.150811, 0.3296917", \
-            "0.028951, 0.03143445, 0.03515104, 0.0430259, 0.04957395, 0.05875285, 0.07198091, 0.0912771, 0.1200247, 0.1638517, 0.3376384", \
-            "0.04372335, 0.04709149, 0.05211375, 0.06218417, 0.07018165, 0.08131242, 0.09667562, 0.1177815, 0.1479908, 0.1921845, 0.3610411", \
-            "0.05423211, 0.05820666, 0.06404164, 0.07574004, 0.08499818, 0.09738371, 0.1143344, 0.1375157, 0.169294, 0.2149135, 0.3835391", \
-            "0.06726504, 0.07197646, 0.0788889, 0.09246803, 0.1031885, 0.1175052, 0.1363611, 0.1619507, 0.1966122, 0.2443789, 0.4151882", \
-            "0.08379557, 0.08938172, 0.09757227, 0.1136026, 0.126018, 0.1425893, 0.1643714, 0.1927645, 0.2311707, 0.282886, 0.4590372", \
-            "0.1048913, 0.1115174, 0.1212363, 0.1402399, 0.1549101, 0.174134, 0.1993545, 0.2321025, 0.2745819, 0.331981, 0.5174142", \
-            "0.1312111, 0.1390309, 0.1505235, 0.1730085, 0.190343, 0.2129883, 0.2421503, 0.2799485, 0.3285736, 0.3917441, 0.5919713");
+            "0.008995373, 0.01034442, 0.01254029, 0.01769662, 0.0224583, 0.02976662, 0.04099296, 0.05813446, 0.0842375, 0.1239118, 0.275436", \
+            "0.01119593, 0.01275698, 0.0152277, 0.02071681, 0.02554834, 0.03264105, 0.04336078, 0.05976736, 0.08510356, 0.1242212, 0.2754245", \
+            "0.01402106, 0.01558878, 0.01804793, 0.0235129, 0.02845766, 0.03585385, 0.04688561, 0.06345064, 0.08849674, 0.1266564, 0.2758509", \
+            "0.01955047, 0.02140909, 0.02420933, 0.03011883, 0.03523707, 0.04268, 0.05363136, 0.06993488, 0.0946361, 0.1322049, 0.2787641", \
+            "0.028951, 0.03130852, 0.03475081, 0.04192751, 0.04785167, 0.05604799, 0.06770403, 0.08449632, 0.1090508, 0.1458033, 0.2880834", \
+            "0.04372335, 0.04692129, 0.05158035, 0.06081548, 0.06809303, 0.07806822, 0.09181864, 0.1104337, 0.1365479, 0.1741673, 0.3131936", \
+            "0.05423211, 0.05800615, 0.06342279, 0.07415136, 0.08259269, 0.0938374, 0.1089452, 0.1295803, 0.1573818, 0.19642, 0.3361468", \
+            "0.06726504, 0.07173921, 0.07816064, 0.09063002, 0.1004042, 0.1134143, 0.130465, 0.1531297, 0.1838402, 0.2251937, 0.3681105", \
+            "0.08379557, 0.08910049, 0.09671014, 0.1114515, 0.1227993, 0.1378522, 0.15758, 0.1831117, 0.2169249, 0.2624095, 0.4110057", \
+            "0.1048913, 0.1111836, 0.1202136, 0.1376939, 0.1511273, 0.168661, 0.1914901, 0.2210396, 0.2589369, 0.3091993, 0.4677883", \
+            "0.1312111, 0.1386365, 0.1493136, 0.1699968, 0.1858756, 0.2065687, 0.2330879, 0.2671758, 0.3108775, 0.3666797, 0.5398106");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     always_on : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -131,77 +140,79 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(A)";
-      max_capacitance : 0.495;
+      max_capacitance : 0.5011;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.1111478, 0.1202866, 0.132597, 0.1563856, 0.1759946, 0.2044399, 0.2467927, 0.3110699, 0.4095012, 0.5606952, 1.150863", \
-            "0.1207519, 0.129883, 0.1421802, 0.1659477, 0.1855541, 0.2140058, 0.2563709, 0.320657, 0.4190986, 0.5703023, 1.160529", \
-            "0.1326323, 0.141806, 0.1541336, 0.1779183, 0.1975311, 0.2259952, 0.2683799, 0.3326861, 0.431142, 0.5823472, 1.172554", \
-            "0.1505385, 0.1598807, 0.1723469, 0.1962727, 0.2159419, 0.2444519, 0.2868786, 0.3512132, 0.449686, 0.6009066, 1.191112", \
-            "0.1814212, 0.1911619, 0.2039792, 0.2282594, 0.2480741, 0.2766903, 0.3191686, 0.3835433, 0.4820637, 0.6333202, 1.223556", \
-            "0.2276831, 0.2384046, 0.2521495, 0.2774339, 0.297651, 0.3265437, 0.369179, 0.4336101, 0.5321694, 0.6834456, 1.273703", \
-            "0.2579687, 0.2695313, 0.2841101, 0.3102938, 0.3308958, 0.3600597, 0.4028069, 0.4672827, 0.5658439, 0.7171503, 1.307395", \
-            "0.292696, 0.3053871, 0.3211615, 0.3486908, 0.3698589, 0.3994236, 0.4423726, 0.5068867, 0.6054311, 0.7567366, 1.346965", \
-            "0.3324159, 0.3464767, 0.3638796, 0.3934626, 0.4155116, 0.4457157, 0.4890015, 0.5535788, 0.6520856, 0.8033514, 1.393612", \
-            "0.3780039, 0.3935569, 0.4128173, 0.4450649, 0.468384, 0.4995818, 0.5434612, 0.6082031, 0.7066409, 0.8578263, 1.448018", \
-            "0.4280818, 0.4454523, 0.4669946, 0.5026512, 0.5277315, 0.5603388, 0.6051042, 0.6701692, 0.7685671, 0.9196192, 1.509637");
+            "0.1111478, 0.1203173, 0.1326867, 0.1566186, 0.1763695, 0.2050517, 0.2478059, 0.3127573, 0.4123106, 0.5653436, 1.163447", \
+            "0.1207519, 0.1299137, 0.1422697, 0.1661804, 0.1859289, 0.2146177, 0.2573847, 0.3223461, 0.4219081, 0.5749522, 1.173116", \
+            "0.1326323, 0.1418368, 0.1542233, 0.1781512, 0.1979062, 0.2266079, 0.269394, 0.3343754, 0.4339513, 0.5869963, 1.18514", \
+            "0.1505385, 0.1599119, 0.1724374, 0.1965065, 0.2163176, 0.2450653, 0.2878935, 0.3529026, 0.4524943, 0.6055572, 1.203703", \
+            "0.1814212, 0.1911943, 0.2040717, 0.2284954, 0.248452, 0.2773052, 0.3201845, 0.3852343, 0.4848738, 0.6379687, 1.23614", \
+            "0.2276831, 0.2384398, 0.2522473, 0.2776764, 0.2980342, 0.327162, 0.3701967, 0.4353013, 0.5349802, 0.6880955, 1.286284", \
+            "0.2579687, 0.2695691, 0.2842128, 0.3105423, 0.3312843, 0.3606818, 0.4038254, 0.468974, 0.5686566, 0.7218028, 1.319977", \
+            "0.292696, 0.3054284, 0.3212714, 0.3489481, 0.3702554, 0.4000503, 0.4433929, 0.5085776, 0.6082443, 0.7613856, 1.35954", \
+            "0.3324159, 0.3465223, 0.3640002, 0.3937336, 0.4159205, 0.4463512, 0.4900263, 0.555269, 0.6548983, 0.8080035, 1.406195", \
+            "0.3780039, 0.3936075, 0.4129502, 0.4453553, 0.4688113, 0.5002319, 0.5444926, 0.609894, 0.7094481, 0.8624759, 1.4606", \
+            "0.4280818, 0.4455089, 0.4671433, 0.5029678, 0.5281849, 0.5610095, 0.6061471, 0.6718617, 0.7713734, 0.9242661, 1.522216");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.1288602, 0.1376567, 0.1493833, 0.1712263, 0.1884009, 0.2123027, 0.2465175, 0.2970153, 0.373355, 0.4902056, 0.9459361", \
-            "0.1396157, 0.1484058, 0.160124, 0.1819634, 0.199145, 0.2230573, 0.2572824, 0.3077853, 0.38413, 0.5009853, 0.9567553", \
-            "0.153606, 0.1623973, 0.1741063, 0.1959417, 0.2131362, 0.2370707, 0.2713202, 0.3218452, 0.3982013, 0.5150612, 0.9708431", \
-            "0.1740141, 0.182938, 0.1947794, 0.2167769, 0.2340661, 0.2581003, 0.2924362, 0.3430057, 0.4193777, 0.5362366, 0.9919498", \
-            "0.2104417, 0.2195931, 0.2316683, 0.2539722, 0.2714195, 0.2956091, 0.3300868, 0.3807699, 0.4572271, 0.574136, 1.029878", \
-            "0.2691593, 0.278995, 0.2917984, 0.3150433, 0.3330052, 0.3576634, 0.3925213, 0.4434779, 0.5200445, 0.6369798, 1.092778", \
-            "0.3093474, 0.319802, 0.333284, 0.3573757, 0.3757763, 0.4008826, 0.4361332, 0.4873225, 0.5640087, 0.6810097, 1.136791", \
-            "0.3570817, 0.368335, 0.3827382, 0.4080988, 0.4271737, 0.4529155, 0.4886709, 0.5401909, 0.6170633, 0.7340983, 1.189875", \
-            "0.4138604, 0.4261324, 0.4417904, 0.4689796, 0.489018, 0.5156523, 0.552161, 0.6042093, 0.6812767, 0.7983754, 1.254194", \
-            "0.4801578, 0.4937708, 0.5111112, 0.5408838, 0.5623571, 0.5903069, 0.6279359, 0.6807695, 0.7581842, 0.8753295, 1.331089", \
-            "0.5551059, 0.5701266, 0.5893068, 0.6221546, 0.6455666, 0.675434, 0.7147106, 0.7687469, 0.8467544, 0.9639703, 1.419578");
+            "0.1288602, 0.1376862, 0.1494678, 0.1714343, 0.1887227, 0.2128067, 0.2473234, 0.2983306, 0.3755279, 0.4937967, 0.9556519", \
+            "0.1396157, 0.1484353, 0.1602084, 0.1821714, 0.1994671, 0.2235615, 0.2580883, 0.3091007, 0.3863034, 0.5045769, 0.9664729", \
+            "0.153606, 0.1624268, 0.1741906, 0.19615, 0.2134585, 0.2375755, 0.2721266, 0.3231609, 0.4003748, 0.5186524, 0.980562", \
+            "0.1740141, 0.1829679, 0.1948644, 0.2169864, 0.2343901, 0.2586067, 0.2932441, 0.344322, 0.4215519, 0.5398282, 1.001666", \
+            "0.2104417, 0.2196237, 0.2317549, 0.254184, 0.2717459, 0.2961182, 0.3308969, 0.3820877, 0.4594028, 0.5777267, 1.039595", \
+            "0.2691593, 0.2790277, 0.2918896, 0.3152623, 0.3333398, 0.35818, 0.3933382, 0.4448005, 0.5222202, 0.6405737, 1.102491", \
+            "0.3093474, 0.3198365, 0.3333795, 0.3576008, 0.3761181, 0.401407, 0.4369567, 0.4886483, 0.5661884, 0.6846033, 1.146509", \
+            "0.3570817, 0.368372, 0.3828397, 0.4083336, 0.427526, 0.4534504, 0.4895022, 0.5415223, 0.619243, 0.7376926, 1.199592", \
+            "0.4138604, 0.4261729, 0.4419003, 0.4692284, 0.4893853, 0.516202, 0.5530052, 0.6055482, 0.6834582, 0.8019718, 1.263905", \
+            "0.4801578, 0.4938156, 0.5112324, 0.5411528, 0.5627465, 0.5908785, 0.6287993, 0.6821206, 0.76037, 0.8789244, 1.340804", \
+            "0.5551059, 0.5701762, 0.5894411, 0.6224502, 0.6459874, 0.6760376, 0.7156027, 0.7701171, 0.8489474, 0.9675631, 1.429289");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.02777914, 0.03468907, 0.04541124, 0.07007167, 0.09335572, 0.1300137, 0.1877445, 0.278059, 0.4182369, 0.6345961, 1.480447", \
-            "0.02778999, 0.03470419, 0.04543015, 0.07009329, 0.09337112, 0.1300215, 0.1877473, 0.278061, 0.418238, 0.6345979, 1.480448", \
-            "0.02817113, 0.03504686, 0.04571802, 0.07028349, 0.09350097, 0.1300953, 0.1877824, 0.2780715, 0.4182387, 0.6345989, 1.480456", \
-            "0.02913632, 0.0359305, 0.04649688, 0.07088053, 0.09397294, 0.1304296, 0.1879787, 0.2781682, 0.4182723, 0.6345956, 1.480462", \
-            "0.03133774, 0.03797629, 0.04829967, 0.07226866, 0.09507091, 0.1312084, 0.1884634, 0.2784311, 0.4183907, 0.634656, 1.480455", \
-            "0.03610737, 0.04263866, 0.05257145, 0.07565164, 0.09782136, 0.1332263, 0.1897947, 0.2792058, 0.4187968, 0.6348773, 1.480491", \
-            "0.0399491, 0.0465275, 0.056222, 0.07861656, 0.1002459, 0.1350367, 0.191005, 0.2799233, 0.4192159, 0.6351126, 1.480574", \
-            "0.04505217, 0.05180954, 0.06133705, 0.08286964, 0.1037613, 0.1376922, 0.1927751, 0.2809829, 0.4198142, 0.6354813, 1.480729", \
-            "0.0511209, 0.05845292, 0.06822796, 0.08903177, 0.1089855, 0.1416887, 0.195477, 0.2825847, 0.420692, 0.6359998, 1.480997", \
-            "0.05822811, 0.06621746, 0.0765456, 0.09705419, 0.1161254, 0.1474103, 0.1995069, 0.2850508, 0.4220206, 0.6367387, 1.481388", \
-            "0.06722244, 0.07603478, 0.08707712, 0.1075293, 0.125648, 0.1552316, 0.205158, 0.2886086, 0.4239734, 0.637766, 1.481903");
+            "0.02777914, 0.03471382, 0.04549488, 0.07033504, 0.09381957, 0.1308284, 0.1891506, 0.2804513, 0.4222514, 0.6412571, 1.498489", \
+            "0.02778999, 0.03472906, 0.04551411, 0.07035649, 0.09383542, 0.1308363, 0.1891539, 0.280454, 0.4222517, 0.6412578, 1.49849", \
+            "0.02817113, 0.03507113, 0.04580194, 0.07054627, 0.09396335, 0.1309082, 0.1891879, 0.2804622, 0.4222501, 0.6412575, 1.4985", \
+            "0.02913632, 0.03595458, 0.04658005, 0.07114145, 0.0944339, 0.1312407, 0.1893812, 0.2805567, 0.4222823, 0.6412617, 1.498499", \
+            "0.03133774, 0.03800041, 0.04837984, 0.07252491, 0.09552567, 0.1320126, 0.1898611, 0.280817, 0.4224014, 0.6413178, 1.498505", \
+            "0.03610737, 0.04266179, 0.05264872, 0.07590098, 0.09826642, 0.1340193, 0.1911809, 0.2815817, 0.4227975, 0.6415307, 1.498546", \
+            "0.0399491, 0.04655065, 0.05629798, 0.07885945, 0.100681, 0.1358185, 0.1923814, 0.2822875, 0.4232133, 0.6417659, 1.498613", \
+            "0.04505217, 0.05183215, 0.0614098, 0.08310197, 0.1041832, 0.1384585, 0.1941325, 0.2833399, 0.4238062, 0.6421308, 1.498762", \
+            "0.0511209, 0.0584773, 0.06830036, 0.08925435, 0.1093899, 0.1424277, 0.1968104, 0.2849185, 0.4246688, 0.6426508, 1.499024", \
+            "0.05822811, 0.06624369, 0.07662028, 0.09726798, 0.1165115, 0.1481219, 0.20081, 0.2873577, 0.4259802, 0.6433645, 1.499401", \
+            "0.06722244, 0.07606331, 0.08715472, 0.1077346, 0.1260107, 0.1559084, 0.2064179, 0.2908745, 0.4279029, 0.6443905, 1.499942");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.02664353, 0.03252816, 0.04107763, 0.0595108, 0.07613102, 0.101701, 0.1416846, 0.2047031, 0.3037328, 0.4580801, 1.064827", \
-            "0.02664687, 0.03253637, 0.0410938, 0.05952996, 0.07614877, 0.101708, 0.1416925, 0.2047039, 0.3037295, 0.4580798, 1.06483", \
-            "0.02685307, 0.03272045, 0.04125365, 0.05965005, 0.0762373, 0.1017704, 0.141724, 0.2047241, 0.3037363, 0.4580815, 1.064809", \
-            "0.02766231, 0.03353177, 0.04203841, 0.06034424, 0.07684893, 0.1022641, 0.1420705, 0.2049209, 0.303822, 0.4581032, 1.064806", \
-            "0.02905208, 0.03495434, 0.04344118, 0.06159627, 0.07795206, 0.1031695, 0.14275, 0.2054047, 0.3041103, 0.4582527, 1.064811", \
-            "0.03289989, 0.03886491, 0.04727212, 0.065088, 0.08110393, 0.1058487, 0.1448334, 0.2067995, 0.3049327, 0.4586731, 1.064922", \
-            "0.03623533, 0.04230742, 0.0506622, 0.06817467, 0.08394397, 0.1083484, 0.1468447, 0.2082732, 0.3058654, 0.4591595, 1.065025", \
-            "0.04062383, 0.04689331, 0.05534625, 0.0726166, 0.08804914, 0.1119213, 0.1497462, 0.210385, 0.307232, 0.4600051, 1.065328", \
-            "0.04648527, 0.05308437, 0.06179501, 0.07889678, 0.09389158, 0.117087, 0.1539978, 0.2134947, 0.3093011, 0.461227, 1.065775", \
-            "0.05424895, 0.06137494, 0.07060102, 0.08779476, 0.1023197, 0.1246274, 0.1602408, 0.2181836, 0.3123866, 0.4630552, 1.066513", \
-            "0.06307336, 0.07083776, 0.08085692, 0.09889539, 0.1133411, 0.1349174, 0.1690866, 0.2250095, 0.3169886, 0.4657599, 1.0675");
+            "0.02664353, 0.03254854, 0.04114317, 0.05970271, 0.0764591, 0.1022652, 0.1426651, 0.2063843, 0.3065791, 0.4628448, 1.077774", \
+            "0.02664687, 0.03255684, 0.04115878, 0.05972059, 0.07647574, 0.1022745, 0.1426696, 0.2063872, 0.3065862, 0.4628455, 1.077779", \
+            "0.02685307, 0.03274099, 0.04131844, 0.05983999, 0.07656433, 0.102333, 0.1427, 0.2064028, 0.3065874, 0.4628467, 1.077759", \
+            "0.02766231, 0.03355244, 0.04210229, 0.06053358, 0.07717429, 0.1028222, 0.1430392, 0.2065991, 0.3066739, 0.4628682, 1.077765", \
+            "0.02905208, 0.03497485, 0.04350457, 0.06178389, 0.07827329, 0.1037253, 0.1437231, 0.2070768, 0.3069622, 0.4630035, 1.077778", \
+            "0.03289989, 0.03888516, 0.04733559, 0.06527293, 0.08141778, 0.1063941, 0.1457881, 0.2084562, 0.3077597, 0.4634253, 1.077881", \
+            "0.03623533, 0.0423278, 0.05072485, 0.06835609, 0.08425393, 0.1088882, 0.1477891, 0.2099198, 0.3086878, 0.4638996, 1.077988", \
+            "0.04062383, 0.04691404, 0.05540894, 0.07279343, 0.08835092, 0.1124511, 0.150676, 0.2120155, 0.3100356, 0.4647381, 1.078264", \
+            "0.04648527, 0.0531066, 0.06185805, 0.07906901, 0.09418538, 0.1176016, 0.1549062, 0.2150966, 0.3120853, 0.4659393, 1.078728", \
+            "0.05424895, 0.06139849, 0.07066693, 0.08796463, 0.1026025, 0.1251202, 0.1611233, 0.2197539, 0.3151373, 0.4677536, 1.079434", \
+            "0.06307336, 0.07086348, 0.08092778, 0.09906707, 0.1136179, 0.1353925, 0.16993, 0.226525, 0.3196876, 0.4704147, 1.080413");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
     area : 5.0048;
+    cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     always_on : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -131,77 +140,79 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.35;
+      max_capacitance : 0.3006;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.02063336, 0.0269028, 0.03592003, 0.05563847, 0.07332786, 0.09989625, 0.1398537, 0.1999908, 0.29053, 0.4268572, 0.9413228", \
-            "0.02755802, 0.03530159, 0.0457198, 0.06642996, 0.08433207, 0.1109452, 0.1509368, 0.2110969, 0.3016508, 0.4379923, 0.9524662", \
-            "0.03487396, 0.04369401, 0.05546024, 0.07873333, 0.09785618, 0.1252375, 0.1654888, 0.2256788, 0.3162536, 0.4525988, 0.9670912", \
-            "0.04556377, 0.05670035, 0.0705966, 0.09621978, 0.1166198, 0.1458618, 0.1877377, 0.2490074, 0.3397109, 0.4760809, 0.9905785", \
-            "0.05996448, 0.07567852, 0.09430438, 0.1262473, 0.1501178, 0.1823191, 0.2269177, 0.2903147, 0.3831151, 0.520322, 1.034838", \
-            "0.07802147, 0.1004743, 0.1268596, 0.1703507, 0.2010638, 0.2405429, 0.2923336, 0.3620485, 0.4593823, 0.5998548, 1.116901", \
-            "0.08847476, 0.1154509, 0.1470718, 0.1990543, 0.2350016, 0.2801933, 0.3380683, 0.4142338, 0.5171041, 0.6614579, 1.182696", \
-            "0.09971427, 0.1317877, 0.1698105, 0.2317011, 0.2746301, 0.3273394, 0.3933473, 0.4778405, 0.5895413, 0.7414601, 1.270608", \
-            "0.1119069, 0.1497823, 0.195211, 0.2693665, 0.3205432, 0.3834383, 0.4602635, 0.5564181, 0.6798132, 0.8434731, 1.387894", \
-            "0.1249439, 0.1695305, 0.2233991, 0.3125334, 0.3736132, 0.4487511, 0.540234, 0.6518315, 0.7917555, 0.9721722, 1.545299", \
-            "0.1383521, 0.1903543, 0.2536793, 0.359668, 0.4330074, 0.5222868, 0.6313455, 0.7631518, 0.9243837, 1.127306, 1.744252");
+            "0.02063336, 0.02662671, 0.03504572, 0.05307056, 0.06901435, 0.09272744, 0.1280454, 0.1806905, 0.2591946, 0.3762785, 0.811442", \
+            "0.02755802, 0.034967, 0.04474144, 0.06379814, 0.08000648, 0.1037674, 0.1391213, 0.1917907, 0.2703112, 0.3874097, 0.8225869", \
+            "0.03487396, 0.04332806, 0.05434554, 0.07584519, 0.0932992, 0.1179153, 0.1536636, 0.2063664, 0.2849079, 0.4020154, 0.8372081", \
+            "0.04556377, 0.05623774, 0.06932683, 0.09310198, 0.1117286, 0.1381153, 0.1755219, 0.2294767, 0.3083572, 0.4254931, 0.8606948", \
+            "0.05996448, 0.0750387, 0.09265443, 0.1224916, 0.1445198, 0.1739894, 0.2140115, 0.2701994, 0.3511776, 0.4696991, 0.9049528", \
+            "0.07802147, 0.0995691, 0.1245276, 0.165419, 0.1940394, 0.2304447, 0.2776041, 0.3403118, 0.4264114, 0.5481029, 0.9870164", \
+            "0.08847476, 0.1143583, 0.1443026, 0.1931719, 0.2268148, 0.2687532, 0.3218818, 0.3907221, 0.4823569, 0.6087368, 1.052647", \
+            "0.09971427, 0.1304809, 0.1664779, 0.2246819, 0.2649089, 0.3140445, 0.3749692, 0.4521066, 0.5523903, 0.686347, 1.138968", \
+            "0.1119069, 0.1482314, 0.1912097, 0.2610411, 0.3089232, 0.3677099, 0.4390011, 0.5272303, 0.6389795, 0.7850878, 1.254851", \
+            "0.1249439, 0.1677007, 0.2186266, 0.3024858, 0.3598029, 0.4299127, 0.5151947, 0.6182293, 0.7458182, 0.9078157, 1.408491", \
+            "0.1383521, 0.1882097, 0.2480564, 0.3476438, 0.4164307, 0.4999408, 0.601427, 0.7239637, 0.8719786, 1.055782, 1.59945");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.02575921, 0.03357921, 0.04496378, 0.06978385, 0.09193293, 0.125139, 0.1750322, 0.2500878, 0.3630627, 0.5331595, 1.175011", \
-            "0.03196954, 0.04110023, 0.05356058, 0.07915908, 0.1014852, 0.1348223, 0.184817, 0.2599433, 0.3729706, 0.543101, 1.184993", \
-            "0.03819195, 0.0483183, 0.06234264, 0.09020842, 0.1134184, 0.1472937, 0.1974123, 0.272625, 0.3857154, 0.555887, 1.197831", \
-            "0.04803786, 0.06018091, 0.0761274, 0.1066177, 0.1314503, 0.1669071, 0.2183328, 0.2941402, 0.4073116, 0.5775467, 1.219559", \
-            "0.06192151, 0.07801009, 0.09815746, 0.134602, 0.1627869, 0.201423, 0.255683, 0.3335192, 0.4483136, 0.6187891, 1.260868", \
-            "0.07998931, 0.1017248, 0.1286707, 0.1756737, 0.2103411, 0.2561075, 0.3175595, 0.4017941, 0.520899, 0.6944904, 1.33776", \
-            "0.09073619, 0.1164112, 0.1478123, 0.2024123, 0.2419316, 0.293149, 0.3604987, 0.4511336, 0.5758128, 0.7529062, 1.399476", \
-            "0.1025143, 0.132662, 0.1696812, 0.2328835, 0.27879, 0.3370362, 0.4122305, 0.5110476, 0.6443909, 0.8290822, 1.482997", \
-            "0.115625, 0.1508972, 0.1944409, 0.2683567, 0.3215332, 0.389164, 0.474547, 0.584677, 0.7296927, 0.9259325, 1.5945", \
-            "0.1299474, 0.1713953, 0.2223883, 0.3095694, 0.3713545, 0.4498494, 0.5488451, 0.6736229, 0.8347551, 1.04776, 1.744047", \
-            "0.1450589, 0.1935857, 0.2530774, 0.3551608, 0.4278483, 0.5186509, 0.6333739, 0.7770778, 0.9585658, 1.193612, 1.933602");
+            "0.02575921, 0.03323324, 0.04385641, 0.06656272, 0.08653688, 0.116183, 0.1602904, 0.2260014, 0.3239635, 0.4700534, 1.012976", \
+            "0.03196954, 0.04070582, 0.05238595, 0.07588246, 0.0960576, 0.1258389, 0.1700523, 0.2358392, 0.3338572, 0.4799852, 1.022952", \
+            "0.03819195, 0.04787918, 0.06102073, 0.08672782, 0.1078457, 0.138224, 0.182623, 0.2485013, 0.346587, 0.492758, 1.035782", \
+            "0.04803786, 0.05967021, 0.07465187, 0.1028875, 0.1254965, 0.1574997, 0.2032551, 0.2699705, 0.3681596, 0.5144021, 1.057503", \
+            "0.06192151, 0.07733787, 0.09632891, 0.1302367, 0.1561292, 0.1913326, 0.2399792, 0.3087911, 0.4087819, 0.5556296, 1.098797", \
+            "0.07998931, 0.1008344, 0.1262354, 0.1702026, 0.2023213, 0.244306, 0.2999861, 0.3753673, 0.4803159, 0.6303778, 1.175707", \
+            "0.09073619, 0.1153508, 0.145003, 0.196072, 0.2328231, 0.2800354, 0.3414982, 0.4230089, 0.5335224, 0.6880145, 1.237459", \
+            "0.1025143, 0.1314141, 0.1663827, 0.225528, 0.268263, 0.3221778, 0.391083, 0.4806699, 0.5998044, 0.7618927, 1.319861", \
+            "0.115625, 0.149434, 0.1905525, 0.2598831, 0.3093025, 0.3720375, 0.4506572, 0.5509403, 0.6813266, 0.855436, 1.429705", \
+            "0.1299474, 0.1696884, 0.2178191, 0.2995652, 0.3572403, 0.4299128, 0.5214108, 0.6356489, 0.7814016, 0.9712837, 1.575989", \
+            "0.1450589, 0.1915806, 0.2477569, 0.343406, 0.4112691, 0.4956764, 0.6014949, 0.7338284, 0.8989474, 1.110082, 1.757619");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.01346751, 0.02086992, 0.03291273, 0.06071898, 0.08603196, 0.1241748, 0.1816144, 0.2681104, 0.3983788, 0.5945503, 1.33489", \
-            "0.01681522, 0.02461315, 0.03616, 0.06248565, 0.08694416, 0.1245335, 0.1816662, 0.268113, 0.3983723, 0.5945485, 1.334879", \
-            "0.02013676, 0.02822056, 0.04060482, 0.06743833, 0.09131404, 0.1275264, 0.1832294, 0.2686461, 0.3983915, 0.5945469, 1.334897", \
-            "0.02732597, 0.03542403, 0.04720031, 0.07338092, 0.09729568, 0.1334879, 0.1884784, 0.2722542, 0.4002341, 0.5949923, 1.334893", \
-            "0.03988388, 0.04949843, 0.06235818, 0.08847782, 0.1113273, 0.1460108, 0.1990815, 0.280963, 0.4064341, 0.5987542, 1.334947", \
-            "0.05935203, 0.07248686, 0.08841794, 0.1175042, 0.1410766, 0.1753902, 0.2265571, 0.3042998, 0.4250494, 0.6115498, 1.338854", \
-            "0.07280427, 0.08841325, 0.1072402, 0.1394181, 0.1644973, 0.1995804, 0.2506821, 0.3274801, 0.4446191, 0.6273465, 1.344359", \
-            "0.08888814, 0.107964, 0.1301115, 0.1672742, 0.1945035, 0.2317106, 0.2839268, 0.3603227, 0.4756597, 0.6529409, 1.356591", \
-            "0.1085602, 0.131775, 0.1585412, 0.2024729, 0.2332812, 0.2735184, 0.3286434, 0.4064989, 0.5211361, 0.6947637, 1.38136", \
-            "0.1329281, 0.1608556, 0.1936482, 0.2459543, 0.282518, 0.3278451, 0.387174, 0.4686956, 0.5850322, 0.7573906, 1.427108", \
-            "0.1626414, 0.1956896, 0.2352982, 0.2985752, 0.3417048, 0.3952108, 0.4614146, 0.548731, 0.669289, 0.8428842, 1.498546");
+            "0.01346751, 0.02052332, 0.03170466, 0.0570667, 0.07984875, 0.1138777, 0.1646351, 0.2403474, 0.353289, 0.521759, 1.147984", \
+            "0.01681522, 0.02427341, 0.03501996, 0.05898687, 0.08092978, 0.1143298, 0.1647521, 0.2403487, 0.3532873, 0.5217674, 1.147987", \
+            "0.02013676, 0.02784607, 0.03939515, 0.06398419, 0.08548418, 0.1176499, 0.1666615, 0.2411003, 0.3534051, 0.5217668, 1.147988", \
+            "0.02732597, 0.03508431, 0.04602196, 0.06989614, 0.09146027, 0.123699, 0.1721553, 0.2452554, 0.3557335, 0.5225938, 1.14799", \
+            "0.03988388, 0.04908762, 0.0611378, 0.08511733, 0.1057242, 0.1366638, 0.1832509, 0.2545373, 0.3627635, 0.526996, 1.148428", \
+            "0.05935203, 0.0719453, 0.08700726, 0.1139095, 0.1354297, 0.1662558, 0.2113863, 0.2791481, 0.3827891, 0.5418456, 1.153502", \
+            "0.07280427, 0.08777816, 0.1055702, 0.1355756, 0.1585151, 0.1902386, 0.2357835, 0.3028511, 0.4037476, 0.5589739, 1.160519", \
+            "0.08888814, 0.1072007, 0.1281379, 0.1630579, 0.1881273, 0.2219163, 0.268638, 0.3358778, 0.4357721, 0.5864308, 1.175707", \
+            "0.1085602, 0.1308404, 0.1562348, 0.1974618, 0.2262603, 0.2631298, 0.3128099, 0.3817119, 0.4813023, 0.6300174, 1.204769", \
+            "0.1329281, 0.1597192, 0.1907984, 0.2400093, 0.274215, 0.3163408, 0.3703632, 0.4433538, 0.5451492, 0.6931396, 1.253682", \
+            "0.1626414, 0.1943322, 0.2318296, 0.2915792, 0.3318659, 0.3817926, 0.4428599, 0.5216144, 0.6286267, 0.7792473, 1.33088");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.01385903, 0.02272469, 0.03686125, 0.06911866, 0.0983589, 0.1423944, 0.2087167, 0.3085926, 0.4590072, 0.6855292, 1.540405", \
-            "0.01671863, 0.02550413, 0.03890213, 0.06994119, 0.09873461, 0.1425116, 0.2087165, 0.3085922, 0.4590101, 0.6855255, 1.540405", \
-            "0.01950756, 0.02891335, 0.04299951, 0.07387093, 0.1017163, 0.1442949, 0.2094749, 0.3087518, 0.4590058, 0.6855221, 1.540408", \
-            "0.02552243, 0.03521287, 0.0493042, 0.08002012, 0.1076564, 0.1495909, 0.2134654, 0.3110184, 0.4599201, 0.6855807, 1.540404", \
-            "0.03604964, 0.04756651, 0.06303269, 0.09425823, 0.1213533, 0.1619775, 0.2238456, 0.3189258, 0.4647124, 0.6880799, 1.540409", \
-            "0.05244619, 0.06744542, 0.08623949, 0.1211816, 0.1494679, 0.1903569, 0.2507864, 0.341864, 0.4826505, 0.6994131, 1.542751", \
-            "0.06399148, 0.08122448, 0.1027755, 0.141043, 0.1712179, 0.2132851, 0.2741257, 0.3646566, 0.5018287, 0.7145846, 1.547188", \
-            "0.078117, 0.09835312, 0.1228349, 0.1660796, 0.1985985, 0.2433281, 0.3058466, 0.3966178, 0.532408, 0.7397719, 1.557834", \
-            "0.09582042, 0.1195861, 0.1479867, 0.1973486, 0.2336053, 0.2817269, 0.3479475, 0.4409856, 0.5768356, 0.7809358, 1.581084", \
-            "0.1182725, 0.1460177, 0.1794893, 0.2359039, 0.2775648, 0.3309463, 0.4019666, 0.4999416, 0.6386502, 0.8424122, 1.625704", \
-            "0.1461777, 0.1783042, 0.2174513, 0.2830312, 0.3301997, 0.3913644, 0.4695117, 0.574135, 0.7188705, 0.925638, 1.695987");
+            "0.01385903, 0.02230994, 0.03545546, 0.0648856, 0.0912195, 0.1305064, 0.1891121, 0.276533, 0.4069484, 0.6014838, 1.324582", \
+            "0.01671863, 0.02510785, 0.03756306, 0.06581918, 0.09167346, 0.1306744, 0.1891138, 0.2765321, 0.4069485, 0.6014858, 1.32458", \
+            "0.01950756, 0.0284827, 0.04161947, 0.06985054, 0.09490396, 0.1327363, 0.1901032, 0.2768287, 0.4069446, 0.6014851, 1.324589", \
+            "0.02552243, 0.03479417, 0.04792626, 0.07600403, 0.1008721, 0.1382237, 0.1945032, 0.2795394, 0.4082337, 0.6017332, 1.324574", \
+            "0.03604964, 0.04707548, 0.06157711, 0.09026538, 0.1147508, 0.151027, 0.2053788, 0.2882551, 0.4139691, 0.6049001, 1.324603", \
+            "0.05244619, 0.0668184, 0.08455845, 0.116875, 0.1427125, 0.1794747, 0.2329343, 0.3125081, 0.4335079, 0.6183282, 1.328175", \
+            "0.06399148, 0.08051001, 0.100831, 0.1364296, 0.1640414, 0.2021284, 0.2563983, 0.3356753, 0.4540099, 0.6351284, 1.334013", \
+            "0.078117, 0.09753025, 0.1206125, 0.1610436, 0.1909401, 0.2315675, 0.287614, 0.3676838, 0.4855073, 0.6620597, 1.347832", \
+            "0.09582042, 0.1186163, 0.1454812, 0.1915595, 0.2252699, 0.2692084, 0.3289102, 0.4114502, 0.5298339, 0.705028, 1.375512", \
+            "0.1182725, 0.1448789, 0.1765275, 0.229276, 0.2679687, 0.3173377, 0.3817546, 0.4694363, 0.5911696, 0.7666903, 1.423705", \
+            "0.1461777, 0.1769805, 0.2139745, 0.2755591, 0.3192307, 0.3757986, 0.4475114, 0.5416468, 0.6702027, 0.8499101, 1.499795");
         }
       }
     }

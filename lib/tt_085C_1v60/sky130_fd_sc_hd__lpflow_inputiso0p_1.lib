@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__inputiso0p";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(!SLEEP&A)";
-      max_capacitance : 0.125;
+      max_capacitance : 0.1368;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1100853, 0.1256393, 0.14338, 0.1753983, 0.2006524, 0.2356716, 0.2846493, 0.3535084, 0.4505603, 0.5874955, 1.053715", \
-            "0.1170896, 0.1326262, 0.1503493, 0.1823657, 0.2076277, 0.2426623, 0.2916542, 0.3605256, 0.4575796, 0.5945183, 1.06075", \
-            "0.1248331, 0.1404081, 0.1581565, 0.1901961, 0.2154753, 0.2505288, 0.2995442, 0.3684351, 0.4655077, 0.6024471, 1.068631", \
-            "0.1368783, 0.1525575, 0.1703721, 0.2024741, 0.2277878, 0.2628838, 0.3119494, 0.3808704, 0.4779623, 0.6149246, 1.08116", \
-            "0.1574663, 0.1734176, 0.1914181, 0.2236908, 0.2490778, 0.2842529, 0.3333812, 0.4023674, 0.4995344, 0.6365452, 1.102832", \
-            "0.1891032, 0.2056851, 0.2241082, 0.2567567, 0.2822952, 0.3175755, 0.3668372, 0.4359432, 0.5332191, 0.6702939, 1.136617", \
-            "0.2100218, 0.2271655, 0.245965, 0.2789341, 0.3045759, 0.3399307, 0.3892376, 0.4584133, 0.5557619, 0.6929399, 1.159405", \
-            "0.2338944, 0.2517834, 0.2711053, 0.3045434, 0.3303365, 0.3657759, 0.415127, 0.484352, 0.5817509, 0.7190112, 1.185594", \
-            "0.2607634, 0.2797752, 0.2998324, 0.3339037, 0.3599027, 0.3954657, 0.4448671, 0.5141065, 0.6115455, 0.7488544, 1.21559", \
-            "0.2893745, 0.3101838, 0.3314518, 0.3665597, 0.3928895, 0.4286237, 0.4780657, 0.5473044, 0.6447518, 0.782092, 1.249009", \
-            "0.3174878, 0.3406769, 0.3637278, 0.4004303, 0.4273226, 0.4633985, 0.5129658, 0.5821731, 0.6795622, 0.816901, 1.283892");
+            "0.1100853, 0.1260723, 0.1445418, 0.1782585, 0.2051048, 0.2425859, 0.2953544, 0.3700019, 0.4758359, 0.6260238, 1.141997", \
+            "0.1170896, 0.1330588, 0.1515107, 0.1852271, 0.2120826, 0.2495793, 0.3023634, 0.3770182, 0.4828557, 0.6330464, 1.149029", \
+            "0.1248331, 0.1408416, 0.1593191, 0.1930595, 0.2199314, 0.2574497, 0.3102556, 0.3849334, 0.4907781, 0.6409595, 1.156893", \
+            "0.1368783, 0.1529934, 0.1715372, 0.2053413, 0.23225, 0.2698132, 0.322667, 0.3973704, 0.5032441, 0.6534528, 1.16942", \
+            "0.1574663, 0.1738591, 0.1925939, 0.2265677, 0.2535525, 0.2911916, 0.3441107, 0.4188848, 0.5248296, 0.6750806, 1.191118", \
+            "0.1891032, 0.2061403, 0.2253029, 0.2596564, 0.286786, 0.3245342, 0.3775877, 0.4524851, 0.5585295, 0.7088457, 1.224886", \
+            "0.2100218, 0.2276326, 0.2471778, 0.2818497, 0.3090788, 0.3468999, 0.3999981, 0.474973, 0.5810907, 0.7315069, 1.247702", \
+            "0.2338944, 0.2522665, 0.272344, 0.3074819, 0.3348566, 0.3727529, 0.4258955, 0.5009201, 0.6070998, 0.7575923, 1.27389", \
+            "0.2607634, 0.2802818, 0.3011064, 0.3368739, 0.3644464, 0.4024548, 0.455641, 0.530678, 0.6369052, 0.7874567, 1.303892", \
+            "0.2893745, 0.310729, 0.3327838, 0.3695817, 0.3974681, 0.435627, 0.4888393, 0.5638756, 0.6701103, 0.8207065, 1.337339", \
+            "0.3174878, 0.3412774, 0.3651471, 0.4035372, 0.4319661, 0.4704359, 0.5237429, 0.5987293, 0.7049181, 0.8555168, 1.372248");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1590071, 0.1728104, 0.1872634, 0.2107459, 0.2277178, 0.2499214, 0.2795224, 0.3197727, 0.3754632, 0.4534259, 0.7180522", \
-            "0.1694194, 0.1832234, 0.1976815, 0.2211783, 0.2381586, 0.2603693, 0.2899729, 0.3302272, 0.3859166, 0.4638802, 0.7285025", \
-            "0.1835006, 0.1972764, 0.2117211, 0.2352263, 0.2522187, 0.2744441, 0.3040615, 0.3443217, 0.4000156, 0.4779821, 0.7426158", \
-            "0.2051672, 0.2190541, 0.2335876, 0.2572143, 0.2742787, 0.296567, 0.3262307, 0.3665216, 0.4222314, 0.5001994, 0.7648255", \
-            "0.2446036, 0.2587075, 0.2733988, 0.2972267, 0.3144086, 0.33682, 0.3666018, 0.4069936, 0.4627857, 0.5408077, 0.8054289", \
-            "0.3111061, 0.3259258, 0.341173, 0.3656434, 0.383163, 0.4059084, 0.4359979, 0.4766127, 0.5325392, 0.610622, 0.8753654", \
-            "0.3580014, 0.3734413, 0.3892213, 0.4143532, 0.4322237, 0.4552995, 0.4856452, 0.5264685, 0.582562, 0.6607536, 0.9255251", \
-            "0.4150855, 0.4314708, 0.4480115, 0.4739999, 0.4922939, 0.515778, 0.5465166, 0.5876705, 0.643966, 0.7222623, 0.9872152", \
-            "0.4849605, 0.5025782, 0.5201496, 0.5473435, 0.5662738, 0.5903761, 0.6216657, 0.6632226, 0.7197614, 0.7982332, 1.063353", \
-            "0.5698405, 0.5890357, 0.6080361, 0.6369564, 0.6567613, 0.6816989, 0.7137259, 0.7558722, 0.8128174, 0.8914828, 1.156749", \
-            "0.6690277, 0.6902778, 0.7111763, 0.7424807, 0.7634951, 0.7895638, 0.8226052, 0.86559, 0.9231041, 1.002024, 1.267376");
+            "0.1590071, 0.1731789, 0.1881683, 0.2127229, 0.2306122, 0.254181, 0.2858553, 0.3292925, 0.3898828, 0.475317, 0.7681217", \
+            "0.1694194, 0.1835918, 0.1985868, 0.2231568, 0.2410544, 0.2646301, 0.2963058, 0.3397457, 0.4003367, 0.4857709, 0.7785745", \
+            "0.1835006, 0.1976443, 0.2126259, 0.2372057, 0.2551166, 0.2787065, 0.3103965, 0.353842, 0.4144339, 0.4998728, 0.7926793", \
+            "0.2051672, 0.2194245, 0.2344977, 0.2592034, 0.2771867, 0.3008385, 0.3325723, 0.3760462, 0.4366506, 0.5220912, 0.8149028", \
+            "0.2446036, 0.2590825, 0.2743176, 0.2992305, 0.3173347, 0.3411114, 0.3729628, 0.4165356, 0.477221, 0.5627033, 0.8554993", \
+            "0.3111061, 0.3263176, 0.3421216, 0.3676912, 0.3861387, 0.4102527, 0.4424071, 0.4861872, 0.5469928, 0.6325315, 0.9254411", \
+            "0.3580014, 0.3738476, 0.3901996, 0.4164467, 0.4352501, 0.4596911, 0.492094, 0.5360781, 0.5970464, 0.6826809, 0.9756028", \
+            "0.4150855, 0.4318995, 0.4490307, 0.4761496, 0.4953816, 0.5202362, 0.5530309, 0.5973351, 0.6584728, 0.7442137, 1.037301", \
+            "0.4849605, 0.5030364, 0.5212247, 0.5495763, 0.5694549, 0.5949304, 0.6282675, 0.6729425, 0.7343098, 0.8202161, 1.113463", \
+            "0.5698405, 0.5895338, 0.6091912, 0.639304, 0.660068, 0.6863831, 0.7204435, 0.7656883, 0.8274275, 0.9134732, 1.206863", \
+            "0.6690277, 0.6908278, 0.7124401, 0.7449883, 0.7669749, 0.7944212, 0.8294893, 0.8755411, 0.9377932, 1.024045, 1.317506");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03188728, 0.04712101, 0.06701856, 0.1074173, 0.1415107, 0.1902931, 0.2598481, 0.3586414, 0.4985486, 0.6963364, 1.370258", \
-            "0.031899, 0.04713459, 0.06703273, 0.107424, 0.1415132, 0.1902948, 0.2598477, 0.358643, 0.498552, 0.6963304, 1.37025", \
-            "0.03211179, 0.04732468, 0.06718347, 0.1075128, 0.1415698, 0.1903217, 0.2598583, 0.3586422, 0.4985525, 0.6963362, 1.370248", \
-            "0.03248962, 0.04770887, 0.06753693, 0.1077772, 0.141785, 0.1904794, 0.25996, 0.3587002, 0.4985736, 0.6963432, 1.37024", \
-            "0.03351466, 0.04868544, 0.06839981, 0.108441, 0.1423085, 0.1908564, 0.2602296, 0.3588826, 0.4986829, 0.6964015, 1.370254", \
-            "0.03570174, 0.05076511, 0.07023957, 0.1098144, 0.1434269, 0.191733, 0.260894, 0.359368, 0.4990454, 0.696643, 1.370331", \
-            "0.03765393, 0.05258677, 0.07182138, 0.1109665, 0.1443219, 0.1923965, 0.2613789, 0.3597471, 0.4993511, 0.6968946, 1.370438", \
-            "0.04027067, 0.05504778, 0.07399116, 0.1125793, 0.1455762, 0.1933053, 0.2619942, 0.3601825, 0.4997089, 0.6972151, 1.370662", \
-            "0.04421574, 0.05864841, 0.07706129, 0.114815, 0.147314, 0.1945539, 0.2628311, 0.3607369, 0.5001143, 0.6975683, 1.370966", \
-            "0.04980902, 0.06413243, 0.08187987, 0.1183086, 0.1499834, 0.1964282, 0.2640358, 0.3614533, 0.5005694, 0.6979466, 1.37133", \
-            "0.0566799, 0.07143415, 0.0886712, 0.1235366, 0.1541066, 0.1993859, 0.265937, 0.362554, 0.5011651, 0.6983258, 1.37173");
+            "0.03188728, 0.04757691, 0.06839879, 0.1112083, 0.1476377, 0.200047, 0.2751573, 0.3823869, 0.5350401, 0.7520106, 1.497871", \
+            "0.031899, 0.0475927, 0.06841313, 0.1112134, 0.1476422, 0.2000482, 0.275153, 0.3823866, 0.5350372, 0.7520123, 1.497867", \
+            "0.03211179, 0.04778023, 0.06856141, 0.1112987, 0.1476925, 0.2000679, 0.2751644, 0.3823866, 0.5350388, 0.7520031, 1.497874", \
+            "0.03248962, 0.04816378, 0.06891046, 0.1115553, 0.1478985, 0.2002192, 0.2752553, 0.3824347, 0.5350609, 0.7520139, 1.497868", \
+            "0.03351466, 0.04913928, 0.06976471, 0.1122049, 0.1484022, 0.2005756, 0.2755108, 0.3826054, 0.5351509, 0.7520703, 1.497873", \
+            "0.03570174, 0.05121312, 0.07159008, 0.1135395, 0.1494833, 0.2014171, 0.2761389, 0.3830592, 0.5354925, 0.7522883, 1.497913", \
+            "0.03765393, 0.05303011, 0.07315455, 0.11466, 0.1503405, 0.2020465, 0.2765942, 0.383424, 0.5357788, 0.7525273, 1.498031", \
+            "0.04027067, 0.05548435, 0.07530254, 0.1162269, 0.1515409, 0.2029077, 0.2771737, 0.3838366, 0.5361309, 0.7528319, 1.498217", \
+            "0.04421574, 0.05907199, 0.07833863, 0.1183987, 0.1532067, 0.2040749, 0.2779494, 0.3843438, 0.5365176, 0.7531891, 1.498494", \
+            "0.04980902, 0.06454465, 0.0831057, 0.1217877, 0.1557531, 0.2058301, 0.2790486, 0.3849928, 0.5369431, 0.7535711, 1.498876", \
+            "0.0566799, 0.07184398, 0.08984657, 0.1268809, 0.1597059, 0.2086012, 0.2807881, 0.3859817, 0.5374736, 0.7539293, 1.499292");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03020646, 0.03979593, 0.05107782, 0.07208342, 0.08902897, 0.1129634, 0.1471656, 0.1963871, 0.2672792, 0.3689163, 0.7193214", \
-            "0.03020827, 0.03980321, 0.05108732, 0.07208936, 0.0890332, 0.112964, 0.1471628, 0.1963866, 0.2672842, 0.3689183, 0.7193074", \
-            "0.03024436, 0.03984872, 0.05113482, 0.07212422, 0.08905885, 0.1129732, 0.147176, 0.1963937, 0.2672806, 0.3689318, 0.7193443", \
-            "0.03082145, 0.04040789, 0.05166361, 0.07258318, 0.08945226, 0.1132974, 0.1474072, 0.1965434, 0.2673734, 0.3689735, 0.719353", \
-            "0.03185618, 0.04140119, 0.05259512, 0.07341409, 0.09021837, 0.1139783, 0.1479897, 0.1970278, 0.2677235, 0.3692223, 0.7194098", \
-            "0.03471399, 0.04422623, 0.05528958, 0.07583555, 0.09244161, 0.1159474, 0.1496233, 0.198287, 0.2686217, 0.3698024, 0.7196454", \
-            "0.03709775, 0.04669768, 0.05776898, 0.07820788, 0.09464877, 0.1179027, 0.1512879, 0.1996276, 0.2696189, 0.3704896, 0.7199213", \
-            "0.04060281, 0.05029733, 0.0612514, 0.0813622, 0.09758412, 0.1205717, 0.1536194, 0.2015002, 0.2710797, 0.3715573, 0.7204026", \
-            "0.04522257, 0.05509733, 0.06601074, 0.08584108, 0.1018033, 0.1244111, 0.1569164, 0.2041874, 0.2731209, 0.3729877, 0.7211814", \
-            "0.05124564, 0.06152306, 0.07255079, 0.09209667, 0.1076918, 0.1297586, 0.1615781, 0.2080199, 0.2759706, 0.3750348, 0.7221865", \
-            "0.05904946, 0.06999246, 0.08134852, 0.1006481, 0.115777, 0.1371554, 0.1680476, 0.2133251, 0.2800488, 0.377898, 0.723451");
+            "0.03020646, 0.04006723, 0.05182692, 0.07398684, 0.09204385, 0.117739, 0.154738, 0.2083325, 0.2859235, 0.3977173, 0.785883", \
+            "0.03020827, 0.04007372, 0.05183554, 0.07399322, 0.09204602, 0.1177424, 0.1547403, 0.2083345, 0.2859342, 0.3977019, 0.7859012", \
+            "0.03024436, 0.04012031, 0.05188434, 0.07402695, 0.09207047, 0.1177585, 0.1547412, 0.2083387, 0.2859375, 0.3977093, 0.7859002", \
+            "0.03082145, 0.04067877, 0.05241034, 0.07448113, 0.09245906, 0.1180601, 0.15496, 0.2084746, 0.2860184, 0.3977475, 0.78588", \
+            "0.03185618, 0.04167049, 0.0533401, 0.07530127, 0.09321043, 0.1187222, 0.1555275, 0.2089383, 0.2863479, 0.3979652, 0.7859663", \
+            "0.03471399, 0.04449297, 0.05602338, 0.07770127, 0.09540308, 0.1206447, 0.1571012, 0.2101191, 0.2871706, 0.3984911, 0.7861644", \
+            "0.03709775, 0.04696615, 0.05850096, 0.08005514, 0.0975749, 0.1225563, 0.1587151, 0.2113919, 0.2880894, 0.3991188, 0.7863926", \
+            "0.04060281, 0.05056483, 0.06197356, 0.08318083, 0.1004777, 0.1251716, 0.1609631, 0.2131843, 0.2894755, 0.4001242, 0.7868704", \
+            "0.04522257, 0.05536463, 0.06672371, 0.08763372, 0.1046469, 0.1289369, 0.1641426, 0.2157429, 0.2913624, 0.4014159, 0.7875573", \
+            "0.05124564, 0.06179872, 0.07326149, 0.09385112, 0.1104637, 0.1341845, 0.1686719, 0.2193847, 0.2940344, 0.4033146, 0.7884981", \
+            "0.05904946, 0.07028222, 0.08206512, 0.1023568, 0.1184658, 0.1414433, 0.174949, 0.2244538, 0.2978466, 0.4059155, 0.78964");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.2019881, 0.2175837, 0.2353204, 0.2673658, 0.2926752, 0.3277826, 0.3768702, 0.4458401, 0.5429954, 0.6800221, 1.146405", \
-            "0.2113761, 0.2269642, 0.2447003, 0.2767432, 0.3020512, 0.3371558, 0.3862404, 0.4552117, 0.5523671, 0.6893992, 1.155834", \
-            "0.224263, 0.2398498, 0.2575849, 0.2896261, 0.3149333, 0.3500386, 0.3991241, 0.4680922, 0.5652457, 0.7022762, 1.168685", \
-            "0.2435845, 0.2591821, 0.2769231, 0.3089714, 0.3342828, 0.3693918, 0.4184823, 0.4874569, 0.5846138, 0.7216429, 1.188087", \
-            "0.2790776, 0.2946962, 0.3124483, 0.3445023, 0.3698155, 0.4049289, 0.4540275, 0.5230124, 0.6201795, 0.7572098, 1.223556", \
-            "0.3356594, 0.3513395, 0.3691289, 0.4012122, 0.4265385, 0.46167, 0.510789, 0.5797926, 0.6769773, 0.814026, 1.280393", \
-            "0.3744649, 0.3901899, 0.4080057, 0.4401141, 0.4654576, 0.5006066, 0.5497375, 0.6187543, 0.7159563, 0.853023, 1.319416", \
-            "0.4207822, 0.4365806, 0.4544421, 0.4865984, 0.5119633, 0.5471294, 0.5962755, 0.6653118, 0.7625272, 0.8996132, 1.366091", \
-            "0.4763582, 0.4922683, 0.5101984, 0.5424163, 0.5678103, 0.6030057, 0.6521831, 0.7212374, 0.8184616, 0.9555634, 1.422058", \
-            "0.54243, 0.5585163, 0.5765536, 0.6088648, 0.634302, 0.6695415, 0.7187594, 0.7878399, 0.8850845, 1.022193, 1.488689", \
-            "0.6187823, 0.6351162, 0.6532977, 0.6857254, 0.7112141, 0.7465106, 0.7957839, 0.8649041, 0.9621696, 1.09929, 1.565804");
+            "0.2019881, 0.2180171, 0.2364821, 0.2702313, 0.2971389, 0.3347135, 0.387595, 0.4623548, 0.5682896, 0.718563, 1.234702", \
+            "0.2113761, 0.2273974, 0.245862, 0.2796089, 0.3065145, 0.3440881, 0.396964, 0.471726, 0.5776613, 0.7279429, 1.244142", \
+            "0.224263, 0.240283, 0.2587465, 0.2924914, 0.3193958, 0.3569695, 0.4098492, 0.4846064, 0.590538, 0.7408161, 1.257001", \
+            "0.2435845, 0.2596156, 0.2780852, 0.3118373, 0.338746, 0.3763234, 0.4292081, 0.5039713, 0.6099097, 0.7601982, 1.276421", \
+            "0.2790776, 0.2951302, 0.3136104, 0.3473685, 0.3742802, 0.4118624, 0.4647552, 0.5395299, 0.6454761, 0.7957506, 1.311812", \
+            "0.3356594, 0.3517746, 0.3702929, 0.4040803, 0.4310043, 0.4686059, 0.5215192, 0.5963137, 0.7022775, 0.8525713, 1.368677", \
+            "0.3744649, 0.390626, 0.4091708, 0.4429834, 0.4699267, 0.5075453, 0.5604704, 0.6352782, 0.7412597, 0.8915746, 1.407718", \
+            "0.4207822, 0.4370181, 0.4556094, 0.489471, 0.5164354, 0.5540699, 0.6070109, 0.68184, 0.7878326, 0.9381686, 1.454423", \
+            "0.4763582, 0.4927081, 0.511369, 0.5452929, 0.572286, 0.6099518, 0.6629234, 0.7377663, 0.8437723, 0.9941226, 1.510372", \
+            "0.54243, 0.5589595, 0.5777293, 0.6117468, 0.6387845, 0.676495, 0.7295061, 0.8043726, 0.9103992, 1.060755, 1.577", \
+            "0.6187823, 0.6355643, 0.65448, 0.6886145, 0.7157049, 0.7534724, 0.8065391, 0.8814416, 0.9874863, 1.137852, 1.654114");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.177891, 0.1915187, 0.2058172, 0.229075, 0.2459061, 0.2679547, 0.2973947, 0.3374928, 0.3930469, 0.4709021, 0.7353602", \
-            "0.1867214, 0.200339, 0.2146329, 0.2378897, 0.2547183, 0.2767659, 0.3061979, 0.3462865, 0.4018302, 0.4796531, 0.7440354", \
-            "0.1956797, 0.2092865, 0.2235741, 0.2468289, 0.2636595, 0.2857072, 0.3151424, 0.355231, 0.4107762, 0.4886249, 0.7530533", \
-            "0.2093299, 0.222929, 0.2372092, 0.2604616, 0.2772942, 0.2993457, 0.3287858, 0.3688774, 0.4244269, 0.5022784, 0.7666499", \
-            "0.2309156, 0.2445103, 0.2587859, 0.2820421, 0.2988809, 0.3209387, 0.3503856, 0.3904836, 0.446029, 0.5238663, 0.7881906", \
-            "0.2611632, 0.2747665, 0.2890465, 0.3123111, 0.3291593, 0.3512295, 0.3806916, 0.4208017, 0.4763609, 0.5542178, 0.8187788", \
-            "0.2803695, 0.2939744, 0.3082554, 0.3315285, 0.3483847, 0.3704659, 0.3999358, 0.440051, 0.495612, 0.5734639, 0.8379089", \
-            "0.3022566, 0.3158659, 0.3301514, 0.3534364, 0.3703029, 0.3923946, 0.4218755, 0.4619973, 0.5175613, 0.5954028, 0.859775", \
-            "0.3271371, 0.3407482, 0.3550349, 0.3783321, 0.3952112, 0.4173181, 0.4468146, 0.4869522, 0.542526, 0.6203835, 0.8848631", \
-            "0.3548504, 0.3684785, 0.3827792, 0.4061014, 0.4229983, 0.4451254, 0.4746394, 0.5147916, 0.5703742, 0.6482384, 0.9127073", \
-            "0.3842663, 0.3979276, 0.4122555, 0.435621, 0.4525463, 0.4747039, 0.5042475, 0.5444238, 0.6000231, 0.67789, 0.9423665");
+            "0.177891, 0.191883, 0.206713, 0.2310347, 0.2487787, 0.2721889, 0.3037004, 0.3469818, 0.407442, 0.4927704, 0.7854007", \
+            "0.1867214, 0.2007031, 0.2155284, 0.2398494, 0.2575906, 0.280998, 0.3125009, 0.3557743, 0.4162132, 0.5015313, 0.7940709", \
+            "0.1956797, 0.2096504, 0.2244691, 0.2487887, 0.2665318, 0.2899396, 0.3214444, 0.3647189, 0.4251637, 0.5104843, 0.8030973", \
+            "0.2093299, 0.2232928, 0.2381041, 0.2624214, 0.280167, 0.3035798, 0.3350895, 0.3783674, 0.4388135, 0.5241432, 0.816688", \
+            "0.2309156, 0.2448738, 0.2596807, 0.2840028, 0.3017548, 0.3251735, 0.3566911, 0.3999722, 0.46042, 0.5457223, 0.8380907", \
+            "0.2611632, 0.2751303, 0.2899411, 0.3142727, 0.3320348, 0.3554668, 0.3869995, 0.4302938, 0.4907539, 0.5760881, 0.8688912", \
+            "0.2803695, 0.294338, 0.3091509, 0.3334912, 0.3512616, 0.3747047, 0.4062445, 0.4495428, 0.5100052, 0.5953295, 0.8879539", \
+            "0.3022566, 0.3162299, 0.3310469, 0.3554004, 0.3731813, 0.3966352, 0.4281854, 0.4714914, 0.5319571, 0.6172648, 0.909798", \
+            "0.3271371, 0.3411118, 0.3559306, 0.3802975, 0.3980918, 0.421561, 0.4531278, 0.4964472, 0.5569237, 0.6422518, 0.934936", \
+            "0.3548504, 0.3688427, 0.3836756, 0.4080688, 0.4258819, 0.4493716, 0.4809552, 0.5242901, 0.5847732, 0.6701109, 0.9627701", \
+            "0.3842663, 0.3982926, 0.4131538, 0.4375917, 0.4554343, 0.478955, 0.5105686, 0.5539262, 0.6144231, 0.6997603, 0.9924246");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03238985, 0.04756751, 0.06739031, 0.1076535, 0.1416742, 0.190392, 0.259897, 0.3586653, 0.4985576, 0.6963411, 1.370245", \
-            "0.0323917, 0.04756922, 0.06739139, 0.1076546, 0.1416738, 0.1903934, 0.2599013, 0.3586606, 0.4985587, 0.6963382, 1.370247", \
-            "0.03240747, 0.04758257, 0.06740378, 0.1076649, 0.1416816, 0.1903945, 0.2599028, 0.3586658, 0.498559, 0.6963423, 1.370255", \
-            "0.03247501, 0.0476431, 0.06745677, 0.107706, 0.1417153, 0.1904207, 0.2599177, 0.358668, 0.4985562, 0.6963392, 1.370259", \
-            "0.03259623, 0.04774736, 0.06754566, 0.107769, 0.1417628, 0.1904551, 0.2599396, 0.3586887, 0.4985685, 0.6963442, 1.370251", \
-            "0.03291008, 0.0480323, 0.06778992, 0.107954, 0.1419134, 0.1905682, 0.2600207, 0.3587383, 0.4985997, 0.6963578, 1.370259", \
-            "0.03317033, 0.04825286, 0.06797695, 0.1081091, 0.1420411, 0.1906691, 0.2600932, 0.3587811, 0.4986196, 0.6963714, 1.370263", \
-            "0.03354483, 0.04857853, 0.06826352, 0.1083314, 0.1422262, 0.1908134, 0.2601898, 0.3588446, 0.498658, 0.6963904, 1.370271", \
-            "0.03410381, 0.04905605, 0.06866488, 0.1086407, 0.1424865, 0.1910201, 0.2603394, 0.3589454, 0.4987119, 0.6964095, 1.370261", \
-            "0.03495171, 0.04976305, 0.06924863, 0.1090867, 0.1428628, 0.1913196, 0.2605651, 0.3590947, 0.4987958, 0.6964455, 1.370268", \
-            "0.0361063, 0.05070122, 0.07000495, 0.109647, 0.1433382, 0.1917134, 0.2608748, 0.3593149, 0.4989266, 0.6965003, 1.370275");
+            "0.03238985, 0.04802155, 0.06876423, 0.1114364, 0.1477904, 0.2001355, 0.2752011, 0.3824037, 0.5350454, 0.7520059, 1.497872", \
+            "0.0323917, 0.0480237, 0.06876637, 0.1114375, 0.1477929, 0.200136, 0.2752018, 0.3824047, 0.5350457, 0.7520088, 1.497874", \
+            "0.03240747, 0.04803774, 0.06877683, 0.1114448, 0.1477984, 0.2001392, 0.2752032, 0.3823989, 0.5350431, 0.7520056, 1.497872", \
+            "0.03247501, 0.04809711, 0.06883049, 0.1114835, 0.1478309, 0.2001636, 0.2752153, 0.3824072, 0.5350418, 0.7520134, 1.497858", \
+            "0.03259623, 0.04820165, 0.06891686, 0.111547, 0.1478745, 0.2001965, 0.2752383, 0.382425, 0.5350553, 0.7520119, 1.497862", \
+            "0.03291008, 0.04848479, 0.06916042, 0.1117265, 0.1480225, 0.2003038, 0.2753081, 0.3824693, 0.5350744, 0.7520267, 1.497872", \
+            "0.03317033, 0.04870528, 0.06934358, 0.1118781, 0.1481461, 0.2003973, 0.2753816, 0.3825099, 0.5350957, 0.7520363, 1.497875", \
+            "0.03354483, 0.04902989, 0.06963002, 0.1120974, 0.148323, 0.2005373, 0.2754719, 0.3825664, 0.5351237, 0.7520507, 1.497863", \
+            "0.03410381, 0.0495055, 0.07002862, 0.1124011, 0.1485775, 0.2007339, 0.2756076, 0.382652, 0.5351739, 0.7520707, 1.497891", \
+            "0.03495171, 0.0502086, 0.07060494, 0.1128354, 0.1489409, 0.2010186, 0.2758216, 0.3827923, 0.5352468, 0.7520992, 1.497875", \
+            "0.0361063, 0.0511417, 0.07135066, 0.1133845, 0.1494068, 0.2013999, 0.2761143, 0.3829941, 0.5353617, 0.7521379, 1.4979");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.02913526, 0.03872827, 0.05002517, 0.07106259, 0.08803598, 0.1119981, 0.1462428, 0.195531, 0.2664986, 0.3682246, 0.7187234", \
-            "0.02913515, 0.03872896, 0.05002823, 0.07106232, 0.08803259, 0.1119983, 0.146244, 0.1955359, 0.2664983, 0.3682059, 0.718719", \
-            "0.02914143, 0.03873543, 0.05003381, 0.07106631, 0.08803615, 0.1119999, 0.1462393, 0.1955363, 0.2664914, 0.3682241, 0.7187161", \
-            "0.0291642, 0.03875847, 0.05005652, 0.0710885, 0.08805399, 0.1120143, 0.1462556, 0.1955418, 0.2664956, 0.3682091, 0.7187176", \
-            "0.02920581, 0.03880393, 0.05010695, 0.07113764, 0.08809825, 0.1120514, 0.1462831, 0.1955622, 0.2665123, 0.3682342, 0.7187455", \
-            "0.02928678, 0.03889796, 0.05020238, 0.07121812, 0.08817653, 0.112117, 0.1463342, 0.1956038, 0.2665528, 0.3682513, 0.7187235", \
-            "0.02933494, 0.03895135, 0.05025921, 0.07127861, 0.08823051, 0.1121648, 0.1463722, 0.1956313, 0.2665702, 0.3682662, 0.7187617", \
-            "0.0294, 0.03902391, 0.05033724, 0.07135294, 0.08829363, 0.1122185, 0.1464177, 0.195658, 0.2665797, 0.3682697, 0.7187614", \
-            "0.02947713, 0.03910558, 0.0504224, 0.07143717, 0.08837539, 0.1122892, 0.146474, 0.1957115, 0.2666171, 0.368297, 0.718775", \
-            "0.02963052, 0.03926227, 0.05057475, 0.07157086, 0.08849629, 0.1123893, 0.1465538, 0.1957661, 0.2666462, 0.3682972, 0.7187788", \
-            "0.02987569, 0.03950391, 0.05080622, 0.07177948, 0.08867917, 0.1125526, 0.1466821, 0.1958523, 0.2667086, 0.3683288, 0.7187729");
+            "0.02913526, 0.03899972, 0.05077791, 0.07297122, 0.09105315, 0.1167791, 0.1538271, 0.2074919, 0.2851653, 0.3970161, 0.7853073", \
+            "0.02913515, 0.03900097, 0.05077839, 0.07297306, 0.09105589, 0.1167798, 0.1538255, 0.2074919, 0.2851679, 0.3970269, 0.7853097", \
+            "0.02914143, 0.03900716, 0.05078517, 0.07297535, 0.09105798, 0.1167842, 0.1538273, 0.2074897, 0.285173, 0.3970129, 0.7853123", \
+            "0.0291642, 0.03903006, 0.05080785, 0.07299651, 0.09107372, 0.1168016, 0.1538389, 0.2074909, 0.285162, 0.397028, 0.7853192", \
+            "0.02920581, 0.03907536, 0.05085936, 0.07304249, 0.09111525, 0.1168363, 0.1538655, 0.2075193, 0.2851886, 0.3970389, 0.7853247", \
+            "0.02928678, 0.03916822, 0.05095152, 0.0731273, 0.09118892, 0.1168992, 0.1539116, 0.2075563, 0.2852185, 0.3970355, 0.7852966", \
+            "0.02933494, 0.03922285, 0.05101041, 0.07318574, 0.09124634, 0.1169432, 0.1539545, 0.2075869, 0.2852341, 0.3970583, 0.7853302", \
+            "0.0294, 0.03929598, 0.05108703, 0.07325564, 0.09131066, 0.1169951, 0.1540006, 0.2076175, 0.2852482, 0.3970769, 0.7852999", \
+            "0.02947713, 0.03937983, 0.05117333, 0.07334153, 0.09138883, 0.1170657, 0.1540473, 0.2076512, 0.2852715, 0.3970802, 0.785316", \
+            "0.02963052, 0.03953578, 0.05132685, 0.07347594, 0.09150567, 0.1171631, 0.1541215, 0.2077022, 0.2852939, 0.3970907, 0.7853159", \
+            "0.02987569, 0.03977626, 0.05155556, 0.07367623, 0.09168445, 0.1173182, 0.1542496, 0.2077924, 0.2853525, 0.3971328, 0.7853406");
         }
       }
     }

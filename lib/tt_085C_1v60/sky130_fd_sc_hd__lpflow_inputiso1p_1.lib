@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso1p_1") {
     area : 6.256;
+    cell_footprint : "sky130_fd_sc_hd__inputiso1p";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(A|SLEEP)";
-      max_capacitance : 0.125;
+      max_capacitance : 0.1348;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.07201144, 0.08510888, 0.1012233, 0.1320821, 0.1571828, 0.1924071, 0.2419678, 0.3118128, 0.4103465, 0.5494207, 1.023002", \
-            "0.08149646, 0.09455947, 0.1106705, 0.1415806, 0.1667203, 0.2019846, 0.2515726, 0.3214344, 0.4199654, 0.5590087, 1.032442", \
-            "0.09136716, 0.104484, 0.1206229, 0.1515795, 0.1767591, 0.212057, 0.2616791, 0.3315657, 0.4301072, 0.569165, 1.042622", \
-            "0.1062611, 0.1194252, 0.1355628, 0.1665529, 0.1917718, 0.2271294, 0.2768226, 0.3467636, 0.4453468, 0.5844347, 1.057927", \
-            "0.1296602, 0.1430652, 0.159295, 0.1903133, 0.2155606, 0.250971, 0.3007319, 0.3707471, 0.4694042, 0.6085465, 1.081999", \
-            "0.161821, 0.1758718, 0.1923752, 0.2234578, 0.2486948, 0.2841235, 0.3339338, 0.4040349, 0.502787, 0.642001, 1.115669", \
-            "0.1815698, 0.1962467, 0.2130622, 0.2442554, 0.2694755, 0.3048814, 0.3546919, 0.4248076, 0.5236057, 0.6628789, 1.136622", \
-            "0.203418, 0.2190119, 0.2362933, 0.2676925, 0.292908, 0.3282787, 0.3780537, 0.4481684, 0.5469766, 0.6862871, 1.159999", \
-            "0.2270908, 0.2441999, 0.2623077, 0.2941236, 0.319346, 0.3546513, 0.404371, 0.4744511, 0.5732557, 0.7125859, 1.186476", \
-            "0.2516647, 0.2708604, 0.2903622, 0.3230643, 0.3484109, 0.3836726, 0.4332765, 0.5032702, 0.6020366, 0.7413547, 1.215308", \
-            "0.275376, 0.297078, 0.3186228, 0.3528909, 0.3785623, 0.4138698, 0.4633824, 0.5332493, 0.6318964, 0.7711654, 1.245096");
+            "0.07201144, 0.0854269, 0.1021306, 0.1344342, 0.1608985, 0.1982246, 0.251001, 0.3257405, 0.4316937, 0.5819487, 1.097458", \
+            "0.08149646, 0.09487682, 0.1115786, 0.143937, 0.1704416, 0.2078062, 0.2606089, 0.3353649, 0.4413099, 0.5915326, 1.10689", \
+            "0.09136716, 0.1048019, 0.1215324, 0.1539393, 0.1804844, 0.2178829, 0.2707186, 0.3454962, 0.4514511, 0.6016761, 1.117071", \
+            "0.1062611, 0.1197438, 0.1364727, 0.168916, 0.1955048, 0.2329652, 0.285873, 0.3607036, 0.466699, 0.6169621, 1.132369", \
+            "0.1296602, 0.1433872, 0.1602062, 0.1926813, 0.2192968, 0.2568165, 0.3097916, 0.3846974, 0.4907733, 0.6410719, 1.156397", \
+            "0.161821, 0.1762029, 0.1932937, 0.2258218, 0.2524329, 0.2899717, 0.3430088, 0.4180029, 0.5241617, 0.6745469, 1.190157", \
+            "0.1815698, 0.1965876, 0.2139904, 0.2466195, 0.2732095, 0.3107279, 0.3637686, 0.4387848, 0.5449898, 0.6954349, 1.2111", \
+            "0.203418, 0.219367, 0.2372363, 0.2700585, 0.2966386, 0.3341196, 0.3871272, 0.4621454, 0.568367, 0.7188472, 1.234454", \
+            "0.2270908, 0.2445798, 0.2632782, 0.2964958, 0.323071, 0.360484, 0.4134361, 0.4884236, 0.5946493, 0.7451576, 1.260947", \
+            "0.2516647, 0.2712794, 0.291383, 0.3254606, 0.3521379, 0.3894913, 0.4423238, 0.5172323, 0.6234242, 0.7739248, 1.289799", \
+            "0.275376, 0.2975486, 0.3197258, 0.3553392, 0.3823078, 0.4196798, 0.4724121, 0.5471907, 0.6532721, 0.8037354, 1.319592");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.2457289, 0.2639359, 0.2830024, 0.3133346, 0.3345389, 0.3613433, 0.3956374, 0.4402591, 0.4994985, 0.5798142, 0.8459779", \
-            "0.2516252, 0.2698247, 0.2888944, 0.3192346, 0.3404448, 0.3672534, 0.4015507, 0.4461786, 0.5054213, 0.5857404, 0.8519099", \
-            "0.2612025, 0.279361, 0.2984007, 0.3287171, 0.3499208, 0.3767285, 0.4110286, 0.4556546, 0.5148964, 0.5952173, 0.8613892", \
-            "0.2788622, 0.2970176, 0.3160424, 0.346342, 0.3675434, 0.3943548, 0.4286629, 0.4732993, 0.532549, 0.6128677, 0.8790307", \
-            "0.3132653, 0.3315291, 0.3506433, 0.3810681, 0.4023526, 0.4292634, 0.4636857, 0.5084399, 0.5677727, 0.6481414, 0.9143235", \
-            "0.3745567, 0.3931825, 0.4126136, 0.4434596, 0.4649686, 0.4921053, 0.5267515, 0.5717017, 0.6312087, 0.7117332, 0.9781597", \
-            "0.4188641, 0.4379584, 0.4577522, 0.4889985, 0.5107517, 0.5381656, 0.5731108, 0.6183631, 0.6781291, 0.7588448, 1.025382", \
-            "0.4729931, 0.4927088, 0.5130181, 0.5449481, 0.5671014, 0.5949442, 0.6302999, 0.6759007, 0.7360092, 0.8170695, 1.083971", \
-            "0.5391254, 0.5598937, 0.5810799, 0.6140246, 0.6367125, 0.6650629, 0.7009137, 0.7470321, 0.8076395, 0.8890656, 1.156561", \
-            "0.6190612, 0.6412854, 0.6637552, 0.6981931, 0.7216291, 0.7507471, 0.7873621, 0.8341958, 0.8953814, 0.9772009, 1.245297", \
-            "0.7119641, 0.7360572, 0.7602823, 0.7968901, 0.8214329, 0.8516257, 0.8892648, 0.9370252, 0.9989608, 1.081363, 1.349948");
+            "0.2457289, 0.2643433, 0.2839931, 0.3154236, 0.3375034, 0.3655373, 0.4016014, 0.4488337, 0.5120038, 0.5983215, 0.8875943", \
+            "0.2516252, 0.2702321, 0.2898854, 0.3213244, 0.3434098, 0.3714489, 0.4075154, 0.4547537, 0.5179275, 0.6042462, 0.8935225", \
+            "0.2612025, 0.2797676, 0.2993904, 0.3308059, 0.3528856, 0.3809235, 0.4169936, 0.4642311, 0.5273999, 0.6137236, 0.9030004", \
+            "0.2788622, 0.2974239, 0.3170313, 0.3484307, 0.3705084, 0.3985507, 0.4346295, 0.481876, 0.5450568, 0.6313784, 0.9206514", \
+            "0.3132653, 0.3319377, 0.351637, 0.3831652, 0.4053287, 0.433474, 0.46967, 0.5170329, 0.5802904, 0.6666515, 0.9559313", \
+            "0.3745567, 0.3935985, 0.4136225, 0.445581, 0.4679723, 0.496347, 0.5327684, 0.5803244, 0.6437553, 0.7302731, 1.01977", \
+            "0.4188641, 0.4383833, 0.4587764, 0.4911445, 0.5137884, 0.5424471, 0.5791746, 0.6270314, 0.6907179, 0.7774049, 1.067021", \
+            "0.4729931, 0.4931458, 0.5140673, 0.5471363, 0.5701894, 0.5992864, 0.6364173, 0.6846258, 0.7486568, 0.8356886, 1.125607", \
+            "0.5391254, 0.5603521, 0.5821684, 0.6162708, 0.6398646, 0.6694705, 0.7071085, 0.7558413, 0.8203713, 0.9077394, 1.198255", \
+            "0.6190612, 0.6417738, 0.6649029, 0.7005211, 0.7248749, 0.7552605, 0.7936685, 0.8431138, 0.908187, 0.9959475, 1.28703", \
+            "0.7119641, 0.7365856, 0.7615135, 0.7993402, 0.8248129, 0.8562833, 0.8957186, 0.9460803, 1.011883, 1.100196, 1.391725");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.0273075, 0.04275344, 0.06377532, 0.1064932, 0.1420921, 0.1924888, 0.2637224, 0.3643326, 0.5064187, 0.7070525, 1.390442", \
-            "0.02747407, 0.04286452, 0.06383538, 0.1065097, 0.1420978, 0.1924878, 0.2637204, 0.3643334, 0.5064197, 0.7070542, 1.390444", \
-            "0.02793007, 0.04321238, 0.0640751, 0.1066286, 0.1421669, 0.1925275, 0.2637397, 0.3643371, 0.5064195, 0.7070473, 1.390436", \
-            "0.02855577, 0.04367061, 0.06439672, 0.1068213, 0.1423183, 0.1926423, 0.2638139, 0.3643846, 0.5064402, 0.7070599, 1.390439", \
-            "0.03013546, 0.04486002, 0.06523719, 0.1072934, 0.1426572, 0.1928875, 0.2639993, 0.3645221, 0.5065294, 0.7071088, 1.390439", \
-            "0.03362851, 0.04748958, 0.06705273, 0.1082942, 0.1433486, 0.1933895, 0.2644043, 0.3648636, 0.5068004, 0.7073061, 1.390512", \
-            "0.03651124, 0.04980399, 0.06872093, 0.1092059, 0.1439553, 0.1937736, 0.2646923, 0.365113, 0.5070331, 0.7074931, 1.390587", \
-            "0.04039629, 0.0530269, 0.07108749, 0.1105386, 0.1448359, 0.1943314, 0.2650538, 0.3654109, 0.5072998, 0.70775, 1.39077", \
-            "0.04584141, 0.0579378, 0.07486751, 0.1126729, 0.1462348, 0.1951665, 0.2655406, 0.3657485, 0.5076192, 0.7080572, 1.390984", \
-            "0.05263512, 0.0647164, 0.08060819, 0.1162715, 0.1486695, 0.1966346, 0.2663557, 0.3662022, 0.5079587, 0.7083948, 1.391293", \
-            "0.06065887, 0.07333493, 0.08852276, 0.1218251, 0.1526402, 0.1991531, 0.2677538, 0.3669496, 0.5084189, 0.7087633, 1.391667");
+            "0.0273075, 0.04315195, 0.0649981, 0.1098079, 0.1473918, 0.2008357, 0.2767255, 0.3844114, 0.5372098, 0.7539866, 1.497908", \
+            "0.02747407, 0.04326172, 0.06505625, 0.1098244, 0.1473964, 0.2008346, 0.2767225, 0.3844164, 0.5372056, 0.7539874, 1.497914", \
+            "0.02793007, 0.04360541, 0.06529124, 0.1099378, 0.1474609, 0.2008717, 0.2767361, 0.3844155, 0.5372057, 0.7539815, 1.497928", \
+            "0.02855577, 0.04406126, 0.06560567, 0.1101237, 0.1476063, 0.2009789, 0.276809, 0.3844568, 0.5372336, 0.7539889, 1.497927", \
+            "0.03013546, 0.04524055, 0.06643219, 0.1105805, 0.1479338, 0.2012127, 0.2769847, 0.38459, 0.5373046, 0.7540392, 1.497931", \
+            "0.03362851, 0.04785346, 0.06820987, 0.111541, 0.1485951, 0.2016963, 0.27738, 0.3849179, 0.5375684, 0.7542082, 1.497962", \
+            "0.03651124, 0.05015342, 0.06984664, 0.1124166, 0.149173, 0.2020637, 0.2776551, 0.3851674, 0.5377904, 0.7543944, 1.498038", \
+            "0.04039629, 0.05335795, 0.0721728, 0.1136942, 0.1500002, 0.2025863, 0.278002, 0.3854548, 0.5380642, 0.7546409, 1.498203", \
+            "0.04584141, 0.0582475, 0.07588983, 0.1157433, 0.1513228, 0.203364, 0.2784592, 0.3857853, 0.538381, 0.7549545, 1.498424", \
+            "0.05263512, 0.06501296, 0.08156368, 0.1192102, 0.1536235, 0.2047232, 0.2792009, 0.3862116, 0.5387159, 0.7552873, 1.498727", \
+            "0.06065887, 0.07362985, 0.08941479, 0.124593, 0.1574001, 0.2070616, 0.2804712, 0.3868879, 0.5391485, 0.7556525, 1.499086");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.04884013, 0.06068378, 0.07401289, 0.09738714, 0.1153096, 0.1397146, 0.1734657, 0.2209451, 0.2887195, 0.3863474, 0.7293576", \
-            "0.0488397, 0.06068497, 0.07401606, 0.09739165, 0.1153145, 0.1397114, 0.1734653, 0.2209484, 0.2887278, 0.3863386, 0.7293473", \
-            "0.04884242, 0.0606921, 0.07402965, 0.09740994, 0.1153339, 0.1397286, 0.1734813, 0.220953, 0.2887195, 0.3863496, 0.7293576", \
-            "0.04908629, 0.06089971, 0.07420448, 0.09754727, 0.1154508, 0.1398251, 0.1735478, 0.2210033, 0.2887583, 0.386369, 0.7293417", \
-            "0.04978403, 0.06160843, 0.07492496, 0.09826962, 0.1161627, 0.1405201, 0.1741924, 0.2215477, 0.2891815, 0.3866454, 0.7294088", \
-            "0.05197797, 0.06376162, 0.07702923, 0.1002286, 0.117996, 0.1421825, 0.1756357, 0.2227739, 0.2902198, 0.3875185, 0.7298681", \
-            "0.05455656, 0.06618734, 0.0792783, 0.1022987, 0.1199837, 0.1440994, 0.1774538, 0.2244446, 0.2916129, 0.3885637, 0.7303794", \
-            "0.05798886, 0.06953376, 0.0825186, 0.1054266, 0.1230339, 0.1469724, 0.1801137, 0.2268664, 0.2937541, 0.3903446, 0.7313521", \
-            "0.0630719, 0.07466812, 0.08749343, 0.1099689, 0.1272679, 0.150919, 0.183765, 0.2301629, 0.2965942, 0.3928226, 0.7328811", \
-            "0.06999294, 0.08182734, 0.09453936, 0.1165011, 0.1334281, 0.1566484, 0.1889927, 0.2347489, 0.3005272, 0.3960523, 0.7349819", \
-            "0.07900471, 0.09129148, 0.1041192, 0.1256403, 0.1420701, 0.1646276, 0.1961862, 0.2410489, 0.305843, 0.4002184, 0.7374119");
+            "0.04884013, 0.06095852, 0.07473478, 0.09909406, 0.1179177, 0.1436947, 0.1795941, 0.2304528, 0.3035615, 0.4094485, 0.7840417", \
+            "0.0488397, 0.06095947, 0.07473726, 0.09909902, 0.1179201, 0.143698, 0.1796, 0.2304576, 0.3035586, 0.4094599, 0.7840284", \
+            "0.04884242, 0.0609668, 0.07475158, 0.09911874, 0.1179375, 0.143714, 0.1796087, 0.2304708, 0.3035592, 0.4094527, 0.7840673", \
+            "0.04908629, 0.06117353, 0.07492524, 0.09925583, 0.1180533, 0.1438059, 0.1796791, 0.2305056, 0.3035951, 0.4094611, 0.7840523", \
+            "0.04978403, 0.06188209, 0.07564564, 0.09997668, 0.1187649, 0.1444948, 0.180308, 0.2310431, 0.3040069, 0.4097431, 0.7841309", \
+            "0.05197797, 0.06403488, 0.07774639, 0.101921, 0.1205788, 0.1461258, 0.1817166, 0.2322347, 0.3050077, 0.4105728, 0.7845199", \
+            "0.05455656, 0.06645759, 0.07998699, 0.1039857, 0.1225593, 0.148035, 0.1835188, 0.2338752, 0.3063332, 0.4115493, 0.7849524", \
+            "0.05798886, 0.06980028, 0.08322359, 0.1071082, 0.12559, 0.1508799, 0.1861374, 0.2362445, 0.3084132, 0.4132625, 0.7859024", \
+            "0.0630719, 0.07493388, 0.08818486, 0.1116144, 0.1297898, 0.1547865, 0.1897466, 0.2394687, 0.311196, 0.415669, 0.7872658", \
+            "0.06999294, 0.08209326, 0.09521884, 0.1181105, 0.1358991, 0.1604528, 0.194889, 0.2439471, 0.3149967, 0.4187562, 0.7893315", \
+            "0.07900471, 0.09156439, 0.1047942, 0.1272033, 0.1444686, 0.1683346, 0.2019537, 0.2500973, 0.3201286, 0.4227039, 0.7916042");
         }
       }
       timing () {
+        /* simulated at A=0 */
         related_pin : "SLEEP";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!A";
-        sdf_cond : "A == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.07630194, 0.08943965, 0.1056041, 0.1365532, 0.1617128, 0.1970013, 0.2466256, 0.3165336, 0.415123, 0.5542505, 1.028002", \
-            "0.0857259, 0.0988211, 0.1149684, 0.1459481, 0.1711364, 0.2064562, 0.2561067, 0.3260327, 0.4246244, 0.5637342, 1.037289", \
-            "0.09588319, 0.1090236, 0.1251896, 0.1562047, 0.181424, 0.2167727, 0.2664496, 0.3363938, 0.434993, 0.5740955, 1.047641", \
-            "0.1111989, 0.1243705, 0.1405366, 0.171576, 0.1968296, 0.2322288, 0.2819703, 0.351967, 0.4506104, 0.5897607, 1.063399", \
-            "0.1355773, 0.1489634, 0.1652002, 0.1962676, 0.2215401, 0.2569904, 0.3067922, 0.3768559, 0.4755628, 0.6147547, 1.088333", \
-            "0.1693644, 0.1832903, 0.1997612, 0.2308721, 0.2561469, 0.2916144, 0.3414744, 0.4116222, 0.5104258, 0.6496868, 1.123423", \
-            "0.1901339, 0.2046125, 0.2213478, 0.2525425, 0.2777998, 0.3132512, 0.3631169, 0.4332856, 0.5321365, 0.6714711, 1.145339", \
-            "0.2131, 0.2283593, 0.245489, 0.2768541, 0.3021038, 0.3375225, 0.3873597, 0.4575345, 0.5564053, 0.6957822, 1.169648", \
-            "0.2381404, 0.2546839, 0.2724852, 0.3041732, 0.3294181, 0.3647823, 0.4145708, 0.4847182, 0.5835915, 0.7229928, 1.197004", \
-            "0.2641203, 0.2825396, 0.3015141, 0.333909, 0.3592355, 0.3945425, 0.4442281, 0.5143069, 0.613151, 0.7525535, 1.226663", \
-            "0.2891245, 0.3098464, 0.3305864, 0.3642422, 0.3898039, 0.4251238, 0.4747163, 0.5446793, 0.6434273, 0.7827931, 1.256912");
+            "0.07630194, 0.08975866, 0.1065141, 0.1389109, 0.1654359, 0.2028267, 0.2556685, 0.3304723, 0.4364795, 0.5867928, 1.102475", \
+            "0.0857259, 0.09913913, 0.1158792, 0.1483089, 0.1748645, 0.2122866, 0.265151, 0.3399717, 0.4459795, 0.5962661, 1.111745", \
+            "0.09588319, 0.1093428, 0.1261007, 0.1585694, 0.1851548, 0.2226053, 0.2754989, 0.3503375, 0.456346, 0.6066299, 1.122098", \
+            "0.1111989, 0.1246892, 0.1414475, 0.1739418, 0.2005662, 0.2380701, 0.2910289, 0.3659166, 0.4719733, 0.622299, 1.137847", \
+            "0.1355773, 0.149285, 0.166113, 0.1986365, 0.2252806, 0.2628427, 0.3158605, 0.3908157, 0.4969411, 0.6472963, 1.162761", \
+            "0.1693644, 0.1836199, 0.2006801, 0.2332389, 0.2598911, 0.2974687, 0.3505572, 0.4255991, 0.5318113, 0.6822426, 1.197911", \
+            "0.1901339, 0.2049505, 0.2222739, 0.2549095, 0.2815407, 0.3191049, 0.3721969, 0.4472708, 0.5535301, 0.704036, 1.21983", \
+            "0.2131, 0.2287095, 0.2464277, 0.2792221, 0.3058399, 0.343372, 0.3964402, 0.4715236, 0.5778076, 0.7283532, 1.244124", \
+            "0.2381404, 0.2550545, 0.2734458, 0.3065457, 0.3331487, 0.3706239, 0.4236472, 0.4987034, 0.6049994, 0.7555755, 1.271484", \
+            "0.2641203, 0.2829439, 0.3025163, 0.3362989, 0.3629652, 0.4003707, 0.4532882, 0.528283, 0.6345545, 0.7851384, 1.301167", \
+            "0.2891245, 0.3102969, 0.3316565, 0.3666714, 0.3935445, 0.430943, 0.4837604, 0.5586377, 0.6648228, 0.8153824, 1.331425");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.263436, 0.2819415, 0.3012729, 0.3319406, 0.353325, 0.3803069, 0.4147717, 0.4595538, 0.5189425, 0.5993973, 0.8658209", \
-            "0.2697805, 0.2882703, 0.3076075, 0.3382937, 0.3596934, 0.3866916, 0.4211728, 0.4659762, 0.5253848, 0.605859, 0.8723118", \
-            "0.2784488, 0.2968739, 0.3161705, 0.34683, 0.3682239, 0.3952255, 0.4297144, 0.4745227, 0.5339385, 0.6144233, 0.8809038", \
-            "0.2941213, 0.3125032, 0.3317617, 0.3623883, 0.3837764, 0.4107808, 0.4452802, 0.4901035, 0.5495345, 0.6300256, 0.8964957", \
-            "0.3240784, 0.3425204, 0.3618369, 0.3925586, 0.4140175, 0.4411089, 0.4757093, 0.5206314, 0.5801362, 0.6606806, 0.9272274", \
-            "0.3768128, 0.3955536, 0.415153, 0.4462609, 0.4679294, 0.4952374, 0.5300555, 0.5751786, 0.6348616, 0.7155571, 0.9822955", \
-            "0.4153105, 0.4344585, 0.4544211, 0.485959, 0.5078894, 0.5354897, 0.570619, 0.6160506, 0.6759918, 0.7568732, 1.023736", \
-            "0.4633031, 0.4829469, 0.5033593, 0.5355736, 0.5579248, 0.5859858, 0.6215817, 0.6674269, 0.7277503, 0.8089748, 1.076174", \
-            "0.523292, 0.5436699, 0.5647951, 0.5979925, 0.6209224, 0.6495849, 0.6857693, 0.7322191, 0.7931139, 0.8747842, 1.142536", \
-            "0.5978368, 0.6192237, 0.6413106, 0.6758238, 0.6995261, 0.7290096, 0.7660573, 0.8133543, 0.8749985, 0.9572034, 1.225608", \
-            "0.6869874, 0.7097694, 0.7331715, 0.7694561, 0.7941789, 0.8247562, 0.8629321, 0.9113231, 0.9739321, 1.056909, 1.326018");
+            "0.263436, 0.2823551, 0.3022765, 0.3340492, 0.3563116, 0.3845249, 0.4207606, 0.4681536, 0.5314732, 0.6179303, 0.9074543", \
+            "0.2697805, 0.2886837, 0.3086113, 0.3404043, 0.3626814, 0.3909128, 0.4271643, 0.4745789, 0.53792, 0.6243929, 0.9139464", \
+            "0.2784488, 0.2972864, 0.3171732, 0.3489394, 0.371213, 0.3994463, 0.4357074, 0.4831288, 0.5464713, 0.6329611, 0.9225466", \
+            "0.2941213, 0.3129147, 0.3327625, 0.3644964, 0.3867645, 0.4150028, 0.4512758, 0.4987104, 0.5620739, 0.6485631, 0.9381586", \
+            "0.3240784, 0.3429333, 0.3628409, 0.3946739, 0.4170156, 0.4453439, 0.4817204, 0.5292518, 0.5926836, 0.6792264, 0.9688741", \
+            "0.3768128, 0.3959728, 0.4161708, 0.4483987, 0.4709538, 0.4995025, 0.5360983, 0.5838301, 0.6474395, 0.7341278, 1.023939", \
+            "0.4153105, 0.4348861, 0.4554551, 0.488124, 0.5109485, 0.5397968, 0.5767091, 0.6247483, 0.6886089, 0.7754652, 1.065403", \
+            "0.4633031, 0.483385, 0.5044163, 0.5377821, 0.5610388, 0.5903574, 0.6277367, 0.6761902, 0.7404309, 0.8276228, 1.117849", \
+            "0.523292, 0.5441237, 0.5658874, 0.6002618, 0.624111, 0.6540374, 0.6920152, 0.7410798, 0.8058879, 0.8934973, 1.184247", \
+            "0.5978368, 0.6196991, 0.6424499, 0.6781747, 0.7028125, 0.7335795, 0.7724329, 0.8223472, 0.8878824, 0.976006, 1.267351", \
+            "0.6869874, 0.7102746, 0.7343748, 0.7719149, 0.7975963, 0.8294788, 0.8694763, 0.920487, 0.986968, 1.07583, 1.3678");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.02765128, 0.04310048, 0.06410836, 0.1067948, 0.1423752, 0.1927507, 0.2639673, 0.3645657, 0.5066342, 0.7072576, 1.390629", \
-            "0.02775842, 0.04317079, 0.06414097, 0.106798, 0.1423736, 0.192749, 0.2639642, 0.3645632, 0.5066336, 0.7072493, 1.390628", \
-            "0.02815946, 0.04346431, 0.06434238, 0.1068954, 0.1424304, 0.1927784, 0.2639777, 0.3645652, 0.5066327, 0.7072546, 1.390632", \
-            "0.02868267, 0.04385204, 0.06461581, 0.1070677, 0.1425683, 0.1928846, 0.2640485, 0.3646124, 0.5066552, 0.7072627, 1.390633", \
-            "0.03005465, 0.04488358, 0.06535072, 0.1074811, 0.1428723, 0.1931113, 0.2642155, 0.3647447, 0.5067445, 0.7073142, 1.390643", \
-            "0.03308716, 0.04715959, 0.06691182, 0.1083588, 0.1434889, 0.1935718, 0.264612, 0.3650759, 0.5070114, 0.7075083, 1.390692", \
-            "0.03568625, 0.04921224, 0.06837694, 0.1091534, 0.1440232, 0.1939215, 0.2648822, 0.3653255, 0.5072446, 0.7076971, 1.390798", \
-            "0.03908749, 0.05200589, 0.07042816, 0.1103091, 0.1447911, 0.1944185, 0.2652151, 0.3656066, 0.5075111, 0.7079621, 1.390971", \
-            "0.04398194, 0.05626613, 0.07363429, 0.1121005, 0.145968, 0.1951366, 0.2656561, 0.3659336, 0.5078279, 0.7082671, 1.391201", \
-            "0.05023828, 0.06232161, 0.07862534, 0.1151399, 0.1480045, 0.1963623, 0.2663501, 0.3663481, 0.5081584, 0.7086127, 1.391517", \
-            "0.0576138, 0.0700808, 0.08556244, 0.119835, 0.1513103, 0.1984397, 0.2675089, 0.3669906, 0.5085907, 0.7089842, 1.391906");
+            "0.02765128, 0.04349812, 0.06532964, 0.1101082, 0.1476722, 0.2010946, 0.2769665, 0.3846431, 0.5374227, 0.7541918, 1.498106", \
+            "0.02775842, 0.04356753, 0.06536108, 0.1101108, 0.1476701, 0.2010942, 0.276966, 0.3846392, 0.5374168, 0.7541915, 1.498107", \
+            "0.02815946, 0.0438594, 0.06555906, 0.1102039, 0.1477226, 0.20112, 0.2769708, 0.3846402, 0.5374171, 0.7541889, 1.498088", \
+            "0.02868267, 0.04424407, 0.06582643, 0.1103731, 0.1478574, 0.2012218, 0.2770429, 0.3846858, 0.5374443, 0.7541935, 1.498102", \
+            "0.03005465, 0.04526633, 0.06654789, 0.1107763, 0.14815, 0.2014361, 0.2772026, 0.3848106, 0.5375189, 0.754242, 1.498101", \
+            "0.03308716, 0.04752844, 0.06807798, 0.1116161, 0.1487423, 0.2018847, 0.2775908, 0.3851281, 0.5377821, 0.7544079, 1.498166", \
+            "0.03568625, 0.04956762, 0.06951538, 0.1123777, 0.149252, 0.2022191, 0.2778533, 0.3853773, 0.5380055, 0.7546083, 1.498253", \
+            "0.03908749, 0.05234582, 0.07153116, 0.1134877, 0.1499783, 0.2026888, 0.2781746, 0.385654, 0.5382737, 0.7548585, 1.498408", \
+            "0.04398194, 0.05658263, 0.07468152, 0.1152055, 0.1510862, 0.2033573, 0.2785907, 0.3859771, 0.5385914, 0.7551652, 1.498639", \
+            "0.05023828, 0.06262363, 0.07960712, 0.1181293, 0.153012, 0.2044933, 0.2792234, 0.3863682, 0.5389236, 0.7555216, 1.498944", \
+            "0.0576138, 0.07037635, 0.08648027, 0.1226753, 0.1561559, 0.2064196, 0.2802783, 0.3869576, 0.5393296, 0.7558759, 1.499329");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.04883957, 0.06068384, 0.07401108, 0.0973767, 0.1152991, 0.1397027, 0.1734596, 0.2209484, 0.2887133, 0.3863522, 0.7293334", \
-            "0.04884014, 0.06068461, 0.07401237, 0.0973786, 0.1153037, 0.1397045, 0.1734649, 0.2209418, 0.2887182, 0.3863329, 0.7293334", \
-            "0.04884085, 0.06068929, 0.07402222, 0.09739472, 0.1153181, 0.1397213, 0.1734711, 0.2209565, 0.2887181, 0.3863543, 0.7293223", \
-            "0.0490027, 0.06081719, 0.07413011, 0.09748195, 0.115392, 0.1397798, 0.1735177, 0.2209841, 0.2887558, 0.3863531, 0.7293618", \
-            "0.04949903, 0.06135988, 0.07469994, 0.0980684, 0.1159736, 0.1403363, 0.1740154, 0.2214079, 0.2890759, 0.386561, 0.7293831", \
-            "0.05111655, 0.06307184, 0.07646036, 0.09976942, 0.1175856, 0.141816, 0.1753289, 0.2225227, 0.2900025, 0.3873142, 0.7297429", \
-            "0.05295134, 0.06498806, 0.0783796, 0.1016731, 0.1194564, 0.1436471, 0.1770694, 0.2241144, 0.2913254, 0.3882947, 0.7301684", \
-            "0.05535221, 0.06748348, 0.08099041, 0.104433, 0.1222731, 0.1464152, 0.1797072, 0.2265379, 0.2934516, 0.3900344, 0.7310621", \
-            "0.05869681, 0.07107307, 0.08478146, 0.1083741, 0.1261829, 0.1502518, 0.1833971, 0.2299681, 0.2964444, 0.3925777, 0.7324454", \
-            "0.06336083, 0.07603739, 0.08997512, 0.1137357, 0.1315772, 0.1555923, 0.188562, 0.2347273, 0.3006478, 0.3960695, 0.7344846", \
-            "0.06988615, 0.0829283, 0.0971005, 0.1210009, 0.1388388, 0.162745, 0.1954435, 0.2411306, 0.3063194, 0.4007206, 0.7370787");
+            "0.04883957, 0.06095828, 0.07473132, 0.09908507, 0.1179034, 0.1436859, 0.1795864, 0.2304639, 0.303566, 0.4094512, 0.7840669", \
+            "0.04884014, 0.06095878, 0.07473339, 0.09908817, 0.1179085, 0.143688, 0.1795892, 0.230464, 0.3035652, 0.4094679, 0.7840695", \
+            "0.04884085, 0.06096367, 0.07474344, 0.0991044, 0.1179222, 0.1437031, 0.1796039, 0.2304623, 0.3035656, 0.4094562, 0.784029", \
+            "0.0490027, 0.06109064, 0.07485024, 0.0991895, 0.1179944, 0.1437584, 0.1796461, 0.2304985, 0.3035877, 0.4094863, 0.784047", \
+            "0.04949903, 0.06163547, 0.0754209, 0.09977558, 0.1185737, 0.1443146, 0.1801375, 0.2309034, 0.3038834, 0.4096526, 0.7841144", \
+            "0.05111655, 0.06334822, 0.07718273, 0.1014712, 0.1201755, 0.1457746, 0.1814189, 0.2319918, 0.3047933, 0.4103751, 0.7844293", \
+            "0.05295134, 0.06526446, 0.07910069, 0.1033719, 0.1220421, 0.1475898, 0.1831389, 0.2335451, 0.3060549, 0.4112978, 0.7847867", \
+            "0.05535221, 0.06776219, 0.08171714, 0.106139, 0.1248586, 0.1503465, 0.1857502, 0.2359291, 0.30811, 0.4129438, 0.7855926", \
+            "0.05869681, 0.07135748, 0.08551637, 0.1100799, 0.1287622, 0.1541677, 0.1894093, 0.2392899, 0.3110321, 0.4153805, 0.7868232", \
+            "0.06336083, 0.07632787, 0.09071974, 0.1154479, 0.1341549, 0.1594951, 0.1945328, 0.243967, 0.3151169, 0.4187398, 0.7887273", \
+            "0.06988615, 0.08322546, 0.09785338, 0.1227168, 0.1414073, 0.1666254, 0.201354, 0.2502634, 0.3206238, 0.4231615, 0.7911651");
         }
       }
     }

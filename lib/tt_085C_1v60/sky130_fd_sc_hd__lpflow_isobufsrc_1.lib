@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
     area : 6.256;
+    cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.06;
+      max_capacitance : 0.0602;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.09572483, 0.1162156, 0.1395778, 0.1810881, 0.2127829, 0.2552177, 0.3121528, 0.3886798, 0.4916877, 0.6304486, 1.069631", \
-            "0.1045158, 0.1248975, 0.1482309, 0.1898002, 0.2215632, 0.2640764, 0.3210934, 0.3976836, 0.5007277, 0.6394895, 1.078596", \
-            "0.1136247, 0.1339232, 0.1572112, 0.1987788, 0.2305739, 0.2731452, 0.3302284, 0.4069013, 0.5100073, 0.6488379, 1.088072", \
-            "0.1275561, 0.1477291, 0.1709355, 0.2124571, 0.2442675, 0.2868941, 0.3440578, 0.4208213, 0.5240315, 0.6629718, 1.102285", \
-            "0.1494703, 0.1694974, 0.1925936, 0.2340196, 0.265822, 0.3084558, 0.3656724, 0.4425307, 0.5458619, 0.6848985, 1.12438", \
-            "0.1798772, 0.1997731, 0.222706, 0.2639748, 0.2957057, 0.3383157, 0.3955459, 0.4724579, 0.5758706, 0.7150219, 1.154911", \
-            "0.1988617, 0.2187432, 0.2415849, 0.2827208, 0.3143974, 0.3569684, 0.4141672, 0.4910849, 0.5945168, 0.733716, 1.173628", \
-            "0.2201489, 0.2400841, 0.2628328, 0.3038145, 0.3354151, 0.37791, 0.4350615, 0.511946, 0.6153793, 0.7545877, 1.194514", \
-            "0.2437379, 0.2639426, 0.286646, 0.3274194, 0.3589029, 0.4012992, 0.4583718, 0.535194, 0.6386015, 0.7778226, 1.217931", \
-            "0.2688975, 0.2897774, 0.3126046, 0.353208, 0.3845414, 0.4267791, 0.4837155, 0.5604372, 0.6637737, 0.8029594, 1.243091", \
-            "0.2938254, 0.3160343, 0.3393094, 0.3798598, 0.4110322, 0.4530942, 0.5098596, 0.5864128, 0.6896239, 0.8287302, 1.268784");
+            "0.09572483, 0.1162395, 0.1396419, 0.1812401, 0.2130117, 0.2555584, 0.3126563, 0.3894185, 0.4927652, 0.6320133, 1.07288", \
+            "0.1045158, 0.1249214, 0.148295, 0.1899525, 0.2217926, 0.2644179, 0.3215976, 0.3984227, 0.5018055, 0.6410565, 1.081845", \
+            "0.1136247, 0.133947, 0.1572754, 0.1989312, 0.2308036, 0.273487, 0.3307331, 0.4076407, 0.5110855, 0.6504031, 1.091321", \
+            "0.1275561, 0.1477528, 0.1709994, 0.2126094, 0.2444974, 0.2872361, 0.3445623, 0.4215616, 0.5251103, 0.6645374, 1.105534", \
+            "0.1494703, 0.1695209, 0.1926572, 0.2341719, 0.2660516, 0.3087982, 0.366178, 0.4432725, 0.5469417, 0.6864644, 1.127629", \
+            "0.1798772, 0.1997965, 0.2227693, 0.2641268, 0.2959351, 0.3386582, 0.3960516, 0.4732002, 0.576952, 0.7165916, 1.158164", \
+            "0.1988617, 0.2187664, 0.241648, 0.2828723, 0.3146268, 0.357311, 0.4146733, 0.4918274, 0.5955975, 0.7352835, 1.176879", \
+            "0.2201489, 0.2401073, 0.2628955, 0.3039656, 0.3356439, 0.3782517, 0.4355676, 0.512688, 0.6164599, 0.7561565, 1.197771", \
+            "0.2437379, 0.2639658, 0.2867085, 0.3275699, 0.359131, 0.4016403, 0.4588769, 0.5359361, 0.6396826, 0.7793906, 1.221187", \
+            "0.2688975, 0.289801, 0.3126669, 0.3533577, 0.3847687, 0.4271196, 0.4842197, 0.5611777, 0.6648544, 0.8045295, 1.246345", \
+            "0.2938254, 0.3160588, 0.3393722, 0.3800087, 0.4112582, 0.453433, 0.5103625, 0.587153, 0.6907036, 0.8302993, 1.272038");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.1316026, 0.1412431, 0.1507847, 0.1656456, 0.1759476, 0.1889105, 0.2053874, 0.2265925, 0.2542528, 0.2907835, 0.4049232", \
-            "0.1414813, 0.151132, 0.160689, 0.1755702, 0.1858833, 0.1988557, 0.2153406, 0.2365555, 0.2642221, 0.3007578, 0.4149467", \
-            "0.1548742, 0.1645366, 0.1741135, 0.1890322, 0.1993671, 0.2123617, 0.2288635, 0.2500935, 0.277766, 0.314312, 0.428505", \
-            "0.1749061, 0.1846817, 0.1943677, 0.209435, 0.2198556, 0.2329382, 0.2495263, 0.2708274, 0.2985512, 0.3351148, 0.4492346", \
-            "0.2114346, 0.2214082, 0.2312818, 0.2466207, 0.2571941, 0.2704265, 0.2871547, 0.3085785, 0.3364078, 0.3730506, 0.4872991", \
-            "0.2704079, 0.280973, 0.2913491, 0.307343, 0.318299, 0.3319336, 0.3490398, 0.3707953, 0.3988971, 0.4357611, 0.5502028", \
-            "0.3109742, 0.3220834, 0.3329038, 0.34944, 0.3606872, 0.3746214, 0.3920426, 0.414105, 0.4424764, 0.4795129, 0.5941615", \
-            "0.359459, 0.3712976, 0.3827164, 0.3999982, 0.4116688, 0.4260423, 0.4438992, 0.4663605, 0.495036, 0.5323048, 0.6472312", \
-            "0.4176431, 0.430453, 0.4427214, 0.461065, 0.4733111, 0.4882706, 0.5067026, 0.5296889, 0.558827, 0.5964528, 0.7116573", \
-            "0.4865687, 0.5006904, 0.5141384, 0.534004, 0.5470709, 0.5628517, 0.5820723, 0.6057992, 0.6355882, 0.673713, 0.7893793", \
-            "0.5660729, 0.5816014, 0.5963707, 0.6180697, 0.6321998, 0.6490696, 0.669362, 0.6941021, 0.7247926, 0.7636406, 0.8800132");
+            "0.1316026, 0.1412535, 0.1508093, 0.1656968, 0.1760198, 0.1890118, 0.2055299, 0.2267937, 0.2545391, 0.291193, 0.4057652", \
+            "0.1414813, 0.1511425, 0.1607137, 0.1756214, 0.1859554, 0.198957, 0.2154831, 0.2367567, 0.2645081, 0.3011665, 0.4157894", \
+            "0.1548742, 0.1645471, 0.1741383, 0.1890835, 0.1994395, 0.2124632, 0.2290061, 0.2502948, 0.2780523, 0.3147247, 0.4293475", \
+            "0.1749061, 0.1846922, 0.1943928, 0.2094867, 0.2199284, 0.2330403, 0.2496696, 0.2710289, 0.2988378, 0.3355237, 0.4500769", \
+            "0.2114346, 0.221419, 0.2313074, 0.2466733, 0.2572679, 0.2705296, 0.2872988, 0.3087812, 0.3366952, 0.3734612, 0.4881467", \
+            "0.2704079, 0.2809844, 0.2913758, 0.3073976, 0.3183754, 0.3320393, 0.3491868, 0.3710009, 0.3991866, 0.4361728, 0.5510448", \
+            "0.3109742, 0.3220953, 0.3329316, 0.3494963, 0.3607654, 0.3747294, 0.392192, 0.4143125, 0.4427682, 0.4799264, 0.5950038", \
+            "0.359459, 0.3713103, 0.3827455, 0.4000568, 0.4117497, 0.4261534, 0.4440519, 0.4665713, 0.49533, 0.5327197, 0.648068", \
+            "0.4176431, 0.4304667, 0.4427526, 0.4611267, 0.4733956, 0.4883858, 0.5068595, 0.5299039, 0.5591249, 0.5968708, 0.712501", \
+            "0.4865687, 0.5007055, 0.5141726, 0.5340697, 0.5471608, 0.5629726, 0.582235, 0.6060204, 0.6358913, 0.674135, 0.7902244", \
+            "0.5660729, 0.5816179, 0.5964082, 0.6181417, 0.6322964, 0.6491984, 0.6695334, 0.6943315, 0.7251033, 0.7640685, 0.8808614");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.06058361, 0.08681509, 0.1175609, 0.1733734, 0.2165415, 0.2747241, 0.3531592, 0.4589187, 0.6015334, 0.7938692, 1.403127", \
-            "0.06062106, 0.0868262, 0.1175632, 0.173373, 0.2165398, 0.2747234, 0.353158, 0.4589177, 0.6015353, 0.7938687, 1.403121", \
-            "0.0607657, 0.08692517, 0.1176215, 0.1734001, 0.216559, 0.2747321, 0.3531602, 0.4589199, 0.6015341, 0.7938604, 1.403127", \
-            "0.06096727, 0.08705178, 0.1177233, 0.1734923, 0.2166314, 0.2747818, 0.353194, 0.4589385, 0.601545, 0.7938584, 1.403128", \
-            "0.06148527, 0.08740923, 0.1179778, 0.1736766, 0.216788, 0.2749161, 0.3532985, 0.459014, 0.6015888, 0.7938948, 1.403121", \
-            "0.06285471, 0.08820158, 0.1185032, 0.1740392, 0.2171111, 0.275221, 0.353576, 0.4592347, 0.6017682, 0.7940095, 1.403166", \
-            "0.0641854, 0.08902418, 0.1190091, 0.1743205, 0.2173356, 0.2754297, 0.3537688, 0.4594244, 0.6019286, 0.7941522, 1.403239", \
-            "0.06625748, 0.09031395, 0.1198024, 0.1747254, 0.2176402, 0.2756827, 0.3540036, 0.4596492, 0.6021451, 0.7943368, 1.403343", \
-            "0.06981573, 0.09264428, 0.1212218, 0.1754031, 0.2180884, 0.276003, 0.3542751, 0.4599174, 0.6024054, 0.7945854, 1.403521", \
-            "0.07510636, 0.09658756, 0.1238388, 0.1766841, 0.2189034, 0.2765236, 0.3546467, 0.460225, 0.6026944, 0.7948795, 1.403769", \
-            "0.08223295, 0.1025625, 0.1281922, 0.1790308, 0.2204173, 0.277429, 0.3552212, 0.4606593, 0.6030601, 0.7951998, 1.404069");
+            "0.06058361, 0.08684622, 0.1176461, 0.1735795, 0.2168542, 0.2751926, 0.3538543, 0.4599403, 0.6030261, 0.7960387, 1.407636", \
+            "0.06062106, 0.0868573, 0.1176483, 0.1735792, 0.2168525, 0.2751918, 0.353853, 0.4599394, 0.6030283, 0.7960379, 1.407631", \
+            "0.0607657, 0.08695625, 0.1177068, 0.1736066, 0.2168721, 0.2752001, 0.3538554, 0.4599414, 0.6030263, 0.7960286, 1.407638", \
+            "0.06096727, 0.08708281, 0.1178082, 0.1736988, 0.2169437, 0.2752484, 0.3538903, 0.459958, 0.6030366, 0.7960299, 1.407639", \
+            "0.06148527, 0.08744013, 0.1180625, 0.173883, 0.217102, 0.2753834, 0.3539924, 0.4600386, 0.6030788, 0.7960664, 1.407631", \
+            "0.06285471, 0.08823293, 0.1185876, 0.1742453, 0.2174237, 0.2756862, 0.3542671, 0.4602537, 0.603265, 0.7961817, 1.407681", \
+            "0.0641854, 0.08905409, 0.1190931, 0.1745262, 0.2176472, 0.2758963, 0.3544632, 0.4604419, 0.60342, 0.7963138, 1.40774", \
+            "0.06625748, 0.09034324, 0.1198855, 0.1749294, 0.217953, 0.2761481, 0.3546981, 0.4606711, 0.6036318, 0.7965102, 1.407863", \
+            "0.06981573, 0.09267218, 0.1213025, 0.1756057, 0.2183989, 0.2764673, 0.3549701, 0.4609368, 0.6038974, 0.7967425, 1.408042", \
+            "0.07510636, 0.0966141, 0.1239164, 0.176885, 0.2192125, 0.2769876, 0.355341, 0.4612418, 0.6041794, 0.7970479, 1.408278", \
+            "0.08223295, 0.1025873, 0.128267, 0.1792254, 0.2207201, 0.2778888, 0.355913, 0.4616789, 0.6045508, 0.7973687, 1.40858");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.03038128, 0.03731707, 0.04495686, 0.0582319, 0.06826232, 0.08167772, 0.09975757, 0.1243196, 0.1579558, 0.2039664, 0.3528146", \
-            "0.03040436, 0.03734059, 0.04497508, 0.05824482, 0.06826459, 0.08168016, 0.09976095, 0.1243497, 0.157923, 0.2040022, 0.3528019", \
-            "0.03066825, 0.03757002, 0.04516834, 0.05838475, 0.06838211, 0.08176082, 0.09982278, 0.1243942, 0.15799, 0.2040198, 0.3528215", \
-            "0.03148076, 0.03836521, 0.04593755, 0.05909069, 0.06904269, 0.08237639, 0.1003657, 0.1248187, 0.1583241, 0.2042577, 0.3528919", \
-            "0.03286684, 0.03974893, 0.04728003, 0.06032599, 0.07019612, 0.08340644, 0.101274, 0.1255974, 0.1589428, 0.2047338, 0.3531595", \
-            "0.03658145, 0.04338485, 0.05080193, 0.06365214, 0.07334438, 0.08633509, 0.1039221, 0.1279309, 0.1608529, 0.2062496, 0.3538773", \
-            "0.03978438, 0.04655505, 0.05385314, 0.06648058, 0.07604486, 0.08888576, 0.1062594, 0.1300204, 0.1626415, 0.2076843, 0.3547302", \
-            "0.0440257, 0.05080074, 0.05802063, 0.07044745, 0.07984551, 0.09246441, 0.1095578, 0.1329102, 0.1651391, 0.209742, 0.355894", \
-            "0.04969293, 0.05659505, 0.06378199, 0.07596804, 0.0851563, 0.0974524, 0.1141662, 0.1370588, 0.1687143, 0.2126149, 0.357591", \
-            "0.05710373, 0.06436934, 0.07169973, 0.08372006, 0.09263193, 0.1045337, 0.1206899, 0.1429269, 0.1737823, 0.2167629, 0.3599225", \
-            "0.06539225, 0.07319995, 0.08092843, 0.09316599, 0.1019882, 0.1136172, 0.1292991, 0.1507937, 0.1806858, 0.2225372, 0.3633278");
+            "0.03038128, 0.03732501, 0.04497773, 0.05828015, 0.06833472, 0.08178542, 0.09991485, 0.1245618, 0.1583068, 0.2044846, 0.3539281", \
+            "0.03040436, 0.03734839, 0.04499631, 0.05829321, 0.0683387, 0.08178642, 0.09992342, 0.1245873, 0.1582807, 0.204525, 0.3539158", \
+            "0.03066825, 0.03757795, 0.04518897, 0.05843276, 0.06845435, 0.0818762, 0.09998379, 0.1246332, 0.1583444, 0.2045426, 0.3539316", \
+            "0.03148076, 0.03837347, 0.04595803, 0.0591385, 0.06911458, 0.08248108, 0.1005091, 0.1250531, 0.1586756, 0.2047814, 0.3540046", \
+            "0.03286684, 0.03975687, 0.0473009, 0.06037267, 0.07026666, 0.08351442, 0.1014316, 0.1258367, 0.1592976, 0.2052523, 0.3542779", \
+            "0.03658145, 0.04339261, 0.0508222, 0.06369947, 0.07341418, 0.08644129, 0.1040774, 0.1281612, 0.1611935, 0.2067692, 0.3549678", \
+            "0.03978438, 0.04656272, 0.05387103, 0.06652616, 0.07611433, 0.08898949, 0.1064173, 0.130252, 0.1629826, 0.208201, 0.3558352", \
+            "0.0440257, 0.05080828, 0.05804016, 0.07049211, 0.07991328, 0.09256615, 0.109711, 0.1331357, 0.1654846, 0.2102431, 0.3569651", \
+            "0.04969293, 0.05660271, 0.06380137, 0.07601264, 0.0852226, 0.09754988, 0.1143146, 0.137281, 0.169043, 0.2131134, 0.3586869", \
+            "0.05710373, 0.06437738, 0.07171906, 0.08376169, 0.09269662, 0.1046281, 0.120835, 0.1431351, 0.1741057, 0.217248, 0.3609835", \
+            "0.06539225, 0.07320852, 0.08094819, 0.09320794, 0.1020523, 0.1137136, 0.1294404, 0.1510108, 0.1810057, 0.2230299, 0.3643913");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.07368599, 0.09370826, 0.1165595, 0.1574374, 0.1888347, 0.2310151, 0.2877537, 0.3641402, 0.4670433, 0.6057303, 1.044794", \
-            "0.08119409, 0.1013857, 0.1244453, 0.1656365, 0.1972094, 0.2395626, 0.2964618, 0.372992, 0.4760191, 0.6148052, 1.054021", \
-            "0.09013798, 0.1108252, 0.1341715, 0.1756175, 0.2072981, 0.2497856, 0.3068279, 0.3835069, 0.4866669, 0.6255762, 1.064988", \
-            "0.1041722, 0.1253445, 0.1493172, 0.1915038, 0.2235369, 0.2663414, 0.3235264, 0.4003476, 0.5036718, 0.6427498, 1.082436", \
-            "0.1277929, 0.1511522, 0.1766952, 0.220369, 0.2531601, 0.2965413, 0.3543855, 0.4317924, 0.5354028, 0.6746338, 1.114678", \
-            "0.1626827, 0.1907506, 0.2201132, 0.2686371, 0.3039306, 0.3496291, 0.4094514, 0.4882174, 0.5929766, 0.7332477, 1.17397", \
-            "0.1851325, 0.2173325, 0.2500123, 0.3027685, 0.3404089, 0.3885334, 0.4507565, 0.5316377, 0.6379889, 0.7791511, 1.221418", \
-            "0.210714, 0.2481184, 0.2856104, 0.34425, 0.3851785, 0.4368932, 0.502558, 0.587104, 0.6965072, 0.8401265, 1.285117", \
-            "0.2402491, 0.2841488, 0.3276648, 0.3947717, 0.4403467, 0.4970389, 0.5679239, 0.6575185, 0.7722529, 0.9203308, 1.370982", \
-            "0.2744871, 0.3264959, 0.3774044, 0.4551127, 0.5074176, 0.5710758, 0.6492531, 0.7463588, 0.8685101, 1.024123, 1.486723", \
-            "0.3145456, 0.3751942, 0.4349394, 0.5251248, 0.585401, 0.6584123, 0.7466214, 0.8538692, 0.9863882, 1.152428, 1.634241");
+            "0.07368599, 0.09373161, 0.1166223, 0.1575877, 0.189062, 0.2313543, 0.288256, 0.3648778, 0.4681202, 0.6072942, 1.048043", \
+            "0.08119409, 0.1014092, 0.1245087, 0.1657876, 0.1974376, 0.239903, 0.2969652, 0.3737307, 0.477097, 0.6163698, 1.057271", \
+            "0.09013798, 0.1108491, 0.1342356, 0.1757693, 0.2075271, 0.2501263, 0.3073324, 0.3842466, 0.487746, 0.627142, 1.068239", \
+            "0.1041722, 0.1253691, 0.1493828, 0.1916577, 0.223768, 0.2666844, 0.3240331, 0.4010886, 0.5047517, 0.6443165, 1.085689", \
+            "0.1277929, 0.1511788, 0.1767643, 0.2205274, 0.253395, 0.296889, 0.3548952, 0.4325373, 0.5364839, 0.676205, 1.117932", \
+            "0.1626827, 0.1907819, 0.2201912, 0.2688089, 0.304182, 0.3499904, 0.4099754, 0.4889725, 0.5940688, 0.7348253, 1.177228", \
+            "0.1851325, 0.2173678, 0.2500983, 0.3029535, 0.3406737, 0.3889134, 0.4512956, 0.5324099, 0.639091, 0.7807378, 1.224675", \
+            "0.210714, 0.2481592, 0.2857077, 0.3444529, 0.3854652, 0.4372977, 0.5031261, 0.5879035, 0.6976381, 0.8417282, 1.288389", \
+            "0.2402491, 0.2841963, 0.3277772, 0.395, 0.440664, 0.4974784, 0.5685327, 0.6583597, 0.7734281, 0.9219765, 1.374276", \
+            "0.2744871, 0.326552, 0.377535, 0.4553758, 0.5077785, 0.5715634, 0.6499184, 0.7472649, 0.869747, 1.02584, 1.490059", \
+            "0.3145456, 0.3752598, 0.4350926, 0.5254283, 0.5858162, 0.6589697, 0.7473627, 0.8548622, 0.9877235, 1.154239, 1.637672");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.02570222, 0.03117308, 0.0372844, 0.04808251, 0.0562971, 0.06726687, 0.08194765, 0.1016377, 0.12809, 0.1636723, 0.2761266", \
-            "0.03399224, 0.04010081, 0.04668772, 0.05781786, 0.06615167, 0.07721419, 0.09189956, 0.1115795, 0.1380247, 0.1736043, 0.2860513", \
-            "0.04190596, 0.04866695, 0.0560386, 0.06838332, 0.07740182, 0.08912677, 0.1043495, 0.1243866, 0.1510211, 0.1865806, 0.2990051", \
-            "0.05406623, 0.06208633, 0.07051888, 0.08425466, 0.09414578, 0.106734, 0.1229553, 0.1441215, 0.1716871, 0.2080757, 0.3210592", \
-            "0.07157347, 0.08204518, 0.0927048, 0.1096925, 0.1214908, 0.1362747, 0.1547601, 0.1782027, 0.2078478, 0.2462027, 0.3619167", \
-            "0.09417572, 0.1081727, 0.122587, 0.1451957, 0.1605116, 0.1792046, 0.2021518, 0.2303192, 0.2650712, 0.308549, 0.433174", \
-            "0.1076237, 0.1241928, 0.1409624, 0.1672661, 0.1851879, 0.2069663, 0.2331889, 0.2650772, 0.3038797, 0.3515606, 0.4849442", \
-            "0.1218931, 0.1415115, 0.1614146, 0.1921495, 0.212957, 0.238362, 0.269023, 0.3056762, 0.3497072, 0.4029931, 0.548644", \
-            "0.1369078, 0.1601144, 0.1837383, 0.2202971, 0.2447983, 0.2743206, 0.3100635, 0.3529641, 0.4039681, 0.464644, 0.6267674", \
-            "0.1521629, 0.1796008, 0.2075932, 0.2510712, 0.2802695, 0.3153916, 0.3572119, 0.4071925, 0.4669043, 0.5375956, 0.7212575", \
-            "0.1660237, 0.1986682, 0.2317745, 0.2831432, 0.3177562, 0.3594619, 0.4091773, 0.4678964, 0.5372138, 0.6196615, 0.8312937");
+            "0.02570222, 0.03117939, 0.03730109, 0.04812199, 0.05635632, 0.06735482, 0.08207735, 0.1018275, 0.1283666, 0.1640733, 0.2769581", \
+            "0.03399224, 0.04010769, 0.0467053, 0.05785794, 0.06621169, 0.07730265, 0.09202926, 0.1117692, 0.1383011, 0.174005, 0.2868826", \
+            "0.04190596, 0.04867464, 0.05605774, 0.06842705, 0.07746628, 0.08921929, 0.1044826, 0.1245789, 0.1512979, 0.1869816, 0.2998371", \
+            "0.05406623, 0.06209528, 0.07054121, 0.08430329, 0.0942154, 0.1068322, 0.1230962, 0.1443222, 0.1719722, 0.2084833, 0.3218889", \
+            "0.07157347, 0.08205671, 0.09273259, 0.1097512, 0.1215735, 0.1363891, 0.1549191, 0.1784214, 0.2081516, 0.2466265, 0.3627613", \
+            "0.09417572, 0.1081882, 0.1226246, 0.1452726, 0.1606171, 0.1793481, 0.2023453, 0.2305794, 0.2654208, 0.3090239, 0.4340571", \
+            "0.1076237, 0.124211, 0.1410059, 0.1673558, 0.1853118, 0.2071323, 0.2334094, 0.2653707, 0.3042673, 0.3520752, 0.4858694", \
+            "0.1218931, 0.1415331, 0.1614666, 0.1922534, 0.2131012, 0.2385561, 0.2692797, 0.3060091, 0.3501462, 0.4035666, 0.5496472", \
+            "0.1369078, 0.1601401, 0.1837995, 0.2204208, 0.2449665, 0.2745463, 0.3103633, 0.353354, 0.4044686, 0.4652908, 0.6278573", \
+            "0.1521629, 0.1796311, 0.2076661, 0.2512185, 0.2804696, 0.3156582, 0.3575605, 0.4076496, 0.4674934, 0.5383431, 0.7224781", \
+            "0.1660237, 0.1987044, 0.2318605, 0.2833178, 0.317994, 0.3597789, 0.4095912, 0.4684281, 0.5378989, 0.6205328, 0.8326822");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.06056232, 0.08681645, 0.117563, 0.1733741, 0.2165411, 0.2747228, 0.3531588, 0.4589205, 0.6015338, 0.7938685, 1.403133", \
-            "0.06116641, 0.08712887, 0.1176957, 0.1733875, 0.2165439, 0.2747245, 0.3531592, 0.4589205, 0.6015345, 0.7938696, 1.403134", \
-            "0.06362518, 0.0891127, 0.1191032, 0.1740884, 0.2169437, 0.274902, 0.3531794, 0.4589154, 0.6015343, 0.793868, 1.403132", \
-            "0.06673505, 0.09222866, 0.1220358, 0.1766522, 0.2190559, 0.2764556, 0.3542074, 0.4594434, 0.6016941, 0.7938709, 1.403134", \
-            "0.07532816, 0.1000889, 0.1293306, 0.1825488, 0.2242435, 0.2808374, 0.3576368, 0.4618974, 0.6033615, 0.7948346, 1.403126", \
-            "0.09345653, 0.1183131, 0.1469678, 0.1988941, 0.2393485, 0.2941407, 0.3688307, 0.4710418, 0.6099145, 0.799204, 1.404703", \
-            "0.1083918, 0.13365, 0.1625144, 0.214006, 0.2537851, 0.307945, 0.3813199, 0.481541, 0.6187994, 0.8057086, 1.40717", \
-            "0.1284129, 0.1544176, 0.1836758, 0.235444, 0.2749436, 0.3283486, 0.4007055, 0.4992073, 0.6337532, 0.8181937, 1.413296", \
-            "0.1542305, 0.1821873, 0.2125602, 0.2651433, 0.3050411, 0.3580357, 0.4296839, 0.5265431, 0.6589203, 0.8396322, 1.426498", \
-            "0.1869452, 0.2174193, 0.250419, 0.3054239, 0.3460997, 0.3997799, 0.4712649, 0.5673894, 0.6974091, 0.8753184, 1.451736", \
-            "0.2259245, 0.2599521, 0.2963454, 0.356405, 0.3992695, 0.4546001, 0.5271678, 0.6237665, 0.7529241, 0.9277578, 1.493718");
+            "0.06056232, 0.08684757, 0.1176482, 0.1735802, 0.2168539, 0.2751911, 0.3538537, 0.4599422, 0.6030269, 0.7960378, 1.407643", \
+            "0.06116641, 0.08715972, 0.1177804, 0.1735937, 0.2168565, 0.2751929, 0.3538543, 0.4599423, 0.6030277, 0.7960387, 1.407643", \
+            "0.06362518, 0.08914273, 0.119187, 0.174292, 0.2172551, 0.2753678, 0.3538742, 0.4599383, 0.603028, 0.796038, 1.407641", \
+            "0.06673505, 0.09225876, 0.1221187, 0.1768548, 0.2193639, 0.2769185, 0.3548964, 0.4604629, 0.6031828, 0.7960396, 1.407644", \
+            "0.07532816, 0.1001184, 0.1294107, 0.1827465, 0.2245452, 0.2812938, 0.35832, 0.462907, 0.6048435, 0.7969927, 1.407629", \
+            "0.09345653, 0.1183419, 0.1470472, 0.199087, 0.2396419, 0.2945865, 0.3694978, 0.4720346, 0.6113784, 0.801346, 1.409201", \
+            "0.1083918, 0.1336792, 0.1625926, 0.2141976, 0.2540754, 0.3083843, 0.3819772, 0.4825153, 0.6202426, 0.8078254, 1.41165", \
+            "0.1284129, 0.1544477, 0.1837555, 0.2356324, 0.2752309, 0.3287783, 0.4013511, 0.5001624, 0.6351727, 0.8202971, 1.417736", \
+            "0.1542305, 0.1822192, 0.2126424, 0.2653344, 0.3053281, 0.3584607, 0.43032, 0.5274877, 0.6603063, 0.8416899, 1.430872", \
+            "0.1869452, 0.2174541, 0.2505071, 0.3056199, 0.3463907, 0.4002098, 0.4718926, 0.5683172, 0.6987798, 0.8773312, 1.456054", \
+            "0.2259245, 0.2599903, 0.2964426, 0.3566158, 0.3995711, 0.455041, 0.5278079, 0.6246852, 0.754284, 0.9297311, 1.497982");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.01912063, 0.02542167, 0.03286552, 0.04642649, 0.0569328, 0.07113757, 0.09032471, 0.1162228, 0.1511875, 0.1983545, 0.3478428", \
-            "0.0222794, 0.02845608, 0.03552865, 0.04841543, 0.0584227, 0.07215462, 0.09091259, 0.1165302, 0.1512834, 0.1983654, 0.3478438", \
-            "0.02516101, 0.03188601, 0.03940776, 0.05268771, 0.06275851, 0.07626166, 0.09449167, 0.1192496, 0.1531096, 0.1993674, 0.347929", \
-            "0.03106962, 0.03790707, 0.0455, 0.05878944, 0.0688716, 0.08245223, 0.1005713, 0.1251276, 0.158467, 0.2037935, 0.3499009", \
-            "0.04219498, 0.05013264, 0.05858804, 0.07267478, 0.08299133, 0.09662193, 0.1145348, 0.1385661, 0.1707984, 0.2147291, 0.3571243", \
-            "0.06002628, 0.07024993, 0.08062219, 0.09702694, 0.1086597, 0.1235292, 0.1424217, 0.1670251, 0.1992611, 0.2423668, 0.3790278", \
-            "0.07278621, 0.08444465, 0.0963397, 0.1149005, 0.1275668, 0.1435454, 0.1637432, 0.1894726, 0.2225604, 0.265922, 0.4013745", \
-            "0.08868449, 0.1022951, 0.1157771, 0.1370054, 0.1514358, 0.1690034, 0.1908101, 0.2182136, 0.2531476, 0.2976896, 0.4337256", \
-            "0.1086577, 0.1248482, 0.1406673, 0.1646956, 0.1811786, 0.2013053, 0.2256648, 0.2553827, 0.2925962, 0.3399019, 0.4787899", \
-            "0.1339145, 0.1532192, 0.1720337, 0.2002027, 0.2187741, 0.2416209, 0.2695142, 0.3031289, 0.3436826, 0.3942254, 0.5394192", \
-            "0.1651889, 0.1881096, 0.2104329, 0.243768, 0.265616, 0.2915862, 0.3229052, 0.3612197, 0.4072966, 0.462521, 0.6173913");
+            "0.01912063, 0.02542901, 0.03288598, 0.04647636, 0.05700869, 0.07125223, 0.09049441, 0.1164727, 0.1515532, 0.1988872, 0.3489477", \
+            "0.0222794, 0.02846345, 0.03554799, 0.04846315, 0.05849774, 0.07226645, 0.0910792, 0.1167773, 0.1516448, 0.1988976, 0.3489478", \
+            "0.02516101, 0.03189379, 0.03942854, 0.05273719, 0.06283194, 0.07637276, 0.09465269, 0.1194913, 0.153472, 0.1998966, 0.349039", \
+            "0.03106962, 0.03791481, 0.04552124, 0.05884091, 0.06893634, 0.08255994, 0.1007345, 0.1253682, 0.1588116, 0.2043085, 0.3509808", \
+            "0.04219498, 0.05014168, 0.05861037, 0.07272416, 0.08306533, 0.0967299, 0.1146902, 0.1387998, 0.1711458, 0.2152245, 0.358208", \
+            "0.06002628, 0.07026115, 0.08064919, 0.09708432, 0.108743, 0.123645, 0.1425794, 0.1672585, 0.1995864, 0.2428453, 0.3800251", \
+            "0.07278621, 0.08445752, 0.09637082, 0.114964, 0.1276554, 0.1436711, 0.1639158, 0.1897165, 0.2228968, 0.2664013, 0.402342", \
+            "0.08868449, 0.1023098, 0.1158124, 0.1370778, 0.1515355, 0.1691387, 0.1909985, 0.2184771, 0.2535074, 0.2981773, 0.4347059", \
+            "0.1086577, 0.1248656, 0.1407078, 0.1647774, 0.1812933, 0.2014589, 0.2258686, 0.2556581, 0.292969, 0.340426, 0.4797982", \
+            "0.1339145, 0.15324, 0.1720818, 0.2002966, 0.2189021, 0.2417973, 0.2697484, 0.3034375, 0.3440889, 0.3947743, 0.5404575", \
+            "0.1651889, 0.188134, 0.2104899, 0.2438792, 0.2657652, 0.291783, 0.3231717, 0.3615682, 0.4077546, 0.4631238, 0.6184866");
         }
       }
     }

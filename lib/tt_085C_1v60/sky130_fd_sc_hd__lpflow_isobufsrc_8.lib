@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -83,6 +91,7 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
     area : 23.7728;
+    cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : "true";
     driver_waveform_rise : "agwire_driver_rise";
     driver_waveform_fall : "agwire_driver_fall";
@@ -146,150 +155,149 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.47;
+      max_capacitance : 0.3396;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.1538743, 0.1610072, 0.1724563, 0.1984613, 0.2219794, 0.2574885, 0.3113366, 0.3933413, 0.5186147, 0.7103576, 1.454648", \
-            "0.1635609, 0.1706776, 0.182102, 0.2080715, 0.2315809, 0.267096, 0.3209655, 0.402996, 0.5282957, 0.7200586, 1.464359", \
-            "0.1749844, 0.1820914, 0.1935003, 0.2194448, 0.2429483, 0.2784737, 0.3323727, 0.4144459, 0.5397852, 0.7315782, 1.475873", \
-            "0.1920452, 0.1991501, 0.2105506, 0.2364686, 0.2599569, 0.2954814, 0.3494037, 0.431525, 0.5569224, 0.7487661, 1.493123", \
-            "0.220732, 0.2278518, 0.2392628, 0.2651772, 0.2886563, 0.3241705, 0.3781069, 0.4602825, 0.5857692, 0.7777133, 1.522252", \
-            "0.2627754, 0.2699726, 0.2814742, 0.3074908, 0.330997, 0.3665251, 0.4204712, 0.5026868, 0.6282493, 0.8202974, 1.565024", \
-            "0.2900036, 0.2972793, 0.3088777, 0.3350225, 0.3585808, 0.3941351, 0.4480832, 0.5303101, 0.6559035, 0.8480036, 1.592857", \
-            "0.3209873, 0.328385, 0.3401361, 0.3664919, 0.3901425, 0.4257481, 0.4797102, 0.5619332, 0.6875475, 0.8796895, 1.624691", \
-            "0.3564084, 0.3639774, 0.3759512, 0.4026354, 0.4264433, 0.4621538, 0.516151, 0.5983691, 0.7239823, 0.9161534, 1.661259", \
-            "0.3966065, 0.4044201, 0.416712, 0.443875, 0.4679264, 0.5038169, 0.5578965, 0.6401165, 0.7657115, 0.9578859, 1.703039", \
-            "0.43979, 0.4479767, 0.4607596, 0.4886783, 0.5131293, 0.549331, 0.6035678, 0.6858037, 0.8113725, 1.003531, 1.748785");
+            "0.1538743, 0.1603356, 0.1701975, 0.1917675, 0.210744, 0.2387996, 0.2804267, 0.3424421, 0.4351483, 0.574065, 1.095613", \
+            "0.1635609, 0.1700076, 0.1798481, 0.2013841, 0.220348, 0.2484028, 0.2900424, 0.3520819, 0.4448119, 0.5837543, 1.105351", \
+            "0.1749844, 0.1814224, 0.1912494, 0.2127616, 0.2317162, 0.2597733, 0.3014328, 0.3635071, 0.4562774, 0.595252, 1.11687", \
+            "0.1920452, 0.1984813, 0.2083015, 0.2297921, 0.2487305, 0.2767781, 0.3184484, 0.3805563, 0.4733801, 0.6124094, 1.134096", \
+            "0.220732, 0.227182, 0.2370128, 0.2585029, 0.2774348, 0.3054709, 0.3471398, 0.4092773, 0.5021688, 0.64129, 1.163155", \
+            "0.2627754, 0.2692961, 0.279209, 0.3008004, 0.3197662, 0.3478192, 0.3894987, 0.4516525, 0.5445985, 0.6838022, 1.20588", \
+            "0.2900036, 0.2965963, 0.3065958, 0.3283082, 0.3473303, 0.3754227, 0.4171098, 0.4792682, 0.5722296, 0.7114728, 1.233669", \
+            "0.3209873, 0.3276914, 0.3378278, 0.3597371, 0.378856, 0.4070166, 0.448733, 0.5108965, 0.6038561, 0.7431261, 1.265427", \
+            "0.3564084, 0.3632688, 0.3736036, 0.395815, 0.4150938, 0.4433813, 0.4851635, 0.5473353, 0.64029, 0.7795671, 1.301951", \
+            "0.3966065, 0.4036901, 0.4143081, 0.4369569, 0.4564776, 0.4849697, 0.5268789, 0.5890872, 0.6820298, 0.8212957, 1.343713", \
+            "0.43979, 0.447214, 0.458268, 0.4816036, 0.5015154, 0.5303523, 0.572489, 0.6347776, 0.7277084, 0.8669497, 1.389397");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.1558506, 0.1588034, 0.1633156, 0.1727983, 0.1806924, 0.1917491, 0.2071777, 0.2288246, 0.2596118, 0.3042921, 0.4707172", \
-            "0.1662327, 0.16917, 0.1736766, 0.1831611, 0.1910576, 0.2021152, 0.2175446, 0.23919, 0.2699769, 0.3146592, 0.4810964", \
-            "0.1798343, 0.1827702, 0.1872815, 0.19678, 0.2046867, 0.2157567, 0.2311994, 0.2528553, 0.2836482, 0.3283275, 0.4947884", \
-            "0.2001493, 0.2031118, 0.2076636, 0.2172425, 0.2252092, 0.2363512, 0.2518743, 0.2736109, 0.3044665, 0.349177, 0.5156076", \
-            "0.236444, 0.2394588, 0.2440871, 0.2538133, 0.2618863, 0.2731533, 0.2888194, 0.3107027, 0.3416969, 0.3865321, 0.5530853", \
-            "0.2958057, 0.29896, 0.3037965, 0.3139257, 0.3223024, 0.3339402, 0.3500156, 0.3723194, 0.4037077, 0.448864, 0.6156673", \
-            "0.3368018, 0.34008, 0.3450959, 0.3555677, 0.3641975, 0.3761519, 0.3926079, 0.4153268, 0.4471138, 0.4925675, 0.6596868", \
-            "0.3856866, 0.3891422, 0.3944251, 0.4054155, 0.414429, 0.4268477, 0.4438367, 0.4671181, 0.4994222, 0.5453194, 0.7128925", \
-            "0.4440926, 0.4477982, 0.4534552, 0.4651785, 0.4747303, 0.4878025, 0.5055331, 0.529598, 0.5626727, 0.6092317, 0.7774223", \
-            "0.5127747, 0.5168217, 0.5229903, 0.5357355, 0.54606, 0.5600777, 0.5788758, 0.6040652, 0.6382451, 0.6857455, 0.854901", \
-            "0.5905001, 0.5949386, 0.6017026, 0.6156696, 0.6269601, 0.6422183, 0.6624954, 0.6892783, 0.7250114, 0.7738687, 0.9444932");
+            "0.1558506, 0.1585311, 0.1624447, 0.1704431, 0.1769891, 0.1860409, 0.198481, 0.2155927, 0.2393247, 0.2727436, 0.390998", \
+            "0.1662327, 0.1688976, 0.1728062, 0.1808058, 0.1873531, 0.1964055, 0.2088478, 0.2259609, 0.2496907, 0.2831097, 0.4013589", \
+            "0.1798343, 0.1824982, 0.1864102, 0.1944203, 0.2009773, 0.2100412, 0.222495, 0.239618, 0.2633572, 0.2967797, 0.4150392", \
+            "0.2001493, 0.2028374, 0.2067838, 0.2148642, 0.2214726, 0.230601, 0.2431287, 0.2603289, 0.2841419, 0.3176119, 0.435878", \
+            "0.236444, 0.2391794, 0.2431937, 0.2514004, 0.258101, 0.2673409, 0.2799976, 0.2973366, 0.3212875, 0.354885, 0.4733444", \
+            "0.2958057, 0.2986679, 0.302863, 0.3114161, 0.3183786, 0.3279449, 0.3409766, 0.3587156, 0.3830605, 0.417015, 0.5358764", \
+            "0.3368018, 0.3397762, 0.3441286, 0.3529786, 0.360159, 0.3699981, 0.3833631, 0.4014841, 0.4262247, 0.4605379, 0.5798185", \
+            "0.3856866, 0.3888222, 0.393407, 0.4027032, 0.4102153, 0.4204639, 0.4343071, 0.4529571, 0.4782231, 0.5130024, 0.6329484", \
+            "0.4440926, 0.4474552, 0.4523661, 0.4622922, 0.4702721, 0.4810955, 0.4956074, 0.5149869, 0.541003, 0.5764927, 0.6973327", \
+            "0.5127747, 0.5164479, 0.5218026, 0.5326041, 0.5412497, 0.5529025, 0.5683809, 0.5888102, 0.6159045, 0.6524062, 0.7746135", \
+            "0.5905001, 0.5945282, 0.6004011, 0.6122397, 0.6217036, 0.6344202, 0.6512058, 0.6731091, 0.7017244, 0.7396598, 0.8638608");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.06107872, 0.06953805, 0.08358379, 0.1168527, 0.1479114, 0.1957258, 0.2692797, 0.3823022, 0.5557933, 0.8219344, 1.856382", \
-            "0.06108858, 0.06954779, 0.08359449, 0.116861, 0.1479169, 0.1957286, 0.2692809, 0.3823026, 0.5557933, 0.8219402, 1.856383", \
-            "0.06117239, 0.06962467, 0.08366056, 0.1169066, 0.1479474, 0.1957465, 0.2692873, 0.3823042, 0.5557935, 0.8219377, 1.856382", \
-            "0.06135454, 0.06979673, 0.08381446, 0.1170278, 0.148042, 0.1958082, 0.2693219, 0.3823208, 0.5557971, 0.8219337, 1.856383", \
-            "0.06178916, 0.07020891, 0.08418663, 0.1173084, 0.1482596, 0.1959572, 0.2694126, 0.3823621, 0.5558156, 0.8219481, 1.856385", \
-            "0.06279882, 0.07116392, 0.08505409, 0.1179976, 0.1488051, 0.1963471, 0.2696538, 0.3824975, 0.5558867, 0.8219819, 1.856383", \
-            "0.06369753, 0.07202065, 0.08584046, 0.118615, 0.1492975, 0.1967048, 0.2698772, 0.382625, 0.5559587, 0.8220305, 1.856386", \
-            "0.06503847, 0.07330141, 0.08701793, 0.1195542, 0.1500535, 0.1972484, 0.270216, 0.3828107, 0.5560616, 0.8220945, 1.856424", \
-            "0.06694474, 0.07513838, 0.08873075, 0.1209646, 0.1512116, 0.1980969, 0.2707578, 0.3830988, 0.5562097, 0.8221869, 1.856466", \
-            "0.06973574, 0.07781839, 0.09122721, 0.1230427, 0.15294, 0.1993929, 0.2715985, 0.3835617, 0.5564321, 0.8223185, 1.856547", \
-            "0.07402729, 0.08195717, 0.09510751, 0.1263094, 0.1556826, 0.2014694, 0.2729696, 0.3843143, 0.5567766, 0.8224847, 1.856633");
+            "0.06107872, 0.06873055, 0.08077581, 0.1081545, 0.1329909, 0.1704592, 0.2269525, 0.3120578, 0.4401345, 0.632716, 1.357283", \
+            "0.06108858, 0.06874036, 0.08078612, 0.1081638, 0.1329982, 0.1704637, 0.2269541, 0.3120605, 0.4401347, 0.6327124, 1.357283", \
+            "0.06117239, 0.06881822, 0.08085381, 0.1082136, 0.1330354, 0.1704871, 0.2269673, 0.3120647, 0.4401358, 0.6327118, 1.357285", \
+            "0.06135454, 0.06899097, 0.08101216, 0.1083422, 0.133142, 0.1705632, 0.2270151, 0.3120898, 0.4401454, 0.632718, 1.357284", \
+            "0.06178916, 0.06940529, 0.08139194, 0.1086444, 0.1333872, 0.170746, 0.2271349, 0.3121557, 0.4401746, 0.6327331, 1.357285", \
+            "0.06279882, 0.0703655, 0.08227698, 0.1093782, 0.1339986, 0.1712079, 0.2274495, 0.3123466, 0.4402832, 0.6327899, 1.357298", \
+            "0.06369753, 0.07122605, 0.08307621, 0.110038, 0.1345454, 0.1716297, 0.2277414, 0.3125263, 0.4403838, 0.6328522, 1.357321", \
+            "0.06503847, 0.0725132, 0.08427539, 0.1110364, 0.1353847, 0.1722802, 0.2281818, 0.3127944, 0.440527, 0.6329369, 1.357358", \
+            "0.06694474, 0.07435682, 0.08601355, 0.112524, 0.1366598, 0.1732785, 0.22888, 0.3132108, 0.440751, 0.6330615, 1.357425", \
+            "0.06973574, 0.07704743, 0.08854633, 0.1147078, 0.1385494, 0.1747863, 0.2299567, 0.3138755, 0.4411039, 0.633237, 1.357512", \
+            "0.07402729, 0.08120063, 0.09247923, 0.1181318, 0.1415355, 0.1771923, 0.2316941, 0.3149636, 0.4416702, 0.6335047, 1.357633");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.03607526, 0.03862073, 0.04261557, 0.05140746, 0.05915665, 0.07067112, 0.08791783, 0.1140769, 0.154242, 0.2165493, 0.4647726", \
-            "0.03608486, 0.03863098, 0.04262464, 0.05141306, 0.05916398, 0.07067737, 0.08792597, 0.1140785, 0.1542459, 0.216551, 0.4647556", \
-            "0.03617196, 0.0387156, 0.04270615, 0.05148457, 0.0592316, 0.07073055, 0.08797087, 0.1141128, 0.1542643, 0.2165618, 0.4647884", \
-            "0.03671868, 0.03926604, 0.04325556, 0.05202683, 0.05975141, 0.07122527, 0.08842556, 0.1145025, 0.1545692, 0.2167722, 0.4648386", \
-            "0.03772863, 0.04028273, 0.04427845, 0.05303141, 0.06072963, 0.07215219, 0.0892722, 0.115247, 0.1551985, 0.2172752, 0.4650442", \
-            "0.04052373, 0.04311373, 0.04714038, 0.05590181, 0.06355686, 0.07488165, 0.0918275, 0.1175404, 0.1571077, 0.2187151, 0.465582", \
-            "0.04303803, 0.04565351, 0.04970202, 0.05845783, 0.06609046, 0.07735759, 0.09419169, 0.1197395, 0.1590331, 0.2202743, 0.4662619", \
-            "0.04655946, 0.04923961, 0.05335689, 0.06217026, 0.06978621, 0.08097358, 0.09763792, 0.1228851, 0.1617666, 0.2224605, 0.4673071", \
-            "0.05144294, 0.05423553, 0.05847975, 0.06741941, 0.07503256, 0.08612774, 0.1025575, 0.1274219, 0.1657323, 0.2256796, 0.4688098", \
-            "0.05812038, 0.06109461, 0.06556376, 0.07478211, 0.08246475, 0.0934925, 0.1096626, 0.1339929, 0.1715355, 0.2304402, 0.4710744", \
-            "0.06583813, 0.0690812, 0.07391234, 0.08370979, 0.09170411, 0.1029332, 0.1190484, 0.1429668, 0.1796065, 0.2371783, 0.4744331");
+            "0.03607526, 0.03838211, 0.04183476, 0.04916952, 0.05547228, 0.06463493, 0.07803466, 0.09784519, 0.1274274, 0.172142, 0.3441788", \
+            "0.03608486, 0.03839315, 0.04184464, 0.04918041, 0.05547879, 0.06463642, 0.07804264, 0.09784214, 0.1274297, 0.1721474, 0.3441295", \
+            "0.03617196, 0.03847878, 0.04192735, 0.04925443, 0.0555493, 0.06469721, 0.07809504, 0.09788453, 0.1274698, 0.1721682, 0.3441436", \
+            "0.03671868, 0.03902842, 0.04247546, 0.04979508, 0.05607678, 0.06521042, 0.07857498, 0.09831045, 0.1278294, 0.1724509, 0.3442405", \
+            "0.03772863, 0.04004671, 0.04349816, 0.05080773, 0.05707097, 0.06616004, 0.07946091, 0.09912508, 0.1285327, 0.1730354, 0.3445889", \
+            "0.04052373, 0.04287291, 0.04635793, 0.05368392, 0.0599207, 0.06894761, 0.08211613, 0.101574, 0.1306978, 0.1748059, 0.3454369", \
+            "0.04303803, 0.04541166, 0.04891627, 0.05624787, 0.06246913, 0.07145494, 0.08455172, 0.1038862, 0.1327972, 0.17659, 0.3464512", \
+            "0.04655946, 0.04899172, 0.05256073, 0.05995367, 0.06617518, 0.07511796, 0.08810271, 0.1072121, 0.1357894, 0.1791747, 0.347866", \
+            "0.05144294, 0.05397686, 0.05766089, 0.06518464, 0.07143304, 0.08033343, 0.09316081, 0.1119876, 0.1401494, 0.1829175, 0.3500552", \
+            "0.05812038, 0.06082212, 0.0647071, 0.07250085, 0.07884773, 0.08775102, 0.1004282, 0.1188975, 0.1464475, 0.188366, 0.3532529", \
+            "0.06583813, 0.06878377, 0.07299067, 0.08130669, 0.08796054, 0.09711565, 0.1098793, 0.1281545, 0.1551261, 0.1960552, 0.3578978");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.05672339, 0.06387893, 0.07528738, 0.1010503, 0.1243465, 0.1595953, 0.213176, 0.2949287, 0.4199821, 0.6115447, 1.355569", \
-            "0.06324923, 0.07036932, 0.081842, 0.1078741, 0.1315038, 0.1671648, 0.2211593, 0.3032723, 0.4286123, 0.6203862, 1.364662", \
-            "0.07218119, 0.07967669, 0.09162343, 0.1181574, 0.1420557, 0.1778691, 0.232138, 0.3145884, 0.4402498, 0.6322885, 1.376923", \
-            "0.08656401, 0.0944516, 0.1067079, 0.1343737, 0.1590639, 0.19574, 0.2507139, 0.33341, 0.4593781, 0.6517508, 1.39692", \
-            "0.1114955, 0.120699, 0.1349134, 0.1652875, 0.1913046, 0.2295222, 0.2857088, 0.3698696, 0.4967108, 0.6892882, 1.435036", \
-            "0.1476529, 0.1595329, 0.1773106, 0.2141654, 0.2447095, 0.287598, 0.3483468, 0.4360815, 0.565244, 0.760008, 1.506224", \
-            "0.1710432, 0.1848141, 0.2054924, 0.2473702, 0.2814072, 0.3286075, 0.3941084, 0.4862466, 0.6190637, 0.8155474, 1.56366", \
-            "0.1987059, 0.21448, 0.2383226, 0.286758, 0.3253761, 0.3781213, 0.4501378, 0.5493774, 0.6885932, 0.8896333, 1.641794", \
-            "0.2323039, 0.2504565, 0.2777128, 0.3335617, 0.37832, 0.4383411, 0.5189472, 0.6278235, 0.7774813, 0.9876086, 1.749004", \
-            "0.2733984, 0.2942329, 0.3256872, 0.3896974, 0.4413464, 0.5109593, 0.6028083, 0.7246893, 0.8882844, 1.113178, 1.893108", \
-            "0.3231629, 0.3468239, 0.3827117, 0.4562069, 0.5151701, 0.5951819, 0.7013288, 0.8396876, 1.022064, 1.266529, 2.081834");
+            "0.05672339, 0.06320717, 0.07304273, 0.09442425, 0.1132131, 0.1410337, 0.1824054, 0.2441698, 0.336647, 0.4753678, 0.9966335", \
+            "0.06324923, 0.06969692, 0.07958525, 0.1011542, 0.120214, 0.1484017, 0.190177, 0.2523186, 0.3451101, 0.4840753, 1.005652", \
+            "0.07218119, 0.07897136, 0.08928709, 0.1113543, 0.1306512, 0.1590303, 0.2009976, 0.2634384, 0.3565533, 0.4958097, 1.017802", \
+            "0.08656401, 0.09371417, 0.1043191, 0.1272625, 0.1473428, 0.1765119, 0.219233, 0.2821416, 0.3754837, 0.5150512, 1.037618", \
+            "0.1114955, 0.1198429, 0.1321782, 0.1576137, 0.1790563, 0.2095321, 0.2535969, 0.3177699, 0.4124298, 0.5524343, 1.075523", \
+            "0.1476529, 0.1584427, 0.1738846, 0.2050623, 0.2303933, 0.2653147, 0.314058, 0.3821567, 0.4795285, 0.6218217, 1.146568", \
+            "0.1710432, 0.1835482, 0.2015417, 0.2370783, 0.2655452, 0.3042884, 0.3570794, 0.4299499, 0.5314174, 0.6763406, 1.204038", \
+            "0.1987059, 0.2130259, 0.2337559, 0.2749538, 0.3073786, 0.3511006, 0.4097305, 0.4887442, 0.5970361, 0.747867, 1.281453", \
+            "0.2323039, 0.2487878, 0.2724859, 0.3198951, 0.3575281, 0.4076973, 0.4739599, 0.5618061, 0.6793121, 0.8396596, 1.385397", \
+            "0.2733984, 0.2923139, 0.3196633, 0.3740177, 0.4173042, 0.4754292, 0.551728, 0.6510996, 0.7816924, 0.9557091, 1.525553", \
+            "0.3231629, 0.3446409, 0.3758235, 0.4382259, 0.4877369, 0.5542528, 0.6423251, 0.7563857, 0.9035936, 1.096107, 1.702941");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.01981757, 0.02148929, 0.02406346, 0.02972367, 0.03476674, 0.0423424, 0.05385577, 0.07142251, 0.09829087, 0.1394474, 0.2993077", \
-            "0.0256726, 0.02778085, 0.03098187, 0.03775632, 0.04345772, 0.05163666, 0.06352073, 0.08130994, 0.1082073, 0.1493784, 0.3092449", \
-            "0.03124756, 0.03375104, 0.03748783, 0.04523792, 0.05165774, 0.06086504, 0.07397126, 0.09293145, 0.120604, 0.1620745, 0.3219374", \
-            "0.03863185, 0.04190256, 0.04674445, 0.05638528, 0.06411829, 0.07475267, 0.08938706, 0.1099128, 0.1393274, 0.1822987, 0.3433468", \
-            "0.04759139, 0.05204469, 0.05858526, 0.07166747, 0.08197472, 0.09561836, 0.1137577, 0.1380795, 0.1712541, 0.2175478, 0.3830864", \
-            "0.05644489, 0.06268242, 0.07189518, 0.09004298, 0.1040801, 0.1226469, 0.1469445, 0.1781818, 0.2189495, 0.2732295, 0.4524117", \
-            "0.06009624, 0.06751642, 0.07843286, 0.1000128, 0.1167526, 0.1386293, 0.1669427, 0.2034945, 0.2500922, 0.3107793, 0.5029392", \
-            "0.06214155, 0.07103259, 0.084084, 0.1096613, 0.129543, 0.1555764, 0.1889169, 0.2314523, 0.2857579, 0.3547281, 0.565193", \
-            "0.06149727, 0.07215903, 0.08781704, 0.1184364, 0.1420233, 0.1729734, 0.2126929, 0.2627263, 0.3260297, 0.4061478, 0.641115", \
-            "0.05647818, 0.06925779, 0.08804665, 0.1248271, 0.1531256, 0.1899297, 0.2372134, 0.2969028, 0.3711893, 0.4647744, 0.7324828", \
-            "0.04506165, 0.06028149, 0.08269721, 0.1266669, 0.1605432, 0.2045779, 0.2606455, 0.3314931, 0.4197798, 0.5288787, 0.8379419");
+            "0.01981757, 0.02133471, 0.02356381, 0.02827707, 0.03236418, 0.03835443, 0.0472433, 0.06051477, 0.08038645, 0.1101911, 0.2221891", \
+            "0.0256726, 0.02758729, 0.03036328, 0.0360666, 0.04077123, 0.04738945, 0.05674126, 0.07029532, 0.09029158, 0.1201109, 0.2321202", \
+            "0.03124756, 0.0335225, 0.03676961, 0.04332906, 0.04862843, 0.05608473, 0.06655315, 0.08127762, 0.1022737, 0.1326729, 0.2448268", \
+            "0.03863185, 0.04160337, 0.04582484, 0.05402974, 0.06052163, 0.06928183, 0.08113378, 0.09738984, 0.1198775, 0.1519435, 0.2661945", \
+            "0.04759139, 0.05163871, 0.05734402, 0.06849256, 0.07720297, 0.08867777, 0.1036473, 0.1233339, 0.1494999, 0.1850625, 0.3044985", \
+            "0.05644489, 0.06211286, 0.07014774, 0.08567699, 0.09760589, 0.1131824, 0.1334766, 0.15944, 0.1925076, 0.235431, 0.3694057", \
+            "0.06009624, 0.0668414, 0.07635981, 0.09481425, 0.1090257, 0.1275449, 0.1512226, 0.1815775, 0.2199932, 0.2686532, 0.4152906", \
+            "0.06214155, 0.07022266, 0.08161456, 0.1034985, 0.1203602, 0.1423812, 0.1705202, 0.205908, 0.2507428, 0.3069939, 0.4703864", \
+            "0.06149727, 0.07118758, 0.08485408, 0.1110927, 0.1311307, 0.1572757, 0.19077, 0.2328629, 0.2851563, 0.3508826, 0.5365844", \
+            "0.05647818, 0.06809293, 0.08448977, 0.1160026, 0.1400843, 0.1712904, 0.2110976, 0.2612663, 0.3234788, 0.4001471, 0.6150649", \
+            "0.04506165, 0.05889317, 0.07845084, 0.1161099, 0.1449277, 0.1822977, 0.2297257, 0.2891697, 0.3630865, 0.4538135, 0.7039407");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.05717007, 0.06609513, 0.08076156, 0.1150264, 0.1466608, 0.1950078, 0.2689621, 0.3822083, 0.5557783, 0.8219364, 1.856371", \
-            "0.05796698, 0.06656527, 0.08089828, 0.1149662, 0.1465426, 0.1948961, 0.268925, 0.3821981, 0.5557731, 0.8219333, 1.856371", \
-            "0.0616122, 0.07018585, 0.08435284, 0.1172394, 0.1480064, 0.1955576, 0.2690945, 0.3821314, 0.5557668, 0.8219385, 1.856385", \
-            "0.06522535, 0.07405574, 0.08846153, 0.1217329, 0.1524286, 0.1995548, 0.2717858, 0.3835035, 0.5560923, 0.821925, 1.856384", \
-            "0.07672999, 0.08571844, 0.09989155, 0.1323962, 0.1620382, 0.2077606, 0.2787894, 0.3887886, 0.5593169, 0.8233821, 1.856383", \
-            "0.09722074, 0.1070342, 0.1226304, 0.156169, 0.1859969, 0.230824, 0.2990178, 0.4049494, 0.5709841, 0.8301963, 1.857179", \
-            "0.1121697, 0.1228753, 0.1395775, 0.1752905, 0.2057066, 0.2510322, 0.3189786, 0.4228409, 0.5852636, 0.8401307, 1.859936", \
-            "0.1302996, 0.1425455, 0.1608843, 0.199259, 0.2317984, 0.2782665, 0.3468556, 0.4502544, 0.6089328, 0.8588387, 1.86571", \
-            "0.1523254, 0.1662534, 0.1872806, 0.2299725, 0.2651388, 0.3146292, 0.3851932, 0.4890733, 0.6466081, 0.8903266, 1.879841", \
-            "0.1793149, 0.1950899, 0.2190714, 0.2680872, 0.3072184, 0.3610958, 0.4362314, 0.5430902, 0.7008399, 0.9416207, 1.909586", \
-            "0.2112782, 0.2294365, 0.2567, 0.3125954, 0.3575823, 0.4179369, 0.4996344, 0.6129973, 0.7746057, 1.014892, 1.963461");
+            "0.05717007, 0.06524663, 0.07784116, 0.1061153, 0.131495, 0.1695002, 0.2264484, 0.3118602, 0.4400848, 0.6327096, 1.357284", \
+            "0.05796698, 0.0657442, 0.07801686, 0.1060702, 0.1314035, 0.1693607, 0.2263799, 0.3118384, 0.4400776, 0.6327072, 1.357286", \
+            "0.0616122, 0.06936862, 0.08152794, 0.108621, 0.1332257, 0.1703794, 0.2267416, 0.3118631, 0.4400487, 0.632705, 1.357283", \
+            "0.06522535, 0.07321507, 0.08565133, 0.1131265, 0.1376843, 0.1747073, 0.2302061, 0.3139413, 0.4409287, 0.6328004, 1.35728", \
+            "0.07672999, 0.08486529, 0.09716066, 0.1239067, 0.1478282, 0.1835996, 0.2378594, 0.3203093, 0.4453681, 0.6354743, 1.357261", \
+            "0.09722074, 0.1061122, 0.1195777, 0.14756, 0.1719657, 0.2071186, 0.2597495, 0.3387872, 0.4600218, 0.645482, 1.360182", \
+            "0.1121697, 0.1218756, 0.136358, 0.1662392, 0.1912054, 0.2273653, 0.2798041, 0.358145, 0.4763607, 0.6584402, 1.364638", \
+            "0.1302996, 0.141418, 0.1573968, 0.1897781, 0.2163796, 0.2540833, 0.3077752, 0.3859082, 0.5028031, 0.6803035, 1.374972", \
+            "0.1523254, 0.1649703, 0.1832534, 0.2195411, 0.2486192, 0.2888366, 0.3452011, 0.4250535, 0.5416089, 0.7165269, 1.39639", \
+            "0.1793149, 0.1936323, 0.2144686, 0.2561114, 0.2890843, 0.3332881, 0.3936513, 0.4774606, 0.5963299, 0.7705393, 1.43616", \
+            "0.2112782, 0.2277663, 0.2515016, 0.298885, 0.3366697, 0.3871763, 0.4537276, 0.5435511, 0.6676809, 0.8446128, 1.499949");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.01082605, 0.01259156, 0.01556736, 0.02263512, 0.02931915, 0.03966903, 0.05563821, 0.08021988, 0.1179794, 0.1759366, 0.4012321", \
-            "0.0132801, 0.01526805, 0.0184717, 0.02569321, 0.03216984, 0.04206977, 0.05734365, 0.08116403, 0.1183534, 0.176042, 0.4012331", \
-            "0.01603797, 0.01804483, 0.02125455, 0.0287953, 0.03564796, 0.04596195, 0.06146423, 0.08499863, 0.1211789, 0.1775393, 0.4013121", \
-            "0.0216734, 0.02387373, 0.02740151, 0.03511079, 0.0418926, 0.05213854, 0.06746499, 0.09091269, 0.1268102, 0.1823591, 0.4029332", \
-            "0.03165219, 0.03442028, 0.03866319, 0.04750509, 0.05498876, 0.06581653, 0.08150751, 0.1048232, 0.1399677, 0.1938674, 0.4093066", \
-            "0.04798314, 0.05162844, 0.05703825, 0.06803301, 0.07714338, 0.0896825, 0.1070474, 0.1318854, 0.167784, 0.2212282, 0.4294986", \
-            "0.05970965, 0.06398585, 0.07031934, 0.08292161, 0.09298111, 0.1070261, 0.1261113, 0.1523623, 0.1898479, 0.2441872, 0.4503073", \
-            "0.07450531, 0.07949443, 0.08689294, 0.1015909, 0.1131267, 0.1286143, 0.1499587, 0.1786646, 0.2181614, 0.2746283, 0.4811628", \
-            "0.09341487, 0.09937204, 0.1080341, 0.1251947, 0.1386477, 0.1564779, 0.1800369, 0.2121949, 0.2551332, 0.3144724, 0.5246464", \
-            "0.1174587, 0.1246458, 0.1350933, 0.1552575, 0.1709734, 0.1917829, 0.2188986, 0.254429, 0.3025782, 0.3666594, 0.5845315", \
-            "0.1473205, 0.1559515, 0.1685008, 0.1926863, 0.2110579, 0.2352867, 0.2668296, 0.307403, 0.360526, 0.4320718, 0.661871");
+            "0.01082605, 0.01242136, 0.01497343, 0.02078016, 0.02610396, 0.03419221, 0.04644405, 0.06493208, 0.09281728, 0.1347486, 0.2925358", \
+            "0.0132801, 0.015079, 0.017846, 0.0238494, 0.02907088, 0.03683467, 0.04855091, 0.06631053, 0.09349178, 0.1349938, 0.2925671", \
+            "0.01603797, 0.01785722, 0.02061604, 0.02683761, 0.03238992, 0.04053611, 0.05259481, 0.07038826, 0.09702195, 0.1373918, 0.2929268", \
+            "0.0216734, 0.0236643, 0.02671219, 0.03313723, 0.03867217, 0.04674426, 0.05868615, 0.07635212, 0.1028486, 0.1428258, 0.2957878", \
+            "0.03165219, 0.03416386, 0.03784478, 0.04532894, 0.05144436, 0.0601695, 0.07260514, 0.09040617, 0.1165335, 0.1555151, 0.3044358", \
+            "0.04798314, 0.05129539, 0.05600868, 0.06529696, 0.07288352, 0.08324167, 0.09721139, 0.1166069, 0.1440577, 0.1833857, 0.3283126", \
+            "0.05970965, 0.06359481, 0.06911606, 0.07986856, 0.08825916, 0.09980182, 0.1154374, 0.1362916, 0.165084, 0.2057539, 0.3508383", \
+            "0.07450531, 0.07903783, 0.08548685, 0.09803727, 0.107782, 0.120653, 0.1379884, 0.1613056, 0.1922088, 0.2348264, 0.3821974", \
+            "0.09341487, 0.09883172, 0.1063949, 0.1210442, 0.13242, 0.1474038, 0.1668552, 0.1926917, 0.2272096, 0.2728278, 0.4253099", \
+            "0.1174587, 0.1239936, 0.1331266, 0.1504138, 0.1636972, 0.1812003, 0.2038652, 0.2328966, 0.2712167, 0.3220357, 0.4827065", \
+            "0.1473205, 0.155168, 0.1661369, 0.1869245, 0.202598, 0.2229611, 0.2493528, 0.2830637, 0.3258407, 0.3823172, 0.5556002");
         }
       }
     }

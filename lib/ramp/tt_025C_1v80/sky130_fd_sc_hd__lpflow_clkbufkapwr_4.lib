@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     always_on : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -114,77 +123,79 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(A)";
-      max_capacitance : 0.495;
+      max_capacitance : 0.5745;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.08870012, 0.09617788, 0.106372, 0.1264584, 0.143303, 0.1680043, 0.205054, 0.26147, 0.3479015, 0.4807384, 0.9993288", \
-            "0.09428101, 0.1017576, 0.1119502, 0.1320342, 0.1488811, 0.1735899, 0.21065, 0.2670711, 0.3535375, 0.4863737, 1.004911", \
-            "0.1024374, 0.1099125, 0.1200995, 0.1401629, 0.1569979, 0.1817031, 0.2187705, 0.2752052, 0.3616868, 0.4945322, 1.013067", \
-            "0.1180575, 0.1255183, 0.1356749, 0.1556765, 0.1724794, 0.1971676, 0.2342421, 0.290706, 0.3772262, 0.5101118, 1.028795", \
-            "0.1473764, 0.1548996, 0.1650725, 0.1850536, 0.2018341, 0.2265034, 0.2635795, 0.3200733, 0.4066426, 0.5395807, 1.058207", \
-            "0.1881314, 0.196921, 0.2081948, 0.2292283, 0.2463744, 0.2712571, 0.3083277, 0.3647529, 0.4512928, 0.5842465, 1.103034", \
-            "0.2121851, 0.2219233, 0.2341612, 0.2561823, 0.2736973, 0.2987924, 0.336027, 0.392543, 0.4790055, 0.6119037, 1.130656", \
-            "0.2379691, 0.2488214, 0.2623259, 0.2857944, 0.3038687, 0.3293152, 0.3666558, 0.4231589, 0.5097689, 0.6425813, 1.161229", \
-            "0.2654508, 0.2775788, 0.2926373, 0.3181787, 0.3371202, 0.3631485, 0.4007285, 0.4571897, 0.5436648, 0.6766601, 1.195131", \
-            "0.293907, 0.3074538, 0.3243314, 0.3526177, 0.3729029, 0.3998937, 0.4379473, 0.4944441, 0.5807502, 0.7135581, 1.232124", \
-            "0.3214413, 0.3364836, 0.3553793, 0.3869407, 0.409127, 0.4376528, 0.4765731, 0.5332758, 0.6194131, 0.7519935, 1.270579");
+            "0.08870012, 0.09648944, 0.1072998, 0.1289445, 0.1473779, 0.1747648, 0.2163768, 0.2804579, 0.3796673, 0.5335044, 1.143419", \
+            "0.09428101, 0.1020691, 0.1128779, 0.1345201, 0.1529562, 0.1803508, 0.2219697, 0.286053, 0.3852608, 0.5391141, 1.148979", \
+            "0.1024374, 0.110224, 0.1210265, 0.1426466, 0.1610716, 0.1884648, 0.2300941, 0.2941923, 0.3934116, 0.5472964, 1.157226", \
+            "0.1180575, 0.125829, 0.1365988, 0.1581541, 0.176548, 0.2039288, 0.2455709, 0.3097017, 0.4089626, 0.5628988, 1.17292", \
+            "0.1473764, 0.1552116, 0.1659963, 0.1875276, 0.2058981, 0.233263, 0.2749118, 0.3390805, 0.438392, 0.5923737, 1.202253", \
+            "0.1881314, 0.1972762, 0.2091929, 0.231776, 0.250492, 0.2780313, 0.3196443, 0.383748, 0.4830464, 0.6370531, 1.247188", \
+            "0.2121851, 0.2223142, 0.2352273, 0.2588026, 0.2778695, 0.3056035, 0.347379, 0.4115197, 0.5107388, 0.6647027, 1.27481", \
+            "0.2379691, 0.2492557, 0.2634884, 0.2885231, 0.3081275, 0.3361697, 0.3780011, 0.4421687, 0.5414871, 0.6953519, 1.305373", \
+            "0.2654508, 0.2780646, 0.2939264, 0.3210735, 0.3415171, 0.3700844, 0.4120829, 0.476163, 0.5754153, 0.7294257, 1.339256", \
+            "0.293907, 0.3079985, 0.3257736, 0.3557627, 0.3775219, 0.4069742, 0.4493439, 0.5133839, 0.6124472, 0.7663534, 1.37621", \
+            "0.3214413, 0.3370917, 0.3569951, 0.3904171, 0.4140876, 0.4449811, 0.4880719, 0.5521913, 0.651044, 0.8047267, 1.414604");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.1057989, 0.1131474, 0.1228499, 0.1408184, 0.1549065, 0.1744552, 0.202334, 0.2433313, 0.3051687, 0.3997467, 0.7686646", \
-            "0.1124068, 0.1197526, 0.1294542, 0.1474278, 0.1615223, 0.181079, 0.2089649, 0.2499662, 0.3118009, 0.4063729, 0.7752304", \
-            "0.1221086, 0.129448, 0.1391394, 0.1570992, 0.1711922, 0.1907527, 0.2186461, 0.2596563, 0.3215, 0.4160774, 0.7849029", \
-            "0.1406349, 0.1479638, 0.1576324, 0.1755528, 0.1896335, 0.2091949, 0.2371008, 0.2781299, 0.3399939, 0.4345919, 0.8034561", \
-            "0.1762578, 0.1835511, 0.1931724, 0.2110345, 0.2251013, 0.2446704, 0.2726043, 0.3136732, 0.375582, 0.4702246, 0.8392267", \
-            "0.2378828, 0.2458013, 0.2559943, 0.2744024, 0.2886483, 0.3083466, 0.3363684, 0.3774918, 0.4394336, 0.5341078, 0.9031192", \
-            "0.2789365, 0.28764, 0.2987295, 0.3182812, 0.333133, 0.3533865, 0.3817969, 0.4230402, 0.4849669, 0.5796003, 0.9485989", \
-            "0.3269785, 0.336603, 0.348827, 0.3699631, 0.3855991, 0.406555, 0.4355755, 0.4773504, 0.539518, 0.6340652, 1.002911", \
-            "0.3839158, 0.3945911, 0.408172, 0.4314186, 0.4482043, 0.4701853, 0.5000307, 0.542315, 0.6047775, 0.6996584, 1.068239", \
-            "0.4513659, 0.4632041, 0.4783391, 0.5041806, 0.5225637, 0.5460554, 0.5771286, 0.6202436, 0.6830267, 0.7778596, 1.146672", \
-            "0.5291935, 0.542252, 0.5590668, 0.5878463, 0.6081875, 0.633758, 0.6666188, 0.7109981, 0.7743975, 0.8692416, 1.238175");
+            "0.1057989, 0.1134499, 0.1237129, 0.1429469, 0.1582091, 0.1796419, 0.2106521, 0.2569629, 0.3277748, 0.4372968, 0.8711753", \
+            "0.1124068, 0.1200549, 0.1303172, 0.1495572, 0.1648262, 0.1862666, 0.2172844, 0.2635941, 0.334403, 0.4439065, 0.8777023", \
+            "0.1221086, 0.1297499, 0.1400019, 0.1592281, 0.1744965, 0.1959418, 0.2269673, 0.2732868, 0.3441036, 0.453619, 0.8874075", \
+            "0.1406349, 0.1482654, 0.1584923, 0.1776787, 0.1929366, 0.2143858, 0.2454264, 0.2917655, 0.3626031, 0.4721404, 0.9059548", \
+            "0.1762578, 0.1838511, 0.1940285, 0.2131568, 0.2284043, 0.249866, 0.2809385, 0.3273207, 0.398204, 0.5077897, 0.9417647", \
+            "0.2378828, 0.2461231, 0.2568897, 0.2765598, 0.2919799, 0.3135644, 0.3447182, 0.3911485, 0.4620646, 0.5716788, 1.005636", \
+            "0.2789365, 0.2879926, 0.2996941, 0.3205438, 0.3365782, 0.3587126, 0.3901947, 0.4367007, 0.5075853, 0.617165, 1.051125", \
+            "0.3269785, 0.3369929, 0.3498849, 0.3723652, 0.389189, 0.4120149, 0.4441119, 0.4911264, 0.5621241, 0.6715972, 1.105429", \
+            "0.3839158, 0.3950246, 0.4093448, 0.4340237, 0.4520059, 0.4758433, 0.5087216, 0.5561582, 0.6274856, 0.737173, 1.170718", \
+            "0.4513659, 0.4636863, 0.4796472, 0.5070548, 0.5266742, 0.5520062, 0.5860577, 0.6342205, 0.7057377, 0.8154539, 1.249086", \
+            "0.5291935, 0.542786, 0.5605236, 0.5910385, 0.6127037, 0.6401317, 0.6759005, 0.7252008, 0.7971626, 0.9067679, 1.340609");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.02214105, 0.02797652, 0.03720053, 0.0587628, 0.07927294, 0.1115955, 0.1623961, 0.2416399, 0.3643608, 0.553581, 1.293124", \
-            "0.02214104, 0.02797647, 0.03720023, 0.05876629, 0.07927509, 0.1115941, 0.1623946, 0.2416385, 0.3643609, 0.5535851, 1.293124", \
-            "0.02213931, 0.02797668, 0.03720429, 0.05877336, 0.07928157, 0.1115996, 0.1623978, 0.2416404, 0.3643638, 0.5535835, 1.293122", \
-            "0.02214643, 0.02799352, 0.03723504, 0.05881509, 0.07931699, 0.1116204, 0.1624066, 0.2416428, 0.3643611, 0.5535857, 1.293138", \
-            "0.02335851, 0.02891051, 0.03787961, 0.05918586, 0.0795594, 0.1117575, 0.162466, 0.2416578, 0.3643679, 0.553585, 1.293138", \
-            "0.02935908, 0.0346444, 0.04290321, 0.06281302, 0.08228651, 0.1135097, 0.1633934, 0.2420132, 0.3644308, 0.5535884, 1.293132", \
-            "0.03353354, 0.03896146, 0.04698348, 0.06601825, 0.08483867, 0.1154524, 0.1646817, 0.2427458, 0.3647959, 0.5536501, 1.293136", \
-            "0.03846887, 0.04426524, 0.05229584, 0.07046973, 0.08844015, 0.1180285, 0.1664002, 0.2438385, 0.365396, 0.5540586, 1.293138", \
-            "0.04432109, 0.05068115, 0.05906219, 0.07660874, 0.093613, 0.1218768, 0.1688676, 0.2452556, 0.3662821, 0.5545845, 1.293288", \
-            "0.05122349, 0.058323, 0.06738387, 0.08483744, 0.1009044, 0.1275881, 0.1726855, 0.2474095, 0.3673659, 0.5553209, 1.293731", \
-            "0.05914367, 0.06710346, 0.07711108, 0.09519403, 0.1106042, 0.1356621, 0.1784149, 0.2507907, 0.3690304, 0.5561222, 1.294234");
+            "0.02214105, 0.02823649, 0.038105, 0.06167732, 0.08445777, 0.120719, 0.1781818, 0.2685081, 0.4095128, 0.6288107, 1.498714", \
+            "0.02214104, 0.02823778, 0.0381057, 0.06167794, 0.08445919, 0.120717, 0.1781817, 0.26851, 0.4095093, 0.6288117, 1.498699", \
+            "0.02213931, 0.02823759, 0.03810935, 0.06168732, 0.08446777, 0.1207229, 0.1781811, 0.2685087, 0.4095171, 0.6288101, 1.498712", \
+            "0.02214643, 0.02825484, 0.03813972, 0.06172905, 0.08449903, 0.1207394, 0.1781889, 0.2685082, 0.4095125, 0.6288073, 1.49871", \
+            "0.02335851, 0.0291634, 0.03876619, 0.06207581, 0.08471979, 0.1208548, 0.1782357, 0.2685187, 0.4095132, 0.6288123, 1.498699", \
+            "0.02935908, 0.03487674, 0.04372092, 0.06556637, 0.08725427, 0.1224137, 0.1790067, 0.2687664, 0.4095521, 0.6288116, 1.498709", \
+            "0.03353354, 0.0391932, 0.04776605, 0.06865393, 0.08968629, 0.1242265, 0.1801362, 0.2693961, 0.4098266, 0.6288382, 1.498714", \
+            "0.03846887, 0.04450587, 0.05305414, 0.07297427, 0.09309444, 0.1265835, 0.1817027, 0.2703318, 0.4103517, 0.6291773, 1.498714", \
+            "0.04432109, 0.0509406, 0.05982439, 0.07898074, 0.09803037, 0.1301261, 0.1838668, 0.2715854, 0.4110946, 0.6296504, 1.498735", \
+            "0.05122349, 0.05860922, 0.06818606, 0.08709813, 0.1050631, 0.1354351, 0.1872572, 0.2733834, 0.4120512, 0.6302969, 1.499165", \
+            "0.05914367, 0.06742373, 0.07798082, 0.09740682, 0.1145224, 0.1430468, 0.1923947, 0.2762455, 0.4133668, 0.6310426, 1.499625");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.02227196, 0.02699761, 0.03380046, 0.04850002, 0.06177316, 0.08216879, 0.1140266, 0.1642479, 0.2432923, 0.3666792, 0.8523417", \
-            "0.02227186, 0.02699703, 0.03380283, 0.04850193, 0.06177346, 0.08216583, 0.114025, 0.1642538, 0.2432952, 0.3666879, 0.8523424", \
-            "0.02227188, 0.02699821, 0.03380763, 0.04851341, 0.06178244, 0.08216871, 0.1140283, 0.1642477, 0.2432965, 0.3666816, 0.8523445", \
-            "0.02227287, 0.02700699, 0.03382921, 0.04855159, 0.06181756, 0.08220102, 0.1140425, 0.1642598, 0.2433018, 0.3666841, 0.8523173", \
-            "0.02234149, 0.02710436, 0.03395454, 0.048684, 0.06193384, 0.08228403, 0.1140938, 0.1642785, 0.2433077, 0.3666906, 0.8523487", \
-            "0.02620324, 0.03074834, 0.03712917, 0.05094195, 0.06364399, 0.08344378, 0.1147983, 0.1646472, 0.2434506, 0.3667326, 0.8523199", \
-            "0.0301472, 0.03493642, 0.04137314, 0.05486634, 0.06719757, 0.08638903, 0.1169121, 0.1658959, 0.2439709, 0.3668714, 0.8523297", \
-            "0.0349593, 0.04013569, 0.04684532, 0.06009286, 0.07196324, 0.09057797, 0.1204387, 0.1684748, 0.245566, 0.3675977, 0.8523541", \
-            "0.04083541, 0.04650501, 0.05372585, 0.06710826, 0.0785646, 0.09638269, 0.1250934, 0.1720137, 0.2480863, 0.3690523, 0.852548", \
-            "0.04795133, 0.05418185, 0.06210722, 0.07614729, 0.08741762, 0.1044687, 0.1318271, 0.1769633, 0.2513202, 0.371261, 0.8533906", \
-            "0.05626684, 0.06307311, 0.07182982, 0.08698493, 0.09849436, 0.1150536, 0.1410532, 0.1840638, 0.2559935, 0.3738953, 0.8544626");
+            "0.02227196, 0.02719759, 0.03444447, 0.05041787, 0.06507205, 0.08788715, 0.123967, 0.1814472, 0.2726289, 0.4159661, 0.9874389", \
+            "0.02227186, 0.02719883, 0.03444492, 0.05041757, 0.06507135, 0.08788053, 0.1239705, 0.1814502, 0.2726254, 0.4159599, 0.987461", \
+            "0.02227188, 0.02720027, 0.03445086, 0.05042751, 0.06507982, 0.08789052, 0.1239663, 0.1814498, 0.2726291, 0.4159744, 0.9874673", \
+            "0.02227287, 0.02720771, 0.03447413, 0.05046639, 0.06511667, 0.08791121, 0.1239848, 0.1814557, 0.2726291, 0.4159632, 0.9874644", \
+            "0.02234149, 0.02730672, 0.03460061, 0.05059637, 0.06522541, 0.08798994, 0.124025, 0.1814676, 0.272636, 0.4159631, 0.987461", \
+            "0.02620324, 0.03093877, 0.03772868, 0.05276273, 0.06682855, 0.08904503, 0.1246357, 0.1817683, 0.2727445, 0.4159927, 0.9874625", \
+            "0.0301472, 0.03513291, 0.04196706, 0.05663258, 0.07028522, 0.09181998, 0.1265456, 0.1828059, 0.2731242, 0.4160919, 0.9874595", \
+            "0.0349593, 0.04034548, 0.04744598, 0.06179752, 0.07494186, 0.09587411, 0.1298796, 0.1851124, 0.2744538, 0.4165954, 0.9874685", \
+            "0.04083541, 0.04673397, 0.05435854, 0.06876863, 0.08142035, 0.1014591, 0.1342421, 0.1884034, 0.276629, 0.417827, 0.9875204", \
+            "0.04795133, 0.05443463, 0.06279389, 0.0778119, 0.09016994, 0.1093, 0.1405815, 0.1928675, 0.2795505, 0.4196834, 0.9882462", \
+            "0.05626684, 0.06335241, 0.07258633, 0.0887262, 0.1012178, 0.1196668, 0.1493659, 0.1993381, 0.2835654, 0.4219683, 0.989198");
         }
       }
     }

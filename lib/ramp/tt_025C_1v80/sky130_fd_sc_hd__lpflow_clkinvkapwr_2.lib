@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
     area : 5.0048;
+    cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     always_on : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -114,77 +123,79 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.35;
+      max_capacitance : 0.3762;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01617513, 0.0215379, 0.02946987, 0.0468613, 0.06241683, 0.08575403, 0.1208295, 0.173605, 0.25305, 0.37266, 0.8241662", \
-            "0.02299525, 0.02818255, 0.03612655, 0.05365335, 0.06929061, 0.09270239, 0.1278397, 0.1806608, 0.2601334, 0.3797694, 0.8312455", \
-            "0.03115702, 0.03798002, 0.04605568, 0.06355313, 0.07922764, 0.1026928, 0.1378863, 0.1907585, 0.2702776, 0.3899424, 0.8413756", \
-            "0.04225481, 0.05197882, 0.06340774, 0.08237876, 0.09801036, 0.1214812, 0.1567126, 0.2096346, 0.2892066, 0.4089219, 0.8604124", \
-            "0.05750505, 0.07165054, 0.08814513, 0.1149604, 0.1335491, 0.1572982, 0.1924772, 0.245398, 0.3249996, 0.4447573, 0.896351", \
-            "0.07777849, 0.09814408, 0.1220308, 0.1606493, 0.1870674, 0.2194084, 0.2590029, 0.3118324, 0.3913563, 0.5110958, 0.9627318", \
-            "0.09066208, 0.1149346, 0.1436433, 0.1902114, 0.2220005, 0.2607355, 0.307803, 0.3652055, 0.4446224, 0.5642847, 1.015879", \
-            "0.1056706, 0.1343206, 0.1685611, 0.2245125, 0.2627569, 0.3092479, 0.3654551, 0.4334467, 0.516892, 0.6364214, 1.087863", \
-            "0.1236112, 0.1572121, 0.1978053, 0.264838, 0.3108789, 0.3668534, 0.4343424, 0.5155204, 0.6134792, 0.7358743, 1.187019", \
-            "0.1453008, 0.1844965, 0.2323238, 0.312254, 0.3675931, 0.4350588, 0.5163863, 0.6138944, 0.7308195, 0.8717954, 1.32401", \
-            "0.1710832, 0.216433, 0.2722498, 0.3666113, 0.4325746, 0.513411, 0.6110993, 0.7281445, 0.8679719, 1.035406, 1.508194");
+            "0.01617513, 0.02165477, 0.0298514, 0.04799374, 0.06433011, 0.08895441, 0.1261396, 0.182343, 0.2673358, 0.3958942, 0.8846014", \
+            "0.02299525, 0.02829822, 0.03651177, 0.05479308, 0.07121288, 0.09591025, 0.1331548, 0.1894007, 0.274421, 0.4029662, 0.8916976", \
+            "0.03115702, 0.03811442, 0.04643711, 0.06469526, 0.08115473, 0.1059077, 0.1432084, 0.199506, 0.2845661, 0.4131587, 0.9018424", \
+            "0.04225481, 0.0521689, 0.06389766, 0.08351524, 0.09993615, 0.1246995, 0.16204, 0.2183898, 0.3035017, 0.4321458, 0.9208385", \
+            "0.05750505, 0.07192628, 0.08884734, 0.1164412, 0.1356224, 0.1605077, 0.1978008, 0.2541561, 0.3393025, 0.4679906, 0.9567906", \
+            "0.07777849, 0.09854301, 0.123047, 0.1627662, 0.1899918, 0.2233864, 0.264353, 0.3205762, 0.4056545, 0.5343268, 1.023188", \
+            "0.09066208, 0.1154123, 0.1448678, 0.1927628, 0.2255125, 0.2654828, 0.3141617, 0.3739341, 0.458905, 0.5875103, 1.076336", \
+            "0.1056706, 0.1348878, 0.1700279, 0.2275828, 0.2669785, 0.3149334, 0.3730192, 0.4434639, 0.5311552, 0.6596258, 1.148314", \
+            "0.1236112, 0.1578807, 0.1995534, 0.2685307, 0.315964, 0.3736921, 0.4434017, 0.5274295, 0.629128, 0.7590523, 1.247448", \
+            "0.1453008, 0.1852801, 0.2343942, 0.3166829, 0.3737169, 0.4433045, 0.527289, 0.6281578, 0.7494075, 0.8960839, 1.384411", \
+            "0.1710832, 0.2173433, 0.2746776, 0.3718742, 0.439897, 0.5233097, 0.6241968, 0.7452384, 0.8901274, 1.064101, 1.568538");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01901066, 0.02528526, 0.03452954, 0.05461978, 0.07251037, 0.09930941, 0.1395573, 0.2000717, 0.2911922, 0.4283737, 0.9459756", \
-            "0.02392286, 0.03015791, 0.03955646, 0.05996792, 0.07802572, 0.1049679, 0.1453293, 0.2059458, 0.2971022, 0.434297, 0.9519314", \
-            "0.03042814, 0.03798406, 0.04742791, 0.06791498, 0.0860825, 0.1131485, 0.1536245, 0.2143373, 0.3055767, 0.4428329, 0.9604876", \
-            "0.03835476, 0.04877492, 0.06153305, 0.08336726, 0.101526, 0.1286579, 0.1692389, 0.2300634, 0.3214033, 0.4587414, 0.976518", \
-            "0.04764791, 0.0621806, 0.07990812, 0.1099112, 0.1311779, 0.1585862, 0.1991221, 0.2599866, 0.3514056, 0.4888318, 1.006762", \
-            "0.05706041, 0.07727714, 0.1019376, 0.1435729, 0.1730024, 0.2097252, 0.2552625, 0.3159661, 0.4072656, 0.5446746, 1.062687", \
-            "0.0612918, 0.08510868, 0.1142263, 0.16343, 0.1981837, 0.2415, 0.2951273, 0.3612778, 0.4523162, 0.5895806, 1.107507", \
-            "0.0645886, 0.09249809, 0.1267293, 0.1847298, 0.2257212, 0.2767786, 0.3399082, 0.4176411, 0.5137267, 0.6506587, 1.168295", \
-            "0.0664035, 0.09901443, 0.1391589, 0.2074616, 0.2558388, 0.3161126, 0.3905868, 0.4821565, 0.5945084, 0.735203, 1.252151", \
-            "0.06582861, 0.1038303, 0.1507826, 0.2310641, 0.2881305, 0.3593361, 0.4473426, 0.5554648, 0.68791, 0.8500567, 1.368252", \
-            "0.06170124, 0.1057093, 0.1602759, 0.2540313, 0.3209676, 0.4047035, 0.50835, 0.6357123, 0.7915789, 0.9820511, 1.524808");
+            "0.01901066, 0.0254222, 0.03497308, 0.05592411, 0.07470913, 0.1029828, 0.1456491, 0.2101117, 0.3075785, 0.4549815, 1.015312", \
+            "0.02392286, 0.03029597, 0.04000866, 0.06128792, 0.08024084, 0.1086565, 0.1514305, 0.2159718, 0.3134939, 0.4609352, 1.021163", \
+            "0.03042814, 0.03813522, 0.04787882, 0.06924323, 0.08830935, 0.1168506, 0.159739, 0.2243761, 0.3219668, 0.4694609, 1.029808", \
+            "0.03835476, 0.04898338, 0.06208755, 0.08469099, 0.1037566, 0.1323703, 0.1753671, 0.240117, 0.3378086, 0.485381, 1.045801", \
+            "0.04764791, 0.06247083, 0.08067772, 0.1115962, 0.1335614, 0.1622879, 0.2052515, 0.2700487, 0.3678234, 0.5154839, 1.076074", \
+            "0.05706041, 0.07768095, 0.1030073, 0.1459071, 0.1762965, 0.2142796, 0.2614658, 0.3260049, 0.4236759, 0.5713278, 1.132013", \
+            "0.0612918, 0.08558493, 0.1154902, 0.1661873, 0.2020715, 0.2468682, 0.3024277, 0.3712748, 0.4686999, 0.616221, 1.176836", \
+            "0.0645886, 0.09305696, 0.1282175, 0.1879823, 0.2303055, 0.2831021, 0.348495, 0.4291754, 0.5300535, 0.6772619, 1.237611", \
+            "0.0664035, 0.09966883, 0.1409075, 0.2112987, 0.2612509, 0.3235758, 0.4007102, 0.4957288, 0.6125684, 0.7617251, 1.321436", \
+            "0.06582861, 0.104594, 0.152832, 0.2355857, 0.2945211, 0.3681559, 0.4593022, 0.5714796, 0.7091708, 0.8781357, 1.437464", \
+            "0.06170124, 0.1065953, 0.1626622, 0.2593271, 0.3284749, 0.415086, 0.5224396, 0.6545696, 0.8165772, 1.014987, 1.593873");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.0106565, 0.01750649, 0.02828284, 0.05271336, 0.0748189, 0.1081051, 0.158229, 0.2337129, 0.3473871, 0.5185706, 1.164631", \
-            "0.01172036, 0.01762701, 0.02828482, 0.05271569, 0.07481926, 0.1081056, 0.1582285, 0.2337112, 0.3473867, 0.5185664, 1.164631", \
-            "0.0169854, 0.0211823, 0.0298171, 0.05271626, 0.07481936, 0.1081056, 0.1582274, 0.2337095, 0.3473879, 0.5185755, 1.164626", \
-            "0.02414088, 0.03030276, 0.03770844, 0.05646555, 0.07616738, 0.1081093, 0.1582286, 0.2337125, 0.3473879, 0.518572, 1.164617", \
-            "0.03602447, 0.04424285, 0.0542535, 0.07173698, 0.08744461, 0.1146746, 0.1600884, 0.2337133, 0.3473805, 0.5185752, 1.164633", \
-            "0.05376108, 0.06566578, 0.07949104, 0.1025186, 0.119264, 0.1413972, 0.1786446, 0.2427267, 0.3487837, 0.5185662, 1.164624", \
-            "0.06565696, 0.08020283, 0.09694439, 0.1240727, 0.143241, 0.1678386, 0.2012478, 0.2588293, 0.3572836, 0.5194098, 1.164631", \
-            "0.07992951, 0.0975786, 0.1179795, 0.1504792, 0.1728654, 0.2009638, 0.2369087, 0.2879054, 0.3771635, 0.5286176, 1.164619", \
-            "0.09751243, 0.1187099, 0.1435751, 0.1830493, 0.209734, 0.2425479, 0.2835424, 0.3359851, 0.4147727, 0.5530374, 1.164634", \
-            "0.1195086, 0.144641, 0.1747275, 0.2229605, 0.2552957, 0.2944101, 0.3422233, 0.4018807, 0.4785611, 0.6013729, 1.172569", \
-            "0.1466783, 0.1759748, 0.2118042, 0.2703188, 0.309676, 0.3568552, 0.4135298, 0.4826694, 0.5691257, 0.6830432, 1.20589");
+            "0.0106565, 0.01765994, 0.02881399, 0.05432061, 0.07754638, 0.1126774, 0.1658158, 0.246206, 0.3678196, 0.5517909, 1.251119", \
+            "0.01172036, 0.01776766, 0.02881221, 0.05432134, 0.07754509, 0.1126775, 0.1658159, 0.2462072, 0.3678244, 0.5517986, 1.251135", \
+            "0.0169854, 0.02129445, 0.03027582, 0.05432112, 0.07754629, 0.1126772, 0.1658185, 0.2462066, 0.3678239, 0.5517868, 1.251136", \
+            "0.02414088, 0.03042826, 0.03805437, 0.05783769, 0.07869986, 0.1126757, 0.1658156, 0.246211, 0.3678251, 0.5517986, 1.251134", \
+            "0.03602447, 0.04440589, 0.05469388, 0.07278422, 0.08954055, 0.1186384, 0.1672614, 0.2462078, 0.367824, 0.551798, 1.251123", \
+            "0.05376108, 0.06589701, 0.08008213, 0.1038245, 0.1211805, 0.144536, 0.1847346, 0.2539392, 0.3686121, 0.5517982, 1.251114", \
+            "0.06565696, 0.08048483, 0.09765375, 0.1255832, 0.1454079, 0.1709671, 0.2066206, 0.2690955, 0.3759552, 0.5520755, 1.251131", \
+            "0.07992951, 0.09792196, 0.11884, 0.1522615, 0.1753701, 0.2044915, 0.2419445, 0.2970548, 0.3943884, 0.5595315, 1.251133", \
+            "0.09751243, 0.1191265, 0.1446262, 0.1851912, 0.2126882, 0.246618, 0.2892057, 0.3439713, 0.430235, 0.5817313, 1.25113", \
+            "0.1195086, 0.1451405, 0.1760088, 0.2255705, 0.258848, 0.299209, 0.3487458, 0.4108979, 0.492117, 0.6273234, 1.255755", \
+            "0.1466783, 0.1765636, 0.2133452, 0.2735004, 0.3139861, 0.362593, 0.4211689, 0.4929749, 0.5833304, 0.7059661, 1.284076");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01066493, 0.01787368, 0.02923294, 0.05500542, 0.07833399, 0.113466, 0.1663756, 0.2460549, 0.3660539, 0.546768, 1.228768", \
-            "0.01118337, 0.01787352, 0.02923206, 0.05500566, 0.07833404, 0.1134663, 0.1663747, 0.2460537, 0.3660496, 0.5467683, 1.228778", \
-            "0.01553442, 0.02079093, 0.03030872, 0.05500594, 0.07833308, 0.1134649, 0.1663757, 0.2460561, 0.3660551, 0.5467681, 1.228775", \
-            "0.02256234, 0.02953789, 0.03807429, 0.05837759, 0.07942666, 0.1134652, 0.166375, 0.2460563, 0.3660561, 0.5467676, 1.228769", \
-            "0.03345062, 0.04299715, 0.05451545, 0.07434845, 0.09115632, 0.1200685, 0.1681494, 0.2460563, 0.3660561, 0.5467629, 1.228775", \
-            "0.04954723, 0.06293359, 0.07877071, 0.105319, 0.1243763, 0.1488996, 0.1882105, 0.2557347, 0.3675219, 0.5467671, 1.228764", \
-            "0.06051239, 0.07642334, 0.0952023, 0.1263507, 0.1484329, 0.1764266, 0.2128758, 0.2734246, 0.3769675, 0.5476943, 1.228762", \
-            "0.07388344, 0.09268234, 0.1149428, 0.1516664, 0.1774435, 0.2098052, 0.2506354, 0.3053594, 0.3990161, 0.5581035, 1.228773", \
-            "0.09060193, 0.1127048, 0.1390667, 0.1825739, 0.2129175, 0.2507016, 0.2978829, 0.3572775, 0.440551, 0.5854627, 1.228779", \
-            "0.1117476, 0.1375957, 0.1687117, 0.2203448, 0.2562893, 0.3007876, 0.3558687, 0.4244468, 0.510746, 0.6391331, 1.238183", \
-            "0.1380466, 0.1679905, 0.2044037, 0.2653459, 0.3078812, 0.3604016, 0.4250092, 0.5047173, 0.6038798, 0.7294452, 1.276344");
+            "0.01066493, 0.01803605, 0.0297905, 0.05669854, 0.0812108, 0.1182919, 0.1743859, 0.2592499, 0.3876276, 0.5818382, 1.320094", \
+            "0.01118337, 0.01803778, 0.02979116, 0.05670034, 0.08121129, 0.1182919, 0.1743878, 0.259247, 0.3876299, 0.5818373, 1.32007", \
+            "0.01553442, 0.0209147, 0.03080598, 0.05669865, 0.08120958, 0.1182918, 0.1743879, 0.2592494, 0.3876238, 0.5818332, 1.320073", \
+            "0.02256234, 0.02967724, 0.03845693, 0.05984346, 0.08212622, 0.1182918, 0.1743857, 0.2592494, 0.3876299, 0.5818289, 1.320095", \
+            "0.03345062, 0.0431852, 0.05501702, 0.07548285, 0.09338445, 0.1242726, 0.175742, 0.2592493, 0.387625, 0.5818346, 1.320077", \
+            "0.04954723, 0.06319619, 0.07945192, 0.1068166, 0.1265364, 0.1522205, 0.1946313, 0.2675498, 0.3884505, 0.5818394, 1.320073", \
+            "0.06051239, 0.07673497, 0.09600783, 0.1280953, 0.1509199, 0.1799456, 0.2185256, 0.2842274, 0.3966005, 0.5821492, 1.320082", \
+            "0.07388344, 0.0930521, 0.1158966, 0.1537113, 0.1803327, 0.2138484, 0.2562805, 0.3149513, 0.4170969, 0.5905932, 1.320081", \
+            "0.09060193, 0.1131414, 0.1401982, 0.1849881, 0.2163055, 0.2553973, 0.3043639, 0.3662417, 0.4567428, 0.6155489, 1.320093", \
+            "0.1117476, 0.1381086, 0.170052, 0.2232098, 0.2602926, 0.306294, 0.363393, 0.4347323, 0.5249943, 0.6662878, 1.325674", \
+            "0.1380466, 0.1685879, 0.2059792, 0.2687364, 0.3126148, 0.3668825, 0.4337939, 0.5165995, 0.6200168, 0.753334, 1.358314");
         }
       }
     }

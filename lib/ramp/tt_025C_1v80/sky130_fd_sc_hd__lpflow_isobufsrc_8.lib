@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
+library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
     area : 23.7728;
+    cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -129,150 +138,149 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80") {
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.47;
+      max_capacitance : 0.3938;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.1243365, 0.130556, 0.1405499, 0.1632881, 0.1838806, 0.2149986, 0.262214, 0.3341446, 0.444044, 0.6122994, 1.265311", \
-            "0.130066, 0.1362838, 0.1462735, 0.1690052, 0.1895984, 0.2207223, 0.267948, 0.3398851, 0.4497877, 0.6180193, 1.271144", \
-            "0.1384228, 0.1446295, 0.154599, 0.1772906, 0.1978645, 0.2289817, 0.2762181, 0.3481786, 0.4581096, 0.6263627, 1.279495", \
-            "0.1541096, 0.1602789, 0.1701935, 0.1927958, 0.2133283, 0.244429, 0.2916895, 0.3637106, 0.4737258, 0.6420648, 1.295311", \
-            "0.1806613, 0.186821, 0.1967151, 0.2192686, 0.2397699, 0.2708524, 0.3181282, 0.3902098, 0.5003189, 0.668762, 1.322176", \
-            "0.2151177, 0.2213691, 0.2313692, 0.2540445, 0.274594, 0.3056969, 0.3529621, 0.4250582, 0.5352261, 0.703764, 1.357299", \
-            "0.235272, 0.2416061, 0.2517063, 0.2745075, 0.2950921, 0.3262091, 0.3735105, 0.4456256, 0.5558007, 0.7243693, 1.37797", \
-            "0.2565501, 0.2630054, 0.273256, 0.2962593, 0.3169268, 0.3480838, 0.3953732, 0.4674947, 0.5777162, 0.7462986, 1.400002", \
-            "0.278614, 0.2852463, 0.2957216, 0.3190417, 0.3398523, 0.3710964, 0.4184009, 0.4904959, 0.6007058, 0.7693483, 1.423138", \
-            "0.3003489, 0.3072422, 0.3180531, 0.3418668, 0.3629182, 0.3943278, 0.4416894, 0.5137613, 0.6239296, 0.7925625, 1.446481", \
-            "0.3194943, 0.3267515, 0.3380456, 0.3626056, 0.3840481, 0.415757, 0.4632572, 0.5353258, 0.6454426, 0.8140303, 1.468013");
+            "0.1243365, 0.1302314, 0.1394479, 0.1599878, 0.1783107, 0.2056834, 0.246728, 0.3085113, 0.4018093, 0.5430254, 1.081286", \
+            "0.130066, 0.1359593, 0.1451718, 0.165705, 0.1840272, 0.2114043, 0.2524569, 0.3142507, 0.4075554, 0.5487353, 1.086976", \
+            "0.1384228, 0.1443058, 0.1534996, 0.1739952, 0.192297, 0.2196638, 0.2607223, 0.3225372, 0.4158693, 0.5570821, 1.095356", \
+            "0.1541096, 0.1599567, 0.1690996, 0.1895099, 0.2077694, 0.2351125, 0.2761828, 0.3380464, 0.4314549, 0.5727538, 1.111239", \
+            "0.1806613, 0.1864996, 0.1956237, 0.2159892, 0.2342178, 0.2615377, 0.3026119, 0.3645232, 0.4580154, 0.5994127, 1.13802", \
+            "0.2151177, 0.2210434, 0.2302681, 0.2507543, 0.2690298, 0.2963822, 0.3374485, 0.399362, 0.4928969, 0.6343802, 1.173154", \
+            "0.235272, 0.2412766, 0.2505961, 0.2712054, 0.2895249, 0.3168892, 0.3579796, 0.4199299, 0.5134664, 0.6549718, 1.193829", \
+            "0.2565501, 0.2626701, 0.2721314, 0.2929369, 0.3113436, 0.3387586, 0.3798552, 0.441787, 0.5353777, 0.6768925, 1.215841", \
+            "0.278614, 0.2849026, 0.2945753, 0.3156858, 0.3342396, 0.3617553, 0.4028848, 0.4647983, 0.5583545, 0.6999336, 1.238942", \
+            "0.3003489, 0.3068859, 0.3168741, 0.3384571, 0.3572538, 0.3849541, 0.4261679, 0.4880753, 0.5815917, 0.7231328, 1.262248", \
+            "0.3194943, 0.3263776, 0.3368187, 0.3591118, 0.3782979, 0.4063196, 0.4477135, 0.5096515, 0.603123, 0.7446151, 1.283767");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.1287313, 0.1312177, 0.1350202, 0.1429907, 0.1496064, 0.1588461, 0.1717103, 0.1897169, 0.2152661, 0.2522729, 0.3894429", \
-            "0.135121, 0.1376057, 0.1414082, 0.1493821, 0.1560009, 0.1652443, 0.1781165, 0.196127, 0.2216803, 0.2586575, 0.3957891", \
-            "0.1446052, 0.1470884, 0.1508908, 0.1588672, 0.1654884, 0.1747342, 0.1876106, 0.2056273, 0.2311867, 0.2681634, 0.4052457", \
-            "0.1627724, 0.1652542, 0.169057, 0.1770374, 0.1836601, 0.1929144, 0.2057959, 0.2238215, 0.2493934, 0.2863824, 0.4235234", \
-            "0.1977167, 0.200201, 0.2040087, 0.2120002, 0.2186362, 0.2279047, 0.2408047, 0.2588499, 0.2844424, 0.3214654, 0.4586905", \
-            "0.2598866, 0.2624616, 0.2663942, 0.2745884, 0.2813509, 0.290756, 0.3037953, 0.3219692, 0.3476635, 0.3847505, 0.5220194", \
-            "0.3024809, 0.3052218, 0.3093978, 0.3180669, 0.3251772, 0.3349994, 0.3484927, 0.3671142, 0.3931376, 0.4304232, 0.567804", \
-            "0.3524063, 0.3553692, 0.35988, 0.3691898, 0.376761, 0.3871276, 0.4012328, 0.4204873, 0.4471669, 0.4850474, 0.6228948", \
-            "0.4115785, 0.4148235, 0.4197574, 0.4299174, 0.4381293, 0.4492719, 0.4642373, 0.4843796, 0.5118913, 0.5504497, 0.6892473", \
-            "0.4817257, 0.4853017, 0.4907405, 0.5019369, 0.5109648, 0.5231447, 0.5393207, 0.5607159, 0.5894064, 0.6289513, 0.7687165", \
-            "0.56292, 0.5668613, 0.5728617, 0.5852209, 0.5951837, 0.6085981, 0.6262994, 0.6493927, 0.6797212, 0.720646, 0.8618625");
+            "0.1287313, 0.1310912, 0.1346111, 0.1418825, 0.1478629, 0.1561589, 0.1676108, 0.1834622, 0.2056449, 0.2372368, 0.3511307", \
+            "0.135121, 0.1374788, 0.1409997, 0.1482744, 0.154256, 0.1625558, 0.1740139, 0.1898704, 0.2120528, 0.2436256, 0.3575073", \
+            "0.1446052, 0.1469608, 0.1504815, 0.1577588, 0.1637426, 0.1720443, 0.1835053, 0.1993686, 0.2215587, 0.2531419, 0.3669956", \
+            "0.1627724, 0.1651271, 0.1686479, 0.1759275, 0.1819152, 0.1902228, 0.2016891, 0.2175598, 0.2397596, 0.2713547, 0.3852388", \
+            "0.1977167, 0.2000744, 0.2035998, 0.2108902, 0.2168881, 0.2252086, 0.2366933, 0.2525822, 0.2748027, 0.3064213, 0.4203853", \
+            "0.2598866, 0.2623291, 0.265972, 0.2734527, 0.2795702, 0.2880234, 0.2996458, 0.3156636, 0.3379943, 0.3696925, 0.4837073", \
+            "0.3024809, 0.3050814, 0.3089493, 0.3168687, 0.3233112, 0.332154, 0.3442108, 0.3606761, 0.3833739, 0.4153038, 0.5294703", \
+            "0.3524063, 0.3552181, 0.3593961, 0.3679068, 0.3747778, 0.3841355, 0.3967735, 0.4138527, 0.4371829, 0.4697193, 0.5845695", \
+            "0.4115785, 0.4146577, 0.4192296, 0.4285218, 0.435985, 0.4460686, 0.4595291, 0.47747, 0.5016394, 0.5349052, 0.6507612", \
+            "0.4817257, 0.4851194, 0.4901574, 0.5003999, 0.5086102, 0.5196549, 0.5342562, 0.5534188, 0.5787759, 0.6130812, 0.730148", \
+            "0.56292, 0.5666594, 0.5722184, 0.583524, 0.5925862, 0.6047573, 0.6207743, 0.6415668, 0.6685576, 0.7043132, 0.8231796");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.05227395, 0.05970168, 0.0720459, 0.1012994, 0.1286035, 0.1706234, 0.2352273, 0.3344573, 0.4867318, 0.7203065, 1.628136", \
-            "0.05227399, 0.05970139, 0.07204667, 0.1013001, 0.1286048, 0.1706219, 0.2352274, 0.3344568, 0.4867319, 0.7203054, 1.628124", \
-            "0.0522756, 0.05970386, 0.07204951, 0.1013036, 0.1286075, 0.1706247, 0.2352282, 0.3344569, 0.4867315, 0.7203027, 1.628132", \
-            "0.05229399, 0.05972286, 0.07206877, 0.1013189, 0.1286185, 0.1706318, 0.235232, 0.334457, 0.4867321, 0.7203074, 1.628134", \
-            "0.05255405, 0.05995295, 0.07225632, 0.1014374, 0.128698, 0.1706743, 0.2352477, 0.3344596, 0.4867299, 0.7203073, 1.628135", \
-            "0.05367271, 0.06100631, 0.07322152, 0.1021711, 0.1292507, 0.1710375, 0.2354488, 0.3345319, 0.486738, 0.7203051, 1.628136", \
-            "0.05458547, 0.06186814, 0.07397952, 0.1027581, 0.1297443, 0.1714056, 0.23567, 0.3346669, 0.4868199, 0.7203081, 1.628136", \
-            "0.05590724, 0.06312055, 0.07511662, 0.1036412, 0.1304226, 0.171879, 0.2360043, 0.334846, 0.4869203, 0.7203972, 1.628135", \
-            "0.05788416, 0.06499845, 0.07683315, 0.1050043, 0.1315073, 0.1726424, 0.2364403, 0.3351051, 0.4870548, 0.7204898, 1.628126", \
-            "0.06085711, 0.06783449, 0.07944968, 0.1071281, 0.1332344, 0.1738927, 0.2372116, 0.3354744, 0.4872342, 0.7206014, 1.628229", \
-            "0.06508206, 0.07191013, 0.0832682, 0.1103352, 0.1359122, 0.1759021, 0.2385035, 0.3361485, 0.4875043, 0.7207401, 1.628325");
+            "0.05227395, 0.05930842, 0.07066436, 0.09698019, 0.1211661, 0.1579775, 0.2139645, 0.2990323, 0.428167, 0.624092, 1.372178", \
+            "0.05227399, 0.05930824, 0.07066512, 0.09698154, 0.1211657, 0.1579779, 0.2139636, 0.2990312, 0.4281656, 0.6240878, 1.37218", \
+            "0.0522756, 0.05931012, 0.07066805, 0.09698499, 0.1211684, 0.1579786, 0.2139658, 0.2990328, 0.4281639, 0.6240906, 1.37218", \
+            "0.05229399, 0.05932986, 0.07068661, 0.09700165, 0.1211824, 0.1579875, 0.2139671, 0.2990337, 0.4281663, 0.6240903, 1.372184", \
+            "0.05255405, 0.05956112, 0.07087927, 0.09712839, 0.1212709, 0.1580397, 0.2139929, 0.2990412, 0.4281685, 0.6240918, 1.372179", \
+            "0.05367271, 0.06061809, 0.0718541, 0.09789409, 0.1218672, 0.1584506, 0.2142346, 0.2991465, 0.428187, 0.6240934, 1.372184", \
+            "0.05458547, 0.06148248, 0.07262316, 0.0985015, 0.122376, 0.1588569, 0.214493, 0.2993018, 0.428284, 0.6241177, 1.372176", \
+            "0.05590724, 0.06273858, 0.07377326, 0.09941979, 0.1231122, 0.1593753, 0.2148636, 0.2995212, 0.4284037, 0.6242106, 1.372181", \
+            "0.05788416, 0.06462119, 0.07550801, 0.1008317, 0.1242679, 0.160224, 0.2153865, 0.2998161, 0.4285726, 0.6243079, 1.37223", \
+            "0.06085711, 0.06746534, 0.0781486, 0.1030248, 0.1260963, 0.1616034, 0.2162902, 0.3003022, 0.4287927, 0.6244479, 1.372316", \
+            "0.06508206, 0.0715488, 0.0819962, 0.1063202, 0.1289121, 0.1637932, 0.2177833, 0.3011514, 0.4291728, 0.6246015, 1.372415");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.03013076, 0.0322424, 0.03555552, 0.04286876, 0.04934936, 0.05901227, 0.07356259, 0.09567218, 0.1296683, 0.1823374, 0.3919978", \
-            "0.03013019, 0.03224194, 0.03555306, 0.04286807, 0.04934592, 0.05901155, 0.0735624, 0.09567687, 0.1296662, 0.1823522, 0.3919904", \
-            "0.03013498, 0.03224581, 0.03555829, 0.04287048, 0.049351, 0.05901754, 0.07356475, 0.09567831, 0.1296564, 0.1823181, 0.3919851", \
-            "0.03015784, 0.03226883, 0.03558211, 0.0428896, 0.0493683, 0.05903227, 0.07357687, 0.09568686, 0.1296635, 0.182321, 0.3920186", \
-            "0.03024623, 0.0323571, 0.03566499, 0.04296985, 0.04943577, 0.05908965, 0.07361654, 0.0957184, 0.1296885, 0.1823653, 0.3919758", \
-            "0.03235772, 0.03442568, 0.03765179, 0.04474641, 0.05103401, 0.06045651, 0.07471327, 0.09653738, 0.1302508, 0.1827036, 0.3921139", \
-            "0.03550784, 0.03762637, 0.0408991, 0.04799673, 0.05423537, 0.06352956, 0.07754353, 0.09895972, 0.132141, 0.1839872, 0.3924124", \
-            "0.03961393, 0.04182404, 0.04519326, 0.05235895, 0.05855576, 0.06771614, 0.08149315, 0.1025865, 0.1353125, 0.1865342, 0.3934117", \
-            "0.0447731, 0.0471447, 0.05071185, 0.05811847, 0.06436661, 0.07345032, 0.08696672, 0.1075661, 0.1396276, 0.1900713, 0.3951817", \
-            "0.05101092, 0.05360785, 0.05747618, 0.06534408, 0.07181241, 0.08099213, 0.09436237, 0.1144927, 0.1456908, 0.1949827, 0.3976862", \
-            "0.05815283, 0.06102993, 0.06528355, 0.07379545, 0.08064805, 0.0901575, 0.103624, 0.123453, 0.1538256, 0.2017386, 0.4009137");
+            "0.03013076, 0.03213224, 0.03519306, 0.04181707, 0.04760392, 0.05613, 0.06879779, 0.08779554, 0.1165574, 0.1605478, 0.3323226", \
+            "0.03013019, 0.03213217, 0.03519267, 0.04181832, 0.04760306, 0.05613177, 0.06879708, 0.08779128, 0.116564, 0.1605558, 0.3323626", \
+            "0.03013498, 0.03213831, 0.03519642, 0.04182274, 0.04760671, 0.05613597, 0.06880293, 0.08779081, 0.1165662, 0.1605611, 0.3323703", \
+            "0.03015784, 0.03215942, 0.03522051, 0.04184533, 0.04762603, 0.05614797, 0.06881503, 0.08780451, 0.1165709, 0.1605497, 0.332347", \
+            "0.03024623, 0.03224657, 0.0353057, 0.04192194, 0.04769493, 0.05620473, 0.06885595, 0.08783755, 0.1165795, 0.1605751, 0.3323669", \
+            "0.03235772, 0.03431906, 0.03729838, 0.04372678, 0.04934063, 0.0576432, 0.07003279, 0.08874371, 0.1172397, 0.1610193, 0.3324995", \
+            "0.03550784, 0.0375176, 0.0405444, 0.046988, 0.05255914, 0.06075533, 0.07295021, 0.09130063, 0.119319, 0.1625032, 0.3329095", \
+            "0.03961393, 0.04171214, 0.04483203, 0.05134916, 0.05689518, 0.06498655, 0.07697186, 0.09504083, 0.1226708, 0.1653133, 0.3343112", \
+            "0.0447731, 0.04702396, 0.05033065, 0.05708714, 0.06270244, 0.07075907, 0.08255019, 0.1002115, 0.1272269, 0.1691064, 0.3364491", \
+            "0.05101092, 0.05347732, 0.05706523, 0.0642615, 0.07010295, 0.07828964, 0.09000914, 0.1073107, 0.1336174, 0.1744674, 0.3393466", \
+            "0.05815283, 0.06088462, 0.06483367, 0.07263414, 0.07885141, 0.08738629, 0.09928569, 0.1164155, 0.1420795, 0.1817579, 0.34335");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.04658307, 0.05290407, 0.0630081, 0.08582592, 0.1064044, 0.1374638, 0.1845836, 0.2563952, 0.366175, 0.5343358, 1.187279", \
-            "0.05033092, 0.05646074, 0.06643406, 0.08936498, 0.1101969, 0.1416311, 0.1891797, 0.2613982, 0.3715162, 0.5398875, 1.193129", \
-            "0.05866582, 0.06457246, 0.07427833, 0.09688339, 0.1176284, 0.1491036, 0.1968366, 0.2693398, 0.3797738, 0.5484318, 1.202034", \
-            "0.07643517, 0.08195444, 0.09123315, 0.1132911, 0.1337541, 0.165004, 0.212643, 0.2852262, 0.3958903, 0.5648575, 1.218965", \
-            "0.1041021, 0.1118865, 0.123496, 0.1466779, 0.166586, 0.1973909, 0.2446502, 0.3169682, 0.4275548, 0.5966471, 1.251333", \
-            "0.1429674, 0.1536057, 0.1694529, 0.2011853, 0.226252, 0.2597149, 0.3062262, 0.3779652, 0.4880701, 0.6568635, 1.311649", \
-            "0.1688212, 0.1812364, 0.1997752, 0.2369487, 0.2662831, 0.3053108, 0.3564622, 0.4276799, 0.5373872, 0.7058318, 1.360291", \
-            "0.2000545, 0.2144067, 0.2359361, 0.2793078, 0.3136035, 0.3592049, 0.4187774, 0.4956757, 0.6048036, 0.7727612, 1.426544", \
-            "0.239028, 0.2554666, 0.280272, 0.3306303, 0.3706624, 0.4240009, 0.4936638, 0.583347, 0.6983144, 0.8656158, 1.518292", \
-            "0.2885578, 0.3072219, 0.3355427, 0.3935654, 0.4400691, 0.5023342, 0.5838762, 0.6888337, 0.8224755, 0.9946362, 1.64569", \
-            "0.3506865, 0.3716825, 0.4036699, 0.4697281, 0.5231524, 0.5951943, 0.6900775, 0.8125644, 0.9684546, 1.165422, 1.817738");
+            "0.04658307, 0.05257469, 0.06189675, 0.08252241, 0.1008412, 0.1281672, 0.169124, 0.2308036, 0.3239771, 0.4650928, 1.003221", \
+            "0.05033092, 0.05613892, 0.06532907, 0.0860273, 0.1045624, 0.132229, 0.1735993, 0.2356844, 0.3292209, 0.4705732, 1.009031", \
+            "0.05866582, 0.0642613, 0.07319826, 0.09357459, 0.1120043, 0.1396768, 0.1811907, 0.2435306, 0.3373728, 0.47902, 1.017844", \
+            "0.07643517, 0.08166094, 0.09019142, 0.1100421, 0.1281932, 0.1556263, 0.197007, 0.259373, 0.3533992, 0.4953299, 1.034732", \
+            "0.1041021, 0.1114918, 0.1222631, 0.1435709, 0.1611395, 0.1881223, 0.2291138, 0.2911806, 0.3850656, 0.5270537, 1.066966", \
+            "0.1429674, 0.1530664, 0.1677721, 0.1968817, 0.2197449, 0.2501479, 0.290876, 0.3523489, 0.4457276, 0.5873498, 1.1272", \
+            "0.1688212, 0.1806063, 0.1978073, 0.2319074, 0.258674, 0.2941736, 0.3405203, 0.4021967, 0.4951755, 0.6364355, 1.17586", \
+            "0.2000545, 0.2136767, 0.2336463, 0.2734173, 0.3047064, 0.3462001, 0.400245, 0.4697609, 0.5627613, 0.7035373, 1.242204", \
+            "0.239028, 0.2546289, 0.2776265, 0.3237686, 0.3602665, 0.4087848, 0.472005, 0.5531334, 0.6563112, 0.7966264, 1.334135", \
+            "0.2885578, 0.3062684, 0.3325132, 0.3856236, 0.4279687, 0.4845477, 0.558514, 0.6534977, 0.7739873, 0.9259704, 1.461835", \
+            "0.3506865, 0.3706083, 0.4002405, 0.4606449, 0.5092147, 0.5745673, 0.6605226, 0.7713109, 0.9119378, 1.08883, 1.634327");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.01498922, 0.01631337, 0.01837969, 0.02295925, 0.02706557, 0.03325352, 0.04263649, 0.05694148, 0.07880167, 0.1122738, 0.2423966", \
-            "0.02032522, 0.02183238, 0.02398777, 0.02865431, 0.03281044, 0.03905293, 0.04849108, 0.06283602, 0.08472904, 0.1182258, 0.2483049", \
-            "0.02522573, 0.02733345, 0.03041012, 0.0364097, 0.04104446, 0.04734735, 0.05681234, 0.07119121, 0.09311676, 0.1266443, 0.2566625", \
-            "0.03028523, 0.03325443, 0.03760141, 0.04608599, 0.05262658, 0.06118406, 0.07222974, 0.08681325, 0.1087502, 0.1422913, 0.2723822", \
-            "0.03420839, 0.03841094, 0.0445835, 0.05667021, 0.06598698, 0.07813837, 0.0937096, 0.1134408, 0.1383143, 0.1719168, 0.301974", \
-            "0.03408243, 0.03999693, 0.0487014, 0.06579749, 0.07900901, 0.096247, 0.1182879, 0.1460597, 0.1807646, 0.2239793, 0.3567885", \
-            "0.03076244, 0.03779874, 0.04815682, 0.06851494, 0.08426146, 0.1048233, 0.1311202, 0.1642205, 0.2054687, 0.2566322, 0.4008006", \
-            "0.02374112, 0.03210219, 0.04441178, 0.06860697, 0.0873304, 0.1117928, 0.1430941, 0.1824891, 0.2315056, 0.2921185, 0.4594875", \
-            "0.01108132, 0.02102729, 0.03567385, 0.06446947, 0.08675464, 0.1158785, 0.1531621, 0.2000941, 0.2584555, 0.3304775, 0.5282259", \
-            "-0.009955066, 0.001877137, 0.0193142, 0.05361833, 0.08017635, 0.1148903, 0.15934, 0.2153114, 0.2849048, 0.3706957, 0.60521", \
-            "-0.04223326, -0.02823361, -0.007575895, 0.03312067, 0.06465607, 0.1058921, 0.15871, 0.2252352, 0.3079579, 0.4098946, 0.687725");
+            "0.01498922, 0.01624526, 0.01815415, 0.02229974, 0.02595661, 0.03140187, 0.03956113, 0.0518412, 0.070391, 0.0985202, 0.2057272", \
+            "0.02032522, 0.02175845, 0.0237564, 0.02798412, 0.03169063, 0.03718848, 0.04539656, 0.05772674, 0.07631631, 0.104419, 0.2116225", \
+            "0.02522573, 0.0272276, 0.03008666, 0.03560542, 0.03985533, 0.04547418, 0.05371074, 0.0660698, 0.08469487, 0.1128403, 0.2200248", \
+            "0.03028523, 0.03310481, 0.03714392, 0.04495007, 0.05093975, 0.05875475, 0.06880496, 0.08169305, 0.1003237, 0.1284833, 0.2357149", \
+            "0.03420839, 0.03819901, 0.04393328, 0.05505085, 0.06358727, 0.07469647, 0.08889615, 0.1068262, 0.1293136, 0.1581221, 0.2653163", \
+            "0.03408243, 0.03969853, 0.04778374, 0.06350364, 0.07560392, 0.09136645, 0.1114859, 0.1367701, 0.1682435, 0.2072455, 0.3201759", \
+            "0.03076244, 0.03744374, 0.04706473, 0.06578188, 0.08020157, 0.09899934, 0.1230035, 0.1531565, 0.1906051, 0.2368463, 0.3642371", \
+            "0.02374112, 0.03168032, 0.04311381, 0.06535834, 0.08250258, 0.1048629, 0.1334326, 0.1693234, 0.2138563, 0.268707, 0.4188134", \
+            "0.01108132, 0.02052533, 0.03412945, 0.06060288, 0.08100754, 0.1076267, 0.1416517, 0.1844102, 0.2374504, 0.3026826, 0.4803227", \
+            "-0.009955066, 0.001279845, 0.01747501, 0.04901139, 0.07332752, 0.1050542, 0.1456169, 0.1966066, 0.2598598, 0.3375978, 0.5485784", \
+            "-0.04223326, -0.02894076, -0.009756142, 0.02765242, 0.05652155, 0.09420646, 0.1424016, 0.2030006, 0.2781892, 0.3705806, 0.6207545");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.04929109, 0.05709787, 0.06994442, 0.09998548, 0.127731, 0.1701422, 0.2350276, 0.3344038, 0.4867222, 0.7203055, 1.62812", \
-            "0.04895386, 0.05681982, 0.06973966, 0.09987859, 0.1276672, 0.1701111, 0.2350185, 0.3343994, 0.4867242, 0.7203042, 1.628134", \
-            "0.04832833, 0.05629967, 0.06936941, 0.09969706, 0.1275605, 0.1700594, 0.2349985, 0.3343935, 0.4867237, 0.7203006, 1.628134", \
-            "0.05268637, 0.05928484, 0.0707142, 0.09922443, 0.1271779, 0.1699007, 0.2349385, 0.334382, 0.4867218, 0.7203068, 1.628136", \
-            "0.06870061, 0.07383276, 0.08303186, 0.1070937, 0.1313413, 0.1707464, 0.2345657, 0.3343113, 0.4867131, 0.7203055, 1.628132", \
-            "0.08639176, 0.09498537, 0.1080785, 0.134661, 0.1546488, 0.1880103, 0.2437668, 0.3360593, 0.4865886, 0.7203, 1.628127", \
-            "0.1000955, 0.1096496, 0.124071, 0.1537244, 0.1780122, 0.2090647, 0.2599843, 0.3457782, 0.4883801, 0.7202666, 1.62812", \
-            "0.1166858, 0.1275852, 0.143909, 0.1770166, 0.203684, 0.2402084, 0.28829, 0.3669094, 0.5000142, 0.7213649, 1.628131", \
-            "0.1365883, 0.1491872, 0.1680191, 0.2058843, 0.2359854, 0.2765821, 0.3312431, 0.4048963, 0.5271686, 0.7345356, 1.628134", \
-            "0.1605277, 0.1750358, 0.1968494, 0.2407723, 0.2754739, 0.3217616, 0.3829718, 0.4644148, 0.5775062, 0.7686053, 1.62808", \
-            "0.1890946, 0.2055202, 0.2304615, 0.2812572, 0.3215485, 0.3750771, 0.4450532, 0.5362843, 0.6564527, 0.8322827, 1.639089");
+            "0.04929109, 0.05668627, 0.06851328, 0.09557617, 0.1201922, 0.1574023, 0.2136994, 0.2989475, 0.4281496, 0.6240869, 1.372172", \
+            "0.04895386, 0.05640518, 0.06830099, 0.09545876, 0.1201196, 0.1573661, 0.2136829, 0.2989412, 0.4281506, 0.6240857, 1.372173", \
+            "0.04832833, 0.05588029, 0.06791717, 0.09525961, 0.1199976, 0.157302, 0.2136572, 0.298935, 0.4281473, 0.624091, 1.372182", \
+            "0.05268637, 0.05892938, 0.06941234, 0.094924, 0.1195355, 0.1571007, 0.2135761, 0.2989101, 0.4281457, 0.6240907, 1.372172", \
+            "0.06870061, 0.07355512, 0.08196444, 0.1033946, 0.1246061, 0.1586763, 0.2131591, 0.2987934, 0.4281238, 0.6240893, 1.372179", \
+            "0.08639176, 0.09454597, 0.1066727, 0.1315672, 0.1490464, 0.1776873, 0.2249332, 0.3024077, 0.4278211, 0.6240687, 1.372169", \
+            "0.1000955, 0.1091631, 0.1225298, 0.1496372, 0.1716258, 0.1996716, 0.2427131, 0.3143055, 0.4323663, 0.6239174, 1.372184", \
+            "0.1166858, 0.1270321, 0.1421727, 0.1724882, 0.1967101, 0.2296444, 0.2724995, 0.3379447, 0.4474227, 0.6283314, 1.372181", \
+            "0.1365883, 0.1485471, 0.1660196, 0.2007361, 0.2281514, 0.2649166, 0.3139925, 0.3783887, 0.4786121, 0.6468972, 1.372173", \
+            "0.1605277, 0.1742967, 0.1945288, 0.2348113, 0.2664687, 0.3085293, 0.3638004, 0.4365479, 0.5331081, 0.6873796, 1.374317", \
+            "0.1890946, 0.2046802, 0.2277959, 0.2743391, 0.3110981, 0.359817, 0.4232545, 0.505324, 0.6124208, 0.7578666, 1.39798");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002768547, 0.006514678, 0.01532971, 0.02351551, 0.03607239, 0.05533443, 0.08488206, 0.1302076, 0.1997362, 0.47");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.008071963, 0.009561538, 0.01206587, 0.0180102, 0.02356234, 0.0320804, 0.04517886, 0.06526374, 0.09607291, 0.1433963, 0.327287", \
-            "0.00957446, 0.01075949, 0.01287555, 0.01828911, 0.02362448, 0.03209238, 0.04517702, 0.0652487, 0.09607695, 0.1433778, 0.3272459", \
-            "0.01355265, 0.01496732, 0.01717622, 0.02170252, 0.02615346, 0.03354617, 0.04564601, 0.06526034, 0.09609204, 0.1433582, 0.3272332", \
-            "0.01979739, 0.02160269, 0.02434722, 0.03008418, 0.03484617, 0.04137853, 0.05148785, 0.06856488, 0.09698096, 0.1433963, 0.3272895", \
-            "0.03003503, 0.03247611, 0.03610903, 0.04345664, 0.04939002, 0.05752345, 0.06863675, 0.08379144, 0.107775, 0.1485706, 0.3272958", \
-            "0.04598372, 0.04940522, 0.05443381, 0.06435855, 0.07214993, 0.08258144, 0.09649138, 0.1150466, 0.1399735, 0.1749269, 0.3329338", \
-            "0.05725098, 0.06132392, 0.06729599, 0.07901031, 0.08812463, 0.1002004, 0.1160891, 0.1370146, 0.1647331, 0.2018318, 0.3474172", \
-            "0.07127354, 0.07611369, 0.08320067, 0.0970575, 0.107779, 0.1218849, 0.1402506, 0.164121, 0.1952879, 0.236388, 0.3755834", \
-            "0.0890849, 0.09484253, 0.103266, 0.1197003, 0.132378, 0.148981, 0.1704375, 0.1980099, 0.2335562, 0.2797691, 0.4231719", \
-            "0.1118375, 0.1186952, 0.1287271, 0.1482729, 0.1633124, 0.1829528, 0.2082118, 0.2404215, 0.2814577, 0.334098, 0.4927161", \
-            "0.1402178, 0.1483554, 0.1602737, 0.1834869, 0.2013138, 0.2245377, 0.2543058, 0.2920675, 0.3397804, 0.4002628, 0.5783835");
+            "0.008071963, 0.009482367, 0.01178434, 0.01713442, 0.02205111, 0.02951562, 0.04087112, 0.05809543, 0.08423385, 0.1239043, 0.2754376", \
+            "0.00957446, 0.01069249, 0.01262977, 0.01746037, 0.02214365, 0.02952692, 0.04085978, 0.0580954, 0.08423354, 0.1239093, 0.2754312", \
+            "0.01355265, 0.01489654, 0.01693977, 0.02103217, 0.02491114, 0.03127429, 0.04158856, 0.05814379, 0.08423671, 0.1239092, 0.2754366", \
+            "0.01979739, 0.02151051, 0.0240535, 0.02928466, 0.03358887, 0.03950288, 0.04805703, 0.06229385, 0.08581945, 0.1239755, 0.2754116", \
+            "0.03003503, 0.03235269, 0.03572447, 0.04245275, 0.04783594, 0.05516694, 0.06511793, 0.078561, 0.09824321, 0.1312815, 0.2754404", \
+            "0.04598372, 0.04923242, 0.05390451, 0.06301815, 0.07012711, 0.07959241, 0.09212035, 0.1087025, 0.1307548, 0.1603977, 0.2854268", \
+            "0.05725098, 0.06111895, 0.06666735, 0.07743584, 0.08576698, 0.09675246, 0.111125, 0.1298985, 0.1545257, 0.1870974, 0.3033632", \
+            "0.07127354, 0.07586998, 0.08245521, 0.0951992, 0.1050114, 0.1178722, 0.1345346, 0.1560348, 0.1838668, 0.2201859, 0.3353883", \
+            "0.0890849, 0.09455283, 0.1023802, 0.1175, 0.1291083, 0.1442681, 0.1637791, 0.188713, 0.2205761, 0.2615948, 0.3856883", \
+            "0.1118375, 0.11835, 0.1276728, 0.1456583, 0.1594368, 0.1773842, 0.2003922, 0.2295934, 0.2665369, 0.3134803, 0.4522167", \
+            "0.1402178, 0.1479456, 0.1590208, 0.1803841, 0.196724, 0.21796, 0.2451019, 0.2793989, 0.322491, 0.3766825, 0.5334542");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__clkbufkapwr";
     always_on : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -114,77 +123,79 @@ library ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(A)";
-      max_capacitance : 0.495;
+      max_capacitance : 0.5011;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.1088803, 0.1180191, 0.1303307, 0.1541216, 0.1737305, 0.2021724, 0.2445188, 0.3087865, 0.4071912, 0.5583695, 1.148553", \
-            "0.1148943, 0.1240318, 0.1363425, 0.160135, 0.1797498, 0.2082011, 0.2505579, 0.3148293, 0.4132483, 0.564425, 1.154544", \
-            "0.123654, 0.1327899, 0.1450953, 0.1688726, 0.1884818, 0.2169359, 0.2593015, 0.3235866, 0.4220136, 0.5731926, 1.163287", \
-            "0.1403693, 0.1494974, 0.1617802, 0.1855044, 0.205088, 0.2335325, 0.2759097, 0.3402209, 0.4386787, 0.5898856, 1.180048", \
-            "0.1725882, 0.1816664, 0.1938895, 0.2175361, 0.2370881, 0.2655203, 0.3079155, 0.3722712, 0.4707893, 0.6220566, 1.21229", \
-            "0.2252968, 0.2353257, 0.2483393, 0.2727008, 0.2924246, 0.3209085, 0.3632929, 0.4276405, 0.5261822, 0.6774952, 1.26784", \
-            "0.258487, 0.2695486, 0.2835496, 0.3089998, 0.3292319, 0.3580975, 0.4006173, 0.4649081, 0.5633902, 0.7146775, 1.305028", \
-            "0.2959003, 0.3082535, 0.3236154, 0.3505847, 0.3714587, 0.4007701, 0.4435795, 0.5080865, 0.606485, 0.7576789, 1.347955", \
-            "0.3384251, 0.3523127, 0.3694556, 0.3986059, 0.4204214, 0.4504236, 0.4935774, 0.5581205, 0.6567121, 0.8078634, 1.397946", \
-            "0.386383, 0.4020315, 0.4213451, 0.4535321, 0.4767529, 0.5078258, 0.5515864, 0.6162629, 0.7147208, 0.8660079, 1.455924", \
-            "0.4385154, 0.4560829, 0.4778708, 0.5138905, 0.5391434, 0.5718453, 0.6166182, 0.681638, 0.7799944, 0.9310673, 1.521074");
+            "0.1088803, 0.1180498, 0.1304203, 0.1543545, 0.1741055, 0.2027842, 0.2455313, 0.3104758, 0.4100101, 0.5630176, 1.161125", \
+            "0.1148943, 0.1240626, 0.1364321, 0.1603679, 0.1801249, 0.2088135, 0.2515713, 0.3165181, 0.4160565, 0.5690734, 1.167126", \
+            "0.123654, 0.1328206, 0.1451849, 0.1691053, 0.1888568, 0.2175477, 0.2603157, 0.3252739, 0.4248231, 0.5778427, 1.175874", \
+            "0.1403693, 0.1495281, 0.1618696, 0.1857367, 0.2054626, 0.2341446, 0.2769244, 0.3419096, 0.4414878, 0.5945354, 1.192632", \
+            "0.1725882, 0.1816969, 0.1939785, 0.217768, 0.2374622, 0.2661326, 0.3089303, 0.3739614, 0.4735999, 0.6267084, 1.22488", \
+            "0.2252968, 0.2353588, 0.2484326, 0.2729361, 0.2928003, 0.3215207, 0.364307, 0.4293311, 0.5289944, 0.682147, 1.280427", \
+            "0.258487, 0.2695847, 0.2836486, 0.3092428, 0.329615, 0.358716, 0.4016308, 0.4665966, 0.5662017, 0.7193284, 1.317613", \
+            "0.2959003, 0.3082937, 0.3237227, 0.3508378, 0.3718508, 0.4013936, 0.4445989, 0.5097757, 0.6092919, 0.7623285, 1.360539", \
+            "0.3384251, 0.3523578, 0.369574, 0.3988736, 0.4208267, 0.4510563, 0.4945995, 0.5598118, 0.6595263, 0.8125121, 1.410531", \
+            "0.386383, 0.4020824, 0.4214783, 0.4538212, 0.4771785, 0.5084737, 0.5526156, 0.6179527, 0.717531, 0.8706623, 1.46851", \
+            "0.4385154, 0.4561401, 0.4780209, 0.5142097, 0.5395989, 0.5725169, 0.6176607, 0.6833303, 0.7828011, 0.9357143, 1.533646");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.1262673, 0.1350646, 0.1467924, 0.1686356, 0.1858085, 0.2097051, 0.2439101, 0.2943935, 0.3707139, 0.4875308, 0.9432813", \
-            "0.1329916, 0.141788, 0.1535177, 0.1753704, 0.1925521, 0.216458, 0.2506717, 0.30116, 0.377479, 0.4942954, 0.9499345", \
-            "0.1427923, 0.1515823, 0.163303, 0.1851463, 0.2023293, 0.2262417, 0.2604644, 0.3109629, 0.3872929, 0.5041174, 0.9597288", \
-            "0.1614194, 0.1701976, 0.1818936, 0.2036962, 0.2208689, 0.2447854, 0.2790236, 0.3295421, 0.4058935, 0.5227406, 0.978399", \
-            "0.1971929, 0.2059336, 0.2175732, 0.2393018, 0.2564561, 0.2803806, 0.3146504, 0.3652141, 0.4416131, 0.5585069, 1.014296", \
-            "0.2620715, 0.2710371, 0.2828063, 0.3046416, 0.3218489, 0.3458327, 0.3801671, 0.4307966, 0.5072597, 0.6242134, 1.080069", \
-            "0.3065579, 0.3163626, 0.3290461, 0.3519855, 0.3696893, 0.3939797, 0.4284629, 0.4791335, 0.5555885, 0.6725346, 1.128428", \
-            "0.3580432, 0.3688767, 0.3827377, 0.4072374, 0.4257867, 0.4509646, 0.4862116, 0.5372538, 0.6136925, 0.7305461, 1.186344", \
-            "0.418129, 0.4301961, 0.445558, 0.4721947, 0.4918728, 0.5181196, 0.5542547, 0.6060107, 0.6830141, 0.7998163, 1.255317", \
-            "0.4878479, 0.5013387, 0.5185015, 0.5479418, 0.569192, 0.5969142, 0.634311, 0.6869288, 0.7642525, 0.8814967, 1.336815", \
-            "0.5661431, 0.5811882, 0.6003721, 0.6331572, 0.6564836, 0.6862278, 0.7253587, 0.7792491, 0.8571781, 0.9744104, 1.430104");
+            "0.1262673, 0.1350942, 0.1468769, 0.1688436, 0.1861305, 0.2102092, 0.2447157, 0.2957089, 0.3728874, 0.4911506, 0.9529971", \
+            "0.1329916, 0.1418175, 0.1536022, 0.1755786, 0.1928741, 0.2169621, 0.2514776, 0.3024752, 0.3796519, 0.4978864, 0.9596466", \
+            "0.1427923, 0.1516118, 0.1633875, 0.1853546, 0.2026514, 0.2267459, 0.2612706, 0.3122777, 0.3894655, 0.5077081, 0.9694459", \
+            "0.1614194, 0.170227, 0.1819778, 0.2039041, 0.2211908, 0.2452899, 0.2798302, 0.3308582, 0.408066, 0.5263309, 0.9881127", \
+            "0.1971929, 0.2059629, 0.217657, 0.2395093, 0.2567781, 0.2808854, 0.3154576, 0.3665303, 0.4437869, 0.5620995, 1.024016", \
+            "0.2620715, 0.2710669, 0.2828908, 0.3048498, 0.3221717, 0.3463386, 0.3809757, 0.4321147, 0.5094353, 0.6278069, 1.08979", \
+            "0.3065579, 0.3163951, 0.3291359, 0.3522015, 0.3700186, 0.3944895, 0.4292732, 0.4804516, 0.5577644, 0.6761288, 1.138149", \
+            "0.3580432, 0.3689124, 0.3828355, 0.4074651, 0.4261299, 0.4514897, 0.4870346, 0.538574, 0.6158657, 0.734137, 1.196061", \
+            "0.418129, 0.4302358, 0.4456657, 0.4724385, 0.4922339, 0.5186621, 0.555092, 0.6073453, 0.6851937, 0.8034016, 1.265031", \
+            "0.4878479, 0.5013831, 0.5186216, 0.5482084, 0.5695779, 0.5974816, 0.6351698, 0.6882761, 0.7664382, 0.8850965, 1.346524", \
+            "0.5661431, 0.581238, 0.6005063, 0.6334518, 0.656903, 0.6868286, 0.7262473, 0.7806166, 0.8593699, 0.9780056, 1.439806");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.02777866, 0.03468845, 0.04541026, 0.07006959, 0.0933537, 0.1300137, 0.1877462, 0.2780615, 0.4182375, 0.6345982, 1.48046", \
-            "0.0277789, 0.03468883, 0.04540989, 0.07006971, 0.09335315, 0.1300115, 0.1877452, 0.2780582, 0.4182363, 0.634599, 1.480464", \
-            "0.02777935, 0.03468925, 0.04541352, 0.07007874, 0.09335991, 0.1300154, 0.1877432, 0.2780589, 0.4182339, 0.6345971, 1.480461", \
-            "0.02778093, 0.03469493, 0.04543339, 0.07011217, 0.09338991, 0.1300336, 0.1877522, 0.2780602, 0.4182366, 0.6345991, 1.480455", \
-            "0.02799881, 0.03491595, 0.04564342, 0.0702754, 0.09351014, 0.1301058, 0.1877863, 0.2780724, 0.4182382, 0.634599, 1.480463", \
-            "0.0334119, 0.03971746, 0.04960038, 0.07282722, 0.09526789, 0.1311262, 0.1882553, 0.2782322, 0.4182749, 0.6346026, 1.480458", \
-            "0.03809722, 0.04439349, 0.05394784, 0.07642134, 0.09825381, 0.1332797, 0.1895583, 0.2788299, 0.4184114, 0.6346163, 1.480464", \
-            "0.04378616, 0.05033547, 0.05970838, 0.08122052, 0.1022301, 0.1363973, 0.1917488, 0.2801039, 0.4190822, 0.6348172, 1.480463", \
-            "0.05064108, 0.05773329, 0.06725115, 0.08787118, 0.1078547, 0.1406909, 0.1947159, 0.2820818, 0.420164, 0.6354607, 1.480454", \
-            "0.0588324, 0.06671693, 0.07682536, 0.09693832, 0.1158109, 0.1469683, 0.199061, 0.2847033, 0.4218198, 0.6363791, 1.480845", \
-            "0.06832429, 0.07719941, 0.08829182, 0.108647, 0.1265669, 0.1558574, 0.2054552, 0.2886535, 0.4239115, 0.6377228, 1.48148");
+            "0.02777866, 0.03471304, 0.04549407, 0.07033319, 0.09381853, 0.1308273, 0.189151, 0.2804543, 0.4222518, 0.6412575, 1.498501", \
+            "0.0277789, 0.0347135, 0.04549286, 0.07033319, 0.09381757, 0.1308233, 0.1891511, 0.2804525, 0.4222512, 0.6412589, 1.498504", \
+            "0.02777935, 0.03471397, 0.04549736, 0.07034145, 0.09382447, 0.1308297, 0.1891518, 0.2804507, 0.4222461, 0.6412579, 1.498503", \
+            "0.02778093, 0.03471974, 0.04551721, 0.07037496, 0.09385342, 0.130848, 0.1891601, 0.2804536, 0.4222487, 0.6412588, 1.498495", \
+            "0.02799881, 0.03494102, 0.04572715, 0.07053791, 0.09397353, 0.1309185, 0.1891923, 0.2804641, 0.4222516, 0.6412589, 1.498505", \
+            "0.0334119, 0.03973905, 0.0496784, 0.07307877, 0.09571968, 0.1319288, 0.1896512, 0.2806221, 0.4222864, 0.6412622, 1.498502", \
+            "0.03809722, 0.04441555, 0.05402213, 0.07666487, 0.09869068, 0.1340639, 0.1909374, 0.2812016, 0.4224173, 0.6412726, 1.498504", \
+            "0.04378616, 0.05035807, 0.05978044, 0.08145419, 0.1026558, 0.1371668, 0.1931118, 0.2824625, 0.423073, 0.6414615, 1.498504", \
+            "0.05064108, 0.0577567, 0.06732206, 0.08809236, 0.1082606, 0.141435, 0.1960582, 0.2844184, 0.4241418, 0.6421042, 1.4985", \
+            "0.0588324, 0.06674227, 0.07689717, 0.09714687, 0.1161951, 0.1476777, 0.2003622, 0.2870112, 0.4257809, 0.6430106, 1.498852", \
+            "0.06832429, 0.07722835, 0.08836981, 0.1088518, 0.1269261, 0.1565274, 0.2067076, 0.2909145, 0.4278372, 0.6443449, 1.499513");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002804651, 0.006642525, 0.01573213, 0.02421112, 0.03725993, 0.05734152, 0.08824628, 0.1358075, 0.2090022, 0.495");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.02664374, 0.03252743, 0.04107631, 0.05950877, 0.07613122, 0.1017011, 0.1416881, 0.204703, 0.3037342, 0.4580802, 1.064827", \
-            "0.02664336, 0.03252801, 0.04107651, 0.05950792, 0.07612924, 0.1016953, 0.1416844, 0.2047055, 0.3037282, 0.4580724, 1.064828", \
-            "0.02664368, 0.03252882, 0.04108185, 0.05951732, 0.07613638, 0.1017018, 0.1416843, 0.2047005, 0.3037346, 0.4580801, 1.064811", \
-            "0.02664488, 0.03253567, 0.04110227, 0.05955117, 0.07616779, 0.1017252, 0.1416971, 0.2047096, 0.3037351, 0.4580801, 1.064828", \
-            "0.02667565, 0.03259568, 0.04119706, 0.05966905, 0.0762719, 0.1017985, 0.1417419, 0.2047243, 0.3037397, 0.4580751, 1.064824", \
-            "0.02900156, 0.03457052, 0.042759, 0.06070197, 0.07705149, 0.1023389, 0.1420659, 0.2048886, 0.3038024, 0.4580877, 1.06482", \
-            "0.03333129, 0.03902286, 0.04708692, 0.06434828, 0.08001865, 0.104497, 0.1433883, 0.2055417, 0.3040559, 0.4581609, 1.064812", \
-            "0.03872686, 0.04469908, 0.05283821, 0.06981896, 0.08517592, 0.1091031, 0.1469876, 0.2078795, 0.3052044, 0.4584688, 1.064812", \
-            "0.04544885, 0.05186861, 0.06032905, 0.07710603, 0.09198876, 0.1151494, 0.152157, 0.2119423, 0.3077966, 0.4598868, 1.064839", \
-            "0.05371082, 0.06071032, 0.06977012, 0.08674585, 0.1011927, 0.1234575, 0.1590895, 0.2171886, 0.3117088, 0.462263, 1.065504", \
-            "0.06348677, 0.07114478, 0.08101122, 0.0987657, 0.1130344, 0.1344539, 0.1685137, 0.2244423, 0.3165466, 0.465572, 1.066783");
+            "0.02664374, 0.03254765, 0.04114082, 0.05970086, 0.07645844, 0.1022659, 0.1426611, 0.2063849, 0.3065864, 0.4628357, 1.077773", \
+            "0.02664336, 0.0325484, 0.04114232, 0.05969986, 0.07645371, 0.1022633, 0.1426628, 0.2063823, 0.3065834, 0.4628367, 1.077775", \
+            "0.02664368, 0.03254934, 0.0411464, 0.05970737, 0.07646114, 0.1022648, 0.1426642, 0.2063831, 0.3065859, 0.462844, 1.077768", \
+            "0.02664488, 0.03255607, 0.04116733, 0.0597435, 0.07649522, 0.102291, 0.1426765, 0.2063898, 0.3065829, 0.4628454, 1.077779", \
+            "0.02667565, 0.03261626, 0.0412623, 0.05986031, 0.07659966, 0.102364, 0.1427153, 0.2064047, 0.3065887, 0.4628369, 1.077772", \
+            "0.02900156, 0.03459018, 0.04282253, 0.06088984, 0.07737333, 0.1028981, 0.1430376, 0.2065646, 0.3066516, 0.4628529, 1.077769", \
+            "0.03333129, 0.03904219, 0.04714699, 0.06452737, 0.08032975, 0.1050399, 0.1443436, 0.2072086, 0.3068997, 0.4629252, 1.077756", \
+            "0.03872686, 0.04471924, 0.0528996, 0.06999493, 0.0854816, 0.1096374, 0.1479243, 0.2095109, 0.3080189, 0.4632198, 1.077771", \
+            "0.04544885, 0.05188937, 0.06039074, 0.07727721, 0.09228295, 0.1156625, 0.1530709, 0.2135476, 0.3105808, 0.4646007, 1.0778", \
+            "0.05371082, 0.06073374, 0.06983479, 0.08691388, 0.101476, 0.1239525, 0.1599701, 0.2187635, 0.3144658, 0.4669438, 1.078406", \
+            "0.06348677, 0.07117015, 0.08108102, 0.098935, 0.1133105, 0.1349259, 0.1693614, 0.2259628, 0.3192472, 0.4702314, 1.079681");
         }
       }
     }

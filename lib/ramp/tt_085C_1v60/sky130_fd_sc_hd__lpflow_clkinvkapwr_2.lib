@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2") {
     area : 5.0048;
+    cell_footprint : "sky130_fd_sc_hd__clkinvkapwr";
     always_on : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -114,77 +123,79 @@ library ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.35;
+      max_capacitance : 0.3006;
+      max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!KAPWR+VGND)";
       timing () {
+        /* simulated at no side input */
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.01822939, 0.02431277, 0.03329306, 0.05304418, 0.07074293, 0.09731485, 0.137268, 0.1973937, 0.2879121, 0.4242029, 0.9386927", \
-            "0.02498967, 0.03096582, 0.04001847, 0.05993114, 0.07771068, 0.1043511, 0.14436, 0.2045257, 0.2950657, 0.4313724, 0.9457976", \
-            "0.03395891, 0.04102918, 0.04997136, 0.06991308, 0.08774528, 0.1144444, 0.1545079, 0.2147213, 0.3053057, 0.4416445, 0.9560018", \
-            "0.04562404, 0.05608396, 0.06825881, 0.0888259, 0.1066512, 0.1333823, 0.173496, 0.2337631, 0.3243983, 0.4607851, 0.9752174", \
-            "0.06087383, 0.07638757, 0.09431879, 0.1231099, 0.1427501, 0.1694094, 0.2095081, 0.269797, 0.360473, 0.496906, 1.011442", \
-            "0.0794729, 0.102282, 0.1287439, 0.1710018, 0.1995836, 0.234236, 0.2764658, 0.336659, 0.4272932, 0.5637284, 1.078331", \
-            "0.09020504, 0.1177094, 0.1498405, 0.2012682, 0.2359794, 0.2778934, 0.3282956, 0.3903515, 0.4808989, 0.6172814, 1.131856", \
-            "0.1016663, 0.1345044, 0.1732408, 0.2356122, 0.2777425, 0.3285045, 0.3892796, 0.461984, 0.5536145, 0.6898849, 1.204358", \
-            "0.114012, 0.1529288, 0.1993597, 0.2748312, 0.3260078, 0.3876636, 0.4612995, 0.5489579, 0.6535117, 0.7899626, 1.304191", \
-            "0.1271873, 0.1729893, 0.2282711, 0.3192114, 0.3813096, 0.4562862, 0.5458007, 0.6520579, 0.7781016, 0.928271, 1.44209", \
-            "0.1406937, 0.1940652, 0.2591686, 0.3676349, 0.4423904, 0.5330492, 0.6414988, 0.7701412, 0.9222386, 1.102326, 1.627457");
+            "0.01822939, 0.02404073, 0.03241682, 0.05047385, 0.0664285, 0.09014602, 0.12546, 0.1780921, 0.2565714, 0.3736367, 0.8087845", \
+            "0.02498967, 0.03069383, 0.03913269, 0.057345, 0.07337974, 0.09716723, 0.1325403, 0.1852188, 0.2637357, 0.3808048, 0.8158922", \
+            "0.03395891, 0.04076429, 0.04908883, 0.06731845, 0.08340238, 0.1072466, 0.142675, 0.1954024, 0.273959, 0.3910668, 0.8261429", \
+            "0.04562404, 0.05566328, 0.06719288, 0.08623865, 0.1023067, 0.1261749, 0.1616486, 0.2144293, 0.2930367, 0.4101903, 0.845366", \
+            "0.06087383, 0.07576482, 0.09275669, 0.1198794, 0.1383481, 0.1622139, 0.1976614, 0.2504548, 0.3290999, 0.4462979, 0.881569", \
+            "0.0794729, 0.1013636, 0.1264395, 0.1662854, 0.1931404, 0.2255898, 0.2646509, 0.3173377, 0.3959262, 0.5131161, 0.948438", \
+            "0.09020504, 0.1165978, 0.1470377, 0.1955317, 0.228164, 0.2674557, 0.3145216, 0.3710559, 0.4495557, 0.5666813, 1.001968", \
+            "0.1016663, 0.1331703, 0.1698508, 0.2286472, 0.2682611, 0.3158801, 0.3727064, 0.4403833, 0.5223076, 0.6393194, 1.074475", \
+            "0.114012, 0.1513389, 0.1952784, 0.2663786, 0.3144871, 0.3723377, 0.4412459, 0.5229708, 0.619946, 0.7394504, 1.174339", \
+            "0.1271873, 0.1711079, 0.2233872, 0.3089793, 0.3673133, 0.4376441, 0.5214392, 0.6206035, 0.7377326, 0.8764404, 1.312306", \
+            "0.1406937, 0.1918625, 0.2533888, 0.3553615, 0.4255068, 0.5104825, 0.611979, 0.7320895, 0.8736021, 1.040349, 1.497785");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.02346913, 0.03122195, 0.042636, 0.06748908, 0.0896496, 0.122862, 0.1727551, 0.2477911, 0.3607688, 0.5308684, 1.172706", \
-            "0.02851716, 0.03632237, 0.04798827, 0.0732497, 0.0956045, 0.1289778, 0.1789961, 0.2541373, 0.3671564, 0.5372737, 1.179116", \
-            "0.0367562, 0.04470916, 0.05632037, 0.08176296, 0.1042715, 0.1377998, 0.1879539, 0.2632037, 0.3763128, 0.5464897, 1.188355", \
-            "0.04809746, 0.05924997, 0.07285828, 0.09824751, 0.1208213, 0.1544793, 0.2047851, 0.2801778, 0.3934063, 0.5636784, 1.205678", \
-            "0.06313024, 0.07879515, 0.09785128, 0.1299594, 0.1529658, 0.1865568, 0.2369122, 0.3124178, 0.4257762, 0.5961669, 1.238348", \
-            "0.08202863, 0.104051, 0.1307807, 0.175668, 0.2072573, 0.2465533, 0.2972054, 0.3725775, 0.4859329, 0.6563883, 1.298747", \
-            "0.09323055, 0.1193876, 0.1511386, 0.2044178, 0.2418592, 0.2883652, 0.345758, 0.4211652, 0.5343625, 0.7047562, 1.347126", \
-            "0.10541, 0.1363642, 0.1739791, 0.2371213, 0.281463, 0.3364759, 0.4042485, 0.4874338, 0.6002779, 0.7704623, 1.412697", \
-            "0.1187703, 0.1553319, 0.1998573, 0.2747247, 0.3273165, 0.392523, 0.4727515, 0.5710291, 0.6915591, 0.8612814, 1.503089", \
-            "0.1333292, 0.1763986, 0.2290167, 0.3177558, 0.3801843, 0.4575983, 0.5527823, 0.6692126, 0.8113067, 0.9872782, 1.628118", \
-            "0.1486453, 0.1990188, 0.2608012, 0.3654115, 0.4391955, 0.5307836, 0.6434109, 0.7810753, 0.9488163, 1.153054, 1.796503");
+            "0.02346913, 0.03087486, 0.0415261, 0.06426542, 0.08425221, 0.1139053, 0.158012, 0.223717, 0.3216564, 0.4677499, 1.010671", \
+            "0.02851716, 0.03596926, 0.04685393, 0.06998708, 0.0901686, 0.1199871, 0.1642261, 0.2300293, 0.328052, 0.4741687, 1.017092", \
+            "0.0367562, 0.04436217, 0.05518294, 0.07847452, 0.09880218, 0.1287741, 0.1731522, 0.2390701, 0.3371781, 0.4833622, 1.026323", \
+            "0.04809746, 0.05878998, 0.07164724, 0.09495709, 0.1153316, 0.14542, 0.1899442, 0.2560064, 0.3542396, 0.5005224, 1.043632", \
+            "0.06313024, 0.07815017, 0.0961571, 0.1262861, 0.1475081, 0.1775011, 0.2220506, 0.2882113, 0.3865697, 0.5329751, 1.076277", \
+            "0.08202863, 0.1031454, 0.128407, 0.1705418, 0.2000632, 0.2366621, 0.2824069, 0.348392, 0.4467186, 0.5931723, 1.136643", \
+            "0.09323055, 0.1183116, 0.1483193, 0.1983372, 0.2333366, 0.2766672, 0.3299409, 0.3970471, 0.495183, 0.6415503, 1.185012", \
+            "0.10541, 0.1350904, 0.170638, 0.229917, 0.2713737, 0.3226455, 0.3855849, 0.4625195, 0.5611907, 0.7073106, 1.250593", \
+            "0.1187703, 0.1538258, 0.1958992, 0.2661794, 0.3153514, 0.3761363, 0.4506705, 0.5416191, 0.6523564, 0.7982578, 1.341028", \
+            "0.1333292, 0.1746216, 0.2243329, 0.3076163, 0.3659789, 0.438146, 0.5265961, 0.6343929, 0.7653894, 0.9245041, 1.466173", \
+            "0.1486453, 0.1969365, 0.2552928, 0.3534393, 0.4223974, 0.5077651, 0.6124301, 0.7399225, 0.8946468, 1.082172, 1.634799");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.01251238, 0.02035823, 0.03270788, 0.06070295, 0.08603325, 0.1241757, 0.1816136, 0.2681136, 0.3983769, 0.5945516, 1.334897", \
-            "0.01298169, 0.02035833, 0.03270918, 0.06070358, 0.08603155, 0.1241752, 0.1816138, 0.2681134, 0.3983776, 0.5945445, 1.334897", \
-            "0.01782116, 0.02309568, 0.03352782, 0.06070374, 0.08603244, 0.1241754, 0.1816146, 0.268113, 0.3983758, 0.5945514, 1.334896", \
-            "0.02661878, 0.03306847, 0.04078521, 0.06327596, 0.08658775, 0.1241754, 0.1816146, 0.2681135, 0.3983761, 0.5945493, 1.334888", \
-            "0.04014677, 0.04885475, 0.05938394, 0.07779864, 0.09655662, 0.1288342, 0.1823148, 0.2681117, 0.3983784, 0.5945514, 1.334885", \
-            "0.0608546, 0.07350604, 0.08813606, 0.1123305, 0.1297069, 0.1543233, 0.1984886, 0.2740705, 0.3985602, 0.5945425, 1.334897", \
-            "0.07489, 0.09047961, 0.1082455, 0.1368597, 0.1569181, 0.1823043, 0.2203965, 0.2885346, 0.4044634, 0.5945517, 1.334877", \
-            "0.0917018, 0.1109017, 0.1327001, 0.1670879, 0.1906358, 0.2199839, 0.2570348, 0.3164861, 0.421922, 0.6000147, 1.334893", \
-            "0.1122455, 0.1357671, 0.1626716, 0.204658, 0.2328264, 0.2672952, 0.3100256, 0.3648702, 0.4577036, 0.6207974, 1.334885", \
-            "0.1376252, 0.1661349, 0.1992719, 0.2510638, 0.2853483, 0.3266054, 0.3767569, 0.4388036, 0.5213378, 0.6661415, 1.337236", \
-            "0.1685236, 0.2024777, 0.2427489, 0.306475, 0.3485188, 0.3985031, 0.4582134, 0.5306145, 0.6202927, 0.7467498, 1.362487");
+            "0.01251238, 0.01999613, 0.03148437, 0.05703454, 0.07984978, 0.1138779, 0.164632, 0.2403456, 0.353291, 0.5217604, 1.147984", \
+            "0.01298169, 0.019996, 0.03148276, 0.05703644, 0.07984941, 0.1138754, 0.1646348, 0.2403487, 0.3532859, 0.5217632, 1.147977", \
+            "0.01782116, 0.02281749, 0.03242882, 0.05703426, 0.07984976, 0.1138775, 0.164632, 0.2403483, 0.3532912, 0.5217636, 1.147984", \
+            "0.02661878, 0.03279873, 0.03994858, 0.06007431, 0.08073608, 0.1138761, 0.1646345, 0.2403448, 0.3532879, 0.5217615, 1.14799", \
+            "0.04014677, 0.04849885, 0.05844196, 0.0753586, 0.09172065, 0.1197767, 0.1660767, 0.2403469, 0.3532903, 0.5217652, 1.147989", \
+            "0.0608546, 0.07299953, 0.08685344, 0.109552, 0.1257032, 0.1472235, 0.1847618, 0.2489738, 0.3544638, 0.5217675, 1.14799", \
+            "0.07489, 0.08985886, 0.1067026, 0.1336166, 0.1523286, 0.1759009, 0.2083741, 0.2656202, 0.3630644, 0.5224953, 1.14799", \
+            "0.0917018, 0.1101368, 0.1308179, 0.1632399, 0.1852842, 0.2125601, 0.2467364, 0.2962168, 0.3838583, 0.5320403, 1.14798", \
+            "0.1122455, 0.134824, 0.1603508, 0.2000073, 0.2264685, 0.2586401, 0.2981786, 0.3475259, 0.423729, 0.5579253, 1.147991", \
+            "0.1376252, 0.1649814, 0.1964027, 0.2453586, 0.2776537, 0.3163148, 0.3629549, 0.4200868, 0.492036, 0.6096041, 1.157078", \
+            "0.1685236, 0.2010895, 0.2392367, 0.2994508, 0.3391154, 0.3861102, 0.4418927, 0.5089318, 0.5910348, 0.6974344, 1.193814");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002571843, 0.005832863, 0.01322876, 0.01992222, 0.03000242, 0.04518298, 0.06804458, 0.1024736, 0.154323, 0.35");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.01353566, 0.02257362, 0.03681269, 0.069119, 0.09835954, 0.1423966, 0.2087173, 0.3085924, 0.4590097, 0.6855299, 1.540408", \
-            "0.01353533, 0.02257269, 0.03681139, 0.06911773, 0.09835757, 0.142397, 0.2087147, 0.3085951, 0.4590051, 0.6855214, 1.540404", \
-            "0.01644245, 0.02372987, 0.03687081, 0.06911804, 0.09835878, 0.1423967, 0.2087155, 0.3085909, 0.4590105, 0.6855298, 1.540391", \
-            "0.02424145, 0.03174585, 0.04196873, 0.07012404, 0.0983582, 0.142395, 0.2087147, 0.3085951, 0.4590074, 0.6855288, 1.540408", \
-            "0.0360789, 0.04625928, 0.05864588, 0.0816324, 0.1052455, 0.1446474, 0.2087156, 0.3085948, 0.45901, 0.6855306, 1.540393", \
-            "0.05399506, 0.0681728, 0.08501898, 0.1135142, 0.1341058, 0.1655921, 0.2201831, 0.3113056, 0.4590084, 0.6855253, 1.540397", \
-            "0.06639591, 0.08325524, 0.1031438, 0.1363619, 0.1601206, 0.1905277, 0.2388165, 0.3223908, 0.4614554, 0.6855299, 1.540403", \
-            "0.08160802, 0.1016274, 0.1251664, 0.1641078, 0.1916502, 0.2264817, 0.2715295, 0.3461004, 0.4745151, 0.6871803, 1.540395", \
-            "0.1006461, 0.1244142, 0.1523667, 0.1983264, 0.230534, 0.2709097, 0.3217347, 0.3891993, 0.5046357, 0.7020417, 1.540406", \
-            "0.1246286, 0.1528121, 0.1860627, 0.2405946, 0.2785525, 0.3257789, 0.3846714, 0.4586296, 0.5610288, 0.7397602, 1.540406", \
-            "0.1542132, 0.1874066, 0.2267923, 0.2914425, 0.3362673, 0.391714, 0.4603188, 0.5456453, 0.6527677, 0.8106683, 1.554667");
+            "0.01353566, 0.0221549, 0.0353998, 0.0648853, 0.09122021, 0.1305059, 0.189112, 0.2765355, 0.4069483, 0.6014834, 1.32458", \
+            "0.01353533, 0.02215458, 0.03539969, 0.06488559, 0.09122057, 0.1305044, 0.1891107, 0.2765359, 0.4069484, 0.6014828, 1.324579", \
+            "0.01644245, 0.02336752, 0.03551279, 0.06488451, 0.09122062, 0.1305068, 0.1891121, 0.2765348, 0.4069461, 0.601479, 1.324584", \
+            "0.02424145, 0.03143426, 0.04086888, 0.06620138, 0.09129594, 0.1305058, 0.1891121, 0.2765358, 0.4069464, 0.6014875, 1.324589", \
+            "0.0360789, 0.04584286, 0.05753579, 0.07847801, 0.09923618, 0.1336816, 0.1893498, 0.2765349, 0.4069482, 0.60148, 1.324589", \
+            "0.05399506, 0.06759818, 0.08352633, 0.1102202, 0.129409, 0.1566129, 0.2033895, 0.2812289, 0.4069815, 0.6014814, 1.324578", \
+            "0.06639591, 0.08257362, 0.1013889, 0.1325473, 0.1546671, 0.1827368, 0.2237626, 0.2945377, 0.4120464, 0.6014861, 1.324588", \
+            "0.08160802, 0.1008186, 0.1230957, 0.1596616, 0.1853493, 0.2176407, 0.2584034, 0.3209333, 0.4284986, 0.6063546, 1.324586", \
+            "0.1006461, 0.1234531, 0.1499109, 0.193103, 0.2231895, 0.2606971, 0.307596, 0.3671615, 0.4627761, 0.626433, 1.324577", \
+            "0.1246286, 0.1516698, 0.1831411, 0.2344164, 0.2699176, 0.3138709, 0.3683488, 0.4362552, 0.5241464, 0.6705701, 1.327267", \
+            "0.1542132, 0.1860566, 0.223327, 0.2841281, 0.3260893, 0.3777709, 0.4413639, 0.5199246, 0.6177418, 0.7490456, 1.353444");
         }
       }
     }

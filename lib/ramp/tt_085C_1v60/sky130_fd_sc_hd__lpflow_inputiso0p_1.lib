@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_inputiso0p_1") {
     area : 7.5072;
+    cell_footprint : "sky130_fd_sc_hd__inputiso0p";
     is_isolation_cell : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -129,150 +138,149 @@ library ("sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(!SLEEP&A)";
-      max_capacitance : 0.125;
+      max_capacitance : 0.1368;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1084396, 0.123996, 0.1417397, 0.1737625, 0.1990132, 0.2340296, 0.2830071, 0.3518387, 0.4489239, 0.585818, 1.052059", \
-            "0.1144345, 0.1299902, 0.1477343, 0.1797678, 0.2050337, 0.2400654, 0.2890567, 0.357929, 0.455009, 0.5919121, 1.057918", \
-            "0.1216434, 0.1371905, 0.1549184, 0.186938, 0.2122076, 0.2472503, 0.2962573, 0.3651391, 0.4622124, 0.5991809, 1.065733", \
-            "0.1341397, 0.1496323, 0.1673064, 0.1992812, 0.2245497, 0.25961, 0.3086468, 0.3775615, 0.4746602, 0.6116303, 1.077998", \
-            "0.1566034, 0.1721499, 0.1898211, 0.2217763, 0.2470458, 0.2821258, 0.3312014, 0.4001685, 0.4973146, 0.6343218, 1.100583", \
-            "0.1905342, 0.206953, 0.2252521, 0.2578244, 0.283351, 0.3185109, 0.3676135, 0.4366128, 0.53381, 0.670875, 1.137258", \
-            "0.2127985, 0.2298146, 0.2485195, 0.2814148, 0.3070552, 0.3424738, 0.3918426, 0.460873, 0.5580785, 0.6951558, 1.161579", \
-            "0.2380017, 0.2558715, 0.2751538, 0.3085337, 0.3343097, 0.3697711, 0.4191929, 0.4885698, 0.5859078, 0.7229854, 1.189424", \
-            "0.2658667, 0.285023, 0.3051612, 0.339276, 0.3652798, 0.4008438, 0.4502622, 0.5195762, 0.6171683, 0.7545363, 1.220968", \
-            "0.295223, 0.3163215, 0.3377773, 0.3730347, 0.3994167, 0.4351836, 0.4846455, 0.5539046, 0.651408, 0.7888891, 1.255723", \
-            "0.3235071, 0.3472186, 0.3706634, 0.4077021, 0.4347026, 0.4708389, 0.520429, 0.5896552, 0.687067, 0.8244424, 1.29178");
+            "0.1084396, 0.1244293, 0.1429012, 0.1766232, 0.2034634, 0.2409481, 0.293718, 0.368342, 0.4742002, 0.6243461, 1.140325", \
+            "0.1144345, 0.1304234, 0.1488965, 0.1826298, 0.2094878, 0.2469822, 0.2997655, 0.3744287, 0.4802605, 0.6303719, 1.146346", \
+            "0.1216434, 0.1376234, 0.1560797, 0.1897992, 0.2166626, 0.2541701, 0.3069668, 0.3816376, 0.4874938, 0.6377111, 1.154159", \
+            "0.1341397, 0.1500637, 0.1684649, 0.2021419, 0.2290064, 0.2665338, 0.3193616, 0.3940652, 0.499942, 0.6501657, 1.166297", \
+            "0.1566034, 0.1725817, 0.1909787, 0.2246365, 0.2515044, 0.2890537, 0.341925, 0.4166818, 0.5226066, 0.6728586, 1.18886", \
+            "0.1905342, 0.2074041, 0.2264412, 0.2607229, 0.2878289, 0.3254446, 0.3783425, 0.4531365, 0.5591151, 0.7094255, 1.225548", \
+            "0.2127985, 0.2302786, 0.2497279, 0.2843268, 0.3115642, 0.3494587, 0.4025859, 0.4773968, 0.5833837, 0.7337102, 1.249872", \
+            "0.2380017, 0.2563538, 0.27639, 0.3114685, 0.3388304, 0.3767557, 0.4299838, 0.5051714, 0.6112126, 0.761541, 1.277722", \
+            "0.2658667, 0.2855323, 0.3064385, 0.3422471, 0.3698233, 0.4078349, 0.4610447, 0.5361676, 0.6425728, 0.7930934, 1.309264", \
+            "0.295223, 0.3168728, 0.3391179, 0.3760646, 0.4040012, 0.4421912, 0.4954227, 0.5704798, 0.6767899, 0.8275517, 1.344013", \
+            "0.3235071, 0.3478312, 0.3721017, 0.4108257, 0.4393578, 0.4778818, 0.5312092, 0.6062165, 0.7124287, 0.8630839, 1.38007");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1561565, 0.1699606, 0.1844123, 0.2078887, 0.224854, 0.2470485, 0.2766381, 0.3168808, 0.372546, 0.4505426, 0.7151429", \
-            "0.1622387, 0.176049, 0.1905123, 0.2140081, 0.2309837, 0.2531873, 0.2827811, 0.3230169, 0.3786802, 0.4566082, 0.7211703", \
-            "0.1717187, 0.1855167, 0.1999738, 0.2234738, 0.2404555, 0.2626666, 0.2922685, 0.3325119, 0.3881825, 0.4661109, 0.7306137", \
-            "0.1904582, 0.2042333, 0.2186674, 0.2421539, 0.2591385, 0.2813573, 0.3109699, 0.3512253, 0.4069088, 0.4848526, 0.7493698", \
-            "0.2272823, 0.2410122, 0.2554036, 0.278863, 0.2958507, 0.3180836, 0.3477168, 0.3879944, 0.4437026, 0.5216686, 0.7862561", \
-            "0.2964905, 0.310162, 0.3245233, 0.3479857, 0.364996, 0.3872647, 0.4169422, 0.4572679, 0.5130229, 0.5910328, 0.8557161", \
-            "0.3490681, 0.3633258, 0.3780071, 0.4017242, 0.4188362, 0.4411891, 0.4709326, 0.5113065, 0.5670924, 0.645126, 0.9098241", \
-            "0.4116043, 0.4270261, 0.4427102, 0.4676278, 0.4853388, 0.5082003, 0.538252, 0.5787822, 0.6346265, 0.7126719, 0.9773799", \
-            "0.4865394, 0.5034846, 0.5204334, 0.5468269, 0.565303, 0.5889334, 0.6197764, 0.6610147, 0.7172974, 0.7954115, 1.060042", \
-            "0.5761741, 0.595002, 0.6136138, 0.641979, 0.6614636, 0.6860633, 0.717764, 0.7596472, 0.8164467, 0.895154, 1.160042", \
-            "0.6804396, 0.7014248, 0.7220489, 0.7529603, 0.7737534, 0.7996056, 0.8324393, 0.8752329, 0.9326056, 1.011508, 1.277312");
+            "0.1561565, 0.1703288, 0.1853165, 0.2098654, 0.2277479, 0.2513066, 0.2829693, 0.326397, 0.38698, 0.4723849, 0.7652153", \
+            "0.1622387, 0.176418, 0.1914177, 0.215986, 0.2338784, 0.2574462, 0.2891123, 0.3325321, 0.3930923, 0.4785021, 0.771236", \
+            "0.1717187, 0.185885, 0.2008791, 0.2254524, 0.2433513, 0.2669268, 0.2986012, 0.3420289, 0.402597, 0.4879932, 0.7806732", \
+            "0.1904582, 0.2046011, 0.2195714, 0.2441323, 0.2620351, 0.285619, 0.3173041, 0.360744, 0.4213242, 0.5067342, 0.7994211", \
+            "0.2272823, 0.2413788, 0.256306, 0.2808413, 0.2987489, 0.3223484, 0.3540552, 0.3975187, 0.4581241, 0.5435596, 0.8363118", \
+            "0.2964905, 0.3105274, 0.3254244, 0.3499662, 0.3678986, 0.3915364, 0.4232894, 0.4668013, 0.5274521, 0.6129359, 0.905788", \
+            "0.3490681, 0.3637027, 0.3789223, 0.403719, 0.4217523, 0.4454728, 0.4772894, 0.5208465, 0.5815288, 0.6670303, 0.959903", \
+            "0.4116043, 0.4274307, 0.4436812, 0.4697022, 0.4883401, 0.5125468, 0.5446466, 0.5883398, 0.6490682, 0.7345748, 1.027464", \
+            "0.4865394, 0.503926, 0.5214729, 0.5490017, 0.5684147, 0.5934114, 0.6263063, 0.6706987, 0.7317733, 0.817309, 1.110115", \
+            "0.5761741, 0.5954901, 0.6147459, 0.6442864, 0.664721, 0.6906908, 0.7244286, 0.7694233, 0.8310452, 0.9171958, 1.210091", \
+            "0.6804396, 0.7019675, 0.7232963, 0.7554398, 0.7772002, 0.804429, 0.8392874, 0.8851509, 0.9472764, 1.033549, 1.327401");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03188947, 0.04712285, 0.06701916, 0.1074161, 0.1415116, 0.1902951, 0.2598467, 0.3586426, 0.4985483, 0.6963407, 1.370252", \
-            "0.03189598, 0.04712787, 0.06702416, 0.1074178, 0.1415129, 0.1902946, 0.2598497, 0.3586427, 0.4985532, 0.6963355, 1.370235", \
-            "0.03188944, 0.04712678, 0.0670278, 0.1074208, 0.1415138, 0.1902948, 0.2598485, 0.3586433, 0.4985465, 0.6963403, 1.370245", \
-            "0.03187605, 0.04713268, 0.06704323, 0.1074346, 0.1415211, 0.1902974, 0.259845, 0.3586391, 0.4985509, 0.6963292, 1.370254", \
-            "0.03261481, 0.04759062, 0.06733147, 0.1075691, 0.1415967, 0.1903311, 0.2598589, 0.3586449, 0.4985478, 0.6963383, 1.370244", \
-            "0.03527651, 0.05030682, 0.06983894, 0.1094668, 0.1430065, 0.1912624, 0.2603586, 0.3587931, 0.4985752, 0.6963387, 1.370242", \
-            "0.03736215, 0.05226442, 0.07151722, 0.110802, 0.1443026, 0.1923254, 0.2611904, 0.3594402, 0.4989101, 0.6963709, 1.370251", \
-            "0.04037223, 0.05503861, 0.07390906, 0.1124927, 0.1455426, 0.1934014, 0.2621509, 0.3601858, 0.4995443, 0.6968871, 1.37024", \
-            "0.04474498, 0.05911015, 0.0774182, 0.1150204, 0.1474521, 0.1946788, 0.2630178, 0.3610226, 0.5002231, 0.6975027, 1.370499", \
-            "0.05076794, 0.06505253, 0.08266604, 0.118873, 0.1504185, 0.1967462, 0.2642734, 0.3616923, 0.5009298, 0.6981426, 1.371153", \
-            "0.05830151, 0.07310833, 0.09019554, 0.1246703, 0.1549763, 0.2000108, 0.2663606, 0.362832, 0.5014098, 0.6986902, 1.371769");
+            "0.03188947, 0.04757875, 0.06839774, 0.1112088, 0.1476398, 0.2000492, 0.2751566, 0.3823856, 0.535034, 0.7520108, 1.497851", \
+            "0.03189598, 0.04758539, 0.06840312, 0.11121, 0.1476394, 0.2000451, 0.2751558, 0.3823842, 0.5350388, 0.7520124, 1.497856", \
+            "0.03188944, 0.047583, 0.06840678, 0.1112107, 0.1476407, 0.2000475, 0.2751537, 0.3823855, 0.5350403, 0.7520038, 1.497863", \
+            "0.03187605, 0.04759001, 0.06842485, 0.1112251, 0.1476457, 0.2000473, 0.2751562, 0.3823856, 0.5350327, 0.7520109, 1.497863", \
+            "0.03261481, 0.04804137, 0.06870393, 0.111351, 0.1477135, 0.2000793, 0.2751659, 0.3823857, 0.5350399, 0.7520123, 1.497852", \
+            "0.03527651, 0.05075538, 0.07120225, 0.113188, 0.1490552, 0.2009383, 0.275588, 0.3824984, 0.5350592, 0.7520133, 1.497867", \
+            "0.03736215, 0.05270702, 0.07285139, 0.1145133, 0.1503231, 0.2019566, 0.2763863, 0.383091, 0.5353012, 0.7520265, 1.497873", \
+            "0.04037223, 0.05547175, 0.07521699, 0.1161454, 0.151522, 0.203031, 0.277307, 0.3838034, 0.5359315, 0.7524573, 1.497864", \
+            "0.04474498, 0.05953378, 0.07868969, 0.1185964, 0.1533374, 0.2042067, 0.2781539, 0.3846093, 0.5365896, 0.7530775, 1.497986", \
+            "0.05076794, 0.06546209, 0.08388521, 0.1223377, 0.1561729, 0.2061336, 0.2792841, 0.3852438, 0.5372912, 0.7537049, 1.498637", \
+            "0.05830151, 0.07351596, 0.09135873, 0.127982, 0.1605374, 0.2091909, 0.2811756, 0.3862413, 0.537736, 0.7543283, 1.499256");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03020653, 0.03979541, 0.05107761, 0.07208183, 0.08903228, 0.1129619, 0.1471642, 0.1963851, 0.2672769, 0.3689237, 0.7193237", \
-            "0.03020765, 0.0397957, 0.05107701, 0.07207825, 0.08902498, 0.1129614, 0.1471648, 0.1963835, 0.2672834, 0.3689189, 0.7193242", \
-            "0.03020776, 0.03979906, 0.05108152, 0.07208128, 0.08902655, 0.1129562, 0.1471541, 0.1963883, 0.2672818, 0.3689269, 0.7193421", \
-            "0.03020705, 0.03980728, 0.05109833, 0.07210008, 0.08903711, 0.1129675, 0.1471656, 0.1963906, 0.2672796, 0.3689243, 0.7193221", \
-            "0.03021023, 0.03984208, 0.05115654, 0.07215868, 0.08908718, 0.1130002, 0.1471845, 0.1963989, 0.267281, 0.3689272, 0.7193296", \
-            "0.0304981, 0.04013364, 0.05142903, 0.07237179, 0.08926026, 0.1131264, 0.147259, 0.1964496, 0.2673095, 0.3689454, 0.7193468", \
-            "0.03320235, 0.04236433, 0.05318552, 0.07354135, 0.09015837, 0.1137862, 0.1477236, 0.1967459, 0.2674793, 0.3690289, 0.7193629", \
-            "0.03753541, 0.04683901, 0.05760983, 0.07764134, 0.09380146, 0.1167835, 0.1499751, 0.1982225, 0.268306, 0.3694336, 0.7194233", \
-            "0.04309076, 0.05262855, 0.06333819, 0.08303025, 0.09897809, 0.1216672, 0.1543982, 0.201826, 0.2709343, 0.3710663, 0.7196828", \
-            "0.05000151, 0.06003307, 0.07084361, 0.09018366, 0.1057229, 0.1278084, 0.1597451, 0.2064521, 0.2748575, 0.373951, 0.7209789", \
-            "0.05818205, 0.06894416, 0.08014457, 0.09932537, 0.1144404, 0.1358332, 0.1667908, 0.2122221, 0.2792203, 0.377471, 0.7228687");
+            "0.03020653, 0.04006599, 0.05182819, 0.07399009, 0.09204625, 0.1177396, 0.1547389, 0.2083355, 0.2859239, 0.397718, 0.785872", \
+            "0.03020765, 0.04006795, 0.05182609, 0.07398306, 0.09204458, 0.1177411, 0.1547374, 0.2083354, 0.2859372, 0.3977183, 0.7858947", \
+            "0.03020776, 0.04006986, 0.05183096, 0.07398656, 0.09204385, 0.1177337, 0.1547351, 0.208325, 0.2859322, 0.3977101, 0.785904", \
+            "0.03020705, 0.0400791, 0.05184776, 0.07400161, 0.09205304, 0.1177401, 0.1547386, 0.2083359, 0.2859371, 0.397707, 0.7858981", \
+            "0.03021023, 0.04011501, 0.05190702, 0.07406022, 0.0921011, 0.1177763, 0.1547572, 0.2083436, 0.2859337, 0.3977159, 0.7858903", \
+            "0.0304981, 0.04040585, 0.05217653, 0.07427155, 0.09226618, 0.1178928, 0.1548334, 0.2083907, 0.2859682, 0.3977329, 0.7859097", \
+            "0.03320235, 0.04262423, 0.05390669, 0.07540176, 0.09312711, 0.1185215, 0.1552609, 0.2086566, 0.2861049, 0.3978022, 0.7859199", \
+            "0.03753541, 0.04709974, 0.05832353, 0.07945438, 0.0966851, 0.1213974, 0.157369, 0.2099893, 0.2868259, 0.3981244, 0.7859846", \
+            "0.04309076, 0.05289053, 0.06404194, 0.08482032, 0.101825, 0.1262191, 0.16167, 0.2134072, 0.2892317, 0.3995576, 0.7861678", \
+            "0.05000151, 0.06030233, 0.07154301, 0.09193099, 0.1084913, 0.1322455, 0.1668765, 0.2179027, 0.2929545, 0.4022318, 0.7872629", \
+            "0.05818205, 0.06922921, 0.08085441, 0.10103, 0.1171304, 0.1401345, 0.1737168, 0.2233927, 0.2970867, 0.4056023, 0.789035");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1991124, 0.2147143, 0.2324504, 0.2644928, 0.2897991, 0.3249002, 0.3739828, 0.4429553, 0.5400773, 0.6771859, 1.143517", \
-            "0.2043201, 0.2199155, 0.2376517, 0.2696951, 0.295002, 0.3301031, 0.3791818, 0.4481369, 0.5452681, 0.6822678, 1.14862", \
-            "0.2133778, 0.2289682, 0.2467044, 0.2787481, 0.3040549, 0.3391581, 0.3882397, 0.457199, 0.5543324, 0.6913238, 1.15759", \
-            "0.2318446, 0.2474317, 0.2651676, 0.2972101, 0.3225163, 0.3576207, 0.406705, 0.4756695, 0.5728156, 0.7098237, 1.176124", \
-            "0.2680457, 0.2836321, 0.3013665, 0.3334048, 0.3587091, 0.3938128, 0.4429006, 0.5118751, 0.6090334, 0.7460613, 1.212443", \
-            "0.330796, 0.346393, 0.3641252, 0.3961523, 0.4214532, 0.4565589, 0.5056566, 0.5746493, 0.6718303, 0.8088814, 1.275326", \
-            "0.3732616, 0.3889601, 0.4067557, 0.4388318, 0.4641472, 0.4992642, 0.5483714, 0.6173733, 0.7145634, 0.8516247, 1.318019", \
-            "0.4226811, 0.438449, 0.4562898, 0.4884162, 0.5137739, 0.5489443, 0.5980865, 0.6671056, 0.7643119, 0.9013866, 1.367851", \
-            "0.4813021, 0.4971918, 0.5151088, 0.5473091, 0.5726912, 0.6078721, 0.6570328, 0.7261033, 0.8233435, 0.9604314, 1.426911", \
-            "0.5506574, 0.5667281, 0.5847546, 0.6170532, 0.6424837, 0.6777168, 0.7269229, 0.7959942, 0.8932343, 1.030376, 1.496875", \
-            "0.6303843, 0.6467253, 0.6649104, 0.6973402, 0.7228288, 0.7581229, 0.8073913, 0.8765044, 0.9737686, 1.110888, 1.577432");
+            "0.1991124, 0.2151476, 0.2336121, 0.267358, 0.2942621, 0.3318308, 0.3847062, 0.459463, 0.5654049, 0.7157431, 1.231821", \
+            "0.2043201, 0.2203488, 0.2388134, 0.2725602, 0.2994646, 0.3370336, 0.3899048, 0.4646473, 0.5705577, 0.7208178, 1.236924", \
+            "0.2133778, 0.2294015, 0.2478661, 0.281613, 0.3085183, 0.3460894, 0.3989631, 0.4737087, 0.5796222, 0.7298613, 1.245874", \
+            "0.2318446, 0.2478651, 0.2663291, 0.3000753, 0.3269796, 0.3645516, 0.4174291, 0.4921833, 0.5981069, 0.7483573, 1.264419", \
+            "0.2680457, 0.2840654, 0.3025281, 0.3362694, 0.3631722, 0.4007442, 0.4536266, 0.5283905, 0.6343301, 0.7846093, 1.300743", \
+            "0.330796, 0.3468263, 0.3652863, 0.3990165, 0.4259157, 0.4634913, 0.5163852, 0.5911686, 0.6971283, 0.8474335, 1.363638", \
+            "0.3732616, 0.3893955, 0.4079195, 0.4416979, 0.4686119, 0.5061977, 0.5591008, 0.6338943, 0.7398661, 0.8901757, 1.406314", \
+            "0.4226811, 0.4388858, 0.4574562, 0.4912856, 0.5182463, 0.5558857, 0.6088208, 0.6836302, 0.7896158, 0.9399421, 1.456155", \
+            "0.4813021, 0.4976311, 0.5162786, 0.5501841, 0.5771652, 0.6148158, 0.6677692, 0.7426364, 0.8486529, 0.9989923, 1.515213", \
+            "0.5506574, 0.567171, 0.5859297, 0.6199347, 0.6469652, 0.6846688, 0.7376687, 0.8125261, 0.9185456, 1.068941, 1.585183", \
+            "0.6303843, 0.6471735, 0.6660927, 0.7002286, 0.727319, 0.765085, 0.8181458, 0.8930434, 0.9990822, 1.149451, 1.665743");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1757071, 0.1893376, 0.2036362, 0.2268923, 0.2437178, 0.2657597, 0.2951907, 0.3352571, 0.3908244, 0.4686393, 0.7329636", \
-            "0.1819364, 0.1955631, 0.2098626, 0.2331208, 0.2499498, 0.271995, 0.3014252, 0.341508, 0.3970415, 0.4748674, 0.7393648", \
-            "0.1905437, 0.2041581, 0.2184496, 0.2417042, 0.2585337, 0.2805796, 0.3100132, 0.3500984, 0.4056449, 0.4834833, 0.7480229", \
-            "0.2062459, 0.2198443, 0.2341233, 0.2573704, 0.2741996, 0.2962471, 0.3256843, 0.365773, 0.4213095, 0.4991422, 0.763262", \
-            "0.2305576, 0.2441372, 0.2583997, 0.2816368, 0.2984661, 0.3205164, 0.3499577, 0.3900532, 0.4456027, 0.5234539, 0.7879464", \
-            "0.2632885, 0.2769128, 0.2912024, 0.314465, 0.3313073, 0.3533698, 0.3828207, 0.4229209, 0.478473, 0.5563198, 0.8207743", \
-            "0.2835604, 0.2971696, 0.3114542, 0.334733, 0.3515927, 0.3736825, 0.4031654, 0.4432846, 0.4988432, 0.576692, 0.8411605", \
-            "0.3064619, 0.3200707, 0.3343548, 0.3576406, 0.3745085, 0.3966019, 0.4260833, 0.4662083, 0.5217882, 0.5996508, 0.8641178", \
-            "0.332341, 0.3459548, 0.3602431, 0.3835429, 0.4004238, 0.4225327, 0.4520292, 0.4921669, 0.547741, 0.6255982, 0.8900875", \
-            "0.3610246, 0.3746541, 0.3889559, 0.4122825, 0.4291832, 0.4513145, 0.4808325, 0.5209877, 0.5765751, 0.6544395, 0.9189068", \
-            "0.3911525, 0.4048228, 0.4191574, 0.4425326, 0.4594642, 0.4816284, 0.5111773, 0.5513578, 0.6069611, 0.6848326, 0.9493046");
+            "0.1757071, 0.189702, 0.2045314, 0.2288518, 0.2465885, 0.2699951, 0.3014979, 0.3447549, 0.4052212, 0.490554, 0.782979", \
+            "0.1819364, 0.1959276, 0.210758, 0.2350807, 0.2528223, 0.2762266, 0.307729, 0.3509965, 0.4114278, 0.496748, 0.7894856", \
+            "0.1905437, 0.2045224, 0.2193447, 0.243664, 0.2614058, 0.2848122, 0.3163161, 0.359587, 0.4200381, 0.5053436, 0.7980821", \
+            "0.2062459, 0.2202081, 0.2350178, 0.25933, 0.2770719, 0.3004802, 0.331987, 0.3752632, 0.4356986, 0.5209962, 0.8136259", \
+            "0.2305576, 0.2445005, 0.2592936, 0.2835962, 0.3013387, 0.3247501, 0.356262, 0.399542, 0.4599973, 0.5453222, 0.8380609", \
+            "0.2632885, 0.277277, 0.2920978, 0.3164262, 0.3341818, 0.3576053, 0.3891263, 0.432412, 0.4928646, 0.5781875, 0.8708446", \
+            "0.2835604, 0.2975334, 0.3123498, 0.3366959, 0.3544701, 0.377924, 0.4094747, 0.4527773, 0.513237, 0.59856, 0.8912177", \
+            "0.3064619, 0.3204345, 0.3352503, 0.3596043, 0.3773872, 0.4008426, 0.4323938, 0.4757036, 0.5361861, 0.6215198, 0.9141765", \
+            "0.332341, 0.3463184, 0.3611386, 0.3855083, 0.4033048, 0.4267759, 0.4583419, 0.5016634, 0.5621383, 0.6474688, 0.9401498", \
+            "0.3610246, 0.3750182, 0.3898526, 0.4142501, 0.4320673, 0.4555614, 0.4871495, 0.5304875, 0.5909716, 0.6763093, 0.9689818", \
+            "0.3911525, 0.4051878, 0.4200561, 0.4445043, 0.4623532, 0.4858807, 0.517499, 0.5608602, 0.6213603, 0.706704, 0.9993683");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03239097, 0.04756769, 0.06739036, 0.1076555, 0.1416734, 0.1903932, 0.2598986, 0.3586652, 0.4985602, 0.6963422, 1.370244", \
-            "0.03239057, 0.0475679, 0.06739061, 0.1076562, 0.1416753, 0.1903929, 0.2598995, 0.3586624, 0.4985576, 0.6963391, 1.370254", \
-            "0.03239116, 0.04756854, 0.06739097, 0.1076566, 0.1416742, 0.1903934, 0.2598975, 0.3586649, 0.4985583, 0.6963371, 1.370258", \
-            "0.03239539, 0.04757236, 0.06739451, 0.1076589, 0.1416758, 0.190394, 0.2599014, 0.3586654, 0.4985592, 0.696339, 1.370251", \
-            "0.03240702, 0.04758209, 0.06740177, 0.1076636, 0.141681, 0.1903977, 0.259901, 0.358662, 0.4985545, 0.6963389, 1.370242", \
-            "0.03256319, 0.04771725, 0.06751505, 0.1077366, 0.1417336, 0.1904289, 0.2599191, 0.3586694, 0.4985626, 0.6963403, 1.37025", \
-            "0.03299552, 0.0481094, 0.06784198, 0.1079612, 0.141894, 0.1905312, 0.2599736, 0.3586985, 0.498565, 0.6963417, 1.370244", \
-            "0.03340115, 0.04845538, 0.06814535, 0.108252, 0.1421617, 0.1907602, 0.260149, 0.3588136, 0.4986181, 0.6963542, 1.370255", \
-            "0.0340096, 0.04897593, 0.0685929, 0.1085709, 0.1424138, 0.1909641, 0.2603173, 0.35893, 0.498712, 0.6964213, 1.370258", \
-            "0.03488695, 0.04970854, 0.06920135, 0.1090428, 0.1428221, 0.191277, 0.2605253, 0.3590762, 0.4987985, 0.6964455, 1.370292", \
-            "0.03615195, 0.05073662, 0.07003116, 0.1096629, 0.1433448, 0.191711, 0.2608598, 0.3592969, 0.4989079, 0.6965142, 1.370291");
+            "0.03239097, 0.04802215, 0.068765, 0.1114365, 0.1477916, 0.2001353, 0.2751999, 0.3824016, 0.5350455, 0.7520041, 1.497864", \
+            "0.03239057, 0.04802264, 0.06876484, 0.1114348, 0.1477907, 0.200134, 0.2751988, 0.3824036, 0.5350422, 0.7520129, 1.497873", \
+            "0.03239116, 0.04802375, 0.06876579, 0.1114353, 0.1477915, 0.2001363, 0.2752014, 0.3823992, 0.5350401, 0.7520107, 1.497874", \
+            "0.03239539, 0.04802752, 0.06876839, 0.1114392, 0.1477941, 0.2001362, 0.2752014, 0.3824045, 0.5350446, 0.7520051, 1.497873", \
+            "0.03240702, 0.04803717, 0.06877735, 0.1114439, 0.1477973, 0.2001414, 0.2752032, 0.3824052, 0.5350426, 0.7520122, 1.497868", \
+            "0.03256319, 0.04817201, 0.06888774, 0.1115164, 0.1478463, 0.2001708, 0.2752182, 0.3824111, 0.5350431, 0.752012, 1.497851", \
+            "0.03299552, 0.04856161, 0.06920943, 0.1117296, 0.1479994, 0.2002663, 0.2752692, 0.3824318, 0.5350537, 0.752015, 1.497852", \
+            "0.03340115, 0.04890545, 0.06951043, 0.1120191, 0.1482638, 0.2004807, 0.2754332, 0.3825318, 0.5350837, 0.7520199, 1.497853", \
+            "0.0340096, 0.04942335, 0.06995566, 0.1123311, 0.1485037, 0.2006845, 0.2755874, 0.3826393, 0.5351756, 0.7520876, 1.497858", \
+            "0.03488695, 0.05015335, 0.07055803, 0.1127942, 0.1489012, 0.2009785, 0.2757782, 0.3827814, 0.5352429, 0.7521102, 1.497894", \
+            "0.03615195, 0.0511759, 0.0713766, 0.113401, 0.1494132, 0.2013965, 0.2760989, 0.3829773, 0.5353559, 0.7521482, 1.497907");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001988177, 0.003964583, 0.007905694, 0.01116378, 0.01576458, 0.02226147, 0.03143584, 0.04439114, 0.06268556, 0.125");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.02913533, 0.03872803, 0.0500265, 0.07106223, 0.08803539, 0.1119969, 0.1462456, 0.1955311, 0.2664867, 0.3682161, 0.7187439", \
-            "0.02913531, 0.0387283, 0.05002624, 0.07106237, 0.08803404, 0.1119975, 0.1462425, 0.1955319, 0.2665031, 0.3682107, 0.7187494", \
-            "0.02913462, 0.03872899, 0.05002612, 0.07106508, 0.08803241, 0.1119946, 0.1462424, 0.1955341, 0.266502, 0.3682225, 0.7187385", \
-            "0.02913513, 0.03873111, 0.05003153, 0.0710664, 0.08803333, 0.111997, 0.1462461, 0.1955321, 0.2665001, 0.3682235, 0.718739", \
-            "0.02913925, 0.03874163, 0.05004448, 0.07107936, 0.08804228, 0.1120039, 0.1462449, 0.1955342, 0.2665035, 0.3682054, 0.7187231", \
-            "0.02933559, 0.03894386, 0.05023353, 0.0712187, 0.08815538, 0.1120826, 0.1463017, 0.1955583, 0.2665194, 0.3682286, 0.7187345", \
-            "0.02935289, 0.03897036, 0.05027925, 0.07129985, 0.08826526, 0.1121977, 0.146409, 0.195652, 0.2665742, 0.3682575, 0.7187482", \
-            "0.02940686, 0.03903023, 0.05034348, 0.07136213, 0.08830184, 0.1122278, 0.1464288, 0.1956842, 0.2666048, 0.3682957, 0.7187317", \
-            "0.02949753, 0.03912705, 0.05044276, 0.07145456, 0.08839074, 0.1122991, 0.1464874, 0.1957081, 0.2666125, 0.3683096, 0.7187812", \
-            "0.02965709, 0.03929015, 0.05060263, 0.07160047, 0.08851547, 0.1124115, 0.1465699, 0.1957675, 0.2666596, 0.3683093, 0.7187639", \
-            "0.02994148, 0.03956777, 0.05086547, 0.07182896, 0.08872369, 0.1125808, 0.146707, 0.1958672, 0.2667141, 0.3683315, 0.7187838");
+            "0.02913533, 0.03899957, 0.05077744, 0.07297053, 0.09105522, 0.1167789, 0.1538232, 0.2074933, 0.2851724, 0.3970199, 0.7853096", \
+            "0.02913531, 0.03899974, 0.050776, 0.07297211, 0.09105278, 0.1167844, 0.153828, 0.2074948, 0.2851675, 0.3970163, 0.7853139", \
+            "0.02913462, 0.03899965, 0.05077789, 0.07297091, 0.0910561, 0.1167851, 0.1538279, 0.2074919, 0.2851675, 0.3970279, 0.7853099", \
+            "0.02913513, 0.03900222, 0.05078193, 0.07297479, 0.09105527, 0.1167825, 0.1538288, 0.207495, 0.2851727, 0.397016, 0.7853156", \
+            "0.02913925, 0.03901264, 0.05079703, 0.07298605, 0.09106261, 0.1167905, 0.1538313, 0.2074886, 0.2851651, 0.3970119, 0.785314", \
+            "0.02933559, 0.03921562, 0.05098429, 0.07312112, 0.09117088, 0.1168647, 0.1538803, 0.2075134, 0.2851877, 0.3970299, 0.7853058", \
+            "0.02935289, 0.03924256, 0.05103041, 0.07321035, 0.09128234, 0.1169813, 0.1539791, 0.2075986, 0.2852328, 0.3970495, 0.7853036", \
+            "0.02940686, 0.03930082, 0.05109479, 0.0732663, 0.09132043, 0.1170067, 0.1540123, 0.2076372, 0.2852733, 0.3970934, 0.7853149", \
+            "0.02949753, 0.03940084, 0.05119448, 0.07335913, 0.0913982, 0.1170767, 0.1540563, 0.2076509, 0.2852849, 0.3971033, 0.7853335", \
+            "0.02965709, 0.03956273, 0.05135352, 0.07350134, 0.09153039, 0.1171814, 0.1541422, 0.2077124, 0.2853144, 0.3970985, 0.7853485", \
+            "0.02994148, 0.03983995, 0.05161423, 0.07372519, 0.09172677, 0.1173508, 0.1542675, 0.207804, 0.2853695, 0.3971352, 0.7853346");
         }
       }
     }

@@ -1,5 +1,5 @@
 /* Agwire: re-characterised from the project's own ngspice runs. */
-library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
+library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
   technology ("cmos");
   delay_model : "table_lookup";
   time_unit : "1ns";
@@ -8,6 +8,14 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
   pulling_resistance_unit : "1kohm";
   leakage_power_unit : "1nW";
   capacitive_load_unit (1, "pf");
+  revision : "0.1.0";
+  default_cell_leakage_power : 0.0000000000;
+  default_fanout_load : 1.0000000000;
+  default_inout_pin_cap : 0.0000000000;
+  default_input_pin_cap : 0.0000000000;
+  default_max_transition : 1.5000000000;
+  default_output_pin_cap : 0.0000000000;
+  in_place_swap_mode : "match_footprint";
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -66,6 +74,7 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
   }
   cell ("sky130_fd_sc_hd__lpflow_isobufsrc_1") {
     area : 6.256;
+    cell_footprint : "sky130_fd_sc_hd__isobufsrc";
     is_isolation_cell : "true";
     driver_waveform_rise : "ramp";
     driver_waveform_fall : "ramp";
@@ -129,150 +138,149 @@ library ("sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60") {
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.06;
+      max_capacitance : 0.0602;
+      max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       power_down_function : "(!VPWR+VGND)";
       timing () {
+        /* simulated at SLEEP=0 */
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        when : "!SLEEP";
-        sdf_cond : "SLEEP == 1'b0";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.0935482, 0.1140856, 0.1374674, 0.178965, 0.2106385, 0.2530394, 0.3099469, 0.3864473, 0.4893864, 0.6281008, 1.067118", \
-            "0.09975613, 0.1202373, 0.1435986, 0.1851275, 0.2168393, 0.2592879, 0.3162264, 0.3927442, 0.4957175, 0.6344243, 1.073623", \
-            "0.1085511, 0.1288791, 0.152152, 0.1936657, 0.2254172, 0.2679365, 0.3249658, 0.4015839, 0.5046525, 0.6434705, 1.082753", \
-            "0.1244045, 0.1445582, 0.1677354, 0.2092235, 0.2410148, 0.2836156, 0.3407608, 0.4175097, 0.5206925, 0.6595892, 1.098648", \
-            "0.1491263, 0.1690854, 0.1921056, 0.2334676, 0.2652356, 0.307854, 0.3650638, 0.4419237, 0.5452638, 0.6843305, 1.123978", \
-            "0.1817646, 0.2016525, 0.2246011, 0.2659437, 0.2976332, 0.3401648, 0.3973323, 0.4742009, 0.5775994, 0.7167599, 1.15663", \
-            "0.2019055, 0.2217552, 0.2445831, 0.2857346, 0.3174399, 0.3600625, 0.4172041, 0.4940286, 0.5974118, 0.736587, 1.176538", \
-            "0.2241719, 0.2440988, 0.2668261, 0.3077819, 0.3393786, 0.3818874, 0.439079, 0.5160075, 0.6193396, 0.7584915, 1.198478", \
-            "0.2485817, 0.2688227, 0.2915191, 0.3322622, 0.3637262, 0.406105, 0.4631741, 0.5400187, 0.643488, 0.7826602, 1.222616", \
-            "0.2743511, 0.2953847, 0.318238, 0.3587991, 0.3901009, 0.4323134, 0.4892255, 0.5659283, 0.6692728, 0.8085068, 1.248532", \
-            "0.2992625, 0.3218766, 0.3453059, 0.385858, 0.416986, 0.4589948, 0.5157107, 0.5922331, 0.6954188, 0.8345151, 1.274688");
+            "0.0935482, 0.1141095, 0.1375315, 0.1791169, 0.2108674, 0.2533802, 0.3104497, 0.3871859, 0.4904624, 0.629665, 1.070366", \
+            "0.09975613, 0.1202612, 0.1436627, 0.1852796, 0.2170684, 0.2596288, 0.31673, 0.3934829, 0.4967946, 0.6359885, 1.076871", \
+            "0.1085511, 0.1289029, 0.152216, 0.1938179, 0.2256465, 0.2682779, 0.3254701, 0.402323, 0.5057307, 0.645035, 1.086005", \
+            "0.1244045, 0.1445819, 0.1677992, 0.2093759, 0.2412446, 0.2839577, 0.341266, 0.4182539, 0.5217717, 0.6611575, 1.10189", \
+            "0.1491263, 0.1691088, 0.1921691, 0.2336198, 0.2654653, 0.3081963, 0.3655698, 0.4426651, 0.5463446, 0.6858979, 1.127231", \
+            "0.1817646, 0.2016759, 0.2246645, 0.2660959, 0.2978625, 0.3405066, 0.397838, 0.4749426, 0.5786809, 0.718328, 1.159883", \
+            "0.2019055, 0.2217785, 0.2446461, 0.2858863, 0.3176694, 0.3604059, 0.417709, 0.4947701, 0.5984926, 0.7381551, 1.179791", \
+            "0.2241719, 0.2441219, 0.2668889, 0.3079327, 0.3396071, 0.3822291, 0.4395853, 0.5167487, 0.620421, 0.7600609, 1.201732", \
+            "0.2485817, 0.2688459, 0.2915814, 0.3324126, 0.3639538, 0.4064456, 0.4636793, 0.5407607, 0.6445699, 0.7842271, 1.225871", \
+            "0.2743511, 0.2954084, 0.3183004, 0.3589484, 0.390328, 0.4326528, 0.4897302, 0.566669, 0.6703549, 0.8100759, 1.251786", \
+            "0.2992625, 0.3219014, 0.3453689, 0.3860066, 0.4172117, 0.4593329, 0.5162133, 0.5929739, 0.6964996, 0.836084, 1.27794");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.1287946, 0.1384352, 0.1479762, 0.1628324, 0.1731304, 0.1860894, 0.2025662, 0.2237628, 0.251432, 0.2879184, 0.4020818", \
-            "0.1344914, 0.1441413, 0.1536933, 0.168565, 0.1788694, 0.1918323, 0.2083042, 0.2294986, 0.2571398, 0.2936532, 0.4077575", \
-            "0.1437833, 0.1534162, 0.1629614, 0.1778323, 0.1881401, 0.2011072, 0.2175841, 0.2387831, 0.2664261, 0.3029271, 0.416971", \
-            "0.1623821, 0.1719847, 0.1815156, 0.196385, 0.2066976, 0.2196725, 0.2361599, 0.2573712, 0.28503, 0.321547, 0.4356161", \
-            "0.198692, 0.2082599, 0.2177843, 0.2326764, 0.2430135, 0.2560189, 0.272539, 0.293784, 0.321475, 0.3580336, 0.472218", \
-            "0.2639777, 0.2738109, 0.2835177, 0.2986271, 0.3090817, 0.322203, 0.3388302, 0.3601665, 0.3879287, 0.4245319, 0.5387553", \
-            "0.3085859, 0.3191432, 0.3294806, 0.345387, 0.3562743, 0.3698003, 0.3867261, 0.408263, 0.4361432, 0.4727986, 0.5870494", \
-            "0.3607123, 0.3721625, 0.3832388, 0.4000674, 0.4114681, 0.4255478, 0.4430954, 0.4652584, 0.4937159, 0.5307031, 0.6449972", \
-            "0.4222454, 0.4348438, 0.4469028, 0.4649484, 0.477014, 0.4917772, 0.5099948, 0.5327763, 0.5617372, 0.5992431, 0.7144677", \
-            "0.4947538, 0.5087363, 0.5220441, 0.5417045, 0.5546517, 0.5703036, 0.5893981, 0.6130025, 0.6426727, 0.680698, 0.7964039", \
-            "0.5779707, 0.5934992, 0.6082498, 0.629894, 0.6439766, 0.6607852, 0.6810071, 0.7056661, 0.7362721, 0.77504, 0.8913877");
+            "0.1287946, 0.1384456, 0.1480008, 0.1628834, 0.1732026, 0.1861905, 0.2027086, 0.2239642, 0.2517182, 0.2883288, 0.4029237", \
+            "0.1344914, 0.1441517, 0.153718, 0.168616, 0.1789416, 0.1919335, 0.2084465, 0.2296994, 0.257425, 0.2940622, 0.4086", \
+            "0.1437833, 0.1534266, 0.1629862, 0.1778834, 0.1882122, 0.2012084, 0.2177265, 0.2389844, 0.2667123, 0.303335, 0.417814", \
+            "0.1623821, 0.171995, 0.1815403, 0.1964361, 0.2067697, 0.2197739, 0.2363024, 0.2575726, 0.2853158, 0.3219565, 0.4364579", \
+            "0.198692, 0.2082702, 0.2178091, 0.2327277, 0.2430859, 0.2561204, 0.2726818, 0.2939855, 0.3217618, 0.3584433, 0.4730605", \
+            "0.2639777, 0.2738216, 0.2835428, 0.2986791, 0.3091548, 0.3223053, 0.3389737, 0.3603687, 0.3882154, 0.4249416, 0.5395984", \
+            "0.3085859, 0.3191546, 0.3295077, 0.3454417, 0.3563508, 0.369905, 0.3868715, 0.4084666, 0.4364309, 0.4732086, 0.5878928", \
+            "0.3607123, 0.3721746, 0.3832667, 0.4001242, 0.4115473, 0.4256575, 0.443245, 0.4654669, 0.4940081, 0.5311149, 0.6458402", \
+            "0.4222454, 0.4348573, 0.4469339, 0.46501, 0.4770978, 0.4918895, 0.5101501, 0.5329892, 0.5620338, 0.5996582, 0.7153118", \
+            "0.4947538, 0.5087513, 0.5220784, 0.5417699, 0.5547411, 0.5704226, 0.5895615, 0.6132219, 0.6429743, 0.6811199, 0.7972535", \
+            "0.5779707, 0.5935158, 0.6082877, 0.6299659, 0.6440743, 0.6609136, 0.6811751, 0.7058932, 0.7365819, 0.7754666, 0.8922332");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.06058185, 0.08681372, 0.1175608, 0.1733722, 0.2165392, 0.2747219, 0.3531577, 0.4589197, 0.6015366, 0.7938679, 1.403133", \
-            "0.06058236, 0.08681527, 0.1175608, 0.1733738, 0.216542, 0.2747224, 0.3531596, 0.458915, 0.6015306, 0.7938655, 1.403132", \
-            "0.06058845, 0.08681623, 0.1175613, 0.1733731, 0.2165398, 0.2747215, 0.3531603, 0.4589203, 0.6015344, 0.7938701, 1.403122", \
-            "0.06061784, 0.0868245, 0.1175629, 0.1733717, 0.2165397, 0.2747213, 0.3531602, 0.458916, 0.6015348, 0.7938659, 1.403134", \
-            "0.06124541, 0.08713839, 0.1176798, 0.1733818, 0.2165399, 0.2747234, 0.353156, 0.458919, 0.6015287, 0.7938594, 1.403127", \
-            "0.06269081, 0.08814351, 0.118565, 0.1739741, 0.2169897, 0.2750343, 0.3533271, 0.4589292, 0.6015349, 0.7938688, 1.403119", \
-            "0.06414113, 0.08899252, 0.1189999, 0.1744273, 0.2173767, 0.2753825, 0.3536527, 0.4592442, 0.6016781, 0.7938693, 1.403124", \
-            "0.06653095, 0.09046695, 0.1198761, 0.174768, 0.2177066, 0.2757889, 0.354023, 0.4595902, 0.6020067, 0.7941384, 1.403121", \
-            "0.07041106, 0.09305349, 0.1214803, 0.1755216, 0.2181767, 0.2760763, 0.3543758, 0.4599839, 0.6023829, 0.7944916, 1.403294", \
-            "0.07628235, 0.09747651, 0.124424, 0.1769771, 0.2190889, 0.2766284, 0.3547305, 0.4603261, 0.6028157, 0.7948955, 1.403649", \
-            "0.08426055, 0.1043012, 0.1294922, 0.1797284, 0.2208514, 0.2776802, 0.3553648, 0.4607532, 0.6031527, 0.7953579, 1.404034");
+            "0.06058185, 0.08684493, 0.117646, 0.173578, 0.2168519, 0.2751908, 0.3538531, 0.4599418, 0.6030296, 0.7960367, 1.407642", \
+            "0.06058236, 0.08684639, 0.1176461, 0.1735799, 0.2168548, 0.2751904, 0.3538547, 0.4599367, 0.6030229, 0.7960354, 1.407642", \
+            "0.06058845, 0.08684726, 0.1176465, 0.1735794, 0.2168523, 0.2751902, 0.3538553, 0.4599422, 0.6030271, 0.7960392, 1.407632", \
+            "0.06061784, 0.08685555, 0.1176481, 0.1735778, 0.2168527, 0.2751895, 0.353855, 0.459938, 0.603028, 0.7960355, 1.407644", \
+            "0.06124541, 0.08716927, 0.1177645, 0.1735879, 0.2168525, 0.2751916, 0.3538512, 0.4599407, 0.6030219, 0.7960284, 1.407637", \
+            "0.06269081, 0.08817411, 0.1186489, 0.1741794, 0.2173008, 0.2755007, 0.3540212, 0.4599497, 0.6030285, 0.7960388, 1.407631", \
+            "0.06414113, 0.08902221, 0.1190843, 0.1746328, 0.2176896, 0.2758484, 0.3543464, 0.4602635, 0.6031674, 0.7960396, 1.407631", \
+            "0.06653095, 0.09049623, 0.1199584, 0.1749717, 0.2180172, 0.2762562, 0.3547173, 0.4606084, 0.6035002, 0.7963024, 1.407636", \
+            "0.07041106, 0.09308121, 0.1215609, 0.1757237, 0.2184859, 0.2765434, 0.3550685, 0.461007, 0.603869, 0.7966566, 1.4078", \
+            "0.07628235, 0.09750265, 0.1245016, 0.1771759, 0.2193954, 0.2770938, 0.3554249, 0.4613463, 0.6043015, 0.797054, 1.408152", \
+            "0.08426055, 0.1043257, 0.1295656, 0.1799213, 0.2211538, 0.2781432, 0.3560544, 0.4617689, 0.6046475, 0.7975267, 1.408531");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.03038104, 0.03731405, 0.04495727, 0.05822361, 0.06826016, 0.08166527, 0.09975483, 0.12432, 0.1579439, 0.2040025, 0.3528163", \
-            "0.03038022, 0.03731344, 0.04495508, 0.05822324, 0.0682587, 0.0816635, 0.09976006, 0.1243378, 0.1579454, 0.203974, 0.3527695", \
-            "0.03039072, 0.03732698, 0.04496104, 0.05822888, 0.06826387, 0.08166241, 0.09976134, 0.1243245, 0.1579224, 0.2040024, 0.3527974", \
-            "0.03042784, 0.0373734, 0.04500613, 0.05826614, 0.06828672, 0.0816947, 0.09976742, 0.1243325, 0.1579298, 0.2039886, 0.3527819", \
-            "0.03057152, 0.03753405, 0.04515993, 0.05839157, 0.06838682, 0.08175829, 0.09981369, 0.1243802, 0.1579797, 0.2039777, 0.3528254", \
-            "0.0331146, 0.03967159, 0.04693423, 0.05968849, 0.0694581, 0.08261202, 0.100462, 0.1248326, 0.1582746, 0.204196, 0.3528494", \
-            "0.03714256, 0.04372321, 0.05092, 0.06342428, 0.07287013, 0.08558881, 0.102918, 0.1267198, 0.1595432, 0.2049859, 0.3530681", \
-            "0.04222476, 0.0488204, 0.05592845, 0.06823902, 0.07759359, 0.09019657, 0.1073261, 0.1307001, 0.1629177, 0.2075178, 0.3540466", \
-            "0.04864825, 0.05541553, 0.06249496, 0.07455904, 0.08367842, 0.09593765, 0.1126412, 0.1355883, 0.1673811, 0.2115204, 0.3563605", \
-            "0.05650839, 0.06365472, 0.07088556, 0.08281353, 0.0916924, 0.1035749, 0.1197355, 0.1419739, 0.1729061, 0.2160686, 0.3596333", \
-            "0.0656315, 0.07332519, 0.08093832, 0.09301688, 0.1017462, 0.1132872, 0.1288874, 0.1503151, 0.1802122, 0.2221344, 0.3631563");
+            "0.03038104, 0.03732154, 0.04497846, 0.05827444, 0.06833221, 0.08177829, 0.09991976, 0.1245635, 0.1582935, 0.2045236, 0.3539303", \
+            "0.03038022, 0.03732073, 0.04497519, 0.0582682, 0.06832943, 0.08177585, 0.09991937, 0.1245708, 0.158305, 0.2045043, 0.3538887", \
+            "0.03039072, 0.03733464, 0.04498115, 0.05827961, 0.06833517, 0.08177205, 0.09992063, 0.1245699, 0.1582817, 0.2045256, 0.3539013", \
+            "0.03042784, 0.03738109, 0.04502742, 0.05831185, 0.06836136, 0.08179986, 0.09992744, 0.1245767, 0.158288, 0.2045067, 0.3538987", \
+            "0.03057152, 0.03754194, 0.04518131, 0.05844011, 0.06845815, 0.08186475, 0.09997668, 0.124621, 0.1583338, 0.2044977, 0.3539366", \
+            "0.0331146, 0.03967862, 0.04695478, 0.05973525, 0.06952878, 0.08271785, 0.1006206, 0.1250694, 0.158627, 0.2047176, 0.3539585", \
+            "0.03714256, 0.04373166, 0.05094022, 0.06346667, 0.07293607, 0.08569498, 0.1030764, 0.1269521, 0.1598931, 0.2055047, 0.3541771", \
+            "0.04222476, 0.0488282, 0.05594767, 0.0682829, 0.07765844, 0.09030128, 0.1074796, 0.1309396, 0.1632667, 0.2080263, 0.3551444", \
+            "0.04864825, 0.05542262, 0.0625124, 0.07459601, 0.08373955, 0.0960476, 0.1127851, 0.1358185, 0.1677245, 0.2120332, 0.3574528", \
+            "0.05650839, 0.06366129, 0.07090584, 0.08285387, 0.09175723, 0.1036817, 0.1198928, 0.1422127, 0.1732186, 0.2165731, 0.3607256", \
+            "0.0656315, 0.07333397, 0.0809568, 0.09305772, 0.1018095, 0.1133832, 0.1290182, 0.1505284, 0.1805028, 0.2225899, 0.3642544");
         }
       }
       timing () {
+        /* simulated at A=1 */
         related_pin : "SLEEP";
         timing_sense : negative_unate;
         timing_type : combinational;
-        when : "A";
-        sdf_cond : "A == 1'b1";
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.07117477, 0.09121488, 0.1140849, 0.1549829, 0.1863854, 0.2285681, 0.2853047, 0.3616801, 0.4645696, 0.6032451, 1.042319", \
-            "0.07671955, 0.0968398, 0.1198927, 0.1610928, 0.1926741, 0.235036, 0.291939, 0.368472, 0.4714955, 0.6102749, 1.049462", \
-            "0.08525449, 0.1052516, 0.1282808, 0.1695723, 0.2012538, 0.2437468, 0.3007983, 0.3774858, 0.480657, 0.6195796, 1.058947", \
-            "0.1006902, 0.1205597, 0.14347, 0.1846738, 0.2163578, 0.2589008, 0.3160484, 0.3928661, 0.49619, 0.6352651, 1.074988", \
-            "0.126962, 0.1487852, 0.1718097, 0.2129139, 0.2445366, 0.2870331, 0.3441722, 0.42103, 0.524444, 0.6636479, 1.103649", \
-            "0.1633905, 0.1910699, 0.2194062, 0.2648423, 0.296713, 0.3392367, 0.3963742, 0.4732271, 0.5766597, 0.7159246, 1.156178", \
-            "0.1868316, 0.2188694, 0.2510209, 0.3017214, 0.3369976, 0.3809581, 0.4382052, 0.5151185, 0.618585, 0.7578771, 1.198228", \
-            "0.2133976, 0.2511377, 0.2883261, 0.3457871, 0.3851507, 0.4339526, 0.4946247, 0.5718031, 0.6753913, 0.814759, 1.255225", \
-            "0.2439107, 0.2887204, 0.3324798, 0.3988728, 0.4435839, 0.4983563, 0.5656907, 0.648928, 0.7534858, 0.8930601, 1.333748", \
-            "0.2796781, 0.3326404, 0.3844092, 0.4622991, 0.5140111, 0.5765628, 0.6524846, 0.7451501, 0.8590557, 1.000956, 1.44217", \
-            "0.3217992, 0.3834838, 0.4441637, 0.5356007, 0.5959786, 0.6683309, 0.7550779, 0.8595997, 0.9864483, 1.141709, 1.587674");
+            "0.07117477, 0.09123826, 0.1141478, 0.1551332, 0.1866125, 0.2289073, 0.2858068, 0.3624177, 0.4656458, 0.6048091, 1.045568", \
+            "0.07671955, 0.09686334, 0.1199561, 0.1612441, 0.1929024, 0.2353764, 0.2924424, 0.3692108, 0.4725733, 0.6118397, 1.052712", \
+            "0.08525449, 0.1052751, 0.1283442, 0.1697241, 0.2014828, 0.2440882, 0.301303, 0.3782258, 0.4817359, 0.6211457, 1.062193", \
+            "0.1006902, 0.120583, 0.1435332, 0.1848254, 0.216587, 0.2592427, 0.3165539, 0.3936073, 0.4972706, 0.6368325, 1.078241", \
+            "0.126962, 0.1488091, 0.1718728, 0.2130652, 0.2447655, 0.2873745, 0.3446778, 0.4217718, 0.5255257, 0.6652167, 1.106903", \
+            "0.1633905, 0.1911004, 0.2194806, 0.2649979, 0.2969421, 0.3395786, 0.3968798, 0.473969, 0.5777418, 0.7174942, 1.159433", \
+            "0.1868316, 0.2189042, 0.2511046, 0.3018965, 0.3372444, 0.3813013, 0.4387112, 0.5158604, 0.6196666, 0.7594467, 1.201484", \
+            "0.2133976, 0.2511785, 0.2884221, 0.3459835, 0.3854246, 0.4343303, 0.4951377, 0.5725469, 0.6764735, 0.8163302, 1.258482", \
+            "0.2439107, 0.2887686, 0.332592, 0.3990974, 0.4438932, 0.4987777, 0.5662621, 0.6497008, 0.7545706, 0.8946316, 1.337007", \
+            "0.2796781, 0.3326975, 0.3845416, 0.4625604, 0.5143666, 0.5770412, 0.6531249, 0.7460051, 0.8601989, 1.002532, 1.445428", \
+            "0.3217992, 0.3835505, 0.4443192, 0.5359067, 0.5963918, 0.6688808, 0.7558046, 0.8605583, 0.9877131, 1.143385, 1.590936");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.02331051, 0.02879053, 0.03493542, 0.04574766, 0.05396199, 0.06492351, 0.07960418, 0.09929262, 0.1257192, 0.1612934, 0.27377", \
-            "0.0295945, 0.03506075, 0.04121623, 0.05205412, 0.06028205, 0.07126126, 0.08594643, 0.1056324, 0.1320796, 0.1676483, 0.280061", \
-            "0.03914137, 0.04439553, 0.05046936, 0.0612886, 0.0695236, 0.08051297, 0.09521079, 0.1149104, 0.1413588, 0.1769287, 0.2893251", \
-            "0.05346862, 0.06060893, 0.06777372, 0.07883638, 0.08699665, 0.09795794, 0.1126491, 0.1323514, 0.158812, 0.1943906, 0.3068033", \
-            "0.07249506, 0.08253571, 0.09262297, 0.1081103, 0.1184657, 0.1309327, 0.1458987, 0.1655108, 0.1919263, 0.227479, 0.3398703", \
-            "0.09636996, 0.1105067, 0.1247544, 0.146638, 0.161248, 0.1787888, 0.1996739, 0.2243789, 0.2534612, 0.2889939, 0.4011599", \
-            "0.1103144, 0.1271612, 0.1441604, 0.1702914, 0.1877327, 0.2086558, 0.2335397, 0.2629233, 0.2974391, 0.3378415, 0.4503802", \
-            "0.1250411, 0.1451099, 0.1653793, 0.1965567, 0.2173636, 0.2423148, 0.2719582, 0.306921, 0.3479159, 0.3957992, 0.5172709", \
-            "0.1403138, 0.1642669, 0.1884885, 0.2257621, 0.2506433, 0.280465, 0.3158779, 0.3575961, 0.4064419, 0.4633777, 0.6063252", \
-            "0.1553516, 0.1839798, 0.2129709, 0.2576199, 0.2874289, 0.3231576, 0.3655654, 0.4154838, 0.473867, 0.5418103, 0.7118551", \
-            "0.1685922, 0.2026633, 0.2372281, 0.2905334, 0.3261448, 0.3688332, 0.4194917, 0.4790996, 0.5487446, 0.6296955, 0.8317661");
+            "0.02331051, 0.02879686, 0.03495221, 0.04578706, 0.05402136, 0.06501299, 0.07973348, 0.09948267, 0.1259947, 0.1616948, 0.2746017", \
+            "0.0295945, 0.03506708, 0.04123304, 0.05209367, 0.06034142, 0.07134923, 0.08607606, 0.1058225, 0.132356, 0.1680493, 0.280891", \
+            "0.03914137, 0.04440171, 0.05048605, 0.06132816, 0.06958298, 0.08060103, 0.09534055, 0.1151002, 0.1416359, 0.1773289, 0.2901578", \
+            "0.05346862, 0.06061676, 0.06779253, 0.07887533, 0.0870557, 0.09804593, 0.112779, 0.132541, 0.1590886, 0.1947912, 0.3076344", \
+            "0.07249506, 0.08254665, 0.09264872, 0.1081614, 0.1185367, 0.1310272, 0.1460275, 0.1657002, 0.1922027, 0.2278799, 0.3407019", \
+            "0.09636996, 0.1105222, 0.1247908, 0.1467118, 0.1613486, 0.1789229, 0.1998493, 0.2246041, 0.2537469, 0.2893931, 0.4019894", \
+            "0.1103144, 0.1271797, 0.1442045, 0.1703798, 0.1878525, 0.2088141, 0.2337436, 0.2631875, 0.2977752, 0.3382639, 0.4512098", \
+            "0.1250411, 0.1451319, 0.1654317, 0.1966612, 0.217507, 0.2425034, 0.2722046, 0.3072358, 0.3483185, 0.396306, 0.5180961", \
+            "0.1403138, 0.1642934, 0.1885512, 0.225888, 0.2508131, 0.2806906, 0.3161712, 0.357974, 0.4069203, 0.4639751, 0.6072473", \
+            "0.1553516, 0.1840114, 0.2130459, 0.2577704, 0.2876348, 0.3234285, 0.3659165, 0.4159336, 0.4744371, 0.5425188, 0.7129393", \
+            "0.1685922, 0.2027007, 0.2373179, 0.2907131, 0.3263897, 0.3691566, 0.4199132, 0.4796347, 0.5494257, 0.6305443, 0.8330598");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.06055563, 0.08681428, 0.1175618, 0.1733724, 0.2165402, 0.2747242, 0.3531574, 0.4589205, 0.6015364, 0.7938647, 1.403132", \
-            "0.06057692, 0.08682074, 0.1175628, 0.1733743, 0.2165421, 0.2747212, 0.3531582, 0.458915, 0.6015365, 0.7938691, 1.40313", \
-            "0.06062837, 0.08683702, 0.1175679, 0.1733744, 0.2165412, 0.274723, 0.3531597, 0.4589202, 0.6015351, 0.7938588, 1.403116", \
-            "0.0614419, 0.08707363, 0.1176309, 0.1733803, 0.2165419, 0.2747243, 0.3531602, 0.4589181, 0.6015312, 0.7938683, 1.403135", \
-            "0.07041087, 0.09311329, 0.1211396, 0.1741369, 0.216663, 0.2747334, 0.3531598, 0.4589204, 0.6015306, 0.7938585, 1.403135", \
-            "0.09234794, 0.1146403, 0.1389928, 0.1865769, 0.2255035, 0.2797033, 0.3548776, 0.4589815, 0.6015314, 0.7938659, 1.403116", \
-            "0.1088696, 0.1319459, 0.1577508, 0.2022803, 0.2386185, 0.2900236, 0.3621017, 0.4625645, 0.6018658, 0.7938698, 1.403134", \
-            "0.1304238, 0.1547806, 0.1816368, 0.227896, 0.2619593, 0.3095051, 0.3775223, 0.4735597, 0.6079993, 0.7949411, 1.403133", \
-            "0.1580489, 0.1844983, 0.2131216, 0.261506, 0.2971638, 0.3438139, 0.4062582, 0.4964178, 0.6245182, 0.8045653, 1.403135", \
-            "0.1922774, 0.2219265, 0.2534326, 0.3054205, 0.3429936, 0.3915675, 0.4547888, 0.5382251, 0.6579582, 0.8290095, 1.407414", \
-            "0.232336, 0.2663062, 0.3020057, 0.3596199, 0.4003165, 0.4520338, 0.5182965, 0.604011, 0.7162176, 0.8758668, 1.428703");
+            "0.06055563, 0.08684541, 0.1176469, 0.1735783, 0.2168528, 0.2751927, 0.3538526, 0.4599423, 0.6030293, 0.7960343, 1.407641", \
+            "0.06057692, 0.08685185, 0.1176481, 0.1735804, 0.2168549, 0.2751898, 0.3538534, 0.4599371, 0.6030295, 0.7960382, 1.407639", \
+            "0.06062837, 0.0868681, 0.1176531, 0.1735806, 0.2168539, 0.2751915, 0.3538547, 0.4599421, 0.6030282, 0.7960278, 1.407626", \
+            "0.0614419, 0.0871044, 0.1177158, 0.1735864, 0.2168546, 0.2751926, 0.3538551, 0.4599399, 0.6030242, 0.7960376, 1.407644", \
+            "0.07041087, 0.09314098, 0.1212187, 0.1743368, 0.2169738, 0.2752019, 0.353855, 0.4599422, 0.6030241, 0.7960285, 1.407644", \
+            "0.09234794, 0.1146664, 0.1390613, 0.1867587, 0.2257899, 0.280146, 0.3555533, 0.4600007, 0.6030257, 0.7960364, 1.407628", \
+            "0.1088696, 0.1319727, 0.1578214, 0.2024483, 0.2388894, 0.2904459, 0.3627506, 0.4635475, 0.6033388, 0.7960398, 1.407642", \
+            "0.1304238, 0.1548084, 0.18171, 0.2280623, 0.2622066, 0.3099007, 0.3781392, 0.4745037, 0.6094247, 0.7970758, 1.40764", \
+            "0.1580489, 0.1845283, 0.2131986, 0.2616798, 0.2974197, 0.3441777, 0.4068359, 0.497317, 0.6258883, 0.8066318, 1.407644", \
+            "0.1922774, 0.2219599, 0.2535164, 0.3056054, 0.3432611, 0.3919528, 0.4553376, 0.5390566, 0.6592509, 0.8309889, 1.411829", \
+            "0.232336, 0.2663443, 0.3020994, 0.3598207, 0.400603, 0.4524392, 0.5188705, 0.604818, 0.7174177, 0.8777315, 1.43297");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001654875, 0.003010669, 0.005477226, 0.007387703, 0.009964564, 0.01344024, 0.01812825, 0.02445146, 0.03298022, 0.06");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
           values ( \
-            "0.01879094, 0.02527009, 0.0327957, 0.04641183, 0.05694679, 0.07115912, 0.09033153, 0.1162313, 0.1511893, 0.1983262, 0.3478116", \
-            "0.01845936, 0.02504749, 0.03266902, 0.04635208, 0.05690716, 0.07113658, 0.09032901, 0.1162319, 0.1511905, 0.198363, 0.3478682", \
-            "0.02064068, 0.02622121, 0.03311172, 0.0462374, 0.05679018, 0.0710706, 0.09030039, 0.1162163, 0.1511758, 0.1983331, 0.3478733", \
-            "0.0285355, 0.03361144, 0.03901617, 0.05004408, 0.05923165, 0.07222423, 0.0904914, 0.116133, 0.1511658, 0.1983506, 0.3478488", \
-            "0.0413719, 0.04820444, 0.05504889, 0.0656498, 0.07294026, 0.08344654, 0.09884724, 0.1211521, 0.153138, 0.198517, 0.3478719", \
-            "0.06113842, 0.07057707, 0.07988723, 0.09408931, 0.1035988, 0.115114, 0.1289802, 0.1466412, 0.1728751, 0.211749, 0.3491899", \
-            "0.07502664, 0.08626195, 0.09726033, 0.1138933, 0.1249601, 0.1382849, 0.15428, 0.1734315, 0.1969446, 0.2313254, 0.3578691", \
-            "0.09220951, 0.1056367, 0.1186878, 0.1382687, 0.1512047, 0.1667085, 0.1852217, 0.2072763, 0.2335407, 0.265206, 0.3787869", \
-            "0.1138233, 0.1299842, 0.1455836, 0.168802, 0.1840351, 0.2021959, 0.2237706, 0.2493572, 0.2796671, 0.3156443, 0.4184115", \
-            "0.1410491, 0.1606429, 0.1794292, 0.2071695, 0.2252418, 0.2466785, 0.2720031, 0.3018712, 0.3371027, 0.3786686, 0.4861245", \
-            "0.1743918, 0.1981917, 0.2208793, 0.254133, 0.2756466, 0.3010293, 0.330858, 0.3658578, 0.4069153, 0.4551029, 0.5787482");
+            "0.01879094, 0.02527777, 0.03281654, 0.04646209, 0.05702313, 0.07127366, 0.09050186, 0.1164813, 0.1515567, 0.1988588, 0.348919", \
+            "0.01845936, 0.02505527, 0.03269, 0.04640252, 0.05698365, 0.07125114, 0.09049913, 0.1164823, 0.1515566, 0.1988951, 0.3489749", \
+            "0.02064068, 0.02622796, 0.03313109, 0.04628685, 0.05686682, 0.07118508, 0.0904705, 0.1164669, 0.1515415, 0.1988657, 0.34898", \
+            "0.0285355, 0.03361679, 0.03903226, 0.05008748, 0.05930006, 0.07233101, 0.09065942, 0.1163855, 0.1515323, 0.1988822, 0.3489567", \
+            "0.0413719, 0.04821175, 0.05506634, 0.06567925, 0.07299312, 0.08353527, 0.09898935, 0.1213773, 0.1534853, 0.199046, 0.3489779", \
+            "0.06113842, 0.07058711, 0.0799116, 0.09413636, 0.1036623, 0.1152009, 0.1291006, 0.146822, 0.1731696, 0.2122036, 0.3502577", \
+            "0.07502664, 0.08627409, 0.09728853, 0.113948, 0.125037, 0.1383888, 0.1544199, 0.1735989, 0.1971997, 0.2317294, 0.3588672", \
+            "0.09220951, 0.1056512, 0.1187211, 0.1383335, 0.1512928, 0.1668268, 0.1853776, 0.2074754, 0.2337905, 0.2655545, 0.3796965", \
+            "0.1138233, 0.1300015, 0.1456234, 0.1688793, 0.1841396, 0.2023331, 0.223952, 0.2495859, 0.2799716, 0.3159904, 0.4192233", \
+            "0.1410491, 0.1606638, 0.179477, 0.2072614, 0.2253653, 0.2468403, 0.2722104, 0.3021468, 0.3374519, 0.3791215, 0.4868352", \
+            "0.1743918, 0.1982171, 0.2209367, 0.2542431, 0.275793, 0.3012209, 0.3311033, 0.3661687, 0.4073151, 0.4556234, 0.5795715");
         }
       }
     }

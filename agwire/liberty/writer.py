@@ -1,26 +1,17 @@
-"""Write, read back and merge Liberty files.
-
-One file per cell and corner, `lib/<corner>/<cell>.lib`, in the kit header's
-units and thresholds.  `read_arc` reads a file back the way a timing tool
-does (its own units, its own index), so that every check runs on what the
-tools will see, not on our in-memory numbers.
-"""
+"""Write Liberty files and merge them: one file per cell and corner,
+`lib/<corner>/<cell>.lib`, in the kit header's units and thresholds."""
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .char import driver
-from .char.kit import Corner, Header, Kit, KitError, _si
-
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-class LibertyError(RuntimeError):
-    pass
+from ..char import driver
+from ..char.kit import Corner, Header, Kit
+from .. import __version__
+from ..arcs import LIBRARY
+from .reader import TABLES, LibertyError
 
 
 def _fmt(x: float) -> str:
@@ -29,6 +20,16 @@ def _fmt(x: float) -> str:
 
 def _row(v) -> str:
     return ", ".join(_fmt(x) for x in v)
+
+
+PREFIX = "agwire"      # every library name starts so: never the kit's name
+
+
+def library_name(corner: str, edge: str, cell: str | None = None) -> str:
+    """Our library's name: Agwire's, the cell (or the kit library's name for
+    a merged library), the corner and the input edge the tables were made
+    with, so that it never meets the kit's or another variant's."""
+    return f"{PREFIX}__{cell or LIBRARY}__{corner}__{edge}"
 
 
 def template_name(slews, loads) -> str:
@@ -87,7 +88,7 @@ def drive_text(drive: driver.Drive, ts: float) -> str:
 
 
 def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int,
-                drive: driver.Drive) -> str:
+                drive: driver.Drive, conventions: dict[str, str]) -> str:
     """The library header: the kit's units and thresholds, the corner, the
     input edges (drive_text), and the one table template (each table carries
     its own index_2, since loads run to each cell's own max_capacitance; the
@@ -113,6 +114,8 @@ def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int,
         f"  pulling_resistance_unit : \"{hdr.pulling_resistance_unit}\";\n"
         f"  leakage_power_unit : \"{hdr.leakage_power_unit}\";\n"
         f"  capacitive_load_unit ({_fmt(cv)}, \"{cu}\");\n"
+        f"  revision : \"{__version__}\";\n"
+        + "".join(f"  {k} : {v};\n" for k, v in conventions.items()) +
         f"{th}"
         f"  nom_process : 1;\n"
         f"  nom_temperature : {_fmt(corner.temperature)};\n"
@@ -148,7 +151,8 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
     tmpl = template_name(slews, loads)
     pg = kit.pg_pins(cell.name)
     out = [f"  cell (\"{cell.name}\") {{\n",
-           f"    area : {_fmt(kit.area(cell.name))};\n"]
+           f"    area : {_fmt(kit.area(cell.name))};\n",
+           f"    cell_footprint : \"{kit.footprint(cell.name)}\";\n"]
     out += _attrs(cell.extra, "    ")
     if cell.isolation:
         out.append('    is_isolation_cell : "true";\n')
@@ -184,13 +188,15 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
     out.append(f"    pin (\"{cell.output}\") {{\n"
                f"      direction : output;\n"
                f"      function : \"{cell.function}\";\n"
-               f"      max_capacitance : {_fmt(loads[-1] / cs)};\n")
+               f"      max_capacitance : {_fmt(loads[-1] / cs)};\n"
+               f"      max_transition : {_fmt(hdr.default_max_transition / ts)};\n")
     out += _attrs(related, "      ")
     out.append(f"      power_down_function : \"(!{cell.related_power_pin}+"
                f"{cell.related_ground_pin})\";\n")
     for arc in cell.arcs:
         res = char.arcs[arc.related].grid
         out.append(f"      timing () {{\n"
+                   f"        /* simulated at {arc.simulated_at} */\n"
                    f"        related_pin : \"{arc.related}\";\n"
                    f"        timing_sense : {arc.timing_sense};\n"
                    f"        timing_type : combinational;\n")
@@ -209,8 +215,8 @@ def text(char, kit: Kit) -> str:
     """One cell's Liberty file."""
     hdr = kit.header()
     cor = Corner.parse(char.corner)
-    return (header_text(f"{char.cell.name}__{char.corner}", cor, hdr, char.slews,
-                        len(char.loads), char.drive)
+    return (header_text(library_name(char.corner, char.drive.kind, char.cell.name), cor, hdr,
+                        char.slews, len(char.loads), char.drive, kit.conventions())
             + cell_text(char, kit, hdr) + "}\n")
 
 
@@ -225,18 +231,23 @@ def write(path: Path, char, kit: Kit) -> Path:
     return path
 
 
-def merge(files: list[Path], name: str, out: Path) -> Path:
-    """One library of many per-cell files: the first file's header, every cell.
+def merge(files: list[Path], out: Path) -> Path:
+    """One library of many per-cell files: the first file's header, every
+    cell, named for the corner and input edge the files' names give.
 
-    Headers must agree (units, thresholds, corner); a mismatch is an error.
+    Headers must agree (units, thresholds, corner, input edges); a mismatch
+    is an error.
     """
-    head = None
+    head = name = None
     cells = []
     for f in files:
         text = Path(f).read_text()
         m = re.search(r"^  cell \(", text, re.M)
-        if not m or not text.rstrip().endswith("}"):
+        lib = re.search(r'^library \("([^"]*)"\)', text, re.M)
+        parts = lib.group(1).split("__") if lib else []
+        if not m or parts[:1] != [PREFIX] or len(parts) < 4 or not text.rstrip().endswith("}"):
             raise LibertyError(f"{f}: not a per-cell Agwire Liberty file")
+        name = name or library_name(parts[-2], parts[-1])
         h = re.sub(r'library \("[^"]*"\)', "library ()", text[:m.start()])
         if head is None:
             head = h
@@ -252,163 +263,3 @@ def merge(files: list[Path], name: str, out: Path) -> Path:
     return out
 
 
-# -- reading back ----------------------------------------------------------
-
-@dataclass
-class ArcTables:
-    """One arc as a timing tool reads it, SI units."""
-    timing_sense: str
-    tables: dict  # name -> (index_1 [s], index_2 [F], values [s])
-    rise_capacitance: float      # of the related (input) pin
-    fall_capacitance: float
-    when: str | None = None
-    sdf_cond: str | None = None
-
-
-@dataclass
-class Pin:
-    direction: str
-    attrs: dict[str, str]                  # every simple attribute, as written
-    rise_capacitance: float | None = None  # F
-    fall_capacitance: float | None = None
-    max_transition: float | None = None    # s
-    max_capacitance: float | None = None   # F
-
-
-@dataclass
-class CellView:
-    """One cell of a Liberty file as a tool reads it, SI units."""
-    name: str
-    attrs: dict[str, str]
-    pins: dict[str, Pin]
-    arcs: dict[tuple[str, str], ArcTables]   # (related, pin) -> arc
-    leakage: dict[str, float]                # when -> W
-    cell_leakage: float | None               # W
-
-
-def _s(v) -> str:
-    return str(v).strip('"')
-
-
-def read_cell(path: Path, cell: str) -> CellView:
-    """Read one cell of a Liberty file in the file's own units."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    try:
-        lib = parse_liberty(path.read_text())
-    except Exception as e:  # the parser's own errors vary in type
-        raise LibertyError(f"{path}: cannot parse: {e}") from None
-    try:
-        ts = _si(_s(lib["time_unit"]), "s")
-        cv, cu = lib.get_attributes("capacitive_load_unit")[0]
-        cs = float(cv) * _si("1" + _s(cu), "f")
-        ps = _si(_s(lib["leakage_power_unit"]), "w")
-    except (KitError, TypeError, IndexError) as e:
-        raise LibertyError(f"{path}: units: {e}") from None
-    for c in lib.get_groups("cell"):
-        if _s(c.args[0]) != cell:
-            continue
-        simple = lambda g: {a.name: _s(a.value) for a in g.attributes}
-        num = lambda g, k, scale: float(g[k]) * scale if g[k] is not None else None
-        pins = {}
-        for p in c.get_groups("pin"):
-            pins[_s(p.args[0])] = Pin(_s(p["direction"]), simple(p),
-                                      num(p, "rise_capacitance", cs),
-                                      num(p, "fall_capacitance", cs),
-                                      num(p, "max_transition", ts),
-                                      num(p, "max_capacitance", cs))
-        arcs = {}
-        for pname, p in ((_s(p.args[0]), p) for p in c.get_groups("pin")):
-            for t in p.get_groups("timing"):
-                rel = _s(t["related_pin"])
-                tabs = {}
-                for name in TABLES:
-                    g = t.get_groups(name)
-                    if not g:
-                        raise LibertyError(f"{path}: {cell} {rel}->{pname} has no {name}")
-                    g = g[0]
-                    tabs[name] = (np.asarray(g.get_array("index_1")).ravel() * ts,
-                                  np.asarray(g.get_array("index_2")).ravel() * cs,
-                                  np.asarray(g.get_array("values")) * ts)
-                ip = pins.get(rel)
-                if ip is None:
-                    raise LibertyError(f"{path}: {cell} arc from {rel}, which is not a pin")
-                arcs[(rel, pname)] = ArcTables(
-                    _s(t["timing_sense"]), tabs, ip.rise_capacitance, ip.fall_capacitance,
-                    _s(t["when"]) if t["when"] is not None else None,
-                    _s(t["sdf_cond"]) if t["sdf_cond"] is not None else None)
-        leak = {_s(g["when"]): float(g["value"]) * ps for g in c.get_groups("leakage_power")}
-        return CellView(cell, simple(c), pins, arcs, leak,
-                        num(c, "cell_leakage_power", ps))
-    raise LibertyError(f"{path}: no cell {cell}")
-
-
-def read_drive(path: Path, cell: str) -> driver.Drive:
-    """The input edges a cell's tables were made with: the library's
-    normalized_driver_waveform groups that the cell's driver_waveform_rise
-    and driver_waveform_fall name (on the cell, or on each input pin, where
-    they must then agree), in SI units.  A cell that names none, or a name
-    with no group, is an error: its tables cannot be reproduced."""
-    from liberty.parser import parse_liberty
-
-    path = Path(path)
-    try:
-        lib = parse_liberty(path.read_text())
-        ts = _si(_s(lib["time_unit"]), "s")
-    except Exception as e:  # the parser's own errors vary in type
-        raise LibertyError(f"{path}: cannot parse: {e}") from None
-    waves = {}
-    for g in lib.get_groups("normalized_driver_waveform"):
-        name = _s(g["driver_waveform_name"]) if g["driver_waveform_name"] is not None else ""
-        try:
-            w = driver.Waveform(name, np.asarray(g.get_array("index_1")).ravel() * ts,
-                                np.asarray(g.get_array("index_2")).ravel(),
-                                np.asarray(g.get_array("values")) * ts)
-        except Exception as e:
-            raise LibertyError(f"{path}: normalized_driver_waveform {name!r}: {e}") from None
-        if w.times.shape != (len(w.slews), len(w.fractions)):
-            raise LibertyError(f"{path}: normalized_driver_waveform {name!r}: values "
-                               f"{w.times.shape} for indices {len(w.slews)} x {len(w.fractions)}")
-        waves[name] = w
-    for c in lib.get_groups("cell"):
-        if _s(c.args[0]) != cell:
-            continue
-        got = {}
-        for key in ("driver_waveform_rise", "driver_waveform_fall"):
-            names = {_s(g[key]) for g in [c] + [p for p in c.get_groups("pin")
-                                               if _s(p["direction"]) == "input"]
-                     if g[key] is not None}
-            if len(names) != 1:
-                raise LibertyError(f"{path}: {cell} names {len(names)} {key} "
-                                   f"({sorted(names)}), not one")
-            name = names.pop()
-            if name not in waves:
-                raise LibertyError(f"{path}: {cell} {key} {name!r} has no "
-                                   f"normalized_driver_waveform")
-            got[key] = waves[name]
-        kind = "ramp" if got["driver_waveform_rise"].name.startswith("ramp") else "driver"
-        return driver.Drive(kind, got["driver_waveform_rise"], got["driver_waveform_fall"])
-    raise LibertyError(f"{path}: no cell {cell}")
-
-
-def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
-    view = read_cell(path, cell)
-    if (related, pin) not in view.arcs:
-        raise LibertyError(f"{path}: no arc {related}->{pin} in cell {cell}")
-    return view.arcs[(related, pin)]
-
-
-def lookup(table, slew: float, load: float) -> float:
-    """Bilinear interpolation in an NLDM table, extrapolating linearly past
-    its edges, as OpenSTA does."""
-    x, y, v = table
-
-    def seg(axis, q):
-        i = int(np.clip(np.searchsorted(axis, q) - 1, 0, len(axis) - 2))
-        return i, (q - axis[i]) / (axis[i + 1] - axis[i])
-
-    i, fx = seg(x, slew)
-    j, fy = seg(y, load)
-    return float((1 - fx) * (1 - fy) * v[i, j] + fx * (1 - fy) * v[i + 1, j]
-                 + (1 - fx) * fy * v[i, j + 1] + fx * fy * v[i + 1, j + 1])

@@ -1,0 +1,89 @@
+"""Each output's max_capacitance, measured: the load at which its slowest
+arc's output transition, driven at the largest input slew, reaches the kit
+header's default_max_transition.
+
+The transition grows nearly linearly with load there, so a few loads around
+a first guess bracket the crossing and a secant step on the bracketing pair
+lands on it; a second pass around that load refines it.  Counts, not time:
+PASSES passes of SPAN loads.  The result is rounded down to ROUND_F, so that
+the tables' own value at max_capacitance stays at or under max_transition.
+
+    python -m agwire.char.limits [--corner C ...] [--cell NAME ...]
+
+prints the values that arcs.CELLS carries (max_capacitance per corner).
+"""
+from __future__ import annotations
+
+import math
+import sys
+
+import numpy as np
+
+from .. import arcs
+from . import driver, tables
+from .kit import Kit
+
+PASSES = 2
+SPAN = (0.6, 0.8, 1.0, 1.25, 1.6)      # first pass: factors on the guess
+REFINE = (0.97, 1.0, 1.03)             # second pass: around the first answer
+ROUND_F = 0.1e-15                      # max_capacitance is written to 0.1 fF
+
+
+class LimitError(RuntimeError):
+    pass
+
+
+def _transitions(kit: Kit, cell: arcs.Cell, corner: str, loads, drive) -> np.ndarray:
+    """The slower output transition over every arc at the largest slew, per load."""
+    slew = tables.SLEWS[-1]
+    pts = [tables.Point(slew, c) for c in loads]
+    worst = np.zeros(len(pts))
+    for arc in cell.arcs:
+        r = tables.simulate(kit, cell.name, corner, "extracted", pts, drive, related=arc.related)
+        worst = np.maximum(worst, np.maximum(r.rise_transition, r.fall_transition))
+    return worst
+
+
+def _cross(loads, trans, limit: float) -> float:
+    loads, trans = np.asarray(loads), np.asarray(trans)
+    above = np.nonzero(trans >= limit)[0]
+    if not len(above) or above[0] == 0:
+        raise LimitError(f"transitions {trans} at loads {loads} do not bracket {limit:g} s")
+    i = above[0]
+    (a, b), (ta, tb) = loads[i - 1:i + 1], trans[i - 1:i + 1]
+    return float(a + (limit - ta) * (b - a) / (tb - ta))
+
+
+def measure(kit: Kit, cell: str, corner: str, guess: float | None = None,
+            drive: driver.Drive | None = None) -> float:
+    """max_capacitance [F] of `cell` at `corner` (see the module's doc)."""
+    c = arcs.cell(cell)
+    limit = kit.header().default_max_transition
+    drive = drive or driver.make("driver", kit, corner, tables.SLEWS)
+    load = guess or c.max_load
+    for factors in (SPAN, REFINE)[:PASSES]:
+        loads = [load * f for f in factors]
+        load = _cross(loads, _transitions(kit, c, corner, loads, drive), limit)
+    return math.floor(load / ROUND_F) * ROUND_F
+
+
+def main(argv: list[str] | None = None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m agwire.char.limits")
+    ap.add_argument("--corner", action="append", default=None)
+    ap.add_argument("--cell", action="append", default=None)
+    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    kit = Kit()
+    corners = a.corner or ["tt_085C_1v60", "tt_025C_1v80"]
+    cells = [arcs.cell(c).name for c in (a.cell or arcs.CELLS)]
+    drives = tables.drives(kit, corners)
+    todo = [(c, cor) for c in cells for cor in corners]
+    got = tables.pool([(lambda c=c, cor=cor: measure(kit, c, cor, drive=drives[cor]))
+                       for c, cor in todo])
+    for (c, cor), v in zip(todo, got):
+        print(f"{arcs.cell(c).short} {cor} {v * 1e15:.1f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -34,15 +34,49 @@ small cells and RC for `lpflow_isobufsrc_8`, with every transistor's BSIM4
 length of diffusion (`sa`, `sb`) measured on the layout.
 
 Each file carries pg_pins (KAPWR as `backup_power` on the two kapwr cells),
-related power and ground pins, the isolation attributes, `when` and
-`sdf_cond` on every conditional arc, `power_down_function`, `max_transition`
-and `max_capacitance` (the grid's own ends), rise and fall pin capacitance,
-and leakage per input state.
+related power and ground pins, the isolation attributes, unconditional arcs
+as the kit writes them (each pin pair of these cells has one sensitising
+side state; the state each arc was simulated at is a comment in its timing
+group), `when` on leakage per input state, `power_down_function`, the kit
+header's conventions (`default_*`, `in_place_swap_mode`) and each cell's
+`cell_footprint`, `revision` (the project's version), rise and fall pin
+capacitance, `max_transition` on every pin and a measured `max_capacitance`
+per output and corner (below).  Every library is named apart from the kit's:
+`agwire__sky130_fd_sc_hd__<corner>__<driver|ramp>` (per cell,
+`agwire__<cell>__<corner>__<edge>`).
+
+## Using the library in a flow
+
+Read the kit's library first, then ours for the same cells: the tools then
+time those cells with our tables (OpenSTA and OpenROAD alike, no warning;
+tests/test_flow.py checks `report_dcalc` on every arc at both corners).
+
+```tcl
+# OpenSTA (sta) or OpenROAD (openroad): the same commands
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib
+read_liberty lib/sky130_fd_sc_hd__tt_085C_1v60.lib     ;# ours, after the kit's
+read_verilog design.v
+link_design top
+read_spef design.spef
+report_checks
+write_sdf -digits 6 design.sdf
+```
+
+The SDF that OpenSTA writes has a bare `IOPATH` per arc, which the kit's
+Verilog timing models annotate in a gate-level simulator (Icarus Verilog
+`-gspecify` with `$sdf_annotate`; tests/test_flow.py checks every delay).
+`max_capacitance` is, per output and corner, the load at which the cell's
+slowest arc at the largest input slew reaches the header's
+`default_max_transition` (1.5 ns), measured in ngspice
+(`python -m agwire.char.limits`); the tables end there, so a net at the limit
+passes both the capacitance and the slew check.  Datasheets, written from
+the Liberty files alone: `reports/datasheet/<cell>.md`
+(`python -m agwire.liberty.datasheet`).  Not carried yet: internal power.
 
 ## Set-up on a fresh machine
 
-Needs `$PDK_ROOT/sky130A`, ngspice 45, Magic, OpenSTA (`sta`) and Yosys on
-PATH, and Python 3.11 (the Makefile installs the Python packages from
+Needs `$PDK_ROOT/sky130A`, ngspice 45, Magic, OpenSTA (`sta`), OpenROAD, Yosys and
+Icarus Verilog (`.ci/run` installs it where it is missing) on PATH, and Python 3.11 (the Makefile installs the Python packages from
 `pyproject.toml`).
 
 ```sh
@@ -66,6 +100,8 @@ python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain ne
 python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--input driver|ramp] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
 python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]    # reports/chain.md: OpenSTA against ngspice on the chain
+python -m agwire.char.limits [--corner C] [--cell NAME]   # each output's max_capacitance, measured (arcs.CELLS carries them)
+python -m agwire.liberty.datasheet [LIBDIR] [OUT]  # reports/datasheet/<cell>.md from the Liberty files
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 make ro                                           # the reference ring oscillator through OpenROAD-flow-scripts into build/ro/
 python -m agwire.ro.design                        # ro/agwire_ro.v and .sdc, written from ../shared/spec/ro.toml
@@ -114,7 +150,9 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
   into the pin up to the input threshold (what its driver's delay sees); points
   run in fixed chunks of at most 64 per ngspice process (`alter`, `tran`, `write`,
   `destroy all`), the chunks of every arc sharing a pool no larger than the cores.
-- `agwire/liberty.py`: one Liberty file per cell and corner, merged by `make lib`.
+- `agwire/liberty/`: one Liberty file per cell and corner (`writer.py`), merged by `make lib`,
+  read back as a tool reads it (`reader.py`), a datasheet per cell (`datasheet.py`).
+- `agwire/char/limits.py`: each output's max_capacitance, measured.
 - `agwire/char/kit_grid.py`: a netlist simulated at the kit's own index points
   with its declared ramp, for the control cells (`arcs.CONTROLS`: ordinary hd
   cells outside the product) that measure the short-strip class bound.
@@ -166,7 +204,7 @@ copies its values.
   ngspice's meas over 10 periods.
 - `agwire/ro/predict.py`: `python -m agwire ro`; `agwire/ro/lap_report.py`:
   `reports/ro.md` (both corners, per stage, a period at the tap, the faults).
-- At tt_085C_1v60 OpenSTA predicts 4133 ps (241.95 MHz); the open chain in
+- At tt_085C_1v60 OpenSTA predicts 4133 ps (241.96 MHz); the open chain in
   ngspice gives 4147 ps, the closed ring 4262 ps (234.61 MHz).  All of it
   runs in CI (about 2 minutes of one core).
 

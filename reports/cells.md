@@ -10,18 +10,18 @@ Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cel
 
 | cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) | driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso0p_1 * | A->X | 3.8 / 3.4 / 7.3 / 1.1 | 9.3 / 1.7 / 19.1 / 3.6 | 4.1 / 5.1 / 7.4 / 1.2 | +0.3 / +1.7 / +0.1 / +0.1 | 10.8 / 12.1 / 15.5 / 13.4 | 0.10 / 0.11 | 0.17 / 0.20 |
-| lpflow_inputiso0p_1 * | SLEEP->X | 6.7 / 1.0 / 7.5 / 0.9 | 13.1 / 4.3 / 19.3 / 3.6 | 6.6 / 1.1 / 7.6 / 0.9 | -0.1 / +0.1 / +0.1 / +0.0 | 11.9 / 30.9 / 15.6 / 13.9 | 0.10 / 0.10 | 0.13 / 0.14 |
-| lpflow_inputiso1p_1 * | A->X | 2.2 / 7.8 / 6.1 / 2.7 | 6.9 / 9.6 / 16.2 / 2.9 | 2.8 / 9.2 / 6.1 / 4.1 | +0.6 / +1.4 / +0.0 / +1.3 | 10.8 / 7.4 / 12.9 / 12.9 | 0.13 / 0.14 | 0.21 / 0.24 |
-| lpflow_inputiso1p_1 * | SLEEP->X | 3.5 / 5.2 / 6.2 / 3.0 | 8.5 / 5.7 / 16.5 / 2.9 | 4.1 / 5.9 / 6.3 / 3.9 | +0.6 / +0.7 / +0.1 / +0.9 | 9.8 / 11.7 / 13.1 / 12.8 | 0.12 / 0.14 | 0.21 / 0.24 |
-| lpflow_isobufsrc_1 * | A->X | 5.6 / 5.2 / 10.3 / 1.5 | 10.4 / 7.6 / 18.9 / 1.9 | 6.0 / 5.8 / 10.3 / 2.6 | +0.4 / +0.6 / -0.0 / +1.1 | 10.5 / 8.2 / 12.5 / 14.2 | 0.09 / 0.11 | 0.15 / 0.17 |
-| lpflow_isobufsrc_1 * | SLEEP->X | 4.8 / 8.5 / 9.5 / 3.4 | 13.0 / 3.8 / 16.9 / 2.0 | 6.6 / 10.8 / 10.6 / 5.0 | +1.8 / +2.4 / +1.2 / +1.7 | 8.5 / 4.2 / 11.4 / 4.7 | 0.22 / 0.29 | 0.31 / 0.38 |
-| lpflow_isobufsrc_8 | A->X | 3.4 / 5.4 / 1.2 / 2.5 | 1.9 / 12.6 / 2.3 / 2.8 | 4.6 / 6.3 / 1.1 / 3.0 | +1.1 / +0.9 / -0.1 / +0.5 | 21.2 / 2.1 / 30.7 / 28.9 | 0.07 / 0.09 | 0.12 / 0.14 |
-| lpflow_isobufsrc_8 | SLEEP->X | 1.5 / 11.1 / 2.0 / 4.2 | 2.2 / 11.3 / 2.6 / 4.1 | 2.3 / 11.4 / 3.9 / 3.8 | +0.8 / +0.2 / +1.9 / -0.4 | 21.7 / 10.4 / 24.9 / 13.4 | 0.33 / 0.38 | 0.50 / 0.75 |
-| lpflow_clkbufkapwr_4 | A->X | 4.2 / 1.6 / 8.7 / 5.2 | 5.3 / 4.8 / 7.7 / 5.5 | 3.5 / 1.9 / 8.5 / 5.8 | -0.7 / +0.3 / -0.2 / +0.6 | 16.4 / 5.2 / 13.1 / 11.6 | 0.11 / 0.14 | 0.18 / 0.20 |
-| lpflow_clkinvkapwr_2 | A->Y | 2.3 / 2.5 / 2.0 / 4.4 | 4.8 / 5.7 / 2.3 / 6.3 | 4.1 / 2.2 / 2.1 / 3.8 | +1.8 / -0.3 / +0.0 / -0.6 | 6.4 / 6.3 / 4.7 / 8.0 | 0.32 / 0.36 | 0.45 / 0.47 |
+| lpflow_inputiso0p_1 * | A->X | 4.0 / 3.4 / 7.3 / 1.1 | 9.6 / 1.6 / 19.1 / 3.8 | 4.2 / 4.8 / 7.4 / 1.2 | +0.2 / +1.4 / +0.0 / +0.1 | 11.2 / 11.9 / 16.1 / 12.3 | 0.10 / 0.11 | 0.18 / 0.21 |
+| lpflow_inputiso0p_1 * | SLEEP->X | 6.7 / 1.0 / 7.6 / 1.0 | 13.4 / 4.3 / 19.3 / 3.7 | 6.7 / 1.1 / 7.6 / 1.0 | -0.0 / +0.1 / +0.0 / +0.0 | 11.5 / 30.0 / 16.2 / 12.8 | 0.10 / 0.11 | 0.13 / 0.14 |
+| lpflow_inputiso1p_1 * | A->X | 2.4 / 7.7 / 6.0 / 2.4 | 7.7 / 9.4 / 16.2 / 3.3 | 3.2 / 8.8 / 6.0 / 3.6 | +0.8 / +1.1 / -0.0 / +1.1 | 10.9 / 7.3 / 13.3 / 12.5 | 0.13 / 0.14 | 0.21 / 0.24 |
+| lpflow_inputiso1p_1 * | SLEEP->X | 3.6 / 5.1 / 6.2 / 2.8 | 9.1 / 5.6 / 16.5 / 3.2 | 4.2 / 6.0 / 6.3 / 3.6 | +0.6 / +0.9 / +0.0 / +0.8 | 10.3 / 11.5 / 13.5 / 12.3 | 0.12 / 0.14 | 0.21 / 0.24 |
+| lpflow_isobufsrc_1 * | A->X | 5.8 / 5.1 / 10.3 / 1.4 | 10.8 / 7.6 / 18.8 / 2.1 | 6.3 / 5.8 / 10.2 / 2.4 | +0.4 / +0.6 / -0.0 / +1.0 | 10.4 / 8.1 / 12.3 / 13.5 | 0.09 / 0.11 | 0.15 / 0.17 |
+| lpflow_isobufsrc_1 * | SLEEP->X | 4.9 / 8.1 / 9.4 / 3.4 | 13.3 / 3.6 / 17.5 / 2.0 | 6.7 / 10.7 / 10.6 / 5.3 | +1.7 / +2.6 / +1.2 / +1.9 | 8.9 / 4.0 / 12.0 / 4.5 | 0.22 / 0.29 | 0.31 / 0.38 |
+| lpflow_isobufsrc_8 | A->X | 3.2 / 5.3 / 1.3 / 2.6 | 2.2 / 12.5 / 2.3 / 3.1 | 4.5 / 6.3 / 1.2 / 3.3 | +1.2 / +0.9 / -0.1 / +0.7 | 21.4 / 2.4 / 29.7 / 29.5 | 0.07 / 0.09 | 0.12 / 0.14 |
+| lpflow_isobufsrc_8 | SLEEP->X | 1.5 / 10.0 / 1.9 / 4.2 | 2.3 / 10.2 / 2.6 / 4.1 | 2.3 / 10.3 / 3.8 / 4.3 | +0.8 / +0.3 / +1.9 / +0.2 | 21.2 / 10.4 / 24.5 / 13.6 | 0.31 / 0.37 | 0.47 / 0.68 |
+| lpflow_clkbufkapwr_4 | A->X | 4.0 / 1.6 / 8.8 / 5.0 | 5.2 / 5.2 / 7.7 / 5.5 | 3.2 / 1.8 / 8.5 / 5.5 | -0.7 / +0.2 / -0.3 / +0.5 | 16.8 / 5.2 / 14.1 / 11.8 | 0.11 / 0.14 | 0.18 / 0.21 |
+| lpflow_clkinvkapwr_2 | A->Y | 2.3 / 2.5 / 2.0 / 4.5 | 4.7 / 5.7 / 2.3 / 6.6 | 3.9 / 2.3 / 2.1 / 3.8 | +1.7 / -0.2 / +0.0 / -0.7 | 6.8 / 6.2 / 4.7 / 8.1 | 0.32 / 0.36 | 0.44 / 0.48 |
 
-Dense sweep: the reference deck at the centre of every grid cell (100 points per arc and corner).  Worst bilinear error over every arc: 0.75 of max(5 %, 2 ps), lpflow_isobufsrc_8 SLEEP->X at tt_025C_1v80.
+Dense sweep: the reference deck at the centre of every grid cell (100 points per arc and corner).  Worst bilinear error over every arc: 0.68 of max(5 %, 2 ps), lpflow_isobufsrc_8 SLEEP->X at tt_025C_1v80.
 
 ## Control cells: length of diffusion by structure
 
@@ -73,18 +73,18 @@ cell_leakage_power (mean over the input states) against the kit at tt_025C_1v80:
 
 | fault | measured | gate |
 |---|---|---|
-| clkinvkapwr_2 A->Y rise/fall swapped: held-out worst / bound | 4.89 | 1 |
-| time unit off by 1000: held-out worst / bound | 19.9 | 1 |
+| clkinvkapwr_2 A->Y rise/fall swapped: held-out worst / bound | 4.88 | 1 |
+| time unit off by 1000: held-out worst / bound | 19.8 | 1 |
 | clkinvkapwr_2 wrong timing_sense: sense error | 2 | 0 |
 | isobufsrc_1 SLEEP->X rise/fall swapped: held-out worst / bound | 59.8 | 1 |
 | isobufsrc_1 SLEEP->X wrong timing_sense: sense error | 2 | 0 |
-| isobufsrc_8 output pull-down nfet length doubled: A->X held-out worst / bound | 6.94 | 1 |
+| isobufsrc_8 output pull-down nfet length doubled: A->X held-out worst / bound | 6.87 | 1 |
 | isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst relative error vs second deck | 1.57 | 0.0001 |
 | isobufsrc_1 max_capacitance / max_transition at the grid's first index: error vs the last | -0.992, -0.993 | 1e-06 |
-| clkinvkapwr_2 A->Y driver-waveform tables labelled with the ramp: held-out worst / bound | 3.06 | 1 |
-| clkinvkapwr_2 A->Y ramp tables labelled with the driver waveform: held-out worst / bound | 2.35 | 1 |
-| isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | 18.9 % / 16.9 % | 14.0 % |
-| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | 18.4 % / 17.1 % | 10.0 % |
+| clkinvkapwr_2 A->Y driver-waveform tables labelled with the ramp: held-out worst / bound | 2.96 | 1 |
+| clkinvkapwr_2 A->Y ramp tables labelled with the driver waveform: held-out worst / bound | 2.32 | 1 |
+| isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | 18.8 % / 17.5 % | 14.0 % |
+| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | 18.5 % / 17.3 % | 10.0 % |
 
 ## Held-out errors, all arcs
 

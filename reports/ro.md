@@ -6,10 +6,10 @@ Bounds (agwire/gates.py): OpenSTA against the open chain 10% (the users' brief) 
 
 | corner | OpenSTA rise / fall / period | frequency | open chain rise / fall / period | (%) | closed ring period | frequency | (%) |
 |---|---|---|---|---|---|---|---|
-| tt_085C_1v60 | 2223.9 / 1909.1 / 4133.1 | 241.95 MHz | 2234.4 / 1912.3 / 4146.8 | -0.47 / -0.17 / -0.33 | 4262.3 | 234.61 MHz | -3.03 |
-| tt_025C_1v80 | 1809.4 / 1541.5 / 3350.9 | 298.43 MHz | 1813.4 / 1542.8 / 3356.1 | -0.22 / -0.08 / -0.16 | 3464.3 | 288.66 MHz | -3.28 |
+| tt_085C_1v60 | 2223.9 / 1909.0 / 4132.9 | 241.96 MHz | 2234.4 / 1912.4 / 4146.8 | -0.47 / -0.17 / -0.33 | 4262.3 | 234.61 MHz | -3.04 |
+| tt_025C_1v80 | 1809.4 / 1542.6 / 3352.0 | 298.33 MHz | 1813.4 / 1542.8 / 3356.2 | -0.22 / -0.02 / -0.13 | 3464.3 | 288.66 MHz | -3.24 |
 
-Input transition at `lap_in` (rise / fall, ps) and OpenSTA iterations: tt_085C_1v60 104.1 / 86.4, 2; tt_025C_1v80 88.6 / 70.3, 2.
+Input transition at `lap_in` (rise / fall, ps) and OpenSTA iterations: tt_085C_1v60 104.1 / 86.4, 2; tt_025C_1v80 88.7 / 70.4, 2.
 
 ## Where the closed ring differs
 
@@ -22,61 +22,61 @@ Capacitance of each stage net in the closed ring's RC netlist (after the repair 
 | corner | edge | stage | OpenSTA | ngspice | (%) |
 |---|---|---|---|---|---|
 | tt_085C_1v60 | rise | cell s0 | 526.82 | 532.45 | -1.06 |
-| tt_085C_1v60 | rise | wire s0/X->s1/A | 3.70 | 3.79 | -2.27 |
-| tt_085C_1v60 | rise | cell s1 | 309.86 | 319.93 | -3.15 |
-| tt_085C_1v60 | rise | wire s1/Y->s2/A | 4.35 | 4.32 | +0.56 |
-| tt_085C_1v60 | rise | cell s2 | 399.86 | 388.06 | +3.04 |
+| tt_085C_1v60 | rise | wire s0/X->s1/A | 3.70 | 3.79 | -2.30 |
+| tt_085C_1v60 | rise | cell s1 | 310.17 | 319.93 | -3.05 |
+| tt_085C_1v60 | rise | wire s1/Y->s2/A | 4.35 | 4.32 | +0.58 |
+| tt_085C_1v60 | rise | cell s2 | 399.88 | 388.06 | +3.05 |
 | tt_085C_1v60 | rise | wire s2/X->s3/A | 4.56 | 4.74 | -3.90 |
-| tt_085C_1v60 | rise | cell s3 | 156.56 | 158.87 | -1.46 |
+| tt_085C_1v60 | rise | cell s3 | 156.52 | 158.87 | -1.48 |
 | tt_085C_1v60 | rise | wire s3/Y->s4/A | 3.95 | 3.94 | +0.46 |
-| tt_085C_1v60 | rise | cell s4 | 319.16 | 321.71 | -0.79 |
+| tt_085C_1v60 | rise | cell s4 | 319.13 | 321.71 | -0.80 |
 | tt_085C_1v60 | rise | wire s4/X->s5/A | 5.08 | 5.16 | -1.45 |
-| tt_085C_1v60 | rise | cell s5 | 214.56 | 221.76 | -3.25 |
+| tt_085C_1v60 | rise | cell s5 | 214.28 | 221.76 | -3.37 |
 | tt_085C_1v60 | rise | wire s5/Y->s6/A | 3.61 | 3.63 | -0.47 |
-| tt_085C_1v60 | rise | cell s6 | 266.90 | 261.10 | +2.22 |
-| tt_085C_1v60 | rise | wire s6/X->lap_out | 4.98 | 4.96 | +0.48 |
-| tt_085C_1v60 | fall | cell s0 | 290.32 | 291.01 | -0.24 |
-| tt_085C_1v60 | fall | wire s0/X->s1/A | 3.55 | 3.65 | -2.79 |
-| tt_085C_1v60 | fall | cell s1 | 158.35 | 162.03 | -2.27 |
-| tt_085C_1v60 | fall | wire s1/Y->s2/A | 4.38 | 4.37 | +0.32 |
+| tt_085C_1v60 | rise | cell s6 | 266.86 | 261.10 | +2.20 |
+| tt_085C_1v60 | rise | wire s6/X->lap_out | 4.98 | 4.96 | +0.46 |
+| tt_085C_1v60 | fall | cell s0 | 290.33 | 291.02 | -0.24 |
+| tt_085C_1v60 | fall | wire s0/X->s1/A | 3.55 | 3.65 | -2.76 |
+| tt_085C_1v60 | fall | cell s1 | 158.41 | 162.03 | -2.24 |
+| tt_085C_1v60 | fall | wire s1/Y->s2/A | 4.39 | 4.37 | +0.34 |
 | tt_085C_1v60 | fall | cell s2 | 341.14 | 341.99 | -0.25 |
 | tt_085C_1v60 | fall | wire s2/X->s3/A | 4.86 | 4.92 | -1.21 |
-| tt_085C_1v60 | fall | cell s3 | 217.64 | 225.53 | -3.50 |
-| tt_085C_1v60 | fall | wire s3/Y->s4/A | 3.94 | 3.89 | +1.26 |
-| tt_085C_1v60 | fall | cell s4 | 475.31 | 468.18 | +1.52 |
+| tt_085C_1v60 | fall | cell s3 | 217.67 | 225.53 | -3.49 |
+| tt_085C_1v60 | fall | wire s3/Y->s4/A | 3.94 | 3.89 | +1.23 |
+| tt_085C_1v60 | fall | cell s4 | 475.45 | 468.18 | +1.55 |
 | tt_085C_1v60 | fall | wire s4/X->s5/A | 4.76 | 4.97 | -4.11 |
-| tt_085C_1v60 | fall | cell s5 | 163.17 | 163.18 | -0.01 |
+| tt_085C_1v60 | fall | cell s5 | 162.92 | 163.18 | -0.16 |
 | tt_085C_1v60 | fall | wire s5/Y->s6/A | 3.73 | 3.67 | +1.52 |
-| tt_085C_1v60 | fall | cell s6 | 233.07 | 229.87 | +1.39 |
-| tt_085C_1v60 | fall | wire s6/X->lap_out | 4.89 | 5.10 | -3.98 |
-| tt_025C_1v80 | rise | cell s0 | 445.00 | 449.54 | -1.01 |
+| tt_085C_1v60 | fall | cell s6 | 233.01 | 229.87 | +1.37 |
+| tt_085C_1v60 | fall | wire s6/X->lap_out | 4.89 | 5.10 | -3.94 |
+| tt_025C_1v80 | rise | cell s0 | 444.99 | 449.56 | -1.02 |
 | tt_025C_1v80 | rise | wire s0/X->s1/A | 3.15 | 3.28 | -4.06 |
-| tt_025C_1v80 | rise | cell s1 | 234.15 | 239.57 | -2.26 |
+| tt_025C_1v80 | rise | cell s1 | 234.15 | 239.57 | -2.27 |
 | tt_025C_1v80 | rise | wire s1/Y->s2/A | 3.69 | 3.67 | +0.41 |
-| tt_025C_1v80 | rise | cell s2 | 321.61 | 311.46 | +3.26 |
+| tt_025C_1v80 | rise | cell s2 | 321.48 | 311.46 | +3.22 |
 | tt_025C_1v80 | rise | wire s2/X->s3/A | 3.86 | 4.05 | -4.55 |
-| tt_025C_1v80 | rise | cell s3 | 128.62 | 130.57 | -1.49 |
-| tt_025C_1v80 | rise | wire s3/Y->s4/A | 3.34 | 3.35 | -0.15 |
-| tt_025C_1v80 | rise | cell s4 | 269.30 | 271.40 | -0.77 |
-| tt_025C_1v80 | rise | wire s4/X->s5/A | 4.34 | 4.45 | -2.50 |
-| tt_025C_1v80 | rise | cell s5 | 166.48 | 171.16 | -2.74 |
-| tt_025C_1v80 | rise | wire s5/Y->s6/A | 3.06 | 3.09 | -0.81 |
-| tt_025C_1v80 | rise | cell s6 | 218.55 | 213.56 | +2.34 |
-| tt_025C_1v80 | rise | wire s6/X->lap_out | 4.21 | 4.21 | +0.05 |
-| tt_025C_1v80 | fall | cell s0 | 231.67 | 232.25 | -0.25 |
-| tt_025C_1v80 | fall | wire s0/X->s1/A | 2.99 | 3.10 | -3.32 |
-| tt_025C_1v80 | fall | cell s1 | 130.24 | 133.26 | -2.27 |
+| tt_025C_1v80 | rise | cell s3 | 128.69 | 130.57 | -1.44 |
+| tt_025C_1v80 | rise | wire s3/Y->s4/A | 3.34 | 3.35 | -0.18 |
+| tt_025C_1v80 | rise | cell s4 | 269.33 | 271.40 | -0.76 |
+| tt_025C_1v80 | rise | wire s4/X->s5/A | 4.34 | 4.45 | -2.52 |
+| tt_025C_1v80 | rise | cell s5 | 166.68 | 171.16 | -2.62 |
+| tt_025C_1v80 | rise | wire s5/Y->s6/A | 3.06 | 3.09 | -0.77 |
+| tt_025C_1v80 | rise | cell s6 | 218.46 | 213.56 | +2.29 |
+| tt_025C_1v80 | rise | wire s6/X->lap_out | 4.21 | 4.21 | +0.02 |
+| tt_025C_1v80 | fall | cell s0 | 231.76 | 232.33 | -0.24 |
+| tt_025C_1v80 | fall | wire s0/X->s1/A | 3.00 | 3.10 | -3.28 |
+| tt_025C_1v80 | fall | cell s1 | 130.25 | 133.26 | -2.26 |
 | tt_025C_1v80 | fall | wire s1/Y->s2/A | 3.72 | 3.74 | -0.41 |
-| tt_025C_1v80 | fall | cell s2 | 281.71 | 282.83 | -0.40 |
+| tt_025C_1v80 | fall | cell s2 | 281.72 | 282.83 | -0.39 |
 | tt_025C_1v80 | fall | wire s2/X->s3/A | 4.16 | 4.25 | -2.20 |
-| tt_025C_1v80 | fall | cell s3 | 169.93 | 175.11 | -2.96 |
+| tt_025C_1v80 | fall | cell s3 | 170.00 | 175.11 | -2.92 |
 | tt_025C_1v80 | fall | wire s3/Y->s4/A | 3.33 | 3.29 | +1.08 |
-| tt_025C_1v80 | fall | cell s4 | 379.47 | 373.26 | +1.66 |
+| tt_025C_1v80 | fall | cell s4 | 381.28 | 373.26 | +2.15 |
 | tt_025C_1v80 | fall | wire s4/X->s5/A | 4.03 | 4.23 | -4.73 |
-| tt_025C_1v80 | fall | cell s5 | 135.08 | 134.25 | +0.62 |
+| tt_025C_1v80 | fall | cell s5 | 134.28 | 134.25 | +0.03 |
 | tt_025C_1v80 | fall | wire s5/Y->s6/A | 3.18 | 3.14 | +1.01 |
-| tt_025C_1v80 | fall | cell s6 | 187.82 | 185.66 | +1.16 |
-| tt_025C_1v80 | fall | wire s6/X->lap_out | 4.18 | 4.38 | -4.69 |
+| tt_025C_1v80 | fall | cell s6 | 187.66 | 185.66 | +1.08 |
+| tt_025C_1v80 | fall | wire s6/X->lap_out | 4.20 | 4.38 | -4.12 |
 
 ![per-stage errors](ro_stage_errors.png)
 
@@ -88,7 +88,7 @@ Capacitance of each stage net in the closed ring's RC netlist (after the repair 
 
 | fault | worst lap | (%) | goal |
 |---|---|---|---|
-| stage 0's cell with its tt_025C_1v80 tables | rise | -5.40 | 2% |
-| stage 0's ring arc with rise and fall swapped | fall | +19.45 | 2% |
+| stage 0's cell with its tt_025C_1v80 tables | rise | -5.41 | 2% |
+| stage 0's ring arc with rise and fall swapped | fall | +19.44 | 2% |
 | every stage net's R at 25 C (UNMET.md) | rise | -0.65 | 2% |
 
