@@ -214,3 +214,42 @@ def fault_check(rundir: Path) -> dict:
     return {"ok_ratio": max(abs(ok[n]) / bound(ref[n]) for n in nodes),
             "fault_node": worst, "fault_rel": ko[worst] / ref[worst], "fault_abs": ko[worst],
             "fault_ratio": abs(ko[worst]) / bound(ref[worst]), "bad_moments": bad, "nodes": nodes}
+
+
+# ------------------------------------------------------------ (f) every node
+NODE_SEED = 20261217
+NODE_TREES = 8                   # per kind: 8 x 4 kinds x 3 inputs, about 30 s
+NODE_INPUTS = {"step": None, "ramp 50 ps": 50e-12, "ramp 500 ps": 500e-12}
+
+
+@dataclass
+class EveryNode:
+    """One kind of tree under one input, every node (eigen exact the reference)."""
+    ratio: np.ndarray            # |t - exact| / bound, shape (nodes, 3): t10, t50, t90 as reported
+    rel: np.ndarray              # (t - exact) / exact, same shape
+    before: np.ndarray           # t50 |error| / bound of the three-moment path alone (inf: none)
+    models: list[str]            # the model each node's times came from
+    false_negatives: int         # nodes the screen trusted whose three-moment t50 was out of bound
+
+
+def every_node(kind: str, tt: float | None, ntrees: int = NODE_TREES, seed: int = NODE_SEED,
+               q_max: int | None = None) -> EveryNode:
+    from .delays import tree_delays
+    from .krylov import Q_MAX
+    from .trees import KINDS
+    rng = np.random.default_rng(seed)
+    ratio, rel, before, models, fn = [], [], [], [], 0
+    for k in range(ntrees):
+        tree = KINDS[kind](rng, k)
+        ex = exact(tree)
+        for n, r in tree_delays(tree, tt=tt, q_max=q_max or Q_MAX).items():
+            i = ex.index(n)
+            ref = [ex.crossing(i, a, tt) for a in ALPHAS]
+            ratio.append([abs(t - e) / bound(e) for t, e in zip(r.times, ref)])
+            # a node behind the driver with no capacitance of its own jumps at t = 0
+            rel.append([(t - e) / e if e > 0 else np.nan for t, e in zip(r.times, ref)])
+            b = abs(r.explicit[1] - ref[1]) / bound(ref[1]) if r.explicit else np.inf
+            before.append(b)
+            models.append(r.model)
+            fn += int(r.model == "explicit" and b > 1.0)
+    return EveryNode(np.array(ratio), np.array(rel), np.array(before), models, fn)

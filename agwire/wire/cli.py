@@ -4,7 +4,10 @@ Each *D_NET is driven from its driver pin (an *I pin of direction O, or a *P
 port of direction I: SPEF directions are as seen from the design) by an ideal
 source behind --rdrv; --ramp is the 0-100 % time of a saturated ramp, a step
 without it.  One record per sink pin, SI units, crossing times from the start
-of the input edge.  Bad input: message on stderr naming the file, exit 2,
+of the input edge; `model` names where they came from: "explicit" (the
+three-moment delay), "source_node", or "krylov:q" (the fallback at order q,
+where the three-moment path named a fallback or the screen did not trust it;
+`fallback` still says what the three-moment path did).  Bad input: message on stderr naming the file, exit 2,
 nothing on stdout.
 """
 from __future__ import annotations
@@ -17,11 +20,12 @@ import sys
 from agwire import spef
 from .moments import TreeError
 from .pade import pade2
+from .delays import tree_delays
 from .twopole import ModelError, node_delay
 
 ALPHAS = (0.1, 0.5, 0.9)
 KEYS = ("net", "pin", "m0", "m1", "m2", "m3", "elmore", "pade_stable",
-        "p1", "p2", "k1", "k2", "t10", "t50", "t90", "fallback")
+        "p1", "p2", "k1", "k2", "t10", "t50", "t90", "fallback", "model")
 
 
 def _f(x):
@@ -34,6 +38,7 @@ def analyse(path: str, rdrv: float = 0.0, ramp: float | None = None) -> list[dic
     for net in sp.nets:
         tree = net.tree(rdrv)
         mom = tree.moments(3)
+        final = tree_delays(tree, [c.name for c in net.sinks()], ramp)
         for pin in net.sinks():
             m = mom[pin.name]
             try:
@@ -52,7 +57,7 @@ def analyse(path: str, rdrv: float = 0.0, ramp: float | None = None) -> list[dic
                 net.name, pin.name, *(float(v) for v in m[:4]), float(-m[1]), bool(stable),
                 _f(mod.p1) if mod else None, _f(mod.p2) if mod else None,
                 _f(mod.k1) if mod else None, _f(mod.k2) if mod else None,
-                *(_f(c.t) for c in d.crossings), fb))))
+                *(_f(x) for x in final[pin.name].times), fb, final[pin.name].model))))
     return rows
 
 

@@ -9,7 +9,7 @@ For H(s) = m0 + m1 s + m2 s^2 + ... at node i (paper eqs. 5/6):
 with R_ij the resistance shared by the source->i and source->j paths.  So
 m1 = -Elmore (eq. 2), m2 > 0, m3 < 0.  Each order is one upward pass (sum of
 C_j m_{k-1}(j) below every edge) and one downward pass (drop R * that sum
-along every edge): linear in the tree size.
+along every edge): linear in the tree size, on arrays (agwire.wire.engine).
 """
 from __future__ import annotations
 
@@ -22,6 +22,11 @@ import numpy as np
 # order-2 recursion step.  A wrong sign here propagates into m3 exactly as a
 # coding error in the recursion would.
 _M2_SIGN = 1.0
+
+
+def _m2_sign() -> float:
+    """The sign in force now (read at call time, so that a test's patch holds)."""
+    return _M2_SIGN
 
 
 class TreeError(ValueError):
@@ -95,26 +100,10 @@ class RCTree:
         return self.caps.get(n, 0.0)
 
     def moments(self, order: int = 3) -> dict[str, np.ndarray]:
-        """{node: array [m0 .. m_order]} of the source-to-node voltage transfer."""
-        idx = {n: i for i, n in enumerate(self.order)}
-        par = np.array([idx[self.parent[n]] if self.parent[n] is not None else -1
-                        for n in self.order])
-        rup = np.array([self.r_up[n] for n in self.order])
-        c = np.array([self.cap(n) for n in self.order])
-        nn = len(self.order)
-        m = np.zeros((order + 1, nn))
-        m[0] = 1.0
-        for k in range(1, order + 1):
-            down = c * m[k - 1]          # "current" each cap draws at this order
-            for i in range(nn - 1, 0, -1):   # reverse BFS: children before parents
-                down[par[i]] += down[i]
-            mk = np.empty(nn)
-            mk[0] = -rup[0] * down[0]        # source side of rdrv has m_k = 0
-            for i in range(1, nn):
-                mk[i] = mk[par[i]] - rup[i] * down[i]
-            if k == 2:
-                mk *= _M2_SIGN
-            m[k] = mk
+        """{node: array [m0 .. m_order]} of the source-to-node voltage transfer
+        (agwire.wire.engine: two triangular solves per order, O(n))."""
+        from .engine import from_tree
+        m = from_tree(self).moments(order, _m2_sign())
         return {n: m[:, i].copy() for i, n in enumerate(self.order)}
 
     def elmore(self) -> dict[str, float]:

@@ -167,6 +167,15 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
   `tests/test_teeth.py`.
 - `agwire/wire/`, `agwire/spef.py`: RC-tree moments, Elmore, two-pole Padé and the
   stable two-pole model with explicit delay; SPEF read and write.
+  - `engine.py`: the tree as arrays; moments by two sparse triangular solves
+    per order, O(n) with no per-node Python loop (`python -m agwire.wire.bench`:
+    a 1e6-node tree's moments and every node's explicit delay in 0.65 s).
+  - `delays.py`: every node's delay: the three-moment answer where a screen
+    trusts it (no named fallback, and its 50 % point within 1 % or 0.2 ps of the
+    tree's own order-4 Krylov model), else `krylov.py`: a Lanczos reduction of
+    the whole tree in the C inner product, real negative poles by construction,
+    its order grown until the crossings settle (3-12).  Every node of four kinds
+    of random trees meets max(5 %, 2 ps) at 50 % (reports/wire.md).
 - `agwire/sta.py`, `sta/`: OpenSTA scripts; the chain test times three cells
   with Liberty + SPEF and compares with an ngspice transient.
 

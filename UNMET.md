@@ -5,7 +5,6 @@ and the reason. No release while a row stands.
 
 | figure | bound | measured | reason |
 |---|---|---|---|
-| Wire: explicit 50 % point within max(5 %, 2 ps) of ngspice at every node of random RC trees (reports/wire.md, wire_hist.png) | max(5 %, 2 ps) | 453 of 493 nodes within; worst 14.0 % where no fallback was taken (3 of 368 nodes), 447 % where one was (flagged by name) | Two-pole model error, not the explicit formula: near-source nodes of wire-dominated trees, mostly with no driver resistance, have moments dominated by slow distant poles (the paper's own caveat). The realistic stage net and the paper's C4 meet the bound. Needs a higher-order or per-node model; not built here. |
 | Cells against the kit at tt_025C_1v80, like for like: extracted netlist with sa/sb from the layout, tables made with the kit's declared linear ramp (lib/ramp); median \|error\| of every table of every arc (tests/test_against_kit.py, reports/cells.md) | 10 % per table (14 % for the rise tables of short-strip pull-ups, a class bound measured on control cells) | 39 of 40 tables within. Past it: isobufsrc_8 SLEEP cell_fall 10.01 % (11.1 % on the grid before its max_capacitance was measured, 470 against 394 fF) | Length of diffusion brought the 1x cells' rise tables from 16-19 % to within 10.3 % (reports/cells.md, with and without sa/sb). isobufsrc_8 is RC-extracted: its falling output through SLEEP carries a load-independent offset that sa/sb halved but did not close; the kit is not consistent with itself on this pair (isobufsrc_1 / isobufsrc_8 drive ratio 5.1 in the kit's tables where the layout has 8 output fingers). Not closed by any honest netlist of ours. |
 | Cells against the kit, plain netlist (driver-waveform input edges): median \|error\| of every table | 25 % per table | 37 of 40 within. Past it: inputiso0p_1 SLEEP cell_fall 30.0 %; isobufsrc_8 A rise_transition 29.7 %, A fall_transition 29.5 % | The kit's plain netlists carry no junction or wiring capacitance and no resistance; on the 8x cell that is the whole wide output stage (with RC extraction and sa/sb it is within 5.4 %), and they carry no length of diffusion either. |
 | The ring's period, OpenSTA (our Liberty + the OpenRCX SPEF) against the closed ring in ngspice from Magic's flat RC extraction of the layout, to our 2 % goal (tests/test_ro_lap.py, reports/ro.md) | 2 % (goal); the gate is 5 %, the brief's 10 % | -3.04 % at tt_085C_1v60 (4133 against 4262 ps), -3.24 % at tt_025C_1v80 (3352 against 3464 ps); against the open chain in ngspice the laps and period are within 0.47 % | 2.4 of the 3.0 points are the two extractors' wire capacitance: Magic's is 3-14 % above OpenRCX's on five of the seven nets (both within the ±15 % cross-check gate); OpenSTA on the SPEF with each net's C scaled to Magic's gives 4235 ps. Which extractor is nearer silicon is not known here. |

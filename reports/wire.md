@@ -74,10 +74,45 @@ Random tree (seed 3, 12 nodes, 300 ohm): correct worst |err|/bound 0.37; faulty 
 Stage net: faulty formulas worst |err|/bound 0.21 (+5.926 %): the 50 % check alone cannot see this fault on a driver-dominated net; the sign
 screen in `node_delay` (moments must alternate in sign) refuses it everywhere.
 
-## 50 % errors over many nodes (wire_hist.png)
+## Every node of four kinds of trees: the screen and the Krylov fallback
+
+8 trees of each kind (numpy default_rng(20261217), agwire/wire/trees.py), every node a sink, against the exact eigen solution.  *Before*: the three-moment path alone (explicit delay, or its named fallback); *after*: what is reported, the three-moment answer where the screen trusts it and the Krylov model (order 3-12, by convergence) elsewhere (agwire/wire/delays.py).  Bound max(5 %, 2 ps).  False negatives: nodes the screen trusted whose three-moment t50 was outside the bound.
+
+| kind | input | nodes | t50 in bound, before | worst before | t50 in bound, after | worst after | t10 worst / p90 | t90 worst / p90 | Krylov used | false negatives |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wire-dominated | step | 255 | 197 | 5.59 | 255 | 0.28 | 2.31 / 0.12 | 0.65 / 0.01 | 220 | 0 |
+| wire-dominated | ramp 50 ps | 255 | 226 | 3.08 | 255 | 0.77 | 1.97 / 0.28 | 0.56 / 0.09 | 167 | 0 |
+| wire-dominated | ramp 500 ps | 255 | 255 | 0.30 | 255 | 0.17 | 1.36 / 0.42 | 0.27 / 0.05 | 47 | 0 |
+| stiff | step | 150 | 97 | 11.37 | 150 | 0.12 | 1.70 / 0.42 | 0.39 / 0.02 | 116 | 0 |
+| stiff | ramp 50 ps | 150 | 97 | 7.54 | 150 | 0.24 | 1.46 / 0.41 | 0.33 / 0.03 | 100 | 0 |
+| stiff | ramp 500 ps | 150 | 147 | 1.22 | 150 | 0.12 | 1.13 / 0.85 | 0.49 / 0.22 | 49 | 0 |
+| chain with stubs | step | 464 | 360 | 15.38 | 464 | 0.19 | 3.80 / 0.62 | 0.08 / 0.04 | 255 | 0 |
+| chain with stubs | ramp 50 ps | 464 | 368 | 10.28 | 464 | 0.17 | 2.84 / 0.55 | 0.08 / 0.04 | 254 | 0 |
+| chain with stubs | ramp 500 ps | 464 | 464 | 0.61 | 464 | 0.20 | 2.46 / 0.43 | 0.73 / 0.07 | 148 | 0 |
+| H-tree | step | 356 | 356 | 0.23 | 356 | 0.16 | 4.50 / 0.42 | 0.14 / 0.03 | 42 | 0 |
+| H-tree | ramp 50 ps | 356 | 356 | 0.16 | 356 | 0.14 | 2.95 / 0.30 | 0.12 / 0.03 | 25 | 0 |
+| H-tree | ramp 500 ps | 356 | 356 | 0.06 | 356 | 0.06 | 0.44 / 0.02 | 0.04 / 0.01 | 20 | 0 |
+
+Worst and p90 are |error| / bound; t10 and t90 are reported, not gated.
+
+![every node, before and after](wire_hist.png)
+
+## The O(n) engine (`python -m agwire.wire.bench`)
+
+Moments m0..m3 and every node's explicit 50 % delay (step) on random trees, one core, best of 3 (agwire/wire/engine.py: two sparse triangular solves per order).
+
+| nodes | time (s) | per node (ns) | growth exponent | explicit not taken |
+|---|---|---|---|---|
+| 1e+03 | 0.0018 | 1752 | - | 147 |
+| 1e+04 | 0.0055 | 547 | 0.49 | 987 |
+| 1e+05 | 0.0475 | 475 | 0.94 | 6049 |
+| 1e+06 | 0.6909 | 691 | 1.16 | 63990 |
+
+## The three-moment path alone against ngspice
 
 493 nodes of 24 random trees (numpy default_rng(1), 5-40 nodes, driver
-0/100/300/1000/2000 ohm), step input, explicit delay vs ngspice.
+0/100/300/1000/2000 ohm), step input, explicit delay vs ngspice (the fallback
+above is what is reported for the nodes past the bound here).
 
 | set | nodes | within bound | median abs err | worst abs err |
 |---|---|---|---|---|
