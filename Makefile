@@ -8,7 +8,7 @@ CELLS ?=
 INPUT ?= driver
 LIBDIR ?= lib
 
-.PHONY: install lib test report ro
+.PHONY: install lib test report ro bench
 install:
 	$(PYTHON) -m pip install -q -e .
 
@@ -27,3 +27,7 @@ report: install
 # The reference ring oscillator through OpenROAD-flow-scripts into build/ro/.
 ro: install
 	$(PYTHON) -m agwire.ro.flow build/ro
+
+# The characterisation's speed (reports/perf.md): six cells, one corner, 2 workers.
+bench: install
+	$(PYTHON) -m agwire.char.bench --workers 2

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -20,8 +21,20 @@ def cmd_corners(args) -> int:
     shipped = kit.corners()
     for c in shipped:
         print(c)
-    print(f"# {TARGET}: {'shipped' if TARGET in shipped else 'absent from the kit'}")
+    (v0, v1), (t0, t1) = kit.envelope()
+    print(f"# envelope: supply {v0:g}-{v1:g} V, temperature {t0:g}-{t1:g} C (every shipped "
+          f"corner, all model sections); model sections: {', '.join(kit.model_sections())}")
+    print(f"# {TARGET}: {'shipped' if TARGET in shipped else 'absent from the kit'}, "
+          f"{'inside' if _inside(kit, TARGET) else 'outside'} the envelope")
     return 0
+
+
+def _inside(kit: Kit, corner: str) -> bool:
+    try:
+        kit.check_corner(corner)
+        return True
+    except KitError:
+        return False
 
 
 def cmd_netlist(args) -> int:
@@ -41,7 +54,7 @@ def cmd_lib(args) -> int:
         if n not in arcs.CELLS:
             raise KeyError(f"{n} is a control cell, not part of the library")
     for corner in args.corner:
-        Corner.parse(corner)
+        kit.check_corner(corner)
     todo = [(c, corner) for corner in args.corner for c in names]
     chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
                                      progress=lambda s: print(f"char {s}", flush=True))
@@ -63,7 +76,7 @@ def cmd_ro(args) -> int:
     import json
     from .ro import predict
     for corner in args.corner:
-        Corner.parse(corner)
+        _kit(args).check_corner(corner)
     preds = [predict.predict(c, closed=not args.no_closed, kit=_kit(args)) for c in args.corner]
     if args.json:
         print(json.dumps([p.figures() for p in preds], indent=1))
@@ -108,9 +121,20 @@ def main(argv: list[str] | None = None) -> int:
     try:
         return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib,
                 "ro": cmd_ro}[args.cmd](args)
-    except (KitError, KeyError) as e:
-        print(f"agwire: {e.args[0] if isinstance(e, KeyError) else e}", file=sys.stderr)
+    except Exception as e:           # every failure a user can meet: one line, exit 2
+        if os.environ.get("AGWIRE_DEBUG") == "1":
+            raise
+        print(f"agwire: {one_line(e)}", file=sys.stderr)
         return 2
+
+
+def one_line(e: BaseException) -> str:
+    """What went wrong, on one line: the error's own first line (it names the
+    file, cell, arc and point where one applies), its kind where it is not ours."""
+    msg = str(e.args[0]) if isinstance(e, KeyError) and e.args else str(e)
+    first = (msg.strip().splitlines() or [""])[0]
+    ours = type(e).__module__.startswith("agwire") or isinstance(e, KeyError)
+    return first if ours and first else f"{type(e).__name__}: {first}"
 
 
 if __name__ == "__main__":

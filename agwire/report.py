@@ -9,6 +9,7 @@ import numpy as np
 
 from . import arcs, gates
 from .liberty import TABLES
+from . import files
 
 TARGET, VALIDATION = "tt_085C_1v60", "tt_025C_1v80"
 
@@ -29,7 +30,7 @@ def histogram(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str
     ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(path)
+    files.write_bytes_of(fig.savefig, path)
     plt.close(fig)
 
 
@@ -211,6 +212,6 @@ def write(fig: dict, out: Path) -> None:
                for k, label in (("ramp", "ramp (gated)"), ("extracted", "driver"), ("plain", "plain"))
                if fig.get(f"kit_{k}")},
               "error vs kit table [%]", f"{VALIDATION}, every arc, four tables")
-    (out / "cells.md").write_text("\n".join(lines) + "\n")
+    files.write_text(out / "cells.md", "\n".join(lines) + "\n")
     from .ro import lap_report
     lap_report.write(fig, out)

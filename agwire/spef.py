@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from agwire.wire.moments import RCTree
+from . import files
 
 _T = {"NS": 1e-9, "PS": 1e-12}
 _C = {"PF": 1e-12, "FF": 1e-15}
@@ -483,4 +484,4 @@ def write(sp: Spef, path: str | Path, date: str = "agwire",
                 out.append(f"{j} {a} {b} {_v(r)}")
         out.append("*END")
         out.append("")
-    Path(path).write_text("\n".join(out))
+    files.write_text(path, "\n".join(out))

@@ -41,6 +41,8 @@ def run(script: Path, rundir: Path) -> str:
     script = Path(script).resolve()
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
+    if shutil.which(STA) is None:
+        raise StaError(f"OpenSTA ({STA}) is not on PATH: cannot run {script}")
     proc = subprocess.run(
         [STA, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
         cwd=rundir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,

@@ -151,6 +151,33 @@ class Kit:
                 out.append(c)
         return out
 
+    def envelope(self) -> tuple[tuple[float, float], tuple[float, float]]:
+        """((lowest, highest) supply [V], (lowest, highest) temperature [C]) over
+        every corner the kit ships, all model sections together."""
+        cs = [Corner.parse(c) for c in self.corners()]
+        if not cs:
+            raise KitError(f"nokit: no shipped corner in {self.ref / 'lib'}")
+        v = [c.voltage for c in cs]
+        t = [c.temperature for c in cs]
+        return (min(v), max(v)), (min(t), max(t))
+
+    def model_sections(self) -> list[str]:
+        """The model sections (.lib names) of the kit's combined model library."""
+        return re.findall(r"^\.lib\s+(\S+)\s*$", self.models.read_text(), re.M)
+
+    def check_corner(self, name: str) -> Corner:
+        """The corner, if the kit's models and shipped corners cover it; else a
+        KitError that names the envelope."""
+        c = Corner.parse(name)
+        if c.process not in self.model_sections():
+            raise KitError(f"corner {name}: no model section {c.process!r} in {self.models}")
+        (v0, v1), (t0, t1) = self.envelope()
+        if not (v0 <= c.voltage <= v1 and t0 <= c.temperature <= t1):
+            raise KitError(f"corner {name} is outside the kit's envelope: supply {v0:g}-{v1:g} V, "
+                           f"temperature {t0:g}-{t1:g} C (the shipped corners, all model "
+                           f"sections together)")
+        return c
+
     @property
     def reference_corner(self) -> str:
         """The shipped corner whose header and conventions the models follow."""

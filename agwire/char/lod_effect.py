@@ -17,6 +17,7 @@ from pathlib import Path
 from .. import arcs, checks, liberty
 from . import lod, netlist, tables
 from .kit import Kit, kit_tables
+from .. import files
 
 CORNER = "tt_025C_1v80"
 OUT = Path("reports/kit_medians_without_lod.json")
@@ -47,7 +48,7 @@ def main(argv: list[str] | None = None) -> int:
             p = liberty.write(Path(tmp) / f"{ch.cell.name}.lib", ch, kit)
             got[ch.cell.short] = medians(kit, p, ch.cell.name)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"corner": CORNER, "input": "ramp", "netlist": "extracted, sa/sb dropped",
+    files.write_text(out, json.dumps({"corner": CORNER, "input": "ramp", "netlist": "extracted, sa/sb dropped",
                                "medians": got}, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out}")
     return 0

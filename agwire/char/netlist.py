@@ -12,6 +12,11 @@ l); every form runs unchanged with
 """
 from __future__ import annotations
 
+import dataclasses
+import functools
+import hashlib
+import json
+import os
 import re
 import shutil
 import subprocess
@@ -19,7 +24,8 @@ import tempfile
 from pathlib import Path
 
 from . import lod
-from ..decks import render
+from .. import files
+from ..decks import render, template
 from .kit import Kit, KitError
 
 
@@ -30,6 +36,8 @@ class NetlistError(RuntimeError):
 def _run_magic(kit: Kit, deck: str, tmp: Path, full: str, **fields) -> str:
     script = tmp / deck
     script.write_text(render(deck, cell=full, **fields))
+    if shutil.which("magic") is None:
+        raise NetlistError(f"Magic is not on PATH: cannot extract {full} ({deck})")
     proc = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
         cwd=tmp, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
@@ -40,8 +48,44 @@ def _run_magic(kit: Kit, deck: str, tmp: Path, full: str, **fields) -> str:
     return proc.stdout
 
 
+def cache_dir() -> Path:
+    """Where extractions are kept between runs: $AGWIRE_CACHE, else build/cache
+    of the repository (ignored by git)."""
+    return Path(os.environ.get("AGWIRE_CACHE") or Path(__file__).resolve().parents[2] / "build"
+                / "cache")
+
+
+@functools.lru_cache(maxsize=8)
+def _digest(path: Path, size: int, mtime: int) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _file_key(p: Path) -> str:
+    st = Path(p).stat()
+    return _digest(Path(p), st.st_size, st.st_mtime_ns)
+
+
 def _magic(kit: Kit, cell: str, extract: str, netlist: str, layout: Path | None = None
            ) -> tuple[str, list[lod.Device]]:
+    """The extraction, from the cache when the layout, the kit's Magic set-up,
+    the decks and the sa/sb code are the ones it was made with."""
+    src = Path(layout) if layout is not None else kit.gds
+    key = hashlib.sha256("\0".join([
+        cell, str(src.name), _file_key(src), _file_key(kit.magic_tech), _file_key(kit.magicrc),
+        template(extract), template(netlist), _file_key(Path(lod.__file__))]).encode()).hexdigest()
+    hit = cache_dir() / f"{key}.json"
+    if hit.is_file():
+        d = json.loads(hit.read_text())
+        return d["subckt"], [lod.Device(**{**x, "terminals": tuple(x["terminals"])})
+                             for x in d["devices"]]
+    sub, devs = _extract(kit, cell, extract, netlist, layout)
+    files.write_text(hit, json.dumps({"subckt": sub, "devices": [dataclasses.asdict(x)
+                                                                for x in devs]}))
+    return sub, devs
+
+
+def _extract(kit: Kit, cell: str, extract: str, netlist: str, layout: Path | None = None
+             ) -> tuple[str, list[lod.Device]]:
     """Extract the kit cell, or a flat Magic `layout` of our own, with Magic
     (`extract` deck), write every transistor's sa/sb from the layout (lod),
     make the netlist (`netlist` deck); return its subcircuit and its devices

@@ -66,6 +66,8 @@ def run(deck: Path, rundir: Path, raws: list[str] | tuple[str, ...] = (),
         (rundir / r).unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     log_path = rundir / (deck.stem + ".log")
+    if shutil.which(NGSPICE) is None:
+        raise SpiceError(f"ngspice ({NGSPICE}) is not on PATH: cannot run deck {deck}")
     proc = subprocess.run(
         [NGSPICE, "-b", "-o", str(log_path), str(deck.resolve())],
         cwd=rundir, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -96,6 +98,15 @@ def read_raw(path: Path) -> dict[str, np.ndarray]:
     """
     path = Path(path)
     data = path.read_bytes()
+    if not data:
+        raise SpiceError(f"{path}: empty raw file")
+    try:
+        return _read_raw(path, data)
+    except ValueError as e:           # a header line cut short
+        raise SpiceError(f"{path}: not a whole ngspice raw file ({e})") from None
+
+
+def _read_raw(path: Path, data: bytes) -> dict[str, np.ndarray]:
     names: list[str] = []
     nvars = npoints = None
     pos = 0

@@ -230,6 +230,12 @@ class _Job:
     def label(self) -> str:
         return f"{self.cell.short} {self.arc.name} {self.corner}"
 
+    def cost(self, points: int) -> float:
+        """Relative cost of a chunk: its points times the netlist's element
+        count (the RC-extracted cells cost about ten times a C-only one per
+        time point, tools.md)."""
+        return points * sum(1 for ln in self.subckt.splitlines() if ln[:1] in "XRC")
+
     def result(self) -> Result:
         rows = [self.rows[i] for i in range(len(self.pts))]
         senses = {r[6] for r in rows}
@@ -237,6 +243,46 @@ class _Job:
             raise measure.MeasureError(f"{self.label}: sense differs between points: {senses}")
         col = lambda j: np.array([r[j] for r in rows])
         return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop())
+
+
+LONGEST_FIRST = True       # agwire.char.bench measures it off and on
+
+
+class _Account:
+    """ngspice's own analysis time (its `rusage totalanalysistime`, one line
+    per process) and the points measured, summed over a run's processes."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self) -> None:
+        self.analysis, self.points, self.processes = 0.0, 0, 0
+
+    def add(self, log: str, points: int) -> None:
+        import re
+        m = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+        if m:
+            self.analysis += float(m[-1])
+        self.points += points
+        self.processes += 1
+
+
+ACCOUNT = _Account()
+
+
+# Fault injection for tests/test_bad_input.py: AGWIRE_KILL_AFTER_POINTS=N kills
+# this process (SIGKILL, no clean-up) once N points have been measured: a run
+# interrupted at a seeded point, a count of points, never a time.
+_points_done = 0
+
+
+def _kill_point(n: int) -> None:
+    global _points_done
+    _points_done += n
+    limit = os.environ.get("AGWIRE_KILL_AFTER_POINTS")
+    if limit and _points_done >= int(limit):
+        import signal
+        os.kill(os.getpid(), signal.SIGKILL)
 
 
 def pool(tasks: list) -> list:
@@ -261,19 +307,30 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
                 rundir = Path(tmp) / f"j{j}c{c}"
                 deck, raws, td = _deck(kit, job.cell, job.arc, cor, job.kind, job.subckt,
                                        [job.pts[i] for i in idx], rundir, job.drive)
-                spice.run(deck, rundir, raws, kit.combined)
-                rows = {i: _measure(deck, rundir / r, job.pts[i], td, cor.voltage, hdr, job.arc,
-                                    job.cell.max_load, job.drive)
-                        for i, r in zip(idx, raws)}
+                try:
+                    log = spice.run(deck, rundir, raws, kit.combined)
+                    rows = {i: _measure(deck, rundir / r, job.pts[i], td, cor.voltage, hdr,
+                                        job.arc, job.cell.max_load, job.drive)
+                            for i, r in zip(idx, raws)}
+                except (spice.SpiceError, measure.MeasureError) as e:
+                    # the cell, arc and corner first: the deck and point follow
+                    raise type(e)(f"{job.label}: {e}") from None
                 with lock:
                     job.rows.update(rows)
+                    ACCOUNT.add(log, len(rows))
+                    _kill_point(len(rows))
                     if progress:
                         progress(f"{job.label}: {len(job.rows)}/{len(job.pts)} points, "
                                  f"{time.monotonic() - t0:.1f} s")
             return run
 
-        pool([task(j, c, idx) for j, job in enumerate(jobs)
-              for c, idx in enumerate(job.chunks())])
+        tasks = [(job.cost(len(idx)), task(j, c, idx)) for j, job in enumerate(jobs)
+                 for c, idx in enumerate(job.chunks())]
+        if LONGEST_FIRST:
+            # the costliest chunks first, so that no long one is left to run
+            # alone at the end (the pool's order does not change any result)
+            tasks.sort(key=lambda ct: -ct[0])
+        pool([t for _, t in tasks])
     return [job.result() for job in jobs]
 
 
@@ -323,6 +380,8 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
     """
     from . import dc
 
+    for c in {cor for _, cor in todo}:
+        kit.check_corner(c)
     subckt = subckt or {}
     drive = drive or drives(kit, [c for _, c in todo], input, workdir)
     cells = [arcs.cell(c) for c, _ in todo]

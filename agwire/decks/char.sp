@@ -20,6 +20,8 @@ Cload {{pin}} 0 1f
 .control
 set rawfmt=binary
 {{points}}
+* the process's analysis time, for agwire.char.bench (tables.ACCOUNT)
+rusage all
 quit
 .endc
 .end

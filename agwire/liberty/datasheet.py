@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import arcs
 from .reader import TABLES, lookup, read_cell
+from .. import files
 
 # The stated points: a fast and a slow input edge, into a light and a typical
 # load (about one and four fanouts of these cells), as the tables give them.
@@ -85,7 +86,7 @@ def write(root: Path, out: Path) -> list[Path]:
     got = []
     for cell in arcs.CELLS:
         p = out / f"{arcs.cell(cell).short}.md"
-        p.write_text(text(cell, root))
+        files.write_text(p, text(cell, root))
         got.append(p)
     return got
 

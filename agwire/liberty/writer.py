@@ -10,6 +10,7 @@ import numpy as np
 from ..char import driver
 from ..char.kit import Corner, Header, Kit
 from .. import __version__
+from ..files import write_text as write_file
 from ..arcs import LIBRARY
 from .reader import TABLES, LibertyError
 
@@ -222,13 +223,7 @@ def text(char, kit: Kit) -> str:
 
 def write(path: Path, char, kit: Kit) -> Path:
     """Write one cell's Liberty file atomically (no half file on error)."""
-    body = text(char, kit)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".lib.tmp")
-    tmp.write_text(body)
-    tmp.replace(path)
-    return path
+    return write_file(path, text(char, kit))
 
 
 def merge(files: list[Path], out: Path) -> Path:
@@ -256,10 +251,7 @@ def merge(files: list[Path], out: Path) -> Path:
         cells.append(text[m.start():text.rstrip().rfind("}")])
     if head is None:
         raise LibertyError("no Liberty files to merge")
-    out = Path(out)
-    tmp = out.with_suffix(".lib.tmp")
-    tmp.write_text(head.replace("library ()", f'library ("{name}")') + "".join(cells) + "}\n")
-    tmp.replace(out)
-    return out
+    return write_file(out, head.replace("library ()", f'library ("{name}")')
+                            + "".join(cells) + "}\n")
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from agwire import arcs
 from . import spec as ro_spec
+from agwire import files
 
 # Which side inputs the `sleep` port drives and which a tie cell holds: the
 # spec says so in words only ([design] comment), so it is stated here once.
@@ -116,11 +117,11 @@ def write(out: Path, spec: dict | None = None) -> list[Path]:
     spec = spec or ro_spec.load()
     top = spec["design"]["top"]
     out.mkdir(parents=True, exist_ok=True)
-    files = {out / f"{top}.v": verilog(spec), out / f"{top}.sdc": sdc(spec),
+    texts = {out / f"{top}.v": verilog(spec), out / f"{top}.sdc": sdc(spec),
              out / f"{lap_top(spec)}.v": verilog(spec, lap=True)}
-    for p, text in files.items():
-        p.write_text(text)
-    return list(files)
+    for p, text in texts.items():
+        files.write_text(p, text)
+    return list(texts)
 
 
 _INST = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\(\s*\w*\s*\)\s*,?)*)\s*\)\s*;", re.M)

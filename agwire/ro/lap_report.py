@@ -8,6 +8,7 @@ import numpy as np
 
 from agwire import gates
 from agwire.report import histogram
+from agwire import files
 
 
 def _plot_period(fig: dict, path: Path) -> None:
@@ -23,7 +24,7 @@ def _plot_period(fig: dict, path: Path) -> None:
     ax.set_title("closed ring, one period at the tap's output", fontsize=9)
     ax.legend(fontsize=7)
     f.tight_layout()
-    f.savefig(path)
+    files.write_bytes_of(f.savefig, path)
     plt.close(f)
 
 
@@ -114,4 +115,4 @@ def write(fig: dict, out: Path) -> None:
         lines += [f"| {label.get(f, f)} | {k} | {100 * e:+.2f} | {gates.RO_LAP_GOAL.hi:.0%} |"
                   for f, (k, e) in faults.items()]
         lines.append("")
-    (out / "ro.md").write_text("\n".join(lines) + "\n")
+    files.write_text(out / "ro.md", "\n".join(lines) + "\n")

@@ -14,6 +14,7 @@ from pathlib import Path
 from agwire import gates
 from . import drc, flow, lengths, lvs, magic_cap, picture, rcx, signoff, wire_check
 from . import spec as ro_spec
+from agwire import files
 
 # The DRC plant of the tests: a 0.1 um met1 square in the top cell, outside the core.
 PLANT = ("agwire_ro", 3000, 3000)
@@ -132,7 +133,7 @@ def write(out: Path, build: Path = flow.BUILD) -> Path:
           "real extracted trees; the longer, branching nets of the next ring topology are "
           "where the higher moments will show.", ""]
     path = out / "ro_layout.md"
-    path.write_text("\n".join(L))
+    files.write_text(path, "\n".join(L))
     return path
 
 

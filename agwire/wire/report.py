@@ -16,6 +16,7 @@ from agwire import spef
 from . import bench, checks, krylov, moments
 from .trees import KINDS
 from .twopole import explicit_crossing, two_pole
+from agwire import files
 
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases"
@@ -167,7 +168,7 @@ def build(outdir: Path) -> None:
                      f"{100 * np.median(np.abs(rel[sel])):.3f} % | "
                      f"{100 * np.abs(rel[sel]).max():.1f} % |")
     L.append("")
-    (outdir / "wire.md").write_text("\n".join(L))
+    files.write_text(outdir / "wire.md", "\n".join(L))
 
     # histogram: every node of the four kinds, t50 against the exact solution,
     # before (three-moment path alone) and after (screen + Krylov fallback)
@@ -186,7 +187,7 @@ def build(outdir: Path) -> None:
     ax.set_title(f"{len(L_hist)} node-inputs: four kinds of random RC trees", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(outdir / "wire_hist.png")
+    files.write_bytes_of(fig.savefig, outdir / "wire_hist.png")
     plt.close(fig)
 
 if __name__ == "__main__":

@@ -1,0 +1,51 @@
+"""Reproducible and fast (issue 10): the same command gives byte-identical
+files on 1 or 2 workers; each cell's extraction is kept in a cache keyed by
+what made it."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from agwire.char import netlist
+from conftest import CASES, RAMP_LIB, REPO, TARGET, lib_file
+
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_same_command_same_bytes(tmp_path, workers):
+    """`agwire lib` on one cell at the target corner (ramp edges) on 1 and on 2
+    workers writes the committed file, byte for byte."""
+    out = tmp_path / "lib"
+    p = subprocess.run([sys.executable, "-m", "agwire", "lib", "--cell", CELL, "--corner", TARGET,
+                        "--input", "ramp", "--out", str(out)], cwd=REPO, capture_output=True,
+                       text=True, env={**os.environ, "AGWIRE_WORKERS": str(workers)})
+    assert p.returncode == 0, p.stderr[-1000:]
+    assert lib_file(TARGET, CELL, out).read_bytes() == lib_file(TARGET, CELL, RAMP_LIB).read_bytes()
+
+
+def test_wire_json_is_the_same_twice():
+    runs = [subprocess.run([sys.executable, "-m", "agwire", "wire", str(CASES / "stiff10.spef"),
+                            "--rdrv", "964", "--json"], cwd=REPO, capture_output=True)
+            for _ in range(2)]
+    assert runs[0].returncode == 0 and runs[0].stdout == runs[1].stdout
+
+
+def test_extraction_cache(kit, tmp_path, monkeypatch):
+    """The second extraction of a cell comes from the cache (Magic is not run),
+    the same text; a different layout is a different entry."""
+    monkeypatch.setenv("AGWIRE_CACHE", str(tmp_path / "cache"))
+    first = netlist.get(kit, CELL, "extracted")
+    assert len(list((tmp_path / "cache").iterdir())) == 1
+
+    def no_magic(*a, **k):
+        raise AssertionError("Magic ran on a cache hit")
+    monkeypatch.setattr(netlist, "_extract", no_magic)
+    assert netlist.get(kit, CELL, "extracted") == first
+    monkeypatch.undo()
+    monkeypatch.setenv("AGWIRE_CACHE", str(tmp_path / "cache"))
+    netlist.from_layout(kit, CASES / "lod_drawn.mag")
+    assert len(list((tmp_path / "cache").iterdir())) == 2

@@ -93,7 +93,7 @@ printed per arc (cell, arc, corner, points done / total, seconds so far).
 ## Commands
 
 ```sh
-python -m agwire corners                          # the kit's shipped corners; says tt_085C_1v60 is absent
+python -m agwire corners                          # the kit's shipped corners and the accepted envelope
 python -m agwire netlist lpflow_clkinvkapwr_2 --extracted   # the cell's Magic extraction (what characterisation uses)
 python -m agwire netlist lpflow_isobufsrc_8 --extraction c  # a Magic extraction by name: c (C-only) or rc
 python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain netlist
@@ -219,4 +219,26 @@ copies its values.
 
 Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
-Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores).
+Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores);
+`AGWIRE_CACHE` is where cell extractions are kept (default `build/cache/`,
+never in git), keyed by the hash of the kit's layout, its Magic tech file and
+rc, the extraction decks and the sa/sb code; `AGWIRE_DEBUG=1` shows a
+traceback where a command would print its one-line error.
+
+## Corners, errors and output
+
+- **Corners.** A corner is accepted when its model section is in the kit's
+  combined model library and its supply and temperature each lie between the
+  lowest and highest of the kit's shipped corners, all model sections together
+  (read at run time from the Liberty file names: today 1.28-1.95 V and
+  -40-100 C).  `tt_085C_1v60` is inside; `tt_085C_9v60` is refused in one line
+  that names the envelope, and nothing is written.
+- **Errors.** Every failure of `python -m agwire` is one line on stderr, exit 2:
+  the file, and the cell, arc, corner and point where one applies.
+- **Output.** Every file (Liberty, SPEF, reports, JSON) is written to a
+  temporary name in its folder and renamed into place: an interrupted or
+  failed run, a full disk included, leaves the old file byte for byte, and a
+  characterisation that fails on one arc writes no file at all.
+- **Speed.** `make bench` (`python -m agwire.char.bench`): the six cells at one
+  corner on 2 workers, with wall time against ngspice's own analysis time;
+  `reports/perf.md` records it.
