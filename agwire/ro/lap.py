@@ -22,18 +22,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from agwire import arcs, liberty, spef, sta
-from agwire.chain import _cross
+from agwire.chain import DELAY_CALC, _cross, _node
 from agwire.char import driver, measure, netlist, spice
 from agwire.char.kit import Corner, Kit
-from agwire.decks import render
+from agwire.decks import render, render_file
 from . import design, rcx
 from . import spec as ro_spec
 
 ROOT = ro_spec.REPO
 STA_DIR = ROOT / "sta"
-# The calculator that times the chain's RC nets closest to ngspice
-# (agwire.chain.DELAY_CALC, measured in reports/chain.md).
-from agwire.chain import DELAY_CALC  # noqa: E402
 
 
 class LapError(RuntimeError):
@@ -173,7 +170,6 @@ def sta_lap(lib: Path, corner: str, rundir: Path, spef_path: Path | None = None,
 
 
 def render_sta(**fields) -> str:
-    from agwire.decks import render_file
     return render_file(STA_DIR / "lap.tcl", **fields)
 
 
@@ -182,10 +178,6 @@ RELTOL = 1e-4           # as the chain's (agwire.chain): delays to ~0.1 %
 TMAX = 0.5e-12          # the chain's step: stage edges are tens of ps or more
 TD = 50e-12
 HALF = 4e-9             # each edge gets 4 ns for a lap of about 2 (checked, not assumed)
-
-
-def _node(name: str) -> str:
-    return "w_" + re.sub(r"[^A-Za-z0-9_]", "_", name).lower()
 
 
 @dataclass

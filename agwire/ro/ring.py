@@ -27,6 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
+from agwire import arcs
 from agwire.char import lod, spice
 from agwire.char.kit import Corner, Kit
 from agwire.decks import render
@@ -59,7 +60,6 @@ def label_pins(spec: dict) -> list[tuple[str, str, str]]:
     out, seen = [], set()
     for inst, (cname, conns) in sorted(insts.items()):
         short = cname.split("__", 1)[1]
-        from agwire import arcs
         try:
             c = arcs.cell(short)
             outputs = {c.output}
