@@ -73,8 +73,10 @@ def test_bad_pdk_root_is_nokit(tmp_path, root):
 
 @pytest.mark.parametrize("tool,env,what", [
     ("ngspice", {"AGWIRE_NGSPICE": "/nonexistent/ngspice"}, "ngspice (/nonexistent/ngspice) is not on PATH"),
+    ("libngspice", {"AGWIRE_RUNNER": "shared", "AGWIRE_LIBNGSPICE": "/nonexistent/libngspice.so"},
+     "libngspice (/nonexistent/libngspice.so) is not found"),
     ("magic", None, "Magic is not on PATH"),
-], ids=["ngspice", "magic"])
+], ids=["ngspice", "libngspice", "magic"])
 def test_tool_missing_from_path(tmp_path, tool, env, what):
     if env is None:       # a PATH with every tool but Magic
         keep = tmp_path / "bin"

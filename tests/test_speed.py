@@ -9,7 +9,10 @@ import sys
 
 import pytest
 
-from agwire.char import netlist
+import numpy as np
+
+from agwire import arcs
+from agwire.char import driver, netlist, tables
 from conftest import CASES, RAMP_LIB, REPO, TARGET, lib_file
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -49,3 +52,28 @@ def test_extraction_cache(kit, tmp_path, monkeypatch):
     monkeypatch.setenv("AGWIRE_CACHE", str(tmp_path / "cache"))
     netlist.from_layout(kit, CASES / "lod_drawn.mag")
     assert len(list((tmp_path / "cache").iterdir())) == 2
+
+
+def test_runners_give_the_same_numbers(kit, monkeypatch):
+    """Both arcs of a two-input cell in one circuit: libngspice workers
+    (chunks of 4 on 2 workers, of 3 on 1) and one ngspice -b (chunks of 4)
+    measure the same numbers, bit for bit: the circuit is reset between
+    chunks, so a chunk does not depend on what ran before it in its process."""
+    cell = arcs.cell("lpflow_isobufsrc_1")
+    drive = driver.make("ramp", kit, TARGET, tables.SLEWS)
+    pts = tables.grid_points(tables.SLEWS[[0, 6, 10]], tables.loads(cell, TARGET)[[0, 10]])
+    sub = netlist.get(kit, cell.name, "extracted")
+    got = {}
+    for runner, chunk, workers in (("shared", 4, 2), ("shared", 3, 1), ("batch", 4, 2)):
+        monkeypatch.setattr(tables, "RUNNER", runner)
+        monkeypatch.setattr(tables, "CHUNK", chunk)
+        monkeypatch.setenv("AGWIRE_WORKERS", str(workers))
+        jobs = [tables._Job(cell, arc, TARGET, "extracted", sub, pts, drive) for arc in cell.arcs]
+        res = tables._run(kit, jobs, None, None)
+        got[(runner, chunk)] = np.array([[getattr(r, k) for k in (
+            "cell_rise", "cell_fall", "rise_transition", "fall_transition", "cap_rise",
+            "cap_fall")] for r in res])
+    first = got[("shared", 4)]
+    assert np.all(np.isfinite(first)) and first.shape == (2, 6, len(pts))
+    for k, v in got.items():
+        assert np.array_equal(v, first), k

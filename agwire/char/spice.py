@@ -74,20 +74,26 @@ def run(deck: Path, rundir: Path, raws: list[str] | tuple[str, ...] = (),
         text=True,
     )
     log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout
+    judge(log, proc.returncode, deck, rundir, raws, f" (log {log_path})")
+    return log
+
+
+def judge(log: str, returncode: int, deck: Path, rundir: Path, raws, where: str = "") -> None:
+    """Raise SpiceError if a run's log or exit code says its numbers are not
+    to be trusted, or a raw file it must leave is missing or empty."""
     # The title line echoes the deck's own words; judge only ngspice's.
     judged = "\n".join(ln for ln in log.splitlines() if not ln.startswith("Circuit:"))
     bad = _FATAL.search(judged)
-    if proc.returncode != 0 or bad:
+    if returncode != 0 or bad:
         for r in raws:  # a partial raw file must not be mistaken for a result
             (rundir / r).unlink(missing_ok=True)
         found = [ln.strip() for ln in judged.splitlines() if _FATAL.search(ln)]
-        why = "; ".join(dict.fromkeys(found)) if found else f"exit code {proc.returncode}"
-        raise SpiceError(f"ngspice failed on deck {deck}: {why[:2000]} (log {log_path})")
+        why = "; ".join(dict.fromkeys(found)) if found else f"exit code {returncode}"
+        raise SpiceError(f"ngspice failed on deck {deck}: {why[:2000]}{where}")
     for r in raws:
         p = rundir / r
         if not p.is_file() or p.stat().st_size == 0:
-            raise SpiceError(f"ngspice left no raw file {p} for deck {deck} (log {log_path})")
-    return log
+            raise SpiceError(f"ngspice left no raw file {p} for deck {deck}{where}")
 
 
 def read_raw(path: Path) -> dict[str, np.ndarray]:

@@ -4,11 +4,12 @@ transitions, and each input pin's rise and fall capacitance.
 Each (slew, load) point is one `tran` of an input edge up, then down on the
 arc's input (the library's driver waveform or a linear ramp, agwire.char.driver,
 as a PWL source), its side inputs held at the arc's state: the rising input
-edge gives one output edge, the falling input the other.  Points are cut into
-chunks of a fixed size (so that results do not depend on the pool size), and
-the chunks of every arc, cell and corner asked for share one worker pool no
-larger than the cores; each chunk has its own run folder and one ngspice
-process that loops over its points.
+edge gives one output edge, the falling input the other.  Every arc of a cell
+at a corner runs in one circuit; its points are cut into chunks of a fixed
+size (so that results do not depend on the pool size), the circuit reset
+between chunks, and the chunks of every cell and corner asked for share one
+worker pool no larger than the cores, one ngspice -b per chunk (RUNNER;
+reports/perf.md measures the alternatives).
 """
 from __future__ import annotations
 
@@ -148,40 +149,45 @@ def _window(slew: float, load: float, max_load: float, drive: driver.Drive):
     return ramp, half, tmax
 
 
-def _deck(kit, cellm, arc, corner, kind, subckt, pts, rundir, drive):
+TD = 20e-12           # the first input edge starts here
+
+
+def _circuit(kit, cellm, corner, kind, subckt, drive) -> str:
+    """The circuit every arc of `cellm` at `corner` runs in (char_circuit.sp)."""
     vdd = corner.voltage
     conn = netlist.connections(subckt, cellm.ground)
-    supplies = "\n".join(f"V{p} {p} 0 {vdd}" for p in cellm.power)
-    side = "\n".join(f"Vside_{p} {p} 0 {vdd if v else 0}" for p, v in arc.side)
-    blocks, raws = [], []
-    td = 20e-12
-    for n, pt in enumerate(pts):
-        _, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive)
-        raw = f"p{n}.raw"
-        raws.append(raw)
-        blocks.append(render(
-            "char_point.sp", n=n, slew=f"{pt.slew:.6g}", load=f"{pt.load:.6g}",
-            pwl=driver.pwl_text(drive.points(pt.slew, td, td + half, vdd)),
-            tstep=f"{tmax:.6g}", tstop=f"{td + 2 * half:.6g}",
-            tmax=f"{tmax:.6g}", raw=raw, related=arc.related.lower(), pin=arc.pin.lower()))
-    deck = render(
-        "char.sp", cell=cellm.name, related=arc.related, pin=arc.pin, corner=corner.name,
-        kind=kind, input=drive.kind, models=kit.models, process=corner.process,
-        temperature=f"{corner.temperature:g}", reltol=RELTOL, subckt=subckt.strip(),
-        supplies=supplies, vdd=vdd, side=side,
-        dut=netlist.instance("dut", subckt, conn), points="\n".join(blocks))
-    rundir.mkdir(parents=True, exist_ok=True)
-    path = rundir / "char.sp"
-    path.write_text(deck)
-    return path, raws, td
+    return render(
+        "char_circuit.sp", cell=cellm.name, corner=corner.name, kind=kind, input=drive.kind,
+        models=kit.models, process=corner.process, temperature=f"{corner.temperature:g}",
+        reltol=RELTOL, subckt=subckt.strip(),
+        supplies="\n".join(f"V{p} {p} 0 {vdd}" for p in cellm.power),
+        inputs="\n".join(f"Vin_{p} {p} 0 pwl(0 0 1 0)" for p in cellm.inputs),
+        dut=netlist.instance("dut", subckt, conn), pin=cellm.output)
+
+
+def _point(cellm, arc, n: int, pt: "Point", raw: str, vdd: float, drive) -> str:
+    """One point's lines: the arc's input edges up then down, its side inputs
+    held, the load, the transient and the vectors measured."""
+    _, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive)
+    tstop = TD + 2 * half
+    side = dict(arc.side)
+    waves = {p: driver.pwl_text(drive.points(pt.slew, TD, TD + half, vdd)) if p == arc.related
+             else f"0 {vdd if side[p] else 0} {tstop:.6g} {vdd if side[p] else 0}"
+             for p in cellm.inputs}
+    return render(
+        "char_point.sp", n=n, arc=arc.name, slew=f"{pt.slew:.6g}", load=f"{pt.load:.6g}",
+        inputs="\n".join(f"alter @vin_{p.lower()}[pwl] = [ {w} ]" for p, w in waves.items()),
+        tstep=f"{tmax:.6g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}", raw=raw,
+        vectors=f"v({arc.related.lower()}) v({arc.pin.lower()}) i(vin_{arc.related.lower()})")
 
 
 def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
-             arc: arcs.Arc, max_load: float, drive: driver.Drive):
+             arc: arcs.Arc, cell: arcs.Cell, drive: driver.Drive):
     w = spice.read_raw(raw)
     t = w["time"]
-    vin, vout, iin = w[f"v({arc.related.lower()})"], w[f"v({arc.pin.lower()})"], w["i(vin)"]
-    ramp, half, _ = _window(pt.slew, pt.load, max_load, drive)
+    rel = arc.related.lower()
+    vin, vout, iin = w[f"v({rel})"], w[f"v({arc.pin.lower()})"], w[f"i(vin_{rel})"]
+    ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     # Sense from the waveform itself: where does the output go on a rising input?
     v0 = float(np.interp(td, t, vout))
@@ -196,7 +202,7 @@ def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Heade
     d_a, s_a = measure.edge(t, vin, vout, vdd, True, not neg, hdr, td * 0.5, what)
     d_b, s_b = measure.edge(t, vin, vout, vdd, False, neg, hdr, td + half - ramp * 0.01, what)
     # Charge drawn from the input source from each edge's start to the input
-    # threshold (CAP_SLEW); i(vin) flows into the source's + terminal, so
+    # threshold (CAP_SLEW); i(vin_<pin>) flows into the source's + terminal, so
     # charge into the pin is its negative.
     f_r, f_f = hdr.input_threshold_pct_rise / 100, hdr.input_threshold_pct_fall / 100
     t_r = measure.crossing(t, vin, vdd * f_r, True, td * 0.5, what + " input")
@@ -213,7 +219,7 @@ def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Heade
 
 
 class _Job:
-    """One arc's points at one corner, run as chunks of at most CHUNK points."""
+    """One arc's points at one corner."""
 
     def __init__(self, cell: arcs.Cell, arc: arcs.Arc, corner: str, kind: str,
                  subckt: str, pts: list[Point], drive: driver.Drive):
@@ -221,14 +227,43 @@ class _Job:
         self.subckt, self.pts, self.drive = subckt, pts, drive
         self.rows: dict[int, tuple] = {}
 
-    def chunks(self) -> list[list[int]]:
-        """Consecutive runs of equal size, at most CHUNK points each."""
-        n = -(-len(self.pts) // CHUNK)
-        return [a.tolist() for a in np.array_split(np.arange(len(self.pts)), n)]
-
     @property
     def label(self) -> str:
         return f"{self.cell.short} {self.arc.name} {self.corner}"
+
+    def result(self) -> Result:
+        rows = [self.rows[i] for i in range(len(self.pts))]
+        col = lambda j: np.array([r[j] for r in rows])
+        senses = {r[6] for r in rows}
+        if len(senses) != 1:
+            raise measure.MeasureError(f"{self.label}: sense differs between points: {senses}")
+        return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop())
+
+    def measure(self, deck: Path, raw: Path, i: int, vdd: float, hdr: Header) -> tuple:
+        return _measure(deck, raw, self.pts[i], TD, vdd, hdr, self.arc, self.cell, self.drive)
+
+
+class _Group:
+    """Every job of one cell, corner and netlist: one circuit, its points cut
+    into chunks."""
+
+    def __init__(self, jobs: list[_Job]):
+        self.jobs = jobs
+        j = jobs[0]
+        self.cell, self.corner, self.kind, self.subckt, self.drive = \
+            j.cell, j.corner, j.kind, j.subckt, j.drive
+        self.items = [(job, i) for job in jobs for i in range(len(job.pts))]
+
+    def chunks(self) -> list[list[tuple[_Job, int]]]:
+        """Consecutive runs of equal size, at most CHUNK points each: a count
+        fixed by the points alone, so the same points run together on any
+        number of workers."""
+        n = -(-len(self.items) // CHUNK)
+        return [[self.items[k] for k in a] for a in np.array_split(np.arange(len(self.items)), n)]
+
+    @property
+    def label(self) -> str:
+        return f"{self.cell.short} {self.corner}"
 
     def cost(self, points: int) -> float:
         """Relative cost of a chunk: its points times the netlist's element
@@ -236,35 +271,39 @@ class _Job:
         time point, tools.md)."""
         return points * sum(1 for ln in self.subckt.splitlines() if ln[:1] in "XRC")
 
-    def result(self) -> Result:
-        rows = [self.rows[i] for i in range(len(self.pts))]
-        senses = {r[6] for r in rows}
-        if len(senses) != 1:
-            raise measure.MeasureError(f"{self.label}: sense differs between points: {senses}")
-        col = lambda j: np.array([r[j] for r in rows])
-        return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop())
-
 
 LONGEST_FIRST = True       # agwire.char.bench measures it off and on
+
+# How chunks reach ngspice (issue 10; reports/perf.md measures all three):
+# "chunk": one ngspice -b per chunk, the costliest first: kept, the fastest
+#   by 24-35 % of wall time on 2 workers;
+# "batch": one ngspice -b per cell and corner runs all its arcs' chunks (its
+#   RC cell's process runs alone at the end);
+# "shared": a libngspice worker process per pool thread (agwire.char.ngshared)
+#   holds one circuit and takes the next chunk as it frees, one of its own
+#   circuit first; it saves model loads but ngspice slows as one process
+#   runs on.
+# All reset the circuit between chunks: the raw files are the same bytes.
+RUNNER = os.environ.get("AGWIRE_RUNNER", "chunk")
 
 
 class _Account:
     """ngspice's own analysis time (its `rusage totalanalysistime`, one line
-    per process) and the points measured, summed over a run's processes."""
+    per chunk) and the points measured, summed over a run's processes."""
 
     def __init__(self):
         self.reset()
 
     def reset(self) -> None:
-        self.analysis, self.points, self.processes = 0.0, 0, 0
+        self.analysis, self.points, self.processes, self.loads = 0.0, 0, 0, 0
 
-    def add(self, log: str, points: int) -> None:
+    def add(self, log: str, points: int, processes: int = 0, loads: int = 0) -> None:
         import re
         m = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-        if m:
-            self.analysis += float(m[-1])
+        self.analysis += sum(float(x) for x in m)
         self.points += points
-        self.processes += 1
+        self.processes += processes
+        self.loads += loads
 
 
 ACCOUNT = _Account()
@@ -295,43 +334,146 @@ def pool(tasks: list) -> list:
         return [f.result() for f in futs]
 
 
+@dataclass
+class _Chunk:
+    group: _Group
+    c: int                          # its index in the group
+    rundir: Path                    # the group's run folder
+    items: list                     # (job, point index)
+    raws: list[str]
+    lines: str                      # its control lines (char_chunk.sp)
+
+    @property
+    def circuit(self) -> Path:
+        return self.rundir / "circuit.sp"
+
+
+def _groups(jobs: list[_Job]) -> list[_Group]:
+    by: dict = {}
+    for job in jobs:
+        by.setdefault((job.cell.name, job.corner, job.kind, job.subckt, id(job.drive)),
+                      []).append(job)
+    return [_Group(js) for js in by.values()]
+
+
+def _chunks(kit: Kit, group: _Group, rundir: Path) -> list[_Chunk]:
+    cor = Corner.parse(group.corner)
+    rundir.mkdir(parents=True, exist_ok=True)
+    circuit = _circuit(kit, group.cell, cor, group.kind, group.subckt, group.drive)
+    (rundir / "circuit.sp").write_text(circuit + "\n.end\n")
+    out = []
+    for c, items in enumerate(group.chunks()):
+        raws = [f"c{c}p{n}.raw" for n in range(len(items))]
+        pts = [_point(group.cell, job.arc, n, job.pts[i], raw, cor.voltage, group.drive)
+               for n, ((job, i), raw) in enumerate(zip(items, raws))]
+        out.append(_Chunk(group, c, rundir, items, raws,
+                          render("char_chunk.sp", c=c, n=len(items), points="\n".join(pts))))
+    return out
+
+
 def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Result]:
     hdr = kit.header()
     t0 = time.monotonic()
     lock = threading.Lock()
-    with tempfile.TemporaryDirectory(prefix="agwire-char-", dir=workdir) as tmp:
-        def task(j: int, c: int, idx: list[int]):
-            def run():
-                job = jobs[j]
-                cor = Corner.parse(job.corner)
-                rundir = Path(tmp) / f"j{j}c{c}"
-                deck, raws, td = _deck(kit, job.cell, job.arc, cor, job.kind, job.subckt,
-                                       [job.pts[i] for i in idx], rundir, job.drive)
-                try:
-                    log = spice.run(deck, rundir, raws, kit.combined)
-                    rows = {i: _measure(deck, rundir / r, job.pts[i], td, cor.voltage, hdr,
-                                        job.arc, job.cell.max_load, job.drive)
-                            for i, r in zip(idx, raws)}
-                except (spice.SpiceError, measure.MeasureError) as e:
-                    # the cell, arc and corner first: the deck and point follow
-                    raise type(e)(f"{job.label}: {e}") from None
-                with lock:
-                    job.rows.update(rows)
-                    ACCOUNT.add(log, len(rows))
-                    _kill_point(len(rows))
-                    if progress:
-                        progress(f"{job.label}: {len(job.rows)}/{len(job.pts)} points, "
-                                 f"{time.monotonic() - t0:.1f} s")
-            return run
+    groups = _groups(jobs)
+    gcost = {id(g): g.cost(len(g.items)) for g in groups}
+    if LONGEST_FIRST:
+        # the costliest cells first, so that no long one is left to run alone
+        # at the end (the order does not change any result)
+        groups.sort(key=lambda g: -gcost[id(g)])
 
-        tasks = [(job.cost(len(idx)), task(j, c, idx)) for j, job in enumerate(jobs)
-                 for c, idx in enumerate(job.chunks())]
-        if LONGEST_FIRST:
-            # the costliest chunks first, so that no long one is left to run
-            # alone at the end (the pool's order does not change any result)
-            tasks.sort(key=lambda ct: -ct[0])
-        pool([t for _, t in tasks])
+    def measured(ch: _Chunk, log: str, deck: Path, processes: int, loads: int) -> None:
+        vdd = Corner.parse(ch.group.corner).voltage
+        rows: dict = {}
+        try:
+            for (job, i), raw in zip(ch.items, ch.raws):
+                rows.setdefault(id(job), (job, {}))[1][i] = job.measure(
+                    deck, ch.rundir / raw, i, vdd, hdr)
+        except (spice.SpiceError, measure.MeasureError) as e:
+            # the cell, arc and corner first: the deck and point follow
+            raise type(e)(f"{job.label}: {e}") from None
+        with lock:
+            for job, got in rows.values():
+                job.rows.update(got)
+                if progress:
+                    progress(f"{job.label}: {len(job.rows)}/{len(job.pts)} points, "
+                             f"{time.monotonic() - t0:.1f} s")
+            ACCOUNT.add(log, len(ch.items), processes, loads)
+            _kill_point(len(ch.items))
+
+    with tempfile.TemporaryDirectory(prefix="agwire-char-", dir=workdir) as tmp:
+        chunks = [_chunks(kit, g, Path(tmp) / f"g{k}") for k, g in enumerate(groups)]
+        if RUNNER in ("batch", "chunk"):
+            def batch(chs: list[_Chunk]):
+                def run():
+                    deck = chs[0].rundir / f"char_c{chs[0].c}.sp"
+                    deck.write_text(render(
+                        "char.sp", circuit=_circuit(kit, chs[0].group.cell,
+                                                    Corner.parse(chs[0].group.corner),
+                                                    chs[0].group.kind, chs[0].group.subckt,
+                                                    chs[0].group.drive),
+                        chunks="\nreset\n".join(ch.lines for ch in chs)))
+                    try:
+                        log = spice.run(deck, chs[0].rundir, [r for ch in chs for r in ch.raws],
+                                        kit.combined)
+                    except spice.SpiceError as e:
+                        raise spice.SpiceError(f"{chs[0].group.label}: {e}") from None
+                    for k, ch in enumerate(chs):     # the process's account once
+                        measured(ch, log if k == 0 else "", deck, int(k == 0), int(k == 0))
+                return run
+            if RUNNER == "batch":
+                pool([batch(chs) for chs in chunks])
+            else:
+                each = [ch for chs in chunks for ch in chs]
+                if LONGEST_FIRST:
+                    each.sort(key=lambda ch: -ch.group.cost(len(ch.items)))
+                pool([batch([ch]) for ch in each])
+        elif RUNNER == "shared":
+            _shared(kit, [ch for chs in chunks for ch in chs], measured)
+        else:
+            raise ValueError(f"AGWIRE_RUNNER={RUNNER!r}: not 'shared', 'batch' or 'chunk'")
     return [job.result() for job in jobs]
+
+
+def _shared(kit: Kit, pending: list[_Chunk], measured) -> None:
+    """Chunks on libngspice workers, each taking the next chunk of the
+    circuit it holds, else the first pending one."""
+    from . import ngshared
+
+    init = spice.spiceinit(kit.combined).splitlines() + ["set rawfmt=binary"]
+    lock = threading.Lock()
+    failed: list[bool] = []
+
+    def loop(w: ngshared.Worker):
+        def run():
+            try:
+                while True:
+                    with lock:
+                        if failed or not pending:
+                            return
+                        ch = next((x for x in pending if str(x.circuit) == w.circuit), pending[0])
+                        pending.remove(ch)
+                    load = str(ch.circuit) != w.circuit
+                    for r in ch.raws:
+                        (ch.rundir / r).unlink(missing_ok=True)
+                    what = f"{ch.group.label} chunk {ch.c}"
+                    try:
+                        log = w.run(ch.circuit, ch.rundir,
+                                    [ln for ln in ch.lines.splitlines()
+                                     if ln.strip() and not ln.startswith("*")], what)
+                        spice.judge(log, 0, ch.circuit, ch.rundir, ch.raws, f" (chunk {ch.c})")
+                    except spice.SpiceError as e:
+                        raise spice.SpiceError(f"{ch.group.label}: {e}") from None
+                    measured(ch, log, ch.circuit, int(load), int(load))
+            except BaseException:
+                failed.append(True)
+                raise
+            finally:
+                w.close()
+        return run
+
+    ngshared.library()          # missing: one clear error before any worker starts
+    pool([loop(ngshared.Worker(init)) for _ in range(min(workers(), len(pending)))])
 
 
 def _subckt(kit: Kit, cell: arcs.Cell, kind: str, subckt: str | None) -> str:

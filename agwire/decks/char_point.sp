@@ -1,6 +1,6 @@
-* point {{n}}: slew {{slew}} s, load {{load}} F
+* point {{n}}: {{arc}}, slew {{slew}} s, load {{load}} F
 alter cload = {{load}}
-alter @vin[pwl] = [ {{pwl}} ]
+{{inputs}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
-write {{raw}} v({{related}}) v({{pin}}) i(vin)
+write {{raw}} {{vectors}}
 destroy all

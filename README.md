@@ -147,9 +147,14 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/char/measure.py`, `agwire/char/tables.py`: crossings at the header's thresholds;
   an 11x11 (slew, load) grid per arc, loads up to each cell's max_load, each
   point driven by the library's input edges; pin capacitance is the charge
-  into the pin up to the input threshold (what its driver's delay sees); points
-  run in fixed chunks of at most 64 per ngspice process (`alter`, `tran`, `write`,
-  `destroy all`), the chunks of every arc sharing a pool no larger than the cores.
+  into the pin up to the input threshold (what its driver's delay sees); every
+  arc of a cell at a corner runs in one circuit (each input a PWL source set
+  per point), its points in fixed chunks of at most 64 per ngspice process
+  (`alter`, `tran`, `write`, `destroy all`), the circuit reset between chunks,
+  the chunks of every cell sharing a pool no larger than the cores.
+- `agwire/char/ngshared.py`: libngspice kept loaded in one worker process per
+  pool thread (`AGWIRE_RUNNER=shared`); measured slower than one `ngspice -b`
+  per chunk (`reports/perf.md`), kept so that the measurement can be repeated.
 - `agwire/liberty/`: one Liberty file per cell and corner (`writer.py`), merged by `make lib`,
   read back as a tool reads it (`reader.py`), a datasheet per cell (`datasheet.py`).
 - `agwire/char/limits.py`: each output's max_capacitance, measured.
@@ -220,6 +225,9 @@ copies its values.
 Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores);
+`AGWIRE_RUNNER` (`chunk`, the default; `batch`; `shared`, with
+`AGWIRE_LIBNGSPICE` naming the library if the linker cannot find it) chooses
+how chunks reach ngspice;
 `AGWIRE_CACHE` is where cell extractions are kept (default `build/cache/`,
 never in git), keyed by the hash of the kit's layout, its Magic tech file and
 rc, the extraction decks and the sa/sb code; `AGWIRE_DEBUG=1` shows a
@@ -241,4 +249,6 @@ traceback where a command would print its one-line error.
   characterisation that fails on one arc writes no file at all.
 - **Speed.** `make bench` (`python -m agwire.char.bench`): the six cells at one
   corner on 2 workers, with wall time against ngspice's own analysis time;
-  `reports/perf.md` records it.
+  `reports/perf.md` records it, and the three ways measured to give chunks to
+  ngspice: one `ngspice -b` per chunk (kept, the fastest), one per cell, and
+  libngspice workers (`--runner batch|shared`).
