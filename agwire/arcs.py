@@ -98,6 +98,19 @@ def condition(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def parse_condition(when: str) -> dict[str, int]:
+    """The state a product-of-literals `when` names: "A&!SLEEP" -> {A: 1, SLEEP: 0}."""
+    out = {}
+    for lit in when.replace("*", "&").split("&"):
+        lit = lit.strip()
+        neg = lit.startswith("!")
+        name = lit.lstrip("!").strip()
+        if not re.fullmatch(r"[A-Za-z_]\w*", name) or name in out:
+            raise FunctionError(f"cannot read the state of when {when!r}")
+        out[name] = 0 if neg else 1
+    return out
+
+
 def sdf_condition(state: dict[str, int]) -> str:
     """The same state as an SDF condition: "A == 1'b1 && SLEEP == 1'b0"."""
     return " && ".join(f"{p} == 1'b{v}" for p, v in state.items())
@@ -137,6 +150,27 @@ class Arc:
     @property
     def sdf_cond(self) -> str | None:
         return sdf_condition(dict(self.side)) if self.conditional else None
+
+
+@dataclass(frozen=True)
+class Hidden:
+    """An input pin's edges in a state that holds the output: Liberty's
+    input-pin internal_power, written with the `when` of that state."""
+    related: str            # input pin
+    pin: str                # the output, held
+    side: tuple[tuple[str, int], ...]
+
+    @property
+    def name(self) -> str:
+        return f"{self.related} ({self.when})"
+
+    @property
+    def when(self) -> str:
+        return condition(dict(self.side))
+
+    @property
+    def simulated_at(self) -> str:
+        return ", ".join(f"{p}={v}" for p, v in self.side)
 
 
 @dataclass(frozen=True)
@@ -189,6 +223,18 @@ class Cell:
             lo, hi = self.value({**side, rel: 0}), self.value({**side, rel: 1})
             sense = "positive_unate" if hi > lo else "negative_unate"
             out.append(Arc(rel, self.output, sense, tuple(side.items())))
+        return tuple(out)
+
+    @property
+    def hidden(self) -> tuple[Hidden, ...]:
+        """Every input in every side state in which it does not control the
+        output: one input-pin power table each (none on a one-input cell)."""
+        out = []
+        for rel in self.inputs:
+            others = tuple(p for p in self.inputs if p != rel)
+            for side in states(others):
+                if others and self.value({**side, rel: 0}) == self.value({**side, rel: 1}):
+                    out.append(Hidden(rel, self.output, tuple(side.items())))
         return tuple(out)
 
     def arc(self, related: str) -> Arc:

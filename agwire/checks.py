@@ -102,3 +102,103 @@ def sense_error(ours: ArcTables, simulated_sense: str) -> int:
     if ours.timing_sense not in sign:
         return 2
     return abs(sign[ours.timing_sense] - sign[simulated_sense])
+
+
+# -- internal power ---------------------------------------------------------------
+
+POWER = ("rise_power", "fall_power")
+# Held-out bound of an internal energy: 5 % of the value, or an absolute
+# floor where the entry is near zero (a fall_power crosses zero where the
+# short-circuit energy equals 1/2 C V^2 of the load).  gates.POWER_HELD_OUT
+# gives the floor's measured reason.
+POWER_REL = 0.05
+POWER_ABS = 0.05e-15
+
+
+@dataclass
+class PowerHeldOut:
+    """Energy lookups against the reference deck's (J), per table."""
+    abs_err: dict[str, np.ndarray]
+    ref: dict[str, np.ndarray]
+
+    def bound(self, name: str) -> np.ndarray:
+        return np.maximum(POWER_REL * np.abs(self.ref[name]), POWER_ABS)
+
+    @property
+    def ratios(self) -> np.ndarray:
+        return np.concatenate([np.abs(self.abs_err[n]) / self.bound(n) for n in self.abs_err])
+
+    @property
+    def worst_ratio(self) -> float:
+        return float(np.max(self.ratios))
+
+
+def power_held_out(tabs: dict, ref) -> PowerHeldOut:
+    """An output's internal_power (reader: {"rise_power": table, ...}) against
+    a reference.RefPoints with energies, at its points."""
+    a, r = {}, {}
+    for name in POWER:
+        got = np.array([lookup(tabs[name], p.slew, p.load) for p in ref.points])
+        r[name] = np.asarray(getattr(ref, name))
+        a[name] = got - r[name]
+    return PowerHeldOut(a, r)
+
+
+def pin_power_held_out(tabs: dict, ref) -> PowerHeldOut:
+    """An input pin's internal_power against a reference.RefHidden."""
+    from .liberty.reader import lookup_1d
+    a, r = {}, {}
+    for name in POWER:
+        got = np.array([lookup_1d(tabs[name], p.slew) for p in ref.points])
+        r[name] = np.asarray(getattr(ref, name))
+        a[name] = got - r[name]
+    return PowerHeldOut(a, r)
+
+
+def power_against_kit(ours: dict, kit: dict, vdd: float, kit_pin: dict | None = None,
+                      inverting: bool = False) -> Errors:
+    """An output's internal energy tables against the kit's at our grid
+    points inside the kit's grid: |ours - kit| / max(|kit|, 1/2 C V^2).
+
+    Like for like: the kit's input pins carry internal_power with no `when`,
+    which a tool adds on every edge of the pin, so the kit's output tables
+    leave that energy out; ours carry it (our input-pin tables hold only in
+    the state that holds the output).  `kit_pin` (the related pin's kit
+    tables, by the input's edge) is added back to the kit's output table of
+    the output edge it drives.  The scale: where an entry crosses zero it is
+    the difference of the supply's energy and 1/2 C V^2, and is judged
+    against the larger of the two."""
+    out = {}
+    for name in POWER:
+        x, y, v = ours[name]
+        kx, ky, _ = kit[name]
+        inside = lambda q, ax: ax[0] * (1 - KIT_RANGE_SLACK) <= q <= ax[-1] * (1 + KIT_RANGE_SLACK)
+        # the input's edge that makes this output edge
+        in_edge = name if not inverting else ("fall_power" if name == "rise_power" else "rise_power")
+        errs = []
+        for i, s in enumerate(x):
+            for j, c in enumerate(y):
+                if not (inside(s, kx) and inside(c, ky)):
+                    continue
+                k = lookup(kit[name], s, c)
+                if kit_pin and in_edge in kit_pin:
+                    xi, vi = kit_pin[in_edge]
+                    k += float(np.interp(s, xi, vi))
+                errs.append((v[i, j] - k) / max(abs(k), 0.5 * c * vdd * vdd))
+        if not errs:
+            raise ValueError(f"{name}: no grid point inside the kit's grid")
+        out[name] = np.asarray(errs)
+    return Errors(out)
+
+
+def pin_power_against_kit(ours: dict, kit: dict) -> Errors:
+    """An input pin's internal energy against the kit's, relative, at our
+    slews inside the kit's index."""
+    out = {}
+    for name in POWER:
+        x, v = ours[name]
+        kx, kv = kit[name]
+        errs = [v[i] / float(np.interp(s, kx, kv)) - 1 for i, s in enumerate(x)
+                if kx[0] * (1 - KIT_RANGE_SLACK) <= s <= kx[-1] * (1 + KIT_RANGE_SLACK)]
+        out[name] = np.asarray(errs)
+    return Errors(out)

@@ -150,6 +150,40 @@ LEAK_KIT = gate(
         "holds that spread and still fails a factor of 2 either way "
         "(2 x 1.05 > 2.0, 0.5 x 1.63 < 0.85)")
 
+# -- internal power (issue 17) ----------------------------------------------------
+POWER_HELD_OUT = gate(
+    "power_held_out", hi=1.0,
+    why="worst |table lookup - reference| / max(5 %, 0.05 fJ) over the held-out points of "
+        "every rise_power and fall_power, output and input pins: the issue's 5 %, and a "
+        "floor where an entry is near zero (a fall_power crosses zero where the crowbar "
+        "energy equals 1/2 C V^2).  Measured on 576 points of both corners: worst 3.8 % "
+        "where |reference| > 2 fJ, worst 0.027 fJ on the 95 points below; the floor is "
+        "twice that, and a factor of 2 still fails at every point over 0.05 fJ")
+POWER_KIT_MEDIAN = gate(
+    "power_kit_median", hi=0.10,
+    why="median of |ours - kit| / max(|kit|, 1/2 C V^2) of each output power table at "
+        "tt_025C_1v80, ramp edges, with the kit's input-pin energy of the related pin "
+        "added to its output table (checks.power_against_kit): the 10 % of every table "
+        "against the kit.  Measured worst 2.3 % (isobufsrc_8 A rise_power); without the "
+        "add-back up to 73 %; a factor of 2 gives 50 % or more")
+RO_POWER = symmetric(
+    "ro_power", 0.10,
+    why="OpenSTA's report_power of the ring (our Liberty and SPEF, every ring pin at two "
+        "transitions per predicted period) against VPWR's power in the closed ring in "
+        "ngspice: measured +0.3 % (tt_085C_1v60) and +0.9 % (tt_025C_1v80).  The issue's "
+        "10 % holds what moves it: the predicted period is 3 % short of the closed ring's "
+        "(power goes as 1/period) and Magic's wire capacitance is 3-14 % above OpenRCX's "
+        "on five of seven nets, where the wire is 80 % of the switching power")
+POWER_KIT_PIN_MEDIAN = gate(
+    "power_kit_pin_median", hi=0.45,
+    why="median |ours / kit - 1| of each input pin's power table (a few fJ, negative on "
+        "some rising edges in both) at tt_025C_1v80: measured 0.5-39.9 % over the 16 "
+        "tables (worst inputiso1p_1 A fall_power, isobufsrc_8 SLEEP 30-39 %), where our "
+        "own reference deck agrees with ours within a quarter of its 5 % bound.  The kit "
+        "does not say in which state or on which netlist it made them; the output tables, "
+        "whose energy is the same netlists', agree within 2.3 %.  The gate holds the "
+        "spread and still fails a factor of 2 either way (+100 %, -50 %)")
+
 # -- wires: the three-moment model and its references ---------------------------
 WIRE_DELAY = gate(
     "wire_delay", hi=1.0,

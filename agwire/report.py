@@ -189,7 +189,8 @@ def write(fig: dict, out: Path) -> None:
     out.mkdir(parents=True, exist_ok=True)
     lines = ["# The six lpflow cells", "",
              "Figures measured by `make report` (the test run, written with AGWIRE_REPORT=reports).",
-             "Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md).",
+             "Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md); "
+             "internal power: [power.md](power.md).",
              "Figures not yet met are listed in [UNMET.md](../UNMET.md).", ""]
     wo = out / "kit_medians_without_lod.json"
     without = json.loads(wo.read_text())["medians"] if wo.is_file() else {}
@@ -215,3 +216,5 @@ def write(fig: dict, out: Path) -> None:
     files.write_text(out / "cells.md", "\n".join(lines) + "\n")
     from .ro import lap_report
     lap_report.write(fig, out)
+    from . import power_report
+    power_report.write(fig, out)

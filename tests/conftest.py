@@ -117,16 +117,41 @@ def held_out_points(cell: str, corner: str) -> list[tables.Point]:
 
 
 @pytest.fixture(scope="session")
-def held_out(kit, subckts):
+def ref_leak(kit, subckts):
+    """{(cell, corner): {when: W}} from the reference's leakage deck."""
+    keys = [(c, k) for c in CELLS for k in CORNERS]
+    got = tables.pool([(lambda c=c, k=k: reference.leakage(kit, arcs.cell(c), k, subckts[c]))
+                       for c, k in keys])
+    return dict(zip(keys, got))
+
+
+@pytest.fixture(scope="session")
+def held_out(kit, subckts, ref_leak):
     """{(cell, related, corner): reference.RefPoints} at the held-out points,
-    the input driven by the waveform the committed file under test names."""
+    the input driven by the waveform the committed file under test names;
+    with internal energies (the supplies' .meas INTEG, the leakage deck's
+    leakage)."""
     keys = [(c, r, cor) for c, r in ARCS for cor in CORNERS]
     got = tables.pool([
         (lambda c=c, r=r, cor=cor: reference.transient(
             kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c, cor),
-            lib_drive(cor, c)))
+            lib_drive(cor, c), leak=ref_leak[(c, cor)]))
         for c, r, cor in keys])
     return dict(zip(keys, got))
+
+
+def held_out_slews(cell: str, corner: str, pin: str) -> list[tables.Point]:
+    """Log-uniform slews inside the grid, none within 10 % of a grid line
+    (fixed seed per pin), at the one-fanout load the input-pin tables were
+    made at: the held-out points of an input pin's power."""
+    rng = np.random.default_rng([HELD_OUT_SEED, sum(map(ord, pin))])
+    slews = tables.SLEWS
+    pts = []
+    while len(pts) < HELD_OUT_N:
+        s = float(np.exp(rng.uniform(*np.log(slews[[0, -1]]))))
+        if np.min(np.abs(np.log(slews / s))) >= 0.1:
+            pts.append(tables.Point(s, tables.CAP_LOAD))
+    return pts
 
 
 _FIGURES: dict = {}

@@ -91,13 +91,6 @@ def test_pin_capacitance_against_reference(ref_caps, cell, pin, corner, figures)
 CELL_CORNERS = [(c, k) for c in CELLS for k in CORNERS]
 
 
-@pytest.fixture(scope="module")
-def ref_leak(kit, subckts):
-    got = tables.pool([(lambda c=c, k=k: reference.leakage(kit, arcs.cell(c), k, subckts[c]))
-                       for c, k in CELL_CORNERS])
-    return dict(zip(CELL_CORNERS, got))
-
-
 @pytest.mark.parametrize("cell,corner", CELL_CORNERS, ids=[f"{short(c)}-{k}" for c, k in CELL_CORNERS])
 def test_leakage_against_reference(ref_leak, cell, corner, figures):
     view = liberty.read_cell(lib_file(corner, cell), cell)

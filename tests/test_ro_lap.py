@@ -11,6 +11,7 @@ from agwire import gates, spef
 from agwire.char.kit import cell_span
 from agwire.char.tables import pool
 from agwire.ro import lap, magic_cap, rcx, ring
+from agwire.ro import power as ro_power
 from agwire.ro import spec as ro_spec
 from conftest import CORNERS, TARGET, VALIDATION
 
@@ -192,3 +193,33 @@ def test_wrong_temperature_r_moves_a_lap_past_its_bound(merged, runs, spec, tmp_
     # the row's recorded value, so that a change fails the run until UNMET.md moves
     assert shift == pytest.approx(R_FAULT_SHIFT, abs=0.0005), f"UNMET.md is stale: {shift:+.4%}"
     assert not gates.RO_LAP_GOAL.passes(e), (k, e)
+
+
+# -- the ring's power, end to end (issue 17) -------------------------------------
+
+@pytest.fixture(scope="module")
+def ring_power(merged, sta_laps, spec, tmp_path_factory):
+    """{corner: (with the SPEF, pins only)}: OpenSTA's report_power with every
+    ring pin at two transitions per OpenSTA's own period."""
+    out = {}
+    for c in CORNERS:
+        wd = tmp_path_factory.mktemp(f"power_{c}")
+        out[c] = tuple(ro_power.sta_power(merged[c], c, sta_laps[c].period, wd / str(p),
+                                          spec=spec, parasitics=p) for p in (True, False))
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ring_power_against_closed_ring(ring_power, runs, sta_laps, corner, figures):
+    """OpenSTA's total against VPWR's power in the closed ring (ngspice,
+    10 periods), with internal power in the split."""
+    sta_p, pins = ring_power[corner]
+    ng = runs[corner][1].power
+    figures.setdefault("ring_power", {})[corner] = dict(
+        sta=sta_p, pins_only=pins, ngspice=ng, period=sta_laps[corner].period,
+        ring_period=runs[corner][1].period)
+    assert sta_p.internal > 0.1 * sta_p.total, f"internal power {sta_p.internal:g} W of {sta_p.total:g}"
+    assert 0 < sta_p.leakage < 1e-3 * sta_p.total
+    assert pins.switching < sta_p.switching     # the SPEF's wire adds switching power
+    gates.RO_POWER.check(sta_p.total / ng - 1, f"{corner}: OpenSTA {sta_p.total * 1e6:.2f} uW, "
+                         f"ngspice {ng * 1e6:.2f} uW")

@@ -118,3 +118,32 @@ def test_kit_median_teeth(side):
         e = checks.Errors({n: np.full(5, side * k * gates.KIT_MEDIAN_EXTRACTED.hi)
                            for n in liberty.TABLES})
         assert gates.KIT_MEDIAN_EXTRACTED.passes(e.median("cell_rise")) is want
+
+
+def _power_ratio(tabs, table, factor, regime):
+    """The power held-out check with a reference that the lookup misses by
+    `factor` times the bound at one point: where the bound is 5 % of the
+    value ("rel") or the absolute floor ("abs", an entry near zero, made so
+    by taking the reference there as the floor's tenth)."""
+    from agwire.char.tables import Point
+    pt = Point(0.3e-9, 20e-15)
+    got = {n: liberty.lookup(tabs[n], pt.slew, pt.load) for n in checks.POWER}
+    ref = dict(got)
+    if regime == "rel":
+        assert abs(got[table]) * checks.POWER_REL > 1.05 * checks.POWER_ABS
+        ref[table] = got[table] / (1 + factor * checks.POWER_REL * np.sign(got[table]))
+    else:
+        ref[table] = 0.1 * checks.POWER_ABS
+        # a table whose lookup is the reference plus f times the floor
+        x, y, v = tabs[table]
+        tabs = {**tabs, table: (x, y, v - got[table] + ref[table] + factor * checks.POWER_ABS)}
+    return checks.power_held_out(tabs, _Ref([pt], **{n: [v] for n, v in ref.items()})).worst_ratio
+
+
+@pytest.mark.parametrize("regime", ["rel", "abs"])
+@pytest.mark.parametrize("table", ["rise_power", "fall_power"])
+@pytest.mark.parametrize("side", [1, -1])
+def test_power_teeth(table, side, regime):
+    tabs = liberty.read_cell(lib_file(TARGET, CELL), CELL).power[("A", "X")]
+    assert not gates.POWER_HELD_OUT.passes(_power_ratio(tabs, table, side * 1.01, regime))
+    assert gates.POWER_HELD_OUT.passes(_power_ratio(tabs, table, side * 0.99, regime))

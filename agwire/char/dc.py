@@ -49,6 +49,13 @@ class States:
     vdd: float
     states: list[State]
 
+    def leak(self, inputs: dict[str, int]) -> float:
+        """The leakage [W] of one input state."""
+        for s in self.states:
+            if s.inputs == inputs:
+                return s.leakage
+        raise KeyError(f"{self.cell.short} has no DC state {arcs.condition(inputs)}")
+
     @property
     def cell_leakage(self) -> float:
         """Liberty's cell_leakage_power: the mean over the input states."""

@@ -82,6 +82,13 @@ class Header:
         val, unit = self.capacitive_load_unit
         return val * _si("1" + unit, "f")
 
+    @property
+    def energy_scale(self) -> float:
+        """Joules per unit of an internal_power table: the capacitance unit
+        times the voltage unit squared (pF x V^2 = pJ in the kit), the unit
+        in which 1/2 C V^2 comes out of the library's own numbers."""
+        return self.cap_scale * _si(self.voltage_unit, "v") ** 2
+
 
 _PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -334,6 +341,37 @@ def kit_pin_caps(kit: Kit, cell: str, corner: str, pin: str) -> tuple[float, flo
         if str(p.args[0]).strip('"') == pin:
             return float(p["rise_capacitance"]) * cs, float(p["fall_capacitance"]) * cs
     raise KitError(f"no pin {pin} of {cell} in {kit.liberty(corner)}")
+
+
+def kit_power(kit: Kit, cell: str, corner: str) -> dict:
+    """The kit's shipped internal_power of one cell, read now, for comparison
+    only: {(related, output): {"rise_power"|"fall_power": (index_1 [s],
+    index_2 [F], values [J])}} for the output's groups, and {input pin:
+    {"rise_power"|"fall_power": (index_1 [s], values [J])}} for the inputs'."""
+    import numpy as np
+
+    hdr = kit.header(corner)
+    ts, cs, es = hdr.time_scale, hdr.cap_scale, hdr.energy_scale
+    out: dict = {}
+    for p in kit.cell_group(cell, corner).get_groups("pin"):
+        name = str(p.args[0]).strip('"')
+        for g in p.get_groups("internal_power"):
+            rel = g["related_pin"]
+            key = (str(rel).strip('"'), name) if rel is not None else name
+            tabs = {}
+            for t in ("rise_power", "fall_power"):
+                tg = g.get_groups(t)
+                if not tg:
+                    continue
+                tg = tg[0]
+                i1 = np.asarray(tg.get_array("index_1")).ravel() * ts
+                v = np.asarray(tg.get_array("values")) * es
+                if rel is not None:
+                    tabs[t] = (i1, np.asarray(tg.get_array("index_2")).ravel() * cs, v)
+                else:
+                    tabs[t] = (i1, v.ravel())
+            out[key] = tabs
+    return out
 
 
 def kit_tables(kit: Kit, cell: str, corner: str, related: str, pin: str):

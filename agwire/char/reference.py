@@ -119,6 +119,19 @@ class RefPoints:
     rise_transition: np.ndarray
     fall_transition: np.ndarray
     sense: str            # of the output's direction on a rising input, measured
+    # internal energy [J] by the output's edge, when leakage was given
+    rise_power: np.ndarray | None = None
+    fall_power: np.ndarray | None = None
+
+
+@dataclass
+class RefHidden:
+    """An input pin's edges in a state meant to hold the output, per point:
+    internal energy [J] by the input's edge, and whether the output held."""
+    points: list
+    rise_power: np.ndarray
+    fall_power: np.ndarray
+    held: np.ndarray
 
 
 # -- decks ---------------------------------------------------------------------
@@ -210,9 +223,18 @@ def _g(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
+def _energy_meas(cell: arcs.Cell, n: int, tm: dict) -> str:
+    return "\n".join(
+        f"meas tran p{n}_{e}_{p.lower()} INTEG i(vref_sup_{p.lower()}) FROM={_g(t0)} TO={_g(t1)}"
+        for p in cell.power
+        for e, t0, t1 in (("ea", tm["t_rise"], tm["t_fall"]), ("eb", tm["t_fall"], tm["t_end"])))
+
+
+def _tran_deck(kit: Kit, cell: arcs.Cell, arc, cor: Corner, subckt: str,
                pts: list, hdr: Header, drive: Drive, on_edge: bool) -> tuple[str, list]:
-    """The deck's text and each point's timing (the PWL's threshold times)."""
+    """The deck's text and each point's timing (the PWL's threshold times).
+    `arc` is an arcs.Arc, or an arcs.Hidden (the output held: no timing)."""
+    hidden = isinstance(arc, arcs.Hidden)
     vdd = cor.voltage
     levels = _levels(hdr, vdd)
     lv = {k: _g(v) for k, v in levels.items()}
@@ -221,9 +243,17 @@ def _tran_deck(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: st
         edges = _edges(drive, pt.slew)
         tm = _timing(cell, pt.slew, pt.load, edges, levels, vdd, on_edge)
         timings.append(tm)
+        if hidden:
+            blocks.append(render(
+                "ref_hidden_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
+                pin=arc.pin.lower(), pwl=_pwl(edges, tm, vdd),
+                energy=_energy_meas(cell, n, tm),
+                **{k: _g(tm[k]) for k in ("t_rise", "t_fall", "t_end", "tstop", "tmax")}))
+            continue
         blocks.append(render(
             "ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
             related=arc.related.lower(), pin=arc.pin.lower(), pwl=_pwl(edges, tm, vdd),
+            energy=_energy_meas(cell, n, tm),
             **{k: _g(tm[k]) for k in ("t_rise", "t_rise_x", "t_rise_end", "t_fall",
                                       "t_fall_x", "t_fall_end", "t_end", "tstop", "tmax")},
             **lv))
@@ -282,7 +312,7 @@ _POINT_MEAS = ("v_start", "v_mid", "v_end", "a_dr", "a_df", "a_sr", "a_sf",
 
 
 def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict,
-                  where: str):
+                  where: str, cell: arcs.Cell):
     """Liberty's four values, the sense, the two pin capacitances of point n,
     and the two whole-edge charges over VDD."""
     g = lambda k: m[f"p{n}_{k}"]
@@ -329,7 +359,27 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict
                              f"({q_rise:g}, {q_fall:g} C)")
     lv = _levels(hdr, vdd)
     return (out["rise"], out["fall"], sense, q_rise / lv["in_rise"],
-            q_fall / (vdd - lv["in_fall"]), -g("qe_a") / vdd, g("qe_b") / vdd)
+            q_fall / (vdd - lv["in_fall"]), -g("qe_a") / vdd, g("qe_b") / vdd,
+            _supply_energy(g, cell, vdd, "ea"), _supply_energy(g, cell, vdd, "eb"),
+            tm["t_fall"] - tm["t_rise"], tm["t_end"] - tm["t_fall"])
+
+
+def _supply_energy(g, cell: arcs.Cell, vdd: float, e: str) -> float:
+    """Energy the supplies deliver: i(vref_sup_X) flows into the source's +
+    terminal, so a supply delivering energy has a negative integral."""
+    return -vdd * sum(g(f"{e}_{p.lower()}") for p in cell.power)
+
+
+def _hidden_values(m: dict[str, float], n: int, vdd: float, tm: dict, cell: arcs.Cell,
+                   hid: arcs.Hidden, where: str):
+    """The supplies' energy over each edge's window, the windows, and whether
+    the output stayed at its rail before each edge and at the end (a `when`
+    that does not hold it is caught by the energies' values, and by this)."""
+    g = lambda k: m[f"p{n}_{k}"]
+    rail = vdd if cell.value({**dict(hid.side), hid.related: 0}) else 0.0
+    held = all(abs(g(k) - rail) <= SETTLE * vdd for k in ("v_start", "v_mid", "v_end"))
+    return (_supply_energy(g, cell, vdd, "ea"), _supply_energy(g, cell, vdd, "eb"),
+            tm["t_fall"] - tm["t_rise"], tm["t_end"] - tm["t_fall"], held)
 
 
 def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
@@ -344,9 +394,16 @@ def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
 
     log = _run(text, rundir, "ref_tran.sp", kit, what)
     deck = rundir / "ref_tran.sp"
-    want = [f"p{n}_{k}" for n in range(len(pts)) for k in _POINT_MEAS]
+    energy = [f"{e}_{p.lower()}" for p in cell.power for e in ("ea", "eb")]
+    if isinstance(arc, arcs.Hidden):
+        want = [f"p{n}_{k}" for n in range(len(pts))
+                for k in ("v_start", "v_mid", "v_end", *energy)]
+        m = _results(log, want, deck, what)
+        return [_hidden_values(m, n, cor.voltage, timings[n], cell, arc,
+                               f"deck {deck}: {what(n)}") for n in range(len(pts))]
+    want = [f"p{n}_{k}" for n in range(len(pts)) for k in (*_POINT_MEAS, *energy)]
     m = _results(log, want, deck, what)
-    return [_point_values(m, n, cor.voltage, hdr, timings[n], f"deck {deck}: {what(n)}")
+    return [_point_values(m, n, cor.voltage, hdr, timings[n], f"deck {deck}: {what(n)}", cell)
             for n in range(len(pts))]
 
 
@@ -398,8 +455,23 @@ def _simulate(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
 
 # -- the API -------------------------------------------------------------------
 
+def _internal(e_supply: float, window: float, leak: float, load: float, vdd: float,
+              switching: bool) -> float:
+    """The internal energy convention of agwire.char.power, written again
+    here: the supplies' energy over the edge's window, less 1/2 C V^2 of the
+    load on an edge that switches the output, less the leakage of the state
+    after the edge over the window."""
+    load_energy = load * vdd ** 2 / 2 if switching else 0.0
+    return e_supply - load_energy - window * leak
+
+
+def _state(cell: arcs.Cell, side, related: str, level: int) -> str:
+    st = {**dict(side), related: level}
+    return arcs.condition({p: st[p] for p in cell.inputs})
+
+
 def transient(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,
-              points, drive: Drive, workdir=None) -> RefPoints:
+              points, drive: Drive, workdir=None, leak: dict | None = None) -> RefPoints:
     """cell_rise, cell_fall and the transitions of one arc at every point,
     the input driven by `drive`'s edges (the file under test's waveform,
     liberty.read_drive).
@@ -415,8 +487,38 @@ def transient(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str
         raise ReferenceError(f"{cell.short} {arc.name} at {corner}: sense differs "
                              f"between points: {sorted(senses)}")
     col = lambda f: np.array([f(r) for r in rows])
+    sense = senses.pop()
+    rp = fp = None
+    if leak is not None:
+        # the output rises on the rising input (window a) unless the arc inverts
+        vdd = Corner.parse(corner).voltage
+        a_rises = sense == "positive_unate"
+        la, lb = (leak[_state(cell, arc.side, arc.related, v)] for v in (1, 0))
+        pa = np.array([_internal(r[7], r[9], la, pt.load, vdd, True) for r, pt in zip(rows, points)])
+        pb = np.array([_internal(r[8], r[10], lb, pt.load, vdd, True) for r, pt in zip(rows, points)])
+        rp, fp = (pa, pb) if a_rises else (pb, pa)
     return RefPoints(points, col(lambda r: r[0][0]), col(lambda r: r[1][0]),
-                     col(lambda r: r[0][1]), col(lambda r: r[1][1]), senses.pop())
+                     col(lambda r: r[0][1]), col(lambda r: r[1][1]), sense, rp, fp)
+
+
+def hidden(kit: Kit, cell: arcs.Cell, pin: str, when: str, corner: str, subckt: str,
+           points, drive: Drive, leak: dict, workdir=None) -> RefHidden:
+    """The internal energy of input `pin`'s edges in the state that `when`
+    names (read from the file under test), by the input's edge, at every
+    point, and whether the output stayed held there."""
+    side = arcs.parse_condition(when)
+    if set(side) | {pin} != set(cell.inputs) or pin in side:
+        raise ReferenceError(f"{cell.short} pin {pin}: when {when!r} does not name the "
+                             f"state of its other inputs")
+    hid = arcs.Hidden(pin, cell.output, tuple(side.items()))
+    points = list(points)
+    rows = _simulate(kit, cell, hid, corner, subckt, points, drive, workdir)
+    vdd = Corner.parse(corner).voltage
+    lr, lf = (leak[_state(cell, hid.side, pin, v)] for v in (1, 0))
+    return RefHidden(points,
+                     np.array([_internal(r[0], r[2], lr, 0.0, vdd, False) for r in rows]),
+                     np.array([_internal(r[1], r[3], lf, 0.0, vdd, False) for r in rows]),
+                     np.array([r[4] for r in rows]))
 
 
 def pin_caps(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, corner: str, subckt: str,

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import driver, measure, netlist, spice
+from . import driver, measure, netlist, power, spice
 from .. import arcs
 from ..decks import render
 from .kit import Corner, Header, Kit
@@ -102,23 +102,51 @@ class Result:
     cap_rise: np.ndarray     # input pin, from charge on the rising input edge (CAP_SLEW)
     cap_fall: np.ndarray
     sense: str               # measured: negative_unate or positive_unate
+    # Energy [J] the supplies deliver over the window of the rising input
+    # edge and of the falling one, and the windows' length [s] (power.py)
+    e_in_rise: np.ndarray
+    e_in_fall: np.ndarray
+    window: np.ndarray
 
     def take(self, sl: slice) -> "Result":
         f = lambda a: a[sl]
         return Result(self.points[sl], f(self.cell_rise), f(self.cell_fall),
                       f(self.rise_transition), f(self.fall_transition),
-                      f(self.cap_rise), f(self.cap_fall), self.sense)
+                      f(self.cap_rise), f(self.cap_fall), self.sense,
+                      f(self.e_in_rise), f(self.e_in_fall), f(self.window))
 
     def grid(self, name: str, slews, loads) -> np.ndarray:
         return getattr(self, name).reshape(len(slews), len(loads))
 
 
 @dataclass
+class HiddenResult:
+    """An input pin's edges with the output held (arcs.Hidden), per point:
+    the supplies' energy over each input edge's window [J], its length [s]."""
+    points: list[Point]
+    e_in_rise: np.ndarray
+    e_in_fall: np.ndarray
+    window: np.ndarray
+
+
+@dataclass
 class ArcChar:
-    """One arc's grid and its input pin's capacitance point."""
+    """One arc's grid and its input pin's capacitance point; its internal
+    energy tables [J] by the output's edge (power.internal)."""
     arc: arcs.Arc
     grid: Result
     cap: Result
+    rise_power: np.ndarray | None = None
+    fall_power: np.ndarray | None = None
+
+
+@dataclass
+class HiddenChar:
+    """An input pin's internal energy [J] per slew, by the input's edge."""
+    hidden: arcs.Hidden
+    result: HiddenResult
+    rise_power: np.ndarray
+    fall_power: np.ndarray
 
 
 @dataclass
@@ -130,6 +158,7 @@ class CellChar:
     loads: np.ndarray
     drive: driver.Drive                                       # the input edges
     arcs: dict[str, ArcChar] = field(default_factory=dict)   # by related pin
+    hidden: list[HiddenChar] = field(default_factory=list)   # input pins' power
     dc: "object | None" = None                                # dc.States
 
 
@@ -178,7 +207,9 @@ def _point(cellm, arc, n: int, pt: "Point", raw: str, vdd: float, drive) -> str:
         "char_point.sp", n=n, arc=arc.name, slew=f"{pt.slew:.6g}", load=f"{pt.load:.6g}",
         inputs="\n".join(f"alter @vin_{p.lower()}[pwl] = [ {w} ]" for p, w in waves.items()),
         tstep=f"{tmax:.6g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}", raw=raw,
-        vectors=f"v({arc.related.lower()}) v({arc.pin.lower()}) i(vin_{arc.related.lower()})")
+        vectors=" ".join([f"v({arc.related.lower()})", f"v({arc.pin.lower()})",
+                          f"i(vin_{arc.related.lower()})"]
+                         + [f"i(v{p.lower()})" for p in cellm.power]))
 
 
 def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
@@ -215,7 +246,33 @@ def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Heade
         rise, rtr, fall, ftr = d_b, s_b, d_a, s_a
     else:
         rise, rtr, fall, ftr = d_a, s_a, d_b, s_b
-    return rise, fall, rtr, ftr, q_r / (vdd * f_r), q_f / (vdd * (1 - f_f)), sense
+    e_a, e_b = _energies(w, cell, vdd, td, half)
+    return (rise, fall, rtr, ftr, q_r / (vdd * f_r), q_f / (vdd * (1 - f_f)), sense,
+            e_a, e_b, half)
+
+
+def _energies(w: dict, cell: arcs.Cell, vdd: float, td: float, half: float):
+    """Energy the power pins' sources deliver over each input edge's window
+    (rising: td to td + half; falling: on to the end).  i(vX) flows into the
+    source's + terminal, so a supply delivering energy has it negative."""
+    t = w["time"]
+    e = lambda t0, t1: -vdd * sum(measure.charge(t, w[f"i(v{p.lower()})"], t0, t1)
+                                  for p in cell.power)
+    return e(td, td + half), e(td + half, td + 2 * half)
+
+
+def _measure_hidden(path: Path, raw: Path, pt: Point, td: float, vdd: float,
+                    hid: arcs.Hidden, cell: arcs.Cell, drive: driver.Drive):
+    """An input pin's edges that must leave the output held at its rail."""
+    w = spice.read_raw(raw)
+    t, vout = w["time"], w[f"v({hid.pin.lower()})"]
+    _, half, _ = _window(pt.slew, pt.load, cell.max_load, drive)
+    what = f"{path} point slew={pt.slew:.3g} (output held)"
+    rail = vdd if cell.value({**dict(hid.side), hid.related: 0}) else 0.0
+    for at in (td, td + half, td + 2 * half):
+        measure.settled(vout, t, at, rail, vdd, SETTLE, what)
+    e_a, e_b = _energies(w, cell, vdd, td, half)
+    return e_a, e_b, half
 
 
 class _Job:
@@ -231,15 +288,21 @@ class _Job:
     def label(self) -> str:
         return f"{self.cell.short} {self.arc.name} {self.corner}"
 
-    def result(self) -> Result:
+    def result(self) -> "Result | HiddenResult":
         rows = [self.rows[i] for i in range(len(self.pts))]
         col = lambda j: np.array([r[j] for r in rows])
+        if isinstance(self.arc, arcs.Hidden):
+            return HiddenResult(self.pts, col(0), col(1), col(2))
         senses = {r[6] for r in rows}
         if len(senses) != 1:
             raise measure.MeasureError(f"{self.label}: sense differs between points: {senses}")
-        return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop())
+        return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop(),
+                      col(7), col(8), col(9))
 
     def measure(self, deck: Path, raw: Path, i: int, vdd: float, hdr: Header) -> tuple:
+        if isinstance(self.arc, arcs.Hidden):
+            return _measure_hidden(deck, raw, self.pts[i], TD, vdd, self.arc, self.cell,
+                                   self.drive)
         return _measure(deck, raw, self.pts[i], TD, vdd, hdr, self.arc, self.cell, self.drive)
 
 
@@ -537,6 +600,10 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
         pts = grid_points(cc.slews, cc.loads) + [Point(CAP_SLEW, CAP_LOAD)]
         jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts, cc.drive)
                  for arc in cellm.arcs]
+        # input pins' power: every slew, the output held (its load is one fanout)
+        jobs += [_Job(cellm, hid, corner, kind, subs[cellm.name],
+                      [Point(s, CAP_LOAD) for s in cc.slews], cc.drive)
+                 for hid in cellm.hidden]
         out.append(cc)
     states = pool([(lambda c=c, cor=cor: dc.operating_points(kit, c, cor, subs[c.name], workdir))
                    for c, (_, cor) in zip(cells, todo)])
@@ -545,13 +612,37 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
     for cc, st in zip(out, states):
         dc.check_function(cc.cell, st)
         cc.dc = st
+        vdd = st.vdd
         for arc in cc.cell.arcs:
             res = next(results)
             if res.sense != arc.timing_sense:
                 raise measure.MeasureError(
                     f"{cc.cell.short} {arc.name} at {cc.corner}: the function "
                     f"{cc.cell.function!r} gives {arc.timing_sense}, simulated {res.sense}")
-            cc.arcs[arc.related] = ArcChar(arc, res.take(slice(0, n)), res.take(slice(n, None)))
+            g = res.take(slice(0, n))
+            side = dict(arc.side)
+            # the output's rising edge comes from the falling input on an
+            # inverting arc; leakage is that of the state after the edge
+            up, down = ("fall", "rise") if arc.inverting else ("rise", "fall")
+            energy = {}
+            for edge, inp in (("rise", up), ("fall", down)):
+                leak = st.leak({**side, arc.related: int(inp == "rise")})
+                e = getattr(g, f"e_in_{inp}")
+                energy[edge] = np.array([power.internal(e[k], g.window[k], leak, pt.load, vdd,
+                                                        True) for k, pt in enumerate(g.points)])
+            cc.arcs[arc.related] = ArcChar(arc, g, res.take(slice(n, None)),
+                                           energy["rise"].reshape(len(cc.slews), len(cc.loads)),
+                                           energy["fall"].reshape(len(cc.slews), len(cc.loads)))
+        for hid in cc.cell.hidden:
+            res = next(results)
+            side = dict(hid.side)
+            got = {}
+            for edge in ("rise", "fall"):
+                leak = st.leak({**side, hid.related: int(edge == "rise")})
+                e = getattr(res, f"e_in_{edge}")
+                got[edge] = np.array([power.internal(e[k], res.window[k], leak, 0.0, vdd, False)
+                                      for k in range(len(e))])
+            cc.hidden.append(HiddenChar(hid, res, got["rise"], got["fall"]))
     return out
 
 

@@ -30,4 +30,7 @@ meas tran p{{n}}_q_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_x}}
 * and over each whole edge (the kit's like-for-like pin capacitance)
 meas tran p{{n}}_qe_a INTEG i(vref_in) FROM={{t_rise}} TO={{t_rise_end}}
 meas tran p{{n}}_qe_b INTEG i(vref_in) FROM={{t_fall}} TO={{t_fall_end}}
+* Charge through every supply source over each input edge's window, from the
+* edge's start to the next edge's start (a) or to the end (b): its energy.
+{{energy}}
 destroy all

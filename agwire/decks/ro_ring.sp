@@ -2,7 +2,7 @@
 * routed layout (every transistor with sa/sb from the layout).  sleep is held
 * high while the ring's DC state settles, then released; the period is
 * measured by ngspice's own meas over {{periods}} periods at the tap's output,
-* after {{skip}} periods of start-up.
+* after {{skip}} periods of start-up, and VPWR's average current over them.
 .lib {{models}} {{process}}
 .temp {{temperature}}
 .option num_threads=1 reltol={{reltol}}
@@ -23,7 +23,10 @@ tran {{tmax}} {{tstop}} 0 {{tmax}}
 meas tran ring_start WHEN v(out)={{half}} RISE={{first}}
 meas tran ring_span TRIG v(out) VAL={{half}} RISE={{first}} TARG v(out) VAL={{half}} RISE={{last}}
 meas tran ring_span_n6 TRIG v(n6) VAL={{half}} RISE={{first}} TARG v(n6) VAL={{half}} RISE={{last}}
-echo "@@ring ring_start=$&ring_start ring_span=$&ring_span ring_span_n6=$&ring_span_n6"
+* VPWR's average current over the same whole periods (its power, times VPWR)
+let ring_stop = ring_start + ring_span
+meas tran ring_ivpwr AVG i(vvpwr) FROM=$&ring_start TO=$&ring_stop
+echo "@@ring ring_start=$&ring_start ring_span=$&ring_span ring_span_n6=$&ring_span_n6 ring_ivpwr=$&ring_ivpwr"
 write {{raw}} v(out) v(n6) v(sleep)
 quit
 .endc

@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from .. import arcs
-from .reader import TABLES, lookup, read_cell
+from .reader import TABLES, lookup, lookup_1d, read_cell
 from .. import files
 
 # The stated points: a fast and a slow input edge, into a light and a typical
@@ -76,7 +76,30 @@ def text(cell: str, root: Path) -> str:
                    + " |")
     out.append("| cell_leakage_power | " + " | ".join(
         f"{v.cell_leakage * 1e9:.4f}" for v in views.values()) + " |")
-    out += ["", "Not carried yet: internal power (UNMET.md).", ""]
+    out += ["", "## Internal energy (fJ per edge)", "",
+            "The output's rise_power and fall_power of each arc at the stated points, by "
+            "the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a "
+            "tool counts as switching power), so a falling output's entry is near "
+            "-1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state "
+            "`when` names, which holds the output, at the stated slews.", "",
+            "| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |",
+            "|---|---|---|---|---|---|"]
+    for a in c.arcs:
+        for cor, v in views.items():
+            t = v.power[(a.related, a.pin)]
+            for s in SLEWS:
+                for ld in LOADS:
+                    vals = " | ".join(f"{lookup(t[n], s, ld) * 1e15:.3f}"
+                                      for n in ("rise_power", "fall_power"))
+                    out.append(f"| {a.name} | {cor} | {s * 1e12:g} | {ld * 1e15:g} | {vals} |")
+    for (pin, when) in first.pin_power:
+        for cor, v in views.items():
+            t = v.pin_power[(pin, when)]
+            for s in SLEWS:
+                vals = " | ".join(f"{lookup_1d(t[n], s) * 1e15:.3f}"
+                                  for n in ("rise_power", "fall_power"))
+                out.append(f"| {pin} when {when} | {cor} | {s * 1e12:g} | - | {vals} |")
+    out.append("")
     return "\n".join(out)
 
 

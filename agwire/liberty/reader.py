@@ -50,6 +50,11 @@ class CellView:
     arcs: dict[tuple[str, str], ArcTables]   # (related, pin) -> arc
     leakage: dict[str, float]                # when -> W
     cell_leakage: float | None               # W
+    # internal_power, J: on the output by (related, pin): {"rise_power" |
+    # "fall_power": (index_1 [s], index_2 [F], values)}; on input pins by
+    # (pin, when): {"rise_power" | "fall_power": (index_1 [s], values)}
+    power: dict = None
+    pin_power: dict = None
 
 
 def _s(v) -> str:
@@ -70,6 +75,7 @@ def read_cell(path: Path, cell: str) -> CellView:
         cv, cu = lib.get_attributes("capacitive_load_unit")[0]
         cs = float(cv) * _si("1" + _s(cu), "f")
         ps = _si(_s(lib["leakage_power_unit"]), "w")
+        es = cs * _si(_s(lib["voltage_unit"]), "v") ** 2   # internal_power's unit
     except (KitError, TypeError, IndexError) as e:
         raise LibertyError(f"{path}: units: {e}") from None
     for c in lib.get_groups("cell"):
@@ -105,8 +111,29 @@ def read_cell(path: Path, cell: str) -> CellView:
                     _s(t["when"]) if t["when"] is not None else None,
                     _s(t["sdf_cond"]) if t["sdf_cond"] is not None else None)
         leak = {_s(g["when"]): float(g["value"]) * ps for g in c.get_groups("leakage_power")}
+        power, pin_power = {}, {}
+        for pname, p in ((_s(p.args[0]), p) for p in c.get_groups("pin")):
+            for g in p.get_groups("internal_power"):
+                rel = _s(g["related_pin"]) if g["related_pin"] is not None else None
+                when = _s(g["when"]) if g["when"] is not None else None
+                tabs = {}
+                for name in ("rise_power", "fall_power"):
+                    tg = g.get_groups(name)
+                    if not tg:
+                        raise LibertyError(f"{path}: {cell} pin {pname} internal_power "
+                                           f"has no {name}")
+                    tg = tg[0]
+                    i1 = np.asarray(tg.get_array("index_1")).ravel() * ts
+                    v = np.asarray(tg.get_array("values")) * es
+                    tabs[name] = ((i1, np.asarray(tg.get_array("index_2")).ravel() * cs, v)
+                                  if rel is not None else (i1, v.ravel()))
+                key = (rel, pname) if rel is not None else (pname, when)
+                if key in (power if rel is not None else pin_power):
+                    raise LibertyError(f"{path}: {cell} pin {pname}: two internal_power "
+                                       f"groups for {key}")
+                (power if rel is not None else pin_power)[key] = tabs
         return CellView(cell, simple(c), pins, arcs, leak,
-                        num(c, "cell_leakage_power", ps))
+                        num(c, "cell_leakage_power", ps), power, pin_power)
     raise LibertyError(f"{path}: no cell {cell}")
 
 
@@ -163,6 +190,14 @@ def read_arc(path: Path, cell: str, related: str, pin: str) -> ArcTables:
     if (related, pin) not in view.arcs:
         raise LibertyError(f"{path}: no arc {related}->{pin} in cell {cell}")
     return view.arcs[(related, pin)]
+
+
+def lookup_1d(table, slew: float) -> float:
+    """Linear interpolation in a 1-D table, extrapolating past its ends."""
+    x, v = table
+    i = int(np.clip(np.searchsorted(x, slew) - 1, 0, len(x) - 2))
+    f = (slew - x[i]) / (x[i + 1] - x[i])
+    return float((1 - f) * v[i] + f * v[i + 1])
 
 
 def lookup(table, slew: float, load: float) -> float:

@@ -37,8 +37,23 @@ def template_name(slews, loads) -> str:
     return f"del_1_{len(slews)}_{len(loads)}"
 
 
-def _table(name: str, tmpl: str, slews, loads, vals, ts: float, ind: str) -> str:
-    rows = ", \\\n".join(f'{ind}    "{_row(r / ts)}"' for r in vals)
+def power_template(slews, loads=None) -> str:
+    """The power_lut_template of an output's (2-D) or an input pin's (1-D)
+    internal energy tables."""
+    return f"energy_{len(slews)}" + (f"_{len(loads)}" if loads is not None else "")
+
+
+def _power_1d(name: str, tmpl: str, slews, vals, ts: float, es: float, ind: str) -> str:
+    return (f"{ind}{name} (\"{tmpl}\") {{\n"
+            f"{ind}  index_1 (\"{_row(slews / ts)}\");\n"
+            f"{ind}  values (\"{_row(np.asarray(vals) / es)}\");\n"
+            f"{ind}}}\n")
+
+
+def _table(name: str, tmpl: str, slews, loads, vals, ts: float, ind: str,
+           vs: float | None = None) -> str:
+    """A 2-D table; its values in units of `vs` (default: time)."""
+    rows = ", \\\n".join(f'{ind}    "{_row(r / (vs or ts))}"' for r in vals)
     return (f"{ind}{name} (\"{tmpl}\") {{\n"
             f"{ind}  index_1 (\"{_row(slews / ts)}\");\n"
             f"{ind}  index_2 (\"{_row(loads)}\");\n"
@@ -135,6 +150,20 @@ def header_text(name: str, corner: Corner, hdr: Header, slews, n_loads: int,
         f"    index_1 (\"{_row(slews / ts)}\");\n"
         f"    index_2 (\"{_row(range(1, n_loads + 1))}\");\n"
         f"  }}\n"
+        # internal energy: rise_power and fall_power on the output (by input
+        # transition and load, indexed like the delays) and on input pins (by
+        # input transition), in the capacitance unit times the voltage unit
+        # squared (agwire.char.power)
+        f"  power_lut_template (\"{power_template(slews, range(n_loads))}\") {{\n"
+        f"    variable_1 : input_transition_time;\n"
+        f"    variable_2 : total_output_net_capacitance;\n"
+        f"    index_1 (\"{_row(slews / ts)}\");\n"
+        f"    index_2 (\"{_row(range(1, n_loads + 1))}\");\n"
+        f"  }}\n"
+        f"  power_lut_template (\"{power_template(slews)}\") {{\n"
+        f"    variable_1 : input_transition_time;\n"
+        f"    index_1 (\"{_row(slews / ts)}\");\n"
+        f"  }}\n"
         f"{drive_text(drive, ts)}")
 
 
@@ -147,7 +176,7 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
     pins with their capacitance, the output with every arc."""
     cell = char.cell
     ts, cs = hdr.time_scale, hdr.cap_scale
-    ps = hdr.leakage_scale
+    ps, es = hdr.leakage_scale, hdr.energy_scale
     slews, loads = char.slews, char.loads
     tmpl = template_name(slews, loads)
     pg = kit.pg_pins(cell.name)
@@ -185,6 +214,16 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
             role = {cell.isolation[0]: "isolation_cell_data_pin",
                     cell.isolation[1]: "isolation_cell_enable_pin"}[pin]
             out.append(f'      {role} : "true";\n')
+        for h in char.hidden:
+            if h.hidden.related != pin:
+                continue
+            # its edges with the output held, in the state `when` names
+            out.append(f"      internal_power () {{\n"
+                       f"        when : \"{h.hidden.when}\";\n")
+            for t in ("rise_power", "fall_power"):
+                out.append(_power_1d(t, power_template(slews), slews, getattr(h, t), ts, es,
+                                     "        "))
+            out.append("      }\n")
         out.append("    }\n")
     out.append(f"    pin (\"{cell.output}\") {{\n"
                f"      direction : output;\n"
@@ -207,6 +246,14 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
         for t in TABLES:
             out.append(_table(t, tmpl, slews, loads / cs, res.grid(t, slews, loads), ts,
                               "        "))
+        out.append("      }\n")
+    for arc in cell.arcs:
+        ac = char.arcs[arc.related]
+        out.append(f"      internal_power () {{\n"
+                   f"        related_pin : \"{arc.related}\";\n")
+        for t in ("rise_power", "fall_power"):
+            out.append(_table(t, power_template(slews, loads), slews, loads / cs,
+                              getattr(ac, t), ts, "        ", es))
         out.append("      }\n")
     out.append("    }\n  }\n")
     return "".join(out)

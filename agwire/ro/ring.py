@@ -133,6 +133,8 @@ class RingRun:
     start: float              # s, the first measured rising edge at `out`
     t: np.ndarray             # one period's waveform at `out`, from `start`
     v: np.ndarray
+    power: float = float("nan")   # W: VPWR's average current over the
+                                  # measured periods, times VPWR
 
 
 def body(netlist: str) -> str:
@@ -165,12 +167,15 @@ def simulate(kit: Kit, corner: str, netlist: str, spec: dict | None = None,
             last=last, raw="ring.raw"))
         log = spice.run(deck, rundir, ["ring.raw"], kit.combined)
         w = spice.read_raw(rundir / "ring.raw")
-    m = re.search(r"^@@ring ring_start=(\S+) ring_span=(\S+) ring_span_n6=(\S+)", log, re.M)
+    m = re.search(r"^@@ring ring_start=(\S+) ring_span=(\S+) ring_span_n6=(\S+) "
+                  r"ring_ivpwr=(\S+)", log, re.M)
     if not m:
         raise RingError(f"{deck}: the ring's meas found no {last} rising edges "
                         f"(it did not oscillate, or the window {tstop:g} s is short)")
-    start, span, span6 = (float(x) for x in m.groups())
+    start, span, span6, ivpwr = (float(x) for x in m.groups())
     t, v = w["time"], w["v(out)"]
     period = span / PERIODS
     keep = (t >= start) & (t <= start + period)
-    return RingRun(corner, period, span6 / PERIODS, start, t[keep] - start, v[keep])
+    # i(VVPWR) flows into the source's + terminal: delivering, it is negative
+    return RingRun(corner, period, span6 / PERIODS, start, t[keep] - start, v[keep],
+                   -vdd * ivpwr)

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") 
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -213,6 +223,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") 
             "0.04122126, 0.04719962, 0.05493559, 0.06954104, 0.08227662, 0.1023614, 0.1350958, 0.1890493, 0.2771667, 0.4184363, 0.9882389", \
             "0.04787065, 0.05441984, 0.06287613, 0.07806867, 0.0905153, 0.1096993, 0.1409956, 0.19322, 0.2797343, 0.4198114, 0.9888077", \
             "0.05542965, 0.06254615, 0.07183335, 0.08812161, 0.1007481, 0.1193651, 0.1492404, 0.1993372, 0.2836105, 0.4219034, 0.9894841");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
+          values ( \
+            "0.02138721, 0.02554519, 0.03258001, 0.04931159, 0.06490361, 0.08888845, 0.1258705, 0.1830635, 0.271695, 0.4092195, 0.9543289", \
+            "0.02125471, 0.02540449, 0.03242291, 0.04912632, 0.06471216, 0.08870305, 0.1257007, 0.1829061, 0.2715479, 0.4090752, 0.9541842", \
+            "0.02107797, 0.02520766, 0.0322009, 0.04886914, 0.064445, 0.08844083, 0.1254567, 0.1826873, 0.2713469, 0.4088857, 0.954001", \
+            "0.02086285, 0.0249656, 0.03192307, 0.0485352, 0.06408564, 0.08807269, 0.1251037, 0.182365, 0.2710599, 0.40863, 0.9537724", \
+            "0.02066804, 0.02472383, 0.03162403, 0.04815436, 0.06366568, 0.08763014, 0.1246661, 0.1819591, 0.2707006, 0.4083171, 0.9535243", \
+            "0.02060613, 0.02459946, 0.03142681, 0.04785711, 0.06331783, 0.08724341, 0.1242652, 0.181575, 0.2703585, 0.4080278, 0.953326", \
+            "0.02066439, 0.02462254, 0.03140968, 0.04778315, 0.06321335, 0.08711219, 0.1241173, 0.1814259, 0.2702243, 0.4079184, 0.9532728", \
+            "0.02081139, 0.02472982, 0.03147294, 0.04778447, 0.06318099, 0.087049, 0.1240316, 0.1813321, 0.270139, 0.4078549, 0.9532669", \
+            "0.02109109, 0.02496092, 0.03165411, 0.04789655, 0.06325501, 0.08708675, 0.1240399, 0.1813237, 0.2701305, 0.4078616, 0.9533223", \
+            "0.02155238, 0.02536126, 0.03199808, 0.0481646, 0.06348035, 0.08727016, 0.1241867, 0.181445, 0.2702431, 0.4079829, 0.9534922", \
+            "0.02225346, 0.02598479, 0.03255647, 0.04863954, 0.0639082, 0.08765076, 0.1245241, 0.1817489, 0.2705289, 0.4082687, 0.9538186");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
+          values ( \
+            "0.02535506, 0.02178611, 0.01564659, 0.0004663468, -0.01421995, -0.03735815, -0.07364359, -0.1303085, -0.2185683, -0.3558377, -0.9006667", \
+            "0.02520994, 0.02162938, 0.01546997, 0.000267657, -0.01441709, -0.03754609, -0.0738174, -0.1304717, -0.218718, -0.3559804, -0.9008027", \
+            "0.02503831, 0.02143603, 0.01524835, 1.644725e-05, -0.01466882, -0.0377858, -0.07403894, -0.1306743, -0.2189088, -0.3561594, -0.9009648", \
+            "0.0248549, 0.02122627, 0.01499881, -0.0002901338, -0.01499005, -0.03810013, -0.0743303, -0.1309368, -0.2191461, -0.356378, -0.9011612", \
+            "0.02469052, 0.02100903, 0.01471374, -0.0006670745, -0.01539653, -0.03850627, -0.07470476, -0.1312624, -0.2194214, -0.356612, -0.9013446", \
+            "0.02465663, 0.02089548, 0.01450805, -0.00099682, -0.01577739, -0.03890786, -0.07508745, -0.1315941, -0.2196887, -0.3568178, -0.9014639", \
+            "0.02473896, 0.02092434, 0.01447933, -0.001101589, -0.0159173, -0.03907001, -0.07525101, -0.1317383, -0.2198001, -0.3568932, -0.9014842", \
+            "0.02493001, 0.02105007, 0.01453904, -0.001126738, -0.01598375, -0.0391673, -0.07535992, -0.1318363, -0.2198699, -0.3569278, -0.9014562", \
+            "0.02528234, 0.02132026, 0.01473113, -0.001031644, -0.01593779, -0.03916226, -0.07537869, -0.1318558, -0.2198692, -0.3568949, -0.9013592", \
+            "0.02584896, 0.02178403, 0.01510064, -0.000773551, -0.01573629, -0.03901102, -0.07526297, -0.1317533, -0.2197564, -0.356755, -0.9011537", \
+            "0.02669048, 0.02250234, 0.01570525, -0.000297912, -0.015325, -0.0386588, -0.07495731, -0.1314738, -0.2194788, -0.3564588, -0.9007958");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__driver") 
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -213,6 +223,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__driver") 
             "0.0863004, 0.1082382, 0.1352042, 0.1809349, 0.2148479, 0.258718, 0.3171712, 0.3986524, 0.5156635, 0.6899464, 1.372334", \
             "0.1061368, 0.1318139, 0.1631166, 0.2166763, 0.2549359, 0.3050778, 0.3696138, 0.4562282, 0.5775553, 0.7528516, 1.421656", \
             "0.1306629, 0.1605275, 0.196887, 0.2592708, 0.3037788, 0.3601863, 0.4337362, 0.5283737, 0.6566551, 0.8374794, 1.499792");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          values ( \
+            "0.01621742, 0.02006874, 0.02580896, 0.03852658, 0.04999052, 0.06727934, 0.09339116, 0.1328609, 0.1925479, 0.2828264, 0.6259787", \
+            "0.01579573, 0.01958609, 0.02538725, 0.03823981, 0.04977021, 0.06711418, 0.09327034, 0.132775, 0.192491, 0.2827872, 0.6259592", \
+            "0.01560385, 0.01928443, 0.02503774, 0.03792757, 0.04950696, 0.06690503, 0.09311032, 0.132655, 0.1923999, 0.2827203, 0.6259266", \
+            "0.01554072, 0.01911483, 0.02477389, 0.03760328, 0.04919192, 0.06662441, 0.09287943, 0.1324751, 0.1922644, 0.2826184, 0.6258617", \
+            "0.01564071, 0.0191151, 0.0246698, 0.03737509, 0.048917, 0.06633098, 0.09259824, 0.1322311, 0.1920685, 0.282471, 0.6257805", \
+            "0.01601729, 0.01938447, 0.02482149, 0.0373649, 0.04882031, 0.06615698, 0.09237074, 0.1319839, 0.1918345, 0.2822716, 0.6256663", \
+            "0.01639207, 0.01969215, 0.0250575, 0.03749844, 0.04889464, 0.06617163, 0.09233142, 0.1319036, 0.1917327, 0.2821676, 0.6255939", \
+            "0.01695694, 0.02017482, 0.02545497, 0.03777463, 0.04909892, 0.06630097, 0.09238737, 0.1318953, 0.1916774, 0.2820869, 0.6255188", \
+            "0.01780451, 0.02091708, 0.02609028, 0.03826032, 0.04949486, 0.06660065, 0.09258944, 0.1320052, 0.1917087, 0.2820619, 0.6254547", \
+            "0.01906112, 0.02203832, 0.02707294, 0.03905316, 0.05017421, 0.06715628, 0.09301584, 0.1323041, 0.1918904, 0.2821463, 0.62543", \
+            "0.02085006, 0.02366104, 0.02851946, 0.04025958, 0.05123891, 0.06806581, 0.09375998, 0.1328793, 0.1923028, 0.2824125, 0.6254937");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          values ( \
+            "-0.004038028, -0.006996851, -0.01211694, -0.02435804, -0.0356652, -0.05283823, -0.07886958, -0.1182855, -0.1779371, -0.2681922, -0.6113167", \
+            "-0.004841986, -0.007770904, -0.01274988, -0.02476083, -0.03595677, -0.05304104, -0.07900692, -0.1183787, -0.1779974, -0.2682347, -0.6113363", \
+            "-0.005341589, -0.008372541, -0.01336805, -0.02526401, -0.03636492, -0.05335111, -0.07922856, -0.118528, -0.1780974, -0.2682974, -0.6113636", \
+            "-0.005628081, -0.008794953, -0.01390461, -0.02583784, -0.03689305, -0.05380006, -0.0795838, -0.1187931, -0.1782832, -0.2684244, -0.6114163", \
+            "-0.005696107, -0.008991541, -0.01424309, -0.02633451, -0.03743125, -0.0543306, -0.08005982, -0.1191857, -0.1785874, -0.2686458, -0.6115168", \
+            "-0.005472405, -0.008895883, -0.01429393, -0.02659343, -0.03779732, -0.05477951, -0.08054568, -0.1196539, -0.1789964, -0.2689741, -0.6116971", \
+            "-0.005179085, -0.00867879, -0.01416069, -0.02658236, -0.0378573, -0.05490927, -0.0807325, -0.1198731, -0.1792171, -0.2691726, -0.611821", \
+            "-0.004698943, -0.008290335, -0.01386995, -0.02643128, -0.03778885, -0.05492648, -0.08083005, -0.1200333, -0.1794109, -0.2693685, -0.6119625", \
+            "-0.003940069, -0.007647359, -0.013349, -0.02608077, -0.0375387, -0.05478256, -0.08079183, -0.12009, -0.1795389, -0.2695338, -0.6121141", \
+            "-0.002776126, -0.006630115, -0.01248816, -0.02543724, -0.037022, -0.05440047, -0.08054676, -0.1199763, -0.1795391, -0.2696171, -0.6122508", \
+            "-0.001083809, -0.005113589, -0.01116671, -0.02439105, -0.03613659, -0.05368571, -0.08000721, -0.1196095, -0.1793324, -0.2695452, -0.6123291");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.002621144, -0.002618817, -0.002618409, -0.002618495, -0.002618631, -0.00261864, -0.002618619, -0.002618617, -0.00261861, -0.002618612, -0.002618598");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002626391, 0.002620351, 0.002619641, 0.002619633, 0.002619651, 0.002619631, 0.002619631, 0.002619622, 0.002619612, 0.002619624, 0.002619615");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002425082, 0.002311913, 0.002186443, 0.002058452, 0.00196173, 0.001932989, 0.001958589, 0.002023193, 0.002142886, 0.0023411, 0.002642329");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.006310804, 0.00608344, 0.005938076, 0.005841073, 0.00579181, 0.005802265, 0.005839857, 0.005908545, 0.006021894, 0.006199667, 0.006462964");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
             "0.02391353, 0.0320642, 0.04192979, 0.06078964, 0.07634872, 0.09871273, 0.1312599, 0.1788939, 0.248512, 0.3496806, 0.705528", \
             "0.0240456, 0.03219649, 0.04205353, 0.0609004, 0.07644392, 0.09879913, 0.1313224, 0.1789378, 0.2485462, 0.3496621, 0.7055398", \
             "0.0242953, 0.03243393, 0.04226628, 0.06107483, 0.07659993, 0.0989151, 0.1314082, 0.1790003, 0.2485723, 0.34968, 0.7055223");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.008726218, 0.01148832, 0.01524397, 0.02282084, 0.02913528, 0.0381258, 0.05095508, 0.06929372, 0.09553872, 0.13312, 0.2640688", \
+            "0.008660067, 0.01141648, 0.01516647, 0.02274297, 0.02906216, 0.03805823, 0.05089169, 0.06923349, 0.09547923, 0.1330608, 0.2640059", \
+            "0.008569823, 0.01132103, 0.01506567, 0.02263983, 0.02896204, 0.03796372, 0.05080482, 0.06915268, 0.09540133, 0.132983, 0.2639232", \
+            "0.008451621, 0.01119196, 0.01492528, 0.02248939, 0.02881208, 0.03781937, 0.05066959, 0.06902809, 0.09528651, 0.1328746, 0.2638206", \
+            "0.008318579, 0.01103999, 0.01475629, 0.02230446, 0.028625, 0.03763648, 0.0504967, 0.06886888, 0.09514225, 0.132744, 0.2637063", \
+            "0.008211898, 0.01090723, 0.01460178, 0.0221279, 0.02844222, 0.03745382, 0.05032124, 0.06870646, 0.09499643, 0.1326153, 0.263609", \
+            "0.008182334, 0.01086194, 0.01454383, 0.02205663, 0.02836598, 0.03737518, 0.05024395, 0.06863415, 0.09493177, 0.1325595, 0.2635676", \
+            "0.008180002, 0.01084342, 0.01451179, 0.02200971, 0.02831253, 0.03731753, 0.05018544, 0.0685787, 0.09488279, 0.1325191, 0.2635468", \
+            "0.008215938, 0.01086216, 0.0145158, 0.02199678, 0.02829168, 0.03729044, 0.05015514, 0.06854911, 0.09485774, 0.1325016, 0.2635473", \
+            "0.008310582, 0.01093783, 0.01457504, 0.02203685, 0.02832238, 0.037313, 0.05017195, 0.06856387, 0.09487468, 0.1325242, 0.2635858", \
+            "0.008489288, 0.01109622, 0.0147158, 0.02215645, 0.02843133, 0.03741215, 0.05026313, 0.06865014, 0.09496002, 0.1326128, 0.263689");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.01170771, 0.009278466, 0.005868766, -0.001289728, -0.007414569, -0.01624904, -0.02895891, -0.04721102, -0.07339423, -0.1109322, -0.2418266", \
+            "0.0115586, 0.009123305, 0.005709544, -0.001448554, -0.007571831, -0.01640329, -0.02910987, -0.04735882, -0.07354027, -0.1110776, -0.2419717", \
+            "0.01141862, 0.008972194, 0.005550364, -0.001609493, -0.007730071, -0.01655817, -0.02926141, -0.04750864, -0.07368674, -0.1112214, -0.2421118", \
+            "0.01129145, 0.008831732, 0.00539803, -0.0017679, -0.007886743, -0.01671063, -0.02940846, -0.04765086, -0.07382627, -0.1113583, -0.2422448", \
+            "0.01119466, 0.008712045, 0.005259219, -0.001919033, -0.008036266, -0.01685304, -0.02954109, -0.04777305, -0.07393997, -0.1114659, -0.2423446", \
+            "0.01116127, 0.008645413, 0.005165933, -0.002033958, -0.008153955, -0.01696608, -0.02964367, -0.04786184, -0.07401518, -0.1115298, -0.242394", \
+            "0.01118426, 0.008647064, 0.005150928, -0.002064504, -0.00818858, -0.01700083, -0.02967451, -0.04788615, -0.07403158, -0.1115387, -0.2423927", \
+            "0.0112485, 0.008686212, 0.005170916, -0.002063319, -0.008193676, -0.01700838, -0.0296802, -0.04788631, -0.07402439, -0.1115235, -0.242365", \
+            "0.01137234, 0.008779657, 0.005241947, -0.002015011, -0.008154182, -0.01697408, -0.02964671, -0.0478494, -0.07398089, -0.1114724, -0.2423002", \
+            "0.01158283, 0.00895284, 0.00538852, -0.001896004, -0.008046952, -0.01687549, -0.02955244, -0.0477548, -0.07388212, -0.1113671, -0.2421808", \
+            "0.01189785, 0.009224307, 0.005629695, -0.001686176, -0.007851265, -0.01669126, -0.02937571, -0.04758094, -0.0737067, -0.1111868, -0.2419877");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.01796524, 0.02070397, 0.02443751, 0.03200617, 0.03833502, 0.04734961, 0.06020786, 0.07857578, 0.1048455, 0.1424466, 0.2734205", \
+            "0.01771671, 0.02045446, 0.02418703, 0.03175414, 0.03808189, 0.04709671, 0.05995608, 0.07832561, 0.104596, 0.1421971, 0.2731709", \
+            "0.01754559, 0.02028227, 0.02401325, 0.03157815, 0.03790515, 0.04691944, 0.05977879, 0.07814806, 0.1044205, 0.1420243, 0.272997", \
+            "0.01740785, 0.02014311, 0.02387254, 0.03143555, 0.03776155, 0.04677514, 0.05963487, 0.07800435, 0.1042763, 0.1418794, 0.2728518", \
+            "0.01729626, 0.0200278, 0.0237536, 0.03131233, 0.03763711, 0.04665111, 0.05951224, 0.07788464, 0.1041593, 0.1417643, 0.27274", \
+            "0.0172331, 0.01995729, 0.02367625, 0.03122763, 0.03755018, 0.0465643, 0.05942804, 0.07780493, 0.1040846, 0.1416941, 0.2726794", \
+            "0.01723323, 0.01995185, 0.02366584, 0.03121184, 0.03753275, 0.04654676, 0.05941211, 0.07779179, 0.1040753, 0.1416887, 0.2726807", \
+            "0.01726771, 0.01997914, 0.02368694, 0.03122646, 0.03754529, 0.04655894, 0.05942585, 0.07780887, 0.1040961, 0.1417135, 0.2727092", \
+            "0.01735056, 0.02005293, 0.02375335, 0.03128548, 0.03760199, 0.04661507, 0.05948357, 0.07787006, 0.1041619, 0.1417839, 0.2727868", \
+            "0.01750416, 0.02019668, 0.02388924, 0.03141344, 0.03772724, 0.0467393, 0.05960901, 0.07799874, 0.1042955, 0.1419232, 0.2729405", \
+            "0.01775244, 0.02043467, 0.0241189, 0.03163444, 0.0379449, 0.04695526, 0.05982536, 0.07821755, 0.1045184, 0.1421509, 0.2731751");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.01105382, 0.008647707, 0.005251865, -0.001903521, -0.008033607, -0.01687466, -0.02959223, -0.04785325, -0.07404415, -0.1115897, -0.2424981", \
+            "0.01089187, 0.008484367, 0.00508863, -0.002065343, -0.008194158, -0.01703473, -0.029753, -0.04801429, -0.0742032, -0.1117495, -0.2426592", \
+            "0.01071865, 0.008309118, 0.004912109, -0.002241566, -0.008369377, -0.01720883, -0.02992495, -0.04818406, -0.07437669, -0.1119232, -0.2428325", \
+            "0.01049618, 0.008083965, 0.004684347, -0.002470555, -0.008598135, -0.01743688, -0.0301521, -0.04841058, -0.07460123, -0.1121473, -0.2430526", \
+            "0.01028156, 0.007865646, 0.004462264, -0.002694202, -0.008821055, -0.01765841, -0.03037212, -0.04862982, -0.07481968, -0.1123658, -0.2432836", \
+            "0.01013253, 0.007711507, 0.004302887, -0.002856489, -0.008982409, -0.01781756, -0.03052891, -0.04878423, -0.07497151, -0.1125147, -0.2434209", \
+            "0.01010046, 0.007675813, 0.004263565, -0.002897811, -0.009023174, -0.01785695, -0.03056657, -0.04882021, -0.07500635, -0.1125486, -0.2434558", \
+            "0.01010946, 0.007680053, 0.004263403, -0.002900273, -0.009024877, -0.01785697, -0.03056434, -0.04881569, -0.07499985, -0.1125404, -0.2434396", \
+            "0.01017508, 0.007739584, 0.004317639, -0.002848777, -0.008972619, -0.01780252, -0.03050702, -0.04875544, -0.07493721, -0.1124759, -0.2433744", \
+            "0.01032081, 0.00787732, 0.004448845, -0.002720903, -0.008843742, -0.01767089, -0.03037178, -0.04861643, -0.0747949, -0.1123309, -0.2432269", \
+            "0.01057203, 0.008118405, 0.004682234, -0.002491367, -0.008612879, -0.0174369, -0.03013335, -0.04837316, -0.07454721, -0.1120796, -0.2429702");
         }
       }
     }

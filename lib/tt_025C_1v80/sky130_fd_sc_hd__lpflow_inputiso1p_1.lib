@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.000703586, -0.0007021305, -0.0007017924, -0.0007017578, -0.0007017924, -0.0007017722, -0.0007017543, -0.0007017485, -0.0007017376, -0.0007017338, -0.0007017178");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.0007034381, 0.0007019565, 0.0007016491, 0.0007017089, 0.0007017568, 0.0007017682, 0.0007017811, 0.0007017856, 0.0007017934, 0.0007018126, 0.0007018276");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.001432734, -0.00148555, -0.001508801, -0.001521818, -0.001530208, -0.001536037, -0.0015384, -0.001540474, -0.001542338, -0.001544035, -0.001545548");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001478655, 0.001495367, 0.001510941, 0.001522407, 0.001530384, 0.00153611, 0.001538472, 0.001540539, 0.001542403, 0.001544115, 0.001545639");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
             "0.04849458, 0.05916226, 0.0710968, 0.09191537, 0.1079398, 0.1299413, 0.1607643, 0.2048874, 0.2691705, 0.3635076, 0.7044975", \
             "0.05307324, 0.06397697, 0.07607865, 0.09698509, 0.1129597, 0.1348106, 0.1653418, 0.2090112, 0.2726125, 0.3662658, 0.705891", \
             "0.05892068, 0.07029391, 0.08276674, 0.1039034, 0.1198429, 0.1414882, 0.1716285, 0.2146557, 0.2773595, 0.3699502, 0.7077136");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.007894461, 0.0106976, 0.01444291, 0.02192722, 0.02815375, 0.03701754, 0.04966505, 0.06773629, 0.09357927, 0.130552, 0.259181", \
+            "0.007832522, 0.01061569, 0.01435566, 0.02185464, 0.02809367, 0.03696992, 0.04962657, 0.06770476, 0.09355094, 0.1305263, 0.2591554", \
+            "0.007750002, 0.01051719, 0.01424755, 0.0217488, 0.02799617, 0.03688342, 0.04955158, 0.06763952, 0.09349167, 0.1304689, 0.2590989", \
+            "0.00761532, 0.01035819, 0.01407175, 0.02156719, 0.02782094, 0.03672108, 0.04940514, 0.06750827, 0.09337434, 0.1303615, 0.2590025", \
+            "0.007462435, 0.01017724, 0.01386989, 0.02134988, 0.02760359, 0.03651062, 0.04920865, 0.06732964, 0.09321399, 0.1302184, 0.2588775", \
+            "0.007355295, 0.01003928, 0.01370768, 0.02116437, 0.02741106, 0.03631733, 0.04902154, 0.06715538, 0.09305721, 0.1300806, 0.2587729", \
+            "0.007343989, 0.01001161, 0.01366655, 0.02110891, 0.02734983, 0.03625272, 0.04895683, 0.06709417, 0.09300291, 0.1300348, 0.2587454", \
+            "0.007378467, 0.01002937, 0.01367003, 0.02109644, 0.02733033, 0.03622816, 0.04893014, 0.06706899, 0.09298251, 0.1300221, 0.2587519", \
+            "0.007476549, 0.01010964, 0.01373481, 0.02114337, 0.02736892, 0.03625991, 0.04895766, 0.0670957, 0.09301204, 0.1300574, 0.2588024", \
+            "0.007663819, 0.01027798, 0.01388633, 0.02127487, 0.02749056, 0.03637293, 0.04906423, 0.06719906, 0.09311617, 0.130165, 0.258924", \
+            "0.007966574, 0.01056075, 0.01415124, 0.02151787, 0.02772238, 0.03659445, 0.04927732, 0.06740649, 0.09332131, 0.1303726, 0.2591449");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.01138897, 0.00898629, 0.005561862, -0.001535008, -0.007573855, -0.01627359, -0.02878597, -0.04675203, -0.07251595, -0.1094311, -0.2379874", \
+            "0.01126191, 0.00881498, 0.005384746, -0.001714876, -0.007754571, -0.01645371, -0.02896478, -0.04692892, -0.0726915, -0.1096058, -0.238161", \
+            "0.011158, 0.008677856, 0.005239805, -0.001865867, -0.007907116, -0.01660658, -0.02911669, -0.04707973, -0.07284003, -0.1097521, -0.2383044", \
+            "0.01107526, 0.00857149, 0.005124758, -0.001989378, -0.008033142, -0.01673281, -0.02924141, -0.04720181, -0.07295955, -0.109869, -0.2384165", \
+            "0.01102125, 0.008499931, 0.005039774, -0.002089147, -0.008136996, -0.01683696, -0.02934205, -0.04729677, -0.07304829, -0.1099519, -0.2384907", \
+            "0.01103296, 0.008485406, 0.005002828, -0.002149958, -0.008205713, -0.01690809, -0.02940995, -0.0473571, -0.07309887, -0.1099928, -0.2385162", \
+            "0.0110825, 0.00851562, 0.005017669, -0.002151463, -0.008213382, -0.01691889, -0.02942047, -0.04736419, -0.0731007, -0.1099886, -0.2385014", \
+            "0.01117714, 0.008585821, 0.005069365, -0.002119314, -0.008189144, -0.01689974, -0.02940262, -0.04734411, -0.07307587, -0.1099578, -0.2384595", \
+            "0.01133659, 0.008713996, 0.005174817, -0.002037473, -0.008117436, -0.01683537, -0.02934182, -0.0472829, -0.07301109, -0.1098877, -0.2383778", \
+            "0.01158957, 0.008926947, 0.005359481, -0.001881703, -0.007974524, -0.01670274, -0.02921574, -0.0471591, -0.07288575, -0.1097582, -0.2382373", \
+            "0.01195462, 0.009243824, 0.005642885, -0.001631666, -0.007739546, -0.01648053, -0.02900282, -0.04695129, -0.07267882, -0.1095489, -0.2380187");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.00846934, 0.01126205, 0.01500375, 0.02249486, 0.02872935, 0.03760301, 0.05026135, 0.06834362, 0.09419669, 0.1311791, 0.2598242", \
+            "0.008377568, 0.01115226, 0.01488668, 0.02238669, 0.02863062, 0.03751441, 0.05018039, 0.06826877, 0.09412518, 0.1311108, 0.2597575", \
+            "0.008294132, 0.01105529, 0.01478091, 0.02228101, 0.02853127, 0.03742406, 0.05010001, 0.06819656, 0.09405871, 0.1310444, 0.2596937", \
+            "0.00818043, 0.01091988, 0.01462977, 0.02212261, 0.0283773, 0.03728051, 0.04997005, 0.0680805, 0.09395485, 0.1309511, 0.2596068", \
+            "0.008053071, 0.01076642, 0.01445692, 0.02193466, 0.02818832, 0.03709699, 0.04979857, 0.06792476, 0.09381607, 0.1308279, 0.2595011", \
+            "0.007963212, 0.01064758, 0.01431519, 0.02177041, 0.02801676, 0.03692382, 0.04963031, 0.06776802, 0.09367533, 0.1307053, 0.2594106", \
+            "0.007953451, 0.01062206, 0.01427685, 0.02171827, 0.02795891, 0.0368623, 0.04956812, 0.06770885, 0.09362219, 0.1306598, 0.2593818", \
+            "0.007984302, 0.01063689, 0.01427808, 0.02170419, 0.02793786, 0.03683592, 0.04953919, 0.06768074, 0.09359841, 0.1306431, 0.2593849", \
+            "0.008072856, 0.01070842, 0.01433481, 0.02174375, 0.02796923, 0.03686036, 0.04955895, 0.06769906, 0.0936189, 0.1306691, 0.2594263", \
+            "0.008244612, 0.01086198, 0.01447223, 0.02186192, 0.0280778, 0.03696032, 0.04965215, 0.06778838, 0.09370824, 0.130761, 0.2595305", \
+            "0.008525464, 0.0111238, 0.01471697, 0.02208569, 0.0282908, 0.03716324, 0.04984653, 0.06797665, 0.09389344, 0.1309481, 0.2597297");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.01235652, 0.009982146, 0.006568043, -0.0005160357, -0.006548644, -0.01524454, -0.02775584, -0.04572313, -0.07148954, -0.1084074, -0.2369677", \
+            "0.01223981, 0.009810713, 0.006389137, -0.0006991948, -0.006733663, -0.01542949, -0.02793963, -0.04590477, -0.07166972, -0.1085866, -0.2371456", \
+            "0.01214651, 0.009677369, 0.006247499, -0.0008471749, -0.006883771, -0.01558075, -0.02809089, -0.04605598, -0.07181924, -0.1087342, -0.2372907", \
+            "0.01206827, 0.009573013, 0.006135402, -0.0009665629, -0.007005583, -0.01570315, -0.02821263, -0.04617619, -0.07193818, -0.108852, -0.2374051", \
+            "0.01200025, 0.009489351, 0.006040935, -0.001072433, -0.007114218, -0.01581148, -0.02831788, -0.04627697, -0.07203478, -0.1089448, -0.2374938", \
+            "0.01195269, 0.009422768, 0.005956991, -0.001175042, -0.007222281, -0.01592005, -0.02842229, -0.04637427, -0.0721238, -0.1090265, -0.2375655", \
+            "0.01194474, 0.009400894, 0.005922743, -0.001223124, -0.007275165, -0.01597472, -0.02847546, -0.04642342, -0.07216761, -0.1090649, -0.2375955", \
+            "0.01195838, 0.009396688, 0.005903441, -0.001259386, -0.007318012, -0.01602101, -0.02852139, -0.0464657, -0.07220444, -0.1090957, -0.2376161", \
+            "0.01201186, 0.009426949, 0.005915169, -0.001268246, -0.00733564, -0.01604432, -0.02854635, -0.04648836, -0.07222213, -0.1091073, -0.2376166", \
+            "0.01213808, 0.009523034, 0.00598839, -0.001220058, -0.007298787, -0.01601612, -0.02852276, -0.046465, -0.07219538, -0.1090752, -0.2375736", \
+            "0.01236792, 0.009716232, 0.006154913, -0.001081881, -0.007173714, -0.01590195, -0.02841588, -0.04636106, -0.07209028, -0.1089662, -0.2374543");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002185242, 0.002121386, 0.002038947, 0.001943157, 0.001862647, 0.001842507, 0.001873628, 0.001946522, 0.002079272, 0.002298188, 0.002631021");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.00839534, 0.008203025, 0.008078117, 0.007997714, 0.007963687, 0.007992102, 0.008042446, 0.00812821, 0.008265489, 0.008477221, 0.008787676");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.003679503, -0.003815941, -0.00385951, -0.003875534, -0.003883976, -0.003889903, -0.003892345, -0.003894465, -0.003896432, -0.00389824, -0.003899869");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.003859548, 0.003861365, 0.003869244, 0.003877994, 0.003884834, 0.003890249, 0.00389262, 0.003894667, 0.0038966, 0.003898383, 0.003899999");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
             "0.09676812, 0.1124814, 0.1283049, 0.1525214, 0.1686675, 0.1883784, 0.2128369, 0.2426676, 0.2790429, 0.32491, 0.4610499", \
             "0.1187463, 0.1376208, 0.1562326, 0.1847057, 0.2036864, 0.2264832, 0.2538716, 0.2876551, 0.3288971, 0.3788841, 0.5222708", \
             "0.1454621, 0.1682101, 0.1904934, 0.2238379, 0.246052, 0.2727408, 0.3045717, 0.342442, 0.3888594, 0.4455331, 0.5995625");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.008808962, 0.01096741, 0.01351989, 0.01817247, 0.02178631, 0.02668305, 0.03333107, 0.04237391, 0.0546867, 0.07146711, 0.1255545", \
+            "0.008685436, 0.01083049, 0.01337859, 0.01803725, 0.02165999, 0.02656743, 0.0332271, 0.04227778, 0.05459853, 0.07138436, 0.1254782", \
+            "0.008564712, 0.01069748, 0.01323742, 0.01789337, 0.0215196, 0.02643407, 0.03310259, 0.04216413, 0.05449176, 0.07128397, 0.1253872", \
+            "0.008407691, 0.0105231, 0.01305041, 0.01769767, 0.02132405, 0.0262432, 0.0329215, 0.0419956, 0.05433821, 0.07114438, 0.1252665", \
+            "0.008260994, 0.01035724, 0.01286999, 0.0175034, 0.02112598, 0.02604489, 0.03272769, 0.04181161, 0.05416754, 0.07098892, 0.1251386", \
+            "0.00818445, 0.01025987, 0.01275611, 0.01737158, 0.02098646, 0.0259005, 0.03258213, 0.04166986, 0.05403405, 0.0708683, 0.1250473", \
+            "0.00819392, 0.01025831, 0.01274553, 0.01735042, 0.02096022, 0.02586993, 0.03254886, 0.0416358, 0.05400232, 0.07084068, 0.1250347", \
+            "0.008251264, 0.01030414, 0.01278176, 0.01737513, 0.02097911, 0.02588354, 0.03255837, 0.04164298, 0.05400986, 0.07085097, 0.1250576", \
+            "0.008375654, 0.01041627, 0.01288352, 0.01746422, 0.02106159, 0.02595976, 0.03262914, 0.0417099, 0.05407494, 0.07091682, 0.125131", \
+            "0.008595546, 0.01062339, 0.01307951, 0.01764632, 0.02123621, 0.02612704, 0.03278972, 0.04186506, 0.05422658, 0.07106737, 0.1252873", \
+            "0.008940457, 0.01095535, 0.0133999, 0.01795184, 0.02153357, 0.02641621, 0.03307107, 0.04213956, 0.05449588, 0.07133358, 0.1255558");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.01113956, 0.009352737, 0.007103463, 0.002782937, -0.0006797993, -0.005444993, -0.01198369, -0.02093752, -0.03318072, -0.04990786, -0.1039223", \
+            "0.01093889, 0.00914885, 0.006900728, 0.00258489, -0.0008740526, -0.005634933, -0.01216963, -0.02111963, -0.03336025, -0.05008526, -0.1040995", \
+            "0.01078025, 0.008982787, 0.006733391, 0.002421527, -0.001033926, -0.005790778, -0.01232133, -0.02126796, -0.03350491, -0.05022698, -0.1042352", \
+            "0.01064694, 0.00883769, 0.006584397, 0.002275951, -0.001174572, -0.005925155, -0.0124496, -0.02139014, -0.03362198, -0.05033942, -0.1043405", \
+            "0.01052811, 0.008698542, 0.006436935, 0.002132021, -0.001310772, -0.006050559, -0.01256277, -0.02149158, -0.0337127, -0.05042098, -0.1044091", \
+            "0.01046835, 0.008607788, 0.006328636, 0.002018107, -0.001419535, -0.006149022, -0.01264703, -0.02155975, -0.03376578, -0.05046008, -0.1044269", \
+            "0.01048204, 0.008601637, 0.006309333, 0.001990257, -0.001447543, -0.006173851, -0.01266565, -0.02157044, -0.0337677, -0.05045379, -0.1044066", \
+            "0.01054415, 0.008641214, 0.006332906, 0.002000742, -0.001439773, -0.006165368, -0.01265297, -0.02155101, -0.03373976, -0.05041745, -0.1043552", \
+            "0.01067438, 0.008745868, 0.006418697, 0.002068796, -0.001377521, -0.006105423, -0.01259158, -0.02148467, -0.03366651, -0.0503359, -0.1042584", \
+            "0.01089571, 0.008938328, 0.006589556, 0.00221772, -0.001237137, -0.005970415, -0.01245806, -0.02134882, -0.0335252, -0.05018735, -0.1040946", \
+            "0.01123582, 0.009246205, 0.006873097, 0.002475418, -0.0009906332, -0.005732381, -0.01222474, -0.02111616, -0.03328947, -0.04994596, -0.1038388");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.01097775, 0.01309819, 0.01560327, 0.02019346, 0.02377647, 0.02864612, 0.03527282, 0.0442992, 0.05660132, 0.07337521, 0.127458", \
+            "0.01078399, 0.01289577, 0.01541243, 0.02003186, 0.02363603, 0.02852832, 0.03517805, 0.04422538, 0.05654435, 0.07333213, 0.127434", \
+            "0.01068526, 0.01276872, 0.01526852, 0.01988261, 0.0234914, 0.02839389, 0.03505777, 0.04412127, 0.05645821, 0.07326292, 0.1273924", \
+            "0.01061944, 0.01268119, 0.01516082, 0.01975143, 0.0233514, 0.02824982, 0.0349156, 0.04398771, 0.05633791, 0.07315847, 0.1273214", \
+            "0.01056918, 0.01261695, 0.01508249, 0.0196521, 0.02323951, 0.02812539, 0.03478068, 0.04384682, 0.05619781, 0.07302577, 0.127216", \
+            "0.01054043, 0.01257432, 0.01502823, 0.01958162, 0.02315886, 0.02803283, 0.03467519, 0.04372859, 0.05606837, 0.07289005, 0.1270868", \
+            "0.01055263, 0.01257445, 0.01501934, 0.01956218, 0.0231335, 0.02800127, 0.03463681, 0.04368257, 0.05601482, 0.07282937, 0.127019", \
+            "0.01060927, 0.01261173, 0.01504202, 0.0195683, 0.02313106, 0.02799006, 0.03461678, 0.04365358, 0.05597662, 0.07278221, 0.1269575", \
+            "0.01075211, 0.01272282, 0.01512847, 0.01962636, 0.02317446, 0.02801892, 0.03463147, 0.04365456, 0.05596425, 0.07275709, 0.1269098", \
+            "0.01104766, 0.01296851, 0.01533423, 0.01978456, 0.0233075, 0.02812678, 0.03471477, 0.04371434, 0.05600196, 0.07277418, 0.1268907", \
+            "0.01156606, 0.0134186, 0.01572728, 0.0201068, 0.02359084, 0.02837016, 0.03491821, 0.043879, 0.05612978, 0.07286786, 0.1269249");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.0003374599, -0.001628621, -0.004024495, -0.008500044, -0.01203176, -0.01685421, -0.02343873, -0.03242706, -0.04469597, -0.06144065, -0.1154741", \
+            "0.0001859001, -0.001760162, -0.004140955, -0.008603099, -0.01212842, -0.01694659, -0.02352742, -0.03251401, -0.04478058, -0.0615238, -0.1155547", \
+            "4.29045e-05, -0.001885446, -0.004249365, -0.00869094, -0.01220504, -0.01701322, -0.02358533, -0.03256409, -0.04482759, -0.06156686, -0.1155929", \
+            "-0.0001013996, -0.002022352, -0.004374647, -0.008795922, -0.01229856, -0.01709325, -0.0236529, -0.03262048, -0.04487339, -0.06160369, -0.115621", \
+            "-0.0002070253, -0.002139172, -0.00449463, -0.008909838, -0.01240468, -0.01718988, -0.02373779, -0.03269258, -0.04493258, -0.06165171, -0.1156487", \
+            "-0.0002023312, -0.002166745, -0.004546178, -0.00898343, -0.01248509, -0.01727244, -0.02381835, -0.03276726, -0.0449985, -0.06170802, -0.1156868", \
+            "-0.000124803, -0.002112177, -0.004512156, -0.008974077, -0.0124876, -0.01728508, -0.02383817, -0.03279127, -0.04502336, -0.06173202, -0.1157044", \
+            "3.024251e-05, -0.001984459, -0.004410275, -0.008906391, -0.01243836, -0.01725356, -0.02382229, -0.03278764, -0.0450279, -0.06174135, -0.1157156", \
+            "0.0002983347, -0.001749238, -0.004207274, -0.008748464, -0.01230664, -0.01714883, -0.02374358, -0.03273227, -0.04499172, -0.0617194, -0.1157092", \
+            "0.0007296155, -0.001357105, -0.003854836, -0.008453842, -0.01204725, -0.01692742, -0.0235611, -0.03258734, -0.04488081, -0.06163711, -0.1156662", \
+            "0.001374794, -0.0007564027, -0.003300706, -0.007970319, -0.01160836, -0.01653831, -0.02322515, -0.0323054, -0.04465089, -0.06145466, -0.1155577");
         }
       }
     }

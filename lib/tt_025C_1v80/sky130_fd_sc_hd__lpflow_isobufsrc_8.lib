@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.02365373, 0.0234814, 0.02325351, 0.02295826, 0.02266516, 0.02253692, 0.02261134, 0.02283986, 0.02329878, 0.02410347, 0.02538578");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.04211643, 0.04184361, 0.04154787, 0.04124905, 0.04102854, 0.04101818, 0.04116047, 0.04145995, 0.04199282, 0.04287102, 0.04421125");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.009880072, -0.009879778, -0.009879888, -0.009879876, -0.009879852, -0.009879805, -0.009879665, -0.009879487, -0.009879102, -0.009878811, -0.009879018");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.009880453, 0.009879869, 0.009880022, 0.009880054, 0.009880066, 0.009880114, 0.009880242, 0.009880363, 0.009880779, 0.009881316, 0.009881107");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
             "0.08379557, 0.08910049, 0.09671014, 0.1114515, 0.1227993, 0.1378522, 0.15758, 0.1831117, 0.2169249, 0.2624095, 0.4110057", \
             "0.1048913, 0.1111836, 0.1202136, 0.1376939, 0.1511273, 0.168661, 0.1914901, 0.2210396, 0.2589369, 0.3091993, 0.4677883", \
             "0.1312111, 0.1386365, 0.1493136, 0.1699968, 0.1858756, 0.2065687, 0.2330879, 0.2671758, 0.3108775, 0.3666797, 0.5398106");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "0.07961324, 0.08328612, 0.08914111, 0.1024881, 0.1145745, 0.1327681, 0.1601716, 0.2015236, 0.2640408, 0.3586999, 0.7196697", \
+            "0.07938446, 0.08304121, 0.08887605, 0.1021954, 0.1142738, 0.1324699, 0.1598896, 0.2012634, 0.2638018, 0.3584785, 0.7195062", \
+            "0.07906521, 0.08271013, 0.08852954, 0.1018257, 0.1138954, 0.1320921, 0.159526, 0.2009239, 0.2634912, 0.3581942, 0.7192493", \
+            "0.0786437, 0.08227261, 0.08806871, 0.1013239, 0.1133711, 0.1315547, 0.1589941, 0.200419, 0.2630264, 0.3577741, 0.7188916", \
+            "0.07815575, 0.08176553, 0.08753401, 0.1007392, 0.1127556, 0.1309137, 0.1583454, 0.19979, 0.2624426, 0.3572479, 0.7184767", \
+            "0.07780927, 0.08140226, 0.08714626, 0.1003046, 0.1122885, 0.130413, 0.15782, 0.1992632, 0.2619439, 0.3568036, 0.7181608", \
+            "0.07777767, 0.08136303, 0.08709552, 0.1002311, 0.1121981, 0.1303033, 0.1576924, 0.1991254, 0.2618108, 0.3566916, 0.7181255", \
+            "0.07789726, 0.08147623, 0.08719905, 0.1003149, 0.1122668, 0.1303536, 0.1577235, 0.1991421, 0.2618244, 0.356718, 0.7182076", \
+            "0.07824915, 0.08182328, 0.08753831, 0.1006372, 0.1125753, 0.1306443, 0.157994, 0.1993941, 0.2620671, 0.3569664, 0.7185104", \
+            "0.07894809, 0.08251844, 0.08822708, 0.1013112, 0.1132367, 0.1312887, 0.1586178, 0.1999968, 0.2626545, 0.3575511, 0.719137", \
+            "0.08012255, 0.08369003, 0.0893937, 0.102466, 0.1143808, 0.1324181, 0.1597282, 0.201086, 0.263725, 0.3586124, 0.7202252");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "0.071362, 0.06813835, 0.06287753, 0.05055913, 0.03915051, 0.02169514, -0.004972377, -0.04564608, -0.1075765, -0.201747, -0.5620295", \
+            "0.07111469, 0.06787008, 0.06259409, 0.05026353, 0.03885175, 0.02139642, -0.005269956, -0.04593992, -0.1078658, -0.202032, -0.5623114", \
+            "0.0708023, 0.06753901, 0.06224756, 0.04990452, 0.03849157, 0.02103944, -0.005619951, -0.04628125, -0.1081976, -0.2023561, -0.5626151", \
+            "0.07046913, 0.06718248, 0.06186765, 0.04950121, 0.03808325, 0.02063352, -0.006016177, -0.04666275, -0.108563, -0.2027069, -0.5629433", \
+            "0.07011001, 0.06679713, 0.06145379, 0.04905502, 0.03762931, 0.02018449, -0.006445987, -0.04706203, -0.1089272, -0.2030363, -0.5632213", \
+            "0.06995111, 0.06660549, 0.06122335, 0.04877183, 0.03732385, 0.01987028, -0.006748771, -0.04733289, -0.1091526, -0.2032123, -0.5633157", \
+            "0.07005946, 0.06669363, 0.06128546, 0.04879595, 0.03732707, 0.01985819, -0.006765501, -0.04734095, -0.1091403, -0.203173, -0.5632238", \
+            "0.07038842, 0.06700018, 0.06156181, 0.04902369, 0.03752694, 0.02003231, -0.006607462, -0.04718459, -0.1089712, -0.202981, -0.5629802", \
+            "0.07104905, 0.06763543, 0.06216151, 0.04956229, 0.03802851, 0.02049593, -0.006174757, -0.04676882, -0.1085552, -0.2025512, -0.5625063", \
+            "0.07216203, 0.06872001, 0.06320589, 0.05053496, 0.03895393, 0.02137215, -0.005344505, -0.04597159, -0.1077731, -0.2017664, -0.5616876", \
+            "0.07386202, 0.07038821, 0.06482919, 0.05207587, 0.04043856, 0.02279525, -0.003982061, -0.04466008, -0.1064942, -0.2004998, -0.5604029");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "0.06148068, 0.06544911, 0.07162134, 0.08528574, 0.0974516, 0.1156477, 0.1430017, 0.184274, 0.2467092, 0.341302, 0.7022168", \
+            "0.059551, 0.06340993, 0.06952207, 0.08329955, 0.09564806, 0.1141053, 0.1417514, 0.1833081, 0.2459859, 0.3407697, 0.7019227", \
+            "0.05862894, 0.06236038, 0.06831355, 0.08188775, 0.09417814, 0.1126575, 0.1404242, 0.1821768, 0.2450833, 0.3400812, 0.7015621", \
+            "0.05818162, 0.06180658, 0.06761339, 0.08093365, 0.0930654, 0.1113993, 0.1390823, 0.1808562, 0.2438919, 0.3390862, 0.7009762", \
+            "0.05828193, 0.06181237, 0.06748495, 0.08055703, 0.09251309, 0.1106425, 0.1381129, 0.179709, 0.2426577, 0.3378907, 0.7001168", \
+            "0.05917497, 0.06261815, 0.06816358, 0.08098861, 0.0927596, 0.1106601, 0.1378642, 0.179174, 0.2418506, 0.3368828, 0.6990832", \
+            "0.06011246, 0.06350657, 0.06898245, 0.08167254, 0.09334053, 0.1111101, 0.138156, 0.1792855, 0.241771, 0.3366205, 0.6985998", \
+            "0.06154159, 0.06487751, 0.07027269, 0.08281242, 0.09436706, 0.1119918, 0.1388594, 0.1797807, 0.2420376, 0.3366539, 0.6982576", \
+            "0.063698, 0.06695848, 0.0722525, 0.08461071, 0.0960329, 0.11349, 0.1401506, 0.1808252, 0.2428026, 0.3371226, 0.6981784", \
+            "0.06691325, 0.07007093, 0.07522989, 0.08735512, 0.09861464, 0.1158707, 0.1422855, 0.1826649, 0.2443004, 0.3382445, 0.6985463", \
+            "0.07153294, 0.07455142, 0.07952802, 0.09134718, 0.1024005, 0.1194113, 0.1455339, 0.1855658, 0.246794, 0.3402776, 0.6995944");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "-0.009644202, -0.01275286, -0.01792487, -0.03026807, -0.04178005, -0.05940707, -0.08630745, -0.127239, -0.1894307, -0.2838504, -0.6445671", \
+            "-0.0108111, -0.01381384, -0.01879627, -0.03077039, -0.04205639, -0.05945495, -0.08614095, -0.1268996, -0.1889625, -0.2832968, -0.643909", \
+            "-0.01214128, -0.01513988, -0.02006705, -0.03182604, -0.04291697, -0.06008995, -0.0865489, -0.1270935, -0.1889747, -0.2831658, -0.6436163", \
+            "-0.01348479, -0.01656187, -0.02155679, -0.0333068, -0.04430023, -0.06129108, -0.08750715, -0.1277992, -0.1894439, -0.2834284, -0.6436019", \
+            "-0.01440098, -0.01762352, -0.02280012, -0.03478776, -0.04585893, -0.062841, -0.08893371, -0.1290027, -0.1903819, -0.2841095, -0.6438668", \
+            "-0.01431736, -0.0177194, -0.02314565, -0.03556267, -0.046895, -0.06411347, -0.090351, -0.1304219, -0.1916609, -0.2851593, -0.6444376", \
+            "-0.01366157, -0.01716451, -0.02273442, -0.03541871, -0.04693678, -0.06436172, -0.09079415, -0.1310045, -0.1922944, -0.2857552, -0.6448253", \
+            "-0.01241193, -0.01602382, -0.02175001, -0.03472944, -0.04646129, -0.06413851, -0.09083897, -0.131291, -0.1927472, -0.286272, -0.6452341", \
+            "-0.01032823, -0.01406095, -0.01996213, -0.03327718, -0.04525672, -0.06323568, -0.09027791, -0.1310773, -0.1928336, -0.2865601, -0.6455989", \
+            "-0.007073967, -0.01094196, -0.01704119, -0.03074289, -0.04301284, -0.06135231, -0.08881613, -0.1300729, -0.1922751, -0.2863741, -0.6457834", \
+            "-0.002317977, -0.006333146, -0.01265022, -0.02678591, -0.0393898, -0.05815187, -0.08612151, -0.1279463, -0.1907396, -0.285393, -0.6455596");
         }
       }
     }

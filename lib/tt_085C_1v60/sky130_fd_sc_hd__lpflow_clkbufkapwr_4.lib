@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") 
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -213,6 +223,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") 
             "0.04648527, 0.0531066, 0.06185805, 0.07906901, 0.09418538, 0.1176016, 0.1549062, 0.2150966, 0.3120853, 0.4659393, 1.078728", \
             "0.05424895, 0.06139849, 0.07066693, 0.08796463, 0.1026025, 0.1251202, 0.1611233, 0.2197539, 0.3151373, 0.4677536, 1.079434", \
             "0.06307336, 0.07086348, 0.08092778, 0.09906707, 0.1136179, 0.1353925, 0.16993, 0.226525, 0.3196876, 0.4704147, 1.080413");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          values ( \
+            "0.01718888, 0.02034668, 0.02557192, 0.03778534, 0.04902582, 0.06616413, 0.0923595, 0.1325208, 0.1942256, 0.2891468, 0.6602487", \
+            "0.01709572, 0.02024866, 0.02546458, 0.03766189, 0.04890063, 0.06604442, 0.09225068, 0.1324199, 0.1941284, 0.2890511, 0.660151", \
+            "0.01697093, 0.0201091, 0.02530547, 0.03747696, 0.04870974, 0.06585801, 0.09207897, 0.1322657, 0.1939891, 0.2889198, 0.6600221", \
+            "0.01680422, 0.01992512, 0.0250987, 0.03723432, 0.04845146, 0.06559653, 0.09182831, 0.1320355, 0.1937812, 0.2887306, 0.6598499", \
+            "0.01664081, 0.01972885, 0.02486234, 0.0369402, 0.04813045, 0.06526132, 0.09149928, 0.1317304, 0.1935085, 0.2884893, 0.6596556", \
+            "0.01656534, 0.01960769, 0.02468749, 0.03669087, 0.04784418, 0.06494819, 0.09117865, 0.1314251, 0.193236, 0.2882548, 0.6594842", \
+            "0.01659504, 0.01960916, 0.02465705, 0.03661664, 0.04774718, 0.06483219, 0.09105173, 0.1312992, 0.193122, 0.2881599, 0.6594276", \
+            "0.01669068, 0.01967468, 0.02468921, 0.03660177, 0.04770675, 0.06476866, 0.09097212, 0.1312147, 0.1930446, 0.2880991, 0.6594061", \
+            "0.01687794, 0.01982743, 0.02480495, 0.03666511, 0.04774103, 0.06477563, 0.09095774, 0.1311892, 0.193021, 0.2880884, 0.6594367", \
+            "0.01720541, 0.0201116, 0.02504547, 0.03684543, 0.04788768, 0.06488967, 0.09104401, 0.1312573, 0.1930835, 0.2881581, 0.6595416", \
+            "0.01771423, 0.02056586, 0.02544951, 0.03718316, 0.04818792, 0.06515253, 0.09127318, 0.1314608, 0.1932735, 0.288348, 0.6597591");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          values ( \
+            "0.02018778, 0.01750334, 0.01297931, 0.001963957, -0.00857973, -0.02506751, -0.05072411, -0.09047717, -0.15189, -0.2466121, -0.6174904", \
+            "0.02010162, 0.01741007, 0.01287397, 0.001845392, -0.008698131, -0.02517988, -0.05082962, -0.09057328, -0.1519792, -0.2466963, -0.6175712", \
+            "0.0199879, 0.01727794, 0.01271714, 0.001662047, -0.008881999, -0.02535358, -0.05098556, -0.09071493, -0.1521079, -0.246815, -0.6176755", \
+            "0.01985008, 0.01711978, 0.0125316, 0.001439461, -0.009113859, -0.02558058, -0.05119643, -0.09090546, -0.1522806, -0.2469745, -0.6178185", \
+            "0.01970847, 0.01694048, 0.0123035, 0.001144056, -0.009432248, -0.02589982, -0.05149409, -0.09116709, -0.152505, -0.2471672, -0.6179737", \
+            "0.01965046, 0.01682222, 0.01211511, 0.0008619009, -0.009753217, -0.0262376, -0.0518189, -0.09145351, -0.1527415, -0.2473559, -0.6180924", \
+            "0.01969141, 0.01682301, 0.01207173, 0.0007605434, -0.009881347, -0.02638274, -0.05196577, -0.09158592, -0.1528488, -0.2474348, -0.6181256", \
+            "0.01981023, 0.01689394, 0.01209214, 0.0007156612, -0.009957761, -0.02648266, -0.05207493, -0.09168713, -0.1529284, -0.2474866, -0.618127", \
+            "0.02004752, 0.01707262, 0.01221102, 0.0007588924, -0.009952404, -0.02650879, -0.05211963, -0.09173294, -0.152959, -0.2474916, -0.6180794", \
+            "0.02044622, 0.01739942, 0.01246647, 0.0009264349, -0.009829427, -0.0264253, -0.05206435, -0.09168911, -0.1529085, -0.2474207, -0.6179553", \
+            "0.0210431, 0.01791264, 0.01289598, 0.001254803, -0.009551848, -0.02619414, -0.05186997, -0.09151614, -0.1527386, -0.2472375, -0.6177235");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__driver") 
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -213,6 +223,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__driver") 
             "0.09582042, 0.1186163, 0.1454812, 0.1915595, 0.2252699, 0.2692084, 0.3289102, 0.4114502, 0.5298339, 0.705028, 1.375512", \
             "0.1182725, 0.1448789, 0.1765275, 0.229276, 0.2679687, 0.3173377, 0.3817546, 0.4694363, 0.5911696, 0.7666903, 1.423705", \
             "0.1461777, 0.1769805, 0.2139745, 0.2755591, 0.3192307, 0.3757986, 0.4475114, 0.5416468, 0.6702027, 0.8499101, 1.499795");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          values ( \
+            "0.01305612, 0.0158784, 0.01993627, 0.02870459, 0.0364654, 0.04800841, 0.06520377, 0.09083475, 0.1290546, 0.186058, 0.3979248", \
+            "0.01271462, 0.01552809, 0.01965052, 0.02851695, 0.03632117, 0.04790019, 0.06512166, 0.0907762, 0.1290139, 0.18603, 0.3979111", \
+            "0.0125349, 0.01528134, 0.01939293, 0.02830807, 0.0361496, 0.04776678, 0.06502182, 0.09070011, 0.128956, 0.1859872, 0.3978879", \
+            "0.01245212, 0.01511334, 0.01916221, 0.0280575, 0.03591857, 0.04756898, 0.06486249, 0.09057717, 0.1288638, 0.1859178, 0.3978453", \
+            "0.01249932, 0.01508067, 0.01904972, 0.02786029, 0.03569771, 0.04734608, 0.06465829, 0.09040562, 0.128728, 0.1858146, 0.3977892", \
+            "0.01275038, 0.01525058, 0.01913145, 0.02782206, 0.03559805, 0.04719612, 0.06447934, 0.09022164, 0.1285608, 0.1856755, 0.3977082", \
+            "0.01300952, 0.01546201, 0.01929096, 0.02790667, 0.03563944, 0.04719461, 0.06444066, 0.09015718, 0.1284849, 0.1856015, 0.397658", \
+            "0.01340373, 0.01580001, 0.01956916, 0.02809774, 0.03577829, 0.04727886, 0.06447225, 0.09014432, 0.1284412, 0.1855432, 0.3976062", \
+            "0.01399754, 0.01632419, 0.02002053, 0.02844378, 0.03606002, 0.04749108, 0.06461377, 0.09021956, 0.1284614, 0.1855253, 0.3975634", \
+            "0.01487906, 0.01711815, 0.02072309, 0.02901584, 0.03655202, 0.04789477, 0.06492436, 0.0904377, 0.128595, 0.1855895, 0.3975516", \
+            "0.01613441, 0.01826689, 0.02175859, 0.02989051, 0.03732858, 0.04856212, 0.06547378, 0.09086541, 0.1289045, 0.1857929, 0.3976086");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          values ( \
+            "-0.00300392, -0.005184851, -0.008821962, -0.01726948, -0.02492211, -0.03638686, -0.05352711, -0.07911889, -0.1173129, -0.1742994, -0.3861445", \
+            "-0.00364481, -0.005781788, -0.009302751, -0.01757693, -0.02514746, -0.03654533, -0.05363403, -0.07919126, -0.1173622, -0.1743342, -0.3861608", \
+            "-0.004070643, -0.006264725, -0.009778741, -0.01795656, -0.02545492, -0.03677978, -0.05380493, -0.0793088, -0.1174402, -0.1743841, -0.3861833", \
+            "-0.004353442, -0.006648896, -0.01023718, -0.01842385, -0.025881, -0.03714135, -0.05409126, -0.0795245, -0.1175947, -0.1744896, -0.3862284", \
+            "-0.004453253, -0.006850889, -0.01054483, -0.01884047, -0.02632171, -0.03757051, -0.05447554, -0.07984427, -0.1178447, -0.174676, -0.3863168", \
+            "-0.004324482, -0.006822458, -0.01062853, -0.01907794, -0.0266355, -0.03794173, -0.05487039, -0.08022329, -0.1181774, -0.1749473, -0.3864707", \
+            "-0.004126566, -0.006680932, -0.01054972, -0.01909014, -0.02669983, -0.03805621, -0.05502551, -0.08040131, -0.1183564, -0.1751091, -0.3865759", \
+            "-0.003794668, -0.006413489, -0.01035286, -0.01899608, -0.02666643, -0.0380853, -0.05511243, -0.08053356, -0.1185132, -0.1752684, -0.3866943", \
+            "-0.003265025, -0.005961907, -0.009986071, -0.01875209, -0.02649578, -0.03799215, -0.05509609, -0.08058587, -0.1186178, -0.1754013, -0.3868191", \
+            "-0.002448783, -0.005241582, -0.009370881, -0.0182891, -0.02612414, -0.03771838, -0.05492219, -0.08050756, -0.1186228, -0.1754681, -0.3869302", \
+            "-0.001258351, -0.004164761, -0.008421408, -0.01752717, -0.0254757, -0.03719267, -0.05452363, -0.08023482, -0.1184669, -0.1754117, -0.3869903");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.002074072, -0.002072236, -0.002072078, -0.002072118, -0.002072153, -0.002072163, -0.002072165, -0.002072166, -0.002072168, -0.002072163, -0.002072164");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002086494, 0.002074256, 0.002072592, 0.002072547, 0.002072521, 0.002072586, 0.002072612, 0.002072657, 0.00207269, 0.002072724, 0.002072773");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001950836, 0.001870362, 0.001778336, 0.00167198, 0.001583309, 0.001540862, 0.00154676, 0.001579004, 0.001647771, 0.001768188, 0.001956258");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.005067162, 0.004906936, 0.004789012, 0.004697083, 0.004642908, 0.004633159, 0.004650876, 0.004689869, 0.004758835, 0.004870799, 0.005039724");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
             "0.02947713, 0.03937983, 0.05117333, 0.07334153, 0.09138883, 0.1170657, 0.1540473, 0.2076512, 0.2852715, 0.3970802, 0.785316", \
             "0.02963052, 0.03953578, 0.05132685, 0.07347594, 0.09150567, 0.1171631, 0.1541215, 0.2077022, 0.2852939, 0.3970907, 0.7853159", \
             "0.02987569, 0.03977626, 0.05155556, 0.07367623, 0.09168445, 0.1173182, 0.1542496, 0.2077924, 0.2853525, 0.3971328, 0.7853406");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.007007569, 0.009090868, 0.01185838, 0.01734269, 0.02185696, 0.02822637, 0.03723483, 0.04999844, 0.06810338, 0.09380005, 0.1820872", \
+            "0.006963575, 0.009043883, 0.01180864, 0.01729365, 0.02181077, 0.02818411, 0.0371953, 0.0499597, 0.0680646, 0.09376189, 0.1820451", \
+            "0.00690125, 0.008977455, 0.01173821, 0.01722297, 0.02174305, 0.02812065, 0.03713687, 0.04990547, 0.06801289, 0.09370842, 0.1819907", \
+            "0.006814284, 0.008884045, 0.01163831, 0.01711755, 0.02163818, 0.02802016, 0.0370424, 0.04981808, 0.06793112, 0.09363122, 0.1819147", \
+            "0.006710999, 0.008768857, 0.0115122, 0.0169818, 0.02150154, 0.02788661, 0.03691628, 0.04970115, 0.06782325, 0.09353198, 0.1818277", \
+            "0.006617822, 0.008657941, 0.01138625, 0.01684121, 0.0213577, 0.02774374, 0.03677948, 0.04957417, 0.06770801, 0.09342825, 0.1817414", \
+            "0.006585303, 0.008614275, 0.01133326, 0.01677851, 0.02129173, 0.0276768, 0.03671436, 0.04951333, 0.06765333, 0.0933801, 0.1817051", \
+            "0.006569895, 0.00858624, 0.01129492, 0.01672919, 0.02123806, 0.02762083, 0.03665873, 0.04946094, 0.06760631, 0.09333949, 0.1816768", \
+            "0.006579665, 0.00858246, 0.01127984, 0.01670146, 0.0212047, 0.02758342, 0.0366198, 0.04942345, 0.06757296, 0.09331214, 0.1816624", \
+            "0.006626471, 0.008614823, 0.01129983, 0.01670696, 0.02120323, 0.02757611, 0.03660885, 0.04941188, 0.06756394, 0.09330819, 0.1816724", \
+            "0.006726565, 0.008699363, 0.01137084, 0.01676174, 0.02124985, 0.02761539, 0.03664245, 0.04944247, 0.06759477, 0.09334219, 0.1817184");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.009321877, 0.007501446, 0.005001187, -0.0001612369, -0.004528314, -0.01077583, -0.01968991, -0.03238412, -0.05043875, -0.07609918, -0.16434", \
+            "0.009226397, 0.007402256, 0.004899671, -0.0002629345, -0.004628487, -0.01087427, -0.01978675, -0.03247887, -0.05053252, -0.07619229, -0.1644332", \
+            "0.009131598, 0.007298723, 0.004789773, -0.00037409, -0.004738013, -0.01098126, -0.01989124, -0.03258102, -0.05063256, -0.07629017, -0.1645284", \
+            "0.009028072, 0.007184595, 0.004667182, -0.0005009446, -0.004863341, -0.01110355, -0.02000929, -0.0326961, -0.05074504, -0.07640188, -0.1646368", \
+            "0.008942802, 0.007083119, 0.004551696, -0.0006265409, -0.004988825, -0.01122461, -0.02012394, -0.03280362, -0.05084657, -0.07649822, -0.1647288", \
+            "0.00889687, 0.007012849, 0.004461817, -0.0007327815, -0.005097461, -0.01133021, -0.02022185, -0.03289153, -0.05092411, -0.07656694, -0.1647856", \
+            "0.008900579, 0.007000905, 0.004437499, -0.0007686164, -0.005136448, -0.01136942, -0.02025826, -0.0329229, -0.05094942, -0.0765867, -0.1647965", \
+            "0.008932006, 0.007014217, 0.004436726, -0.0007832633, -0.0051558, -0.01139061, -0.02027815, -0.03293871, -0.0509595, -0.07659037, -0.1647902", \
+            "0.009003213, 0.007063896, 0.004469958, -0.0007667815, -0.005145817, -0.0113845, -0.02027266, -0.03293065, -0.0509464, -0.07657122, -0.1647597", \
+            "0.009132994, 0.007167633, 0.004554143, -0.000702994, -0.005090715, -0.01133576, -0.02022705, -0.03288464, -0.05089712, -0.0765166, -0.1646936", \
+            "0.009337332, 0.007341574, 0.004705562, -0.0005753385, -0.004973797, -0.0112276, -0.0201247, -0.03278466, -0.05079601, -0.07641179, -0.1645784");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.01438148, 0.01644744, 0.01919937, 0.02467987, 0.02920459, 0.0355925, 0.04462327, 0.05740825, 0.07553139, 0.1012426, 0.1895489", \
+            "0.01420919, 0.01627472, 0.01902591, 0.02450493, 0.02902946, 0.03541737, 0.04444848, 0.05723474, 0.07535862, 0.1010703, 0.1893757", \
+            "0.01406783, 0.0161328, 0.01888305, 0.024361, 0.02888467, 0.03527216, 0.04430303, 0.05708946, 0.07521401, 0.1009271, 0.1892349", \
+            "0.01394828, 0.01601211, 0.01876102, 0.02423732, 0.02876056, 0.03514763, 0.04417912, 0.05696558, 0.07509029, 0.1008024, 0.1891098", \
+            "0.01384695, 0.01590859, 0.01865541, 0.02412923, 0.02865153, 0.03503876, 0.04407095, 0.05685883, 0.07498503, 0.1006985, 0.1890058", \
+            "0.0137786, 0.0158353, 0.01857756, 0.0240465, 0.02856742, 0.03495481, 0.04398875, 0.05677963, 0.07490923, 0.100626, 0.1889387", \
+            "0.01376527, 0.0158182, 0.01855714, 0.02402261, 0.0285425, 0.03492984, 0.0439649, 0.0567577, 0.07488969, 0.100609, 0.1889243", \
+            "0.01377525, 0.01582341, 0.01855821, 0.02401939, 0.0285379, 0.03492507, 0.0439612, 0.05675617, 0.07489098, 0.1006129, 0.1889341", \
+            "0.01381813, 0.01586015, 0.01858977, 0.02404566, 0.02856245, 0.0349492, 0.04398642, 0.05678375, 0.07492177, 0.100647, 0.1889734", \
+            "0.01390795, 0.01594275, 0.01866654, 0.02411656, 0.0286314, 0.03501749, 0.0440556, 0.05685531, 0.07499653, 0.1007256, 0.1890584", \
+            "0.01406167, 0.01608878, 0.0188064, 0.02425009, 0.02876261, 0.03514757, 0.04418612, 0.05698776, 0.07513213, 0.1008647, 0.1892047");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.008822296, 0.007015732, 0.004523278, -0.0006385738, -0.005009568, -0.01126272, -0.02018369, -0.03288489, -0.05094747, -0.07661596, -0.1648718", \
+            "0.008715655, 0.006907448, 0.004415412, -0.0007452971, -0.005116066, -0.01136915, -0.02029118, -0.03299316, -0.05105629, -0.07672573, -0.1649815", \
+            "0.008595254, 0.006785273, 0.004292142, -0.0008682847, -0.005237819, -0.01149023, -0.02041104, -0.03311376, -0.05117691, -0.07684877, -0.1651073", \
+            "0.008428207, 0.006616403, 0.004121627, -0.001039596, -0.005408979, -0.01166048, -0.0205804, -0.0332812, -0.05134294, -0.07701185, -0.1652702", \
+            "0.008251126, 0.006436622, 0.003939061, -0.001223557, -0.005592587, -0.01184311, -0.0207617, -0.03346142, -0.05152243, -0.07718934, -0.165447", \
+            "0.008113967, 0.006295709, 0.003794233, -0.001370834, -0.005739268, -0.01198854, -0.02090533, -0.03360344, -0.05166318, -0.07732915, -0.1655811", \
+            "0.008071853, 0.006251011, 0.003746962, -0.001419742, -0.005787913, -0.01203626, -0.02095176, -0.03364855, -0.05170727, -0.07737273, -0.1656246", \
+            "0.008058771, 0.006234676, 0.003727416, -0.001441353, -0.005809283, -0.0120565, -0.02097044, -0.03366558, -0.05172274, -0.07738721, -0.1656384", \
+            "0.008083433, 0.006254918, 0.003743629, -0.001427693, -0.005795274, -0.01204105, -0.02095292, -0.03364589, -0.0517011, -0.07736398, -0.1656139", \
+            "0.008160809, 0.00632657, 0.003810393, -0.00136389, -0.005731069, -0.01197514, -0.02088444, -0.03357451, -0.05162702, -0.07728762, -0.1655329", \
+            "0.008308389, 0.006467052, 0.00394517, -0.001232583, -0.005599293, -0.01184139, -0.02074767, -0.03343435, -0.05148362, -0.07714156, -0.1653838");
         }
       }
     }

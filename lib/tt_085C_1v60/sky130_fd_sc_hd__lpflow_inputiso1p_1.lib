@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.0005534229, -0.0005522827, -0.0005521192, -0.0005520834, -0.0005520704, -0.0005520559, -0.0005520512, -0.000552046, -0.0005520374, -0.000552028, -0.0005520155");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.0005533499, 0.0005522461, 0.0005519243, 0.0005520302, 0.0005520436, 0.0005520679, 0.0005520711, 0.0005520828, 0.0005520866, 0.0005520964, 0.0005521117");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.00110682, -0.001152114, -0.001178262, -0.001194836, -0.001205239, -0.001212255, -0.001215044, -0.001217439, -0.001219558, -0.001221446, -0.001223104");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001167703, 0.001176441, 0.001187444, 0.001198343, 0.001206743, 0.001213049, 0.00121566, 0.001217955, 0.001220002, 0.001221858, 0.001223503");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
             "0.05869681, 0.07135748, 0.08551637, 0.1100799, 0.1287622, 0.1541677, 0.1894093, 0.2392899, 0.3110321, 0.4153805, 0.7868232", \
             "0.06336083, 0.07632787, 0.09071974, 0.1154479, 0.1341549, 0.1594951, 0.1945328, 0.243967, 0.3151169, 0.4187398, 0.7887273", \
             "0.06988615, 0.08322546, 0.09785338, 0.1227168, 0.1414073, 0.1666254, 0.201354, 0.2502634, 0.3206238, 0.4231615, 0.7911651");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.006362806, 0.008480278, 0.01123865, 0.01665466, 0.02110484, 0.02738773, 0.03627541, 0.04886527, 0.06671276, 0.09202388, 0.1788644", \
+            "0.00632182, 0.008426546, 0.0111846, 0.01661196, 0.02107192, 0.0273623, 0.03625557, 0.04884868, 0.06669772, 0.09201054, 0.1788504", \
+            "0.00626308, 0.008357097, 0.01111028, 0.0165429, 0.02100966, 0.0273084, 0.03620904, 0.0488078, 0.06666065, 0.09197331, 0.1788128", \
+            "0.006163425, 0.008240976, 0.01098373, 0.01641532, 0.02088811, 0.0271966, 0.03610858, 0.04871799, 0.06657931, 0.09189859, 0.1787417", \
+            "0.006038391, 0.00809507, 0.01082338, 0.01624662, 0.02072146, 0.02703714, 0.03596069, 0.04858354, 0.06645806, 0.09178876, 0.1786475", \
+            "0.005937656, 0.00797127, 0.01068192, 0.01608956, 0.02056077, 0.02687757, 0.0358074, 0.04844119, 0.06632901, 0.09167359, 0.1785565", \
+            "0.005914225, 0.00793495, 0.01063541, 0.0160329, 0.0205005, 0.02681568, 0.03574635, 0.04838357, 0.06627722, 0.0916282, 0.1785238", \
+            "0.005923064, 0.007930521, 0.01062015, 0.01600603, 0.02046885, 0.02678088, 0.03571076, 0.04834968, 0.06624709, 0.09160403, 0.178512", \
+            "0.005976237, 0.007969877, 0.01064773, 0.01602033, 0.02047716, 0.0267846, 0.03571194, 0.04835098, 0.06625109, 0.09161291, 0.1785342", \
+            "0.006091147, 0.008069993, 0.01073493, 0.01609238, 0.02054196, 0.02684324, 0.03576632, 0.04840357, 0.06630469, 0.09166989, 0.1786028", \
+            "0.006287173, 0.00825014, 0.01090109, 0.01624163, 0.02068275, 0.0269764, 0.03589343, 0.04852683, 0.06642678, 0.09179355, 0.1787351");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.00893438, 0.007259605, 0.004761965, -0.0003666782, -0.004678087, -0.01083612, -0.01961921, -0.03212574, -0.04990957, -0.07517359, -0.1619543", \
+            "0.008915634, 0.007157426, 0.004646932, -0.0004838458, -0.004795361, -0.01095303, -0.01973531, -0.03224066, -0.05002354, -0.0752869, -0.1620672", \
+            "0.008888764, 0.007064383, 0.004541556, -0.0005937263, -0.004906745, -0.01106482, -0.01984672, -0.03235109, -0.05013275, -0.0753945, -0.1621725", \
+            "0.008848235, 0.006974812, 0.004440497, -0.0007013446, -0.005016068, -0.01117462, -0.01995568, -0.0324583, -0.05023809, -0.07549795, -0.1622717", \
+            "0.008805667, 0.006909367, 0.004364627, -0.0007876165, -0.005105859, -0.01126524, -0.02004458, -0.03254386, -0.05031941, -0.07557555, -0.1623436", \
+            "0.008795539, 0.006880843, 0.004320639, -0.0008486654, -0.005172963, -0.01133472, -0.02011228, -0.03260645, -0.05037503, -0.07562396, -0.1623801", \
+            "0.008819632, 0.006892017, 0.004321046, -0.0008600965, -0.005189012, -0.01135338, -0.02013092, -0.03262283, -0.05038758, -0.075632, -0.1623801", \
+            "0.008874325, 0.006930466, 0.004346359, -0.0008490926, -0.005183942, -0.0113522, -0.02013094, -0.0326214, -0.0503826, -0.07562248, -0.1623617", \
+            "0.008973189, 0.007008542, 0.004408322, -0.0008044458, -0.005146839, -0.01132067, -0.02010223, -0.03259249, -0.05035104, -0.0755867, -0.1623164", \
+            "0.009135529, 0.00714463, 0.004524503, -0.0007093676, -0.005061277, -0.01124276, -0.02002925, -0.03252126, -0.05027865, -0.07551087, -0.1622317", \
+            "0.009379663, 0.00735699, 0.004712988, -0.0005460236, -0.004909514, -0.01110091, -0.01989475, -0.03239093, -0.05014921, -0.07537978, -0.1620931");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.006853899, 0.008965841, 0.01172472, 0.01714963, 0.0216074, 0.02789907, 0.03679601, 0.04939505, 0.06725123, 0.09257054, 0.1794255", \
+            "0.006788537, 0.008888444, 0.01164498, 0.01707707, 0.02154269, 0.0278404, 0.03674214, 0.04934424, 0.06720194, 0.09252324, 0.1793778", \
+            "0.006726106, 0.008816318, 0.01156782, 0.01700303, 0.02147394, 0.02777875, 0.03668688, 0.04929393, 0.06715524, 0.09247619, 0.17933", \
+            "0.006643137, 0.008718209, 0.01145936, 0.0168917, 0.0213668, 0.02767942, 0.03659711, 0.04921349, 0.06708242, 0.09240918, 0.1792675", \
+            "0.006542357, 0.008597649, 0.01132472, 0.01674782, 0.02122397, 0.02754224, 0.03646977, 0.0490979, 0.06697859, 0.09231612, 0.1791888", \
+            "0.006459791, 0.00849307, 0.01120321, 0.01661075, 0.02108274, 0.02740129, 0.03633407, 0.04897189, 0.06686457, 0.09221465, 0.1791089", \
+            "0.006440603, 0.008461436, 0.01116161, 0.01655897, 0.02102709, 0.02734364, 0.03627678, 0.0489176, 0.06681565, 0.09217191, 0.1790786", \
+            "0.006448766, 0.008456575, 0.01114613, 0.01653194, 0.02099514, 0.02730821, 0.03624007, 0.04888208, 0.06678358, 0.09214524, 0.1790635", \
+            "0.006496393, 0.008490668, 0.01116869, 0.01654135, 0.02099843, 0.02730659, 0.03623544, 0.04887697, 0.06678061, 0.09214676, 0.1790778", \
+            "0.006600203, 0.008580165, 0.01124561, 0.01660332, 0.02105307, 0.0273548, 0.03627888, 0.04891801, 0.066822, 0.09219106, 0.1791331", \
+            "0.00677913, 0.008743783, 0.01139561, 0.01673672, 0.02117803, 0.02747198, 0.03638967, 0.04902438, 0.06692658, 0.09229658, 0.1792468");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.009670614, 0.00804834, 0.005565165, 0.0004484903, -0.003856825, -0.01001021, -0.01879087, -0.03129716, -0.04908224, -0.07434806, -0.1611318", \
+            "0.009672785, 0.00794937, 0.005449918, 0.000329787, -0.003976262, -0.0101297, -0.01890974, -0.03141478, -0.04919879, -0.07446384, -0.161247", \
+            "0.009666676, 0.007861381, 0.005347059, 0.0002217918, -0.0040863, -0.01024072, -0.019021, -0.03152558, -0.04930859, -0.07457219, -0.1613532", \
+            "0.00964114, 0.007776884, 0.005250014, 0.000118428, -0.004191495, -0.01034689, -0.01912707, -0.03163077, -0.04941298, -0.07467563, -0.1614536", \
+            "0.009596119, 0.007707081, 0.005170596, 3.021221e-05, -0.004282597, -0.01043857, -0.01921728, -0.03171851, -0.04949768, -0.07475804, -0.1615336", \
+            "0.009553744, 0.007649623, 0.00510033, -5.423094e-05, -0.00437172, -0.01052899, -0.01930543, -0.03180189, -0.04957526, -0.07483013, -0.1615975", \
+            "0.009541816, 0.007627863, 0.005069759, -9.492737e-05, -0.004416157, -0.01057515, -0.01935085, -0.0318447, -0.04961433, -0.07486532, -0.1616266", \
+            "0.009543357, 0.007617045, 0.005048052, -0.0001292324, -0.004455603, -0.01061756, -0.0193935, -0.03188508, -0.04965083, -0.07489734, -0.1616509", \
+            "0.009567876, 0.007625675, 0.005043279, -0.0001493476, -0.004482456, -0.01064904, -0.01942661, -0.03191681, -0.04967896, -0.07492084, -0.1616655", \
+            "0.009635175, 0.007672648, 0.00507375, -0.0001375277, -0.004479242, -0.01065252, -0.01943383, -0.03192442, -0.04968411, -0.07492163, -0.1616572", \
+            "0.00977063, 0.007783184, 0.00516477, -6.82774e-05, -0.004420292, -0.01060231, -0.01938971, -0.03188301, -0.04964211, -0.07487672, -0.1616038");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001749865, 0.001705375, 0.001647728, 0.001572121, 0.001502081, 0.001470553, 0.001482067, 0.001521591, 0.001600715, 0.001736447, 0.001946796");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.006671527, 0.006537476, 0.006436894, 0.006359379, 0.006318034, 0.006321694, 0.006348136, 0.006398422, 0.006482945, 0.006616849, 0.006816121");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.002845977, -0.002970569, -0.003035957, -0.003071083, -0.003088391, -0.003097712, -0.003101086, -0.003103813, -0.003106138, -0.003108184, -0.00310993");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.003082391, 0.003081417, 0.003085487, 0.003091244, 0.003097234, 0.003102337, 0.003104572, 0.0031066, 0.003108468, 0.003110211, 0.003111782");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
             "0.1086577, 0.1248656, 0.1407078, 0.1647774, 0.1812933, 0.2014589, 0.2258686, 0.2556581, 0.292969, 0.340426, 0.4797982", \
             "0.1339145, 0.15324, 0.1720818, 0.2002966, 0.2189021, 0.2417973, 0.2697484, 0.3034375, 0.3440889, 0.3947743, 0.5404575", \
             "0.1651889, 0.188134, 0.2104899, 0.2438792, 0.2657652, 0.291783, 0.3231717, 0.3615682, 0.4077546, 0.4631238, 0.6184866");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.00710535, 0.008706529, 0.01054118, 0.0138098, 0.01630918, 0.01965851, 0.02415516, 0.03020212, 0.03834376, 0.04931469, 0.08405352", \
+            "0.007018044, 0.008611119, 0.01044453, 0.01371983, 0.01622555, 0.0195821, 0.02408551, 0.03013774, 0.03828412, 0.04925872, 0.0840016", \
+            "0.006929027, 0.008514239, 0.01034362, 0.01361925, 0.01612866, 0.01949042, 0.02400031, 0.03005977, 0.03821151, 0.04918962, 0.08393795", \
+            "0.006808288, 0.008381747, 0.01020317, 0.01347464, 0.01598525, 0.01935138, 0.02386863, 0.02993758, 0.03809914, 0.04908669, 0.08384565", \
+            "0.006682529, 0.008241947, 0.01005341, 0.01331645, 0.01582532, 0.01919274, 0.02371463, 0.02979121, 0.03796324, 0.0489622, 0.08374244", \
+            "0.006601463, 0.008145417, 0.009944959, 0.01319553, 0.01569955, 0.01906417, 0.02358629, 0.02966641, 0.03784534, 0.04885391, 0.08365783", \
+            "0.006591922, 0.008127307, 0.009920082, 0.01316309, 0.01566366, 0.01902556, 0.02354602, 0.02962633, 0.03780697, 0.04881886, 0.08363233", \
+            "0.006615672, 0.008142182, 0.009927776, 0.01316241, 0.01565883, 0.01901712, 0.02353495, 0.02961396, 0.03779506, 0.04880925, 0.08363135", \
+            "0.006685099, 0.008202229, 0.009980025, 0.01320523, 0.0156968, 0.01905057, 0.02356465, 0.02964111, 0.03782127, 0.04883642, 0.0836656", \
+            "0.006818754, 0.008325844, 0.0100951, 0.01330975, 0.01579574, 0.01914408, 0.02365328, 0.02972588, 0.03790365, 0.04891818, 0.08375183", \
+            "0.007037079, 0.008533726, 0.01029391, 0.01349707, 0.01597678, 0.01931888, 0.0238222, 0.02988975, 0.03806361, 0.04907585, 0.08391038");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.008870968, 0.007553467, 0.005945801, 0.002923767, 0.0005377172, -0.002711252, -0.007124114, -0.01310308, -0.02119094, -0.03212005, -0.06680138", \
+            "0.008739013, 0.007420396, 0.005813251, 0.002794173, 0.0004107137, -0.002835939, -0.007246126, -0.01322292, -0.02130892, -0.03223655, -0.066917", \
+            "0.008612423, 0.007288549, 0.005680945, 0.002665638, 0.0002854897, -0.002957586, -0.007363972, -0.01333703, -0.02141994, -0.03234462, -0.06702087", \
+            "0.008501276, 0.007168865, 0.005558137, 0.002544307, 0.0001670458, -0.003072129, -0.007474268, -0.01344333, -0.02152267, -0.03244442, -0.06711533", \
+            "0.008397263, 0.007050262, 0.005433112, 0.0024208, 4.833837e-05, -0.003183627, -0.007577289, -0.01353785, -0.02160906, -0.03252407, -0.06718484", \
+            "0.008330068, 0.006960363, 0.005330244, 0.002313119, -5.61724e-05, -0.003280981, -0.007664454, -0.01361314, -0.0216725, -0.03257671, -0.06721974", \
+            "0.008324928, 0.006940497, 0.005300645, 0.002276946, -9.268682e-05, -0.003315401, -0.007694487, -0.01363705, -0.02168971, -0.03258708, -0.0672189", \
+            "0.008351726, 0.006950712, 0.005299118, 0.002265676, -0.0001062673, -0.003328719, -0.007704875, -0.01364235, -0.02168845, -0.03257903, -0.06719842", \
+            "0.008426192, 0.007006196, 0.00534046, 0.002293461, -8.310858e-05, -0.00330766, -0.007683114, -0.01361716, -0.02165792, -0.03254192, -0.06714843", \
+            "0.00856501, 0.007123626, 0.005441542, 0.002377544, -5.921431e-06, -0.003235143, -0.007612378, -0.01354524, -0.02158218, -0.0324607, -0.06705455", \
+            "0.008784486, 0.007319745, 0.005619504, 0.002535695, 0.00014339, -0.003092789, -0.007474311, -0.01340838, -0.02144361, -0.03231803, -0.06690044");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.008840853, 0.01040451, 0.01219992, 0.01541998, 0.01789636, 0.02122633, 0.02570737, 0.03174352, 0.03987826, 0.05084569, 0.08558354", \
+            "0.00869673, 0.01026677, 0.01207598, 0.01531964, 0.01781052, 0.02115465, 0.02564974, 0.03169853, 0.03984363, 0.05081944, 0.08556856", \
+            "0.008611101, 0.01016609, 0.01197089, 0.01521974, 0.01771764, 0.02107073, 0.02557645, 0.03163642, 0.03979265, 0.05077866, 0.08554446", \
+            "0.008550956, 0.01008745, 0.01187817, 0.01511504, 0.01761084, 0.02096592, 0.02547724, 0.03154588, 0.03971305, 0.05071074, 0.08549869", \
+            "0.008507395, 0.01003117, 0.01180979, 0.01503085, 0.01751811, 0.02086625, 0.02537359, 0.03144231, 0.03961396, 0.05061941, 0.0854289", \
+            "0.008478963, 0.009991925, 0.01176119, 0.01496917, 0.01744846, 0.02078784, 0.02528632, 0.0313472, 0.03951389, 0.0505187, 0.08533963", \
+            "0.008480176, 0.009985054, 0.01174816, 0.01494883, 0.01742385, 0.0207586, 0.02525209, 0.03130797, 0.03946964, 0.05047058, 0.08528925", \
+            "0.008508061, 0.0100005, 0.01175426, 0.01494412, 0.01741345, 0.02074233, 0.02522979, 0.03127951, 0.03943505, 0.05043013, 0.08524145", \
+            "0.008589218, 0.0100616, 0.01179985, 0.01497174, 0.01743169, 0.02075124, 0.02522951, 0.03127023, 0.03941701, 0.05040381, 0.08520158", \
+            "0.008769508, 0.01021017, 0.01192299, 0.01506446, 0.01750828, 0.02081161, 0.02527402, 0.03129953, 0.03943193, 0.05040527, 0.0851797", \
+            "0.00910438, 0.01050001, 0.01217524, 0.01526985, 0.0176879, 0.02096477, 0.02540077, 0.03140061, 0.03950864, 0.05045933, 0.08519443");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.000408333, -0.001043793, -0.002762307, -0.005904047, -0.008343964, -0.01163899, -0.01608853, -0.02209588, -0.03020469, -0.04114859, -0.07584551", \
+            "0.0002942781, -0.001144779, -0.002853795, -0.005984982, -0.008420667, -0.01171233, -0.01615972, -0.02216617, -0.0302738, -0.04121646, -0.07591137", \
+            "0.0001880558, -0.001238073, -0.002935055, -0.00605253, -0.008480788, -0.01176591, -0.01620692, -0.02220799, -0.03031159, -0.04125235, -0.07594398", \
+            "7.012353e-05, -0.001348418, -0.003035362, -0.006137157, -0.008556076, -0.01183155, -0.01626345, -0.02225506, -0.03035098, -0.04128502, -0.07596849", \
+            "-2.461896e-05, -0.001449169, -0.003136148, -0.006231194, -0.008643629, -0.01191081, -0.01633316, -0.02231515, -0.03040133, -0.04132596, -0.07599391", \
+            "-4.381901e-05, -0.001490219, -0.003192372, -0.006300398, -0.00871616, -0.01198358, -0.01640288, -0.02237941, -0.03045825, -0.04137485, -0.07602727", \
+            "-7.521658e-07, -0.001463361, -0.003179458, -0.006303598, -0.008726968, -0.0120007, -0.01642453, -0.02240288, -0.03048181, -0.04139689, -0.07604401", \
+            "9.668567e-05, -0.001385132, -0.0031189, -0.006265944, -0.008701494, -0.01198684, -0.01642075, -0.02240705, -0.03049113, -0.04140874, -0.07605578", \
+            "0.0002728667, -0.001231838, -0.00298752, -0.006164829, -0.008617862, -0.0119212, -0.0163724, -0.02237419, -0.03047106, -0.04139802, -0.0760549", \
+            "0.0005627266, -0.0009691174, -0.002751598, -0.005967538, -0.00844403, -0.01177269, -0.01624994, -0.02227699, -0.03039682, -0.04134331, -0.07602698", \
+            "0.001002276, -0.0005605608, -0.002374503, -0.005637393, -0.008143448, -0.01150513, -0.01601779, -0.02208108, -0.03023608, -0.041215, -0.07594973");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_19") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -141,6 +151,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.01915703, 0.01903087, 0.01886546, 0.01862979, 0.01838007, 0.01823405, 0.01825555, 0.01838477, 0.01867447, 0.01920405, 0.02006385");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.03320122, 0.03303035, 0.03283293, 0.0325933, 0.03239138, 0.03232339, 0.03239023, 0.03256619, 0.03290343, 0.03347991, 0.0343786");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -151,6 +172,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.00771533, -0.007715036, -0.007715076, -0.007715071, -0.007715023, -0.007714988, -0.007714874, -0.007714614, -0.007714111, -0.007714311, -0.007714427");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.007715513, 0.007715123, 0.00771516, 0.00771521, 0.007715257, 0.007715308, 0.007715362, 0.007715618, 0.007716128, 0.007716063, 0.007715927");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -298,6 +330,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
             "0.09341487, 0.09883172, 0.1063949, 0.1210442, 0.13242, 0.1474038, 0.1668552, 0.1926917, 0.2272096, 0.2728278, 0.4253099", \
             "0.1174587, 0.1239936, 0.1331266, 0.1504138, 0.1636972, 0.1812003, 0.2038652, 0.2328966, 0.2712167, 0.3220357, 0.4827065", \
             "0.1473205, 0.155168, 0.1661369, 0.1869245, 0.202598, 0.2229611, 0.2493528, 0.2830637, 0.3258407, 0.3823172, 0.5556002");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "0.06454133, 0.06733221, 0.07165979, 0.0813315, 0.08997707, 0.1028709, 0.1221101, 0.1508623, 0.1939105, 0.2584666, 0.5009579", \
+            "0.06440063, 0.06717172, 0.07148166, 0.08113349, 0.0897728, 0.1026674, 0.1219151, 0.1506802, 0.1937408, 0.2583073, 0.5008141", \
+            "0.06416974, 0.06692737, 0.07122327, 0.08085679, 0.08948926, 0.102384, 0.1216418, 0.1504254, 0.1935085, 0.258095, 0.5006263", \
+            "0.06385421, 0.06660065, 0.07088141, 0.08048869, 0.08910606, 0.1019905, 0.1212494, 0.1500487, 0.1931579, 0.2577742, 0.5003507", \
+            "0.06346094, 0.06619389, 0.0704556, 0.08002822, 0.08862374, 0.101489, 0.1207401, 0.1495503, 0.1926904, 0.257349, 0.5000138", \
+            "0.06313757, 0.06585749, 0.07010064, 0.07963875, 0.08821059, 0.1010512, 0.1202839, 0.1490909, 0.1922499, 0.2569476, 0.4997133", \
+            "0.06306552, 0.06578008, 0.07001545, 0.07953834, 0.08809871, 0.1009261, 0.1201458, 0.1489452, 0.1921062, 0.2568172, 0.4996333", \
+            "0.06310566, 0.0658154, 0.07004351, 0.07955147, 0.08810045, 0.1009139, 0.1201191, 0.148907, 0.1920646, 0.2567844, 0.4996475", \
+            "0.06330199, 0.06600734, 0.07022887, 0.07972339, 0.08826188, 0.1010622, 0.1202526, 0.149027, 0.1921772, 0.2569, 0.4998019", \
+            "0.06373437, 0.0664366, 0.07065319, 0.08013698, 0.08866654, 0.1014551, 0.1206312, 0.1493908, 0.1925297, 0.2572497, 0.5001801", \
+            "0.06449851, 0.06719853, 0.07141152, 0.08088689, 0.08940909, 0.1021873, 0.1213501, 0.1500946, 0.1932198, 0.2579322, 0.5008812");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "0.05721797, 0.05484453, 0.05102829, 0.04220862, 0.0341226, 0.02184366, 0.003229046, -0.02493508, -0.06746338, -0.1315789, -0.3734121", \
+            "0.05711798, 0.05471404, 0.05087715, 0.04203998, 0.03394723, 0.02166417, 0.003047434, -0.02511672, -0.0676442, -0.1317575, -0.3735891", \
+            "0.05693322, 0.05450433, 0.05064789, 0.04179383, 0.0336969, 0.02141382, 0.002800879, -0.02535688, -0.06787681, -0.1319836, -0.3738014", \
+            "0.05673058, 0.05427382, 0.05039019, 0.04150645, 0.03339907, 0.02111137, 0.002499957, -0.02565116, -0.06816226, -0.13226, -0.3740631", \
+            "0.05648604, 0.05400212, 0.05008858, 0.04116731, 0.03304619, 0.02075364, 0.00214864, -0.02598606, -0.06847439, -0.1325487, -0.3743135", \
+            "0.05634517, 0.05383243, 0.04988473, 0.04091456, 0.03277014, 0.02046339, 0.001859224, -0.02625798, -0.06871596, -0.1327537, -0.3744528", \
+            "0.0563989, 0.05386978, 0.04990109, 0.04089955, 0.03273696, 0.02041533, 0.001803749, -0.02631048, -0.06875547, -0.132774, -0.3744316", \
+            "0.05660398, 0.05405714, 0.05006501, 0.04102544, 0.03284029, 0.02049682, 0.001869675, -0.02624965, -0.06868792, -0.1326903, -0.3743072", \
+            "0.05704296, 0.05447638, 0.05045738, 0.04137124, 0.03315708, 0.02078302, 0.002129417, -0.02600643, -0.06844808, -0.1324418, -0.3740227", \
+            "0.05781133, 0.05522299, 0.05117346, 0.0420328, 0.03378215, 0.02136909, 0.002677281, -0.02548852, -0.06794675, -0.1319423, -0.373499", \
+            "0.05899701, 0.05638494, 0.05230211, 0.0431002, 0.03480697, 0.02234616, 0.0036059, -0.02460279, -0.06709134, -0.1311015, -0.3726492");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "0.04960812, 0.05257567, 0.05708002, 0.0668923, 0.07554045, 0.08837907, 0.1075233, 0.1361649, 0.1791086, 0.243578, 0.4859626", \
+            "0.04807184, 0.05100461, 0.05552486, 0.06549423, 0.0742993, 0.08733526, 0.1066872, 0.1355209, 0.1786251, 0.2432219, 0.4857644", \
+            "0.04723241, 0.05007957, 0.05450624, 0.06438871, 0.07319745, 0.08629506, 0.105767, 0.1347574, 0.1780261, 0.2427689, 0.485527", \
+            "0.04675618, 0.04951736, 0.05383006, 0.06352755, 0.07223437, 0.08525568, 0.1047099, 0.13376, 0.1771551, 0.2420583, 0.4851157", \
+            "0.0467257, 0.04941036, 0.0536176, 0.06312399, 0.07169848, 0.08457096, 0.1038814, 0.1328298, 0.1762007, 0.2411661, 0.4845018", \
+            "0.04730626, 0.04992084, 0.05402831, 0.06334446, 0.07177835, 0.08447831, 0.1035905, 0.1323314, 0.1755174, 0.2403635, 0.4837395", \
+            "0.04796114, 0.05053776, 0.05459219, 0.06380621, 0.07216264, 0.08476461, 0.1037588, 0.1323661, 0.1754123, 0.2401291, 0.4833692", \
+            "0.04897879, 0.05151216, 0.0555066, 0.06460841, 0.07288025, 0.08537449, 0.1042366, 0.13269, 0.1755677, 0.2401146, 0.4830963", \
+            "0.05053213, 0.05301104, 0.05693245, 0.06590078, 0.07407473, 0.08644478, 0.1051539, 0.1334256, 0.1760979, 0.2404271, 0.4830148", \
+            "0.0528613, 0.05526915, 0.0590963, 0.06789803, 0.07595257, 0.08817446, 0.1067021, 0.1347565, 0.1771778, 0.2412315, 0.4832679", \
+            "0.05621271, 0.05852747, 0.06223228, 0.07082203, 0.07872918, 0.09077195, 0.1090845, 0.136883, 0.1790054, 0.242722, 0.4840365");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "-0.007317711, -0.009674796, -0.01349729, -0.02243551, -0.03065506, -0.04312141, -0.0619655, -0.09037982, -0.1331586, -0.1975123, -0.4397609", \
+            "-0.008225821, -0.01048561, -0.0141521, -0.02280616, -0.03085696, -0.04315414, -0.06184129, -0.09012443, -0.1328043, -0.1970883, -0.4392523", \
+            "-0.00927094, -0.01151114, -0.01511649, -0.02358773, -0.03148646, -0.04361183, -0.0621311, -0.09025738, -0.1328015, -0.196979, -0.4390185", \
+            "-0.01042743, -0.01271771, -0.01635739, -0.02479069, -0.0325978, -0.04456919, -0.06289083, -0.09081522, -0.1331742, -0.1971879, -0.4389985", \
+            "-0.01126721, -0.01366644, -0.01743645, -0.02603014, -0.0338818, -0.04583179, -0.0640465, -0.09179001, -0.1339355, -0.1977464, -0.4392281", \
+            "-0.01134762, -0.01388423, -0.01784047, -0.02674801, -0.03478736, -0.04690453, -0.06521795, -0.0929544, -0.1349862, -0.1986128, -0.4397101", \
+            "-0.01093157, -0.01354335, -0.01760521, -0.02670827, -0.03488285, -0.0471503, -0.06560551, -0.09344348, -0.1355116, -0.199108, -0.4400377", \
+            "-0.01008124, -0.01277212, -0.01694607, -0.02626108, -0.03459014, -0.04704014, -0.06569067, -0.09370607, -0.1358978, -0.1995428, -0.4403862", \
+            "-0.008626298, -0.01140352, -0.01570034, -0.02525102, -0.03375559, -0.04642178, -0.06531911, -0.09358811, -0.1360021, -0.1997996, -0.4407032", \
+            "-0.006323729, -0.009197429, -0.01363207, -0.02344923, -0.03215517, -0.04507435, -0.0642721, -0.09287157, -0.1356129, -0.1996888, -0.4408781", \
+            "-0.002931501, -0.005910768, -0.01049756, -0.02061256, -0.02954642, -0.04275574, -0.0623063, -0.09130972, -0.134479, -0.1989643, -0.4407306");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -196,6 +206,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__ramp") {
             "0.04083541, 0.04673397, 0.05435854, 0.06876863, 0.08142035, 0.1014591, 0.1342421, 0.1884034, 0.276629, 0.417827, 0.9875204", \
             "0.04795133, 0.05443463, 0.06279389, 0.0778119, 0.09016994, 0.1093, 0.1405815, 0.1928675, 0.2795505, 0.4196834, 0.9882462", \
             "0.05626684, 0.06335241, 0.07258633, 0.0887262, 0.1012178, 0.1196668, 0.1493659, 0.1993381, 0.2835654, 0.4219683, 0.989198");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
+          values ( \
+            "0.02137982, 0.02553856, 0.03257534, 0.04931545, 0.06491254, 0.08890014, 0.1258762, 0.1830791, 0.271715, 0.4092408, 0.9543222", \
+            "0.02124064, 0.0253987, 0.03243397, 0.04916958, 0.06476763, 0.08876007, 0.1257484, 0.1829487, 0.2715823, 0.4091089, 0.9542075", \
+            "0.02108551, 0.0252425, 0.03227167, 0.04898376, 0.06456951, 0.08855983, 0.1255572, 0.1827678, 0.2714105, 0.4089413, 0.954059", \
+            "0.02088015, 0.02502208, 0.03201701, 0.0486587, 0.06421104, 0.08818911, 0.1252017, 0.1824428, 0.27112, 0.4086778, 0.9538284", \
+            "0.02066011, 0.02473379, 0.03165072, 0.04819478, 0.06370772, 0.08766926, 0.1246991, 0.1819858, 0.2707213, 0.4083334, 0.9535489", \
+            "0.02059821, 0.02459749, 0.03142977, 0.04786285, 0.06332258, 0.08724546, 0.1242637, 0.1815715, 0.2703552, 0.4080272, 0.9533462", \
+            "0.02067134, 0.02463063, 0.03141752, 0.0477884, 0.06321588, 0.08711117, 0.1241124, 0.1814191, 0.270218, 0.407916, 0.9532882", \
+            "0.02084556, 0.02476125, 0.03150048, 0.0478052, 0.06319706, 0.08705985, 0.1240373, 0.1813345, 0.2701409, 0.4078598, 0.9532854", \
+            "0.02116148, 0.02502565, 0.03171248, 0.04794482, 0.06329678, 0.08712154, 0.1240681, 0.181347, 0.2701523, 0.407886, 0.9533624", \
+            "0.02168023, 0.02547904, 0.0321058, 0.04825764, 0.06356456, 0.08734516, 0.124253, 0.1815045, 0.2702991, 0.4080397, 0.9535618", \
+            "0.02246879, 0.02618224, 0.03273838, 0.04880118, 0.06405819, 0.08778884, 0.1246508, 0.1818662, 0.2706399, 0.4083779, 0.9539356");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
+          values ( \
+            "0.02534405, 0.02177563, 0.01563801, 0.0004585381, -0.01422876, -0.03737009, -0.07365717, -0.1303221, -0.2185796, -0.3558695, -0.9006978", \
+            "0.02520061, 0.02163057, 0.01549107, 0.0003136898, -0.01436889, -0.03750518, -0.07378998, -0.1304575, -0.2187175, -0.3559841, -0.900801", \
+            "0.02506017, 0.02148643, 0.01533684, 0.0001418507, -0.01454344, -0.03767555, -0.07395283, -0.1306136, -0.2188702, -0.3561378, -0.9009572", \
+            "0.02489906, 0.02131245, 0.01513056, -0.0001230625, -0.01482599, -0.03795542, -0.07421385, -0.1308502, -0.2190854, -0.3563379, -0.9011455", \
+            "0.02470172, 0.02106114, 0.01480175, -0.000554617, -0.01528563, -0.03840703, -0.07462352, -0.1312007, -0.2193771, -0.3565813, -0.9013288", \
+            "0.02463382, 0.02089381, 0.01452276, -0.0009697284, -0.0157486, -0.0388811, -0.07506493, -0.1315763, -0.2196748, -0.3568071, -0.9014548", \
+            "0.02472334, 0.02092227, 0.01448693, -0.001087499, -0.01590275, -0.03905703, -0.07524038, -0.1317295, -0.2197921, -0.3568855, -0.9014737", \
+            "0.0249319, 0.02105977, 0.01455346, -0.001111044, -0.01596959, -0.03915565, -0.07535072, -0.1318283, -0.2198613, -0.3569175, -0.9014417", \
+            "0.02530793, 0.02134858, 0.01475972, -0.001006412, -0.01591577, -0.03914384, -0.07536329, -0.1318415, -0.2198536, -0.3568763, -0.9013332", \
+            "0.02591841, 0.02184979, 0.01516106, -0.0007222929, -0.01569073, -0.03897118, -0.07522791, -0.1317207, -0.2197234, -0.356719, -0.9011087", \
+            "0.02682595, 0.02262487, 0.01581522, -0.0002034321, -0.01523893, -0.03858103, -0.07488683, -0.1314083, -0.219415, -0.3563934, -0.9007221");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -196,6 +206,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__ramp") {
             "0.09060193, 0.1131414, 0.1401982, 0.1849881, 0.2163055, 0.2553973, 0.3043639, 0.3662417, 0.4567428, 0.6155489, 1.320093", \
             "0.1117476, 0.1381086, 0.170052, 0.2232098, 0.2602926, 0.306294, 0.363393, 0.4347323, 0.5249943, 0.6662878, 1.325674", \
             "0.1380466, 0.1685879, 0.2059792, 0.2687364, 0.3126148, 0.3668825, 0.4337939, 0.5165995, 0.6200168, 0.753334, 1.358314");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          values ( \
+            "0.01618399, 0.02002954, 0.02577305, 0.03849615, 0.04996308, 0.06725016, 0.09336223, 0.1328381, 0.1925258, 0.2827441, 0.6259566", \
+            "0.01576768, 0.01954428, 0.02534281, 0.03820214, 0.04973855, 0.0670868, 0.09324617, 0.1327524, 0.1924677, 0.2827672, 0.6259206", \
+            "0.01559454, 0.01926795, 0.02501824, 0.037911, 0.04949362, 0.06689478, 0.09310175, 0.1326473, 0.1923928, 0.2827135, 0.6259181", \
+            "0.0155411, 0.01910932, 0.02476532, 0.03759888, 0.0491921, 0.06662926, 0.09288615, 0.1324823, 0.1922717, 0.2826264, 0.6258735", \
+            "0.0156554, 0.01912322, 0.02467162, 0.03737408, 0.04891935, 0.06633954, 0.09261298, 0.1322492, 0.1920872, 0.2824882, 0.625804", \
+            "0.01606093, 0.01941927, 0.02484697, 0.03737894, 0.04883034, 0.06616704, 0.09238548, 0.1320056, 0.1918616, 0.2822997, 0.6256947", \
+            "0.01646106, 0.01975013, 0.02510398, 0.03752943, 0.04891804, 0.06619, 0.09234913, 0.1319259, 0.1917614, 0.2821999, 0.6256262", \
+            "0.01706231, 0.02026596, 0.02553171, 0.03783144, 0.04914461, 0.06633638, 0.0924158, 0.1319224, 0.1917083, 0.2821227, 0.6255562", \
+            "0.01796266, 0.02105657, 0.02621107, 0.03835559, 0.0495752, 0.06666566, 0.0926406, 0.1320468, 0.1917475, 0.2821028, 0.6254983", \
+            "0.01929537, 0.02224823, 0.02725815, 0.03920517, 0.05030671, 0.06726783, 0.09310638, 0.1323758, 0.191949, 0.2821991, 0.6254823", \
+            "0.02119, 0.02397021, 0.02879614, 0.04049259, 0.05144656, 0.06824589, 0.09391106, 0.1330018, 0.1924002, 0.282492, 0.6255593");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          values ( \
+            "-0.004101059, -0.007052512, -0.01215584, -0.02437083, -0.03566471, -0.05282426, -0.07884415, -0.1182525, -0.1778983, -0.2682123, -0.6112378", \
+            "-0.004932466, -0.007864755, -0.01283288, -0.02481498, -0.03599554, -0.0530647, -0.07901657, -0.1183737, -0.1779825, -0.2682089, -0.6113193", \
+            "-0.005381598, -0.008415708, -0.01340476, -0.02528431, -0.0363766, -0.05335714, -0.07923007, -0.1185249, -0.1780884, -0.2682916, -0.6113293", \
+            "-0.005646706, -0.008821691, -0.0139294, -0.02584352, -0.03688697, -0.05378499, -0.07956582, -0.1187748, -0.1782678, -0.2684137, -0.6113931", \
+            "-0.00568845, -0.00899711, -0.01425922, -0.02634732, -0.03743124, -0.05431445, -0.08003144, -0.1191522, -0.1785556, -0.2686208, -0.6114986", \
+            "-0.005417279, -0.008857679, -0.01427374, -0.02659293, -0.0377995, -0.05477414, -0.08052445, -0.1196172, -0.1789511, -0.2689312, -0.6116659", \
+            "-0.005083043, -0.00860316, -0.01410681, -0.02655692, -0.03784366, -0.0548992, -0.08071448, -0.1198396, -0.1791702, -0.2691215, -0.6117804", \
+            "-0.004543718, -0.008160954, -0.01376747, -0.0263657, -0.03774274, -0.05489565, -0.08080423, -0.1199998, -0.1793638, -0.2693121, -0.6119109", \
+            "-0.003698651, -0.007439235, -0.01317524, -0.02595431, -0.03743915, -0.05470905, -0.08073815, -0.1200437, -0.1794868, -0.2694719, -0.6120493", \
+            "-0.002410993, -0.006306746, -0.01220956, -0.02521998, -0.03684033, -0.05425577, -0.08043689, -0.1198927, -0.1794668, -0.2695433, -0.6121721", \
+            "-0.0005488794, -0.004628735, -0.01073879, -0.02404311, -0.03583535, -0.05343403, -0.07980566, -0.1194539, -0.1792112, -0.2694415, -0.612231");
         }
       }
     }

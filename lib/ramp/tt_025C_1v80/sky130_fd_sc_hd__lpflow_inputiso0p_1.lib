@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.002618229, -0.00261847, -0.002618544, -0.002618588, -0.002618613, -0.002618625, -0.002618628, -0.002618632, -0.002618633, -0.002618631, -0.00261863");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002622503, 0.002619714, 0.002619625, 0.002619619, 0.002619616, 0.002619608, 0.002619602, 0.002619595, 0.002619588, 0.002619579, 0.002619561");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002420027, 0.002296924, 0.00218032, 0.002056415, 0.001960259, 0.001938082, 0.00197158, 0.002048057, 0.002185082, 0.002408313, 0.002744254");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.006291293, 0.006063747, 0.005930317, 0.005836818, 0.005790389, 0.005805958, 0.005847735, 0.005922284, 0.006044025, 0.006233862, 0.006514175");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
             "0.02393041, 0.03208264, 0.04194487, 0.06080684, 0.07636307, 0.09872106, 0.1312587, 0.1788992, 0.2485256, 0.3496739, 0.705542", \
             "0.02408707, 0.03223668, 0.04208961, 0.06092783, 0.07647479, 0.09881721, 0.1313267, 0.1789488, 0.2485474, 0.3496865, 0.7055538", \
             "0.02438483, 0.03251621, 0.04234263, 0.06113492, 0.07664881, 0.09895808, 0.1314377, 0.1790173, 0.2485854, 0.3496992, 0.7055805");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.008723296, 0.01148694, 0.01524541, 0.02282588, 0.0291426, 0.0381275, 0.05096443, 0.06930505, 0.09556143, 0.1331503, 0.2640591", \
+            "0.008656878, 0.0114194, 0.015176, 0.02275686, 0.02907644, 0.03806874, 0.05090403, 0.06924547, 0.09549159, 0.1330737, 0.2640008", \
+            "0.008581314, 0.01133979, 0.01508841, 0.02266172, 0.02898171, 0.0379794, 0.05081876, 0.06916394, 0.09541217, 0.1329964, 0.2639287", \
+            "0.008461881, 0.01120336, 0.0149368, 0.02249923, 0.028821, 0.03782625, 0.05067605, 0.06903353, 0.09529232, 0.1328823, 0.2638248", \
+            "0.008319233, 0.01104136, 0.01475731, 0.02230387, 0.02862363, 0.03763408, 0.05049452, 0.06886686, 0.09514101, 0.1327442, 0.2637102", \
+            "0.008207524, 0.01090133, 0.01459432, 0.02211835, 0.02843163, 0.0374424, 0.05031013, 0.06869616, 0.09498754, 0.1326084, 0.2636039", \
+            "0.008180407, 0.0108578, 0.01453752, 0.02204752, 0.02835541, 0.03736357, 0.05023227, 0.06862317, 0.09492233, 0.1325523, 0.2635665", \
+            "0.008184477, 0.01084474, 0.01451025, 0.02200463, 0.02830571, 0.03730924, 0.05017658, 0.06857019, 0.09487538, 0.1325137, 0.2635459", \
+            "0.008232539, 0.01087465, 0.0145247, 0.02200146, 0.02829427, 0.03729114, 0.05015463, 0.06854833, 0.0948577, 0.1325032, 0.2635527", \
+            "0.008346459, 0.01096907, 0.01460222, 0.02205912, 0.02834215, 0.0373305, 0.05018753, 0.06857838, 0.09488924, 0.13254, 0.2636061", \
+            "0.008554115, 0.01115579, 0.01477077, 0.02220578, 0.0284777, 0.03745564, 0.05030417, 0.06868934, 0.09499845, 0.1326518, 0.2637321");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.01169473, 0.009265496, 0.005854745, -0.001305962, -0.007432941, -0.01626852, -0.02897762, -0.04722842, -0.07341269, -0.1109637, -0.2418584", \
+            "0.01154107, 0.009111269, 0.005701389, -0.001456306, -0.007581563, -0.01641604, -0.02912562, -0.04737773, -0.07356138, -0.1110971, -0.2419794", \
+            "0.0114147, 0.008981564, 0.005568744, -0.001589121, -0.007712908, -0.0165456, -0.02925409, -0.04750586, -0.07368939, -0.111228, -0.2421151", \
+            "0.0112947, 0.008854342, 0.005432194, -0.001731492, -0.007854016, -0.01668327, -0.02938774, -0.04763596, -0.07381702, -0.1113541, -0.2422482", \
+            "0.01119728, 0.008736348, 0.005294238, -0.001882169, -0.008002723, -0.01682459, -0.02951868, -0.04775634, -0.0739283, -0.1114586, -0.2423446", \
+            "0.01113734, 0.008638151, 0.005168404, -0.002025361, -0.00814437, -0.01695671, -0.02963526, -0.04785495, -0.07400964, -0.1115254, -0.2423914", \
+            "0.01115769, 0.008633638, 0.005145702, -0.002063314, -0.008185484, -0.01699666, -0.02966984, -0.04788131, -0.07402691, -0.1115341, -0.242388", \
+            "0.01122471, 0.008672727, 0.005164277, -0.002063928, -0.00819207, -0.01700507, -0.02967561, -0.04788075, -0.07401795, -0.1115166, -0.2423571", \
+            "0.01135598, 0.008771278, 0.00523918, -0.002012479, -0.008149458, -0.01696753, -0.02963858, -0.04783984, -0.07397006, -0.1114604, -0.2422865", \
+            "0.0115765, 0.00895256, 0.005392787, -0.00188704, -0.008035839, -0.01686249, -0.02953742, -0.04773796, -0.07386345, -0.1113466, -0.2421578", \
+            "0.01191034, 0.009240131, 0.005648373, -0.001664079, -0.007827387, -0.01666561, -0.02934824, -0.04755154, -0.07367532, -0.1111534, -0.2419509");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.017948, 0.02068583, 0.02441832, 0.03198571, 0.03831303, 0.04732714, 0.06018648, 0.07855518, 0.10483, 0.1424307, 0.2733946", \
+            "0.01771582, 0.02045357, 0.02418587, 0.03175272, 0.03807983, 0.04709347, 0.05995151, 0.07831928, 0.1045889, 0.1421931, 0.2731854", \
+            "0.01756806, 0.02030571, 0.02403791, 0.03160433, 0.0379313, 0.0469449, 0.05980277, 0.07817014, 0.1044397, 0.1420406, 0.273025", \
+            "0.0174342, 0.02017167, 0.02390349, 0.03146912, 0.03779555, 0.04680892, 0.05966701, 0.07803499, 0.104305, 0.1419059, 0.2728793", \
+            "0.01730971, 0.02004612, 0.02377632, 0.03133918, 0.03766446, 0.04667758, 0.05953657, 0.07790633, 0.1041784, 0.1417819, 0.2727645", \
+            "0.01724021, 0.01996702, 0.02368811, 0.03124121, 0.03756397, 0.04657769, 0.05944043, 0.07781591, 0.1040942, 0.1417027, 0.272686", \
+            "0.01724148, 0.01996172, 0.02367693, 0.03122389, 0.03754495, 0.04655867, 0.05942349, 0.07780263, 0.1040854, 0.1416984, 0.2726913", \
+            "0.01727951, 0.0199917, 0.02370007, 0.03124003, 0.03755895, 0.04657247, 0.0594392, 0.077822, 0.1041093, 0.1417271, 0.2727276", \
+            "0.01736998, 0.02007263, 0.02377319, 0.0313053, 0.03762176, 0.04663472, 0.05950315, 0.07788958, 0.1041818, 0.1418045, 0.2728115", \
+            "0.01753606, 0.02022805, 0.02392009, 0.03144364, 0.0377571, 0.04676886, 0.05963858, 0.07802841, 0.1043253, 0.1419534, 0.2729702", \
+            "0.01780215, 0.02048318, 0.02416642, 0.03168093, 0.03799097, 0.04700109, 0.05987115, 0.07826363, 0.1045649, 0.142198, 0.2732239");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
+          values ( \
+            "0.0110688, 0.008664208, 0.005270169, -0.001882915, -0.008011264, -0.0168566, -0.02956654, -0.04782124, -0.07399535, -0.1115461, -0.2424528", \
+            "0.01093785, 0.008532042, 0.005137508, -0.002015798, -0.008144149, -0.01698625, -0.02970028, -0.04795879, -0.07415391, -0.1116916, -0.2426511", \
+            "0.01074315, 0.0083351, 0.00493878, -0.002215053, -0.008343452, -0.01718385, -0.02989758, -0.04815511, -0.07434206, -0.1118832, -0.2427402", \
+            "0.01050282, 0.008091817, 0.004692776, -0.00246234, -0.008590214, -0.01742979, -0.03014456, -0.04840319, -0.07459227, -0.112138, -0.2430012", \
+            "0.01027504, 0.007859031, 0.004455676, -0.002700837, -0.008827517, -0.01766491, -0.03037812, -0.04863529, -0.07482395, -0.1123674, -0.2432586", \
+            "0.01012795, 0.007706594, 0.00429759, -0.002862045, -0.00898798, -0.0178232, -0.03053413, -0.04878915, -0.07497643, -0.112519, -0.2434189", \
+            "0.01010176, 0.007676537, 0.004263703, -0.002898072, -0.009023395, -0.01785704, -0.03056626, -0.04881946, -0.07500523, -0.112547, -0.2434493", \
+            "0.01012201, 0.007691722, 0.004274227, -0.00289, -0.009014628, -0.01784642, -0.03055318, -0.04880407, -0.07498792, -0.1125283, -0.2434292", \
+            "0.01020482, 0.00776787, 0.004344657, -0.002822534, -0.008946228, -0.01777567, -0.03047935, -0.0487271, -0.07490819, -0.1124464, -0.2433453", \
+            "0.01037535, 0.00792973, 0.00449958, -0.002671077, -0.008793621, -0.01762008, -0.03032009, -0.04856363, -0.07474107, -0.1122763, -0.2431712", \
+            "0.01066145, 0.008205099, 0.004766908, -0.002407738, -0.008528981, -0.0173522, -0.03004746, -0.04828614, -0.07445906, -0.1119905, -0.2428804");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.0007024395, -0.0007020182, -0.0007018918, -0.0007018271, -0.0007017926, -0.0007017741, -0.0007017678, -0.0007017612, -0.0007017564, -0.0007017524, -0.0007017482");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.0007011791, 0.0007015359, 0.0007016434, 0.0007017024, 0.0007017361, 0.0007017558, 0.0007017629, 0.0007017706, 0.0007017772, 0.0007017835, 0.0007017904");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.001433665, -0.001488669, -0.001510228, -0.001522719, -0.001530757, -0.00153638, -0.001538679, -0.00154069, -0.001542497, -0.001544139, -0.001545608");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001476162, 0.00149657, 0.001511959, 0.001523121, 0.001530891, 0.001536444, 0.001538729, 0.001540726, 0.001542529, 0.001544171, 0.001545646");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
             "0.04801643, 0.05851712, 0.07029861, 0.09091266, 0.1068273, 0.1287474, 0.1595737, 0.2035524, 0.2675419, 0.3617782, 0.7027744", \
             "0.0527958, 0.06364498, 0.07569285, 0.09649414, 0.1123945, 0.1341704, 0.1646628, 0.2083667, 0.272194, 0.3658153, 0.7048746", \
             "0.05898924, 0.07029023, 0.0826841, 0.1037091, 0.1195879, 0.1411839, 0.1712925, 0.2143073, 0.2771083, 0.3699482, 0.7076191");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.007904043, 0.01071654, 0.01446689, 0.02195045, 0.02817461, 0.03703609, 0.0496799, 0.06775078, 0.09359121, 0.1305734, 0.2591871", \
+            "0.007872806, 0.01067312, 0.01441729, 0.02190743, 0.02813838, 0.03700624, 0.0496557, 0.0677276, 0.09357037, 0.1305429, 0.2591671", \
+            "0.007782917, 0.0105564, 0.01428569, 0.02178007, 0.02802241, 0.03690485, 0.04956847, 0.0676525, 0.09350364, 0.1304824, 0.2591176", \
+            "0.007626764, 0.01037161, 0.01408471, 0.02157781, 0.02783017, 0.03672898, 0.04941213, 0.0675147, 0.09338135, 0.1303721, 0.2590188", \
+            "0.007467826, 0.01018187, 0.01387321, 0.02135129, 0.02760416, 0.03651116, 0.0492096, 0.06733159, 0.09321806, 0.1302249, 0.2588957", \
+            "0.007362034, 0.01004372, 0.01370988, 0.02116383, 0.02740933, 0.03631491, 0.04901917, 0.06715416, 0.09305803, 0.1300842, 0.2587852", \
+            "0.007355713, 0.01002024, 0.01367234, 0.02111132, 0.02735071, 0.03625254, 0.04895631, 0.06709434, 0.09300462, 0.1300391, 0.2587575", \
+            "0.007400515, 0.01004756, 0.01368484, 0.02110729, 0.02733931, 0.0362356, 0.04893669, 0.06707556, 0.09299012, 0.1300316, 0.2587665", \
+            "0.007516007, 0.01014483, 0.01376618, 0.02117015, 0.0273934, 0.03628238, 0.04897865, 0.06711609, 0.09303285, 0.1300797, 0.2588303", \
+            "0.007729641, 0.01033911, 0.01394322, 0.02132648, 0.02753944, 0.03641926, 0.04910851, 0.06724201, 0.09315856, 0.1302088, 0.2589735", \
+            "0.008069896, 0.01065873, 0.01424441, 0.02160494, 0.0278062, 0.03667512, 0.04935523, 0.06748233, 0.09339599, 0.1304472, 0.2592227");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.011341, 0.008968976, 0.005546231, -0.00155201, -0.007592162, -0.01629255, -0.02880414, -0.04676958, -0.07252662, -0.1094581, -0.2380155", \
+            "0.01118226, 0.008792745, 0.00536782, -0.001731296, -0.007771602, -0.01647205, -0.02898434, -0.04694991, -0.07271379, -0.1096261, -0.2381609", \
+            "0.01107587, 0.008668681, 0.005240412, -0.001861363, -0.007902419, -0.01660295, -0.02911527, -0.04708096, -0.07284423, -0.1097588, -0.2383086", \
+            "0.0109999, 0.008570335, 0.005136818, -0.00197087, -0.008014041, -0.01671518, -0.02922674, -0.04719077, -0.07295238, -0.1098655, -0.2384189", \
+            "0.0109697, 0.008509205, 0.00506397, -0.002057654, -0.008105537, -0.01680791, -0.02931722, -0.04727679, -0.07303306, -0.109941, -0.2384863", \
+            "0.0109859, 0.008478689, 0.005009659, -0.002134743, -0.008188777, -0.01689111, -0.02939425, -0.04734333, -0.07308726, -0.1099831, -0.2385092", \
+            "0.01104877, 0.008508599, 0.00502037, -0.002142376, -0.008202616, -0.01690749, -0.02940915, -0.04735347, -0.07309071, -0.1099793, -0.2384931", \
+            "0.01116142, 0.008585451, 0.005075115, -0.002109482, -0.008178191, -0.01688818, -0.02939086, -0.04733235, -0.07306409, -0.1099461, -0.2384474", \
+            "0.01134042, 0.00872554, 0.005189647, -0.002020762, -0.008100353, -0.01681817, -0.02932462, -0.04726567, -0.07299364, -0.1098699, -0.238359", \
+            "0.01161252, 0.008953027, 0.00538684, -0.001854044, -0.007947069, -0.0166756, -0.02918887, -0.04713232, -0.07285873, -0.1097307, -0.2382085", \
+            "0.01200106, 0.009290376, 0.005688815, -0.001587138, -0.007695931, -0.01643779, -0.02896082, -0.04690966, -0.07263717, -0.1095068, -0.2379753");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.008468537, 0.01126886, 0.01501627, 0.02250931, 0.02874292, 0.03761593, 0.0502727, 0.06835549, 0.09421112, 0.1312039, 0.2598291", \
+            "0.008404328, 0.01119721, 0.01493899, 0.02243437, 0.028672, 0.03754891, 0.05020846, 0.06829145, 0.09414454, 0.1311259, 0.2597641", \
+            "0.008327042, 0.01109744, 0.01482363, 0.02231744, 0.02856238, 0.03744974, 0.05012032, 0.06821247, 0.09407274, 0.1310608, 0.25971", \
+            "0.008186405, 0.01093063, 0.01464196, 0.02213389, 0.02838738, 0.03728931, 0.04997768, 0.06808718, 0.09396173, 0.1309597, 0.2596156", \
+            "0.008047051, 0.01076332, 0.01445521, 0.02193345, 0.0281872, 0.03709641, 0.04979858, 0.06792603, 0.09381901, 0.1308338, 0.2595158", \
+            "0.007952466, 0.01063845, 0.01430719, 0.02176328, 0.02801003, 0.03691763, 0.04962506, 0.06776455, 0.09367401, 0.1307063, 0.2594199", \
+            "0.007944675, 0.01061425, 0.0142698, 0.02171194, 0.02795292, 0.03685681, 0.04956358, 0.06770584, 0.09362139, 0.130662, 0.2593929", \
+            "0.007982343, 0.01063503, 0.01427649, 0.02170306, 0.02793704, 0.03683553, 0.0495395, 0.06768232, 0.09360189, 0.1306493, 0.2593966", \
+            "0.008084965, 0.01071993, 0.01434612, 0.02175516, 0.02798079, 0.03687218, 0.04957126, 0.06771233, 0.09363375, 0.1306862, 0.259449", \
+            "0.008279711, 0.01089587, 0.01450544, 0.02189471, 0.02811054, 0.03699311, 0.04968522, 0.0678221, 0.09374289, 0.1307983, 0.2595749", \
+            "0.008594737, 0.01119101, 0.01478282, 0.02215035, 0.02835503, 0.03722718, 0.04991039, 0.06804077, 0.0939583, 0.1310142, 0.2598011");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
+          values ( \
+            "0.01230018, 0.009963191, 0.006551553, -0.0005337723, -0.006567814, -0.01526405, -0.02777373, -0.04573946, -0.07149676, -0.1084327, -0.2369933", \
+            "0.01214237, 0.009785484, 0.006370632, -0.0007170633, -0.00675212, -0.01544925, -0.02796069, -0.04592749, -0.07169361, -0.1086066, -0.2371492", \
+            "0.0120409, 0.009662544, 0.00624356, -0.0008474961, -0.006883714, -0.01558132, -0.02809309, -0.04606014, -0.07182594, -0.1087421, -0.2373001", \
+            "0.01197025, 0.00956284, 0.006138232, -0.0009582311, -0.006996439, -0.01569469, -0.02820593, -0.04617177, -0.07193641, -0.1088527, -0.2374121", \
+            "0.01193205, 0.009485249, 0.006049338, -0.001058632, -0.007100244, -0.01579882, -0.02830756, -0.04626942, -0.07202972, -0.1089423, -0.2374952", \
+            "0.01190549, 0.009406789, 0.005948915, -0.00117824, -0.007224052, -0.0159211, -0.02842318, -0.04637533, -0.07212519, -0.1090282, -0.2375675", \
+            "0.01191531, 0.00938789, 0.005914402, -0.001228401, -0.007279453, -0.0159783, -0.02847858, -0.04642616, -0.0721702, -0.1090674, -0.2375975", \
+            "0.01194329, 0.009388744, 0.005897713, -0.001263754, -0.007321992, -0.0160246, -0.02852454, -0.04646836, -0.07220658, -0.1090975, -0.2376172", \
+            "0.01201317, 0.009430107, 0.005918307, -0.001265987, -0.007333975, -0.01604315, -0.0285453, -0.04648712, -0.0722204, -0.1091051, -0.2376135", \
+            "0.01215965, 0.009543482, 0.006006903, -0.001204547, -0.007284923, -0.01600374, -0.0285114, -0.04645411, -0.0721844, -0.1090638, -0.2375612", \
+            "0.01241922, 0.009763774, 0.006198565, -0.001043476, -0.007138152, -0.01586907, -0.02838525, -0.046332, -0.07206201, -0.108938, -0.2374256");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002184357, 0.002110755, 0.002032463, 0.001937977, 0.001853913, 0.001832801, 0.001867821, 0.001949149, 0.00209664, 0.002339273, 0.002707413");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.008377397, 0.00818605, 0.008072815, 0.007996418, 0.007966671, 0.008002399, 0.008058515, 0.008152139, 0.008300232, 0.008527, 0.008857999");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.003679946, -0.003822375, -0.003861681, -0.003876594, -0.003884695, -0.003890296, -0.003892637, -0.003894714, -0.003896613, -0.003898362, -0.003899945");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.003854248, 0.003860181, 0.003870004, 0.003878572, 0.003885363, 0.003890574, 0.003892835, 0.003894857, 0.003896722, 0.003898451, 0.003900023");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__ramp") {
             "0.1016131, 0.1178012, 0.1337682, 0.1577734, 0.173592, 0.1924832, 0.2149594, 0.241623, 0.2732344, 0.3108103, 0.4119863", \
             "0.125042, 0.1445726, 0.1637462, 0.1924183, 0.2112237, 0.2335991, 0.2600933, 0.2913859, 0.328315, 0.3719588, 0.4851451", \
             "0.153652, 0.1771978, 0.2002103, 0.2344524, 0.2568136, 0.2833285, 0.314611, 0.3514072, 0.3946475, 0.4454666, 0.5761613");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.008819851, 0.01098694, 0.01354465, 0.01819819, 0.02181176, 0.02670669, 0.03335615, 0.04239465, 0.05468548, 0.07149993, 0.1255709", \
+            "0.008734061, 0.01088909, 0.01343938, 0.01809298, 0.02171075, 0.02661184, 0.03326415, 0.04230993, 0.05462277, 0.07141031, 0.1254939", \
+            "0.008599032, 0.0107336, 0.01327224, 0.01792401, 0.02154705, 0.02645831, 0.03312449, 0.04218442, 0.05450818, 0.0713058, 0.125423", \
+            "0.008419048, 0.01053485, 0.01306155, 0.0177072, 0.0213326, 0.02625083, 0.03292822, 0.04200241, 0.05434372, 0.07115478, 0.1252857", \
+            "0.008262876, 0.01035812, 0.01286972, 0.01750152, 0.02112325, 0.0260417, 0.03272436, 0.04180861, 0.05416473, 0.07098912, 0.1251487", \
+            "0.008188824, 0.01026245, 0.01275706, 0.01737032, 0.02098411, 0.02589713, 0.03257813, 0.04166557, 0.05403025, 0.07086647, 0.1250518", \
+            "0.008205922, 0.01026797, 0.01275318, 0.01735552, 0.020964, 0.02587252, 0.03255045, 0.04163688, 0.05400319, 0.07084302, 0.1250426", \
+            "0.008276602, 0.01032674, 0.01280205, 0.01739255, 0.020995, 0.02589799, 0.03257152, 0.04165527, 0.05402139, 0.07086323, 0.1250725", \
+            "0.008421584, 0.01045925, 0.01292395, 0.01750145, 0.02109706, 0.02599348, 0.03266125, 0.04174086, 0.05410482, 0.07094689, 0.1251639", \
+            "0.008671352, 0.01069608, 0.0131494, 0.01771259, 0.02130048, 0.02618927, 0.03284998, 0.0419236, 0.05428367, 0.07112398, 0.1253454", \
+            "0.009057961, 0.0110695, 0.01351098, 0.01805885, 0.02163826, 0.02651848, 0.03317098, 0.04223726, 0.05459156, 0.07142808, 0.1256498");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.0111258, 0.009337747, 0.007087073, 0.002766689, -0.0006985679, -0.005462951, -0.01199894, -0.02095317, -0.0331984, -0.04993379, -0.1039484", \
+            "0.01094353, 0.009155275, 0.00690571, 0.002585722, -0.000877362, -0.005642096, -0.01218064, -0.02113328, -0.03337357, -0.0500981, -0.1040993", \
+            "0.01081854, 0.009025442, 0.006774188, 0.002454441, -0.001007251, -0.005770362, -0.01230739, -0.02125977, -0.03350121, -0.05022778, -0.104236", \
+            "0.01069893, 0.008894705, 0.006639362, 0.002322001, -0.001135482, -0.00589363, -0.0124252, -0.02137224, -0.03360954, -0.05033215, -0.1043407", \
+            "0.01055238, 0.008729091, 0.00646859, 0.002160447, -0.001285723, -0.006029647, -0.01254606, -0.02147875, -0.03370311, -0.05041443, -0.1044077", \
+            "0.01047407, 0.008616688, 0.006338732, 0.002028246, -0.001409965, -0.006140235, -0.012639, -0.02155271, -0.03375941, -0.05045418, -0.1044207", \
+            "0.01048879, 0.008609969, 0.006318144, 0.001998945, -0.00143911, -0.00616567, -0.01265765, -0.02156254, -0.03375973, -0.05044574, -0.1043978", \
+            "0.01055615, 0.008653577, 0.006345026, 0.002012224, -0.001428668, -0.006154421, -0.01264201, -0.02153972, -0.0337282, -0.0504053, -0.1043419", \
+            "0.01069547, 0.008766197, 0.006438046, 0.002086891, -0.001359984, -0.006088182, -0.01257428, -0.02146715, -0.03364813, -0.05031671, -0.1042374", \
+            "0.010934, 0.008974445, 0.006623711, 0.00224954, -0.001206393, -0.005940414, -0.01242843, -0.02131905, -0.03349483, -0.05015608, -0.1040611", \
+            "0.01129865, 0.009305358, 0.006929324, 0.00252827, -0.0009394206, -0.005682492, -0.01217581, -0.02106764, -0.0332408, -0.04989667, -0.1037876");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.01095628, 0.01307639, 0.01558225, 0.02017727, 0.0237593, 0.02863377, 0.03526505, 0.04429703, 0.05660244, 0.0733568, 0.12747", \
+            "0.0107658, 0.01287455, 0.01538982, 0.02001069, 0.02361428, 0.02850772, 0.03515859, 0.044208, 0.05652989, 0.07332143, 0.1274469", \
+            "0.01067291, 0.01275731, 0.01525754, 0.01987304, 0.023482, 0.02838547, 0.0350498, 0.04411425, 0.05645249, 0.0732586, 0.1273917", \
+            "0.01060445, 0.01266928, 0.01515071, 0.01974406, 0.02334563, 0.02824619, 0.03491429, 0.04398818, 0.05633999, 0.07316135, 0.1273239", \
+            "0.01054948, 0.01260139, 0.01506961, 0.019642, 0.02323083, 0.02811867, 0.03477682, 0.0438464, 0.05620089, 0.07303195, 0.1272264", \
+            "0.01052201, 0.01255753, 0.01501345, 0.01956945, 0.02314784, 0.02802317, 0.03466713, 0.04372248, 0.05606549, 0.07289117, 0.1270968", \
+            "0.01054249, 0.01256239, 0.01500726, 0.01955117, 0.02312324, 0.02799178, 0.0346283, 0.04367537, 0.05600961, 0.07282732, 0.127026", \
+            "0.01061688, 0.01261233, 0.01503899, 0.01956296, 0.02312509, 0.0279838, 0.03461048, 0.0436475, 0.05597123, 0.0727784, 0.1269609", \
+            "0.01079087, 0.01274841, 0.01514529, 0.01963518, 0.02318003, 0.02802188, 0.03463239, 0.04365363, 0.05596265, 0.07275516, 0.1269111", \
+            "0.01113211, 0.01303444, 0.01538591, 0.01982087, 0.0233366, 0.02814943, 0.03473185, 0.04372676, 0.0560106, 0.0727799, 0.126894", \
+            "0.0117057, 0.01353742, 0.0158283, 0.0201861, 0.0236587, 0.0284269, 0.03496461, 0.04391606, 0.05615876, 0.07288991, 0.1269372");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
+          values ( \
+            "0.0003237167, -0.001637546, -0.004028907, -0.008501099, -0.0120287, -0.01684882, -0.02342465, -0.03242599, -0.04471261, -0.06142984, -0.1154775", \
+            "0.0001611549, -0.001779515, -0.004156381, -0.008613517, -0.01213532, -0.01694976, -0.02352721, -0.03250967, -0.04477614, -0.06151006, -0.1155593", \
+            "2.586395e-05, -0.001897505, -0.004258568, -0.008696801, -0.01221006, -0.01701594, -0.02358623, -0.03256321, -0.04483127, -0.06155813, -0.1155856", \
+            "-0.0001185985, -0.002032564, -0.004380726, -0.008798592, -0.01229979, -0.01709404, -0.02365302, -0.03262006, -0.04487535, -0.06160032, -0.1156112", \
+            "-0.0002294497, -0.00215275, -0.004501824, -0.008911344, -0.01240402, -0.01718738, -0.02373443, -0.03268909, -0.04493125, -0.0616484, -0.1156452", \
+            "-0.0002211885, -0.002178632, -0.004552727, -0.008983568, -0.01248215, -0.01726687, -0.02381066, -0.03275865, -0.04499084, -0.06169983, -0.11568", \
+            "-0.0001331306, -0.002115412, -0.004511909, -0.008969629, -0.01248065, -0.01727568, -0.02382679, -0.03277858, -0.04501129, -0.06171953, -0.1156947", \
+            "4.100535e-05, -0.00197063, -0.004395157, -0.008890391, -0.01242176, -0.01723601, -0.02380363, -0.03276822, -0.04500911, -0.06172254, -0.1157004", \
+            "0.0003400543, -0.001706648, -0.004165746, -0.008709993, -0.01227023, -0.01711435, -0.02371063, -0.03270024, -0.04496154, -0.06169035, -0.1156856", \
+            "0.0008188765, -0.00126945, -0.003770749, -0.008377115, -0.01197569, -0.01686162, -0.02350102, -0.03253241, -0.0448307, -0.06159084, -0.115629", \
+            "0.001532336, -0.0006030732, -0.003153576, -0.007834969, -0.0114815, -0.01642148, -0.02311925, -0.03221049, -0.04456644, -0.06137903, -0.1154982");
         }
       }
     }

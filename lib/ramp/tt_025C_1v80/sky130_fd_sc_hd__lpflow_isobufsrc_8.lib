@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.0236425, 0.02345722, 0.02324708, 0.022967, 0.02267984, 0.02256518, 0.02266315, 0.02293448, 0.02346328, 0.02437583, 0.0258156");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.04209849, 0.04181399, 0.04155082, 0.0412801, 0.04108351, 0.04106206, 0.04121183, 0.04153351, 0.04210638, 0.04304538, 0.04447322");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.009879987, -0.009879964, -0.009879936, -0.00987993, -0.009879922, -0.009879917, -0.009879909, -0.009879689, -0.009879339, -0.009879062, -0.009878891");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.009879886, 0.009879952, 0.009879969, 0.009879994, 0.009880002, 0.009880013, 0.009880024, 0.009880235, 0.009880609, 0.0098809, 0.009881093");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
             "0.0890849, 0.09455283, 0.1023802, 0.1175, 0.1291083, 0.1442681, 0.1637791, 0.188713, 0.2205761, 0.2615948, 0.3856883", \
             "0.1118375, 0.11835, 0.1276728, 0.1456583, 0.1594368, 0.1773842, 0.2003922, 0.2295934, 0.2665369, 0.3134803, 0.4522167", \
             "0.1402178, 0.1479456, 0.1590208, 0.1803841, 0.196724, 0.21796, 0.2451019, 0.2793989, 0.322491, 0.3766825, 0.5334542");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "0.07959852, 0.08327759, 0.08913807, 0.1024927, 0.1145827, 0.132778, 0.1601827, 0.2015347, 0.2640525, 0.3587146, 0.7197396", \
+            "0.079413, 0.08308871, 0.08894525, 0.1022943, 0.1143835, 0.1325813, 0.1599915, 0.2013484, 0.2638694, 0.358533, 0.7195283", \
+            "0.07919348, 0.08285959, 0.0887011, 0.1020215, 0.1140958, 0.1322862, 0.1597007, 0.2010709, 0.2636075, 0.3582835, 0.7192936", \
+            "0.07878403, 0.08242159, 0.08822484, 0.1014842, 0.1135287, 0.131704, 0.1591288, 0.2005346, 0.2631229, 0.3578549, 0.7189834", \
+            "0.07821399, 0.08182586, 0.08759581, 0.100801, 0.1128157, 0.1309701, 0.1583963, 0.1998348, 0.2624816, 0.3572829, 0.7185173", \
+            "0.07784467, 0.08143675, 0.08717921, 0.1003341, 0.1123149, 0.1304354, 0.1578379, 0.199277, 0.2619559, 0.3568174, 0.7181914", \
+            "0.07782294, 0.08140719, 0.08713806, 0.1002703, 0.1122345, 0.1303358, 0.1577204, 0.1991493, 0.2618323, 0.3567141, 0.7181569", \
+            "0.07798053, 0.08155852, 0.08727974, 0.1003919, 0.1123406, 0.1304232, 0.157788, 0.1992016, 0.2618809, 0.3567748, 0.718278", \
+            "0.07839782, 0.08197085, 0.08768409, 0.1007791, 0.1127138, 0.1307783, 0.1581226, 0.199517, 0.2621858, 0.3570839, 0.7186382", \
+            "0.07919861, 0.082768, 0.08847508, 0.1015558, 0.1134783, 0.1315263, 0.1588503, 0.2002237, 0.2628765, 0.3577707, 0.7193638", \
+            "0.08052662, 0.08409352, 0.08979622, 0.1028661, 0.1147787, 0.1328126, 0.1601183, 0.2014707, 0.2641039, 0.3589878, 0.7206046");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "0.07129391, 0.06808666, 0.06283722, 0.05052942, 0.03912486, 0.02167236, -0.004995261, -0.04566728, -0.1075828, -0.2017686, -0.5620821", \
+            "0.0710312, 0.06781856, 0.06256634, 0.05025712, 0.038852, 0.02139934, -0.005268182, -0.04594242, -0.1078728, -0.202043, -0.5623195", \
+            "0.07075933, 0.06753959, 0.06228324, 0.04997235, 0.03856806, 0.02111733, -0.005547342, -0.04621846, -0.1081448, -0.2023166, -0.5625928", \
+            "0.0703978, 0.06716547, 0.06190101, 0.04958709, 0.03818662, 0.02074441, -0.005907474, -0.04656378, -0.1084765, -0.2026344, -0.5628966", \
+            "0.06986444, 0.06661742, 0.06134234, 0.04902912, 0.03764196, 0.02022634, -0.00638623, -0.04699502, -0.1088597, -0.2029735, -0.5631694", \
+            "0.06944145, 0.06616166, 0.06085729, 0.0485169, 0.03712959, 0.01973312, -0.006836896, -0.04738242, -0.1091739, -0.2032136, -0.5632931", \
+            "0.06948669, 0.06618099, 0.06084716, 0.04847045, 0.03706689, 0.01966265, -0.006901967, -0.04742729, -0.1091868, -0.2031901, -0.5632046", \
+            "0.06979775, 0.06646124, 0.0610899, 0.04865939, 0.03722859, 0.01980232, -0.006771858, -0.04729051, -0.1090281, -0.2029999, -0.5629508", \
+            "0.07047538, 0.06710425, 0.06168739, 0.04918537, 0.03771454, 0.02025044, -0.006351115, -0.04688008, -0.1086093, -0.2025585, -0.5624502", \
+            "0.07165962, 0.06824989, 0.06278082, 0.05019079, 0.03866525, 0.02114699, -0.005502135, -0.04606227, -0.1078018, -0.2017414, -0.5615857", \
+            "0.07348644, 0.07003534, 0.06450921, 0.05181818, 0.04022613, 0.02263717, -0.004079047, -0.04469279, -0.1064642, -0.2004127, -0.560229");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "0.06138618, 0.06533677, 0.07149431, 0.08515898, 0.09733435, 0.115546, 0.1429109, 0.1842014, 0.2466227, 0.3412013, 0.7022074", \
+            "0.05945545, 0.06329521, 0.06938279, 0.08313192, 0.09547568, 0.1139398, 0.1416038, 0.1831828, 0.2458857, 0.3406818, 0.7019199", \
+            "0.05859229, 0.06231606, 0.06825844, 0.081817, 0.09410151, 0.1125804, 0.1403527, 0.1821153, 0.2450397, 0.340039, 0.7015261", \
+            "0.05816954, 0.06178894, 0.06758781, 0.08089548, 0.09302191, 0.1113557, 0.139047, 0.1808359, 0.2438905, 0.3390936, 0.700986", \
+            "0.05831087, 0.06183543, 0.06749947, 0.08055571, 0.09250124, 0.1106205, 0.1380859, 0.1796886, 0.2426586, 0.3379143, 0.7001673", \
+            "0.05928092, 0.06271787, 0.06825387, 0.08106024, 0.09281712, 0.1107004, 0.1378858, 0.1791795, 0.2418514, 0.3368955, 0.6991479", \
+            "0.06028366, 0.06367043, 0.06913583, 0.08180531, 0.09345737, 0.1112067, 0.1382285, 0.1793328, 0.2417986, 0.3366409, 0.6986598", \
+            "0.06180504, 0.06513191, 0.07051461, 0.08303044, 0.09456695, 0.1121681, 0.1390068, 0.1798949, 0.2421186, 0.336708, 0.6983171", \
+            "0.06409376, 0.06734247, 0.07262062, 0.08494997, 0.09635078, 0.1137806, 0.1404068, 0.1810402, 0.2429722, 0.3372467, 0.6982564", \
+            "0.06750055, 0.0706417, 0.07577909, 0.08786737, 0.09910067, 0.116324, 0.142698, 0.1830277, 0.244605, 0.338486, 0.6986824", \
+            "0.07238938, 0.07538528, 0.08033186, 0.0921008, 0.1031204, 0.1200905, 0.146164, 0.1861364, 0.2472936, 0.3406956, 0.6998465");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          values ( \
+            "-0.009715073, -0.01281191, -0.01796717, -0.03028205, -0.04177678, -0.05938826, -0.08626936, -0.1271879, -0.189363, -0.2837811, -0.6443692", \
+            "-0.01099091, -0.01398424, -0.0189479, -0.03087723, -0.04213136, -0.05949886, -0.08615382, -0.126884, -0.1889227, -0.2832374, -0.6438532", \
+            "-0.01221965, -0.01521659, -0.02013801, -0.03187995, -0.04295653, -0.06011262, -0.0865573, -0.1270909, -0.188963, -0.2831435, -0.6435819", \
+            "-0.01349956, -0.01657482, -0.02156426, -0.03329879, -0.04428048, -0.06125949, -0.08746697, -0.1277552, -0.1894034, -0.2833927, -0.6435649", \
+            "-0.01437544, -0.01760059, -0.02277638, -0.0347503, -0.04580586, -0.06276833, -0.08884396, -0.1289049, -0.1902871, -0.2840271, -0.6438159", \
+            "-0.014177, -0.01759456, -0.02303866, -0.0354737, -0.04680588, -0.06401179, -0.09022611, -0.1302737, -0.191502, -0.2850072, -0.6443329", \
+            "-0.01339857, -0.01692398, -0.02252311, -0.03524999, -0.04678699, -0.06421892, -0.09064115, -0.1308293, -0.1921005, -0.2855599, -0.6446774", \
+            "-0.01196831, -0.01560833, -0.02137324, -0.03441944, -0.04619138, -0.06390334, -0.09062186, -0.1310697, -0.1925099, -0.2860265, -0.6450314", \
+            "-0.009625601, -0.01339175, -0.01934041, -0.03274342, -0.04478313, -0.06282678, -0.08992565, -0.1307589, -0.1925227, -0.286246, -0.6453238", \
+            "-0.006004036, -0.009910796, -0.01606615, -0.02987535, -0.04222447, -0.06065756, -0.08822011, -0.1295631, -0.1918218, -0.2859474, -0.645407", \
+            "-0.0007466866, -0.004805551, -0.01118726, -0.02545006, -0.0381505, -0.05703351, -0.08514278, -0.1271111, -0.1900287, -0.2847687, -0.6450385");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -196,6 +206,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__ramp") {
             "0.04544885, 0.05188937, 0.06039074, 0.07727721, 0.09228295, 0.1156625, 0.1530709, 0.2135476, 0.3105808, 0.4646007, 1.0778", \
             "0.05371082, 0.06073374, 0.06983479, 0.08691388, 0.101476, 0.1239525, 0.1599701, 0.2187635, 0.3144658, 0.4669438, 1.078406", \
             "0.06348677, 0.07117015, 0.08108102, 0.098935, 0.1133105, 0.1349259, 0.1693614, 0.2259628, 0.3192472, 0.4702314, 1.079681");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          values ( \
+            "0.01718442, 0.02034273, 0.02556933, 0.03778702, 0.04903072, 0.06617066, 0.09236836, 0.1325313, 0.1942323, 0.289168, 0.6602888", \
+            "0.01708543, 0.02024317, 0.02546909, 0.03768642, 0.04893269, 0.06607743, 0.09227985, 0.1324438, 0.1941495, 0.2890707, 0.6601779", \
+            "0.01697191, 0.02012898, 0.0253518, 0.03755814, 0.04879974, 0.0659456, 0.09215363, 0.1323238, 0.1940329, 0.2889551, 0.6600588", \
+            "0.01681792, 0.01997018, 0.02517759, 0.03734499, 0.04856694, 0.06570547, 0.09192225, 0.1321101, 0.1938377, 0.2887734, 0.6598901", \
+            "0.01663756, 0.01974909, 0.02490412, 0.03699994, 0.04819285, 0.06532078, 0.0915514, 0.1317733, 0.1935424, 0.2885155, 0.6596763", \
+            "0.01655331, 0.01960497, 0.0246936, 0.0367049, 0.04785969, 0.06496286, 0.09119057, 0.1314342, 0.1932427, 0.2882611, 0.6594946", \
+            "0.01658814, 0.01960809, 0.02466094, 0.03662417, 0.04775473, 0.06483821, 0.09105535, 0.1313007, 0.1931229, 0.2881621, 0.6594378", \
+            "0.01669884, 0.01968512, 0.0247006, 0.03661225, 0.04771557, 0.06477503, 0.09097569, 0.1312161, 0.1930458, 0.2881021, 0.6594189", \
+            "0.01691477, 0.01986275, 0.02483749, 0.03669248, 0.04776482, 0.06479533, 0.09097329, 0.1312017, 0.1930322, 0.2881009, 0.659457", \
+            "0.01727991, 0.02018147, 0.02511016, 0.03690201, 0.047939, 0.06493518, 0.09108377, 0.1312923, 0.193116, 0.2881909, 0.6595823", \
+            "0.01784225, 0.02068571, 0.02556135, 0.03728336, 0.04828087, 0.06523764, 0.09135058, 0.1315316, 0.1933401, 0.2884136, 0.6598322");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          values ( \
+            "0.02017908, 0.01749602, 0.01297299, 0.001958101, -0.008587333, -0.02507693, -0.05072539, -0.09048771, -0.1518993, -0.2466146, -0.6175148", \
+            "0.02009148, 0.01740746, 0.01288399, 0.001872192, -0.008668947, -0.02515479, -0.05080793, -0.09056575, -0.1519796, -0.2467018, -0.6175775", \
+            "0.01999957, 0.01731287, 0.01278361, 0.001762503, -0.008779295, -0.02526162, -0.05091167, -0.09066356, -0.1520754, -0.2467975, -0.6176721", \
+            "0.01988458, 0.01719006, 0.01264127, 0.001582773, -0.008971033, -0.02545227, -0.05109157, -0.09082701, -0.1522254, -0.2469377, -0.6178046", \
+            "0.01974251, 0.01701412, 0.01241194, 0.001275516, -0.009303432, -0.0257844, -0.0513986, -0.09109392, -0.1524517, -0.2471303, -0.6179557", \
+            "0.01962718, 0.01682476, 0.01213893, 0.0009025836, -0.009709982, -0.02619651, -0.05178336, -0.09142528, -0.1527201, -0.2473399, -0.6180829", \
+            "0.01966668, 0.01681628, 0.01207951, 0.0007797887, -0.009859869, -0.02636196, -0.05194755, -0.09157114, -0.1528368, -0.2474248, -0.6181173", \
+            "0.01979639, 0.01689198, 0.0120993, 0.0007291987, -0.009943506, -0.02646942, -0.05206352, -0.09167759, -0.1529196, -0.2474776, -0.6181164", \
+            "0.02005082, 0.01708273, 0.01222591, 0.0007757834, -0.009936314, -0.0264945, -0.05210729, -0.091722, -0.1529478, -0.247479, -0.618062", \
+            "0.02047868, 0.01743386, 0.0125011, 0.000958235, -0.009800361, -0.02639946, -0.05204142, -0.09166808, -0.1528873, -0.2473975, -0.6179257", \
+            "0.02112638, 0.0179912, 0.01296894, 0.001318991, -0.009493093, -0.02614106, -0.05182203, -0.09147202, -0.1526958, -0.2471937, -0.6176734");
         }
       }
     }

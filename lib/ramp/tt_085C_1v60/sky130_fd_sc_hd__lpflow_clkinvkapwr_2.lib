@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -196,6 +206,41 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__ramp") {
             "0.1006461, 0.1234531, 0.1499109, 0.193103, 0.2231895, 0.2606971, 0.307596, 0.3671615, 0.4627761, 0.626433, 1.324577", \
             "0.1246286, 0.1516698, 0.1831411, 0.2344164, 0.2699176, 0.3138709, 0.3683488, 0.4362552, 0.5241464, 0.6705701, 1.327267", \
             "0.1542132, 0.1860566, 0.223327, 0.2841281, 0.3260893, 0.3777709, 0.4413639, 0.5199246, 0.6177418, 0.7490456, 1.353444");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          values ( \
+            "0.01302731, 0.01584783, 0.01990962, 0.02868272, 0.03644391, 0.0479877, 0.06518438, 0.09081743, 0.1290396, 0.1860088, 0.3978382", \
+            "0.01268537, 0.01549055, 0.01961388, 0.02848886, 0.03629799, 0.04788076, 0.06510556, 0.09075983, 0.1289967, 0.1860138, 0.3978899", \
+            "0.01252118, 0.0152592, 0.01936764, 0.02828578, 0.03613147, 0.04775187, 0.06500966, 0.09068967, 0.1289472, 0.1859778, 0.3978788", \
+            "0.01245025, 0.01510605, 0.01915276, 0.02805039, 0.03591429, 0.04756695, 0.06486227, 0.09057785, 0.128865, 0.1859191, 0.3978486", \
+            "0.01250937, 0.015085, 0.01904941, 0.02785904, 0.03569914, 0.04735147, 0.06466737, 0.09041567, 0.1287381, 0.1858242, 0.3977993", \
+            "0.01278212, 0.01527536, 0.01914904, 0.02783164, 0.03560564, 0.04720477, 0.06449171, 0.09023817, 0.1285792, 0.1856938, 0.3977247", \
+            "0.01305988, 0.01550406, 0.01932435, 0.0279287, 0.03565636, 0.04720878, 0.06445555, 0.09017556, 0.1285065, 0.1856242, 0.397678", \
+            "0.01348062, 0.01586663, 0.01962516, 0.02813899, 0.03581155, 0.0473052, 0.06449468, 0.09016681, 0.1284663, 0.1855703, 0.3976311", \
+            "0.01411268, 0.01642632, 0.02010931, 0.02851385, 0.03611915, 0.0475392, 0.06465245, 0.09025249, 0.1284931, 0.1855579, 0.3975945", \
+            "0.0150491, 0.0172716, 0.02085947, 0.02912833, 0.03665025, 0.04797771, 0.06499215, 0.09049253, 0.1286413, 0.1856322, 0.397591", \
+            "0.0163806, 0.01849231, 0.0219621, 0.03006339, 0.03748314, 0.0486966, 0.06558712, 0.09095814, 0.1289795, 0.1858557, 0.3976599");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          values ( \
+            "-0.003043233, -0.00522216, -0.008848173, -0.01727799, -0.02492077, -0.03637683, -0.05351023, -0.0790961, -0.1172807, -0.1742635, -0.3860431", \
+            "-0.003716278, -0.005852147, -0.00936306, -0.01761624, -0.02517603, -0.03656314, -0.05364178, -0.07919001, -0.1173504, -0.1743133, -0.3861287", \
+            "-0.004113148, -0.006309043, -0.009817007, -0.01798031, -0.02547191, -0.03679082, -0.05381024, -0.07931049, -0.1174374, -0.1743752, -0.38616", \
+            "-0.004374087, -0.006673806, -0.01025745, -0.01842682, -0.02587437, -0.03712811, -0.05407562, -0.07950929, -0.1175819, -0.1744787, -0.3862133", \
+            "-0.004454321, -0.006861237, -0.0105607, -0.01884821, -0.02631715, -0.03755204, -0.05444693, -0.07981156, -0.1178135, -0.1746497, -0.3863007", \
+            "-0.00429337, -0.006803181, -0.01062131, -0.0190815, -0.02663764, -0.03793423, -0.05484761, -0.08018664, -0.1181334, -0.1749037, -0.3864403", \
+            "-0.00406899, -0.006636987, -0.01052023, -0.01907846, -0.02669394, -0.03804916, -0.05500819, -0.08036882, -0.1183113, -0.1750592, -0.3865357", \
+            "-0.003699188, -0.006334489, -0.01029134, -0.01895829, -0.02664047, -0.03806711, -0.05509367, -0.08050451, -0.1184702, -0.1752149, -0.3866441", \
+            "-0.003114264, -0.005831812, -0.009877734, -0.01867405, -0.02643477, -0.03794705, -0.0550616, -0.08055208, -0.118575, -0.1753465, -0.3867587", \
+            "-0.002218003, -0.005036971, -0.009193848, -0.01815102, -0.02600873, -0.03762636, -0.05485152, -0.0804515, -0.1185699, -0.1754088, -0.3868599", \
+            "-0.0009167229, -0.003855368, -0.00814692, -0.01730264, -0.02528083, -0.03702925, -0.05439193, -0.08013161, -0.1183836, -0.1753356, -0.3869084");
         }
       }
     }

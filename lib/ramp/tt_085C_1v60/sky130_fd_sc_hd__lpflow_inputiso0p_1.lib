@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.002071835, -0.002072032, -0.002072095, -0.002072133, -0.002072155, -0.002072166, -0.002072169, -0.00207217, -0.002072173, -0.002072174, -0.00207218");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.002082396, 0.002073483, 0.002072619, 0.002072431, 0.002072416, 0.002072448, 0.00207247, 0.002072492, 0.002072513, 0.002072532, 0.002072533");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001947898, 0.00185982, 0.001771733, 0.001670938, 0.001582517, 0.001542522, 0.001552731, 0.001592044, 0.001671451, 0.001807388, 0.002017157");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.005052584, 0.004889411, 0.004778655, 0.004692085, 0.0046405, 0.004634503, 0.004655181, 0.00469823, 0.004772954, 0.004893131, 0.005073523");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
             "0.02949753, 0.03940084, 0.05119448, 0.07335913, 0.0913982, 0.1170767, 0.1540563, 0.2076509, 0.2852849, 0.3971033, 0.7853335", \
             "0.02965709, 0.03956273, 0.05135352, 0.07350134, 0.09153039, 0.1171814, 0.1541422, 0.2077124, 0.2853144, 0.3970985, 0.7853485", \
             "0.02994148, 0.03983995, 0.05161423, 0.07372519, 0.09172677, 0.1173508, 0.1542675, 0.207804, 0.2853695, 0.3971352, 0.7853346");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.007005656, 0.009090174, 0.01185924, 0.01734574, 0.02186106, 0.02823178, 0.0372412, 0.05000577, 0.06811235, 0.09383659, 0.1821114", \
+            "0.006960137, 0.009043997, 0.01181262, 0.0173012, 0.02181876, 0.0281918, 0.03720278, 0.04996786, 0.06807234, 0.09376862, 0.182061", \
+            "0.006906942, 0.008989432, 0.01175489, 0.01724073, 0.02175953, 0.0281348, 0.03714871, 0.04991577, 0.06802199, 0.09371863, 0.1820052", \
+            "0.00682847, 0.008901934, 0.01165715, 0.01713485, 0.02165384, 0.02803337, 0.03705393, 0.04982741, 0.06793949, 0.09363964, 0.1819276", \
+            "0.006715629, 0.008774848, 0.01151858, 0.01698746, 0.02150678, 0.02789093, 0.03692016, 0.04970448, 0.06782665, 0.09353516, 0.1818318", \
+            "0.00661585, 0.008655863, 0.01138351, 0.01683715, 0.02135296, 0.02773857, 0.03677422, 0.04956932, 0.06770406, 0.09342519, 0.1817411", \
+            "0.006582425, 0.008610243, 0.01132803, 0.01677165, 0.02128407, 0.02766858, 0.03670599, 0.04950552, 0.06764647, 0.09337442, 0.1817022", \
+            "0.006569558, 0.008584181, 0.0112912, 0.01672325, 0.02123101, 0.02761287, 0.0366504, 0.04945283, 0.06759911, 0.09333363, 0.1816743", \
+            "0.006585422, 0.008585812, 0.01128095, 0.01669967, 0.02120142, 0.02757886, 0.03661446, 0.04941807, 0.06756833, 0.09330882, 0.1816632", \
+            "0.00664364, 0.008628667, 0.01131067, 0.01671412, 0.0212085, 0.02757969, 0.03661114, 0.0494136, 0.06756593, 0.09331111, 0.1816787", \
+            "0.006762155, 0.008730755, 0.01139856, 0.01678498, 0.02127079, 0.02763416, 0.03665937, 0.04945812, 0.06760999, 0.09335794, 0.1817369");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.009311052, 0.007491318, 0.004990288, -0.0001738724, -0.004539687, -0.01079032, -0.01970404, -0.03239671, -0.05044951, -0.0761388, -0.1643639", \
+            "0.009210284, 0.007390442, 0.004890455, -0.0002713466, -0.004637246, -0.01088566, -0.01979992, -0.03249404, -0.0505483, -0.0762027, -0.1644405", \
+            "0.009120585, 0.007298667, 0.004797343, -0.0003637785, -0.004729004, -0.01097582, -0.01988916, -0.0325831, -0.05063802, -0.07629656, -0.1645381", \
+            "0.009025613, 0.00719903, 0.004692164, -0.0004724503, -0.004837098, -0.01108152, -0.01999248, -0.03268435, -0.0507379, -0.07639706, -0.1646383", \
+            "0.008943336, 0.007104317, 0.004583952, -0.0005911123, -0.004955853, -0.01119628, -0.02010107, -0.0327864, -0.05083426, -0.07648961, -0.1647265", \
+            "0.008874763, 0.007009288, 0.004469001, -0.0007190632, -0.005083001, -0.01131659, -0.02021002, -0.03288196, -0.05091682, -0.07656139, -0.164783", \
+            "0.008870681, 0.006986553, 0.004432911, -0.0007657606, -0.005131522, -0.01136359, -0.02025239, -0.03291751, -0.0509448, -0.07658239, -0.1647935", \
+            "0.008900321, 0.00699516, 0.004426188, -0.0007862952, -0.005156096, -0.01138906, -0.02027536, -0.03293518, -0.05095554, -0.07658604, -0.1647857", \
+            "0.008974525, 0.007045322, 0.004458644, -0.0007710883, -0.005147252, -0.0113836, -0.02026987, -0.03292636, -0.05094094, -0.07656463, -0.164752", \
+            "0.009110371, 0.00715306, 0.004545701, -0.0007050433, -0.005089853, -0.01133234, -0.02022139, -0.03287699, -0.05088764, -0.07650545, -0.1646802", \
+            "0.009324884, 0.007335178, 0.004704017, -0.000571378, -0.004967077, -0.01121827, -0.02011291, -0.03277051, -0.05077964, -0.07639329, -0.1645565");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.01436778, 0.01643299, 0.01918417, 0.02466358, 0.02918972, 0.03557536, 0.04460682, 0.05739368, 0.07551923, 0.101238, 0.1895265", \
+            "0.01420335, 0.01626815, 0.01901918, 0.02449815, 0.02902289, 0.03540935, 0.04443969, 0.05722485, 0.07534882, 0.1010667, 0.1893801", \
+            "0.01408452, 0.01614916, 0.01890004, 0.02437881, 0.02890295, 0.03528959, 0.04431988, 0.05710469, 0.07522783, 0.100941, 0.1892483", \
+            "0.01397283, 0.01603752, 0.01878817, 0.02426637, 0.02878997, 0.03517661, 0.04420685, 0.05699189, 0.07511517, 0.1008274, 0.1891336", \
+            "0.01386312, 0.01592786, 0.01867785, 0.02415478, 0.02867764, 0.03506416, 0.04409477, 0.05688056, 0.07500481, 0.1007176, 0.1890261", \
+            "0.01378673, 0.01584656, 0.01859121, 0.0240621, 0.02858326, 0.03497004, 0.04400285, 0.05679208, 0.07492019, 0.100636, 0.1889476", \
+            "0.01377222, 0.01582722, 0.01856776, 0.02403457, 0.02855464, 0.03494168, 0.04397597, 0.05676782, 0.07489877, 0.1006171, 0.1889316", \
+            "0.0137836, 0.01583307, 0.01856883, 0.02403076, 0.0285494, 0.0349364, 0.04397213, 0.05676657, 0.07490082, 0.1006224, 0.1889435", \
+            "0.01383049, 0.01587328, 0.01860347, 0.02405978, 0.02857662, 0.03496328, 0.04400028, 0.05679739, 0.07493504, 0.1006602, 0.1889872", \
+            "0.01392828, 0.01596329, 0.01868715, 0.0241371, 0.02865185, 0.03503777, 0.04407577, 0.05687538, 0.07501661, 0.1007456, 0.1890792", \
+            "0.01409389, 0.01612043, 0.01883753, 0.0242806, 0.02879288, 0.03517766, 0.04421615, 0.0570179, 0.0751625, 0.1008954, 0.189236");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
+          values ( \
+            "0.00882839, 0.00702395, 0.004532675, -0.0006275118, -0.00499733, -0.01124952, -0.02016968, -0.03286951, -0.0509295, -0.07657246, -0.1648568", \
+            "0.008747866, 0.006942573, 0.004451192, -0.0007087527, -0.005078686, -0.01133126, -0.0202517, -0.03295264, -0.05101475, -0.07668219, -0.1649356", \
+            "0.008625373, 0.006818371, 0.004325977, -0.0008344443, -0.005204601, -0.01145738, -0.02037825, -0.0330801, -0.05114254, -0.07681227, -0.1650658", \
+            "0.008441106, 0.006631716, 0.004137695, -0.001023573, -0.005393398, -0.0116456, -0.02056581, -0.03326663, -0.05132834, -0.07699644, -0.1652465", \
+            "0.008252852, 0.006439329, 0.003942002, -0.001220844, -0.005590004, -0.01184093, -0.02075982, -0.03345973, -0.05152081, -0.07718816, -0.1654421", \
+            "0.008110026, 0.006291806, 0.003790305, -0.001374843, -0.005743322, -0.01199259, -0.02090939, -0.03360742, -0.05166703, -0.07733322, -0.1655855", \
+            "0.008070586, 0.006249605, 0.003745296, -0.001421651, -0.005789913, -0.01203821, -0.02095363, -0.0336503, -0.05170884, -0.0773742, -0.1656258", \
+            "0.008062926, 0.006238384, 0.003730643, -0.001438548, -0.005806504, -0.01205353, -0.02096732, -0.03366218, -0.05171912, -0.07738329, -0.1656337", \
+            "0.008097325, 0.006268075, 0.003756068, -0.001415772, -0.005783363, -0.01202897, -0.02094048, -0.03363301, -0.05168776, -0.07735029, -0.1655986", \
+            "0.008190061, 0.006354623, 0.003837373, -0.001337665, -0.005704811, -0.01194858, -0.02085737, -0.03354681, -0.05159875, -0.07725892, -0.1655042", \
+            "0.008359432, 0.006516216, 0.003992808, -0.00118592, -0.005552568, -0.01179418, -0.02069972, -0.03338546, -0.05143389, -0.07709095, -0.1653321");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.0005525268, -0.0005522354, -0.0005521477, -0.000552103, -0.000552079, -0.0005520657, -0.0005520607, -0.0005520563, -0.0005520525, -0.0005520484, -0.0005520437");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.0005516657, 0.0005519069, 0.0005519799, 0.00055202, 0.0005520431, 0.0005520566, 0.0005520616, 0.0005520663, 0.0005520705, 0.0005520748, 0.0005520798");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.001106837, -0.001155001, -0.001180023, -0.001195922, -0.00120594, -0.001212662, -0.001215335, -0.001217632, -0.001219663, -0.001221478, -0.001223086");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.001166009, 0.001176509, 0.001188002, 0.001198711, 0.001207019, 0.00121316, 0.001215693, 0.001217898, 0.001219872, 0.001221652, 0.001223227");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
             "0.05732112, 0.06971278, 0.08357136, 0.1077044, 0.1261817, 0.1512264, 0.1860119, 0.2354968, 0.307108, 0.4115823, 0.7845297", \
             "0.06259106, 0.0753769, 0.08955192, 0.1139763, 0.1325152, 0.1576988, 0.1926272, 0.2421363, 0.3131039, 0.4164063, 0.7862681", \
             "0.06933619, 0.08255589, 0.09707353, 0.1218113, 0.1404234, 0.1655443, 0.2001951, 0.2491055, 0.3196171, 0.4225631, 0.789925");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.006368929, 0.008491851, 0.01125295, 0.01666756, 0.0211174, 0.02739899, 0.03628498, 0.04887409, 0.06671965, 0.09204105, 0.1788765", \
+            "0.006351184, 0.008468996, 0.01122972, 0.01665067, 0.0211046, 0.02738904, 0.03627698, 0.04886596, 0.06671206, 0.0920211, 0.1788582", \
+            "0.006298592, 0.008400351, 0.01115289, 0.01657792, 0.02103898, 0.0273318, 0.03622718, 0.04882174, 0.06667156, 0.09198348, 0.178824", \
+            "0.006180411, 0.008260748, 0.01100314, 0.01643183, 0.02090255, 0.02720886, 0.03611881, 0.04872653, 0.06658652, 0.09190559, 0.178752", \
+            "0.006046823, 0.008104141, 0.01083192, 0.01625368, 0.02072771, 0.0270429, 0.03596619, 0.04858925, 0.06646402, 0.09179555, 0.1786593", \
+            "0.005943374, 0.007975765, 0.01068513, 0.01609109, 0.02056158, 0.026878, 0.03580797, 0.04844253, 0.06633141, 0.09167727, 0.1785637", \
+            "0.005921909, 0.007940827, 0.01063956, 0.01603484, 0.02050143, 0.02681592, 0.03574648, 0.04838426, 0.06627874, 0.09163155, 0.1785309", \
+            "0.005935868, 0.007940909, 0.01062827, 0.01601138, 0.0204729, 0.02678393, 0.0357133, 0.04835247, 0.06625085, 0.09160945, 0.1785222", \
+            "0.005999329, 0.007989816, 0.01066484, 0.01603403, 0.02048922, 0.02679527, 0.03572171, 0.04836049, 0.0662611, 0.09162412, 0.1785493", \
+            "0.006131535, 0.008106575, 0.01076814, 0.01612152, 0.02056906, 0.02686852, 0.03579018, 0.0484266, 0.06632758, 0.09169349, 0.1786294", \
+            "0.006352243, 0.008310936, 0.01095809, 0.01629393, 0.02073259, 0.02702394, 0.03593899, 0.048571, 0.06647025, 0.09183719, 0.1787813");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.008857928, 0.00724026, 0.004750566, -0.000378659, -0.004690576, -0.01084922, -0.01963189, -0.03213725, -0.04991992, -0.07518217, -0.1619747", \
+            "0.008773156, 0.00712591, 0.004631714, -0.0004979121, -0.004809964, -0.01096834, -0.01975156, -0.03225769, -0.05004059, -0.07530316, -0.1620764", \
+            "0.008713093, 0.007034297, 0.004534423, -0.0005968621, -0.004909341, -0.01106792, -0.01985097, -0.03235709, -0.05014045, -0.07540379, -0.1621817", \
+            "0.008675063, 0.006954029, 0.004446026, -0.0006893389, -0.005003284, -0.01116249, -0.01994535, -0.03245071, -0.05023315, -0.07549589, -0.1622705", \
+            "0.008677618, 0.006901551, 0.004380806, -0.0007638716, -0.005081432, -0.01124222, -0.02002443, -0.03252752, -0.05030691, -0.0755666, -0.1623384", \
+            "0.008719133, 0.006876402, 0.004334207, -0.0008276066, -0.005150858, -0.01131337, -0.02009297, -0.03259004, -0.05036168, -0.07561342, -0.1623731", \
+            "0.008760096, 0.006880416, 0.004323514, -0.0008500505, -0.005177054, -0.01134076, -0.02011869, -0.03261166, -0.05037773, -0.07562349, -0.1623731", \
+            "0.008838968, 0.006922391, 0.004347675, -0.0008419498, -0.005175098, -0.01134246, -0.02012097, -0.03261161, -0.05037323, -0.07561353, -0.1623529", \
+            "0.008959825, 0.007008812, 0.00441423, -0.0007947248, -0.005135958, -0.01130912, -0.02009037, -0.03258054, -0.05033904, -0.07557459, -0.1623038", \
+            "0.009141119, 0.007156566, 0.004539556, -0.000692287, -0.005043683, -0.01122494, -0.02001138, -0.03250337, -0.05026059, -0.07549263, -0.1622124", \
+            "0.009402696, 0.007382826, 0.004740174, -0.0005182189, -0.004881722, -0.01107327, -0.0198673, -0.03236358, -0.05012175, -0.07535199, -0.1620641");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.00685232, 0.008968885, 0.01173116, 0.01715655, 0.02161513, 0.02790667, 0.03680312, 0.0494022, 0.06725896, 0.0925905, 0.1794428", \
+            "0.006805177, 0.008918694, 0.01168023, 0.01710931, 0.0215704, 0.02786354, 0.03676095, 0.04935948, 0.06721486, 0.0925334, 0.1793878", \
+            "0.006755259, 0.008856371, 0.01160976, 0.0170393, 0.02150511, 0.02780417, 0.03670704, 0.04930974, 0.06716787, 0.09248818, 0.1793425", \
+            "0.006654611, 0.008735406, 0.0114781, 0.01690896, 0.02138231, 0.02769283, 0.03660843, 0.04922282, 0.06709043, 0.09241703, 0.1792772", \
+            "0.006538035, 0.008597789, 0.01132722, 0.0167516, 0.02122796, 0.02754645, 0.03647422, 0.04910275, 0.06698379, 0.09232204, 0.1791998", \
+            "0.006447668, 0.008483795, 0.01119602, 0.01660554, 0.0210784, 0.02739793, 0.03633184, 0.04897111, 0.06686547, 0.09221721, 0.1791152", \
+            "0.006427548, 0.008450603, 0.01115264, 0.01655195, 0.021021, 0.02733854, 0.03627289, 0.04891517, 0.06681486, 0.09217319, 0.1790841", \
+            "0.006438059, 0.008447474, 0.01113846, 0.01652596, 0.02099003, 0.02730405, 0.03623706, 0.04888055, 0.06678396, 0.0921479, 0.1790715", \
+            "0.006492914, 0.008487893, 0.01116674, 0.01654062, 0.02099844, 0.02730744, 0.03623731, 0.04888018, 0.06678557, 0.0921538, 0.1790896", \
+            "0.006611103, 0.008590721, 0.01125624, 0.0166145, 0.02106475, 0.02736713, 0.03629205, 0.04893228, 0.0668377, 0.09220863, 0.1791552", \
+            "0.006812302, 0.008775747, 0.01142697, 0.01676787, 0.02120931, 0.02750359, 0.03642178, 0.04905733, 0.06696066, 0.09233229, 0.1792869");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
+          values ( \
+            "0.009580667, 0.008026264, 0.005552969, 0.0004359451, -0.00386991, -0.01002383, -0.01880366, -0.03130818, -0.04909056, -0.07435418, -0.1611504", \
+            "0.009497623, 0.00791183, 0.005433139, 0.000314648, -0.003991962, -0.0101462, -0.01892725, -0.0314331, -0.04921657, -0.07447993, -0.161255", \
+            "0.009443736, 0.00782197, 0.005336479, 0.0002156999, -0.004091666, -0.01024638, -0.0190275, -0.03153356, -0.04931811, -0.07458288, -0.1613639", \
+            "0.009418123, 0.007743396, 0.005248006, 0.0001231115, -0.004185743, -0.01034119, -0.01912233, -0.0316279, -0.04941187, -0.07467672, -0.1614553", \
+            "0.009431914, 0.007684892, 0.005174651, 4.154392e-05, -0.004270241, -0.0104268, -0.01920717, -0.03171079, -0.0494924, -0.07475502, -0.1615323", \
+            "0.009462315, 0.007631838, 0.005098521, -5.002655e-05, -0.004366239, -0.01052336, -0.01930044, -0.03179812, -0.04957284, -0.07482899, -0.1615975", \
+            "0.009479561, 0.00760815, 0.00506038, -9.923831e-05, -0.004418898, -0.01057692, -0.01935217, -0.03184594, -0.04961571, -0.0748669, -0.1616278", \
+            "0.009509299, 0.007602937, 0.005039517, -0.0001346148, -0.00445996, -0.01062118, -0.01939657, -0.03188775, -0.0496532, -0.07489951, -0.1616523", \
+            "0.009554777, 0.007619908, 0.00503969, -0.0001519239, -0.004484832, -0.01065128, -0.01942867, -0.03191856, -0.04968029, -0.07492167, -0.1616653", \
+            "0.009640538, 0.0076796, 0.00508058, -0.0001318077, -0.004474327, -0.01064841, -0.01943031, -0.03192113, -0.04968065, -0.07491785, -0.1616523", \
+            "0.009797196, 0.00780876, 0.005188481, -4.761318e-05, -0.004401449, -0.01058527, -0.01937421, -0.03186861, -0.04962823, -0.07486289, -0.1615892");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.00174947, 0.001697673, 0.001640545, 0.001567162, 0.001493828, 0.001457759, 0.001469502, 0.001512351, 0.001599055, 0.00174825, 0.001979666");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.006658121, 0.006522627, 0.006429188, 0.006357642, 0.00632027, 0.006329898, 0.006360792, 0.006416901, 0.006509233, 0.006653685, 0.006867009");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.002843405, -0.00297702, -0.003040695, -0.003073906, -0.003090094, -0.003098871, -0.00310201, -0.003104594, -0.003106816, -0.003108762, -0.00311045");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.003076992, 0.003080127, 0.003085081, 0.003091342, 0.003097265, 0.003102201, 0.003104382, 0.003106345, 0.003108153, 0.003109819, 0.003111322");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
             "0.1138233, 0.1300015, 0.1456234, 0.1688793, 0.1841396, 0.2023331, 0.223952, 0.2495859, 0.2799716, 0.3159904, 0.4192233", \
             "0.1410491, 0.1606638, 0.179477, 0.2072614, 0.2253653, 0.2468403, 0.2722104, 0.3021468, 0.3374519, 0.3791215, 0.4868352", \
             "0.1743918, 0.1982171, 0.2209367, 0.2542431, 0.275793, 0.3012209, 0.3311033, 0.3661687, 0.4073151, 0.4556234, 0.5795715");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.007112407, 0.008718472, 0.01055597, 0.01382552, 0.01632472, 0.01967301, 0.02416817, 0.03021533, 0.03835645, 0.04933556, 0.08407128", \
+            "0.007054343, 0.008655203, 0.01049089, 0.01376271, 0.0162646, 0.01961627, 0.02411446, 0.03016291, 0.038305, 0.04927496, 0.08401323", \
+            "0.006969125, 0.008557103, 0.0103853, 0.01365614, 0.01616145, 0.01951892, 0.02402463, 0.03008018, 0.03822944, 0.04920602, 0.08395262", \
+            "0.006826227, 0.00840045, 0.01022141, 0.01349099, 0.01600016, 0.01936481, 0.02388051, 0.02994806, 0.03810858, 0.04909563, 0.08385763", \
+            "0.006688989, 0.008248258, 0.01005912, 0.01332094, 0.01582909, 0.01919583, 0.02371718, 0.02979364, 0.03796571, 0.04896537, 0.08374847", \
+            "0.006603848, 0.008146771, 0.009945308, 0.01319452, 0.01569781, 0.0190618, 0.02358334, 0.02966343, 0.03784258, 0.04885186, 0.08365831", \
+            "0.006597835, 0.008131828, 0.009923334, 0.01316466, 0.01566429, 0.01902535, 0.02354517, 0.02962508, 0.0378058, 0.04881834, 0.0836348", \
+            "0.006628975, 0.008153675, 0.009937657, 0.01317022, 0.01566553, 0.01902276, 0.02353971, 0.0296181, 0.03779904, 0.04881359, 0.0836383", \
+            "0.006710888, 0.008225752, 0.0100016, 0.01322435, 0.01571462, 0.01906712, 0.02358005, 0.0296556, 0.03783527, 0.04885038, 0.08368121", \
+            "0.006863735, 0.008368252, 0.01013528, 0.01334713, 0.01583157, 0.01917838, 0.02368615, 0.02975751, 0.03793438, 0.04894843, 0.08378267", \
+            "0.007108884, 0.008602784, 0.01036055, 0.01356057, 0.01603854, 0.01937883, 0.02388041, 0.02994632, 0.03811892, 0.04913029, 0.08396471");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.008860745, 0.007542319, 0.005933165, 0.002910164, 0.00052418, -0.002724103, -0.007135756, -0.01311467, -0.02119809, -0.032137, -0.06682054", \
+            "0.008735833, 0.007418445, 0.005810776, 0.002789311, 0.0004039182, -0.002844901, -0.007257072, -0.01323517, -0.02132241, -0.03224959, -0.06692566", \
+            "0.008639079, 0.00731927, 0.005710895, 0.002690056, 0.0003053198, -0.002942624, -0.007354067, -0.01333208, -0.02141892, -0.03234712, -0.06702591", \
+            "0.008544416, 0.007217195, 0.005605607, 0.002585252, 0.000202421, -0.00304297, -0.007451432, -0.01342638, -0.02151076, -0.03243689, -0.06711445", \
+            "0.008433749, 0.007092383, 0.005475444, 0.002458464, 8.167502e-05, -0.003155414, -0.007554544, -0.0135202, -0.02159591, -0.03251459, -0.0671812", \
+            "0.008338209, 0.006972982, 0.005344697, 0.002327637, -4.252746e-05, -0.003268678, -0.00765377, -0.01360403, -0.02166507, -0.03257046, -0.06721524", \
+            "0.008329528, 0.006948185, 0.005309745, 0.002286521, -8.343192e-05, -0.003306654, -0.007686374, -0.01362961, -0.02168287, -0.03258084, -0.06721298", \
+            "0.008358323, 0.006959062, 0.005308168, 0.00227482, -9.730993e-05, -0.003319997, -0.007696398, -0.01363404, -0.02168028, -0.03257083, -0.06718984", \
+            "0.008437678, 0.007018371, 0.005352717, 0.002305392, -7.141115e-05, -0.003296182, -0.007671731, -0.0136057, -0.02164617, -0.03252982, -0.06713532", \
+            "0.008586439, 0.007144652, 0.005461921, 0.002396905, 1.290978e-05, -0.003216748, -0.007594196, -0.01352697, -0.02156357, -0.03244149, -0.06703392", \
+            "0.008823388, 0.007356935, 0.005655125, 0.002569292, 0.0001759274, -0.003061194, -0.007443391, -0.01337782, -0.021413, -0.03228704, -0.06686805");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.008824146, 0.01038909, 0.01218475, 0.0154068, 0.01788479, 0.02121741, 0.02570131, 0.03174006, 0.03985916, 0.05083201, 0.08557054", \
+            "0.008677992, 0.01024782, 0.01205789, 0.01530327, 0.0177952, 0.02114028, 0.02563636, 0.0316863, 0.03983304, 0.0508121, 0.0855684", \
+            "0.008596221, 0.01015212, 0.01195757, 0.01520774, 0.01770621, 0.02106036, 0.02556681, 0.0316272, 0.03978443, 0.05077112, 0.08554004", \
+            "0.00853509, 0.0100748, 0.01186756, 0.01510736, 0.01760451, 0.0209612, 0.02547391, 0.03154372, 0.03971163, 0.05070978, 0.08549776", \
+            "0.008487602, 0.01001535, 0.01179671, 0.01502082, 0.01750989, 0.02086015, 0.02536991, 0.03144116, 0.03961498, 0.05062245, 0.08543395", \
+            "0.008459324, 0.009974259, 0.01174572, 0.01495657, 0.01743732, 0.02077827, 0.0252786, 0.03134201, 0.03951149, 0.05051944, 0.08534548", \
+            "0.008466227, 0.009970216, 0.01173397, 0.01493627, 0.01741241, 0.02074837, 0.02524324, 0.03130085, 0.03946483, 0.05046865, 0.08529409", \
+            "0.008506779, 0.009994277, 0.01174587, 0.01493484, 0.01740427, 0.02073353, 0.02522161, 0.03127222, 0.0394291, 0.05042628, 0.08524402", \
+            "0.008610869, 0.01007341, 0.01180545, 0.01497204, 0.01743009, 0.02074825, 0.02522562, 0.03126589, 0.0394127, 0.05040015, 0.08520192", \
+            "0.008826618, 0.01025269, 0.01195469, 0.01508487, 0.01752361, 0.02082254, 0.0252813, 0.03130393, 0.03943418, 0.0504061, 0.08518057", \
+            "0.00920666, 0.01058505, 0.01224598, 0.01532356, 0.01773289, 0.02100145, 0.02542987, 0.03142307, 0.03952551, 0.05047162, 0.08520099");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          values ( \
+            "0.0003983979, -0.001050478, -0.00276564, -0.00590353, -0.008340877, -0.01163421, -0.01608206, -0.02208492, -0.03017839, -0.0411179, -0.0758085", \
+            "0.0002744194, -0.001160091, -0.002865462, -0.005993185, -0.008426697, -0.01171645, -0.01616127, -0.02216429, -0.03026874, -0.04120938, -0.07589702", \
+            "0.0001694166, -0.001251714, -0.002945453, -0.006059877, -0.008486392, -0.01177014, -0.01620974, -0.02220806, -0.03030959, -0.04124726, -0.07593442", \
+            "5.22241e-05, -0.001359413, -0.003042313, -0.006140693, -0.008558453, -0.01183308, -0.01626398, -0.02225507, -0.03035008, -0.04128282, -0.07596252", \
+            "-4.877672e-05, -0.001463705, -0.003144449, -0.006233865, -0.008644074, -0.01190967, -0.01633103, -0.02231249, -0.03039856, -0.04132326, -0.07599119", \
+            "-7.077595e-05, -0.001508275, -0.003203765, -0.006304239, -0.00871653, -0.01198098, -0.01639818, -0.02237321, -0.03045163, -0.04136824, -0.07602205", \
+            "-2.332059e-05, -0.001478477, -0.003189033, -0.006306596, -0.008726407, -0.0119969, -0.01641796, -0.02239456, -0.03047259, -0.04138747, -0.07603612", \
+            "8.462427e-05, -0.001391481, -0.003121318, -0.006263886, -0.008696899, -0.01197957, -0.01641095, -0.02239521, -0.03047806, -0.04139533, -0.07604409", \
+            "0.0002796091, -0.001221294, -0.002974876, -0.006150539, -0.008602794, -0.01190517, -0.01635521, -0.02235583, -0.03045177, -0.04137856, -0.07603758", \
+            "0.0005996263, -0.0009305155, -0.002712891, -0.005930351, -0.008408261, -0.01173853, -0.01621727, -0.02224548, -0.03036616, -0.04131359, -0.07600081", \
+            "0.001083563, -0.0004797771, -0.002295711, -0.005563433, -0.008073266, -0.01143951, -0.01595715, -0.02202537, -0.03018479, -0.04116749, -0.07590962");
         }
       }
     }

@@ -49,6 +49,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
     index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
   }
+  power_lut_template ("energy_11_11") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+  }
+  power_lut_template ("energy_11") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+  }
   lu_table_template ("driver_waveform_11_3") {
     variable_1 : input_net_transition;
     variable_2 : normalized_voltage;
@@ -124,6 +134,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
+      internal_power () {
+        when : "SLEEP";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.01914943, 0.01901388, 0.01885605, 0.01863735, 0.01839458, 0.0182531, 0.01828592, 0.01843917, 0.01877096, 0.01936756, 0.02032651");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.03318735, 0.03300535, 0.03282278, 0.03261375, 0.03243638, 0.03236412, 0.03243066, 0.032618, 0.03298063, 0.03359852, 0.03455749");
+        }
+      }
     }
     pin ("SLEEP") {
       direction : input;
@@ -134,6 +155,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
+      internal_power () {
+        when : "!A";
+        rise_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("-0.007715161, -0.007715143, -0.007715122, -0.007715118, -0.007715111, -0.0077151, -0.007715065, -0.007714716, -0.007714432, -0.007714294, -0.007714385");
+        }
+        fall_power ("energy_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          values ("0.007715113, 0.007715147, 0.007715166, 0.007715173, 0.007715178, 0.007715184, 0.007715203, 0.00771556, 0.007715855, 0.007715994, 0.007715894");
+        }
+      }
     }
     pin ("X") {
       direction : output;
@@ -281,6 +313,76 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
             "0.09917184, 0.1047828, 0.1126237, 0.1275262, 0.1388599, 0.1535915, 0.172518, 0.1967177, 0.227708, 0.2676067, 0.3877819", \
             "0.1250053, 0.1317748, 0.1412245, 0.1591269, 0.172674, 0.1901827, 0.2124997, 0.2407433, 0.27649, 0.3219695, 0.4559789", \
             "0.1571302, 0.1652738, 0.1766482, 0.1981694, 0.2143993, 0.2352809, 0.2617247, 0.2949088, 0.3364623, 0.3887282, 0.5398955");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "0.06451184, 0.06731708, 0.07165336, 0.0813313, 0.08997981, 0.1028756, 0.1221157, 0.1508673, 0.1939151, 0.2584714, 0.5009931", \
+            "0.06438306, 0.06718274, 0.07151536, 0.08119136, 0.08984034, 0.1027391, 0.1219836, 0.1507395, 0.1937894, 0.2583458, 0.5008441", \
+            "0.06423024, 0.06702081, 0.07134418, 0.08100551, 0.08964672, 0.1025413, 0.1217878, 0.1505512, 0.1936098, 0.2581737, 0.5006791", \
+            "0.06397822, 0.06674661, 0.07104397, 0.08066368, 0.08928194, 0.1021606, 0.1214058, 0.1501847, 0.1932704, 0.2578639, 0.5004155", \
+            "0.0635349, 0.06627545, 0.0705422, 0.08011741, 0.08871208, 0.1015741, 0.1208191, 0.1496209, 0.1927513, 0.2574006, 0.5000527", \
+            "0.06317774, 0.06589864, 0.07014224, 0.07967954, 0.08824988, 0.1010879, 0.1203166, 0.1491193, 0.1922745, 0.2569697, 0.4997369", \
+            "0.06310557, 0.06581959, 0.07005395, 0.07957421, 0.0881324, 0.1009567, 0.1201725, 0.1489678, 0.1921255, 0.2568357, 0.4996567", \
+            "0.06315747, 0.06586626, 0.07009301, 0.07959826, 0.08814514, 0.1009558, 0.1201574, 0.1489415, 0.1920961, 0.2568147, 0.499683", \
+            "0.06338913, 0.06609382, 0.07031432, 0.07980658, 0.08834311, 0.1011406, 0.1203274, 0.1490978, 0.1922443, 0.2569652, 0.4998719", \
+            "0.06388521, 0.06658679, 0.07080234, 0.08028371, 0.08881123, 0.1015968, 0.120769, 0.1495241, 0.1926588, 0.257376, 0.5003105", \
+            "0.06474414, 0.06744351, 0.07165544, 0.08112843, 0.08964856, 0.1024239, 0.1215829, 0.150323, 0.1934436, 0.2581526, 0.5011025");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "0.05713838, 0.0547881, 0.05098623, 0.04217947, 0.03409779, 0.02182276, 0.003210781, -0.02495144, -0.0674785, -0.1315924, -0.3734487", \
+            "0.05698908, 0.05462851, 0.05082123, 0.04201092, 0.0339284, 0.02165238, 0.003038958, -0.02512466, -0.06765287, -0.1317687, -0.3735908", \
+            "0.05681999, 0.05444835, 0.05063492, 0.04182097, 0.03373798, 0.02146212, 0.002849509, -0.02531317, -0.06784089, -0.1319564, -0.3737843", \
+            "0.056575, 0.05418743, 0.05036414, 0.04154412, 0.03346148, 0.02118917, 0.002582963, -0.0255715, -0.06809089, -0.1321989, -0.37402", \
+            "0.05619941, 0.05379211, 0.04995442, 0.04112655, 0.03304811, 0.02078884, 0.002205072, -0.02592016, -0.06840778, -0.1324862, -0.3742629", \
+            "0.05578887, 0.0533518, 0.04948997, 0.04064062, 0.032562, 0.02031712, 0.001765996, -0.02631015, -0.06873902, -0.1327575, -0.3744358", \
+            "0.05576481, 0.05330371, 0.04941671, 0.0405377, 0.03244595, 0.02019461, 0.001647084, -0.02641341, -0.0688165, -0.1328043, -0.3744255", \
+            "0.0559415, 0.05345253, 0.04953333, 0.04060973, 0.03249542, 0.02022556, 0.001669141, -0.0263873, -0.06877353, -0.1327354, -0.3743011", \
+            "0.0563911, 0.05387111, 0.04991344, 0.04093055, 0.03278312, 0.02048178, 0.001901513, -0.02616554, -0.06854716, -0.1324916, -0.3740064", \
+            "0.05721407, 0.05466094, 0.05065955, 0.04160452, 0.03341226, 0.02106601, 0.002445274, -0.02565013, -0.06804336, -0.1319829, -0.3734589", \
+            "0.05850731, 0.05592005, 0.05187229, 0.04273581, 0.03448976, 0.0220854, 0.003408552, -0.02473383, -0.06715762, -0.1311087, -0.3725656");
+        }
+      }
+      internal_power () {
+        related_pin : "SLEEP";
+        rise_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "0.04951128, 0.05247044, 0.05697059, 0.06679366, 0.07545016, 0.08830236, 0.1074595, 0.1361123, 0.1790606, 0.243502, 0.4858357", \
+            "0.04795627, 0.05087658, 0.05538321, 0.06534311, 0.07415165, 0.08720005, 0.1065705, 0.135425, 0.1785492, 0.2431595, 0.4857138", \
+            "0.04717246, 0.05001145, 0.0544267, 0.06429314, 0.07309602, 0.08619356, 0.105672, 0.1346746, 0.1779579, 0.2427139, 0.4854891", \
+            "0.0467347, 0.04949106, 0.05379688, 0.06348401, 0.07218666, 0.08520772, 0.104667, 0.1337269, 0.1771328, 0.2420447, 0.4851108", \
+            "0.04674147, 0.04942112, 0.05362107, 0.06311446, 0.07168076, 0.08454626, 0.1038548, 0.1328098, 0.1761947, 0.2411761, 0.4845287", \
+            "0.04738242, 0.04999202, 0.05409162, 0.06339264, 0.07181522, 0.08450179, 0.1036001, 0.1323308, 0.175516, 0.2403736, 0.4837839", \
+            "0.04808629, 0.05065722, 0.0547034, 0.06390117, 0.07224498, 0.08483115, 0.1038071, 0.132396, 0.175429, 0.2401448, 0.4834149", \
+            "0.04917305, 0.05169955, 0.05568449, 0.06476808, 0.0730259, 0.08550193, 0.1043419, 0.1327703, 0.1756236, 0.2401534, 0.4831442", \
+            "0.05082501, 0.05329537, 0.05720518, 0.06615212, 0.07430988, 0.08665911, 0.105342, 0.1335824, 0.1762203, 0.240517, 0.4830765", \
+            "0.05329535, 0.05569194, 0.0595041, 0.06827931, 0.07631469, 0.08851205, 0.107009, 0.1350257, 0.1774031, 0.2414097, 0.4833717", \
+            "0.0568444, 0.05914395, 0.06282862, 0.07138376, 0.07926685, 0.09128012, 0.1095563, 0.1373101, 0.179379, 0.2430345, 0.4842268");
+        }
+        fall_power ("energy_11_11") {
+          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
+          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          values ( \
+            "-0.007362289, -0.009711903, -0.0135246, -0.02244697, -0.03065362, -0.04310809, -0.06194092, -0.09034589, -0.1331198, -0.1974646, -0.4396231", \
+            "-0.008366302, -0.01061631, -0.01426588, -0.02288493, -0.03091128, -0.04318565, -0.06185029, -0.09011296, -0.1327748, -0.1970437, -0.4391624", \
+            "-0.009368745, -0.01160611, -0.01520429, -0.02365686, -0.03154005, -0.04364778, -0.0621508, -0.09026534, -0.1327988, -0.1969654, -0.4389868", \
+            "-0.01045009, -0.01273754, -0.01637113, -0.02478966, -0.03258581, -0.04454654, -0.06286024, -0.09078086, -0.133142, -0.1971603, -0.4389741", \
+            "-0.01125497, -0.01365374, -0.01741941, -0.02599633, -0.03383214, -0.04576372, -0.06396299, -0.09169951, -0.1338481, -0.1976692, -0.4391809", \
+            "-0.01126237, -0.01380811, -0.01777352, -0.02668565, -0.03471804, -0.04681802, -0.06510625, -0.09281873, -0.1348385, -0.1984702, -0.4396097", \
+            "-0.01076563, -0.01339199, -0.0174717, -0.02659803, -0.03477944, -0.04704305, -0.06548046, -0.09329184, -0.135338, -0.1989294, -0.4398985", \
+            "-0.009793384, -0.01250343, -0.01670284, -0.02605928, -0.03441116, -0.04687804, -0.06553063, -0.09353041, -0.1356982, -0.1993279, -0.4402005", \
+            "-0.008161189, -0.01096171, -0.0152907, -0.0248987, -0.03344133, -0.04614681, -0.06507506, -0.09335576, -0.1357605, -0.1995416, -0.4404601", \
+            "-0.005606119, -0.008506962, -0.01298012, -0.02286965, -0.03162727, -0.04460676, -0.06386624, -0.09251614, -0.1352835, -0.199362, -0.4405624", \
+            "-0.001867786, -0.004878057, -0.00950926, -0.01971061, -0.02870921, -0.04199845, -0.06163972, -0.09073477, -0.1339799, -0.198511, -0.4403172");
         }
       }
     }

@@ -41,7 +41,18 @@ group), `when` on leakage per input state, `power_down_function`, the kit
 header's conventions (`default_*`, `in_place_swap_mode`) and each cell's
 `cell_footprint`, `revision` (the project's version), rise and fall pin
 capacitance, `max_transition` on every pin and a measured `max_capacitance`
-per output and corner (below).  Every library is named apart from the kit's:
+per output and corner (below), and internal power: `rise_power` and
+`fall_power` of every arc on its output (by input transition and load, a
+`power_lut_template` like the delays'), and on every input pin its edges in
+the state that holds the output, with that state's `when`, as energy per edge
+in the kit header's capacitance unit times its voltage unit squared (pJ).
+Internal energy is the supplies' energy over the edge's window (VPWR, VPB and
+KAPWR), less 1/2 C V^2 of the load on an edge that switches the output (which
+the tool adds as switching power), less leakage: so a falling output's entry
+is near -1/2 C V^2, as the kit's are (`agwire/char/power.py`).  Each is
+checked at held-out points against ngspice's `.meas INTEG` of every supply in
+a separate deck, against the kit (`reports/power.md`), and end to end on the
+ring: OpenSTA's `report_power` against the closed ring's supply current.  Every library is named apart from the kit's:
 `agwire__sky130_fd_sc_hd__<corner>__<driver|ramp>` (per cell,
 `agwire__<cell>__<corner>__<edge>`).
 
@@ -163,8 +174,12 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
   cells outside the product) that measure the short-strip class bound.
 - `agwire/char/lod_effect.py`: the kit medians with sa/sb dropped,
   `reports/kit_medians_without_lod.json` (`python -m agwire.char.lod_effect`).
+- `agwire/char/power.py`: internal energy per edge from the supply energy the
+  tables' own runs measure (the convention, with its reason).
 - `agwire/char/reference.py`: the independent reference: its own decks, measured by
-  ngspice's `.meas`, for delay, transition, sense, pin capacitance and leakage;
+  ngspice's `.meas`, for delay, transition, sense, pin capacitance, leakage and
+  internal energy (`INTEG` of every supply's current, the convention applied
+  by its own code; input pins in the state the file's `when` names);
   its input edges are built from the `normalized_driver_waveform` read back
   from the file under test.
 - `agwire/checks.py`, `agwire/gates.py`: the sign-off checks; every bound is a
@@ -216,13 +231,17 @@ copies its values.
   one label per net, supplies and wells without R, extresist's double count
   repaired, sa/sb by `agwire.char.lod`), sleep released, the period by
   ngspice's meas over 10 periods.
+- `agwire/ro/power.py`, `sta/ring_power.tcl`: OpenSTA's `report_power` on the
+  laid-out ring (our Liberty and SPEF), every ring pin at two transitions per
+  OpenSTA's predicted period (`set_power_activity -density`: the ring has no
+  clock), against VPWR's average current in the closed ring's ngspice run.
 - `agwire/ro/predict.py`: `python -m agwire ro`; `agwire/ro/lap_report.py`:
   `reports/ro.md` (both corners, per stage, a period at the tap, the faults).
 - At tt_085C_1v60 OpenSTA predicts 4133 ps (241.96 MHz); the open chain in
   ngspice gives 4147 ps, the closed ring 4262 ps (234.61 MHz).  All of it
   runs in CI (about 2 minutes of one core).
 
-Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
+Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/power.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores);
 `AGWIRE_RUNNER` (`chunk`, the default; `batch`; `shared`, with

@@ -1,7 +1,7 @@
 # The six lpflow cells
 
 Figures measured by `make report` (the test run, written with AGWIRE_REPORT=reports).
-Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md).
+Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md); internal power: [power.md](power.md).
 Figures not yet met are listed in [UNMET.md](../UNMET.md).
 
 ## Timing arcs

@@ -38,4 +38,17 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A | 0.0029 | 0.0147 |
 | cell_leakage_power | 0.0069 | 0.0157 |
 
-Not carried yet: internal power (UNMET.md).
+## Internal energy (fJ per edge)
+
+The output's rise_power and fall_power of each arc at the stated points, by the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a tool counts as switching power), so a falling output's entry is near -1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state `when` names, which holds the output, at the stated slews.
+
+| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |
+|---|---|---|---|---|---|
+| A->X | tt_025C_1v80 | 50 | 5 | 28.746 | 18.282 |
+| A->X | tt_025C_1v80 | 50 | 20 | 53.920 | -4.778 |
+| A->X | tt_025C_1v80 | 300 | 5 | 28.081 | 17.666 |
+| A->X | tt_025C_1v80 | 300 | 20 | 52.916 | -5.775 |
+| A->X | tt_085C_1v60 | 50 | 5 | 23.043 | 14.685 |
+| A->X | tt_085C_1v60 | 50 | 20 | 42.945 | -3.494 |
+| A->X | tt_085C_1v60 | 300 | 5 | 22.499 | 14.170 |
+| A->X | tt_085C_1v60 | 300 | 20 | 42.156 | -4.290 |

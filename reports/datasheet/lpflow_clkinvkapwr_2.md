@@ -38,4 +38,17 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A | 0.0082 | 0.0195 |
 | cell_leakage_power | 0.0041 | 0.0112 |
 
-Not carried yet: internal power (UNMET.md).
+## Internal energy (fJ per edge)
+
+The output's rise_power and fall_power of each arc at the stated points, by the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a tool counts as switching power), so a falling output's entry is near -1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state `when` names, which holds the output, at the stated slews.
+
+| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |
+|---|---|---|---|---|---|
+| A->Y | tt_025C_1v80 | 50 | 5 | 23.333 | -11.923 |
+| A->Y | tt_025C_1v80 | 50 | 20 | 48.260 | -35.211 |
+| A->Y | tt_025C_1v80 | 300 | 5 | 23.205 | -12.705 |
+| A->Y | tt_025C_1v80 | 300 | 20 | 47.610 | -36.574 |
+| A->Y | tt_085C_1v60 | 50 | 5 | 18.691 | -9.211 |
+| A->Y | tt_085C_1v60 | 50 | 20 | 38.350 | -27.632 |
+| A->Y | tt_085C_1v60 | 300 | 5 | 18.471 | -9.984 |
+| A->Y | tt_085C_1v60 | 300 | 20 | 37.816 | -28.759 |

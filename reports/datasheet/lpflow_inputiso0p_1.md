@@ -50,4 +50,33 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A&SLEEP | 0.0069 | 0.0176 |
 | cell_leakage_power | 0.0062 | 0.0148 |
 
-Not carried yet: internal power (UNMET.md).
+## Internal energy (fJ per edge)
+
+The output's rise_power and fall_power of each arc at the stated points, by the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a tool counts as switching power), so a falling output's entry is near -1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state `when` names, which holds the output, at the stated slews.
+
+| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |
+|---|---|---|---|---|---|
+| A->X | tt_025C_1v80 | 50 | 5 | 16.182 | 4.480 |
+| A->X | tt_025C_1v80 | 50 | 20 | 40.853 | -19.431 |
+| A->X | tt_025C_1v80 | 300 | 5 | 15.733 | 4.106 |
+| A->X | tt_025C_1v80 | 300 | 20 | 40.372 | -19.816 |
+| A->X | tt_085C_1v60 | 50 | 5 | 12.916 | 3.670 |
+| A->X | tt_085C_1v60 | 50 | 20 | 32.389 | -15.210 |
+| A->X | tt_085C_1v60 | 300 | 5 | 12.574 | 3.350 |
+| A->X | tt_085C_1v60 | 300 | 20 | 32.039 | -15.536 |
+| SLEEP->X | tt_025C_1v80 | 50 | 5 | 25.129 | 3.839 |
+| SLEEP->X | tt_025C_1v80 | 50 | 20 | 49.813 | -20.088 |
+| SLEEP->X | tt_025C_1v80 | 300 | 5 | 24.804 | 3.255 |
+| SLEEP->X | tt_025C_1v80 | 300 | 20 | 49.473 | -20.670 |
+| SLEEP->X | tt_085C_1v60 | 50 | 5 | 20.058 | 3.171 |
+| SLEEP->X | tt_085C_1v60 | 50 | 20 | 39.546 | -15.727 |
+| SLEEP->X | tt_085C_1v60 | 300 | 5 | 19.764 | 2.694 |
+| SLEEP->X | tt_085C_1v60 | 300 | 20 | 39.244 | -16.202 |
+| A when SLEEP | tt_025C_1v80 | 50 | - | -2.618 | 2.620 |
+| A when SLEEP | tt_025C_1v80 | 300 | - | -2.619 | 2.620 |
+| A when SLEEP | tt_085C_1v60 | 50 | - | -2.072 | 2.073 |
+| A when SLEEP | tt_085C_1v60 | 300 | - | -2.072 | 2.073 |
+| SLEEP when !A | tt_025C_1v80 | 50 | - | 2.180 | 5.933 |
+| SLEEP when !A | tt_025C_1v80 | 300 | - | 1.936 | 5.801 |
+| SLEEP when !A | tt_085C_1v60 | 50 | - | 1.773 | 4.784 |
+| SLEEP when !A | tt_085C_1v60 | 300 | - | 1.545 | 4.634 |

@@ -50,4 +50,33 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A&SLEEP | 0.0042 | 0.0054 |
 | cell_leakage_power | 0.0029 | 0.0079 |
 
-Not carried yet: internal power (UNMET.md).
+## Internal energy (fJ per edge)
+
+The output's rise_power and fall_power of each arc at the stated points, by the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a tool counts as switching power), so a falling output's entry is near -1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state `when` names, which holds the output, at the stated slews.
+
+| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |
+|---|---|---|---|---|---|
+| A->X | tt_025C_1v80 | 50 | 5 | 15.406 | 4.128 |
+| A->X | tt_025C_1v80 | 50 | 20 | 40.066 | -19.764 |
+| A->X | tt_025C_1v80 | 300 | 5 | 14.883 | 3.894 |
+| A->X | tt_025C_1v80 | 300 | 20 | 39.534 | -20.050 |
+| A->X | tt_085C_1v60 | 50 | 5 | 12.316 | 3.391 |
+| A->X | tt_085C_1v60 | 50 | 20 | 31.771 | -15.478 |
+| A->X | tt_085C_1v60 | 300 | 5 | 11.901 | 3.172 |
+| A->X | tt_085C_1v60 | 300 | 20 | 31.374 | -15.734 |
+| SLEEP->X | tt_025C_1v80 | 50 | 5 | 15.940 | 5.138 |
+| SLEEP->X | tt_025C_1v80 | 50 | 20 | 40.609 | -18.738 |
+| SLEEP->X | tt_025C_1v80 | 300 | 5 | 15.488 | 4.855 |
+| SLEEP->X | tt_025C_1v80 | 300 | 20 | 40.139 | -19.059 |
+| SLEEP->X | tt_085C_1v60 | 50 | 5 | 12.775 | 4.199 |
+| SLEEP->X | tt_085C_1v60 | 50 | 20 | 32.245 | -14.653 |
+| SLEEP->X | tt_085C_1v60 | 300 | 5 | 12.421 | 3.957 |
+| SLEEP->X | tt_085C_1v60 | 300 | 20 | 31.897 | -14.926 |
+| A when SLEEP | tt_025C_1v80 | 50 | - | -0.702 | 0.702 |
+| A when SLEEP | tt_025C_1v80 | 300 | - | -0.702 | 0.702 |
+| A when SLEEP | tt_085C_1v60 | 50 | - | -0.552 | 0.552 |
+| A when SLEEP | tt_085C_1v60 | 300 | - | -0.552 | 0.552 |
+| SLEEP when A | tt_025C_1v80 | 50 | - | -1.509 | 1.512 |
+| SLEEP when A | tt_025C_1v80 | 300 | - | -1.536 | 1.536 |
+| SLEEP when A | tt_085C_1v60 | 50 | - | -1.179 | 1.188 |
+| SLEEP when A | tt_085C_1v60 | 300 | - | -1.212 | 1.212 |

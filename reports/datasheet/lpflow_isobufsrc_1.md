@@ -50,4 +50,33 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A&SLEEP | 0.0043 | 0.0089 |
 | cell_leakage_power | 0.0035 | 0.0087 |
 
-Not carried yet: internal power (UNMET.md).
+## Internal energy (fJ per edge)
+
+The output's rise_power and fall_power of each arc at the stated points, by the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a tool counts as switching power), so a falling output's entry is near -1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state `when` names, which holds the output, at the stated slews.
+
+| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |
+|---|---|---|---|---|---|
+| A->X | tt_025C_1v80 | 50 | 5 | 16.201 | 3.972 |
+| A->X | tt_025C_1v80 | 50 | 20 | 40.841 | -19.976 |
+| A->X | tt_025C_1v80 | 300 | 5 | 15.715 | 3.586 |
+| A->X | tt_025C_1v80 | 300 | 20 | 40.364 | -20.260 |
+| A->X | tt_085C_1v60 | 50 | 5 | 12.968 | 3.253 |
+| A->X | tt_085C_1v60 | 50 | 20 | 32.401 | -15.669 |
+| A->X | tt_085C_1v60 | 300 | 5 | 12.567 | 2.916 |
+| A->X | tt_085C_1v60 | 300 | 20 | 32.032 | -15.927 |
+| SLEEP->X | tt_025C_1v80 | 50 | 5 | 18.209 | -7.092 |
+| SLEEP->X | tt_025C_1v80 | 50 | 20 | 42.799 | -31.264 |
+| SLEEP->X | tt_025C_1v80 | 300 | 5 | 17.942 | -7.374 |
+| SLEEP->X | tt_025C_1v80 | 300 | 20 | 42.425 | -31.462 |
+| SLEEP->X | tt_085C_1v60 | 50 | 5 | 14.575 | -5.444 |
+| SLEEP->X | tt_085C_1v60 | 50 | 20 | 33.980 | -24.543 |
+| SLEEP->X | tt_085C_1v60 | 300 | 5 | 14.343 | -5.683 |
+| SLEEP->X | tt_085C_1v60 | 300 | 20 | 33.707 | -24.700 |
+| A when SLEEP | tt_025C_1v80 | 50 | - | 2.034 | 8.074 |
+| A when SLEEP | tt_025C_1v80 | 300 | - | 1.844 | 7.990 |
+| A when SLEEP | tt_085C_1v60 | 50 | - | 1.644 | 6.433 |
+| A when SLEEP | tt_085C_1v60 | 300 | - | 1.473 | 6.321 |
+| SLEEP when !A | tt_025C_1v80 | 50 | - | -3.860 | 3.870 |
+| SLEEP when !A | tt_025C_1v80 | 300 | - | -3.889 | 3.890 |
+| SLEEP when !A | tt_085C_1v60 | 50 | - | -3.038 | 3.086 |
+| SLEEP when !A | tt_085C_1v60 | 300 | - | -3.097 | 3.102 |

@@ -50,4 +50,33 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A&SLEEP | 0.0271 | 0.0386 |
 | cell_leakage_power | 0.0149 | 0.0498 |
 
-Not carried yet: internal power (UNMET.md).
+## Internal energy (fJ per edge)
+
+The output's rise_power and fall_power of each arc at the stated points, by the output's edge: the supplies' energy less 1/2 C V^2 of the load (which a tool counts as switching power), so a falling output's entry is near -1/2 C V^2 (agwire/char/power.py).  Input pins: their edges in the state `when` names, which holds the output, at the stated slews.
+
+| arc or pin | corner | slew (ps) | load (fF) | rise_power | fall_power |
+|---|---|---|---|---|---|
+| A->X | tt_025C_1v80 | 50 | 5 | 86.656 | 63.912 |
+| A->X | tt_025C_1v80 | 50 | 20 | 111.726 | 40.497 |
+| A->X | tt_025C_1v80 | 300 | 5 | 85.353 | 62.955 |
+| A->X | tt_025C_1v80 | 300 | 20 | 110.202 | 39.383 |
+| A->X | tt_085C_1v60 | 50 | 5 | 70.181 | 51.556 |
+| A->X | tt_085C_1v60 | 50 | 20 | 90.010 | 33.167 |
+| A->X | tt_085C_1v60 | 300 | 5 | 69.119 | 50.844 |
+| A->X | tt_085C_1v60 | 300 | 20 | 88.786 | 32.279 |
+| SLEEP->X | tt_025C_1v80 | 50 | 5 | 66.387 | -18.574 |
+| SLEEP->X | tt_025C_1v80 | 50 | 20 | 91.941 | -41.018 |
+| SLEEP->X | tt_025C_1v80 | 300 | 5 | 66.335 | -21.396 |
+| SLEEP->X | tt_025C_1v80 | 300 | 20 | 90.645 | -44.794 |
+| SLEEP->X | tt_085C_1v60 | 50 | 5 | 53.417 | -14.318 |
+| SLEEP->X | tt_085C_1v60 | 50 | 20 | 73.698 | -32.050 |
+| SLEEP->X | tt_085C_1v60 | 300 | 5 | 53.009 | -16.864 |
+| SLEEP->X | tt_085C_1v60 | 300 | 20 | 72.304 | -35.213 |
+| A when SLEEP | tt_025C_1v80 | 50 | - | 23.239 | 41.533 |
+| A when SLEEP | tt_025C_1v80 | 300 | - | 22.548 | 41.019 |
+| A when SLEEP | tt_085C_1v60 | 50 | - | 18.854 | 32.821 |
+| A when SLEEP | tt_085C_1v60 | 300 | - | 18.247 | 32.329 |
+| SLEEP when !A | tt_025C_1v80 | 50 | - | -9.880 | 9.880 |
+| SLEEP when !A | tt_025C_1v80 | 300 | - | -9.880 | 9.880 |
+| SLEEP when !A | tt_085C_1v60 | 50 | - | -7.715 | 7.715 |
+| SLEEP when !A | tt_085C_1v60 | 300 | - | -7.715 | 7.715 |
