@@ -175,14 +175,13 @@ RO_POWER = symmetric(
         "(power goes as 1/period) and Magic's wire capacitance is 3-14 % above OpenRCX's "
         "on five of seven nets, where the wire is 80 % of the switching power")
 POWER_KIT_PIN_MEDIAN = gate(
-    "power_kit_pin_median", hi=0.45,
-    why="median |ours / kit - 1| of each input pin's power table (a few fJ, negative on "
-        "some rising edges in both) at tt_025C_1v80: measured 0.5-39.9 % over the 16 "
-        "tables (worst inputiso1p_1 A fall_power, isobufsrc_8 SLEEP 30-39 %), where our "
-        "own reference deck agrees with ours within a quarter of its 5 % bound.  The kit "
-        "does not say in which state or on which netlist it made them; the output tables, "
-        "whose energy is the same netlists', agree within 2.3 %.  The gate holds the "
-        "spread and still fails a factor of 2 either way (+100 %, -50 %)")
+    "power_kit_pin_median", hi=0.10,
+    why="median |ours / kit - 1| of each input pin's power table at tt_025C_1v80: the 10 % "
+        "per table that every comparison with the kit is held to (timing tables, output "
+        "power tables).  The kit says neither the state nor the netlist it made these "
+        "with, which may be why 8 of 16 differ by more (UNMET.md), but is not a measure "
+        "of how much; a factor of 2 fails every table (the worst, -39.9 %, doubled is "
+        "+20 %)")
 
 # -- wires: the three-moment model and its references ---------------------------
 WIRE_DELAY = gate(

@@ -26,8 +26,8 @@ def _kit_rows(fig: dict) -> list[str]:
            "`when`, so a tool adds them on every edge of the pin and its output tables leave "
            "that energy out; ours hold it, and our input-pin groups count only in the state "
            "that holds the output).  Input-pin tables: |ours / kit - 1|.  Gates: "
-           f"{gates.POWER_KIT_MEDIAN.hi:.0%} (output), {gates.POWER_KIT_PIN_MEDIAN.hi:.0%} "
-           "(input pins).", "",
+           f"{gates.POWER_KIT_MEDIAN.hi:.0%} per table, output and input pins alike; the "
+           "input-pin tables past it are UNMET.md's.", "",
            "| cell | arc or pin | rise_power median | fall_power median |", "|---|---|---|---|"]
     for (c, r), e in sorted(kit.items()):
         out.append(f"| {_short(c)} | {r}->{arcs.cell(c).output} | "

@@ -103,15 +103,39 @@ def test_output_power_against_kit(kit, cell, related, figures):
         gates.POWER_KIT_MEDIAN.check(e.median(name), f"{short(cell)} {related} {name}")
 
 
-@pytest.mark.parametrize("cell,pin", sorted({(c, p) for c, p, _ in PINS}),
-                         ids=[f"{short(c)}-{p}" for c, p in sorted({(c, p) for c, p, _ in PINS})])
-def test_input_pin_power_against_kit(kit, cell, pin, figures):
+# Input-pin tables past their gate against the kit: the rows of UNMET.md, each a
+# strict xfail at its recorded median (to RECORDED_TO), so that a table that
+# comes inside, or moves, fails the run until UNMET.md is brought up to date.
+UNMET_PIN = {
+    ("lpflow_inputiso1p_1", "A", "rise_power"): 0.109,
+    ("lpflow_inputiso1p_1", "A", "fall_power"): 0.399,
+    ("lpflow_isobufsrc_1", "A", "rise_power"): 0.109,
+    ("lpflow_isobufsrc_1", "SLEEP", "rise_power"): 0.120,
+    ("lpflow_isobufsrc_1", "SLEEP", "fall_power"): 0.127,
+    ("lpflow_isobufsrc_8", "A", "rise_power"): 0.255,
+    ("lpflow_isobufsrc_8", "SLEEP", "rise_power"): 0.298,
+    ("lpflow_isobufsrc_8", "SLEEP", "fall_power"): 0.390,
+}
+RECORDED_TO = 0.0015     # the recorded medians are rounded to 0.1 %
+PIN_TABLES = [pytest.param(c, p, n, id=f"{short(c)}-{p}-{n}", marks=[pytest.mark.xfail(
+                  strict=True, raises=gates.GateFailure,
+                  reason=f"UNMET.md row: kit median {100 * UNMET_PIN[(short(c), p, n)]:.3g} %")]
+                  if (short(c), p, n) in UNMET_PIN else [])
+              for c, p in sorted({(c, p) for c, p, _ in PINS}) for n in checks.POWER]
+
+
+@pytest.mark.parametrize("cell,pin,table", PIN_TABLES)
+def test_input_pin_power_against_kit(kit, cell, pin, table, figures):
     when, tabs = _pin_group(_view(VALIDATION, cell, RAMP_LIB), pin)
     kp = kitmod.kit_power(kit, cell, VALIDATION)
     e = checks.pin_power_against_kit(tabs, kp[pin])
     figures.setdefault("power_pin_kit", {})[(cell, pin)] = e
-    for name in checks.POWER:
-        gates.POWER_KIT_PIN_MEDIAN.check(e.median(name), f"{short(cell)} {pin} {name}")
+    m = e.median(table)
+    rec = UNMET_PIN.get((short(cell), pin, table))
+    if rec is not None:
+        assert abs(m - rec) <= RECORDED_TO, \
+            f"UNMET.md is stale: {short(cell)} {pin} {table} measured {m:.4f}, recorded {rec}"
+    gates.POWER_KIT_PIN_MEDIAN.check(m, f"{short(cell)} {pin} {table}")
 
 
 # -- planted faults: each caught by value on its own arc ----------------------------
@@ -206,3 +230,25 @@ def test_planted_when_swapped_fails(kit, subckts, ref_leak, held_out_pins, tmp_p
     h = checks.pin_power_held_out(tabs, ref)
     figures.setdefault("power_faults", {})["when_swapped"] = h.worst_ratio
     assert not gates.POWER_HELD_OUT.passes(h.worst_ratio), h.worst_ratio
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_kit_gates_catch_a_factor_of_2(kit, factor):
+    """Every output and input-pin power table of the ramp library scaled by 2
+    (or 1/2) fails its gate against the kit."""
+    vdd = kitmod.Corner.parse(VALIDATION).voltage
+    for cell in CELLS:
+        c = arcs.cell(cell)
+        view = _view(VALIDATION, cell, RAMP_LIB)
+        kp = kitmod.kit_power(kit, cell, VALIDATION)
+        for a in c.arcs:
+            tabs = {n: (x, y, v * factor) for n, (x, y, v) in view.power[(a.related, c.output)].items()}
+            e = checks.power_against_kit(tabs, kp[(a.related, c.output)], vdd, kp.get(a.related),
+                                         a.inverting)
+            for n in checks.POWER:
+                assert not gates.POWER_KIT_MEDIAN.passes(e.median(n)), (cell, a.related, n)
+        for h in c.hidden:
+            tabs = {n: (x, v * factor) for n, (x, v) in view.pin_power[(h.related, h.when)].items()}
+            e = checks.pin_power_against_kit(tabs, kp[h.related])
+            for n in checks.POWER:
+                assert not gates.POWER_KIT_PIN_MEDIAN.passes(e.median(n)), (cell, h.related, n)

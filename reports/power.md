@@ -4,7 +4,7 @@ Figures measured by `make report` (the test run, written with AGWIRE_REPORT=repo
 
 ## Against the kit (tt_025C_1v80, ramp edges)
 
-Median error of each table at our grid points inside the kit's grid.  Output tables: |ours - kit| / max(|kit|, 1/2 C V^2), with the kit's input-pin energy of the related pin added to its output table (the kit's input-pin groups carry no `when`, so a tool adds them on every edge of the pin and its output tables leave that energy out; ours hold it, and our input-pin groups count only in the state that holds the output).  Input-pin tables: |ours / kit - 1|.  Gates: 10% (output), 45% (input pins).
+Median error of each table at our grid points inside the kit's grid.  Output tables: |ours - kit| / max(|kit|, 1/2 C V^2), with the kit's input-pin energy of the related pin added to its output table (the kit's input-pin groups carry no `when`, so a tool adds them on every edge of the pin and its output tables leave that energy out; ours hold it, and our input-pin groups count only in the state that holds the output).  Input-pin tables: |ours / kit - 1|.  Gates: 10% per table, output and input pins alike; the input-pin tables past it are UNMET.md's.
 
 | cell | arc or pin | rise_power median | fall_power median |
 |---|---|---|---|
