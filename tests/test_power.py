@@ -117,10 +117,15 @@ UNMET_PIN = {
     ("lpflow_isobufsrc_8", "SLEEP", "fall_power"): 0.390,
 }
 RECORDED_TO = 0.0015     # the recorded medians are rounded to 0.1 %
-PIN_TABLES = [pytest.param(c, p, n, id=f"{short(c)}-{p}-{n}", marks=[pytest.mark.xfail(
-                  strict=True, raises=gates.GateFailure,
-                  reason=f"UNMET.md row: kit median {100 * UNMET_PIN[(short(c), p, n)]:.3g} %")]
-                  if (short(c), p, n) in UNMET_PIN else [])
+
+
+def _unmet(median: float):
+    return pytest.mark.xfail(strict=True, raises=gates.GateFailure, reason=f"UNMET.md row: kit median {100 * median:.3g} %")  # noqa: E501
+
+
+PIN_TABLES = [pytest.param(c, p, n, id=f"{short(c)}-{p}-{n}",
+                           marks=[_unmet(UNMET_PIN[(short(c), p, n)])]
+                           if (short(c), p, n) in UNMET_PIN else [])
               for c, p in sorted({(c, p) for c, p, _ in PINS}) for n in checks.POWER]
 
 
