@@ -7,15 +7,22 @@ grid cell; timing_sense; pin capacitance; leakage per `when` state; the
 truth table by DC operating points.  The reference's input edges are the
 normalized_driver_waveform that the file under test names (lib_drive).
 """
+import os
+
 import numpy as np
 import pytest
 
 from agwire import arcs, checks, gates, liberty
 from agwire.char import dc, reference, tables
-from conftest import ARCS, CELLS, CORNERS, TARGET, lib_drive, lib_file, short
+from conftest import ARCS, CELLS, CORNERS, SAMPLE, TARGET, lib_drive, lib_file, short
 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]
 IDS = [f"{short(c)}-{r}-{k}" for c, r, k in ARC_CORNERS]
+# The dense sweep is the suite's costliest reference (100 points per arc and
+# corner, isobufsrc_8's RC netlist the most): CI runs it on the fixed sample,
+# `make report` (AGWIRE_REPORT) on every arc, and reports/cells.md keeps that.
+DENSE = ARC_CORNERS if os.environ.get("AGWIRE_REPORT") else \
+    [(c, r, k) for c, r, k in ARC_CORNERS if c in SAMPLE]
 
 
 def _ours(cell, related, corner):
@@ -43,7 +50,7 @@ def dense_points(slews, loads) -> list[tables.Point]:
     bilinear error of a smooth table peaks (h_s^2 f_ss + h_c^2 f_cc) / 8, and
     since delay is near linear in load (f_cc ~ 0) it equals the error midway
     along the slew edges.  One point per cell keeps the sweep to 100 points
-    per arc and corner, which the reference deck runs in CI."""
+    per arc and corner (CI: the fixed sample, DENSE)."""
     mid = lambda ax: np.exp((np.log(ax[:-1]) + np.log(ax[1:])) / 2)
     return [tables.Point(float(s), float(c)) for s in mid(slews) for c in mid(loads)]
 
@@ -54,11 +61,12 @@ def dense(kit, subckts):
         (lambda c=c, r=r, k=k: reference.transient(
             kit, arcs.cell(c), arcs.cell(c).arc(r), k, subckts[c],
             dense_points(tables.SLEWS, tables.loads(arcs.cell(c), k)), lib_drive(k, c)))
-        for c, r, k in ARC_CORNERS])
-    return dict(zip(ARC_CORNERS, got))
+        for c, r, k in DENSE])
+    return dict(zip(DENSE, got))
 
 
-@pytest.mark.parametrize("cell,related,corner", ARC_CORNERS, ids=IDS)
+@pytest.mark.parametrize("cell,related,corner", DENSE,
+                         ids=[f"{short(c)}-{r}-{k}" for c, r, k in DENSE])
 def test_dense_sweep(dense, cell, related, corner, figures):
     """The grid holds the held-out bound everywhere in its range."""
     h = checks.held_out(_ours(cell, related, corner), dense[(cell, related, corner)])

@@ -82,7 +82,9 @@ slowest arc at the largest input slew reaches the header's
 (`python -m agwire.char.limits`); the tables end there, so a net at the limit
 passes both the capacitance and the slew check.  Datasheets, written from
 the Liberty files alone: `reports/datasheet/<cell>.md`
-(`python -m agwire.liberty.datasheet`).  Not carried yet: internal power.
+(`python -m agwire.liberty.datasheet`), internal energy included.  `report_power`
+reads our internal power as it reads the kit's; give it the activity
+(`set_power_activity`), as `sta/ring_power.tcl` does for the ring.
 
 ## Set-up on a fresh machine
 
@@ -99,7 +101,10 @@ make test    # installs, runs every check (pytest)
 subset (the merged library keeps the other cells' files); a progress line is
 printed per arc (cell, arc, corner, points done / total, seconds so far).
 `make lib INPUT=ramp LIBDIR=lib/ramp` makes the linear-ramp library.
-`make report` runs the same tests and also rewrites `reports/`.
+`make report` runs the same tests and also rewrites `reports/`; it also runs
+the dense sweep (the reference deck at the centre of every grid cell) on
+every arc, where `make test` runs it on the fixed sample (`tests/conftest.py`
+SAMPLE: isobufsrc_1 and clkinvkapwr_2) to keep CI within its hour on 2 cores.
 
 ## Commands
 
