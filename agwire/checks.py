@@ -37,6 +37,11 @@ class Errors:
 KIT_RANGE_SLACK = 0.01
 
 
+def _inside(q: float, ax) -> bool:
+    """q within the kit's index `ax` (to KIT_RANGE_SLACK)."""
+    return ax[0] * (1 - KIT_RANGE_SLACK) <= q <= ax[-1] * (1 + KIT_RANGE_SLACK)
+
+
 def against_kit(ours: ArcTables, kit: dict) -> Errors:
     """Our tables against the kit's, at our grid points inside the kit's grid.
 
@@ -47,10 +52,9 @@ def against_kit(ours: ArcTables, kit: dict) -> Errors:
     for name in TABLES:
         x, y, v = ours.tables[name]
         kx, ky, _ = kit[name]
-        inside = lambda q, ax: ax[0] * (1 - KIT_RANGE_SLACK) <= q <= ax[-1] * (1 + KIT_RANGE_SLACK)
         errs = [v[i, j] / lookup(kit[name], s, c) - 1
                 for i, s in enumerate(x) for j, c in enumerate(y)
-                if inside(s, kx) and inside(c, ky)]
+                if _inside(s, kx) and _inside(c, ky)]
         if not errs:
             raise ValueError(f"{name}: no grid point inside the kit's grid")
         out[name] = np.asarray(errs)
@@ -134,22 +138,15 @@ class PowerHeldOut:
 
 
 def power_held_out(tabs: dict, ref) -> PowerHeldOut:
-    """An output's internal_power (reader: {"rise_power": table, ...}) against
-    a reference.RefPoints with energies, at its points."""
-    a, r = {}, {}
-    for name in POWER:
-        got = np.array([lookup(tabs[name], p.slew, p.load) for p in ref.points])
-        r[name] = np.asarray(getattr(ref, name))
-        a[name] = got - r[name]
-    return PowerHeldOut(a, r)
-
-
-def pin_power_held_out(tabs: dict, ref) -> PowerHeldOut:
-    """An input pin's internal_power against a reference.RefHidden."""
+    """internal_power tables (reader: {"rise_power": table, ...}) against a
+    reference at its points: an output's (2-D, a reference.RefPoints with
+    energies) or an input pin's (1-D, a reference.RefHidden)."""
     from .liberty.reader import lookup_1d
     a, r = {}, {}
     for name in POWER:
-        got = np.array([lookup_1d(tabs[name], p.slew) for p in ref.points])
+        t = tabs[name]
+        got = np.array([lookup(t, p.slew, p.load) if len(t) == 3 else lookup_1d(t, p.slew)
+                        for p in ref.points])
         r[name] = np.asarray(getattr(ref, name))
         a[name] = got - r[name]
     return PowerHeldOut(a, r)
@@ -172,13 +169,12 @@ def power_against_kit(ours: dict, kit: dict, vdd: float, kit_pin: dict | None = 
     for name in POWER:
         x, y, v = ours[name]
         kx, ky, _ = kit[name]
-        inside = lambda q, ax: ax[0] * (1 - KIT_RANGE_SLACK) <= q <= ax[-1] * (1 + KIT_RANGE_SLACK)
         # the input's edge that makes this output edge
         in_edge = name if not inverting else ("fall_power" if name == "rise_power" else "rise_power")
         errs = []
         for i, s in enumerate(x):
             for j, c in enumerate(y):
-                if not (inside(s, kx) and inside(c, ky)):
+                if not (_inside(s, kx) and _inside(c, ky)):
                     continue
                 k = lookup(kit[name], s, c)
                 if kit_pin and in_edge in kit_pin:
@@ -198,7 +194,6 @@ def pin_power_against_kit(ours: dict, kit: dict) -> Errors:
     for name in POWER:
         x, v = ours[name]
         kx, kv = kit[name]
-        errs = [v[i] / float(np.interp(s, kx, kv)) - 1 for i, s in enumerate(x)
-                if kx[0] * (1 - KIT_RANGE_SLACK) <= s <= kx[-1] * (1 + KIT_RANGE_SLACK)]
+        errs = [v[i] / float(np.interp(s, kx, kv)) - 1 for i, s in enumerate(x) if _inside(s, kx)]
         out[name] = np.asarray(errs)
     return Errors(out)

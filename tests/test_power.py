@@ -69,7 +69,7 @@ def test_input_pin_power_held_out(held_out_pins, cell, pin, corner, figures):
     assert when == want, f"{short(cell)} {pin}: when {when!r}, the state that holds the output is {want!r}"
     ref = held_out_pins[(cell, pin, corner)]
     assert ref.held.all(), f"{short(cell)} {pin}: the output moved in {when}"
-    h = checks.pin_power_held_out(tabs, ref)
+    h = checks.power_held_out(tabs, ref)
     figures.setdefault("power_pin_held", {})[(cell, pin, corner)] = h
     gates.POWER_HELD_OUT.check(h.worst_ratio, f"{short(cell)} {pin} ({when}) {corner}: "
                                + str({n: np.round(h.abs_err[n] * 1e15, 4).tolist()
@@ -232,7 +232,7 @@ def test_planted_when_swapped_fails(kit, subckts, ref_leak, held_out_pins, tmp_p
     when, tabs = _pin_group(liberty.read_cell(f, FAULT_CELL), "A")
     assert when == "!SLEEP"
     ref = _ref_hidden(kit, subckts, ref_leak, FAULT_CELL, "A", TARGET, when)
-    h = checks.pin_power_held_out(tabs, ref)
+    h = checks.power_held_out(tabs, ref)
     figures.setdefault("power_faults", {})["when_swapped"] = h.worst_ratio
     assert not gates.POWER_HELD_OUT.passes(h.worst_ratio), h.worst_ratio
 

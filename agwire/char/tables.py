@@ -405,6 +405,7 @@ class _Chunk:
     items: list                     # (job, point index)
     raws: list[str]
     lines: str                      # its control lines (char_chunk.sp)
+    text: str                       # the group's circuit (char_circuit.sp)
 
     @property
     def circuit(self) -> Path:
@@ -430,7 +431,8 @@ def _chunks(kit: Kit, group: _Group, rundir: Path) -> list[_Chunk]:
         pts = [_point(group.cell, job.arc, n, job.pts[i], raw, cor.voltage, group.drive)
                for n, ((job, i), raw) in enumerate(zip(items, raws))]
         out.append(_Chunk(group, c, rundir, items, raws,
-                          render("char_chunk.sp", c=c, n=len(items), points="\n".join(pts))))
+                          render("char_chunk.sp", c=c, n=len(items), points="\n".join(pts)),
+                          circuit))
     return out
 
 
@@ -470,12 +472,8 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
             def batch(chs: list[_Chunk]):
                 def run():
                     deck = chs[0].rundir / f"char_c{chs[0].c}.sp"
-                    deck.write_text(render(
-                        "char.sp", circuit=_circuit(kit, chs[0].group.cell,
-                                                    Corner.parse(chs[0].group.corner),
-                                                    chs[0].group.kind, chs[0].group.subckt,
-                                                    chs[0].group.drive),
-                        chunks="\nreset\n".join(ch.lines for ch in chs)))
+                    deck.write_text(render("char.sp", circuit=chs[0].text,
+                                           chunks="\nreset\n".join(ch.lines for ch in chs)))
                     try:
                         log = spice.run(deck, chs[0].rundir, [r for ch in chs for r in ch.raws],
                                         kit.combined)
@@ -612,7 +610,6 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
     for cc, st in zip(out, states):
         dc.check_function(cc.cell, st)
         cc.dc = st
-        vdd = st.vdd
         for arc in cc.cell.arcs:
             res = next(results)
             if res.sense != arc.timing_sense:
@@ -620,30 +617,29 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
                     f"{cc.cell.short} {arc.name} at {cc.corner}: the function "
                     f"{cc.cell.function!r} gives {arc.timing_sense}, simulated {res.sense}")
             g = res.take(slice(0, n))
-            side = dict(arc.side)
             # the output's rising edge comes from the falling input on an
-            # inverting arc; leakage is that of the state after the edge
+            # inverting arc
             up, down = ("fall", "rise") if arc.inverting else ("rise", "fall")
-            energy = {}
-            for edge, inp in (("rise", up), ("fall", down)):
-                leak = st.leak({**side, arc.related: int(inp == "rise")})
-                e = getattr(g, f"e_in_{inp}")
-                energy[edge] = np.array([power.internal(e[k], g.window[k], leak, pt.load, vdd,
-                                                        True) for k, pt in enumerate(g.points)])
+            shape = (len(cc.slews), len(cc.loads))
             cc.arcs[arc.related] = ArcChar(arc, g, res.take(slice(n, None)),
-                                           energy["rise"].reshape(len(cc.slews), len(cc.loads)),
-                                           energy["fall"].reshape(len(cc.slews), len(cc.loads)))
+                                           _internal(g, st, arc, up, True).reshape(shape),
+                                           _internal(g, st, arc, down, True).reshape(shape))
         for hid in cc.cell.hidden:
             res = next(results)
-            side = dict(hid.side)
-            got = {}
-            for edge in ("rise", "fall"):
-                leak = st.leak({**side, hid.related: int(edge == "rise")})
-                e = getattr(res, f"e_in_{edge}")
-                got[edge] = np.array([power.internal(e[k], res.window[k], leak, 0.0, vdd, False)
-                                      for k in range(len(e))])
-            cc.hidden.append(HiddenChar(hid, res, got["rise"], got["fall"]))
+            cc.hidden.append(HiddenChar(hid, res, _internal(res, st, hid, "rise", False),
+                                        _internal(res, st, hid, "fall", False)))
     return out
+
+
+def _internal(res: "Result | HiddenResult", st, arc, inp: str, switching: bool) -> np.ndarray:
+    """Internal energy per point (power.internal) of the edges made by the
+    `inp` ("rise" or "fall") edge of arc.related, with the leakage of the
+    state after that edge; `switching`: the output switches (its load's
+    1/2 C V^2 is the tool's)."""
+    leak = st.leak({**dict(arc.side), arc.related: int(inp == "rise")})
+    e = getattr(res, f"e_in_{inp}")
+    return np.array([power.internal(e[k], res.window[k], leak, pt.load if switching else 0.0,
+                                    st.vdd, switching) for k, pt in enumerate(res.points)])
 
 
 def characterise(kit: Kit, cell: str, corner: str, kind: str = "extracted",
