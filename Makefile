@@ -28,6 +28,7 @@ report: install
 ro: install
 	$(PYTHON) -m agwire.ro.flow build/ro
 
-# The characterisation's speed (reports/perf.md): six cells, one corner, 2 workers.
+# The characterisation's speed: six cells, one corner, 2 workers, each variant
+# of agwire.char.bench in turn (four characterisations); writes reports/perf.md.
 bench: install
-	$(PYTHON) -m agwire.char.bench --workers 2
+	$(PYTHON) -m agwire.char.bench --workers 2 --out reports

@@ -46,7 +46,8 @@ def cmd_netlist(args) -> int:
 
 def cmd_lib(args) -> int:
     from . import arcs, liberty
-    from .char import tables
+    from .char import lod, netlist, tables
+    from .liberty import left_out
     kit = _kit(args)
     out = Path(args.out)
     names = [arcs.cell(c).name for c in (args.cell or arcs.CELLS)]
@@ -56,11 +57,28 @@ def cmd_lib(args) -> int:
     for corner in args.corner:
         kit.check_corner(corner)
     todo = [(c, corner) for corner in args.corner for c in names]
+    progress = lambda s: print(f"char {s}", flush=True)  # noqa: E731
     chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
-                                     progress=lambda s: print(f"char {s}", flush=True))
+                                     progress=progress)
+    # Each cell judged against the kit at the validation corner with the
+    # kit's declared edge: made here unless this run makes it already.
+    judged = [ch for ch in chars if ch.corner == VALIDATION and ch.drive.kind == "ramp"]
+    if not judged:
+        judged = tables.characterise_many(kit, [(c, VALIDATION) for c in names], args.netlist,
+                                          input="ramp", progress=progress)
+    record = left_out.read(out / left_out.RECORD) if (out / left_out.RECORD).is_file() else {}
+    for ch in judged:
+        record[ch.cell.name] = left_out.judge_char(
+            kit, ch, args.netlist, lod.short_pullup(netlist.devices(kit, ch.cell.name),
+                                                    ch.cell.output))
+    # the record first: a file never stands without the record of what it leaves out
+    print(f"wrote {left_out.write(out / left_out.RECORD, record)}")
     for char in chars:
-        f = liberty.write(out / char.corner / f"{char.cell.name}.lib", char, kit)
+        f = liberty.write(out / char.corner / f"{char.cell.name}.lib", char, kit,
+                          record[char.cell.name])
         print(f"wrote {f}")
+        for m in record[char.cell.name]:
+            print(f"left out {m.line()}")
     # The merged library holds every cell whose file is in lib/<corner>/, so
     # that a subset run (--cell) refreshes its cells and keeps the others.
     for corner in args.corner:

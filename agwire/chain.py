@@ -15,6 +15,7 @@ and times with DELAY_CALC.
 """
 from __future__ import annotations
 
+import math
 import re
 import tempfile
 from dataclasses import dataclass
@@ -242,11 +243,23 @@ def simulate(kit: Kit, drive: driver.Drive, spef_path: Path = SPEF,
         deck.write_text(text)
         spice.run(deck, rundir, ["chain.raw"], kit.combined)
         w = spice.read_raw(rundir / "chain.raw")
-    t = w["time"]
+    return run_edges(w, nodes, hdr, vdd, f"{spef_path} chain deck")
+
+
+def run_edges(w: dict[str, np.ndarray], nodes: dict[str, str], hdr, vdd: float,
+              what: str) -> dict[str, Edge]:
+    """{"rise": Edge, "fall": Edge} from the chain run's waveforms (`w`, as
+    spice.read_raw gives them; `nodes` from deck_text): each pin's arrival
+    and slew, each pin settled at its rail before the next edge.  A pin's
+    vector missing from the run is an error naming it."""
     path = [p for p in PATH if p in nodes]
+    missing = [k for k in ["time"] + [f"v({nodes[p]})" for p in path] if k not in w]
+    if missing:
+        raise ChainError(f"{what}: the run holds no {', '.join(missing)}")
+    t = w["time"]
     out = {}
     for rising, t0, key in ((True, TD, "rise"), (False, TD + HALF, "fall")):
-        what = f"{spef_path} chain deck, input {key}"
+        where = f"{what}, input {key}"
         arr, sl = {}, {}
         for k, pin in enumerate(path):
             v = w[f"v({nodes[pin]})"]
@@ -254,8 +267,8 @@ def simulate(kit: Kit, drive: driver.Drive, spef_path: Path = SPEF,
             inv = sum(1 for p in path[:k + 1] if p.endswith("/Y")) % 2
             r = rising != bool(inv)
             measure.settled(v, t, t0 + HALF - 10e-12, vdd if r else 0.0, vdd, 0.02,
-                            f"{what} {pin}")
-            arr[pin], sl[pin] = _cross(t, v, vdd, r, hdr, t0 - TD / 2, f"{what} {pin}")
+                            f"{where} {pin}")
+            arr[pin], sl[pin] = _cross(t, v, vdd, r, hdr, t0 - TD / 2, f"{where} {pin}")
         out[key] = Edge(rising, arr, sl)
     return out
 
@@ -345,14 +358,65 @@ def stages(e: Edge) -> list[tuple[str, float]]:
 
 
 def figures(e: Edge) -> dict[str, float]:
-    """The figures held to issue 6's bounds, for one input edge [s]: the
-    path, each cell's delay, each stage's slew at its output pin and far end."""
+    """The figures held to the chain's gates (gates.CHAIN_*), for one input
+    edge [s]: the path, each cell's delay, each stage's slew at its output pin
+    and far end."""
     out = {"path": e.delay}
     for inst, _a, _y in STAGES:
         out[f"cell {inst}"] = e.arrival[f"{inst}/Y"] - e.arrival[f"{inst}/A"]
     for inst, pins in ENDS.items():
         for pin in pins:
             out[f"slew {pin}"] = e.slew[pin]
+    return out
+
+
+def worst_error(ours: dict, ref: dict, prefix: str = "") -> tuple[float, str, object]:
+    """(ours / ref - 1, figure, key) of the largest |error| over the figures
+    whose name starts with `prefix`; `ours` and `ref` map a key (an input
+    edge) to figures().  Of equal |errors|, the greatest (name, key) wins; a
+    NaN error is the worst wherever it is (Python's max keeps a NaN only
+    where it comes first)."""
+    got = [(abs(a / ref[k][name] - 1), name, k, a / ref[k][name] - 1)
+           for k in ref for name, a in ours[k].items() if name.startswith(prefix)]
+    _, name, k, v = max(got, key=lambda g: (math.isnan(g[0]), g))
+    return v, name, k
+
+
+def cell_error_range(ours: dict, ref: dict, insts) -> tuple[float, float]:
+    """(least, greatest) |ours / ref - 1| [%] of the cell delays of `insts`
+    over every key (input edge) of `ref`; both map a key to figures()."""
+    e = [abs(ours[k][f"cell {i}"] / ref[k][f"cell {i}"] - 1) * 100 for k in ref for i in insts]
+    return min(e), max(e)
+
+
+def gate_of(figure: str) -> gates.Gate:
+    """The gate a figure of figures() is held to, OpenSTA against ngspice:
+    the path's, each cell's delay's, each stage's slew's."""
+    g = {"path": gates.CHAIN_PATH, "cell": gates.CHAIN_STAGE_DELAY,
+         "slew": gates.CHAIN_STAGE_SLEW}.get(figure.split()[0])
+    if g is None:
+        raise ChainError(f"chain figure {figure!r} has no gate")
+    return g
+
+
+def misses(a: dict[str, dict[str, float]], b: dict[str, dict[str, float]], gate=gate_of,
+           names: tuple[str, str] = ("OpenSTA", "ngspice")) -> list[str]:
+    """Every figure of every input edge of `a` ({edge: figures()}) whose
+    a / b - 1 is past its gate, gate(figure), one line each naming the edge
+    and the figure; each figure is judged on its own (a NaN passes no gate).
+    A figure `b` lacks is an error."""
+    out = []
+    for edge, figs in a.items():
+        for k, x in figs.items():
+            if k not in b.get(edge, {}):
+                raise ChainError(f"input {edge}, {k}: no {names[1]} figure to hold "
+                                 f"{names[0]}'s against")
+            y = b[edge][k]
+            e = x / y - 1
+            g = gate(k)
+            if not g.passes(e):
+                out.append(f"input {edge}, {k}: {names[0]} {x * 1e12:.2f} ps, {names[1]} "
+                           f"{y * 1e12:.2f} ps, {e:+.3%}, past {g.name}")
     return out
 
 
@@ -452,8 +516,9 @@ def report(driver_lib: Path, ramp_lib: Path, kit: Kit, workdir: Path | None = No
 
     out += ["", "## Path in -> out", "", head.format(w="path"), sep]
     out += [row(k, "in -> out", lambda e: e.delay) for k in edges]
-    conv = max(abs(a / b - 1) for lib in fine for k in edges
-               for a, b in zip(figures(fine[lib][k]).values(), figures(n[lib][k]).values()))
+    figs = lambda runs: {k: figures(runs[k]) for k in edges}  # noqa: E731
+    conv = abs(worst_error({(lib, k): f for lib in fine for k, f in figs(fine[lib]).items()},
+                           {(lib, k): f for lib in fine for k, f in figs(n[lib]).items()})[0])
     out += ["", f"ngspice at tmax/4 and reltol/10 moves no path, cell delay or slew by more "
                 f"than {100 * conv:.1g} %."]
     out += ["", "## Per stage: delay", "", head.format(w="stage"), sep]
@@ -468,21 +533,19 @@ def report(driver_lib: Path, ramp_lib: Path, kit: Kit, workdir: Path | None = No
                 out.append(row(k, pin, lambda e, pin=pin: e.slew[pin]))
 
     inv = {"rise": "fall", "fall": "rise"}
-    err = lambda lib, insts: [abs(figures(s[lib, DELAY_CALC][k])[f"cell {i}"]
-                                  / figures(n[lib][k])[f"cell {i}"] - 1) * 100
-                              for k in edges for i in insts]
+    err = lambda lib, insts: cell_error_range(figs(s[lib, DELAY_CALC]), figs(n[lib]), insts)
     cell = lambda e, inst="X2": dict(stages(e))[f"cell {inst}"]
     out += ["", "## Where the per-stage error came from", "",
             f"With the ramp library, X1 (driven by the ramp the tables were made with) is "
-            f"within {max(err('ramp', ['X1'])):.1f} % of ngspice, but X2 and X3, driven by "
+            f"within {err('ramp', ['X1'])[1]:.1f} % of ngspice, but X2 and X3, driven by "
             f"real edges of nearly the same 20-80 % slew, are "
-            f"{min(err('ramp', ['X2', 'X3'])):.1f} to {max(err('ramp', ['X2', 'X3'])):.1f} % "
+            f"{err('ramp', ['X2', 'X3'])[0]:.1f} to {err('ramp', ['X2', 'X3'])[1]:.1f} % "
             f"off.  X2 alone in ngspice (its RC load and X3 kept), driven at X2/A by a linear "
             f"ramp and by the driver waveform, each at the slew ngspice measures at X2/A in "
             f"that library's chain: the ramp gives the ramp library's delay, the driver "
             f"waveform the real edge's.  A real edge's slow approach to the rail, outside "
             f"the 20-80 % that the slew states, delays the cell; the driver library's tables "
-            f"hold it, and every cell is within {max(err('driver', ['X1', 'X2', 'X3'])):.1f} %.",
+            f"hold it, and every cell is within {err('driver', ['X1', 'X2', 'X3'])[1]:.1f} %.",
             "", "| library | chain input | X2/A edge | X2/A slew | X2 in chain | X2 alone, ramp "
             "| X2 alone, driver waveform | OpenSTA X2 |", "|---|---|---|---|---|---|---|---|"]
     for lib in libs:
@@ -499,12 +562,7 @@ def report(driver_lib: Path, ramp_lib: Path, kit: Kit, workdir: Path | None = No
     shown = [c for c in CALCULATORS if c not in same]
 
     def worst(lib, calc, prefix):
-        got = [(abs(a / b - 1), name, k, a / b - 1)
-               for k in edges
-               for (name, a), b in zip(figures(s[lib, calc][k]).items(),
-                                       figures(n[lib][k]).values())
-               if name.startswith(prefix)]
-        _, name, k, v = max(got)
+        v, name, k = worst_error(figs(s[lib, calc]), figs(n[lib]), prefix)
         return f"{100 * v:+.2f} ({name.split()[1]}, {k})"
 
     out += ["", "## Delay calculator", "",

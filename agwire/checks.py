@@ -12,53 +12,104 @@ import numpy as np
 from . import gates
 from .liberty import TABLES, ArcTables, lookup
 
-# Held-out bound from the issue: 5 % of the value or 2 ps, whichever is larger
-# (2 ps is below what a bilinear table can hold on the fastest edges).
+# Held-out bound, the accuracy required of every table lookup: 5 % of the
+# value or 2 ps, whichever is larger (2 ps is below what a bilinear table can
+# hold on the fastest edges).
 HELD_REL = 0.05
 HELD_ABS = 2e-12
 
 
+# -- against the kit's own tables ----------------------------------------------
+#
+# The method (tests/test_against_kit.py measures its reason): each of our
+# tables is read by the timing tool's own bilinear lookup at the kit's own
+# index points that lie inside our grid's range, and compared there with the
+# kit's value.  The kit's entries are exact at its own points; our grid is the
+# finer (11x11 against 7x7), so the interpolation error that remains is the
+# smaller one, and it is ours.  The other way (the kit's table interpolated at
+# our grid points) counts the kit's interpolation error as our model's.
+
+# A kit point is inside our range to this relative slack (the 7 digits both
+# files print).
+RANGE_SLACK = 1e-6
+# A table is judged only where at least this share of the kit's index points
+# lies inside our grid's range: a median over fewer would judge a corner of
+# the kit's table, not the table.  Our loads end at the cell's measured
+# max_capacitance and the kit's can run past it: every table of the six cells
+# is compared at 42 or 49 of the kit's 49 points (tests/test_against_kit.py
+# records the count; reports/cells.md).
+KIT_POINTS_MIN = 0.5
+
+
+class KitRangeError(ValueError):
+    """Too few of the kit's index points inside our grid's range to judge a table."""
+
+
+def _within(q: float, ax) -> bool:
+    return ax[0] * (1 - RANGE_SLACK) <= q <= ax[-1] * (1 + RANGE_SLACK)
+
+
+def _kit_points(name: str, kx, ky, x, y=None) -> list[tuple[int, int]]:
+    """(i, j) of the kit's index points inside our index (x, y); a 1-D table
+    has y None and j 0.  Fewer than KIT_POINTS_MIN of the kit's points is an
+    error naming the table and the count."""
+    ks = [(i, j) for i, s in enumerate(kx) if _within(s, x)
+          for j, c in (enumerate(ky) if y is not None else [(0, None)])
+          if y is None or _within(c, y)]
+    total = len(kx) * (len(ky) if y is not None else 1)
+    if len(ks) < KIT_POINTS_MIN * total:
+        raise KitRangeError(f"{name}: {len(ks)} of the kit's {total} index points inside "
+                            f"our range, fewer than {KIT_POINTS_MIN:.0%}")
+    return ks
+
+
 @dataclass
 class Errors:
-    """Relative errors (ours/reference - 1) per table, flattened."""
+    """Relative errors per table at the kit's points, and how many of the
+    kit's index points each table was compared at (of how many)."""
     per_table: dict[str, np.ndarray]
+    compared: dict[str, tuple[int, int]] = None
 
     def median(self, name: str | None = None) -> float:
-        if name:
-            return float(np.median(np.abs(self.per_table[name])))
-        return float(np.median(np.abs(np.concatenate(list(self.per_table.values())))))
+        """Median |error| of one table (of every table without a name).  A NaN
+        anywhere (an undecided lookup) makes it NaN, and so does a table with
+        no value at all: no gate passes a NaN (gates.Gate.passes)."""
+        v = self.per_table[name] if name else np.concatenate(list(self.per_table.values()))
+        v = np.abs(np.asarray(v, dtype=float))
+        return float(np.median(v)) if v.size else np.nan
 
     def worst_table_median(self) -> float:
-        return max(self.median(n) for n in self.per_table)
-
-
-# A grid point more than this far outside the kit's index is not compared:
-# the kit's value there would be an extrapolation, not its data.
-KIT_RANGE_SLACK = 0.01
-
-
-def _inside(q: float, ax) -> bool:
-    """q within the kit's index `ax` (to KIT_RANGE_SLACK)."""
-    return ax[0] * (1 - KIT_RANGE_SLACK) <= q <= ax[-1] * (1 + KIT_RANGE_SLACK)
+        # np.max, not max(): Python's max keeps a NaN only where it comes first
+        m = [self.median(n) for n in self.per_table]
+        return float(np.max(m)) if m else np.nan
 
 
 def against_kit(ours: ArcTables, kit: dict) -> Errors:
-    """Our tables against the kit's, at our grid points inside the kit's grid.
-
-    The kit's table is read at our (slew, load) by the same bilinear lookup
-    a timing tool would use.
-    """
-    out = {}
+    """Our tables against the kit's at the kit's own index points inside our
+    grid's range: ours / kit - 1, ours read by the tool's bilinear lookup."""
+    out, n = {}, {}
     for name in TABLES:
-        x, y, v = ours.tables[name]
-        kx, ky, _ = kit[name]
-        errs = [v[i, j] / lookup(kit[name], s, c) - 1
-                for i, s in enumerate(x) for j, c in enumerate(y)
-                if _inside(s, kx) and _inside(c, ky)]
-        if not errs:
-            raise ValueError(f"{name}: no grid point inside the kit's grid")
-        out[name] = np.asarray(errs)
-    return Errors(out)
+        kx, ky, kv = kit[name]
+        x, y, _ = ours.tables[name]
+        ks = _kit_points(name, kx, ky, x, y)
+        out[name] = np.array([lookup(ours.tables[name], kx[i], ky[j]) / kv[i, j] - 1
+                              for i, j in ks])
+        n[name] = (len(ks), kv.size)
+    return Errors(out, n)
+
+
+def pin_cap_misses(ours: dict[tuple, float], kit: dict[tuple, float]) -> list[str]:
+    """Every pin and edge of `ours` ({(cell, pin, "rise" | "fall"): the
+    netlist's whole-edge charge over VDD [F]}) whose ratio to the kit's pin
+    capacitance (same keys) is past gates.PIN_CAP_KIT, on either side, one
+    line each naming it.  A key the kit lacks is an error."""
+    try:
+        return gates.PIN_CAP_KIT.ratio_misses(
+            ours, kit, lambda k, c, r, e: f"{' '.join(k)}: whole-edge charge {c * 1e15:.4g} fF "
+                                          f"against the kit's {r * 1e15:.4g} fF, {e:+.2%}")
+    except KeyError as e:
+        raise KeyError(f"{' '.join(e.args[0])}: no pin capacitance of the kit's to hold ours "
+                       f"against") from None
 
 
 RISE = ("cell_rise", "rise_transition")
@@ -83,8 +134,12 @@ class HeldOut:
 
     @property
     def worst_ratio(self) -> float:
-        """max |error| / bound over every point and table; <= 1 passes."""
-        return float(max(np.max(np.abs(self.abs_err[n]) / self.bound[n]) for n in self.abs_err))
+        """max |error| / bound over every point and table; <= 1 passes.  A NaN
+        at any point, or no point at all, gives NaN, which no gate passes
+        (np.max keeps a NaN wherever it is; Python's max only where it is first)."""
+        r = [np.abs(self.abs_err[n]) / self.bound[n] for n in self.abs_err]
+        r = np.concatenate(r) if r else np.array([])
+        return float(np.max(r)) if r.size else np.nan
 
 
 def held_out(ours: ArcTables, direct) -> HeldOut:
@@ -92,7 +147,10 @@ def held_out(ours: ArcTables, direct) -> HeldOut:
     reference.RefPoints (or anything with .points and the four tables)."""
     a, r, b = {}, {}, {}
     for name in TABLES:
-        ref = getattr(direct, name)
+        ref = np.asarray(getattr(direct, name), dtype=float)
+        if ref.shape != (len(direct.points),):
+            raise ValueError(f"held-out {name}: {ref.size} reference values for "
+                             f"{len(direct.points)} points")
         got = np.array([lookup(ours.tables[name], p.slew, p.load) for p in direct.points])
         a[name] = got - ref
         r[name] = got / ref - 1
@@ -130,11 +188,15 @@ class PowerHeldOut:
 
     @property
     def ratios(self) -> np.ndarray:
-        return np.concatenate([np.abs(self.abs_err[n]) / self.bound(n) for n in self.abs_err])
+        r = [np.abs(self.abs_err[n]) / self.bound(n) for n in self.abs_err]
+        return np.concatenate(r) if r else np.array([])
 
     @property
     def worst_ratio(self) -> float:
-        return float(np.max(self.ratios))
+        """max |error| / bound; NaN (which no gate passes) where any ratio is
+        NaN or there is none."""
+        r = self.ratios
+        return float(np.max(r)) if r.size else np.nan
 
 
 def power_held_out(tabs: dict, ref) -> PowerHeldOut:
@@ -147,53 +209,58 @@ def power_held_out(tabs: dict, ref) -> PowerHeldOut:
         t = tabs[name]
         got = np.array([lookup(t, p.slew, p.load) if len(t) == 3 else lookup_1d(t, p.slew)
                         for p in ref.points])
-        r[name] = np.asarray(getattr(ref, name))
+        r[name] = np.asarray(getattr(ref, name), dtype=float)
+        if r[name].shape != got.shape:
+            raise ValueError(f"held-out {name}: {r[name].size} reference values for "
+                             f"{len(got)} points")
         a[name] = got - r[name]
     return PowerHeldOut(a, r)
 
 
-def power_against_kit(ours: dict, kit: dict, vdd: float, kit_pin: dict | None = None,
-                      inverting: bool = False) -> Errors:
-    """An output's internal energy tables against the kit's at our grid
-    points inside the kit's grid: |ours - kit| / max(|kit|, 1/2 C V^2).
+def power_against_kit(ours: dict, kit: dict, vdd: float, kit_pin: dict | None,
+                      inverting: bool) -> Errors:
+    """An output's internal energy tables against the kit's, at the kit's own
+    index points inside our grid's range: |ours - kit| / max(|kit|, 1/2 C V^2).
 
     Like for like: the kit's input pins carry internal_power with no `when`,
     which a tool adds on every edge of the pin, so the kit's output tables
     leave that energy out; ours carry it (our input-pin tables hold only in
     the state that holds the output).  `kit_pin` (the related pin's kit
-    tables, by the input's edge) is added back to the kit's output table of
-    the output edge it drives.  The scale: where an entry crosses zero it is
+    tables, by the input's edge; both edges required) is added back to the
+    kit's output table of the output edge it drives, read at the point's slew
+    by the tool's 1-D lookup; None where the kit's input pin has no
+    internal_power group (a single-input cell: every edge of its pin switches
+    the output, so the output's tables hold it all).  The scale: where an entry crosses zero it is
     the difference of the supply's energy and 1/2 C V^2, and is judged
     against the larger of the two."""
-    out = {}
+    from .liberty.reader import lookup_1d
+    out, n = {}, {}
     for name in POWER:
-        x, y, v = ours[name]
-        kx, ky, _ = kit[name]
+        kx, ky, kv = kit[name]
+        x, y, _ = ours[name]
         # the input's edge that makes this output edge
         in_edge = name if not inverting else ("fall_power" if name == "rise_power" else "rise_power")
+        if kit_pin is not None and in_edge not in kit_pin:
+            raise KeyError(f"{name}: the kit's input-pin {in_edge} to add back is missing")
         errs = []
-        for i, s in enumerate(x):
-            for j, c in enumerate(y):
-                if not (_inside(s, kx) and _inside(c, ky)):
-                    continue
-                k = lookup(kit[name], s, c)
-                if kit_pin and in_edge in kit_pin:
-                    xi, vi = kit_pin[in_edge]
-                    k += float(np.interp(s, xi, vi))
-                errs.append((v[i, j] - k) / max(abs(k), 0.5 * c * vdd * vdd))
-        if not errs:
-            raise ValueError(f"{name}: no grid point inside the kit's grid")
+        for i, j in _kit_points(name, kx, ky, x, y):
+            k = kv[i, j] + (lookup_1d(kit_pin[in_edge], kx[i]) if kit_pin is not None else 0.0)
+            errs.append((lookup(ours[name], kx[i], ky[j]) - k)
+                        / max(abs(k), 0.5 * ky[j] * vdd * vdd))
         out[name] = np.asarray(errs)
-    return Errors(out)
+        n[name] = (len(errs), kv.size)
+    return Errors(out, n)
 
 
 def pin_power_against_kit(ours: dict, kit: dict) -> Errors:
-    """An input pin's internal energy against the kit's, relative, at our
-    slews inside the kit's index."""
-    out = {}
+    """An input pin's internal energy against the kit's, ours / kit - 1 at
+    the kit's own index slews inside our range, ours read by the tool's 1-D
+    lookup."""
+    from .liberty.reader import lookup_1d
+    out, n = {}, {}
     for name in POWER:
-        x, v = ours[name]
         kx, kv = kit[name]
-        errs = [v[i] / float(np.interp(s, kx, kv)) - 1 for i, s in enumerate(x) if _inside(s, kx)]
-        out[name] = np.asarray(errs)
-    return Errors(out)
+        ks = _kit_points(name, kx, None, ours[name][0])
+        out[name] = np.array([lookup_1d(ours[name], kx[i]) / kv[i] - 1 for i, _ in ks])
+        n[name] = (len(ks), len(kv))
+    return Errors(out, n)

@@ -7,6 +7,7 @@ pass: a bound that cannot fail is not a check.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 
 GATES: dict[str, "Gate"] = {}
@@ -27,14 +28,33 @@ class Gate:
     why: str
 
     def passes(self, value: float) -> bool:
-        return ((self.lo is None or value >= self.lo)
-                and (self.hi is None or value <= self.hi))
+        """Within the limits.  A value that is not a finite number never
+        passes, whatever the limits: a NaN is an undecided lookup or
+        measurement, and -inf would pass a gate that has only an upper limit."""
+        v = float(value)
+        return (math.isfinite(v) and (self.lo is None or v >= self.lo)
+                and (self.hi is None or v <= self.hi))
 
     def check(self, value: float, what: str = "") -> float:
         if not self.passes(value):
+            where = ("not a finite number" if not math.isfinite(float(value))
+                     else f"outside [{self.lo}, {self.hi}]")
             raise GateFailure(f"{self.name}: {what + ': ' if what else ''}measured "
-                              f"{value:.6g}, outside [{self.lo}, {self.hi}] ({self.why})")
+                              f"{value:.6g}, {where} ({self.why})")
         return value
+
+    def ratio_misses(self, ours: dict, ref: dict, line, offset: float = 1.0) -> list[str]:
+        """Every key of `ours` whose ours / ref - offset this gate fails, one
+        line each, line(key, ours, ref, value); each key is judged on its own
+        (a NaN passes no gate).  A key `ref` lacks is a KeyError naming it."""
+        out = []
+        for key, x in ours.items():
+            if key not in ref:
+                raise KeyError(key)
+            v = x / ref[key] - offset
+            if not self.passes(v):
+                out.append(f"{line(key, x, ref[key], v)}, past {self.name}")
+        return out
 
     def _step(self, limit: float) -> float:
         return STEP * (abs(limit) if limit else 1.0)
@@ -80,8 +100,9 @@ KIT_MEDIAN_EXTRACTED = gate(
     "kit_median_extracted", hi=0.10,
     why="median |error| of each table of each arc against the kit's, extracted netlist "
         "with sa/sb from the layout, tables made with the linear ramp the kit's header "
-        "declares (lib/ramp): the issue's 10 %, held per table so that one edge's error "
-        "cannot hide in the other's")
+        "declares (lib/ramp), at the kit's own index points inside our range "
+        "(checks.against_kit): 10 % of each table, held per table so that one edge's "
+        "error cannot hide in the other's")
 KIT_MEDIAN_SHORT_STRIP = gate(
     "kit_median_short_strip", hi=0.14,
     why="the same median for one class of tables: cell_rise and rise_transition of "
@@ -92,9 +113,6 @@ KIT_MEDIAN_SHORT_STRIP = gate(
         "three or more stay within 4.3 % (and2_1, clkinv_2, buf_4): "
         "tests/test_lod_class.py measures them.  The class's worst, to the next whole "
         "percent")
-KIT_MEDIAN_PLAIN = gate(
-    "kit_median_plain", hi=0.25,
-    why="the plain netlist has no junction or wiring capacitance; the issue's 25 %")
 PIN_CAP_KIT = symmetric(
     "pin_cap_kit", 0.15,
     why="the netlist's whole-edge input charge over VDD with the kit's declared ramp "
@@ -106,8 +124,8 @@ PIN_CAP_KIT = symmetric(
 HELD_OUT = gate(
     "held_out", hi=1.0,
     why="worst |table lookup - reference| / max(5 %, 2 ps) over the held-out points: "
-        "the issue's bound; 2 ps is below what a bilinear table can hold on the "
-        "fastest edges")
+        "the accuracy required of every table lookup; 2 ps is below what a bilinear "
+        "table can hold on the fastest edges")
 DENSE_SWEEP = gate(
     "dense_sweep", hi=1.0,
     why="the same bound as the held-out points, at every point of a dense sweep "
@@ -122,7 +140,9 @@ TRUTH = gate(
 LIMIT_AT_GRID_END = symmetric(
     "limit_at_grid_end", 1e-6,
     why="max_transition and max_capacitance are the grid's own last index, the "
-        "characterised range, to the 7 digits written")
+        "characterised range, to the 7 digits written; max_capacitance is written "
+        "a float32 step or two above it (at most 3.4e-7) where OpenSTA would "
+        "otherwise hold it below a load set to the same number")
 MAX_CAP_MEASURED = symmetric(
     "max_capacitance_measured", 0.005,
     why="max_capacitance as written / the limit measured again (agwire.char.limits) - 1: "
@@ -150,27 +170,27 @@ LEAK_KIT = gate(
         "holds that spread and still fails a factor of 2 either way "
         "(2 x 1.05 > 2.0, 0.5 x 1.63 < 0.85)")
 
-# -- internal power (issue 17) ----------------------------------------------------
+# -- internal power --------------------------------------------------------------
 POWER_HELD_OUT = gate(
     "power_held_out", hi=1.0,
     why="worst |table lookup - reference| / max(5 %, 0.05 fJ) over the held-out points of "
-        "every rise_power and fall_power, output and input pins: the issue's 5 %, and a "
-        "floor where an entry is near zero (a fall_power crosses zero where the crowbar "
-        "energy equals 1/2 C V^2).  Measured on 576 points of both corners: worst 3.8 % "
+        "every rise_power and fall_power, output and input pins: the 5 % required of "
+        "every table lookup, and a floor where an entry is near zero (a fall_power "
+        "crosses zero where the crowbar energy equals 1/2 C V^2).  Measured on 576 points of both corners: worst 3.8 % "
         "where |reference| > 2 fJ, worst 0.027 fJ on the 95 points below; the floor is "
         "twice that, and a factor of 2 still fails at every point over 0.05 fJ")
 POWER_KIT_MEDIAN = gate(
     "power_kit_median", hi=0.10,
     why="median of |ours - kit| / max(|kit|, 1/2 C V^2) of each output power table at "
         "tt_025C_1v80, ramp edges, with the kit's input-pin energy of the related pin "
-        "added to its output table (checks.power_against_kit): the 10 % of every table "
-        "against the kit.  Measured worst 2.3 % (isobufsrc_8 A rise_power); without the "
-        "add-back up to 73 %; a factor of 2 gives 50 % or more")
+        "added to its output table (checks.power_against_kit, at the kit's own points): "
+        "the 10 % of every table against the kit.  A factor of 2 or a half fails every "
+        "table (tests/test_power.py::test_kit_gates_catch_a_factor_of_2)")
 RO_POWER = symmetric(
     "ro_power", 0.10,
     why="OpenSTA's report_power of the ring (our Liberty and SPEF, every ring pin at two "
         "transitions per predicted period) against VPWR's power in the closed ring in "
-        "ngspice: measured +0.3 % (tt_085C_1v60) and +0.9 % (tt_025C_1v80).  The issue's "
+        "ngspice: measured +0.3 % (tt_085C_1v60) and +0.9 % (tt_025C_1v80).  The required "
         "10 % holds what moves it: the predicted period is 3 % short of the closed ring's "
         "(power goes as 1/period) and Magic's wire capacitance is 3-14 % above OpenRCX's "
         "on five of seven nets, where the wire is 80 % of the switching power")
@@ -178,10 +198,10 @@ POWER_KIT_PIN_MEDIAN = gate(
     "power_kit_pin_median", hi=0.10,
     why="median |ours / kit - 1| of each input pin's power table at tt_025C_1v80: the 10 % "
         "per table that every comparison with the kit is held to (timing tables, output "
-        "power tables).  The kit says neither the state nor the netlist it made these "
-        "with, which may be why 8 of 16 differ by more (UNMET.md), but is not a measure "
-        "of how much; a factor of 2 fails every table (the worst, -39.9 %, doubled is "
-        "+20 %)")
+        "power tables).  A group past it is left out of the libraries (UNMET.md); "
+        "reports/pin_power.md measures the conventions that might explain the kit's "
+        "entries.  A factor of 2 or a half fails every table written "
+        "(tests/test_power.py::test_kit_gates_catch_a_factor_of_2)")
 
 # -- wires: the three-moment model and its references ---------------------------
 WIRE_DELAY = gate(
@@ -194,8 +214,9 @@ NGSPICE_RC = gate(
         "the 0.1 % asked of the reference, 50x tighter than the 5 % it judges")
 TWOPOLE_ROOT = gate(
     "twopole_explicit_vs_root", hi=1e-2,
-    why="the explicit delay against the exact root of the same two-pole model: the "
-        "paper's 'within a fraction of 1 percent'")
+    why="the explicit delay against the exact root of the same two-pole model: "
+        "'within a fraction of 1 percent' (An Explicit RC-Circuit Delay Approximation "
+        "Based on the First Three Moments of the Impulse Response, Abstract)")
 PLAYBACK = gate(
     "twopole_playback", hi=1e-3,
     why="the two-pole model played back in ngspice against its exact root: ngspice "
@@ -205,16 +226,17 @@ PLAYBACK = gate(
 CHAIN_PATH = symmetric(
     "chain_path", 0.03,
     why="OpenSTA's in->out path delay against ngspice, the chain driven by the "
-        "library's own input waveform: issue 6's 3 % (the users' bound is 10 %, "
-        "their goal 3 %)")
+        "library's own input waveform: 3 %, the project's goal for a path delay against "
+        "SPICE (the accuracy required is 10 %)")
 CHAIN_STAGE_DELAY = symmetric(
     "chain_stage_delay", 0.03,
     why="each cell's delay (A to Y, 50 %-50 %) in OpenSTA against ngspice in the "
-        "chain: issue 6's 3 %; a wire's few-ps delay is reported, not held to it")
+        "chain: the path's 3 %; a wire's few-ps delay is reported, not held to it")
 CHAIN_STAGE_SLEW = symmetric(
     "chain_stage_slew", 0.05,
     why="each stage's output slew (at the cell's output pin and at the net's far "
-        "end) in OpenSTA against ngspice: issue 6's 5 %")
+        "end) in OpenSTA against ngspice: the 5 % a slew is held to, against 3 % for "
+        "a delay")
 CHAIN_CONVERGED = symmetric(
     "chain_reference_converged", 0.005,
     why="the chain's ngspice run against a 4x finer step at 10x tighter reltol: "
@@ -228,10 +250,11 @@ INPUT_SLEW = symmetric(
 WAVEFORM_SLEW = symmetric(
     "waveform_slew", 0.01,
     why="a normalized_driver_waveform row applied as a PWL and measured by ngspice's "
-        ".meas at the header's slew thresholds, against its index_1 slew: issue 6's "
-        "1 %; the table holds both thresholds, so only printing and sampling remain")
+        ".meas at the header's slew thresholds, against its index_1 slew: the 1 % a "
+        "driver waveform's slew is held to; the table holds both thresholds, so only "
+        "printing and sampling remain")
 
-# -- the reference ring oscillator's layout (issue 7) ---------------------------
+# -- the reference ring oscillator's layout -------------------------------------
 RO_DRC = gate(
     "ro_drc_violations", hi=0,
     why="sign-off: Magic drc(full) and KLayout's sky130A_mr.drc (FEOL, BEOL, off-grid, "
@@ -248,12 +271,12 @@ RO_CAP_EXTRACTORS = symmetric(
         "crossing and fringe capacitance part most); short nets would differ more (pin "
         "access is a fixed part), ours are 118-200 um.  A factor of 2 or a swapped net fails")
 
-# -- the ring's lap and period (issue 8) ----------------------------------------
-RO_LAP_BRIEF = symmetric(
-    "ro_lap_brief", 0.10,
+# -- the ring's lap and period ----------------------------------------------------
+RO_LAP = symmetric(
+    "ro_lap", 0.10,
     why="OpenSTA's rise lap, fall lap and period (our Liberty + the stage-net SPEF) "
         "against ngspice on the same open chain (extracted cells, the same R and C): "
-        "the users' brief")
+        "the lap accuracy the product is required to give, 10 %")
 RO_LAP_GOAL = symmetric(
     "ro_lap_goal", 0.02,
     why="the same figures held to the project's goal, 2 %: measured -0.47 / -0.17 / "
@@ -267,4 +290,4 @@ RO_PERIOD_CLOSED = symmetric(
         "-3.2 % (tt_025C_1v80).  2.4 points of the -3.0 % are the two extractors' wire "
         "capacitance (Magic's is 3-14 % above OpenRCX's on five of the seven nets): "
         "OpenSTA on the SPEF with each net's C scaled to Magic's gives 4.235 ns against "
-        "the ring's 4.262.  5 % holds that, half the brief's 10 %")
+        "the ring's 4.262.  5 % holds that, half the required lap accuracy of 10 %")

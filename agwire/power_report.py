@@ -1,6 +1,6 @@
 """reports/power.md and its histogram, from the figures a test run measured
 (`make report`): internal power against the kit, against the reference deck
-at held-out points, the planted faults, and the ring's power end to end."""
+at held-out points, the faults the tests plant, and the ring's power end to end."""
 from __future__ import annotations
 
 from pathlib import Path

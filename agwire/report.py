@@ -7,11 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, gates
+from . import arcs, checks, gates
 from .liberty import TABLES
 from . import files
 
 TARGET, VALIDATION = "tt_085C_1v60", "tt_025C_1v80"
+
+
+def bin_edges(series: dict[str, np.ndarray], bins: int) -> np.ndarray:
+    """`bins` edges from the least to the greatest value of every series."""
+    allv = np.concatenate(list(series.values()))
+    return np.linspace(allv.min(), allv.max(), bins)
 
 
 def histogram(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str,
@@ -21,8 +27,7 @@ def histogram(path: Path, series: dict[str, np.ndarray], xlabel: str, title: str
     import matplotlib.pyplot as plt
 
     fig, ax = plt.subplots(figsize=(5, 3), dpi=80)
-    allv = np.concatenate(list(series.values()))
-    edges = np.linspace(allv.min(), allv.max(), bins)
+    edges = bin_edges(series, bins)
     for label, v in series.items():
         ax.hist(v, bins=edges, alpha=0.6, label=label)
     ax.set_xlabel(xlabel)
@@ -44,16 +49,19 @@ def _arc_rows(fig: dict, without: dict) -> list[str]:
     held, dense = fig.get("held", {}), fig.get("dense", {})
     out = ["## Timing arcs", "",
            "Kit medians: median |error| per table against the kit's tt_025C_1v80 tables "
-           "(cell_rise / cell_fall / rise_transition / fall_transition, %).  Gated, like for "
+           "(cell_rise / cell_fall / rise_transition / fall_transition, %), at the kit's own "
+           "index points inside our grid's range, our table read there by the tool's "
+           "bilinear lookup (the method's measured reason: the section below).  Gated, like for "
            "like: the tables made with the linear ramp the kit's header declares (lib/ramp), "
            "extracted netlist with sa/sb from the layout; gate "
            f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} % per table, "
            f"{_pct(gates.KIT_MEDIAN_SHORT_STRIP.hi)} % for the rise tables of cells whose "
            "output pull-up sits on a diffusion strip of one or two gates (marked *; the "
            "control cells below give the reason).  Beside it: the same without sa/sb "
-           "(`python -m agwire.char.lod_effect`), the library we ship (driver-waveform "
+           "(`python -m agwire.char.lod_effect`), the library the project ships (driver-waveform "
            "edges) and its difference from the ramp's (points), and the plain netlist "
-           f"(driver edges; gate {_pct(gates.KIT_MEDIAN_PLAIN.hi)} %).  "
+           "(ramp edges; information, not a gate: no library is written from it by "
+           "default; the fixed sample in `make test`, every cell in `make report`).  "
            "Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), "
            f"per corner ({TARGET} / {VALIDATION}), the reference driven by the waveform "
            "read from the file under test; at most 1 passes.", "",
@@ -75,13 +83,53 @@ def _arc_rows(fig: dict, without: dict) -> list[str]:
             star = " *" if short.get(cell.name) else ""
             out.append(f"| {cell.short}{star} | {a.name} | {med(kr.get(k))} | {wo} "
                        f"| {med(kx.get(k))} | {diff} | {med(kp.get(k))} | {h} | {d} |")
+    counts = [n for e in kr.values() for n in (e.compared or {}).values()]
+    if counts:
+        out += ["", f"Each gated table compared at {min(k for k, _ in counts)} to "
+                    f"{max(k for k, _ in counts)} of the kit's {max(t for _, t in counts)} "
+                    f"index points (those inside our grid's range; at least "
+                    f"{100 * checks.KIT_POINTS_MIN:.0f} % or the comparison fails)."]
     if dense:
         (c, r, cor), w = max(dense.items(), key=lambda kv: kv[1].worst_ratio)
-        out += ["", f"Dense sweep: the reference deck at the centre of every grid cell "
-                    f"(100 points per arc and corner).  Worst bilinear error over every arc: "
+        n = len(next(iter(w.abs_err.values())))
+        out += ["", f"Dense sweep: the reference deck at the centre of every grid cell but "
+                    f"those on a point of the 17 x 17 sweep that chose the breakpoints "
+                    f"({n} points per arc and corner; tests/test_independent.py).  "
+                    f"Worst bilinear error over every arc: "
                     f"{w.worst_ratio:.2f} of max(5 %, 2 ps), {arcs.cell(c).short} {r}->"
                     f"{arcs.cell(c).output} at {cor}."]
     return out + [""]
+
+
+def _method_rows(fig: dict) -> list[str]:
+    rows = fig.get("kit_method", {})
+    if not rows:
+        return []
+    d = lambda k: np.array([abs(v[k] - v[0]) for v in rows.values()])  # noqa: E731
+    out = ["## The kit comparison's method, measured", "",
+           "Each arc simulated directly at the kit's own index points inside our range "
+           f"with its declared ramp ({VALIDATION}; no table of ours between), and its median "
+           "|error| against the kit set beside the two ways to compare tables: ours read at "
+           "the kit's points (kept) and the kit's read at our grid points "
+           "(tests/test_against_kit.py::test_kit_method_is_the_nearer_to_direct_simulation; "
+           f"{len(rows)} tables).  |method - direct|, median / worst, points: kept "
+           f"{100 * np.median(d(1)):.2f} / {100 * d(1).max():.2f}, other "
+           f"{100 * np.median(d(2)):.2f} / {100 * d(2).max():.2f}.", "",
+           "| cell | arc | table | direct | ours at the kit's points | kit's at our points |",
+           "|---|---|---|---|---|---|"]
+    for (c, r, n), (t, b, a) in rows.items():
+        out.append(f"| {arcs.cell(c).short} | {r}->{arcs.cell(c).output} | {n} | {_pct(t)} "
+                   f"| {_pct(b)} | {_pct(a)} |")
+    return out + [""]
+
+
+def _left_out_rows(rec: dict) -> list[str]:
+    out = ["## Left out of the libraries", "",
+           "Groups whose model missed its gate against the kit at the validation corner, "
+           "left out of every library made from the same netlist and method "
+           "(`lib/left_out.json`, written by `make lib`; listed on UNMET.md).", ""]
+    lines = [f"- {m.line()}" for ms in rec.values() for m in ms]
+    return out + (lines or ["None."]) + [""]
 
 
 def _control_rows(fig: dict) -> list[str]:
@@ -192,10 +240,13 @@ def write(fig: dict, out: Path) -> None:
              "Wire figures: [wire.md](wire.md); chain and OpenSTA: [chain.md](chain.md); "
              "internal power: [power.md](power.md).",
              "Figures not yet met are listed in [UNMET.md](../UNMET.md).", ""]
-    wo = out / "kit_medians_without_lod.json"
+    # made by `python -m agwire.char.lod_effect`, held to a fresh run in CI
+    wo = Path(__file__).resolve().parents[1] / "tests" / "cases" / "kit_medians_without_lod.json"
     without = json.loads(wo.read_text())["medians"] if wo.is_file() else {}
-    lines += (_arc_rows(fig, without) + _control_rows(fig) + _pin_rows(fig) + _leak_rows(fig)
-              + _fault_rows(fig))
+    from .liberty import left_out
+    rec = left_out.read(Path(__file__).resolve().parents[1] / "lib" / left_out.RECORD)
+    lines += (_arc_rows(fig, without) + _method_rows(fig) + _left_out_rows(rec)
+              + _control_rows(fig) + _pin_rows(fig) + _leak_rows(fig) + _fault_rows(fig))
     held = fig.get("held", {})
     if held:
         lines += ["## Held-out errors, all arcs", "", "![held-out errors](heldout_errors.png)", ""]
@@ -210,11 +261,15 @@ def write(fig: dict, out: Path) -> None:
         histogram(out / "kit_errors.png",
               {label: 100 * np.concatenate([np.concatenate(list(e.per_table.values()))
                                             for e in fig[f"kit_{k}"].values()])
-               for k, label in (("ramp", "ramp (gated)"), ("extracted", "driver"), ("plain", "plain"))
+               for k, label in (("ramp", "ramp (gated)"), ("extracted", "driver"),
+                                ("plain", "plain (information)"))
                if fig.get(f"kit_{k}")},
               "error vs kit table [%]", f"{VALIDATION}, every arc, four tables")
     files.write_text(out / "cells.md", "\n".join(lines) + "\n")
-    from .ro import lap_report
+    from .ro import lap_report, report as ro_report
     lap_report.write(fig, out)
+    ro_report.write(fig, out)
     from . import power_report
     power_report.write(fig, out)
+    from .wire import report as wire_report
+    wire_report.write_fault(fig, out)

@@ -4,7 +4,7 @@ A run passes only if OpenSTA exits 0, the script reaches its last line (it
 prints SENTINEL), and no output line holds "warning" or "error" (any case):
 OpenSTA reports a misread Liberty, SPEF or SDF entry as a warning and then
 carries on with a default or a dropped value, so a warning means the numbers
-are not those of the files we wrote.
+are not those of the files the project wrote.
 """
 from __future__ import annotations
 
@@ -77,7 +77,10 @@ def path_rows(report: str) -> list[PathRow]:
     for ln in report.splitlines():
         m = _ROW.match(ln)
         if m:
-            nums = [float(x) for x in m.group(1).split()]
+            try:
+                nums = [float(x) for x in m.group(1).split()]
+            except ValueError:          # "1.2.3": the row's form, not a number
+                raise StaError(f"OpenSTA report row not read: {ln.strip()!r}") from None
             rows.append(PathRow(m.group(3), m.group(2) == "^", nums[-3], nums[-2], nums[-1]))
     return rows
 

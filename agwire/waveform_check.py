@@ -11,11 +11,12 @@ source per row, so one ngspice process measures everything.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty
+from . import gates, liberty
 from .char import driver, spice
 from .decks import render
 
@@ -146,13 +147,21 @@ def measure(todo: list[Row], rundir: Path, what: str = "waveform check") -> list
     return out
 
 
-def scaled(drive: driver.Drive, k: float) -> driver.Drive:
-    """The same rows with every time multiplied by k (a planted fault)."""
-    w = lambda x: driver.Waveform(x.name, x.slews, x.fractions, x.times * k)
-    return driver.Drive(drive.kind, w(drive.rise), w(drive.fall))
+def misses(ms: list[Measured]) -> list[str]:
+    """Every row's rising and falling edge whose measured slew is past
+    gates.WAVEFORM_SLEW of its index slew, one line each naming the row and
+    the edge; each edge is judged on its own (a NaN passes no gate)."""
+    out = []
+    for m in ms:
+        for edge, err, slew in (("rise", m.rise_error, m.row.rise_slew),
+                                ("fall", m.fall_error, m.row.fall_slew)):
+            if not gates.WAVEFORM_SLEW.passes(err):
+                out.append(f"{m.row.label} {edge} at {slew:.4g} s: {err:+.3e}")
+    return out
 
 
 def worst(ms: list[Measured]) -> tuple[float, Measured, str]:
-    """The largest |error| of `ms`: (signed error, its row, "rise" or "fall")."""
+    """The largest |error| of `ms`: (signed error, its row, "rise" or "fall");
+    a NaN error is the worst wherever it is."""
     cand = [(m.rise_error, m, "rise") for m in ms] + [(m.fall_error, m, "fall") for m in ms]
-    return max(cand, key=lambda c: abs(c[0]))
+    return max(cand, key=lambda c: (math.isnan(c[0]), abs(c[0])))

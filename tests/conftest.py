@@ -15,6 +15,7 @@ import numpy as np
 import pytest
 
 from agwire import arcs, liberty
+from agwire.liberty import left_out
 from agwire.char import lod, netlist, reference, tables
 from agwire.char.kit import Kit
 
@@ -82,13 +83,33 @@ def merged_ramp(tmp_path_factory) -> dict[str, Path]:
     return _merge(tmp_path_factory.mktemp("merged_ramp"), RAMP_LIB)
 
 
+def left_out_record(root: Path = LIB) -> dict:
+    """{cell: [left_out.Miss]}: the committed record of what a library set leaves out."""
+    return left_out.read(root / left_out.RECORD)
+
+
 @pytest.fixture(scope="session")
 def fresh_sample(kit, tmp_path_factory) -> Path:
-    """SAMPLE characterised now at TARGET, written as `make lib` writes it."""
+    """SAMPLE characterised now at TARGET, written as `make lib` writes it
+    (without the groups the committed record leaves out)."""
     out = tmp_path_factory.mktemp("fresh")
+    rec = left_out_record()
     for ch in tables.characterise_many(kit, [(c, TARGET) for c in SAMPLE]):
-        liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit)
+        liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit, rec[ch.cell.name])
     return out
+
+
+@pytest.fixture(scope="session")
+def fresh_validation(kit, tmp_path_factory, short_strip):
+    """SAMPLE characterised now at VALIDATION with the kit's declared ramp,
+    judged against the kit as `make lib` judges it: (folder of the files
+    written as `make lib INPUT=ramp` writes them, {cell: [left_out.Miss]})."""
+    out = tmp_path_factory.mktemp("fresh_validation")
+    judged = {}
+    for ch in tables.characterise_many(kit, [(c, VALIDATION) for c in SAMPLE], input="ramp"):
+        judged[ch.cell.name] = left_out.judge_char(kit, ch, "extracted", short_strip[ch.cell.name])
+        liberty.write(lib_file(VALIDATION, ch.cell.name, out), ch, kit, judged[ch.cell.name])
+    return out, judged
 
 
 @pytest.fixture(scope="session")
@@ -178,8 +199,9 @@ def net_of(node: str) -> str:
 
 
 def double_nfet_length(subckt: str, gate_net: str | None = None, drain_net: str | None = None) -> str:
-    """Planted fault: nfets at twice their length; only those whose gate and
-    one of drain/source are on the named nets, when given (an output pull-down)."""
+    """Deliberate test bug: a copy of the netlist with nfets at twice their
+    length; only those whose gate and one of drain/source are on the named
+    nets, when given (an output pull-down)."""
     out, n = [], 0
     for ln in subckt.splitlines():
         f = ln.split()

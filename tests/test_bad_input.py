@@ -1,4 +1,4 @@
-"""Bad input (issue 10): each kind gets one line on stderr naming the file
+"""Bad input: each kind gets one line on stderr naming the file
 (and the cell, arc and point where one applies) and what is wrong, a
 non-zero exit, no traceback, and leaves no output behind.  Malformed SPEF
 has its own eight in tests/test_wire_spef.py; the kit's absence is nokit."""
@@ -178,18 +178,45 @@ def test_disk_full_leaves_the_old_file(tmp_path, monkeypatch):
     assert sorted(p.name for p in tmp_path.iterdir()) == ["cell.lib"]
 
 
+# Progress lines ("char ...", one per arc each time a batch of its points is
+# measured) seen before the run is killed: a count, never a time.
+KILL_AFTER_LINES = 1
+
+
 def test_killed_run_leaves_every_file_as_it_was(tmp_path):
-    """A characterisation killed (SIGKILL) after its first measured points,
-    a seeded count: the Liberty files it would have replaced are byte for
-    byte the old ones, and nothing else is left in the folder."""
+    """A characterisation killed from outside (SIGKILL to its process group,
+    ngspice included) once it has printed KILL_AFTER_LINES progress lines: the
+    Liberty files it would have replaced are byte for byte the old ones, and
+    nothing else is left in the folder."""
+    import signal
     out = tmp_path / "lib"
     cell = f"sky130_fd_sc_hd__{CELL}"
     files.write_text(out / TARGET / f"{cell}.lib", lib_file(TARGET, cell).read_text())
     before = {p: p.read_bytes() for p in out.rglob("*") if p.is_file()}
-    p = subprocess.run([sys.executable, "-m", "agwire", "lib", "--cell", CELL, "--corner", TARGET,
-                        "--input", "ramp", "--out", str(out)], cwd=REPO, capture_output=True,
-                       text=True, env={**os.environ, "AGWIRE_KILL_AFTER_POINTS": "1",
-                                       "AGWIRE_WORKERS": "1"})
-    assert p.returncode == -9, (p.returncode, p.stderr[-500:])
+    scratch = tmp_path / "scratch"          # the run's temporary folders, left by the kill
+    scratch.mkdir()
+    with open(tmp_path / "stderr", "w") as err:
+        p = subprocess.Popen([sys.executable, "-m", "agwire", "lib", "--cell", CELL,
+                              "--corner", TARGET, "--input", "ramp", "--out", str(out)],
+                             cwd=REPO, stdout=subprocess.PIPE, stderr=err, text=True,
+                             start_new_session=True,
+                             env={**os.environ, "AGWIRE_WORKERS": "1", "TMPDIR": str(scratch)})
+        seen, killed = [], False
+        try:
+            for line in p.stdout:
+                seen.append(line)
+                if sum(ln.startswith("char ") for ln in seen) == KILL_AFTER_LINES:
+                    os.killpg(p.pid, signal.SIGKILL)
+                    killed = True
+                    break
+        finally:
+            if p.poll() is None and not killed:     # this test failed: leave no run behind
+                os.killpg(p.pid, signal.SIGKILL)
+            p.stdout.close()
+            rc = p.wait()
+    assert killed, ("the run ended before its progress lines", rc, seen[-5:],
+                    (tmp_path / "stderr").read_text()[-500:])
+    assert rc == -signal.SIGKILL, rc
+    assert not any(ln.startswith("wrote ") for ln in seen), seen
     after = {p: p.read_bytes() for p in out.rglob("*") if p.is_file()}
     assert after == before

@@ -19,6 +19,8 @@ INSTS = tuple(inst for inst, _a, _y in chain.STAGES)
 # at its net's far end
 SLEW_PINS = tuple((inst, where, pin) for inst, pins in chain.ENDS.items()
                   for where, pin in zip(("output_pin", "far_end"), pins))
+# every figure held to a bound against ngspice (chain.figures, in its order), converged
+FIGURES = ("path",) + tuple(f"cell {i}" for i in INSTS) + tuple(f"slew {p}" for *_, p in SLEW_PINS)
 
 
 @pytest.fixture(scope="module")
@@ -72,7 +74,8 @@ def test_spef_holds_the_built_nets():
 
 
 def test_stage_nets_are_sky130_sized():
-    # The brief: a few met1/met2 segments, tens to ~150 um per net.
+    # A realistic sky130 stage net: a few met1/met2 segments, tens to
+    # ~150 um per net.
     for n in chain.NETS:
         um = sum(g for layer, g in n.route if layer != "via1")
         assert 10 <= um <= 150, (n.name, um)
@@ -98,29 +101,16 @@ def test_the_chain_input_is_the_librarys_waveform(kit, subckt, drive):
     assert got == pytest.approx([x for p in want for x in p], rel=1e-8)   # 9 digits written
 
 
-@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
-def test_path_delay(edge, spice, opensta):
-    s, n = opensta[edge].delay, spice[edge].delay
-    gates.CHAIN_PATH.check(s / n - 1, f"input {edge}: OpenSTA {s * 1e12:.2f} ps, "
-                                      f"ngspice {n * 1e12:.2f} ps")
-
-
-@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
-@pytest.mark.parametrize("inst", INSTS)
-def test_stage_cell_delay(inst, edge, spice, opensta):
-    s = chain.figures(opensta[edge])[f"cell {inst}"]
-    n = chain.figures(spice[edge])[f"cell {inst}"]
-    gates.CHAIN_STAGE_DELAY.check(s / n - 1, f"{inst} A->Y, input {edge}: OpenSTA "
-                                             f"{s * 1e12:.2f} ps, ngspice {n * 1e12:.2f} ps")
-
-
-@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
-@pytest.mark.parametrize("inst,where,pin", SLEW_PINS, ids=lambda x: x.replace("/", "_"))
-def test_stage_output_slew(inst, where, pin, edge, spice, opensta):
-    s, n = opensta[edge].slew[pin], spice[edge].slew[pin]
-    gates.CHAIN_STAGE_SLEW.check(s / n - 1, f"{inst} output slew at {pin} ({where}), input "
-                                            f"{edge}: OpenSTA {s * 1e12:.2f} ps, ngspice "
-                                            f"{n * 1e12:.2f} ps")
+def test_path_stage_delays_and_slews(spice, opensta):
+    """Every figure of both input edges, OpenSTA against ngspice, each held to
+    its own gate (chain.misses): the path (CHAIN_PATH), each cell's A->Y
+    delay (CHAIN_STAGE_DELAY), each stage's output slew at its cell's output
+    pin and at its net's far end (CHAIN_STAGE_SLEW)."""
+    s = {e: chain.figures(opensta[e]) for e in EDGES}
+    n = {e: chain.figures(spice[e]) for e in EDGES}
+    assert all(tuple(s[e]) == FIGURES for e in EDGES), s     # every stage judged
+    bad = chain.misses(s, n)
+    assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
@@ -131,17 +121,15 @@ def test_input_slew_is_the_sta_input_transition(edge, spice):
                            f"input {edge}: {spice[edge].slew['in'] * 1e12:.3f} ps")
 
 
-# every figure held to a bound above, converged
-FIGURES = ("path",) + tuple(f"cell {i}" for i in INSTS) + tuple(f"slew {p}" for *_, p in SLEW_PINS)
-
-
-@pytest.mark.parametrize("edge", EDGES, ids=lambda e: f"input_{e}")
-@pytest.mark.parametrize("figure", FIGURES, ids=lambda f: f.replace(" ", "_").replace("/", "_"))
-def test_ngspice_reference_is_converged(figure, edge, spice, spice_fine):
-    # A 4x finer step at 10x tighter reltol moves no tested figure by more
-    # than CHAIN_CONVERGED, 6x tighter than the 3 % bound.
-    a, b = chain.figures(spice_fine[edge])[figure], chain.figures(spice[edge])[figure]
-    gates.CHAIN_CONVERGED.check(a / b - 1, f"{figure}, input {edge}")
+def test_ngspice_reference_is_converged(spice, spice_fine):
+    # A 4x finer step at 10x tighter reltol moves no tested figure of either
+    # input edge by more than CHAIN_CONVERGED, 6x tighter than the 3 % bound.
+    fine = {e: chain.figures(spice_fine[e]) for e in EDGES}
+    assert all(tuple(fine[e]) == FIGURES for e in EDGES), fine
+    bad = chain.misses(fine, {e: chain.figures(spice[e]) for e in EDGES},
+                       gate=lambda figure: gates.CHAIN_CONVERGED,
+                       names=("4x finer run", "run"))
+    assert not bad, "\n".join(bad)
 
 
 def test_bad_spef_is_refused_naming_the_file(tmp_path):

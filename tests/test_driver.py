@@ -1,4 +1,4 @@
-"""The libraries' input waveforms (issue 6): their own check in ngspice, the
+"""The libraries' input waveforms: their own check in ngspice, the
 form OpenSTA reads, and bad input to the reader and to the generator.
 
 The waveform check (agwire.waveform_check) puts every index_1 row of every
@@ -24,11 +24,18 @@ from conftest import CELL, CELLS, CORNERS, LIB, RAMP_LIB, REPO, TARGET, lib_file
 FILES = [lib_file(c, n, root) for root in (LIB, RAMP_LIB) for c in CORNERS for n in CELLS]
 # One waveform pair per (kind, corner): the files of a corner share one header.
 GROUPS = 2 * len(CORNERS)
-# Planted faults: every row's times scaled just past the 1 % gate, both ways.
+# Planted faults (_scaled): every row's times scaled just past the 1 % gate, both ways.
 PLANTED = (1.011, 0.989)
 # The measured error of a planted row is its scale to this: the Liberty's 7
 # digits and meas's 7 digits (measured worst 6e-7 on the rows themselves).
 PLANTED_TOL = 1e-5
+
+
+def _scaled(drive: driver.Drive, k: float) -> driver.Drive:
+    """Deliberate test bug: a copy of a file's input edges (as read back) with
+    every row's times multiplied by k; the file and `drive` are untouched."""
+    w = lambda x: driver.Waveform(x.name, x.slews, x.fractions, x.times * k)  # noqa: E731
+    return driver.Drive(drive.kind, w(drive.rise), w(drive.fall))
 
 
 def _between(slews: np.ndarray) -> np.ndarray:
@@ -55,7 +62,7 @@ def waveforms(tmp_path_factory):
         kinds[key] = (d, th)
     d, th = kinds[f"driver {TARGET}"]
     for k in PLANTED:
-        todo += wc.rows(f"planted x{k}", wc.scaled(d, k), th)
+        todo += wc.rows(f"planted x{k}", _scaled(d, k), th)
     got = wc.measure(todo, tmp_path_factory.mktemp("wave"), "committed input waveforms")
     by: dict[str, list[wc.Measured]] = {}
     for m in got:
@@ -75,7 +82,7 @@ def test_each_corner_and_kind_carries_one_waveform_pair(waveforms):
 
 
 def test_every_index_slew_is_the_pwl_slew_within_one_percent(waveforms):
-    """The issue's check: each row of both waveforms, as the PWL the deck is
+    """The waveform check: each row of both waveforms, as the PWL the deck is
     given, measured by ngspice's meas at the file's thresholds (over its
     derate), is its index_1 slew within gates.WAVEFORM_SLEW (1 %); so are
     the interpolated rows between index values."""
@@ -87,12 +94,9 @@ def test_every_index_slew_is_the_pwl_slew_within_one_percent(waveforms):
         # every index_1 value of both waveforms, and every midpoint
         assert len(at) == max(len(d.rise.slews), len(d.fall.slews)), key
         assert len(by[f"{key} between"]) == len(d.rise.slews) - 1, key
-        for m in at + by[f"{key} between"]:
-            for edge, err in (("rise", m.rise_error), ("fall", m.fall_error)):
-                n += 1
-                if not gates.WAVEFORM_SLEW.passes(err):
-                    bad.append(f"{m.row.label} {edge} at {m.row.rise_slew:.4g} s: {err:+.3e} "
-                               f"({', '.join(str(f) for f in files)})")
+        ms = at + by[f"{key} between"]
+        n += 2 * len(ms)        # a rising and a falling edge per row
+        bad += [f"{b} ({', '.join(str(f) for f in files)})" for b in wc.misses(ms)]
     assert n == GROUPS * 2 * (2 * len(tables.SLEWS) - 1)
     assert not bad, "\n".join(bad)
 

@@ -8,6 +8,7 @@ import re
 import numpy as np
 import pytest
 
+import planted
 from agwire import arcs, checks, gates, liberty
 from agwire.char import reference, tables
 from agwire.char import lod, lod_effect
@@ -22,6 +23,8 @@ ISO8 = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
 
 
 def _plant(tmp_path, cell, edit, corner=TARGET, root=LIB):
+    """Deliberate test bug: a copy of the committed file (cell, corner, root)
+    with `edit` applied, written to tmp_path; the committed file is untouched."""
     text = lib_file(corner, cell, root).read_text()
     new = edit(text)
     assert new != text, "the fault was not planted"
@@ -31,7 +34,8 @@ def _plant(tmp_path, cell, edit, corner=TARGET, root=LIB):
 
 
 def _in_arc(related: str, edit):
-    """Apply `edit` only to the timing group whose related_pin is `related`."""
+    """Deliberate test bug: `edit` applied only to the timing group whose
+    related_pin is `related` (the group's text up to its closing brace)."""
     def run(text):
         m = re.search(rf'timing \(\) {{\n(?:\s*/\*[^\n]*\*/\n)?\s*related_pin : "{related}";', text)
         end = text.index("\n      }\n", m.start())
@@ -40,10 +44,14 @@ def _in_arc(related: str, edit):
 
 
 def _swap(a, b):
+    """Deliberate test bug: the group names `a` and `b` exchanged wherever
+    they open a group (`a (` <-> `b (`)."""
     return lambda t: re.sub(rf"\b({a}|{b}) \(", lambda m: (b if m.group(1) == a else a) + " (", t)
 
 
 def _swap_rise_fall(t):
+    """Deliberate test bug: cell_rise <-> cell_fall and rise_transition <->
+    fall_transition exchanged."""
     return _swap("rise_transition", "fall_transition")(_swap("cell_rise", "cell_fall")(t))
 
 
@@ -73,7 +81,9 @@ def test_wrong_timing_sense_is_caught(held_out, tmp_path, figures):
 
 
 def _fault_lib(kit, tmp_path, cell, corner, sub, root=LIB):
-    # the committed file's input edges, so that only the netlist differs
+    """Deliberate test bug: the cell's file made afresh from `sub`, a planted
+    copy of its netlist, written to tmp_path; with the committed file's input
+    edges, so that only the netlist differs."""
     ch = tables.characterise(kit, cell, corner, subckt=sub,
                              drive={corner: lib_drive(corner, cell, root)})
     return liberty.write(lib_file(corner, cell, tmp_path), ch, kit)
@@ -91,13 +101,22 @@ def test_doubled_nfet_length_is_caught(kit, subckts, tmp_path, figures):
     assert _fails(gates.KIT_MEDIAN_EXTRACTED, e.median("fall_transition"))
 
 
+# Deliberate test bug: every transistor's sa/sb stripped from a copy of the
+# extracted netlist, as if the length-of-diffusion step had not run.
+NO_SA_SB = planted.Sub("netlist", r"[ \t]+s[ab]=\S+", "", "deliberate test bug: sa/sb stripped "
+                       "from every transistor", count=None, regex=True)
+
+
 def test_dropped_sa_sb_is_caught(kit, subckts, short_strip, tmp_path, figures):
     """isobufsrc_1 with the sa/sb of its netlist dropped (what Magic alone
     writes), made as the gated library is: its rise_transition tables fail
     their gate against the kit, the class bound, by value.  The same run is
-    the CI sample of reports/kit_medians_without_lod.json (lod_effect), which
+    the CI sample of tests/cases/kit_medians_without_lod.json (lod_effect), which
     must hold this run's medians."""
-    f = _fault_lib(kit, tmp_path, ISO, VALIDATION, lod.drop(subckts[ISO]), RAMP_LIB)
+    sub = planted.patched_text(subckts[ISO], NO_SA_SB)
+    # the netlist tests/cases/kit_medians_without_lod.json was made from (lod_effect)
+    assert sub == lod.drop(subckts[ISO])
+    f = _fault_lib(kit, tmp_path, ISO, VALIDATION, sub, RAMP_LIB)
     got = lod_effect.medians(kit, f, ISO)
     figures["fault_nolod"] = got
     for related, m in got.items():
@@ -121,8 +140,8 @@ _WAVE_NAME = re.compile(r'^(\s*driver_waveform_(rise|fall) : )("[^"]*";)', re.M)
 
 
 def _waveform_of(donor):
-    """Planted fault: a file's input waveform (its header groups and the
-    cell's driver_waveform_rise/fall) replaced by the donor file's; its
+    """Deliberate test bug: a file's input waveform (its header groups and
+    the cell's driver_waveform_rise/fall) replaced by the donor file's; its
     tables are kept."""
     d = donor.read_text()
     groups = "".join(m.group(0) for m in _WAVE_GROUP.finditer(d))

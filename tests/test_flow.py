@@ -1,4 +1,4 @@
-"""The library in a real flow (issue 16): read after the kit's library as a
+"""The library in a real flow: read after the kit's library as a
 user brings re-characterised cells in, in OpenSTA and in OpenROAD; its SDF
 in a gate-level simulator with the kit's own Verilog models; its names apart
 from the kit's."""

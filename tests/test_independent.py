@@ -18,7 +18,7 @@ from conftest import ARCS, CELLS, CORNERS, SAMPLE, TARGET, lib_drive, lib_file, 
 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]
 IDS = [f"{short(c)}-{r}-{k}" for c, r, k in ARC_CORNERS]
-# The dense sweep is the suite's costliest reference (100 points per arc and
+# The dense sweep is the suite's costliest reference (84 points per arc and
 # corner, isobufsrc_8's RC netlist the most): CI runs it on the fixed sample,
 # `make report` (AGWIRE_REPORT) on every arc, and reports/cells.md keeps that.
 DENSE = ARC_CORNERS if os.environ.get("AGWIRE_REPORT") else \
@@ -45,14 +45,57 @@ def test_sense_is_the_simulated_one(held_out, cell, related, corner):
                       f"{short(cell)} {related} {corner}")
 
 
+# The grid's breakpoints were chosen on a 17 x 17 sweep (agwire/char/tables.py):
+# 17 points evenly spaced over each axis's log span (slews over SLEWS, loads
+# over the cell's load range), of which the breakpoints are a subset.  A grid
+# cell's centre within a quarter of that spacing of a sweep point on both axes
+# sat where the breakpoints were judged, so it is left out: every point the
+# dense sweep keeps is one the choice of the grid never saw.
+SWEEP_STEPS = 16
+SEEN_WITHIN = 0.25      # of a sweep step; the other centres lie half a step off
+
+
+def _sweep_offset(x: float, ax) -> float:
+    """Distance of x from the 17-point sweep of axis `ax`, in sweep steps."""
+    u = np.log(x / ax[0]) / np.log(ax[-1] / ax[0]) * SWEEP_STEPS
+    return float(abs(u - np.round(u)))
+
+
 def dense_points(slews, loads) -> list[tables.Point]:
-    """The centre of every grid cell, in log slew and log load: where the
-    bilinear error of a smooth table peaks (h_s^2 f_ss + h_c^2 f_cc) / 8, and
-    since delay is near linear in load (f_cc ~ 0) it equals the error midway
-    along the slew edges.  One point per cell keeps the sweep to 100 points
-    per arc and corner (CI: the fixed sample, DENSE)."""
+    """The centre of every grid cell, in log slew and log load, but those on
+    a point of the sweep that chose the breakpoints (SEEN_WITHIN on both
+    axes): the centre is where the bilinear error of a smooth table peaks
+    (h_s^2 f_ss + h_c^2 f_cc) / 8, and since delay is near linear in load
+    (f_cc ~ 0) it equals the error midway along the slew edges.  One point
+    per cell keeps the sweep to 84 points per arc and corner (CI: the fixed
+    sample, DENSE)."""
     mid = lambda ax: np.exp((np.log(ax[:-1]) + np.log(ax[1:])) / 2)
-    return [tables.Point(float(s), float(c)) for s in mid(slews) for c in mid(loads)]
+    return [tables.Point(float(s), float(c)) for s in mid(slews) for c in mid(loads)
+            if not (_sweep_offset(s, slews) < SEEN_WITHIN
+                    and _sweep_offset(c, loads) < SEEN_WITHIN)]
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=short)
+def test_dense_points_lie_off_the_breakpoint_sweep(cell):
+    """No point of the dense sweep lies within a quarter step of a point of
+    the 17 x 17 sweep that chose the grid's breakpoints (distance: the larger
+    of the two axes' offsets, in steps of that sweep, against its 289 points
+    spelt out here), at either corner.  16 of the 100 centres are left out:
+    a cell that spans an even number of sweep steps has its centre on the
+    sweep, and 4 of the 10 slew cells (the 2nd to 5th) and 4 of the 10 load
+    cells (the 1st to 3rd and the last) do."""
+    for corner in CORNERS:
+        loads = tables.loads(arcs.cell(cell), corner)
+        s17 = np.geomspace(tables.SLEWS[0], tables.SLEWS[-1], SWEEP_STEPS + 1)
+        c17 = np.geomspace(loads[0], loads[-1], SWEEP_STEPS + 1)
+        step_s = np.log(s17[1] / s17[0])
+        step_c = np.log(c17[1] / c17[0])
+        pts = dense_points(tables.SLEWS, loads)
+        assert len(pts) == 84, (cell, corner, len(pts))
+        for p in pts:
+            d = min(max(abs(np.log(p.slew / s)) / step_s, abs(np.log(p.load / c)) / step_c)
+                    for s in s17 for c in c17)
+            assert d >= SEEN_WITHIN, (cell, corner, p, d)
 
 
 @pytest.fixture(scope="module")
@@ -118,12 +161,11 @@ def dc_states(kit, subckts):
 
 @pytest.mark.parametrize("cell", CELLS, ids=short)
 def test_truth_table(dc_states, cell):
-    """The stated function is the netlist's, state by state (DC)."""
+    """The stated function is the netlist's, state by state (DC): the check
+    characterisation runs (dc.check_function, gates.TRUTH at every state)."""
     c, st = arcs.cell(cell), dc_states[cell]
     assert [s.inputs for s in st.states] == arcs.states(c.inputs)
-    for s in st.states:
-        rail = st.vdd if c.value(s.inputs) else 0.0
-        gates.TRUTH.check(abs(s.output - rail) / st.vdd, f"{short(cell)} {s.when}")
+    dc.check_function(c, st)
 
 
 @pytest.mark.parametrize("cell", [c for c in CELLS if len(arcs.cell(c).inputs) == 2], ids=short)

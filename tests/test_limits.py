@@ -1,4 +1,4 @@
-"""Limits that agree with each other (issue 16): each output's
+"""Limits that agree with each other: each output's
 max_capacitance is where its slowest arc, at the largest slew, reaches the
 header's default_max_transition, measured; the tables, an independent deck
 and OpenSTA all agree there."""
@@ -6,12 +6,16 @@ from __future__ import annotations
 
 import re
 
+import numpy as np
 import pytest
 
 from agwire import arcs, checks, gates, liberty, sta
 from agwire.char import limits, reference, tables
 from agwire.decks import render_file
-from conftest import (CELLS, CORNERS, REPO, SAMPLE, TARGET, lib_drive, lib_file, short)
+from agwire.liberty import writer
+from conftest import (CELLS, CORNERS, LIB, RAMP_LIB, REPO, SAMPLE, TARGET, lib_drive, lib_file,
+                      short)
+from test_flow import KIT_FIRST
 
 PAIRS = [(c, cor) for c in CELLS for cor in CORNERS]
 
@@ -21,9 +25,10 @@ def _at_limit(path, cell):
     c = arcs.cell(cell)
     v = liberty.read_cell(path, cell)
     p = v.pins[c.output]
-    worst = max(liberty.lookup(v.arcs[(a.related, c.output)].tables[t], tables.SLEWS[-1],
-                               p.max_capacitance)
-                for a in c.arcs for t in ("rise_transition", "fall_transition"))
+    at = lambda a, t: liberty.lookup(v.arcs[(a.related, c.output)].tables[t],  # noqa: E731
+                                     tables.SLEWS[-1], p.max_capacitance)
+    worst = float(limits.slowest([(at(a, "rise_transition"), at(a, "fall_transition"))
+                                  for a in c.arcs], 1)[0])
     return p.max_capacitance, p.max_transition, worst
 
 
@@ -59,13 +64,17 @@ def remeasured(kit):
     return dict(zip(SAMPLE, got))
 
 
-@pytest.mark.parametrize("cell", SAMPLE, ids=short)
-def test_max_capacitance_is_measured(remeasured, cell, figures):
+def test_max_capacitance_is_measured(remeasured, figures):
     """max_capacitance as written is the limit measured now, to its 0.1 fF
-    rounding (gates.MAX_CAP_MEASURED)."""
-    written = liberty.read_cell(lib_file(TARGET, cell), cell).pins[arcs.cell(cell).output]
-    figures.setdefault("limit_measured", {})[cell] = (written.max_capacitance, remeasured[cell])
-    gates.MAX_CAP_MEASURED.check(written.max_capacitance / remeasured[cell] - 1, short(cell))
+    rounding (gates.MAX_CAP_MEASURED), on every cell of the sample
+    (limits.misses, each cell on its own)."""
+    written = {}
+    for cell in SAMPLE:
+        p = liberty.read_cell(lib_file(TARGET, cell), cell).pins[arcs.cell(cell).output]
+        written[cell] = p.max_capacitance
+        figures.setdefault("limit_measured", {})[cell] = (p.max_capacitance, remeasured[cell])
+    bad = limits.misses(written, remeasured)
+    assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("fault", ["five_percent_over", "min_for_max"])
@@ -80,7 +89,7 @@ def test_limit_faults_are_caught(remeasured, fault, figures):
     bad = 1.05 * remeasured[cell] if fault == "five_percent_over" else \
         tables.loads(arcs.cell(cell), TARGET)[0]
     figures.setdefault("limit_faults", {})[fault] = bad / remeasured[cell] - 1
-    assert not gates.MAX_CAP_MEASURED.passes(bad / remeasured[cell] - 1)
+    assert limits.misses({cell: bad}, remeasured), (fault, bad)
     if fault == "five_percent_over":
         v = liberty.read_cell(p, cell)
         over = max(liberty.lookup(v.arcs[(a.related, "X")].tables[t], tables.SLEWS[-1], bad)
@@ -88,24 +97,202 @@ def test_limit_faults_are_caught(remeasured, fault, figures):
         assert over > mt
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=short)
-def test_opensta_passes_a_net_at_max_capacitance(merged, cell, tmp_path):
-    """In OpenSTA, the cell driving a port loaded to exactly its
-    max_capacitance, its inputs at max_transition: the capacitance and the
-    slew checks both pass (no violator), at the target corner."""
-    c = arcs.cell(cell)
-    v = tmp_path / "one.v"
-    pins = ", ".join(f".{p}({p.lower()})" for p in (*c.inputs, c.output))
-    v.write_text(f"module one ({', '.join(p.lower() for p in (*c.inputs, c.output))});\n"
-                 + "".join(f"  input {p.lower()};\n" for p in c.inputs)
-                 + f"  output {c.output.lower()};\n  {c.name} u ({pins});\nendmodule\n")
-    cap = c.max_capacitance[TARGET]
+# Each output's net in OpenSTA, one copy of the cell per load: "at" its
+# max_capacitance as written (verbatim), where both checks must pass; "step",
+# the least 9-digit load OpenSTA holds above that limit (a float32 step or
+# two: it compares the two in float32 with no tolerance), and "round", one
+# rounding step of the measured limit (0.1 fF) above it, where the
+# capacitance check must fail.  The limit is the measured one rounded down to
+# 0.1 fF, so at "round" the driver library's slowest arc is past
+# max_transition too: its slew check must fail (the least overshoot this test
+# printed: 0.027 ps, isobufsrc_8 at tt_025C_1v80).  The limit is measured
+# with the driver waveform; the ramp library's output transitions there are
+# shorter (down to 1.35 ns in this test's run), so its slew check is not held
+# to fail at "round".
+LOAD_CASES = ("at", "step", "round")
+# "step" is at most two float32 steps past the written limit (2 x 2^-23).
+STEP_REL = 2.4e-7
+# The limit OpenSTA reports is the written one to the float32 it holds and the
+# 8 decimals it prints (0.06 pF at the least: 1.7e-7); the kit's limits for
+# these cells differ from ours by percent, so an override that kept the
+# kit's limit fails here.
+REPORTED_REL = 5e-7
+
+
+def written_max_capacitance(path) -> str:
+    """The one max_capacitance in a per-cell file, verbatim."""
+    got = re.findall(r"^\s*max_capacitance : ([^;]+);$", path.read_text(), re.M)
+    if len(got) != 1:
+        raise AssertionError(f"{path}: {len(got)} max_capacitance lines, want 1")
+    return got[0]
+
+
+def past_by_a_step(text: str, unit: float) -> str:
+    """The least 9-digit load above `text` that OpenSTA holds above the
+    limit it holds for `text` (liberty.writer.sta_capacitance)."""
+    limit = writer.sta_capacitance(text, unit)[0]
+    step = 10.0 ** (np.floor(np.log10(float(text))) - 8)
+    for k in range(1, 1000):
+        cand = f"{float(text) + k * step:.9g}"
+        if writer.sta_capacitance(cand, unit)[1] > limit:
+            return cand
+    raise AssertionError(f"no 9-digit load within 1000 steps above {text}")
+
+
+def limit_loads(root, corner: str, unit: float) -> dict[tuple[str, str], str]:
+    """{(cell, case): load text in the library's unit} for every cell and LOAD_CASES."""
+    out = {}
+    for c in CELLS:
+        w = written_max_capacitance(lib_file(corner, c, root))
+        out[(c, "at")] = w
+        out[(c, "step")] = past_by_a_step(w, unit)
+        out[(c, "round")] = f"{float(w) + limits.ROUND_F / unit:.9g}"
+    return out
+
+
+def limit_netlist() -> tuple[str, dict[tuple[str, str], tuple[str, str]]]:
+    """Verilog of every cell once per load case, each pin on a port of its
+    own, and {(cell, case): (instance, output net)}."""
+    ports, lines, where = [], [], {}
+    for k, c in enumerate(CELLS):
+        m = arcs.cell(c)
+        for case in LOAD_CASES:
+            inst = f"{case}{k}"
+            conns = {p: f"{inst}_{p.lower()}" for p in (*m.inputs, m.output)}
+            ports += [f"input {conns[p]}" for p in m.inputs] + [f"output {conns[m.output]}"]
+            lines.append(f"  {c} {inst} (" + ", ".join(f".{p}({n})" for p, n in conns.items())
+                         + ");")
+            where[(c, case)] = (inst, conns[m.output])
+    names = [p.split()[1] for p in ports]
+    return (f"module limits ({', '.join(names)});\n" + "".join(f"  {p};\n" for p in ports)
+            + "\n".join(lines) + "\nendmodule\n"), where
+
+
+def limit_checks(log: str, nets) -> dict[str, dict[str, tuple[str, float, float, str]]]:
+    """{net: {"max slew" | "max capacitance": (pin, limit, value, MET | VIOLATED)}}
+    from the verbose report of each net; a net or a section missing, or
+    one that does not parse, is an error."""
+    if "agwire-nets-end" not in log:
+        raise AssertionError("OpenSTA's report of the nets did not end")
+    blocks = re.split(r"^agwire-net (\S+)$", log.split("agwire-nets-end")[0], flags=re.M)
+    got = dict(zip(blocks[1::2], blocks[2::2]))
+    out = {}
+    for net in nets:
+        if net not in got:
+            raise AssertionError(f"no report for net {net}")
+        out[net] = {}
+        for kind, value in (("max slew", "slew"), ("max capacitance", "capacitance")):
+            m = re.findall(rf"^{kind}\n\nPin (\S+) [\^v]\n{kind}\s+(\S+)\n{value}\s+(\S+)\n"
+                           rf"-+\nSlack\s+\S+ \((MET|VIOLATED)\)$", got[net], re.M)
+            if len(m) != 1:
+                raise AssertionError(f"net {net}: {len(m)} parsed '{kind}' checks, want 1:\n"
+                                     f"{got[net]}")
+            pin, lim, val, verdict = m[0]
+            out[net][kind] = (pin, float(lim), float(val), verdict)
+    return out
+
+
+def run_limits(kit, libs, root, corner: str, tmp_path) -> tuple[dict, dict, dict]:
+    """OpenSTA on every cell at LOAD_CASES: (loads, instances, checks)."""
+    unit = kit.header().cap_scale
+    loads = limit_loads(root, corner, unit)
+    text, where = limit_netlist()
+    v = tmp_path / "limits.v"
+    v.write_text(text)
     s = tmp_path / "limits.tcl"
-    s.write_text(render_file(REPO / "sta" / "limits.tcl", lib=merged[TARGET], verilog=v,
-                             top="one", slew_ns=f"{tables.SLEWS[-1] * 1e9:g}",
-                             load_pf=f"{cap * 1e12:.7g}"))
-    log = sta.run(s, tmp_path)
-    viol = log.split("agwire-violators")[1].split("agwire-verbose")[0]
-    assert not re.search(r"VIOLATED|\(VIOL", viol), viol
-    slacks = [float(x) for x in re.findall(r"^Slack\s+(-?[0-9.]+)", log, re.M)]
-    assert slacks and min(slacks) >= 0, slacks
+    s.write_text(render_file(
+        REPO / "sta" / "limits.tcl", libs=" ".join(str(p) for p in libs), verilog=v,
+        top="limits", slew_ns=f"{tables.SLEWS[-1] * 1e9:g}",
+        loads=" ".join(f"{where[k][1]} {loads[k]}" for k in where),
+        nets=" ".join(n for _i, n in where.values())))
+    checks_ = limit_checks(sta.run(s, tmp_path), [n for _i, n in where.values()])
+    return loads, where, checks_
+
+
+@pytest.mark.parametrize("mode", ["merged", "override"])
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("edge", ["driver", "ramp"])
+def test_opensta_passes_a_net_at_max_capacitance(kit, merged, merged_ramp, edge, corner, mode,
+                                                 tmp_path):
+    """In OpenSTA, every cell's output loaded to exactly its max_capacitance
+    as written, inputs at the largest slew (its max_transition): the
+    capacitance and the slew check both pass (MET), on our merged library
+    alone and read after the kit's (the override).  A float32 step past it
+    ("step") and one rounding step of the limit past it ("round") fail the
+    capacitance check (VIOLATED)."""
+    assert kit.header().capacitive_load_unit == (1.0, "pf")   # the script's set_cmd_units
+    root, lib = (LIB, merged) if edge == "driver" else (RAMP_LIB, merged_ramp)
+    libs = [lib[corner]] if mode == "merged" else [kit.liberty(KIT_FIRST[corner]), lib[corner]]
+    loads, where, got = run_limits(kit, libs, root, corner, tmp_path)
+    mt = kit.header().default_max_transition * 1e9
+    bad = []
+    for c in CELLS:
+        out = arcs.cell(c).output
+        w = float(loads[(c, "at")])
+        assert float(loads[(c, "step")]) / w - 1 <= STEP_REL, (c, loads[(c, "step")])
+        for case in LOAD_CASES:
+            inst, net = where[(c, case)]
+            r = got[net]
+            for kind in r:
+                assert r[kind][0] == f"{inst}/{out}", (net, r[kind])
+            pin, lim, val, cap = r["max capacitance"]
+            assert lim == pytest.approx(w, rel=REPORTED_REL), (c, case, lim, w)
+            assert val == pytest.approx(float(loads[(c, case)]), rel=REPORTED_REL), (c, case, val)
+            assert r["max slew"][1] == pytest.approx(mt, rel=1e-7), (c, case, r["max slew"])
+            want = "MET" if case == "at" else "VIOLATED"
+            if cap != want:
+                bad.append((short(c), case, "max capacitance", lim, val, cap))
+            if case == "at" and r["max slew"][3] != "MET":
+                bad.append((short(c), case, "max slew") + r["max slew"][1:])
+            if case == "round" and edge == "driver" and r["max slew"][3] != "VIOLATED":
+                bad.append((short(c), case, "max slew") + r["max slew"][1:])
+    assert not bad, bad
+
+
+def test_a_missing_or_garbled_limit_report_fails(kit, merged, tmp_path):
+    """The verbose report of every net is read or the check fails: a net's
+    report left out, a section left out, a verdict garbled, or the run's end
+    marker missing each raise."""
+    _loads, where, _got = run_limits(kit, [merged[TARGET]], LIB, TARGET, tmp_path)
+    log = (tmp_path / "limits.log").read_text()
+    nets = [n for _i, n in where.values()]
+    net = where[(CELLS[0], "at")][1]
+    block = re.search(rf"^agwire-net {net}\n.*?(?=^agwire-net )", log, re.M | re.S).group(0)
+    cap = re.search(r"^max capacitance\n.*?\((MET|VIOLATED)\)\n", block, re.M | re.S).group(0)
+    for name, bad in (("net left out", log.replace(block, "")),
+                      ("section left out", log.replace(block, block.replace(cap, ""))),
+                      ("verdict garbled", log.replace(block, block.replace("(MET)", "(MET?)"))),
+                      ("no end marker", log.replace("agwire-nets-end", ""))):
+        assert bad != log, name
+        with pytest.raises(AssertionError):
+            limit_checks(bad, nets)
+
+
+def _limit_at_seven_digits(text: str) -> str:
+    """Deliberate test bug: every max_capacitance written back at 7 digits
+    (the grid's last load index as written), where OpenSTA may hold it a
+    float32 step below a load set to the same number."""
+    return re.sub(r"(max_capacitance : )([^;]+);",
+                  lambda m: f"{m.group(1)}{float(m.group(2)):.7g};", text)
+
+
+def test_a_limit_written_at_seven_digits_fails_in_opensta(kit, tmp_path):
+    """The committed files with the planted bug above (on copies): at
+    isobufsrc_8, whose limits OpenSTA holds a float32 step low at 7 digits
+    at both corners (0.3396 and 0.3938 pF), the net at its limit is
+    VIOLATED, so the test above fails on it."""
+    cell = "sky130_fd_sc_hd__lpflow_isobufsrc_8"
+    for corner in CORNERS:
+        root = tmp_path / corner / "lib"
+        files = []
+        for c in CELLS:
+            f = lib_file(corner, c, root)
+            f.parent.mkdir(parents=True, exist_ok=True)
+            f.write_text(_limit_at_seven_digits(lib_file(corner, c).read_text()))
+            files.append(f)
+        lib = liberty.merge(files, tmp_path / corner / f"sky130_fd_sc_hd__{corner}.lib")
+        loads, where, got = run_limits(kit, [lib], root, corner, tmp_path / corner)
+        at = loads[(cell, "at")]
+        assert at == f"{float(at):.7g}", at          # the planted bug took
+        verdict = got[where[(cell, "at")][1]]["max capacitance"][3]
+        assert verdict == "VIOLATED", (corner, loads[(cell, "at")], verdict)

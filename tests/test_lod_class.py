@@ -6,7 +6,10 @@ point of the kit's own tables with the kit's declared ramp (kit_grid), and
 compared there with the kit.  Cells whose output pull-up pfets sit on a
 diffusion strip of one or two gates miss the kit's rise tables by more than
 10 % with the method that brings the others within 4.3 %: what is left is
-the kit's, or the models', not ours.
+the kit's, or the models', not ours.  Simulated at the kit's own points, the
+controls' medians are the direct measurement that the product cells' kit
+comparison (our table read at the kit's points, checks.against_kit)
+estimates: tests/test_against_kit.py measures how near that estimate is.
 """
 import numpy as np
 import pytest

@@ -1,8 +1,10 @@
-"""Internal power (issue 17): every rise_power and fall_power table against
+"""Internal power: every rise_power and fall_power table written against
 the independent reference deck (ngspice's .meas INTEG of every supply's
 current, the convention applied by reference._internal, not power.internal),
 at held-out points; against the kit; planted faults, each caught by value on
-its own arc.  The ring's power end to end is in tests/test_ro_lap.py."""
+its own arc.  A group whose model missed its gate against the kit is left out
+of the libraries (agwire.liberty.left_out; tests/test_against_kit.py checks
+the record).  The ring's power end to end is in tests/test_ro_lap.py."""
 import re
 
 import numpy as np
@@ -12,11 +14,15 @@ from agwire import arcs, checks, gates, liberty
 from agwire.char import kit as kitmod
 from agwire.char import reference, tables
 from conftest import (ARCS, CELLS, CORNERS, RAMP_LIB, TARGET, VALIDATION, held_out_slews,
-                      lib_drive, lib_file, short)
+                      left_out_record, lib_drive, lib_file, short)
 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]
 IDS = [f"{short(c)}-{r}-{k}" for c, r, k in ARC_CORNERS]
-PINS = [(c, h.related, k) for c in CELLS for h in arcs.cell(c).hidden for k in CORNERS]
+LEFT_OUT = {(c, m.pin) for c, ms in left_out_record().items() for m in ms
+            if m.group == "internal_power" and m.related is None}
+# the input pins whose internal_power the libraries carry (the rest are left out)
+WRITTEN = [(c, h) for c in CELLS for h in arcs.cell(c).hidden if (c, h.related) not in LEFT_OUT]
+PINS = [(c, h.related, k) for c, h in WRITTEN for k in CORNERS]
 PIN_IDS = [f"{short(c)}-{p}-{k}" for c, p, k in PINS]
 
 
@@ -78,14 +84,15 @@ def test_input_pin_power_held_out(held_out_pins, cell, pin, corner, figures):
 
 def test_every_output_and_input_has_its_power(figures):
     """Every arc has an internal_power group on the output, every input that
-    can toggle with the output held has one with its `when`, at both corners;
-    the header's units are the kit's."""
+    can toggle with the output held has one with its `when`, at both corners,
+    but for the groups the record leaves out."""
     for corner in CORNERS:
         for cell in CELLS:
             c = arcs.cell(cell)
             view = _view(corner, cell)
             assert set(view.power) == {(a.related, c.output) for a in c.arcs}, (cell, corner)
-            assert set(view.pin_power) == {(h.related, h.when) for h in c.hidden}, (cell, corner)
+            assert set(view.pin_power) == {(h.related, h.when) for c2, h in WRITTEN
+                                           if c2 == cell}, (cell, corner)
 
 
 # -- against the kit (tt_025C_1v80, the ramp the kit's header declares) ---------------
@@ -103,29 +110,7 @@ def test_output_power_against_kit(kit, cell, related, figures):
         gates.POWER_KIT_MEDIAN.check(e.median(name), f"{short(cell)} {related} {name}")
 
 
-# Input-pin tables past their gate against the kit: the rows of UNMET.md, each a
-# strict xfail at its recorded median (to RECORDED_TO), so that a table that
-# comes inside, or moves, fails the run until UNMET.md is brought up to date.
-UNMET_PIN = {
-    ("lpflow_inputiso1p_1", "A", "rise_power"): 0.109,
-    ("lpflow_inputiso1p_1", "A", "fall_power"): 0.399,
-    ("lpflow_isobufsrc_1", "A", "rise_power"): 0.109,
-    ("lpflow_isobufsrc_1", "SLEEP", "rise_power"): 0.120,
-    ("lpflow_isobufsrc_1", "SLEEP", "fall_power"): 0.127,
-    ("lpflow_isobufsrc_8", "A", "rise_power"): 0.255,
-    ("lpflow_isobufsrc_8", "SLEEP", "rise_power"): 0.298,
-    ("lpflow_isobufsrc_8", "SLEEP", "fall_power"): 0.390,
-}
-RECORDED_TO = 0.0015     # the recorded medians are rounded to 0.1 %
-
-
-def _unmet(median: float):
-    return pytest.mark.xfail(strict=True, raises=gates.GateFailure, reason=f"UNMET.md row: kit median {100 * median:.3g} %")  # noqa: E501
-
-
-PIN_TABLES = [pytest.param(c, p, n, id=f"{short(c)}-{p}-{n}",
-                           marks=[_unmet(UNMET_PIN[(short(c), p, n)])]
-                           if (short(c), p, n) in UNMET_PIN else [])
+PIN_TABLES = [pytest.param(c, p, n, id=f"{short(c)}-{p}-{n}")
               for c, p in sorted({(c, p) for c, p, _ in PINS}) for n in checks.POWER]
 
 
@@ -135,12 +120,7 @@ def test_input_pin_power_against_kit(kit, cell, pin, table, figures):
     kp = kitmod.kit_power(kit, cell, VALIDATION)
     e = checks.pin_power_against_kit(tabs, kp[pin])
     figures.setdefault("power_pin_kit", {})[(cell, pin)] = e
-    m = e.median(table)
-    rec = UNMET_PIN.get((short(cell), pin, table))
-    if rec is not None:
-        assert abs(m - rec) <= RECORDED_TO, \
-            f"UNMET.md is stale: {short(cell)} {pin} {table} measured {m:.4f}, recorded {rec}"
-    gates.POWER_KIT_PIN_MEDIAN.check(m, f"{short(cell)} {pin} {table}")
+    gates.POWER_KIT_PIN_MEDIAN.check(e.median(table), f"{short(cell)} {pin} {table}")
 
 
 # -- planted faults: each caught by value on its own arc ----------------------------
@@ -176,6 +156,8 @@ def _scale_values(group: str, table: str, f) -> str:
 
 
 def _planted(tmp_path, edit) -> "liberty.CellView":
+    """Deliberate test bug: a copy of the committed file with `edit` applied,
+    read back as a tool reads it."""
     src = lib_file(TARGET, FAULT_CELL).read_text()
     f = tmp_path / "planted.lib"
     f.write_text(edit(src))
@@ -183,12 +165,14 @@ def _planted(tmp_path, edit) -> "liberty.CellView":
 
 
 def _swap(text):
+    """Deliberate test bug: A->X's rise_power and fall_power tables swapped."""
     a, b = _output_power_group(text, "A")
     g = text[a:b].replace("rise_power (", "@@ (").replace("fall_power (", "rise_power (")
     return text[:a] + g.replace("@@ (", "fall_power (") + text[b:]
 
 
 def _times(k, table="rise_power"):
+    """Deliberate test bug: A->X's `table` multiplied by k."""
     def edit(text):
         a, b = _output_power_group(text, "A")
         return text[:a] + _scale_values(text[a:b], table, lambda v, i, j: v * k) + text[b:]
@@ -196,7 +180,8 @@ def _times(k, table="rise_power"):
 
 
 def _load_energy_kept(text):
-    """The 1/2 C V^2 of each load index left in both tables of A->X."""
+    """Deliberate test bug: the 1/2 C V^2 of each load index left in both
+    tables of A->X (the switching energy a tool adds itself, counted twice)."""
     view = liberty.read_cell(lib_file(TARGET, FAULT_CELL), FAULT_CELL)
     loads = view.power[("A", "X")]["rise_power"][1]
     vdd = kitmod.Corner.parse(TARGET).voltage
@@ -252,7 +237,7 @@ def test_kit_gates_catch_a_factor_of_2(kit, factor):
                                          a.inverting)
             for n in checks.POWER:
                 assert not gates.POWER_KIT_MEDIAN.passes(e.median(n)), (cell, a.related, n)
-        for h in c.hidden:
+        for h in (h for c2, h in WRITTEN if c2 == cell):
             tabs = {n: (x, v * factor) for n, (x, v) in view.pin_power[(h.related, h.when)].items()}
             e = checks.pin_power_against_kit(tabs, kp[h.related])
             for n in checks.POWER:

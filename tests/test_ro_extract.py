@@ -1,9 +1,10 @@
-"""Extraction of the ring's stage nets (issue 7): routed lengths against the
-spec, OpenRCX's per-corner SPEF (R scaled to each corner's temperature by
-the kit's tc1/tc2), OpenSTA reading it, the committed fixtures regenerated,
-and Magic's capacitance against OpenRCX's."""
+"""Extraction of the ring's stage nets: routed lengths against the spec,
+OpenRCX's per-corner SPEF (R scaled to each corner's temperature by the kit's
+tc1/tc2), OpenSTA reading it, the committed fixtures regenerated, and Magic's
+capacitance against OpenRCX's.  The figures go to reports/ro_layout.md."""
 from __future__ import annotations
 
+import math
 import re
 from pathlib import Path
 
@@ -31,7 +32,8 @@ def lens(ro_layout):
     return lengths.stage_lengths(ro_layout, SPEC)
 
 
-def test_stage_net_lengths_within_spec(lens):
+def test_stage_net_lengths_within_spec(lens, figures):
+    figures["ro_lengths"] = lens
     assert set(lens) == set(NETS)
     for net, ln in lens.items():
         assert lengths.out_of_spec(net, ln.routed_um, SPEC) is None, ln
@@ -66,6 +68,7 @@ VIA t 30000 50000 li1 met1
 PIN t d:X OUTPUT li1 -100 -100 100 100
 PIN t a:A INPUT li1 99900 -100 100100 100
 PIN t b:A INPUT li1 29900 49900 30100 50100
+END
 """
 
 
@@ -83,6 +86,22 @@ def test_routed_length_of_a_synthetic_route():
     assert (got.farthest, got.routed_um) == ("b:A", pytest.approx(110.0, abs=1e-9))
 
 
+@pytest.mark.parametrize("old,new,why", [
+    ("SEG t met2 30000 0 30000 50000", "SEG t met2 30000 0 30000", r"synthetic:3: malformed line"),
+    ("VIA t 0 0 li1 met1", "VIA t 0 zero li1 met1", r"synthetic:4: malformed line"),
+    ("PIN t a:A", "PN t a:A", r"synthetic:10: not a line of the wire listing"),
+    ("END\n", "", r"synthetic: no END line"),
+    ("DBU 1000\n", "", r"synthetic: no DBU line"),
+])
+def test_garbled_wire_listing_is_an_error(old, new, why):
+    # Each garbles one line of the listing (or cuts it short): an error naming
+    # the file and the line, never a length from what was left.
+    text = SYNTH.replace(old, new)
+    assert text != SYNTH
+    with pytest.raises(lengths.LengthError, match=why):
+        lengths.parse(text, "synthetic")
+
+
 def test_unreached_pin_is_an_error():
     # sink a's pin moved 2 um off the wire's end: more than ATTACH_MAX_UM
     dbu, nets = lengths.parse(SYNTH.replace("99900 -100 100100 100", "102000 -100 102200 100"),
@@ -92,11 +111,13 @@ def test_unreached_pin_is_an_error():
 
 
 # ---------------------------------------------------------------- OpenRCX
-def test_fixtures_regenerate_exactly(ro_layout, tmp_path):
+def test_fixtures_regenerate_exactly(ro_layout, tmp_path, figures):
     # OpenRCX gave byte-identical SPEF on repeated runs (measured), so the
     # committed files must be what the layout gives now, text for text.
     made = rcx.write_all(ro_layout, tmp_path, SPEC)
     assert [p.name for p in made] == [_fixture(c).name for c in CORNERS]
+    figures["ro_rc"] = {c: {n.name: rcx.net_rc(n) for n in spef.read(p).nets}
+                        for c, p in zip(CORNERS, made)}
     for p in made:
         assert p.read_text() == (rcx.FIXTURES / p.name).read_text(), p.name
 
@@ -210,8 +231,14 @@ def test_opensta_check_has_teeth(merged, tmp_path):
 
 # ---------------------------------------------------------------- Magic
 @pytest.fixture(scope="module")
-def magic(ro_layout):
-    return magic_cap.net_caps(ro_layout, SPEC)
+def magic_work(tmp_path_factory):
+    """Where Magic's netlists are kept, for the test that garbles a copy."""
+    return tmp_path_factory.mktemp("magic_cap")
+
+
+@pytest.fixture(scope="module")
+def magic(ro_layout, magic_work):
+    return magic_cap.net_caps(ro_layout, SPEC, work=magic_work)
 
 
 def _rcx_caps(lay) -> dict[str, float]:
@@ -222,12 +249,12 @@ def _rcx_caps(lay) -> dict[str, float]:
 def _off(rcx_c: dict, magic: dict) -> dict[str, float]:
     """{net: OpenRCX / Magic wire capacitance - 1} outside the gate (its why
     gives the measured spread)."""
-    rel = {n: rcx_c[n] / magic[n]["wire"] - 1 for n in NETS}
-    return {n: r for n, r in rel.items() if not gates.RO_CAP_EXTRACTORS.passes(r)}
+    return magic_cap.off(rcx_c, magic, NETS)
 
 
-def test_magic_and_openrcx_capacitance_agree(ro_layout, magic):
+def test_magic_and_openrcx_capacitance_agree(ro_layout, magic, figures):
     got = _rcx_caps(ro_layout)
+    figures["ro_caps"] = {n: (got[n], magic[n]) for n in NETS}
     for n in NETS:
         # the pins' own shapes are a small part (measured 1.1-2.1 fF of ~20)
         assert 0 < magic[n]["pins"] < 0.15 * magic[n]["total"], (n, magic[n])
@@ -240,3 +267,47 @@ def test_magic_check_has_teeth(ro_layout, magic):
     assert set(_off({**got, "n3": 2 * got["n3"]}, magic)) == {"n3"}
     # two nets swapped (n0 19.4 fF, n1 23.2 fF by OpenRCX) fail
     assert _off({**got, "n0": got["n1"], "n1": got["n0"]}, magic)
+
+
+# The gate's inputs removed or garbled: each must fail, never compare fewer nets.
+def test_magic_netlist_without_a_net_is_an_error(magic_work, tmp_path):
+    ring = magic_work / "ring.spice"
+    alone = {c: magic_work / f"{c}.spice" for _, v in magic_cap.pins_of(SPEC).items()
+             for _, _, c in v}
+    text = ring.read_text()
+    # every capacitor on n3's node dropped from a copy of Magic's netlist
+    cut = "".join(ln for ln in text.splitlines(keepends=True)
+                  if not (ln.startswith("C") and " n3 " in f" {ln} "))
+    assert cut != text
+    bad = tmp_path / "ring.spice"
+    bad.write_text(cut)
+    with pytest.raises(magic_cap.MagicCapError, match=r"ring\.spice: no node n3"):
+        magic_cap.caps_of(bad, alone, SPEC)
+    # a cell's netlist gone
+    gone = dict(alone)
+    cell = sorted(gone)[0]
+    gone[cell] = tmp_path / "none.spice"
+    with pytest.raises(magic_cap.MagicCapError, match=r"none\.spice: no Magic netlist"):
+        magic_cap.caps_of(ring, gone, SPEC)
+    # a capacitor's value garbled
+    first = next(ln for ln in text.splitlines() if ln.startswith("C"))
+    bad.write_text(text.replace(first, " ".join(first.split()[:3] + ["1.2xF"]), 1))
+    with pytest.raises(magic_cap.MagicCapError, match=r"ring\.spice: capacitance '1\.2xF'"):
+        magic_cap.caps_of(bad, alone, SPEC)
+
+
+def test_extractor_comparison_without_a_net_or_a_number_fails(ro_layout, magic):
+    got = _rcx_caps(ro_layout)
+    # OpenRCX's n3 missing: an error, not six nets compared
+    with pytest.raises(magic_cap.MagicCapError, match="net n3: no capacitance from OpenRCX"):
+        _off({n: c for n, c in got.items() if n != "n3"}, magic)
+    # Magic's n5 missing
+    with pytest.raises(magic_cap.MagicCapError, match="net n5: no capacitance from Magic"):
+        _off(got, {n: v for n, v in magic.items() if n != "n5"})
+    # a NaN (an undecided figure) on either side
+    with pytest.raises(magic_cap.MagicCapError, match="net n0: .*not a positive number"):
+        _off({**got, "n0": math.nan}, magic)
+    with pytest.raises(magic_cap.MagicCapError, match="net n1: .*not a positive number"):
+        _off(got, {**magic, "n1": {**magic["n1"], "wire": math.nan}})
+    # and the gate itself never passes a NaN ratio
+    assert not gates.RO_CAP_EXTRACTORS.passes(math.nan)

@@ -30,9 +30,11 @@ def test_kapwr_is_on_the_spec_net(ro_layout):
     assert set(kap.values()) == {spec["design"]["kapwr_net"]}
 
 
-def test_picture_is_drawn(ro_layout, tmp_path):
-    """KLayout draws the routed GDS: a 1000 x 1000 PNG with every instance labelled."""
+def test_picture_is_drawn(ro_layout, tmp_path, figures):
+    """KLayout draws the routed GDS: a 1000 x 1000 PNG with every instance
+    labelled (the picture of reports/ro_layout.md)."""
     png = picture.render(ro_layout, tmp_path / "ro.png")
+    figures["ro_picture"] = png
     head = png.read_bytes()[:24]
     assert head[:8] == b"\x89PNG\r\n\x1a\n"
     assert struct.unpack(">II", head[16:24]) == (1000, 1000)

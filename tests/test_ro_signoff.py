@@ -1,22 +1,48 @@
-"""Sign-off gates of the routed ring (issue 7): DRC by Magic and by KLayout,
-LVS by Magic and Netgen, the power grid check without the KAPWR bridges, and
-the flow's own antenna, routing, power, floating-net and placement reports.
-Every gate also meets a planted fault that it must catch."""
+"""Sign-off gates of the routed ring: DRC by Magic and by KLayout, LVS by
+Magic and Netgen, the power grid check, and the flow's own antenna, routing,
+power, floating-net and placement reports.  Every gate also meets a planted
+fault that it must catch: each is a deliberate test bug applied to a copy of
+the flow's output (the GDS, the netlist, the database, a log), by a script
+under tests/faults/ or a substitution stated here.  Each records its figures
+for reports/ro_layout.md."""
 import json
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from agwire import gates
 from agwire.char import tables
+from agwire.decks import render_file
 from agwire.ro import drc, lvs, signoff
+from planted import FAULTS, Sub, copy_patched
 
-# Planted DRC squares, 0.1 um a side (database units of 1 nm): one in the top
-# cell outside the core (nothing is drawn below 10 um), one inside the tie
-# cell's master, between its rails where it has no met1, so that a count
-# that missed the hierarchy would miss it.
+# Planted DRC squares, 0.1 um a side (database units of 1 nm): below both the
+# met1 minimum width (0.14 um) and area (0.083 um^2).  One in the top cell
+# outside the core (nothing is drawn below 10 um), one inside the tie cell's
+# master, between its rails where it has no met1, so that a count that missed
+# the hierarchy would miss it.
 PLANTS = (("agwire_ro", 3000, 3000), ("sky130_fd_sc_hd__conb_1", 180, 1310))
+SIDE = 100
+
+
+def _klayout(script: Path, work: Path, **fields) -> str:
+    """A KLayout script of tests/faults/ rendered into `work` and run in batch; its output."""
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / script.name
+    deck.write_text(render_file(script, **fields))
+    log = work / f"{script.stem}.log"
+    signoff.run(["klayout", "-b", "-r", str(deck)], work, log)
+    return log.read_text()
+
+
+def _plant_met1(gds: Path, out: Path, work: Path, cell: str, x: int, y: int) -> Path:
+    """A copy of `gds` with tests/faults/ro_met1_square.rb's square in `cell`."""
+    text = _klayout(FAULTS / "ro_met1_square.rb", work, src=gds.resolve(), dst=out.resolve(),
+                    cell=cell, layer=68, datatype=20, x0=x, y0=y, x1=x + SIDE, y1=y + SIDE)
+    assert "planted" in text.splitlines(), f"the met1 square was not planted in {cell}"
+    return out
 
 
 @pytest.fixture(scope="session")
@@ -25,7 +51,7 @@ def drc_runs(ro_layout, tmp_path_factory):
     work = tmp_path_factory.mktemp("drc")
     planted = ro_layout.gds
     for i, (cell, x, y) in enumerate(PLANTS):
-        planted = drc.plant_met1(planted, work / f"planted{i}.gds", work / f"plant{i}", cell, x, y)
+        planted = _plant_met1(planted, work / f"planted{i}.gds", work / f"plant{i}", cell, x, y)
     keys = [(t, k) for k in ("clean", "planted") for t in ("magic", "klayout")]
     got = tables.pool([
         (lambda t=t, k=k: getattr(drc, t)(ro_layout.gds if k == "clean" else planted,
@@ -35,15 +61,18 @@ def drc_runs(ro_layout, tmp_path_factory):
 
 
 @pytest.mark.parametrize("tool", ["magic", "klayout"])
-def test_drc_clean(drc_runs, tool):
+def test_drc_clean(drc_runs, tool, figures):
     r = drc_runs[(tool, "clean")]
+    figures.setdefault("ro_drc", {})[(tool, "clean")] = r
     gates.RO_DRC.check(r.count, f"{tool}: {r.rules} (report {r.report})")
 
 
 @pytest.mark.parametrize("tool,width,area", [("magic", r"\(met1\.1\)", r"\(met1\.6\)"),
                                              ("klayout", r"^m1\.1$", r"^m1\.6$")])
-def test_drc_planted_met1_square_is_caught(drc_runs, tool, width, area):
+def test_drc_planted_met1_square_is_caught(drc_runs, tool, width, area, figures):
     r = drc_runs[(tool, "planted")]
+    figures.setdefault("ro_drc", {})[(tool, "planted")] = r
+    figures["ro_drc_plants"] = PLANTS
     # Each 0.1 um square breaks the met1 width rule (0.14 um) ...
     assert len(drc.rule_names(r, width)) >= 1, r.rules
     # ... and the area rule (0.083 um^2) once per square: both squares, the
@@ -61,18 +90,25 @@ def _kapwr_instances(verilog) -> int:
 
 @pytest.fixture(scope="session")
 def extractions(ro_layout, tmp_path_factory):
-    """Magic's netlists of the layout as routed and without its KAPWR bridges."""
+    """Magic's netlists of the layout as routed and of a copy without its
+    KAPWR bridges (tests/faults/ro_unbridge.rb)."""
     work = tmp_path_factory.mktemp("lvs")
-    cut, n = lvs.without_bridges(ro_layout.gds, work / "unbridged.gds", work / "cut")
+    cut = work / "unbridged.gds"
+    text = _klayout(FAULTS / "ro_unbridge.rb", work / "cut", src=ro_layout.gds.resolve(),
+                    dst=cut.resolve())
+    m = re.search(r"^bridges (\d+)$", text, re.M)
+    assert m, f"the bridge cut did not finish:\n{text[-500:]}"
+    n = int(m.group(1))
     kept, unbridged = tables.pool([
         lambda: lvs.extract(ro_layout.gds, work / "kept"),
         lambda: lvs.extract(cut, work / "unbridged")])
     return {"kept": kept, "unbridged": unbridged, "bridges": n, "work": work}
 
 
-def test_lvs_matches(ro_layout, extractions):
+def test_lvs_matches(ro_layout, extractions, figures):
     r = lvs.run(ro_layout.gds, ro_layout.pwr_verilog, extractions["work"] / "good",
                 layout=extractions["kept"])
+    figures.setdefault("ro_lvs", {})["clean"] = r
     # Sign-off: Netgen's final verdict, every cell matched with no bad net or device.
     assert r.match, f"{r.verdict} (report {r.report})"
     # The ring's 9 instances (7 stages, tap, tie) on both sides; fill and tap
@@ -81,16 +117,21 @@ def test_lvs_matches(ro_layout, extractions):
     assert r.nets[0] == r.nets[1]
 
 
-def test_lvs_swapped_pins_fail(ro_layout, extractions):
+# s2's ring input and sleep exchanged, as the flow writes the instance.
+SWAP_S2 = Sub("agwire_ro.pwr.v", " s2 (.A(n1),\n    .SLEEP(sleep),", " s2 (.A(sleep),\n    .SLEEP(n1),",
+              "deliberate test bug: s2's pins A and SLEEP swapped in a copy of the netlist")
+
+
+def test_lvs_swapped_pins_fail(ro_layout, extractions, figures):
     work = extractions["work"] / "swapped"
-    work.mkdir()
-    bad = lvs.swap_pins(ro_layout.pwr_verilog, work / "swapped.v", "s2", "A", "SLEEP")
+    bad = copy_patched(ro_layout.pwr_verilog, SWAP_S2, work)
     r = lvs.run(ro_layout.gds, bad, work, layout=extractions["kept"])
-    # A wrong netlist must not match (s2's ring input and sleep exchanged).
+    figures.setdefault("ro_lvs", {})["swapped"] = r
+    # A wrong netlist must not match.
     assert not r.match, r.verdict
 
 
-def test_lvs_without_kapwr_bridges_fails(ro_layout, extractions):
+def test_lvs_without_kapwr_bridges_fails(ro_layout, extractions, figures):
     n = _kapwr_instances(ro_layout.pwr_verilog)
     # One bridge per kapwr cell of the netlist (4: s1, s3, s5, s6).
     assert extractions["bridges"] == n == 4
@@ -102,6 +143,7 @@ def test_lvs_without_kapwr_bridges_fails(ro_layout, extractions):
     assert sum(net == "VPWR" for net in cut.values()) == 0, cut
     r = lvs.run(ro_layout.gds, ro_layout.pwr_verilog, extractions["work"] / "no_bridge",
                 layout=extractions["unbridged"])
+    figures.setdefault("ro_lvs", {}).update(unbridged=r, bridges=extractions["bridges"])
     assert not r.match, r.verdict
     # Netgen sees it so: one extra layout net per open KAPWR, devices alike.
     assert r.nets[0] - r.nets[1] == n and r.devices[0] == r.devices[1]
@@ -126,14 +168,30 @@ def test_missing_gds_is_an_error(tmp_path):
         drc.magic(tmp_path / "none.gds", tmp_path)
 
 
-# -- power grid without the bridges -----------------------------------------------
+# -- the power grid, as routed and without the bridges ----------------------------
 
-def test_power_grid_needs_the_kapwr_bridges(ro_layout, tmp_path):
-    kept = signoff.psm(ro_layout.odb, tmp_path, cut_bridges=False)
-    cut = signoff.psm(ro_layout.odb, tmp_path, cut_bridges=True)
+def _unbridged_odb(odb: Path, work: Path) -> tuple[Path, int]:
+    """A copy of the database without its KAPWR bridges
+    (tests/faults/ro_unbridge_odb.tcl); (path, bridges removed)."""
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / "unbridged.odb"
+    script = work / "ro_unbridge_odb.tcl"
+    script.write_text(render_file(FAULTS / "ro_unbridge_odb.tcl", odb=odb.resolve(),
+                                  dst=out.resolve()))
+    p = signoff.openroad(script, work)
+    m = re.search(r"^bridges (\d+)$", p.stdout, re.M)
+    assert p.returncode == 0 and m and out.is_file(), f"the bridge cut failed:\n{p.stdout[-500:]}"
+    return out, int(m.group(1))
+
+
+def test_power_grid_needs_the_kapwr_bridges(ro_layout, tmp_path, figures):
+    kept = signoff.psm(ro_layout.odb, tmp_path / "kept")
+    odb, removed = _unbridged_odb(ro_layout.odb, tmp_path / "cut")
+    cut = signoff.psm(odb, tmp_path / "cut_psm")
+    figures["ro_psm"] = {"kept": kept, "cut": cut}
     n = _kapwr_instances(ro_layout.pwr_verilog)
-    # The script finds one bridge per kapwr cell either way.
-    assert kept.bridges == cut.bridges == n
+    # One bridge per kapwr cell as routed, all of them removed in the copy.
+    assert kept.bridges == removed == n and cut.bridges == 0
     # As routed: VPWR connected, no PSM warning or error at all.
     assert kept.connected and len(kept.codes) == 0, kept.codes
     # Bridges cut: the check fails with PSM-0069, one unconnected KAPWR per cell (PSM-0039).
@@ -151,7 +209,8 @@ CHECKS = {"antenna": lambda lg, rp: signoff.antenna(lg),
 
 
 def _last(pattern, repl):
-    """Edit the last match of `pattern` in a log."""
+    """Deliberate test bug: an edit that replaces the last match of `pattern`
+    in the text of a copied log with `repl`."""
     def edit(text):
         m = list(re.finditer(pattern, text))[-1]
         return text[:m.start()] + repl + text[m.end():]
@@ -159,6 +218,8 @@ def _last(pattern, repl):
 
 
 def _metric(key, value):
+    """Deliberate test bug: an edit that rewrites the text of a copied JSON
+    metrics file with metric `key` set to `value`."""
     def edit(text):
         d = json.loads(text)
         d[key] = value
@@ -177,8 +238,9 @@ PLANTED_LOGS = {
 
 
 @pytest.mark.parametrize("name", list(CHECKS))
-def test_flow_report_clean(ro_layout, name):
+def test_flow_report_clean(ro_layout, name, figures):
     c = CHECKS[name](ro_layout.logs, ro_layout.reports)
+    figures.setdefault("ro_flow", {})[name] = c
     # Sign-off: the flow reported no violation of this kind (c.what says which).
     gates.RO_FLOW.check(c.count, f"{c.name} ({c.what}) in {c.source}")
 

@@ -1,4 +1,5 @@
-"""The ring's files against its spec (../shared/spec/ro.toml), value by value.
+"""The ring's files against the reference ring oscillator's specification,
+value by value.
 
 Bound: exact (to rounding in the last printed digit).  These are settings,
 not measurements: any difference is a wrong file.  Every kind of value has a

@@ -1,4 +1,4 @@
-"""Reproducible and fast (issue 10): the same command gives byte-identical
+"""Reproducible and fast: the same command gives byte-identical
 files on 1 or 2 workers; each cell's extraction is kept in a cache keyed by
 what made it."""
 from __future__ import annotations
@@ -13,21 +13,26 @@ import numpy as np
 
 from agwire import arcs
 from agwire.char import driver, netlist, tables
-from conftest import CASES, RAMP_LIB, REPO, TARGET, lib_file
+from agwire.liberty import left_out
+from conftest import CASES, RAMP_LIB, REPO, TARGET, VALIDATION, left_out_record, lib_file
 
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 
 @pytest.mark.parametrize("workers", [1, 2])
 def test_same_command_same_bytes(tmp_path, workers):
-    """`agwire lib` on one cell at the target corner (ramp edges) on 1 and on 2
-    workers writes the committed file, byte for byte."""
+    """`agwire lib` on one cell at the validation corner (ramp edges: the run
+    that also judges the cell against the kit, so nothing runs twice) on 1
+    and on 2 workers writes the committed file and record, byte for byte."""
     out = tmp_path / "lib"
-    p = subprocess.run([sys.executable, "-m", "agwire", "lib", "--cell", CELL, "--corner", TARGET,
-                        "--input", "ramp", "--out", str(out)], cwd=REPO, capture_output=True,
-                       text=True, env={**os.environ, "AGWIRE_WORKERS": str(workers)})
+    p = subprocess.run([sys.executable, "-m", "agwire", "lib", "--cell", CELL, "--corner",
+                        VALIDATION, "--input", "ramp", "--out", str(out)], cwd=REPO,
+                       capture_output=True, text=True,
+                       env={**os.environ, "AGWIRE_WORKERS": str(workers)})
     assert p.returncode == 0, p.stderr[-1000:]
-    assert lib_file(TARGET, CELL, out).read_bytes() == lib_file(TARGET, CELL, RAMP_LIB).read_bytes()
+    assert lib_file(VALIDATION, CELL, out).read_bytes() == \
+        lib_file(VALIDATION, CELL, RAMP_LIB).read_bytes()
+    assert left_out.read(out / left_out.RECORD)[CELL] == left_out_record(RAMP_LIB)[CELL]
 
 
 def test_wire_json_is_the_same_twice():
@@ -77,3 +82,30 @@ def test_runners_give_the_same_numbers(kit, monkeypatch):
     assert np.all(np.isfinite(first)) and first.shape == (2, 6, len(pts))
     for k, v in got.items():
         assert np.array_equal(v, first), k
+
+
+def test_extraction_order_does_not_reach_the_netlist(subckts):
+    """Magic writes a cell's capacitors and resistors in the order of its hash
+    tables, which differs between runs (seen: two extractions of isobufsrc_1
+    with the same 25 capacitors in two orders), and ngspice's last digits
+    follow element order, enough to move a 7th printed digit.  The netlist
+    characterised is netlist.canonical's: every order of the same elements
+    gives the same text, and canonical is its own fixed point."""
+    rng = np.random.default_rng(20261217)
+    for cell in (c for c in subckts if arcs.cell(c).short in ("lpflow_isobufsrc_1",
+                                                               "lpflow_isobufsrc_8")):
+        text = subckts[cell]
+        assert netlist.canonical(text) == text
+        lines = text.splitlines()
+        for kind in "CR":
+            at = [i for i, ln in enumerate(lines) if ln[:1] == kind]
+            if kind == "C":
+                assert len(at) > 10, cell          # a C-only or RC extraction has many
+            shuffled = list(lines)
+            for i, j in zip(at, rng.permutation(at)):
+                name = lines[j].split(None, 1)
+                shuffled[i] = f"{kind}{rng.integers(1000)} {name[1]}"
+            assert netlist.canonical("\n".join(shuffled) + "\n") == text, (cell, kind)
+        # transistors keep their order and text
+        assert [ln for ln in lines if ln[:1] == "X"] == \
+            [ln for ln in netlist.canonical(text).splitlines() if ln[:1] == "X"]

@@ -4,7 +4,7 @@ warning and no error.
 Why zero: OpenSTA reports a Liberty attribute, SPEF node or SDF entry it
 cannot use as a warning and carries on without it (a default value, an
 unannotated net), so a run with warnings times a different circuit from the
-one we wrote.  agwire.sta.run raises on any line holding "warning" or
+one the project wrote.  agwire.sta.run raises on any line holding "warning" or
 "error" (any case), on a non-zero exit, and when the script does not reach
 its last line.
 """
@@ -46,10 +46,26 @@ def test_every_liberty_reads_without_warning(tmp_path, fresh_sample, merged, mer
     assert not failed, "\n".join(failed)
 
 
+# SPEF files in tests/cases that are not designs: the wire engine's RC trees
+# (no cells to link) and malformed files that the SPEF reader must refuse
+# (tests/test_wire_spef.py).  Every other SPEF there is a design case.
+NOT_DESIGNS = ("coupled.spef", "stiff10.spef")
+
+
 def _spef_cases() -> list[tuple[Path, Path]]:
-    """Every SPEF in tests/cases that has its netlist (same stem, .v) beside it."""
-    return [(s, s.with_suffix(".v")) for s in sorted(CASES.glob("*.spef"))
-            if s.with_suffix(".v").is_file()]
+    """Every design SPEF in tests/cases with its netlist (same stem, .v).  A
+    design case whose netlist is missing is an error, not a case dropped."""
+    spefs = [s for s in sorted(CASES.glob("*.spef"))
+             if s.name not in NOT_DESIGNS and not s.name.startswith("bad_")]
+    missing = [str(s.with_suffix(".v")) for s in spefs if not s.with_suffix(".v").is_file()]
+    assert not missing, f"design SPEF cases without their netlist: {missing}"
+    return [(s, s.with_suffix(".v")) for s in spefs]
+
+
+def test_listed_non_design_spefs_exist():
+    # the list stays true: a non-design that is gone from tests/cases is named
+    gone = [n for n in NOT_DESIGNS if not (CASES / n).is_file()]
+    assert not gone, f"listed in NOT_DESIGNS but not in tests/cases: {gone}"
 
 
 def test_every_spef_with_a_netlist_reads_without_warning(tmp_path, merged):

@@ -31,6 +31,18 @@ def test_every_gate_passes_just_inside(name):
         g.check(v)
 
 
+@pytest.mark.parametrize("name", sorted(GATES))
+def test_every_gate_fails_a_value_that_is_not_a_number(name):
+    """A NaN (an undecided lookup or measurement) and either infinity fail
+    every gate, whatever its limits: -inf would pass a gate with only an
+    upper limit by comparison alone."""
+    g = GATES[name]
+    for v in (float("nan"), np.nan, np.float64("nan"), float("inf"), float("-inf")):
+        assert not g.passes(v), (name, v)
+        with pytest.raises(gates.GateFailure, match="not a finite number"):
+            g.check(v)
+
+
 # -- through the whole check, one kind of value at a time --------------------------
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
@@ -74,7 +86,8 @@ def test_delay_and_transition_teeth(table, side, regime):
 
 
 def _scaled(tmp_path, attr, factor, when=None):
-    """The committed file with one value multiplied by `factor`."""
+    """Deliberate test bug: a copy of the committed file with one value
+    multiplied by `factor` (the file itself is untouched)."""
     text = lib_file(TARGET, CELL).read_text()
     if when:
         pat = rf'(when : "{re.escape(when)}";\n\s*value : )([0-9.eE+-]+)'

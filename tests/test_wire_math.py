@@ -1,4 +1,7 @@
-"""(f) Pure math: moments, Pade stability, two-pole explicit delay, guards."""
+"""Pure math of the wire model: moments, Pade stability, two-pole explicit
+delay, guards.  Section and equation numbers are those of "An Explicit
+RC-Circuit Delay Approximation Based on the First Three Moments of the
+Impulse Response" (Tutuianu, Dartu and Pileggi), the three-moment paper."""
 from __future__ import annotations
 
 import math
@@ -39,17 +42,17 @@ def test_moments_match_eigen_poles_residues():
     assert worst <= 1e-9
 
 
-def test_elmore_by_hand():
+def test_elmore_equals_its_closed_form_sum():
     # src -rd- d -R1- a -R2- b, caps Cd, Ca, Cb
     rd, r1, r2, cd, ca, cb = 200.0, 50.0, 80.0, 1e-15, 3e-15, 7e-15
     t = RCTree("h", "d", [("d", "a", r1), ("a", "b", r2)], {"d": cd, "a": ca, "b": cb}, rd)
     el = t.elmore()
     want = rd * (cd + ca + cb) + r1 * (ca + cb) + r2 * cb
-    # eq. 1 evaluated by hand: the same sum in another order, so equal to
-    # a few ulps (1e-14 relative)
+    # Section 2, eq. 1 written out for this tree: the same sum in another
+    # order, so equal to a few ulps (1e-14 relative)
     assert abs(el["b"] - want) <= 1e-14 * want
     m = t.moments()["b"]
-    assert m[0] == 1.0 and m[1] < 0 < m[2] and m[3] < 0  # eq. 6 sign pattern
+    assert m[0] == 1.0 and m[1] < 0 < m[2] and m[3] < 0  # eq. 6's signs (Section 3.1)
 
 
 @pytest.mark.parametrize("res, caps, what", [
@@ -66,22 +69,24 @@ def test_non_trees_rejected(res, caps, what):
 
 def test_pade_stability_flag():
     # A constructed unstable case: ratios m0/m1 = -1, m1/m2 = -0.5,
-    # m2/m3 = -0.667 are not monotone, so d2 < 0 (eq. 16): poles of opposite sign.
+    # m2/m3 = -0.667 are not monotone, so d2 < 0 (Section 3.1, eq. 16): poles
+    # of opposite sign.
     pd = pade2(1.0, -1.0, 2.0, -3.0)
     assert not pd.monotone and not pd.stable and pd.d2 < 0 and pd.poles is None
-    # ... while eqs. 26-28 still give two stable poles (the paper's point).
+    # ... while Section 4's eqs. 26-28 still give two stable poles (the
+    # three-moment paper's point).
     m = tp.two_pole(1.0, -1.0, 2.0, -3.0)
     assert m.p1 > 0 and m.p2 > 0
     # Moments of an exact two-pole system (poles 1 and 5 /s, residues from
     # m0 = 1): Pade must return those poles; 1e-12 relative is round-off on
-    # the 2x2 solve of eq. 13 with O(1) condition.
+    # the 2x2 solve of eq. 13 (Section 3.1) with O(1) condition.
     k1, k2, p1, p2 = 0.5, 2.5, 1.0, 5.0
     mom = [sum(k * (-1) ** j / p ** (j + 1) for k, p in ((k1, p1), (k2, p2))) for j in range(4)]
     pd = pade2(*mom)
     assert pd.stable and pd.monotone
     assert abs(pd.poles[0] + 1.0) <= 1e-12 and abs(pd.poles[1] + 5.0) <= 5e-12
     assert abs(pd.residues[0] - k1) <= 1e-12 and abs(pd.residues[1] - k2) <= 5e-12
-    # eq. 16: on real trees the monotone test and d2 > 0 coincide.
+    # Section 3.1, eq. 16: on real trees the monotone test and d2 > 0 coincide.
     for t in _trees():
         for n, m in t.moments().items():
             if m[1] != 0.0:
@@ -107,11 +112,12 @@ def test_explicit_vs_brentq_on_the_model():
                     worst = max(worst, abs(c.t - ex) / ex)
     print(f"explicit (t1 + one NR step) vs brentq on the two-pole model: worst {worst:.2e} "
           f"over {used} of {total} points where no fallback was taken")
-    # The paper: the explicit value is "consistently within a fraction of 1
-    # percent" of the exact model root.  1 % is that claim's ceiling.
+    # The three-moment paper (Abstract): the explicit value is "consistently
+    # within a fraction of 1 percent" of the exact model root.  1 % is that
+    # claim's ceiling.
     assert worst <= 1e-2
     # and the explicit path must be the normal case, not the exception: at
-    # least half of the points (the paper's method would be pointless if the
+    # least half of the points (the explicit method would be pointless if the
     # fallback carried most of them)
     assert used >= total / 2
 
@@ -139,11 +145,12 @@ def test_ramp_both_regions_against_brentq():
             ex = tp.exact_crossing(m, a, tt)
             seen.add(c.t <= tt)
             if c.fallback == "none":
-                # as in test_explicit_vs_brentq_on_the_model: the paper's 1 %
+                # as in test_explicit_vs_brentq_on_the_model: the three-moment
+                # paper's 1 % (Abstract)
                 assert abs(c.t - ex) / ex <= 1e-2
             else:
                 assert c.t == ex
-    assert seen == {True, False}           # both eq. 37 and eq. 38 regions were used
+    assert seen == {True, False}           # both regions of Section 5.2 (eqs. 37, 38) used
 
 
 def test_guard_coincident_poles():
@@ -160,15 +167,15 @@ def test_guard_coincident_poles():
 
 
 def test_guard_negative_times_and_ranges():
-    # t1 (eq. 34) <= 0: k1 / ((1 - a) p1) = 1 at a = 0.5
+    # t1 (Section 5.1, eq. 34) <= 0: k1 / ((1 - a) p1) = 1 at a = 0.5
     c = tp.explicit_crossing(tp.TwoPole(1.0, 10.0, 0.5, 5.0), 0.5)
     assert c.fallback == "t1_nonpositive->exact_twopole"
     assert c.t == tp.exact_crossing(tp.TwoPole(1.0, 10.0, 0.5, 5.0), 0.5)
-    # Newton step lands at a negative time (ramp, eq. 39)
+    # Newton step lands at a negative time (ramp, Section 5.2, eq. 39)
     m = tp.TwoPole(1.0, 1.2, 0.3, 0.7 * 1.2)
     c = tp.explicit_crossing(m, 0.02, 0.1)
     assert c.fallback == "nr_negative->exact_twopole" and c.t > 0
-    # eq. 37 argument beyond the table (c > 1/e)
+    # Section 5.2, eq. 37: argument beyond the table (c > 1/e)
     m = tp.TwoPole(1.0, 1.2, 1.1, -0.1 * 1.2)
     c = tp.explicit_crossing(m, 0.02, 0.1)
     assert c.fallback == "ramp_table_out_of_range->exact_twopole"

@@ -1,4 +1,4 @@
-"""Wire delay at every node of any RC tree (issue 9): the three-moment answer
+"""Wire delay at every node of any RC tree: the three-moment answer
 where the screen trusts it, the Krylov fallback elsewhere, held to
 max(5 %, 2 ps) at every node of four kinds of random trees under a step and
 two saturated ramps, against the exact eigen solution (itself within 0.1 %
@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import planted
 from agwire import gates, spef
 from agwire.wire import checks, krylov, trees
 from agwire.wire.delays import tree_delays
@@ -29,7 +30,9 @@ def test_every_node_within_bound(results, kind, inp, figures):
     """t50 within max(5 %, 2 ps) of the exact solution at every node."""
     r = results[(kind, inp)]
     figures.setdefault("wire_nodes", {})[(kind, inp)] = r
-    gates.WIRE_DELAY.check(float(r.ratio[:, 1].max()), f"{kind}, {inp}, t50")
+    assert len(r.t50) == len(r.ratio), (kind, inp)     # every node judged
+    bad = checks.node_misses(r.t50)
+    assert not bad, f"{kind}, {inp}, t50:\n" + "\n".join(bad)
 
 
 def test_the_sets_are_hard(results):
@@ -49,20 +52,33 @@ def test_the_screen_lets_no_bad_node_through(results):
 
 @pytest.mark.parametrize("rdrv", [0.0, 964.0])
 def test_stiff_tree_every_node(rdrv):
-    """The stiff 10-node tree (the paper's kind), ideal and through 964 ohm:
+    """The stiff 10-node tree (tests/cases/stiff10.spef: the kind of Figure 1
+    of "An Explicit RC-Circuit Delay Approximation Based on the First Three
+    Moments of the Impulse Response", Section 3.2), ideal and through 964 ohm:
     every node within the bound, step and 50 ps ramp."""
     tree = spef.read(CASES / "stiff10.spef").net("stiff").tree(rdrv)
     ex = exact(tree)
     for tt in (None, 50e-12):
-        for n, r in tree_delays(tree, tt=tt).items():
-            e = ex.crossing(ex.index(n), 0.5, tt)
-            gates.WIRE_DELAY.check(abs(r.times[1] - e) / checks.bound(e), f"{n} {r.model}")
+        got = tree_delays(tree, tt=tt)
+        bad = checks.node_misses({f"{n} {r.model}": (r.times[1],
+                                                     ex.crossing(ex.index(n), 0.5, tt))
+                                  for n, r in got.items()})
+        assert not bad, "\n".join(bad)
 
 
-def test_fallback_of_order_one_fails():
-    """Planted fault: the fallback forced to order 1 (the Elmore single pole)
-    misses the bound at some node of the stiff set."""
-    r = checks.every_node("stiff", None, q_max=1)
+# Deliberate test bug: the Krylov fallback (and the screen's model) capped at
+# order 1, the Elmore single pole, in a copy of agwire/wire.
+ORDER_ONE = planted.Sub("agwire/wire/krylov.py", "\nQ_MAX = 12\n", "\nQ_MAX = 1\n",
+                        "deliberate test bug: the Krylov fallback capped at order 1")
+
+
+def test_fallback_of_order_one_fails(results, tmp_path):
+    """The fallback forced to order 1 (ORDER_ONE, a patched copy) misses the
+    bound at some node of the stiff set under a step, which the real one meets."""
+    gates.WIRE_DELAY.check(float(results[("stiff", "step")].ratio[:, 1].max()), "stiff, step")
+    bad = planted.import_patched("agwire.wire.checks", ORDER_ONE, tmp_path)
+    assert planted.submodule(bad, "krylov").Q_MAX == 1
+    r = bad.every_node("stiff", None)
     assert not gates.WIRE_DELAY.passes(float(r.ratio[:, 1].max()))
 
 

@@ -1,5 +1,5 @@
-"""SPEF read/write (incl. OpenSTA reading our output) and the `wire` CLI;
-(g) malformed SPEF gives a clear error naming the file."""
+"""SPEF read/write (incl. OpenSTA reading the project's output) and the
+`wire` CLI; malformed SPEF gives a clear error naming the file."""
 from __future__ import annotations
 
 import json
@@ -59,7 +59,7 @@ def test_opensta_reads_our_spef_without_warning(tmp_path, merged):
     spef.write(spef.read(STAGE), out)
     log = _sta_read(tmp_path, out, merged["tt_085C_1v60"])   # raises on any warning or error line
     assert "Found 0 partially unannotated drivers." in log
-    # OpenSTA sees the wire capacitance we wrote: 27.4 fF (printed 6 digits, pF)
+    # OpenSTA sees the wire capacitance written: 27.4 fF (printed 6 digits, pF)
     assert "Wire capacitance: 0.027400" in log
 
 

@@ -1,4 +1,4 @@
-"""(a) ngspice itself on RC trees, against the eigen-exact solution."""
+"""ngspice itself on RC trees, against the eigen-exact solution."""
 from __future__ import annotations
 
 from agwire import gates
@@ -9,7 +9,7 @@ def test_ngspice_tight_settings_within_0p1_percent(tmp_path):
     tight = checks.spice_selfcheck(tmp_path, "tight")
     for (inp, pct), (e, tree, node) in sorted(tight.items()):
         print(f"tight   {inp} {pct}%: worst {e:.2e} at {tree}/{node}")
-    # The brief's requirement for our settings: < 0.1 % at 10/50/90 % on
+    # The requirement on the deck's settings: < 0.1 % at 10/50/90 % on
     # step and ramp, every node of every reference tree (incl. the stiff one).
     gates.NGSPICE_RC.check(max(e for e, *_ in tight.values()), "tight settings")
 

@@ -1,5 +1,5 @@
-"""(b) explicit delay of a realistic stage net vs ngspice; (d) the two-pole
-model played back in ngspice."""
+"""The explicit delay of a realistic stage net against ngspice, and the
+two-pole model played back in ngspice."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -42,7 +42,8 @@ def test_two_pole_playback_in_ngspice(rows):
           f"vs brentq on the model {100 * worst_model:.2e} %")
     for r in rows:
         # The played-back model is the model: its distance to the full tree is
-        # the model's own error, held to the same max(5 %, 2 ps) as (b).
+        # the model's own error, held to the same max(5 %, 2 ps) as the
+        # explicit delay.
         gates.WIRE_DELAY.check(abs(r.playback - r.spice[1]) / checks.bound(r.spice[1]), r.pin)
         # and the circuit realises the model: ngspice with our settings is
         # within 0.1 % of exact (test_wire_spice), so the two must agree to it.

@@ -1,5 +1,7 @@
-"""(c) The stiff 10-capacitor tree (tests/cases/stiff10.spef, the paper's
-Fig. 1 style: time constants 50 fs .. 4.5 ns, ideal source)."""
+"""The stiff 10-capacitor tree (tests/cases/stiff10.spef), in the style of
+Figure 1 of "An Explicit RC-Circuit Delay Approximation Based on the First
+Three Moments of the Impulse Response" (Tutuianu, Dartu and Pileggi, Section
+3.2), the three-moment paper: time constants 50 fs .. 4.5 ns, ideal source."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -30,12 +32,12 @@ def test_stiff_tree_report_and_bounds(rows):
             gates.NGSPICE_RC.check(abs(r.spice[k] - r.eigen_edge[k]) / r.eigen_edge[k], r.node)
             if r.fallback[k] == "none":
                 # explicit vs the exact root of the same two-pole model: the
-                # paper's "within a fraction of 1 percent"
+                # three-moment paper's "within a fraction of 1 percent" (Abstract)
                 gates.TWOPOLE_ROOT.check(abs(r.explicit[k] - r.model_exact[k]) / r.model_exact[k],
                                          r.node)
     c4 = next(r for r in rows if r.node == "l4:A")
-    # At C4, the node the paper studies, the 50 % point must meet the
-    # max(5 %, 2 ps) asked of the method.
+    # At C4, the node the three-moment paper studies (Section 3.2, Figure 2),
+    # the 50 % point must meet the max(5 %, 2 ps) asked of the method.
     gates.WIRE_DELAY.check(abs(c4.explicit[1] - c4.eigen[1]) / checks.bound(c4.eigen[1]), "C4")
     for r in rows:
         # Where three moments cannot describe the node (near the source, with

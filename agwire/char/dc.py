@@ -99,17 +99,40 @@ def operating_points(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
         if "transient op started" in log.lower():
             raise spice.SpiceError(f"{deck}: an operating point of {cell.short} needed "
                                    f"ngspice's transient op fallback; not trusted")
-        out = []
-        for st, raw in zip(todo, raws):
-            w = {k: float(v[0]) for k, v in spice.read_raw(Path(tmp) / raw).items()}
-            # i(vX) is the current into the source's + terminal: a supply
-            # delivering power has it negative.
-            leak = -sum(cor.voltage * w[f"i(v{p.lower()})"] for p in cell.power)
-            if leak <= 0:   # the supplies cannot take power back from a static cell
-                raise spice.SpiceError(f"{deck}: state {arcs.condition(st)} of {cell.short} "
-                                       f"draws {leak:.3g} W: not a valid operating point")
-            out.append(State(st, w[f"v({cell.output.lower()})"], leak))
+        out = [state(Path(tmp) / raw, st, cell, cor.voltage, deck) for st, raw in zip(todo, raws)]
     return States(cell, corner, cor.voltage, out)
+
+
+def state(raw: Path, inputs: dict[str, int], cell: arcs.Cell, vdd: float, deck: Path) -> State:
+    """One input state's operating point from its raw file (an `op`: one
+    point): the output's voltage and the power the supplies draw.  A vector
+    missing or not of one point is an error naming the raw file."""
+    w = spice.read_raw(raw)
+    want = [f"v({cell.output.lower()})"] + [f"i(v{p.lower()})" for p in cell.power]
+    bad = [k for k in want if k not in w or len(w[k]) != 1]
+    if bad:
+        raise spice.SpiceError(f"{raw}: no single operating point for {bad} of "
+                               f"{cell.short} at {arcs.condition(inputs)} (deck {deck})")
+    # i(vX) is the current into the source's + terminal: a supply
+    # delivering power has it negative.
+    leak = -sum(vdd * float(w[f"i(v{p.lower()})"][0]) for p in cell.power)
+    if not leak > 0:   # the supplies cannot take power back from a static cell
+        raise spice.SpiceError(f"{deck}: state {arcs.condition(inputs)} of {cell.short} "
+                               f"draws {leak:.3g} W: not a valid operating point")
+    return State(inputs, float(w[f"v({cell.output.lower()})"][0]), leak)
+
+
+def leakage_misses(ours: dict[str, float], kit: dict[str, float]) -> list[str]:
+    """Every cell of `ours` ({cell: cell_leakage_power [W]}) whose ratio to
+    the kit's ({cell: W}) is past gates.LEAK_KIT, on either side, one line
+    each naming the cell.  A cell the kit lacks is an error."""
+    try:
+        return gates.LEAK_KIT.ratio_misses(
+            ours, kit, lambda c, w, k, r: f"{c}: cell_leakage_power {w:.4g} W against the "
+                                          f"kit's {k:.4g} W, ratio {r:.3f}", offset=0.0)
+    except KeyError as e:
+        raise KeyError(f"{e.args[0]}: no cell_leakage_power of the kit's to hold ours "
+                       f"against") from None
 
 
 def check_function(cell: arcs.Cell, st: States) -> None:

@@ -244,6 +244,16 @@ def _run(kit, cor, sub, cell, loads, ramps, rundir, hdr, rising_fr, falling_fr):
     return out
 
 
+def _log_log(x: float, xs: np.ndarray, ys: np.ndarray) -> float:
+    """y at x from the sweep's points (xs increasing): linear in (log x,
+    log y) between the two points around x.  Outside [xs[0], xs[-1]] it is an
+    error: np.interp would hold the end value there, a load that gives another
+    slew."""
+    if not xs[0] <= x <= xs[-1]:
+        raise DriverError(f"slew {x:.4g} s lies outside the sweep's {xs[0]:.4g}..{xs[-1]:.4g} s")
+    return float(np.exp(np.interp(np.log(x), np.log(xs), np.log(ys))))
+
+
 def generate(kit: Kit, corner: str, slews, workdir: Path | None = None) -> Drive:
     """The driver waveform at `corner` for every slew of `slews` [s]."""
     cor = Corner.parse(corner)
@@ -270,8 +280,7 @@ def generate(kit: Kit, corner: str, slews, workdir: Path | None = None) -> Drive
                 raise DriverError(f"{corner}: the sweep's largest load gives a "
                                   f"{'rise' if rising else 'fall'} slew of {s[-1]:.4g} s, "
                                   f"short of the last index {slews[-1]:.4g} s")
-            plan[rising] = [float(np.exp(np.interp(np.log(x), np.log(s), np.log(loads))))
-                            if x >= s[0] else None for x in slews]
+            plan[rising] = [_log_log(x, s, loads) if x >= s[0] else None for x in slews]
         # 2. one run at each index slew's load; the slews below the bare
         # receiver's reach take the shape of the lightest load
         todo = sorted({c for r in (True, False) for c in plan[r] if c is not None}

@@ -18,7 +18,8 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def errors(kit: Kit, cell: str, related: str, corner: str, subckt: str) -> dict[str, np.ndarray]:
-    """{table: ours / kit - 1 at every index point of the kit's table}."""
+    """{table: ours / kit - 1 at every index point of the kit's table}, with
+    `subckt` the cell's netlist (extracted, with or without sa/sb)."""
     c = arcs.cell(cell)
     kt = kit_tables(kit, cell, corner, related, c.output)
     slews, loads, _ = kt["cell_rise"]

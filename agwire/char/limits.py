@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from .. import arcs
+from .. import arcs, gates
 from . import driver, tables
 from .kit import Kit
 
@@ -33,15 +33,22 @@ class LimitError(RuntimeError):
     pass
 
 
+def slowest(per_arc, n: int) -> np.ndarray:
+    """The slowest output transition over every arc and both edges, per load:
+    `per_arc` holds each arc's (rise_transition, fall_transition), n loads each."""
+    worst = np.zeros(n)
+    for rise, fall in per_arc:
+        worst = np.maximum(worst, np.maximum(rise, fall))
+    return worst
+
+
 def _transitions(kit: Kit, cell: arcs.Cell, corner: str, loads, drive) -> np.ndarray:
     """The slower output transition over every arc at the largest slew, per load."""
     slew = tables.SLEWS[-1]
     pts = [tables.Point(slew, c) for c in loads]
-    worst = np.zeros(len(pts))
-    for arc in cell.arcs:
-        r = tables.simulate(kit, cell.name, corner, "extracted", pts, drive, related=arc.related)
-        worst = np.maximum(worst, np.maximum(r.rise_transition, r.fall_transition))
-    return worst
+    runs = (tables.simulate(kit, cell.name, corner, "extracted", pts, drive, related=arc.related)
+            for arc in cell.arcs)
+    return slowest(((r.rise_transition, r.fall_transition) for r in runs), len(pts))
 
 
 def _cross(loads, trans, limit: float) -> float:
@@ -64,7 +71,27 @@ def measure(kit: Kit, cell: str, corner: str, guess: float | None = None,
     for factors in (SPAN, REFINE)[:PASSES]:
         loads = [load * f for f in factors]
         load = _cross(loads, _transitions(kit, c, corner, loads, drive), limit)
+    return round_down(load)
+
+
+def round_down(load: float) -> float:
+    """`load` to the ROUND_F step at or below it: the written limit never
+    exceeds the measured one."""
     return math.floor(load / ROUND_F) * ROUND_F
+
+
+def misses(written: dict[str, float], measured: dict[str, float]) -> list[str]:
+    """Every cell of `written` ({cell: max_capacitance as written [F]}) whose
+    ratio to the limit measured again ({cell: F}, measure()) is past
+    gates.MAX_CAP_MEASURED, on either side, one line each naming the cell.
+    A cell not measured is an error."""
+    try:
+        return gates.MAX_CAP_MEASURED.ratio_misses(
+            written, measured, lambda c, w, m, e: f"{c}: max_capacitance {w * 1e15:.4g} fF "
+                                                  f"written, {m * 1e15:.4g} fF measured, {e:+.3%}")
+    except KeyError as e:
+        raise LimitError(f"{e.args[0]}: no measured max_capacitance to hold the written "
+                         f"one against") from None
 
 
 def main(argv: list[str] | None = None) -> int:

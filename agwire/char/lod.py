@@ -341,6 +341,7 @@ def annotate_files(folder: Path, cell: str, tech_file: Path, um_per_unit: float
 
 
 def drop(subckt: str) -> str:
-    """The same netlist without sa/sb (what Magic alone writes): the planted
-    fault, and the comparison without length of diffusion."""
+    """The same netlist without sa/sb (what Magic alone writes): the
+    comparison without length of diffusion (agwire.char.lod_effect's medians,
+    the control cells' in tests/test_lod_class.py)."""
     return re.sub(r"[ \t]+s[ab]=\S+", "", subckt)

@@ -1,9 +1,10 @@
 """What length of diffusion does to the kit comparison: the six cells' kit
 medians with the sa/sb of their netlists dropped (lod.drop), every arc and
 table, made as the gated library is (lib/ramp: the kit's declared ramp at
-tt_025C_1v80).  Written to reports/kit_medians_without_lod.json for
+tt_025C_1v80).  Written to tests/cases/kit_medians_without_lod.json for
 reports/cells.md, beside the medians with sa/sb; tests/test_faults.py
-re-measures one cell of it in CI (the planted fault) and holds the file to it.
+re-measures one cell of it in CI (its planted fault strips sa/sb from a copy
+of that cell's netlist, giving this netlist) and holds the file to it.
 
     python -m agwire.char.lod_effect [OUT]
 """
@@ -20,7 +21,7 @@ from .kit import Kit, kit_tables
 from .. import files
 
 CORNER = "tt_025C_1v80"
-OUT = Path("reports/kit_medians_without_lod.json")
+OUT = Path("tests/cases/kit_medians_without_lod.json")
 
 
 def medians(kit: Kit, path: Path, cell: str) -> dict[str, dict[str, float]]:

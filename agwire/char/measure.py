@@ -76,6 +76,6 @@ def settled(v: np.ndarray, t: np.ndarray, t_end: float, target: float, vdd: floa
             frac: float, what: str) -> None:
     """The waveform must sit within frac*vdd of its rail at t_end."""
     val = float(np.interp(t_end, t, v))
-    if abs(val - target) > frac * vdd:
+    if not abs(val - target) <= frac * vdd:     # a NaN is not settled either
         raise MeasureError(f"{what}: output at {val:.4g} V, not within {frac:.0%} of "
                            f"{target:g} V at t={t_end:g}; the window is too short")

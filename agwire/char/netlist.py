@@ -76,12 +76,32 @@ def _magic(kit: Kit, cell: str, extract: str, netlist: str, layout: Path | None 
     hit = cache_dir() / f"{key}.json"
     if hit.is_file():
         d = json.loads(hit.read_text())
-        return d["subckt"], [lod.Device(**{**x, "terminals": tuple(x["terminals"])})
-                             for x in d["devices"]]
+        return canonical(d["subckt"]), [lod.Device(**{**x, "terminals": tuple(x["terminals"])})
+                                        for x in d["devices"]]
     sub, devs = _extract(kit, cell, extract, netlist, layout)
+    sub = canonical(sub)
     files.write_text(hit, json.dumps({"subckt": sub, "devices": [dataclasses.asdict(x)
                                                                 for x in devs]}))
     return sub, devs
+
+
+_PASSIVE = re.compile(r"^([CR])\S*\s")
+
+
+def canonical(subckt: str) -> str:
+    """The subcircuit with its capacitors and resistors in one order, named
+    by it: Magic writes them in the order of its hash tables, which differs
+    from run to run, and ngspice's last digits follow the order of a
+    circuit's elements.  Each kind is sorted by its nodes and value, its
+    lines put back where that kind's lines stood, and renamed C0, C1, ...
+    (R0, ...); transistors and every other line are left as they are."""
+    lines = subckt.splitlines()
+    for kind in "CR":
+        at = [i for i, ln in enumerate(lines) if (m := _PASSIVE.match(ln)) and m.group(1) == kind]
+        body = sorted(lines[i].split(None, 1)[1] for i in at)
+        for n, (i, rest) in enumerate(zip(at, body)):
+            lines[i] = f"{kind}{n} {rest}"
+    return "\n".join(lines) + ("\n" if subckt.endswith("\n") else "")
 
 
 def _extract(kit: Kit, cell: str, extract: str, netlist: str, layout: Path | None = None

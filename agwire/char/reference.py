@@ -269,7 +269,9 @@ def _tran_deck(kit: Kit, cell: arcs.Cell, arc, cor: Corner, subckt: str,
 
 # -- running and reading meas results -----------------------------------------
 
-_RESULT = re.compile(r"^\s*([a-z]\d+_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+# a meas result line: its name, and the whole token after "=" (judged as a
+# number by _results, so that a garbled value is not read by its first digits)
+_RESULT = re.compile(r"^\s*([a-z]\d+_\w+)\s*=\s*(\S+)", re.M)
 _FAILED = re.compile(r"^\s*meas\s+(?:tran|dc)\s+([a-z]\d+_\w+)\b.*failed", re.M | re.I)
 _MARK = re.compile(r"^@@ref (point|state) (\d+)", re.M)
 
@@ -298,13 +300,22 @@ def _results(log: str, want: list[str], deck: Path, what) -> dict[str, float]:
         k = k.lower()
         if k in got:
             raise ReferenceError(f"deck {deck}: measurement {k} printed twice")
-        got[k] = float(v)
+        got[k] = v
     bad = [k for k in want if k in failed or k not in got]
     if bad:
         why = "failed" if bad[0] in failed else "missing from the log"
         raise ReferenceError(f"deck {deck}: measurement {bad[0]} {why} at {what(bad[0])}"
                              + (f" (and {len(bad) - 1} more)" if len(bad) > 1 else ""))
-    return {k: got[k] for k in want}
+    out = {}
+    for k in want:
+        try:
+            out[k] = float(got[k])
+        except ValueError:
+            out[k] = math.nan
+        if not math.isfinite(out[k]):
+            raise ReferenceError(f"deck {deck}: measurement {k} reads {got[k]!r}, not a "
+                                 f"finite number, at {what(k)}")
+    return out
 
 
 _POINT_MEAS = ("v_start", "v_mid", "v_end", "a_dr", "a_df", "a_sr", "a_sf",

@@ -212,6 +212,16 @@ def _point(cellm, arc, n: int, pt: "Point", raw: str, vdd: float, drive) -> str:
                          + [f"i(v{p.lower()})" for p in cellm.power]))
 
 
+def _sample(t: np.ndarray, v: np.ndarray, at: float, what: str) -> float:
+    """A sampled waveform's value at time `at`: linear between the two
+    samples around it.  A time outside the record is an error naming `what`
+    (np.interp would hold the end sample there)."""
+    if not t[0] <= at <= t[-1]:
+        raise measure.MeasureError(f"{what}: time {at:.4g} s lies outside the record "
+                                   f"{t[0]:.4g}..{t[-1]:.4g} s")
+    return float(np.interp(at, t, v))
+
+
 def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
              arc: arcs.Arc, cell: arcs.Cell, drive: driver.Drive):
     w = spice.read_raw(raw)
@@ -221,8 +231,8 @@ def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Heade
     ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     # Sense from the waveform itself: where does the output go on a rising input?
-    v0 = float(np.interp(td, t, vout))
-    v1 = float(np.interp(td + half, t, vout))
+    v0 = _sample(t, vout, td, what)
+    v1 = _sample(t, vout, td + half, what)
     if abs(v1 - v0) < 0.5 * vdd:
         raise measure.MeasureError(f"{what}: output does not switch on the input edge")
     sense = "negative_unate" if v1 < v0 else "positive_unate"
@@ -337,7 +347,7 @@ class _Group:
 
 LONGEST_FIRST = True       # agwire.char.bench measures it off and on
 
-# How chunks reach ngspice (issue 10; reports/perf.md measures all three):
+# How chunks reach ngspice (reports/perf.md measures all three):
 # "chunk": one ngspice -b per chunk, the costliest first: kept, the fastest
 #   by 24-35 % of wall time on 2 workers;
 # "batch": one ngspice -b per cell and corner runs all its arcs' chunks (its
@@ -370,21 +380,6 @@ class _Account:
 
 
 ACCOUNT = _Account()
-
-
-# Fault injection for tests/test_bad_input.py: AGWIRE_KILL_AFTER_POINTS=N kills
-# this process (SIGKILL, no clean-up) once N points have been measured: a run
-# interrupted at a seeded point, a count of points, never a time.
-_points_done = 0
-
-
-def _kill_point(n: int) -> None:
-    global _points_done
-    _points_done += n
-    limit = os.environ.get("AGWIRE_KILL_AFTER_POINTS")
-    if limit and _points_done >= int(limit):
-        import signal
-        os.kill(os.getpid(), signal.SIGKILL)
 
 
 def pool(tasks: list) -> list:
@@ -464,7 +459,6 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
                     progress(f"{job.label}: {len(job.rows)}/{len(job.pts)} points, "
                              f"{time.monotonic() - t0:.1f} s")
             ACCOUNT.add(log, len(ch.items), processes, loads)
-            _kill_point(len(ch.items))
 
     with tempfile.TemporaryDirectory(prefix="agwire-char-", dir=workdir) as tmp:
         chunks = [_chunks(kit, g, Path(tmp) / f"g{k}") for k, g in enumerate(groups)]
@@ -547,7 +541,9 @@ def simulate(kit: Kit, cell: str, corner: str, kind: str, pts: list[Point],
     """Run every point of one arc (the first, or the one from `related`)
     through ngspice and measure it, with the input edges of `drive`.
 
-    `subckt` overrides the netlist (planted faults); otherwise it is the kit
+    `subckt` is the netlist to simulate where the caller holds it already
+    (extracted once for many runs, or a variant measured against the cell's
+    own: agwire.char.lod_effect's without sa/sb); otherwise it is the kit
     cell's `kind` netlist ('extracted' or 'plain').
     """
     cellm = arcs.cell(cell)
@@ -577,7 +573,8 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
 
     The input edges are `input`'s ("driver" or "ramp"), made at each corner
     first, unless `drive` gives them by corner.  `subckt` maps a cell name
-    to a netlist that overrides the kit's (planted faults).  Each arc's
+    to the netlist to use where the caller holds it already (see simulate);
+    other cells get the kit cell's `kind` netlist.  Each arc's
     stated timing_sense must be the one simulated, and the stated function
     the DC truth table; otherwise nothing is returned.
     """

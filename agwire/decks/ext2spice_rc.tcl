@@ -13,7 +13,11 @@ ext2spice -o {{out}}
 # nets it keeps by name (the ports: counted twice, +1.9 fF on X of
 # isobufsrc_8), and drops the substrate cap of the nets it replaces (killnode).
 # Undo both, so each net's total capacitance is the C-only one (couplings
-# grounded).  Cf. RTimothyEdwards/magic issue 550.
+# grounded).  The first is extresist's design (Magic's ResReadCapacitor:
+# "Coupling capacitors are added twice, moving the capacitance to the
+# substrate"); both are open in Magic's tracker as "`extresist` converts
+# coupling capacitance to substrate capacitance and can double-count preserved
+# coupling caps".
 set cell {{cell}}
 set sub ""
 array set csub {}

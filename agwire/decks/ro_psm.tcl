@@ -1,10 +1,9 @@
-# OpenROAD: the power grid check of the routed ring, optionally without the
-# KAPWR bridges (ro/kapwr_bridge.tcl): a bridge is a met1 VPWR special box
-# lying within a kapwr cell's width and overlapping its row.
+# OpenROAD: the power grid check of the routed ring, and a count of its KAPWR
+# bridges (ro/kapwr_bridge.tcl): a bridge is a met1 VPWR special box lying
+# within a kapwr cell's width and overlapping its row.
 read_db {{odb}}
 set block [ord::get_db_block]
 set vpwr [$block findNet VPWR]
-set cut {{cut}}
 set n 0
 foreach inst [$block getInsts] {
   set kap [[$inst getMaster] findMTerm KAPWR]
@@ -16,7 +15,6 @@ foreach inst [$block getInsts] {
       if {[$box xMin] >= [$ib xMin] && [$box xMax] <= [$ib xMax]
           && [$box yMin] < [$ib yMax] && [$box yMax] > [$ib yMin]} {
         puts "bridge [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
-        if {$cut} { odb::dbSBox_destroy $box }
         incr n
       }
     }

@@ -61,6 +61,48 @@ def _s(v) -> str:
     return str(v).strip('"')
 
 
+def _number(path: Path, where: str, v, scale: float) -> float | None:
+    """A simple attribute as a finite number in SI units, None where it is
+    absent; a value that is not a finite number is an error naming it."""
+    if v is None:
+        return None
+    try:
+        x = float(_s(v))
+    except ValueError:
+        x = float("nan")
+    if not np.isfinite(x):
+        raise LibertyError(f"{path}: {where}: {_s(v)!r} is not a finite number")
+    return x * scale
+
+
+def _table(path: Path, where: str, g, scales: tuple[float, ...], vscale: float):
+    """A table group's indices and values in SI units, as a tool reads them:
+    each index strictly increasing, the values one per index point (a row or
+    entry short or extra, as the tool would misread it, is an error) and
+    every one a finite number.  One scale per index; a 1-D table's values
+    come back flat."""
+    try:
+        idx = [np.asarray(g.get_array(f"index_{k + 1}"), dtype=float).ravel() * sc
+               for k, sc in enumerate(scales)]
+        v = np.asarray(g.get_array("values"), dtype=float)
+    except Exception as e:  # the parser's own errors vary in type
+        raise LibertyError(f"{path}: {where}: cannot read the table: {e}") from None
+    shape = tuple(len(i) for i in idx)
+    if len(shape) == 1:
+        v = v.reshape(-1) if v.ndim == 2 and v.shape[0] == 1 else v
+    if v.shape != shape:
+        raise LibertyError(f"{path}: {where}: values {'x'.join(map(str, v.shape))} for "
+                           f"indices {'x'.join(map(str, shape))}")
+    bad = ("a value" if not np.all(np.isfinite(v))
+           else next((f"index_{k + 1}" for k, i in enumerate(idx)
+                      if not np.all(np.isfinite(i))), ""))
+    if bad:
+        raise LibertyError(f"{path}: {where}: {bad} is not a finite number")
+    if any(len(i) < 2 or np.any(np.diff(i) <= 0) for i in idx):
+        raise LibertyError(f"{path}: {where}: an index is not increasing over two or more points")
+    return (*idx, v * vscale)
+
+
 def read_cell(path: Path, cell: str) -> CellView:
     """Read one cell of a Liberty file in the file's own units."""
     from liberty.parser import parse_liberty
@@ -82,14 +124,20 @@ def read_cell(path: Path, cell: str) -> CellView:
         if _s(c.args[0]) != cell:
             continue
         simple = lambda g: {a.name: _s(a.value) for a in g.attributes}
-        num = lambda g, k, scale: float(g[k]) * scale if g[k] is not None else None
         pins = {}
         for p in c.get_groups("pin"):
-            pins[_s(p.args[0])] = Pin(_s(p["direction"]), simple(p),
-                                      num(p, "rise_capacitance", cs),
-                                      num(p, "fall_capacitance", cs),
-                                      num(p, "max_transition", ts),
-                                      num(p, "max_capacitance", cs))
+            pn = _s(p.args[0])
+            # what the writer puts on every pin, and the checks read: a tool
+            # would take a default for it, so its absence is an error here
+            need = {"input": ("rise_capacitance", "fall_capacitance"),
+                    "output": ("max_capacitance", "max_transition")}.get(_s(p["direction"]), ())
+            absent = [k for k in need if p[k] is None]
+            if absent:
+                raise LibertyError(f"{path}: {cell} pin {pn} has no {' or '.join(absent)}")
+            num = lambda k, scale: _number(path, f"{cell} pin {pn} {k}", p[k], scale)
+            pins[pn] = Pin(_s(p["direction"]), simple(p),
+                           num("rise_capacitance", cs), num("fall_capacitance", cs),
+                           num("max_transition", ts), num("max_capacitance", cs))
         arcs = {}
         for pname, p in ((_s(p.args[0]), p) for p in c.get_groups("pin")):
             for t in p.get_groups("timing"):
@@ -99,10 +147,8 @@ def read_cell(path: Path, cell: str) -> CellView:
                     g = t.get_groups(name)
                     if not g:
                         raise LibertyError(f"{path}: {cell} {rel}->{pname} has no {name}")
-                    g = g[0]
-                    tabs[name] = (np.asarray(g.get_array("index_1")).ravel() * ts,
-                                  np.asarray(g.get_array("index_2")).ravel() * cs,
-                                  np.asarray(g.get_array("values")) * ts)
+                    tabs[name] = _table(path, f"{cell} {rel}->{pname} {name}", g[0],
+                                        (ts, cs), ts)
                 ip = pins.get(rel)
                 if ip is None:
                     raise LibertyError(f"{path}: {cell} arc from {rel}, which is not a pin")
@@ -110,7 +156,13 @@ def read_cell(path: Path, cell: str) -> CellView:
                     _s(t["timing_sense"]), tabs, ip.rise_capacitance, ip.fall_capacitance,
                     _s(t["when"]) if t["when"] is not None else None,
                     _s(t["sdf_cond"]) if t["sdf_cond"] is not None else None)
-        leak = {_s(g["when"]): float(g["value"]) * ps for g in c.get_groups("leakage_power")}
+        leak = {}
+        for g in c.get_groups("leakage_power"):
+            when = _s(g["when"])
+            v = _number(path, f"{cell} leakage_power when {when} value", g["value"], ps)
+            if v is None:
+                raise LibertyError(f"{path}: {cell} leakage_power when {when} has no value")
+            leak[when] = v
         power, pin_power = {}, {}
         for pname, p in ((_s(p.args[0]), p) for p in c.get_groups("pin")):
             for g in p.get_groups("internal_power"):
@@ -122,18 +174,19 @@ def read_cell(path: Path, cell: str) -> CellView:
                     if not tg:
                         raise LibertyError(f"{path}: {cell} pin {pname} internal_power "
                                            f"has no {name}")
-                    tg = tg[0]
-                    i1 = np.asarray(tg.get_array("index_1")).ravel() * ts
-                    v = np.asarray(tg.get_array("values")) * es
-                    tabs[name] = ((i1, np.asarray(tg.get_array("index_2")).ravel() * cs, v)
-                                  if rel is not None else (i1, v.ravel()))
+                    tabs[name] = _table(path, f"{cell} pin {pname} internal_power "
+                                        f"{rel or when} {name}", tg[0],
+                                        (ts, cs) if rel is not None else (ts,), es)
                 key = (rel, pname) if rel is not None else (pname, when)
                 if key in (power if rel is not None else pin_power):
                     raise LibertyError(f"{path}: {cell} pin {pname}: two internal_power "
                                        f"groups for {key}")
                 (power if rel is not None else pin_power)[key] = tabs
+        if c["cell_leakage_power"] is None:
+            raise LibertyError(f"{path}: {cell} has no cell_leakage_power")
         return CellView(cell, simple(c), pins, arcs, leak,
-                        num(c, "cell_leakage_power", ps), power, pin_power)
+                        _number(path, f"{cell} cell_leakage_power", c["cell_leakage_power"], ps),
+                        power, pin_power)
     raise LibertyError(f"{path}: no cell {cell}")
 
 
@@ -163,6 +216,9 @@ def read_drive(path: Path, cell: str) -> driver.Drive:
         if w.times.shape != (len(w.slews), len(w.fractions)):
             raise LibertyError(f"{path}: normalized_driver_waveform {name!r}: values "
                                f"{w.times.shape} for indices {len(w.slews)} x {len(w.fractions)}")
+        if not all(np.all(np.isfinite(a)) for a in (w.slews, w.fractions, w.times)):
+            raise LibertyError(f"{path}: normalized_driver_waveform {name!r}: a value is "
+                               f"not a finite number")
         waves[name] = w
     for c in lib.get_groups("cell"):
         if _s(c.args[0]) != cell:
@@ -213,3 +269,13 @@ def lookup(table, slew: float, load: float) -> float:
     j, fy = seg(y, load)
     return float((1 - fx) * (1 - fy) * v[i, j] + fx * (1 - fy) * v[i + 1, j]
                  + (1 - fx) * fy * v[i, j + 1] + fx * fy * v[i + 1, j + 1])
+
+
+def load_slope(table, slew: float, load: float) -> float:
+    """d value / d load of `lookup` at `slew`, over the load interval that
+    holds `load` (the end interval past either end, where lookup extrapolates
+    along it): lookup is linear in load across one interval."""
+    y = table[1]
+    j = int(np.clip(np.searchsorted(y, load) - 1, 0, len(y) - 2))
+    lo, hi = y[j], y[j + 1]
+    return (lookup(table, slew, hi) - lookup(table, slew, lo)) / (hi - lo)

@@ -23,6 +23,33 @@ def _row(v) -> str:
     return ", ".join(_fmt(x) for x in v)
 
 
+def sta_capacitance(text: str, unit: float) -> tuple[np.float32, np.float32]:
+    """How OpenSTA holds a capacitance written `text` in `unit` [F], in float32:
+    as a Liberty value (float32(text) times float32(unit), in float) and as a
+    `set_load` of the same number in that unit (text times float32(unit) in
+    double, then narrowed).  The two can differ by one float32 step."""
+    u = np.float32(unit)
+    return np.float32(np.float32(float(text)) * u), np.float32(float(text) * float(u))
+
+
+def max_capacitance_text(x: float, unit: float) -> str:
+    """max_capacitance as written, `x` in `unit`: x to 7 digits (the grid's
+    last load index), unless OpenSTA would hold that one float32 step below
+    a load set to the same number, which its check (no tolerance) reports
+    VIOLATED; then the least 8-digit number above it that it holds at or
+    above such a load: a float32 step or two (at most 3.4e-7 of it, over
+    every 0.1 fF from 1 fF to 2 pF)."""
+    text = _fmt(x)
+    step = 10.0 ** (np.floor(np.log10(abs(float(text)))) - 7)     # the 8th digit
+    for k in range(64):
+        cand = f"{float(text) + k * step:.8g}"
+        limit, load = sta_capacitance(cand, unit)
+        if limit >= load:
+            return cand
+    raise LibertyError(f"max_capacitance {text}: no 8-digit value above it that OpenSTA "
+                       f"holds at or above a load set to it")
+
+
 PREFIX = "agwire"      # every library name starts so: never the kit's name
 
 
@@ -171,10 +198,20 @@ def _attrs(d: dict[str, str], ind: str) -> list[str]:
     return [f'{ind}{k} : "{v}";\n' for k, v in d.items()]
 
 
-def cell_text(char, kit: Kit, hdr: Header) -> str:
+def _left_out(misses, ind: str) -> str:
+    """A comment where a group is left out: why, and where the record is."""
+    from .left_out import RECORD
+    return "".join(f"{ind}/* left out ({RECORD}): {m.line()} */\n" for m in misses)
+
+
+def cell_text(char, kit: Kit, hdr: Header, left_out: list | None = None) -> str:
     """The cell group of a tables.CellChar: pg_pins, leakage per state, input
-    pins with their capacitance, the output with every arc."""
+    pins with their capacitance, the output with every arc; without the
+    groups whose model missed its gate (`left_out`, left_out.Miss records of
+    this cell), each named in a comment where it would stand."""
+    from .left_out import groups     # here: left_out reads Liberty through this package
     cell = char.cell
+    gone = groups(left_out or [])
     ts, cs = hdr.time_scale, hdr.cap_scale
     ps, es = hdr.leakage_scale, hdr.energy_scale
     slews, loads = char.slews, char.loads
@@ -217,6 +254,9 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
         for h in char.hidden:
             if h.hidden.related != pin:
                 continue
+            if ("internal_power", pin, None) in gone:
+                out.append(_left_out(gone[("internal_power", pin, None)], "      "))
+                continue
             # its edges with the output held, in the state `when` names
             out.append(f"      internal_power () {{\n"
                        f"        when : \"{h.hidden.when}\";\n")
@@ -228,13 +268,16 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
     out.append(f"    pin (\"{cell.output}\") {{\n"
                f"      direction : output;\n"
                f"      function : \"{cell.function}\";\n"
-               f"      max_capacitance : {_fmt(loads[-1] / cs)};\n"
+               f"      max_capacitance : {max_capacitance_text(loads[-1] / cs, cs)};\n"
                f"      max_transition : {_fmt(hdr.default_max_transition / ts)};\n")
     out += _attrs(related, "      ")
     out.append(f"      power_down_function : \"(!{cell.related_power_pin}+"
                f"{cell.related_ground_pin})\";\n")
     for arc in cell.arcs:
         res = char.arcs[arc.related].grid
+        if ("timing", cell.output, arc.related) in gone:
+            out.append(_left_out(gone[("timing", cell.output, arc.related)], "      "))
+            continue
         out.append(f"      timing () {{\n"
                    f"        /* simulated at {arc.simulated_at} */\n"
                    f"        related_pin : \"{arc.related}\";\n"
@@ -249,6 +292,9 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
         out.append("      }\n")
     for arc in cell.arcs:
         ac = char.arcs[arc.related]
+        if ("internal_power", cell.output, arc.related) in gone:
+            out.append(_left_out(gone[("internal_power", cell.output, arc.related)], "      "))
+            continue
         out.append(f"      internal_power () {{\n"
                    f"        related_pin : \"{arc.related}\";\n")
         for t in ("rise_power", "fall_power"):
@@ -259,18 +305,19 @@ def cell_text(char, kit: Kit, hdr: Header) -> str:
     return "".join(out)
 
 
-def text(char, kit: Kit) -> str:
-    """One cell's Liberty file."""
+def text(char, kit: Kit, left_out: list | None = None) -> str:
+    """One cell's Liberty file, without the groups `left_out` names."""
     hdr = kit.header()
     cor = Corner.parse(char.corner)
     return (header_text(library_name(char.corner, char.drive.kind, char.cell.name), cor, hdr,
                         char.slews, len(char.loads), char.drive, kit.conventions())
-            + cell_text(char, kit, hdr) + "}\n")
+            + cell_text(char, kit, hdr, left_out) + "}\n")
 
 
-def write(path: Path, char, kit: Kit) -> Path:
-    """Write one cell's Liberty file atomically (no half file on error)."""
-    return write_file(path, text(char, kit))
+def write(path: Path, char, kit: Kit, left_out: list | None = None) -> Path:
+    """Write one cell's Liberty file atomically (no half file on error),
+    without the groups `left_out` (left_out.Miss records of the cell) names."""
+    return write_file(path, text(char, kit, left_out))
 
 
 def merge(files: list[Path], out: Path) -> Path:

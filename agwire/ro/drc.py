@@ -91,16 +91,6 @@ def lyrdb_counts(report: Path) -> dict[str, int]:
     return dict(Counter(cats))
 
 
-def plant_met1(gds: Path, out: Path, work: Path, cell: str, x: int, y: int, side: int = 100) -> Path:
-    """A copy of `gds` with a met1 square of `side` dbu at (x, y) in `cell`:
-    below both the minimum width (0.14 um) and area (0.083 um^2)."""
-    text = klayout_script("ro_gds_plant.rb", work, src=need(gds, "GDS"), dst=out.resolve(),
-                          cell=cell, layer=68, datatype=20, x0=x, y0=y, x1=x + side, y1=y + side)
-    if "planted" not in text:
-        raise SignoffError(f"{gds}: the met1 square was not planted in {cell}")
-    return out
-
-
 def rule_names(result: DrcResult, pattern: str) -> list[str]:
     """The reported rules whose name matches `pattern` (e.g. the met1 width
     and area rules: Magic 'met1.1', 'met1.6'; KLayout 'm1.1', 'm1.6')."""

@@ -109,7 +109,8 @@ def _make(build: Path) -> Layout:
     if build.exists():
         shutil.rmtree(build)
     build.mkdir(parents=True)
-    # One flow process tree at a time; it may use the cores we may use.
+    # One flow process tree at a time; it may use every core this run may
+    # use (workers()).
     _run(["make", "-f", f"{flow}/Makefile", f"DESIGN_CONFIG={RO / 'config.mk'}",
           f"NUM_CORES={workers()}"], build, build / "flow.log", {"TMPDIR": "/tmp"})
     _run(["openroad", "-no_init", "-exit", str(RO / "export.tcl")], build,

@@ -1,7 +1,7 @@
 """The ring's lap: the ring cut open at stage 0's input and timed end to end.
 
 OpenSTA (sta/lap.tcl) times it on our merged Liberty and the corner's
-stage-net SPEF (tests/fixtures/ro/), with the input transition iterated to
+stage-net SPEF (tests/cases/ro/), with the input transition iterated to
 the slew the lap makes at its end (the spec's count of iterations).  ngspice
 (decks/ro_lap.sp) runs the same open chain on the extracted cells and the
 very R and C read from that SPEF, its input driven by the library's own
@@ -16,12 +16,13 @@ copy of stage 0 whose output carries n0's wire and stage 1's pin.
 """
 from __future__ import annotations
 
+import math
 import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from agwire import arcs, liberty, spef, sta
+from agwire import arcs, gates, liberty, spef, sta
 from agwire.chain import DELAY_CALC, _cross, _node
 from agwire.char import driver, measure, netlist, spice
 from agwire.char.kit import Corner, Kit
@@ -39,9 +40,13 @@ class LapError(RuntimeError):
 
 def lap_spef(ring: spef.Spef, spec: dict) -> spef.Spef:
     """The ring's stage nets for the open chain: the last stage's net is the
-    port lap_out, its stage-0 sink (the cut) is that port."""
+    port lap_out, its stage-0 sink (the cut) is that port.  A stage net the
+    SPEF lacks is an error (OpenSTA would time it as a bare pin load)."""
     s = spec["sdc"]
     stages = ro_spec.stages(spec)
+    missing = [st.net for st in stages if st.net not in {n.name for n in ring.nets}]
+    if missing:
+        raise LapError(f"{ring.source}: no stage net {', '.join(missing)}")
     last, cut = stages[-1].net, f"{stages[0].inst}:{stages[0].pin}"
     out = []
     for n in ring.nets:
@@ -91,6 +96,12 @@ class Edge:
         pins = list(self.arrival)
         return self.arrival[pins[-1]] - self.arrival[pins[0]]
 
+    def worst_slew(self) -> tuple[str, float]:
+        """(pin, slew) of the largest slew along the lap: what max_transition
+        judges.  A NaN slew is the worst wherever it is (Python's max keeps a
+        NaN only where it comes first), so that no check passes it."""
+        return max(self.slew.items(), key=lambda kv: (math.isnan(kv[1]), kv[1]))
+
     def stages(self) -> list[tuple[str, float]]:
         """(label, delay) per cell and per wire along the lap."""
         pins = list(self.arrival)
@@ -100,6 +111,14 @@ class Edge:
             out.append((f"cell {a.split('/')[0]}" if same else f"wire {a}->{b}",
                         self.arrival[b] - self.arrival[a]))
         return out
+
+
+def worst_error(ours: dict[str, float], ref: dict[str, float]) -> tuple[str, float]:
+    """(key, ours / ref - 1) of the largest |error| over the keys of `ours`
+    (rise, fall, period): the lap that a bound judges.  A NaN error is the
+    worst wherever it is, so that no bound passes it."""
+    return max(((k, ours[k] / ref[k] - 1) for k in ours),
+               key=lambda kv: (math.isnan(kv[1]), abs(kv[1])))
 
 
 @dataclass
@@ -112,6 +131,39 @@ class StaLap:
     @property
     def period(self) -> float:
         return self.edges["rise"].delay + self.edges["fall"].delay
+
+
+# The figures held against ngspice: each lap and the period (their sum).
+FIGURES = ("rise", "fall", "period")
+
+
+def figures(edges: dict[str, Edge]) -> dict[str, float]:
+    """{"rise", "fall": each input edge's lap, "period": their sum} [s]."""
+    out = {k: edges[k].delay for k in ("rise", "fall")}
+    out["period"] = out["rise"] + out["fall"]
+    return out
+
+
+def misses(sta_figs: dict[str, dict[str, float]], spice_figs: dict[str, dict[str, float]],
+           held=(gates.RO_LAP, gates.RO_LAP_GOAL)) -> list[str]:
+    """Every (corner, figure) of `sta_figs` ({corner: {figure: s}}, OpenSTA's)
+    whose OpenSTA / ngspice - 1 is past a gate of `held`, one line per gate
+    missed, naming the corner, the figure and the gate; each figure of each
+    corner is judged on its own (a NaN passes no gate).  A figure ngspice
+    lacks is an error.  The open chain: figures() of both, held to RO_LAP and
+    RO_LAP_GOAL; the closed ring: {corner: {"period": s}}, held=(RO_PERIOD_CLOSED,)."""
+    out = []
+    for corner, figs in sta_figs.items():
+        for k, s in figs.items():
+            if k not in spice_figs.get(corner, {}):
+                raise LapError(f"{corner} {k}: no ngspice figure to hold OpenSTA's against")
+            n = spice_figs[corner][k]
+            e = s / n - 1
+            for g in held:
+                if not g.passes(e):
+                    out.append(f"{corner} {k}: OpenSTA {s * 1e12:.2f} ps, ngspice "
+                               f"{n * 1e12:.2f} ps, {e:+.3%}, past {g.name}")
+    return out
 
 
 def merged(corner: str, out: Path, root: Path = ROOT / "lib") -> Path:

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from agwire import gates
+from agwire.ro import lap
 from agwire.report import histogram
 from agwire import files
 
@@ -28,10 +29,47 @@ def _plot_period(fig: dict, path: Path) -> None:
     plt.close(f)
 
 
-def _laps(edges) -> dict[str, float]:
-    out = {k: edges[k].delay for k in ("rise", "fall")}
-    out["period"] = out["rise"] + out["fall"]
-    return out
+def _closed_gap(fig: dict) -> list[str]:
+    """Where the closed ring differs from the lap, from the figures of
+    tests/test_ro_lap.py: the open chain's agreement, the closed ring's gap,
+    and test_period_with_magic_wire_capacitance's share of it."""
+    opens, closed, m = fig.get("ro_open", {}), fig.get("ro_closed", {}), fig.get("ro_magic_c")
+    out = ["## Where the closed ring differs", ""]
+    errs = [abs(v / lap.figures(n)[k] - 1) for s, n in opens.values()
+            for k, v in lap.figures(s.edges).items()]
+    if errs:
+        out.append(f"The open chain in ngspice agrees with OpenSTA within "
+                   f"{100 * max(errs):.2f} % on every lap and period (the table above)"
+                   + ("; against the closed ring OpenSTA's period is "
+                      + ", ".join(f"{100 * (s.period / closed[c].period - 1):+.2f} %"
+                                  f" ({c})" for c, (s, _n) in opens.items() if c in closed)
+                      + "." if closed else "."))
+    if m:
+        c = m["corner"]
+        a, b = m["sta_base"].period, m["sta"].period
+        nb = lap.figures(m["open"])["period"]
+        ps = lambda x: f"{x * 1e12:.0f}"  # noqa: E731
+        ratios = ", ".join(f"{n} {100 * r:+.1f} %" for n, r in m["ratio"].items())
+        txt = (f"Measured at {c} (tests/test_ro_lap.py::"
+               "test_period_with_magic_wire_capacitance): with each stage net's capacitance "
+               "in a copy of the SPEF scaled to Magic's wire capacitance of the same net "
+               f"(agwire.ro.magic_cap; Magic / OpenRCX - 1: {ratios}), OpenSTA's period "
+               f"goes from {ps(a)} to {ps(b)} ps")
+        if c in opens:
+            txt += (f" and the open chain's from {ps(lap.figures(opens[c][1])['period'])} "
+                    f"to {ps(nb)} ps")
+        else:
+            txt += f" and the open chain's to {ps(nb)} ps"
+        if c in closed:
+            r = closed[c].period
+            # in the table's terms, OpenSTA / closed ring - 1 before and after
+            txt += (f", against the closed ring's {ps(r)} ps: OpenSTA / closed ring - 1 goes "
+                    f"from {100 * (a / r - 1):+.2f} % to {100 * (b / r - 1):+.2f} %, so "
+                    f"{100 * (b - a) / r:.1f} of its {100 * (1 - a / r):.1f} points are the "
+                    "two extractors' wire capacitance, the rest lies in what the closed ring "
+                    "has and the lap has not (the cells' parasitics in place, the cut)")
+        out.append(txt + ".")
+    return out[:2] + [" ".join(out[2:]), ""] if len(out) > 2 else []
 
 
 def write(fig: dict, out: Path) -> None:
@@ -46,20 +84,21 @@ def write(fig: dict, out: Path) -> None:
         "`python -m agwire ro --corner C [--json]`.  The lap is the ring cut open at stage "
         "0's input (`lap_in` -> ... -> `lap_out`, ro/agwire_ro_lap.v), timed by OpenSTA "
         "(sta/lap.tcl, delay calculator arnoldi) on our merged Liberty and the stage-net SPEF "
-        "(tests/fixtures/ro/), the input transition iterated to the slew at `lap_out`.  "
+        "(tests/cases/ro/), the input transition iterated to the slew at `lap_out`.  "
         "ngspice runs the same open chain (extracted cells with sa/sb, the SPEF's own R and C, "
         "the library's driver waveform at the converged slews), and the closed ring from "
         "Magic's flat RC extraction of the routed layout (agwire/ro/ring.py): sleep held "
         "high, released, the period measured by ngspice's meas over 10 periods after 5, at "
         "the tap's output.", "",
-        f"Bounds (agwire/gates.py): OpenSTA against the open chain {gates.RO_LAP_BRIEF.hi:.0%} "
-        f"(the users' brief) and {gates.RO_LAP_GOAL.hi:.0%} (our goal); against the closed "
-        f"ring {gates.RO_PERIOD_CLOSED.hi:.0%}.  Times in ps, (%) is OpenSTA / ngspice - 1.", "",
+        f"Bounds (agwire/gates.py): OpenSTA against the open chain {gates.RO_LAP.hi:.0%} "
+        f"(the required lap accuracy) and {gates.RO_LAP_GOAL.hi:.0%} (the project's goal); "
+        f"against the closed ring {gates.RO_PERIOD_CLOSED.hi:.0%}.  Times in ps, (%) is "
+        "OpenSTA / ngspice - 1.", "",
         "| corner | OpenSTA rise / fall / period | frequency | open chain rise / fall / period "
         "| (%) | closed ring period | frequency | (%) |",
         "|---|---|---|---|---|---|---|---|"]
     for corner, (s, n) in opens.items():
-        a, b = _laps(s.edges), _laps(n)
+        a, b = lap.figures(s.edges), lap.figures(n)
         r = closed.get(corner)
         lines.append(
             f"| {corner} | {ps(a['rise'])} / {ps(a['fall'])} / {ps(a['period'])} | "
@@ -71,17 +110,7 @@ def write(fig: dict, out: Path) -> None:
     lines += ["", "Input transition at `lap_in` (rise / fall, ps) and OpenSTA iterations: "
               + "; ".join(f"{c} {ps(s.slew[0])} / {ps(s.slew[1])}, {len(s.iterations)}"
                           for c, (s, _n) in opens.items()) + ".", ""]
-    lines += [
-        "## Where the closed ring differs", "",
-        "The open chain in ngspice agrees with OpenSTA to a few tenths of a percent; the "
-        "closed ring runs about 3 % slower.  Measured at tt_085C_1v60: with each stage net's "
-        "capacitance in the SPEF scaled to Magic's wire capacitance of the same net "
-        "(agwire.ro.magic_cap; Magic's is 3-14 % above OpenRCX's on five of the seven nets), "
-        "OpenSTA's period goes from 4133 to 4235 ps and the open chain's to 4250 ps, against "
-        "the ring's 4262 ps: 2.4 of the 3.0 points are the two extractors' wire capacitance, "
-        "the rest the cells' parasitics in place and the cut.  The ring's run moves by "
-        "0.002 % at a quarter of the step and a tenth of reltol (measured once: 4262.24 "
-        "against 4262.31 ps).", ""]
+    lines += _closed_gap(fig)
     caps = fig.get("ro_ring_caps")
     if caps:
         lines += ["Capacitance of each stage net in the closed ring's RC netlist (after the "

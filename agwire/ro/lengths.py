@@ -11,6 +11,7 @@ along segment centre lines, vias count zero.
 from __future__ import annotations
 
 import heapq
+import math
 import re
 import tempfile
 from dataclasses import dataclass, field
@@ -53,17 +54,31 @@ class Length:
     attach_um: float      # the largest pin-to-wire distance
 
 
+KINDS = ("DBU", "SEG", "VIA", "PIN")
+
+
 def parse(text: str, where: str) -> tuple[float, dict[str, NetWires]]:
-    """(database units per um, {net: NetWires}) from ro_rcx_wires.tcl output."""
-    dbu, nets = None, {}
+    """(database units per um, {net: NetWires}) from ro_rcx_wires.tcl's
+    listing.  Every line is one of KINDS, and the last is END: a line not
+    understood, or a listing cut short, is an error naming the file and line."""
+    dbu, nets, ended = None, {}, False
     for k, ln in enumerate(text.splitlines(), 1):
         f = ln.split()
-        if not f or f[0] not in ("DBU", "SEG", "VIA", "PIN"):
+        if ended:
+            raise LengthError(f"{where}:{k}: line after END {ln!r}")
+        if f == ["END"]:
+            ended = True
             continue
+        if not f or f[0] not in KINDS:
+            raise LengthError(f"{where}:{k}: not a line of the wire listing {ln!r}")
         try:
             if f[0] == "DBU":
+                if len(f) != 2:
+                    raise ValueError
                 dbu = float(f[1])
                 continue
+            if len(f) != {"SEG": 7, "VIA": 6, "PIN": 9}[f[0]]:
+                raise ValueError
             net = nets.setdefault(f[1], NetWires(f[1]))
             if f[0] == "SEG":
                 net.segs.append((f[2], *map(int, f[3:7])))
@@ -72,9 +87,11 @@ def parse(text: str, where: str) -> tuple[float, dict[str, NetWires]]:
             else:
                 io, shapes = net.pins.setdefault(f[2], (f[3], []))
                 shapes.append((f[4], *map(int, f[5:9])))
-        except (IndexError, ValueError):
+        except ValueError:
             raise LengthError(f"{where}:{k}: malformed line {ln!r}") from None
-    if not dbu:
+    if not ended:
+        raise LengthError(f"{where}: no END line (the listing was cut short)")
+    if not dbu or not math.isfinite(dbu) or dbu <= 0:
         raise LengthError(f"{where}: no DBU line")
     return dbu, nets
 
@@ -166,15 +183,15 @@ def measure(w: NetWires, dbu: float, where: str = "") -> Length:
 
 
 def wires(odb: Path, nets: list[str]) -> tuple[float, dict[str, NetWires]]:
-    """Run ro_rcx_wires.tcl on `odb`; its parsed output."""
+    """Run ro_rcx_wires.tcl on `odb`; its parsed listing."""
     with tempfile.TemporaryDirectory(prefix="agwire-wires-") as tmp:
-        script = Path(tmp) / "wires.tcl"
-        script.write_text(render("ro_rcx_wires.tcl", odb=odb, nets=" ".join(nets)))
+        script, out = Path(tmp) / "wires.tcl", Path(tmp) / "wires.txt"
+        script.write_text(render("ro_rcx_wires.tcl", odb=odb, nets=" ".join(nets), out=out))
         p = signoff.openroad(script, tmp)
-    if p.returncode or "agwire-wires-done" not in p.stdout:
-        raise LengthError(f"{odb}: OpenROAD wire listing failed (exit {p.returncode}): "
-                          f"{why(p.stdout)}")
-    return parse(p.stdout, str(odb))
+        if p.returncode or "agwire-wires-done" not in p.stdout or not out.is_file():
+            raise LengthError(f"{odb}: OpenROAD wire listing failed (exit {p.returncode}): "
+                              f"{why(p.stdout)}")
+        return parse(out.read_text(), f"{odb} (wire listing)")
 
 
 def stage_lengths(lay, spec: dict | None = None) -> dict[str, Length]:
@@ -193,5 +210,5 @@ def out_of_spec(net: str, routed_um: float, spec: dict) -> str | None:
     lo, hi = spec["layout"]["stage_net_min_um"], spec["layout"]["stage_net_max_um"]
     if not lo <= routed_um <= hi:
         return (f"stage net {net}: routed length {routed_um:.3f} um is outside "
-                f"[{lo}, {hi}] um (ro.toml [layout])")
+                f"[{lo}, {hi}] um (the reference ring oscillator's specification, [layout])")
     return None

@@ -4,8 +4,7 @@ power-aware Verilog, compared by Netgen with the kit's setup.
 The Verilog's cells are the kit's transistor netlists (libs.ref .../spice,
 read in place).  Fill and tap cells hold no device; the kit's setup ignores
 them on both sides.  Verilog escaped names are renamed first: Netgen would
-merge them.  Planted faults for the gate's tests are here too: two pins
-swapped in the netlist, and the layout without its KAPWR bridges.
+merge them.
 """
 from __future__ import annotations
 
@@ -16,7 +15,7 @@ from pathlib import Path
 
 from agwire.decks import render
 from agwire.char.kit import Kit
-from .signoff import SignoffError, klayout_script, need
+from .signoff import SignoffError, need
 from .signoff import run as tool
 
 TOP = "agwire_ro"
@@ -112,34 +111,7 @@ def run(gds: Path, verilog: Path, work: Path, top: str = TOP,
                      ext_s, cmp_s, spice, work / "netgen" / "lvs.out")
 
 
-# -- planted faults and what they show -----------------------------------------
-
-def swap_pins(verilog: Path, out: Path, inst: str, a: str, b: str) -> Path:
-    """A copy of the netlist with pins `a` and `b` of instance `inst` swapped."""
-    text = need(verilog, "Verilog netlist").read_text()
-    m = re.search(rf"^\s*\S+\s+{re.escape(inst)}\s*\((.*?)\);", text, re.M | re.S)
-    if not m:
-        raise SignoffError(f"{verilog}: no instance {inst}")
-    conns = m.group(1)
-    pa = re.search(rf"\.{a}\(([^)]*)\)", conns)
-    pb = re.search(rf"\.{b}\(([^)]*)\)", conns)
-    if not pa or not pb or pa.group(1) == pb.group(1):
-        raise SignoffError(f"{verilog}: {inst} has no distinct .{a}() and .{b}() to swap")
-    swapped = re.sub(rf"\.({a}|{b})\(([^)]*)\)",
-                     lambda x: f".{x.group(1)}({pb.group(1) if x.group(1) == a else pa.group(1)})",
-                     conns)
-    out.write_text(text[:m.start(1)] + swapped + text[m.end(1):])
-    return out
-
-
-def without_bridges(gds: Path, out: Path, work: Path) -> tuple[Path, int]:
-    """A copy of `gds` without the KAPWR bridges (ro_gds_unbridge.rb); (path, how many)."""
-    text = klayout_script("ro_gds_unbridge.rb", work, src=need(gds, "GDS"), dst=out.resolve())
-    m = re.search(r"^bridges (\d+)$", text, re.M)
-    if not m:
-        raise SignoffError(f"{gds}: the bridge cut did not finish:\n{text[-500:]}")
-    return out, int(m.group(1))
-
+# -- what the KAPWR pins are joined to ------------------------------------------
 
 def kapwr_nets(spice: Path) -> dict[str, str]:
     """{instance: net on its KAPWR pin} in an extracted netlist, from each

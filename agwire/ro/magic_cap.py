@@ -10,11 +10,13 @@ wire's interaction with the cells under and beside it included.
 """
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
+from agwire import gates
 from agwire.decks import render
 from agwire.char.kit import Kit
 from . import design, lengths
@@ -33,8 +35,10 @@ def node_caps(netlist: str, where: str) -> dict[str, float]:
     tot: dict[str, float] = {}
     for ln in netlist.splitlines():
         f = ln.split()
-        if not f or not f[0].startswith("C") or len(f) < 4:
+        if not f or not f[0].startswith("C"):
             continue
+        if len(f) < 4:
+            raise MagicCapError(f"{where}: capacitor line without a value: {ln!r}")
         m = re.fullmatch(r"([-+0-9.eE]+)([afpnu]?)", f[3])
         if not m:
             raise MagicCapError(f"{where}: capacitance {f[3]!r} not understood: {ln!r}")
@@ -65,17 +69,19 @@ def pins_of(spec: dict) -> dict[str, list[tuple[str, str, str]]]:
                 for p, pn in sorted(pins.items()) if pn == n] for n in nets}
 
 
-def net_caps(lay, spec: dict | None = None, kit: Kit | None = None) -> dict[str, dict]:
+def net_caps(lay, spec: dict | None = None, kit: Kit | None = None,
+             work: Path | None = None) -> dict[str, dict]:
     """{stage net: {"total": F in place, "pins": F of its pins alone,
-    "wire": total - pins}} as Magic extracts lay.gds."""
+    "wire": total - pins}} as Magic extracts lay.gds; Magic's netlists are
+    kept in `work` when given."""
     spec = spec or ro_spec.load()
     kit = kit or Kit()
     nets = [st.net for st in ro_spec.stages(spec)]
-    pins = pins_of(spec)
-    cells = sorted({c for v in pins.values() for _, _, c in v})
+    cells = sorted({c for v in pins_of(spec).values() for _, _, c in v})
     labels = _labels(lay, nets)
     with tempfile.TemporaryDirectory(prefix="agwire-magic-cap-") as tmp:
-        tmp = Path(tmp)
+        tmp = Path(work or tmp).resolve()
+        tmp.mkdir(parents=True, exist_ok=True)
         out = tmp / "ring.spice"
         script = tmp / "cap.tcl"
         script.write_text(render(
@@ -88,17 +94,54 @@ def net_caps(lay, spec: dict | None = None, kit: Kit | None = None) -> dict[str,
         if p.returncode or "agwire-magic-done" not in p.stdout or not out.is_file():
             raise MagicCapError(f"{lay.gds}: Magic extraction failed (exit {p.returncode}): "
                                 f"{lengths.why(p.stdout)}")
-        ring = node_caps(out.read_text(), str(lay.gds))
-        alone = {c: node_caps((tmp / f"{c}.spice").read_text(), f"{c} alone") for c in cells}
+        return caps_of(out, {c: tmp / f"{c}.spice" for c in cells}, spec)
+
+
+def caps_of(ring: Path, alone: dict[str, Path], spec: dict) -> dict[str, dict]:
+    """net_caps' figures from Magic's netlists: the ring's, and each cell's
+    extracted alone.  A stage net or pin node missing, or a value not
+    understood, is an error naming the file."""
+    nets = [st.net for st in ro_spec.stages(spec)]
+    pins = pins_of(spec)
+    got = {}
+    for what, path in (("ring", ring), *sorted(alone.items())):
+        if not Path(path).is_file():
+            raise MagicCapError(f"{path}: no Magic netlist of {what}")
+        got[what] = node_caps(Path(path).read_text(), str(path))
     res = {}
     for n in nets:
-        if n not in ring:
-            raise MagicCapError(f"{lay.gds}: Magic's netlist has no node {n} (the label "
-                                f"did not name the stage net's node)")
+        if n not in got["ring"]:
+            raise MagicCapError(f"{ring}: no node {n} (the label did not name the stage "
+                                f"net's node)")
         pin_c = 0.0
         for inst, pin, cell in pins[n]:
-            if pin not in alone[cell]:
-                raise MagicCapError(f"{lay.gds}: {cell} alone has no node {pin}")
-            pin_c += alone[cell][pin]
-        res[n] = {"total": ring[n], "pins": pin_c, "wire": ring[n] - pin_c}
+            if pin not in got.get(cell, {}):
+                raise MagicCapError(f"{alone.get(cell, cell)}: {cell} alone has no node {pin}")
+            pin_c += got[cell][pin]
+        res[n] = {"total": got["ring"][n], "pins": pin_c, "wire": got["ring"][n] - pin_c}
     return res
+
+
+def ratios(rcx_c: dict[str, float], magic: dict[str, dict], nets: list[str]) -> dict[str, float]:
+    """{net: OpenRCX wire C / Magic wire C - 1}, the figure gates.RO_CAP_EXTRACTORS
+    holds.  A net that either extractor lacks, or a capacitance that is not a
+    positive number, is an error: no net is left out of the comparison."""
+    out = {}
+    for n in nets:
+        if n not in rcx_c or n not in magic:
+            raise MagicCapError(f"net {n}: no capacitance from "
+                                f"{'OpenRCX' if n not in rcx_c else 'Magic'}")
+        a, b = rcx_c[n], magic[n]["wire"]
+        if not (math.isfinite(a) and math.isfinite(b) and a > 0 and b > 0):
+            raise MagicCapError(f"net {n}: wire capacitance OpenRCX {a!r}, Magic {b!r} F "
+                                f"is not a positive number")
+        out[n] = a / b - 1
+    return out
+
+
+def off(rcx_c: dict[str, float], magic: dict[str, dict], nets: list[str]) -> dict[str, float]:
+    """{net: ratio} of every net of `nets` whose ratio (ratios()) is past
+    gates.RO_CAP_EXTRACTORS, on either side; each net is judged on its own.
+    Empty: every net agrees."""
+    return {n: r for n, r in ratios(rcx_c, magic, nets).items()
+            if not gates.RO_CAP_EXTRACTORS.passes(r)}

@@ -5,11 +5,13 @@ every ring net toggling twice per period, against the closed ring in ngspice
 VPWR)."""
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from agwire import arcs, sta
+from agwire import spef as spef_io
 from agwire.char.kit import Kit
 from agwire.decks import render_file
 from agwire.ro import design, rcx
@@ -54,6 +56,8 @@ def sta_power(lib: Path, corner: str, period: float, rundir: Path,
     tie = rcx.one_cell_lib(Kit().liberty(rcx.TIE_LIB_CORNER), rcx.TIE_CELL, rundir / "tie.lib")
     d, s = spec["design"], spec["sdc"]
     spef = Path(spef_path or rcx.fixture(corner, spec)).resolve()
+    if parasitics:
+        stage_nets(spef, spec)
     script = rundir / "ring_power.tcl"
     script.write_text(render_file(
         STA_DIR / "ring_power.tcl", liberty=Path(lib).resolve(), tie_lib=tie.resolve(),
@@ -63,9 +67,32 @@ def sta_power(lib: Path, corner: str, period: float, rundir: Path,
         out=d["out_port"], pins=" ".join(ring_pins(spec)),
         # transitions per ns (the command units' time)
         density=f"{2 / (period * 1e9):.9g}"))
-    log = sta.run(script, rundir)
-    m = re.search(r"^Total\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)",
-                  log.split("agwire-power", 1)[-1], re.M)
+    return total_row(sta.run(script, rundir), str(script))
+
+
+def stage_nets(path: Path, spec: dict) -> None:
+    """Every stage net is in the SPEF at `path`, or an error naming it:
+    OpenSTA reads a SPEF without a net silently, and would leave that
+    net's wire out of the switching power."""
+    have = {n.name for n in spef_io.read(path).nets}
+    missing = [st.net for st in ro_spec.stages(spec) if st.net not in have]
+    if missing:
+        raise PowerError(f"{path}: no stage net {', '.join(missing)}")
+
+
+def total_row(log: str, where: str) -> StaPower:
+    """report_power's Total row after the `agwire-power` marker of an
+    OpenSTA log; a log without the marker or the row, or a figure that is
+    not a finite number, is an error naming `where`."""
+    if "agwire-power" not in log:
+        raise PowerError(f"OpenSTA on {where}: no report_power output (agwire-power)")
+    m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", log.split("agwire-power", 1)[1], re.M)
     if not m:
-        raise PowerError(f"OpenSTA on {script}: no Total row in report_power")
-    return StaPower(*(float(x) for x in m.groups()))
+        raise PowerError(f"OpenSTA on {where}: no Total row in report_power")
+    try:
+        vals = [float(x) for x in m.groups()]
+    except ValueError:
+        raise PowerError(f"OpenSTA on {where}: Total row not understood: {m.group(0)!r}") from None
+    if not all(math.isfinite(v) for v in vals):
+        raise PowerError(f"OpenSTA on {where}: Total row is not finite: {m.group(0)!r}")
+    return StaPower(*vals)

@@ -152,7 +152,7 @@ def file_name(corner: str, spec: dict) -> str:
     return f"{spec['design']['top']}_{corner}.spef"
 
 
-FIXTURES = ro_spec.REPO / "tests" / "fixtures" / "ro"
+FIXTURES = ro_spec.REPO / "tests" / "cases" / "ro"
 
 
 def fixture(corner: str, spec: dict | None = None) -> Path:
@@ -199,13 +199,6 @@ def net_rc(net: spef.Net) -> NetRC:
     if any(s not in dist for s in sinks):
         raise RcxError(f"{net.where}: net {net.name}: a sink is not reached by the resistors")
     return NetRC(max(dist[s] for s in sinks), sum(r for *_, r in net.res), net.total_cap)
-
-
-def summary(lay, spec: dict | None = None) -> dict[str, dict[str, NetRC]]:
-    """{corner: {stage net: NetRC}}, for the layout report."""
-    spec = spec or ro_spec.load()
-    return {c["name"]: {n.name: net_rc(n) for n in extract(lay, c["name"], spec).nets}
-            for c in ro_spec.corners(spec)}
 
 
 def one_cell_lib(src: Path, cell: str, out: Path) -> Path:

@@ -7,7 +7,7 @@ label per net (agwire/notes: ext2spice merges every label of a net into one
 node, which would short a routed wire between its pins), every signal
 wire's resistor network by extresist with the supplies, wells and substrate
 ignored, each net's capacitance repaired to the C-only totals (extresist
-counts coupling twice, Magic issue 550), and every transistor's sa/sb from
+counts coupling twice: decks/ext2spice_rc.tcl), and every transistor's sa/sb from
 the flat layout by agwire.char.lod, the very function the cells use.
 
 Simulation (decks/ro_ring.sp): the supplies at the corner's voltage, `sleep`
@@ -18,8 +18,8 @@ fixed step limit and one thread.
 """
 from __future__ import annotations
 
+import math
 import re
-import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -146,6 +146,32 @@ def body(netlist: str) -> str:
     return m.group(1).strip()
 
 
+MEAS = ("ring_start", "ring_span", "ring_span_n6", "ring_ivpwr")
+
+
+def meas(log: str, where: str, last: int, tstop: float) -> tuple[float, ...]:
+    """The ring deck's meas line (MEAS, in order) from its ngspice log.  No
+    line, a value that is not a number, NaN or infinite, or a span that is
+    not positive, is an error naming `where`: a ring that did not run gives
+    no period."""
+    m = re.search(r"^@@ring " + " ".join(rf"{k}=(\S*)" for k in MEAS) + r"\s*$", log, re.M)
+    if not m:
+        raise RingError(f"{where}: the ring's meas found no {last} rising edges "
+                        f"(it did not oscillate, or the window {tstop:g} s is short)")
+    vals = []
+    for k, x in zip(MEAS, m.groups()):
+        try:
+            v = float(x)
+        except ValueError:
+            v = float("nan")
+        if not math.isfinite(v):
+            raise RingError(f"{where}: meas {k} = {x!r} is not a number")
+        vals.append(v)
+    if vals[1] <= 0 or vals[2] <= 0:
+        raise RingError(f"{where}: the ring's span {vals[1]:g} s / {vals[2]:g} s is not positive")
+    return tuple(vals)
+
+
 def simulate(kit: Kit, corner: str, netlist: str, spec: dict | None = None,
              workdir: Path | None = None, tmax: float = TMAX, reltol: float = RELTOL,
              estimate: float = 5e-9) -> RingRun:
@@ -167,12 +193,7 @@ def simulate(kit: Kit, corner: str, netlist: str, spec: dict | None = None,
             last=last, raw="ring.raw"))
         log = spice.run(deck, rundir, ["ring.raw"], kit.combined)
         w = spice.read_raw(rundir / "ring.raw")
-    m = re.search(r"^@@ring ring_start=(\S+) ring_span=(\S+) ring_span_n6=(\S+) "
-                  r"ring_ivpwr=(\S+)", log, re.M)
-    if not m:
-        raise RingError(f"{deck}: the ring's meas found no {last} rising edges "
-                        f"(it did not oscillate, or the window {tstop:g} s is short)")
-    start, span, span6, ivpwr = (float(x) for x in m.groups())
+    start, span, span6, ivpwr = meas(log, str(deck), last, tstop)
     t, v = w["time"], w["v(out)"]
     period = span / PERIODS
     keep = (t >= start) & (t <= start + period)

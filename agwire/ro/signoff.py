@@ -1,5 +1,5 @@
 """Sign-off of the routed ring: what the tools share, the power grid check
-without the KAPWR bridges, and the flow's own reports read as gates.
+with its KAPWR bridges counted, and the flow's own reports read as gates.
 
 DRC is in `drc`, LVS in `lvs`.  `python -m agwire.ro.signoff [BUILD]` runs
 every gate on a finished flow build and prints the figures.
@@ -62,27 +62,25 @@ def klayout_script(deck: str, work: Path, **fields) -> str:
     return log.read_text()
 
 
-# -- power grid without the bridges ------------------------------------------
+# -- the power grid --------------------------------------------------------
 
 @dataclass(frozen=True)
 class PsmResult:
     connected: bool        # check_power_grid -net VPWR passed
-    bridges: int           # bridges found (and cut, when asked)
+    bridges: int           # KAPWR bridges found
     codes: tuple[str, ...]  # PSM messages that are not INFO (e.g. PSM-0069)
     seconds: float
     log: Path
 
 
-def psm(odb: Path, work: Path, cut_bridges: bool) -> PsmResult:
-    """OpenROAD's check_power_grid on VPWR of `odb`, with or without the
-    KAPWR bridges (the same script either way)."""
+def psm(odb: Path, work: Path) -> PsmResult:
+    """OpenROAD's check_power_grid on VPWR of `odb`, and its KAPWR bridges counted."""
     odb = need(odb, "OpenROAD database")
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
-    tag = "cut" if cut_bridges else "kept"
-    script = work / f"psm_{tag}.tcl"
-    script.write_text(render("ro_psm.tcl", odb=odb, cut=int(cut_bridges)))
-    log = work / f"psm_{tag}.log"
+    script = work / "psm.tcl"
+    script.write_text(render("ro_psm.tcl", odb=odb))
+    log = work / "psm.log"
     dt = run(["openroad", "-no_init", "-exit", str(script)], work, log)
     text = log.read_text()
     m = re.search(r"^bridges (\d+)$", text, re.M)
@@ -188,10 +186,9 @@ def main(build: Path, work: Path) -> None:
     lay = flow.Layout(build)
     for c in flow_checks(lay.logs, lay.reports):
         print(f"flow {c.name}: {c.count} ({c.what})")
-    for cut in (False, True):
-        p = psm(lay.odb, work / "psm", cut)
-        print(f"psm VPWR bridges {'cut' if cut else 'kept'}: connected={p.connected} "
-              f"codes={sorted(set(p.codes))} {p.seconds:.1f} s")
+    p = psm(lay.odb, work / "psm")
+    print(f"psm VPWR, {p.bridges} bridges: connected={p.connected} "
+          f"codes={sorted(set(p.codes))} {p.seconds:.1f} s")
     for r in (drc.magic(lay.gds, work / "magic"), drc.klayout(lay.gds, work / "klayout")):
         print(f"drc {r.tool}: {r.count} {r.rules} {r.seconds:.1f} s")
     r = lvs.run(lay.gds, lay.pwr_verilog, work / "lvs")

@@ -1,4 +1,4 @@
-"""The reference ring oscillator's specification, `../shared/spec/ro.toml`.
+"""The reference ring oscillator's specification, read from its TOML file.
 
 The spec is the project's contract with the shuttle team and lives outside
 the repository; nothing here copies a value from it.  Looked up in order:

@@ -1,4 +1,4 @@
-"""The wire model on the ring's extracted stage nets against ngspice (issue 7).
+"""The wire model on the ring's extracted stage nets against ngspice.
 
 Each stage net n_k is driven by stage k's cell, at each corner and for each
 output edge, as an ideal source behind R_drv (step, and a ramp) - the model
@@ -94,6 +94,26 @@ class Row:
         return d
 
 
+def worst(rows: list[Row], k: int) -> Row:
+    """The row of the largest |error| / bound at the k-th point (the first of
+    equals): what the gate judges and the report names.  A NaN ratio is the
+    worst wherever it is, so that no gate passes it."""
+    return max(rows, key=lambda r: (math.isnan(r.ratio(k)), r.ratio(k)))
+
+
+def settle(step, start: dict, tol: float, n_max: int, what: str) -> dict:
+    """Iterate `step` (dict -> dict of the same keys) from `start` until no
+    value moves by `tol` or more; more than n_max steps is an error naming `what`."""
+    x = start
+    for _ in range(n_max):
+        new = step(x)
+        moved = max(abs(new[k] - x[k]) for k in x)
+        x = new
+        if moved < tol:
+            return x
+    raise RuntimeError(f"{what} did not settle in {n_max} laps")
+
+
 @lru_cache(maxsize=None)
 def _view(corner: str, cell: str) -> liberty.CellView:
     return liberty.read_cell(lib_path(corner, arcs.cell(cell)), cell)
@@ -162,27 +182,21 @@ def drives(spef_path: Path, corner: str, rundir: Path, spec: dict | None = None)
     src = {(st.index, e): (st.index - 1) % len(stages) for st in stages for e in EDGES}
     e_in = {(st.index, e): flip[e] if st.cell.arc(st.pin).inverting else e
             for st in stages for e in EDGES}
-    slew_in = {k: tab[k][1][0][0] for k in tab}        # start: the first slew index
-    for _ in range(SLEW_ITER_MAX):
+
+    def lap(slew_in: dict) -> dict:
         out = {k: liberty.lookup(tab[k][1], slew_in[k], load[k]) for k in tab}
-        new = {k: out[src[k], e_in[k]] for k in tab}
-        moved = max(abs(new[k] - slew_in[k]) for k in tab)
-        slew_in = new
-        if moved < SLEW_TOL:
-            break
-    else:
-        raise RuntimeError(f"{corner}: ring slews did not settle in {SLEW_ITER_MAX} laps")
+        return {k: out[src[k], e_in[k]] for k in tab}
+    # start: the first slew index
+    slew_in = settle(lap, {k: tab[k][1][0][0] for k in tab}, SLEW_TOL, SLEW_ITER_MAX,
+                     f"{corner}: ring slews")
     res = []
     for st in stages:
         for e in EDGES:
             k = (st.index, e)
             delay, trans, (vlo, vhi) = tab[k]
             s, c = slew_in[k], load[k]
-            idx = delay[1]
-            j = int(np.clip(np.searchsorted(idx, c) - 1, 0, len(idx) - 2))
-            lo, hi = idx[j], idx[j + 1]
-            slope = (liberty.lookup(delay, s, hi) - liberty.lookup(delay, s, lo)) / (hi - lo)
-            tslope = (liberty.lookup(trans, s, hi) - liberty.lookup(trans, s, lo)) / (hi - lo)
+            slope = liberty.reader.load_slope(delay, s, c)
+            tslope = liberty.reader.load_slope(trans, s, c)
             path = rundir / f"{corner}_{st.net}_{e}.spef"
             spef.write(spef.Spef(design=sp.design, nets=[nets[k]]), path)
             res.append(Drive(corner, st.net, st.cell.name, e, c, s, slope / math.log(2),
@@ -191,10 +205,9 @@ def drives(spef_path: Path, corner: str, rundir: Path, spec: dict | None = None)
     return res
 
 
-def model_rows(d: Drive, inp: str, rdrv: float | None = None) -> list[dict]:
-    """cli.analyse on the drive's SPEF (rdrv overrides the drive's: faults)."""
-    return analyse(str(d.spef), d.rdrv if rdrv is None else rdrv,
-                   None if inp == "step" else d.ramp)
+def model_rows(d: Drive, inp: str) -> list[dict]:
+    """cli.analyse on the drive's SPEF, R_drv and (for a ramp) source time."""
+    return analyse(str(d.spef), d.rdrv, None if inp == "step" else d.ramp)
 
 
 def run(spefs: dict[str, Path], rundir: Path, spec: dict | None = None
@@ -235,41 +248,9 @@ def report_rows(spefs: dict[str, Path], rundir: Path) -> list[dict]:
     return [r.as_dict() for r in run(spefs, rundir)[1]]
 
 
-# ------------------------------------------------------------ planted faults
-FAULTS = ("rdrv_x2", "wire_r_x2", "t50_x1.06")
-
-
-def planted(drives_: list[Drive], rows: list[Row], fault: str, rundir: Path
-            ) -> tuple[float, Row]:
-    """Worst 50 % |error| / bound with a fault in the model only (ngspice as
-    measured): R_drv doubled; every wire resistor doubled (a one-net SPEF
-    with the *RES values doubled, through the same cli.analyse); or the
-    model's t50 scaled by 1.06 at the sink of the longest t50 (6 % there is
-    both > 5 % and > 2 ps)."""
-    if fault == "t50_x1.06":
-        r = max(rows, key=lambda r: r.spice[1])
-        return abs(1.06 * r.model[1] - r.spice[1]) / checks.bound(r.spice[1]), r
-    if fault not in FAULTS:
-        raise ValueError(f"fault {fault!r} not one of {FAULTS}")
-    ref = {(r.corner, r.net, r.edge, r.inp, r.pin): r for r in rows}
-    worst = (-1.0, None)
-    for d in drives_:
-        path, rd = d.spef, d.rdrv
-        if fault == "rdrv_x2":
-            rd = 2 * d.rdrv
-        else:
-            sp = spef.read(d.spef)
-            sp.nets[0].res = [(a, b, 2 * r) for a, b, r in sp.nets[0].res]
-            path = Path(rundir) / f"{d.corner}_{d.net}_{d.edge}_wire_r_x2.spef"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            spef.write(sp, path)
-        for inp in INPUTS:
-            for m in analyse(str(path), rd, None if inp == "step" else d.ramp):
-                r = ref[d.corner, d.net, d.edge, inp, m["pin"]]
-                q = abs(m["t50"] - r.spice[1]) / checks.bound(r.spice[1])
-                if q > worst[0]:
-                    worst = (q, r)
-    return worst
+def axis_limit(data) -> float:
+    """The histogram's half-width: 1.2 x the largest |value| of every series."""
+    return 1.2 * max(abs(x) for d in data for x in d)
 
 
 def histogram(rows: list[Row], path: Path) -> Path:
@@ -283,13 +264,13 @@ def histogram(rows: list[Row], path: Path) -> Path:
     fig, axes = plt.subplots(1, 3, figsize=(12, 3.8), sharey=True)
     for k, (ax, p) in enumerate(zip(axes, PCT)):
         data = [[100 * r.err(k) for r in rows if r.corner == c] for c in corners]
-        lim = 1.2 * max(abs(x) for d in data for x in d)
+        lim = axis_limit(data)
         ax.hist(data, bins=np.linspace(-lim, lim, 41), stacked=True, label=corners)
         if lim >= 5.0:
             for x in (-5.0, 5.0):
                 ax.axvline(x, color="k", ls="--", lw=0.8)
-        worst = max(r.ratio(k) for r in rows)
-        ax.set_title(f"t{p}: worst |err| / max(5 %, 2 ps) = {worst:.2g}", fontsize=9)
+        ax.set_title(f"t{p}: worst |err| / max(5 %, 2 ps) = {worst(rows, k).ratio(k):.2g}",
+                     fontsize=9)
         ax.set_xlabel(f"t{p} error, % of ngspice")
     axes[0].set_ylabel(f"{len(rows)} sink x edge x input")
     axes[0].legend(fontsize=8)

@@ -4,7 +4,7 @@
     python -m agwire.wire.bench [--sizes 1000 10000 100000 1000000] [--repeat 3]
 
 Prints the time per node and the growth exponent between sizes (the slope of
-log time against log size).  Goal (issue 9): the 1e6-node tree in under 1 s
+log time against log size).  The goal: the 1e6-node tree in under 1 s
 on one core, exponent at most 1.1.  Not a timed test: a machine's load moves
 it; reports/wire.md records a run.
 """

@@ -7,19 +7,18 @@ from the start of the input edge.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from agwire import spef
+from agwire import gates, spef
 from . import sim
 from .cli import analyse
 from .exact import exact
 from .moments import RCTree
 from .trees import random_tree
-from . import moments
-from .twopole import exact_crossing, explicit_crossing, node_delay, two_pole
+from .twopole import exact_crossing, node_delay
 
 ALPHAS = (0.1, 0.5, 0.9)
 PCT = (10, 50, 90)
@@ -34,12 +33,30 @@ def bound(t_ref: float) -> float:
     return max(0.05 * abs(t_ref), 2e-12)
 
 
+def ratio(t: float, t_ref: float) -> float:
+    """|t - t_ref| / bound(t_ref): the figure gates.WIRE_DELAY holds."""
+    return abs(t - t_ref) / bound(t_ref)
+
+
+def node_misses(delays: dict[str, tuple[float, float]]) -> list[str]:
+    """Every node of `delays` ({node: (estimate, reference) [s]}) whose
+    estimate is past gates.WIRE_DELAY of its reference, one line each naming
+    the node; each node is judged on its own (a NaN passes no gate)."""
+    out = []
+    for n, (t, t_ref) in delays.items():
+        r = ratio(t, t_ref)
+        if not gates.WIRE_DELAY.passes(r):
+            out.append(f"{n}: {t * 1e12:.4g} ps against {t_ref * 1e12:.4g} ps, "
+                       f"{r:.3g} x the bound")
+    return out
+
+
 def probes(tree: RCTree) -> list[str]:
     """All nodes except one tied to the ideal source."""
     return [n for n in tree.order if not (n == tree.driver and tree.rdrv == 0.0)]
 
 
-# ------------------------------------------------------------ (a) self-check
+# ---------------------------------------- ngspice against the exact solution
 def selfcheck_trees() -> list[RCTree]:
     """Random trees (seed 7) with and without driver resistance, plus the
     stiff tree and the stage net: the reference set for ngspice's accuracy."""
@@ -77,7 +94,7 @@ def spice_selfcheck(rundir: Path, settings: str, trees: list[RCTree] | None = No
     return out
 
 
-# ------------------------------------------------------- (b, d) stage net
+# --------------------------- stage net: explicit delay and played-back model
 @dataclass
 class StageRow:
     rdrv: float
@@ -122,7 +139,7 @@ def stage_check(rundir: Path, spef_path: Path, rdrvs=STAGE_RDRV, ramp=STAGE_RAMP
     return out
 
 
-# ------------------------------------------------------------ (c) stiff tree
+# ---------------------------------------------------------------- stiff tree
 @dataclass
 class StiffRow:
     node: str
@@ -182,41 +199,7 @@ def population_errors(rundir: Path, seed: int = 1, ntrees: int = 24) -> dict[str
             "rdrv": np.array(rd), "ref": np.array(ref)}
 
 
-# ------------------------------------------------------- (e) planted fault
-FAULT_SEED, FAULT_NODES, FAULT_RDRV = 3, 12, 300.0
-
-
-def fault_tree() -> RCTree:
-    """A random wire-dominated tree (default_rng(3), 12 nodes, 300 ohm) on
-    which the correct method meets the 50 % check at every node."""
-    return random_tree(np.random.default_rng(FAULT_SEED), FAULT_NODES, FAULT_RDRV, "fault")
-
-
-def fault_check(rundir: Path) -> dict:
-    """50 % errors vs ngspice of the correct method and of the eqs. 26-28 +
-    explicit formulas fed moments whose m2 has the wrong sign (injected at
-    moments._M2_SIGN, so it propagates into m3 like a slip in the recursion).
-    Ratios are |error| / bound."""
-    tree = fault_tree()
-    nodes = probes(tree)
-    w = sim.simulate([[sim.Case(tree, None, nodes)]], Path(rundir) / "fault")[0][0]
-    ref = {n: v[0] for n, v in sim.crossings(w, (0.5,)).items()}
-    good = tree.moments()
-    saved = moments._M2_SIGN
-    moments._M2_SIGN = -1.0
-    try:
-        bad = tree.moments()
-    finally:
-        moments._M2_SIGN = saved
-    ok = {n: node_delay(good[n], (0.5,)).crossings[0].t - ref[n] for n in nodes}
-    ko = {n: explicit_crossing(two_pole(*bad[n]), 0.5).t - ref[n] for n in nodes}
-    worst = max(nodes, key=lambda n: abs(ko[n]) / bound(ref[n]))
-    return {"ok_ratio": max(abs(ok[n]) / bound(ref[n]) for n in nodes),
-            "fault_node": worst, "fault_rel": ko[worst] / ref[worst], "fault_abs": ko[worst],
-            "fault_ratio": abs(ko[worst]) / bound(ref[worst]), "bad_moments": bad, "nodes": nodes}
-
-
-# ------------------------------------------------------------ (f) every node
+# ---------------------------------------------------------------- every node
 NODE_SEED = 20261217
 NODE_TREES = 8                   # per kind: 8 x 4 kinds x 3 inputs, about 30 s
 NODE_INPUTS = {"step": None, "ramp 50 ps": 50e-12, "ramp 500 ps": 500e-12}
@@ -230,26 +213,28 @@ class EveryNode:
     before: np.ndarray           # t50 |error| / bound of the three-moment path alone (inf: none)
     models: list[str]            # the model each node's times came from
     false_negatives: int         # nodes the screen trusted whose three-moment t50 was out of bound
+    t50: dict[str, tuple[float, float]] = field(default_factory=dict)
+                                 # {"tree node": (t50, exact t50)}, what node_misses judges
 
 
-def every_node(kind: str, tt: float | None, ntrees: int = NODE_TREES, seed: int = NODE_SEED,
-               q_max: int | None = None) -> EveryNode:
+def every_node(kind: str, tt: float | None, ntrees: int = NODE_TREES, seed: int = NODE_SEED
+               ) -> EveryNode:
     from .delays import tree_delays
-    from .krylov import Q_MAX
     from .trees import KINDS
     rng = np.random.default_rng(seed)
-    ratio, rel, before, models, fn = [], [], [], [], 0
+    rs, rel, before, models, fn, t50 = [], [], [], [], 0, {}
     for k in range(ntrees):
         tree = KINDS[kind](rng, k)
         ex = exact(tree)
-        for n, r in tree_delays(tree, tt=tt, q_max=q_max or Q_MAX).items():
+        for n, r in tree_delays(tree, tt=tt).items():
             i = ex.index(n)
             ref = [ex.crossing(i, a, tt) for a in ALPHAS]
-            ratio.append([abs(t - e) / bound(e) for t, e in zip(r.times, ref)])
+            rs.append([ratio(t, e) for t, e in zip(r.times, ref)])
+            t50[f"{tree.name} {n}"] = (r.times[1], ref[1])
             # a node behind the driver with no capacitance of its own jumps at t = 0
             rel.append([(t - e) / e if e > 0 else np.nan for t, e in zip(r.times, ref)])
             b = abs(r.explicit[1] - ref[1]) / bound(ref[1]) if r.explicit else np.inf
             before.append(b)
             models.append(r.model)
             fn += int(r.model == "explicit" and b > 1.0)
-    return EveryNode(np.array(ratio), np.array(rel), np.array(before), models, fn)
+    return EveryNode(np.array(rs), np.array(rel), np.array(before), models, fn, t50)

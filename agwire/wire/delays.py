@@ -7,9 +7,13 @@ the three-moment path is not trusted where it named a fallback of its own
 order-SCREEN_Q Krylov model (2 SCREEN_Q moments matched) by more than
 SCREEN_REL of that model's value (or SCREEN_ABS).  Nodes near the source of
 wire-dominated or stiff trees, whose response is a fast resistive jump and a
-slow tail, are what three moments cannot describe (the paper's own caveat):
-the order-4 model sees the jump.  Its false negatives on our tree sets are
-measured by tests/test_wire_nodes.py and reported in reports/wire.md.
+slow tail, are what three moments cannot describe.  That is the caveat of
+"An Explicit RC-Circuit Delay Approximation Based on the First Three Moments
+of the Impulse Response" (Tutuianu, Dartu and Pileggi, Section 5.2): its
+delay is less precise where the second exponential has not decayed by the
+first estimate t1.  The order-4 model sees the jump.  Its false negatives on
+our tree sets are measured by tests/test_wire_nodes.py and reported in
+reports/wire.md.
 """
 from __future__ import annotations
 
@@ -17,7 +21,7 @@ from dataclasses import dataclass
 
 from . import krylov
 from .engine import from_tree
-from .moments import RCTree, _m2_sign
+from .moments import RCTree
 from .twopole import ModelError, node_delay
 
 ALPHAS = (0.1, 0.5, 0.9)
@@ -47,7 +51,7 @@ def tree_delays(tree: RCTree, nodes: list[str] | None = None, tt: float | None =
     """{node: NodeRow} for `nodes` (every node but an ideally driven one by
     default), under a step (tt None) or a saturated ramp of 0-100 % time tt."""
     arr = from_tree(tree)
-    m = arr.moments(3, _m2_sign())
+    m = arr.moments(3)
     nodes = nodes or [n for n in tree.order if not (n == tree.driver and tree.rdrv == 0.0)]
     idx = {n: i for i, n in enumerate(tree.order)}
     fb = None

@@ -77,14 +77,12 @@ class TreeArrays:
         np.add.at(y, self.parent[i], -d)
         return y
 
-    def moments(self, order: int = 3, m2_sign: float = 1.0) -> np.ndarray:
+    def moments(self, order: int = 3) -> np.ndarray:
         """[m0 .. m_order] of every node's voltage transfer, shape (order + 1, n)."""
         m = np.empty((order + 1, self.n))
         m[0] = 1.0
         for k in range(1, order + 1):
             m[k] = -self.g_inv(self.c * m[k - 1])
-            if k == 2:
-                m[k] *= m2_sign
         return m
 
 

@@ -2,14 +2,17 @@
 
 The tree is driven at `driver` by an ideal voltage source behind `rdrv`
 (rdrv = 0 ties the driver node to the source).  Capacitors are grounded.
-For H(s) = m0 + m1 s + m2 s^2 + ... at node i (paper eqs. 5/6):
+For H(s) = m0 + m1 s + m2 s^2 + ... at node i (eqs. 5 and 6 of "An Explicit
+RC-Circuit Delay Approximation Based on the First Three Moments of the Impulse
+Response", Tutuianu, Dartu and Pileggi, Section 2):
 
     m0 = 1,   m_k(i) = - sum_j R_ij C_j m_{k-1}(j)
 
 with R_ij the resistance shared by the source->i and source->j paths.  So
-m1 = -Elmore (eq. 2), m2 > 0, m3 < 0.  Each order is one upward pass (sum of
-C_j m_{k-1}(j) below every edge) and one downward pass (drop R * that sum
-along every edge): linear in the tree size, on arrays (agwire.wire.engine).
+m1 = -Elmore (its eq. 2), m2 > 0, m3 < 0 (Section 3.1).  Each order is one
+upward pass (sum of C_j m_{k-1}(j) below every edge) and one downward pass
+(drop R * that sum along every edge): linear in the tree size, on arrays
+(agwire.wire.engine).
 """
 from __future__ import annotations
 
@@ -17,17 +20,6 @@ from collections import deque
 from dataclasses import dataclass, field
 
 import numpy as np
-
-# Fault-injection point used only by tests/test_wire_fault.py: the sign of the
-# order-2 recursion step.  A wrong sign here propagates into m3 exactly as a
-# coding error in the recursion would.
-_M2_SIGN = 1.0
-
-
-def _m2_sign() -> float:
-    """The sign in force now (read at call time, so that a test's patch holds)."""
-    return _M2_SIGN
-
 
 class TreeError(ValueError):
     """The network is not a grounded-capacitor RC tree hanging off its driver."""
@@ -103,7 +95,7 @@ class RCTree:
         """{node: array [m0 .. m_order]} of the source-to-node voltage transfer
         (agwire.wire.engine: two triangular solves per order, O(n))."""
         from .engine import from_tree
-        m = from_tree(self).moments(order, _m2_sign())
+        m = from_tree(self).moments(order)
         return {n: m[:, i].copy() for i, n in enumerate(self.order)}
 
     def elmore(self) -> dict[str, float]:

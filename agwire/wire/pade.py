@@ -1,10 +1,13 @@
-"""Two-pole Pade (moment matching) of m0..m3 and its stability test.
+"""Two-pole Pade (moment matching) of m0..m3 and its stability test, after
+"An Explicit RC-Circuit Delay Approximation Based on the First Three Moments
+of the Impulse Response" (Tutuianu, Dartu and Pileggi), Section 3.1; the
+equation numbers are that paper's.
 
 Eqs. 13-15: D(s) = 1 + d1 s + d2 s^2 with
     d2 = (m1 m3 - m2^2) / (m0 m2 - m1^2),  d1 = (m0 m3 - m1 m2) / (m1^2 - m0 m2).
 Eq. 16 shows sign(d2) = sign of (m1/m2 - m0/m1) / (m2/m3 - m1/m2) for moments
 that alternate in sign: d2 > 0 exactly when the ratios m0/m1, m1/m2, m2/m3 are
-monotone (sec. 3.1).  Stable means that, plus two real negative roots of D.
+monotone.  Stable means that, plus two real negative roots of D.
 """
 from __future__ import annotations
 
@@ -18,10 +21,15 @@ class Pade2:
     d1: float
     d2: float
     ratios: tuple[float, float, float]   # m0/m1, m1/m2, m2/m3
-    monotone: bool                       # sec. 3.1 test; equals d2 > 0 (eq. 16)
+    monotone: bool                       # Section 3.1's test; equals d2 > 0 (eq. 16)
     stable: bool                         # monotone and both roots real, negative
     poles: tuple[float, float] | None    # roots of D(s) (s-plane, < 0) when stable
     residues: tuple[float, float] | None  # H(s) = sum r_i / (s - pole_i) when stable
+
+
+def slow_first(a: float, b: float) -> tuple[float, float]:
+    """Two negative real poles, the dominant (slower: nearer zero) first."""
+    return max(a, b), min(a, b)
 
 
 def pade2(m0: float, m1: float, m2: float, m3: float) -> Pade2:
@@ -47,7 +55,7 @@ def pade2(m0: float, m1: float, m2: float, m3: float) -> Pade2:
             s1, s2 = q / d2, 1.0 / q
             if s1 < 0.0 and s2 < 0.0:
                 stable = True
-                poles = (max(s1, s2), min(s1, s2))   # dominant (slowest) first
+                poles = slow_first(s1, s2)
                 # numerator N(s) = b0 + b1 s matches m0, m1
                 b0 = m0
                 b1 = m1 + m0 * d1

@@ -2,7 +2,10 @@
 
     python -m agwire.wire.report [OUTDIR]     (default: reports/ of the repo)
 
-All ngspice runs go to a temporary folder that is removed afterwards.
+All ngspice runs go to a temporary folder that is removed afterwards.  The
+planted fault's figures are the test run's (write_fault, called by
+agwire.report.write with AGWIRE_REPORT set): the fault is a patch that a test
+applies to a copy of this package, never something this module plants.
 """
 from __future__ import annotations
 
@@ -12,10 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
-from agwire import spef
-from . import bench, checks, krylov, moments
+from . import bench, checks, krylov
 from .trees import KINDS
-from .twopole import explicit_crossing, two_pole
 from agwire import files
 
 REPO = Path(__file__).resolve().parents[2]
@@ -26,23 +27,73 @@ def _pct(x: float) -> str:
     return f"{100 * x:+.3f} %"
 
 
-def _stage_fault(rows) -> tuple[float, float]:
-    """Worst |err|/bound and its relative error when the eqs. 26-28 formulas
-    get m2 with the wrong sign, on the stage net, step and ramp."""
-    net = spef.read(CASES / "stage_net.spef").net("n_stage")
-    saved = moments._M2_SIGN
-    worst = (0.0, 0.0)
-    try:
-        moments._M2_SIGN = -1.0
-        for r in rows:
-            m = net.tree(r.rdrv).moments()[r.pin]
-            tt = None if r.inp == "step" else checks.STAGE_RAMP
-            t = explicit_crossing(two_pole(*m), 0.5, tt).t
-            e = t - r.spice[1]
-            worst = max(worst, (abs(e) / checks.bound(r.spice[1]), e / r.spice[1]))
-    finally:
-        moments._M2_SIGN = saved
-    return worst
+def worst_signed(values) -> float:
+    """The value of the largest magnitude, with its sign (the first of equals)."""
+    return max(values, key=abs)
+
+
+def playback_worst(stage) -> tuple:
+    """(row of the largest |played-back t50 / ngspice - 1|, largest |played
+    back / brentq on the model - 1|) over the stage-net rows."""
+    pb = max(stage, key=lambda r: abs(r.playback - r.spice[1]) / r.spice[1])
+    pm = max(abs(r.playback - r.model_exact) / r.model_exact for r in stage)
+    return pb, pm
+
+
+def node_row(kind: str, inp: str, r) -> str:
+    """One row of the every-node table: counts in bound, worst (largest) and
+    p90 of |error| / bound, before and after the screen."""
+    fin = np.isfinite(r.before)
+    kr = sum(1 for mo in r.models if mo.startswith("krylov"))
+    return (f"| {kind} | {inp} | {len(r.before)} | {int((r.before <= 1).sum())} | "
+            f"{np.max(r.before[fin]):.2f} | {int((r.ratio[:, 1] <= 1).sum())} | "
+            f"{r.ratio[:, 1].max():.2f} | {r.ratio[:, 0].max():.2f} / "
+            f"{np.percentile(r.ratio[:, 0], 90):.2f} | {r.ratio[:, 2].max():.2f} / "
+            f"{np.percentile(r.ratio[:, 2], 90):.2f} | {kr} | {r.false_negatives} |")
+
+
+def in_bound(err: np.ndarray, ref: np.ndarray) -> np.ndarray:
+    """Per node: |error| within max(5 % of the reference, 2 ps)."""
+    return np.abs(err) <= np.maximum(0.05 * ref, 2e-12)
+
+
+def population_row(name: str, rel: np.ndarray, inb: np.ndarray, sel: np.ndarray) -> str:
+    """One row of the three-moment-path table: nodes, in bound, median and
+    worst (largest) |relative error| of the nodes `sel` picks."""
+    return (f"| {name} | {sel.sum()} | {inb[sel].sum()} | "
+            f"{100 * np.median(np.abs(rel[sel])):.3f} % | "
+            f"{100 * np.abs(rel[sel]).max():.1f} % |")
+
+
+def fault_lines(fig: dict) -> list[str]:
+    """The planted m2 sign fault's section, from the figures a test run measured
+    (tests/test_wire_fault.py: figures["wire_fault"] and ["wire_fault_stage"]);
+    [] when the run did not measure it."""
+    f, s = fig.get("wire_fault"), fig.get("wire_fault_stage")
+    if f is None and s is None:
+        return []
+    if f is None or s is None:
+        missing = "wire_fault" if f is None else "wire_fault_stage"
+        raise ValueError(f"the planted m2 fault's figures lack {missing}: the run measured half of it")
+    return ["# Wire delay: the planted fault, m2 with the wrong sign", "",
+            "Measured by tests/test_wire_fault.py in the test run (`make report`): a deliberate "
+            "test bug (tests/faults/wire_m2_wrong_sign.patch) applied to a copy of agwire/wire, whose "
+            "moment recursion then gives every node's m2, and so m3, the wrong sign.", "",
+            f"Random tree (seed {f['seed']}, {f['nodes']} nodes, {f['rdrv']:g} ohm): correct "
+            f"worst |err|/bound {f['ok_ratio']:.2f}; faulty formulas worst {_pct(f['fault_rel'])} "
+            f"({f['fault_abs'] * 1e12:+.2f} ps, |err|/bound {f['fault_ratio']:.2f}).",
+            f"Stage net: faulty formulas worst |err|/bound {s['ratio']:.2f} ({_pct(s['rel'])}): "
+            "the 50 % check alone cannot see this fault on a driver-dominated net; the sign "
+            f"screen in `node_delay` (moments must alternate in sign) refused it in "
+            f"{s['refused']} of {s['cases']} cases (sinks x drivers x inputs).", ""]
+
+
+def write_fault(fig: dict, out: Path) -> None:
+    """out/wire_fault.md, when the run measured the planted fault."""
+    lines = fault_lines(fig)
+    if lines:
+        out.mkdir(parents=True, exist_ok=True)
+        files.write_text(out / "wire_fault.md", "\n".join(lines))
 
 
 def build(outdir: Path) -> None:
@@ -57,9 +108,7 @@ def build(outdir: Path) -> None:
         default = checks.spice_selfcheck(tmp, "default")
         stage = checks.stage_check(tmp, CASES / "stage_net.spef")
         stiff = checks.stiff_check(tmp, CASES / "stiff10.spef")
-        fault = checks.fault_check(tmp)
         pop = checks.population_errors(tmp, seed=1)
-    sfault = _stage_fault(stage)
     nodes = {(k, i): checks.every_node(k, tt) for k in KINDS for i, tt in checks.NODE_INPUTS.items()}
     bench_rows = [(n, *bench.run(n)) for n in (10 ** 3, 10 ** 4, 10 ** 5, 10 ** 6)]
 
@@ -88,10 +137,9 @@ def build(outdir: Path) -> None:
     for inp in ("step", "ramp"):
         sel = [r for r in stage if r.inp == inp]
         L.append(f"\nWorst {inp}: " + ", ".join(
-            f"t{p} {_pct(max((r.err(k) for r in sel), key=abs))}"
+            f"t{p} {_pct(worst_signed(r.err(k) for r in sel))}"
             for k, p in enumerate(checks.PCT)))
-    pb = max(stage, key=lambda r: abs(r.playback - r.spice[1]) / r.spice[1])
-    pm = max(abs(r.playback - r.model_exact) / r.model_exact for r in stage)
+    pb, pm = playback_worst(stage)
     L += ["", "## Two-pole model played back in ngspice (two RC sections + VCVS)", "",
           f"50 % of the played-back model vs the full tree: worst "
           f"{_pct((pb.playback - pb.spice[1]) / pb.spice[1])} (rdrv {pb.rdrv:g}, {pb.inp}, {pb.pin}); "
@@ -106,18 +154,15 @@ def build(outdir: Path) -> None:
         mx = f"{_pct((r.explicit[1] - me) / me)}" if "single_pole" not in r.fallback[1] \
             else "n/a (single pole used)"
         L.append(f"| {r.node} | " + " | ".join(cells) + f" | {mx} |")
-    L += ["", "l4:A is C4 of the paper.  Nodes near the source whose response is fast but",
+    L += ["", "l4:A is C4 of Figure 1 in \"An Explicit RC-Circuit Delay Approximation Based on",
+          "the First Three Moments of the Impulse Response\" (Tutuianu, Dartu and Pileggi,",
+          "Section 3.2).  Nodes near the source whose response is fast but",
           "whose moments are dominated by slow distant poles (l1, l8, l9, and l2/l3 at",
           "10/50 %) are beyond any three-moment model; they are flagged by a fallback.", ""]
 
     L += ["## Planted fault: m2 with the wrong sign", "",
-          f"Random tree (seed {checks.FAULT_SEED}, {checks.FAULT_NODES} nodes, "
-          f"{checks.FAULT_RDRV:g} ohm): correct worst |err|/bound {fault['ok_ratio']:.2f}; "
-          f"faulty formulas worst {_pct(fault['fault_rel'])} "
-          f"({fault['fault_abs'] * 1e12:+.2f} ps, |err|/bound {fault['fault_ratio']:.2f}).",
-          f"Stage net: faulty formulas worst |err|/bound {sfault[0]:.2f} ({_pct(sfault[1])}): "
-          "the 50 % check alone cannot see this fault on a driver-dominated net; the sign",
-          "screen in `node_delay` (moments must alternate in sign) refuses it everywhere.", ""]
+          "Measured by the test run, not here (a planted fault is a patch that a test applies "
+          "to a copy of the code): [wire_fault.md](wire_fault.md).", ""]
 
     L += ["## Every node of four kinds of trees: the screen and the Krylov fallback", "",
           f"{checks.NODE_TREES} trees of each kind (numpy default_rng({checks.NODE_SEED}), "
@@ -131,14 +176,7 @@ def build(outdir: Path) -> None:
           "| worst after | t10 worst / p90 | t90 worst / p90 | Krylov used | false negatives |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (k, i), r in nodes.items():
-        nb = len(r.before)
-        fin = np.isfinite(r.before)
-        kr = sum(1 for mo in r.models if mo.startswith("krylov"))
-        L.append(f"| {k} | {i} | {nb} | {int((r.before <= 1).sum())} | "
-                 f"{np.max(r.before[fin]):.2f} | {int((r.ratio[:, 1] <= 1).sum())} | "
-                 f"{r.ratio[:, 1].max():.2f} | {r.ratio[:, 0].max():.2f} / "
-                 f"{np.percentile(r.ratio[:, 0], 90):.2f} | {r.ratio[:, 2].max():.2f} / "
-                 f"{np.percentile(r.ratio[:, 2], 90):.2f} | {kr} | {r.false_negatives} |")
+        L.append(node_row(k, i, r))
     L += ["", "Worst and p90 are |error| / bound; t10 and t90 are reported, not gated.", "",
           "![every node, before and after](wire_hist.png)", "",
           "## The O(n) engine (`python -m agwire.wire.bench`)", "",
@@ -153,7 +191,7 @@ def build(outdir: Path) -> None:
     L.append("")
 
     rel = pop["rel"]
-    inb = np.abs(pop["abs"]) <= np.maximum(0.05 * pop["ref"], 2e-12)
+    inb = in_bound(pop["abs"], pop["ref"])
     none = pop["fallback"] == "none"
     drv = pop["rdrv"] > 0
     L += ["## The three-moment path alone against ngspice", "",
@@ -164,9 +202,7 @@ def build(outdir: Path) -> None:
     for name, sel in (("all", np.ones_like(none)), ("driver > 0", drv), ("driver = 0", ~drv),
                       ("no fallback", none), ("fallback taken", ~none)):
         if sel.sum():
-            L.append(f"| {name} | {sel.sum()} | {inb[sel].sum()} | "
-                     f"{100 * np.median(np.abs(rel[sel])):.3f} % | "
-                     f"{100 * np.abs(rel[sel]).max():.1f} % |")
+            L.append(population_row(name, rel, inb, sel))
     L.append("")
     files.write_text(outdir / "wire.md", "\n".join(L))
 

@@ -32,8 +32,10 @@ BASE_POINTS = 20_000
 MAX_POINTS = 200_000
 MIN_STEP_FRACTION = 1e-3
 # Run long enough for the slowest probe: T_P = sum of open-circuit time
-# constants (eq. 4) is the sum of all 1/pole, >= the slowest time constant,
-# so 1 - v < e^{-TSTOP_TP} * (residue sum) at tt + TSTOP_TP * T_P.
+# constants (eq. 4 of "An Explicit RC-Circuit Delay Approximation Based on the
+# First Three Moments of the Impulse Response", Section 2; the three-moment
+# paper) is the sum of all 1/pole, >= the slowest time constant, so
+# 1 - v < e^{-TSTOP_TP} * (residue sum) at tt + TSTOP_TP * T_P.
 TSTOP_TP = 8.0
 
 
@@ -57,7 +59,8 @@ class Case:
 
 
 def _tp(tree: RCTree) -> float:
-    """Sum of open-circuit time constants R_kk C_k (eq. 4) incl. the driver."""
+    """Sum of open-circuit time constants R_kk C_k (the three-moment paper,
+    Section 2, eq. 4) incl. the driver."""
     return sum(_rkk(tree, n) * tree.cap(n) for n in tree.order)
 
 

@@ -1,16 +1,19 @@
-"""Stable two-pole model from m0..m3 and its explicit delay (paper secs. 4-5).
+"""Stable two-pole model from m0..m3 and its explicit delay, after "An
+Explicit RC-Circuit Delay Approximation Based on the First Three Moments of the
+Impulse Response" (Tutuianu, Dartu and Pileggi), the three-moment paper,
+Sections 4 and 5; the equation numbers are that paper's.
 
-Model (eq. 23): h(t) = k1 e^{-p1 t} + k2 e^{-p2 t}, p > 0.
+Model (Section 4, eq. 23): h(t) = k1 e^{-p1 t} + k2 e^{-p2 t}, p > 0.
     p1 = -m2/m3,  p2 = p1 |(m0/m1 - m1/m2) / (m1/m2 - m2/m3)|       (eq. 26)
     k1 = (m0 + m1 p2) p1^2 / (p1 - p2),  k2 = -(m0 + m1 p1) p2^2 / (p1 - p2)
                                                       (eqs. 27-28, m0 kept general)
 Crossing times are measured from the start of the input edge (t = 0).
 
 Explicit delay for a fraction `a` (alpha):
-  step : t1 from eq. 34, one Newton step eq. 35;
-  ramp : (0-100 % time tt) region from y(tt); t <= tt: eq. 37 from the
-         precomputed table below; t > tt: eq. 38; one Newton step eq. 39 on
-         the full y(t) of eq. 36.
+  step (Section 5.1): t1 from eq. 34, one Newton step eq. 35;
+  ramp (Section 5.2): (0-100 % time tt) region from y(tt); t <= tt: eq. 37
+         from the precomputed table below; t > tt: eq. 38; one Newton step
+         eq. 39 on the full y(t) of eq. 36.
 Every place where the explicit path leaves the model falls back to a named
 method; `Crossing.fallback` says which ("none" when the explicit value stands).
 """
@@ -29,9 +32,10 @@ from scipy.optimize import brentq
 COINCIDENT_REL = 1e-6
 
 # A Newton step is accepted when the next Newton correction at t_NR is below
-# this fraction of t_NR: the paper's claim for the explicit formula is "within a
-# fraction of 1 percent" of the exact model root, so a larger remaining
-# correction means its premise (second exponential negligible at t1) failed.
+# this fraction of t_NR: the three-moment paper's claim for the explicit formula
+# (Abstract) is "within a fraction of 1 percent" of the exact model root, so a
+# larger remaining correction means its premise (second exponential negligible
+# at t1, Section 5.1) failed.
 NR_ACCEPT_REL = 1e-2
 
 # Scan points used to bracket the first crossing of a model waveform before
@@ -135,10 +139,11 @@ def single_pole(m0: float, m1: float) -> TwoPole:
 
 # ---------------------------------------------------------------- eq. 37 table
 # Eq. 37, a e^{p1 t'} = t', depends on a and p1 only through c = a p1: with
-# u = p1 t' it is u e^{-u} = c.  So the paper's 2-D table over (a, p1) is,
-# in normalised variables, this 1-D table u(c).  The physical root is the one
-# on the rising part of the response, u < 1 (slope 1 - p1 a e^{p1 t'} > 0),
-# which exists for 0 < c <= 1/e: the table covers that whole range.
+# u = p1 t' it is u e^{-u} = c.  So the three-moment paper's 2-D table over
+# (a, p1) (Section 5.2) is, in normalised variables, this 1-D table u(c).
+# The physical root is the one on the rising part of the response, u < 1
+# (slope 1 - p1 a e^{p1 t'} > 0), which exists for 0 < c <= 1/e: the table
+# covers that whole range.
 # It is indexed by w = sqrt(1 - e c) in [0, 1], in which u(w) is smooth at both
 # ends (u ~ 1 - sqrt2 w near c = 1/e, u ~ c near c = 0); nodes are exact
 # points (u, c(u)), so building it solves nothing.
@@ -179,12 +184,16 @@ class Crossing:
     fallback: str
 
 
+def slowest_time_constant(model: TwoPole) -> float:
+    """1 / the smaller pole: the slower decay, which a crossing's first bracket spans."""
+    return 1.0 / min(model.p1, model.p2)
+
+
 def exact_crossing(model: TwoPole, alpha: float, tt: float | None = None) -> float:
     """First time the model waveform reaches alpha (brentq), from edge start."""
     if not 0.0 < alpha < 1.0:
         raise ValueError(f"alpha {alpha} not in (0, 1)")
-    pmin = min(model.p1, model.p2)
-    t_hi = (tt or 0.0) + 1.0 / pmin
+    t_hi = (tt or 0.0) + slowest_time_constant(model)
     for _ in range(200):
         if model.wave(t_hi, tt) > alpha:
             break

@@ -172,17 +172,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.003679503, -0.003815941, -0.00385951, -0.003875534, -0.003883976, -0.003889903, -0.003892345, -0.003894465, -0.003896432, -0.00389824, -0.003899869");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.003859548, 0.003861365, 0.003869244, 0.003877994, 0.003884834, 0.003890249, 0.00389262, 0.003894667, 0.0038966, 0.003898383, 0.003899999");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;

@@ -107,21 +107,21 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.001328637;
+      value : 0.001303058;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.02195256;
+      value : 0.02190141;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.008987598;
+      value : 0.008936439;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.02714855;
+      value : 0.02709739;
     }
-    cell_leakage_power : 0.01485434;
+    cell_leakage_power : 0.01480957;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -151,17 +151,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
-      internal_power () {
-        when : "SLEEP";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.02365373, 0.0234814, 0.02325351, 0.02295826, 0.02266516, 0.02253692, 0.02261134, 0.02283986, 0.02329878, 0.02410347, 0.02538578");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.04211643, 0.04184361, 0.04154787, 0.04124905, 0.04102854, 0.04101818, 0.04116047, 0.04145995, 0.04199282, 0.04287102, 0.04421125");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
@@ -172,22 +162,13 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.009880072, -0.009879778, -0.009879888, -0.009879876, -0.009879852, -0.009879805, -0.009879665, -0.009879487, -0.009879102, -0.009878811, -0.009879018");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.009880453, 0.009879869, 0.009880022, 0.009880054, 0.009880066, 0.009880114, 0.009880242, 0.009880363, 0.009880779, 0.009881316, 0.009881107");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.3938;
+      max_capacitance : 0.39380001;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -363,7 +344,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
             "0.07005946, 0.06669363, 0.06128546, 0.04879595, 0.03732707, 0.01985819, -0.006765501, -0.04734095, -0.1091403, -0.203173, -0.5632238", \
             "0.07038842, 0.06700018, 0.06156181, 0.04902369, 0.03752694, 0.02003231, -0.006607462, -0.04718459, -0.1089712, -0.202981, -0.5629802", \
             "0.07104905, 0.06763543, 0.06216151, 0.04956229, 0.03802851, 0.02049593, -0.006174757, -0.04676882, -0.1085552, -0.2025512, -0.5625063", \
-            "0.07216203, 0.06872001, 0.06320589, 0.05053496, 0.03895393, 0.02137215, -0.005344505, -0.04597159, -0.1077731, -0.2017664, -0.5616876", \
+            "0.07216203, 0.06872001, 0.0632059, 0.05053496, 0.03895393, 0.02137215, -0.005344505, -0.04597159, -0.1077731, -0.2017664, -0.5616876", \
             "0.07386202, 0.07038821, 0.06482919, 0.05207587, 0.04043856, 0.02279525, -0.003982061, -0.04466008, -0.1064942, -0.2004998, -0.5604029");
         }
       }
@@ -393,12 +374,12 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
             "-0.0108111, -0.01381384, -0.01879627, -0.03077039, -0.04205639, -0.05945495, -0.08614095, -0.1268996, -0.1889625, -0.2832968, -0.643909", \
             "-0.01214128, -0.01513988, -0.02006705, -0.03182604, -0.04291697, -0.06008995, -0.0865489, -0.1270935, -0.1889747, -0.2831658, -0.6436163", \
             "-0.01348479, -0.01656187, -0.02155679, -0.0333068, -0.04430023, -0.06129108, -0.08750715, -0.1277992, -0.1894439, -0.2834284, -0.6436019", \
-            "-0.01440098, -0.01762352, -0.02280012, -0.03478776, -0.04585893, -0.062841, -0.08893371, -0.1290027, -0.1903819, -0.2841095, -0.6438668", \
+            "-0.01440098, -0.01762352, -0.02280012, -0.03478776, -0.04585892, -0.062841, -0.08893371, -0.1290027, -0.1903819, -0.2841095, -0.6438668", \
             "-0.01431736, -0.0177194, -0.02314565, -0.03556267, -0.046895, -0.06411347, -0.090351, -0.1304219, -0.1916609, -0.2851593, -0.6444376", \
             "-0.01366157, -0.01716451, -0.02273442, -0.03541871, -0.04693678, -0.06436172, -0.09079415, -0.1310045, -0.1922944, -0.2857552, -0.6448253", \
             "-0.01241193, -0.01602382, -0.02175001, -0.03472944, -0.04646129, -0.06413851, -0.09083897, -0.131291, -0.1927472, -0.286272, -0.6452341", \
             "-0.01032823, -0.01406095, -0.01996213, -0.03327718, -0.04525672, -0.06323568, -0.09027791, -0.1310773, -0.1928336, -0.2865601, -0.6455989", \
-            "-0.007073967, -0.01094196, -0.01704119, -0.03074289, -0.04301284, -0.06135231, -0.08881613, -0.1300729, -0.1922751, -0.2863741, -0.6457834", \
+            "-0.007073966, -0.01094196, -0.01704119, -0.03074289, -0.04301284, -0.06135231, -0.08881613, -0.1300729, -0.1922751, -0.2863741, -0.6457834", \
             "-0.002317977, -0.006333146, -0.01265022, -0.02678591, -0.0393898, -0.05815187, -0.08612151, -0.1279463, -0.1907396, -0.285393, -0.6455596");
         }
       }

@@ -151,17 +151,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
-      internal_power () {
-        when : "SLEEP";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.0005534229, -0.0005522827, -0.0005521192, -0.0005520834, -0.0005520704, -0.0005520559, -0.0005520512, -0.000552046, -0.0005520374, -0.000552028, -0.0005520155");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.0005533499, 0.0005522461, 0.0005519243, 0.0005520302, 0.0005520436, 0.0005520679, 0.0005520711, 0.0005520828, 0.0005520866, 0.0005520964, 0.0005521117");
-        }
-      }
+      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;

@@ -172,17 +172,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.002845977, -0.002970569, -0.003035957, -0.003071083, -0.003088391, -0.003097712, -0.003101086, -0.003103813, -0.003106138, -0.003108184, -0.00310993");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.003082391, 0.003081417, 0.003085487, 0.003091244, 0.003097234, 0.003102337, 0.003104572, 0.0031066, 0.003108468, 0.003110211, 0.003111782");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;

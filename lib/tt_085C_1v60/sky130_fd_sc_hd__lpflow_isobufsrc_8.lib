@@ -107,21 +107,21 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
     driver_waveform_fall : "agwire_driver_fall";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.02626945;
+      value : 0.02624672;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.01935027;
+      value : 0.01932753;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.115077;
+      value : 0.1150315;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.03858607;
+      value : 0.03856333;
     }
-    cell_leakage_power : 0.0498207;
+    cell_leakage_power : 0.04979228;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -151,17 +151,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
-      internal_power () {
-        when : "SLEEP";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.01915703, 0.01903087, 0.01886546, 0.01862979, 0.01838007, 0.01823405, 0.01825555, 0.01838477, 0.01867447, 0.01920405, 0.02006385");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.03320122, 0.03303035, 0.03283293, 0.0325933, 0.03239138, 0.03232339, 0.03239023, 0.03256619, 0.03290343, 0.03347991, 0.0343786");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
@@ -172,22 +162,13 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.00771533, -0.007715036, -0.007715076, -0.007715071, -0.007715023, -0.007714988, -0.007714874, -0.007714614, -0.007714111, -0.007714311, -0.007714427");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.007715513, 0.007715123, 0.00771516, 0.00771521, 0.007715257, 0.007715308, 0.007715362, 0.007715618, 0.007716128, 0.007716063, 0.007715927");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.3396;
+      max_capacitance : 0.33960002;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -238,7 +219,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
             "0.06117239, 0.06881822, 0.08085381, 0.1082136, 0.1330354, 0.1704871, 0.2269673, 0.3120647, 0.4401358, 0.6327118, 1.357285", \
             "0.06135454, 0.06899097, 0.08101216, 0.1083422, 0.133142, 0.1705632, 0.2270151, 0.3120898, 0.4401454, 0.632718, 1.357284", \
             "0.06178916, 0.06940529, 0.08139194, 0.1086444, 0.1333872, 0.170746, 0.2271349, 0.3121557, 0.4401746, 0.6327331, 1.357285", \
-            "0.06279882, 0.0703655, 0.08227698, 0.1093782, 0.1339986, 0.1712079, 0.2274495, 0.3123466, 0.4402832, 0.6327899, 1.357298", \
+            "0.06279883, 0.0703655, 0.08227698, 0.1093782, 0.1339986, 0.1712079, 0.2274495, 0.3123466, 0.4402832, 0.6327899, 1.357298", \
             "0.06369753, 0.07122605, 0.08307621, 0.110038, 0.1345454, 0.1716297, 0.2277414, 0.3125263, 0.4403838, 0.6328522, 1.357321", \
             "0.06503847, 0.0725132, 0.08427539, 0.1110364, 0.1353847, 0.1722802, 0.2281818, 0.3127944, 0.440527, 0.6329369, 1.357358", \
             "0.06694474, 0.07435682, 0.08601355, 0.112524, 0.1366598, 0.1732785, 0.22888, 0.3132108, 0.440751, 0.6330615, 1.357425", \
@@ -398,7 +379,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
             "-0.01093157, -0.01354335, -0.01760521, -0.02670827, -0.03488285, -0.0471503, -0.06560551, -0.09344348, -0.1355116, -0.199108, -0.4400377", \
             "-0.01008124, -0.01277212, -0.01694607, -0.02626108, -0.03459014, -0.04704014, -0.06569067, -0.09370607, -0.1358978, -0.1995428, -0.4403862", \
             "-0.008626298, -0.01140352, -0.01570034, -0.02525102, -0.03375559, -0.04642178, -0.06531911, -0.09358811, -0.1360021, -0.1997996, -0.4407032", \
-            "-0.006323729, -0.009197429, -0.01363207, -0.02344923, -0.03215517, -0.04507435, -0.0642721, -0.09287157, -0.1356129, -0.1996888, -0.4408781", \
+            "-0.006323728, -0.00919743, -0.01363207, -0.02344923, -0.03215517, -0.04507435, -0.0642721, -0.09287157, -0.1356129, -0.1996888, -0.4408781", \
             "-0.002931501, -0.005910768, -0.01049756, -0.02061256, -0.02954642, -0.04275574, -0.0623063, -0.09130972, -0.134479, -0.1989643, -0.4407306");
         }
       }

@@ -2,7 +2,7 @@
 *DESIGN "bad"
 *DATE "fixture"
 *VENDOR "agwire"
-*PROGRAM "hand-made"
+*PROGRAM "agwire test case"
 *VERSION "1"
 *DESIGN_FLOW "EXTERNAL_LOADS"
 *DIVIDER /

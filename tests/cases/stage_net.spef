@@ -2,7 +2,7 @@
 *DESIGN "stage"
 *DATE "fixture"
 *VENDOR "agwire"
-*PROGRAM "hand-made sky130-like stage net"
+*PROGRAM "agwire test case: sky130-like stage net"
 *VERSION "1"
 *DESIGN_FLOW "EXTERNAL_LOADS" "EXTERNAL_SLEWS" "MISSING_NETS"
 *DIVIDER /

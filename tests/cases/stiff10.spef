@@ -2,7 +2,7 @@
 *DESIGN "stiff10"
 *DATE "fixture"
 *VENDOR "agwire"
-*PROGRAM "hand-made"
+*PROGRAM "agwire test case"
 *VERSION "1"
 *DESIGN_FLOW "EXTERNAL_LOADS"
 *DIVIDER /
@@ -13,10 +13,13 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-// Stiff 10-capacitor RC tree in the style of Fig. 1 of Tutuianu/Dartu/Pileggi:
-// time constants from ~50 fs to ~4.5 ns.  Each capacitor sits on a sink pin
-// lK:A (K = capacitor number) so that every node is reported; the paper looks
-// at C4 = l4:A.  Drive it with an ideal source (rdrv = 0) as in the paper.
+// Stiff 10-capacitor RC tree in the style of Figure 1 of "An Explicit RC-Circuit
+// Delay Approximation Based on the First Three Moments of the Impulse Response"
+// (Tutuianu, Dartu and Pileggi, Section 3.2): time constants from ~50 fs to
+// ~4.5 ns.  Each capacitor sits on a sink pin lK:A (K = capacitor number) so
+// that every node is reported; the paper looks at C4 = l4:A (Section 3.2,
+// Figure 2).  Drive it with an ideal source (rdrv = 0), the paper's worst case
+// for a two-pole model (Section 6).
 // Topology: drv:Y -10- l1 -1k- l2 -100- l3 -5k- l4 -50- l5;  l2 -20k- l6 -100- l7;
 //           l1 -200- l8 -10k- l9;  l4 -500- l10.
 

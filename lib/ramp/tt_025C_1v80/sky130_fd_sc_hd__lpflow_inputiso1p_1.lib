@@ -134,17 +134,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
-      internal_power () {
-        when : "SLEEP";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.0007024395, -0.0007020182, -0.0007018918, -0.0007018271, -0.0007017926, -0.0007017741, -0.0007017678, -0.0007017612, -0.0007017564, -0.0007017524, -0.0007017482");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.0007011791, 0.0007015359, 0.0007016434, 0.0007017024, 0.0007017361, 0.0007017558, 0.0007017629, 0.0007017706, 0.0007017772, 0.0007017835, 0.0007017904");
-        }
-      }
+      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;

@@ -155,17 +155,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.003679946, -0.003822375, -0.003861681, -0.003876594, -0.003884695, -0.003890296, -0.003892637, -0.003894714, -0.003896613, -0.003898362, -0.003899945");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.003854248, 0.003860181, 0.003870004, 0.003878572, 0.003885363, 0.003890574, 0.003892835, 0.003894857, 0.003896722, 0.003898451, 0.003900023");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;

@@ -90,21 +90,21 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.001328637;
+      value : 0.001303058;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.02195256;
+      value : 0.02190141;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.008987598;
+      value : 0.008936439;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.02714855;
+      value : 0.02709739;
     }
-    cell_leakage_power : 0.01485434;
+    cell_leakage_power : 0.01480957;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -134,17 +134,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
-      internal_power () {
-        when : "SLEEP";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.0236425, 0.02345722, 0.02324708, 0.022967, 0.02267984, 0.02256518, 0.02266315, 0.02293448, 0.02346328, 0.02437583, 0.0258156");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.04209849, 0.04181399, 0.04155082, 0.0412801, 0.04108351, 0.04106206, 0.04121183, 0.04153351, 0.04210638, 0.04304538, 0.04447322");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
@@ -155,22 +145,13 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.009879987, -0.009879964, -0.009879936, -0.00987993, -0.009879922, -0.009879917, -0.009879909, -0.009879689, -0.009879339, -0.009879062, -0.009878891");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.009879886, 0.009879952, 0.009879969, 0.009879994, 0.009880002, 0.009880013, 0.009880024, 0.009880235, 0.009880609, 0.0098809, 0.009881093");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.3938;
+      max_capacitance : 0.39380001;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -338,12 +319,12 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
             "0.07129391, 0.06808666, 0.06283722, 0.05052942, 0.03912486, 0.02167236, -0.004995261, -0.04566728, -0.1075828, -0.2017686, -0.5620821", \
-            "0.0710312, 0.06781856, 0.06256634, 0.05025712, 0.038852, 0.02139934, -0.005268182, -0.04594242, -0.1078728, -0.202043, -0.5623195", \
+            "0.0710312, 0.06781856, 0.06256634, 0.05025712, 0.038852, 0.02139934, -0.005268181, -0.04594242, -0.1078728, -0.202043, -0.5623195", \
             "0.07075933, 0.06753959, 0.06228324, 0.04997235, 0.03856806, 0.02111733, -0.005547342, -0.04621846, -0.1081448, -0.2023166, -0.5625928", \
             "0.0703978, 0.06716547, 0.06190101, 0.04958709, 0.03818662, 0.02074441, -0.005907474, -0.04656378, -0.1084765, -0.2026344, -0.5628966", \
             "0.06986444, 0.06661742, 0.06134234, 0.04902912, 0.03764196, 0.02022634, -0.00638623, -0.04699502, -0.1088597, -0.2029735, -0.5631694", \
             "0.06944145, 0.06616166, 0.06085729, 0.0485169, 0.03712959, 0.01973312, -0.006836896, -0.04738242, -0.1091739, -0.2032136, -0.5632931", \
-            "0.06948669, 0.06618099, 0.06084716, 0.04847045, 0.03706689, 0.01966265, -0.006901967, -0.04742729, -0.1091868, -0.2031901, -0.5632046", \
+            "0.06948669, 0.06618099, 0.06084716, 0.04847045, 0.03706689, 0.01966265, -0.006901966, -0.04742729, -0.1091868, -0.2031901, -0.5632046", \
             "0.06979775, 0.06646124, 0.0610899, 0.04865939, 0.03722859, 0.01980232, -0.006771858, -0.04729051, -0.1090281, -0.2029999, -0.5629508", \
             "0.07047538, 0.06710425, 0.06168739, 0.04918537, 0.03771454, 0.02025044, -0.006351115, -0.04688008, -0.1086093, -0.2025585, -0.5624502", \
             "0.07165962, 0.06824989, 0.06278082, 0.05019079, 0.03866525, 0.02114699, -0.005502135, -0.04606227, -0.1078018, -0.2017414, -0.5615857", \
@@ -381,8 +362,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
             "-0.01339857, -0.01692398, -0.02252311, -0.03524999, -0.04678699, -0.06421892, -0.09064115, -0.1308293, -0.1921005, -0.2855599, -0.6446774", \
             "-0.01196831, -0.01560833, -0.02137324, -0.03441944, -0.04619138, -0.06390334, -0.09062186, -0.1310697, -0.1925099, -0.2860265, -0.6450314", \
             "-0.009625601, -0.01339175, -0.01934041, -0.03274342, -0.04478313, -0.06282678, -0.08992565, -0.1307589, -0.1925227, -0.286246, -0.6453238", \
-            "-0.006004036, -0.009910796, -0.01606615, -0.02987535, -0.04222447, -0.06065756, -0.08822011, -0.1295631, -0.1918218, -0.2859474, -0.645407", \
-            "-0.0007466866, -0.004805551, -0.01118726, -0.02545006, -0.0381505, -0.05703351, -0.08514278, -0.1271111, -0.1900287, -0.2847687, -0.6450385");
+            "-0.006004036, -0.009910795, -0.01606615, -0.02987535, -0.04222447, -0.06065756, -0.08822011, -0.1295631, -0.1918218, -0.2859474, -0.645407", \
+            "-0.0007466864, -0.00480555, -0.01118726, -0.02545006, -0.0381505, -0.05703351, -0.08514278, -0.1271111, -0.1900287, -0.2847687, -0.6450385");
         }
       }
     }

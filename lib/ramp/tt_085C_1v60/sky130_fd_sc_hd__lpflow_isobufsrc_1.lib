@@ -155,17 +155,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.002843405, -0.00297702, -0.003040695, -0.003073906, -0.003090094, -0.003098871, -0.00310201, -0.003104594, -0.003106816, -0.003108762, -0.00311045");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.003076992, 0.003080127, 0.003085081, 0.003091342, 0.003097265, 0.003102201, 0.003104382, 0.003106345, 0.003108153, 0.003109819, 0.003111322");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;

@@ -90,21 +90,21 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
     driver_waveform_fall : "ramp";
     leakage_power () {
       when : "!A&!SLEEP";
-      value : 0.02626945;
+      value : 0.02624672;
     }
     leakage_power () {
       when : "!A&SLEEP";
-      value : 0.01935027;
+      value : 0.01932753;
     }
     leakage_power () {
       when : "A&!SLEEP";
-      value : 0.115077;
+      value : 0.1150315;
     }
     leakage_power () {
       when : "A&SLEEP";
-      value : 0.03858607;
+      value : 0.03856333;
     }
-    cell_leakage_power : 0.0498207;
+    cell_leakage_power : 0.04979228;
     pg_pin ("VGND") {
       voltage_name : "VGND";
       pg_type : "primary_ground";
@@ -134,17 +134,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
-      internal_power () {
-        when : "SLEEP";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.01914943, 0.01901388, 0.01885605, 0.01863735, 0.01839458, 0.0182531, 0.01828592, 0.01843917, 0.01877096, 0.01936756, 0.02032651");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.03318735, 0.03300535, 0.03282278, 0.03261375, 0.03243638, 0.03236412, 0.03243066, 0.032618, 0.03298063, 0.03359852, 0.03455749");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
@@ -155,22 +145,13 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
-      internal_power () {
-        when : "!A";
-        rise_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("-0.007715161, -0.007715143, -0.007715122, -0.007715118, -0.007715111, -0.0077151, -0.007715065, -0.007714716, -0.007714432, -0.007714294, -0.007714385");
-        }
-        fall_power ("energy_11") {
-          index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.007715113, 0.007715147, 0.007715166, 0.007715173, 0.007715178, 0.007715184, 0.007715203, 0.00771556, 0.007715855, 0.007715994, 0.007715894");
-        }
-      }
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.3396;
+      max_capacitance : 0.33960002;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -184,7 +165,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.1515911, 0.1580544, 0.1679198, 0.1894955, 0.2084747, 0.2365307, 0.2781515, 0.3401607, 0.4328563, 0.5717642, 1.093307", \
+            "0.1515911, 0.1580544, 0.1679197, 0.1894955, 0.2084747, 0.2365307, 0.2781515, 0.3401607, 0.4328563, 0.5717642, 1.093307", \
             "0.1577885, 0.1642509, 0.1741146, 0.1956889, 0.2146708, 0.2427338, 0.2843668, 0.346384, 0.4390823, 0.5779846, 1.099475", \
             "0.1668093, 0.1732653, 0.1831171, 0.2046658, 0.2236331, 0.2516883, 0.2933255, 0.3553587, 0.4480783, 0.5869973, 1.108511", \
             "0.18382, 0.1902478, 0.2000566, 0.221526, 0.2404477, 0.2684697, 0.3101029, 0.3721665, 0.4649431, 0.603929, 1.125606", \
@@ -323,7 +304,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
           values ( \
             "0.06451184, 0.06731708, 0.07165336, 0.0813313, 0.08997981, 0.1028756, 0.1221157, 0.1508673, 0.1939151, 0.2584714, 0.5009931", \
             "0.06438306, 0.06718274, 0.07151536, 0.08119136, 0.08984034, 0.1027391, 0.1219836, 0.1507395, 0.1937894, 0.2583458, 0.5008441", \
-            "0.06423024, 0.06702081, 0.07134418, 0.08100551, 0.08964672, 0.1025413, 0.1217878, 0.1505512, 0.1936098, 0.2581737, 0.5006791", \
+            "0.06423024, 0.06702081, 0.07134418, 0.08100551, 0.08964672, 0.1025413, 0.1217878, 0.1505512, 0.1936099, 0.2581737, 0.5006791", \
             "0.06397822, 0.06674661, 0.07104397, 0.08066368, 0.08928194, 0.1021606, 0.1214058, 0.1501847, 0.1932704, 0.2578639, 0.5004155", \
             "0.0635349, 0.06627545, 0.0705422, 0.08011741, 0.08871208, 0.1015741, 0.1208191, 0.1496209, 0.1927513, 0.2574006, 0.5000527", \
             "0.06317774, 0.06589864, 0.07014224, 0.07967954, 0.08824988, 0.1010879, 0.1203166, 0.1491193, 0.1922745, 0.2569697, 0.4997369", \
@@ -344,7 +325,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
             "0.05619941, 0.05379211, 0.04995442, 0.04112655, 0.03304811, 0.02078884, 0.002205072, -0.02592016, -0.06840778, -0.1324862, -0.3742629", \
             "0.05578887, 0.0533518, 0.04948997, 0.04064062, 0.032562, 0.02031712, 0.001765996, -0.02631015, -0.06873902, -0.1327575, -0.3744358", \
             "0.05576481, 0.05330371, 0.04941671, 0.0405377, 0.03244595, 0.02019461, 0.001647084, -0.02641341, -0.0688165, -0.1328043, -0.3744255", \
-            "0.0559415, 0.05345253, 0.04953333, 0.04060973, 0.03249542, 0.02022556, 0.001669141, -0.0263873, -0.06877353, -0.1327354, -0.3743011", \
+            "0.0559415, 0.05345253, 0.04953333, 0.04060973, 0.03249542, 0.02022556, 0.001669141, -0.02638729, -0.06877353, -0.1327354, -0.3743011", \
             "0.0563911, 0.05387111, 0.04991344, 0.04093055, 0.03278312, 0.02048178, 0.001901513, -0.02616554, -0.06854716, -0.1324916, -0.3740064", \
             "0.05721407, 0.05466094, 0.05065955, 0.04160452, 0.03341226, 0.02106601, 0.002445274, -0.02565013, -0.06804336, -0.1319829, -0.3734589", \
             "0.05850731, 0.05592005, 0.05187229, 0.04273581, 0.03448976, 0.0220854, 0.003408552, -0.02473383, -0.06715762, -0.1311087, -0.3725656");
@@ -362,7 +343,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
             "0.0467347, 0.04949106, 0.05379688, 0.06348401, 0.07218666, 0.08520772, 0.104667, 0.1337269, 0.1771328, 0.2420447, 0.4851108", \
             "0.04674147, 0.04942112, 0.05362107, 0.06311446, 0.07168076, 0.08454626, 0.1038548, 0.1328098, 0.1761947, 0.2411761, 0.4845287", \
             "0.04738242, 0.04999202, 0.05409162, 0.06339264, 0.07181522, 0.08450179, 0.1036001, 0.1323308, 0.175516, 0.2403736, 0.4837839", \
-            "0.04808629, 0.05065722, 0.0547034, 0.06390117, 0.07224498, 0.08483115, 0.1038071, 0.132396, 0.175429, 0.2401448, 0.4834149", \
+            "0.04808629, 0.05065722, 0.05470341, 0.06390117, 0.07224498, 0.08483115, 0.1038071, 0.132396, 0.175429, 0.2401448, 0.4834149", \
             "0.04917305, 0.05169955, 0.05568449, 0.06476808, 0.0730259, 0.08550193, 0.1043419, 0.1327703, 0.1756236, 0.2401534, 0.4831442", \
             "0.05082501, 0.05329537, 0.05720518, 0.06615212, 0.07430988, 0.08665911, 0.105342, 0.1335824, 0.1762203, 0.240517, 0.4830765", \
             "0.05329535, 0.05569194, 0.0595041, 0.06827931, 0.07631469, 0.08851205, 0.107009, 0.1350257, 0.1774031, 0.2414097, 0.4833717", \
@@ -382,7 +363,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
             "-0.009793384, -0.01250343, -0.01670284, -0.02605928, -0.03441116, -0.04687804, -0.06553063, -0.09353041, -0.1356982, -0.1993279, -0.4402005", \
             "-0.008161189, -0.01096171, -0.0152907, -0.0248987, -0.03344133, -0.04614681, -0.06507506, -0.09335576, -0.1357605, -0.1995416, -0.4404601", \
             "-0.005606119, -0.008506962, -0.01298012, -0.02286965, -0.03162727, -0.04460676, -0.06386624, -0.09251614, -0.1352835, -0.199362, -0.4405624", \
-            "-0.001867786, -0.004878057, -0.00950926, -0.01971061, -0.02870921, -0.04199845, -0.06163972, -0.09073477, -0.1339799, -0.198511, -0.4403172");
+            "-0.001867786, -0.004878057, -0.009509259, -0.01971061, -0.02870921, -0.04199845, -0.06163972, -0.09073477, -0.1339799, -0.198511, -0.4403172");
         }
       }
     }

@@ -1,5 +1,6 @@
-# KLayout: a copy of the layout with one box added to one cell (a planted
-# DRC violation).  Box corners in database units.
+# deliberate test bug: a met1 square below the minimum width and area, added
+# to one cell of a COPY of the routed ring's GDS, for the DRC tests
+# (tests/test_ro_signoff.py) to catch.  Box corners in database units.
 ly = RBA::Layout.new
 ly.read("{{src}}")
 cell = ly.cell("{{cell}}")

@@ -1,6 +1,7 @@
-# KLayout: a copy of the routed ring without its KAPWR bridges (a planted LVS
-# fault).  A bridge is the top cell's met1 shape that covers the KAPWR label
-# of a kapwr cell's instance (ro/kapwr_bridge.tcl draws one per instance).
+# deliberate test bug: a COPY of the routed ring's GDS without its KAPWR
+# bridges, for the LVS tests (tests/test_ro_signoff.py) to catch.  A bridge is
+# the top cell's met1 shape that covers the KAPWR label of a kapwr cell's
+# instance (ro/kapwr_bridge.tcl draws one per instance).
 ly = RBA::Layout.new
 ly.read("{{src}}")
 top = ly.top_cell

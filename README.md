@@ -2,7 +2,9 @@
 
 Re-characterised sky130_fd_sc_hd lpflow cells at a corner the kit does not
 ship, `tt_085C_1v60` (typical models, 85 C, VPWR = KAPWR = VPB = 1.60 V), and
-three-moment RC delay for the wires between them (Tutuianu, Dartu, Pileggi).
+three-moment RC delay for the wires between them ("An Explicit RC-Circuit Delay
+Approximation Based on the First Three Moments of the Impulse Response",
+Tutuianu, Dartu and Pileggi, Sections 3-5).
 Every number comes from this project's own ngspice runs; the kit's shipped
 Liberty is read at run time only as a reference to compare with.
 
@@ -27,7 +29,27 @@ linear ramp are kept in `lib/ramp/`.  The kit's header declares that ramp as
 its driver waveform, so `lib/ramp/` is what is held against the kit's tables,
 like for like (10 % median per table; 14 % for the rise tables of cells whose
 output pull-up sits on a diffusion strip of one or two gates, a class bound
-measured on ordinary hd cells: `reports/cells.md`).
+measured on ordinary hd cells: `reports/cells.md`).  The comparison is made at
+the kit's own index points inside our grid's range, our table read there by
+the tool's bilinear lookup: simulated directly at those points, the netlist's
+medians are nearer that method's than the other way round (the kit's coarser
+table interpolated at our points), which counts the kit's interpolation error
+as ours (`tests/test_against_kit.py`, `reports/cells.md`).
+
+**What misses its gate is left out.**  `python -m agwire lib` judges every
+cell it makes against the kit at the validation corner `tt_025C_1v80`, with
+the kit's declared ramp (made in the same run if the run does not make it
+already): each timing table, each output and each input pin's internal_power
+table, by its gate.  A group with a table past its gate (a timing arc, an
+internal_power group) is left out of every library made from the same netlist
+by the same method, at every corner and with either input edge, since a
+corner the kit does not ship has no table to find the miss by.  A comment
+stands where the group would, and `lib/left_out.json` (and
+`lib/ramp/left_out.json`) records each, with its measured error; UNMET.md
+names each until it passes.  A tool that reads the kit's library first keeps
+the kit's group for what is left out.  The plain netlists' medians are
+reported as information (`reports/cells.md`); a library made with
+`--netlist plain` is judged by the same gates.
 
 The netlists are Magic extractions of the kit's layouts, C-only for the five
 small cells and RC for `lpflow_isobufsrc_8`, with every transistor's BSIM4
@@ -80,7 +102,10 @@ Verilog timing models annotate in a gate-level simulator (Icarus Verilog
 slowest arc at the largest input slew reaches the header's
 `default_max_transition` (1.5 ns), measured in ngspice
 (`python -m agwire.char.limits`); the tables end there, so a net at the limit
-passes both the capacitance and the slew check.  Datasheets, written from
+passes both the capacitance and the slew check, in OpenSTA too (it holds a
+capacitance in float32 and can read a Liberty value a step below a `set_load`
+of the same number: there the limit is written with an 8th digit, a float32
+step or two above the tables' last load).  Datasheets, written from
 the Liberty files alone: `reports/datasheet/<cell>.md`
 (`python -m agwire.liberty.datasheet`), internal energy included.  `report_power`
 reads our internal power as it reads the kit's; give it the activity
@@ -102,9 +127,12 @@ subset (the merged library keeps the other cells' files); a progress line is
 printed per arc (cell, arc, corner, points done / total, seconds so far).
 `make lib INPUT=ramp LIBDIR=lib/ramp` makes the linear-ramp library.
 `make report` runs the same tests and also rewrites `reports/`; it also runs
-the dense sweep (the reference deck at the centre of every grid cell) on
-every arc, where `make test` runs it on the fixed sample (`tests/conftest.py`
-SAMPLE: isobufsrc_1 and clkinvkapwr_2) to keep CI within its hour on 2 cores.
+the dense sweep (the reference deck at the centre of every grid cell, less the
+16 that lie on the 17 x 17 sweep that chose the breakpoints: 84 points per arc
+and corner, tests/test_independent.py), the plain netlists' kit medians and the
+kit comparison's method on every arc, where `make test` runs them on the fixed
+sample (`tests/conftest.py` SAMPLE: isobufsrc_1 and clkinvkapwr_2) to keep CI
+within 40 minutes on 2 cores.
 
 ## Commands
 
@@ -120,10 +148,9 @@ python -m agwire.char.limits [--corner C] [--cell NAME]   # each output's max_ca
 python -m agwire.liberty.datasheet [LIBDIR] [OUT]  # reports/datasheet/<cell>.md from the Liberty files
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 make ro                                           # the reference ring oscillator through OpenROAD-flow-scripts into build/ro/
-python -m agwire.ro.design                        # ro/agwire_ro.v and .sdc, written from ../shared/spec/ro.toml
+python -m agwire.ro.design                        # ro/agwire_ro.v and .sdc, written from the reference ring oscillator's specification
 python -m agwire.ro.rcx OUT_DIR                   # the ring's stage nets as SPEF, one file per corner
 python -m agwire.ro.signoff                       # DRC (Magic, KLayout), LVS (Magic + Netgen), power grid, the flow's checks
-python -m agwire.ro.report                        # reports/ro_layout.md: picture, lengths, R and C, extractors, sign-off, wire model
 python -m agwire ro [--corner C] [--json] [--no-closed]   # the ring's lap, period and frequency: OpenSTA, and ngspice on the open chain and the closed ring
 ```
 
@@ -150,8 +177,10 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
     netlist (`decks/ext2spice.tcl` or `ext2spice_rc.tcl`).  The layer types
     come from the kit's Magic tech file, never from a cell name; `sd` is not
     written (Magic writes each finger as its own device, and the kit's BSIM4
-    4.5 models read `sd` only for nf > 1).  Without sa/sb the rising outputs
-    were 16-19 % slower than the kit's.
+    4.5 models read `sd` only for nf > 1).  Without sa/sb the 1x cells'
+    rise_transition tables are 16.2-19.3 % from the kit's (median |error|,
+    tt_025C_1v80, ramp edges: `python -m agwire.char.lod_effect`,
+    tests/cases/kit_medians_without_lod.json; reports/cells.md).
 - `agwire/decks/`: deck templates (SPICE, Magic, OpenSTA).
 - `agwire/char/spice.py`: ngspice in batch mode, one thread, raw files read by NumPy;
   a failed or non-converged run is an error naming the deck.
@@ -174,11 +203,13 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/liberty/`: one Liberty file per cell and corner (`writer.py`), merged by `make lib`,
   read back as a tool reads it (`reader.py`), a datasheet per cell (`datasheet.py`).
 - `agwire/char/limits.py`: each output's max_capacitance, measured.
+- `agwire/liberty/left_out.py`: the judgement against the kit and the record
+  of what the libraries leave out (`left_out.json`).
 - `agwire/char/kit_grid.py`: a netlist simulated at the kit's own index points
   with its declared ramp, for the control cells (`arcs.CONTROLS`: ordinary hd
   cells outside the product) that measure the short-strip class bound.
 - `agwire/char/lod_effect.py`: the kit medians with sa/sb dropped,
-  `reports/kit_medians_without_lod.json` (`python -m agwire.char.lod_effect`).
+  `tests/cases/kit_medians_without_lod.json` (`python -m agwire.char.lod_effect`).
 - `agwire/char/power.py`: internal energy per edge from the supply energy the
   tables' own runs measure (the convention, with its reason).
 - `agwire/char/reference.py`: the independent reference: its own decks, measured by
@@ -206,8 +237,9 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 
 ### The reference ring oscillator (layout -> extraction -> SPEF -> wire model)
 
-The spec is `../shared/spec/ro.toml` (or `$AGWIRE_SPEC`); nothing in the code
-copies its values.
+The ring is built to the reference ring oscillator's specification, which
+`agwire/ro/spec.py` reads (from `$AGWIRE_SPEC` or the workplace's shared spec
+folder); nothing in the code copies its values.
 
 - `agwire/ro/spec.py`, `design.py`: the spec, and the netlist and SDC written from it.
 - `ro/`: the flow's `config.mk` and hooks: fixed placement on a square
@@ -243,10 +275,10 @@ copies its values.
 - `agwire/ro/predict.py`: `python -m agwire ro`; `agwire/ro/lap_report.py`:
   `reports/ro.md` (both corners, per stage, a period at the tap, the faults).
 - At tt_085C_1v60 OpenSTA predicts 4133 ps (241.96 MHz); the open chain in
-  ngspice gives 4147 ps, the closed ring 4262 ps (234.61 MHz).  All of it
-  runs in CI (about 2 minutes of one core).
+  ngspice gives 4147 ps, the closed ring 4262 ps (234.61 MHz) (reports/ro.md,
+  written by tests/test_ro_lap.py in `make report`).  All of it runs in CI.
 
-Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/power.md`, `reports/wire.md`, `reports/chain.md`, `reports/driver.md`.
+Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/power.md`, `reports/wire.md`, `reports/chain.md` (each written by `make report`), `reports/driver.md` (`python -m agwire.driver_report`), `reports/perf.md` (`make bench`), `reports/pin_power.md` (`python -m agwire.char.pin_power_study`).
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores);
 `AGWIRE_RUNNER` (`chunk`, the default; `batch`; `shared`, with
@@ -271,8 +303,9 @@ traceback where a command would print its one-line error.
   temporary name in its folder and renamed into place: an interrupted or
   failed run, a full disk included, leaves the old file byte for byte, and a
   characterisation that fails on one arc writes no file at all.
-- **Speed.** `make bench` (`python -m agwire.char.bench`): the six cells at one
-  corner on 2 workers, with wall time against ngspice's own analysis time;
-  `reports/perf.md` records it, and the three ways measured to give chunks to
-  ngspice: one `ngspice -b` per chunk (kept, the fastest), one per cell, and
-  libngspice workers (`--runner batch|shared`).
+- **Speed.** `make bench` (`python -m agwire.char.bench --workers 2`)
+  characterises the six cells at one corner once per variant (chunk order,
+  extraction cache, and the three ways to give chunks to ngspice: one
+  `ngspice -b` per chunk (kept), one per cell, libngspice workers), each in
+  its own process, with wall time against ngspice's own analysis time, and
+  writes `reports/perf.md`; `--only VARIANT` runs one.

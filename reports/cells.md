@@ -6,7 +6,7 @@ Figures not yet met are listed in [UNMET.md](../UNMET.md).
 
 ## Timing arcs
 
-Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %).  Gated, like for like: the tables made with the linear ramp the kit's header declares (lib/ramp), extracted netlist with sa/sb from the layout; gate 10.0 % per table, 14.0 % for the rise tables of cells whose output pull-up sits on a diffusion strip of one or two gates (marked *; the control cells below give the reason).  Beside it: the same without sa/sb (`python -m agwire.char.lod_effect`), the library we ship (driver-waveform edges) and its difference from the ramp's (points), and the plain netlist (driver edges; gate 25.0 %).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80), the reference driven by the waveform read from the file under test; at most 1 passes.
+Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %).  Gated, like for like: the tables made with the linear ramp the kit's header declares (lib/ramp), extracted netlist with sa/sb from the layout; gate 10.0 % per table, 14.0 % for the rise tables of cells whose output pull-up sits on a diffusion strip of one or two gates (marked *; the control cells below give the reason).  Beside it: the same without sa/sb (`python -m agwire.char.lod_effect`), the library the project ships (driver-waveform edges) and its difference from the ramp's (points), and the plain netlist (driver edges; gate 25.0 %).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80), the reference driven by the waveform read from the file under test; at most 1 passes.
 
 | cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) | driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound |
 |---|---|---|---|---|---|---|---|---|

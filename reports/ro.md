@@ -1,8 +1,8 @@
 # The ring oscillator: lap, period and frequency
 
-Measured by `make report` (tests/test_ro_lap.py); the same figures for one corner: `python -m agwire ro --corner C [--json]`.  The lap is the ring cut open at stage 0's input (`lap_in` -> ... -> `lap_out`, ro/agwire_ro_lap.v), timed by OpenSTA (sta/lap.tcl, delay calculator arnoldi) on our merged Liberty and the stage-net SPEF (tests/fixtures/ro/), the input transition iterated to the slew at `lap_out`.  ngspice runs the same open chain (extracted cells with sa/sb, the SPEF's own R and C, the library's driver waveform at the converged slews), and the closed ring from Magic's flat RC extraction of the routed layout (agwire/ro/ring.py): sleep held high, released, the period measured by ngspice's meas over 10 periods after 5, at the tap's output.
+Measured by `make report` (tests/test_ro_lap.py); the same figures for one corner: `python -m agwire ro --corner C [--json]`.  The lap is the ring cut open at stage 0's input (`lap_in` -> ... -> `lap_out`, ro/agwire_ro_lap.v), timed by OpenSTA (sta/lap.tcl, delay calculator arnoldi) on our merged Liberty and the stage-net SPEF (tests/cases/ro/), the input transition iterated to the slew at `lap_out`.  ngspice runs the same open chain (extracted cells with sa/sb, the SPEF's own R and C, the library's driver waveform at the converged slews), and the closed ring from Magic's flat RC extraction of the routed layout (agwire/ro/ring.py): sleep held high, released, the period measured by ngspice's meas over 10 periods after 5, at the tap's output.
 
-Bounds (agwire/gates.py): OpenSTA against the open chain 10% (the users' brief) and 2% (our goal); against the closed ring 5%.  Times in ps, (%) is OpenSTA / ngspice - 1.
+Bounds (agwire/gates.py): OpenSTA against the open chain 10% (the required lap accuracy) and 2% (the project's goal); against the closed ring 5%.  Times in ps, (%) is OpenSTA / ngspice - 1.
 
 | corner | OpenSTA rise / fall / period | frequency | open chain rise / fall / period | (%) | closed ring period | frequency | (%) |
 |---|---|---|---|---|---|---|---|
@@ -13,7 +13,7 @@ Input transition at `lap_in` (rise / fall, ps) and OpenSTA iterations: tt_085C_1
 
 ## Where the closed ring differs
 
-The open chain in ngspice agrees with OpenSTA to a few tenths of a percent; the closed ring runs about 3 % slower.  Measured at tt_085C_1v60: with each stage net's capacitance in the SPEF scaled to Magic's wire capacitance of the same net (agwire.ro.magic_cap; Magic's is 3-14 % above OpenRCX's on five of the seven nets), OpenSTA's period goes from 4133 to 4235 ps and the open chain's to 4250 ps, against the ring's 4262 ps: 2.4 of the 3.0 points are the two extractors' wire capacitance, the rest the cells' parasitics in place and the cut.  The ring's run moves by 0.002 % at a quarter of the step and a tenth of reltol (measured once: 4262.24 against 4262.31 ps).
+The open chain in ngspice agrees with OpenSTA within 0.47 % on every lap and period (the table above); against the closed ring OpenSTA's period is -3.04 % (tt_085C_1v60), -3.24 % (tt_025C_1v80). Measured at tt_085C_1v60 (tests/test_ro_lap.py::test_period_with_magic_wire_capacitance): with each stage net's capacitance in a copy of the SPEF scaled to Magic's wire capacitance of the same net (agwire.ro.magic_cap; Magic / OpenRCX - 1: n0 -1.6 %, n1 +13.5 %, n2 +10.3 %, n3 -3.2 %, n4 +3.1 %, n5 +10.6 %, n6 +3.8 %), OpenSTA's period goes from 4133 to 4236 ps and the open chain's from 4147 to 4250 ps, against the closed ring's 4262 ps: OpenSTA / closed ring - 1 goes from -3.04 % to -0.62 %, so 2.4 of its 3.0 points are the two extractors' wire capacitance, the rest lies in what the closed ring has and the lap has not (the cells' parasitics in place, the cut).
 
 Capacitance of each stage net in the closed ring's RC netlist (after the repair of extresist's double count) against a C-only extraction of the same layout, fF: n0 20.42 / 20.42, n1 27.78 / 27.77, n2 23.08 / 23.08, n3 22.48 / 22.47, n4 23.62 / 23.59, n5 22.36 / 22.35, n6 23.72 / 23.72.
 

@@ -1,6 +1,6 @@
 # The reference ring oscillator: layout, extraction and sign-off
 
-Made by `python -m agwire.ro.report` from the routed layout of `make ro` (OpenROAD-flow-scripts, sky130hd; `ro/config.mk`).  The netlist and SDC are written from `../shared/spec/ro.toml` by `python -m agwire.ro.design`.
+Measured by `make report` (the test run, written with AGWIRE_REPORT=reports) on the routed layout of `make ro` (OpenROAD-flow-scripts, sky130hd; `ro/config.mk`): tests/test_ro_extract.py, tests/test_ro_layout.py, tests/test_ro_signoff.py, tests/test_ro_wire.py.  The netlist and SDC are written from the reference ring oscillator's specification by `python -m agwire.ro.design`.
 
 ![the routed ring](ro_layout.png)
 
@@ -20,7 +20,7 @@ KLayout, the kit's layer colours; filler and tap cells and the power grid are le
 
 ## R and C per net and corner (OpenRCX, kit `nom` calibre rules, `max_res 0`)
 
-R from the driver pin to the farthest sink in resistance, scaled from the kit resistors' tref (30 C) to the corner's `rc_temperature` with each layer's and via's tc1/tc2; C is the wire's (coupling grounded, pins excluded), the same at both corners.
+R from the driver pin to the farthest sink in resistance, scaled from the kit resistors' tref (30 C) to the corner's `rc_temperature` with each layer's and via's tc1/tc2; C is the wire's (coupling grounded, pins excluded), the same at both corners.  Read from the extraction the test regenerated and compared with the committed SPEF fixtures.
 
 | net | R tt_085C_1v60 ohm | R tt_025C_1v80 ohm | C fF |
 |---|---|---|---|
@@ -48,27 +48,27 @@ Magic extracts the routed GDS (kit magicrc); its wire C is the net's total less 
 
 ## DRC
 
-| tool | violations | planted 0.1 um met1 square | seconds |
+| tool | violations | planted: 2 met1 squares of 0.1 um (agwire_ro and sky130_fd_sc_hd__conb_1) | seconds |
 |---|---|---|---|
-| magic | 0 | Metal1 minimum area < 0.083um^2 (met1.6) x1, Metal1 width < 0.14um (met1.1) x2 | 36 |
-| klayout | 0 | m1.1 x2, m1.6 x1, m1.x x1 | 38 |
+| magic | 0 | Metal1 minimum area < 0.083um^2 (met1.6) x2, Metal1 width < 0.14um (met1.1) x5 | 49 |
+| klayout | 0 | m1.1 x4, m1.6 x2, m1.x x2 | 62 |
 
-Magic runs `drc(full)`; KLayout runs the kit's `sky130A_mr.drc` with FEOL, BEOL, off-grid and floating-metal checks (no seal ring: this is a block).
+Magic runs `drc(full)`; KLayout runs the kit's `sky130A_mr.drc` with FEOL, BEOL, off-grid and floating-metal checks (no seal ring: this is a block).  The planted squares are drawn into a copy of the GDS by tests/faults/ro_met1_square.rb, one in a cell master so that a count that missed the hierarchy would miss it.
 
 ## LVS (Magic extraction against the flow's power-aware netlist, Netgen with the kit's setup)
 
 | case | Netgen's verdict | devices (layout, netlist) | nets (layout, netlist) |
 |---|---|---|---|
 | the routed layout | Circuits match uniquely. | (9, 9) | (13, 13) |
-| planted: s2's A and SLEEP swapped in the netlist | Netlists do not match. | (9, 9) | (13, 13) |
-| planted: the 4 KAPWR bridges removed from the GDS | Netlists do not match. | (9, 9) | (17, 13) |
+| planted: s2's A and SLEEP swapped in a copy of the netlist | Netlists do not match. | (9, 9) | (13, 13) |
+| planted: the 4 KAPWR bridges removed from a copy of the GDS (tests/faults/ro_unbridge.rb) | Netlists do not match. | (9, 9) | (17, 13) |
 
 ## Power grid and the flow's own checks
 
 | check | result |
 |---|---|
-| check_power_grid VPWR, bridges kept | connected |
-| check_power_grid VPWR, bridges cut | open: PSM-0038, PSM-0039, PSM-0069 |
+| check_power_grid VPWR, as routed | connected |
+| check_power_grid VPWR, planted: a copy of the database without its KAPWR bridges (tests/faults/ro_unbridge_odb.tcl) | open: PSM-0038, PSM-0039, PSM-0069 |
 | flow: antenna (GRT-0012 antenna, ANT-0002 net and ANT-0001 pin violations) | 0 violations |
 | flow: route_drc (DRT-0199 final 'Number of violations' + entries in 5_route_drc.rpt) | 0 violations |
 | flow: power_grid (nets of VPWR/VGND without PSM-0040 + PSM warnings/errors) | 0 violations |
@@ -83,21 +83,29 @@ Each stage net at each corner, driven as its cell drives it: R_drv from the 50 %
 
 | corner | point | worst error | absolute | of the bound | where |
 |---|---|---|---|---|---|
-| tt_085C_1v60 | t10 | -0.0065 % | -0.60 fs | 3.0e-04 | n6 s0:A fall step |
-| tt_085C_1v60 | t50 | -0.0002 % | -0.08 fs | 3.3e-05 | n6 tap:A fall step |
+| tt_085C_1v60 | t10 | -0.0066 % | -0.61 fs | 3.0e-04 | n6 s0:A fall step |
+| tt_085C_1v60 | t50 | -0.0002 % | -0.09 fs | 3.3e-05 | n6 tap:A fall step |
 | tt_085C_1v60 | t90 | +0.0003 % | +0.54 fs | 6.4e-05 | n6 s0:A fall step |
-| tt_025C_1v80 | t10 | -0.0073 % | -0.55 fs | 2.8e-04 | n6 s0:A fall step |
-| tt_025C_1v80 | t50 | -0.0002 % | -0.07 fs | 3.5e-05 | n6 tap:A fall step |
-| tt_025C_1v80 | t90 | +0.0003 % | +0.48 fs | 6.9e-05 | n6 s0:A fall step |
+| tt_025C_1v80 | t10 | -0.0052 % | -0.42 fs | 2.1e-04 | n6 s0:A fall step |
+| tt_025C_1v80 | t50 | -0.0001 % | -0.06 fs | 2.8e-05 | n6 tap:A fall step |
+| tt_025C_1v80 | t90 | +0.0003 % | +0.42 fs | 5.5e-05 | n6 s0:A fall step |
 
 | net | R_drv rise / fall, tt_085C_1v60, kohm | R_drv rise / fall, tt_025C_1v80, kohm |
 |---|---|---|
-| n0 | 25.56 / 6.11 | 21.90 / 4.90 |
-| n1 | 4.69 / 8.64 | 3.98 / 7.26 |
-| n2 | 12.13 / 6.07 | 10.67 / 4.86 |
-| n3 | 4.70 / 6.47 | 4.00 / 5.41 |
-| n4 | 12.13 / 6.79 | 10.67 / 5.46 |
-| n5 | 4.92 / 6.62 | 4.16 / 5.55 |
-| n6 | 3.19 / 2.68 | 2.77 / 2.19 |
+| n0 | 23.50 / 6.32 | 20.13 / 4.97 |
+| n1 | 4.63 / 8.76 | 3.80 / 6.94 |
+| n2 | 10.84 / 6.33 | 9.52 / 5.18 |
+| n3 | 4.66 / 6.56 | 3.82 / 5.23 |
+| n4 | 11.00 / 6.96 | 9.64 / 5.90 |
+| n5 | 4.91 / 6.74 | 3.97 / 5.38 |
+| n6 | 3.15 / 2.67 | 2.72 / 2.38 |
 
-These nets are driver-dominated (R_drv 2.4-26 kohm against at most 0.33 kohm of wire), where any moment model is at its best: a single-pole Elmore estimate is also inside the 50 % bound here.  The check proves the model's code path on real extracted trees; the longer, branching nets of the next ring topology are where the higher moments will show.
+Planted faults in the model, against the same ngspice crossings (tests/test_ro_wire.py); each must put a sink past the bound (above 1):
+
+| planted fault | worst t50 error / bound | where |
+|---|---|---|
+| R_drv doubled (a copy of the drive) | 19.9 | tt_025C_1v80 n0 s1:A rise step |
+| every wire resistor doubled (a copy of each one-net SPEF) | 1.46 | tt_085C_1v60 n6 s0:A fall step |
+| the model's t50 times 1.06 at the longest t50 (a copy of its output) | 1.2 | tt_085C_1v60 n0 s1:A rise ramp |
+
+These nets are driver-dominated (R_drv 2.4-24 kohm against at most 0.33 kohm of wire in a net), where any moment model is at its best.  The check proves the model's code path on real extracted trees; the longer, branching nets of the next ring topology are where the higher moments will show.  The faults planted in the model (tests/test_ro_wire.py) each put a sink past the bound.

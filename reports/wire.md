@@ -64,15 +64,15 @@ Explicit delay vs eigen exact; in brackets the fallback taken.
 | l5:A | +26.821 % [nr_inaccurate->exact_twopole] | -1.175 % [none] | +0.055 % [none] | -0.096 % |
 | l10:A | -20.940 % [none] | -0.536 % [none] | +1.642 % [none] | -0.017 % |
 
-l4:A is C4 of the paper.  Nodes near the source whose response is fast but
+l4:A is C4 of Figure 1 in "An Explicit RC-Circuit Delay Approximation Based on
+the First Three Moments of the Impulse Response" (Tutuianu, Dartu and Pileggi,
+Section 3.2).  Nodes near the source whose response is fast but
 whose moments are dominated by slow distant poles (l1, l8, l9, and l2/l3 at
 10/50 %) are beyond any three-moment model; they are flagged by a fallback.
 
 ## Planted fault: m2 with the wrong sign
 
-Random tree (seed 3, 12 nodes, 300 ohm): correct worst |err|/bound 0.37; faulty formulas worst +25.936 % (+5.58 ps, |err|/bound 2.79).
-Stage net: faulty formulas worst |err|/bound 0.21 (+5.926 %): the 50 % check alone cannot see this fault on a driver-dominated net; the sign
-screen in `node_delay` (moments must alternate in sign) refuses it everywhere.
+Measured by the test run, not here (a planted fault is a patch that a test applies to a copy of the code): [wire_fault.md](wire_fault.md).
 
 ## Every node of four kinds of trees: the screen and the Krylov fallback
 

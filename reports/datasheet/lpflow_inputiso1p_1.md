@@ -72,10 +72,6 @@ The output's rise_power and fall_power of each arc at the stated points, by the 
 | SLEEP->X | tt_085C_1v60 | 50 | 20 | 32.245 | -14.653 |
 | SLEEP->X | tt_085C_1v60 | 300 | 5 | 12.421 | 3.957 |
 | SLEEP->X | tt_085C_1v60 | 300 | 20 | 31.897 | -14.926 |
-| A when SLEEP | tt_025C_1v80 | 50 | - | -0.702 | 0.702 |
-| A when SLEEP | tt_025C_1v80 | 300 | - | -0.702 | 0.702 |
-| A when SLEEP | tt_085C_1v60 | 50 | - | -0.552 | 0.552 |
-| A when SLEEP | tt_085C_1v60 | 300 | - | -0.552 | 0.552 |
 | SLEEP when A | tt_025C_1v80 | 50 | - | -1.509 | 1.512 |
 | SLEEP when A | tt_025C_1v80 | 300 | - | -1.536 | 1.536 |
 | SLEEP when A | tt_085C_1v60 | 50 | - | -1.179 | 1.188 |

@@ -76,7 +76,3 @@ The output's rise_power and fall_power of each arc at the stated points, by the 
 | A when SLEEP | tt_025C_1v80 | 300 | - | 1.844 | 7.990 |
 | A when SLEEP | tt_085C_1v60 | 50 | - | 1.644 | 6.433 |
 | A when SLEEP | tt_085C_1v60 | 300 | - | 1.473 | 6.321 |
-| SLEEP when !A | tt_025C_1v80 | 50 | - | -3.860 | 3.870 |
-| SLEEP when !A | tt_025C_1v80 | 300 | - | -3.889 | 3.890 |
-| SLEEP when !A | tt_085C_1v60 | 50 | - | -3.038 | 3.086 |
-| SLEEP when !A | tt_085C_1v60 | 300 | - | -3.097 | 3.102 |

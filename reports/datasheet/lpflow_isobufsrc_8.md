@@ -44,11 +44,11 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 
 | state | tt_025C_1v80 | tt_085C_1v60 |
 |---|---|---|
-| !A&!SLEEP | 0.0013 | 0.0263 |
-| !A&SLEEP | 0.0220 | 0.0194 |
-| A&!SLEEP | 0.0090 | 0.1151 |
+| !A&!SLEEP | 0.0013 | 0.0262 |
+| !A&SLEEP | 0.0219 | 0.0193 |
+| A&!SLEEP | 0.0089 | 0.1150 |
 | A&SLEEP | 0.0271 | 0.0386 |
-| cell_leakage_power | 0.0149 | 0.0498 |
+| cell_leakage_power | 0.0148 | 0.0498 |
 
 ## Internal energy (fJ per edge)
 
@@ -72,11 +72,3 @@ The output's rise_power and fall_power of each arc at the stated points, by the 
 | SLEEP->X | tt_085C_1v60 | 50 | 20 | 73.698 | -32.050 |
 | SLEEP->X | tt_085C_1v60 | 300 | 5 | 53.009 | -16.864 |
 | SLEEP->X | tt_085C_1v60 | 300 | 20 | 72.304 | -35.213 |
-| A when SLEEP | tt_025C_1v80 | 50 | - | 23.239 | 41.533 |
-| A when SLEEP | tt_025C_1v80 | 300 | - | 22.548 | 41.019 |
-| A when SLEEP | tt_085C_1v60 | 50 | - | 18.854 | 32.821 |
-| A when SLEEP | tt_085C_1v60 | 300 | - | 18.247 | 32.329 |
-| SLEEP when !A | tt_025C_1v80 | 50 | - | -9.880 | 9.880 |
-| SLEEP when !A | tt_025C_1v80 | 300 | - | -9.880 | 9.880 |
-| SLEEP when !A | tt_085C_1v60 | 50 | - | -7.715 | 7.715 |
-| SLEEP when !A | tt_085C_1v60 | 300 | - | -7.715 | 7.715 |
