@@ -20,14 +20,16 @@ def _kit_rows(fig: dict) -> list[str]:
     if not kit:
         return []
     out = ["## Against the kit (tt_025C_1v80, ramp edges)", "",
-           "Median error of each table at our grid points inside the kit's grid.  Output "
+           "Median error of each table at the kit's own index points inside our range, our "
+           "table read there by the tool's lookup (checks.against_kit's method).  Output "
            "tables: |ours - kit| / max(|kit|, 1/2 C V^2), with the kit's input-pin energy of "
            "the related pin added to its output table (the kit's input-pin groups carry no "
            "`when`, so a tool adds them on every edge of the pin and its output tables leave "
            "that energy out; ours hold it, and our input-pin groups count only in the state "
            "that holds the output).  Input-pin tables: |ours / kit - 1|.  Gates: "
-           f"{gates.POWER_KIT_MEDIAN.hi:.0%} per table, output and input pins alike; the "
-           "input-pin tables past it are UNMET.md's.", "",
+           f"{gates.POWER_KIT_MEDIAN.hi:.0%} per table, output and input pins alike; a "
+           "group past it is left out of the libraries and stands on UNMET.md (not listed "
+           "here: lib/left_out.json).", "",
            "| cell | arc or pin | rise_power median | fall_power median |", "|---|---|---|---|"]
     for (c, r), e in sorted(kit.items()):
         out.append(f"| {_short(c)} | {r}->{arcs.cell(c).output} | "

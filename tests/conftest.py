@@ -89,26 +89,39 @@ def left_out_record(root: Path = LIB) -> dict:
 
 
 @pytest.fixture(scope="session")
-def fresh_sample(kit, tmp_path_factory) -> Path:
+def _fresh_runs(kit) -> list:
+    """SAMPLE characterised now at TARGET with the driver waveform and at
+    VALIDATION with the kit's declared ramp, in one worker pool (the two
+    sets' points share the cores to the end)."""
+    drive = {**tables.drives(kit, [TARGET], "driver"), **tables.drives(kit, [VALIDATION], "ramp")}
+    return tables.characterise_many(kit, [(c, TARGET) for c in SAMPLE]
+                                    + [(c, VALIDATION) for c in SAMPLE], drive=drive)
+
+
+@pytest.fixture(scope="session")
+def fresh_sample(kit, _fresh_runs, tmp_path_factory) -> Path:
     """SAMPLE characterised now at TARGET, written as `make lib` writes it
     (without the groups the committed record leaves out)."""
     out = tmp_path_factory.mktemp("fresh")
     rec = left_out_record()
-    for ch in tables.characterise_many(kit, [(c, TARGET) for c in SAMPLE]):
-        liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit, rec[ch.cell.name])
+    for ch in _fresh_runs:
+        if ch.corner == TARGET:
+            liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit, rec[ch.cell.name])
     return out
 
 
 @pytest.fixture(scope="session")
-def fresh_validation(kit, tmp_path_factory, short_strip):
+def fresh_validation(kit, _fresh_runs, tmp_path_factory, short_strip):
     """SAMPLE characterised now at VALIDATION with the kit's declared ramp,
     judged against the kit as `make lib` judges it: (folder of the files
     written as `make lib INPUT=ramp` writes them, {cell: [left_out.Miss]})."""
     out = tmp_path_factory.mktemp("fresh_validation")
     judged = {}
-    for ch in tables.characterise_many(kit, [(c, VALIDATION) for c in SAMPLE], input="ramp"):
-        judged[ch.cell.name] = left_out.judge_char(kit, ch, "extracted", short_strip[ch.cell.name])
-        liberty.write(lib_file(VALIDATION, ch.cell.name, out), ch, kit, judged[ch.cell.name])
+    for ch in _fresh_runs:
+        if ch.corner == VALIDATION:
+            judged[ch.cell.name] = left_out.judge_char(kit, ch, "extracted",
+                                                       short_strip[ch.cell.name])
+            liberty.write(lib_file(VALIDATION, ch.cell.name, out), ch, kit, judged[ch.cell.name])
     return out, judged
 
 

@@ -161,7 +161,8 @@ def test_kit_method_is_the_nearer_to_direct_simulation(kit, direct_at_kit_points
 
 # -- the plain netlist: information, not a gate -----------------------------------
 
-PLAIN_CELLS = CELLS if FULL else SAMPLE
+# information, not a check: one cell in `make test` shows the path runs
+PLAIN_CELLS = CELLS if FULL else ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2",)
 
 
 @pytest.fixture(scope="module")

@@ -85,7 +85,8 @@ def test_tool_missing_from_path(tmp_path, tool, env, what):
             w = shutil.which(t)
             if w:
                 (keep / t).symlink_to(w)
-        env = {"PATH": f"{keep}:/usr/bin:/bin"}
+        # and an empty extraction cache, so that the cell must be extracted
+        env = {"PATH": f"{keep}:/usr/bin:/bin", "AGWIRE_CACHE": str(tmp_path / "cache")}
     _, err = cli(["netlist", CELL] if tool == "magic" else
                  ["lib", "--cell", CELL, "--corner", TARGET, "--input", "ramp",
                   "--out", str(tmp_path / "out")], tmp_path, env=env)

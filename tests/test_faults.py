@@ -3,6 +3,7 @@ arc (or pin, or state), by the same check that passes the good model, never
 by a crash."""
 import dataclasses
 import json
+import os
 import re
 
 import numpy as np
@@ -13,7 +14,7 @@ from agwire import arcs, checks, gates, liberty
 from agwire.char import reference, tables
 from agwire.char import lod, lod_effect
 from agwire.char.kit import kit_tables
-from conftest import (CELL, LIB, RAMP_LIB, REPO, TARGET, VALIDATION, double_nfet_length,
+from conftest import (CELL, HELD_OUT_N, LIB, RAMP_LIB, REPO, TARGET, VALIDATION, double_nfet_length,
                       held_out_points, lib_drive, lib_file, net_of)
 
 LOD_EFFECT = REPO / lod_effect.OUT
@@ -205,6 +206,10 @@ def _corners_read(arc, points):
                    for p in points for di in (0, 1) for dj in (0, 1)})
 
 
+# every held-out point in `make report`, the first two in `make test`
+ISO8_POINTS = HELD_OUT_N if os.environ.get("AGWIRE_REPORT") else 2
+
+
 def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, figures):
     """The output pull-down of isobufsrc_8 (the nfets that the inverted A
     drives, drain on X) at twice its length: the A->X tables of that netlist
@@ -220,7 +225,11 @@ def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, fig
     assert len(inner) == 1, inner          # one internal net drives the pull-down
     sub = double_nfet_length(subckts[ISO8], gate_net=inner.pop(), drain_net="X")
     good = liberty.read_arc(lib_file(TARGET, ISO8), ISO8, "A", "X")
-    ref = held_out[(ISO8, "A", TARGET)]
+    # the first ISO8_POINTS held-out points (seeded): the fault must be caught
+    # there, and each point costs this cell's slowest simulations
+    full = held_out[(ISO8, "A", TARGET)]
+    ref = dataclasses.replace(full, points=full.points[:ISO8_POINTS],
+                              **{n: getattr(full, n)[:ISO8_POINTS] for n in liberty.TABLES})
     need = _corners_read(good, ref.points)
     x, y, _ = good.tables["cell_rise"]
     got = tables.simulate(kit, ISO8, TARGET, "extracted",

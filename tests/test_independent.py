@@ -19,10 +19,11 @@ from conftest import ARCS, CELLS, CORNERS, SAMPLE, TARGET, lib_drive, lib_file, 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]
 IDS = [f"{short(c)}-{r}-{k}" for c, r, k in ARC_CORNERS]
 # The dense sweep is the suite's costliest reference (84 points per arc and
-# corner, isobufsrc_8's RC netlist the most): CI runs it on the fixed sample,
-# `make report` (AGWIRE_REPORT) on every arc, and reports/cells.md keeps that.
+# corner, isobufsrc_8's RC netlist the most): CI runs it on the fixed sample
+# at the target corner, `make report` (AGWIRE_REPORT) on every arc and corner,
+# and reports/cells.md keeps that.
 DENSE = ARC_CORNERS if os.environ.get("AGWIRE_REPORT") else \
-    [(c, r, k) for c, r, k in ARC_CORNERS if c in SAMPLE]
+    [(c, r, k) for c, r, k in ARC_CORNERS if c in SAMPLE and k == TARGET]
 
 
 def _ours(cell, related, corner):

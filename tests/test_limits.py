@@ -43,15 +43,25 @@ def test_tables_at_max_capacitance_meet_max_transition(kit, cell, corner):
     assert worst <= mt, (cell, corner, worst)
 
 
+@pytest.fixture(scope="module")
+def limit_refs(kit, subckts):
+    """{(cell, related, corner): the reference deck at (largest slew,
+    max_capacitance)}, every arc of every cell at both corners, in one pool."""
+    keys = [(c, a.related, cor) for c, cor in PAIRS for a in arcs.cell(c).arcs]
+    got = tables.pool([(lambda c=c, r=r, cor=cor: reference.transient(
+        kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c],
+        [tables.Point(tables.SLEWS[-1], arcs.cell(c).max_capacitance[cor])], lib_drive(cor, c)))
+        for c, r, cor in keys])
+    return dict(zip(keys, got))
+
+
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=lambda x: short(x) if "__" in x else x)
-def test_reference_deck_agrees_at_the_limit(kit, subckts, cell, corner, figures):
+def test_reference_deck_agrees_at_the_limit(limit_refs, cell, corner, figures):
     """The independent deck at (largest slew, max_capacitance), every arc:
     within the held-out bound of the tables."""
     c = arcs.cell(cell)
-    cap = c.max_capacitance[corner]
     for a in c.arcs:
-        ref = reference.transient(kit, c, a, corner, subckts[cell],
-                                  [tables.Point(tables.SLEWS[-1], cap)], lib_drive(corner, cell))
+        ref = limit_refs[(cell, a.related, corner)]
         h = checks.held_out(liberty.read_arc(lib_file(corner, cell), cell, a.related, c.output), ref)
         figures.setdefault("limit_ref", {})[(cell, a.related, corner)] = h.worst_ratio
         gates.HELD_OUT.check(h.worst_ratio, f"{short(cell)} {a.name} {corner} at max_capacitance")

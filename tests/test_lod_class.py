@@ -11,6 +11,8 @@ controls' medians are the direct measurement that the product cells' kit
 comparison (our table read at the kit's points, checks.against_kit)
 estimates: tests/test_against_kit.py measures how near that estimate is.
 """
+import os
+
 import numpy as np
 import pytest
 
@@ -20,6 +22,10 @@ from agwire.char import kit_grid, lod, tables
 from conftest import CONTROLS, VALIDATION, short
 
 CONTROL_ARCS = tuple((c, a.related) for c in CONTROLS for a in arcs.cell(c).arcs)
+# Without sa/sb (what length of diffusion moves): every control in `make
+# report`, the class's worst control (nor2_1) on its own in `make test`.
+NOLOD_ARCS = (CONTROL_ARCS if os.environ.get("AGWIRE_REPORT")
+              else tuple((c, r) for c, r in CONTROL_ARCS if c.endswith("__nor2_1")))
 
 
 @pytest.fixture(scope="module")
@@ -28,7 +34,7 @@ def control_medians(kit):
     from agwire.char import netlist
     subs = dict(zip(CONTROLS, tables.pool([(lambda c=c: netlist.get(kit, c, "extracted"))
                                            for c in CONTROLS])))
-    keys = [(c, r, w) for c, r in CONTROL_ARCS for w in ("lod", "nolod")]
+    keys = [(c, r, "lod") for c, r in CONTROL_ARCS] + [(c, r, "nolod") for c, r in NOLOD_ARCS]
     got = tables.pool([
         (lambda c=c, r=r, w=w: kit_grid.medians(kit_grid.errors(
             kit, c, r, VALIDATION, subs[c] if w == "lod" else lod.drop(subs[c]))))
@@ -67,7 +73,8 @@ def test_sa_sb_moves_the_class_rise_tables_toward_the_kit(control_medians, short
     """Length of diffusion is what the rise tables of the class lacked:
     every control of the class comes closer to the kit with it, by at least
     5 points on rise_transition (measured 9.7-16.7 points)."""
+    assert any(short_strip[c] for c, _ in NOLOD_ARCS), NOLOD_ARCS     # a class control runs
     for (c, r, w), m in control_medians.items():
-        if w == "lod" and short_strip[c]:
+        if w == "lod" and short_strip[c] and (c, r) in NOLOD_ARCS:
             before = control_medians[(c, r, "nolod")]["rise_transition"]
             assert before - m["rise_transition"] > 0.05, (short(c), r, before, m)

@@ -19,11 +19,13 @@ from conftest import CASES, RAMP_LIB, REPO, TARGET, VALIDATION, left_out_record,
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 
 
-@pytest.mark.parametrize("workers", [1, 2])
+@pytest.mark.parametrize("workers", [1])
 def test_same_command_same_bytes(tmp_path, workers):
     """`agwire lib` on one cell at the validation corner (ramp edges: the run
-    that also judges the cell against the kit, so nothing runs twice) on 1
-    and on 2 workers writes the committed file and record, byte for byte."""
+    that also judges the cell against the kit, so nothing runs twice) on one
+    worker writes the committed file and record, byte for byte.  The
+    committed files were made on 4 workers; the fresh sample
+    (tests/test_against_kit.py, test_liberty.py) runs on the machine's cores."""
     out = tmp_path / "lib"
     p = subprocess.run([sys.executable, "-m", "agwire", "lib", "--cell", CELL, "--corner",
                         VALIDATION, "--input", "ramp", "--out", str(out)], cwd=REPO,

@@ -131,7 +131,8 @@ the dense sweep (the reference deck at the centre of every grid cell, less the
 16 that lie on the 17 x 17 sweep that chose the breakpoints: 84 points per arc
 and corner, tests/test_independent.py), the plain netlists' kit medians and the
 kit comparison's method on every arc, where `make test` runs them on the fixed
-sample (`tests/conftest.py` SAMPLE: isobufsrc_1 and clkinvkapwr_2) to keep CI
+sample (`tests/conftest.py` SAMPLE: isobufsrc_1 and clkinvkapwr_2; the dense
+sweep at the target corner, the plain netlist on clkinvkapwr_2) to keep CI
 within 40 minutes on 2 cores.
 
 ## Commands

@@ -6,22 +6,83 @@ Figures not yet met are listed in [UNMET.md](../UNMET.md).
 
 ## Timing arcs
 
-Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %).  Gated, like for like: the tables made with the linear ramp the kit's header declares (lib/ramp), extracted netlist with sa/sb from the layout; gate 10.0 % per table, 14.0 % for the rise tables of cells whose output pull-up sits on a diffusion strip of one or two gates (marked *; the control cells below give the reason).  Beside it: the same without sa/sb (`python -m agwire.char.lod_effect`), the library the project ships (driver-waveform edges) and its difference from the ramp's (points), and the plain netlist (driver edges; gate 25.0 %).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80), the reference driven by the waveform read from the file under test; at most 1 passes.
+Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %), at the kit's own index points inside our grid's range, our table read there by the tool's bilinear lookup (the method's measured reason: the section below).  Gated, like for like: the tables made with the linear ramp the kit's header declares (lib/ramp), extracted netlist with sa/sb from the layout; gate 10.0 % per table, 14.0 % for the rise tables of cells whose output pull-up sits on a diffusion strip of one or two gates (marked *; the control cells below give the reason).  Beside it: the same without sa/sb (`python -m agwire.char.lod_effect`), the library the project ships (driver-waveform edges) and its difference from the ramp's (points), and the plain netlist (ramp edges; information, not a gate: no library is written from it by default; the fixed sample in `make test`, every cell in `make report`).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80), the reference driven by the waveform read from the file under test; at most 1 passes.
 
 | cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) | driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound |
 |---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso0p_1 * | A->X | 4.0 / 3.4 / 7.3 / 1.1 | 9.6 / 1.6 / 19.1 / 3.8 | 4.2 / 4.8 / 7.4 / 1.2 | +0.2 / +1.4 / +0.0 / +0.1 | 11.2 / 11.9 / 16.1 / 12.3 | 0.10 / 0.11 | 0.18 / 0.21 |
-| lpflow_inputiso0p_1 * | SLEEP->X | 6.7 / 1.0 / 7.6 / 1.0 | 13.4 / 4.3 / 19.3 / 3.7 | 6.7 / 1.1 / 7.6 / 1.0 | -0.0 / +0.1 / +0.0 / +0.0 | 11.5 / 30.0 / 16.2 / 12.8 | 0.10 / 0.11 | 0.13 / 0.14 |
-| lpflow_inputiso1p_1 * | A->X | 2.4 / 7.7 / 6.0 / 2.4 | 7.7 / 9.4 / 16.2 / 3.3 | 3.2 / 8.8 / 6.0 / 3.6 | +0.8 / +1.1 / -0.0 / +1.1 | 10.9 / 7.3 / 13.3 / 12.5 | 0.13 / 0.14 | 0.21 / 0.24 |
-| lpflow_inputiso1p_1 * | SLEEP->X | 3.6 / 5.1 / 6.2 / 2.8 | 9.1 / 5.6 / 16.5 / 3.2 | 4.2 / 6.0 / 6.3 / 3.6 | +0.6 / +0.9 / +0.0 / +0.8 | 10.3 / 11.5 / 13.5 / 12.3 | 0.12 / 0.14 | 0.21 / 0.24 |
-| lpflow_isobufsrc_1 * | A->X | 5.8 / 5.1 / 10.3 / 1.4 | 10.8 / 7.6 / 18.8 / 2.1 | 6.3 / 5.8 / 10.2 / 2.4 | +0.4 / +0.6 / -0.0 / +1.0 | 10.4 / 8.1 / 12.3 / 13.5 | 0.09 / 0.11 | 0.15 / 0.17 |
-| lpflow_isobufsrc_1 * | SLEEP->X | 4.9 / 8.1 / 9.4 / 3.4 | 13.3 / 3.6 / 17.5 / 2.0 | 6.7 / 10.7 / 10.6 / 5.3 | +1.7 / +2.6 / +1.2 / +1.9 | 8.9 / 4.0 / 12.0 / 4.5 | 0.22 / 0.29 | 0.31 / 0.38 |
-| lpflow_isobufsrc_8 | A->X | 3.2 / 5.3 / 1.3 / 2.6 | 2.2 / 12.5 / 2.3 / 3.1 | 4.5 / 6.3 / 1.2 / 3.3 | +1.2 / +0.9 / -0.1 / +0.7 | 21.4 / 2.4 / 29.7 / 29.5 | 0.07 / 0.09 | 0.12 / 0.14 |
-| lpflow_isobufsrc_8 | SLEEP->X | 1.5 / 10.0 / 1.9 / 4.2 | 2.3 / 10.2 / 2.6 / 4.1 | 2.3 / 10.3 / 3.8 / 4.3 | +0.8 / +0.3 / +1.9 / +0.2 | 21.2 / 10.4 / 24.5 / 13.6 | 0.31 / 0.37 | 0.47 / 0.68 |
-| lpflow_clkbufkapwr_4 | A->X | 4.0 / 1.6 / 8.8 / 5.0 | 5.2 / 5.2 / 7.7 / 5.5 | 3.2 / 1.8 / 8.5 / 5.5 | -0.7 / +0.2 / -0.3 / +0.5 | 16.8 / 5.2 / 14.1 / 11.8 | 0.11 / 0.14 | 0.18 / 0.21 |
-| lpflow_clkinvkapwr_2 | A->Y | 2.3 / 2.5 / 2.0 / 4.5 | 4.7 / 5.7 / 2.3 / 6.6 | 3.9 / 2.3 / 2.1 / 3.8 | +1.7 / -0.2 / +0.0 / -0.7 | 6.8 / 6.2 / 4.7 / 8.1 | 0.32 / 0.36 | 0.44 / 0.48 |
+| lpflow_inputiso0p_1 * | A->X | 1.9 / 3.0 / 7.5 / 1.2 | 5.5 / 0.9 / 17.2 / 3.1 | 3.3 / 5.6 / 7.5 / 1.9 | +1.4 / +2.7 / +0.0 / +0.6 | 17.8 / 14.7 / 16.0 / 17.6 | 0.10 / 0.11 | 0.18 / 0.21 |
+| lpflow_inputiso0p_1 * | SLEEP->X | 6.2 / 1.0 / 7.7 / 0.8 | 11.7 / 3.2 / 18.1 / 2.7 | 8.3 / 2.0 / 7.7 / 0.9 | +2.1 / +1.0 / +0.1 / +0.0 | 16.6 / 33.6 / 17.0 / 22.0 | 0.10 / 0.11 | 0.10 / 0.10 |
+| lpflow_inputiso1p_1 * | A->X | 1.6 / 7.2 / 6.3 / 4.2 | 4.8 / 9.6 / 16.2 / 4.0 | 2.9 / 10.8 / 6.3 / 5.8 | +1.2 / +3.6 / +0.0 / +1.7 | 18.6 / 11.8 / 13.0 / 17.3 | 0.13 / 0.14 | 0.14 / 0.18 |
+| lpflow_inputiso1p_1 * | SLEEP->X | 1.3 / 6.4 / 6.4 / 4.6 | 4.9 / 5.8 / 16.5 / 3.8 | 3.5 / 7.1 / 6.4 / 5.6 | +2.3 / +0.7 / +0.0 / +1.0 | 16.3 / 14.5 / 14.0 / 17.2 | 0.12 / 0.14 | 0.14 / 0.18 |
+| lpflow_isobufsrc_1 * | A->X | 4.4 / 4.8 / 11.0 / 2.6 | 9.2 / 7.3 / 19.3 / 2.2 | 5.9 / 7.6 / 10.9 / 3.5 | +1.5 / +2.8 / -0.1 / +0.9 | 14.7 / 11.9 / 13.7 / 18.1 | 0.09 / 0.11 | 0.12 / 0.13 |
+| lpflow_isobufsrc_1 * | SLEEP->X | 3.0 / 4.3 / 10.4 / 3.0 | 11.8 / 1.0 / 18.8 / 1.8 | 5.9 / 9.3 / 11.6 / 5.0 | +2.8 / +5.0 / +1.2 / +2.0 | 8.0 / 10.5 / 11.3 / 8.6 | 0.22 / 0.29 | 0.24 / 0.30 |
+| lpflow_isobufsrc_8 | A->X | 3.2 / 4.4 / 3.2 / 3.4 | 1.6 / 12.5 / 3.1 / 3.5 | 4.7 / 7.5 / 2.8 / 3.7 | +1.4 / +3.1 / -0.4 / +0.3 | 24.4 / 7.9 / 35.8 / 31.3 | 0.07 / 0.09 | 0.10 / 0.12 |
+| lpflow_isobufsrc_8 | SLEEP->X | 1.0 / 3.2 / 2.7 / 4.5 | 3.1 / 3.3 / 2.6 / 4.3 | 2.7 / 8.6 / 3.7 / 4.8 | +1.7 / +5.4 / +1.0 / +0.3 | 26.0 / 23.0 / 29.1 / 18.7 | 0.31 / 0.37 | 0.47 / 0.68 |
+| lpflow_clkbufkapwr_4 | A->X | 4.6 / 1.5 / 7.1 / 4.6 | 6.1 / 4.4 / 6.3 / 5.8 | 4.2 / 2.5 / 7.0 / 5.3 | -0.3 / +1.0 / -0.1 / +0.8 | 20.2 / 8.5 / 15.9 / 14.6 | 0.11 / 0.14 | 0.18 / 0.21 |
+| lpflow_clkinvkapwr_2 | A->Y | 2.4 / 3.5 / 1.9 / 2.7 | 3.8 / 6.8 / 2.9 / 3.1 | 2.2 / 3.8 / 3.6 / 4.4 | -0.1 / +0.3 / +1.8 / +1.7 | 4.7 / 18.5 / 7.7 / 12.2 | 0.32 / 0.36 | 0.35 / 0.42 |
 
-Dense sweep: the reference deck at the centre of every grid cell (100 points per arc and corner).  Worst bilinear error over every arc: 0.68 of max(5 %, 2 ps), lpflow_isobufsrc_8 SLEEP->X at tt_025C_1v80.
+Each gated table compared at 42 to 49 of the kit's 49 index points (those inside our grid's range; at least 50 % or the comparison fails).
+
+Dense sweep: the reference deck at the centre of every grid cell but those on a point of the 17 x 17 sweep that chose the breakpoints (84 points per arc and corner; tests/test_independent.py).  Worst bilinear error over every arc: 0.68 of max(5 %, 2 ps), lpflow_isobufsrc_8 SLEEP->X at tt_025C_1v80.
+
+## The kit comparison's method, measured
+
+Each arc simulated directly at the kit's own index points inside our range with its declared ramp (tt_025C_1v80; no table of ours between), and its median |error| against the kit set beside the two ways to compare tables: ours read at the kit's points (kept) and the kit's read at our grid points (tests/test_against_kit.py::test_kit_method_is_the_nearer_to_direct_simulation; 40 tables).  |method - direct|, median / worst, points: kept 0.08 / 1.30, other 0.46 / 5.55.
+
+| cell | arc | table | direct | ours at the kit's points | kit's at our points |
+|---|---|---|---|---|---|
+| lpflow_inputiso0p_1 | A->X | cell_rise | 2.0 | 1.9 | 4.0 |
+| lpflow_inputiso0p_1 | A->X | cell_fall | 3.0 | 3.0 | 3.4 |
+| lpflow_inputiso0p_1 | A->X | rise_transition | 7.4 | 7.5 | 7.3 |
+| lpflow_inputiso0p_1 | A->X | fall_transition | 1.2 | 1.2 | 1.1 |
+| lpflow_inputiso0p_1 | SLEEP->X | cell_rise | 6.3 | 6.2 | 6.7 |
+| lpflow_inputiso0p_1 | SLEEP->X | cell_fall | 1.0 | 1.0 | 1.0 |
+| lpflow_inputiso0p_1 | SLEEP->X | rise_transition | 7.6 | 7.7 | 7.6 |
+| lpflow_inputiso0p_1 | SLEEP->X | fall_transition | 1.0 | 0.8 | 1.0 |
+| lpflow_inputiso1p_1 | A->X | cell_rise | 1.3 | 1.6 | 2.4 |
+| lpflow_inputiso1p_1 | A->X | cell_fall | 7.3 | 7.2 | 7.7 |
+| lpflow_inputiso1p_1 | A->X | rise_transition | 6.3 | 6.3 | 6.0 |
+| lpflow_inputiso1p_1 | A->X | fall_transition | 4.5 | 4.2 | 2.4 |
+| lpflow_inputiso1p_1 | SLEEP->X | cell_rise | 1.5 | 1.3 | 3.6 |
+| lpflow_inputiso1p_1 | SLEEP->X | cell_fall | 6.4 | 6.4 | 5.1 |
+| lpflow_inputiso1p_1 | SLEEP->X | rise_transition | 6.4 | 6.4 | 6.2 |
+| lpflow_inputiso1p_1 | SLEEP->X | fall_transition | 4.6 | 4.6 | 2.8 |
+| lpflow_isobufsrc_1 | A->X | cell_rise | 4.4 | 4.4 | 5.8 |
+| lpflow_isobufsrc_1 | A->X | cell_fall | 4.8 | 4.8 | 5.1 |
+| lpflow_isobufsrc_1 | A->X | rise_transition | 10.9 | 11.0 | 10.3 |
+| lpflow_isobufsrc_1 | A->X | fall_transition | 2.6 | 2.6 | 1.4 |
+| lpflow_isobufsrc_1 | SLEEP->X | cell_rise | 3.2 | 3.0 | 4.9 |
+| lpflow_isobufsrc_1 | SLEEP->X | cell_fall | 4.7 | 4.3 | 8.1 |
+| lpflow_isobufsrc_1 | SLEEP->X | rise_transition | 10.3 | 10.4 | 9.4 |
+| lpflow_isobufsrc_1 | SLEEP->X | fall_transition | 3.1 | 3.0 | 3.4 |
+| lpflow_isobufsrc_8 | A->X | cell_rise | 3.4 | 3.2 | 3.2 |
+| lpflow_isobufsrc_8 | A->X | cell_fall | 4.5 | 4.4 | 5.3 |
+| lpflow_isobufsrc_8 | A->X | rise_transition | 3.1 | 3.2 | 1.3 |
+| lpflow_isobufsrc_8 | A->X | fall_transition | 2.9 | 3.4 | 2.6 |
+| lpflow_isobufsrc_8 | SLEEP->X | cell_rise | 0.9 | 1.0 | 1.5 |
+| lpflow_isobufsrc_8 | SLEEP->X | cell_fall | 4.5 | 3.2 | 10.0 |
+| lpflow_isobufsrc_8 | SLEEP->X | rise_transition | 2.8 | 2.7 | 1.9 |
+| lpflow_isobufsrc_8 | SLEEP->X | fall_transition | 4.6 | 4.5 | 4.2 |
+| lpflow_clkbufkapwr_4 | A->X | cell_rise | 4.4 | 4.6 | 4.0 |
+| lpflow_clkbufkapwr_4 | A->X | cell_fall | 1.5 | 1.5 | 1.6 |
+| lpflow_clkbufkapwr_4 | A->X | rise_transition | 7.4 | 7.1 | 8.8 |
+| lpflow_clkbufkapwr_4 | A->X | fall_transition | 4.7 | 4.6 | 5.0 |
+| lpflow_clkinvkapwr_2 | A->Y | cell_rise | 1.9 | 2.4 | 2.3 |
+| lpflow_clkinvkapwr_2 | A->Y | cell_fall | 3.0 | 3.5 | 2.5 |
+| lpflow_clkinvkapwr_2 | A->Y | rise_transition | 1.9 | 1.9 | 2.0 |
+| lpflow_clkinvkapwr_2 | A->Y | fall_transition | 2.4 | 2.7 | 4.5 |
+
+## Left out of the libraries
+
+Groups whose model missed its gate against the kit at the validation corner, left out of every library made from the same netlist and method (`lib/left_out.json`, written by `make lib`; listed on UNMET.md).
+
+- lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %)
+- lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %)
+- lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %)
+- lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %)
+- lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %)
+- lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %)
+- lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %)
 
 ## Control cells: length of diffusion by structure
 
@@ -65,7 +126,7 @@ cell_leakage_power (mean over the input states) against the kit at tt_025C_1v80:
 | lpflow_inputiso0p_1 | 0.00619 / 0.00530 | 1.17 | !A&!SLEEP 0.44, !A&SLEEP 1.03, A&!SLEEP 7.03, A&SLEEP 0.99 | 2.2e-07 |
 | lpflow_inputiso1p_1 | 0.00287 / 0.00185 | 1.55 | !A&!SLEEP 0.54, !A&SLEEP 0.46, A&!SLEEP 3.64, A&SLEEP 11.98 | 3.1e-07 |
 | lpflow_isobufsrc_1 | 0.00353 / 0.00218 | 1.62 | !A&!SLEEP 0.70, !A&SLEEP 5.02, A&!SLEEP 2.81, A&SLEEP 1.61 | 3.8e-07 |
-| lpflow_isobufsrc_8 | 0.01485 / 0.00968 | 1.53 | !A&!SLEEP 0.32, !A&SLEEP 4.46, A&!SLEEP 0.53, A&SLEEP 2.14 | 3.6e-07 |
+| lpflow_isobufsrc_8 | 0.01481 / 0.00968 | 1.53 | !A&!SLEEP 0.31, !A&SLEEP 4.45, A&!SLEEP 0.53, A&SLEEP 2.13 | 3.1e-07 |
 | lpflow_clkbufkapwr_4 | 0.00692 / 0.00460 | 1.50 | !A 2.23, A 0.68 | 2.1e-07 |
 | lpflow_clkinvkapwr_2 | 0.00413 / 0.00391 | 1.06 | !A 0.12, A 1.14 | 6.2e-07 |
 
@@ -83,8 +144,8 @@ cell_leakage_power (mean over the input states) against the kit at tt_025C_1v80:
 | isobufsrc_1 max_capacitance / max_transition at the grid's first index: error vs the last | -0.992, -0.993 | 1e-06 |
 | clkinvkapwr_2 A->Y driver-waveform tables labelled with the ramp: held-out worst / bound | 2.96 | 1 |
 | clkinvkapwr_2 A->Y ramp tables labelled with the driver waveform: held-out worst / bound | 2.32 | 1 |
-| isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | 18.8 % / 17.5 % | 14.0 % |
-| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | 18.5 % / 17.3 % | 10.0 % |
+| isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | 19.3 % / 18.8 % | 14.0 % |
+| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | 15.8 % / 20.7 % | 10.0 % |
 
 ## Held-out errors, all arcs
 

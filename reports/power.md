@@ -4,28 +4,24 @@ Figures measured by `make report` (the test run, written with AGWIRE_REPORT=repo
 
 ## Against the kit (tt_025C_1v80, ramp edges)
 
-Median error of each table at our grid points inside the kit's grid.  Output tables: |ours - kit| / max(|kit|, 1/2 C V^2), with the kit's input-pin energy of the related pin added to its output table (the kit's input-pin groups carry no `when`, so a tool adds them on every edge of the pin and its output tables leave that energy out; ours hold it, and our input-pin groups count only in the state that holds the output).  Input-pin tables: |ours / kit - 1|.  Gates: 10% per table, output and input pins alike; the input-pin tables past it are UNMET.md's.
+Median error of each table at the kit's own index points inside our range, our table read there by the tool's lookup (checks.against_kit's method).  Output tables: |ours - kit| / max(|kit|, 1/2 C V^2), with the kit's input-pin energy of the related pin added to its output table (the kit's input-pin groups carry no `when`, so a tool adds them on every edge of the pin and its output tables leave that energy out; ours hold it, and our input-pin groups count only in the state that holds the output).  Input-pin tables: |ours / kit - 1|.  Gates: 10% per table, output and input pins alike; a group past it is left out of the libraries and stands on UNMET.md (not listed here: lib/left_out.json).
 
 | cell | arc or pin | rise_power median | fall_power median |
 |---|---|---|---|
-| lpflow_clkbufkapwr_4 | A->X | 1.3 % | 2.1 % |
-| lpflow_clkinvkapwr_2 | A->Y | 0.8 % | 1.3 % |
-| lpflow_inputiso0p_1 | A->X | 1.7 % | 1.1 % |
-| lpflow_inputiso0p_1 | SLEEP->X | 2.3 % | 0.3 % |
-| lpflow_inputiso1p_1 | A->X | 1.2 % | 1.2 % |
-| lpflow_inputiso1p_1 | SLEEP->X | 1.8 % | 2.1 % |
-| lpflow_isobufsrc_1 | A->X | 1.8 % | 0.8 % |
-| lpflow_isobufsrc_1 | SLEEP->X | 0.5 % | 1.0 % |
-| lpflow_isobufsrc_8 | A->X | 2.3 % | 1.1 % |
-| lpflow_isobufsrc_8 | SLEEP->X | 0.7 % | 2.0 % |
+| lpflow_clkbufkapwr_4 | A->X | 1.4 % | 3.1 % |
+| lpflow_clkinvkapwr_2 | A->Y | 1.3 % | 4.1 % |
+| lpflow_inputiso0p_1 | A->X | 2.7 % | 3.1 % |
+| lpflow_inputiso0p_1 | SLEEP->X | 2.8 % | 0.9 % |
+| lpflow_inputiso1p_1 | A->X | 1.3 % | 5.9 % |
+| lpflow_inputiso1p_1 | SLEEP->X | 2.3 % | 5.4 % |
+| lpflow_isobufsrc_1 | A->X | 2.4 % | 1.7 % |
+| lpflow_isobufsrc_1 | SLEEP->X | 0.6 % | 2.5 % |
+| lpflow_isobufsrc_8 | A->X | 3.0 % | 1.0 % |
+| lpflow_isobufsrc_8 | SLEEP->X | 0.6 % | 7.8 % |
 | lpflow_inputiso0p_1 | pin A | 3.4 % | 3.7 % |
-| lpflow_inputiso0p_1 | pin SLEEP | 5.7 % | 6.5 % |
-| lpflow_inputiso1p_1 | pin A | 10.9 % | 39.9 % |
-| lpflow_inputiso1p_1 | pin SLEEP | 6.6 % | 8.9 % |
-| lpflow_isobufsrc_1 | pin A | 10.9 % | 2.6 % |
-| lpflow_isobufsrc_1 | pin SLEEP | 12.0 % | 12.7 % |
-| lpflow_isobufsrc_8 | pin A | 25.5 % | 6.7 % |
-| lpflow_isobufsrc_8 | pin SLEEP | 29.8 % | 39.0 % |
+| lpflow_inputiso0p_1 | pin SLEEP | 5.7 % | 5.7 % |
+| lpflow_inputiso1p_1 | pin SLEEP | 6.5 % | 9.5 % |
+| lpflow_isobufsrc_1 | pin A | 6.7 % | 2.0 % |
 
 ## Against the reference deck, held-out points
 
@@ -45,12 +41,8 @@ Worst |table lookup - reference| over the bound max(5%, 0.05 fJ) at 8 seeded off
 | lpflow_isobufsrc_8 | SLEEP->X | 0.16 | 0.15 |
 | lpflow_inputiso0p_1 | pin A | 0.05 | 0.01 |
 | lpflow_inputiso0p_1 | pin SLEEP | 0.11 | 0.11 |
-| lpflow_inputiso1p_1 | pin A | 0.01 | 0.02 |
 | lpflow_inputiso1p_1 | pin SLEEP | 0.16 | 0.16 |
 | lpflow_isobufsrc_1 | pin A | 0.27 | 0.25 |
-| lpflow_isobufsrc_1 | pin SLEEP | 0.25 | 0.21 |
-| lpflow_isobufsrc_8 | pin A | 0.02 | 0.03 |
-| lpflow_isobufsrc_8 | pin SLEEP | 0.01 | 0.01 |
 
 ![held-out power errors](power_heldout.png)
 
@@ -72,8 +64,8 @@ OpenSTA `report_power` on the laid-out ring with our Liberty and the corner's st
 
 | corner | period (ns) | OpenSTA total (uW) | internal | switching (wire share) | leakage (nW) | ngspice (uW) | error | energy per period: OpenSTA / ngspice (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.3520 | 271.94 | 95.67 (35%) | 176.28 (65%; wire 80%) | 0.050 | 269.63 | +0.9% | 911.6 / 934.1 (-2.4%) |
-| tt_085C_1v60 | 4.1329 | 174.70 | 61.91 (35%) | 112.79 (65%; wire 80%) | 0.134 | 174.21 | +0.3% | 722.0 / 742.6 (-2.8%) |
+| tt_025C_1v80 | 3.3520 | 262.33 | 86.05 (33%) | 176.28 (67%; wire 80%) | 0.050 | 269.63 | -2.7% | 879.3 / 934.1 (-5.9%) |
+| tt_085C_1v60 | 4.1329 | 168.49 | 55.70 (33%) | 112.79 (67%; wire 80%) | 0.134 | 174.21 | -3.3% | 696.4 / 742.6 (-6.2%) |
 
 The gate is on power at OpenSTA's predicted period, as the shuttle team will use it.  Per period the two differ by the closed ring's own period being longer (UNMET.md: the ring runs 3 % slower than predicted, mostly Magic's larger wire capacitance, which also draws more energy per period).
 
