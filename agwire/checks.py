@@ -103,13 +103,10 @@ def pin_cap_misses(ours: dict[tuple, float], kit: dict[tuple, float]) -> list[st
     netlist's whole-edge charge over VDD [F]}) whose ratio to the kit's pin
     capacitance (same keys) is past gates.PIN_CAP_KIT, on either side, one
     line each naming it.  A key the kit lacks is an error."""
-    try:
-        return gates.PIN_CAP_KIT.ratio_misses(
-            ours, kit, lambda k, c, r, e: f"{' '.join(k)}: whole-edge charge {c * 1e15:.4g} fF "
-                                          f"against the kit's {r * 1e15:.4g} fF, {e:+.2%}")
-    except KeyError as e:
-        raise KeyError(f"{' '.join(e.args[0])}: no pin capacitance of the kit's to hold ours "
-                       f"against") from None
+    return gates.PIN_CAP_KIT.ratio_misses(
+        ours, kit, lambda k, c, r, e: f"{' '.join(k)}: whole-edge charge {c * 1e15:.4g} fF "
+                                      f"against the kit's {r * 1e15:.4g} fF, {e:+.2%}",
+        lambda k: KeyError(f"{' '.join(k)}: no pin capacitance of the kit's to hold ours against"))
 
 
 RISE = ("cell_rise", "rise_transition")

@@ -43,14 +43,16 @@ class Gate:
                               f"{value:.6g}, {where} ({self.why})")
         return value
 
-    def ratio_misses(self, ours: dict, ref: dict, line, offset: float = 1.0) -> list[str]:
+    def ratio_misses(self, ours: dict, ref: dict, line, missing, offset: float = 1.0
+                     ) -> list[str]:
         """Every key of `ours` whose ours / ref - offset this gate fails, one
         line each, line(key, ours, ref, value); each key is judged on its own
-        (a NaN passes no gate).  A key `ref` lacks is a KeyError naming it."""
+        (a NaN passes no gate).  A key `ref` lacks raises missing(key), the
+        caller's error naming it."""
         out = []
         for key, x in ours.items():
             if key not in ref:
-                raise KeyError(key)
+                raise missing(key)
             v = x / ref[key] - offset
             if not self.passes(v):
                 out.append(f"{line(key, x, ref[key], v)}, past {self.name}")

@@ -126,13 +126,11 @@ def leakage_misses(ours: dict[str, float], kit: dict[str, float]) -> list[str]:
     """Every cell of `ours` ({cell: cell_leakage_power [W]}) whose ratio to
     the kit's ({cell: W}) is past gates.LEAK_KIT, on either side, one line
     each naming the cell.  A cell the kit lacks is an error."""
-    try:
-        return gates.LEAK_KIT.ratio_misses(
-            ours, kit, lambda c, w, k, r: f"{c}: cell_leakage_power {w:.4g} W against the "
-                                          f"kit's {k:.4g} W, ratio {r:.3f}", offset=0.0)
-    except KeyError as e:
-        raise KeyError(f"{e.args[0]}: no cell_leakage_power of the kit's to hold ours "
-                       f"against") from None
+    return gates.LEAK_KIT.ratio_misses(
+        ours, kit, lambda c, w, k, r: f"{c}: cell_leakage_power {w:.4g} W against the "
+                                      f"kit's {k:.4g} W, ratio {r:.3f}",
+        lambda c: KeyError(f"{c}: no cell_leakage_power of the kit's to hold ours against"),
+        offset=0.0)
 
 
 def check_function(cell: arcs.Cell, st: States) -> None:

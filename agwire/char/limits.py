@@ -85,13 +85,10 @@ def misses(written: dict[str, float], measured: dict[str, float]) -> list[str]:
     ratio to the limit measured again ({cell: F}, measure()) is past
     gates.MAX_CAP_MEASURED, on either side, one line each naming the cell.
     A cell not measured is an error."""
-    try:
-        return gates.MAX_CAP_MEASURED.ratio_misses(
-            written, measured, lambda c, w, m, e: f"{c}: max_capacitance {w * 1e15:.4g} fF "
-                                                  f"written, {m * 1e15:.4g} fF measured, {e:+.3%}")
-    except KeyError as e:
-        raise LimitError(f"{e.args[0]}: no measured max_capacitance to hold the written "
-                         f"one against") from None
+    return gates.MAX_CAP_MEASURED.ratio_misses(
+        written, measured, lambda c, w, m, e: f"{c}: max_capacitance {w * 1e15:.4g} fF "
+                                              f"written, {m * 1e15:.4g} fF measured, {e:+.3%}",
+        lambda c: LimitError(f"{c}: no measured max_capacitance to hold the written one against"))
 
 
 def main(argv: list[str] | None = None) -> int:
