@@ -17,6 +17,11 @@ from .liberty import TABLES, ArcTables, lookup
 # hold on the fastest edges).
 HELD_REL = 0.05
 HELD_ABS = 2e-12
+# On-grid bound: a table's own entry against the reference deck at that very
+# (slew, load), where no interpolation stands between them, so only the two
+# simulations' numerics remain; gates.ON_GRID gives the measured reason.
+GRID_REL = 0.01
+GRID_ABS = 0.1e-12
 
 
 # -- against the kit's own tables ----------------------------------------------
@@ -142,16 +147,40 @@ class HeldOut:
 def held_out(ours: ArcTables, direct) -> HeldOut:
     """`direct` holds the same netlist's values at points no grid holds: a
     reference.RefPoints (or anything with .points and the four tables)."""
+    return _against(ours, direct, lambda t, p: lookup(t, p.slew, p.load), HELD_REL, HELD_ABS)
+
+
+def on_grid(ours: ArcTables, direct) -> HeldOut:
+    """`direct` holds the same netlist's values at some of the table's own
+    index points: each table's entry there against the reference, bound
+    max(GRID_REL, GRID_ABS).  A point that is not an index point of the
+    table is an error naming it."""
+    return _against(ours, direct, _entry, GRID_REL, GRID_ABS)
+
+
+def _index(ax, q: float, what: str) -> int:
+    i = int(np.argmin(np.abs(np.asarray(ax) / q - 1)))
+    if not abs(ax[i] / q - 1) <= RANGE_SLACK:
+        raise ValueError(f"on-grid point: {what} {q:.6g} is no index point of the table")
+    return i
+
+
+def _entry(table, p) -> float:
+    x, y, v = table
+    return float(v[_index(x, p.slew, "slew"), _index(y, p.load, "load")])
+
+
+def _against(ours: ArcTables, direct, read, rel: float, floor: float) -> HeldOut:
     a, r, b = {}, {}, {}
     for name in TABLES:
         ref = np.asarray(getattr(direct, name), dtype=float)
         if ref.shape != (len(direct.points),):
             raise ValueError(f"held-out {name}: {ref.size} reference values for "
                              f"{len(direct.points)} points")
-        got = np.array([lookup(ours.tables[name], p.slew, p.load) for p in direct.points])
+        got = np.array([read(ours.tables[name], p) for p in direct.points])
         a[name] = got - ref
         r[name] = got / ref - 1
-        b[name] = np.maximum(HELD_REL * np.abs(ref), HELD_ABS)
+        b[name] = np.maximum(rel * np.abs(ref), floor)
     return HeldOut(a, r, b)
 
 

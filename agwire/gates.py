@@ -128,6 +128,17 @@ HELD_OUT = gate(
     why="worst |table lookup - reference| / max(5 %, 2 ps) over the held-out points: "
         "the accuracy required of every table lookup; 2 ps is below what a bilinear "
         "table can hold on the fastest edges")
+ON_GRID = gate(
+    "on_grid", hi=1.0,
+    why="worst |table entry - reference| / max(1 %, 0.1 ps) at the table's own index "
+        "points (its four corners and its centre): no interpolation between them, so "
+        "what remains is the two simulations' numerics, each within 2e-3 of a run at "
+        "10x the steps and reltol 1e-5 (agwire.char.reference); measured worst 0.32 % "
+        "over every arc, table and corner at seven index points "
+        "(tests/test_independent.py::test_on_grid_points, reports/cells.md).  A netlist "
+        "or measurement fault that moves an entry 1 % fails where the 5 % of a lookup "
+        "cannot see it: one of isobufsrc_8's eight pull-down fingers at twice its length "
+        "(tests/test_faults.py)")
 DENSE_SWEEP = gate(
     "dense_sweep", hi=1.0,
     why="the same bound as the held-out points, at every point of a dense sweep "

@@ -46,7 +46,7 @@ def _pct(x) -> str:
 def _arc_rows(fig: dict, without: dict) -> list[str]:
     kx, kp = fig.get("kit_extracted", {}), fig.get("kit_plain", {})
     kr, short = fig.get("kit_ramp", {}), fig.get("short_strip", {})
-    held, dense = fig.get("held", {}), fig.get("dense", {})
+    held, dense, grid = fig.get("held", {}), fig.get("dense", {}), fig.get("on_grid", {})
     out = ["## Timing arcs", "",
            "Kit medians: median |error| per table against the kit's tt_025C_1v80 tables "
            "(cell_rise / cell_fall / rise_transition / fall_transition, %), at the kit's own "
@@ -64,10 +64,13 @@ def _arc_rows(fig: dict, without: dict) -> list[str]:
            "default; the fixed sample in `make test`, every cell in `make report`).  "
            "Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), "
            f"per corner ({TARGET} / {VALIDATION}), the reference driven by the waveform "
-           "read from the file under test; at most 1 passes.", "",
+           "read from the file under test; at most 1 passes.  On-grid: worst |table entry - "
+           "reference deck| / max(1 %, 0.1 ps) at the table's own four corners and centre "
+           "(no interpolation between them).", "",
            "| cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) "
-           "| driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound |",
-           "|---|---|---|---|---|---|---|---|---|"]
+           "| driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound "
+           "| on-grid worst / bound |",
+           "|---|---|---|---|---|---|---|---|---|---|"]
     for cell in arcs.CELLS.values():
         for a in cell.arcs:
             k = (cell.name, a.related)
@@ -76,13 +79,15 @@ def _arc_rows(fig: dict, without: dict) -> list[str]:
                            for c in (TARGET, VALIDATION))
             d = " / ".join(f"{dense[k + (c,)].worst_ratio:.2f}" if k + (c,) in dense else "-"
                            for c in (TARGET, VALIDATION))
+            g = " / ".join(f"{grid[k + (c,)].worst_ratio:.2f}" if k + (c,) in grid else "-"
+                           for c in (TARGET, VALIDATION))
             w = without.get(cell.short, {}).get(a.related)
             wo = " / ".join(_pct(w[n]) for n in TABLES) if w else "-"
             diff = (" / ".join(f"{100 * (kx[k].median(n) - kr[k].median(n)):+.1f}" for n in TABLES)
                     if k in kx and k in kr else "-")
             star = " *" if short.get(cell.name) else ""
             out.append(f"| {cell.short}{star} | {a.name} | {med(kr.get(k))} | {wo} "
-                       f"| {med(kx.get(k))} | {diff} | {med(kp.get(k))} | {h} | {d} |")
+                       f"| {med(kx.get(k))} | {diff} | {med(kp.get(k))} | {h} | {d} | {g} |")
     counts = [n for e in kr.values() for n in (e.compared or {}).values()]
     if counts:
         out += ["", f"Each gated table compared at {min(k for k, _ in counts)} to "
@@ -97,6 +102,13 @@ def _arc_rows(fig: dict, without: dict) -> list[str]:
                     f"({n} points per arc and corner; tests/test_independent.py).  "
                     f"Worst bilinear error over every arc: "
                     f"{w.worst_ratio:.2f} of max(5 %, 2 ps), {arcs.cell(c).short} {r}->"
+                    f"{arcs.cell(c).output} at {cor}."]
+    if grid:
+        (c, r, cor), w = max(grid.items(), key=lambda kv: kv[1].worst_ratio)
+        out += ["", f"On-grid: the reference deck at each table's four corners and centre "
+                    f"against the table's own entries (tests/test_independent.py::"
+                    f"test_on_grid_points).  Worst over every arc, table and corner: "
+                    f"{w.worst_ratio:.2f} of max(1 %, 0.1 ps), {arcs.cell(c).short} {r}->"
                     f"{arcs.cell(c).output} at {cor}."]
     return out + [""]
 
@@ -204,8 +216,6 @@ def _fault_rows(fig: dict) -> list[str]:
             ("fault_sense", "clkinvkapwr_2 wrong timing_sense: sense error", 0),
             ("fault_sleep_swap", "isobufsrc_1 SLEEP->X rise/fall swapped: held-out worst / bound", 1),
             ("fault_sleep_sense", "isobufsrc_1 SLEEP->X wrong timing_sense: sense error", 0),
-            ("fault_iso8_nfet", "isobufsrc_8 output pull-down nfet length doubled: A->X held-out "
-                                "worst / bound", 1),
             ("fault_when", "isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst "
                            "relative error vs second deck", gates.LEAK_REF.hi),
             ("fault_min_for_max", "isobufsrc_1 max_capacitance / max_transition at the "
@@ -215,11 +225,18 @@ def _fault_rows(fig: dict) -> list[str]:
             ("fault_wave_driver_label", "clkinvkapwr_2 A->Y ramp tables labelled with the "
                                         "driver waveform: held-out worst / bound", 1)]
     have = [r for r in rows if r[0] in fig]
-    if not have and "fault_nfet" not in fig and "fault_nolod" not in fig:
+    if not have and not {"fault_nfet", "fault_nolod", "fault_one_nfet"} & set(fig):
         return []
     out = ["## Planted faults (each must fail)", "", "| fault | measured | gate |", "|---|---|---|"]
     fmt = lambda v: ", ".join(f"{x:.3g}" for x in v) if isinstance(v, tuple) else f"{v:.3g}"
     out += [f"| {label} | {fmt(fig[k])} | {b:g} |" for k, label, b in have]
+    for (cell, nth), (ratio, moved, held) in fig.get("fault_one_nfet", {}).items():
+        c = arcs.cell(cell)
+        out.append(f"| {c.short} one output pull-down nfet (match {nth + 1}) length doubled: "
+                   f"A->{c.output} on-grid worst / bound (largest change cell_fall "
+                   f"{_pct(moved['cell_fall'])} %, fall_transition "
+                   f"{_pct(moved['fall_transition'])} %; {held:.2f} of the held-out bound) "
+                   f"| {ratio:.3g} | {gates.ON_GRID.hi:g} |")
     if "fault_nolod" in fig:
         m = fig["fault_nolod"]
         out.append("| isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | "
@@ -227,7 +244,8 @@ def _fault_rows(fig: dict) -> list[str]:
                    + f" | {_pct(gates.KIT_MEDIAN_SHORT_STRIP.hi)} % |")
     if "fault_nfet" in fig:
         e = fig["fault_nfet"]
-        out.append(f"| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | "
+        out.append(f"| clkinvkapwr_2 both nfets (its whole pull-down) length doubled: kit median cell_fall / "
+                   f"fall_transition, ramp | "
                    f"{_pct(e.median('cell_fall'))} % / {_pct(e.median('fall_transition'))} % | "
                    f"{_pct(gates.KIT_MEDIAN_EXTRACTED.hi)} % |")
     return out + [""]

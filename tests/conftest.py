@@ -159,19 +159,43 @@ def ref_leak(kit, subckts):
     return dict(zip(keys, got))
 
 
+def grid_check_points(cell: str, corner: str) -> list[tables.Point]:
+    """The on-grid check's index points: the grid's four corners (fastest and
+    slowest slew at the lightest and heaviest load, where the output is
+    input-led or drive-led) and its centre."""
+    slews, loads = tables.SLEWS, tables.loads(arcs.cell(cell), corner)
+    mid = (len(slews) // 2, len(loads) // 2)
+    return [tables.Point(slews[i], loads[j])
+            for i, j in ((0, 0), (0, -1), (-1, 0), (-1, -1), mid)]
+
+
 @pytest.fixture(scope="session")
-def held_out(kit, subckts, ref_leak):
-    """{(cell, related, corner): reference.RefPoints} at the held-out points,
+def _references(kit, subckts, ref_leak):
+    """{(cell, related, corner): reference.RefPoints} at the held-out points
+    followed by the on-grid check's index points, one run per arc and corner,
     the input driven by the waveform the committed file under test names;
     with internal energies (the supplies' .meas INTEG, the leakage deck's
     leakage)."""
     keys = [(c, r, cor) for c, r in ARCS for cor in CORNERS]
     got = tables.pool([
         (lambda c=c, r=r, cor=cor: reference.transient(
-            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c], held_out_points(c, cor),
+            kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c],
+            held_out_points(c, cor) + grid_check_points(c, cor),
             lib_drive(cor, c), leak=ref_leak[(c, cor)]))
         for c, r, cor in keys])
     return dict(zip(keys, got))
+
+
+@pytest.fixture(scope="session")
+def held_out(_references):
+    """{(cell, related, corner): reference.RefPoints} at the held-out points."""
+    return {k: v.take(slice(0, HELD_OUT_N)) for k, v in _references.items()}
+
+
+@pytest.fixture(scope="session")
+def on_grid(_references):
+    """{(cell, related, corner): reference.RefPoints} at grid_check_points."""
+    return {k: v.take(slice(HELD_OUT_N, None)) for k, v in _references.items()}
 
 
 def held_out_slews(cell: str, corner: str, pin: str) -> list[tables.Point]:
@@ -211,20 +235,25 @@ def net_of(node: str) -> str:
     return re.sub(r"(\.[nt]\d+|#)$", "", node)
 
 
-def double_nfet_length(subckt: str, gate_net: str | None = None, drain_net: str | None = None) -> str:
-    """Deliberate test bug: a copy of the netlist with nfets at twice their
-    length; only those whose gate and one of drain/source are on the named
-    nets, when given (an output pull-down)."""
-    out, n = [], 0
+def double_nfet_length(subckt: str, gate_net: str | None = None, drain_net: str | None = None,
+                       nth: int | None = 0) -> str:
+    """Deliberate test bug: a copy of the netlist with ONE nfet at twice its
+    length, the nth line that matches (every match with nth=None): an nfet
+    whose gate and one of drain/source are on the named nets, when given (an
+    output pull-down)."""
+    out, n, seen = [], 0, 0
     for ln in subckt.splitlines():
         f = ln.split()
         if re.match(r"X\S*\s.*\bsky130_fd_pr__nfet_01v8\b", ln) and \
                 (gate_net is None or net_of(f[2]) == gate_net) and \
                 (drain_net is None or drain_net in (net_of(f[1]), net_of(f[3]))):
-            ln, k = re.subn(r"\bl=([0-9.]+)", lambda m: f"l={2 * float(m.group(1)):g}", ln)
-            n += k
+            if nth is None or seen == nth:
+                ln, k = re.subn(r"\bl=([0-9.]+)", lambda m: f"l={2 * float(m.group(1)):g}", ln)
+                assert k == 1, f"no single l= on {ln!r}"
+                n += k
+            seen += 1
         out.append(ln)
-    assert n >= 1, "no nfet found to plant the fault in"
+    assert n >= 1, f"no nfet found to plant the fault in ({seen} match, nth={nth})"
     return "\n".join(out) + "\n"
 
 

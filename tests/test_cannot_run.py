@@ -123,6 +123,41 @@ def test_nan_fails_the_held_out_worst(iso_arc, pos):
     assert np.isnan(h.worst_ratio)
 
 
+def _grid_ref(arc) -> tuple[list, reference.RefPoints]:
+    """Five of the table's index points, the reference equal to its entries."""
+    x, y, _ = arc.tables["cell_rise"]
+    idx = [(0, 0), (0, len(y) - 1), (5, 5), (len(x) - 1, 0), (len(x) - 1, len(y) - 1)]
+    pts = [tables.Point(x[i], y[j]) for i, j in idx]
+    vals = {n: np.array([arc.tables[n][2][i, j] for i, j in idx]) for n in liberty.TABLES}
+    return pts, reference.RefPoints(pts, sense=arc.timing_sense, **vals)
+
+
+@pytest.mark.parametrize("pos", POS)
+def test_on_grid_check_fails_on_a_lost_or_garbled_point(iso_arc, pos):
+    """ON_GRID: a NaN reference at one point of one table fails the gate; a
+    reference a point short, or a point off the table's index, is an error
+    naming it, never a lookup between entries."""
+    pts, ref = _grid_ref(iso_arc)
+    gates.ON_GRID.check(checks.on_grid(iso_arc, ref).worst_ratio)      # whole, it passes
+    name = liberty.TABLES[_at(pos, len(liberty.TABLES))]
+    getattr(ref, name)[_at(pos, len(pts))] = NAN
+    with pytest.raises(gates.GateFailure, match="on_grid.*not a finite number"):
+        gates.ON_GRID.check(checks.on_grid(iso_arc, ref).worst_ratio)
+    pts, ref = _grid_ref(iso_arc)
+    ref.cell_fall = ref.cell_fall[:-1]
+    with pytest.raises(ValueError, match="cell_fall: 4 reference values for 5 points"):
+        checks.on_grid(iso_arc, ref)
+    pts, ref = _grid_ref(iso_arc)
+    k = _at(pos, len(pts))
+    ref.points = list(pts)
+    ref.points[k] = tables.Point(pts[k].slew * 1.01, pts[k].load)
+    with pytest.raises(ValueError, match="slew .* is no index point"):
+        checks.on_grid(iso_arc, ref)
+    ref.points[k] = tables.Point(pts[k].slew, pts[k].load * 0.99)
+    with pytest.raises(ValueError, match="load .* is no index point"):
+        checks.on_grid(iso_arc, ref)
+
+
 def test_a_reference_short_of_points_is_refused(iso_arc):
     ref = _exact_ref(iso_arc, _points(ISO))
     ref.cell_fall = ref.cell_fall[:-1]          # one point's value lost

@@ -171,6 +171,26 @@ def chk_held_bound(m):
         assert h.worst_ratio == approx(6 / 5)           # cell_fall: 6 ps over 5 ps
 
 
+def chk_grid_bound(m):
+    """on_grid's bound per point: the greater of 1 % of the reference and 0.1 ps."""
+    ps = 1e-12
+    value = {"cell_rise": 5.5 * ps, "cell_fall": 106 * ps, "rise_transition": 20 * ps,
+             "fall_transition": 50 * ps}
+    ref = {"cell_rise": [5 * ps, 6 * ps], "cell_fall": [100 * ps, 110 * ps],
+           "rise_transition": [20 * ps] * 2, "fall_transition": [50 * ps] * 2}
+    want = {"cell_rise": [0.1 * ps, 0.1 * ps], "cell_fall": [1 * ps, 1.1 * ps],
+            "rise_transition": [0.2 * ps] * 2, "fall_transition": [0.5 * ps] * 2}
+    ax = np.array([1.0, 2.0])
+    ours = liberty.ArcTables("negative_unate", {n: (ax, ax, np.full((2, 2), v))
+                                                for n, v in value.items()}, 0.0, 0.0)
+    pts = [SimpleNamespace(slew=1.0, load=2.0), SimpleNamespace(slew=2.0, load=1.0)]
+    for order in (1, -1):
+        h = m.on_grid(ours, SimpleNamespace(points=pts, **{n: r[::order] for n, r in ref.items()}))
+        for n in TABLES:
+            assert h.bound[n].tolist() == approx(want[n][::order]), (n, h.bound[n])
+        assert h.worst_ratio == approx(6)               # cell_fall: 6 ps over 1 ps
+
+
 def chk_wire_bound(m):
     """The wire gate's bound: the greater of 5 % and 2 ps."""
     ps = 1e-12
@@ -517,6 +537,7 @@ CHECKS = {
     "power_held": ("agwire.checks", chk_power_held),
     "median": ("agwire.checks", chk_median),
     "held_bound": ("agwire.checks", chk_held_bound),
+    "grid_bound": ("agwire.checks", chk_grid_bound),
     "wire_bound": ("agwire.wire.checks", chk_wire_bound),
     "lap_worst": ("agwire.ro.lap", chk_lap_worst),
     "lap_slew": ("agwire.ro.lap", chk_lap_slew),
@@ -585,9 +606,13 @@ TEETH = {
         "r = self.ratios\n        return float(np.min(r))",
         "the power ratio's least taken for its worst")),
     "held_bound_min": ("held_bound", swap(
-        CHK, "b[name] = np.maximum(HELD_REL * np.abs(ref), HELD_ABS)",
-        "b[name] = np.minimum(HELD_REL * np.abs(ref), HELD_ABS)",
+        CHK, "b[name] = np.maximum(rel * np.abs(ref), floor)",
+        "b[name] = np.minimum(rel * np.abs(ref), floor)",
         "the held-out bound the lesser of 5 % and 2 ps")),
+    "grid_bound_min": ("grid_bound", swap(
+        CHK, "b[name] = np.maximum(rel * np.abs(ref), floor)",
+        "b[name] = np.minimum(rel * np.abs(ref), floor)",
+        "the on-grid bound the lesser of 1 % and 0.1 ps")),
     "power_bound_min": ("power_held", swap(
         CHK, "return np.maximum(POWER_REL * np.abs(self.ref[name]), POWER_ABS)",
         "return np.minimum(POWER_REL * np.abs(self.ref[name]), POWER_ABS)",

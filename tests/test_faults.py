@@ -14,8 +14,8 @@ from agwire import arcs, checks, gates, liberty
 from agwire.char import reference, tables
 from agwire.char import lod, lod_effect
 from agwire.char.kit import kit_tables
-from conftest import (CELL, HELD_OUT_N, LIB, RAMP_LIB, REPO, TARGET, VALIDATION, double_nfet_length,
-                      held_out_points, lib_drive, lib_file, net_of)
+from conftest import (CELL, LIB, RAMP_LIB, REPO, TARGET, VALIDATION, double_nfet_length,
+                      held_out_points, lib_drive, lib_file, net_of, short)
 
 LOD_EFFECT = REPO / lod_effect.OUT
 
@@ -91,10 +91,14 @@ def _fault_lib(kit, tmp_path, cell, corner, sub, root=LIB):
 
 
 def test_doubled_nfet_length_is_caught(kit, subckts, tmp_path, figures):
-    """The inverter's nfet at twice its length slows the falling edge: the
-    kit check, on the gated (ramp) tables at the gate the good model passes,
-    fails on cell_fall and fall_transition."""
-    f = _fault_lib(kit, tmp_path, CELL, VALIDATION, double_nfet_length(subckts[CELL]), RAMP_LIB)
+    """Both of the inverter's nfets (its whole pull-down) at twice their
+    length slow the falling edge: the kit check, on the gated (ramp) tables
+    at the gate the good model passes, fails on cell_fall and
+    fall_transition.  One of the two is within that gate (5.5 % median
+    cell_fall) and is caught by the on-grid check instead
+    (test_one_transistor_length_doubled_is_caught)."""
+    f = _fault_lib(kit, tmp_path, CELL, VALIDATION, double_nfet_length(subckts[CELL], nth=None),
+                   RAMP_LIB)
     e = checks.against_kit(liberty.read_arc(f, CELL, "A", "Y"),
                            kit_tables(kit, CELL, VALIDATION, "A", "Y"))
     figures["fault_nfet"] = e
@@ -198,57 +202,71 @@ def test_tables_checked_with_another_waveform_are_caught(kit, subckts, tmp_path,
 
 # -- the isolation cells' faults ------------------------------------------------
 
-def _corners_read(arc, points):
-    """Grid indices (i, j) that the bilinear lookups at `points` read."""
-    x, y, _ = arc.tables["cell_rise"]
-    seg = lambda ax, q: int(np.clip(np.searchsorted(ax, q) - 1, 0, len(ax) - 2))
-    return sorted({(seg(x, p.slew) + di, seg(y, p.load) + dj)
-                   for p in points for di in (0, 1) for dj in (0, 1)})
-
-
-# every held-out point in `make report`, the first two in `make test`
-ISO8_POINTS = HELD_OUT_N if os.environ.get("AGWIRE_REPORT") else 2
-
-
-def test_isobufsrc_8_pulldown_nfet_doubled_is_caught(kit, subckts, held_out, figures):
-    """The output pull-down of isobufsrc_8 (the nfets that the inverted A
-    drives, drain on X) at twice its length: the A->X tables of that netlist
-    miss the reference runs of the real one.  The faulty netlist is simulated
-    only at the grid points the held-out lookups read (every other entry is
-    NaN, so a lookup that read one would fail the check by itself): the rest
-    of a table never enters the check, and this cell's points are the
-    slowest of the library."""
-    c = arcs.cell(ISO8)
-    inner = {net_of(ln.split()[2]) for ln in subckts[ISO8].splitlines()
+def _pulldown_gate(cell: str, subckt: str, output: str) -> str:
+    """The one internal net that drives the output's pull-down nfets."""
+    inner = {net_of(ln.split()[2]) for ln in subckt.splitlines()
              if re.match(r"X\S*\s.*\bsky130_fd_pr__nfet_01v8\b", ln)
-             and "X" in (net_of(ln.split()[1]), net_of(ln.split()[3]))} - set(c.inputs)
-    assert len(inner) == 1, inner          # one internal net drives the pull-down
-    sub = double_nfet_length(subckts[ISO8], gate_net=inner.pop(), drain_net="X")
-    good = liberty.read_arc(lib_file(TARGET, ISO8), ISO8, "A", "X")
-    # the first ISO8_POINTS held-out points (seeded): the fault must be caught
-    # there, and each point costs this cell's slowest simulations
-    full = held_out[(ISO8, "A", TARGET)]
-    ref = dataclasses.replace(full, points=full.points[:ISO8_POINTS],
-                              **{n: getattr(full, n)[:ISO8_POINTS] for n in liberty.TABLES})
-    need = _corners_read(good, ref.points)
-    x, y, _ = good.tables["cell_rise"]
-    got = tables.simulate(kit, ISO8, TARGET, "extracted",
-                          [tables.Point(x[i], y[j]) for i, j in need], lib_drive(TARGET, ISO8),
-                          subckt=sub, related="A")
-    bad_tables = {}
+             and output in (net_of(ln.split()[1]), net_of(ln.split()[3]))} \
+        - set(arcs.cell(cell).inputs)
+    assert len(inner) <= 1, inner
+    return inner.pop() if inner else None
+
+
+# One transistor's length doubled: in isobufsrc_8, one of the eight pull-down
+# fingers that the inverted A drives (drain on X); in clkinvkapwr_2, one of
+# its two nfets.  Each cell's A arc, simulated with that netlist at the
+# on-grid check's index points, against the reference runs of the real
+# netlist there.  CI plants the first finger of each; `make report` every
+# finger in turn (reports/cells.md: what each moves).
+FINGERS = {ISO8: 8, CELL: 2}
+ONE_TRANSISTOR = [(c, "A", k) for c, n in FINGERS.items()
+                  for k in (range(n) if os.environ.get("AGWIRE_REPORT") else [0])]
+
+
+@pytest.mark.parametrize("cell,related,nth", ONE_TRANSISTOR,
+                         ids=[f"{short(c)}-{k}" for c, _, k in ONE_TRANSISTOR])
+def test_one_transistor_length_doubled_is_caught(kit, subckts, on_grid, cell, related, nth,
+                                                 figures):
+    """One nfet at twice its length: the on-grid check (the table's entries
+    against the reference at the same index points) fails on the falling
+    output's tables.  The same change is also set against the held-out
+    bound (max(5 %, 2 ps) of a lookup), which it may pass: one finger of
+    isobufsrc_8's eight moves its arc less than 5 % (reports/cells.md)."""
+    c = arcs.cell(cell)
+    gate_net = _pulldown_gate(cell, subckts[cell], c.output)
+    sub = double_nfet_length(subckts[cell], gate_net=gate_net, drain_net=c.output, nth=nth)
+    with pytest.raises(AssertionError, match="no nfet found"):     # as many fingers as stated
+        double_nfet_length(subckts[cell], gate_net=gate_net, drain_net=c.output,
+                           nth=FINGERS[cell])
+    assert sub.count("l=0.3 ") == 1 and subckts[cell].count("l=0.3 ") == 0   # one device
+    ref = on_grid[(cell, related, TARGET)]
+    got = tables.simulate(kit, cell, TARGET, "extracted", ref.points, lib_drive(TARGET, cell),
+                          subckt=sub, related=related)
+    grid = checks.on_grid(_table_at(cell, related, ref.points, got), ref)
+    moved = {n: float(np.max(np.abs(grid.rel_err[n]))) for n in liberty.TABLES}
+    # the same change over the held-out bound, max(5 %, 2 ps) of the reference
+    held_ratio = float(np.max([np.max(np.abs(grid.abs_err[n]) / np.maximum(
+        checks.HELD_REL * np.abs(getattr(ref, n)), checks.HELD_ABS)) for n in liberty.TABLES]))
+    figures.setdefault("fault_one_nfet", {})[(cell, nth)] = (grid.worst_ratio, moved, held_ratio)
+    assert _fails(gates.ON_GRID, grid.worst_ratio)
+    # the pull-down carries it: the falling output's tables move the most
+    fall = max(moved["cell_fall"], moved["fall_transition"])
+    assert fall > max(moved["cell_rise"], moved["rise_transition"]), moved
+
+
+def _table_at(cell: str, related: str, points, got) -> "liberty.ArcTables":
+    """The committed arc with its entries at `points` replaced by `got`'s
+    (a tables.Result at those points) and every other entry NaN, so that a
+    check that read any other entry would fail by itself."""
+    good = liberty.read_arc(lib_file(TARGET, cell), cell, related, arcs.cell(cell).output)
+    out = {}
     for name, (xi, yi, _v) in good.tables.items():
         v = np.full((len(xi), len(yi)), np.nan)
-        for k, (i, j) in enumerate(need):
+        for k, p in enumerate(points):
+            i, j = int(np.argmin(abs(xi / p.slew - 1))), int(np.argmin(abs(yi / p.load - 1)))
             v[i, j] = getattr(got, name)[k]
-        bad_tables[name] = (xi, yi, v)
-    bad = dataclasses.replace(good, tables=bad_tables)
-    h = checks.held_out(bad, ref)
-    assert np.isfinite(h.worst_ratio)
-    figures["fault_iso8_nfet"] = h.worst_ratio
-    assert _fails(gates.HELD_OUT, h.worst_ratio)
-    # the fall tables carry it: the pull-down is on the falling output
-    assert max(abs(h.rel_err["cell_fall"]).max(), abs(h.rel_err["fall_transition"]).max()) \
-        > max(abs(h.rel_err["cell_rise"]).max(), abs(h.rel_err["rise_transition"]).max())
+        out[name] = (xi, yi, v)
+    return dataclasses.replace(good, tables=out)
 
 
 def test_rise_fall_swapped_on_a_sleep_arc_is_caught(held_out, tmp_path, figures):

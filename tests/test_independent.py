@@ -2,8 +2,8 @@
 decks of agwire.char.reference (their own decks and windows, measured by
 ngspice's .meas), never the characterisation's deck or measurement code.
 
-Delay and transition at seeded held-out points and at the centre of every
-grid cell; timing_sense; pin capacitance; leakage per `when` state; the
+Delay and transition at seeded held-out points, at the centre of every
+grid cell and at the table's own corners and centre; timing_sense; pin capacitance; leakage per `when` state; the
 truth table by DC operating points.  The reference's input edges are the
 normalized_driver_waveform that the file under test names (lib_drive).
 """
@@ -37,6 +37,16 @@ def test_held_out_points(held_out, cell, related, corner, figures):
     figures.setdefault("held", {})[(cell, related, corner)] = h
     gates.HELD_OUT.check(h.worst_ratio, f"{short(cell)} {related} {corner}: "
                          + str({n: np.round(h.rel_err[n], 4).tolist() for n in liberty.TABLES}))
+
+
+@pytest.mark.parametrize("cell,related,corner", ARC_CORNERS, ids=IDS)
+def test_on_grid_points(on_grid, cell, related, corner, figures):
+    """Each table's own entries at its four corners and centre against the
+    reference deck at the same points, to max(1 %, 0.1 ps)."""
+    h = checks.on_grid(_ours(cell, related, corner), on_grid[(cell, related, corner)])
+    figures.setdefault("on_grid", {})[(cell, related, corner)] = h
+    gates.ON_GRID.check(h.worst_ratio, f"{short(cell)} {related} {corner}: "
+                        + str({n: np.round(h.rel_err[n], 5).tolist() for n in liberty.TABLES}))
 
 
 @pytest.mark.parametrize("cell,related,corner", ARC_CORNERS, ids=IDS)

@@ -2,6 +2,7 @@
 passes.  First every registered gate on its own; then, for each kind of
 value (delay, transition, capacitance, leakage), a Liberty file or reference
 moved just past the bound, through the whole check that reads it."""
+import dataclasses
 import re
 
 import numpy as np
@@ -83,6 +84,44 @@ def test_delay_and_transition_teeth(table, side, regime):
     arc = liberty.read_arc(lib_file(TARGET, cell), cell, "A", arcs.cell(cell).output)
     assert not gates.HELD_OUT.passes(_held_ratio(arc, table, side * 1.01, regime))
     assert gates.HELD_OUT.passes(_held_ratio(arc, table, side * 0.99, regime))
+
+
+def _grid_ratio(arc, table, factor, regime, at=2):
+    """The on-grid check at five index points of the table, the reference
+    equal to the table's entries except at point `at` of `table`, where the
+    entry misses it by `factor` times the bound (above when factor > 0):
+    where the bound is 1 % of the value ("rel") or 0.1 ps ("abs", a
+    reference value made small enough for the floor to rule)."""
+    from agwire.char.tables import Point
+    x, y, _ = arc.tables[table]
+    idx = [(0, 0), (0, len(y) - 1), (5, 5), (len(x) - 1, 0), (len(x) - 1, len(y) - 1)]
+    pts = [Point(x[i], y[j]) for i, j in idx]
+    ref = {n: np.array([arc.tables[n][2][i, j] for i, j in idx]) for n in liberty.TABLES}
+    tab = dict(arc.tables)
+    v = tab[table][2].copy()
+    i, j = idx[at]
+    if regime == "rel":
+        assert v[i, j] * checks.GRID_REL > 1.05 * checks.GRID_ABS
+        ref[table][at] = v[i, j] / (1 + factor * checks.GRID_REL)     # entry - ref = f 1 % ref
+    else:
+        # a reference entry of 5 ps: 1 % of it is under the 0.1 ps floor
+        ref[table][at] = 5e-12
+        v[i, j] = 5e-12 + factor * checks.GRID_ABS
+        tab[table] = (tab[table][0], tab[table][1], v)
+    arc = dataclasses.replace(arc, tables=tab)
+    return checks.on_grid(arc, _Ref(pts, **ref)).worst_ratio
+
+
+@pytest.mark.parametrize("at", [0, 2, 4], ids=["first", "middle", "last"])
+@pytest.mark.parametrize("regime", ["rel", "abs"])
+@pytest.mark.parametrize("table", liberty.TABLES)
+@pytest.mark.parametrize("side", [1, -1])
+def test_on_grid_teeth(table, side, regime, at):
+    """One entry of one table at one of five index points just past the
+    on-grid bound, the rest exact: the check fails; just inside, it passes."""
+    arc = liberty.read_arc(lib_file(TARGET, CELL), CELL, "A", arcs.cell(CELL).output)
+    assert not gates.ON_GRID.passes(_grid_ratio(arc, table, side * 1.01, regime, at))
+    assert gates.ON_GRID.passes(_grid_ratio(arc, table, side * 0.99, regime, at))
 
 
 def _scaled(tmp_path, attr, factor, when=None):

@@ -123,6 +123,14 @@ class RefPoints:
     rise_power: np.ndarray | None = None
     fall_power: np.ndarray | None = None
 
+    def take(self, sl: slice) -> "RefPoints":
+        """The points of `sl`, with their values."""
+        cut = lambda v: None if v is None else v[sl]  # noqa: E731
+        return RefPoints(self.points[sl], *(cut(getattr(self, n)) for n in
+                                            ("cell_rise", "cell_fall", "rise_transition",
+                                             "fall_transition")),
+                         self.sense, cut(self.rise_power), cut(self.fall_power))
+
 
 @dataclass
 class RefHidden:

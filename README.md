@@ -221,7 +221,20 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
   from the file under test.
 - `agwire/checks.py`, `agwire/gates.py`: the sign-off checks; every bound is a
   gate with its reason, and every gate is driven just past its limits by
-  `tests/test_teeth.py`.
+  `tests/test_teeth.py`.  Each arc's tables meet the reference deck twice
+  (tests/test_independent.py): a lookup at seeded points between the grid
+  lines within max(5 %, 2 ps), the accuracy a lookup is required to have,
+  and the table's own entries at its four corners and centre within
+  max(1 %, 0.1 ps), where nothing but the two simulations' numerics stands
+  between them.  The second catches what the first cannot: one transistor's
+  length doubled.  In `lpflow_isobufsrc_8` one of the eight parallel
+  pull-down fingers moves A->X by less than the 5 % of a lookup; in
+  `lpflow_clkinvkapwr_2` one of its two nfets moves it past both bounds.
+  CI plants the first finger of each, and `make report` plants every finger.
+  What each one moves, against both bounds, is in reports/cells.md under
+  "Planted faults" (tests/test_faults.py::test_one_transistor_length_doubled_is_caught).
+  Both of `lpflow_clkinvkapwr_2`'s nfets doubled is also caught against the
+  kit's tables (test_doubled_nfet_length_is_caught).
 - `agwire/wire/`, `agwire/spef.py`: RC-tree moments, Elmore, two-pole Padé and the
   stable two-pole model with explicit delay; SPEF read and write.
   - `engine.py`: the tree as arrays; moments by two sparse triangular solves
