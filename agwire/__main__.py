@@ -2,11 +2,11 @@
 from __future__ import annotations
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from .char.kit import Corner, Kit, KitError
+from . import command
+from .char.kit import Kit, KitError
 
 TARGET = "tt_085C_1v60"          # the corner Agwire exists for
 VALIDATION = "tt_025C_1v80"      # a kit corner, to compare with the kit's tables
@@ -54,8 +54,7 @@ def cmd_lib(args) -> int:
     for n in names:
         if n not in arcs.CELLS:
             raise KeyError(f"{n} is a control cell, not part of the library")
-    for corner in args.corner:
-        kit.check_corner(corner)
+    command.check_corners(kit, args.corner)     # refused before any simulation
     todo = [(c, corner) for corner in args.corner for c in names]
     progress = lambda s: print(f"char {s}", flush=True)  # noqa: E731
     chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
@@ -93,8 +92,7 @@ def cmd_lib(args) -> int:
 def cmd_ro(args) -> int:
     import json
     from .ro import predict
-    for corner in args.corner:
-        _kit(args).check_corner(corner)
+    command.check_corners(_kit(args), args.corner)
     preds = [predict.predict(c, closed=not args.no_closed, kit=_kit(args)) for c in args.corner]
     if args.json:
         print(json.dumps([p.figures() for p in preds], indent=1))
@@ -136,23 +134,9 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     if args.cmd in ("lib", "ro") and not args.corner:
         args.corner = [TARGET, VALIDATION]
-    try:
-        return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib,
-                "ro": cmd_ro}[args.cmd](args)
-    except Exception as e:           # every failure a user can meet: one line, exit 2
-        if os.environ.get("AGWIRE_DEBUG") == "1":
-            raise
-        print(f"agwire: {one_line(e)}", file=sys.stderr)
-        return 2
-
-
-def one_line(e: BaseException) -> str:
-    """What went wrong, on one line: the error's own first line (it names the
-    file, cell, arc and point where one applies), its kind where it is not ours."""
-    msg = str(e.args[0]) if isinstance(e, KeyError) and e.args else str(e)
-    first = (msg.strip().splitlines() or [""])[0]
-    ours = type(e).__module__.startswith("agwire") or isinstance(e, KeyError)
-    return first if ours and first else f"{type(e).__name__}: {first}"
+    return command.run(lambda _: {"corners": cmd_corners, "netlist": cmd_netlist,
+                                  "lib": cmd_lib, "ro": cmd_ro}[args.cmd](args),
+                       argv, "agwire")
 
 
 if __name__ == "__main__":

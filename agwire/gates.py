@@ -161,6 +161,15 @@ MAX_CAP_MEASURED = symmetric(
     why="max_capacitance as written / the limit measured again (agwire.char.limits) - 1: "
         "both are rounded down to 0.1 fF, at most 0.17 % of the smallest limit (60.2 fF); "
         "a limit 5 % over, or the grid's first load written for it, fails")
+LIMIT_ROUNDING = gate(
+    "max_capacitance_rounding", 0.0, 1.0,
+    why="(max_transition - the slowest table transition at the largest slew and "
+        "max_capacitance) / that transition's slope in load there / the 0.1 fF step the "
+        "measured limit is rounded down by (agwire.char.limits.ROUND_F): the crossing "
+        "rounded down lies between 0 and 1 step above the written limit.  Measured "
+        "0.13-0.96 on every output of the committed libraries at both corners "
+        "(tests/test_limits.py::test_tables_at_max_capacitance_meet_max_transition); "
+        "a limit copied from another corner lands steps away")
 FILE_SIZE = gate(
     "liberty_file_size", hi=50 * 1024,
     why="one file per cell and corner stays under 50 KB: readable and diffable")

@@ -20,6 +20,26 @@ from test_flow import KIT_FIRST
 PAIRS = [(c, cor) for c in CELLS for cor in CORNERS]
 
 
+def rounding_steps(path, cell) -> float:
+    """How far below the measured crossing the written max_capacitance lies,
+    in limits.ROUND_F steps: (max_transition - the slowest table transition at
+    the largest slew and max_capacitance) over that table's slope in load
+    between its last two loads (gates.LIMIT_ROUNDING)."""
+    c = arcs.cell(cell)
+    v = liberty.read_cell(path, cell)
+    p = v.pins[c.output]
+    worst = None
+    for a in c.arcs:
+        for t in ("rise_transition", "fall_transition"):
+            _, y, z = v.arcs[(a.related, c.output)].tables[t]
+            cand = (liberty.lookup(v.arcs[(a.related, c.output)].tables[t], tables.SLEWS[-1],
+                                   p.max_capacitance),
+                    (z[-1, -1] - z[-1, -2]) / (y[-1] - y[-2]))
+            if worst is None or not cand[0] <= worst[0]:      # the slowest; a NaN kept
+                worst = cand
+    return float((p.max_transition - worst[0]) / worst[1] / limits.ROUND_F)
+
+
 def _at_limit(path, cell):
     """(max_capacitance, max_transition, worst table transition there) [F, s, s]."""
     c = arcs.cell(cell)
@@ -33,14 +53,18 @@ def _at_limit(path, cell):
 
 
 @pytest.mark.parametrize("cell,corner", PAIRS, ids=lambda x: short(x) if "__" in x else x)
-def test_tables_at_max_capacitance_meet_max_transition(kit, cell, corner):
+def test_tables_at_max_capacitance_meet_max_transition(kit, cell, corner, figures):
     """At max_capacitance and the largest slew every table transition is at
     most max_transition, which is the header's default_max_transition on
-    every output, and max_capacitance is the measured limit (arcs.CELLS)."""
+    every output, and max_capacitance is the measured limit (arcs.CELLS),
+    rounded down by less than its 0.1 fF step (gates.LIMIT_ROUNDING)."""
     cap, mt, worst = _at_limit(lib_file(corner, cell), cell)
     assert mt == pytest.approx(kit.header().default_max_transition, rel=1e-9)
     assert cap == pytest.approx(arcs.cell(cell).max_capacitance[corner], rel=1e-6)
     assert worst <= mt, (cell, corner, worst)
+    steps = rounding_steps(lib_file(corner, cell), cell)
+    figures.setdefault("limit_rounding", {})[(cell, corner)] = steps
+    gates.LIMIT_ROUNDING.check(steps, f"{short(cell)} {corner}")
 
 
 @pytest.fixture(scope="module")

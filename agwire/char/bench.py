@@ -30,7 +30,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from .. import arcs, files, liberty
+from .. import arcs, command, files, liberty
 from ..decks import render
 from . import netlist, spice, tables
 from .kit import Kit
@@ -180,6 +180,10 @@ def report(got: dict[str, dict], rep: dict, workers: int, corner: str) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
+    return command.run(_main, argv, "agwire.char.bench")
+
+
+def _main(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python -m agwire.char.bench")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--corner", default="tt_085C_1v60")
@@ -188,7 +192,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--only", choices=tuple(VARIANTS),
                     help="run one variant and print its row; no report")
     ap.add_argument("--json", action="store_true", help="with --only: the row as JSON")
-    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    a = ap.parse_args(argv)
+    command.check_corners(Kit(), [a.corner])    # refused before any simulation
     if a.only:
         order, cold, runner = VARIANTS[a.only]
         r = run(a.workers, a.corner, "driver", order, cold, runner)

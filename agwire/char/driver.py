@@ -158,8 +158,16 @@ def _slow(load: float, max_load: float) -> float:
     return 10e-12 + 1.5e-9 * load / max_load
 
 
+# Window lengths tried in turn, as multiples of the one sized from the
+# inverter's edge at its max_load (_slow): a corner slower than that sizing
+# (the ss models at the low end of the supply range) leaves an edge short of
+# its rail within the window, which measure reports, and the run is made
+# again longer.  A count, not a time; the first that measures is kept.
+STRETCH = (1, 2, 4)
+
+
 def _deck(kit: Kit, cor: Corner, sub: str, cell: arcs.Cell, loads, ramps, rundir: Path,
-          hdr: Header):
+          hdr: Header, stretch: float = 1):
     vdd = cor.voltage
     conn = netlist.connections(sub, cell.ground)
     chain = []
@@ -173,7 +181,7 @@ def _deck(kit: Kit, cor: Corner, sub: str, cell: arcs.Cell, loads, ramps, rundir
         slow = _slow(c, cell.max_load)
         r = max(measure.ramp_time(s, hdr, True), measure.ramp_time(s, hdr, False))
         # every stage's delay, then ten time scales for the last to settle
-        half = r + 0.3e-9 + (STAGES + 10) * slow
+        half = r + stretch * (0.3e-9 + (STAGES + 10) * slow)
         tmax = min(slow, s) / STEPS_PER_EDGE
         raw = f"d{n}.raw"
         raws.append(raw)
@@ -224,8 +232,19 @@ def _shape(t, v, vdd, rising: bool, t0: float, t1: float, fr: np.ndarray, hdr: H
 
 
 def _run(kit, cor, sub, cell, loads, ramps, rundir, hdr, rising_fr, falling_fr):
-    """Both probe edges at every load: [(rise times, rise slew, fall times, fall slew)]."""
-    deck, raws, windows = _deck(kit, cor, sub, cell, loads, ramps, rundir, hdr)
+    """Both probe edges at every load: [(rise times, rise slew, fall times,
+    fall slew)], in the first window of STRETCH that holds every edge."""
+    for k in STRETCH:
+        try:
+            return _run_in(kit, cor, sub, cell, loads, ramps, rundir, hdr, rising_fr,
+                           falling_fr, k)
+        except measure.MeasureError:
+            if k == STRETCH[-1]:
+                raise
+
+
+def _run_in(kit, cor, sub, cell, loads, ramps, rundir, hdr, rising_fr, falling_fr, stretch):
+    deck, raws, windows = _deck(kit, cor, sub, cell, loads, ramps, rundir, hdr, stretch)
     spice.run(deck, rundir, raws, kit.combined)
     out = []
     for raw, c, (td, half) in zip(raws, loads, windows):

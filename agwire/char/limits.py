@@ -5,12 +5,15 @@ header's default_max_transition.
 The transition grows nearly linearly with load there, so a few loads around
 a first guess bracket the crossing and a secant step on the bracketing pair
 lands on it; a second pass around that load refines it.  Counts, not time:
-PASSES passes of SPAN loads.  The result is rounded down to ROUND_F, so that
+PASSES passes of SPAN loads, each moved along at most SHIFTS times where it
+does not bracket the limit (a corner far from the cell's max_load).  The result is rounded down to ROUND_F, so that
 the tables' own value at max_capacitance stays at or under max_transition.
 
     python -m agwire.char.limits [--corner C ...] [--cell NAME ...]
 
-prints the values that arcs.CELLS carries (max_capacitance per corner).
+prints each output's limit: those arcs.CELLS records for the committed
+libraries' corners, measured again; `python -m agwire lib` measures it the
+same way at a corner with no record.
 """
 from __future__ import annotations
 
@@ -19,13 +22,14 @@ import sys
 
 import numpy as np
 
-from .. import arcs, gates
+from .. import arcs, command, gates
 from . import driver, tables
 from .kit import Kit
 
 PASSES = 2
 SPAN = (0.6, 0.8, 1.0, 1.25, 1.6)      # first pass: factors on the guess
 REFINE = (0.97, 1.0, 1.03)             # second pass: around the first answer
+SHIFTS = 3                             # moves of a span that does not bracket the limit
 ROUND_F = 0.1e-15                      # max_capacitance is written to 0.1 fF
 
 
@@ -70,7 +74,16 @@ def measure(kit: Kit, cell: str, corner: str, guess: float | None = None,
     load = guess or c.max_load
     for factors in (SPAN, REFINE)[:PASSES]:
         loads = [load * f for f in factors]
-        load = _cross(loads, _transitions(kit, c, corner, loads, drive), limit)
+        trans = _transitions(kit, c, corner, loads, drive)
+        # a corner far from the guess: the span moved along by its own width,
+        # up or down, at most SHIFTS times, until it brackets the limit
+        for _ in range(SHIFTS):
+            if trans[0] < limit <= trans[-1]:
+                break
+            step = factors[-1] / factors[0]
+            loads = [x * (step if trans[-1] < limit else 1 / step) for x in loads]
+            trans = _transitions(kit, c, corner, loads, drive)
+        load = _cross(loads, trans, limit)
     return round_down(load)
 
 
@@ -91,14 +104,15 @@ def misses(written: dict[str, float], measured: dict[str, float]) -> list[str]:
         lambda c: LimitError(f"{c}: no measured max_capacitance to hold the written one against"))
 
 
-def main(argv: list[str] | None = None) -> int:
+def _main(argv: list[str]) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m agwire.char.limits")
     ap.add_argument("--corner", action="append", default=None)
     ap.add_argument("--cell", action="append", default=None)
-    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    a = ap.parse_args(argv)
     kit = Kit()
     corners = a.corner or ["tt_085C_1v60", "tt_025C_1v80"]
+    command.check_corners(kit, corners)         # refused before any simulation
     cells = [arcs.cell(c).name for c in (a.cell or arcs.CELLS)]
     drives = tables.drives(kit, corners)
     todo = [(c, cor) for c in cells for cor in corners]
@@ -107,6 +121,10 @@ def main(argv: list[str] | None = None) -> int:
     for (c, cor), v in zip(todo, got):
         print(f"{arcs.cell(c).short} {cor} {v * 1e15:.1f} fF")
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    return command.run(_main, argv, "agwire.char.limits")
 
 
 if __name__ == "__main__":

@@ -76,13 +76,16 @@ CHUNK = 64            # points per ngspice process at most: a count fixed by the
                       # points alone, so the same points run together on 2 cores or 8
 
 
-def loads(cell: "arcs.Cell", corner: str) -> np.ndarray:
-    """The grid's loads at `corner`: up to the output's measured
-    max_capacitance there (arcs.CELLS, agwire.char.limits)."""
-    if corner not in cell.max_capacitance:
-        raise KeyError(f"{cell.short} has no max_capacitance at {corner}: measure it "
-                       f"(python -m agwire.char.limits --corner {corner})")
-    return MIN_LOAD * (cell.max_capacitance[corner] / MIN_LOAD) ** LOAD_STEPS
+def loads(cell: "arcs.Cell", corner: str, max_capacitance: float | None = None) -> np.ndarray:
+    """The grid's loads at `corner`: up to the output's max_capacitance there,
+    measured (agwire.char.limits): given, or the one recorded for the
+    committed libraries' corners (arcs.CELLS)."""
+    if max_capacitance is None:
+        if corner not in cell.max_capacitance:
+            raise KeyError(f"{cell.short} has no recorded max_capacitance at {corner}: "
+                           f"`python -m agwire lib --corner {corner}` measures it")
+        max_capacitance = cell.max_capacitance[corner]
+    return MIN_LOAD * (max_capacitance / MIN_LOAD) ** LOAD_STEPS
 
 
 @dataclass
@@ -585,13 +588,16 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
     subckt = subckt or {}
     drive = drive or drives(kit, [c for _, c in todo], input, workdir)
     cells = [arcs.cell(c) for c, _ in todo]
+    caps = _unrecorded_limits(kit, [(c, cor) for c, (_, cor) in zip(cells, todo)], drive,
+                              workdir, progress)
     # one netlist per cell, however many corners ask for it
     names = list(dict.fromkeys(c.name for c in cells))
     subs = dict(zip(names, pool([
         (lambda n=n: _subckt(kit, arcs.cell(n), kind, subckt.get(n))) for n in names])))
     out, jobs = [], []
     for cellm, (_, corner) in zip(cells, todo):
-        cc = CellChar(cellm, corner, SLEWS, loads(cellm, corner), drive[corner])
+        cc = CellChar(cellm, corner, SLEWS, loads(cellm, corner, caps.get((cellm.name, corner))),
+                      drive[corner])
         pts = grid_points(cc.slews, cc.loads) + [Point(CAP_SLEW, CAP_LOAD)]
         jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts, cc.drive)
                  for arc in cellm.arcs]
@@ -626,6 +632,29 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
             cc.hidden.append(HiddenChar(hid, res, _internal(res, st, hid, "rise", False),
                                         _internal(res, st, hid, "fall", False)))
     return out
+
+
+def _unrecorded_limits(kit: Kit, todo: list, drive: dict, workdir: Path | None,
+                       progress) -> dict[tuple[str, str], float]:
+    """{(cell, corner): max_capacitance [F]} of every (arcs.Cell, corner) in
+    `todo` with no recorded limit (a corner other than the committed
+    libraries'), measured now as agwire.char.limits measures it: with the
+    driver waveform's edges at that corner, whatever edges the tables use, so
+    that both input kinds share one grid."""
+    from . import limits
+    missing = list(dict.fromkeys((c.name, cor) for c, cor in todo
+                                 if cor not in c.max_capacitance))
+    if not missing:
+        return {}
+    need = list(dict.fromkeys(cor for _, cor in missing))
+    edges = {cor: drive[cor] for cor in need if drive[cor].kind == "driver"}
+    edges.update(drives(kit, [cor for cor in need if cor not in edges], "driver", workdir))
+    got = pool([(lambda c=c, cor=cor: limits.measure(kit, c, cor, drive=edges[cor]))
+                for c, cor in missing])
+    for (c, cor), v in zip(missing, got):
+        if progress:
+            progress(f"{arcs.cell(c).short} {cor} max_capacitance {v * 1e15:.1f} fF (measured)")
+    return dict(zip(missing, got))
 
 
 def _internal(res: "Result | HiddenResult", st, arc, inp: str, switching: bool) -> np.ndarray:

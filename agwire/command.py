@@ -1,0 +1,35 @@
+"""How every command of the project ends on a failure: one line on stderr
+naming the file, cell, arc, corner or point where one applies, and exit 2
+(AGWIRE_DEBUG=1 shows the traceback instead).  Argument errors are
+argparse's own (exit 2)."""
+from __future__ import annotations
+
+import os
+import sys
+
+
+def one_line(e: BaseException) -> str:
+    """What went wrong, on one line: the error's own first line (it names the
+    file, cell, arc and point where one applies), its kind where it is not ours."""
+    msg = str(e.args[0]) if isinstance(e, KeyError) and e.args else str(e)
+    first = (msg.strip().splitlines() or [""])[0]
+    ours = type(e).__module__.startswith("agwire") or isinstance(e, KeyError)
+    return first if ours and first else f"{type(e).__name__}: {first}"
+
+
+def run(main, argv: list[str] | None, prog: str) -> int:
+    """main(argv)'s exit code; any exception one line on stderr, exit 2."""
+    try:
+        return main(list(sys.argv[1:] if argv is None else argv))
+    except (Exception, KeyboardInterrupt) as e:
+        if os.environ.get("AGWIRE_DEBUG") == "1":
+            raise
+        print(f"{prog}: {one_line(e)}", file=sys.stderr)
+        return 2
+
+
+def check_corners(kit, corners) -> None:
+    """Every corner inside the kit's envelope, before any simulation: the
+    first that is not is a KitError naming the envelope."""
+    for c in corners:
+        kit.check_corner(c)

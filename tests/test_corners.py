@@ -1,0 +1,168 @@
+"""Corners: the README's sentence held to what the commands do.
+
+A corner inside the kit's envelope with no recorded max_capacitance (neither
+of the committed libraries' corners) is made by `python -m agwire lib` as a
+user runs it: each output's limit measured in the same run, the grid ending
+there, a Liberty file that OpenSTA reads after the kit's with no warning.
+Every command that takes a corner refuses one outside the envelope at once,
+before any simulation, in one line that names the envelope.
+"""
+from __future__ import annotations
+
+import os
+import re
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from agwire import arcs, gates, liberty, sta
+from agwire.char import tables
+from agwire.char.kit import Corner
+from agwire.decks import render_file
+from conftest import REPO
+from test_flow import STA_DIR, dcalc
+from test_limits import rounding_steps
+
+# A kit corner (so that the kit's own library is there to read first), inside
+# the envelope, that no committed library is made at.
+UNRECORDED = "tt_100C_1v80"
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+def _agwire(module: str, args: list[str], env: dict | None = None):
+    return subprocess.run([sys.executable, "-m", module, *args], cwd=REPO, capture_output=True,
+                          text=True, env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL)
+
+
+@pytest.fixture(scope="module")
+def made(tmp_path_factory):
+    """`python -m agwire lib --corner UNRECORDED --cell clkinvkapwr_2 --out OUT`."""
+    out = tmp_path_factory.mktemp("corner") / "out"
+    p = _agwire("agwire", ["lib", "--corner", UNRECORDED, "--cell", arcs.cell(CELL).short,
+                           "--out", str(out)])
+    return p, out
+
+
+def test_the_corner_has_no_recorded_limit(kit):
+    """The case stands: the corner is inside the envelope and neither of the
+    committed libraries' corners, so nothing recorded serves it."""
+    kit.check_corner(UNRECORDED)
+    assert UNRECORDED not in arcs.cell(CELL).max_capacitance
+    with pytest.raises(KeyError, match="no recorded max_capacitance"):
+        tables.loads(arcs.cell(CELL), UNRECORDED)
+
+
+def test_lib_makes_a_corner_with_no_recorded_limit(kit, made):
+    """The run ends well, says the limit it measured, and writes the file
+    with max_capacitance at the grid's last load, that measured value,
+    rounded down by less than its 0.1 fF step below where the tables reach
+    max_transition (the same gates as the committed libraries')."""
+    p, out = made
+    assert p.returncode == 0, p.stderr
+    m = re.search(rf"^char {arcs.cell(CELL).short} {UNRECORDED} max_capacitance ([0-9.]+) fF "
+                  r"\(measured\)$", p.stdout, re.M)
+    assert m, p.stdout
+    f = out / UNRECORDED / f"{CELL}.lib"
+    view = liberty.read_cell(f, CELL)
+    pin = view.pins[arcs.cell(CELL).output]
+    _, y, _ = view.arcs[("A", "Y")].tables["cell_rise"]
+    gates.LIMIT_AT_GRID_END.check(pin.max_capacitance / y[-1] - 1, str(f))
+    assert pin.max_capacitance == pytest.approx(float(m.group(1)) * 1e-15, abs=0.05e-15)
+    assert pin.max_transition == pytest.approx(kit.header().default_max_transition, rel=1e-9)
+    gates.LIMIT_ROUNDING.check(rounding_steps(f, CELL), str(f))
+    # the library is at its own corner
+    text = f.read_text()
+    cor = Corner.parse(UNRECORDED)
+    assert re.search(rf"nom_temperature : {cor.temperature:g}\.?0*;", text), "nom_temperature"
+    assert re.search(rf"nom_voltage : {cor.voltage:g}0*;", text), "nom_voltage"
+
+
+def test_the_limit_is_not_another_corners(made):
+    """A limit copied from a recorded corner is steps away from where this
+    corner's tables reach max_transition: the rounding gate fails it."""
+    _, out = made
+    f = out / UNRECORDED / f"{CELL}.lib"
+    written = liberty.read_cell(f, CELL).pins[arcs.cell(CELL).output].max_capacitance
+    for other in arcs.cell(CELL).max_capacitance.values():
+        assert abs(other / written - 1) > 0.01, (other, written)
+
+
+def test_opensta_reads_it_after_the_kit_with_no_warning(kit, made, tmp_path):
+    """The kit's own library at that corner, then ours: no warning or error
+    (sta.run fails on any), and the arc's delay calculation uses our table."""
+    _, out = made
+    ours = out / f"sky130_fd_sc_hd__{UNRECORDED}.lib"
+    v = tmp_path / "one.v"
+    v.write_text(f"module one (a, y);\n  input a;\n  output y;\n"
+                 f"  {CELL} u0 (.A(a), .Y(y));\nendmodule\n")
+    slew, load = 0.1e-9, 10e-15
+    s = tmp_path / "override.tcl"
+    s.write_text(render_file(STA_DIR / "override.tcl", tech="", kit_lib=kit.liberty(UNRECORDED),
+                             our_lib=ours, verilog=v, top="one", slew_ns=f"{slew * 1e9:g}",
+                             load_pf=f"{load * 1e12:g}", arcs="u0 A Y", write=""))
+    got = dcalc(sta.run(s, tmp_path))
+    arc = liberty.read_arc(ours, CELL, "A", "Y")
+    for edge in ("rise", "fall"):
+        d = got[("u0", "A", edge)]
+        assert d["T"] == pytest.approx(Corner.parse(UNRECORDED).temperature)
+        want = liberty.lookup(arc.tables[f"cell_{edge}"], slew, load)
+        assert d["delay"] == pytest.approx(want, rel=1e-5, abs=2e-15), edge
+
+
+def test_readme_states_the_envelope_the_kit_gives(kit):
+    """The README's corner sentence: the envelope it names is the one read
+    from the kit now, and a corner inside it with no recorded limit is made
+    (the tests above), not refused."""
+    text = " ".join((REPO / "README.md").read_text().split())
+    m = re.search(r"today ([0-9.]+)-([0-9.]+) V and (-?[0-9.]+)-(-?[0-9.]+) C", text)
+    assert m, "the README names no envelope"
+    (v0, v1), (t0, t1) = kit.envelope()
+    assert tuple(map(float, m.groups())) == (v0, v1, t0, t1)
+    assert "measures each output's max_capacitance" in text
+
+
+# -- refused at once: every command that takes a corner -------------------------
+
+COMMANDS = [
+    ("agwire", ["lib", "--cell", "lpflow_clkinvkapwr_2", "--out", "{out}", "--corner", "{c}"]),
+    ("agwire", ["ro", "--no-closed", "--corner", "{c}"]),
+    ("agwire.char.limits", ["--cell", "lpflow_clkinvkapwr_2", "--corner", "{c}"]),
+    ("agwire.char.bench", ["--only", "after", "--corner", "{c}"]),
+]
+OUTSIDE = [("tt_150C_1v60", "temperature -40-100 C"), ("tt_085C_9v60", "supply 1.28-1.95 V"),
+           ("tt_n50C_1v60", "outside the kit's envelope"),
+           ("xx_085C_1v60", "is not of the form|no model section")]
+
+
+@pytest.fixture(scope="module")
+def no_ngspice(tmp_path_factory):
+    """An ngspice that leaves a mark and fails: a run that started one is seen."""
+    d = tmp_path_factory.mktemp("stub")
+    mark = d / "ran"
+    stub = d / "ngspice"
+    stub.write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
+    stub.chmod(stub.stat().st_mode | stat.S_IEXEC)
+    return stub, mark
+
+
+@pytest.mark.parametrize("corner,what", OUTSIDE, ids=[c for c, _ in OUTSIDE])
+@pytest.mark.parametrize("module,args", COMMANDS, ids=[f"{m}-{a[0]}" for m, a in COMMANDS])
+def test_a_corner_outside_is_refused_before_any_simulation(no_ngspice, tmp_path, module, args,
+                                                           corner, what):
+    stub, mark = no_ngspice
+    mark.unlink(missing_ok=True)
+    out = tmp_path / "out"
+    p = _agwire(module, [a.format(c=corner, out=out) for a in args],
+                env={"AGWIRE_NGSPICE": str(stub)})
+    err = p.stderr.strip()
+    assert p.returncode == 2, (p.returncode, p.stderr)
+    assert "Traceback" not in p.stderr and len(err.splitlines()) == 1, err
+    assert corner in err and re.search(what, err), err
+    assert not mark.exists(), "ngspice was started"
+    assert not out.exists() and not p.stdout.strip(), p.stdout
+    # the stub itself is seen when it runs (the mark means something)
+    subprocess.run([str(stub)])
+    assert mark.exists()

@@ -101,7 +101,9 @@ Verilog timing models annotate in a gate-level simulator (Icarus Verilog
 `max_capacitance` is, per output and corner, the load at which the cell's
 slowest arc at the largest input slew reaches the header's
 `default_max_transition` (1.5 ns), measured in ngspice
-(`python -m agwire.char.limits`); the tables end there, so a net at the limit
+(`python -m agwire.char.limits`; recorded in `agwire/arcs.py` for the two
+committed corners, and measured by `python -m agwire lib` itself, in the
+same run and with the same decks, at any other corner); the tables end there, so a net at the limit
 passes both the capacitance and the slew check, in OpenSTA too (it holds a
 capacitance in float32 and can read a Liberty value a step below a `set_load`
 of the same number: there the limit is written with an 8th digit, a float32
@@ -145,7 +147,7 @@ python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain ne
 python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--input driver|ramp] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
 python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]    # reports/chain.md: OpenSTA against ngspice on the chain
-python -m agwire.char.limits [--corner C] [--cell NAME]   # each output's max_capacitance, measured (arcs.CELLS carries them)
+python -m agwire.char.limits [--corner C] [--cell NAME]   # each output's max_capacitance, measured (arcs.CELLS records the committed corners')
 python -m agwire.liberty.datasheet [LIBDIR] [OUT]  # reports/datasheet/<cell>.md from the Liberty files
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 make ro                                           # the reference ring oscillator through OpenROAD-flow-scripts into build/ro/
@@ -309,8 +311,17 @@ traceback where a command would print its one-line error.
   combined model library and its supply and temperature each lie between the
   lowest and highest of the kit's shipped corners, all model sections together
   (read at run time from the Liberty file names: today 1.28-1.95 V and
-  -40-100 C).  `tt_085C_1v60` is inside; `tt_085C_9v60` is refused in one line
-  that names the envelope, and nothing is written.
+  -40-100 C).  `python -m agwire lib` makes any such corner: where no limit is
+  recorded (`agwire/arcs.py` records those of the two committed corners) it
+  measures each output's max_capacitance first, in the same run and with the
+  same decks, and ends the grid there; the driver waveform's runs are made
+  again with windows 2x and 4x as long where an edge has not reached its rail
+  (a slow corner).  CI makes `lpflow_clkinvkapwr_2` at `tt_100C_1v80` and
+  reads it in OpenSTA after the kit's library (tests/test_corners.py).  Every
+  command that takes a corner (`python -m agwire lib` and `ro`,
+  `python -m agwire.char.limits`, `python -m agwire.char.bench`) refuses one
+  outside the envelope (`tt_085C_9v60`, `tt_150C_1v60`) before any
+  simulation, in one line that names the envelope, and writes nothing.
 - **Errors.** Every failure of `python -m agwire` is one line on stderr, exit 2:
   the file, and the cell, arc, corner and point where one applies.
 - **Output.** Every file (Liberty, SPEF, reports, JSON) is written to a
