@@ -317,7 +317,15 @@ traceback where a command would print its one-line error.
   same decks, and ends the grid there; the driver waveform's runs are made
   again with windows 2x and 4x as long where an edge has not reached its rail
   (a slow corner).  CI makes `lpflow_clkinvkapwr_2` at `tt_100C_1v80` and
-  reads it in OpenSTA after the kit's library (tests/test_corners.py).  Every
+  reads it in OpenSTA after the kit's library (tests/test_corners.py).
+  Not every accepted corner can be made yet: the tables' simulation windows
+  are sized from each cell's edges at the committed corners, and at the
+  slowest end of the envelope a two-stage cell's internal delay outruns
+  them.  `python -m agwire lib --corner ss_100C_1v28 --cell
+  lpflow_inputiso1p_1` ends after simulation in one line, exit 2, nothing
+  written ("... the window is too short").  The same command made
+  `lpflow_clkinvkapwr_2` there, and made `lpflow_isobufsrc_1` at
+  `ff_n40C_1v95`, and `lpflow_clkinvkapwr_2` at `ss_100C_1v60` (UNMET.md).  Every
   command that takes a corner (`python -m agwire lib` and `ro`,
   `python -m agwire.char.limits`, `python -m agwire.char.bench`) refuses one
   outside the envelope (`tt_085C_9v60`, `tt_150C_1v60`) before any
