@@ -294,7 +294,22 @@ folder); nothing in the code copies its values.
   ngspice gives 4147 ps, the closed ring 4262 ps (234.61 MHz) (reports/ro.md,
   written by tests/test_ro_lap.py in `make report`).  All of it runs in CI.
 
-Figures: `reports/ro.md`, `reports/ro_layout.md`, `reports/cells.md`, `reports/power.md`, `reports/wire.md`, `reports/chain.md` (each written by `make report`), `reports/driver.md` (`python -m agwire.driver_report`), `reports/perf.md` (`make bench`), `reports/pin_power.md` (`python -m agwire.char.pin_power_study`).
+Figures, each made by the command named:
+- `reports/wire.md` (`python -m agwire.wire.report`) and `reports/chain.md`
+  (`python -m agwire.chain`): `make report` writes both, and CI makes both
+  afresh and fails on any line that differs from the committed file
+  (tests/test_reports.py; the wire engine's wall times alone are not
+  compared, being the machine's).  The datasheets are held the same way
+  (`python -m agwire.liberty.datasheet`).
+- `reports/cells.md`, `reports/power.md`, `reports/ro.md`,
+  `reports/ro_layout.md`, `reports/wire_fault.md` and their pictures: written
+  by `make report` from the figures of its whole test run (the full sweeps
+  included); CI runs the same tests on its fixed sample but does not compare
+  these files with them.
+- `reports/driver.md` (`python -m agwire.driver_report`), `reports/perf.md`
+  (`make bench`), `reports/pin_power.md` (`python -m
+  agwire.char.pin_power_study`): written by their own commands only; CI does
+  not check them.
 Figures not yet met: `UNMET.md` (printed by CI).
 Environment: `AGWIRE_WORKERS` caps the worker pool (default: the cores);
 `AGWIRE_RUNNER` (`chunk`, the default; `batch`; `shared`, with

@@ -26,7 +26,7 @@ Our settings: reltol 1e-6, abstol 1e-15, vntol 1e-9, chgtol 1e-22, tmax <= run/2
 
 | rdrv | input | pin | t10 err | t50 err | t90 err | t50 err (ps) | fallback |
 |---|---|---|---|---|---|---|---|
-| 300 | step | u1:A | +0.859 % | -0.007 % | -0.016 % | -0.0005 | t10:nr_inaccurate->exact_twopole |
+| 300 | step | u1:A | -0.177 % | -0.007 % | -0.002 % | -0.0005 | t10:nr_inaccurate->exact_twopole |
 | 300 | step | u2:A | -0.385 % | -0.008 % | +0.005 % | -0.0008 | none |
 | 300 | step | u3:A | +0.058 % | -0.009 % | +0.001 % | -0.0008 | none |
 | 300 | ramp | u1:A | +0.017 % | +0.002 % | -0.006 % | +0.0005 | none |
@@ -39,7 +39,7 @@ Our settings: reltol 1e-6, abstol 1e-15, vntol 1e-9, chgtol 1e-22, tmax <= run/2
 | 2000 | ramp | u2:A | -0.000 % | -0.000 % | +0.000 % | -0.0000 | none |
 | 2000 | ramp | u3:A | -0.000 % | -0.000 % | +0.000 % | -0.0000 | none |
 
-Worst step: t10 +0.859 %, t50 -0.009 %, t90 -0.016 %
+Worst step: t10 -0.385 %, t50 -0.009 %, t90 +0.005 %
 
 Worst ramp: t10 +0.017 %, t50 +0.002 %, t90 -0.006 %
 
@@ -103,10 +103,10 @@ Moments m0..m3 and every node's explicit 50 % delay (step) on random trees, one 
 
 | nodes | time (s) | per node (ns) | growth exponent | explicit not taken |
 |---|---|---|---|---|
-| 1e+03 | 0.0018 | 1752 | - | 147 |
-| 1e+04 | 0.0055 | 547 | 0.49 | 987 |
-| 1e+05 | 0.0475 | 475 | 0.94 | 6049 |
-| 1e+06 | 0.6909 | 691 | 1.16 | 63990 |
+| 1e+03 | 0.0016 | 1598 | - | 147 |
+| 1e+04 | 0.0046 | 461 | 0.46 | 987 |
+| 1e+05 | 0.0362 | 362 | 0.89 | 6049 |
+| 1e+06 | 0.6006 | 601 | 1.22 | 63990 |
 
 ## The three-moment path alone against ngspice
 
