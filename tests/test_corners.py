@@ -166,3 +166,40 @@ def test_a_corner_outside_is_refused_before_any_simulation(no_ngspice, tmp_path,
     # the stub itself is seen when it runs (the mark means something)
     subprocess.run([str(stub)])
     assert mark.exists()
+
+
+# -- a slow corner: windows made longer where an edge misses its rail ----------
+
+SLOW = "ss_100C_1v28"       # the ss models at the envelope's lowest supply, hottest
+SLOW_CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+SLOW_POINT = tables.Point(10e-12, 0.5e-15)   # fastest slew, lightest load: the fixed
+                                             # part of the window rules there
+
+
+@pytest.fixture(scope="module")
+def ramp_at_slow(kit):
+    from agwire.char import driver
+    return driver.make("ramp", kit, SLOW, tables.SLEWS)
+
+
+def test_a_slow_corner_is_measured_in_longer_windows(kit, ramp_at_slow):
+    """At ss, 1.28 V, 100 C the two-stage inputiso1p_1 switches later than
+    the window sized at the committed corners allows: its chunk is made
+    again with longer windows (driver.STRETCH) and measures, its window
+    longer than the first."""
+    got = tables.simulate(kit, SLOW_CELL, SLOW, "extracted", [SLOW_POINT], ramp_at_slow,
+                          related="A")
+    first = tables._window(SLOW_POINT.slew, SLOW_POINT.load, arcs.cell(SLOW_CELL).max_load,
+                           ramp_at_slow)[1]
+    assert got.window[0] > first, (got.window[0], first)
+    assert got.cell_rise[0] > 0 and got.cell_fall[0] > 0
+
+
+def test_without_longer_windows_the_slow_corner_fails(kit, ramp_at_slow, monkeypatch):
+    """The same point with only the first window: the settle check fails it,
+    naming the point (so the test above passes by the longer window)."""
+    from agwire.char import driver, measure
+    monkeypatch.setattr(driver, "STRETCH", (1,))
+    with pytest.raises(measure.WindowError, match="slew=1e-11 load=5e-16"):
+        tables.simulate(kit, SLOW_CELL, SLOW, "extracted", [SLOW_POINT], ramp_at_slow,
+                        related="A")

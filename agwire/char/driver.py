@@ -181,7 +181,8 @@ def _deck(kit: Kit, cor: Corner, sub: str, cell: arcs.Cell, loads, ramps, rundir
         slow = _slow(c, cell.max_load)
         r = max(measure.ramp_time(s, hdr, True), measure.ramp_time(s, hdr, False))
         # every stage's delay, then ten time scales for the last to settle
-        half = r + stretch * (0.3e-9 + (STAGES + 10) * slow)
+        # left to right as at stretch 1, so that its windows are bit for bit the same
+        half = r + stretch * 0.3e-9 + stretch * (STAGES + 10) * slow
         tmax = min(slow, s) / STEPS_PER_EDGE
         raw = f"d{n}.raw"
         raws.append(raw)

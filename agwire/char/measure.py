@@ -12,6 +12,11 @@ class MeasureError(RuntimeError):
     pass
 
 
+class WindowError(MeasureError):
+    """A waveform not where it must be by the end of its window: the window
+    is too short for the edge (a slow corner), or the cell does not switch."""
+
+
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool,
              after: float = 0.0, what: str = "") -> float:
     """First time after `after` at which v crosses `level` in one direction.
@@ -77,5 +82,5 @@ def settled(v: np.ndarray, t: np.ndarray, t_end: float, target: float, vdd: floa
     """The waveform must sit within frac*vdd of its rail at t_end."""
     val = float(np.interp(t_end, t, v))
     if not abs(val - target) <= frac * vdd:     # a NaN is not settled either
-        raise MeasureError(f"{what}: output at {val:.4g} V, not within {frac:.0%} of "
+        raise WindowError(f"{what}: output at {val:.4g} V, not within {frac:.0%} of "
                            f"{target:g} V at t={t_end:g}; the window is too short")

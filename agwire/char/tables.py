@@ -173,10 +173,15 @@ def workers() -> int:
     return max(1, min(n, cores))
 
 
-def _window(slew: float, load: float, max_load: float, drive: driver.Drive):
+def _window(slew: float, load: float, max_load: float, drive: driver.Drive,
+            stretch: float = 1):
+    """(input edge's duration, half the run: one input edge's window, the
+    largest time step).  `stretch` lengthens the settling part of the window
+    (driver.STRETCH: a chunk made again where an edge missed its rail)."""
     ramp = drive.duration(slew)
     slow = 10e-12 + SLEWS[-1] * load / max_load
-    half = ramp + 0.3e-9 + SETTLE_TAUS * slow
+    # left to right as at stretch 1, so that its windows are bit for bit the same
+    half = ramp + stretch * 0.3e-9 + stretch * SETTLE_TAUS * slow
     tmax = (10e-12 + EDGE_FRACTION * SLEWS[-1] * load / max_load) / 25
     return ramp, half, tmax
 
@@ -197,10 +202,11 @@ def _circuit(kit, cellm, corner, kind, subckt, drive) -> str:
         dut=netlist.instance("dut", subckt, conn), pin=cellm.output)
 
 
-def _point(cellm, arc, n: int, pt: "Point", raw: str, vdd: float, drive) -> str:
+def _point(cellm, arc, n: int, pt: "Point", raw: str, vdd: float, drive,
+           stretch: float = 1) -> str:
     """One point's lines: the arc's input edges up then down, its side inputs
     held, the load, the transient and the vectors measured."""
-    _, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive)
+    _, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive, stretch)
     tstop = TD + 2 * half
     side = dict(arc.side)
     waves = {p: driver.pwl_text(drive.points(pt.slew, TD, TD + half, vdd)) if p == arc.related
@@ -226,18 +232,19 @@ def _sample(t: np.ndarray, v: np.ndarray, at: float, what: str) -> float:
 
 
 def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
-             arc: arcs.Arc, cell: arcs.Cell, drive: driver.Drive):
+             arc: arcs.Arc, cell: arcs.Cell, drive: driver.Drive, stretch: float = 1):
     w = spice.read_raw(raw)
     t = w["time"]
     rel = arc.related.lower()
     vin, vout, iin = w[f"v({rel})"], w[f"v({arc.pin.lower()})"], w[f"i(vin_{rel})"]
-    ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive)
+    ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     # Sense from the waveform itself: where does the output go on a rising input?
     v0 = _sample(t, vout, td, what)
     v1 = _sample(t, vout, td + half, what)
     if abs(v1 - v0) < 0.5 * vdd:
-        raise measure.MeasureError(f"{what}: output does not switch on the input edge")
+        raise measure.WindowError(f"{what}: output does not switch on the input edge "
+                                  f"within its window")
     sense = "negative_unate" if v1 < v0 else "positive_unate"
     neg = sense == "negative_unate"
     measure.settled(vout, t, td + half, 0.0 if neg else vdd, vdd, SETTLE, what)
@@ -275,11 +282,12 @@ def _energies(w: dict, cell: arcs.Cell, vdd: float, td: float, half: float):
 
 
 def _measure_hidden(path: Path, raw: Path, pt: Point, td: float, vdd: float,
-                    hid: arcs.Hidden, cell: arcs.Cell, drive: driver.Drive):
+                    hid: arcs.Hidden, cell: arcs.Cell, drive: driver.Drive,
+                    stretch: float = 1):
     """An input pin's edges that must leave the output held at its rail."""
     w = spice.read_raw(raw)
     t, vout = w["time"], w[f"v({hid.pin.lower()})"]
-    _, half, _ = _window(pt.slew, pt.load, cell.max_load, drive)
+    _, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
     what = f"{path} point slew={pt.slew:.3g} (output held)"
     rail = vdd if cell.value({**dict(hid.side), hid.related: 0}) else 0.0
     for at in (td, td + half, td + 2 * half):
@@ -312,11 +320,13 @@ class _Job:
         return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop(),
                       col(7), col(8), col(9))
 
-    def measure(self, deck: Path, raw: Path, i: int, vdd: float, hdr: Header) -> tuple:
+    def measure(self, deck: Path, raw: Path, i: int, vdd: float, hdr: Header,
+                stretch: float = 1) -> tuple:
         if isinstance(self.arc, arcs.Hidden):
             return _measure_hidden(deck, raw, self.pts[i], TD, vdd, self.arc, self.cell,
-                                   self.drive)
-        return _measure(deck, raw, self.pts[i], TD, vdd, hdr, self.arc, self.cell, self.drive)
+                                   self.drive, stretch)
+        return _measure(deck, raw, self.pts[i], TD, vdd, hdr, self.arc, self.cell, self.drive,
+                        stretch)
 
 
 class _Group:
@@ -404,10 +414,20 @@ class _Chunk:
     raws: list[str]
     lines: str                      # its control lines (char_chunk.sp)
     text: str                       # the group's circuit (char_circuit.sp)
+    stretch: float = 1              # its windows' (driver.STRETCH)
 
     @property
     def circuit(self) -> Path:
         return self.rundir / "circuit.sp"
+
+    def stretched(self, stretch: float) -> "_Chunk":
+        """The same points with windows `stretch` times as long to settle, their
+        raw files apart from the first try's."""
+        vdd = Corner.parse(self.group.corner).voltage
+        raws = [f"c{self.c}s{stretch:g}p{n}.raw" for n in range(len(self.items))]
+        return _Chunk(self.group, self.c, self.rundir, self.items, raws,
+                      _chunk_lines(self.group, self.c, self.items, raws, vdd, stretch),
+                      self.text, stretch)
 
 
 def _groups(jobs: list[_Job]) -> list[_Group]:
@@ -426,12 +446,15 @@ def _chunks(kit: Kit, group: _Group, rundir: Path) -> list[_Chunk]:
     out = []
     for c, items in enumerate(group.chunks()):
         raws = [f"c{c}p{n}.raw" for n in range(len(items))]
-        pts = [_point(group.cell, job.arc, n, job.pts[i], raw, cor.voltage, group.drive)
-               for n, ((job, i), raw) in enumerate(zip(items, raws))]
         out.append(_Chunk(group, c, rundir, items, raws,
-                          render("char_chunk.sp", c=c, n=len(items), points="\n".join(pts)),
-                          circuit))
+                          _chunk_lines(group, c, items, raws, cor.voltage), circuit))
     return out
+
+
+def _chunk_lines(group: _Group, c: int, items, raws, vdd: float, stretch: float = 1) -> str:
+    pts = [_point(group.cell, job.arc, n, job.pts[i], raw, vdd, group.drive, stretch)
+           for n, ((job, i), raw) in enumerate(zip(items, raws))]
+    return render("char_chunk.sp", c=c, n=len(items), points="\n".join(pts))
 
 
 def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Result]:
@@ -451,7 +474,7 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
         try:
             for (job, i), raw in zip(ch.items, ch.raws):
                 rows.setdefault(id(job), (job, {}))[1][i] = job.measure(
-                    deck, ch.rundir / raw, i, vdd, hdr)
+                    deck, ch.rundir / raw, i, vdd, hdr, ch.stretch)
         except (spice.SpiceError, measure.MeasureError) as e:
             # the cell, arc and corner first: the deck and point follow
             raise type(e)(f"{job.label}: {e}") from None
@@ -466,18 +489,40 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
     with tempfile.TemporaryDirectory(prefix="agwire-char-", dir=workdir) as tmp:
         chunks = [_chunks(kit, g, Path(tmp) / f"g{k}") for k, g in enumerate(groups)]
         if RUNNER in ("batch", "chunk"):
+            def simulate_chunks(chs: list[_Chunk]) -> tuple[str, Path]:
+                name = f"char_c{chs[0].c}" + (f"s{chs[0].stretch:g}" if chs[0].stretch != 1
+                                              else "")
+                deck = chs[0].rundir / f"{name}.sp"
+                deck.write_text(render("char.sp", circuit=chs[0].text,
+                                       chunks="\nreset\n".join(ch.lines for ch in chs)))
+                try:
+                    log = spice.run(deck, chs[0].rundir, [r for ch in chs for r in ch.raws],
+                                    kit.combined)
+                except spice.SpiceError as e:
+                    raise spice.SpiceError(f"{chs[0].group.label}: {e}") from None
+                return log, deck
+
             def batch(chs: list[_Chunk]):
                 def run():
-                    deck = chs[0].rundir / f"char_c{chs[0].c}.sp"
-                    deck.write_text(render("char.sp", circuit=chs[0].text,
-                                           chunks="\nreset\n".join(ch.lines for ch in chs)))
-                    try:
-                        log = spice.run(deck, chs[0].rundir, [r for ch in chs for r in ch.raws],
-                                        kit.combined)
-                    except spice.SpiceError as e:
-                        raise spice.SpiceError(f"{chs[0].group.label}: {e}") from None
+                    log, deck = simulate_chunks(chs)
                     for k, ch in enumerate(chs):     # the process's account once
-                        measured(ch, log if k == 0 else "", deck, int(k == 0), int(k == 0))
+                        try:
+                            measured(ch, log if k == 0 else "", deck, int(k == 0), int(k == 0))
+                        except measure.WindowError:
+                            # an edge that missed its rail in its window (a slow
+                            # corner): the chunk again, its windows longer, in
+                            # turn; the last one's error stands
+                            for st in driver.STRETCH[1:]:
+                                again = ch.stretched(st)
+                                log2, deck2 = simulate_chunks([again])
+                                try:
+                                    measured(again, log2, deck2, 1, 1)
+                                    break
+                                except measure.WindowError:
+                                    if st == driver.STRETCH[-1]:
+                                        raise
+                            else:
+                                raise       # no longer window to try
                 return run
             if RUNNER == "batch":
                 pool([batch(chs) for chs in chunks])
