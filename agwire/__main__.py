@@ -1,7 +1,6 @@
 """Command line: python -m agwire {corners,netlist,lib,wire} ..."""
 from __future__ import annotations
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -105,8 +104,12 @@ def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     if argv and argv[0] == "wire":
         from .wire.cli import main as wire_main
-        return wire_main(argv[1:])
-    ap = argparse.ArgumentParser(prog="python -m agwire")
+        return command.run(wire_main, argv[1:], "agwire wire")
+    return command.run(_main, argv, "agwire")
+
+
+def _main(argv: list[str]) -> int:
+    ap = command.Parser(prog="python -m agwire")
     ap.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT")
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("corners", help="list the kit's shipped corners")
@@ -134,9 +137,8 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     if args.cmd in ("lib", "ro") and not args.corner:
         args.corner = [TARGET, VALIDATION]
-    return command.run(lambda _: {"corners": cmd_corners, "netlist": cmd_netlist,
-                                  "lib": cmd_lib, "ro": cmd_ro}[args.cmd](args),
-                       argv, "agwire")
+    return {"corners": cmd_corners, "netlist": cmd_netlist, "lib": cmd_lib,
+            "ro": cmd_ro}[args.cmd](args)
 
 
 if __name__ == "__main__":

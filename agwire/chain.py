@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, gates, liberty, spef, sta
+from . import arcs, command, files, gates, liberty, spef, sta
 from .char import driver, measure, netlist, spice
 from .char.tables import pool
 from .decks import render, render_file
@@ -595,21 +595,28 @@ def main(argv: list[str]) -> Path:
     """python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]: writes reports/chain.md.
     Without arguments, the committed per-cell files, merged."""
     if len(argv) > 2:
-        raise SystemExit("usage: python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]")
+        raise ValueError("usage: python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]")
+    given = [Path(p) for p in argv]
+    for p in given:
+        if not p.is_file():
+            raise FileNotFoundError(f"{p}: no such Liberty file")
+        # read whole before any simulation: a bad file is refused here
+        liberty.read_cell(p, CELL)
+        drive_of(p)
     with tempfile.TemporaryDirectory(prefix="agwire-chain-libs-") as tmp:
-        given = [Path(p) for p in argv]
         defaults = [lambda: merged(ROOT / "lib", Path(tmp) / "driver"),
                     lambda: merged(ROOT / "lib" / "ramp", Path(tmp) / "ramp")]
         libs = given + [f() for f in defaults[len(given):]]
         text = report(libs[0], libs[1], Kit(),
                       made_by=" ".join(["python -m agwire.chain"] + [_rel(p) for p in given]))
-    path = ROOT / "reports" / "chain.md"
-    tmp_path = path.with_name(path.name + ".tmp")
-    tmp_path.write_text(text)
-    tmp_path.replace(path)
-    return path
+    return files.write_text(ROOT / "reports" / "chain.md", text)
+
+
+def _main(argv: list[str]) -> int:
+    print(main(argv))
+    return 0
 
 
 if __name__ == "__main__":
     import sys
-    print(main(sys.argv[1:]))
+    sys.exit(command.run(_main, None, "agwire.chain"))

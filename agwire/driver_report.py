@@ -16,7 +16,6 @@ The gate that holds the check is tests/test_driver.py; this report adds no gate.
 """
 from __future__ import annotations
 
-import argparse
 import math
 import sys
 import tempfile
@@ -24,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, files, gates, liberty, sta
+from . import arcs, command, files, gates, liberty, sta
 from . import waveform_check as wc
 from .char import driver, tables
 from .char.kit import Kit
@@ -300,9 +299,13 @@ def write(out: Path, kit: Kit | None = None) -> Path:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog=COMMAND)
+    return command.run(_main, argv, COMMAND)
+
+
+def _main(argv: list[str]) -> int:
+    ap = command.Parser(prog=COMMAND)
     ap.add_argument("--out", default=str(ROOT / "reports"))
-    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    a = ap.parse_args(argv)
     print(write(Path(a.out)))
     return 0
 

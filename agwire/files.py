@@ -27,6 +27,30 @@ def write_text(path: str | Path, text: str) -> Path:
     return path
 
 
+def write_texts(texts: dict) -> list[Path]:
+    """{path: text}, every file written to its temporary name first and only
+    then each renamed into place: a failure while writing leaves every old
+    file as it was and no new one."""
+    tmps = []
+    try:
+        for path, text in texts.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            tmps.append((tmp, path))
+            with open(tmp, "w") as f:
+                f.write(text)
+                f.flush()
+                os.fsync(f.fileno())
+        for tmp, path in tmps:
+            os.replace(tmp, path)
+    except BaseException:
+        for tmp, _ in tmps:
+            tmp.unlink(missing_ok=True)
+        raise
+    return [path for _, path in tmps]
+
+
 def write_bytes_of(save, path: str | Path) -> Path:
     """`save(tmp_path)` writes a file (matplotlib's savefig); it is renamed
     into place only if it returns."""

@@ -18,7 +18,6 @@ analysis time of each run.  Not a timed test.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import os
 import re
@@ -184,7 +183,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _main(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="python -m agwire.char.bench")
+    ap = command.Parser(prog="python -m agwire.char.bench")
     ap.add_argument("--workers", type=int, default=2)
     ap.add_argument("--corner", default="tt_085C_1v60")
     ap.add_argument("--out", default=str(ROOT / "reports"),

@@ -105,8 +105,7 @@ def misses(written: dict[str, float], measured: dict[str, float]) -> list[str]:
 
 
 def _main(argv: list[str]) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(prog="python -m agwire.char.limits")
+    ap = command.Parser(prog="python -m agwire.char.limits")
     ap.add_argument("--corner", action="append", default=None)
     ap.add_argument("--cell", action="append", default=None)
     a = ap.parse_args(argv)

@@ -36,7 +36,13 @@ def medians(kit: Kit, path: Path, cell: str) -> dict[str, dict[str, float]]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+    from .. import command
+    return command.run(_main, argv, "agwire.char.lod_effect")
+
+
+def _main(argv: list[str]) -> int:
+    if len(argv) > 1:
+        raise ValueError("usage: python -m agwire.char.lod_effect [OUT]")
     out = Path(argv[0]) if argv else OUT
     kit = Kit()
     cells = list(arcs.CELLS)

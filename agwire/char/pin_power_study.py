@@ -25,7 +25,6 @@ candidates (CANDIDATES) are functions of those measurements.
 """
 from __future__ import annotations
 
-import argparse
 import math
 import re
 import sys
@@ -36,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from . import driver, netlist, spice, tables
-from .. import arcs
+from .. import arcs, command, files
 from ..decks import render
 from .kit import Corner, Kit, kit_pin_caps, kit_power
 
@@ -699,7 +698,11 @@ def report(runs: list[CellRun], check: dict | None) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog=COMMAND, description=__doc__.splitlines()[0])
+    return command.run(_main, argv, COMMAND)
+
+
+def _main(argv: list[str]) -> int:
+    ap = command.Parser(prog=COMMAND, description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=REPORT)
     ap.add_argument("--no-step-check", action="store_true",
                     help="leave out the finer-step rerun of STEP_CHECK")
@@ -712,10 +715,7 @@ def main(argv=None) -> int:
         check = None if a.no_step_check else step_check(kit, Path(tmp))
     text = report(runs, check)
     print(text)
-    a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp_out = a.out.with_suffix(".md.tmp")
-    tmp_out.write_text(text)
-    tmp_out.replace(a.out)
+    files.write_text(a.out, text)
     return 0
 
 

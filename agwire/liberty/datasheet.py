@@ -11,9 +11,8 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from .. import arcs
+from .. import arcs, command, files
 from .reader import TABLES, lookup, lookup_1d, read_cell
-from .. import files
 
 # The stated points: a fast and a slow input edge, into a light and a typical
 # load (about one and four fanouts of these cells), as the tables give them.
@@ -104,18 +103,28 @@ def text(cell: str, root: Path) -> str:
 
 
 def write(root: Path, out: Path) -> list[Path]:
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    got = []
-    for cell in arcs.CELLS:
-        p = out / f"{arcs.cell(cell).short}.md"
-        files.write_text(p, text(cell, root))
-        got.append(p)
-    return got
+    """Every cell's datasheet from the Liberty files under `root`: every file
+    read and every sheet made first, then all written, so that a file that
+    cannot be read leaves no sheet behind."""
+    root, out = Path(root), Path(out)
+    if not root.is_dir():
+        raise FileNotFoundError(f"{root}: no library folder")
+    texts = {out / f"{arcs.cell(cell).short}.md": text(cell, root) for cell in arcs.CELLS}
+    return files.write_texts(texts)
+
+
+def _main(argv: list[str]) -> int:
+    if len(argv) > 2:
+        raise ValueError("usage: python -m agwire.liberty.datasheet [LIBDIR] [OUT]")
+    for p in write(Path(argv[0]) if argv else Path("lib"),
+                   Path(argv[1]) if len(argv) > 1 else Path("reports/datasheet")):
+        print(p)
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    return command.run(_main, argv, "agwire.liberty.datasheet")
 
 
 if __name__ == "__main__":
-    a = sys.argv[1:]
-    for p in write(Path(a[0]) if a else Path("lib"), Path(a[1]) if len(a) > 1 else
-                   Path("reports/datasheet")):
-        print(p)
+    sys.exit(main())

@@ -150,12 +150,17 @@ def unmet_rows(record: dict[str, list[Miss]]) -> list[str]:
             for c in sorted(record) for m in record[c]]
 
 
-def main(argv: list[str] | None = None) -> int:
+def _main(argv: list[str]) -> int:
     """python -m agwire.liberty.left_out [RECORD]: the record's UNMET.md rows."""
-    import sys
-    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        raise ValueError("usage: python -m agwire.liberty.left_out [RECORD]")
     print("\n".join(unmet_rows(read(Path(argv[0]) if argv else Path("lib") / RECORD))))
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    from .. import command
+    return command.run(_main, argv, "agwire.liberty.left_out")
 
 
 if __name__ == "__main__":

@@ -116,12 +116,9 @@ def sdc(spec: dict) -> str:
 def write(out: Path, spec: dict | None = None) -> list[Path]:
     spec = spec or ro_spec.load()
     top = spec["design"]["top"]
-    out.mkdir(parents=True, exist_ok=True)
     texts = {out / f"{top}.v": verilog(spec), out / f"{top}.sdc": sdc(spec),
              out / f"{lap_top(spec)}.v": verilog(spec, lap=True)}
-    for p, text in texts.items():
-        files.write_text(p, text)
-    return list(texts)
+    return files.write_texts(texts)
 
 
 _INST = re.compile(r"^\s*(\w+)\s+(\w+)\s*\(((?:\s*\.\w+\(\s*\w*\s*\)\s*,?)*)\s*\)\s*;", re.M)
@@ -134,7 +131,15 @@ def instances(text: str, skip=re.compile(r"__(fill|tap|decap)")) -> dict[str, tu
             for m in _INST.finditer(text) if not skip.search(m[1]) and m[1] != "module"}
 
 
-if __name__ == "__main__":
-    for p in write(Path(sys.argv[1] if len(sys.argv) > 1 else RO)):
+def _main(argv: list[str]) -> int:
+    if len(argv) > 1:
+        raise ValueError("usage: python -m agwire.ro.design [OUT_DIR]")
+    for p in write(Path(argv[0] if argv else RO)):
         print(p)
+    return 0
+
+
+if __name__ == "__main__":
+    from agwire import command
+    sys.exit(command.run(_main, None, "agwire.ro.design"))
 

@@ -119,6 +119,13 @@ def _make(build: Path) -> Layout:
     return lay
 
 
+def _main(argv: list[str]) -> int:
+    if len(argv) > 1:
+        raise ValueError("usage: python -m agwire.ro.flow [BUILD]")
+    print(run(Path(argv[0]) if argv else BUILD).gds)
+    return 0
+
+
 if __name__ == "__main__":
-    lay = run(Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD)
-    print(lay.gds)
+    from agwire import command
+    sys.exit(command.run(_main, None, "agwire.ro.flow"))

@@ -32,9 +32,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from agwire import spef
+from agwire import command, spef
 from agwire.decks import render
-from agwire.char.kit import Kit, KitError, cell_span
+from agwire.char.kit import Kit, cell_span
 from . import design, kit_res, lengths, signoff
 from . import spec as ro_spec
 
@@ -234,26 +234,23 @@ def sta_read(spef_path: Path, lib: Path, rundir: Path, spec: dict | None = None)
     return sta.run(script, rundir)
 
 
-def main(argv: list[str]) -> int:
+def _main(argv: list[str]) -> int:
     """OUT_DIR [BUILD]: the layout in BUILD as it is, else the flow's (made
     or reused by flow.run)."""
     if len(argv) not in (1, 2):
-        print("usage: python -m agwire.ro.rcx OUT_DIR [BUILD]", file=sys.stderr)
-        return 2
+        raise ValueError("usage: python -m agwire.ro.rcx OUT_DIR [BUILD]")
     from . import flow
     lay = flow.Layout(Path(argv[1])) if len(argv) == 2 else flow.run()
     if not lay.odb.is_file():
-        print(f"{lay.odb}: no routed database", file=sys.stderr)
-        return 1
-    try:
-        paths = write_all(lay, Path(argv[0]))
-    except (RcxError, spef.SpefError, KitError) as e:
-        print(e, file=sys.stderr)
-        return 1
-    for p in paths:
+        raise RcxError(f"{lay.odb}: no routed database")
+    for p in write_all(lay, Path(argv[0])):
         print(p)
     return 0
 
 
+def main(argv: list[str] | None = None) -> int:
+    return command.run(_main, argv, "agwire.ro.rcx")
+
+
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -196,10 +196,18 @@ def main(build: Path, work: Path) -> None:
           f"compare {r.compare_seconds:.1f} s")
 
 
-if __name__ == "__main__":
-    import sys
+def _main(argv: list[str]) -> int:
     import tempfile
     from . import flow
-    build = Path(sys.argv[1]) if len(sys.argv) > 1 else flow.BUILD
+    if len(argv) > 1:
+        raise ValueError("usage: python -m agwire.ro.signoff [BUILD]")
+    build = Path(argv[0]) if argv else flow.BUILD
     with tempfile.TemporaryDirectory(prefix="agwire-signoff-") as tmp:
         main(build, Path(tmp))
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+    from agwire import command
+    sys.exit(command.run(_main, None, "agwire.ro.signoff"))

@@ -10,12 +10,12 @@ it; reports/wire.md records a run.
 """
 from __future__ import annotations
 
-import argparse
 import sys
 import time
 
 import numpy as np
 
+from .. import command
 from .engine import TreeArrays
 
 SEED = 20261217
@@ -69,10 +69,14 @@ def run(n: int, repeat: int = 3) -> tuple[float, int]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m agwire.wire.bench")
+    return command.run(_main, argv, "agwire.wire.bench")
+
+
+def _main(argv: list[str]) -> int:
+    ap = command.Parser(prog="python -m agwire.wire.bench")
     ap.add_argument("--sizes", type=int, nargs="+", default=[10 ** 3, 10 ** 4, 10 ** 5, 10 ** 6])
     ap.add_argument("--repeat", type=int, default=3)
-    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    a = ap.parse_args(argv)
     rows = [(n, *run(n, a.repeat)) for n in a.sizes]
     print("| nodes | time (s) | per node (ns) | growth exponent | explicit not taken |")
     print("|---|---|---|---|---|")

@@ -12,12 +12,11 @@ nothing on stdout.
 """
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import sys
 
-from agwire import spef
+from agwire import command, spef
 from .moments import TreeError
 from .pade import pade2
 from .delays import tree_delays
@@ -62,7 +61,7 @@ def analyse(path: str, rdrv: float = 0.0, ramp: float | None = None) -> list[dic
 
 
 def main(argv: list[str]) -> int:
-    ap = argparse.ArgumentParser(prog="agwire wire", description=__doc__.splitlines()[0])
+    ap = command.Parser(prog="agwire wire", description=__doc__.splitlines()[0])
     ap.add_argument("spef", metavar="FILE.spef")
     ap.add_argument("--rdrv", type=float, default=0.0, metavar="OHMS",
                     help="driver resistance in ohm (default 0: ideal source)")

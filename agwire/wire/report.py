@@ -226,5 +226,13 @@ def build(outdir: Path) -> None:
     files.write_bytes_of(fig.savefig, outdir / "wire_hist.png")
     plt.close(fig)
 
+def _main(argv: list[str]) -> int:
+    if len(argv) > 1:
+        raise ValueError("usage: python -m agwire.wire.report [OUTDIR]")
+    build(Path(argv[0]) if argv else REPO / "reports")
+    return 0
+
+
 if __name__ == "__main__":
-    build(Path(sys.argv[1]) if len(sys.argv) > 1 else REPO / "reports")
+    from agwire import command
+    sys.exit(command.run(_main, None, "agwire.wire.report"))

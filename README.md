@@ -326,27 +326,34 @@ traceback where a command would print its one-line error.
   combined model library and its supply and temperature each lie between the
   lowest and highest of the kit's shipped corners, all model sections together
   (read at run time from the Liberty file names: today 1.28-1.95 V and
-  -40-100 C).  `python -m agwire lib` makes any such corner: where no limit is
+  -40-100 C).  `python -m agwire lib` makes such a corner: where no limit is
   recorded (`agwire/arcs.py` records those of the two committed corners) it
   measures each output's max_capacitance first, in the same run and with the
-  same decks, and ends the grid there; the driver waveform's runs are made
-  again with windows 2x and 4x as long where an edge has not reached its rail
-  (a slow corner).  CI makes `lpflow_clkinvkapwr_2` at `tt_100C_1v80` and
-  reads it in OpenSTA after the kit's library (tests/test_corners.py).
-  Not every accepted corner can be made yet: the tables' simulation windows
-  are sized from each cell's edges at the committed corners, and at the
-  slowest end of the envelope a two-stage cell's internal delay outruns
-  them.  `python -m agwire lib --corner ss_100C_1v28 --cell
-  lpflow_inputiso1p_1` ends after simulation in one line, exit 2, nothing
-  written ("... the window is too short").  The same command made
-  `lpflow_clkinvkapwr_2` there, and made `lpflow_isobufsrc_1` at
-  `ff_n40C_1v95`, and `lpflow_clkinvkapwr_2` at `ss_100C_1v60` (UNMET.md).  Every
+  same decks, and ends the grid there.  Where an edge has not reached its
+  rail within its window (windows are sized from the cells' edges at the
+  committed corners; a slow corner outruns them), that chunk of points, or
+  the driver waveform's run, is made again with windows 2x, then 4x as long
+  to settle (`driver.STRETCH`).  CI makes `lpflow_clkinvkapwr_2` at
+  `tt_100C_1v80` and reads it in OpenSTA after the kit's library, and
+  measures `lpflow_inputiso1p_1` at `ss_100C_1v28`, whose first window is too
+  short (tests/test_corners.py).  The same command made
+  `lpflow_clkinvkapwr_2` at `ss_100C_1v60` and `ss_100C_1v28`,
+  `lpflow_isobufsrc_1` at `ff_n40C_1v95`, and `lpflow_isobufsrc_1` and
+  `lpflow_inputiso1p_1` at `ss_100C_1v28`.  Every
   command that takes a corner (`python -m agwire lib` and `ro`,
   `python -m agwire.char.limits`, `python -m agwire.char.bench`) refuses one
   outside the envelope (`tt_085C_9v60`, `tt_150C_1v60`) before any
   simulation, in one line that names the envelope, and writes nothing.
-- **Errors.** Every failure of `python -m agwire` is one line on stderr, exit 2:
-  the file, and the cell, arc, corner and point where one applies.
+- **Errors.** Every failure of every command named here (`python -m agwire`
+  and each `python -m agwire.<module>`, `make ro`'s `agwire.ro.flow`
+  included; argument errors too) is one line on stderr, exit 2, no
+  traceback: the file and its fault (a Liberty file that does not parse, with
+  its line), and the cell, arc, corner and point where one applies
+  (`agwire/command.py`).  What can be refused before any simulation is: a
+  corner outside the envelope, a Liberty file given to `agwire.chain` (read
+  whole first), every file a datasheet is made from (all read before any
+  sheet is written).  tests/test_commands.py runs each command on a bad input
+  (the garbled library of tests/fixtures/c-r1-garbled-lib among them).
 - **Output.** Every file (Liberty, SPEF, reports, JSON) is written to a
   temporary name in its folder and renamed into place: an interrupted or
   failed run, a full disk included, leaves the old file byte for byte, and a
