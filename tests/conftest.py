@@ -221,6 +221,21 @@ def figures() -> dict:
     return _FIGURES
 
 
+def pytest_terminal_summary(terminalreporter):
+    """The planted one-transistor faults' figures, printed in every run (CI's
+    log among them): what each moves, against the on-grid and held-out bounds."""
+    got = _FIGURES.get("fault_one_nfet", {})
+    if got:
+        terminalreporter.section("planted: one transistor's length doubled")
+        for (cell, nth), (ratio, moved, held) in sorted(got.items()):
+            c = arcs.cell(cell)
+            terminalreporter.write_line(
+                f"{c.short} A->{c.output}, pull-down nfet match {nth + 1}: largest change "
+                f"cell_fall {100 * moved['cell_fall']:.2f} %, fall_transition "
+                f"{100 * moved['fall_transition']:.2f} %; on-grid {ratio:.2f} of its bound "
+                f"(caught past 1), held-out {held:.2f} of its bound")
+
+
 def pytest_sessionfinish(session, exitstatus):
     import os
     out = os.environ.get("AGWIRE_REPORT")
