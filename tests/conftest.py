@@ -221,6 +221,19 @@ def figures() -> dict:
     return _FIGURES
 
 
+@pytest.fixture(scope="session")
+def ngspice_stub(tmp_path_factory):
+    """(an ngspice that leaves a mark and fails, the mark): given as
+    AGWIRE_NGSPICE, a command that started one is seen."""
+    import stat
+    d = tmp_path_factory.mktemp("stub")
+    mark = d / "ran"
+    stub = d / "ngspice"
+    stub.write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
+    stub.chmod(stub.stat().st_mode | stat.S_IEXEC)
+    return stub, mark
+
+
 def pytest_terminal_summary(terminalreporter):
     """The planted one-transistor faults' figures, printed in every run (CI's
     log among them): what each moves, against the on-grid and held-out bounds."""

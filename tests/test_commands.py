@@ -14,7 +14,6 @@ import hashlib
 import os
 import re
 import shutil
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -48,17 +47,6 @@ def test_the_fixture_is_the_committed_file_and_one_line():
     k = next(i for i, ln in enumerate(ours) if ln.strip() == "timing_type : combinational;")
     assert bad[:k + 1] == ours[:k + 1] and bad[k + 1].strip() == GARBAGE
     assert bad[k + 2:] == ours[k + 1:]
-
-
-@pytest.fixture(scope="module")
-def stub(tmp_path_factory):
-    """An ngspice that leaves a mark and fails: a command that started one is seen."""
-    d = tmp_path_factory.mktemp("stub")
-    mark = d / "ran"
-    s = d / "ngspice"
-    s.write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
-    s.chmod(s.stat().st_mode | stat.S_IEXEC)
-    return s, mark
 
 
 def _digest(root: Path) -> dict:
@@ -118,9 +106,9 @@ CASES = ["corners-nokit", "netlist-unknown", "netlist-bad-flag", "lib-corner", "
 
 
 @pytest.mark.parametrize("case", CASES)
-def test_a_command_fails_in_one_line(garbled, stub, tmp_path, case):
+def test_a_command_fails_in_one_line(garbled, ngspice_stub, tmp_path, case):
     module, args, what = _case(garbled, tmp_path)[case]
-    s, mark = stub
+    s, mark = ngspice_stub
     mark.unlink(missing_ok=True)
     before = _digest(REPO / "reports")
     p = subprocess.run([sys.executable, "-m", module, *args], cwd=REPO, capture_output=True,

@@ -11,7 +11,6 @@ from __future__ import annotations
 
 import os
 import re
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -137,22 +136,11 @@ OUTSIDE = [("tt_150C_1v60", "temperature -40-100 C"), ("tt_085C_9v60", "supply 1
            ("xx_085C_1v60", "is not of the form|no model section")]
 
 
-@pytest.fixture(scope="module")
-def no_ngspice(tmp_path_factory):
-    """An ngspice that leaves a mark and fails: a run that started one is seen."""
-    d = tmp_path_factory.mktemp("stub")
-    mark = d / "ran"
-    stub = d / "ngspice"
-    stub.write_text(f"#!/bin/sh\ntouch {mark}\nexit 1\n")
-    stub.chmod(stub.stat().st_mode | stat.S_IEXEC)
-    return stub, mark
-
-
 @pytest.mark.parametrize("corner,what", OUTSIDE, ids=[c for c, _ in OUTSIDE])
 @pytest.mark.parametrize("module,args", COMMANDS, ids=[f"{m}-{a[0]}" for m, a in COMMANDS])
-def test_a_corner_outside_is_refused_before_any_simulation(no_ngspice, tmp_path, module, args,
+def test_a_corner_outside_is_refused_before_any_simulation(ngspice_stub, tmp_path, module, args,
                                                            corner, what):
-    stub, mark = no_ngspice
+    stub, mark = ngspice_stub
     mark.unlink(missing_ok=True)
     out = tmp_path / "out"
     p = _agwire(module, [a.format(c=corner, out=out) for a in args],

@@ -151,44 +151,46 @@ def chk_median(m):
             assert e.worst_table_median() == approx(0.1)
 
 
-def chk_held_bound(m):
-    """held_out's bound per point: the greater of 5 % of the reference and 2 ps."""
-    ps = 1e-12
-    value = {"cell_rise": 11 * ps, "cell_fall": 106 * ps, "rise_transition": 20 * ps,
-             "fall_transition": 50 * ps}
-    ref = {"cell_rise": [10 * ps, 12 * ps], "cell_fall": [100 * ps, 110 * ps],
-           "rise_transition": [20 * ps] * 2, "fall_transition": [50 * ps] * 2}
-    want = {"cell_rise": [2 * ps, 2 * ps], "cell_fall": [5 * ps, 5.5 * ps],
-            "rise_transition": [2 * ps] * 2, "fall_transition": [2.5 * ps] * 2}
+def _bound_check(check, value, ref, want, pts, worst):
+    """A point check's bound per point (the greater of its share of the
+    reference and its floor) and its worst ratio, the references in both orders."""
     ax = np.array([1.0, 2.0])
     ours = liberty.ArcTables("negative_unate", {n: (ax, ax, np.full((2, 2), v))
                                                 for n, v in value.items()}, 0.0, 0.0)
-    pts = [SimpleNamespace(slew=1.5, load=1.5)] * 2
     for order in (1, -1):
-        h = m.held_out(ours, SimpleNamespace(points=pts, **{n: r[::order] for n, r in ref.items()}))
+        h = check(ours, SimpleNamespace(points=pts, **{n: r[::order] for n, r in ref.items()}))
         for n in TABLES:
             assert h.bound[n].tolist() == approx(want[n][::order]), (n, h.bound[n])
-        assert h.worst_ratio == approx(6 / 5)           # cell_fall: 6 ps over 5 ps
+        assert h.worst_ratio == approx(worst)
+
+
+def chk_held_bound(m):
+    """held_out's bound per point: the greater of 5 % of the reference and 2 ps."""
+    ps = 1e-12
+    _bound_check(
+        m.held_out,
+        {"cell_rise": 11 * ps, "cell_fall": 106 * ps, "rise_transition": 20 * ps,
+         "fall_transition": 50 * ps},
+        {"cell_rise": [10 * ps, 12 * ps], "cell_fall": [100 * ps, 110 * ps],
+         "rise_transition": [20 * ps] * 2, "fall_transition": [50 * ps] * 2},
+        {"cell_rise": [2 * ps, 2 * ps], "cell_fall": [5 * ps, 5.5 * ps],
+         "rise_transition": [2 * ps] * 2, "fall_transition": [2.5 * ps] * 2},
+        [SimpleNamespace(slew=1.5, load=1.5)] * 2, 6 / 5)     # cell_fall: 6 ps over 5 ps
 
 
 def chk_grid_bound(m):
     """on_grid's bound per point: the greater of 1 % of the reference and 0.1 ps."""
     ps = 1e-12
-    value = {"cell_rise": 5.5 * ps, "cell_fall": 106 * ps, "rise_transition": 20 * ps,
-             "fall_transition": 50 * ps}
-    ref = {"cell_rise": [5 * ps, 6 * ps], "cell_fall": [100 * ps, 110 * ps],
-           "rise_transition": [20 * ps] * 2, "fall_transition": [50 * ps] * 2}
-    want = {"cell_rise": [0.1 * ps, 0.1 * ps], "cell_fall": [1 * ps, 1.1 * ps],
-            "rise_transition": [0.2 * ps] * 2, "fall_transition": [0.5 * ps] * 2}
-    ax = np.array([1.0, 2.0])
-    ours = liberty.ArcTables("negative_unate", {n: (ax, ax, np.full((2, 2), v))
-                                                for n, v in value.items()}, 0.0, 0.0)
-    pts = [SimpleNamespace(slew=1.0, load=2.0), SimpleNamespace(slew=2.0, load=1.0)]
-    for order in (1, -1):
-        h = m.on_grid(ours, SimpleNamespace(points=pts, **{n: r[::order] for n, r in ref.items()}))
-        for n in TABLES:
-            assert h.bound[n].tolist() == approx(want[n][::order]), (n, h.bound[n])
-        assert h.worst_ratio == approx(6)               # cell_fall: 6 ps over 1 ps
+    _bound_check(
+        m.on_grid,
+        {"cell_rise": 5.5 * ps, "cell_fall": 106 * ps, "rise_transition": 20 * ps,
+         "fall_transition": 50 * ps},
+        {"cell_rise": [5 * ps, 6 * ps], "cell_fall": [100 * ps, 110 * ps],
+         "rise_transition": [20 * ps] * 2, "fall_transition": [50 * ps] * 2},
+        {"cell_rise": [0.1 * ps, 0.1 * ps], "cell_fall": [1 * ps, 1.1 * ps],
+         "rise_transition": [0.2 * ps] * 2, "fall_transition": [0.5 * ps] * 2},
+        [SimpleNamespace(slew=1.0, load=2.0), SimpleNamespace(slew=2.0, load=1.0)],
+        6)                                                       # cell_fall: 6 ps over 1 ps
 
 
 def chk_wire_bound(m):
