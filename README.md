@@ -304,8 +304,8 @@ Figures, each made by the command named:
 - `reports/cells.md`, `reports/power.md`, `reports/ro.md`,
   `reports/ro_layout.md`, `reports/wire_fault.md` and their pictures: written
   by `make report` from the figures of its whole test run (the full sweeps
-  included); CI runs the same tests on its fixed sample but does not compare
-  these files with them.
+  included); CI runs the same tests (the slowest on a fixed sample) but does
+  not compare these files with what they measure.
 - `reports/driver.md` (`python -m agwire.driver_report`), `reports/perf.md`
   (`make bench`), `reports/pin_power.md` (`python -m
   agwire.char.pin_power_study`): written by their own commands only; CI does
