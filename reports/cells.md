@@ -6,24 +6,26 @@ Figures not yet met are listed in [UNMET.md](../UNMET.md).
 
 ## Timing arcs
 
-Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %), at the kit's own index points inside our grid's range, our table read there by the tool's bilinear lookup (the method's measured reason: the section below).  Gated, like for like: the tables made with the linear ramp the kit's header declares (lib/ramp), extracted netlist with sa/sb from the layout; gate 10.0 % per table, 14.0 % for the rise tables of cells whose output pull-up sits on a diffusion strip of one or two gates (marked *; the control cells below give the reason).  Beside it: the same without sa/sb (`python -m agwire.char.lod_effect`), the library the project ships (driver-waveform edges) and its difference from the ramp's (points), and the plain netlist (ramp edges; information, not a gate: no library is written from it by default; the fixed sample in `make test`, every cell in `make report`).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80), the reference driven by the waveform read from the file under test; at most 1 passes.
+Kit medians: median |error| per table against the kit's tt_025C_1v80 tables (cell_rise / cell_fall / rise_transition / fall_transition, %), at the kit's own index points inside our grid's range, our table read there by the tool's bilinear lookup (the method's measured reason: the section below).  Gated, like for like: the tables made with the linear ramp the kit's header declares (lib/ramp), extracted netlist with sa/sb from the layout; gate 10.0 % per table, 14.0 % for the rise tables of cells whose output pull-up sits on a diffusion strip of one or two gates (marked *; the control cells below give the reason).  Beside it: the same without sa/sb (`python -m agwire.char.lod_effect`), the library the project ships (driver-waveform edges) and its difference from the ramp's (points), and the plain netlist (ramp edges; information, not a gate: no library is written from it by default; the fixed sample in `make test`, every cell in `make report`).  Held-out and dense: worst |table lookup - reference deck| / max(5 %, 2 ps), per corner (tt_085C_1v60 / tt_025C_1v80), the reference driven by the waveform read from the file under test; at most 1 passes.  On-grid: worst |table entry - reference deck| / max(1 %, 0.1 ps) at the table's own four corners and centre (no interpolation between them).
 
-| cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) | driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound |
-|---|---|---|---|---|---|---|---|---|
-| lpflow_inputiso0p_1 * | A->X | 1.9 / 3.0 / 7.5 / 1.2 | 5.5 / 0.9 / 17.2 / 3.1 | 3.3 / 5.6 / 7.5 / 1.9 | +1.4 / +2.7 / +0.0 / +0.6 | 17.8 / 14.7 / 16.0 / 17.6 | 0.10 / 0.11 | 0.18 / 0.21 |
-| lpflow_inputiso0p_1 * | SLEEP->X | 6.2 / 1.0 / 7.7 / 0.8 | 11.7 / 3.2 / 18.1 / 2.7 | 8.3 / 2.0 / 7.7 / 0.9 | +2.1 / +1.0 / +0.1 / +0.0 | 16.6 / 33.6 / 17.0 / 22.0 | 0.10 / 0.11 | 0.10 / 0.10 |
-| lpflow_inputiso1p_1 * | A->X | 1.6 / 7.2 / 6.3 / 4.2 | 4.8 / 9.6 / 16.2 / 4.0 | 2.9 / 10.8 / 6.3 / 5.8 | +1.2 / +3.6 / +0.0 / +1.7 | 18.6 / 11.8 / 13.0 / 17.3 | 0.13 / 0.14 | 0.14 / 0.18 |
-| lpflow_inputiso1p_1 * | SLEEP->X | 1.3 / 6.4 / 6.4 / 4.6 | 4.9 / 5.8 / 16.5 / 3.8 | 3.5 / 7.1 / 6.4 / 5.6 | +2.3 / +0.7 / +0.0 / +1.0 | 16.3 / 14.5 / 14.0 / 17.2 | 0.12 / 0.14 | 0.14 / 0.18 |
-| lpflow_isobufsrc_1 * | A->X | 4.4 / 4.8 / 11.0 / 2.6 | 9.2 / 7.3 / 19.3 / 2.2 | 5.9 / 7.6 / 10.9 / 3.5 | +1.5 / +2.8 / -0.1 / +0.9 | 14.7 / 11.9 / 13.7 / 18.1 | 0.09 / 0.11 | 0.12 / 0.13 |
-| lpflow_isobufsrc_1 * | SLEEP->X | 3.0 / 4.3 / 10.4 / 3.0 | 11.8 / 1.0 / 18.8 / 1.8 | 5.9 / 9.3 / 11.6 / 5.0 | +2.8 / +5.0 / +1.2 / +2.0 | 8.0 / 10.5 / 11.3 / 8.6 | 0.22 / 0.29 | 0.24 / 0.30 |
-| lpflow_isobufsrc_8 | A->X | 3.2 / 4.4 / 3.2 / 3.4 | 1.6 / 12.5 / 3.1 / 3.5 | 4.7 / 7.5 / 2.8 / 3.7 | +1.4 / +3.1 / -0.4 / +0.3 | 24.4 / 7.9 / 35.8 / 31.3 | 0.07 / 0.09 | 0.10 / 0.12 |
-| lpflow_isobufsrc_8 | SLEEP->X | 1.0 / 3.2 / 2.7 / 4.5 | 3.1 / 3.3 / 2.6 / 4.3 | 2.7 / 8.6 / 3.7 / 4.8 | +1.7 / +5.4 / +1.0 / +0.3 | 26.0 / 23.0 / 29.1 / 18.7 | 0.31 / 0.37 | 0.47 / 0.68 |
-| lpflow_clkbufkapwr_4 | A->X | 4.6 / 1.5 / 7.1 / 4.6 | 6.1 / 4.4 / 6.3 / 5.8 | 4.2 / 2.5 / 7.0 / 5.3 | -0.3 / +1.0 / -0.1 / +0.8 | 20.2 / 8.5 / 15.9 / 14.6 | 0.11 / 0.14 | 0.18 / 0.21 |
-| lpflow_clkinvkapwr_2 | A->Y | 2.4 / 3.5 / 1.9 / 2.7 | 3.8 / 6.8 / 2.9 / 3.1 | 2.2 / 3.8 / 3.6 / 4.4 | -0.1 / +0.3 / +1.8 / +1.7 | 4.7 / 18.5 / 7.7 / 12.2 | 0.32 / 0.36 | 0.35 / 0.42 |
+| cell | arc | ramp, sa/sb (gated) | ramp, no sa/sb | driver (shipped) | driver - ramp | plain | held-out worst / bound | dense-sweep worst / bound | on-grid worst / bound |
+|---|---|---|---|---|---|---|---|---|---|
+| lpflow_inputiso0p_1 * | A->X | 1.9 / 3.0 / 7.5 / 1.2 | 5.5 / 0.9 / 17.2 / 3.1 | 3.3 / 5.6 / 7.5 / 1.9 | +1.4 / +2.7 / +0.0 / +0.6 | 17.8 / 14.7 / 16.0 / 17.6 | 0.10 / 0.11 | 0.18 / 0.21 | 0.01 / 0.02 |
+| lpflow_inputiso0p_1 * | SLEEP->X | 6.2 / 1.0 / 7.7 / 0.8 | 11.7 / 3.2 / 18.1 / 2.7 | 8.3 / 2.0 / 7.7 / 0.9 | +2.1 / +1.0 / +0.1 / +0.0 | 16.6 / 33.6 / 17.0 / 22.0 | 0.10 / 0.11 | 0.10 / 0.10 | 0.07 / 0.03 |
+| lpflow_inputiso1p_1 * | A->X | 1.6 / 7.2 / 6.3 / 4.2 | 4.8 / 9.6 / 16.2 / 4.0 | 2.9 / 10.8 / 6.3 / 5.8 | +1.2 / +3.6 / +0.0 / +1.7 | 18.6 / 11.8 / 13.0 / 17.3 | 0.13 / 0.14 | 0.14 / 0.18 | 0.01 / 0.02 |
+| lpflow_inputiso1p_1 * | SLEEP->X | 1.3 / 6.4 / 6.4 / 4.6 | 4.9 / 5.8 / 16.5 / 3.8 | 3.5 / 7.1 / 6.4 / 5.6 | +2.3 / +0.7 / +0.0 / +1.0 | 16.3 / 14.5 / 14.0 / 17.2 | 0.12 / 0.14 | 0.14 / 0.18 | 0.11 / 0.09 |
+| lpflow_isobufsrc_1 * | A->X | 4.4 / 4.8 / 11.0 / 2.6 | 9.2 / 7.3 / 19.3 / 2.2 | 5.9 / 7.6 / 10.9 / 3.5 | +1.5 / +2.8 / -0.1 / +0.9 | 14.7 / 11.9 / 13.7 / 18.1 | 0.09 / 0.11 | 0.12 / 0.13 | 0.05 / 0.10 |
+| lpflow_isobufsrc_1 * | SLEEP->X | 3.0 / 4.3 / 10.4 / 3.0 | 11.8 / 1.0 / 18.8 / 1.8 | 5.9 / 9.3 / 11.6 / 5.0 | +2.8 / +5.0 / +1.2 / +2.0 | 8.0 / 10.5 / 11.3 / 8.6 | 0.22 / 0.29 | 0.24 / 0.30 | 0.32 / 0.25 |
+| lpflow_isobufsrc_8 | A->X | 3.2 / 4.4 / 3.2 / 3.4 | 1.6 / 12.5 / 3.1 / 3.5 | 4.7 / 7.5 / 2.8 / 3.7 | +1.4 / +3.1 / -0.4 / +0.3 | 24.4 / 7.9 / 35.8 / 31.3 | 0.07 / 0.09 | 0.10 / 0.12 | 0.26 / 0.07 |
+| lpflow_isobufsrc_8 | SLEEP->X | 1.0 / 3.2 / 2.7 / 4.5 | 3.1 / 3.3 / 2.6 / 4.3 | 2.7 / 8.6 / 3.7 / 4.8 | +1.7 / +5.4 / +1.0 / +0.3 | 26.0 / 23.0 / 29.1 / 18.7 | 0.31 / 0.37 | 0.47 / 0.68 | 0.04 / 0.02 |
+| lpflow_clkbufkapwr_4 | A->X | 4.6 / 1.5 / 7.1 / 4.6 | 6.1 / 4.4 / 6.3 / 5.8 | 4.2 / 2.5 / 7.0 / 5.3 | -0.3 / +1.0 / -0.1 / +0.8 | 20.2 / 8.5 / 15.9 / 14.6 | 0.11 / 0.14 | 0.18 / 0.21 | 0.02 / 0.01 |
+| lpflow_clkinvkapwr_2 | A->Y | 2.4 / 3.5 / 1.9 / 2.7 | 3.8 / 6.8 / 2.9 / 3.1 | 2.2 / 3.8 / 3.6 / 4.4 | -0.1 / +0.3 / +1.8 / +1.7 | 4.7 / 18.5 / 7.7 / 12.2 | 0.32 / 0.36 | 0.35 / 0.42 | 0.02 / 0.05 |
 
 Each gated table compared at 42 to 49 of the kit's 49 index points (those inside our grid's range; at least 50 % or the comparison fails).
 
 Dense sweep: the reference deck at the centre of every grid cell but those on a point of the 17 x 17 sweep that chose the breakpoints (84 points per arc and corner; tests/test_independent.py).  Worst bilinear error over every arc: 0.68 of max(5 %, 2 ps), lpflow_isobufsrc_8 SLEEP->X at tt_025C_1v80.
+
+On-grid: the reference deck at each table's four corners and centre against the table's own entries (tests/test_independent.py::test_on_grid_points).  Worst over every arc, table and corner: 0.32 of max(1 %, 0.1 ps), lpflow_isobufsrc_1 SLEEP->X at tt_085C_1v60.
 
 ## The kit comparison's method, measured
 
@@ -139,13 +141,22 @@ cell_leakage_power (mean over the input states) against the kit at tt_025C_1v80:
 | clkinvkapwr_2 wrong timing_sense: sense error | 2 | 0 |
 | isobufsrc_1 SLEEP->X rise/fall swapped: held-out worst / bound | 59.8 | 1 |
 | isobufsrc_1 SLEEP->X wrong timing_sense: sense error | 2 | 0 |
-| isobufsrc_8 output pull-down nfet length doubled: A->X held-out worst / bound | 6.87 | 1 |
 | isobufsrc_1 leakage states A&!SLEEP and !A&SLEEP swapped: worst relative error vs second deck | 1.57 | 0.0001 |
 | isobufsrc_1 max_capacitance / max_transition at the grid's first index: error vs the last | -0.992, -0.993 | 1e-06 |
 | clkinvkapwr_2 A->Y driver-waveform tables labelled with the ramp: held-out worst / bound | 2.96 | 1 |
 | clkinvkapwr_2 A->Y ramp tables labelled with the driver waveform: held-out worst / bound | 2.32 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 1) length doubled: A->X on-grid worst / bound (largest change cell_fall 2.9 %, fall_transition 2.9 %; 0.58 of the held-out bound) | 2.92 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 2) length doubled: A->X on-grid worst / bound (largest change cell_fall 2.9 %, fall_transition 3.0 %; 0.61 of the held-out bound) | 3.04 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 3) length doubled: A->X on-grid worst / bound (largest change cell_fall 2.9 %, fall_transition 3.2 %; 0.64 of the held-out bound) | 3.2 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 4) length doubled: A->X on-grid worst / bound (largest change cell_fall 2.9 %, fall_transition 2.9 %; 0.58 of the held-out bound) | 2.91 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 5) length doubled: A->X on-grid worst / bound (largest change cell_fall 2.9 %, fall_transition 3.0 %; 0.60 of the held-out bound) | 3.01 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 6) length doubled: A->X on-grid worst / bound (largest change cell_fall 3.2 %, fall_transition 3.7 %; 0.73 of the held-out bound) | 3.65 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 7) length doubled: A->X on-grid worst / bound (largest change cell_fall 2.9 %, fall_transition 2.8 %; 0.57 of the held-out bound) | 2.85 | 1 |
+| lpflow_isobufsrc_8 one output pull-down nfet (match 8) length doubled: A->X on-grid worst / bound (largest change cell_fall 3.3 %, fall_transition 3.5 %; 0.70 of the held-out bound) | 3.5 | 1 |
+| lpflow_clkinvkapwr_2 one output pull-down nfet (match 1) length doubled: A->Y on-grid worst / bound (largest change cell_fall 15.2 %, fall_transition 17.9 %; 3.34 of the held-out bound) | 17.9 | 1 |
+| lpflow_clkinvkapwr_2 one output pull-down nfet (match 2) length doubled: A->Y on-grid worst / bound (largest change cell_fall 15.2 %, fall_transition 17.8 %; 3.33 of the held-out bound) | 17.8 | 1 |
 | isobufsrc_1 sa/sb dropped: kit median rise_transition (A, SLEEP), ramp | 19.3 % / 18.8 % | 14.0 % |
-| clkinvkapwr_2 nfet length doubled: kit median cell_fall / fall_transition, ramp | 15.8 % / 20.7 % | 10.0 % |
+| clkinvkapwr_2 both nfets (its whole pull-down) length doubled: kit median cell_fall / fall_transition, ramp | 15.8 % / 20.7 % | 10.0 % |
 
 ## Held-out errors, all arcs
 
