@@ -132,9 +132,10 @@ ON_GRID = gate(
     "on_grid", hi=1.0,
     why="worst |table entry - reference| / max(1 %, 0.1 ps) at the table's own index "
         "points (its four corners and its centre): no interpolation between them, so "
-        "what remains is the two simulations' numerics, each within 2e-3 of a run at "
-        "10x the steps and reltol 1e-5 (agwire.char.reference); measured worst 0.32 % "
-        "over every arc, table and corner at seven index points "
+        "what remains is the two simulations' numerics (the reference's within 2e-3 of a "
+        "run at 10x its steps and reltol 1e-5, agwire.char.reference; the tables' at "
+        "reltol 1e-4, agwire.char.tables); measured worst 0.32 of "
+        "this bound over every arc, table and corner at those five points "
         "(tests/test_independent.py::test_on_grid_points, reports/cells.md).  A netlist "
         "or measurement fault that moves an entry 1 % fails where the 5 % of a lookup "
         "cannot see it: one of isobufsrc_8's eight pull-down fingers at twice its length "
