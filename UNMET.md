@@ -18,4 +18,3 @@ and the reason. No release while a row stands.
 | More corners (the kit's ss/ff sections inside the shipped envelope) | every figure of tt_085C_1v60 | not built | The mission's next step; only tt_085C_1v60 and tt_025C_1v80 are characterised. |
 | A second ring topology with branching loads | the lap within 10 % of ngspice | not built | The mission's next step. |
 | reports/perf.md made by the current `make bench` (each figure from the run that writes the file) | every row from one run of the current code | not run: the file holds the rows recorded at e186e3a and 2f6e131, each with its command | `make bench` now runs its four variants and the repeat itself and rewrites the file; it takes about 47 minutes of both cores and was not run in the session that rewrote it |
-| `.ci/run` on a clean clone within 40 minutes on 2 cores (taskset -c 0,1, an empty HOME) | 40 min | 48.7 min at c26dad2; 41.2 min at a4b1451 (pytest 39.7 min, 985 passed, 1 xfailed) (`bash .ci/run` on a clean clone, the other cores busy with `make report` at c26dad2 and `make bench` at a4b1451) | The suite grew by the fresh judgement at the validation corner, the kit-point method check and about 300 new tests; the cuts at a4b1451 (one pool for the fresh sample's two runs and for the limit references, the planted isobufsrc_8 fault at two held-out points, the dense sweep at the target corner, plain netlists and controls without sa/sb on one cell each) brought it from 48.7 to 41.2 minutes, not under 40. The largest remaining costs are the pool-bound references (held-out points of every arc at both corners, the re-measured max_capacitance, the dense sweep) and the serial ring runs. |
