@@ -150,12 +150,12 @@ def held_out(ours: ArcTables, direct) -> HeldOut:
     return _against(ours, direct, lambda t, p: lookup(t, p.slew, p.load), HELD_REL, HELD_ABS)
 
 
-def on_grid(ours: ArcTables, direct) -> HeldOut:
+def on_grid(ours: ArcTables, direct, rel: float = GRID_REL, floor: float = GRID_ABS) -> HeldOut:
     """`direct` holds the same netlist's values at some of the table's own
     index points: each table's entry there against the reference, bound
-    max(GRID_REL, GRID_ABS).  A point that is not an index point of the
-    table is an error naming it."""
-    return _against(ours, direct, _entry, GRID_REL, GRID_ABS)
+    max(rel, floor) (the on-grid bound unless given).  A point that is not
+    an index point of the table is an error naming it."""
+    return _against(ours, direct, _entry, rel, floor)
 
 
 def _index(ax, q: float, what: str) -> int:

@@ -242,11 +242,11 @@ def test_one_transistor_length_doubled_is_caught(kit, subckts, on_grid, cell, re
     ref = on_grid[(cell, related, TARGET)]
     got = tables.simulate(kit, cell, TARGET, "extracted", ref.points, lib_drive(TARGET, cell),
                           subckt=sub, related=related)
-    grid = checks.on_grid(_table_at(cell, related, ref.points, got), ref)
+    bad = _table_at(cell, related, ref.points, got)
+    grid = checks.on_grid(bad, ref)
     moved = {n: float(np.max(np.abs(grid.rel_err[n]))) for n in liberty.TABLES}
-    # the same change over the held-out bound, max(5 %, 2 ps) of the reference
-    held_ratio = float(np.max([np.max(np.abs(grid.abs_err[n]) / np.maximum(
-        checks.HELD_REL * np.abs(getattr(ref, n)), checks.HELD_ABS)) for n in liberty.TABLES]))
+    # the same entries against the held-out bound, max(5 %, 2 ps) of the reference
+    held_ratio = checks.on_grid(bad, ref, checks.HELD_REL, checks.HELD_ABS).worst_ratio
     figures.setdefault("fault_one_nfet", {})[(cell, nth)] = (grid.worst_ratio, moved, held_ratio)
     assert _fails(gates.ON_GRID, grid.worst_ratio)
     # the pull-down carries it: the falling output's tables move the most

@@ -502,27 +502,26 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
                     raise spice.SpiceError(f"{chs[0].group.label}: {e}") from None
                 return log, deck
 
+            def longer(ch: _Chunk, err: measure.WindowError) -> None:
+                """A chunk with an edge that missed its rail in its window (a
+                slow corner): again with each longer window in turn; the last
+                error stands."""
+                for st in driver.STRETCH[1:]:
+                    again = ch.stretched(st)
+                    try:
+                        return measured(again, *simulate_chunks([again]), 1, 1)
+                    except measure.WindowError as e:
+                        err = e
+                raise err
+
             def batch(chs: list[_Chunk]):
                 def run():
                     log, deck = simulate_chunks(chs)
                     for k, ch in enumerate(chs):     # the process's account once
                         try:
                             measured(ch, log if k == 0 else "", deck, int(k == 0), int(k == 0))
-                        except measure.WindowError:
-                            # an edge that missed its rail in its window (a slow
-                            # corner): the chunk again, its windows longer, in
-                            # turn; the last one's error stands
-                            for st in driver.STRETCH[1:]:
-                                again = ch.stretched(st)
-                                log2, deck2 = simulate_chunks([again])
-                                try:
-                                    measured(again, log2, deck2, 1, 1)
-                                    break
-                                except measure.WindowError:
-                                    if st == driver.STRETCH[-1]:
-                                        raise
-                            else:
-                                raise       # no longer window to try
+                        except measure.WindowError as e:
+                            longer(ch, e)
                 return run
             if RUNNER == "batch":
                 pool([batch(chs) for chs in chunks])
