@@ -53,7 +53,7 @@ def cmd_lib(args) -> int:
     for n in names:
         if n not in arcs.CELLS:
             raise KeyError(f"{n} is a control cell, not part of the library")
-    command.check_corners(kit, args.corner)     # refused before any simulation
+    kit.check_corners(args.corner)     # refused before any simulation
     todo = [(c, corner) for corner in args.corner for c in names]
     progress = lambda s: print(f"char {s}", flush=True)  # noqa: E731
     chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
@@ -91,7 +91,7 @@ def cmd_lib(args) -> int:
 def cmd_ro(args) -> int:
     import json
     from .ro import predict
-    command.check_corners(_kit(args), args.corner)
+    _kit(args).check_corners(args.corner)
     preds = [predict.predict(c, closed=not args.no_closed, kit=_kit(args)) for c in args.corner]
     if args.json:
         print(json.dumps([p.figures() for p in preds], indent=1))

@@ -41,9 +41,3 @@ def run(main, argv: list[str] | None, prog: str) -> int:
         print(f"{prog}: {one_line(e)}", file=sys.stderr)
         return 2
 
-
-def check_corners(kit, corners) -> None:
-    """Every corner inside the kit's envelope, before any simulation: the
-    first that is not is a KitError naming the envelope."""
-    for c in corners:
-        kit.check_corner(c)

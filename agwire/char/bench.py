@@ -192,7 +192,7 @@ def _main(argv: list[str]) -> int:
                     help="run one variant and print its row; no report")
     ap.add_argument("--json", action="store_true", help="with --only: the row as JSON")
     a = ap.parse_args(argv)
-    command.check_corners(Kit(), [a.corner])    # refused before any simulation
+    Kit().check_corners([a.corner])    # refused before any simulation
     if a.only:
         order, cold, runner = VARIANTS[a.only]
         r = run(a.workers, a.corner, "driver", order, cold, runner)

@@ -185,6 +185,12 @@ class Kit:
                            f"sections together)")
         return c
 
+    def check_corners(self, names) -> None:
+        """Every corner of `names` covered (check_corner), before any
+        simulation: the first that is not raises."""
+        for name in names:
+            self.check_corner(name)
+
     @property
     def reference_corner(self) -> str:
         """The shipped corner whose header and conventions the models follow."""

@@ -111,7 +111,7 @@ def _main(argv: list[str]) -> int:
     a = ap.parse_args(argv)
     kit = Kit()
     corners = a.corner or ["tt_085C_1v60", "tt_025C_1v80"]
-    command.check_corners(kit, corners)         # refused before any simulation
+    kit.check_corners(corners)         # refused before any simulation
     cells = [arcs.cell(c).name for c in (a.cell or arcs.CELLS)]
     drives = tables.drives(kit, corners)
     todo = [(c, cor) for c in cells for cor in corners]

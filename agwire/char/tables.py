@@ -627,8 +627,7 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
     """
     from . import dc
 
-    for c in {cor for _, cor in todo}:
-        kit.check_corner(c)
+    kit.check_corners(dict.fromkeys(cor for _, cor in todo))
     subckt = subckt or {}
     drive = drive or drives(kit, [c for _, c in todo], input, workdir)
     cells = [arcs.cell(c) for c, _ in todo]
