@@ -8,7 +8,7 @@ from . import command
 from .char.kit import Kit, KitError
 
 TARGET = "tt_085C_1v60"          # the corner Agwire exists for
-VALIDATION = "tt_025C_1v80"      # a kit corner, to compare with the kit's tables
+VALIDATION = "tt_025C_1v80"      # the kit corner every library is judged at (left_out.VALIDATION)
 
 
 def _kit(args) -> Kit:
@@ -54,28 +54,33 @@ def cmd_lib(args) -> int:
         if n not in arcs.CELLS:
             raise KeyError(f"{n} is a control cell, not part of the library")
     kit.check_corners(args.corner)     # refused before any simulation
+    judging = {cor: left_out.judging(kit, cor) for cor in args.corner}
     todo = [(c, corner) for corner in args.corner for c in names]
     progress = lambda s: print(f"char {s}", flush=True)  # noqa: E731
     chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
                                      progress=progress)
-    # Each cell judged against the kit at the validation corner with the
-    # kit's declared edge: made here unless this run makes it already.
-    judged = [ch for ch in chars if ch.corner == VALIDATION and ch.drive.kind == "ramp"]
-    if not judged:
-        judged = tables.characterise_many(kit, [(c, VALIDATION) for c in names], args.netlist,
-                                          input="ramp", progress=progress)
+    # Each cell judged against the kit at every corner that judges a library
+    # made here, with the kit's declared edge: made here unless this run
+    # makes it already.
+    need = list(dict.fromkeys(k for ks in judging.values() for k in ks))
+    ramp = {(ch.cell.name, ch.corner): ch for ch in chars
+            if ch.drive.kind == "ramp" and ch.corner in need}
+    more = [(n, k) for k in need for n in names if (n, k) not in ramp]
+    if more:
+        ramp.update(((ch.cell.name, ch.corner), ch) for ch in tables.characterise_many(
+            kit, more, args.netlist, input="ramp", progress=progress))
     record = left_out.read(out / left_out.RECORD) if (out / left_out.RECORD).is_file() else {}
-    for ch in judged:
-        record[ch.cell.name] = left_out.judge_char(
-            kit, ch, args.netlist, lod.short_pullup(netlist.devices(kit, ch.cell.name),
+    for (name, k), ch in ramp.items():
+        record.setdefault(name, {})[k] = left_out.judge_char(
+            kit, ch, args.netlist, lod.short_pullup(netlist.devices(kit, name),
                                                     ch.cell.output))
     # the record first: a file never stands without the record of what it leaves out
     print(f"wrote {left_out.write(out / left_out.RECORD, record)}")
     for char in chars:
-        f = liberty.write(out / char.corner / f"{char.cell.name}.lib", char, kit,
-                          record[char.cell.name])
+        misses = left_out.applying(record, char.cell.name, kit, char.corner)
+        f = liberty.write(out / char.corner / f"{char.cell.name}.lib", char, kit, misses)
         print(f"wrote {f}")
-        for m in record[char.cell.name]:
+        for m in misses:
             print(f"left out {m.line()}")
     # The merged library holds every cell whose file is in lib/<corner>/, so
     # that a subset run (--cell) refreshes its cells and keeps the others.

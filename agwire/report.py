@@ -137,10 +137,12 @@ def _method_rows(fig: dict) -> list[str]:
 
 def _left_out_rows(rec: dict) -> list[str]:
     out = ["## Left out of the libraries", "",
-           "Groups whose model missed its gate against the kit at the validation corner, "
-           "left out of every library made from the same netlist and method "
-           "(`lib/left_out.json`, written by `make lib`; listed on UNMET.md).", ""]
-    lines = [f"- {m.line()}" for ms in rec.values() for m in ms]
+           "Groups whose model missed its gate against the kit, by the kit corner that "
+           "judged them: a miss at the validation corner is left out of every library made "
+           "from the same netlist and method, a miss at another kit corner out of the "
+           "libraries that corner stands in for (`lib/left_out.json`, written by `make lib`; "
+           "listed on UNMET.md).", ""]
+    lines = [f"- {m.line()}" for by in rec.values() for k in sorted(by) for m in by[k]]
     return out + (lines or ["None."]) + [""]
 
 

@@ -106,7 +106,8 @@ def fresh_sample(kit, _fresh_runs, tmp_path_factory) -> Path:
     rec = left_out_record()
     for ch in _fresh_runs:
         if ch.corner == TARGET:
-            liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit, rec[ch.cell.name])
+            liberty.write(lib_file(TARGET, ch.cell.name, out), ch, kit,
+                          left_out.applying(rec, ch.cell.name, kit, TARGET))
     return out
 
 
@@ -114,7 +115,8 @@ def fresh_sample(kit, _fresh_runs, tmp_path_factory) -> Path:
 def fresh_validation(kit, _fresh_runs, tmp_path_factory, short_strip):
     """SAMPLE characterised now at VALIDATION with the kit's declared ramp,
     judged against the kit as `make lib` judges it: (folder of the files
-    written as `make lib INPUT=ramp` writes them, {cell: [left_out.Miss]})."""
+    written as `make lib INPUT=ramp` writes them, {cell: [left_out.Miss]
+    at VALIDATION}; VALIDATION is judged by itself alone)."""
     out = tmp_path_factory.mktemp("fresh_validation")
     judged = {}
     for ch in _fresh_runs:

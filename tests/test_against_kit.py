@@ -37,7 +37,8 @@ def test_extracted_against_kit(kit, short_strip, cell, related, table, figures):
     with a real driver's edges, is reported beside it (the edge moves a table
     by up to a few points, as it should: reports/chain.md)."""
     rec = left_out_record(RAMP_LIB)
-    if any(m.key == ("timing", arcs.cell(cell).output, related) for m in rec[cell]):
+    if any(m.key == ("timing", arcs.cell(cell).output, related)
+           for m in left_out.applying(rec, cell, kit, VALIDATION)):
         view = liberty.read_cell(lib_file(VALIDATION, cell, RAMP_LIB), cell)
         assert (related, arcs.cell(cell).output) not in view.arcs, "left out, yet written"
         return
@@ -64,26 +65,31 @@ def _all_groups(cell: str) -> set:
             | {("internal_power", h.related, None) for h in c.hidden})
 
 
-def test_left_out_groups():
+def test_left_out_groups(kit):
     """The record of what the libraries leave out is one for every library
-    made from the extracted netlist (a miss at the validation corner holds at
-    every corner and with either edge); each entry is past its gate; every
-    committed file holds exactly the groups the record does not name; and
-    UNMET.md names each entry, with its measured error, word for word."""
+    made from the extracted netlist, by the corners that judge each corner's
+    library (a miss at the validation corner holds at every corner, a miss at
+    the target's stand-in at the target; either edge); each entry is past its
+    gate and filed under the corner that measured it; every committed file
+    holds exactly the groups its corner's judges do not name; and UNMET.md
+    names each entry, with its measured error, word for word."""
     rec = left_out_record(LIB)
     assert rec == left_out_record(RAMP_LIB), "lib/ and lib/ramp/ leave out different groups"
     assert set(rec) == set(CELLS), f"cells not judged: {set(CELLS) - set(rec)}"
+    judges = {k for cor in CORNERS for k in left_out.judging(kit, cor)}
     unmet = (REPO / "UNMET.md").read_text()
-    for cell, misses in rec.items():
-        for m in misses:
-            g = gates.GATES[m.gate]
-            assert not g.passes(m.measured) and m.bound == g.hi, m
-            assert m.corner == VALIDATION and m.netlist == "extracted", m
-        for row in left_out.unmet_rows({cell: misses}):
+    for cell, by in rec.items():
+        assert set(by) == judges, (cell, set(by) ^ judges)
+        for k, misses in by.items():
+            for m in misses:
+                g = gates.GATES[m.gate]
+                assert not g.passes(m.measured) and m.bound == g.hi, m
+                assert m.corner == k and m.netlist == "extracted", m
+        for row in left_out.unmet_rows({cell: by}):
             assert row in unmet, f"UNMET.md lacks the row (python -m agwire.liberty.left_out): {row}"
-        want = _all_groups(cell) - {m.key for m in misses}
-        for root in (LIB, RAMP_LIB):
-            for corner in CORNERS:
+        for corner in CORNERS:
+            want = _all_groups(cell) - {m.key for m in left_out.applying(rec, cell, kit, corner)}
+            for root in (LIB, RAMP_LIB):
                 got = _groups(liberty.read_cell(lib_file(corner, cell, root), cell))
                 assert got == want, (cell, corner, root, got ^ want)
 
@@ -94,7 +100,7 @@ def test_left_out_record_is_made_afresh(fresh_validation, cell):
     kit's ramp and judged as `make lib` judges it: the same misses, to the
     measured figure, and the same files, byte for byte, as committed."""
     out, judged = fresh_validation
-    rec = left_out_record(RAMP_LIB)[cell]
+    rec = left_out_record(RAMP_LIB)[cell][VALIDATION]
     assert [m.key for m in judged[cell]] == [m.key for m in rec], (judged[cell], rec)
     for a, b in zip(judged[cell], rec):
         assert a.table == b.table and abs(a.measured - b.measured) <= 1e-9, (a, b)

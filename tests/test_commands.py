@@ -73,6 +73,8 @@ def _case(garbled: Path, tmp: Path) -> dict:
         "lib-corner": ("agwire", ["lib", "--corner", "tt_085C_9v60", "--out", out],
                        "outside the kit's envelope"),
         "lib-bad-flag": ("agwire", ["lib", "--input", "square", "--out", out], "invalid choice"),
+        "lib-no-kit-models": ("agwire", ["lib", "--corner", "sf_085C_1v60", "--out", out],
+                              "sf_085C_1v60: the kit ships no sf corner"),
         "wire-missing": ("agwire", ["wire", str(tmp / "none.spef"), "--json"], "none.spef"),
         "ro-corner": ("agwire", ["ro", "--corner", "tt_150C_1v60"], "temperature -40-100 C"),
         "chain-garbled": ("agwire.chain", [str(bad_lib)], line),
@@ -98,6 +100,7 @@ def _case(garbled: Path, tmp: Path) -> dict:
 
 
 CASES = ["corners-nokit", "netlist-unknown", "netlist-bad-flag", "lib-corner", "lib-bad-flag",
+         "lib-no-kit-models",
          "wire-missing", "ro-corner", "chain-garbled", "chain-missing", "limits-corner",
          "limits-malformed", "datasheet-garbled", "datasheet-missing", "flow-usage",
          "design-not-a-folder", "rcx-usage", "rcx-no-database", "signoff-empty",

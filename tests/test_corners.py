@@ -21,7 +21,7 @@ from agwire import arcs, gates, liberty, sta
 from agwire.char import tables
 from agwire.char.kit import Corner
 from agwire.decks import render_file
-from conftest import REPO
+from conftest import REPO, VALIDATION
 from test_flow import STA_DIR, dcalc
 from test_limits import rounding_steps
 
@@ -77,6 +77,23 @@ def test_lib_makes_a_corner_with_no_recorded_limit(kit, made):
     cor = Corner.parse(UNRECORDED)
     assert re.search(rf"nom_temperature : {cor.temperature:g}\.?0*;", text), "nom_temperature"
     assert re.search(rf"nom_voltage : {cor.voltage:g}0*;", text), "nom_voltage"
+
+
+def test_the_corner_is_judged_at_itself_and_the_validation_corner(kit, made):
+    """A corner the kit ships is held to the kit's tables there (and at the
+    validation corner), like for like, in the same run: the record names
+    both, each as the committed record has it (`make lib` judges the target
+    at this corner, its stand-in), and the file holds exactly the groups
+    neither names."""
+    from agwire.liberty import left_out
+    from conftest import left_out_record
+    from test_against_kit import _all_groups, _groups
+    _, out = made
+    rec = left_out.read(out / left_out.RECORD)
+    assert rec[CELL] == {k: left_out_record()[CELL][k] for k in (VALIDATION, UNRECORDED)}
+    got = _groups(liberty.read_cell(out / UNRECORDED / f"{CELL}.lib", CELL))
+    assert got == _all_groups(CELL) - {m.key for m in left_out.applying(rec, CELL, kit,
+                                                                         UNRECORDED)}
 
 
 def test_the_limit_is_not_another_corners(made):

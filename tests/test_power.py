@@ -13,16 +13,21 @@ import pytest
 from agwire import arcs, checks, gates, liberty
 from agwire.char import kit as kitmod
 from agwire.char import reference, tables
+from agwire.char.kit import Kit
+from agwire.liberty import left_out
 from conftest import (ARCS, CELLS, CORNERS, RAMP_LIB, TARGET, VALIDATION, held_out_slews,
                       left_out_record, lib_drive, lib_file, short)
 
 ARC_CORNERS = [(c, r, k) for c, r in ARCS for k in CORNERS]
 IDS = [f"{short(c)}-{r}-{k}" for c, r, k in ARC_CORNERS]
-LEFT_OUT = {(c, m.pin) for c, ms in left_out_record().items() for m in ms
+_REC, _KIT = left_out_record(), Kit("sky130A")
+LEFT_OUT = {(c, m.pin, k) for k in CORNERS for c in CELLS
+            for m in left_out.applying(_REC, c, _KIT, k)
             if m.group == "internal_power" and m.related is None}
-# the input pins whose internal_power the libraries carry (the rest are left out)
-WRITTEN = [(c, h) for c in CELLS for h in arcs.cell(c).hidden if (c, h.related) not in LEFT_OUT]
-PINS = [(c, h.related, k) for c, h in WRITTEN for k in CORNERS]
+# the input pins whose internal_power the libraries carry, by corner (the rest are left out)
+PINS = [(c, h.related, k) for c in CELLS for h in arcs.cell(c).hidden for k in CORNERS
+        if (c, h.related, k) not in LEFT_OUT]
+WRITTEN = set(PINS)
 PIN_IDS = [f"{short(c)}-{p}-{k}" for c, p, k in PINS]
 
 
@@ -90,9 +95,12 @@ def test_every_output_and_input_has_its_power(figures):
         for cell in CELLS:
             c = arcs.cell(cell)
             view = _view(corner, cell)
-            assert set(view.power) == {(a.related, c.output) for a in c.arcs}, (cell, corner)
-            assert set(view.pin_power) == {(h.related, h.when) for c2, h in WRITTEN
-                                           if c2 == cell}, (cell, corner)
+            gone = {m.key for m in left_out.applying(_REC, cell, _KIT, corner)}
+            assert set(view.power) == {(a.related, c.output) for a in c.arcs
+                                       if ("internal_power", c.output, a.related) not in gone}, \
+                (cell, corner)
+            assert set(view.pin_power) == {(h.related, h.when) for h in c.hidden
+                                           if (cell, h.related, corner) in WRITTEN}, (cell, corner)
 
 
 # -- against the kit (tt_025C_1v80, the ramp the kit's header declares) ---------------
@@ -237,7 +245,7 @@ def test_kit_gates_catch_a_factor_of_2(kit, factor):
                                          a.inverting)
             for n in checks.POWER:
                 assert not gates.POWER_KIT_MEDIAN.passes(e.median(n)), (cell, a.related, n)
-        for h in (h for c2, h in WRITTEN if c2 == cell):
+        for h in (h for h in c.hidden if (cell, h.related, VALIDATION) in WRITTEN):
             tabs = {n: (x, v * factor) for n, (x, v) in view.pin_power[(h.related, h.when)].items()}
             e = checks.pin_power_against_kit(tabs, kp[h.related])
             for n in checks.POWER:

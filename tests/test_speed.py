@@ -34,7 +34,8 @@ def test_same_command_same_bytes(tmp_path, workers):
     assert p.returncode == 0, p.stderr[-1000:]
     assert lib_file(VALIDATION, CELL, out).read_bytes() == \
         lib_file(VALIDATION, CELL, RAMP_LIB).read_bytes()
-    assert left_out.read(out / left_out.RECORD)[CELL] == left_out_record(RAMP_LIB)[CELL]
+    assert left_out.read(out / left_out.RECORD)[CELL] == \
+        {VALIDATION: left_out_record(RAMP_LIB)[CELL][VALIDATION]}
 
 
 def test_wire_json_is_the_same_twice():

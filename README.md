@@ -36,17 +36,28 @@ medians are nearer that method's than the other way round (the kit's coarser
 table interpolated at our points), which counts the kit's interpolation error
 as ours (`tests/test_against_kit.py`, `reports/cells.md`).
 
-**What misses its gate is left out.**  `python -m agwire lib` judges every
-cell it makes against the kit at the validation corner `tt_025C_1v80`, with
-the kit's declared ramp (made in the same run if the run does not make it
-already): each timing table, each output and each input pin's internal_power
-table, by its gate.  A group with a table past its gate (a timing arc, an
-internal_power group) is left out of every library made from the same netlist
-by the same method, at every corner and with either input edge, since a
-corner the kit does not ship has no table to find the miss by.  A comment
-stands where the group would, and `lib/left_out.json` (and
-`lib/ramp/left_out.json`) records each, with its measured error; UNMET.md
-names each until it passes.  A tool that reads the kit's library first keeps
+**What misses its gate is left out.**  `python -m agwire lib` holds every
+cell it makes to the kit's own tables, with the kit's declared ramp (made in
+the same run where the run does not make it already), at the kit corners
+that judge each library it writes (`agwire/liberty/left_out.py`): the
+validation corner `tt_025C_1v80` always, and the library's own corner where
+the kit ships it, or else the shipped corner of the same models nearest it
+(temperature and supply each counted as a fraction of the shipped
+envelope's span: `tt_085C_1v60` is judged at `tt_100C_1v80`).  A corner
+whose models the kit ships no corner of (`sf`, `fs`, ...) has no table to
+hold it to and is refused.  Each timing table, each output and each input
+pin's internal_power table is held by its gate.  A group with a table past
+its gate (a timing arc, an internal_power group) is left out: a miss at the
+validation corner from every library made from the same netlist by the same
+method, at every corner and with either input edge; a miss at another kit
+corner from the libraries that corner judges.  A comment stands where the
+group would, and `lib/left_out.json` (and `lib/ramp/left_out.json`) records
+each under the corner that measured it, with its measured error; UNMET.md
+names each until it passes.  At the kit's own ss and ff corners the
+extracted netlists miss the kit's tables by more than at tt, and the
+libraries made there leave those arcs out (UNMET.md, "More corners";
+tests/test_kit_corners.py makes `lpflow_clkinvkapwr_2` at `ss_n40C_1v60`
+in CI and every cell in `make report`).  A tool that reads the kit's library first keeps
 the kit's group for what is left out.  The plain netlists' medians are
 reported as information (`reports/cells.md`); a library made with
 `--netlist plain` is judged by the same gates.
@@ -326,20 +337,21 @@ traceback where a command would print its one-line error.
   combined model library and its supply and temperature each lie between the
   lowest and highest of the kit's shipped corners, all model sections together
   (read at run time from the Liberty file names: today 1.28-1.95 V and
-  -40-100 C).  `python -m agwire lib` makes such a corner: where no limit is
-  recorded (`agwire/arcs.py` records those of the two committed corners) it
-  measures each output's max_capacitance first, in the same run and with the
-  same decks, and ends the grid there.  Where an edge has not reached its
+  -40-100 C), and the kit ships a corner of its models to hold its tables to
+  (tt, ss and ff today; "What misses its gate is left out").  `python -m
+  agwire lib` makes such a corner: where no limit is recorded (`agwire/arcs.py`
+  records those of the two committed corners) it measures each output's
+  max_capacitance first, in the same run, with the same decks and the
+  library's own input edges, and ends the grid there.  Where an edge has not reached its
   rail within its window (windows are sized from the cells' edges at the
   committed corners; a slow corner outruns them), that chunk of points, or
   the driver waveform's run, is made again with windows 2x, then 4x as long
   to settle (`driver.STRETCH`).  CI makes `lpflow_clkinvkapwr_2` at
   `tt_100C_1v80` and reads it in OpenSTA after the kit's library, and
   measures `lpflow_inputiso1p_1` at `ss_100C_1v28`, whose first window is too
-  short (tests/test_corners.py).  The same command made
-  `lpflow_clkinvkapwr_2` at `ss_100C_1v60` and `ss_100C_1v28`,
-  `lpflow_isobufsrc_1` at `ff_n40C_1v95`, and `lpflow_isobufsrc_1` and
-  `lpflow_inputiso1p_1` at `ss_100C_1v28`.  Every
+  short (tests/test_corners.py), and makes `lpflow_clkinvkapwr_2` at
+  `ss_n40C_1v60`, where what misses the kit's tables is left out
+  (tests/test_kit_corners.py).  Every
   command that takes a corner (`python -m agwire lib` and `ro`,
   `python -m agwire.char.limits`, `python -m agwire.char.bench`) refuses one
   outside the envelope (`tt_085C_9v60`, `tt_150C_1v60`) before any
