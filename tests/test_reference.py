@@ -77,16 +77,20 @@ def test_edge_is_libertys_lookup_in_the_waveform():
         assert np.allclose(reference._edge(w, slew), np.array(want) * 1e-10, rtol=1e-12, atol=0)
 
 
-def test_pwl_is_low_rising_high_falling_low(kit):
+def test_pwl_is_one_edge_from_its_starting_rail(kit):
+    """Each edge's PWL alone, from its starting rail at 0 (where the
+    transient's operating point is taken): rising low then up, falling high
+    then down, each from its own start."""
     w = _wave([[0, 1, 3], [0, 2, 5]])
     edges = reference._edges(driver.Drive("driver", w, w), 1.5e-10)
     lv = reference._levels(kit.header(), 1.6)
     tm = reference._timing(INV, 1.5e-10, 2e-15, edges, lv, 1.6)
-    pts = np.array(reference._pwl(edges, tm, 1.6).split(), dtype=float).reshape(-1, 2)
     t0, t1 = tm["t_rise"], tm["t_fall"]
-    want = [(0, 0), (t0, 0), (t0 + 1.5e-10, 0.8), (t0 + 4e-10, 1.6),
-            (t1, 1.6), (t1 + 1.5e-10, 0.8), (t1 + 4e-10, 0)]
-    assert np.allclose(pts, want, rtol=1e-8, atol=0)
+    for rising, want in ((True, [(0, 0), (t0, 0), (t0 + 1.5e-10, 0.8), (t0 + 4e-10, 1.6)]),
+                         (False, [(0, 1.6), (t1, 1.6), (t1 + 1.5e-10, 0.8), (t1 + 4e-10, 0)])):
+        pts = np.array(reference._pwl(edges, tm, 1.6, rising).split(),
+                       dtype=float).reshape(-1, 2)
+        assert np.allclose(pts, want, rtol=1e-8, atol=0), rising
     # the pin-capacitance charge ends where this PWL crosses the input threshold
     assert tm["t_rise_x"] == pytest.approx(t0 + 1.5e-10, rel=1e-12)
     assert tm["t_fall_x"] == pytest.approx(t1 + 1.5e-10, rel=1e-12)
@@ -129,9 +133,9 @@ def test_a_source_that_is_not_the_waveform_is_an_error(kit, monkeypatch, tmp_pat
     integral are timed by: ngspice's own threshold crossing gives it away."""
     build = reference._pwl
 
-    def slower(edges, tm, vdd):
+    def slower(edges, tm, vdd, rising):
         stretch = lambda e: (e[0] * 1.01, e[1])
-        return build({k: stretch(e) for k, e in edges.items()}, tm, vdd)
+        return build({k: stretch(e) for k, e in edges.items()}, tm, vdd, rising)
     monkeypatch.setattr(reference, "_pwl", slower)
     with pytest.raises(ReferenceError, match=r"ref_tran\.sp.*point 0 .*not the waveform"):
         reference.transient(kit, INV, INV.arcs[0], CORNER, kit.plain_netlist(INV.name),

@@ -117,6 +117,16 @@ class Drive:
         pts += [(t_fall + t, vdd * (1 - x)) for t, x in zip(f, self.fall.fractions)]
         return pts
 
+    def edge(self, slew: float, t0: float, vdd: float, rising: bool) -> list[tuple[float, float]]:
+        """A PWL source's (t, v) for one edge alone: at its starting rail
+        from time 0 (where a transient's operating point is taken), the edge
+        from t0, then at the other rail."""
+        w = self.rise if rising else self.fall
+        if t0 <= 0:
+            raise DriverError(f"an edge at {t0:g} s starts at 0")
+        lv = (lambda x: vdd * x) if rising else (lambda x: vdd * (1 - x))
+        return [(0.0, lv(0.0))] + [(t0 + t, lv(x)) for t, x in zip(w.row(slew), w.fractions)]
+
 
 def pwl_text(pts: list[tuple[float, float]]) -> str:
     return " ".join(f"{t:.9g} {v:.9g}" for t, v in pts)

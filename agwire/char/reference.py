@@ -8,6 +8,11 @@ measure.py, tables._measure or dc.operating_points).  Python never reads a
 waveform: it picks, by the measured direction of each output edge, which of
 ngspice's numbers is which Liberty value, and sums supply currents.
 
+Each input edge runs in a transient of its own, from the operating point of
+the state before it: the settled cell, as a Liberty entry states it, with no
+earlier edge in the run (an edge a few hundred picoseconds after the opposite
+one finds the isolation cells still settling: tests/test_history.py).
+
 The input edges are the ones the Liberty file under test says its tables
 were made with (its normalized_driver_waveform, read by liberty.read_drive):
 the reference builds its PWL source from the waveform's raw table with its
@@ -45,12 +50,12 @@ MIN_PER_PROC = 4      # a point costs 0.5-4 s here (long windows, fine steps),
 # slowest 20-80 % output transition is MAX_TRANSITION, and an RC edge takes
 # ln(4) time constants between 20 and 80 %, so tau(load) scales from it.
 MAX_TRANSITION = 1.5e-9
-LEAD = 0.1e-9         # quiet time before the first input edge
+LEAD = 0.1e-9         # quiet time before each input edge
 HOLD_MIN = 0.3e-9     # after each edge: covers a two-stage cell's internal delay
 HOLD_TAUS = 10        # and this many estimated output time constants, so that
-                      # the next edge starts from the rail (e^-10), not merely
-                      # within the 2 % the settle check asks; a corner 2.5x
-                      # slower than the estimate still passes that check
+                      # the output ends at the rail (e^-10), not merely within
+                      # the 2 % the settle check asks; a corner 2.5x slower
+                      # than the estimate still passes that check
 EDGE_MIN = 10e-12     # the fastest output edge any of these cells makes
 FAST = 0.25           # a cell's strong edge can be 4x faster than its slowest
                       # (isobufsrc_1 falls in 0.35 ns where it rises in 1.5 ns)
@@ -195,25 +200,27 @@ def _timing(cell: arcs.Cell, slew: float, load: float, edges: dict, lv: dict,
     steps = STEPS_PER_EDGE
     if on_edge:     # a charge integral over the input edge: resolve it too
         edge, steps = min(edge, xr, xf), CHARGE_STEPS_PER_EDGE
-    t_rise = LEAD
-    t_fall = t_rise + tr + hold
-    t_end = t_fall + tf + hold
+    # each edge in its own transient, LEAD after its start
+    t_rise = t_fall = LEAD
+    t_end_a, t_end_b = t_rise + tr + hold, t_fall + tf + hold
     # ngspice's meas cannot FIND at the run's very last time point ("out of
-    # interval", measured), so the run goes a little past t_end.
-    tstop = t_end + 0.01 * hold
+    # interval", measured), so each run goes a little past its window's end.
     return dict(tr=tr, tf=tf, hold=hold, t_rise=t_rise, t_rise_x=t_rise + xr,
                 t_rise_end=t_rise + tr, t_fall=t_fall, t_fall_x=t_fall + xf,
-                t_fall_end=t_fall + tf, t_end=t_end, tstop=tstop, tmax=edge / steps)
+                t_fall_end=t_fall + tf, t_end_a=t_end_a, t_end_b=t_end_b,
+                tstop_a=t_end_a + 0.01 * hold, tstop_b=t_end_b + 0.01 * hold,
+                tmax=edge / steps)
 
 
-def _pwl(edges: dict, tm: dict, vdd: float) -> str:
-    """The input source's PWL: low, the rising edge from t_rise, high, the
-    falling edge from t_fall (v = vdd (1 - fraction)), low."""
-    (rt, rfr), (ft, ffr) = edges["rise"], edges["fall"]
-    pts = [(0.0, 0.0)]
-    pts += [(tm["t_rise"] + t, vdd * x) for t, x in zip(rt, rfr)]
-    pts += [(tm["t_fall"] + t, vdd * (1 - x)) for t, x in zip(ft, ffr)]
-    return " ".join(f"{_g(t)} {_g(v)}" for t, v in pts)
+def _pwl(edges: dict, tm: dict, vdd: float, rising: bool) -> str:
+    """The input source's PWL for one edge: at its starting rail from 0 (the
+    transient's operating point), the edge from its start (v = vdd x rising,
+    vdd (1 - x) falling), then at the other rail."""
+    t, fr = edges["rise" if rising else "fall"]
+    t0 = tm["t_rise" if rising else "t_fall"]
+    lv = (lambda x: vdd * x) if rising else (lambda x: vdd * (1 - x))
+    pts = [(0.0, lv(0.0))] + [(t0 + ti, lv(x)) for ti, x in zip(t, fr)]
+    return " ".join(f"{_g(ti)} {_g(v)}" for ti, v in pts)
 
 
 def _levels(hdr: Header, vdd: float) -> dict[str, float]:
@@ -231,11 +238,13 @@ def _g(x: float) -> str:
     return f"{x:.9g}"
 
 
-def _energy_meas(cell: arcs.Cell, n: int, tm: dict) -> str:
+def _energy_meas(cell: arcs.Cell, n: int, tm: dict, e: str) -> str:
+    """Each supply's charge over edge `e`'s window ("a" rising, "b" falling):
+    from the edge's start to its window's end."""
+    t0, t1 = (tm["t_rise"], tm["t_end_a"]) if e == "a" else (tm["t_fall"], tm["t_end_b"])
     return "\n".join(
-        f"meas tran p{n}_{e}_{p.lower()} INTEG i(vref_sup_{p.lower()}) FROM={_g(t0)} TO={_g(t1)}"
-        for p in cell.power
-        for e, t0, t1 in (("ea", tm["t_rise"], tm["t_fall"]), ("eb", tm["t_fall"], tm["t_end"])))
+        f"meas tran p{n}_e{e}_{p.lower()} INTEG i(vref_sup_{p.lower()}) FROM={_g(t0)} TO={_g(t1)}"
+        for p in cell.power)
 
 
 def _tran_deck(kit: Kit, cell: arcs.Cell, arc, cor: Corner, subckt: str,
@@ -254,16 +263,20 @@ def _tran_deck(kit: Kit, cell: arcs.Cell, arc, cor: Corner, subckt: str,
         if hidden:
             blocks.append(render(
                 "ref_hidden_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
-                pin=arc.pin.lower(), pwl=_pwl(edges, tm, vdd),
-                energy=_energy_meas(cell, n, tm),
-                **{k: _g(tm[k]) for k in ("t_rise", "t_fall", "t_end", "tstop", "tmax")}))
+                pin=arc.pin.lower(), pwl_a=_pwl(edges, tm, vdd, True),
+                pwl_b=_pwl(edges, tm, vdd, False), energy_a=_energy_meas(cell, n, tm, "a"),
+                energy_b=_energy_meas(cell, n, tm, "b"),
+                **{k: _g(tm[k]) for k in ("t_rise", "t_fall", "t_end_a", "t_end_b", "tstop_a",
+                                          "tstop_b", "tmax")}))
             continue
         blocks.append(render(
             "ref_point.sp", n=n, slew=_g(pt.slew), load=_g(pt.load),
-            related=arc.related.lower(), pin=arc.pin.lower(), pwl=_pwl(edges, tm, vdd),
-            energy=_energy_meas(cell, n, tm),
+            related=arc.related.lower(), pin=arc.pin.lower(), pwl_a=_pwl(edges, tm, vdd, True),
+            pwl_b=_pwl(edges, tm, vdd, False), energy_a=_energy_meas(cell, n, tm, "a"),
+            energy_b=_energy_meas(cell, n, tm, "b"),
             **{k: _g(tm[k]) for k in ("t_rise", "t_rise_x", "t_rise_end", "t_fall",
-                                      "t_fall_x", "t_fall_end", "t_end", "tstop", "tmax")},
+                                      "t_fall_x", "t_fall_end", "t_end_a", "t_end_b",
+                                      "tstop_a", "tstop_b", "tmax")},
             **lv))
     side = "\n".join(f"Vref_side_{p} {p} 0 {vdd if v else 0}" for p, v in arc.side)
     return render(
@@ -326,7 +339,7 @@ def _results(log: str, want: list[str], deck: Path, what) -> dict[str, float]:
     return out
 
 
-_POINT_MEAS = ("v_start", "v_mid", "v_end", "a_dr", "a_df", "a_sr", "a_sf",
+_POINT_MEAS = ("v_start", "v_mid", "v_before_b", "v_end", "a_dr", "a_df", "a_sr", "a_sf",
                "b_dr", "b_df", "b_sr", "b_sf", "x_a", "x_b", "q_a", "q_b", "qe_a", "qe_b")
 
 
@@ -342,15 +355,16 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict
             raise ReferenceError(f"{where}: the input crosses its threshold "
                                  f"{g(f'x_{e}'):.6g} s into edge {e}, its PWL "
                                  f"{tx - t0:.6g} s: the source is not the waveform")
-    v0, v1, v2 = g("v_start"), g("v_mid"), g("v_end")
+    v0, v1, v1b, v2 = g("v_start"), g("v_mid"), g("v_before_b"), g("v_end")
     if abs(v1 - v0) < 0.5 * vdd:
         raise ReferenceError(f"{where}: output does not switch on the rising input "
                              f"({v0:.4g} V -> {v1:.4g} V)")
     sense = "positive_unate" if v1 > v0 else "negative_unate"
     neg = sense == "negative_unate"
     for t, v, rail in (("before the rising input", v0, vdd if neg else 0.0),
-                       ("before the falling input", v1, 0.0 if neg else vdd),
-                       ("at the end", v2, vdd if neg else 0.0)):
+                       ("after the rising input", v1, 0.0 if neg else vdd),
+                       ("before the falling input", v1b, 0.0 if neg else vdd),
+                       ("after the falling input", v2, vdd if neg else 0.0)):
         if abs(v - rail) > SETTLE * vdd:
             raise ReferenceError(f"{where}: output at {v:.4g} V {t}, not within "
                                  f"{SETTLE:.0%} of {rail:g} V: the window is too short")
@@ -380,7 +394,7 @@ def _point_values(m: dict[str, float], n: int, vdd: float, hdr: Header, tm: dict
     return (out["rise"], out["fall"], sense, q_rise / lv["in_rise"],
             q_fall / (vdd - lv["in_fall"]), -g("qe_a") / vdd, g("qe_b") / vdd,
             _supply_energy(g, cell, vdd, "ea"), _supply_energy(g, cell, vdd, "eb"),
-            tm["t_fall"] - tm["t_rise"], tm["t_end"] - tm["t_fall"])
+            tm["t_end_a"] - tm["t_rise"], tm["t_end_b"] - tm["t_fall"])
 
 
 def _supply_energy(g, cell: arcs.Cell, vdd: float, e: str) -> float:
@@ -396,9 +410,10 @@ def _hidden_values(m: dict[str, float], n: int, vdd: float, tm: dict, cell: arcs
     that does not hold it is caught by the energies' values, and by this)."""
     g = lambda k: m[f"p{n}_{k}"]
     rail = vdd if cell.value({**dict(hid.side), hid.related: 0}) else 0.0
-    held = all(abs(g(k) - rail) <= SETTLE * vdd for k in ("v_start", "v_mid", "v_end"))
+    held = all(abs(g(k) - rail) <= SETTLE * vdd
+               for k in ("v_start", "v_mid", "v_before_b", "v_end"))
     return (_supply_energy(g, cell, vdd, "ea"), _supply_energy(g, cell, vdd, "eb"),
-            tm["t_fall"] - tm["t_rise"], tm["t_end"] - tm["t_fall"], held)
+            tm["t_end_a"] - tm["t_rise"], tm["t_end_b"] - tm["t_fall"], held)
 
 
 def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
@@ -416,7 +431,7 @@ def _chunk(kit: Kit, cell: arcs.Cell, arc: arcs.Arc, cor: Corner, subckt: str,
     energy = [f"{e}_{p.lower()}" for p in cell.power for e in ("ea", "eb")]
     if isinstance(arc, arcs.Hidden):
         want = [f"p{n}_{k}" for n in range(len(pts))
-                for k in ("v_start", "v_mid", "v_end", *energy)]
+                for k in ("v_start", "v_mid", "v_before_b", "v_end", *energy)]
         m = _results(log, want, deck, what)
         return [_hidden_values(m, n, cor.voltage, timings[n], cell, arc,
                                f"deck {deck}: {what(n)}") for n in range(len(pts))]
@@ -438,7 +453,7 @@ def _split(cell: arcs.Cell, points: list, hdr: Header, vdd: float, drive: Drive,
     for i, pt in enumerate(points):
         tm = _timing(cell, pt.slew, pt.load, _edges(drive, pt.slew), _levels(hdr, vdd),
                      vdd, on_edge)
-        cost.append((tm["tstop"] / tm["tmax"], i))
+        cost.append(((tm["tstop_a"] + tm["tstop_b"]) / tm["tmax"], i))
     chunks: list[list[int]] = [[] for _ in range(k)]
     work = [0.0] * k
     for c, i in sorted(cost, reverse=True):

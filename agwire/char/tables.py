@@ -1,10 +1,15 @@
 """NLDM tables of a cell's arcs from ngspice: cell_rise, cell_fall, the two
 transitions, and each input pin's rise and fall capacitance.
 
-Each (slew, load) point is one `tran` of an input edge up, then down on the
-arc's input (the library's driver waveform or a linear ramp, agwire.char.driver,
-as a PWL source), its side inputs held at the arc's state: the rising input
-edge gives one output edge, the falling input the other.  Every arc of a cell
+Each (slew, load) point is two `tran`s, one per input edge on the arc's input
+(the library's driver waveform or a linear ramp, agwire.char.driver, as a PWL
+source), its side inputs held at the arc's state: the rising input edge gives
+one output edge, the falling input the other.  Each transient starts from
+the operating point of the state before its edge, so each entry is the
+settled cell's: an edge measured a few hundred picoseconds after the opposite
+one finds a node of the isolation cells still settling (isobufsrc_1 SLEEP->X
+cell_rise 3.9 % short at 0.55 ns, still 1 % short at 100 ns;
+tests/test_history.py).  Every arc of a cell
 at a corner runs in one circuit; its points are cut into chunks of a fixed
 size (so that results do not depend on the pool size), the circuit reset
 between chunks, and the chunks of every cell and corner asked for share one
@@ -175,8 +180,8 @@ def workers() -> int:
 
 def _window(slew: float, load: float, max_load: float, drive: driver.Drive,
             stretch: float = 1):
-    """(input edge's duration, half the run: one input edge's window, the
-    largest time step).  `stretch` lengthens the settling part of the window
+    """(input edge's duration, one input edge's window from its start to the
+    end of its transient, the largest time step).  `stretch` lengthens the settling part of the window
     (driver.STRETCH: a chunk made again where an edge missed its rail)."""
     ramp = drive.duration(slew)
     slow = 10e-12 + SLEWS[-1] * load / max_load
@@ -186,7 +191,7 @@ def _window(slew: float, load: float, max_load: float, drive: driver.Drive,
     return ramp, half, tmax
 
 
-TD = 20e-12           # the first input edge starts here
+TD = 20e-12           # each input edge starts here in its transient
 
 
 def _circuit(kit, cellm, corner, kind, subckt, drive) -> str:
@@ -202,20 +207,27 @@ def _circuit(kit, cellm, corner, kind, subckt, drive) -> str:
         dut=netlist.instance("dut", subckt, conn), pin=cellm.output)
 
 
-def _point(cellm, arc, n: int, pt: "Point", raw: str, vdd: float, drive,
+def _point(cellm, arc, n: int, pt: "Point", raws: tuple[str, str], vdd: float, drive,
            stretch: float = 1) -> str:
-    """One point's lines: the arc's input edges up then down, its side inputs
-    held, the load, the transient and the vectors measured."""
+    """One point's lines: the load, then for the arc's rising and its falling
+    input edge each, its inputs (the edge from the state before it, the side
+    inputs held), a transient and the vectors measured."""
     _, half, tmax = _window(pt.slew, pt.load, cellm.max_load, drive, stretch)
-    tstop = TD + 2 * half
+    # a little past the window's end, where the settle check samples (a time
+    # step ends at tstop as printed, which may round below td + half)
+    tstop = TD + 1.01 * half
     side = dict(arc.side)
-    waves = {p: driver.pwl_text(drive.points(pt.slew, TD, TD + half, vdd)) if p == arc.related
-             else f"0 {vdd if side[p] else 0} {tstop:.6g} {vdd if side[p] else 0}"
-             for p in cellm.inputs}
+
+    def inputs(rising: bool) -> str:
+        waves = {p: driver.pwl_text(drive.edge(pt.slew, TD, vdd, rising)) if p == arc.related
+                 else f"0 {vdd if side[p] else 0} {tstop:.6g} {vdd if side[p] else 0}"
+                 for p in cellm.inputs}
+        return "\n".join(f"alter @vin_{p.lower()}[pwl] = [ {w} ]" for p, w in waves.items())
     return render(
         "char_point.sp", n=n, arc=arc.name, slew=f"{pt.slew:.6g}", load=f"{pt.load:.6g}",
-        inputs="\n".join(f"alter @vin_{p.lower()}[pwl] = [ {w} ]" for p, w in waves.items()),
-        tstep=f"{tmax:.6g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}", raw=raw,
+        rise_inputs=inputs(True), fall_inputs=inputs(False),
+        tstep=f"{tmax:.6g}", tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}", raw_rise=raws[0],
+        raw_fall=raws[1],
         vectors=" ".join([f"v({arc.related.lower()})", f"v({arc.pin.lower()})",
                           f"i(vin_{arc.related.lower()})"]
                          + [f"i(v{p.lower()})" for p in cellm.power]))
@@ -231,69 +243,72 @@ def _sample(t: np.ndarray, v: np.ndarray, at: float, what: str) -> float:
     return float(np.interp(at, t, v))
 
 
-def _measure(path: Path, raw: Path, pt: Point, td: float, vdd: float, hdr: Header,
-             arc: arcs.Arc, cell: arcs.Cell, drive: driver.Drive, stretch: float = 1):
-    w = spice.read_raw(raw)
-    t = w["time"]
+def _measure(path: Path, raws: tuple[Path, Path], pt: Point, td: float, vdd: float,
+             hdr: Header, arc: arcs.Arc, cell: arcs.Cell, drive: driver.Drive,
+             stretch: float = 1):
+    """A point from its two transients (`raws`: the rising input edge's, the
+    falling one's), each from the state before its edge."""
+    wr, wf = spice.read_raw(raws[0]), spice.read_raw(raws[1])
     rel = arc.related.lower()
-    vin, vout, iin = w[f"v({rel})"], w[f"v({arc.pin.lower()})"], w[f"i(vin_{rel})"]
     ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     # Sense from the waveform itself: where does the output go on a rising input?
     v0 = _sample(t, vout, td, what)
     v1 = _sample(t, vout, td + half, what)
+    t, vin, vout = wr["time"], wr[f"v({rel})"], wr[f"v({arc.pin.lower()})"]
+    tf, vin_f, vout_f = wf["time"], wf[f"v({rel})"], wf[f"v({arc.pin.lower()})"]
     if abs(v1 - v0) < 0.5 * vdd:
         raise measure.WindowError(f"{what}: output does not switch on the input edge "
                                   f"within its window")
     sense = "negative_unate" if v1 < v0 else "positive_unate"
     neg = sense == "negative_unate"
-    measure.settled(vout, t, td + half, 0.0 if neg else vdd, vdd, SETTLE, what)
-    measure.settled(vout, t, td + 2 * half, vdd if neg else 0.0, vdd, SETTLE, what)
-    # Rising input edge, then falling input edge.
+    low, high = (vdd, 0.0) if neg else (0.0, vdd)   # the output with the input low, high
+    measure.settled(vout, t, td, low, vdd, SETTLE, what + " (before the rising input)")
+    measure.settled(vout, t, td + half, high, vdd, SETTLE, what)
+    measure.settled(vout_f, tf, td, high, vdd, SETTLE, what + " (before the falling input)")
+    measure.settled(vout_f, tf, td + half, low, vdd, SETTLE, what)
+    # Rising input edge, then falling input edge, each in its own transient.
     d_a, s_a = measure.edge(t, vin, vout, vdd, True, not neg, hdr, td * 0.5, what)
-    d_b, s_b = measure.edge(t, vin, vout, vdd, False, neg, hdr, td + half - ramp * 0.01, what)
+    d_b, s_b = measure.edge(tf, vin_f, vout_f, vdd, False, neg, hdr, td * 0.5, what)
     # Charge drawn from the input source from each edge's start to the input
     # threshold (CAP_SLEW); i(vin_<pin>) flows into the source's + terminal, so
     # charge into the pin is its negative.
     f_r, f_f = hdr.input_threshold_pct_rise / 100, hdr.input_threshold_pct_fall / 100
     t_r = measure.crossing(t, vin, vdd * f_r, True, td * 0.5, what + " input")
-    t_f = measure.crossing(t, vin, vdd * f_f, False, td + half - ramp * 0.01, what + " input")
-    q_r = -measure.charge(t, iin, td, t_r)
-    q_f = measure.charge(t, iin, td + half, t_f)
+    t_f = measure.crossing(tf, vin_f, vdd * f_f, False, td * 0.5, what + " input")
+    q_r = -measure.charge(t, wr[f"i(vin_{rel})"], td, t_r)
+    q_f = measure.charge(tf, wf[f"i(vin_{rel})"], td, t_f)
     if q_r <= 0 or q_f <= 0:
         raise measure.MeasureError(f"{what}: input charge of the wrong sign ({q_r:g}, {q_f:g})")
     if neg:   # rising input -> output falls
         rise, rtr, fall, ftr = d_b, s_b, d_a, s_a
     else:
         rise, rtr, fall, ftr = d_a, s_a, d_b, s_b
-    e_a, e_b = _energies(w, cell, vdd, td, half)
     return (rise, fall, rtr, ftr, q_r / (vdd * f_r), q_f / (vdd * (1 - f_f)), sense,
-            e_a, e_b, half)
+            _energy(wr, cell, vdd, td, half), _energy(wf, cell, vdd, td, half), half)
 
 
-def _energies(w: dict, cell: arcs.Cell, vdd: float, td: float, half: float):
-    """Energy the power pins' sources deliver over each input edge's window
-    (rising: td to td + half; falling: on to the end).  i(vX) flows into the
-    source's + terminal, so a supply delivering energy has it negative."""
+def _energy(w: dict, cell: arcs.Cell, vdd: float, td: float, half: float) -> float:
+    """Energy the power pins' sources deliver over an input edge's window,
+    td to td + half.  i(vX) flows into the source's + terminal, so a supply
+    delivering energy has it negative."""
     t = w["time"]
-    e = lambda t0, t1: -vdd * sum(measure.charge(t, w[f"i(v{p.lower()})"], t0, t1)
-                                  for p in cell.power)
-    return e(td, td + half), e(td + half, td + 2 * half)
+    return -vdd * sum(measure.charge(t, w[f"i(v{p.lower()})"], td, td + half)
+                      for p in cell.power)
 
 
-def _measure_hidden(path: Path, raw: Path, pt: Point, td: float, vdd: float,
+def _measure_hidden(path: Path, raws: tuple[Path, Path], pt: Point, td: float, vdd: float,
                     hid: arcs.Hidden, cell: arcs.Cell, drive: driver.Drive,
                     stretch: float = 1):
     """An input pin's edges that must leave the output held at its rail."""
-    w = spice.read_raw(raw)
-    t, vout = w["time"], w[f"v({hid.pin.lower()})"]
+    ws = [spice.read_raw(r) for r in raws]
     _, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
     what = f"{path} point slew={pt.slew:.3g} (output held)"
     rail = vdd if cell.value({**dict(hid.side), hid.related: 0}) else 0.0
-    for at in (td, td + half, td + 2 * half):
-        measure.settled(vout, t, at, rail, vdd, SETTLE, what)
-    e_a, e_b = _energies(w, cell, vdd, td, half)
-    return e_a, e_b, half
+    for w in ws:
+        for at in (td, td + half):
+            measure.settled(w[f"v({hid.pin.lower()})"], w["time"], at, rail, vdd, SETTLE, what)
+    return _energy(ws[0], cell, vdd, td, half), _energy(ws[1], cell, vdd, td, half), half
 
 
 class _Job:
@@ -320,13 +335,13 @@ class _Job:
         return Result(self.pts, col(0), col(1), col(2), col(3), col(4), col(5), senses.pop(),
                       col(7), col(8), col(9))
 
-    def measure(self, deck: Path, raw: Path, i: int, vdd: float, hdr: Header,
+    def measure(self, deck: Path, raws: tuple[Path, Path], i: int, vdd: float, hdr: Header,
                 stretch: float = 1) -> tuple:
         if isinstance(self.arc, arcs.Hidden):
-            return _measure_hidden(deck, raw, self.pts[i], TD, vdd, self.arc, self.cell,
+            return _measure_hidden(deck, raws, self.pts[i], TD, vdd, self.arc, self.cell,
                                    self.drive, stretch)
-        return _measure(deck, raw, self.pts[i], TD, vdd, hdr, self.arc, self.cell, self.drive,
-                        stretch)
+        return _measure(deck, raws, self.pts[i], TD, vdd, hdr, self.arc, self.cell,
+                        self.drive, stretch)
 
 
 class _Group:
@@ -411,7 +426,7 @@ class _Chunk:
     c: int                          # its index in the group
     rundir: Path                    # the group's run folder
     items: list                     # (job, point index)
-    raws: list[str]
+    raws: list[str]                 # two per item: its rising and its falling input edge
     lines: str                      # its control lines (char_chunk.sp)
     text: str                       # the group's circuit (char_circuit.sp)
     stretch: float = 1              # its windows' (driver.STRETCH)
@@ -424,7 +439,7 @@ class _Chunk:
         """The same points with windows `stretch` times as long to settle, their
         raw files apart from the first try's."""
         vdd = Corner.parse(self.group.corner).voltage
-        raws = [f"c{self.c}s{stretch:g}p{n}.raw" for n in range(len(self.items))]
+        raws = [f"c{self.c}s{stretch:g}p{n}{e}.raw" for n in range(len(self.items)) for e in "rf"]
         return _Chunk(self.group, self.c, self.rundir, self.items, raws,
                       _chunk_lines(self.group, self.c, self.items, raws, vdd, stretch),
                       self.text, stretch)
@@ -445,15 +460,15 @@ def _chunks(kit: Kit, group: _Group, rundir: Path) -> list[_Chunk]:
     (rundir / "circuit.sp").write_text(circuit + "\n.end\n")
     out = []
     for c, items in enumerate(group.chunks()):
-        raws = [f"c{c}p{n}.raw" for n in range(len(items))]
+        raws = [f"c{c}p{n}{e}.raw" for n in range(len(items)) for e in "rf"]
         out.append(_Chunk(group, c, rundir, items, raws,
                           _chunk_lines(group, c, items, raws, cor.voltage), circuit))
     return out
 
 
 def _chunk_lines(group: _Group, c: int, items, raws, vdd: float, stretch: float = 1) -> str:
-    pts = [_point(group.cell, job.arc, n, job.pts[i], raw, vdd, group.drive, stretch)
-           for n, ((job, i), raw) in enumerate(zip(items, raws))]
+    pts = [_point(group.cell, job.arc, n, job.pts[i], raws[2 * n:2 * n + 2], vdd, group.drive,
+                  stretch) for n, (job, i) in enumerate(items)]
     return render("char_chunk.sp", c=c, n=len(items), points="\n".join(pts))
 
 
@@ -472,9 +487,10 @@ def _run(kit: Kit, jobs: list[_Job], workdir: Path | None, progress) -> list[Res
         vdd = Corner.parse(ch.group.corner).voltage
         rows: dict = {}
         try:
-            for (job, i), raw in zip(ch.items, ch.raws):
+            for n, (job, i) in enumerate(ch.items):
+                raws = tuple(ch.rundir / r for r in ch.raws[2 * n:2 * n + 2])
                 rows.setdefault(id(job), (job, {}))[1][i] = job.measure(
-                    deck, ch.rundir / raw, i, vdd, hdr, ch.stretch)
+                    deck, raws, i, vdd, hdr, ch.stretch)
         except (spice.SpiceError, measure.MeasureError) as e:
             # the cell, arc and corner first: the deck and point follow
             raise type(e)(f"{job.label}: {e}") from None

@@ -1,6 +1,6 @@
 * Agwire characterisation: {{cell}} at {{corner}} ({{kind}} netlist, {{input}} input edges)
 * One circuit serves every arc of the cell at the corner: every input is a PWL
-* source set per point by alter (the arc's input an edge up then down, the
+* source set per point by alter (the arc's input one edge per transient, the
 * others held at its side state), so one ngspice loads the models once for
 * all of them (agwire.char.tables, agwire.char.ngshared).
 .lib {{models}} {{process}}

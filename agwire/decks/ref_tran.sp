@@ -10,8 +10,8 @@
 
 * Supplies: every power pin at the corner's voltage, grounds at 0.
 {{supplies}}
-* Input: an edge up then down, a PWL of the file's normalized_driver_waveform
-* (set per point by alter).
+* Input: one edge per transient, from the operating point of the state before
+* it, a PWL of the file's normalized_driver_waveform (set per point by alter).
 Vref_in {{related}} 0 pwl(0 0 100p 0 110p {{vdd}})
 {{side}}
 {{dut}}

@@ -204,12 +204,17 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
   the corner, one row per slew index, since the shape moves with slew) or the
   linear ramp, as `normalized_driver_waveform` tables and PWL sources.
 - `agwire/char/measure.py`, `agwire/char/tables.py`: crossings at the header's thresholds;
-  an 11x11 (slew, load) grid per arc, loads up to each cell's max_load, each
-  point driven by the library's input edges; pin capacitance is the charge
+  an 11x11 (slew, load) grid per arc, loads up to the output's
+  max_capacitance, each point driven by the library's input edges, each input
+  edge in a transient of its own that starts from the operating point of the
+  state before it, so that each entry is the settled cell's (an edge measured
+  0.55 ns after the opposite one finds the isolation cells still settling:
+  `lpflow_isobufsrc_1` SLEEP->X cell_rise 3.9 % short at the grid's corner,
+  tests/test_history.py); pin capacitance is the charge
   into the pin up to the input threshold (what its driver's delay sees); every
   arc of a cell at a corner runs in one circuit (each input a PWL source set
   per point), its points in fixed chunks of at most 64 per ngspice process
-  (`alter`, `tran`, `write`, `destroy all`), the circuit reset between chunks,
+  (`alter`, then per edge `tran`, `write`, `destroy all`), the circuit reset between chunks,
   the chunks of every cell sharing a pool no larger than the cores.
 - `agwire/char/ngshared.py`: libngspice kept loaded in one worker process per
   pool thread (`AGWIRE_RUNNER=shared`); measured slower than one `ngspice -b`
@@ -227,7 +232,10 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/char/power.py`: internal energy per edge from the supply energy the
   tables' own runs measure (the convention, with its reason).
 - `agwire/char/reference.py`: the independent reference: its own decks, measured by
-  ngspice's `.meas`, for delay, transition, sense, pin capacitance, leakage and
+  ngspice's `.meas`, each input edge in a transient of its own from the
+  operating point before it (no earlier edge, as in the tables: an entry
+  measured after one is caught on the grid, tests/test_history.py), for
+  delay, transition, sense, pin capacitance, leakage and
   internal energy (`INTEG` of every supply's current, the convention applied
   by its own code; input pins in the state the file's `when` names);
   its input edges are built from the `normalized_driver_waveform` read back
