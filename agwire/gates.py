@@ -171,6 +171,17 @@ LIMIT_ROUNDING = gate(
         "0.13-0.96 on every output of the committed libraries at both corners "
         "(tests/test_limits.py::test_tables_at_max_capacitance_meet_max_transition); "
         "a limit copied from another corner lands steps away")
+DATASHEET_DIGIT = gate(
+    "datasheet_printed_digit", hi=0.5 + 1e-6,
+    why="|a datasheet figure as printed - the Liberty file's value read again by other "
+        "code (liberty-parser in the file's own units, a bilinear lookup of the test's own "
+        "at the stated slew and load)| in units of the figure's last printed digit: a "
+        "figure rounded to its digits lies within half of one; the 1e-6 is the two "
+        "readings' floating-point order, which moves a value on a half digit by some "
+        "1e-10 of a digit (measured worst 0.499 over the 660 figures of the six committed "
+        "sheets: rounding, nothing else).  One printed digit off either way fails, and so does rise for "
+        "fall, a factor of 2 or min for max wherever it moves a figure by more than half "
+        "a digit (tests/test_datasheet.py)")
 FILE_SIZE = gate(
     "liberty_file_size", hi=50 * 1024,
     why="one file per cell and corner stays under 50 KB: readable and diffable")

@@ -142,10 +142,12 @@ printed per arc (cell, arc, corner, points done / total, seconds so far).
 `make report` runs the same tests and also rewrites `reports/`; it also runs
 the dense sweep (the reference deck at the centre of every grid cell, less the
 16 that lie on the 17 x 17 sweep that chose the breakpoints: 84 points per arc
-and corner, tests/test_independent.py), the plain netlists' kit medians and the
-kit comparison's method on every arc, where `make test` runs them on the fixed
+and corner, tests/test_independent.py), the plain netlists' kit medians, the
+kit comparison's method and the datasheets' rows against the reference deck
+(tests/test_datasheet.py) on every arc, where `make test` runs them on the fixed
 sample (`tests/conftest.py` SAMPLE: isobufsrc_1 and clkinvkapwr_2; the dense
-sweep at the target corner, the plain netlist on clkinvkapwr_2) to keep CI
+sweep and the datasheets' rows at the target corner, the plain netlist on
+clkinvkapwr_2) to keep CI
 within 40 minutes on 2 cores.
 
 ## Commands
@@ -319,7 +321,22 @@ Figures, each made by the command named:
   afresh and fails on any line that differs from the committed file
   (tests/test_reports.py; the wire engine's wall times alone are not
   compared, being the machine's).  The datasheets are held the same way
-  (`python -m agwire.liberty.datasheet`).
+  (`python -m agwire.liberty.datasheet`; tests/test_flow.py), which cannot
+  see a fault in that command; so each sheet is also held figure by figure
+  by other code.  tests/test_datasheet.py::test_datasheet_figures_are_the_liberty_files:
+  every figure against the committed Liberty file, read by liberty-parser
+  with the test's own bilinear lookup, to half its last printed digit
+  (`gates.DATASHEET_DIGIT`), and a row for every pin, arc, stated point,
+  leakage state and internal_power group.
+  test_datasheet_timing_rows_against_reference: the timing and internal
+  energy rows against the reference decks simulated at the stated slews and
+  loads, within the held-out bounds (`gates.HELD_OUT`, max(5 %, 2 ps);
+  `gates.POWER_HELD_OUT`, max(5 %, 0.05 fJ)); CI runs the fixed sample at
+  the target corner, `make report` every arc at both corners.  A figure one
+  printed digit off, rise and fall exchanged, a factor of 2, a minimum for
+  a maximum, a missing row, section or Liberty file, or a line the test
+  cannot read fails, and so do the two swapped sheets of issue 42
+  (tests/fixtures/c-r2-datasheet).
 - `reports/cells.md`, `reports/power.md`, `reports/ro.md`,
   `reports/ro_layout.md`, `reports/wire_fault.md` and their pictures: written
   by `make report` from the figures of its whole test run (the full sweeps
