@@ -13,6 +13,7 @@ import pytest
 from agwire import gates, spef, sta
 from agwire.ro import kit_res, lengths, magic_cap, rcx
 from agwire.ro import spec as ro_spec
+import wire_temperature
 
 
 SPEC = ro_spec.load()
@@ -167,15 +168,18 @@ def test_met1_resistance_is_the_rules_file_at_its_width(ro_layout):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_r_scaled_to_the_corner_temperature(ro_layout, corner):
+    # R = OpenRCX's R x its layer's 1 + tc1 dT + tc2 dT^2, dT = T - tref, with
+    # the kit's coefficients read by tests/wire_temperature.py (not kit_res)
+    # and the layer from OpenRCX's own list.
     c = rcx.corner_of(SPEC, corner)
-    tcs = kit_res.tempcos()
+    coef = wire_temperature.kit_coefficients()
     raw = rcx.raw(ro_layout, c["rc"], NETS)
     got = spef.read(_fixture(corner))
     for name in NETS:
         src, out = raw.spef.net(name), got.net(name)
         assert [(a, b) for a, b, _ in out.res] == [(a, b) for a, b, _ in src.res]
         for (a, b, r0), (_, _, r) in zip(src.res, out.res):
-            f = tcs[raw.layers[name][frozenset((a, b))]].factor(c["rc_temperature"])
+            f = coef[raw.layers[name][frozenset((a, b))]].f(c["rc_temperature"])
             # 9 significant digits written: 1e-8 relative
             assert r == pytest.approx(r0 * f, rel=1e-8), (corner, name, a, b)
         # C does not move with temperature: OpenRCX's total, couplings grounded
@@ -184,18 +188,25 @@ def test_r_scaled_to_the_corner_temperature(ro_layout, corner):
 
 
 def test_hot_wire_is_more_resistive_by_the_kit_tc():
-    # met1 from 25 C to 85 C: (1 + tc1*55 + tc2*55^2)/(1 + tc1*(-5) + tc2*25)
-    # = 1.195 with the kit's tc1 3.179e-3; every net's path R must rise by
-    # between the vias' (mcon 1.048) and the metals' (met2 1.190 - met1 1.195)
-    # ratios, as the net mixes them.
-    tc = kit_res.tempcos()
-    hot = {c["name"]: c["rc_temperature"] for c in ro_spec.corners(SPEC)}
-    (th, ch), (tl, cl) = sorted(((t, n) for n, t in hot.items()), reverse=True)
-    ratios = [tc[l].factor(th) / tc[l].factor(tl) for l in ("mcon", "via", "met1", "met2")]
+    # Every resistor of the 85 C fixture is its 25 C twin x its layer's kit
+    # ratio, read independently of kit_res (tests/wire_temperature.py; met1:
+    # (1 + 3.179e-3*55 + 3.094e-7*55^2)/(1 - 3.179e-3*5 + 3.094e-7*25) = 1.1948),
+    # within wire_temperature.TOL (the 9 printed digits).  Each kit ratio is
+    # > 1, so each resistor and each net's path R is more resistive hot: a
+    # path's ratio is an R-weighted mean of its resistors', within theirs.
+    (th, ch), (tl, cl) = sorted(((c["rc_temperature"], c["name"])
+                                 for c in ro_spec.corners(SPEC)), reverse=True)
+    assert th > tl
+    res = wire_temperature.check_pair(_fixture(ch), _fixture(cl))
+    assert not res.problems, wire_temperature.report(res)
     a, b = spef.read(_fixture(ch)), spef.read(_fixture(cl))
     for name in NETS:
+        rows = [r for r in res.rows if r.net == name]
+        assert rows and all(r.kit > 1 and r.ratio > 1 for r in rows), (name, rows)
         k = rcx.net_rc(a.net(name)).r_path / rcx.net_rc(b.net(name)).r_path
-        assert min(ratios) <= k <= max(ratios), (name, k, ratios)
+        lo, hi = min(r.kit for r in rows), max(r.kit for r in rows)
+        assert 1 < lo * (1 - wire_temperature.TOL) <= k <= hi * (1 + wire_temperature.TOL), \
+            (name, k, lo, hi)
 
 
 # ---------------------------------------------------------------- OpenSTA

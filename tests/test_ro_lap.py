@@ -214,8 +214,9 @@ def test_wrong_temperature_r_moves_a_lap_past_its_bound(cold_r_lap, runs, figure
     """Every stage net's R from the 25 C extraction in the 85 C corner.  The
     stage nets are driver-dominated (kilo-ohm drivers, at most 0.33 kohm of
     wire): measured, the laps move by 0.2 % at most, inside every lap bound.
-    The fixtures' byte-for-byte regeneration (tests/test_ro_extract.py) is
-    what holds each net's R today."""
+    The fixtures' byte-for-byte regeneration (tests/test_ro_extract.py)
+    holds each net's R to the code; tests/test_ro_wire_temperature.py holds
+    its temperature scaling to the kit's tc1/tc2."""
     k, e = _worst(_laps(cold_r_lap.edges), _laps(runs[TARGET][0]))
     figures.setdefault("ro_faults", {})["r_at_25C"] = (k, e)
     if gates.RO_LAP_GOAL.passes(e):

@@ -288,7 +288,10 @@ folder); nothing in the code copies its values.
 - `agwire/ro/drc.py`, `lvs.py`, `signoff.py`: the sign-off gates.
 - `agwire/ro/lengths.py`, `rcx.py`, `kit_res.py`, `magic_cap.py`: routed
   lengths; OpenRCX with the kit's rules, wire and via R scaled from 30 C with
-  the kit's tc1/tc2 per layer; Magic's capacitance as a cross-check.
+  the kit's tc1/tc2 per layer (held by tests/test_ro_wire_temperature.py:
+  every resistor's R(85 C)/R(25 C) in the SPEF fixtures is its layer's kit
+  ratio, the kit read apart from `kit_res.py`, the layer found from the route);
+  Magic's capacitance as a cross-check.
 - `agwire/ro/wire_check.py`: the wire model on the extracted nets against ngspice.
 - `agwire/ro/spec_check.py`: every file's values against the spec.
 
