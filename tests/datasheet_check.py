@@ -4,7 +4,8 @@ shares nothing with the code that writes it: the sheet parsed line by line
 each Liberty file read by liberty-parser in the file's own units, and a
 bilinear lookup of its own.  agwire.liberty's reader and the datasheet's
 lookup are not used, so that a fault in either is not read back as its own
-confirmation (issue 42: rise and fall pin capacitance exchanged passed CI).
+confirmation (rise and fall pin capacitance exchanged in the datasheet's code
+passed a check that compared the sheets with a fresh run of that code).
 """
 from __future__ import annotations
 

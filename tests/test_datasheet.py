@@ -1,5 +1,5 @@
 """The datasheets (reports/datasheet/) held figure by figure to what they
-are written from, by code that is not the datasheet's (issue 42):
+are written from, by code that is not the datasheet's:
 
 - every figure to the committed Liberty file, read again by liberty-parser
   with a bilinear lookup of the test's own (tests/datasheet_check.py), to
@@ -83,7 +83,7 @@ def test_datasheet_timing_rows_against_reference(stated_refs, cell, related, cor
                 f"simulated {worst[2] / worst[1].scale:.4g}")
 
 
-# -- the case: the two sheets of issue 42, rise and fall capacitance exchanged ----
+# -- the case: two sheets with rise and fall capacitance exchanged -------------
 
 @pytest.mark.parametrize("name", ["lpflow_clkinvkapwr_2.md", "lpflow_isobufsrc_8.md"])
 def test_the_case_swapped_sheets_fail(name):
@@ -162,7 +162,7 @@ PAIRS = [("rise cap", "fall cap"), ("cell_rise", "cell_fall"),
 
 @pytest.mark.parametrize("a,b", PAIRS, ids=[f"{a}-{b}" for a, b in PAIRS])
 def test_swapped_columns_fail(committed, tmp_path, a, b):
-    """The two columns exchanged on every row (issue 42's fault, and its
+    """The two columns exchanged on every row (the case's fault, and its
     kin for delays, transitions and energies): every sheet that prints them
     fails, on those columns."""
     n = 0
@@ -344,7 +344,7 @@ PLANTED = {
         DS, r"f\(p\.rise_capacitance, 1e15\)(.*\n.*?)f\(p\.fall_capacitance, 1e15\)",
         r"f(p.fall_capacitance, 1e15)\1f(p.rise_capacitance, 1e15)",
         f"{BUG}: rise cap filled from fall_capacitance and fall cap from rise_capacitance "
-        f"(issue 42)", regex=True),
+        f"(the case c-r2-datasheet)", regex=True),
     "cell_rise and cell_fall swapped": Sub(
         DS, "for n in TABLES)", "for n in (TABLES[1], TABLES[0], *TABLES[2:]))",
         f"{BUG}: cell_rise printed from cell_fall and back"),

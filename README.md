@@ -338,8 +338,8 @@ Figures, each made by the command named:
   the target corner, `make report` every arc at both corners.  A figure one
   printed digit off, rise and fall exchanged, a factor of 2, a minimum for
   a maximum, a missing row, section or Liberty file, or a line the test
-  cannot read fails, and so do the two swapped sheets of issue 42
-  (tests/fixtures/c-r2-datasheet).
+  cannot read fails, and so do the two sheets with rise and fall
+  capacitance swapped (tests/fixtures/c-r2-datasheet).
 - `reports/cells.md`, `reports/power.md`, `reports/ro.md`,
   `reports/ro_layout.md`, `reports/wire_fault.md` and their pictures: written
   by `make report` from the figures of its whole test run (the full sweeps
