@@ -562,14 +562,15 @@ def test_truth_table_fails_on_a_lost_or_garbled_operating_point(tmp_path):
     st = arcs.states(cell.inputs)[0]
     vdd = 1.6
     rail = vdd if cell.value(st) else 0.0
-    good = dc.state(_op_raw(tmp_path / "s0.raw", cell, rail), st, cell, vdd, Path("dc.sp"))
+    good = dc.state(_op_raw(tmp_path / "s0.raw", cell, rail), st, cell, vdd, "iso at tt")
     assert good.output == rail and good.leakage > 0
     for drop in (f"v({cell.output.lower()})", f"i(v{cell.power[0].lower()})"):
         raw = _op_raw(tmp_path / "s1.raw", cell, rail, drop)
-        with pytest.raises(spice.SpiceError, match=re.escape(str(raw)) + ".*" + re.escape(drop)):
-            dc.state(raw, st, cell, vdd, Path("dc.sp"))
+        with pytest.raises(spice.SpiceError, match="iso at tt, input state .*" + re.escape(drop)
+                           + ".*" + re.escape(raw.name)):
+            dc.state(raw, st, cell, vdd, "iso at tt")
     with pytest.raises(FileNotFoundError):
-        dc.state(tmp_path / "gone.raw", st, cell, vdd, Path("dc.sp"))
+        dc.state(tmp_path / "gone.raw", st, cell, vdd, "iso at tt")
     states = [dc.State(s, vdd if cell.value(s) else 0.0, 1e-12) for s in arcs.states(cell.inputs)]
     ok = dc.States(cell, TARGET, vdd, states)
     dc.check_function(cell, ok)

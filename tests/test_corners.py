@@ -208,3 +208,70 @@ def test_without_longer_windows_the_slow_corner_fails(kit, ramp_at_slow, monkeyp
     with pytest.raises(measure.WindowError, match="slew=1e-11 load=5e-16"):
         tables.simulate(kit, SLOW_CELL, SLOW, "extracted", [SLOW_POINT], ramp_at_slow,
                         related="A")
+
+
+# -- a kit corner whose operating points are hard to reach -----------------------
+
+FF = "ff_n40C_1v95"
+FF_CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+
+def test_every_operating_point_is_reached_without_the_fallback(kit, subckts):
+    """inputiso1p_1 at ff_n40C_1v95: with A and SLEEP high, Newton needs
+    300-500 iterations at dc.py's tolerances; within dc.ITL1 every state
+    converges without ngspice's transient op, X as X = A | SLEEP gives."""
+    from agwire.char import dc
+    st = dc.operating_points(kit, arcs.cell(FF_CELL), FF, subckts[FF_CELL])
+    dc.check_function(arcs.cell(FF_CELL), st)
+    assert [s.when for s in st.states] == ["!A&!SLEEP", "!A&SLEEP", "A&!SLEEP", "A&SLEEP"]
+
+
+def test_a_state_that_needs_the_fallback_is_named(kit, subckts, monkeypatch):
+    """With Newton's count at 300, short of what the hard state needs, that
+    state falls back to ngspice's transient op: refused in one line naming
+    the cell, the corner and the state, and no deck (its folder is gone)."""
+    from agwire.char import dc, spice
+    monkeypatch.setattr(dc, "ITL1", 300)
+    with pytest.raises(spice.SpiceError) as e:
+        dc.operating_points(kit, arcs.cell(FF_CELL), FF, subckts[FF_CELL])
+    msg = str(e.value)
+    assert msg.startswith(f"lpflow_inputiso1p_1 at {FF}, input state A&SLEEP: "), msg
+    assert "/tmp" not in msg and "\n" not in msg, msg
+
+
+@pytest.mark.parametrize("log,want", [
+    ("@@state 0\nok\n@@state 1\nNote: Transient op started\n@@state 2\n", [1]),
+    ("@@state 0\n@@state 1\n", []),
+    ("Note: Transient op started\n@@state 0\n", "before any input state"),
+])
+def test_fallbacks_are_read_by_state(log, want):
+    """Each state's part of the log, by its marker; a fallback outside every
+    state's part is an error, never nothing."""
+    from agwire.char import dc, spice
+    if isinstance(want, str):
+        with pytest.raises(spice.SpiceError, match=want):
+            dc.fallbacks(log)
+    else:
+        assert [n for n, _ in dc.fallbacks(log)] == want
+
+
+@pytest.fixture(scope="module")
+def made_at_ff(tmp_path_factory):
+    """The case: `python -m agwire lib --corner ff_n40C_1v95 --cell
+    lpflow_inputiso1p_1 --input ramp --out OUT`."""
+    out = tmp_path_factory.mktemp("ff") / "out"
+    return _agwire("agwire", ["lib", "--corner", FF, "--cell", arcs.cell(FF_CELL).short,
+                              "--input", "ramp", "--out", str(out)]), out
+
+
+def test_the_kit_corner_of_the_case_is_made(kit, made_at_ff):
+    """The command ends well and writes the file and the merged library, the
+    limit measured with its own (ramp) edges, held by the same gates as the
+    committed libraries'."""
+    p, out = made_at_ff
+    assert p.returncode == 0, p.stderr[-2000:]
+    f = out / FF / f"{FF_CELL}.lib"
+    assert (out / f"sky130_fd_sc_hd__{FF}.lib").is_file()
+    view = liberty.read_cell(f, FF_CELL)
+    assert view.pins["X"].max_transition == pytest.approx(kit.header().default_max_transition)
+    gates.LIMIT_ROUNDING.check(rounding_steps(f, FF_CELL, written_only=True), str(f))

@@ -10,6 +10,7 @@ pays for the gate current they feed in).
 """
 from __future__ import annotations
 
+import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,14 @@ from .kit import Corner, Kit
 ABSTOL = 1e-18
 GMIN = 1e-15
 RELTOL = 1e-6
+# Newton's iteration count for an operating point before ngspice turns to gmin
+# and source stepping and then its transient-op fallback (which has landed on
+# false operating points here: operating_points).  ngspice's default, 100, is
+# short at these tolerances: inputiso1p_1 at ff_n40C_1v95 with A and SLEEP
+# high needed 300-500 iterations (measured: 300 fell back, 500 converged, to
+# the answer true gmin stepping reaches without the kit's hsa compatibility
+# mode, X 1.95 V and VPWR's current within 0.1 %).  Twice that, a count.
+ITL1 = 1000
 
 
 @dataclass
@@ -71,13 +80,13 @@ def _deck(kit: Kit, cell: arcs.Cell, cor: Corner, subckt: str, rundir: Path):
         raw = f"s{n}.raw"
         raws.append(raw)
         blocks.append("\n".join(
-            [f"* state {n}: {arcs.condition(st)}"]
+            [f"* state {n}: {arcs.condition(st)}", f'echo "@@state {n}"']
             + [f"alter @vin_{p.lower()}[dc] = {vdd if v else 0}" for p, v in st.items()]
             + ["op", f"write {raw} all", "destroy all"]))
     text = render(
         "dc_states.sp", cell=cell.name, corner=cor.name, n=len(todo), models=kit.models,
         process=cor.process, temperature=f"{cor.temperature:g}", reltol=RELTOL,
-        abstol=ABSTOL, gmin=GMIN, subckt=subckt.strip(),
+        abstol=ABSTOL, gmin=GMIN, itl1=ITL1, subckt=subckt.strip(),
         supplies="\n".join(f"V{p} {p} 0 {vdd}" for p in cell.power),
         inputs="\n".join(f"Vin_{p} {p} 0 0" for p in cell.inputs),
         dut=netlist.instance("dut", subckt, conn), states="\n\n".join(blocks))
@@ -95,30 +104,49 @@ def operating_points(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
         log = spice.run(deck, Path(tmp), raws, kit.combined)
         # ngspice's last resort when gmin and source stepping fail; at these
         # tolerances it has landed on a false operating point (measured:
-        # isobufsrc_8 !A&SLEEP, -612 nW), so a state that needed it is an error.
-        if "transient op started" in log.lower():
-            raise spice.SpiceError(f"{deck}: an operating point of {cell.short} needed "
-                                   f"ngspice's transient op fallback; not trusted")
-        out = [state(Path(tmp) / raw, st, cell, cor.voltage, deck) for st, raw in zip(todo, raws)]
+        # isobufsrc_8 !A&SLEEP, -612 nW), so a state that needed it is an error,
+        # named by the cell, corner and state (the deck is gone with its folder).
+        for n, said in fallbacks(log):
+            raise spice.SpiceError(
+                f"{cell.short} at {corner}, input state {arcs.condition(todo[n])}: the "
+                f"operating point needed ngspice's transient op fallback, which lands on "
+                f"false solutions at these tolerances; not trusted (agwire/decks/dc_states.sp, "
+                f"itl1={ITL1})")
+        out = [state(Path(tmp) / raw, st, cell, cor.voltage, f"{cell.short} at {corner}")
+               for st, raw in zip(todo, raws)]
     return States(cell, corner, cor.voltage, out)
 
 
-def state(raw: Path, inputs: dict[str, int], cell: arcs.Cell, vdd: float, deck: Path) -> State:
+def fallbacks(log: str) -> list[tuple[int, str]]:
+    """[(state index, what ngspice said solving it)] of every state whose
+    operating point needed the transient op fallback; a fallback outside any
+    state's part of the log is an error (never a pass)."""
+    parts = re.split(r"^@@state (\d+)\s*$", log, flags=re.M)
+    if re.search(r"transient op started", parts[0], re.I):
+        raise spice.SpiceError("ngspice's transient op fallback ran before any input state")
+    return [(int(k), v) for k, v in zip(parts[1::2], parts[2::2])
+            if re.search(r"transient op started", v, re.I)]
+
+
+def state(raw: Path, inputs: dict[str, int], cell: arcs.Cell, vdd: float, where: str) -> State:
     """One input state's operating point from its raw file (an `op`: one
     point): the output's voltage and the power the supplies draw.  A vector
-    missing or not of one point is an error naming the raw file."""
+    missing or not of one point, or a static cell that gives power back, is
+    an error naming `where` (the cell and corner), the state and the raw
+    file's name."""
     w = spice.read_raw(raw)
+    when = arcs.condition(inputs)
     want = [f"v({cell.output.lower()})"] + [f"i(v{p.lower()})" for p in cell.power]
     bad = [k for k in want if k not in w or len(w[k]) != 1]
     if bad:
-        raise spice.SpiceError(f"{raw}: no single operating point for {bad} of "
-                               f"{cell.short} at {arcs.condition(inputs)} (deck {deck})")
+        raise spice.SpiceError(f"{where}, input state {when}: no single operating point for "
+                               f"{bad} in {raw.name}")
     # i(vX) is the current into the source's + terminal: a supply
     # delivering power has it negative.
     leak = -sum(vdd * float(w[f"i(v{p.lower()})"][0]) for p in cell.power)
     if not leak > 0:   # the supplies cannot take power back from a static cell
-        raise spice.SpiceError(f"{deck}: state {arcs.condition(inputs)} of {cell.short} "
-                               f"draws {leak:.3g} W: not a valid operating point")
+        raise spice.SpiceError(f"{where}, input state {when}: the supplies draw {leak:.3g} W: "
+                               f"not a valid operating point (at gmin {GMIN:g} S)")
     return State(inputs, float(w[f"v({cell.output.lower()})"][0]), leak)
 
 

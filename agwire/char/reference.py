@@ -591,13 +591,13 @@ def leakage(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
                              for p, v in st.items()),
             sweep=f"vref_sup_{cell.power[0].lower()}", vdd=_g(vdd), vstop=_g(vdd - step),
             vstep=_g(-step), out=cell.output.lower(), meas=meas))
-    # The same numerics as dc.operating_points (its gmin, abstol, reltol):
+    # The same numerics as dc.operating_points (its gmin, abstol, reltol, itl1):
     # leakage is picoamperes, so the defaults would be as large as the answer,
     # and the two methods must differ only in method, not in tolerance.
     text = render(
         "ref_leak.sp", cell=cell.name, corner=cor.name, n=len(todo), models=kit.models,
         process=cor.process, temperature=f"{cor.temperature:g}", reltol=dc.RELTOL,
-        abstol=dc.ABSTOL, gmin=dc.GMIN, subckt=subckt.strip(),
+        abstol=dc.ABSTOL, gmin=dc.GMIN, itl1=dc.ITL1, subckt=subckt.strip(),
         supplies=_supplies(cell, vdd),
         inputs="\n".join(f"Vref_in_{p} {p} 0 0" for p in cell.inputs),
         dut=netlist.instance("ref", subckt, netlist.connections(subckt, cell.ground)),

@@ -3,7 +3,7 @@
 * function (truth table), the supplies' currents give leakage per state.
 .lib {{models}} {{process}}
 .temp {{temperature}}
-.option num_threads=1 reltol={{reltol}} abstol={{abstol}} gmin={{gmin}}
+.option num_threads=1 reltol={{reltol}} abstol={{abstol}} gmin={{gmin}} itl1={{itl1}}
 
 {{subckt}}
 

@@ -3,7 +3,7 @@
 * sweep, read by ngspice's meas.
 .lib {{models}} {{process}}
 .temp {{temperature}}
-.option num_threads=1 reltol={{reltol}} abstol={{abstol}} gmin={{gmin}}
+.option num_threads=1 reltol={{reltol}} abstol={{abstol}} gmin={{gmin}} itl1={{itl1}}
 
 {{subckt}}
 

@@ -201,7 +201,20 @@ kit -> netlist -> decks -> ngspice -> measure -> tables -> Liberty -> checks.
 - `agwire/char/spice.py`: ngspice in batch mode, one thread, raw files read by NumPy;
   a failed or non-converged run is an error naming the deck.
 - `agwire/char/dc.py`: one operating point per input state: the truth table (must be
-  the stated function) and leakage per state.
+  the stated function) and leakage per state.  A state that ngspice reaches
+  only by its transient-op fallback is refused, naming the cell, corner and
+  state (at the leakage tolerances it has landed on false solutions); Newton
+  is given `dc.ITL1` iterations first, the count the hardest state measured
+  here needs twice over (`lpflow_inputiso1p_1`, A and SLEEP high, at
+  `ff_n40C_1v95`; tests/test_corners.py).  Of every cell at every corner the
+  kit ships, two states have no operating point that can be trusted, so
+  `python -m agwire lib` is refused for the cell: `lpflow_isobufsrc_1` at
+  `ss_n40C_1v28` (!A&SLEEP: under the kit's `hsa` compatibility mode Newton,
+  gmin and source stepping all fail and only the fallback reaches a point),
+  and `lpflow_isobufsrc_8` at `ss_n40C_1v40` (!A&!SLEEP: the supplies come
+  out giving power back, a leakage below what the method resolves at gmin
+  1e-15 S and -40 C) (tests/test_dc_corners.py: these and the case's corner
+  in CI, every cell at every kit corner in `make report`).
 - `agwire/char/driver.py`: the input edges: the driver waveform (made in ngspice at
   the corner, one row per slew index, since the shape moves with slew) or the
   linear ramp, as `normalized_driver_waveform` tables and PWL sources.
@@ -375,7 +388,9 @@ traceback where a command would print its one-line error.
   committed corners; a slow corner outruns them), that chunk of points, or
   the driver waveform's run, is made again with windows 2x, then 4x as long
   to settle (`driver.STRETCH`).  CI makes `lpflow_clkinvkapwr_2` at
-  `tt_100C_1v80` and reads it in OpenSTA after the kit's library, and
+  `tt_100C_1v80` and reads it in OpenSTA after the kit's library, makes
+  `lpflow_inputiso1p_1` at `ff_n40C_1v95` (ramp edges), whose hardest
+  operating point needs more Newton iterations than ngspice's default,
   measures `lpflow_inputiso1p_1` at `ss_100C_1v28`, whose first window is too
   short (tests/test_corners.py), and makes `lpflow_clkinvkapwr_2` at
   `ss_n40C_1v60`, where what misses the kit's tables is left out
