@@ -187,7 +187,8 @@ class Cell:
     isolation: tuple[str, str] | None = None   # (data pin, enable pin) of an isolation cell
     extraction: str = "c"                # Magic extraction: "c" (C-only) or "rc"; see CELLS
     extra: dict[str, str] = field(default_factory=dict)  # more cell attributes
-    max_capacitance: dict[str, float] = field(default_factory=dict)  # per corner [F]; see CELLS
+    # the measured limit [F] by (corner, input edges: "driver" or "ramp"); see CELLS
+    max_capacitance: dict[tuple[str, str], float] = field(default_factory=dict)
 
     @property
     def short(self) -> str:
@@ -251,27 +252,31 @@ _KAPWR = dict(power=("KAPWR", "VPWR", "VPB"), ground=("VGND", "VNB"),
 
 def _cell(short: str, inputs, output, function, max_load, **kw) -> Cell:
     if short in _CAP:
-        kw["max_capacitance"] = dict(zip(("tt_085C_1v60", "tt_025C_1v80"),
-                                         (v * 1e-15 for v in _CAP[short])))
+        kw["max_capacitance"] = {(cor, kind): v * 1e-15 for kind, vs in _CAP[short].items()
+                                 for cor, v in zip(("tt_085C_1v60", "tt_025C_1v80"), vs)}
     return Cell(name=f"{LIBRARY}__{short}", inputs=tuple(inputs), output=output,
                 function=function, max_load=max_load, **kw)
 
 
 # max_capacitance: the output's limit at each corner, and the grid's last load
 # there: the load at which the cell's slowest arc's output transition, driven
-# at the largest input slew, reaches the kit header's default_max_transition
-# (1.5 ns), measured by `python -m agwire.char.limits` (rounded down to
-# 0.1 fF; tests/test_limits.py measures the CI sample again).  max_load only
-# sizes the simulation windows (tables._window, reference, driver; the settle
-# checks make a window too short an error): the limit measured before the
-# netlists carried sa/sb, rounded up to 5 fF.
-_CAP = {  # fF: tt_085C_1v60, tt_025C_1v80
-    "lpflow_inputiso0p_1": (136.8, 157.6),
-    "lpflow_inputiso1p_1": (134.8, 155.1),
-    "lpflow_isobufsrc_1": (60.2, 72.1),
-    "lpflow_isobufsrc_8": (339.6, 393.8),
-    "lpflow_clkbufkapwr_4": (501.1, 574.5),
-    "lpflow_clkinvkapwr_2": (300.6, 376.2),
+# at the largest input slew by the library's own input edges (the driver
+# waveform, or the linear ramp of lib/ramp), reaches the kit header's
+# default_max_transition (1.5 ns), measured by `python -m agwire.char.limits
+# [--input ramp]` (rounded down to 0.1 fF; tests/test_limits.py measures the
+# CI sample again).  A ramp has no slow tail, so a cell whose input drives
+# its output stage directly reaches 1.5 ns at a larger load with it (+5-12 %);
+# a two-stage cell's limit barely moves.  max_load only sizes the
+# simulation windows (tables._window, reference, driver; the settle checks
+# make a window too short an error): the limit measured before the netlists
+# carried sa/sb, rounded up to 5 fF.
+_CAP = {  # fF, by input edges: tt_085C_1v60, tt_025C_1v80
+    "lpflow_inputiso0p_1": {"driver": (136.8, 157.6), "ramp": (136.8, 157.6)},
+    "lpflow_inputiso1p_1": {"driver": (134.8, 155.1), "ramp": (134.8, 155.1)},
+    "lpflow_isobufsrc_1": {"driver": (60.3, 72.1), "ramp": (63.3, 74.9)},
+    "lpflow_isobufsrc_8": {"driver": (339.6, 393.8), "ramp": (371.2, 426.3)},
+    "lpflow_clkbufkapwr_4": {"driver": (501.1, 574.5), "ramp": (501.2, 574.6)},
+    "lpflow_clkinvkapwr_2": {"driver": (300.6, 376.2), "ramp": (336.7, 420.5)},
 }
 
 

@@ -290,19 +290,21 @@ def test_max_capacitance_check_fails_on_a_lost_or_garbled_limit(tmp_path, monkey
     def written(c):
         return liberty.read_cell(lib_file(TARGET, c), c).pins[arcs.cell(c).output].max_capacitance
     ok = {c: written(c) for c in SAMPLE}        # stand-in measurement: the written values
-    test_limits.test_max_capacitance_is_measured(ok, {})
+    check = lambda m: test_limits.test_max_capacitance_is_measured(  # noqa: E731
+        {"driver": m}, "driver", {})
+    check(ok)
     for edit in (_sub1(r"\n\s*max_capacitance : [^;]*;", ""),
                  _sub1(r"\b(max_capacitance : )[^;]*", r"\1nan")):
         _lib_at(test_limits, monkeypatch, _garble(tmp_path, lib_file(TARGET, cell), edit))
         with pytest.raises(liberty.LibertyError, match="max_capacitance"):
-            test_limits.test_max_capacitance_is_measured(ok, {})
+            check(ok)
     monkeypatch.undo()
     with pytest.raises(AssertionError, match="past max_capacitance_measured"):
-        test_limits.test_max_capacitance_is_measured({**ok, cell: NAN}, {})
+        check({**ok, cell: NAN})
     with pytest.raises(TypeError):
-        test_limits.test_max_capacitance_is_measured({**ok, cell: None}, {})
+        check({**ok, cell: None})
     with pytest.raises((KeyError, limits.LimitError)):       # a cell not measured
-        test_limits.test_max_capacitance_is_measured({c: v for c, v in ok.items() if c != cell}, {})
+        check({c: v for c, v in ok.items() if c != cell})
 
 
 def test_cap_ref_check_fails_on_a_lost_or_garbled_capacitance(tmp_path, monkeypatch):

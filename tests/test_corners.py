@@ -49,7 +49,7 @@ def test_the_corner_has_no_recorded_limit(kit):
     """The case stands: the corner is inside the envelope and neither of the
     committed libraries' corners, so nothing recorded serves it."""
     kit.check_corner(UNRECORDED)
-    assert UNRECORDED not in arcs.cell(CELL).max_capacitance
+    assert not any(cor == UNRECORDED for cor, _ in arcs.cell(CELL).max_capacitance)
     with pytest.raises(KeyError, match="no recorded max_capacitance"):
         tables.loads(arcs.cell(CELL), UNRECORDED)
 
@@ -62,7 +62,7 @@ def test_lib_makes_a_corner_with_no_recorded_limit(kit, made):
     p, out = made
     assert p.returncode == 0, p.stderr
     m = re.search(rf"^char {arcs.cell(CELL).short} {UNRECORDED} max_capacitance ([0-9.]+) fF "
-                  r"\(measured\)$", p.stdout, re.M)
+                  r"\(driver input edges, measured\)$", p.stdout, re.M)
     assert m, p.stdout
     f = out / UNRECORDED / f"{CELL}.lib"
     view = liberty.read_cell(f, CELL)

@@ -1,7 +1,8 @@
 """Limits that agree with each other: each output's
-max_capacitance is where its slowest arc, at the largest slew, reaches the
-header's default_max_transition, measured; the tables, an independent deck
-and OpenSTA all agree there."""
+max_capacitance is where its slowest arc, at the largest slew of the
+library's own input edges (the driver waveform in lib/, the linear ramp in
+lib/ramp/), reaches the header's default_max_transition, measured; the
+tables, an independent deck and OpenSTA all agree there, in every library."""
 from __future__ import annotations
 
 import re
@@ -10,26 +11,32 @@ import numpy as np
 import pytest
 
 from agwire import arcs, checks, gates, liberty, sta
-from agwire.char import limits, reference, tables
+from agwire.char import driver, limits, reference, tables
 from agwire.decks import render_file
 from agwire.liberty import writer
 from conftest import (CELLS, CORNERS, LIB, RAMP_LIB, REPO, SAMPLE, TARGET, lib_drive, lib_file,
                       short)
 from test_flow import KIT_FIRST
 
-PAIRS = [(c, cor) for c in CELLS for cor in CORNERS]
+ROOT = {"driver": LIB, "ramp": RAMP_LIB}           # each library by its input edges
+PAIRS = [(c, cor, kind) for kind in ROOT for c in CELLS for cor in CORNERS]
+_IDS = lambda x: short(x) if "__" in x else x      # noqa: E731
 
 
-def rounding_steps(path, cell) -> float:
+def rounding_steps(path, cell, written_only: bool = False) -> float:
     """How far below the measured crossing the written max_capacitance lies,
     in limits.ROUND_F steps: (max_transition - the slowest table transition at
     the largest slew and max_capacitance) over that table's slope in load
-    between its last two loads (gates.LIMIT_ROUNDING)."""
+    between its last two loads (gates.LIMIT_ROUNDING).  `written_only`: over
+    the arcs the file holds (a library that leaves some out), at least one."""
     c = arcs.cell(cell)
     v = liberty.read_cell(path, cell)
     p = v.pins[c.output]
     worst = None
-    for a in c.arcs:
+    held = [a for a in c.arcs if not written_only or (a.related, c.output) in v.arcs]
+    if not held:
+        raise AssertionError(f"{path}: no arc written to hold max_capacitance to")
+    for a in held:
         for t in ("rise_transition", "fall_transition"):
             _, y, z = v.arcs[(a.related, c.output)].tables[t]
             cand = (liberty.lookup(v.arcs[(a.related, c.output)].tables[t], tables.SLEWS[-1],
@@ -52,78 +59,96 @@ def _at_limit(path, cell):
     return p.max_capacitance, p.max_transition, worst
 
 
-@pytest.mark.parametrize("cell,corner", PAIRS, ids=lambda x: short(x) if "__" in x else x)
-def test_tables_at_max_capacitance_meet_max_transition(kit, cell, corner, figures):
+@pytest.mark.parametrize("cell,corner,kind", PAIRS, ids=_IDS)
+def test_tables_at_max_capacitance_meet_max_transition(kit, cell, corner, kind, figures):
     """At max_capacitance and the largest slew every table transition is at
     most max_transition, which is the header's default_max_transition on
-    every output, and max_capacitance is the measured limit (arcs.CELLS),
-    rounded down by less than its 0.1 fF step (gates.LIMIT_ROUNDING)."""
-    cap, mt, worst = _at_limit(lib_file(corner, cell), cell)
+    every output, and max_capacitance is the limit measured with the
+    library's own input edges (arcs.CELLS), rounded down by less than its
+    0.1 fF step (gates.LIMIT_ROUNDING): in lib/ and in lib/ramp/ alike."""
+    f = lib_file(corner, cell, ROOT[kind])
+    cap, mt, worst = _at_limit(f, cell)
     assert mt == pytest.approx(kit.header().default_max_transition, rel=1e-9)
-    assert cap == pytest.approx(arcs.cell(cell).max_capacitance[corner], rel=1e-6)
-    assert worst <= mt, (cell, corner, worst)
-    steps = rounding_steps(lib_file(corner, cell), cell)
-    figures.setdefault("limit_rounding", {})[(cell, corner)] = steps
-    gates.LIMIT_ROUNDING.check(steps, f"{short(cell)} {corner}")
+    assert cap == pytest.approx(arcs.cell(cell).max_capacitance[(corner, kind)], rel=1e-6)
+    assert worst <= mt, (cell, corner, kind, worst)
+    steps = rounding_steps(f, cell)
+    figures.setdefault("limit_rounding", {})[(cell, corner, kind)] = steps
+    gates.LIMIT_ROUNDING.check(steps, f"{short(cell)} {corner} ({kind} input edges)")
 
 
 @pytest.fixture(scope="module")
 def limit_refs(kit, subckts):
-    """{(cell, related, corner): the reference deck at (largest slew,
-    max_capacitance)}, every arc of every cell at both corners, in one pool."""
-    keys = [(c, a.related, cor) for c, cor in PAIRS for a in arcs.cell(c).arcs]
-    got = tables.pool([(lambda c=c, r=r, cor=cor: reference.transient(
+    """{(cell, related, corner, kind): the reference deck at (largest slew,
+    max_capacitance)} with the library's own input edges, every arc of every
+    cell at both corners in both libraries, in one pool."""
+    keys = [(c, a.related, cor, kind) for c, cor, kind in PAIRS for a in arcs.cell(c).arcs]
+    got = tables.pool([(lambda c=c, r=r, cor=cor, kind=kind: reference.transient(
         kit, arcs.cell(c), arcs.cell(c).arc(r), cor, subckts[c],
-        [tables.Point(tables.SLEWS[-1], arcs.cell(c).max_capacitance[cor])], lib_drive(cor, c)))
-        for c, r, cor in keys])
+        [tables.Point(tables.SLEWS[-1], arcs.cell(c).max_capacitance[(cor, kind)])],
+        lib_drive(cor, c, ROOT[kind]))) for c, r, cor, kind in keys])
     return dict(zip(keys, got))
 
 
-@pytest.mark.parametrize("cell,corner", PAIRS, ids=lambda x: short(x) if "__" in x else x)
-def test_reference_deck_agrees_at_the_limit(limit_refs, cell, corner, figures):
+@pytest.mark.parametrize("cell,corner,kind", PAIRS, ids=_IDS)
+def test_reference_deck_agrees_at_the_limit(limit_refs, cell, corner, kind, figures):
     """The independent deck at (largest slew, max_capacitance), every arc:
     within the held-out bound of the tables."""
     c = arcs.cell(cell)
+    f = lib_file(corner, cell, ROOT[kind])
     for a in c.arcs:
-        ref = limit_refs[(cell, a.related, corner)]
-        h = checks.held_out(liberty.read_arc(lib_file(corner, cell), cell, a.related, c.output), ref)
-        figures.setdefault("limit_ref", {})[(cell, a.related, corner)] = h.worst_ratio
-        gates.HELD_OUT.check(h.worst_ratio, f"{short(cell)} {a.name} {corner} at max_capacitance")
+        ref = limit_refs[(cell, a.related, corner, kind)]
+        h = checks.held_out(liberty.read_arc(f, cell, a.related, c.output), ref)
+        figures.setdefault("limit_ref", {})[(cell, a.related, corner, kind)] = h.worst_ratio
+        gates.HELD_OUT.check(h.worst_ratio, f"{short(cell)} {a.name} {corner} at "
+                                            f"max_capacitance ({kind} input edges)")
 
 
 @pytest.fixture(scope="module")
 def remeasured(kit):
-    """The CI sample's limits measured afresh at the target corner."""
-    got = tables.pool([(lambda c=c: limits.measure(kit, c, TARGET)) for c in SAMPLE])
-    return dict(zip(SAMPLE, got))
+    """{kind: {cell: limit}}: the CI sample's limits measured afresh at the
+    target corner, with each library's own input edges."""
+    edges = {"driver": lib_drive(TARGET, SAMPLE[0]), "ramp": driver.ramp(kit.header(), tables.SLEWS)}
+    keys = [(kind, c) for kind in ROOT for c in SAMPLE]
+    got = tables.pool([(lambda c=c, kind=kind: limits.measure(kit, c, TARGET, drive=edges[kind]))
+                       for kind, c in keys])
+    out = {kind: {} for kind in ROOT}
+    for (kind, c), v in zip(keys, got):
+        out[kind][c] = v
+    return out
 
 
-def test_max_capacitance_is_measured(remeasured, figures):
-    """max_capacitance as written is the limit measured now, to its 0.1 fF
-    rounding (gates.MAX_CAP_MEASURED), on every cell of the sample
-    (limits.misses, each cell on its own)."""
+@pytest.mark.parametrize("kind", list(ROOT))
+def test_max_capacitance_is_measured(remeasured, kind, figures):
+    """max_capacitance as written is the limit measured now with the
+    library's own input edges, to its 0.1 fF rounding
+    (gates.MAX_CAP_MEASURED), on every cell of the sample (limits.misses,
+    each cell on its own), in lib/ and in lib/ramp/."""
     written = {}
     for cell in SAMPLE:
-        p = liberty.read_cell(lib_file(TARGET, cell), cell).pins[arcs.cell(cell).output]
+        p = liberty.read_cell(lib_file(TARGET, cell, ROOT[kind]), cell).pins[arcs.cell(cell).output]
         written[cell] = p.max_capacitance
-        figures.setdefault("limit_measured", {})[cell] = (p.max_capacitance, remeasured[cell])
-    bad = limits.misses(written, remeasured)
+        figures.setdefault("limit_measured", {})[(cell, kind)] = (p.max_capacitance,
+                                                                   remeasured[kind][cell])
+    bad = limits.misses(written, remeasured[kind])
     assert not bad, "\n".join(bad)
 
 
-@pytest.mark.parametrize("fault", ["five_percent_over", "min_for_max"])
+@pytest.mark.parametrize("fault", ["five_percent_over", "min_for_max", "driver_limit_in_ramp"])
 def test_limit_faults_are_caught(remeasured, fault, figures):
     """Planted faults on isobufsrc_1: a max_capacitance 5 % over the measured
-    one, and the grid's first load written for the max: both fail the
-    measured-limit gate, and the 5 % one leaves the tables past
+    one, the grid's first load written for the max, and the ramp library
+    given the driver library's limit (measured with the other edges): each
+    fails the measured-limit gate, and the 5 % one leaves the tables past
     max_transition there."""
     cell = SAMPLE[0]
-    p = lib_file(TARGET, cell)
+    kind = "ramp" if fault == "driver_limit_in_ramp" else "driver"
+    p = lib_file(TARGET, cell, ROOT[kind])
     cap, mt, _ = _at_limit(p, cell)
-    bad = 1.05 * remeasured[cell] if fault == "five_percent_over" else \
-        tables.loads(arcs.cell(cell), TARGET)[0]
-    figures.setdefault("limit_faults", {})[fault] = bad / remeasured[cell] - 1
-    assert limits.misses({cell: bad}, remeasured), (fault, bad)
+    bad = {"five_percent_over": 1.05 * remeasured[kind][cell],
+           "min_for_max": tables.loads(arcs.cell(cell), TARGET)[0],
+           "driver_limit_in_ramp": remeasured["driver"][cell]}[fault]
+    figures.setdefault("limit_faults", {})[fault] = bad / remeasured[kind][cell] - 1
+    assert limits.misses({cell: bad}, remeasured[kind]), (fault, bad)
     if fault == "five_percent_over":
         v = liberty.read_cell(p, cell)
         over = max(liberty.lookup(v.arcs[(a.related, "X")].tables[t], tables.SLEWS[-1], bad)
@@ -137,12 +162,10 @@ def test_limit_faults_are_caught(remeasured, fault, figures):
 # two: it compares the two in float32 with no tolerance), and "round", one
 # rounding step of the measured limit (0.1 fF) above it, where the
 # capacitance check must fail.  The limit is the measured one rounded down to
-# 0.1 fF, so at "round" the driver library's slowest arc is past
-# max_transition too: its slew check must fail (the least overshoot this test
-# printed: 0.027 ps, isobufsrc_8 at tt_025C_1v80).  The limit is measured
-# with the driver waveform; the ramp library's output transitions there are
-# shorter (down to 1.35 ns in this test's run), so its slew check is not held
-# to fail at "round".
+# 0.1 fF, so at "round" each library's slowest arc is past max_transition
+# too: its slew check must fail.  Each library's limit is measured with its own
+# input edges (a ramp library given the driver's limit ended its tables at
+# 1.35-1.43 ns, where no slew check could fail).
 LOAD_CASES = ("at", "step", "round")
 # "step" is at most two float32 steps past the written limit (2 x 2^-23).
 STEP_REL = 2.4e-7
@@ -278,7 +301,7 @@ def test_opensta_passes_a_net_at_max_capacitance(kit, merged, merged_ramp, edge,
                 bad.append((short(c), case, "max capacitance", lim, val, cap))
             if case == "at" and r["max slew"][3] != "MET":
                 bad.append((short(c), case, "max slew") + r["max slew"][1:])
-            if case == "round" and edge == "driver" and r["max slew"][3] != "VIOLATED":
+            if case == "round" and r["max slew"][3] != "VIOLATED":
                 bad.append((short(c), case, "max slew") + r["max slew"][1:])
     assert not bad, bad
 

@@ -453,7 +453,7 @@ def test_pin_cap_kit_one_pin_past():
 def test_max_capacitance_one_cell_past(corner):
     """The limits measured are each cell's as arcs.CELLS carries them; the
     written ones off them by the planted ratio or 1 % inside the gate."""
-    measured = {c: arcs.CELLS[c].max_capacitance[corner] for c in arcs.CELLS}
+    measured = {c: arcs.CELLS[c].max_capacitance[(corner, "driver")] for c in arcs.CELLS}
 
     def written(planted):
         return {c: measured[c] * (1 + planted.get(c, inside(gates.MAX_CAP_MEASURED, i)))

@@ -9,11 +9,12 @@ PASSES passes of SPAN loads, each moved along at most SHIFTS times where it
 does not bracket the limit (a corner far from the cell's max_load).  The result is rounded down to ROUND_F, so that
 the tables' own value at max_capacitance stays at or under max_transition.
 
-    python -m agwire.char.limits [--corner C ...] [--cell NAME ...]
+    python -m agwire.char.limits [--corner C ...] [--cell NAME ...] [--input driver|ramp]
 
-prints each output's limit: those arcs.CELLS records for the committed
-libraries' corners, measured again; `python -m agwire lib` measures it the
-same way at a corner with no record.
+prints each output's limit with the given input edges (those of the library
+it is for): those arcs.CELLS records for the committed libraries' corners,
+measured again; `python -m agwire lib` measures it the same way, with its
+own input edges, at a corner with no record.
 """
 from __future__ import annotations
 
@@ -108,17 +109,19 @@ def _main(argv: list[str]) -> int:
     ap = command.Parser(prog="python -m agwire.char.limits")
     ap.add_argument("--corner", action="append", default=None)
     ap.add_argument("--cell", action="append", default=None)
+    ap.add_argument("--input", choices=driver.KINDS, default="driver",
+                    help="the library's input edges: a real driver's waveform or a linear ramp")
     a = ap.parse_args(argv)
     kit = Kit()
     corners = a.corner or ["tt_085C_1v60", "tt_025C_1v80"]
     kit.check_corners(corners)         # refused before any simulation
     cells = [arcs.cell(c).name for c in (a.cell or arcs.CELLS)]
-    drives = tables.drives(kit, corners)
+    drives = tables.drives(kit, corners, a.input)
     todo = [(c, cor) for c in cells for cor in corners]
     got = tables.pool([(lambda c=c, cor=cor: measure(kit, c, cor, drive=drives[cor]))
                        for c, cor in todo])
     for (c, cor), v in zip(todo, got):
-        print(f"{arcs.cell(c).short} {cor} {v * 1e15:.1f} fF")
+        print(f"{arcs.cell(c).short} {cor} {a.input} {v * 1e15:.1f} fF")
     return 0
 
 

@@ -131,7 +131,7 @@ def points(kit: Kit, cell: arcs.Cell) -> list[Pt]:
             st = tuple(side.items())
             if held:
                 loads = dict(bare=BARE, cap=tables.CAP_LOAD,
-                             max=cell.max_capacitance[CORNER])
+                             max=cell.max_capacitance[(CORNER, "driver")])
                 for tag in HELD_LOADS:
                     out += [Pt(pin, st, True, float(s), loads[tag], tag) for s in slews]
                 continue
@@ -149,7 +149,7 @@ def kit_loads(kit: Kit, cell: arcs.Cell, pin: str) -> list[float]:
     """The kit's first, middle and last load index of pin->output inside our
     range (up to the output's max_capacitance)."""
     idx = kit_power(kit, cell.name, CORNER)[(pin, cell.output)]["rise_power"][1]
-    inside = [float(c) for c in idx if c <= cell.max_capacitance[CORNER] * 1.01]
+    inside = [float(c) for c in idx if c <= cell.max_capacitance[(CORNER, "driver")] * 1.01]
     if len(inside) < KIT_LOADS:
         raise StudyError(f"{cell.short} {pin}: {len(inside)} kit loads inside our range")
     pick = np.unique(np.round(np.linspace(0, len(inside) - 1, KIT_LOADS)).astype(int))

@@ -81,15 +81,18 @@ CHUNK = 64            # points per ngspice process at most: a count fixed by the
                       # points alone, so the same points run together on 2 cores or 8
 
 
-def loads(cell: "arcs.Cell", corner: str, max_capacitance: float | None = None) -> np.ndarray:
-    """The grid's loads at `corner`: up to the output's max_capacitance there,
+def loads(cell: "arcs.Cell", corner: str, max_capacitance: float | None = None,
+          kind: str = "driver") -> np.ndarray:
+    """The grid's loads at `corner` for a library made with `kind` input
+    edges: up to the output's max_capacitance there with those edges,
     measured (agwire.char.limits): given, or the one recorded for the
     committed libraries' corners (arcs.CELLS)."""
     if max_capacitance is None:
-        if corner not in cell.max_capacitance:
-            raise KeyError(f"{cell.short} has no recorded max_capacitance at {corner}: "
+        if (corner, kind) not in cell.max_capacitance:
+            raise KeyError(f"{cell.short} has no recorded max_capacitance at {corner} with "
+                           f"{kind} input edges: "
                            f"`python -m agwire lib --corner {corner}` measures it")
-        max_capacitance = cell.max_capacitance[corner]
+        max_capacitance = cell.max_capacitance[(corner, kind)]
     return MIN_LOAD * (max_capacitance / MIN_LOAD) ** LOAD_STEPS
 
 
@@ -252,11 +255,11 @@ def _measure(path: Path, raws: tuple[Path, Path], pt: Point, td: float, vdd: flo
     rel = arc.related.lower()
     ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
+    t, vin, vout = wr["time"], wr[f"v({rel})"], wr[f"v({arc.pin.lower()})"]
+    tf, vin_f, vout_f = wf["time"], wf[f"v({rel})"], wf[f"v({arc.pin.lower()})"]
     # Sense from the waveform itself: where does the output go on a rising input?
     v0 = _sample(t, vout, td, what)
     v1 = _sample(t, vout, td + half, what)
-    t, vin, vout = wr["time"], wr[f"v({rel})"], wr[f"v({arc.pin.lower()})"]
-    tf, vin_f, vout_f = wf["time"], wf[f"v({rel})"], wf[f"v({arc.pin.lower()})"]
     if abs(v1 - v0) < 0.5 * vdd:
         raise measure.WindowError(f"{what}: output does not switch on the input edge "
                                   f"within its window")
@@ -655,7 +658,8 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
         (lambda n=n: _subckt(kit, arcs.cell(n), kind, subckt.get(n))) for n in names])))
     out, jobs = [], []
     for cellm, (_, corner) in zip(cells, todo):
-        cc = CellChar(cellm, corner, SLEWS, loads(cellm, corner, caps.get((cellm.name, corner))),
+        cc = CellChar(cellm, corner, SLEWS,
+                      loads(cellm, corner, caps.get((cellm.name, corner)), drive[corner].kind),
                       drive[corner])
         pts = grid_points(cc.slews, cc.loads) + [Point(CAP_SLEW, CAP_LOAD)]
         jobs += [_Job(cellm, arc, corner, kind, subs[cellm.name], pts, cc.drive)
@@ -696,23 +700,22 @@ def characterise_many(kit: Kit, todo: list[tuple[str, str]], kind: str = "extrac
 def _unrecorded_limits(kit: Kit, todo: list, drive: dict, workdir: Path | None,
                        progress) -> dict[tuple[str, str], float]:
     """{(cell, corner): max_capacitance [F]} of every (arcs.Cell, corner) in
-    `todo` with no recorded limit (a corner other than the committed
-    libraries'), measured now as agwire.char.limits measures it: with the
-    driver waveform's edges at that corner, whatever edges the tables use, so
-    that both input kinds share one grid."""
+    `todo` with no limit recorded for its corner and input edges (a corner
+    other than the committed libraries'), measured now as
+    agwire.char.limits measures it, with the library's own input edges
+    there (`drive`): each library's grid ends where its own slowest arc
+    reaches max_transition."""
     from . import limits
     missing = list(dict.fromkeys((c.name, cor) for c, cor in todo
-                                 if cor not in c.max_capacitance))
+                                 if (cor, drive[cor].kind) not in c.max_capacitance))
     if not missing:
         return {}
-    need = list(dict.fromkeys(cor for _, cor in missing))
-    edges = {cor: drive[cor] for cor in need if drive[cor].kind == "driver"}
-    edges.update(drives(kit, [cor for cor in need if cor not in edges], "driver", workdir))
-    got = pool([(lambda c=c, cor=cor: limits.measure(kit, c, cor, drive=edges[cor]))
+    got = pool([(lambda c=c, cor=cor: limits.measure(kit, c, cor, drive=drive[cor]))
                 for c, cor in missing])
     for (c, cor), v in zip(missing, got):
         if progress:
-            progress(f"{arcs.cell(c).short} {cor} max_capacitance {v * 1e15:.1f} fF (measured)")
+            progress(f"{arcs.cell(c).short} {cor} max_capacitance {v * 1e15:.1f} fF "
+                     f"({drive[cor].kind} input edges, measured)")
     return dict(zip(missing, got))
 
 

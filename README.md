@@ -109,12 +109,16 @@ write_sdf -digits 6 design.sdf
 The SDF that OpenSTA writes has a bare `IOPATH` per arc, which the kit's
 Verilog timing models annotate in a gate-level simulator (Icarus Verilog
 `-gspecify` with `$sdf_annotate`; tests/test_flow.py checks every delay).
-`max_capacitance` is, per output and corner, the load at which the cell's
-slowest arc at the largest input slew reaches the header's
-`default_max_transition` (1.5 ns), measured in ngspice
-(`python -m agwire.char.limits`; recorded in `agwire/arcs.py` for the two
-committed corners, and measured by `python -m agwire lib` itself, in the
-same run and with the same decks, at any other corner); the tables end there, so a net at the limit
+`max_capacitance` is, per output, corner and library, the load at which the
+cell's slowest arc at the largest input slew of that library's own input
+edges (the driver waveform in `lib/`, the linear ramp in `lib/ramp/`)
+reaches the header's `default_max_transition` (1.5 ns), measured in ngspice
+(`python -m agwire.char.limits [--input ramp]`; recorded in `agwire/arcs.py`
+for the two committed corners, and measured by `python -m agwire lib`
+itself, in the same run, with the same decks and edges, at any other
+corner).  A ramp has no slow tail, so the ramp library's limit lies above
+the driver library's (tests/test_limits.py holds both libraries to it).  The
+tables end there, so a net at the limit
 passes both the capacitance and the slew check, in OpenSTA too (it holds a
 capacitance in float32 and can read a Liberty value a step below a `set_load`
 of the same number: there the limit is written with an 8th digit, a float32
