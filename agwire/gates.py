@@ -134,7 +134,8 @@ ON_GRID = gate(
         "points (its four corners and its centre): no interpolation between them, so "
         "what remains is the two simulations' numerics (the reference's within 2e-3 of a "
         "run at 10x its steps and reltol 1e-5, agwire.char.reference; the tables' at "
-        "reltol 1e-4, agwire.char.tables); measured worst 0.32 of "
+        "reltol 1e-4, agwire.char.tables), each input edge from the operating point "
+        "before it in both; measured worst 0.10 of "
         "this bound over every arc, table and corner at those five points "
         "(tests/test_independent.py::test_on_grid_points, reports/cells.md).  A netlist "
         "or measurement fault that moves an entry 1 % fails where the 5 % of a lookup "
@@ -167,10 +168,12 @@ LIMIT_ROUNDING = gate(
     why="(max_transition - the slowest table transition at the largest slew and "
         "max_capacitance) / that transition's slope in load there / the 0.1 fF step the "
         "measured limit is rounded down by (agwire.char.limits.ROUND_F): the crossing "
-        "rounded down lies between 0 and 1 step above the written limit.  Measured "
-        "0.13-0.96 on every output of the committed libraries at both corners "
+        "rounded down lies between 0 and 1 step above the written limit, each library "
+        "with its own input edges.  Measured 0.13-0.92 on every output of the committed "
+        "libraries at both corners, driver and ramp edges alike "
         "(tests/test_limits.py::test_tables_at_max_capacitance_meet_max_transition); "
-        "a limit copied from another corner lands steps away")
+        "a limit copied from another corner, or from the other input edges, lands steps "
+        "away")
 DATASHEET_DIGIT = gate(
     "datasheet_printed_digit", hi=0.5 + 1e-6,
     why="|a datasheet figure as printed - the Liberty file's value read again by other "

@@ -146,6 +146,27 @@ def _left_out_rows(rec: dict) -> list[str]:
     return out + (lines or ["None."]) + [""]
 
 
+def _kit_corner_rows(fig: dict) -> list[str]:
+    """What the libraries made at the kit's own ss and ff corners leave out
+    there (tests/test_kit_corners.py, in make report)."""
+    kc = fig.get("kit_corners", {})
+    if not kc:
+        return []
+    out = ["## Made at the kit's own ss and ff corners", "",
+           "`python -m agwire lib --corner K --input ramp` on every cell, each held to the "
+           "kit's tables at K like for like (tests/test_kit_corners.py).  Groups left out "
+           "there, each past its gate:", ""]
+    from . import arcs
+    for k in sorted(kc):
+        groups = {(c, m.key) for c, ms in kc[k].items() for m in ms}
+        timing = {g for g in groups if g[1][0] == "timing"}
+        arcs_n = sum(len(arcs.cell(c).arcs) for c in kc[k])
+        out += [f"- {k}: {len(timing)} of {arcs_n} timing arcs and "
+                f"{len(groups) - len(timing)} internal_power groups left out"]
+        out += [f"  - {m.line()}" for c in sorted(kc[k]) for m in kc[k][c]]
+    return out + [""]
+
+
 def _control_rows(fig: dict) -> list[str]:
     ctl, short = fig.get("controls", {}), fig.get("short_strip", {})
     if not ctl:
@@ -266,7 +287,7 @@ def write(fig: dict, out: Path) -> None:
     from .liberty import left_out
     rec = left_out.read(Path(__file__).resolve().parents[1] / "lib" / left_out.RECORD)
     lines += (_arc_rows(fig, without) + _method_rows(fig) + _left_out_rows(rec)
-              + _control_rows(fig) + _pin_rows(fig) + _leak_rows(fig) + _fault_rows(fig))
+              + _kit_corner_rows(fig) + _control_rows(fig) + _pin_rows(fig) + _leak_rows(fig) + _fault_rows(fig))
     held = fig.get("held", {})
     if held:
         lines += ["## Held-out errors, all arcs", "", "![held-out errors](heldout_errors.png)", ""]

@@ -38,15 +38,20 @@ def garbled(tmp_path_factory) -> Path:
     return d
 
 
-def test_the_fixture_is_the_committed_file_and_one_line():
-    """The case stands: the fixture differs from the committed file by the
-    one garbage line, after the first combinational timing_type."""
-    ours = lib_file(TARGET, GARBLED_CELL).read_text().splitlines()
+def test_the_fixture_is_a_library_and_one_line(tmp_path):
+    """The case stands: the fixture (a file `make lib` wrote at the case's
+    commit) is a whole Liberty file but for the one garbage line, after its
+    first combinational timing_type: without it, it reads."""
+    from agwire import liberty
     bad = (FIXTURE / f"{GARBLED_CELL}.lib").read_text().splitlines()
-    assert len(bad) == len(ours) + 1
-    k = next(i for i, ln in enumerate(ours) if ln.strip() == "timing_type : combinational;")
-    assert bad[:k + 1] == ours[:k + 1] and bad[k + 1].strip() == GARBAGE
-    assert bad[k + 2:] == ours[k + 1:]
+    k = next(i for i, ln in enumerate(bad) if ln.strip() == "timing_type : combinational;")
+    assert bad[k + 1].strip() == GARBAGE and sum(ln.strip() == GARBAGE for ln in bad) == 1
+    whole = tmp_path / f"{GARBLED_CELL}.lib"
+    whole.write_text("\n".join(bad[:k + 1] + bad[k + 2:]) + "\n")
+    assert liberty.read_cell(whole, GARBLED_CELL).arcs
+    # the parser names the line the garbage follows (line k + 1, 1-based)
+    with pytest.raises(liberty.LibertyError, match=f"line {k + 1},"):
+        liberty.read_cell(FIXTURE / f"{GARBLED_CELL}.lib", GARBLED_CELL)
 
 
 def _digest(root: Path) -> dict:

@@ -102,8 +102,9 @@ def test_the_limit_is_not_another_corners(made):
     _, out = made
     f = out / UNRECORDED / f"{CELL}.lib"
     written = liberty.read_cell(f, CELL).pins[arcs.cell(CELL).output].max_capacitance
-    for other in arcs.cell(CELL).max_capacitance.values():
-        assert abs(other / written - 1) > 0.01, (other, written)
+    for (cor, kind), other in arcs.cell(CELL).max_capacitance.items():
+        if kind == "driver":          # the library's own input edges
+            assert abs(other / written - 1) > 0.01, (cor, other, written)
 
 
 def test_opensta_reads_it_after_the_kit_with_no_warning(kit, made, tmp_path):
@@ -265,13 +266,26 @@ def made_at_ff(tmp_path_factory):
 
 
 def test_the_kit_corner_of_the_case_is_made(kit, made_at_ff):
-    """The command ends well and writes the file and the merged library, the
-    limit measured with its own (ramp) edges, held by the same gates as the
-    committed libraries'."""
+    """The command ends well and writes the file and the merged library, with
+    the limit measured with its own (ramp) edges, and holds it to the kit's
+    tables there: every group it writes passed, every one it leaves out is
+    named (at ff_n40C_1v95 the cell's two timing arcs miss the kit's tables,
+    so no table is left to hold the limit to; the rounding gate holds it
+    wherever an arc is written, tests/test_limits.py)."""
+    from agwire.liberty import left_out
+    from test_against_kit import _all_groups, _groups
     p, out = made_at_ff
     assert p.returncode == 0, p.stderr[-2000:]
     f = out / FF / f"{FF_CELL}.lib"
     assert (out / f"sky130_fd_sc_hd__{FF}.lib").is_file()
     view = liberty.read_cell(f, FF_CELL)
     assert view.pins["X"].max_transition == pytest.approx(kit.header().default_max_transition)
-    gates.LIMIT_ROUNDING.check(rounding_steps(f, FF_CELL, written_only=True), str(f))
+    m = re.search(rf"^char {arcs.cell(FF_CELL).short} {FF} max_capacitance ([0-9.]+) fF "
+                  r"\(ramp input edges, measured\)$", p.stdout, re.M)
+    assert m, p.stdout
+    assert view.pins["X"].max_capacitance == pytest.approx(float(m.group(1)) * 1e-15,
+                                                           abs=0.05e-15)
+    rec = left_out.read(out / left_out.RECORD)
+    assert set(rec[FF_CELL]) == {VALIDATION, FF}
+    assert _groups(view) == _all_groups(FF_CELL) - {
+        x.key for x in left_out.applying(rec, FF_CELL, kit, FF)}

@@ -164,38 +164,43 @@ def test_the_committed_record_judges_the_target_at_its_stand_in(kit):
 # -- made at one of the kit's ss corners, as a user runs it ---------------------
 
 SS = "ss_n40C_1v60"
-# CI: the inverter (its A->Y rise_transition 15.4 % from the kit's there in the
-# case); `make report`: every cell.
-SS_CELLS = tuple(arcs.CELLS) if FULL else ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2",)
+# CI: the inverter at ss_n40C_1v60 (its A->Y rise_transition 15.4 % from the
+# kit's there in the case); `make report`: every cell there and at ff_n40C_1v95.
+KIT_CORNERS = (SS, "ff_n40C_1v95") if FULL else (SS,)
+KC_CELLS = tuple(arcs.CELLS) if FULL else ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2",)
 
 
 @pytest.fixture(scope="module")
-def made_at_ss(tmp_path_factory):
+def made_at_kit_corners(tmp_path_factory):
     from test_corners import _agwire
-    out = tmp_path_factory.mktemp("ss") / "out"
-    p = _agwire("agwire", ["lib", "--corner", SS, *[a for c in SS_CELLS
-                                                     for a in ("--cell", arcs.cell(c).short)],
+    out = tmp_path_factory.mktemp("kc") / "out"
+    p = _agwire("agwire", ["lib", *[a for k in KIT_CORNERS for a in ("--corner", k)],
+                           *[a for c in KC_CELLS for a in ("--cell", arcs.cell(c).short)],
                            "--input", "ramp", "--out", str(out)])
     return p, out
 
 
-def test_made_at_a_kit_corner_what_misses_there_is_left_out(kit, made_at_ss):
-    """`python -m agwire lib --corner ss_n40C_1v60 --input ramp`: every cell
-    judged there against the kit's own tables, what misses left out of the
-    file and named (stdout and the record), what is written inside its gate
-    there (each group not named passed its gate in the same judgement); the
-    inverter's A->Y misses (the case: rise_transition 15.4 %)."""
+def test_made_at_a_kit_corner_what_misses_there_is_left_out(kit, made_at_kit_corners, figures):
+    """`python -m agwire lib --corner ss_n40C_1v60 [--corner ff_n40C_1v95]
+    --input ramp`: every cell judged at each corner against the kit's own
+    tables there, what misses left out of that corner's file and named
+    (stdout and the record); each group not named passed its gate in the
+    same judgement; the inverter's A->Y misses at ss_n40C_1v60 (the case:
+    rise_transition 15.4 %)."""
     from test_against_kit import _all_groups, _groups
-    p, out = made_at_ss
+    p, out = made_at_kit_corners
     assert p.returncode == 0, p.stderr[-2000:]
     rec = left_out.read(out / left_out.RECORD)
-    for cell in SS_CELLS:
-        assert set(rec[cell]) == {VALIDATION, SS}, (cell, set(rec[cell]))
-        gone = left_out.applying(rec, cell, kit, SS)
-        f = out / SS / f"{cell}.lib"
-        assert _groups(liberty.read_cell(f, cell)) == _all_groups(cell) - {m.key for m in gone}
-        for m in rec[cell][SS]:
-            assert m.corner == SS and m.measured > m.bound, m
-            assert f"left out {m.line()}" in p.stdout.splitlines(), m.line()
+    for cell in KC_CELLS:
+        assert set(rec[cell]) == {VALIDATION, *KIT_CORNERS}, (cell, set(rec[cell]))
+        for k in KIT_CORNERS:
+            gone = left_out.applying(rec, cell, kit, k)
+            f = out / k / f"{cell}.lib"
+            assert _groups(liberty.read_cell(f, cell)) == \
+                _all_groups(cell) - {m.key for m in gone}, (cell, k)
+            for m in rec[cell][k]:
+                assert m.corner == k and m.measured > m.bound, m
+                assert f"left out {m.line()}" in p.stdout.splitlines(), m.line()
+            figures.setdefault("kit_corners", {}).setdefault(k, {})[cell] = rec[cell][k]
     inv = rec["sky130_fd_sc_hd__lpflow_clkinvkapwr_2"][SS]
     assert ("timing", "Y", "A") in {m.key for m in inv}, inv

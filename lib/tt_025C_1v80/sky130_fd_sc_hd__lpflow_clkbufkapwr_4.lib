@@ -180,17 +180,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.10819, 0.115841, 0.1261028, 0.1453362, 0.1605997, 0.1820365, 0.2130558, 0.259375, 0.3302011, 0.4397427, 0.8736089", \
+            "0.1081901, 0.115841, 0.1261028, 0.1453362, 0.1605997, 0.1820365, 0.2130558, 0.259375, 0.3302012, 0.4397427, 0.8736087", \
             "0.1185104, 0.1261528, 0.1364039, 0.1556315, 0.1709017, 0.1923491, 0.2233783, 0.2697044, 0.3405356, 0.4500878, 0.8840672", \
             "0.1302677, 0.1379507, 0.1482358, 0.1674978, 0.1827886, 0.2042593, 0.2353094, 0.2816491, 0.3524881, 0.4620365, 0.8959815", \
             "0.1498234, 0.1576004, 0.1679761, 0.1873547, 0.2027183, 0.2242692, 0.2553954, 0.3017907, 0.3726422, 0.4821866, 0.9160411", \
             "0.18483, 0.1928832, 0.203535, 0.2232342, 0.2387648, 0.2604615, 0.2917049, 0.3381714, 0.4090813, 0.5186748, 0.9525482", \
-            "0.2401189, 0.2489324, 0.2604058, 0.2810935, 0.2971139, 0.3192771, 0.3508719, 0.3975632, 0.4685797, 0.5781827, 1.012068", \
+            "0.2401189, 0.2489324, 0.2604058, 0.2810935, 0.2971139, 0.3192771, 0.3508718, 0.3975632, 0.4685797, 0.5781827, 1.012068", \
             "0.278004, 0.2874284, 0.2996421, 0.3212857, 0.3377528, 0.3602938, 0.3922038, 0.4391041, 0.5101847, 0.6198443, 1.053736", \
-            "0.3232812, 0.3334901, 0.3466762, 0.3696809, 0.3868112, 0.4099492, 0.4423289, 0.4894772, 0.5606598, 0.6703318, 1.104211", \
-            "0.3775828, 0.3887785, 0.4032269, 0.4281436, 0.4463012, 0.4703336, 0.5034041, 0.5509651, 0.622288, 0.731934, 1.165825", \
-            "0.4420526, 0.4543846, 0.4703777, 0.4978803, 0.5175851, 0.5430198, 0.5771673, 0.6254057, 0.6969525, 0.806566, 1.240383", \
-            "0.5169452, 0.530435, 0.5480503, 0.578407, 0.6000062, 0.6273989, 0.6631718, 0.7125057, 0.7844987, 0.8940747, 1.327647");
+            "0.3232812, 0.3334901, 0.3466762, 0.3696809, 0.3868112, 0.4099492, 0.442329, 0.4894772, 0.5606598, 0.6703318, 1.104211", \
+            "0.3775828, 0.3887785, 0.4032269, 0.4281436, 0.4463012, 0.4703336, 0.5034041, 0.5509651, 0.622288, 0.731934, 1.165824", \
+            "0.4420526, 0.4543846, 0.4703777, 0.4978803, 0.5175851, 0.5430198, 0.5771673, 0.6254057, 0.6969524, 0.806566, 1.240383", \
+            "0.5169452, 0.530435, 0.5480503, 0.578407, 0.6000062, 0.6273989, 0.6631718, 0.7125058, 0.7844987, 0.8940748, 1.327648");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -217,11 +217,11 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") 
             "0.02260881, 0.02752923, 0.03474949, 0.0506481, 0.0652422, 0.08799657, 0.1240344, 0.1814797, 0.2726395, 0.4159753, 0.9874673", \
             "0.02318547, 0.02811438, 0.03532609, 0.05117504, 0.06572111, 0.08839826, 0.1243348, 0.181658, 0.2727294, 0.4159978, 0.9874663", \
             "0.02475998, 0.02968791, 0.03682057, 0.05244426, 0.06680295, 0.08924475, 0.1249239, 0.1820372, 0.2729406, 0.4161119, 0.9874696", \
-            "0.0286166, 0.03368764, 0.04074091, 0.05588897, 0.06985509, 0.09178315, 0.1268637, 0.1833202, 0.2736497, 0.4164764, 0.9875509", \
+            "0.0286166, 0.03368764, 0.04074091, 0.05588897, 0.06985508, 0.09178315, 0.1268637, 0.1833202, 0.2736497, 0.4164764, 0.9875509", \
             "0.03169014, 0.03698322, 0.04413738, 0.05897691, 0.07257824, 0.09406519, 0.12862, 0.1845413, 0.2744386, 0.4168762, 0.9876449", \
             "0.03575078, 0.04135832, 0.04873056, 0.06334096, 0.07653327, 0.09741493, 0.1312059, 0.1863435, 0.2755132, 0.4175115, 0.9878812", \
             "0.04122126, 0.04719962, 0.05493559, 0.06954104, 0.08227662, 0.1023614, 0.1350958, 0.1890493, 0.2771667, 0.4184363, 0.9882389", \
-            "0.04787065, 0.05441984, 0.06287613, 0.07806867, 0.0905153, 0.1096993, 0.1409956, 0.19322, 0.2797343, 0.4198114, 0.9888077", \
+            "0.04787065, 0.05441985, 0.06287613, 0.07806867, 0.09051531, 0.1096993, 0.1409956, 0.19322, 0.2797343, 0.4198114, 0.9888077", \
             "0.05542965, 0.06254615, 0.07183335, 0.08812161, 0.1007481, 0.1193651, 0.1492404, 0.1993372, 0.2836105, 0.4219034, 0.9894841");
         }
       }
@@ -231,7 +231,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.02138721, 0.02554519, 0.03258001, 0.04931159, 0.06490361, 0.08888845, 0.1258705, 0.1830635, 0.271695, 0.4092195, 0.9543289", \
+            "0.02138721, 0.02554519, 0.03258001, 0.04931159, 0.06490361, 0.08888845, 0.1258705, 0.1830635, 0.271695, 0.4092195, 0.9543291", \
             "0.02125471, 0.02540449, 0.03242291, 0.04912632, 0.06471216, 0.08870305, 0.1257007, 0.1829061, 0.2715479, 0.4090752, 0.9541842", \
             "0.02107797, 0.02520766, 0.0322009, 0.04886914, 0.064445, 0.08844083, 0.1254567, 0.1826873, 0.2713469, 0.4088857, 0.954001", \
             "0.02086285, 0.0249656, 0.03192307, 0.0485352, 0.06408564, 0.08807269, 0.1251037, 0.182365, 0.2710599, 0.40863, 0.9537724", \
@@ -247,16 +247,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_025C_1v80__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002911052, 0.007024089, 0.01694845, 0.02632692, 0.04089498, 0.06352432, 0.09867566, 0.1532781, 0.2380949, 0.5745");
           values ( \
-            "0.02535506, 0.02178611, 0.01564659, 0.0004663468, -0.01421995, -0.03735815, -0.07364359, -0.1303085, -0.2185683, -0.3558377, -0.9006667", \
-            "0.02520994, 0.02162938, 0.01546997, 0.000267657, -0.01441709, -0.03754609, -0.0738174, -0.1304717, -0.218718, -0.3559804, -0.9008027", \
-            "0.02503831, 0.02143603, 0.01524835, 1.644725e-05, -0.01466882, -0.0377858, -0.07403894, -0.1306743, -0.2189088, -0.3561594, -0.9009648", \
-            "0.0248549, 0.02122627, 0.01499881, -0.0002901338, -0.01499005, -0.03810013, -0.0743303, -0.1309368, -0.2191461, -0.356378, -0.9011612", \
-            "0.02469052, 0.02100903, 0.01471374, -0.0006670745, -0.01539653, -0.03850627, -0.07470476, -0.1312624, -0.2194214, -0.356612, -0.9013446", \
-            "0.02465663, 0.02089548, 0.01450805, -0.00099682, -0.01577739, -0.03890786, -0.07508745, -0.1315941, -0.2196887, -0.3568178, -0.9014639", \
-            "0.02473896, 0.02092434, 0.01447933, -0.001101589, -0.0159173, -0.03907001, -0.07525101, -0.1317383, -0.2198001, -0.3568932, -0.9014842", \
-            "0.02493001, 0.02105007, 0.01453904, -0.001126738, -0.01598375, -0.0391673, -0.07535992, -0.1318363, -0.2198699, -0.3569278, -0.9014562", \
-            "0.02528234, 0.02132026, 0.01473113, -0.001031644, -0.01593779, -0.03916226, -0.07537869, -0.1318558, -0.2198692, -0.3568949, -0.9013592", \
-            "0.02584896, 0.02178403, 0.01510064, -0.000773551, -0.01573629, -0.03901102, -0.07526297, -0.1317533, -0.2197564, -0.356755, -0.9011537", \
+            "0.02535507, 0.02178611, 0.01564659, 0.000466345, -0.01421995, -0.03735815, -0.07364365, -0.1303085, -0.2185685, -0.3558379, -0.9006667", \
+            "0.02520994, 0.02162938, 0.01546997, 0.0002676568, -0.01441709, -0.0375461, -0.07381736, -0.1304717, -0.2187181, -0.3559808, -0.9008026", \
+            "0.02503831, 0.02143603, 0.01524835, 1.644722e-05, -0.01466882, -0.0377858, -0.07403889, -0.1306743, -0.2189088, -0.3561594, -0.9009648", \
+            "0.0248549, 0.02122627, 0.01499881, -0.0002901338, -0.01499005, -0.03810013, -0.07432998, -0.1309368, -0.2191461, -0.356378, -0.9011612", \
+            "0.02469052, 0.02100903, 0.01471374, -0.0006670745, -0.01539653, -0.03850627, -0.07470461, -0.1312624, -0.2194214, -0.356612, -0.9013446", \
+            "0.02465663, 0.02089548, 0.01450805, -0.00099682, -0.01577739, -0.03890786, -0.0750874, -0.1315941, -0.2196887, -0.3568178, -0.9014639", \
+            "0.02473896, 0.02092434, 0.01447933, -0.001101589, -0.0159173, -0.03907001, -0.07525097, -0.1317383, -0.2198001, -0.3568932, -0.9014842", \
+            "0.02493001, 0.02105007, 0.01453904, -0.001126738, -0.01598375, -0.0391673, -0.0753599, -0.1318363, -0.2198699, -0.3569278, -0.9014562", \
+            "0.02528234, 0.02132026, 0.01473113, -0.001031644, -0.01593779, -0.03916226, -0.07537868, -0.1318558, -0.2198692, -0.3568949, -0.9013592", \
+            "0.02584896, 0.02178403, 0.01510064, -0.000773551, -0.01573629, -0.03901102, -0.07526296, -0.1317533, -0.2197564, -0.356755, -0.9011537", \
             "0.02669048, 0.02250234, 0.01570525, -0.000297912, -0.015325, -0.0386588, -0.07495731, -0.1314738, -0.2194788, -0.3564588, -0.9007958");
         }
       }

@@ -164,17 +164,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01820846, 0.02397831, 0.03227657, 0.05038665, 0.06671225, 0.09133124, 0.128517, 0.1847271, 0.2697344, 0.3983085, 0.8870162", \
-            "0.02469326, 0.0316652, 0.04135063, 0.06067277, 0.07729878, 0.101986, 0.1392121, 0.1954497, 0.2804754, 0.4090612, 0.8977854", \
-            "0.03160505, 0.03954052, 0.05005274, 0.07090342, 0.08861722, 0.1141779, 0.1518279, 0.2081069, 0.293161, 0.421761, 0.9105137", \
-            "0.04197324, 0.05225207, 0.06504958, 0.0886233, 0.107392, 0.1342091, 0.1730109, 0.2303777, 0.3156896, 0.4443202, 0.9330873", \
+            "0.01820846, 0.02397831, 0.03227657, 0.05038665, 0.06671225, 0.09133124, 0.128517, 0.1847271, 0.2697344, 0.3983085, 0.8870159", \
+            "0.02469326, 0.0316652, 0.04135063, 0.06067279, 0.07729878, 0.101986, 0.1392121, 0.1954497, 0.2804738, 0.4090612, 0.8977855", \
+            "0.03160504, 0.03954052, 0.05005274, 0.07090342, 0.08861723, 0.1141779, 0.1518279, 0.2081069, 0.293161, 0.421761, 0.9105136", \
+            "0.04197324, 0.05225207, 0.06504958, 0.0886233, 0.107392, 0.1342091, 0.1730109, 0.2303777, 0.3156896, 0.4443202, 0.9330872", \
             "0.05650584, 0.070927, 0.08821178, 0.1177711, 0.1398967, 0.1698564, 0.2112242, 0.2702739, 0.3572466, 0.4868338, 0.9756298", \
-            "0.07609283, 0.09650287, 0.1207567, 0.161062, 0.1895762, 0.2262561, 0.2744934, 0.3397439, 0.4310996, 0.5633135, 1.054616", \
+            "0.07609282, 0.09650288, 0.1207567, 0.1610619, 0.1895762, 0.2262561, 0.2744934, 0.3397439, 0.4310996, 0.5633135, 1.054616", \
             "0.0885375, 0.1128128, 0.1417401, 0.1896576, 0.2230351, 0.265048, 0.3189949, 0.3901371, 0.4867286, 0.6228186, 1.117858", \
             "0.1030521, 0.1316418, 0.1661082, 0.222913, 0.2626068, 0.3115643, 0.3730095, 0.4519826, 0.5567877, 0.6999422, 1.202202", \
-            "0.1204325, 0.1538751, 0.1946807, 0.2623376, 0.3094078, 0.3676387, 0.4390677, 0.5287513, 0.644359, 0.7986284, 1.315175", \
-            "0.1414184, 0.1804024, 0.2283864, 0.3090102, 0.3649617, 0.4341611, 0.519019, 0.6229466, 0.7537802, 0.9233005, 1.466988", \
-            "0.166329, 0.2114682, 0.2673682, 0.3624605, 0.4291222, 0.5110091, 0.6116417, 0.7342114, 0.8846864, 1.075003, 1.658933");
+            "0.1204325, 0.1538751, 0.1946807, 0.2623376, 0.3094079, 0.3676387, 0.4390677, 0.5287513, 0.644359, 0.7986285, 1.315175", \
+            "0.1414184, 0.1804024, 0.2283864, 0.3090102, 0.3649617, 0.4341611, 0.519019, 0.6229466, 0.7537802, 0.9233005, 1.466987", \
+            "0.166329, 0.2114682, 0.2673682, 0.3624605, 0.4291222, 0.5110091, 0.6116417, 0.7342115, 0.8846864, 1.075003, 1.658933");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -197,16 +197,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__driver") 
           index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
             "0.01178944, 0.01838262, 0.02912183, 0.05437783, 0.07754489, 0.1126773, 0.1658185, 0.246209, 0.3678228, 0.5517851, 1.251115", \
-            "0.01457333, 0.02175345, 0.03241316, 0.05640597, 0.07871477, 0.1131545, 0.1659363, 0.246211, 0.367825, 0.5517954, 1.251127", \
+            "0.01457333, 0.02175345, 0.03241316, 0.05640596, 0.07871477, 0.1131545, 0.1659363, 0.246211, 0.367825, 0.5517954, 1.251127", \
             "0.01782568, 0.02469961, 0.03530473, 0.0599312, 0.08212461, 0.1159643, 0.1676632, 0.2469007, 0.3679039, 0.5517981, 1.251114", \
             "0.02442242, 0.03174959, 0.0422839, 0.0657992, 0.08737759, 0.1206397, 0.1717251, 0.2498382, 0.3696833, 0.5523755, 1.251131", \
             "0.03560059, 0.04451761, 0.05625987, 0.08010178, 0.1010011, 0.1327201, 0.1815184, 0.2575861, 0.3749294, 0.5555493, 1.251271", \
             "0.05248276, 0.0647604, 0.0797501, 0.1065967, 0.1283897, 0.1600996, 0.2073986, 0.2796131, 0.392161, 0.5672732, 1.254789", \
-            "0.06390665, 0.07860857, 0.09629176, 0.1264012, 0.1496191, 0.1821449, 0.2296707, 0.301118, 0.4104748, 0.5818674, 1.259701", \
-            "0.07760203, 0.09539281, 0.1163118, 0.151371, 0.17677, 0.211338, 0.259904, 0.3312183, 0.4392209, 0.605573, 1.271083", \
-            "0.09445659, 0.1157712, 0.1409949, 0.1824387, 0.2115707, 0.2492427, 0.3006351, 0.3733073, 0.4807333, 0.644193, 1.293981", \
+            "0.06390665, 0.07860858, 0.09629176, 0.1264012, 0.1496191, 0.1821449, 0.2296707, 0.301118, 0.4104748, 0.5818674, 1.259701", \
+            "0.07760203, 0.09539281, 0.1163119, 0.151371, 0.17677, 0.211338, 0.259904, 0.3312183, 0.4392209, 0.605573, 1.271083", \
+            "0.09445659, 0.1157712, 0.1409949, 0.1824387, 0.2115707, 0.2492428, 0.3006351, 0.3733073, 0.4807333, 0.644193, 1.293981", \
             "0.1155367, 0.1407366, 0.1711994, 0.2206365, 0.2551642, 0.2980201, 0.353709, 0.4300937, 0.5391176, 0.7013941, 1.335753", \
-            "0.1416029, 0.1708597, 0.2070759, 0.266506, 0.3073064, 0.3579224, 0.4205095, 0.5025708, 0.615875, 0.7796594, 1.401507");
+            "0.1416029, 0.1708597, 0.2070759, 0.266506, 0.3073064, 0.3579224, 0.4205095, 0.5025708, 0.6158749, 0.7796594, 1.401507");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -231,14 +231,14 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
           values ( \
-            "0.01621742, 0.02006874, 0.02580896, 0.03852658, 0.04999052, 0.06727934, 0.09339116, 0.1328609, 0.1925479, 0.2828264, 0.6259787", \
-            "0.01579573, 0.01958609, 0.02538725, 0.03823981, 0.04977021, 0.06711418, 0.09327034, 0.132775, 0.192491, 0.2827872, 0.6259592", \
+            "0.01621742, 0.02006874, 0.02580896, 0.03852658, 0.04999052, 0.06727934, 0.09339117, 0.1328609, 0.1925479, 0.2828264, 0.6259788", \
+            "0.01579573, 0.01958609, 0.02538725, 0.03824011, 0.04977021, 0.06711418, 0.09327034, 0.132775, 0.1924905, 0.2827872, 0.6259592", \
             "0.01560385, 0.01928443, 0.02503774, 0.03792757, 0.04950696, 0.06690503, 0.09311032, 0.132655, 0.1923999, 0.2827203, 0.6259266", \
             "0.01554072, 0.01911483, 0.02477389, 0.03760328, 0.04919192, 0.06662441, 0.09287943, 0.1324751, 0.1922644, 0.2826184, 0.6258617", \
-            "0.01564071, 0.0191151, 0.0246698, 0.03737509, 0.048917, 0.06633098, 0.09259824, 0.1322311, 0.1920685, 0.282471, 0.6257805", \
-            "0.01601729, 0.01938447, 0.02482149, 0.0373649, 0.04882031, 0.06615698, 0.09237074, 0.1319839, 0.1918345, 0.2822716, 0.6256663", \
-            "0.01639207, 0.01969215, 0.0250575, 0.03749844, 0.04889464, 0.06617163, 0.09233142, 0.1319036, 0.1917327, 0.2821676, 0.6255939", \
-            "0.01695694, 0.02017482, 0.02545497, 0.03777463, 0.04909892, 0.06630097, 0.09238737, 0.1318953, 0.1916774, 0.2820869, 0.6255188", \
+            "0.01564071, 0.0191151, 0.0246698, 0.03737509, 0.048917, 0.06633098, 0.09259824, 0.1322311, 0.1920685, 0.2824711, 0.6257805", \
+            "0.01601729, 0.01938447, 0.02482149, 0.0373649, 0.04882031, 0.06615698, 0.09237074, 0.1319839, 0.1918345, 0.2822718, 0.6256663", \
+            "0.01639207, 0.01969215, 0.0250575, 0.03749844, 0.04889464, 0.06617163, 0.09233142, 0.1319036, 0.1917327, 0.2821678, 0.6255939", \
+            "0.01695694, 0.02017482, 0.02545497, 0.03777463, 0.04909892, 0.06630097, 0.09238737, 0.1318953, 0.1916774, 0.282087, 0.6255188", \
             "0.01780451, 0.02091708, 0.02609028, 0.03826032, 0.04949486, 0.06660065, 0.09258944, 0.1320052, 0.1917087, 0.2820619, 0.6254547", \
             "0.01906112, 0.02203832, 0.02707294, 0.03905316, 0.05017421, 0.06715628, 0.09301584, 0.1323041, 0.1918904, 0.2821463, 0.62543", \
             "0.02085006, 0.02366104, 0.02851946, 0.04025958, 0.05123891, 0.06806581, 0.09375998, 0.1328793, 0.1923028, 0.2824125, 0.6254937");

@@ -180,7 +180,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.006310804, 0.00608344, 0.005938076, 0.005841073, 0.00579181, 0.005802265, 0.005839857, 0.005908545, 0.006021894, 0.006199667, 0.006462964");
+          values ("0.00679621, 0.006570096, 0.006426142, 0.006331461, 0.006285833, 0.006301501, 0.006342449, 0.006414939, 0.006532551, 0.006714984, 0.006983108");
         }
       }
     }
@@ -217,17 +217,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1303583, 0.1424953, 0.1553927, 0.1766551, 0.1922693, 0.212994, 0.2410911, 0.2800014, 0.3348341, 0.4129219, 0.6845427", \
-            "0.1402922, 0.1524218, 0.1653208, 0.1865963, 0.2022171, 0.2229491, 0.2510474, 0.2899604, 0.3447963, 0.4228903, 0.6945542", \
-            "0.1521804, 0.1643096, 0.1772082, 0.1985006, 0.2141358, 0.2348797, 0.2629894, 0.3019099, 0.3567417, 0.4348414, 0.7064988", \
+            "0.1303583, 0.1424953, 0.1553927, 0.1766552, 0.1922693, 0.212994, 0.2410911, 0.2800014, 0.3348341, 0.4129219, 0.6845426", \
+            "0.1402922, 0.1524218, 0.1653208, 0.1865963, 0.2022171, 0.2229491, 0.2510474, 0.2899605, 0.3447963, 0.4228903, 0.6945542", \
+            "0.1521804, 0.1643096, 0.1772082, 0.1985006, 0.2141358, 0.2348797, 0.2629894, 0.3019099, 0.3567417, 0.4348414, 0.7064989", \
             "0.1726222, 0.1848677, 0.1978543, 0.2192642, 0.2349678, 0.2557813, 0.2839531, 0.3229051, 0.3777494, 0.4558464, 0.7274387", \
-            "0.2103881, 0.2229054, 0.236095, 0.2577197, 0.2735346, 0.2944541, 0.3227091, 0.3617307, 0.4166325, 0.4947706, 0.7664006", \
-            "0.2722741, 0.2856332, 0.2994793, 0.3218521, 0.3380286, 0.3592733, 0.3878108, 0.4270551, 0.4820847, 0.5602683, 0.8319707", \
-            "0.3157405, 0.3298335, 0.344249, 0.3672327, 0.3837295, 0.405283, 0.4340863, 0.4734933, 0.528629, 0.6069031, 0.878619", \
+            "0.2103881, 0.2229054, 0.2360951, 0.2577197, 0.2735346, 0.2944541, 0.3227091, 0.3617307, 0.4166325, 0.4947706, 0.7664006", \
+            "0.2722741, 0.2856332, 0.2994793, 0.3218521, 0.3380286, 0.3592733, 0.3878108, 0.4270551, 0.4820847, 0.5602683, 0.8319708", \
+            "0.3157405, 0.3298335, 0.344249, 0.3672327, 0.3837295, 0.405283, 0.4340863, 0.4734933, 0.528629, 0.606903, 0.878619", \
             "0.3686147, 0.3836727, 0.3989444, 0.4228824, 0.4398351, 0.4617958, 0.4909095, 0.5305535, 0.5858571, 0.6641918, 0.9360677", \
-            "0.4334722, 0.4498258, 0.4662795, 0.4915724, 0.5091564, 0.5316866, 0.5612919, 0.601293, 0.6567617, 0.7351673, 1.007153", \
-            "0.5125866, 0.5305951, 0.5486034, 0.5758108, 0.5943198, 0.6176903, 0.6479992, 0.6885026, 0.7442364, 0.8227476, 1.094752", \
-            "0.6060072, 0.6258922, 0.6457705, 0.6755484, 0.695414, 0.7200022, 0.7513246, 0.7925625, 0.848721, 0.9273681, 1.199373");
+            "0.4334722, 0.4498258, 0.4662795, 0.4915724, 0.5091564, 0.5316866, 0.5612919, 0.601293, 0.6567618, 0.7351673, 1.007153", \
+            "0.5125866, 0.5305951, 0.5486034, 0.5758108, 0.5943198, 0.6176903, 0.6479992, 0.6885026, 0.7442364, 0.8227477, 1.094752", \
+            "0.6060072, 0.6258922, 0.6457705, 0.6755484, 0.695414, 0.7200021, 0.7513246, 0.7925626, 0.848721, 0.9273681, 1.199373");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -251,15 +251,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           values ( \
             "0.0248587, 0.03289898, 0.0426754, 0.06146933, 0.07700281, 0.09933714, 0.1318331, 0.1794284, 0.2489721, 0.3500828, 0.7058542", \
             "0.02485965, 0.03290726, 0.04268866, 0.06147564, 0.07700653, 0.09933571, 0.1318435, 0.1794301, 0.2489729, 0.3500955, 0.7059076", \
-            "0.02502656, 0.03304684, 0.04279569, 0.06154658, 0.077057, 0.09936959, 0.1318626, 0.1794444, 0.2489892, 0.3500964, 0.7059119", \
+            "0.02502656, 0.03304683, 0.04279569, 0.06154658, 0.077057, 0.09936959, 0.1318626, 0.1794444, 0.2489892, 0.3500964, 0.7059119", \
             "0.02550233, 0.03353928, 0.04327474, 0.06197026, 0.07744186, 0.09970619, 0.1321243, 0.1796118, 0.2491092, 0.3501464, 0.7059243", \
             "0.02661776, 0.03462402, 0.04426011, 0.06277693, 0.07812906, 0.1002648, 0.1325546, 0.1799524, 0.2493523, 0.3503015, 0.7059906", \
             "0.0296105, 0.03764643, 0.04714059, 0.06529487, 0.08037845, 0.1021964, 0.1341319, 0.1811295, 0.2501544, 0.3508134, 0.7061389", \
             "0.03216523, 0.0402267, 0.04958266, 0.06746368, 0.0823751, 0.1039574, 0.1355819, 0.1822645, 0.2509683, 0.3513647, 0.7063598", \
             "0.03546839, 0.04376151, 0.05309851, 0.07065466, 0.08523931, 0.1064149, 0.1376075, 0.1838093, 0.2520751, 0.3521659, 0.7067612", \
             "0.03983907, 0.04854729, 0.05796758, 0.07512086, 0.08931077, 0.1099799, 0.1405351, 0.1860281, 0.253677, 0.3531969, 0.7073172", \
-            "0.04569062, 0.0549173, 0.06457041, 0.08141012, 0.0951302, 0.1151045, 0.1447989, 0.1893223, 0.2559795, 0.3546715, 0.7080196", \
-            "0.05244854, 0.06249807, 0.0728018, 0.08982985, 0.1031579, 0.1223573, 0.1508959, 0.1940573, 0.2593258, 0.3568215, 0.7088258");
+            "0.04569062, 0.0549173, 0.06457041, 0.08141012, 0.0951302, 0.1151045, 0.1447989, 0.1893223, 0.2559795, 0.3546714, 0.7080196", \
+            "0.05244853, 0.06249807, 0.0728018, 0.08982985, 0.1031579, 0.1223573, 0.1508959, 0.1940573, 0.2593258, 0.3568215, 0.7088258");
         }
       }
       timing () {
@@ -271,15 +271,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1633183, 0.1772816, 0.194008, 0.225661, 0.2514971, 0.2880676, 0.3401185, 0.4144301, 0.5207002, 0.6728178, 1.202774", \
-            "0.1723516, 0.1863141, 0.2030397, 0.2346901, 0.2605227, 0.2970931, 0.3491374, 0.4234498, 0.5297223, 0.6818361, 1.21177", \
-            "0.1830919, 0.1970579, 0.213784, 0.245434, 0.2712669, 0.3078356, 0.3598831, 0.4341942, 0.5404589, 0.6925583, 1.222377", \
+            "0.1633191, 0.1772816, 0.194008, 0.225661, 0.2514971, 0.2880676, 0.3401185, 0.4144301, 0.5207002, 0.6728178, 1.202774", \
+            "0.1723518, 0.1863141, 0.2030397, 0.2346901, 0.2605227, 0.2970931, 0.3491374, 0.4234498, 0.5297222, 0.6818361, 1.21177", \
+            "0.183092, 0.1970579, 0.213784, 0.245434, 0.2712669, 0.3078356, 0.3598831, 0.4341942, 0.5404589, 0.6925583, 1.222377", \
             "0.2019786, 0.2159512, 0.2326801, 0.2643305, 0.2901656, 0.3267375, 0.3787909, 0.4530977, 0.559358, 0.7114558, 1.241227", \
-            "0.2357211, 0.2497148, 0.2664544, 0.2981107, 0.3239486, 0.3605247, 0.4125861, 0.4869093, 0.5931896, 0.7453028, 1.275193", \
+            "0.2357211, 0.2497148, 0.2664544, 0.2981107, 0.3239486, 0.3605247, 0.4125861, 0.4869093, 0.5931896, 0.7453029, 1.275193", \
             "0.2885417, 0.302578, 0.3193394, 0.3510194, 0.3768678, 0.413457, 0.4655372, 0.5398852, 0.646195, 0.7983518, 1.328427", \
-            "0.3248097, 0.3388912, 0.3556807, 0.3873785, 0.413235, 0.4498349, 0.5019256, 0.576278, 0.6825955, 0.8347412, 1.364616", \
+            "0.3248097, 0.3388912, 0.3556807, 0.3873785, 0.413235, 0.4498349, 0.5019256, 0.576278, 0.6825955, 0.8347411, 1.364616", \
             "0.3683354, 0.3824825, 0.3993062, 0.4310338, 0.4569077, 0.4935274, 0.5456269, 0.6199921, 0.7263163, 0.878471, 1.408205", \
-            "0.4209306, 0.43518, 0.4520609, 0.4838388, 0.5097394, 0.5463831, 0.5985009, 0.6728772, 0.7792088, 0.9313737, 1.461157", \
+            "0.4209306, 0.43518, 0.4520609, 0.4838388, 0.5097395, 0.5463831, 0.5985009, 0.6728772, 0.7792088, 0.9313737, 1.461157", \
             "0.4842826, 0.4986936, 0.5156626, 0.547514, 0.573453, 0.610137, 0.6622861, 0.7366858, 0.8430397, 0.995231, 1.525216", \
             "0.5589657, 0.5736118, 0.5907031, 0.6226426, 0.6486239, 0.6853544, 0.7375485, 0.8119727, 0.9183348, 1.070541, 1.600565");
         }
@@ -305,7 +305,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           values ( \
             "0.02603896, 0.04024979, 0.059766, 0.1008, 0.1361356, 0.1873146, 0.2611448, 0.3672894, 0.5195717, 0.7378466, 1.498682", \
             "0.0260423, 0.04025228, 0.05976836, 0.1007999, 0.1361344, 0.1873148, 0.2611401, 0.3672892, 0.5195777, 0.7378501, 1.498672", \
-            "0.02606949, 0.04027455, 0.05978547, 0.100812, 0.1361431, 0.1873171, 0.2611465, 0.3672908, 0.519578, 0.7378525, 1.498695", \
+            "0.02606949, 0.04027458, 0.05978547, 0.100812, 0.1361431, 0.1873171, 0.2611465, 0.3672908, 0.519578, 0.7378525, 1.498695", \
             "0.02611081, 0.04031152, 0.05981643, 0.1008353, 0.1361632, 0.1873347, 0.2611571, 0.3672943, 0.5195783, 0.7378534, 1.498677", \
             "0.02622615, 0.04041454, 0.059905, 0.1008975, 0.1362055, 0.1873623, 0.2611726, 0.3673013, 0.5195767, 0.7378511, 1.498688", \
             "0.02648804, 0.04063564, 0.06009792, 0.1010412, 0.1363259, 0.1874484, 0.2612287, 0.3673353, 0.5196017, 0.7378496, 1.498694", \
@@ -313,7 +313,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
             "0.02707382, 0.0411302, 0.06050205, 0.1013429, 0.1365658, 0.1876218, 0.2613466, 0.3674025, 0.51963, 0.737878, 1.498679", \
             "0.02760645, 0.04155729, 0.06084539, 0.1016033, 0.1367767, 0.1877864, 0.2614558, 0.3674649, 0.5196572, 0.7378848, 1.498703", \
             "0.02839055, 0.04217173, 0.06133161, 0.1019628, 0.1370785, 0.18802, 0.2616205, 0.3675618, 0.5196971, 0.7378875, 1.498684", \
-            "0.02947751, 0.04300858, 0.06196564, 0.1024122, 0.137454, 0.188329, 0.261858, 0.3677218, 0.519775, 0.737915, 1.49871");
+            "0.0294775, 0.04300858, 0.06196564, 0.1024122, 0.137454, 0.188329, 0.261858, 0.3677218, 0.519775, 0.737915, 1.49871");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -338,7 +338,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.008726218, 0.01148832, 0.01524397, 0.02282084, 0.02913528, 0.0381258, 0.05095508, 0.06929372, 0.09553872, 0.13312, 0.2640688", \
+            "0.008726218, 0.01148832, 0.01524397, 0.02282084, 0.02913528, 0.0381258, 0.05095508, 0.06929371, 0.09553872, 0.13312, 0.2640685", \
             "0.008660067, 0.01141648, 0.01516647, 0.02274297, 0.02906216, 0.03805823, 0.05089169, 0.06923349, 0.09547923, 0.1330608, 0.2640059", \
             "0.008569823, 0.01132103, 0.01506567, 0.02263983, 0.02896204, 0.03796372, 0.05080482, 0.06915268, 0.09540133, 0.132983, 0.2639232", \
             "0.008451621, 0.01119196, 0.01492528, 0.02248939, 0.02881208, 0.03781937, 0.05066959, 0.06902809, 0.09528651, 0.1328746, 0.2638206", \
@@ -354,17 +354,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.01170771, 0.009278466, 0.005868766, -0.001289728, -0.007414569, -0.01624904, -0.02895891, -0.04721102, -0.07339423, -0.1109322, -0.2418266", \
-            "0.0115586, 0.009123305, 0.005709544, -0.001448554, -0.007571831, -0.01640329, -0.02910987, -0.04735882, -0.07354027, -0.1110776, -0.2419717", \
-            "0.01141862, 0.008972194, 0.005550364, -0.001609493, -0.007730071, -0.01655817, -0.02926141, -0.04750864, -0.07368674, -0.1112214, -0.2421118", \
-            "0.01129145, 0.008831732, 0.00539803, -0.0017679, -0.007886743, -0.01671063, -0.02940846, -0.04765086, -0.07382627, -0.1113583, -0.2422448", \
-            "0.01119466, 0.008712045, 0.005259219, -0.001919033, -0.008036266, -0.01685304, -0.02954109, -0.04777305, -0.07393997, -0.1114659, -0.2423446", \
-            "0.01116127, 0.008645413, 0.005165933, -0.002033958, -0.008153955, -0.01696608, -0.02964367, -0.04786184, -0.07401518, -0.1115298, -0.242394", \
-            "0.01118426, 0.008647064, 0.005150928, -0.002064504, -0.00818858, -0.01700083, -0.02967451, -0.04788615, -0.07403158, -0.1115387, -0.2423927", \
-            "0.0112485, 0.008686212, 0.005170916, -0.002063319, -0.008193676, -0.01700838, -0.0296802, -0.04788631, -0.07402439, -0.1115235, -0.242365", \
-            "0.01137234, 0.008779657, 0.005241947, -0.002015011, -0.008154182, -0.01697408, -0.02964671, -0.0478494, -0.07398089, -0.1114724, -0.2423002", \
-            "0.01158283, 0.00895284, 0.00538852, -0.001896004, -0.008046952, -0.01687549, -0.02955244, -0.0477548, -0.07388212, -0.1113671, -0.2421808", \
-            "0.01189785, 0.009224307, 0.005629695, -0.001686176, -0.007851265, -0.01669126, -0.02937571, -0.04758094, -0.0737067, -0.1111868, -0.2419877");
+            "0.01170771, 0.009278466, 0.005868766, -0.001289727, -0.007414562, -0.01624904, -0.02895888, -0.04721098, -0.07339434, -0.1109322, -0.2418261", \
+            "0.0115586, 0.009123305, 0.005709544, -0.001448554, -0.007571837, -0.01640329, -0.02910986, -0.04735887, -0.07354026, -0.1110775, -0.241972", \
+            "0.01141862, 0.008972194, 0.005550364, -0.001609493, -0.007730071, -0.0165581, -0.02926141, -0.04750864, -0.07368675, -0.1112214, -0.2421116", \
+            "0.01129145, 0.008831732, 0.00539803, -0.0017679, -0.007886743, -0.01671034, -0.02940846, -0.04765086, -0.07382627, -0.1113583, -0.2422446", \
+            "0.01119466, 0.008712045, 0.005259219, -0.001919033, -0.008036266, -0.01685292, -0.02954109, -0.04777305, -0.07393997, -0.1114659, -0.242344", \
+            "0.01116127, 0.008645413, 0.005165933, -0.002033958, -0.008153955, -0.01696603, -0.02964367, -0.04786184, -0.07401518, -0.1115298, -0.2423935", \
+            "0.01118426, 0.008647064, 0.005150928, -0.002064504, -0.00818858, -0.0170008, -0.02967451, -0.04788615, -0.07403158, -0.1115387, -0.2423924", \
+            "0.0112485, 0.008686212, 0.005170916, -0.002063319, -0.008193676, -0.01700836, -0.0296802, -0.04788631, -0.07402439, -0.1115235, -0.2423648", \
+            "0.01137234, 0.008779657, 0.005241947, -0.002015011, -0.008154182, -0.01697407, -0.02964671, -0.0478494, -0.07398089, -0.1114723, -0.2423", \
+            "0.01158283, 0.00895284, 0.00538852, -0.001896004, -0.008046952, -0.01687548, -0.02955244, -0.0477548, -0.07388212, -0.1113671, -0.2421807", \
+            "0.01189785, 0.009224311, 0.005629695, -0.001686176, -0.007851265, -0.01669126, -0.02937571, -0.04758094, -0.0737067, -0.1111868, -0.2419876");
         }
       }
       internal_power () {
@@ -373,25 +373,25 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.01796524, 0.02070397, 0.02443751, 0.03200617, 0.03833502, 0.04734961, 0.06020786, 0.07857578, 0.1048455, 0.1424466, 0.2734205", \
-            "0.01771671, 0.02045446, 0.02418703, 0.03175414, 0.03808189, 0.04709671, 0.05995608, 0.07832561, 0.104596, 0.1421971, 0.2731709", \
-            "0.01754559, 0.02028227, 0.02401325, 0.03157815, 0.03790515, 0.04691944, 0.05977879, 0.07814806, 0.1044205, 0.1420243, 0.272997", \
-            "0.01740785, 0.02014311, 0.02387254, 0.03143555, 0.03776155, 0.04677514, 0.05963487, 0.07800435, 0.1042763, 0.1418794, 0.2728518", \
-            "0.01729626, 0.0200278, 0.0237536, 0.03131233, 0.03763711, 0.04665111, 0.05951224, 0.07788464, 0.1041593, 0.1417643, 0.27274", \
-            "0.0172331, 0.01995729, 0.02367625, 0.03122763, 0.03755018, 0.0465643, 0.05942804, 0.07780493, 0.1040846, 0.1416941, 0.2726794", \
-            "0.01723323, 0.01995185, 0.02366584, 0.03121184, 0.03753275, 0.04654676, 0.05941211, 0.07779179, 0.1040753, 0.1416887, 0.2726807", \
-            "0.01726771, 0.01997914, 0.02368694, 0.03122646, 0.03754529, 0.04655894, 0.05942585, 0.07780887, 0.1040961, 0.1417135, 0.2727092", \
-            "0.01735056, 0.02005293, 0.02375335, 0.03128548, 0.03760199, 0.04661507, 0.05948357, 0.07787006, 0.1041619, 0.1417839, 0.2727868", \
-            "0.01750416, 0.02019668, 0.02388924, 0.03141344, 0.03772724, 0.0467393, 0.05960901, 0.07799874, 0.1042955, 0.1419232, 0.2729405", \
-            "0.01775244, 0.02043467, 0.0241189, 0.03163444, 0.0379449, 0.04695526, 0.05982536, 0.07821755, 0.1045184, 0.1421509, 0.2731751");
+            "0.01796512, 0.02070397, 0.02443752, 0.03200616, 0.03833494, 0.04734957, 0.06020759, 0.0785756, 0.1048449, 0.1424466, 0.2734192", \
+            "0.01771666, 0.02045446, 0.02418702, 0.03175414, 0.03808181, 0.04709649, 0.05995621, 0.07832576, 0.104596, 0.1421971, 0.2731724", \
+            "0.01754558, 0.02028227, 0.02401325, 0.03157815, 0.03790515, 0.0469195, 0.05977879, 0.07814806, 0.1044205, 0.1420243, 0.2729972", \
+            "0.01740785, 0.02014311, 0.02387254, 0.03143555, 0.03776155, 0.04677538, 0.05963487, 0.07800435, 0.1042763, 0.1418794, 0.272852", \
+            "0.01729626, 0.0200278, 0.0237536, 0.03131233, 0.03763711, 0.04665121, 0.05951224, 0.07788464, 0.1041593, 0.1417643, 0.2727405", \
+            "0.0172331, 0.01995729, 0.02367625, 0.03122763, 0.03755018, 0.04656434, 0.05942804, 0.07780493, 0.1040846, 0.1416941, 0.2726798", \
+            "0.01723323, 0.01995185, 0.02366584, 0.03121184, 0.03753275, 0.04654678, 0.05941211, 0.07779179, 0.1040753, 0.1416887, 0.272681", \
+            "0.01726771, 0.01997914, 0.02368694, 0.03122646, 0.03754529, 0.04655896, 0.05942585, 0.07780887, 0.1040961, 0.1417135, 0.2727094", \
+            "0.01735056, 0.02005293, 0.02375335, 0.03128548, 0.03760199, 0.04661508, 0.05948357, 0.07787006, 0.1041619, 0.1417839, 0.2727869", \
+            "0.01750416, 0.02019668, 0.02388924, 0.03141344, 0.03772724, 0.04673931, 0.05960901, 0.07799874, 0.1042955, 0.1419232, 0.2729406", \
+            "0.01775244, 0.02043468, 0.0241189, 0.03163444, 0.0379449, 0.04695527, 0.05982535, 0.07821755, 0.1045184, 0.1421509, 0.2731751");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.01105382, 0.008647707, 0.005251865, -0.001903521, -0.008033607, -0.01687466, -0.02959223, -0.04785325, -0.07404415, -0.1115897, -0.2424981", \
-            "0.01089187, 0.008484367, 0.00508863, -0.002065343, -0.008194158, -0.01703473, -0.029753, -0.04801429, -0.0742032, -0.1117495, -0.2426592", \
-            "0.01071865, 0.008309118, 0.004912109, -0.002241566, -0.008369377, -0.01720883, -0.02992495, -0.04818406, -0.07437669, -0.1119232, -0.2428325", \
+            "0.01105382, 0.008647707, 0.005251865, -0.001903521, -0.008033603, -0.01687466, -0.02959224, -0.04785326, -0.07404401, -0.1115894, -0.2424981", \
+            "0.01089187, 0.008484367, 0.00508863, -0.002065343, -0.008194152, -0.01703475, -0.029753, -0.04801435, -0.07420302, -0.1117495, -0.2426591", \
+            "0.01071865, 0.008309118, 0.004912109, -0.002241566, -0.008369376, -0.01720883, -0.02992494, -0.04818407, -0.07437667, -0.1119232, -0.2428324", \
             "0.01049618, 0.008083965, 0.004684347, -0.002470555, -0.008598135, -0.01743688, -0.0301521, -0.04841058, -0.07460123, -0.1121473, -0.2430526", \
             "0.01028156, 0.007865646, 0.004462264, -0.002694202, -0.008821055, -0.01765841, -0.03037212, -0.04862982, -0.07481968, -0.1123658, -0.2432836", \
             "0.01013253, 0.007711507, 0.004302887, -0.002856489, -0.008982409, -0.01781756, -0.03052891, -0.04878423, -0.07497151, -0.1125147, -0.2434209", \

@@ -152,13 +152,12 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
       /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001296291;
+      capacitance : 0.001295897;
       rise_capacitance : 0.001305071;
-      fall_capacitance : 0.001287511;
+      fall_capacitance : 0.001286723;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -171,7 +170,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.001478655, 0.001495367, 0.001510941, 0.001522407, 0.001530384, 0.00153611, 0.001538472, 0.001540539, 0.001542403, 0.001544115, 0.001545639");
+          values ("0.001568838, 0.001566622, 0.00156606, 0.001566017, 0.001566007, 0.001565983, 0.001565982, 0.001565977, 0.001565977, 0.001565992, 0.001566");
         }
       }
     }
@@ -208,17 +207,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.1957367, 0.2114087, 0.2281365, 0.2551062, 0.2742092, 0.2986504, 0.3303796, 0.3723675, 0.4291587, 0.5076667, 0.7753652", \
-            "0.2017273, 0.2173736, 0.2340929, 0.2610615, 0.2801647, 0.3046094, 0.336339, 0.3783293, 0.4351235, 0.5136321, 0.781333", \
-            "0.2104615, 0.2260663, 0.242752, 0.2696942, 0.2887911, 0.3132314, 0.3449624, 0.386955, 0.443745, 0.5222583, 0.7899961", \
-            "0.2282512, 0.2439116, 0.2606387, 0.2876311, 0.3067518, 0.331215, 0.3629678, 0.4049729, 0.4617715, 0.5402855, 0.8079844", \
-            "0.2626363, 0.2783944, 0.2951961, 0.3222763, 0.3414613, 0.3660053, 0.3978501, 0.4399556, 0.4968592, 0.5754246, 0.8431079", \
-            "0.3219686, 0.3382315, 0.3554232, 0.3829899, 0.4024611, 0.4273074, 0.4594269, 0.5017721, 0.5588356, 0.6375179, 0.9053996", \
+            "0.1957367, 0.2114087, 0.2281365, 0.2551062, 0.2742092, 0.2986504, 0.3303796, 0.3723676, 0.4291587, 0.5076668, 0.7753653", \
+            "0.2017273, 0.2173736, 0.2340929, 0.2610615, 0.2801647, 0.3046094, 0.336339, 0.3783293, 0.4351235, 0.5136321, 0.7813329", \
+            "0.2104615, 0.2260663, 0.242752, 0.2696942, 0.2887911, 0.3132314, 0.3449624, 0.386955, 0.443745, 0.5222583, 0.7899962", \
+            "0.2282512, 0.2439116, 0.2606387, 0.2876311, 0.3067518, 0.331215, 0.3629678, 0.4049729, 0.4617716, 0.5402855, 0.8079844", \
+            "0.2626363, 0.2783944, 0.2951961, 0.3222763, 0.3414613, 0.3660053, 0.3978501, 0.4399556, 0.4968592, 0.5754247, 0.8431079", \
+            "0.3219686, 0.3382315, 0.3554232, 0.3829899, 0.4024611, 0.4273074, 0.4594269, 0.5017721, 0.5588356, 0.6375179, 0.9053997", \
             "0.3640077, 0.3808468, 0.3985147, 0.4266268, 0.446374, 0.4714722, 0.5038532, 0.5464631, 0.6037944, 0.6826877, 0.9506618", \
             "0.4153522, 0.4330188, 0.4513845, 0.4802112, 0.5003164, 0.5258008, 0.5585775, 0.6015589, 0.6591547, 0.7382849, 1.006625", \
             "0.4781518, 0.4969302, 0.5163236, 0.5463527, 0.5670458, 0.5930959, 0.6263938, 0.6697788, 0.7277386, 0.8071927, 1.075947", \
-            "0.5544186, 0.5746025, 0.5954303, 0.6272964, 0.6488745, 0.6757351, 0.7097474, 0.7537659, 0.8122332, 0.8919815, 1.161097", \
-            "0.6438253, 0.6657317, 0.6883703, 0.7227828, 0.7457042, 0.7737654, 0.8088219, 0.8537211, 0.9128502, 0.9929901, 1.262339");
+            "0.5544186, 0.5746024, 0.5954303, 0.6272964, 0.6488745, 0.6757351, 0.7097474, 0.7537659, 0.8122332, 0.8919815, 1.161097", \
+            "0.6438253, 0.6657317, 0.6883703, 0.7227828, 0.7457042, 0.7737655, 0.8088219, 0.8537211, 0.9128502, 0.9929901, 1.262339");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -247,9 +246,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
             "0.04023894, 0.05025651, 0.06176331, 0.08238836, 0.09852897, 0.1208636, 0.1523241, 0.1973891, 0.2628423, 0.3585943, 0.7020422", \
             "0.04299798, 0.05285785, 0.06418232, 0.08460642, 0.1006064, 0.1227643, 0.1539801, 0.1987269, 0.2638687, 0.3593621, 0.7024295", \
             "0.04554433, 0.05546822, 0.06671275, 0.08685891, 0.1026833, 0.1246602, 0.1557137, 0.200279, 0.2651964, 0.3603891, 0.7028894", \
-            "0.04924475, 0.05922009, 0.07026113, 0.08999142, 0.1055844, 0.127342, 0.1581323, 0.2024086, 0.2670512, 0.3619181, 0.7037131", \
+            "0.04924475, 0.05922009, 0.07026113, 0.08999142, 0.1055844, 0.127342, 0.1581323, 0.2024086, 0.2670512, 0.361918, 0.7037131", \
             "0.05416652, 0.06440284, 0.07544337, 0.09475132, 0.1099808, 0.131278, 0.1615661, 0.2053504, 0.2694746, 0.3638235, 0.7048736", \
-            "0.06059647, 0.07132969, 0.082642, 0.1016299, 0.1163748, 0.137012, 0.1665613, 0.2095635, 0.2727729, 0.3663868, 0.7064318", \
+            "0.06059648, 0.07132969, 0.082642, 0.1016299, 0.1163748, 0.137012, 0.1665613, 0.2095635, 0.2727729, 0.3663868, 0.7064318", \
             "0.06848435, 0.07998204, 0.09194005, 0.1110441, 0.1253295, 0.1451794, 0.1736736, 0.2154436, 0.2774242, 0.3698252, 0.7081243");
         }
       }
@@ -278,17 +277,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.2102321, 0.2261173, 0.2430395, 0.2702544, 0.2894889, 0.3140581, 0.345912, 0.3880166, 0.4449177, 0.5235301, 0.7914213", \
-            "0.2158785, 0.2317301, 0.2486445, 0.275867, 0.2951087, 0.3196919, 0.3515565, 0.3936752, 0.4505934, 0.5292191, 0.797133", \
-            "0.2233754, 0.239169, 0.2560422, 0.2832352, 0.3024702, 0.3270495, 0.3589177, 0.401045, 0.4579589, 0.5365962, 0.8045562", \
-            "0.2385572, 0.2543744, 0.2712707, 0.2984893, 0.3177401, 0.342339, 0.374229, 0.4163707, 0.4733026, 0.5519518, 0.8199041", \
-            "0.2675142, 0.2833766, 0.3003169, 0.32761, 0.3469211, 0.3715948, 0.4035708, 0.4458042, 0.502828, 0.5815169, 0.8494489", \
-            "0.3174339, 0.3336801, 0.35095, 0.3786953, 0.3982783, 0.4232455, 0.4554923, 0.497962, 0.555156, 0.633969, 0.9020958", \
-            "0.3538182, 0.3703974, 0.3880194, 0.4162619, 0.4361366, 0.4613853, 0.4939163, 0.5366635, 0.5941243, 0.6731359, 0.9413572", \
-            "0.3993387, 0.4164433, 0.4345696, 0.4634785, 0.4837151, 0.5093621, 0.5423154, 0.5854764, 0.643262, 0.7225261, 0.9910854", \
-            "0.4567071, 0.4745257, 0.4933416, 0.5231742, 0.543959, 0.5701906, 0.6037309, 0.6474106, 0.7056289, 0.7852513, 1.054195", \
-            "0.5284328, 0.5472623, 0.5670481, 0.5981901, 0.6197354, 0.6467637, 0.6810939, 0.7255022, 0.7843443, 0.8644043, 1.13372", \
-            "0.6150244, 0.6351533, 0.6562485, 0.6892133, 0.7118081, 0.7399235, 0.775322, 0.8207178, 0.8803913, 0.9610233, 1.230751");
+            "0.2127607, 0.2284457, 0.2451852, 0.2721708, 0.2912794, 0.3157181, 0.3474423, 0.3894199, 0.4461993, 0.5246945, 0.7923743", \
+            "0.2185908, 0.2342465, 0.2509768, 0.2779613, 0.2970697, 0.321515, 0.3532402, 0.3952233, 0.4520103, 0.5305101, 0.7981912", \
+            "0.2261867, 0.241798, 0.2584941, 0.2854507, 0.3045515, 0.3289904, 0.3607162, 0.4027016, 0.4594782, 0.5379838, 0.8056945", \
+            "0.2415559, 0.2572083, 0.2739358, 0.3009173, 0.3200298, 0.3444804, 0.3762178, 0.418205, 0.4749851, 0.5534845, 0.8211673", \
+            "0.2706289, 0.2863547, 0.3031464, 0.3302197, 0.3493956, 0.3739227, 0.4057433, 0.4478171, 0.5046807, 0.583214, 0.8508654", \
+            "0.3206584, 0.3367802, 0.3539206, 0.3814682, 0.4009252, 0.4257474, 0.4578363, 0.5001413, 0.5571691, 0.6358185, 0.9036299", \
+            "0.35704, 0.3735171, 0.3910255, 0.4190878, 0.4388428, 0.4639511, 0.4963288, 0.5389152, 0.5962091, 0.675056, 0.9429526", \
+            "0.4024882, 0.4195034, 0.4375289, 0.4662723, 0.4863996, 0.5119217, 0.5447358, 0.5877452, 0.6453701, 0.7244755, 0.9927147", \
+            "0.4596173, 0.4773585, 0.4960884, 0.5257826, 0.5464773, 0.572604, 0.6060239, 0.6495696, 0.7076474, 0.7871264, 1.055789", \
+            "0.5308463, 0.5496108, 0.569326, 0.6003626, 0.6218413, 0.6487902, 0.6830306, 0.727337, 0.7860732, 0.8660196, 1.13511", \
+            "0.6166443, 0.6367322, 0.6577839, 0.6906827, 0.7132359, 0.7413042, 0.7766475, 0.8219828, 0.8815913, 0.9621551, 1.231738");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -310,17 +309,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.03917201, 0.04921569, 0.06076349, 0.08146928, 0.09767716, 0.1200979, 0.1516424, 0.196795, 0.262385, 0.3582886, 0.701993", \
-            "0.03917218, 0.04921716, 0.06076741, 0.08147723, 0.09768412, 0.1201021, 0.1516457, 0.1967958, 0.2623811, 0.3582909, 0.7019952", \
-            "0.03917661, 0.04922623, 0.06077928, 0.08149366, 0.09769961, 0.1201185, 0.151656, 0.1968155, 0.262387, 0.3582892, 0.7019883", \
-            "0.03941825, 0.0494782, 0.06102292, 0.0816944, 0.09787288, 0.12025, 0.151757, 0.1968817, 0.2624302, 0.3582878, 0.7019649", \
-            "0.03984276, 0.04991598, 0.06147053, 0.08215069, 0.09831272, 0.1206845, 0.152168, 0.1972558, 0.2627354, 0.358518, 0.7020782", \
-            "0.0416672, 0.05177773, 0.06333236, 0.08397582, 0.100081, 0.1223283, 0.1536227, 0.1984494, 0.2636577, 0.359203, 0.7023013", \
-            "0.04314496, 0.05340354, 0.06509725, 0.08580913, 0.1018759, 0.1240494, 0.1552281, 0.1998956, 0.2648761, 0.3601225, 0.7027038", \
-            "0.0453651, 0.05581451, 0.06760999, 0.08832649, 0.1043686, 0.1264677, 0.1575237, 0.2019641, 0.2666733, 0.3615833, 0.7034173", \
-            "0.04849458, 0.05916226, 0.0710968, 0.09191537, 0.1079398, 0.1299413, 0.1607643, 0.2048874, 0.2691705, 0.3635076, 0.7044975", \
-            "0.05307324, 0.06397697, 0.07607865, 0.09698509, 0.1129597, 0.1348106, 0.1653418, 0.2090112, 0.2726125, 0.3662658, 0.705891", \
-            "0.05892068, 0.07029391, 0.08276674, 0.1039034, 0.1198429, 0.1414882, 0.1716285, 0.2146557, 0.2773595, 0.3699502, 0.7077136");
+            "0.0391721, 0.04921555, 0.06076274, 0.08146921, 0.09767521, 0.1200949, 0.1516446, 0.1968066, 0.2623709, 0.3582897, 0.7019816", \
+            "0.03917215, 0.04921745, 0.06076625, 0.08147383, 0.09768111, 0.1201015, 0.15165, 0.1968116, 0.2623622, 0.358284, 0.7019828", \
+            "0.03917579, 0.04922444, 0.0607773, 0.08149014, 0.09769841, 0.1201155, 0.1516567, 0.1968005, 0.2623667, 0.358277, 0.7019736", \
+            "0.03940908, 0.04946636, 0.06100892, 0.08168064, 0.09785438, 0.1202399, 0.151747, 0.1968748, 0.2624064, 0.3583054, 0.7019838", \
+            "0.03980964, 0.04988381, 0.06144022, 0.08212185, 0.09829563, 0.1206659, 0.1521572, 0.1972441, 0.2627217, 0.3585077, 0.7020773", \
+            "0.04157526, 0.05168313, 0.06324391, 0.08390353, 0.1000141, 0.1222691, 0.153578, 0.1984163, 0.2636047, 0.3591812, 0.7023072", \
+            "0.04302163, 0.05328981, 0.06498864, 0.08570929, 0.1017798, 0.1239597, 0.1551537, 0.1998446, 0.2648343, 0.3600979, 0.7027121", \
+            "0.04522321, 0.05567387, 0.06746548, 0.0881917, 0.1042396, 0.1263549, 0.1574269, 0.2018922, 0.266617, 0.3615268, 0.7034093", \
+            "0.04832912, 0.0589925, 0.07092478, 0.0917545, 0.1077908, 0.1298048, 0.1606433, 0.2047908, 0.2690847, 0.3634791, 0.7044746", \
+            "0.05289246, 0.06379036, 0.07589402, 0.09681114, 0.1128007, 0.1346639, 0.1652271, 0.2089233, 0.2725384, 0.3662102, 0.7058919", \
+            "0.05878669, 0.07015539, 0.08262715, 0.1037679, 0.1197152, 0.1413665, 0.1715093, 0.2145587, 0.2772986, 0.3698872, 0.7076895");
         }
       }
       internal_power () {
@@ -329,7 +328,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.007894461, 0.0106976, 0.01444291, 0.02192722, 0.02815375, 0.03701754, 0.04966505, 0.06773629, 0.09357927, 0.130552, 0.259181", \
+            "0.007894461, 0.0106976, 0.01444291, 0.02192722, 0.02815375, 0.03701754, 0.04966505, 0.06773629, 0.09357927, 0.130552, 0.2591808", \
             "0.007832522, 0.01061569, 0.01435566, 0.02185464, 0.02809367, 0.03696992, 0.04962657, 0.06770476, 0.09355094, 0.1305263, 0.2591554", \
             "0.007750002, 0.01051719, 0.01424755, 0.0217488, 0.02799617, 0.03688342, 0.04955158, 0.06763952, 0.09349167, 0.1304689, 0.2590989", \
             "0.00761532, 0.01035819, 0.01407175, 0.02156719, 0.02782094, 0.03672108, 0.04940514, 0.06750827, 0.09337434, 0.1303615, 0.2590025", \
@@ -345,16 +344,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.01138897, 0.00898629, 0.005561862, -0.001535008, -0.007573855, -0.01627359, -0.02878597, -0.04675203, -0.07251595, -0.1094311, -0.2379874", \
-            "0.01126191, 0.00881498, 0.005384746, -0.001714876, -0.007754571, -0.01645371, -0.02896478, -0.04692892, -0.0726915, -0.1096058, -0.238161", \
-            "0.011158, 0.008677856, 0.005239805, -0.001865867, -0.007907116, -0.01660658, -0.02911669, -0.04707973, -0.07284003, -0.1097521, -0.2383044", \
-            "0.01107526, 0.00857149, 0.005124758, -0.001989378, -0.008033142, -0.01673281, -0.02924141, -0.04720181, -0.07295955, -0.109869, -0.2384165", \
+            "0.01138897, 0.00898629, 0.005561863, -0.001535007, -0.007573853, -0.01627358, -0.02878598, -0.04675203, -0.07251604, -0.1094311, -0.2379873", \
+            "0.01126191, 0.00881498, 0.005384746, -0.001714876, -0.00775457, -0.01645371, -0.02896477, -0.04692893, -0.07269153, -0.1096057, -0.2381611", \
+            "0.011158, 0.008677856, 0.005239805, -0.001865867, -0.007907115, -0.01660659, -0.02911667, -0.04707974, -0.07284003, -0.1097521, -0.2383045", \
+            "0.01107526, 0.00857149, 0.005124758, -0.001989378, -0.008033142, -0.01673281, -0.02924141, -0.04720181, -0.07295955, -0.109869, -0.2384164", \
             "0.01102125, 0.008499931, 0.005039774, -0.002089147, -0.008136996, -0.01683696, -0.02934205, -0.04729677, -0.07304829, -0.1099519, -0.2384907", \
-            "0.01103296, 0.008485406, 0.005002828, -0.002149958, -0.008205713, -0.01690809, -0.02940995, -0.0473571, -0.07309887, -0.1099928, -0.2385162", \
-            "0.0110825, 0.00851562, 0.005017669, -0.002151463, -0.008213382, -0.01691889, -0.02942047, -0.04736419, -0.0731007, -0.1099886, -0.2385014", \
-            "0.01117714, 0.008585821, 0.005069365, -0.002119314, -0.008189144, -0.01689974, -0.02940262, -0.04734411, -0.07307587, -0.1099578, -0.2384595", \
-            "0.01133659, 0.008713996, 0.005174817, -0.002037473, -0.008117436, -0.01683537, -0.02934182, -0.0472829, -0.07301109, -0.1098877, -0.2383778", \
-            "0.01158957, 0.008926947, 0.005359481, -0.001881703, -0.007974524, -0.01670274, -0.02921574, -0.0471591, -0.07288575, -0.1097582, -0.2382373", \
+            "0.01103296, 0.008485406, 0.005002828, -0.002149958, -0.008205713, -0.01690809, -0.02940995, -0.0473571, -0.07309887, -0.1099928, -0.2385161", \
+            "0.0110825, 0.00851562, 0.005017669, -0.002151463, -0.008213382, -0.01691889, -0.02942047, -0.04736419, -0.0731007, -0.1099886, -0.2385013", \
+            "0.01117714, 0.008585821, 0.005069365, -0.002119314, -0.008189144, -0.01689974, -0.02940262, -0.04734411, -0.07307587, -0.1099578, -0.2384594", \
+            "0.01133659, 0.008713996, 0.005174817, -0.002037473, -0.008117435, -0.01683537, -0.02934182, -0.0472829, -0.07301109, -0.1098877, -0.2383777", \
+            "0.01158957, 0.008926947, 0.005359481, -0.001881703, -0.007974524, -0.01670274, -0.02921574, -0.0471591, -0.07288575, -0.1097582, -0.2382372", \
             "0.01195462, 0.009243824, 0.005642885, -0.001631666, -0.007739546, -0.01648053, -0.02900282, -0.04695129, -0.07267882, -0.1095489, -0.2380187");
         }
       }
@@ -364,7 +363,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.00846934, 0.01126205, 0.01500375, 0.02249486, 0.02872935, 0.03760301, 0.05026135, 0.06834362, 0.09419669, 0.1311791, 0.2598242", \
+            "0.00846934, 0.01126205, 0.01500375, 0.02249486, 0.02872935, 0.03760301, 0.05026135, 0.06834362, 0.0941967, 0.131179, 0.2598239", \
             "0.008377568, 0.01115226, 0.01488668, 0.02238669, 0.02863062, 0.03751441, 0.05018039, 0.06826877, 0.09412518, 0.1311108, 0.2597575", \
             "0.008294132, 0.01105529, 0.01478091, 0.02228101, 0.02853127, 0.03742406, 0.05010001, 0.06819656, 0.09405871, 0.1310444, 0.2596937", \
             "0.00818043, 0.01091988, 0.01462977, 0.02212261, 0.0283773, 0.03728051, 0.04997005, 0.0680805, 0.09395485, 0.1309511, 0.2596068", \
@@ -380,17 +379,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.01235652, 0.009982146, 0.006568043, -0.0005160357, -0.006548644, -0.01524454, -0.02775584, -0.04572313, -0.07148954, -0.1084074, -0.2369677", \
-            "0.01223981, 0.009810713, 0.006389137, -0.0006991948, -0.006733663, -0.01542949, -0.02793963, -0.04590477, -0.07166972, -0.1085866, -0.2371456", \
-            "0.01214651, 0.009677369, 0.006247499, -0.0008471749, -0.006883771, -0.01558075, -0.02809089, -0.04605598, -0.07181924, -0.1087342, -0.2372907", \
-            "0.01206827, 0.009573013, 0.006135402, -0.0009665629, -0.007005583, -0.01570315, -0.02821263, -0.04617619, -0.07193818, -0.108852, -0.2374051", \
-            "0.01200025, 0.009489351, 0.006040935, -0.001072433, -0.007114218, -0.01581148, -0.02831788, -0.04627697, -0.07203478, -0.1089448, -0.2374938", \
-            "0.01195269, 0.009422768, 0.005956991, -0.001175042, -0.007222281, -0.01592005, -0.02842229, -0.04637427, -0.0721238, -0.1090265, -0.2375655", \
-            "0.01194474, 0.009400894, 0.005922743, -0.001223124, -0.007275165, -0.01597472, -0.02847546, -0.04642342, -0.07216761, -0.1090649, -0.2375955", \
-            "0.01195838, 0.009396688, 0.005903441, -0.001259386, -0.007318012, -0.01602101, -0.02852139, -0.0464657, -0.07220444, -0.1090957, -0.2376161", \
-            "0.01201186, 0.009426949, 0.005915169, -0.001268246, -0.00733564, -0.01604432, -0.02854635, -0.04648836, -0.07222213, -0.1091073, -0.2376166", \
-            "0.01213808, 0.009523034, 0.00598839, -0.001220058, -0.007298787, -0.01601612, -0.02852276, -0.046465, -0.07219538, -0.1090752, -0.2375736", \
-            "0.01236792, 0.009716232, 0.006154913, -0.001081881, -0.007173714, -0.01590195, -0.02841588, -0.04636106, -0.07209028, -0.1089662, -0.2374543");
+            "0.01243444, 0.01005648, 0.006636128, -0.0004556294, -0.006492334, -0.01519241, -0.02770817, -0.0456799, -0.07145065, -0.1083726, -0.2369401", \
+            "0.01231376, 0.009880666, 0.006453617, -0.000641484, -0.006679672, -0.01537937, -0.02789379, -0.04586318, -0.07163223, -0.108553, -0.2371189", \
+            "0.01221672, 0.009743546, 0.006309037, -0.0007915841, -0.006831606, -0.01553228, -0.02804637, -0.04601544, -0.07178246, -0.1087012, -0.2372642", \
+            "0.01213375, 0.00963516, 0.006194069, -0.0009126341, -0.006954609, -0.01565557, -0.02816876, -0.04613621, -0.07190195, -0.1088196, -0.2373788", \
+            "0.0120607, 0.009547871, 0.006097451, -0.001019072, -0.007063213, -0.01576349, -0.0282734, -0.04623635, -0.07199797, -0.1089117, -0.2374674", \
+            "0.01200642, 0.009476152, 0.006009883, -0.001123333, -0.007171928, -0.01587186, -0.02837708, -0.04633257, -0.07208588, -0.1089923, -0.2375381", \
+            "0.01199161, 0.009448208, 0.005970338, -0.00117553, -0.007228195, -0.01592917, -0.02843217, -0.04638327, -0.07213088, -0.1090319, -0.2375689", \
+            "0.01199398, 0.009433425, 0.005941139, -0.001220627, -0.007279035, -0.01598246, -0.02848416, -0.04643064, -0.07217213, -0.1090664, -0.2375926", \
+            "0.01202982, 0.009446571, 0.005936268, -0.00124519, -0.007311603, -0.01601966, -0.02852169, -0.04646454, -0.07219979, -0.1090869, -0.2375999", \
+            "0.01213209, 0.009518867, 0.005985914, -0.001220105, -0.007297339, -0.01601317, -0.02851854, -0.04646003, -0.07219022, -0.1090703, -0.2375696", \
+            "0.01233618, 0.00968607, 0.006126292, -0.001108146, -0.007198384, -0.01592473, -0.02843661, -0.04637978, -0.07210724, -0.1089816, -0.2374673");
         }
       }
     }

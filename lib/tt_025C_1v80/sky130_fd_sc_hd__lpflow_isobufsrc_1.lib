@@ -159,21 +159,21 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.00839534, 0.008203025, 0.008078117, 0.007997714, 0.007963687, 0.007992102, 0.008042446, 0.00812821, 0.008265489, 0.008477221, 0.008787676");
+          values ("0.008352522, 0.008160244, 0.008038982, 0.007962361, 0.007931603, 0.007963024, 0.008014912, 0.00810228, 0.008241274, 0.008454829, 0.008767142");
         }
       }
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002101934;
+      capacitance : 0.002101706;
       rise_capacitance : 0.002225918;
-      fall_capacitance : 0.00197795;
+      fall_capacitance : 0.001977495;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 12.0 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
@@ -208,17 +208,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.1071251, 0.1154582, 0.1238509, 0.1370845, 0.1463634, 0.1581499, 0.1733, 0.1930422, 0.2191472, 0.2541052, 0.3656741", \
-            "0.1166026, 0.1249363, 0.1333382, 0.1465903, 0.1558788, 0.1676745, 0.1828316, 0.202583, 0.228692, 0.2636563, 0.375337", \
-            "0.1277923, 0.1361652, 0.1446112, 0.157925, 0.1672437, 0.1790665, 0.1942432, 0.2140057, 0.2401239, 0.2751017, 0.3866791", \
+            "0.1071251, 0.1154582, 0.1238509, 0.1370845, 0.1463634, 0.1581499, 0.1733, 0.1930422, 0.2191472, 0.2541051, 0.365674", \
+            "0.1166026, 0.1249363, 0.1333382, 0.1465903, 0.1558788, 0.1676745, 0.1828316, 0.202583, 0.228692, 0.2636563, 0.3753369", \
+            "0.1277923, 0.1361652, 0.1446112, 0.157925, 0.1672437, 0.1790665, 0.1942432, 0.2140057, 0.2401239, 0.2751017, 0.3866792", \
             "0.1471532, 0.1556013, 0.164118, 0.1775405, 0.1869268, 0.1988192, 0.2140648, 0.2338874, 0.2600519, 0.2950545, 0.4066526", \
-            "0.1819555, 0.1906583, 0.1993923, 0.2130977, 0.2226457, 0.2347025, 0.2500927, 0.2700298, 0.2962774, 0.3313215, 0.442978", \
-            "0.2367179, 0.2461261, 0.2554224, 0.2698069, 0.2797217, 0.2921519, 0.3079097, 0.3281771, 0.3546688, 0.3898897, 0.50168", \
-            "0.2742999, 0.2842873, 0.294087, 0.3090716, 0.3193046, 0.3320456, 0.3480837, 0.3685893, 0.3952843, 0.4306666, 0.5426122", \
+            "0.1819555, 0.1906583, 0.1993923, 0.2130978, 0.2226457, 0.2347025, 0.2500927, 0.2700298, 0.2962774, 0.3313215, 0.4429779", \
+            "0.2367179, 0.2461261, 0.2554224, 0.2698069, 0.2797217, 0.2921519, 0.3079097, 0.3281771, 0.3546688, 0.3898897, 0.5016801", \
+            "0.2742999, 0.2842873, 0.294087, 0.3090716, 0.3193046, 0.3320456, 0.3480837, 0.3685893, 0.3952843, 0.4306667, 0.5426122", \
             "0.3193151, 0.3300859, 0.3405809, 0.3564074, 0.3670697, 0.3802272, 0.3966657, 0.4175325, 0.4445168, 0.4800637, 0.5921568", \
-            "0.3735502, 0.3853392, 0.3967734, 0.4137997, 0.4250862, 0.438848, 0.4558554, 0.477226, 0.5046055, 0.5404159, 0.652676", \
-            "0.438683, 0.4516362, 0.4642069, 0.4828364, 0.4950353, 0.5096991, 0.5275357, 0.5496371, 0.5776025, 0.613824, 0.726379", \
-            "0.5156221, 0.5297804, 0.5435516, 0.5639429, 0.5772276, 0.59303, 0.6119577, 0.635026, 0.6638097, 0.7006436, 0.8136465");
+            "0.3735502, 0.3853392, 0.3967734, 0.4137997, 0.4250862, 0.438848, 0.4558554, 0.477226, 0.5046054, 0.5404159, 0.6526759", \
+            "0.438683, 0.4516362, 0.4642069, 0.4828364, 0.4950353, 0.5096991, 0.5275357, 0.5496371, 0.5776025, 0.6138241, 0.726379", \
+            "0.5156221, 0.5297804, 0.5435516, 0.5639429, 0.5772276, 0.59303, 0.6119577, 0.635026, 0.6638098, 0.7006435, 0.8136465");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -242,15 +242,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           values ( \
             "0.02451222, 0.0303019, 0.03686332, 0.04852747, 0.05748526, 0.06961354, 0.08618866, 0.1090155, 0.1406556, 0.1844893, 0.3287333", \
             "0.02454752, 0.03033689, 0.03689626, 0.0485484, 0.05750589, 0.06961893, 0.086171, 0.1090223, 0.1406013, 0.1844731, 0.3288061", \
-            "0.02493031, 0.03069407, 0.0372174, 0.04880565, 0.05772097, 0.06979967, 0.08632769, 0.1091103, 0.1407128, 0.1845603, 0.3288513", \
+            "0.02493031, 0.03069407, 0.0372174, 0.04880565, 0.05772097, 0.06979967, 0.08632769, 0.1091103, 0.1407128, 0.1845602, 0.3288513", \
             "0.02554948, 0.03127874, 0.03777142, 0.04931423, 0.05819357, 0.07024607, 0.08672848, 0.1094726, 0.1409984, 0.1847543, 0.328916", \
             "0.02719668, 0.03284519, 0.03923111, 0.05061797, 0.05939208, 0.07129879, 0.08763103, 0.1102018, 0.1415301, 0.1851324, 0.3290787", \
-            "0.0310387, 0.03663446, 0.04284068, 0.05387881, 0.06244595, 0.07411484, 0.09013665, 0.1123292, 0.143315, 0.1864721, 0.3296442", \
-            "0.03411812, 0.03977797, 0.0459109, 0.0567367, 0.06510171, 0.07652545, 0.09226464, 0.1141713, 0.1448273, 0.187649, 0.3303856", \
+            "0.0310387, 0.03663446, 0.04284068, 0.05387881, 0.06244595, 0.07411484, 0.09013666, 0.1123292, 0.143315, 0.1864721, 0.3296442", \
+            "0.03411812, 0.03977797, 0.0459109, 0.0567367, 0.06510171, 0.07652546, 0.09226464, 0.1141713, 0.1448273, 0.187649, 0.3303856", \
             "0.03816543, 0.04400593, 0.05013556, 0.06069256, 0.06882587, 0.0799404, 0.09533141, 0.1168114, 0.1469576, 0.1893368, 0.3312133", \
             "0.0435391, 0.04967674, 0.0559059, 0.0662659, 0.07412821, 0.08486361, 0.09973444, 0.1206178, 0.1500997, 0.1918123, 0.3324434", \
-            "0.04983072, 0.05649542, 0.06313081, 0.07368012, 0.0813917, 0.09174978, 0.1060529, 0.1261508, 0.1546951, 0.1953951, 0.3342895", \
-            "0.05680387, 0.06403377, 0.07118815, 0.0822462, 0.09001839, 0.1001932, 0.1140062, 0.1333143, 0.1608422, 0.2003078, 0.336855");
+            "0.04983072, 0.05649543, 0.06313081, 0.07368012, 0.0813917, 0.09174978, 0.1060529, 0.1261508, 0.1546951, 0.1953951, 0.3342895", \
+            "0.05680387, 0.06403377, 0.07118815, 0.08224619, 0.09001839, 0.1001932, 0.1140062, 0.1333143, 0.1608422, 0.2003078, 0.336855");
         }
       }
       timing () {
@@ -262,17 +262,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.06195707, 0.08029203, 0.1018549, 0.1412695, 0.1720214, 0.2138006, 0.2706398, 0.3480424, 0.4535188, 0.5973241, 1.060923", \
-            "0.06901946, 0.0874765, 0.1091717, 0.1488557, 0.1797831, 0.2217426, 0.2787543, 0.3563155, 0.4619315, 0.6058461, 1.069615", \
-            "0.07684578, 0.0956508, 0.1176226, 0.1575578, 0.1885513, 0.2306162, 0.2877614, 0.3654679, 0.4712255, 0.6152792, 1.079265", \
-            "0.09097805, 0.1103439, 0.1327603, 0.1731097, 0.2043785, 0.2467051, 0.3039907, 0.3818025, 0.4876929, 0.631892, 1.09616", \
-            "0.1140738, 0.1356951, 0.1597581, 0.2018083, 0.2337814, 0.2765459, 0.334278, 0.4125471, 0.5186763, 0.6629927, 1.127548", \
-            "0.1488045, 0.1751494, 0.203107, 0.2498826, 0.2842534, 0.3293423, 0.3889384, 0.4684196, 0.5754353, 0.720587, 1.185659", \
-            "0.1716519, 0.2020984, 0.2334168, 0.2843181, 0.3209972, 0.3683104, 0.4302064, 0.5116106, 0.6200656, 0.7659314, 1.232187", \
-            "0.1985456, 0.2339504, 0.270023, 0.3267907, 0.3666735, 0.4173811, 0.4824786, 0.5672535, 0.6784694, 0.8264537, 1.294948", \
-            "0.2309651, 0.2724123, 0.3142481, 0.3793419, 0.4237789, 0.4792988, 0.5493073, 0.6387734, 0.7547992, 0.9067505, 1.379883", \
-            "0.2709675, 0.3194496, 0.3681707, 0.443426, 0.4944143, 0.5567546, 0.6337409, 0.7302538, 0.8530842, 1.011819, 1.495051", \
-            "0.3205043, 0.3762915, 0.4328383, 0.5197464, 0.5784003, 0.6497997, 0.7365058, 0.8427117, 0.9752585, 1.143453, 1.643667");
+            "0.06411897, 0.08225073, 0.1036588, 0.1428929, 0.1735488, 0.2152341, 0.2719809, 0.3492935, 0.4546835, 0.5984056, 1.061853", \
+            "0.07132174, 0.08955715, 0.111098, 0.1506039, 0.181435, 0.2232983, 0.2802145, 0.3576811, 0.4632036, 0.6070309, 1.070635", \
+            "0.07929594, 0.09785725, 0.1196453, 0.1593842, 0.1902811, 0.2322501, 0.2893003, 0.3669098, 0.4725721, 0.6165368, 1.080351", \
+            "0.09367738, 0.1127079, 0.1349221, 0.1750513, 0.2062111, 0.2484308, 0.3056098, 0.3833223, 0.4891163, 0.6332219, 1.097313", \
+            "0.1171468, 0.1383138, 0.1620972, 0.2038454, 0.2356778, 0.2783234, 0.3359435, 0.4141084, 0.5201319, 0.6643534, 1.12873", \
+            "0.1524524, 0.1781557, 0.2056979, 0.2520672, 0.2862669, 0.3311816, 0.3906411, 0.469993, 0.5769019, 0.721953, 1.186846", \
+            "0.1755405, 0.2053065, 0.236147, 0.2865953, 0.3230723, 0.3702005, 0.4319272, 0.5131974, 0.6215294, 0.7672922, 1.233367", \
+            "0.2024197, 0.2372255, 0.2728353, 0.3291185, 0.3687791, 0.419298, 0.4842187, 0.5688432, 0.679929, 0.827801, 1.296112", \
+            "0.23441, 0.2754257, 0.3169342, 0.3816168, 0.4258457, 0.4811845, 0.5510271, 0.6403403, 0.756239, 0.9080771, 1.381025", \
+            "0.2733768, 0.3217635, 0.3703592, 0.4454317, 0.4962925, 0.5584888, 0.6353538, 0.7317456, 0.8544608, 1.013098, 1.496156", \
+            "0.3216158, 0.3775642, 0.4342169, 0.5211934, 0.5798544, 0.6512283, 0.7378815, 0.8440301, 0.9765108, 1.144633, 1.644717");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -294,17 +294,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.05061133, 0.0744866, 0.103332, 0.1569072, 0.1990293, 0.2564648, 0.3347937, 0.4416296, 0.5873613, 0.7861882, 1.427511", \
-            "0.05151741, 0.0749574, 0.1035665, 0.1569459, 0.1990358, 0.2564649, 0.3347926, 0.4416307, 0.5873692, 0.7861769, 1.427498", \
-            "0.05322967, 0.07661383, 0.104913, 0.1577546, 0.1995298, 0.2567091, 0.3348532, 0.4416316, 0.5873657, 0.78619, 1.427501", \
-            "0.05639262, 0.07933426, 0.1072842, 0.1597125, 0.2011475, 0.2578966, 0.3357148, 0.4421196, 0.5875313, 0.786186, 1.42751", \
-            "0.0644634, 0.08700005, 0.1142304, 0.1651378, 0.2057526, 0.2616742, 0.3384835, 0.4439849, 0.5887711, 0.7869444, 1.427523", \
-            "0.08149287, 0.1038873, 0.1304551, 0.1800463, 0.219474, 0.2735624, 0.3482589, 0.4517352, 0.5941188, 0.7902811, 1.428641", \
-            "0.09515045, 0.1179942, 0.1447393, 0.1937556, 0.2324829, 0.2858016, 0.3592165, 0.4607653, 0.6015233, 0.7955165, 1.430395", \
-            "0.1128683, 0.1368098, 0.1641126, 0.2133651, 0.2515726, 0.3041151, 0.3762758, 0.4760803, 0.6141831, 0.8058189, 1.434934", \
-            "0.1352272, 0.1612282, 0.1900865, 0.2403416, 0.2788748, 0.3308539, 0.4020761, 0.5000017, 0.6357624, 0.8237089, 1.445058", \
-            "0.1628454, 0.1915427, 0.2231987, 0.2764446, 0.3159712, 0.3685894, 0.439506, 0.5362178, 0.6693025, 0.8540342, 1.465355", \
-            "0.1949404, 0.2274273, 0.2626936, 0.321349, 0.3634633, 0.4179234, 0.4899718, 0.5868409, 0.7184107, 0.8995347, 1.499757");
+            "0.05060149, 0.07448324, 0.1033319, 0.1569073, 0.1990321, 0.2564655, 0.3347897, 0.4416311, 0.5873669, 0.7861918, 1.427505", \
+            "0.05135029, 0.07488094, 0.1035313, 0.1569368, 0.199036, 0.2564642, 0.3347905, 0.4416302, 0.5873688, 0.7861833, 1.427502", \
+            "0.05296008, 0.07646182, 0.1048009, 0.1576935, 0.1994922, 0.2566931, 0.3348394, 0.4416288, 0.5873573, 0.7861931, 1.427509", \
+            "0.05582408, 0.07896821, 0.1070299, 0.1595954, 0.2010584, 0.2578425, 0.335685, 0.4421067, 0.5875201, 0.7861913, 1.427517", \
+            "0.06328784, 0.08616886, 0.1136706, 0.1647903, 0.2055207, 0.2615142, 0.3383918, 0.4439301, 0.5887511, 0.7869282, 1.427525", \
+            "0.07928124, 0.1022659, 0.1292627, 0.1793152, 0.2189256, 0.2731734, 0.3479977, 0.4515762, 0.5940137, 0.7902243, 1.42863", \
+            "0.09238335, 0.1159209, 0.1431579, 0.192706, 0.2316818, 0.2852305, 0.3588249, 0.4604888, 0.6013689, 0.7954141, 1.43037", \
+            "0.1097848, 0.1343468, 0.1621907, 0.2120073, 0.2504969, 0.3033054, 0.3757113, 0.4756891, 0.613932, 0.8056593, 1.434892", \
+            "0.1322222, 0.158716, 0.1879692, 0.2387616, 0.2775722, 0.329811, 0.4013025, 0.4994566, 0.6353888, 0.8234589, 1.444979", \
+            "0.1605338, 0.1894559, 0.2213103, 0.2748546, 0.3145893, 0.3674347, 0.4385621, 0.5355029, 0.6687849, 0.8536886, 1.465225", \
+            "0.1937702, 0.2261935, 0.2614275, 0.3201025, 0.3622665, 0.4168337, 0.4890233, 0.5860437, 0.7177816, 0.8990769, 1.499552");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -329,7 +329,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.008808962, 0.01096741, 0.01351989, 0.01817247, 0.02178631, 0.02668305, 0.03333107, 0.04237391, 0.0546867, 0.07146711, 0.1255545", \
+            "0.008808962, 0.01096741, 0.01351989, 0.01817247, 0.02178631, 0.02668305, 0.03333107, 0.04237391, 0.0546867, 0.07146714, 0.1255545", \
             "0.008685436, 0.01083049, 0.01337859, 0.01803725, 0.02165999, 0.02656743, 0.0332271, 0.04227778, 0.05459853, 0.07138436, 0.1254782", \
             "0.008564712, 0.01069748, 0.01323742, 0.01789337, 0.0215196, 0.02643407, 0.03310259, 0.04216413, 0.05449176, 0.07128397, 0.1253872", \
             "0.008407691, 0.0105231, 0.01305041, 0.01769767, 0.02132405, 0.0262432, 0.0329215, 0.0419956, 0.05433821, 0.07114438, 0.1252665", \
@@ -345,17 +345,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.01113956, 0.009352737, 0.007103463, 0.002782937, -0.0006797993, -0.005444993, -0.01198369, -0.02093752, -0.03318072, -0.04990786, -0.1039223", \
-            "0.01093889, 0.00914885, 0.006900728, 0.00258489, -0.0008740526, -0.005634933, -0.01216963, -0.02111963, -0.03336025, -0.05008526, -0.1040995", \
-            "0.01078025, 0.008982787, 0.006733391, 0.002421527, -0.001033926, -0.005790778, -0.01232133, -0.02126796, -0.03350491, -0.05022698, -0.1042352", \
-            "0.01064694, 0.00883769, 0.006584397, 0.002275951, -0.001174572, -0.005925155, -0.0124496, -0.02139014, -0.03362198, -0.05033942, -0.1043405", \
-            "0.01052811, 0.008698542, 0.006436935, 0.002132021, -0.001310772, -0.006050559, -0.01256277, -0.02149158, -0.0337127, -0.05042098, -0.1044091", \
-            "0.01046835, 0.008607788, 0.006328636, 0.002018107, -0.001419535, -0.006149022, -0.01264703, -0.02155975, -0.03376578, -0.05046008, -0.1044269", \
-            "0.01048204, 0.008601637, 0.006309333, 0.001990257, -0.001447543, -0.006173851, -0.01266565, -0.02157044, -0.0337677, -0.05045379, -0.1044066", \
-            "0.01054415, 0.008641214, 0.006332906, 0.002000742, -0.001439773, -0.006165368, -0.01265297, -0.02155101, -0.03373976, -0.05041745, -0.1043552", \
-            "0.01067438, 0.008745868, 0.006418697, 0.002068796, -0.001377521, -0.006105423, -0.01259158, -0.02148467, -0.03366651, -0.0503359, -0.1042584", \
-            "0.01089571, 0.008938328, 0.006589556, 0.00221772, -0.001237137, -0.005970415, -0.01245806, -0.02134882, -0.0335252, -0.05018735, -0.1040946", \
-            "0.01123582, 0.009246205, 0.006873097, 0.002475418, -0.0009906332, -0.005732381, -0.01222474, -0.02111616, -0.03328947, -0.04994596, -0.1038388");
+            "0.01113956, 0.009352737, 0.007103463, 0.002782929, -0.0006797981, -0.005444993, -0.01198368, -0.02093752, -0.03318072, -0.0499078, -0.1039223", \
+            "0.01093889, 0.00914885, 0.006900727, 0.002584891, -0.00087406, -0.005634883, -0.01216966, -0.02111964, -0.03336026, -0.0500852, -0.1040994", \
+            "0.01078025, 0.008982787, 0.006733391, 0.002421486, -0.001033926, -0.005790778, -0.01232133, -0.02126796, -0.03350491, -0.05022697, -0.1042352", \
+            "0.01064694, 0.00883769, 0.006584397, 0.002275851, -0.001174572, -0.005925155, -0.0124496, -0.02139014, -0.03362156, -0.05033942, -0.1043405", \
+            "0.01052811, 0.008698542, 0.006436935, 0.002131987, -0.001310772, -0.006050559, -0.01256277, -0.02149158, -0.03371237, -0.05042098, -0.1044091", \
+            "0.01046835, 0.008607788, 0.006328636, 0.002018107, -0.001419535, -0.006149022, -0.01264703, -0.02155975, -0.03376565, -0.05046008, -0.1044269", \
+            "0.01048204, 0.008601637, 0.006309333, 0.001990243, -0.001447543, -0.006173851, -0.01266565, -0.02157044, -0.03376761, -0.05045379, -0.1044066", \
+            "0.01054415, 0.008641214, 0.006332906, 0.002000736, -0.001439773, -0.006165368, -0.01265297, -0.02155101, -0.0337397, -0.05041745, -0.1043552", \
+            "0.01067438, 0.008745868, 0.006418697, 0.002068792, -0.001377521, -0.006105423, -0.01259158, -0.02148467, -0.03366648, -0.0503359, -0.1042584", \
+            "0.01089571, 0.008938328, 0.006589556, 0.00221772, -0.001237137, -0.005970415, -0.01245806, -0.02134882, -0.03352518, -0.05018735, -0.1040946", \
+            "0.01123582, 0.009246205, 0.006873097, 0.002475416, -0.0009906332, -0.005732381, -0.01222474, -0.02111616, -0.03328946, -0.04994596, -0.1038388");
         }
       }
       internal_power () {
@@ -364,25 +364,25 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.01097775, 0.01309819, 0.01560327, 0.02019346, 0.02377647, 0.02864612, 0.03527282, 0.0442992, 0.05660132, 0.07337521, 0.127458", \
-            "0.01078399, 0.01289577, 0.01541243, 0.02003186, 0.02363603, 0.02852832, 0.03517805, 0.04422538, 0.05654435, 0.07333213, 0.127434", \
-            "0.01068526, 0.01276872, 0.01526852, 0.01988261, 0.0234914, 0.02839389, 0.03505777, 0.04412127, 0.05645821, 0.07326292, 0.1273924", \
-            "0.01061944, 0.01268119, 0.01516082, 0.01975143, 0.0233514, 0.02824982, 0.0349156, 0.04398771, 0.05633791, 0.07315847, 0.1273214", \
-            "0.01056918, 0.01261695, 0.01508249, 0.0196521, 0.02323951, 0.02812539, 0.03478068, 0.04384682, 0.05619781, 0.07302577, 0.127216", \
-            "0.01054043, 0.01257432, 0.01502823, 0.01958162, 0.02315886, 0.02803283, 0.03467519, 0.04372859, 0.05606837, 0.07289005, 0.1270868", \
-            "0.01055263, 0.01257445, 0.01501934, 0.01956218, 0.0231335, 0.02800127, 0.03463681, 0.04368257, 0.05601482, 0.07282937, 0.127019", \
-            "0.01060927, 0.01261173, 0.01504202, 0.0195683, 0.02313106, 0.02799006, 0.03461678, 0.04365358, 0.05597662, 0.07278221, 0.1269575", \
-            "0.01075211, 0.01272282, 0.01512847, 0.01962636, 0.02317446, 0.02801892, 0.03463147, 0.04365456, 0.05596425, 0.07275709, 0.1269098", \
-            "0.01104766, 0.01296851, 0.01533423, 0.01978456, 0.0233075, 0.02812678, 0.03471477, 0.04371434, 0.05600196, 0.07277418, 0.1268907", \
-            "0.01156606, 0.0134186, 0.01572728, 0.0201068, 0.02359084, 0.02837016, 0.03491821, 0.043879, 0.05612978, 0.07286786, 0.1269249");
+            "0.0111527, 0.01325524, 0.01574671, 0.02032114, 0.02389599, 0.02875749, 0.0353763, 0.04439509, 0.05669, 0.0734573, 0.1275278", \
+            "0.0109474, 0.01304458, 0.01554982, 0.02015566, 0.02375265, 0.02863756, 0.03527993, 0.04432019, 0.05663223, 0.07341346, 0.1275034", \
+            "0.01083912, 0.01290995, 0.01539981, 0.02000193, 0.02360438, 0.02850028, 0.03515749, 0.04421456, 0.0565452, 0.0733436, 0.1274615", \
+            "0.01076483, 0.0128154, 0.01528611, 0.01986585, 0.02346019, 0.02835269, 0.03501251, 0.04407865, 0.05642369, 0.07323791, 0.1273905", \
+            "0.01070733, 0.01274551, 0.01520296, 0.01976257, 0.02334461, 0.02822494, 0.03487462, 0.0439352, 0.0562813, 0.07310325, 0.127283", \
+            "0.01066138, 0.01269179, 0.0151409, 0.0196869, 0.02325964, 0.02812876, 0.03476607, 0.04381436, 0.05614928, 0.07296577, 0.1271531", \
+            "0.01065259, 0.0126769, 0.01512112, 0.01966038, 0.02322877, 0.02809295, 0.03472442, 0.04376578, 0.05609363, 0.07290344, 0.127084", \
+            "0.01067557, 0.01268772, 0.01512318, 0.01965224, 0.02321498, 0.02807292, 0.03469766, 0.04373174, 0.05605159, 0.07285346, 0.127021", \
+            "0.01077023, 0.01275768, 0.01517534, 0.01968468, 0.02323724, 0.02808487, 0.03469918, 0.04372268, 0.05603167, 0.07282278, 0.1269703", \
+            "0.01100871, 0.01295007, 0.01533318, 0.01980374, 0.02333648, 0.02816451, 0.03475967, 0.04376457, 0.05605568, 0.0728296, 0.1269456", \
+            "0.01147967, 0.01334938, 0.01567536, 0.02007892, 0.02357656, 0.0283695, 0.03493032, 0.04390222, 0.05616199, 0.07290667, 0.1269706");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.001732652, 0.003225388, 0.006004165, 0.008191963, 0.01117695, 0.01524961, 0.02080626, 0.02838764, 0.03873153, 0.0721");
           values ( \
-            "0.0003374599, -0.001628621, -0.004024495, -0.008500044, -0.01203176, -0.01685421, -0.02343873, -0.03242706, -0.04469597, -0.06144065, -0.1154741", \
+            "0.0003374599, -0.001628621, -0.004024494, -0.008500044, -0.01203176, -0.01685421, -0.02343873, -0.03242706, -0.04469597, -0.06144065, -0.1154741", \
             "0.0001859001, -0.001760162, -0.004140955, -0.008603099, -0.01212842, -0.01694659, -0.02352742, -0.03251401, -0.04478058, -0.0615238, -0.1155547", \
-            "4.29045e-05, -0.001885446, -0.004249365, -0.00869094, -0.01220504, -0.01701322, -0.02358533, -0.03256409, -0.04482759, -0.06156686, -0.1155929", \
+            "4.29045e-05, -0.001885446, -0.004249365, -0.00869094, -0.01220504, -0.01701322, -0.02358533, -0.03256409, -0.04482759, -0.06156685, -0.1155929", \
             "-0.0001013996, -0.002022352, -0.004374647, -0.008795922, -0.01229856, -0.01709325, -0.0236529, -0.03262048, -0.04487339, -0.06160369, -0.115621", \
             "-0.0002070253, -0.002139172, -0.00449463, -0.008909838, -0.01240468, -0.01718988, -0.02373779, -0.03269258, -0.04493258, -0.06165171, -0.1156487", \
             "-0.0002023312, -0.002166745, -0.004546178, -0.00898343, -0.01248509, -0.01727244, -0.02381835, -0.03276726, -0.0449985, -0.06170802, -0.1156868", \

@@ -163,7 +163,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 15.6 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
@@ -198,17 +198,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.1310729, 0.1334295, 0.1369487, 0.1442212, 0.1502033, 0.1585027, 0.1699635, 0.1858291, 0.208028, 0.2396269, 0.3535447", \
-            "0.1410661, 0.1434211, 0.1469416, 0.1542184, 0.1602027, 0.1685048, 0.1799677, 0.1958328, 0.2180317, 0.2496286, 0.3635988", \
-            "0.1526781, 0.1550412, 0.1585727, 0.1658687, 0.1718663, 0.1801842, 0.1916624, 0.2075416, 0.2297491, 0.2613527, 0.3753154", \
+            "0.131079, 0.1334318, 0.1369493, 0.1442213, 0.1502034, 0.1585027, 0.1699635, 0.1858291, 0.208028, 0.2396269, 0.3535446", \
+            "0.1410677, 0.1434218, 0.1469418, 0.1542184, 0.1602027, 0.1685048, 0.1799677, 0.1958328, 0.2180305, 0.2496286, 0.3635989", \
+            "0.1526783, 0.1550413, 0.1585727, 0.1658687, 0.1718663, 0.1801842, 0.1916625, 0.2075416, 0.2297491, 0.2613527, 0.3753154", \
             "0.1721483, 0.1745314, 0.1780937, 0.1854501, 0.1914936, 0.1998676, 0.2114093, 0.2273566, 0.2496283, 0.2812906, 0.3952494", \
-            "0.207288, 0.2097211, 0.2133541, 0.2208452, 0.2269894, 0.2354815, 0.2471538, 0.2632327, 0.2856269, 0.3173801, 0.4314705", \
-            "0.2636572, 0.2662285, 0.2700617, 0.2779259, 0.2843411, 0.2931663, 0.3052218, 0.3217119, 0.3444921, 0.376573, 0.4910348", \
+            "0.207288, 0.2097211, 0.2133541, 0.2208452, 0.2269894, 0.2354815, 0.2471538, 0.2632327, 0.2856269, 0.3173801, 0.4314704", \
+            "0.2636572, 0.2662285, 0.2700617, 0.2779259, 0.2843411, 0.2931663, 0.3052218, 0.3217119, 0.3444921, 0.376573, 0.4910349", \
             "0.3025882, 0.3052878, 0.309305, 0.3175187, 0.324182, 0.3333001, 0.3456827, 0.3625142, 0.3856389, 0.4180332, 0.5328693", \
             "0.3492758, 0.3521485, 0.3564199, 0.3651221, 0.3721416, 0.3816909, 0.3945596, 0.4119097, 0.4355402, 0.468366, 0.5836691", \
             "0.4054829, 0.4085868, 0.4131965, 0.4225732, 0.4301098, 0.4402952, 0.4538905, 0.4719977, 0.4963544, 0.5298079, 0.6458813", \
             "0.4724486, 0.4758502, 0.4809029, 0.4911784, 0.4994193, 0.5105076, 0.5251739, 0.5444206, 0.5698623, 0.6042613, 0.7214728", \
-            "0.5503344, 0.5540542, 0.5595845, 0.5708385, 0.5798678, 0.5920005, 0.6079839, 0.6287539, 0.6557456, 0.6915192, 0.8104575");
+            "0.5503344, 0.5540542, 0.5595845, 0.5708385, 0.5798678, 0.5920005, 0.6079839, 0.6287539, 0.6557456, 0.6915192, 0.8104576");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -230,14 +230,14 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.0301318, 0.03213365, 0.03519364, 0.04182089, 0.0476055, 0.05613405, 0.06880207, 0.08779524, 0.116556, 0.1605598, 0.3323499", \
-            "0.03014329, 0.0321462, 0.03520587, 0.04183208, 0.04761362, 0.05614274, 0.0688038, 0.0877958, 0.1165573, 0.1605509, 0.3323826", \
-            "0.03032157, 0.03231816, 0.03537213, 0.04197923, 0.04775023, 0.05626057, 0.06890125, 0.0878658, 0.1166189, 0.1605993, 0.3323581", \
+            "0.03013167, 0.03213353, 0.0351936, 0.04182087, 0.0476055, 0.05613405, 0.06880207, 0.08779524, 0.116556, 0.1605598, 0.3323499", \
+            "0.03014328, 0.03214616, 0.03520586, 0.04183208, 0.04761362, 0.05614274, 0.0688038, 0.0877958, 0.1165573, 0.1605509, 0.3323826", \
+            "0.03032156, 0.03231816, 0.03537212, 0.04197923, 0.04775023, 0.05626057, 0.06890125, 0.0878658, 0.1166189, 0.1605993, 0.3323581", \
             "0.03073241, 0.0327365, 0.03579149, 0.04240312, 0.04816268, 0.0566591, 0.06927998, 0.08821343, 0.1169289, 0.1608329, 0.3324897", \
             "0.0317821, 0.03379267, 0.03685012, 0.04343648, 0.04916641, 0.05760525, 0.07014296, 0.08897093, 0.1175322, 0.161293, 0.3326995", \
             "0.03463039, 0.03666735, 0.03974309, 0.04630595, 0.0519836, 0.06032501, 0.07270067, 0.09129396, 0.1195452, 0.1629315, 0.3334561", \
-            "0.03716384, 0.03924247, 0.04235387, 0.04892375, 0.05455568, 0.06280101, 0.07501347, 0.09339071, 0.121381, 0.1644296, 0.3342015", \
-            "0.04058805, 0.04274107, 0.04593464, 0.0525736, 0.05819398, 0.06635027, 0.07840006, 0.09649066, 0.1240844, 0.1666515, 0.3352967", \
+            "0.03716384, 0.03924247, 0.04235387, 0.04892375, 0.05455569, 0.06280101, 0.07501347, 0.09339071, 0.121381, 0.1644296, 0.3342015", \
+            "0.04058805, 0.04274107, 0.04593463, 0.0525736, 0.05819398, 0.06635027, 0.07840006, 0.09649066, 0.1240844, 0.1666515, 0.3352967", \
             "0.04519593, 0.04747302, 0.05081948, 0.05765432, 0.06333262, 0.07145449, 0.08330928, 0.1010444, 0.1280901, 0.1699574, 0.3370418", \
             "0.05107089, 0.05355449, 0.05717008, 0.06441931, 0.07030657, 0.07855046, 0.09032796, 0.1076644, 0.1340017, 0.1748822, 0.3396023", \
             "0.05761259, 0.06034405, 0.06429784, 0.07212325, 0.07836715, 0.08694753, 0.09893037, 0.1161625, 0.1419353, 0.1817738, 0.3434385");
@@ -253,15 +253,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
             "0.04891216, 0.05491881, 0.06425343, 0.08487105, 0.1031741, 0.1304782, 0.1714213, 0.233087, 0.3262685, 0.4673524, 1.005451", \
-            "0.05582402, 0.06172799, 0.07103988, 0.09177582, 0.1102842, 0.137924, 0.1792615, 0.2413128, 0.3348224, 0.4761645, 1.014588", \
-            "0.0636772, 0.06983935, 0.07951682, 0.1008508, 0.1196134, 0.1475048, 0.188966, 0.2512766, 0.3450956, 0.4867318, 1.025602", \
+            "0.05582402, 0.06172799, 0.07103988, 0.09177582, 0.1102842, 0.137924, 0.1792615, 0.2413128, 0.3348205, 0.4761645, 1.014588", \
+            "0.0636772, 0.06983935, 0.07951682, 0.1008507, 0.1196134, 0.1475048, 0.188966, 0.2512766, 0.3450955, 0.4867318, 1.025602", \
             "0.07891096, 0.0855505, 0.0957, 0.1175757, 0.1368532, 0.1652157, 0.2073932, 0.2702011, 0.3641734, 0.5060775, 1.045481", \
             "0.1039085, 0.1117699, 0.1236311, 0.1483329, 0.169285, 0.1991251, 0.242445, 0.3061716, 0.4013187, 0.5435827, 1.083407", \
             "0.1406794, 0.1509547, 0.1659484, 0.1964322, 0.221262, 0.255662, 0.3038614, 0.3716337, 0.4692633, 0.6134869, 1.154631", \
             "0.1652838, 0.1771357, 0.1945425, 0.2293055, 0.2572603, 0.2954329, 0.3476679, 0.4201491, 0.5218871, 0.6684707, 1.212136", \
             "0.1952055, 0.2087069, 0.2286706, 0.2688405, 0.3006792, 0.3437322, 0.4017062, 0.4802519, 0.5885845, 0.7410224, 1.289964", \
             "0.2326539, 0.2480648, 0.2707625, 0.3168125, 0.3536353, 0.4029343, 0.4683746, 0.5555608, 0.672988, 0.8345183, 1.394639", \
-            "0.2801004, 0.297599, 0.323523, 0.3759793, 0.4182028, 0.4751623, 0.5502501, 0.6486704, 0.7788333, 0.9537792, 1.536294", \
+            "0.2801004, 0.297599, 0.323523, 0.3759793, 0.4182028, 0.4751623, 0.5502501, 0.6486704, 0.7788333, 0.9537793, 1.536294", \
             "0.3394911, 0.3591728, 0.3884466, 0.4481016, 0.4960392, 0.5610658, 0.6475439, 0.7600161, 0.9063439, 1.099175, 1.717386");
         }
         cell_fall ("del_1_11_11") {
@@ -290,11 +290,11 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
             "0.05734274, 0.06456307, 0.07611236, 0.1020247, 0.1258025, 0.1620689, 0.2171003, 0.3009622, 0.4290707, 0.62422, 1.372184", \
             "0.06799815, 0.07545791, 0.08733808, 0.1129379, 0.1360302, 0.1708558, 0.2242764, 0.306598, 0.4327778, 0.626499, 1.372178", \
             "0.08633834, 0.09487914, 0.1076973, 0.1349598, 0.1587224, 0.1933472, 0.2453866, 0.3241587, 0.4463667, 0.6354226, 1.374595", \
-            "0.0996265, 0.1088904, 0.1228502, 0.1520217, 0.1765972, 0.2121411, 0.2642103, 0.34246, 0.4616613, 0.6472352, 1.378276", \
+            "0.09962651, 0.1088904, 0.1228502, 0.1520217, 0.1765972, 0.2121411, 0.2642103, 0.34246, 0.4616613, 0.6472352, 1.378276", \
             "0.1153764, 0.1260049, 0.1416626, 0.1734051, 0.1996503, 0.2369024, 0.2901779, 0.3684504, 0.4864358, 0.6674574, 1.387036", \
-            "0.1343589, 0.1464582, 0.1643098, 0.2001587, 0.2289227, 0.2688378, 0.3248383, 0.4047901, 0.5226455, 0.7010878, 1.40595", \
-            "0.1575154, 0.1711577, 0.1914673, 0.2325761, 0.2652992, 0.3093232, 0.3695511, 0.453352, 0.5734159, 0.7512457, 1.441898", \
-            "0.1850742, 0.2005875, 0.2235259, 0.2702001, 0.3077089, 0.3579965, 0.4245324, 0.5146356, 0.639623, 0.8198094, 1.499722");
+            "0.1343589, 0.1464582, 0.1643098, 0.2001587, 0.2289227, 0.2688378, 0.3248384, 0.4047901, 0.5226455, 0.7010878, 1.40595", \
+            "0.1575154, 0.1711577, 0.1914673, 0.2325761, 0.2652992, 0.3093232, 0.3695511, 0.453352, 0.5734159, 0.7512456, 1.441898", \
+            "0.1850742, 0.2005875, 0.2235259, 0.2702001, 0.3077089, 0.3579965, 0.4245324, 0.5146356, 0.6396229, 0.8198093, 1.499722");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -320,7 +320,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
             "0.07961324, 0.08328612, 0.08914111, 0.1024881, 0.1145745, 0.1327681, 0.1601716, 0.2015236, 0.2640408, 0.3586999, 0.7196697", \
-            "0.07938446, 0.08304121, 0.08887605, 0.1021954, 0.1142738, 0.1324699, 0.1598896, 0.2012634, 0.2638018, 0.3584785, 0.7195062", \
+            "0.07938446, 0.08304121, 0.08887605, 0.1021954, 0.1142738, 0.1324699, 0.1598896, 0.2012634, 0.2638018, 0.3584785, 0.7195066", \
             "0.07906521, 0.08271013, 0.08852954, 0.1018257, 0.1138954, 0.1320921, 0.159526, 0.2009239, 0.2634912, 0.3581942, 0.7192493", \
             "0.0786437, 0.08227261, 0.08806871, 0.1013239, 0.1133711, 0.1315547, 0.1589941, 0.200419, 0.2630264, 0.3577741, 0.7188916", \
             "0.07815575, 0.08176553, 0.08753401, 0.1007392, 0.1127556, 0.1309137, 0.1583454, 0.19979, 0.2624426, 0.3572479, 0.7184767", \
@@ -335,17 +335,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.071362, 0.06813835, 0.06287753, 0.05055913, 0.03915051, 0.02169514, -0.004972377, -0.04564608, -0.1075765, -0.201747, -0.5620295", \
-            "0.07111469, 0.06787008, 0.06259409, 0.05026353, 0.03885175, 0.02139642, -0.005269956, -0.04593992, -0.1078658, -0.202032, -0.5623114", \
-            "0.0708023, 0.06753901, 0.06224756, 0.04990452, 0.03849157, 0.02103944, -0.005619951, -0.04628125, -0.1081976, -0.2023561, -0.5626151", \
-            "0.07046913, 0.06718248, 0.06186765, 0.04950121, 0.03808325, 0.02063352, -0.006016177, -0.04666275, -0.108563, -0.2027069, -0.5629433", \
-            "0.07011001, 0.06679713, 0.06145379, 0.04905502, 0.03762931, 0.02018449, -0.006445987, -0.04706203, -0.1089272, -0.2030363, -0.5632213", \
-            "0.06995111, 0.06660549, 0.06122335, 0.04877183, 0.03732385, 0.01987028, -0.006748771, -0.04733289, -0.1091526, -0.2032123, -0.5633157", \
-            "0.07005946, 0.06669363, 0.06128546, 0.04879595, 0.03732707, 0.01985819, -0.006765501, -0.04734095, -0.1091403, -0.203173, -0.5632238", \
-            "0.07038842, 0.06700018, 0.06156181, 0.04902369, 0.03752694, 0.02003231, -0.006607462, -0.04718459, -0.1089712, -0.202981, -0.5629802", \
-            "0.07104905, 0.06763543, 0.06216151, 0.04956229, 0.03802851, 0.02049593, -0.006174757, -0.04676882, -0.1085552, -0.2025512, -0.5625063", \
+            "0.07135757, 0.06813643, 0.06287689, 0.05055902, 0.03915051, 0.0216951, -0.004972246, -0.04564659, -0.107575, -0.2017472, -0.5620308", \
+            "0.07111277, 0.06786921, 0.06259378, 0.05026345, 0.03885172, 0.0213963, -0.005269699, -0.04594046, -0.1078655, -0.2020316, -0.5623111", \
+            "0.0708018, 0.06753876, 0.06224746, 0.04990449, 0.03849156, 0.02103943, -0.005619954, -0.04628125, -0.1081979, -0.202356, -0.5626154", \
+            "0.07046909, 0.06718246, 0.06186764, 0.0495012, 0.03808325, 0.02063352, -0.006016179, -0.04666276, -0.1085636, -0.2027069, -0.5629436", \
+            "0.07011001, 0.06679713, 0.06145379, 0.04905502, 0.03762931, 0.02018449, -0.006445987, -0.04706203, -0.1089274, -0.2030363, -0.5632213", \
+            "0.06995111, 0.06660549, 0.06122335, 0.04877183, 0.03732385, 0.01987028, -0.006748771, -0.04733289, -0.1091527, -0.2032123, -0.5633157", \
+            "0.07005946, 0.06669363, 0.06128546, 0.04879595, 0.03732707, 0.01985819, -0.006765501, -0.04734095, -0.1091404, -0.203173, -0.5632238", \
+            "0.07038842, 0.06700018, 0.06156181, 0.04902369, 0.03752694, 0.02003231, -0.006607462, -0.04718459, -0.1089713, -0.202981, -0.5629802", \
+            "0.07104905, 0.06763543, 0.06216151, 0.04956229, 0.03802851, 0.02049593, -0.006174757, -0.04676882, -0.1085553, -0.2025512, -0.5625063", \
             "0.07216203, 0.06872001, 0.0632059, 0.05053496, 0.03895393, 0.02137215, -0.005344505, -0.04597159, -0.1077731, -0.2017664, -0.5616876", \
-            "0.07386202, 0.07038821, 0.06482919, 0.05207587, 0.04043856, 0.02279525, -0.003982061, -0.04466008, -0.1064942, -0.2004998, -0.5604029");
+            "0.07386202, 0.07038821, 0.06482919, 0.05207587, 0.04043856, 0.02279525, -0.00398206, -0.04466008, -0.1064942, -0.2004998, -0.5604029");
         }
       }
       internal_power () {
@@ -354,15 +354,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
           values ( \
-            "0.06148068, 0.06544911, 0.07162134, 0.08528574, 0.0974516, 0.1156477, 0.1430017, 0.184274, 0.2467092, 0.341302, 0.7022168", \
-            "0.059551, 0.06340993, 0.06952207, 0.08329955, 0.09564806, 0.1141053, 0.1417514, 0.1833081, 0.2459859, 0.3407697, 0.7019227", \
-            "0.05862894, 0.06236038, 0.06831355, 0.08188775, 0.09417814, 0.1126575, 0.1404242, 0.1821768, 0.2450833, 0.3400812, 0.7015621", \
-            "0.05818162, 0.06180658, 0.06761339, 0.08093365, 0.0930654, 0.1113993, 0.1390823, 0.1808562, 0.2438919, 0.3390862, 0.7009762", \
-            "0.05828193, 0.06181237, 0.06748495, 0.08055703, 0.09251309, 0.1106425, 0.1381129, 0.179709, 0.2426577, 0.3378907, 0.7001168", \
-            "0.05917497, 0.06261815, 0.06816358, 0.08098861, 0.0927596, 0.1106601, 0.1378642, 0.179174, 0.2418506, 0.3368828, 0.6990832", \
-            "0.06011246, 0.06350657, 0.06898245, 0.08167254, 0.09334053, 0.1111101, 0.138156, 0.1792855, 0.241771, 0.3366205, 0.6985998", \
-            "0.06154159, 0.06487751, 0.07027269, 0.08281242, 0.09436706, 0.1119918, 0.1388594, 0.1797807, 0.2420376, 0.3366539, 0.6982576", \
-            "0.063698, 0.06695848, 0.0722525, 0.08461071, 0.0960329, 0.11349, 0.1401506, 0.1808252, 0.2428026, 0.3371226, 0.6981784", \
+            "0.06148068, 0.06544911, 0.07162134, 0.08528574, 0.0974516, 0.1156477, 0.1430016, 0.184274, 0.2467092, 0.341302, 0.702217", \
+            "0.059551, 0.06340993, 0.06952207, 0.08329955, 0.09564806, 0.1141053, 0.1417514, 0.1833081, 0.2459856, 0.3407697, 0.7019227", \
+            "0.05862894, 0.06236038, 0.06831355, 0.08188775, 0.09417814, 0.1126575, 0.1404242, 0.1821768, 0.2450823, 0.3400812, 0.7015621", \
+            "0.05818162, 0.06180658, 0.06761339, 0.08093365, 0.0930654, 0.1113993, 0.1390823, 0.1808562, 0.2438899, 0.3390862, 0.7009753", \
+            "0.05828193, 0.06181237, 0.06748495, 0.08055703, 0.09251309, 0.1106425, 0.1381129, 0.179709, 0.2426569, 0.3378907, 0.7001168", \
+            "0.05917497, 0.06261815, 0.06816358, 0.08098861, 0.0927596, 0.1106601, 0.1378642, 0.179174, 0.2418503, 0.3368828, 0.6990832", \
+            "0.06011246, 0.06350657, 0.06898245, 0.08167254, 0.09334053, 0.1111101, 0.138156, 0.1792855, 0.2417708, 0.3366205, 0.6985998", \
+            "0.06154159, 0.06487751, 0.07027269, 0.08281242, 0.09436706, 0.1119918, 0.1388594, 0.1797807, 0.2420375, 0.3366539, 0.6982576", \
+            "0.063698, 0.06695848, 0.0722525, 0.08461071, 0.0960329, 0.11349, 0.1401506, 0.1808252, 0.2428025, 0.3371226, 0.6981784", \
             "0.06691325, 0.07007093, 0.07522989, 0.08735512, 0.09861464, 0.1158707, 0.1422855, 0.1826649, 0.2443004, 0.3382445, 0.6985463", \
             "0.07153294, 0.07455142, 0.07952802, 0.09134718, 0.1024005, 0.1194113, 0.1455339, 0.1855658, 0.246794, 0.3402776, 0.6995944");
         }

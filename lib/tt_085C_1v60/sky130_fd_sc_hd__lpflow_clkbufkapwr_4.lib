@@ -180,17 +180,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.1288602, 0.1376862, 0.1494678, 0.1714343, 0.1887227, 0.2128067, 0.2473234, 0.2983306, 0.3755279, 0.4937967, 0.9556519", \
-            "0.1396157, 0.1484353, 0.1602084, 0.1821714, 0.1994671, 0.2235615, 0.2580883, 0.3091007, 0.3863034, 0.5045769, 0.9664729", \
-            "0.153606, 0.1624268, 0.1741906, 0.19615, 0.2134585, 0.2375755, 0.2721266, 0.3231609, 0.4003748, 0.5186524, 0.980562", \
-            "0.1740141, 0.1829679, 0.1948644, 0.2169864, 0.2343901, 0.2586067, 0.2932441, 0.344322, 0.4215519, 0.5398282, 1.001666", \
+            "0.1288609, 0.1376863, 0.1494678, 0.1714343, 0.1887227, 0.2128067, 0.2473236, 0.2983306, 0.3755279, 0.4937967, 0.9556519", \
+            "0.1396158, 0.1484353, 0.1602084, 0.1821714, 0.1994671, 0.2235615, 0.2580883, 0.3091007, 0.3863034, 0.5045769, 0.9664729", \
+            "0.1536061, 0.1624268, 0.1741906, 0.19615, 0.2134585, 0.2375755, 0.2721265, 0.3231609, 0.4003748, 0.5186524, 0.980562", \
+            "0.1740141, 0.1829679, 0.1948644, 0.2169864, 0.2343901, 0.2586067, 0.2932441, 0.3443219, 0.4215519, 0.5398282, 1.001666", \
             "0.2104417, 0.2196237, 0.2317549, 0.254184, 0.2717459, 0.2961182, 0.3308969, 0.3820877, 0.4594028, 0.5777267, 1.039595", \
-            "0.2691593, 0.2790277, 0.2918896, 0.3152623, 0.3333398, 0.35818, 0.3933382, 0.4448005, 0.5222202, 0.6405737, 1.102491", \
+            "0.2691592, 0.2790277, 0.2918896, 0.3152623, 0.3333398, 0.35818, 0.3933382, 0.4448005, 0.5222202, 0.6405737, 1.102491", \
             "0.3093474, 0.3198365, 0.3333795, 0.3576008, 0.3761181, 0.401407, 0.4369567, 0.4886483, 0.5661884, 0.6846033, 1.146509", \
             "0.3570817, 0.368372, 0.3828397, 0.4083336, 0.427526, 0.4534504, 0.4895022, 0.5415223, 0.619243, 0.7376926, 1.199592", \
             "0.4138604, 0.4261729, 0.4419003, 0.4692284, 0.4893853, 0.516202, 0.5530052, 0.6055482, 0.6834582, 0.8019718, 1.263905", \
-            "0.4801578, 0.4938156, 0.5112324, 0.5411528, 0.5627465, 0.5908785, 0.6287993, 0.6821206, 0.76037, 0.8789244, 1.340804", \
-            "0.5551059, 0.5701762, 0.5894411, 0.6224502, 0.6459874, 0.6760376, 0.7156027, 0.7701171, 0.8489474, 0.9675631, 1.429289");
+            "0.4801578, 0.4938156, 0.5112324, 0.5411528, 0.5627465, 0.5908785, 0.6287993, 0.6821206, 0.7603699, 0.8789244, 1.340804", \
+            "0.5551059, 0.5701762, 0.5894411, 0.6224502, 0.6459874, 0.6760376, 0.7156027, 0.7701171, 0.8489474, 0.967563, 1.429289");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -215,14 +215,14 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") 
             "0.02664353, 0.03254854, 0.04114317, 0.05970271, 0.0764591, 0.1022652, 0.1426651, 0.2063843, 0.3065791, 0.4628448, 1.077774", \
             "0.02664687, 0.03255684, 0.04115878, 0.05972059, 0.07647574, 0.1022745, 0.1426696, 0.2063872, 0.3065862, 0.4628455, 1.077779", \
             "0.02685307, 0.03274099, 0.04131844, 0.05983999, 0.07656433, 0.102333, 0.1427, 0.2064028, 0.3065874, 0.4628467, 1.077759", \
-            "0.02766231, 0.03355244, 0.04210229, 0.06053358, 0.07717429, 0.1028222, 0.1430392, 0.2065991, 0.3066739, 0.4628682, 1.077765", \
+            "0.02766231, 0.03355244, 0.04210228, 0.06053358, 0.07717429, 0.1028222, 0.1430392, 0.2065991, 0.3066739, 0.4628682, 1.077765", \
             "0.02905208, 0.03497485, 0.04350457, 0.06178389, 0.07827329, 0.1037253, 0.1437231, 0.2070768, 0.3069622, 0.4630035, 1.077778", \
             "0.03289989, 0.03888516, 0.04733559, 0.06527293, 0.08141778, 0.1063941, 0.1457881, 0.2084562, 0.3077597, 0.4634253, 1.077881", \
             "0.03623533, 0.0423278, 0.05072485, 0.06835609, 0.08425393, 0.1088882, 0.1477891, 0.2099198, 0.3086878, 0.4638996, 1.077988", \
             "0.04062383, 0.04691404, 0.05540894, 0.07279343, 0.08835092, 0.1124511, 0.150676, 0.2120155, 0.3100356, 0.4647381, 1.078264", \
             "0.04648527, 0.0531066, 0.06185805, 0.07906901, 0.09418538, 0.1176016, 0.1549062, 0.2150966, 0.3120853, 0.4659393, 1.078728", \
             "0.05424895, 0.06139849, 0.07066693, 0.08796463, 0.1026025, 0.1251202, 0.1611233, 0.2197539, 0.3151373, 0.4677536, 1.079434", \
-            "0.06307336, 0.07086348, 0.08092778, 0.09906707, 0.1136179, 0.1353925, 0.16993, 0.226525, 0.3196876, 0.4704147, 1.080413");
+            "0.06307336, 0.07086348, 0.08092778, 0.09906707, 0.1136179, 0.1353925, 0.16993, 0.226525, 0.3196875, 0.4704147, 1.080413");
         }
       }
       internal_power () {
@@ -231,8 +231,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.01718888, 0.02034668, 0.02557192, 0.03778534, 0.04902582, 0.06616413, 0.0923595, 0.1325208, 0.1942256, 0.2891468, 0.6602487", \
-            "0.01709572, 0.02024866, 0.02546458, 0.03766189, 0.04890063, 0.06604442, 0.09225068, 0.1324199, 0.1941284, 0.2890511, 0.660151", \
+            "0.01718888, 0.02034668, 0.02557192, 0.03778534, 0.04902582, 0.06616413, 0.0923595, 0.1325208, 0.1942256, 0.2891468, 0.6602486", \
+            "0.01709572, 0.02024866, 0.02546458, 0.03766189, 0.04890063, 0.06604442, 0.09225068, 0.1324199, 0.1941284, 0.2890511, 0.6601511", \
             "0.01697093, 0.0201091, 0.02530547, 0.03747696, 0.04870974, 0.06585801, 0.09207897, 0.1322657, 0.1939891, 0.2889198, 0.6600221", \
             "0.01680422, 0.01992512, 0.0250987, 0.03723432, 0.04845146, 0.06559653, 0.09182831, 0.1320355, 0.1937812, 0.2887306, 0.6598499", \
             "0.01664081, 0.01972885, 0.02486234, 0.0369402, 0.04813045, 0.06526132, 0.09149928, 0.1317304, 0.1935085, 0.2884893, 0.6596556", \
@@ -247,17 +247,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
           values ( \
-            "0.02018778, 0.01750334, 0.01297931, 0.001963957, -0.00857973, -0.02506751, -0.05072411, -0.09047717, -0.15189, -0.2466121, -0.6174904", \
-            "0.02010162, 0.01741007, 0.01287397, 0.001845392, -0.008698131, -0.02517988, -0.05082962, -0.09057328, -0.1519792, -0.2466963, -0.6175712", \
-            "0.0199879, 0.01727794, 0.01271714, 0.001662047, -0.008881999, -0.02535358, -0.05098556, -0.09071493, -0.1521079, -0.246815, -0.6176755", \
-            "0.01985008, 0.01711978, 0.0125316, 0.001439461, -0.009113859, -0.02558058, -0.05119643, -0.09090546, -0.1522806, -0.2469745, -0.6178185", \
-            "0.01970847, 0.01694048, 0.0123035, 0.001144056, -0.009432248, -0.02589982, -0.05149409, -0.09116709, -0.152505, -0.2471672, -0.6179737", \
-            "0.01965046, 0.01682222, 0.01211511, 0.0008619009, -0.009753217, -0.0262376, -0.0518189, -0.09145351, -0.1527415, -0.2473559, -0.6180924", \
-            "0.01969141, 0.01682301, 0.01207173, 0.0007605434, -0.009881347, -0.02638274, -0.05196577, -0.09158592, -0.1528488, -0.2474348, -0.6181256", \
-            "0.01981023, 0.01689394, 0.01209214, 0.0007156612, -0.009957761, -0.02648266, -0.05207493, -0.09168713, -0.1529284, -0.2474866, -0.618127", \
-            "0.02004752, 0.01707262, 0.01221102, 0.0007588924, -0.009952404, -0.02650879, -0.05211963, -0.09173294, -0.152959, -0.2474916, -0.6180794", \
-            "0.02044622, 0.01739942, 0.01246647, 0.0009264349, -0.009829427, -0.0264253, -0.05206435, -0.09168911, -0.1529085, -0.2474207, -0.6179553", \
-            "0.0210431, 0.01791264, 0.01289598, 0.001254803, -0.009551848, -0.02619414, -0.05186997, -0.09151614, -0.1527386, -0.2472375, -0.6177235");
+            "0.02018779, 0.01750334, 0.01297931, 0.001963956, -0.00857973, -0.0250675, -0.0507246, -0.09047718, -0.15189, -0.2466118, -0.617491", \
+            "0.02010161, 0.01741007, 0.01287397, 0.001845391, -0.008698132, -0.02517989, -0.05083024, -0.09057325, -0.1519793, -0.2466961, -0.617571", \
+            "0.01998789, 0.01727794, 0.01271714, 0.001662047, -0.008881999, -0.02535358, -0.05098639, -0.09071493, -0.1521079, -0.246815, -0.6176757", \
+            "0.01985008, 0.01711977, 0.0125316, 0.001439461, -0.009113859, -0.02558058, -0.05119705, -0.09090546, -0.1522806, -0.2469745, -0.6178185", \
+            "0.01970847, 0.01694048, 0.0123035, 0.001144056, -0.009432248, -0.02589982, -0.05149433, -0.09116709, -0.152505, -0.2471672, -0.6179737", \
+            "0.01965046, 0.01682222, 0.0121151, 0.0008619009, -0.009753217, -0.0262376, -0.05181899, -0.09145351, -0.1527415, -0.2473559, -0.6180924", \
+            "0.01969141, 0.01682301, 0.01207173, 0.0007605434, -0.009881347, -0.02638274, -0.05196583, -0.09158592, -0.1528488, -0.2474348, -0.6181256", \
+            "0.01981023, 0.01689394, 0.01209214, 0.0007156612, -0.009957761, -0.02648266, -0.05207496, -0.09168713, -0.1529284, -0.2474866, -0.618127", \
+            "0.02004752, 0.01707262, 0.01221102, 0.0007588924, -0.009952404, -0.02650879, -0.05211965, -0.09173294, -0.152959, -0.2474916, -0.6180794", \
+            "0.02044622, 0.01739942, 0.01246647, 0.0009264349, -0.009829427, -0.0264253, -0.05206437, -0.09168911, -0.1529085, -0.2474207, -0.6179553", \
+            "0.0210431, 0.01791264, 0.01289598, 0.001254803, -0.009551848, -0.02619414, -0.05186998, -0.09151614, -0.1527386, -0.2472375, -0.6177235");
         }
       }
     }

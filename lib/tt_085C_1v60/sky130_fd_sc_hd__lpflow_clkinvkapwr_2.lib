@@ -164,17 +164,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.02063336, 0.02662671, 0.03504572, 0.05307056, 0.06901435, 0.09272744, 0.1280454, 0.1806905, 0.2591946, 0.3762785, 0.811442", \
+            "0.02063336, 0.02662671, 0.03504572, 0.05307056, 0.06901435, 0.09272745, 0.1280454, 0.1806905, 0.2591946, 0.3762785, 0.8114422", \
             "0.02755802, 0.034967, 0.04474144, 0.06379814, 0.08000648, 0.1037674, 0.1391213, 0.1917907, 0.2703112, 0.3874097, 0.8225869", \
-            "0.03487396, 0.04332806, 0.05434554, 0.07584519, 0.0932992, 0.1179153, 0.1536636, 0.2063664, 0.2849079, 0.4020154, 0.8372081", \
+            "0.03487396, 0.04332806, 0.05434554, 0.07584519, 0.09329921, 0.1179153, 0.1536636, 0.2063664, 0.2849079, 0.4020154, 0.8372081", \
             "0.04556377, 0.05623774, 0.06932683, 0.09310198, 0.1117286, 0.1381153, 0.1755219, 0.2294767, 0.3083572, 0.4254931, 0.8606948", \
             "0.05996448, 0.0750387, 0.09265443, 0.1224916, 0.1445198, 0.1739894, 0.2140115, 0.2701994, 0.3511776, 0.4696991, 0.9049528", \
             "0.07802147, 0.0995691, 0.1245276, 0.165419, 0.1940394, 0.2304447, 0.2776041, 0.3403118, 0.4264114, 0.5481029, 0.9870164", \
-            "0.08847476, 0.1143583, 0.1443026, 0.1931719, 0.2268148, 0.2687532, 0.3218818, 0.3907221, 0.4823569, 0.6087368, 1.052647", \
-            "0.09971427, 0.1304809, 0.1664779, 0.2246819, 0.2649089, 0.3140445, 0.3749692, 0.4521066, 0.5523903, 0.686347, 1.138968", \
+            "0.08847475, 0.1143583, 0.1443026, 0.1931719, 0.2268148, 0.2687532, 0.3218818, 0.3907221, 0.4823569, 0.6087368, 1.052647", \
+            "0.09971427, 0.1304809, 0.1664779, 0.2246819, 0.2649089, 0.3140445, 0.3749692, 0.4521066, 0.5523903, 0.6863469, 1.138968", \
             "0.1119069, 0.1482314, 0.1912097, 0.2610411, 0.3089232, 0.3677099, 0.4390011, 0.5272303, 0.6389795, 0.7850878, 1.254851", \
-            "0.1249439, 0.1677007, 0.2186266, 0.3024858, 0.3598029, 0.4299127, 0.5151947, 0.6182293, 0.7458182, 0.9078157, 1.408491", \
-            "0.1383521, 0.1882097, 0.2480564, 0.3476438, 0.4164307, 0.4999408, 0.601427, 0.7239637, 0.8719786, 1.055782, 1.59945");
+            "0.1249439, 0.1677007, 0.2186266, 0.3024858, 0.3598029, 0.4299127, 0.5151947, 0.6182293, 0.7458182, 0.9078158, 1.408491", \
+            "0.1383521, 0.1882097, 0.2480564, 0.3476438, 0.4164307, 0.4999407, 0.601427, 0.7239637, 0.8719786, 1.055782, 1.59945");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -198,10 +198,10 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__driver") 
           values ( \
             "0.01346751, 0.02052332, 0.03170466, 0.0570667, 0.07984875, 0.1138777, 0.1646351, 0.2403474, 0.353289, 0.521759, 1.147984", \
             "0.01681522, 0.02427341, 0.03501996, 0.05898687, 0.08092978, 0.1143298, 0.1647521, 0.2403487, 0.3532873, 0.5217674, 1.147987", \
-            "0.02013676, 0.02784607, 0.03939515, 0.06398419, 0.08548418, 0.1176499, 0.1666615, 0.2411003, 0.3534051, 0.5217668, 1.147988", \
-            "0.02732597, 0.03508431, 0.04602196, 0.06989614, 0.09146027, 0.123699, 0.1721553, 0.2452554, 0.3557335, 0.5225938, 1.14799", \
-            "0.03988388, 0.04908762, 0.0611378, 0.08511733, 0.1057242, 0.1366638, 0.1832509, 0.2545373, 0.3627635, 0.526996, 1.148428", \
-            "0.05935203, 0.0719453, 0.08700726, 0.1139095, 0.1354297, 0.1662558, 0.2113863, 0.2791481, 0.3827891, 0.5418456, 1.153502", \
+            "0.02013675, 0.02784607, 0.03939515, 0.06398419, 0.08548418, 0.1176499, 0.1666615, 0.2411003, 0.3534051, 0.5217668, 1.147988", \
+            "0.02732597, 0.03508431, 0.04602196, 0.06989614, 0.09146032, 0.123699, 0.1721553, 0.2452554, 0.3557335, 0.5225938, 1.14799", \
+            "0.03988388, 0.04908763, 0.06113779, 0.08511733, 0.1057242, 0.1366638, 0.1832509, 0.2545373, 0.3627635, 0.526996, 1.148428", \
+            "0.05935203, 0.07194531, 0.08700726, 0.1139095, 0.1354297, 0.1662558, 0.2113863, 0.2791481, 0.3827891, 0.5418456, 1.153502", \
             "0.07280427, 0.08777816, 0.1055702, 0.1355756, 0.1585151, 0.1902386, 0.2357835, 0.3028511, 0.4037476, 0.5589739, 1.160519", \
             "0.08888814, 0.1072007, 0.1281379, 0.1630579, 0.1881273, 0.2219163, 0.268638, 0.3358778, 0.4357721, 0.5864308, 1.175707", \
             "0.1085602, 0.1308404, 0.1562348, 0.1974618, 0.2262603, 0.2631298, 0.3128099, 0.3817119, 0.4813023, 0.6300174, 1.204769", \
@@ -231,11 +231,11 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__driver") 
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
           values ( \
-            "0.01305612, 0.0158784, 0.01993627, 0.02870459, 0.0364654, 0.04800841, 0.06520377, 0.09083475, 0.1290546, 0.186058, 0.3979248", \
+            "0.01305612, 0.0158784, 0.01993627, 0.02870459, 0.0364654, 0.04800843, 0.06520376, 0.09083476, 0.1290546, 0.186058, 0.3979245", \
             "0.01271462, 0.01552809, 0.01965052, 0.02851695, 0.03632117, 0.04790019, 0.06512166, 0.0907762, 0.1290139, 0.18603, 0.3979111", \
             "0.0125349, 0.01528134, 0.01939293, 0.02830807, 0.0361496, 0.04776678, 0.06502182, 0.09070011, 0.128956, 0.1859872, 0.3978879", \
-            "0.01245212, 0.01511334, 0.01916221, 0.0280575, 0.03591857, 0.04756898, 0.06486249, 0.09057717, 0.1288638, 0.1859178, 0.3978453", \
-            "0.01249932, 0.01508067, 0.01904972, 0.02786029, 0.03569771, 0.04734608, 0.06465829, 0.09040562, 0.128728, 0.1858146, 0.3977892", \
+            "0.01245212, 0.01511334, 0.01916221, 0.0280575, 0.03591858, 0.04756898, 0.06486249, 0.09057717, 0.1288638, 0.1859178, 0.3978453", \
+            "0.01249932, 0.01508067, 0.01904972, 0.02786029, 0.03569771, 0.04734608, 0.06465828, 0.09040562, 0.128728, 0.1858146, 0.3977892", \
             "0.01275038, 0.01525058, 0.01913145, 0.02782206, 0.03559805, 0.04719612, 0.06447934, 0.09022164, 0.1285608, 0.1856755, 0.3977082", \
             "0.01300952, 0.01546201, 0.01929096, 0.02790667, 0.03563944, 0.04719461, 0.06444066, 0.09015718, 0.1284849, 0.1856015, 0.397658", \
             "0.01340373, 0.01580001, 0.01956916, 0.02809774, 0.03577829, 0.04727886, 0.06447225, 0.09014432, 0.1284412, 0.1855432, 0.3976062", \

@@ -159,7 +159,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.002086494, 0.002074256, 0.002072592, 0.002072547, 0.002072521, 0.002072586, 0.002072612, 0.002072657, 0.00207269, 0.002072724, 0.002072773");
+          values ("0.002086494, 0.002074256, 0.002072576, 0.002072547, 0.002072521, 0.002072586, 0.002072612, 0.002072657, 0.00207269, 0.002072724, 0.002072773");
         }
       }
     }
@@ -180,7 +180,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.005067162, 0.004906936, 0.004789012, 0.004697083, 0.004642908, 0.004633159, 0.004650876, 0.004689869, 0.004758835, 0.004870799, 0.005039724");
+          values ("0.0054297, 0.005270929, 0.005154677, 0.005065499, 0.005015502, 0.00501154, 0.005032917, 0.005076024, 0.005149594, 0.005266598, 0.005440766");
         }
       }
     }
@@ -217,17 +217,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1590071, 0.1731789, 0.1881683, 0.2127229, 0.2306122, 0.254181, 0.2858553, 0.3292925, 0.3898828, 0.475317, 0.7681217", \
-            "0.1694194, 0.1835918, 0.1985868, 0.2231568, 0.2410544, 0.2646301, 0.2963058, 0.3397457, 0.4003367, 0.4857709, 0.7785745", \
-            "0.1835006, 0.1976443, 0.2126259, 0.2372057, 0.2551166, 0.2787065, 0.3103965, 0.353842, 0.4144339, 0.4998728, 0.7926793", \
+            "0.1590074, 0.1731789, 0.1881683, 0.2127229, 0.2306122, 0.254181, 0.2858552, 0.3292925, 0.3898828, 0.475317, 0.7681216", \
+            "0.1694195, 0.1835918, 0.1985868, 0.2231568, 0.2410544, 0.2646301, 0.2963058, 0.3397457, 0.4003367, 0.4857709, 0.7785745", \
+            "0.1835007, 0.1976443, 0.2126259, 0.2372057, 0.2551166, 0.2787065, 0.3103965, 0.353842, 0.4144339, 0.4998728, 0.7926793", \
             "0.2051672, 0.2194245, 0.2344977, 0.2592034, 0.2771867, 0.3008385, 0.3325723, 0.3760462, 0.4366506, 0.5220912, 0.8149028", \
             "0.2446036, 0.2590825, 0.2743176, 0.2992305, 0.3173347, 0.3411114, 0.3729628, 0.4165356, 0.477221, 0.5627033, 0.8554993", \
-            "0.3111061, 0.3263176, 0.3421216, 0.3676912, 0.3861387, 0.4102527, 0.4424071, 0.4861872, 0.5469928, 0.6325315, 0.9254411", \
-            "0.3580014, 0.3738476, 0.3901996, 0.4164467, 0.4352501, 0.4596911, 0.492094, 0.5360781, 0.5970464, 0.6826809, 0.9756028", \
+            "0.3111061, 0.3263176, 0.3421216, 0.3676913, 0.3861387, 0.4102527, 0.4424071, 0.4861872, 0.5469928, 0.6325315, 0.9254411", \
+            "0.3580014, 0.3738476, 0.3901996, 0.4164467, 0.4352501, 0.4596911, 0.492094, 0.5360782, 0.5970464, 0.6826808, 0.9756028", \
             "0.4150855, 0.4318995, 0.4490307, 0.4761496, 0.4953816, 0.5202362, 0.5530309, 0.5973351, 0.6584728, 0.7442137, 1.037301", \
             "0.4849605, 0.5030364, 0.5212247, 0.5495763, 0.5694549, 0.5949304, 0.6282675, 0.6729425, 0.7343098, 0.8202161, 1.113463", \
             "0.5698405, 0.5895338, 0.6091912, 0.639304, 0.660068, 0.6863831, 0.7204435, 0.7656883, 0.8274275, 0.9134732, 1.206863", \
-            "0.6690277, 0.6908278, 0.7124401, 0.7449883, 0.7669749, 0.7944212, 0.8294893, 0.8755411, 0.9377932, 1.024045, 1.317506");
+            "0.6690277, 0.6908278, 0.7124401, 0.7449883, 0.7669749, 0.7944212, 0.8294894, 0.8755411, 0.9377933, 1.024045, 1.317506");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -271,17 +271,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.2019881, 0.2180171, 0.2364821, 0.2702313, 0.2971389, 0.3347135, 0.387595, 0.4623548, 0.5682896, 0.718563, 1.234702", \
-            "0.2113761, 0.2273974, 0.245862, 0.2796089, 0.3065145, 0.3440881, 0.396964, 0.471726, 0.5776613, 0.7279429, 1.244142", \
-            "0.224263, 0.240283, 0.2587465, 0.2924914, 0.3193958, 0.3569695, 0.4098492, 0.4846064, 0.590538, 0.7408161, 1.257001", \
+            "0.2019978, 0.2180172, 0.2364821, 0.2702313, 0.2971389, 0.3347135, 0.387595, 0.4623548, 0.5682896, 0.718563, 1.234702", \
+            "0.2113786, 0.2273974, 0.245862, 0.2796089, 0.3065145, 0.3440881, 0.396964, 0.471726, 0.5776613, 0.7279429, 1.244142", \
+            "0.2242634, 0.240283, 0.2587465, 0.2924914, 0.3193958, 0.3569695, 0.4098492, 0.4846064, 0.590538, 0.7408161, 1.257001", \
             "0.2435845, 0.2596156, 0.2780852, 0.3118373, 0.338746, 0.3763234, 0.4292081, 0.5039713, 0.6099097, 0.7601982, 1.276421", \
             "0.2790776, 0.2951302, 0.3136104, 0.3473685, 0.3742802, 0.4118624, 0.4647552, 0.5395299, 0.6454761, 0.7957506, 1.311812", \
-            "0.3356594, 0.3517746, 0.3702929, 0.4040803, 0.4310043, 0.4686059, 0.5215192, 0.5963137, 0.7022775, 0.8525713, 1.368677", \
+            "0.3356594, 0.3517746, 0.3702929, 0.4040803, 0.4310042, 0.4686059, 0.5215192, 0.5963137, 0.7022775, 0.8525713, 1.368677", \
             "0.3744649, 0.390626, 0.4091708, 0.4429834, 0.4699267, 0.5075453, 0.5604704, 0.6352782, 0.7412597, 0.8915746, 1.407718", \
             "0.4207822, 0.4370181, 0.4556094, 0.489471, 0.5164354, 0.5540699, 0.6070109, 0.68184, 0.7878326, 0.9381686, 1.454423", \
             "0.4763582, 0.4927081, 0.511369, 0.5452929, 0.572286, 0.6099518, 0.6629234, 0.7377663, 0.8437723, 0.9941226, 1.510372", \
             "0.54243, 0.5589595, 0.5777293, 0.6117468, 0.6387845, 0.676495, 0.7295061, 0.8043726, 0.9103992, 1.060755, 1.577", \
-            "0.6187823, 0.6355643, 0.65448, 0.6886145, 0.7157049, 0.7534724, 0.8065391, 0.8814416, 0.9874863, 1.137852, 1.654114");
+            "0.6187823, 0.6355643, 0.65448, 0.6886145, 0.7157049, 0.7534724, 0.8065391, 0.8814416, 0.9874864, 1.137852, 1.654114");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -303,8 +303,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03238985, 0.04802155, 0.06876423, 0.1114364, 0.1477904, 0.2001355, 0.2752011, 0.3824037, 0.5350454, 0.7520059, 1.497872", \
-            "0.0323917, 0.0480237, 0.06876637, 0.1114375, 0.1477929, 0.200136, 0.2752018, 0.3824047, 0.5350457, 0.7520088, 1.497874", \
+            "0.03238964, 0.04802155, 0.06876423, 0.1114364, 0.1477903, 0.2001355, 0.2752011, 0.3824037, 0.5350454, 0.7520059, 1.497872", \
+            "0.03239171, 0.0480237, 0.06876637, 0.1114375, 0.1477929, 0.200136, 0.2752018, 0.3824047, 0.5350457, 0.7520088, 1.497874", \
             "0.03240747, 0.04803774, 0.06877683, 0.1114448, 0.1477984, 0.2001392, 0.2752032, 0.3823989, 0.5350431, 0.7520056, 1.497872", \
             "0.03247501, 0.04809711, 0.06883049, 0.1114835, 0.1478309, 0.2001636, 0.2752153, 0.3824072, 0.5350418, 0.7520134, 1.497858", \
             "0.03259623, 0.04820165, 0.06891686, 0.111547, 0.1478745, 0.2001965, 0.2752383, 0.382425, 0.5350553, 0.7520119, 1.497862", \
@@ -339,7 +339,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
             "0.007007569, 0.009090868, 0.01185838, 0.01734269, 0.02185696, 0.02822637, 0.03723483, 0.04999844, 0.06810338, 0.09380005, 0.1820872", \
-            "0.006963575, 0.009043883, 0.01180864, 0.01729365, 0.02181077, 0.02818411, 0.0371953, 0.0499597, 0.0680646, 0.09376189, 0.1820451", \
+            "0.006963575, 0.009043883, 0.01180864, 0.01729365, 0.02181077, 0.02818411, 0.0371953, 0.0499597, 0.0680646, 0.09376188, 0.1820451", \
             "0.00690125, 0.008977455, 0.01173821, 0.01722297, 0.02174305, 0.02812065, 0.03713687, 0.04990547, 0.06801289, 0.09370842, 0.1819907", \
             "0.006814284, 0.008884045, 0.01163831, 0.01711755, 0.02163818, 0.02802016, 0.0370424, 0.04981808, 0.06793112, 0.09363122, 0.1819147", \
             "0.006710999, 0.008768857, 0.0115122, 0.0169818, 0.02150154, 0.02788661, 0.03691628, 0.04970115, 0.06782325, 0.09353198, 0.1818277", \
@@ -354,17 +354,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.009321877, 0.007501446, 0.005001187, -0.0001612369, -0.004528314, -0.01077583, -0.01968991, -0.03238412, -0.05043875, -0.07609918, -0.16434", \
-            "0.009226397, 0.007402256, 0.004899671, -0.0002629345, -0.004628487, -0.01087427, -0.01978675, -0.03247887, -0.05053252, -0.07619229, -0.1644332", \
-            "0.009131598, 0.007298723, 0.004789773, -0.00037409, -0.004738013, -0.01098126, -0.01989124, -0.03258102, -0.05063256, -0.07629017, -0.1645284", \
-            "0.009028072, 0.007184595, 0.004667182, -0.0005009446, -0.004863341, -0.01110355, -0.02000929, -0.0326961, -0.05074504, -0.07640188, -0.1646368", \
-            "0.008942802, 0.007083119, 0.004551696, -0.0006265409, -0.004988825, -0.01122461, -0.02012394, -0.03280362, -0.05084657, -0.07649822, -0.1647288", \
-            "0.00889687, 0.007012849, 0.004461817, -0.0007327815, -0.005097461, -0.01133021, -0.02022185, -0.03289153, -0.05092411, -0.07656694, -0.1647856", \
-            "0.008900579, 0.007000905, 0.004437499, -0.0007686164, -0.005136448, -0.01136942, -0.02025826, -0.0329229, -0.05094942, -0.0765867, -0.1647965", \
-            "0.008932006, 0.007014217, 0.004436726, -0.0007832633, -0.0051558, -0.01139061, -0.02027815, -0.03293871, -0.0509595, -0.07659037, -0.1647902", \
-            "0.009003213, 0.007063896, 0.004469958, -0.0007667815, -0.005145817, -0.0113845, -0.02027266, -0.03293065, -0.0509464, -0.07657122, -0.1647597", \
-            "0.009132994, 0.007167633, 0.004554143, -0.000702994, -0.005090715, -0.01133576, -0.02022705, -0.03288464, -0.05089712, -0.0765166, -0.1646936", \
-            "0.009337332, 0.007341574, 0.004705562, -0.0005753385, -0.004973797, -0.0112276, -0.0201247, -0.03278466, -0.05079601, -0.07641179, -0.1645784");
+            "0.009321869, 0.007501446, 0.005001187, -0.0001612364, -0.00452832, -0.01077583, -0.01968993, -0.03238414, -0.05043873, -0.07609909, -0.1643401", \
+            "0.009226394, 0.007402256, 0.004899671, -0.0002629337, -0.004628487, -0.01087427, -0.01978675, -0.03247889, -0.05053257, -0.07619226, -0.1644333", \
+            "0.009131597, 0.007298723, 0.004789773, -0.0003740903, -0.004738076, -0.01098125, -0.01989125, -0.03258105, -0.05063258, -0.07629018, -0.1645284", \
+            "0.009028072, 0.007184595, 0.004667182, -0.0005009446, -0.004863491, -0.01110355, -0.02000929, -0.0326961, -0.05074504, -0.07640188, -0.1646368", \
+            "0.008942802, 0.007083119, 0.004551696, -0.0006265409, -0.004988884, -0.01122461, -0.02012394, -0.03280362, -0.05084657, -0.07649843, -0.1647288", \
+            "0.00889687, 0.007012849, 0.004461817, -0.0007327815, -0.005097492, -0.01133021, -0.02022185, -0.03289153, -0.05092411, -0.07656704, -0.1647856", \
+            "0.008900579, 0.007000905, 0.004437499, -0.0007686164, -0.005136487, -0.01136942, -0.02025826, -0.0329229, -0.05094942, -0.07658676, -0.1647965", \
+            "0.008932006, 0.007014217, 0.004436726, -0.0007832633, -0.00515581, -0.01139061, -0.02027815, -0.03293871, -0.0509595, -0.0765904, -0.1647902", \
+            "0.009003213, 0.007063896, 0.004469958, -0.0007667815, -0.005145823, -0.0113845, -0.02027266, -0.03293065, -0.05094641, -0.07657125, -0.1647597", \
+            "0.009132994, 0.007167633, 0.004554143, -0.000702994, -0.005090719, -0.01133576, -0.02022705, -0.03288464, -0.05089712, -0.07651662, -0.1646936", \
+            "0.009337332, 0.007341574, 0.004705562, -0.0005753385, -0.004973799, -0.0112276, -0.0201247, -0.03278466, -0.05079601, -0.0764118, -0.1645784");
         }
       }
       internal_power () {
@@ -373,15 +373,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.01438148, 0.01644744, 0.01919937, 0.02467987, 0.02920459, 0.0355925, 0.04462327, 0.05740825, 0.07553139, 0.1012426, 0.1895489", \
-            "0.01420919, 0.01627472, 0.01902591, 0.02450493, 0.02902946, 0.03541737, 0.04444848, 0.05723474, 0.07535862, 0.1010703, 0.1893757", \
-            "0.01406783, 0.0161328, 0.01888305, 0.024361, 0.02888467, 0.03527216, 0.04430303, 0.05708946, 0.07521401, 0.1009271, 0.1892349", \
-            "0.01394828, 0.01601211, 0.01876102, 0.02423732, 0.02876056, 0.03514763, 0.04417912, 0.05696558, 0.07509029, 0.1008024, 0.1891098", \
-            "0.01384695, 0.01590859, 0.01865541, 0.02412923, 0.02865153, 0.03503876, 0.04407095, 0.05685883, 0.07498503, 0.1006985, 0.1890058", \
-            "0.0137786, 0.0158353, 0.01857756, 0.0240465, 0.02856742, 0.03495481, 0.04398875, 0.05677963, 0.07490923, 0.100626, 0.1889387", \
-            "0.01376527, 0.0158182, 0.01855714, 0.02402261, 0.0285425, 0.03492984, 0.0439649, 0.0567577, 0.07488969, 0.100609, 0.1889243", \
+            "0.01438066, 0.01644743, 0.01919937, 0.02467986, 0.02920458, 0.03559258, 0.04462349, 0.05740827, 0.07553143, 0.1012434, 0.1895486", \
+            "0.01420878, 0.01627472, 0.01902591, 0.02450495, 0.02902946, 0.03541737, 0.04444861, 0.05723481, 0.07535845, 0.1010708, 0.1893758", \
+            "0.01406771, 0.0161328, 0.01888305, 0.024361, 0.02888462, 0.03527216, 0.04430303, 0.05708946, 0.07521401, 0.1009271, 0.1892349", \
+            "0.01394827, 0.01601211, 0.01876102, 0.02423732, 0.02876044, 0.03514763, 0.04417912, 0.05696558, 0.07509029, 0.1008024, 0.1891098", \
+            "0.01384695, 0.01590859, 0.01865541, 0.02412923, 0.02865148, 0.03503876, 0.04407095, 0.05685883, 0.07498503, 0.1006983, 0.1890058", \
+            "0.0137786, 0.0158353, 0.01857756, 0.0240465, 0.02856739, 0.03495481, 0.04398875, 0.05677963, 0.07490923, 0.1006259, 0.1889387", \
+            "0.01376527, 0.0158182, 0.01855714, 0.02402261, 0.02854247, 0.03492984, 0.0439649, 0.0567577, 0.07488969, 0.100609, 0.1889243", \
             "0.01377525, 0.01582341, 0.01855821, 0.02401939, 0.0285379, 0.03492507, 0.0439612, 0.05675617, 0.07489098, 0.1006129, 0.1889341", \
-            "0.01381813, 0.01586015, 0.01858977, 0.02404566, 0.02856245, 0.0349492, 0.04398642, 0.05678375, 0.07492177, 0.100647, 0.1889734", \
+            "0.01381813, 0.01586015, 0.01858977, 0.02404566, 0.02856244, 0.0349492, 0.04398642, 0.05678375, 0.07492176, 0.100647, 0.1889734", \
             "0.01390795, 0.01594275, 0.01866654, 0.02411656, 0.0286314, 0.03501749, 0.0440556, 0.05685531, 0.07499653, 0.1007256, 0.1890584", \
             "0.01406167, 0.01608878, 0.0188064, 0.02425009, 0.02876261, 0.03514757, 0.04418612, 0.05698776, 0.07513213, 0.1008647, 0.1892047");
         }
@@ -389,9 +389,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.008822296, 0.007015732, 0.004523278, -0.0006385738, -0.005009568, -0.01126272, -0.02018369, -0.03288489, -0.05094747, -0.07661596, -0.1648718", \
-            "0.008715655, 0.006907448, 0.004415412, -0.0007452971, -0.005116066, -0.01136915, -0.02029118, -0.03299316, -0.05105629, -0.07672573, -0.1649815", \
-            "0.008595254, 0.006785273, 0.004292142, -0.0008682847, -0.005237819, -0.01149023, -0.02041104, -0.03311376, -0.05117691, -0.07684877, -0.1651073", \
+            "0.008822296, 0.007015732, 0.004523278, -0.0006385745, -0.005009568, -0.01126272, -0.02018369, -0.0328849, -0.05094739, -0.07661597, -0.1648718", \
+            "0.008715655, 0.006907448, 0.004415412, -0.0007452968, -0.005116066, -0.01136914, -0.02029119, -0.03299316, -0.05105632, -0.07672582, -0.1649815", \
+            "0.008595254, 0.006785273, 0.004292142, -0.0008682844, -0.005237819, -0.01149024, -0.02041104, -0.03311376, -0.05117699, -0.07684876, -0.1651074", \
             "0.008428207, 0.006616403, 0.004121627, -0.001039596, -0.005408979, -0.01166048, -0.0205804, -0.0332812, -0.05134294, -0.07701185, -0.1652702", \
             "0.008251126, 0.006436622, 0.003939061, -0.001223557, -0.005592587, -0.01184311, -0.0207617, -0.03346142, -0.05152243, -0.07718934, -0.165447", \
             "0.008113967, 0.006295709, 0.003794233, -0.001370834, -0.005739268, -0.01198854, -0.02090533, -0.03360344, -0.05166318, -0.07732915, -0.1655811", \

@@ -152,13 +152,13 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
       /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 12.5 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.00128508;
+      capacitance : 0.001284665;
       rise_capacitance : 0.001289004;
-      fall_capacitance : 0.001281155;
+      fall_capacitance : 0.001280326;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -171,7 +171,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.001167703, 0.001176441, 0.001187444, 0.001198343, 0.001206743, 0.001213049, 0.00121566, 0.001217955, 0.001220002, 0.001221858, 0.001223503");
+          values ("0.00124818, 0.001246532, 0.001245965, 0.001246043, 0.001246007, 0.001246007, 0.001246001, 0.001246006, 0.001246003, 0.001246008, 0.001246013");
         }
       }
     }
@@ -208,16 +208,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.2457289, 0.2643433, 0.2839931, 0.3154236, 0.3375034, 0.3655373, 0.4016014, 0.4488337, 0.5120038, 0.5983215, 0.8875943", \
-            "0.2516252, 0.2702321, 0.2898854, 0.3213244, 0.3434098, 0.3714489, 0.4075154, 0.4547537, 0.5179275, 0.6042462, 0.8935225", \
-            "0.2612025, 0.2797676, 0.2993904, 0.3308059, 0.3528856, 0.3809235, 0.4169936, 0.4642311, 0.5273999, 0.6137236, 0.9030004", \
-            "0.2788622, 0.2974239, 0.3170313, 0.3484307, 0.3705084, 0.3985507, 0.4346295, 0.481876, 0.5450568, 0.6313784, 0.9206514", \
-            "0.3132653, 0.3319377, 0.351637, 0.3831652, 0.4053287, 0.433474, 0.46967, 0.5170329, 0.5802904, 0.6666515, 0.9559313", \
+            "0.2457289, 0.2643433, 0.2839931, 0.3154236, 0.3375035, 0.3655373, 0.4016014, 0.4488337, 0.5120038, 0.5983215, 0.8875943", \
+            "0.2516252, 0.2702321, 0.2898854, 0.3213244, 0.3434097, 0.3714489, 0.4075154, 0.4547537, 0.5179275, 0.6042462, 0.8935225", \
+            "0.2612025, 0.2797676, 0.2993904, 0.3308059, 0.3528857, 0.3809235, 0.4169936, 0.4642311, 0.5273999, 0.6137236, 0.9030004", \
+            "0.2788622, 0.2974239, 0.3170313, 0.3484307, 0.3705084, 0.3985507, 0.4346294, 0.481876, 0.5450568, 0.6313784, 0.9206439", \
+            "0.3132653, 0.3319377, 0.351637, 0.3831652, 0.4053287, 0.433474, 0.46967, 0.5170329, 0.5802904, 0.6666515, 0.9559311", \
             "0.3745567, 0.3935985, 0.4136225, 0.445581, 0.4679723, 0.496347, 0.5327684, 0.5803244, 0.6437553, 0.7302731, 1.01977", \
             "0.4188641, 0.4383833, 0.4587764, 0.4911445, 0.5137884, 0.5424471, 0.5791746, 0.6270314, 0.6907179, 0.7774049, 1.067021", \
             "0.4729931, 0.4931458, 0.5140673, 0.5471363, 0.5701894, 0.5992864, 0.6364173, 0.6846258, 0.7486568, 0.8356886, 1.125607", \
             "0.5391254, 0.5603521, 0.5821684, 0.6162708, 0.6398646, 0.6694705, 0.7071085, 0.7558413, 0.8203713, 0.9077394, 1.198255", \
-            "0.6190612, 0.6417738, 0.6649029, 0.7005211, 0.7248749, 0.7552605, 0.7936685, 0.8431138, 0.908187, 0.9959475, 1.28703", \
+            "0.6190612, 0.6417738, 0.6649029, 0.7005211, 0.7248749, 0.7552605, 0.7936685, 0.8431138, 0.9081869, 0.9959475, 1.28703", \
             "0.7119641, 0.7365856, 0.7615135, 0.7993402, 0.8248129, 0.8562833, 0.8957186, 0.9460803, 1.011883, 1.100196, 1.391725");
         }
         rise_transition ("del_1_11_11") {
@@ -250,7 +250,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
             "0.05798886, 0.06980028, 0.08322359, 0.1071082, 0.12559, 0.1508799, 0.1861374, 0.2362445, 0.3084132, 0.4132625, 0.7859024", \
             "0.0630719, 0.07493388, 0.08818486, 0.1116144, 0.1297898, 0.1547865, 0.1897466, 0.2394687, 0.311196, 0.415669, 0.7872658", \
             "0.06999294, 0.08209326, 0.09521884, 0.1181105, 0.1358991, 0.1604528, 0.194889, 0.2439471, 0.3149967, 0.4187562, 0.7893315", \
-            "0.07900471, 0.09156439, 0.1047942, 0.1272033, 0.1444686, 0.1683346, 0.2019537, 0.2500973, 0.3201286, 0.4227039, 0.7916042");
+            "0.0790047, 0.09156439, 0.1047942, 0.1272033, 0.1444686, 0.1683346, 0.2019537, 0.2500973, 0.3201286, 0.4227039, 0.7916042");
         }
       }
       timing () {
@@ -278,17 +278,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.263436, 0.2823551, 0.3022765, 0.3340492, 0.3563116, 0.3845249, 0.4207606, 0.4681536, 0.5314732, 0.6179303, 0.9074543", \
-            "0.2697805, 0.2886837, 0.3086113, 0.3404043, 0.3626814, 0.3909128, 0.4271643, 0.4745789, 0.53792, 0.6243929, 0.9139464", \
-            "0.2784488, 0.2972864, 0.3171732, 0.3489394, 0.371213, 0.3994463, 0.4357074, 0.4831288, 0.5464713, 0.6329611, 0.9225466", \
-            "0.2941213, 0.3129147, 0.3327625, 0.3644964, 0.3867645, 0.4150028, 0.4512758, 0.4987104, 0.5620739, 0.6485631, 0.9381586", \
-            "0.3240784, 0.3429333, 0.3628409, 0.3946739, 0.4170156, 0.4453439, 0.4817204, 0.5292518, 0.5926836, 0.6792264, 0.9688741", \
-            "0.3768128, 0.3959728, 0.4161708, 0.4483987, 0.4709538, 0.4995025, 0.5360983, 0.5838301, 0.6474395, 0.7341278, 1.023939", \
-            "0.4153105, 0.4348861, 0.4554551, 0.488124, 0.5109485, 0.5397968, 0.5767091, 0.6247483, 0.6886089, 0.7754652, 1.065403", \
-            "0.4633031, 0.483385, 0.5044163, 0.5377821, 0.5610388, 0.5903574, 0.6277367, 0.6761902, 0.7404309, 0.8276228, 1.117849", \
-            "0.523292, 0.5441237, 0.5658874, 0.6002618, 0.624111, 0.6540374, 0.6920152, 0.7410798, 0.8058879, 0.8934973, 1.184247", \
-            "0.5978368, 0.6196991, 0.6424499, 0.6781747, 0.7028125, 0.7335795, 0.7724329, 0.8223472, 0.8878824, 0.976006, 1.267351", \
-            "0.6869874, 0.7102746, 0.7343748, 0.7719149, 0.7975963, 0.8294788, 0.8694763, 0.920487, 0.986968, 1.07583, 1.3678");
+            "0.2670295, 0.2856559, 0.3053166, 0.3367652, 0.3588525, 0.3868884, 0.4229457, 0.4701672, 0.5333226, 0.6196231, 0.908866", \
+            "0.2736284, 0.2922461, 0.3119118, 0.3433712, 0.3654642, 0.3935066, 0.4295685, 0.4767996, 0.5399644, 0.6262684, 0.9155135", \
+            "0.2824365, 0.3010098, 0.320645, 0.3520802, 0.3741677, 0.4022076, 0.4382722, 0.4855021, 0.5486573, 0.6349691, 0.9242256", \
+            "0.2983196, 0.3168774, 0.3364909, 0.367902, 0.3899822, 0.4180213, 0.4540895, 0.5013195, 0.5644816, 0.6507755, 0.9399974", \
+            "0.3284725, 0.3471346, 0.3668396, 0.3983757, 0.4205352, 0.4486645, 0.4848307, 0.5321466, 0.5953652, 0.6817003, 0.9709662", \
+            "0.3813267, 0.4003351, 0.4203654, 0.4523272, 0.4747119, 0.5030698, 0.5394585, 0.5869723, 0.650361, 0.7368339, 1.02623", \
+            "0.4198923, 0.4393295, 0.4597362, 0.4921561, 0.5148222, 0.5434886, 0.5802004, 0.6280213, 0.6916605, 0.7782945, 1.06781", \
+            "0.4678842, 0.4878308, 0.5087229, 0.5418711, 0.5649844, 0.5941343, 0.6313187, 0.6795624, 0.7435867, 0.8305605, 1.120355", \
+            "0.5277282, 0.5484473, 0.5700911, 0.6042758, 0.6279977, 0.6577695, 0.6955744, 0.7444513, 0.8090605, 0.8964586, 1.186796", \
+            "0.6018537, 0.6236217, 0.6462729, 0.6818426, 0.7063747, 0.7370181, 0.7757322, 0.8254906, 0.8908555, 0.9788015, 1.269783", \
+            "0.6901894, 0.7134013, 0.7374242, 0.7748471, 0.8004518, 0.8322472, 0.8721455, 0.9230459, 0.9894049, 1.078139, 1.369843");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -310,17 +310,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.04883957, 0.06095828, 0.07473132, 0.09908507, 0.1179034, 0.1436859, 0.1795864, 0.2304639, 0.303566, 0.4094512, 0.7840669", \
-            "0.04884014, 0.06095878, 0.07473339, 0.09908817, 0.1179085, 0.143688, 0.1795892, 0.230464, 0.3035652, 0.4094679, 0.7840695", \
-            "0.04884085, 0.06096367, 0.07474344, 0.0991044, 0.1179222, 0.1437031, 0.1796039, 0.2304623, 0.3035656, 0.4094562, 0.784029", \
-            "0.0490027, 0.06109064, 0.07485024, 0.0991895, 0.1179944, 0.1437584, 0.1796461, 0.2304985, 0.3035877, 0.4094863, 0.784047", \
-            "0.04949903, 0.06163547, 0.0754209, 0.09977558, 0.1185737, 0.1443146, 0.1801375, 0.2309034, 0.3038834, 0.4096526, 0.7841144", \
-            "0.05111655, 0.06334822, 0.07718273, 0.1014712, 0.1201755, 0.1457746, 0.1814189, 0.2319918, 0.3047933, 0.4103751, 0.7844293", \
-            "0.05295134, 0.06526446, 0.07910069, 0.1033719, 0.1220421, 0.1475898, 0.1831389, 0.2335451, 0.3060549, 0.4112978, 0.7847867", \
-            "0.05535221, 0.06776219, 0.08171714, 0.106139, 0.1248586, 0.1503465, 0.1857502, 0.2359291, 0.30811, 0.4129438, 0.7855926", \
-            "0.05869681, 0.07135748, 0.08551637, 0.1100799, 0.1287622, 0.1541677, 0.1894093, 0.2392899, 0.3110321, 0.4153805, 0.7868232", \
-            "0.06336083, 0.07632787, 0.09071974, 0.1154479, 0.1341549, 0.1594951, 0.1945328, 0.243967, 0.3151169, 0.4187398, 0.7887273", \
-            "0.06988615, 0.08322546, 0.09785338, 0.1227168, 0.1414073, 0.1666254, 0.201354, 0.2502634, 0.3206238, 0.4231615, 0.7911651");
+            "0.04883963, 0.06095811, 0.07473066, 0.09908107, 0.1179022, 0.1436836, 0.1795857, 0.23045, 0.3035612, 0.409463, 0.78406", \
+            "0.04883933, 0.0609586, 0.07473252, 0.09908712, 0.1179057, 0.1436867, 0.179588, 0.2304613, 0.3035654, 0.4094472, 0.7840655", \
+            "0.0488408, 0.06096263, 0.0747417, 0.09910122, 0.1179184, 0.1436968, 0.1796003, 0.2304695, 0.3035717, 0.4094659, 0.7840445", \
+            "0.04897829, 0.06107221, 0.07483448, 0.09917772, 0.1179834, 0.1437495, 0.1796387, 0.2304948, 0.3035815, 0.4094705, 0.7840622", \
+            "0.0494646, 0.06160038, 0.07538941, 0.09974888, 0.1185521, 0.14429, 0.1801192, 0.230882, 0.3038838, 0.4096633, 0.7841052", \
+            "0.05102311, 0.06325938, 0.07708972, 0.1013809, 0.1200954, 0.1456937, 0.1813524, 0.2319479, 0.3047575, 0.4103644, 0.784418", \
+            "0.05282507, 0.06512031, 0.07895335, 0.1032298, 0.121915, 0.1474801, 0.1830485, 0.2334714, 0.305987, 0.411254, 0.7847524", \
+            "0.05515477, 0.06756383, 0.0815261, 0.1059659, 0.1246969, 0.1501966, 0.1856191, 0.2358211, 0.3080367, 0.412886, 0.7855846", \
+            "0.05846054, 0.07112295, 0.08529155, 0.1098629, 0.1285545, 0.1539757, 0.189239, 0.2391488, 0.310924, 0.4153255, 0.7868153", \
+            "0.06309241, 0.07606628, 0.09046487, 0.115201, 0.1339183, 0.1592782, 0.1943391, 0.243804, 0.3149833, 0.4186249, 0.788719", \
+            "0.06963954, 0.08297408, 0.09760026, 0.1224727, 0.141175, 0.1664019, 0.201159, 0.250104, 0.3205043, 0.4230677, 0.7911163");
         }
       }
       internal_power () {
@@ -345,16 +345,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.00893438, 0.007259605, 0.004761965, -0.0003666782, -0.004678087, -0.01083612, -0.01961921, -0.03212574, -0.04990957, -0.07517359, -0.1619543", \
-            "0.008915634, 0.007157426, 0.004646932, -0.0004838458, -0.004795361, -0.01095303, -0.01973531, -0.03224066, -0.05002354, -0.0752869, -0.1620672", \
-            "0.008888764, 0.007064383, 0.004541556, -0.0005937263, -0.004906745, -0.01106482, -0.01984672, -0.03235109, -0.05013275, -0.0753945, -0.1621725", \
-            "0.008848235, 0.006974812, 0.004440497, -0.0007013446, -0.005016068, -0.01117462, -0.01995568, -0.0324583, -0.05023809, -0.07549795, -0.1622717", \
-            "0.008805667, 0.006909367, 0.004364627, -0.0007876165, -0.005105859, -0.01126524, -0.02004458, -0.03254386, -0.05031941, -0.07557555, -0.1623436", \
-            "0.008795539, 0.006880843, 0.004320639, -0.0008486654, -0.005172963, -0.01133472, -0.02011228, -0.03260645, -0.05037503, -0.07562396, -0.1623801", \
-            "0.008819632, 0.006892017, 0.004321046, -0.0008600965, -0.005189012, -0.01135338, -0.02013092, -0.03262283, -0.05038758, -0.075632, -0.1623801", \
-            "0.008874325, 0.006930466, 0.004346359, -0.0008490926, -0.005183942, -0.0113522, -0.02013094, -0.0326214, -0.0503826, -0.07562248, -0.1623617", \
-            "0.008973189, 0.007008542, 0.004408322, -0.0008044458, -0.005146839, -0.01132067, -0.02010223, -0.03259249, -0.05035104, -0.0755867, -0.1623164", \
-            "0.009135529, 0.00714463, 0.004524503, -0.0007093676, -0.005061277, -0.01124276, -0.02002925, -0.03252126, -0.05027865, -0.07551087, -0.1622317", \
+            "0.00893438, 0.007259605, 0.004761965, -0.0003666782, -0.00467808, -0.01083612, -0.01961921, -0.03212574, -0.04990957, -0.07517361, -0.1619544", \
+            "0.008915634, 0.007157426, 0.004646932, -0.0004838457, -0.00479536, -0.01095303, -0.01973531, -0.03224066, -0.05002355, -0.07528687, -0.1620671", \
+            "0.008888764, 0.007064383, 0.004541556, -0.0005937264, -0.004906745, -0.01106481, -0.01984673, -0.03235109, -0.05013276, -0.07539451, -0.1621726", \
+            "0.008848235, 0.006974812, 0.004440497, -0.0007013446, -0.005016068, -0.01117462, -0.01995568, -0.0324583, -0.05023809, -0.07549795, -0.1622723", \
+            "0.008805667, 0.006909367, 0.004364627, -0.0007876166, -0.005105859, -0.01126524, -0.02004458, -0.03254386, -0.05031941, -0.07557555, -0.1623439", \
+            "0.008795539, 0.006880843, 0.004320639, -0.0008486654, -0.005172963, -0.01133472, -0.02011228, -0.03260645, -0.05037503, -0.07562396, -0.1623804", \
+            "0.008819632, 0.006892017, 0.004321046, -0.0008600965, -0.005189012, -0.01135338, -0.02013092, -0.03262283, -0.05038758, -0.075632, -0.1623803", \
+            "0.008874325, 0.006930466, 0.004346359, -0.0008490926, -0.005183942, -0.0113522, -0.02013094, -0.0326214, -0.0503826, -0.07562248, -0.1623618", \
+            "0.008973189, 0.007008542, 0.004408322, -0.0008044458, -0.005146839, -0.01132067, -0.02010223, -0.03259249, -0.05035104, -0.0755867, -0.1623165", \
+            "0.009135529, 0.00714463, 0.004524503, -0.0007093676, -0.005061277, -0.01124276, -0.02002925, -0.03252126, -0.05027865, -0.07551087, -0.1622318", \
             "0.009379663, 0.00735699, 0.004712988, -0.0005460236, -0.004909514, -0.01110091, -0.01989475, -0.03239093, -0.05014921, -0.07537978, -0.1620931");
         }
       }
@@ -364,7 +364,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.006853899, 0.008965841, 0.01172472, 0.01714963, 0.0216074, 0.02789907, 0.03679601, 0.04939505, 0.06725123, 0.09257054, 0.1794255", \
+            "0.006853899, 0.008965841, 0.01172472, 0.01714963, 0.0216074, 0.02789907, 0.03679601, 0.04939505, 0.06725125, 0.09257051, 0.1794255", \
             "0.006788537, 0.008888444, 0.01164498, 0.01707707, 0.02154269, 0.0278404, 0.03674214, 0.04934424, 0.06720194, 0.09252324, 0.1793778", \
             "0.006726106, 0.008816318, 0.01156782, 0.01700303, 0.02147394, 0.02777875, 0.03668688, 0.04929393, 0.06715524, 0.09247619, 0.17933", \
             "0.006643137, 0.008718209, 0.01145936, 0.0168917, 0.0213668, 0.02767942, 0.03659711, 0.04921349, 0.06708242, 0.09240918, 0.1792675", \
@@ -380,17 +380,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.009670614, 0.00804834, 0.005565165, 0.0004484903, -0.003856825, -0.01001021, -0.01879087, -0.03129716, -0.04908224, -0.07434806, -0.1611318", \
-            "0.009672785, 0.00794937, 0.005449918, 0.000329787, -0.003976262, -0.0101297, -0.01890974, -0.03141478, -0.04919879, -0.07446384, -0.161247", \
-            "0.009666676, 0.007861381, 0.005347059, 0.0002217918, -0.0040863, -0.01024072, -0.019021, -0.03152558, -0.04930859, -0.07457219, -0.1613532", \
-            "0.00964114, 0.007776884, 0.005250014, 0.000118428, -0.004191495, -0.01034689, -0.01912707, -0.03163077, -0.04941298, -0.07467563, -0.1614536", \
-            "0.009596119, 0.007707081, 0.005170596, 3.021221e-05, -0.004282597, -0.01043857, -0.01921728, -0.03171851, -0.04949768, -0.07475804, -0.1615336", \
-            "0.009553744, 0.007649623, 0.00510033, -5.423094e-05, -0.00437172, -0.01052899, -0.01930543, -0.03180189, -0.04957526, -0.07483013, -0.1615975", \
-            "0.009541816, 0.007627863, 0.005069759, -9.492737e-05, -0.004416157, -0.01057515, -0.01935085, -0.0318447, -0.04961433, -0.07486532, -0.1616266", \
-            "0.009543357, 0.007617045, 0.005048052, -0.0001292324, -0.004455603, -0.01061756, -0.0193935, -0.03188508, -0.04965083, -0.07489734, -0.1616509", \
-            "0.009567876, 0.007625675, 0.005043279, -0.0001493476, -0.004482456, -0.01064904, -0.01942661, -0.03191681, -0.04967896, -0.07492084, -0.1616655", \
-            "0.009635175, 0.007672648, 0.00507375, -0.0001375277, -0.004479242, -0.01065252, -0.01943383, -0.03192442, -0.04968411, -0.07492163, -0.1616572", \
-            "0.00977063, 0.007783184, 0.00516477, -6.82774e-05, -0.004420292, -0.01060231, -0.01938971, -0.03188301, -0.04964211, -0.07487672, -0.1616038");
+            "0.009738819, 0.008119546, 0.005631466, 0.0005075515, -0.003801546, -0.009958835, -0.01874356, -0.03125384, -0.04904296, -0.07431252, -0.1611031", \
+            "0.009740109, 0.008017302, 0.005513268, 0.0003866638, -0.003922838, -0.01007989, -0.0188637, -0.03137268, -0.04916055, -0.07442923, -0.161219", \
+            "0.009732972, 0.007926155, 0.005407709, 0.000276764, -0.004034483, -0.0101923, -0.01897619, -0.03148447, -0.04927113, -0.07453819, -0.1613255", \
+            "0.009704446, 0.007837658, 0.005307501, 0.0001713656, -0.004141274, -0.01029973, -0.01908325, -0.03159049, -0.04937628, -0.07464234, -0.1614266", \
+            "0.00965448, 0.007763605, 0.005225156, 8.178378e-05, -0.004233126, -0.01039172, -0.01917351, -0.0316781, -0.04946071, -0.07472454, -0.1615063", \
+            "0.009605618, 0.007701045, 0.005151193, -4.516833e-06, -0.004323171, -0.01048228, -0.01926127, -0.0317608, -0.04953754, -0.07479574, -0.1615697", \
+            "0.009588876, 0.007675144, 0.005117137, -4.773347e-05, -0.004369537, -0.01052977, -0.01930752, -0.03180406, -0.0495768, -0.07483106, -0.1615986", \
+            "0.009582924, 0.007657424, 0.005089112, -8.744507e-05, -0.004413743, -0.0105762, -0.0193534, -0.03184705, -0.04961541, -0.07486482, -0.1616244", \
+            "0.009595481, 0.007654566, 0.005073326, -0.0001178065, -0.004450223, -0.01061645, -0.0193943, -0.03188558, -0.04964946, -0.07489354, -0.1616429", \
+            "0.009644641, 0.007683685, 0.00508625, -0.0001229873, -0.004463505, -0.01063566, -0.01941619, -0.03190656, -0.0496667, -0.07490521, -0.1616434", \
+            "0.009757285, 0.007771372, 0.005154437, -7.645343e-05, -0.004427082, -0.01060754, -0.01939337, -0.0318853, -0.04964345, -0.07487755, -0.1616045");
         }
       }
     }

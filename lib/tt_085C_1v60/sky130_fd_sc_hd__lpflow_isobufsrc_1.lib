@@ -159,26 +159,28 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.006671527, 0.006537476, 0.006436894, 0.006359379, 0.006318034, 0.006321694, 0.006348136, 0.006398422, 0.006482945, 0.006616849, 0.006816121");
+          values ("0.006632336, 0.006496685, 0.006397683, 0.006323013, 0.006284407, 0.006290724, 0.006318583, 0.006370375, 0.00645655, 0.006592265, 0.006793427");
         }
       }
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002092189;
+      capacitance : 0.002091978;
       rise_capacitance : 0.002197532;
-      fall_capacitance : 0.001986847;
+      fall_capacitance : 0.001986425;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 12.0 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 11.4 % against the kit at tt_100C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 11.3 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.0602;
+      max_capacitance : 0.0603;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -190,67 +192,67 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.09572483, 0.1162395, 0.1396419, 0.1812401, 0.2130117, 0.2555584, 0.3126563, 0.3894185, 0.4927652, 0.6320133, 1.07288", \
-            "0.1045158, 0.1249214, 0.148295, 0.1899525, 0.2217926, 0.2644179, 0.3215976, 0.3984227, 0.5018055, 0.6410565, 1.081845", \
-            "0.1136247, 0.133947, 0.1572754, 0.1989312, 0.2308036, 0.273487, 0.3307331, 0.4076407, 0.5110855, 0.6504031, 1.091321", \
-            "0.1275561, 0.1477528, 0.1709994, 0.2126094, 0.2444974, 0.2872361, 0.3445623, 0.4215616, 0.5251103, 0.6645374, 1.105534", \
-            "0.1494703, 0.1695209, 0.1926572, 0.2341719, 0.2660516, 0.3087982, 0.366178, 0.4432725, 0.5469417, 0.6864644, 1.127629", \
-            "0.1798772, 0.1997965, 0.2227693, 0.2641268, 0.2959351, 0.3386582, 0.3960516, 0.4732002, 0.576952, 0.7165916, 1.158164", \
-            "0.1988617, 0.2187664, 0.241648, 0.2828723, 0.3146268, 0.357311, 0.4146733, 0.4918274, 0.5955975, 0.7352835, 1.176879", \
-            "0.2201489, 0.2401073, 0.2628955, 0.3039656, 0.3356439, 0.3782517, 0.4355676, 0.512688, 0.6164599, 0.7561565, 1.197771", \
-            "0.2437379, 0.2639658, 0.2867085, 0.3275699, 0.359131, 0.4016403, 0.4588769, 0.5359361, 0.6396826, 0.7793906, 1.221187", \
-            "0.2688975, 0.289801, 0.3126669, 0.3533577, 0.3847687, 0.4271196, 0.4842197, 0.5611777, 0.6648544, 0.8045295, 1.246345", \
-            "0.2938254, 0.3160588, 0.3393722, 0.3800087, 0.4112582, 0.453433, 0.5103625, 0.587153, 0.6907036, 0.8302993, 1.272038");
+            "0.09572483, 0.1162516, 0.1396738, 0.181316, 0.2131259, 0.2557285, 0.312908, 0.389787, 0.4933024, 0.6327956, 1.074505", \
+            "0.1045158, 0.1249334, 0.1483269, 0.1900285, 0.221907, 0.2645877, 0.3218497, 0.3987914, 0.5023427, 0.6418388, 1.083469", \
+            "0.1136247, 0.133959, 0.1573073, 0.1990072, 0.2309182, 0.2736576, 0.3309854, 0.4080095, 0.511623, 0.6511856, 1.092946", \
+            "0.1275561, 0.1477647, 0.1710311, 0.2126854, 0.244612, 0.2874068, 0.344815, 0.4219309, 0.5256479, 0.6653202, 1.107158", \
+            "0.1494703, 0.1695327, 0.1926889, 0.2342479, 0.2661662, 0.3089691, 0.3664308, 0.4436426, 0.5474797, 0.6872472, 1.129253", \
+            "0.1798772, 0.1998082, 0.2228008, 0.2642026, 0.2960496, 0.3388299, 0.3963051, 0.4735707, 0.5774915, 0.7173764, 1.159792", \
+            "0.1988617, 0.2187781, 0.2416794, 0.2829479, 0.3147412, 0.357482, 0.4149264, 0.4921976, 0.5961375, 0.7360676, 1.178505", \
+            "0.2201489, 0.240119, 0.2629267, 0.3040409, 0.335758, 0.3784222, 0.4358208, 0.5130582, 0.6169994, 0.7569407, 1.199399", \
+            "0.2437379, 0.2639775, 0.2867395, 0.327645, 0.3592448, 0.4018107, 0.4591294, 0.5363065, 0.6402214, 0.7801744, 1.222814", \
+            "0.2688975, 0.2898129, 0.312698, 0.3534323, 0.384882, 0.4272893, 0.4844717, 0.5615471, 0.6653931, 0.8053142, 1.247973", \
+            "0.2938254, 0.3160711, 0.3394035, 0.3800829, 0.4113709, 0.4536022, 0.5106139, 0.5875214, 0.6912417, 0.8310835, 1.273667");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.1316026, 0.1412535, 0.1508093, 0.1656968, 0.1760198, 0.1890118, 0.2055299, 0.2267937, 0.2545391, 0.291193, 0.4057652", \
-            "0.1414813, 0.1511425, 0.1607137, 0.1756214, 0.1859554, 0.198957, 0.2154831, 0.2367567, 0.2645081, 0.3011665, 0.4157894", \
-            "0.1548742, 0.1645471, 0.1741383, 0.1890835, 0.1994395, 0.2124632, 0.2290061, 0.2502948, 0.2780523, 0.3147247, 0.4293475", \
-            "0.1749061, 0.1846922, 0.1943928, 0.2094867, 0.2199284, 0.2330403, 0.2496696, 0.2710289, 0.2988378, 0.3355237, 0.4500769", \
-            "0.2114346, 0.221419, 0.2313074, 0.2466733, 0.2572679, 0.2705296, 0.2872988, 0.3087812, 0.3366952, 0.3734612, 0.4881467", \
-            "0.2704079, 0.2809844, 0.2913758, 0.3073976, 0.3183754, 0.3320393, 0.3491868, 0.3710009, 0.3991866, 0.4361728, 0.5510448", \
-            "0.3109742, 0.3220953, 0.3329316, 0.3494963, 0.3607654, 0.3747294, 0.392192, 0.4143125, 0.4427682, 0.4799264, 0.5950038", \
-            "0.359459, 0.3713103, 0.3827455, 0.4000568, 0.4117497, 0.4261534, 0.4440519, 0.4665713, 0.49533, 0.5327197, 0.648068", \
-            "0.4176431, 0.4304667, 0.4427526, 0.4611267, 0.4733956, 0.4883858, 0.5068595, 0.5299039, 0.5591249, 0.5968708, 0.712501", \
-            "0.4865687, 0.5007055, 0.5141726, 0.5340697, 0.5471608, 0.5629726, 0.582235, 0.6060204, 0.6358913, 0.674135, 0.7902244", \
-            "0.5660729, 0.5816179, 0.5964082, 0.6181417, 0.6322964, 0.6491984, 0.6695334, 0.6943315, 0.7251033, 0.7640685, 0.8808614");
+            "0.1316028, 0.1412587, 0.1508216, 0.1657224, 0.1760558, 0.1890623, 0.2056011, 0.2268942, 0.2546818, 0.2913978, 0.4061862", \
+            "0.1414813, 0.1511477, 0.160726, 0.175647, 0.1859914, 0.1990076, 0.2155543, 0.2368571, 0.2646507, 0.3013709, 0.4162106", \
+            "0.1548742, 0.1645523, 0.1741506, 0.1891091, 0.1994755, 0.2125139, 0.2290774, 0.2503952, 0.278195, 0.3149263, 0.4297688", \
+            "0.1749061, 0.1846975, 0.1944052, 0.2095125, 0.2199648, 0.2330912, 0.2497412, 0.2711297, 0.2989808, 0.335728, 0.4504984", \
+            "0.2114346, 0.2214245, 0.2313201, 0.2466995, 0.2573047, 0.270581, 0.2873709, 0.3088824, 0.3368384, 0.3736663, 0.4885692", \
+            "0.2704079, 0.2809901, 0.2913891, 0.3074249, 0.3184135, 0.3320921, 0.3492603, 0.3711031, 0.3993309, 0.4363786, 0.5514657", \
+            "0.3109742, 0.3221013, 0.3329454, 0.3495243, 0.3608044, 0.3747833, 0.3922667, 0.4144161, 0.4429135, 0.4801331, 0.5954251", \
+            "0.359459, 0.3713167, 0.38276, 0.400086, 0.41179, 0.4262088, 0.4441282, 0.4666764, 0.4954771, 0.5329288, 0.6484965", \
+            "0.4176431, 0.4304735, 0.4427681, 0.4611574, 0.4734377, 0.4884432, 0.506938, 0.5300113, 0.559273, 0.5970798, 0.7129237", \
+            "0.4865687, 0.500713, 0.5141896, 0.5341025, 0.5472057, 0.5630329, 0.5823164, 0.6061301, 0.6360423, 0.674346, 0.7906464", \
+            "0.5660729, 0.5816262, 0.5964269, 0.6181777, 0.6323447, 0.6492626, 0.669619, 0.6944459, 0.7252582, 0.7642823, 0.8812854");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.06058361, 0.08684622, 0.1176461, 0.1735795, 0.2168542, 0.2751926, 0.3538543, 0.4599403, 0.6030261, 0.7960387, 1.407636", \
-            "0.06062106, 0.0868573, 0.1176483, 0.1735792, 0.2168525, 0.2751918, 0.353853, 0.4599394, 0.6030283, 0.7960379, 1.407631", \
-            "0.0607657, 0.08695625, 0.1177068, 0.1736066, 0.2168721, 0.2752001, 0.3538554, 0.4599414, 0.6030263, 0.7960286, 1.407638", \
-            "0.06096727, 0.08708281, 0.1178082, 0.1736988, 0.2169437, 0.2752484, 0.3538903, 0.459958, 0.6030366, 0.7960299, 1.407639", \
-            "0.06148527, 0.08744013, 0.1180625, 0.173883, 0.217102, 0.2753834, 0.3539924, 0.4600386, 0.6030788, 0.7960664, 1.407631", \
-            "0.06285471, 0.08823293, 0.1185876, 0.1742453, 0.2174237, 0.2756862, 0.3542671, 0.4602537, 0.603265, 0.7961817, 1.407681", \
-            "0.0641854, 0.08905409, 0.1190931, 0.1745262, 0.2176472, 0.2758963, 0.3544632, 0.4604419, 0.60342, 0.7963138, 1.40774", \
-            "0.06625748, 0.09034324, 0.1198855, 0.1749294, 0.217953, 0.2761481, 0.3546981, 0.4606711, 0.6036318, 0.7965102, 1.407863", \
-            "0.06981573, 0.09267218, 0.1213025, 0.1756057, 0.2183989, 0.2764673, 0.3549701, 0.4609368, 0.6038974, 0.7967425, 1.408042", \
-            "0.07510636, 0.0966141, 0.1239164, 0.176885, 0.2192125, 0.2769876, 0.355341, 0.4612418, 0.6041794, 0.7970479, 1.408278", \
-            "0.08223295, 0.1025873, 0.128267, 0.1792254, 0.2207201, 0.2778888, 0.355913, 0.4616789, 0.6045508, 0.7973687, 1.40858");
+            "0.06058361, 0.0868619, 0.1176884, 0.1736823, 0.2170102, 0.2754265, 0.3542018, 0.4604499, 0.6037701, 0.7971235, 1.409891", \
+            "0.06062106, 0.08687297, 0.1176907, 0.1736821, 0.2170086, 0.2754257, 0.3542006, 0.4604492, 0.6037725, 0.7971226, 1.409885", \
+            "0.0607657, 0.08697189, 0.1177493, 0.1737096, 0.2170282, 0.2754337, 0.3542029, 0.460451, 0.6037701, 0.7971127, 1.409893", \
+            "0.06096727, 0.08709844, 0.1178503, 0.1738017, 0.217099, 0.2754815, 0.354236, 0.4604683, 0.6037799, 0.797116, 1.409895", \
+            "0.06148527, 0.08745569, 0.1181046, 0.1739858, 0.2172586, 0.275615, 0.3543415, 0.4605454, 0.6038208, 0.7971515, 1.409889", \
+            "0.06285471, 0.08824821, 0.1186296, 0.1743485, 0.2175794, 0.2759211, 0.3546138, 0.460759, 0.604008, 0.7972649, 1.409937", \
+            "0.0641854, 0.08906916, 0.1191349, 0.1746286, 0.2178037, 0.2761286, 0.3548098, 0.4609516, 0.6041666, 0.7973962, 1.409987", \
+            "0.06625748, 0.09035799, 0.1199267, 0.1750311, 0.2181088, 0.2763806, 0.3550449, 0.4611797, 0.6043827, 0.7975933, 1.410121", \
+            "0.06981573, 0.09268622, 0.1213427, 0.1757066, 0.2185546, 0.2767017, 0.3553182, 0.4614442, 0.6046386, 0.797833, 1.410297", \
+            "0.07510636, 0.09662754, 0.123955, 0.1769844, 0.2193663, 0.2772186, 0.3556874, 0.461749, 0.604927, 0.7981271, 1.410538", \
+            "0.08223295, 0.1025998, 0.1283037, 0.1793225, 0.2208725, 0.2781206, 0.3562587, 0.4621859, 0.6052971, 0.7984483, 1.410829");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.03038128, 0.03732501, 0.04497773, 0.05828015, 0.06833472, 0.08178542, 0.09991485, 0.1245618, 0.1583068, 0.2044846, 0.3539281", \
-            "0.03040436, 0.03734839, 0.04499631, 0.05829321, 0.0683387, 0.08178642, 0.09992342, 0.1245873, 0.1582807, 0.204525, 0.3539158", \
-            "0.03066825, 0.03757795, 0.04518897, 0.05843276, 0.06845435, 0.0818762, 0.09998379, 0.1246332, 0.1583444, 0.2045426, 0.3539316", \
-            "0.03148076, 0.03837347, 0.04595803, 0.0591385, 0.06911458, 0.08248108, 0.1005091, 0.1250531, 0.1586756, 0.2047814, 0.3540046", \
-            "0.03286684, 0.03975687, 0.0473009, 0.06037267, 0.07026666, 0.08351442, 0.1014316, 0.1258367, 0.1592976, 0.2052523, 0.3542779", \
-            "0.03658145, 0.04339261, 0.0508222, 0.06369947, 0.07341418, 0.08644129, 0.1040774, 0.1281612, 0.1611935, 0.2067692, 0.3549678", \
-            "0.03978438, 0.04656272, 0.05387103, 0.06652616, 0.07611433, 0.08898949, 0.1064173, 0.130252, 0.1629826, 0.208201, 0.3558352", \
-            "0.0440257, 0.05080828, 0.05804016, 0.07049211, 0.07991328, 0.09256615, 0.109711, 0.1331357, 0.1654846, 0.2102431, 0.3569651", \
-            "0.04969293, 0.05660271, 0.06380137, 0.07601264, 0.0852226, 0.09754988, 0.1143146, 0.137281, 0.169043, 0.2131134, 0.3586869", \
-            "0.05710373, 0.06437738, 0.07171906, 0.08376169, 0.09269662, 0.1046281, 0.120835, 0.1431351, 0.1741057, 0.217248, 0.3609835", \
-            "0.06539225, 0.07320852, 0.08094819, 0.09320794, 0.1020523, 0.1137136, 0.1294404, 0.1510108, 0.1810057, 0.2230299, 0.3643913");
+            "0.03038127, 0.03732899, 0.04498802, 0.05830402, 0.06837058, 0.08183887, 0.09999442, 0.1246828, 0.1584814, 0.2047434, 0.3544848", \
+            "0.03040436, 0.03735231, 0.04500683, 0.05831728, 0.06837559, 0.08183935, 0.1000045, 0.1247057, 0.1584589, 0.2047863, 0.3544727", \
+            "0.03066825, 0.03758194, 0.04519925, 0.05845681, 0.06849039, 0.08192977, 0.1000643, 0.1247525, 0.1585211, 0.2048047, 0.3544866", \
+            "0.03148076, 0.03837748, 0.04596822, 0.05916238, 0.06915043, 0.08253585, 0.1005917, 0.1251701, 0.1588506, 0.2050431, 0.3545608", \
+            "0.03286684, 0.03976086, 0.04731127, 0.06039594, 0.07030183, 0.08356815, 0.1015103, 0.1259559, 0.1594744, 0.2055137, 0.3548364", \
+            "0.03658145, 0.04339653, 0.05083228, 0.06372197, 0.07344973, 0.08649427, 0.1041551, 0.1282757, 0.1613638, 0.2070278, 0.3555123", \
+            "0.03978438, 0.04656659, 0.05388277, 0.06654889, 0.07614898, 0.08904128, 0.106496, 0.1303673, 0.1631525, 0.2084655, 0.3563857", \
+            "0.0440257, 0.05081208, 0.05804987, 0.07051473, 0.07994708, 0.09261813, 0.1097874, 0.1332481, 0.1656567, 0.2104927, 0.3575075", \
+            "0.04969293, 0.05660656, 0.06381099, 0.07603489, 0.08525556, 0.0975991, 0.1143887, 0.1373918, 0.1692062, 0.2133621, 0.3592327", \
+            "0.05710373, 0.06438141, 0.07172858, 0.08378237, 0.09272876, 0.1046754, 0.1209074, 0.1432558, 0.1742663, 0.2174907, 0.3615196", \
+            "0.06539225, 0.07321283, 0.08095779, 0.0932297, 0.1020841, 0.113761, 0.1295107, 0.1511186, 0.181164, 0.2232841, 0.3649216");
         }
       }
       timing () {
@@ -260,137 +262,137 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__driver") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.07368599, 0.09373161, 0.1166223, 0.1575877, 0.189062, 0.2313543, 0.288256, 0.3648778, 0.4681202, 0.6072942, 1.048043", \
-            "0.08119409, 0.1014092, 0.1245087, 0.1657876, 0.1974376, 0.239903, 0.2969652, 0.3737307, 0.477097, 0.6163698, 1.057271", \
-            "0.09013798, 0.1108491, 0.1342356, 0.1757693, 0.2075271, 0.2501263, 0.3073324, 0.3842466, 0.487746, 0.627142, 1.068239", \
-            "0.1041722, 0.1253691, 0.1493828, 0.1916577, 0.223768, 0.2666844, 0.3240331, 0.4010886, 0.5047517, 0.6443165, 1.085689", \
-            "0.1277929, 0.1511788, 0.1767643, 0.2205274, 0.253395, 0.296889, 0.3548952, 0.4325373, 0.5364839, 0.676205, 1.117932", \
-            "0.1626827, 0.1907819, 0.2201912, 0.2688089, 0.304182, 0.3499904, 0.4099754, 0.4889725, 0.5940688, 0.7348253, 1.177228", \
-            "0.1851325, 0.2173678, 0.2500983, 0.3029535, 0.3406737, 0.3889134, 0.4512956, 0.5324099, 0.639091, 0.7807378, 1.224675", \
-            "0.210714, 0.2481592, 0.2857077, 0.3444529, 0.3854652, 0.4372977, 0.5031261, 0.5879035, 0.6976381, 0.8417282, 1.288389", \
-            "0.2402491, 0.2841963, 0.3277772, 0.395, 0.440664, 0.4974784, 0.5685327, 0.6583597, 0.7734281, 0.9219765, 1.374276", \
-            "0.2744871, 0.326552, 0.377535, 0.4553758, 0.5077785, 0.5715634, 0.6499184, 0.7472649, 0.869747, 1.02584, 1.490059", \
-            "0.3145456, 0.3752598, 0.4350926, 0.5254283, 0.5858162, 0.6589697, 0.7473627, 0.8548622, 0.9877235, 1.154239, 1.637672");
+            "0.07666704, 0.09643356, 0.1191271, 0.1598904, 0.1912752, 0.2334968, 0.2903543, 0.3669737, 0.4702689, 0.6095761, 1.050966", \
+            "0.0843383, 0.1042724, 0.1271817, 0.1682603, 0.1998189, 0.2422093, 0.299223, 0.3759801, 0.4793928, 0.618794, 1.060317", \
+            "0.09350613, 0.1138668, 0.1370413, 0.178354, 0.2100213, 0.252547, 0.3097045, 0.3866071, 0.4901478, 0.6296663, 1.071376", \
+            "0.1077778, 0.1286279, 0.1524004, 0.1944155, 0.2264212, 0.2692491, 0.3265384, 0.4035791, 0.5072796, 0.6469608, 1.08893", \
+            "0.1319389, 0.1547791, 0.1800144, 0.2234545, 0.2561732, 0.2995682, 0.357505, 0.43512, 0.5390942, 0.6789325, 1.121256", \
+            "0.1675329, 0.1949145, 0.2238324, 0.271972, 0.3071544, 0.3527847, 0.4126646, 0.4916018, 0.5967156, 0.7375791, 1.180572", \
+            "0.1904235, 0.2217975, 0.2539734, 0.3062849, 0.3437552, 0.391815, 0.4540367, 0.5350816, 0.6417558, 0.7835002, 1.228013", \
+            "0.2162098, 0.2528367, 0.289781, 0.3479267, 0.3886715, 0.440293, 0.5059524, 0.5906235, 0.7003355, 0.8444973, 1.29173", \
+            "0.2455493, 0.2887834, 0.3318674, 0.3985193, 0.4439214, 0.5005192, 0.5714074, 0.6611159, 0.7761552, 0.9247645, 1.37761", \
+            "0.2788114, 0.3305132, 0.3811912, 0.4586988, 0.5109136, 0.5745121, 0.6527461, 0.7500071, 0.8724596, 1.028635, 1.493379", \
+            "0.3171421, 0.377935, 0.4377972, 0.528122, 0.5884964, 0.6616146, 0.7499652, 0.8574594, 0.9903567, 1.156979, 1.640985");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.02570222, 0.03117939, 0.03730109, 0.04812199, 0.05635632, 0.06735482, 0.08207735, 0.1018275, 0.1283666, 0.1640733, 0.2769581", \
-            "0.03399224, 0.04010769, 0.0467053, 0.05785794, 0.06621169, 0.07730265, 0.09202926, 0.1117692, 0.1383011, 0.174005, 0.2868826", \
-            "0.04190596, 0.04867464, 0.05605774, 0.06842705, 0.07746628, 0.08921929, 0.1044826, 0.1245789, 0.1512979, 0.1869816, 0.2998371", \
-            "0.05406623, 0.06209528, 0.07054121, 0.08430329, 0.0942154, 0.1068322, 0.1230962, 0.1443222, 0.1719722, 0.2084833, 0.3218889", \
-            "0.07157347, 0.08205671, 0.09273259, 0.1097512, 0.1215735, 0.1363891, 0.1549191, 0.1784214, 0.2081516, 0.2466265, 0.3627613", \
-            "0.09417572, 0.1081882, 0.1226246, 0.1452726, 0.1606171, 0.1793481, 0.2023453, 0.2305794, 0.2654208, 0.3090239, 0.4340571", \
-            "0.1076237, 0.124211, 0.1410059, 0.1673558, 0.1853118, 0.2071323, 0.2334094, 0.2653707, 0.3042673, 0.3520752, 0.4858694", \
-            "0.1218931, 0.1415331, 0.1614666, 0.1922534, 0.2131012, 0.2385561, 0.2692797, 0.3060091, 0.3501462, 0.4035666, 0.5496472", \
-            "0.1369078, 0.1601401, 0.1837995, 0.2204208, 0.2449665, 0.2745463, 0.3103633, 0.353354, 0.4044686, 0.4652908, 0.6278573", \
-            "0.1521629, 0.1796311, 0.2076661, 0.2512185, 0.2804696, 0.3156582, 0.3575605, 0.4076496, 0.4674934, 0.5383431, 0.7224781", \
-            "0.1660237, 0.1987044, 0.2318605, 0.2833178, 0.317994, 0.3597789, 0.4095912, 0.4684281, 0.5378989, 0.6205328, 0.8326822");
+            "0.02570222, 0.03118256, 0.0373094, 0.04814169, 0.05638587, 0.06739873, 0.0821422, 0.1019223, 0.1285044, 0.1642738, 0.2773738", \
+            "0.03399224, 0.04011115, 0.04671405, 0.05787795, 0.06624163, 0.07734625, 0.09209407, 0.1118639, 0.1384389, 0.1742054, 0.2872982", \
+            "0.04190596, 0.04867852, 0.05606795, 0.06844887, 0.07749845, 0.08926547, 0.1045491, 0.1246747, 0.1514358, 0.1871821, 0.3002531", \
+            "0.05406623, 0.06209976, 0.07055232, 0.08432755, 0.09425012, 0.1068813, 0.123167, 0.1444223, 0.1721144, 0.208687, 0.3223037", \
+            "0.07157347, 0.08206252, 0.09274641, 0.1097805, 0.1216148, 0.1364462, 0.1549986, 0.1785304, 0.2083029, 0.2468384, 0.3631843", \
+            "0.09417572, 0.108196, 0.1226433, 0.145311, 0.1606698, 0.1794197, 0.2024419, 0.2307091, 0.2655951, 0.3092613, 0.4344984", \
+            "0.1076237, 0.1242202, 0.1410276, 0.1674006, 0.1853736, 0.2072152, 0.2335198, 0.2655171, 0.3044605, 0.3523329, 0.4863319", \
+            "0.1218931, 0.1415439, 0.1614923, 0.1923046, 0.2131731, 0.238653, 0.2694081, 0.306175, 0.3503649, 0.4038533, 0.5501467", \
+            "0.1369078, 0.160153, 0.18383, 0.2204825, 0.2450504, 0.274659, 0.3105131, 0.3535483, 0.4047178, 0.465614, 0.6284019", \
+            "0.1521629, 0.1796463, 0.2077024, 0.251292, 0.2805701, 0.3157913, 0.3577348, 0.4078776, 0.4677824, 0.5387166, 0.7230882", \
+            "0.1660237, 0.1987223, 0.2319033, 0.2834049, 0.3181126, 0.3599372, 0.409798, 0.4686915, 0.5382384, 0.6209681, 0.8333762");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.06056232, 0.08684757, 0.1176482, 0.1735802, 0.2168539, 0.2751911, 0.3538537, 0.4599422, 0.6030269, 0.7960378, 1.407643", \
-            "0.06116641, 0.08715972, 0.1177804, 0.1735937, 0.2168565, 0.2751929, 0.3538543, 0.4599423, 0.6030277, 0.7960387, 1.407643", \
-            "0.06362518, 0.08914273, 0.119187, 0.174292, 0.2172551, 0.2753678, 0.3538742, 0.4599383, 0.603028, 0.796038, 1.407641", \
-            "0.06673505, 0.09225876, 0.1221187, 0.1768548, 0.2193639, 0.2769185, 0.3548964, 0.4604629, 0.6031828, 0.7960396, 1.407644", \
-            "0.07532816, 0.1001184, 0.1294107, 0.1827465, 0.2245452, 0.2812938, 0.35832, 0.462907, 0.6048435, 0.7969927, 1.407629", \
-            "0.09345653, 0.1183419, 0.1470472, 0.199087, 0.2396419, 0.2945865, 0.3694978, 0.4720346, 0.6113784, 0.801346, 1.409201", \
-            "0.1083918, 0.1336792, 0.1625926, 0.2141976, 0.2540754, 0.3083843, 0.3819772, 0.4825153, 0.6202426, 0.8078254, 1.41165", \
-            "0.1284129, 0.1544477, 0.1837555, 0.2356324, 0.2752309, 0.3287783, 0.4013511, 0.5001624, 0.6351727, 0.8202971, 1.417736", \
-            "0.1542305, 0.1822192, 0.2126424, 0.2653344, 0.3053281, 0.3584607, 0.43032, 0.5274877, 0.6603063, 0.8416899, 1.430872", \
-            "0.1869452, 0.2174541, 0.2505071, 0.3056199, 0.3463907, 0.4002098, 0.4718926, 0.5683172, 0.6987798, 0.8773312, 1.456054", \
-            "0.2259245, 0.2599903, 0.2964426, 0.3566158, 0.3995711, 0.455041, 0.5278079, 0.6246852, 0.754284, 0.9297311, 1.497982");
+            "0.0605551, 0.08686129, 0.1176897, 0.1736824, 0.2170107, 0.2754237, 0.3542004, 0.460449, 0.6037677, 0.7971243, 1.409899", \
+            "0.06102487, 0.08710794, 0.1177868, 0.1736919, 0.2170102, 0.2754262, 0.3541987, 0.4604466, 0.6037735, 0.7971177, 1.409899", \
+            "0.06324318, 0.0888936, 0.1190483, 0.1743123, 0.2173702, 0.2755781, 0.3542131, 0.4604521, 0.6037732, 0.7971237, 1.40989", \
+            "0.0661134, 0.09181774, 0.1218326, 0.1767799, 0.2193872, 0.2770555, 0.3551866, 0.4609418, 0.603912, 0.797117, 1.409899", \
+            "0.07395109, 0.09913253, 0.1286978, 0.1823999, 0.2243685, 0.2812857, 0.3585223, 0.4633214, 0.6055421, 0.7980581, 1.409891", \
+            "0.09075572, 0.1163, 0.1455665, 0.1981918, 0.2390089, 0.2942423, 0.369436, 0.4722673, 0.6119462, 0.8023204, 1.411424", \
+            "0.1049038, 0.131025, 0.1605288, 0.2128749, 0.2531222, 0.3077789, 0.3817095, 0.4825867, 0.6207007, 0.8087217, 1.413867", \
+            "0.1242112, 0.1511262, 0.1811644, 0.2338165, 0.2738523, 0.3278122, 0.4008266, 0.5000248, 0.6354586, 0.8210871, 1.419868", \
+            "0.1497239, 0.1785088, 0.2095818, 0.2631347, 0.3035633, 0.357135, 0.4294544, 0.5271127, 0.6603869, 0.8422956, 1.432919", \
+            "0.1828857, 0.2139482, 0.2474586, 0.3032032, 0.3443714, 0.3986366, 0.4707391, 0.5676522, 0.6986334, 0.8777399, 1.457991", \
+            "0.2232396, 0.2574467, 0.2940526, 0.3544984, 0.3976595, 0.4534313, 0.5265676, 0.6238488, 0.7539352, 0.9299636, 1.499731");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.01912063, 0.02542901, 0.03288598, 0.04647636, 0.05700869, 0.07125223, 0.09049441, 0.1164727, 0.1515532, 0.1988872, 0.3489477", \
-            "0.0222794, 0.02846345, 0.03554799, 0.04846315, 0.05849774, 0.07226645, 0.0910792, 0.1167773, 0.1516448, 0.1988976, 0.3489478", \
-            "0.02516101, 0.03189379, 0.03942854, 0.05273719, 0.06283194, 0.07637276, 0.09465269, 0.1194913, 0.153472, 0.1998966, 0.349039", \
-            "0.03106962, 0.03791481, 0.04552124, 0.05884091, 0.06893634, 0.08255994, 0.1007345, 0.1253682, 0.1588116, 0.2043085, 0.3509808", \
-            "0.04219498, 0.05014168, 0.05861037, 0.07272416, 0.08306533, 0.0967299, 0.1146902, 0.1387998, 0.1711458, 0.2152245, 0.358208", \
-            "0.06002628, 0.07026115, 0.08064919, 0.09708432, 0.108743, 0.123645, 0.1425794, 0.1672585, 0.1995864, 0.2428453, 0.3800251", \
-            "0.07278621, 0.08445752, 0.09637082, 0.114964, 0.1276554, 0.1436711, 0.1639158, 0.1897165, 0.2228968, 0.2664013, 0.402342", \
-            "0.08868449, 0.1023098, 0.1158124, 0.1370778, 0.1515355, 0.1691387, 0.1909985, 0.2184771, 0.2535074, 0.2981773, 0.4347059", \
-            "0.1086577, 0.1248656, 0.1407078, 0.1647774, 0.1812933, 0.2014589, 0.2258686, 0.2556581, 0.292969, 0.340426, 0.4797982", \
-            "0.1339145, 0.15324, 0.1720818, 0.2002966, 0.2189021, 0.2417973, 0.2697484, 0.3034375, 0.3440889, 0.3947743, 0.5404575", \
-            "0.1651889, 0.188134, 0.2104899, 0.2438792, 0.2657652, 0.291783, 0.3231717, 0.3615682, 0.4077546, 0.4631238, 0.6184866");
+            "0.01912063, 0.02543271, 0.03289615, 0.04650123, 0.05704654, 0.07130948, 0.09057925, 0.1165973, 0.1517355, 0.1991536, 0.3495001", \
+            "0.0222794, 0.02846717, 0.0355576, 0.04848694, 0.05853511, 0.07232226, 0.09116245, 0.1169005, 0.1518249, 0.1991636, 0.3494997", \
+            "0.02516101, 0.03189771, 0.03943878, 0.05276181, 0.06286847, 0.07642811, 0.09473302, 0.1196116, 0.1536523, 0.2001609, 0.3495937", \
+            "0.03106962, 0.0379187, 0.04553179, 0.05886471, 0.06897522, 0.08261365, 0.1008158, 0.125488, 0.158983, 0.2045649, 0.35152", \
+            "0.04219498, 0.05014622, 0.05862146, 0.07274874, 0.08310218, 0.09678373, 0.1147677, 0.1389161, 0.1713184, 0.2154719, 0.3587471", \
+            "0.06002628, 0.0702668, 0.08066261, 0.09711291, 0.1087844, 0.1237026, 0.1426625, 0.1673747, 0.1997478, 0.2430839, 0.3805458", \
+            "0.07278621, 0.08446399, 0.09638629, 0.1149971, 0.1276995, 0.1437337, 0.1640017, 0.1898377, 0.2230647, 0.2666472, 0.4028576", \
+            "0.08868449, 0.1023172, 0.11583, 0.1371134, 0.1515852, 0.169206, 0.1910925, 0.2186047, 0.2536862, 0.2984235, 0.4351982", \
+            "0.1086577, 0.1248744, 0.1407279, 0.1648182, 0.1813505, 0.2015355, 0.2259704, 0.2557952, 0.2931541, 0.340687, 0.4803008", \
+            "0.1339145, 0.1532504, 0.1721058, 0.2003438, 0.2189663, 0.2418855, 0.2698653, 0.3035911, 0.3442909, 0.3950478, 0.5409819", \
+            "0.1651889, 0.1881466, 0.2105183, 0.2439346, 0.2658396, 0.2918812, 0.3233046, 0.361745, 0.4079825, 0.4634238, 0.6190316");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.00710535, 0.008706529, 0.01054118, 0.0138098, 0.01630918, 0.01965851, 0.02415516, 0.03020212, 0.03834376, 0.04931469, 0.08405352", \
-            "0.007018044, 0.008611119, 0.01044453, 0.01371983, 0.01622555, 0.0195821, 0.02408551, 0.03013774, 0.03828412, 0.04925872, 0.0840016", \
-            "0.006929027, 0.008514239, 0.01034362, 0.01361925, 0.01612866, 0.01949042, 0.02400031, 0.03005977, 0.03821151, 0.04918962, 0.08393795", \
-            "0.006808288, 0.008381747, 0.01020317, 0.01347464, 0.01598525, 0.01935138, 0.02386863, 0.02993758, 0.03809914, 0.04908669, 0.08384565", \
-            "0.006682529, 0.008241947, 0.01005341, 0.01331645, 0.01582532, 0.01919274, 0.02371463, 0.02979121, 0.03796324, 0.0489622, 0.08374244", \
-            "0.006601463, 0.008145417, 0.009944959, 0.01319553, 0.01569955, 0.01906417, 0.02358629, 0.02966641, 0.03784534, 0.04885391, 0.08365783", \
-            "0.006591922, 0.008127307, 0.009920082, 0.01316309, 0.01566366, 0.01902556, 0.02354602, 0.02962633, 0.03780697, 0.04881886, 0.08363233", \
-            "0.006615672, 0.008142182, 0.009927776, 0.01316241, 0.01565883, 0.01901712, 0.02353495, 0.02961396, 0.03779506, 0.04880925, 0.08363135", \
-            "0.006685099, 0.008202229, 0.009980025, 0.01320523, 0.0156968, 0.01905057, 0.02356465, 0.02964111, 0.03782127, 0.04883642, 0.0836656", \
-            "0.006818754, 0.008325844, 0.0100951, 0.01330975, 0.01579574, 0.01914408, 0.02365328, 0.02972588, 0.03790365, 0.04891818, 0.08375183", \
-            "0.007037079, 0.008533726, 0.01029391, 0.01349707, 0.01597678, 0.01931888, 0.0238222, 0.02988975, 0.03806361, 0.04907585, 0.08391038");
+            "0.00710535, 0.008707475, 0.01054367, 0.01381576, 0.01631816, 0.0196719, 0.02417501, 0.0302311, 0.03838597, 0.04937637, 0.08418155", \
+            "0.007018044, 0.008612063, 0.01044703, 0.01372582, 0.01623455, 0.01959529, 0.02410543, 0.03016675, 0.03832635, 0.0493204, 0.08412965", \
+            "0.006929027, 0.008515179, 0.01034597, 0.01362522, 0.0161377, 0.01950385, 0.02402022, 0.0300888, 0.03825376, 0.04925132, 0.08406601", \
+            "0.006808288, 0.008382671, 0.01020567, 0.01348062, 0.0159942, 0.01936483, 0.02388858, 0.02996659, 0.03814142, 0.04914844, 0.08397371", \
+            "0.006682529, 0.008242876, 0.01005588, 0.01332242, 0.01583434, 0.01920622, 0.02373459, 0.02982031, 0.03800559, 0.049024, 0.08387055", \
+            "0.006601463, 0.008146338, 0.00994742, 0.01320148, 0.01570856, 0.01907763, 0.02360625, 0.02969554, 0.03788773, 0.04891574, 0.08378602", \
+            "0.006591922, 0.008128226, 0.009922535, 0.01316904, 0.01567266, 0.01903901, 0.02356602, 0.02965544, 0.03784935, 0.04888078, 0.08376055", \
+            "0.006615672, 0.008143094, 0.009930222, 0.01316834, 0.01566782, 0.01903056, 0.02355491, 0.02964308, 0.03783741, 0.04887112, 0.0837596", \
+            "0.006685099, 0.008203136, 0.009982461, 0.01321115, 0.01570576, 0.01906401, 0.0235846, 0.02967022, 0.03786367, 0.04889831, 0.08379388", \
+            "0.006818754, 0.008326748, 0.01009753, 0.01331566, 0.01580468, 0.01915748, 0.02367321, 0.02975497, 0.03794605, 0.04898009, 0.08388013", \
+            "0.007037079, 0.008534623, 0.01029632, 0.01350296, 0.01598572, 0.01933227, 0.0238421, 0.02991879, 0.03810598, 0.04913776, 0.08403871");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.008870968, 0.007553467, 0.005945801, 0.002923767, 0.0005377172, -0.002711252, -0.007124114, -0.01310308, -0.02119094, -0.03212005, -0.06680138", \
-            "0.008739013, 0.007420396, 0.005813251, 0.002794173, 0.0004107137, -0.002835939, -0.007246126, -0.01322292, -0.02130892, -0.03223655, -0.066917", \
-            "0.008612423, 0.007288549, 0.005680945, 0.002665638, 0.0002854897, -0.002957586, -0.007363972, -0.01333703, -0.02141994, -0.03234462, -0.06702087", \
-            "0.008501276, 0.007168865, 0.005558137, 0.002544307, 0.0001670458, -0.003072129, -0.007474268, -0.01344333, -0.02152267, -0.03244442, -0.06711533", \
-            "0.008397263, 0.007050262, 0.005433112, 0.0024208, 4.833837e-05, -0.003183627, -0.007577289, -0.01353785, -0.02160906, -0.03252407, -0.06718484", \
-            "0.008330068, 0.006960363, 0.005330244, 0.002313119, -5.61724e-05, -0.003280981, -0.007664454, -0.01361314, -0.0216725, -0.03257671, -0.06721974", \
-            "0.008324928, 0.006940497, 0.005300645, 0.002276946, -9.268682e-05, -0.003315401, -0.007694487, -0.01363705, -0.02168971, -0.03258708, -0.0672189", \
-            "0.008351726, 0.006950712, 0.005299118, 0.002265676, -0.0001062673, -0.003328719, -0.007704875, -0.01364235, -0.02168845, -0.03257903, -0.06719842", \
-            "0.008426192, 0.007006196, 0.00534046, 0.002293461, -8.310858e-05, -0.00330766, -0.007683114, -0.01361716, -0.02165792, -0.03254192, -0.06714843", \
-            "0.00856501, 0.007123626, 0.005441542, 0.002377544, -5.921431e-06, -0.003235143, -0.007612378, -0.01354524, -0.02158218, -0.0324607, -0.06705455", \
-            "0.008784486, 0.007319745, 0.005619504, 0.002535695, 0.00014339, -0.003092789, -0.007474311, -0.01340838, -0.02144361, -0.03231803, -0.06690044");
+            "0.008870959, 0.007552664, 0.005943544, 0.002918129, 0.0005290446, -0.002724317, -0.007143634, -0.01313192, -0.02123315, -0.03218146, -0.06692936", \
+            "0.008739009, 0.007419596, 0.005810985, 0.002788529, 0.0004020654, -0.002849008, -0.007265599, -0.01325172, -0.02135113, -0.03229796, -0.06704491", \
+            "0.008612422, 0.007287747, 0.005678693, 0.002660039, 0.0002768521, -0.002970677, -0.007383464, -0.01336584, -0.02146214, -0.032406, -0.06714881", \
+            "0.008501276, 0.007168065, 0.005555872, 0.002538662, 0.0001584205, -0.003085181, -0.007493771, -0.01347212, -0.02156486, -0.03250581, -0.06724323", \
+            "0.008397263, 0.007049454, 0.005430854, 0.002415188, 3.973215e-05, -0.003196634, -0.007596733, -0.0135666, -0.02165121, -0.03258544, -0.06731276", \
+            "0.008330068, 0.006959544, 0.005327978, 0.002307516, -6.477063e-05, -0.00329399, -0.007683876, -0.01364178, -0.02171459, -0.03263802, -0.06734757", \
+            "0.008324928, 0.006939673, 0.005298381, 0.002271338, -0.0001013022, -0.003328374, -0.007713868, -0.01366572, -0.02173178, -0.03264834, -0.06734653", \
+            "0.008351726, 0.006949879, 0.005296828, 0.002260055, -0.0001148572, -0.003341685, -0.00772424, -0.013671, -0.0217305, -0.03264031, -0.06732607", \
+            "0.008426192, 0.007005355, 0.005338154, 0.002287825, -9.170228e-05, -0.003320629, -0.007702455, -0.0136458, -0.02169997, -0.03260313, -0.06727617", \
+            "0.00856501, 0.007122776, 0.005439218, 0.002371884, -1.454123e-05, -0.003248123, -0.007631735, -0.01357384, -0.02162416, -0.03252188, -0.06718225", \
+            "0.008784486, 0.00731888, 0.005617155, 0.002530005, 0.0001347433, -0.003105799, -0.007493681, -0.01343701, -0.02148559, -0.03237921, -0.06702813");
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.008840853, 0.01040451, 0.01219992, 0.01541998, 0.01789636, 0.02122633, 0.02570737, 0.03174352, 0.03987826, 0.05084569, 0.08558354", \
-            "0.00869673, 0.01026677, 0.01207598, 0.01531964, 0.01781052, 0.02115465, 0.02564974, 0.03169853, 0.03984363, 0.05081944, 0.08556856", \
-            "0.008611101, 0.01016609, 0.01197089, 0.01521974, 0.01771764, 0.02107073, 0.02557645, 0.03163642, 0.03979265, 0.05077866, 0.08554446", \
-            "0.008550956, 0.01008745, 0.01187817, 0.01511504, 0.01761084, 0.02096592, 0.02547724, 0.03154588, 0.03971305, 0.05071074, 0.08549869", \
-            "0.008507395, 0.01003117, 0.01180979, 0.01503085, 0.01751811, 0.02086625, 0.02537359, 0.03144231, 0.03961396, 0.05061941, 0.0854289", \
-            "0.008478963, 0.009991925, 0.01176119, 0.01496917, 0.01744846, 0.02078784, 0.02528632, 0.0313472, 0.03951389, 0.0505187, 0.08533963", \
-            "0.008480176, 0.009985054, 0.01174816, 0.01494883, 0.01742385, 0.0207586, 0.02525209, 0.03130797, 0.03946964, 0.05047058, 0.08528925", \
-            "0.008508061, 0.0100005, 0.01175426, 0.01494412, 0.01741345, 0.02074233, 0.02522979, 0.03127951, 0.03943505, 0.05043013, 0.08524145", \
-            "0.008589218, 0.0100616, 0.01179985, 0.01497174, 0.01743169, 0.02075124, 0.02522951, 0.03127023, 0.03941701, 0.05040381, 0.08520158", \
-            "0.008769508, 0.01021017, 0.01192299, 0.01506446, 0.01750828, 0.02081161, 0.02527402, 0.03129953, 0.03943193, 0.05040527, 0.0851797", \
-            "0.00910438, 0.01050001, 0.01217524, 0.01526985, 0.0176879, 0.02096477, 0.02540077, 0.03140061, 0.03950864, 0.05045933, 0.08519443");
+            "0.009011578, 0.01055845, 0.0123422, 0.01555071, 0.01802237, 0.0213492, 0.02582929, 0.03186744, 0.04000865, 0.05098912, 0.08578151", \
+            "0.00885744, 0.01041386, 0.0122134, 0.01544738, 0.01793436, 0.02127592, 0.02577048, 0.0318216, 0.0399734, 0.05096242, 0.08576638", \
+            "0.008762356, 0.01030605, 0.01210281, 0.01534372, 0.0178384, 0.02118956, 0.02569544, 0.03175825, 0.03992171, 0.05092119, 0.08574219", \
+            "0.008692167, 0.01021944, 0.01200351, 0.01523391, 0.01772739, 0.02108131, 0.02559341, 0.03166555, 0.03984035, 0.05085187, 0.08569575", \
+            "0.008639303, 0.01015581, 0.011929, 0.01514481, 0.01763029, 0.02097787, 0.02548657, 0.03155932, 0.03973911, 0.05075892, 0.08562489", \
+            "0.008596506, 0.01010652, 0.01187283, 0.01507768, 0.01755597, 0.02089541, 0.02539586, 0.03146141, 0.03963657, 0.05065624, 0.08553452", \
+            "0.008582465, 0.0100887, 0.01185173, 0.01505188, 0.01752696, 0.02086277, 0.02535892, 0.03141985, 0.03959052, 0.05060666, 0.08548342", \
+            "0.00858554, 0.01008483, 0.01184276, 0.01503665, 0.01750818, 0.02083986, 0.02533148, 0.03138744, 0.03955287, 0.05056378, 0.08543413", \
+            "0.008629277, 0.01011442, 0.0118622, 0.01504472, 0.01751025, 0.02083574, 0.02532099, 0.03137026, 0.03952881, 0.05053301, 0.08539151", \
+            "0.008760153, 0.01021812, 0.01194562, 0.01510529, 0.01755911, 0.02087295, 0.02534668, 0.03138474, 0.03953236, 0.05052581, 0.08536483", \
+            "0.009044668, 0.01045773, 0.01214973, 0.01526777, 0.01769976, 0.0209918, 0.02544423, 0.03146176, 0.03958985, 0.05056489, 0.085371");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.00165694, 0.003016305, 0.005490902, 0.007408459, 0.009995674, 0.01348641, 0.01819619, 0.02455075, 0.03312447, 0.0603");
           values ( \
-            "0.000408333, -0.001043793, -0.002762307, -0.005904047, -0.008343964, -0.01163899, -0.01608853, -0.02209588, -0.03020469, -0.04114859, -0.07584551", \
-            "0.0002942781, -0.001144779, -0.002853795, -0.005984982, -0.008420667, -0.01171233, -0.01615972, -0.02216617, -0.0302738, -0.04121646, -0.07591137", \
-            "0.0001880558, -0.001238073, -0.002935055, -0.00605253, -0.008480788, -0.01176591, -0.01620692, -0.02220799, -0.03031159, -0.04125235, -0.07594398", \
-            "7.012353e-05, -0.001348418, -0.003035362, -0.006137157, -0.008556076, -0.01183155, -0.01626345, -0.02225506, -0.03035098, -0.04128502, -0.07596849", \
-            "-2.461896e-05, -0.001449169, -0.003136148, -0.006231194, -0.008643629, -0.01191081, -0.01633316, -0.02231515, -0.03040133, -0.04132596, -0.07599391", \
-            "-4.381901e-05, -0.001490219, -0.003192372, -0.006300398, -0.00871616, -0.01198358, -0.01640288, -0.02237941, -0.03045825, -0.04137485, -0.07602727", \
-            "-7.521658e-07, -0.001463361, -0.003179458, -0.006303598, -0.008726968, -0.0120007, -0.01642453, -0.02240288, -0.03048181, -0.04139689, -0.07604401", \
-            "9.668567e-05, -0.001385132, -0.0031189, -0.006265944, -0.008701494, -0.01198684, -0.01642075, -0.02240705, -0.03049113, -0.04140874, -0.07605578", \
-            "0.0002728667, -0.001231838, -0.00298752, -0.006164829, -0.008617862, -0.0119212, -0.0163724, -0.02237419, -0.03047106, -0.04139802, -0.0760549", \
-            "0.0005627266, -0.0009691174, -0.002751598, -0.005967538, -0.00844403, -0.01177269, -0.01624994, -0.02227699, -0.03039682, -0.04134331, -0.07602698", \
-            "0.001002276, -0.0005605608, -0.002374503, -0.005637393, -0.008143448, -0.01150513, -0.01601779, -0.02208108, -0.03023608, -0.041215, -0.07594973");
+            "0.000408333, -0.00104466, -0.002764688, -0.005909845, -0.008352776, -0.01165222, -0.01610817, -0.0221248, -0.03024699, -0.04121006, -0.07597345", \
+            "0.0002942781, -0.00114564, -0.00285617, -0.005990743, -0.008429467, -0.01172592, -0.01617931, -0.02219509, -0.03031609, -0.04127793, -0.07603931", \
+            "0.0001880558, -0.001238928, -0.00293765, -0.006058305, -0.008489534, -0.0117791, -0.01622654, -0.02223689, -0.03035387, -0.04131381, -0.07607191", \
+            "7.012353e-05, -0.001349287, -0.003037687, -0.006142897, -0.008564951, -0.0118447, -0.01628302, -0.02228401, -0.03039324, -0.04134645, -0.07609641", \
+            "-2.461896e-05, -0.00145002, -0.003138487, -0.006236919, -0.008652349, -0.01192392, -0.0163527, -0.02234402, -0.03044352, -0.04138735, -0.07612179", \
+            "-4.381901e-05, -0.001491079, -0.003194727, -0.006306141, -0.008724898, -0.01199672, -0.01642243, -0.02240822, -0.03050042, -0.04143623, -0.07615512", \
+            "-7.521658e-07, -0.001464229, -0.003181829, -0.006309358, -0.00873573, -0.01201385, -0.016444, -0.02243171, -0.03052401, -0.04145825, -0.07617183", \
+            "9.668567e-05, -0.001386011, -0.003121292, -0.006271733, -0.008710274, -0.01200002, -0.01644032, -0.02243589, -0.03053343, -0.04147012, -0.07618359", \
+            "0.0002728667, -0.001232732, -0.00298994, -0.006170669, -0.008626742, -0.01193442, -0.01639203, -0.02240311, -0.03051329, -0.0414594, -0.07618273", \
+            "0.0005627266, -0.0009700222, -0.002754051, -0.005973435, -0.008452972, -0.01178603, -0.01626968, -0.02230603, -0.03043914, -0.04140475, -0.07615487", \
+            "0.001002276, -0.0005614846, -0.002376997, -0.005643375, -0.008152469, -0.01151858, -0.01603767, -0.02211023, -0.03027859, -0.04127659, -0.07607775");
         }
       }
     }

@@ -144,14 +144,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004073762;
+      capacitance : 0.004073764;
       rise_capacitance : 0.004269296;
-      fall_capacitance : 0.003878229;
+      fall_capacitance : 0.003878233;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 18.2 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
@@ -163,7 +164,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 15.6 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 31.0 % against the kit at tt_100C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 20.4 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
@@ -198,10 +201,10 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.1558506, 0.1585311, 0.1624447, 0.1704431, 0.1769891, 0.1860409, 0.198481, 0.2155927, 0.2393247, 0.2727436, 0.390998", \
-            "0.1662327, 0.1688976, 0.1728062, 0.1808058, 0.1873531, 0.1964055, 0.2088478, 0.2259609, 0.2496907, 0.2831097, 0.4013589", \
-            "0.1798343, 0.1824982, 0.1864102, 0.1944203, 0.2009773, 0.2100412, 0.222495, 0.239618, 0.2633572, 0.2967797, 0.4150392", \
-            "0.2001493, 0.2028374, 0.2067838, 0.2148642, 0.2214726, 0.230601, 0.2431287, 0.2603289, 0.2841419, 0.3176119, 0.435878", \
+            "0.1558912, 0.1585482, 0.1624503, 0.1704441, 0.1769894, 0.186041, 0.1984811, 0.2155928, 0.2393247, 0.2727436, 0.3909982", \
+            "0.1662451, 0.1689032, 0.1728082, 0.1808062, 0.1873532, 0.1964056, 0.2088479, 0.2259609, 0.2496907, 0.2831097, 0.4013589", \
+            "0.1798366, 0.1824993, 0.1864107, 0.1944204, 0.2009774, 0.2100412, 0.222495, 0.239618, 0.2633572, 0.2967797, 0.4150392", \
+            "0.2001494, 0.2028375, 0.2067838, 0.2148642, 0.2214726, 0.230601, 0.2431287, 0.2603289, 0.2841419, 0.3176119, 0.435878", \
             "0.236444, 0.2391794, 0.2431937, 0.2514004, 0.258101, 0.2673409, 0.2799976, 0.2973366, 0.3212875, 0.354885, 0.4733444", \
             "0.2958057, 0.2986679, 0.302863, 0.3114161, 0.3183786, 0.3279449, 0.3409766, 0.3587156, 0.3830605, 0.417015, 0.5358764", \
             "0.3368018, 0.3397762, 0.3441286, 0.3529786, 0.360159, 0.3699981, 0.3833631, 0.4014841, 0.4262247, 0.4605379, 0.5798185", \
@@ -230,10 +233,10 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.03607526, 0.03838211, 0.04183476, 0.04916952, 0.05547228, 0.06463493, 0.07803466, 0.09784519, 0.1274274, 0.172142, 0.3441788", \
-            "0.03608486, 0.03839315, 0.04184464, 0.04918041, 0.05547879, 0.06463642, 0.07804264, 0.09784214, 0.1274297, 0.1721474, 0.3441295", \
-            "0.03617196, 0.03847878, 0.04192735, 0.04925443, 0.0555493, 0.06469721, 0.07809504, 0.09788453, 0.1274698, 0.1721682, 0.3441436", \
-            "0.03671868, 0.03902842, 0.04247546, 0.04979508, 0.05607678, 0.06521042, 0.07857498, 0.09831045, 0.1278294, 0.1724509, 0.3442405", \
+            "0.0360737, 0.03838152, 0.04183442, 0.04916943, 0.05547223, 0.06463491, 0.07803465, 0.09784519, 0.1274274, 0.172142, 0.3441788", \
+            "0.0360845, 0.0383929, 0.04184453, 0.04918037, 0.05547877, 0.06463641, 0.07804263, 0.09784214, 0.1274297, 0.1721474, 0.3441295", \
+            "0.03617191, 0.03847874, 0.04192733, 0.04925442, 0.05554929, 0.06469721, 0.07809503, 0.09788453, 0.1274698, 0.1721682, 0.3441436", \
+            "0.03671868, 0.03902842, 0.04247546, 0.04979508, 0.05607678, 0.06521042, 0.07857498, 0.09831044, 0.1278294, 0.1724509, 0.3442405", \
             "0.03772863, 0.04004671, 0.04349816, 0.05080773, 0.05707097, 0.06616004, 0.07946091, 0.09912508, 0.1285327, 0.1730354, 0.3445889", \
             "0.04052373, 0.04287291, 0.04635793, 0.05368392, 0.0599207, 0.06894761, 0.08211613, 0.101574, 0.1306978, 0.1748059, 0.3454369", \
             "0.04303803, 0.04541166, 0.04891627, 0.05624787, 0.06246913, 0.07145494, 0.08455172, 0.1038862, 0.1327972, 0.17659, 0.3464512", \
@@ -252,17 +255,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.05672339, 0.06320717, 0.07304273, 0.09442425, 0.1132131, 0.1410337, 0.1824054, 0.2441698, 0.336647, 0.4753678, 0.9966335", \
+            "0.05672339, 0.06320717, 0.07304273, 0.09442425, 0.1132131, 0.1410337, 0.1824054, 0.2441698, 0.336647, 0.4753678, 0.9966339", \
             "0.06324923, 0.06969692, 0.07958525, 0.1011542, 0.120214, 0.1484017, 0.190177, 0.2523186, 0.3451101, 0.4840753, 1.005652", \
             "0.07218119, 0.07897136, 0.08928709, 0.1113543, 0.1306512, 0.1590303, 0.2009976, 0.2634384, 0.3565533, 0.4958097, 1.017802", \
             "0.08656401, 0.09371417, 0.1043191, 0.1272625, 0.1473428, 0.1765119, 0.219233, 0.2821416, 0.3754837, 0.5150512, 1.037618", \
             "0.1114955, 0.1198429, 0.1321782, 0.1576137, 0.1790563, 0.2095321, 0.2535969, 0.3177699, 0.4124298, 0.5524343, 1.075523", \
             "0.1476529, 0.1584427, 0.1738846, 0.2050623, 0.2303933, 0.2653147, 0.314058, 0.3821567, 0.4795285, 0.6218217, 1.146568", \
-            "0.1710432, 0.1835482, 0.2015417, 0.2370783, 0.2655452, 0.3042884, 0.3570794, 0.4299499, 0.5314174, 0.6763406, 1.204038", \
+            "0.1710432, 0.1835482, 0.2015417, 0.2370784, 0.2655452, 0.3042884, 0.3570794, 0.4299499, 0.5314174, 0.6763406, 1.204038", \
             "0.1987059, 0.2130259, 0.2337559, 0.2749538, 0.3073786, 0.3511006, 0.4097305, 0.4887442, 0.5970361, 0.747867, 1.281453", \
-            "0.2323039, 0.2487878, 0.2724859, 0.3198951, 0.3575281, 0.4076973, 0.4739599, 0.5618061, 0.6793121, 0.8396596, 1.385397", \
-            "0.2733984, 0.2923139, 0.3196633, 0.3740177, 0.4173042, 0.4754292, 0.551728, 0.6510996, 0.7816924, 0.9557091, 1.525553", \
-            "0.3231629, 0.3446409, 0.3758235, 0.4382259, 0.4877369, 0.5542528, 0.6423251, 0.7563857, 0.9035936, 1.096107, 1.702941");
+            "0.2323039, 0.2487878, 0.2724858, 0.3198951, 0.3575281, 0.4076973, 0.4739599, 0.5618061, 0.6793121, 0.8396596, 1.385397", \
+            "0.2733984, 0.2923139, 0.3196633, 0.3740177, 0.4173042, 0.4754292, 0.551728, 0.6510996, 0.7816924, 0.9557092, 1.525553", \
+            "0.3231629, 0.3446409, 0.3758235, 0.4382259, 0.4877369, 0.5542528, 0.6423251, 0.7563856, 0.9035936, 1.096107, 1.702941");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -289,7 +292,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
             "0.0616122, 0.06936862, 0.08152794, 0.108621, 0.1332257, 0.1703794, 0.2267416, 0.3118631, 0.4400487, 0.632705, 1.357283", \
             "0.06522535, 0.07321507, 0.08565133, 0.1131265, 0.1376843, 0.1747073, 0.2302061, 0.3139413, 0.4409287, 0.6328004, 1.35728", \
             "0.07672999, 0.08486529, 0.09716066, 0.1239067, 0.1478282, 0.1835996, 0.2378594, 0.3203093, 0.4453681, 0.6354743, 1.357261", \
-            "0.09722074, 0.1061122, 0.1195777, 0.14756, 0.1719657, 0.2071186, 0.2597495, 0.3387872, 0.4600218, 0.645482, 1.360182", \
+            "0.09722075, 0.1061122, 0.1195777, 0.14756, 0.1719657, 0.2071186, 0.2597495, 0.3387872, 0.4600218, 0.645482, 1.360182", \
             "0.1121697, 0.1218756, 0.136358, 0.1662392, 0.1912054, 0.2273653, 0.2798041, 0.358145, 0.4763607, 0.6584402, 1.364638", \
             "0.1302996, 0.141418, 0.1573968, 0.1897781, 0.2163796, 0.2540833, 0.3077752, 0.3859082, 0.5028031, 0.6803035, 1.374972", \
             "0.1523254, 0.1649703, 0.1832534, 0.2195411, 0.2486192, 0.2888366, 0.3452011, 0.4250535, 0.5416089, 0.7165269, 1.39639", \
@@ -319,8 +322,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.06454133, 0.06733221, 0.07165979, 0.0813315, 0.08997707, 0.1028709, 0.1221101, 0.1508623, 0.1939105, 0.2584666, 0.5009579", \
-            "0.06440063, 0.06717172, 0.07148166, 0.08113349, 0.0897728, 0.1026674, 0.1219151, 0.1506802, 0.1937408, 0.2583073, 0.5008141", \
+            "0.06454133, 0.06733221, 0.07165979, 0.0813315, 0.08997707, 0.1028709, 0.1221101, 0.1508623, 0.1939105, 0.2584666, 0.500958", \
+            "0.06440063, 0.06717172, 0.07148166, 0.08113349, 0.0897728, 0.1026674, 0.1219151, 0.1506802, 0.1937408, 0.2583073, 0.5008139", \
             "0.06416974, 0.06692737, 0.07122327, 0.08085679, 0.08948926, 0.102384, 0.1216418, 0.1504254, 0.1935085, 0.258095, 0.5006263", \
             "0.06385421, 0.06660065, 0.07088141, 0.08048869, 0.08910606, 0.1019905, 0.1212494, 0.1500487, 0.1931579, 0.2577742, 0.5003507", \
             "0.06346094, 0.06619389, 0.0704556, 0.08002822, 0.08862374, 0.101489, 0.1207401, 0.1495503, 0.1926904, 0.257349, 0.5000138", \
@@ -335,17 +338,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
-            "0.05721797, 0.05484453, 0.05102829, 0.04220862, 0.0341226, 0.02184366, 0.003229046, -0.02493508, -0.06746338, -0.1315789, -0.3734121", \
-            "0.05711798, 0.05471404, 0.05087715, 0.04203998, 0.03394723, 0.02166417, 0.003047434, -0.02511672, -0.0676442, -0.1317575, -0.3735891", \
-            "0.05693322, 0.05450433, 0.05064789, 0.04179383, 0.0336969, 0.02141382, 0.002800879, -0.02535688, -0.06787681, -0.1319836, -0.3738014", \
-            "0.05673058, 0.05427382, 0.05039019, 0.04150645, 0.03339907, 0.02111137, 0.002499957, -0.02565116, -0.06816226, -0.13226, -0.3740631", \
-            "0.05648604, 0.05400212, 0.05008858, 0.04116731, 0.03304619, 0.02075364, 0.00214864, -0.02598606, -0.06847439, -0.1325487, -0.3743135", \
-            "0.05634517, 0.05383243, 0.04988473, 0.04091456, 0.03277014, 0.02046339, 0.001859224, -0.02625798, -0.06871596, -0.1327537, -0.3744528", \
-            "0.0563989, 0.05386978, 0.04990109, 0.04089955, 0.03273696, 0.02041533, 0.001803749, -0.02631048, -0.06875547, -0.132774, -0.3744316", \
-            "0.05660398, 0.05405714, 0.05006501, 0.04102544, 0.03284029, 0.02049682, 0.001869675, -0.02624965, -0.06868792, -0.1326903, -0.3743072", \
+            "0.05720079, 0.05483621, 0.05102505, 0.04220795, 0.03412232, 0.02184352, 0.003228937, -0.02493529, -0.06746307, -0.1315786, -0.3734126", \
+            "0.05710952, 0.05470975, 0.05087538, 0.04203955, 0.03394702, 0.02166415, 0.003047402, -0.02511667, -0.06764398, -0.1317576, -0.373589", \
+            "0.05693057, 0.05450289, 0.05064723, 0.04179364, 0.03369679, 0.02141376, 0.002800729, -0.02535689, -0.06787674, -0.131984, -0.3738013", \
+            "0.05673032, 0.05427366, 0.05039009, 0.04150641, 0.03339904, 0.02111135, 0.002499945, -0.02565117, -0.06816227, -0.1322601, -0.3740631", \
+            "0.05648604, 0.05400212, 0.05008858, 0.04116731, 0.03304619, 0.02075364, 0.002148637, -0.02598606, -0.0684744, -0.1325487, -0.3743135", \
+            "0.05634517, 0.05383243, 0.04988473, 0.04091456, 0.03277014, 0.02046338, 0.001859223, -0.02625798, -0.06871596, -0.1327537, -0.3744528", \
+            "0.0563989, 0.05386978, 0.04990109, 0.04089955, 0.03273696, 0.02041532, 0.001803749, -0.02631048, -0.06875547, -0.132774, -0.3744316", \
+            "0.05660398, 0.05405714, 0.05006501, 0.04102544, 0.03284029, 0.02049681, 0.001869674, -0.02624966, -0.06868792, -0.1326903, -0.3743072", \
             "0.05704296, 0.05447638, 0.05045738, 0.04137124, 0.03315708, 0.02078302, 0.002129417, -0.02600643, -0.06844808, -0.1324418, -0.3740227", \
-            "0.05781133, 0.05522299, 0.05117346, 0.0420328, 0.03378215, 0.02136909, 0.002677281, -0.02548852, -0.06794675, -0.1319423, -0.373499", \
-            "0.05899701, 0.05638494, 0.05230211, 0.0431002, 0.03480697, 0.02234616, 0.0036059, -0.02460279, -0.06709134, -0.1311015, -0.3726492");
+            "0.05781133, 0.05522299, 0.05117346, 0.0420328, 0.03378215, 0.02136909, 0.00267728, -0.02548852, -0.06794675, -0.1319423, -0.373499", \
+            "0.05899701, 0.05638494, 0.05230211, 0.0431002, 0.03480697, 0.02234616, 0.003605899, -0.02460279, -0.06709134, -0.1311015, -0.3726492");
         }
       }
       internal_power () {
@@ -355,8 +358,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__driver") {
           index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
           values ( \
             "0.04960812, 0.05257567, 0.05708002, 0.0668923, 0.07554045, 0.08837907, 0.1075233, 0.1361649, 0.1791086, 0.243578, 0.4859626", \
-            "0.04807184, 0.05100461, 0.05552486, 0.06549423, 0.0742993, 0.08733526, 0.1066872, 0.1355209, 0.1786251, 0.2432219, 0.4857644", \
-            "0.04723241, 0.05007957, 0.05450624, 0.06438871, 0.07319745, 0.08629506, 0.105767, 0.1347574, 0.1780261, 0.2427689, 0.485527", \
+            "0.04807184, 0.05100461, 0.05552486, 0.06549427, 0.0742993, 0.08733526, 0.1066872, 0.1355209, 0.1786251, 0.243222, 0.4857644", \
+            "0.04723241, 0.05007957, 0.05450624, 0.06438872, 0.07319745, 0.08629506, 0.105767, 0.1347574, 0.1780261, 0.2427689, 0.485527", \
             "0.04675618, 0.04951736, 0.05383006, 0.06352755, 0.07223437, 0.08525568, 0.1047099, 0.13376, 0.1771551, 0.2420583, 0.4851157", \
             "0.0467257, 0.04941036, 0.0536176, 0.06312399, 0.07169848, 0.08457096, 0.1038814, 0.1328298, 0.1762007, 0.2411661, 0.4845018", \
             "0.04730626, 0.04992084, 0.05402831, 0.06334446, 0.07177835, 0.08447831, 0.1035905, 0.1323314, 0.1755174, 0.2403635, 0.4837395", \

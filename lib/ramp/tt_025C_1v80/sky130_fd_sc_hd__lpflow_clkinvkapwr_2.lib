@@ -133,7 +133,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__ramp") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.3762;
+      max_capacitance : 0.4205;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -145,102 +145,102 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_025C_1v80__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          index_2 ("0.0005, 0.002692582, 0.006248395, 0.0145, 0.02208858, 0.03364864, 0.05125866, 0.07808489, 0.1189506, 0.1812035, 0.4205");
           values ( \
-            "0.01617513, 0.02165477, 0.0298514, 0.04799374, 0.06433011, 0.08895441, 0.1261396, 0.182343, 0.2673358, 0.3958942, 0.8846014", \
-            "0.02299525, 0.02829822, 0.03651177, 0.05479308, 0.07121288, 0.09591025, 0.1331548, 0.1894007, 0.274421, 0.4029662, 0.8916976", \
-            "0.03115702, 0.03811442, 0.04643711, 0.06469526, 0.08115473, 0.1059077, 0.1432084, 0.199506, 0.2845661, 0.4131587, 0.9018424", \
-            "0.04225481, 0.0521689, 0.06389766, 0.08351524, 0.09993615, 0.1246995, 0.16204, 0.2183898, 0.3035017, 0.4321458, 0.9208385", \
-            "0.05750505, 0.07192628, 0.08884734, 0.1164412, 0.1356224, 0.1605077, 0.1978008, 0.2541561, 0.3393025, 0.4679906, 0.9567906", \
-            "0.07777849, 0.09854301, 0.123047, 0.1627662, 0.1899918, 0.2233864, 0.264353, 0.3205762, 0.4056545, 0.5343268, 1.023188", \
-            "0.09066208, 0.1154123, 0.1448678, 0.1927628, 0.2255125, 0.2654828, 0.3141617, 0.3739341, 0.458905, 0.5875103, 1.076336", \
-            "0.1056706, 0.1348878, 0.1700279, 0.2275828, 0.2669785, 0.3149334, 0.3730192, 0.4434639, 0.5311552, 0.6596258, 1.148314", \
-            "0.1236112, 0.1578807, 0.1995534, 0.2685307, 0.315964, 0.3736921, 0.4434017, 0.5274295, 0.629128, 0.7590523, 1.247448", \
-            "0.1453008, 0.1852801, 0.2343942, 0.3166829, 0.3737169, 0.4433045, 0.527289, 0.6281578, 0.7494075, 0.8960839, 1.384411", \
-            "0.1710832, 0.2173433, 0.2746776, 0.3718742, 0.439897, 0.5233097, 0.6241968, 0.7452384, 0.8901274, 1.064101, 1.568538");
+            "0.01617513, 0.02183858, 0.03046087, 0.04982246, 0.06743815, 0.09418283, 0.1348593, 0.1967742, 0.2910697, 0.4346949, 0.986804", \
+            "0.02299525, 0.02848021, 0.03712511, 0.05663266, 0.0743319, 0.10115, 0.1418851, 0.2038433, 0.2981579, 0.4417785, 0.9938924", \
+            "0.03115702, 0.03832514, 0.04704535, 0.0665388, 0.08428127, 0.1111569, 0.151948, 0.2139553, 0.3083134, 0.4519667, 1.004028", \
+            "0.04225481, 0.05246668, 0.06466876, 0.08535035, 0.1030614, 0.1299531, 0.170788, 0.2328498, 0.3272583, 0.4709619, 1.023048", \
+            "0.05750505, 0.07235834, 0.08995246, 0.1187818, 0.1389092, 0.1657491, 0.2065485, 0.268622, 0.3630689, 0.5068154, 1.058999", \
+            "0.07777849, 0.09916818, 0.124646, 0.1661076, 0.1946185, 0.2296977, 0.2730715, 0.3350232, 0.4294119, 0.5731557, 1.125404", \
+            "0.09066208, 0.116161, 0.1467948, 0.196788, 0.2310648, 0.2730074, 0.3242739, 0.3883589, 0.4826466, 0.6263264, 1.178549", \
+            "0.1056706, 0.1357766, 0.1723369, 0.2324267, 0.2736507, 0.3239377, 0.3850332, 0.4594362, 0.5548651, 0.6984195, 1.250523", \
+            "0.1236112, 0.1589291, 0.2023062, 0.2743588, 0.324, 0.3845178, 0.457775, 0.5463882, 0.6541451, 0.7977983, 1.349645", \
+            "0.1453008, 0.1865091, 0.2376567, 0.3236773, 0.3833978, 0.4563561, 0.5445791, 0.6508368, 0.7790712, 0.935165, 1.486546", \
+            "0.1710832, 0.2187715, 0.2785051, 0.3801924, 0.4514803, 0.5389813, 0.644964, 0.772399, 0.9254389, 1.110025, 1.67059");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          index_2 ("0.0005, 0.002692582, 0.006248395, 0.0145, 0.02208858, 0.03364864, 0.05125866, 0.07808489, 0.1189506, 0.1812035, 0.4205");
           values ( \
-            "0.01901066, 0.0254222, 0.03497308, 0.05592411, 0.07470913, 0.1029828, 0.1456491, 0.2101117, 0.3075785, 0.4549815, 1.015312", \
-            "0.02392286, 0.03029597, 0.04000866, 0.06128792, 0.08024084, 0.1086565, 0.1514305, 0.2159718, 0.3134939, 0.4609352, 1.021163", \
-            "0.03042814, 0.03813522, 0.04787882, 0.06924323, 0.08830935, 0.1168506, 0.159739, 0.2243761, 0.3219668, 0.4694609, 1.029808", \
-            "0.03835476, 0.04898338, 0.06208755, 0.08469099, 0.1037566, 0.1323703, 0.1753671, 0.240117, 0.3378086, 0.485381, 1.045801", \
-            "0.04764791, 0.06247083, 0.08067772, 0.1115962, 0.1335614, 0.1622879, 0.2052515, 0.2700487, 0.3678234, 0.5154839, 1.076074", \
-            "0.05706041, 0.07768095, 0.1030073, 0.1459071, 0.1762965, 0.2142796, 0.2614658, 0.3260049, 0.4236759, 0.5713278, 1.132013", \
-            "0.0612918, 0.08558493, 0.1154902, 0.1661873, 0.2020715, 0.2468682, 0.3024277, 0.3712748, 0.4686999, 0.616221, 1.176836", \
-            "0.0645886, 0.09305696, 0.1282175, 0.1879823, 0.2303055, 0.2831021, 0.348495, 0.4291754, 0.5300535, 0.6772619, 1.237611", \
-            "0.0664035, 0.09966883, 0.1409075, 0.2112987, 0.2612509, 0.3235758, 0.4007102, 0.4957288, 0.6125684, 0.7617251, 1.321436", \
-            "0.06582861, 0.104594, 0.152832, 0.2355857, 0.2945211, 0.3681559, 0.4593022, 0.5714796, 0.7091708, 0.8781357, 1.437464", \
-            "0.06170124, 0.1065953, 0.1626622, 0.2593271, 0.3284749, 0.415086, 0.5224396, 0.6545696, 0.8165772, 1.014987, 1.593873");
+            "0.01901066, 0.02563777, 0.03567921, 0.05802884, 0.07827939, 0.1089835, 0.15565, 0.2266526, 0.3347655, 0.4994376, 1.132522", \
+            "0.02392286, 0.03051369, 0.04072862, 0.06341556, 0.08383372, 0.1146776, 0.1614511, 0.2325401, 0.3407114, 0.5054193, 1.13839", \
+            "0.03042814, 0.03837234, 0.04859733, 0.07138454, 0.09192148, 0.1228915, 0.1697782, 0.2409591, 0.3492063, 0.5139621, 1.146857", \
+            "0.03835476, 0.04931043, 0.0629618, 0.08682675, 0.1073755, 0.1384283, 0.1854273, 0.2567211, 0.3650648, 0.5298996, 1.163005", \
+            "0.04764791, 0.06292568, 0.08189099, 0.1142632, 0.1373422, 0.1683324, 0.2153162, 0.286668, 0.3950999, 0.5600215, 1.193273", \
+            "0.05706041, 0.07831413, 0.1046937, 0.1496004, 0.1815193, 0.2215182, 0.2714689, 0.3425924, 0.4509443, 0.6158727, 1.24923", \
+            "0.0612918, 0.08633203, 0.1174827, 0.1705503, 0.2082352, 0.2553975, 0.3140583, 0.3878021, 0.4959312, 0.6607469, 1.294055", \
+            "0.0645886, 0.09393387, 0.1305638, 0.1931289, 0.2375732, 0.2931476, 0.3621689, 0.4475941, 0.5572022, 0.7217359, 1.354812", \
+            "0.0664035, 0.1006952, 0.1436649, 0.2173705, 0.269831, 0.3354303, 0.4168263, 0.5173927, 0.6414748, 0.8060878, 1.438594", \
+            "0.06582861, 0.1057921, 0.1560644, 0.2427427, 0.304654, 0.3821654, 0.4783388, 0.5970317, 0.7431909, 0.9232121, 1.55452", \
+            "0.06170124, 0.1079853, 0.1664269, 0.2677129, 0.340382, 0.431581, 0.544867, 0.6846538, 0.8565645, 1.067833, 1.710724");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          index_2 ("0.0005, 0.002692582, 0.006248395, 0.0145, 0.02208858, 0.03364864, 0.05125866, 0.07808489, 0.1189506, 0.1812035, 0.4205");
           values ( \
-            "0.0106565, 0.01765994, 0.02881399, 0.05432061, 0.07754638, 0.1126774, 0.1658158, 0.246206, 0.3678196, 0.5517909, 1.251119", \
-            "0.01172036, 0.01776766, 0.02881221, 0.05432134, 0.07754509, 0.1126775, 0.1658159, 0.2462072, 0.3678244, 0.5517986, 1.251135", \
-            "0.0169854, 0.02129445, 0.03027582, 0.05432112, 0.07754629, 0.1126772, 0.1658185, 0.2462066, 0.3678239, 0.5517868, 1.251136", \
-            "0.02414088, 0.03042826, 0.03805437, 0.05783769, 0.07869986, 0.1126757, 0.1658156, 0.246211, 0.3678251, 0.5517986, 1.251134", \
-            "0.03602447, 0.04440589, 0.05469388, 0.07278422, 0.08954055, 0.1186384, 0.1672614, 0.2462078, 0.367824, 0.551798, 1.251123", \
-            "0.05376108, 0.06589701, 0.08008213, 0.1038245, 0.1211805, 0.144536, 0.1847346, 0.2539392, 0.3686121, 0.5517982, 1.251114", \
-            "0.06565696, 0.08048483, 0.09765375, 0.1255832, 0.1454079, 0.1709671, 0.2066206, 0.2690955, 0.3759552, 0.5520755, 1.251131", \
-            "0.07992951, 0.09792196, 0.11884, 0.1522615, 0.1753701, 0.2044915, 0.2419445, 0.2970548, 0.3943884, 0.5595315, 1.251133", \
-            "0.09751243, 0.1191265, 0.1446262, 0.1851912, 0.2126882, 0.246618, 0.2892057, 0.3439713, 0.430235, 0.5817313, 1.25113", \
-            "0.1195086, 0.1451405, 0.1760088, 0.2255705, 0.258848, 0.299209, 0.3487458, 0.4108979, 0.492117, 0.6273234, 1.255755", \
-            "0.1466783, 0.1765636, 0.2133452, 0.2735004, 0.3139861, 0.362593, 0.4211689, 0.4929749, 0.5833304, 0.7059661, 1.284076");
+            "0.0106565, 0.01790556, 0.02965798, 0.05691182, 0.08197191, 0.1201442, 0.1782854, 0.2668597, 0.4017891, 0.6073238, 1.39738", \
+            "0.01172036, 0.0179943, 0.02965678, 0.05691279, 0.08197382, 0.1201432, 0.1782887, 0.266858, 0.401783, 0.6073129, 1.397401", \
+            "0.0169854, 0.02146912, 0.03101095, 0.05691458, 0.08197283, 0.1201447, 0.1782892, 0.2668598, 0.401786, 0.6073225, 1.39739", \
+            "0.02414088, 0.03062515, 0.03861646, 0.06007043, 0.08285204, 0.1201423, 0.1782859, 0.2668573, 0.4017893, 0.6073234, 1.397388", \
+            "0.03602447, 0.04466127, 0.05538814, 0.07451079, 0.09300385, 0.1252038, 0.1791764, 0.2668625, 0.4017829, 0.607317, 1.397387", \
+            "0.05376108, 0.06625875, 0.08101255, 0.1058986, 0.1242398, 0.1497938, 0.1949388, 0.2727522, 0.4019684, 0.6073236, 1.397387", \
+            "0.06565696, 0.080926, 0.09876875, 0.1279772, 0.1488594, 0.1759779, 0.2156742, 0.2864209, 0.4074514, 0.6073175, 1.397393", \
+            "0.07992951, 0.09846094, 0.1201921, 0.1550784, 0.1793445, 0.2101251, 0.2499434, 0.3125817, 0.4236102, 0.6119821, 1.397395", \
+            "0.09751243, 0.1197795, 0.146278, 0.1885699, 0.2173642, 0.2530917, 0.2982868, 0.3575596, 0.4566534, 0.6306682, 1.39739", \
+            "0.1195086, 0.145924, 0.1780242, 0.2296832, 0.2644598, 0.3068192, 0.3591553, 0.4254016, 0.5153559, 0.6719278, 1.398572", \
+            "0.1466783, 0.1774871, 0.215771, 0.2785124, 0.3207848, 0.3716739, 0.433324, 0.5094882, 0.6062961, 0.7455748, 1.418952");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          index_2 ("0.0005, 0.002692582, 0.006248395, 0.0145, 0.02208858, 0.03364864, 0.05125866, 0.07808489, 0.1189506, 0.1812035, 0.4205");
           values ( \
-            "0.01066493, 0.01803605, 0.0297905, 0.05669854, 0.0812108, 0.1182919, 0.1743859, 0.2592499, 0.3876276, 0.5818382, 1.320094", \
-            "0.01118337, 0.01803778, 0.02979116, 0.05670034, 0.08121129, 0.1182919, 0.1743878, 0.259247, 0.3876299, 0.5818373, 1.32007", \
-            "0.01553442, 0.0209147, 0.03080598, 0.05669865, 0.08120958, 0.1182918, 0.1743879, 0.2592494, 0.3876238, 0.5818332, 1.320073", \
-            "0.02256234, 0.02967724, 0.03845693, 0.05984346, 0.08212622, 0.1182918, 0.1743857, 0.2592494, 0.3876299, 0.5818289, 1.320095", \
-            "0.03345062, 0.0431852, 0.05501702, 0.07548285, 0.09338445, 0.1242726, 0.175742, 0.2592493, 0.387625, 0.5818346, 1.320077", \
-            "0.04954723, 0.06319619, 0.07945192, 0.1068166, 0.1265364, 0.1522205, 0.1946313, 0.2675498, 0.3884505, 0.5818394, 1.320073", \
-            "0.06051239, 0.07673497, 0.09600783, 0.1280953, 0.1509199, 0.1799456, 0.2185256, 0.2842274, 0.3966005, 0.5821492, 1.320082", \
-            "0.07388344, 0.0930521, 0.1158966, 0.1537113, 0.1803327, 0.2138484, 0.2562805, 0.3149513, 0.4170969, 0.5905932, 1.320081", \
-            "0.09060193, 0.1131414, 0.1401982, 0.1849881, 0.2163055, 0.2553973, 0.3043639, 0.3662417, 0.4567428, 0.6155489, 1.320093", \
-            "0.1117476, 0.1381086, 0.170052, 0.2232098, 0.2602926, 0.306294, 0.363393, 0.4347323, 0.5249943, 0.6662878, 1.325674", \
-            "0.1380466, 0.1685879, 0.2059792, 0.2687364, 0.3126148, 0.3668825, 0.4337939, 0.5165995, 0.6200168, 0.753334, 1.358314");
+            "0.01066493, 0.01829508, 0.03068108, 0.05943646, 0.08588424, 0.1261738, 0.18755, 0.2810491, 0.4234783, 0.6404535, 1.474478", \
+            "0.01118337, 0.01829279, 0.03068084, 0.0594357, 0.08588311, 0.1261712, 0.1875489, 0.2810458, 0.4234832, 0.6404556, 1.474496", \
+            "0.01553442, 0.02111492, 0.03160843, 0.05943439, 0.08588245, 0.1261738, 0.187549, 0.2810501, 0.4234775, 0.6404476, 1.474496", \
+            "0.02256234, 0.02989638, 0.03907527, 0.06223924, 0.08655135, 0.126171, 0.1875508, 0.2810507, 0.423479, 0.6404472, 1.47448", \
+            "0.03345062, 0.04348135, 0.0558089, 0.07734262, 0.09707058, 0.1312278, 0.1883547, 0.2810452, 0.4234759, 0.6404532, 1.474491", \
+            "0.04954723, 0.06360696, 0.08052585, 0.1091925, 0.1299703, 0.1577704, 0.2053884, 0.2873672, 0.4236577, 0.6404474, 1.474496", \
+            "0.06051239, 0.07722409, 0.09727627, 0.130857, 0.1548713, 0.1855599, 0.228047, 0.3024324, 0.4297434, 0.6404482, 1.474482", \
+            "0.07388344, 0.09363101, 0.1173982, 0.1569457, 0.1849194, 0.2202887, 0.2653221, 0.3312394, 0.4477834, 0.6457669, 1.474482", \
+            "0.09060193, 0.1138255, 0.1419801, 0.1888049, 0.2216768, 0.2628681, 0.3147217, 0.3807005, 0.4844186, 0.6668917, 1.474496", \
+            "0.1117476, 0.1389128, 0.1721632, 0.2277372, 0.2666337, 0.3150441, 0.3753961, 0.4512204, 0.5492599, 0.7129711, 1.475996", \
+            "0.1380466, 0.1695249, 0.2084619, 0.2740949, 0.3201106, 0.3771713, 0.4477886, 0.5356161, 0.6459862, 0.7946296, 1.499812");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          index_2 ("0.0005, 0.002692582, 0.006248395, 0.0145, 0.02208858, 0.03364864, 0.05125866, 0.07808489, 0.1189506, 0.1812035, 0.4205");
           values ( \
-            "0.01618399, 0.02002954, 0.02577305, 0.03849615, 0.04996308, 0.06725016, 0.09336223, 0.1328381, 0.1925258, 0.2827441, 0.6259566", \
-            "0.01576768, 0.01954428, 0.02534281, 0.03820214, 0.04973855, 0.0670868, 0.09324617, 0.1327524, 0.1924677, 0.2827672, 0.6259206", \
-            "0.01559454, 0.01926795, 0.02501824, 0.037911, 0.04949362, 0.06689478, 0.09310175, 0.1326473, 0.1923928, 0.2827135, 0.6259181", \
-            "0.0155411, 0.01910932, 0.02476532, 0.03759888, 0.0491921, 0.06662926, 0.09288615, 0.1324823, 0.1922717, 0.2826264, 0.6258735", \
-            "0.0156554, 0.01912322, 0.02467162, 0.03737408, 0.04891935, 0.06633954, 0.09261298, 0.1322492, 0.1920872, 0.2824882, 0.625804", \
-            "0.01606093, 0.01941927, 0.02484697, 0.03737894, 0.04883034, 0.06616704, 0.09238548, 0.1320056, 0.1918616, 0.2822997, 0.6256947", \
-            "0.01646106, 0.01975013, 0.02510398, 0.03752943, 0.04891804, 0.06619, 0.09234913, 0.1319259, 0.1917614, 0.2821999, 0.6256262", \
-            "0.01706231, 0.02026596, 0.02553171, 0.03783144, 0.04914461, 0.06633638, 0.0924158, 0.1319224, 0.1917083, 0.2821227, 0.6255562", \
-            "0.01796266, 0.02105657, 0.02621107, 0.03835559, 0.0495752, 0.06666566, 0.0926406, 0.1320468, 0.1917475, 0.2821028, 0.6254983", \
-            "0.01929537, 0.02224823, 0.02725815, 0.03920517, 0.05030671, 0.06726783, 0.09310638, 0.1323758, 0.191949, 0.2821991, 0.6254823", \
-            "0.02119, 0.02397021, 0.02879614, 0.04049259, 0.05144656, 0.06824589, 0.09391106, 0.1330018, 0.1924002, 0.282492, 0.6255593");
+            "0.01618399, 0.02015871, 0.02619994, 0.03979091, 0.05216231, 0.07092355, 0.09948648, 0.1429753, 0.2091894, 0.3099831, 0.6977439", \
+            "0.01576768, 0.01967361, 0.02577504, 0.03949907, 0.05193693, 0.07076676, 0.09937699, 0.1428952, 0.2091405, 0.3100189, 0.6977144", \
+            "0.01559454, 0.01939506, 0.02544979, 0.0392114, 0.05169665, 0.07058313, 0.09924171, 0.1427976, 0.2090716, 0.3099676, 0.6976936", \
+            "0.0155411, 0.01923355, 0.02519221, 0.03889784, 0.05139731, 0.07032554, 0.09903538, 0.1426416, 0.2089587, 0.3098881, 0.6976488", \
+            "0.0156554, 0.01924454, 0.02509206, 0.03866463, 0.0511188, 0.07003646, 0.09876827, 0.1424181, 0.2087846, 0.3097595, 0.6975847", \
+            "0.01606093, 0.01953739, 0.02525989, 0.03865653, 0.05101554, 0.06985229, 0.0985348, 0.1421757, 0.2085658, 0.3095808, 0.6974855", \
+            "0.01646106, 0.01986628, 0.02551231, 0.03879877, 0.05109327, 0.06986463, 0.09848892, 0.14209, 0.2084642, 0.3094833, 0.6974218", \
+            "0.01706231, 0.02037972, 0.02593461, 0.03909096, 0.05130782, 0.06999739, 0.09854157, 0.1420746, 0.2084037, 0.3094039, 0.6973555", \
+            "0.01796266, 0.02116729, 0.02660721, 0.03960304, 0.05172339, 0.07030917, 0.09874722, 0.1421802, 0.2084275, 0.3093744, 0.6972982", \
+            "0.01929537, 0.02235496, 0.02764558, 0.04043744, 0.05243592, 0.07088876, 0.09918749, 0.1424823, 0.2086036, 0.3094505, 0.6972761", \
+            "0.02119, 0.02407195, 0.02917243, 0.04170584, 0.05355213, 0.07183836, 0.09995929, 0.1430723, 0.2090183, 0.3097102, 0.697336");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002618679, 0.005992918, 0.01371496, 0.02074782, 0.03138705, 0.04748195, 0.07183012, 0.1086637, 0.1643852, 0.3762");
+          index_2 ("0.0005, 0.002692582, 0.006248395, 0.0145, 0.02208858, 0.03364864, 0.05125866, 0.07808489, 0.1189506, 0.1812035, 0.4205");
           values ( \
-            "-0.004101059, -0.007052512, -0.01215584, -0.02437083, -0.03566471, -0.05282426, -0.07884415, -0.1182525, -0.1778983, -0.2682123, -0.6112378", \
-            "-0.004932466, -0.007864755, -0.01283288, -0.02481498, -0.03599554, -0.0530647, -0.07901657, -0.1183737, -0.1779825, -0.2682089, -0.6113193", \
-            "-0.005381598, -0.008415708, -0.01340476, -0.02528431, -0.0363766, -0.05335714, -0.07923007, -0.1185249, -0.1780884, -0.2682916, -0.6113293", \
-            "-0.005646706, -0.008821691, -0.0139294, -0.02584352, -0.03688697, -0.05378499, -0.07956582, -0.1187748, -0.1782678, -0.2684137, -0.6113931", \
-            "-0.00568845, -0.00899711, -0.01425922, -0.02634732, -0.03743124, -0.05431445, -0.08003144, -0.1191522, -0.1785556, -0.2686208, -0.6114986", \
-            "-0.005417279, -0.008857679, -0.01427374, -0.02659293, -0.0377995, -0.05477414, -0.08052445, -0.1196172, -0.1789511, -0.2689312, -0.6116659", \
-            "-0.005083043, -0.00860316, -0.01410681, -0.02655692, -0.03784366, -0.0548992, -0.08071448, -0.1198396, -0.1791702, -0.2691215, -0.6117804", \
-            "-0.004543718, -0.008160954, -0.01376747, -0.0263657, -0.03774274, -0.05489565, -0.08080423, -0.1199998, -0.1793638, -0.2693121, -0.6119109", \
-            "-0.003698651, -0.007439235, -0.01317524, -0.02595431, -0.03743915, -0.05470905, -0.08073815, -0.1200437, -0.1794868, -0.2694719, -0.6120493", \
-            "-0.002410993, -0.006306746, -0.01220956, -0.02521998, -0.03684033, -0.05425577, -0.08043689, -0.1198927, -0.1794668, -0.2695433, -0.6121721", \
-            "-0.0005488794, -0.004628735, -0.01073879, -0.02404311, -0.03583535, -0.05343403, -0.07980566, -0.1194539, -0.1792112, -0.2694415, -0.612231");
+            "-0.004101059, -0.007160401, -0.01255238, -0.02564276, -0.03784684, -0.05648084, -0.08495415, -0.1283771, -0.1945808, -0.2953743, -0.6831005", \
+            "-0.004932466, -0.007970491, -0.01321904, -0.02606112, -0.03814856, -0.05670517, -0.08511564, -0.1284921, -0.1946362, -0.2954435, -0.6831177", \
+            "-0.005381598, -0.008522992, -0.01378858, -0.02651644, -0.03851141, -0.05698289, -0.08531726, -0.1286335, -0.1947349, -0.2955127, -0.6831154", \
+            "-0.005646706, -0.008932869, -0.01431877, -0.02707033, -0.03900876, -0.05739594, -0.0856361, -0.1288671, -0.1949013, -0.2956301, -0.6831463", \
+            "-0.00568845, -0.00911236, -0.01465792, -0.02758195, -0.0395534, -0.0579173, -0.08608643, -0.1292262, -0.1951704, -0.2958239, -0.6832415", \
+            "-0.005417279, -0.008976882, -0.01468236, -0.02784421, -0.03993758, -0.0583872, -0.08657859, -0.1296796, -0.1955478, -0.2961158, -0.683394", \
+            "-0.005083043, -0.008724672, -0.01452095, -0.02781844, -0.03999406, -0.05852491, -0.08677736, -0.129904, -0.1957623, -0.2962978, -0.6834992", \
+            "-0.004543718, -0.008285229, -0.01418798, -0.02763869, -0.03990742, -0.05853771, -0.08688248, -0.1300742, -0.1959581, -0.2964839, -0.6836204", \
+            "-0.003698651, -0.007567022, -0.01360366, -0.02724111, -0.0396209, -0.05837139, -0.0868381, -0.130137, -0.1960928, -0.2966468, -0.6837513", \
+            "-0.002410993, -0.006439027, -0.01264819, -0.02652427, -0.03904344, -0.05794334, -0.08656513, -0.1300148, -0.1960968, -0.296733, -0.6838716", \
+            "-0.0005488794, -0.004766492, -0.01119031, -0.02536968, -0.03806549, -0.05715323, -0.08596955, -0.1296142, -0.195878, -0.2966609, -0.683938");
         }
       }
     }

@@ -163,7 +163,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.006291293, 0.006063747, 0.005930317, 0.005836818, 0.005790389, 0.005805958, 0.005847735, 0.005922284, 0.006044025, 0.006233862, 0.006514175");
+          values ("0.006776048, 0.006548757, 0.00641546, 0.006322261, 0.006276502, 0.006293369, 0.006336208, 0.006412287, 0.006536183, 0.006728885, 0.007012664");
         }
       }
     }
@@ -200,17 +200,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1277325, 0.1398696, 0.1527654, 0.1740216, 0.1896272, 0.2103415, 0.2384266, 0.2773271, 0.3322012, 0.4102403, 0.6818681", \
-            "0.1336829, 0.1458206, 0.1587251, 0.1799985, 0.1956144, 0.2163359, 0.2444222, 0.2833132, 0.3381184, 0.4161839, 0.6877955", \
-            "0.1431033, 0.1552244, 0.1681177, 0.1893912, 0.2050115, 0.2257403, 0.2538347, 0.2927336, 0.3475391, 0.4255883, 0.6971122", \
-            "0.1618224, 0.17392, 0.1867894, 0.2080495, 0.2236729, 0.2444096, 0.2725151, 0.3114267, 0.3662486, 0.444311, 0.7158079", \
-            "0.1985148, 0.2105611, 0.223391, 0.2446343, 0.2602657, 0.2810199, 0.3091478, 0.3480846, 0.4029322, 0.48103, 0.7526507", \
-            "0.2660175, 0.2782563, 0.2911835, 0.3125282, 0.3282163, 0.3490277, 0.3772099, 0.4161931, 0.4710793, 0.5492052, 0.8208039", \
-            "0.3137636, 0.3270141, 0.3407042, 0.3628406, 0.3788335, 0.399853, 0.4281632, 0.4672109, 0.5221241, 0.6002584, 0.8719274", \
-            "0.3705913, 0.385098, 0.3998189, 0.4230667, 0.4396553, 0.461273, 0.4901292, 0.529511, 0.5845138, 0.6626425, 0.934285", \
-            "0.4391698, 0.4552166, 0.4713247, 0.4961368, 0.5134679, 0.5357546, 0.5651416, 0.6049962, 0.6604835, 0.7388658, 1.010422", \
+            "0.1277325, 0.1398696, 0.1527654, 0.1740216, 0.1896272, 0.2103422, 0.2384266, 0.2773271, 0.3322012, 0.4102403, 0.681884", \
+            "0.1336829, 0.1458206, 0.1587251, 0.1799985, 0.1956144, 0.2163359, 0.2444222, 0.2833132, 0.3381184, 0.4161839, 0.6877545", \
+            "0.1431033, 0.1552244, 0.1681177, 0.1893912, 0.2050115, 0.2257403, 0.2538347, 0.2927336, 0.3475391, 0.4255883, 0.6971059", \
+            "0.1618224, 0.17392, 0.1867894, 0.2080496, 0.2236729, 0.2444096, 0.2725151, 0.3114267, 0.3662486, 0.444311, 0.7158036", \
+            "0.1985148, 0.2105611, 0.223391, 0.2446343, 0.2602657, 0.2810199, 0.3091478, 0.3480846, 0.4029322, 0.48103, 0.7526493", \
+            "0.2660175, 0.2782563, 0.2911835, 0.3125282, 0.3282163, 0.3490277, 0.3772099, 0.4161931, 0.4710793, 0.5492052, 0.8208038", \
+            "0.3137636, 0.3270141, 0.3407042, 0.3628406, 0.3788335, 0.399853, 0.4281632, 0.4672109, 0.5221241, 0.6002584, 0.8719324", \
+            "0.3705913, 0.385098, 0.3998189, 0.4230667, 0.4396553, 0.461273, 0.4901292, 0.529511, 0.5845138, 0.6626425, 0.9342854", \
+            "0.4391698, 0.4552166, 0.4713247, 0.4961368, 0.513468, 0.5357546, 0.5651416, 0.6049962, 0.6604835, 0.7388658, 1.010422", \
             "0.5220719, 0.5399187, 0.5577529, 0.5847115, 0.6030795, 0.6263008, 0.6564629, 0.6968482, 0.7525585, 0.8311684, 1.103204", \
-            "0.6199107, 0.6397415, 0.6595444, 0.6891835, 0.7089552, 0.733445, 0.764675, 0.8058458, 0.8619738, 0.940648, 1.213056");
+            "0.6199107, 0.6397415, 0.6595444, 0.6891835, 0.7089552, 0.7334448, 0.764675, 0.8058458, 0.8619738, 0.940648, 1.213056");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -232,17 +232,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.02485836, 0.03289792, 0.04267484, 0.06147032, 0.07700269, 0.09933832, 0.1318335, 0.1794306, 0.2489708, 0.3500901, 0.7059196", \
-            "0.02486014, 0.03289968, 0.04267641, 0.06146148, 0.07699955, 0.09933783, 0.1318418, 0.1794278, 0.2489949, 0.3500877, 0.7059131", \
-            "0.02486001, 0.03290286, 0.04268104, 0.06147066, 0.07700067, 0.09933259, 0.1318393, 0.179428, 0.2489898, 0.350071, 0.7058633", \
+            "0.02485836, 0.03289792, 0.04267484, 0.06147032, 0.07700269, 0.09933831, 0.1318335, 0.1794306, 0.2489709, 0.3500901, 0.705914", \
+            "0.02486014, 0.03289968, 0.04267641, 0.06146148, 0.07699955, 0.09933783, 0.1318418, 0.1794278, 0.2489949, 0.3500877, 0.7058686", \
+            "0.02486001, 0.03290286, 0.04268104, 0.06147066, 0.07700067, 0.09933259, 0.1318393, 0.179428, 0.2489898, 0.350071, 0.7058632", \
             "0.02485592, 0.03291112, 0.04270114, 0.06148616, 0.07701171, 0.09934209, 0.1318375, 0.1794292, 0.2489823, 0.3500652, 0.7058563", \
-            "0.02485631, 0.0329527, 0.04276377, 0.06154315, 0.07705611, 0.09937065, 0.1318498, 0.1794272, 0.2489962, 0.3500936, 0.7058917", \
+            "0.02485631, 0.0329527, 0.04276377, 0.06154315, 0.07705611, 0.09937065, 0.1318498, 0.1794272, 0.2489962, 0.3500936, 0.7058916", \
             "0.02639673, 0.03411834, 0.04361485, 0.06210199, 0.07748308, 0.09967275, 0.1320561, 0.1795432, 0.2490551, 0.3501311, 0.7059067", \
-            "0.02973312, 0.03747772, 0.04674797, 0.0645774, 0.0794969, 0.1011851, 0.1330614, 0.1801536, 0.2493588, 0.3502709, 0.7059205", \
+            "0.02973312, 0.03747772, 0.04674797, 0.0645774, 0.0794969, 0.1011851, 0.1330614, 0.1801536, 0.2493588, 0.3502709, 0.7059204", \
             "0.0338854, 0.04184293, 0.05097837, 0.06846661, 0.08313625, 0.1044813, 0.1357713, 0.1821256, 0.2506076, 0.3508251, 0.7060249", \
             "0.03901193, 0.04743504, 0.05662939, 0.0736511, 0.0878472, 0.1085912, 0.1393343, 0.1851726, 0.2528541, 0.3524161, 0.7063308", \
-            "0.04521109, 0.05432163, 0.06387438, 0.08061924, 0.09431017, 0.1142827, 0.1440351, 0.1887145, 0.2556621, 0.3545782, 0.7074696", \
-            "0.05238034, 0.06233074, 0.07252585, 0.08941844, 0.1026952, 0.1218744, 0.1504522, 0.1936879, 0.2590775, 0.3568556, 0.7088104");
+            "0.04521109, 0.05432163, 0.06387438, 0.08061924, 0.09431016, 0.1142827, 0.1440351, 0.1887145, 0.2556621, 0.3545782, 0.7074694", \
+            "0.05238034, 0.06233074, 0.07252585, 0.08941844, 0.1026952, 0.121873, 0.1504522, 0.1936879, 0.2590775, 0.3568556, 0.7088104");
         }
       }
       timing () {
@@ -254,17 +254,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.1606735, 0.1746371, 0.191362, 0.2230111, 0.2488406, 0.285406, 0.3374483, 0.4117489, 0.5180959, 0.6701582, 1.200084", \
-            "0.1659157, 0.1798787, 0.1966046, 0.2282555, 0.2540864, 0.2906503, 0.3426861, 0.4169777, 0.5232185, 0.6753151, 1.205252", \
-            "0.1751412, 0.1891041, 0.2058299, 0.2374817, 0.2633145, 0.2998812, 0.3519221, 0.4262186, 0.532465, 0.6845408, 1.214426", \
-            "0.1937385, 0.2077014, 0.2244272, 0.2560777, 0.2819101, 0.3184772, 0.3705254, 0.4448316, 0.5510971, 0.7032052, 1.233189", \
-            "0.2295168, 0.2434803, 0.2602032, 0.2918469, 0.3176761, 0.3542448, 0.4062968, 0.4806125, 0.5868863, 0.7389959, 1.26881", \
+            "0.1606751, 0.1746371, 0.191362, 0.2230111, 0.2488406, 0.285407, 0.3374483, 0.4117489, 0.5180959, 0.6701453, 1.200071", \
+            "0.1659166, 0.1798787, 0.1966046, 0.2282555, 0.2540864, 0.2906503, 0.3426861, 0.4169777, 0.5232185, 0.6753151, 1.205261", \
+            "0.1751416, 0.1891041, 0.2058299, 0.2374817, 0.2633145, 0.2998812, 0.3519221, 0.4262186, 0.532465, 0.6845408, 1.214416", \
+            "0.1937386, 0.2077014, 0.2244272, 0.2560777, 0.2819101, 0.3184772, 0.3705254, 0.4448316, 0.5510971, 0.7032052, 1.233185", \
+            "0.2295168, 0.2434803, 0.2602032, 0.2918469, 0.3176761, 0.3542448, 0.4062968, 0.4806125, 0.5868863, 0.7389959, 1.268809", \
             "0.2879175, 0.3019304, 0.3186732, 0.3503191, 0.3761488, 0.4127218, 0.4647871, 0.5391219, 0.6454145, 0.7975364, 1.327303", \
-            "0.3266248, 0.3406867, 0.3574598, 0.3891573, 0.4150153, 0.4516081, 0.5036848, 0.5780334, 0.6843496, 0.8365053, 1.366462", \
-            "0.3725137, 0.3866466, 0.4034617, 0.4351776, 0.4610417, 0.4976466, 0.5497688, 0.6241394, 0.7304665, 0.8826354, 1.41259", \
-            "0.4276154, 0.4418568, 0.4587334, 0.4905069, 0.5164024, 0.5530379, 0.6051512, 0.6795287, 0.7859002, 0.9380797, 1.468067", \
-            "0.4938234, 0.5082369, 0.5252067, 0.5570572, 0.582994, 0.6196725, 0.6718198, 0.7462144, 0.8525681, 1.004781, 1.534763", \
-            "0.5714702, 0.5861433, 0.6032486, 0.6351974, 0.661182, 0.6979158, 0.7501119, 0.8245315, 0.9308981, 1.083098, 1.613119");
+            "0.3266248, 0.3406867, 0.3574598, 0.3891573, 0.4150153, 0.4516081, 0.5036848, 0.5780334, 0.6843496, 0.8365053, 1.366502", \
+            "0.3725137, 0.3866466, 0.4034617, 0.4351776, 0.4610417, 0.4976466, 0.5497688, 0.6241394, 0.7304665, 0.8826354, 1.412591", \
+            "0.4276154, 0.4418568, 0.4587334, 0.4905069, 0.5164024, 0.5530379, 0.6051512, 0.6795287, 0.7859002, 0.9380797, 1.468048", \
+            "0.4938234, 0.5082369, 0.5252067, 0.5570572, 0.582994, 0.6196725, 0.6718198, 0.7462144, 0.8525681, 1.004781, 1.534795", \
+            "0.5714702, 0.5861433, 0.6032486, 0.6351974, 0.661182, 0.6979154, 0.7501119, 0.8245315, 0.9308981, 1.083098, 1.613119");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -286,8 +286,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.02603934, 0.04024942, 0.05976567, 0.1007983, 0.1361346, 0.1873145, 0.2611449, 0.3672882, 0.5195707, 0.7378457, 1.498695", \
-            "0.0260396, 0.04025011, 0.05976744, 0.1008, 0.1361361, 0.1873129, 0.26114, 0.3672873, 0.519573, 0.7378533, 1.498698", \
+            "0.02603932, 0.04024942, 0.05976567, 0.1007983, 0.1361346, 0.1873145, 0.2611449, 0.3672882, 0.5195708, 0.7378423, 1.498684", \
+            "0.0260396, 0.04025011, 0.05976744, 0.1008, 0.1361361, 0.1873129, 0.26114, 0.3672873, 0.519573, 0.7378533, 1.49869", \
             "0.02604119, 0.0402496, 0.05976693, 0.100801, 0.1361363, 0.1873145, 0.2611439, 0.3672906, 0.5195786, 0.7378508, 1.498683", \
             "0.02604494, 0.04025361, 0.05977058, 0.1008029, 0.136137, 0.1873157, 0.2611447, 0.3672907, 0.5195788, 0.7378493, 1.498685", \
             "0.0260629, 0.04026802, 0.05978218, 0.1008109, 0.1361435, 0.1873197, 0.2611431, 0.3672856, 0.5195753, 0.7378528, 1.498678", \
@@ -295,8 +295,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
             "0.02663507, 0.04075851, 0.06020746, 0.1011308, 0.1363911, 0.1874921, 0.2612408, 0.3673227, 0.5195884, 0.7378435, 1.498682", \
             "0.02701291, 0.04107862, 0.06045695, 0.1012936, 0.136531, 0.18761, 0.2613397, 0.3674039, 0.519637, 0.7378546, 1.498692", \
             "0.0275707, 0.04153086, 0.06082553, 0.1015813, 0.1367516, 0.1877562, 0.2614481, 0.3674676, 0.5196613, 0.7378886, 1.498693", \
-            "0.02840997, 0.04218544, 0.06134041, 0.1019645, 0.1370735, 0.1880132, 0.2616117, 0.367551, 0.5197013, 0.737906, 1.498693", \
-            "0.02960505, 0.04310431, 0.06203896, 0.1024585, 0.1374896, 0.1883558, 0.2618711, 0.3677239, 0.5197777, 0.737923, 1.498717");
+            "0.02840997, 0.04218544, 0.06134041, 0.1019645, 0.1370735, 0.1880132, 0.2616117, 0.367551, 0.5197013, 0.737906, 1.498696", \
+            "0.02960505, 0.04310431, 0.06203896, 0.1024585, 0.1374896, 0.1883563, 0.2618711, 0.3677239, 0.5197777, 0.737923, 1.498717");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -321,9 +321,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.008723296, 0.01148694, 0.01524541, 0.02282588, 0.0291426, 0.0381275, 0.05096443, 0.06930505, 0.09556143, 0.1331503, 0.2640591", \
-            "0.008656878, 0.0114194, 0.015176, 0.02275686, 0.02907644, 0.03806874, 0.05090403, 0.06924547, 0.09549159, 0.1330737, 0.2640008", \
-            "0.008581314, 0.01133979, 0.01508841, 0.02266172, 0.02898171, 0.0379794, 0.05081876, 0.06916394, 0.09541217, 0.1329964, 0.2639287", \
+            "0.008723296, 0.01148694, 0.01524541, 0.02282588, 0.0291426, 0.03812749, 0.05096442, 0.06930505, 0.09556144, 0.1331506, 0.2640582", \
+            "0.008656878, 0.0114194, 0.015176, 0.02275686, 0.02907644, 0.03806874, 0.05090403, 0.06924545, 0.09549163, 0.1330736, 0.2640006", \
+            "0.008581314, 0.01133979, 0.01508841, 0.02266172, 0.02898171, 0.0379794, 0.05081876, 0.06916394, 0.09541217, 0.1329964, 0.2639286", \
             "0.008461881, 0.01120336, 0.0149368, 0.02249923, 0.028821, 0.03782625, 0.05067605, 0.06903353, 0.09529232, 0.1328823, 0.2638248", \
             "0.008319233, 0.01104136, 0.01475731, 0.02230387, 0.02862363, 0.03763408, 0.05049452, 0.06886686, 0.09514101, 0.1327442, 0.2637102", \
             "0.008207524, 0.01090133, 0.01459432, 0.02211835, 0.02843163, 0.0374424, 0.05031013, 0.06869616, 0.09498754, 0.1326084, 0.2636039", \
@@ -337,17 +337,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.01169473, 0.009265496, 0.005854745, -0.001305962, -0.007432941, -0.01626852, -0.02897762, -0.04722842, -0.07341269, -0.1109637, -0.2418584", \
-            "0.01154107, 0.009111269, 0.005701389, -0.001456306, -0.007581563, -0.01641604, -0.02912562, -0.04737773, -0.07356138, -0.1110971, -0.2419794", \
-            "0.0114147, 0.008981564, 0.005568744, -0.001589121, -0.007712908, -0.0165456, -0.02925409, -0.04750586, -0.07368939, -0.111228, -0.2421151", \
-            "0.0112947, 0.008854342, 0.005432194, -0.001731492, -0.007854016, -0.01668327, -0.02938774, -0.04763596, -0.07381702, -0.1113541, -0.2422482", \
-            "0.01119728, 0.008736348, 0.005294238, -0.001882169, -0.008002723, -0.01682459, -0.02951868, -0.04775634, -0.0739283, -0.1114586, -0.2423446", \
-            "0.01113734, 0.008638151, 0.005168404, -0.002025361, -0.00814437, -0.01695671, -0.02963526, -0.04785495, -0.07400964, -0.1115254, -0.2423914", \
-            "0.01115769, 0.008633638, 0.005145702, -0.002063314, -0.008185484, -0.01699666, -0.02966984, -0.04788131, -0.07402691, -0.1115341, -0.242388", \
-            "0.01122471, 0.008672727, 0.005164277, -0.002063928, -0.00819207, -0.01700507, -0.02967561, -0.04788075, -0.07401795, -0.1115166, -0.2423571", \
-            "0.01135598, 0.008771278, 0.00523918, -0.002012479, -0.008149458, -0.01696753, -0.02963858, -0.04783984, -0.07397006, -0.1114604, -0.2422865", \
-            "0.0115765, 0.00895256, 0.005392787, -0.00188704, -0.008035839, -0.01686249, -0.02953742, -0.04773796, -0.07386345, -0.1113466, -0.2421578", \
-            "0.01191034, 0.009240131, 0.005648373, -0.001664079, -0.007827387, -0.01666561, -0.02934824, -0.04755154, -0.07367532, -0.1111534, -0.2419509");
+            "0.01169473, 0.009265496, 0.005854744, -0.001305964, -0.007432939, -0.01626232, -0.02897763, -0.0472285, -0.07341276, -0.1109636, -0.2418183", \
+            "0.01154107, 0.009111269, 0.00570139, -0.001456307, -0.007581564, -0.01641363, -0.02912563, -0.04737783, -0.07356135, -0.111097, -0.2419695", \
+            "0.0114147, 0.008981564, 0.005568744, -0.001589118, -0.007712906, -0.01654437, -0.02925409, -0.04750593, -0.07368926, -0.111228, -0.2421034", \
+            "0.01129469, 0.008854342, 0.005432194, -0.001731494, -0.007854014, -0.01668265, -0.02938773, -0.04763602, -0.07381718, -0.1113541, -0.2422397", \
+            "0.01119728, 0.008736348, 0.005294238, -0.001882169, -0.008002721, -0.01682426, -0.02951866, -0.04775633, -0.07392819, -0.1114587, -0.2423398", \
+            "0.01113734, 0.008638151, 0.005168404, -0.002025361, -0.00814437, -0.01695653, -0.02963526, -0.04785495, -0.07400963, -0.1115254, -0.242389", \
+            "0.01115769, 0.008633638, 0.005145702, -0.002063314, -0.008185484, -0.01699652, -0.02966984, -0.04788131, -0.07402691, -0.1115341, -0.2423861", \
+            "0.01122471, 0.008672727, 0.005164277, -0.002063928, -0.00819207, -0.01700497, -0.02967561, -0.04788075, -0.07401795, -0.1115166, -0.2423559", \
+            "0.01135598, 0.008771278, 0.00523918, -0.002012479, -0.008149458, -0.01696745, -0.02963858, -0.04783984, -0.07397006, -0.1114604, -0.2422855", \
+            "0.0115765, 0.00895256, 0.005392787, -0.00188704, -0.008035839, -0.01686245, -0.02953742, -0.04773796, -0.07386345, -0.1113466, -0.2421572", \
+            "0.01191034, 0.009240131, 0.005648373, -0.001664079, -0.007827387, -0.01666557, -0.02934824, -0.04755154, -0.07367532, -0.1111534, -0.2419504");
         }
       }
       internal_power () {
@@ -356,31 +356,31 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.017948, 0.02068583, 0.02441832, 0.03198571, 0.03831303, 0.04732714, 0.06018648, 0.07855518, 0.10483, 0.1424307, 0.2733946", \
-            "0.01771582, 0.02045357, 0.02418587, 0.03175272, 0.03807983, 0.04709347, 0.05995151, 0.07831928, 0.1045889, 0.1421931, 0.2731854", \
-            "0.01756806, 0.02030571, 0.02403791, 0.03160433, 0.0379313, 0.0469449, 0.05980277, 0.07817014, 0.1044397, 0.1420406, 0.273025", \
-            "0.0174342, 0.02017167, 0.02390349, 0.03146912, 0.03779555, 0.04680892, 0.05966701, 0.07803499, 0.104305, 0.1419059, 0.2728793", \
-            "0.01730971, 0.02004612, 0.02377632, 0.03133918, 0.03766446, 0.04667758, 0.05953657, 0.07790633, 0.1041784, 0.1417819, 0.2727645", \
-            "0.01724021, 0.01996702, 0.02368811, 0.03124121, 0.03756397, 0.04657769, 0.05944043, 0.07781591, 0.1040942, 0.1417027, 0.272686", \
-            "0.01724148, 0.01996172, 0.02367693, 0.03122389, 0.03754495, 0.04655867, 0.05942349, 0.07780263, 0.1040854, 0.1416984, 0.2726913", \
-            "0.01727951, 0.0199917, 0.02370007, 0.03124003, 0.03755895, 0.04657247, 0.0594392, 0.077822, 0.1041093, 0.1417271, 0.2727276", \
-            "0.01736998, 0.02007263, 0.02377319, 0.0313053, 0.03762176, 0.04663472, 0.05950315, 0.07788958, 0.1041818, 0.1418045, 0.2728115", \
-            "0.01753606, 0.02022805, 0.02392009, 0.03144364, 0.0377571, 0.04676886, 0.05963858, 0.07802841, 0.1043253, 0.1419534, 0.2729702", \
-            "0.01780215, 0.02048318, 0.02416642, 0.03168093, 0.03799097, 0.04700109, 0.05987115, 0.07826363, 0.1045649, 0.142198, 0.2732239");
+            "0.01794779, 0.02068583, 0.02441832, 0.0319857, 0.03831304, 0.04733243, 0.06018653, 0.07855522, 0.1048298, 0.1424172, 0.2734328", \
+            "0.01771558, 0.02045357, 0.02418587, 0.03175272, 0.03807984, 0.0470955, 0.05995141, 0.07831936, 0.1045886, 0.1421932, 0.2731904", \
+            "0.01756785, 0.02030571, 0.02403791, 0.03160429, 0.03793134, 0.04694592, 0.05980288, 0.07817058, 0.1044396, 0.1420411, 0.2730315", \
+            "0.01743407, 0.02017167, 0.02390349, 0.03146916, 0.03779557, 0.04680944, 0.05966707, 0.07803552, 0.104305, 0.1419061, 0.2728863", \
+            "0.01730967, 0.02004611, 0.02377631, 0.03133916, 0.03766449, 0.04667784, 0.05953653, 0.07790706, 0.1041786, 0.14178, 0.2727682", \
+            "0.01724021, 0.01996702, 0.02368811, 0.03124121, 0.03756397, 0.04657784, 0.05944043, 0.07781591, 0.1040942, 0.1417027, 0.2726879", \
+            "0.01724148, 0.01996172, 0.02367693, 0.03122389, 0.03754495, 0.04655879, 0.05942349, 0.07780263, 0.1040854, 0.1416984, 0.2726936", \
+            "0.01727951, 0.0199917, 0.02370007, 0.03124003, 0.03755895, 0.04657255, 0.0594392, 0.077822, 0.1041093, 0.1417271, 0.2727285", \
+            "0.01736998, 0.02007263, 0.02377319, 0.0313053, 0.03762176, 0.04663478, 0.05950315, 0.07788958, 0.1041818, 0.1418045, 0.2728127", \
+            "0.01753606, 0.02022805, 0.02392009, 0.03144364, 0.0377571, 0.04676889, 0.05963858, 0.07802841, 0.1043253, 0.1419534, 0.2729711", \
+            "0.01780215, 0.02048318, 0.02416642, 0.03168093, 0.03799097, 0.04700109, 0.05987115, 0.07826363, 0.1045649, 0.142198, 0.2732242");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002106767, 0.004324539, 0.008876936, 0.01271817, 0.01822159, 0.02610646, 0.03740328, 0.05358846, 0.07677732, 0.1576");
           values ( \
-            "0.0110688, 0.008664208, 0.005270169, -0.001882915, -0.008011264, -0.0168566, -0.02956654, -0.04782124, -0.07399535, -0.1115461, -0.2424528", \
-            "0.01093785, 0.008532042, 0.005137508, -0.002015798, -0.008144149, -0.01698625, -0.02970028, -0.04795879, -0.07415391, -0.1116916, -0.2426511", \
-            "0.01074315, 0.0083351, 0.00493878, -0.002215053, -0.008343452, -0.01718385, -0.02989758, -0.04815511, -0.07434206, -0.1118832, -0.2427402", \
-            "0.01050282, 0.008091817, 0.004692776, -0.00246234, -0.008590214, -0.01742979, -0.03014456, -0.04840319, -0.07459227, -0.112138, -0.2430012", \
-            "0.01027504, 0.007859031, 0.004455676, -0.002700837, -0.008827517, -0.01766491, -0.03037812, -0.04863529, -0.07482395, -0.1123674, -0.2432586", \
+            "0.0110688, 0.008664208, 0.005270168, -0.001882913, -0.008011266, -0.0168566, -0.02956655, -0.04782139, -0.07399529, -0.111546, -0.2424517", \
+            "0.01093785, 0.008532042, 0.005137508, -0.002015795, -0.008144153, -0.01698625, -0.02970027, -0.04795895, -0.0741539, -0.1116913, -0.2426498", \
+            "0.01074315, 0.0083351, 0.00493878, -0.002215055, -0.008343452, -0.01718386, -0.02989757, -0.04815508, -0.074342, -0.1118832, -0.24274", \
+            "0.01050282, 0.008091817, 0.004692776, -0.002462337, -0.008590218, -0.01742979, -0.03014458, -0.04840329, -0.07459229, -0.1121379, -0.2430012", \
+            "0.01027504, 0.007859031, 0.004455676, -0.002700834, -0.008827514, -0.01766491, -0.03037812, -0.0486354, -0.07482377, -0.1123674, -0.2432585", \
             "0.01012795, 0.007706594, 0.00429759, -0.002862045, -0.00898798, -0.0178232, -0.03053413, -0.04878915, -0.07497643, -0.112519, -0.2434189", \
             "0.01010176, 0.007676537, 0.004263703, -0.002898072, -0.009023395, -0.01785704, -0.03056626, -0.04881946, -0.07500523, -0.112547, -0.2434493", \
             "0.01012201, 0.007691722, 0.004274227, -0.00289, -0.009014628, -0.01784642, -0.03055318, -0.04880407, -0.07498792, -0.1125283, -0.2434292", \
-            "0.01020482, 0.00776787, 0.004344657, -0.002822534, -0.008946228, -0.01777567, -0.03047935, -0.0487271, -0.07490819, -0.1124464, -0.2433453", \
+            "0.01020482, 0.00776787, 0.004344657, -0.002822534, -0.008946228, -0.01777567, -0.03047935, -0.04872709, -0.07490819, -0.1124464, -0.2433453", \
             "0.01037535, 0.00792973, 0.00449958, -0.002671077, -0.008793621, -0.01762008, -0.03032009, -0.04856363, -0.07474107, -0.1122763, -0.2431712", \
             "0.01066145, 0.008205099, 0.004766908, -0.002407738, -0.008528981, -0.0173522, -0.03004746, -0.04828614, -0.07445906, -0.1119905, -0.2428804");
         }

@@ -135,13 +135,12 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
       /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001297524;
+      capacitance : 0.001297117;
       rise_capacitance : 0.001306721;
-      fall_capacitance : 0.001288326;
+      fall_capacitance : 0.001287513;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -154,7 +153,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.001476162, 0.00149657, 0.001511959, 0.001523121, 0.001530891, 0.001536444, 0.001538729, 0.001540726, 0.001542529, 0.001544171, 0.001545646");
+          values ("0.001566413, 0.001566154, 0.001566061, 0.001566011, 0.001565986, 0.001565977, 0.001565974, 0.00156597, 0.001565967, 0.001565967, 0.001565971");
         }
       }
     }
@@ -191,16 +190,16 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.1933601, 0.2090317, 0.2257598, 0.2527303, 0.2718312, 0.296273, 0.32801, 0.3700135, 0.426919, 0.5053077, 0.7729946", \
-            "0.1960213, 0.2116633, 0.2283809, 0.2553488, 0.2744501, 0.298888, 0.3306128, 0.3725944, 0.429372, 0.5078985, 0.7757323", \
-            "0.202761, 0.2183706, 0.235063, 0.2620094, 0.2811043, 0.3055405, 0.3372637, 0.3792403, 0.4360122, 0.5144943, 0.7821868", \
-            "0.2182255, 0.2338229, 0.250497, 0.2774175, 0.2965038, 0.3209364, 0.3526615, 0.3946444, 0.4514258, 0.5299122, 0.7975229", \
-            "0.2501866, 0.265768, 0.2824172, 0.3093069, 0.3283846, 0.3528162, 0.3845482, 0.4265437, 0.4833412, 0.5618501, 0.8295065", \
-            "0.3114319, 0.326963, 0.3435708, 0.3704314, 0.3895096, 0.4139544, 0.4457095, 0.4877336, 0.5445616, 0.6231027, 0.8908521", \
-            "0.3590081, 0.3748868, 0.3916828, 0.4187139, 0.4378691, 0.4623845, 0.4942022, 0.536276, 0.5931398, 0.6717017, 0.9394442", \
+            "0.1933601, 0.2090317, 0.2257598, 0.2527303, 0.2718312, 0.296273, 0.32801, 0.3700135, 0.426919, 0.5053077, 0.773014", \
+            "0.1960213, 0.2116633, 0.2283809, 0.2553488, 0.2744501, 0.298888, 0.3306128, 0.3725944, 0.429372, 0.5078985, 0.775694", \
+            "0.2027609, 0.2183706, 0.235063, 0.2620094, 0.2811043, 0.3055405, 0.3372637, 0.3792403, 0.4360122, 0.5144943, 0.7821728", \
+            "0.2182255, 0.2338229, 0.250497, 0.2774175, 0.2965038, 0.3209364, 0.3526615, 0.3946444, 0.4514258, 0.5299122, 0.7975203", \
+            "0.2501866, 0.265768, 0.2824172, 0.3093069, 0.3283846, 0.3528162, 0.3845482, 0.4265437, 0.4833412, 0.5618501, 0.8295067", \
+            "0.3114319, 0.326963, 0.3435708, 0.3704314, 0.3895096, 0.4139544, 0.4457095, 0.4877336, 0.5445616, 0.6231028, 0.8908518", \
+            "0.3590081, 0.3748868, 0.3916828, 0.4187139, 0.4378691, 0.4623845, 0.4942022, 0.536276, 0.5931398, 0.6717017, 0.9394446", \
             "0.4154395, 0.4323831, 0.4500951, 0.4782513, 0.4980376, 0.5230646, 0.5552504, 0.5975721, 0.6545784, 0.7332002, 1.00094", \
-            "0.4827425, 0.501092, 0.5200363, 0.5494988, 0.5699147, 0.5957068, 0.6287935, 0.6721244, 0.7298922, 0.8088294, 1.076584", \
-            "0.5630595, 0.5830874, 0.6037146, 0.6352385, 0.6566215, 0.6832959, 0.7171546, 0.7610851, 0.8195738, 0.8995857, 1.168277", \
+            "0.4827425, 0.501092, 0.5200363, 0.5494987, 0.5699147, 0.5957067, 0.6287935, 0.6721244, 0.7298922, 0.8088294, 1.076584", \
+            "0.5630595, 0.5830873, 0.6037146, 0.6352385, 0.6566215, 0.6832959, 0.7171546, 0.7610851, 0.8195738, 0.8995857, 1.168277", \
             "0.6568054, 0.6786416, 0.7011878, 0.7354337, 0.7582452, 0.7862042, 0.8211799, 0.86602, 0.9251254, 1.005369, 1.275772");
         }
         rise_transition ("del_1_11_11") {
@@ -223,8 +222,8 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.03917211, 0.04921638, 0.06076675, 0.08147915, 0.09768572, 0.1201075, 0.1516495, 0.1968017, 0.2623824, 0.3582807, 0.7020111", \
-            "0.0391721, 0.04921727, 0.06076635, 0.08148039, 0.09769031, 0.1201065, 0.1516445, 0.1968085, 0.2623815, 0.3582853, 0.7020011", \
+            "0.03917211, 0.04921638, 0.06076675, 0.08147915, 0.09768572, 0.1201075, 0.1516495, 0.1968017, 0.2623824, 0.3582807, 0.7020173", \
+            "0.0391721, 0.04921727, 0.06076635, 0.08148039, 0.09769031, 0.1201065, 0.1516445, 0.1968085, 0.2623815, 0.3582853, 0.7020008", \
             "0.03917198, 0.04921708, 0.06076965, 0.0814857, 0.09769332, 0.1201097, 0.1516478, 0.1968102, 0.2623826, 0.3582707, 0.7020175", \
             "0.03917191, 0.04921924, 0.06077872, 0.08149954, 0.09770867, 0.1201221, 0.1516529, 0.1968128, 0.2623659, 0.358284, 0.7019926", \
             "0.03917499, 0.0492354, 0.06081255, 0.0815489, 0.09775704, 0.1201633, 0.1516897, 0.1968244, 0.2623852, 0.3582693, 0.7019546", \
@@ -233,7 +232,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
             "0.04657934, 0.05623456, 0.06726953, 0.08714926, 0.1026958, 0.1243189, 0.1549473, 0.199127, 0.2638685, 0.3591195, 0.7021872", \
             "0.05264754, 0.0625632, 0.07339904, 0.09269515, 0.1080296, 0.1295509, 0.1601048, 0.2038263, 0.2677046, 0.3618224, 0.7027481", \
             "0.05997596, 0.07054032, 0.08165278, 0.1004598, 0.1151784, 0.135882, 0.1655887, 0.2089054, 0.2726862, 0.3661547, 0.7051206", \
-            "0.06830354, 0.07969501, 0.09153312, 0.1104973, 0.1247525, 0.1446094, 0.173146, 0.215054, 0.2773244, 0.3702672, 0.7082617");
+            "0.06830354, 0.07969501, 0.09153312, 0.1104973, 0.1247525, 0.1446094, 0.173146, 0.215054, 0.2773244, 0.3702672, 0.7082678");
         }
       }
       timing () {
@@ -261,17 +260,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.2077611, 0.2236413, 0.2405564, 0.2677614, 0.2869855, 0.311549, 0.3434039, 0.3855149, 0.4425349, 0.5210329, 0.7889008", \
-            "0.2115409, 0.2273878, 0.2442934, 0.2714991, 0.2907277, 0.3152905, 0.3471381, 0.3892404, 0.4461279, 0.524782, 0.7928076", \
-            "0.2187039, 0.2345321, 0.2514285, 0.2786372, 0.2978744, 0.3224533, 0.3543166, 0.3964316, 0.4533429, 0.5319699, 0.8001273", \
-            "0.2331592, 0.2489852, 0.2658781, 0.2930862, 0.3123293, 0.3369196, 0.3688015, 0.410939, 0.4678736, 0.546518, 0.8145378", \
-            "0.2613356, 0.2771376, 0.2940079, 0.3211966, 0.3404401, 0.3650395, 0.3969367, 0.4390939, 0.4960495, 0.5747128, 0.8426992", \
-            "0.3138714, 0.3296023, 0.3464198, 0.3735738, 0.3928175, 0.4174322, 0.4493544, 0.4915404, 0.548525, 0.6272207, 0.8952727", \
-            "0.3535081, 0.3697777, 0.3869031, 0.4143069, 0.4336544, 0.4583589, 0.4903571, 0.5326027, 0.5896274, 0.6683408, 0.9363784", \
-            "0.4016598, 0.4185694, 0.4364598, 0.464982, 0.4849792, 0.510309, 0.5427622, 0.5853133, 0.6425192, 0.7213153, 0.9893752", \
-            "0.461996, 0.4797166, 0.4984053, 0.5280295, 0.5486694, 0.574721, 0.6080526, 0.6515513, 0.7096018, 0.7887904, 1.056915", \
-            "0.537235, 0.5560162, 0.5757518, 0.6068203, 0.6283046, 0.6552453, 0.6894623, 0.7337612, 0.7925346, 0.872629, 1.141684", \
-            "0.6282068, 0.6483353, 0.6694166, 0.70234, 0.7248991, 0.7529666, 0.7883108, 0.8336601, 0.8932912, 0.9739184, 1.244169");
+            "0.2101474, 0.2258315, 0.2425705, 0.2695552, 0.2886591, 0.3130974, 0.3448283, 0.3868114, 0.4437098, 0.5220998, 0.7897945", \
+            "0.2139591, 0.2296086, 0.2463364, 0.2733203, 0.2924276, 0.3168677, 0.3485915, 0.3905709, 0.4473679, 0.5259281, 0.7936902", \
+            "0.2214683, 0.2370812, 0.253781, 0.2807407, 0.2998414, 0.3242791, 0.3560017, 0.3979777, 0.454753, 0.5332518, 0.8010315", \
+            "0.2363096, 0.2519114, 0.2685939, 0.2955291, 0.3146195, 0.3390519, 0.370774, 0.4127539, 0.4695365, 0.5480364, 0.8157896", \
+            "0.264705, 0.2802975, 0.2969628, 0.3238752, 0.3429592, 0.3673914, 0.3991172, 0.4411035, 0.4978916, 0.5763963, 0.8440904", \
+            "0.3172811, 0.3328369, 0.3494731, 0.3763692, 0.3954599, 0.419908, 0.4516569, 0.4936682, 0.5504807, 0.6290082, 0.8967503", \
+            "0.3570961, 0.3731418, 0.3900513, 0.4171782, 0.4363669, 0.4609027, 0.4927245, 0.5347923, 0.5916422, 0.6701865, 0.9379047", \
+            "0.4052384, 0.421971, 0.4396762, 0.467931, 0.4877672, 0.5129082, 0.5451708, 0.587537, 0.6445645, 0.7231918, 0.9909351", \
+            "0.4653243, 0.4828976, 0.5014303, 0.5308252, 0.5513243, 0.5772196, 0.6103866, 0.6537169, 0.7115888, 0.790611, 1.058435", \
+            "0.5399376, 0.558612, 0.5782342, 0.6091336, 0.6305132, 0.6573366, 0.6914267, 0.7355957, 0.7942369, 0.8742014, 1.143005", \
+            "0.6299355, 0.6500034, 0.6710193, 0.7038451, 0.726343, 0.7543429, 0.7896139, 0.8348864, 0.8944374, 0.9749856, 1.245089");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -293,17 +292,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.03917201, 0.04921593, 0.06076253, 0.08147144, 0.09768134, 0.1200992, 0.1516434, 0.1968004, 0.2623853, 0.3582907, 0.7019947", \
-            "0.03917187, 0.04921654, 0.06076522, 0.08147336, 0.09768242, 0.1201056, 0.1516483, 0.1968048, 0.2623849, 0.3582885, 0.7020147", \
-            "0.03917209, 0.04921698, 0.06076701, 0.08147862, 0.0976879, 0.1201058, 0.1516494, 0.1967996, 0.2623878, 0.3582691, 0.702015", \
-            "0.03917219, 0.04921798, 0.06077292, 0.08148994, 0.09769556, 0.1201172, 0.1516558, 0.1968091, 0.2623698, 0.358292, 0.7020094", \
-            "0.03917429, 0.04923016, 0.06079962, 0.08152763, 0.09773211, 0.1201435, 0.1516737, 0.1968277, 0.262377, 0.3582903, 0.7019839", \
-            "0.03937918, 0.04943985, 0.06100496, 0.08170454, 0.09788541, 0.1202601, 0.1517535, 0.196863, 0.2624239, 0.3582987, 0.7020185", \
-            "0.04183574, 0.05160234, 0.06278159, 0.08292648, 0.09885217, 0.1210042, 0.1523127, 0.1972503, 0.262676, 0.3584545, 0.7020314", \
-            "0.04448664, 0.05470318, 0.066272, 0.0867301, 0.1025054, 0.1242733, 0.1550021, 0.1992462, 0.263935, 0.3591823, 0.7021878", \
-            "0.04801643, 0.05851712, 0.07029861, 0.09091266, 0.1068273, 0.1287474, 0.1595737, 0.2035524, 0.2675419, 0.3617782, 0.7027744", \
-            "0.0527958, 0.06364498, 0.07569285, 0.09649414, 0.1123945, 0.1341704, 0.1646628, 0.2083667, 0.272194, 0.3658153, 0.7048746", \
-            "0.05898924, 0.07029023, 0.0826841, 0.1037091, 0.1195879, 0.1411839, 0.1712925, 0.2143073, 0.2771083, 0.3699482, 0.7076191");
+            "0.03917197, 0.04921616, 0.06076321, 0.08146945, 0.0976793, 0.1201011, 0.1516472, 0.1968107, 0.2623857, 0.3582885, 0.701969", \
+            "0.03917211, 0.04921689, 0.06076332, 0.08147318, 0.09768014, 0.1201007, 0.1516446, 0.1968001, 0.2623692, 0.3582784, 0.7020194", \
+            "0.03917195, 0.04921615, 0.06076595, 0.08147719, 0.09768416, 0.1201026, 0.1516502, 0.19681, 0.2623738, 0.3582847, 0.70201", \
+            "0.03917217, 0.04921734, 0.06077009, 0.08148693, 0.09769647, 0.1201146, 0.1516571, 0.1968116, 0.2623792, 0.3582843, 0.7020161", \
+            "0.03917368, 0.04922836, 0.06079428, 0.08152096, 0.09772923, 0.1201383, 0.1516755, 0.1968143, 0.2623948, 0.3582773, 0.7019656", \
+            "0.03933071, 0.04940107, 0.0609717, 0.08167873, 0.09786045, 0.1202449, 0.1517442, 0.196874, 0.2623969, 0.3582841, 0.7020206", \
+            "0.0416289, 0.05138561, 0.06258237, 0.08278493, 0.09874461, 0.1209301, 0.1522602, 0.1972332, 0.2626402, 0.3584336, 0.7020128", \
+            "0.04428667, 0.0545023, 0.06607701, 0.08653799, 0.1023189, 0.1241043, 0.1548593, 0.1991286, 0.2638788, 0.359151, 0.7021695", \
+            "0.0477957, 0.05829492, 0.07008177, 0.09071196, 0.1066436, 0.1285804, 0.1594236, 0.2034182, 0.2674438, 0.3616888, 0.7027653", \
+            "0.05258307, 0.06343052, 0.07548289, 0.09629993, 0.1122149, 0.1340057, 0.1645127, 0.2082444, 0.2721075, 0.3657483, 0.7048419", \
+            "0.05883437, 0.07013273, 0.08252753, 0.10356, 0.1194491, 0.1410579, 0.1711823, 0.2142236, 0.2770347, 0.3699141, 0.7076026");
         }
       }
       internal_power () {
@@ -312,9 +311,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.007904043, 0.01071654, 0.01446689, 0.02195045, 0.02817461, 0.03703609, 0.0496799, 0.06775078, 0.09359121, 0.1305734, 0.2591871", \
-            "0.007872806, 0.01067312, 0.01441729, 0.02190743, 0.02813838, 0.03700624, 0.0496557, 0.0677276, 0.09357037, 0.1305429, 0.2591671", \
-            "0.007782917, 0.0105564, 0.01428569, 0.02178007, 0.02802241, 0.03690485, 0.04956847, 0.0676525, 0.09350364, 0.1304824, 0.2591176", \
+            "0.007904043, 0.01071654, 0.01446689, 0.02195045, 0.02817461, 0.03703609, 0.0496799, 0.06775077, 0.09359123, 0.1305734, 0.2591868", \
+            "0.007872806, 0.01067312, 0.01441729, 0.02190743, 0.02813838, 0.03700624, 0.0496557, 0.0677276, 0.09357037, 0.1305429, 0.259167", \
+            "0.007782917, 0.0105564, 0.01428569, 0.02178007, 0.02802241, 0.03690485, 0.04956847, 0.0676525, 0.09350363, 0.1304824, 0.2591176", \
             "0.007626764, 0.01037161, 0.01408471, 0.02157781, 0.02783017, 0.03672898, 0.04941213, 0.0675147, 0.09338135, 0.1303721, 0.2590188", \
             "0.007467826, 0.01018187, 0.01387321, 0.02135129, 0.02760416, 0.03651116, 0.0492096, 0.06733159, 0.09321806, 0.1302249, 0.2588957", \
             "0.007362034, 0.01004372, 0.01370988, 0.02116383, 0.02740933, 0.03631491, 0.04901917, 0.06715416, 0.09305803, 0.1300842, 0.2587852", \
@@ -328,17 +327,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.011341, 0.008968976, 0.005546231, -0.00155201, -0.007592162, -0.01629255, -0.02880414, -0.04676958, -0.07252662, -0.1094581, -0.2380155", \
-            "0.01118226, 0.008792745, 0.00536782, -0.001731296, -0.007771602, -0.01647205, -0.02898434, -0.04694991, -0.07271379, -0.1096261, -0.2381609", \
-            "0.01107587, 0.008668681, 0.005240412, -0.001861363, -0.007902419, -0.01660295, -0.02911527, -0.04708096, -0.07284423, -0.1097588, -0.2383086", \
-            "0.0109999, 0.008570335, 0.005136818, -0.00197087, -0.008014041, -0.01671518, -0.02922674, -0.04719077, -0.07295238, -0.1098655, -0.2384189", \
-            "0.0109697, 0.008509205, 0.00506397, -0.002057654, -0.008105537, -0.01680791, -0.02931722, -0.04727679, -0.07303306, -0.109941, -0.2384863", \
-            "0.0109859, 0.008478689, 0.005009659, -0.002134743, -0.008188777, -0.01689111, -0.02939425, -0.04734333, -0.07308726, -0.1099831, -0.2385092", \
-            "0.01104877, 0.008508599, 0.00502037, -0.002142376, -0.008202616, -0.01690749, -0.02940915, -0.04735347, -0.07309071, -0.1099793, -0.2384931", \
-            "0.01116142, 0.008585451, 0.005075115, -0.002109482, -0.008178191, -0.01688818, -0.02939086, -0.04733235, -0.07306409, -0.1099461, -0.2384474", \
-            "0.01134042, 0.00872554, 0.005189647, -0.002020762, -0.008100353, -0.01681817, -0.02932462, -0.04726567, -0.07299364, -0.1098699, -0.238359", \
-            "0.01161252, 0.008953027, 0.00538684, -0.001854044, -0.007947069, -0.0166756, -0.02918887, -0.04713232, -0.07285873, -0.1097307, -0.2382085", \
-            "0.01200106, 0.009290376, 0.005688815, -0.001587138, -0.007695931, -0.01643779, -0.02896082, -0.04690966, -0.07263717, -0.1095068, -0.2379753");
+            "0.011341, 0.008968976, 0.005546231, -0.00155201, -0.007592159, -0.01629256, -0.02880416, -0.04676959, -0.07252669, -0.1094581, -0.2380107", \
+            "0.01118226, 0.008792745, 0.00536782, -0.001731296, -0.007771604, -0.01647203, -0.02898435, -0.04694987, -0.07271386, -0.1096261, -0.2381641", \
+            "0.01107587, 0.008668681, 0.005240411, -0.001861363, -0.007902414, -0.01660295, -0.0291153, -0.047081, -0.07284429, -0.109759, -0.2383033", \
+            "0.0109999, 0.008570335, 0.005136818, -0.001970869, -0.008014037, -0.01671519, -0.02922673, -0.04719074, -0.07295241, -0.1098655, -0.2384154", \
+            "0.0109697, 0.008509205, 0.00506397, -0.002057655, -0.00810554, -0.01680792, -0.02931722, -0.04727679, -0.07303313, -0.1099408, -0.2384849", \
+            "0.0109859, 0.008478689, 0.005009659, -0.002134744, -0.008188779, -0.01689111, -0.02939425, -0.04734331, -0.0730872, -0.109983, -0.2385085", \
+            "0.01104877, 0.008508599, 0.00502037, -0.002142376, -0.008202616, -0.01690749, -0.02940915, -0.04735347, -0.0730907, -0.1099793, -0.2384926", \
+            "0.01116142, 0.008585451, 0.005075115, -0.002109482, -0.008178191, -0.01688818, -0.02939086, -0.04733235, -0.07306409, -0.1099461, -0.238447", \
+            "0.01134042, 0.00872554, 0.005189647, -0.002020762, -0.008100353, -0.01681817, -0.02932462, -0.04726567, -0.07299364, -0.1098699, -0.2383587", \
+            "0.01161252, 0.008953027, 0.00538684, -0.001854044, -0.007947069, -0.0166756, -0.02918887, -0.04713232, -0.07285873, -0.1097307, -0.2382083", \
+            "0.01200106, 0.009290376, 0.005688815, -0.001587138, -0.007695931, -0.01643779, -0.02896082, -0.04690966, -0.07263717, -0.1095068, -0.2379751");
         }
       }
       internal_power () {
@@ -347,11 +346,11 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.008468537, 0.01126886, 0.01501627, 0.02250931, 0.02874292, 0.03761593, 0.0502727, 0.06835549, 0.09421112, 0.1312039, 0.2598291", \
-            "0.008404328, 0.01119721, 0.01493899, 0.02243437, 0.028672, 0.03754891, 0.05020846, 0.06829145, 0.09414454, 0.1311259, 0.2597641", \
-            "0.008327042, 0.01109744, 0.01482363, 0.02231744, 0.02856238, 0.03744974, 0.05012032, 0.06821247, 0.09407274, 0.1310608, 0.25971", \
-            "0.008186405, 0.01093063, 0.01464196, 0.02213389, 0.02838738, 0.03728931, 0.04997768, 0.06808718, 0.09396173, 0.1309597, 0.2596156", \
-            "0.008047051, 0.01076332, 0.01445521, 0.02193345, 0.0281872, 0.03709641, 0.04979858, 0.06792603, 0.09381901, 0.1308338, 0.2595158", \
+            "0.008468536, 0.01126886, 0.01501627, 0.02250931, 0.02874292, 0.03761592, 0.05027269, 0.0683555, 0.09421134, 0.1312039, 0.2598294", \
+            "0.008404328, 0.01119721, 0.01493899, 0.02243437, 0.028672, 0.03754891, 0.05020845, 0.06829146, 0.09414438, 0.1311255, 0.2597631", \
+            "0.008327042, 0.01109744, 0.01482363, 0.02231744, 0.02856238, 0.03744973, 0.05012031, 0.06821246, 0.09407277, 0.1310607, 0.259711", \
+            "0.008186405, 0.01093063, 0.01464196, 0.02213389, 0.02838738, 0.03728931, 0.04997768, 0.06808718, 0.09396174, 0.1309597, 0.2596156", \
+            "0.008047051, 0.01076332, 0.01445521, 0.02193345, 0.0281872, 0.0370964, 0.04979858, 0.06792603, 0.09381901, 0.1308338, 0.2595158", \
             "0.007952466, 0.01063845, 0.01430719, 0.02176328, 0.02801003, 0.03691763, 0.04962506, 0.06776455, 0.09367401, 0.1307063, 0.2594199", \
             "0.007944675, 0.01061425, 0.0142698, 0.02171194, 0.02795292, 0.03685681, 0.04956358, 0.06770584, 0.09362139, 0.130662, 0.2593929", \
             "0.007982343, 0.01063503, 0.01427649, 0.02170306, 0.02793704, 0.03683553, 0.0495395, 0.06768232, 0.09360189, 0.1306493, 0.2593966", \
@@ -363,17 +362,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_025C_1v80__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002098362, 0.004298686, 0.008806248, 0.01260429, 0.0180404, 0.02582104, 0.03695739, 0.05289675, 0.07571058, 0.1551");
           values ( \
-            "0.01230018, 0.009963191, 0.006551553, -0.0005337723, -0.006567814, -0.01526405, -0.02777373, -0.04573946, -0.07149676, -0.1084327, -0.2369933", \
-            "0.01214237, 0.009785484, 0.006370632, -0.0007170633, -0.00675212, -0.01544925, -0.02796069, -0.04592749, -0.07169361, -0.1086066, -0.2371492", \
-            "0.0120409, 0.009662544, 0.00624356, -0.0008474961, -0.006883714, -0.01558132, -0.02809309, -0.04606014, -0.07182594, -0.1087421, -0.2373001", \
-            "0.01197025, 0.00956284, 0.006138232, -0.0009582311, -0.006996439, -0.01569469, -0.02820593, -0.04617177, -0.07193641, -0.1088527, -0.2374121", \
-            "0.01193205, 0.009485249, 0.006049338, -0.001058632, -0.007100244, -0.01579882, -0.02830756, -0.04626942, -0.07202972, -0.1089423, -0.2374952", \
-            "0.01190549, 0.009406789, 0.005948915, -0.00117824, -0.007224052, -0.0159211, -0.02842318, -0.04637533, -0.07212519, -0.1090282, -0.2375675", \
-            "0.01191531, 0.00938789, 0.005914402, -0.001228401, -0.007279453, -0.0159783, -0.02847858, -0.04642616, -0.0721702, -0.1090674, -0.2375975", \
-            "0.01194329, 0.009388744, 0.005897713, -0.001263754, -0.007321992, -0.0160246, -0.02852454, -0.04646836, -0.07220658, -0.1090975, -0.2376172", \
-            "0.01201317, 0.009430107, 0.005918307, -0.001265987, -0.007333975, -0.01604315, -0.0285453, -0.04648712, -0.0722204, -0.1091051, -0.2376135", \
-            "0.01215965, 0.009543482, 0.006006903, -0.001204547, -0.007284923, -0.01600374, -0.0285114, -0.04645411, -0.0721844, -0.1090638, -0.2375612", \
-            "0.01241922, 0.009763774, 0.006198565, -0.001043476, -0.007138152, -0.01586907, -0.02838525, -0.046332, -0.07206201, -0.108938, -0.2374256");
+            "0.01237793, 0.01003797, 0.006619901, -0.0004733421, -0.006511531, -0.01521212, -0.02772628, -0.04569605, -0.0714578, -0.1083977, -0.2369502", \
+            "0.01221627, 0.009856603, 0.006435796, -0.000659329, -0.006698363, -0.0153996, -0.02791537, -0.0458857, -0.07165551, -0.1085718, -0.2371127", \
+            "0.01211138, 0.009730882, 0.006306499, -0.0007913959, -0.00683132, -0.01553284, -0.02804864, -0.04601973, -0.07178912, -0.1087101, -0.2372694", \
+            "0.01203788, 0.009628775, 0.006199623, -0.000902753, -0.006944375, -0.01564636, -0.0281616, -0.04613153, -0.07190009, -0.1088204, -0.237382", \
+            "0.01199822, 0.00955012, 0.00611108, -0.00100148, -0.007046184, -0.01574846, -0.02826133, -0.04622752, -0.07199202, -0.1089084, -0.2374668", \
+            "0.01196696, 0.009468172, 0.006008941, -0.001120883, -0.007168975, -0.01586916, -0.02837513, -0.04633159, -0.07208594, -0.1089933, -0.2375391", \
+            "0.01196885, 0.009442103, 0.005968333, -0.001175626, -0.007228062, -0.01592916, -0.0284326, -0.04638406, -0.07213218, -0.1090334, -0.2375703", \
+            "0.01198203, 0.009429227, 0.005939227, -0.001221569, -0.007280002, -0.0159836, -0.02848549, -0.04643209, -0.07217359, -0.1090679, -0.2375933", \
+            "0.01202797, 0.009447825, 0.005938399, -0.001243224, -0.007310063, -0.01601857, -0.02852089, -0.04646375, -0.07219874, -0.1090855, -0.2375977", \
+            "0.01214197, 0.009529511, 0.005996331, -0.001210709, -0.007288669, -0.01600517, -0.02851093, -0.04645238, -0.07218215, -0.1090616, -0.2375593", \
+            "0.01236782, 0.009716157, 0.006154708, -0.001082015, -0.007173488, -0.01590095, -0.02841365, -0.04635712, -0.07208433, -0.108958, -0.2374418");
         }
       }
     }

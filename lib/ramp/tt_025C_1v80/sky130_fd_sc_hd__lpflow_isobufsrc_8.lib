@@ -127,9 +127,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.00409832;
+      capacitance : 0.004098322;
       rise_capacitance : 0.004336143;
-      fall_capacitance : 0.003860497;
+      fall_capacitance : 0.003860502;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -146,12 +146,12 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 15.6 % against the kit at tt_025C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.39380001;
+      max_capacitance : 0.4263;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -163,67 +163,67 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.1243365, 0.1302314, 0.1394479, 0.1599878, 0.1783107, 0.2056834, 0.246728, 0.3085113, 0.4018093, 0.5430254, 1.081286", \
-            "0.130066, 0.1359593, 0.1451718, 0.165705, 0.1840272, 0.2114043, 0.2524569, 0.3142507, 0.4075554, 0.5487353, 1.086976", \
-            "0.1384228, 0.1443058, 0.1534996, 0.1739952, 0.192297, 0.2196638, 0.2607223, 0.3225372, 0.4158693, 0.5570821, 1.095356", \
-            "0.1541096, 0.1599567, 0.1690996, 0.1895099, 0.2077694, 0.2351125, 0.2761828, 0.3380464, 0.4314549, 0.5727538, 1.111239", \
-            "0.1806613, 0.1864996, 0.1956237, 0.2159892, 0.2342178, 0.2615377, 0.3026119, 0.3645232, 0.4580154, 0.5994127, 1.13802", \
-            "0.2151177, 0.2210434, 0.2302681, 0.2507543, 0.2690298, 0.2963822, 0.3374485, 0.399362, 0.4928969, 0.6343802, 1.173154", \
-            "0.235272, 0.2412766, 0.2505961, 0.2712054, 0.2895249, 0.3168892, 0.3579796, 0.4199299, 0.5134664, 0.6549718, 1.193829", \
-            "0.2565501, 0.2626701, 0.2721314, 0.2929369, 0.3113436, 0.3387586, 0.3798552, 0.441787, 0.5353777, 0.6768925, 1.215841", \
-            "0.278614, 0.2849026, 0.2945753, 0.3156858, 0.3342396, 0.3617553, 0.4028848, 0.4647983, 0.5583545, 0.6999336, 1.238942", \
-            "0.3003489, 0.3068859, 0.3168741, 0.3384571, 0.3572538, 0.3849541, 0.4261679, 0.4880753, 0.5815917, 0.7231328, 1.262248", \
-            "0.3194943, 0.3263776, 0.3368187, 0.3591118, 0.3782979, 0.4063196, 0.4477135, 0.5096515, 0.603123, 0.7446151, 1.283767");
+            "0.1243365, 0.1303752, 0.1399333, 0.161433, 0.1807416, 0.2097352, 0.2534427, 0.3195929, 0.4199933, 0.5727644, 1.159805", \
+            "0.130066, 0.136103, 0.1456571, 0.1671501, 0.1864587, 0.2154579, 0.2591731, 0.3253281, 0.4257466, 0.5784863, 1.165487", \
+            "0.1384228, 0.1444493, 0.1539838, 0.175438, 0.1947271, 0.2237175, 0.2674409, 0.3336175, 0.4340604, 0.586824, 1.173847", \
+            "0.1541096, 0.1600994, 0.1695811, 0.1909486, 0.2101954, 0.2391653, 0.2829056, 0.3491367, 0.4496598, 0.6025118, 1.18971", \
+            "0.1806613, 0.186642, 0.1961044, 0.217425, 0.2366406, 0.2655891, 0.3093386, 0.3756225, 0.4762353, 0.6291866, 1.216566", \
+            "0.2151177, 0.2211877, 0.2307532, 0.252195, 0.2714582, 0.3004339, 0.3441737, 0.4104654, 0.5111284, 0.6641689, 1.251693", \
+            "0.235272, 0.2414225, 0.2510852, 0.2726516, 0.2919544, 0.320943, 0.3647117, 0.4310327, 0.5317002, 0.6847656, 1.27238", \
+            "0.2565501, 0.2628186, 0.2726268, 0.2943924, 0.313781, 0.3428156, 0.3865822, 0.4528946, 0.5536141, 0.7066913, 1.294391", \
+            "0.278614, 0.2850549, 0.2950803, 0.3171561, 0.3366905, 0.36582, 0.4096119, 0.4759017, 0.5765949, 0.7297388, 1.31752", \
+            "0.3003489, 0.3070438, 0.3173937, 0.3399517, 0.3597282, 0.3890345, 0.4328979, 0.499174, 0.5998266, 0.7529406, 1.340828", \
+            "0.3194943, 0.3265433, 0.3373596, 0.3606441, 0.3808114, 0.4104297, 0.4544555, 0.5207457, 0.6213489, 0.7744148, 1.362361");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.1287313, 0.1310912, 0.1346111, 0.1418825, 0.1478629, 0.1561589, 0.1676108, 0.1834622, 0.2056449, 0.2372368, 0.3511307", \
-            "0.135121, 0.1374788, 0.1409997, 0.1482744, 0.154256, 0.1625558, 0.1740139, 0.1898704, 0.2120528, 0.2436256, 0.3575073", \
-            "0.1446052, 0.1469608, 0.1504815, 0.1577588, 0.1637426, 0.1720443, 0.1835053, 0.1993686, 0.2215587, 0.2531419, 0.3669956", \
-            "0.1627724, 0.1651271, 0.1686479, 0.1759275, 0.1819152, 0.1902228, 0.2016891, 0.2175598, 0.2397596, 0.2713547, 0.3852388", \
-            "0.1977167, 0.2000744, 0.2035998, 0.2108902, 0.2168881, 0.2252086, 0.2366933, 0.2525822, 0.2748027, 0.3064213, 0.4203853", \
-            "0.2598866, 0.2623291, 0.265972, 0.2734527, 0.2795702, 0.2880234, 0.2996458, 0.3156636, 0.3379943, 0.3696925, 0.4837073", \
-            "0.3024809, 0.3050814, 0.3089493, 0.3168687, 0.3233112, 0.332154, 0.3442108, 0.3606761, 0.3833739, 0.4153038, 0.5294703", \
-            "0.3524063, 0.3552181, 0.3593961, 0.3679068, 0.3747778, 0.3841355, 0.3967735, 0.4138527, 0.4371829, 0.4697193, 0.5845695", \
-            "0.4115785, 0.4146577, 0.4192296, 0.4285218, 0.435985, 0.4460686, 0.4595291, 0.47747, 0.5016394, 0.5349052, 0.6507612", \
-            "0.4817257, 0.4851194, 0.4901574, 0.5003999, 0.5086102, 0.5196549, 0.5342562, 0.5534188, 0.5787759, 0.6130812, 0.730148", \
-            "0.56292, 0.5666594, 0.5722184, 0.583524, 0.5925862, 0.6047573, 0.6207743, 0.6415668, 0.6685576, 0.7043132, 0.8231796");
+            "0.128742, 0.1311507, 0.1347926, 0.1423707, 0.1486277, 0.1573358, 0.169401, 0.1861843, 0.209808, 0.2437183, 0.3674934", \
+            "0.1351276, 0.1375374, 0.1411803, 0.1487608, 0.1550211, 0.1637337, 0.1758041, 0.1925926, 0.2162242, 0.2501085, 0.3738466", \
+            "0.1446085, 0.1470189, 0.150663, 0.1582453, 0.1645084, 0.1732223, 0.1852984, 0.2020919, 0.2257284, 0.2596209, 0.3833087", \
+            "0.1627733, 0.1651834, 0.1688283, 0.1764147, 0.1826812, 0.1914002, 0.2034818, 0.2202842, 0.2439334, 0.2778384, 0.4015899", \
+            "0.1977167, 0.2001303, 0.2037798, 0.211378, 0.2176539, 0.2263879, 0.2384874, 0.2553095, 0.2789791, 0.3129063, 0.4367307", \
+            "0.2598867, 0.2623877, 0.2661592, 0.2739512, 0.280351, 0.2892207, 0.3014581, 0.3184079, 0.3421825, 0.3761858, 0.5000657", \
+            "0.3024809, 0.3051434, 0.3091474, 0.3173959, 0.3241304, 0.3334004, 0.3460822, 0.3634818, 0.3876081, 0.4218236, 0.5458395", \
+            "0.3524063, 0.3552854, 0.3596095, 0.3684706, 0.3756483, 0.3854481, 0.3987245, 0.4167457, 0.4415161, 0.4763382, 0.600939", \
+            "0.4115785, 0.4147313, 0.4194627, 0.4291363, 0.4369277, 0.4474751, 0.4615908, 0.4804854, 0.5060949, 0.5416201, 0.6671916", \
+            "0.4817257, 0.4852003, 0.4904142, 0.5010771, 0.5096458, 0.5211888, 0.5364759, 0.5566111, 0.5834017, 0.6199515, 0.7466294", \
+            "0.56292, 0.5667491, 0.5725024, 0.5842698, 0.5937283, 0.6064447, 0.623199, 0.644995, 0.6734254, 0.7113949, 0.8397235");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.05227395, 0.05930842, 0.07066436, 0.09698019, 0.1211661, 0.1579775, 0.2139645, 0.2990323, 0.428167, 0.624092, 1.372178", \
-            "0.05227399, 0.05930824, 0.07066512, 0.09698154, 0.1211657, 0.1579779, 0.2139636, 0.2990312, 0.4281656, 0.6240878, 1.37218", \
-            "0.0522756, 0.05931012, 0.07066805, 0.09698499, 0.1211684, 0.1579786, 0.2139658, 0.2990328, 0.4281639, 0.6240906, 1.37218", \
-            "0.05229399, 0.05932986, 0.07068661, 0.09700165, 0.1211824, 0.1579875, 0.2139671, 0.2990337, 0.4281663, 0.6240903, 1.372184", \
-            "0.05255405, 0.05956112, 0.07087927, 0.09712839, 0.1212709, 0.1580397, 0.2139929, 0.2990412, 0.4281685, 0.6240918, 1.372179", \
-            "0.05367271, 0.06061809, 0.0718541, 0.09789409, 0.1218672, 0.1584506, 0.2142346, 0.2991465, 0.428187, 0.6240934, 1.372184", \
-            "0.05458547, 0.06148248, 0.07262316, 0.0985015, 0.122376, 0.1588569, 0.214493, 0.2993018, 0.428284, 0.6241177, 1.372176", \
-            "0.05590724, 0.06273858, 0.07377326, 0.09941979, 0.1231122, 0.1593753, 0.2148636, 0.2995212, 0.4284037, 0.6242106, 1.372181", \
-            "0.05788416, 0.06462119, 0.07550801, 0.1008317, 0.1242679, 0.160224, 0.2153865, 0.2998161, 0.4285726, 0.6243079, 1.37223", \
-            "0.06085711, 0.06746534, 0.0781486, 0.1030248, 0.1260963, 0.1616034, 0.2162902, 0.3003022, 0.4287927, 0.6244479, 1.372316", \
-            "0.06508206, 0.0715488, 0.0819962, 0.1063202, 0.1289121, 0.1637932, 0.2177833, 0.3011514, 0.4291728, 0.6246015, 1.372415");
+            "0.05227395, 0.05948186, 0.0712725, 0.09886843, 0.1244086, 0.1634726, 0.223177, 0.3143334, 0.4533799, 0.6653925, 1.481339", \
+            "0.05227399, 0.05948291, 0.07127305, 0.09887024, 0.1244078, 0.1634736, 0.2231755, 0.3143334, 0.4533801, 0.6653879, 1.481347", \
+            "0.0522756, 0.05948481, 0.07127608, 0.09887349, 0.124412, 0.1634751, 0.2231763, 0.3143326, 0.4533793, 0.6653882, 1.481339", \
+            "0.05229399, 0.05950368, 0.07129525, 0.0988899, 0.1244244, 0.1634816, 0.2231799, 0.3143343, 0.4533846, 0.6653896, 1.481334", \
+            "0.05255405, 0.05973463, 0.07148523, 0.09901279, 0.1245085, 0.1635305, 0.2232016, 0.3143396, 0.4533846, 0.6653926, 1.481344", \
+            "0.05367271, 0.06079013, 0.07245527, 0.09976378, 0.1250854, 0.1639206, 0.2234242, 0.3144298, 0.4533999, 0.6653929, 1.481338", \
+            "0.05458547, 0.06165321, 0.07321991, 0.1003629, 0.1255865, 0.1643094, 0.2236644, 0.314574, 0.45349, 0.6654071, 1.481345", \
+            "0.05590724, 0.06290743, 0.07436454, 0.1012663, 0.1262973, 0.1648063, 0.2240221, 0.3147714, 0.4535974, 0.6654993, 1.48135", \
+            "0.05788416, 0.06478851, 0.076091, 0.1026558, 0.1274215, 0.1656179, 0.224502, 0.3150501, 0.4537479, 0.6655951, 1.481382", \
+            "0.06085711, 0.06762866, 0.07872091, 0.1048182, 0.1292052, 0.1669393, 0.225347, 0.3154857, 0.4539526, 0.6657144, 1.481469", \
+            "0.06508206, 0.07170835, 0.08255554, 0.1080751, 0.1319612, 0.1690475, 0.2267479, 0.316253, 0.4542772, 0.6658617, 1.481552");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.03013076, 0.03213224, 0.03519306, 0.04181707, 0.04760392, 0.05613, 0.06879779, 0.08779554, 0.1165574, 0.1605478, 0.3323226", \
-            "0.03013019, 0.03213217, 0.03519267, 0.04181832, 0.04760306, 0.05613177, 0.06879708, 0.08779128, 0.116564, 0.1605558, 0.3323626", \
-            "0.03013498, 0.03213831, 0.03519642, 0.04182274, 0.04760671, 0.05613597, 0.06880293, 0.08779081, 0.1165662, 0.1605611, 0.3323703", \
-            "0.03015784, 0.03215942, 0.03522051, 0.04184533, 0.04762603, 0.05614797, 0.06881503, 0.08780451, 0.1165709, 0.1605497, 0.332347", \
-            "0.03024623, 0.03224657, 0.0353057, 0.04192194, 0.04769493, 0.05620473, 0.06885595, 0.08783755, 0.1165795, 0.1605751, 0.3323669", \
-            "0.03235772, 0.03431906, 0.03729838, 0.04372678, 0.04934063, 0.0576432, 0.07003279, 0.08874371, 0.1172397, 0.1610193, 0.3324995", \
-            "0.03550784, 0.0375176, 0.0405444, 0.046988, 0.05255914, 0.06075533, 0.07295021, 0.09130063, 0.119319, 0.1625032, 0.3329095", \
-            "0.03961393, 0.04171214, 0.04483203, 0.05134916, 0.05689518, 0.06498655, 0.07697186, 0.09504083, 0.1226708, 0.1653133, 0.3343112", \
-            "0.0447731, 0.04702396, 0.05033065, 0.05708714, 0.06270244, 0.07075907, 0.08255019, 0.1002115, 0.1272269, 0.1691064, 0.3364491", \
-            "0.05101092, 0.05347732, 0.05706523, 0.0642615, 0.07010295, 0.07828964, 0.09000914, 0.1073107, 0.1336174, 0.1744674, 0.3393466", \
-            "0.05815283, 0.06088462, 0.06483367, 0.07263414, 0.07885141, 0.08738629, 0.09928569, 0.1164155, 0.1420795, 0.1817579, 0.34335");
+            "0.03013052, 0.03218145, 0.0353535, 0.04227901, 0.04836742, 0.0573867, 0.07086639, 0.09119105, 0.1221906, 0.1698862, 0.357755", \
+            "0.0301301, 0.03218058, 0.03535185, 0.0422784, 0.0483671, 0.05738886, 0.07086016, 0.09120169, 0.1221825, 0.1698967, 0.3577518", \
+            "0.03013497, 0.03218596, 0.0353581, 0.04228139, 0.04836719, 0.05739154, 0.07086987, 0.09119161, 0.1222012, 0.1698942, 0.3577531", \
+            "0.03015785, 0.03220953, 0.03537843, 0.04230442, 0.0483848, 0.05740648, 0.07087242, 0.09120339, 0.1222094, 0.1698991, 0.3577848", \
+            "0.03024623, 0.03229648, 0.03546481, 0.04237969, 0.04845799, 0.05746402, 0.07092497, 0.09123568, 0.1222167, 0.1699097, 0.3577678", \
+            "0.03235772, 0.03436673, 0.03745389, 0.04417213, 0.05008054, 0.05886721, 0.07205643, 0.09210645, 0.1228423, 0.1703152, 0.3578942", \
+            "0.03550784, 0.03756498, 0.04069901, 0.04742879, 0.05329138, 0.06195822, 0.07493376, 0.09460559, 0.1248401, 0.1717002, 0.3582272", \
+            "0.03961393, 0.0417622, 0.044991, 0.05179319, 0.05762191, 0.06617165, 0.0789251, 0.09829448, 0.1281169, 0.174405, 0.3594721", \
+            "0.0447731, 0.0470774, 0.05049828, 0.05754005, 0.06343175, 0.07193479, 0.08446349, 0.1033942, 0.1325479, 0.1780847, 0.3614649", \
+            "0.05101092, 0.05353589, 0.05724723, 0.06473689, 0.07085294, 0.07947144, 0.09189617, 0.1104056, 0.1387925, 0.1832215, 0.3641741", \
+            "0.05815283, 0.06094887, 0.06503171, 0.07314636, 0.07964015, 0.08859638, 0.1011703, 0.1194583, 0.1471196, 0.1903108, 0.3677935");
         }
       }
       timing () {
@@ -233,137 +233,137 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_025C_1v80__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.04658307, 0.05257469, 0.06189675, 0.08252241, 0.1008412, 0.1281672, 0.169124, 0.2308036, 0.3239771, 0.4650928, 1.003221", \
-            "0.05033092, 0.05613892, 0.06532907, 0.0860273, 0.1045624, 0.132229, 0.1735993, 0.2356844, 0.3292209, 0.4705732, 1.009031", \
-            "0.05866582, 0.0642613, 0.07319826, 0.09357459, 0.1120043, 0.1396768, 0.1811907, 0.2435306, 0.3373728, 0.47902, 1.017844", \
-            "0.07643517, 0.08166094, 0.09019142, 0.1100421, 0.1281932, 0.1556263, 0.197007, 0.259373, 0.3533992, 0.4953299, 1.034732", \
-            "0.1041021, 0.1114918, 0.1222631, 0.1435709, 0.1611395, 0.1881223, 0.2291138, 0.2911806, 0.3850656, 0.5270537, 1.066966", \
-            "0.1429674, 0.1530664, 0.1677721, 0.1968817, 0.2197449, 0.2501479, 0.290876, 0.3523489, 0.4457276, 0.5873498, 1.1272", \
-            "0.1688212, 0.1806063, 0.1978073, 0.2319074, 0.258674, 0.2941736, 0.3405203, 0.4021967, 0.4951755, 0.6364355, 1.17586", \
-            "0.2000545, 0.2136767, 0.2336463, 0.2734173, 0.3047064, 0.3462001, 0.400245, 0.4697609, 0.5627613, 0.7035373, 1.242204", \
-            "0.239028, 0.2546289, 0.2776265, 0.3237686, 0.3602665, 0.4087848, 0.472005, 0.5531334, 0.6563112, 0.7966264, 1.334135", \
-            "0.2885578, 0.3062684, 0.3325132, 0.3856236, 0.4279687, 0.4845477, 0.558514, 0.6534977, 0.7739873, 0.9259704, 1.461835", \
-            "0.3506865, 0.3706083, 0.4002405, 0.4606449, 0.5092147, 0.5745673, 0.6605226, 0.7713109, 0.9119378, 1.08883, 1.634327");
+            "0.04658307, 0.05272062, 0.06238626, 0.08396915, 0.1032697, 0.1322125, 0.1758265, 0.2418592, 0.3421504, 0.4948222, 1.081727", \
+            "0.05033092, 0.05628138, 0.06581552, 0.08748855, 0.1070215, 0.1363203, 0.1803561, 0.246798, 0.3474387, 0.5003309, 1.087561", \
+            "0.05866582, 0.06439914, 0.0736737, 0.09502258, 0.1144585, 0.1437782, 0.1879763, 0.2546862, 0.3556386, 0.5088235, 1.096419", \
+            "0.07643517, 0.08179076, 0.09064972, 0.1114633, 0.1306185, 0.1597045, 0.2037859, 0.2705466, 0.3717034, 0.5251843, 1.113329", \
+            "0.1041021, 0.1116668, 0.1228075, 0.1449278, 0.163513, 0.1921512, 0.2358469, 0.3023223, 0.4033669, 0.5569354, 1.145614", \
+            "0.1429674, 0.1533055, 0.1685143, 0.1987772, 0.2226077, 0.2543518, 0.2975235, 0.3634124, 0.4639596, 0.6171924, 1.205881", \
+            "0.1688212, 0.1808857, 0.1986763, 0.2341279, 0.2620224, 0.2990699, 0.3475196, 0.4132003, 0.5133495, 0.6662239, 1.254527", \
+            "0.2000545, 0.2140004, 0.2346572, 0.2760116, 0.3086214, 0.3519186, 0.4083862, 0.481155, 0.5808587, 0.7332467, 1.32083", \
+            "0.239028, 0.2550002, 0.2787944, 0.32679, 0.3648404, 0.4154756, 0.4815217, 0.5663946, 0.6745332, 0.8262306, 1.412677", \
+            "0.2885578, 0.3066911, 0.3338502, 0.3891195, 0.4332909, 0.492367, 0.5696575, 0.6690107, 0.795247, 0.9554166, 1.540235", \
+            "0.3506865, 0.3710845, 0.4017537, 0.4646415, 0.5153418, 0.5836311, 0.6735049, 0.7894213, 0.9367261, 1.122371, 1.712526");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.01498922, 0.01624526, 0.01815415, 0.02229974, 0.02595661, 0.03140187, 0.03956113, 0.0518412, 0.070391, 0.0985202, 0.2057272", \
-            "0.02032522, 0.02175845, 0.0237564, 0.02798412, 0.03169063, 0.03718848, 0.04539656, 0.05772674, 0.07631631, 0.104419, 0.2116225", \
-            "0.02522573, 0.0272276, 0.03008666, 0.03560542, 0.03985533, 0.04547418, 0.05371074, 0.0660698, 0.08469487, 0.1128403, 0.2200248", \
-            "0.03028523, 0.03310481, 0.03714392, 0.04495007, 0.05093975, 0.05875475, 0.06880496, 0.08169305, 0.1003237, 0.1284833, 0.2357149", \
-            "0.03420839, 0.03819901, 0.04393328, 0.05505085, 0.06358727, 0.07469647, 0.08889615, 0.1068262, 0.1293136, 0.1581221, 0.2653163", \
-            "0.03408243, 0.03969853, 0.04778374, 0.06350364, 0.07560392, 0.09136645, 0.1114859, 0.1367701, 0.1682435, 0.2072455, 0.3201759", \
-            "0.03076244, 0.03744374, 0.04706473, 0.06578188, 0.08020157, 0.09899934, 0.1230035, 0.1531565, 0.1906051, 0.2368463, 0.3642371", \
-            "0.02374112, 0.03168032, 0.04311381, 0.06535834, 0.08250258, 0.1048629, 0.1334326, 0.1693234, 0.2138563, 0.268707, 0.4188134", \
-            "0.01108132, 0.02052533, 0.03412945, 0.06060288, 0.08100754, 0.1076267, 0.1416517, 0.1844102, 0.2374504, 0.3026826, 0.4803227", \
-            "-0.009955066, 0.001279845, 0.01747501, 0.04901139, 0.07332752, 0.1050542, 0.1456169, 0.1966066, 0.2598598, 0.3375978, 0.5485784", \
-            "-0.04223326, -0.02894076, -0.009756142, 0.02765242, 0.05652155, 0.09420646, 0.1424016, 0.2030006, 0.2781892, 0.3705806, 0.6207545");
+            "0.01498922, 0.0162755, 0.01825352, 0.02258867, 0.02644037, 0.03220663, 0.0408954, 0.05404995, 0.07400946, 0.1044307, 0.2213686", \
+            "0.02032522, 0.02179123, 0.02385807, 0.02827806, 0.03218003, 0.03800028, 0.04673882, 0.05993523, 0.07994372, 0.1103533, 0.2272755", \
+            "0.02522573, 0.02727452, 0.03022942, 0.03596084, 0.04038172, 0.04629102, 0.05505676, 0.06828411, 0.08832366, 0.1187615, 0.2356071", \
+            "0.03028523, 0.03317115, 0.03734614, 0.04545109, 0.05168321, 0.05982404, 0.0703099, 0.08390607, 0.1039488, 0.1344134, 0.2513415", \
+            "0.03420839, 0.03829283, 0.04422047, 0.05576442, 0.06464448, 0.07621336, 0.09101345, 0.1097332, 0.1332634, 0.1640431, 0.2809342", \
+            "0.03408243, 0.03983085, 0.04818911, 0.06451483, 0.07710453, 0.09351551, 0.1144801, 0.1408565, 0.1737395, 0.2145798, 0.3357875", \
+            "0.03076244, 0.03760117, 0.04754709, 0.06698668, 0.08199038, 0.101564, 0.1265772, 0.1580236, 0.1971361, 0.2455266, 0.3798488", \
+            "0.02374112, 0.03186735, 0.04368702, 0.06679061, 0.08462943, 0.1079142, 0.1376851, 0.1751169, 0.2216126, 0.2789812, 0.4366083", \
+            "0.01108132, 0.02074791, 0.0348116, 0.06230744, 0.08353934, 0.1112603, 0.1467177, 0.1913098, 0.2466814, 0.3148837, 0.5012921", \
+            "-0.009955066, 0.001544728, 0.01828745, 0.05104213, 0.07634444, 0.1093857, 0.1516569, 0.2048343, 0.2708672, 0.3521325, 0.5733653", \
+            "-0.04223326, -0.02862718, -0.008793117, 0.03006275, 0.06010474, 0.09935232, 0.1495792, 0.212781, 0.2912749, 0.3878468, 0.6500848");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.04929109, 0.05668627, 0.06851328, 0.09557617, 0.1201922, 0.1574023, 0.2136994, 0.2989475, 0.4281496, 0.6240869, 1.372172", \
-            "0.04895386, 0.05640518, 0.06830099, 0.09545876, 0.1201196, 0.1573661, 0.2136829, 0.2989412, 0.4281506, 0.6240857, 1.372173", \
-            "0.04832833, 0.05588029, 0.06791717, 0.09525961, 0.1199976, 0.157302, 0.2136572, 0.298935, 0.4281473, 0.624091, 1.372182", \
-            "0.05268637, 0.05892938, 0.06941234, 0.094924, 0.1195355, 0.1571007, 0.2135761, 0.2989101, 0.4281457, 0.6240907, 1.372172", \
-            "0.06870061, 0.07355512, 0.08196444, 0.1033946, 0.1246061, 0.1586763, 0.2131591, 0.2987934, 0.4281238, 0.6240893, 1.372179", \
-            "0.08639176, 0.09454597, 0.1066727, 0.1315672, 0.1490464, 0.1776873, 0.2249332, 0.3024077, 0.4278211, 0.6240687, 1.372169", \
-            "0.1000955, 0.1091631, 0.1225298, 0.1496372, 0.1716258, 0.1996716, 0.2427131, 0.3143055, 0.4323663, 0.6239174, 1.372184", \
-            "0.1166858, 0.1270321, 0.1421727, 0.1724882, 0.1967101, 0.2296444, 0.2724995, 0.3379447, 0.4474227, 0.6283314, 1.372181", \
-            "0.1365883, 0.1485471, 0.1660196, 0.2007361, 0.2281514, 0.2649166, 0.3139925, 0.3783887, 0.4786121, 0.6468972, 1.372173", \
-            "0.1605277, 0.1742967, 0.1945288, 0.2348113, 0.2664687, 0.3085293, 0.3638004, 0.4365479, 0.5331081, 0.6873796, 1.374317", \
-            "0.1890946, 0.2046802, 0.2277959, 0.2743391, 0.3110981, 0.359817, 0.4232545, 0.505324, 0.6124208, 0.7578666, 1.39798");
+            "0.04929109, 0.05686856, 0.06914324, 0.09750534, 0.1234801, 0.1629411, 0.2229424, 0.314264, 0.453371, 0.6653891, 1.481338", \
+            "0.04895386, 0.05658884, 0.0689344, 0.09739267, 0.123411, 0.1629067, 0.2229295, 0.3142576, 0.4533729, 0.6653878, 1.481347", \
+            "0.04832833, 0.05606607, 0.06855584, 0.0972012, 0.1232975, 0.1628479, 0.2229047, 0.3142519, 0.4533717, 0.6653902, 1.48135", \
+            "0.05268637, 0.05908679, 0.0699837, 0.09680054, 0.1228709, 0.1626676, 0.2228356, 0.314234, 0.4533646, 0.665386, 1.481348", \
+            "0.06870061, 0.07367833, 0.0824329, 0.1050075, 0.1275321, 0.1639023, 0.2223723, 0.3141389, 0.4533542, 0.66539, 1.481347", \
+            "0.08639176, 0.0947401, 0.107293, 0.1329504, 0.1514746, 0.1821445, 0.2330427, 0.3168589, 0.4531258, 0.6653798, 1.481341", \
+            "0.1000955, 0.1093781, 0.1232098, 0.1514348, 0.1744271, 0.2037277, 0.2501388, 0.3278004, 0.4563291, 0.6652999, 1.48135", \
+            "0.1166858, 0.1272773, 0.1429396, 0.1744809, 0.1997734, 0.2342724, 0.2792919, 0.3503408, 0.4698815, 0.6679972, 1.48134", \
+            "0.1365883, 0.1488308, 0.1669025, 0.2030033, 0.2315967, 0.2700362, 0.3215414, 0.3897475, 0.4993031, 0.68419, 1.481338", \
+            "0.1605277, 0.1746243, 0.1955535, 0.2374369, 0.2704313, 0.3143436, 0.3722056, 0.4487171, 0.5520411, 0.7218586, 1.481793", \
+            "0.1890946, 0.2050525, 0.2289723, 0.2773853, 0.3156974, 0.3665265, 0.432826, 0.5188774, 0.6318352, 0.7894531, 1.499868");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.008071963, 0.009482367, 0.01178434, 0.01713442, 0.02205111, 0.02951562, 0.04087112, 0.05809543, 0.08423385, 0.1239043, 0.2754376", \
-            "0.00957446, 0.01069249, 0.01262977, 0.01746037, 0.02214365, 0.02952692, 0.04085978, 0.0580954, 0.08423354, 0.1239093, 0.2754312", \
-            "0.01355265, 0.01489654, 0.01693977, 0.02103217, 0.02491114, 0.03127429, 0.04158856, 0.05814379, 0.08423671, 0.1239092, 0.2754366", \
-            "0.01979739, 0.02151051, 0.0240535, 0.02928466, 0.03358887, 0.03950288, 0.04805703, 0.06229385, 0.08581945, 0.1239755, 0.2754116", \
-            "0.03003503, 0.03235269, 0.03572447, 0.04245275, 0.04783594, 0.05516694, 0.06511793, 0.078561, 0.09824321, 0.1312815, 0.2754404", \
-            "0.04598372, 0.04923242, 0.05390451, 0.06301815, 0.07012711, 0.07959241, 0.09212035, 0.1087025, 0.1307548, 0.1603977, 0.2854268", \
-            "0.05725098, 0.06111895, 0.06666735, 0.07743584, 0.08576698, 0.09675246, 0.111125, 0.1298985, 0.1545257, 0.1870974, 0.3033632", \
-            "0.07127354, 0.07586998, 0.08245521, 0.0951992, 0.1050114, 0.1178722, 0.1345346, 0.1560348, 0.1838668, 0.2201859, 0.3353883", \
-            "0.0890849, 0.09455283, 0.1023802, 0.1175, 0.1291083, 0.1442681, 0.1637791, 0.188713, 0.2205761, 0.2615948, 0.3856883", \
-            "0.1118375, 0.11835, 0.1276728, 0.1456583, 0.1594368, 0.1773842, 0.2003922, 0.2295934, 0.2665369, 0.3134803, 0.4522167", \
-            "0.1402178, 0.1479456, 0.1590208, 0.1803841, 0.196724, 0.21796, 0.2451019, 0.2793989, 0.322491, 0.3766825, 0.5334542");
+            "0.008071963, 0.009517077, 0.01190829, 0.01751757, 0.02271018, 0.03062809, 0.04273775, 0.06119167, 0.08932605, 0.1322711, 0.2975584", \
+            "0.00957446, 0.01072229, 0.01273675, 0.01782342, 0.0227836, 0.03064471, 0.04273367, 0.06118711, 0.08932727, 0.1322679, 0.297533", \
+            "0.01355265, 0.01492805, 0.01704507, 0.02131659, 0.02545235, 0.03225565, 0.0433452, 0.06120585, 0.08931948, 0.1322671, 0.2975349", \
+            "0.01979739, 0.02155147, 0.02418157, 0.0296362, 0.03414086, 0.04030913, 0.04952947, 0.06499195, 0.0905962, 0.1322552, 0.2974865", \
+            "0.03003503, 0.03240748, 0.03589442, 0.0428949, 0.04851734, 0.05620134, 0.0666583, 0.08081114, 0.1022951, 0.138641, 0.2975072", \
+            "0.04598372, 0.04930906, 0.05413857, 0.06360927, 0.07101716, 0.08090789, 0.09403851, 0.1114793, 0.1347723, 0.1665892, 0.3054281", \
+            "0.05725098, 0.06120966, 0.06694536, 0.07813094, 0.08680465, 0.09826926, 0.1133026, 0.1330129, 0.1589651, 0.1935165, 0.3219863", \
+            "0.07127354, 0.07597818, 0.08278432, 0.09601836, 0.1062299, 0.1196383, 0.1370456, 0.1595709, 0.1888534, 0.2272583, 0.3522502", \
+            "0.0890849, 0.09468116, 0.1027715, 0.1184704, 0.130549, 0.1463418, 0.1667055, 0.1927943, 0.2262493, 0.2695241, 0.4016005", \
+            "0.1118375, 0.1185029, 0.1281386, 0.146811, 0.1611446, 0.1798357, 0.2038319, 0.234348, 0.2730741, 0.3224859, 0.4697396", \
+            "0.1402178, 0.1481273, 0.1595744, 0.1817523, 0.1987462, 0.2208569, 0.2491503, 0.2849654, 0.3300733, 0.3869949, 0.552942");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.07959852, 0.08327759, 0.08913807, 0.1024927, 0.1145827, 0.132778, 0.1601827, 0.2015347, 0.2640525, 0.3587146, 0.7197396", \
-            "0.079413, 0.08308871, 0.08894525, 0.1022943, 0.1143835, 0.1325813, 0.1599915, 0.2013484, 0.2638694, 0.358533, 0.7195283", \
-            "0.07919348, 0.08285959, 0.0887011, 0.1020215, 0.1140958, 0.1322862, 0.1597007, 0.2010709, 0.2636075, 0.3582835, 0.7192936", \
-            "0.07878403, 0.08242159, 0.08822484, 0.1014842, 0.1135287, 0.131704, 0.1591288, 0.2005346, 0.2631229, 0.3578549, 0.7189834", \
-            "0.07821399, 0.08182586, 0.08759581, 0.100801, 0.1128157, 0.1309701, 0.1583963, 0.1998348, 0.2624816, 0.3572829, 0.7185173", \
-            "0.07784467, 0.08143675, 0.08717921, 0.1003341, 0.1123149, 0.1304354, 0.1578379, 0.199277, 0.2619559, 0.3568174, 0.7181914", \
-            "0.07782294, 0.08140719, 0.08713806, 0.1002703, 0.1122345, 0.1303358, 0.1577204, 0.1991493, 0.2618323, 0.3567141, 0.7181569", \
-            "0.07798053, 0.08155852, 0.08727974, 0.1003919, 0.1123406, 0.1304232, 0.157788, 0.1992016, 0.2618809, 0.3567748, 0.718278", \
-            "0.07839782, 0.08197085, 0.08768409, 0.1007791, 0.1127138, 0.1307783, 0.1581226, 0.199517, 0.2621858, 0.3570839, 0.7186382", \
-            "0.07919861, 0.082768, 0.08847508, 0.1015558, 0.1134783, 0.1315263, 0.1588503, 0.2002237, 0.2628765, 0.3577707, 0.7193638", \
-            "0.08052662, 0.08409352, 0.08979622, 0.1028661, 0.1147787, 0.1328126, 0.1601183, 0.2014707, 0.2641039, 0.3589878, 0.7206046");
+            "0.07959852, 0.0833681, 0.08944972, 0.1034422, 0.116194, 0.1354795, 0.1646733, 0.2089458, 0.276246, 0.3786545, 0.7723949", \
+            "0.079413, 0.08317923, 0.0892567, 0.1032436, 0.1159947, 0.1352833, 0.1644829, 0.2087646, 0.2760615, 0.3784742, 0.7721825", \
+            "0.07919348, 0.08294981, 0.08901181, 0.1029692, 0.1157059, 0.1349883, 0.1641934, 0.2084915, 0.2758027, 0.3782281, 0.7719721", \
+            "0.07878403, 0.08251115, 0.08853368, 0.1024288, 0.1151362, 0.1344057, 0.1636247, 0.207962, 0.2753268, 0.3778087, 0.7716671", \
+            "0.07821399, 0.08191484, 0.08790309, 0.1017427, 0.1144203, 0.1336706, 0.1628947, 0.2072692, 0.274696, 0.377248, 0.7711964", \
+            "0.07784467, 0.08152528, 0.08748513, 0.1012727, 0.1139158, 0.1331323, 0.1623349, 0.2067144, 0.2741783, 0.3767939, 0.7708833", \
+            "0.07782294, 0.08149553, 0.0874434, 0.1012075, 0.1138334, 0.1330304, 0.1622153, 0.2065863, 0.2740566, 0.3766952, 0.7708551", \
+            "0.07798053, 0.08164671, 0.08758457, 0.1013278, 0.1139377, 0.1331154, 0.1622806, 0.2066373, 0.2741061, 0.3767596, 0.7709835", \
+            "0.07839782, 0.08205891, 0.08798851, 0.1017138, 0.1143091, 0.1334681, 0.1626124, 0.2069506, 0.2744105, 0.3770708, 0.7713502", \
+            "0.07919861, 0.08285597, 0.08877916, 0.1024895, 0.115072, 0.1342138, 0.1633374, 0.2076545, 0.2750996, 0.3777587, 0.772082", \
+            "0.08052662, 0.08418143, 0.09010006, 0.103799, 0.1163711, 0.1354982, 0.1646027, 0.2088985, 0.2763248, 0.3789753, 0.7733279");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.07129391, 0.06808666, 0.06283722, 0.05052942, 0.03912486, 0.02167236, -0.004995261, -0.04566728, -0.1075828, -0.2017686, -0.5620821", \
-            "0.0710312, 0.06781856, 0.06256634, 0.05025712, 0.038852, 0.02139934, -0.005268181, -0.04594242, -0.1078728, -0.202043, -0.5623195", \
-            "0.07075933, 0.06753959, 0.06228324, 0.04997235, 0.03856806, 0.02111733, -0.005547342, -0.04621846, -0.1081448, -0.2023166, -0.5625928", \
-            "0.0703978, 0.06716547, 0.06190101, 0.04958709, 0.03818662, 0.02074441, -0.005907474, -0.04656378, -0.1084765, -0.2026344, -0.5628966", \
-            "0.06986444, 0.06661742, 0.06134234, 0.04902912, 0.03764196, 0.02022634, -0.00638623, -0.04699502, -0.1088597, -0.2029735, -0.5631694", \
-            "0.06944145, 0.06616166, 0.06085729, 0.0485169, 0.03712959, 0.01973312, -0.006836896, -0.04738242, -0.1091739, -0.2032136, -0.5632931", \
-            "0.06948669, 0.06618099, 0.06084716, 0.04847045, 0.03706689, 0.01966265, -0.006901966, -0.04742729, -0.1091868, -0.2031901, -0.5632046", \
-            "0.06979775, 0.06646124, 0.0610899, 0.04865939, 0.03722859, 0.01980232, -0.006771858, -0.04729051, -0.1090281, -0.2029999, -0.5629508", \
-            "0.07047538, 0.06710425, 0.06168739, 0.04918537, 0.03771454, 0.02025044, -0.006351115, -0.04688008, -0.1086093, -0.2025585, -0.5624502", \
-            "0.07165962, 0.06824989, 0.06278082, 0.05019079, 0.03866525, 0.02114699, -0.005502135, -0.04606227, -0.1078018, -0.2017414, -0.5615857", \
-            "0.07348644, 0.07003534, 0.06450921, 0.05181818, 0.04022613, 0.02263717, -0.004079047, -0.04469279, -0.1064642, -0.2004127, -0.560229");
+            "0.07128615, 0.06800355, 0.0625538, 0.04964132, 0.03759143, 0.01906012, -0.009392659, -0.05298961, -0.1197072, -0.2216349, -0.6146924", \
+            "0.07102301, 0.06773519, 0.06228281, 0.04936897, 0.03731857, 0.01878722, -0.009665851, -0.05326853, -0.1199824, -0.2219126, -0.6149309", \
+            "0.0707518, 0.06745632, 0.06199967, 0.04908417, 0.03703464, 0.01850542, -0.009944639, -0.05354557, -0.1202574, -0.2221846, -0.6151888", \
+            "0.07039251, 0.06708287, 0.0616174, 0.04869908, 0.03665389, 0.01813382, -0.0103025, -0.05388894, -0.1205838, -0.2225018, -0.6155007", \
+            "0.06986238, 0.06653585, 0.0610588, 0.04814197, 0.03611154, 0.01761969, -0.01077524, -0.05431351, -0.1209603, -0.2228341, -0.6157698", \
+            "0.06944123, 0.06608031, 0.06057296, 0.0476292, 0.03560013, 0.01713041, -0.01121907, -0.05469106, -0.1212621, -0.2230621, -0.6158876", \
+            "0.06948666, 0.06609918, 0.0605616, 0.04758099, 0.03553616, 0.01705983, -0.01128233, -0.05473196, -0.1212697, -0.2230322, -0.6157938", \
+            "0.06979774, 0.06637878, 0.06080265, 0.04776734, 0.03569504, 0.01719756, -0.01115234, -0.05459291, -0.1211063, -0.2228363, -0.6155351", \
+            "0.07047538, 0.067021, 0.06139803, 0.04828946, 0.03617677, 0.01764177, -0.01073396, -0.05418245, -0.1206848, -0.2223902, -0.6150289", \
+            "0.07165962, 0.06816572, 0.06248891, 0.04928986, 0.03712157, 0.01853208, -0.009890141, -0.05336747, -0.1198769, -0.2215702, -0.6141599", \
+            "0.07348644, 0.06995023, 0.06421457, 0.05091131, 0.03867492, 0.02001399, -0.00847508, -0.05200397, -0.1185421, -0.220241, -0.6127994");
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "0.06138618, 0.06533677, 0.07149431, 0.08515898, 0.09733435, 0.115546, 0.1429109, 0.1842014, 0.2466227, 0.3412013, 0.7022074", \
-            "0.05945545, 0.06329521, 0.06938279, 0.08313192, 0.09547568, 0.1139398, 0.1416038, 0.1831828, 0.2458857, 0.3406818, 0.7019199", \
-            "0.05859229, 0.06231606, 0.06825844, 0.081817, 0.09410151, 0.1125804, 0.1403527, 0.1821153, 0.2450397, 0.340039, 0.7015261", \
-            "0.05816954, 0.06178894, 0.06758781, 0.08089548, 0.09302191, 0.1113557, 0.139047, 0.1808359, 0.2438905, 0.3390936, 0.700986", \
-            "0.05831087, 0.06183543, 0.06749947, 0.08055571, 0.09250124, 0.1106205, 0.1380859, 0.1796886, 0.2426586, 0.3379143, 0.7001673", \
-            "0.05928092, 0.06271787, 0.06825387, 0.08106024, 0.09281712, 0.1107004, 0.1378858, 0.1791795, 0.2418514, 0.3368955, 0.6991479", \
-            "0.06028366, 0.06367043, 0.06913583, 0.08180531, 0.09345737, 0.1112067, 0.1382285, 0.1793328, 0.2417986, 0.3366409, 0.6986598", \
-            "0.06180504, 0.06513191, 0.07051461, 0.08303044, 0.09456695, 0.1121681, 0.1390068, 0.1798949, 0.2421186, 0.336708, 0.6983171", \
-            "0.06409376, 0.06734247, 0.07262062, 0.08494997, 0.09635078, 0.1137806, 0.1404068, 0.1810402, 0.2429722, 0.3372467, 0.6982564", \
-            "0.06750055, 0.0706417, 0.07577909, 0.08786737, 0.09910067, 0.116324, 0.142698, 0.1830277, 0.244605, 0.338486, 0.6986824", \
-            "0.07238938, 0.07538528, 0.08033186, 0.0921008, 0.1031204, 0.1200905, 0.146164, 0.1861364, 0.2472936, 0.3406956, 0.6998465");
+            "0.06138618, 0.06543304, 0.07181805, 0.08611944, 0.09895084, 0.1182462, 0.1473945, 0.1916303, 0.2588018, 0.3611273, 0.7547036", \
+            "0.05945545, 0.06338952, 0.06970546, 0.08410426, 0.09711535, 0.1166731, 0.1461265, 0.1906398, 0.2580989, 0.360645, 0.7544914", \
+            "0.05859229, 0.06240777, 0.06857461, 0.08278155, 0.09573865, 0.1153217, 0.1448957, 0.1895954, 0.2572821, 0.3600313, 0.7542204", \
+            "0.05816954, 0.06187823, 0.06789701, 0.08184548, 0.09464212, 0.1140829, 0.1435869, 0.188329, 0.2561644, 0.3591228, 0.7537129", \
+            "0.05831087, 0.0619225, 0.067802, 0.08149013, 0.09409993, 0.1133208, 0.1425977, 0.1871611, 0.2549338, 0.3579638, 0.7529349", \
+            "0.05928092, 0.06280287, 0.06854995, 0.0819787, 0.09439281, 0.1133695, 0.1423583, 0.1866068, 0.2540878, 0.3569223, 0.7519415", \
+            "0.06028366, 0.06375428, 0.06942837, 0.08271499, 0.09502015, 0.1138579, 0.1426775, 0.1867312, 0.2540026, 0.3566372, 0.7514491", \
+            "0.06180504, 0.06521435, 0.07080313, 0.08393039, 0.0961155, 0.1147994, 0.1434294, 0.18726, 0.254284, 0.3566627, 0.7510834", \
+            "0.06409376, 0.06742312, 0.07290406, 0.08583839, 0.09788281, 0.1163888, 0.1447984, 0.1883656, 0.2550902, 0.357148, 0.7509772", \
+            "0.06750055, 0.07071993, 0.07605584, 0.08874133, 0.1006126, 0.1189048, 0.1470529, 0.1903054, 0.2566647, 0.3583192, 0.7513321", \
+            "0.07238938, 0.07546022, 0.08059958, 0.09295604, 0.1046072, 0.1226382, 0.1504755, 0.1933579, 0.2592826, 0.3604445, 0.7523981");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002648783, 0.006096557, 0.01403211, 0.02128835, 0.03229692, 0.04899821, 0.07433602, 0.1127764, 0.1710951, 0.3938");
+          index_2 ("0.0005, 0.00270182, 0.006280576, 0.01459966, 0.02225944, 0.03393797, 0.05174369, 0.07889128, 0.120282, 0.1833885, 0.4263");
           values ( \
-            "-0.009715073, -0.01281191, -0.01796717, -0.03028205, -0.04177678, -0.05938826, -0.08626936, -0.1271879, -0.189363, -0.2837811, -0.6443692", \
-            "-0.01099091, -0.01398424, -0.0189479, -0.03087723, -0.04213136, -0.05949886, -0.08615382, -0.126884, -0.1889227, -0.2832374, -0.6438532", \
-            "-0.01221965, -0.01521659, -0.02013801, -0.03187995, -0.04295653, -0.06011262, -0.0865573, -0.1270909, -0.188963, -0.2831435, -0.6435819", \
-            "-0.01349956, -0.01657482, -0.02156426, -0.03329879, -0.04428048, -0.06125949, -0.08746697, -0.1277552, -0.1894034, -0.2833927, -0.6435649", \
-            "-0.01437544, -0.01760059, -0.02277638, -0.0347503, -0.04580586, -0.06276833, -0.08884396, -0.1289049, -0.1902871, -0.2840271, -0.6438159", \
-            "-0.014177, -0.01759456, -0.02303866, -0.0354737, -0.04680588, -0.06401179, -0.09022611, -0.1302737, -0.191502, -0.2850072, -0.6443329", \
-            "-0.01339857, -0.01692398, -0.02252311, -0.03524999, -0.04678699, -0.06421892, -0.09064115, -0.1308293, -0.1921005, -0.2855599, -0.6446774", \
-            "-0.01196831, -0.01560833, -0.02137324, -0.03441944, -0.04619138, -0.06390334, -0.09062186, -0.1310697, -0.1925099, -0.2860265, -0.6450314", \
-            "-0.009625601, -0.01339175, -0.01934041, -0.03274342, -0.04478313, -0.06282678, -0.08992565, -0.1307589, -0.1925227, -0.286246, -0.6453238", \
-            "-0.006004036, -0.009910795, -0.01606615, -0.02987535, -0.04222447, -0.06065756, -0.08822011, -0.1295631, -0.1918218, -0.2859474, -0.645407", \
-            "-0.0007466864, -0.00480555, -0.01118726, -0.02545006, -0.0381505, -0.05703351, -0.08514278, -0.1271111, -0.1900287, -0.2847687, -0.6450385");
+            "-0.009715075, -0.01288965, -0.01824704, -0.03117564, -0.04332396, -0.06202357, -0.09069772, -0.1345743, -0.2015189, -0.303697, -0.6970163", \
+            "-0.01099091, -0.01405927, -0.01921757, -0.03174857, -0.04365249, -0.06210569, -0.09055515, -0.1342346, -0.2010525, -0.303131, -0.696502", \
+            "-0.01221965, -0.01529128, -0.02040428, -0.03273681, -0.04445583, -0.06269392, -0.0909319, -0.1344086, -0.2010695, -0.3030189, -0.6962166", \
+            "-0.01349956, -0.01665104, -0.02183251, -0.03415, -0.04576466, -0.06381491, -0.09180884, -0.1350396, -0.201478, -0.30324, -0.6961761", \
+            "-0.01437544, -0.01768017, -0.0230529, -0.03561118, -0.04729332, -0.06531418, -0.09316056, -0.1361508, -0.2023215, -0.3038363, -0.6964002", \
+            "-0.014177, -0.01767863, -0.02332826, -0.03636059, -0.04832223, -0.06658096, -0.09455003, -0.1375047, -0.2035034, -0.3047745, -0.6968807", \
+            "-0.01339857, -0.01701059, -0.02282041, -0.03615483, -0.04832703, -0.06681472, -0.09498827, -0.1380724, -0.2040999, -0.3053136, -0.6972051", \
+            "-0.01196831, -0.01569766, -0.02167886, -0.0353444, -0.04775953, -0.06653437, -0.09500632, -0.1383433, -0.2045253, -0.3057798, -0.697542", \
+            "-0.009625601, -0.01348406, -0.01965524, -0.03369107, -0.04638381, -0.06550104, -0.09436153, -0.138084, -0.2045785, -0.3060211, -0.6978262", \
+            "-0.006004036, -0.01000646, -0.01639146, -0.03084907, -0.04386297, -0.06338336, -0.09272101, -0.1369614, -0.2039477, -0.305776, -0.6979207", \
+            "-0.0007466864, -0.004904856, -0.01152407, -0.0264532, -0.03983239, -0.05981941, -0.08972164, -0.1346028, -0.2022548, -0.3046891, -0.6975959");
         }
       }
     }

@@ -125,7 +125,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__ramp") {
       direction : input;
       capacitance : 0.0018785;
       rise_capacitance : 0.002030085;
-      fall_capacitance : 0.001726914;
+      fall_capacitance : 0.001726915;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -133,7 +133,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__ramp") {
     pin ("X") {
       direction : output;
       function : "(A)";
-      max_capacitance : 0.5011;
+      max_capacitance : 0.5012;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -145,102 +145,102 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkbufkapwr_4__tt_085C_1v60__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          index_2 ("0.0005, 0.002813392, 0.006673604, 0.01583035, 0.02438123, 0.03755093, 0.05783433, 0.08907397, 0.1371879, 0.211291, 0.5012");
           values ( \
-            "0.1088803, 0.1180498, 0.1304203, 0.1543545, 0.1741055, 0.2027842, 0.2455313, 0.3104758, 0.4100101, 0.5630176, 1.161125", \
-            "0.1148943, 0.1240626, 0.1364321, 0.1603679, 0.1801249, 0.2088135, 0.2515713, 0.3165181, 0.4160565, 0.5690734, 1.167126", \
-            "0.123654, 0.1328206, 0.1451849, 0.1691053, 0.1888568, 0.2175477, 0.2603157, 0.3252739, 0.4248231, 0.5778427, 1.175874", \
-            "0.1403693, 0.1495281, 0.1618696, 0.1857367, 0.2054626, 0.2341446, 0.2769244, 0.3419096, 0.4414878, 0.5945354, 1.192632", \
-            "0.1725882, 0.1816969, 0.1939785, 0.217768, 0.2374622, 0.2661326, 0.3089303, 0.3739614, 0.4735999, 0.6267084, 1.22488", \
-            "0.2252968, 0.2353588, 0.2484326, 0.2729361, 0.2928003, 0.3215207, 0.364307, 0.4293311, 0.5289944, 0.682147, 1.280427", \
-            "0.258487, 0.2695847, 0.2836486, 0.3092428, 0.329615, 0.358716, 0.4016308, 0.4665966, 0.5662017, 0.7193284, 1.317613", \
-            "0.2959003, 0.3082937, 0.3237227, 0.3508378, 0.3718508, 0.4013936, 0.4445989, 0.5097757, 0.6092919, 0.7623285, 1.360539", \
-            "0.3384251, 0.3523578, 0.369574, 0.3988736, 0.4208267, 0.4510563, 0.4945995, 0.5598118, 0.6595263, 0.8125121, 1.410531", \
-            "0.386383, 0.4020824, 0.4214783, 0.4538212, 0.4771785, 0.5084737, 0.5526156, 0.6179527, 0.717531, 0.8706623, 1.46851", \
-            "0.4385154, 0.4561401, 0.4780209, 0.5142097, 0.5395989, 0.5725169, 0.6176607, 0.6833303, 0.7828011, 0.9357143, 1.533646");
+            "0.1088803, 0.1180503, 0.1304218, 0.1543584, 0.1741115, 0.2027943, 0.2455478, 0.3105036, 0.4100562, 0.5630942, 1.161332", \
+            "0.1148943, 0.1240631, 0.1364336, 0.1603718, 0.180131, 0.2088236, 0.2515878, 0.3165459, 0.4161019, 0.5691497, 1.167332", \
+            "0.123654, 0.1328211, 0.1451864, 0.1691092, 0.1888628, 0.2175577, 0.2603322, 0.3253017, 0.4248686, 0.5779191, 1.17608", \
+            "0.1403693, 0.1495286, 0.1618711, 0.1857406, 0.2054686, 0.2341547, 0.2769409, 0.3419374, 0.4415333, 0.5946126, 1.192839", \
+            "0.1725882, 0.1816974, 0.1939799, 0.2177718, 0.2374683, 0.2661427, 0.3089468, 0.3739893, 0.4736453, 0.6267848, 1.225086", \
+            "0.2252968, 0.2353594, 0.2484342, 0.27294, 0.2928063, 0.3215307, 0.3643235, 0.429359, 0.5290399, 0.6822234, 1.280634", \
+            "0.258487, 0.2695853, 0.2836503, 0.3092468, 0.3296212, 0.3587261, 0.4016473, 0.4666244, 0.5662472, 0.7194049, 1.317819", \
+            "0.2959003, 0.3082943, 0.3237245, 0.350842, 0.3718571, 0.4014038, 0.4446155, 0.5098035, 0.6093373, 0.7624049, 1.360745", \
+            "0.3384251, 0.3523586, 0.369576, 0.398878, 0.4208333, 0.4510667, 0.4946162, 0.5598396, 0.6595718, 0.8125884, 1.410737", \
+            "0.386383, 0.4020832, 0.4214804, 0.453826, 0.4771853, 0.5084843, 0.5526324, 0.6179805, 0.7175764, 0.8707387, 1.468717", \
+            "0.4385154, 0.456141, 0.4780233, 0.514215, 0.5396062, 0.5725279, 0.6176777, 0.6833581, 0.7828452, 0.9357908, 1.533853");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          index_2 ("0.0005, 0.002813392, 0.006673604, 0.01583035, 0.02438123, 0.03755093, 0.05783433, 0.08907397, 0.1371879, 0.211291, 0.5012");
           values ( \
-            "0.1262673, 0.1350942, 0.1468769, 0.1688436, 0.1861305, 0.2102092, 0.2447157, 0.2957089, 0.3728874, 0.4911506, 0.9529971", \
-            "0.1329916, 0.1418175, 0.1536022, 0.1755786, 0.1928741, 0.2169621, 0.2514776, 0.3024752, 0.3796519, 0.4978864, 0.9596466", \
-            "0.1427923, 0.1516118, 0.1633875, 0.1853546, 0.2026514, 0.2267459, 0.2612706, 0.3122777, 0.3894655, 0.5077081, 0.9694459", \
-            "0.1614194, 0.170227, 0.1819778, 0.2039041, 0.2211908, 0.2452899, 0.2798302, 0.3308582, 0.408066, 0.5263309, 0.9881127", \
-            "0.1971929, 0.2059629, 0.217657, 0.2395093, 0.2567781, 0.2808854, 0.3154576, 0.3665303, 0.4437869, 0.5620995, 1.024016", \
-            "0.2620715, 0.2710669, 0.2828908, 0.3048498, 0.3221717, 0.3463386, 0.3809757, 0.4321147, 0.5094353, 0.6278069, 1.08979", \
-            "0.3065579, 0.3163951, 0.3291359, 0.3522015, 0.3700186, 0.3944895, 0.4292732, 0.4804516, 0.5577644, 0.6761288, 1.138149", \
-            "0.3580432, 0.3689124, 0.3828355, 0.4074651, 0.4261299, 0.4514897, 0.4870346, 0.538574, 0.6158657, 0.734137, 1.196061", \
-            "0.418129, 0.4302358, 0.4456657, 0.4724385, 0.4922339, 0.5186621, 0.555092, 0.6073453, 0.6851937, 0.8034016, 1.265031", \
-            "0.4878479, 0.5013831, 0.5186216, 0.5482084, 0.5695779, 0.5974816, 0.6351698, 0.6882761, 0.7664382, 0.8850965, 1.346524", \
-            "0.5661431, 0.581238, 0.6005063, 0.6334518, 0.656903, 0.6868286, 0.7262473, 0.7806166, 0.8593699, 0.9780056, 1.439806");
+            "0.1262688, 0.1350948, 0.1468783, 0.1688471, 0.1861357, 0.2102175, 0.2447288, 0.2957306, 0.3729218, 0.4912111, 0.9531564", \
+            "0.1329924, 0.1418181, 0.1536036, 0.1755821, 0.1928793, 0.2169703, 0.2514907, 0.3024969, 0.379687, 0.4979454, 0.9598058", \
+            "0.1427927, 0.1516124, 0.1633889, 0.185358, 0.2026566, 0.2267541, 0.2612837, 0.3122993, 0.3895006, 0.507767, 0.9696051", \
+            "0.1614195, 0.1702275, 0.1819792, 0.2039076, 0.221196, 0.2452981, 0.2798433, 0.3308798, 0.4081012, 0.5263911, 0.9882719", \
+            "0.1971929, 0.2059634, 0.2176584, 0.2395128, 0.2567832, 0.2808937, 0.3154708, 0.366552, 0.4438221, 0.5621585, 1.024175", \
+            "0.2620715, 0.2710673, 0.2828922, 0.3048533, 0.3221769, 0.3463469, 0.3809889, 0.4321363, 0.5094705, 0.627866, 1.089949", \
+            "0.3065579, 0.3163957, 0.3291374, 0.3522051, 0.3700239, 0.3944978, 0.4292864, 0.4804733, 0.5577996, 0.6761879, 1.138308", \
+            "0.3580432, 0.3689129, 0.3828371, 0.4074689, 0.4261355, 0.4514983, 0.487048, 0.5385958, 0.6159009, 0.734196, 1.19622", \
+            "0.418129, 0.4302365, 0.4456675, 0.4724425, 0.4922397, 0.518671, 0.5551056, 0.6073673, 0.685229, 0.8034605, 1.265191", \
+            "0.4878479, 0.5013839, 0.5186235, 0.5482127, 0.5695841, 0.5974909, 0.6351838, 0.6882983, 0.7664736, 0.8851557, 1.346683", \
+            "0.5661431, 0.5812388, 0.6005084, 0.6334566, 0.6569097, 0.6868384, 0.7262618, 0.7806391, 0.8594057, 0.9780647, 1.439965");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          index_2 ("0.0005, 0.002813392, 0.006673604, 0.01583035, 0.02438123, 0.03755093, 0.05783433, 0.08907397, 0.1371879, 0.211291, 0.5012");
           values ( \
-            "0.02777866, 0.03471304, 0.04549407, 0.07033319, 0.09381853, 0.1308273, 0.189151, 0.2804543, 0.4222518, 0.6412575, 1.498501", \
-            "0.0277789, 0.0347135, 0.04549286, 0.07033319, 0.09381757, 0.1308233, 0.1891511, 0.2804525, 0.4222512, 0.6412589, 1.498504", \
-            "0.02777935, 0.03471397, 0.04549736, 0.07034145, 0.09382447, 0.1308297, 0.1891518, 0.2804507, 0.4222461, 0.6412579, 1.498503", \
-            "0.02778093, 0.03471974, 0.04551721, 0.07037496, 0.09385342, 0.130848, 0.1891601, 0.2804536, 0.4222487, 0.6412588, 1.498495", \
-            "0.02799881, 0.03494102, 0.04572715, 0.07053791, 0.09397353, 0.1309185, 0.1891923, 0.2804641, 0.4222516, 0.6412589, 1.498505", \
-            "0.0334119, 0.03973905, 0.0496784, 0.07307877, 0.09571968, 0.1319288, 0.1896512, 0.2806221, 0.4222864, 0.6412622, 1.498502", \
-            "0.03809722, 0.04441555, 0.05402213, 0.07666487, 0.09869068, 0.1340639, 0.1909374, 0.2812016, 0.4224173, 0.6412726, 1.498504", \
-            "0.04378616, 0.05035807, 0.05978044, 0.08145419, 0.1026558, 0.1371668, 0.1931118, 0.2824625, 0.423073, 0.6414615, 1.498504", \
-            "0.05064108, 0.0577567, 0.06732206, 0.08809236, 0.1082606, 0.141435, 0.1960582, 0.2844184, 0.4241418, 0.6421042, 1.4985", \
-            "0.0588324, 0.06674227, 0.07689717, 0.09714687, 0.1161951, 0.1476777, 0.2003622, 0.2870112, 0.4257809, 0.6430106, 1.498852", \
-            "0.06832429, 0.07722835, 0.08836981, 0.1088518, 0.1269261, 0.1565274, 0.2067076, 0.2909145, 0.4278372, 0.6443449, 1.499513");
+            "0.02777866, 0.03471345, 0.04549544, 0.07033757, 0.09382601, 0.1308407, 0.1891739, 0.2804937, 0.4223168, 0.641367, 1.498797", \
+            "0.0277789, 0.03471391, 0.04549422, 0.07033754, 0.09382505, 0.1308366, 0.189174, 0.2804919, 0.4223162, 0.6413683, 1.4988", \
+            "0.02777935, 0.03471437, 0.04549873, 0.07034579, 0.09383195, 0.1308431, 0.1891748, 0.2804901, 0.4223111, 0.6413674, 1.498799", \
+            "0.02778093, 0.03472014, 0.04551858, 0.07037931, 0.0938609, 0.1308614, 0.1891831, 0.280493, 0.4223137, 0.6413682, 1.49879", \
+            "0.02799881, 0.03494142, 0.04572852, 0.07054225, 0.09398101, 0.1309318, 0.1892152, 0.2805034, 0.4223166, 0.6413683, 1.4988", \
+            "0.0334119, 0.03973942, 0.04967966, 0.07308289, 0.09572691, 0.131942, 0.189674, 0.2806614, 0.4223513, 0.6413716, 1.498798", \
+            "0.03809722, 0.04441592, 0.0540234, 0.07666879, 0.09869763, 0.1340769, 0.19096, 0.2812408, 0.4224821, 0.6413819, 1.498799", \
+            "0.04378616, 0.05035843, 0.05978166, 0.08145799, 0.1026628, 0.1371793, 0.1931339, 0.2825012, 0.4231378, 0.6415706, 1.498799", \
+            "0.05064108, 0.05775707, 0.06732325, 0.08809616, 0.108267, 0.1414475, 0.1960802, 0.2844569, 0.4242063, 0.6422135, 1.498796", \
+            "0.0588324, 0.0667427, 0.07689838, 0.09715049, 0.1162013, 0.1476894, 0.2003832, 0.2870491, 0.425845, 0.643119, 1.499148", \
+            "0.06832429, 0.07722882, 0.08837108, 0.1088552, 0.1269321, 0.1565386, 0.2067276, 0.2909514, 0.4279047, 0.6444536, 1.499808");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          index_2 ("0.0005, 0.002813392, 0.006673604, 0.01583035, 0.02438123, 0.03755093, 0.05783433, 0.08907397, 0.1371879, 0.211291, 0.5012");
           values ( \
-            "0.02664374, 0.03254765, 0.04114082, 0.05970086, 0.07645844, 0.1022659, 0.1426611, 0.2063849, 0.3065864, 0.4628357, 1.077773", \
-            "0.02664336, 0.0325484, 0.04114232, 0.05969986, 0.07645371, 0.1022633, 0.1426628, 0.2063823, 0.3065834, 0.4628367, 1.077775", \
-            "0.02664368, 0.03254934, 0.0411464, 0.05970737, 0.07646114, 0.1022648, 0.1426642, 0.2063831, 0.3065859, 0.462844, 1.077768", \
-            "0.02664488, 0.03255607, 0.04116733, 0.0597435, 0.07649522, 0.102291, 0.1426765, 0.2063898, 0.3065829, 0.4628454, 1.077779", \
-            "0.02667565, 0.03261626, 0.0412623, 0.05986031, 0.07659966, 0.102364, 0.1427153, 0.2064047, 0.3065887, 0.4628369, 1.077772", \
-            "0.02900156, 0.03459018, 0.04282253, 0.06088984, 0.07737333, 0.1028981, 0.1430376, 0.2065646, 0.3066516, 0.4628529, 1.077769", \
-            "0.03333129, 0.03904219, 0.04714699, 0.06452737, 0.08032975, 0.1050399, 0.1443436, 0.2072086, 0.3068997, 0.4629252, 1.077756", \
-            "0.03872686, 0.04471924, 0.0528996, 0.06999493, 0.0854816, 0.1096374, 0.1479243, 0.2095109, 0.3080189, 0.4632198, 1.077771", \
-            "0.04544885, 0.05188937, 0.06039074, 0.07727721, 0.09228295, 0.1156625, 0.1530709, 0.2135476, 0.3105808, 0.4646007, 1.0778", \
-            "0.05371082, 0.06073374, 0.06983479, 0.08691388, 0.101476, 0.1239525, 0.1599701, 0.2187635, 0.3144658, 0.4669438, 1.078406", \
-            "0.06348677, 0.07117015, 0.08108102, 0.098935, 0.1133105, 0.1349259, 0.1693614, 0.2259628, 0.3192472, 0.4702314, 1.079681");
+            "0.02664374, 0.03254798, 0.04114191, 0.05970401, 0.07646368, 0.1022751, 0.1426771, 0.2064126, 0.3066326, 0.4629138, 1.077986", \
+            "0.02664336, 0.03254873, 0.04114339, 0.05970301, 0.07645895, 0.1022726, 0.1426787, 0.2064098, 0.3066296, 0.4629152, 1.077987", \
+            "0.02664368, 0.03254967, 0.04114746, 0.0597105, 0.07646635, 0.1022742, 0.1426801, 0.2064108, 0.306632, 0.4629223, 1.077981", \
+            "0.02664488, 0.03255641, 0.0411684, 0.05974668, 0.07650054, 0.1023003, 0.1426924, 0.2064174, 0.306629, 0.4629237, 1.077992", \
+            "0.02667565, 0.03261659, 0.04126337, 0.05986347, 0.07660495, 0.1023733, 0.1427312, 0.2064324, 0.3066348, 0.4629151, 1.077984", \
+            "0.02900156, 0.0345905, 0.04282356, 0.06089294, 0.07737855, 0.1029073, 0.1430535, 0.2065922, 0.3066977, 0.4629312, 1.077982", \
+            "0.03333129, 0.0390425, 0.04714804, 0.06453032, 0.08033468, 0.1050488, 0.1443591, 0.207236, 0.3069458, 0.4630035, 1.077968", \
+            "0.03872686, 0.04471957, 0.05290056, 0.06999794, 0.08548652, 0.1096462, 0.1479394, 0.2095382, 0.3080644, 0.463298, 1.077984", \
+            "0.04544885, 0.05188971, 0.06039173, 0.07727993, 0.09228779, 0.1156708, 0.1530854, 0.2135739, 0.310626, 0.4646787, 1.078012", \
+            "0.05371082, 0.06073411, 0.06983585, 0.08691666, 0.1014808, 0.1239604, 0.159985, 0.2187893, 0.3145101, 0.4670203, 1.078618", \
+            "0.06348677, 0.07117057, 0.08108216, 0.0989377, 0.1133148, 0.1349332, 0.1693756, 0.2259887, 0.3192968, 0.4703073, 1.079891");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          index_2 ("0.0005, 0.002813392, 0.006673604, 0.01583035, 0.02438123, 0.03755093, 0.05783433, 0.08907397, 0.1371879, 0.211291, 0.5012");
           values ( \
-            "0.01718442, 0.02034273, 0.02556933, 0.03778702, 0.04903072, 0.06617066, 0.09236836, 0.1325313, 0.1942323, 0.289168, 0.6602888", \
-            "0.01708543, 0.02024317, 0.02546909, 0.03768642, 0.04893269, 0.06607743, 0.09227985, 0.1324438, 0.1941495, 0.2890707, 0.6601779", \
-            "0.01697191, 0.02012898, 0.0253518, 0.03755814, 0.04879974, 0.0659456, 0.09215363, 0.1323238, 0.1940329, 0.2889551, 0.6600588", \
-            "0.01681792, 0.01997018, 0.02517759, 0.03734499, 0.04856694, 0.06570547, 0.09192225, 0.1321101, 0.1938377, 0.2887734, 0.6598901", \
-            "0.01663756, 0.01974909, 0.02490412, 0.03699994, 0.04819285, 0.06532078, 0.0915514, 0.1317733, 0.1935424, 0.2885155, 0.6596763", \
-            "0.01655331, 0.01960497, 0.0246936, 0.0367049, 0.04785969, 0.06496286, 0.09119057, 0.1314342, 0.1932427, 0.2882611, 0.6594946", \
-            "0.01658814, 0.01960809, 0.02466094, 0.03662417, 0.04775473, 0.06483821, 0.09105535, 0.1313007, 0.1931229, 0.2881621, 0.6594378", \
-            "0.01669884, 0.01968512, 0.0247006, 0.03661225, 0.04771557, 0.06477503, 0.09097569, 0.1312161, 0.1930458, 0.2881021, 0.6594189", \
-            "0.01691477, 0.01986275, 0.02483749, 0.03669248, 0.04776482, 0.06479533, 0.09097329, 0.1312017, 0.1930322, 0.2881009, 0.659457", \
-            "0.01727991, 0.02018147, 0.02511016, 0.03690201, 0.047939, 0.06493518, 0.09108377, 0.1312923, 0.193116, 0.2881909, 0.6595823", \
-            "0.01784225, 0.02068571, 0.02556135, 0.03728336, 0.04828087, 0.06523764, 0.09135058, 0.1315316, 0.1933401, 0.2884136, 0.6598322");
+            "0.01718442, 0.02034292, 0.02557, 0.03778916, 0.04903421, 0.06617678, 0.0923785, 0.1325486, 0.19426, 0.2892157, 0.6604169", \
+            "0.01708543, 0.02024336, 0.02546976, 0.03768856, 0.04893619, 0.06608354, 0.09228999, 0.1324611, 0.1941773, 0.2891182, 0.6603059", \
+            "0.01697191, 0.02012917, 0.02535248, 0.03756028, 0.04880323, 0.06595172, 0.09216377, 0.1323411, 0.1940608, 0.2890026, 0.6601868", \
+            "0.01681792, 0.01997037, 0.02517826, 0.03734712, 0.04857043, 0.06571159, 0.09193239, 0.1321274, 0.1938656, 0.2888213, 0.6600182", \
+            "0.01663756, 0.01974927, 0.02490478, 0.03700207, 0.04819633, 0.0653269, 0.09156156, 0.1317907, 0.1935703, 0.288563, 0.6598044", \
+            "0.01655331, 0.01960516, 0.02469426, 0.03670702, 0.04786316, 0.06496897, 0.09120072, 0.1314515, 0.1932707, 0.2883087, 0.6596226", \
+            "0.01658814, 0.01960827, 0.0246616, 0.03662629, 0.04775819, 0.06484432, 0.0910655, 0.1313181, 0.1931508, 0.2882096, 0.6595658", \
+            "0.01669884, 0.0196853, 0.02470125, 0.03661436, 0.04771903, 0.06478113, 0.09098584, 0.1312335, 0.1930737, 0.2881497, 0.6595469", \
+            "0.01691477, 0.01986293, 0.02483813, 0.03669458, 0.04776827, 0.06480143, 0.09098343, 0.131219, 0.1930601, 0.2881485, 0.659585", \
+            "0.01727991, 0.02018165, 0.0251108, 0.0369041, 0.04794244, 0.06494127, 0.09109391, 0.1313096, 0.193144, 0.2882385, 0.6597103", \
+            "0.01784225, 0.02068588, 0.02556198, 0.03728544, 0.0482843, 0.06524371, 0.0913607, 0.1315489, 0.193368, 0.2884612, 0.6599602");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002813252, 0.006673104, 0.01582877, 0.02437849, 0.03754624, 0.0578264, 0.08906064, 0.1371657, 0.2112541, 0.5011");
+          index_2 ("0.0005, 0.002813392, 0.006673604, 0.01583035, 0.02438123, 0.03755093, 0.05783433, 0.08907397, 0.1371879, 0.211291, 0.5012");
           values ( \
-            "0.02017908, 0.01749602, 0.01297299, 0.001958101, -0.008587333, -0.02507693, -0.05072539, -0.09048771, -0.1518993, -0.2466146, -0.6175148", \
-            "0.02009148, 0.01740746, 0.01288399, 0.001872192, -0.008668947, -0.02515479, -0.05080793, -0.09056575, -0.1519796, -0.2467018, -0.6175775", \
-            "0.01999957, 0.01731287, 0.01278361, 0.001762503, -0.008779295, -0.02526162, -0.05091167, -0.09066356, -0.1520754, -0.2467975, -0.6176721", \
-            "0.01988458, 0.01719006, 0.01264127, 0.001582773, -0.008971033, -0.02545227, -0.05109157, -0.09082701, -0.1522254, -0.2469377, -0.6178046", \
-            "0.01974251, 0.01701412, 0.01241194, 0.001275516, -0.009303432, -0.0257844, -0.0513986, -0.09109392, -0.1524517, -0.2471303, -0.6179557", \
-            "0.01962718, 0.01682476, 0.01213893, 0.0009025836, -0.009709982, -0.02619651, -0.05178336, -0.09142528, -0.1527201, -0.2473399, -0.6180829", \
-            "0.01966668, 0.01681628, 0.01207951, 0.0007797887, -0.009859869, -0.02636196, -0.05194755, -0.09157114, -0.1528368, -0.2474248, -0.6181173", \
-            "0.01979639, 0.01689198, 0.0120993, 0.0007291987, -0.009943506, -0.02646942, -0.05206352, -0.09167759, -0.1529196, -0.2474776, -0.6181164", \
-            "0.02005082, 0.01708273, 0.01222591, 0.0007757834, -0.009936314, -0.0264945, -0.05210729, -0.091722, -0.1529478, -0.247479, -0.618062", \
-            "0.02047868, 0.01743386, 0.0125011, 0.000958235, -0.009800361, -0.02639946, -0.05204142, -0.09166808, -0.1528873, -0.2473975, -0.6179257", \
-            "0.02112638, 0.0179912, 0.01296894, 0.001318991, -0.009493093, -0.02614106, -0.05182203, -0.09147202, -0.1526958, -0.2471937, -0.6176734");
+            "0.02017909, 0.01749586, 0.0129724, 0.001956173, -0.008590738, -0.02508283, -0.05074525, -0.09050469, -0.1519276, -0.2466616, -0.6176429", \
+            "0.02009143, 0.01740729, 0.0128834, 0.001870265, -0.008672343, -0.02516068, -0.05082199, -0.09058265, -0.1520079, -0.2467491, -0.6177061", \
+            "0.01999949, 0.0173127, 0.01278302, 0.001760575, -0.008782695, -0.02526752, -0.05092387, -0.09068059, -0.1521037, -0.2468451, -0.6177998", \
+            "0.01988452, 0.01718989, 0.01264067, 0.001580841, -0.008974438, -0.02545817, -0.05110274, -0.09084396, -0.1522538, -0.2469845, -0.6179328", \
+            "0.01974248, 0.01701395, 0.01241134, 0.001273575, -0.009306838, -0.02579029, -0.05140925, -0.09111089, -0.1524801, -0.2471776, -0.618083", \
+            "0.01962718, 0.01682459, 0.01213832, 0.0009006324, -0.009713394, -0.02620239, -0.05179372, -0.09144224, -0.1527485, -0.247387, -0.6182107", \
+            "0.01966668, 0.01681611, 0.0120789, 0.0007778304, -0.009863285, -0.02636785, -0.05195782, -0.09158809, -0.1528651, -0.2474719, -0.6182452", \
+            "0.01979639, 0.0168918, 0.01209868, 0.0007272326, -0.00994693, -0.02647531, -0.05207372, -0.09169453, -0.152948, -0.2475247, -0.6182443", \
+            "0.02005082, 0.01708255, 0.01222529, 0.0007738081, -0.009939748, -0.0265004, -0.05211746, -0.09173893, -0.1529762, -0.2475261, -0.61819", \
+            "0.02047868, 0.01743368, 0.01250046, 0.000956248, -0.009803807, -0.02640537, -0.05205156, -0.09168501, -0.1529156, -0.2474446, -0.6180536", \
+            "0.02112638, 0.01799101, 0.0129683, 0.001316992, -0.009496552, -0.02614699, -0.05183216, -0.09148896, -0.1527241, -0.2472408, -0.6178013");
         }
       }
     }

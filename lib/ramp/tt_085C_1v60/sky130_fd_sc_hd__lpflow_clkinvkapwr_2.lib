@@ -133,7 +133,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__ramp") {
     pin ("Y") {
       direction : output;
       function : "(!A)";
-      max_capacitance : 0.3006;
+      max_capacitance : 0.3367;
       max_transition : 1.5;
       related_power_pin : "KAPWR";
       related_ground_pin : "VGND";
@@ -145,102 +145,102 @@ library ("agwire__sky130_fd_sc_hd__lpflow_clkinvkapwr_2__tt_085C_1v60__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          index_2 ("0.0005, 0.002547055, 0.005748737, 0.01297498, 0.01949277, 0.02928469, 0.04399545, 0.06609595, 0.09929832, 0.1491794, 0.3367");
           values ( \
-            "0.01822939, 0.02404073, 0.03241682, 0.05047385, 0.0664285, 0.09014602, 0.12546, 0.1780921, 0.2565714, 0.3736367, 0.8087845", \
-            "0.02498967, 0.03069383, 0.03913269, 0.057345, 0.07337974, 0.09716723, 0.1325403, 0.1852188, 0.2637357, 0.3808048, 0.8158922", \
-            "0.03395891, 0.04076429, 0.04908883, 0.06731845, 0.08340238, 0.1072466, 0.142675, 0.1954024, 0.273959, 0.3910668, 0.8261429", \
-            "0.04562404, 0.05566328, 0.06719288, 0.08623865, 0.1023067, 0.1261749, 0.1616486, 0.2144293, 0.2930367, 0.4101903, 0.845366", \
-            "0.06087383, 0.07576482, 0.09275669, 0.1198794, 0.1383481, 0.1622139, 0.1976614, 0.2504548, 0.3290999, 0.4462979, 0.881569", \
-            "0.0794729, 0.1013636, 0.1264395, 0.1662854, 0.1931404, 0.2255898, 0.2646509, 0.3173377, 0.3959262, 0.5131161, 0.948438", \
-            "0.09020504, 0.1165978, 0.1470377, 0.1955317, 0.228164, 0.2674557, 0.3145216, 0.3710559, 0.4495557, 0.5666813, 1.001968", \
-            "0.1016663, 0.1331703, 0.1698508, 0.2286472, 0.2682611, 0.3158801, 0.3727064, 0.4403833, 0.5223076, 0.6393194, 1.074475", \
-            "0.114012, 0.1513389, 0.1952784, 0.2663786, 0.3144871, 0.3723377, 0.4412459, 0.5229708, 0.619946, 0.7394504, 1.174339", \
-            "0.1271873, 0.1711079, 0.2233872, 0.3089793, 0.3673133, 0.4376441, 0.5214392, 0.6206035, 0.7377326, 0.8764404, 1.312306", \
-            "0.1406937, 0.1918625, 0.2533888, 0.3553615, 0.4255068, 0.5104825, 0.611979, 0.7320895, 0.8736021, 1.040349, 1.497785");
+            "0.01822939, 0.02424248, 0.03306524, 0.05237171, 0.06960966, 0.09542517, 0.134143, 0.1922694, 0.2795618, 0.4106817, 0.9037252", \
+            "0.02498967, 0.03089541, 0.03978839, 0.05925433, 0.07657295, 0.102457, 0.1412327, 0.1993994, 0.286716, 0.4178545, 0.9108369", \
+            "0.03395891, 0.04096095, 0.04974164, 0.06923387, 0.08660448, 0.1125468, 0.1513769, 0.2095913, 0.2969501, 0.4281196, 0.9210253", \
+            "0.04562404, 0.05597577, 0.06798393, 0.08814872, 0.1055103, 0.1314816, 0.170362, 0.2286299, 0.3160397, 0.4472554, 0.9402529", \
+            "0.06087383, 0.07622742, 0.09391614, 0.1222754, 0.1416141, 0.1675121, 0.2063739, 0.2646624, 0.3521135, 0.4833742, 0.9764782", \
+            "0.07947291, 0.1020458, 0.12815, 0.169784, 0.1979185, 0.2319983, 0.2733384, 0.3315271, 0.4189348, 0.5501932, 1.043355", \
+            "0.09020504, 0.1174235, 0.1491181, 0.1997875, 0.2339602, 0.2751928, 0.3247261, 0.3852266, 0.4725471, 0.6037513, 1.096891", \
+            "0.1016663, 0.1341612, 0.1723669, 0.2338142, 0.2752932, 0.3252401, 0.384988, 0.456379, 0.5452718, 0.6763644, 1.169391", \
+            "0.114012, 0.1525198, 0.1983073, 0.2726488, 0.323032, 0.3837011, 0.4561085, 0.5422204, 0.6447905, 0.7764537, 1.26923", \
+            "0.1271873, 0.1725051, 0.2270113, 0.3165687, 0.3776936, 0.4514665, 0.5394966, 0.6439071, 0.7676203, 0.9147557, 1.407148", \
+            "0.1406937, 0.1934983, 0.2576773, 0.3644636, 0.4380264, 0.5272139, 0.63386, 0.7602832, 0.9096179, 1.086211, 1.592542");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          index_2 ("0.0005, 0.002547055, 0.005748737, 0.01297498, 0.01949277, 0.02928469, 0.04399545, 0.06609595, 0.09929832, 0.1491794, 0.3367");
           values ( \
-            "0.02346913, 0.03087486, 0.0415261, 0.06426542, 0.08425221, 0.1139053, 0.158012, 0.223717, 0.3216564, 0.4677499, 1.010671", \
-            "0.02851716, 0.03596926, 0.04685393, 0.06998708, 0.0901686, 0.1199871, 0.1642261, 0.2300293, 0.328052, 0.4741687, 1.017092", \
-            "0.0367562, 0.04436217, 0.05518294, 0.07847452, 0.09880218, 0.1287741, 0.1731522, 0.2390701, 0.3371781, 0.4833622, 1.026323", \
-            "0.04809746, 0.05878998, 0.07164724, 0.09495709, 0.1153316, 0.14542, 0.1899442, 0.2560064, 0.3542396, 0.5005224, 1.043632", \
-            "0.06313024, 0.07815017, 0.0961571, 0.1262861, 0.1475081, 0.1775011, 0.2220506, 0.2882113, 0.3865697, 0.5329751, 1.076277", \
-            "0.08202863, 0.1031454, 0.128407, 0.1705418, 0.2000632, 0.2366621, 0.2824069, 0.348392, 0.4467186, 0.5931723, 1.136643", \
-            "0.09323055, 0.1183116, 0.1483193, 0.1983372, 0.2333366, 0.2766672, 0.3299409, 0.3970471, 0.495183, 0.6415503, 1.185012", \
-            "0.10541, 0.1350904, 0.170638, 0.229917, 0.2713737, 0.3226455, 0.3855849, 0.4625195, 0.5611907, 0.7073106, 1.250593", \
-            "0.1187703, 0.1538258, 0.1958992, 0.2661794, 0.3153514, 0.3761363, 0.4506705, 0.5416191, 0.6523564, 0.7982578, 1.341028", \
-            "0.1333292, 0.1746216, 0.2243329, 0.3076163, 0.3659789, 0.438146, 0.5265961, 0.6343929, 0.7653894, 0.9245041, 1.466173", \
-            "0.1486453, 0.1969365, 0.2552928, 0.3534393, 0.4223974, 0.5077651, 0.6124301, 0.7399225, 0.8946468, 1.082172, 1.634799");
+            "0.02346913, 0.03113242, 0.04234777, 0.06664552, 0.08823194, 0.120501, 0.1688534, 0.2414124, 0.3503465, 0.5139526, 1.129082", \
+            "0.02851716, 0.03623113, 0.04769383, 0.07239594, 0.0941773, 0.1266081, 0.1750884, 0.2477366, 0.3567359, 0.5204041, 1.135504", \
+            "0.0367562, 0.04461949, 0.05602495, 0.08090242, 0.1028357, 0.1354214, 0.1840383, 0.2567961, 0.3658826, 0.5296092, 1.144712", \
+            "0.04809746, 0.05913159, 0.07254586, 0.09738647, 0.11938, 0.1520919, 0.2008598, 0.2737609, 0.3829707, 0.5467908, 1.162049", \
+            "0.06313024, 0.07862916, 0.09741403, 0.1290091, 0.1515319, 0.1841696, 0.2329812, 0.3059918, 0.41533, 0.5792712, 1.194714", \
+            "0.08202863, 0.1038179, 0.1301681, 0.1743421, 0.2053943, 0.243988, 0.2932895, 0.3661553, 0.4754845, 0.6394869, 1.255106", \
+            "0.09323055, 0.1191107, 0.150411, 0.2028447, 0.2396525, 0.2853323, 0.3416505, 0.4147593, 0.523922, 0.6878566, 1.303482", \
+            "0.10541, 0.1360363, 0.1731169, 0.2352581, 0.2788509, 0.3328901, 0.3994035, 0.480955, 0.5898597, 0.7535761, 1.369056", \
+            "0.1187703, 0.1549443, 0.1988358, 0.2725146, 0.3242191, 0.3882757, 0.4670201, 0.5633836, 0.6811841, 0.844425, 1.459458", \
+            "0.1333292, 0.1759413, 0.2278079, 0.315133, 0.3765068, 0.4525564, 0.5459861, 0.6601628, 0.7993504, 0.9704834, 1.584515", \
+            "0.1486453, 0.1984829, 0.2593794, 0.3623143, 0.434846, 0.524817, 0.6353713, 0.7703804, 0.9347153, 1.134569, 1.752956");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          index_2 ("0.0005, 0.002547055, 0.005748737, 0.01297498, 0.01949277, 0.02928469, 0.04399545, 0.06609595, 0.09929832, 0.1491794, 0.3367");
           values ( \
-            "0.01251238, 0.01999613, 0.03148437, 0.05703454, 0.07984978, 0.1138779, 0.164632, 0.2403456, 0.353291, 0.5217604, 1.147984", \
-            "0.01298169, 0.019996, 0.03148276, 0.05703644, 0.07984941, 0.1138754, 0.1646348, 0.2403487, 0.3532859, 0.5217632, 1.147977", \
-            "0.01782116, 0.02281749, 0.03242882, 0.05703426, 0.07984976, 0.1138775, 0.164632, 0.2403483, 0.3532912, 0.5217636, 1.147984", \
-            "0.02661878, 0.03279873, 0.03994858, 0.06007431, 0.08073608, 0.1138761, 0.1646345, 0.2403448, 0.3532879, 0.5217615, 1.14799", \
-            "0.04014677, 0.04849885, 0.05844196, 0.0753586, 0.09172065, 0.1197767, 0.1660767, 0.2403469, 0.3532903, 0.5217652, 1.147989", \
-            "0.0608546, 0.07299953, 0.08685344, 0.109552, 0.1257032, 0.1472235, 0.1847618, 0.2489738, 0.3544638, 0.5217675, 1.14799", \
-            "0.07489, 0.08985886, 0.1067026, 0.1336166, 0.1523286, 0.1759009, 0.2083741, 0.2656202, 0.3630644, 0.5224953, 1.14799", \
-            "0.0917018, 0.1101368, 0.1308179, 0.1632399, 0.1852842, 0.2125601, 0.2467364, 0.2962168, 0.3838583, 0.5320403, 1.14798", \
-            "0.1122455, 0.134824, 0.1603508, 0.2000073, 0.2264685, 0.2586401, 0.2981786, 0.3475259, 0.423729, 0.5579253, 1.147991", \
-            "0.1376252, 0.1649814, 0.1964027, 0.2453586, 0.2776537, 0.3163148, 0.3629549, 0.4200868, 0.492036, 0.6096041, 1.157078", \
-            "0.1685236, 0.2010895, 0.2392367, 0.2994508, 0.3391154, 0.3861102, 0.4418927, 0.5089318, 0.5910348, 0.6974344, 1.193814");
+            "0.01251238, 0.02026534, 0.03239057, 0.05974306, 0.08440742, 0.1214577, 0.1771211, 0.2607381, 0.3863643, 0.5750817, 1.284575", \
+            "0.01298169, 0.02026558, 0.03238868, 0.05974181, 0.08440845, 0.1214599, 0.1771204, 0.2607371, 0.386357, 0.5750874, 1.284576", \
+            "0.01782116, 0.02302316, 0.03324264, 0.05974189, 0.08440845, 0.1214601, 0.1771208, 0.2607397, 0.3863614, 0.5750832, 1.284572", \
+            "0.02661878, 0.03299902, 0.04056748, 0.06243276, 0.08504029, 0.1214605, 0.1771216, 0.2607373, 0.3863629, 0.5750885, 1.284555", \
+            "0.04014677, 0.04876328, 0.05914084, 0.07715207, 0.09527137, 0.1264261, 0.1779883, 0.2607377, 0.3863571, 0.5750787, 1.284577", \
+            "0.0608546, 0.07337602, 0.08780541, 0.11161, 0.128667, 0.1524222, 0.1948088, 0.267345, 0.3867245, 0.5750856, 1.284558", \
+            "0.07489, 0.09032025, 0.107848, 0.1360211, 0.1557271, 0.1806999, 0.2171621, 0.2823711, 0.393325, 0.5751311, 1.284576", \
+            "0.0917018, 0.1107048, 0.132215, 0.166094, 0.1892493, 0.218056, 0.2542809, 0.3110121, 0.4116497, 0.5816502, 1.284578", \
+            "0.1122455, 0.1355248, 0.1620738, 0.2034577, 0.2311823, 0.2650507, 0.306944, 0.3601681, 0.4484805, 0.6037549, 1.284565", \
+            "0.1376252, 0.1658382, 0.1985329, 0.2495924, 0.2833616, 0.3239417, 0.3731712, 0.4339227, 0.5133537, 0.6507563, 1.288286", \
+            "0.1685236, 0.2021204, 0.241844, 0.304664, 0.3460918, 0.3953002, 0.4539814, 0.5249715, 0.6126466, 0.7332667, 1.3165");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          index_2 ("0.0005, 0.002547055, 0.005748737, 0.01297498, 0.01949277, 0.02928469, 0.04399545, 0.06609595, 0.09929832, 0.1491794, 0.3367");
           values ( \
-            "0.01353566, 0.0221549, 0.0353998, 0.0648853, 0.09122021, 0.1305059, 0.189112, 0.2765355, 0.4069483, 0.6014834, 1.32458", \
-            "0.01353533, 0.02215458, 0.03539969, 0.06488559, 0.09122057, 0.1305044, 0.1891107, 0.2765359, 0.4069484, 0.6014828, 1.324579", \
-            "0.01644245, 0.02336752, 0.03551279, 0.06488451, 0.09122062, 0.1305068, 0.1891121, 0.2765348, 0.4069461, 0.601479, 1.324584", \
-            "0.02424145, 0.03143426, 0.04086888, 0.06620138, 0.09129594, 0.1305058, 0.1891121, 0.2765358, 0.4069464, 0.6014875, 1.324589", \
-            "0.0360789, 0.04584286, 0.05753579, 0.07847801, 0.09923618, 0.1336816, 0.1893498, 0.2765349, 0.4069482, 0.60148, 1.324589", \
-            "0.05399506, 0.06759818, 0.08352633, 0.1102202, 0.129409, 0.1566129, 0.2033895, 0.2812289, 0.4069815, 0.6014814, 1.324578", \
-            "0.06639591, 0.08257362, 0.1013889, 0.1325473, 0.1546671, 0.1827368, 0.2237626, 0.2945377, 0.4120464, 0.6014861, 1.324588", \
-            "0.08160802, 0.1008186, 0.1230957, 0.1596616, 0.1853493, 0.2176407, 0.2584034, 0.3209333, 0.4284986, 0.6063546, 1.324586", \
-            "0.1006461, 0.1234531, 0.1499109, 0.193103, 0.2231895, 0.2606971, 0.307596, 0.3671615, 0.4627761, 0.626433, 1.324577", \
-            "0.1246286, 0.1516698, 0.1831411, 0.2344164, 0.2699176, 0.3138709, 0.3683488, 0.4362552, 0.5241464, 0.6705701, 1.327267", \
-            "0.1542132, 0.1860566, 0.223327, 0.2841281, 0.3260893, 0.3777709, 0.4413639, 0.5199246, 0.6177418, 0.7490456, 1.353444");
+            "0.01353566, 0.02246454, 0.03644547, 0.06800928, 0.09648206, 0.1392605, 0.2035265, 0.3000819, 0.4451364, 0.6630508, 1.482303", \
+            "0.01353533, 0.0224644, 0.03644565, 0.06801005, 0.09648353, 0.1392599, 0.2035295, 0.3000774, 0.4451362, 0.6630548, 1.482303", \
+            "0.01644245, 0.02363478, 0.03651672, 0.06801028, 0.09648163, 0.1392595, 0.2035295, 0.3000818, 0.4451344, 0.6630494, 1.482296", \
+            "0.02424145, 0.0316657, 0.04168119, 0.0690928, 0.0964824, 0.1392599, 0.2035271, 0.30008, 0.4451366, 0.6630491, 1.482302", \
+            "0.0360789, 0.046152, 0.05835921, 0.08079874, 0.103651, 0.141736, 0.2035585, 0.3000814, 0.4451338, 0.6630515, 1.482302", \
+            "0.05399506, 0.06802501, 0.08463375, 0.1126619, 0.13288, 0.1631937, 0.2156939, 0.3032569, 0.445133, 0.6630513, 1.482303", \
+            "0.06639591, 0.08307981, 0.1026911, 0.135375, 0.1587064, 0.1884464, 0.2347769, 0.3149164, 0.448181, 0.6630528, 1.482303", \
+            "0.08160802, 0.1014195, 0.1246321, 0.1629572, 0.1900156, 0.2241832, 0.2680048, 0.339326, 0.4621156, 0.6653924, 1.482291", \
+            "0.1006461, 0.1241672, 0.1517331, 0.1969754, 0.2286318, 0.2682575, 0.3180528, 0.3832474, 0.4933112, 0.6815969, 1.482303", \
+            "0.1246286, 0.1525184, 0.1853092, 0.2389973, 0.2763167, 0.3226889, 0.3804256, 0.4527948, 0.5510057, 0.7209788, 1.482528", \
+            "0.1542132, 0.1870594, 0.2258986, 0.2895515, 0.3336332, 0.3880986, 0.4553922, 0.538942, 0.6436095, 0.7938671, 1.499896");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          index_2 ("0.0005, 0.002547055, 0.005748737, 0.01297498, 0.01949277, 0.02928469, 0.04399545, 0.06609595, 0.09929832, 0.1491794, 0.3367");
           values ( \
-            "0.01302731, 0.01584783, 0.01990962, 0.02868272, 0.03644391, 0.0479877, 0.06518438, 0.09081743, 0.1290396, 0.1860088, 0.3978382", \
-            "0.01268537, 0.01549055, 0.01961388, 0.02848886, 0.03629799, 0.04788076, 0.06510556, 0.09075983, 0.1289967, 0.1860138, 0.3978899", \
-            "0.01252118, 0.0152592, 0.01936764, 0.02828578, 0.03613147, 0.04775187, 0.06500966, 0.09068967, 0.1289472, 0.1859778, 0.3978788", \
-            "0.01245025, 0.01510605, 0.01915276, 0.02805039, 0.03591429, 0.04756695, 0.06486227, 0.09057785, 0.128865, 0.1859191, 0.3978486", \
-            "0.01250937, 0.015085, 0.01904941, 0.02785904, 0.03569914, 0.04735147, 0.06466737, 0.09041567, 0.1287381, 0.1858242, 0.3977993", \
-            "0.01278212, 0.01527536, 0.01914904, 0.02783164, 0.03560564, 0.04720477, 0.06449171, 0.09023817, 0.1285792, 0.1856938, 0.3977247", \
-            "0.01305988, 0.01550406, 0.01932435, 0.0279287, 0.03565636, 0.04720878, 0.06445555, 0.09017556, 0.1285065, 0.1856242, 0.397678", \
-            "0.01348062, 0.01586663, 0.01962516, 0.02813899, 0.03581155, 0.0473052, 0.06449468, 0.09016681, 0.1284663, 0.1855703, 0.3976311", \
-            "0.01411268, 0.01642632, 0.02010931, 0.02851385, 0.03611915, 0.0475392, 0.06465245, 0.09025249, 0.1284931, 0.1855579, 0.3975945", \
-            "0.0150491, 0.0172716, 0.02085947, 0.02912833, 0.03665025, 0.04797771, 0.06499215, 0.09049253, 0.1286413, 0.1856322, 0.397591", \
-            "0.0163806, 0.01849231, 0.0219621, 0.03006339, 0.03748314, 0.0486966, 0.06558712, 0.09095814, 0.1289795, 0.1858557, 0.3976599");
+            "0.01302731, 0.01594558, 0.02022454, 0.02960553, 0.03799199, 0.05055756, 0.06941094, 0.0977189, 0.140231, 0.2040388, 0.4440632", \
+            "0.01268537, 0.01558935, 0.01993369, 0.02941895, 0.03785265, 0.05045702, 0.0693391, 0.09766449, 0.1401907, 0.2040569, 0.4440887", \
+            "0.01252118, 0.0153568, 0.0196882, 0.02922063, 0.03769249, 0.05033395, 0.06924856, 0.09760005, 0.1401445, 0.2040242, 0.4440919", \
+            "0.01245025, 0.01520145, 0.01947062, 0.0289867, 0.0374797, 0.05015558, 0.06910823, 0.09749478, 0.1400684, 0.2039617, 0.4440631", \
+            "0.01250937, 0.01517799, 0.01936226, 0.0287907, 0.03726289, 0.04994238, 0.06891903, 0.09734025, 0.1399496, 0.2038819, 0.4440184", \
+            "0.01278212, 0.01536581, 0.01945592, 0.02875364, 0.03715969, 0.04978856, 0.06874096, 0.09716526, 0.1397967, 0.203759, 0.4439504", \
+            "0.01305988, 0.01559303, 0.01962769, 0.02884434, 0.03720283, 0.04978475, 0.06869839, 0.09709918, 0.1397237, 0.2036915, 0.4439071", \
+            "0.01348062, 0.01595386, 0.01992442, 0.02904714, 0.0373488, 0.04987071, 0.06872718, 0.09708221, 0.1396788, 0.2036365, 0.4438629", \
+            "0.01411268, 0.0165114, 0.02040365, 0.02941295, 0.03764502, 0.05009124, 0.0688703, 0.09715395, 0.1396947, 0.2036176, 0.4438266", \
+            "0.0150491, 0.01735397, 0.02114763, 0.03001622, 0.03816191, 0.05051257, 0.06919042, 0.09737346, 0.139824, 0.2036772, 0.4438185", \
+            "0.0163806, 0.01857133, 0.02224259, 0.03093754, 0.03897738, 0.05121013, 0.0697604, 0.0978115, 0.1401342, 0.2038756, 0.4438743");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002475852, 0.005509372, 0.01225969, 0.01828808, 0.02728078, 0.04069542, 0.06070637, 0.09055719, 0.1350864, 0.3006");
+          index_2 ("0.0005, 0.002547055, 0.005748737, 0.01297498, 0.01949277, 0.02928469, 0.04399545, 0.06609595, 0.09929832, 0.1491794, 0.3367");
           values ( \
-            "-0.003043233, -0.00522216, -0.008848173, -0.01727799, -0.02492077, -0.03637683, -0.05351023, -0.0790961, -0.1172807, -0.1742635, -0.3860431", \
-            "-0.003716278, -0.005852147, -0.00936306, -0.01761624, -0.02517603, -0.03656314, -0.05364178, -0.07919001, -0.1173504, -0.1743133, -0.3861287", \
-            "-0.004113148, -0.006309043, -0.009817007, -0.01798031, -0.02547191, -0.03679082, -0.05381024, -0.07931049, -0.1174374, -0.1743752, -0.38616", \
-            "-0.004374087, -0.006673806, -0.01025745, -0.01842682, -0.02587437, -0.03712811, -0.05407562, -0.07950929, -0.1175819, -0.1744787, -0.3862133", \
-            "-0.004454321, -0.006861237, -0.0105607, -0.01884821, -0.02631715, -0.03755204, -0.05444693, -0.07981156, -0.1178135, -0.1746497, -0.3863007", \
-            "-0.00429337, -0.006803181, -0.01062131, -0.0190815, -0.02663764, -0.03793423, -0.05484761, -0.08018664, -0.1181334, -0.1749037, -0.3864403", \
-            "-0.00406899, -0.006636987, -0.01052023, -0.01907846, -0.02669394, -0.03804916, -0.05500819, -0.08036882, -0.1183113, -0.1750592, -0.3865357", \
-            "-0.003699188, -0.006334489, -0.01029134, -0.01895829, -0.02664047, -0.03806711, -0.05509367, -0.08050451, -0.1184702, -0.1752149, -0.3866441", \
-            "-0.003114264, -0.005831812, -0.009877734, -0.01867405, -0.02643477, -0.03794705, -0.0550616, -0.08055208, -0.118575, -0.1753465, -0.3867587", \
-            "-0.002218003, -0.005036971, -0.009193848, -0.01815102, -0.02600873, -0.03762636, -0.05485152, -0.0804515, -0.1185699, -0.1754088, -0.3868599", \
-            "-0.0009167229, -0.003855368, -0.00814692, -0.01730264, -0.02528083, -0.03702925, -0.05439193, -0.08013161, -0.1183836, -0.1753356, -0.3869084");
+            "-0.003043233, -0.005304433, -0.009141526, -0.01818188, -0.02645295, -0.03893385, -0.05772513, -0.0859897, -0.1284662, -0.1922986, -0.4322504", \
+            "-0.003716278, -0.005931876, -0.009648023, -0.01850772, -0.02669582, -0.0391103, -0.0578519, -0.08607617, -0.12853, -0.1923452, -0.4323321", \
+            "-0.004113148, -0.006389684, -0.01009929, -0.01886275, -0.02698054, -0.0393262, -0.05800962, -0.08618968, -0.1286101, -0.1924032, -0.432362", \
+            "-0.004374087, -0.006757218, -0.01054289, -0.01930464, -0.02737389, -0.03965068, -0.05826115, -0.08637569, -0.1287441, -0.1924911, -0.4324095", \
+            "-0.004454321, -0.006947958, -0.01085317, -0.01973124, -0.02781638, -0.04006729, -0.05861963, -0.08666243, -0.1289612, -0.1926557, -0.4324888", \
+            "-0.00429337, -0.006893137, -0.01092177, -0.0199776, -0.02814904, -0.04045623, -0.05901848, -0.08702751, -0.1292661, -0.1928934, -0.4326161", \
+            "-0.00406899, -0.006728738, -0.01082505, -0.01998269, -0.02821501, -0.04058057, -0.05918535, -0.08721079, -0.12944, -0.1930417, -0.4327037", \
+            "-0.003699188, -0.006428293, -0.01060105, -0.01987154, -0.02817274, -0.04061115, -0.05928236, -0.08735383, -0.1296002, -0.1931934, -0.4328044", \
+            "-0.003114264, -0.005928114, -0.0101933, -0.01959791, -0.02798031, -0.0405067, -0.05926697, -0.08741592, -0.129714, -0.1933272, -0.4329128", \
+            "-0.002218003, -0.005136376, -0.009516725, -0.01908805, -0.02757059, -0.04020534, -0.05907861, -0.08733734, -0.1297274, -0.1934009, -0.433012", \
+            "-0.0009167229, -0.003958496, -0.008478763, -0.018256, -0.02686294, -0.03963223, -0.05864626, -0.08704677, -0.1295695, -0.1933509, -0.4330668");
         }
       }
     }

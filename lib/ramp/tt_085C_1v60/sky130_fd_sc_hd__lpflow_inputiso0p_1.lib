@@ -163,7 +163,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.005052584, 0.004889411, 0.004778655, 0.004692085, 0.0046405, 0.004634503, 0.004655181, 0.00469823, 0.004772954, 0.004893131, 0.005073523");
+          values ("0.005414408, 0.005251598, 0.005141085, 0.005054903, 0.005004086, 0.004999522, 0.005021343, 0.005066007, 0.005143038, 0.005266328, 0.005450543");
         }
       }
     }
@@ -200,15 +200,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1561565, 0.1703288, 0.1853165, 0.2098654, 0.2277479, 0.2513066, 0.2829693, 0.326397, 0.38698, 0.4723849, 0.7652153", \
-            "0.1622387, 0.176418, 0.1914177, 0.215986, 0.2338784, 0.2574462, 0.2891123, 0.3325321, 0.3930923, 0.4785021, 0.771236", \
-            "0.1717187, 0.185885, 0.2008791, 0.2254524, 0.2433513, 0.2669268, 0.2986012, 0.3420289, 0.402597, 0.4879932, 0.7806732", \
-            "0.1904582, 0.2046011, 0.2195714, 0.2441323, 0.2620351, 0.285619, 0.3173041, 0.360744, 0.4213242, 0.5067342, 0.7994211", \
-            "0.2272823, 0.2413788, 0.256306, 0.2808413, 0.2987489, 0.3223484, 0.3540552, 0.3975187, 0.4581241, 0.5435596, 0.8363118", \
+            "0.156157, 0.1703289, 0.1853165, 0.2098654, 0.2277473, 0.2513066, 0.2829693, 0.326397, 0.38698, 0.4723849, 0.7652153", \
+            "0.162239, 0.176418, 0.1914177, 0.215986, 0.2338785, 0.2574462, 0.2891123, 0.3325321, 0.3930923, 0.4784946, 0.771236", \
+            "0.1717189, 0.185885, 0.2008791, 0.2254524, 0.2433513, 0.2669268, 0.2986012, 0.3420289, 0.402597, 0.4879937, 0.7806732", \
+            "0.1904582, 0.2046011, 0.2195714, 0.2441323, 0.2620351, 0.285619, 0.3173041, 0.360744, 0.4213242, 0.5067344, 0.7994211", \
+            "0.2272823, 0.2413788, 0.256306, 0.2808413, 0.2987488, 0.3223484, 0.3540552, 0.3975187, 0.4581241, 0.5435597, 0.8363118", \
             "0.2964905, 0.3105274, 0.3254244, 0.3499662, 0.3678986, 0.3915364, 0.4232894, 0.4668013, 0.5274521, 0.6129359, 0.905788", \
             "0.3490681, 0.3637027, 0.3789223, 0.403719, 0.4217523, 0.4454728, 0.4772894, 0.5208465, 0.5815288, 0.6670303, 0.959903", \
-            "0.4116043, 0.4274307, 0.4436812, 0.4697022, 0.4883401, 0.5125468, 0.5446466, 0.5883398, 0.6490682, 0.7345748, 1.027464", \
-            "0.4865394, 0.503926, 0.5214729, 0.5490017, 0.5684147, 0.5934114, 0.6263063, 0.6706987, 0.7317733, 0.817309, 1.110115", \
+            "0.4116043, 0.4274307, 0.4436812, 0.4697022, 0.4883401, 0.5125468, 0.5446466, 0.5883398, 0.6490682, 0.7345747, 1.027464", \
+            "0.4865394, 0.503926, 0.5214729, 0.5490017, 0.5684149, 0.5934114, 0.6263063, 0.6706987, 0.7317733, 0.8173089, 1.110115", \
             "0.5761741, 0.5954901, 0.6147459, 0.6442864, 0.664721, 0.6906908, 0.7244286, 0.7694233, 0.8310452, 0.9171958, 1.210091", \
             "0.6804396, 0.7019675, 0.7232963, 0.7554398, 0.7772002, 0.804429, 0.8392874, 0.8851509, 0.9472764, 1.033549, 1.327401");
         }
@@ -233,14 +233,14 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
             "0.03020653, 0.04006599, 0.05182819, 0.07399009, 0.09204625, 0.1177396, 0.1547389, 0.2083355, 0.2859239, 0.397718, 0.785872", \
-            "0.03020765, 0.04006795, 0.05182609, 0.07398306, 0.09204458, 0.1177411, 0.1547374, 0.2083354, 0.2859372, 0.3977183, 0.7858947", \
+            "0.03020765, 0.04006795, 0.05182609, 0.07398306, 0.09204457, 0.1177411, 0.1547374, 0.2083354, 0.2859372, 0.3977183, 0.7858947", \
             "0.03020776, 0.04006986, 0.05183096, 0.07398656, 0.09204385, 0.1177337, 0.1547351, 0.208325, 0.2859322, 0.3977101, 0.785904", \
             "0.03020705, 0.0400791, 0.05184776, 0.07400161, 0.09205304, 0.1177401, 0.1547386, 0.2083359, 0.2859371, 0.397707, 0.7858981", \
             "0.03021023, 0.04011501, 0.05190702, 0.07406022, 0.0921011, 0.1177763, 0.1547572, 0.2083436, 0.2859337, 0.3977159, 0.7858903", \
             "0.0304981, 0.04040585, 0.05217653, 0.07427155, 0.09226618, 0.1178928, 0.1548334, 0.2083907, 0.2859682, 0.3977329, 0.7859097", \
             "0.03320235, 0.04262423, 0.05390669, 0.07540176, 0.09312711, 0.1185215, 0.1552609, 0.2086566, 0.2861049, 0.3978022, 0.7859199", \
             "0.03753541, 0.04709974, 0.05832353, 0.07945438, 0.0966851, 0.1213974, 0.157369, 0.2099893, 0.2868259, 0.3981244, 0.7859846", \
-            "0.04309076, 0.05289053, 0.06404194, 0.08482032, 0.101825, 0.1262191, 0.16167, 0.2134072, 0.2892317, 0.3995576, 0.7861678", \
+            "0.04309076, 0.05289053, 0.06404194, 0.08482032, 0.1018251, 0.1262191, 0.16167, 0.2134072, 0.2892317, 0.3995576, 0.7861678", \
             "0.05000151, 0.06030233, 0.07154301, 0.09193099, 0.1084913, 0.1322455, 0.1668765, 0.2179027, 0.2929545, 0.4022318, 0.7872629", \
             "0.05818205, 0.06922921, 0.08085441, 0.10103, 0.1171304, 0.1401345, 0.1737168, 0.2233927, 0.2970867, 0.4056023, 0.789035");
         }
@@ -254,15 +254,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.1991124, 0.2151476, 0.2336121, 0.267358, 0.2942621, 0.3318308, 0.3847062, 0.459463, 0.5654049, 0.7157431, 1.231821", \
-            "0.2043201, 0.2203488, 0.2388134, 0.2725602, 0.2994646, 0.3370336, 0.3899048, 0.4646473, 0.5705577, 0.7208178, 1.236924", \
-            "0.2133778, 0.2294015, 0.2478661, 0.281613, 0.3085183, 0.3460894, 0.3989631, 0.4737087, 0.5796222, 0.7298613, 1.245874", \
-            "0.2318446, 0.2478651, 0.2663291, 0.3000753, 0.3269796, 0.3645516, 0.4174291, 0.4921833, 0.5981069, 0.7483573, 1.264419", \
-            "0.2680457, 0.2840654, 0.3025281, 0.3362694, 0.3631722, 0.4007442, 0.4536266, 0.5283905, 0.6343301, 0.7846093, 1.300743", \
-            "0.330796, 0.3468263, 0.3652863, 0.3990165, 0.4259157, 0.4634913, 0.5163852, 0.5911686, 0.6971283, 0.8474335, 1.363638", \
-            "0.3732616, 0.3893955, 0.4079195, 0.4416979, 0.4686119, 0.5061977, 0.5591008, 0.6338943, 0.7398661, 0.8901757, 1.406314", \
-            "0.4226811, 0.4388858, 0.4574562, 0.4912856, 0.5182463, 0.5558857, 0.6088208, 0.6836302, 0.7896158, 0.9399421, 1.456155", \
-            "0.4813021, 0.4976311, 0.5162786, 0.5501841, 0.5771652, 0.6148158, 0.6677692, 0.7426364, 0.8486529, 0.9989923, 1.515213", \
+            "0.199129, 0.2151478, 0.2336121, 0.267358, 0.2942617, 0.3318308, 0.3847062, 0.459463, 0.5654049, 0.7156446, 1.231821", \
+            "0.2043302, 0.220349, 0.2388134, 0.2725602, 0.2994647, 0.3370336, 0.3899048, 0.4646473, 0.5705577, 0.7208069, 1.236924", \
+            "0.2133827, 0.2294016, 0.2478661, 0.281613, 0.3085183, 0.3460894, 0.3989631, 0.4737087, 0.5796222, 0.7298619, 1.245873", \
+            "0.2318459, 0.2478651, 0.2663291, 0.3000753, 0.3269796, 0.3645516, 0.4174291, 0.4921833, 0.5981069, 0.7483575, 1.264419", \
+            "0.2680459, 0.2840654, 0.3025281, 0.3362694, 0.3631722, 0.4007442, 0.4536266, 0.5283905, 0.6343301, 0.7846093, 1.300743", \
+            "0.330796, 0.3468263, 0.3652863, 0.3990165, 0.4259157, 0.4634913, 0.5163852, 0.5911686, 0.6971283, 0.8474334, 1.363638", \
+            "0.3732616, 0.3893955, 0.4079195, 0.4416979, 0.4686119, 0.5061977, 0.5591008, 0.6338943, 0.7398661, 0.8901756, 1.406314", \
+            "0.4226811, 0.4388858, 0.4574562, 0.4912856, 0.5182463, 0.5558857, 0.6088208, 0.6836302, 0.7896158, 0.939942, 1.456155", \
+            "0.4813021, 0.4976311, 0.5162786, 0.5501841, 0.5771648, 0.6148158, 0.6677692, 0.7426364, 0.8486529, 0.9989923, 1.515213", \
             "0.5506574, 0.567171, 0.5859297, 0.6199347, 0.6469652, 0.6846688, 0.7376687, 0.8125261, 0.9185456, 1.068941, 1.585183", \
             "0.6303843, 0.6471735, 0.6660927, 0.7002286, 0.727319, 0.765085, 0.8181458, 0.8930434, 0.9990822, 1.149451, 1.665743");
         }
@@ -286,15 +286,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.03239097, 0.04802215, 0.068765, 0.1114365, 0.1477916, 0.2001353, 0.2751999, 0.3824016, 0.5350455, 0.7520041, 1.497864", \
-            "0.03239057, 0.04802264, 0.06876484, 0.1114348, 0.1477907, 0.200134, 0.2751988, 0.3824036, 0.5350422, 0.7520129, 1.497873", \
-            "0.03239116, 0.04802375, 0.06876579, 0.1114353, 0.1477915, 0.2001363, 0.2752014, 0.3823992, 0.5350401, 0.7520107, 1.497874", \
-            "0.03239539, 0.04802752, 0.06876839, 0.1114392, 0.1477941, 0.2001362, 0.2752014, 0.3824045, 0.5350446, 0.7520051, 1.497873", \
-            "0.03240702, 0.04803717, 0.06877735, 0.1114439, 0.1477973, 0.2001414, 0.2752032, 0.3824052, 0.5350426, 0.7520122, 1.497868", \
+            "0.03239076, 0.04802215, 0.068765, 0.1114365, 0.1477916, 0.2001353, 0.2751999, 0.3824016, 0.5350455, 0.7520084, 1.497864", \
+            "0.03239061, 0.04802264, 0.06876484, 0.1114348, 0.1477907, 0.200134, 0.2751988, 0.3824036, 0.5350422, 0.7520129, 1.497873", \
+            "0.03239118, 0.04802375, 0.06876579, 0.1114353, 0.1477915, 0.2001363, 0.2752014, 0.3823992, 0.5350401, 0.7520107, 1.497874", \
+            "0.03239537, 0.04802752, 0.06876839, 0.1114392, 0.1477941, 0.2001362, 0.2752014, 0.3824045, 0.5350446, 0.7520051, 1.497873", \
+            "0.03240701, 0.04803717, 0.06877735, 0.1114439, 0.1477973, 0.2001414, 0.2752032, 0.3824052, 0.5350426, 0.7520122, 1.497868", \
             "0.03256319, 0.04817201, 0.06888774, 0.1115164, 0.1478463, 0.2001708, 0.2752182, 0.3824111, 0.5350431, 0.752012, 1.497851", \
             "0.03299552, 0.04856161, 0.06920943, 0.1117296, 0.1479994, 0.2002663, 0.2752692, 0.3824318, 0.5350537, 0.752015, 1.497852", \
             "0.03340115, 0.04890545, 0.06951043, 0.1120191, 0.1482638, 0.2004807, 0.2754332, 0.3825318, 0.5350837, 0.7520199, 1.497853", \
-            "0.0340096, 0.04942335, 0.06995566, 0.1123311, 0.1485037, 0.2006845, 0.2755874, 0.3826393, 0.5351756, 0.7520876, 1.497858", \
+            "0.0340096, 0.04942335, 0.06995566, 0.1123311, 0.1485061, 0.2006845, 0.2755874, 0.3826393, 0.5351756, 0.7520876, 1.497858", \
             "0.03488695, 0.05015335, 0.07055803, 0.1127942, 0.1489012, 0.2009785, 0.2757782, 0.3827814, 0.5352429, 0.7521102, 1.497894", \
             "0.03615195, 0.0511759, 0.0713766, 0.113401, 0.1494132, 0.2013965, 0.2760989, 0.3829773, 0.5353559, 0.7521482, 1.497907");
         }
@@ -321,9 +321,9 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.007005656, 0.009090174, 0.01185924, 0.01734574, 0.02186106, 0.02823178, 0.0372412, 0.05000577, 0.06811235, 0.09383659, 0.1821114", \
-            "0.006960137, 0.009043997, 0.01181262, 0.0173012, 0.02181876, 0.0281918, 0.03720278, 0.04996786, 0.06807234, 0.09376862, 0.182061", \
-            "0.006906942, 0.008989432, 0.01175489, 0.01724073, 0.02175953, 0.0281348, 0.03714871, 0.04991577, 0.06802199, 0.09371863, 0.1820052", \
+            "0.007005656, 0.009090175, 0.01185924, 0.01734575, 0.02186105, 0.0282318, 0.03724123, 0.05000577, 0.0681123, 0.09383645, 0.1821113", \
+            "0.006960137, 0.009043998, 0.01181262, 0.01730121, 0.02181876, 0.02819176, 0.03720277, 0.04996786, 0.06807231, 0.09376858, 0.1820607", \
+            "0.006906942, 0.008989432, 0.01175489, 0.01724073, 0.02175953, 0.0281348, 0.03714871, 0.04991577, 0.06802198, 0.09371863, 0.1820052", \
             "0.00682847, 0.008901934, 0.01165715, 0.01713485, 0.02165384, 0.02803337, 0.03705393, 0.04982741, 0.06793949, 0.09363964, 0.1819276", \
             "0.006715629, 0.008774848, 0.01151858, 0.01698746, 0.02150678, 0.02789093, 0.03692016, 0.04970448, 0.06782665, 0.09353516, 0.1818318", \
             "0.00661585, 0.008655863, 0.01138351, 0.01683715, 0.02135296, 0.02773857, 0.03677422, 0.04956932, 0.06770406, 0.09342519, 0.1817411", \
@@ -337,17 +337,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.009311052, 0.007491318, 0.004990288, -0.0001738724, -0.004539687, -0.01079032, -0.01970404, -0.03239671, -0.05044951, -0.0761388, -0.1643639", \
-            "0.009210284, 0.007390442, 0.004890455, -0.0002713466, -0.004637246, -0.01088566, -0.01979992, -0.03249404, -0.0505483, -0.0762027, -0.1644405", \
-            "0.009120585, 0.007298667, 0.004797343, -0.0003637785, -0.004729004, -0.01097582, -0.01988916, -0.0325831, -0.05063802, -0.07629656, -0.1645381", \
-            "0.009025613, 0.00719903, 0.004692164, -0.0004724503, -0.004837098, -0.01108152, -0.01999248, -0.03268435, -0.0507379, -0.07639706, -0.1646383", \
-            "0.008943336, 0.007104317, 0.004583952, -0.0005911123, -0.004955853, -0.01119628, -0.02010107, -0.0327864, -0.05083426, -0.07648961, -0.1647265", \
-            "0.008874763, 0.007009288, 0.004469001, -0.0007190632, -0.005083001, -0.01131659, -0.02021002, -0.03288196, -0.05091682, -0.07656139, -0.164783", \
-            "0.008870681, 0.006986553, 0.004432911, -0.0007657606, -0.005131522, -0.01136359, -0.02025239, -0.03291751, -0.0509448, -0.07658239, -0.1647935", \
-            "0.008900321, 0.00699516, 0.004426188, -0.0007862952, -0.005156096, -0.01138906, -0.02027536, -0.03293518, -0.05095554, -0.07658604, -0.1647857", \
-            "0.008974525, 0.007045322, 0.004458644, -0.0007710883, -0.005147252, -0.0113836, -0.02026987, -0.03292636, -0.05094094, -0.07656463, -0.164752", \
-            "0.009110371, 0.00715306, 0.004545701, -0.0007050433, -0.005089853, -0.01133234, -0.02022139, -0.03287699, -0.05088764, -0.07650545, -0.1646802", \
-            "0.009324884, 0.007335178, 0.004704017, -0.000571378, -0.004967077, -0.01121827, -0.02011291, -0.03277051, -0.05077964, -0.07639329, -0.1645565");
+            "0.009311037, 0.007491318, 0.004990287, -0.0001738716, -0.004541903, -0.01079032, -0.01970402, -0.03239672, -0.05044946, -0.07613883, -0.1643643", \
+            "0.009210264, 0.007390442, 0.004890455, -0.0002713461, -0.004638289, -0.01088567, -0.01979992, -0.03249404, -0.05054831, -0.07620797, -0.1644406", \
+            "0.009120565, 0.007298666, 0.004797343, -0.0003637786, -0.004729559, -0.01097582, -0.01988916, -0.0325831, -0.05063804, -0.07629868, -0.164538", \
+            "0.0090256, 0.00719903, 0.004692164, -0.0004724496, -0.004837379, -0.01108152, -0.01999248, -0.03268435, -0.05073791, -0.07639821, -0.1646383", \
+            "0.008943332, 0.007104317, 0.004583952, -0.0005911123, -0.004956001, -0.01119628, -0.02010106, -0.0327864, -0.05083423, -0.07649022, -0.1647265", \
+            "0.008874762, 0.007009288, 0.004469001, -0.0007190634, -0.00508308, -0.01131659, -0.02021002, -0.03288195, -0.05091686, -0.07656172, -0.164783", \
+            "0.008870681, 0.006986553, 0.004432911, -0.0007657606, -0.00513158, -0.01136359, -0.02025239, -0.03291751, -0.0509448, -0.07658263, -0.1647935", \
+            "0.008900321, 0.00699516, 0.004426188, -0.0007862952, -0.005156139, -0.01138906, -0.02027536, -0.03293518, -0.05095554, -0.07658621, -0.1647857", \
+            "0.008974525, 0.007045322, 0.004458644, -0.0007710883, -0.005147241, -0.0113836, -0.02026987, -0.03292636, -0.05094094, -0.07656476, -0.164752", \
+            "0.009110371, 0.00715306, 0.004545701, -0.0007050433, -0.005089876, -0.01133234, -0.02022139, -0.03287699, -0.05088764, -0.07650554, -0.1646802", \
+            "0.009324884, 0.007335178, 0.004704017, -0.000571378, -0.004967094, -0.01121827, -0.02011291, -0.03277051, -0.05077964, -0.07639336, -0.1645565");
         }
       }
       internal_power () {
@@ -356,27 +356,27 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso0p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.01436778, 0.01643299, 0.01918417, 0.02466358, 0.02918972, 0.03557536, 0.04460682, 0.05739368, 0.07551923, 0.101238, 0.1895265", \
-            "0.01420335, 0.01626815, 0.01901918, 0.02449815, 0.02902289, 0.03540935, 0.04443969, 0.05722485, 0.07534882, 0.1010667, 0.1893801", \
-            "0.01408452, 0.01614916, 0.01890004, 0.02437881, 0.02890295, 0.03528959, 0.04431988, 0.05710469, 0.07522783, 0.100941, 0.1892483", \
-            "0.01397283, 0.01603752, 0.01878817, 0.02426637, 0.02878997, 0.03517661, 0.04420685, 0.05699189, 0.07511517, 0.1008274, 0.1891336", \
-            "0.01386312, 0.01592786, 0.01867785, 0.02415478, 0.02867764, 0.03506416, 0.04409477, 0.05688056, 0.07500481, 0.1007176, 0.1890261", \
-            "0.01378673, 0.01584656, 0.01859121, 0.0240621, 0.02858326, 0.03497004, 0.04400285, 0.05679208, 0.07492019, 0.100636, 0.1889476", \
-            "0.01377222, 0.01582722, 0.01856776, 0.02403457, 0.02855464, 0.03494168, 0.04397597, 0.05676782, 0.07489877, 0.1006171, 0.1889316", \
-            "0.0137836, 0.01583307, 0.01856883, 0.02403076, 0.0285494, 0.0349364, 0.04397213, 0.05676657, 0.07490082, 0.1006224, 0.1889435", \
-            "0.01383049, 0.01587328, 0.01860347, 0.02405978, 0.02857662, 0.03496328, 0.04400028, 0.05679739, 0.07493504, 0.1006602, 0.1889872", \
-            "0.01392828, 0.01596329, 0.01868715, 0.0241371, 0.02865185, 0.03503777, 0.04407577, 0.05687538, 0.07501661, 0.1007456, 0.1890792", \
-            "0.01409389, 0.01612043, 0.01883753, 0.0242806, 0.02879288, 0.03517766, 0.04421615, 0.0570179, 0.0751625, 0.1008954, 0.189236");
+            "0.01436643, 0.01643297, 0.01918417, 0.0246636, 0.02918794, 0.03557526, 0.04460679, 0.05739374, 0.07551942, 0.1012064, 0.1895268", \
+            "0.0142018, 0.01626813, 0.01901918, 0.02449816, 0.02902201, 0.03540929, 0.0444397, 0.05722495, 0.07534963, 0.1010616, 0.1893808", \
+            "0.01408301, 0.01614913, 0.01890004, 0.02437881, 0.02890249, 0.03528957, 0.04431977, 0.05710463, 0.07522839, 0.1009393, 0.1892482", \
+            "0.0139717, 0.0160375, 0.01878817, 0.02426638, 0.02878974, 0.03517667, 0.04420677, 0.05699184, 0.07511468, 0.1008265, 0.1891337", \
+            "0.01386266, 0.01592786, 0.01867785, 0.02415477, 0.02867752, 0.03506411, 0.04409479, 0.05688059, 0.07500437, 0.100717, 0.1890259", \
+            "0.01378667, 0.01584656, 0.01859121, 0.0240621, 0.02858319, 0.03497004, 0.04400285, 0.05679208, 0.07492019, 0.1006357, 0.1889476", \
+            "0.01377221, 0.01582722, 0.01856776, 0.02403457, 0.0285546, 0.03494168, 0.04397597, 0.05676782, 0.07489877, 0.1006169, 0.1889316", \
+            "0.0137836, 0.01583307, 0.01856883, 0.02403076, 0.02854937, 0.0349364, 0.04397213, 0.05676657, 0.07490082, 0.1006222, 0.1889435", \
+            "0.01383049, 0.01587328, 0.01860347, 0.02405978, 0.02857664, 0.03496328, 0.04400028, 0.05679739, 0.07493504, 0.1006601, 0.1889872", \
+            "0.01392828, 0.01596329, 0.01868715, 0.0241371, 0.02865183, 0.03503777, 0.04407577, 0.05687538, 0.07501661, 0.1007455, 0.1890792", \
+            "0.01409389, 0.01612043, 0.01883753, 0.0242806, 0.02879287, 0.03517766, 0.04421615, 0.0570179, 0.0751625, 0.1008953, 0.189236");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002033523, 0.004100988, 0.008270429, 0.01174486, 0.01667891, 0.02368576, 0.03363621, 0.04776688, 0.06783387, 0.1368");
           values ( \
-            "0.00882839, 0.00702395, 0.004532675, -0.0006275118, -0.00499733, -0.01124952, -0.02016968, -0.03286951, -0.0509295, -0.07657246, -0.1648568", \
-            "0.008747866, 0.006942573, 0.004451192, -0.0007087527, -0.005078686, -0.01133126, -0.0202517, -0.03295264, -0.05101475, -0.07668219, -0.1649356", \
-            "0.008625373, 0.006818371, 0.004325977, -0.0008344443, -0.005204601, -0.01145738, -0.02037825, -0.0330801, -0.05114254, -0.07681227, -0.1650658", \
-            "0.008441106, 0.006631716, 0.004137695, -0.001023573, -0.005393398, -0.0116456, -0.02056581, -0.03326663, -0.05132834, -0.07699644, -0.1652465", \
-            "0.008252852, 0.006439329, 0.003942002, -0.001220844, -0.005590004, -0.01184093, -0.02075982, -0.03345973, -0.05152081, -0.07718816, -0.1654421", \
+            "0.00882839, 0.007023948, 0.004532678, -0.0006275118, -0.004997332, -0.01124951, -0.02016968, -0.03286952, -0.05092934, -0.07657248, -0.1648562", \
+            "0.008747866, 0.006942573, 0.004451192, -0.0007087525, -0.005078686, -0.01133126, -0.02025169, -0.03295264, -0.05101483, -0.0766822, -0.1649353", \
+            "0.008625373, 0.006818371, 0.004325977, -0.0008344452, -0.005204601, -0.01145738, -0.02037824, -0.03308011, -0.05114263, -0.07681226, -0.1650659", \
+            "0.008441106, 0.006631716, 0.004137695, -0.001023573, -0.005393398, -0.01164559, -0.02056581, -0.03326663, -0.05132844, -0.07699645, -0.1652464", \
+            "0.008252852, 0.006439329, 0.003942002, -0.001220844, -0.005590003, -0.01184094, -0.02075982, -0.03345972, -0.05152086, -0.07718818, -0.1654422", \
             "0.008110026, 0.006291806, 0.003790305, -0.001374843, -0.005743322, -0.01199259, -0.02090939, -0.03360742, -0.05166703, -0.07733322, -0.1655855", \
             "0.008070586, 0.006249605, 0.003745296, -0.001421651, -0.005789913, -0.01203821, -0.02095363, -0.0336503, -0.05170884, -0.0773742, -0.1656258", \
             "0.008062926, 0.006238384, 0.003730643, -0.001438548, -0.005806504, -0.01205353, -0.02096732, -0.03366218, -0.05171912, -0.07738329, -0.1656337", \

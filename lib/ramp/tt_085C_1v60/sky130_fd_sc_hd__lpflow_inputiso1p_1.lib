@@ -135,13 +135,13 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
       /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 10.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: fall_power 39.5 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_inputiso1p_1 internal_power of A: rise_power 12.5 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.001286469;
+      capacitance : 0.00128605;
       rise_capacitance : 0.001290618;
-      fall_capacitance : 0.001282319;
+      fall_capacitance : 0.001281481;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -154,7 +154,7 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.001166009, 0.001176509, 0.001188002, 0.001198711, 0.001207019, 0.00121316, 0.001215693, 0.001217898, 0.001219872, 0.001221652, 0.001223227");
+          values ("0.001246393, 0.001246155, 0.001246078, 0.001246036, 0.001246014, 0.001246004, 0.001246001, 0.001245996, 0.001245992, 0.00124599, 0.001245993");
         }
       }
     }
@@ -191,14 +191,14 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.2432742, 0.2618905, 0.2815421, 0.3129754, 0.3350589, 0.3630966, 0.3991716, 0.4464372, 0.5096354, 0.5959852, 0.8851717", \
-            "0.24567, 0.2642729, 0.2839252, 0.3153652, 0.3374485, 0.3654859, 0.4015516, 0.4487849, 0.5119583, 0.5982838, 0.887698", \
-            "0.2518022, 0.2703695, 0.2899978, 0.3214186, 0.3434971, 0.371532, 0.4075965, 0.4548254, 0.5179869, 0.604289, 0.893541", \
-            "0.2663467, 0.2848925, 0.3044959, 0.3358856, 0.3579528, 0.3859812, 0.4220442, 0.4692758, 0.5324412, 0.6187432, 0.9079487", \
-            "0.2971707, 0.3157034, 0.3352822, 0.3666358, 0.3886894, 0.4167129, 0.4527786, 0.500019, 0.5631972, 0.6495147, 0.9387592", \
-            "0.3570764, 0.3755611, 0.3950907, 0.4263967, 0.4484408, 0.4764685, 0.5125507, 0.5598159, 0.6230221, 0.7093709, 0.9986849", \
+            "0.2432742, 0.2618905, 0.2815421, 0.3129754, 0.3350589, 0.3630966, 0.3991716, 0.4464372, 0.5096354, 0.5959247, 0.8851718", \
+            "0.24567, 0.2642729, 0.2839252, 0.3153652, 0.3374485, 0.365486, 0.4015516, 0.4487849, 0.5119583, 0.5982838, 0.887698", \
+            "0.2518022, 0.2703695, 0.2899978, 0.3214187, 0.3434971, 0.371532, 0.4075964, 0.4548254, 0.5179869, 0.604289, 0.8935409", \
+            "0.2663467, 0.2848925, 0.3044959, 0.3358856, 0.3579528, 0.3859812, 0.4220442, 0.4692758, 0.5324412, 0.6187432, 0.9079433", \
+            "0.2971707, 0.3157034, 0.3352822, 0.3666358, 0.3886894, 0.4167129, 0.4527786, 0.500019, 0.5631972, 0.6495147, 0.9387553", \
+            "0.3570764, 0.3755611, 0.3950907, 0.4263967, 0.4484408, 0.4764685, 0.5125507, 0.5598159, 0.6230221, 0.7093709, 0.9986837", \
             "0.4055069, 0.4239715, 0.4434919, 0.4748032, 0.4968594, 0.5249067, 0.5610142, 0.6083064, 0.6715387, 0.7579095, 1.047257", \
-            "0.4665815, 0.4858297, 0.5059488, 0.5377567, 0.5600155, 0.5882352, 0.6244838, 0.671883, 0.7351877, 0.8215993, 1.11097", \
+            "0.4665815, 0.4858297, 0.5059488, 0.5377567, 0.5600155, 0.5882352, 0.6244838, 0.671883, 0.7351877, 0.8215993, 1.110969", \
             "0.5389387, 0.5594017, 0.5805384, 0.6138302, 0.636997, 0.6662151, 0.7033846, 0.7513919, 0.8150493, 0.9016166, 1.190988", \
             "0.6243572, 0.6465896, 0.6692253, 0.7042142, 0.72825, 0.758323, 0.7964399, 0.8456599, 0.9107179, 0.9983752, 1.288035", \
             "0.7222642, 0.7466177, 0.7712604, 0.8087002, 0.8339627, 0.8652209, 0.9044444, 0.9546146, 1.020346, 1.108796, 1.400931");
@@ -223,15 +223,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.04883996, 0.06095877, 0.07473488, 0.0990962, 0.1179171, 0.1436962, 0.1796002, 0.2304593, 0.3035565, 0.4094684, 0.7840271", \
+            "0.04883996, 0.06095877, 0.07473488, 0.0990962, 0.1179171, 0.1436962, 0.1796002, 0.2304593, 0.3035565, 0.4094659, 0.7840271", \
             "0.04884011, 0.06095867, 0.07473512, 0.0990971, 0.1179179, 0.1436972, 0.1796005, 0.230458, 0.3035621, 0.40947, 0.7840336", \
             "0.04883984, 0.0609591, 0.07473715, 0.09910125, 0.1179227, 0.143702, 0.1795978, 0.2304644, 0.3035646, 0.4094668, 0.7840272", \
             "0.04883973, 0.0609608, 0.074744, 0.09911431, 0.1179369, 0.143712, 0.1796067, 0.2304686, 0.3035642, 0.4094663, 0.7840678", \
-            "0.04884146, 0.06097115, 0.07476981, 0.09915722, 0.117981, 0.143749, 0.1796325, 0.2304788, 0.3035733, 0.4094743, 0.7840428", \
+            "0.04884146, 0.06097115, 0.07476981, 0.09915722, 0.117981, 0.143749, 0.1796325, 0.2304788, 0.3035733, 0.4094743, 0.7840429", \
             "0.04888495, 0.06105679, 0.07488988, 0.09929342, 0.118107, 0.1438559, 0.1797099, 0.2305306, 0.3036056, 0.4094856, 0.7840645", \
             "0.0493521, 0.06147185, 0.0752576, 0.09959192, 0.1183631, 0.1440608, 0.1798682, 0.2306489, 0.3036682, 0.4095278, 0.7840687", \
             "0.05372377, 0.06536431, 0.07858011, 0.1020974, 0.1203757, 0.1456293, 0.1810537, 0.231486, 0.3042419, 0.4098564, 0.7841475", \
-            "0.05996793, 0.07154521, 0.08472194, 0.1082864, 0.1265605, 0.1514349, 0.1861249, 0.2355566, 0.3070854, 0.4115377, 0.7845087", \
+            "0.05996793, 0.07154521, 0.08472194, 0.1082864, 0.1265605, 0.1514349, 0.1861249, 0.2355566, 0.3070854, 0.4115377, 0.7845088", \
             "0.06818982, 0.07993201, 0.0928483, 0.1156983, 0.1335509, 0.1582349, 0.1929296, 0.2423961, 0.3133194, 0.4166163, 0.7862797", \
             "0.07794719, 0.09032215, 0.1034096, 0.1257243, 0.1429862, 0.1668792, 0.2006078, 0.2490098, 0.3195217, 0.4228168, 0.7905164");
         }
@@ -261,17 +261,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.2606011, 0.2795216, 0.2994405, 0.3312061, 0.3534653, 0.3816709, 0.417905, 0.465315, 0.5286465, 0.6151356, 0.9045521", \
-            "0.2645039, 0.2834023, 0.303318, 0.3350875, 0.3573471, 0.3855571, 0.4217878, 0.4691787, 0.5325021, 0.6189746, 0.9086357", \
-            "0.2717156, 0.2905946, 0.3105059, 0.3422862, 0.3645572, 0.3927834, 0.4290319, 0.4764357, 0.5397624, 0.6262281, 0.9156777", \
-            "0.2861832, 0.305059, 0.3249705, 0.35676, 0.3790448, 0.4072915, 0.4435664, 0.4910024, 0.5543644, 0.6408603, 0.9304961", \
-            "0.3143691, 0.3332214, 0.3531131, 0.3848856, 0.407172, 0.4354309, 0.4717273, 0.5191897, 0.5825812, 0.669103, 0.9587543", \
-            "0.367193, 0.3859519, 0.4057669, 0.4374747, 0.4597486, 0.4880129, 0.5243295, 0.5718208, 0.6352444, 0.7217986, 1.011507", \
-            "0.4092056, 0.4279359, 0.4477291, 0.4794248, 0.5017032, 0.5299808, 0.5663179, 0.6138332, 0.6772802, 0.7638552, 1.053599", \
-            "0.461394, 0.4810093, 0.5015342, 0.5338576, 0.5563799, 0.58486, 0.6213591, 0.6689967, 0.7325247, 0.8191464, 1.108905", \
-            "0.5251132, 0.5456602, 0.5671042, 0.6009401, 0.6244142, 0.6539147, 0.6914092, 0.7397405, 0.8036791, 0.8904943, 1.180298", \
-            "0.6036726, 0.6253913, 0.6479679, 0.683383, 0.7078001, 0.7383125, 0.7768735, 0.8264722, 0.891743, 0.9796529, 1.269809", \
-            "0.6975804, 0.7207458, 0.7447136, 0.7820556, 0.8076184, 0.8393648, 0.8791936, 0.9300066, 0.9963048, 1.085095, 1.377284");
+            "0.2640798, 0.2827076, 0.30237, 0.3338192, 0.3559081, 0.3839419, 0.4200027, 0.4672415, 0.5304156, 0.6166678, 0.9058898", \
+            "0.2679315, 0.2865437, 0.3062072, 0.3376658, 0.3597573, 0.3877984, 0.4238606, 0.4710896, 0.5342639, 0.6205912, 0.9100672", \
+            "0.2755025, 0.2940748, 0.3137117, 0.3451501, 0.3672366, 0.3952741, 0.4313357, 0.478557, 0.5417083, 0.628008, 0.9172224", \
+            "0.290579, 0.3091294, 0.328742, 0.3601502, 0.3822249, 0.4102557, 0.4463154, 0.4935408, 0.5567003, 0.6430036, 0.9322907", \
+            "0.3191865, 0.3377297, 0.357326, 0.3887064, 0.4107699, 0.4387959, 0.4748561, 0.5220852, 0.5852504, 0.6715585, 0.9608057", \
+            "0.3720994, 0.3906049, 0.4101624, 0.4415068, 0.463566, 0.4915989, 0.5276764, 0.574927, 0.6381134, 0.7244426, 1.013719", \
+            "0.4140991, 0.4325972, 0.4521526, 0.4835064, 0.5055795, 0.5336332, 0.5697354, 0.617012, 0.6802216, 0.7665702, 1.055879", \
+            "0.4665352, 0.485894, 0.5061296, 0.5380561, 0.5603589, 0.5886068, 0.6248669, 0.6722625, 0.7355529, 0.821944, 1.111269", \
+            "0.5301892, 0.5505128, 0.5717238, 0.6052179, 0.628482, 0.6577521, 0.6949868, 0.743057, 0.8067514, 0.8933372, 1.182709", \
+            "0.6082538, 0.6297975, 0.6521893, 0.6873292, 0.7115738, 0.7418936, 0.780247, 0.8296296, 0.8946836, 0.982366, 1.272127", \
+            "0.7010985, 0.7241457, 0.7479896, 0.7851456, 0.8105909, 0.8422038, 0.8818884, 0.9325483, 0.9986889, 1.087323, 1.379205");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
@@ -293,17 +293,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.04883948, 0.06095792, 0.07473118, 0.09908637, 0.1179044, 0.1436888, 0.1795949, 0.2304539, 0.3035657, 0.4094634, 0.7840688", \
-            "0.04884008, 0.06095833, 0.07473256, 0.09908758, 0.1179071, 0.1436872, 0.1795926, 0.2304667, 0.3035612, 0.409475, 0.7840695", \
-            "0.04883994, 0.0609585, 0.07473371, 0.09909133, 0.1179132, 0.1436918, 0.1795939, 0.2304664, 0.3035684, 0.409458, 0.7840645", \
-            "0.0488398, 0.06095942, 0.07473826, 0.09910047, 0.1179217, 0.1436992, 0.1796035, 0.2304669, 0.3035694, 0.4094523, 0.7840502", \
-            "0.04884034, 0.06096631, 0.07475679, 0.09913107, 0.1179538, 0.143727, 0.1796219, 0.2304825, 0.3035689, 0.409479, 0.784068", \
-            "0.04888099, 0.0610417, 0.07485968, 0.09924594, 0.1180577, 0.1438095, 0.1796851, 0.2305204, 0.3035972, 0.4094884, 0.7840628", \
-            "0.04944109, 0.06149881, 0.07524517, 0.09954621, 0.1183092, 0.1440112, 0.1798272, 0.2306178, 0.3036596, 0.4095252, 0.7840612", \
-            "0.05327415, 0.06526334, 0.07862003, 0.1021765, 0.1204461, 0.1456621, 0.1810594, 0.2314915, 0.304234, 0.4098699, 0.7841554", \
-            "0.05732112, 0.06971278, 0.08357136, 0.1077044, 0.1261817, 0.1512264, 0.1860119, 0.2354968, 0.307108, 0.4115823, 0.7845297", \
-            "0.06259106, 0.0753769, 0.08955192, 0.1139763, 0.1325152, 0.1576988, 0.1926272, 0.2421363, 0.3131039, 0.4164063, 0.7862681", \
-            "0.06933619, 0.08255589, 0.09707353, 0.1218113, 0.1404234, 0.1655443, 0.2001951, 0.2491055, 0.3196171, 0.4225631, 0.789925");
+            "0.04883999, 0.06095823, 0.0747308, 0.09908385, 0.1179035, 0.1436857, 0.1795928, 0.2304634, 0.3035648, 0.4094719, 0.7840497", \
+            "0.04883999, 0.06095813, 0.0747317, 0.09908559, 0.1179068, 0.1436854, 0.1795894, 0.2304534, 0.3035691, 0.4094655, 0.784066", \
+            "0.04884, 0.06095863, 0.07473304, 0.09908996, 0.1179101, 0.1436913, 0.1795937, 0.2304538, 0.3035606, 0.4094604, 0.7840547", \
+            "0.0488394, 0.06095934, 0.07473636, 0.09909719, 0.1179188, 0.1436989, 0.1796013, 0.2304693, 0.3035626, 0.4094693, 0.7840632", \
+            "0.04884038, 0.06096449, 0.07475177, 0.09912465, 0.1179444, 0.1437191, 0.1796199, 0.2304744, 0.303574, 0.4094624, 0.7840697", \
+            "0.04887138, 0.06102847, 0.07484405, 0.09922946, 0.1180432, 0.1438009, 0.179673, 0.2305123, 0.3035924, 0.4094668, 0.7840707", \
+            "0.04929761, 0.0613949, 0.07516319, 0.09948513, 0.1182602, 0.1439746, 0.1798017, 0.2305956, 0.3036504, 0.409498, 0.7840741", \
+            "0.05299756, 0.06493671, 0.07829312, 0.1018928, 0.120203, 0.1454817, 0.1809381, 0.2314071, 0.3041919, 0.409826, 0.7841417", \
+            "0.05700328, 0.06939297, 0.08325721, 0.1074082, 0.1258907, 0.1509444, 0.1857637, 0.2352945, 0.30696, 0.4114716, 0.7845141", \
+            "0.06226133, 0.07504589, 0.08922617, 0.113666, 0.1322247, 0.1574293, 0.1923897, 0.2419328, 0.3129329, 0.4162672, 0.7862153", \
+            "0.0690439, 0.08226316, 0.09678464, 0.1215381, 0.1401648, 0.1653065, 0.1999811, 0.2489214, 0.3194733, 0.4224497, 0.789874");
         }
       }
       internal_power () {
@@ -312,10 +312,10 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.006368929, 0.008491851, 0.01125295, 0.01666756, 0.0211174, 0.02739899, 0.03628498, 0.04887409, 0.06671965, 0.09204105, 0.1788765", \
-            "0.006351184, 0.008468996, 0.01122972, 0.01665067, 0.0211046, 0.02738904, 0.03627698, 0.04886596, 0.06671206, 0.0920211, 0.1788582", \
+            "0.006368929, 0.008491851, 0.01125295, 0.01666756, 0.0211174, 0.027399, 0.03628498, 0.0488741, 0.06671968, 0.09204103, 0.1788766", \
+            "0.006351184, 0.008468996, 0.01122972, 0.01665067, 0.0211046, 0.02738904, 0.03627698, 0.04886596, 0.06671206, 0.0920211, 0.1788583", \
             "0.006298592, 0.008400351, 0.01115289, 0.01657792, 0.02103898, 0.0273318, 0.03622718, 0.04882174, 0.06667156, 0.09198348, 0.178824", \
-            "0.006180411, 0.008260748, 0.01100314, 0.01643183, 0.02090255, 0.02720886, 0.03611881, 0.04872653, 0.06658652, 0.09190559, 0.178752", \
+            "0.006180411, 0.008260748, 0.01100314, 0.01643183, 0.02090255, 0.02720885, 0.03611881, 0.04872653, 0.06658652, 0.09190558, 0.178752", \
             "0.006046823, 0.008104141, 0.01083192, 0.01625368, 0.02072771, 0.0270429, 0.03596619, 0.04858925, 0.06646402, 0.09179555, 0.1786593", \
             "0.005943374, 0.007975765, 0.01068513, 0.01609109, 0.02056158, 0.026878, 0.03580797, 0.04844253, 0.06633141, 0.09167727, 0.1785637", \
             "0.005921909, 0.007940827, 0.01063956, 0.01603484, 0.02050143, 0.02681592, 0.03574648, 0.04838426, 0.06627874, 0.09163155, 0.1785309", \
@@ -328,17 +328,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.008857928, 0.00724026, 0.004750566, -0.000378659, -0.004690576, -0.01084922, -0.01963189, -0.03213725, -0.04991992, -0.07518217, -0.1619747", \
-            "0.008773156, 0.00712591, 0.004631714, -0.0004979121, -0.004809964, -0.01096834, -0.01975156, -0.03225769, -0.05004059, -0.07530316, -0.1620764", \
-            "0.008713093, 0.007034297, 0.004534423, -0.0005968621, -0.004909341, -0.01106792, -0.01985097, -0.03235709, -0.05014045, -0.07540379, -0.1621817", \
-            "0.008675063, 0.006954029, 0.004446026, -0.0006893389, -0.005003284, -0.01116249, -0.01994535, -0.03245071, -0.05023315, -0.07549589, -0.1622705", \
-            "0.008677618, 0.006901551, 0.004380806, -0.0007638716, -0.005081432, -0.01124222, -0.02002443, -0.03252752, -0.05030691, -0.0755666, -0.1623384", \
-            "0.008719133, 0.006876402, 0.004334207, -0.0008276066, -0.005150858, -0.01131337, -0.02009297, -0.03259004, -0.05036168, -0.07561342, -0.1623731", \
-            "0.008760096, 0.006880416, 0.004323514, -0.0008500505, -0.005177054, -0.01134076, -0.02011869, -0.03261166, -0.05037773, -0.07562349, -0.1623731", \
-            "0.008838968, 0.006922391, 0.004347675, -0.0008419498, -0.005175098, -0.01134246, -0.02012097, -0.03261161, -0.05037323, -0.07561353, -0.1623529", \
-            "0.008959825, 0.007008812, 0.00441423, -0.0007947248, -0.005135958, -0.01130912, -0.02009037, -0.03258054, -0.05033904, -0.07557459, -0.1623038", \
-            "0.009141119, 0.007156566, 0.004539556, -0.000692287, -0.005043683, -0.01122494, -0.02001138, -0.03250337, -0.05026059, -0.07549263, -0.1622124", \
-            "0.009402696, 0.007382826, 0.004740174, -0.0005182189, -0.004881722, -0.01107327, -0.0198673, -0.03236358, -0.05012175, -0.07535199, -0.1620641");
+            "0.008857928, 0.00724026, 0.004750566, -0.0003786592, -0.004690576, -0.01084922, -0.01963188, -0.03213726, -0.04991993, -0.07519489, -0.1619749", \
+            "0.008773156, 0.00712591, 0.004631714, -0.0004979117, -0.004809965, -0.01096834, -0.01975155, -0.03225768, -0.05004059, -0.0753032, -0.1620763", \
+            "0.008713093, 0.007034297, 0.004534423, -0.0005968619, -0.004909343, -0.01106792, -0.01985097, -0.03235711, -0.05014042, -0.07540382, -0.1621817", \
+            "0.008675063, 0.006954029, 0.004446026, -0.000689339, -0.005003283, -0.01116248, -0.01994534, -0.03245073, -0.05023312, -0.07549587, -0.1622741", \
+            "0.008677618, 0.006901551, 0.004380806, -0.000763872, -0.005081432, -0.01124222, -0.02002443, -0.03252752, -0.05030693, -0.07556663, -0.1623404", \
+            "0.008719133, 0.006876402, 0.004334207, -0.0008276067, -0.005150858, -0.01131337, -0.02009298, -0.03259003, -0.05036166, -0.07561339, -0.1623742", \
+            "0.008760096, 0.006880416, 0.004323514, -0.0008500505, -0.005177054, -0.01134076, -0.02011868, -0.03261165, -0.05037771, -0.07562351, -0.1623738", \
+            "0.008838968, 0.006922391, 0.004347675, -0.0008419498, -0.005175098, -0.01134246, -0.02012097, -0.03261161, -0.05037323, -0.07561353, -0.1623535", \
+            "0.008959825, 0.007008812, 0.00441423, -0.0007947249, -0.005135958, -0.01130912, -0.02009037, -0.03258054, -0.05033904, -0.07557459, -0.1623042", \
+            "0.009141119, 0.007156566, 0.004539556, -0.000692287, -0.005043683, -0.01122494, -0.02001138, -0.03250337, -0.05026059, -0.07549263, -0.1622127", \
+            "0.009402696, 0.007382826, 0.004740174, -0.0005182189, -0.004881722, -0.01107327, -0.0198673, -0.03236358, -0.05012175, -0.07535199, -0.1620643");
         }
       }
       internal_power () {
@@ -347,11 +347,11 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.00685232, 0.008968885, 0.01173116, 0.01715655, 0.02161513, 0.02790667, 0.03680312, 0.0494022, 0.06725896, 0.0925905, 0.1794428", \
-            "0.006805177, 0.008918694, 0.01168023, 0.01710931, 0.0215704, 0.02786354, 0.03676095, 0.04935948, 0.06721486, 0.0925334, 0.1793878", \
-            "0.006755259, 0.008856371, 0.01160976, 0.0170393, 0.02150511, 0.02780417, 0.03670704, 0.04930974, 0.06716787, 0.09248818, 0.1793425", \
-            "0.006654611, 0.008735406, 0.0114781, 0.01690896, 0.02138231, 0.02769283, 0.03660843, 0.04922282, 0.06709043, 0.09241703, 0.1792772", \
-            "0.006538035, 0.008597789, 0.01132722, 0.0167516, 0.02122796, 0.02754645, 0.03647422, 0.04910275, 0.06698379, 0.09232204, 0.1791998", \
+            "0.00685232, 0.008968885, 0.01173116, 0.01715656, 0.02161514, 0.02790666, 0.03680313, 0.04940219, 0.06725899, 0.09259049, 0.1794437", \
+            "0.006805177, 0.008918693, 0.01168023, 0.01710931, 0.02157042, 0.02786357, 0.03676099, 0.04935943, 0.06721468, 0.09253367, 0.1793877", \
+            "0.006755259, 0.008856371, 0.01160976, 0.0170393, 0.02150511, 0.02780417, 0.03670705, 0.04930974, 0.06716788, 0.09248811, 0.1793425", \
+            "0.006654611, 0.008735406, 0.0114781, 0.01690896, 0.02138231, 0.02769283, 0.03660843, 0.04922282, 0.06709043, 0.09241702, 0.1792772", \
+            "0.006538035, 0.008597789, 0.01132722, 0.0167516, 0.02122796, 0.02754645, 0.03647422, 0.04910275, 0.0669838, 0.09232204, 0.1791998", \
             "0.006447668, 0.008483795, 0.01119602, 0.01660554, 0.0210784, 0.02739793, 0.03633184, 0.04897111, 0.06686547, 0.09221721, 0.1791152", \
             "0.006427548, 0.008450603, 0.01115264, 0.01655195, 0.021021, 0.02733854, 0.03627289, 0.04891517, 0.06681486, 0.09217319, 0.1790841", \
             "0.006438059, 0.008447474, 0.01113846, 0.01652596, 0.02099003, 0.02730405, 0.03623706, 0.04888055, 0.06678396, 0.0921479, 0.1790715", \
@@ -363,17 +363,17 @@ library ("agwire__sky130_fd_sc_hd__lpflow_inputiso1p_1__tt_085C_1v60__ramp") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
           index_2 ("0.0005, 0.002026049, 0.004078401, 0.00820975, 0.01164796, 0.01652608, 0.02344714, 0.03326672, 0.04719869, 0.06696531, 0.1348");
           values ( \
-            "0.009580667, 0.008026264, 0.005552969, 0.0004359451, -0.00386991, -0.01002383, -0.01880366, -0.03130818, -0.04909056, -0.07435418, -0.1611504", \
-            "0.009497623, 0.00791183, 0.005433139, 0.000314648, -0.003991962, -0.0101462, -0.01892725, -0.0314331, -0.04921657, -0.07447993, -0.161255", \
-            "0.009443736, 0.00782197, 0.005336479, 0.0002156999, -0.004091666, -0.01024638, -0.0190275, -0.03153356, -0.04931811, -0.07458288, -0.1613639", \
-            "0.009418123, 0.007743396, 0.005248006, 0.0001231115, -0.004185743, -0.01034119, -0.01912233, -0.0316279, -0.04941187, -0.07467672, -0.1614553", \
-            "0.009431914, 0.007684892, 0.005174651, 4.154392e-05, -0.004270241, -0.0104268, -0.01920717, -0.03171079, -0.0494924, -0.07475502, -0.1615323", \
-            "0.009462315, 0.007631838, 0.005098521, -5.002655e-05, -0.004366239, -0.01052336, -0.01930044, -0.03179812, -0.04957284, -0.07482899, -0.1615975", \
-            "0.009479561, 0.00760815, 0.00506038, -9.923831e-05, -0.004418898, -0.01057692, -0.01935217, -0.03184594, -0.04961571, -0.0748669, -0.1616278", \
-            "0.009509299, 0.007602937, 0.005039517, -0.0001346148, -0.00445996, -0.01062118, -0.01939657, -0.03188775, -0.0496532, -0.07489951, -0.1616523", \
-            "0.009554777, 0.007619908, 0.00503969, -0.0001519239, -0.004484832, -0.01065128, -0.01942867, -0.03191856, -0.04968029, -0.07492167, -0.1616653", \
-            "0.009640538, 0.0076796, 0.00508058, -0.0001318077, -0.004474327, -0.01064841, -0.01943031, -0.03192113, -0.04968065, -0.07491785, -0.1616523", \
-            "0.009797196, 0.00780876, 0.005188481, -4.761318e-05, -0.004401449, -0.01058527, -0.01937421, -0.03186861, -0.04962823, -0.07486289, -0.1615892");
+            "0.00964726, 0.008097681, 0.005619579, 0.0004951278, -0.003814588, -0.009972467, -0.01875638, -0.03126488, -0.04905137, -0.0743352, -0.161121", \
+            "0.009562138, 0.00798051, 0.005497257, 0.0003717123, -0.00393863, -0.01009669, -0.01888165, -0.03139132, -0.04917882, -0.07444585, -0.1612234", \
+            "0.00950529, 0.007888156, 0.005398547, 0.0002712026, -0.004039692, -0.01019805, -0.01898293, -0.03149278, -0.04928094, -0.07454933, -0.1613356", \
+            "0.009476809, 0.007807018, 0.005308218, 0.0001775798, -0.004134485, -0.01029337, -0.01907815, -0.03158739, -0.04937506, -0.07464336, -0.1614325", \
+            "0.009489871, 0.007746561, 0.00523393, 9.646638e-05, -0.004218104, -0.01037792, -0.01916192, -0.03166933, -0.04945473, -0.07472098, -0.1615067", \
+            "0.009520232, 0.007691931, 0.005157443, 6.119469e-06, -0.004312291, -0.01047233, -0.01925297, -0.03175462, -0.04953339, -0.07479342, -0.1615701", \
+            "0.009532133, 0.007662662, 0.005114741, -4.612507e-05, -0.004367142, -0.0105273, -0.0193055, -0.03180285, -0.0495764, -0.07483141, -0.1616002", \
+            "0.009552759, 0.007648444, 0.005085846, -8.801679e-05, -0.004413775, -0.01057613, -0.01935355, -0.03184753, -0.04961628, -0.07486603, -0.1616259", \
+            "0.009581773, 0.007649508, 0.005071217, -0.000118418, -0.004450611, -0.01061687, -0.01939489, -0.03188629, -0.04965022, -0.07489417, -0.1616434", \
+            "0.009642235, 0.007684597, 0.005088505, -0.0001202646, -0.004460928, -0.01063336, -0.01941416, -0.03190463, -0.04966459, -0.07490281, -0.1616402", \
+            "0.009767635, 0.007782792, 0.005165979, -6.539073e-05, -0.004416496, -0.01059749, -0.01938373, -0.03187583, -0.04963377, -0.07486736, -0.161593");
         }
       }
     }

@@ -138,30 +138,32 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
         when : "SLEEP";
         rise_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.00174947, 0.001697673, 0.001640545, 0.001567162, 0.001493828, 0.001457759, 0.001469502, 0.001512351, 0.001599055, 0.00174825, 0.001979666");
+          values ("0.001749472, 0.001697672, 0.001640545, 0.001567162, 0.001493828, 0.001457759, 0.001469502, 0.001512351, 0.001599055, 0.00174825, 0.001979666");
         }
         fall_power ("energy_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          values ("0.006658121, 0.006522627, 0.006429188, 0.006357642, 0.00632027, 0.006329898, 0.006360792, 0.006416901, 0.006509233, 0.006653685, 0.006867009");
+          values ("0.006618659, 0.0064813, 0.006388822, 0.006319041, 0.006283032, 0.006293461, 0.006324647, 0.006381065, 0.006473824, 0.006618925, 0.006833182");
         }
       }
     }
     pin ("SLEEP") {
       direction : input;
-      capacitance : 0.002094535;
+      capacitance : 0.002094332;
       rise_capacitance : 0.002201286;
-      fall_capacitance : 0.001987784;
+      fall_capacitance : 0.001987378;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 12.1 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 13.0 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 12.0 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: rise_power 11.4 % against the kit at tt_100C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_1 internal_power of SLEEP: fall_power 11.3 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.0602;
+      max_capacitance : 0.0633;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -173,67 +175,67 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.0935482, 0.1141095, 0.1375315, 0.1791169, 0.2108674, 0.2533802, 0.3104497, 0.3871859, 0.4904624, 0.629665, 1.070366", \
-            "0.09975613, 0.1202612, 0.1436627, 0.1852796, 0.2170684, 0.2596288, 0.31673, 0.3934829, 0.4967946, 0.6359885, 1.076871", \
-            "0.1085511, 0.1289029, 0.152216, 0.1938179, 0.2256465, 0.2682779, 0.3254701, 0.402323, 0.5057307, 0.645035, 1.086005", \
-            "0.1244045, 0.1445819, 0.1677992, 0.2093759, 0.2412446, 0.2839577, 0.341266, 0.4182539, 0.5217717, 0.6611575, 1.10189", \
-            "0.1491263, 0.1691088, 0.1921691, 0.2336198, 0.2654653, 0.3081963, 0.3655698, 0.4426651, 0.5463446, 0.6858979, 1.127231", \
-            "0.1817646, 0.2016759, 0.2246645, 0.2660959, 0.2978625, 0.3405066, 0.397838, 0.4749426, 0.5786809, 0.718328, 1.159883", \
-            "0.2019055, 0.2217785, 0.2446461, 0.2858863, 0.3176694, 0.3604059, 0.417709, 0.4947701, 0.5984926, 0.7381551, 1.179791", \
-            "0.2241719, 0.2441219, 0.2668889, 0.3079327, 0.3396071, 0.3822291, 0.4395853, 0.5167487, 0.620421, 0.7600609, 1.201732", \
-            "0.2485817, 0.2688459, 0.2915814, 0.3324126, 0.3639538, 0.4064456, 0.4636793, 0.5407607, 0.6445699, 0.7842271, 1.225871", \
-            "0.2743511, 0.2954084, 0.3183004, 0.3589484, 0.390328, 0.4326528, 0.4897302, 0.566669, 0.6703549, 0.8100759, 1.251786", \
-            "0.2992625, 0.3219014, 0.3453689, 0.3860066, 0.4172117, 0.4593329, 0.5162133, 0.5929739, 0.6964996, 0.836084, 1.27794");
+            "0.0935482, 0.1144754, 0.138508, 0.1814385, 0.21437, 0.2586056, 0.3181734, 0.3985532, 0.5070674, 0.6538198, 1.120712", \
+            "0.09975613, 0.1206265, 0.1446388, 0.1876053, 0.2205724, 0.2648544, 0.3244641, 0.404852, 0.5134041, 0.6601442, 1.1272", \
+            "0.1085511, 0.1292658, 0.1531901, 0.1961446, 0.2291557, 0.273513, 0.3332153, 0.4136993, 0.5223574, 0.6691957, 1.13641", \
+            "0.1244045, 0.1449428, 0.1687712, 0.2117047, 0.2447597, 0.2892039, 0.3490281, 0.429645, 0.5384159, 0.685303, 1.15226", \
+            "0.1491263, 0.1694666, 0.193136, 0.2359459, 0.2689809, 0.3134456, 0.3733408, 0.4540771, 0.5630068, 0.7100983, 1.177591", \
+            "0.1817646, 0.2020323, 0.2256292, 0.2684226, 0.3013684, 0.3457493, 0.405607, 0.4863597, 0.5953527, 0.7425457, 1.210288", \
+            "0.2019055, 0.2221334, 0.2456061, 0.288205, 0.3211815, 0.3656628, 0.4254725, 0.5061829, 0.6151667, 0.7623759, 1.230211", \
+            "0.2241719, 0.2444757, 0.2678439, 0.3102422, 0.3431089, 0.3874726, 0.4473609, 0.5281535, 0.6370892, 0.7842804, 1.252158", \
+            "0.2485817, 0.2692013, 0.2925318, 0.3347108, 0.3674438, 0.4116762, 0.4714419, 0.5521809, 0.6612623, 0.8084439, 1.276303", \
+            "0.2743511, 0.2957701, 0.3192502, 0.3612344, 0.3938014, 0.4378667, 0.497476, 0.5780726, 0.6870305, 0.8343178, 1.302213", \
+            "0.2992625, 0.3222795, 0.3463277, 0.3882802, 0.4206664, 0.4645252, 0.5239368, 0.6043563, 0.7131533, 0.8603042, 1.328361");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.1287946, 0.1384456, 0.1480008, 0.1628834, 0.1732026, 0.1861905, 0.2027086, 0.2239642, 0.2517182, 0.2883288, 0.4029237", \
-            "0.1344914, 0.1441517, 0.153718, 0.168616, 0.1789416, 0.1919335, 0.2084465, 0.2296994, 0.257425, 0.2940622, 0.4086", \
-            "0.1437833, 0.1534266, 0.1629862, 0.1778834, 0.1882122, 0.2012084, 0.2177265, 0.2389844, 0.2667123, 0.303335, 0.417814", \
-            "0.1623821, 0.171995, 0.1815403, 0.1964361, 0.2067697, 0.2197739, 0.2363024, 0.2575726, 0.2853158, 0.3219565, 0.4364579", \
-            "0.198692, 0.2082702, 0.2178091, 0.2327277, 0.2430859, 0.2561204, 0.2726818, 0.2939855, 0.3217618, 0.3584433, 0.4730605", \
-            "0.2639777, 0.2738216, 0.2835428, 0.2986791, 0.3091548, 0.3223053, 0.3389737, 0.3603687, 0.3882154, 0.4249416, 0.5395984", \
-            "0.3085859, 0.3191546, 0.3295077, 0.3454417, 0.3563508, 0.369905, 0.3868715, 0.4084666, 0.4364309, 0.4732086, 0.5878928", \
-            "0.3607123, 0.3721746, 0.3832667, 0.4001242, 0.4115473, 0.4256575, 0.443245, 0.4654669, 0.4940081, 0.5311149, 0.6458402", \
-            "0.4222454, 0.4348573, 0.4469339, 0.46501, 0.4770978, 0.4918895, 0.5101501, 0.5329892, 0.5620338, 0.5996582, 0.7153118", \
-            "0.4947538, 0.5087513, 0.5220784, 0.5417699, 0.5547411, 0.5704226, 0.5895615, 0.6132219, 0.6429743, 0.6811199, 0.7972535", \
-            "0.5779707, 0.5935158, 0.6082877, 0.6299659, 0.6440743, 0.6609136, 0.6811751, 0.7058932, 0.7365819, 0.7754666, 0.8922332");
+            "0.1287948, 0.1386046, 0.1483759, 0.1636621, 0.1743025, 0.1877378, 0.2048907, 0.2270544, 0.256155, 0.2946503, 0.4159662", \
+            "0.1344915, 0.144311, 0.1540937, 0.1693953, 0.1800425, 0.1934809, 0.2106273, 0.2327886, 0.2618299, 0.3003762, 0.421644", \
+            "0.1437834, 0.1535858, 0.1633616, 0.1786631, 0.1893132, 0.2027567, 0.2199075, 0.2420722, 0.2711166, 0.3096481, 0.4308671", \
+            "0.1623821, 0.1721538, 0.1819153, 0.1972161, 0.2078712, 0.221323, 0.2384853, 0.2606631, 0.2897207, 0.3282691, 0.4494949", \
+            "0.198692, 0.2084284, 0.2181841, 0.2335095, 0.2441899, 0.2576729, 0.2748685, 0.2970797, 0.326172, 0.3647614, 0.4861083", \
+            "0.2639777, 0.2739833, 0.2839243, 0.2994706, 0.31027, 0.3238696, 0.3411722, 0.3634732, 0.3926331, 0.4312693, 0.5526556", \
+            "0.3085859, 0.3193274, 0.3299118, 0.3462687, 0.3575071, 0.3715059, 0.3890974, 0.4115909, 0.4408586, 0.4795408, 0.6009555", \
+            "0.3607123, 0.3723614, 0.3836977, 0.4009934, 0.4127536, 0.4273207, 0.4455445, 0.4686668, 0.4985018, 0.5374651, 0.6588951", \
+            "0.4222454, 0.4350617, 0.4473997, 0.4659344, 0.4783675, 0.4936254, 0.5125249, 0.5362606, 0.5665915, 0.606094, 0.7283643", \
+            "0.4947538, 0.5089773, 0.5225901, 0.5427668, 0.5560936, 0.5722508, 0.5920337, 0.6165901, 0.6476156, 0.6876087, 0.8103862", \
+            "0.5779707, 0.5937669, 0.6088539, 0.6310559, 0.6455364, 0.6628624, 0.6837759, 0.7093866, 0.7413381, 0.7820428, 0.9053669");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.06058185, 0.08684493, 0.117646, 0.173578, 0.2168519, 0.2751908, 0.3538531, 0.4599418, 0.6030296, 0.7960367, 1.407642", \
-            "0.06058236, 0.08684639, 0.1176461, 0.1735799, 0.2168548, 0.2751904, 0.3538547, 0.4599367, 0.6030229, 0.7960354, 1.407642", \
-            "0.06058845, 0.08684726, 0.1176465, 0.1735794, 0.2168523, 0.2751902, 0.3538553, 0.4599422, 0.6030271, 0.7960392, 1.407632", \
-            "0.06061784, 0.08685555, 0.1176481, 0.1735778, 0.2168527, 0.2751895, 0.353855, 0.459938, 0.603028, 0.7960355, 1.407644", \
-            "0.06124541, 0.08716927, 0.1177645, 0.1735879, 0.2168525, 0.2751916, 0.3538512, 0.4599407, 0.6030219, 0.7960284, 1.407637", \
-            "0.06269081, 0.08817411, 0.1186489, 0.1741794, 0.2173008, 0.2755007, 0.3540212, 0.4599497, 0.6030285, 0.7960388, 1.407631", \
-            "0.06414113, 0.08902221, 0.1190843, 0.1746328, 0.2176896, 0.2758484, 0.3543464, 0.4602635, 0.6031674, 0.7960396, 1.407631", \
-            "0.06653095, 0.09049623, 0.1199584, 0.1749717, 0.2180172, 0.2762562, 0.3547173, 0.4606084, 0.6035002, 0.7963024, 1.407636", \
-            "0.07041106, 0.09308121, 0.1215609, 0.1757237, 0.2184859, 0.2765434, 0.3550685, 0.461007, 0.603869, 0.7966566, 1.4078", \
-            "0.07628235, 0.09750265, 0.1245016, 0.1771759, 0.2193954, 0.2770938, 0.3554249, 0.4613463, 0.6043015, 0.797054, 1.408152", \
-            "0.08426055, 0.1043257, 0.1295656, 0.1799213, 0.2211538, 0.2781432, 0.3560544, 0.4617689, 0.6046475, 0.7975267, 1.408531");
+            "0.06058185, 0.08732101, 0.1189432, 0.1767328, 0.2216436, 0.2823769, 0.3645309, 0.4756706, 0.6260494, 0.8295322, 1.477535", \
+            "0.06058236, 0.08732132, 0.1189432, 0.1767313, 0.2216422, 0.2823775, 0.3645295, 0.4756729, 0.626052, 0.8295424, 1.477542", \
+            "0.06058845, 0.0873231, 0.1189441, 0.1767327, 0.2216434, 0.2823775, 0.3645281, 0.4756715, 0.626045, 0.8295369, 1.477538", \
+            "0.06061784, 0.08733043, 0.118946, 0.1767321, 0.221643, 0.2823759, 0.3645296, 0.4756714, 0.6260533, 0.8295409, 1.47754", \
+            "0.06124541, 0.08764088, 0.1190546, 0.1767388, 0.221644, 0.2823749, 0.364531, 0.4756683, 0.6260494, 0.8295335, 1.477538", \
+            "0.06269081, 0.08864028, 0.1199318, 0.1773171, 0.2220784, 0.2826709, 0.3646805, 0.4756765, 0.6260477, 0.8295296, 1.477543", \
+            "0.06414113, 0.08948052, 0.1203624, 0.1777662, 0.2224615, 0.2830144, 0.3650039, 0.4759739, 0.6261657, 0.8295425, 1.477542", \
+            "0.06653095, 0.09094297, 0.1212184, 0.1781014, 0.222792, 0.2834167, 0.3653712, 0.4763154, 0.6264976, 0.8297806, 1.477539", \
+            "0.07041106, 0.0935085, 0.1227925, 0.1788242, 0.2232414, 0.2837058, 0.3657706, 0.4767077, 0.6268629, 0.8301259, 1.477656", \
+            "0.07628235, 0.0979026, 0.1256821, 0.1802235, 0.2241078, 0.2842301, 0.3660757, 0.4770619, 0.6272943, 0.830522, 1.478009", \
+            "0.08426055, 0.104699, 0.1306754, 0.1828764, 0.2257862, 0.2852232, 0.3666746, 0.4774713, 0.6276453, 0.8309814, 1.478391");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.03038104, 0.03732154, 0.04497846, 0.05827444, 0.06833221, 0.08177829, 0.09991976, 0.1245635, 0.1582935, 0.2045236, 0.3539303", \
-            "0.03038022, 0.03732073, 0.04497519, 0.0582682, 0.06832943, 0.08177585, 0.09991937, 0.1245708, 0.158305, 0.2045043, 0.3538887", \
-            "0.03039072, 0.03733464, 0.04498115, 0.05827961, 0.06833517, 0.08177205, 0.09992063, 0.1245699, 0.1582817, 0.2045256, 0.3539013", \
-            "0.03042784, 0.03738109, 0.04502742, 0.05831185, 0.06836136, 0.08179986, 0.09992744, 0.1245767, 0.158288, 0.2045067, 0.3538987", \
-            "0.03057152, 0.03754194, 0.04518131, 0.05844011, 0.06845815, 0.08186475, 0.09997668, 0.124621, 0.1583338, 0.2044977, 0.3539366", \
-            "0.0331146, 0.03967862, 0.04695478, 0.05973525, 0.06952878, 0.08271785, 0.1006206, 0.1250694, 0.158627, 0.2047176, 0.3539585", \
-            "0.03714256, 0.04373166, 0.05094022, 0.06346667, 0.07293607, 0.08569498, 0.1030764, 0.1269521, 0.1598931, 0.2055047, 0.3541771", \
-            "0.04222476, 0.0488282, 0.05594767, 0.0682829, 0.07765844, 0.09030128, 0.1074796, 0.1309396, 0.1632667, 0.2080263, 0.3551444", \
-            "0.04864825, 0.05542262, 0.0625124, 0.07459601, 0.08373955, 0.0960476, 0.1127851, 0.1358185, 0.1677245, 0.2120332, 0.3574528", \
-            "0.05650839, 0.06366129, 0.07090584, 0.08285387, 0.09175723, 0.1036817, 0.1198928, 0.1422127, 0.1732186, 0.2165731, 0.3607256", \
-            "0.0656315, 0.07333397, 0.0809568, 0.09305772, 0.1018095, 0.1133832, 0.1290182, 0.1505284, 0.1805028, 0.2225899, 0.3642544");
+            "0.03038103, 0.03744474, 0.04529298, 0.05901789, 0.06944029, 0.08344132, 0.1023958, 0.1282537, 0.1637858, 0.2126117, 0.3711377", \
+            "0.03038022, 0.03744452, 0.04528803, 0.05901134, 0.06942744, 0.08343712, 0.1023855, 0.128251, 0.163766, 0.2125743, 0.3711608", \
+            "0.03039072, 0.03745622, 0.04529856, 0.05901972, 0.06943684, 0.08343316, 0.1023908, 0.1282508, 0.1637642, 0.2125913, 0.371152", \
+            "0.03042784, 0.03750244, 0.04534301, 0.0590493, 0.06946853, 0.08345503, 0.1024018, 0.1282503, 0.1637776, 0.2126129, 0.3711634", \
+            "0.03057152, 0.0376613, 0.04549891, 0.05916803, 0.06956529, 0.08352834, 0.1024408, 0.128284, 0.1637754, 0.2126161, 0.3711466", \
+            "0.0331146, 0.03979376, 0.04725425, 0.0604497, 0.07060972, 0.08434107, 0.1030573, 0.128717, 0.1640664, 0.2127809, 0.3711574", \
+            "0.03714256, 0.04384576, 0.05123981, 0.06416122, 0.07397996, 0.08727609, 0.1054344, 0.1305415, 0.1652892, 0.2135192, 0.3713753", \
+            "0.04222476, 0.04894217, 0.05623904, 0.06897164, 0.07870101, 0.09185569, 0.1098286, 0.1344383, 0.1685171, 0.2159372, 0.3721839", \
+            "0.04864825, 0.05553611, 0.06280291, 0.07527082, 0.08474733, 0.09755926, 0.1150819, 0.1392785, 0.172941, 0.2197913, 0.3743889", \
+            "0.05650839, 0.06378161, 0.07119413, 0.08350805, 0.092734, 0.1051533, 0.1221108, 0.1455721, 0.1783038, 0.2242348, 0.3775197", \
+            "0.0656315, 0.07346039, 0.08125735, 0.09370731, 0.1027636, 0.1148057, 0.1311524, 0.153773, 0.1854363, 0.2300693, 0.3809074");
         }
       }
       timing () {
@@ -243,137 +245,137 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_1__tt_085C_1v60__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.07117477, 0.09123826, 0.1141478, 0.1551332, 0.1866125, 0.2289073, 0.2858068, 0.3624177, 0.4656458, 0.6048091, 1.045568", \
-            "0.07671955, 0.09686334, 0.1199561, 0.1612441, 0.1929024, 0.2353764, 0.2924424, 0.3692108, 0.4725733, 0.6118397, 1.052712", \
-            "0.08525449, 0.1052751, 0.1283442, 0.1697241, 0.2014828, 0.2440882, 0.301303, 0.3782258, 0.4817359, 0.6211457, 1.062193", \
-            "0.1006902, 0.120583, 0.1435332, 0.1848254, 0.216587, 0.2592427, 0.3165539, 0.3936073, 0.4972706, 0.6368325, 1.078241", \
-            "0.126962, 0.1488091, 0.1718728, 0.2130652, 0.2447655, 0.2873745, 0.3446778, 0.4217718, 0.5255257, 0.6652167, 1.106903", \
-            "0.1633905, 0.1911004, 0.2194806, 0.2649979, 0.2969421, 0.3395786, 0.3968798, 0.473969, 0.5777418, 0.7174942, 1.159433", \
-            "0.1868316, 0.2189042, 0.2511046, 0.3018965, 0.3372444, 0.3813013, 0.4387112, 0.5158604, 0.6196666, 0.7594467, 1.201484", \
-            "0.2133976, 0.2511785, 0.2884221, 0.3459835, 0.3854246, 0.4343303, 0.4951377, 0.5725469, 0.6764735, 0.8163302, 1.258482", \
-            "0.2439107, 0.2887686, 0.332592, 0.3990974, 0.4438932, 0.4987777, 0.5662621, 0.6497008, 0.7545706, 0.8946316, 1.337007", \
-            "0.2796781, 0.3326975, 0.3845416, 0.4625604, 0.5143666, 0.5770412, 0.6531249, 0.7460051, 0.8601989, 1.002532, 1.445428", \
-            "0.3217992, 0.3835505, 0.4443192, 0.5359067, 0.5963918, 0.6688808, 0.7558046, 0.8605583, 0.9877131, 1.143385, 1.590936");
+            "0.07404373, 0.09417241, 0.1174691, 0.1595528, 0.1920859, 0.2359804, 0.2952706, 0.3754046, 0.4837803, 0.6303742, 1.097142", \
+            "0.07955448, 0.09977948, 0.1232746, 0.1656788, 0.1983981, 0.242479, 0.301943, 0.3822333, 0.4907385, 0.6374475, 1.104332", \
+            "0.08839285, 0.1084703, 0.1319273, 0.1744108, 0.2072248, 0.2514292, 0.3110319, 0.3914679, 0.5001023, 0.6469346, 1.11393", \
+            "0.1042123, 0.1241198, 0.1474325, 0.1898046, 0.2226135, 0.2668608, 0.3265538, 0.4071128, 0.5158952, 0.6628726, 1.130247", \
+            "0.1313328, 0.1526251, 0.1759579, 0.2181982, 0.2509327, 0.2951264, 0.3548051, 0.4354044, 0.5442767, 0.691381, 1.159021", \
+            "0.1689034, 0.1960085, 0.2243349, 0.2703059, 0.3031798, 0.347386, 0.4070539, 0.4876416, 0.5965336, 0.7437031, 1.2116", \
+            "0.192934, 0.2243446, 0.2564785, 0.3078463, 0.3439118, 0.3891308, 0.4488975, 0.5295423, 0.6384657, 0.7856606, 1.253662", \
+            "0.2198452, 0.2570466, 0.2942825, 0.3525076, 0.3927221, 0.4428435, 0.5053746, 0.5862253, 0.6952688, 0.8425413, 1.310666", \
+            "0.250058, 0.2946956, 0.3387501, 0.406156, 0.4518493, 0.5080792, 0.5775217, 0.6637562, 0.773348, 0.9208277, 1.389184", \
+            "0.2844798, 0.3379367, 0.3905166, 0.4699567, 0.5229004, 0.5871534, 0.665429, 0.761334, 0.879715, 1.028697, 1.497585", \
+            "0.3244484, 0.3873263, 0.4494645, 0.5432616, 0.6052815, 0.6797216, 0.7691923, 0.8773219, 1.009011, 1.17083, 1.643063");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.02331051, 0.02879686, 0.03495221, 0.04578706, 0.05402136, 0.06501299, 0.07973348, 0.09948267, 0.1259947, 0.1616948, 0.2746017", \
-            "0.0295945, 0.03506708, 0.04123304, 0.05209367, 0.06034142, 0.07134923, 0.08607606, 0.1058225, 0.132356, 0.1680493, 0.280891", \
-            "0.03914137, 0.04440171, 0.05048605, 0.06132816, 0.06958298, 0.08060103, 0.09534055, 0.1151002, 0.1416359, 0.1773289, 0.2901578", \
-            "0.05346862, 0.06061676, 0.06779253, 0.07887533, 0.0870557, 0.09804593, 0.112779, 0.132541, 0.1590886, 0.1947912, 0.3076344", \
-            "0.07249506, 0.08254665, 0.09264872, 0.1081614, 0.1185367, 0.1310272, 0.1460275, 0.1657002, 0.1922027, 0.2278799, 0.3407019", \
-            "0.09636996, 0.1105222, 0.1247908, 0.1467118, 0.1613486, 0.1789229, 0.1998493, 0.2246041, 0.2537469, 0.2893931, 0.4019894", \
-            "0.1103144, 0.1271797, 0.1442045, 0.1703798, 0.1878525, 0.2088141, 0.2337436, 0.2631875, 0.2977752, 0.3382639, 0.4512098", \
-            "0.1250411, 0.1451319, 0.1654317, 0.1966612, 0.217507, 0.2425034, 0.2722046, 0.3072358, 0.3483185, 0.396306, 0.5180961", \
-            "0.1403138, 0.1642934, 0.1885512, 0.225888, 0.2508131, 0.2806906, 0.3161712, 0.357974, 0.4069203, 0.4639751, 0.6072473", \
-            "0.1553516, 0.1840114, 0.2130459, 0.2577704, 0.2876348, 0.3234285, 0.3659165, 0.4159336, 0.4744371, 0.5425188, 0.7129393", \
-            "0.1685922, 0.2027007, 0.2373179, 0.2907131, 0.3263897, 0.3691566, 0.4199132, 0.4796347, 0.5494257, 0.6305443, 0.8330598");
+            "0.02331051, 0.02889363, 0.03520795, 0.04639015, 0.0549296, 0.06636335, 0.08171817, 0.1024074, 0.1302532, 0.1678922, 0.2874791", \
+            "0.0295945, 0.03516382, 0.04148908, 0.05269803, 0.06124941, 0.07269772, 0.08806619, 0.1087464, 0.1366155, 0.1742382, 0.2937456", \
+            "0.03914137, 0.04449613, 0.05074043, 0.0619331, 0.0704913, 0.08195211, 0.09733326, 0.1180207, 0.1459022, 0.183512, 0.3030557", \
+            "0.05346862, 0.06073707, 0.0680724, 0.07947127, 0.08795985, 0.0993952, 0.1147724, 0.1354648, 0.163351, 0.2009832, 0.320506", \
+            "0.07249506, 0.08271559, 0.09304428, 0.1089602, 0.1196206, 0.1324684, 0.1480058, 0.1686168, 0.196462, 0.23407, 0.3535779", \
+            "0.09636996, 0.1107594, 0.1253508, 0.1478356, 0.1628754, 0.1809526, 0.2025009, 0.228017, 0.2580958, 0.295558, 0.4148618", \
+            "0.1103144, 0.1274622, 0.1448729, 0.1717229, 0.1896752, 0.2112319, 0.2368988, 0.2672384, 0.302925, 0.3447512, 0.4640662", \
+            "0.1250411, 0.1454674, 0.1662292, 0.1982612, 0.2196789, 0.245386, 0.2759638, 0.3120545, 0.3544296, 0.403974, 0.5309113", \
+            "0.1403138, 0.1646947, 0.1895045, 0.2278031, 0.2534091, 0.2841371, 0.3206571, 0.3637168, 0.4141921, 0.4731007, 0.6213244", \
+            "0.1553516, 0.1844915, 0.2141866, 0.2600653, 0.2907454, 0.3275559, 0.3712846, 0.4228048, 0.4831185, 0.5533917, 0.7296128", \
+            "0.1685922, 0.2032734, 0.2386795, 0.2934535, 0.330107, 0.3740848, 0.4263224, 0.4878336, 0.55978, 0.643488, 0.8528491");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.06055563, 0.08684541, 0.1176469, 0.1735783, 0.2168528, 0.2751927, 0.3538526, 0.4599423, 0.6030293, 0.7960343, 1.407641", \
-            "0.06057692, 0.08685185, 0.1176481, 0.1735804, 0.2168549, 0.2751898, 0.3538534, 0.4599371, 0.6030295, 0.7960382, 1.407639", \
-            "0.06062837, 0.0868681, 0.1176531, 0.1735806, 0.2168539, 0.2751915, 0.3538547, 0.4599421, 0.6030282, 0.7960278, 1.407626", \
-            "0.0614419, 0.0871044, 0.1177158, 0.1735864, 0.2168546, 0.2751926, 0.3538551, 0.4599399, 0.6030242, 0.7960376, 1.407644", \
-            "0.07041087, 0.09314098, 0.1212187, 0.1743368, 0.2169738, 0.2752019, 0.353855, 0.4599422, 0.6030241, 0.7960285, 1.407644", \
-            "0.09234794, 0.1146664, 0.1390613, 0.1867587, 0.2257899, 0.280146, 0.3555533, 0.4600007, 0.6030257, 0.7960364, 1.407628", \
-            "0.1088696, 0.1319727, 0.1578214, 0.2024483, 0.2388894, 0.2904459, 0.3627506, 0.4635475, 0.6033388, 0.7960398, 1.407642", \
-            "0.1304238, 0.1548084, 0.18171, 0.2280623, 0.2622066, 0.3099007, 0.3781392, 0.4745037, 0.6094247, 0.7970758, 1.40764", \
-            "0.1580489, 0.1845283, 0.2131986, 0.2616798, 0.2974197, 0.3441777, 0.4068359, 0.497317, 0.6258883, 0.8066318, 1.407644", \
-            "0.1922774, 0.2219599, 0.2535164, 0.3056054, 0.3432611, 0.3919528, 0.4553376, 0.5390566, 0.6592509, 0.8309889, 1.411829", \
-            "0.232336, 0.2663443, 0.3020994, 0.3598207, 0.400603, 0.4524392, 0.5188705, 0.604818, 0.7174177, 0.8777315, 1.43297");
+            "0.06055322, 0.08731882, 0.1189449, 0.1767315, 0.2216427, 0.2823752, 0.3645285, 0.4756727, 0.6260459, 0.8295372, 1.47753", \
+            "0.06057316, 0.0873248, 0.1189456, 0.1767334, 0.2216435, 0.2823775, 0.3645285, 0.4756703, 0.6260532, 0.8295419, 1.477539", \
+            "0.06060164, 0.08733563, 0.1189493, 0.176732, 0.221643, 0.2823775, 0.3645289, 0.4756688, 0.6260464, 0.8295354, 1.477524", \
+            "0.06105003, 0.08747609, 0.118987, 0.1767368, 0.2216433, 0.2823768, 0.3645288, 0.4756726, 0.6260534, 0.8295418, 1.477542", \
+            "0.06856641, 0.09243095, 0.1217254, 0.1771605, 0.2217098, 0.2823826, 0.3645318, 0.475673, 0.6260506, 0.8295422, 1.477535", \
+            "0.08889378, 0.1125166, 0.1382112, 0.1884781, 0.2294468, 0.286491, 0.365709, 0.4756892, 0.6260521, 0.8295362, 1.477542", \
+            "0.1044224, 0.1290289, 0.15632, 0.2033291, 0.2418077, 0.2961029, 0.3722355, 0.4784742, 0.6261489, 0.8295402, 1.477542", \
+            "0.1251594, 0.1511302, 0.1795802, 0.2283186, 0.2641444, 0.314664, 0.3867652, 0.4885543, 0.6312378, 0.8300522, 1.477538", \
+            "0.1525396, 0.1804916, 0.2106724, 0.2615651, 0.2990263, 0.347839, 0.4143477, 0.5102488, 0.6465248, 0.8383263, 1.477524", \
+            "0.1875789, 0.2183728, 0.2512015, 0.3055, 0.3448147, 0.3957178, 0.4620851, 0.550578, 0.6783834, 0.8610437, 1.480226", \
+            "0.2295068, 0.2641572, 0.3008451, 0.360403, 0.4026724, 0.4565757, 0.5258794, 0.615833, 0.7347497, 0.9057888, 1.498863");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.01879094, 0.02527777, 0.03281654, 0.04646209, 0.05702313, 0.07127366, 0.09050186, 0.1164813, 0.1515567, 0.1988588, 0.348919", \
-            "0.01845936, 0.02505527, 0.03269, 0.04640252, 0.05698365, 0.07125114, 0.09049913, 0.1164823, 0.1515566, 0.1988951, 0.3489749", \
-            "0.02064068, 0.02622796, 0.03313109, 0.04628685, 0.05686682, 0.07118508, 0.0904705, 0.1164669, 0.1515415, 0.1988657, 0.34898", \
-            "0.0285355, 0.03361679, 0.03903226, 0.05008748, 0.05930006, 0.07233101, 0.09065942, 0.1163855, 0.1515323, 0.1988822, 0.3489567", \
-            "0.0413719, 0.04821175, 0.05506634, 0.06567925, 0.07299312, 0.08353527, 0.09898935, 0.1213773, 0.1534853, 0.199046, 0.3489779", \
-            "0.06113842, 0.07058711, 0.0799116, 0.09413636, 0.1036623, 0.1152009, 0.1291006, 0.146822, 0.1731696, 0.2122036, 0.3502577", \
-            "0.07502664, 0.08627409, 0.09728853, 0.113948, 0.125037, 0.1383888, 0.1544199, 0.1735989, 0.1971997, 0.2317294, 0.3588672", \
-            "0.09220951, 0.1056512, 0.1187211, 0.1383335, 0.1512928, 0.1668268, 0.1853776, 0.2074754, 0.2337905, 0.2655545, 0.3796965", \
-            "0.1138233, 0.1300015, 0.1456234, 0.1688793, 0.1841396, 0.2023331, 0.223952, 0.2495859, 0.2799716, 0.3159904, 0.4192233", \
-            "0.1410491, 0.1606638, 0.179477, 0.2072614, 0.2253653, 0.2468403, 0.2722104, 0.3021468, 0.3374519, 0.3791215, 0.4868352", \
-            "0.1743918, 0.1982171, 0.2209367, 0.2542431, 0.275793, 0.3012209, 0.3311033, 0.3661687, 0.4073151, 0.4556234, 0.5795715");
+            "0.01879094, 0.02539501, 0.03313382, 0.04723035, 0.05819143, 0.07303002, 0.09311839, 0.1203308, 0.1571704, 0.2070838, 0.3661177", \
+            "0.01845936, 0.02517418, 0.03300954, 0.047174, 0.0581546, 0.07300835, 0.09311293, 0.1203369, 0.1572025, 0.2071141, 0.3661341", \
+            "0.02064068, 0.02633069, 0.03342493, 0.04703899, 0.05803963, 0.07294057, 0.0930836, 0.1203249, 0.157182, 0.2070912, 0.3661341", \
+            "0.0285355, 0.03369636, 0.03927357, 0.05074384, 0.06034229, 0.07395871, 0.09322813, 0.1202643, 0.157175, 0.2070885, 0.366126", \
+            "0.0413719, 0.0483249, 0.055334, 0.06623387, 0.07382134, 0.08488927, 0.1011825, 0.12484, 0.1588057, 0.2071652, 0.3661049", \
+            "0.06113842, 0.07074358, 0.0802769, 0.09486371, 0.1046615, 0.1165298, 0.1308923, 0.1495685, 0.1776235, 0.2192399, 0.3668994", \
+            "0.07502664, 0.08645819, 0.09771559, 0.1148027, 0.1261938, 0.1399315, 0.1564611, 0.176285, 0.2010964, 0.2380986, 0.3746075", \
+            "0.09220951, 0.1058708, 0.1192276, 0.1393309, 0.1526422, 0.1686183, 0.1877295, 0.2105446, 0.2377778, 0.2710848, 0.3940482", \
+            "0.1138233, 0.1302653, 0.1462257, 0.1700553, 0.1857225, 0.2044245, 0.2266921, 0.253128, 0.2845186, 0.3218312, 0.4319973", \
+            "0.1410491, 0.1609821, 0.1802008, 0.2086621, 0.2272391, 0.2493029, 0.2754213, 0.3062753, 0.3427372, 0.3858453, 0.4979994", \
+            "0.1743918, 0.198603, 0.2218089, 0.2559135, 0.2780188, 0.3041311, 0.3348703, 0.3709931, 0.4134504, 0.4633977, 0.5919515");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.007112407, 0.008718472, 0.01055597, 0.01382552, 0.01632472, 0.01967301, 0.02416817, 0.03021533, 0.03835645, 0.04933556, 0.08407128", \
-            "0.007054343, 0.008655203, 0.01049089, 0.01376271, 0.0162646, 0.01961627, 0.02411446, 0.03016291, 0.038305, 0.04927496, 0.08401323", \
-            "0.006969125, 0.008557103, 0.0103853, 0.01365614, 0.01616145, 0.01951892, 0.02402463, 0.03008018, 0.03822944, 0.04920602, 0.08395262", \
-            "0.006826227, 0.00840045, 0.01022141, 0.01349099, 0.01600016, 0.01936481, 0.02388051, 0.02994806, 0.03810858, 0.04909563, 0.08385763", \
-            "0.006688989, 0.008248258, 0.01005912, 0.01332094, 0.01582909, 0.01919583, 0.02371718, 0.02979364, 0.03796571, 0.04896537, 0.08374847", \
-            "0.006603848, 0.008146771, 0.009945308, 0.01319452, 0.01569781, 0.0190618, 0.02358334, 0.02966343, 0.03784258, 0.04885186, 0.08365831", \
-            "0.006597835, 0.008131828, 0.009923334, 0.01316466, 0.01566429, 0.01902535, 0.02354517, 0.02962508, 0.0378058, 0.04881834, 0.0836348", \
-            "0.006628975, 0.008153675, 0.009937657, 0.01317022, 0.01566553, 0.01902276, 0.02353971, 0.0296181, 0.03779904, 0.04881359, 0.0836383", \
-            "0.006710888, 0.008225752, 0.0100016, 0.01322435, 0.01571462, 0.01906712, 0.02358005, 0.0296556, 0.03783527, 0.04885038, 0.08368121", \
-            "0.006863735, 0.008368252, 0.01013528, 0.01334713, 0.01583157, 0.01917838, 0.02368615, 0.02975751, 0.03793438, 0.04894843, 0.08378267", \
-            "0.007108884, 0.008602784, 0.01036055, 0.01356057, 0.01603854, 0.01937883, 0.02388041, 0.02994632, 0.03811892, 0.04913029, 0.08396471");
+            "0.007112407, 0.008747142, 0.01063266, 0.01400808, 0.0166002, 0.02008421, 0.02477727, 0.03111108, 0.03967131, 0.051239, 0.08804008", \
+            "0.007054343, 0.008683825, 0.01056754, 0.01394569, 0.01654042, 0.02002793, 0.02472404, 0.03105861, 0.03961432, 0.05117853, 0.0879824", \
+            "0.006969125, 0.008585484, 0.01046184, 0.01383947, 0.01643784, 0.01993159, 0.02463517, 0.03097686, 0.0395391, 0.05111094, 0.0879223", \
+            "0.006826227, 0.008428695, 0.01029773, 0.01367429, 0.016277, 0.01977804, 0.02449221, 0.03084618, 0.03942011, 0.05100192, 0.0878286", \
+            "0.006688989, 0.008276324, 0.01013516, 0.01350406, 0.016106, 0.01960947, 0.02432972, 0.03069309, 0.03927888, 0.05087284, 0.08772158", \
+            "0.006603848, 0.008174595, 0.01002094, 0.01337717, 0.01597436, 0.01947532, 0.02419612, 0.0305636, 0.03915697, 0.050761, 0.08763246", \
+            "0.006597835, 0.008159521, 0.009998719, 0.01334698, 0.01594054, 0.01943861, 0.0241578, 0.03052532, 0.03912055, 0.05072814, 0.08760951", \
+            "0.006628975, 0.00818123, 0.01001278, 0.01335217, 0.01594139, 0.01943568, 0.02415209, 0.03051826, 0.03911394, 0.0507238, 0.08761403", \
+            "0.006710888, 0.008253158, 0.01007644, 0.01340588, 0.01599001, 0.01947957, 0.02419205, 0.03055553, 0.03915013, 0.05076083, 0.08765777", \
+            "0.006863735, 0.0083955, 0.0102098, 0.01352817, 0.01610641, 0.01959027, 0.02429761, 0.03065699, 0.03924899, 0.0508589, 0.08775984", \
+            "0.007108884, 0.008629867, 0.01043473, 0.01374108, 0.01631276, 0.01979005, 0.0244912, 0.03084519, 0.03943307, 0.05104053, 0.0879422");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.008860745, 0.007542319, 0.005933165, 0.002910164, 0.00052418, -0.002724103, -0.007135756, -0.01311467, -0.02119809, -0.032137, -0.06682054", \
-            "0.008735833, 0.007418445, 0.005810776, 0.002789311, 0.0004039182, -0.002844901, -0.007257072, -0.01323517, -0.02132241, -0.03224959, -0.06692566", \
-            "0.008639079, 0.00731927, 0.005710895, 0.002690056, 0.0003053198, -0.002942624, -0.007354067, -0.01333208, -0.02141892, -0.03234712, -0.06702591", \
-            "0.008544416, 0.007217195, 0.005605607, 0.002585252, 0.000202421, -0.00304297, -0.007451432, -0.01342638, -0.02151076, -0.03243689, -0.06711445", \
-            "0.008433749, 0.007092383, 0.005475444, 0.002458464, 8.167502e-05, -0.003155414, -0.007554544, -0.0135202, -0.02159591, -0.03251459, -0.0671812", \
-            "0.008338209, 0.006972982, 0.005344697, 0.002327637, -4.252746e-05, -0.003268678, -0.00765377, -0.01360403, -0.02166507, -0.03257046, -0.06721524", \
-            "0.008329528, 0.006948185, 0.005309745, 0.002286521, -8.343192e-05, -0.003306654, -0.007686374, -0.01362961, -0.02168287, -0.03258084, -0.06721298", \
-            "0.008358323, 0.006959062, 0.005308168, 0.00227482, -9.730993e-05, -0.003319997, -0.007696398, -0.01363404, -0.02168028, -0.03257083, -0.06718984", \
-            "0.008437678, 0.007018371, 0.005352717, 0.002305392, -7.141115e-05, -0.003296182, -0.007671731, -0.0136057, -0.02164617, -0.03252982, -0.06713532", \
-            "0.008586439, 0.007144652, 0.005461921, 0.002396905, 1.290978e-05, -0.003216748, -0.007594196, -0.01352697, -0.02156357, -0.03244149, -0.06703392", \
-            "0.008823388, 0.007356935, 0.005655125, 0.002569292, 0.0001759274, -0.003061194, -0.007443391, -0.01337782, -0.021413, -0.03228704, -0.06686805");
+            "0.008860728, 0.007517956, 0.005864223, 0.002737531, 0.0002584889, -0.003126142, -0.007735802, -0.01400292, -0.02250211, -0.03403627, -0.07078587", \
+            "0.008735814, 0.007394118, 0.005741912, 0.002616562, 0.0001383648, -0.003246692, -0.007857472, -0.01412342, -0.02262502, -0.03414749, -0.0708893", \
+            "0.008639061, 0.007294904, 0.005642035, 0.00251729, 3.987949e-05, -0.003344483, -0.00795453, -0.01422021, -0.02272178, -0.03424494, -0.07099144", \
+            "0.008544404, 0.007192749, 0.005536673, 0.002412662, -6.27943e-05, -0.003444448, -0.008051501, -0.01431419, -0.0228132, -0.034335, -0.07107959", \
+            "0.008433744, 0.007067781, 0.005406447, 0.002286261, -0.0001828495, -0.003555935, -0.008153545, -0.01440687, -0.02289724, -0.03441151, -0.07114587", \
+            "0.008338208, 0.006948093, 0.005275465, 0.002155812, -0.0003062092, -0.00366784, -0.008251009, -0.01448882, -0.02296455, -0.03446556, -0.07117845", \
+            "0.008329528, 0.006923088, 0.005240244, 0.002114607, -0.0003469422, -0.003705366, -0.008282896, -0.0145134, -0.02298131, -0.03447493, -0.07117533", \
+            "0.008358323, 0.006933709, 0.005238275, 0.002102626, -0.0003609014, -0.003718471, -0.008292365, -0.014517, -0.0229777, -0.03446384, -0.07115123", \
+            "0.008437678, 0.006992728, 0.005282339, 0.002132723, -0.0003353221, -0.003694735, -0.008267399, -0.01448802, -0.02294269, -0.03442179, -0.07109568", \
+            "0.008586439, 0.007118688, 0.005390973, 0.002223574, -0.0002515761, -0.003615614, -0.008189865, -0.01440895, -0.02285941, -0.03433252, -0.07099324", \
+            "0.008823388, 0.007330612, 0.005583526, 0.002395128, -8.934375e-05, -0.003460714, -0.008039457, -0.01425978, -0.02270843, -0.03417736, -0.07082636");
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.008824146, 0.01038909, 0.01218475, 0.0154068, 0.01788479, 0.02121741, 0.02570131, 0.03174006, 0.03985916, 0.05083201, 0.08557054", \
-            "0.008677992, 0.01024782, 0.01205789, 0.01530327, 0.0177952, 0.02114028, 0.02563636, 0.0316863, 0.03983304, 0.0508121, 0.0855684", \
-            "0.008596221, 0.01015212, 0.01195757, 0.01520774, 0.01770621, 0.02106036, 0.02556681, 0.0316272, 0.03978443, 0.05077112, 0.08554004", \
-            "0.00853509, 0.0100748, 0.01186756, 0.01510736, 0.01760451, 0.0209612, 0.02547391, 0.03154372, 0.03971163, 0.05070978, 0.08549776", \
-            "0.008487602, 0.01001535, 0.01179671, 0.01502082, 0.01750989, 0.02086015, 0.02536991, 0.03144116, 0.03961498, 0.05062245, 0.08543395", \
-            "0.008459324, 0.009974259, 0.01174572, 0.01495657, 0.01743732, 0.02077827, 0.0252786, 0.03134201, 0.03951149, 0.05051944, 0.08534548", \
-            "0.008466227, 0.009970216, 0.01173397, 0.01493627, 0.01741241, 0.02074837, 0.02524324, 0.03130085, 0.03946483, 0.05046865, 0.08529409", \
-            "0.008506779, 0.009994277, 0.01174587, 0.01493484, 0.01740427, 0.02073353, 0.02522161, 0.03127222, 0.0394291, 0.05042628, 0.08524402", \
-            "0.008610869, 0.01007341, 0.01180545, 0.01497204, 0.01743009, 0.02074825, 0.02522562, 0.03126589, 0.0394127, 0.05040015, 0.08520192", \
-            "0.008826618, 0.01025269, 0.01195469, 0.01508487, 0.01752361, 0.02082254, 0.0252813, 0.03130393, 0.03943418, 0.0504061, 0.08518057", \
-            "0.00920666, 0.01058505, 0.01224598, 0.01532356, 0.01773289, 0.02100145, 0.02542987, 0.03142307, 0.03952551, 0.05047162, 0.08520099");
+            "0.00899655, 0.01057072, 0.01239992, 0.01571263, 0.01827525, 0.0217361, 0.02641089, 0.03272942, 0.04126972, 0.0528167, 0.08960886", \
+            "0.008842724, 0.01042413, 0.01226967, 0.01560724, 0.01818502, 0.02165889, 0.0263461, 0.03267609, 0.04123037, 0.05279831, 0.08959617", \
+            "0.008754767, 0.01032334, 0.01216535, 0.01550921, 0.01809447, 0.02157806, 0.0262764, 0.0326171, 0.04118201, 0.05275734, 0.0895799", \
+            "0.008688215, 0.01024122, 0.0120709, 0.01540537, 0.01798999, 0.02147705, 0.02618261, 0.03253338, 0.0411094, 0.05269646, 0.08953862", \
+            "0.008636102, 0.01017837, 0.01199685, 0.01531556, 0.01789221, 0.02137328, 0.02607639, 0.03242951, 0.04101239, 0.05260969, 0.0894764", \
+            "0.008593523, 0.01012942, 0.01194088, 0.01524791, 0.01781653, 0.02128841, 0.02598228, 0.03232792, 0.0409071, 0.05250576, 0.08938882", \
+            "0.00858066, 0.01011248, 0.01192047, 0.01522244, 0.01778766, 0.02125539, 0.02594433, 0.03228453, 0.04085855, 0.05245357, 0.08933723", \
+            "0.00858762, 0.01011162, 0.01191391, 0.01520898, 0.01777018, 0.02123339, 0.02591718, 0.03225155, 0.04081931, 0.05240838, 0.08928586", \
+            "0.008640797, 0.01014891, 0.01193974, 0.01522198, 0.01777643, 0.02123268, 0.02590924, 0.03223601, 0.04079576, 0.05237662, 0.08924057", \
+            "0.008791004, 0.01026898, 0.01203712, 0.01529374, 0.01783504, 0.02127819, 0.02594182, 0.03225589, 0.04080311, 0.05237162, 0.08921263", \
+            "0.00910818, 0.0105374, 0.01226661, 0.01547729, 0.01799442, 0.0214134, 0.02605334, 0.03234454, 0.04086994, 0.05241777, 0.08922116");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.001656253, 0.003014428, 0.005486347, 0.007401545, 0.00998531, 0.01347103, 0.01817355, 0.02451766, 0.0330764, 0.0602");
+          index_2 ("0.0005, 0.001677175, 0.003071727, 0.005625833, 0.007613581, 0.01030365, 0.01394419, 0.01887102, 0.02553862, 0.03456205, 0.0633");
           values ( \
-            "0.0003983979, -0.001050478, -0.00276564, -0.00590353, -0.008340877, -0.01163421, -0.01608206, -0.02208492, -0.03017839, -0.0411179, -0.0758085", \
-            "0.0002744194, -0.001160091, -0.002865462, -0.005993185, -0.008426697, -0.01171645, -0.01616127, -0.02216429, -0.03026874, -0.04120938, -0.07589702", \
-            "0.0001694166, -0.001251714, -0.002945453, -0.006059877, -0.008486392, -0.01177014, -0.01620974, -0.02220806, -0.03030959, -0.04124726, -0.07593442", \
-            "5.22241e-05, -0.001359413, -0.003042313, -0.006140693, -0.008558453, -0.01183308, -0.01626398, -0.02225507, -0.03035008, -0.04128282, -0.07596252", \
-            "-4.877672e-05, -0.001463705, -0.003144449, -0.006233865, -0.008644074, -0.01190967, -0.01633103, -0.02231249, -0.03039856, -0.04132326, -0.07599119", \
-            "-7.077595e-05, -0.001508275, -0.003203765, -0.006304239, -0.00871653, -0.01198098, -0.01639818, -0.02237321, -0.03045163, -0.04136824, -0.07602205", \
-            "-2.332059e-05, -0.001478477, -0.003189033, -0.006306596, -0.008726407, -0.0119969, -0.01641796, -0.02239456, -0.03047259, -0.04138747, -0.07603612", \
-            "8.462427e-05, -0.001391481, -0.003121318, -0.006263886, -0.008696899, -0.01197957, -0.01641095, -0.02239521, -0.03047806, -0.04139533, -0.07604409", \
-            "0.0002796091, -0.001221294, -0.002974876, -0.006150539, -0.008602794, -0.01190517, -0.01635521, -0.02235583, -0.03045177, -0.04137856, -0.07603758", \
-            "0.0005996263, -0.0009305155, -0.002712891, -0.005930351, -0.008408261, -0.01173853, -0.01621727, -0.02224548, -0.03036616, -0.04131359, -0.07600081", \
-            "0.001083563, -0.0004797771, -0.002295711, -0.005563433, -0.008073266, -0.01143951, -0.01595715, -0.02202537, -0.03018479, -0.04116749, -0.07590962");
+            "0.0003983979, -0.001076826, -0.002838207, -0.006081408, -0.008611019, -0.01204033, -0.01668597, -0.02297575, -0.03148637, -0.04301677, -0.07977961", \
+            "0.0002744194, -0.001186214, -0.00293766, -0.006170241, -0.008696409, -0.0121221, -0.01676505, -0.0230549, -0.03157321, -0.04310856, -0.07985771", \
+            "0.0001694166, -0.001277498, -0.0030173, -0.006236129, -0.008755598, -0.01217483, -0.01681278, -0.02309826, -0.03161417, -0.04314681, -0.0798998", \
+            "5.22241e-05, -0.001385241, -0.003113719, -0.006316429, -0.008826773, -0.0122371, -0.01686627, -0.02314455, -0.03165365, -0.04318128, -0.0799275", \
+            "-4.877672e-05, -0.001489469, -0.003215683, -0.00640899, -0.008911596, -0.01231286, -0.01693213, -0.02320066, -0.03170107, -0.04322072, -0.07995549", \
+            "-7.077595e-05, -0.001534342, -0.003275436, -0.006479668, -0.008984036, -0.01238385, -0.01699867, -0.02326051, -0.03175297, -0.04326456, -0.07998538", \
+            "-2.332059e-05, -0.001504818, -0.003261227, -0.006482677, -0.008994557, -0.01240027, -0.01701875, -0.02328191, -0.03177376, -0.04328346, -0.07999905", \
+            "8.462427e-05, -0.001418158, -0.003194228, -0.006441101, -0.008966266, -0.01238412, -0.01701275, -0.02328334, -0.0317797, -0.04329151, -0.08000687", \
+            "0.0002796091, -0.001248375, -0.003048687, -0.006329325, -0.00887401, -0.01231176, -0.01695904, -0.02324577, -0.0317549, -0.04327585, -0.08000084", \
+            "0.0005996263, -0.0009580812, -0.002787812, -0.006111177, -0.008682028, -0.01214812, -0.01682439, -0.02313873, -0.03167235, -0.04321352, -0.07996574", \
+            "0.001083563, -0.0005079002, -0.00237194, -0.005746765, -0.008350266, -0.01185306, -0.01656887, -0.02292362, -0.03149605, -0.0430722, -0.07987816");
         }
       }
     }

@@ -127,14 +127,15 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
     }
     pin ("A") {
       direction : input;
-      capacitance : 0.004087964;
+      capacitance : 0.004087981;
       rise_capacitance : 0.004288211;
-      fall_capacitance : 0.003887718;
+      fall_capacitance : 0.003887751;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       isolation_cell_data_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 23.8 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of A: rise_power 18.2 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("SLEEP") {
       direction : input;
@@ -146,12 +147,14 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
       related_ground_pin : "VGND";
       isolation_cell_enable_pin : "true";
       /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 29.9 % against the kit at tt_025C_1v80 (gate 10 %) */
-      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 38.5 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 15.6 % against the kit at tt_025C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: rise_power 31.0 % against the kit at tt_100C_1v80 (gate 10 %) */
+      /* left out (left_out.json): lpflow_isobufsrc_8 internal_power of SLEEP: fall_power 20.4 % against the kit at tt_100C_1v80 (gate 10 %) */
     }
     pin ("X") {
       direction : output;
       function : "(A&!SLEEP)";
-      max_capacitance : 0.33960002;
+      max_capacitance : 0.3712;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -163,67 +166,67 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.1515911, 0.1580544, 0.1679197, 0.1894955, 0.2084747, 0.2365307, 0.2781515, 0.3401607, 0.4328563, 0.5717642, 1.093307", \
-            "0.1577885, 0.1642509, 0.1741146, 0.1956889, 0.2146708, 0.2427338, 0.2843668, 0.346384, 0.4390823, 0.5779846, 1.099475", \
-            "0.1668093, 0.1732653, 0.1831171, 0.2046658, 0.2236331, 0.2516883, 0.2933255, 0.3553587, 0.4480783, 0.5869973, 1.108511", \
-            "0.18382, 0.1902478, 0.2000566, 0.221526, 0.2404477, 0.2684697, 0.3101029, 0.3721665, 0.4649431, 0.603929, 1.125606", \
-            "0.2152315, 0.2216254, 0.2313883, 0.25278, 0.2716569, 0.2996455, 0.3412762, 0.4033842, 0.4962507, 0.6353495, 1.157201", \
-            "0.2621551, 0.2686279, 0.2784804, 0.2999633, 0.3188573, 0.3468383, 0.3884533, 0.450568, 0.5434871, 0.6826829, 1.204798", \
-            "0.291581, 0.2981332, 0.3080799, 0.3297069, 0.3486802, 0.3767398, 0.4183923, 0.4805005, 0.5734205, 0.7126417, 1.234856", \
-            "0.3247618, 0.3314358, 0.3415333, 0.3633779, 0.3824572, 0.4105791, 0.4522729, 0.5144443, 0.6073773, 0.7466041, 1.268892", \
-            "0.3623354, 0.3691864, 0.3795057, 0.4016838, 0.4209375, 0.4491956, 0.4909558, 0.5531177, 0.6460845, 0.785363, 1.307688", \
-            "0.4042943, 0.4114025, 0.422049, 0.4447335, 0.4642665, 0.4927606, 0.5346606, 0.5968549, 0.6897932, 0.8290738, 1.351484", \
-            "0.4490442, 0.4565192, 0.4676375, 0.4910722, 0.5110383, 0.5399229, 0.5820881, 0.6443814, 0.7373017, 0.8765356, 1.399018");
+            "0.1515911, 0.1582331, 0.1685124, 0.1912265, 0.211358, 0.241287, 0.2859532, 0.352898, 0.4535715, 0.6053294, 1.180307", \
+            "0.1577885, 0.1644294, 0.174707, 0.1974199, 0.2175547, 0.2474912, 0.2921688, 0.3591224, 0.4598007, 0.6115397, 1.186492", \
+            "0.1668093, 0.1734438, 0.1837087, 0.2063951, 0.2265152, 0.2564455, 0.3011298, 0.3681017, 0.4688005, 0.6205602, 1.195527", \
+            "0.18382, 0.1904255, 0.2006458, 0.2232506, 0.2433249, 0.2732244, 0.3179094, 0.3849174, 0.4856771, 0.6375042, 1.212614", \
+            "0.2152315, 0.2218023, 0.2319748, 0.2544994, 0.274529, 0.3043976, 0.3490862, 0.4161471, 0.5170046, 0.6689471, 1.244214", \
+            "0.2621551, 0.2688066, 0.2790714, 0.3016859, 0.3217299, 0.3515883, 0.3962621, 0.4633359, 0.5642539, 0.7163038, 1.291854", \
+            "0.291581, 0.2983139, 0.3086757, 0.3314383, 0.3515619, 0.3814993, 0.4262014, 0.4932674, 0.5941905, 0.7462686, 1.321929", \
+            "0.3247618, 0.3316197, 0.3421368, 0.3651216, 0.3853501, 0.4153434, 0.4600894, 0.5272199, 0.6281465, 0.7802353, 1.355979", \
+            "0.3623354, 0.3693746, 0.3801211, 0.4034472, 0.42385, 0.4539732, 0.4987754, 0.5658909, 0.6668668, 0.8189949, 1.394784", \
+            "0.4042943, 0.4115975, 0.4226818, 0.4465279, 0.4672113, 0.4975636, 0.5424922, 0.6096262, 0.7105696, 0.8627218, 1.438584", \
+            "0.4490442, 0.4567235, 0.4682958, 0.4929136, 0.5140351, 0.5447715, 0.5899445, 0.6571544, 0.7580693, 0.9101752, 1.486119");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.1533122, 0.1560088, 0.1599289, 0.1679293, 0.1744745, 0.1835209, 0.1959547, 0.2130554, 0.2367664, 0.2701769, 0.3883953", \
-            "0.1597935, 0.1624772, 0.1663925, 0.1743931, 0.1809399, 0.1899906, 0.2024281, 0.2195335, 0.2432511, 0.2766463, 0.3948077", \
-            "0.1693349, 0.172007, 0.1759194, 0.1839205, 0.1904679, 0.1995211, 0.2119625, 0.2290713, 0.2527958, 0.2861989, 0.4043682", \
-            "0.1875204, 0.1901839, 0.1940916, 0.202094, 0.2086453, 0.2177033, 0.2301512, 0.2472683, 0.271002, 0.3044159, 0.4226176", \
-            "0.222476, 0.2251371, 0.2290468, 0.2370588, 0.2436183, 0.2526892, 0.2651538, 0.28229, 0.3060435, 0.3394785, 0.4577448", \
-            "0.2865165, 0.2892043, 0.293152, 0.3012345, 0.3078477, 0.3169835, 0.3295221, 0.3467359, 0.370562, 0.4040568, 0.5223961", \
-            "0.3323646, 0.3351963, 0.339344, 0.3477945, 0.3546657, 0.3641028, 0.3769349, 0.3944034, 0.4184319, 0.4520675, 0.5705081", \
-            "0.3855823, 0.3886159, 0.3930501, 0.4020467, 0.4093249, 0.4192687, 0.4327312, 0.4509202, 0.4756773, 0.5099341, 0.6288014", \
-            "0.4478214, 0.4511221, 0.4559404, 0.4656748, 0.4735004, 0.484121, 0.4983773, 0.5174507, 0.5431176, 0.5782339, 0.6985256", \
-            "0.5201417, 0.5237785, 0.529081, 0.5397723, 0.5483276, 0.5598605, 0.5751892, 0.5954444, 0.6223349, 0.658605, 0.7804184", \
-            "0.6015783, 0.6056026, 0.6114705, 0.6232878, 0.6327284, 0.6454075, 0.6621288, 0.6839431, 0.7124418, 0.7502404, 0.8741974");
+            "0.1533796, 0.1561083, 0.1601665, 0.1685445, 0.1754364, 0.1849948, 0.198186, 0.2164187, 0.2418702, 0.2780266, 0.4077702", \
+            "0.1598385, 0.162568, 0.1666276, 0.1750091, 0.1819021, 0.1914644, 0.20466, 0.2228982, 0.2483575, 0.2844899, 0.4141864", \
+            "0.1693602, 0.1720904, 0.1761516, 0.184535, 0.1914301, 0.2009949, 0.2141934, 0.232438, 0.2579036, 0.2940462, 0.4237317", \
+            "0.1875291, 0.1902595, 0.1943219, 0.2027092, 0.2096078, 0.2191782, 0.2323847, 0.250637, 0.2761119, 0.3122649, 0.4419796", \
+            "0.2224772, 0.2252105, 0.2292765, 0.2376739, 0.2445819, 0.2541673, 0.2673903, 0.2856615, 0.3111564, 0.3473295, 0.4771129", \
+            "0.2865165, 0.2892774, 0.2933835, 0.301855, 0.3088186, 0.3184705, 0.3317697, 0.35012, 0.3756864, 0.4119192, 0.5417571", \
+            "0.3323646, 0.3352739, 0.3395869, 0.3484403, 0.355672, 0.3656313, 0.3792238, 0.3978235, 0.4235864, 0.4599485, 0.5898831", \
+            "0.3855823, 0.3886978, 0.3933093, 0.4027334, 0.410388, 0.4208764, 0.4351238, 0.4544623, 0.4809544, 0.5179, 0.648193", \
+            "0.4478214, 0.4512116, 0.4562217, 0.4664139, 0.4746396, 0.48583, 0.5008974, 0.5211411, 0.5485534, 0.586366, 0.7179759", \
+            "0.5201417, 0.5238775, 0.529391, 0.5405822, 0.5495695, 0.5617074, 0.5778815, 0.5993376, 0.6279829, 0.6669364, 0.7999769", \
+            "0.6015783, 0.6057118, 0.6118126, 0.6241829, 0.6340961, 0.6474299, 0.6650479, 0.6880998, 0.7183701, 0.7588427, 0.8938658");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.06107826, 0.06873023, 0.08077509, 0.1081538, 0.1329907, 0.1704587, 0.2269523, 0.3120596, 0.440133, 0.6327136, 1.357286", \
-            "0.06107872, 0.06873023, 0.08077572, 0.1081547, 0.1329909, 0.1704588, 0.2269526, 0.3120591, 0.4401345, 0.6327144, 1.357286", \
-            "0.06107936, 0.06873154, 0.08077728, 0.1081574, 0.1329927, 0.17046, 0.2269539, 0.3120594, 0.4401341, 0.6327123, 1.357286", \
-            "0.0610879, 0.06874147, 0.08078928, 0.1081694, 0.1330041, 0.1704683, 0.2269577, 0.3120604, 0.4401342, 0.632715, 1.357286", \
-            "0.06119303, 0.0688391, 0.08087582, 0.1082344, 0.1330533, 0.1704996, 0.2269749, 0.3120659, 0.4401357, 0.6327154, 1.357276", \
-            "0.06227758, 0.06984275, 0.08175983, 0.1088952, 0.1335613, 0.1708321, 0.2271476, 0.3121329, 0.4401514, 0.6327185, 1.357286", \
-            "0.06329818, 0.07083095, 0.0826925, 0.1097128, 0.1342436, 0.1713558, 0.2275078, 0.312337, 0.4402203, 0.6327268, 1.357282", \
-            "0.06474622, 0.07222208, 0.08398894, 0.110775, 0.1351578, 0.1721145, 0.2280464, 0.3126607, 0.4404184, 0.6328282, 1.357286", \
-            "0.06687043, 0.0742688, 0.08590869, 0.1124016, 0.1365381, 0.1731671, 0.2287975, 0.3131774, 0.4406924, 0.6329885, 1.357287", \
-            "0.07005739, 0.07734488, 0.08880857, 0.1148992, 0.1386917, 0.1748718, 0.2299977, 0.3138873, 0.4411288, 0.6332124, 1.357437", \
-            "0.07470521, 0.08185102, 0.09308911, 0.1186564, 0.1419882, 0.1775488, 0.2319408, 0.3151053, 0.4417398, 0.6335444, 1.357577");
+            "0.06107826, 0.06894456, 0.08151012, 0.1103955, 0.136806, 0.1768705, 0.2376128, 0.3296173, 0.4688275, 0.6792957, 1.478227", \
+            "0.06107872, 0.06894477, 0.08151032, 0.1103955, 0.1368064, 0.176871, 0.2376127, 0.3296177, 0.4688277, 0.6792986, 1.478227", \
+            "0.06107936, 0.06894616, 0.08151263, 0.1103987, 0.1368093, 0.1768728, 0.2376135, 0.3296188, 0.4688277, 0.6792987, 1.478222", \
+            "0.0610879, 0.06895602, 0.08152434, 0.1104113, 0.1368191, 0.1768801, 0.2376181, 0.3296199, 0.4688269, 0.6792986, 1.478232", \
+            "0.06119303, 0.06905354, 0.08161014, 0.1104744, 0.1368664, 0.1769093, 0.2376331, 0.3296227, 0.4688263, 0.6792946, 1.478224", \
+            "0.06227758, 0.07005514, 0.08248792, 0.1111198, 0.1373539, 0.1772185, 0.2377863, 0.3296792, 0.468841, 0.6792956, 1.478228", \
+            "0.06329818, 0.07104229, 0.08341623, 0.111925, 0.138017, 0.1777199, 0.2381218, 0.3298623, 0.4688912, 0.679304, 1.478226", \
+            "0.06474622, 0.0724318, 0.08470679, 0.1129719, 0.138912, 0.1784556, 0.2386239, 0.3301548, 0.4690729, 0.6793843, 1.478232", \
+            "0.06687043, 0.07447613, 0.08661852, 0.1145754, 0.1402567, 0.1794601, 0.2393373, 0.330625, 0.4693174, 0.6795335, 1.478226", \
+            "0.07005739, 0.07754896, 0.08950806, 0.1170406, 0.1423595, 0.1810984, 0.2404596, 0.3312804, 0.4697161, 0.6797353, 1.478357", \
+            "0.07470521, 0.08205181, 0.09377492, 0.1207554, 0.1455889, 0.1836789, 0.2422913, 0.3323852, 0.470248, 0.6800507, 1.478502");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.03607451, 0.03838232, 0.04183407, 0.04916791, 0.0554714, 0.06463042, 0.07803847, 0.09783774, 0.1274326, 0.1721472, 0.3441451", \
-            "0.03607268, 0.03838069, 0.04183221, 0.04916662, 0.05546805, 0.06463307, 0.07803051, 0.09783972, 0.1274414, 0.1721575, 0.3441538", \
-            "0.03607654, 0.03838512, 0.04183647, 0.04917281, 0.05547161, 0.06463525, 0.07803381, 0.09784365, 0.1274436, 0.1721518, 0.3441652", \
-            "0.03609792, 0.0384059, 0.04185779, 0.04919158, 0.05549113, 0.0646496, 0.07805205, 0.09785108, 0.1274347, 0.1721608, 0.3441341", \
-            "0.03617595, 0.03848499, 0.04193518, 0.04926502, 0.05555589, 0.06470436, 0.0780988, 0.09788608, 0.1274661, 0.1721636, 0.3441817", \
-            "0.03712689, 0.03940748, 0.04281736, 0.0500673, 0.056293, 0.06535851, 0.07865176, 0.0983313, 0.1277977, 0.1723896, 0.3442552", \
-            "0.04032312, 0.04261836, 0.04602271, 0.05318543, 0.0592817, 0.06812243, 0.08108348, 0.100332, 0.1292996, 0.1734169, 0.3445301", \
-            "0.04465932, 0.04702024, 0.05049258, 0.05772405, 0.06384465, 0.07267326, 0.08554972, 0.1045892, 0.1331208, 0.1765144, 0.3457608", \
-            "0.05034899, 0.05282478, 0.05642873, 0.06380791, 0.06995958, 0.07875285, 0.09147907, 0.1102215, 0.1383311, 0.1811383, 0.3485166", \
-            "0.0575085, 0.06017453, 0.06401089, 0.07171164, 0.07799886, 0.08683789, 0.09945209, 0.1178642, 0.1453692, 0.1872703, 0.3524039", \
-            "0.06596878, 0.06889188, 0.07306169, 0.08129867, 0.08788485, 0.09695198, 0.1096116, 0.1277664, 0.1546314, 0.1954736, 0.3573963");
+            "0.03607211, 0.03844388, 0.04203913, 0.04974984, 0.05641688, 0.06617411, 0.08053222, 0.1019031, 0.1340733, 0.1830432, 0.3733021", \
+            "0.03607143, 0.03844258, 0.0420371, 0.04974807, 0.05641635, 0.06617135, 0.08053327, 0.1019043, 0.1340724, 0.1830415, 0.3733058", \
+            "0.03607595, 0.03844813, 0.04204171, 0.04975198, 0.05641917, 0.06617517, 0.08053527, 0.1019024, 0.1340733, 0.1830411, 0.3733056", \
+            "0.03609778, 0.0384698, 0.04206366, 0.04977205, 0.05643969, 0.0661884, 0.08054484, 0.1019147, 0.1340822, 0.1830358, 0.3732835", \
+            "0.03617593, 0.03854684, 0.04213985, 0.0498426, 0.05650546, 0.06624445, 0.08058795, 0.1019329, 0.1340953, 0.1830608, 0.3732936", \
+            "0.03712689, 0.03947037, 0.04301902, 0.05063821, 0.05723449, 0.06688602, 0.08112856, 0.1023718, 0.1343999, 0.1832533, 0.3733168", \
+            "0.04032312, 0.04268029, 0.0462232, 0.0537466, 0.06019744, 0.06960706, 0.08350471, 0.1042962, 0.1358288, 0.184189, 0.3736007", \
+            "0.04465932, 0.04708444, 0.05069644, 0.05829205, 0.06475861, 0.07415461, 0.08794705, 0.1084977, 0.1395432, 0.1871383, 0.3746398", \
+            "0.05034899, 0.05289151, 0.05663912, 0.06437764, 0.0708779, 0.08022161, 0.0938438, 0.1140696, 0.1446609, 0.1916263, 0.3771789", \
+            "0.0575085, 0.06024643, 0.06423278, 0.07230089, 0.07892729, 0.08829967, 0.1017806, 0.1216212, 0.1515581, 0.1975604, 0.380738", \
+            "0.06596878, 0.06897047, 0.0733019, 0.08191988, 0.08884522, 0.09843502, 0.1119255, 0.1314623, 0.1606741, 0.205517, 0.3853953");
         }
       }
       timing () {
@@ -233,137 +236,137 @@ library ("agwire__sky130_fd_sc_hd__lpflow_isobufsrc_8__tt_085C_1v60__ramp") {
         timing_type : combinational;
         cell_rise ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.05428549, 0.06075637, 0.07058769, 0.09199132, 0.1108035, 0.1386515, 0.1800479, 0.241829, 0.334304, 0.4730329, 0.9943392", \
-            "0.05739176, 0.06375406, 0.07356093, 0.095192, 0.1142858, 0.1425138, 0.1843336, 0.2465199, 0.3393483, 0.4783313, 0.9999215", \
-            "0.065095, 0.07124916, 0.08082587, 0.1022123, 0.1212689, 0.1495783, 0.1916065, 0.2540885, 0.347239, 0.4865214, 1.008503", \
-            "0.08203754, 0.08784736, 0.09704463, 0.1179164, 0.1367128, 0.1648281, 0.2067956, 0.2693831, 0.3627784, 0.5023796, 1.024967", \
-            "0.1108184, 0.118402, 0.1292451, 0.1503357, 0.1685889, 0.1962438, 0.2378296, 0.3001657, 0.3934969, 0.5332264, 1.0564", \
-            "0.1493562, 0.1598413, 0.1747957, 0.2040431, 0.226859, 0.2570735, 0.2979262, 0.3596358, 0.4524733, 0.5918902, 1.115119", \
-            "0.1740501, 0.1863844, 0.2039997, 0.2384637, 0.2653088, 0.3007396, 0.3467735, 0.4082545, 0.5006619, 0.6397136, 1.162561", \
-            "0.20296, 0.2173539, 0.2379739, 0.2784406, 0.3100005, 0.3516234, 0.4055416, 0.474501, 0.5666352, 0.7051756, 1.22727", \
-            "0.2378318, 0.2544966, 0.2784757, 0.3257945, 0.362844, 0.4117865, 0.4751754, 0.5560184, 0.6581532, 0.7961044, 1.317001", \
-            "0.2806366, 0.2997733, 0.3274349, 0.3823995, 0.4257022, 0.4831312, 0.5576968, 0.6528124, 0.772632, 0.9226211, 1.44175", \
-            "0.3325853, 0.3543387, 0.3859027, 0.449035, 0.4991216, 0.5659186, 0.6530708, 0.7645756, 0.9050797, 1.080449, 1.610398");
+            "0.05428549, 0.0609349, 0.07117681, 0.09370653, 0.1136628, 0.1433773, 0.1878137, 0.2545317, 0.3549836, 0.5065659, 1.081327", \
+            "0.05739176, 0.06393075, 0.07415254, 0.09693244, 0.1171871, 0.1472962, 0.1921635, 0.2592835, 0.3600856, 0.5119014, 1.086932", \
+            "0.065095, 0.07142071, 0.08140644, 0.103944, 0.1241737, 0.1543823, 0.1994761, 0.2669043, 0.3680318, 0.5201446, 1.095528", \
+            "0.08203754, 0.08801107, 0.09760616, 0.1196185, 0.1395885, 0.1696145, 0.2146705, 0.2822314, 0.3836247, 0.5360642, 1.112056", \
+            "0.1108184, 0.1186058, 0.1298717, 0.1519724, 0.1714048, 0.2009728, 0.2456572, 0.31299, 0.4143525, 0.5669547, 1.143557", \
+            "0.1493563, 0.1601228, 0.1756579, 0.2062225, 0.2301374, 0.2618585, 0.3056492, 0.3723695, 0.4732573, 0.625585, 1.202324", \
+            "0.1740501, 0.1867159, 0.2050158, 0.2410303, 0.2691607, 0.3063456, 0.3547489, 0.4209112, 0.5213778, 0.6733483, 1.249759", \
+            "0.20296, 0.2177413, 0.2391652, 0.2814578, 0.3145284, 0.3582012, 0.4148554, 0.4874601, 0.5872557, 0.7387189, 1.314425", \
+            "0.2378318, 0.2549461, 0.2798642, 0.3293324, 0.3681654, 0.4195229, 0.4861138, 0.5711641, 0.6788059, 0.8295191, 1.404057", \
+            "0.2806366, 0.3002905, 0.3290409, 0.3865259, 0.4319361, 0.4922244, 0.5705706, 0.6706137, 0.7968521, 0.9558206, 1.52864", \
+            "0.3325853, 0.3549275, 0.3877397, 0.4537955, 0.5063536, 0.576526, 0.668149, 0.7854578, 0.9334477, 1.118531, 1.697043");
         }
         cell_fall ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.01782594, 0.01927265, 0.02143485, 0.02607258, 0.03012523, 0.03611365, 0.04500719, 0.0582814, 0.07814612, 0.1079482, 0.2199393", \
-            "0.02376379, 0.02524334, 0.02745799, 0.0322011, 0.03631966, 0.04237544, 0.05133434, 0.06466268, 0.08457121, 0.1144007, 0.2263335", \
-            "0.03074228, 0.03277196, 0.03561354, 0.04102822, 0.04521081, 0.05130849, 0.06031364, 0.07369012, 0.09364432, 0.1235066, 0.2355066", \
-            "0.03907496, 0.04195908, 0.04600907, 0.05374921, 0.05965157, 0.06732495, 0.07713736, 0.09054325, 0.1105298, 0.1404247, 0.2525116", \
-            "0.04847119, 0.05259468, 0.05840125, 0.0695276, 0.07801427, 0.0890129, 0.1030084, 0.1206002, 0.14255, 0.1724392, 0.2845355", \
-            "0.05731912, 0.06320369, 0.07149844, 0.08741893, 0.09957873, 0.1153369, 0.1353495, 0.1603658, 0.1913226, 0.2294497, 0.3438502", \
-            "0.06059624, 0.06765518, 0.0776054, 0.09670307, 0.1112913, 0.1301988, 0.1542044, 0.1841791, 0.221177, 0.2665597, 0.3914829", \
-            "0.06200712, 0.07046691, 0.0823909, 0.1052728, 0.1227484, 0.1453958, 0.1741427, 0.2100142, 0.2542184, 0.3082804, 0.4545841", \
-            "0.06033457, 0.07048258, 0.08479127, 0.1122561, 0.1332282, 0.1604001, 0.1948789, 0.2378795, 0.2908111, 0.3554032, 0.5292291", \
-            "0.05370577, 0.06587443, 0.08304808, 0.1160426, 0.1412496, 0.1739086, 0.2153393, 0.2669833, 0.3304972, 0.4078884, 0.6152107", \
-            "0.03990459, 0.05440391, 0.07489716, 0.1143392, 0.1445109, 0.1836277, 0.2332616, 0.2951176, 0.3711411, 0.463667, 0.7106793");
+            "0.01782594, 0.01931226, 0.02156345, 0.02644264, 0.03074075, 0.03712956, 0.04667729, 0.06100865, 0.08258319, 0.115154, 0.2386319", \
+            "0.02376379, 0.02528369, 0.0275896, 0.03257831, 0.03694382, 0.04339924, 0.05301268, 0.06739949, 0.08901877, 0.1216003, 0.2450453", \
+            "0.03074228, 0.03282591, 0.03577594, 0.04141811, 0.04583838, 0.05233844, 0.06199888, 0.07643196, 0.09809753, 0.1307212, 0.2542157", \
+            "0.03907496, 0.04203596, 0.04624066, 0.05431773, 0.06049162, 0.06852894, 0.07883165, 0.09329155, 0.1149925, 0.1476484, 0.2711988", \
+            "0.04847119, 0.0527048, 0.05873379, 0.07034534, 0.07922123, 0.09073366, 0.1054028, 0.12387, 0.1470175, 0.179657, 0.3032194", \
+            "0.05731912, 0.06336094, 0.07197336, 0.08859042, 0.1013077, 0.1178019, 0.1387639, 0.1649998, 0.1975216, 0.2376772, 0.3625236", \
+            "0.06059624, 0.06784391, 0.07817526, 0.0981082, 0.1133657, 0.1331564, 0.1582992, 0.1897249, 0.2285715, 0.2763244, 0.4101333", \
+            "0.06200712, 0.07069296, 0.08307357, 0.106956, 0.1252331, 0.1489373, 0.1790453, 0.2166457, 0.2630399, 0.3198857, 0.4743831", \
+            "0.06033457, 0.07075372, 0.08561067, 0.1142764, 0.1362095, 0.1646482, 0.2007576, 0.2458238, 0.3013589, 0.3692447, 0.5526284", \
+            "0.05370577, 0.06619971, 0.08403191, 0.1184706, 0.1448334, 0.1790142, 0.2224013, 0.2765214, 0.3431478, 0.4244532, 0.6430119", \
+            "0.03990459, 0.05479186, 0.07607211, 0.1172441, 0.1488019, 0.1897436, 0.2417212, 0.3065385, 0.3862749, 0.4834469, 0.7436932");
         }
         rise_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.05725593, 0.06530961, 0.07788351, 0.1061366, 0.1315092, 0.1695089, 0.2264518, 0.3118632, 0.4400824, 0.6327087, 1.357281", \
-            "0.05692042, 0.06502677, 0.07766537, 0.1060091, 0.1314255, 0.1694621, 0.2264312, 0.3118556, 0.4400826, 0.6327046, 1.357285", \
-            "0.05633956, 0.06454231, 0.07729889, 0.1057989, 0.1312881, 0.1693827, 0.2263919, 0.3118423, 0.4400788, 0.6327081, 1.357282", \
-            "0.05909123, 0.06617351, 0.07769469, 0.1050598, 0.1308465, 0.1691588, 0.2262904, 0.3118042, 0.4400713, 0.6327067, 1.357285", \
-            "0.0745898, 0.08006715, 0.08936891, 0.1123558, 0.1346549, 0.1699511, 0.2257055, 0.3116472, 0.440033, 0.6327037, 1.357286", \
-            "0.09683605, 0.1052981, 0.1176183, 0.1408946, 0.1589704, 0.1885067, 0.2366913, 0.3147234, 0.4396041, 0.6326603, 1.357285", \
-            "0.1123323, 0.1217068, 0.1352468, 0.1623678, 0.1842035, 0.2111415, 0.2547811, 0.3267109, 0.4440262, 0.6324423, 1.357282", \
-            "0.13147, 0.1421343, 0.1574319, 0.1877136, 0.2117441, 0.244257, 0.2858228, 0.3511643, 0.4596175, 0.6371226, 1.357275", \
-            "0.1547375, 0.16709, 0.1847449, 0.2194027, 0.2465927, 0.2828976, 0.3311002, 0.3936833, 0.49237, 0.656892, 1.357255", \
-            "0.1828141, 0.1971783, 0.2177467, 0.2580557, 0.2894813, 0.3310496, 0.3854228, 0.4565285, 0.5500738, 0.7000435, 1.360499", \
-            "0.2160654, 0.2325906, 0.2563925, 0.3033059, 0.3399216, 0.388169, 0.45069, 0.5311286, 0.6352553, 0.7752613, 1.387819");
+            "0.05725593, 0.06553456, 0.07864731, 0.1084348, 0.135392, 0.1759888, 0.2371692, 0.3294567, 0.4687885, 0.6792897, 1.478231", \
+            "0.05692042, 0.06525324, 0.0784328, 0.1083126, 0.1353137, 0.1759463, 0.237151, 0.32945, 0.4687889, 0.6792899, 1.478231", \
+            "0.05633956, 0.06477134, 0.0780719, 0.1081115, 0.1351845, 0.1758723, 0.2371175, 0.3294384, 0.4687878, 0.6792946, 1.478229", \
+            "0.05909124, 0.0663749, 0.07840918, 0.1073959, 0.1347752, 0.1756708, 0.2370275, 0.3294066, 0.4687812, 0.6792925, 1.478234", \
+            "0.0745898, 0.08022681, 0.08995613, 0.1143214, 0.1381699, 0.1761441, 0.2365444, 0.3292819, 0.4687546, 0.6792905, 1.478225", \
+            "0.09683605, 0.1055276, 0.1183383, 0.1424593, 0.1618686, 0.1937794, 0.2461622, 0.3314026, 0.468479, 0.679262, 1.47823", \
+            "0.1123323, 0.1219597, 0.1360337, 0.1644256, 0.1872407, 0.2158937, 0.2634285, 0.3422519, 0.4713417, 0.6791526, 1.47823", \
+            "0.13147, 0.1424214, 0.1583177, 0.1899923, 0.2152317, 0.2494976, 0.2936545, 0.3653953, 0.4851594, 0.6818227, 1.478226", \
+            "0.1547375, 0.167422, 0.1857643, 0.2219934, 0.2505132, 0.2886978, 0.339599, 0.4065979, 0.5158091, 0.6988009, 1.478218", \
+            "0.1828141, 0.1975647, 0.2189346, 0.2610588, 0.2939938, 0.3376437, 0.3949055, 0.470152, 0.5713648, 0.738626, 1.479039", \
+            "0.2160654, 0.2330364, 0.257771, 0.3068071, 0.3451724, 0.3957922, 0.4615104, 0.5463595, 0.6568513, 0.8103817, 1.49986");
         }
         fall_transition ("del_1_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.01008023, 0.01174364, 0.01437872, 0.020386, 0.02582801, 0.03403062, 0.04636934, 0.0649201, 0.09280825, 0.1347343, 0.2925687", \
-            "0.01069037, 0.012156, 0.01457683, 0.02040986, 0.02583757, 0.03403211, 0.04636414, 0.0649196, 0.09281389, 0.1347487, 0.2925697", \
-            "0.01473204, 0.01609745, 0.01795767, 0.022652, 0.02730625, 0.03472533, 0.04647223, 0.06490533, 0.09281267, 0.1347352, 0.2925572", \
-            "0.02136889, 0.02312687, 0.02570338, 0.03095828, 0.03522256, 0.04118163, 0.05103667, 0.06721656, 0.09330609, 0.1347275, 0.2925627", \
-            "0.03249307, 0.03483925, 0.038202, 0.04489274, 0.05024616, 0.05753952, 0.0673972, 0.08085004, 0.1027346, 0.1391612, 0.2925665", \
-            "0.0502807, 0.05354308, 0.05814958, 0.0670881, 0.07406467, 0.08337616, 0.09572085, 0.1120501, 0.1336877, 0.1639739, 0.2985147", \
-            "0.06300888, 0.06690611, 0.07238294, 0.08291243, 0.09104111, 0.1017779, 0.1158574, 0.1342785, 0.1584157, 0.1902048, 0.313011", \
-            "0.07892718, 0.08359356, 0.09012874, 0.1026112, 0.112166, 0.1246753, 0.1408993, 0.1618815, 0.189066, 0.2244777, 0.3408125", \
-            "0.09917184, 0.1047828, 0.1126237, 0.1275262, 0.1388599, 0.1535915, 0.172518, 0.1967177, 0.227708, 0.2676067, 0.3877819", \
-            "0.1250053, 0.1317748, 0.1412245, 0.1591269, 0.172674, 0.1901827, 0.2124997, 0.2407433, 0.27649, 0.3219695, 0.4559789", \
-            "0.1571302, 0.1652738, 0.1766482, 0.1981694, 0.2143993, 0.2352809, 0.2617247, 0.2949088, 0.3364623, 0.3887282, 0.5398955");
+            "0.01008023, 0.01179051, 0.01454003, 0.0208779, 0.02666282, 0.03543272, 0.04869502, 0.06874455, 0.09905519, 0.1448703, 0.3189155", \
+            "0.01069037, 0.01219871, 0.01472788, 0.02090172, 0.02667245, 0.03543268, 0.04869368, 0.06874149, 0.0990571, 0.1448949, 0.3189141", \
+            "0.01473204, 0.01613131, 0.0180754, 0.02305967, 0.02803749, 0.03603409, 0.04875652, 0.06874186, 0.09905587, 0.1448924, 0.3189158", \
+            "0.02136889, 0.02317544, 0.02585374, 0.03135979, 0.03581082, 0.04225037, 0.05298927, 0.07068969, 0.09934703, 0.1448922, 0.3189138", \
+            "0.03249307, 0.03490219, 0.0383977, 0.04539895, 0.05102735, 0.05871263, 0.06915834, 0.0837057, 0.1079532, 0.1484156, 0.3188989", \
+            "0.0502807, 0.05363015, 0.05841454, 0.06775279, 0.07507006, 0.08486457, 0.09789424, 0.1151961, 0.1382086, 0.1716704, 0.3230342", \
+            "0.06300888, 0.06701005, 0.07269654, 0.08369161, 0.09220645, 0.1034826, 0.1183124, 0.1377946, 0.1634331, 0.1973365, 0.3357623", \
+            "0.07892718, 0.08371775, 0.09050225, 0.1035297, 0.1135292, 0.1266488, 0.1437152, 0.1658593, 0.1946882, 0.2324074, 0.3615951", \
+            "0.09917184, 0.1049323, 0.1130709, 0.1286185, 0.1404714, 0.1559059, 0.175782, 0.2012748, 0.2340571, 0.2764789, 0.406645", \
+            "0.1250053, 0.1319547, 0.1417626, 0.1604355, 0.1745955, 0.1929232, 0.2163279, 0.2460304, 0.2837743, 0.3320059, 0.4754317", \
+            "0.1571302, 0.1654906, 0.1772959, 0.1997392, 0.2166962, 0.2385388, 0.2662406, 0.3010866, 0.3448737, 0.4001795, 0.5614895");
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.06451184, 0.06731708, 0.07165336, 0.0813313, 0.08997981, 0.1028756, 0.1221157, 0.1508673, 0.1939151, 0.2584714, 0.5009931", \
-            "0.06438306, 0.06718274, 0.07151536, 0.08119136, 0.08984034, 0.1027391, 0.1219836, 0.1507395, 0.1937894, 0.2583458, 0.5008441", \
-            "0.06423024, 0.06702081, 0.07134418, 0.08100551, 0.08964672, 0.1025413, 0.1217878, 0.1505512, 0.1936099, 0.2581737, 0.5006791", \
-            "0.06397822, 0.06674661, 0.07104397, 0.08066368, 0.08928194, 0.1021606, 0.1214058, 0.1501847, 0.1932704, 0.2578639, 0.5004155", \
-            "0.0635349, 0.06627545, 0.0705422, 0.08011741, 0.08871208, 0.1015741, 0.1208191, 0.1496209, 0.1927513, 0.2574006, 0.5000527", \
-            "0.06317774, 0.06589864, 0.07014224, 0.07967954, 0.08824988, 0.1010879, 0.1203166, 0.1491193, 0.1922745, 0.2569697, 0.4997369", \
-            "0.06310557, 0.06581959, 0.07005395, 0.07957421, 0.0881324, 0.1009567, 0.1201725, 0.1489678, 0.1921255, 0.2568357, 0.4996567", \
-            "0.06315747, 0.06586626, 0.07009301, 0.07959826, 0.08814514, 0.1009558, 0.1201574, 0.1489415, 0.1920961, 0.2568147, 0.499683", \
-            "0.06338913, 0.06609382, 0.07031432, 0.07980658, 0.08834311, 0.1011406, 0.1203274, 0.1490978, 0.1922443, 0.2569652, 0.4998719", \
-            "0.06388521, 0.06658679, 0.07080234, 0.08028371, 0.08881123, 0.1015968, 0.120769, 0.1495241, 0.1926588, 0.257376, 0.5003105", \
-            "0.06474414, 0.06744351, 0.07165544, 0.08112843, 0.08964856, 0.1024239, 0.1215829, 0.150323, 0.1934436, 0.2581526, 0.5011025");
+            "0.06451184, 0.067395, 0.07191592, 0.08211666, 0.09130037, 0.1050694, 0.1257287, 0.1567802, 0.2035425, 0.2740747, 0.5414555", \
+            "0.06438306, 0.06726055, 0.0717778, 0.08197642, 0.09116115, 0.1049335, 0.1255974, 0.1566528, 0.2034165, 0.273948, 0.5413079", \
+            "0.06423024, 0.06709842, 0.0716061, 0.08178959, 0.09096674, 0.1047356, 0.1254025, 0.1564656, 0.2032383, 0.2737765, 0.5411388", \
+            "0.06397822, 0.06682369, 0.07130451, 0.08144513, 0.09059947, 0.1043537, 0.1250219, 0.1561031, 0.2029045, 0.2734721, 0.5408852", \
+            "0.0635349, 0.06635188, 0.07080117, 0.08089615, 0.090027, 0.103766, 0.124437, 0.1555453, 0.2023947, 0.2730199, 0.5405276", \
+            "0.06317774, 0.06597459, 0.07039999, 0.08045573, 0.08956173, 0.103277, 0.1239334, 0.155046, 0.2019246, 0.2725994, 0.5402229", \
+            "0.06310557, 0.06589537, 0.07031118, 0.08034919, 0.08944261, 0.1031438, 0.1237877, 0.1548942, 0.2017775, 0.2724696, 0.5401495", \
+            "0.06315747, 0.06594189, 0.07034979, 0.08037213, 0.08945379, 0.103141, 0.1237706, 0.1548667, 0.2017487, 0.2724516, 0.540182", \
+            "0.06338913, 0.06616934, 0.07057073, 0.08057946, 0.08965029, 0.1033239, 0.1239384, 0.1550212, 0.2018964, 0.2726038, 0.5403768", \
+            "0.06388521, 0.06666222, 0.07105844, 0.08105574, 0.09011711, 0.1037782, 0.1243776, 0.1554452, 0.2023095, 0.2730153, 0.5408208", \
+            "0.06474414, 0.06751888, 0.07191132, 0.08189977, 0.09095334, 0.1046036, 0.1251894, 0.1562416, 0.2030923, 0.2737913, 0.5416172");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.05713838, 0.0547881, 0.05098623, 0.04217947, 0.03409779, 0.02182276, 0.003210781, -0.02495144, -0.0674785, -0.1315924, -0.3734487", \
-            "0.05698908, 0.05462851, 0.05082123, 0.04201092, 0.0339284, 0.02165238, 0.003038958, -0.02512466, -0.06765287, -0.1317687, -0.3735908", \
-            "0.05681999, 0.05444835, 0.05063492, 0.04182097, 0.03373798, 0.02146212, 0.002849509, -0.02531317, -0.06784089, -0.1319564, -0.3737843", \
-            "0.056575, 0.05418743, 0.05036414, 0.04154412, 0.03346148, 0.02118917, 0.002582963, -0.0255715, -0.06809089, -0.1321989, -0.37402", \
-            "0.05619941, 0.05379211, 0.04995442, 0.04112655, 0.03304811, 0.02078884, 0.002205072, -0.02592016, -0.06840778, -0.1324862, -0.3742629", \
-            "0.05578887, 0.0533518, 0.04948997, 0.04064062, 0.032562, 0.02031712, 0.001765996, -0.02631015, -0.06873902, -0.1327575, -0.3744358", \
-            "0.05576481, 0.05330371, 0.04941671, 0.0405377, 0.03244595, 0.02019461, 0.001647084, -0.02641341, -0.0688165, -0.1328043, -0.3744255", \
-            "0.0559415, 0.05345253, 0.04953333, 0.04060973, 0.03249542, 0.02022556, 0.001669141, -0.02638729, -0.06877353, -0.1327354, -0.3743011", \
-            "0.0563911, 0.05387111, 0.04991344, 0.04093055, 0.03278312, 0.02048178, 0.001901513, -0.02616554, -0.06854716, -0.1324916, -0.3740064", \
-            "0.05721407, 0.05466094, 0.05065955, 0.04160452, 0.03341226, 0.02106601, 0.002445274, -0.02565013, -0.06804336, -0.1319829, -0.3734589", \
-            "0.05850731, 0.05592005, 0.05187229, 0.04273581, 0.03448976, 0.0220854, 0.003408552, -0.02473383, -0.06715762, -0.1311087, -0.3725656");
+            "0.0571101, 0.0547082, 0.05074749, 0.04145142, 0.03285121, 0.01971523, -0.0003107324, -0.03077322, -0.07701953, -0.1471178, -0.4138524", \
+            "0.05695824, 0.05454734, 0.05058194, 0.041283, 0.03268175, 0.01954453, -0.0004825386, -0.03094743, -0.07719508, -0.1472948, -0.4139979", \
+            "0.05679007, 0.05436733, 0.05039547, 0.04109299, 0.03249132, 0.01935449, -0.0006718846, -0.03113605, -0.07738418, -0.1474834, -0.4141885", \
+            "0.05655152, 0.05410886, 0.05012522, 0.04081618, 0.0322151, 0.01908222, -0.0009372249, -0.03139234, -0.07763194, -0.1477245, -0.414423", \
+            "0.05618755, 0.05371836, 0.04971672, 0.04039904, 0.03180284, 0.01868444, -0.001311054, -0.0317356, -0.07794277, -0.1480058, -0.414662", \
+            "0.05578661, 0.05328202, 0.049253, 0.03991291, 0.03131778, 0.01821618, -0.001743753, -0.0321169, -0.07826425, -0.1482661, -0.4148254", \
+            "0.05576432, 0.05323431, 0.04917895, 0.0398085, 0.03120058, 0.01809348, -0.001860969, -0.0322164, -0.07833626, -0.148307, -0.4148113", \
+            "0.05594144, 0.05338271, 0.04929406, 0.03987812, 0.03124743, 0.01812258, -0.001839212, -0.03218838, -0.07828915, -0.1482327, -0.4146814", \
+            "0.05639109, 0.05380055, 0.04967215, 0.0401953, 0.03153116, 0.01837495, -0.001609306, -0.03196687, -0.07806048, -0.1479845, -0.4143817", \
+            "0.05721407, 0.05458952, 0.05041589, 0.04086456, 0.03215467, 0.01895318, -0.001070773, -0.03145457, -0.07755695, -0.1474733, -0.4138289", \
+            "0.05850731, 0.05584772, 0.05162604, 0.04199035, 0.03322513, 0.01996476, -0.0001153389, -0.03054451, -0.07667457, -0.1465993, -0.4129319");
         }
       }
       internal_power () {
         related_pin : "SLEEP";
         rise_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "0.04951128, 0.05247044, 0.05697059, 0.06679366, 0.07545016, 0.08830236, 0.1074595, 0.1361123, 0.1790606, 0.243502, 0.4858357", \
-            "0.04795627, 0.05087658, 0.05538321, 0.06534311, 0.07415165, 0.08720005, 0.1065705, 0.135425, 0.1785492, 0.2431595, 0.4857138", \
-            "0.04717246, 0.05001145, 0.0544267, 0.06429314, 0.07309602, 0.08619356, 0.105672, 0.1346746, 0.1779579, 0.2427139, 0.4854891", \
-            "0.0467347, 0.04949106, 0.05379688, 0.06348401, 0.07218666, 0.08520772, 0.104667, 0.1337269, 0.1771328, 0.2420447, 0.4851108", \
-            "0.04674147, 0.04942112, 0.05362107, 0.06311446, 0.07168076, 0.08454626, 0.1038548, 0.1328098, 0.1761947, 0.2411761, 0.4845287", \
-            "0.04738242, 0.04999202, 0.05409162, 0.06339264, 0.07181522, 0.08450179, 0.1036001, 0.1323308, 0.175516, 0.2403736, 0.4837839", \
-            "0.04808629, 0.05065722, 0.05470341, 0.06390117, 0.07224498, 0.08483115, 0.1038071, 0.132396, 0.175429, 0.2401448, 0.4834149", \
-            "0.04917305, 0.05169955, 0.05568449, 0.06476808, 0.0730259, 0.08550193, 0.1043419, 0.1327703, 0.1756236, 0.2401534, 0.4831442", \
-            "0.05082501, 0.05329537, 0.05720518, 0.06615212, 0.07430988, 0.08665911, 0.105342, 0.1335824, 0.1762203, 0.240517, 0.4830765", \
-            "0.05329535, 0.05569194, 0.0595041, 0.06827931, 0.07631469, 0.08851205, 0.107009, 0.1350257, 0.1774031, 0.2414097, 0.4833717", \
-            "0.0568444, 0.05914395, 0.06282862, 0.07138376, 0.07926685, 0.09128012, 0.1095563, 0.1373101, 0.179379, 0.2430345, 0.4842268");
+            "0.04951128, 0.05255209, 0.05724045, 0.06758035, 0.07676811, 0.09048659, 0.1110575, 0.1420096, 0.1886713, 0.2591006, 0.5262908", \
+            "0.04795627, 0.05095774, 0.05565523, 0.06614476, 0.07549172, 0.08941322, 0.1102009, 0.141352, 0.1881876, 0.2587695, 0.5261625", \
+            "0.04717246, 0.0500906, 0.05469436, 0.06509234, 0.0744389, 0.0884182, 0.1093227, 0.1406275, 0.1876232, 0.2583492, 0.525974", \
+            "0.0467347, 0.04956807, 0.05405856, 0.0642722, 0.07351819, 0.0874257, 0.1083214, 0.1396961, 0.1868245, 0.2577106, 0.5256201", \
+            "0.04674147, 0.04949611, 0.05387678, 0.06388911, 0.07299392, 0.0867426, 0.1074893, 0.1387691, 0.1858926, 0.2568637, 0.5250711", \
+            "0.04738242, 0.05006511, 0.05434157, 0.06415333, 0.07310829, 0.0866711, 0.1072013, 0.1382544, 0.185185, 0.2560494, 0.5243514", \
+            "0.04808629, 0.05072928, 0.05495031, 0.06465426, 0.07352691, 0.08698504, 0.1073881, 0.138295, 0.1850713, 0.2557972, 0.5239821", \
+            "0.04917305, 0.05177045, 0.05592791, 0.06551288, 0.07429566, 0.08763879, 0.1079003, 0.1386409, 0.1852327, 0.2557716, 0.5236957", \
+            "0.05082501, 0.0533648, 0.0574444, 0.06688723, 0.07556559, 0.08877637, 0.1088741, 0.1394195, 0.1857891, 0.25609, 0.5235925", \
+            "0.05329535, 0.05575945, 0.05973794, 0.0690023, 0.07755347, 0.09060604, 0.1105099, 0.1408226, 0.1869223, 0.256925, 0.5238291", \
+            "0.0568444, 0.05920894, 0.06305546, 0.07209159, 0.08048476, 0.0933463, 0.1130206, 0.1430596, 0.1888387, 0.2584788, 0.5246014");
         }
         fall_power ("energy_11_11") {
           index_1 ("0.01, 0.0256, 0.0479, 0.0895, 0.168, 0.313, 0.429, 0.586, 0.802, 1.1, 1.5");
-          index_2 ("0.0005, 0.002552522, 0.005767255, 0.01303073, 0.01958703, 0.02944208, 0.04425562, 0.06652245, 0.09999266, 0.1503031, 0.3396");
+          index_2 ("0.0005, 0.002609934, 0.005962924, 0.01362351, 0.02059225, 0.03112567, 0.04704718, 0.07111291, 0.1074888, 0.1624719, 0.3712");
           values ( \
-            "-0.007362289, -0.009711903, -0.0135246, -0.02244697, -0.03065362, -0.04310809, -0.06194092, -0.09034589, -0.1331198, -0.1974646, -0.4396231", \
-            "-0.008366302, -0.01061631, -0.01426588, -0.02288493, -0.03091128, -0.04318565, -0.06185029, -0.09011296, -0.1327748, -0.1970437, -0.4391624", \
-            "-0.009368745, -0.01160611, -0.01520429, -0.02365686, -0.03154005, -0.04364778, -0.0621508, -0.09026534, -0.1327988, -0.1969654, -0.4389868", \
-            "-0.01045009, -0.01273754, -0.01637113, -0.02478966, -0.03258581, -0.04454654, -0.06286024, -0.09078086, -0.133142, -0.1971603, -0.4389741", \
-            "-0.01125497, -0.01365374, -0.01741941, -0.02599633, -0.03383214, -0.04576372, -0.06396299, -0.09169951, -0.1338481, -0.1976692, -0.4391809", \
-            "-0.01126237, -0.01380811, -0.01777352, -0.02668565, -0.03471804, -0.04681802, -0.06510625, -0.09281873, -0.1348385, -0.1984702, -0.4396097", \
-            "-0.01076563, -0.01339199, -0.0174717, -0.02659803, -0.03477944, -0.04704305, -0.06548046, -0.09329184, -0.135338, -0.1989294, -0.4398985", \
-            "-0.009793384, -0.01250343, -0.01670284, -0.02605928, -0.03441116, -0.04687804, -0.06553063, -0.09353041, -0.1356982, -0.1993279, -0.4402005", \
-            "-0.008161189, -0.01096171, -0.0152907, -0.0248987, -0.03344133, -0.04614681, -0.06507506, -0.09335576, -0.1357605, -0.1995416, -0.4404601", \
-            "-0.005606119, -0.008506962, -0.01298012, -0.02286965, -0.03162727, -0.04460676, -0.06386624, -0.09251614, -0.1352835, -0.199362, -0.4405624", \
-            "-0.001867786, -0.004878057, -0.009509259, -0.01971061, -0.02870921, -0.04199845, -0.06163972, -0.09073477, -0.1339799, -0.198511, -0.4403172");
+            "-0.007362291, -0.009778751, -0.01376041, -0.02318317, -0.0319192, -0.04524356, -0.06549758, -0.09620911, -0.1427072, -0.2130337, -0.4800678", \
+            "-0.008366303, -0.01068019, -0.01449212, -0.0236028, -0.0321544, -0.04529724, -0.06538374, -0.09595538, -0.1423437, -0.2126005, -0.4796408", \
+            "-0.009368745, -0.01166941, -0.01542664, -0.02436121, -0.03276334, -0.04573656, -0.06566122, -0.09608504, -0.1423477, -0.2125053, -0.4794163", \
+            "-0.01045009, -0.01280189, -0.01659425, -0.02548756, -0.03379417, -0.0466113, -0.06634079, -0.09657071, -0.1426625, -0.2126753, -0.4793865", \
+            "-0.01125497, -0.01372087, -0.01764911, -0.02670101, -0.03504121, -0.04781791, -0.06741954, -0.09745522, -0.1433317, -0.2131498, -0.4795687", \
+            "-0.01126237, -0.01387913, -0.01801424, -0.02741177, -0.03595031, -0.04889011, -0.06856672, -0.09855967, -0.1442915, -0.2139121, -0.4799636", \
+            "-0.01076563, -0.01346517, -0.01771898, -0.02733921, -0.03603148, -0.04913713, -0.0689598, -0.09904224, -0.1447881, -0.2143582, -0.4802335", \
+            "-0.009793384, -0.01257887, -0.016957, -0.02681723, -0.03568663, -0.0490015, -0.06904104, -0.09930616, -0.1451611, -0.2147553, -0.480519", \
+            "-0.008161189, -0.01103958, -0.01555234, -0.02567515, -0.03474355, -0.04830614, -0.06862838, -0.09917468, -0.1452572, -0.2149869, -0.4807704", \
+            "-0.005606119, -0.008587545, -0.01325008, -0.02366677, -0.03295992, -0.04680813, -0.06747335, -0.09839642, -0.1448393, -0.2148527, -0.4808813", \
+            "-0.001867786, -0.004961597, -0.009788384, -0.02053101, -0.03007599, -0.04424768, -0.06531005, -0.09669226, -0.1436197, -0.2140796, -0.4806733");
         }
       }
     }

@@ -9,7 +9,8 @@ Every number comes from this project's own ngspice runs; the kit's shipped
 Liberty is read at run time only as a reference to compare with.
 
 Now: six cells, every arc, at `tt_085C_1v60` and at the kit corner
-`tt_025C_1v80` for validation:
+`tt_025C_1v80` for validation, each also held to the kit's tables at
+`tt_100C_1v80`, the kit corner nearest the target:
 
 | cell | function | arcs (side input held at) |
 |---|---|---|
@@ -57,7 +58,8 @@ names each until it passes.  At the kit's own ss and ff corners the
 extracted netlists miss the kit's tables by more than at tt, and the
 libraries made there leave those arcs out (UNMET.md, "More corners";
 tests/test_kit_corners.py makes `lpflow_clkinvkapwr_2` at `ss_n40C_1v60`
-in CI and every cell in `make report`).  A tool that reads the kit's library first keeps
+in CI, and every cell there and at `ff_n40C_1v95` in `make report`, which
+lists what each leaves out in `reports/cells.md`).  A tool that reads the kit's library first keeps
 the kit's group for what is left out.  The plain netlists' medians are
 reported as information (`reports/cells.md`); a library made with
 `--netlist plain` is judged by the same gates.
@@ -164,7 +166,7 @@ python -m agwire netlist lpflow_clkinvkapwr_2 --plain       # the kit's plain ne
 python -m agwire lib [--corner C ...] [--cell NAME ...] [--netlist extracted|plain] [--input driver|ramp] [--out DIR]
 python -m agwire wire FILE.spef [--rdrv OHMS] [--ramp SECONDS] --json
 python -m agwire.chain [DRIVER_LIB] [RAMP_LIB]    # reports/chain.md: OpenSTA against ngspice on the chain
-python -m agwire.char.limits [--corner C] [--cell NAME]   # each output's max_capacitance, measured (arcs.CELLS records the committed corners')
+python -m agwire.char.limits [--corner C] [--cell NAME] [--input driver|ramp]   # each output's max_capacitance with those input edges, measured (arcs.CELLS records the committed corners')
 python -m agwire.liberty.datasheet [LIBDIR] [OUT]  # reports/datasheet/<cell>.md from the Liberty files
 python -m agwire --kit NAME ...                   # an unknown kit is an error that says nokit
 make ro                                           # the reference ring oscillator through OpenROAD-flow-scripts into build/ro/

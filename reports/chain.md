@@ -13,8 +13,8 @@ Two libraries: *ramp* (tables made with a linear input ramp) and *driver* (made 
 
 | input | path | ngspice, ramp in | OpenSTA, ramp lib | (%) | ngspice, driver in | OpenSTA, driver lib | (%) |
 |---|---|---|---|---|---|---|---|
-| rise | in -> out | 401.11 | 373.44 | -6.90 | 414.24 | 411.76 | -0.60 |
-| fall | in -> out | 400.12 | 375.58 | -6.13 | 413.01 | 410.51 | -0.60 |
+| rise | in -> out | 401.11 | 373.55 | -6.87 | 414.24 | 411.76 | -0.60 |
+| fall | in -> out | 400.12 | 375.67 | -6.11 | 413.01 | 410.51 | -0.60 |
 
 ngspice at tmax/4 and reltol/10 moves no path, cell delay or slew by more than 0.002 %.
 
@@ -22,44 +22,44 @@ ngspice at tmax/4 and reltol/10 moves no path, cell delay or slew by more than 0
 
 | input | stage | ngspice, ramp in | OpenSTA, ramp lib | (%) | ngspice, driver in | OpenSTA, driver lib | (%) |
 |---|---|---|---|---|---|---|---|
-| rise | cell X1 | 121.36 | 121.18 | -0.15 | 131.90 | 131.29 | -0.46 |
+| rise | cell X1 | 121.36 | 121.16 | -0.16 | 131.90 | 131.29 | -0.46 |
 | rise | wire X1/Y->X2/A | 1.03 | 0.97 | -5.91 | 1.03 | 0.97 | -5.88 |
-| rise | cell X2 | 150.97 | 135.64 | -10.15 | 153.53 | 153.03 | -0.32 |
+| rise | cell X2 | 150.97 | 135.68 | -10.13 | 153.53 | 153.03 | -0.32 |
 | rise | wire X2/Y->X3/A | 2.43 | 2.43 | -0.18 | 2.43 | 2.42 | -0.59 |
-| rise | cell X3 | 124.89 | 112.79 | -9.69 | 124.92 | 123.62 | -1.04 |
+| rise | cell X3 | 124.89 | 112.88 | -9.61 | 124.92 | 123.62 | -1.04 |
 | rise | wire X3/Y->out | 0.43 | 0.43 | +0.51 | 0.43 | 0.43 | +0.51 |
 | fall | cell X1 | 111.58 | 111.02 | -0.50 | 121.60 | 120.52 | -0.89 |
-| fall | wire X1/Y->X2/A | 1.06 | 1.05 | -1.30 | 1.06 | 1.06 | -0.30 |
-| fall | cell X2 | 163.67 | 150.09 | -8.30 | 166.48 | 167.21 | +0.44 |
+| fall | wire X1/Y->X2/A | 1.06 | 1.06 | -0.36 | 1.06 | 1.06 | -0.30 |
+| fall | cell X2 | 163.67 | 150.04 | -8.33 | 166.48 | 167.21 | +0.44 |
 | fall | wire X2/Y->X3/A | 2.38 | 2.28 | -4.09 | 2.38 | 2.28 | -4.08 |
-| fall | cell X3 | 121.00 | 110.71 | -8.50 | 121.06 | 119.01 | -1.69 |
+| fall | cell X3 | 121.00 | 110.84 | -8.39 | 121.06 | 119.01 | -1.69 |
 | fall | wire X3/Y->out | 0.43 | 0.43 | +0.50 | 0.43 | 0.43 | +0.51 |
 
 ## Per stage: output slew (cell output pin, and the net's far end)
 
 | input | pin | ngspice, ramp in | OpenSTA, ramp lib | (%) | ngspice, driver in | OpenSTA, driver lib | (%) |
 |---|---|---|---|---|---|---|---|
-| rise | X1/Y | 97.54 | 95.91 | -1.68 | 108.50 | 106.56 | -1.79 |
-| rise | X2/A | 97.67 | 95.92 | -1.79 | 108.62 | 106.56 | -1.90 |
-| rise | X2/Y | 135.91 | 126.98 | -6.57 | 136.30 | 139.13 | +2.08 |
-| rise | X3/A | 135.89 | 127.02 | -6.53 | 136.29 | 139.17 | +2.11 |
-| rise | X3/Y | 89.39 | 75.98 | -15.00 | 89.41 | 89.27 | -0.15 |
-| rise | out | 89.39 | 75.99 | -14.99 | 89.41 | 89.27 | -0.15 |
-| fall | X1/Y | 87.38 | 88.94 | +1.79 | 98.94 | 100.21 | +1.29 |
-| fall | X2/A | 87.30 | 88.95 | +1.89 | 98.85 | 100.22 | +1.38 |
+| rise | X1/Y | 97.54 | 95.98 | -1.60 | 108.50 | 106.56 | -1.79 |
+| rise | X2/A | 97.67 | 95.99 | -1.72 | 108.62 | 106.56 | -1.90 |
+| rise | X2/Y | 135.91 | 126.97 | -6.57 | 136.30 | 139.13 | +2.08 |
+| rise | X3/A | 135.89 | 127.01 | -6.54 | 136.29 | 139.17 | +2.11 |
+| rise | X3/Y | 89.39 | 75.87 | -15.12 | 89.41 | 89.27 | -0.15 |
+| rise | out | 89.39 | 75.88 | -15.11 | 89.41 | 89.27 | -0.15 |
+| fall | X1/Y | 87.38 | 88.81 | +1.64 | 98.94 | 100.21 | +1.29 |
+| fall | X2/A | 87.30 | 88.82 | +1.74 | 98.85 | 100.22 | +1.38 |
 | fall | X2/Y | 150.35 | 140.93 | -6.26 | 150.84 | 150.80 | -0.03 |
 | fall | X3/A | 150.68 | 140.97 | -6.45 | 151.17 | 150.84 | -0.22 |
-| fall | X3/Y | 86.32 | 73.21 | -15.19 | 86.34 | 85.36 | -1.13 |
-| fall | out | 86.32 | 73.21 | -15.19 | 86.34 | 85.36 | -1.14 |
+| fall | X3/Y | 86.32 | 73.09 | -15.32 | 86.34 | 85.36 | -1.13 |
+| fall | out | 86.32 | 73.09 | -15.33 | 86.34 | 85.36 | -1.14 |
 
 ## Where the per-stage error came from
 
-With the ramp library, X1 (driven by the ramp the tables were made with) is within 0.5 % of ngspice, but X2 and X3, driven by real edges of nearly the same 20-80 % slew, are 8.3 to 10.2 % off.  X2 alone in ngspice (its RC load and X3 kept), driven at X2/A by a linear ramp and by the driver waveform, each at the slew ngspice measures at X2/A in that library's chain: the ramp gives the ramp library's delay, the driver waveform the real edge's.  A real edge's slow approach to the rail, outside the 20-80 % that the slew states, delays the cell; the driver library's tables hold it, and every cell is within 1.7 %.
+With the ramp library, X1 (driven by the ramp the tables were made with) is within 0.5 % of ngspice, but X2 and X3, driven by real edges of nearly the same 20-80 % slew, are 8.3 to 10.1 % off.  X2 alone in ngspice (its RC load and X3 kept), driven at X2/A by a linear ramp and by the driver waveform, each at the slew ngspice measures at X2/A in that library's chain: the ramp gives the ramp library's delay, the driver waveform the real edge's.  A real edge's slow approach to the rail, outside the 20-80 % that the slew states, delays the cell; the driver library's tables hold it, and every cell is within 1.7 %.
 
 | library | chain input | X2/A edge | X2/A slew | X2 in chain | X2 alone, ramp | X2 alone, driver waveform | OpenSTA X2 |
 |---|---|---|---|---|---|---|---|
-| ramp | rise | fall | 97.67 | 150.97 | 137.04 | 149.83 | 135.64 |
-| ramp | fall | rise | 87.30 | 163.67 | 149.87 | 162.11 | 150.09 |
+| ramp | rise | fall | 97.67 | 150.97 | 137.04 | 149.83 | 135.68 |
+| ramp | fall | rise | 87.30 | 163.67 | 149.87 | 162.11 | 150.04 |
 | driver | rise | fall | 108.62 | 153.53 | 142.05 | 155.07 | 153.03 |
 | driver | fall | rise | 98.85 | 166.48 | 154.54 | 167.41 | 167.21 |
 
@@ -69,9 +69,9 @@ OpenSTA's calculators that time the RC nets, on both libraries (sta/chain.tcl `s
 
 | library | calculator | path rise (%) | path fall (%) | worst cell delay (%) | worst slew (%) |
 |---|---|---|---|---|---|
-| ramp | dmp_ceff_elmore | -7.42 | -6.53 | -10.99 (X3, rise) | -19.02 (out, fall) |
-| ramp | dmp_ceff_two_pole | -7.43 | -6.54 | -11.01 (X3, rise) | -19.03 (out, fall) |
-| ramp | arnoldi | -6.90 | -6.13 | -10.15 (X2, rise) | -15.19 (out, fall) |
+| ramp | dmp_ceff_elmore | -7.39 | -6.51 | -10.92 (X3, rise) | -19.21 (out, fall) |
+| ramp | dmp_ceff_two_pole | -7.40 | -6.51 | -10.94 (X3, rise) | -19.22 (out, fall) |
+| ramp | arnoldi | -6.87 | -6.11 | -10.13 (X2, rise) | -15.33 (out, fall) |
 | driver | dmp_ceff_elmore | -1.27 | -1.22 | -2.96 (X3, fall) | -5.80 (out, fall) |
 | driver | dmp_ceff_two_pole | -1.28 | -1.23 | -2.98 (X3, fall) | -5.82 (out, fall) |
 | driver | arnoldi | -0.60 | -0.60 | -1.69 (X3, fall) | +2.11 (X3/A, rise) |

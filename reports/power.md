@@ -9,19 +9,19 @@ Median error of each table at the kit's own index points inside our range, our t
 | cell | arc or pin | rise_power median | fall_power median |
 |---|---|---|---|
 | lpflow_clkbufkapwr_4 | A->X | 1.4 % | 3.1 % |
-| lpflow_clkinvkapwr_2 | A->Y | 1.3 % | 4.1 % |
+| lpflow_clkinvkapwr_2 | A->Y | 1.3 % | 3.9 % |
 | lpflow_inputiso0p_1 | A->X | 2.7 % | 3.1 % |
 | lpflow_inputiso0p_1 | SLEEP->X | 2.8 % | 0.9 % |
 | lpflow_inputiso1p_1 | A->X | 1.3 % | 5.9 % |
-| lpflow_inputiso1p_1 | SLEEP->X | 2.3 % | 5.4 % |
+| lpflow_inputiso1p_1 | SLEEP->X | 2.3 % | 5.7 % |
 | lpflow_isobufsrc_1 | A->X | 2.4 % | 1.7 % |
-| lpflow_isobufsrc_1 | SLEEP->X | 0.6 % | 2.5 % |
-| lpflow_isobufsrc_8 | A->X | 3.0 % | 1.0 % |
-| lpflow_isobufsrc_8 | SLEEP->X | 0.6 % | 7.8 % |
+| lpflow_isobufsrc_1 | SLEEP->X | 0.7 % | 2.5 % |
+| lpflow_isobufsrc_8 | A->X | 2.9 % | 0.9 % |
+| lpflow_isobufsrc_8 | SLEEP->X | 0.6 % | 6.2 % |
 | lpflow_inputiso0p_1 | pin A | 3.4 % | 3.7 % |
-| lpflow_inputiso0p_1 | pin SLEEP | 5.7 % | 5.7 % |
-| lpflow_inputiso1p_1 | pin SLEEP | 6.5 % | 9.5 % |
-| lpflow_isobufsrc_1 | pin A | 6.7 % | 2.0 % |
+| lpflow_inputiso0p_1 | pin SLEEP | 5.7 % | 2.1 % |
+| lpflow_inputiso1p_1 | pin SLEEP | 6.5 % | 7.3 % |
+| lpflow_isobufsrc_1 | pin A | 6.7 % | 2.4 % |
 
 ## Against the reference deck, held-out points
 
@@ -39,7 +39,7 @@ Worst |table lookup - reference| over the bound max(5%, 0.05 fJ) at 8 seeded off
 | lpflow_isobufsrc_1 | SLEEP->X | 0.51 | 0.54 |
 | lpflow_isobufsrc_8 | A->X | 0.22 | 0.25 |
 | lpflow_isobufsrc_8 | SLEEP->X | 0.16 | 0.15 |
-| lpflow_inputiso0p_1 | pin A | 0.05 | 0.01 |
+| lpflow_inputiso0p_1 | pin A | 0.04 | 0.01 |
 | lpflow_inputiso0p_1 | pin SLEEP | 0.11 | 0.11 |
 | lpflow_inputiso1p_1 | pin SLEEP | 0.16 | 0.16 |
 | lpflow_isobufsrc_1 | pin A | 0.27 | 0.25 |
@@ -52,9 +52,9 @@ Each on lpflow_isobufsrc_1 at tt_085C_1v60, checked by value against the referen
 
 | fault | worst ratio |
 |---|---|
-| rise and fall swapped | 53.3 |
+| rise and fall swapped | 53.2 |
 | factor of 2 | 20.1 |
-| unit off by 1000 | 20001.3 |
+| unit off by 1000 | 19997.1 |
 | load energy not subtracted | 27.9 |
 | when swapped | 18.1 |
 
@@ -64,8 +64,8 @@ OpenSTA `report_power` on the laid-out ring with our Liberty and the corner's st
 
 | corner | period (ns) | OpenSTA total (uW) | internal | switching (wire share) | leakage (nW) | ngspice (uW) | error | energy per period: OpenSTA / ngspice (fJ) |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 3.3520 | 262.33 | 86.05 (33%) | 176.28 (67%; wire 80%) | 0.050 | 269.63 | -2.7% | 879.3 / 934.1 (-5.9%) |
-| tt_085C_1v60 | 4.1329 | 168.49 | 55.70 (33%) | 112.79 (67%; wire 80%) | 0.134 | 174.21 | -3.3% | 696.4 / 742.6 (-6.2%) |
+| tt_025C_1v80 | 3.3520 | 262.34 | 86.07 (33%) | 176.28 (67%; wire 80%) | 0.050 | 269.63 | -2.7% | 879.4 / 934.1 (-5.9%) |
+| tt_085C_1v60 | 4.1329 | 168.51 | 55.71 (33%) | 112.80 (67%; wire 80%) | 0.134 | 174.21 | -3.3% | 696.4 / 742.6 (-6.2%) |
 
 The gate is on power at OpenSTA's predicted period, as the shuttle team will use it.  Per period the two differ by the closed ring's own period being longer (UNMET.md: the ring runs 3 % slower than predicted, mostly Magic's larger wire capacitance, which also draws more energy per period).
 

@@ -50,8 +50,8 @@ Magic extracts the routed GDS (kit magicrc); its wire C is the net's total less 
 
 | tool | violations | planted: 2 met1 squares of 0.1 um (agwire_ro and sky130_fd_sc_hd__conb_1) | seconds |
 |---|---|---|---|
-| magic | 0 | Metal1 minimum area < 0.083um^2 (met1.6) x2, Metal1 width < 0.14um (met1.1) x5 | 22 |
-| klayout | 0 | m1.1 x4, m1.6 x2, m1.x x2 | 25 |
+| magic | 0 | Metal1 minimum area < 0.083um^2 (met1.6) x2, Metal1 width < 0.14um (met1.1) x5 | 25 |
+| klayout | 0 | m1.1 x4, m1.6 x2, m1.x x2 | 34 |
 
 Magic runs `drc(full)`; KLayout runs the kit's `sky130A_mr.drc` with FEOL, BEOL, off-grid and floating-metal checks (no seal ring: this is a block).  The planted squares are drawn into a copy of the GDS by tests/faults/ro_met1_square.rb, one in a cell master so that a count that missed the hierarchy would miss it.
 
@@ -92,7 +92,7 @@ Each stage net at each corner, driven as its cell drives it: R_drv from the 50 %
 
 | net | R_drv rise / fall, tt_085C_1v60, kohm | R_drv rise / fall, tt_025C_1v80, kohm |
 |---|---|---|
-| n0 | 23.50 / 6.32 | 20.13 / 4.97 |
+| n0 | 23.55 / 6.32 | 20.13 / 4.97 |
 | n1 | 4.63 / 8.76 | 3.80 / 6.94 |
 | n2 | 10.84 / 6.33 | 9.52 / 5.18 |
 | n3 | 4.66 / 6.56 | 3.82 / 5.23 |

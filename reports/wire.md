@@ -103,10 +103,10 @@ Moments m0..m3 and every node's explicit 50 % delay (step) on random trees, one 
 
 | nodes | time (s) | per node (ns) | growth exponent | explicit not taken |
 |---|---|---|---|---|
-| 1e+03 | 0.0016 | 1598 | - | 147 |
-| 1e+04 | 0.0046 | 461 | 0.46 | 987 |
-| 1e+05 | 0.0362 | 362 | 0.89 | 6049 |
-| 1e+06 | 0.6006 | 601 | 1.22 | 63990 |
+| 1e+03 | 0.0017 | 1703 | - | 147 |
+| 1e+04 | 0.0049 | 491 | 0.46 | 987 |
+| 1e+05 | 0.0440 | 440 | 0.95 | 6049 |
+| 1e+06 | 0.6620 | 662 | 1.18 | 63990 |
 
 ## The three-moment path alone against ngspice
 

@@ -76,7 +76,7 @@ The output's rise_power and fall_power of each arc at the stated points, by the 
 | A when SLEEP | tt_025C_1v80 | 300 | - | -2.619 | 2.620 |
 | A when SLEEP | tt_085C_1v60 | 50 | - | -2.072 | 2.073 |
 | A when SLEEP | tt_085C_1v60 | 300 | - | -2.072 | 2.073 |
-| SLEEP when !A | tt_025C_1v80 | 50 | - | 2.180 | 5.933 |
-| SLEEP when !A | tt_025C_1v80 | 300 | - | 1.936 | 5.801 |
-| SLEEP when !A | tt_085C_1v60 | 50 | - | 1.773 | 4.784 |
-| SLEEP when !A | tt_085C_1v60 | 300 | - | 1.545 | 4.634 |
+| SLEEP when !A | tt_025C_1v80 | 50 | - | 2.180 | 6.421 |
+| SLEEP when !A | tt_025C_1v80 | 300 | - | 1.936 | 6.300 |
+| SLEEP when !A | tt_085C_1v60 | 50 | - | 1.773 | 5.150 |
+| SLEEP when !A | tt_085C_1v60 | 300 | - | 1.545 | 5.012 |

@@ -12,8 +12,8 @@ Written by `python -m agwire.liberty.datasheet` from the Liberty files in `lib/`
 |---|---|---|---|---|---|---|
 | A | input | tt_025C_1v80 | 1.307 | 1.313 | 1500.000 | - |
 | A | input | tt_085C_1v60 | 1.289 | 1.305 | 1500.000 | - |
-| SLEEP | input | tt_025C_1v80 | 1.305 | 1.288 | 1500.000 | - |
-| SLEEP | input | tt_085C_1v60 | 1.289 | 1.281 | 1500.000 | - |
+| SLEEP | input | tt_025C_1v80 | 1.305 | 1.287 | 1500.000 | - |
+| SLEEP | input | tt_085C_1v60 | 1.289 | 1.280 | 1500.000 | - |
 | X | output | tt_025C_1v80 | - | - | 1500.000 | 155.100 |
 | X | output | tt_085C_1v60 | - | - | 1500.000 | 134.800 |
 
@@ -31,14 +31,14 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A->X | positive_unate | tt_085C_1v60 | 50 | 20 | 245.2 | 399.9 | 239.0 | 161.7 |
 | A->X | positive_unate | tt_085C_1v60 | 300 | 5 | 197.6 | 415.2 | 77.7 | 83.0 |
 | A->X | positive_unate | tt_085C_1v60 | 300 | 20 | 313.6 | 509.0 | 239.6 | 163.9 |
-| SLEEP->X | positive_unate | tt_025C_1v80 | 50 | 5 | 112.6 | 261.0 | 64.9 | 64.0 |
-| SLEEP->X | positive_unate | tt_025C_1v80 | 50 | 20 | 214.1 | 335.8 | 207.6 | 128.1 |
-| SLEEP->X | positive_unate | tt_025C_1v80 | 300 | 5 | 166.9 | 350.7 | 66.7 | 66.4 |
-| SLEEP->X | positive_unate | tt_025C_1v80 | 300 | 20 | 268.6 | 426.7 | 208.2 | 130.1 |
-| SLEEP->X | positive_unate | tt_085C_1v60 | 50 | 5 | 134.1 | 325.0 | 75.5 | 80.2 |
-| SLEEP->X | positive_unate | tt_085C_1v60 | 50 | 20 | 249.9 | 418.4 | 239.2 | 161.7 |
-| SLEEP->X | positive_unate | tt_085C_1v60 | 300 | 5 | 204.8 | 418.6 | 77.7 | 82.4 |
-| SLEEP->X | positive_unate | tt_085C_1v60 | 300 | 20 | 321.0 | 513.0 | 239.8 | 163.5 |
+| SLEEP->X | positive_unate | tt_025C_1v80 | 50 | 5 | 112.6 | 263.5 | 64.9 | 64.0 |
+| SLEEP->X | positive_unate | tt_025C_1v80 | 50 | 20 | 214.1 | 337.8 | 207.6 | 128.1 |
+| SLEEP->X | positive_unate | tt_025C_1v80 | 300 | 5 | 166.9 | 353.6 | 66.7 | 66.3 |
+| SLEEP->X | positive_unate | tt_025C_1v80 | 300 | 20 | 268.6 | 429.2 | 208.2 | 130.0 |
+| SLEEP->X | positive_unate | tt_085C_1v60 | 50 | 5 | 134.1 | 328.5 | 75.5 | 80.2 |
+| SLEEP->X | positive_unate | tt_085C_1v60 | 50 | 20 | 249.9 | 421.1 | 239.2 | 161.7 |
+| SLEEP->X | positive_unate | tt_085C_1v60 | 300 | 5 | 204.8 | 422.7 | 77.7 | 82.4 |
+| SLEEP->X | positive_unate | tt_085C_1v60 | 300 | 20 | 321.0 | 516.4 | 239.8 | 163.5 |
 
 ## Leakage (nW)
 
@@ -64,15 +64,15 @@ The output's rise_power and fall_power of each arc at the stated points, by the 
 | A->X | tt_085C_1v60 | 50 | 20 | 31.771 | -15.478 |
 | A->X | tt_085C_1v60 | 300 | 5 | 11.901 | 3.172 |
 | A->X | tt_085C_1v60 | 300 | 20 | 31.374 | -15.734 |
-| SLEEP->X | tt_025C_1v80 | 50 | 5 | 15.940 | 5.138 |
-| SLEEP->X | tt_025C_1v80 | 50 | 20 | 40.609 | -18.738 |
-| SLEEP->X | tt_025C_1v80 | 300 | 5 | 15.488 | 4.855 |
-| SLEEP->X | tt_025C_1v80 | 300 | 20 | 40.139 | -19.059 |
-| SLEEP->X | tt_085C_1v60 | 50 | 5 | 12.775 | 4.199 |
-| SLEEP->X | tt_085C_1v60 | 50 | 20 | 32.245 | -14.653 |
-| SLEEP->X | tt_085C_1v60 | 300 | 5 | 12.421 | 3.957 |
-| SLEEP->X | tt_085C_1v60 | 300 | 20 | 31.897 | -14.926 |
-| SLEEP when A | tt_025C_1v80 | 50 | - | -1.509 | 1.512 |
-| SLEEP when A | tt_025C_1v80 | 300 | - | -1.536 | 1.536 |
-| SLEEP when A | tt_085C_1v60 | 50 | - | -1.179 | 1.188 |
-| SLEEP when A | tt_085C_1v60 | 300 | - | -1.212 | 1.212 |
+| SLEEP->X | tt_025C_1v80 | 50 | 5 | 15.940 | 5.198 |
+| SLEEP->X | tt_025C_1v80 | 50 | 20 | 40.609 | -18.690 |
+| SLEEP->X | tt_025C_1v80 | 300 | 5 | 15.488 | 4.908 |
+| SLEEP->X | tt_025C_1v80 | 300 | 20 | 40.139 | -19.012 |
+| SLEEP->X | tt_085C_1v60 | 50 | 5 | 12.775 | 4.258 |
+| SLEEP->X | tt_085C_1v60 | 50 | 20 | 32.245 | -14.607 |
+| SLEEP->X | tt_085C_1v60 | 300 | 5 | 12.421 | 4.008 |
+| SLEEP->X | tt_085C_1v60 | 300 | 20 | 31.897 | -14.881 |
+| SLEEP when A | tt_025C_1v80 | 50 | - | -1.509 | 1.566 |
+| SLEEP when A | tt_025C_1v80 | 300 | - | -1.536 | 1.566 |
+| SLEEP when A | tt_085C_1v60 | 50 | - | -1.179 | 1.246 |
+| SLEEP when A | tt_085C_1v60 | 300 | - | -1.212 | 1.246 |

@@ -12,10 +12,10 @@ Written by `python -m agwire.liberty.datasheet` from the Liberty files in `lib/`
 |---|---|---|---|---|---|---|
 | A | input | tt_025C_1v80 | 1.333 | 1.322 | 1500.000 | - |
 | A | input | tt_085C_1v60 | 1.315 | 1.316 | 1500.000 | - |
-| SLEEP | input | tt_025C_1v80 | 2.226 | 1.978 | 1500.000 | - |
-| SLEEP | input | tt_085C_1v60 | 2.198 | 1.987 | 1500.000 | - |
+| SLEEP | input | tt_025C_1v80 | 2.226 | 1.977 | 1500.000 | - |
+| SLEEP | input | tt_085C_1v60 | 2.198 | 1.986 | 1500.000 | - |
 | X | output | tt_025C_1v80 | - | - | 1500.000 | 72.100 |
-| X | output | tt_085C_1v60 | - | - | 1500.000 | 60.200 |
+| X | output | tt_085C_1v60 | - | - | 1500.000 | 60.300 |
 
 ## Timing (ps)
 
@@ -31,14 +31,14 @@ Each arc's delay and output transition at stated input slews (20-80 %) and loads
 | A->X | positive_unate | tt_085C_1v60 | 50 | 20 | 438.1 | 259.3 | 501.1 | 134.4 |
 | A->X | positive_unate | tt_085C_1v60 | 300 | 5 | 253.3 | 298.8 | 163.3 | 60.9 |
 | A->X | positive_unate | tt_085C_1v60 | 300 | 20 | 500.4 | 373.5 | 501.4 | 137.5 |
-| SLEEP->X | negative_unate | tt_025C_1v80 | 50 | 5 | 143.9 | 54.4 | 138.8 | 40.8 |
-| SLEEP->X | negative_unate | tt_025C_1v80 | 50 | 20 | 355.0 | 108.5 | 426.2 | 102.7 |
-| SLEEP->X | negative_unate | tt_025C_1v80 | 300 | 5 | 228.8 | 107.2 | 160.7 | 81.6 |
-| SLEEP->X | negative_unate | tt_025C_1v80 | 300 | 20 | 451.9 | 194.0 | 436.0 | 149.6 |
-| SLEEP->X | negative_unate | tt_085C_1v60 | 50 | 5 | 168.4 | 66.8 | 163.6 | 50.4 |
-| SLEEP->X | negative_unate | tt_085C_1v60 | 50 | 20 | 414.9 | 133.3 | 501.2 | 129.6 |
-| SLEEP->X | negative_unate | tt_085C_1v60 | 300 | 5 | 255.0 | 137.7 | 187.4 | 91.7 |
-| SLEEP->X | negative_unate | tt_085C_1v60 | 300 | 20 | 514.1 | 235.8 | 511.4 | 174.0 |
+| SLEEP->X | negative_unate | tt_025C_1v80 | 50 | 5 | 145.8 | 54.4 | 138.7 | 40.8 |
+| SLEEP->X | negative_unate | tt_025C_1v80 | 50 | 20 | 356.5 | 108.5 | 426.2 | 102.7 |
+| SLEEP->X | negative_unate | tt_025C_1v80 | 300 | 5 | 231.1 | 107.2 | 159.9 | 81.6 |
+| SLEEP->X | negative_unate | tt_025C_1v80 | 300 | 20 | 453.5 | 194.0 | 435.8 | 149.6 |
+| SLEEP->X | negative_unate | tt_085C_1v60 | 50 | 5 | 171.0 | 66.8 | 163.5 | 50.4 |
+| SLEEP->X | negative_unate | tt_085C_1v60 | 50 | 20 | 416.9 | 133.3 | 501.2 | 129.6 |
+| SLEEP->X | negative_unate | tt_085C_1v60 | 300 | 5 | 258.2 | 137.7 | 186.3 | 91.7 |
+| SLEEP->X | negative_unate | tt_085C_1v60 | 300 | 20 | 516.3 | 235.8 | 511.2 | 174.0 |
 
 ## Leakage (nW)
 
@@ -60,19 +60,19 @@ The output's rise_power and fall_power of each arc at the stated points, by the 
 | A->X | tt_025C_1v80 | 50 | 20 | 40.841 | -19.976 |
 | A->X | tt_025C_1v80 | 300 | 5 | 15.715 | 3.586 |
 | A->X | tt_025C_1v80 | 300 | 20 | 40.364 | -20.260 |
-| A->X | tt_085C_1v60 | 50 | 5 | 12.968 | 3.253 |
-| A->X | tt_085C_1v60 | 50 | 20 | 32.401 | -15.669 |
+| A->X | tt_085C_1v60 | 50 | 5 | 12.967 | 3.253 |
+| A->X | tt_085C_1v60 | 50 | 20 | 32.400 | -15.669 |
 | A->X | tt_085C_1v60 | 300 | 5 | 12.567 | 2.916 |
 | A->X | tt_085C_1v60 | 300 | 20 | 32.032 | -15.927 |
-| SLEEP->X | tt_025C_1v80 | 50 | 5 | 18.209 | -7.092 |
-| SLEEP->X | tt_025C_1v80 | 50 | 20 | 42.799 | -31.264 |
-| SLEEP->X | tt_025C_1v80 | 300 | 5 | 17.942 | -7.374 |
-| SLEEP->X | tt_025C_1v80 | 300 | 20 | 42.425 | -31.462 |
-| SLEEP->X | tt_085C_1v60 | 50 | 5 | 14.575 | -5.444 |
-| SLEEP->X | tt_085C_1v60 | 50 | 20 | 33.980 | -24.543 |
-| SLEEP->X | tt_085C_1v60 | 300 | 5 | 14.343 | -5.683 |
-| SLEEP->X | tt_085C_1v60 | 300 | 20 | 33.707 | -24.700 |
-| A when SLEEP | tt_025C_1v80 | 50 | - | 2.034 | 8.074 |
-| A when SLEEP | tt_025C_1v80 | 300 | - | 1.844 | 7.990 |
-| A when SLEEP | tt_085C_1v60 | 50 | - | 1.644 | 6.433 |
-| A when SLEEP | tt_085C_1v60 | 300 | - | 1.473 | 6.321 |
+| SLEEP->X | tt_025C_1v80 | 50 | 5 | 18.332 | -7.092 |
+| SLEEP->X | tt_025C_1v80 | 50 | 20 | 42.893 | -31.264 |
+| SLEEP->X | tt_025C_1v80 | 300 | 5 | 18.050 | -7.374 |
+| SLEEP->X | tt_025C_1v80 | 300 | 20 | 42.512 | -31.462 |
+| SLEEP->X | tt_085C_1v60 | 50 | 5 | 14.695 | -5.444 |
+| SLEEP->X | tt_085C_1v60 | 50 | 20 | 34.071 | -24.543 |
+| SLEEP->X | tt_085C_1v60 | 300 | 5 | 14.448 | -5.683 |
+| SLEEP->X | tt_085C_1v60 | 300 | 20 | 33.791 | -24.700 |
+| A when SLEEP | tt_025C_1v80 | 50 | - | 2.034 | 8.035 |
+| A when SLEEP | tt_025C_1v80 | 300 | - | 1.844 | 7.960 |
+| A when SLEEP | tt_085C_1v60 | 50 | - | 1.644 | 6.394 |
+| A when SLEEP | tt_085C_1v60 | 300 | - | 1.473 | 6.290 |
