@@ -54,15 +54,15 @@ def cmd_lib(args) -> int:
         if n not in arcs.CELLS:
             raise KeyError(f"{n} is a control cell, not part of the library")
     kit.check_corners(args.corner)     # refused before any simulation
-    judging = {cor: left_out.judging(kit, cor) for cor in args.corner}
+    # every kit corner that judges a library made here (refused here too,
+    # before any simulation, where the kit ships no corner of its models)
+    need = list(dict.fromkeys(k for cor in args.corner for k in left_out.judging(kit, cor)))
     todo = [(c, corner) for corner in args.corner for c in names]
     progress = lambda s: print(f"char {s}", flush=True)  # noqa: E731
     chars = tables.characterise_many(kit, todo, args.netlist, input=args.input,
                                      progress=progress)
-    # Each cell judged against the kit at every corner that judges a library
-    # made here, with the kit's declared edge: made here unless this run
-    # makes it already.
-    need = list(dict.fromkeys(k for ks in judging.values() for k in ks))
+    # Each cell judged against the kit at each of those corners, with the
+    # kit's declared edge: made here unless this run makes it already.
     ramp = {(ch.cell.name, ch.corner): ch for ch in chars
             if ch.drive.kind == "ramp" and ch.corner in need}
     more = [(n, k) for k in need for n in names if (n, k) not in ramp]

@@ -156,7 +156,6 @@ def _kit_corner_rows(fig: dict) -> list[str]:
            "`python -m agwire lib --corner K --input ramp` on every cell, each held to the "
            "kit's tables at K like for like (tests/test_kit_corners.py).  Groups left out "
            "there, each past its gate:", ""]
-    from . import arcs
     for k in sorted(kc):
         groups = {(c, m.key) for c, ms in kc[k].items() for m in ms}
         timing = {g for g in groups if g[1][0] == "timing"}

@@ -253,7 +253,7 @@ def test_fallbacks_are_read_by_state(log, want):
         with pytest.raises(spice.SpiceError, match=want):
             dc.fallbacks(log)
     else:
-        assert [n for n, _ in dc.fallbacks(log)] == want
+        assert dc.fallbacks(log) == want
 
 
 @pytest.fixture(scope="module")

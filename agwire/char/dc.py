@@ -106,9 +106,10 @@ def operating_points(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
         # tolerances it has landed on a false operating point (measured:
         # isobufsrc_8 !A&SLEEP, -612 nW), so a state that needed it is an error,
         # named by the cell, corner and state (the deck is gone with its folder).
-        for n, said in fallbacks(log):
+        bad = fallbacks(log)
+        if bad:
             raise spice.SpiceError(
-                f"{cell.short} at {corner}, input state {arcs.condition(todo[n])}: the "
+                f"{cell.short} at {corner}, input state {arcs.condition(todo[bad[0]])}: the "
                 f"operating point needed ngspice's transient op fallback, which lands on "
                 f"false solutions at these tolerances; not trusted (agwire/decks/dc_states.sp, "
                 f"itl1={ITL1})")
@@ -117,14 +118,14 @@ def operating_points(kit: Kit, cell: arcs.Cell, corner: str, subckt: str,
     return States(cell, corner, cor.voltage, out)
 
 
-def fallbacks(log: str) -> list[tuple[int, str]]:
-    """[(state index, what ngspice said solving it)] of every state whose
-    operating point needed the transient op fallback; a fallback outside any
-    state's part of the log is an error (never a pass)."""
+def fallbacks(log: str) -> list[int]:
+    """The index of every state whose operating point needed the transient op
+    fallback, by its part of the log; a fallback outside any state's part is
+    an error (never a pass)."""
     parts = re.split(r"^@@state (\d+)\s*$", log, flags=re.M)
     if re.search(r"transient op started", parts[0], re.I):
         raise spice.SpiceError("ngspice's transient op fallback ran before any input state")
-    return [(int(k), v) for k, v in zip(parts[1::2], parts[2::2])
+    return [int(k) for k, v in zip(parts[1::2], parts[2::2])
             if re.search(r"transient op started", v, re.I)]
 
 

@@ -253,7 +253,7 @@ def _measure(path: Path, raws: tuple[Path, Path], pt: Point, td: float, vdd: flo
     falling one's), each from the state before its edge."""
     wr, wf = spice.read_raw(raws[0]), spice.read_raw(raws[1])
     rel = arc.related.lower()
-    ramp, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
+    _, half, _ = _window(pt.slew, pt.load, cell.max_load, drive, stretch)
     what = f"{path} point slew={pt.slew:.3g} load={pt.load:.3g}"
     t, vin, vout = wr["time"], wr[f"v({rel})"], wr[f"v({arc.pin.lower()})"]
     tf, vin_f, vout_f = wf["time"], wf[f"v({rel})"], wf[f"v({arc.pin.lower()})"]
